@@ -1,0 +1,62 @@
+# coreclk: build, benches and tests.  `make help` lists the targets.
+# Override any ?= variable on the command line, e.g. `make loop CORNER=ss_hot`.
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+CORNER   ?= tt
+CONFIG   ?= signoff/coreclk.toml
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+ifeq ($(wildcard $(XSCHEMRC)),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no sky130A xschemrc: set PDK_ROOT to the kit's folder)
+endif
+ifeq ($(shell command -v xschem),)
+$(error xschem is not on PATH)
+endif
+ifeq ($(shell command -v ngspice),)
+$(error ngspice is not on PATH)
+endif
+
+LEAVES  := $(filter-out gen,$(patsubst cells/%/,%,$(wildcard cells/*/)))
+NETLISTS := $(patsubst %,build/cells/%.spice,$(LEAVES))
+
+.PHONY: help all cells test loop vco behavioural signoff plots clean
+
+help: ## list the targets
+	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
+
+all: cells test ## netlist every leaf and run the tests
+
+cells: $(NETLISTS) ## netlist every xschem leaf to build/cells/NAME.spice
+
+# xschem wants a HOME with a .xschem folder; this build gives it one of its own.
+.SECONDEXPANSION:
+build/cells/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
+	@mkdir -p build/cells build/xhome/.xschem
+	HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
+	$(PYTHON) -m measure.netcheck $@ $*
+
+test: ## the project's own tests (measurements and netlist checks)
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+behavioural: ## the loop on behavioural blocks at N = 16 (benches/behavioural/loop.sp)
+	@mkdir -p build/behavioural
+	cd build/behavioural && ngspice -b ../../benches/behavioural/loop.sp > loop.log 2>&1 || (tail -20 loop.log; exit 1)
+	$(PYTHON) -m measure.report_behavioural build/behavioural
+
+vco: cells ## the vco bench at one corner (CORNER=tt)
+	signoff sim $(CONFIG) vco --corner $(CORNER)
+
+loop: cells ## the main job: the whole transistor loop locked at N = 16, one corner (CORNER=tt)
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+signoff: cells ## every check of the sign-off, on every configuration in signoff/
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+plots: ## the committed plots, from the last runs' data (docs/plots/)
+	$(PYTHON) docs/plots/make_plots.py
+
+clean: ## remove build/
+	rm -rf build

@@ -1,0 +1,77 @@
+* core: every analog block of coreclk, wired as the loop of the specification's blocks page.
+* Hand-written level above the leaves. It holds the estimated wire loads (cw_*), which are routing
+* estimates, not devices: a drawn block loses the ones that its extraction then gives.
+*
+* Ports: the reference in, the controls that the logic drives, the signals that go back to the
+* logic, the gated clock out, supplies last.
+*   ref_in                      50 MHz reference from outside
+*   band4..band0 dlsb           band code and the dummy LSB cell
+*   ndiv1 ndiv0                 divn's ratio: 5, 6, 7, 8 (N = 10, 12, 14, 16 with div2)
+*   vt_lo vt_hi                 hold vctrl at VL or VH (band search)
+*   fll_en ss_en ring_en bias_en div_rstb gate_en
+*   ref fb fll_up fll_dn        to the logic
+*   clk_out                     gated core clock, into 0.2 pF outside
+*
+* Signal path (reference thesis, A Low Power Dual-Path Sub-Sampling PLL Covering 2GHz-4GHz, sections 3.1
+* and 3.4): ring -> isobuf -> sampler (smp from the pulser, on ref) -> vsp/vsn; pump 1 from vsp/vsn,
+* pump 2 from the high-pass of vsp/vsn (common mode VL); both pumps and the helper pump feed vctrl on
+* the loop filter; vtsw holds vctrl at VL/VH for the band search. ring -> ringbuf -> div2 -> divn -> fb
+* -> pfd_dz (dead zone) -> fll_cp; ringbuf -> clkgate -> outbuf -> clk_out.
+*
+* Wire-load estimates (metal 2/3 at about 0.1 fF/um, lengths from a floorplan with the ring and the
+* detector side by side, the filter beside the pumps, dividers and gate by the ring buffer):
+*   ring outputs to isobuf and ringbuf 30 um: 3 fF each; isobuf to sampler 20 um: 2 fF each;
+*   ref from refbuf to pulser, PFD and logic 200 um: 20 fF; smp/smpb 40 um: 4 fF; pul/pulb to both
+*   pumps 80 um: 8 fF; vsp/vsn to pump 1 and the high-pass 40 um: 4 fF; high-pass to pump 2 20 um: 2 fF;
+*   vctrl over pumps, filter, vtsw and ring 200 um: 20 fF; ck to div2 and clkgate 60 um: 6 fF;
+*   div2 to divn 20 um: 2 fF; fb to PFD and logic 200 um: 20 fF; gck to outbuf 20 um: 2 fF;
+*   VL, VH to vtsw and the high-pass 150 um: 15 fF.
+
+.subckt core ref_in band4 band3 band2 band1 band0 dlsb ndiv1 ndiv0 vt_lo vt_hi
++ fll_en ss_en ring_en bias_en div_rstb gate_en ref fb fll_up fll_dn clk_out vdd vss
+
+Xrefbuf ref_in ref vdd vss refbuf
+Xbias bias_en ib1 ib2 ib3 vdd vss bias
+Xvref bias_en vl vh vdd vss vref
+Xvtsw vl vh vt_lo vt_hi vctrl vdd vss vtsw
+
+Xring vctrl band4 band3 band2 band1 band0 dlsb ring_en rop ron vdd vss ring
+Xiso rop ron isop ison ss_en vdd vss isobuf
+Xpul ref ss_en smp smpb pul pulb vdd vss pulser
+Xsmp isop ison smp smpb vsp vsn vdd vss sampler
+Xcp1 vsp vsn pul pulb ss_en ib1 vctrl vdd vss sscp
+Xhpf vsp vsn vl hpp hpn vss hpf
+Xcp2 hpp hpn pul pulb ss_en ib2 vctrl vdd vss sscp
+Xlpf vctrl vss lpf
+
+Xrbuf rop ron ck ckb vdd vss ringbuf
+Xdiv2 ck q2 q2b vdd vss div2
+Xdivn q2 ndiv1 ndiv0 div_rstb fb vdd vss divn
+Xpfd ref fb fll_en fll_up fll_dn vdd vss pfd_dz
+Xfcp fll_up fll_dn fll_en ib3 vctrl vdd vss fll_cp
+
+Xgate ck gate_en gck vdd vss clkgate
+Xobuf gck clk_out vdd vss outbuf
+
+cw_rop rop vss 3f
+cw_ron ron vss 3f
+cw_isop isop vss 2f
+cw_ison ison vss 2f
+cw_ref ref vss 20f
+cw_smp smp vss 4f
+cw_smpb smpb vss 4f
+cw_pul pul vss 8f
+cw_pulb pulb vss 8f
+cw_vsp vsp vss 4f
+cw_vsn vsn vss 4f
+cw_hpp hpp vss 2f
+cw_hpn hpn vss 2f
+cw_vctrl vctrl vss 20f
+cw_ck ck vss 6f
+cw_ckb ckb vss 2f
+cw_q2 q2 vss 2f
+cw_fb fb vss 20f
+cw_gck gck vss 2f
+cw_vl vl vss 15f
+cw_vh vh vss 15f
+.ends core

@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 100 60 100 {}
+L 4 -60 -20 -60 100 {}
+L 4 60 -20 60 100 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=en dir=in}
+T {en} -55 -6 0 0 0.2 0.2 {}
+L 4 60 20 80 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=vl dir=out}
+T {vl} 55 14 0 1 0.2 0.2 {}
+L 4 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=vh dir=out}
+T {vh} 55 34 0 1 0.2 0.2 {}
+L 4 60 60 80 60 {}
+B 5 77.5 57.5 82.5 62.5 {name=vdd dir=inout}
+T {vdd} 55 54 0 1 0.2 0.2 {}
+L 4 60 80 80 80 {}
+B 5 77.5 77.5 82.5 82.5 {name=vss dir=inout}
+T {vss} 55 74 0 1 0.2 0.2 {}
+T {@symname} 0 105 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -38 0 0 0.2 0.2 {hcenter=true}
