@@ -1,12 +1,14 @@
 # coreclk: build, benches and tests.  `make help` lists the targets.
 # Override any ?= variable on the command line, e.g. `make loop CORNER=ss_hot`.
 
-PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 CORNER   ?= tt
 CONFIG   ?= signoff/coreclk.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set: set it to the folder that holds the kit's sky130A)
+endif
 ifeq ($(wildcard $(XSCHEMRC)),)
 $(error PDK_ROOT=$(PDK_ROOT) holds no sky130A xschemrc: set PDK_ROOT to the kit's folder)
 endif
@@ -20,7 +22,7 @@ endif
 LEAVES  := $(filter-out gen,$(patsubst cells/%/,%,$(wildcard cells/*/)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(LEAVES))
 
-.PHONY: help all cells test loop vco behavioural signoff plots clean
+.PHONY: help all cells test loop vco behavioural swaps signoff plots clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
@@ -45,6 +47,9 @@ behavioural: ## the loop on behavioural blocks at N = 16 (benches/behavioural/lo
 	cd build/behavioural && ngspice -b ../../benches/behavioural/loop.sp > loop.log 2>&1 || (tail -20 loop.log; exit 1)
 	$(PYTHON) -m measure.report_behavioural build/behavioural
 
+swaps: cells ## the loop deck with its behavioural blocks swapped for transistors, a step at a time
+	$(PYTHON) benches/behavioural/swap.py
+
 vco: cells ## the vco bench at one corner (CORNER=tt)
 	signoff sim $(CONFIG) vco --corner $(CORNER)
 
@@ -55,8 +60,9 @@ signoff: cells ## every check of the sign-off, on every configuration in signoff
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-plots: ## the committed plots, from the last runs' data (docs/plots/)
-	$(PYTHON) docs/plots/make_plots.py
+SIMDIR := build/signoff
+plots: ## the committed plots, from the data of the last `make loop` at tt (docs/plots/)
+	$(PYTHON) docs/plots/make_plots.py $(SIMDIR)/coreclk.sim.loop/spec/loop/tt
 
 clean: ## remove build/
 	rm -rf build

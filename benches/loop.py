@@ -52,16 +52,18 @@ N_DIV = 16
 TARGET = N_DIV * F_REF
 PRESET_PPM = 300          # the preset vctrl puts the open-loop ring this close to 800 MHz
 PHASE_ERROR = 0.12        # of a ring period, from the locking crossing (43 degrees)
-RUN_PERIODS = 45          # closed-loop reference periods in the main run
-RING_START = 1e-9         # ring_en rises
+RUN_PERIODS = 35          # closed-loop reference periods in the main run
 RSTB = 20e-9              # div_rstb rises (open-loop runs and the main run alike)
-OPEN_STOP = 90e-9         # length of an open-loop run
-STEP = 10e-12             # largest time step: 125 points a ring cycle
-# The crossing direction of rop - ron on which the loop locks. The pumps push vctrl up while
-# vsp > vsn; the sampler's vsp follows isobuf's outp, which follows the ring's outp. A later ring
-# (phase behind) at a falling crossing samples vsp > vsn, raises vctrl and speeds the ring: the
-# falling crossings are the stable ones.
-LOCK_EDGE = "fall"
+OPEN_STOP = 70e-9         # length of an open-loop run
+STEP = 20e-12             # largest time step: 62 points a ring cycle at 800 MHz
+# The crossing direction of rop - ron on which the loop locks. isobuf and the sampler pass the ring's
+# outp to vsp without inversion; a pump's output current is -Gm (vsp - vsn) while pul is high. A ring
+# that is late at a rising crossing is sampled with vsp < vsn, so the pumps raise vctrl and speed it
+# up: the rising crossings are the stable ones. The detector's path (isobuf and the sampler's
+# tracking) sees each crossing about 0.2 to 0.25 of a ring period late (block benches: 176 ps and
+# 34 degrees at 800 MHz), so the error it starts from is PHASE_ERROR less that: about -0.1 of a
+# period, inside its range of a quarter period either side.
+LOCK_EDGE = "rise"
 
 
 def need(name):
@@ -81,7 +83,7 @@ def header_lines():
 
 def core_deck(title, band, vctrl, ref, stop, fll, data, probes):
     """The whole core with its controls held, vctrl preset (an initial condition of the operating
-    point), ring_en rising at RING_START and div_rstb at RSTB. ref: the reference source text."""
+    point) and div_rstb rising at RSTB. ref: the reference source text."""
     bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
     held = dict(bits, dl=0, n1=1, n0=1, vtlo=0, vthi=0, fll=int(fll), ss=1, bias=1, gate=1)
     lines = [f"* loop bench: {title}"] + header_lines() + [
@@ -94,8 +96,7 @@ def core_deck(title, band, vctrl, ref, stop, fll, data, probes):
     for name, level in held.items():
         lines.append(f"Xd_{name} {'hi' if level else 'lo'} {name} vdrv 0 drv")
     lines += [
-        f"Vs_ring s_ring 0 PWL(0 0 {RING_START:.4g} 0 {RING_START + 50e-12:.4g} {{vdd}})",
-        "Xd_ring s_ring ring vdrv 0 drv",
+        "Xd_ring hi ring vdrv 0 drv",
         f"Vs_rst s_rst 0 PWL(0 0 {RSTB:.4g} 0 {RSTB + 50e-12:.4g} {{vdd}})",
         "Xd_rst s_rst rstb vdrv 0 drv",
         f"Vref refsrc 0 {ref}",
@@ -104,7 +105,10 @@ def core_deck(title, band, vctrl, ref, stop, fll, data, probes):
         "+ ref fb fll_up fll_dn clk_out vdd 0 core",
         "Cload clk_out 0 0.2p",
         f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlpf.n1)={vctrl:.6f}",
-        ".options method=trap",
+        "* the operating point holds the first ring stage apart; the ring starts when the transient releases it",
+        ".ic v(xcore.xring.r1p)={vdd} v(xcore.xring.r1n)=0",
+        "* KLU: a fifth faster than the default solver on this circuit of about 600 devices",
+        ".options method=trap klu",
         f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
         ".control",
         "set num_threads=1",
@@ -121,13 +125,13 @@ OPEN_NAMES = ["rop", "ron", "fb", "vctrl"]
 
 
 def open_run(folder, k, band, vctrl, vdd):
-    """Open loop: the reference held low, the helper pump off. Ring frequency over its last 50 ns,
+    """Open loop: the reference held low, the helper pump off. Ring frequency over its last 40 ns,
     and the waveforms."""
     text = core_deck(f"open-loop run {k}", band, vctrl, "0", OPEN_STOP, False, "DATAFILE", OPEN_PROBES)
     waves = vco.simulate(f"open{k}", text, folder, OPEN_NAMES)
     t, rop = waves["rop"]
     _, ron = waves["ron"]
-    f = mean_frequency(crossings(t, rop - ron, 0.0, "rise"), OPEN_STOP - 50e-9, OPEN_STOP)
+    f = mean_frequency(crossings(t, rop - ron, 0.0, "rise"), OPEN_STOP - 40e-9, OPEN_STOP)
     return f, waves
 
 
@@ -164,8 +168,9 @@ def sampling_delay(folder, vdd):
 
 def preset(folder, vdd):
     """Band, vctrl and the open-loop waveforms at that vctrl, from the vco sweep and open-loop runs."""
-    table, levels = vco.sweep(folder, vdd)
-    got = vco.figures(table, levels, TARGET)
+    table, levels = vco.sweep(folder, vdd, dummy=False)
+    vco.write_table(os.path.join(folder, "vco_table.csv"), table)
+    got = vco.figures(table, levels, TARGET, dummy=False)
     band = got["band_800"]
     lo, hi = table[(band, 0, "vl")], table[(band, 0, "vh")]
     v = [levels["vl"] + (TARGET - lo) / (hi - lo) * (levels["vh"] - levels["vl"])]

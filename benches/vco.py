@@ -7,8 +7,8 @@ sampler, holding, and the high-pass) and by ringbuf (into div2 and clkgate), wit
 that cells/core.spice estimates. Band bits, enables and clocks come through kit-transistor drivers
 (benches/lib/drivers.spice).
 
-One transient for each end of the window steps the band code every SEGMENT seconds: at VL every code
-with dlsb = 0, then every code with dlsb = 1; at VH every code with dlsb = 0. The frequency of a
+Three transients, run side by side, step the band code every SEGMENT seconds: at VL every code
+with dlsb = 0, at VL every code with dlsb = 1, and at VH every code with dlsb = 0. The frequency of a
 segment is measured from the differential zero crossings after SETTLE.
 
 Prints (the specification's figures):
@@ -31,9 +31,9 @@ import sys
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError, read_wrdata, crossings, mean_frequency  # noqa: E402
 
-SEGMENT = 16e-9        # time a band code is held
-SETTLE = 5e-9          # of which the first part is left to settle
-START = 2e-9           # ring_en rises at 1 ns; the first segment starts here
+SEGMENT = 10e-9        # time a band code is held
+SETTLE = 4e-9          # of which the first part is left to settle (three cycles at 500 MHz remain)
+START = 2e-9           # the first segment starts here, after the ring has started
 STEP = 16e-12          # largest time step: 78 points a cycle at 800 MHz, 35 at 1.8 GHz
 CODES = range(32)
 TARGET = 800e6
@@ -93,8 +93,7 @@ def deck(end, sequence, vdd, data):
     for name, levels in bits.items():
         lines += [f"Vs_{name} s_{name} 0 {pwl(levels, vdd)}", f"Xd_{name} s_{name} {name} vdd 0 drv"]
     lines += [
-        "Vs_ring s_ring 0 PWL(0 0 1n 0 1.05n {vdd})",
-        "Xd_ring s_ring ring_en vdd 0 drv",
+        "Xd_ring hi ring_en vdd 0 drv",
         "Xd_en hi en vdd 0 drv",
         f"Xd_vtlo {'hi' if end == 'vl' else 'lo'} vt_lo vdd 0 drv",
         f"Xd_vthi {'hi' if end == 'vh' else 'lo'} vt_hi vdd 0 drv",
@@ -111,7 +110,10 @@ def deck(end, sequence, vdd, data):
         "Xdiv2 ck q2 q2b vdd 0 div2",
         "Xgate ck gate_en gck vdd 0 clkgate",
         WIRES,
-        ".options method=trap",
+        "* ring_en is high from the start; the operating point holds the first stage apart, so that",
+        "* the ring starts at once when the transient releases it",
+        ".ic v(xring.r1p)={vdd} v(xring.r1n)=0",
+        ".options method=trap klu",
         f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
         ".control",
         "set num_threads=1",
@@ -123,23 +125,36 @@ def deck(end, sequence, vdd, data):
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, text, folder, names=("rop", "ron", "vctrl")):
-    """Run one deck in folder (DATAFILE in it names its wrdata file); returns the waveforms that
-    wrdata wrote, by names. Fails on any ngspice error."""
+def start(name, text, folder):
+    """Start one deck in folder (DATAFILE in it names its wrdata file); returns what finish needs."""
     path = os.path.join(folder, f"{name}.sp")
     data = os.path.join(folder, f"{name}.dat")
     with open(path, "w") as handle:
         handle.write(text.replace("DATAFILE", data))
     log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+    out = open(log, "w")
+    process = subprocess.Popen(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+    return process, out, path, data, log
+
+
+def finish(started, names):
+    """Wait for a started deck; returns the waveforms that its wrdata wrote, by names. Fails on any
+    ngspice error."""
+    process, out, path, data, log = started
+    code = process.wait()
+    out.close()
     with open(log) as handle:
         text = handle.read()
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise MeasureError(f"ngspice failed on {path}: {bad[:2] or done.returncode}; see {log}")
+    if code != 0 or bad:
+        raise MeasureError(f"ngspice failed on {path}: {bad[:2] or code}; see {log}")
     return read_wrdata(data, list(names))
+
+
+def simulate(name, text, folder, names=("rop", "ron", "vctrl")):
+    """Run one deck in folder and return its waveforms (see start and finish)."""
+    return finish(start(name, text, folder), names)
 
 
 def segment_frequencies(waves, count):
@@ -161,20 +176,26 @@ def window_levels(waves):
     return float(v[keep].mean())
 
 
-def sweep(folder, vdd):
-    """{(code, dlsb, 'vl' | 'vh'): Hz} and the held levels {'vl': V, 'vh': V}."""
+def sweep(folder, vdd, dummy=True):
+    """{(code, dlsb, 'vl' | 'vh'): Hz} and the held levels {'vl': V, 'vh': V}. The runs go in
+    parallel, one ngspice process (one thread) each. dummy=False leaves out the dummy-LSB steps."""
+    plan = {"vl": [(c, 0) for c in CODES], "vh": [(c, 0) for c in CODES]}
+    if dummy:
+        plan["vl_dlsb"] = [(c, 1) for c in CODES]
+    started = {name: start(f"vco_{name}", deck(name[:2], sequence, vdd, "DATAFILE"), folder)
+               for name, sequence in plan.items()}
     table, levels = {}, {}
-    plan = {"vl": [(c, 0) for c in CODES] + [(c, 1) for c in CODES], "vh": [(c, 0) for c in CODES]}
-    for end, sequence in plan.items():
-        waves = simulate(f"vco_{end}", deck(end, sequence, vdd, "DATAFILE"), folder)
+    for name, sequence in plan.items():
+        waves = finish(started[name], ("rop", "ron", "vctrl"))
         for (code, dlsb), f in zip(sequence, segment_frequencies(waves, len(sequence))):
-            table[(code, dlsb, end)] = f
-        levels[end] = window_levels(waves)
+            table[(code, dlsb, name[:2])] = f
+        levels.setdefault(name[:2], window_levels(waves))
     return table, levels
 
 
-def figures(table, levels, target=TARGET):
-    """The specification's figures and the band for the target, from a sweep's table."""
+def figures(table, levels, target=TARGET, dummy=True):
+    """The specification's figures and the band for the target, from a sweep's table; dummy=False
+    for a sweep that left out the dummy-LSB steps (their overlaps are then not judged)."""
     lows = [table[(c, 0, "vl")] for c in CODES]
     highs = [table[(c, 0, "vh")] for c in CODES]
     for c in CODES:
@@ -185,7 +206,8 @@ def figures(table, levels, target=TARGET):
         span = highs[m] - lows[m]
         if m + 1 in CODES:
             overlaps.append(((highs[m] - lows[m + 1]) / span * 100, f"band {m} to {m + 1}"))
-        overlaps.append(((highs[m] - table[(m, 1, "vl")]) / span * 100, f"band {m} to {m} with dlsb"))
+        if dummy:
+            overlaps.append(((highs[m] - table[(m, 1, "vl")]) / span * 100, f"band {m} to {m} with dlsb"))
     worst = min(overlaps)
     inside = [(min(target - lows[c], highs[c] - target), c) for c in CODES]
     margin, band = max(inside)

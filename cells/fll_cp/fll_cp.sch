@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {fll_cp: the small charge pump of the frequency-locked helper loop.
+T {fll_cp: the small charge pump of the frequency-locked auxiliary loop.
 Reference: A Low Power Dual-Path Sub-Sampling PLL Covering 2GHz-4GHz (Wang and Liang), sections 3.3
 (Frequency-Locked Loop) and 4.5 (CP in FLL): a plain switched UP/DN pump behind the dead-zone PFD;
 its gain only has to pull the ring into the sub-sampling loop's capture range.
@@ -19,9 +19,10 @@ Current steering: while up is low, MPDM (gate upgb) steers I_up to vss; while dn
 (gate dnbi) steers I_dn from vdd. The mirrors never stop, so their gates are not kicked, and their
 drain nodes rest near 1 V (a threshold from the dump rail) instead of at the rails: the charge
 shared into out at each switch-on is only the drain-node capacitance times the small step.
-The helper then draws 10 uA + 10 uA from vdd while enabled, whether it pumps or not.
+The pump then draws 30 uA from vdd while enabled (PMOS diode branch, I_up, I_dn), whether it pumps
+or not, besides the 20 uA of ib. Bench: net charge offset per pulse within +-1.6 fC at out 0.6 to 1.2 V.
 Sizes. Mirrors: L = 2.00 um for output resistance (current matching over the out range) and for
-mirror matching; W set for an overdrive near 0.15 to 0.2 V so the mirrors stay saturated with
+mirror matching; W set for an overdrive near 0.25 V (bench, 27 C) so the mirrors stay saturated with
 0.5 V of headroom. Switches: short and narrow, so the channel charge dumped into out at each edge is
 a small fraction of the 10 fC of a 1 ns pulse; L 0.3 um instead of 0.15 um cuts the off-state
 leakage at 125 C.

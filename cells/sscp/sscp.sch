@@ -17,7 +17,7 @@ Bias: ib (20 uA from the bias block) ends in diode MNIB (4 units W2 L2, 5 uA a u
   MPBN/MNBN 5 uA: vbn about 1.05 V for the NMOS cascodes (mirror drains at 0.24 V, DN works down to
   out = 0.45 V). MNBP/MPBP 5 uA: vbp = vdd - 0.86 V for the lvt PMOS cascodes (mirror drains at vdd - 0.32 V).
 V-to-I: lvt PMOS pair MP1 (vsp), MP2 (vsn), W10 L0.5 (Vsg 0.65 V at 10 uA: input common mode 0.5-0.6 V
-  leaves the tails in saturation; L 0.5 for matching), each on its own tail; RDEG (res_high_po_0p35, L 25)
+  leaves the tails in saturation; L 0.5 for matching), each on its own tail; RDEG (res_high_po_0p35, L 27)
   between the sources degenerates the pair with no DC drop: I(MP2) - I(MP1) = (vsp - vsn)/(RDEG/2 + 1/gm),
   linear to +-0.4 V (8 uA of 20 uA), Gm set mostly by RDEG rather than by the transistors.
 Mirrors (all wide-swing cascode, so reference and output drains sit at the same voltage: UP = DN at
@@ -28,14 +28,20 @@ Mirrors (all wide-swing cascode, so reference and output drains sit at the same 
   Cascodes: NMOS W1 L0.3, PMOS lvt W2 L0.35 (small, fast; only Vds matters).
 Steering: UP drain d1 to out via lvt PMOS MSUPO (gate pulb) or to dump via MSUPD (gate pul); DN drain d2 via
   NMOS MSDNO (gate pul) or MSDND (gate pulb). d1 stays above 0.5 V and d2 below 1.3 V, so one device type per
-  side conducts over the whole window; width 0.42 (minimum) for the least channel charge; the out switches are
-  complementary (pul rises as pulb falls) so their overlap charge cancels. MEPO/MENO/MEPD/MEND: static series
-  devices on en/enb (W1), the same in both paths so d1/d2 see the same drop in both phases; off when en is low.
-Dump: CDMP (cap_mim_m3_1 16 x 16, about 0.5 pF) and a 5-transistor follower (lvt NMOS pair MO1/MO2 W8 L0.5 in
-  weak inversion for gm, lvt PMOS loads MOL1/MOL2 W4 L1, tail MOT 20 uA = the largest dump current) hold
-  dump = out, so d1/d2 do not move when the pulse steers the currents (no charge sharing), also out of lock.
-Currents from vdd: 10 pb + 20 tails + 10 cascode biases + 10 UP chain + 5 UP + 20 follower = 75 uA (0.14 mW);
-  ib 20 uA comes from the bias block.} -1200 -1400 0 0 0.3 0.3 {}
+  side conducts over the whole window. DN switches W0.42 (minimum: least channel charge); UP switches W0.84 so
+  their drop stays near 70 mV and the UP cascode keeps its headroom at out = 1.3 V, vdd = 1.71 V. The out
+  switches are complementary (pul rises as pulb falls) so their overlap charge cancels. MEPO/MENO/MEPD/MEND:
+  static series devices on en/enb (W1), the same in both paths so d1/d2 see the same drop in both phases;
+  off when en is low (out isolated, no charge sharing with floating nodes).
+Dump: CDMP (cap_mim_m3_1 22 x 22, about 1 pF: the dump node moves only 8 mV during a pulse with 8 uA) held at
+  the out voltage by two 5-transistor followers in parallel whose output currents add, so one of them always
+  works over out = 0.5-1.3 V: lvt NMOS pair MO1/MO2 W8 L0.5 (weak inversion for gm) with lvt PMOS loads
+  MOL1/MOL2 W4 L1 and tail MOT 20 uA from its own low-Vdsat bias MPBT/MNBT (5 uA, W4 L1), good from 0.8 V up;
+  lvt PMOS pair MQ1/MQ2 W8 L0.5 with NMOS loads MQL1/MQL2 W2 L1 and tail MQT 20 uA, good up to 1.0 V.
+  20 uA each = more than the largest dump current (Gm x 0.4 V = 8 uA). With dump = out, d1/d2 do not move
+  when the pulse steers the currents (no charge sharing), also out of lock.
+Currents from vdd: 10 pb + 20 tails + 10 cascode biases + 5 tail bias + 10 UP chain + 5 UP + 40 followers
+  = 100 uA (0.18 mW at 1.8 V); ib 20 uA comes from the bias block.} -1200 -1400 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -1200 -1000 0 0 {name=p1 lab=vsp}
 C {devices/ipin.sym} -1200 -960 0 0 {name=p2 lab=vsn}
 C {devices/ipin.sym} -1200 -920 0 0 {name=p3 lab=pul}
@@ -110,7 +116,7 @@ C {devices/lab_pin.sym} -80 -670 0 0 {name=l49 sig_type=std_logic lab=nn}
 C {devices/lab_pin.sym} -80 -730 0 0 {name=l50 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} -120 -700 0 0 {name=l51 sig_type=std_logic lab=vsn}
 C {devices/lab_pin.sym} -80 -700 0 0 {name=l52 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 -700 0 0 {name=RDEG L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 -700 0 0 {name=RDEG L=27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -730 0 0 {name=l53 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 100 -670 0 0 {name=l54 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 80 -700 0 0 {name=l55 sig_type=std_logic lab=vss}

@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""Swap the behavioural blocks of the loop deck for their transistor cells, a step at a time.
+
+Step k of STEPS runs benches/behavioural/loop.sp with the blocks of steps 1..k taken from their
+transistor netlists (build/cells/NAME.spice, from `make cells`) and the rest behavioural, at the
+typical corner (tt, 27 C), from the operating point rather than the behavioural deck's uic start. Each step is its own run folder under build/swap/, one ngspice process
+(one thread) each, JOBS at a time. The last step, the ring itself, is the loop bench
+(benches/loop.py), whose preset comes from the transistor ring's own sweep.
+
+Each step prints the loop's figures over the last 20 reference periods (measure/loop_figures.py) and
+whether it held lock by the specification's bars (50 ppm, 10 ps). The table goes to
+build/swap/results.md; `make swaps` runs this script.
+"""
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+from measure import MeasureError, read_wrdata  # noqa: E402
+from measure.loop_figures import loop_figures  # noqa: E402
+from measure.report_behavioural import NAMES  # noqa: E402
+
+STEPS = [
+    ("the passives", ["lpf", "hpf"]),
+    ("references", ["vref", "vtsw"]),
+    ("bias", ["bias"]),
+    ("reference and output buffers", ["refbuf", "outbuf"]),
+    ("dividers and the gate", ["div2", "divn", "clkgate"]),
+    ("helper loop", ["pfd_dz", "fll_cp"]),
+    ("pumps", ["sscp"]),
+    ("pulser and sampler", ["pulser", "sampler"]),
+    ("isolation and ring buffers", ["isobuf", "ringbuf"]),
+]
+JOBS = int(os.environ.get("SWAP_JOBS", "4"))
+
+
+def deck(k):
+    """The loop deck with the blocks of steps 1..k as transistors."""
+    text = open(os.path.join(ROOT, "benches", "behavioural", "loop.sp")).read()
+    swapped = [name for _, names in STEPS[:k] for name in names]
+    out = []
+    for line in text.split("\n"):
+        word = line.split()
+        if len(word) == 2 and word[0] == ".include" and word[1].endswith(".sp"):
+            name = word[1][:-3]
+            if name in swapped:
+                line = f".include {ROOT}/build/cells/{name}.spice"
+            else:
+                line = f".include {ROOT}/benches/behavioural/{word[1]}"
+        elif len(word) == 2 and word[0] == ".include":
+            line = f".include {ROOT}/benches/behavioural/{word[1]}"
+        elif word[:1] == [".tran"]:
+            # no uic: the transistor bias, references and filter start from their operating point;
+            # 20 ps steps and KLU for the larger circuit, 1.4 us (lock, then the 20 periods measured)
+            line = ".options klu\n.tran 20p 1.4u 0 20p"
+        out.append(line)
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        sys.exit("swap: PDK_ROOT is not set")
+    out.insert(1, f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt")
+    return "\n".join(out), swapped
+
+
+def main():
+    base = os.path.join(ROOT, "build", "swap")
+    running, rows = [], []
+    for k in range(1, len(STEPS) + 1):
+        folder = os.path.join(base, f"step{k}")
+        os.makedirs(folder, exist_ok=True)
+        text, swapped = deck(k)
+        with open(os.path.join(folder, "loop.sp"), "w") as handle:
+            handle.write(text)
+        log = open(os.path.join(folder, "loop.log"), "w")
+        running.append((k, folder, swapped, subprocess.Popen(["ngspice", "-b", "loop.sp"], cwd=folder,
+                                                             stdout=log, stderr=subprocess.STDOUT), log))
+        while len([r for r in running if r[3].poll() is None]) >= JOBS:
+            running[[r[3].poll() is None for r in running].index(True)][3].wait()
+    for k, folder, swapped, process, log in running:
+        code = process.wait()
+        log.close()
+        try:
+            if code:
+                raise MeasureError(f"ngspice exited with {code}")
+            got = loop_figures(read_wrdata(os.path.join(folder, "loop.dat"), NAMES), 1.8, 16, 50e6)
+            held = got["freq_err_ppm"] <= 50 and got["phase_pp_ps"] <= 10
+            rows.append(f"| {k} | {STEPS[k - 1][0]}: {', '.join(STEPS[k - 1][1])} | {got['freq_err_ppm']:.3g} |"
+                        f" {got['phase_pp_ps']:.3g} | {'locked' if held else 'NOT locked'} |")
+        except MeasureError as error:
+            rows.append(f"| {k} | {STEPS[k - 1][0]}: {', '.join(STEPS[k - 1][1])} | - | - | failed: {error} |")
+    table = ["| step | swapped to transistors (cumulative) | freq_err_ppm | phase_pp_ps | result |",
+             "|---|---|---|---|---|"] + rows
+    with open(os.path.join(base, "results.md"), "w") as handle:
+        handle.write("\n".join(table) + "\n")
+    print("\n".join(table))
+
+
+if __name__ == "__main__":
+    main()

@@ -17,6 +17,15 @@ modulation. The self-equalising dump holds only when the loop is locked (vsp - v
 Fix: all signal mirrors are wide-swing cascode mirrors (NMOS cascodes on vbn, about 1.05 V; lvt PMOS
 cascodes on vbp = vdd - 0.86 V), so reference and output drains sit at the same voltage; every PMOS in
 the bias, mirror and steering paths is lvt; UP steers through lvt PMOS switches and DN through NMOS
-switches; a 5-transistor follower (lvt NMOS pair, 20 uA) holds the dump node at out. Net charge per pulse
-at vsp = vsn is now +0.15 / +0.06 / -0.09 fC at out = 0.6 / 0.9 / 1.2 V.
-Cost: 10 uA for the two cascode biases and 20 uA for the follower (0.14 mW in all at 1.8 V).
+switches; two 5-transistor followers in parallel (lvt NMOS pair and lvt PMOS pair, 20 uA each, outputs
+summed) hold the dump node at out over 0.5 to 1.3 V (a single NMOS-input follower starved below
+out = 0.7 V and let the dump node sit 400 mV off at -40 C). Net charge per reference period at vsp = vsn
+is now +0.16 / +0.08 / -0.09 fC at out = 0.6 / 0.9 / 1.2 V (tt, 27 C).
+Cost: 10 uA for the two cascode biases, 5 uA for the follower tail bias and 40 uA for the followers
+(0.18 mW for the whole cell at 1.8 V).
+
+A measurement trap met on the way: with the real loop filter on out, the current seen in the 13 ns after
+a pulse (up to 8 nA) is not pump leakage. The pulse moves out by Q/C2 (up to 25 mV), out relaxes through
+R1 with about 6 ns, and the cell's own 21 fF at out (follower input gates, switch junctions) follows it.
+With out held by a source the current while pul is low is under 2.4 nA (-40 to 125 C); the charge per
+period, integrated over the whole 20 ns, is the figure that counts.
