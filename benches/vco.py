@@ -7,7 +7,7 @@ sampler, holding, and the high-pass) and by ringbuf (into div2 and clkgate), wit
 that cells/core.spice estimates. Band bits, enables and clocks come through kit-transistor drivers
 (benches/lib/drivers.spice).
 
-Three transients, run side by side, step the band code every SEGMENT seconds: at VL every code
+Three transients, one after another, step the band code every SEGMENT seconds: at VL every code
 with dlsb = 0, at VL every code with dlsb = 1, and at VH every code with dlsb = 0. The frequency of a
 segment is measured from the differential zero crossings after SETTLE.
 
@@ -177,16 +177,15 @@ def window_levels(waves):
 
 
 def sweep(folder, vdd, dummy=True):
-    """{(code, dlsb, 'vl' | 'vh'): Hz} and the held levels {'vl': V, 'vh': V}. The runs go in
-    parallel, one ngspice process (one thread) each. dummy=False leaves out the dummy-LSB steps."""
+    """{(code, dlsb, 'vl' | 'vh'): Hz} and the held levels {'vl': V, 'vh': V}. The runs go one after
+    another, one ngspice process (one thread) at a time: signoff already runs a bench's corners and
+    samples side by side. dummy=False leaves out the dummy-LSB steps."""
     plan = {"vl": [(c, 0) for c in CODES], "vh": [(c, 0) for c in CODES]}
     if dummy:
         plan["vl_dlsb"] = [(c, 1) for c in CODES]
-    started = {name: start(f"vco_{name}", deck(name[:2], sequence, vdd, "DATAFILE"), folder)
-               for name, sequence in plan.items()}
     table, levels = {}, {}
     for name, sequence in plan.items():
-        waves = finish(started[name], ("rop", "ron", "vctrl"))
+        waves = simulate(f"vco_{name}", deck(name[:2], sequence, vdd, "DATAFILE"), folder)
         for (code, dlsb), f in zip(sequence, segment_frequencies(waves, len(sequence))):
             table[(code, dlsb, name[:2])] = f
         levels.setdefault(name[:2], window_levels(waves))
