@@ -113,7 +113,7 @@ def deck(end, sequence, vdd, data):
         "* ring_en is high from the start; the operating point holds the first stage apart, so that",
         "* the ring starts at once when the transient releases it",
         ".ic v(xring.r1p)={vdd} v(xring.r1n)=0",
-        ".options method=trap klu",
+        ".options method=trap",
         f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
         ".control",
         "set num_threads=1",

@@ -52,8 +52,9 @@ def deck(k):
             line = f".include {ROOT}/benches/behavioural/{word[1]}"
         elif word[:1] == [".tran"]:
             # no uic: the transistor bias, references and filter start from their operating point;
-            # 20 ps steps and KLU for the larger circuit, 1.4 us (lock, then the 20 periods measured)
-            line = ".options klu\n.tran 20p 1.4u 0 20p"
+            # 20 ps steps for the larger circuit, 1.4 us (lock, then the 20 periods measured); the
+            # default solver, since KLU stopped the step with the transistor buffers at t = 0
+            line = ".tran 20p 1.4u 0 20p"
         out.append(line)
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
