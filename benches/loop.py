@@ -28,9 +28,10 @@ How the run is set up, all from simulations at this corner:
    times of the ring's zero crossings and of the divided clock's edges at that vctrl.
 3. A short run of the reference path (refbuf and pulser as in the core) gives the delay from the
    reference's falling edge to the sampling edge (smp falling).
-4. The reference is then placed so that its rising edges fall within half a ring period of the
-   divided clock's (inside the helper's dead zone) and its first sampling edge lands PHASE_ERROR of
-   a ring period away from a locking zero crossing: a phase error inside the detector's range.
+4. The reference is then placed so that its first rising edge falls near the divided clock's first
+   edge after its release (inside the helper's dead zone) and its first sampling edge lands
+   PHASE_ERROR of a ring period away from a locking zero crossing: a phase error inside the
+   detector's range.
 5. The closed-loop run lasts RUN_PERIODS reference periods; the figures come from the last 20.
 
 Prints: freq_err_ppm, phase_pp_ps, power_mw, spur_dbc (the specification's figures), and the preset
@@ -193,15 +194,18 @@ def preset(folder, vdd):
 
 def place_reference(waves, delay, vdd):
     """Time of the first reference rising edge (10 % point at the source), from the open-loop run:
-    near a divided-clock edge, with the first sampling edge PHASE_ERROR of a period after a locking
+    near the divided clock's first edge, with the first sampling edge PHASE_ERROR of a period after a locking
     crossing."""
     t, rop = waves["rop"]
     _, ron = waves["ron"]
     _, fb = waves["fb"]
+    # The first divided-clock edge after the divider's release: a later one would leave that first
+    # edge without a reference edge near it, and the helper's pump would answer it with a pulse of
+    # a whole reference period (see docs/failures/loop-bench-first-divided-edge.md).
     edges = crossings(t, fb, vdd / 2, "rise")
-    edges = edges[edges > 40e-9]
+    edges = edges[edges > RSTB]
     if edges.size == 0:
-        raise MeasureError("the divided clock has no edge after 40 ns in the open-loop run")
+        raise MeasureError("the divided clock has no edge after its release in the open-loop run")
     lock = crossings(t, rop - ron, 0.0, LOCK_EDGE)
     period = 1 / TARGET
     fb0 = edges[0]
