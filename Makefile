@@ -61,8 +61,10 @@ signoff: cells ## every check of the sign-off, on every configuration in signoff
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 SIMDIR := build/signoff
+# RUN names the run in the plots' titles; give the command, the commit and the date of that run
+RUN ?= make loop (tt), tree $(shell git describe --always --dirty 2>/dev/null), $(shell date -u +%F)
 plots: ## the committed plots, from the data of the last `make loop` at tt (docs/plots/)
-	$(PYTHON) docs/plots/make_plots.py $(SIMDIR)/coreclk.sim.loop/spec/loop/tt
+	$(PYTHON) docs/plots/make_plots.py $(SIMDIR)/coreclk.sim.loop/spec/loop/tt "$(RUN)"
 
 clean: ## remove build/
 	rm -rf build

@@ -169,7 +169,7 @@ def sampling_delay(folder, vdd):
 def preset(folder, vdd):
     """Band, vctrl and the open-loop waveforms at that vctrl, from the vco sweep and open-loop runs."""
     table, levels = vco.sweep(folder, vdd, dummy=False)
-    vco.write_table(os.path.join(folder, "vco_table.csv"), table)
+    vco.write_table(os.path.join(folder, "vco_table.csv"), table, levels)
     got = vco.figures(table, levels, TARGET, dummy=False)
     band = got["band_800"]
     lo, hi = table[(band, 0, "vl")], table[(band, 0, "vh")]

@@ -225,19 +225,21 @@ def figures(table, levels, target=TARGET, dummy=True):
     }
 
 
-def write_table(path, table):
+def write_table(path, table, levels):
+    """The sweep as CSV: a row a band code, dlsb and window end, with the vctrl held there (VL or
+    VH as measured from vref) and the ring frequency."""
     with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
-        out.writerow(["code", "dlsb", "end", "f_mhz"])
+        out.writerow(["code", "dlsb", "end", "vctrl_v", "f_mhz"])
         for (code, dlsb, end), f in sorted(table.items()):
-            out.writerow([code, dlsb, end, f"{f / 1e6:.4f}"])
+            out.writerow([code, dlsb, end, f"{levels[end]:.4f}", f"{f / 1e6:.4f}"])
 
 
 def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
     table, levels = sweep(folder, vdd)
-    write_table(os.path.join(folder, "vco_table.csv"), table)
+    write_table(os.path.join(folder, "vco_table.csv"), table, levels)
     got = figures(table, levels)
     print(f"* vco bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
           f"{os.environ.get('SIGNOFF_TEMP', '?')} C, vdd {vdd} V (schematic)")

@@ -10,6 +10,7 @@ was not measured), the figure's source, and its state in signoff/pending. The ta
 lines between the README's two RESULTS markers; the README says that the table is generated.
 """
 import csv
+import math
 import os
 import re
 import sys
@@ -21,11 +22,17 @@ SOURCE = {"vco": "schematic, vco bench", "loop": "schematic, loop bench", "gate"
 
 
 def worst(row, values):
-    """The value that is furthest on the wrong side of the row's bar (or nearest to it)."""
+    """The value that is furthest on the wrong side of the row's bar (or nearest to it).
+
+    values: (figure, where) pairs. A row with a max is judged by its largest figure, a row with a
+    min by its smallest; a row with both by the figure that lies furthest outside (or least inside)
+    the band, measured from its nearer bound."""
     if not values:
         return None
-    key = (lambda v: v[0]) if "max" in row else (lambda v: -v[0])
-    return max(values, key=key)
+    def badness(value):
+        return max(value[0] - row["max"] if "max" in row else -math.inf,
+                   row["min"] - value[0] if "min" in row else -math.inf)
+    return max(values, key=badness)
 
 
 def main(folder, name):
