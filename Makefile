@@ -47,8 +47,9 @@ behavioural: ## the loop on behavioural blocks at N = 16 (benches/behavioural/lo
 	cd build/behavioural && ngspice -b ../../benches/behavioural/loop.sp > loop.log 2>&1 || (tail -20 loop.log; exit 1)
 	$(PYTHON) -m measure.report_behavioural build/behavioural
 
-swaps: cells ## the loop deck with its behavioural blocks swapped for transistors, a step at a time
+swaps: cells ## the loop deck with its behavioural blocks swapped for transistors, a step at a time (record: docs/swaps.md)
 	$(PYTHON) benches/behavioural/swap.py
+	cp build/swap/results.md docs/swaps.md
 
 vco: cells ## the vco bench at one corner (CORNER=tt)
 	signoff sim $(CONFIG) vco --corner $(CORNER)

@@ -31,8 +31,10 @@ import sys
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError, read_wrdata, crossings, mean_frequency  # noqa: E402
 
-SEGMENT = 10e-9        # time a band code is held
-SETTLE = 4e-9          # of which the first part is left to settle (three cycles at 500 MHz remain)
+SEGMENT = 13e-9        # time a band code is held
+SETTLE = 4e-9          # of which the first part is left to settle; the 9 ns left hold three whole
+                       # cycles down to 333 MHz (band 0 at VL runs near 410 MHz at ss, -40 C; a
+                       # 6 ns window held only two edges there, see docs/failures/vco-bench-short-segment.md)
 START = 2e-9           # the first segment starts here, after the ring has started
 STEP = 16e-12          # largest time step: 78 points a cycle at 800 MHz, 35 at 1.8 GHz
 CODES = range(32)

@@ -45,7 +45,7 @@ class Inputs(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             os.makedirs(os.path.join(folder, "spec"))
             with open(os.path.join(folder, "spec", "values.csv"), "w") as handle:
-                handle.write("row,value,where\nrange_low,abc,tt\n")
+                handle.write("row,where,value,unit,netlist\nrange_low,tt,abc,MHz,schematic\n")
             with self.assertRaises(ValueError):
                 results.main(folder, "no run")
 

@@ -31,7 +31,13 @@ bias -> ib1 (sscp1), ib2 (sscp2), ib3 (fll_cp); bias_en drops them in standby
 
 Interfaces and first-cut targets of each block: `docs/architecture.md`. The loop's numbers and where
 they come from: the heads of `benches/behavioural/loop.sp` and `benches/loop.py`, and
-`model/loop_design.py`. Design failures met on the way, with cause and fix: `docs/failures/`.
+`model/loop_design.py`. The record of swapping the behavioural blocks for transistors one group at a
+time: `docs/swaps.md` (written by `make swaps`). Design failures met on the way, with cause and fix:
+`docs/failures/`.
+
+Plots (each names the run that made it in its title; `make plots` writes them from a loop run):
+the tuning curves of the 32 bands at tt, `docs/plots/vco_tt.png`, and the lock transient at tt
+(vctrl, and each sampling edge's distance to the ring's zero crossing), `docs/plots/lock_tt.png`.
 
 ## Results
 
