@@ -22,24 +22,28 @@ endif
 LEAVES  := $(filter-out gen,$(patsubst cells/%/,%,$(wildcard cells/*/)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(LEAVES))
 
-.PHONY: help all cells test loop vco behavioural swaps signoff plots clean
+.PHONY: help all deps cells test loop vco behavioural swaps signoff plots clean
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
 
 all: cells test ## netlist every leaf and run the tests
 
-cells: $(NETLISTS) ## netlist every xschem leaf to build/cells/NAME.spice
+# The Python packages the project imports: NumPy (measurements), matplotlib (plots only).
+deps: ## install NumPy if this Python lacks it
+	@$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
+
+cells: deps $(NETLISTS) ## netlist every xschem leaf to build/cells/NAME.spice
 
 # xschem wants a HOME with a .xschem folder; this build gives it one of its own.
 .SECONDEXPANSION:
-build/cells/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
+build/cells/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym | deps
 	@mkdir -p build/cells build/xhome/.xschem
 	HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
 	$(PYTHON) -m measure.netcheck $@ $*
 
-test: ## the project's own tests (measurements and netlist checks)
+test: deps ## the project's own tests (measurements and netlist checks)
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 behavioural: ## the loop on behavioural blocks at N = 16 (benches/behavioural/loop.sp)
@@ -64,7 +68,8 @@ signoff: cells ## every check of the sign-off, on every configuration in signoff
 SIMDIR := build/signoff
 # RUN names the run in the plots' titles; give the command, the commit and the date of that run
 RUN ?= make loop (tt), tree $(shell git describe --always --dirty 2>/dev/null), $(shell date -u +%F)
-plots: ## the committed plots, from the data of the last `make loop` at tt (docs/plots/)
+plots: deps ## the committed plots, from the data of the last `make loop` at tt (docs/plots/)
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) docs/plots/make_plots.py $(SIMDIR)/coreclk.sim.loop/spec/loop/tt "$(RUN)"
 
 clean: ## remove build/

@@ -59,7 +59,8 @@ RESULTS_TABLE
 
 ## Set-up and the two commands
 
-On a fresh machine with the tools above on PATH and `PDK_ROOT` set:
+On a fresh machine with the tools above on PATH and `PDK_ROOT` set, each of the two commands does
+its own set-up (it installs NumPy with pip if Python lacks it, and netlists the leaves it needs):
 
     make loop      # the main job: netlists the leaves and runs the whole transistor loop, locked at
                    # N = 16 at the typical corner, printing freq_err_ppm, phase_pp_ps, power_mw, spur_dbc
