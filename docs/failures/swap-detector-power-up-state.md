@@ -13,5 +13,8 @@ The behavioural detector starts in reset.
 Fix: in the swap decks with the transistor detector, fll_en rises with div_rstb, as the start-up
 sequencer will drive it: fll_en low holds both flip-flops in reset through the operating point. The
 loop bench holds fll_en high from the start (no logic acts there yet); its operating point leaves
-the detector in reset (fll_up and fll_dn stay low until the first edges in its runs at all three
-corners), but nothing in the cell forces that.
+the detector in reset at tt, ss_hot and ff_cold (fll_up and fll_dn stay low until the first edges),
+but nothing in the cell forces that: in the three mismatch samples at tt of the whole sign-off run it
+left fll_dn set until the first reference edge (27 ns), and the loop did not lock there (see the
+ref_spur_mismatch row in signoff/pending). The fix in the product is the sequencer's: fll_en low until
+the divider runs.
