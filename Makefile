@@ -33,7 +33,7 @@ all: cells test ## netlist every leaf and run the tests
 deps: ## install NumPy if this Python lacks it
 	@$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
 
-cells: deps $(NETLISTS) ## netlist every xschem leaf to build/cells/NAME.spice
+cells: $(NETLISTS) ## netlist every xschem leaf to build/cells/NAME.spice
 
 # xschem wants a HOME with a .xschem folder; this build gives it one of its own.
 .SECONDEXPANSION:
@@ -66,9 +66,11 @@ signoff: cells ## every check of the sign-off, on every configuration in signoff
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 SIMDIR := build/signoff
-# RUN names the run in the plots' titles; give the command, the commit and the date of that run
-RUN ?= make loop (tt), tree $(shell git describe --always --dirty 2>/dev/null), $(shell date -u +%F)
-plots: deps ## the committed plots, from the data of the last `make loop` at tt (docs/plots/)
+# RUN names the run in the plots' titles: the command, the commit and the date of that run. It has
+# no default: the data folder records neither its commit nor its date. For example
+#   make plots RUN="signoff sim signoff/coreclk.toml loop --corner tt, commit abc1234, 2026-12-19"
+plots: deps ## the committed plots, from the data of the last `make loop` at tt (docs/plots/); needs RUN=...
+	@[ -n "$(RUN)" ] || { echo "plots: say which run made the data: make plots RUN=\"command, commit, date\""; exit 1; }
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) docs/plots/make_plots.py $(SIMDIR)/coreclk.sim.loop/spec/loop/tt "$(RUN)"
 

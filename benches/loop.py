@@ -44,7 +44,7 @@ import sys
 sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from measure import MeasureError, crossings, mean_frequency  # noqa: E402
-from measure.loop_figures import loop_figures  # noqa: E402
+from measure.loop_figures import WAVES, loop_figures  # noqa: E402
 import vco  # noqa: E402
 
 F_REF = 50e6
@@ -230,9 +230,8 @@ def main():
     ref = f"PULSE(0 {{vdd}} {t_ref:.6g} 100p 100p 9.9n 20n)"
     probes = ["v(xcore.smp)", "v(xcore.rop)", "v(xcore.ron)", "v(xcore.vctrl)", "v(clk_out)", "i(vdd)",
               "v(ref)", "v(fb)", "v(fll_up)", "v(fll_dn)"]
-    names = ["smp", "rop", "ron", "vctrl", "clk_out", "i(vdd)", "ref", "fb", "fll_up", "fll_dn"]
     text = core_deck("closed loop at N = 16", band, vctrl, ref, stop, True, "DATAFILE", probes)
-    closed = vco.simulate("closed", text, folder, names)
+    closed = vco.simulate("closed", text, folder, WAVES)
     got = loop_figures(closed, vdd, N_DIV, F_REF)
     print(f"* loop bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
           f" vdd {vdd} V, seed {os.environ.get('SIGNOFF_SEED') or 'none'} (schematic)")

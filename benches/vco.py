@@ -127,24 +127,16 @@ def deck(end, sequence, vdd, data):
     return "\n".join(lines) + "\n"
 
 
-def start(name, text, folder):
-    """Start one deck in folder (DATAFILE in it names its wrdata file); returns what finish needs."""
+def simulate(name, text, folder, names=("rop", "ron", "vctrl")):
+    """Run one deck in folder (DATAFILE in it names its wrdata file); returns the waveforms that
+    wrdata wrote, by names. Fails on any ngspice error."""
     path = os.path.join(folder, f"{name}.sp")
     data = os.path.join(folder, f"{name}.dat")
     with open(path, "w") as handle:
         handle.write(text.replace("DATAFILE", data))
     log = os.path.join(folder, f"{name}.log")
-    out = open(log, "w")
-    process = subprocess.Popen(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-    return process, out, path, data, log
-
-
-def finish(started, names):
-    """Wait for a started deck; returns the waveforms that its wrdata wrote, by names. Fails on any
-    ngspice error."""
-    process, out, path, data, log = started
-    code = process.wait()
-    out.close()
+    with open(log, "w") as out:
+        code = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT, cwd=folder).returncode
     with open(log) as handle:
         text = handle.read()
     bad = [line for line in text.splitlines()
@@ -152,11 +144,6 @@ def finish(started, names):
     if code != 0 or bad:
         raise MeasureError(f"ngspice failed on {path}: {bad[:2] or code}; see {log}")
     return read_wrdata(data, list(names))
-
-
-def simulate(name, text, folder, names=("rop", "ron", "vctrl")):
-    """Run one deck in folder and return its waveforms (see start and finish)."""
-    return finish(start(name, text, folder), names)
 
 
 def segment_frequencies(waves, count):

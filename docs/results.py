@@ -21,18 +21,21 @@ SOURCE = {"vco": "vco bench", "loop": "loop bench", "gate": "gate bench", "bias"
           "model": "model bench", "logic": "logic bench", "flow": "flow"}
 
 
+def badness(row, figure):
+    """How far figure lies outside the row's bar: positive outside, zero or less inside. A row with
+    both a min and a max is measured from its nearer bound."""
+    return max(figure - row["max"] if "max" in row else -math.inf,
+               row["min"] - figure if "min" in row else -math.inf)
+
+
 def worst(row, values):
     """The value that is furthest on the wrong side of the row's bar (or nearest to it).
 
-    values: (figure, where) pairs. A row with a max is judged by its largest figure, a row with a
-    min by its smallest; a row with both by the figure that lies furthest outside (or least inside)
-    the band, measured from its nearer bound."""
+    values: tuples whose first item is the figure (the rest, where and netlist, ride along). A row
+    with a max is judged by its largest figure, a row with a min by its smallest."""
     if not values:
         return None
-    def badness(value):
-        return max(value[0] - row["max"] if "max" in row else -math.inf,
-                   row["min"] - value[0] if "min" in row else -math.inf)
-    return max(values, key=badness)
+    return max(values, key=lambda value: badness(row, value[0]))
 
 
 def main(folder, name):
@@ -54,7 +57,7 @@ def main(folder, name):
         got = worst(row, values.get(row["name"], []))
         figure = f"{got[0]:.4g} {row.get('unit', '')}" if got else "not measured"
         where = got[1] if got else ""
-        met = got is not None and ("max" not in row or got[0] <= row["max"]) and ("min" not in row or got[0] >= row["min"])
+        met = got is not None and badness(row, got[0]) <= 0
         if row.get("stretch"):
             state = "stretch, gates nothing: " + ("not measured" if got is None else "met" if met else "unmet")
         elif f"coreclk:spec:{row['name']}" in pending:

@@ -13,6 +13,10 @@ import numpy as np
 from .signals import (MeasureError, crossings, mean_frequency, freq_error_ppm, phase_spread,
                       average_power, spur_dbc)
 
+# The waveforms that a closed-loop run writes, in its wrdata order: the loop bench, the behavioural
+# loop deck and the swap decks all write these, and the figures and plots read them.
+WAVES = ["smp", "rop", "ron", "vctrl", "clk_out", "i(vdd)", "ref", "fb", "fll_up", "fll_dn"]
+
 
 def loop_figures(waves, vdd, n_div, f_ref, periods=20, supply="i(vdd)"):
     """waves: {name: (t, y)} with 'smp', 'rop', 'ron', 'clk_out' and the supply current (into the

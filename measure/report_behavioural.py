@@ -2,13 +2,11 @@
 import sys
 
 from .signals import read_wrdata, MeasureError
-from .loop_figures import loop_figures
-
-NAMES = ["smp", "rop", "ron", "vctrl", "clk_out", "i(vdd)", "ref", "fb", "fll_up", "fll_dn"]
+from .loop_figures import WAVES, loop_figures
 
 
 def main(folder):
-    waves = read_wrdata(f"{folder}/loop.dat", NAMES)
+    waves = read_wrdata(f"{folder}/loop.dat", WAVES)
     figures = loop_figures(waves, 1.8, 16, 50e6)
     for name in ("freq_err_ppm", "phase_pp_ps", "power_mw", "spur_dbc", "ring_mhz", "phase_offset_ps"):
         print(f"{name} = {figures[name]:.6g}")

@@ -19,6 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.getcwd())
 from measure import read_wrdata, crossings, phase_spread  # noqa: E402
+from measure.loop_figures import WAVES  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 
@@ -40,8 +41,7 @@ def vco_plot(folder, run):
 
 
 def lock_plot(folder, run):
-    names = ["smp", "rop", "ron", "vctrl", "clk_out", "i(vdd)", "ref", "fb", "fll_up", "fll_dn"]
-    w = read_wrdata(os.path.join(folder, "closed.dat"), names)
+    w = read_wrdata(os.path.join(folder, "closed.dat"), WAVES)
     t, smp = w["smp"]
     _, rop = w["rop"]
     _, ron = w["ron"]
