@@ -19,7 +19,7 @@ ifeq ($(shell command -v ngspice),)
 $(error ngspice is not on PATH)
 endif
 
-LEAVES  := $(filter-out gen,$(patsubst cells/%/,%,$(wildcard cells/*/)))
+LEAVES  := $(patsubst cells/%/,%,$(wildcard cells/*/))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(LEAVES))
 
 .PHONY: help all deps cells test loop vco behavioural swaps signoff plots clean

@@ -108,7 +108,7 @@ configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL
 ## Layout of the repository
 
 ```
-cells/NAME/NAME.sch, .sym   xschem leaves (cells/gen/ holds the generators that wrote some of them)
+cells/NAME/NAME.sch, .sym   xschem leaves, hand-kept: each is edited in its .sch, its comment kept true
 cells/ring.spice, core.spice  the SPICE levels above the leaves, with the estimated wire loads
 benches/vco.py, loop.py     command benches run by signoff; benches/lib/ the bench's drivers
 benches/behavioural/        behavioural views of every block and the behavioural loop deck
