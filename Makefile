@@ -76,3 +76,6 @@ plots: deps ## the committed plots, from the data of the last `make loop` at tt 
 
 clean: ## remove build/
 	rm -rf build
+
+# Targets of the logic, the model, the budget and the longer sweeps live in mk/*.mk, one file a part.
+-include mk/*.mk
