@@ -7,24 +7,35 @@ E {}
 T {fll_cp: the small charge pump of the frequency-locked auxiliary loop.
 Reference: A Low Power Dual-Path Sub-Sampling PLL Covering 2GHz-4GHz (Wang and Liang), sections 3.3
 (Frequency-Locked Loop) and 4.5 (CP in FLL): a plain switched UP/DN pump behind the dead-zone PFD;
-its gain only has to pull the ring into the sub-sampling loop's capture range.
+its gain only has to pull the ring into the sub-sampling loop's capture range, but it also sets how
+fast the helper's phase loop settles outside its dead zone (see Helper current below).
 
 Topology. ib: 20 uA from the bias block's PMOS mirror into the diode MNDIO (two units W 3.00 / L 2.00 um).
-MNSNK (one unit) sinks I_dn = 10 uA (ratio 1:2). MNPB (one unit) feeds 10 uA to the PMOS diode MPDIO,
-and MPSRC (same size, W 8.00 / L 2.00 um) sources I_up = 10 uA. Switches MPSW (W 0.84 / L 0.3) and
-MNSW (W 0.42 / L 0.3) sit between the mirrors and out; near the top (bottom) of the out range the
+MNSNK (four units) sinks I_dn = 40 uA (ratio 4:2). MNPB (one unit) feeds 10 uA to the PMOS diode MPDIO,
+and MPSRC (four units of MPDIO's size, W 8.00 / L 2.00 um) sources I_up = 40 uA. Each mirror's output
+units run at the current density of its diode, so the overdrive and headroom are those of 10 uA. Switches MPSW (W 1.68 / L 0.3) and
+MNSW (W 0.84 / L 0.3) sit between the mirrors and out; near the top (bottom) of the out range the
 NMOS (PMOS) switch works as a cascode and holds its mirror's drain away from out, which keeps
-I_up and I_dn within 10 percent over out = 0.5 to 1.3 V.
+I_up and I_dn within 10 percent over out = 0.5 to 1.3 V (tt; at ss, 1.71 V, 125 C I_up falls to
+31 uA at out = 1.3 V, above that supply's VH).
+Helper current. 40 uA, four times the first cut's 10 uA. Outside the dead zone the helper is a
+charge-pump phase loop on the divided clock: wn = sqrt(I / Tref x Kvco / f / (C1 + C2)) and
+zeta = wn R1 C1 / 2. With 10 uA (tt, 186.9 MHz/V at 800 MHz) zeta was 0.21 and its 2 % settling about
+4 us, most of the cold start's 5 us; 40 uA doubles both wn and zeta (0.42), about 1 us. It also
+shrinks the band just outside the dead zone where the helper's charge I x (|dt| - DZ) is smaller
+than the sub-sampling pumps' 10 to 12 fC a period and a false lock can hold: from about 1 ns to 0.3 ns.
 Current steering: while up is low, MPDM (gate upgb) steers I_up to vss; while dn is low, MNDM
 (gate dnbi) steers I_dn from vdd. The mirrors never stop, so their gates are not kicked, and their
 drain nodes rest near 1 V (a threshold from the dump rail) instead of at the rails: the charge
 shared into out at each switch-on is only the drain-node capacitance times the small step.
-The pump then draws 30 uA from vdd while enabled (PMOS diode branch, I_up, I_dn), whether it pumps
-or not, besides the 20 uA of ib. Bench: net charge offset per pulse within +-1.6 fC at out 0.6 to 1.2 V.
+The pump then draws 90 uA from vdd while enabled (PMOS diode branch, I_up, I_dn), whether it pumps
+or not, besides the 20 uA of ib. Unit check at tt (5 ns pulses into out held at 0.5, 0.9, 1.3 V; ib 20 uA): I_up 38.4, 38.3, 36.3 uA,
+I_dn 38.6, 39.6, 39.7 uA; ss, 1.71 V, 125 C: I_up 38.2, 37.8, 30.7 uA, I_dn 37.8, 39.3, 39.4 uA;
+ff, 1.89 V, -40 C: I_up 38.6, 38.6, 38.1 uA, I_dn 38.7, 39.8, 39.9 uA.
 Sizes. Mirrors: L = 2.00 um for output resistance (current matching over the out range) and for
 mirror matching; W set for an overdrive near 0.25 V (bench, 27 C) so the mirrors stay saturated with
 0.5 V of headroom. Switches: short and narrow, so the channel charge dumped into out at each edge is
-a small fraction of the 10 fC of a 1 ns pulse; L 0.3 um instead of 0.15 um cuts the off-state
+a small fraction of the 40 fC of a 1 ns pulse; L 0.3 um instead of 0.15 um cuts the off-state
 leakage at 125 C.
 Logic. upg = NAND2(up, en) drives the PMOS switch, dng = NAND2(dn, en) inverted drives the NMOS
 switch: en low opens both switches. en low also pulls the NMOS mirror gate (ib) to vss (MNEN) and
@@ -58,7 +69,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MNSNK
 L=2
 W=3
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -112,7 +123,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MPSRC
 L=2
 W=8
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -128,7 +139,7 @@ C {devices/lab_pin.sym} 1060 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPSW
 L=0.3
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -146,7 +157,7 @@ C {devices/lab_pin.sym} 1320 -30 0 1 {name=l23 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=MNSW
 L=0.3
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -164,7 +175,7 @@ C {devices/lab_pin.sym} 1580 30 0 1 {name=l27 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 1580 0 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 0 0 0 {name=MPDM
 L=0.3
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -182,7 +193,7 @@ C {devices/lab_pin.sym} 1840 -30 0 1 {name=l31 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1840 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 0 0 0 {name=MNDM
 L=0.3
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -45,7 +45,7 @@ bias -> ib1 (sscp1), ib2 (sscp2), ib3 (fll_cp)
 | pump transconductance | Gm = 20 µS from (vsp - vsn) to the output current while `pul` is high, ib = 20 µA | `sscp`, `bias` |
 | high-pass | CH = 100 fF, RH = 400 kΩ, pole near 4 MHz, common mode from VL | `hpf` |
 | loop filter | R1 = 18 kΩ in series with C1 = 5 pF, C2 = 0.33 pF across | `lpf`, first cut; re-derived from the measured gains |
-| helper loop | dead zone about 1.5 ns, pump about 10 µA while UP or DN is high | `pfd_dz`, `fll_cp` |
+| helper loop | dead zone about 1.5 ns, pump about 40 µA while UP or DN is high (damping of the helper's phase loop, see `fll_cp`'s sheet) | `pfd_dz`, `fll_cp` |
 | dividers | div2 (TSPC) up to 1.8 GHz input; divn 5, 6, 7, 8 for ndiv1..0 = 00, 01, 10, 11 | `div2`, `divn` |
 | output | `clk_out` into 0.2 pF, rail to rail at 800 MHz | `clkgate`, `outbuf` |
 
