@@ -1,0 +1,113 @@
+`timescale 1ns/1ps
+// fll_ctl: the frequency-locked helper's enable and its hand-over to the sub-sampling loop, after
+// "A Low Power Dual-Path Sub-Sampling PLL Covering 2GHz-4GHz" (Wang and Liang, Lund University),
+// sections 3.3, 4.4 and 5.6: the helper (pfd_dz, fll_cp) pulls the ring until the phase error
+// lies inside its dead zone, where it falls silent; the sub-sampling loop then takes over.
+//
+// fll_en. pfd_dz has no power-up state (its operating point can leave up or dn set), so fll_en
+// stays low until the divider has run: the sequencer raises fll_req only after fb has given
+// edges. The request is synchronised into the fb domain (two fb flops) and the enable rises on an
+// fb edge: the detector leaves reset just after an fb edge, so its first comparison is the next
+// ref edge against the next fb edge (one whole period of each, none cut). fll_en falls at once
+// when the request falls (standby, restart) and on the fb edge that raises lor (the helper must
+// not pump on fb alone while the reference is missing).
+//
+// Events. Each fll_up or fll_dn pulse becomes a one-period event (pulse_catch), two to three
+// periods late. For BLANK periods after fll_req rises nothing counts (the arming takes two or
+// three fb periods, the events three more).
+//
+// Hand-over: ss_req once the helper has been silent (no up and no dn event) for SILENT_N periods.
+//
+// False lock (a sub-sampling lock point just outside the dead zone, where the helper and the two
+// sub-sampling pumps hold against each other every period): while ss_en is high, FIGHT_N
+// consecutive periods that each carry a helper event in the same direction raise fight (if fewer
+// than RETRY_MAX remedies were tried since the last restart or lock). The remedy, in the
+// sequencer: ss_en drops, the helper alone pulls the phase into its dead zone, and after SILENT_N
+// silent periods the hand-over is made again. After RETRY_MAX remedies the loop is left as it is
+// (ss_en high, lock low while the helper pulses).
+module fll_ctl #(
+  parameter int BLANK     = 6,
+  parameter int SILENT_N  = 8,
+  parameter int FIGHT_N   = 16,
+  parameter int RETRY_MAX = 3
+) (
+  input  logic ref_clk,
+  input  logic rst_n,
+  input  logic fb,
+  input  logic fll_up,
+  input  logic fll_dn,
+  input  logic fll_req,     // sequencer: helper wanted (helper, sub-sampling and locked states)
+  input  logic ss_on,       // sequencer: ss_en is high
+  input  logic lor_fb,      // loss of reference, fb domain
+  input  logic retry_clr,   // restart or lock: the remedy count starts again
+  input  logic fight_ack,   // the sequencer acted on fight
+  output logic fll_en,
+  output logic up_ev,
+  output logic dn_ev,
+  output logic quiet,       // this period counts, and carries no helper event
+  output logic ss_req,      // hand-over
+  output logic fight
+);
+  // ---- fb domain: arm the detector on an fb edge ----
+  // After a loss of reference the detector stays off until the sequencer has dropped and raised
+  // fll_req again (lor_seen), whatever the order in which the two domains see the reference return.
+  logic req_fb, arm, lor_seen;
+  sync2 u_req (.clk(fb), .rst_n(rst_n), .d(fll_req), .q(req_fb));
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) begin
+      arm      <= 1'b0;
+      lor_seen <= 1'b0;
+    end else begin
+      arm      <= req_fb & ~lor_fb & ~lor_seen;
+      lor_seen <= (lor_seen | lor_fb) & req_fb;
+    end
+  assign fll_en = fll_req & arm & ~lor_fb;
+
+  // ---- ref domain ----
+  pulse_catch u_up (.pulse(fll_up), .ref_clk(ref_clk), .rst_n(rst_n), .ev(up_ev));
+  pulse_catch u_dn (.pulse(fll_dn), .ref_clk(ref_clk), .rst_n(rst_n), .ev(dn_ev));
+
+  logic [3:0] blank_cnt;
+  logic       counting;
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) blank_cnt <= '0;
+    else if (!fll_req) blank_cnt <= '0;
+    else if (blank_cnt != 4'(BLANK)) blank_cnt <= blank_cnt + 1'b1;
+  assign counting = fll_req && (blank_cnt == 4'(BLANK));
+  assign quiet    = counting && !up_ev && !dn_ev;
+
+  logic [4:0] silent_cnt;
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) silent_cnt <= '0;
+    else if (!counting || up_ev || dn_ev || ss_on) silent_cnt <= '0;
+    else if (silent_cnt != 5'(SILENT_N)) silent_cnt <= silent_cnt + 1'b1;
+  assign ss_req = counting && !ss_on && (silent_cnt == 5'(SILENT_N));
+
+  // ---- false-lock detection while ss_en is high ----
+  logic       dir_up;
+  logic [4:0] run;
+  logic [1:0] retries;
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      dir_up <= 1'b0;
+      run    <= '0;
+    end else if (!ss_on || !counting || fight_ack) begin
+      run <= '0;
+    end else if (up_ev && !dn_ev) begin
+      if (dir_up && run != 5'(FIGHT_N)) run <= run + 1'b1;
+      else if (!dir_up) run <= 5'd1;
+      dir_up <= 1'b1;
+    end else if (dn_ev && !up_ev) begin
+      if (!dir_up && run != 5'(FIGHT_N)) run <= run + 1'b1;
+      else if (dir_up) run <= 5'd1;
+      dir_up <= 1'b0;
+    end else
+      run <= '0;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) retries <= '0;
+    else if (retry_clr) retries <= '0;
+    else if (fight_ack && retries != 2'(RETRY_MAX)) retries <= retries + 1'b1;
+
+  assign fight = ss_on && (run == 5'(FIGHT_N)) && (retries != 2'(RETRY_MAX));
+endmodule

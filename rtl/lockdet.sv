@@ -1,0 +1,94 @@
+`timescale 1ns/1ps
+// lockdet: the lock flag, and loss of reference counted on the divided clock.
+//
+// Lock (ref domain): while ss_en is high, lock_ok rises once the helper has stayed silent (phase
+// error inside its dead zone) for LOCKCFG consecutive reference periods (register LOCKCFG, reset
+// value LOCK_DEFAULT = 16 periods, 0.32 us); any helper pulse clears the count.
+//
+// Loss of reference (fb domain, since ref-clocked logic stops with the reference): the ref domain
+// keeps a 2-bit Gray count of ref edges; one fb flop samples it at every fb edge and a second keeps
+// the previous sample. An fb period "misses" when the two samples are equal. lor rises on the fb
+// edge that counts MISS_N = 2 misses in a row. It stays high until the ref domain, clocked again
+// by the returned reference, disarms the detector (lor_arm low for two fb periods): that works at
+// whatever frequency fb runs then, and the ref domain cannot miss a short lor.
+//   Latency: the last ref edge r_(M-1) before the missing r_M reaches the first sample at the
+//   first fb edge after it, fb_j <= r_M (+ the dead zone, at most about 2.1 ns, in lock); the
+//   misses are counted on fb_(j+2) and fb_(j+3): lor rises at most 3 reference periods plus the
+//   dead zone and a clock-to-output after r_M, inside the specification's four.
+//   No false alarm: two misses in a row need an interval of 2 fb periods (less the flops'
+//   apertures) with no ref edge in it, impossible while fb runs below twice the reference
+//   frequency; the detector is armed (lor_arm) only once the band search has ended, when fb lies
+//   within about a band's span of its target. During the band search the divider runs at up to
+//   about four times its target (code 31 at ff against N = 10), and lor_wide sets the count to
+//   MISS_WIDE = 8 misses (no false alarm below eight times the reference frequency).
+//   The Gray sample: one bit changes per ref edge, so a sample reads the old or the new count. It
+//   is compared a whole fb period (about 20 ns) after it is taken; like fbcnt's, one stage is
+//   enough at these rates, and it keeps the latency inside four periods.
+// lock = lock_q & ~lor (in pll_ctrl): lock falls on the fb edge that raises lor, even though the
+// ref domain, with no clock, holds its registers. The band code, a ref-domain register that
+// changes only during a search, is frozen with it; the sequencer, on the reference's return,
+// sees lor (two ref flops) and relocks without a band search.
+module lockdet #(
+  parameter int MISS_N    = 2,
+  parameter int MISS_WIDE = 8
+) (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  input  logic       fb,
+  input  logic       ss_on,      // ss_en high
+  input  logic       quiet,      // this period carries no helper event (fll_ctl)
+  input  logic       ev,         // a helper event this period
+  input  logic [5:0] lockcnt,    // LOCKCFG
+  input  logic       lor_arm,    // ref domain: watch the reference
+  input  logic       lor_wide,   // ref domain: band search running, count MISS_WIDE misses
+  output logic       lock_ok,    // ref domain
+  output logic       lor_fb,     // fb domain
+  output logic       lor_ref     // lor_fb synchronised to ref
+);
+  // ---- lock ----
+  logic [5:0] silent;
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) silent <= '0;
+    else if (!ss_on || ev) silent <= '0;
+    else if (quiet && silent != 6'h3f) silent <= silent + 1'b1;
+  assign lock_ok = ss_on && (silent >= lockcnt);
+
+  // ---- ref edges, Gray count ----
+  logic [1:0] rg;
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) rg <= 2'b00;
+    else        rg <= {rg[0], ~rg[1]};   // 00 01 11 10 00 ...
+
+  // ---- fb domain ----
+  logic arm_fb, wide_fb;
+  sync2 u_arm  (.clk(fb), .rst_n(rst_n), .d(lor_arm),  .q(arm_fb));
+  sync2 u_wide (.clk(fb), .rst_n(rst_n), .d(lor_wide), .q(wide_fb));
+
+  logic [1:0] smp, prev;
+  logic [3:0] miss;
+  logic       chg;
+  assign chg = (smp != prev);
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) begin
+      smp    <= 2'b00;
+      prev   <= 2'b00;
+      miss   <= '0;
+      lor_fb <= 1'b0;
+    end else begin
+      smp  <= rg;
+      prev <= smp;
+      if (!arm_fb) begin
+        miss   <= '0;
+        lor_fb <= 1'b0;
+      end else if (!lor_fb) begin
+        if (chg) miss <= '0;
+        else if (miss + 1'b1 >= (wide_fb ? 4'(MISS_WIDE) : 4'(MISS_N))) begin
+          lor_fb <= 1'b1;
+          miss   <= '0;
+        end else
+          miss <= miss + 1'b1;
+      end
+    end
+
+  sync2 u_lor (.clk(ref_clk), .rst_n(rst_n), .d(lor_fb), .q(lor_ref));
+endmodule

@@ -1,0 +1,159 @@
+`timescale 1ns/1ps
+// pll_ctrl: the logic of coreclk, top level. Scalar ports, named as on the specification's blocks
+// page. Clocked by the reference (ref, from refbuf); what must act when the reference is gone
+// (loss-of-reference detection, and the helper's enable that it drops) runs on the divided clock
+// fb. pgood (asynchronous, active low) resets every register.
+//
+// Parts (one module a file): seq (start-up sequencer and the loop's state), afc (band search),
+// fbcnt (fb edges since the divider's release, for the search and the sequencer), fll_ctl (the
+// helper's enable, hand-over, false-lock remedy), pulse_catch (helper pulses to events), lockdet
+// (lock flag, loss of reference), stby (standby), regs (register block), sync2 and rstsync.
+// Every wait is a parameter in reference periods; each module's head gives its default and the
+// block-bench figure it comes from. docs/logic.md describes registers, sequences and timing.
+//
+// pw1..pw0 (the pulser's pulse-width code, CTRL[3:2]) is a register field with no port: no analog
+// block takes it in this version.
+module pll_ctrl #(
+  parameter int  K_MAX      = 48,
+  parameter int  T_BIAS     = 36,
+  parameter int  T_VREF     = 60,
+  parameter int  T_RING     = 8,
+  parameter int  SILENT_N   = 8,
+  parameter int  FIGHT_N    = 16,
+  parameter int  RETRY_MAX  = 3,
+  parameter bit  STBY_BIAS_OFF = 1'b0,
+  parameter logic [5:0] LOCK_DEFAULT = 6'd16
+) (
+  input  logic \ref ,     // the reference; 'ref' is a SystemVerilog keyword, so it is escaped
+  input  logic fb,
+  input  logic fll_up,
+  input  logic fll_dn,
+  input  logic pgood,
+  input  logic stby_req,
+  input  logic reg_cs,
+  input  logic reg_we,
+  input  logic reg_addr1,
+  input  logic reg_addr0,
+  input  logic reg_wdata7,
+  input  logic reg_wdata6,
+  input  logic reg_wdata5,
+  input  logic reg_wdata4,
+  input  logic reg_wdata3,
+  input  logic reg_wdata2,
+  input  logic reg_wdata1,
+  input  logic reg_wdata0,
+  output logic band4,
+  output logic band3,
+  output logic band2,
+  output logic band1,
+  output logic band0,
+  output logic dlsb,
+  output logic ndiv1,
+  output logic ndiv0,
+  output logic vt_lo,
+  output logic vt_hi,
+  output logic fll_en,
+  output logic ss_en,
+  output logic ring_en,
+  output logic bias_en,
+  output logic div_rstb,
+  output logic gate_en,
+  output logic reg_rdata7,
+  output logic reg_rdata6,
+  output logic reg_rdata5,
+  output logic reg_rdata4,
+  output logic reg_rdata3,
+  output logic reg_rdata2,
+  output logic reg_rdata1,
+  output logic reg_rdata0,
+  output logic lock,
+  output logic lor,
+  output logic afc_err
+);
+  localparam int CW = 7;
+
+  logic ref_clk;
+  assign ref_clk = \ref ;
+
+  logic rst_n;
+  rstsync u_rst (.ref_clk(ref_clk), .pgood(pgood), .rst_n(rst_n));
+
+  // ---- registers ----
+  logic [1:0] nsel, pw;
+  logic       band_ovr, ovr_dlsb, restart;
+  logic [4:0] ovr_band, band;
+  logic [5:0] lockcnt;
+  logic [7:0] rdata;
+  logic [3:0] state;
+  logic       afc_busy;
+
+  regs #(.LOCK_DEFAULT(LOCK_DEFAULT)) u_regs (
+    .ref_clk(ref_clk), .rst_n(rst_n), .reg_cs(reg_cs), .reg_we(reg_we),
+    .reg_addr({reg_addr1, reg_addr0}),
+    .reg_wdata({reg_wdata7, reg_wdata6, reg_wdata5, reg_wdata4,
+                reg_wdata3, reg_wdata2, reg_wdata1, reg_wdata0}),
+    .band_use(band), .dlsb_use(dlsb), .lock(lock), .lor(lor), .afc_err(afc_err),
+    .busy(afc_busy), .state(state),
+    .nsel(nsel), .pw(pw), .band_ovr(band_ovr), .ovr_band(ovr_band), .ovr_dlsb(ovr_dlsb),
+    .lockcnt(lockcnt), .restart(restart), .rdata(rdata));
+
+  assign {reg_rdata7, reg_rdata6, reg_rdata5, reg_rdata4,
+          reg_rdata3, reg_rdata2, reg_rdata1, reg_rdata0} = rdata;
+  assign {ndiv1, ndiv0} = nsel;
+
+  // ---- fb edges since the divider's release ----
+  logic [CW-1:0] fbcnt;
+  fbcnt #(.CW(CW)) u_fbcnt (.fb(fb), .ref_clk(ref_clk), .rst_n(rst_n), .div_rstb(div_rstb),
+                            .cnt(fbcnt));
+
+  // ---- band search ----
+  logic       afc_start, afc_done, afc_div_hold, afc_vt_lo, afc_vt_hi, afc_dlsb;
+  logic [4:0] afc_band;
+  afc #(.CW(CW), .K_MAX(K_MAX)) u_afc (
+    .ref_clk(ref_clk), .rst_n(rst_n), .start(afc_start), .fbcnt(fbcnt),
+    .band(afc_band), .dlsb(afc_dlsb), .vt_lo(afc_vt_lo), .vt_hi(afc_vt_hi),
+    .div_hold(afc_div_hold), .busy(afc_busy), .done(afc_done), .err(afc_err));
+
+  // ---- helper ----
+  logic fll_req, ss_q, up_ev, dn_ev, quiet, ss_req, fight, fight_ack, retry_clr, lor_fb;
+  fll_ctl #(.SILENT_N(SILENT_N), .FIGHT_N(FIGHT_N), .RETRY_MAX(RETRY_MAX)) u_fll (
+    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .fll_up(fll_up), .fll_dn(fll_dn),
+    .fll_req(fll_req), .ss_on(ss_q), .lor_fb(lor_fb), .retry_clr(retry_clr),
+    .fight_ack(fight_ack), .fll_en(fll_en), .up_ev(up_ev), .dn_ev(dn_ev), .quiet(quiet),
+    .ss_req(ss_req), .fight(fight));
+
+  // ---- lock and loss of reference ----
+  logic lock_ok, lor_ref, lor_arm, lor_wide, lock_q;
+  lockdet u_lock (
+    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .ss_on(ss_q), .quiet(quiet), .ev(up_ev | dn_ev),
+    .lockcnt(lockcnt), .lor_arm(lor_arm), .lor_wide(lor_wide), .lock_ok(lock_ok),
+    .lor_fb(lor_fb), .lor_ref(lor_ref));
+
+  // ---- standby ----
+  logic st_allow, st_active, st_gate_off, st_loop_off, st_ring_off, st_bias_off, st_done;
+  stby #(.BIAS_OFF(STBY_BIAS_OFF), .T_RING(T_RING), .T_WAKE_BIAS(T_VREF)) u_stby (
+    .ref_clk(ref_clk), .rst_n(rst_n), .stby_req(stby_req), .allow(st_allow), .active(st_active),
+    .gate_off(st_gate_off), .loop_off(st_loop_off), .ring_off(st_ring_off),
+    .bias_off(st_bias_off), .done(st_done));
+
+  // ---- sequencer ----
+  seq #(.T_BIAS(T_BIAS), .T_VREF(T_VREF), .T_RING(T_RING), .CW(CW)) u_seq (
+    .ref_clk(ref_clk), .rst_n(rst_n),
+    .afc_busy(afc_busy), .afc_done(afc_done), .afc_err(afc_err), .afc_div_hold(afc_div_hold),
+    .afc_vt_lo(afc_vt_lo), .afc_vt_hi(afc_vt_hi), .afc_band(afc_band), .afc_dlsb(afc_dlsb),
+    .afc_start(afc_start), .fbcnt(fbcnt),
+    .ss_req(ss_req), .fight(fight), .ev(up_ev | dn_ev), .fight_ack(fight_ack),
+    .retry_clr(retry_clr),
+    .lock_ok(lock_ok), .lor_ref(lor_ref), .lor_arm(lor_arm), .lor_wide(lor_wide),
+    .st_active(st_active), .st_gate_off(st_gate_off), .st_ring_off(st_ring_off),
+    .st_bias_off(st_bias_off), .st_done(st_done), .st_allow(st_allow),
+    .restart(restart), .band_ovr(band_ovr), .ovr_band(ovr_band), .ovr_dlsb(ovr_dlsb),
+    .bias_en(bias_en), .ring_en(ring_en), .div_rstb(div_rstb), .vt_lo(vt_lo), .vt_hi(vt_hi),
+    .fll_req(fll_req), .ss_q(ss_q), .lock_q(lock_q), .gate_en(gate_en),
+    .band(band), .dlsb(dlsb), .state(state));
+
+  assign {band4, band3, band2, band1, band0} = band;
+  assign ss_en = ss_q & ~lor_fb;
+  assign lock  = lock_q & ~lor_fb;
+  assign lor   = lor_fb;
+endmodule

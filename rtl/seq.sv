@@ -1,0 +1,222 @@
+`timescale 1ns/1ps
+// seq: the start-up sequencer and the loop's state, clocked by the reference.
+//
+// From the release of reset (pgood high, synchronised to ref by rstsync):
+//   S_BIAS   bias_en high (the bias and vref start).       T_BIAS = 36 periods (0.72 us): bias
+//            start-up takes 0.30 to 0.53 us (bias bench, four corners), 36 % margin on the slowest.
+//   S_RING   ring_en high. The search waits until T_VREF = 60 periods (1.2 us) after bias_en, for
+//            vref's recovery (about 1 us, vref bench; 20 % margin): vtsw holds vctrl at VL and VH
+//            from it. The ring needs T_RING = 8 periods (160 ns) to start (20 to 30 ns seen in the
+//            vco bench from a balanced start); 36 + 8 < 60, so vref sets the wait.
+//   S_SEARCH the band search (afc), which drives vt_lo, vt_hi, the band code and the divider's
+//            release; the output gate is closed (clkgate cuts pulses above about 1.2 GHz at ss,
+//            and the search takes the ring there).
+//   S_DIVREL vctrl released, the divider released on a ref edge; wait until fb has given
+//            FB_EDGES = 2 edges (first edge 2.1 to 2.2 divn input cycles after release, divider
+//            bench: one or two periods). pfd_dz has no power-up state: the helper is enabled only
+//            now, once fb runs.
+//   S_FLL    the helper loop alone (fll_en, fll_ctl), until it has been silent for SILENT_N.
+//   S_SS     ss_en high: the sub-sampling loop takes over; lock after LOCKCFG silent periods.
+//   S_LOCKED lock high; the output gate opens the first time (gate_en last). A helper pulse
+//            takes the state back to S_SS (lock low); the gate stays open.
+//   S_ERR    the search found no band (afc_err): loop off, gate closed, lock never raised;
+//            left only by a restart (recal or a new nsel) or standby.
+//   S_LOR    the reference was lost (lockdet, counted on fb): entered when the ref domain, clocked
+//            again, sees lor. Helper and pumps off, band kept; after LOR_BACK = 3 periods the
+//            detector is disarmed, and once lor has fallen the loop relocks from S_FLL (no band
+//            search); a loss during the search starts the search again.
+//   S_STBY   standby (stby); on exit S_DIVREL with the kept band, no search.
+//   S_CLOSE  a restart: gate closed and loop off for CLOSE_WAIT = 2 periods (the gate closes
+//            before anything moves the ring), then the search (or, with band_ovr, S_DIVREL).
+// Every output is a register, or a register ANDed with an fb-domain register whose transitions
+// never meet its own (lock, ss_en, fll_en), so no output glitches.
+module seq #(
+  parameter int T_BIAS     = 36,
+  parameter int T_VREF     = 60,
+  parameter int T_RING     = 8,
+  parameter int FB_EDGES   = 2,
+  parameter int CLOSE_WAIT = 2,
+  parameter int LOR_BACK   = 3,
+  parameter int CW         = 7
+) (
+  input  logic          ref_clk,
+  input  logic          rst_n,
+  // afc
+  input  logic          afc_busy,
+  input  logic          afc_done,
+  input  logic          afc_err,
+  input  logic          afc_div_hold,
+  input  logic          afc_vt_lo,
+  input  logic          afc_vt_hi,
+  input  logic [4:0]    afc_band,
+  input  logic          afc_dlsb,
+  output logic          afc_start,
+  input  logic [CW-1:0] fbcnt,
+  // fll_ctl
+  input  logic          ss_req,
+  input  logic          fight,
+  input  logic          ev,
+  output logic          fight_ack,
+  output logic          retry_clr,
+  // lockdet
+  input  logic          lock_ok,
+  input  logic          lor_ref,
+  output logic          lor_arm,
+  output logic          lor_wide,
+  // stby
+  input  logic          st_active,
+  input  logic          st_gate_off,
+  input  logic          st_ring_off,
+  input  logic          st_bias_off,
+  input  logic          st_done,
+  output logic          st_allow,
+  // regs
+  input  logic          restart,
+  input  logic          band_ovr,
+  input  logic [4:0]    ovr_band,
+  input  logic          ovr_dlsb,
+  // to the analog blocks
+  output logic          bias_en,
+  output logic          ring_en,
+  output logic          div_rstb,
+  output logic          vt_lo,
+  output logic          vt_hi,
+  output logic          fll_req,
+  output logic          ss_q,
+  output logic          lock_q,
+  output logic          gate_en,
+  output logic [4:0]    band,
+  output logic          dlsb,
+  output logic [3:0]    state
+);
+  localparam logic [3:0] S_OFF = 4'd0, S_BIAS = 4'd1, S_RING = 4'd2, S_SEARCH = 4'd3,
+                         S_DIVREL = 4'd4, S_FLL = 4'd5, S_SS = 4'd6, S_LOCKED = 4'd7,
+                         S_ERR = 4'd8, S_LOR = 4'd9, S_STBY = 4'd10, S_CLOSE = 4'd11;
+
+  logic [3:0] st, nst;
+  logic [6:0] tcnt;          // periods in the current state (saturating)
+  logic       pend;          // a restart waits (standby)
+  logic       valid;         // the band code is known (search done or override)
+  logic       use_ovr;
+  logic [4:0] ovr_q;
+  logic       ovr_dl_q;
+  logic       in_search;     // register: st == S_SEARCH
+  logic       run_q;         // register: the divider runs outside the search
+
+  assign state = st;
+
+  // ---- next state ----
+  always_comb begin
+    nst = st;
+    case (st)
+      S_OFF:    nst = S_BIAS;
+      S_BIAS:   if (tcnt >= 7'(T_BIAS - 1)) nst = S_RING;
+      S_RING:   if (tcnt >= 7'(T_VREF - T_BIAS - 1) && tcnt >= 7'(T_RING - 1))
+                  nst = band_ovr ? S_DIVREL : S_SEARCH;
+      S_SEARCH: if (afc_done) nst = S_DIVREL;
+                else if (afc_err) nst = S_ERR;
+      S_DIVREL: if (fbcnt >= CW'(FB_EDGES)) nst = S_FLL;
+      S_FLL:    if (ss_req) nst = S_SS;
+      S_SS:     if (fight) nst = S_FLL;
+                else if (lock_ok) nst = S_LOCKED;
+      S_LOCKED: if (ev) nst = S_SS;
+      S_ERR:    ;
+      S_LOR:    if (tcnt >= 7'(LOR_BACK + 2) && !lor_ref) nst = valid ? S_FLL : S_CLOSE;
+      S_STBY:   if (st_done) nst = afc_err ? S_ERR : S_DIVREL;
+      S_CLOSE:  if (tcnt >= 7'(CLOSE_WAIT - 1)) nst = band_ovr ? S_DIVREL : S_SEARCH;
+      default:  nst = S_OFF;
+    endcase
+    // loss of reference: after the search's start, in every state that runs the divider
+    if (lor_ref && (st == S_SEARCH || st == S_DIVREL || st == S_FLL || st == S_SS ||
+                    st == S_LOCKED))
+      nst = S_LOR;
+    // a restart (recal, new nsel) from any state past start-up, standby excepted
+    if ((restart || pend) && (st == S_SEARCH || st == S_DIVREL || st == S_FLL || st == S_SS ||
+                              st == S_LOCKED || st == S_ERR || (st == S_LOR && !lor_ref)))
+      nst = S_CLOSE;
+    // standby: the stby module takes over once the band is known (or the search failed)
+    if (st_active && st != S_STBY) nst = S_STBY;
+  end
+
+  assign st_allow = (st == S_DIVREL || st == S_FLL || st == S_SS || st == S_LOCKED ||
+                     st == S_ERR || (st == S_LOR && !lor_ref));
+
+  // ---- state, counters, flags ----
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      st        <= S_OFF;
+      tcnt      <= '0;
+      pend      <= 1'b0;
+      valid     <= 1'b0;
+      use_ovr   <= 1'b0;
+      ovr_q     <= 5'd0;
+      ovr_dl_q  <= 1'b0;
+      afc_start <= 1'b0;
+      fight_ack <= 1'b0;
+      retry_clr <= 1'b0;
+    end else begin
+      st        <= nst;
+      tcnt      <= (nst != st) ? '0 : ((tcnt == 7'h7f) ? tcnt : tcnt + 1'b1);
+      afc_start <= (nst == S_SEARCH) && (st != S_SEARCH);
+      fight_ack <= (st == S_SS) && fight;
+      retry_clr <= (nst == S_LOCKED && st != S_LOCKED) || (nst == S_SEARCH && st != S_SEARCH);
+      // restart requests: wait while in standby or before the loop runs
+      if (restart && (st == S_STBY || st_active)) pend <= 1'b1;
+      else if (nst == S_CLOSE || nst == S_SEARCH) pend <= 1'b0;
+      // band validity and the override in use (captured when a search or a restart begins, and
+      // held through loss of reference and standby)
+      if (nst == S_SEARCH && st != S_SEARCH) valid <= 1'b0;
+      else if (st == S_SEARCH && afc_done) valid <= 1'b1;
+      if ((nst == S_SEARCH || nst == S_DIVREL) && (st == S_RING || st == S_CLOSE)) begin
+        use_ovr  <= band_ovr;
+        ovr_q    <= ovr_band;
+        ovr_dl_q <= ovr_dlsb;
+        if (band_ovr) valid <= 1'b1;
+      end else if (use_ovr && (st == S_DIVREL || st == S_FLL || st == S_SS || st == S_LOCKED)) begin
+        // a new override code written while the override is in use takes effect at once
+        ovr_q    <= ovr_band;
+        ovr_dl_q <= ovr_dlsb;
+      end
+    end
+
+  // ---- registered outputs, from the next state ----
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      bias_en   <= 1'b0;
+      ring_en   <= 1'b0;
+      in_search <= 1'b0;
+      run_q     <= 1'b0;
+      fll_req   <= 1'b0;
+      ss_q      <= 1'b0;
+      lock_q    <= 1'b0;
+      gate_en   <= 1'b0;
+      lor_arm   <= 1'b0;
+      lor_wide  <= 1'b0;
+    end else begin
+      bias_en   <= (nst != S_OFF) && !(nst == S_STBY && st_bias_off);
+      ring_en   <= (nst != S_OFF) && (nst != S_BIAS) && !(nst == S_STBY && st_ring_off);
+      in_search <= (nst == S_SEARCH);
+      run_q     <= (nst == S_DIVREL || nst == S_FLL || nst == S_SS || nst == S_LOCKED ||
+                    nst == S_LOR);
+      fll_req   <= (nst == S_FLL || nst == S_SS || nst == S_LOCKED);
+      ss_q      <= (nst == S_SS || nst == S_LOCKED);
+      lock_q    <= (nst == S_LOCKED);
+      lor_arm   <= (nst == S_SEARCH || nst == S_DIVREL || nst == S_FLL || nst == S_SS ||
+                    nst == S_LOCKED || (nst == S_LOR && st == S_LOR && tcnt < 7'(LOR_BACK)) ||
+                    (nst == S_LOR && st != S_LOR));
+      lor_wide  <= (nst == S_SEARCH);
+      // the gate: opens on the first lock, closes for standby, a restart, the search and errors
+      if (nst == S_LOCKED) gate_en <= 1'b1;
+      else if (nst == S_STBY || nst == S_CLOSE || nst == S_SEARCH || nst == S_ERR ||
+               nst == S_OFF || nst == S_BIAS || nst == S_RING)
+        gate_en <= 1'b0;
+    end
+
+  // divider: during the search the band search's own release register drives it directly (the
+  // race counts from that ref edge); in_search and afc_div_hold never rise together.
+  assign div_rstb = (in_search & ~afc_div_hold) | run_q;
+  assign vt_lo    = in_search & afc_vt_lo;
+  assign vt_hi    = in_search & afc_vt_hi;
+  assign band     = use_ovr ? ovr_q : afc_band;
+  assign dlsb     = use_ovr ? ovr_dl_q : afc_dlsb;
+endmodule
