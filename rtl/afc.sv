@@ -31,8 +31,10 @@
 // only error, well inside a band's overlap (the specification's at least 25 % of a band's span,
 // a span being about 11 % of f at tt, schematic: 2.8 % and more; 4 to 5.6 % measured at tt).
 // An undecided race at VL counts as FAST (the code is too high: the target lies in the overlap of
-// bands c - 1 and c, so band c - 1 reaches it at its top); at VH it counts as SLOW (dlsb is set:
-// the target lies at f(m, VH), inside band m + 1 by the overlap).
+// bands c - 1 and c, so band c - 1 reaches it at its top), and it ends the binary steps: the
+// window is narrower than a band step (3 to 5 %), so every lower code would be found slow and the
+// search would end at m = c - 1 anyway; the final step follows at once. At VH an undecided race
+// counts as SLOW (dlsb is set: the target lies at f(m, VH), inside band m + 1 by the overlap).
 //
 // ---- Timing in reference periods ---------------------------------------------------------------
 // A step: settle (the band and vt set, divider held; S_VL = 1 period at VL, where vtsw holds vctrl
@@ -41,7 +43,7 @@
 // is released on a ref edge r0, fbcnt samples the count at r1, and the decision is taken on r2.
 // A clear race is three periods a step (settle, compare, decide); each undecided period adds one,
 // up to K_MAX. A ring 20 % off its target decides in 2 to 5 periods; 5 % off in about 6 to 16.
-// Steps: 5 binary steps at VL, then the final step at VH; one more at code 0 and VL when no
+// Steps: 5 binary steps at VL (fewer when one is undecided), then the final step at VH; one more at code 0 and VL when no
 // binary step found the ring slow, and one more at code 31 + dlsb and VH when the final step found
 // band 31 slow at VH. afc_err: the ring is certainly fast at code 0, VL (target below every band),
 // or certainly slow at code 31 + dlsb, VH (target above every band); the error check uses the
@@ -96,6 +98,10 @@ module afc #(
     if (bitidx != 3'd0) code[bitidx - 1'b1] = 1'b1;
   end
 
+  // c - 1 for the code under test c (bit bitidx set, every lower bit clear)
+  logic [4:0] code_m1;
+  assign code_m1 = band - 5'd1;
+
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       st       <= A_IDLE;
@@ -147,7 +153,16 @@ module afc #(
               case (ph)
                 P_SAR: begin
                   if (!isfast) any_slow <= 1'b1;
-                  if (bitidx != 3'd0) begin
+                  if (undec) begin
+                    // undecided at code c: the target lies within -1.6 .. +1.4 % of f(c, VL),
+                    // closer than a band step, so every lower code is slow and the binary steps
+                    // left would end at m = c - 1: go to the final step at once
+                    band  <= code_m1;
+                    ph    <= P_FINAL;
+                    vt_lo <= 1'b0;
+                    vt_hi <= 1'b1;
+                    cnt   <= 7'(S_VH - 1);
+                  end else if (bitidx != 3'd0) begin
                     bitidx <= bitidx - 1'b1;
                     band   <= code;
                   end else if (isfast && !any_slow) begin

@@ -6,11 +6,9 @@
 //
 // fll_en. pfd_dz has no power-up state (its operating point can leave up or dn set), so fll_en
 // stays low until the divider has run: the sequencer raises fll_req only after fb has given
-// edges. The request is synchronised into the fb domain (two fb flops) and the enable rises on an
-// fb edge: the detector leaves reset just after an fb edge, so its first comparison is the next
-// ref edge against the next fb edge (one whole period of each, none cut). fll_en falls at once
-// when the request falls (standby, restart) and on the fb edge that raises lor (the helper must
-// not pump on fb alone while the reference is missing).
+// edges. The enable follows the request on the next FALLING ref edge (mid-period), and falls on
+// the fb edge that raises lor (the helper must not pump on fb alone while the reference is
+// missing).
 //
 // Events. Each fll_up or fll_dn pulse becomes a one-period event (pulse_catch), two to three
 // periods late. For BLANK periods after fll_req rises nothing counts (the arming takes two or
@@ -20,20 +18,23 @@
 //
 // False lock (a sub-sampling lock point just outside the dead zone, where the helper and the two
 // sub-sampling pumps hold against each other every period): while ss_en is high, FIGHT_N
-// consecutive periods that each carry a helper event in the same direction raise fight (if fewer
-// than RETRY_MAX remedies were tried since the last restart or lock). The remedy, in the
-// sequencer: ss_en drops, the helper alone pulls the phase into its dead zone, and after SILENT_N
-// silent periods the hand-over is made again. After RETRY_MAX remedies the loop is left as it is
-// (ss_en high, lock low while the helper pulses).
+// consecutive periods that each carry a helper event in the same direction raise fight. The
+// remedy, in the sequencer: while fewer than RETRY_MAX retries were made since the last restart
+// or lock (retry_ok), ss_en drops, the helper alone pulls the phase into its dead zone, and after
+// SILENT_N silent periods the hand-over is made again; after that the helper steps aside
+// (fll_en low, ss_en high). The hand-over came after SILENT_N silent periods, so the frequency
+// was then within 2 DZ / (SILENT_N Tref) of its target (under 1 % at DZ = 1.5 ns): the
+// sub-sampling loop holds the right harmonic (f_ref apart, 6 % at 800 MHz), and only its phase
+// sits a fraction of a ring period outside the helper's dead zone. Without the helper's charge the
+// sub-sampling loop settles on its own lock point.
 module fll_ctl #(
   parameter int BLANK     = 6,
-  parameter int SILENT_N  = 8,
+  parameter int SILENT_N  = 16,
   parameter int FIGHT_N   = 16,
-  parameter int RETRY_MAX = 3
+  parameter int RETRY_MAX = 1
 ) (
   input  logic ref_clk,
   input  logic rst_n,
-  input  logic fb,
   input  logic fll_up,
   input  logic fll_dn,
   input  logic fll_req,     // sequencer: helper wanted (helper, sub-sampling and locked states)
@@ -46,22 +47,21 @@ module fll_ctl #(
   output logic dn_ev,
   output logic quiet,       // this period counts, and carries no helper event
   output logic ss_req,      // hand-over
-  output logic fight
+  output logic fight,
+  output logic retry_ok
 );
-  // ---- fb domain: arm the detector on an fb edge ----
-  // After a loss of reference the detector stays off until the sequencer has dropped and raised
-  // fll_req again (lor_seen), whatever the order in which the two domains see the reference return.
-  logic req_fb, arm, lor_seen;
-  sync2 u_req (.clk(fb), .rst_n(rst_n), .d(fll_req), .q(req_fb));
-  always_ff @(posedge fb or negedge rst_n)
-    if (!rst_n) begin
-      arm      <= 1'b0;
-      lor_seen <= 1'b0;
-    end else begin
-      arm      <= req_fb & ~lor_fb & ~lor_seen;
-      lor_seen <= (lor_seen | lor_fb) & req_fb;
-    end
-  assign fll_en = fll_req & arm & ~lor_fb;
+  // ---- arm the detector on a falling ref edge ----
+  // Mid-period, the detector's first comparison is the nearest pair of edges: the next ref edge
+  // against the fb edge next to it, on whichever side it lies (|dt| < Tref/2), so the first
+  // pulse is a true phase error and no first comparison needs blanking in the pump. A loss of
+  // reference (lor_fb, fb domain) drops fll_en at once: the ref-domain flop holds with no ref.
+  // lor_fb only falls once the sequencer has dropped fll_req (the detector is disarmed from S_LOR),
+  // and arm only changes on ref edges, so the AND never glitches.
+  logic arm;
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) arm <= 1'b0;
+    else        arm <= fll_req;
+  assign fll_en = arm & ~lor_fb;
 
   // ---- ref domain ----
   pulse_catch u_up (.pulse(fll_up), .ref_clk(ref_clk), .rst_n(rst_n), .ev(up_ev));
@@ -109,5 +109,6 @@ module fll_ctl #(
     else if (retry_clr) retries <= '0;
     else if (fight_ack && retries != 2'(RETRY_MAX)) retries <= retries + 1'b1;
 
-  assign fight = ss_on && (run == 5'(FIGHT_N)) && (retries != 2'(RETRY_MAX));
+  assign fight    = ss_on && (run == 5'(FIGHT_N));
+  assign retry_ok = (retries != 2'(RETRY_MAX));
 endmodule

@@ -18,9 +18,9 @@ module pll_ctrl #(
   parameter int  T_BIAS     = 36,
   parameter int  T_VREF     = 60,
   parameter int  T_RING     = 8,
-  parameter int  SILENT_N   = 8,
+  parameter int  SILENT_N   = 16,
   parameter int  FIGHT_N    = 16,
-  parameter int  RETRY_MAX  = 3,
+  parameter int  RETRY_MAX  = 1,
   parameter bit  STBY_BIAS_OFF = 1'b0,
   parameter logic [5:0] LOCK_DEFAULT = 6'd16
 ) (
@@ -79,7 +79,10 @@ module pll_ctrl #(
   rstsync u_rst (.ref_clk(ref_clk), .pgood(pgood), .rst_n(rst_n));
 
   // ---- registers ----
-  logic [1:0] nsel, pw;
+  logic [1:0] nsel;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [1:0] pw;       // register field only (no port in this version)
+  /* verilator lint_on UNUSEDSIGNAL */
   logic       band_ovr, ovr_dlsb, restart;
   logic [4:0] ovr_band, band;
   logic [5:0] lockcnt;
@@ -115,37 +118,39 @@ module pll_ctrl #(
     .div_hold(afc_div_hold), .busy(afc_busy), .done(afc_done), .err(afc_err));
 
   // ---- helper ----
-  logic fll_req, ss_q, up_ev, dn_ev, quiet, ss_req, fight, fight_ack, retry_clr, lor_fb;
+  logic fll_req, ss_q, up_ev, dn_ev, quiet, ss_req, fight, retry_ok, fight_ack, retry_clr, lor_fb;
+  logic aside;
   fll_ctl #(.SILENT_N(SILENT_N), .FIGHT_N(FIGHT_N), .RETRY_MAX(RETRY_MAX)) u_fll (
-    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .fll_up(fll_up), .fll_dn(fll_dn),
+    .ref_clk(ref_clk), .rst_n(rst_n), .fll_up(fll_up), .fll_dn(fll_dn),
     .fll_req(fll_req), .ss_on(ss_q), .lor_fb(lor_fb), .retry_clr(retry_clr),
     .fight_ack(fight_ack), .fll_en(fll_en), .up_ev(up_ev), .dn_ev(dn_ev), .quiet(quiet),
-    .ss_req(ss_req), .fight(fight));
+    .ss_req(ss_req), .fight(fight), .retry_ok(retry_ok));
 
   // ---- lock and loss of reference ----
   logic lock_ok, lor_ref, lor_arm, lor_wide, lock_q;
   lockdet u_lock (
-    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .ss_on(ss_q), .quiet(quiet), .ev(up_ev | dn_ev),
+    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .ss_on(ss_q), .quiet(quiet | aside), .ev(up_ev | dn_ev),
     .lockcnt(lockcnt), .lor_arm(lor_arm), .lor_wide(lor_wide), .lock_ok(lock_ok),
     .lor_fb(lor_fb), .lor_ref(lor_ref));
 
   // ---- standby ----
-  logic st_allow, st_active, st_gate_off, st_loop_off, st_ring_off, st_bias_off, st_done;
+  logic st_allow, st_active, st_ring_off, st_bias_off, st_done;
   stby #(.BIAS_OFF(STBY_BIAS_OFF), .T_RING(T_RING), .T_WAKE_BIAS(T_VREF)) u_stby (
     .ref_clk(ref_clk), .rst_n(rst_n), .stby_req(stby_req), .allow(st_allow), .active(st_active),
-    .gate_off(st_gate_off), .loop_off(st_loop_off), .ring_off(st_ring_off),
+    .ring_off(st_ring_off),
     .bias_off(st_bias_off), .done(st_done));
 
   // ---- sequencer ----
   seq #(.T_BIAS(T_BIAS), .T_VREF(T_VREF), .T_RING(T_RING), .CW(CW)) u_seq (
     .ref_clk(ref_clk), .rst_n(rst_n),
-    .afc_busy(afc_busy), .afc_done(afc_done), .afc_err(afc_err), .afc_div_hold(afc_div_hold),
+    .afc_done(afc_done), .afc_err(afc_err), .afc_div_hold(afc_div_hold),
     .afc_vt_lo(afc_vt_lo), .afc_vt_hi(afc_vt_hi), .afc_band(afc_band), .afc_dlsb(afc_dlsb),
     .afc_start(afc_start), .fbcnt(fbcnt),
-    .ss_req(ss_req), .fight(fight), .ev(up_ev | dn_ev), .fight_ack(fight_ack),
+    .ss_req(ss_req), .fight(fight), .retry_ok(retry_ok), .ev(up_ev | dn_ev),
+    .fight_ack(fight_ack), .aside(aside),
     .retry_clr(retry_clr),
     .lock_ok(lock_ok), .lor_ref(lor_ref), .lor_arm(lor_arm), .lor_wide(lor_wide),
-    .st_active(st_active), .st_gate_off(st_gate_off), .st_ring_off(st_ring_off),
+    .st_active(st_active), .st_ring_off(st_ring_off),
     .st_bias_off(st_bias_off), .st_done(st_done), .st_allow(st_allow),
     .restart(restart), .band_ovr(band_ovr), .ovr_band(ovr_band), .ovr_dlsb(ovr_dlsb),
     .bias_en(bias_en), .ring_en(ring_en), .div_rstb(div_rstb), .vt_lo(vt_lo), .vt_hi(vt_hi),

@@ -20,7 +20,9 @@ module regs #(
   input  logic       reg_cs,
   input  logic       reg_we,
   input  logic [1:0] reg_addr,
-  input  logic [7:0] reg_wdata,
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic [7:0] reg_wdata,        // bits 7:6 are written nowhere
+  /* verilator lint_on UNUSEDSIGNAL */
   input  logic [4:0] band_use,
   input  logic       dlsb_use,
   input  logic       lock,

@@ -17,6 +17,8 @@
 //            now, once fb runs.
 //   S_FLL    the helper loop alone (fll_en, fll_ctl), until it has been silent for SILENT_N.
 //   S_SS     ss_en high: the sub-sampling loop takes over; lock after LOCKCFG silent periods.
+//            A persistent fight between helper and pumps (fll_ctl) takes it back to S_FLL once
+//            (RETRY_MAX), then makes the helper stand aside (aside: fll_en low, ss_en high).
 //   S_LOCKED lock high; the output gate opens the first time (gate_en last). A helper pulse
 //            takes the state back to S_SS (lock low); the gate stays open.
 //   S_ERR    the search found no band (afc_err): loop off, gate closed, lock never raised;
@@ -42,7 +44,6 @@ module seq #(
   input  logic          ref_clk,
   input  logic          rst_n,
   // afc
-  input  logic          afc_busy,
   input  logic          afc_done,
   input  logic          afc_err,
   input  logic          afc_div_hold,
@@ -55,8 +56,10 @@ module seq #(
   // fll_ctl
   input  logic          ss_req,
   input  logic          fight,
+  input  logic          retry_ok,
   input  logic          ev,
   output logic          fight_ack,
+  output logic          aside,       // the helper stands aside after a persistent fight
   output logic          retry_clr,
   // lockdet
   input  logic          lock_ok,
@@ -65,7 +68,6 @@ module seq #(
   output logic          lor_wide,
   // stby
   input  logic          st_active,
-  input  logic          st_gate_off,
   input  logic          st_ring_off,
   input  logic          st_bias_off,
   input  logic          st_done,
@@ -117,7 +119,7 @@ module seq #(
                 else if (afc_err) nst = S_ERR;
       S_DIVREL: if (fbcnt >= CW'(FB_EDGES)) nst = S_FLL;
       S_FLL:    if (ss_req) nst = S_SS;
-      S_SS:     if (fight) nst = S_FLL;
+      S_SS:     if (fight && retry_ok) nst = S_FLL;
                 else if (lock_ok) nst = S_LOCKED;
       S_LOCKED: if (ev) nst = S_SS;
       S_ERR:    ;
@@ -154,12 +156,18 @@ module seq #(
       afc_start <= 1'b0;
       fight_ack <= 1'b0;
       retry_clr <= 1'b0;
+      aside     <= 1'b0;
     end else begin
       st        <= nst;
       tcnt      <= (nst != st) ? '0 : ((tcnt == 7'h7f) ? tcnt : tcnt + 1'b1);
       afc_start <= (nst == S_SEARCH) && (st != S_SEARCH);
       fight_ack <= (st == S_SS) && fight;
-      retry_clr <= (nst == S_LOCKED && st != S_LOCKED) || (nst == S_SEARCH && st != S_SEARCH);
+      // the helper stands aside once the retries are spent; a restart, standby, a loss of
+      // reference or the search bring it back
+      if ((st == S_SS) && fight && !retry_ok) aside <= 1'b1;
+      else if (!(nst == S_SS || nst == S_LOCKED)) aside <= 1'b0;
+      retry_clr <= (nst == S_LOCKED && st != S_LOCKED) || (nst == S_SEARCH && st != S_SEARCH) ||
+                   (nst == S_DIVREL && st != S_DIVREL) || (nst == S_LOR && st != S_LOR);
       // restart requests: wait while in standby or before the loop runs
       if (restart && (st == S_STBY || st_active)) pend <= 1'b1;
       else if (nst == S_CLOSE || nst == S_SEARCH) pend <= 1'b0;
@@ -198,7 +206,8 @@ module seq #(
       in_search <= (nst == S_SEARCH);
       run_q     <= (nst == S_DIVREL || nst == S_FLL || nst == S_SS || nst == S_LOCKED ||
                     nst == S_LOR);
-      fll_req   <= (nst == S_FLL || nst == S_SS || nst == S_LOCKED);
+      fll_req   <= (nst == S_FLL) ||
+                   ((nst == S_SS || nst == S_LOCKED) && !aside && !((st == S_SS) && fight && !retry_ok));
       ss_q      <= (nst == S_SS || nst == S_LOCKED);
       lock_q    <= (nst == S_LOCKED);
       lor_arm   <= (nst == S_SEARCH || nst == S_DIVREL || nst == S_FLL || nst == S_SS ||
@@ -213,8 +222,18 @@ module seq #(
     end
 
   // divider: during the search the band search's own release register drives it directly (the
-  // race counts from that ref edge); in_search and afc_div_hold never rise together.
-  assign div_rstb = (in_search & ~afc_div_hold) | run_q;
+  // race counts from that rising ref edge); in_search and afc_div_hold never rise together, and
+  // run_n changes on falling edges only, while the search's term is low.
+  // Outside the search the divider is released on the FALLING ref edge after run_q rises: its
+  // first fb edge comes L = 4.2 to 6.4 ring periods later (divider bench, with div2's phase),
+  // that is 0.26 to 0.64 of a reference period at N = 16 .. 10, so it lands within -0.24 .. +0.14
+  // of a period of the next rising ref edge instead of 0.26 .. 0.64 after the last one: the
+  // helper starts closer to lock (standby exit above all, where the frequency is already right).
+  logic run_n;
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) run_n <= 1'b0;
+    else        run_n <= run_q;
+  assign div_rstb = (in_search & ~afc_div_hold) | run_n;
   assign vt_lo    = in_search & afc_vt_lo;
   assign vt_hi    = in_search & afc_vt_hi;
   assign band     = use_ovr ? ovr_q : afc_band;

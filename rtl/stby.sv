@@ -2,7 +2,7 @@
 // stby: standby entry and exit. stby_req is asynchronous: two ref flops synchronise it.
 //
 // Entry (from a state where the band is known: after the search, or in the error state; a request
-// that comes earlier waits for the search to end): the output gate closes first (gate_off), and
+// that comes earlier waits for the search to end): the output gate closes first (active), and
 // GATE_WAIT = 2 reference periods later (32 and more ring cycles; clkgate retimes its enable within
 // one ring cycle, its bench) the loop is switched off: ss_en, fll_en and lock low, the divider held,
 // ring_en low, so that the gate is closed before the ring stops (clkgate has no reset and would
@@ -28,9 +28,8 @@ module stby #(
   input  logic rst_n,
   input  logic stby_req,     // asynchronous
   input  logic allow,        // the sequencer may enter standby now
-  output logic active,       // the sequencer yields to standby
-  output logic gate_off,
-  output logic loop_off,     // ss_en, fll_en, lock low, divider held
+  output logic active,       // the sequencer yields to standby: gate closed, ss_en, fll_en and
+                             // lock low, divider held
   output logic ring_off,
   output logic bias_off,
   output logic done          // one-period pulse at the end of the exit
@@ -83,8 +82,6 @@ module stby #(
     end
 
   assign active   = (st != T_IDLE);
-  assign gate_off = (st != T_IDLE);
-  assign loop_off = (st != T_IDLE);
   assign ring_off = (st == T_OFF) || (st == T_BIAS);
   assign bias_off = BIAS_OFF && (st == T_OFF);
 endmodule
