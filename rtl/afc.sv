@@ -23,34 +23,41 @@
 //   n_k <= k - 1  means fb_(k-1) > r_k (k >= 2): Tdiv > Tref + (Tref - L)/(k-1) > Tref -> SLOW, certain
 // Both hold for any latency with 0 < L < Tref, and L < Tref holds for every ring near its target
 // (L <= 6.4 ring periods = 6.4/N of a reference period at the target, N >= 10). Only n_k = k is
-// undecided: the race then goes on one more reference period, up to K_MAX periods. So the
-// divider's latency and div2's phase shift no decision: they only make a step longer. A race still
-// undecided after K_MAX periods has
-//     -(1 - lambda)/(K_MAX - 1) < f_div/f_ref - 1 <= lambda/K_MAX,   lambda = L/Tdiv = 4.2/N .. 6.4/N
-// which is within -1.6 % .. +1.4 % at every N = 10..16 for the default K_MAX = 48: the threshold's
-// only error, well inside a band's overlap (the specification's at least 25 % of a band's span,
-// a span being about 11 % of f at tt, schematic: 2.8 % and more; 4 to 5.6 % measured at tt).
-// An undecided race at VL counts as FAST (the code is too high: the target lies in the overlap of
-// bands c - 1 and c, so band c - 1 reaches it at its top), and it ends the binary steps: the
-// window is narrower than a band step (3 to 5 %), so every lower code would be found slow and the
-// search would end at m = c - 1 anyway; the final step follows at once. At VH an undecided race
-// counts as SLOW (dlsb is set: the target lies at f(m, VH), inside band m + 1 by the overlap).
-//
+// undecided: the race then goes on one more reference period, up to K periods. So the divider's
+// latency and div2's phase shift no decision: they only make a step longer. A race still undecided
+// after K periods has
+//     -(1 - lambda)/(K - 1) < f_div/f_ref - 1 <= lambda/K,   lambda = L/Tdiv = 4.2/N .. 6.4/N,
+// the threshold's only error. What it must stay inside:
+//  - final step at VH (K_VH = 48): within -1.6 % .. +1.4 % at every N = 10..16. An undecided race
+//    there counts as SLOW (dlsb set): the target lies at f(m, VH) within that window, so inside
+//    band m + 1 by the overlap less 1.4 %. The overlap is at least 25 % of a band's span in the
+//    specification (a span being about 11 % of f at tt, schematic: 2.8 % of f), 4 to 5.6 %
+//    measured at tt: the window lies well inside it.
+//  - binary steps at VL (K_VL = 32): within -2.4 % .. +2.0 %, narrower than a band step (3 to 5 %
+//    of f). An undecided race at code c counts as FAST and ends the binary steps with m = c - 1:
+//    the target lies between f(c - 1, VL) and f(c + 1, VL), and the final step, certain or within
+//    its own window, then keeps m (the target below f(m, VH): inside band m) or sets dlsb (the
+//    target above f(m, VH), which the overlap puts above f(c, VL): inside band m + 1 = c).
+// Every certain decision is exact, so the found band holds the target inside [VL, VH], or within
+// the final window's 1.4 % of VH's end when that race was undecided.
+
 // ---- Timing in reference periods ---------------------------------------------------------------
 // A step: settle (the band and vt set, divider held; S_VL = 1 period at VL, where vtsw holds vctrl
 // within 5 mV of VL in 1 ns, vtsw bench; S_VH = 3 periods at VH, where it takes 32 to 42 ns;
 // S_FIRST = 3 for the first step, vctrl coming from wherever it was), then the race: the divider
 // is released on a ref edge r0, fbcnt samples the count at r1, and the decision is taken on r2.
 // A clear race is three periods a step (settle, compare, decide); each undecided period adds one,
-// up to K_MAX. A ring 20 % off its target decides in 2 to 5 periods; 5 % off in about 6 to 16.
-// Steps: 5 binary steps at VL (fewer when one is undecided), then the final step at VH; one more at code 0 and VL when no
-// binary step found the ring slow, and one more at code 31 + dlsb and VH when the final step found
+// up to K_VL or K_VH. A ring a fraction e off its target decides after about lambda/e periods
+// (fast) or 1 + (1 - lambda)/e (slow): 2 to 5 periods at 20 %, 6 to 16 at 5 %.
+// Steps: 5 binary steps at VL (fewer when one is undecided), then the final step at VH; one more
+// at code 0 and VL when no binary step found the ring slow, and one more at code 31 + dlsb and VH when the final step found
 // band 31 slow at VH. afc_err: the ring is certainly fast at code 0, VL (target below every band),
 // or certainly slow at code 31 + dlsb, VH (target above every band); the error check uses the
 // certain outcomes only, so an undecided race (a target at the range's edge) is never an error.
 module afc #(
-  parameter int CW      = 7,    // width of fbcnt (holds K_MAX + 4)
-  parameter int K_MAX   = 48,   // longest race, reference periods
+  parameter int CW      = 7,    // width of fbcnt (holds K_VH + 4)
+  parameter int K_VL    = 32,   // longest race at VL (binary steps, code 0), reference periods
+  parameter int K_VH    = 48,   // longest race at VH (final step, code 31 + dlsb)
   parameter int S_VL    = 1,    // settle at VL, reference periods
   parameter int S_VH    = 3,    // settle at VH
   parameter int S_FIRST = 3     // settle of the first step
@@ -82,7 +89,8 @@ module afc #(
   always_comb begin
     fast  = (st == A_RUN) && (cnt >= 7'd1) && ({1'b0, fbcnt} >= ({1'b0, cnt} + 1'b1));
     slow  = (st == A_RUN) && (cnt >= 7'd2) && ({1'b0, fbcnt} <= ({1'b0, cnt} - 1'b1));
-    undec = (st == A_RUN) && (cnt == 7'(K_MAX)) && !fast && !slow;
+    undec = (st == A_RUN) && !fast && !slow &&
+            (cnt == ((ph == P_SAR || ph == P_CHECK0) ? 7'(K_VL) : 7'(K_VH)));
   end
 
   logic decided;
@@ -154,7 +162,7 @@ module afc #(
                 P_SAR: begin
                   if (!isfast) any_slow <= 1'b1;
                   if (undec) begin
-                    // undecided at code c: the target lies within -1.6 .. +1.4 % of f(c, VL),
+                    // undecided at code c: the target lies within -2.4 .. +2.0 % of f(c, VL),
                     // closer than a band step, so every lower code is slow and the binary steps
                     // left would end at m = c - 1: go to the final step at once
                     band  <= code_m1;

@@ -14,22 +14,29 @@
 // periods late. For BLANK periods after fll_req rises nothing counts (the arming takes two or
 // three fb periods, the events three more).
 //
-// Hand-over: ss_req once the helper has been silent (no up and no dn event) for SILENT_N periods.
+// Hand-over: ss_req once the helper has been silent (no up and no dn event) for SILENT_N = 4
+// periods: the phase error then lies inside the dead zone, and the frequency within
+// 2 DZ / (SILENT_N Tref) of its target (under 3.8 % at DZ = 1.5 ns, under half the spacing of
+// the reference's harmonics, 6.25 % at 800 MHz). The helper stays enabled: outside its dead zone
+// it goes on pulling while the sub-sampling loop captures, the dynamic hand-over of "A Low Power
+// Dual-Path Sub-Sampling PLL Covering 2GHz-4GHz" (Wang and Liang, Lund University), section 5.6.
+// After a retry (below) the hand-over waits for SILENT_LONG = 32 silent periods, which proves the
+// frequency within 0.47 %.
 //
-// False lock (a sub-sampling lock point just outside the dead zone, where the helper and the two
-// sub-sampling pumps hold against each other every period): while ss_en is high, FIGHT_N
-// consecutive periods that each carry a helper event in the same direction raise fight. The
-// remedy, in the sequencer: while fewer than RETRY_MAX retries were made since the last restart
-// or lock (retry_ok), ss_en drops, the helper alone pulls the phase into its dead zone, and after
-// SILENT_N silent periods the hand-over is made again; after that the helper steps aside
-// (fll_en low, ss_en high). The hand-over came after SILENT_N silent periods, so the frequency
-// was then within 2 DZ / (SILENT_N Tref) of its target (under 1 % at DZ = 1.5 ns): the
-// sub-sampling loop holds the right harmonic (f_ref apart, 6 % at 800 MHz), and only its phase
-// sits a fraction of a ring period outside the helper's dead zone. Without the helper's charge the
-// sub-sampling loop settles on its own lock point.
+// Fight (the review's false lock: a sub-sampling lock point just outside the dead zone, where the
+// helper and the two sub-sampling pumps hold against each other every period; or a sub-sampling
+// loop that has not captured yet): while ss_en is high, FIGHT_N = 16 consecutive periods that each
+// carry a helper event in the same direction raise fight. The remedy, in the sequencer: first
+// (RETRY_MAX = 1 retry since the last restart or lock, retry_ok) ss_en drops, the helper alone
+// pulls the phase into its dead zone, and after SILENT_LONG silent periods (frequency within
+// 0.47 %) the hand-over is made again. A second fight then can only be a static one: the
+// sub-sampling loop holds the right harmonic and only its phase sits a fraction of a ring period
+// outside the helper's dead zone. The helper then stands aside (fll_en low, ss_en high), and the
+// sub-sampling loop settles on its own lock point without the helper's charge.
 module fll_ctl #(
   parameter int BLANK     = 6,
-  parameter int SILENT_N  = 16,
+  parameter int SILENT_N  = 4,
+  parameter int SILENT_LONG = 32,
   parameter int FIGHT_N   = 16,
   parameter int RETRY_MAX = 1
 ) (
@@ -76,17 +83,18 @@ module fll_ctl #(
   assign counting = fll_req && (blank_cnt == 4'(BLANK));
   assign quiet    = counting && !up_ev && !dn_ev;
 
-  logic [4:0] silent_cnt;
+  logic [5:0] silent_cnt;
+  logic [1:0] retries;
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) silent_cnt <= '0;
     else if (!counting || up_ev || dn_ev || ss_on) silent_cnt <= '0;
-    else if (silent_cnt != 5'(SILENT_N)) silent_cnt <= silent_cnt + 1'b1;
-  assign ss_req = counting && !ss_on && (silent_cnt == 5'(SILENT_N));
+    else if (silent_cnt != 6'h3f) silent_cnt <= silent_cnt + 1'b1;
+  assign ss_req = counting && !ss_on &&
+                  (silent_cnt >= ((retries == 2'd0) ? 6'(SILENT_N) : 6'(SILENT_LONG)));
 
   // ---- false-lock detection while ss_en is high ----
   logic       dir_up;
   logic [4:0] run;
-  logic [1:0] retries;
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       dir_up <= 1'b0;

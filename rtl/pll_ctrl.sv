@@ -14,11 +14,13 @@
 // pw1..pw0 (the pulser's pulse-width code, CTRL[3:2]) is a register field with no port: no analog
 // block takes it in this version.
 module pll_ctrl #(
-  parameter int  K_MAX      = 48,
+  parameter int  K_VL       = 32,
+  parameter int  K_VH       = 48,
   parameter int  T_BIAS     = 36,
   parameter int  T_VREF     = 60,
   parameter int  T_RING     = 8,
-  parameter int  SILENT_N   = 16,
+  parameter int  SILENT_N   = 4,
+  parameter int  SILENT_LONG = 32,
   parameter int  FIGHT_N    = 16,
   parameter int  RETRY_MAX  = 1,
   parameter bit  STBY_BIAS_OFF = 1'b0,
@@ -112,7 +114,7 @@ module pll_ctrl #(
   // ---- band search ----
   logic       afc_start, afc_done, afc_div_hold, afc_vt_lo, afc_vt_hi, afc_dlsb;
   logic [4:0] afc_band;
-  afc #(.CW(CW), .K_MAX(K_MAX)) u_afc (
+  afc #(.CW(CW), .K_VL(K_VL), .K_VH(K_VH)) u_afc (
     .ref_clk(ref_clk), .rst_n(rst_n), .start(afc_start), .fbcnt(fbcnt),
     .band(afc_band), .dlsb(afc_dlsb), .vt_lo(afc_vt_lo), .vt_hi(afc_vt_hi),
     .div_hold(afc_div_hold), .busy(afc_busy), .done(afc_done), .err(afc_err));
@@ -120,7 +122,7 @@ module pll_ctrl #(
   // ---- helper ----
   logic fll_req, ss_q, up_ev, dn_ev, quiet, ss_req, fight, retry_ok, fight_ack, retry_clr, lor_fb;
   logic aside;
-  fll_ctl #(.SILENT_N(SILENT_N), .FIGHT_N(FIGHT_N), .RETRY_MAX(RETRY_MAX)) u_fll (
+  fll_ctl #(.SILENT_N(SILENT_N), .SILENT_LONG(SILENT_LONG), .FIGHT_N(FIGHT_N), .RETRY_MAX(RETRY_MAX)) u_fll (
     .ref_clk(ref_clk), .rst_n(rst_n), .fll_up(fll_up), .fll_dn(fll_dn),
     .fll_req(fll_req), .ss_on(ss_q), .lor_fb(lor_fb), .retry_clr(retry_clr),
     .fight_ack(fight_ack), .fll_en(fll_en), .up_ev(up_ev), .dn_ev(dn_ev), .quiet(quiet),

@@ -161,10 +161,10 @@ module seq #(
       st        <= nst;
       tcnt      <= (nst != st) ? '0 : ((tcnt == 7'h7f) ? tcnt : tcnt + 1'b1);
       afc_start <= (nst == S_SEARCH) && (st != S_SEARCH);
-      fight_ack <= (st == S_SS) && fight;
+      fight_ack <= (st == S_SS) && fight && !fight_ack;
       // the helper stands aside once the retries are spent; a restart, standby, a loss of
       // reference or the search bring it back
-      if ((st == S_SS) && fight && !retry_ok) aside <= 1'b1;
+      if ((st == S_SS) && fight && !fight_ack && !retry_ok) aside <= 1'b1;
       else if (!(nst == S_SS || nst == S_LOCKED)) aside <= 1'b0;
       retry_clr <= (nst == S_LOCKED && st != S_LOCKED) || (nst == S_SEARCH && st != S_SEARCH) ||
                    (nst == S_DIVREL && st != S_DIVREL) || (nst == S_LOR && st != S_LOR);

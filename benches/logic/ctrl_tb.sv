@@ -21,20 +21,24 @@
 //  - standby: vctrl drifts down by 4 mV/us (the sub-sampling pumps' leak at ff, 125 C).
 // Cases (each from a reset): cold start at N = 16, 10, 12 and 14; a target below and above
 // every band (afc_err, never a lock); loss of reference in lock, and its return; standby and
-// exit; a recal by register; register read-back.
+// exit; a recal by register; register read-back; a forced false lock (N = 10, DZ = 0.9 ns and
+// a 1.0 ns divider delay: every sub-sampling lock point puts fb 1.0 ns from ref, outside the dead
+// zone), where the helper must stand aside and the loop lock.
+// +sweep runs the band search alone over targets spread across a band step instead.
 // Prints each check, then "ctrl_failures = N"; exits through $finish.
 module ctrl_tb;
   // ---- loop figures ----
   localparam real DT     = 0.02;      // ns
   localparam real VL     = 0.6, VH = 1.2;
   localparam real R      = 1.035, SPAN = 0.09;
-  localparam real DZ     = 1.5;       // ns
   localparam real I_FLL  = 10e-6, C_F = 5.3e-12, VR1 = 0.5;
   localparam real KI     = 0.004, KPH = 0.15;
   localparam real LEAK   = 4e-3;      // V/us
   localparam real TREF   = 20.0;      // ns
 
   real f_lo = 400e6;                  // ring at code 0, VL, Hz
+  real DZ = 1.5;                      // helper dead zone, ns
+  real fb_dly = 0.3;                  // divn's output delay, ns
   real vctrl = 0.0, theta = 0.0;
   bit  ref_run = 1'b1;
 
@@ -125,13 +129,13 @@ module ctrl_tb;
         d2 = 1 - d2;
         if (d2 == 1 && div_rstb) begin
           dcnt = (dcnt + 1) % mdiv;
-          fb_i <= #0.3 (dcnt < mdiv / 2);
+          fb_i <= #(fb_dly) (dcnt < mdiv / 2);
         end
       end
     end
     if (!div_rstb) begin
       dcnt = mdiv - 3;
-      fb_i <= #0.3 1'b0;
+      fb_i <= #(fb_dly) 1'b0;
     end
   end
 
@@ -155,6 +159,10 @@ module ctrl_tb;
     if ({band, dlsb} !== band_p) band_changes++;
     band_p = {band, dlsb};
   end
+
+  // fights seen by the sequencer since the last reset
+  int fights = 0;
+  always @(posedge ref_i) if (!pgood) fights = 0; else if (dut.fight_ack) fights++;
 
   // gate against ring: the gate must never be open while the ring is off
   int gate_ring_errors = 0;
@@ -202,7 +210,8 @@ module ctrl_tb;
     return (target >= lo * 0.985) && (target <= hi * 1.015);
   endfunction
 
-  task automatic cold_start(input int nsel, input real flo, input int ph, input string name);
+  task automatic cold_start(input int nsel, input real flo, input int ph, input string name,
+                            input bit timed = 1'b1);
     real t_p, t_l, target;
     f_lo = flo;
     do_reset(ph);
@@ -213,9 +222,9 @@ module ctrl_tb;
     wait_lock(8000.0, t_l);
     check(t_l > 0.0, $sformatf("%s: lock at N = %0d", name, 2 * (nsel + 5)));
     if (t_l > 0.0) begin
-      $display("     %s: cold start to lock %.2f us, band %0d dlsb %0d, vctrl %.3f V",
-               name, (t_l - t_p) / 1000.0, band, dlsb, vctrl);
-      check((t_l - t_p) <= 5000.0, $sformatf("%s: cold start within 5 us", name));
+      $display("     %s: cold start to lock %.2f us, band %0d dlsb %0d, vctrl %.3f V, fights %0d, aside %0d",
+               name, (t_l - t_p) / 1000.0, band, dlsb, vctrl, fights, dut.aside);
+      if (timed) check((t_l - t_p) <= 5000.0, $sformatf("%s: cold start within 5 us", name));
       check(band_ok(target), $sformatf("%s: the target lies in the band's VL..VH window", name));
       check(!afc_err && !lor, $sformatf("%s: no afc_err, no lor", name));
       repeat (3) @(posedge ref_i);
@@ -223,11 +232,49 @@ module ctrl_tb;
     end
   endtask
 
+  // +sweep: the band search alone, over targets spread across one band step of the ring model
+  // (SWEEP_POINTS values of F_LO) at each N and both div2 phases: the target must lie in the
+  // found band's VL..VH window within 1.5 %, and the search's duration is recorded.
+  localparam int SWEEP_POINTS = 16;
+  task automatic sweep();
+    real t0, dur, worst, target, sum;
+    int n_runs;
+    worst = 0.0; sum = 0.0; n_runs = 0;
+    for (int nsel = 0; nsel < 4; nsel++)
+      for (int p = 0; p < SWEEP_POINTS; p++)
+        for (int ph = 0; ph < 2; ph++) begin
+          f_lo = 380e6 * (R ** (real'(p) / SWEEP_POINTS));
+          do_reset(ph);
+          theta = 0.13 + 0.29 * p;
+          repeat (4) @(posedge ref_i);
+          if (nsel != 3) reg_write(2'd0, {2'b00, 2'b00, 2'b01, 2'(nsel)});
+          target = 50e6 * 2 * (nsel + 5);
+          wait (dut.afc_busy === 1'b1);
+          t0 = $realtime;
+          wait (dut.afc_busy === 1'b0);
+          dur = $realtime - t0;
+          sum += dur; n_runs++;
+          if (dur > worst) worst = dur;
+          check(!afc_err && band_ok(target),
+                $sformatf("sweep N=%0d f_lo=%.1f MHz div2=%0d: band %0d+%0d (%.1f..%.1f MHz) for %.0f MHz, %.2f us",
+                          2 * (nsel + 5), f_lo / 1e6, ph, band, dlsb, fring(band + dlsb, VL) / 1e6,
+                          fring(band + dlsb, VH) / 1e6, target / 1e6, dur / 1000.0));
+        end
+    $display("     sweep: %0d searches, longest %.2f us, mean %.2f us", n_runs, worst / 1000.0,
+             sum / n_runs / 1000.0);
+  endtask
+
   initial begin
     real t_l, t_stop, t_lor, t_lock_fall, t_exit;
     logic [7:0] d;
     logic [5:0] band_at;
     int bc0, br0;
+
+    if ($test$plusargs("sweep")) begin
+      sweep();
+      $display("ctrl_failures = %0d", failures);
+      $finish;
+    end
 
     // ---- cold starts ----
     cold_start(3, 400e6, 0, "N=16");
@@ -305,6 +352,13 @@ module ctrl_tb;
     check(t_l > 0.0 && (t_l - t_exit) <= 1500.0, "stby: relock within 1.5 us");
     check(busy_rises == br0 && {band, dlsb} === band_at, "stby: no band search, codes kept");
     check(gate_ring_errors == 0, "gate closed whenever the ring stopped");
+
+    // ---- forced false lock: helper and pumps would hold against each other ----
+    DZ = 0.9; fb_dly = 1.0;
+    cold_start(0, 400e6, 0, "N=10 false lock", 1'b0);   // the remedy's time is printed
+    check(dut.aside === 1'b1 && fll_en === 1'b0 && ss_en === 1'b1,
+          "false lock: the helper stands aside, the sub-sampling loop holds");
+    DZ = 1.5; fb_dly = 0.3;
 
     // ---- targets outside every band ----
     f_lo = 900e6;                                  // f(0, VL) = 900 MHz > 800 MHz
