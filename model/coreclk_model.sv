@@ -1,0 +1,99 @@
+`timescale 1ns/1ps
+// coreclk_model: the real-number model of every analog block of coreclk, wired as cells/core.spice
+// wires the transistor blocks (the specification's blocks page), with the logic's ports of the IP.
+//
+// Simulator: Icarus Verilog 13 (iverilog -g2012). Chosen because the logic's reset test runs in
+// Icarus too (one simulator for the logic and its model), because it reads the parameter files at
+// run time with $fgets/$sscanf (one build serves every parameter set and scenario, no rebuild per
+// corner), and because its event semantics are what the model's exact edge placement relies on
+// (delays of real value, events on real signals). Icarus's $error prints and goes on: every
+// assertion here counts its failures in `failures`, and the benches exit non-zero when it is not 0.
+//
+// Every figure of a block comes from the block benches' params.txt (+params=FILE, model_params) and
+// tuning.csv (+tuning=FILE, ring); none is typed in here. The solver: a tick every dt (+dt_ps=N,
+// default 50 ps) and an update on every event (each block integrates its state exactly over the
+// interval with its inputs held); edges of fb, the pump window, the helper's pulses and the sampling
+// are placed at their exact times (1 ps resolution).
+// Left out, and why: refbuf (the reference is taken as buffered; its delay moves every sampling edge
+// alike), ringbuf, clkgate and outbuf (no block figure of the loop depends on them; gate_en is
+// checked by the logic's benches), the supply and the noise (noiseless model).
+// Assertions (each failure counted): vctrl inside the rails [0, vdd]; vt_lo and vt_hi never both high.
+module coreclk_model (
+  input  logic ref_in,
+  input  logic band4, band3, band2, band1, band0, dlsb, ndiv1, ndiv0, vt_lo, vt_hi,
+  input  logic fll_en, ss_en, ring_en, bias_en, div_rstb, gate_en,
+  output logic ref_o, fb, fll_up, fll_dn,
+  output integer failures
+);
+  wire ready;
+  real vdd, temp, f_ref, vl_f, vh_f;
+  real det_slope_500, det_slope_800, det_amp_500, det_amp_800, det_delay, det_offset;
+  real gm1, gm2, i_sat, tau, t_pul, rh, ch, r1, c1, c2, dz, i_fll;
+  real t_vtsw, t_vref, t_bias, t_ring, div_latency, leak_stby, kvco_800;
+
+  model_params prm (.ready(ready), .vdd(vdd), .temp(temp), .f_ref(f_ref), .vl(vl_f), .vh(vh_f),
+    .det_slope_500(det_slope_500), .det_slope_800(det_slope_800), .det_amp_500(det_amp_500),
+    .det_amp_800(det_amp_800), .det_delay(det_delay), .det_offset(det_offset), .gm1(gm1), .gm2(gm2),
+    .i_sat(i_sat), .tau(tau), .t_pul(t_pul), .rh(rh), .ch(ch), .r1(r1), .c1(c1), .c2(c2), .dz(dz),
+    .i_fll(i_fll), .t_vtsw(t_vtsw), .t_vref(t_vref), .t_bias(t_bias), .t_ring(t_ring),
+    .div_latency(div_latency), .leak_stby(leak_stby), .kvco_800(kvco_800));
+
+  // the solver's tick
+  real dt;
+  reg  tick;
+  initial begin
+    integer ps;
+    if (!$value$plusargs("dt_ps=%d", ps)) ps = 50;
+    dt = ps * 1e-12;
+    tick = 0;
+    forever #(dt * 1e9) tick = !tick;
+  end
+
+  assign ref_o = ref_in;
+  wire [4:0] band = {band4, band3, band2, band1, band0};
+  wire [1:0] ndiv = {ndiv1, ndiv0};
+
+  real vl, vh, b, vctrl, v1, phase0, t0, freq;
+  real vdet, vhp, i1, i2, i3, i_sum, target, tau_sw, err_t, t_sample;
+  wire smp, pul, hold, both, leak_on;
+  integer samples, fb_edges;
+
+  bias    u_bias (.en(bias_en), .t_bias(t_bias), .tick(tick), .b(b));
+  vref    u_vref (.en(bias_en), .vl_final(vl_f), .vh_final(vh_f), .t_vref(t_vref), .tick(tick), .vl(vl), .vh(vh));
+  vtsw    u_vtsw (.vt_lo(vt_lo), .vt_hi(vt_hi), .vl(vl), .vh(vh), .t_vtsw(t_vtsw), .vl_final(vl_f),
+                  .vh_final(vh_f), .hold(hold), .both(both), .target(target), .tau_sw(tau_sw));
+  ring    u_ring (.vctrl(vctrl), .band(band), .dlsb(dlsb), .ring_en(ring_en), .t_ring(t_ring),
+                  .ready(ready), .phase0(phase0), .t0(t0), .freq(freq));
+  pulser  u_pul  (.ref_clk(ref_in), .en(ss_en), .tau(tau), .t_pul(t_pul), .smp(smp), .pul(pul));
+  detector u_det (.phase0(phase0), .t0(t0), .freq(freq), .smp(smp), .en(ss_en),
+                  .det_slope_500(det_slope_500), .det_slope_800(det_slope_800), .det_amp_500(det_amp_500),
+                  .det_amp_800(det_amp_800), .det_delay(det_delay), .det_offset(det_offset),
+                  .v(vdet), .err_t(err_t), .t_sample(t_sample), .samples(samples));
+  sscp    u_cp1  (.v(vdet), .gm(gm1), .i_sat(i_sat), .b(b), .pul(pul), .en(ss_en), .iout(i1));
+  hpf     u_hpf  (.vin(vdet), .rh(rh), .ch(ch), .tick(tick), .vout(vhp));
+  sscp    u_cp2  (.v(vhp), .gm(gm2), .i_sat(i_sat), .b(b), .pul(pul), .en(ss_en), .iout(i2));
+  pfd_dz  u_pfd  (.ref_clk(ref_in), .fb(fb), .en(fll_en), .dz(dz), .up(fll_up), .dn(fll_dn));
+  fll_cp  u_fcp  (.up(fll_up), .dn(fll_dn), .en(fll_en), .i_fll(i_fll), .b(b), .iout(i3));
+  divider u_div  (.phase0(phase0), .t0(t0), .freq(freq), .div_rstb(div_rstb), .ndiv(ndiv),
+                  .div_latency(div_latency), .dt(dt), .tick(tick), .fb(fb), .edges(fb_edges));
+  assign leak_on = (ss_en !== 1'b1) && (fll_en !== 1'b1) && !hold;
+  always @* i_sum = i1 + i2 + i3;
+  lpf     u_lpf  (.i(i_sum), .r1(r1), .c1(c1), .c2(c2), .leak_stby(leak_stby), .vdd(vdd), .hold(hold),
+                  .leak_on(leak_on), .target(target), .tau_sw(tau_sw), .tick(tick), .vctrl(vctrl), .v1(v1));
+
+  // assertions of the model
+  integer rail_fail;
+  initial begin failures = 0; rail_fail = 0; end
+  always @(vctrl) if (ready) begin
+    assert (vctrl >= 0.0 && vctrl <= vdd)
+    else begin
+      if (rail_fail < 5) $error("model: vctrl %g V outside the rails [0, %g] at %0.3f ns", vctrl, vdd, $realtime);
+      rail_fail = rail_fail + 1;
+      if (rail_fail == 1) failures = failures + 1;
+    end
+  end
+  always @(posedge both) begin
+    assert (0) else $error("model: vt_lo and vt_hi both high at %0.3f ns", $realtime);
+    failures = failures + 1;
+  end
+endmodule

@@ -1,0 +1,59 @@
+`timescale 1ns/1ps
+// lpf: the passive second-order loop filter on vctrl: C2 from vctrl to vss, in parallel with R1 in
+// series with C1 (r1, c1, c2 as the block bench measures them), fed by the sum of the pump currents.
+//
+// With the current i constant over an update interval h the solution is exact: the charge
+// Q = C1 v1 + C2 vctrl grows by i h, and d = vctrl - v1 relaxes to i tau / C2 with
+// tau = R1 C1 C2 / (C1 + C2). Updates come on every change of the current and on the solver's tick.
+// vtsw: while it holds (hold = 1), both capacitor voltages relax to its target with its time constant
+// tau_sw (the switch dominates every pump current then).
+// Standby leakage: while leak_on (both sub-sampling pumps and the helper pump off) vctrl and v1 drift
+// at leak_stby V/s (the block bench's figure), a leakage that stops at the rail it leaks towards.
+// vctrl starts at vinit (plusarg +vctrl0=V, default 0: an uncharged filter).
+module lpf (
+  input  real  i, r1, c1, c2, leak_stby, vdd,
+  input  logic hold, leak_on,
+  input  real  target, tau_sw,
+  input  logic tick,
+  output real  vctrl, v1
+);
+  real i_held, tgt_held, tsw_held, t_last;
+  reg  hold_held, leak_held;
+  initial begin
+    real v0;
+    if (!$value$plusargs("vctrl0=%g", v0)) v0 = 0.0;
+    vctrl = v0; v1 = v0; i_held = 0.0; t_last = 0.0; hold_held = 0; leak_held = 0;
+    tgt_held = 0.0; tsw_held = 1.0;
+  end
+  always @(i or hold or leak_on or target or tau_sw or tick) begin
+    real now, h, c, q, d, tau, dinf, k, vc, vv;
+    now = $realtime * 1e-9;
+    h = now - t_last;
+    if (h > 0.0 && c1 > 0.0 && c2 > 0.0) begin
+      if (hold_held === 1'b1) begin
+        k = $exp(-h / tsw_held);
+        vctrl = tgt_held + (vctrl - tgt_held) * k;
+        v1 = tgt_held + (v1 - tgt_held) * k;
+      end else begin
+        c = c1 + c2;
+        q = c1 * v1 + c2 * vctrl + i_held * h;
+        d = vctrl - v1;
+        tau = r1 * c1 * c2 / c;
+        dinf = i_held * tau / c2;
+        d = dinf + (d - dinf) * $exp(-h / tau);
+        vc = (q + c1 * d) / c;
+        vv = vc - d;
+        if (leak_held === 1'b1) begin
+          vc = vc + leak_stby * h; vv = vv + leak_stby * h;
+          if (leak_stby > 0.0 && vc > vdd) vc = vdd;
+          if (leak_stby > 0.0 && vv > vdd) vv = vdd;
+          if (leak_stby < 0.0 && vc < 0.0) vc = 0.0;
+          if (leak_stby < 0.0 && vv < 0.0) vv = 0.0;
+        end
+        vctrl = vc; v1 = vv;
+      end
+    end
+    t_last = now;
+    i_held = i; hold_held = hold; leak_held = leak_on; tgt_held = target; tsw_held = tau_sw > 0.0 ? tau_sw : 1e-12;
+  end
+endmodule

@@ -1,0 +1,102 @@
+`timescale 1ns/1ps
+// model_params: reads the block benches' parameter file (params.txt) for the real-number model.
+//
+// The file name comes from the plusarg +params=FILE. Format (fixed between the block benches, the
+// model and the loop equations): one `name value` a line in SI units, `#` starts a comment. Every key
+// below must be there once, with a number (corner: a name); a missing, repeated or garbled key ends
+// the run with $fatal (non-zero exit). Keys the block benches add beyond these are ignored.
+// The model holds no typed-in figure of a block: every figure of the blocks comes from here or from
+// tuning.csv (read by the ring model).
+module model_params (
+  output reg  ready,
+  output real vdd, temp, f_ref, vl, vh,
+  output real det_slope_500, det_slope_800, det_amp_500, det_amp_800, det_delay, det_offset,
+  output real gm1, gm2, i_sat, tau, t_pul, rh, ch, r1, c1, c2, dz, i_fll,
+  output real t_vtsw, t_vref, t_bias, t_ring, div_latency, leak_stby, kvco_800
+);
+  localparam int NKEYS = 32;
+  string names [0:NKEYS-1];
+  real   vals  [0:NKEYS-1];
+  integer seen [0:NKEYS-1];
+  string corner;
+
+  initial begin
+    names[0] = "corner";        names[1] = "vdd";            names[2] = "temp";
+    names[3] = "f_ref";         names[4] = "vl";             names[5] = "vh";
+    names[6] = "det_slope_500"; names[7] = "det_slope_800";  names[8] = "det_amp_500";
+    names[9] = "det_amp_800";   names[10] = "det_delay";     names[11] = "det_offset";
+    names[12] = "gm1";          names[13] = "gm2";           names[14] = "i_sat";
+    names[15] = "tau";          names[16] = "t_pul";         names[17] = "rh";
+    names[18] = "ch";           names[19] = "r1";            names[20] = "c1";
+    names[21] = "c2";           names[22] = "dz";            names[23] = "i_fll";
+    names[24] = "t_vtsw";       names[25] = "t_vref";        names[26] = "t_bias";
+    names[27] = "t_ring";       names[28] = "div_latency";   names[29] = "leak_stby";
+    names[30] = "kvco_800";     names[31] = "";
+  end
+
+  // the part of a line before its comment
+  function automatic string uncomment(input string s);
+    int k;
+    string empty;
+    empty = "";
+    for (k = 0; k < s.len(); k++)
+      if (s.substr(k, k) == "#") begin
+        if (k == 0) return empty;
+        return s.substr(0, k - 1);
+      end
+    return s;
+  endfunction
+
+  initial begin : read
+    string file, line, body, name, value, rest;
+    integer fd, n, k, found, lineno;
+    real x;
+    ready = 0;
+    for (k = 0; k < NKEYS; k++) begin seen[k] = 0; vals[k] = 0.0; end
+    if (!$value$plusargs("params=%s", file)) $fatal(1, "model: no +params=FILE given");
+    fd = $fopen(file, "r");
+    if (fd == 0) $fatal(1, "model: cannot open params file %s", file);
+    lineno = 0;
+    while (!$feof(fd)) begin
+      line = "";
+      n = $fgets(line, fd);
+      if (n == 0) break;
+      lineno++;
+      body = uncomment(line);
+      name = ""; value = ""; rest = "";
+      n = $sscanf(body, "%s %s %s", name, value, rest);
+      if (n <= 0) continue;                        // blank or comment line
+      if (n != 2) $fatal(1, "model: %s line %0d: expected `name value`: %s", file, lineno, line);
+      found = -1;
+      for (k = 0; k < NKEYS - 1; k++) if (names[k] == name) found = k;
+      if (found < 0) continue;                     // a key the model does not read
+      if (seen[found]) $fatal(1, "model: %s line %0d: key %s given twice", file, lineno, name);
+      seen[found] = 1;
+      if (found == 0) corner = value;
+      else begin
+        rest = "";
+        n = $sscanf(value, "%g%s", x, rest);
+        if (n != 1) $fatal(1, "model: %s line %0d: %s is not a number: %s", file, lineno, name, value);
+        vals[found] = x;
+      end
+    end
+    $fclose(fd);
+    for (k = 0; k < NKEYS - 1; k++)
+      if (!seen[k]) $fatal(1, "model: %s: missing key %s", file, names[k]);
+    vdd = vals[1]; temp = vals[2]; f_ref = vals[3]; vl = vals[4]; vh = vals[5];
+    det_slope_500 = vals[6]; det_slope_800 = vals[7]; det_amp_500 = vals[8]; det_amp_800 = vals[9];
+    det_delay = vals[10]; det_offset = vals[11]; gm1 = vals[12]; gm2 = vals[13]; i_sat = vals[14];
+    tau = vals[15]; t_pul = vals[16]; rh = vals[17]; ch = vals[18]; r1 = vals[19]; c1 = vals[20];
+    c2 = vals[21]; dz = vals[22]; i_fll = vals[23]; t_vtsw = vals[24]; t_vref = vals[25];
+    t_bias = vals[26]; t_ring = vals[27]; div_latency = vals[28]; leak_stby = vals[29];
+    kvco_800 = vals[30];
+    // figures that must be positive for the equations of the blocks to mean anything
+    if (!(vdd > 0 && f_ref > 0 && vh > vl && vl > 0 && det_amp_500 > 0 && det_amp_800 > 0 &&
+          det_slope_500 > 0 && det_slope_800 > 0 && gm1 > 0 && gm2 > 0 && i_sat > 0 && tau > 0 &&
+          t_pul >= 0 && rh > 0 && ch > 0 && r1 > 0 && c1 > 0 && c2 > 0 && dz >= 0 && i_fll > 0 &&
+          t_vtsw > 0 && t_vref > 0 && t_bias > 0 && t_ring >= 0 && div_latency > 0 && det_delay >= 0))
+      $fatal(1, "model: %s: a figure is out of its physical range (a sign or a zero)", file);
+    $display("model: params %s, corner %s, vdd %g V, %g C", file, corner, vdd, temp);
+    ready = 1;
+  end
+endmodule
