@@ -1,0 +1,84 @@
+`timescale 1ns/1ps
+// checks: assertions on the logic's controls around the model, for the scenario bench and the logic
+// bench alike. Each failed check is counted once a run in `failures` (Icarus's $error goes on) and
+// printed with its time (the first few of each kind).
+//   lock_afc    no lock flag while afc_err is high
+//   band_hold   the band code (band, dlsb) changes only while the search runs (vt_lo or vt_hi high
+//               within the last reference period) or while the registers override it (ovr, from the
+//               bench's own copy of BAND/CTRL writes, and a reference period after such a write)
+//   lock_freq   while lock is high, the ring's mean frequency over every reference period is within
+//               1 % of N f_ref (a lock on a neighbouring harmonic, (N +- 1) f_ref, is 6 % off or more)
+//   gate_ring   gate_en never high while ring_en is low (the gate closes before the ring stops)
+//   fll_after_fb fll_en rises only after the divider has given two fb edges since its release (the
+//               helper's detector has no power-up state)
+//   lor         once the bench says the reference is missing (ref_lost, with the time of the first
+//               missing edge), lock is low and lor high within four reference periods, and the band
+//               code does not change until the reference is back
+module checks (
+  input logic ref_clk, fb, lock, lor, afc_err, vt_lo, vt_hi, gate_en, ring_en, fll_en, div_rstb,
+  input logic [4:0] band,
+  input logic dlsb,
+  input logic [1:0] ndiv,
+  input logic ovr, ref_lost,
+  input real  t_missing, t_ref, phase0, t0, freq,
+  output integer failures
+);
+  integer n_lock_afc, n_band, n_freq, n_gate, n_fll, n_lor, n_lor_band;
+  real last_vt, last_write, ph_prev, t_prev;
+  integer fb_since_release;
+  initial begin
+    failures = 0; n_lock_afc = 0; n_band = 0; n_freq = 0; n_gate = 0; n_fll = 0; n_lor = 0;
+    n_lor_band = 0; last_vt = -1.0; last_write = -1.0; ph_prev = 0.0; t_prev = -1.0;
+    fb_since_release = 0;
+  end
+
+  task automatic fail(inout integer count, input string what);
+    if (count < 3) $error("check %s failed at %0.3f ns", what, $realtime);
+    if (count == 0) failures = failures + 1;
+    count = count + 1;
+  endtask
+
+  function automatic real ph_at(input real t);
+    return phase0 + freq * (t - t0);
+  endfunction
+
+  always @(lock or afc_err) #0.001 if (lock === 1'b1 && afc_err === 1'b1) fail(n_lock_afc, "lock_afc (lock while afc_err)");
+
+  always @(vt_lo or vt_hi) last_vt = $realtime;   // a change: the search held vctrl until now
+  always @(posedge ovr) last_write = $realtime;
+  always @(negedge ovr) last_write = $realtime;
+  always @(band or dlsb) begin
+    #0.001;
+    if (!((vt_lo === 1'b1) || (vt_hi === 1'b1) || (last_vt >= 0.0 && $realtime - last_vt <= t_ref * 1e9 + 0.01) ||
+          ovr === 1'b1 || (last_write >= 0.0 && $realtime - last_write <= t_ref * 1e9 + 0.01) ||
+          (^band === 1'bx)))
+      fail(n_band, "band_hold (band code changed outside the search and the override)");
+    if (ref_lost === 1'b1) fail(n_lor_band, "lor (band code changed while the reference is missing)");
+  end
+
+  always @(posedge ref_clk) begin
+    real now, f, nn;
+    now = $realtime * 1e-9;
+    if (lock === 1'b1 && t_prev > 0.0 && freq > 0.0 && (^ndiv !== 1'bx)) begin
+      nn = 2 * (5 + ndiv);
+      f = (ph_at(now) - ph_prev) / (now - t_prev);
+      if (f < 0.99 * nn / t_ref || f > 1.01 * nn / t_ref) begin
+        if (n_freq < 3) $display("  lock at %g Hz against N f_ref = %g Hz", f, nn / t_ref);
+        fail(n_freq, "lock_freq (lock flag off the target frequency)");
+      end
+    end
+    ph_prev = ph_at(now); t_prev = now;
+  end
+
+  always @(gate_en or ring_en) #0.001 if (gate_en === 1'b1 && ring_en !== 1'b1) fail(n_gate, "gate_ring (gate open with the ring stopped)");
+
+  always @(div_rstb) fb_since_release = 0;
+  always @(posedge fb) if (div_rstb === 1'b1) fb_since_release = fb_since_release + 1;
+  always @(posedge fll_en) if (fb_since_release < 2) fail(n_fll, "fll_after_fb (helper enabled before two fb edges)");
+
+  always @(posedge ref_lost) begin : lorwatch
+    #(t_missing * 1e9 + 4.0 * t_ref * 1e9 - $realtime);
+    if (ref_lost === 1'b1 && !(lock === 1'b0 && lor === 1'b1))
+      fail(n_lor, "lor (lock still high or lor low four reference periods after the first missing edge)");
+  end
+endmodule
