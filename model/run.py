@@ -1,0 +1,558 @@
+#!/usr/bin/env python3
+"""The real-number model's scenarios around the real logic, at one parameter set.
+
+The model (model/*.sv, Icarus Verilog 13) takes every block figure from the block benches' params.txt
+and tuning.csv; the logic is rtl/*.sv (pll_ctrl). Each scenario runs from a fixed seed:
+  coldstart  at N = 10, 12, 14, 16: power-good to lock (nsel written through the register port in the
+             first reference periods after pgood), then standby for STBY_NS and its exit to lock
+  lor        at N = 16: once locked, the reference stops for LOR_NS and comes back
+  oor        at N = 16, the reference scaled so that N f_ref lies 20 % below the lowest and 20 %
+             above the highest frequency of the tuning table (the logic unchanged)
+and prints the specification's figures (worst over N where the row says so):
+  coldstart_us relock_us lor_periods lor_band_changes standby_search_steps oor_afc_error oor_false_locks
+with notes (lines starting with '*'). A figure whose event never came within the scenario's time-out
+is printed as that time-out, a lower bound that fails its row, and a note says so. The script exits
+non-zero when a scenario can't run (no logic, a build or simulation error, a garbled events file).
+
+Also, for the loop bench:
+  phase_step(...)   the model's loop from preset codes and voltages (no logic), a reference phase step,
+                    and the phase error (sampling edge to the ring's locking crossing) against time
+  band_search(...)  the band code and dlsb that the logic's search picks in the model at N
+
+Usage:
+  python3 model/run.py --params P --tuning T [--folder DIR] [--rtl DIR]
+  python3 model/run.py step --params P --tuning T [--n 16] [--step-ps 30] [--folder DIR]
+  python3 model/run.py band --params P --tuning T [--n 16] [--folder DIR] [--rtl DIR]
+"""
+import argparse
+import concurrent.futures
+import glob
+import math
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL = os.path.join(ROOT, "model")
+
+KEYS = ["corner", "vdd", "temp", "f_ref", "vl", "vh", "det_slope_500", "det_slope_800", "det_amp_500",
+        "det_amp_800", "det_delay", "det_offset", "gm1", "gm2", "i_sat", "tau", "t_pul", "rh", "ch",
+        "r1", "c1", "c2", "dz", "i_fll", "t_vtsw", "t_vref", "t_bias", "t_ring", "div_latency",
+        "leak_stby", "kvco_800"]
+TUNING_HEADER = "code,dlsb,vctrl_v,f_hz"
+N_ALL = (10, 12, 14, 16)
+SEEDS = {10: 11, 12: 12, 14: 13, 16: 14}   # fixed seed of each N's cold start
+SEED_LOR, SEED_OOR_LOW, SEED_OOR_HIGH, SEED_STEP = 21, 31, 32, 41
+T_MAX_NS = 20000.0      # a scenario waits this long for lock (or afc_err) before it records a time-out
+STBY_NS = 5000.0        # standby length in the relock scenario
+LOR_NS = 1000.0         # the reference's absence in the lor scenario
+OOR_MARGIN = 0.2        # the targets outside the range: 20 % below the lowest, above the highest
+PARALLEL = 2            # simulations at once
+
+
+class ModelError(Exception):
+    """A scenario or an input that can't be used: the script exits non-zero."""
+
+
+# ---- inputs ---------------------------------------------------------------------------------------
+
+def read_params(path):
+    """params.txt -> {key: float} ('corner': str). Fails on a missing, repeated or garbled key."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read params {path}: {error}")
+    got = {}
+    for number, line in enumerate(lines, 1):
+        body = line.split("#", 1)[0].split()
+        if not body:
+            continue
+        if len(body) != 2:
+            raise ModelError(f"{path} line {number}: expected `name value`: {line!r}")
+        name, value = body
+        if name in got:
+            raise ModelError(f"{path} line {number}: {name} given twice")
+        if name == "corner":
+            got[name] = value
+            continue
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise ModelError(f"{path} line {number}: {name} is not a number: {value!r}")
+        if not math.isfinite(number_value):
+            raise ModelError(f"{path} line {number}: {name} is not finite: {value!r}")
+        got[name] = number_value
+    missing = [key for key in KEYS if key not in got]
+    if missing:
+        raise ModelError(f"{path}: missing key(s) {', '.join(missing)}")
+    return got
+
+
+def read_tuning(path, params):
+    """tuning.csv -> {(code, dlsb): [(vctrl, f), ...] sorted}. Every code 0..31 with dlsb 0 at VL, at VH
+    and between, dlsb 1 at VL and VH (within 5 % of the window of params' vl and vh)."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read tuning table {path}: {error}")
+    if not lines or lines[0].strip() != TUNING_HEADER:
+        raise ModelError(f"{path}: header is not {TUNING_HEADER}")
+    table = {}
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        cells = line.split(",")
+        try:
+            code, dlsb, v, f = int(cells[0]), int(cells[1]), float(cells[2]), float(cells[3])
+        except (ValueError, IndexError):
+            raise ModelError(f"{path} line {number}: not code,dlsb,vctrl_v,f_hz: {line!r}")
+        if len(cells) != 4 or not 0 <= code <= 31 or dlsb not in (0, 1) or not f > 0 or not math.isfinite(v):
+            raise ModelError(f"{path} line {number}: out of range: {line!r}")
+        table.setdefault((code, dlsb), []).append((v, f))
+    tolerance = 0.05 * (params["vh"] - params["vl"])
+    for code in range(32):
+        for dlsb in (0, 1):
+            points = sorted(table.get((code, dlsb), []))
+            table[(code, dlsb)] = points
+            volts = [v for v, _ in points]
+            if len(set(volts)) != len(volts):
+                raise ModelError(f"{path}: code {code} dlsb {dlsb} has a vctrl twice")
+            need = 3 if dlsb == 0 else 2
+            if len(points) < need:
+                raise ModelError(f"{path}: code {code} dlsb {dlsb} has {len(points)} points (needs {need})")
+            if abs(volts[0] - params["vl"]) > tolerance or abs(volts[-1] - params["vh"]) > tolerance:
+                raise ModelError(f"{path}: code {code} dlsb {dlsb} does not span VL to VH")
+    return table
+
+
+def row_f(points, v):
+    """Piecewise-linear f(v) through points, the end segments extended (as the ring model does)."""
+    k = 0
+    while k < len(points) - 2 and v > points[k + 1][0]:
+        k += 1
+    (v0, f0), (v1, f1) = points[k], points[k + 1]
+    return f0 + (v - v0) / (v1 - v0) * (f1 - f0)
+
+
+def preset(table, params, target):
+    """(band, vctrl) for a preset loop at target: the band whose [VL, VH] window holds the target with
+    the most margin (as the vco bench picks it), and the vctrl where its curve meets the target."""
+    best = None
+    for code in range(32):
+        points = table[(code, 0)]
+        lo, hi = row_f(points, params["vl"]), row_f(points, params["vh"])
+        margin = min(target - lo, hi - target)
+        if best is None or margin > best[0]:
+            best = (margin, code)
+    margin, band = best
+    if margin <= 0:
+        raise ModelError(f"no band's window holds {target / 1e6:.1f} MHz")
+    lo, hi = params["vl"], params["vh"]
+    points = table[(band, 0)]
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        if row_f(points, mid) < target:
+            lo = mid
+        else:
+            hi = mid
+    return band, (lo + hi) / 2
+
+
+def table_range(table):
+    """Lowest and highest frequency in the tuning table."""
+    every = [f for points in table.values() for _, f in points]
+    return min(every), max(every)
+
+
+# ---- building and running ----------------------------------------------------------------------
+
+def run(command, cwd, what):
+    result = subprocess.run(command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0:
+        tail = "\n".join(result.stdout.splitlines()[-15:])
+        raise ModelError(f"{what} failed (exit {result.returncode}):\n{tail}")
+    return result.stdout
+
+
+def model_sources(top):
+    """The model's sources for a top: model_tb needs the logic, step_tb does not."""
+    files = sorted(glob.glob(os.path.join(MODEL, "*.sv")))
+    others = {"model_tb": "step_tb.sv", "step_tb": "model_tb.sv"}
+    return [f for f in files if os.path.basename(f) != others.get(top, "")]
+
+
+def build(folder, top, rtl=None, extra=()):
+    """Compile a top with Icarus; the logic's sources from rtl (every .sv there) when given."""
+    os.makedirs(folder, exist_ok=True)
+    sources = model_sources(top) + list(extra)
+    if rtl is not None:
+        logic = sorted(glob.glob(os.path.join(os.path.abspath(rtl), "*.sv")))
+        if not logic:
+            raise ModelError(f"no logic: {rtl} holds no .sv file (pll_ctrl)")
+        sources += logic
+    out = os.path.join(folder, f"{top}.vvp")
+    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-Wno-implicit-dimensions", "-s", top, "-o", out]
+        + sources, folder, f"iverilog ({top})")
+    return out
+
+
+def simulate(vvp, args, folder, what):
+    """Run a compiled top with plusargs; the log goes beside it. A $fatal or a failed assertion is
+    found by the caller in the events file's last line and in the log."""
+    log = run(["vvp", "-n", vvp] + [f"+{k}={v}" for k, v in args.items()], folder, what)
+    with open(os.path.join(folder, what.replace(" ", "_") + ".log"), "w") as handle:
+        handle.write(log)
+    if "FATAL" in log:
+        raise ModelError(f"{what}: the simulation stopped: " + " ".join(log.splitlines()[-3:]))
+    return log
+
+
+# ---- events and figures (product measurements, tested in tests/test_model_run.py) -----------------
+
+def parse_events(path):
+    """An events file -> {'scenario', 'n', 't_ref', 'failures', 'events': [(t, name, value)]}.
+    Fails when a line is garbled or the closing `end failures=N` line is missing."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read events {path}: {error}")
+    out = {"events": [], "failures": None}
+    for number, line in enumerate(lines, 1):
+        cells = line.split()
+        if not cells:
+            continue
+        if out["failures"] is not None:
+            raise ModelError(f"{path} line {number}: a line after the end line")
+        try:
+            t = float(cells[0])
+            if len(cells) == 2 and cells[1].startswith("end"):
+                raise ValueError
+            if len(cells) == 3 and cells[1] == "end" and cells[2].startswith("failures="):
+                out["failures"] = int(cells[2].split("=", 1)[1])
+                continue
+            if len(cells) != 3:
+                raise ValueError
+            name, value = cells[1], cells[2]
+            if name == "scenario":
+                out["scenario"] = value
+            elif name == "n":
+                out["n"] = int(value)
+            elif name == "t_ref":
+                out["t_ref"] = float(value)
+                if not out["t_ref"] > 0:
+                    raise ValueError
+            elif name in ("mark", "timeout"):
+                out["events"].append((t, name, value))
+            else:
+                out["events"].append((t, name, int(value)))
+        except ValueError:
+            raise ModelError(f"{path} line {number}: garbled: {line!r}")
+    if out["failures"] is None:
+        raise ModelError(f"{path}: no end line (the run did not finish)")
+    for key in ("scenario", "n", "t_ref"):
+        if key not in out:
+            raise ModelError(f"{path}: no {key} line")
+    return out
+
+
+def first_time(events, name, value, after):
+    """Time of the first event name == value strictly after `after` (None if none)."""
+    for t, n, v in events:
+        if n == name and v == value and t > after:
+            return t
+    return None
+
+
+def level_at(events, name, t):
+    """The value of a signal just before time t (None before its first event)."""
+    value = None
+    for te, n, v in events:
+        if te >= t:
+            break
+        if n == name:
+            value = v
+    return value
+
+
+def rises(events, name, after=-1.0, before=math.inf):
+    """Times at which a signal goes from not 1 to 1 in (after, before)."""
+    out, previous = [], None
+    for t, n, v in events:
+        if n != name:
+            continue
+        if v == 1 and previous != 1 and after < t < before:
+            out.append(t)
+        previous = v
+    return out
+
+
+def code_changes(events, after, before=math.inf):
+    """Changes of the band code or dlsb in (after, before): each band or dlsb event whose value differs
+    from that signal's value before it."""
+    count, now = 0, {}
+    for t, n, v in events:
+        if n not in ("band", "dlsb"):
+            continue
+        if after < t < before and n in now and now[n] != v:
+            count += 1
+        now[n] = v
+    return count
+
+
+def lock_time(run_events, start_name, start_value, after=-1.0):
+    """Time from the first start_name == start_value event after `after` to the first lock rise after
+    it (s), or None when there is no such start or no lock after it."""
+    events = run_events["events"]
+    start = first_time(events, start_name, start_value, after)
+    if start is None:
+        raise ModelError(f"no {start_name} = {start_value} event in the run")
+    locked = [t for t in rises(events, "lock") if t >= start]
+    return (locked[0] - start) if locked else None
+
+
+def lor_periods(run_events):
+    """Reference periods from the first missing reference edge until lock is low and lor high (both)."""
+    events = run_events["events"]
+    missing = first_time(events, "ref_missing", 1, -1.0)
+    if missing is None:
+        raise ModelError("the lor run has no missing reference edge")
+    if level_at(events, "lock", missing) != 1:
+        raise ModelError("the lor run was not locked when the reference stopped")
+    low = first_time(events, "lock", 0, missing) if level_at(events, "lock", missing + 1e-15) == 1 else missing
+    high = first_time(events, "lor", 1, missing - 1e-15)
+    if low is None or high is None:
+        return None
+    return (max(low, high) - missing) / run_events["t_ref"]
+
+
+def worst(values):
+    """The largest of the values, None (an event that never came) counting as the largest."""
+    if not values:
+        raise ModelError("no value to take the worst of")
+    if any(v is None for v in values):
+        return None
+    return max(values)
+
+
+# ---- scenarios ---------------------------------------------------------------------------------
+
+def scenario_args(params_path, tuning_path, scenario, n, seed, events, **extra):
+    args = {"params": params_path, "tuning": tuning_path, "scenario": scenario, "n": n, "seed": seed,
+            "events": events, "t_max_ns": T_MAX_NS, "stby_ns": STBY_NS, "lor_ns": LOR_NS}
+    args.update(extra)
+    return args
+
+
+def run_scenarios(params_path, tuning_path, folder, rtl):
+    """Every scenario; returns ({name: parsed events}, params, table)."""
+    params_path, tuning_path = os.path.abspath(params_path), os.path.abspath(tuning_path)
+    params = read_params(params_path)
+    table = read_tuning(tuning_path, params)
+    folder = os.path.abspath(folder)
+    vvp = build(folder, "model_tb", rtl=rtl)
+    f_low, f_high = table_range(table)
+    plan = {}
+    for n in N_ALL:
+        plan[f"coldstart_n{n}"] = scenario_args(params_path, tuning_path, "coldstart", n, SEEDS[n],
+                                                os.path.join(folder, f"coldstart_n{n}.events"))
+    plan["lor_n16"] = scenario_args(params_path, tuning_path, "lor", 16, SEED_LOR,
+                                    os.path.join(folder, "lor_n16.events"))
+    for name, f_target, seed in (("oor_low", f_low * (1 - OOR_MARGIN), SEED_OOR_LOW),
+                                 ("oor_high", f_high * (1 + OOR_MARGIN), SEED_OOR_HIGH)):
+        scale = f_target / (16 * params["f_ref"])
+        plan[name] = scenario_args(params_path, tuning_path, "oor", 16, seed,
+                                   os.path.join(folder, f"{name}.events"), ref_scale=f"{scale:.9f}")
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        jobs = {name: pool.submit(simulate, vvp, args, folder, name) for name, args in plan.items()}
+        for name, job in jobs.items():
+            job.result()
+            results[name] = parse_events(plan[name]["events"])
+    return results, params, table, (f_low, f_high)
+
+
+def figures(results):
+    """The specification's figures from the scenarios' events, with notes."""
+    notes, got = [], {}
+    cold, relock, steps = [], [], []
+    for n in N_ALL:
+        r = results[f"coldstart_n{n}"]
+        t_cold = lock_time(r, "pgood", 1)
+        cold.append(t_cold)
+        exit_t = first_time(r["events"], "stby_req", 0, first_time(r["events"], "stby_req", 1, -1.0) or math.inf)
+        if t_cold is None:
+            relock.append(None)
+            steps.append(None)
+            notes.append(f"N = {n}: no lock within {T_MAX_NS / 1e3:g} us of pgood"
+                         + ("; afc_err raised" if rises(r["events"], "afc_err") else ""))
+            continue
+        t_re = lock_time(r, "stby_req", 0) if exit_t is not None else None
+        relock.append(t_re)
+        search = code_changes(r["events"], exit_t) + len(rises(r["events"], "vt_lo", exit_t)) \
+            + len(rises(r["events"], "vt_hi", exit_t)) if exit_t is not None else None
+        steps.append(search)
+        band = level_at(r["events"], "band", math.inf)
+        dlsb = level_at(r["events"], "dlsb", math.inf)
+        notes.append(f"N = {n}: cold start {t_cold * 1e6:.3f} us, relock "
+                     + (f"{t_re * 1e6:.3f} us" if t_re is not None else "none")
+                     + f", band {band} dlsb {dlsb}, search signs after standby {search}")
+    bound = T_MAX_NS / 1e3
+    got["coldstart_us"] = worst(cold)
+    got["relock_us"] = worst(relock)
+    got["standby_search_steps"] = worst(steps)
+    if got["coldstart_us"] is None:
+        notes.append(f"coldstart_us: a cold start never locked; printed as the {bound:g} us time-out (a lower bound)")
+        got["coldstart_us"] = bound
+    else:
+        got["coldstart_us"] *= 1e6
+    if got["relock_us"] is None:
+        notes.append(f"relock_us: a relock never came; printed as the {bound:g} us time-out (a lower bound)")
+        got["relock_us"] = bound
+    else:
+        got["relock_us"] *= 1e6
+    if got["standby_search_steps"] is None:
+        notes.append("standby_search_steps: a run never reached standby (no lock before it); printed as 1")
+        got["standby_search_steps"] = 1
+    r = results["lor_n16"]
+    if not rises(r["events"], "lock"):
+        notes.append("lor: the run never locked, so the reference was never taken away; printed as the time-out")
+        got["lor_periods"] = T_MAX_NS * 1e-9 / r["t_ref"]
+        got["lor_band_changes"] = 0
+        notes.append("lor_band_changes: not measured (no lock); printed as 0 only beside a failing lor_periods")
+    else:
+        periods = lor_periods(r)
+        missing = first_time(r["events"], "ref_missing", 1, -1.0)
+        back = first_time(r["events"], "ref_back", 1, missing)
+        got["lor_periods"] = periods if periods is not None else T_MAX_NS * 1e-9 / r["t_ref"]
+        if periods is None:
+            notes.append("lor_periods: lock never fell or lor never rose; printed as the time-out")
+        got["lor_band_changes"] = code_changes(r["events"], missing, back if back is not None else math.inf)
+        t_back = lock_time(r, "ref_back", 1) if back is not None else None
+        notes.append("lor: relock after the reference's return "
+                     + (f"{t_back * 1e6:.3f} us" if t_back is not None else "none"))
+    flags, locks = [], 0
+    for name in ("oor_low", "oor_high"):
+        r = results[name]
+        ev = r["events"]
+        raised = bool(rises(ev, "afc_err")) and level_at(ev, "afc_err", math.inf) == 1
+        flags.append(1 if raised else 0)
+        locks += len(rises(ev, "lock"))
+        notes.append(f"{name}: target {16 / r['t_ref'] / 1e6:.1f} MHz, afc_err {'raised' if raised else 'not raised'},"
+                     f" lock rises {len(rises(ev, 'lock'))}")
+    got["oor_afc_error"] = min(flags)
+    got["oor_false_locks"] = locks
+    failed = {name: r["failures"] for name, r in results.items() if r["failures"]}
+    if failed:
+        notes.append("failed checks of the model and the logic: " + ", ".join(f"{k} {v}" for k, v in failed.items()))
+    got["check_failures"] = sum(failed.values())
+    return got, notes
+
+
+ORDER = ["coldstart_us", "relock_us", "lor_periods", "lor_band_changes", "standby_search_steps",
+         "oor_afc_error", "oor_false_locks"]
+
+
+def main_scenarios(args):
+    results, params, table, (f_low, f_high) = run_scenarios(args.params, args.tuning, args.folder, args.rtl)
+    got, notes = figures(results)
+    print(f"* model (real-number SystemVerilog, Icarus) around rtl/pll_ctrl, parameters {args.params}"
+          f" (corner {params['corner']}), tuning table {f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz")
+    for note in notes:
+        print(f"* {note}")
+    for name in ORDER:
+        value = got[name]
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if got["check_failures"]:
+        print(f"* the model's and the checks' assertions failed {got['check_failures']} time(s): see the logs in {args.folder}")
+    return 0
+
+
+# ---- phase step and band search for the loop bench -----------------------------------------------
+
+def phase_step(params_path, tuning_path, folder, n=16, step_s=30e-12, settle_s=2e-6, after_s=1.5e-6,
+               seed=SEED_STEP, phase0=0.1):
+    """The model's loop at N from preset codes (the band the vco bench would pick) and vctrl, no logic;
+    after settle_s the reference's edges move by step_s (positive: later). Returns
+    {'band', 'vctrl', 't_step', 'before': [(t, err)], 'after': [(t - t_step, err)]}: err (s) is the
+    time from each sampling edge to the ring's nearest locking crossing, one a reference period."""
+    params_path, tuning_path = os.path.abspath(params_path), os.path.abspath(tuning_path)
+    params = read_params(params_path)
+    table = read_tuning(tuning_path, params)
+    band, vctrl = preset(table, params, n * params["f_ref"])
+    folder = os.path.abspath(folder)
+    vvp = build(folder, "step_tb")
+    out = os.path.join(folder, f"step_n{n}.txt")
+    t_step = settle_s
+    simulate(vvp, {"params": params_path, "tuning": tuning_path, "n": n, "band": band, "dlsb": 0,
+                   "vctrl0": f"{vctrl:.6f}", "step_ps": f"{step_s * 1e12:.6g}", "t_step_ns": f"{t_step * 1e9:.6g}",
+                   "t_end_ns": f"{(t_step + after_s) * 1e9:.6g}", "out": out, "seed": seed,
+                   "phase0": phase0}, folder, f"step n{n}")
+    with open(out) as handle:
+        lines = handle.read().splitlines()
+    if not lines or not lines[-1].startswith("end failures="):
+        raise ModelError(f"{out}: the step run did not finish")
+    if int(lines[-1].split("=")[1]) != 0:
+        raise ModelError(f"{out}: the model's assertions failed in the step run")
+    before, after = [], []
+    for line in lines[:-1]:
+        try:
+            t, err = (float(x) for x in line.split()[:2])
+        except ValueError:
+            raise ModelError(f"{out}: garbled line {line!r}")
+        # a sampling edge at or after t_step + 1 ps is the first moved one
+        (after if t >= t_step + 1e-12 else before).append((t - t_step if t >= t_step + 1e-12 else t, err))
+    if len(after) < 10 or len(before) < 10:
+        raise ModelError(f"{out}: too few sampling edges around the step")
+    return {"band": band, "vctrl": vctrl, "t_step": t_step, "before": before, "after": after}
+
+
+def band_search(params_path, tuning_path, folder, n=16, rtl=None):
+    """(band, dlsb) that the logic's band search picks in the model at N, read at the first lock."""
+    params_path, tuning_path = os.path.abspath(params_path), os.path.abspath(tuning_path)
+    params = read_params(params_path)
+    read_tuning(tuning_path, params)
+    folder = os.path.abspath(folder)
+    vvp = build(folder, "model_tb", rtl=rtl or os.path.join(ROOT, "rtl"))
+    events = os.path.join(folder, f"band_n{n}.events")
+    simulate(vvp, scenario_args(params_path, tuning_path, "coldstart", n, SEEDS[n], events), folder, f"band n{n}")
+    r = parse_events(events)
+    locked = rises(r["events"], "lock")
+    if not locked:
+        raise ModelError(f"the model did not lock at N = {n}: no band to give")
+    return level_at(r["events"], "band", locked[0]), level_at(r["events"], "dlsb", locked[0])
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("what", nargs="?", default="scenarios", choices=["scenarios", "step", "band"])
+    parser.add_argument("--params", required=True)
+    parser.add_argument("--tuning", required=True)
+    parser.add_argument("--folder", default=os.path.join(ROOT, "build", "model"))
+    parser.add_argument("--rtl", default=os.path.join(ROOT, "rtl"))
+    parser.add_argument("--n", type=int, default=16, choices=N_ALL)
+    parser.add_argument("--step-ps", type=float, default=30.0)
+    args = parser.parse_args(argv)
+    if args.what == "scenarios":
+        return main_scenarios(args)
+    if args.what == "band":
+        band, dlsb = band_search(args.params, args.tuning, args.folder, args.n, args.rtl)
+        print(f"band = {band}\ndlsb = {dlsb}")
+        return 0
+    got = phase_step(args.params, args.tuning, args.folder, args.n, args.step_ps * 1e-12)
+    print(f"* model phase step {args.step_ps:g} ps at N = {args.n}: preset band {got['band']},"
+          f" vctrl {got['vctrl']:.4f} V; columns: time after the step (ns), phase error (ps)")
+    for t, err in got["before"][-5:]:
+        print(f"{(t - got['t_step']) * 1e9:.3f} {err * 1e12:.4f}")
+    for t, err in got["after"]:
+        print(f"{t * 1e9:.3f} {err * 1e12:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except ModelError as error:
+        sys.exit(f"model: {error}")
