@@ -1,0 +1,308 @@
+`timescale 1ns/1ps
+// logic_tb: the self-checking bench of the logic pll_ctrl, its loops closed around the real-number
+// model of the analog blocks (model/coreclk_model.sv) at a committed parameter set (+params= and
+// +tuning=, given by benches/logic.py), with the model's invariant checks (model/checks.sv).
+//
+// Cases, one after another in one run (pgood falls between them; seed +seed=N, default 1):
+//   cold_N      N = 10, 12, 14, 16: pgood, nsel written in the first reference periods. When some band's
+//               window [VL, VH] of the tuning table holds N f_ref: lock within the specification's
+//               5 us of pgood, at N f_ref (checks), afc_err low, STATUS lock 1 / afc_err 0 / busy 0,
+//               BAND read-back equal to the band and dlsb outputs, CTRL read-back nsel. When none
+//               holds it: afc_err high and no lock.
+//   standby     locked at N = 16, stby_req: within 4 reference periods the gate and both loops are off
+//               and lock low; the band code kept through standby; on exit no search step (vt_lo,
+//               vt_hi, band unchanged) and lock within the specification's 1.5 us.
+//   lor         locked at N = 16, the reference stops: lock low and lor high within 4 periods of the
+//               first missing edge (checks), band code frozen; after its return, relock with no search
+//               within 5 us and lor low.
+//   override    locked at N = 16: BAND = (the found code + 1 or - 1, dlsb 0), CTRL band_ovr = 1: the band
+//               outputs and BAND read-back follow within 2 reference periods and hold for 40; then
+//               CTRL recal with band_ovr = 0: a new search (vt_lo seen) and lock again.
+//   lockcfg     LOCKCFG written and read back.
+//   oor_low, oor_high   the reference scaled so that 16 f_ref is 20 % below the lowest and 20 % above
+//               the highest frequency of the tuning table: afc_err rises within 20 us and stays high,
+//               lock never rises (over the search and 5 us after afc_err).
+// Prints one line a case and `failures = N` last (N: failed checks of the cases, of the model and of
+// checks). Exits through $finish; benches/logic.py reads the last line.
+module logic_tb;
+  reg ref_in = 0, pgood = 0, stby_req = 0, reg_cs = 0, reg_we = 0;
+  reg [1:0] reg_addr = 0;
+  reg [7:0] reg_wdata = 0;
+  wire [7:0] reg_rdata;
+  wire [4:0] band;
+  wire dlsb, ndiv1, ndiv0, vt_lo, vt_hi, fll_en, ss_en, ring_en, bias_en, div_rstb, gate_en;
+  wire lock, lor, afc_err, ref_o, fb, fll_up, fll_dn;
+  integer mfail, cfail, fails;
+  real period = 0.0, t_missing = 0.0, f_lo, f_hi;
+  reg  ref_run = 0, ref_lost = 0, ovr = 0;
+
+  coreclk_model m (.ref_in(ref_in), .band4(band[4]), .band3(band[3]), .band2(band[2]), .band1(band[1]),
+    .band0(band[0]), .dlsb(dlsb), .ndiv1(ndiv1), .ndiv0(ndiv0), .vt_lo(vt_lo), .vt_hi(vt_hi),
+    .fll_en(fll_en), .ss_en(ss_en), .ring_en(ring_en), .bias_en(bias_en), .div_rstb(div_rstb),
+    .gate_en(gate_en), .ref_o(ref_o), .fb(fb), .fll_up(fll_up), .fll_dn(fll_dn), .failures(mfail));
+
+  pll_ctrl dut (.\ref (ref_o), .fb(fb), .fll_up(fll_up), .fll_dn(fll_dn), .pgood(pgood), .stby_req(stby_req),
+    .reg_cs(reg_cs), .reg_we(reg_we), .reg_addr1(reg_addr[1]), .reg_addr0(reg_addr[0]),
+    .reg_wdata7(reg_wdata[7]), .reg_wdata6(reg_wdata[6]), .reg_wdata5(reg_wdata[5]), .reg_wdata4(reg_wdata[4]),
+    .reg_wdata3(reg_wdata[3]), .reg_wdata2(reg_wdata[2]), .reg_wdata1(reg_wdata[1]), .reg_wdata0(reg_wdata[0]),
+    .band4(band[4]), .band3(band[3]), .band2(band[2]), .band1(band[1]), .band0(band[0]), .dlsb(dlsb),
+    .ndiv1(ndiv1), .ndiv0(ndiv0), .vt_lo(vt_lo), .vt_hi(vt_hi), .fll_en(fll_en), .ss_en(ss_en),
+    .ring_en(ring_en), .bias_en(bias_en), .div_rstb(div_rstb), .gate_en(gate_en),
+    .reg_rdata7(reg_rdata[7]), .reg_rdata6(reg_rdata[6]), .reg_rdata5(reg_rdata[5]), .reg_rdata4(reg_rdata[4]),
+    .reg_rdata3(reg_rdata[3]), .reg_rdata2(reg_rdata[2]), .reg_rdata1(reg_rdata[1]), .reg_rdata0(reg_rdata[0]),
+    .lock(lock), .lor(lor), .afc_err(afc_err));
+
+  checks chk (.ref_clk(ref_o), .fb(fb), .lock(lock), .lor(lor), .afc_err(afc_err), .vt_lo(vt_lo), .vt_hi(vt_hi),
+    .gate_en(gate_en), .ring_en(ring_en), .fll_en(fll_en), .div_rstb(div_rstb), .band(band), .dlsb(dlsb),
+    .ndiv({ndiv1, ndiv0}), .ovr(ovr), .ref_lost(ref_lost), .t_missing(t_missing), .t_ref(period),
+    .phase0(m.phase0), .t0(m.t0), .freq(m.freq), .failures(cfail));
+
+  // ---- the reference: 50 % duty at `period`; ref_run low stops it low, the first missing rising
+  // edge noted in t_missing ----
+  initial begin : refgen
+    integer k;
+    wait (m.ready && period > 0.0);
+    #10;
+    k = 0;
+    forever begin
+      if (k % 2 == 0) begin
+        if (ref_run) begin ref_in = 1; ref_lost = 0; end
+        else if (!ref_lost) begin ref_lost = 1; t_missing = $realtime * 1e-9; end
+      end else ref_in = 0;
+      k = k + 1;
+      #(period * 0.5e9);
+    end
+  end
+
+  // ---- helpers ----
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      fails = fails + 1;
+      $display("  FAIL at %0.1f ns: %s", $realtime, what);
+    end
+  endtask
+
+  task automatic reg_write(input [1:0] addr, input [7:0] data);
+    @(negedge ref_o);
+    reg_cs = 1; reg_we = 1; reg_addr = addr; reg_wdata = data;
+    @(negedge ref_o);
+    reg_cs = 0; reg_we = 0; reg_wdata = 0;
+  endtask
+
+  task automatic reg_read(input [1:0] addr, output [7:0] data);
+    @(negedge ref_o);
+    reg_cs = 1; reg_we = 0; reg_addr = addr;
+    #1 data = reg_rdata;
+    reg_cs = 0;
+  endtask
+
+  // wait up to `ns` for lock (1) or afc_err (2); returns the time waited (ns) or -1
+  task automatic wait_flag(input integer which, input real ns, output real waited);
+    real t0w;
+    t0w = $realtime;
+    waited = -1.0;
+    while ($realtime - t0w < ns && waited < 0.0) begin
+      #1;
+      if ((which == 1 && lock === 1'b1) || (which == 2 && afc_err === 1'b1)) waited = $realtime - t0w;
+    end
+  endtask
+
+  // a power-on: pgood low for 5 reference periods, then high; nsel written in the second period
+  task automatic power_on(input integer n, output real t_pgood);
+    pgood = 0;
+    #(5 * period * 1e9);
+    pgood = 1;
+    t_pgood = $realtime;
+    @(posedge ref_o);
+    reg_write(2'd0, 8'd4 | (n / 2 - 5));
+  endtask
+
+  // some band's window of the tuning table holds the target
+  function automatic bit in_range(input real target);
+    integer c;
+    for (c = 0; c < 32; c++)
+      if (m.u_ring.f_of(c, 0, m.vl_f) <= target && m.u_ring.f_of(c, 0, m.vh_f) >= target) return 1;
+    return 0;
+  endfunction
+
+  // counts of search signs and code changes, for the cases that forbid them
+  integer vt_rises = 0, code_moves = 0, lock_rises = 0;
+  always @(posedge vt_lo or posedge vt_hi) vt_rises = vt_rises + 1;
+  always @(band or dlsb) code_moves = code_moves + 1;
+  always @(posedge lock) lock_rises = lock_rises + 1;
+
+  task automatic read_status(output [7:0] st);
+    reg_read(2'd2, st);
+  endtask
+
+  // ---- the cases ----
+  task automatic cold(input integer n, output bit locked);
+    real t_p, w, target;
+    reg [7:0] st, bd, ct;
+    integer f0;
+    f0 = fails;
+    target = n * m.f_ref;
+    power_on(n, t_p);
+    locked = 0;
+    if (in_range(target)) begin
+      wait_flag(1, 20000.0, w);
+      check(w >= 0.0, $sformatf("N = %0d: no lock within 20 us", n));
+      if (w >= 0.0) begin
+        locked = 1;
+        check($realtime - t_p <= 5000.0, $sformatf("N = %0d: cold start %0.1f ns, above 5 us", n, $realtime - t_p));
+        #(20 * period * 1e9);
+        check(lock === 1'b1 && afc_err === 1'b0, $sformatf("N = %0d: lock %b afc_err %b 20 periods after lock", n, lock, afc_err));
+        read_status(st);
+        check(st[0] === 1'b1 && st[2] === 1'b0 && st[3] === 1'b0, $sformatf("N = %0d: STATUS %b (lock, afc_err, busy)", n, st));
+        reg_read(2'd1, bd);
+        check(bd[4:0] === band && bd[5] === dlsb, $sformatf("N = %0d: BAND reads %b, outputs %b %b", n, bd, dlsb, band));
+        reg_read(2'd0, ct);
+        check(ct[1:0] === n / 2 - 5 && {ndiv1, ndiv0} === n / 2 - 5, $sformatf("N = %0d: CTRL reads %b, ndiv %b%b", n, ct, ndiv1, ndiv0));
+      end
+      $display("case cold_%0d: %s (lock %0.1f ns after pgood, band %0d dlsb %b)", n, fails == f0 ? "pass" : "FAIL",
+               w >= 0.0 ? $realtime - t_p : -1.0, band, dlsb);
+    end else begin
+      wait_flag(2, 20000.0, w);
+      check(w >= 0.0, $sformatf("N = %0d out of the table's range: no afc_err within 20 us", n));
+      #(5000.0);
+      check(afc_err === 1'b1 && lock_rises == 0, $sformatf("N = %0d out of range: afc_err %b, lock rises %0d", n, afc_err, lock_rises));
+      $display("case cold_%0d: %s (%0.1f MHz outside every band's window: afc_err expected)", n,
+               fails == f0 ? "pass" : "FAIL", target / 1e6);
+    end
+  endtask
+
+  task automatic standby();
+    real w;
+    integer f0, moves, vts;
+    reg [4:0] b0;
+    reg d0;
+    f0 = fails;
+    b0 = band; d0 = dlsb;
+    stby_req = 1;
+    #(4 * period * 1e9 + 20.0);
+    check(gate_en === 1'b0 && ss_en === 1'b0 && fll_en === 1'b0 && lock === 1'b0,
+          $sformatf("standby: gate %b ss %b fll %b lock %b four periods after stby_req", gate_en, ss_en, fll_en, lock));
+    #(2000.0);
+    check(ring_en === 1'b0, "standby: the ring still enabled 2 us into standby");
+    check(band === b0 && dlsb === d0, "standby: the band code changed in standby");
+    moves = code_moves; vts = vt_rises;
+    stby_req = 0;
+    wait_flag(1, 5000.0, w);
+    check(w >= 0.0 && w <= 1500.0, $sformatf("standby: relock %0.1f ns after the exit (limit 1500)", w));
+    check(vt_rises == vts && code_moves == moves, "standby: a search step after the exit");
+    $display("case standby: %s (relock %0.1f ns)", fails == f0 ? "pass" : "FAIL", w);
+  endtask
+
+  task automatic lossref();
+    real w;
+    integer f0, moves, vts;
+    f0 = fails;
+    moves = code_moves; vts = vt_rises;
+    @(negedge ref_o);
+    ref_run = 0;
+    #(4 * period * 1e9 + 20.0);
+    check(lock === 1'b0 && lor === 1'b1, $sformatf("lor: lock %b lor %b four periods after the first missing edge", lock, lor));
+    #(1000.0);
+    check(code_moves == moves, "lor: the band code changed while the reference was missing");
+    ref_run = 1;
+    wait_flag(1, 5000.0, w);
+    check(w >= 0.0, "lor: no relock within 5 us of the reference's return");
+    check(vt_rises == vts && code_moves == moves, "lor: a search step after the reference's return");
+    check(lor === 1'b0, "lor: lor still high after the relock");
+    $display("case lor: %s (relock %0.1f ns after the return)", fails == f0 ? "pass" : "FAIL", w);
+  endtask
+
+  task automatic override(input integer n);
+    real w;
+    integer f0, k, vts;
+    reg [4:0] b0, want;
+    reg [7:0] bd;
+    bit held;
+    f0 = fails;
+    b0 = band;
+    want = (b0 == 31) ? 30 : b0 + 1;
+    reg_write(2'd1, {3'b000, want});
+    ovr = 1;
+    reg_write(2'd0, 8'd4 | 8'd16 | (n / 2 - 5));
+    #(2 * period * 1e9);
+    check(band === want && dlsb === 1'b0, $sformatf("override: band %0d dlsb %b, written %0d", band, dlsb, want));
+    held = 1;
+    for (k = 0; k < 40; k++) begin
+      @(posedge ref_o);
+      if (band !== want) held = 0;
+    end
+    check(held, "override: the band code did not hold the written code");
+    reg_read(2'd1, bd);
+    check(bd[4:0] === want, $sformatf("override: BAND reads %0d, written %0d", bd[4:0], want));
+    vts = vt_rises;
+    reg_write(2'd0, 8'd4 | 8'd32 | (n / 2 - 5));
+    ovr = 0;
+    wait_flag(1, 20000.0, w);
+    check(vt_rises > vts, "override: recal started no search");
+    check(w >= 0.0, "override: no lock after the recal");
+    $display("case override: %s (band %0d held; lock %0.1f ns after the recal)", fails == f0 ? "pass" : "FAIL", want, w);
+  endtask
+
+  task automatic lockcfg();
+    reg [7:0] d;
+    integer f0;
+    f0 = fails;
+    reg_write(2'd3, 8'd21);
+    reg_read(2'd3, d);
+    check(d[5:0] === 6'd21, $sformatf("lockcfg: reads %0d, written 21", d[5:0]));
+    $display("case lockcfg: %s", fails == f0 ? "pass" : "FAIL");
+  endtask
+
+  task automatic oor(input string name, input real target);
+    real t_p, w;
+    integer f0, locks0;
+    f0 = fails;
+    pgood = 0;
+    period = 16.0 / target;
+    locks0 = lock_rises;
+    power_on(16, t_p);
+    wait_flag(2, 20000.0, w);
+    check(w >= 0.0, $sformatf("%s: no afc_err within 20 us (target %0.1f MHz)", name, target / 1e6));
+    #(5000.0);
+    check(afc_err === 1'b1, $sformatf("%s: afc_err fell again", name));
+    check(lock_rises == locks0, $sformatf("%s: %0d lock flag(s) for a target outside the range", name, lock_rises - locks0));
+    $display("case %s: %s (target %0.1f MHz, afc_err after %0.1f ns)", name, fails == f0 ? "pass" : "FAIL", target / 1e6, w);
+  endtask
+
+  initial begin : main
+    integer n, c, k;
+    bit locked;
+    real lo, hi, f;
+    fails = 0;
+    wait (m.ready);
+    #1;
+    period = 1.0 / m.f_ref;
+    ref_run = 1;
+    for (n = 10; n <= 16; n += 2) begin
+      lock_rises = 0;
+      cold(n, locked);
+    end
+    if (!locked) begin
+      check(0, "N = 16 did not lock: standby, lor and override cases not run");
+    end else begin
+      standby();
+      lossref();
+      override(16);
+      lockcfg();
+    end
+    lo = 1e30; hi = 0.0;
+    for (c = 0; c < 64; c++)
+      for (k = 0; k < m.u_ring.np[c]; k++) begin
+        f = m.u_ring.tf[c][k];
+        if (f < lo) lo = f;
+        if (f > hi) hi = f;
+      end
+    oor("oor_low", 0.8 * lo);
+    oor("oor_high", 1.2 * hi);
+    pgood = 0;
+    #100;
+    $display("model assertion failures %0d, checks failures %0d, case failures %0d", mfail, cfail, fails);
+    $display("failures = %0d", fails + mfail + cfail);
+    $finish;
+  end
+endmodule
