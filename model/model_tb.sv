@@ -5,8 +5,8 @@
 // Plusargs: +params= +tuning= (the parameter set), +seed=N, +n=10|12|14|16, +events=FILE,
 // +scenario=S, +ref_scale=X (the reference's frequency is f_ref x X: the targets outside the range),
 // +t_max_ns=T (the time a scenario waits for an event before it records a time-out).
-// Scenarios (times in ns, pgood rises at 100 ns; in the first reference periods after it nsel is
-// written through the register port, CTRL = nsel | pw 1):
+// Scenarios (times in ns, pgood rises at 100 ns; in the third reference period after it, the first
+// after the logic's reset, nsel is written through the register port, CTRL = nsel | pw 1):
 //   coldstart  wait for lock; hold 1000; standby (stby_req high) for +stby_ns (default 5000); leave
 //              it; wait for lock; hold 1000.
 //   lor        wait for lock; hold 1000; the reference stops (held low) for +lor_ns (default 1000),
@@ -148,7 +148,8 @@ module model_tb;
     ref_run = 1;
     #(100.0 - $realtime);
     pgood = 1;
-    @(posedge ref_o);
+    // the logic leaves reset two reference periods after pgood: the write comes in the third
+    repeat (3) @(posedge ref_o);
     reg_write(2'd0, {6'd1, 2'b00} | nsel);
     ev_s("mark", "nsel_written");
     if (scenario == "oor") begin

@@ -402,7 +402,8 @@ def figures(results):
     bound = T_MAX_NS / 1e3
     got["coldstart_us"] = worst(cold)
     got["relock_us"] = worst(relock)
-    got["standby_search_steps"] = worst(steps)
+    tested = [s for s in steps if s is not None]
+    got["standby_search_steps"] = max(tested) if tested else None
     if got["coldstart_us"] is None:
         notes.append(f"coldstart_us: a cold start never locked; printed as the {bound:g} us time-out (a lower bound)")
         got["coldstart_us"] = bound
@@ -414,17 +415,17 @@ def figures(results):
     else:
         got["relock_us"] *= 1e6
     if got["standby_search_steps"] is None:
-        notes.append("standby_search_steps: a run never reached standby (no lock before it); printed as 1")
+        notes.append("standby_search_steps: no run reached standby locked; printed as 1 (not shown met)")
         got["standby_search_steps"] = 1
     r = results["lor_n16"]
-    if not rises(r["events"], "lock"):
-        notes.append("lor: the run never locked, so the reference was never taken away; printed as the time-out")
+    missing = first_time(r["events"], "ref_missing", 1, -1.0)
+    if missing is None or level_at(r["events"], "lock", missing) != 1:
+        notes.append("lor: the run was not locked when the reference stopped; lor_periods printed as the time-out")
         got["lor_periods"] = T_MAX_NS * 1e-9 / r["t_ref"]
         got["lor_band_changes"] = 0
         notes.append("lor_band_changes: not measured (no lock); printed as 0 only beside a failing lor_periods")
     else:
         periods = lor_periods(r)
-        missing = first_time(r["events"], "ref_missing", 1, -1.0)
         back = first_time(r["events"], "ref_back", 1, missing)
         got["lor_periods"] = periods if periods is not None else T_MAX_NS * 1e-9 / r["t_ref"]
         if periods is None:

@@ -107,13 +107,13 @@ module logic_tb;
     end
   endtask
 
-  // a power-on: pgood low for 5 reference periods, then high; nsel written in the second period
+  // a power-on: pgood low for 5 reference periods, then high; nsel written in the third period
   task automatic power_on(input integer n, output real t_pgood);
     pgood = 0;
     #(5 * period * 1e9);
     pgood = 1;
     t_pgood = $realtime;
-    @(posedge ref_o);
+    repeat (3) @(posedge ref_o);   // the logic leaves reset two reference periods after pgood
     reg_write(2'd0, 8'd4 | (n / 2 - 5));
   endtask
 
