@@ -12,10 +12,12 @@
 //     r <= 1.5: g(x) = sin x (r + (1 - r) sin^2 x)     (peak 1 at x = pi/2, monotonic in between)
 //     r >  1.5: g(x) = clamp(r sin x, -1, 1)           (a clipped sine)
 // so that both the small-signal slope and the peak are the measured ones.
-// While tracking, the output is the mean of the tracked ring waveform, det_offset (the waveform is odd
-// about the crossing): that is what the high-pass's slow state sees in the track half; the pumps
-// conduct only while it holds. With en (ss_en, isobuf's enable) low or the ring stopped, the sampler
-// holds det_offset.
+// While tracking, the output is the mean of the tracked ring waveform, 0 (the differential waveform
+// is odd about its crossings): that is what the high-pass's slow state sees in the track half; the
+// pumps conduct only while it holds. det_offset is taken as the held value's (the sampler's pedestal
+// at its sampling edge), so the loop locks where the held voltage is 0, det_offset / det_slope from
+// the det_delay point. With en (ss_en, isobuf's enable) low or the ring stopped, the sampler holds
+// det_offset.
 // Also out: the last sampling edge's timing error t_s - t_crossing (s) against the nearest locking
 // crossing (the transistor loop bench's phase error: sampling edge to the ring's crossing, no
 // det_delay), and a count of the sampling edges.
@@ -67,6 +69,6 @@ module detector (
     v = held;
   end
 
-  always @(posedge smp) v = det_offset;
-  always @(en) if (!en) v = det_offset;
+  always @(posedge smp) v = 0.0;
+  always @(en) if (!en && !smp) v = det_offset;
 endmodule

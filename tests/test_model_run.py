@@ -1,0 +1,286 @@
+"""Tests of model/run.py: its readers, its measurements of the scenarios' events, and the model's loop
+(Icarus) on known answers. The parameter set is tests/cases/model_params_tt/."""
+import importlib.util
+import os
+import shutil
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASE = os.path.join(ROOT, "tests", "cases", "model_params_tt")
+SPEC = importlib.util.spec_from_file_location("model_run", os.path.join(ROOT, "model", "run.py"))
+run = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(run)
+
+
+def write(folder, name, text):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+HEAD = "0 scenario coldstart\n0 n 16\n0 t_ref 2.0e-08\n"
+
+
+class Folder(unittest.TestCase):
+    def setUp(self):
+        self.dir = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.dir)
+
+
+class ParamsReader(Folder):
+    def params_text(self, drop=None, change=None):
+        with open(os.path.join(CASE, "params.txt")) as handle:
+            lines = handle.read().splitlines()
+        out = []
+        for line in lines:
+            key = line.split("#")[0].split()[:1]
+            if key and key[0] == drop:
+                continue
+            if key and change and key[0] == change[0]:
+                line = f"{key[0]} {change[1]}"
+            out.append(line)
+        return "\n".join(out) + "\n"
+
+    def test_reads_the_committed_set(self):
+        got = run.read_params(os.path.join(CASE, "params.txt"))
+        self.assertEqual(got["corner"], "tt")
+        self.assertAlmostEqual(got["f_ref"], 50e6)
+        self.assertEqual(set(run.KEYS), set(got))
+
+    def test_missing_key_fails(self):
+        path = write(self.dir, "p.txt", self.params_text(drop="dz"))
+        with self.assertRaisesRegex(run.ModelError, "missing key.*dz"):
+            run.read_params(path)
+
+    def test_garbled_value_fails(self):
+        path = write(self.dir, "p.txt", self.params_text(change=("tau", "1.0x")))
+        with self.assertRaisesRegex(run.ModelError, "tau is not a number"):
+            run.read_params(path)
+
+    def test_repeated_key_fails(self):
+        path = write(self.dir, "p.txt", self.params_text() + "gm1 1e-6\n")
+        with self.assertRaisesRegex(run.ModelError, "twice"):
+            run.read_params(path)
+
+    def test_extra_words_fail(self):
+        path = write(self.dir, "p.txt", self.params_text(change=("r1", "18e3 ohm")))
+        with self.assertRaisesRegex(run.ModelError, "name value"):
+            run.read_params(path)
+
+    def test_comment_and_extra_key_are_fine(self):
+        path = write(self.dir, "p.txt", self.params_text() + "# a comment\nextra_key 3   # added by a writer\n")
+        self.assertIn("dz", run.read_params(path))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(run.ModelError):
+            run.read_params(os.path.join(self.dir, "none.txt"))
+
+
+class TuningReader(Folder):
+    def setUp(self):
+        super().setUp()
+        self.params = run.read_params(os.path.join(CASE, "params.txt"))
+        with open(os.path.join(CASE, "tuning.csv")) as handle:
+            self.lines = handle.read().splitlines()
+
+    def test_reads_the_committed_table(self):
+        table = run.read_tuning(os.path.join(CASE, "tuning.csv"), self.params)
+        self.assertEqual(len(table), 64)
+        self.assertEqual(len(table[(0, 0)]), 3)
+
+    def test_wrong_header_fails(self):
+        path = write(self.dir, "t.csv", "code,dlsb,end,f_hz\n" + "\n".join(self.lines[1:]) + "\n")
+        with self.assertRaisesRegex(run.ModelError, "header"):
+            run.read_tuning(path, self.params)
+
+    def test_missing_code_fails(self):
+        kept = [line for line in self.lines if not line.startswith("7,0,")]
+        path = write(self.dir, "t.csv", "\n".join(kept) + "\n")
+        with self.assertRaisesRegex(run.ModelError, "code 7 dlsb 0"):
+            run.read_tuning(path, self.params)
+
+    def test_garbled_row_fails(self):
+        path = write(self.dir, "t.csv", "\n".join(self.lines) + "\n3,0,0.7,fast\n")
+        with self.assertRaisesRegex(run.ModelError, "not code"):
+            run.read_tuning(path, self.params)
+
+    def test_interpolation_and_preset(self):
+        points = [(0.6, 700e6), (0.9, 760e6), (1.2, 800e6)]
+        self.assertAlmostEqual(run.row_f(points, 0.75), 730e6)
+        self.assertAlmostEqual(run.row_f(points, 1.35), 820e6)     # end segment extended
+        self.assertAlmostEqual(run.row_f(points, 0.45), 670e6)
+        table = run.read_tuning(os.path.join(CASE, "tuning.csv"), self.params)
+        band, v = run.preset(table, self.params, 800e6)
+        self.assertEqual(band, 3)
+        self.assertAlmostEqual(run.row_f(table[(3, 0)], v), 800e6, delta=1e3)
+
+
+class Events(Folder):
+    def test_parse(self):
+        path = write(self.dir, "e.txt", HEAD + "1e-7 pgood 1\n2e-6 mark ref_stop\n3e-6 lock 1\n4e-6 end failures=2\n")
+        got = run.parse_events(path)
+        self.assertEqual(got["n"], 16)
+        self.assertEqual(got["failures"], 2)
+        self.assertEqual(got["events"][0], (1e-7, "pgood", 1))
+
+    def test_no_end_fails(self):
+        path = write(self.dir, "e.txt", HEAD + "1e-7 pgood 1\n")
+        with self.assertRaisesRegex(run.ModelError, "no end line"):
+            run.parse_events(path)
+
+    def test_garbled_fails(self):
+        for bad in ("1e-7 pgood one\n", "1e-7 pgood\n", "x pgood 1\n", "1e-7 pgood 1 2\n"):
+            path = write(self.dir, "e.txt", HEAD + bad + "4e-6 end failures=0\n")
+            with self.assertRaisesRegex(run.ModelError, "garbled"):
+                run.parse_events(path)
+
+    def test_line_after_end_fails(self):
+        path = write(self.dir, "e.txt", HEAD + "4e-6 end failures=0\n5e-6 lock 1\n")
+        with self.assertRaisesRegex(run.ModelError, "after the end"):
+            run.parse_events(path)
+
+    def test_missing_header_fails(self):
+        path = write(self.dir, "e.txt", "0 n 16\n4e-6 end failures=0\n")
+        with self.assertRaisesRegex(run.ModelError, "no scenario"):
+            run.parse_events(path)
+
+
+def events(*rows, t_ref=20e-9):
+    return {"events": list(rows), "t_ref": t_ref, "n": 16, "failures": 0}
+
+
+class Measures(unittest.TestCase):
+    def test_lock_time_known_answer(self):
+        r = events((1e-8, "lock", 0), (1e-7, "pgood", 1), (5.1e-6, "lock", 1), (6e-6, "lock", 0), (7e-6, "lock", 1))
+        self.assertAlmostEqual(run.lock_time(r, "pgood", 1), 5.0e-6)
+
+    def test_lock_time_takes_the_rise_not_the_fall(self):
+        # a lock that falls at 2 us and rises at 3 us: the rise counts, not the fall
+        r = events((1e-7, "pgood", 1), (1e-6, "lock", 1), (1.5e-6, "stby_req", 0), (2e-6, "lock", 0), (3e-6, "lock", 1))
+        self.assertAlmostEqual(run.lock_time(r, "stby_req", 0), 1.5e-6)
+
+    def test_lock_time_without_lock_is_none_and_without_start_fails(self):
+        r = events((1e-7, "pgood", 1), (1e-6, "lock", 0))
+        self.assertIsNone(run.lock_time(r, "pgood", 1))
+        with self.assertRaises(run.ModelError):
+            run.lock_time(r, "stby_req", 0)
+
+    def test_lor_periods_both_orders(self):
+        # the later of (lock falls, lor rises) counts, whichever comes first
+        a = events((1e-6, "lock", 1), (2e-6, "ref_missing", 1), (2.04e-6, "lor", 1), (2.06e-6, "lock", 0))
+        b = events((1e-6, "lock", 1), (2e-6, "ref_missing", 1), (2.04e-6, "lock", 0), (2.06e-6, "lor", 1))
+        self.assertAlmostEqual(run.lor_periods(a), 3.0)
+        self.assertAlmostEqual(run.lor_periods(b), 3.0)
+        c = events((1e-6, "lock", 1), (2e-6, "ref_missing", 1), (2.02e-6, "lock", 0), (2.02e-6, "lor", 1))
+        self.assertAlmostEqual(run.lor_periods(c), 1.0)
+
+    def test_lor_periods_never_and_unlocked(self):
+        r = events((1e-6, "lock", 1), (2e-6, "ref_missing", 1), (2.04e-6, "lock", 0))
+        self.assertIsNone(run.lor_periods(r))
+        r = events((1e-6, "lock", 0), (2e-6, "ref_missing", 1), (2.04e-6, "lor", 1))
+        with self.assertRaisesRegex(run.ModelError, "not locked"):
+            run.lor_periods(r)
+
+    def test_code_changes(self):
+        rows = [(1e-6, "band", 3), (1e-6, "dlsb", 0), (2e-6, "band", 3), (3e-6, "band", 4), (3e-6, "dlsb", 0),
+                (4e-6, "dlsb", 1), (6e-6, "band", 5)]
+        self.assertEqual(run.code_changes(rows, 1.5e-6, 5e-6), 2)
+        self.assertEqual(run.code_changes(rows, 1.5e-6), 3)
+        self.assertEqual(run.code_changes(rows, 4.5e-6, 5e-6), 0)
+
+    def test_rises(self):
+        rows = [(1e-6, "vt_lo", 0), (2e-6, "vt_lo", 1), (3e-6, "vt_lo", 1), (4e-6, "vt_lo", 0), (5e-6, "vt_lo", 1)]
+        self.assertEqual(run.rises(rows, "vt_lo"), [2e-6, 5e-6])
+        self.assertEqual(run.rises(rows, "vt_lo", after=2.5e-6), [5e-6])
+
+    def test_worst_both_orders(self):
+        self.assertEqual(run.worst([1.0, 3.0, 2.0]), 3.0)
+        self.assertEqual(run.worst([3.0, 1.0]), 3.0)
+        self.assertEqual(run.worst([1.0, 3.0]), 3.0)
+        self.assertIsNone(run.worst([1.0, None]))
+        with self.assertRaises(run.ModelError):
+            run.worst([])
+
+    def test_figures_from_scenarios(self):
+        def cold(t_lock, t_relock):
+            return events((1e-7, "pgood", 1), (2e-7, "band", 9), (2e-7, "dlsb", 0), (1e-6, "vt_lo", 1),
+                          (2e-6, "vt_lo", 0), (t_lock, "lock", 1), (8e-6, "stby_req", 1), (8.1e-6, "lock", 0),
+                          (13e-6, "stby_req", 0), (13e-6 + t_relock, "lock", 1))
+        results = {"coldstart_n10": cold(4.1e-6, 1.0e-6), "coldstart_n12": cold(3.1e-6, 1.2e-6),
+                   "coldstart_n14": cold(2.1e-6, 0.5e-6), "coldstart_n16": cold(3.6e-6, 0.7e-6)}
+        results["lor_n16"] = events((1e-6, "lock", 1), (2e-6, "ref_missing", 1), (2.04e-6, "lor", 1),
+                                    (2.06e-6, "lock", 0), (2.5e-6, "band", 4), (3e-6, "ref_back", 1), (4e-6, "lock", 1))
+        results["lor_n16"]["events"].insert(0, (1e-8, "band", 3))
+        results["oor_low"] = events((1e-6, "afc_err", 1))
+        results["oor_high"] = events((1e-6, "afc_err", 1), (2e-6, "lock", 1), (3e-6, "lock", 0))
+        got, notes = run.figures(results)
+        self.assertAlmostEqual(got["coldstart_us"], 4.0)
+        self.assertAlmostEqual(got["relock_us"], 1.2)
+        self.assertAlmostEqual(got["lor_periods"], 3.0)
+        self.assertEqual(got["lor_band_changes"], 1)
+        self.assertEqual(got["standby_search_steps"], 0)
+        self.assertEqual(got["oor_afc_error"], 1)
+        self.assertEqual(got["oor_false_locks"], 1)
+        # afc_err missing in one of the two: the flag figure fails
+        results["oor_low"] = events((1e-6, "afc_err", 0))
+        got, _ = run.figures(results)
+        self.assertEqual(got["oor_afc_error"], 0)
+        # a cold start that never locks prints the time-out, a lower bound that fails the row
+        results["coldstart_n12"] = events((1e-7, "pgood", 1), (1e-6, "afc_err", 1))
+        got, notes = run.figures(results)
+        self.assertEqual(got["coldstart_us"], run.T_MAX_NS / 1e3)
+        self.assertTrue(any("time-out" in note for note in notes))
+
+
+@unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed")
+class ModelLoop(Folder):
+    """The model's preset loop (no logic) on known answers: at lock the held voltage is zero, so the
+    sampling edge sits det_delay after the locking crossing (minus det_offset / det_slope); the
+    reference phase step shows at once in the phase error."""
+
+    def step(self, params, step_s=30e-12):
+        return run.phase_step(params, os.path.join(CASE, "tuning.csv"), self.dir, n=16, step_s=step_s,
+                              settle_s=2.0e-6, after_s=0.6e-6)
+
+    def test_lock_point_is_det_delay(self):
+        got = self.step(os.path.join(CASE, "params.txt"))
+        settled = [err for _, err in got["before"][-10:]]
+        p = run.read_params(os.path.join(CASE, "params.txt"))
+        for err in settled:
+            self.assertAlmostEqual(err, p["det_delay"], delta=1e-12)
+        first = got["after"][0][1]
+        self.assertAlmostEqual(first - settled[-1], 30e-12, delta=2e-12)
+        # and the loop pulls it back: the error returns within 2 ps of the lock point
+        self.assertAlmostEqual(got["after"][-1][1], p["det_delay"], delta=2e-12)
+
+    def test_offset_moves_the_lock_point_by_offset_over_slope(self):
+        with open(os.path.join(CASE, "params.txt")) as handle:
+            text = handle.read()
+        text = text.replace("det_offset 0\n", "det_offset 0.026\n")
+        path = write(self.dir, "params.txt", text)
+        p = run.read_params(path)
+        got = self.step(path)
+        err = got["before"][-1][1]
+        self.assertAlmostEqual(err, p["det_delay"] - 0.026 / p["det_slope_800"], delta=1e-12)
+
+    def test_negative_step(self):
+        got = self.step(os.path.join(CASE, "params.txt"), step_s=-30e-12)
+        self.assertAlmostEqual(got["after"][0][1] - got["before"][-1][1], -30e-12, delta=2e-12)
+
+    def test_model_refuses_a_missing_key(self):
+        with open(os.path.join(CASE, "params.txt")) as handle:
+            text = "".join(line for line in handle if not line.startswith("t_ring "))
+        path = write(self.dir, "params.txt", text)
+        vvp = run.build(self.dir, "step_tb")
+        with self.assertRaisesRegex(run.ModelError, "missing key t_ring"):
+            run.simulate(vvp, {"params": path, "tuning": os.path.join(CASE, "tuning.csv"), "n": 16, "band": 3,
+                               "t_step_ns": 100, "t_end_ns": 200, "out": os.path.join(self.dir, "o.txt")},
+                         self.dir, "missing key")
+
+
+if __name__ == "__main__":
+    unittest.main()
