@@ -16,6 +16,7 @@
 // (band as its code, 0..31), with the reference's stop (`ref_missing`: the first missing rising
 // edge) and return (`ref_back`), the scenario's marks (`mark NAME`), time-outs (`timeout NAME`), and
 // last `end failures=N` (N: failed checks of the model and of checks).
+// +trace=FILE (optional): one line a reference period, `t_s vctrl_v f_hz`, for the plots.
 module model_tb;
   reg ref_in = 0, pgood = 0, stby_req = 0, reg_cs = 0, reg_we = 0;
   reg [1:0] reg_addr = 0;
@@ -97,6 +98,14 @@ module model_tb;
   always @(pgood)    if (fd) ev("pgood", pgood);
   always @(stby_req) if (fd) ev("stby_req", stby_req);
   always @({ndiv1, ndiv0}) if (fd) ev("ndiv", {ndiv1, ndiv0});
+
+  integer tfd = 0;
+  string tracefile;
+  initial if ($value$plusargs("trace=%s", tracefile)) begin
+    tfd = $fopen(tracefile, "w");
+    if (tfd == 0) $fatal(1, "model_tb: cannot write %s", tracefile);
+  end
+  always @(posedge ref_o) if (tfd) $fdisplay(tfd, "%.6e %.6e %.6e", $realtime * 1e-9, m.vctrl, m.freq);
 
   // a register write: data set up at a falling reference edge, taken on the next rising edge
   task automatic reg_write(input [1:0] addr, input [7:0] data);

@@ -1,0 +1,31 @@
+# The real-number model (model/, Icarus Verilog 13) and the logic bench.
+#   make model         model/run.py: the scenarios around rtl/pll_ctrl at a parameter set (default the
+#                      committed tt set; MODEL_PARAMS=FOLDER holding params.txt and tuning.csv for
+#                      another) and the specification's figures of the model
+#   make model-step    the model's reference phase step (STEP_PS=30) at N = 16 from preset codes
+#   make logic         benches/logic.py: the self-checking logic bench around the model, then the
+#                      reset test; prints failures and reset_unknowns
+#   make coldstart-plot  docs/plots/coldstart_tt.png (band code, vctrl and lock against time at tt);
+#                      needs RUN="command, commit, date" naming the run, as `make plots` does
+
+MODEL_PARAMS ?= tests/cases/model_params_tt
+STEP_PS      ?= 30
+
+.PHONY: model model-step logic coldstart-plot
+
+model: ## the model's scenarios around the logic at MODEL_PARAMS (default the committed tt set)
+	@command -v iverilog >/dev/null || { echo "model: iverilog is not on PATH"; exit 1; }
+	$(PYTHON) model/run.py --params $(MODEL_PARAMS)/params.txt --tuning $(MODEL_PARAMS)/tuning.csv --folder build/model
+
+model-step: ## the model's reference phase step at N = 16 (STEP_PS=30)
+	$(PYTHON) model/run.py step --params $(MODEL_PARAMS)/params.txt --tuning $(MODEL_PARAMS)/tuning.csv \
+	  --folder build/model --step-ps $(STEP_PS)
+
+logic: ## the self-checking logic bench around the model, and the reset test
+	$(PYTHON) benches/logic.py
+
+coldstart-plot: deps ## docs/plots/coldstart_tt.png from the model's cold start at N = 16 (needs RUN=...)
+	@[ -n "$(RUN)" ] || { echo "coldstart-plot: say which run makes it: make coldstart-plot RUN=\"command, commit, date\""; exit 1; }
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) model/coldstart_plot.py --params $(MODEL_PARAMS)/params.txt --tuning $(MODEL_PARAMS)/tuning.csv \
+	  --folder build/model/plot --out docs/plots/coldstart_tt.png --run "$(RUN)"
