@@ -3,9 +3,10 @@
 // bench alike. Each failed check is counted once a run in `failures` (Icarus's $error goes on) and
 // printed with its time (the first few of each kind).
 //   lock_afc    no lock flag while afc_err is high
-//   band_hold   the band code (band, dlsb) changes only while the search runs (vt_lo or vt_hi high
-//               within the last reference period) or while the registers override it (ovr, from the
-//               bench's own copy of BAND/CTRL writes, and a reference period after such a write)
+//   band_hold   the band code (band, dlsb) changes only while the search runs (vt_lo or vt_hi high,
+//               or changing, from a reference period before to two after it), while the registers override it (ovr, from the
+//               bench's own copy of BAND/CTRL writes, and a reference period after such a write) or
+//               in reset (pgood low)
 //   lock_freq   while lock is high, the ring's mean frequency over every reference period is within
 //               1 % of N f_ref (a lock on a neighbouring harmonic, (N +- 1) f_ref, is 6 % off or more)
 //   gate_ring   gate_en never high while ring_en is low (the gate closes before the ring stops)
@@ -15,7 +16,7 @@
 //               missing edge), lock is low and lor high within four reference periods, and the band
 //               code does not change until the reference is back
 module checks (
-  input logic ref_clk, fb, lock, lor, afc_err, vt_lo, vt_hi, gate_en, ring_en, fll_en, div_rstb,
+  input logic pgood, ref_clk, fb, lock, lor, afc_err, vt_lo, vt_hi, gate_en, ring_en, fll_en, div_rstb,
   input logic [4:0] band,
   input logic dlsb,
   input logic [1:0] ndiv,
@@ -44,15 +45,24 @@ module checks (
 
   always @(lock or afc_err) #0.001 if (lock === 1'b1 && afc_err === 1'b1) fail(n_lock_afc, "lock_afc (lock while afc_err)");
 
-  always @(vt_lo or vt_hi) last_vt = $realtime;   // a change: the search held vctrl until now
+  // the time of the last change of vt_lo or vt_hi (a fall: the search held vctrl until then)
+  always @(vt_lo or vt_hi) last_vt = $realtime;
   always @(posedge ovr) last_write = $realtime;
   always @(negedge ovr) last_write = $realtime;
+  // a band change is judged two reference periods later: the search may set its first code a
+  // period or two before it raises vt_lo, and clear vt_hi with its last
+  task automatic judge_band(input real t_change, input bit search_now, input bit ovr_now, input bit rst_now);
+    #(2.0 * t_ref * 1e9 + 0.01);
+    if (!(search_now || ovr_now || rst_now || (last_vt >= 0.0 && last_vt >= t_change - t_ref * 1e9 - 0.01) ||
+          (last_write >= 0.0 && last_write >= t_change - t_ref * 1e9 - 0.01)))
+      fail(n_band, "band_hold (band code changed outside the search and the override)");
+  endtask
   always @(band or dlsb) begin
     #0.001;
-    if (!((vt_lo === 1'b1) || (vt_hi === 1'b1) || (last_vt >= 0.0 && $realtime - last_vt <= t_ref * 1e9 + 0.01) ||
-          ovr === 1'b1 || (last_write >= 0.0 && $realtime - last_write <= t_ref * 1e9 + 0.01) ||
-          (^band === 1'bx)))
-      fail(n_band, "band_hold (band code changed outside the search and the override)");
+    if (^band !== 1'bx)
+      fork
+        judge_band($realtime, (vt_lo === 1'b1) || (vt_hi === 1'b1), ovr === 1'b1, pgood !== 1'b1);
+      join_none
     if (ref_lost === 1'b1) fail(n_lor_band, "lor (band code changed while the reference is missing)");
   end
 

@@ -47,7 +47,7 @@ module model_tb;
     .reg_rdata3(reg_rdata[3]), .reg_rdata2(reg_rdata[2]), .reg_rdata1(reg_rdata[1]), .reg_rdata0(reg_rdata[0]),
     .lock(lock), .lor(lor), .afc_err(afc_err));
 
-  checks chk (.ref_clk(ref_o), .fb(fb), .lock(lock), .lor(lor), .afc_err(afc_err), .vt_lo(vt_lo), .vt_hi(vt_hi),
+  checks chk (.pgood(pgood), .ref_clk(ref_o), .fb(fb), .lock(lock), .lor(lor), .afc_err(afc_err), .vt_lo(vt_lo), .vt_hi(vt_hi),
     .gate_en(gate_en), .ring_en(ring_en), .fll_en(fll_en), .div_rstb(div_rstb), .band(band), .dlsb(dlsb),
     .ndiv({ndiv1, ndiv0}), .ovr(ovr), .ref_lost(ref_lost), .t_missing(t_missing), .t_ref(period),
     .phase0(m.phase0), .t0(m.t0), .freq(m.freq), .failures(cfail));

@@ -15,8 +15,9 @@
 //   lor         locked at N = 16, the reference stops: lock low and lor high within 4 periods of the
 //               first missing edge (checks), band code frozen; after its return, relock with no search
 //               within 5 us and lor low.
-//   override    locked at N = 16: BAND = (the found code + 1 or - 1, dlsb 0), CTRL band_ovr = 1: the band
-//               outputs and BAND read-back follow within 2 reference periods and hold for 40; then
+//   override    locked at N = 16: BAND = (the found code + 1, or 30 for 31; dlsb 0), then CTRL band_ovr = 1
+//               with recal (the logic takes the override at a restart): the band outputs and BAND
+//               read-back follow within 20 reference periods and hold for 40, with no search; then
 //               CTRL recal with band_ovr = 0: a new search (vt_lo seen) and lock again.
 //   lockcfg     LOCKCFG written and read back.
 //   oor_low, oor_high   the reference scaled so that 16 f_ref is 20 % below the lowest and 20 % above
@@ -52,7 +53,7 @@ module logic_tb;
     .reg_rdata3(reg_rdata[3]), .reg_rdata2(reg_rdata[2]), .reg_rdata1(reg_rdata[1]), .reg_rdata0(reg_rdata[0]),
     .lock(lock), .lor(lor), .afc_err(afc_err));
 
-  checks chk (.ref_clk(ref_o), .fb(fb), .lock(lock), .lor(lor), .afc_err(afc_err), .vt_lo(vt_lo), .vt_hi(vt_hi),
+  checks chk (.pgood(pgood), .ref_clk(ref_o), .fb(fb), .lock(lock), .lor(lor), .afc_err(afc_err), .vt_lo(vt_lo), .vt_hi(vt_hi),
     .gate_en(gate_en), .ring_en(ring_en), .fll_en(fll_en), .div_rstb(div_rstb), .band(band), .dlsb(dlsb),
     .ndiv({ndiv1, ndiv0}), .ovr(ovr), .ref_lost(ref_lost), .t_missing(t_missing), .t_ref(period),
     .phase0(m.phase0), .t0(m.t0), .freq(m.freq), .failures(cfail));
@@ -223,22 +224,25 @@ module logic_tb;
     want = (b0 == 31) ? 30 : b0 + 1;
     reg_write(2'd1, {3'b000, want});
     ovr = 1;
-    reg_write(2'd0, 8'd4 | 8'd16 | (n / 2 - 5));
-    #(2 * period * 1e9);
+    vts = vt_rises;
+    // band_ovr with a recal: the restart takes the written code, with no search
+    reg_write(2'd0, 8'd4 | 8'd16 | 8'd32 | (n / 2 - 5));
+    for (k = 0; k < 20 && !(band === want && dlsb === 1'b0); k++) @(posedge ref_o);
     check(band === want && dlsb === 1'b0, $sformatf("override: band %0d dlsb %b, written %0d", band, dlsb, want));
     held = 1;
     for (k = 0; k < 40; k++) begin
       @(posedge ref_o);
-      if (band !== want) held = 0;
+      if (band !== want || dlsb !== 1'b0) held = 0;
     end
     check(held, "override: the band code did not hold the written code");
+    check(vt_rises == vts, "override: a search ran with band_ovr set");
     reg_read(2'd1, bd);
-    check(bd[4:0] === want, $sformatf("override: BAND reads %0d, written %0d", bd[4:0], want));
+    check(bd[4:0] === want && bd[5] === 1'b0, $sformatf("override: BAND reads %0d, written %0d", bd[4:0], want));
     vts = vt_rises;
     reg_write(2'd0, 8'd4 | 8'd32 | (n / 2 - 5));
     ovr = 0;
     wait_flag(1, 20000.0, w);
-    check(vt_rises > vts, "override: recal started no search");
+    check(vt_rises > vts, "override: recal with band_ovr cleared started no search");
     check(w >= 0.0, "override: no lock after the recal");
     $display("case override: %s (band %0d held; lock %0.1f ns after the recal)", fails == f0 ? "pass" : "FAIL", want, w);
   endtask
