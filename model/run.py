@@ -477,8 +477,10 @@ def phase_step(params_path, tuning_path, folder, n=16, step_s=30e-12, settle_s=2
                seed=SEED_STEP, phase0=0.1):
     """The model's loop at N from preset codes (the band the vco bench would pick) and vctrl, no logic;
     after settle_s the reference's edges move by step_s (positive: later). Returns
-    {'band', 'vctrl', 't_step', 'before': [(t, err)], 'after': [(t - t_step, err)]}: err (s) is the
-    time from each sampling edge to the ring's nearest locking crossing, one a reference period."""
+    {'band', 'vctrl', 't_step', 'times', 'errors'}: one value a sampling edge, the error (s) being the
+    ring's nearest locking crossing minus the sampling edge (the loop bench's convention), t_step a
+    time between the last sampling edge before the step and the first one it moved. The result feeds
+    measure.step.step_response(times, errors, t_step, step_s) as the transistor step does."""
     params_path, tuning_path = os.path.abspath(params_path), os.path.abspath(tuning_path)
     params = read_params(params_path)
     table = read_tuning(tuning_path, params)
@@ -486,28 +488,39 @@ def phase_step(params_path, tuning_path, folder, n=16, step_s=30e-12, settle_s=2
     folder = os.path.abspath(folder)
     vvp = build(folder, "step_tb")
     out = os.path.join(folder, f"step_n{n}.txt")
-    t_step = settle_s
     simulate(vvp, {"params": params_path, "tuning": tuning_path, "n": n, "band": band, "dlsb": 0,
-                   "vctrl0": f"{vctrl:.6f}", "step_ps": f"{step_s * 1e12:.6g}", "t_step_ns": f"{t_step * 1e9:.6g}",
-                   "t_end_ns": f"{(t_step + after_s) * 1e9:.6g}", "out": out, "seed": seed,
+                   "vctrl0": f"{vctrl:.6f}", "step_ps": f"{step_s * 1e12:.6g}", "t_step_ns": f"{settle_s * 1e9:.6g}",
+                   "t_end_ns": f"{(settle_s + after_s) * 1e9:.6g}", "out": out, "seed": seed,
                    "phase0": phase0}, folder, f"step n{n}")
-    with open(out) as handle:
-        lines = handle.read().splitlines()
-    if not lines or not lines[-1].startswith("end failures="):
-        raise ModelError(f"{out}: the step run did not finish")
-    if int(lines[-1].split("=")[1]) != 0:
-        raise ModelError(f"{out}: the model's assertions failed in the step run")
-    before, after = [], []
-    for line in lines[:-1]:
-        try:
-            t, err = (float(x) for x in line.split()[:2])
-        except ValueError:
-            raise ModelError(f"{out}: garbled line {line!r}")
-        # a sampling edge at or after t_step + 1 ps is the first moved one
-        (after if t >= t_step + 1e-12 else before).append((t - t_step if t >= t_step + 1e-12 else t, err))
-    if len(after) < 10 or len(before) < 10:
-        raise ModelError(f"{out}: too few sampling edges around the step")
-    return {"band": band, "vctrl": vctrl, "t_step": t_step, "before": before, "after": after}
+    got = read_step(out)
+    got.update(band=band, vctrl=vctrl)
+    return got
+
+
+def read_step(path):
+    """A step run's output -> {'t_step', 'times', 'errors'} (errors: crossing minus sampling edge)."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise ModelError(f"cannot read the step run's output {path}: {error}")
+    if len(lines) < 2 or not lines[-1].startswith("end failures=") or not lines[-2].startswith("step "):
+        raise ModelError(f"{path}: the step run did not finish")
+    try:
+        failures = int(lines[-1].split("=", 1)[1])
+        t_step = float(lines[-2].split()[1])
+        rows = [tuple(float(x) for x in line.split()) for line in lines[:-2]]
+    except (ValueError, IndexError):
+        raise ModelError(f"{path}: garbled")
+    if failures:
+        raise ModelError(f"{path}: the model's assertions failed {failures} time(s) in the step run")
+    if t_step < 0 or any(len(r) != 4 for r in rows):
+        raise ModelError(f"{path}: garbled (no step time, or a short row)")
+    times = [r[0] for r in rows]
+    errors = [-r[1] for r in rows]
+    if sum(t < t_step for t in times) < 10 or sum(t > t_step for t in times) < 10:
+        raise ModelError(f"{path}: too few sampling edges around the step")
+    return {"t_step": t_step, "times": times, "errors": errors}
 
 
 def band_search(params_path, tuning_path, folder, n=16, rtl=None):
@@ -544,11 +557,10 @@ def main(argv):
         return 0
     got = phase_step(args.params, args.tuning, args.folder, args.n, args.step_ps * 1e-12)
     print(f"* model phase step {args.step_ps:g} ps at N = {args.n}: preset band {got['band']},"
-          f" vctrl {got['vctrl']:.4f} V; columns: time after the step (ns), phase error (ps)")
-    for t, err in got["before"][-5:]:
+          f" vctrl {got['vctrl']:.4f} V; columns: time from the step (ns), crossing minus sampling edge (ps)")
+    k = max(i for i, t in enumerate(got["times"]) if t < got["t_step"])
+    for t, err in list(zip(got["times"], got["errors"]))[k - 4:]:
         print(f"{(t - got['t_step']) * 1e9:.3f} {err * 1e12:.4f}")
-    for t, err in got["after"]:
-        print(f"{t * 1e9:.3f} {err * 1e12:.4f}")
     return 0
 
 

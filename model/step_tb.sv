@@ -12,7 +12,8 @@
 // the held voltage crosses zero (a locking crossing plus det_delay). At +t_step_ns=T every later reference edge is moved
 // by +step_ps=S (positive: the reference later); the run ends at +t_end_ns=E.
 // Writes one line a sampling edge to +out=FILE: `t_s err_s vctrl_v f_hz` (err: sampling edge minus
-// the nearest locking crossing), and `end failures=N` last. Exits through $finish; the caller checks
+// the nearest locking crossing), then `step T` (s: a time between the last sampling edge before the
+// step and the first one moved by it) and `end failures=N` last. Exits through $finish; the caller checks
 // the last line.
 module step_tb;
   reg  ref_in = 0, fll_en = 0, ss_en = 0, ring_en = 0, bias_en = 0, div_rstb = 0;
@@ -59,6 +60,7 @@ module step_tb;
   end
 
   // the reference: absolute edge times, moved by the step from t_step on
+  real t_eff = -1.0;   // the step's time between the last unmoved and the first moved sampling edge (ns)
   initial begin : refgen
     real t_next, half;
     integer k;
@@ -68,6 +70,7 @@ module step_tb;
     k = 0;
     forever begin
       t_next = t_ref0 + k * half;
+      if (t_next >= t_step && k % 2 == 1 && t_eff < 0.0) t_eff = t_next - 0.5 * half;
       if (t_next >= t_step) t_next = t_next + step_ps * 1e-3;
       #(t_next - $realtime);
       ref_in = (k % 2 == 0);
@@ -81,6 +84,7 @@ module step_tb;
   initial begin
     wait (m.ready);
     #(t_end - $realtime);
+    $fdisplay(fd, "step %.6e", t_eff * 1e-9);
     $fdisplay(fd, "end failures=%0d", failures);
     $fclose(fd);
     $finish;

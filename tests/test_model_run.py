@@ -246,16 +246,22 @@ class ModelLoop(Folder):
         return run.phase_step(params, os.path.join(CASE, "tuning.csv"), self.dir, n=16, step_s=step_s,
                               settle_s=2.0e-6, after_s=0.6e-6)
 
+    @staticmethod
+    def split(got):
+        before = [e for t, e in zip(got["times"], got["errors"]) if t < got["t_step"]]
+        after = [e for t, e in zip(got["times"], got["errors"]) if t > got["t_step"]]
+        return before, after
+
     def test_lock_point_is_det_delay(self):
         got = self.step(os.path.join(CASE, "params.txt"))
-        settled = [err for _, err in got["before"][-10:]]
+        before, after = self.split(got)
         p = run.read_params(os.path.join(CASE, "params.txt"))
-        for err in settled:
-            self.assertAlmostEqual(err, p["det_delay"], delta=1e-12)
-        first = got["after"][0][1]
-        self.assertAlmostEqual(first - settled[-1], 30e-12, delta=2e-12)
+        for err in before[-10:]:                      # crossing minus edge: det_delay before the edge
+            self.assertAlmostEqual(err, -p["det_delay"], delta=1e-12)
+        # the reference 30 ps later: the first moved edge sees the ring's crossing 30 ps earlier
+        self.assertAlmostEqual(after[0] - before[-1], -30e-12, delta=2e-12)
         # and the loop pulls it back: the error returns within 2 ps of the lock point
-        self.assertAlmostEqual(got["after"][-1][1], p["det_delay"], delta=2e-12)
+        self.assertAlmostEqual(after[-1], -p["det_delay"], delta=2e-12)
 
     def test_offset_moves_the_lock_point_by_offset_over_slope(self):
         with open(os.path.join(CASE, "params.txt")) as handle:
@@ -263,13 +269,23 @@ class ModelLoop(Folder):
         text = text.replace("det_offset 0\n", "det_offset 0.026\n")
         path = write(self.dir, "params.txt", text)
         p = run.read_params(path)
-        got = self.step(path)
-        err = got["before"][-1][1]
-        self.assertAlmostEqual(err, p["det_delay"] - 0.026 / p["det_slope_800"], delta=1e-12)
+        before, _ = self.split(self.step(path))
+        self.assertAlmostEqual(before[-1], -(p["det_delay"] - 0.026 / p["det_slope_800"]), delta=1e-12)
 
     def test_negative_step(self):
-        got = self.step(os.path.join(CASE, "params.txt"), step_s=-30e-12)
-        self.assertAlmostEqual(got["after"][0][1] - got["before"][-1][1], -30e-12, delta=2e-12)
+        before, after = self.split(self.step(os.path.join(CASE, "params.txt"), step_s=-30e-12))
+        self.assertAlmostEqual(after[0] - before[-1], 30e-12, delta=2e-12)
+
+    def test_step_output_garbled_or_unfinished_fails(self):
+        rows = "".join(f"{k * 2e-8:.6e} 1.7e-10 0.85 8e8\n" for k in range(30))
+        path = write(self.dir, "s.txt", rows + "step 3.0e-07\nend failures=0\n")
+        got = run.read_step(path)
+        self.assertAlmostEqual(got["errors"][0], -1.7e-10)
+        self.assertEqual(got["t_step"], 3.0e-7)
+        for bad in (rows + "end failures=0\n", rows + "step 3.0e-07\n", rows + "x y\nstep 3e-7\nend failures=0\n",
+                    rows + "step 3.0e-07\nend failures=1\n"):
+            with self.assertRaises(run.ModelError):
+                run.read_step(write(self.dir, "s.txt", bad))
 
     def test_model_refuses_a_missing_key(self):
         with open(os.path.join(CASE, "params.txt")) as handle:
