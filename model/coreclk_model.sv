@@ -17,7 +17,11 @@
 // Left out, and why: refbuf (the reference is taken as buffered; its delay moves every sampling edge
 // alike), ringbuf, clkgate and outbuf (no block figure of the loop depends on them; gate_en is
 // checked by the logic's benches), the supply and the noise (noiseless model).
-// Assertions (each failure counted): vctrl inside the rails [0, vdd]; vt_lo and vt_hi never both high.
+// Assertions here (each failure counted in `failures`): vctrl inside the rails [0, vdd]; vt_lo and
+// vt_hi never both high. The benches around the logic add model/checks.sv: no lock while afc_err is
+// high, the band code changes only in the search or by the registers' override (or in reset), a lock
+// flag only at N f_ref, the gate closed while the ring is stopped, the helper enabled only after two
+// fb edges, and loss of reference within four periods with the band code frozen.
 module coreclk_model (
   input  logic ref_in,
   input  logic band4, band3, band2, band1, band0, dlsb, ndiv1, ndiv0, vt_lo, vt_hi,

@@ -12,7 +12,8 @@ and prints the specification's figures (worst over N where the row says so):
   coldstart_us relock_us lor_periods lor_band_changes standby_search_steps oor_afc_error oor_false_locks
 with notes (lines starting with '*'). A figure whose event never came within the scenario's time-out
 is printed as that time-out, a lower bound that fails its row, and a note says so. The script exits
-non-zero when a scenario can't run (no logic, a build or simulation error, a garbled events file).
+non-zero when a scenario can't run (no logic, a build or simulation error, a garbled events file) and
+when an assertion of the model or of its checks failed in a scenario (after printing the figures).
 
 Also, for the loop bench:
   phase_step(...)   the model's loop from preset codes and voltages (no logic), a reference phase step,
@@ -468,6 +469,8 @@ def main_scenarios(args):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if got["check_failures"]:
         print(f"* the model's and the checks' assertions failed {got['check_failures']} time(s): see the logs in {args.folder}")
+        print("* a failed assertion fails the run: exit 1")
+        return 1
     return 0
 
 
