@@ -405,6 +405,11 @@ def figures(results):
     got["relock_us"] = worst(relock)
     tested = [s for s in steps if s is not None]
     got["standby_search_steps"] = max(tested) if tested else None
+    for name, values in (("coldstart_us", cold), ("relock_us", relock)):
+        seen = [(v, n) for v, n in zip(values, N_ALL) if v is not None]
+        if seen and len(seen) < len(values):
+            v, n = max(seen)
+            notes.append(f"{name}: worst over the N that locked {v * 1e6:.3f} us (N = {n}); not every N locked")
     if got["coldstart_us"] is None:
         notes.append(f"coldstart_us: a cold start never locked; printed as the {bound:g} us time-out (a lower bound)")
         got["coldstart_us"] = bound
