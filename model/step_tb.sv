@@ -5,11 +5,11 @@
 //
 // Set-up, as the transistor loop bench does it: bias_en and ring_en high from the start, the band
 // code (+band=B, +dlsb=D) and N (+n=10..16) held, vctrl preset (+vctrl0=V, from the tuning table),
-// the divider released at 20 ns, the helper (fll_en) and the sub-sampling path (ss_en) on once the
-// divided clock has given two edges. The reference (f_ref from params.txt, 50 % duty) starts with its
-// rising edge next to the divided clock's third edge (inside the helper's dead zone), placed so
+// the divider released at 20 ns. The reference (f_ref from params.txt, 50 % duty) starts with its
+// rising edge next to the divided clock's fourth edge (inside the helper's dead zone), placed so
 // that its first sampling edge falls +phase0=P of a ring period (default 0.1) after the point where
-// the held voltage crosses zero (a locking crossing plus det_delay). At +t_step_ns=T every later reference edge is moved
+// the held voltage crosses zero (a locking crossing plus det_delay); the helper (fll_en) and the
+// sub-sampling path (ss_en) come on 2 ns before the first of those two edges. At +t_step_ns=T every later reference edge is moved
 // by +step_ps=S (positive: the reference later); the run ends at +t_end_ns=E.
 // Writes one line a sampling edge to +out=FILE: `t_s err_s vctrl_v f_hz` (err: sampling edge minus
 // the nearest locking crossing), then `step T` (s: a time between the last sampling edge before the
@@ -45,17 +45,21 @@ module step_tb;
     wait (m.ready);
     bias_en = 1; ring_en = 1;
     #20 div_rstb = 1;
-    @(posedge fb); @(posedge fb);
-    fll_en = 1; ss_en = 1;
-    @(posedge fb);
+    @(posedge fb); @(posedge fb); @(posedge fb);
     begin : place
-      real f, ph_s, want, p0;
+      real f, t_fb, ph_s, want, p0, t_en;
       if (!$value$plusargs("phase0=%g", p0)) p0 = 0.1;
       f = m.freq;
-      ph_s = m.phase0 + f * ($realtime * 1e-9 - m.t0) + f * (0.5 / m.f_ref - m.det_delay);
+      // the next fb edge, N ring periods on; the reference's first rising edge next to it
+      t_fb = $realtime + n / f * 1e9;
+      ph_s = m.phase0 + f * ($realtime * 1e-9 - m.t0) + n + f * (0.5 / m.f_ref - m.det_delay);
       want = $floor(ph_s + 0.5) + p0;
-      t_ref0 = $realtime + (want - ph_s) / f * 1e9;
-      if (t_ref0 < $realtime) t_ref0 = t_ref0 + 1e9 / m.f_ref;
+      t_ref0 = t_fb + (want - ph_s) / f * 1e9;
+      // both loops on 2 ns before the first of the two edges: the helper's first comparison is
+      // that pair, inside its dead zone
+      t_en = (t_ref0 < t_fb ? t_ref0 : t_fb) - 2.0;
+      #(t_en - $realtime);
+      fll_en = 1; ss_en = 1;
     end
   end
 

@@ -272,6 +272,17 @@ class ModelLoop(Folder):
         before, _ = self.split(self.step(path))
         self.assertAlmostEqual(before[-1], -(p["det_delay"] - 0.026 / p["det_slope_800"]), delta=1e-12)
 
+    def test_locks_at_n12_too(self):
+        # a steady phase error over the last periods means the ring runs at exactly 12 x f_ref; the
+        # divider's ratio (10 + 2 ndiv) and the lock point do not depend on N
+        got = run.phase_step(os.path.join(CASE, "params.txt"), os.path.join(CASE, "tuning.csv"), self.dir, n=12,
+                             step_s=30e-12, settle_s=2.0e-6, after_s=0.3e-6)
+        before, _ = self.split(got)
+        p = run.read_params(os.path.join(CASE, "params.txt"))
+        self.assertEqual(got["band"], 0)
+        for err in before[-10:]:
+            self.assertAlmostEqual(err, -p["det_delay"], delta=1e-12)
+
     def test_negative_step(self):
         before, after = self.split(self.step(os.path.join(CASE, "params.txt"), step_s=-30e-12))
         self.assertAlmostEqual(after[0] - before[-1], 30e-12, delta=2e-12)
