@@ -22,6 +22,12 @@
 // Dual-Path Sub-Sampling PLL Covering 2GHz-4GHz" (Wang and Liang, Lund University), section 5.6.
 // After a retry (below) the hand-over waits for SILENT_LONG = 32 silent periods, which proves the
 // frequency within 0.47 %.
+// kept (sequencer): a relock after a short standby or a short loss of reference, with vctrl and so
+// the frequency kept within the sub-sampling loop's capture (stby gives the bound). The hand-over
+// is then made at once (the helper's first task, the frequency, is done), and a fight is taken as
+// static at once (no retry): the helper stands aside and the sub-sampling loop relocks the ring's
+// phase. Without this the helper would first slip the ring by up to a quarter of a reference
+// period to bring fb within its dead zone, several us with its first-cut filter.
 //
 // Fight (the review's false lock: a sub-sampling lock point just outside the dead zone, where the
 // helper and the two sub-sampling pumps hold against each other every period; or a sub-sampling
@@ -49,6 +55,7 @@ module fll_ctl #(
   input  logic lor_fb,      // loss of reference, fb domain
   input  logic retry_clr,   // restart or lock: the remedy count starts again
   input  logic fight_ack,   // the sequencer acted on fight
+  input  logic kept,        // relock with the frequency kept (standby exit, reference back)
   output logic fll_en,
   output logic up_ev,
   output logic dn_ev,
@@ -90,11 +97,11 @@ module fll_ctl #(
     else if (!counting || up_ev || dn_ev || ss_on) silent_cnt <= '0;
     else if (silent_cnt != 6'h3f) silent_cnt <= silent_cnt + 1'b1;
   assign ss_req = counting && !ss_on &&
-                  (silent_cnt >= ((retries == 2'd0) ? 6'(SILENT_N) : 6'(SILENT_LONG)));
+                  (kept || silent_cnt >= ((retries == 2'd0) ? 6'(SILENT_N) : 6'(SILENT_LONG)));
 
   // ---- false-lock detection while ss_en is high ----
   logic       dir_up;
-  logic [4:0] run;
+  logic [5:0] run;
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       dir_up <= 1'b0;
@@ -102,12 +109,12 @@ module fll_ctl #(
     end else if (!ss_on || !counting || fight_ack) begin
       run <= '0;
     end else if (up_ev && !dn_ev) begin
-      if (dir_up && run != 5'(FIGHT_N)) run <= run + 1'b1;
-      else if (!dir_up) run <= 5'd1;
+      if (dir_up && run != 6'(FIGHT_N)) run <= run + 1'b1;
+      else if (!dir_up) run <= 6'd1;
       dir_up <= 1'b1;
     end else if (dn_ev && !up_ev) begin
-      if (!dir_up && run != 5'(FIGHT_N)) run <= run + 1'b1;
-      else if (dir_up) run <= 5'd1;
+      if (!dir_up && run != 6'(FIGHT_N)) run <= run + 1'b1;
+      else if (dir_up) run <= 6'd1;
       dir_up <= 1'b0;
     end else
       run <= '0;
@@ -117,6 +124,6 @@ module fll_ctl #(
     else if (retry_clr) retries <= '0;
     else if (fight_ack && retries != 2'(RETRY_MAX)) retries <= retries + 1'b1;
 
-  assign fight    = ss_on && (run == 5'(FIGHT_N));
-  assign retry_ok = (retries != 2'(RETRY_MAX));
+  assign fight    = ss_on && (run == 6'(FIGHT_N));
+  assign retry_ok = !kept && (retries != 2'(RETRY_MAX));
 endmodule

@@ -27,10 +27,12 @@
 // lock = lock_q & ~lor (in pll_ctrl): lock falls on the fb edge that raises lor, even though the
 // ref domain, with no clock, holds its registers. The band code, a ref-domain register that
 // changes only during a search, is frozen with it; the sequencer, on the reference's return,
-// sees lor (two ref flops) and relocks without a band search.
+// sees lor (two ref flops) and relocks without a band search. lor_long: the reference was missing
+// for KEPT_MAX = 200 fb periods (4 us) or more, too long to count on the kept vctrl (see stby).
 module lockdet #(
   parameter int MISS_N    = 2,
-  parameter int MISS_WIDE = 8
+  parameter int MISS_WIDE = 8,
+  parameter int KEPT_MAX  = 200
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -43,7 +45,8 @@ module lockdet #(
   input  logic       lor_wide,   // ref domain: band search running, count MISS_WIDE misses
   output logic       lock_ok,    // ref domain
   output logic       lor_fb,     // fb domain
-  output logic       lor_ref     // lor_fb synchronised to ref
+  output logic       lor_ref,    // lor_fb synchronised to ref
+  output logic       lor_long    // ref domain: the last loss lasted KEPT_MAX fb periods or more
 );
   // ---- lock ----
   logic [5:0] silent;
@@ -91,4 +94,16 @@ module lockdet #(
     end
 
   sync2 u_lor (.clk(ref_clk), .rst_n(rst_n), .d(lor_fb), .q(lor_ref));
+
+  // how long the reference was missing, in fb periods (saturating); read by the sequencer only
+  // after lor has fallen, when the count is still
+  logic [7:0] lor_dur;
+  logic       long_fb;
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) lor_dur <= '0;
+    else if (!arm_fb) lor_dur <= lor_dur;
+    else if (!lor_fb) lor_dur <= '0;
+    else if (lor_dur != 8'hff) lor_dur <= lor_dur + 1'b1;
+  assign long_fb = (lor_dur >= 8'(KEPT_MAX));
+  sync2 u_long (.clk(ref_clk), .rst_n(rst_n), .d(long_fb), .q(lor_long));
 endmodule

@@ -28,6 +28,9 @@
 //            detector is disarmed, and once lor has fallen the loop relocks from S_FLL (no band
 //            search); a loss during the search starts the search again.
 //   S_STBY   standby (stby); on exit S_DIVREL with the kept band, no search.
+//            After a standby or a loss of reference shorter than KEPT_MAX = 200 periods (4 us;
+//            stby, lockdet) vctrl has kept the frequency within the sub-sampling loop's capture:
+//            kept is set, and the relock hands over to it at once (fll_ctl).
 //   S_CLOSE  a restart: gate closed and loop off for CLOSE_WAIT = 2 periods (the gate closes
 //            before anything moves the ring), then the search (or, with band_ovr, S_DIVREL).
 // Every output is a register, or a register ANDed with an fb-domain register whose transitions
@@ -60,10 +63,12 @@ module seq #(
   input  logic          ev,
   output logic          fight_ack,
   output logic          aside,       // the helper stands aside after a persistent fight
+  output logic          kept,        // relock with the frequency kept: standby exit, reference back
   output logic          retry_clr,
   // lockdet
   input  logic          lock_ok,
   input  logic          lor_ref,
+  input  logic          lor_long,    // the reference was missing for KEPT_MAX fb periods or more
   output logic          lor_arm,
   output logic          lor_wide,
   // stby
@@ -71,6 +76,7 @@ module seq #(
   input  logic          st_ring_off,
   input  logic          st_bias_off,
   input  logic          st_done,
+  input  logic          st_short,    // the standby lasted under KEPT_MAX periods
   output logic          st_allow,
   // regs
   input  logic          restart,
@@ -157,7 +163,14 @@ module seq #(
       fight_ack <= 1'b0;
       retry_clr <= 1'b0;
       aside     <= 1'b0;
+      kept      <= 1'b0;
     end else begin
+      // a relock on the kept vctrl, after a short standby or a short loss of reference
+      if ((st == S_STBY && nst == S_DIVREL && st_short) || (st == S_LOR && nst == S_FLL && !lor_long))
+        kept <= 1'b1;
+      else if (nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
+               (st == S_LOR && nst == S_FLL)) kept <= 1'b0;
+      else if (nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF) kept <= 1'b0;
       st        <= nst;
       tcnt      <= (nst != st) ? '0 : ((tcnt == 7'h7f) ? tcnt : tcnt + 1'b1);
       afc_start <= (nst == S_SEARCH) && (st != S_SEARCH);

@@ -353,6 +353,20 @@ module ctrl_tb;
     check(busy_rises == br0 && {band, dlsb} === band_at, "stby: no band search, codes kept");
     check(gate_ring_errors == 0, "gate closed whenever the ring stopped");
 
+    // ---- a long standby (6 us, past the 4 us in which vctrl is taken as kept) ----
+    repeat (20) @(posedge ref_i);
+    br0 = busy_rises;
+    band_at = {band, dlsb};
+    stby_req = 1'b1;
+    #6000;
+    stby_req = 1'b0;
+    t_exit = $realtime;
+    wait_lock(5000.0, t_l);
+    check(t_l > 0.0, "long stby: relock after exit");
+    if (t_l > 0.0) $display("     relock from a 6 us standby %.2f us, helper aside %0d", (t_l - t_exit) / 1000.0,
+                            dut.aside);
+    check(busy_rises == br0 && {band, dlsb} === band_at, "long stby: no band search, codes kept");
+
     // ---- forced false lock: helper and pumps would hold against each other ----
     DZ = 0.9; fb_dly = 1.0;
     cold_start(0, 400e6, 0, "N=10 false lock", 1'b0);   // the remedy's time is printed
