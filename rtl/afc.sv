@@ -51,7 +51,8 @@
 // (fast) or 1 + (1 - lambda)/e (slow): 2 to 5 periods at 20 %, 6 to 16 at 5 %.
 // Steps: 5 binary steps at VL (fewer when one is undecided), then the final step at VH; one more
 // at code 0 and VL when no binary step found the ring slow, and one more at code 31 + dlsb and VH when the final step found
-// band 31 slow at VH. afc_err: the ring is certainly fast at code 0, VL (target below every band),
+// band 31 slow at VH; one settle period at VL at the end when the search ends there (below).
+// afc_err: the ring is certainly fast at code 0, VL (target below every band),
 // or certainly slow at code 31 + dlsb, VH (target above every band); the error check uses the
 // certain outcomes only, so an undecided race (a target at the range's edge) is never an error.
 module afc #(
@@ -66,6 +67,7 @@ module afc #(
   input  logic          rst_n,
   input  logic          start,      // one-period pulse: (re)start a search
   input  logic [CW-1:0] fbcnt,      // fb edges since the release, as sampled at the last ref edge
+  input  logic [1:0]    nsel,       // N = 10, 12, 14, 16 (for the end-point estimate)
   output logic [4:0]    band,       // the code under test, then the result
   output logic          dlsb,
   output logic          vt_lo,
@@ -76,7 +78,7 @@ module afc #(
   output logic          err         // level: the target is outside every band (until a new start)
 );
   typedef enum logic [1:0] {A_IDLE, A_SETTLE, A_RUN} astate_t;
-  typedef enum logic [1:0] {P_SAR, P_CHECK0, P_FINAL, P_CHECK32} phase_t;
+  typedef enum logic [2:0] {P_SAR, P_CHECK0, P_FINAL, P_CHECK32, P_ENDVL} phase_t;
 
   astate_t st;
   phase_t  ph;
@@ -95,6 +97,33 @@ module afc #(
 
   logic decided;
   assign decided = fast | slow | undec;
+
+  // The end point. The helper starts from whichever end of the found band vctrl is left at. The
+  // races' lengths estimate how far the target lies from each end: a slow decision at VL after k
+  // periods means |e_VL| ~ (1 - lambda)/(k - 1), a fast one at VH after k periods e_VH ~ lambda/k,
+  // with lambda taken as 5.3/N (4.2 to 6.4 ring periods of release latency).
+  // When band m kept by the final step was itself found slow at VL (vk_code, vk_k) and the estimate
+  // puts the target nearer VL, or when dlsb was set (the target then lies O to O + 2.4 % above
+  // f(m + 1, VL), in the lower part of band m + 1 for any overlap O under half a span), the search
+  // ends with vctrl at VL; else at VH. A wrong estimate only leaves the helper a longer pull.
+  logic [4:0] vk_code;
+  logic [6:0] vk_k;
+  logic       vk_ok;
+  logic       nearer_vl;
+  // (16 - lam16) k_VH < lam16 (k_VL - 1), with lam16 = 8, 7, 6, 5 for N = 10, 12, 14, 16
+  // (5.3/N: 0.53, 0.44, 0.38, 0.33): (8 + j) k_VH < (8 - j) (k_VL - 1), j = nsel
+  logic [9:0] kh, kl, jh, jl;
+  assign kh = {3'd0, cnt};
+  assign kl = {3'd0, vk_k - 7'd1};
+  always_comb
+    case (nsel)
+      2'd0: begin jh = 10'd0; jl = 10'd0; end
+      2'd1: begin jh = kh; jl = kl; end
+      2'd2: begin jh = {kh[8:0], 1'b0}; jl = {kl[8:0], 1'b0}; end
+      default: begin jh = {kh[8:0], 1'b0} + kh; jl = {kl[8:0], 1'b0} + kl; end
+    endcase
+  assign nearer_vl = vk_ok && (vk_code == band) &&
+                     (({kh[6:0], 3'b000} + jh) < ({kl[6:0], 3'b000} - jl));
 
   // the binary step's next code: an undecided race at VL counts as fast (code too high)
   logic       isfast;
@@ -125,6 +154,9 @@ module afc #(
       bitidx   <= 3'd4;
       any_slow <= 1'b0;
       cnt      <= '0;
+      vk_code  <= '0;
+      vk_k     <= '0;
+      vk_ok    <= 1'b0;
     end else begin
       done <= 1'b0;
       if (start) begin
@@ -140,11 +172,17 @@ module afc #(
         bitidx   <= 3'd4;
         any_slow <= 1'b0;
         cnt      <= 7'(S_FIRST - 1);
+        vk_ok    <= 1'b0;
       end else begin
         case (st)
           A_IDLE: ;
           A_SETTLE:
-            if (cnt == '0) begin
+            if (cnt == '0 && ph == P_ENDVL) begin
+              busy  <= 1'b0;
+              done  <= 1'b1;
+              vt_lo <= 1'b0;
+              st    <= A_IDLE;
+            end else if (cnt == '0) begin
               st       <= A_RUN;
               div_hold <= 1'b0;          // release on this ref edge (r0)
               cnt      <= '0;
@@ -158,6 +196,11 @@ module afc #(
               div_hold <= 1'b1;
               st       <= A_SETTLE;
               cnt      <= 7'(S_VL - 1);
+              if ((ph == P_SAR || ph == P_CHECK0) && (slow || (undec && ph == P_CHECK0))) begin
+                vk_code <= band;
+                vk_k    <= slow ? cnt : 7'(K_VL + 1);
+                vk_ok   <= 1'b1;
+              end
               case (ph)
                 P_SAR: begin
                   if (!isfast) any_slow <= 1'b1;
@@ -199,21 +242,24 @@ module afc #(
                     cnt   <= 7'(S_VH - 1);
                   end
                 P_FINAL:
-                  if (fast) begin
-                    // f(m, VH) above the target: band m holds it inside [VL, VH]
+                  if (fast && !nearer_vl) begin
+                    // f(m, VH) above the target: band m holds it inside [VL, VH]; end at VH
                     busy  <= 1'b0;
                     done  <= 1'b1;
                     vt_hi <= 1'b0;
                     st    <= A_IDLE;
+                  end else if (fast) begin
+                    ph    <= P_ENDVL;              // band m, the target nearer VL
+                    vt_hi <= 1'b0;
+                    vt_lo <= 1'b1;
                   end else begin
                     dlsb <= 1'b1;                  // band m + 1 by current, no carry
                     if (slow && band == 5'd31)
                       ph <= P_CHECK32;             // is 31 + dlsb enough at VH?
                     else begin
-                      busy  <= 1'b0;
-                      done  <= 1'b1;
+                      ph    <= P_ENDVL;            // band m + 1, the target in its lower part
                       vt_hi <= 1'b0;
-                      st    <= A_IDLE;
+                      vt_lo <= 1'b1;
                     end
                   end
                 P_CHECK32: begin

@@ -20,8 +20,8 @@
 // the reference's harmonics, 6.25 % at 800 MHz). The helper stays enabled: outside its dead zone
 // it goes on pulling while the sub-sampling loop captures, the dynamic hand-over of "A Low Power
 // Dual-Path Sub-Sampling PLL Covering 2GHz-4GHz" (Wang and Liang, Lund University), section 5.6.
-// After a retry (below) the hand-over waits for SILENT_LONG = 32 silent periods, which proves the
-// frequency within 0.47 %.
+// After a retry (below) the hand-over waits for SILENT_LONG = 16 silent periods, which proves the
+// frequency within 0.94 %.
 // kept (sequencer): a relock after a short standby or a short loss of reference, with vctrl and so
 // the frequency kept within the sub-sampling loop's capture (stby gives the bound). The hand-over
 // is then made at once (the helper's first task, the frequency, is done), and a fight is taken as
@@ -35,14 +35,16 @@
 // carry a helper event in the same direction raise fight. The remedy, in the sequencer: first
 // (RETRY_MAX = 1 retry since the last restart or lock, retry_ok) ss_en drops, the helper alone
 // pulls the phase into its dead zone, and after SILENT_LONG silent periods (frequency within
-// 0.47 %) the hand-over is made again. A second fight then can only be a static one: the
-// sub-sampling loop holds the right harmonic and only its phase sits a fraction of a ring period
-// outside the helper's dead zone. The helper then stands aside (fll_en low, ss_en high), and the
-// sub-sampling loop settles on its own lock point without the helper's charge.
+// 0.94 %) the hand-over is made again. A second fight is taken as a static one: with the
+// frequency that close (the reference's harmonics lie 6.25 % apart at 800 MHz) the sub-sampling
+// loop can only hold the right harmonic, and its phase sits a fraction of a ring period outside
+// the helper's dead zone. The helper then stands aside (fll_en low, ss_en high), and the
+// sub-sampling loop settles on its own lock point without the helper's charge. That it captures
+// from 0.94 % is the model's to show (its lock_freq check fails a lock at a wrong frequency).
 module fll_ctl #(
   parameter int BLANK     = 6,
   parameter int SILENT_N  = 4,
-  parameter int SILENT_LONG = 32,
+  parameter int SILENT_LONG = 16,
   parameter int FIGHT_N   = 16,
   parameter int RETRY_MAX = 1
 ) (

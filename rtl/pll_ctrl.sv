@@ -20,7 +20,7 @@ module pll_ctrl #(
   parameter int  T_VREF     = 60,
   parameter int  T_RING     = 8,
   parameter int  SILENT_N   = 4,
-  parameter int  SILENT_LONG = 32,
+  parameter int  SILENT_LONG = 16,
   parameter int  FIGHT_N    = 16,
   parameter int  RETRY_MAX  = 1,
   parameter bit  STBY_BIAS_OFF = 1'b0,
@@ -115,7 +115,7 @@ module pll_ctrl #(
   logic       afc_start, afc_done, afc_div_hold, afc_vt_lo, afc_vt_hi, afc_dlsb;
   logic [4:0] afc_band;
   afc #(.CW(CW), .K_VL(K_VL), .K_VH(K_VH)) u_afc (
-    .ref_clk(ref_clk), .rst_n(rst_n), .start(afc_start), .fbcnt(fbcnt),
+    .ref_clk(ref_clk), .rst_n(rst_n), .start(afc_start), .fbcnt(fbcnt), .nsel(nsel),
     .band(afc_band), .dlsb(afc_dlsb), .vt_lo(afc_vt_lo), .vt_hi(afc_vt_hi),
     .div_hold(afc_div_hold), .busy(afc_busy), .done(afc_done), .err(afc_err));
 

@@ -144,7 +144,7 @@ mid-period).
   helper and the pumps holding against each other; or a sub-sampling loop that has not captured):
   FIGHT_N = 16 consecutive periods with a helper pulse in the same direction while ss_en is high.
   First remedy (RETRY_MAX = 1): ss_en drops, the helper alone pulls in, and the hand-over waits for
-  SILENT_LONG = 32 silent periods (frequency within 0.47 %). A second fight is then a static one,
+  SILENT_LONG = 16 silent periods (frequency within 0.94 %). A second fight is then a static one,
   and the helper stands aside (fll_en low, ss_en high): the sub-sampling loop holds the right
   harmonic and settles on its own lock point. A restart, standby or a loss of reference brings the
   helper back.
