@@ -1,0 +1,1082 @@
+#!/usr/bin/env python3
+"""Block benches: the measurements of every analog block that the model and the loop equations take.
+
+Each block is simulated on its transistor netlist at one corner, loaded by its next stage, with its
+clocks and controls from kit-transistor drivers (benches/lib/drivers.spice) and the reference from a
+1.8 V source with 100 ps edges through 50 ohm. One ngspice process at a time, one thread each.
+
+Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SIGNOFF_DIR/tuning.csv
+(code,dlsb,vctrl_v,f_hz). The keys and their meaning are the model parameter file's; the decks:
+
+  bias_vref  bias_en steps up (bias into the three pumps' diodes, vref loaded by vtsw, the high-pass
+             and the pumps' inputs): vl, vh (final), t_bias (latest of the three output currents to
+             within 5 % of its final value), t_vref (later of vl and vh to within 1 %).
+  tuning     the ring's frequency at every band code (vco bench decks): dlsb 0 at VL, at the middle
+             of the window and at VH, dlsb 1 at VL and VH. The band for 800 MHz (most margin inside
+             its window, as the loop bench presets it) and its vctrl there, kvco_800.
+  ring_800   ring_en steps up with the band and vctrl for 800 MHz (ring loaded by isobuf, sampler,
+             high-pass, ringbuf, div2, clkgate): t_ring (ring_en to the first half cycle of 90 % of
+             the final swing), the ring period, then div_rstb released four times at phases a quarter
+             ring period apart: div_latency (mean), div_latency_min, div_latency_max.
+  ring_500   the same ring at the band and vctrl for 500 MHz (or the lowest the ring reaches): period.
+  det_800, det_500  the detector: ring -> isobuf -> sampler (smp from refbuf and the pulser) ->
+             pump 1 and the high-pass -> pump 2, pumps into their own loop filter. The reference
+             period is set a 1/15 of a ring period off a whole number of ring periods, so that 17
+             sampling edges sweep about 1.1 ring periods. Each held vsp - vsn (read mid pump window)
+             against the sampling edge's distance from the ring's nearest rising differential zero
+             crossing is fitted: det_amp, det_slope, det_delay, det_offset (see fit_detector).
+  pumps      refbuf, pulser, sampler fed a staircase of differential levels through 1.66 kohm (the
+             isolation buffer's output resistance), pump 1 and, through the high-pass, pump 2, the
+             helper's pfd_dz (fb from a driver at swept offsets) and fll_cp, every output into the loop
+             filter held at the 800 MHz vctrl through its own 0 V ammeter: tau, t_pul, gm1, gm2,
+             i_sat, dz, i_fll.
+  passives   the high-pass's step response loaded by pump 2 (time constant and passband gain), and
+             small-signal admittances of the high-pass (one side) and the loop filter: rh, ch, r1, c1, c2.
+  vtsw       vctrl on the loop filter held at VH, then switched to VL: t_vtsw.
+  standby    every enable low but bias_en, vctrl on the loop filter at the 800 MHz vctrl: leak_stby.
+
+Conventions (the model's): det_slope > 0 means the held vsp - vsn rises when the sampling edge comes
+later than the ring's rising crossing; x = t_sample - t_crossing; the held voltage crosses det_offset
+at x = det_delay. gm1, gm2 > 0 mean I_out = -gm (v) into vctrl (vsn above vsp raises vctrl).
+gm2 is pump 2's transconductance referred to vsp - vsn through the high-pass's passband gain
+(hpf_gain, the divide of CH against pump 2's input capacitance), and ch is the effective capacitance
+of the high-pass's pole (time constant / rh), so that I_2 = -gm2 * s rh ch / (1 + s rh ch) * (vsp - vsn).
+
+Run by signoff as a command (reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD,
+$SIGNOFF_CORNER, $SIGNOFF_TEMP); exits non-zero when a simulation or a measure fails.
+"""
+import csv
+import math
+import os
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from measure import MeasureError, read_wrdata, crossings, mean_frequency, settle_time  # noqa: E402,F401
+import vco  # noqa: E402
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+CODES = range(32)
+
+# The keys of the model parameter file, in the order written. Every one is required.
+KEYS = ["corner", "vdd", "temp", "f_ref", "vl", "vh",
+        "det_slope_500", "det_slope_800", "det_amp_500", "det_amp_800", "det_delay", "det_offset",
+        "gm1", "gm2", "i_sat", "tau", "t_pul", "rh", "ch", "r1", "c1", "c2", "dz", "i_fll",
+        "t_vtsw", "t_vref", "t_bias", "t_ring", "div_latency", "leak_stby", "kvco_800"]
+STRINGS = {"corner"}
+# What each key is, for the comment after it in params.txt.
+UNITS = {"vdd": "V", "temp": "C", "f_ref": "Hz", "vl": "V", "vh": "V", "det_slope_500": "V/s",
+         "det_slope_800": "V/s", "det_amp_500": "V", "det_amp_800": "V", "det_delay": "s",
+         "det_offset": "V", "gm1": "A/V", "gm2": "A/V", "i_sat": "A", "tau": "s", "t_pul": "s",
+         "rh": "ohm", "ch": "F", "r1": "ohm", "c1": "F", "c2": "F", "dz": "s", "i_fll": "A",
+         "t_vtsw": "s", "t_vref": "s", "t_bias": "s", "t_ring": "s", "div_latency": "ring periods",
+         "leak_stby": "V/s", "kvco_800": "Hz/V"}
+
+
+# ---------------------------------------------------------------------------------------------
+# Figures from waveforms (pure functions; tests/test_blocks.py)
+# ---------------------------------------------------------------------------------------------
+
+def _finite(*values):
+    for v in values:
+        if not (isinstance(v, (int, float, np.floating)) and math.isfinite(v)):
+            raise MeasureError(f"a figure is not a finite number: {v!r}")
+
+
+def final_value(t, y, span):
+    """Mean of y over the last `span` seconds; fails if the waveform is shorter."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if t.size < 2 or t[-1] - t[0] < span:
+        raise MeasureError("the waveform is shorter than its final window")
+    keep = t >= t[-1] - span
+    return float(y[keep].mean())
+
+
+def settled_within(t, y, start, frac, span):
+    """Time after start until y stays within frac of its final value (the mean of the last span)."""
+    final = final_value(t, y, span)
+    if final == 0:
+        raise MeasureError("the final value is zero: no relative band")
+    return settle_time(t, y, final, abs(frac * final), start), final
+
+
+def edge_after(t, y, level, edge, after):
+    """First crossing of level in direction edge after time `after`."""
+    times = crossings(t, y, level, edge)
+    times = times[times > after]
+    if times.size == 0:
+        raise MeasureError(f"no {edge} crossing of {level:.3g} after {after:.4g} s")
+    return float(times[0])
+
+
+def sample_at(t, y, times):
+    """y interpolated at each of times (all inside the waveform)."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    times = np.asarray(times, float)
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise MeasureError("a sampling time lies outside the waveform")
+    return np.interp(times, t, y)
+
+
+def pulses(t, y, level):
+    """(start, end) of every high pulse of y through level, the whole pulse inside the waveform."""
+    rise = crossings(t, y, level, "rise")
+    fall = crossings(t, y, level, "fall")
+    out = []
+    for r in rise:
+        later = fall[fall > r]
+        if later.size:
+            out.append((float(r), float(later[0])))
+    return out
+
+
+def charge(t, i, start, stop):
+    """Integral of i over [start, stop] (trapezoids on the simulator's points plus the two ends)."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    if not stop > start or t[0] > start or t[-1] < stop:
+        raise MeasureError(f"the current does not cover {start:.4g} s to {stop:.4g} s")
+    inside = (t > start) & (t < stop)
+    tt = np.concatenate(([start], t[inside], [stop]))
+    ii = np.concatenate(([np.interp(start, t, i)], i[inside], [np.interp(stop, t, i)]))
+    return float(np.sum((ii[1:] + ii[:-1]) / 2 * np.diff(tt)))
+
+
+def wrap(x, period):
+    """x folded into [-period/2, period/2)."""
+    return (np.asarray(x, float) + period / 2) % period - period / 2
+
+
+def fit_detector(x, v, period, harmonics=3):
+    """Fit of the held voltage v against the sampling offset x = t_sample - t_rising_crossing.
+
+    v(x) = v0 + sum_k (a_k sin(k w x) + b_k cos(k w x)), w = 2 pi / period, by least squares.
+    Returns {amp: (max - min) / 2 of the fit, delay: the rising zero of the fit's AC part nearest
+    to the fundamental's rising zero (in [-period/2, period/2)), offset: v0 (the fit's value there),
+    slope: dv/dx of the fit at delay}. Fails on fewer than 2 (2 harmonics + 1) + 2 samples, on
+    samples that cover less than 0.8 of a period, on no rising zero, or a fit whose rms residual
+    exceeds a tenth of the amplitude.
+    """
+    x, v = np.asarray(x, float), np.asarray(v, float)
+    if x.shape != v.shape or not (period > 0):
+        raise MeasureError("the detector fit needs matching offsets and voltages and a period")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(v))):
+        raise MeasureError("the detector fit was given a value that is not finite")
+    n = 2 * harmonics + 1
+    if x.size < n + 2:
+        raise MeasureError(f"the detector fit needs {n + 2} samples or more, not {x.size}")
+    phase = np.sort(wrap(x, period) / period)
+    gaps = np.diff(np.concatenate((phase, [phase[0] + 1])))
+    if gaps.max() > 0.2:
+        raise MeasureError(f"the samples leave {gaps.max():.2f} of a ring period uncovered")
+    w = 2 * np.pi / period
+
+    def basis(xx):
+        cols = [np.ones_like(xx)]
+        for k in range(1, harmonics + 1):
+            cols += [np.sin(k * w * xx), np.cos(k * w * xx)]
+        return np.stack(cols, axis=1)
+
+    coef, *_ = np.linalg.lstsq(basis(x), v, rcond=None)
+    grid = np.linspace(-period / 2, period / 2, 4001)
+    fit = basis(grid) @ coef
+    amp = float((fit.max() - fit.min()) / 2)
+    resid = float(np.sqrt(np.mean((basis(x) @ coef - v) ** 2)))
+    if not amp > 0 or resid > 0.1 * amp:
+        raise MeasureError(f"the detector fit does not hold: rms residual {resid:.3g} V, amplitude {amp:.3g} V")
+    a1, b1 = coef[1], coef[2]
+    d1 = float(wrap(math.atan2(-b1, a1) / w, period))       # the fundamental's rising zero
+    ac = fit - coef[0]
+    idx = np.nonzero((ac[:-1] < 0) & (ac[1:] >= 0))[0]
+    if idx.size == 0:
+        raise MeasureError("the fitted detector characteristic has no rising zero")
+    zeros = grid[idx] - ac[idx] * (grid[idx + 1] - grid[idx]) / (ac[idx + 1] - ac[idx])
+    delay = float(zeros[np.argmin(np.abs(wrap(zeros - d1, period)))])
+    deriv = np.zeros(1)
+    for k in range(1, harmonics + 1):
+        deriv = deriv + k * w * (coef[2 * k - 1] * np.cos(k * w * delay) - coef[2 * k] * np.sin(k * w * delay))
+    slope = float(deriv[0])
+    return {"amp": amp, "delay": delay, "offset": float(coef[0]), "slope": slope, "residual": resid}
+
+
+def fit_gm(v, i, limit):
+    """Transconductance -dI/dv by least squares over the points with |v| <= limit (at least two of
+    each sign). Returns (gm, current at v = 0)."""
+    v, i = np.asarray(v, float), np.asarray(i, float)
+    keep = np.abs(v) <= limit
+    if np.sum(v[keep] > 0) < 2 or np.sum(v[keep] < 0) < 2:
+        raise MeasureError(f"a transconductance needs two points of each sign within {limit:.3g} V")
+    slope, intercept = np.polyfit(v[keep], i[keep], 1)
+    return float(-slope), float(intercept)
+
+
+def saturation_current(v, i):
+    """The smaller magnitude of the current at the most positive and the most negative v; the two
+    must have opposite signs."""
+    v, i = np.asarray(v, float), np.asarray(i, float)
+    if v.size < 2 or not (v.max() > 0 > v.min()):
+        raise MeasureError("a saturation current needs inputs of both signs")
+    hi, lo = i[np.argmax(v)], i[np.argmin(v)]
+    if not hi * lo < 0:
+        raise MeasureError("the pump's current does not change sign with its input")
+    return float(min(abs(hi), abs(lo)))
+
+
+def dead_zone(dt, width, min_width=0.15e-9):
+    """Dead zone from output pulse widths against the input offset |dt|: a line width = a |dt| - b
+    through the pulses wider than min_width (two or more), and dz = b / a, where the line reaches
+    zero width. The slope must lie between 0.5 and 1.5."""
+    dt, width = np.abs(np.asarray(dt, float)), np.asarray(width, float)
+    keep = width > min_width
+    if np.sum(keep) < 2:
+        raise MeasureError("a dead zone needs two output pulses or more")
+    a, c = np.polyfit(dt[keep], width[keep], 1)
+    if not 0.5 < a < 1.5:
+        raise MeasureError(f"the output width grows {a:.2f} times the offset, not about once")
+    dz = -c / a
+    resid = width[keep] - (a * dt[keep] + c)
+    if np.max(np.abs(resid)) > 0.1e-9:
+        raise MeasureError("the output widths do not lie on a line of the offset")
+    # no pulse may come from an offset well inside the dead zone
+    inner = dt < 0.8 * dz
+    if np.any(width[inner] > min_width):
+        raise MeasureError("an offset inside the fitted dead zone gave an output pulse")
+    return float(dz)
+
+
+def exp_decay(t, y, start, stop):
+    """Fit y = A exp(-(t - start) / tau) over [start, stop] (y one sign throughout). Returns (A, tau)."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    keep = (t >= start) & (t <= stop)
+    if np.sum(keep) < 5:
+        raise MeasureError("an exponential fit needs five points or more")
+    yy = y[keep]
+    if not (np.all(yy > 0) or np.all(yy < 0)):
+        raise MeasureError("the decay changes sign inside the fit window")
+    sign = 1.0 if yy[0] > 0 else -1.0
+    grid = np.linspace(start, stop, 200)
+    g = np.interp(grid, t, y) * sign
+    slope, intercept = np.polyfit(grid - start, np.log(g), 1)
+    if not slope < 0:
+        raise MeasureError("the step response does not decay")
+    model = np.exp(intercept + slope * (grid - start))
+    if np.max(np.abs(model - g)) > 0.03 * g.max():
+        raise MeasureError("the step response is not a single exponential")
+    return float(sign * math.exp(intercept)), float(-1 / slope)
+
+
+def rc_parallel(f, y):
+    """R and C of a resistor in parallel with a capacitor from its admittance y at frequencies f:
+    R = 1 / Re(y) at the lowest frequency, C = Im(y) / (2 pi f) at the highest."""
+    f, y = np.asarray(f, float), np.asarray(y, complex)
+    if f.size < 2 or np.any(f <= 0):
+        raise MeasureError("an admittance fit needs two positive frequencies or more")
+    lo, hi = np.argmin(f), np.argmax(f)
+    if not (y[lo].real > 0 and y[hi].imag > 0):
+        raise MeasureError("the admittance is not that of a resistor and a capacitor")
+    return float(1 / y[lo].real), float(y[hi].imag / (2 * np.pi * f[hi]))
+
+
+def loop_filter(f, y, f_c2, f_mid):
+    """R1, C1, C2 of C2 in parallel with (R1 in series with C1) from the admittance y at f.
+    C2 = Im(y) / w at f_c2 (well above the zero, where R1 isolates C1); then at f_mid,
+    1 / (y - j w C2) = R1 + 1 / (j w C1)."""
+    f, y = np.asarray(f, float), np.asarray(y, complex)
+
+    def at(freq):
+        k = np.argmin(np.abs(f - freq))
+        if abs(f[k] - freq) > 0.05 * freq:
+            raise MeasureError(f"the admittance has no point near {freq:.3g} Hz")
+        return f[k], y[k]
+
+    fh, yh = at(f_c2)
+    c2 = yh.imag / (2 * np.pi * fh)
+    fm, ym = at(f_mid)
+    z = 1 / (ym - 1j * 2 * np.pi * fm * c2)
+    r1 = z.real
+    c1 = -1 / (2 * np.pi * fm * z.imag)
+    if not (c2 > 0 and r1 > 0 and c1 > 0):
+        raise MeasureError("the admittance is not that of the loop filter's network")
+    return float(r1), float(c1), float(c2)
+
+
+def swing_start(t, diff, start, frac=0.9):
+    """Time after start of the first half-cycle peak of |diff| that reaches frac of the final
+    swing (the mean of the last five half-cycle peaks). Needs ten half cycles or more."""
+    t, diff = np.asarray(t, float), np.asarray(diff, float)
+    z = np.sort(np.concatenate((crossings(t, diff, 0.0, "rise"), crossings(t, diff, 0.0, "fall"))))
+    z = z[z > start]
+    if z.size < 11:
+        raise MeasureError("the ring made fewer than ten half cycles after its enable")
+    peaks, times = [], []
+    for a, b in zip(z[:-1], z[1:]):
+        inside = (t >= a) & (t <= b)
+        if not np.any(inside):
+            continue
+        k = np.argmax(np.abs(diff[inside]))
+        peaks.append(abs(diff[inside][k]))
+        times.append(t[inside][k])
+    peaks = np.array(peaks)
+    final = peaks[-5:].mean()
+    first = np.nonzero(peaks >= frac * final)[0][0]
+    return float(times[first] - start), float(final)
+
+
+def drift(t, y, start, stop):
+    """Slope dy/dt of a straight line fitted over [start, stop]."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    keep = (t >= start) & (t <= stop)
+    if np.sum(keep) < 3:
+        raise MeasureError("a drift needs three points or more")
+    return float(np.polyfit(t[keep] - start, y[keep], 1)[0])
+
+
+def window_point(rows, code, dlsb, target):
+    """vctrl at which band (code, dlsb) runs at target, linear between its measured points, or None."""
+    pts = sorted((v, f) for c, d, v, f in rows if c == code and d == dlsb)
+    for (v0, f0), (v1, f1) in zip(pts[:-1], pts[1:]):
+        if min(f0, f1) <= target <= max(f0, f1) and f1 != f0:
+            return v0 + (target - f0) / (f1 - f0) * (v1 - v0), (f1 - f0) / (v1 - v0)
+    return None
+
+
+def band_for(rows, target):
+    """The dlsb-0 band whose measured window holds target with the most margin:
+    (code, vctrl there, slope df/dvctrl there). Fails if no window holds it."""
+    best = None
+    for code in CODES:
+        pts = [f for c, d, v, f in rows if c == code and d == 0]
+        if not pts:
+            raise MeasureError(f"the tuning table has no band {code}")
+        margin = min(target - min(pts), max(pts) - target)
+        hit = window_point(rows, code, 0, target)
+        if hit and margin > 0 and (best is None or margin > best[0]):
+            best = (margin, code, hit[0], hit[1])
+    if best is None:
+        raise MeasureError(f"no band's window holds {target / 1e6:g} MHz")
+    return best[1], best[2], best[3]
+
+
+def check_rows(rows):
+    """The tuning table's rule: every code with dlsb 0 at three vctrl or more (VL, VH, between), with
+    dlsb 1 at two or more; frequencies and voltages positive and finite."""
+    if not rows:
+        raise MeasureError("the tuning table is empty")
+    for row in rows:
+        if len(row) != 4:
+            raise MeasureError(f"a tuning row has {len(row)} fields, not 4")
+        code, dlsb, v, f = row
+        if code not in CODES or dlsb not in (0, 1):
+            raise MeasureError(f"a tuning row names code {code}, dlsb {dlsb}")
+        _finite(float(v), float(f))
+        if not (v > 0 and f > 0):
+            raise MeasureError("a tuning row holds a voltage or frequency that is not positive")
+    for code in CODES:
+        for dlsb, need in ((0, 3), (1, 2)):
+            got = {round(float(v), 6) for c, d, v, f in rows if c == code and d == dlsb}
+            if len(got) < need:
+                raise MeasureError(f"band {code}, dlsb {dlsb}: {len(got)} vctrl points, not {need}")
+
+
+def write(folder, params, rows, notes=()):
+    """params.txt and tuning.csv in folder. Every key of KEYS must be in params (a number, the corner
+    a string); keys beyond them are written after them. rows: (code, dlsb, vctrl_v, f_hz)."""
+    missing = [k for k in KEYS if k not in params]
+    if missing:
+        raise MeasureError(f"params lack {', '.join(missing)}")
+    for k, v in params.items():
+        if k in STRINGS:
+            if not isinstance(v, str) or not v or any(c.isspace() for c in v):
+                raise MeasureError(f"{k} is not a one-word name: {v!r}")
+        else:
+            _finite(v)
+    check_rows(rows)
+    lines = ["# coreclk block parameters: written by benches/blocks.py from transistor-level block benches",
+             "# (schematic leaves, ngspice) at one corner. `name value`, SI units; # starts a comment."]
+    lines += [f"# {n}" for n in notes]
+    extra = [k for k in params if k not in KEYS]
+    for k in KEYS + extra:
+        v = params[k]
+        text = v if k in STRINGS else f"{float(v):.6g}"
+        unit = UNITS.get(k)
+        lines.append(f"{k} {text}" + (f"    # {unit}" if unit else ""))
+    with open(os.path.join(folder, "params.txt"), "w") as out:
+        out.write("\n".join(lines) + "\n")
+    with open(os.path.join(folder, "tuning.csv"), "w", newline="") as out:
+        w = csv.writer(out)
+        w.writerow(["code", "dlsb", "vctrl_v", "f_hz"])
+        for code, dlsb, v, f in sorted(rows):
+            w.writerow([code, dlsb, f"{v:.5f}", f"{f:.6e}"])
+
+
+def read_params(path):
+    """params.txt back as {name: float or str}; fails on a garbled line or a missing key."""
+    out = {}
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        words = text.split()
+        if len(words) != 2:
+            raise MeasureError(f"{path}: line {number} is not `name value`")
+        name, value = words
+        if name in STRINGS:
+            out[name] = value
+        else:
+            try:
+                out[name] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: line {number}: {value!r} is not a number") from None
+    missing = [k for k in KEYS if k not in out]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------------------------
+
+def need(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"${name} is not set (run it through signoff)")
+    return value
+
+
+def head(title):
+    return [f"* block bench: {title}",
+            f'.include "{need("SIGNOFF_HEADER")}"',
+            f'.include "{need("SIGNOFF_NETLIST")}"',
+            f'.include "{ROOT}/cells/ring.spice"',
+            f'.include "{ROOT}/benches/lib/drivers.spice"',
+            "Vdd vdd 0 {vdd}",
+            "Vhi hi 0 {vdd}",
+            "Vlo lo 0 0"]
+
+
+def tail(step, stop, probes, ic=(), options=""):
+    lines = []
+    if ic:
+        lines.append(".ic " + " ".join(ic))
+    lines += [".options method=trap" + (" " + options if options else ""),
+              f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+              ".control", "set num_threads=1", "run",
+              "wrdata DATAFILE " + " ".join(probes), ".endc", ".end"]
+    return lines
+
+
+def held(name, level, node=None):
+    """A control held high (1) or low (0) through a driver."""
+    return f"Xd_{name} {'hi' if level else 'lo'} {node or name} vdd 0 drv"
+
+
+def stepped(name, t0, rising=True, node=None):
+    """A control that steps at t0 (50 ps edge), through a driver."""
+    a, b = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    return [f"Vs_{name} g_{name} 0 PWL(0 {a} {t0:.6g} {a} {t0 + 50e-12:.6g} {b})",
+            f"Rs_{name} g_{name} s_{name} 50",
+            f"Xd_{name} s_{name} {node or name} vdd 0 drv"]
+
+
+def band_bits(code, dlsb=0):
+    lines = [held(f"b{k}", (code >> k) & 1) for k in range(5)]
+    return lines + [held("dl", dlsb)]
+
+
+def probe_names(probes):
+    return [p[2:-1] if p.startswith("v(") else p for p in probes]
+
+
+def run(name, lines, folder, probes):
+    start = time.time()
+    waves = vco.simulate(name, "\n".join(lines) + "\n", folder, probe_names(probes))
+    print(f"blocks: {name} {time.time() - start:.0f} s", file=sys.stderr)
+    return waves
+
+
+# The ring's loads and their next stages, with the wire loads that cells/core.spice estimates: as the
+# vco bench has them, the isolation buffer's outputs on the sampler and the high-pass.
+RING_LOADS = [
+    "Xiso rop ron isop ison ss_en vdd 0 isobuf",
+    "Xrbuf rop ron ck ckb vdd 0 ringbuf",
+    "Xdiv2 ck q2 q2b vdd 0 div2",
+    "Xgate ck gate_en gck vdd 0 clkgate",
+    "cw_rop rop 0 3f", "cw_ron ron 0 3f", "cw_isop isop 0 2f", "cw_ison ison 0 2f",
+    "cw_ck ck 0 6f", "cw_ckb ckb 0 2f", "cw_q2 q2 0 2f",
+]
+DETECTOR = [
+    "Xsmp isop ison smp smpb vsp vsn vdd 0 sampler",
+    "Xhpf vsp vsn vl hpp hpn 0 hpf",
+    "cw_vsp vsp 0 4f", "cw_vsn vsn 0 4f", "cw_hpp hpp 0 2f", "cw_hpn hpn 0 2f",
+    "cw_vl vl 0 15f", "cw_vh vh 0 15f",
+]
+
+
+def deck_bias(vdd, t0=100e-9, stop=4e-6):
+    lines = head("bias_en step: bias into the pumps' diodes, vref into vtsw and the high-pass") + [
+        *stepped("bias", t0, node="bias_en"),
+        held("ss", 1, "ss_en"), held("fll", 1, "fll_en"), held("l", 0, "lo_d"), held("h", 1, "hi_d"),
+        "Xbias bias_en ib1 ib2 ib3 vdd 0 bias",
+        "Vi1 ib1 ib1p 0", "Vi2 ib2 ib2p 0", "Vi3 ib3 ib3p 0",
+        "Xvref bias_en vl vh vdd 0 vref",
+        "Xvtsw vl vh lo_d lo_d vctrl vdd 0 vtsw",
+        "Xlpf vctrl 0 lpf",
+        "* the pumps' inputs: zero differential at VL (pump 1) and behind the high-pass (pump 2)",
+        "Xhpf vl vl vl hpp hpn 0 hpf",
+        "Xcp1 vl vl lo_d hi_d ss_en ib1p vctrl vdd 0 sscp",
+        "Xcp2 hpp hpn lo_d hi_d ss_en ib2p vctrl vdd 0 sscp",
+        "Xfcp lo_d lo_d fll_en ib3p vctrl vdd 0 fll_cp",
+        "cw_vl vl 0 15f", "cw_vh vh 0 15f", "cw_vctrl vctrl 0 20f",
+    ]
+    probes = ["v(bias_en)", "i(vi1)", "i(vi2)", "i(vi3)", "v(vl)", "v(vh)"]
+    return lines + tail(2e-9, stop, probes, ic=["v(vctrl)=0.9", "v(xlpf.n1)=0.9"]), probes, t0
+
+
+def measure_bias(folder, vdd):
+    lines, probes, t0 = deck_bias(vdd)
+    w = run("bias_vref", lines, folder, probes)
+    t, en = w["bias_en"]
+    t_en = edge_after(t, en, vdd / 2, "rise", 0.0)
+    t_bias, currents = 0.0, []
+    for name in ("i(vi1)", "i(vi2)", "i(vi3)"):
+        ts, i = w[name]
+        got, final = settled_within(ts, i, t_en, 0.05, 200e-9)
+        if not final > 1e-6:
+            raise MeasureError(f"{name}: the bias gives {final:.3g} A, not a current")
+        t_bias = max(t_bias, got)
+        currents.append(final)
+    t_vref, levels = 0.0, {}
+    for name in ("vl", "vh"):
+        ts, v = w[name]
+        got, final = settled_within(ts, v, t_en, 0.01, 200e-9)
+        t_vref = max(t_vref, got)
+        levels[name] = final
+    if not 0 < levels["vl"] < levels["vh"] < vdd:
+        raise MeasureError(f"vref gives VL {levels['vl']:.3f} V, VH {levels['vh']:.3f} V")
+    return {"vl": levels["vl"], "vh": levels["vh"], "t_bias": t_bias, "t_vref": t_vref,
+            "i_bias1": currents[0], "i_bias2": currents[1], "i_bias3": currents[2]}
+
+
+# --- tuning -----------------------------------------------------------------------------------
+
+def deck_mid(sequence, vdd, vmid):
+    """The vco bench's deck with vtsw open and vctrl held at vmid by the loop filter (an initial
+    condition of the operating point that the filter then keeps)."""
+    text = vco.deck("vl", sequence, vdd, "DATAFILE")
+    old = "Xd_vtlo hi vt_lo vdd 0 drv"
+    if old not in text:
+        raise MeasureError("the vco deck no longer holds vctrl through vt_lo: the mid deck can't be built")
+    text = text.replace(old, "Xd_vtlo lo vt_lo vdd 0 drv")
+    text = text.replace(".options method=trap", f"Xlpf vctrl 0 lpf\n.ic v(vctrl)={vmid:.5f} v(xlpf.n1)={vmid:.5f}\n"
+                        ".options method=trap")
+    return text
+
+
+def tuning(folder, vdd, vl, vh):
+    """Rows (code, dlsb, vctrl, f): vco.tuning where the band bench provides it, else the vco bench's
+    sweeps at VL and VH (dlsb 0 and 1) and a sweep at the window's middle (dlsb 0)."""
+    if hasattr(vco, "tuning"):
+        table = vco.tuning(folder, vdd, (0, 0.5, 1), (0, 1))
+        return [tuple(r) for r in table]
+    rows = []
+    vmid = (vl + vh) / 2
+    plan = [("vl", 0), ("vh", 0), ("vl", 1), ("vh", 1), ("mid", 0)]
+    for end, dlsb in plan:
+        seq = [(c, dlsb) for c in CODES]
+        if end == "mid":
+            text = deck_mid(seq, vdd, vmid)
+        else:
+            text = vco.deck(end, seq, vdd, "DATAFILE")
+        waves = vco.simulate(f"tune_{end}_{dlsb}", text, folder)
+        level = vco.window_levels(waves)
+        for (code, d), f in zip(seq, vco.segment_frequencies(waves, len(seq))):
+            rows.append((code, d, level, f))
+    return rows
+
+
+# --- ring: start, period, divider latency -------------------------------------------------------
+
+def deck_ring(vdd, code, vctrl, t_en, releases, stop, step, divider=True):
+    lines = head(f"ring_en step at band {code}, vctrl {vctrl:.4f} V; divider releases") + [
+        *band_bits(code),
+        *stepped("ring", t_en, node="ring_en"),
+        held("bias", 1, "bias_en"), held("ss", 1, "ss_en"), held("gate", 0, "gate_en"),
+        held("smp", 0, "smp"), held("smpb", 1, "smpb"), held("n1", 1, "n1"), held("n0", 1, "n0"),
+        held("fll", 0, "fll_en"),
+        "Xvref bias_en vl vh vdd 0 vref",
+        "Xring vctrl b4 b3 b2 b1 b0 dl ring_en rop ron vdd 0 ring",
+        "Xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 20f",
+        *RING_LOADS, *DETECTOR,
+        "* ngspice's devices are silent: the start that device noise gives the ring comes here from",
+        "* 1 fF of coupling from the enable line to one ring output (an asymmetry of the wiring)",
+        "Ckick ring_en rop 1f",
+    ]
+    if divider:
+        (a, b), period = releases[0], releases[1][0] - releases[0][0]
+        lines += [f"Vs_rst g_rst 0 PULSE(0 {{vdd}} {a:.6g} 100p 100p {b - a - 100e-12:.6g} {period:.6g})",
+                  "Rs_rst g_rst s_rst 50",
+                  "Xd_rst s_rst rstb vdd 0 drv",
+                  "Xdivn q2 n1 n0 rstb fb vdd 0 divn",
+                  held("r", 0, "ref"), "Xpfd ref fb fll_en up dn vdd 0 pfd_dz",
+                  "cw_fb fb 0 20f"]
+        probes = ["v(ring_en)", "v(rop)", "v(ron)", "v(rstb)", "v(fb)"]
+    else:
+        probes = ["v(ring_en)", "v(rop)", "v(ron)"]
+    ic = [f"v(vctrl)={vctrl:.5f}", f"v(xlpf.n1)={vctrl:.5f}"]
+    return lines + tail(step, stop, probes, ic=ic), probes
+
+
+RING_START = 90e-9     # the ring has started by then (about 50 ns at tt: its bias nodes come up first)
+
+
+def measure_ring(folder, vdd, code, vctrl, name, divider=True):
+    t_en = 0.1e-9
+    period_guess = 1.25e-9
+    releases = []
+    if divider:
+        # div_rstb high 10 ns (the first edge comes about 6 ns after the release), low 4 ns; a quarter
+        # ring period more each time, so that the four releases fall at four phases of the ring
+        for j in range(4):
+            a = RING_START + j * (14e-9 + period_guess / 4)
+            releases.append((a, a + 10e-9))
+        stop = releases[-1][1] + 0.5e-9
+    else:
+        stop = RING_START + 7.3e-9
+    # 15 ps: at 20 ps the trapezoidal steps stalled at a breakpoint (timestep too small)
+    lines, probes = deck_ring(vdd, code, vctrl, t_en, releases, stop, 15e-12, divider)
+    w = run(name, lines, folder, probes)
+    t, en = w["ring_en"]
+    _, rop = w["rop"]
+    _, ron = w["ron"]
+    diff = rop - ron
+    t_on = edge_after(t, en, vdd / 2, "rise", 0.0)
+    t_ring, swing = swing_start(t, diff, t_on)
+    if t_on + t_ring > RING_START - 15e-9:
+        raise MeasureError(f"the ring reached its swing only {t_ring * 1e9:.1f} ns after ring_en")
+    rising = crossings(t, diff, 0.0, "rise")
+    f = mean_frequency(rising, max(t_on + t_ring + 5e-9, stop - 45e-9), stop)
+    out = {"t_ring": t_ring, "f": f, "swing": swing}
+    if divider:
+        _, rst = w["rstb"]
+        _, fb = w["fb"]
+        lat = []
+        for a, b in releases:
+            t_rel = edge_after(t, rst, vdd / 2, "rise", a - 1e-9)
+            t_fb = edge_after(t, fb, vdd / 2, "rise", t_rel)
+            if t_fb > b:
+                raise MeasureError("the divider gave no edge before its next reset")
+            lat.append((t_fb - t_rel) * f)
+        out.update(div_latency=float(np.mean(lat)), div_latency_min=float(min(lat)),
+                   div_latency_max=float(max(lat)))
+    return out
+
+
+# --- detector ---------------------------------------------------------------------------------
+
+DET_SAMPLES = 17
+DET_SKIP = 1
+DET_STEP = 1 / 15      # of a ring period, from one sampling edge to the next
+
+
+def deck_detector(vdd, code, vctrl, v_pump, t_ref, t0, stop, step):
+    lines = head(f"detector at band {code}, vctrl {vctrl:.4f} V, reference period {t_ref * 1e9:.5f} ns") + [
+        *band_bits(code),
+        held("ring", 1, "ring_en"), held("bias", 1, "bias_en"), held("ss", 1, "ss_en"),
+        held("gate", 0, "gate_en"),
+        f"Vref refsrc 0 PULSE(0 {{vdd}} {t0:.6g} 100p 100p {t_ref / 2 - 100e-12:.6g} {t_ref:.6g})",
+        "Rref refsrc ref_in 50",
+        "Xrefbuf ref_in ref vdd 0 refbuf", "cw_ref ref 0 20f",
+        "Xpul ref ss_en smp smpb pul pulb vdd 0 pulser",
+        "cw_smp smp 0 4f", "cw_smpb smpb 0 4f", "cw_pul pul 0 8f", "cw_pulb pulb 0 8f",
+        "Xbias bias_en ib1 ib2 ib3 vdd 0 bias",
+        "Xvref bias_en vl vh vdd 0 vref",
+        "Xring vctrl b4 b3 b2 b1 b0 dl ring_en rop ron vdd 0 ring",
+        "Xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 20f",
+        *RING_LOADS, *DETECTOR,
+        "* the pumps drive a loop filter of their own, so that the ring's vctrl stays where it was set",
+        "Xcp1 vsp vsn pul pulb ss_en ib1 vpump vdd 0 sscp",
+        "Xcp2 hpp hpn pul pulb ss_en ib2 vpump vdd 0 sscp",
+        "Xfcp lo lo lo ib3 vpump vdd 0 fll_cp",
+        "Xlpfp vpump 0 lpf", "cw_vpump vpump 0 20f",
+    ]
+    probes = ["v(smp)", "v(pul)", "v(rop)", "v(ron)", "v(vsp)", "v(vsn)"]
+    ic = [f"v(vctrl)={vctrl:.5f}", f"v(xlpf.n1)={vctrl:.5f}", f"v(vpump)={v_pump:.5f}",
+          f"v(xlpfp.n1)={v_pump:.5f}", "v(xring.r1p)={vdd}", "v(xring.r1n)=0"]
+    return lines + tail(step, stop, probes, ic=ic), probes
+
+
+def detector_points(w, vdd, skip):
+    """(x, v, period, common mode, pulse windows) from a detector run: x = each sampling edge (smp
+    falling) less the nearest rising differential crossing of the ring, v = vsp - vsn at the middle
+    of the pump window that follows it."""
+    t, smp = w["smp"]
+    _, pul = w["pul"]
+    _, rop = w["rop"]
+    _, ron = w["ron"]
+    _, vsp = w["vsp"]
+    _, vsn = w["vsn"]
+    rising = crossings(t, rop - ron, 0.0, "rise")
+    edges = crossings(t, smp, vdd / 2, "fall")[skip:]
+    windows = pulses(t, pul, vdd / 2)
+    x, v, mids = [], [], []
+    for e in edges:
+        after = [p for p in windows if p[0] > e]
+        if not after or after[0][0] - e > 3e-9:
+            continue
+        mid = (after[0][0] + after[0][1]) / 2
+        j = np.argmin(np.abs(rising - e))
+        x.append(e - rising[j])
+        mids.append(mid)
+    if len(mids) < 3:
+        raise MeasureError("the detector run has fewer than three sampled pump windows")
+    v = sample_at(t, vsp - vsn, mids)
+    cm = float(np.mean(sample_at(t, (vsp + vsn) / 2, mids)))
+    period = 1 / mean_frequency(rising, rising[0], rising[-1])
+    return np.array(x), v, period, cm
+
+
+def measure_detector(folder, vdd, code, vctrl, f_ring, v_pump, name):
+    period = 1 / f_ring
+    n = round(T_REF / period)
+    t_ref = (n + DET_STEP) * period
+    t0 = 5e-9
+    stop = t0 + (DET_SAMPLES + DET_SKIP) * t_ref + 2e-9
+    step = min(20e-12, period / 50)
+    lines, probes = deck_detector(vdd, code, vctrl, v_pump, t_ref, t0, stop, step)
+    w = run(name, lines, folder, probes)
+    x, v, period_run, cm = detector_points(w, vdd, DET_SKIP)
+    got = fit_detector(x, v, period_run)
+    got.update(f=1 / period_run, cm=cm, t_ref=t_ref)
+    return got
+
+
+# --- pumps and the helper loop ------------------------------------------------------------------
+
+PUMP_LEVELS = [0, 0, 0.01, -0.01, 0.02, -0.02, 0.04, -0.04, 0.2, -0.2, 0.4, -0.4, 0.6, -0.6, 0.8, -0.8,
+               0, 0, 0, 0]
+FLL_OFFSETS = [0, 0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0, 2.5, -2.5, 3.0, -3.0, 4.0, -4.0,
+               6.0, -6.0, 0, 0]
+ISO_R = "1.66k"       # the isolation buffer's output resistance (its load resistors R4, R5)
+
+
+def deck_pumps(vdd, v_lock, cm, t0):
+    count = len(PUMP_LEVELS)
+    stop = t0 + count * T_REF
+    p, n = [f"0 {cm:.4f}"], [f"0 {cm:.4f}"]
+    for k, lev in enumerate(PUMP_LEVELS):
+        tc = t0 + k * T_REF - 4e-9              # during the hold, after the last pump window
+        prev = PUMP_LEVELS[k - 1] if k else 0
+        if tc > 0:
+            p += [f"{tc:.6g} {cm + prev / 2:.4f}", f"{tc + 100e-12:.6g} {cm + lev / 2:.4f}"]
+            n += [f"{tc:.6g} {cm - prev / 2:.4f}", f"{tc + 100e-12:.6g} {cm - lev / 2:.4f}"]
+    fb = ["0 0"]
+    for k, dt in enumerate(FLL_OFFSETS):
+        a = t0 + k * T_REF + dt * 1e-9
+        fb += [f"{a:.6g} 0", f"{a + 100e-12:.6g} {{vdd}}", f"{a + 6e-9:.6g} {{vdd}}", f"{a + 6.1e-9:.6g} 0"]
+    lines = head("pumps, pulser and the helper's detector and pump, into the loop filter") + [
+        held("bias", 1, "bias_en"), held("ss", 1, "ss_en"),
+        *stepped("fll", 2e-9, node="fll_en"),
+        f"Vref refsrc 0 PULSE(0 {{vdd}} {t0:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})",
+        "Rref refsrc ref_in 50",
+        "Xrefbuf ref_in ref vdd 0 refbuf", "cw_ref ref 0 20f",
+        "Xpul ref ss_en smp smpb pul pulb vdd 0 pulser",
+        "cw_smp smp 0 4f", "cw_smpb smpb 0 4f", "cw_pul pul 0 8f", "cw_pulb pulb 0 8f",
+        f"Vinp srcp 0 PWL({' '.join(p)})", f"Vinn srcn 0 PWL({' '.join(n)})",
+        f"Rsp srcp isop {ISO_R}", f"Rsn srcn ison {ISO_R}",
+        "Xbias bias_en ib1 ib2 ib3 vdd 0 bias",
+        "Xvref bias_en vl vh vdd 0 vref",
+        *DETECTOR,
+        "Xcp1 vsp vsn pul pulb ss_en ib1 o1 vdd 0 sscp",
+        "Xcp2 hpp hpn pul pulb ss_en ib2 o2 vdd 0 sscp",
+        f"Vs_fb s_fb 0 PWL({' '.join(fb)})", "Xd_fb s_fb fb vdd 0 drv", "cw_fb fb 0 20f",
+        "Xpfd ref fb fll_en up dn vdd 0 pfd_dz",
+        "Xfcp up dn fll_en ib3 o3 vdd 0 fll_cp",
+        "Vm1 o1 vctrl 0", "Vm2 o2 vctrl 0", "Vm3 o3 vctrl 0",
+        "Xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 20f",
+    ]
+    probes = ["v(ref)", "v(fb)", "v(smp)", "v(pul)", "v(up)", "v(dn)", "v(vsp)", "v(vsn)", "v(hpp)",
+              "v(hpn)", "i(vm1)", "i(vm2)", "i(vm3)", "v(vctrl)"]
+    ic = [f"v(vctrl)={v_lock:.5f}", f"v(xlpf.n1)={v_lock:.5f}"]
+    return lines + tail(40e-12, stop, probes, ic=ic), probes
+
+
+def measure_pumps(folder, vdd, v_lock, cm):
+    t0 = 5e-9
+    lines, probes = deck_pumps(vdd, v_lock, cm, t0)
+    w = run("pumps", lines, folder, probes)
+    t, ref = w["ref"]
+    _, smp = w["smp"]
+    _, pul = w["pul"]
+    _, fb = w["fb"]
+    _, up = w["up"]
+    _, dn = w["dn"]
+    refs = crossings(t, ref, vdd / 2, "rise")
+    if refs.size < len(PUMP_LEVELS) - 1:
+        raise MeasureError(f"only {refs.size} reference edges in the pump run")
+    windows = pulses(t, pul, vdd / 2)
+    falls = crossings(t, smp, vdd / 2, "fall")
+    taus, tpuls, v1, v2, q1, q2 = [], [], [], [], [], []
+    _, vsp = w["vsp"]
+    _, vsn = w["vsn"]
+    _, hpp = w["hpp"]
+    _, hpn = w["hpn"]
+    ti1, i1 = w["i(vm1)"]
+    _, i2 = w["i(vm2)"]
+    _, i3 = w["i(vm3)"]
+    for r in refs:
+        lo, hi = r + 5e-9, r + 5e-9 + T_REF
+        if hi > t[-1]:
+            break
+        win = [p for p in windows if r < p[0] < r + T_REF - 2e-9]
+        fall = falls[(falls > r) & (falls < r + T_REF)]
+        if len(win) != 1 or fall.size != 1:
+            raise MeasureError(f"reference edge at {r:.4g} s: {len(win)} pump windows, {fall.size} sampling edges")
+        a, b = win[0]
+        taus.append(b - a)
+        tpuls.append(a - fall[0])
+        mid = (a + b) / 2
+        v1.append(float(sample_at(t, vsp - vsn, [mid])[0]))
+        v2.append(float(sample_at(t, hpp - hpn, [mid])[0]))
+        q1.append(charge(ti1, i1, lo, hi))
+        q2.append(charge(ti1, i2, lo, hi))
+    tau = float(np.mean(taus))
+    v1, v2 = np.array(v1), np.array(v2)
+    c1, c2 = np.array(q1) / tau, np.array(q2) / tau
+    gm1, off1 = fit_gm(v1, c1, 0.05)
+    gm2_cell, off2 = fit_gm(v2, c2, 0.05)
+    i_sat = saturation_current(v1, c1)
+    # the helper: pulse widths of up and dn around each reference edge, against the measured offset
+    ups, dns = pulses(t, up, vdd / 2), pulses(t, dn, vdd / 2)
+    fbs = crossings(t, fb, vdd / 2, "rise")
+    dts, wu, wd, qf = [], [], [], []
+    for k in range(1, len(FLL_OFFSETS) - 1):
+        if k >= refs.size:
+            break
+        r = refs[k]
+        near = fbs[np.abs(fbs - r) < 8e-9]
+        if near.size != 1:
+            raise MeasureError(f"reference edge {k}: {near.size} divided-clock edges near it")
+        dt = float(near[0] - r)
+        u = [b - a for a, b in ups if r - 9e-9 < a < r + 9e-9]
+        d = [b - a for a, b in dns if r - 9e-9 < a < r + 9e-9]
+        if len(u) > 1 or len(d) > 1:
+            raise MeasureError(f"reference edge {k}: more than one up or dn pulse")
+        dts.append(dt)
+        wu.append(u[0] if u else 0.0)
+        wd.append(d[0] if d else 0.0)
+        qf.append(charge(ti1, i3, r - 9e-9, r + 9e-9))
+    dts, wu, wd, qf = map(np.array, (dts, wu, wd, qf))
+    lead, lag = dts > 0, dts < 0
+    if np.any(wd[lead] > 0.15e-9) or np.any(wu[lag] > 0.15e-9):
+        raise MeasureError("the helper's detector pulses on the wrong output for the offset's sign")
+    dz_up = dead_zone(dts[lead], wu[lead])
+    dz_dn = dead_zone(dts[lag], wd[lag])
+    big_u = np.argmax(np.where(lead, wu, 0))
+    big_d = np.argmax(np.where(lag, wd, 0))
+    i_up = qf[big_u] / wu[big_u]
+    i_dn = -qf[big_d] / wd[big_d]
+    if not (i_up > 0 and i_dn > 0):
+        raise MeasureError(f"the helper's pump current has the wrong sign: up {i_up:.3g} A, dn {i_dn:.3g} A")
+    return {"tau": tau, "t_pul": float(np.mean(tpuls)), "gm1": gm1, "gm2_cell": gm2_cell,
+            "i_sat": i_sat, "pump1_offset": off1, "pump2_offset": off2,
+            "dz": (dz_up + dz_dn) / 2, "dz_up": dz_up, "dz_dn": dz_dn,
+            "i_fll": (i_up + i_dn) / 2, "i_fll_up": i_up, "i_fll_dn": i_dn,
+            "tau_spread": float(np.ptp(taus))}
+
+
+# --- passives -----------------------------------------------------------------------------------
+
+HP_STEP = 0.05
+AC_FREQS = (1e3, 1e5, 1e6, 10 ** 8.5)     # points of a 10-a-decade sweep from 1 kHz
+
+
+def deck_passives(vdd, cm, v_lock, t0, stop):
+    lines = head("high-pass step into pump 2; admittances of the high-pass and the loop filter") + [
+        held("bias", 1, "bias_en"), held("ss", 1, "ss_en"), held("l", 0, "lo_d"), held("h", 1, "hi_d"),
+        "Xbias bias_en ib1 ib2 ib3 vdd 0 bias",
+        "Xvref bias_en vl vh vdd 0 vref", "cw_vl vl 0 15f", "cw_vh vh 0 15f",
+        f"Vsp srcp 0 PWL(0 {cm:.4f} {t0:.6g} {cm:.4f} {t0 + 100e-12:.6g} {cm + HP_STEP / 2:.4f})",
+        f"Vsn srcn 0 PWL(0 {cm:.4f} {t0:.6g} {cm:.4f} {t0 + 100e-12:.6g} {cm - HP_STEP / 2:.4f})",
+        "Rsp srcp vsp 50", "Rsn srcn vsn 50",
+        "Xhpf vsp vsn vl hpp hpn 0 hpf", "cw_hpp hpp 0 2f", "cw_hpn hpn 0 2f",
+        "Xcp2 hpp hpn lo_d hi_d ss_en ib2 o2 vdd 0 sscp",
+        "Xlpf2 o2 0 lpf",
+        "Xfcp lo_d lo_d lo_d ib3 o2 vdd 0 fll_cp",
+        "Xcp1 vl vl lo_d hi_d lo_d ib1 o2 vdd 0 sscp",
+        "* small-signal fixtures: one side of a second high-pass driven at its output with the",
+        "* other terminals at AC ground, and a loop filter driven at vctrl",
+        f"Vth hout 0 DC {cm:.4f} AC 1", f"Vcm hcm 0 DC {cm:.4f}",
+        "Xhpfac 0 0 hcm hout hout2 0 hpf",
+        f"Vtl lv 0 DC {v_lock:.4f} AC 1", "Xlpfac lv 0 lpf",
+    ]
+    probes = ["v(vsp)", "v(vsn)", "v(hpp)", "v(hpn)"]
+    ic = [f"v(o2)={v_lock:.5f}", f"v(xlpf2.n1)={v_lock:.5f}"]
+    lines += [".ic " + " ".join(ic), ".options method=trap",
+              ".control", "set num_threads=1",
+              f"tran {0.2e-9:.4g} {stop:.6g} 0 {0.5e-9:.4g}",
+              "wrdata DATAFILE " + " ".join(probes),
+              "ac dec 10 1k 1g",
+              "let yh = -i(vth)", "let yl = -i(vtl)",
+              "wrdata DATAFILE.ac real(yh) imag(yh) real(yl) imag(yl)",
+              ".endc", ".end"]
+    return lines, probes
+
+
+def measure_passives(folder, vdd, cm, v_lock):
+    t0, stop = 5e-9, 300e-9
+    lines, probes = deck_passives(vdd, cm, v_lock, t0, stop)
+    w = run("passives", lines, folder, probes)
+    t, vsp = w["vsp"]
+    _, vsn = w["vsn"]
+    _, hpp = w["hpp"]
+    _, hpn = w["hpn"]
+    step = float(sample_at(t, vsp - vsn, [t0 + 2e-9])[0] - sample_at(t, vsp - vsn, [t0 - 1e-9])[0])
+    if not step > 0.5 * HP_STEP:
+        raise MeasureError(f"the high-pass's input stepped by {step:.3g} V only")
+    y = hpp - hpn
+    y = y - float(sample_at(t, y, [t0 - 1e-9])[0])
+    amp, tau_h = exp_decay(t, y, t0 + 1e-9, t0 + 120e-9)
+    gain = amp * math.exp(1e-9 / tau_h) / step     # extrapolated back to the step
+    ac = read_wrdata(os.path.join(folder, "passives.dat.ac"), ["yhr", "yhi", "ylr", "yli"])
+    freq = ac["yhr"][0]
+    pick = [int(np.argmin(np.abs(freq - f0))) for f0 in AC_FREQS]
+    f = freq[pick]
+    if not np.allclose(f, AC_FREQS, rtol=1e-3):
+        raise MeasureError("the small-signal run did not give the frequencies asked for")
+    yh = ac["yhr"][1][pick] + 1j * ac["yhi"][1][pick]
+    yl = ac["ylr"][1][pick] + 1j * ac["yli"][1][pick]
+    rh, ch_mim = rc_parallel(f[:3], yh[:3])
+    r1, c1, c2 = loop_filter(f, yl, AC_FREQS[-1], 1e6)
+    return {"rh": rh, "ch": tau_h / rh, "ch_mim": ch_mim, "hpf_gain": gain, "hpf_tau": tau_h,
+            "r1": r1, "c1": c1, "c2": c2}
+
+
+# --- vtsw and standby -----------------------------------------------------------------------------
+
+def deck_switch(vdd, code, t0, stop, v_start, standby):
+    """vctrl on the loop filter with the pumps, the helper's pump and the ring (stopped) on it.
+    standby=False: vt_hi high, then at t0 vt_hi low and vt_lo high. standby=True: both low, every
+    enable low except bias_en, vctrl preset at v_start."""
+    lines = head("vctrl on the loop filter: " + ("standby drift" if standby else "vtsw from VH to VL")) + [
+        *band_bits(code),
+        held("bias", 1, "bias_en"), held("ss", 0, "ss_en"), held("fll", 0, "fll_en"),
+        held("ring", 0, "ring_en"), held("l", 0, "lo_d"), held("h", 1, "hi_d"),
+        "Xbias bias_en ib1 ib2 ib3 vdd 0 bias",
+        "Xvref bias_en vl vh vdd 0 vref", "cw_vl vl 0 15f", "cw_vh vh 0 15f",
+        "Xvtsw vl vh vt_lo vt_hi vctrl vdd 0 vtsw",
+        "Xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 20f",
+        "Xring vctrl b4 b3 b2 b1 b0 dl ring_en rop ron vdd 0 ring",
+        "cw_rop rop 0 3f", "cw_ron ron 0 3f",
+        "* the pumps' inputs: zero differential at VL (pump 1) and behind the high-pass (pump 2)",
+        "Xhpf vl vl vl hpp hpn 0 hpf",
+        "Xcp1 vl vl lo_d hi_d ss_en ib1 vctrl vdd 0 sscp",
+        "Xcp2 hpp hpn lo_d hi_d ss_en ib2 vctrl vdd 0 sscp",
+        "Xfcp lo_d lo_d fll_en ib3 vctrl vdd 0 fll_cp",
+    ]
+    if standby:
+        lines += [held("vtlo", 0, "vt_lo"), held("vthi", 0, "vt_hi")]
+        ic = [f"v(vctrl)={v_start:.5f}", f"v(xlpf.n1)={v_start:.5f}"]
+        options = "reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18"
+        step = stop / 2000
+    else:
+        lines += [*stepped("vtlo", t0, True, "vt_lo"), *stepped("vthi", t0, False, "vt_hi")]
+        ic, options, step = [], "", 1e-9
+    probes = ["v(vt_lo)", "v(vctrl)", "v(vl)"]
+    return lines + tail(step, stop, probes, ic=ic, options=options), probes
+
+
+def measure_vtsw(folder, vdd, code):
+    t0, stop = 20e-9, 3e-6
+    lines, probes = deck_switch(vdd, code, t0, stop, 0, False)
+    w = run("vtsw", lines, folder, probes)
+    t, lo = w["vt_lo"]
+    _, vc = w["vctrl"]
+    _, vl = w["vl"]
+    t_sw = edge_after(t, lo, vdd / 2, "rise", 0.0)
+    start = float(sample_at(t, vc, [t_sw])[0])
+    final_vl = final_value(t, vl, 100e-9)
+    if not start > final_vl + 0.2:
+        raise MeasureError(f"vctrl started at {start:.3f} V, not at VH")
+    t_vtsw = settle_time(t, vc, final_vl, 0.01 * final_vl, t_sw)
+    return {"t_vtsw": t_vtsw}
+
+
+def measure_standby(folder, vdd, code, v_lock):
+    stop = 20e-6
+    lines, probes = deck_switch(vdd, code, 0, stop, v_lock, True)
+    w = run("standby", lines, folder, probes)
+    t, vc = w["vctrl"]
+    return {"leak_stby": drift(t, vc, stop / 4, stop)}
+
+
+# ---------------------------------------------------------------------------------------------
+
+def measure(folder, vdd):
+    """Every block figure at the corner that $SIGNOFF_HEADER sets. Returns the parameter dict (the
+    KEYS and the extra keys), with the tuning rows under 'rows' and notes under 'notes'."""
+    p = {"corner": need("SIGNOFF_CORNER"), "vdd": float(vdd), "temp": float(need("SIGNOFF_TEMP")),
+         "f_ref": F_REF}
+    notes = []
+    p.update(measure_bias(folder, vdd))
+    rows = tuning(folder, vdd, p["vl"], p["vh"])
+    check_rows(rows)
+    band, v_lock, k800 = band_for(rows, 800e6)
+    p.update(band_800=band, vctrl_800=v_lock, kvco_800=k800)
+    ring = measure_ring(folder, vdd, band, v_lock, "ring_800")
+    p.update(t_ring=ring["t_ring"], div_latency=ring["div_latency"], div_latency_min=ring["div_latency_min"],
+             div_latency_max=ring["div_latency_max"], ring_swing_v=ring["swing"])
+    try:
+        band_lo, v_lo, _ = band_for(rows, 500e6)
+        f_lo_target = 500e6
+    except MeasureError:
+        lowest = min((f, v, c) for c, d, v, f in rows if d == 0)
+        band_lo, v_lo, f_lo_target = lowest[2], lowest[1], lowest[0]
+        notes.append(f"no band reaches 500 MHz inside [VL, VH] at this corner: det_*_500 are measured at the "
+                     f"lowest frequency the ring reaches there, {f_lo_target / 1e6:.1f} MHz (det_f_500)")
+    low = measure_ring(folder, vdd, band_lo, v_lo, "ring_500", divider=False)
+    d8 = measure_detector(folder, vdd, band, v_lock, ring["f"], v_lock, "det_800")
+    d5 = measure_detector(folder, vdd, band_lo, v_lo, low["f"], v_lock, "det_500")
+    p.update(det_slope_800=d8["slope"], det_amp_800=d8["amp"], det_slope_500=d5["slope"],
+             det_amp_500=d5["amp"], det_delay=d8["delay"], det_offset=d8["offset"],
+             det_f_800=d8["f"], det_f_500=d5["f"], det_delay_500=d5["delay"], det_offset_500=d5["offset"],
+             det_cm=d8["cm"])
+    pumps = measure_pumps(folder, vdd, v_lock, d8["cm"])
+    passive = measure_passives(folder, vdd, d8["cm"], v_lock)
+    p.update(pumps)
+    p.update(passive)
+    p["gm2"] = pumps["gm2_cell"] * passive["hpf_gain"]
+    p.update(measure_vtsw(folder, vdd, band))
+    p.update(measure_standby(folder, vdd, band, v_lock))
+    p["rows"] = rows
+    p["notes"] = notes
+    return p
+
+
+def main():
+    folder = need("SIGNOFF_DIR")
+    vdd = float(need("SIGNOFF_VDD"))
+    got = measure(folder, vdd)
+    rows, notes = got.pop("rows"), got.pop("notes")
+    write(folder, got, rows, notes)
+    print(f"* block benches at corner {got['corner']}, {got['temp']:g} C, vdd {vdd} V (schematic)")
+    for n in notes:
+        print(f"* {n}")
+    for k in KEYS[3:]:
+        print(f"{k} = {got[k]:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"blocks bench: {error}")

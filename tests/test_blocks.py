@@ -1,0 +1,299 @@
+"""Tests of the block benches' figures (benches/blocks.py) on signals with known answers: a factor of 2,
+a swapped edge or sign must show; a worst is found in both orders; a missing or garbled input fails;
+the writer refuses a missing key."""
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import blocks  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+T800 = 1 / 800e6
+
+
+def held_sine(x, amp, delay, offset, period=T800, third=0.0):
+    """A detector characteristic: a sine of the sampling offset, zero (of its AC part) at delay."""
+    ph = 2 * np.pi * (np.asarray(x) - delay) / period
+    return offset + amp * (np.sin(ph) + third * np.sin(3 * ph)) / (1 - third if third <= 0 else 1 + 0)
+
+
+class Detector(unittest.TestCase):
+    def sweep(self, n=20, step=1 / 18, start=-0.4):
+        return (start + step * np.arange(n)) * T800
+
+    def test_known_sine(self):
+        x = self.sweep()
+        v = held_sine(x, 0.3, 176e-12, 0.004)
+        got = blocks.fit_detector(x, v, T800)
+        self.assertAlmostEqual(got["amp"], 0.3, delta=0.003)
+        self.assertAlmostEqual(got["delay"] * 1e12, 176, delta=1)
+        self.assertAlmostEqual(got["offset"], 0.004, delta=1e-4)
+        self.assertAlmostEqual(got["slope"] / (0.3 * 2 * np.pi / T800), 1.0, delta=0.01)
+
+    def test_half_amplitude_and_swapped_sign_show(self):
+        x = self.sweep()
+        full = blocks.fit_detector(x, held_sine(x, 0.3, 100e-12, 0.0), T800)
+        half = blocks.fit_detector(x, held_sine(x, 0.15, 100e-12, 0.0), T800)
+        self.assertAlmostEqual(full["slope"] / half["slope"], 2.0, delta=0.02)
+        # the inverted characteristic has its rising zero half a period away, not at 100 ps
+        inv = blocks.fit_detector(x, -held_sine(x, 0.3, 100e-12, 0.0), T800)
+        self.assertAlmostEqual(abs(blocks.wrap(inv["delay"] - 100e-12 - T800 / 2, T800)), 0, delta=2e-12)
+        self.assertGreater(inv["slope"], 0)
+
+    def test_slope_of_a_flattened_wave_is_local(self):
+        # a trapezoid-like wave (with a third harmonic) is steeper at its zero than its amplitude says
+        x = self.sweep(n=24, step=1 / 22)
+        ph = 2 * np.pi * (x - 50e-12) / T800
+        v = 0.3 * (np.sin(ph) + np.sin(3 * ph) / 6)
+        got = blocks.fit_detector(x, v, T800)
+        slope = 0.3 * (1 + 0.5) * 2 * np.pi / T800
+        self.assertAlmostEqual(got["slope"] / slope, 1.0, delta=0.01)
+        self.assertAlmostEqual(got["delay"] * 1e12, 50, delta=1)
+
+    def test_delay_in_both_directions(self):
+        x = self.sweep()
+        for d in (-200e-12, 200e-12):
+            got = blocks.fit_detector(x, held_sine(x, 0.3, d, 0.0), T800)
+            self.assertAlmostEqual(got["delay"] * 1e12, d * 1e12, delta=1)
+
+    def test_bad_inputs_fail(self):
+        x = self.sweep()
+        v = held_sine(x, 0.3, 0, 0)
+        with self.assertRaises(MeasureError):
+            blocks.fit_detector(x[:5], v[:5], T800)                 # too few samples
+        with self.assertRaises(MeasureError):
+            blocks.fit_detector(x / 3, v, T800)                     # a third of a period covered
+        bad = v.copy()
+        bad[3] = np.nan
+        with self.assertRaises(MeasureError):
+            blocks.fit_detector(x, bad, T800)
+        with self.assertRaises(MeasureError):
+            blocks.fit_detector(x, np.random.default_rng(1).normal(0, 0.3, x.size), T800)   # no sine
+
+
+class Pumps(unittest.TestCase):
+    def test_gm_and_its_sign(self):
+        v = np.array([0, 0.01, -0.01, 0.02, -0.02, 0.04, -0.04, 0.4, -0.4])
+        i = -20e-6 * np.tanh(v / 0.4) * 0.4 / 1 + 1e-8
+        gm, off = blocks.fit_gm(v, i, 0.05)
+        self.assertAlmostEqual(gm / 20e-6, 1.0, delta=0.01)
+        self.assertAlmostEqual(off, 1e-8, delta=1e-9)
+        gm, _ = blocks.fit_gm(v, -i, 0.05)
+        self.assertLess(gm, 0)                                       # a pump of the wrong sign shows
+
+    def test_gm_needs_both_signs(self):
+        with self.assertRaises(MeasureError):
+            blocks.fit_gm([0.01, 0.02, 0.03], [1, 2, 3], 0.05)
+
+    def test_saturation_picks_the_smaller_in_both_orders(self):
+        self.assertAlmostEqual(blocks.saturation_current([0.8, -0.8, 0], [-7e-6, 8e-6, 0]), 7e-6)
+        self.assertAlmostEqual(blocks.saturation_current([0.8, -0.8, 0], [-8e-6, 7e-6, 0]), 7e-6)
+        with self.assertRaises(MeasureError):
+            blocks.saturation_current([0.8, -0.8], [7e-6, 8e-6])    # no sign change
+        with self.assertRaises(MeasureError):
+            blocks.saturation_current([0.8, 0.4], [-7e-6, -4e-6])
+
+    def test_charge_of_a_pulse(self):
+        t = np.linspace(0, 20e-9, 2001)
+        i = np.where((t > 10e-9) & (t < 11e-9), 8e-6, 0.0)
+        self.assertAlmostEqual(blocks.charge(t, i, 5e-9, 15e-9) / 8e-15, 1.0, delta=0.02)
+        self.assertAlmostEqual(blocks.charge(t, -i, 5e-9, 15e-9) / -8e-15, 1.0, delta=0.02)
+        with self.assertRaises(MeasureError):
+            blocks.charge(t, i, 15e-9, 25e-9)
+
+    def test_pulses_and_swapped_edges(self):
+        t = np.linspace(0, 10e-9, 10001)
+        y = np.where(((t > 2e-9) & (t < 3e-9)) | ((t > 5e-9) & (t < 7e-9)), 1.8, 0.0)
+        got = blocks.pulses(t, y, 0.9)
+        self.assertEqual(len(got), 2)
+        self.assertAlmostEqual((got[0][1] - got[0][0]) * 1e9, 1.0, delta=0.01)
+        self.assertAlmostEqual((got[1][1] - got[1][0]) * 1e9, 2.0, delta=0.01)
+        inv = blocks.pulses(t, 1.8 - y, 0.9)                        # the inverted wave's one whole
+        self.assertEqual(len(inv), 1)                               # high pulse: 3 to 5 ns
+        self.assertAlmostEqual((inv[0][1] - inv[0][0]) * 1e9, 2.0, delta=0.01)
+        self.assertAlmostEqual(inv[0][0] * 1e9, 3.0, delta=0.01)
+
+
+class DeadZone(unittest.TestCase):
+    def test_known_dead_zone(self):
+        dt = np.array([0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0]) * 1e-9
+        w = np.clip(dt - 1.58e-9, 0, None)
+        self.assertAlmostEqual(blocks.dead_zone(dt, w) * 1e9, 1.58, delta=0.01)
+        self.assertAlmostEqual(blocks.dead_zone(-dt, w) * 1e9, 1.58, delta=0.01)
+
+    def test_double_slope_or_pulse_inside_fails(self):
+        dt = np.array([0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0]) * 1e-9
+        with self.assertRaises(MeasureError):
+            blocks.dead_zone(dt, 2 * np.clip(dt - 1.58e-9, 0, None))
+        w = np.clip(dt - 1.58e-9, 0, None)
+        w[0] = 0.5e-9
+        with self.assertRaises(MeasureError):
+            blocks.dead_zone(dt, w)
+        with self.assertRaises(MeasureError):
+            blocks.dead_zone(dt, np.zeros_like(dt))
+
+
+class Passives(unittest.TestCase):
+    def test_exponential(self):
+        t = np.linspace(0, 300e-9, 3001)
+        y = 0.04 * np.exp(-t / 46e-9)
+        a, tau = blocks.exp_decay(t, y, 1e-9, 120e-9)
+        self.assertAlmostEqual(tau * 1e9, 46, delta=0.1)
+        self.assertAlmostEqual(a / (0.04 * math.exp(-1 / 46)), 1.0, delta=0.001)
+        a, tau = blocks.exp_decay(t, -y, 1e-9, 120e-9)
+        self.assertLess(a, 0)
+        with self.assertRaises(MeasureError):
+            blocks.exp_decay(t, y - 0.02, 1e-9, 120e-9)               # crosses zero
+        with self.assertRaises(MeasureError):
+            blocks.exp_decay(t, 0.04 * np.exp(-t / 46e-9) + 0.02 * np.exp(-t / 5e-9), 1e-9, 120e-9)
+
+    def test_rc_and_loop_filter(self):
+        f = np.array([1e3, 1e5, 1e6, 10 ** 8.5])
+        w = 2 * np.pi * f
+        r, c = blocks.rc_parallel(f[:3], 1 / 400e3 + 1j * w[:3] * 100e-15)
+        self.assertAlmostEqual(r / 400e3, 1, delta=1e-6)
+        self.assertAlmostEqual(c / 100e-15, 1, delta=1e-6)
+        y = 1j * w * 0.33e-12 + 1 / (18e3 + 1 / (1j * w * 5.1e-12))
+        r1, c1, c2 = blocks.loop_filter(f, y, 10 ** 8.5, 1e6)
+        self.assertAlmostEqual(r1 / 18e3, 1, delta=1e-3)
+        self.assertAlmostEqual(c1 / 5.1e-12, 1, delta=1e-3)
+        self.assertAlmostEqual(c2 / 0.33e-12, 1, delta=1e-3)
+        # swapped capacitors (C2 the large one) are not the same network
+        y2 = 1j * w * 5.1e-12 + 1 / (18e3 + 1 / (1j * w * 0.33e-12))
+        r1b, c1b, c2b = blocks.loop_filter(f, y2, 10 ** 8.5, 1e6)
+        self.assertAlmostEqual(c2b / 5.1e-12, 1, delta=1e-2)
+        with self.assertRaises(MeasureError):
+            blocks.loop_filter(f, y, 1e9 * 3, 1e6)                   # no point near the frequency
+        with self.assertRaises(MeasureError):
+            blocks.rc_parallel(f[:3], -(1 / 400e3) + 1j * w[:3] * 100e-15)
+
+
+class Timing(unittest.TestCase):
+    def test_settling_to_a_fraction(self):
+        t = np.linspace(0, 4e-6, 4001)
+        y = 20e-6 * (1 - np.exp(-np.clip(t - 1e-7, 0, None) / 100e-9))
+        got, final = blocks.settled_within(t, y, 1e-7, 0.05, 200e-9)
+        self.assertAlmostEqual(got / (100e-9 * math.log(20)), 1.0, delta=0.02)
+        got1, _ = blocks.settled_within(t, y, 1e-7, 0.01, 200e-9)
+        self.assertAlmostEqual(got1 / (100e-9 * math.log(100)), 1.0, delta=0.02)
+        falling = 1.8 - y / 20e-6 * 1.2                              # from 1.8 V down to 0.6 V
+        got2, final2 = blocks.settled_within(t, falling, 1e-7, 0.01, 200e-9)
+        self.assertAlmostEqual(final2, 0.6, delta=1e-3)
+        self.assertAlmostEqual(got2 / (100e-9 * math.log(200)), 1.0, delta=0.03)   # 1.2 V to 6 mV
+
+    def test_unsettled_fails(self):
+        t = np.linspace(0, 1e-6, 1001)
+        with self.assertRaises(MeasureError):
+            blocks.settled_within(t, 1 + t / 1e-6, 0, 0.01, 1e-7)    # still rising at the end
+
+    def test_swing_start(self):
+        t = np.linspace(0, 60e-9, 60001)
+        env = np.clip((t - 10e-9) / 20e-9, 0, 1)
+        d = 1.7 * env * np.sin(2 * np.pi * 8e8 * t)
+        got, swing = blocks.swing_start(t, d, 1e-9)
+        self.assertAlmostEqual(swing, 1.7, delta=0.01)
+        self.assertAlmostEqual((got + 1e-9) * 1e9, 28, delta=0.7)    # 90 % of the ramp: 28 ns
+        with self.assertRaises(MeasureError):
+            blocks.swing_start(t, d, 59e-9)
+
+    def test_drift_both_signs(self):
+        t = np.linspace(0, 20e-6, 2001)
+        self.assertAlmostEqual(blocks.drift(t, 0.9 + 5.0 * t, 5e-6, 20e-6), 5.0, delta=1e-6)
+        self.assertAlmostEqual(blocks.drift(t, 0.9 - 5.0 * t, 5e-6, 20e-6), -5.0, delta=1e-6)
+
+
+def rows_table(step=40e6, span=100e6, base=500e6, vl=0.6, vh=1.2):
+    rows = []
+    for c in range(32):
+        lo = base + c * step
+        rows += [(c, 0, vl, lo), (c, 0, (vl + vh) / 2, lo + span * 0.55), (c, 0, vh, lo + span),
+                 (c, 1, vl, lo + step), (c, 1, vh, lo + step + span)]
+    return rows
+
+
+class Tuning(unittest.TestCase):
+    def test_band_for_a_target(self):
+        rows = rows_table()
+        band, v, slope = blocks.band_for(rows, 800e6)
+        # bands 6 (740..840) and 7 (780..880) hold 800 MHz; band 6 with 40 MHz either side... band 6's
+        # margin is min(60, 40) = 40, band 7's min(20, 80) = 20: band 6
+        self.assertEqual(band, 6)
+        # 800 MHz lies between its middle point (795 MHz at 0.9 V) and VH (840 MHz at 1.2 V)
+        self.assertAlmostEqual(slope / (45e6 / 0.3), 1.0, delta=1e-9)
+        self.assertAlmostEqual(v, 0.9 + 5e6 / (45e6 / 0.3), delta=1e-9)
+        with self.assertRaises(MeasureError):
+            blocks.band_for(rows, 3e9)
+
+    def test_rows_rule(self):
+        blocks.check_rows(rows_table())
+        rows = [r for r in rows_table() if not (r[0] == 5 and r[1] == 0 and r[2] not in (0.6, 1.2))]
+        with self.assertRaises(MeasureError):
+            blocks.check_rows(rows)                                   # band 5 has no middle point
+        rows = [r for r in rows_table() if not (r[0] == 31 and r[1] == 1 and r[2] == 1.2)]
+        with self.assertRaises(MeasureError):
+            blocks.check_rows(rows)
+
+
+def params():
+    p = {k: 1.0 for k in blocks.KEYS}
+    p["corner"] = "tt"
+    return p
+
+
+class Writer(unittest.TestCase):
+    def test_round_trip(self):
+        with tempfile.TemporaryDirectory() as folder:
+            p = params()
+            p["gm1"] = 1.65e-5
+            p["extra_key"] = 3.0
+            blocks.write(folder, p, rows_table(), ["a note"])
+            back = blocks.read_params(os.path.join(folder, "params.txt"))
+            self.assertEqual(back["corner"], "tt")
+            self.assertAlmostEqual(back["gm1"], 1.65e-5)
+            self.assertEqual(back["extra_key"], 3.0)
+            with open(os.path.join(folder, "tuning.csv")) as handle:
+                lines = handle.read().splitlines()
+            self.assertEqual(lines[0], "code,dlsb,vctrl_v,f_hz")
+            self.assertEqual(len(lines), 1 + 32 * 5)
+
+    def test_missing_or_bad_key_refused(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for k in ("det_slope_500", "leak_stby", "corner"):
+                p = params()
+                del p[k]
+                with self.assertRaises(MeasureError):
+                    blocks.write(folder, p, rows_table())
+            p = params()
+            p["tau"] = float("nan")
+            with self.assertRaises(MeasureError):
+                blocks.write(folder, p, rows_table())
+            p = params()
+            p["corner"] = "two words"
+            with self.assertRaises(MeasureError):
+                blocks.write(folder, p, rows_table())
+            self.assertFalse(os.path.exists(os.path.join(folder, "params.txt")))
+
+    def test_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "params.txt")
+            blocks.write(folder, params(), rows_table())
+            text = open(path).read()
+            with open(path, "w") as out:
+                out.write(text.replace("gm1 1", "gm1 one"))
+            with self.assertRaises(MeasureError):
+                blocks.read_params(path)
+            with open(path, "w") as out:
+                out.write("\n".join(l for l in text.splitlines() if not l.startswith("dz ")))
+            with self.assertRaises(MeasureError):
+                blocks.read_params(path)
+            with self.assertRaises(MeasureError):
+                blocks.read_params(os.path.join(folder, "none.txt"))
+
+
+if __name__ == "__main__":
+    unittest.main()
