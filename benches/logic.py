@@ -45,6 +45,7 @@ def figure(text, name):
 def logic_bench(folder, rtl=None, params=PARAMS, seed=SEED):
     """Build and run logic_tb; returns (failures, case lines, output)."""
     rtl = rtl or os.path.join(ROOT, "rtl")
+    params = os.path.abspath(params)
     logic = sorted(glob.glob(os.path.join(os.path.abspath(rtl), "*.sv")))
     if not logic:
         raise BenchError(f"no logic: {rtl} holds no .sv file")
