@@ -11,10 +11,10 @@
 //               holds it: afc_err high and no lock.
 //   standby     locked at N = 16, stby_req: within 4 reference periods the gate and both loops are off
 //               and lock low; the band code kept through standby; on exit no search step (vt_lo,
-//               vt_hi, band unchanged) and lock within the specification's 1.5 us.
+//               vt_hi, band unchanged) and lock within the specification's 1.5 us, held for 100 periods.
 //   lor         locked at N = 16, the reference stops: lock low and lor high within 4 periods of the
 //               first missing edge (checks), band code frozen; after its return, relock with no search
-//               within 5 us and lor low.
+//               within 5 us, held for 100 periods, and lor low.
 //   override    locked at N = 16: BAND = (the found code + 1, or 30 for 31; dlsb 0), then CTRL band_ovr = 1
 //               with recal (the logic takes the override at a restart): the band outputs and BAND
 //               read-back follow within 20 reference periods and hold for 40, with no search; then
@@ -132,6 +132,18 @@ module logic_tb;
   always @(band or dlsb) code_moves = code_moves + 1;
   always @(posedge lock) lock_rises = lock_rises + 1;
 
+  // once lock has risen it holds for 100 reference periods (the checks judge its frequency)
+  task automatic hold_lock(input string what);
+    integer k;
+    bit held;
+    held = 1;
+    for (k = 0; k < 100; k++) begin
+      @(posedge ref_o);
+      if (lock !== 1'b1) held = 0;
+    end
+    check(held, $sformatf("%s: lock fell within 100 reference periods of rising", what));
+  endtask
+
   task automatic read_status(output [7:0] st);
     reg_read(2'd2, st);
   endtask
@@ -190,6 +202,7 @@ module logic_tb;
     stby_req = 0;
     wait_flag(1, 5000.0, w);
     check(w >= 0.0 && w <= 1500.0, $sformatf("standby: relock %0.1f ns after the exit (limit 1500)", w));
+    if (w >= 0.0) hold_lock("standby");
     check(vt_rises == vts && code_moves == moves, "standby: a search step after the exit");
     $display("case standby: %s (relock %0.1f ns)", fails == f0 ? "pass" : "FAIL", w);
   endtask
@@ -208,6 +221,7 @@ module logic_tb;
     ref_run = 1;
     wait_flag(1, 5000.0, w);
     check(w >= 0.0, "lor: no relock within 5 us of the reference's return");
+    if (w >= 0.0) hold_lock("lor");
     check(vt_rises == vts && code_moves == moves, "lor: a search step after the reference's return");
     check(lor === 1'b0, "lor: lor still high after the relock");
     $display("case lor: %s (relock %0.1f ns after the return)", fails == f0 ? "pass" : "FAIL", w);
