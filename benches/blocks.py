@@ -655,6 +655,13 @@ def measure_ring(folder, vdd, code, vctrl, name, divider=True):
     # 15 ps: at 20 ps the trapezoidal steps stalled at a breakpoint (timestep too small)
     lines, probes = deck_ring(vdd, code, vctrl, t_en, releases, stop, 15e-12, divider)
     w = run(name, lines, folder, probes)
+    return ring_figures(w, vdd, releases, stop, divider)
+
+
+def ring_figures(w, vdd, releases, stop, divider=True):
+    """t_ring (ring_en to the first half cycle of 90 % of the final differential swing), the ring's
+    frequency over the run's last 45 ns and, with the divider, the first fb edge after each div_rstb
+    release in ring periods."""
     t, en = w["ring_en"]
     _, rop = w["rop"]
     _, ron = w["ron"]
@@ -669,16 +676,25 @@ def measure_ring(folder, vdd, code, vctrl, name, divider=True):
     if divider:
         _, rst = w["rstb"]
         _, fb = w["fb"]
-        lat = []
-        for a, b in releases:
-            t_rel = edge_after(t, rst, vdd / 2, "rise", a - 1e-9)
-            t_fb = edge_after(t, fb, vdd / 2, "rise", t_rel)
-            if t_fb > b:
-                raise MeasureError("the divider gave no edge before its next reset")
-            lat.append((t_fb - t_rel) * f)
+        lat = divider_latency(t, rst, fb, f, releases, vdd)
         out.update(div_latency=float(np.mean(lat)), div_latency_min=float(min(lat)),
                    div_latency_max=float(max(lat)))
     return out
+
+
+def divider_latency(t, rst, fb, f, releases, vdd):
+    """For each (release, reset) window: the first fb rising edge after div_rstb rises (both at vdd/2),
+    in periods of f; an fb edge that comes before the release or none before the reset fails."""
+    lat = []
+    for a, b in releases:
+        t_rel = edge_after(t, rst, vdd / 2, "rise", a - 1e-9)
+        if t_rel > b:
+            raise MeasureError("div_rstb did not rise inside its release window")
+        t_fb = edge_after(t, fb, vdd / 2, "rise", t_rel)
+        if t_fb > b:
+            raise MeasureError("the divider gave no edge before its next reset")
+        lat.append((t_fb - t_rel) * f)
+    return lat
 
 
 # --- detector ---------------------------------------------------------------------------------
@@ -766,7 +782,8 @@ PUMP_LEVELS = [0, 0, 0.01, -0.01, 0.02, -0.02, 0.04, -0.04, 0.2, -0.2, 0.4, -0.4
                0, 0, 0, 0]
 FLL_OFFSETS = [0, 0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0, 2.5, -2.5, 3.0, -3.0, 4.0, -4.0,
                6.0, -6.0, 0, 0]
-ISO_R = "1.66k"       # the isolation buffer's output resistance (its load resistors R4, R5)
+ISO_R = "1.66k"
+PUMP_STEP = 20e-12     # largest time step (40 ps moved t_pul by 2 %, gm1 by 1 %)       # the isolation buffer's output resistance (its load resistors R4, R5)
 
 
 def deck_pumps(vdd, v_lock, cm, t0):
@@ -807,21 +824,26 @@ def deck_pumps(vdd, v_lock, cm, t0):
     probes = ["v(ref)", "v(fb)", "v(smp)", "v(pul)", "v(up)", "v(dn)", "v(vsp)", "v(vsn)", "v(hpp)",
               "v(hpn)", "i(vm1)", "i(vm2)", "i(vm3)", "v(vctrl)"]
     ic = [f"v(vctrl)={v_lock:.5f}", f"v(xlpf.n1)={v_lock:.5f}"]
-    return lines + tail(40e-12, stop, probes, ic=ic), probes
+    return lines + tail(PUMP_STEP, stop, probes, ic=ic), probes
 
 
 def measure_pumps(folder, vdd, v_lock, cm):
-    t0 = 5e-9
-    lines, probes = deck_pumps(vdd, v_lock, cm, t0)
+    lines, probes = deck_pumps(vdd, v_lock, cm, 5e-9)
     w = run("pumps", lines, folder, probes)
+    out = pump_figures(w, vdd, len(PUMP_LEVELS))
+    out.update(helper_figures(w, vdd, len(FLL_OFFSETS)))
+    return out
+
+
+def pump_figures(w, vdd, periods):
+    """tau, t_pul, gm1, gm2_cell, i_sat from the pump run's waveforms: each reference period's pump
+    window (pul high, vdd/2), the held vsp - vsn and hpp - hpn at its middle, and the charge of each
+    pump's ammeter over the period from 5 ns after the reference edge."""
     t, ref = w["ref"]
     _, smp = w["smp"]
     _, pul = w["pul"]
-    _, fb = w["fb"]
-    _, up = w["up"]
-    _, dn = w["dn"]
     refs = crossings(t, ref, vdd / 2, "rise")
-    if refs.size < len(PUMP_LEVELS) - 1:
+    if refs.size < periods - 1:
         raise MeasureError(f"only {refs.size} reference edges in the pump run")
     windows = pulses(t, pul, vdd / 2)
     falls = crossings(t, smp, vdd / 2, "fall")
@@ -832,7 +854,6 @@ def measure_pumps(folder, vdd, v_lock, cm):
     _, hpn = w["hpn"]
     ti1, i1 = w["i(vm1)"]
     _, i2 = w["i(vm2)"]
-    _, i3 = w["i(vm3)"]
     for r in refs:
         lo, hi = r + 5e-9, r + 5e-9 + T_REF
         if hi > t[-1]:
@@ -855,11 +876,24 @@ def measure_pumps(folder, vdd, v_lock, cm):
     gm1, off1 = fit_gm(v1, c1, 0.05)
     gm2_cell, off2 = fit_gm(v2, c2, 0.05)
     i_sat = saturation_current(v1, c1)
-    # the helper: pulse widths of up and dn around each reference edge, against the measured offset
+    return {"tau": tau, "t_pul": float(np.mean(tpuls)), "gm1": gm1, "gm2_cell": gm2_cell,
+            "i_sat": i_sat, "pump1_offset": off1, "pump2_offset": off2, "tau_spread": float(np.ptp(taus))}
+
+
+def helper_figures(w, vdd, periods):
+    """dz, i_fll from the pump run's waveforms: the up and dn pulse widths (vdd/2) around each
+    reference edge against the measured offset of the divided clock's edge (fb - ref), and the helper
+    pump's charge around the edge over the width of its longest pulse of each sign."""
+    t, ref = w["ref"]
+    _, fb = w["fb"]
+    _, up = w["up"]
+    _, dn = w["dn"]
+    ti1, i3 = w["i(vm3)"]
+    refs = crossings(t, ref, vdd / 2, "rise")
     ups, dns = pulses(t, up, vdd / 2), pulses(t, dn, vdd / 2)
     fbs = crossings(t, fb, vdd / 2, "rise")
     dts, wu, wd, qf = [], [], [], []
-    for k in range(1, len(FLL_OFFSETS) - 1):
+    for k in range(1, periods - 1):
         if k >= refs.size:
             break
         r = refs[k]
@@ -887,11 +921,8 @@ def measure_pumps(folder, vdd, v_lock, cm):
     i_dn = -qf[big_d] / wd[big_d]
     if not (i_up > 0 and i_dn > 0):
         raise MeasureError(f"the helper's pump current has the wrong sign: up {i_up:.3g} A, dn {i_dn:.3g} A")
-    return {"tau": tau, "t_pul": float(np.mean(tpuls)), "gm1": gm1, "gm2_cell": gm2_cell,
-            "i_sat": i_sat, "pump1_offset": off1, "pump2_offset": off2,
-            "dz": (dz_up + dz_dn) / 2, "dz_up": dz_up, "dz_dn": dz_dn,
-            "i_fll": (i_up + i_dn) / 2, "i_fll_up": i_up, "i_fll_dn": i_dn,
-            "tau_spread": float(np.ptp(taus))}
+    return {"dz": (dz_up + dz_dn) / 2, "dz_up": dz_up, "dz_dn": dz_dn,
+            "i_fll": (i_up + i_dn) / 2, "i_fll_up": i_up, "i_fll_dn": i_dn}
 
 
 # --- passives -----------------------------------------------------------------------------------
@@ -1021,12 +1052,22 @@ def measure_standby(folder, vdd, code, v_lock):
 
 # ---------------------------------------------------------------------------------------------
 
+CONVENTIONS = (
+    "x = t_sample - t_crossing (the ring's rising differential zero crossing); the held vsp - vsn crosses "
+    "det_offset at x = det_delay with slope det_slope > 0",
+    "pump current into vctrl: -gm1 (vsp - vsn) and -gm2 * s rh ch / (1 + s rh ch) (vsp - vsn) while pul is "
+    "high; gm2 = gm2_cell * hpf_gain (the high-pass's passband gain onto pump 2's input), ch = its time "
+    "constant / rh",
+    "det_amp_* and det_slope_* are of the differential held voltage; the keys after kvco_800 are extra",
+)
+
+
 def measure(folder, vdd):
     """Every block figure at the corner that $SIGNOFF_HEADER sets. Returns the parameter dict (the
     KEYS and the extra keys), with the tuning rows under 'rows' and notes under 'notes'."""
     p = {"corner": need("SIGNOFF_CORNER"), "vdd": float(vdd), "temp": float(need("SIGNOFF_TEMP")),
          "f_ref": F_REF}
-    notes = []
+    notes = list(CONVENTIONS)
     p.update(measure_bias(folder, vdd))
     rows = tuning(folder, vdd, p["vl"], p["vh"])
     check_rows(rows)

@@ -282,7 +282,8 @@ class Writer(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "params.txt")
             blocks.write(folder, params(), rows_table())
-            text = open(path).read()
+            with open(path) as handle:
+                text = handle.read()
             with open(path, "w") as out:
                 out.write(text.replace("gm1 1", "gm1 one"))
             with self.assertRaises(MeasureError):
@@ -293,6 +294,136 @@ class Writer(unittest.TestCase):
                 blocks.read_params(path)
             with self.assertRaises(MeasureError):
                 blocks.read_params(os.path.join(folder, "none.txt"))
+
+
+def square(t, starts, width, high=1.8):
+    """High from each start for width."""
+    y = np.zeros_like(t)
+    for s in starts:
+        y[(t >= s) & (t < s + width)] = high
+    return y
+
+
+def pump_waves(levels, gm1=16e-6, gm2=16e-6, gain=0.9, i_sat=8e-6, sign=-1.0):
+    """A pump run's waveforms with known answers: ref edges every 20 ns from 5 ns, smp falling 0.2 ns
+    after ref falls, pul 0.4 ns after that for 1 ns, the held levels constant over each period."""
+    t = np.arange(0, 5e-9 + len(levels) * 20e-9 + 1e-9, 10e-12)
+    refs = 5e-9 + 20e-9 * np.arange(len(levels))
+    ref = square(t, refs, 10e-9)
+    smp = square(t, refs + 0.2e-9, 10e-9)
+    pul = square(t, refs + 10.6e-9, 1e-9)
+    k = np.clip(((t - 5e-9) // 20e-9).astype(int), 0, len(levels) - 1)
+    v = np.array(levels)[k]
+    on = pul > 0.9
+    i1 = np.where(on, sign * i_sat * np.tanh(gm1 * v / i_sat), 0.0)
+    i2 = np.where(on, sign * i_sat * np.tanh(gm2 * gain * v / i_sat), 0.0)
+    return {"ref": (t, ref), "smp": (t, smp), "pul": (t, pul), "vsp": (t, 0.55 + v / 2),
+            "vsn": (t, 0.55 - v / 2), "hpp": (t, 0.6 + gain * v / 2), "hpn": (t, 0.6 - gain * v / 2),
+            "i(vm1)": (t, i1), "i(vm2)": (t, i2)}
+
+
+class PumpRun(unittest.TestCase):
+    def test_known_pump(self):
+        w = pump_waves(blocks.PUMP_LEVELS)
+        got = blocks.pump_figures(w, 1.8, len(blocks.PUMP_LEVELS))
+        self.assertAlmostEqual(got["tau"] * 1e9, 1.0, delta=0.02)
+        self.assertAlmostEqual(got["t_pul"] * 1e9, 0.4, delta=0.02)
+        self.assertAlmostEqual(got["gm1"] / 16e-6, 1.0, delta=0.03)
+        self.assertAlmostEqual(got["gm2_cell"] / 16e-6, 1.0, delta=0.03)
+        self.assertAlmostEqual(got["i_sat"] / (8e-6 * math.tanh(16e-6 * 0.8 / 8e-6)), 1.0, delta=0.03)
+
+    def test_half_gm_and_wrong_sign_show(self):
+        got = blocks.pump_figures(pump_waves(blocks.PUMP_LEVELS, gm1=8e-6), 1.8, len(blocks.PUMP_LEVELS))
+        self.assertAlmostEqual(got["gm1"] / 8e-6, 1.0, delta=0.03)
+        got = blocks.pump_figures(pump_waves(blocks.PUMP_LEVELS, sign=1.0), 1.8, len(blocks.PUMP_LEVELS))
+        self.assertLess(got["gm1"], 0)
+
+    def test_missing_window_fails(self):
+        w = pump_waves(blocks.PUMP_LEVELS)
+        t, pul = w["pul"]
+        w["pul"] = (t, np.zeros_like(pul))
+        with self.assertRaises(MeasureError):
+            blocks.pump_figures(w, 1.8, len(blocks.PUMP_LEVELS))
+        w = pump_waves(blocks.PUMP_LEVELS)
+        del w["i(vm2)"]
+        with self.assertRaises((MeasureError, KeyError)):
+            blocks.pump_figures(w, 1.8, len(blocks.PUMP_LEVELS))
+
+
+def helper_waves(offsets, dz=1.5e-9, i_up=10e-6, i_dn=9e-6, swap=False):
+    t = np.arange(0, 5e-9 + len(offsets) * 20e-9 + 1e-9, 10e-12)
+    refs = 5e-9 + 20e-9 * np.arange(len(offsets))
+    ref = square(t, refs, 10e-9)
+    fb = square(t, refs + np.array(offsets) * 1e-9, 6e-9)
+    up, dn, i3 = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
+    for r, dt in zip(refs, np.array(offsets) * 1e-9):
+        width = abs(dt) - dz
+        if width <= 0:
+            continue
+        start = min(r, r + dt) + 0.3e-9 + dz
+        on = (t >= start) & (t < start + width)
+        if (dt > 0) != swap:
+            up[on] = 1.8
+        else:
+            dn[on] = 1.8
+        i3[on] = i_up if dt > 0 else -i_dn
+    return {"ref": (t, ref), "fb": (t, fb), "up": (t, up), "dn": (t, dn), "i(vm3)": (t, i3)}
+
+
+class HelperRun(unittest.TestCase):
+    def test_known_dead_zone_and_current(self):
+        got = blocks.helper_figures(helper_waves(blocks.FLL_OFFSETS), 1.8, len(blocks.FLL_OFFSETS))
+        self.assertAlmostEqual(got["dz"] * 1e9, 1.5, delta=0.02)
+        self.assertAlmostEqual(got["i_fll_up"] / 10e-6, 1.0, delta=0.02)
+        self.assertAlmostEqual(got["i_fll_dn"] / 9e-6, 1.0, delta=0.02)
+        self.assertAlmostEqual(got["i_fll"] / 9.5e-6, 1.0, delta=0.02)
+
+    def test_swapped_outputs_fail(self):
+        with self.assertRaises(MeasureError):
+            blocks.helper_figures(helper_waves(blocks.FLL_OFFSETS, swap=True), 1.8, len(blocks.FLL_OFFSETS))
+
+
+class Divider(unittest.TestCase):
+    def test_latency_in_ring_periods(self):
+        t = np.arange(0, 100e-9, 5e-12)
+        releases = [(10e-9, 20e-9), (24e-9, 34e-9), (38e-9, 48e-9)]
+        rst = square(t, [a for a, b in releases], 10e-9)
+        period = 1.25e-9
+        fb = square(t, [a + (5 + 0.25 * k) * period for k, (a, b) in enumerate(releases)], 3e-9)
+        lat = blocks.divider_latency(t, rst, fb, 1 / period, releases, 1.8)
+        self.assertTrue(np.allclose(lat, [5.0, 5.25, 5.5], atol=0.01))
+        with self.assertRaises(MeasureError):                        # no edge before the reset
+            blocks.divider_latency(t, rst, np.zeros_like(t), 1 / period, releases, 1.8)
+
+
+class DetectorRun(unittest.TestCase):
+    def test_sampling_offsets_and_sign(self):
+        f, delay, amp = 798e6, 190e-12, 0.3
+        period = 1 / f
+        t_ref = (16 + 1 / 15) * period
+        t = np.arange(0, 5e-9 + 18 * t_ref + 2e-9, 5e-12)
+        refs = 5e-9 + t_ref * np.arange(18)
+        smp = square(t, refs + 0.2e-9, t_ref / 2)
+        falls = refs + 0.2e-9 + t_ref / 2
+        pul = square(t, falls + 0.4e-9, 1e-9)
+        ring = np.sin(2 * np.pi * f * t)
+        held = np.zeros_like(t)
+        for k, e in enumerate(falls):
+            nxt = falls[k + 1] if k + 1 < falls.size else t[-1] + 1
+            held[(t >= e) & (t < nxt)] = amp * np.sin(2 * np.pi * f * (e - delay))
+        w = {"smp": (t, smp), "pul": (t, pul), "rop": (t, 0.9 + ring / 2), "ron": (t, 0.9 - ring / 2),
+             "vsp": (t, 0.55 + held / 2), "vsn": (t, 0.55 - held / 2)}
+        x, v, p, cm = blocks.detector_points(w, 1.8, 1)
+        got = blocks.fit_detector(x, v, p)
+        self.assertAlmostEqual(got["delay"] * 1e12, 190, delta=2)
+        self.assertAlmostEqual(got["amp"], 0.3, delta=0.005)
+        self.assertGreater(got["slope"], 0)
+        self.assertAlmostEqual(cm, 0.55, delta=1e-6)
+        # vsp and vsn swapped: the characteristic turns over, its rising zero moves half a period
+        w["vsp"], w["vsn"] = w["vsn"], w["vsp"]
+        x, v, p, cm = blocks.detector_points(w, 1.8, 1)
+        got = blocks.fit_detector(x, v, p)
+        self.assertAlmostEqual(abs(blocks.wrap(got["delay"] - 190e-12 - p / 2, p)) * 1e12, 0, delta=2)
 
 
 if __name__ == "__main__":
