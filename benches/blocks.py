@@ -442,6 +442,26 @@ def read_params(path):
     return out
 
 
+def read_rows(path):
+    """tuning.csv back as rows (code, dlsb, vctrl_v, f_hz); fails on a wrong header or a garbled row,
+    and on a table that breaks the tuning table's rule."""
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    if not lines or lines[0] != ["code", "dlsb", "vctrl_v", "f_hz"]:
+        raise MeasureError(f"{path}: the header is not code,dlsb,vctrl_v,f_hz")
+    rows = []
+    for number, row in enumerate(lines[1:], 2):
+        try:
+            rows.append((int(row[0]), int(row[1]), float(row[2]), float(row[3])))
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}: line {number} is not a tuning row") from None
+    check_rows(rows)
+    return rows
+
+
 # ---------------------------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------------------------

@@ -426,5 +426,41 @@ class DetectorRun(unittest.TestCase):
         self.assertAlmostEqual(abs(blocks.wrap(got["delay"] - 190e-12 - p / 2, p)) * 1e12, 0, delta=2)
 
 
+class CommittedCase(unittest.TestCase):
+    """The parameter files committed in tests/cases/model_params_tt: every key, a table by the rule."""
+    FOLDER = os.path.join(os.path.dirname(__file__), "cases", "model_params_tt")
+
+    def test_every_key_and_the_table(self):
+        p = blocks.read_params(os.path.join(self.FOLDER, "params.txt"))
+        self.assertEqual(p["corner"], "tt")
+        self.assertTrue(0 < p["vl"] < p["vh"] < p["vdd"])
+        self.assertGreater(p["det_slope_800"], 0)
+        self.assertGreater(p["gm1"], 0)
+        rows = blocks.read_rows(os.path.join(self.FOLDER, "tuning.csv"))
+        self.assertEqual(len({r[0] for r in rows}), 32)
+
+    def test_garbled_table_fails(self):
+        with open(os.path.join(self.FOLDER, "tuning.csv")) as handle:
+            text = handle.read()
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "tuning.csv")
+            for bad in (text.replace("code,dlsb", "code,lsb"), text.replace(",", ";", 40),
+                        "\n".join(text.splitlines()[:-20])):
+                with open(path, "w") as out:
+                    out.write(bad)
+                with self.assertRaises(MeasureError):
+                    blocks.read_rows(path)
+
+
+class Command(unittest.TestCase):
+    def test_without_the_environment_it_fails(self):
+        import subprocess
+        env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+        script = os.path.join(os.path.dirname(__file__), "..", "benches", "blocks.py")
+        got = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
+        self.assertNotEqual(got.returncode, 0)
+        self.assertIn("SIGNOFF_", got.stderr)
+
+
 if __name__ == "__main__":
     unittest.main()
