@@ -1,24 +1,44 @@
 #!/usr/bin/env python3
-"""vco bench: tuning of every band of the ring, with vctrl held at each end of its window.
+"""vco bench: tuning of every band of the ring, the ring's gain and supply sensitivity at the lock
+point, and the dividers at the ring's highest frequency.
 
 The circuit: the ring (three ring_stage and the band_array, cells/ring.spice), VL and VH from vref,
-vctrl held at VL or at VH by vtsw as the band search holds it; the ring loaded by isobuf (into the
-sampler, holding, and the high-pass) and by ringbuf (into div2 and clkgate), with the wire loads
-that cells/core.spice estimates. Band bits, enables and clocks come through kit-transistor drivers
-(benches/lib/drivers.spice).
+vctrl held at VL or at VH by vtsw as the band search holds it, or fed from a bench source through
+RSRC with vtsw open; the ring loaded by isobuf (into the sampler, holding, and the high-pass) and by
+ringbuf (into div2 and clkgate), with the wire loads that cells/core.spice estimates. Band bits,
+enables and clocks come through kit-transistor drivers (benches/lib/drivers.spice).
 
-Three transients, one after another, step the band code every SEGMENT seconds: at VL every code
-with dlsb = 0, at VL every code with dlsb = 1, and at VH every code with dlsb = 0. The frequency of a
-segment is measured from the differential zero crossings after SETTLE.
+Runs, one after another (one ngspice process, one thread, at a time):
+1. Three transients step the band code every SEGMENT (codes 0 to 3) or SEGMENT_FAST seconds: at VL
+   every code with dlsb = 0, at VL every code with dlsb = 1, and at VH every code with dlsb = 0. The
+   frequency of a segment is measured from the differential zero crossings after SETTLE.
+2. Lock point: the band whose window holds 800 MHz with most margin (band_800), vctrl fed from the
+   bench source at LOCK_STEPS around the vctrl that the sweep's two ends put at 800 MHz. The vctrl of
+   800 MHz is interpolated between the measured points, and the ring's gain is the slope there (the
+   derivative of the parabola through the three points nearest it), not the chord across the window.
+3. Supply: the same band at that vctrl, vdd stepped by -SUPPLY_STEP, 0, +SUPPLY_STEP (the whole
+   bench's supply, the source at vctrl held).
+4. Dividers (R6): the top band at VH, where the ring runs fastest, through ringbuf into div2 and divn
+   (N = 16); then, for each of DIV_FACTORS, a chain of ringbuf, div2 and divn (N = 16) fed by a
+   differential bench sine through RCLK at that many times the ring's top frequency. N = 16 only:
+   the counter's logic is the same for every ratio, and each counter costs 180 devices of run time.
 
-Prints (the specification's figures):
-  f_min_mhz        lowest frequency that some band reaches inside [VL, VH]
-  f_max_mhz        highest frequency that some band reaches inside [VL, VH]
-  overlap_min_pct  smallest overlap of adjacent bands, f(m, VH) - f(m + 1, VL), and of the dummy-LSB
-                   step, f(m, VH) - f(m with dlsb, VL), as a share of band m's span f(m, VH) - f(m, VL)
-and, for the loop's numbers, the band whose window holds 800 MHz with most margin and its gain:
-  band_800         that band's code
-  kvco_mhz_per_v   (f(band, VH) - f(band, VL)) / (VH - VL)
+Prints (the specification's figures first):
+  f_min_mhz          lowest frequency that some band reaches inside [VL, VH]
+  f_max_mhz          highest frequency that some band reaches inside [VL, VH]
+  overlap_min_pct    smallest overlap of adjacent bands, f(m, VH) - f(m + 1, VL), and of the dummy-LSB
+                     step, f(m, VH) - f(m with dlsb, VL), as a share of band m's span f(m, VH) - f(m, VL)
+  band_800           the band whose window holds 800 MHz with most margin
+  kvco_mhz_per_v     the ring's gain at the lock point: df/dvctrl at 800 MHz in band_800
+  vctrl_800_v        the vctrl of 800 MHz in band_800
+  vdd_sens_mhz_per_v df/dvdd at the lock point (band_800, vctrl_800_v): (f(+) - f(-)) / (2 SUPPLY_STEP)
+  div_margin_pct     how far above the ring's top frequency div2 and divn (N = 16) still divide
+                     right: 100 (k - 1) for the largest DIV_FACTORS step k up to which every step
+                     divides; 0 when only the ring itself (k = 1) divides right. The bench fails when
+                     the dividers do not divide the ring's own top frequency.
+
+tuning(folder, vdd, fractions, dlsb_fractions) is offered to the block benches: every code at each
+fraction of the window [VL, VH], as (code, dlsb, vctrl_v, f_hz) rows.
 
 Run by signoff (a command bench): it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
 $SIGNOFF_DIR. It exits non-zero when a simulation or a measure fails.
@@ -28,17 +48,34 @@ import os
 import subprocess
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError, read_wrdata, crossings, mean_frequency  # noqa: E402
 
-SEGMENT = 13e-9        # time a band code is held
-SETTLE = 4e-9          # of which the first part is left to settle; the 9 ns left hold three whole
-                       # cycles down to 333 MHz (band 0 at VL runs near 410 MHz at ss, -40 C; a
-                       # 6 ns window held only two edges there, see docs/failures/vco-bench-short-segment.md)
-START = 2e-9           # the first segment starts here, after the ring has started
-STEP = 16e-12          # largest time step: 78 points a cycle at 800 MHz, 35 at 1.8 GHz
+SEGMENT = 15e-9        # time a band code is held (codes 0 to 3; SEGMENT_FAST above)
+SEGMENT_FAST = 11e-9   # codes 4 to 31, which run above 440 MHz at every corner
+SETTLE = 4e-9          # of which the first part is left to settle; the 11 ns left of a slow segment
+                       # hold three rising crossings (two whole cycles) at any phase down to 273 MHz
+                       # (band 0 at VL runs near 330 MHz at ss, 125 C; see
+                       # docs/failures/vco-bench-short-segment.md), the 7 ns of a fast one down to
+                       # 430 MHz
+START = 6.1e-9         # the first segment starts here, once the ring has started and settled (about 6 ns)
+STEP = 16e-12          # largest time step: 78 points a cycle at 800 MHz, 37 at 1.7 GHz
+# Every deck sets minbreak = 0.1 ps: without it ngspice stopped at a PWL corner of the vctrl source
+# ("timestep too small", step 2e-23 s) in some runs (docs/failures/vco-bench-breakpoint-timestep.md).
 CODES = range(32)
 TARGET = 800e6
+RSRC = 10e3            # source resistance of the bench source that feeds vctrl between VL and VH
+LOCK_STEPS = (-0.12, -0.06, 0.0, 0.06, 0.12)   # V around the first estimate of the 800 MHz vctrl
+LOCK_SEGMENT = 24e-9   # a vctrl or supply level is held this long at the lock point,
+LOCK_SETTLE = 10e-9    # the first 10 ns left to settle (the V-to-I and the starve lines: about 3 ns)
+SUPPLY_STEP = 0.05     # V
+DIV_FACTORS = (1.25, 1.5, 2.0)   # bench clocks into the other divider chains, times the ring's top
+DIV_CYCLES = 80        # input cycles of the slowest bench clock in the run (five divided periods at N = 16)
+DIV_SETTLE = 24        # input cycles of each clock left to settle
+DIV_TOL = 0.01         # a divided frequency within 1 % of f_in / N counts as right
+RCLK = 2e3             # source resistance of the bench clock (about a ring stage's output)
 
 
 def need(name):
@@ -66,39 +103,85 @@ cw_vh vh 0 15f
 """
 
 
-def pwl(levels, vdd):
-    """A PWL source text that holds levels[k] (0 or 1) through segment k, 50 ps edges."""
+def bounds(count, segment):
+    """[(start, stop)] of `count` segments from START; segment: one length for all, or a list of
+    lengths, one a segment."""
+    lengths = [segment] * count if np.isscalar(segment) else list(segment)
+    if len(lengths) != count or not all(x > 0 for x in lengths):
+        raise MeasureError(f"{count} segments need {count} positive lengths")
+    edges = START + np.concatenate(([0.0], np.cumsum(lengths)))
+    return list(zip(edges[:-1], edges[1:]))
+
+
+def code_segments(sequence):
+    """The length of each band code's segment: SEGMENT for the slow codes 0 to 3, SEGMENT_FAST above."""
+    return [SEGMENT if code < 4 else SEGMENT_FAST for code, _ in sequence]
+
+
+def pwl(levels, scale=1.0, segment=SEGMENT, edge=50e-12):
+    """A PWL source text that holds levels[k] * scale through segment k (see bounds), with edges of
+    `edge` between segments."""
     points = [(0.0, levels[0])]
-    for k in range(1, len(levels)):
-        t = START + k * SEGMENT
-        points += [(t, levels[k - 1]), (t + 50e-12, levels[k])]
-    return "PWL(" + " ".join(f"{t:.6g} {v * vdd:.4g}" for t, v in points) + ")"
+    for k, (t, _) in enumerate(bounds(len(levels), segment)[1:], 1):
+        if levels[k] != levels[k - 1]:      # a point only where the level moves
+            points += [(t, levels[k - 1]), (t + edge, levels[k])]
+    if len(points) == 1:
+        return f"DC {levels[0] * scale:.5g}"
+    return "PWL(" + " ".join(f"{t:.6g} {v * scale:.5g}" for t, v in points) + ")"
 
 
-def deck(end, sequence, vdd, data):
-    """The deck holding vctrl at `end` ('vl' or 'vh') while the band code walks `sequence`
-    [(code, dlsb), ...]."""
+def headers(divn=False):
+    """The deck's includes. divn=True adds the counter: from $SIGNOFF_NETLIST when the bench's cell
+    list holds it, else from the netlist that `make cells` built of the same sheet (a note says so)."""
     root = os.getcwd()
+    lines = [f'.include "{need("SIGNOFF_HEADER")}"',
+             f'.include "{need("SIGNOFF_NETLIST")}"',
+             f'.include "{root}/cells/ring.spice"',
+             f'.include "{root}/benches/lib/drivers.spice"']
+    if divn and not _has_subckt(need("SIGNOFF_NETLIST"), "divn"):
+        built = os.path.join(root, "build", "cells", "divn.spice")
+        if not os.path.isfile(built):
+            raise MeasureError(f"the bench's netlist has no divn and {built} is not built (make cells)")
+        lines.append(f'.include "{built}"')
+    return lines
+
+
+def _has_subckt(path, cell):
+    try:
+        with open(path) as handle:
+            return any(line.split()[:2] == [".subckt", cell] for line in handle if line.startswith(".subckt"))
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+
+
+def deck(hold, sequence, vdd, data, vctrl=None, supply=None, segment=None, probes=None):
+    """The deck that walks the band code through `sequence` [(code, dlsb), ...], one code a segment.
+    hold: 'vl' or 'vh' (vtsw holds vctrl there), or 'src' (vtsw open, vctrl from the bench source
+    through RSRC at the levels `vctrl`, one a segment). supply: vdd of each segment (default: vdd
+    throughout). segment: see bounds (default: code_segments)."""
+    if hold not in ("vl", "vh", "src"):
+        raise MeasureError(f"vctrl is held at vl or vh or fed from the source, not {hold!r}")
+    if hold == "src" and (vctrl is None or len(vctrl) != len(sequence)):
+        raise MeasureError("a deck fed from the source needs one vctrl level a segment")
+    if supply is not None and len(supply) != len(sequence):
+        raise MeasureError("a stepped supply needs one level a segment")
     bits = {f"b{k}": [(code >> k) & 1 for code, _ in sequence] for k in range(5)}
     bits["dl"] = [dlsb for _, dlsb in sequence]
-    stop = START + len(sequence) * SEGMENT
-    lines = [
-        "* vco bench: tuning of every band with vctrl held at " + end.upper(),
-        f'.include "{need("SIGNOFF_HEADER")}"',
-        f'.include "{need("SIGNOFF_NETLIST")}"',
-        f'.include "{root}/cells/ring.spice"',
-        f'.include "{root}/benches/lib/drivers.spice"',
-        "Vdd vdd 0 {vdd}",
-        "Vhi hi 0 {vdd}",
-        "Vlo lo 0 0",
-    ]
+    segment = code_segments(sequence) if segment is None else segment
+    stop = bounds(len(sequence), segment)[-1][1]
+    if supply is None:
+        lines = ["Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}"]
+    else:
+        lines = [f"Vdd vdd 0 {pwl(supply, 1.0, segment, 1e-9)}", "Vhi hi vdd 0"]
+    lines = [f"* vco bench: band codes with vctrl {'held at ' + hold.upper() if hold != 'src' else 'from a source'}"] \
+        + headers() + lines + ["Vlo lo 0 0"]
     for name, levels in bits.items():
-        lines += [f"Vs_{name} s_{name} 0 {pwl(levels, vdd)}", f"Xd_{name} s_{name} {name} vdd 0 drv"]
+        lines += [f"Vs_{name} s_{name} 0 {pwl(levels, vdd, segment)}", f"Xd_{name} s_{name} {name} vdd 0 drv"]
     lines += [
         "Xd_ring hi ring_en vdd 0 drv",
         "Xd_en hi en vdd 0 drv",
-        f"Xd_vtlo {'hi' if end == 'vl' else 'lo'} vt_lo vdd 0 drv",
-        f"Xd_vthi {'hi' if end == 'vh' else 'lo'} vt_hi vdd 0 drv",
+        f"Xd_vtlo {'hi' if hold == 'vl' else 'lo'} vt_lo vdd 0 drv",
+        f"Xd_vthi {'hi' if hold == 'vh' else 'lo'} vt_hi vdd 0 drv",
         "Xd_smp lo smp vdd 0 drv",
         "Xd_smpb hi smpb vdd 0 drv",
         "Xd_gate lo gate_en vdd 0 drv",
@@ -112,15 +195,21 @@ def deck(end, sequence, vdd, data):
         "Xdiv2 ck q2 q2b vdd 0 div2",
         "Xgate ck gate_en gck vdd 0 clkgate",
         WIRES,
+    ]
+    if hold == "src":
+        lines += [f"Vsrc vsrc 0 {pwl(vctrl, 1.0, segment, 1e-9)}",
+                  f"Rsrc vsrc vctrl {RSRC:g}"]
+    probes = probes or ["v(rop)", "v(ron)", "v(vctrl)"]
+    lines += [
         "* ring_en is high from the start; the operating point holds the first stage apart, so that",
         "* the ring starts at once when the transient releases it",
         ".ic v(xring.r1p)={vdd} v(xring.r1n)=0",
-        ".options method=trap",
+        ".options method=trap minbreak=1e-13",
         f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
         ".control",
         "set num_threads=1",
         "run",
-        f"wrdata {data} v(rop) v(ron) v(vctrl)",
+        f"wrdata {data} " + " ".join(probes),
         ".endc",
         ".end",
     ]
@@ -146,15 +235,23 @@ def simulate(name, text, folder, names=("rop", "ron", "vctrl")):
     return read_wrdata(data, list(names))
 
 
-def segment_frequencies(waves, count):
-    """Mean frequency of each segment, after its settling time."""
+def segment_frequencies(waves, count, segment=SEGMENT, settle=SETTLE):
+    """Mean frequency of each segment (see bounds), after its settling time."""
     t, rop = waves["rop"]
     _, ron = waves["ron"]
     rising = crossings(t, rop - ron, 0.0, "rise")
+    return [mean_frequency(rising, a + settle, b) for a, b in bounds(count, segment)]
+
+
+def segment_means(waves, name, count, segment=SEGMENT, settle=SETTLE):
+    """Mean of a waveform over each segment (see bounds), after its settling time."""
+    t, v = waves[name]
     out = []
-    for k in range(count):
-        a = START + k * SEGMENT
-        out.append(mean_frequency(rising, a + SETTLE, a + SEGMENT))
+    for k, (a, b) in enumerate(bounds(count, segment)):
+        keep = (t >= a + settle) & (t <= b)
+        if not keep.any():
+            raise MeasureError(f"no point of {name} in segment {k}")
+        out.append(float(v[keep].mean()))
     return out
 
 
@@ -165,25 +262,95 @@ def window_levels(waves):
     return float(v[keep].mean())
 
 
+def _held_runs(folder, vdd, plan):
+    """plan: {run name: (hold, sequence)}; returns {run name: (frequencies, vctrl means, run mean)}."""
+    out = {}
+    for name, (hold, sequence) in plan.items():
+        waves = simulate(f"vco_{name}", deck(hold, sequence, vdd, "DATAFILE"), folder)
+        seg = code_segments(sequence)
+        out[name] = (segment_frequencies(waves, len(sequence), seg), segment_means(waves, "vctrl", len(sequence), seg),
+                     window_levels(waves))
+    return out
+
+
 def sweep(folder, vdd, dummy=True):
     """{(code, dlsb, 'vl' | 'vh'): Hz} and the held levels {'vl': V, 'vh': V}. The runs go one after
     another, one ngspice process (one thread) at a time: signoff already runs a bench's corners and
     samples side by side. dummy=False leaves out the dummy-LSB steps."""
-    plan = {"vl": [(c, 0) for c in CODES], "vh": [(c, 0) for c in CODES]}
+    plan = {"vl": ("vl", [(c, 0) for c in CODES]), "vh": ("vh", [(c, 0) for c in CODES])}
     if dummy:
-        plan["vl_dlsb"] = [(c, 1) for c in CODES]
+        plan["vl_dlsb"] = ("vl", [(c, 1) for c in CODES])
     table, levels = {}, {}
-    for name, sequence in plan.items():
-        waves = simulate(f"vco_{name}", deck(name[:2], sequence, vdd, "DATAFILE"), folder)
-        for (code, dlsb), f in zip(sequence, segment_frequencies(waves, len(sequence))):
+    for name, (freqs, _, mean) in _held_runs(folder, vdd, plan).items():
+        dlsb = 1 if name.endswith("dlsb") else 0
+        for code, f in zip(CODES, freqs):
             table[(code, dlsb, name[:2])] = f
-        levels.setdefault(name[:2], window_levels(waves))
+        levels.setdefault(name[:2], mean)
     return table, levels
 
 
-def figures(table, levels, target=TARGET, dummy=True):
+def tuning(folder, vdd, fractions=(0.0, 0.5, 1.0), dlsb_fractions=(0.0, 1.0)):
+    """Every code 0..31 at each fraction of the window [VL, VH], dlsb = 0, and with dlsb = 1 at each
+    of dlsb_fractions: a list of (code, dlsb, vctrl_v, f_hz), sorted. Fraction 0 is VL held by vtsw,
+    1 is VH held by vtsw; a fraction between is vctrl from the bench source through RSRC, with vtsw
+    open and the same loads, at VL + fraction (VH - VL) of the VL and VH measured first. vctrl_v is
+    the vctrl measured in the segment. VL and VH are always run (they give the levels between)."""
+    return sorted(row[1:] for row in tagged_tuning(folder, vdd, fractions, dlsb_fractions))
+
+
+def tagged_tuning(folder, vdd, fractions, dlsb_fractions):
+    """tuning()'s rows, each with its fraction first: (fraction, code, dlsb, vctrl_v, f_hz)."""
+    for fr in list(fractions) + list(dlsb_fractions):
+        if not 0.0 <= fr <= 1.0:
+            raise MeasureError(f"a fraction of the window is between 0 and 1, not {fr}")
+    ends = {0.0: "vl", 1.0: "vh"}
+    runs = _held_runs(folder, vdd, {"vl": ("vl", [(c, 0) for c in CODES]), "vh": ("vh", [(c, 0) for c in CODES])})
+    vl, vh = runs["vl"][2], runs["vh"][2]
+    rows = []
+
+    def add(freqs, volts, dlsb, fr):
+        rows.extend((float(fr), c, dlsb, v, f) for c, f, v in zip(CODES, freqs, volts))
+
+    for fr in fractions:
+        if float(fr) in ends:
+            freqs, volts, _ = runs[ends[float(fr)]]
+        else:
+            freqs, volts = _source_run(folder, vdd, [(c, 0) for c in CODES], vl + fr * (vh - vl), f"f{fr:.3f}")
+        add(freqs, volts, 0, fr)
+    for fr in dlsb_fractions:
+        sequence = [(c, 1) for c in CODES]
+        if float(fr) in ends:
+            name = ends[float(fr)]
+            freqs, volts, _ = _held_runs(folder, vdd, {f"{name}_dlsb": (name, sequence)})[f"{name}_dlsb"]
+        else:
+            freqs, volts = _source_run(folder, vdd, sequence, vl + fr * (vh - vl), f"f{fr:.3f}_dlsb")
+        add(freqs, volts, 1, fr)
+    return rows
+
+
+def _source_run(folder, vdd, sequence, level, name, settle=SETTLE):
+    segment = code_segments(sequence)
+    text = deck("src", sequence, vdd, "DATAFILE", vctrl=[level] * len(sequence), segment=segment)
+    waves = simulate(f"vco_{name}", text, folder)
+    return (segment_frequencies(waves, len(sequence), segment, settle),
+            segment_means(waves, "vctrl", len(sequence), segment, settle))
+
+
+def write_tuning(path, rows):
+    """rows of tuning() as CSV with the header code,dlsb,vctrl_v,f_hz."""
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["code", "dlsb", "vctrl_v", "f_hz"])
+        for code, dlsb, v, f in rows:
+            out.writerow([code, dlsb, f"{v:.5f}", f"{f:.6g}"])
+
+
+def figures(table, levels, target=TARGET, dummy=True, slope=None):
     """The specification's figures and the band for the target, from a sweep's table; dummy=False
-    for a sweep that left out the dummy-LSB steps (their overlaps are then not judged)."""
+    for a sweep that left out the dummy-LSB steps (their overlaps are then not judged). slope: the
+    ring's gain at the lock point in Hz/V (lock_point); without it kvco_mhz_per_v is the chord of
+    band_800 across the window (a first guess, as the loop bench's secant search takes it) and
+    kvco_is_slope is False."""
     lows = [table[(c, 0, "vl")] for c in CODES]
     highs = [table[(c, 0, "vh")] for c in CODES]
     for c in CODES:
@@ -202,16 +369,193 @@ def figures(table, levels, target=TARGET, dummy=True):
     if margin <= 0:
         raise MeasureError(f"no band's window holds {target / 1e6:g} MHz")
     swing = levels["vh"] - levels["vl"]
+    if not swing > 0:
+        raise MeasureError(f"VH {levels['vh']:.4g} V is not above VL {levels['vl']:.4g} V")
+    chord = (highs[band] - lows[band]) / swing
     return {
         "f_min_mhz": min(lows) / 1e6,
         "f_max_mhz": max(highs) / 1e6,
         "overlap_min_pct": worst[0],
         "overlap_worst_at": worst[1],
         "band_800": band,
-        "kvco_mhz_per_v": (highs[band] - lows[band]) / swing / 1e6,
+        "kvco_mhz_per_v": (chord if slope is None else slope) / 1e6,
+        "kvco_is_slope": slope is not None,
+        "kvco_chord_mhz_per_v": chord / 1e6,
         "vl": levels["vl"],
         "vh": levels["vh"],
     }
+
+
+def lock_slope(volts, freqs, target=TARGET):
+    """The vctrl at which f = target and df/dvctrl there, from measured points (any order): the
+    target is interpolated between the two neighbouring points that bracket it, and the slope is the
+    derivative, at that vctrl, of the parabola through the three points nearest it. The points must
+    rise with vctrl and bracket the target."""
+    v, f = np.asarray(volts, float), np.asarray(freqs, float)
+    if v.shape != f.shape or v.size < 3 or not (np.all(np.isfinite(v)) and np.all(np.isfinite(f))):
+        raise MeasureError("the lock point needs three finite (vctrl, f) points or more")
+    order = np.argsort(v)
+    v, f = v[order], f[order]
+    if np.any(np.diff(v) <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("the ring's frequency does not rise with vctrl around the lock point")
+    if not f[0] <= target <= f[-1]:
+        raise MeasureError(f"the points ({f[0] / 1e6:.1f} to {f[-1] / 1e6:.1f} MHz) do not bracket "
+                           f"{target / 1e6:g} MHz")
+    v0 = float(np.interp(target, f, v))
+    near = np.sort(np.argsort(np.abs(v - v0))[:3])
+    a, b, _ = np.polyfit(v[near], f[near], 2)
+    return v0, float(2 * a * v0 + b)
+
+
+def supply_sensitivity(f_low, f_high, step=SUPPLY_STEP):
+    """df/dvdd from the frequencies at vdd - step and vdd + step, Hz/V."""
+    if not (step > 0 and np.isfinite(f_low) and np.isfinite(f_high) and f_low > 0 and f_high > 0):
+        raise MeasureError("the supply sensitivity needs two positive frequencies and a positive step")
+    return (f_high - f_low) / (2 * step)
+
+
+def divides(f_in, f_out, ratio, tol=DIV_TOL):
+    """True when f_out is f_in / ratio within tol (a share)."""
+    if not (f_in > 0 and ratio > 0 and np.isfinite(f_out)):
+        raise MeasureError("a division check needs a positive input frequency and ratio")
+    return abs(f_out * ratio - f_in) <= tol * f_in
+
+
+def divider_margin(steps):
+    """steps: [(factor, f_in, {ratio: f_out}), ...] of the bench clock at factor times the ring's top
+    frequency, in any order. Returns 100 (k - 1) for the largest factor k up to which every step, for
+    every ratio, divides right; 0 when the lowest factor already fails."""
+    if not steps:
+        raise MeasureError("no divider step to judge")
+    best = 1.0
+    for factor, f_in, outs in sorted(steps, key=lambda s: s[0]):
+        if not factor > 1 or not outs:
+            raise MeasureError(f"a divider step needs a factor above 1 and a divided output: {factor}")
+        if all(divides(f_in, f_out, ratio) for ratio, f_out in outs.items()):
+            best = factor
+        else:
+            break
+    return (best - 1) * 100
+
+
+def divided_frequency(t, y, level, start, stop):
+    """Mean frequency of a divided clock's rising edges in [start, stop]; 0 when it has fewer than
+    three edges there (a divider that stopped)."""
+    edges = crossings(t, y, level, "rise")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        return 0.0
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def lock_point(folder, vdd, band, table, levels):
+    """(vctrl of 800 MHz, slope Hz/V, [(vctrl, f)]) in band_800 from the bench source at LOCK_STEPS
+    around the vctrl that the band's two window ends put at the target."""
+    lo, hi = table[(band, 0, "vl")], table[(band, 0, "vh")]
+    guess = levels["vl"] + (TARGET - lo) / (hi - lo) * (levels["vh"] - levels["vl"])
+    wanted = [guess + d for d in LOCK_STEPS]
+    text = deck("src", [(band, 0)] * len(wanted), vdd, "DATAFILE", vctrl=wanted, segment=LOCK_SEGMENT)
+    waves = simulate("vco_lock", text, folder)
+    freqs = segment_frequencies(waves, len(wanted), LOCK_SEGMENT, LOCK_SETTLE)
+    volts = segment_means(waves, "vctrl", len(wanted), LOCK_SEGMENT, LOCK_SETTLE)
+    v0, slope = lock_slope(volts, freqs)
+    return v0, slope, list(zip(volts, freqs))
+
+
+def supply_run(folder, vdd, band, v0):
+    """Frequencies at vdd - SUPPLY_STEP, vdd, vdd + SUPPLY_STEP, with the bench source at v0 through
+    RSRC (vctrl draws no DC current, so vctrl stays at v0 while the supply moves)."""
+    supplies = [vdd - SUPPLY_STEP, vdd, vdd + SUPPLY_STEP]
+    text = deck("src", [(band, 0)] * 3, vdd, "DATAFILE", vctrl=[v0] * 3, supply=supplies, segment=LOCK_SEGMENT)
+    waves = simulate("vco_supply", text, folder)
+    return segment_frequencies(waves, 3, LOCK_SEGMENT, LOCK_SETTLE)
+
+
+def divider_decks(vdd, f_top):
+    """Two decks: the ring at its top (band 31, VH) into ringbuf, div2 and divn at N = 16; and the
+    bench clocks at DIV_FACTORS x f_top, each into a chain of ringbuf, div2 and divn at N = 16."""
+    ring = [
+        "* vco bench: the dividers fed by the ring at its top band, vctrl held at VH",
+        *headers(divn=True),
+        "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
+        *[f"Xd_b{k} hi b{k} vdd 0 drv" for k in range(5)],
+        "Xd_dl lo dl vdd 0 drv",
+        "Xd_ring hi ring_en vdd 0 drv", "Xd_en hi en vdd 0 drv",
+        "Xd_vtlo lo vt_lo vdd 0 drv", "Xd_vthi hi vt_hi vdd 0 drv",
+        "Xd_smp lo smp vdd 0 drv", "Xd_smpb hi smpb vdd 0 drv", "Xd_gate lo gate_en vdd 0 drv",
+        "Xd_n1 hi n1 vdd 0 drv", "Xd_n0 hi n0 vdd 0 drv",
+        f"Vs_rstb s_rstb 0 PWL(0 0 {START + 4e-9:.6g} 0 {START + 4.05e-9:.6g} {{vdd}})",
+        "Xd_rstb s_rstb rstb vdd 0 drv",
+        "Xvref en vl vh vdd 0 vref",
+        "Xvtsw vl vh vt_lo vt_hi vctrl vdd 0 vtsw",
+        "Xring vctrl b4 b3 b2 b1 b0 dl ring_en rop ron vdd 0 ring",
+        "Xiso rop ron isop ison en vdd 0 isobuf",
+        "Xsmp isop ison smp smpb vsp vsn vdd 0 sampler",
+        "Xhpf vsp vsn vl hpp hpn 0 hpf",
+        "Xrbuf rop ron ck ckb vdd 0 ringbuf",
+        "Xdiv2 ck q2 q2b vdd 0 div2",
+        "Xdivn q2 n1 n0 rstb fb vdd 0 divn",
+        "Xgate ck gate_en gck vdd 0 clkgate",
+        WIRES,
+        "cw_q2 q2 0 4f", "cw_fb fb 0 25f",
+        ".ic v(xring.r1p)={vdd} v(xring.r1n)=0",
+        ".options method=trap minbreak=1e-13",
+    ]
+    ring_stop = START + 8e-9 + 5 * 16 / f_top
+    ring_step = min(STEP, 1 / f_top / 50)
+    ring += [f".tran {ring_step:.3g} {ring_stop:.6g} 0 {ring_step:.3g}", ".control", "set num_threads=1", "run",
+             "wrdata DATAFILE v(rop) v(ron) v(fb)", ".endc", ".end"]
+    # the bench clocks: a differential sine at each factor (no breakpoints), each into its own
+    # ringbuf, div2 and divn at N = 16
+    stop = START + DIV_CYCLES / (min(DIV_FACTORS) * f_top)
+    clk_step = 1 / (max(DIV_FACTORS) * f_top) / 50
+    chains = [
+        "* vco bench: div2 and divn fed by bench clocks above the ring's top frequency",
+        *headers(divn=True),
+        "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
+        f"Vs_rstb s_rstb 0 PWL(0 0 {START / 2:.6g} 0 {START / 2 + 50e-12:.6g} {{vdd}})",
+        "Xd_rstb s_rstb rstb vdd 0 drv",
+        "Xd_hi1 hi n16 vdd 0 drv",
+    ]
+    marks, probes = [], []
+    for k, factor in enumerate(DIV_FACTORS):
+        f_in = factor * f_top
+        chains += [
+            f"Vcp{k} cp{k} 0 SIN({{vdd / 2}} {{vdd / 2}} {f_in:.6g} 0 0 0)",
+            f"Vcn{k} cn{k} 0 SIN({{vdd / 2}} {{vdd / 2}} {f_in:.6g} 0 0 180)",
+            f"Rcp{k} cp{k} ip{k} {RCLK:g}", f"Rcn{k} cn{k} in{k} {RCLK:g}",
+            f"cw_ip{k} ip{k} 0 7f", f"cw_in{k} in{k} 0 7f",
+            f"Xrb{k} ip{k} in{k} ck{k} ckb{k} vdd 0 ringbuf",
+            f"Xd2{k} ck{k} q{k} qb{k} vdd 0 div2",
+            f"Xdn{k} q{k} n16 n16 rstb fb{k} vdd 0 divn",
+            f"cw_ck{k} ck{k} 0 6f", f"cw_q{k} q{k} 0 4f", f"cw_fb{k} fb{k} 0 25f",
+        ]
+        marks.append((factor, f_in, START + DIV_SETTLE / f_in, stop))
+        probes.append(f"v(fb{k})")
+    chains += [".options method=trap minbreak=1e-13",
+               f".tran {clk_step:.3g} {stop:.6g} 0 {clk_step:.3g}", ".control", "set num_threads=1", "run",
+               "wrdata DATAFILE " + " ".join(probes), ".endc", ".end"]
+    return "\n".join(ring) + "\n", "\n".join(chains) + "\n", marks, (START + 8e-9, ring_stop)
+
+
+def divider_check(folder, vdd, f_top):
+    """(f_ring, f_fb) of the ring-fed chain at the top band, div_margin_pct of the bench-clock
+    chains and their steps. Fails when the ring-fed chain does not divide the ring's top frequency
+    by 16."""
+    ring_text, chain_text, marks, (a, b) = divider_decks(vdd, f_top)
+    waves = simulate("vco_div_ring", ring_text, folder, ("rop", "ron", "fb"))
+    t, rop = waves["rop"]
+    _, ron = waves["ron"]
+    f_ring = mean_frequency(crossings(t, rop - ron, 0.0, "rise"), a, b)
+    f_fb = divided_frequency(*waves["fb"], vdd / 2, a, b)
+    if not divides(f_ring, f_fb, 16):
+        raise MeasureError(f"div2 and divn do not divide the ring's top frequency {f_ring / 1e6:.1f} MHz by 16:"
+                           f" fb runs at {f_fb / 1e6:.3f} MHz")
+    waves = simulate("vco_div_clock", chain_text, folder, [f"fb{k}" for k in range(len(marks))])
+    steps = []
+    for k, (factor, f_in, start, stop) in enumerate(marks):
+        steps.append((factor, f_in, {16: divided_frequency(*waves[f"fb{k}"], vdd / 2, start, stop)}))
+    return f_ring, f_fb, divider_margin(steps), steps
 
 
 def write_table(path, table, levels):
@@ -224,16 +568,62 @@ def write_table(path, table, levels):
             out.writerow([code, dlsb, end, f"{levels[end]:.4f}", f"{f / 1e6:.4f}"])
 
 
+def curves(out_dir, points):
+    """make vco-curves: tuning() at `points` fractions evenly across [VL, VH], dlsb = 1 at VL and
+    VH, written to out_dir/tuning.csv; prints the range and overlap figures from the same runs."""
+    folder = need("SIGNOFF_DIR")
+    vdd = float(need("SIGNOFF_VDD"))
+    if points < 6:
+        raise MeasureError(f"the tuning curves take 6 points or more, not {points}")
+    fractions = [k / (points - 1) for k in range(points)]
+    tagged = tagged_tuning(folder, vdd, fractions, (0.0, 1.0))
+    rows = sorted(row[1:] for row in tagged)
+    os.makedirs(out_dir, exist_ok=True)
+    write_tuning(os.path.join(out_dir, "tuning.csv"), rows)
+    table, volts = {}, {"vl": [], "vh": []}
+    for fr, code, dlsb, v, f in tagged:
+        if fr in (0.0, 1.0):
+            end = "vl" if fr == 0.0 else "vh"
+            table[(code, dlsb, end)] = f
+            volts[end].append(v)
+    got = figures(table, {end: float(np.mean(v)) for end, v in volts.items()})
+    print(f"* vco curves at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
+          f" vdd {vdd} V: {len(rows)} points in {os.path.join(out_dir, 'tuning.csv')} (schematic)")
+    for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "band_800"):
+        print(f"{name} = {got[name]:.6g}")
+
+
 def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
+    if os.environ.get("VCO_CURVES"):
+        # make vco-curves (mk/vco.mk): the tuning curves instead of the bench's figures
+        curves(os.environ["VCO_CURVES"], int(os.environ.get("VCO_CURVE_POINTS", "7")))
+        return
     table, levels = sweep(folder, vdd)
     write_table(os.path.join(folder, "vco_table.csv"), table, levels)
-    got = figures(table, levels)
+    first = figures(table, levels)
+    band = first["band_800"]
+    v0, slope, points = lock_point(folder, vdd, band, table, levels)
+    got = figures(table, levels, slope=slope)
+    f_sup = supply_run(folder, vdd, band, v0)
+    sens = supply_sensitivity(f_sup[0], f_sup[2])
+    f_top = max(table[(c, 0, "vh")] for c in CODES)
+    f_ring, f_fb, margin, steps = divider_check(folder, vdd, f_top)
+    if not _has_subckt(need("SIGNOFF_NETLIST"), "divn"):
+        print("* note: the bench's cell list has no divn; the dividers' runs took build/cells/divn.spice")
     print(f"* vco bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
-          f"{os.environ.get('SIGNOFF_TEMP', '?')} C, vdd {vdd} V (schematic)")
+          f"{os.environ.get('SIGNOFF_TEMP', '?')} C, vdd {vdd} V, seed {os.environ.get('SIGNOFF_SEED') or 'none'} (schematic)")
     print(f"* worst overlap: {got['overlap_worst_at']}; VL = {got['vl']:.4f} V, VH = {got['vh']:.4f} V")
-    for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "band_800", "kvco_mhz_per_v"):
+    print(f"* band {band}: chord {got['kvco_chord_mhz_per_v']:.1f} MHz/V across the window; at the lock point "
+          + ", ".join(f"{v:.3f} V {f / 1e6:.1f} MHz" for v, f in points))
+    print(f"* supply at {v0:.4f} V: " + ", ".join(f"{vdd + d:.3f} V {f / 1e6:.2f} MHz"
+                                                for d, f in zip((-SUPPLY_STEP, 0, SUPPLY_STEP), f_sup)))
+    print(f"* dividers: ring top {f_ring / 1e6:.1f} MHz, fb {f_fb / 1e6:.3f} MHz (N = 16); bench clocks "
+          + ", ".join(f"{k:g} x {f / 1e6:.0f} MHz: fb {o[16] / 1e6:.2f} MHz" for k, f, o in steps))
+    got.update(vctrl_800_v=v0, vdd_sens_mhz_per_v=sens / 1e6, div_margin_pct=margin)
+    for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "band_800", "kvco_mhz_per_v", "vctrl_800_v",
+                 "vdd_sens_mhz_per_v", "div_margin_pct"):
         print(f"{name} = {got[name]:.6g}")
 
 

@@ -2,11 +2,13 @@
 """The committed plots, from the data that the benches' runs wrote (nothing typed in).
 
   python3 docs/plots/make_plots.py LOOP_RUN_FOLDER RUN_NAME
+  python3 docs/plots/make_plots.py --vco TUNING_CSV RUN_NAME
 
-LOOP_RUN_FOLDER: a loop bench run at the typical corner, 27 C. Its band sweep (vco_table.csv, the
-vco bench's sweep without the dummy-LSB steps) -> docs/plots/vco_tt.png; its closed-loop run
-(closed.dat) -> docs/plots/lock_tt.png. RUN_NAME (the command, the commit and the date) goes into
-each plot's title. `make plots` passes the folder of the last `make loop`.
+LOOP_RUN_FOLDER: a loop bench run at the typical corner, 27 C; its closed-loop run (closed.dat) ->
+docs/plots/lock_tt.png. `make plots` passes the folder of the last `make loop`.
+TUNING_CSV: the tuning curves of `make vco-curves` at tt (build/vco_curves/tuning.csv: every band
+code at six or more levels across [VL, VH]) -> docs/plots/vco_tt.png; `make vco-plot` passes it.
+RUN_NAME (the command, the commit and the date) goes into each plot's title.
 """
 import csv
 import os
@@ -24,17 +26,29 @@ from measure.loop_figures import WAVES  # noqa: E402
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 
-def vco_plot(folder, run):
-    rows = list(csv.DictReader(open(os.path.join(folder, "vco_table.csv"))))
-    table = {(int(r["code"]), int(r["dlsb"]), r["end"]): (float(r["vctrl_v"]), float(r["f_mhz"])) for r in rows}
+def vco_plot(path, run):
+    """The 32 bands as curves of frequency against vctrl (dlsb = 0), every measured point."""
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or set(rows[0]) != {"code", "dlsb", "vctrl_v", "f_hz"}:
+        sys.exit(f"{path}: not a tuning file (header code,dlsb,vctrl_v,f_hz)")
+    curves = {}
+    for r in rows:
+        if int(r["dlsb"]) == 0:
+            curves.setdefault(int(r["code"]), []).append((float(r["vctrl_v"]), float(r["f_hz"]) / 1e6))
+    if sorted(curves) != list(range(32)) or min(len(p) for p in curves.values()) < 6:
+        sys.exit(f"{path}: the plot needs every code 0..31 at six vctrl levels or more")
     fig, ax = plt.subplots(figsize=(6.4, 4.2))
+    colours = plt.cm.viridis(np.linspace(0, 0.95, 32))
     for code in range(32):
-        ends = [table[(code, 0, "vl")], table[(code, 0, "vh")]]
-        ax.plot([v for v, _ in ends], [f for _, f in ends], lw=0.9)
+        points = sorted(curves[code])
+        ax.plot([v for v, _ in points], [f for _, f in points], lw=0.9, marker=".", ms=2.5, color=colours[code])
     ax.axhline(800, color="k", lw=0.6, ls="--")
     ax.axhspan(500, 800, color="0.92", zorder=0)
-    ax.set_xlabel("vctrl (V): each band's two measured ends, VL and VH, joined by a line")
+    ax.set_xlabel("vctrl (V), across the window [VL, VH]")
     ax.set_ylabel("ring frequency (MHz)")
+    ax.text(0.01, 0.98, "band 31 (top) to band 0 (bottom); grey: 500 to 800 MHz", transform=ax.transAxes,
+            fontsize=7, va="top")
     ax.set_title(f"ring tuning at tt, 27 C, 32 bands, schematic\nrun: {run}", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(HERE, "vco_tt.png"), dpi=80)
@@ -62,7 +76,9 @@ def lock_plot(folder, run):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) == 4 and sys.argv[1] == "--vco":
+        vco_plot(*sys.argv[2:])
+    elif len(sys.argv) == 3:
+        lock_plot(*sys.argv[1:])
+    else:
         sys.exit(__doc__)
-    vco_plot(*sys.argv[1:])
-    lock_plot(*sys.argv[1:])

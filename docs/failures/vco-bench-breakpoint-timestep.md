@@ -1,0 +1,14 @@
+# vco bench: ngspice stopped at a corner of the vctrl source
+
+**Seen.** The vco bench's lock-point run (vctrl stepped through the bench source) stopped at tt,
+-40 C and 125 C with "Timestep too small; time = 5.41e-08, timestep = 2e-23", at the second corner
+of the source's PWL; an exploratory run with 30 ns segments stopped the same way at 62 ns. The
+same decks ran with a largest step of 15 ps instead of 16 ps.
+
+**Cause.** Not found in the circuit: the stop came at a breakpoint of the source, at a step of
+2e-23 s, with the node named in the message a DC source; it moved with the largest time step,
+which points at ngspice's handling of breakpoints.
+
+**Fix.** Every deck of the bench sets `.options minbreak=1e-13` (breakpoints closer than 0.1 ps
+are merged); the failing deck then ran through with the 16 ps step. A failed run still fails the
+bench.
