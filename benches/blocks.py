@@ -11,8 +11,8 @@ Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SI
   bias_vref  bias_en steps up (bias into the three pumps' diodes, vref loaded by vtsw, the high-pass
              and the pumps' inputs): vl, vh (final), t_bias (latest of the three output currents to
              within 5 % of its final value), t_vref (later of vl and vh to within 1 %).
-  tuning     the ring's frequency at every band code (vco bench decks): dlsb 0 at VL, at the middle
-             of the window and at VH, dlsb 1 at VL and VH. The band for 800 MHz (most margin inside
+  tuning     the ring's frequency at every band code (the vco bench's tuning()): dlsb 0 at VL, at
+             the middle of the window and at VH, dlsb 1 at VL and VH. The band for 800 MHz (most margin inside
              its window, as the loop bench presets it) and its vctrl there, kvco_800.
   ring_800   ring_en steps up with the band and vctrl for 800 MHz (ring loaded by isobuf, sampler,
              high-pass, ringbuf, div2, clkgate): t_ring (ring_en to the first half cycle of 90 % of
@@ -488,7 +488,8 @@ def tail(step, stop, probes, ic=(), options=""):
     lines = []
     if ic:
         lines.append(".ic " + " ".join(ic))
-    lines += [".options method=trap" + (" " + options if options else ""),
+    # minbreak: breakpoints closer than 0.1 ps merged (ngspice otherwise stalls at some of them)
+    lines += [".options method=trap minbreak=1e-13" + (" " + options if options else ""),
               f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
               ".control", "set num_threads=1", "run",
               "wrdata DATAFILE " + " ".join(probes), ".endc", ".end"]
@@ -589,39 +590,10 @@ def measure_bias(folder, vdd):
 
 # --- tuning -----------------------------------------------------------------------------------
 
-def deck_mid(sequence, vdd, vmid):
-    """The vco bench's deck with vtsw open and vctrl held at vmid by the loop filter (an initial
-    condition of the operating point that the filter then keeps)."""
-    text = vco.deck("vl", sequence, vdd, "DATAFILE")
-    old = "Xd_vtlo hi vt_lo vdd 0 drv"
-    if old not in text:
-        raise MeasureError("the vco deck no longer holds vctrl through vt_lo: the mid deck can't be built")
-    text = text.replace(old, "Xd_vtlo lo vt_lo vdd 0 drv")
-    text = text.replace(".options method=trap", f"Xlpf vctrl 0 lpf\n.ic v(vctrl)={vmid:.5f} v(xlpf.n1)={vmid:.5f}\n"
-                        ".options method=trap")
-    return text
-
-
-def tuning(folder, vdd, vl, vh):
-    """Rows (code, dlsb, vctrl, f): vco.tuning where the band bench provides it, else the vco bench's
-    sweeps at VL and VH (dlsb 0 and 1) and a sweep at the window's middle (dlsb 0)."""
-    if hasattr(vco, "tuning"):
-        table = vco.tuning(folder, vdd, (0, 0.5, 1), (0, 1))
-        return [tuple(r) for r in table]
-    rows = []
-    vmid = (vl + vh) / 2
-    plan = [("vl", 0), ("vh", 0), ("vl", 1), ("vh", 1), ("mid", 0)]
-    for end, dlsb in plan:
-        seq = [(c, dlsb) for c in CODES]
-        if end == "mid":
-            text = deck_mid(seq, vdd, vmid)
-        else:
-            text = vco.deck(end, seq, vdd, "DATAFILE")
-        waves = vco.simulate(f"tune_{end}_{dlsb}", text, folder)
-        level = vco.window_levels(waves)
-        for (code, d), f in zip(seq, vco.segment_frequencies(waves, len(seq))):
-            rows.append((code, d, level, f))
-    return rows
+def tuning(folder, vdd):
+    """Rows (code, dlsb, vctrl, f) from the vco bench's tuning runs: every code with dlsb 0 at VL,
+    the window's middle and VH, with dlsb 1 at VL and VH."""
+    return [tuple(r) for r in vco.tuning(folder, vdd, (0.0, 0.5, 1.0), (0.0, 1.0))]
 
 
 # --- ring: start, period, divider latency -------------------------------------------------------
@@ -972,7 +944,7 @@ def deck_passives(vdd, cm, v_lock, t0, stop):
     ]
     probes = ["v(vsp)", "v(vsn)", "v(hpp)", "v(hpn)"]
     ic = [f"v(o2)={v_lock:.5f}", f"v(xlpf2.n1)={v_lock:.5f}"]
-    lines += [".ic " + " ".join(ic), ".options method=trap",
+    lines += [".ic " + " ".join(ic), ".options method=trap minbreak=1e-13",
               ".control", "set num_threads=1",
               f"tran {0.2e-9:.4g} {stop:.6g} 0 {0.5e-9:.4g}",
               "wrdata DATAFILE " + " ".join(probes),
@@ -1089,7 +1061,7 @@ def measure(folder, vdd):
          "f_ref": F_REF}
     notes = list(CONVENTIONS)
     p.update(measure_bias(folder, vdd))
-    rows = tuning(folder, vdd, p["vl"], p["vh"])
+    rows = tuning(folder, vdd)
     check_rows(rows)
     band, v_lock, k800 = band_for(rows, 800e6)
     p.update(band_800=band, vctrl_800=v_lock, kvco_800=k800)
