@@ -694,6 +694,8 @@ def divider_latency(t, rst, fb, f, releases, vdd):
 DET_SAMPLES = 17
 DET_SKIP = 1
 DET_STEP = 1 / 15      # of a ring period, from one sampling edge to the next
+DET_CM = 0.55          # start of the hold nodes (floating in hold at the operating point): near the
+                       # isolation buffer's output common mode, so that the high-pass starts settled
 
 
 def deck_detector(vdd, code, vctrl, v_pump, t_ref, t0, stop, step):
@@ -719,7 +721,8 @@ def deck_detector(vdd, code, vctrl, v_pump, t_ref, t0, stop, step):
     ]
     probes = ["v(smp)", "v(pul)", "v(rop)", "v(ron)", "v(vsp)", "v(vsn)"]
     ic = [f"v(vctrl)={vctrl:.5f}", f"v(xlpf.n1)={vctrl:.5f}", f"v(vpump)={v_pump:.5f}",
-          f"v(xlpfp.n1)={v_pump:.5f}", "v(xring.r1p)={vdd}", "v(xring.r1n)=0"]
+          f"v(xlpfp.n1)={v_pump:.5f}", "v(xring.r1p)={vdd}", "v(xring.r1n)=0",
+          f"v(vsp)={DET_CM:.3f}", f"v(vsn)={DET_CM:.3f}"]
     return lines + tail(step, stop, probes, ic=ic), probes
 
 
@@ -815,7 +818,10 @@ def deck_pumps(vdd, v_lock, cm, t0):
     ]
     probes = ["v(ref)", "v(fb)", "v(smp)", "v(pul)", "v(up)", "v(dn)", "v(vsp)", "v(vsn)", "v(hpp)",
               "v(hpn)", "i(vm1)", "i(vm2)", "i(vm3)", "v(vctrl)"]
-    ic = [f"v(vctrl)={v_lock:.5f}", f"v(xlpf.n1)={v_lock:.5f}"]
+    # the hold nodes start at the inputs' common mode: in hold at the operating point they float, and
+    # a start elsewhere steps the high-pass, whose outputs (pump 2's common mode) would then settle
+    # for some 300 ns (its time constant is 47 to 62 ns) through the small-signal points
+    ic = [f"v(vctrl)={v_lock:.5f}", f"v(xlpf.n1)={v_lock:.5f}", f"v(vsp)={cm:.4f}", f"v(vsn)={cm:.4f}"]
     return lines + tail(PUMP_STEP, stop, probes, ic=ic), probes
 
 
