@@ -229,6 +229,12 @@ class Tuning(unittest.TestCase):
         with self.assertRaises(MeasureError):
             blocks.band_for(rows, 3e9)
 
+    def test_most_margin_in_both_orders(self):
+        # 820 MHz: band 6 (740..840) has 20 MHz of margin, band 7 (780..880) 40 MHz: band 7;
+        # 780 MHz: band 6 has 40, band 7 none (780 is its lower end), band 5 (700..800) 20: band 6
+        self.assertEqual(blocks.band_for(rows_table(), 820e6)[0], 7)
+        self.assertEqual(blocks.band_for(rows_table(), 780e6)[0], 6)
+
     def test_rows_rule(self):
         blocks.check_rows(rows_table())
         rows = [r for r in rows_table() if not (r[0] == 5 and r[1] == 0 and r[2] not in (0.6, 1.2))]
