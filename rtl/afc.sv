@@ -115,13 +115,11 @@ module afc #(
   logic [9:0] kh, kl, jh, jl;
   assign kh = {3'd0, cnt};
   assign kl = {3'd0, vk_k - 7'd1};
-  always_comb
-    case (nsel)
-      2'd0: begin jh = 10'd0; jl = 10'd0; end
-      2'd1: begin jh = kh; jl = kl; end
-      2'd2: begin jh = {kh[8:0], 1'b0}; jl = {kl[8:0], 1'b0}; end
-      default: begin jh = {kh[8:0], 1'b0} + kh; jl = {kl[8:0], 1'b0} + kl; end
-    endcase
+  logic [9:0] kh2, kl2;
+  assign kh2 = {kh[8:0], 1'b0};
+  assign kl2 = {kl[8:0], 1'b0};
+  assign jh = (nsel == 2'd0) ? 10'd0 : (nsel == 2'd1) ? kh : (nsel == 2'd2) ? kh2 : kh2 + kh;
+  assign jl = (nsel == 2'd0) ? 10'd0 : (nsel == 2'd1) ? kl : (nsel == 2'd2) ? kl2 : kl2 + kl;
   assign nearer_vl = vk_ok && (vk_code == band) &&
                      (({kh[6:0], 3'b000} + jh) < ({kl[6:0], 3'b000} - jl));
 

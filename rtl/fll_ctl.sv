@@ -22,13 +22,6 @@
 // Dual-Path Sub-Sampling PLL Covering 2GHz-4GHz" (Wang and Liang, Lund University), section 5.6.
 // After a retry (below) the hand-over waits for SILENT_LONG = 16 silent periods, which proves the
 // frequency within 0.94 %.
-// kept (sequencer): a relock after a short standby or a short loss of reference, with vctrl and so
-// the frequency kept within the sub-sampling loop's capture (stby gives the bound). The hand-over
-// is then made at once (the helper's first task, the frequency, is done), and a fight is taken as
-// static at once (no retry): the helper stands aside and the sub-sampling loop relocks the ring's
-// phase. Without this the helper would first slip the ring by up to a quarter of a reference
-// period to bring fb within its dead zone, several us with its first-cut filter.
-//
 // Fight (the review's false lock: a sub-sampling lock point just outside the dead zone, where the
 // helper and the two sub-sampling pumps hold against each other every period; or a sub-sampling
 // loop that has not captured yet): while ss_en is high, FIGHT_N = 16 consecutive periods that each
@@ -57,7 +50,6 @@ module fll_ctl #(
   input  logic lor_fb,      // loss of reference, fb domain
   input  logic retry_clr,   // restart or lock: the remedy count starts again
   input  logic fight_ack,   // the sequencer acted on fight
-  input  logic kept,        // relock with the frequency kept (standby exit, reference back)
   output logic fll_en,
   output logic up_ev,
   output logic dn_ev,
@@ -99,7 +91,7 @@ module fll_ctl #(
     else if (!counting || up_ev || dn_ev || ss_on) silent_cnt <= '0;
     else if (silent_cnt != 6'h3f) silent_cnt <= silent_cnt + 1'b1;
   assign ss_req = counting && !ss_on &&
-                  (kept || silent_cnt >= ((retries == 2'd0) ? 6'(SILENT_N) : 6'(SILENT_LONG)));
+                  (silent_cnt >= ((retries == 2'd0) ? 6'(SILENT_N) : 6'(SILENT_LONG)));
 
   // ---- false-lock detection while ss_en is high ----
   logic       dir_up;
@@ -127,5 +119,5 @@ module fll_ctl #(
     else if (fight_ack && retries != 2'(RETRY_MAX)) retries <= retries + 1'b1;
 
   assign fight    = ss_on && (run == 6'(FIGHT_N));
-  assign retry_ok = !kept && (retries != 2'(RETRY_MAX));
+  assign retry_ok = (retries != 2'(RETRY_MAX));
 endmodule

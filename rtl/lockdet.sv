@@ -27,12 +27,12 @@
 // lock = lock_q & ~lor (in pll_ctrl): lock falls on the fb edge that raises lor, even though the
 // ref domain, with no clock, holds its registers. The band code, a ref-domain register that
 // changes only during a search, is frozen with it; the sequencer, on the reference's return,
-// sees lor (two ref flops) and relocks without a band search. lor_long: the reference was missing
-// for KEPT_MAX = 200 fb periods (4 us) or more, too long to count on the kept vctrl (see stby).
+// sees lor (two ref flops) and relocks without a band search, through the helper: the helper's
+// detector saw fb with no ref for up to three periods before lor dropped fll_en, and its pump moved
+// vctrl meanwhile (up to about 0.5 pC), so the frequency is not taken as kept.
 module lockdet #(
   parameter int MISS_N    = 2,
-  parameter int MISS_WIDE = 8,
-  parameter int KEPT_MAX  = 200
+  parameter int MISS_WIDE = 8
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -46,7 +46,8 @@ module lockdet #(
   output logic       lock_ok,    // ref domain
   output logic       lor_fb,     // fb domain
   output logic       lor_ref,    // lor_fb synchronised to ref
-  output logic       lor_long    // ref domain: the last loss lasted KEPT_MAX fb periods or more
+  input  logic       mon,        // ref domain: watch for cycle slips (locked, helper aside)
+  output logic       slip_ref    // ref domain: fb and ref slipped by two periods while watched
 );
   // ---- lock ----
   logic [5:0] silent;
@@ -95,15 +96,29 @@ module lockdet #(
 
   sync2 u_lor (.clk(ref_clk), .rst_n(rst_n), .d(lor_fb), .q(lor_ref));
 
-  // how long the reference was missing, in fb periods (saturating); read by the sequencer only
-  // after lor has fallen, when the count is still
-  logic [7:0] lor_dur;
-  logic       long_fb;
+  // Cycle slips, while the helper stands aside (it then watches nothing). The ref edges counted in
+  // each fb period (the Gray samples' difference, 0 to 3) less one are summed; in lock the sum
+  // stays within -1 .. +1 (an edge read on the far side of an fb edge moves one count to the
+  // next period, never two), so a sum of +-2 means fb and ref have slipped by two whole periods.
+  logic       mon_fb, slip_fb;
+  logic [1:0] b_smp, b_prev, cnt_ref;
+  logic signed [3:0] dacc, dnext;
+  sync2 u_mon (.clk(fb), .rst_n(rst_n), .d(mon), .q(mon_fb));
+  assign b_smp   = {smp[1], smp[1] ^ smp[0]};
+  assign b_prev  = {prev[1], prev[1] ^ prev[0]};
+  assign cnt_ref = b_smp - b_prev;
+  assign dnext   = dacc + $signed({2'b00, cnt_ref}) - 4'sd1;
   always_ff @(posedge fb or negedge rst_n)
-    if (!rst_n) lor_dur <= '0;
-    else if (!arm_fb) lor_dur <= lor_dur;
-    else if (!lor_fb) lor_dur <= '0;
-    else if (lor_dur != 8'hff) lor_dur <= lor_dur + 1'b1;
-  assign long_fb = (lor_dur >= 8'(KEPT_MAX));
-  sync2 u_long (.clk(ref_clk), .rst_n(rst_n), .d(long_fb), .q(lor_long));
+    if (!rst_n) begin
+      dacc    <= '0;
+      slip_fb <= 1'b0;
+    end else if (!mon_fb) begin
+      dacc    <= '0;
+      slip_fb <= 1'b0;
+    end else if (!slip_fb) begin
+      dacc <= dnext;
+      if (dnext >= 4'sd2 || dnext <= -4'sd2) slip_fb <= 1'b1;
+    end
+  sync2 u_slip (.clk(ref_clk), .rst_n(rst_n), .d(slip_fb), .q(slip_ref));
+
 endmodule

@@ -24,6 +24,7 @@ module pll_ctrl #(
   parameter int  FIGHT_N    = 16,
   parameter int  RETRY_MAX  = 1,
   parameter bit  STBY_BIAS_OFF = 1'b0,
+  parameter int  KEPT_MAX   = 300,
   parameter logic [5:0] LOCK_DEFAULT = 6'd16
 ) (
   input  logic \ref ,     // the reference; 'ref' is a SystemVerilog keyword, so it is escaped
@@ -121,23 +122,23 @@ module pll_ctrl #(
 
   // ---- helper ----
   logic fll_req, ss_q, up_ev, dn_ev, quiet, ss_req, fight, retry_ok, fight_ack, retry_clr, lor_fb;
-  logic aside, kept;
+  logic aside, mon, slip_ref;
   fll_ctl #(.SILENT_N(SILENT_N), .SILENT_LONG(SILENT_LONG), .FIGHT_N(FIGHT_N), .RETRY_MAX(RETRY_MAX)) u_fll (
     .ref_clk(ref_clk), .rst_n(rst_n), .fll_up(fll_up), .fll_dn(fll_dn),
     .fll_req(fll_req), .ss_on(ss_q), .lor_fb(lor_fb), .retry_clr(retry_clr),
-    .fight_ack(fight_ack), .kept(kept), .fll_en(fll_en), .up_ev(up_ev), .dn_ev(dn_ev), .quiet(quiet),
+    .fight_ack(fight_ack), .fll_en(fll_en), .up_ev(up_ev), .dn_ev(dn_ev), .quiet(quiet),
     .ss_req(ss_req), .fight(fight), .retry_ok(retry_ok));
 
   // ---- lock and loss of reference ----
-  logic lock_ok, lor_ref, lor_long, lor_arm, lor_wide, lock_q;
+  logic lock_ok, lor_ref, lor_arm, lor_wide, lock_q;
   lockdet u_lock (
     .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .ss_on(ss_q), .quiet(quiet | aside), .ev(up_ev | dn_ev),
     .lockcnt(lockcnt), .lor_arm(lor_arm), .lor_wide(lor_wide), .lock_ok(lock_ok),
-    .lor_fb(lor_fb), .lor_ref(lor_ref), .lor_long(lor_long));
+    .lor_fb(lor_fb), .lor_ref(lor_ref), .mon(mon), .slip_ref(slip_ref));
 
   // ---- standby ----
   logic st_allow, st_active, st_ring_off, st_bias_off, st_done, st_short;
-  stby #(.BIAS_OFF(STBY_BIAS_OFF), .T_RING(T_RING), .T_WAKE_BIAS(T_VREF)) u_stby (
+  stby #(.BIAS_OFF(STBY_BIAS_OFF), .T_RING(T_RING), .T_WAKE_BIAS(T_VREF), .KEPT_MAX(KEPT_MAX)) u_stby (
     .ref_clk(ref_clk), .rst_n(rst_n), .stby_req(stby_req), .allow(st_allow), .active(st_active),
     .ring_off(st_ring_off),
     .bias_off(st_bias_off), .done(st_done), .short_stby(st_short));
@@ -149,9 +150,9 @@ module pll_ctrl #(
     .afc_vt_lo(afc_vt_lo), .afc_vt_hi(afc_vt_hi), .afc_band(afc_band), .afc_dlsb(afc_dlsb),
     .afc_start(afc_start), .fbcnt(fbcnt),
     .ss_req(ss_req), .fight(fight), .retry_ok(retry_ok), .ev(up_ev | dn_ev),
-    .fight_ack(fight_ack), .aside(aside), .kept(kept),
+    .fight_ack(fight_ack), .aside(aside), .mon(mon), .slip_ref(slip_ref),
     .retry_clr(retry_clr),
-    .lock_ok(lock_ok), .lor_ref(lor_ref), .lor_long(lor_long), .lor_arm(lor_arm),
+    .lock_ok(lock_ok), .lor_ref(lor_ref), .lor_arm(lor_arm),
     .lor_wide(lor_wide), .st_short(st_short),
     .st_active(st_active), .st_ring_off(st_ring_off),
     .st_bias_off(st_bias_off), .st_done(st_done), .st_allow(st_allow),

@@ -28,9 +28,13 @@
 //            detector is disarmed, and once lor has fallen the loop relocks from S_FLL (no band
 //            search); a loss during the search starts the search again.
 //   S_STBY   standby (stby); on exit S_DIVREL with the kept band, no search.
-//            After a standby or a loss of reference shorter than KEPT_MAX = 200 periods (4 us;
-//            stby, lockdet) vctrl has kept the frequency within the sub-sampling loop's capture:
-//            kept is set, and the relock hands over to it at once (fll_ctl).
+//            After a standby shorter than KEPT_MAX = 300 periods (6 us, stby) vctrl has kept the
+//            frequency within the sub-sampling loop's capture: the helper stays aside and the
+//            relock is the sub-sampling loop's alone (S_DIVREL, S_FLL and S_SS pass at once). The
+//            helper could only slip the ring to bring fb into its dead zone, which the output
+//            does not need, fighting the pumps on the way (several us with its first-cut filter).
+//            While locked with the helper aside, lockdet watches fb against ref: a slip of two
+//            periods (the frequency lost) takes the loop back to the helper.
 //   S_CLOSE  a restart: gate closed and loop off for CLOSE_WAIT = 2 periods (the gate closes
 //            before anything moves the ring), then the search (or, with band_ovr, S_DIVREL).
 // Every output is a register, or a register ANDed with an fb-domain register whose transitions
@@ -62,13 +66,13 @@ module seq #(
   input  logic          retry_ok,
   input  logic          ev,
   output logic          fight_ack,
-  output logic          aside,       // the helper stands aside after a persistent fight
-  output logic          kept,        // relock with the frequency kept: standby exit, reference back
+  output logic          aside,       // the helper stands aside (after a fight, or a short standby)
+  output logic          mon,         // watch fb against ref for cycle slips (locked, helper aside)
+  input  logic          slip_ref,    // lockdet: fb and ref slipped by two periods
   output logic          retry_clr,
   // lockdet
   input  logic          lock_ok,
   input  logic          lor_ref,
-  input  logic          lor_long,    // the reference was missing for KEPT_MAX fb periods or more
   output logic          lor_arm,
   output logic          lor_wide,
   // stby
@@ -124,10 +128,11 @@ module seq #(
       S_SEARCH: if (afc_done) nst = S_DIVREL;
                 else if (afc_err) nst = S_ERR;
       S_DIVREL: if (fbcnt >= CW'(FB_EDGES)) nst = S_FLL;
-      S_FLL:    if (ss_req) nst = S_SS;
+      S_FLL:    if (ss_req || aside) nst = S_SS;
       S_SS:     if (fight && retry_ok) nst = S_FLL;
                 else if (lock_ok) nst = S_LOCKED;
       S_LOCKED: if (ev) nst = S_SS;
+                else if (slip_ref && mon) nst = S_FLL;   // helper aside and fb slipped: back to it
       S_ERR:    ;
       S_LOR:    if (tcnt >= 7'(LOR_BACK + 2) && !lor_ref) nst = valid ? S_FLL : S_CLOSE;
       S_STBY:   if (st_done) nst = afc_err ? S_ERR : S_DIVREL;
@@ -163,22 +168,20 @@ module seq #(
       fight_ack <= 1'b0;
       retry_clr <= 1'b0;
       aside     <= 1'b0;
-      kept      <= 1'b0;
+      mon       <= 1'b0;
     end else begin
-      // a relock on the kept vctrl, after a short standby or a short loss of reference
-      if ((st == S_STBY && nst == S_DIVREL && st_short) || (st == S_LOR && nst == S_FLL && !lor_long))
-        kept <= 1'b1;
-      else if (nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
-               (st == S_LOR && nst == S_FLL)) kept <= 1'b0;
-      else if (nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF) kept <= 1'b0;
       st        <= nst;
       tcnt      <= (nst != st) ? '0 : ((tcnt == 7'h7f) ? tcnt : tcnt + 1'b1);
       afc_start <= (nst == S_SEARCH) && (st != S_SEARCH);
       fight_ack <= (st == S_SS) && fight && !fight_ack;
-      // the helper stands aside once the retries are spent; a restart, standby, a loss of
-      // reference or the search bring it back
+      // the helper stands aside once the retries are spent, and from the start of a relock after
+      // a short standby (the frequency kept); a slip, a restart, standby, a loss of reference or
+      // the search bring it back
       if ((st == S_SS) && fight && !fight_ack && !retry_ok) aside <= 1'b1;
-      else if (!(nst == S_SS || nst == S_LOCKED)) aside <= 1'b0;
+      else if (st == S_STBY && nst == S_DIVREL && st_short && !afc_err) aside <= 1'b1;
+      else if (nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
+               nst == S_LOR || nst == S_ERR || (st == S_LOCKED && nst == S_FLL)) aside <= 1'b0;
+      mon <= aside && (nst == S_LOCKED) && (st == S_LOCKED);
       retry_clr <= (nst == S_LOCKED && st != S_LOCKED) || (nst == S_SEARCH && st != S_SEARCH) ||
                    (nst == S_DIVREL && st != S_DIVREL) || (nst == S_LOR && st != S_LOR);
       // restart requests: wait while in standby or before the loop runs
@@ -219,7 +222,7 @@ module seq #(
       in_search <= (nst == S_SEARCH);
       run_q     <= (nst == S_DIVREL || nst == S_FLL || nst == S_SS || nst == S_LOCKED ||
                     nst == S_LOR);
-      fll_req   <= (nst == S_FLL) ||
+      fll_req   <= ((nst == S_FLL) && !aside) ||
                    ((nst == S_SS || nst == S_LOCKED) && !aside && !((st == S_SS) && fight && !retry_ok));
       ss_q      <= (nst == S_SS || nst == S_LOCKED);
       lock_q    <= (nst == S_LOCKED);

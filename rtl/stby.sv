@@ -17,16 +17,18 @@
 // Exit (stby_req low): ring_en rises, and T_RING = 8 periods (160 ns; the ring starts within its
 // first cycles once its bias nodes settle, 20 to 30 ns in the vco bench from a balanced start)
 // later done pulses: the sequencer releases the divider and starts the helper from the kept band,
-// with no band search. short_stby tells the sequencer that the standby lasted under KEPT_MAX = 200
-// periods (4 us): vctrl then drifted by at most 16 mV at the worst leak seen (4 mV/us, the pumps'
-// lvt devices at ff, 125 C, design review item 6), about 3 MHz or 0.4 % at 800 MHz, within the
-// sub-sampling loop's capture, so the relock may hand over to it at once (fll_ctl, kept).
+// with no band search. short_stby tells the sequencer that the standby lasted under KEPT_MAX = 300
+// periods (6 us): vctrl then drifted by at most 24 mV at the worst leak seen (4 mV/us, the pumps'
+// lvt devices at ff, 125 C, design review item 6), 0.6 % of f at 800 MHz (187 MHz/V) and 0.8 % in
+// the slowest band (about 33 % of f per volt), inside the 0.94 % from which the hand-over after a
+// retry already relies on the sub-sampling loop to capture (fll_ctl); so the relock is left to it
+// alone, the helper aside (seq).
 module stby #(
   parameter bit BIAS_OFF    = 1'b0,
   parameter int GATE_WAIT   = 2,
   parameter int T_RING      = 8,
   parameter int T_WAKE_BIAS = 60,
-  parameter int KEPT_MAX    = 200
+  parameter int KEPT_MAX    = 300
 ) (
   input  logic ref_clk,
   input  logic rst_n,
@@ -45,7 +47,7 @@ module stby #(
   typedef enum logic [2:0] {T_IDLE, T_GATE, T_OFF, T_BIAS, T_RINGW} tstate_t;
   tstate_t st;
   logic [6:0] cnt;
-  logic [7:0] dur;   // periods in standby (saturating)
+  logic [8:0] dur;   // periods in standby (saturating)
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -56,7 +58,7 @@ module stby #(
     end else begin
       done <= 1'b0;
       if (st == T_GATE) dur <= '0;
-      else if (st != T_IDLE && dur != 8'hff) dur <= dur + 1'b1;
+      else if (st != T_IDLE && dur != 9'h1ff) dur <= dur + 1'b1;
       case (st)
         T_IDLE:
           if (req && allow) begin
@@ -92,6 +94,6 @@ module stby #(
 
   assign active   = (st != T_IDLE);
   assign ring_off   = (st == T_OFF) || (st == T_BIAS);
-  assign short_stby = (dur < 8'(KEPT_MAX));
+  assign short_stby = (dur < 9'(KEPT_MAX));
   assign bias_off = BIAS_OFF && (st == T_OFF);
 endmodule

@@ -348,22 +348,37 @@ module ctrl_tb;
     t_exit = $realtime;
     wait_lock(3000.0, t_l);
     check(t_l > 0.0, "stby: relock after exit");
-    if (t_l > 0.0) $display("     relock from standby %.2f us", (t_l - t_exit) / 1000.0);
+    if (t_l > 0.0) $display("     relock from standby %.2f us, helper aside %0d", (t_l - t_exit) / 1000.0, dut.aside);
     check(t_l > 0.0 && (t_l - t_exit) <= 1500.0, "stby: relock within 1.5 us");
     check(busy_rises == br0 && {band, dlsb} === band_at, "stby: no band search, codes kept");
     check(gate_ring_errors == 0, "gate closed whenever the ring stopped");
 
-    // ---- a long standby (6 us, past the 4 us in which vctrl is taken as kept) ----
+    // ---- lock lost while the helper stands aside: vctrl kicked by 0.3 V (5 % in frequency) ----
+    repeat (40) @(posedge ref_i);
+    check(dut.aside === 1'b1 && lock === 1'b1, "kick: locked with the helper aside before the kick");
+    vctrl = vctrl + 0.3;
+    t_exit = $realtime;
+    t_lock_fall = -1.0;
+    while ($realtime - t_exit < 3000.0 && t_lock_fall < 0.0) begin
+      #1;
+      if (!lock) t_lock_fall = $realtime;
+    end
+    check(t_lock_fall > 0.0, "kick: the slip monitor drops lock");
+    if (t_lock_fall > 0.0) $display("     kick: lock fell %.2f us after it", (t_lock_fall - t_exit) / 1000.0);
+    wait_lock(8000.0, t_l);
+    check(t_l > 0.0 && band_ok(50e6 * 2 * ({ndiv1, ndiv0} + 5)), "kick: relock through the helper");
+
+    // ---- a long standby (8 us, past the 6 us in which vctrl is taken as kept) ----
     repeat (20) @(posedge ref_i);
     br0 = busy_rises;
     band_at = {band, dlsb};
     stby_req = 1'b1;
-    #6000;
+    #8000;
     stby_req = 1'b0;
     t_exit = $realtime;
     wait_lock(5000.0, t_l);
     check(t_l > 0.0, "long stby: relock after exit");
-    if (t_l > 0.0) $display("     relock from a 6 us standby %.2f us, helper aside %0d", (t_l - t_exit) / 1000.0,
+    if (t_l > 0.0) $display("     relock from an 8 us standby %.2f us, helper aside %0d", (t_l - t_exit) / 1000.0,
                             dut.aside);
     check(busy_rises == br0 && {band, dlsb} === band_at, "long stby: no band search, codes kept");
 
