@@ -123,6 +123,13 @@ steps at VL (fewer after an undecided race), the final step at VH; one more at c
 binary step found the ring slow; one more at code 31 + dlsb, VH when the final step found band 31
 slow.
 
+End point: the helper starts from whichever end of the band vctrl is left at. The races' lengths
+estimate how far the target lies from each end (a slow race at VL after k periods: about
+(1 - lambda)/(k - 1); a fast one at VH: about lambda/k, lambda taken as 5.3/N). When band m, kept
+by the final step, was itself found slow at VL and the estimate puts the target nearer VL, or when
+dlsb was set (the target then lies in the lower part of band m + 1), the search ends with one more
+settle period at VL; else at VH. A wrong estimate only leaves the helper a longer pull.
+
 afc_err: certainly fast at code 0, VL (the target below every band) or certainly slow at code
 31 + dlsb, VH (above every band). Only certain outcomes raise it, so a target at the range's edge
 (an undecided race) is never an error. With afc_err the sequencer stays in ERR: no lock is ever
@@ -146,8 +153,11 @@ mid-period).
   First remedy (RETRY_MAX = 1): ss_en drops, the helper alone pulls in, and the hand-over waits for
   SILENT_LONG = 16 silent periods (frequency within 0.94 %). A second fight is then a static one,
   and the helper stands aside (fll_en low, ss_en high): the sub-sampling loop holds the right
-  harmonic and settles on its own lock point. A restart, standby or a loss of reference brings the
-  helper back.
+  harmonic and settles on its own lock point. A restart, standby, a loss of reference or a cycle
+  slip (below) brings the helper back.
+- Cycle slips while the helper stands aside (lockdet, fb domain): the ref edges counted in each fb
+  period, less one, are summed; in lock the sum stays within -1 .. +1, and +-2 (fb and ref two
+  periods apart) drops lock and takes the loop back to the helper.
 
 ### Lock and loss of reference (lockdet)
 
@@ -161,6 +171,8 @@ the detector is armed only from the search on, with MISS_WIDE = 8 during the sea
 runs up to about four times its target). When the reference returns, the sequencer (clocked
 again) sees lor, holds the loop off for LOR_BACK = 3 periods, disarms the detector (lor falls) and
 relocks from the helper, with no band search; a loss during the search restarts the search.
+The frequency is not taken as kept after a loss of reference: before lor drops fll_en, the helper's
+detector sees fb with no ref for up to three periods and its pump moves vctrl meanwhile.
 
 ### Standby (stby)
 
@@ -169,8 +181,16 @@ ERR). Entry: the gate closes, GATE_WAIT = 2 periods later ss_en, fll_en and lock
 divider held and ring_en low (the gate is closed before the ring stops). bias_en stays high
 (parameter STBY_BIAS_OFF = 0): bias start-up (0.3 to 0.53 us) and vref's recovery (about 1 us)
 would fill most of the specification's 1.5 us relock. The band, dlsb and nsel are kept. Exit:
-ring_en, T_RING = 8 periods, then the divider's release and the helper from the kept band, with no
-band search.
+ring_en, T_RING = 8 periods, then the divider's release, with no band search.
+
+After a standby shorter than KEPT_MAX = 300 periods (6 us) vctrl has drifted by at most 24 mV at the
+worst leak seen (4 mV/us, the pumps' lvt devices at ff, 125 C; design review item 6): 0.6 % of f at
+800 MHz, 0.8 % in the slowest band, inside the 0.94 % from which the retry's hand-over already
+relies on the sub-sampling loop. The relock is then the sub-sampling loop's alone, the helper
+aside from the start: the helper could only slip the ring to bring fb into its dead zone, which the
+output does not need, fighting the pumps on the way (2.6 us in the model bench before this). While
+locked that way the cycle-slip watch stands in for the helper. After a longer standby the relock
+goes through the helper (S_FLL) from the kept band.
 
 ## Synthesis
 
@@ -181,19 +201,24 @@ latch, and on a register with no reset.
 
 ## What was run
 
-Figures from commit 06b3ae9 (the logic as of the hand-over and race-length changes, with the
-model worker's branch merged), Icarus 13 unless said:
+Figures from commit 1d91ab8 (the fault patch regenerated after it, c.f. below), Icarus 13 unless
+said; all at one corner (the RTL has none; the model's parameter set is the interim tt one):
 
 | command | result |
 |---|---|
-| `make rtl` | 781 cells, 7908 um2, no warning but the two listed as harmless |
+| `make rtl` | 1130 cells, 10590 um2 (tt_025C_1v80), no warning but the two listed as harmless |
 | `make reset-test` | reset_unknowns = 0 |
 | `python3 -m unittest tests.test_logic_reset` | 6 tests pass: the RTL gives 0; a copy without nsel's reset gives exactly ndiv1, ndiv0, reg_rdata1, reg_rdata0; a copy without lor's reset gives lor; garbled reports fail |
 | `verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv` | no warning |
-| `make ctrl-test` (the directed bench around a crude loop, `benches/logic/ctrl_tb.sv`) | ctrl_failures = 0; cold start 3.9 to 4.8 us at N = 10..16; lor 2.2 periods after the first missing edge; relock from standby 1.0 us; a forced false lock (DZ 0.9 ns, every sub-sampling lock point 1.0 ns from ref) locks with the helper aside after 7.3 us |
-| `vvp ... +sweep` on the same bench | 128 searches (N = 10..16, targets across one band step, both div2 phases): every found band holds its target inside [VL, VH] (1.5 % tolerance), 1.2 to 2.2 us a search |
-| `make logic` (the model worker's bench around the real-number model, interim tt parameters) | failures = 4: cold start 7.5 to 9.0 us at N = 12..16 (5 us asked) and relock from standby 2.6 us (1.5 us asked); the search takes about 1.3 us of it, the rest is the helper's pull-in and phase acquisition in the model; lor, override, LOCKCFG, both out-of-range cases pass |
+| `make ctrl-test` (`benches/logic/ctrl_tb.sv`, a crude loop) | ctrl_failures = 0: cold start 3.9 to 4.7 us at N = 10..16; lor 2.2 periods after the first missing edge, lock with it; relock 0.64 us after a 2 us standby (helper aside), 0.88 us after an 8 us one (through the helper); a 0.3 V kick on vctrl while locked with the helper aside drops lock 0.84 us later and relocks; a forced false lock (dead zone 0.9 ns, every sub-sampling lock point 1.0 ns from ref) locks with the helper aside in 6.0 us; out-of-range low and high raise afc_err with no lock |
+| `vvp build/rtl/ctrl_tb.vvp +sweep` | 128 searches (N = 10..16, targets across one band step, both div2 phases): every found band holds its target inside [VL, VH] (1.5 % tolerance); 1.2 to 2.2 us a search, 1.8 us on average |
+| `make logic` (the self-checking bench around the real-number model, interim tt parameters) | failures = 2: cold start 6.5 and 6.3 us at N = 14 and 16 (5 us asked); N = 12 4.2 us; N = 10 afc_err as expected (no band holds 500 MHz in that table); standby relock 0.65 us; loss of reference within four periods, relock 2.1 us after the return with no search; override, LOCKCFG, both out-of-range cases pass |
+| `make model` (the model's scenarios) | cold start 3.5, 6.1, 6.0 us at N = 12, 14, 16 (N = 10 has no band, so coldstart_us prints the 20 us time-out); relock 0.66 us at N = 12..16 after a 5 us standby; lor_periods = 2.88; lor_band_changes = 0; standby_search_steps = 0; oor_afc_error = 1; oor_false_locks = 0 |
+| the logic fault (`tests/faults/logic_lor_on_ref.patch` applied to a copy) in the model bench | the model's lor check fails (lock still high, lor low, four periods after the first missing edge), and the logic bench's lor case |
 
-The crude loop of `ctrl_tb.sv` has round figures and more damping than the IP's first-cut filter;
-its times are the logic's own test, not the IP's. The model bench's figures are the IP's at the
-interim parameter set; they are not met.
+Where the cold start goes in the model at N = 16 (`make model`): reset and waits to the search
+1.25 us, the search 1.45 us, the helper's pull-in to the first hand-over 0.9 us, a fight and the
+retry's silence 2.0 us, lock 0.34 us. The helper's loop (10 uA into the first-cut filter, damping
+about 0.2) sets most of it; a larger helper current or a more damped filter is the cure, not in the
+logic. The crude loop of `ctrl_tb.sv` has round figures and more damping than the IP's filter; its
+times are the logic's own test, not the IP's.
