@@ -38,8 +38,10 @@
 //    the target lies between f(c - 1, VL) and f(c + 1, VL), and the final step, certain or within
 //    its own window, then keeps m (the target below f(m, VH): inside band m) or sets dlsb (the
 //    target above f(m, VH), which the overlap puts above f(c, VL): inside band m + 1 = c).
-// Every certain decision is exact, so the found band holds the target inside [VL, VH], or within
-// the final window's 1.4 % of VH's end when that race was undecided.
+// Every certain decision is exact, so the found band holds the target inside its [VL, VH] window
+// whenever adjacent bands overlap by more than 1.4 % of f and a band step exceeds 2.4 % (the two
+// windows' widths); with a smaller overlap an undecided final race can leave the target up to 1.4 %
+// below VL's end of band m + 1.
 
 // ---- Timing in reference periods ---------------------------------------------------------------
 // A step: settle (the band and vt set, divider held; S_VL = 1 period at VL, where vtsw holds vctrl
