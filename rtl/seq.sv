@@ -11,7 +11,7 @@
 //   S_SEARCH the band search (afc), which drives vt_lo, vt_hi, the band code and the divider's
 //            release; the output gate is closed (clkgate cuts pulses above about 1.2 GHz at ss,
 //            and the search takes the ring there).
-//   S_DIVREL vctrl released, the divider released on a ref edge; wait until fb has given
+//   S_DIVREL vctrl released, the divider released on a falling ref edge; wait until fb has given
 //            FB_EDGES = 2 edges (first edge 2.1 to 2.2 divn input cycles after release, divider
 //            bench: one or two periods). pfd_dz has no power-up state: the helper is enabled only
 //            now, once fb runs.

@@ -16,8 +16,8 @@
 //
 // Exit (stby_req low): ring_en rises, and T_RING = 8 periods (160 ns; the ring starts within its
 // first cycles once its bias nodes settle, 20 to 30 ns in the vco bench from a balanced start)
-// later done pulses: the sequencer releases the divider and starts the helper from the kept band,
-// with no band search. short_stby tells the sequencer that the standby lasted under KEPT_MAX = 300
+// later done pulses: the sequencer releases the divider and relocks from the kept band (through
+// the helper, or after a short standby the sub-sampling loop alone), with no band search. short_stby tells the sequencer that the standby lasted under KEPT_MAX = 300
 // periods (6 us): vctrl then drifted by at most 24 mV at the worst leak seen (4 mV/us, the pumps'
 // lvt devices at ff, 125 C, design review item 6), 0.6 % of f at 800 MHz (187 MHz/V) and 0.8 % in
 // the slowest band (about 33 % of f per volt), inside the 0.94 % from which the hand-over after a
