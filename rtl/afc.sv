@@ -38,8 +38,10 @@
 //    the target lies between f(c - 1, VL) and f(c + 1, VL), and the final step, certain or within
 //    its own window, then keeps m (the target below f(m, VH): inside band m) or sets dlsb (the
 //    target above f(m, VH), which the overlap puts above f(c, VL): inside band m + 1 = c).
-// Every certain decision is exact, so the found band holds the target inside [VL, VH], or within
-// the final window's 1.4 % of VH's end when that race was undecided.
+// Every certain decision is exact, so the found band holds the target inside its [VL, VH] window
+// whenever adjacent bands overlap by more than 1.4 % of f and a band step exceeds 2.4 % (the two
+// windows' widths); with a smaller overlap an undecided final race can leave the target up to 1.4 %
+// below VL's end of band m + 1.
 
 // ---- Timing in reference periods ---------------------------------------------------------------
 // A step: settle (the band and vt set, divider held; S_VL = 1 period at VL, where vtsw holds vctrl
@@ -115,13 +117,11 @@ module afc #(
   logic [9:0] kh, kl, jh, jl;
   assign kh = {3'd0, cnt};
   assign kl = {3'd0, vk_k - 7'd1};
-  always_comb
-    case (nsel)
-      2'd0: begin jh = 10'd0; jl = 10'd0; end
-      2'd1: begin jh = kh; jl = kl; end
-      2'd2: begin jh = {kh[8:0], 1'b0}; jl = {kl[8:0], 1'b0}; end
-      default: begin jh = {kh[8:0], 1'b0} + kh; jl = {kl[8:0], 1'b0} + kl; end
-    endcase
+  logic [9:0] kh2, kl2;
+  assign kh2 = {kh[8:0], 1'b0};
+  assign kl2 = {kl[8:0], 1'b0};
+  assign jh = (nsel == 2'd0) ? 10'd0 : (nsel == 2'd1) ? kh : (nsel == 2'd2) ? kh2 : kh2 + kh;
+  assign jl = (nsel == 2'd0) ? 10'd0 : (nsel == 2'd1) ? kl : (nsel == 2'd2) ? kl2 : kl2 + kl;
   assign nearer_vl = vk_ok && (vk_code == band) &&
                      (({kh[6:0], 3'b000} + jh) < ({kl[6:0], 3'b000} - jl));
 
