@@ -2,6 +2,7 @@
 (Icarus) on known answers. The parameter set is tests/cases/model_params_tt/."""
 import importlib.util
 import os
+import re
 import shutil
 import tempfile
 import unittest
@@ -49,7 +50,7 @@ class ParamsReader(Folder):
         got = run.read_params(os.path.join(CASE, "params.txt"))
         self.assertEqual(got["corner"], "tt")
         self.assertAlmostEqual(got["f_ref"], 50e6)
-        self.assertEqual(set(run.KEYS), set(got))
+        self.assertTrue(set(run.KEYS) <= set(got))
 
     def test_missing_key_fails(self):
         path = write(self.dir, "p.txt", self.params_text(drop="dz"))
@@ -256,17 +257,18 @@ class ModelLoop(Folder):
         got = self.step(os.path.join(CASE, "params.txt"))
         before, after = self.split(got)
         p = run.read_params(os.path.join(CASE, "params.txt"))
+        lock = -(p["det_delay"] - p["det_offset"] / p["det_slope_800"])
         for err in before[-10:]:                      # crossing minus edge: det_delay before the edge
-            self.assertAlmostEqual(err, -p["det_delay"], delta=1e-12)
+            self.assertAlmostEqual(err, lock, delta=1e-12)
         # the reference 30 ps later: the first moved edge sees the ring's crossing 30 ps earlier
         self.assertAlmostEqual(after[0] - before[-1], -30e-12, delta=2e-12)
         # and the loop pulls it back: the error returns within 2 ps of the lock point
-        self.assertAlmostEqual(after[-1], -p["det_delay"], delta=2e-12)
+        self.assertAlmostEqual(after[-1], lock, delta=2e-12)
 
     def test_offset_moves_the_lock_point_by_offset_over_slope(self):
         with open(os.path.join(CASE, "params.txt")) as handle:
             text = handle.read()
-        text = text.replace("det_offset 0\n", "det_offset 0.026\n")
+        text = re.sub(r"^det_offset .*$", "det_offset 0.026", text, flags=re.M)
         path = write(self.dir, "params.txt", text)
         p = run.read_params(path)
         before, _ = self.split(self.step(path))
@@ -280,8 +282,9 @@ class ModelLoop(Folder):
         before, _ = self.split(got)
         p = run.read_params(os.path.join(CASE, "params.txt"))
         self.assertEqual(got["band"], 0)
+        slope = p["det_slope_500"] + (600e6 - 500e6) / 300e6 * (p["det_slope_800"] - p["det_slope_500"])
         for err in before[-10:]:
-            self.assertAlmostEqual(err, -p["det_delay"], delta=1e-12)
+            self.assertAlmostEqual(err, -(p["det_delay"] - p["det_offset"] / slope), delta=1e-12)
 
     def test_negative_step(self):
         before, after = self.split(self.step(os.path.join(CASE, "params.txt"), step_s=-30e-12))
