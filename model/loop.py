@@ -67,7 +67,10 @@ share charge through RH; the design review measured 0.2 to 0.5 % over the pump w
 saturation (large errors only), the helper loop (silent inside its dead zone).
 
 Usage: python3 model/loop.py DIR   prints bw_min_mhz bw_max_mhz pm_min_deg and notes for each N;
-       exits non-zero when an input is missing or garbled or a figure can't be found.
+       exits non-zero when an input is missing or garbled or a figure can't be found (an N that
+       no band holds included).
+       python3 model/loop.py DIR --gain-for BW_MHZ   the factor on both pumps' gain (through tau)
+       that puts each N's bandwidth at BW_MHZ, with the margin there (the pw field's design).
 """
 import cmath
 import csv
@@ -378,20 +381,28 @@ def _interp_log(f, y, k, level):
     return math.exp(math.log(f[k]) + x * (math.log(f[k + 1]) - math.log(f[k])))
 
 
+def analyse_one(p, tuning, n, hold=HOLD):
+    """N's lock point, Kd, Kvco and the sampled loop's figures (and the continuous ones)."""
+    target = n * p["f_ref"]
+    code, vctrl, kvco, margin = lock_point(tuning, target, p["vl"], p["vh"])
+    if not kvco > 0:
+        raise LoopError(f"N = {n}: the tuning slope at the lock point is {kvco:.3g} Hz/V")
+    k_d = kd(p, target)
+    got = margin_and_bandwidth(p, k_d, kvco, hold)
+    ct = margin_and_bandwidth(p, k_d, kvco, hold, sampled=False)
+    return dict(got, f_hz=target, band=code, vctrl=vctrl, kvco=kvco, window_margin_hz=margin,
+                kd=k_d, pm_ct_deg=ct["pm_deg"], bw_ct_hz=ct["bw_hz"])
+
+
 def analyse(p, tuning, n_values=N_VALUES, hold=HOLD):
-    """Per N: the lock point, Kd, Kvco and the sampled loop's figures (and the continuous ones)."""
-    out = {}
+    """({N: figures} for each N that could be analysed, {N: reason} for each that could not)."""
+    out, failed = {}, {}
     for n in n_values:
-        target = n * p["f_ref"]
-        code, vctrl, kvco, margin = lock_point(tuning, target, p["vl"], p["vh"])
-        if not kvco > 0:
-            raise LoopError(f"N = {n}: the tuning slope at the lock point is {kvco:.3g} Hz/V")
-        k_d = kd(p, target)
-        got = margin_and_bandwidth(p, k_d, kvco, hold)
-        ct = margin_and_bandwidth(p, k_d, kvco, hold, sampled=False)
-        out[n] = dict(got, f_hz=target, band=code, vctrl=vctrl, kvco=kvco, window_margin_hz=margin,
-                      kd=k_d, pm_ct_deg=ct["pm_deg"], bw_ct_hz=ct["bw_hz"])
-    return out
+        try:
+            out[n] = analyse_one(p, tuning, n, hold)
+        except LoopError as error:
+            failed[n] = str(error)
+    return out, failed
 
 
 def figures(per_n):
@@ -427,29 +438,59 @@ def gain_for_bandwidth(p, tuning, n, bw_target, hold=HOLD):
     return gain, margin_and_bandwidth(scaled(p, gain), k_d, kvco, hold)
 
 
-def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 model/loop.py DIR (DIR holds params.txt and tuning.csv)", file=sys.stderr)
-        return 2
+def main_gain(folder, bw_mhz):
+    """For each N that a band holds: the factor on both pumps' gain (through tau) that puts the
+    closed-loop bandwidth at bw_mhz, and the margin there."""
     try:
-        p, tuning = read_dir(argv[0])
-        per_n = analyse(p, tuning)
-        got = figures(per_n)
+        p, tuning = read_dir(folder)
     except LoopError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
+    print(f"* pump gain for a {bw_mhz:g} MHz bandwidth, corner {p.get('corner', '?')}, from {folder}")
+    status = 0
+    for n in N_VALUES:
+        try:
+            gain, r = gain_for_bandwidth(p, tuning, n, bw_mhz * 1e6)
+        except LoopError as error:
+            print(f"* N = {n}: not analysed: {error}")
+            status = 1
+            continue
+        print(f"gain_n{n} = {gain:.4g}   # tau {p['tau'] * gain * 1e9:.3f} ns: margin {r['pm_deg']:.1f} deg, "
+              f"crossover {r['crossover_hz'] / 1e6:.3f} MHz, peaking {r['peaking_db']:.2f} dB")
+    return status
+
+
+def main(argv):
+    if len(argv) == 3 and argv[1] == "--gain-for":
+        return main_gain(argv[0], float(argv[2]))
+    if len(argv) != 1:
+        print("usage: python3 model/loop.py DIR [--gain-for BW_MHZ] (DIR holds params.txt and tuning.csv)",
+              file=sys.stderr)
+        return 2
+    try:
+        p, tuning = read_dir(argv[0])
+    except LoopError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    per_n, failed = analyse(p, tuning)
     fz, fp = zero_pole(p)
     print(f"* loop equations (sampled-data), corner {p.get('corner', '?')}, from {argv[0]}")
     print(f"* high-pass path (equations 39, 40): f_ZF = {fz / 1e6:.3g} MHz, f_PF = {fp / 1e6:.3g} MHz; "
-          f"sampled with hold share {HOLD}: DC gain of the second path "
-          f"{abs(hp_d(p, 1.0)):.3f}, high-frequency {abs(hp_d(p, -1.0)):.3f} (at half the reference)")
+          f"sampled with hold share {HOLD}: the second path's gain {abs(hp_d(p, 1.0)):.3f} at DC, "
+          f"{abs(hp_d(p, -1.0)):.3f} at half the reference")
     for n, r in per_n.items():
         print(f"* N = {n}: {r['f_hz'] / 1e6:.0f} MHz band {r['band']} vctrl {r['vctrl']:.3f} V "
               f"Kvco {r['kvco'] / 1e6:.1f} MHz/V Kd {r['kd']:.3f} V/rad: bandwidth {r['bw_hz'] / 1e6:.3f} MHz, "
               f"crossover {r['crossover_hz'] / 1e6:.3f} MHz, margin {r['pm_deg']:.1f} deg, "
               f"peaking {r['peaking_db']:.2f} dB (continuous time: {r['bw_ct_hz'] / 1e6:.3f} MHz, "
               f"{r['pm_ct_deg']:.1f} deg)")
-    for name, value in got.items():
+    for n, reason in failed.items():
+        print(f"* N = {n}: not analysed: {reason}")
+    if failed:
+        print(f"loop: the figures need every N of {N_VALUES}; N = {', '.join(map(str, failed))} failed",
+              file=sys.stderr)
+        return 1
+    for name, value in figures(per_n).items():
         print(f"{name} = {value:.6g}")
     return 0
 

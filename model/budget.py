@@ -1,0 +1,600 @@
+#!/usr/bin/env python3
+"""The noise budget: integrated rms jitter of the 800 MHz output (N = 16) from 10 kHz to 25 MHz, each
+source through its own transfer to the output phase from the loop's equations (model/loop.py).
+
+This is an ESTIMATE from simulated sensitivities and device noise. ngspice devices are silent in
+transient, so no transient here carries noise: the ring's noise comes from ngspice .noise of its
+devices at frozen points of its cycle, weighted by an impulse sensitivity function measured from
+small charge kicks in a noiseless transient; the sampler's from .noise of its network in each phase,
+folded by the sampling; the pumps' and the filter's from their formulas; the reference's is assumed.
+
+Reference thesis: A Low Power Dual-Path Sub-Sampling PLL Covering 2GHz-4GHz (Wang and Liang, Lund
+University), sections 3.2.1 (ring and filter noise, high-passed by the loop: equations 29 to 31),
+3.2.2 (sampler kT/C folded into the Nyquist band, pump noise, in-band sum: equations 32 to 37),
+3.4 (the sampler and high-pass as a periodically time-varying network, equations 41 to 51; the pumps,
+equations 52 to 54) and 5.7 (integrated jitter, equation 65).
+
+Sources and their transfers (offset f below half the reference, z = exp(j 2 pi f / f_ref); the
+transfers h_* are model/loop.py's sampled-data ones):
+  ring       S_ring(f) free-running phase noise x |h_vco|^2, h_vco = 1 - h_ref       (equations 29, 31)
+             From the ring's own devices (three stages and the band array, the corner's models,
+             the lock band and vctrl of N = 16, the ring loaded as in the vco bench):
+             1. a noiseless transient: the cycle's waveforms, the period T0, and the impulse
+                sensitivity h_k(theta) (rad/C) of node k (outp, the starve bias lines vsn and vsp)
+                from KICKS small charge kicks a node at spread phases: the lasting shift of the
+                ring's zero crossings that each kick causes;
+             2. .noise (default solver, not KLU) at POINTS frozen points of the cycle: every ring
+                node held at its waveform's value there through a noiseless 1 ohm resistor, so that
+                the output noise at a node is the short-circuit noise current of the devices into
+                it, device by device, white (channel) and flicker (1/f) parts apart;
+             3. dphi/dt = h_k(theta) i_k(t) for each node k:
+                  white    S_phi = sum_k M_k <h_k^2 S_w,k> / (2 pi f)^2
+                  flicker  S_phi = sum_k M_k sum_d <h_k sqrt(S_1/f,d,k(f))>^2 / (2 pi f)^2
+                with <> the mean over the cycle and d each device; M = 6 for outp (the six ring
+                nodes are shifted copies of one another, so each gives the same mean), 1 for vsn
+                and vsp.
+  sampler    VN1 on the held nodes (pump 1, and pump 2 through the high-pass): .noise of the
+             isolation buffer, sampler and high-pass in track, sampled at the sampling edge and
+             held; VN2 at pump 2's input in hold: .noise of the high-pass's resistors with the
+             switches open, sampled by the pump window. Each is folded into the Nyquist band, one-
+             sided:  P(f) = S(f) + sum_{k >= 1} [S(k f_ref - f) + S(k f_ref + f)]
+             (a white spectrum of variance kT/C folds to 2 kT / (C f_ref), equations 32 to 34).
+             Transfers: VN1 as the detector's input, h_ref / Kd; VN2 as gm2 f_ref Gc / (1 + L)
+             (equations 49 to 51).
+  pumps      S_i = 4 k T gamma (tau / Tref) (gm1 + gm2), GAMMA below, into the filter, x |h_i|^2
+             (equations 52 to 54)
+  filter     R1's thermal noise as a current into vctrl, 4 k T R1 / |R1 + 1 / (j w C1)|^2, x |h_i|^2
+             (equation 30)
+  reference  N^2 S_ref(f) x |h_ref|^2 (equation 37). The specification gives the reference's
+             frequency and levels but not its noise. ASSUMED here, not taken from any datasheet:
+             the profile REF_PROFILE below (dBc/Hz at 50 MHz, log-interpolated, flat beyond its
+             ends), which is the order of an ordinary 50 MHz crystal oscillator; the reference
+             buffer's and the pulser's own noise are left out.
+Jitter (equation 65): sigma_t = sqrt(integral of S_phi,out(f) df from 10 kHz to 25 MHz) / (2 pi 800 MHz),
+S_phi the one-sided phase spectrum (rad^2/Hz, 2 L(f)).
+
+Left out: the pumps' flicker and their mirrors beyond GAMMA, the held node's noise gathered during
+hold through the high-pass, the helper loop (silent inside its dead zone), the divider (outside the
+loop), the supply.
+
+Usage: python3 model/budget.py DIR     DIR holds params.txt and tuning.csv of the corner; the decks,
+       raw files and phase_noise.csv (the spectra by source, for docs/plots/phase_noise_plot.py) are
+       written in DIR. Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the corner's models and every
+       leaf's netlist; needs ring_stage, band_array, vref, isobuf, sampler, hpf, ringbuf, div2,
+       clkgate). Prints jitter_ps and each source's share; exits non-zero when anything fails.
+"""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import loop as L  # noqa: E402
+
+K_B = 1.380649e-23
+N_BUDGET = 16                  # 800 MHz, the specification's jitter row
+F_LO, F_HI = 10e3, 25e6        # integration band, Hz
+GAMMA = 1.0                    # pump channel-noise factor: short lvt channels (L 0.5 um) and the
+                               # mirrors behind the degenerated pair; above the long-channel 2/3
+REF_PROFILE = ((1e3, -125.0), (1e4, -140.0), (1e5, -150.0), (1e6, -155.0))   # dBc/Hz at 50 MHz
+KICKS = 20                     # kicks per node, at phases k / KICKS of the cycle (k spread by 7)
+KICK_Q = 1e-15                 # C per kick: about 3 % of an output node's charge swing
+KICK_WIDTH = 20e-12            # s, triangular current pulse
+KICK_SPACING = 3 + 7 / KICKS   # ring periods between kicks
+KICK_NODES = ("rop", "vsn", "vsp")
+MULTIPLICITY = {"rop": 6, "vsn": 1, "vsp": 1}
+HELD_NODES = ("rop", "ron", "r1p", "r1n", "r2p", "r2n", "vsn", "vsp")
+POINTS = 16                    # frozen points of the cycle for .noise
+STEP_CYCLES = 125              # largest transient step: a ring period over this
+SETTLE = 12e-9                 # start-up before the first measured cycle
+NOISE_FREQS = (1e4, 1e6)       # .noise points for the device spectra (flicker slope from the two)
+WHITE_FREQ = 1e6
+OFFSETS = np.logspace(math.log10(F_LO), math.log10(F_HI), 400)
+
+
+class BudgetError(Exception):
+    """A missing or garbled input, a failed simulation, or a measurement that found nothing."""
+
+
+def need(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BudgetError(f"${name} is not set (the budget runs through signoff's command bench)")
+    if not os.path.isfile(value):
+        raise BudgetError(f"${name} = {value} is not a file")
+    return value
+
+
+# ---- ngspice -------------------------------------------------------------------------------------
+
+def run_deck(folder, name, text):
+    """Run one deck in folder; fails on a non-zero exit or an error line."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as out:
+        code = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT,
+                              cwd=folder).returncode
+    with open(log) as handle:
+        lines = handle.read().splitlines()
+    bad = [x for x in lines if x.lower().startswith(("error", "fatal")) or "timestep too small" in x.lower()
+           or "singular matrix" in x.lower()]
+    if code != 0 or bad:
+        raise BudgetError(f"ngspice failed on {path}: {bad[:2] or code}; see {log}")
+    return log
+
+
+def read_raw(path):
+    """An ngspice ASCII raw file as {vector name: array} (real data). Fails on a garbled file."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BudgetError(f"can't read {path}: {error}") from None
+    try:
+        nvar = int(next(x for x in lines if x.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(x for x in lines if x.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(nvar)]
+        vstart = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BudgetError(f"{path} is not an ngspice ASCII raw file") from None
+    words = " ".join(lines[vstart:]).split()
+    if len(words) != npts * (nvar + 1):
+        raise BudgetError(f"{path}: {len(words)} values, not {npts} points of {nvar} vectors")
+    try:
+        data = np.array(words, float).reshape(npts, nvar + 1)[:, 1:]
+    except ValueError:
+        raise BudgetError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise BudgetError(f"{path}: a value is not finite")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def read_wrdata(path, names):
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise BudgetError(f"can't read {path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 2 * len(names) or data.shape[0] < 10:
+        raise BudgetError(f"{path}: not {len(names)} waveforms")
+    if not np.all(np.isfinite(data)):
+        raise BudgetError(f"{path}: a value is not finite")
+    return data[:, 0], {n: data[:, 2 * k + 1] for k, n in enumerate(names)}
+
+
+# ---- the ring's deck ------------------------------------------------------------------------------
+
+def ring_body():
+    """cells/ring.spice's subcircuit body, flattened to the top level with its ports on the deck's
+    nets (the bias lines vsn, vsp and the inner stage nodes become top-level nodes)."""
+    path = os.path.join(ROOT, "cells", "ring.spice")
+    with open(path) as handle:
+        raw = handle.read().splitlines()
+    joined = []
+    for line in raw:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line)
+    try:
+        head = next(k for k, x in enumerate(joined) if x.lower().startswith(".subckt ring "))
+        end = next(k for k in range(head, len(joined)) if joined[k].lower().startswith(".ends"))
+    except StopIteration:
+        raise BudgetError(f"{path} holds no .subckt ring") from None
+    ports = joined[head].split()[2:]
+    nets = {"vctrl": "vctrl", "band4": "b4", "band3": "b3", "band2": "b2", "band1": "b1", "band0": "b0",
+            "dlsb": "dl", "en": "en", "outp": "rop", "outn": "ron", "vdd": "vdd", "vss": "0"}
+    if sorted(ports) != sorted(nets):
+        raise BudgetError(f"{path}: ring's ports {ports} are not {sorted(nets)}")
+    out = []
+    for line in joined[head + 1:end]:
+        words = line.split()
+        out.append(" ".join([words[0]] + [nets.get(w, w) for w in words[1:]]))
+    return out
+
+
+def ring_deck(p, band, vctrl, extra, control):
+    """The ring at band code `band`, vctrl held, loaded as the vco bench loads it (isolation buffer
+    into the holding sampler and the high-pass, ring buffer into div2 and the output gate)."""
+    vdd = p["vdd"]
+    bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
+    bits["dl"] = 0
+    lines = [f"* budget: the ring at band {band}, vctrl {vctrl:.4f} V",
+             f'.include "{need("SIGNOFF_HEADER")}"', f'.include "{need("SIGNOFF_NETLIST")}"',
+             f'.include "{ROOT}/benches/lib/drivers.spice"',
+             f"Vdd vdd 0 {vdd}", f"Vhi hi 0 {vdd}", "Vlo lo 0 0"]
+    lines += [f"Xd_{n} {'hi' if v else 'lo'} {n} vdd 0 drv" for n, v in bits.items()]
+    lines += ["Xd_en hi en vdd 0 drv", "Xd_smp lo smp vdd 0 drv", "Xd_smpb hi smpb vdd 0 drv",
+              "Xd_gate lo gate_en vdd 0 drv",
+              "* vctrl held from a bench source (the loop filter's 5 pF holds it as stiffly at the ring's rate)",
+              f"Vctrl vctrl 0 {vctrl:.5f}",
+              "Xvref en vl vh vdd 0 vref"]
+    lines += ring_body()
+    lines += ["Xiso rop ron isop ison en vdd 0 isobuf",
+              "Xsmp isop ison smp smpb hsp hsn vdd 0 sampler",
+              "Xhpf hsp hsn vl hpp hpn 0 hpf",
+              "Xrbuf rop ron ck ckb vdd 0 ringbuf",
+              "Xdiv2 ck q2 q2b vdd 0 div2",
+              "Xgate ck gate_en gck vdd 0 clkgate",
+              "* wire loads as cells/core.spice estimates them",
+              "cw_rop rop 0 3f", "cw_ron ron 0 3f", "cw_isop isop 0 2f", "cw_ison ison 0 2f",
+              "cw_hsp hsp 0 4f", "cw_hsn hsn 0 4f", "cw_hpp hpp 0 2f", "cw_hpn hpn 0 2f",
+              "cw_ck ck 0 6f", "cw_ckb ckb 0 2f", "cw_vl vl 0 15f", "cw_vh vh 0 15f"]
+    lines += extra + [".control", "set num_threads=1"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def kick_plan(t_start, period):
+    """[(node, time of the kick's centre)]: KICKS a node, KICK_SPACING periods apart."""
+    plan, t = [], t_start
+    for node in KICK_NODES:
+        for _ in range(KICKS):
+            plan.append((node, t))
+            t += KICK_SPACING * period
+    return plan, t
+
+
+def kick_sources(plan):
+    peak = 2 * KICK_Q / KICK_WIDTH
+    out = []
+    for node in KICK_NODES:
+        pts = ["0 0"]
+        for n, t in plan:
+            if n == node:
+                pts += [f"{t - KICK_WIDTH / 2:.6e} 0", f"{t:.6e} {peak:.6e}", f"{t + KICK_WIDTH / 2:.6e} 0"]
+        out.append(f"Ik_{node} 0 {node} PWL({' '.join(pts)})")
+    return out
+
+
+WAVE_NODES = HELD_NODES
+
+
+def ring_transient(folder, p, band, vctrl, f_guess):
+    """The noiseless transient with the kicks; returns (t, waves, plan)."""
+    period = 1 / f_guess
+    t_first = SETTLE + 10 * period
+    plan, stop = kick_plan(t_first, period)
+    stop += 3 * period
+    data = os.path.join(folder, "ring_tran.dat")
+    step = period / STEP_CYCLES
+    text = ring_deck(p, band, vctrl,
+                     kick_sources(plan) + [".ic v(r1p)={vdd} v(r1n)=0", ".options method=trap",
+                                           f".tran {step:.4g} {stop:.6g} 0 {step:.4g}"],
+                     ["run", f"wrdata {data} " + " ".join(f"v({n})" for n in WAVE_NODES)])
+    run_deck(folder, "ring_tran", text)
+    t, waves = read_wrdata(data, WAVE_NODES)
+    return t, waves, plan
+
+
+def crossings(t, y):
+    """Rising zero crossings of y, linearly interpolated."""
+    idx = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    frac = y[idx] / (y[idx] - y[idx + 1])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def isf_from_crossings(cross, plan, t_ref_end):
+    """{node: (theta, h)}: each kick's phase in the cycle (rad after a rising crossing) and the
+    phase shift it caused per coulomb. The free period T0 comes from the crossings before
+    t_ref_end (no kick before it); a kick's shift is the change, from the last crossing before it
+    to the first crossing two periods after it, of the crossings' lateness against T0."""
+    cross = np.asarray(cross, float)
+    before = cross[cross < t_ref_end]
+    if before.size < 5:
+        raise BudgetError("fewer than five ring cycles before the first kick")
+    t0 = (before[-1] - before[0]) / (before.size - 1)
+    out = {}
+    for node, tk in plan:
+        i0 = np.searchsorted(cross, tk - KICK_WIDTH) - 1
+        i1 = np.searchsorted(cross, tk + 2 * t0)
+        if i0 < 0 or i1 >= cross.size:
+            raise BudgetError(f"no ring crossing around the kick at {tk:.4g} s")
+        m = i1 - i0
+        late = (cross[i1] - cross[i0]) - m * t0
+        dphi = -2 * math.pi * late / t0
+        theta = 2 * math.pi * ((tk - cross[i0]) / t0 % 1.0)
+        out.setdefault(node, []).append((theta, dphi / KICK_Q))
+    return {n: (np.array([a for a, _ in v]), np.array([b for _, b in v])) for n, v in out.items()}, t0
+
+
+def periodic_interp(theta, x, values):
+    """values(theta) sampled at x (rad), linearly interpolated on the circle."""
+    order = np.argsort(x)
+    x, v = np.asarray(x)[order], np.asarray(values)[order]
+    xx = np.concatenate([x - 2 * math.pi, x, x + 2 * math.pi])
+    vv = np.concatenate([v, v, v])
+    return np.interp(theta, xx, vv)
+
+
+# ---- the ring's .noise at frozen points -----------------------------------------------------------
+
+def cycle_points(t, waves, cross, t0, t_from):
+    """POINTS frozen points: theta_k = 2 pi k / POINTS after a rising crossing at or after t_from,
+    and each held node's voltage there."""
+    c = cross[cross >= t_from]
+    if c.size < 2:
+        raise BudgetError("no whole ring cycle to take the frozen points from")
+    theta = 2 * math.pi * np.arange(POINTS) / POINTS
+    times = c[0] + theta / (2 * math.pi) * t0
+    return theta, {n: np.interp(times, t, waves[n]) for n in HELD_NODES}
+
+
+def noise_deck_lines(points, folder):
+    """Hold sources, and a control block that at each frozen point alters them and runs .noise with
+    the output at each node of KICK_NODES, writing the spectral plot as an ASCII raw file."""
+    extra = []
+    for n in HELD_NODES:
+        extra += [f"Vh_{n} h_{n} 0 DC {points[n][0]:.6f} AC 0", f"Rh_{n} h_{n} {n} 1 noisy=0"]
+    control = ["set filetype=ascii"]
+    lo, hi = NOISE_FREQS
+    for k in range(len(points[HELD_NODES[0]])):
+        for n in HELD_NODES:
+            control.append(f"alter vh_{n} dc = {points[n][k]:.6f}")
+        for node in KICK_NODES:
+            control += [f"noise v({node}) vh_{node} lin 2 {lo:g} {hi:g}",
+                        "setplot previous", f"write {os.path.join(folder, f'nz_{k}_{node}.raw')}"]
+    return extra, control
+
+
+def device_spectra(raw):
+    """From one .noise raw file: {device: (flicker PSD at each frequency, white PSD)} in A^2/Hz
+    (the held resistor is 1 ohm, so V^2/Hz at the node reads as A^2/Hz into it), and the
+    frequencies. A device's white part is its total less its 1/f part."""
+    freq = raw.get("frequency")
+    if freq is None or freq.size != len(NOISE_FREQS):
+        raise BudgetError("a .noise file lacks its frequencies")
+    names = {n[len("onoise."):]: v for n, v in raw.items() if n.startswith("onoise.")}
+    devices = {}
+    for name, v in names.items():
+        base, _, comp = name.rpartition(".")
+        if base in names:                       # a component of device `base`
+            if comp == "1overf":
+                devices.setdefault(base, {})["fl"] = v ** 2
+        else:                                   # a device's total
+            devices.setdefault(name, {})["tot"] = v ** 2
+    out = {}
+    for dev, d in devices.items():
+        tot = d.get("tot")
+        if tot is None:
+            continue
+        fl = d.get("fl", np.zeros_like(tot))
+        k_white = int(np.argmin(abs(freq - WHITE_FREQ)))
+        out[dev] = (fl, max(float(tot[k_white] - fl[k_white]), 0.0))
+    if not out:
+        raise BudgetError("a .noise file holds no device contributions")
+    return freq, out
+
+
+def ring_noise(folder, p, band, vctrl, theta_pts, points):
+    """Run the frozen-point .noise; returns {node: (freq, {device: (fl[k][f], white[k])})}."""
+    extra, control = noise_deck_lines(points, folder)
+    text = ring_deck(p, band, vctrl, extra + [".options method=trap"], control)
+    run_deck(folder, "ring_noise", text)
+    out = {}
+    for node in KICK_NODES:
+        per = []
+        for k in range(len(theta_pts)):
+            freq, dev = device_spectra(read_raw(os.path.join(folder, f"nz_{k}_{node}.raw")))
+            per.append(dev)
+        names = sorted(set().union(*[set(d) for d in per]))
+        fl = {n: np.array([per[k][n][0] if n in per[k] else np.zeros(len(freq)) for k in range(len(per))])
+              for n in names}
+        wh = {n: np.array([per[k][n][1] if n in per[k] else 0.0 for k in range(len(per))]) for n in names}
+        out[node] = (freq, fl, wh)
+    return out
+
+
+def ring_phase_noise(isf, theta_pts, noise, f):
+    """The free ring's one-sided phase spectrum S_phi(f), rad^2/Hz, white and flicker parts, from
+    the ISF {node: (theta, h)} and the frozen-point spectra (see the head)."""
+    f = np.asarray(f, float)
+    white = 0.0
+    flick = np.zeros_like(f)
+    for node, (freq, fl, wh) in noise.items():
+        th, h = isf[node]
+        hk = periodic_interp(theta_pts, th, h)
+        m = MULTIPLICITY[node]
+        s_w = sum(wh.values())
+        white += m * float(np.mean(hk ** 2 * s_w))
+        lf = np.log(freq)
+        for dev, spec in fl.items():
+            if not np.any(spec > 0):
+                continue
+            # each frozen point's 1/f spectrum, log-log through its two frequencies
+            amp = np.sqrt(np.maximum(spec, 1e-300))           # [k][freq]
+            slope = np.log(amp[:, -1] / amp[:, 0]) / (lf[-1] - lf[0])
+            at = amp[:, :1] * np.exp(np.outer(slope, np.ones_like(f)) * (np.log(f)[None, :] - lf[0]))
+            flick += m * np.mean(hk[:, None] * at, axis=0) ** 2
+    w = (2 * math.pi * f) ** 2
+    return white / w, flick / w
+
+
+# ---- the sampler as a periodically time-varying network --------------------------------------------
+
+def sampler_deck(p, mode, folder):
+    """isolation buffer, sampler and high-pass; smp held high (track) or low (hold); .noise of the
+    held differential voltage (track) or of pump 2's input (hold), 1 kHz to 100 GHz."""
+    vdd = p["vdd"]
+    track = mode == "track"
+    out = "v(hsp,hsn)" if track else "v(hpp,hpn)"
+    raw = os.path.join(folder, f"smp_{mode}.raw")
+    lines = [f"* budget: the sampler's noise in {mode}", f'.include "{need("SIGNOFF_HEADER")}"',
+             f'.include "{need("SIGNOFF_NETLIST")}"', f'.include "{ROOT}/benches/lib/drivers.spice"',
+             f"Vdd vdd 0 {vdd}", f"Vhi hi 0 {vdd}", "Vlo lo 0 0",
+             "* the ring's outputs at their common mode (isobuf is AC-coupled at its input)",
+             f"Vip ip 0 DC {vdd / 2:.4f} AC 1", f"Vin in 0 DC {vdd / 2:.4f}",
+             "Xd_en hi en vdd 0 drv",
+             f"Xd_smp {'hi' if track else 'lo'} smp vdd 0 drv",
+             f"Xd_smpb {'lo' if track else 'hi'} smpb vdd 0 drv",
+             "Xvref en vl vh vdd 0 vref",
+             "Xiso ip in isop ison en vdd 0 isobuf",
+             "Xsmp isop ison smp smpb hsp hsn vdd 0 sampler",
+             "Xhpf hsp hsn vl hpp hpn 0 hpf",
+             "cw_isop isop 0 2f", "cw_ison ison 0 2f", "cw_hsp hsp 0 4f", "cw_hsn hsn 0 4f",
+             "cw_hpp hpp 0 2f", "cw_hpn hpn 0 2f", "cw_vl vl 0 15f",
+             ".control", "set num_threads=1", "set filetype=ascii",
+             f"noise {out} vip dec 20 1e3 1e11", "setplot previous", f"write {raw}",
+             ".endc", ".end"]
+    run_deck(folder, f"smp_{mode}", "\n".join(lines) + "\n")
+    r = read_raw(raw)
+    if "frequency" not in r or "onoise_spectrum" not in r:
+        raise BudgetError(f"{raw} lacks the output noise spectrum")
+    return r["frequency"], r["onoise_spectrum"] ** 2
+
+
+def fold(freq, spec, f_ref, f):
+    """The one-sided spectrum of a noise sampled at f_ref, at offsets f below f_ref / 2:
+    S(f) + sum_{k >= 1} [S(k f_ref - f) + S(k f_ref + f)], S log-log interpolated on freq (and 0
+    beyond its last point). Fails when the spectrum does not reach well past the reference."""
+    freq, spec = np.asarray(freq, float), np.asarray(spec, float)
+    if freq.size < 2 or np.any(np.diff(freq) <= 0) or np.any(spec < 0):
+        raise BudgetError("a noise spectrum needs rising frequencies and no negative density")
+    if freq[-1] < 20 * f_ref:
+        raise BudgetError("the noise spectrum stops too close to the reference to fold")
+    lf, ls = np.log(freq), np.log(np.maximum(spec, 1e-300))
+
+    def at(x):
+        x = np.asarray(x, float)
+        y = np.exp(np.interp(np.log(np.maximum(x, freq[0])), lf, ls))
+        return np.where(x > freq[-1], 0.0, y)
+
+    f = np.asarray(f, float)
+    kmax = int(freq[-1] // f_ref)
+    k = np.arange(1, kmax + 1)[:, None]
+    return at(f) + np.sum(at(k * f_ref - f[None, :]) + at(k * f_ref + f[None, :]), axis=0)
+
+
+def integrate(f, s):
+    """Trapezoidal integral of s over f on log-spaced points."""
+    f, s = np.asarray(f, float), np.asarray(s, float)
+    return float(np.sum((s[1:] + s[:-1]) / 2 * np.diff(f)))
+
+
+def jitter_s(f, s_phi, f_c):
+    """rms jitter, s, of a one-sided phase spectrum s_phi (rad^2/Hz) at carrier f_c (equation 65)."""
+    if np.any(np.asarray(s_phi) < 0) or not np.all(np.isfinite(s_phi)):
+        raise BudgetError("a phase spectrum is negative or not finite")
+    return math.sqrt(integrate(f, s_phi)) / (2 * math.pi * f_c)
+
+
+def ref_profile(f, profile=REF_PROFILE):
+    """The reference's one-sided phase spectrum S_phi = 2 L, rad^2/Hz, from a dBc/Hz profile."""
+    fx = np.log([a for a, _ in profile])
+    ly = [b for _, b in profile]
+    l_dbc = np.interp(np.log(np.asarray(f, float)), fx, ly)
+    return 2 * 10 ** (l_dbc / 10)
+
+
+# ---- the budget ----------------------------------------------------------------------------------
+
+def sources_out(p, tuning, spectra, f=OFFSETS, n=N_BUDGET):
+    """Each source's output phase spectrum {name: S_phi,out(f)} at N, from the input spectra
+    {'ring': S_phi free ring, 'vn1': folded V^2/Hz, 'vn2': folded V^2/Hz, 'ref': S_phi of the
+    reference}; the pumps and the filter come from params."""
+    target = n * p["f_ref"]
+    _, _, kvco, _ = L.lock_point(tuning, target, p["vl"], p["vh"])
+    k_d = L.kd(p, target)
+    t = L.transfers(p, f, k_d, kvco)
+    kt = K_B * (p["temp"] + 273.15)
+    s_cp = 4 * kt * GAMMA * p["tau"] * p["f_ref"] * (p["gm1"] + p["gm2"])
+    w = 2 * math.pi * np.asarray(f, float)
+    s_r1 = 4 * kt * p["r1"] / np.abs(p["r1"] + 1 / (1j * w * p["c1"])) ** 2
+    fwd2 = p["gm2"] * p["f_ref"] * t["gc"] / (1 + t["L"])
+    return {
+        "ring": spectra["ring"] * np.abs(t["h_vco"]) ** 2,
+        "reference": n * n * spectra["ref"] * np.abs(t["h_ref"]) ** 2,
+        "sampler": spectra["vn1"] * np.abs(t["h_ref"] / k_d) ** 2 + spectra["vn2"] * np.abs(fwd2) ** 2,
+        "pumps": s_cp * np.abs(t["h_i"]) ** 2,
+        "filter": s_r1 * np.abs(t["h_i"]) ** 2,
+    }, {"kvco": kvco, "kd": k_d, "s_cp": s_cp}
+
+
+def summary(f, out, f_c):
+    """Total jitter and each source's jitter and share of the variance."""
+    var = {k: integrate(f, v) for k, v in out.items()}
+    total = sum(var.values())
+    if not total > 0:
+        raise BudgetError("the budget's variance is not positive")
+    return {"jitter_s": math.sqrt(total) / (2 * math.pi * f_c),
+            "each_s": {k: math.sqrt(v) / (2 * math.pi * f_c) for k, v in var.items()},
+            "share": {k: v / total for k, v in var.items()}}
+
+
+def measure_ring(folder, p, tuning):
+    target = N_BUDGET * p["f_ref"]
+    band, vctrl, kvco, _ = L.lock_point(tuning, target, p["vl"], p["vh"])
+    t, waves, plan = ring_transient(folder, p, band, vctrl, target)
+    cross = crossings(t, waves["rop"] - waves["ron"])
+    isf, t0 = isf_from_crossings(cross, plan, plan[0][1] - KICK_WIDTH)
+    theta_pts, points = cycle_points(t, waves, cross, t0, SETTLE)
+    noise = ring_noise(folder, p, band, vctrl, theta_pts, points)
+    return isf, t0, theta_pts, noise, band, vctrl
+
+
+def run(folder):
+    p, tuning = L.read_dir(folder)
+    for key in ("vdd", "temp"):
+        if key not in p:
+            raise BudgetError(f"params.txt lacks {key}")
+    f = OFFSETS
+    isf, t0, theta_pts, noise, band, vctrl = measure_ring(folder, p, tuning)
+    s_w, s_fl = ring_phase_noise(isf, theta_pts, noise, f)
+    fr, st = sampler_deck(p, "track", folder)
+    fh, sh = sampler_deck(p, "hold", folder)
+    spectra = {"ring": s_w + s_fl, "ref": ref_profile(f), "vn1": fold(fr, st, p["f_ref"], f),
+               "vn2": fold(fh, sh, p["f_ref"], f)}
+    out, info = sources_out(p, tuning, spectra, f)
+    f_c = N_BUDGET * p["f_ref"]
+    got = summary(f, out, f_c)
+    with open(os.path.join(folder, "phase_noise.csv"), "w") as handle:
+        names = list(out)
+        handle.write("# phase noise at the output by source, L = S_phi / 2 in dBc/Hz; budget estimate "
+                     f"(corner {p.get('corner', '?')}, N = {N_BUDGET})\n")
+        handle.write("f_hz," + ",".join(names) + ",total,ring_free\n")
+        total = sum(out.values())
+        for k in range(f.size):
+            row = [out[n][k] for n in names] + [total[k], spectra["ring"][k]]
+            handle.write(f"{f[k]:.6g}," + ",".join(f"{10 * math.log10(max(v / 2, 1e-300)):.3f}" for v in row) + "\n")
+    k1 = int(np.argmin(abs(f - 1e6)))
+    sigma_kt = math.sqrt(integrate(fr, st))
+    return p, got, {"band": band, "vctrl": vctrl, "f0": 1 / t0, "kvco": info["kvco"], "kd": info["kd"],
+                    "ring_1mhz_dbc": 10 * math.log10(spectra["ring"][k1] / 2),
+                    "ring_flicker_share_1mhz": s_fl[k1] / (s_w[k1] + s_fl[k1]),
+                    "sigma_track_mv": sigma_kt * 1e3, "isf": isf}
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: python3 model/budget.py DIR (params.txt and tuning.csv of the corner)", file=sys.stderr)
+        return 2
+    folder = os.path.abspath(argv[0])
+    try:
+        p, got, info = run(folder)
+    except (BudgetError, L.LoopError) as error:
+        print(f"budget: {error}", file=sys.stderr)
+        return 1
+    print(f"* noise budget (an estimate from simulated sensitivities and device noise; ngspice devices are "
+          f"silent in transient), corner {p.get('corner', '?')}, N = {N_BUDGET}, {F_LO:g} Hz to {F_HI:g} Hz")
+    print(f"* ring: band {info['band']}, vctrl {info['vctrl']:.4f} V, free-running {info['f0'] / 1e6:.2f} MHz, "
+          f"free-running phase noise {info['ring_1mhz_dbc']:.1f} dBc/Hz at 1 MHz "
+          f"({100 * info['ring_flicker_share_1mhz']:.0f} % flicker there)")
+    for node, (th, h) in info["isf"].items():
+        print(f"* isf {node}: {h.size} kicks, rms {np.sqrt(np.mean(h ** 2)):.4g} rad/C, mean {np.mean(h):.4g} rad/C")
+    print(f"* sampler: track-mode held noise {info['sigma_track_mv']:.3f} mV rms differential; "
+          f"Kvco {info['kvco'] / 1e6:.1f} MHz/V, Kd {info['kd']:.3f} V/rad")
+    print(f"* reference: assumed profile {REF_PROFILE} (dBc/Hz at 50 MHz)")
+    for name, share in got["share"].items():
+        print(f"* {name}: {got['each_s'][name] * 1e12:.3f} ps rms, {100 * share:.1f} % of the variance")
+    print(f"jitter_ps = {got['jitter_s'] * 1e12:.6g}")
+    for name, share in got["share"].items():
+        print(f"share_{name}_pct = {100 * share:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
