@@ -1,0 +1,243 @@
+"""Tests of the noise budget (model/budget.py): integrals with known answers, a source doubled moving
+the jitter by sqrt 2, folding of a known spectrum, the impulse sensitivity recovered from a waveform
+with known phase jumps, the ring's white and flicker sums against hand values, and missing or
+garbled inputs, which must fail."""
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+from model import budget as B
+from model import loop as L
+from tests.test_loop import good_params, linear_tuning, write_case
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+class Integrals(unittest.TestCase):
+    def test_flat_profile(self):
+        # L = -100 dBc/Hz flat from 10 kHz to 25 MHz: S_phi = 2e-10 rad^2/Hz,
+        # sigma_phi^2 = 2e-10 (25e6 - 1e4), jitter = sigma_phi / (2 pi 800 MHz)
+        f = np.logspace(4, math.log10(25e6), 400)
+        s = np.full_like(f, 2e-10)
+        want = math.sqrt(2e-10 * (25e6 - 1e4)) / (2 * math.pi * 800e6)
+        self.assertAlmostEqual(B.jitter_s(f, s, 800e6) / want, 1, places=9)
+        self.assertAlmostEqual(want * 1e12, 14.0646, places=3)   # sqrt(5e-3) rad at 800 MHz
+
+    def test_falling_profile(self):
+        # S = A / f^2: integral A (1/f1 - 1/f2); log-spaced trapezoids within 0.1 %
+        f = np.logspace(4, math.log10(25e6), 400)
+        a = 1e-3
+        want = math.sqrt(a * (1 / 1e4 - 1 / 25e6)) / (2 * math.pi * 800e6)
+        self.assertAlmostEqual(B.jitter_s(f, a / f ** 2, 800e6) / want, 1, delta=1e-3)
+
+    def test_a_source_doubled_moves_the_jitter_by_sqrt2(self):
+        f = np.logspace(4, math.log10(25e6), 400)
+        out = {"ring": 1e-9 / (1 + (f / 1e6) ** 2), "pumps": np.full_like(f, 3e-12)}
+        one = B.summary(f, out, 800e6)
+        doubled = B.summary(f, {k: 2 * v for k, v in out.items()}, 800e6)
+        self.assertAlmostEqual(doubled["jitter_s"] / one["jitter_s"], math.sqrt(2), places=9)
+        ring2 = B.summary(f, dict(out, ring=2 * out["ring"]), 800e6)
+        # the ring's share s: total variance goes from 1 to 1 + s
+        s = one["share"]["ring"]
+        self.assertAlmostEqual((ring2["jitter_s"] / one["jitter_s"]) ** 2, 1 + s, places=9)
+        self.assertAlmostEqual(sum(one["share"].values()), 1, places=12)
+        self.assertAlmostEqual(ring2["each_s"]["ring"] / one["each_s"]["ring"], math.sqrt(2), places=9)
+
+    def test_bad_spectra_fail(self):
+        f = np.logspace(4, 7, 10)
+        with self.assertRaises(B.BudgetError):
+            B.jitter_s(f, -np.ones(10), 800e6)
+        with self.assertRaises(B.BudgetError):
+            B.jitter_s(f, np.full(10, np.nan), 800e6)
+        with self.assertRaises(B.BudgetError):
+            B.summary(f, {"a": np.zeros(10)}, 800e6)
+
+    def test_reference_profile(self):
+        self.assertAlmostEqual(10 * math.log10(B.ref_profile([1e4])[0] / 2), -140, places=9)
+        self.assertAlmostEqual(10 * math.log10(B.ref_profile([1e7])[0] / 2), -155, places=9)
+        # log-interpolated halfway between 10 kHz and 100 kHz (in log f): -145
+        self.assertAlmostEqual(10 * math.log10(B.ref_profile([math.sqrt(1e9)])[0] / 2), -145, places=9)
+
+
+class Folding(unittest.TestCase):
+    def test_white_kT_over_C_folds_to_2kT_over_C_fref(self):
+        # an RC-filtered white noise of variance kT/C (corner 1 GHz) folds, at 50 MHz, to nearly
+        # 2 kT / (C f_ref) at every offset below f_ref / 2 (equation 34's form)
+        kt, c, r = 1.380649e-23 * 300, 100e-15, 1.0 / (2 * math.pi * 1e9 * 100e-15)
+        freq = np.logspace(3, 12, 2000)
+        spec = 4 * kt * r / (1 + (freq / 1e9) ** 2)
+        got = B.fold(freq, spec, 50e6, np.array([1e4, 1e6, 1e7]))
+        want = 2 * kt / (c * 50e6)
+        # the corner at 1 GHz: the folded sum reads within 5 % of the flat-band value
+        for g in got:
+            self.assertAlmostEqual(g / want, 1, delta=0.05)
+
+    def test_low_frequency_noise_is_kept_and_not_doubled(self):
+        # a spectrum that ends below the first image: only S(f) itself remains
+        freq = np.array([1e3, 1e5, 1e6, 2e6, 3e6, 2e9])
+        spec = np.array([1.0, 1.0, 1.0, 1e-30, 1e-30, 1e-30])
+        got = B.fold(freq, spec, 50e6, np.array([1e4, 5e5]))
+        self.assertTrue(np.allclose(got, 1.0, rtol=1e-6))
+
+    def test_short_or_bad_spectrum_fails(self):
+        with self.assertRaises(B.BudgetError):
+            B.fold([1e3, 1e6], [1.0, 1.0], 50e6, [1e4])
+        with self.assertRaises(B.BudgetError):
+            B.fold([1e3, 1e12, 1e11], [1.0, 1.0, 1.0], 50e6, [1e4])
+        with self.assertRaises(B.BudgetError):
+            B.fold([1e3, 1e12], [1.0, -1.0], 50e6, [1e4])
+
+
+class ImpulseSensitivity(unittest.TestCase):
+    def make(self, h_of_theta, node="rop"):
+        """Rising crossings of a ring of period T0 whose phase jumps by h(theta) q at each kick."""
+        t0 = 1.25e-9
+        plan, _ = B.kick_plan(20 * t0, t0)
+        plan = [(n, t) for n, t in plan if n == node] or plan
+        lateness, cross, t, kicks = 0.0, [], 0.3e-9, sorted(plan, key=lambda x: x[1])
+        j = 0
+        stop = kicks[-1][1] + 5 * t0
+        while t < stop:
+            cross.append(t + lateness)
+            t_next = t + t0
+            while j < len(kicks) and kicks[j][1] < t_next + lateness:
+                theta = 2 * math.pi * ((kicks[j][1] - (t + lateness)) / t0)
+                lateness -= h_of_theta(theta) * B.KICK_Q * t0 / (2 * math.pi)
+                j += 1
+            t = t_next
+        return np.array(cross), kicks, t0
+
+    def test_known_isf_is_recovered(self):
+        h = lambda th: 2e12 * math.sin(th) + 0.5e12   # rad/C
+        cross, plan, t0 = self.make(h)
+        isf, period = B.isf_from_crossings(cross, plan, plan[0][1] - B.KICK_WIDTH)
+        self.assertAlmostEqual(period / t0, 1, places=9)
+        th, got = isf["rop"]
+        self.assertEqual(got.size, B.KICKS)
+        want = np.array([h(x) for x in th])
+        self.assertLess(np.max(np.abs(got - want)), 1e-3 * 2e12)
+        # the kicks' phases spread over the whole cycle
+        self.assertGreater(np.ptp(th), 1.8 * math.pi)
+
+    def test_sign_of_an_advance(self):
+        cross, plan, _ = self.make(lambda th: 1e12)
+        isf, _ = B.isf_from_crossings(cross, plan, plan[0][1] - B.KICK_WIDTH)
+        self.assertTrue(np.all(isf["rop"][1] > 0))
+
+    def test_no_cycles_before_the_kicks_fails(self):
+        cross, plan, _ = self.make(lambda th: 1e12)
+        with self.assertRaises(B.BudgetError):
+            B.isf_from_crossings(cross, plan, cross[2])
+
+    def test_periodic_interpolation_wraps(self):
+        x = np.array([0.5, 2.0, 5.5])
+        v = np.array([1.0, 3.0, 2.0])
+        # between 5.5 and 0.5 + 2 pi the value goes from 2 to 1
+        mid = (5.5 + 0.5 + 2 * math.pi) / 2
+        self.assertAlmostEqual(B.periodic_interp(np.array([mid - 2 * math.pi]), x, v)[0], 1.5, places=9)
+        self.assertAlmostEqual(B.periodic_interp(np.array([mid]), x, v)[0], 1.5, places=9)
+
+
+class RingSum(unittest.TestCase):
+    def test_white_and_flicker_by_hand(self):
+        points = np.arange(B.POINTS) * 2 * math.pi / B.POINTS
+        isf = {"rop": (points, np.full(B.POINTS, 2.0)), "vsn": (points, np.cos(points)),
+               "vsp": (points, np.zeros(B.POINTS))}
+        freq = np.array(B.NOISE_FREQS)
+        fl = lambda a: np.outer(np.full(B.POINTS, a), B.NOISE_FREQS[0] / freq)   # a at 10 kHz, 1/f
+        noise = {
+            # white 3 at rop (two devices 1 + 2), no flicker: 6 x 4 x 3 = 72
+            "rop": (freq, {"d1": np.zeros((B.POINTS, 2)), "d2": np.zeros((B.POINTS, 2))},
+                    {"d1": np.ones(B.POINTS), "d2": np.full(B.POINTS, 2.0)}),
+            # flicker on vsn only in the half cycle where cos > 0 is sampled as 1 everywhere:
+            # <cos * 1>^2 = 0 ; a constant-h node would give h^2 a
+            "vsn": (freq, {"d3": fl(5.0)}, {"d3": np.zeros(B.POINTS)}),
+            "vsp": (freq, {"d4": fl(7.0)}, {"d4": np.ones(B.POINTS)}),
+        }
+        f = np.array([1e4, 1e5])
+        white, flick = B.ring_phase_noise(isf, points, noise, f)
+        w = (2 * math.pi * f) ** 2
+        self.assertTrue(np.allclose(white * w, 72.0))
+        self.assertTrue(np.allclose(flick * w, 0.0, atol=1e-9))
+        # now a constant ISF on vsn: flicker h^2 a (1e4 / f)
+        isf["vsn"] = (points, np.full(B.POINTS, 3.0))
+        white, flick = B.ring_phase_noise(isf, points, noise, f)
+        self.assertTrue(np.allclose(flick * w, 9 * 5.0 * 1e4 / f))
+
+
+class Raw(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".raw", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    GOOD = ("Title: x\nPlotname: Noise Spectral Density Curves\nFlags: real\nNo. Variables: 3\n"
+            "No. Points: 2\nVariables:\n\t0\tfrequency\tfrequency\n\t1\tonoise.m.x1\tvoltage-density\n"
+            "\t2\tonoise.m.x1.1overf\tvoltage-density\nValues:\n 0\t1e4\n\t3e-10\n\t2e-10\n 1\t1e6\n\t1e-10\n\t2e-11\n")
+
+    def test_good_raw_and_its_devices(self):
+        raw = B.read_raw(self.write(self.GOOD))
+        self.assertTrue(np.allclose(raw["frequency"], [1e4, 1e6]))
+        freq, dev = B.device_spectra(raw)
+        fl, white = dev["m.x1"]
+        self.assertTrue(np.allclose(fl, [4e-20, 4e-22]))
+        self.assertAlmostEqual(white, 1e-20 - 4e-22, delta=1e-30)
+
+    def test_garbled_raw_fails(self):
+        for bad in (self.GOOD.replace("No. Points: 2", "No. Points: 3"),
+                    self.GOOD.replace("3e-10", "abc"),
+                    self.GOOD.replace("Values:", "Valuez:"),
+                    self.GOOD.replace("2e-11", "nan"),
+                    ""):
+            with self.assertRaises(B.BudgetError):
+                B.read_raw(self.write(bad))
+        with self.assertRaises(B.BudgetError):
+            B.read_raw(os.path.join(ROOT, "tests", "cases", "no_such.raw"))
+
+
+class Inputs(unittest.TestCase):
+    def test_sources_move_as_their_inputs(self):
+        p, tuning = good_params(), None
+        with tempfile.TemporaryDirectory() as folder:
+            write_case(folder, dict(p, det_slope_500=2.6e9), linear_tuning())
+            p, tuning = L.read_dir(folder)
+        f = B.OFFSETS
+        spectra = {"ring": 1e-8 / f ** 2, "ref": B.ref_profile(f), "vn1": np.full(f.size, 1e-14),
+                   "vn2": np.full(f.size, 1e-14)}
+        one, _ = B.sources_out(p, tuning, spectra)
+        two, _ = B.sources_out(p, tuning, dict(spectra, vn1=2 * spectra["vn1"], vn2=2 * spectra["vn2"]))
+        self.assertTrue(np.allclose(two["sampler"], 2 * one["sampler"]))
+        hot, _ = B.sources_out(dict(p, temp=327 - 273.15), tuning, spectra)
+        # pumps and filter go as k T: 327 K against 300 K
+        self.assertTrue(np.allclose(hot["pumps"] / one["pumps"], 327 / 300.15))
+        self.assertTrue(np.allclose(hot["filter"] / one["filter"], 327 / 300.15))
+        # the ring's noise is high-passed by the loop, the reference's low-passed
+        self.assertLess(one["ring"][0] / spectra["ring"][0], 1e-2)
+        self.assertAlmostEqual(one["reference"][0] / (256 * spectra["ref"][0]), 1, delta=0.01)
+
+    def test_cli_without_the_simulator_inputs_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_case(folder, good_params(), linear_tuning())
+            env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+            got = subprocess.run([sys.executable, os.path.join(ROOT, "model", "budget.py"), folder],
+                                 capture_output=True, text=True, env=env)
+            self.assertNotEqual(got.returncode, 0)
+            self.assertIn("SIGNOFF_HEADER", got.stderr)
+
+    def test_cli_with_a_garbled_folder_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_case(folder, good_params(), linear_tuning(), header="code,dlsb,f_hz,vctrl_v")
+            got = subprocess.run([sys.executable, os.path.join(ROOT, "model", "budget.py"), folder],
+                                 capture_output=True, text=True)
+            self.assertNotEqual(got.returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
