@@ -19,10 +19,13 @@ transfers h_* are model/loop.py's sampled-data ones):
   ring       S_ring(f) free-running phase noise x |h_vco|^2, h_vco = 1 - h_ref       (equations 29, 31)
              From the ring's own devices (three stages and the band array, the corner's models,
              the lock band and vctrl of N = 16, the ring loaded as in the vco bench):
-             1. a noiseless transient: the cycle's waveforms, the period T0, and the impulse
-                sensitivity h_k(theta) (rad/C) of node k (outp, the starve bias lines vsn and vsp)
-                from KICKS small charge kicks a node at spread phases: the lasting shift of the
-                ring's zero crossings that each kick causes;
+             1. two noiseless transients, alike but for the sign of their kicks (+q and -q, so
+                that the start-up, the time step and any error of the period cancel in half their
+                difference): the cycle's waveforms and the period T0; outp's impulse sensitivity
+                h(theta) (rad/C) from KICKS small charge kicks at spread phases, each the lasting
+                shift of the ring's zero crossings it causes; and one kick on each starve bias line
+                (vsn, vsp), whose shift builds up while the line recovers: its final shift h_dc
+                and recovery time tau give the line's sensitivity h_dc / (1 + j 2 pi f tau);
              2. .noise (default solver, not KLU) at POINTS frozen points of the cycle: every ring
                 node held at its waveform's value there through a noiseless 1 ohm resistor, so that
                 the output noise at a node is the short-circuit noise current of the devices into
@@ -30,7 +33,8 @@ transfers h_* are model/loop.py's sampled-data ones):
              3. dphi/dt = h_k(theta) i_k(t) for each node k:
                   white    S_phi = sum_k M_k <h_k^2 S_w,k> / (2 pi f)^2
                   flicker  S_phi = sum_k M_k sum_d <h_k sqrt(S_1/f,d,k(f))>^2 / (2 pi f)^2
-                with <> the mean over the cycle and d each device; M = 6 for outp (the six ring
+                with <> the mean over the cycle and d each device (a bias line's h its
+                h_dc / (1 + j 2 pi f tau), the same over the cycle); M = 6 for outp (the six ring
                 nodes are shifted copies of one another, so each gives the same mean), 1 for vsn
                 and vsp.
   sampler    VN1 on the held nodes (pump 1, and pump 2 through the high-pass): .noise of the
@@ -80,11 +84,13 @@ F_LO, F_HI = 10e3, 25e6        # integration band, Hz
 GAMMA = 1.0                    # pump channel-noise factor: short lvt channels (L 0.5 um) and the
                                # mirrors behind the degenerated pair; above the long-channel 2/3
 REF_PROFILE = ((1e3, -125.0), (1e4, -140.0), (1e5, -150.0), (1e6, -155.0))   # dBc/Hz at 50 MHz
-KICKS = 20                     # kicks per node, at phases k / KICKS of the cycle (k spread by 7)
+KICKS = 20                     # kicks on outp, at phases k / KICKS of the cycle (k spread by 7)
 KICK_Q = 1e-15                 # C per kick: about 3 % of an output node's charge swing
 KICK_WIDTH = 20e-12            # s, triangular current pulse
-KICK_SPACING = 3 + 7 / KICKS   # ring periods between kicks
-KICK_NODES = ("rop", "vsn", "vsp")
+KICK_SPACING = 3 + 7 / KICKS   # ring periods between kicks on outp
+BIAS_WAIT = 150e-9             # s after a kick on a bias line (its recovery is slow), to the next
+NOISE_NODES = ("rop", "vsn", "vsp")
+BIAS_NODES = ("vsn", "vsp")
 MULTIPLICITY = {"rop": 6, "vsn": 1, "vsp": 1}
 HELD_NODES = ("rop", "ron", "r1p", "r1n", "r2p", "r2n", "vsn", "vsp")
 POINTS = 16                    # frozen points of the cycle for .noise
@@ -230,19 +236,23 @@ def ring_deck(p, band, vctrl, extra, control):
 
 
 def kick_plan(t_start, period):
-    """[(node, time of the kick's centre)]: KICKS a node, KICK_SPACING periods apart."""
+    """[(node, time of the kick's centre)]: KICKS kicks on outp KICK_SPACING periods apart, then
+    one kick on each bias line, BIAS_WAIT apart; and the time the last wait ends."""
     plan, t = [], t_start
-    for node in KICK_NODES:
-        for _ in range(KICKS):
-            plan.append((node, t))
-            t += KICK_SPACING * period
+    for _ in range(KICKS):
+        plan.append(("rop", t))
+        t += KICK_SPACING * period
+    for node in BIAS_NODES:
+        plan.append((node, t))
+        t += BIAS_WAIT
     return plan, t
 
 
-def kick_sources(plan):
-    peak = 2 * KICK_Q / KICK_WIDTH
+def kick_sources(plan, sign):
+    """Current sources that put sign x KICK_Q into each kicked node at its kicks' times."""
+    peak = sign * 2 * KICK_Q / KICK_WIDTH
     out = []
-    for node in KICK_NODES:
+    for node in NOISE_NODES:
         pts = ["0 0"]
         for n, t in plan:
             if n == node:
@@ -254,19 +264,18 @@ def kick_sources(plan):
 WAVE_NODES = HELD_NODES
 
 
-def ring_transient(folder, p, band, vctrl, f_guess):
-    """The noiseless transient with the kicks; returns (t, waves, plan)."""
+def ring_transient(folder, p, band, vctrl, f_guess, sign):
+    """The noiseless transient with the kicks of one sign; returns (t, waves, plan)."""
     period = 1 / f_guess
-    t_first = SETTLE + 10 * period
-    plan, stop = kick_plan(t_first, period)
-    stop += 3 * period
-    data = os.path.join(folder, "ring_tran.dat")
+    plan, stop = kick_plan(SETTLE + 10 * period, period)
+    name = f"ring_tran_{'pos' if sign > 0 else 'neg'}"
+    data = os.path.join(folder, f"{name}.dat")
     step = period / STEP_CYCLES
     text = ring_deck(p, band, vctrl,
-                     kick_sources(plan) + [".ic v(r1p)={vdd} v(r1n)=0", ".options method=trap",
-                                           f".tran {step:.4g} {stop:.6g} 0 {step:.4g}"],
+                     kick_sources(plan, sign) + [".ic v(r1p)={vdd} v(r1n)=0", ".options method=trap",
+                                                 f".tran {step:.4g} {stop:.6g} 0 {step:.4g}"],
                      ["run", f"wrdata {data} " + " ".join(f"v({n})" for n in WAVE_NODES)])
-    run_deck(folder, "ring_tran", text)
+    run_deck(folder, name, text)
     t, waves = read_wrdata(data, WAVE_NODES)
     return t, waves, plan
 
@@ -278,28 +287,72 @@ def crossings(t, y):
     return t[idx] + frac * (t[idx + 1] - t[idx])
 
 
-def isf_from_crossings(cross, plan, t_ref_end):
-    """{node: (theta, h)}: each kick's phase in the cycle (rad after a rising crossing) and the
-    phase shift it caused per coulomb. The free period T0 comes from the crossings before
-    t_ref_end (no kick before it); a kick's shift is the change, from the last crossing before it
-    to the first crossing two periods after it, of the crossings' lateness against T0."""
-    cross = np.asarray(cross, float)
-    before = cross[cross < t_ref_end]
-    if before.size < 5:
+def free_period(cross, t_from, t_to):
+    """The free-running period from the rising crossings between t_from and t_to."""
+    c = np.asarray(cross, float)
+    c = c[(c >= t_from) & (c < t_to)]
+    if c.size < 5:
         raise BudgetError("fewer than five ring cycles before the first kick")
-    t0 = (before[-1] - before[0]) / (before.size - 1)
-    out = {}
+    return (c[-1] - c[0]) / (c.size - 1)
+
+
+def kick_lateness(pos, neg):
+    """The mean and half the difference of the crossing times of the run kicked with +q and the run
+    kicked with -q, crossing by crossing: the mean is the unkicked ring to first order, the half
+    difference what the kicks alone did (the start-up, the time step and a wrong period cancel).
+    Fails when the runs do not have the same crossings."""
+    pos, neg = np.asarray(pos, float), np.asarray(neg, float)
+    n = min(pos.size, neg.size)
+    if n < 10 or abs(pos.size - neg.size) > 1:
+        raise BudgetError(f"the two kicked runs have {pos.size} and {neg.size} crossings")
+    d = (pos[:n] - neg[:n]) / 2
+    if np.max(np.abs(d)) > 0.25 * np.median(np.diff(pos[:n])):
+        raise BudgetError("a kick moved the ring by more than a quarter period: not small")
+    return (pos[:n] + neg[:n]) / 2, d
+
+
+def isf_from_pair(pos, neg, plan, t0):
+    """outp's impulse sensitivity (theta, h): each kick's phase in the cycle (rad after a rising
+    crossing) and the lasting phase shift per coulomb, from the change of the lateness from the last
+    crossing before the kick to the first crossing two periods after it."""
+    cross, d = kick_lateness(pos, neg)
+    th, hs = [], []
     for node, tk in plan:
+        if node != "rop":
+            continue
         i0 = np.searchsorted(cross, tk - KICK_WIDTH) - 1
         i1 = np.searchsorted(cross, tk + 2 * t0)
         if i0 < 0 or i1 >= cross.size:
             raise BudgetError(f"no ring crossing around the kick at {tk:.4g} s")
-        m = i1 - i0
-        late = (cross[i1] - cross[i0]) - m * t0
-        dphi = -2 * math.pi * late / t0
-        theta = 2 * math.pi * ((tk - cross[i0]) / t0 % 1.0)
-        out.setdefault(node, []).append((theta, dphi / KICK_Q))
-    return {n: (np.array([a for a, _ in v]), np.array([b for _, b in v])) for n, v in out.items()}, t0
+        th.append(2 * math.pi * ((tk - cross[i0]) / t0 % 1.0))
+        hs.append(-2 * math.pi * (d[i1] - d[i0]) / t0 / KICK_Q)
+    if len(hs) < 8:
+        raise BudgetError("fewer than eight kicks on outp")
+    return np.array(th), np.array(hs)
+
+
+def bias_from_pair(pos, neg, plan, t0):
+    """{node: (h_dc, tau)} of each bias line: the lasting phase shift per coulomb of its kick, and
+    the time constant of its recovery, tau = integral of (1 - shift(t) / final) dt; the final shift
+    is the mean over the last ten crossings before the next kick, which must have settled to 2 %."""
+    cross, d = kick_lateness(pos, neg)
+    times = [t for _, t in plan] + [math.inf]
+    out = {}
+    for k, (node, tk) in enumerate(plan):
+        if node not in BIAS_NODES:
+            continue
+        i0 = np.searchsorted(cross, tk - KICK_WIDTH) - 1
+        end = min(times[k + 1], cross[-1] + t0 / 2)
+        i1 = np.searchsorted(cross, end) - 1
+        if i0 < 0 or i1 - i0 < 20:
+            raise BudgetError(f"too few ring crossings after the kick on {node}")
+        shift = -2 * math.pi * (d[i0 + 1:i1 + 1] - d[i0]) / t0
+        final = float(np.mean(shift[-10:]))
+        if final == 0 or np.ptp(shift[-10:]) > 0.02 * abs(final):
+            raise BudgetError(f"the kick on {node} has not settled in {BIAS_WAIT:g} s")
+        tau = float(np.sum(1 - shift / final) * t0)
+        out[node] = (final / KICK_Q, max(tau, 0.0))
+    return out
 
 
 def periodic_interp(theta, x, values):
@@ -326,7 +379,7 @@ def cycle_points(t, waves, cross, t0, t_from):
 
 def noise_deck_lines(points, folder):
     """Hold sources, and a control block that at each frozen point alters them and runs .noise with
-    the output at each node of KICK_NODES, writing the spectral plot as an ASCII raw file."""
+    the output at each node of NOISE_NODES, writing the spectral plot as an ASCII raw file."""
     extra = []
     for n in HELD_NODES:
         extra += [f"Vh_{n} h_{n} 0 DC {points[n][0]:.6f} AC 0", f"Rh_{n} h_{n} {n} 1 noisy=0"]
@@ -335,8 +388,8 @@ def noise_deck_lines(points, folder):
     for k in range(len(points[HELD_NODES[0]])):
         for n in HELD_NODES:
             control.append(f"alter vh_{n} dc = {points[n][k]:.6f}")
-        for node in KICK_NODES:
-            control += [f"noise v({node}) vh_{node} lin 2 {lo:g} {hi:g}",
+        for node in NOISE_NODES:
+            control += [f"noise v({node}) vh_{node} lin 2 {lo:g} {hi:g} 1",
                         "setplot previous", f"write {os.path.join(folder, f'nz_{k}_{node}.raw')}"]
     return extra, control
 
@@ -376,7 +429,7 @@ def ring_noise(folder, p, band, vctrl, theta_pts, points):
     text = ring_deck(p, band, vctrl, extra + [".options method=trap"], control)
     run_deck(folder, "ring_noise", text)
     out = {}
-    for node in KICK_NODES:
+    for node in NOISE_NODES:
         per = []
         for k in range(len(theta_pts)):
             freq, dev = device_spectra(read_raw(os.path.join(folder, f"nz_{k}_{node}.raw")))
@@ -389,27 +442,35 @@ def ring_noise(folder, p, band, vctrl, theta_pts, points):
     return out
 
 
-def ring_phase_noise(isf, theta_pts, noise, f):
+def ring_phase_noise(isf, bias, theta_pts, noise, f):
     """The free ring's one-sided phase spectrum S_phi(f), rad^2/Hz, white and flicker parts, from
-    the ISF {node: (theta, h)} and the frozen-point spectra (see the head)."""
+    outp's impulse sensitivity isf = (theta, h), the bias lines' {node: (h_dc, tau)} and the
+    frozen-point spectra (see the head). A bias line's sensitivity at offset f is
+    h_dc / (1 + j 2 pi f tau): a charge on it moves the ring's frequency until the line recovers."""
     f = np.asarray(f, float)
-    white = 0.0
+    white = np.zeros_like(f)
     flick = np.zeros_like(f)
     for node, (freq, fl, wh) in noise.items():
-        th, h = isf[node]
-        hk = periodic_interp(theta_pts, th, h)
+        if node in bias:
+            h_dc, tau = bias[node]
+            hk = np.full(len(theta_pts), h_dc)
+            roll = 1 / (1 + (2 * math.pi * f * tau) ** 2)
+        else:
+            th, h = isf
+            hk = periodic_interp(theta_pts, th, h)
+            roll = np.ones_like(f)
         m = MULTIPLICITY[node]
         s_w = sum(wh.values())
-        white += m * float(np.mean(hk ** 2 * s_w))
+        white += m * float(np.mean(hk ** 2 * s_w)) * roll
         lf = np.log(freq)
         for dev, spec in fl.items():
             if not np.any(spec > 0):
                 continue
             # each frozen point's 1/f spectrum, log-log through its two frequencies
-            amp = np.sqrt(np.maximum(spec, 1e-300))           # [k][freq]
+            amp = np.sqrt(np.maximum(spec, 1e-300))           # [point][freq]
             slope = np.log(amp[:, -1] / amp[:, 0]) / (lf[-1] - lf[0])
             at = amp[:, :1] * np.exp(np.outer(slope, np.ones_like(f)) * (np.log(f)[None, :] - lf[0]))
-            flick += m * np.mean(hk[:, None] * at, axis=0) ** 2
+            flick += m * np.mean(hk[:, None] * at, axis=0) ** 2 * roll
     w = (2 * math.pi * f) ** 2
     return white / w, flick / w
 
@@ -528,12 +589,17 @@ def summary(f, out, f_c):
 def measure_ring(folder, p, tuning):
     target = N_BUDGET * p["f_ref"]
     band, vctrl, kvco, _ = L.lock_point(tuning, target, p["vl"], p["vh"])
-    t, waves, plan = ring_transient(folder, p, band, vctrl, target)
-    cross = crossings(t, waves["rop"] - waves["ron"])
-    isf, t0 = isf_from_crossings(cross, plan, plan[0][1] - KICK_WIDTH)
-    theta_pts, points = cycle_points(t, waves, cross, t0, SETTLE)
+    t, waves, plan = ring_transient(folder, p, band, vctrl, target, +1)
+    _, wneg, _ = ring_transient(folder, p, band, vctrl, target, -1)
+    pos = crossings(t, waves["rop"] - waves["ron"])
+    tn = read_wrdata(os.path.join(folder, "ring_tran_neg.dat"), WAVE_NODES)[0]
+    neg = crossings(tn, wneg["rop"] - wneg["ron"])
+    t0 = free_period(pos, SETTLE, plan[0][1] - KICK_WIDTH)
+    isf = isf_from_pair(pos, neg, plan, t0)
+    bias = bias_from_pair(pos, neg, plan, t0)
+    theta_pts, points = cycle_points(t, waves, pos, t0, SETTLE)
     noise = ring_noise(folder, p, band, vctrl, theta_pts, points)
-    return isf, t0, theta_pts, noise, band, vctrl
+    return isf, bias, t0, theta_pts, noise, band, vctrl
 
 
 def run(folder):
@@ -542,8 +608,8 @@ def run(folder):
         if key not in p:
             raise BudgetError(f"params.txt lacks {key}")
     f = OFFSETS
-    isf, t0, theta_pts, noise, band, vctrl = measure_ring(folder, p, tuning)
-    s_w, s_fl = ring_phase_noise(isf, theta_pts, noise, f)
+    isf, bias, t0, theta_pts, noise, band, vctrl = measure_ring(folder, p, tuning)
+    s_w, s_fl = ring_phase_noise(isf, bias, theta_pts, noise, f)
     fr, st = sampler_deck(p, "track", folder)
     fh, sh = sampler_deck(p, "hold", folder)
     spectra = {"ring": s_w + s_fl, "ref": ref_profile(f), "vn1": fold(fr, st, p["f_ref"], f),
@@ -565,7 +631,7 @@ def run(folder):
     return p, got, {"band": band, "vctrl": vctrl, "f0": 1 / t0, "kvco": info["kvco"], "kd": info["kd"],
                     "ring_1mhz_dbc": 10 * math.log10(spectra["ring"][k1] / 2),
                     "ring_flicker_share_1mhz": s_fl[k1] / (s_w[k1] + s_fl[k1]),
-                    "sigma_track_mv": sigma_kt * 1e3, "isf": isf}
+                    "sigma_track_mv": sigma_kt * 1e3, "isf": isf, "bias": bias}
 
 
 def main(argv):
@@ -583,8 +649,10 @@ def main(argv):
     print(f"* ring: band {info['band']}, vctrl {info['vctrl']:.4f} V, free-running {info['f0'] / 1e6:.2f} MHz, "
           f"free-running phase noise {info['ring_1mhz_dbc']:.1f} dBc/Hz at 1 MHz "
           f"({100 * info['ring_flicker_share_1mhz']:.0f} % flicker there)")
-    for node, (th, h) in info["isf"].items():
-        print(f"* isf {node}: {h.size} kicks, rms {np.sqrt(np.mean(h ** 2)):.4g} rad/C, mean {np.mean(h):.4g} rad/C")
+    th, h = info["isf"]
+    print(f"* isf outp: {h.size} kicks, rms {np.sqrt(np.mean(h ** 2)):.4g} rad/C, mean {np.mean(h):.4g} rad/C")
+    for node, (h_dc, tau) in info["bias"].items():
+        print(f"* bias line {node}: {h_dc:.4g} rad/C after a kick, recovery {tau * 1e9:.3g} ns")
     print(f"* sampler: track-mode held noise {info['sigma_track_mv']:.3f} mV rms differential; "
           f"Kvco {info['kvco'] / 1e6:.1f} MHz/V, Kd {info['kd']:.3f} V/rad")
     print(f"* reference: assumed profile {REF_PROFILE} (dBc/Hz at 50 MHz)")

@@ -94,45 +94,73 @@ class Folding(unittest.TestCase):
 
 
 class ImpulseSensitivity(unittest.TestCase):
-    def make(self, h_of_theta, node="rop"):
-        """Rising crossings of a ring of period T0 whose phase jumps by h(theta) q at each kick."""
-        t0 = 1.25e-9
-        plan, _ = B.kick_plan(20 * t0, t0)
-        plan = [(n, t) for n, t in plan if n == node] or plan
-        lateness, cross, t, kicks = 0.0, [], 0.3e-9, sorted(plan, key=lambda x: x[1])
-        j = 0
-        stop = kicks[-1][1] + 5 * t0
-        while t < stop:
-            cross.append(t + lateness)
-            t_next = t + t0
-            while j < len(kicks) and kicks[j][1] < t_next + lateness:
-                theta = 2 * math.pi * ((kicks[j][1] - (t + lateness)) / t0)
-                lateness -= h_of_theta(theta) * B.KICK_Q * t0 / (2 * math.pi)
-                j += 1
-            t = t_next
-        return np.array(cross), kicks, t0
+    T0 = 1.25e-9
 
-    def test_known_isf_is_recovered(self):
-        h = lambda th: 2e12 * math.sin(th) + 0.5e12   # rad/C
-        cross, plan, t0 = self.make(h)
-        isf, period = B.isf_from_crossings(cross, plan, plan[0][1] - B.KICK_WIDTH)
-        self.assertAlmostEqual(period / t0, 1, places=9)
-        th, got = isf["rop"]
+    def lateness(self, t, plan, sign, h_of_theta, bias):
+        """How late the ring is at time t (s) after the kicks of one sign before t: a kick on outp at
+        phase theta moves it at once by -h(theta) q T0 / 2 pi; a kick on a bias line by
+        -h_dc q T0 / 2 pi (1 - exp(-dt / tau)) as the line recovers."""
+        late = 0.0
+        for node, tk in plan:
+            if tk >= t:
+                continue
+            if node == "rop":
+                theta = 2 * math.pi * ((tk - 0.3e-9) / self.T0 % 1.0)
+                late -= sign * h_of_theta(theta) * B.KICK_Q * self.T0 / (2 * math.pi)
+            else:
+                h_dc, tau = bias[node]
+                late -= sign * h_dc * B.KICK_Q * self.T0 / (2 * math.pi) * (1 - math.exp(-(t - tk) / tau))
+        return late
+
+    def make(self, h_of_theta, bias):
+        """Rising crossings of the +q and the -q run, with the same start-up chirp and a slightly
+        wrong period in both (which the pair must cancel)."""
+        plan, stop = B.kick_plan(B.SETTLE + 10 * self.T0, self.T0)
+        out = []
+        for sign in (1, -1):
+            cross = []
+            for n in range(int(stop / self.T0) + 2):
+                t = 0.3e-9 + n * self.T0
+                chirp = 3e-12 * math.exp(-t / 3e-9) + 2e-16 * n
+                cross.append(t + chirp + self.lateness(t, plan, sign, h_of_theta, bias))
+            out.append(np.array(cross))
+        return out[0], out[1], plan
+
+    def test_known_isf_and_bias_lines_are_recovered(self):
+        h = lambda th: 2e13 * math.sin(th) + 0.5e13   # rad/C
+        bias = {"vsn": (9e13, 3e-9), "vsp": (-4e13, 8e-9)}
+        pos, neg, plan = self.make(h, bias)
+        t0 = B.free_period(pos, B.SETTLE, plan[0][1] - B.KICK_WIDTH)
+        self.assertAlmostEqual(t0 / self.T0, 1, delta=1e-4)
+        th, got = B.isf_from_pair(pos, neg, plan, self.T0)
         self.assertEqual(got.size, B.KICKS)
         want = np.array([h(x) for x in th])
-        self.assertLess(np.max(np.abs(got - want)), 1e-3 * 2e12)
-        # the kicks' phases spread over the whole cycle
-        self.assertGreater(np.ptp(th), 1.8 * math.pi)
+        self.assertLess(np.max(np.abs(got - want)), 1e-3 * 2e13)
+        self.assertGreater(np.ptp(th), 1.8 * math.pi)     # the kicks spread over the cycle
+        lines = B.bias_from_pair(pos, neg, plan, self.T0)
+        for node, (h_dc, tau) in bias.items():
+            self.assertAlmostEqual(lines[node][0] / h_dc, 1, delta=0.01)
+            self.assertAlmostEqual(lines[node][1] / tau, 1, delta=0.1)
 
     def test_sign_of_an_advance(self):
-        cross, plan, _ = self.make(lambda th: 1e12)
-        isf, _ = B.isf_from_crossings(cross, plan, plan[0][1] - B.KICK_WIDTH)
-        self.assertTrue(np.all(isf["rop"][1] > 0))
+        pos, neg, plan = self.make(lambda th: 1e13, {"vsn": (1e13, 2e-9), "vsp": (-1e13, 2e-9)})
+        th, h = B.isf_from_pair(pos, neg, plan, self.T0)
+        self.assertTrue(np.all(h > 0))
+        lines = B.bias_from_pair(pos, neg, plan, self.T0)
+        self.assertGreater(lines["vsn"][0], 0)
+        self.assertLess(lines["vsp"][0], 0)
 
-    def test_no_cycles_before_the_kicks_fails(self):
-        cross, plan, _ = self.make(lambda th: 1e12)
+    def test_a_bias_line_that_has_not_settled_fails(self):
+        pos, neg, plan = self.make(lambda th: 1e13, {"vsn": (1e13, 100e-9), "vsp": (1e13, 2e-9)})
         with self.assertRaises(B.BudgetError):
-            B.isf_from_crossings(cross, plan, cross[2])
+            B.bias_from_pair(pos, neg, plan, self.T0)
+
+    def test_unmatched_runs_and_too_few_cycles_fail(self):
+        pos, neg, plan = self.make(lambda th: 1e13, {"vsn": (1e13, 2e-9), "vsp": (1e13, 2e-9)})
+        with self.assertRaises(B.BudgetError):
+            B.isf_from_pair(pos, neg[:-5], plan, self.T0)
+        with self.assertRaises(B.BudgetError):
+            B.free_period(pos, B.SETTLE, B.SETTLE + 2 * self.T0)
 
     def test_periodic_interpolation_wraps(self):
         x = np.array([0.5, 2.0, 5.5])
@@ -146,28 +174,33 @@ class ImpulseSensitivity(unittest.TestCase):
 class RingSum(unittest.TestCase):
     def test_white_and_flicker_by_hand(self):
         points = np.arange(B.POINTS) * 2 * math.pi / B.POINTS
-        isf = {"rop": (points, np.full(B.POINTS, 2.0)), "vsn": (points, np.cos(points)),
-               "vsp": (points, np.zeros(B.POINTS))}
         freq = np.array(B.NOISE_FREQS)
         fl = lambda a: np.outer(np.full(B.POINTS, a), B.NOISE_FREQS[0] / freq)   # a at 10 kHz, 1/f
         noise = {
-            # white 3 at rop (two devices 1 + 2), no flicker: 6 x 4 x 3 = 72
+            # white 3 at outp (two devices, 1 + 2), no flicker: M 6 x h^2 4 x 3 = 72
             "rop": (freq, {"d1": np.zeros((B.POINTS, 2)), "d2": np.zeros((B.POINTS, 2))},
                     {"d1": np.ones(B.POINTS), "d2": np.full(B.POINTS, 2.0)}),
-            # flicker on vsn only in the half cycle where cos > 0 is sampled as 1 everywhere:
-            # <cos * 1>^2 = 0 ; a constant-h node would give h^2 a
+            # flicker 5 (at 10 kHz) on vsn, 7 on vsp
             "vsn": (freq, {"d3": fl(5.0)}, {"d3": np.zeros(B.POINTS)}),
-            "vsp": (freq, {"d4": fl(7.0)}, {"d4": np.ones(B.POINTS)}),
+            "vsp": (freq, {"d4": fl(7.0)}, {"d4": np.zeros(B.POINTS)}),
         }
         f = np.array([1e4, 1e5])
-        white, flick = B.ring_phase_noise(isf, points, noise, f)
         w = (2 * math.pi * f) ** 2
+        # outp's h = 2 everywhere; vsn's h_dc 3 with no roll-off; vsp's 0
+        white, flick = B.ring_phase_noise((points, np.full(B.POINTS, 2.0)),
+                                          {"vsn": (3.0, 0.0), "vsp": (0.0, 0.0)}, points, noise, f)
         self.assertTrue(np.allclose(white * w, 72.0))
-        self.assertTrue(np.allclose(flick * w, 0.0, atol=1e-9))
-        # now a constant ISF on vsn: flicker h^2 a (1e4 / f)
-        isf["vsn"] = (points, np.full(B.POINTS, 3.0))
-        white, flick = B.ring_phase_noise(isf, points, noise, f)
         self.assertTrue(np.allclose(flick * w, 9 * 5.0 * 1e4 / f))
+        # a flicker source on outp under an ISF of zero mean upconverts nothing
+        noise["rop"] = (freq, {"d1": fl(5.0)}, {"d1": np.zeros(B.POINTS)})
+        white, flick = B.ring_phase_noise((points, np.cos(points)), {"vsn": (0.0, 0.0), "vsp": (0.0, 0.0)},
+                                          points, noise, f)
+        self.assertTrue(np.allclose(flick * w, 0.0, atol=1e-9))
+        # a bias line's recovery rolls its share off: tau = 1 / (2 pi 1e5) halves it at 100 kHz
+        white, flick = B.ring_phase_noise((points, np.zeros(B.POINTS)),
+                                          {"vsn": (3.0, 1 / (2 * math.pi * 1e5)), "vsp": (0.0, 0.0)},
+                                          points, noise, f)
+        self.assertAlmostEqual(flick[1] * w[1] / (9 * 5.0 * 0.1), 0.5, places=9)
 
 
 class Raw(unittest.TestCase):
