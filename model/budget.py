@@ -134,8 +134,10 @@ def run_deck(folder, name, text):
     return log
 
 
-def read_raw(path):
-    """An ngspice ASCII raw file as {vector name: array} (real data). Fails on a garbled file."""
+def read_raw(path, finite=True):
+    """An ngspice ASCII raw file as {vector name: array} (real data). Fails on a garbled file, and
+    on a value that is not finite unless finite=False (a .noise file, whose unused per-mechanism
+    vectors can read nan for a device at zero drain voltage: device_spectra checks the ones it uses)."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -156,7 +158,7 @@ def read_raw(path):
         data = np.array(words, float).reshape(npts, nvar + 1)[:, 1:]
     except ValueError:
         raise BudgetError(f"{path}: a value is not a number") from None
-    if not np.all(np.isfinite(data)):
+    if finite and not np.all(np.isfinite(data)):
         raise BudgetError(f"{path}: a value is not finite")
     return {name: data[:, k] for k, name in enumerate(names)}
 
@@ -402,6 +404,8 @@ def device_spectra(raw):
     if freq is None or freq.size != len(NOISE_FREQS):
         raise BudgetError("a .noise file lacks its frequencies")
     names = {n[len("onoise."):]: v for n, v in raw.items() if n.startswith("onoise.")}
+    if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(raw.get("onoise_spectrum", [np.nan]))):
+        raise BudgetError("a .noise file's frequencies or total output noise are missing or not finite")
     devices = {}
     for name, v in names.items():
         base, _, comp = name.rpartition(".")
@@ -416,6 +420,8 @@ def device_spectra(raw):
         if tot is None:
             continue
         fl = d.get("fl", np.zeros_like(tot))
+        if not (np.all(np.isfinite(tot)) and np.all(np.isfinite(fl))):
+            raise BudgetError(f"the noise of {dev} (its total or its 1/f part) is not finite")
         k_white = int(np.argmin(abs(freq - WHITE_FREQ)))
         out[dev] = (fl, max(float(tot[k_white] - fl[k_white]), 0.0))
     if not out:
@@ -432,7 +438,7 @@ def ring_noise(folder, p, band, vctrl, theta_pts, points):
     for node in NOISE_NODES:
         per = []
         for k in range(len(theta_pts)):
-            freq, dev = device_spectra(read_raw(os.path.join(folder, f"nz_{k}_{node}.raw")))
+            freq, dev = device_spectra(read_raw(os.path.join(folder, f"nz_{k}_{node}.raw"), finite=False))
             per.append(dev)
         names = sorted(set().union(*[set(d) for d in per]))
         fl = {n: np.array([per[k][n][0] if n in per[k] else np.zeros(len(freq)) for k in range(len(per))])

@@ -218,10 +218,30 @@ class Raw(unittest.TestCase):
     def test_good_raw_and_its_devices(self):
         raw = B.read_raw(self.write(self.GOOD))
         self.assertTrue(np.allclose(raw["frequency"], [1e4, 1e6]))
+        raw["onoise_spectrum"] = raw["onoise.m.x1"]
         freq, dev = B.device_spectra(raw)
         fl, white = dev["m.x1"]
         self.assertTrue(np.allclose(fl, [4e-20, 4e-22]))
         self.assertAlmostEqual(white, 1e-20 - 4e-22, delta=1e-30)
+
+    def test_nan_in_an_unused_mechanism_is_read_and_in_a_used_vector_fails(self):
+        text = self.GOOD.replace("No. Variables: 3", "No. Variables: 4").replace(
+            "\t2\tonoise.m.x1.1overf\tvoltage-density\n",
+            "\t2\tonoise.m.x1.1overf\tvoltage-density\n\t3\tonoise.m.x1.id\tvoltage-density\n")
+        text = text.replace("\t2e-10\n", "\t2e-10\n\t-nan\n").replace("\t2e-11\n", "\t2e-11\n\t1e-11\n")
+        with self.assertRaises(B.BudgetError):
+            B.read_raw(self.write(text))                 # strict by default
+        raw = B.read_raw(self.write(text), finite=False)
+        raw["onoise_spectrum"] = raw["onoise.m.x1"]
+        _, dev = B.device_spectra(raw)
+        self.assertIn("m.x1", dev)
+        bad = dict(raw)
+        bad["onoise.m.x1.1overf"] = np.array([np.nan, 1e-11])
+        with self.assertRaises(B.BudgetError):
+            B.device_spectra(bad)
+        bad = dict(raw, onoise_spectrum=np.array([np.nan, 1.0]))
+        with self.assertRaises(B.BudgetError):
+            B.device_spectra(bad)
 
     def test_garbled_raw_fails(self):
         for bad in (self.GOOD.replace("No. Points: 2", "No. Points: 3"),
