@@ -17,6 +17,11 @@ white. A charge on vsn moves the ring's phase by 9.5e13 rad/C and recovers in 2.
 -4.1e13 rad/C, 2.8 ns; on an output node the sensitivity averages to zero over the cycle
 (rms 1.2e13 rad/C, mean 4e10 rad/C), so the output nodes' flicker hardly upconverts.
 
+The same run at the other two corners (their provisional sets, each with its own vco run's header
+and netlists, ss_hot with commit 2abf58f's budget, ff_cold with 748131f's, as its .noise files hold a nan in an unused
+mechanism of vref's enable switch): ss_hot 23.3 ps (ring 99.9 %, free ring -74.2 dBc/Hz at 1 MHz),
+ff_cold 28.5 ps (ring 100.0 %, -71.5 dBc/Hz at 1 MHz): the worst corner is ff_cold.
+
 Cause: the total starve current of all three stages passes through one small diode pair, MDN and
 MDM, and is copied 1:4 into every starve device: their flicker current is a flicker of the whole
 ring's current, that is of its frequency, at every phase of the cycle. The sheet's 0.5 pF on vsn
