@@ -219,8 +219,10 @@ def ring_deck(p, band, vctrl, extra, control):
     lines += [f"Xd_{n} {'hi' if v else 'lo'} {n} vdd 0 drv" for n, v in bits.items()]
     lines += ["Xd_en hi en vdd 0 drv", "Xd_smp lo smp vdd 0 drv", "Xd_smpb hi smpb vdd 0 drv",
               "Xd_gate lo gate_en vdd 0 drv",
-              "* vctrl held from a bench source (the loop filter's 5 pF holds it as stiffly at the ring's rate)",
-              f"Vctrl vctrl 0 {vctrl:.5f}",
+              "* vctrl held from a bench source through 1 kohm (noiseless) with the loop filter's 5 pF",
+              "* across it, as stiff as the filter at the ring's rate (a source right on the node stalls",
+              "* the time step at some kicks)",
+              f"Vctrl vctrl_s 0 {vctrl:.5f}", "Rctrl vctrl_s vctrl 1k noisy=0", "Cctrl vctrl 0 5p",
               "Xvref en vl vh vdd 0 vref"]
     lines += ring_body()
     lines += ["Xiso rop ron isop ison en vdd 0 isobuf",
@@ -237,15 +239,18 @@ def ring_deck(p, band, vctrl, extra, control):
     return "\n".join(lines) + "\n"
 
 
-def kick_plan(t_start, period):
+def kick_plan(t_start, period, grid=None):
     """[(node, time of the kick's centre)]: KICKS kicks on outp KICK_SPACING periods apart, then
-    one kick on each bias line, BIAS_WAIT apart; and the time the last wait ends."""
+    one kick on each bias line, BIAS_WAIT apart; and the time the last wait ends. With grid, every
+    time is rounded to a whole number of grid steps (the transient's step: a kick's corners then fall
+    on its time points, where ngspice's breakpoints otherwise can stall the step)."""
+    snap = (lambda x: round(x / grid) * grid) if grid else (lambda x: x)
     plan, t = [], t_start
     for _ in range(KICKS):
-        plan.append(("rop", t))
+        plan.append(("rop", snap(t)))
         t += KICK_SPACING * period
     for node in BIAS_NODES:
-        plan.append((node, t))
+        plan.append((node, snap(t)))
         t += BIAS_WAIT
     return plan, t
 
@@ -258,7 +263,7 @@ def kick_sources(plan, sign):
         pts = ["0 0"]
         for n, t in plan:
             if n == node:
-                pts += [f"{t - KICK_WIDTH / 2:.6e} 0", f"{t:.6e} {peak:.6e}", f"{t + KICK_WIDTH / 2:.6e} 0"]
+                pts += [f"{t - KICK_WIDTH / 2:.9e} 0", f"{t:.9e} {peak:.6e}", f"{t + KICK_WIDTH / 2:.9e} 0"]
         out.append(f"Ik_{node} 0 {node} PWL({' '.join(pts)})")
     return out
 
@@ -269,13 +274,15 @@ WAVE_NODES = HELD_NODES
 def ring_transient(folder, p, band, vctrl, f_guess, sign):
     """The noiseless transient with the kicks of one sign; returns (t, waves, plan)."""
     period = 1 / f_guess
-    plan, stop = kick_plan(SETTLE + 10 * period, period)
+    step = float(f"{period / STEP_CYCLES:.4g}")
+    if KICK_WIDTH / 2 / step != round(KICK_WIDTH / 2 / step):
+        step = KICK_WIDTH / 2 / math.ceil(KICK_WIDTH / 2 / step)
+    plan, stop = kick_plan(SETTLE + 10 * period, period, step)
     name = f"ring_tran_{'pos' if sign > 0 else 'neg'}"
     data = os.path.join(folder, f"{name}.dat")
-    step = period / STEP_CYCLES
     text = ring_deck(p, band, vctrl,
                      kick_sources(plan, sign) + [".ic v(r1p)={vdd} v(r1n)=0", ".options method=trap",
-                                                 f".tran {step:.4g} {stop:.6g} 0 {step:.4g}"],
+                                                 f".tran {step:.6g} {stop:.6g} 0 {step:.6g}"],
                      ["run", f"wrdata {data} " + " ".join(f"v({n})" for n in WAVE_NODES)])
     run_deck(folder, name, text)
     t, waves = read_wrdata(data, WAVE_NODES)
