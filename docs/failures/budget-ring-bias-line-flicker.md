@@ -3,7 +3,8 @@
 What was run: `python3 model/budget.py DIR` at tt on the provisional set
 (`tests/cases/loop_provisional/tt`, N = 16, band 3, vctrl 0.783 V), with the header and leaf
 netlists of `signoff sim signoff/coreclk.toml vco --corner tt -j 1 --samples 0 --at temp=27`,
-commit 827a00f's budget. It is an estimate from simulated sensitivities and device noise (ngspice
+commit 827a00f's budget (and again with bf84211's, which moved the kicks onto the time points:
+26.1 ps, the same shares). It is an estimate from simulated sensitivities and device noise (ngspice
 devices are silent in transient); the reference's noise in it is assumed.
 
 Seen: 25.9 ps rms from 10 kHz to 25 MHz against the specification's 12 ps (stretch 9 ps); the ring
