@@ -77,7 +77,7 @@ module coreclk_model (
   hpf     u_hpf  (.vin(vdet), .rh(rh), .ch(ch), .tick(tick), .vout(vhp));
   sscp    u_cp2  (.v(vhp), .gm(gm2), .i_sat(i_sat), .b(b), .pul(pul), .en(ss_en), .iout(i2));
   pfd_dz  u_pfd  (.ref_clk(ref_in), .fb(fb), .en(fll_en), .dz(dz), .up(fll_up), .dn(fll_dn));
-  fll_cp  u_fcp  (.up(fll_up), .dn(fll_dn), .en(fll_en), .i_fll(i_fll), .b(b), .iout(i3));
+  fll_cp  u_fcp  (.up(fll_up), .dn(fll_dn), .en(fll_en), .i_fll(i_fll), .b(b), .vout(vctrl), .vdd(vdd), .iout(i3));
   divider u_div  (.phase0(phase0), .t0(t0), .freq(freq), .div_rstb(div_rstb), .ndiv(ndiv),
                   .div_latency(div_latency), .dt(dt), .tick(tick), .fb(fb), .edges(fb_edges));
   assign leak_on = (ss_en !== 1'b1) && (fll_en !== 1'b1) && !hold;

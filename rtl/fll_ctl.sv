@@ -8,7 +8,7 @@
 // stays low until the divider has run: the sequencer raises fll_req only after fb has given
 // edges. The enable follows the request on the next FALLING ref edge (mid-period), and falls on
 // the fb edge that raises lor (the helper must not pump on fb alone while the reference is
-// missing).
+// missing). Sooner than that, while locked: a stuck dn (below) drops it within half an fb period.
 //
 // Events. Each fll_up or fll_dn pulse becomes a one-period event (pulse_catch), two to three
 // periods late. For BLANK periods after fll_req rises nothing counts (the arming takes two or
@@ -34,6 +34,18 @@
 // the helper's dead zone. The helper then stands aside (fll_en low, ss_en high), and the
 // sub-sampling loop settles on its own lock point without the helper's charge. That it captures
 // from 0.94 % is the model's to show (its lock_freq check fails a lock at a wrong frequency).
+// Stuck dn (fb domain). A tri-state detector whose reference edge does not come leaves dn high
+// from the fb edge on, and its pump then drains vctrl at the full helper current (40 uA into the
+// filter's 5.4 pF, 7 mV a ns: the three periods until lor would take vctrl down by about 0.45 V,
+// and with the slowing ring to the rail). While locked, the phase error lies inside the dead zone,
+// so every dn pulse ends within a few ns of its fb edge: dn still high at the fb edge's falling
+// edge (about half an fb period later) can only mean a missing reference edge. fb's falling edge
+// then sets dn_stuck, which drops fll_en at once (asynchronously, as lor_fb does): the pump stops
+// within half a period, and vctrl, the frequency, is kept for the relock. Out of lock (pull-in,
+// where dn may stay high through a cycle slip) the guard is off: lock_fb, the ref domain's lock
+// synchronised to fb, gates it. dn_stuck clears while arm is low; the ref domain, once it sees
+// dn_stuck (two ref flops; it sees nothing while the reference is missing), takes arm low for a
+// period, so that after a lone missing edge (no lor) the helper re-arms on its own.
 module fll_ctl #(
   parameter int BLANK     = 6,
   parameter int SILENT_N  = 4,
@@ -48,6 +60,8 @@ module fll_ctl #(
   input  logic fll_req,     // sequencer: helper wanted (helper, sub-sampling and locked states)
   input  logic ss_on,       // sequencer: ss_en is high
   input  logic lor_fb,      // loss of reference, fb domain
+  input  logic fb,          // the divided clock (the stuck-dn guard)
+  input  logic locked,      // ref domain: the lock flag's register
   input  logic retry_clr,   // restart or lock: the remedy count starts again
   input  logic fight_ack,   // the sequencer acted on fight
   output logic fll_en,
@@ -65,11 +79,33 @@ module fll_ctl #(
   // reference (lor_fb, fb domain) drops fll_en at once: the ref-domain flop holds with no ref.
   // lor_fb only falls once the sequencer has dropped fll_req (the detector is disarmed from S_LOR),
   // and arm only changes on ref edges, so the AND never glitches.
-  logic arm;
+  logic arm, stuck_r1, stuck_r2;
+  logic lock_f1, lock_fb, dn_stuck;
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) arm <= 1'b0;
-    else        arm <= fll_req;
-  assign fll_en = arm & ~lor_fb;
+    else        arm <= fll_req & ~stuck_r2;
+  assign fll_en = arm & ~lor_fb & ~dn_stuck;
+
+  // ---- stuck-dn guard (fb domain, see the head) ----
+  always_ff @(negedge fb or negedge rst_n)
+    if (!rst_n) begin
+      lock_f1 <= 1'b0;
+      lock_fb <= 1'b0;
+    end else begin
+      lock_f1 <= locked;
+      lock_fb <= lock_f1;
+    end
+  always_ff @(negedge fb or negedge arm)
+    if (!arm) dn_stuck <= 1'b0;
+    else if (lock_fb && fll_dn) dn_stuck <= 1'b1;
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      stuck_r1 <= 1'b0;
+      stuck_r2 <= 1'b0;
+    end else begin
+      stuck_r1 <= dn_stuck;
+      stuck_r2 <= stuck_r1;
+    end
 
   // ---- ref domain ----
   pulse_catch u_up (.pulse(fll_up), .ref_clk(ref_clk), .rst_n(rst_n), .ev(up_ev));

@@ -122,15 +122,15 @@ module pll_ctrl #(
 
   // ---- helper ----
   logic fll_req, ss_q, up_ev, dn_ev, quiet, ss_req, fight, retry_ok, fight_ack, retry_clr, lor_fb;
-  logic aside, mon, slip_ref;
+  logic aside, mon, slip_ref, lock_q;
   fll_ctl #(.SILENT_N(SILENT_N), .SILENT_LONG(SILENT_LONG), .FIGHT_N(FIGHT_N), .RETRY_MAX(RETRY_MAX)) u_fll (
     .ref_clk(ref_clk), .rst_n(rst_n), .fll_up(fll_up), .fll_dn(fll_dn),
-    .fll_req(fll_req), .ss_on(ss_q), .lor_fb(lor_fb), .retry_clr(retry_clr),
+    .fll_req(fll_req), .ss_on(ss_q), .lor_fb(lor_fb), .fb(fb), .locked(lock_q), .retry_clr(retry_clr),
     .fight_ack(fight_ack), .fll_en(fll_en), .up_ev(up_ev), .dn_ev(dn_ev), .quiet(quiet),
     .ss_req(ss_req), .fight(fight), .retry_ok(retry_ok));
 
   // ---- lock and loss of reference ----
-  logic lock_ok, lor_ref, lor_arm, lor_wide, lock_q;
+  logic lock_ok, lor_ref, lor_arm, lor_wide;
   lockdet u_lock (
     .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .ss_on(ss_q), .quiet(quiet | aside), .ev(up_ev | dn_ev),
     .lockcnt(lockcnt), .lor_arm(lor_arm), .lor_wide(lor_wide), .lock_ok(lock_ok),
