@@ -9,6 +9,8 @@
 *   ndiv1 ndiv0                 divn's ratio: 5, 6, 7, 8 (N = 10, 12, 14, 16 with div2)
 *   vt_lo vt_hi                 hold vctrl at VL or VH (band search)
 *   fll_en ss_en ring_en bias_en div_rstb gate_en
+*   pw1 pw0                     the pulser's pump-window code, tau = (10 + 2 pw) / 16 of its
+*                               code-3 value: the logic drives pw = nsel, so that tau goes as N
 *   ref fb fll_up fll_dn        to the logic
 *   clk_out                     gated core clock, into 0.2 pF outside
 *
@@ -28,7 +30,7 @@
 *   VL, VH to vtsw and the high-pass 150 um: 15 fF.
 
 .subckt core ref_in band4 band3 band2 band1 band0 dlsb ndiv1 ndiv0 vt_lo vt_hi
-+ fll_en ss_en ring_en bias_en div_rstb gate_en ref fb fll_up fll_dn clk_out vdd vss
++ fll_en ss_en ring_en bias_en div_rstb gate_en pw1 pw0 ref fb fll_up fll_dn clk_out vdd vss
 
 Xrefbuf ref_in ref vdd vss refbuf
 Xbias bias_en ib1 ib2 ib3 vdd vss bias
@@ -37,7 +39,7 @@ Xvtsw vl vh vt_lo vt_hi vctrl vdd vss vtsw
 
 Xring vctrl band4 band3 band2 band1 band0 dlsb ring_en rop ron vdd vss ring
 Xiso rop ron isop ison ss_en vdd vss isobuf
-Xpul ref ss_en smp smpb pul pulb vdd vss pulser
+Xpul ref ss_en pw1 pw0 smp smpb pul pulb vdd vss pulser
 Xsmp isop ison smp smpb vsp vsn vdd vss sampler
 Xcp1 vsp vsn pul pulb ss_en ib1 vctrl vdd vss sscp
 Xhpf vsp vsn vl hpp hpn vss hpf

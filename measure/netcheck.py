@@ -8,7 +8,7 @@ PORTS = {
     "refbuf": "in out vdd vss",
     "isobuf": "inp inn outp outn en vdd vss",
     "sampler": "inp inn smp smpb vsp vsn vdd vss",
-    "pulser": "ref en smp smpb pul pulb vdd vss",
+    "pulser": "ref en pw1 pw0 smp smpb pul pulb vdd vss",
     "sscp": "vsp vsn pul pulb en ib out vdd vss",
     "hpf": "inp inn vcm outp outn vss",
     "lpf": "vctrl vss",

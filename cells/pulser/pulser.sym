@@ -10,6 +10,8 @@ E {}
 B 4 -80 -20 80 120 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=ref dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=en dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=pw1 dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=pw0 dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=smp dir=out}
 B 5 97.5 17.5 102.5 22.5 {name=smpb dir=out}
 B 5 97.5 37.5 102.5 42.5 {name=pul dir=out}
@@ -20,6 +22,10 @@ L 4 -100 0 -80 0 {}
 T {ref} -75 -6 0 0 0.2 0.2 {}
 L 4 -100 20 -80 20 {}
 T {en} -75 14 0 0 0.2 0.2 {}
+L 4 -100 40 -80 40 {}
+T {pw1} -75 34 0 0 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+T {pw0} -75 54 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 T {smp} 75 -6 0 1 0.2 0.2 {}
 L 4 80 20 100 20 {}
