@@ -14,11 +14,13 @@ Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SI
   tuning     the ring's frequency at every band code (the vco bench's tuning()): dlsb 0 at VL, at
              the middle of the window and at VH, dlsb 1 at VL and VH. The band for 800 MHz (most margin inside
              its window, as the loop bench presets it) and its vctrl there, kvco_800.
-  ring_800   ring_en steps up with the band and vctrl for 800 MHz (ring loaded by isobuf, sampler,
-             high-pass, ringbuf, div2, clkgate): t_ring (ring_en to the first half cycle of 90 % of
-             the final swing), the ring period, then div_rstb released four times at phases a quarter
-             ring period apart: div_latency (mean), div_latency_min, div_latency_max.
-  ring_500   the same ring at the band and vctrl for 500 MHz (or the lowest the ring reaches): period.
+  ring_800   the ring at the band and vctrl for 800 MHz (loaded by isobuf, sampler, high-pass, ringbuf,
+             div2, clkgate; div2 into divn into pfd_dz), running from the operating point: its
+             frequency, and div_rstb released four times at phases a quarter ring period apart:
+             div_latency (mean), div_latency_min, div_latency_max.
+  ring_start the same with ring_en stepping up: t_ring (ring_en to the first half cycle of 90 % of the
+             final swing).
+  ring_500   the ring at the band and vctrl for 500 MHz (or the lowest the ring reaches): frequency.
   det_800, det_500  the detector: ring -> isobuf -> sampler (smp from refbuf and the pulser) ->
              pump 1 and the high-pass -> pump 2, pumps into their own loop filter. The reference
              period is set a 1/15 of a ring period off a whole number of ring periods, so that 17
@@ -598,74 +600,96 @@ def tuning(folder, vdd):
 
 # --- ring: start, period, divider latency -------------------------------------------------------
 
-def deck_ring(vdd, code, vctrl, t_en, releases, stop, step, divider=True):
-    lines = head(f"ring_en step at band {code}, vctrl {vctrl:.4f} V; divider releases") + [
+def deck_ring(vdd, code, vctrl, releases, stop, step, start=False):
+    """The ring at band code and vctrl (held by the loop filter) with its loads. start: ring_en steps
+    up at 0.1 ns; otherwise ring_en is high from the operating point, which holds the first stage
+    apart (as the vco bench starts it), and div_rstb is released at each of releases (or held low)."""
+    title = f"ring at band {code}, vctrl {vctrl:.4f} V: " + ("ring_en step" if start else "divider releases")
+    lines = head(title) + [
         *band_bits(code),
-        *stepped("ring", t_en, node="ring_en"),
         held("bias", 1, "bias_en"), held("ss", 1, "ss_en"), held("gate", 0, "gate_en"),
         held("smp", 0, "smp"), held("smpb", 1, "smpb"), held("n1", 1, "n1"), held("n0", 1, "n0"),
-        held("fll", 0, "fll_en"),
+        held("fll", 0, "fll_en"), held("r", 0, "ref"),
         "Xvref bias_en vl vh vdd 0 vref",
         "Xring vctrl b4 b3 b2 b1 b0 dl ring_en rop ron vdd 0 ring",
         "Xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 20f",
         *RING_LOADS, *DETECTOR,
-        "* ngspice's devices are silent: the start that device noise gives the ring comes here from",
-        "* 1 fF of coupling from the enable line to one ring output (an asymmetry of the wiring)",
-        "Ckick ring_en rop 1f",
+        "Xdivn q2 n1 n0 rstb fb vdd 0 divn",
+        "Xpfd ref fb fll_en up dn vdd 0 pfd_dz", "cw_fb fb 0 20f",
     ]
-    if divider:
-        (a, b), period = releases[0], releases[1][0] - releases[0][0]
-        lines += [f"Vs_rst g_rst 0 PULSE(0 {{vdd}} {a:.6g} 100p 100p {b - a - 100e-12:.6g} {period:.6g})",
-                  "Rs_rst g_rst s_rst 50",
-                  "Xd_rst s_rst rstb vdd 0 drv",
-                  "Xdivn q2 n1 n0 rstb fb vdd 0 divn",
-                  held("r", 0, "ref"), "Xpfd ref fb fll_en up dn vdd 0 pfd_dz",
-                  "cw_fb fb 0 20f"]
-        probes = ["v(ring_en)", "v(rop)", "v(ron)", "v(rstb)", "v(fb)"]
-    else:
-        probes = ["v(ring_en)", "v(rop)", "v(ron)"]
     ic = [f"v(vctrl)={vctrl:.5f}", f"v(xlpf.n1)={vctrl:.5f}"]
+    if start:
+        lines += [*stepped("ring", 0.1e-9, node="ring_en"), held("rst", 0, "rstb"),
+                  "* ngspice's devices are silent: the start that device noise gives the ring comes here from",
+                  "* 1 fF of coupling from the enable line to one ring output (an asymmetry of the wiring)",
+                  "Ckick ring_en rop 1f"]
+        probes = ["v(ring_en)", "v(rop)", "v(ron)"]
+    else:
+        lines.append(held("ring", 1, "ring_en"))
+        ic += ["v(xring.r1p)={vdd}", "v(xring.r1n)=0"]
+        if releases:
+            (a, b), period = releases[0], releases[1][0] - releases[0][0]
+            lines += [f"Vs_rst g_rst 0 PULSE(0 {{vdd}} {a:.6g} 100p 100p {b - a - 100e-12:.6g} {period:.6g})",
+                      "Rs_rst g_rst s_rst 50", "Xd_rst s_rst rstb vdd 0 drv"]
+        else:
+            lines.append(held("rst", 0, "rstb"))
+        probes = ["v(rop)", "v(ron)", "v(rstb)", "v(fb)"]
     return lines + tail(step, stop, probes, ic=ic), probes
 
 
-RING_START = 90e-9     # the ring has started by then (about 50 ns at tt: its bias nodes come up first)
+START_STOP = 300e-9    # the ring_en step's run: the ring runs at full swing by then (about 95 ns at tt,
+                       # most of it the band array's reference starting)
+START_STEP = 40e-12    # 31 points a cycle at 800 MHz: enough for the swing, cheap for the wait
+RUN_STEP = 15e-12      # the divider run (at 20 ps the trapezoidal steps stalled at a breakpoint)
+FIRST_RELEASE = 30e-9  # the ring started from the operating point settles in about 20 ns
+RELEASE_HIGH = 16e-9   # div_rstb high (the first edge comes 8 to 10 ns after the release at tt)
+RELEASE_LOW = 4e-9
 
 
-def measure_ring(folder, vdd, code, vctrl, name, divider=True):
-    t_en = 0.1e-9
-    period_guess = 1.25e-9
-    releases = []
-    if divider:
-        # div_rstb high 10 ns (the first edge comes about 6 ns after the release), low 4 ns; a quarter
-        # ring period more each time, so that the four releases fall at four phases of the ring
-        for j in range(4):
-            a = RING_START + j * (14e-9 + period_guess / 4)
-            releases.append((a, a + 10e-9))
-        stop = releases[-1][1] + 0.5e-9
-    else:
-        stop = RING_START + 7.3e-9
-    # 15 ps: at 20 ps the trapezoidal steps stalled at a breakpoint (timestep too small)
-    lines, probes = deck_ring(vdd, code, vctrl, t_en, releases, stop, 15e-12, divider)
-    w = run(name, lines, folder, probes)
-    return ring_figures(w, vdd, releases, stop, divider)
+def measure_ring_start(folder, vdd, code, vctrl):
+    lines, probes = deck_ring(vdd, code, vctrl, [], START_STOP, START_STEP, start=True)
+    w = run("ring_start", lines, folder, probes)
+    return start_figures(w, vdd, START_STOP)
 
 
-def ring_figures(w, vdd, releases, stop, divider=True):
-    """t_ring (ring_en to the first half cycle of 90 % of the final differential swing), the ring's
-    frequency over the run's last 45 ns and, with the divider, the first fb edge after each div_rstb
-    release in ring periods."""
+def start_figures(w, vdd, stop):
+    """t_ring: ring_en (vdd/2) to the first half cycle of 90 % of the final differential swing, which
+    must come 30 ns or more before the run's end."""
     t, en = w["ring_en"]
     _, rop = w["rop"]
     _, ron = w["ron"]
-    diff = rop - ron
     t_on = edge_after(t, en, vdd / 2, "rise", 0.0)
-    t_ring, swing = swing_start(t, diff, t_on)
-    if t_on + t_ring > RING_START - 15e-9:
+    t_ring, swing = swing_start(t, rop - ron, t_on)
+    if t_on + t_ring > stop - 30e-9:
         raise MeasureError(f"the ring reached its swing only {t_ring * 1e9:.1f} ns after ring_en")
-    rising = crossings(t, diff, 0.0, "rise")
-    f = mean_frequency(rising, max(t_on + t_ring + 5e-9, stop - 45e-9), stop)
-    out = {"t_ring": t_ring, "f": f, "swing": swing}
+    return {"t_ring": t_ring, "swing": swing}
+
+
+def measure_ring(folder, vdd, code, vctrl, name, divider=True):
+    """The ring's frequency (last 45 ns) and, with divider, the divider's latency after four releases
+    of div_rstb a quarter ring period apart in phase (high RELEASE_HIGH, low RELEASE_LOW)."""
+    period_guess = 1.25e-9
+    releases = []
     if divider:
+        for j in range(4):
+            a = FIRST_RELEASE + j * (RELEASE_HIGH + RELEASE_LOW + period_guess / 4)
+            releases.append((a, a + RELEASE_HIGH))
+        stop = releases[-1][1] + 0.5e-9
+    else:
+        stop = 57.3e-9
+    lines, probes = deck_ring(vdd, code, vctrl, releases, stop, RUN_STEP)
+    w = run(name, lines, folder, probes)
+    return ring_figures(w, vdd, releases, stop)
+
+
+def ring_figures(w, vdd, releases, stop):
+    """The ring's frequency over the run's last 45 ns and, with releases, the first fb edge after each
+    div_rstb release in ring periods."""
+    t, rop = w["rop"]
+    _, ron = w["ron"]
+    f = mean_frequency(crossings(t, rop - ron, 0.0, "rise"), stop - 45e-9, stop)
+    out = {"f": f}
+    if releases:
         _, rst = w["rstb"]
         _, fb = w["fb"]
         lat = divider_latency(t, rst, fb, f, releases, vdd)
@@ -1072,8 +1096,10 @@ def measure(folder, vdd):
     band, v_lock, k800 = band_for(rows, 800e6)
     p.update(band_800=band, vctrl_800=v_lock, kvco_800=k800)
     ring = measure_ring(folder, vdd, band, v_lock, "ring_800")
-    p.update(t_ring=ring["t_ring"], div_latency=ring["div_latency"], div_latency_min=ring["div_latency_min"],
-             div_latency_max=ring["div_latency_max"], ring_swing_v=ring["swing"])
+    p.update(div_latency=ring["div_latency"], div_latency_min=ring["div_latency_min"],
+             div_latency_max=ring["div_latency_max"])
+    begin = measure_ring_start(folder, vdd, band, v_lock)
+    p.update(t_ring=begin["t_ring"], ring_swing_v=begin["swing"])
     try:
         band_lo, v_lo, _ = band_for(rows, 500e6)
         f_lo_target = 500e6

@@ -201,6 +201,19 @@ class Timing(unittest.TestCase):
         with self.assertRaises(MeasureError):
             blocks.swing_start(t, d, 59e-9)
 
+    def test_start_too_late_fails(self):
+        t = np.linspace(0, 300e-9, 300001)
+        env = np.clip((t - 200e-9) / 70e-9, 0, 1)
+        d = 1.7 * env * np.sin(2 * np.pi * 8e8 * t)
+        w = {"ring_en": (t, np.where(t > 0.1e-9, 1.8, 0.0)), "rop": (t, 0.9 + d / 2), "ron": (t, 0.9 - d / 2)}
+        with self.assertRaises(MeasureError):                       # full swing at 263 ns of 300
+            blocks.start_figures(w, 1.8, 300e-9)
+        env = np.clip((t - 50e-9) / 40e-9, 0, 1)
+        d = 1.7 * env * np.sin(2 * np.pi * 8e8 * t)
+        w["rop"], w["ron"] = (t, 0.9 + d / 2), (t, 0.9 - d / 2)
+        got = blocks.start_figures(w, 1.8, 300e-9)
+        self.assertAlmostEqual(got["t_ring"] * 1e9, 86 - 0.1, delta=0.7)
+
     def test_drift_both_signs(self):
         t = np.linspace(0, 20e-6, 2001)
         self.assertAlmostEqual(blocks.drift(t, 0.9 + 5.0 * t, 5e-6, 20e-6), 5.0, delta=1e-6)
