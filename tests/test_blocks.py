@@ -203,10 +203,10 @@ class Timing(unittest.TestCase):
 
     def test_start_too_late_fails(self):
         t = np.linspace(0, 300e-9, 300001)
-        env = np.clip((t - 200e-9) / 70e-9, 0, 1)
+        env = np.clip((t - 220e-9) / 70e-9, 0, 1)
         d = 1.7 * env * np.sin(2 * np.pi * 8e8 * t)
         w = {"ring_en": (t, np.where(t > 0.1e-9, 1.8, 0.0)), "rop": (t, 0.9 + d / 2), "ron": (t, 0.9 - d / 2)}
-        with self.assertRaises(MeasureError):                       # full swing at 263 ns of 300
+        with self.assertRaises(MeasureError):                       # 90 % of the swing at 283 ns of 300
             blocks.start_figures(w, 1.8, 300e-9)
         env = np.clip((t - 50e-9) / 40e-9, 0, 1)
         d = 1.7 * env * np.sin(2 * np.pi * 8e8 * t)
