@@ -11,14 +11,16 @@ Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SI
   bias_vref  bias_en steps up (bias into the three pumps' diodes, vref loaded by vtsw, the high-pass
              and the pumps' inputs): vl, vh (final), t_bias (latest of the three output currents to
              within 5 % of its final value), t_vref (later of vl and vh to within 1 %).
-  tuning     the ring's frequency at every band code (vco bench decks): dlsb 0 at VL, at the middle
-             of the window and at VH, dlsb 1 at VL and VH. The band for 800 MHz (most margin inside
+  tuning     the ring's frequency at every band code (the vco bench's tuning()): dlsb 0 at VL, at
+             the middle of the window and at VH, dlsb 1 at VL and VH. The band for 800 MHz (most margin inside
              its window, as the loop bench presets it) and its vctrl there, kvco_800.
-  ring_800   ring_en steps up with the band and vctrl for 800 MHz (ring loaded by isobuf, sampler,
-             high-pass, ringbuf, div2, clkgate): t_ring (ring_en to the first half cycle of 90 % of
-             the final swing), the ring period, then div_rstb released four times at phases a quarter
-             ring period apart: div_latency (mean), div_latency_min, div_latency_max.
-  ring_500   the same ring at the band and vctrl for 500 MHz (or the lowest the ring reaches): period.
+  ring_800   the ring at the band and vctrl for 800 MHz (loaded by isobuf, sampler, high-pass, ringbuf,
+             div2, clkgate; div2 into divn into pfd_dz), running from the operating point: its
+             frequency, and div_rstb released four times at phases a quarter ring period apart:
+             div_latency (mean), div_latency_min, div_latency_max.
+  ring_start the same with ring_en stepping up: t_ring (ring_en to the first half cycle of 90 % of the
+             final swing).
+  ring_500   the ring at the band and vctrl for 500 MHz (or the lowest the ring reaches): frequency.
   det_800, det_500  the detector: ring -> isobuf -> sampler (smp from refbuf and the pulser) ->
              pump 1 and the high-pass -> pump 2, pumps into their own loop filter. The reference
              period is set a 1/15 of a ring period off a whole number of ring periods, so that 17
@@ -442,6 +444,26 @@ def read_params(path):
     return out
 
 
+def read_rows(path):
+    """tuning.csv back as rows (code, dlsb, vctrl_v, f_hz); fails on a wrong header or a garbled row,
+    and on a table that breaks the tuning table's rule."""
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    if not lines or lines[0] != ["code", "dlsb", "vctrl_v", "f_hz"]:
+        raise MeasureError(f"{path}: the header is not code,dlsb,vctrl_v,f_hz")
+    rows = []
+    for number, row in enumerate(lines[1:], 2):
+        try:
+            rows.append((int(row[0]), int(row[1]), float(row[2]), float(row[3])))
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}: line {number} is not a tuning row") from None
+    check_rows(rows)
+    return rows
+
+
 # ---------------------------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------------------------
@@ -468,7 +490,8 @@ def tail(step, stop, probes, ic=(), options=""):
     lines = []
     if ic:
         lines.append(".ic " + " ".join(ic))
-    lines += [".options method=trap" + (" " + options if options else ""),
+    # minbreak: breakpoints closer than 0.1 ps merged (ngspice otherwise stalls at some of them)
+    lines += [".options method=trap minbreak=1e-13" + (" " + options if options else ""),
               f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
               ".control", "set num_threads=1", "run",
               "wrdata DATAFILE " + " ".join(probes), ".endc", ".end"]
@@ -569,116 +592,125 @@ def measure_bias(folder, vdd):
 
 # --- tuning -----------------------------------------------------------------------------------
 
-def deck_mid(sequence, vdd, vmid):
-    """The vco bench's deck with vtsw open and vctrl held at vmid by the loop filter (an initial
-    condition of the operating point that the filter then keeps)."""
-    text = vco.deck("vl", sequence, vdd, "DATAFILE")
-    old = "Xd_vtlo hi vt_lo vdd 0 drv"
-    if old not in text:
-        raise MeasureError("the vco deck no longer holds vctrl through vt_lo: the mid deck can't be built")
-    text = text.replace(old, "Xd_vtlo lo vt_lo vdd 0 drv")
-    text = text.replace(".options method=trap", f"Xlpf vctrl 0 lpf\n.ic v(vctrl)={vmid:.5f} v(xlpf.n1)={vmid:.5f}\n"
-                        ".options method=trap")
-    return text
-
-
-def tuning(folder, vdd, vl, vh):
-    """Rows (code, dlsb, vctrl, f): vco.tuning where the band bench provides it, else the vco bench's
-    sweeps at VL and VH (dlsb 0 and 1) and a sweep at the window's middle (dlsb 0)."""
-    if hasattr(vco, "tuning"):
-        table = vco.tuning(folder, vdd, (0, 0.5, 1), (0, 1))
-        return [tuple(r) for r in table]
-    rows = []
-    vmid = (vl + vh) / 2
-    plan = [("vl", 0), ("vh", 0), ("vl", 1), ("vh", 1), ("mid", 0)]
-    for end, dlsb in plan:
-        seq = [(c, dlsb) for c in CODES]
-        if end == "mid":
-            text = deck_mid(seq, vdd, vmid)
-        else:
-            text = vco.deck(end, seq, vdd, "DATAFILE")
-        waves = vco.simulate(f"tune_{end}_{dlsb}", text, folder)
-        level = vco.window_levels(waves)
-        for (code, d), f in zip(seq, vco.segment_frequencies(waves, len(seq))):
-            rows.append((code, d, level, f))
-    return rows
+def tuning(folder, vdd):
+    """Rows (code, dlsb, vctrl, f) from the vco bench's tuning runs: every code with dlsb 0 at VL,
+    the window's middle and VH, with dlsb 1 at VL and VH."""
+    return [tuple(r) for r in vco.tuning(folder, vdd, (0.0, 0.5, 1.0), (0.0, 1.0))]
 
 
 # --- ring: start, period, divider latency -------------------------------------------------------
 
-def deck_ring(vdd, code, vctrl, t_en, releases, stop, step, divider=True):
-    lines = head(f"ring_en step at band {code}, vctrl {vctrl:.4f} V; divider releases") + [
+def deck_ring(vdd, code, vctrl, releases, stop, step, start=False):
+    """The ring at band code and vctrl (held by the loop filter) with its loads. start: ring_en steps
+    up at 0.1 ns; otherwise ring_en is high from the operating point, which holds the first stage
+    apart (as the vco bench starts it), and div_rstb is released at each of releases (or held low)."""
+    title = f"ring at band {code}, vctrl {vctrl:.4f} V: " + ("ring_en step" if start else "divider releases")
+    lines = head(title) + [
         *band_bits(code),
-        *stepped("ring", t_en, node="ring_en"),
         held("bias", 1, "bias_en"), held("ss", 1, "ss_en"), held("gate", 0, "gate_en"),
         held("smp", 0, "smp"), held("smpb", 1, "smpb"), held("n1", 1, "n1"), held("n0", 1, "n0"),
-        held("fll", 0, "fll_en"),
+        held("fll", 0, "fll_en"), held("r", 0, "ref"),
         "Xvref bias_en vl vh vdd 0 vref",
         "Xring vctrl b4 b3 b2 b1 b0 dl ring_en rop ron vdd 0 ring",
         "Xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 20f",
         *RING_LOADS, *DETECTOR,
-        "* ngspice's devices are silent: the start that device noise gives the ring comes here from",
-        "* 1 fF of coupling from the enable line to one ring output (an asymmetry of the wiring)",
-        "Ckick ring_en rop 1f",
+        "Xdivn q2 n1 n0 rstb fb vdd 0 divn",
+        "Xpfd ref fb fll_en up dn vdd 0 pfd_dz", "cw_fb fb 0 20f",
     ]
-    if divider:
-        (a, b), period = releases[0], releases[1][0] - releases[0][0]
-        lines += [f"Vs_rst g_rst 0 PULSE(0 {{vdd}} {a:.6g} 100p 100p {b - a - 100e-12:.6g} {period:.6g})",
-                  "Rs_rst g_rst s_rst 50",
-                  "Xd_rst s_rst rstb vdd 0 drv",
-                  "Xdivn q2 n1 n0 rstb fb vdd 0 divn",
-                  held("r", 0, "ref"), "Xpfd ref fb fll_en up dn vdd 0 pfd_dz",
-                  "cw_fb fb 0 20f"]
-        probes = ["v(ring_en)", "v(rop)", "v(ron)", "v(rstb)", "v(fb)"]
-    else:
-        probes = ["v(ring_en)", "v(rop)", "v(ron)"]
     ic = [f"v(vctrl)={vctrl:.5f}", f"v(xlpf.n1)={vctrl:.5f}"]
+    if start:
+        lines += [*stepped("ring", 0.1e-9, node="ring_en"), held("rst", 0, "rstb"),
+                  "* ngspice's devices are silent: the start that device noise gives the ring comes here from",
+                  "* 1 fF of coupling from the enable line to one ring output (an asymmetry of the wiring)",
+                  "Ckick ring_en rop 1f"]
+        probes = ["v(ring_en)", "v(rop)", "v(ron)"]
+    else:
+        lines.append(held("ring", 1, "ring_en"))
+        ic += ["v(xring.r1p)={vdd}", "v(xring.r1n)=0"]
+        if releases:
+            (a, b), period = releases[0], releases[1][0] - releases[0][0]
+            lines += [f"Vs_rst g_rst 0 PULSE(0 {{vdd}} {a:.6g} 100p 100p {b - a - 100e-12:.6g} {period:.6g})",
+                      "Rs_rst g_rst s_rst 50", "Xd_rst s_rst rstb vdd 0 drv"]
+        else:
+            lines.append(held("rst", 0, "rstb"))
+        probes = ["v(rop)", "v(ron)", "v(rstb)", "v(fb)"]
     return lines + tail(step, stop, probes, ic=ic), probes
 
 
-RING_START = 90e-9     # the ring has started by then (about 50 ns at tt: its bias nodes come up first)
+START_STOP = 300e-9    # the ring_en step's run: the ring runs at full swing by then (about 95 ns at tt,
+                       # most of it the band array's reference starting)
+START_STEP = 40e-12    # 31 points a cycle at 800 MHz: enough for the swing, cheap for the wait
+RUN_STEP = 15e-12      # the divider run (at 20 ps the trapezoidal steps stalled at a breakpoint)
+FIRST_RELEASE = 30e-9  # the ring started from the operating point settles in about 20 ns
+RELEASE_HIGH = 16e-9   # div_rstb high (the first edge comes 8 to 10 ns after the release at tt)
+RELEASE_LOW = 4e-9
 
 
-def measure_ring(folder, vdd, code, vctrl, name, divider=True):
-    t_en = 0.1e-9
-    period_guess = 1.25e-9
-    releases = []
-    if divider:
-        # div_rstb high 10 ns (the first edge comes about 6 ns after the release), low 4 ns; a quarter
-        # ring period more each time, so that the four releases fall at four phases of the ring
-        for j in range(4):
-            a = RING_START + j * (14e-9 + period_guess / 4)
-            releases.append((a, a + 10e-9))
-        stop = releases[-1][1] + 0.5e-9
-    else:
-        stop = RING_START + 7.3e-9
-    # 15 ps: at 20 ps the trapezoidal steps stalled at a breakpoint (timestep too small)
-    lines, probes = deck_ring(vdd, code, vctrl, t_en, releases, stop, 15e-12, divider)
-    w = run(name, lines, folder, probes)
+def measure_ring_start(folder, vdd, code, vctrl):
+    lines, probes = deck_ring(vdd, code, vctrl, [], START_STOP, START_STEP, start=True)
+    w = run("ring_start", lines, folder, probes)
+    return start_figures(w, vdd, START_STOP)
+
+
+def start_figures(w, vdd, stop):
+    """t_ring: ring_en (vdd/2) to the first half cycle of 90 % of the final differential swing, which
+    must come 30 ns or more before the run's end."""
     t, en = w["ring_en"]
     _, rop = w["rop"]
     _, ron = w["ron"]
-    diff = rop - ron
     t_on = edge_after(t, en, vdd / 2, "rise", 0.0)
-    t_ring, swing = swing_start(t, diff, t_on)
-    if t_on + t_ring > RING_START - 15e-9:
+    t_ring, swing = swing_start(t, rop - ron, t_on)
+    if t_on + t_ring > stop - 30e-9:
         raise MeasureError(f"the ring reached its swing only {t_ring * 1e9:.1f} ns after ring_en")
-    rising = crossings(t, diff, 0.0, "rise")
-    f = mean_frequency(rising, max(t_on + t_ring + 5e-9, stop - 45e-9), stop)
-    out = {"t_ring": t_ring, "f": f, "swing": swing}
+    return {"t_ring": t_ring, "swing": swing}
+
+
+def measure_ring(folder, vdd, code, vctrl, name, divider=True):
+    """The ring's frequency (last 45 ns) and, with divider, the divider's latency after four releases
+    of div_rstb a quarter ring period apart in phase (high RELEASE_HIGH, low RELEASE_LOW)."""
+    period_guess = 1.25e-9
+    releases = []
     if divider:
+        for j in range(4):
+            a = FIRST_RELEASE + j * (RELEASE_HIGH + RELEASE_LOW + period_guess / 4)
+            releases.append((a, a + RELEASE_HIGH))
+        stop = releases[-1][1] + 0.5e-9
+    else:
+        stop = 57.3e-9
+    lines, probes = deck_ring(vdd, code, vctrl, releases, stop, RUN_STEP)
+    w = run(name, lines, folder, probes)
+    return ring_figures(w, vdd, releases, stop)
+
+
+def ring_figures(w, vdd, releases, stop):
+    """The ring's frequency over the run's last 45 ns and, with releases, the first fb edge after each
+    div_rstb release in ring periods."""
+    t, rop = w["rop"]
+    _, ron = w["ron"]
+    f = mean_frequency(crossings(t, rop - ron, 0.0, "rise"), stop - 45e-9, stop)
+    out = {"f": f}
+    if releases:
         _, rst = w["rstb"]
         _, fb = w["fb"]
-        lat = []
-        for a, b in releases:
-            t_rel = edge_after(t, rst, vdd / 2, "rise", a - 1e-9)
-            t_fb = edge_after(t, fb, vdd / 2, "rise", t_rel)
-            if t_fb > b:
-                raise MeasureError("the divider gave no edge before its next reset")
-            lat.append((t_fb - t_rel) * f)
+        lat = divider_latency(t, rst, fb, f, releases, vdd)
         out.update(div_latency=float(np.mean(lat)), div_latency_min=float(min(lat)),
                    div_latency_max=float(max(lat)))
     return out
+
+
+def divider_latency(t, rst, fb, f, releases, vdd):
+    """For each (release, reset) window: the first fb rising edge after div_rstb rises (both at vdd/2),
+    in periods of f; an fb edge that comes before the release or none before the reset fails."""
+    lat = []
+    for a, b in releases:
+        t_rel = edge_after(t, rst, vdd / 2, "rise", a - 1e-9)
+        if t_rel > b:
+            raise MeasureError("div_rstb did not rise inside its release window")
+        t_fb = edge_after(t, fb, vdd / 2, "rise", t_rel)
+        if t_fb > b:
+            raise MeasureError("the divider gave no edge before its next reset")
+        lat.append((t_fb - t_rel) * f)
+    return lat
 
 
 # --- detector ---------------------------------------------------------------------------------
@@ -686,6 +718,8 @@ def measure_ring(folder, vdd, code, vctrl, name, divider=True):
 DET_SAMPLES = 17
 DET_SKIP = 1
 DET_STEP = 1 / 15      # of a ring period, from one sampling edge to the next
+DET_CM = 0.55          # start of the hold nodes (floating in hold at the operating point): near the
+                       # isolation buffer's output common mode, so that the high-pass starts settled
 
 
 def deck_detector(vdd, code, vctrl, v_pump, t_ref, t0, stop, step):
@@ -711,7 +745,8 @@ def deck_detector(vdd, code, vctrl, v_pump, t_ref, t0, stop, step):
     ]
     probes = ["v(smp)", "v(pul)", "v(rop)", "v(ron)", "v(vsp)", "v(vsn)"]
     ic = [f"v(vctrl)={vctrl:.5f}", f"v(xlpf.n1)={vctrl:.5f}", f"v(vpump)={v_pump:.5f}",
-          f"v(xlpfp.n1)={v_pump:.5f}", "v(xring.r1p)={vdd}", "v(xring.r1n)=0"]
+          f"v(xlpfp.n1)={v_pump:.5f}", "v(xring.r1p)={vdd}", "v(xring.r1n)=0",
+          f"v(vsp)={DET_CM:.3f}", f"v(vsn)={DET_CM:.3f}"]
     return lines + tail(step, stop, probes, ic=ic), probes
 
 
@@ -766,7 +801,8 @@ PUMP_LEVELS = [0, 0, 0.01, -0.01, 0.02, -0.02, 0.04, -0.04, 0.2, -0.2, 0.4, -0.4
                0, 0, 0, 0]
 FLL_OFFSETS = [0, 0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0, 2.5, -2.5, 3.0, -3.0, 4.0, -4.0,
                6.0, -6.0, 0, 0]
-ISO_R = "1.66k"       # the isolation buffer's output resistance (its load resistors R4, R5)
+ISO_R = "1.66k"
+PUMP_STEP = 20e-12     # largest time step (40 ps moved t_pul by 2 %, gm1 by 1 %)       # the isolation buffer's output resistance (its load resistors R4, R5)
 
 
 def deck_pumps(vdd, v_lock, cm, t0):
@@ -806,22 +842,30 @@ def deck_pumps(vdd, v_lock, cm, t0):
     ]
     probes = ["v(ref)", "v(fb)", "v(smp)", "v(pul)", "v(up)", "v(dn)", "v(vsp)", "v(vsn)", "v(hpp)",
               "v(hpn)", "i(vm1)", "i(vm2)", "i(vm3)", "v(vctrl)"]
-    ic = [f"v(vctrl)={v_lock:.5f}", f"v(xlpf.n1)={v_lock:.5f}"]
-    return lines + tail(40e-12, stop, probes, ic=ic), probes
+    # the hold nodes start at the inputs' common mode: in hold at the operating point they float, and
+    # a start elsewhere steps the high-pass, whose outputs (pump 2's common mode) would then settle
+    # for some 300 ns (its time constant is 47 to 62 ns) through the small-signal points
+    ic = [f"v(vctrl)={v_lock:.5f}", f"v(xlpf.n1)={v_lock:.5f}", f"v(vsp)={cm:.4f}", f"v(vsn)={cm:.4f}"]
+    return lines + tail(PUMP_STEP, stop, probes, ic=ic), probes
 
 
 def measure_pumps(folder, vdd, v_lock, cm):
-    t0 = 5e-9
-    lines, probes = deck_pumps(vdd, v_lock, cm, t0)
+    lines, probes = deck_pumps(vdd, v_lock, cm, 5e-9)
     w = run("pumps", lines, folder, probes)
+    out = pump_figures(w, vdd, len(PUMP_LEVELS))
+    out.update(helper_figures(w, vdd, len(FLL_OFFSETS)))
+    return out
+
+
+def pump_figures(w, vdd, periods):
+    """tau, t_pul, gm1, gm2_cell, i_sat from the pump run's waveforms: each reference period's pump
+    window (pul high, vdd/2), the held vsp - vsn and hpp - hpn at its middle, and the charge of each
+    pump's ammeter over the period from 5 ns after the reference edge."""
     t, ref = w["ref"]
     _, smp = w["smp"]
     _, pul = w["pul"]
-    _, fb = w["fb"]
-    _, up = w["up"]
-    _, dn = w["dn"]
     refs = crossings(t, ref, vdd / 2, "rise")
-    if refs.size < len(PUMP_LEVELS) - 1:
+    if refs.size < periods - 1:
         raise MeasureError(f"only {refs.size} reference edges in the pump run")
     windows = pulses(t, pul, vdd / 2)
     falls = crossings(t, smp, vdd / 2, "fall")
@@ -832,7 +876,6 @@ def measure_pumps(folder, vdd, v_lock, cm):
     _, hpn = w["hpn"]
     ti1, i1 = w["i(vm1)"]
     _, i2 = w["i(vm2)"]
-    _, i3 = w["i(vm3)"]
     for r in refs:
         lo, hi = r + 5e-9, r + 5e-9 + T_REF
         if hi > t[-1]:
@@ -855,11 +898,24 @@ def measure_pumps(folder, vdd, v_lock, cm):
     gm1, off1 = fit_gm(v1, c1, 0.05)
     gm2_cell, off2 = fit_gm(v2, c2, 0.05)
     i_sat = saturation_current(v1, c1)
-    # the helper: pulse widths of up and dn around each reference edge, against the measured offset
+    return {"tau": tau, "t_pul": float(np.mean(tpuls)), "gm1": gm1, "gm2_cell": gm2_cell,
+            "i_sat": i_sat, "pump1_offset": off1, "pump2_offset": off2, "tau_spread": float(np.ptp(taus))}
+
+
+def helper_figures(w, vdd, periods):
+    """dz, i_fll from the pump run's waveforms: the up and dn pulse widths (vdd/2) around each
+    reference edge against the measured offset of the divided clock's edge (fb - ref), and the helper
+    pump's charge around the edge over the width of its longest pulse of each sign."""
+    t, ref = w["ref"]
+    _, fb = w["fb"]
+    _, up = w["up"]
+    _, dn = w["dn"]
+    ti1, i3 = w["i(vm3)"]
+    refs = crossings(t, ref, vdd / 2, "rise")
     ups, dns = pulses(t, up, vdd / 2), pulses(t, dn, vdd / 2)
     fbs = crossings(t, fb, vdd / 2, "rise")
     dts, wu, wd, qf = [], [], [], []
-    for k in range(1, len(FLL_OFFSETS) - 1):
+    for k in range(1, periods - 1):
         if k >= refs.size:
             break
         r = refs[k]
@@ -887,11 +943,8 @@ def measure_pumps(folder, vdd, v_lock, cm):
     i_dn = -qf[big_d] / wd[big_d]
     if not (i_up > 0 and i_dn > 0):
         raise MeasureError(f"the helper's pump current has the wrong sign: up {i_up:.3g} A, dn {i_dn:.3g} A")
-    return {"tau": tau, "t_pul": float(np.mean(tpuls)), "gm1": gm1, "gm2_cell": gm2_cell,
-            "i_sat": i_sat, "pump1_offset": off1, "pump2_offset": off2,
-            "dz": (dz_up + dz_dn) / 2, "dz_up": dz_up, "dz_dn": dz_dn,
-            "i_fll": (i_up + i_dn) / 2, "i_fll_up": i_up, "i_fll_dn": i_dn,
-            "tau_spread": float(np.ptp(taus))}
+    return {"dz": (dz_up + dz_dn) / 2, "dz_up": dz_up, "dz_dn": dz_dn,
+            "i_fll": (i_up + i_dn) / 2, "i_fll_up": i_up, "i_fll_dn": i_dn}
 
 
 # --- passives -----------------------------------------------------------------------------------
@@ -921,7 +974,7 @@ def deck_passives(vdd, cm, v_lock, t0, stop):
     ]
     probes = ["v(vsp)", "v(vsn)", "v(hpp)", "v(hpn)"]
     ic = [f"v(o2)={v_lock:.5f}", f"v(xlpf2.n1)={v_lock:.5f}"]
-    lines += [".ic " + " ".join(ic), ".options method=trap",
+    lines += [".ic " + " ".join(ic), ".options method=trap minbreak=1e-13",
               ".control", "set num_threads=1",
               f"tran {0.2e-9:.4g} {stop:.6g} 0 {0.5e-9:.4g}",
               "wrdata DATAFILE " + " ".join(probes),
@@ -1021,20 +1074,32 @@ def measure_standby(folder, vdd, code, v_lock):
 
 # ---------------------------------------------------------------------------------------------
 
+CONVENTIONS = (
+    "x = t_sample - t_crossing (the ring's rising differential zero crossing); the held vsp - vsn crosses "
+    "det_offset at x = det_delay with slope det_slope > 0",
+    "pump current into vctrl: -gm1 (vsp - vsn) and -gm2 * s rh ch / (1 + s rh ch) (vsp - vsn) while pul is "
+    "high; gm2 = gm2_cell * hpf_gain (the high-pass's passband gain onto pump 2's input), ch = its time "
+    "constant / rh",
+    "det_amp_* and det_slope_* are of the differential held voltage; the keys after kvco_800 are extra",
+)
+
+
 def measure(folder, vdd):
     """Every block figure at the corner that $SIGNOFF_HEADER sets. Returns the parameter dict (the
     KEYS and the extra keys), with the tuning rows under 'rows' and notes under 'notes'."""
     p = {"corner": need("SIGNOFF_CORNER"), "vdd": float(vdd), "temp": float(need("SIGNOFF_TEMP")),
          "f_ref": F_REF}
-    notes = []
+    notes = list(CONVENTIONS)
     p.update(measure_bias(folder, vdd))
-    rows = tuning(folder, vdd, p["vl"], p["vh"])
+    rows = tuning(folder, vdd)
     check_rows(rows)
     band, v_lock, k800 = band_for(rows, 800e6)
     p.update(band_800=band, vctrl_800=v_lock, kvco_800=k800)
     ring = measure_ring(folder, vdd, band, v_lock, "ring_800")
-    p.update(t_ring=ring["t_ring"], div_latency=ring["div_latency"], div_latency_min=ring["div_latency_min"],
-             div_latency_max=ring["div_latency_max"], ring_swing_v=ring["swing"])
+    p.update(div_latency=ring["div_latency"], div_latency_min=ring["div_latency_min"],
+             div_latency_max=ring["div_latency_max"])
+    begin = measure_ring_start(folder, vdd, band, v_lock)
+    p.update(t_ring=begin["t_ring"], ring_swing_v=begin["swing"])
     try:
         band_lo, v_lo, _ = band_for(rows, 500e6)
         f_lo_target = 500e6
