@@ -44,7 +44,7 @@ bias -> ib1 (sscp1), ib2 (sscp2), ib3 (fll_cp)
 | pump window | `pul` high for tau = (10 + 2 pw) / 16 of about 1.03 ns (0.64, 0.77, 0.89, 1.03 ns at tt for pw = 0..3, N = 10..16), starting at least 0.2 ns after `smp` falls, ending before `smp` rises | `pulser`, its `pw1 pw0` from the register's pw field (the logic drives pw = nsel) |
 | pump transconductance | Gm = 20 µS from (vsp - vsn) to the output current while `pul` is high, ib = 20 µA | `sscp`, `bias` |
 | high-pass | CH = 100 fF, RH = 400 kΩ, pole near 4 MHz, common mode from VL | `hpf` |
-| loop filter | R1 = 11.5 kΩ in series with C1 = 18 pF, C2 = 1.2 pF across (C1/15) | `lpf`, from the loop's sampled-data equations (`model/loop.py`) with the provisional parameter sets and the pulser's tau per N |
+| loop filter | R1 = 16 kΩ in series with C1 = 18 pF, C2 = 1.2 pF across (C1/15) | `lpf`, from the loop's sampled-data equations (`model/loop.py`) with the block benches' measured set at tt and the pulser's tau per N |
 | helper loop | dead zone about 1.5 ns, pump about 40 µA while UP or DN is high (damping of the helper's phase loop, see `fll_cp`'s sheet) | `pfd_dz`, `fll_cp` |
 | dividers | div2 (TSPC) up to 1.8 GHz input; divn 5, 6, 7, 8 for ndiv1..0 = 00, 01, 10, 11 | `div2`, `divn` |
 | output | `clk_out` into 0.2 pF, rail to rail at 800 MHz | `clkgate`, `outbuf` |
