@@ -393,5 +393,5 @@ by the sampler, both pumps' pul/pulb inputs, the high-pass and the core's wire l
   -3.2 ps at -40 C, 1.9 ps at 125 C, 0.7 ps ss, 6.0 ps ff; at the track edge 11 to 16 ps.
   10-90 % smp fall: 67 ps tt, 61 to 78 ps over -40..125 C, 88 ps ss, 57 ps ff; pul rise 36 to 57 ps.
 Timing (ref 50 % duty): smp high = track while ref high; pul after smp falls, for tau.
-Supply current not measured again after the pw change (about 40 uA at 50 MHz, tt, before it).
+Supply current at 50 MHz, tt, with the sampler's and pumps' gate loads: 32, 34, 35, 36 uA at pw = 0..3.
 Bodies: nfet to vss, pfet to vdd.} -200 -700 0 0 0.25 0.25 {}

@@ -5,8 +5,8 @@
 0.682 ns at ff_cold (1.89 V, -40 C); the ratio between codes holds within 1.5 % at every corner. The loop
 equations (model/loop.py) with the re-derived filter, the provisional set of each corner and that
 corner's own tau and filter values give 7.9 to 8.7 MHz and 51.6 degrees at ss_hot and 2.7 to 2.9 MHz at
-ff_cold, against 3.0 to 3.8 MHz and 67 degrees with the measured set at tt (build script: the figures
-were taken with `loop.analyse_one` on those sets, tau and filter values replaced).
+ff_cold, against 3.0 to 3.8 MHz and 67 degrees with the measured set at tt (the figures are
+`loop.analyse_one` on those sets with tau, r1, c1 and c2 replaced by the simulated values).
 
 **Cause.** tau is the delay of three minimum inverters into MIM loads, so it goes as C / I of the
 inverters. Code 0 at 27 C: tt 1.8 V 0.639 ns; tt 1.71 V 0.697 (supply, +9 %); ss 1.8 V 0.920 (process,
