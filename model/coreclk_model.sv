@@ -25,7 +25,7 @@
 module coreclk_model (
   input  logic ref_in,
   input  logic band4, band3, band2, band1, band0, dlsb, ndiv1, ndiv0, vt_lo, vt_hi,
-  input  logic fll_en, ss_en, ring_en, bias_en, div_rstb, gate_en,
+  input  logic fll_en, ss_en, ring_en, bias_en, div_rstb, gate_en, pw1, pw0,
   output logic ref_o, fb, fll_up, fll_dn,
   output integer failures
 );
@@ -34,13 +34,22 @@ module coreclk_model (
   real det_slope_500, det_slope_800, det_amp_500, det_amp_800, det_delay, det_offset;
   real gm1, gm2, i_sat, tau, t_pul, rh, ch, r1, c1, c2, dz, i_fll;
   real t_vtsw, t_vref, t_bias, t_ring, div_latency, leak_stby, kvco_800;
+  real tau_pw0, tau_pw1, tau_pw2, tau_pw3, tau_sel;
 
   model_params prm (.ready(ready), .vdd(vdd), .temp(temp), .f_ref(f_ref), .vl(vl_f), .vh(vh_f),
     .det_slope_500(det_slope_500), .det_slope_800(det_slope_800), .det_amp_500(det_amp_500),
     .det_amp_800(det_amp_800), .det_delay(det_delay), .det_offset(det_offset), .gm1(gm1), .gm2(gm2),
     .i_sat(i_sat), .tau(tau), .t_pul(t_pul), .rh(rh), .ch(ch), .r1(r1), .c1(c1), .c2(c2), .dz(dz),
     .i_fll(i_fll), .t_vtsw(t_vtsw), .t_vref(t_vref), .t_bias(t_bias), .t_ring(t_ring),
-    .div_latency(div_latency), .leak_stby(leak_stby), .kvco_800(kvco_800));
+    .div_latency(div_latency), .leak_stby(leak_stby), .kvco_800(kvco_800),
+    .tau_pw0(tau_pw0), .tau_pw1(tau_pw1), .tau_pw2(tau_pw2), .tau_pw3(tau_pw3));
+  // the pump window that the pulse-width code pw1 pw0 selects (the pulser's four measured windows)
+  always @* case ({pw1, pw0})
+    2'd0: tau_sel = tau_pw0;
+    2'd1: tau_sel = tau_pw1;
+    2'd2: tau_sel = tau_pw2;
+    default: tau_sel = tau_pw3;
+  endcase
 
   // the solver's tick
   real dt;
@@ -68,7 +77,7 @@ module coreclk_model (
                   .vh_final(vh_f), .hold(hold), .both(both), .target(target), .tau_sw(tau_sw));
   ring    u_ring (.vctrl(vctrl), .band(band), .dlsb(dlsb), .ring_en(ring_en), .t_ring(t_ring),
                   .ready(ready), .phase0(phase0), .t0(t0), .freq(freq));
-  pulser  u_pul  (.ref_clk(ref_in), .en(ss_en), .tau(tau), .t_pul(t_pul), .smp(smp), .pul(pul));
+  pulser  u_pul  (.ref_clk(ref_in), .en(ss_en), .tau(tau_sel), .t_pul(t_pul), .smp(smp), .pul(pul));
   detector u_det (.phase0(phase0), .t0(t0), .freq(freq), .smp(smp), .en(ss_en),
                   .det_slope_500(det_slope_500), .det_slope_800(det_slope_800), .det_amp_500(det_amp_500),
                   .det_amp_800(det_amp_800), .det_delay(det_delay), .det_offset(det_offset),

@@ -87,7 +87,7 @@ N_VALUES = (10, 12, 14, 16)
 HOLD = 0.5
 # The keys of params.txt that these equations read (a missing one fails).
 KEYS = ("f_ref", "vl", "vh", "det_slope_500", "det_slope_800", "det_delay", "gm1", "gm2", "tau",
-        "t_pul", "rh", "ch", "r1", "c1", "c2")
+        "t_pul", "rh", "ch", "r1", "c1", "c2", "tau_pw0", "tau_pw1", "tau_pw2", "tau_pw3")
 STRING_KEYS = ("corner",)
 TUNING_HEADER = ["code", "dlsb", "vctrl_v", "f_hz"]
 CODES = range(32)
@@ -381,8 +381,16 @@ def _interp_log(f, y, k, level):
     return math.exp(math.log(f[k]) + x * (math.log(f[k + 1]) - math.log(f[k])))
 
 
+def at_n(p, n):
+    """The parameters at N: the pump window tau is the pulser's at the pulse-width code that the logic
+    drives at N (pw = nsel: 0, 1, 2, 3 for N = 10, 12, 14, 16), which scales the pumps' gain with N."""
+    return dict(p, tau=p[f"tau_pw{(n - 10) // 2}"])
+
+
 def analyse_one(p, tuning, n, hold=HOLD):
-    """N's lock point, Kd, Kvco and the sampled loop's figures (and the continuous ones)."""
+    """N's lock point, Kd, Kvco and the sampled loop's figures (and the continuous ones), with the
+    pump window of N's pulse-width code."""
+    p = at_n(p, n)
     target = n * p["f_ref"]
     code, vctrl, kvco, margin = lock_point(tuning, target, p["vl"], p["vh"])
     if not kvco > 0:
@@ -420,6 +428,7 @@ def scaled(p, gain):
 def gain_for_bandwidth(p, tuning, n, bw_target, hold=HOLD):
     """The factor on tau (both pumps' gain) that puts N's closed-loop bandwidth at bw_target, Hz,
     found by bisection on log gain; and the loop's figures there."""
+    p = at_n(p, n)
     target = n * p["f_ref"]
     _, _, kvco, _ = lock_point(tuning, target, p["vl"], p["vh"])
     k_d = kd(p, target)
@@ -455,7 +464,7 @@ def main_gain(folder, bw_mhz):
             print(f"* N = {n}: not analysed: {error}")
             status = 1
             continue
-        print(f"gain_n{n} = {gain:.4g}   # tau {p['tau'] * gain * 1e9:.3f} ns: margin {r['pm_deg']:.1f} deg, "
+        print(f"gain_n{n} = {gain:.4g}   # tau {at_n(p, n)['tau'] * gain * 1e9:.3f} ns: margin {r['pm_deg']:.1f} deg, "
               f"crossover {r['crossover_hz'] / 1e6:.3f} MHz, peaking {r['peaking_db']:.2f} dB")
     return status
 

@@ -12,9 +12,10 @@ module model_params (
   output real vdd, temp, f_ref, vl, vh,
   output real det_slope_500, det_slope_800, det_amp_500, det_amp_800, det_delay, det_offset,
   output real gm1, gm2, i_sat, tau, t_pul, rh, ch, r1, c1, c2, dz, i_fll,
-  output real t_vtsw, t_vref, t_bias, t_ring, div_latency, leak_stby, kvco_800
+  output real t_vtsw, t_vref, t_bias, t_ring, div_latency, leak_stby, kvco_800,
+  output real tau_pw0, tau_pw1, tau_pw2, tau_pw3
 );
-  localparam int NKEYS = 32;
+  localparam int NKEYS = 36;
   string names [0:NKEYS-1];
   real   vals  [0:NKEYS-1];
   integer seen [0:NKEYS-1];
@@ -31,7 +32,8 @@ module model_params (
     names[21] = "c2";           names[22] = "dz";            names[23] = "i_fll";
     names[24] = "t_vtsw";       names[25] = "t_vref";        names[26] = "t_bias";
     names[27] = "t_ring";       names[28] = "div_latency";   names[29] = "leak_stby";
-    names[30] = "kvco_800";     names[31] = "";
+    names[30] = "kvco_800";     names[31] = "tau_pw0";       names[32] = "tau_pw1";
+    names[33] = "tau_pw2";      names[34] = "tau_pw3";       names[35] = "";
   end
 
   // the part of a line before its comment
@@ -89,7 +91,7 @@ module model_params (
     tau = vals[15]; t_pul = vals[16]; rh = vals[17]; ch = vals[18]; r1 = vals[19]; c1 = vals[20];
     c2 = vals[21]; dz = vals[22]; i_fll = vals[23]; t_vtsw = vals[24]; t_vref = vals[25];
     t_bias = vals[26]; t_ring = vals[27]; div_latency = vals[28]; leak_stby = vals[29];
-    kvco_800 = vals[30];
+    kvco_800 = vals[30]; tau_pw0 = vals[31]; tau_pw1 = vals[32]; tau_pw2 = vals[33]; tau_pw3 = vals[34];
     // figures that must be positive for the equations of the blocks to mean anything
     if (!(vdd > 0 && f_ref > 0 && vh > vl && vl > 0 && det_amp_500 > 0 && det_amp_800 > 0 &&
           det_slope_500 > 0 && det_slope_800 > 0 && gm1 > 0 && gm2 > 0 && i_sat > 0 && tau > 0 &&

@@ -39,7 +39,7 @@ MODEL = os.path.join(ROOT, "model")
 KEYS = ["corner", "vdd", "temp", "f_ref", "vl", "vh", "det_slope_500", "det_slope_800", "det_amp_500",
         "det_amp_800", "det_delay", "det_offset", "gm1", "gm2", "i_sat", "tau", "t_pul", "rh", "ch",
         "r1", "c1", "c2", "dz", "i_fll", "t_vtsw", "t_vref", "t_bias", "t_ring", "div_latency",
-        "leak_stby", "kvco_800"]
+        "leak_stby", "kvco_800", "tau_pw0", "tau_pw1", "tau_pw2", "tau_pw3"]
 TUNING_HEADER = "code,dlsb,vctrl_v,f_hz"
 N_ALL = (10, 12, 14, 16)
 SEEDS = {10: 11, 12: 12, 14: 13, 16: 14}   # fixed seed of each N's cold start

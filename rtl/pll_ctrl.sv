@@ -11,8 +11,8 @@
 // Every wait is a parameter in reference periods; each module's head gives its default and the
 // block-bench figure it comes from. docs/logic.md describes registers, sequences and timing.
 //
-// pw1..pw0 (the pulser's pulse-width code, CTRL[3:2]) is a register field with no port: no analog
-// block takes it in this version.
+// pw1..pw0: the pulser's pulse-width code, CTRL[3:2] (regs: it follows nsel unless written with
+// pw_keep), so that the pumps' gain scales with N.
 module pll_ctrl #(
   parameter int  K_VL       = 32,
   parameter int  K_VH       = 48,
@@ -61,6 +61,8 @@ module pll_ctrl #(
   output logic bias_en,
   output logic div_rstb,
   output logic gate_en,
+  output logic pw1,
+  output logic pw0,
   output logic reg_rdata7,
   output logic reg_rdata6,
   output logic reg_rdata5,
@@ -84,7 +86,7 @@ module pll_ctrl #(
   // ---- registers ----
   logic [1:0] nsel;
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [1:0] pw;       // register field only (no port in this version)
+  logic [1:0] pw;       // the pulser's pulse-width code
   /* verilator lint_on UNUSEDSIGNAL */
   logic       band_ovr, ovr_dlsb, restart;
   logic [4:0] ovr_band, band;
@@ -165,4 +167,6 @@ module pll_ctrl #(
   assign ss_en = ss_q & ~lor_fb;
   assign lock  = lock_q & ~lor_fb;
   assign lor   = lor_fb;
+  assign pw1   = pw[1];
+  assign pw0   = pw[0];
 endmodule

@@ -2,8 +2,13 @@
 // regs: the register block. Two address bits, eight data bits, written on a rising ref edge with
 // reg_cs & reg_we; read data combinational from the address while reg_cs is high, else 0.
 //   addr 0 CTRL    [1:0] nsel (0: N = 10, 1: 12, 2: 14, 3: 16; reset 3), [3:2] pw, the pulser's
-//                  pulse-width code (reset 1), [4] band_ovr (reset 0), [5] recal: writing 1
-//                  restarts the calibration (reads 0). Writing a new nsel also restarts it.
+//                  pulse-width code (pw1 pw0: the pump window 10/16, 12/16, 14/16, 16/16 of its
+//                  longest; reset 3), [4] band_ovr (reset 0), [5] recal: writing 1 restarts the
+//                  calibration (reads 0), [6] pw_keep (reads 0). A write with pw_keep = 0 sets pw
+//                  to the written nsel, so that the pump window scales with N and cancels the
+//                  detector's gain, which goes as 1/f (the loop's bandwidth then holds over N);
+//                  with pw_keep = 1 it takes bits [3:2] as written (a trim of the loop's gain).
+//                  Writing a new nsel also restarts the calibration.
 //                  With band_ovr set, a restart (recal, or a new nsel) skips the band search and
 //                  starts the helper from the override band.
 //   addr 1 BAND    write: [4:0] override band code, [5] override dlsb (used while band_ovr = 1);
@@ -21,7 +26,7 @@ module regs #(
   input  logic       reg_we,
   input  logic [1:0] reg_addr,
   /* verilator lint_off UNUSEDSIGNAL */
-  input  logic [7:0] reg_wdata,        // bits 7:6 are written nowhere
+  input  logic [7:0] reg_wdata,        // bit 7 is written nowhere
   /* verilator lint_on UNUSEDSIGNAL */
   input  logic [4:0] band_use,
   input  logic       dlsb_use,
@@ -45,7 +50,7 @@ module regs #(
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       nsel     <= 2'd3;
-      pw       <= 2'd1;
+      pw       <= 2'd3;
       band_ovr <= 1'b0;
       ovr_band <= 5'd0;
       ovr_dlsb <= 1'b0;
@@ -57,7 +62,7 @@ module regs #(
         case (reg_addr)
           2'd0: begin
             nsel     <= reg_wdata[1:0];
-            pw       <= reg_wdata[3:2];
+            pw       <= reg_wdata[6] ? reg_wdata[3:2] : reg_wdata[1:0];
             band_ovr <= reg_wdata[4];
             restart  <= reg_wdata[5] | (reg_wdata[1:0] != nsel);
           end

@@ -222,7 +222,8 @@ class LockPoint(unittest.TestCase):
 def good_params():
     return dict(corner="tt", vdd=1.8, temp=27, f_ref=50e6, vl=0.6, vh=1.2, det_slope_500=2.4e9,
                 det_slope_800=2.6e9, det_delay=176e-12, gm1=20e-6, gm2=18e-6, tau=1.02e-9, t_pul=0.4e-9,
-                rh=400e3, ch=100e-15, r1=18e3, c1=5.08e-12, c2=0.33e-12)
+                rh=400e3, ch=100e-15, r1=18e3, c1=5.08e-12, c2=0.33e-12,
+                tau_pw0=0.6375e-9, tau_pw1=0.765e-9, tau_pw2=0.8925e-9, tau_pw3=1.02e-9)
 
 
 class Inputs(unittest.TestCase):
@@ -286,3 +287,23 @@ class Inputs(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PulseWidthByN(unittest.TestCase):
+    """The pump window at N is the pulser's at the code the logic drives (pw = nsel)."""
+
+    def test_each_n_takes_its_own_window(self):
+        p = good_params()
+        for n, key in ((10, "tau_pw0"), (12, "tau_pw1"), (14, "tau_pw2"), (16, "tau_pw3")):
+            self.assertEqual(L.at_n(p, n)["tau"], p[key])
+
+    def test_unequal_windows_are_not_swapped(self):
+        p = dict(good_params(), tau_pw0=0.5e-9, tau_pw3=2e-9)
+        self.assertEqual(L.at_n(p, 10)["tau"], 0.5e-9)
+        self.assertEqual(L.at_n(p, 16)["tau"], 2e-9)
+
+    def test_a_missing_window_fails(self):
+        p = good_params()
+        del p["tau_pw2"]
+        with self.assertRaises(KeyError):
+            L.at_n(p, 14)

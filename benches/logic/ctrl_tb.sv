@@ -48,7 +48,7 @@ module ctrl_tb;
   logic [1:0] addr = 2'd0;
   logic [7:0] wdata = 8'h00;
   wire [4:0] band;
-  wire dlsb, ndiv1, ndiv0, vt_lo, vt_hi, fll_en, ss_en, ring_en, bias_en, div_rstb, gate_en;
+  wire dlsb, ndiv1, ndiv0, vt_lo, vt_hi, fll_en, ss_en, ring_en, bias_en, div_rstb, gate_en, pw1, pw0;
   wire lock, lor, afc_err;
   wire [7:0] rdata;
 
@@ -60,7 +60,7 @@ module ctrl_tb;
     .band4(band[4]), .band3(band[3]), .band2(band[2]), .band1(band[1]), .band0(band[0]),
     .dlsb(dlsb), .ndiv1(ndiv1), .ndiv0(ndiv0), .vt_lo(vt_lo), .vt_hi(vt_hi), .fll_en(fll_en),
     .ss_en(ss_en), .ring_en(ring_en), .bias_en(bias_en), .div_rstb(div_rstb),
-    .gate_en(gate_en),
+    .gate_en(gate_en), .pw1(pw1), .pw0(pw0),
     .reg_rdata7(rdata[7]), .reg_rdata6(rdata[6]), .reg_rdata5(rdata[5]), .reg_rdata4(rdata[4]),
     .reg_rdata3(rdata[3]), .reg_rdata2(rdata[2]), .reg_rdata1(rdata[1]), .reg_rdata0(rdata[0]),
     .lock(lock), .lor(lor), .afc_err(afc_err));

@@ -19,7 +19,7 @@ module reset_tb;
   logic [7:0] wdata = 8'h00;
 
   wire band4, band3, band2, band1, band0, dlsb, ndiv1, ndiv0, vt_lo, vt_hi, fll_en, ss_en,
-       ring_en, bias_en, div_rstb, gate_en, lock, lor, afc_err;
+       ring_en, bias_en, div_rstb, gate_en, pw1, pw0, lock, lor, afc_err;
   wire [7:0] rdata;
 
   pll_ctrl dut (
@@ -29,7 +29,7 @@ module reset_tb;
     .reg_wdata3(wdata[3]), .reg_wdata2(wdata[2]), .reg_wdata1(wdata[1]), .reg_wdata0(wdata[0]),
     .band4(band4), .band3(band3), .band2(band2), .band1(band1), .band0(band0), .dlsb(dlsb),
     .ndiv1(ndiv1), .ndiv0(ndiv0), .vt_lo(vt_lo), .vt_hi(vt_hi), .fll_en(fll_en), .ss_en(ss_en),
-    .ring_en(ring_en), .bias_en(bias_en), .div_rstb(div_rstb), .gate_en(gate_en),
+    .ring_en(ring_en), .bias_en(bias_en), .div_rstb(div_rstb), .gate_en(gate_en), .pw1(pw1), .pw0(pw0),
     .reg_rdata7(rdata[7]), .reg_rdata6(rdata[6]), .reg_rdata5(rdata[5]), .reg_rdata4(rdata[4]),
     .reg_rdata3(rdata[3]), .reg_rdata2(rdata[2]), .reg_rdata1(rdata[1]), .reg_rdata0(rdata[0]),
     .lock(lock), .lor(lor), .afc_err(afc_err));
@@ -38,13 +38,13 @@ module reset_tb;
   always #10.204 fb = ~fb;
   always @(posedge ref_i) addr <= addr + 2'd1;
 
-  localparam int NOUT = 27;
+  localparam int NOUT = 29;
   wire [NOUT-1:0] outs = {band4, band3, band2, band1, band0, dlsb, ndiv1, ndiv0, vt_lo, vt_hi,
-                          fll_en, ss_en, ring_en, bias_en, div_rstb, gate_en, rdata, lock, lor,
+                          fll_en, ss_en, ring_en, bias_en, div_rstb, gate_en, pw1, pw0, rdata, lock, lor,
                           afc_err};
   string names [NOUT] = '{"band4", "band3", "band2", "band1", "band0", "dlsb", "ndiv1", "ndiv0",
                           "vt_lo", "vt_hi", "fll_en", "ss_en", "ring_en", "bias_en", "div_rstb",
-                          "gate_en", "reg_rdata7", "reg_rdata6", "reg_rdata5", "reg_rdata4",
+                          "gate_en", "pw1", "pw0", "reg_rdata7", "reg_rdata6", "reg_rdata5", "reg_rdata4",
                           "reg_rdata3", "reg_rdata2", "reg_rdata1", "reg_rdata0", "lock", "lor",
                           "afc_err"};
   logic [NOUT-1:0] bad = '0;

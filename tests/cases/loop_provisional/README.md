@@ -16,3 +16,7 @@ tested. They are NOT the block benches' measured sets and are replaced by them w
   and every code with dlsb 1 at VH.
 - The typical corner's ring does not reach 500 MHz (band 0 at VL: 593 MHz), so N = 10 has no lock
   point in these sets; the loop equations then fail, as they should.
+
+The keys tau_pw0 to tau_pw3 (the pump window at each pulse-width code) were added after the pulser
+gained its pw1 pw0 ports, as tau x 10/16, 12/16, 14/16 and 16/16 (the pulser's design ratio), not
+measured.
