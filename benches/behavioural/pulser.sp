@@ -1,5 +1,6 @@
-* pulser, behavioural: smp follows ref; pul is a 1 ns window starting 0.3 ns after ref falls
-.subckt pulser ref en smp smpb pul pulb vdd vss
+* pulser, behavioural: smp follows ref; pul is a 1 ns window starting 0.3 ns after ref falls. The
+* pulse-width code pw1 pw0 is taken and ignored: the window is the transistor pulser's at code 3 (N = 16).
+.subckt pulser ref en pw1 pw0 smp smpb pul pulb vdd vss
 Bsmp smp vss V = v(ref)
 Bsmpb smpb vss V = v(vdd)-v(ref)
 Aadc [ref en] [dref den] adc1
