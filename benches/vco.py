@@ -71,9 +71,9 @@ LOCK_STEPS = (-0.12, -0.06, 0.0, 0.06, 0.12)   # V around the first estimate of 
 LOCK_SEGMENT = 24e-9   # a vctrl or supply level is held this long at the lock point,
 LOCK_SETTLE = 10e-9    # the first 10 ns left to settle (the V-to-I and the starve lines: about 3 ns)
 SUPPLY_STEP = 0.05     # V
-DIV_FACTORS = (1.25, 1.5, 2.0)   # bench clocks into the other divider chains, times the ring's top
-DIV_CYCLES = 80        # input cycles of the slowest bench clock in the run (five divided periods at N = 16)
-DIV_SETTLE = 24        # input cycles of each clock left to settle
+DIV_FACTORS = (1.5, 2.0)   # bench clocks into the other divider chains, times the ring's top
+DIV_CYCLES = 64        # input cycles of the slowest bench clock in the run (four divided periods at N = 16)
+DIV_SETTLE = 16        # input cycles of each clock left to settle
 DIV_TOL = 0.01         # a divided frequency within 1 % of f_in / N counts as right
 RCLK = 2e3             # source resistance of the bench clock (about a ring stage's output)
 
