@@ -7,17 +7,21 @@
 * isolation buffer and the ring buffer. Reference: A Low Power Dual-Path Sub-Sampling PLL Covering
 * 2GHz-4GHz (Wang and Liang), section 4.3 VCO, and section 3.5.2 for the dummy LSB cell.
 *
-* Bias. band_array sums a base current (9 units), the binary bands band4..band0 (16, 8, 4, 2, 1 units of
-* 3.4 uA), the dummy LSB cell dlsb (1 unit, so band m with dlsb = 1 equals band m+1) and the degenerated
-* V-to-I of vctrl (12.7 uS, gain trimmed by band4..band2 up to 2.4x to keep Kvco even) into the diodes
-* that make vsn and vsp; each stage's starve devices run at 1:4 of that total, I_tot = 32 to 157 uA.
+* Bias. band_array sums a base current (8 units), the binary bands band4..band0 (16, 8, 4, 2, 1 units of
+* 2.15 uA at tt, 27 C), the dummy LSB cell dlsb (1 unit, so band m with dlsb = 1 equals band m+1) and the
+* degenerated V-to-I of vctrl (RV about 75 kohm, gain trimmed by band4, band3 up to 1.6x to keep Kvco even)
+* into the diodes that make vsn and vsp; the unit comes from the array's own Vgs/R reference, so it follows
+* neither vdd nor, much, the temperature. Each stage's starve devices run at 1:4 of that total, I_tot = 19 to
+* 94 uA at tt (16 to 112 uA over the corners).
 *
-* Figures measured at tt, 27 C, schematic, 15 fF on outp and on outn (isobuf and ringbuf inputs plus wire):
-* band 0 at VL = 0.6 V: 577 MHz; band 31 at VH = 1.2 V: 1830 MHz; Kvco 163 to 229 MHz/V over the bands;
-* adjacent-band overlap 52 percent of a band's span or more (dummy step the same); 800 MHz in band 3 at
-* vctrl = 1.0 V, Kvco there 196 MHz/V, supply current of ring and band array 0.52 mA. Output swing rail to
-* rail (about 0.01 to 1.75 V a side, 3.5 V differential peak to peak), common mode 0.84 V.
-* -40 C: 496 MHz (band 0, VL) to 1746 MHz (band 31, VH); 125 C: 657 to 1865 MHz.
+* Figures measured with the vco bench (signoff sim signoff/coreclk.toml vco, schematic, commit fb421ee,
+* 2026-12-19), ring loaded by isobuf and ringbuf and their next stages: band 0 at VL 374.5 / 343.0 MHz and
+* the top band at VH 1431.4 / 1368.4 MHz at tt, -40 / 125 C; at every corner and temperature 332 to 416 MHz
+* and 1207 to 1667 MHz; adjacent-band overlap 55 percent of a band's span or more (dummy step included);
+* 800 MHz in band 11 or 12 at tt, the ring's gain at that lock point 172 to 173 MHz/V (134 at ss, 216 at ff),
+* its supply sensitivity there +55 MHz/V (-40 C) to -191 MHz/V (125 C) at tt. The full table:
+* docs/failures/vco-figures.md. The ring's supply current, swing and common mode were not measured again
+* after the band array's repair.
 *
 * Wire loads (estimates of routing, not devices): cw_r1p .. cw_outn 4 fF on each of the six ring nodes
 * (a few tens of um of metal 1/2 between neighbouring stages, plus the fanout to the two buffers at the
