@@ -1189,6 +1189,8 @@ supply sensitivity there:
   ff 1.89 V     -40 C: 415.5 / 1666.5 MHz / 61.8 % / 213 MHz/V / -101 MHz/V; 125 C: 361.3 / 1570.2 / 59.6 / 216 / -327
   tt, 27 C, 5 mismatch samples (--corner tt --at temp=27 --samples 5, commit fe6ade8): overlap 56.2 to
   61.3 %, band 0 at VL 322 to 423 MHz, top band at VH 1343 to 1480 MHz, Kvco 164 to 187 MHz/V.
+  tt, 27 C, every band at 7 levels across the window (make vco-curves, commit fe6ade8): Kvco 155 to 188
+  MHz/V over the 32 bands (chord across the window), 134 to 197 MHz/V between neighbouring levels.
 DC of this netlist (ngspice op, the seven corner points): unit 2.15 uA at tt, 27 C; 2.21 / 2.00 uA at tt,
 -40 / 125 C; 2.00 / 1.81 uA at ss; 2.52 / 2.30 uA at ff. Band current against vdd at a fixed vctrl: 8.8 %/V
 at tt, 14.8 %/V at ss, -40 C, 6.8 %/V at ff, 125 C.} -400 1200 0 0 0.3 0.3 {}

@@ -31,6 +31,12 @@ band_overlap_mismatch at least 25 %.
 Before the repair (the first whole sign-off run, clean clone of commit e62a2f1): band 0 at VL 407 to
 779 MHz, overlap -13.7 % at ss, -40 C, and 835 MHz/V of supply sensitivity at tt (band 3).
 
+Tuning curves at tt, 27 C (`make vco-curves CORNER=tt`: every band at 7 levels across [VL, VH] and
+the dummy steps at VL and VH, commit fe6ade8; plotted in docs/plots/vco_tt.png): the same range and
+overlap as the bench's tt run (373.8 to 1420.9 MHz, 59.7 %); Kvco across the window 155 to 188 MHz/V
+over the 32 bands, 134 to 197 MHz/V between neighbouring levels (lowest next to VL, where the V-to-I's
+device carries least current).
+
 What the figures say:
 - Range: band 0 at VL runs at 333 to 416 MHz at every point (84 MHz or more under the 500 MHz row),
   the top band at VH at 1207 MHz or more (ss, 125 C) and 1232 MHz at ss, -40 C: an extracted ring
