@@ -12,7 +12,7 @@ Scalar ports, named as on the specification's blocks page:
 | dir | ports |
 |---|---|
 | in | `ref` `fb` `fll_up` `fll_dn` `pgood` `stby_req` `reg_cs` `reg_we` `reg_addr1..0` `reg_wdata7..0` |
-| out | `band4..0` `dlsb` `ndiv1..0` `vt_lo` `vt_hi` `fll_en` `ss_en` `ring_en` `bias_en` `div_rstb` `gate_en` `reg_rdata7..0` `lock` `lor` `afc_err` |
+| out | `band4..0` `dlsb` `ndiv1..0` `vt_lo` `vt_hi` `fll_en` `ss_en` `ring_en` `bias_en` `div_rstb` `gate_en` `pw1` `pw0` `reg_rdata7..0` `lock` `lor` `afc_err` |
 
 `ref` is a SystemVerilog keyword: the port is the escaped identifier `\ref ` (its name in the
 netlist and in a connection by name is `ref`; in SystemVerilog source it is written `.\ref (net)`).
@@ -45,7 +45,7 @@ combinational from the address while `reg_cs` is high, else 0.
 
 | addr | name | bits |
 |---|---|---|
-| 0 | CTRL | [1:0] nsel (0: N = 10, 1: 12, 2: 14, 3: 16; reset 3); [3:2] pw, the pulser's pulse-width code (reset 1; no port in this version); [4] band_ovr (reset 0); [5] recal: writing 1 restarts the calibration (reads 0) |
+| 0 | CTRL | [1:0] nsel (0: N = 10, 1: 12, 2: 14, 3: 16; reset 3); [3:2] pw, the pulser's pulse-width code on `pw1 pw0` (the pump window 10/16, 12/16, 14/16, 16/16 of its longest; reset 3); [4] band_ovr (reset 0); [5] recal: writing 1 restarts the calibration (reads 0); [6] pw_keep (reads 0): a write with pw_keep = 0 sets pw to the written nsel, so that the pumps' gain scales with N and cancels the detector's gain, which goes as 1/f; with pw_keep = 1, pw takes bits [3:2] as written (a trim of the loop's gain) |
 | 1 | BAND | write: [4:0] override band code, [5] override dlsb (used while band_ovr = 1); read: the band code in use [4:0], dlsb [5] |
 | 2 | STATUS | read only: [0] lock, [1] lor, [2] afc_err, [3] search busy, [7:4] sequencer state |
 | 3 | LOCKCFG | [5:0] lock count in reference periods (reset 16), read back |
@@ -171,8 +171,12 @@ the detector is armed only from the search on, with MISS_WIDE = 8 during the sea
 runs up to about four times its target). When the reference returns, the sequencer (clocked
 again) sees lor, holds the loop off for LOR_BACK = 3 periods, disarms the detector (lor falls) and
 relocks from the helper, with no band search; a loss during the search restarts the search.
-The frequency is not taken as kept after a loss of reference: before lor drops fll_en, the helper's
-detector sees fb with no ref for up to three periods and its pump moves vctrl meanwhile.
+While locked, a stuck-dn guard in fll_ctl stops the helper's pump sooner: the detector's dn still
+high at fb's falling edge (no reference edge came to reset it) drops fll_en at once, within half an
+fb period, so the pump does not drain vctrl (40 uA into about 19 pF) through the periods that lor
+takes; after a lone missing edge (no lor) the ref domain re-arms the helper on its own. The
+frequency is still not taken as kept after a loss of reference (vctrl moves by the half period's
+charge and by the leakage), so the relock goes through the helper.
 
 ### Standby (stby)
 
