@@ -36,8 +36,8 @@
 // from 0.94 % is the model's to show (its lock_freq check fails a lock at a wrong frequency).
 // Stuck dn (fb domain). A tri-state detector whose reference edge does not come leaves dn high
 // from the fb edge on, and its pump then drains vctrl at the full helper current (40 uA into the
-// filter's 5.4 pF, 7 mV a ns: the three periods until lor would take vctrl down by about 0.45 V,
-// and with the slowing ring to the rail). While locked, the phase error lies inside the dead zone,
+// filter's 19.2 pF, about 2 mV a ns, most of it at first into C2 alone through R1: the three
+// periods until lor would take vctrl down by a tenth of a volt or more, a few percent of f). While locked, the phase error lies inside the dead zone,
 // so every dn pulse ends within a few ns of its fb edge: dn still high at the fb edge's falling
 // edge (about half an fb period later) can only mean a missing reference edge. fb's falling edge
 // then sets dn_stuck, which drops fll_en at once (asynchronously, as lor_fb does): the pump stops
