@@ -35,9 +35,10 @@
 // sub-sampling loop settles on its own lock point without the helper's charge. That it captures
 // from 0.94 % is the model's to show (its lock_freq check fails a lock at a wrong frequency).
 // Stuck dn (fb domain). A tri-state detector whose reference edge does not come leaves dn high
-// from the fb edge on, and its pump then drains vctrl at the full helper current (40 uA into the
-// filter's 19.2 pF, about 2 mV a ns, most of it at first into C2 alone through R1: the three
-// periods until lor would take vctrl down by a tenth of a volt or more, a few percent of f). While locked, the phase error lies inside the dead zone,
+// from the fb edge on, and its pump then drains vctrl at the full helper current: the filter's
+// proportional step I R1 (0.64 V at 40 uA and 16 kohm, within R1 C2 = 19 ns) and its ramp of about
+// 2 mV a ns into 19.2 pF, through the three periods until lor. Stopped within half a period, the
+// step goes away with the current and only the ramp's charge (tens of mV) stays on the filter. While locked, the phase error lies inside the dead zone,
 // so every dn pulse ends within a few ns of its fb edge: dn still high at the fb edge's falling
 // edge (about half an fb period later) can only mean a missing reference edge. fb's falling edge
 // then sets dn_stuck, which drops fll_en at once (asynchronously, as lor_fb does): the pump stops

@@ -173,8 +173,8 @@ again) sees lor, holds the loop off for LOR_BACK = 3 periods, disarms the detect
 relocks from the helper, with no band search; a loss during the search restarts the search.
 While locked, a stuck-dn guard in fll_ctl stops the helper's pump sooner: the detector's dn still
 high at fb's falling edge (no reference edge came to reset it) drops fll_en at once, within half an
-fb period, so the pump does not drain vctrl (40 uA into about 19 pF) through the periods that lor
-takes; after a lone missing edge (no lor) the ref domain re-arms the helper on its own. The
+fb period, so the pump does not drain vctrl through the periods that lor takes (at 40 uA the
+filter's proportional step alone is 0.64 V; stopped early, only the ramp's few tens of mV stay); after a lone missing edge (no lor) the ref domain re-arms the helper on its own. The
 frequency is still not taken as kept after a loss of reference (vctrl moves by the half period's
 charge and by the leakage), so the relock goes through the helper.
 
