@@ -52,3 +52,38 @@ class Inputs(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class BenchLogs(unittest.TestCase):
+    """read_log and figures_text: a bench run's printed figures into the datasheet's tables."""
+
+    def write(self, folder, bench, point, text):
+        path = os.path.join(folder, "spec", bench, point)
+        os.makedirs(path, exist_ok=True)
+        with open(os.path.join(path, "command.log"), "w") as handle:
+            handle.write(text)
+
+    def test_figures_in_order_and_notes_skipped(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "vco", "tt", "* a note = 5\nf_min_mhz = 362.2\n\nvdd_sens_mhz_per_v = -47.6\n")
+            got = results.read_log(os.path.join(folder, "spec", "vco", "tt", "command.log"))
+            self.assertEqual(got, [("f_min_mhz", 362.2), ("vdd_sens_mhz_per_v", -47.6)])
+
+    def test_a_garbled_line_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "vco", "tt", "f_min_mhz = 362.2\nTraceback (most recent call last):\n")
+            with self.assertRaises(ValueError):
+                results.read_log(os.path.join(folder, "spec", "vco", "tt", "command.log"))
+            self.write(folder, "vco", "ss", "f_min_mhz = abc\n")
+            with self.assertRaises(ValueError):
+                results.read_log(os.path.join(folder, "spec", "vco", "ss", "command.log"))
+
+    def test_a_column_a_run_and_a_missing_bench_said(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "model", "tt", "jitter_ps = 26.1\nshare_ring_pct = 99.9\n")
+            self.write(folder, "model", "ss_hot", "jitter_ps = 23.3\n")
+            text = results.figures_text(folder)
+            self.assertIn("| figure | ss_hot | tt |", text)
+            self.assertIn("| jitter_ps | 23.3 | 26.1 |", text)
+            self.assertIn("| share_ring_pct |  | 99.9 |", text)
+            self.assertIn("**vco**: no run of this bench", text)
