@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+"""The model bench and the loop bench: one script, two benches of signoff/coreclk.toml.
+
+  python3 benches/pll.py model    block benches, the real-number model around the logic, the loop's
+                                  equations and the noise budget, at the corner signoff gives
+  python3 benches/pll.py loop     the block benches again (benches share no results), the band search
+                                  of the real logic in the model, then the whole transistor loop at
+                                  N = 16 from that band (benches/loop.py) with its reference phase step,
+                                  and the same step in the model
+
+Both read $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD, $SIGNOFF_CORNER and
+$SIGNOFF_TEMP, work in $SIGNOFF_DIR, and exit non-zero when any part fails: a simulation, a measure,
+a missing figure or an unparsed line of a part's output.
+
+The model bench's parts, each a program of its own run on the parameter file that the block benches
+wrote at this corner (params.txt and tuning.csv in $SIGNOFF_DIR):
+  benches/blocks.py   every block's figure for the model (transistor netlists, ngspice)
+  model/run.py        the model's scenarios around rtl/pll_ctrl: coldstart_us relock_us lor_periods
+                      lor_band_changes standby_search_steps oor_afc_error oor_false_locks
+  model/loop.py       the loop's equations: bw_min_mhz bw_max_mhz pm_min_deg
+  model/budget.py     the noise budget: jitter_ps
+"""
+import os
+import re
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+from measure import MeasureError  # noqa: E402
+import blocks  # noqa: E402
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+# The figures each part must print (the specification's), by part.
+MODEL_FIGURES = {
+    "model/run.py": ["coldstart_us", "relock_us", "lor_periods", "lor_band_changes", "standby_search_steps",
+                     "oor_afc_error", "oor_false_locks"],
+    "model/loop.py": ["bw_min_mhz", "bw_max_mhz", "pm_min_deg"],
+    "model/budget.py": ["jitter_ps"],
+}
+
+
+def need(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"${name} is not set (run it through signoff)")
+    return value
+
+
+def parse_figures(text, wanted, part):
+    """The `name = value` lines of a part's output, as {name: float}. Lines starting with '*' are
+    notes; any other line that is neither blank nor a figure is an error, as is a missing wanted
+    figure, a repeated one or one that is not a finite number."""
+    got = {}
+    for line in text.splitlines():
+        line = line.rstrip()
+        if not line or line.startswith("*"):
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise MeasureError(f"{part}: unparsed line {line!r}")
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"{part}: {name} is not a number: {value!r}") from None
+        if number != number or number in (float("inf"), float("-inf")):
+            raise MeasureError(f"{part}: {name} is not finite")
+        if name in got:
+            raise MeasureError(f"{part}: {name} printed twice")
+        got[name] = number
+    missing = [name for name in wanted if name not in got]
+    if missing:
+        raise MeasureError(f"{part}: no figure {', '.join(missing)}")
+    return got
+
+
+def run_part(part, args, folder):
+    """Run one part (python3 PART ARGS) in the project's root; its output goes to PART.log in folder.
+    Returns (stdout, seconds). Fails when the part exits non-zero."""
+    began = time.monotonic()
+    log = os.path.join(folder, os.path.basename(part).replace(".py", ".log"))
+    result = subprocess.run([sys.executable, os.path.join(ROOT, part)] + args, cwd=ROOT,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with open(log, "w") as handle:
+        handle.write(result.stdout)
+    if result.returncode != 0:
+        tail = " | ".join(result.stdout.strip().splitlines()[-3:])
+        raise MeasureError(f"{part} failed (exit {result.returncode}): {tail}; see {log}")
+    return result.stdout, time.monotonic() - began
+
+
+def measure_blocks(folder, vdd):
+    """The block benches at this corner: writes params.txt and tuning.csv in folder."""
+    began = time.monotonic()
+    got = blocks.measure(folder, vdd)
+    rows, notes = got.pop("rows"), got.pop("notes")
+    blocks.write(folder, got, rows, notes)
+    for note in notes:
+        print(f"* blocks: {note}")
+    return got, time.monotonic() - began
+
+
+def bench_model(folder, vdd):
+    params, t_blocks = measure_blocks(folder, vdd)
+    files = ["--params", os.path.join(folder, "params.txt"), "--tuning", os.path.join(folder, "tuning.csv")]
+    model_dir = os.path.join(folder, "model")
+    os.makedirs(model_dir, exist_ok=True)
+    parts = [("model/run.py", files + ["--folder", model_dir]),
+             ("model/loop.py", [folder]),
+             ("model/budget.py", [folder])]
+    times = [f"blocks {t_blocks:.0f} s"]
+    figures = {}
+    for part, args in parts:
+        out, seconds = run_part(part, args, folder)
+        times.append(f"{os.path.basename(part)} {seconds:.0f} s")
+        for line in out.splitlines():
+            if line.startswith("*"):
+                print(f"* {os.path.basename(part)}: {line[1:].strip()}")
+        got = parse_figures(out, MODEL_FIGURES[part], part)
+        twice = sorted(set(got) & set(figures))
+        if twice:
+            raise MeasureError(f"{part}: figure {', '.join(twice)} printed by another part too")
+        figures.update(got)
+    print(f"* model bench at corner {params['corner']}, {params['temp']:g} C, vdd {vdd} V: the model's parameters"
+          f" from the block benches on the schematic netlists; elapsed {', '.join(times)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in ("model", "loop"):
+        raise MeasureError("usage: python3 benches/pll.py model | loop")
+    folder = need("SIGNOFF_DIR")
+    vdd = float(need("SIGNOFF_VDD"))
+    if argv[0] == "model":
+        bench_model(folder, vdd)
+    else:
+        import loop  # noqa: E402  (benches/loop.py: the transistor loop)
+        params, t_blocks = measure_blocks(folder, vdd)
+        loop.bench_from_model(folder, vdd, params, t_blocks)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        sys.exit(f"pll bench: {error}")

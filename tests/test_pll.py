@@ -1,0 +1,36 @@
+"""Tests of benches/pll.py's reading of its parts' output (parse_figures)."""
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import pll  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+class ParseFigures(unittest.TestCase):
+    def test_figures_and_notes(self):
+        text = "* a note = 3\nbw_min_mhz = 2.5\n\nbw_max_mhz = 4.75\npm_min_deg = 61\n"
+        got = pll.parse_figures(text, ["bw_min_mhz", "bw_max_mhz", "pm_min_deg"], "part")
+        self.assertEqual(got, {"bw_min_mhz": 2.5, "bw_max_mhz": 4.75, "pm_min_deg": 61.0})
+
+    def test_a_missing_figure_fails(self):
+        with self.assertRaises(MeasureError):
+            pll.parse_figures("bw_min_mhz = 2.5\n", ["bw_min_mhz", "bw_max_mhz"], "part")
+
+    def test_a_garbled_line_fails(self):
+        with self.assertRaises(MeasureError):
+            pll.parse_figures("bw_min_mhz = 2.5\nTraceback (most recent call last):\n", ["bw_min_mhz"], "part")
+
+    def test_a_value_that_is_no_number_fails(self):
+        for bad in ("bw_min_mhz = abc\n", "bw_min_mhz = nan\n", "bw_min_mhz = inf\n"):
+            with self.assertRaises(MeasureError):
+                pll.parse_figures(bad, ["bw_min_mhz"], "part")
+
+    def test_a_figure_printed_twice_fails(self):
+        with self.assertRaises(MeasureError):
+            pll.parse_figures("jitter_ps = 9\njitter_ps = 11\n", ["jitter_ps"], "part")
+
+
+if __name__ == "__main__":
+    unittest.main()
