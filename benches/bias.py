@@ -1,0 +1,311 @@
+#!/usr/bin/env python3
+"""bias bench: the whole analog core (cells/core.spice) in standby, codes kept.
+
+The state: ring_en, fll_en, ss_en, div_rstb, gate_en, vt_lo and vt_hi low; the band code held at 31
+with dlsb high (every band cell switched in: the most paths that could leak) and ndiv at 11 (N = 16);
+vctrl left at 0.9 V, about the lock point at 800 MHz, when standby began (an initial condition of
+the operating point, on vctrl and on the loop filter's inner node). The reference keeps running at
+50 MHz (1.8 V pulse, 100 ps edges, 50 ohm): the logic is clocked by it in standby, so refbuf and
+whatever it drives keep switching. clk_out drives 0.2 pF. Every control comes through a bench driver
+(benches/lib/drivers.spice) on a supply of its own, which the figures leave out.
+
+bias_en is what the logic keeps it at in standby. Two options are measured:
+  high  (planned): bias and vref stay on, so leaving standby waits for neither;
+  low:  every current off; leaving standby waits for bias start-up and vref recovery.
+
+Each block's share: the deck includes cells/core.spice rewritten in the run folder with a 0 V
+source in series with each block's vdd pin (an ammeter, nothing else changes); the shares must add
+up to the supply's current within 1 %, or the bench fails.
+
+Runs, one after another (one ngspice process at a time):
+  A  bias_en high for RUN_A: the standby current over the last AVERAGE of it, each block's share,
+     and vctrl's drift (a straight-line fit over DRIFT_FROM to the end);
+  B  bias_en low for RUN_B_LOW, then bias_en rises (as on leaving standby): the standby current
+     and drift with bias_en low, then the wake-up: t_bias, the time until the bias block's supply
+     current stays within 5 % of its value in run A, and t_vref, the time until vl and vh stay within
+     1 % of their values in run A;
+  A' at a corner that sits at one end of the temperature range (-40 or 125 C), run A again at the
+     other end, same process and supply (leakage, and so the drift, is strongest hot: the ff, 125 C
+     point that no corner of the table holds).
+
+Prints (the specification's stretch figure):
+  standby_ua   supply current of the analog core in standby with bias_en high (the planned option)
+and, as notes, the shares, the current with bias_en low, the wake-up times and vctrl's drift in
+each run. The logic (pll_ctrl, standard cells) is not part of this deck: its standby current is not
+in the figure.
+
+Run by signoff (a command bench): it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
+$SIGNOFF_DIR. It exits non-zero when a simulation or a measure fails.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from measure import MeasureError, read_wrdata, settle_time  # noqa: E402
+
+T_REF = 20e-9
+VCTRL = 0.9
+RUN_A = 2.0e-6
+AVERAGE = 20 * T_REF      # the standby current is averaged over the last 20 reference periods
+DRIFT_FROM = 0.5e-6
+RUN_B_LOW = 1.0e-6        # bias_en low this long, then it rises
+RUN_B_WAKE = 2.5e-6       # and the run goes on this long after
+STEP = 0.5e-9             # largest time step (the reference's edges force smaller ones)
+BAND = 31
+PROBE_PREFIX = "vam_"
+
+
+def need(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"bias bench: ${name} is not set (run it through signoff)")
+    return value
+
+
+# ---- the core with an ammeter in each block's supply ---------------------------------------------
+
+def probed_core(text, name="core_probed"):
+    """cells/core.spice's subcircuit `core` as `name`, with a 0 V source between vdd and each
+    instance's vdd pin. Returns (text, [instance names]). Fails when the subcircuit or any instance
+    on vdd is missing, or when a line continues onto another (the rewrite reads one line an instance)."""
+    lines = text.splitlines()
+    start = [k for k, line in enumerate(lines) if re.match(r"\.subckt\s+core\s", line, re.I)]
+    if len(start) != 1:
+        raise MeasureError("cells/core.spice holds no single `.subckt core`")
+    end = next((k for k in range(start[0], len(lines)) if re.match(r"\.ends", lines[k], re.I)), None)
+    if end is None:
+        raise MeasureError("cells/core.spice's subcircuit core has no .ends")
+    header = [start[0]]
+    k = start[0] + 1
+    while k < end and lines[k].startswith("+"):
+        header.append(k)
+        k += 1
+    ports = " ".join(lines[j].lstrip("+") for j in header).split()[2:]
+    if "vdd" not in ports:
+        raise MeasureError("the subcircuit core has no vdd port")
+    out, names, ammeters = [], [], []
+    for j, line in enumerate(lines[start[0]:end + 1], start[0]):
+        if j == start[0]:
+            out.append(re.sub(r"(\.subckt\s+)core(\s)", rf"\g<1>{name}\2", line, flags=re.I))
+            continue
+        if j in header:
+            out.append(line)
+            continue
+        words = line.split()
+        if words and words[0][0] in "xX":
+            if j + 1 <= end and lines[j + 1].startswith("+"):
+                raise MeasureError(f"the instance {words[0]} of core continues on the next line")
+            if "vdd" in words[1:-1]:
+                pin = f"vdd_{words[0].lower()}"
+                words = [words[0]] + [pin if w == "vdd" else w for w in words[1:-1]] + [words[-1]]
+                names.append(words[0].lower())
+                ammeters.append(f"{PROBE_PREFIX}{words[0].lower()} vdd {pin} 0")
+                out.append(" ".join(words))
+                continue
+        if re.match(r"\.ends", line, re.I):
+            out += ["* ammeters: a 0 V source in each block's supply"] + ammeters
+        out.append(line)
+    if not names:
+        raise MeasureError("no instance of core sits on vdd")
+    return "\n".join(out) + "\n", names
+
+
+# ---- measurements ------------------------------------------------------------------------------
+
+def mean_over(t, y, start, stop):
+    """Time average of y over [start, stop] (trapezoids on the simulated points, the ends
+    interpolated)."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if t.shape != y.shape or t.size < 2:
+        raise MeasureError("an average needs matching time and value arrays of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasureError("an average was given a value that is not finite")
+    if not stop > start or t[0] > start or t[-1] < stop:
+        raise MeasureError(f"the waveform does not cover {start:.4g} s to {stop:.4g} s")
+    inside = (t > start) & (t < stop)
+    tt = np.concatenate([[start], t[inside], [stop]])
+    yy = np.concatenate([[np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]])
+    return float(np.sum((yy[1:] + yy[:-1]) / 2 * np.diff(tt)) / (stop - start))
+
+
+def drift(t, y, start, stop):
+    """Slope of a straight line fitted to y over [start, stop], in units a second."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if t.shape != y.shape or t.size < 2:
+        raise MeasureError("a drift needs matching time and value arrays of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasureError("a drift was given a value that is not finite")
+    if not stop > start or t[0] > start or t[-1] < stop:
+        raise MeasureError(f"the waveform does not cover {start:.4g} s to {stop:.4g} s")
+    # on an even grid, so that the solver's crowded points at the reference's edges weigh no more
+    grid = np.linspace(start, stop, 2001)
+    return float(np.polyfit(grid, np.interp(grid, t, y), 1)[0])
+
+
+def wake_time(t, y, final, tol, start):
+    """Time after start until y stays within final * (1 +/- tol); fails when it never does."""
+    if not tol > 0 or not final != 0:
+        raise MeasureError("a wake-up time needs a non-zero final value and a positive tolerance")
+    return settle_time(t, y, final, abs(final) * tol, start)
+
+
+def shares(waves, names, start, stop):
+    """Mean current drawn from vdd by each block and by the whole core (A), over [start, stop].
+    ngspice gives a source's current as the current into its + node: the supply's reads negative
+    while the core draws, an ammeter's (+ on vdd, - on the block's pin) positive."""
+    for key in ["i(vdd)"] + [f"i({PROBE_PREFIX}{n})" for n in names]:
+        if key not in waves:
+            raise MeasureError(f"the run wrote no waveform {key}")
+    total = -mean_over(*waves["i(vdd)"], start, stop)
+    each = {n: mean_over(*waves[f"i({PROBE_PREFIX}{n})"], start, stop) for n in names}
+    summed = sum(each.values())
+    if not abs(summed - total) <= 0.01 * abs(total) + 1e-9:
+        raise MeasureError(f"the blocks' currents add up to {summed * 1e6:.3f} uA, the supply gives"
+                           f" {total * 1e6:.3f} uA")
+    return total, each
+
+
+# ---- the deck -----------------------------------------------------------------------------------
+
+def deck(folder, names, bias_en, stop, data, temp=None):
+    """bias_en: 'high', 'low', or a time at which it rises from low."""
+    root = os.getcwd()
+    held = {f"b{k}": (BAND >> k) & 1 for k in range(5)}
+    held.update(dl=1, n1=1, n0=1, vtlo=0, vthi=0, fll=0, ss=0, ring=0, rstb=0, gate=0)
+    probes = ["i(vdd)"] + [f"i(v.xcore.{PROBE_PREFIX}{n})" for n in names] + \
+             ["v(xcore.vctrl)", "v(xcore.vl)", "v(xcore.vh)", "v(bias)"]
+    lines = [
+        f"* bias bench: the analog core in standby, bias_en {bias_en if isinstance(bias_en, str) else 'rising'}",
+        f'.include "{need("SIGNOFF_HEADER")}"',
+        f'.include "{need("SIGNOFF_NETLIST")}"',
+        f'.include "{root}/cells/ring.spice"',
+        f'.include "{os.path.join(folder, "core_probed.spice")}"',
+        f'.include "{root}/benches/lib/drivers.spice"',
+    ] + ([f".temp {temp:g}"] if temp is not None else []) + [
+        "Vdd vdd 0 {vdd}",
+        "* the drivers have a supply of their own, which the figures leave out",
+        "Vdrv vdrv 0 {vdd}",
+        "Vhi hi 0 {vdd}",
+        "Vlo lo 0 0",
+    ]
+    for net, level in held.items():
+        lines.append(f"Xd_{net} {'hi' if level else 'lo'} {net} vdrv 0 drv")
+    if bias_en == "high":
+        lines.append("Xd_bias hi bias vdrv 0 drv")
+    elif bias_en == "low":
+        lines.append("Xd_bias lo bias vdrv 0 drv")
+    else:
+        lines += [f"Vs_bias s_bias 0 PWL(0 0 {bias_en - 25e-12:.6g} 0 {bias_en + 25e-12:.6g} {{vdd}})",
+                  "Xd_bias s_bias bias vdrv 0 drv"]
+    lines += [
+        "Vref refsrc 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)",
+        "Rref refsrc ref_in 50",
+        "Xcore ref_in b4 b3 b2 b1 b0 dl n1 n0 vtlo vthi fll ss ring bias rstb gate",
+        "+ ref fb fll_up fll_dn clk_out vdd 0 core_probed",
+        "Cload clk_out 0 0.2p",
+        f".ic v(xcore.vctrl)={VCTRL} v(xcore.xlpf.n1)={VCTRL}",
+        ".options method=trap",
+        f".tran {STEP / 10:.3g} {stop:.6g} 0 {STEP:.3g}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"wrdata {data} " + " ".join(probes),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ["i(vdd)"] + [f"i({PROBE_PREFIX}{n})" for n in names] + \
+        ["vctrl", "vl", "vh", "bias_en"]
+
+
+def simulate(name, text, folder, names):
+    """Run one deck in folder; the waveforms that its wrdata wrote, by names. Fails on any ngspice error."""
+    path = os.path.join(folder, f"{name}.sp")
+    data = os.path.join(folder, f"{name}.dat")
+    with open(path, "w") as handle:
+        handle.write(text.replace("DATAFILE", data))
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as out:
+        code = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT, cwd=folder).returncode
+    with open(log) as handle:
+        lines = handle.read().splitlines()
+    bad = [line for line in lines
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if code != 0 or bad:
+        raise MeasureError(f"ngspice failed on {path}: {bad[:2] or code}; see {log}")
+    return read_wrdata(data, list(names))
+
+
+def other_end(temp):
+    """The other end of the specification's temperature range, for a corner at one end; else None."""
+    return {-40.0: 125.0, 125.0: -40.0}.get(temp)
+
+
+def run_a(folder, names, temp=None):
+    text, cols = deck(folder, names, "high", RUN_A, "DATAFILE", temp)
+    waves = simulate("standby_high" + ("" if temp is None else f"_{temp:g}C"), text, folder, cols)
+    total, each = shares(waves, names, RUN_A - AVERAGE, RUN_A)
+    return {"total": total, "each": each,
+            "drift": drift(*waves["vctrl"], DRIFT_FROM, RUN_A),
+            "vctrl": float(waves["vctrl"][1][-1]),
+            "vl": mean_over(*waves["vl"], RUN_A - AVERAGE, RUN_A),
+            "vh": mean_over(*waves["vh"], RUN_A - AVERAGE, RUN_A),
+            "bias": each.get("xbias")}
+
+
+def run_b(folder, names, steady):
+    stop = RUN_B_LOW + RUN_B_WAKE
+    text, cols = deck(folder, names, RUN_B_LOW, stop, "DATAFILE")
+    waves = simulate("standby_low_wake", text, folder, cols)
+    total, each = shares(waves, names, RUN_B_LOW - AVERAGE, RUN_B_LOW)
+    t, i_bias = waves[f"i({PROBE_PREFIX}xbias)"]
+    t_bias = wake_time(t, i_bias, steady["bias"], 0.05, RUN_B_LOW)
+    t_vl = wake_time(*waves["vl"], steady["vl"], 0.01, RUN_B_LOW)
+    t_vh = wake_time(*waves["vh"], steady["vh"], 0.01, RUN_B_LOW)
+    return {"total": total, "each": each, "drift": drift(*waves["vctrl"], 0.2e-6, RUN_B_LOW),
+            "t_bias": t_bias, "t_vl": t_vl, "t_vh": t_vh}
+
+
+def listing(each):
+    return ", ".join(f"{n[1:]} {i * 1e6:.2f}" for n, i in sorted(each.items(), key=lambda x: -x[1]))
+
+
+def main():
+    folder = need("SIGNOFF_DIR")
+    vdd = float(need("SIGNOFF_VDD"))
+    temp = float(need("SIGNOFF_TEMP"))
+    with open(os.path.join(os.getcwd(), "cells", "core.spice")) as handle:
+        text, names = probed_core(handle.read())
+    if "xbias" not in names or "xvref" not in names:
+        raise MeasureError("core has no instance Xbias or Xvref on vdd")
+    with open(os.path.join(folder, "core_probed.spice"), "w") as handle:
+        handle.write(text)
+    a = run_a(folder, names)
+    b = run_b(folder, names, a)
+    other = other_end(temp)
+    a2 = run_a(folder, names, other) if other is not None else None
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    print(f"* bias bench at corner {corner}, {temp:g} C, vdd {vdd} V (schematic): the analog core in standby,"
+          f" ref_in running at 50 MHz, band {BAND} dlsb 1, N = 16, vctrl {VCTRL} V at entry")
+    print(f"* bias_en high: {a['total'] * 1e6:.2f} uA; by block (uA): {listing(a['each'])}")
+    print(f"* bias_en high: vl {a['vl']:.4f} V, vh {a['vh']:.4f} V; vctrl drift {a['drift'] * 1e-3:+.4f} mV/us"
+          f" (fit from {DRIFT_FROM * 1e6:g} to {RUN_A * 1e6:g} us), vctrl {a['vctrl']:.4f} V at the end")
+    print(f"* bias_en low: {b['total'] * 1e6:.3f} uA; by block (uA): {listing(b['each'])}")
+    print(f"* bias_en low: vctrl drift {b['drift'] * 1e-3:+.4f} mV/us (fit from 0.2 to {RUN_B_LOW * 1e6:g} us)")
+    print(f"* wake-up after bias_en rises: bias current within 5 % in {b['t_bias'] * 1e6:.3f} us,"
+          f" vl within 1 % in {b['t_vl'] * 1e6:.3f} us, vh within 1 % in {b['t_vh'] * 1e6:.3f} us"
+          f" (with bias_en high in standby neither is waited for)")
+    if a2 is not None:
+        print(f"* the same process and supply at {other:g} C, bias_en high: {a2['total'] * 1e6:.2f} uA;"
+              f" vctrl drift {a2['drift'] * 1e-3:+.4f} mV/us; by block (uA): {listing(a2['each'])}")
+    print(f"standby_ua = {a['total'] * 1e6:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"bias bench: {error}")
