@@ -32,10 +32,10 @@ Prints (the specification's figure):
   min_pulse_pct   narrowest high or low pulse of clk_out, as a share of the clock period, over every
                   toggle of the run at 50 % input duty (the ring's duty); at a corner that sits at one
                   end of the temperature range (-40 or 125 C) a second 50 % run at the other end, same
-                  process and supply, is judged too, and the figure is the narrower of the two
-and, as notes, the same at 40 % and 60 % input duty (where the high pulses are 40 % and 60 % of the
-period by construction, so each is given against the input's own narrowest pulse), the gate's
-latencies and the clock's measured duty.
+                  process and supply, is judged too (all three duties), and the figure is the narrower of the two
+and, as notes, the same at 40 % and 60 % input duty at each temperature (where the high pulses are
+40 % and 60 % of the period by construction, so each is given against ck's own narrowest pulse), the
+gate's latencies and the clock's measured duty.
 
 Run by signoff (a command bench): it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
 $SIGNOFF_DIR. It exits non-zero when a simulation or a measure fails.
@@ -57,7 +57,7 @@ START = 1e-9           # the clock's first edge
 FIRST = 12e-9          # the first enable edge: ten clock periods flush the synchroniser first
 JUDGED = FIRST - 2 * 1.25e-9   # pulses that start before this are the gate's power-up state, not judged
 TAIL = 8               # clock periods after the last toggle
-STEP = 5e-12           # largest time step: 250 points a clock period
+STEP = 10e-12          # largest time step: 125 points a clock period (5 ps moved the figure by 0.02 %)
 EDGE = 100e-12         # edges of the bench's sources (the drivers sharpen them)
 DUTIES = (0.5, 0.4, 0.6)
 RAIL = 0.1             # a pulse reaches its rail within this share of vdd
@@ -310,34 +310,32 @@ def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
     temp = float(need("SIGNOFF_TEMP"))
-    got = {duty: run(folder, duty, vdd) for duty in DUTIES}
-    other = other_end(temp)
-    extra = run(folder, DUTIES[0], vdd, other) if other is not None else None
-    print(f"* gate bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
+    temps = [temp] + ([other_end(temp)] if other_end(temp) is not None else [])
+    got = {}
+    for k, at in enumerate(temps):
+        for duty in DUTIES:
+            got[(at, duty)] = run(folder, duty, vdd, None if k == 0 else at)
+    print(f"* gate bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {temp:g} C,"
           f" vdd {vdd} V (schematic): clkgate and outbuf into 0.2 pF, ck from ringbuf at 800 MHz,"
-          f" {2 * PHASES} enable toggles a run ({PHASES} phases each way)")
-    for duty in DUTIES:
-        g = got[duty]
-        print(f"* input duty {duty * 100:.0f} % (ck {g['duty'] * 100:.1f} %, period {g['period'] * 1e12:.1f} ps):"
-              f" {g['bursts']} bursts, widest unswept phase gap {g['phase_gap'] * 100:.1f} % of the period; narrowest high {g['high_min_pct']:.2f} %, low {g['low_min_pct']:.2f} %"
-              f" of the period; latency on {g['lat_on'][0]:.2f} to {g['lat_on'][1]:.2f},"
+          f" {2 * PHASES} enable toggles a run ({PHASES} phases each way)"
+          + (f"; the same process and supply at {temps[1]:g} C too" if len(temps) > 1 else ""))
+    for (at, duty), g in got.items():
+        print(f"* {at:g} C, input duty {duty * 100:.0f} % (ck {g['duty'] * 100:.1f} %, period {g['period'] * 1e12:.1f} ps):"
+              f" {g['bursts']} bursts, widest unswept phase gap {g['phase_gap'] * 100:.1f} % of the period;"
+              f" narrowest high {g['high_min_pct']:.2f} %, low {g['low_min_pct']:.2f} % of the period;"
+              f" latency on {g['lat_on'][0]:.2f} to {g['lat_on'][1]:.2f},"
               f" off {g['lat_off'][0]:.2f} to {g['lat_off'][1]:.2f} periods; {g['early']} pulses before the"
               f" first enable edge (the gate's power-up state; it has no reset), not judged")
-    for duty in DUTIES[1:]:
-        g = got[duty]
+    for (at, duty), g in got.items():
+        if duty == DUTIES[0]:
+            continue
         ck_min = min(g["duty"], 1 - g["duty"]) * 100
-        print(f"* input duty {duty * 100:.0f} %: narrowest output pulse {g['min_pulse_pct']:.2f} % ({g['kind']})"
-              f" against ck's narrowest {ck_min:.2f} %: {g['min_pulse_pct'] / ck_min * 100:.1f} % of it")
-    main_run = got[DUTIES[0]]
-    print(f"* narrowest at 50 % duty, {temp:g} C: {main_run['min_pulse_pct']:.2f} %, a {main_run['kind']} pulse"
-          f" at {main_run['where'] * 1e9:.3f} ns")
-    worst = main_run["min_pulse_pct"]
-    if extra is not None:
-        print(f"* the same process and supply at {other:g} C, 50 % duty: {extra['bursts']} bursts, narrowest"
-              f" {extra['min_pulse_pct']:.2f} % ({extra['kind']}); latency on {extra['lat_on'][0]:.2f} to"
-              f" {extra['lat_on'][1]:.2f}, off {extra['lat_off'][0]:.2f} to {extra['lat_off'][1]:.2f} periods")
-        worst = min(worst, extra["min_pulse_pct"])
-    print(f"min_pulse_pct = {worst:.6g}")
+        print(f"* {at:g} C, input duty {duty * 100:.0f} %: narrowest output pulse {g['min_pulse_pct']:.2f} %"
+              f" ({g['kind']}) against ck's narrowest {ck_min:.2f} %: {g['min_pulse_pct'] / ck_min * 100:.1f} % of it")
+    at, g = min(((at, got[(at, DUTIES[0])]) for at in temps), key=lambda x: x[1]["min_pulse_pct"])
+    print(f"* narrowest at 50 % duty: {g['min_pulse_pct']:.2f} %, a {g['kind']} pulse at {g['where'] * 1e9:.3f} ns,"
+          f" {at:g} C")
+    print(f"min_pulse_pct = {g['min_pulse_pct']:.6g}")
 
 
 if __name__ == "__main__":
