@@ -14,8 +14,9 @@ bias_en is what the logic keeps it at in standby. Two options are measured:
   low:  every current off; leaving standby waits for bias start-up and vref recovery.
 
 Each block's share: the deck includes cells/core.spice rewritten in the run folder with a 0 V
-source in series with each block's vdd pin (an ammeter, nothing else changes); the shares must add
-up to the supply's current within 1 %, or the bench fails.
+source in series with each block's vdd pin and each block's vctrl pin (ammeters; nothing else
+changes); the supply shares must add up to the supply's current within 1 %, or the bench fails. The
+vctrl ammeters say which block's leakage drives vctrl's drift.
 
 Runs, one after another (one ngspice process at a time):
   A  bias_en high for RUN_A: the standby current over the last AVERAGE of it, each block's share,
@@ -56,7 +57,8 @@ RUN_B_LOW = 1.0e-6        # bias_en low this long, then it rises
 RUN_B_WAKE = 2.5e-6       # and the run goes on this long after
 STEP = 0.5e-9             # largest time step (the reference's edges force smaller ones)
 BAND = 31
-PROBE_PREFIX = "vam_"
+PROBE_PREFIX = "vam_"     # ammeters in the blocks' supply pins
+LEAK_PREFIX = "vlk_"      # ammeters in the blocks' vctrl pins
 
 
 def need(name):
@@ -68,10 +70,12 @@ def need(name):
 
 # ---- the core with an ammeter in each block's supply ---------------------------------------------
 
-def probed_core(text, name="core_probed"):
+def probed_core(text, name="core_probed", leak_net="vctrl"):
     """cells/core.spice's subcircuit `core` as `name`, with a 0 V source between vdd and each
-    instance's vdd pin. Returns (text, [instance names]). Fails when the subcircuit or any instance
-    on vdd is missing, or when a line continues onto another (the rewrite reads one line an instance)."""
+    instance's vdd pin, and another between leak_net and each instance's pin on it (None: none).
+    Returns (text, [instances on vdd], [instances on leak_net]). Fails when the subcircuit, its vdd
+    port, any instance on vdd or on leak_net is missing, or when an instance continues onto another
+    line (the rewrite reads one line an instance)."""
     lines = text.splitlines()
     start = [k for k, line in enumerate(lines) if re.match(r"\.subckt\s+core\s", line, re.I)]
     if len(start) != 1:
@@ -87,7 +91,9 @@ def probed_core(text, name="core_probed"):
     ports = " ".join(lines[j].lstrip("+") for j in header).split()[2:]
     if "vdd" not in ports:
         raise MeasureError("the subcircuit core has no vdd port")
-    out, names, ammeters = [], [], []
+    probes = [("vdd", PROBE_PREFIX)] + ([(leak_net, LEAK_PREFIX)] if leak_net else [])
+    found = {net: [] for net, _ in probes}
+    out, ammeters = [], []
     for j, line in enumerate(lines[start[0]:end + 1], start[0]):
         if j == start[0]:
             out.append(re.sub(r"(\.subckt\s+)core(\s)", rf"\g<1>{name}\2", line, flags=re.I))
@@ -99,19 +105,23 @@ def probed_core(text, name="core_probed"):
         if words and words[0][0] in "xX":
             if j + 1 <= end and lines[j + 1].startswith("+"):
                 raise MeasureError(f"the instance {words[0]} of core continues on the next line")
-            if "vdd" in words[1:-1]:
-                pin = f"vdd_{words[0].lower()}"
-                words = [words[0]] + [pin if w == "vdd" else w for w in words[1:-1]] + [words[-1]]
-                names.append(words[0].lower())
-                ammeters.append(f"{PROBE_PREFIX}{words[0].lower()} vdd {pin} 0")
-                out.append(" ".join(words))
-                continue
+            inst = words[0].lower()
+            for net, prefix in probes:
+                if net in words[1:-1]:
+                    pin = f"{net}_{inst}"
+                    words = [words[0]] + [pin if w == net else w for w in words[1:-1]] + [words[-1]]
+                    found[net].append(inst)
+                    ammeters.append(f"{prefix}{inst} {net} {pin} 0")
+            out.append(" ".join(words))
+            continue
         if re.match(r"\.ends", line, re.I):
-            out += ["* ammeters: a 0 V source in each block's supply"] + ammeters
+            out += ["* ammeters: a 0 V source in each block's supply and in each pin on " + str(leak_net)]
+            out += ammeters
         out.append(line)
-    if not names:
-        raise MeasureError("no instance of core sits on vdd")
-    return "\n".join(out) + "\n", names
+    for net, _ in probes:
+        if not found[net]:
+            raise MeasureError(f"no instance of core sits on {net}")
+    return "\n".join(out) + "\n", found["vdd"], found.get(leak_net, [])
 
 
 # ---- measurements ------------------------------------------------------------------------------
@@ -171,12 +181,14 @@ def shares(waves, names, start, stop):
 
 # ---- the deck -----------------------------------------------------------------------------------
 
-def deck(folder, names, bias_en, stop, data, temp=None):
-    """bias_en: 'high', 'low', or a time at which it rises from low."""
+def deck(folder, names, leaks, bias_en, stop, data, temp=None):
+    """bias_en: 'high', 'low', or a time at which it rises from low. names, leaks: the instances
+    with an ammeter in their vdd and their vctrl pin. Returns the text and the wrdata columns' names."""
     root = os.getcwd()
     held = {f"b{k}": (BAND >> k) & 1 for k in range(5)}
     held.update(dl=1, n1=1, n0=1, vtlo=0, vthi=0, fll=0, ss=0, ring=0, rstb=0, gate=0)
     probes = ["i(vdd)"] + [f"i(v.xcore.{PROBE_PREFIX}{n})" for n in names] + \
+             [f"i(v.xcore.{LEAK_PREFIX}{n})" for n in leaks] + \
              ["v(xcore.vctrl)", "v(xcore.vl)", "v(xcore.vh)", "v(bias)"]
     lines = [
         f"* bias bench: the analog core in standby, bias_en {bias_en if isinstance(bias_en, str) else 'rising'}",
@@ -218,7 +230,7 @@ def deck(folder, names, bias_en, stop, data, temp=None):
         ".end",
     ]
     return "\n".join(lines) + "\n", ["i(vdd)"] + [f"i({PROBE_PREFIX}{n})" for n in names] + \
-        ["vctrl", "vl", "vh", "bias_en"]
+        [f"i({LEAK_PREFIX}{n})" for n in leaks] + ["vctrl", "vl", "vh", "bias_en"]
 
 
 def simulate(name, text, folder, names):
@@ -244,21 +256,34 @@ def other_end(temp):
     return {-40.0: 125.0, 125.0: -40.0}.get(temp)
 
 
-def run_a(folder, names, temp=None):
-    text, cols = deck(folder, names, "high", RUN_A, "DATAFILE", temp)
+def leakage(waves, leaks, start, stop):
+    """Mean current (A) that each block drives into vctrl over [start, stop]: the ammeter in its
+    vctrl pin reads the current from vctrl into the block, so this is its negative."""
+    out = {}
+    for n in leaks:
+        key = f"i({LEAK_PREFIX}{n})"
+        if key not in waves:
+            raise MeasureError(f"the run wrote no waveform {key}")
+        out[n] = -mean_over(*waves[key], start, stop)
+    return out
+
+
+def run_a(folder, names, leaks, temp=None):
+    text, cols = deck(folder, names, leaks, "high", RUN_A, "DATAFILE", temp)
     waves = simulate("standby_high" + ("" if temp is None else f"_{temp:g}C"), text, folder, cols)
     total, each = shares(waves, names, RUN_A - AVERAGE, RUN_A)
     return {"total": total, "each": each,
             "drift": drift(*waves["vctrl"], DRIFT_FROM, RUN_A),
+            "leak": leakage(waves, leaks, DRIFT_FROM, RUN_A),
             "vctrl": float(waves["vctrl"][1][-1]),
             "vl": mean_over(*waves["vl"], RUN_A - AVERAGE, RUN_A),
             "vh": mean_over(*waves["vh"], RUN_A - AVERAGE, RUN_A),
             "bias": each.get("xbias")}
 
 
-def run_b(folder, names, steady):
+def run_b(folder, names, leaks, steady):
     stop = RUN_B_LOW + RUN_B_WAKE
-    text, cols = deck(folder, names, RUN_B_LOW, stop, "DATAFILE")
+    text, cols = deck(folder, names, leaks, RUN_B_LOW, stop, "DATAFILE")
     waves = simulate("standby_low_wake", text, folder, cols)
     total, each = shares(waves, names, RUN_B_LOW - AVERAGE, RUN_B_LOW)
     t, i_bias = waves[f"i({PROBE_PREFIX}xbias)"]
@@ -266,11 +291,12 @@ def run_b(folder, names, steady):
     t_vl = wake_time(*waves["vl"], steady["vl"], 0.01, RUN_B_LOW)
     t_vh = wake_time(*waves["vh"], steady["vh"], 0.01, RUN_B_LOW)
     return {"total": total, "each": each, "drift": drift(*waves["vctrl"], 0.2e-6, RUN_B_LOW),
+            "leak": leakage(waves, leaks, 0.2e-6, RUN_B_LOW),
             "t_bias": t_bias, "t_vl": t_vl, "t_vh": t_vh}
 
 
-def listing(each):
-    return ", ".join(f"{n[1:]} {i * 1e6:.2f}" for n, i in sorted(each.items(), key=lambda x: -x[1]))
+def listing(each, scale=1e6, digits=2):
+    return ", ".join(f"{n[1:]} {i * scale:.{digits}f}" for n, i in sorted(each.items(), key=lambda x: -abs(x[1])))
 
 
 def main():
@@ -278,29 +304,32 @@ def main():
     vdd = float(need("SIGNOFF_VDD"))
     temp = float(need("SIGNOFF_TEMP"))
     with open(os.path.join(os.getcwd(), "cells", "core.spice")) as handle:
-        text, names = probed_core(handle.read())
+        text, names, leaks = probed_core(handle.read())
     if "xbias" not in names or "xvref" not in names:
         raise MeasureError("core has no instance Xbias or Xvref on vdd")
     with open(os.path.join(folder, "core_probed.spice"), "w") as handle:
         handle.write(text)
-    a = run_a(folder, names)
-    b = run_b(folder, names, a)
+    a = run_a(folder, names, leaks)
+    b = run_b(folder, names, leaks, a)
     other = other_end(temp)
-    a2 = run_a(folder, names, other) if other is not None else None
+    a2 = run_a(folder, names, leaks, other) if other is not None else None
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print(f"* bias bench at corner {corner}, {temp:g} C, vdd {vdd} V (schematic): the analog core in standby,"
           f" ref_in running at 50 MHz, band {BAND} dlsb 1, N = 16, vctrl {VCTRL} V at entry")
     print(f"* bias_en high: {a['total'] * 1e6:.2f} uA; by block (uA): {listing(a['each'])}")
     print(f"* bias_en high: vl {a['vl']:.4f} V, vh {a['vh']:.4f} V; vctrl drift {a['drift'] * 1e-3:+.4f} mV/us"
-          f" (fit from {DRIFT_FROM * 1e6:g} to {RUN_A * 1e6:g} us), vctrl {a['vctrl']:.4f} V at the end")
+          f" (fit from {DRIFT_FROM * 1e6:g} to {RUN_A * 1e6:g} us), vctrl {a['vctrl']:.4f} V at the end;"
+          f" current into vctrl by block (nA, the filter's is its charging): {listing(a['leak'], 1e9, 3)}")
     print(f"* bias_en low: {b['total'] * 1e6:.3f} uA; by block (uA): {listing(b['each'])}")
-    print(f"* bias_en low: vctrl drift {b['drift'] * 1e-3:+.4f} mV/us (fit from 0.2 to {RUN_B_LOW * 1e6:g} us)")
+    print(f"* bias_en low: vctrl drift {b['drift'] * 1e-3:+.4f} mV/us (fit from 0.2 to {RUN_B_LOW * 1e6:g} us);"
+          f" current into vctrl by block (nA): {listing(b['leak'], 1e9, 3)}")
     print(f"* wake-up after bias_en rises: bias current within 5 % in {b['t_bias'] * 1e6:.3f} us,"
           f" vl within 1 % in {b['t_vl'] * 1e6:.3f} us, vh within 1 % in {b['t_vh'] * 1e6:.3f} us"
           f" (with bias_en high in standby neither is waited for)")
     if a2 is not None:
         print(f"* the same process and supply at {other:g} C, bias_en high: {a2['total'] * 1e6:.2f} uA;"
-              f" vctrl drift {a2['drift'] * 1e-3:+.4f} mV/us; by block (uA): {listing(a2['each'])}")
+              f" vctrl drift {a2['drift'] * 1e-3:+.4f} mV/us; by block (uA): {listing(a2['each'])};"
+              f" current into vctrl by block (nA): {listing(a2['leak'], 1e9, 3)}")
     print(f"standby_ua = {a['total'] * 1e6:.6g}")
 
 

@@ -16,8 +16,8 @@ CORE = """* a core for the tests
 .subckt core a b vdd vss
 + c
 Xone a b vdd vss one
-Xtwo b vss two
-Xthree c vdd vss three
+Xtwo b vctrl vss two
+Xthree c vdd vctrl vss three
 cw_a a vss 1f
 .ends core
 """
@@ -25,24 +25,31 @@ cw_a a vss 1f
 
 class ProbedCore(unittest.TestCase):
     def test_each_block_on_vdd_gets_an_ammeter(self):
-        text, names = bias.probed_core(CORE)
+        text, names, leaks = bias.probed_core(CORE)
         self.assertEqual(names, ["xone", "xthree"])
+        self.assertEqual(leaks, ["xtwo", "xthree"])
         self.assertIn(".subckt core_probed a b vdd vss", text)
         self.assertIn("Xone a b vdd_xone vss one", text)
-        self.assertIn("Xtwo b vss two", text)
-        self.assertIn("Xthree c vdd_xthree vss three", text)
+        self.assertIn("Xtwo b vctrl_xtwo vss two", text)
+        self.assertIn("Xthree c vdd_xthree vctrl_xthree vss three", text)
         self.assertIn("vam_xone vdd vdd_xone 0", text)
         self.assertIn("vam_xthree vdd vdd_xthree 0", text)
+        self.assertIn("vlk_xtwo vctrl vctrl_xtwo 0", text)
+        self.assertIn("vlk_xthree vctrl vctrl_xthree 0", text)
         self.assertNotIn("vam_xtwo", text)
+        self.assertNotIn("vlk_xone", text)
         # the ammeters sit inside the subcircuit, before its end
         self.assertLess(text.index("vam_xthree"), text.index(".ends"))
 
     def test_the_project_core_has_bias_and_vref(self):
         with open(os.path.join(ROOT, "cells", "core.spice")) as handle:
-            text, names = bias.probed_core(handle.read())
+            text, names, leaks = bias.probed_core(handle.read())
         for name in ("xbias", "xvref", "xcp1", "xcp2", "xpul", "xrefbuf", "xring", "xobuf"):
             self.assertIn(name, names)
+        for name in ("xcp1", "xcp2", "xvtsw", "xfcp", "xlpf", "xring"):
+            self.assertIn(name, leaks)
         self.assertEqual(text.count("vam_"), len(names))
+        self.assertEqual(text.count("vlk_"), len(leaks))
 
     def test_a_core_it_cannot_read_fails(self):
         with self.assertRaises(MeasureError):
@@ -55,6 +62,10 @@ class ProbedCore(unittest.TestCase):
             bias.probed_core(".subckt core a vss\nXone a vss one\n.ends\n")           # no vdd
         with self.assertRaises(MeasureError):
             bias.probed_core(".subckt core a vdd vss\nR1 a vss 1k\n.ends\n")          # nothing on vdd
+        with self.assertRaises(MeasureError):
+            bias.probed_core(".subckt core a vdd vss\nXone a vdd vss one\n.ends\n")     # nothing on vctrl
+        text, names, leaks = bias.probed_core(".subckt core a vdd vss\nXone a vdd vss one\n.ends\n", leak_net=None)
+        self.assertEqual((names, leaks), (["xone"], []))
 
 
 class Averages(unittest.TestCase):
@@ -132,6 +143,20 @@ class WakeTime(unittest.TestCase):
             bias.wake_time(t, t * 1e6, 2.0, 0.01, 0)
         with self.assertRaises(MeasureError):
             bias.wake_time(t, t, 0.0, 0.01, 0)
+
+
+class Leakage(unittest.TestCase):
+    def test_the_sign_is_into_vctrl(self):
+        t = np.linspace(0, 1e-6, 101)
+        waves = {"i(vlk_xa)": (t, np.full_like(t, -11e-9)), "i(vlk_xb)": (t, np.full_like(t, 3e-9))}
+        got = bias.leakage(waves, ["xa", "xb"], 0, 1e-6)
+        self.assertAlmostEqual(got["xa"], 11e-9, delta=1e-15)
+        self.assertAlmostEqual(got["xb"], -3e-9, delta=1e-15)
+
+    def test_a_missing_pin_fails(self):
+        t = np.linspace(0, 1e-6, 101)
+        with self.assertRaises(MeasureError):
+            bias.leakage({"i(vlk_xa)": (t, t)}, ["xa", "xb"], 0, 1e-6)
 
 
 class Shares(unittest.TestCase):
