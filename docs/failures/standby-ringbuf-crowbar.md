@@ -4,7 +4,9 @@ Seen: the bias bench (schematic, the analog core in standby with
 ring_en low) gives ringbuf the largest share of the standby current: 61.5 uA at tt, 151 uA at ss,
 1.71 V, 125 C, 101 uA at ff, 1.89 V, -40 C, and 320 uA at ff, 1.89 V, 125 C (10.8 uA at ss, -40 C).
 At tt the operating point leaves every ring node (rop, ron, r1p .. r2n) at 0.81 V and ringbuf's first
-stage outputs a1 = b1 at 1.00 V.
+stage outputs a1 = b1 at 1.00 V. The floating state is ill-defined: at ss, -40 C two runs that
+differed only by 0 V ammeters in the vctrl pins gave div2 3.95 uA and 0.00 uA (ck left at a
+different level by ringbuf).
 
 Cause: with ring_en low the band array opens the ring's starving devices (vsn pulled to vss, vsp to
 vdd), so no stage drives its outputs: they float to a level that leakage sets, between the rails.

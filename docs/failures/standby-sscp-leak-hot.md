@@ -3,9 +3,9 @@
 Seen: the bias bench with bias_en high (the planned standby) gives vctrl a drift of +4.64 mV/us at
 ff, 1.89 V, 125 C (its second run at the ff corner's supply, at the other end of the temperature
 range), against +0.0047 mV/us at tt, +0.10 mV/us at ss, 1.71 V, 125 C and +0.0005 mV/us at ff,
--40 C. A 2 us run of the same deck with a 0 V source in each block's vctrl pin gave, averaged over
-its second microsecond, 11.2 nA from each sscp into vctrl (22.4 nA, the whole drift with the filter's
-5.4 pF), 0.19 nA out of vctrl into vtsw and 0.02 nA into the ring. This is the design review's item 6
+-40 C. The bench's ammeters in each block's vctrl pin give, averaged from 0.5 to 2 us, 11.2 nA from
+each sscp into vctrl (22.4 nA: the whole drift, with the filter's 5.4 pF), 0.19 nA out of vctrl into
+vtsw and 0.02 nA into the ring. This is the design review's item 6
 (11 nA a pump, about 4 mV/us), now measured on the whole core.
 
 Cause: with en low every current of the pump is off, but the UP path from vdd to out (the lvt PMOS

@@ -2,8 +2,9 @@
 
 Seen: the bias bench's run with bias_en low in standby gives vctrl a drift of +5.3 mV/us at tt,
 +56.9 mV/us at ss, 1.71 V, 125 C and +0.69 mV/us at ff, 1.89 V, -40 C, against +0.005, +0.10 and
-+0.0005 mV/us with bias_en high. An operating point at tt with vctrl held at 0.9 V and a 0 V source in
-each block's vctrl pin showed vtsw sourcing 32.7 nA into vctrl, the two pumps 13 pA each.
++0.0005 mV/us with bias_en high. The bench's ammeters in each block's vctrl pin give vtsw driving
+27.7 nA into vctrl at tt and 348 nA at ss, 125 C (averaged from 0.2 to 1 us), the two pumps under
+1 nA each.
 
 Cause: vref's footer opens with bias_en, so vl and vh rise to vdd through the divider. vtsw's off
 transmission gates then hold 0.9 V (vdd - vctrl) across them, and their PMOS devices sit at
