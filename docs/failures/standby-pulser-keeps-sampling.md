@@ -9,5 +9,5 @@ on every reference edge. In standby the ring is stopped, so the sampler has noth
 
 Fix (not made here: the pulser is not this bench's cell): gate the sampling path with en as well
 (smp held low, smpb high: the sampler holds), and stop the delay chain at its input while en is low.
-The reference buffer (6.0 uA at tt) and the helper detector's input (1.1 uA) keep switching; they
+The reference buffer (6.0 uA at tt) and the input of pfd_dz, the frequency-locked loop's detector (1.1 uA), keep switching; they
 are the logic's clock path.
