@@ -2,7 +2,7 @@
 """bias bench: the whole analog core (cells/core.spice) in standby, codes kept.
 
 The state: ring_en, fll_en, ss_en, div_rstb, gate_en, vt_lo and vt_hi low; the band code held at 31
-with dlsb high (every band cell switched in: the most paths that could leak) and ndiv at 11 (N = 16);
+with dlsb high (every band cell switched in: the most paths that could leak), ndiv and pw1 pw0 at 11 (N = 16);
 vctrl left at 0.9 V, about the lock point at 800 MHz, when standby began (an initial condition of
 the operating point, on vctrl and on the loop filter's inner node). The reference keeps running at
 50 MHz (1.8 V pulse, 100 ps edges, 50 ohm): the logic is clocked by it in standby, so refbuf and
@@ -186,7 +186,7 @@ def deck(folder, names, leaks, bias_en, stop, data, temp=None):
     with an ammeter in their vdd and their vctrl pin. Returns the text and the wrdata columns' names."""
     root = os.getcwd()
     held = {f"b{k}": (BAND >> k) & 1 for k in range(5)}
-    held.update(dl=1, n1=1, n0=1, vtlo=0, vthi=0, fll=0, ss=0, ring=0, rstb=0, gate=0)
+    held.update(dl=1, n1=1, n0=1, vtlo=0, vthi=0, fll=0, ss=0, ring=0, rstb=0, gate=0, pw1=1, pw0=1)
     probes = ["i(vdd)"] + [f"i(v.xcore.{PROBE_PREFIX}{n})" for n in names] + \
              [f"i(v.xcore.{LEAK_PREFIX}{n})" for n in leaks] + \
              ["v(xcore.vctrl)", "v(xcore.vl)", "v(xcore.vh)", "v(bias)"]
@@ -216,7 +216,7 @@ def deck(folder, names, leaks, bias_en, stop, data, temp=None):
     lines += [
         "Vref refsrc 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)",
         "Rref refsrc ref_in 50",
-        "Xcore ref_in b4 b3 b2 b1 b0 dl n1 n0 vtlo vthi fll ss ring bias rstb gate",
+        "Xcore ref_in b4 b3 b2 b1 b0 dl n1 n0 vtlo vthi fll ss ring bias rstb gate pw1 pw0",
         "+ ref fb fll_up fll_dn clk_out vdd 0 core_probed",
         "Cload clk_out 0 0.2p",
         f".ic v(xcore.vctrl)={VCTRL} v(xcore.xlpf.n1)={VCTRL}",
