@@ -11,7 +11,9 @@ enables and clocks come through kit-transistor drivers (benches/lib/drivers.spic
 Runs, one after another (one ngspice process, one thread, at a time):
 1. Three transients step the band code every SEGMENT (codes 0 to 3) or SEGMENT_FAST seconds: at VL
    every code with dlsb = 0, at VL every code with dlsb = 1, and at VH every code with dlsb = 0. The
-   frequency of a segment is measured from the differential zero crossings after SETTLE.
+   frequency of a segment is measured from the differential zero crossings after SETTLE; the codes
+   whose segment held fewer than three crossings (a slower ring than these segments were cut for,
+   as an extracted one may be) are run again, only they, SEGMENT_SLOW each.
 2. Lock point: the band whose window holds 800 MHz with most margin (band_800), vctrl fed from the
    bench source at LOCK_STEPS around the vctrl that the sweep's two ends put at 800 MHz. The vctrl of
    800 MHz is interpolated between the measured points, and the ring's gain is the slope there (the
@@ -38,7 +40,12 @@ Prints (the specification's figures first):
                      the dividers do not divide the ring's own top frequency.
 
 tuning(folder, vdd, fractions, dlsb_fractions) is offered to the block benches: every code at each
-fraction of the window [VL, VH], as (code, dlsb, vctrl_v, f_hz) rows.
+fraction of the window [VL, VH], as (code, dlsb, vctrl_v, f_hz) rows. With VCO_CURVES set (make
+vco-curves, mk/vco.mk) the bench runs tuning() at VCO_CURVE_POINTS levels instead, writes
+VCO_CURVES/tuning.csv and prints the range and overlap figures from those runs.
+
+figures() without a slope gives the chord of band_800 across the window as kvco_mhz_per_v (with
+kvco_is_slope False): the loop bench takes it as the first step of its secant search.
 
 Run by signoff (a command bench): it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
 $SIGNOFF_DIR. It exits non-zero when a simulation or a measure fails.
@@ -55,6 +62,7 @@ from measure import MeasureError, read_wrdata, crossings, mean_frequency  # noqa
 
 SEGMENT = 15e-9        # time a band code is held (codes 0 to 3; SEGMENT_FAST above)
 SEGMENT_FAST = 11e-9   # codes 4 to 31, which run above 440 MHz at every corner
+SEGMENT_SLOW = 40e-9   # a code whose segment held too few crossings is run again this long (down to 83 MHz)
 SETTLE = 4e-9          # of which the first part is left to settle; the 11 ns left of a slow segment
                        # hold three rising crossings (two whole cycles) at any phase down to 273 MHz
                        # (band 0 at VL runs near 330 MHz at ss, 125 C; see
@@ -235,12 +243,21 @@ def simulate(name, text, folder, names=("rop", "ron", "vctrl")):
     return read_wrdata(data, list(names))
 
 
-def segment_frequencies(waves, count, segment=SEGMENT, settle=SETTLE):
-    """Mean frequency of each segment (see bounds), after its settling time."""
+def segment_frequencies(waves, count, segment=SEGMENT, settle=SETTLE, partial=False):
+    """Mean frequency of each segment (see bounds), after its settling time. A segment with fewer
+    than three rising crossings fails, or with partial=True gives None."""
     t, rop = waves["rop"]
     _, ron = waves["ron"]
     rising = crossings(t, rop - ron, 0.0, "rise")
-    return [mean_frequency(rising, a + settle, b) for a, b in bounds(count, segment)]
+    out = []
+    for a, b in bounds(count, segment):
+        try:
+            out.append(mean_frequency(rising, a + settle, b))
+        except MeasureError:
+            if not partial:
+                raise
+            out.append(None)
+    return out
 
 
 def segment_means(waves, name, count, segment=SEGMENT, settle=SETTLE):
@@ -266,11 +283,31 @@ def _held_runs(folder, vdd, plan):
     """plan: {run name: (hold, sequence)}; returns {run name: (frequencies, vctrl means, run mean)}."""
     out = {}
     for name, (hold, sequence) in plan.items():
-        waves = simulate(f"vco_{name}", deck(hold, sequence, vdd, "DATAFILE"), folder)
-        seg = code_segments(sequence)
-        out[name] = (segment_frequencies(waves, len(sequence), seg), segment_means(waves, "vctrl", len(sequence), seg),
-                     window_levels(waves))
+        freqs, volts, waves = _coded_run(folder, vdd, name, hold, sequence)
+        out[name] = (freqs, volts, window_levels(waves))
     return out
+
+
+def _coded_run(folder, vdd, name, hold, sequence, level=None):
+    """One run of band codes (code_segments), then, for the codes whose segment held fewer than
+    three crossings (a ring slower than this bench's segments were cut for, such as an extracted
+    one), one run of only those codes with SEGMENT_SLOW each. Returns (frequencies, vctrl means,
+    the first run's waves); fails when a code is still too slow."""
+    seg = code_segments(sequence)
+    vctrl = None if level is None else [level] * len(sequence)
+    waves = simulate(f"vco_{name}", deck(hold, sequence, vdd, "DATAFILE", vctrl=vctrl, segment=seg), folder)
+    freqs = segment_frequencies(waves, len(sequence), seg, partial=True)
+    volts = segment_means(waves, "vctrl", len(sequence), seg)
+    slow = [k for k, f in enumerate(freqs) if f is None]
+    if slow:
+        again = [sequence[k] for k in slow]
+        text = deck(hold, again, vdd, "DATAFILE", vctrl=None if level is None else [level] * len(again),
+                    segment=SEGMENT_SLOW)
+        more = simulate(f"vco_{name}_slow", text, folder)
+        for k, f, v in zip(slow, segment_frequencies(more, len(again), SEGMENT_SLOW),
+                           segment_means(more, "vctrl", len(again), SEGMENT_SLOW)):
+            freqs[k], volts[k] = f, v
+    return freqs, volts, waves
 
 
 def sweep(folder, vdd, dummy=True):
@@ -328,12 +365,9 @@ def tagged_tuning(folder, vdd, fractions, dlsb_fractions):
     return rows
 
 
-def _source_run(folder, vdd, sequence, level, name, settle=SETTLE):
-    segment = code_segments(sequence)
-    text = deck("src", sequence, vdd, "DATAFILE", vctrl=[level] * len(sequence), segment=segment)
-    waves = simulate(f"vco_{name}", text, folder)
-    return (segment_frequencies(waves, len(sequence), segment, settle),
-            segment_means(waves, "vctrl", len(sequence), segment, settle))
+def _source_run(folder, vdd, sequence, level, name):
+    freqs, volts, _ = _coded_run(folder, vdd, name, "src", sequence, level)
+    return freqs, volts
 
 
 def write_tuning(path, rows):

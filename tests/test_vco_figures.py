@@ -188,6 +188,48 @@ class Dividers(unittest.TestCase):
         self.assertEqual(vco.divided_frequency(t, flat, 0.9, 10e-9, 190e-9), 0.0)
 
 
+def ring(freqs, segment):
+    """rop, ron of a ring that runs at freqs[k] through segment k (vco.bounds), phase continuous."""
+    spans = vco.bounds(len(freqs), segment)
+    t = np.arange(0.0, spans[-1][1], 5e-12)
+    f = np.full_like(t, freqs[0])
+    for (a, b), fk in zip(spans, freqs):
+        f[(t >= a) & (t < b)] = fk
+    phase = 2 * np.pi * np.cumsum(f) * 5e-12
+    return {"rop": (t, 0.9 + 0.8 * np.sin(phase)), "ron": (t, 0.9 - 0.8 * np.sin(phase))}
+
+
+class Segments(unittest.TestCase):
+    def test_known_frequencies_per_segment(self):
+        seg = [vco.SEGMENT, vco.SEGMENT_FAST, vco.SEGMENT_FAST]
+        got = vco.segment_frequencies(ring([400e6, 800e6, 1.2e9], seg), 3, seg)
+        for g, want in zip(got, (400e6, 800e6, 1.2e9)):
+            self.assertAlmostEqual(g / want, 1.0, places=3)
+
+    def test_a_slow_segment_fails_or_is_marked(self):
+        seg = [vco.SEGMENT, vco.SEGMENT_FAST, vco.SEGMENT_FAST]
+        waves = ring([400e6, 150e6, 900e6], seg)        # 150 MHz: one crossing in 7 ns
+        with self.assertRaises(MeasureError):
+            vco.segment_frequencies(waves, 3, seg)
+        got = vco.segment_frequencies(waves, 3, seg, partial=True)
+        self.assertIsNone(got[1])
+        self.assertAlmostEqual(got[0] / 400e6, 1.0, places=3)
+        self.assertAlmostEqual(got[2] / 900e6, 1.0, places=3)
+        # the slow run's segments hold it
+        slow = vco.segment_frequencies(ring([150e6], vco.SEGMENT_SLOW), 1, vco.SEGMENT_SLOW)
+        self.assertAlmostEqual(slow[0] / 150e6, 1.0, places=3)
+
+    def test_bounds(self):
+        self.assertEqual(len(vco.bounds(3, 1e-9)), 3)
+        a, b = vco.bounds(2, [2e-9, 3e-9])[1]
+        self.assertAlmostEqual(a, vco.START + 2e-9)
+        self.assertAlmostEqual(b, vco.START + 5e-9)
+        with self.assertRaises(MeasureError):
+            vco.bounds(3, [1e-9, 1e-9])
+        with self.assertRaises(MeasureError):
+            vco.bounds(1, [0.0])
+
+
 class Decks(unittest.TestCase):
     def setUp(self):
         self.env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
