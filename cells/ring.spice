@@ -8,7 +8,7 @@
 * 2GHz-4GHz (Wang and Liang), section 4.3 VCO, and section 3.5.2 for the dummy LSB cell.
 *
 * Bias. band_array sums a base current (8 units), the binary bands band4..band0 (16, 8, 4, 2, 1 units of
-* 2.15 uA at tt, 27 C), the dummy LSB cell dlsb (1 unit, so band m with dlsb = 1 equals band m+1) and the
+* 2.14 uA at tt, 27 C), the dummy LSB cell dlsb (1 unit, so band m with dlsb = 1 equals band m+1) and the
 * degenerated V-to-I of vctrl (RV about 75 kohm, gain trimmed by band4, band3 up to 1.6x to keep Kvco even)
 * into the diodes that make vsn and vsp; the unit comes from the array's own Vgs/R reference, so it follows
 * neither vdd nor, much, the temperature. Each stage's starve devices run at 1:4 of that total, I_tot = 19 to
