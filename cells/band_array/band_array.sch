@@ -1134,14 +1134,14 @@ Proposed AFC Architecture (the dummy LSB cell: band m with dlsb = 1 equals band 
 
 Reference, a self-biased Vgs/R source, no ib pin. MR1 (nfet_lvt 2/2) holds its own gate x at its Vgs; the
 follower MR2 (nfet_lvt 20/0.5, gate y = MR1's drain) drives x into RREF (res_high_po_0p35, L = 84 um, about
-83 kOhm), so I_R = Vgs(MR1) / RREF = 8.4 uA at tt, 27 C (x = 0.71 V). MR2's current comes through the PMOS diode MREF
-(4 units) whose gate line pr feeds every mirror; MR4 (4 units) feeds MR1. The loop is negative: x up, MR1
+83 kOhm), so I_R = Vgs(MR1) / RREF = 8.4 uA at tt, 27 C (x = 0.71 V). MR2's current comes through the PMOS
+diode MREF (4 units) whose gate line pr feeds every mirror; MR4 (4 units) feeds MR1. The loop is negative: x up, MR1
 sinks more, y falls, MR2 passes less. No current of the loop is set by vdd: the supply reaches it only
 through the mirrors' output conductance (L = 2 um units). MR1 runs near its zero-temperature-coefficient
 point (4 uA/um of width): Vgs 0.725 V at -40 C, 0.684 V at 125 C, which with RREF's positive coefficient
 keeps the unit current within 2.21 to 2.00 uA from -40 to 125 C at tt (the ring at a fixed current runs 3 to 9
 percent faster hot, so its frequency moves little). Over the resistor corners the current goes as 1/R,
-like the V-to-I's: unit 1.80 uA (ss, 125 C) to 2.52 uA (ff, -40 C). RREF is the V-to-I's resistor type so
+like the V-to-I's: unit 1.81 uA (ss, 125 C) to 2.52 uA (ff, -40 C). RREF is the V-to-I's resistor type so
 that the overlap of adjacent bands, the band step (through 1/RREF) against the band span (through 1/RV),
 holds over the resistor corner.
 Why lvt PMOS mirrors: the loop needs vdd above Vsg(MREF) + Vds(MR2) + Vgs(MR1); a standard 4/2 pfet needs
