@@ -57,3 +57,8 @@ What the figures say:
 - Dividers: div2 and divn divide the ring's top frequency by 16 at every point (1667 MHz at ff,
   -40 C), and still divide right with a bench clock at twice the ring's top frequency (3.33 GHz at
   ff, -40 C), the largest step the bench tries.
+
+The transistor loop with the repaired array (`signoff sim signoff/coreclk.toml loop --corner tt
+--samples 0 -j 1`, commit 96d1972, whose band array is the same netlist as fb421ee's): preset band 11,
+vctrl 0.852 V, locked with freq_err_ppm 7.39, phase_pp_ps 3.50, power_mw 4.34, spur_dbc -68.9 (the loop
+bench's own gain note: 173.2 MHz/V, the chord of band 11). Only tt was run.
