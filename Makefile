@@ -25,7 +25,7 @@ NETLISTS := $(patsubst %,build/cells/%.spice,$(LEAVES))
 .PHONY: help all deps cells test loop vco behavioural swaps signoff plots clean
 
 help: ## list the targets
-	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
+	@grep -hE '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
 
 all: cells test ## netlist every leaf and run the tests
 
@@ -69,7 +69,7 @@ SIMDIR := build/signoff
 # RUN names the run in the plots' titles: the command, the commit and the date of that run. It has
 # no default: the data folder records neither its commit nor its date. For example
 #   make plots RUN="signoff sim signoff/coreclk.toml loop --corner tt, commit abc1234, 2026-12-19"
-plots: deps ## the committed plots, from the data of the last `make loop` at tt (docs/plots/); needs RUN=...
+plots: deps ## the lock plot docs/plots/lock_tt.png from the last `make loop` at tt; needs RUN=... (the tuning curves: make vco-curves, vco-plot)
 	@[ -n "$(RUN)" ] || { echo "plots: say which run made the data: make plots RUN=\"command, commit, date\""; exit 1; }
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) docs/plots/make_plots.py $(SIMDIR)/coreclk.sim.loop/spec/loop/tt "$(RUN)"
