@@ -20,7 +20,8 @@
 * With these numbers L crosses unity near 2.5 MHz with 68 degrees of phase margin, and the closed-loop
 * reference-to-output bandwidth is 3.4 MHz; with every gain 0.7 or 1.4 times as large it stays at
 * 2.5 to 4.8 MHz with at least 59 degrees, which leaves the corners room inside 2 to 5 MHz and 55 degrees.
-* (model/loop_design.py computes these figures from the numbers above.)
+* (a first-cut continuous-time calculation gave these figures; model/loop.py, the sampled-data
+* equations on measured block figures, has replaced it.)
 *
 * Start: band 6 (00110), where the behavioural ring gives 800 MHz at vctrl = 0.9 V; vctrl is preset
 * 10 mV high (1.5 MHz, 1900 ppm off), and the ring starts at a phase that the first reference edges

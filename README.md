@@ -9,41 +9,74 @@ A frequency-locked helper loop with a dead zone brings the ring near lock and th
 It runs from 1.8 V ± 5 % over −40 to 125 °C. The cores it clocks sleep often, so it keeps its codes in
 standby and relocks without a band search.
 
-What is built now is the analog loop: every analog block as a first-cut transistor schematic (xschem
-leaves in `cells/`), the hand-written SPICE levels above them (`cells/ring.spice`, `cells/core.spice`),
-a behavioural view of each block (`benches/behavioural/`), the vco bench and the closed-loop bench.
-The logic, the real-number model, the noise budget, the layouts, the four faults and the datasheet are
-not built yet; `signoff/pending` lists every row and part of the specification that is unmet or unbuilt.
+What is built now: every analog block as a transistor schematic (xschem leaves in `cells/`), the
+hand-written SPICE levels above them (`cells/ring.spice`, `cells/core.spice`), the logic `pll_ctrl`
+in synthesisable SystemVerilog (`rtl/`), a real-number SystemVerilog model of every analog block
+around the real logic (`model/*.sv`, Icarus), the loop's linear equations (`model/loop.py`), the
+noise budget (`model/budget.py`), the block benches that measure the model's parameters on the
+transistors at each corner (`benches/blocks.py`), and the benches of the specification: vco, model,
+loop, gate, bias and logic. Not built yet: the layouts of the ring stage, the band array and the
+isolation buffer, the extracted loop, the logic's placed-and-routed flow and the layout fault;
+`signoff/pending` lists every row and part of the specification that is unmet or unbuilt, with its
+reason. A first draft of the datasheet is `docs/datasheet.md`.
 
 ## Block diagram
 
 ```
 ref_in - refbuf -+- pulser - smp/smpb -> sampler <- isobuf <-+- ring (3 x ring_stage + band_array)
-                 |           pul/pulb     | vsp/vsn          |       ^ vctrl         ^ band4..0, dlsb
-                 |              |         +------> sscp1 --+ |       |               |
-                 |              +---------+--> hpf > sscp2 -+-+--> lpf (vctrl) <- fll_cp <- pfd_dz <- ref, fb
-                 |                                          | |      ^ vtsw <- vref (VL, VH)
-                 |                                          | +- ringbuf -+- div2 - divn -> fb
-                 |                                          |             +- clkgate - outbuf -> clk_out
-                 +------------------------------------------+--> pll_ctrl (SystemVerilog, not built yet)
-bias -> ib1 (sscp1), ib2 (sscp2), ib3 (fll_cp); bias_en drops them in standby
+                 |  ^ pw1 pw0 pul/pulb    | vsp/vsn          |       ^ vctrl         ^ band4..0, dlsb
+                 |  |           |         +------> sscp1 --+ |       |               |
+                 |  |           +---------+--> hpf > sscp2 -+-+--> lpf (vctrl) <- fll_cp <- pfd_dz <- ref, fb
+                 |  |                                       | |      ^ vtsw <- vref (VL, VH)
+                 |  |                                       | +- ringbuf -+- div2 - divn -> fb
+                 |  |                                       |             +- clkgate - outbuf -> clk_out
+                 +--+---------------------------------------+--> pll_ctrl (rtl/, SystemVerilog) <- fb, fll_up/dn
+                    |                                                 |  pgood, stby_req, register port
+                    +-------------------------------------------------+  -> lock, lor, afc_err, reg_rdata
+  pll_ctrl drives band4..0 dlsb ndiv1..0 vt_lo vt_hi fll_en ss_en ring_en bias_en div_rstb gate_en pw1 pw0
+bias -> ib1 (sscp1), ib2 (sscp2), ib3 (fll_cp); bias_en drops them
 ```
 
-Interfaces and first-cut targets of each block: `docs/architecture.md`. The loop's numbers and where
-they come from: the heads of `benches/behavioural/loop.sp` and `benches/loop.py`, and
-`model/loop_design.py`. The record of swapping the behavioural blocks for transistors one group at a
-time: `docs/swaps.md` (written by `make swaps`). Design failures met on the way, with cause and fix:
-`docs/failures/`.
+Interfaces and targets of each block: `docs/architecture.md`. The logic, its registers, states and
+waits: `docs/logic.md`. The loop's equations: `model/loop.py`; the noise budget: `model/budget.py`;
+the model: the heads of `model/*.sv` and `model/run.py`. The record of swapping the behavioural
+blocks for transistors one group at a time: `docs/swaps.md` (written by `make swaps`). Design
+failures met on the way, with cause and fix: `docs/failures/`.
 
-Plots (each names the run that made it in its title; `make plots` writes them from a loop run):
-the tuning curves of the 32 bands at tt, `docs/plots/vco_tt.png`, and the lock transient at tt
-(vctrl, and each sampling edge's distance to the ring's zero crossing), `docs/plots/lock_tt.png`.
+## The logic: registers and start-up
+
+Register port: two address bits, eight data bits, written on a rising `ref_in` edge with `reg_cs`
+and `reg_we`. CTRL (0): nsel [1:0] (N = 10, 12, 14, 16), pw [3:2] (the pump window's code; a write
+sets it to nsel unless pw_keep [6] is set), band_ovr [4], recal [5]. BAND (1): the override band and
+dlsb; reads the band in use. STATUS (2): lock, lor, afc_err, search busy, sequencer state. LOCKCFG (3):
+the lock count in reference periods. `docs/logic.md` has the whole map.
+
+Start-up from `pgood`, in reference periods (waits with margin on what the block benches measured:
+bias start-up 0.3 to 0.53 µs, vref's recovery about 1 µs): bias on; the ring after 0.72 µs; the band
+search after 1.2 µs, vctrl held at VL, three reference periods a step when a race is clear (the
+divider's release latency never biases a decision, it only lengthens a race), then the final
+adjacent-band step at VH through the dummy LSB cell; the divider released, the helper enabled once
+the divider has given edges (its detector has no power-up state); the sub-sampling loop when the
+helper has been silent four periods; lock after LOCKCFG silent periods; the output gate last.
+Standby keeps bias, vref, the codes and vctrl, stops the ring, and leaves with no band search.
+Loss of reference is counted on the divided ring clock: lock falls, lor rises and the band code
+freezes within four reference periods; on its return the IP relocks without a band search. The
+measured times, by corner and N, are the model bench's (`coldstart_us`, `relock_us`, `lor_periods`:
+the table below and the datasheet).
+
+Plots (each names the run that made it in its title): the tuning curves of the 32 bands at tt,
+`docs/plots/vco_tt.png` (`make vco-curves`, `make vco-plot`); the lock transient at tt (vctrl, and
+each sampling edge's distance to the ring's zero crossing), `docs/plots/lock_tt.png` (`make plots`);
+the phase noise by source at tt, `docs/plots/phase_noise_tt.png` (`make phase-noise`); the model's
+cold start at tt (band code, vctrl, lock), `docs/plots/coldstart_tt.png` (`make coldstart-plot`).
 
 ## Results
 
 Every row of the specification's locked table (`signoff/coreclk.limits.toml`). Source: schematic =
-transistor schematics with junction areas and estimated wire loads, simulated in ngspice; nothing
-here is from an extracted layout or from the model yet. A figure names the run that made it.
+transistor schematics with junction areas and estimated wire loads, simulated in ngspice; model =
+the real-number model around the real logic, the loop's equations and the noise budget, with every
+block figure measured on the transistor schematics at the same corner; nothing here is from an
+extracted layout yet. A figure names the run that made it.
 
 <!-- RESULTS: generated by docs/results.py from signoff run signoff/coreclk.toml (.ci/run, clean clone of commit e62a2f1), 2026-12-19; do not edit by hand -->
 | row | limit | figure (worst) | where | source | state |
@@ -89,8 +122,9 @@ here is from an extracted layout or from the model yet. A figure names the run t
   verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed is listed
   in `signoff/pending`; it is not a sign-off.
 - ngspice 45 (one thread a run), xschem (the leaves are netlisted at build time with the kit's
-  xschemrc), the SKY130 kit under `$PDK_ROOT` (`sky130A`), Python 3 with NumPy (matplotlib only for
-  `make plots`), GNU make.
+  xschemrc), the SKY130 kit under `$PDK_ROOT` (`sky130A`), Icarus Verilog 13 (`iverilog -g2012`: the
+  model, the logic bench and the reset test), Yosys with `read_slang` built in (`make rtl`), Python 3
+  with NumPy (matplotlib only for the plots), GNU make.
 
 ## Set-up and the two commands
 
@@ -99,9 +133,12 @@ its own set-up (it installs NumPy with pip if Python lacks it, and netlists the 
 
     make loop      # the main job: netlists the leaves and runs the whole transistor loop, locked at
                    # N = 16 at the typical corner, printing freq_err_ppm, phase_pp_ps, power_mw, spur_dbc
-    make test      # the project's tests (measurements, netlist checks, the vco bench's figures)
+    make test      # the project's tests (measurements, netlist checks, the benches' figures, the
+                   # model's readers and measurements, the loop's equations, the budget, the logic's
+                   # reset test)
 
-`make help` lists the rest (`make vco`, `make behavioural`, `make signoff`, `make plots`). CI is
+`make help` lists the rest (`make vco`, `make model`, `make logic`, `make rtl`, `make reset-test`,
+`make signoff`, the plots). CI is
 `.ci/run`: it installs what it uses, netlists every leaf, runs `make test`, runs `signoff run` on each
 configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
 
@@ -110,10 +147,16 @@ configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL
 ```
 cells/NAME/NAME.sch, .sym   xschem leaves, hand-kept: each is edited in its .sch, its comment kept true
 cells/ring.spice, core.spice  the SPICE levels above the leaves, with the estimated wire loads
-benches/vco.py, loop.py     command benches run by signoff; benches/lib/ the bench's drivers
+benches/                    command benches run by signoff: vco.py, pll.py (model and loop benches),
+                            blocks.py (the model's parameters), loop.py, gate.py, bias.py, logic.py;
+                            benches/logic/ the logic's SystemVerilog benches; benches/lib/ the drivers
 benches/behavioural/        behavioural views of every block and the behavioural loop deck
-measure/                    the measurements the benches compute; tests/ their tests
-model/loop_design.py        the loop's first-cut numbers (a design calculation, not the model)
+rtl/                        the logic pll_ctrl (SystemVerilog), one module a file
+model/                      the real-number model (*.sv), its scenarios (run.py), the loop's equations
+                            (loop.py), the noise budget (budget.py)
+measure/                    the measurements the benches compute; tests/ their tests; tests/faults/
+                            the planted faults (patches applied to a copy)
+mk/                         the parts' make targets
 signoff/                    the configuration, the locked limits' copy, pending
 docs/                       architecture, failures, plots
 ```
