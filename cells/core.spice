@@ -9,6 +9,10 @@
 *   ndiv1 ndiv0                 divn's ratio: 5, 6, 7, 8 (N = 10, 12, 14, 16 with div2)
 *   vt_lo vt_hi                 hold vctrl at VL or VH (band search)
 *   fll_en ss_en ring_en bias_en div_rstb gate_en
+*   (isobuf is enabled with the ring, ring_en, not with the sub-sampling loop: its input pair loads
+*   the ring less while off, and the ring ran 1.9 % faster with it off, so the band search and the
+*   helper would have tuned a ring that changed when ss_en rose; ss_en enables the pulser's window
+*   and the two pumps)
 *   pw1 pw0                     the pulser's pump-window code, tau = (10 + 2 pw) / 16 of its
 *                               code-3 value: the logic drives pw = nsel, so that tau goes as N
 *   ref fb fll_up fll_dn        to the logic
@@ -38,7 +42,7 @@ Xvref bias_en vl vh vdd vss vref
 Xvtsw vl vh vt_lo vt_hi vctrl vdd vss vtsw
 
 Xring vctrl band4 band3 band2 band1 band0 dlsb ring_en rop ron vdd vss ring
-Xiso rop ron isop ison ss_en vdd vss isobuf
+Xiso rop ron isop ison ring_en vdd vss isobuf
 Xpul ref ss_en pw1 pw0 smp smpb pul pulb vdd vss pulser
 Xsmp isop ison smp smpb vsp vsn vdd vss sampler
 Xcp1 vsp vsn pul pulb ss_en ib1 vctrl vdd vss sscp
