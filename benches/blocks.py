@@ -31,7 +31,7 @@ Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SI
              isolation buffer's output resistance), pump 1 and, through the high-pass, pump 2, the
              helper's pfd_dz (fb from a driver at swept offsets) and fll_cp, every output into the loop
              filter held at the 800 MHz vctrl through its own 0 V ammeter: tau, t_pul, gm1, gm2,
-             i_sat, dz, i_fll.
+             i_sat (charge around each pump window / (tau v); gm from the small levels), dz, i_fll.
   passives   the high-pass's step response loaded by pump 2 (time constant and passband gain), and
              small-signal admittances of the high-pass (one side) and the loop filter: rh, ch, r1, c1, c2.
   vtsw       vctrl on the loop filter held at VH, then switched to VL: t_vtsw.
@@ -799,6 +799,7 @@ def measure_detector(folder, vdd, code, vctrl, f_ring, v_pump, name):
 
 PUMP_LEVELS = [0, 0, 0.01, -0.01, 0.02, -0.02, 0.04, -0.04, 0.2, -0.2, 0.4, -0.4, 0.6, -0.6, 0.8, -0.8,
                0, 0, 0, 0]
+PUMP_SMALL = next(k for k, v in enumerate(PUMP_LEVELS) if abs(v) > 0.05)   # periods before a large level
 FLL_OFFSETS = [0, 0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0, 2.5, -2.5, 3.0, -3.0, 4.0, -4.0,
                6.0, -6.0, 0, 0]
 ISO_R = "1.66k"
@@ -852,15 +853,18 @@ def deck_pumps(vdd, v_lock, cm, t0):
 def measure_pumps(folder, vdd, v_lock, cm):
     lines, probes = deck_pumps(vdd, v_lock, cm, 5e-9)
     w = run("pumps", lines, folder, probes)
-    out = pump_figures(w, vdd, len(PUMP_LEVELS))
+    out = pump_figures(w, vdd, len(PUMP_LEVELS), PUMP_SMALL)
     out.update(helper_figures(w, vdd, len(FLL_OFFSETS)))
     return out
 
 
-def pump_figures(w, vdd, periods):
+def pump_figures(w, vdd, periods, small):
     """tau, t_pul, gm1, gm2_cell, i_sat from the pump run's waveforms: each reference period's pump
     window (pul high, vdd/2), the held vsp - vsn and hpp - hpn at its middle, and the charge of each
-    pump's ammeter over the period from 5 ns after the reference edge."""
+    pump's ammeter from 1 ns before the window to 4 ns after it (the staircase's steps 4 ns before the
+    next reference edge couple a little charge into the pumps' outputs; the loop's held input has no
+    such step). gm from the first `small` periods only (the small levels, before any large one: after
+    a saturating level pump 2's high-pass input still holds part of it for several periods)."""
     t, ref = w["ref"]
     _, smp = w["smp"]
     _, pul = w["pul"]
@@ -877,14 +881,16 @@ def pump_figures(w, vdd, periods):
     ti1, i1 = w["i(vm1)"]
     _, i2 = w["i(vm2)"]
     for r in refs:
-        lo, hi = r + 5e-9, r + 5e-9 + T_REF
-        if hi > t[-1]:
-            break
         win = [p for p in windows if r < p[0] < r + T_REF - 2e-9]
+        if not win and r + T_REF > t[-1]:
+            break
         fall = falls[(falls > r) & (falls < r + T_REF)]
         if len(win) != 1 or fall.size != 1:
             raise MeasureError(f"reference edge at {r:.4g} s: {len(win)} pump windows, {fall.size} sampling edges")
         a, b = win[0]
+        lo, hi = a - 1e-9, b + 4e-9
+        if hi > t[-1]:
+            break
         taus.append(b - a)
         tpuls.append(a - fall[0])
         mid = (a + b) / 2
@@ -895,8 +901,10 @@ def pump_figures(w, vdd, periods):
     tau = float(np.mean(taus))
     v1, v2 = np.array(v1), np.array(v2)
     c1, c2 = np.array(q1) / tau, np.array(q2) / tau
-    gm1, off1 = fit_gm(v1, c1, 0.05)
-    gm2_cell, off2 = fit_gm(v2, c2, 0.05)
+    if len(v1) < small:
+        raise MeasureError(f"the pump run gave {len(v1)} pump windows, fewer than its {small} small levels")
+    gm1, off1 = fit_gm(v1[:small], c1[:small], 0.05)
+    gm2_cell, off2 = fit_gm(v2[:small], c2[:small], 0.05)
     i_sat = saturation_current(v1, c1)
     return {"tau": tau, "t_pul": float(np.mean(tpuls)), "gm1": gm1, "gm2_cell": gm2_cell,
             "i_sat": i_sat, "pump1_offset": off1, "pump2_offset": off2, "tau_spread": float(np.ptp(taus))}

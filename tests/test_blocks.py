@@ -344,7 +344,7 @@ def pump_waves(levels, gm1=16e-6, gm2=16e-6, gain=0.9, i_sat=8e-6, sign=-1.0):
 class PumpRun(unittest.TestCase):
     def test_known_pump(self):
         w = pump_waves(blocks.PUMP_LEVELS)
-        got = blocks.pump_figures(w, 1.8, len(blocks.PUMP_LEVELS))
+        got = blocks.pump_figures(w, 1.8, len(blocks.PUMP_LEVELS), blocks.PUMP_SMALL)
         self.assertAlmostEqual(got["tau"] * 1e9, 1.0, delta=0.02)
         self.assertAlmostEqual(got["t_pul"] * 1e9, 0.4, delta=0.02)
         self.assertAlmostEqual(got["gm1"] / 16e-6, 1.0, delta=0.03)
@@ -352,21 +352,34 @@ class PumpRun(unittest.TestCase):
         self.assertAlmostEqual(got["i_sat"] / (8e-6 * math.tanh(16e-6 * 0.8 / 8e-6)), 1.0, delta=0.03)
 
     def test_half_gm_and_wrong_sign_show(self):
-        got = blocks.pump_figures(pump_waves(blocks.PUMP_LEVELS, gm1=8e-6), 1.8, len(blocks.PUMP_LEVELS))
+        got = blocks.pump_figures(pump_waves(blocks.PUMP_LEVELS, gm1=8e-6), 1.8, len(blocks.PUMP_LEVELS), blocks.PUMP_SMALL)
         self.assertAlmostEqual(got["gm1"] / 8e-6, 1.0, delta=0.03)
-        got = blocks.pump_figures(pump_waves(blocks.PUMP_LEVELS, sign=1.0), 1.8, len(blocks.PUMP_LEVELS))
+        got = blocks.pump_figures(pump_waves(blocks.PUMP_LEVELS, sign=1.0), 1.8, len(blocks.PUMP_LEVELS), blocks.PUMP_SMALL)
         self.assertLess(got["gm1"], 0)
+
+    def test_charge_outside_the_window_and_after_large_levels_is_left_out(self):
+        w = pump_waves(blocks.PUMP_LEVELS)
+        t, i1 = w["i(vm1)"]
+        refs = 5e-9 + 20e-9 * np.arange(len(blocks.PUMP_LEVELS))
+        kick = square(t, refs + 16e-9, 0.5e-9, 1e-6)                 # 0.5 fC at each input step
+        w["i(vm1)"] = (t, i1 + kick)
+        _, i2 = w["i(vm2)"]
+        late = np.where(t > refs[blocks.PUMP_SMALL], 3e-6, 0.0) * (square(t, refs + 10.6e-9, 1e-9) > 0)
+        w["i(vm2)"] = (t, i2 + late)                                  # pump 2 off after the large levels
+        got = blocks.pump_figures(w, 1.8, len(blocks.PUMP_LEVELS), blocks.PUMP_SMALL)
+        self.assertAlmostEqual(got["gm1"] / 16e-6, 1.0, delta=0.03)
+        self.assertAlmostEqual(got["gm2_cell"] / 16e-6, 1.0, delta=0.03)
 
     def test_missing_window_fails(self):
         w = pump_waves(blocks.PUMP_LEVELS)
         t, pul = w["pul"]
         w["pul"] = (t, np.zeros_like(pul))
         with self.assertRaises(MeasureError):
-            blocks.pump_figures(w, 1.8, len(blocks.PUMP_LEVELS))
+            blocks.pump_figures(w, 1.8, len(blocks.PUMP_LEVELS), blocks.PUMP_SMALL)
         w = pump_waves(blocks.PUMP_LEVELS)
         del w["i(vm2)"]
         with self.assertRaises((MeasureError, KeyError)):
-            blocks.pump_figures(w, 1.8, len(blocks.PUMP_LEVELS))
+            blocks.pump_figures(w, 1.8, len(blocks.PUMP_LEVELS), blocks.PUMP_SMALL)
 
 
 def helper_waves(offsets, dz=1.5e-9, i_up=10e-6, i_dn=9e-6, swap=False):
