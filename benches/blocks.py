@@ -27,6 +27,9 @@ Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SI
              sampling edges sweep about 1.1 ring periods. Each held vsp - vsn (read mid pump window)
              against the sampling edge's distance from the ring's nearest rising differential zero
              crossing is fitted: det_amp, det_slope, det_delay, det_offset (see fit_detector).
+  pulser     refbuf and the pulser with its loads, the pulse-width code pw1 pw0 stepped 0 to 3:
+             tau_pw0 .. tau_pw3, the pump window at each code (the logic drives pw = nsel). The
+             detector and pump decks run the pulser at code 3 (N = 16), their tau.
   pumps      refbuf, pulser, sampler fed a staircase of differential levels through 1.66 kohm (the
              isolation buffer's output resistance), pump 1 and, through the high-pass, pump 2, the
              helper's pfd_dz (fb from a driver at swept offsets) and fll_cp, every output into the loop
@@ -69,7 +72,8 @@ CODES = range(32)
 KEYS = ["corner", "vdd", "temp", "f_ref", "vl", "vh",
         "det_slope_500", "det_slope_800", "det_amp_500", "det_amp_800", "det_delay", "det_offset",
         "gm1", "gm2", "i_sat", "tau", "t_pul", "rh", "ch", "r1", "c1", "c2", "dz", "i_fll",
-        "t_vtsw", "t_vref", "t_bias", "t_ring", "div_latency", "leak_stby", "kvco_800"]
+        "t_vtsw", "t_vref", "t_bias", "t_ring", "div_latency", "leak_stby", "kvco_800",
+        "tau_pw0", "tau_pw1", "tau_pw2", "tau_pw3"]
 STRINGS = {"corner"}
 # What each key is, for the comment after it in params.txt.
 UNITS = {"vdd": "V", "temp": "C", "f_ref": "Hz", "vl": "V", "vh": "V", "det_slope_500": "V/s",
@@ -77,7 +81,8 @@ UNITS = {"vdd": "V", "temp": "C", "f_ref": "Hz", "vl": "V", "vh": "V", "det_slop
          "det_offset": "V", "gm1": "A/V", "gm2": "A/V", "i_sat": "A", "tau": "s", "t_pul": "s",
          "rh": "ohm", "ch": "F", "r1": "ohm", "c1": "F", "c2": "F", "dz": "s", "i_fll": "A",
          "t_vtsw": "s", "t_vref": "s", "t_bias": "s", "t_ring": "s", "div_latency": "ring periods",
-         "leak_stby": "V/s", "kvco_800": "Hz/V"}
+         "leak_stby": "V/s", "kvco_800": "Hz/V", "tau_pw0": "s", "tau_pw1": "s", "tau_pw2": "s",
+         "tau_pw3": "s"}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -530,7 +535,7 @@ def run(name, lines, folder, probes):
 # The ring's loads and their next stages, with the wire loads that cells/core.spice estimates: as the
 # vco bench has them, the isolation buffer's outputs on the sampler and the high-pass.
 RING_LOADS = [
-    "Xiso rop ron isop ison ss_en vdd 0 isobuf",
+    "Xiso rop ron isop ison ring_en vdd 0 isobuf",
     "Xrbuf rop ron ck ckb vdd 0 ringbuf",
     "Xdiv2 ck q2 q2b vdd 0 div2",
     "Xgate ck gate_en gck vdd 0 clkgate",
@@ -715,9 +720,10 @@ def divider_latency(t, rst, fb, f, releases, vdd):
 
 # --- detector ---------------------------------------------------------------------------------
 
-DET_SAMPLES = 17
+DET_SAMPLES = 10
 DET_SKIP = 1
-DET_STEP = 1 / 15      # of a ring period, from one sampling edge to the next
+DET_STEP = 1 / 8       # of a ring period, from one sampling edge to the next: 10 edges span 1.1 ring
+                       # periods, as 17 at 1/15 did, in about 60 % of the time
 DET_CM = 0.55          # start of the hold nodes (floating in hold at the operating point): near the
                        # isolation buffer's output common mode, so that the high-pass starts settled
 
@@ -730,7 +736,7 @@ def deck_detector(vdd, code, vctrl, v_pump, t_ref, t0, stop, step):
         f"Vref refsrc 0 PULSE(0 {{vdd}} {t0:.6g} 100p 100p {t_ref / 2 - 100e-12:.6g} {t_ref:.6g})",
         "Rref refsrc ref_in 50",
         "Xrefbuf ref_in ref vdd 0 refbuf", "cw_ref ref 0 20f",
-        "Xpul ref ss_en smp smpb pul pulb vdd 0 pulser",
+        "Xpul ref ss_en hi hi smp smpb pul pulb vdd 0 pulser",
         "cw_smp smp 0 4f", "cw_smpb smpb 0 4f", "cw_pul pul 0 8f", "cw_pulb pulb 0 8f",
         "Xbias bias_en ib1 ib2 ib3 vdd 0 bias",
         "Xvref bias_en vl vh vdd 0 vref",
@@ -795,6 +801,70 @@ def measure_detector(folder, vdd, code, vctrl, f_ring, v_pump, name):
     return got
 
 
+# --- the pulser's window at each pulse-width code -----------------------------------------------
+
+PW_PERIODS = 3         # reference periods at each code; the first after a change is not judged
+
+
+def deck_pulser(vdd, cm, t0):
+    """refbuf and the pulser as the core wires them, loaded by the sampler, the high-pass and both
+    pumps (pul, pulb), the pulse-width code pw1 pw0 stepped 0, 1, 2, 3 through bench drivers, PW_PERIODS
+    reference periods each, each change a quarter period after a reference rising edge (the hold
+    phase has not begun: the next window is the new code's)."""
+    count = 4 * PW_PERIODS
+    stop = t0 + count * T_REF + 2e-9
+    src = {"pw1": ["0 0"], "pw0": ["0 0"]}
+    for code in range(1, 4):
+        tc = t0 + code * PW_PERIODS * T_REF + T_REF / 4
+        for bit, name in ((1, "pw1"), (0, "pw0")):
+            old, new = ((code - 1) >> bit) & 1, (code >> bit) & 1
+            src[name] += [f"{tc:.6g} {'{vdd}' if old else 0}", f"{tc + 50e-12:.6g} {'{vdd}' if new else 0}"]
+    lines = head("pulser: the pump window at each pulse-width code") + [
+        held("bias", 1, "bias_en"), held("ss", 1, "ss_en"),
+        *[x for name in ("pw1", "pw0") for x in (f"Vs_{name} s_{name} 0 PWL({' '.join(src[name])})",
+                                                 f"Xd_{name} s_{name} {name} vdd 0 drv")],
+        f"Vref refsrc 0 PULSE(0 {{vdd}} {t0:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})",
+        "Rref refsrc ref_in 50",
+        "Xrefbuf ref_in ref vdd 0 refbuf", "cw_ref ref 0 20f",
+        "Xpul ref ss_en pw1 pw0 smp smpb pul pulb vdd 0 pulser",
+        "cw_smp smp 0 4f", "cw_smpb smpb 0 4f", "cw_pul pul 0 8f", "cw_pulb pulb 0 8f",
+        f"Vcm cms 0 {cm:.4f}", f"Rsp cms isop {ISO_R}", f"Rsn cms ison {ISO_R}",
+        "Xbias bias_en ib1 ib2 ib3 vdd 0 bias",
+        "Xvref bias_en vl vh vdd 0 vref",
+        *DETECTOR,
+        "Xcp1 vsp vsn pul pulb ss_en ib1 vctrl vdd 0 sscp",
+        "Xcp2 hpp hpn pul pulb ss_en ib2 vctrl vdd 0 sscp",
+        "Xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 20f",
+    ]
+    probes = ["v(ref)", "v(pul)"]
+    ic = [f"v(vsp)={cm:.4f}", f"v(vsn)={cm:.4f}"]
+    return lines + tail(PUMP_STEP, stop, probes, ic=ic), probes
+
+
+def pulser_windows(w, vdd, t0, periods=PW_PERIODS):
+    """tau_pw0..3: the mean width of pul's windows (vdd/2) in each code's reference periods but the
+    first; a code with a missing or extra window fails."""
+    t, pul = w["pul"]
+    windows = pulses(t, pul, vdd / 2)
+    out = {}
+    for code in range(4):
+        lo = t0 + (code * periods + 1) * T_REF
+        hi = t0 + (code + 1) * periods * T_REF
+        inside = [b - a for a, b in windows if lo <= a < hi]
+        if len(inside) != periods - 1:
+            raise MeasureError(f"pulser code {code}: {len(inside)} pump windows in its judged periods, "
+                               f"not {periods - 1}")
+        out[f"tau_pw{code}"] = float(np.mean(inside))
+    return out
+
+
+def measure_pulser(folder, vdd, cm):
+    t0 = 5e-9
+    lines, probes = deck_pulser(vdd, cm, t0)
+    w = run("pulser", lines, folder, probes)
+    return pulser_windows(w, vdd, t0)
+
+
 # --- pumps and the helper loop ------------------------------------------------------------------
 
 PUMP_LEVELS = [0, 0, 0.01, -0.01, 0.02, -0.02, 0.04, -0.04, 0.2, -0.2, 0.4, -0.4, 0.6, -0.6, 0.8, -0.8,
@@ -826,7 +896,7 @@ def deck_pumps(vdd, v_lock, cm, t0):
         f"Vref refsrc 0 PULSE(0 {{vdd}} {t0:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})",
         "Rref refsrc ref_in 50",
         "Xrefbuf ref_in ref vdd 0 refbuf", "cw_ref ref 0 20f",
-        "Xpul ref ss_en smp smpb pul pulb vdd 0 pulser",
+        "Xpul ref ss_en hi hi smp smpb pul pulb vdd 0 pulser",
         "cw_smp smp 0 4f", "cw_smpb smpb 0 4f", "cw_pul pul 0 8f", "cw_pulb pulb 0 8f",
         f"Vinp srcp 0 PWL({' '.join(p)})", f"Vinn srcn 0 PWL({' '.join(n)})",
         f"Rsp srcp isop {ISO_R}", f"Rsn srcn ison {ISO_R}",
@@ -1128,6 +1198,7 @@ def measure(folder, vdd):
     p.update(pumps)
     p.update(passive)
     p["gm2"] = pumps["gm2_cell"] * passive["hpf_gain"]
+    p.update(measure_pulser(folder, vdd, d8["cm"]))
     p.update(measure_vtsw(folder, vdd, band))
     p.update(measure_standby(folder, vdd, band, v_lock))
     p["rows"] = rows

@@ -496,3 +496,36 @@ class Command(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PulserWindows(unittest.TestCase):
+    """pulser_windows: the pump window of each pulse-width code, from pul's pulses."""
+
+    def wave(self, widths, t0=5e-9, periods=3, skip=None):
+        t = [0.0]
+        y = [0.0]
+        for code, width in enumerate(widths):
+            for k in range(periods):
+                if skip == (code, k):
+                    continue
+                a = t0 + (code * periods + k) * 20e-9 + 10.4e-9
+                t += [a, a + 1e-12, a + width, a + width + 1e-12]
+                y += [0.0, 1.8, 1.8, 0.0]
+        t.append(t0 + 4 * periods * 20e-9 + 2e-9)
+        y.append(0.0)
+        return {"pul": (np.array(t), np.array(y))}
+
+    def test_each_code_its_own_width(self):
+        widths = [0.64e-9, 0.77e-9, 0.89e-9, 1.03e-9]
+        got = blocks.pulser_windows(self.wave(widths), 1.8, 5e-9)
+        for code, width in enumerate(widths):
+            self.assertAlmostEqual(got[f"tau_pw{code}"], width + 1e-12, delta=2e-12)
+
+    def test_codes_not_swapped(self):
+        got = blocks.pulser_windows(self.wave([2e-9, 1e-9, 0.5e-9, 0.25e-9]), 1.8, 5e-9)
+        self.assertGreater(got["tau_pw0"], got["tau_pw1"])
+        self.assertGreater(got["tau_pw2"], got["tau_pw3"])
+
+    def test_a_missing_window_fails(self):
+        with self.assertRaises(MeasureError):
+            blocks.pulser_windows(self.wave([1e-9] * 4, skip=(2, 1)), 1.8, 5e-9)

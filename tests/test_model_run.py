@@ -24,6 +24,19 @@ def write(folder, name, text):
 HEAD = "0 scenario coldstart\n0 n 16\n0 t_ref 2.0e-08\n"
 
 
+def most_margin(target):
+    """The band (dlsb 0) whose window holds target with the most margin, read straight from the committed
+    tuning.csv's lowest and highest vctrl of each code: the known answer of the preset's choice."""
+    import csv
+    ends = {}
+    with open(os.path.join(CASE, "tuning.csv")) as handle:
+        for row in csv.DictReader(handle):
+            if int(row["dlsb"]) == 0:
+                ends.setdefault(int(row["code"]), []).append((float(row["vctrl_v"]), float(row["f_hz"])))
+    best = max(ends, key=lambda c: min(target - min(ends[c])[1], max(ends[c])[1] - target))
+    return best
+
+
 class Folder(unittest.TestCase):
     def setUp(self):
         self.dir = tempfile.mkdtemp()
@@ -116,8 +129,8 @@ class TuningReader(Folder):
         self.assertAlmostEqual(run.row_f(points, 0.45), 670e6)
         table = run.read_tuning(os.path.join(CASE, "tuning.csv"), self.params)
         band, v = run.preset(table, self.params, 800e6)
-        self.assertEqual(band, 3)
-        self.assertAlmostEqual(run.row_f(table[(3, 0)], v), 800e6, delta=1e3)
+        self.assertEqual(band, most_margin(800e6))
+        self.assertAlmostEqual(run.row_f(table[(band, 0)], v), 800e6, delta=1e3)
 
 
 class Events(Folder):
@@ -281,7 +294,7 @@ class ModelLoop(Folder):
                              step_s=30e-12, settle_s=2.0e-6, after_s=0.3e-6)
         before, _ = self.split(got)
         p = run.read_params(os.path.join(CASE, "params.txt"))
-        self.assertEqual(got["band"], 0)
+        self.assertEqual(got["band"], most_margin(600e6))
         slope = p["det_slope_500"] + (600e6 - 500e6) / 300e6 * (p["det_slope_800"] - p["det_slope_500"])
         for err in before[-10:]:
             self.assertAlmostEqual(err, -(p["det_delay"] - p["det_offset"] / slope), delta=1e-12)
