@@ -638,6 +638,17 @@ def main():
     write_table(os.path.join(folder, "vco_table.csv"), table, levels)
     first = figures(table, levels)
     band = first["band_800"]
+    if os.environ.get("SIGNOFF_SEED"):
+        # A mismatch sample: its row (band_overlap_mismatch) judges the sweep's overlap alone, so the
+        # lock point's slope, the supply steps and the dividers' check (judged at the corners, where
+        # no row needs a sample of them) are left out of it, for the sign-off's time.
+        print(f"* vco bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
+              f" vdd {vdd} V, mismatch seed {os.environ['SIGNOFF_SEED']} (schematic): the sweep alone; the slope at"
+              " the lock point, the supply steps and the dividers' check run at the corners, not at a sample")
+        print(f"* worst overlap: {first['overlap_worst_at']}; VL = {first['vl']:.4f} V, VH = {first['vh']:.4f} V")
+        for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "band_800"):
+            print(f"{name} = {first[name]:.6g}")
+        return
     v0, slope, points = lock_point(folder, vdd, band, table, levels)
     got = figures(table, levels, slope=slope)
     f_sup = supply_run(folder, vdd, band, v0)
