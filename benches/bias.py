@@ -310,8 +310,12 @@ def main():
     with open(os.path.join(folder, "core_probed.spice"), "w") as handle:
         handle.write(text)
     a = run_a(folder, names, leaks)
-    b = run_b(folder, names, leaks, a)
-    other = other_end(temp)
+    # The other option (bias_en low in standby) and the planned one at the range's other end are a
+    # designer's comparison, not a row: they run with BIAS_OPTIONS set (make standby-options), and the
+    # sign-off's run takes the planned option alone, for its time.
+    options = bool(os.environ.get("BIAS_OPTIONS"))
+    b = run_b(folder, names, leaks, a) if options else None
+    other = other_end(temp) if options else None
     a2 = run_a(folder, names, leaks, other) if other is not None else None
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print(f"* bias bench at corner {corner}, {temp:g} C, vdd {vdd} V (schematic): the analog core in standby,"
@@ -320,12 +324,16 @@ def main():
     print(f"* bias_en high: vl {a['vl']:.4f} V, vh {a['vh']:.4f} V; vctrl drift {a['drift'] * 1e-3:+.4f} mV/us"
           f" (fit from {DRIFT_FROM * 1e6:g} to {RUN_A * 1e6:g} us), vctrl {a['vctrl']:.4f} V at the end;"
           f" current into vctrl by block (nA, the filter's is its charging): {listing(a['leak'], 1e9, 3)}")
-    print(f"* bias_en low: {b['total'] * 1e6:.3f} uA; by block (uA): {listing(b['each'])}")
-    print(f"* bias_en low: vctrl drift {b['drift'] * 1e-3:+.4f} mV/us (fit from 0.2 to {RUN_B_LOW * 1e6:g} us);"
-          f" current into vctrl by block (nA): {listing(b['leak'], 1e9, 3)}")
-    print(f"* wake-up after bias_en rises: bias current within 5 % in {b['t_bias'] * 1e6:.3f} us,"
-          f" vl within 1 % in {b['t_vl'] * 1e6:.3f} us, vh within 1 % in {b['t_vh'] * 1e6:.3f} us"
-          f" (with bias_en high in standby neither is waited for)")
+    if b is None:
+        print("* bias_en low in standby and the other end of the temperature range: not run here (make"
+              " standby-options runs them; docs/standby.md records them)")
+    else:
+        print(f"* bias_en low: {b['total'] * 1e6:.3f} uA; by block (uA): {listing(b['each'])}")
+        print(f"* bias_en low: vctrl drift {b['drift'] * 1e-3:+.4f} mV/us (fit from 0.2 to {RUN_B_LOW * 1e6:g} us);"
+              f" current into vctrl by block (nA): {listing(b['leak'], 1e9, 3)}")
+        print(f"* wake-up after bias_en rises: bias current within 5 % in {b['t_bias'] * 1e6:.3f} us,"
+              f" vl within 1 % in {b['t_vl'] * 1e6:.3f} us, vh within 1 % in {b['t_vh'] * 1e6:.3f} us"
+              f" (with bias_en high in standby neither is waited for)")
     if a2 is not None:
         print(f"* the same process and supply at {other:g} C, bias_en high: {a2['total'] * 1e6:.2f} uA;"
               f" vctrl drift {a2['drift'] * 1e-3:+.4f} mV/us; by block (uA): {listing(a2['each'])};"
