@@ -25,10 +25,12 @@
 // Fight (the review's false lock: a sub-sampling lock point just outside the dead zone, where the
 // helper and the two sub-sampling pumps hold against each other every period; or a sub-sampling
 // loop that has not captured yet): while ss_en is high, FIGHT_N = 16 consecutive periods that each
-// carry a helper event in the same direction raise fight. The remedy, in the sequencer: first
-// (RETRY_MAX = 1 retry since the last restart or lock, retry_ok) ss_en drops, the helper alone
-// pulls the phase into its dead zone, and after SILENT_LONG silent periods (frequency within
-// 0.94 %) the hand-over is made again. A second fight is taken as a static one: with the
+// carry a helper event in the same direction raise fight. The remedy, in the sequencer: with
+// RETRY_MAX retries allowed since the last restart or lock (retry_ok; pll_ctrl's default is 0),
+// ss_en drops, the helper alone pulls the phase into its dead zone, and after SILENT_LONG silent
+// periods (frequency within 0.94 %) the hand-over is made again. The default takes the first fight
+// as a static one (a retry cost about 1 us of the 5 us cold start in the model at tt, N = 10, and
+// the helper, stopping at its dead zone's edge, handed over to the same lock point): with the
 // frequency that close (the reference's harmonics lie 6.25 % apart at 800 MHz) the sub-sampling
 // loop can only hold the right harmonic, and its phase sits a fraction of a ring period outside
 // the helper's dead zone. The helper then stands aside (fll_en low, ss_en high), and the

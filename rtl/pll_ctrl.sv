@@ -22,7 +22,7 @@ module pll_ctrl #(
   parameter int  SILENT_N   = 4,
   parameter int  SILENT_LONG = 16,
   parameter int  FIGHT_N    = 16,
-  parameter int  RETRY_MAX  = 1,
+  parameter int  RETRY_MAX  = 0,
   parameter bit  STBY_BIAS_OFF = 1'b0,
   parameter int  KEPT_MAX   = 300,
   parameter logic [5:0] LOCK_DEFAULT = 6'd16

@@ -17,8 +17,9 @@
 //            now, once fb runs.
 //   S_FLL    the helper loop alone (fll_en, fll_ctl), until it has been silent for SILENT_N.
 //   S_SS     ss_en high: the sub-sampling loop takes over; lock after LOCKCFG silent periods.
-//            A persistent fight between helper and pumps (fll_ctl) takes it back to S_FLL once
-//            (RETRY_MAX), then makes the helper stand aside (aside: fll_en low, ss_en high).
+//            A persistent fight between helper and pumps (fll_ctl) takes it back to S_FLL up to
+//            RETRY_MAX times (default 0), then makes the helper stand aside (aside: fll_en low,
+//            ss_en high).
 //   S_LOCKED lock high; the output gate opens the first time (gate_en last). A helper pulse
 //            takes the state back to S_SS (lock low); the gate stays open.
 //   S_ERR    the search found no band (afc_err): loop off, gate closed, lock never raised;

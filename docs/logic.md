@@ -150,10 +150,12 @@ mid-period).
 - Fight (the design review's false lock: a sub-sampling lock point just outside the dead zone, the
   helper and the pumps holding against each other; or a sub-sampling loop that has not captured):
   FIGHT_N = 16 consecutive periods with a helper pulse in the same direction while ss_en is high.
-  First remedy (RETRY_MAX = 1): ss_en drops, the helper alone pulls in, and the hand-over waits for
-  SILENT_LONG = 16 silent periods (frequency within 0.94 %). A second fight is then a static one,
-  and the helper stands aside (fll_en low, ss_en high): the sub-sampling loop holds the right
-  harmonic and settles on its own lock point. A restart, standby, a loss of reference or a cycle
+  With RETRY_MAX retries (default 0): ss_en drops, the helper alone pulls in, and the hand-over
+  waits for SILENT_LONG = 16 silent periods (frequency within 0.94 %). A fight past the retries is a
+  static one, and the helper stands aside (fll_en low, ss_en high): the sub-sampling loop holds the
+  right harmonic and settles on its own lock point. The default takes the first fight as static: in
+  the model at tt (N = 10) a retry cost about 1 us of the cold start's 5 us, and handed over to the
+  same lock point, since the helper stops at its dead zone's edge. A restart, standby, a loss of reference or a cycle
   slip (below) brings the helper back.
 - Cycle slips while the helper stands aside (lockdet, fb domain): the ref edges counted in each fb
   period, less one, are summed; in lock the sum stays within -1 .. +1, and +-2 (fb and ref two
