@@ -12,8 +12,12 @@ module pfd_dz (
   reg qa, qb, ua, ub;
   integer ga, gb;
   initial begin qa = 0; qb = 0; ua = 0; ub = 0; ga = 0; gb = 0; end
-  assign up = ua & qa & (en === 1'b1);
-  assign dn = ub & qb & (en === 1'b1);
+  // The outputs through an inertial 1 ps: a pulse of zero width, where the clearing edge comes in the
+  // same time step as the dead zone's end (the helper parks the phase there), never leaves the cell,
+  // as none leaves the transistor cell; without it, the order in which the simulator runs the two
+  // events decided whether the logic saw a pulse. Every real pulse is 1 ps later, nothing else.
+  assign #0.001 up = ua & qa & (en === 1'b1);
+  assign #0.001 dn = ub & qb & (en === 1'b1);
   always @(posedge ref_clk) if (en === 1'b1) begin
     qa = 1;
     if (qb) begin qa = 0; qb = 0; end

@@ -32,6 +32,7 @@
 // vctrl meanwhile (up to about 0.5 pC), so the frequency is not taken as kept.
 module lockdet #(
   parameter int MISS_N    = 2,
+  parameter int SS_SETTLE = 25,
   parameter int MISS_WIDE = 8
 ) (
   input  logic       ref_clk,
@@ -50,12 +51,23 @@ module lockdet #(
   output logic       slip_ref    // ref domain: fb and ref slipped by two periods while watched
 );
   // ---- lock ----
+  // Besides LOCKCFG silent periods, lock waits SS_SETTLE periods after ss_en rose: the sub-sampling
+  // loop captures the ring's nearest crossing and moves the ring's phase (and the divided clock's,
+  // with it) by up to half a ring period, with overshoot, over its settling time (333 to 387 ns to
+  // 2 %, transistor loop and model at tt: 17 to 19 periods). A lock flag raised before that could fall
+  // again when the move took the divided clock out of the helper's dead zone (a fight, which the
+  // helper's standing aside then ends).
   logic [5:0] silent;
+  logic [4:0] ss_age;
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) silent <= '0;
     else if (!ss_on || ev) silent <= '0;
     else if (quiet && silent != 6'h3f) silent <= silent + 1'b1;
-  assign lock_ok = ss_on && (silent >= lockcnt);
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) ss_age <= '0;
+    else if (!ss_on) ss_age <= '0;
+    else if (ss_age != 5'(SS_SETTLE)) ss_age <= ss_age + 1'b1;
+  assign lock_ok = ss_on && (silent >= lockcnt) && (ss_age == 5'(SS_SETTLE));
 
   // ---- ref edges, Gray count ----
   logic [1:0] rg;

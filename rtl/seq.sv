@@ -20,8 +20,13 @@
 //            A persistent fight between helper and pumps (fll_ctl) takes it back to S_FLL up to
 //            RETRY_MAX times (default 0), then makes the helper stand aside (aside: fll_en low,
 //            ss_en high).
-//   S_LOCKED lock high; the output gate opens the first time (gate_en last). A helper pulse
-//            takes the state back to S_SS (lock low); the gate stays open.
+//   S_LOCKED lock high; the output gate opens the first time (gate_en last). A helper pulse does
+//            not drop lock: with a soft dead zone, a lock point within picoseconds of its edge gives
+//            sporadic pulses of nearly no width, and one just outside it a persistent fight
+//            (fll_ctl's fight: FIGHT_N periods in a row with a pulse the same way) while the
+//            sub-sampling loop holds the ring at N f_ref. A fight in lock sets the helper aside
+//            (fll_en low) with lock kept; the cycle-slip watch (mon) then stands guard, and a slip
+//            takes the loop back to the helper (S_FLL, lock low).
 //   S_ERR    the search found no band (afc_err): loop off, gate closed, lock never raised;
 //            left only by a restart (recal or a new nsel) or standby.
 //   S_LOR    the reference was lost (lockdet, counted on fb): entered when the ref domain, clocked
@@ -132,8 +137,7 @@ module seq #(
       S_FLL:    if (ss_req || aside) nst = S_SS;
       S_SS:     if (fight && retry_ok) nst = S_FLL;
                 else if (lock_ok) nst = S_LOCKED;
-      S_LOCKED: if (ev) nst = S_SS;
-                else if (slip_ref && mon) nst = S_FLL;   // helper aside and fb slipped: back to it
+      S_LOCKED: if (slip_ref && mon) nst = S_FLL;   // helper aside and fb slipped: back to it
       S_ERR:    ;
       S_LOR:    if (tcnt >= 7'(LOR_BACK + 2) && !lor_ref) nst = valid ? S_FLL : S_CLOSE;
       S_STBY:   if (st_done) nst = afc_err ? S_ERR : S_DIVREL;
@@ -174,11 +178,12 @@ module seq #(
       st        <= nst;
       tcnt      <= (nst != st) ? '0 : ((tcnt == 7'h7f) ? tcnt : tcnt + 1'b1);
       afc_start <= (nst == S_SEARCH) && (st != S_SEARCH);
-      fight_ack <= (st == S_SS) && fight && !fight_ack;
+      fight_ack <= (st == S_SS || st == S_LOCKED) && fight && !fight_ack;
       // the helper stands aside once the retries are spent, and from the start of a relock after
       // a short standby (the frequency kept); a slip, a restart, standby, a loss of reference or
       // the search bring it back
       if ((st == S_SS) && fight && !fight_ack && !retry_ok) aside <= 1'b1;
+      else if ((st == S_LOCKED) && fight && !fight_ack) aside <= 1'b1;
       else if (st == S_STBY && nst == S_DIVREL && st_short && !afc_err) aside <= 1'b1;
       else if (nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
                nst == S_LOR || nst == S_ERR || (st == S_LOCKED && nst == S_FLL)) aside <= 1'b0;

@@ -228,3 +228,17 @@ retry's silence 2.0 us, lock 0.34 us. The helper's loop (10 uA into the first-cu
 about 0.2) sets most of it; a larger helper current or a more damped filter is the cure, not in the
 logic. The crude loop of `ctrl_tb.sv` has round figures and more damping than the IP's filter; its
 times are the logic's own test, not the IP's.
+
+### Lock flag (changes after the first logic bench runs)
+
+- lock waits, besides LOCKCFG silent periods, SS_SETTLE = 25 periods after ss_en rose (lockdet): the
+  sub-sampling loop moves the ring's phase, and the divided clock's with it, by up to half a ring
+  period over its settling (333 to 387 ns to 2 %, transistor loop and model at tt), and a flag raised
+  before that could fall again.
+- In S_LOCKED a helper pulse no longer drops lock. A fight in lock (the sub-sampling loop holding a
+  lock point just outside the dead zone) sets the helper aside with lock kept; the cycle-slip watch
+  then stands guard, and a slip takes the loop back to the helper (lock low). Without this, the
+  logic bench's loss-of-reference case saw the lock flag fall within 100 periods of its rise.
+- RETRY_MAX = 0: the first fight before lock sets the helper aside (see Hand-over above).
+- The model's pfd_dz passes its outputs through an inertial 1 ps, so that a pulse of zero width at
+  the dead zone's edge never reaches the logic (the simulator's event order decided it before).
