@@ -1,8 +1,9 @@
 """The locked loop's figures from one transient: frequency error, phase spread, power, spur.
 
 Definitions (the specification's locked rows):
-- freq_err_ppm: mean ring frequency over the last `periods` reference periods, from the ring's
-  differential zero crossings, against N x f_ref.
+- freq_err_ppm: mean ring frequency over the last `periods` reference periods (of the run, or
+  before the time `before`: the loop bench takes the periods just before its phase step), from the
+  ring's differential zero crossings, against N x f_ref.
 - phase_pp_ps: over the same periods, peak-to-peak spread of the time from each sampling edge
   (the sampling clock's falling edge: track ends) to the ring's differential zero crossing.
 - power_mw: mean supply power over the same periods.
@@ -18,9 +19,10 @@ from .signals import (MeasureError, crossings, mean_frequency, freq_error_ppm, p
 WAVES = ["smp", "rop", "ron", "vctrl", "clk_out", "i(vdd)", "ref", "fb", "fll_up", "fll_dn"]
 
 
-def loop_figures(waves, vdd, n_div, f_ref, periods=20, supply="i(vdd)"):
+def loop_figures(waves, vdd, n_div, f_ref, periods=20, supply="i(vdd)", before=None):
     """waves: {name: (t, y)} with 'smp', 'rop', 'ron', 'clk_out' and the supply current (into the
-    source, as ngspice gives it: negative while the circuit draws)."""
+    source, as ngspice gives it: negative while the circuit draws). before: a time; the window is
+    then the last `periods` periods whose sampling edges come before it (None: the run's last)."""
     for name in ("smp", "rop", "ron", "clk_out", supply):
         if name not in waves:
             raise MeasureError(f"the run wrote no waveform {name}")
@@ -29,6 +31,8 @@ def loop_figures(waves, vdd, n_div, f_ref, periods=20, supply="i(vdd)"):
     _, ron = waves["ron"]
     diff = rop - ron
     edges = crossings(t, smp, vdd / 2, "fall")
+    if before is not None:
+        edges = edges[edges < before]
     if edges.size < periods + 2:
         raise MeasureError(f"only {edges.size} sampling edges; {periods + 2} are needed")
     last = edges[-(periods + 1):]          # periods + 1 edges bound `periods` periods

@@ -205,6 +205,24 @@ class LoopFigures(unittest.TestCase):
         self.assertAlmostEqual(got["phase_pp_ps"], 20.0, delta=0.5)
         self.assertAlmostEqual(got["freq_err_ppm"], 50.0, delta=1.0)
 
+    def test_window_before_a_given_time(self):
+        # steady until 0.7 us, then 5 ps a period of drift: the window before 0.7 us sees none of
+        # it, the run's last periods see 100 ps
+        waves = self.waves(800e6, 0.0)
+        t = waves["rop"][0]
+        shift = np.where(t > 0.7e-6, 5e-12 * (t - 0.7e-6) / 20e-9, 0.0)
+        phase = 2 * np.pi * 800e6 * (t - shift)
+        waves["rop"], waves["ron"] = (t, 0.9 - 0.5 * np.sin(phase)), (t, 0.9 + 0.5 * np.sin(phase))
+        early = loop_figures(waves, 1.8, 16, 50e6, before=0.7e-6)
+        late = loop_figures(waves, 1.8, 16, 50e6)
+        self.assertLess(early["phase_pp_ps"], 0.5)
+        self.assertLess(early["window"][1], 0.7e-6)
+        self.assertAlmostEqual(late["phase_pp_ps"], 100.0, delta=3.0)
+
+    def test_window_before_the_run_has_enough_periods_fails(self):
+        with self.assertRaises(MeasureError):
+            loop_figures(self.waves(800e6, 0.0), 1.8, 16, 50e6, before=0.3e-6)
+
     def test_missing_waveform_fails(self):
         waves = self.waves(800e6, 0.0)
         del waves["clk_out"]

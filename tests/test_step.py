@@ -1,0 +1,183 @@
+"""Tests of the phase-step measurement (measure/step.py): second-order responses with known overshoot
+and settling, a factor of 2 and a step of the other sign, and garbled or unsettled inputs, which
+must fail."""
+import math
+import unittest
+
+import numpy as np
+
+from measure import MeasureError
+from measure.step import agreement, step_response, transistor_errors, transistor_step
+
+T = 20e-9            # one sample a reference period
+
+
+def second_order(t, zeta, fn):
+    """Unit step response of a second-order system, zeta < 1, at times t >= 0."""
+    wn = 2 * math.pi * fn
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    return 1 - np.exp(-zeta * wn * t) * (np.cos(wd * t) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * t))
+
+
+def exact_settling(zeta, fn, band=0.02):
+    """2 % settling time of that response, from a fine grid (the last time outside the band)."""
+    t = np.linspace(0, 40 / (zeta * 2 * math.pi * fn), 2_000_001)
+    outside = np.nonzero(np.abs(second_order(t, zeta, fn) - 1) > band)[0]
+    return t[outside[-1]]
+
+
+def record(step, zeta, fn, periods_before=10, periods_after=150, level=-37e-12):
+    """A per-period phase error record: steady at `level` before the step; after it (the first
+    moved edge at t = 0 of the response) the error is level - step (1 - r), r the response."""
+    times = np.arange(-periods_before, periods_after) * T + 5e-9
+    errors = np.full(times.size, level)
+    after = times >= 0
+    errors[after] = level - step * (1 - second_order(times[after] - times[after][0], zeta, fn))
+    return times, errors
+
+
+class KnownResponses(unittest.TestCase):
+    def test_overshoot_and_settling_of_a_known_second_order(self):
+        zeta, fn = 0.5, 1.0e6
+        got = step_response(*record(30e-12, zeta, fn), t_step=0.0, step=30e-12)
+        overshoot = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))      # 16.3 %
+        # sampled once a period: the peak sample sits within a period of the true peak
+        self.assertAlmostEqual(got["overshoot_pct"], overshoot, delta=0.3)
+        # interpolated between periods: well inside one period of the exact figure
+        self.assertAlmostEqual(got["settle_s"], exact_settling(zeta, fn), delta=0.3 * T)
+
+    def test_a_better_damped_response(self):
+        zeta, fn = 0.8, 1.5e6
+        got = step_response(*record(30e-12, zeta, fn), t_step=0.0, step=30e-12)
+        overshoot = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))      # 1.5 %
+        self.assertAlmostEqual(got["overshoot_pct"], overshoot, delta=0.2)
+        self.assertAlmostEqual(got["settle_s"], exact_settling(zeta, fn), delta=0.3 * T)
+
+    def test_twice_the_bandwidth_halves_the_settling(self):
+        slow = step_response(*record(30e-12, 0.5, 0.5e6, periods_after=300), t_step=0.0, step=30e-12)
+        fast = step_response(*record(30e-12, 0.5, 1.0e6, periods_after=300), t_step=0.0, step=30e-12)
+        self.assertAlmostEqual(slow["settle_s"] / fast["settle_s"], 2.0, delta=0.05)
+        self.assertAlmostEqual(slow["overshoot_pct"], fast["overshoot_pct"], delta=0.3)
+
+    def test_a_step_of_the_other_sign_gives_the_same_figures(self):
+        up = step_response(*record(30e-12, 0.5, 1e6), t_step=0.0, step=30e-12)
+        down = step_response(*record(-30e-12, 0.5, 1e6), t_step=0.0, step=-30e-12)
+        self.assertAlmostEqual(up["settle_s"], down["settle_s"], delta=1e-12)
+        self.assertAlmostEqual(up["overshoot_pct"], down["overshoot_pct"], delta=1e-9)
+
+    def test_a_step_given_with_the_wrong_sign_fails(self):
+        # the response then starts at 2, not at 0
+        with self.assertRaises(MeasureError):
+            step_response(*record(30e-12, 0.5, 1e6), t_step=0.0, step=-30e-12)
+
+    def test_a_step_given_at_half_its_size_fails(self):
+        # a factor of 2 in the step: the response starts at -1, not at 0
+        with self.assertRaises(MeasureError):
+            step_response(*record(30e-12, 0.5, 1e6), t_step=0.0, step=15e-12)
+
+    def test_a_step_given_at_twice_its_size_fails(self):
+        with self.assertRaises(MeasureError):
+            step_response(*record(30e-12, 0.5, 1e6), t_step=0.0, step=60e-12)
+
+    def test_no_overshoot(self):
+        times = np.arange(-10, 100) * T
+        errors = np.where(times < 0, 0.0, -30e-12 * np.exp(-np.clip(times, 0, None) / 100e-9))
+        got = step_response(times, errors, 0.0, 30e-12)
+        self.assertEqual(got["overshoot_pct"], 0.0)
+        # exp(-t / 100 ns) = 0.02 at 391 ns
+        self.assertAlmostEqual(got["settle_s"], 100e-9 * math.log(50), delta=0.15 * T)
+
+    def test_level_before_the_step_is_taken_out(self):
+        a = step_response(*record(30e-12, 0.5, 1e6, level=0.0), t_step=0.0, step=30e-12)
+        b = step_response(*record(30e-12, 0.5, 1e6, level=-200e-12), t_step=0.0, step=30e-12)
+        self.assertAlmostEqual(a["settle_s"], b["settle_s"], delta=1e-12)
+        self.assertAlmostEqual(a["overshoot_pct"], b["overshoot_pct"], delta=1e-6)
+
+
+class BadInputs(unittest.TestCase):
+    def test_unsettled_response_fails(self):
+        # lightly damped and cut short: still ringing outside the band at the end
+        with self.assertRaises(MeasureError):
+            step_response(*record(30e-12, 0.1, 1e6, periods_after=40), t_step=0.0, step=30e-12)
+
+    def test_moving_before_the_step_fails(self):
+        times, errors = record(30e-12, 0.5, 1e6)
+        errors[times < 0] += np.linspace(0, 5e-12, np.count_nonzero(times < 0))
+        with self.assertRaises(MeasureError):
+            step_response(times, errors, 0.0, 30e-12)
+
+    def test_garbled_inputs_fail(self):
+        times, errors = record(30e-12, 0.5, 1e6)
+        bad = errors.copy()
+        bad[40] = np.nan
+        for args in ((times, bad), (times[:-1], errors), (times[::-1], errors)):
+            with self.assertRaises(MeasureError):
+                step_response(*args, 0.0, 30e-12)
+        with self.assertRaises(MeasureError):
+            step_response(times, errors, 0.0, 0.0)
+        with self.assertRaises(MeasureError):
+            step_response(times, errors, times[-1], 30e-12)          # nothing after the step
+        with self.assertRaises(MeasureError):
+            step_response(times, errors, times[0], 30e-12)           # nothing before it
+
+
+class FromWaveforms(unittest.TestCase):
+    def waves(self, zeta, fn, step):
+        """A sampling clock at 50 MHz (falling edges at 10 ns + k T, moved by `step` from the step
+        on) and an 800 MHz ring whose rising crossings follow the edges with a second-order lag."""
+        t = np.arange(0, 3.2e-6, 5e-12)
+        k_step = 40
+        fall = 10e-9 + np.arange(160) * T
+        fall[k_step:] += step
+        t_step = fall[k_step] - T / 2
+        corners = [(0.0, 1.8)]
+        for f in fall:
+            corners += [(f - 25e-12, 1.8), (f + 25e-12, 0.0), (f + T / 2 - 25e-12, 0.0), (f + T / 2 + 25e-12, 1.8)]
+        smp = np.interp(t, *zip(*corners))
+        # the ring's displacement: the step through the second-order response, sampled continuously
+        shift = np.where(t >= fall[k_step], step * second_order(np.clip(t - fall[k_step], 0, None), zeta, fn), 0.0)
+        offset = -40e-12              # the ring's rising crossing 40 ps before each sampling edge
+        phase = 2 * np.pi * 800e6 * (t - 10e-9 - offset - shift)
+        return {"smp": (t, smp), "rop": (t, 0.9 + 0.3 * np.sin(phase)), "ron": (t, 0.9 - 0.3 * np.sin(phase))}, t_step
+
+    def test_transistor_step_of_a_known_response(self):
+        zeta, fn = 0.5, 1e6
+        waves, t_step = self.waves(zeta, fn, 30e-12)
+        got = transistor_step(waves, 1.8, t_step, 30e-12)
+        self.assertAlmostEqual(got["error_before"], -40e-12, delta=0.5e-12)
+        self.assertAlmostEqual(got["overshoot_pct"], 16.3, delta=0.5)
+        self.assertAlmostEqual(got["settle_s"], exact_settling(zeta, fn), delta=0.5 * T)
+
+    def test_swapped_edge_fails(self):
+        # the falling crossings sit half a ring period away: the error is not the locked one, and
+        # the step response seen from them is the same only if the edge is taken right
+        waves, t_step = self.waves(0.5, 1e6, 30e-12)
+        got = transistor_step(waves, 1.8, t_step, 30e-12, lock_edge="fall")
+        self.assertGreater(abs(got["error_before"] - (-40e-12)), 500e-12)
+
+    def test_missing_waveform_fails(self):
+        waves, t_step = self.waves(0.5, 1e6, 30e-12)
+        del waves["rop"]
+        with self.assertRaises(MeasureError):
+            transistor_step(waves, 1.8, t_step, 30e-12)
+
+    def test_errors_need_crossings_around_the_edges(self):
+        with self.assertRaises(MeasureError):
+            transistor_errors([1e-9, 2e-9], [1.5e-9, 1.6e-9])
+
+
+class Agreement(unittest.TestCase):
+    def test_known_agreement_in_both_orders(self):
+        self.assertAlmostEqual(agreement(120.0, 100.0), 20.0)
+        self.assertAlmostEqual(agreement(80.0, 100.0), 20.0)
+        self.assertAlmostEqual(agreement(100.0, 80.0), 25.0)
+
+    def test_undefined_agreement_fails(self):
+        with self.assertRaises(MeasureError):
+            agreement(1.0, 0.0)
+        with self.assertRaises(MeasureError):
+            agreement(float("nan"), 1.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
