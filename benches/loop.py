@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""loop bench: the whole transistor loop at N = 16, locked from preset codes and voltages.
+"""loop bench: the whole transistor loop at N = 16, started in the logic's order, locked, then given
+a reference phase step.
 
-Every analog block is its transistor cell (cells/core.spice over the leaves); no logic acts during
-the run: the controls that the logic drives (band, dlsb, ndiv, vt_lo, vt_hi and the enables) are
-held at fixed levels through kit-transistor drivers on a supply of their own, which the power figure
-leaves out. The reference comes from a 1.8 V pulse with 100 ps edges through 50 ohm; clk_out drives
-0.2 pF. Both pumps (pump 2 through the high-pass) and the helper loop, with its dead zone, are on.
+Every analog block is its transistor cell (cells/core.spice over the leaves). The controls that the
+logic drives (band, dlsb, ndiv, vt_lo, vt_hi and the enables) come through kit-transistor drivers
+(benches/lib/drivers.spice) on a supply of their own, which the power figure leaves out; they step
+in the order of the logic's start-up sequencer (SEQUENCE below), each at a time that the bench
+prints. The reference comes from a 1.8 V source with 100 ps edges through 50 ohm; clk_out drives
+0.2 pF. Both pumps (pump 2 through the high-pass) and the helper loop, with its dead zone, are on
+once the sequence has enabled them.
 
 The loop's numbers, at the typical corner, and where they come from. Reference thesis: A Low Power
 Dual-Path Sub-Sampling PLL Covering 2GHz-4GHz (Wang and Liang, Lund University), section 3.1.2
@@ -13,7 +16,8 @@ Dual-Path Sub-Sampling PLL Covering 2GHz-4GHz (Wang and Liang, Lund University),
 added zero and pole). Block figures from the block benches at tt, 27 C (schematic):
   sampled slope  Av = 0.52 V/rad of ring phase (isobuf into the sampler; the sampler's fitted
                  detector characteristic); the equations' 2 A is this slope
-  Gm1 = Gm2      pump transconductance while pul is high, the same cell twice, ib = 20 uA
+  Gm1 = Gm2      pump transconductance while pul is high, 20 uS, the same cell twice, ib = 20 uA,
+                 linear to +-0.4 V of vsp - vsn
   tau = 1.0 ns   pump window, Tref = 20 ns
   Kvco           measured here by the vco sweep at this corner (printed as kvco_mhz_per_v)
   RH = 400 kohm, CH = 100 fF: f_PF = 4.0 MHz, f_ZF = f_PF Gm1 / (Gm1 + Gm2) = 2.0 MHz
@@ -21,30 +25,59 @@ added zero and pole). Block figures from the block benches at tt, 27 C (schemati
   Kpd(s) = Av (Gm1 + Gm2 s RH CH / (1 + s RH CH)) tau / Tref, L(s) = Kpd(s) Z(s) Kvco / s.
 
 How the run is set up, all from simulations at this corner:
-1. The vco sweep (benches/vco.py) gives the band whose window [VL, VH] holds 800 MHz with the most
-   margin, and a first vctrl by interpolation between its two ends.
-2. Short open-loop runs of the whole core (reference held low, helper pump off, divider released)
-   refine vctrl by the secant method until the ring runs within PRESET_PPM of 800 MHz, and give the
-   times of the ring's zero crossings and of the divided clock's edges at that vctrl.
+1. The band: loop_band(), today the vco sweep's band whose window [VL, VH] holds 800 MHz with the
+   most margin (the specification takes the spur after the band search; see loop_band), and a first
+   vctrl by interpolation between its two ends.
+2. Short open-loop runs of the whole core (reference held low, helper off, the divider released and
+   ss_en raised at the sequence's times) refine vctrl by the secant method until the ring runs within
+   PRESET_PPM of 800 MHz once ss_en is high, and give the times of the ring's zero crossings and of
+   the divided clock's edges at that vctrl.
 3. A short run of the reference path (refbuf and pulser as in the core) gives the delay from the
    reference's falling edge to the sampling edge (smp falling).
-4. The reference is then placed so that its first rising edge falls near the divided clock's first
-   edge after its release (inside the helper's dead zone) and its first sampling edge lands
-   PHASE_ERROR of a ring period away from a locking zero crossing: a phase error inside the
-   detector's range.
-5. The closed-loop run lasts RUN_PERIODS reference periods; the figures come from the last 20.
+4. The reference's first rising edge is placed on the divider's release (the sequencer releases
+   div_rstb on a reference edge), within half a ring period of RSTB, so that the first sampling edge
+   after ss_en rises lands PHASE_ERROR of a ring period after a locking zero crossing: a phase error
+   inside the detector's range.
+5. The closed-loop run: the sequence, PULL_PERIODS reference periods to settle, the lock window
+   (WINDOW periods, the lock figures), then the reference's edges move PHASE_STEP later for good,
+   and STEP_PERIODS more periods give the step response (measure/step.py).
 
-Prints: freq_err_ppm, phase_pp_ps, power_mw, spur_dbc (the specification's figures), and the preset
-band, vctrl and phase error, the ring's gain, and the mean phase offset, as notes.
+The start-up order (SEQUENCE), as the logic's sequencer drives it:
+  bias_en, ring_en   high from the start (the operating point: bias and ring preset running)
+  div_rstb           released LOGIC_DELAY after a reference rising edge (the sequencer is clocked by ref)
+  fll_en, ss_en      raised together EN_AFTER_RELEASE after the release: after the divider's second
+                     edge and before the next reference edge. The helper's detector arms then, so the
+                     first edge it sees is a reference edge, with the divided clock's edge after it
+                     (the divided clock lags the reference by the divider's latency, 5 to 8 ns at
+                     800 MHz): its first comparison is the true one. Raised on a reference edge
+                     instead, the detector would see the divided edge first and answer with a dn
+                     pulse of most of a reference period (docs/failures/loop-bench-first-divided-edge.md)
+  gate_en            GATE_PERIODS reference periods after ss_en (the output gate opens last)
+  vt_lo, vt_hi       low throughout (the band search is over)
+
+The phase step's size: PHASE_STEP = 30 ps, 2.4 % of the 1.25 ns ring period (10.8 degrees). Small:
+the sampled sine is linear to 0.6 % there (sin x / x at 0.19 rad) and the held voltage moves by
+about Av x 0.19 rad = 0.1 V, a quarter of the pumps' linear +-0.4 V, so the response is the loop's
+small-signal one that the model is compared on. Large enough: the 2 % settling band (0.6 ps) stays
+above the locked loop's own period-to-period spread and the crossings' interpolation error at a
+25 ps time step.
+
+Prints: freq_err_ppm, phase_pp_ps, power_mw, spur_dbc (over the WINDOW periods before the step),
+step_settle_ns and step_overshoot_pct (the transistors' step response), and, once the model's
+step is joined in (model_step), settle_err_pct and overshoot_err_pct; as notes the preset band,
+vctrl and phase error, each control's time, the ring's gain, the helper's first pulse, and the
+bench's elapsed time split (presets, closed loop).
 """
 import math
 import os
 import sys
+import time
 
 sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from measure import MeasureError, crossings, mean_frequency  # noqa: E402
 from measure.loop_figures import WAVES, loop_figures  # noqa: E402
+from measure.step import agreement, transistor_step  # noqa: E402
 import vco  # noqa: E402
 
 F_REF = 50e6
@@ -53,10 +86,18 @@ N_DIV = 16
 TARGET = N_DIV * F_REF
 PRESET_PPM = 300          # the preset vctrl puts the open-loop ring this close to 800 MHz
 PHASE_ERROR = 0.12        # of a ring period, from the locking crossing (43 degrees)
-RUN_PERIODS = 35          # closed-loop reference periods in the main run
-RSTB = 20e-9              # div_rstb rises (open-loop runs and the main run alike)
-OPEN_STOP = 70e-9         # length of an open-loop run
-STEP = 20e-12             # largest time step: 62 points a ring cycle at 800 MHz
+STEP = 25e-12             # largest time step: 50 points a ring cycle at 800 MHz
+# The sequence (source times; the drivers add their own delay).
+RSTB = 20e-9              # nominal release of div_rstb; the run releases on the reference edge near it
+LOGIC_DELAY = 0.3e-9      # a logic flip-flop's clock to output, after the edge that clocks it (assumed)
+EN_AFTER_RELEASE = 32e-9  # fll_en and ss_en, after the release: between the divider's second edge
+                          # (25.4 to 28.2 ns after it at 800 MHz) and the next reference edge (40 ns)
+GATE_PERIODS = 2          # gate_en, reference periods after ss_en
+PULL_PERIODS = 15         # reference periods from ss_en to the start of the lock window
+WINDOW = 20               # the lock figures' reference periods, just before the step
+PHASE_STEP = 30e-12       # the reference phase step (the reference's edges come later by this)
+STEP_PERIODS = 15         # reference periods after the step
+OPEN_TAIL = 30e-9         # an open-loop run lasts to ss_en plus this
 # The crossing direction of rop - ron on which the loop locks. isobuf and the sampler pass the ring's
 # outp to vsp without inversion; a pump's output current is -Gm (vsp - vsn) while pul is high. A ring
 # that is late at a rising crossing is sampled with vsp < vsn, so the pumps raise vctrl and speed it
@@ -65,6 +106,11 @@ STEP = 20e-12             # largest time step: 62 points a ring cycle at 800 MHz
 # 34 degrees at 800 MHz), so the error it starts from is PHASE_ERROR less that: about -0.1 of a
 # period, inside its range of a quarter period either side.
 LOCK_EDGE = "rise"
+T_EN = RSTB + EN_AFTER_RELEASE       # fll_en and ss_en (source time)
+T_GATE = T_EN + GATE_PERIODS * T_REF  # gate_en
+OPEN_STOP = T_EN + OPEN_TAIL
+EDGE = 100e-12            # the reference source's rise and fall time
+HIGH = 9.9e-9             # the reference source's flat top: 50 % duty with EDGE
 
 
 def need(name):
@@ -82,11 +128,37 @@ def header_lines():
     ]
 
 
-def core_deck(title, band, vctrl, ref, stop, fll, data, probes):
-    """The whole core with its controls held, vctrl preset (an initial condition of the operating
-    point) and div_rstb rising at RSTB. ref: the reference source text."""
+def step_source(t_rise, vdd_text="{vdd}"):
+    """A PWL text low until t_rise, then high for good, 50 ps edge (None: low throughout)."""
+    if t_rise is None:
+        return "0"
+    return f"PWL(0 0 {t_rise:.6g} 0 {t_rise + 50e-12:.6g} {vdd_text})"
+
+
+def reference_source(t0, stop, t_step=None, shift=0.0):
+    """The reference: rising edges (start of the EDGE ramp) at t0 + k T_REF, each period high for
+    EDGE + HIGH; from period k with t0 + k T_REF >= t_step on, every edge comes `shift` later.
+    Low before t0."""
+    points = [(0.0, 0)]
+    k = 0
+    while True:
+        rise = t0 + k * T_REF
+        if t_step is not None and rise >= t_step:
+            rise += shift
+        if rise > stop:
+            break
+        fall = rise + EDGE + HIGH
+        points += [(rise, 0), (rise + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
+        k += 1
+    return "PWL(" + " ".join(f"{t:.9g} {'{vdd}' if v else 0}" for t, v in points) + ")"
+
+
+def core_deck(title, band, vctrl, ref, stop, times, data, probes):
+    """The whole core with vctrl preset (an initial condition of the operating point) and the
+    controls stepped at `times` {control: source time or None (held low)}; the rest held.
+    ref: the reference source text."""
     bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
-    held = dict(bits, dl=0, n1=1, n0=1, vtlo=0, vthi=0, fll=int(fll), ss=1, bias=1, gate=1)
+    held = dict(bits, dl=0, n1=1, n0=1, vtlo=0, vthi=0, bias=1, ring=1)
     lines = [f"* loop bench: {title}"] + header_lines() + [
         "Vdd vdd 0 {vdd}",
         "* the drivers have a supply of their own, which the power figure leaves out",
@@ -96,10 +168,10 @@ def core_deck(title, band, vctrl, ref, stop, fll, data, probes):
     ]
     for name, level in held.items():
         lines.append(f"Xd_{name} {'hi' if level else 'lo'} {name} vdrv 0 drv")
+    for name in ("rstb", "fll", "ss", "gate"):
+        lines += [f"Vs_{name} s_{name} 0 {step_source(times.get(name))}",
+                  f"Xd_{name} s_{name} {name} vdrv 0 drv"]
     lines += [
-        "Xd_ring hi ring vdrv 0 drv",
-        f"Vs_rst s_rst 0 PWL(0 0 {RSTB:.4g} 0 {RSTB + 50e-12:.4g} {{vdd}})",
-        "Xd_rst s_rst rstb vdrv 0 drv",
         f"Vref refsrc 0 {ref}",
         "Rref refsrc ref_in 50",
         "Xcore ref_in b4 b3 b2 b1 b0 dl n1 n0 vtlo vthi fll ss ring bias rstb gate",
@@ -125,13 +197,14 @@ OPEN_NAMES = ["rop", "ron", "fb", "vctrl"]
 
 
 def open_run(folder, k, band, vctrl, vdd):
-    """Open loop: the reference held low, the helper pump off. Ring frequency over its last 40 ns,
-    and the waveforms."""
-    text = core_deck(f"open-loop run {k}", band, vctrl, "0", OPEN_STOP, False, "DATAFILE", OPEN_PROBES)
+    """Open loop: the reference held low, the helper off; the divider released at RSTB and ss_en
+    raised at T_EN as in the closed-loop run. Ring frequency once ss_en is high, and the waveforms."""
+    times = {"rstb": RSTB, "ss": T_EN, "gate": T_GATE if T_GATE < OPEN_STOP else None}
+    text = core_deck(f"open-loop run {k}", band, vctrl, "0", OPEN_STOP, times, "DATAFILE", OPEN_PROBES)
     waves = vco.simulate(f"open{k}", text, folder, OPEN_NAMES)
     t, rop = waves["rop"]
     _, ron = waves["ron"]
-    f = mean_frequency(crossings(t, rop - ron, 0.0, "rise"), OPEN_STOP - 40e-9, OPEN_STOP)
+    f = mean_frequency(crossings(t, rop - ron, 0.0, "rise"), T_EN + 5e-9, OPEN_STOP)
     return f, waves
 
 
@@ -139,7 +212,7 @@ def sampling_delay(folder, vdd):
     """Delay from the reference's falling edge (50 % at the source) to smp falling, through refbuf
     and the pulser as the core wires them (the sampler and the wire loads on smp and smpb)."""
     root = os.getcwd()
-    fall = 10e-9 + 100e-12 + 9.9e-9 + 50e-12
+    fall = 10e-9 + EDGE + HIGH + EDGE / 2
     text = "\n".join([
         "* loop bench: the reference path's delay"] + header_lines()[:2] + [
         f'.include "{root}/benches/lib/drivers.spice"',
@@ -166,12 +239,24 @@ def sampling_delay(folder, vdd):
     return after[0] - fall
 
 
-def preset(folder, vdd):
-    """Band, vctrl and the open-loop waveforms at that vctrl, from the vco sweep and open-loop runs."""
+def loop_band(folder, vdd):
+    """The band code the loop runs in, with the sweep that the preset's vctrl comes from.
+
+    The specification takes the spur after the band search with no trim. Today this returns the
+    vco sweep's band whose window [VL, VH] holds 800 MHz with the most margin (benches/vco.py at
+    this corner, without the dummy-LSB steps). JOIN: the band that the model's band search (the
+    real logic around the block models, on the parameters that the block benches measure at this
+    corner) ends on goes here; return it with the same sweep, which the preset still interpolates in.
+    Returns (band, table, levels, figures)."""
     table, levels = vco.sweep(folder, vdd, dummy=False)
     vco.write_table(os.path.join(folder, "vco_table.csv"), table, levels)
     got = vco.figures(table, levels, TARGET, dummy=False)
-    band = got["band_800"]
+    return got["band_800"], table, levels, got
+
+
+def preset(folder, vdd):
+    """Band, vctrl and the open-loop waveforms at that vctrl, from the band and open-loop runs."""
+    band, table, levels, got = loop_band(folder, vdd)
     lo, hi = table[(band, 0, "vl")], table[(band, 0, "vh")]
     v = [levels["vl"] + (TARGET - lo) / (hi - lo) * (levels["vh"] - levels["vl"])]
     f = []
@@ -179,7 +264,7 @@ def preset(folder, vdd):
         fk, waves = open_run(folder, k, band, v[-1], vdd)
         f.append(fk)
         if abs(fk - TARGET) / TARGET * 1e6 < PRESET_PPM:
-            return band, v[-1], waves, got, fk
+            return band, v[-1], waves, got, fk, k + 1
         if k == 0:
             slope = got["kvco_mhz_per_v"] * 1e6
         else:
@@ -193,54 +278,129 @@ def preset(folder, vdd):
 
 
 def place_reference(waves, delay, vdd):
-    """Time of the first reference rising edge (10 % point at the source), from the open-loop run:
-    near the divided clock's first edge, with the first sampling edge PHASE_ERROR of a period after a locking
-    crossing."""
+    """The reference's first rising edge (start of its ramp, t0): its 50 % point LOGIC_DELAY before
+    the release (RSTB), moved by at most half a ring period so that the first sampling edge with
+    ss_en high comes PHASE_ERROR of a period after a locking crossing of the open-loop run.
+    Returns (t0, k_first), k_first the reference period of that first sampling edge."""
     t, rop = waves["rop"]
     _, ron = waves["ron"]
     _, fb = waves["fb"]
-    # The first divided-clock edge after the divider's release: a later one would leave that first
-    # edge without a reference edge near it, and the helper's pump would answer it with a pulse of
-    # a whole reference period (see docs/failures/loop-bench-first-divided-edge.md).
     edges = crossings(t, fb, vdd / 2, "rise")
-    edges = edges[edges > RSTB]
-    if edges.size == 0:
-        raise MeasureError("the divided clock has no edge after its release in the open-loop run")
+    after = edges[edges > RSTB]
+    if after.size < 2 or not after[1] < T_EN:
+        raise MeasureError("the divided clock gave fewer than two edges between its release and ss_en"
+                           " in the open-loop run")
     lock = crossings(t, rop - ron, 0.0, LOCK_EDGE)
     period = 1 / TARGET
-    fb0 = edges[0]
-    # the sampling edge comes 'delay' after the source's falling edge, which is 10.05 ns after its
-    # rising edge's 10 % point plus 50 ps: t_sample = t_rise + 10.05 ns + delay
-    wanted = fb0 + 10.05e-9 + delay
+    nominal = RSTB - LOGIC_DELAY - EDGE / 2
+    # the sampling edge comes 'delay' after the source's falling edge (50 %), EDGE + HIGH + EDGE / 2
+    # after the start of its rise
+    lag = EDGE + HIGH + EDGE / 2 + delay
+    k_first = math.ceil((T_EN - nominal - lag) / T_REF)
+    wanted = nominal + k_first * T_REF + lag
     near = lock[(lock > wanted - period) & (lock < wanted + period)]
     if near.size == 0 or t[-1] < wanted + period:
-        raise MeasureError("the open-loop run does not reach the first sampling edge")
+        raise MeasureError("the open-loop run does not reach the first sampling edge with ss_en high")
     crossing = near[abs(near - wanted).argmin()]
-    t_sample = crossing + PHASE_ERROR * period
-    return t_sample - 10.05e-9 - delay
+    t0 = crossing + PHASE_ERROR * period - lag - k_first * T_REF
+    if abs(t0 - nominal) > period / 2 + 1e-12:
+        raise MeasureError("the placed reference edge is more than half a ring period from the release")
+    return t0, k_first
+
+
+def check_sequence(waves, vdd, t_rel, t_en):
+    """The run's own record of the sequence: the divider gave two edges or more between its release
+    and fll_en, and the first edge after fll_en is the reference's, the divided clock's next.
+    Returns the helper's first pulse after fll_en as (name, width in s)."""
+    t, ref = waves["ref"]
+    _, fb = waves["fb"]
+    fb_edges = crossings(t, fb, vdd / 2, "rise")
+    ref_edges = crossings(t, ref, vdd / 2, "rise")
+    given = fb_edges[(fb_edges > t_rel) & (fb_edges < t_en)]
+    if given.size < 2:
+        raise MeasureError(f"the divider gave {given.size} edges between its release and fll_en; two are needed")
+    next_ref = ref_edges[ref_edges > t_en]
+    next_fb = fb_edges[fb_edges > t_en]
+    if next_ref.size == 0 or next_fb.size == 0 or not next_ref[0] < next_fb[0]:
+        raise MeasureError("after fll_en the helper's detector saw the divided clock's edge first")
+    first = None
+    for name in ("fll_up", "fll_dn"):
+        tt, y = waves[name]
+        rise = crossings(tt, y, vdd / 2, "rise")
+        fall = crossings(tt, y, vdd / 2, "fall")
+        rise = rise[rise > t_en]
+        if rise.size:
+            ends = fall[fall > rise[0]]
+            width = (ends[0] if ends.size else tt[-1]) - rise[0]
+            if first is None or rise[0] < first[2]:
+                first = (name, width, rise[0])
+    return given.size, first
+
+
+def model_step(folder, vdd):
+    """The model's response to the same reference phase step, at this corner: (settle_s,
+    overshoot_pct), measured with measure.step.step_response on the model's per-period phase error.
+    JOIN: run the model's phase step here (the real logic around the block models, on the parameters
+    that the block benches measure at this corner) and return its two figures. Returns None while
+    the model's step is not joined in: the bench then prints no agreement figure, and the
+    agreement rows stay unmeasured."""
+    return None
 
 
 def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
-    band, vctrl, waves, sweep, f_open = preset(folder, vdd)
+    began = time.monotonic()
+    band, vctrl, waves, sweep, f_open, runs = preset(folder, vdd)
     delay = sampling_delay(folder, vdd)
-    t_ref = place_reference(waves, delay, vdd)
-    stop = t_ref + RUN_PERIODS * T_REF
-    ref = f"PULSE(0 {{vdd}} {t_ref:.6g} 100p 100p 9.9n 20n)"
+    t0, k_first = place_reference(waves, delay, vdd)
+    t_rel = t0 + EDGE / 2 + LOGIC_DELAY
+    presets = time.monotonic() - began
+    # the first sampling edge with ss_en high is in period k_first; the lock window's WINDOW periods
+    # end with period k_step - 1, and from period k_step on the reference's edges come PHASE_STEP later
+    k_step = k_first + PULL_PERIODS + WINDOW
+    t_step = t0 + k_step * T_REF - T_REF / 4
+    stop = t0 + (k_step + STEP_PERIODS) * T_REF + PHASE_STEP
+    ref = reference_source(t0, stop, t_step, PHASE_STEP)
+    times = {"rstb": t_rel, "fll": T_EN, "ss": T_EN, "gate": T_GATE}
     probes = ["v(xcore.smp)", "v(xcore.rop)", "v(xcore.ron)", "v(xcore.vctrl)", "v(clk_out)", "i(vdd)",
               "v(ref)", "v(fb)", "v(fll_up)", "v(fll_dn)"]
-    text = core_deck("closed loop at N = 16", band, vctrl, ref, stop, True, "DATAFILE", probes)
+    text = core_deck("closed loop at N = 16, started in the sequencer's order, with a reference phase step",
+                     band, vctrl, ref, stop, times, "DATAFILE", probes)
+    began = time.monotonic()
     closed = vco.simulate("closed", text, folder, WAVES)
-    got = loop_figures(closed, vdd, N_DIV, F_REF)
+    closed_s = time.monotonic() - began
+    given, first = check_sequence(closed, vdd, t_rel, T_EN)
+    got = loop_figures(closed, vdd, N_DIV, F_REF, periods=WINDOW, before=t_step)
+    step = transistor_step(closed, vdd, t_step, PHASE_STEP, LOCK_EDGE)
     print(f"* loop bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
           f" vdd {vdd} V, seed {os.environ.get('SIGNOFF_SEED') or 'none'} (schematic)")
-    print(f"* preset: band {band}, vctrl {vctrl:.4f} V (open loop {f_open / 1e6:.4f} MHz),"
-          f" first sample {PHASE_ERROR * 360:.0f} degrees from the lock point; sampling delay {delay * 1e12:.0f} ps")
-    print(f"* ring gain at that band {sweep['kvco_mhz_per_v']:.1f} MHz/V; window {got['window'][0] * 1e9:.1f}"
+    print(f"* preset: band {band} (loop_band: the vco sweep's), vctrl {vctrl:.4f} V (open loop {f_open / 1e6:.4f} MHz"
+          f" with ss_en high, {runs} open-loop runs), first sample with ss_en high {PHASE_ERROR * 360:.0f} degrees"
+          f" from the lock point; sampling delay {delay * 1e12:.0f} ps")
+    print(f"* sequence (source times): bias_en, ring_en high from 0; reference's first edge {t0 * 1e9:.3f} ns;"
+          f" div_rstb {t_rel * 1e9:.3f} ns; fll_en and ss_en {T_EN * 1e9:.3f} ns (after {given} divided edges);"
+          f" gate_en {T_GATE * 1e9:.3f} ns; vt_lo, vt_hi low")
+    if first is None:
+        print("* the helper gave no pulse after fll_en")
+    else:
+        print(f"* the helper's first pulse after fll_en: {first[0]} at {first[2] * 1e9:.3f} ns, {first[1] * 1e12:.0f} ps wide")
+    print(f"* ring gain at that band {sweep['kvco_mhz_per_v']:.1f} MHz/V; lock window {got['window'][0] * 1e9:.1f}"
           f" to {got['window'][1] * 1e9:.1f} ns; mean offset sampling edge to crossing {got['phase_offset_ps']:.1f} ps")
+    print(f"* phase step {PHASE_STEP * 1e12:.0f} ps at {t_step * 1e9:.3f} ns (reference period {k_step});"
+          f" spread before it {step['spread_before'] * 1e12:.3f} ps over {5} periods; run to {stop * 1e9:.1f} ns")
+    print(f"* elapsed: presets {presets:.0f} s, closed loop {closed_s:.0f} s ({STEP * 1e12:.0f} ps step)")
     for name in ("freq_err_ppm", "phase_pp_ps", "power_mw", "spur_dbc"):
         print(f"{name} = {got[name]:.6g}")
+    print(f"step_settle_ns = {step['settle_s'] * 1e9:.6g}")
+    print(f"step_overshoot_pct = {step['overshoot_pct']:.6g}")
+    model = model_step(folder, vdd)
+    if model is None:
+        print("* the model's phase step is not joined in: no settle_err_pct or overshoot_err_pct")
+    else:
+        print(f"* model: settle {model[0] * 1e9:.4g} ns, overshoot {model[1]:.4g} %")
+        print(f"settle_err_pct = {agreement(model[0], step['settle_s']):.6g}")
+        print(f"overshoot_err_pct = {agreement(model[1], step['overshoot_pct']):.6g}")
 
 
 if __name__ == "__main__":
