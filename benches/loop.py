@@ -34,24 +34,29 @@ How the run is set up, all from simulations at this corner:
    the divided clock's edges at that vctrl.
 3. A short run of the reference path (refbuf and pulser as in the core) gives the delay from the
    reference's falling edge to the sampling edge (smp falling).
-4. The reference's first rising edge is placed on the divider's release (the sequencer releases
-   div_rstb on a reference edge), within half a ring period of RSTB, so that the first sampling edge
-   after ss_en rises lands PHASE_ERROR of a ring period after a locking zero crossing: a phase error
-   inside the detector's range.
+4. The reference is placed so that its rising edges fall on the divided clock's edges (as the open-
+   loop run gives them after the release at RSTB), moved by at most half a ring period so that the
+   first sampling edge after ss_en rises lands PHASE_ERROR of a ring period after a locking zero
+   crossing: a phase error inside the detector's range, with the divided clock inside the helper's
+   dead zone.
 5. The closed-loop run: the sequence, PULL_PERIODS reference periods to settle, the lock window
    (WINDOW periods, the lock figures), then the reference's edges move PHASE_STEP later for good,
    and STEP_PERIODS more periods give the step response (measure/step.py).
 
 The start-up order (SEQUENCE), as the logic's sequencer drives it:
   bias_en, ring_en   high from the start (the operating point: bias and ring preset running)
-  div_rstb           released LOGIC_DELAY after a reference rising edge (the sequencer is clocked by ref)
+  div_rstb           released at RSTB, timed so that the divided clock's first edge falls on a
+                     reference edge: the divider's phase is part of the preset. The sequencer
+                     releases it on a reference edge, and the divider's latency (5.4 to 8.2 ns at
+                     800 MHz) then leaves the divided clock 5 to 8 ns behind the reference, far
+                     outside the helper's dead zone: the helper's pull-in from there took more than
+                     1 us on transistors at tt and swung through the dead zone
+                     (docs/failures/loop-bench-release-on-reference-edge.md), longer than this bench
+                     can run; that pull-in is the model's (cold start)
   fll_en, ss_en      raised together EN_AFTER_RELEASE after the release: after the divider's second
-                     edge and before the next reference edge. The helper's detector arms then, so the
-                     first edge it sees is a reference edge, with the divided clock's edge after it
-                     (the divided clock lags the reference by the divider's latency, 5 to 8 ns at
-                     800 MHz): its first comparison is the true one. Raised on a reference edge
-                     instead, the detector would see the divided edge first and answer with a dn
-                     pulse of most of a reference period (docs/failures/loop-bench-first-divided-edge.md)
+                     edge and midway to its third, so that the helper's detector arms with no edge
+                     pending and its first comparison is the true one (a reference edge and a
+                     divided edge within the dead zone of each other)
   gate_en            GATE_PERIODS reference periods after ss_en (the output gate opens last)
   vt_lo, vt_hi       low throughout (the band search is over)
 
@@ -77,7 +82,7 @@ sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from measure import MeasureError, crossings, mean_frequency  # noqa: E402
 from measure.loop_figures import WAVES, loop_figures  # noqa: E402
-from measure.step import agreement, transistor_step  # noqa: E402
+from measure.step import agreement, transistor_errors, transistor_step  # noqa: E402
 import vco  # noqa: E402
 
 F_REF = 50e6
@@ -85,18 +90,19 @@ T_REF = 1 / F_REF
 N_DIV = 16
 TARGET = N_DIV * F_REF
 PRESET_PPM = 300          # the preset vctrl puts the open-loop ring this close to 800 MHz
-PHASE_ERROR = 0.12        # of a ring period, from the locking crossing (43 degrees)
+PHASE_ERROR = 0.14        # of a ring period, from the locking crossing (50 degrees): about 20 ps from
+                          # where the loop settles at tt (its sampling edge 0.155 of a period after
+                          # the crossing), so that the pull-in is short
 STEP = 25e-12             # largest time step: 50 points a ring cycle at 800 MHz
 # The sequence (source times; the drivers add their own delay).
-RSTB = 20e-9              # nominal release of div_rstb; the run releases on the reference edge near it
-LOGIC_DELAY = 0.3e-9      # a logic flip-flop's clock to output, after the edge that clocks it (assumed)
-EN_AFTER_RELEASE = 32e-9  # fll_en and ss_en, after the release: between the divider's second edge
-                          # (25.4 to 28.2 ns after it at 800 MHz) and the next reference edge (40 ns)
+RSTB = 20e-9              # release of div_rstb
+EN_AFTER_RELEASE = 37e-9  # fll_en and ss_en, after the release: the divider's second edge comes 25.4
+                          # to 28.2 ns after it at 800 MHz, its third 20 ns later
 GATE_PERIODS = 2          # gate_en, reference periods after ss_en
 PULL_PERIODS = 15         # reference periods from ss_en to the start of the lock window
 WINDOW = 20               # the lock figures' reference periods, just before the step
 PHASE_STEP = 30e-12       # the reference phase step (the reference's edges come later by this)
-STEP_PERIODS = 15         # reference periods after the step
+STEP_PERIODS = 25         # reference periods after the step
 OPEN_TAIL = 30e-9         # an open-loop run lasts to ss_en plus this
 # The crossing direction of rop - ron on which the loop locks. isobuf and the sampler pass the ring's
 # outp to vsp without inversion; a pump's output current is -Gm (vsp - vsn) while pul is high. A ring
@@ -278,10 +284,11 @@ def preset(folder, vdd):
 
 
 def place_reference(waves, delay, vdd):
-    """The reference's first rising edge (start of its ramp, t0): its 50 % point LOGIC_DELAY before
-    the release (RSTB), moved by at most half a ring period so that the first sampling edge with
-    ss_en high comes PHASE_ERROR of a period after a locking crossing of the open-loop run.
-    Returns (t0, k_first), k_first the reference period of that first sampling edge."""
+    """The reference's first rising edge (start of its ramp, t0): on the divided clock's first edge
+    after the release, less whole reference periods, moved by at most half a ring period so that the
+    first sampling edge with ss_en high comes PHASE_ERROR of a period after a locking crossing of
+    the open-loop run. Returns (t0, k_first), k_first the reference period of that first sampling
+    edge."""
     t, rop = waves["rop"]
     _, ron = waves["ron"]
     _, fb = waves["fb"]
@@ -292,7 +299,7 @@ def place_reference(waves, delay, vdd):
                            " in the open-loop run")
     lock = crossings(t, rop - ron, 0.0, LOCK_EDGE)
     period = 1 / TARGET
-    nominal = RSTB - LOGIC_DELAY - EDGE / 2
+    nominal = after[0] - math.floor(after[0] / T_REF) * T_REF
     # the sampling edge comes 'delay' after the source's falling edge (50 %), EDGE + HIGH + EDGE / 2
     # after the start of its rise
     lag = EDGE + HIGH + EDGE / 2 + delay
@@ -304,14 +311,18 @@ def place_reference(waves, delay, vdd):
     crossing = near[abs(near - wanted).argmin()]
     t0 = crossing + PHASE_ERROR * period - lag - k_first * T_REF
     if abs(t0 - nominal) > period / 2 + 1e-12:
-        raise MeasureError("the placed reference edge is more than half a ring period from the release")
+        raise MeasureError("the placed reference edge is more than half a ring period from the divided clock's")
+    if t0 < 1e-9:             # the source's first edge after t = 0, a whole period later
+        t0, k_first = t0 + T_REF, k_first - 1
     return t0, k_first
 
 
 def check_sequence(waves, vdd, t_rel, t_en):
     """The run's own record of the sequence: the divider gave two edges or more between its release
-    and fll_en, and the first edge after fll_en is the reference's, the divided clock's next.
-    Returns the helper's first pulse after fll_en as (name, width in s)."""
+    and fll_en, and the first reference edge and divided edge after fll_en are a pair (less than
+    half a reference period apart), so that the helper's first comparison is the true one.
+    Returns that count, the pair's offset (fb - ref, s) and the helper's first pulse after fll_en
+    as (name, width in s, time) or None."""
     t, ref = waves["ref"]
     _, fb = waves["fb"]
     fb_edges = crossings(t, fb, vdd / 2, "rise")
@@ -321,8 +332,9 @@ def check_sequence(waves, vdd, t_rel, t_en):
         raise MeasureError(f"the divider gave {given.size} edges between its release and fll_en; two are needed")
     next_ref = ref_edges[ref_edges > t_en]
     next_fb = fb_edges[fb_edges > t_en]
-    if next_ref.size == 0 or next_fb.size == 0 or not next_ref[0] < next_fb[0]:
-        raise MeasureError("after fll_en the helper's detector saw the divided clock's edge first")
+    if next_ref.size == 0 or next_fb.size == 0 or not abs(next_fb[0] - next_ref[0]) < T_REF / 2:
+        raise MeasureError("after fll_en the helper's detector's first two edges were not a reference edge"
+                           " and its divided edge")
     first = None
     for name in ("fll_up", "fll_dn"):
         tt, y = waves[name]
@@ -334,7 +346,19 @@ def check_sequence(waves, vdd, t_rel, t_en):
             width = (ends[0] if ends.size else tt[-1]) - rise[0]
             if first is None or rise[0] < first[2]:
                 first = (name, width, rise[0])
-    return given.size, first
+    return given.size, next_fb[0] - next_ref[0], first
+
+
+def step_record(waves, vdd, t_step):
+    """The per-period phase error from a few periods before the step to the end, as text."""
+    t, smp = waves["smp"]
+    _, rop = waves["rop"]
+    _, ron = waves["ron"]
+    edges = crossings(t, smp, vdd / 2, "fall")
+    locking = crossings(t, rop - ron, 0.0, LOCK_EDGE)
+    edges = edges[(edges > t_step - 5 * T_REF) & (edges < locking[-1])]
+    _, errors = transistor_errors(edges, locking)
+    return " ".join(f"{e * 1e12:.1f}" for e in errors)
 
 
 def model_step(folder, vdd):
@@ -354,7 +378,7 @@ def main():
     band, vctrl, waves, sweep, f_open, runs = preset(folder, vdd)
     delay = sampling_delay(folder, vdd)
     t0, k_first = place_reference(waves, delay, vdd)
-    t_rel = t0 + EDGE / 2 + LOGIC_DELAY
+    t_rel = RSTB
     presets = time.monotonic() - began
     # the first sampling edge with ss_en high is in period k_first; the lock window's WINDOW periods
     # end with period k_step - 1, and from period k_step on the reference's edges come PHASE_STEP later
@@ -370,30 +394,41 @@ def main():
     began = time.monotonic()
     closed = vco.simulate("closed", text, folder, WAVES)
     closed_s = time.monotonic() - began
-    given, first = check_sequence(closed, vdd, t_rel, T_EN)
+    given, pair, first = check_sequence(closed, vdd, t_rel, T_EN)
     got = loop_figures(closed, vdd, N_DIV, F_REF, periods=WINDOW, before=t_step)
-    step = transistor_step(closed, vdd, t_step, PHASE_STEP, LOCK_EDGE)
     print(f"* loop bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
           f" vdd {vdd} V, seed {os.environ.get('SIGNOFF_SEED') or 'none'} (schematic)")
     print(f"* preset: band {band} (loop_band: the vco sweep's), vctrl {vctrl:.4f} V (open loop {f_open / 1e6:.4f} MHz"
           f" with ss_en high, {runs} open-loop runs), first sample with ss_en high {PHASE_ERROR * 360:.0f} degrees"
           f" from the lock point; sampling delay {delay * 1e12:.0f} ps")
     print(f"* sequence (source times): bias_en, ring_en high from 0; reference's first edge {t0 * 1e9:.3f} ns;"
-          f" div_rstb {t_rel * 1e9:.3f} ns; fll_en and ss_en {T_EN * 1e9:.3f} ns (after {given} divided edges);"
-          f" gate_en {T_GATE * 1e9:.3f} ns; vt_lo, vt_hi low")
+          f" div_rstb {t_rel * 1e9:.3f} ns; fll_en and ss_en {T_EN * 1e9:.3f} ns (after {given} divided edges;"
+          f" the next divided edge {pair * 1e9:+.3f} ns from the next reference edge); gate_en {T_GATE * 1e9:.3f} ns;"
+          f" vt_lo, vt_hi low")
     if first is None:
         print("* the helper gave no pulse after fll_en")
     else:
         print(f"* the helper's first pulse after fll_en: {first[0]} at {first[2] * 1e9:.3f} ns, {first[1] * 1e12:.0f} ps wide")
     print(f"* ring gain at that band {sweep['kvco_mhz_per_v']:.1f} MHz/V; lock window {got['window'][0] * 1e9:.1f}"
           f" to {got['window'][1] * 1e9:.1f} ns; mean offset sampling edge to crossing {got['phase_offset_ps']:.1f} ps")
-    print(f"* phase step {PHASE_STEP * 1e12:.0f} ps at {t_step * 1e9:.3f} ns (reference period {k_step});"
-          f" spread before it {step['spread_before'] * 1e12:.3f} ps over {5} periods; run to {stop * 1e9:.1f} ns")
     print(f"* elapsed: presets {presets:.0f} s, closed loop {closed_s:.0f} s ({STEP * 1e12:.0f} ps step)")
     for name in ("freq_err_ppm", "phase_pp_ps", "power_mw", "spur_dbc"):
         print(f"{name} = {got[name]:.6g}")
-    print(f"step_settle_ns = {step['settle_s'] * 1e9:.6g}")
-    print(f"step_overshoot_pct = {step['overshoot_pct']:.6g}")
+    # The step response. Its failure to measure (unsettled before or after the step) leaves the
+    # agreement figures unprinted, so their rows fail as unmeasured, and says why; the lock figures
+    # above are measured before the step and stand.
+    try:
+        step = transistor_step(closed, vdd, t_step, PHASE_STEP, LOCK_EDGE)
+    except MeasureError as error:
+        print(f"* phase step {PHASE_STEP * 1e12:.0f} ps at {t_step * 1e9:.3f} ns: not measured: {error}")
+        print(f"* per-period phase error after the step (ps): {step_record(closed, vdd, t_step)}")
+        return
+    print(f"* phase step {PHASE_STEP * 1e12:.0f} ps at {t_step * 1e9:.3f} ns (reference period {k_step});"
+          f" spread before it {step['spread_before'] * 1e12:.3f} ps over its last periods; run to {stop * 1e9:.1f} ns")
+    print(f"* step_settle_ns = {step['settle_s'] * 1e9:.6g}")
+    print(f"* step_overshoot_pct = {step['overshoot_pct']:.6g}")
+    print("* response (ns after the first moved sampling edge: share of the step): "
+          + " ".join(f"{(t - step['times'][0]) * 1e9:.0f}:{r:.3f}" for t, r in zip(step["times"], step["response"])))
     model = model_step(folder, vdd)
     if model is None:
         print("* the model's phase step is not joined in: no settle_err_pct or overshoot_err_pct")
