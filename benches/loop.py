@@ -25,9 +25,10 @@ added zero and pole). Block figures from the block benches at tt, 27 C (schemati
   Kpd(s) = Av (Gm1 + Gm2 s RH CH / (1 + s RH CH)) tau / Tref, L(s) = Kpd(s) Z(s) Kvco / s.
 
 How the run is set up, all from simulations at this corner:
-1. The band: loop_band(), today the vco sweep's band whose window [VL, VH] holds 800 MHz with the
-   most margin (the specification takes the spur after the band search; see loop_band), and a first
-   vctrl by interpolation between its two ends.
+1. The band: loop_band(). With the block benches' parameter set at this corner (model_parameters),
+   the band and dlsb that the model's band search ends on (the specification takes the spur after
+   the band search, with no trim); without one, as today, the vco sweep's band whose window [VL, VH]
+   holds 800 MHz with the most margin. A first vctrl by interpolation in the vco sweep.
 2. Short open-loop runs of the whole core (reference held low, helper off, the divider released and
    ss_en raised at the sequence's times) refine vctrl by the secant method until the ring runs within
    PRESET_PPM of 800 MHz once ss_en is high, and give the times of the ring's zero crossings and of
@@ -60,18 +61,20 @@ The start-up order (SEQUENCE), as the logic's sequencer drives it:
   gate_en            GATE_PERIODS reference periods after ss_en (the output gate opens last)
   vt_lo, vt_hi       low throughout (the band search is over)
 
-The phase step's size: PHASE_STEP = 30 ps, 2.4 % of the 1.25 ns ring period (10.8 degrees). Small:
-the sampled sine is linear to 0.6 % there (sin x / x at 0.19 rad) and the held voltage moves by
-about Av x 0.19 rad = 0.1 V, a quarter of the pumps' linear +-0.4 V, so the response is the loop's
-small-signal one that the model is compared on. Large enough: the 2 % settling band (0.6 ps) stays
-above the locked loop's own period-to-period spread and the crossings' interpolation error at a
-25 ps time step.
+The phase step's size: PHASE_STEP = 30 ps, 2.4 % of the 1.25 ns ring period (8.6 degrees, 0.15 rad),
+well inside the detector's range of a quarter period either side. Small: the sampled sine is linear
+to 0.4 % there (sin x / x at 0.15 rad) and the held voltage moves by about Av x 0.15 rad = 0.08 V, a
+fifth of the pumps' linear +-0.4 V, so the response is the loop's small-signal one that the model is
+compared on. Large enough: its 2 % settling band (0.6 ps) stays well above the locked loop's own
+drift (0.09 ps over the 5 periods before the step at tt) and the crossings' interpolation error at
+a 25 ps time step.
 
 Prints: freq_err_ppm, phase_pp_ps, power_mw, spur_dbc (over the WINDOW periods before the step),
-step_settle_ns and step_overshoot_pct (the transistors' step response), and, once the model's
-step is joined in (model_step), settle_err_pct and overshoot_err_pct; as notes the preset band,
-vctrl and phase error, each control's time, the ring's gain, the helper's first pulse, and the
-bench's elapsed time split (presets, closed loop).
+and, with a parameter set for the model (model_step), settle_err_pct and overshoot_err_pct =
+|model - transistors| / transistors of the step's 2 % settling time and peak overshoot; as notes
+the transistors' step_settle_ns and step_overshoot_pct and their per-period response, the preset
+band, dlsb, vctrl and phase error, each control's time, the ring's gain, the helper's first pulse,
+and the bench's elapsed time split (presets, closed loop).
 """
 import math
 import os
@@ -82,7 +85,7 @@ sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from measure import MeasureError, crossings, mean_frequency  # noqa: E402
 from measure.loop_figures import WAVES, loop_figures  # noqa: E402
-from measure.step import agreement, transistor_errors, transistor_step  # noqa: E402
+from measure.step import agreement, step_response, transistor_errors, transistor_step  # noqa: E402
 import vco  # noqa: E402
 
 F_REF = 50e6
@@ -99,7 +102,8 @@ RSTB = 20e-9              # release of div_rstb
 EN_AFTER_RELEASE = 37e-9  # fll_en and ss_en, after the release: the divider's second edge comes 25.4
                           # to 28.2 ns after it at 800 MHz, its third 20 ns later
 GATE_PERIODS = 2          # gate_en, reference periods after ss_en
-PULL_PERIODS = 15         # reference periods from ss_en to the start of the lock window
+PULL_PERIODS = 10         # reference periods from ss_en to the start of the lock window (at tt the
+                          # phase error is within 1 ps of its final value 9 periods after ss_en)
 WINDOW = 20               # the lock figures' reference periods, just before the step
 PHASE_STEP = 30e-12       # the reference phase step (the reference's edges come later by this)
 STEP_PERIODS = 25         # reference periods after the step
@@ -159,12 +163,12 @@ def reference_source(t0, stop, t_step=None, shift=0.0):
     return "PWL(" + " ".join(f"{t:.9g} {'{vdd}' if v else 0}" for t, v in points) + ")"
 
 
-def core_deck(title, band, vctrl, ref, stop, times, data, probes):
+def core_deck(title, band, vctrl, ref, stop, times, data, probes, dlsb=0):
     """The whole core with vctrl preset (an initial condition of the operating point) and the
     controls stepped at `times` {control: source time or None (held low)}; the rest held.
     ref: the reference source text."""
     bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
-    held = dict(bits, dl=0, n1=1, n0=1, vtlo=0, vthi=0, bias=1, ring=1)
+    held = dict(bits, dl=int(dlsb), n1=1, n0=1, vtlo=0, vthi=0, bias=1, ring=1)
     lines = [f"* loop bench: {title}"] + header_lines() + [
         "Vdd vdd 0 {vdd}",
         "* the drivers have a supply of their own, which the power figure leaves out",
@@ -202,11 +206,11 @@ OPEN_PROBES = ["v(xcore.rop)", "v(xcore.ron)", "v(fb)", "v(xcore.vctrl)"]
 OPEN_NAMES = ["rop", "ron", "fb", "vctrl"]
 
 
-def open_run(folder, k, band, vctrl, vdd):
+def open_run(folder, k, band, dlsb, vctrl, vdd):
     """Open loop: the reference held low, the helper off; the divider released at RSTB and ss_en
     raised at T_EN as in the closed-loop run. Ring frequency once ss_en is high, and the waveforms."""
     times = {"rstb": RSTB, "ss": T_EN, "gate": T_GATE if T_GATE < OPEN_STOP else None}
-    text = core_deck(f"open-loop run {k}", band, vctrl, "0", OPEN_STOP, times, "DATAFILE", OPEN_PROBES)
+    text = core_deck(f"open-loop run {k}", band, vctrl, "0", OPEN_STOP, times, "DATAFILE", OPEN_PROBES, dlsb)
     waves = vco.simulate(f"open{k}", text, folder, OPEN_NAMES)
     t, rop = waves["rop"]
     _, ron = waves["ron"]
@@ -245,35 +249,53 @@ def sampling_delay(folder, vdd):
     return after[0] - fall
 
 
-def loop_band(folder, vdd):
-    """The band code the loop runs in, with the sweep that the preset's vctrl comes from.
+def model_parameters(folder, vdd):
+    """The block benches' parameter set at this corner for the model: (params.txt, tuning.csv), or
+    (None, None) while none is measured in this run. JOIN: the paths that benches/blocks.py writes
+    at this corner (the same $SIGNOFF_HEADER and $SIGNOFF_NETLIST) go here; loop_band and
+    model_step then take the band and the model's step from the model."""
+    return None, None
 
-    The specification takes the spur after the band search with no trim. Today this returns the
-    vco sweep's band whose window [VL, VH] holds 800 MHz with the most margin (benches/vco.py at
-    this corner, without the dummy-LSB steps). JOIN: the band that the model's band search (the
-    real logic around the block models, on the parameters that the block benches measure at this
-    corner) ends on goes here; return it with the same sweep, which the preset still interpolates in.
-    Returns (band, table, levels, figures)."""
+
+def loop_band(folder, vdd, params=None, tuning=None):
+    """The band code and dlsb the loop runs in, with the vco sweep that the preset's vctrl comes from.
+
+    The specification takes the spur after the band search with no trim. With a parameter set
+    (params, tuning: the block benches' files at this corner), the band and dlsb are those that the
+    model's band search (model/run.py band_search: the real logic around the block models) ends on.
+    Without one (today), the band is the vco sweep's whose window [VL, VH] holds 800 MHz with the
+    most margin (benches/vco.py at this corner, without the dummy-LSB steps), dlsb 0.
+    Returns (band, dlsb, table, levels, figures)."""
     table, levels = vco.sweep(folder, vdd, dummy=False)
     vco.write_table(os.path.join(folder, "vco_table.csv"), table, levels)
     got = vco.figures(table, levels, TARGET, dummy=False)
-    return got["band_800"], table, levels, got
+    if params is None or tuning is None:
+        return got["band_800"], 0, table, levels, got
+    from model.run import ModelError, band_search
+    try:
+        band, dlsb = band_search(params, tuning, os.path.join(folder, "model_band"), N_DIV)
+    except ModelError as error:
+        raise MeasureError(f"the model's band search failed: {error}") from None
+    return int(band), int(dlsb), table, levels, got
 
 
-def preset(folder, vdd):
-    """Band, vctrl and the open-loop waveforms at that vctrl, from the band and open-loop runs."""
-    band, table, levels, got = loop_band(folder, vdd)
+def preset(folder, vdd, params=None, tuning=None):
+    """Band, dlsb, vctrl and the open-loop waveforms at that vctrl, from the band and open-loop runs."""
+    band, dlsb, table, levels, got = loop_band(folder, vdd, params, tuning)
     lo, hi = table[(band, 0, "vl")], table[(band, 0, "vh")]
-    v = [levels["vl"] + (TARGET - lo) / (hi - lo) * (levels["vh"] - levels["vl"])]
+    slope = (hi - lo) / (levels["vh"] - levels["vl"])
+    if dlsb:
+        # the sweep holds no dlsb ends: the dummy cell's one unit taken as band + 1 at VL, with
+        # band's gain (the open-loop runs then correct it)
+        lo = table[(min(band + 1, 31), 0, "vl")]
+    v = [levels["vl"] + (TARGET - lo) / slope]
     f = []
     for k in range(5):
-        fk, waves = open_run(folder, k, band, v[-1], vdd)
+        fk, waves = open_run(folder, k, band, dlsb, v[-1], vdd)
         f.append(fk)
         if abs(fk - TARGET) / TARGET * 1e6 < PRESET_PPM:
-            return band, v[-1], waves, got, fk, k + 1
-        if k == 0:
-            slope = got["kvco_mhz_per_v"] * 1e6
-        else:
+            return band, dlsb, v[-1], waves, got, fk, k + 1
+        if k > 0:
             slope = (f[-1] - f[-2]) / (v[-1] - v[-2])
         if not slope > 0:
             raise MeasureError("the ring's frequency does not rise with vctrl in the open-loop runs")
@@ -361,21 +383,29 @@ def step_record(waves, vdd, t_step):
     return " ".join(f"{e * 1e12:.1f}" for e in errors)
 
 
-def model_step(folder, vdd):
-    """The model's response to the same reference phase step, at this corner: (settle_s,
-    overshoot_pct), measured with measure.step.step_response on the model's per-period phase error.
-    JOIN: run the model's phase step here (the real logic around the block models, on the parameters
-    that the block benches measure at this corner) and return its two figures. Returns None while
-    the model's step is not joined in: the bench then prints no agreement figure, and the
-    agreement rows stay unmeasured."""
-    return None
+def model_step(folder, vdd, params=None, tuning=None):
+    """The model's response to the same reference phase step at this corner: (settle_s,
+    overshoot_pct), from model/run.py phase_step (the model's loop from preset codes, no logic) on
+    the block benches' parameter set (params, tuning), measured by measure.step.step_response as
+    the transistor step is. Returns None without a parameter set: the bench then prints no
+    agreement figure, and the agreement rows stay unmeasured."""
+    if params is None or tuning is None:
+        return None
+    from model.run import ModelError, phase_step
+    try:
+        got = phase_step(params, tuning, os.path.join(folder, "model_step"), N_DIV, PHASE_STEP)
+    except ModelError as error:
+        raise MeasureError(f"the model's phase step failed: {error}") from None
+    response = step_response(got["times"], got["errors"], got["t_step"], PHASE_STEP)
+    return response["settle_s"], response["overshoot_pct"]
 
 
 def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
     began = time.monotonic()
-    band, vctrl, waves, sweep, f_open, runs = preset(folder, vdd)
+    params, tuning = model_parameters(folder, vdd)
+    band, dlsb, vctrl, waves, sweep, f_open, runs = preset(folder, vdd, params, tuning)
     delay = sampling_delay(folder, vdd)
     t0, k_first = place_reference(waves, delay, vdd)
     t_rel = RSTB
@@ -390,7 +420,7 @@ def main():
     probes = ["v(xcore.smp)", "v(xcore.rop)", "v(xcore.ron)", "v(xcore.vctrl)", "v(clk_out)", "i(vdd)",
               "v(ref)", "v(fb)", "v(fll_up)", "v(fll_dn)"]
     text = core_deck("closed loop at N = 16, started in the sequencer's order, with a reference phase step",
-                     band, vctrl, ref, stop, times, "DATAFILE", probes)
+                     band, vctrl, ref, stop, times, "DATAFILE", probes, dlsb)
     began = time.monotonic()
     closed = vco.simulate("closed", text, folder, WAVES)
     closed_s = time.monotonic() - began
@@ -398,7 +428,8 @@ def main():
     got = loop_figures(closed, vdd, N_DIV, F_REF, periods=WINDOW, before=t_step)
     print(f"* loop bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
           f" vdd {vdd} V, seed {os.environ.get('SIGNOFF_SEED') or 'none'} (schematic)")
-    print(f"* preset: band {band} (loop_band: the vco sweep's), vctrl {vctrl:.4f} V (open loop {f_open / 1e6:.4f} MHz"
+    source = "the model's band search" if params else "the vco sweep's"
+    print(f"* preset: band {band}, dlsb {dlsb} (loop_band: {source}), vctrl {vctrl:.4f} V (open loop {f_open / 1e6:.4f} MHz"
           f" with ss_en high, {runs} open-loop runs), first sample with ss_en high {PHASE_ERROR * 360:.0f} degrees"
           f" from the lock point; sampling delay {delay * 1e12:.0f} ps")
     print(f"* sequence (source times): bias_en, ring_en high from 0; reference's first edge {t0 * 1e9:.3f} ns;"
@@ -429,9 +460,10 @@ def main():
     print(f"* step_overshoot_pct = {step['overshoot_pct']:.6g}")
     print("* response (ns after the first moved sampling edge: share of the step): "
           + " ".join(f"{(t - step['times'][0]) * 1e9:.0f}:{r:.3f}" for t, r in zip(step["times"], step["response"])))
-    model = model_step(folder, vdd)
+    model = model_step(folder, vdd, params, tuning)
     if model is None:
-        print("* the model's phase step is not joined in: no settle_err_pct or overshoot_err_pct")
+        print("* no parameter set from the block benches at this corner: the model's phase step is not run,"
+              " and no settle_err_pct or overshoot_err_pct is printed")
     else:
         print(f"* model: settle {model[0] * 1e9:.4g} ns, overshoot {model[1]:.4g} %")
         print(f"settle_err_pct = {agreement(model[0], step['settle_s']):.6g}")
