@@ -10,10 +10,16 @@ Definitions (the specification's agreement rows, agree_settling and agree_oversh
   just before the step, and the normalised response r = d / step rises from 0 to 1;
 - the first period after the step must show the whole step as error (|r| <= FIRST there): the
   ring has not answered yet, so a record taken with a step of another size or sign fails;
-- overshoot_pct = (max r - 1) x 100 over the periods after the step (0 when r never passes 1);
-- settle_s = time from the first sampling edge after the step until |r - 1| stays within `band`
-  (0.02) for good, with the crossing of the band interpolated linearly between the last period
-  outside it and the next one, so the figure is not rounded to whole reference periods.
+- the final value r_end is the mean of r over the last HOLD periods of the record, which must lie
+  within `band` of each other (else the record ends unsettled), and must be within RETURN of 1
+  (the loop holds no static phase error: it returns to its lock point). It is the textbook final
+  value, so that a drift of the lock point slower than the record (seen on transistors: a few
+  tenths of a ps over 25 periods) shifts the band rather than the settling time;
+- overshoot_pct = (max r - r_end) / r_end x 100 over the periods after the step (0 when r never
+  passes r_end);
+- settle_s = time from the first sampling edge after the step until |r - r_end| stays within
+  `band` (0.02) for good, with the crossing of the band interpolated linearly between the last
+  period outside it and the next one, so the figure is not rounded to whole reference periods.
 
 The same functions take the transistor run's sampling edges and crossings (transistor_errors) or
 any other per-period series (the model's), so both sides of the comparison are measured one way.
@@ -30,6 +36,7 @@ BAND = 0.02          # the 2 % settling band, a share of the step
 HOLD = 3             # periods that must lie inside the band at the end of the record
 PRE = 5              # periods before the step whose mean is the level before it
 FIRST = 0.25         # the response at the first period after the step lies within this of 0
+RETURN = 0.1         # the final value lies within this of 1
 
 
 def _series(times, errors):
@@ -90,7 +97,14 @@ def step_response(times, errors, t_step, step, band=BAND, hold=HOLD, pre=PRE):
     if abs(r[0]) > FIRST:
         raise MeasureError(f"the first period after the step moved the phase error by {(e[0] - error_before) * 1e12:.3g} ps,"
                            f" not by the step's {-step * 1e12:.3g} ps: a step of another size or sign")
-    miss = np.abs(r - 1) - band
+    tail = r[-hold:]
+    if tail.max() - tail.min() > band:
+        raise MeasureError(f"the step response has not settled by the end of the record: its last {hold} periods"
+                           f" spread over {(tail.max() - tail.min()) * 100:.3g} % of the step, more than {band * 100:g} %")
+    final = float(tail.mean())
+    if abs(final - 1) > RETURN:
+        raise MeasureError(f"the step response ends at {final:.3f} of the step, not back at the lock point")
+    miss = np.abs(r - final) - band
     outside = np.nonzero(miss > 0)[0]
     if outside.size and outside[-1] > r.size - 1 - hold:
         raise MeasureError(f"the step response has not settled within {band * 100:g} % by the end of the record "
@@ -103,7 +117,8 @@ def step_response(times, errors, t_step, step, band=BAND, hold=HOLD, pre=PRE):
         settle = float(t[k] + frac * (t[k + 1] - t[k]) - t[0])
     return {
         "settle_s": settle,
-        "overshoot_pct": float(max(r.max() - 1, 0.0) * 100),
+        "overshoot_pct": float(max(r.max() - final, 0.0) / final * 100),
+        "final": final,
         "times": t,
         "response": r,
         "error_before": error_before,

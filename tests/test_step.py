@@ -83,9 +83,25 @@ class KnownResponses(unittest.TestCase):
         times = np.arange(-10, 100) * T
         errors = np.where(times < 0, 0.0, -30e-12 * np.exp(-np.clip(times, 0, None) / 100e-9))
         got = step_response(times, errors, 0.0, 30e-12)
-        self.assertEqual(got["overshoot_pct"], 0.0)
+        self.assertAlmostEqual(got["overshoot_pct"], 0.0, delta=1e-3)
         # exp(-t / 100 ns) = 0.02 at 391 ns
         self.assertAlmostEqual(got["settle_s"], 100e-9 * math.log(50), delta=0.15 * T)
+
+    def test_a_slow_offset_moves_the_band_with_the_final_value(self):
+        # the response settles onto 0.985 of the step (a lock point drifting by 0.45 ps): the band
+        # and the overshoot are taken about that final value
+        times, errors = record(30e-12, 0.5, 1e6)
+        after = times >= 0
+        errors[after] -= 0.015 * 30e-12 * (1 - np.exp(-(times[after] - times[after][0]) / 200e-9))
+        got = step_response(times, errors, 0.0, 30e-12)
+        self.assertAlmostEqual(got["final"], 0.985, delta=0.001)
+        self.assertAlmostEqual(got["settle_s"], exact_settling(0.5, 1e6), delta=2 * T)
+
+    def test_a_response_that_does_not_return_fails(self):
+        times, errors = record(30e-12, 0.5, 1e6)
+        errors[times >= 0] -= 0.3 * 30e-12 * np.clip(times[times >= 0] / 200e-9, 0, 1)
+        with self.assertRaises(MeasureError):
+            step_response(times, errors, 0.0, 30e-12)
 
     def test_level_before_the_step_is_taken_out(self):
         a = step_response(*record(30e-12, 0.5, 1e6, level=0.0), t_step=0.0, step=30e-12)
