@@ -19,16 +19,17 @@ added zero and pole). Block figures from the block benches at tt, 27 C (schemati
   Gm1 = Gm2      pump transconductance while pul is high, 20 uS, the same cell twice, ib = 20 uA,
                  linear to +-0.4 V of vsp - vsn
   tau = 1.0 ns   pump window, Tref = 20 ns
-  Kvco           measured here by the vco sweep at this corner (printed as kvco_mhz_per_v)
+  Kvco           measured here by the block benches' tuning rows at this corner (printed)
   RH = 400 kohm, CH = 100 fF: f_PF = 4.0 MHz, f_ZF = f_PF Gm1 / (Gm1 + Gm2) = 2.0 MHz
   R1 = 18 kohm, C1 = 5.08 pF, C2 = 0.33 pF (lpf)
   Kpd(s) = Av (Gm1 + Gm2 s RH CH / (1 + s RH CH)) tau / Tref, L(s) = Kpd(s) Z(s) Kvco / s.
 
 How the run is set up, all from simulations at this corner:
-1. The band: loop_band(). With the block benches' parameter set at this corner (model_parameters),
-   the band and dlsb that the model's band search ends on (the specification takes the spur after
-   the band search, with no trim); without one, as today, the vco sweep's band whose window [VL, VH]
-   holds 800 MHz with the most margin. A first vctrl by interpolation in the vco sweep.
+0. The block benches (benches/blocks.py) at this corner write the model's parameter set
+   (params.txt, tuning.csv) under blocks/ (block_parameters).
+1. The band: loop_band(), the band and dlsb that the model's band search ends on at N = 16 (the real
+   logic, rtl/, around the block models on that parameter set): the specification takes the spur
+   after the band search, with no trim. A first vctrl by interpolation in the tuning rows.
 2. Short open-loop runs of the whole core (reference held low, helper off, the divider released and
    ss_en raised at the sequence's times) refine vctrl by the secant method until the ring runs within
    PRESET_PPM of 800 MHz once ss_en is high, and give the times of the ring's zero crossings and of
@@ -69,12 +70,16 @@ compared on. Large enough: its 2 % settling band (0.6 ps) stays well above the l
 drift (0.09 ps over the 5 periods before the step at tt) and the crossings' interpolation error at
 a 25 ps time step.
 
+6. The model's loop (model/run.py phase_step, from preset codes, no logic) on the same parameter
+   set takes the same step (model_step); both responses are measured by measure/step.py.
+
 Prints: freq_err_ppm, phase_pp_ps, power_mw, spur_dbc (over the WINDOW periods before the step),
-and, with a parameter set for the model (model_step), settle_err_pct and overshoot_err_pct =
-|model - transistors| / transistors of the step's 2 % settling time and peak overshoot; as notes
-the transistors' step_settle_ns and step_overshoot_pct and their per-period response, the preset
-band, dlsb, vctrl and phase error, each control's time, the ring's gain, the helper's first pulse,
-and the bench's elapsed time split (presets, closed loop).
+settle_err_pct and overshoot_err_pct = |model - transistors| / transistors of the step's 2 %
+settling time and peak overshoot; as notes
+the transistors' step_settle_ns and step_overshoot_pct and their per-period response, the model's
+two figures, the preset band, dlsb, vctrl and phase error, each control's time, the ring's gain, the
+helper's first pulse, and the bench's elapsed time split (block benches, band search, presets,
+closed loop).
 """
 import math
 import os
@@ -249,58 +254,64 @@ def sampling_delay(folder, vdd):
     return after[0] - fall
 
 
-def model_parameters(folder, vdd):
-    """The block benches' parameter set at this corner for the model: (params.txt, tuning.csv), or
-    (None, None) while none is measured in this run. JOIN: the paths that benches/blocks.py writes
-    at this corner (the same $SIGNOFF_HEADER and $SIGNOFF_NETLIST) go here; loop_band and
-    model_step then take the band and the model's step from the model."""
-    return None, None
+def block_parameters(folder, vdd):
+    """The block benches at this corner (benches/blocks.py, on the same $SIGNOFF_HEADER and
+    $SIGNOFF_NETLIST), written to folder/blocks: {'params': params.txt, 'tuning': tuning.csv,
+    'figures': the parameter dict, 'rows': the tuning rows (code, dlsb, vctrl_v, f_hz)}. The model
+    takes its band search and its phase step from them."""
+    import blocks
+    sub = os.path.join(folder, "blocks")
+    os.makedirs(sub, exist_ok=True)
+    got = blocks.measure(sub, vdd)
+    rows, notes = got.pop("rows"), got.pop("notes")
+    blocks.write(sub, got, rows, notes)
+    return {"params": os.path.join(sub, "params.txt"), "tuning": os.path.join(sub, "tuning.csv"),
+            "figures": got, "rows": rows}
 
 
-def loop_band(folder, vdd, params=None, tuning=None):
-    """The band code and dlsb the loop runs in, with the vco sweep that the preset's vctrl comes from.
-
-    The specification takes the spur after the band search with no trim. With a parameter set
-    (params, tuning: the block benches' files at this corner), the band and dlsb are those that the
-    model's band search (model/run.py band_search: the real logic around the block models) ends on.
-    Without one (today), the band is the vco sweep's whose window [VL, VH] holds 800 MHz with the
-    most margin (benches/vco.py at this corner, without the dummy-LSB steps), dlsb 0.
-    Returns (band, dlsb, table, levels, figures)."""
-    table, levels = vco.sweep(folder, vdd, dummy=False)
-    vco.write_table(os.path.join(folder, "vco_table.csv"), table, levels)
-    got = vco.figures(table, levels, TARGET, dummy=False)
-    if params is None or tuning is None:
-        return got["band_800"], 0, table, levels, got
+def loop_band(folder, measured):
+    """The band code and dlsb the loop runs in: those that the model's band search ends on at N = 16
+    (model/run.py band_search: the real logic, rtl/, around the block models on the block benches'
+    parameter set `measured` from this corner), as the specification takes the spur: after the band
+    search, with no trim."""
     from model.run import ModelError, band_search
     try:
-        band, dlsb = band_search(params, tuning, os.path.join(folder, "model_band"), N_DIV)
+        band, dlsb = band_search(measured["params"], measured["tuning"], os.path.join(folder, "model_band"), N_DIV)
     except ModelError as error:
         raise MeasureError(f"the model's band search failed: {error}") from None
-    return int(band), int(dlsb), table, levels, got
+    return int(band), int(dlsb)
 
 
-def preset(folder, vdd, params=None, tuning=None):
-    """Band, dlsb, vctrl and the open-loop waveforms at that vctrl, from the band and open-loop runs."""
-    band, dlsb, table, levels, got = loop_band(folder, vdd, params, tuning)
-    lo, hi = table[(band, 0, "vl")], table[(band, 0, "vh")]
-    slope = (hi - lo) / (levels["vh"] - levels["vl"])
-    if dlsb:
-        # the sweep holds no dlsb ends: the dummy cell's one unit taken as band + 1 at VL, with
-        # band's gain (the open-loop runs then correct it)
-        lo = table[(min(band + 1, 31), 0, "vl")]
-    v = [levels["vl"] + (TARGET - lo) / slope]
-    f = []
+def tuning_point(rows, band, dlsb, target=TARGET):
+    """vctrl where the tuning rows of (band, dlsb) reach target, by linear interpolation between the
+    two measured points around it, and the slope there (Hz/V)."""
+    points = sorted((v, f) for c, d, v, f in rows if c == band and d == dlsb)
+    if len(points) < 2:
+        raise MeasureError(f"the tuning table has fewer than two points of band {band}, dlsb {dlsb}")
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if f0 <= target <= f1 and f1 > f0:
+            return v0 + (target - f0) / (f1 - f0) * (v1 - v0), (f1 - f0) / (v1 - v0)
+    raise MeasureError(f"band {band}, dlsb {dlsb} does not reach {target / 1e6:g} MHz inside its measured window"
+                       f" ({points[0][1] / 1e6:.1f} to {points[-1][1] / 1e6:.1f} MHz)")
+
+
+def preset(folder, vdd, measured, band, dlsb):
+    """vctrl and the open-loop waveforms at it: a first vctrl from the block benches' tuning rows,
+    refined by open-loop runs (secant) until the ring runs within PRESET_PPM of 800 MHz."""
+    v0, slope = tuning_point(measured["rows"], band, dlsb)
+    vl, vh = measured["figures"]["vl"], measured["figures"]["vh"]
+    v, f = [v0], []
     for k in range(5):
         fk, waves = open_run(folder, k, band, dlsb, v[-1], vdd)
         f.append(fk)
         if abs(fk - TARGET) / TARGET * 1e6 < PRESET_PPM:
-            return band, dlsb, v[-1], waves, got, fk, k + 1
+            return v[-1], waves, fk, k + 1, slope
         if k > 0:
             slope = (f[-1] - f[-2]) / (v[-1] - v[-2])
         if not slope > 0:
             raise MeasureError("the ring's frequency does not rise with vctrl in the open-loop runs")
         v.append(v[-1] + (TARGET - fk) / slope)
-        if not levels["vl"] - 0.2 < v[-1] < levels["vh"] + 0.2:
+        if not vl - 0.2 < v[-1] < vh + 0.2:
             raise MeasureError(f"the preset vctrl left the window: {v[-1]:.3f} V")
     raise MeasureError(f"the open-loop ring stayed {abs(f[-1] - TARGET) / TARGET * 1e6:.0f} ppm off 800 MHz")
 
@@ -383,17 +394,14 @@ def step_record(waves, vdd, t_step):
     return " ".join(f"{e * 1e12:.1f}" for e in errors)
 
 
-def model_step(folder, vdd, params=None, tuning=None):
+def model_step(folder, measured):
     """The model's response to the same reference phase step at this corner: (settle_s,
     overshoot_pct), from model/run.py phase_step (the model's loop from preset codes, no logic) on
-    the block benches' parameter set (params, tuning), measured by measure.step.step_response as
-    the transistor step is. Returns None without a parameter set: the bench then prints no
-    agreement figure, and the agreement rows stay unmeasured."""
-    if params is None or tuning is None:
-        return None
+    the block benches' parameter set `measured`, measured by measure.step.step_response as the
+    transistor step is."""
     from model.run import ModelError, phase_step
     try:
-        got = phase_step(params, tuning, os.path.join(folder, "model_step"), N_DIV, PHASE_STEP)
+        got = phase_step(measured["params"], measured["tuning"], os.path.join(folder, "model_step"), N_DIV, PHASE_STEP)
     except ModelError as error:
         raise MeasureError(f"the model's phase step failed: {error}") from None
     response = step_response(got["times"], got["errors"], got["t_step"], PHASE_STEP)
@@ -404,12 +412,15 @@ def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
     began = time.monotonic()
-    params, tuning = model_parameters(folder, vdd)
-    band, dlsb, vctrl, waves, sweep, f_open, runs = preset(folder, vdd, params, tuning)
+    measured = block_parameters(folder, vdd)
+    blocks_s = time.monotonic() - began
+    band, dlsb = loop_band(folder, measured)
+    model_s = time.monotonic() - began - blocks_s
+    vctrl, waves, f_open, runs, kvco = preset(folder, vdd, measured, band, dlsb)
     delay = sampling_delay(folder, vdd)
     t0, k_first = place_reference(waves, delay, vdd)
     t_rel = RSTB
-    presets = time.monotonic() - began
+    presets = time.monotonic() - began - blocks_s - model_s
     # the first sampling edge with ss_en high is in period k_first; the lock window's WINDOW periods
     # end with period k_step - 1, and from period k_step on the reference's edges come PHASE_STEP later
     k_step = k_first + PULL_PERIODS + WINDOW
@@ -428,8 +439,8 @@ def main():
     got = loop_figures(closed, vdd, N_DIV, F_REF, periods=WINDOW, before=t_step)
     print(f"* loop bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
           f" vdd {vdd} V, seed {os.environ.get('SIGNOFF_SEED') or 'none'} (schematic)")
-    source = "the model's band search" if params else "the vco sweep's"
-    print(f"* preset: band {band}, dlsb {dlsb} (loop_band: {source}), vctrl {vctrl:.4f} V (open loop {f_open / 1e6:.4f} MHz"
+    print(f"* preset: band {band}, dlsb {dlsb} (the model's band search on the block benches' parameters),"
+          f" vctrl {vctrl:.4f} V (open loop {f_open / 1e6:.4f} MHz"
           f" with ss_en high, {runs} open-loop runs), first sample with ss_en high {PHASE_ERROR * 360:.0f} degrees"
           f" from the lock point; sampling delay {delay * 1e12:.0f} ps")
     print(f"* sequence (source times): bias_en, ring_en high from 0; reference's first edge {t0 * 1e9:.3f} ns;"
@@ -440,9 +451,10 @@ def main():
         print("* the helper gave no pulse after fll_en")
     else:
         print(f"* the helper's first pulse after fll_en: {first[0]} at {first[2] * 1e9:.3f} ns, {first[1] * 1e12:.0f} ps wide")
-    print(f"* ring gain at that band {sweep['kvco_mhz_per_v']:.1f} MHz/V; lock window {got['window'][0] * 1e9:.1f}"
+    print(f"* ring gain there {kvco / 1e6:.1f} MHz/V (the block benches' tuning rows); lock window {got['window'][0] * 1e9:.1f}"
           f" to {got['window'][1] * 1e9:.1f} ns; mean offset sampling edge to crossing {got['phase_offset_ps']:.1f} ps")
-    print(f"* elapsed: presets {presets:.0f} s, closed loop {closed_s:.0f} s ({STEP * 1e12:.0f} ps step)")
+    print(f"* elapsed: block benches {blocks_s:.0f} s, the model's band search {model_s:.0f} s,"
+          f" presets {presets:.0f} s, closed loop {closed_s:.0f} s ({STEP * 1e12:.0f} ps step)")
     for name in ("freq_err_ppm", "phase_pp_ps", "power_mw", "spur_dbc"):
         print(f"{name} = {got[name]:.6g}")
     # The step response. Its failure to measure (unsettled before or after the step) leaves the
@@ -460,14 +472,17 @@ def main():
     print(f"* step_overshoot_pct = {step['overshoot_pct']:.6g}")
     print("* response (ns after the first moved sampling edge: share of the step): "
           + " ".join(f"{(t - step['times'][0]) * 1e9:.0f}:{r:.3f}" for t, r in zip(step["times"], step["response"])))
-    model = model_step(folder, vdd, params, tuning)
-    if model is None:
-        print("* no parameter set from the block benches at this corner: the model's phase step is not run,"
-              " and no settle_err_pct or overshoot_err_pct is printed")
-    else:
-        print(f"* model: settle {model[0] * 1e9:.4g} ns, overshoot {model[1]:.4g} %")
-        print(f"settle_err_pct = {agreement(model[0], step['settle_s']):.6g}")
-        print(f"overshoot_err_pct = {agreement(model[1], step['overshoot_pct']):.6g}")
+    # The model's side: a failure to run or measure it leaves the agreement figures unprinted (their
+    # rows fail as unmeasured) and says why.
+    try:
+        model = model_step(folder, measured)
+    except MeasureError as error:
+        print(f"* the model's phase step: not measured: {error}")
+        return
+    print(f"* model (the same step, block benches' parameters at this corner): settle {model[0] * 1e9:.4g} ns,"
+          f" overshoot {model[1]:.4g} %")
+    print(f"settle_err_pct = {agreement(model[0], step['settle_s']):.6g}")
+    print(f"overshoot_err_pct = {agreement(model[1], step['overshoot_pct']):.6g}")
 
 
 if __name__ == "__main__":
