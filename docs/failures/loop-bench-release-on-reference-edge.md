@@ -31,7 +31,10 @@ a ring period, which sets the first sampling edge's phase error), as the helper'
 left it; fll_en and ss_en still rise after the divider's second edge, now midway between two edges,
 so that the helper's detector arms in reset and its first comparison is a reference edge and its
 divided edge. The release on a reference edge and the pull-in from it are left to the model's cold
-start.
+start. A release on a falling reference edge (half a period later) does not avoid it: with the
+divider's latency at 800 MHz (block benches at tt: 4.6 to 6.0 ring periods, 5.8 to 7.5 ns) the
+divided clock then starts 2.5 to 4.2 ns ahead of the reference, still outside the dead zone
+(reasoned from those figures, not run).
 
 Left open (not in the bench's files): the helper's pull-in itself. A helper current four times
 larger doubles zeta (0.42) and wn; the review of the first loop weighs that, a hard dead zone, and a
