@@ -269,6 +269,17 @@ def block_parameters(folder, vdd):
             "figures": got, "rows": rows}
 
 
+def sweep_band(folder, vdd):
+    """Without the block benches' parameter set: the vco sweep's band whose window [VL, VH] holds
+    800 MHz with the most margin (benches/vco.py at this corner, no dummy-LSB steps), dlsb 0, and
+    the sweep as tuning rows for the preset. Returns (band, dlsb, {'rows', 'figures'})."""
+    table, levels = vco.sweep(folder, vdd, dummy=False)
+    vco.write_table(os.path.join(folder, "vco_table.csv"), table, levels)
+    got = vco.figures(table, levels, TARGET, dummy=False)
+    rows = [(code, dlsb, levels[end], f) for (code, dlsb, end), f in table.items()]
+    return got["band_800"], 0, {"rows": rows, "figures": {"vl": levels["vl"], "vh": levels["vh"]}}
+
+
 def loop_band(folder, measured):
     """The band code and dlsb the loop runs in: those that the model's band search ends on at N = 16
     (model/run.py band_search: the real logic, rtl/, around the block models on the block benches'
@@ -412,11 +423,21 @@ def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
     began = time.monotonic()
-    measured = block_parameters(folder, vdd)
-    blocks_s = time.monotonic() - began
-    band, dlsb = loop_band(folder, measured)
+    # The block benches and the model's band search. If either fails, the loop still runs (its lock
+    # figures are from preset codes), in the vco sweep's band: the spur, which the specification
+    # takes after the band search, and the agreement figures are then not printed, and a note says why.
+    try:
+        measured = block_parameters(folder, vdd)
+        blocks_s = time.monotonic() - began
+        band, dlsb = loop_band(folder, measured)
+        source = "the model's band search on the block benches' parameters"
+    except MeasureError as error:
+        measured, missing = None, str(error)
+        blocks_s = time.monotonic() - began
+        band, dlsb, swept = sweep_band(folder, vdd)
+        source = "the vco sweep's: the band search could not run"
     model_s = time.monotonic() - began - blocks_s
-    vctrl, waves, f_open, runs, kvco = preset(folder, vdd, measured, band, dlsb)
+    vctrl, waves, f_open, runs, kvco = preset(folder, vdd, measured or swept, band, dlsb)
     delay = sampling_delay(folder, vdd)
     t0, k_first = place_reference(waves, delay, vdd)
     t_rel = RSTB
@@ -439,7 +460,10 @@ def main():
     got = loop_figures(closed, vdd, N_DIV, F_REF, periods=WINDOW, before=t_step)
     print(f"* loop bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
           f" vdd {vdd} V, seed {os.environ.get('SIGNOFF_SEED') or 'none'} (schematic)")
-    print(f"* preset: band {band}, dlsb {dlsb} (the model's band search on the block benches' parameters),"
+    if measured is None:
+        print(f"* the block benches or the model's band search failed: {missing}; the loop runs in the vco sweep's"
+              " band, and spur_dbc, settle_err_pct and overshoot_err_pct are not printed")
+    print(f"* preset: band {band}, dlsb {dlsb} ({source}),"
           f" vctrl {vctrl:.4f} V (open loop {f_open / 1e6:.4f} MHz"
           f" with ss_en high, {runs} open-loop runs), first sample with ss_en high {PHASE_ERROR * 360:.0f} degrees"
           f" from the lock point; sampling delay {delay * 1e12:.0f} ps")
@@ -451,12 +475,14 @@ def main():
         print("* the helper gave no pulse after fll_en")
     else:
         print(f"* the helper's first pulse after fll_en: {first[0]} at {first[2] * 1e9:.3f} ns, {first[1] * 1e12:.0f} ps wide")
-    print(f"* ring gain there {kvco / 1e6:.1f} MHz/V (the block benches' tuning rows); lock window {got['window'][0] * 1e9:.1f}"
+    print(f"* ring gain there {kvco / 1e6:.1f} MHz/V (tuning rows); lock window {got['window'][0] * 1e9:.1f}"
           f" to {got['window'][1] * 1e9:.1f} ns; mean offset sampling edge to crossing {got['phase_offset_ps']:.1f} ps")
-    print(f"* elapsed: block benches {blocks_s:.0f} s, the model's band search {model_s:.0f} s,"
+    print(f"* elapsed: block benches {blocks_s:.0f} s, the band search {model_s:.0f} s,"
           f" presets {presets:.0f} s, closed loop {closed_s:.0f} s ({STEP * 1e12:.0f} ps step)")
-    for name in ("freq_err_ppm", "phase_pp_ps", "power_mw", "spur_dbc"):
+    for name in ("freq_err_ppm", "phase_pp_ps", "power_mw") + (("spur_dbc",) if measured else ()):
         print(f"{name} = {got[name]:.6g}")
+    if measured is None:
+        print(f"* spur in the vco sweep's band (not the specification's figure): {got['spur_dbc']:.6g} dBc")
     # The step response. Its failure to measure (unsettled before or after the step) leaves the
     # agreement figures unprinted, so their rows fail as unmeasured, and says why; the lock figures
     # above are measured before the step and stand.
@@ -474,6 +500,8 @@ def main():
           + " ".join(f"{(t - step['times'][0]) * 1e9:.0f}:{r:.3f}" for t, r in zip(step["times"], step["response"])))
     # The model's side: a failure to run or measure it leaves the agreement figures unprinted (their
     # rows fail as unmeasured) and says why.
+    if measured is None:
+        return
     try:
         model = model_step(folder, measured)
     except MeasureError as error:
