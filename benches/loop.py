@@ -25,11 +25,13 @@ added zero and pole). Block figures from the block benches at tt, 27 C (schemati
   Kpd(s) = Av (Gm1 + Gm2 s RH CH / (1 + s RH CH)) tau / Tref, L(s) = Kpd(s) Z(s) Kvco / s.
 
 How the run is set up, all from simulations at this corner:
-0. The block benches (benches/blocks.py) at this corner write the model's parameter set
-   (params.txt, tuning.csv) under blocks/ (block_parameters).
-1. The band: loop_band(), the band and dlsb that the model's band search ends on at N = 16 (the real
-   logic, rtl/, around the block models on that parameter set): the specification takes the spur
-   after the band search, with no trim. A first vctrl by interpolation in the tuning rows.
+0. With MODEL_JOINED: the block benches (benches/blocks.py) at this corner write the model's
+   parameter set (params.txt, tuning.csv) under blocks/ (block_parameters).
+1. The band. With MODEL_JOINED: loop_band(), the band and dlsb that the model's band search ends on
+   at N = 16 (the real logic, rtl/, around the block models on that parameter set), as the
+   specification takes the spur: after the band search, with no trim. Without it (today, for the
+   bench's time): sweep_band(), the vco sweep's band whose window [VL, VH] holds 800 MHz with the
+   most margin, dlsb 0. A first vctrl by interpolation in the tuning rows.
 2. Short open-loop runs of the whole core (reference held low, helper off, the divider released and
    ss_en raised at the sequence's times) refine vctrl by the secant method until the ring runs within
    PRESET_PPM of 800 MHz once ss_en is high, and give the times of the ring's zero crossings and of
@@ -70,12 +72,13 @@ compared on. Large enough: its 2 % settling band (0.6 ps) stays well above the l
 drift (0.09 ps over the 5 periods before the step at tt) and the crossings' interpolation error at
 a 25 ps time step.
 
-6. The model's loop (model/run.py phase_step, from preset codes, no logic) on the same parameter
-   set takes the same step (model_step); both responses are measured by measure/step.py.
+6. With MODEL_JOINED: the model's loop (model/run.py phase_step, from preset codes, no logic) on the
+   same parameter set takes the same step (model_step); both responses are measured by
+   measure/step.py.
 
 Prints: freq_err_ppm, phase_pp_ps, power_mw, spur_dbc (over the WINDOW periods before the step),
-settle_err_pct and overshoot_err_pct = |model - transistors| / transistors of the step's 2 %
-settling time and peak overshoot; as notes
+and with MODEL_JOINED settle_err_pct and overshoot_err_pct = |model - transistors| / transistors of
+the step's 2 % settling time and peak overshoot; as notes
 the transistors' step_settle_ns and step_overshoot_pct and their per-period response, the model's
 two figures, the preset band, dlsb, vctrl and phase error, each control's time, the ring's gain, the
 helper's first pulse, and the bench's elapsed time split (block benches, band search, presets,
