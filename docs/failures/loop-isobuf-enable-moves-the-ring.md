@@ -13,12 +13,18 @@ strong inversion, with a much larger gate capacitance: the ring is loaded less w
 frequency then depends on ss_en by about 15 MHz at 800 MHz, as much as 80 mV of vctrl at the band's
 187 MHz/V (13 % of the VL to VH window).
 
-What it does (reasoned, not run here on the logic): the logic on its branch raises ss_en only once
-the helper has fallen silent (helper alone first), and runs the band search with ss_en low. The
-search then measures each band 1.9 % fast, so a band chosen with less margin than that runs out of
-its window once ss_en rises; and the helper, silent with the ring on frequency while ss_en is low,
-hands over to a ring that drops 15 MHz at the hand-over, a frequency error the sub-sampling loop
-must pull in while the helper, outside its dead zone within a few periods, pulls as well.
+What it does in the logic's order (the logic raises ss_en only once the helper has been silent,
+helper alone first, and runs the band search with ss_en low). Run once at tt by hand (not a bench):
+the bench's closed-loop deck of commit df46ca6 with the same preset (band 3, 0.8872 V, the divider
+in the dead zone), fll_en at 57 ns as in the bench, ss_en 11 reference periods later (268 ns, the
+logic's blanking and silent count), 1.07 us. With ss_en low the ring ran at 815.5 MHz, the divided
+clock drifted out of the dead zone at about 0.38 ns a period, and the helper never fell silent: its
+dn pulses (up to 2.35 ns) pulled vctrl down to 0.837 V by 268 ns. When ss_en rose the ring fell to
+about 15 MHz below 800 MHz at that vctrl; the sub-sampling loop slipped cycles (the sampled phase
+error swept about +-0.5 ns) while the helper pulled back up, and at 1.07 us the loop had not locked
+(the ring at 799.5 MHz over 900 to 1060 ns, the divided clock 2.35 ns outside the reference, up
+pulses of 0.8 ns every period). The band search, too, measures each band 1.9 % fast, so a band
+chosen with less margin than that leaves its window once ss_en rises (reasoned, not run).
 
 Fix: none in the bench, which raises ss_en with fll_en (the ring's load then changes once, before
 the loop acts, and the preset's open-loop runs measure the frequency with ss_en high). In the
