@@ -110,8 +110,10 @@ RSTB = 20e-9              # release of div_rstb
 EN_AFTER_RELEASE = 37e-9  # fll_en and ss_en, after the release: the divider's second edge comes 25.4
                           # to 28.2 ns after it at 800 MHz, its third 20 ns later
 GATE_PERIODS = 2          # gate_en, reference periods after ss_en
-PULL_PERIODS = 10         # reference periods from ss_en to the start of the lock window (at tt the
-                          # phase error is within 1 ps of its final value 9 periods after ss_en)
+PULL_PERIODS = 15         # reference periods from ss_en to the start of the lock window: at tt in
+                          # band 3 the phase error was within 1 ps of its final value 9 periods after
+                          # ss_en, but in band 11 (the merged band array) still 1.2 ps from it over
+                          # the 5 periods before a step 30 periods after ss_en
 WINDOW = 20               # the lock figures' reference periods, just before the step
 PHASE_STEP = 30e-12       # the reference phase step (the reference's edges come later by this)
 STEP_PERIODS = 25         # reference periods after the step
@@ -494,7 +496,7 @@ def main():
         print(f"* the helper's first pulse after fll_en: {first[0]} at {first[2] * 1e9:.3f} ns, {first[1] * 1e12:.0f} ps wide")
     print(f"* ring gain there {kvco / 1e6:.1f} MHz/V (tuning rows); lock window {got['window'][0] * 1e9:.1f}"
           f" to {got['window'][1] * 1e9:.1f} ns; mean offset sampling edge to crossing {got['phase_offset_ps']:.1f} ps")
-    print(f"* elapsed: block benches {blocks_s:.0f} s, the band search {model_s:.0f} s,"
+    print(f"* elapsed: block benches {blocks_s:.0f} s, the band ({source}) {model_s:.0f} s,"
           f" presets {presets:.0f} s, closed loop {closed_s:.0f} s ({STEP * 1e12:.0f} ps step)")
     spur = measured is not None or not MODEL_JOINED
     for name in ("freq_err_ppm", "phase_pp_ps", "power_mw") + (("spur_dbc",) if spur else ()):
