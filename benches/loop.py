@@ -118,13 +118,15 @@ WINDOW = 20               # the lock figures' reference periods, just before the
 PHASE_STEP = 30e-12       # the reference phase step (the reference's edges come later by this)
 STEP_PERIODS = 25         # reference periods after the step
 OPEN_TAIL = 30e-9         # an open-loop run lasts to ss_en plus this
-# The model in this bench: the block benches at the corner (about 14 minutes at tt), the model's band
-# search and its phase step (seconds). With them the bench ran past the configuration's 30 minutes at
-# tt (blocks 14 min, presets 2.5 min, closed loop 15 to 17 min), so they are left out until the
-# bench's time allows: the band is then the vco sweep's (loop_band's place is sweep_band), and
-# settle_err_pct and overshoot_err_pct are not printed. True runs them (block_parameters, loop_band,
-# model_step).
-MODEL_JOINED = False
+# The model in this bench: the block benches at the corner (13 to 17 minutes on a loaded machine),
+# the model's band search and its phase step (seconds). They run at each corner (MODEL_JOINED), where
+# the agreement rows are judged and the spur is taken in the band that the model's search ends on. At a
+# mismatch sample (SIGNOFF_SEED set) they are left out, for the sign-off's time: each deck of a sample
+# draws the devices' mismatch afresh, so neither the block benches' ring nor the vco sweep's is the
+# loop deck's ring (docs/failures/loop-bench-mismatch-band-from-another-deck.md), and the sample's
+# row (ref_spur_mismatch) judges the spur alone. A sample then runs in the vco sweep's band, with no
+# phase step, and says so.
+MODEL_JOINED = True
 # The crossing direction of rop - ron on which the loop locks. isobuf and the sampler pass the ring's
 # outp to vsp without inversion; a pump's output current is -Gm (vsp - vsn) while pul is high. A ring
 # that is late at a rising crossing is sampled with vsp < vsn, so the pumps raise vctrl and speed it
@@ -185,7 +187,7 @@ def core_deck(title, band, vctrl, ref, stop, times, data, probes, dlsb=0):
     controls stepped at `times` {control: source time or None (held low)}; the rest held.
     ref: the reference source text."""
     bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
-    held = dict(bits, dl=int(dlsb), n1=1, n0=1, vtlo=0, vthi=0, bias=1, ring=1)
+    held = dict(bits, dl=int(dlsb), n1=1, n0=1, vtlo=0, vthi=0, bias=1, ring=1, pw1=1, pw0=1)
     lines = [f"* loop bench: {title}"] + header_lines() + [
         "Vdd vdd 0 {vdd}",
         "* the drivers have a supply of their own, which the power figure leaves out",
@@ -201,7 +203,7 @@ def core_deck(title, band, vctrl, ref, stop, times, data, probes, dlsb=0):
     lines += [
         f"Vref refsrc 0 {ref}",
         "Rref refsrc ref_in 50",
-        "Xcore ref_in b4 b3 b2 b1 b0 dl n1 n0 vtlo vthi fll ss ring bias rstb gate",
+        "Xcore ref_in b4 b3 b2 b1 b0 dl n1 n0 vtlo vthi fll ss ring bias rstb gate pw1 pw0",
         "+ ref fb fll_up fll_dn clk_out vdd 0 core",
         "Cload clk_out 0 0.2p",
         f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlpf.n1)={vctrl:.6f}",
@@ -249,7 +251,7 @@ def sampling_delay(folder, vdd):
         "Vhi hi 0 {vdd}",
         "Xd_ss hi ss vdd 0 drv",
         "Xrefbuf ref_in ref vdd 0 refbuf",
-        "Xpul ref ss smp smpb pul pulb vdd 0 pulser",
+        "Xpul ref ss hi hi smp smpb pul pulb vdd 0 pulser",
         "Vcm cm 0 0.55",
         "Xsmp cm cm smp smpb vsp vsn vdd 0 sampler",
         "cw_ref ref 0 20f", "cw_smp smp 0 4f", "cw_smpb smpb 0 4f", "cw_pul pul 0 8f", "cw_pulb pulb 0 8f",
@@ -439,9 +441,12 @@ def main():
     # figures are from preset codes), in the vco sweep's band: the spur, which the specification
     # takes after the band search, and the agreement figures are then not printed, and a note says why.
     measured, missing, swept = None, None, None
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
     try:
         if not MODEL_JOINED:
             raise MeasureError("not joined (MODEL_JOINED)")
+        if sample:
+            raise MeasureError("a mismatch sample: the model is run at the corners only")
         measured = block_parameters(folder, vdd)
         blocks_s = time.monotonic() - began
         band, dlsb = loop_band(folder, measured)
@@ -461,12 +466,18 @@ def main():
     # end with period k_step - 1, and from period k_step on the reference's edges come PHASE_STEP later
     k_step = k_first + PULL_PERIODS + WINDOW
     t_step = t0 + k_step * T_REF - T_REF / 4
-    stop = t0 + (k_step + STEP_PERIODS) * T_REF + PHASE_STEP
-    ref = reference_source(t0, stop, t_step, PHASE_STEP)
+    if sample:
+        # no phase step at a sample: the run ends one period after the lock window
+        stop = t0 + (k_step + 1) * T_REF
+        ref = reference_source(t0, stop)
+    else:
+        stop = t0 + (k_step + STEP_PERIODS) * T_REF + PHASE_STEP
+        ref = reference_source(t0, stop, t_step, PHASE_STEP)
     times = {"rstb": t_rel, "fll": T_EN, "ss": T_EN, "gate": T_GATE}
     probes = ["v(xcore.smp)", "v(xcore.rop)", "v(xcore.ron)", "v(xcore.vctrl)", "v(clk_out)", "i(vdd)",
               "v(ref)", "v(fb)", "v(fll_up)", "v(fll_dn)"]
-    text = core_deck("closed loop at N = 16, started in the sequencer's order, with a reference phase step",
+    text = core_deck("closed loop at N = 16, started in the sequencer's order"
+                     + ("" if sample else ", with a reference phase step"),
                      band, vctrl, ref, stop, times, "DATAFILE", probes, dlsb)
     began = time.monotonic()
     closed = vco.simulate("closed", text, folder, WAVES)
@@ -475,7 +486,11 @@ def main():
     got = loop_figures(closed, vdd, N_DIV, F_REF, periods=WINDOW, before=t_step)
     print(f"* loop bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
           f" vdd {vdd} V, seed {os.environ.get('SIGNOFF_SEED') or 'none'} (schematic)")
-    if measured is None and MODEL_JOINED:
+    if measured is None and sample:
+        print("* a mismatch sample: the block benches and the model run at the corners only; the band is the vco"
+              " sweep's (its deck's ring, not the loop deck's, as every deck of a sample draws its own mismatch),"
+              " the spur is taken in it, and there is no phase step")
+    elif measured is None and MODEL_JOINED:
         print(f"* the block benches or the model's band search failed: {missing}; the loop runs in the vco sweep's"
               " band, and spur_dbc, settle_err_pct and overshoot_err_pct are not printed")
     elif measured is None:
@@ -498,11 +513,13 @@ def main():
           f" to {got['window'][1] * 1e9:.1f} ns; mean offset sampling edge to crossing {got['phase_offset_ps']:.1f} ps")
     print(f"* elapsed: block benches {blocks_s:.0f} s, the band ({source}) {model_s:.0f} s,"
           f" presets {presets:.0f} s, closed loop {closed_s:.0f} s ({STEP * 1e12:.0f} ps step)")
-    spur = measured is not None or not MODEL_JOINED
+    spur = measured is not None or not MODEL_JOINED or sample
     for name in ("freq_err_ppm", "phase_pp_ps", "power_mw") + (("spur_dbc",) if spur else ()):
         print(f"{name} = {got[name]:.6g}")
     if not spur:
         print(f"* spur in the vco sweep's band (not the specification's figure): {got['spur_dbc']:.6g} dBc")
+    if sample:
+        return
     # The step response. Its failure to measure (unsettled before or after the step) leaves the
     # agreement figures unprinted, so their rows fail as unmeasured, and says why; the lock figures
     # above are measured before the step and stand.

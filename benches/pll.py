@@ -5,8 +5,9 @@
                                   equations and the noise budget, at the corner signoff gives
   python3 benches/pll.py loop     the block benches again (benches share no results), the band search
                                   of the real logic in the model, then the whole transistor loop at
-                                  N = 16 from that band (benches/loop.py) with its reference phase step,
-                                  and the same step in the model
+                                  N = 16 from that band with its reference phase step, and the same
+                                  step in the model: benches/loop.py's main (its head says what a
+                                  mismatch sample leaves out)
 
 Both read $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD, $SIGNOFF_CORNER and
 $SIGNOFF_TEMP, work in $SIGNOFF_DIR, and exit non-zero when any part fails: a simulation, a measure,
@@ -140,9 +141,8 @@ def main(argv):
     if argv[0] == "model":
         bench_model(folder, vdd)
     else:
-        import loop  # noqa: E402  (benches/loop.py: the transistor loop)
-        params, t_blocks = measure_blocks(folder, vdd)
-        loop.bench_from_model(folder, vdd, params, t_blocks)
+        import loop  # noqa: E402  (benches/loop.py: the block benches, the band search, the transistor loop)
+        loop.main()
 
 
 if __name__ == "__main__":
