@@ -56,7 +56,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -1200 0 0 {name=MR1
 L=2
 W=2
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -74,7 +74,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -1200 0 0 {name=MR2
 L=0.5
 W=20
 nf=4
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -88,9 +88,9 @@ C {devices/lab_pin.sym} 620 -1230 0 1 {name=l1012 sig_type=std_logic lab=pr}
 C {devices/lab_pin.sym} 580 -1200 0 0 {name=l1013 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 620 -1170 0 1 {name=l1014 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 620 -1200 0 1 {name=l1015 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 -1200 0 0 {name=RREF
-L=84
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 -1200 0 0 {name=RREF
+L=44.6
+model=res_high_po_1p41
 spiceprefix=X
 mult=1
 }
@@ -101,7 +101,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1200 0 0 {name=MREF
 L=2
 W=4
 nf=1
-mult=4
+mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -119,7 +119,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1000 0 0 {name=MR4
 L=2
 W=4
 nf=1
-mult=4
+mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 20 -970 0 1 {name=l1023 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} -20 -1000 0 0 {name=l1024 sig_type=std_logic lab=pr}
 C {devices/lab_pin.sym} 20 -1030 0 1 {name=l1025 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -1000 0 1 {name=l1026 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1000 0 0 {name=CPR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1000 0 0 {name=CPR model=cap_mim_m3_1 W=28.3 L=28.3 MF=1 spiceprefix=X
 }
 C {devices/lab_pin.sym} 200 -1030 0 0 {name=l1027 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 200 -970 0 0 {name=l1028 sig_type=std_logic lab=pr}
@@ -195,7 +195,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 -1000 0 0 {name=MSU
 L=4
 W=0.42
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -267,7 +267,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -800 0 0 {name=MBASE
 L=2
 W=4
 nf=1
-mult=8
+mult=64
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -283,8 +283,8 @@ C {devices/lab_pin.sym} 620 -830 0 1 {name=l1059 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 -800 0 1 {name=l1060 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -800 0 0 {name=MDN
 L=0.3
-W=4
-nf=1
+W=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -301,8 +301,8 @@ C {devices/lab_pin.sym} 820 -770 0 1 {name=l1063 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -800 0 1 {name=l1064 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -800 0 0 {name=MDM
 L=0.3
-W=4
-nf=1
+W=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -319,8 +319,8 @@ C {devices/lab_pin.sym} 1020 -770 0 1 {name=l1067 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -800 0 1 {name=l1068 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MDP
 L=0.3
-W=8
-nf=2
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -383,7 +383,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -600 0 0 {name=MV
 L=0.5
 W=8
 nf=2
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -397,9 +397,9 @@ C {devices/lab_pin.sym} 1020 -630 0 1 {name=l1085 sig_type=std_logic lab=pv}
 C {devices/lab_pin.sym} 980 -600 0 0 {name=l1086 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 1020 -570 0 1 {name=l1087 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 1020 -600 0 1 {name=l1088 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -400 0 0 {name=RV
-L=80
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -400 0 0 {name=RV
+L=42.5
+model=res_high_po_1p41
 spiceprefix=X
 mult=1
 }
@@ -410,7 +410,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MVEN
 L=0.15
 W=4
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -428,7 +428,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MPV
 L=1
 W=2
 nf=1
-mult=5
+mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -464,7 +464,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MT0
 L=1
 W=2
 nf=1
-mult=5
+mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -482,7 +482,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MT4
 L=1
 W=2
 nf=1
-mult=2
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -500,7 +500,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MTS4
 L=0.15
 W=1
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -518,7 +518,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MTD4
 L=0.15
 W=1
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -536,7 +536,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MT3
 L=1
 W=2
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -554,7 +554,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MTS3
 L=0.15
 W=1
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -572,7 +572,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MTD3
 L=0.15
 W=1
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -626,7 +626,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MCB4
 L=2
 W=4
 nf=1
-mult=16
+mult=128
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -644,7 +644,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MSB4
 L=0.15
 W=4
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -662,7 +662,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MDB4
 L=0.15
 W=4
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -716,7 +716,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MCB3
 L=2
 W=4
 nf=1
-mult=8
+mult=64
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -734,7 +734,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MSB3
 L=0.15
 W=2
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -752,7 +752,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MDB3
 L=0.15
 W=2
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -806,7 +806,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=MCB2
 L=2
 W=4
 nf=1
-mult=4
+mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -824,7 +824,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MSB2
 L=0.15
 W=1
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -842,7 +842,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MDB2
 L=0.15
 W=1
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -896,7 +896,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MCB1
 L=2
 W=4
 nf=1
-mult=2
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -914,7 +914,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MSB1
 L=0.15
 W=1
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -932,7 +932,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MDB1
 L=0.15
 W=1
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -986,7 +986,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MCB0
 L=2
 W=4
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1004,7 +1004,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MSB0
 L=0.15
 W=1
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1022,7 +1022,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MDB0
 L=0.15
 W=1
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1076,7 +1076,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MCBD
 L=2
 W=4
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1094,7 +1094,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MSBD
 L=0.15
 W=1
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1112,7 +1112,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MDBD
 L=0.15
 W=1
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1131,6 +1131,19 @@ of vctrl and the array's own supply-independent reference; the total current set
 ring stages. Reference: A Low Power Dual-Path Sub-Sampling PLL Covering 2GHz-4GHz (Wang and Liang), section
 4.3 VCO (band currents, V2I with a degeneration resistor, gain trim from the coarse code) and section 3.5.2
 Proposed AFC Architecture (the dummy LSB cell: band m with dlsb = 1 equals band m+1 without a carry).
+
+Scale, for the ring's flicker noise. Every device that carries the array's current is 8 slices of the
+first cut's device, at the first cut's current density: mult 8 times (MR1, MR2, MREF, MR4, MSU, MBASE,
+the band cells, their switches, MV, MVEN, MPV, MT0, MT3, MT4 and the trim switches), the output diodes
+8 times as wide (MDN 32/0.3, MDM 32/0.3, MDP 64/0.3), RREF and RV 1/8 of their resistance (res_high_po_1p41,
+L = 44.6 and 42.5 um, 10.6 and 10.1 kOhm at tt), CPR 8 times its area. The ring's starve devices are not
+scaled, so the diodes run 8 times the current and the copy to each stage side is 1:2 (MDN : MSN 32 : 16)
+instead of 1:4, with the same starve current: the flicker of MDN and MDM, which set the jitter budget
+(74 and 14 percent of the free ring's noise at 1 MHz before), is 8 times smaller relative to the
+current (8 times the gate area at the same density), and vsn's and vsp's poles are 8 times the diodes'
+gm faster. The array's current is 8 times: at the 800 MHz lock point about 0.36 mA in MDN and again in
+MDP, about 1.1 mA more from vdd than the first cut (2 mW; the power row leaves about 9 mW). Unit currents
+and the sizes below are per slice (the first cut's), unless a line says otherwise.
 
 Reference, a self-biased Vgs/R source, no ib pin. MR1 (nfet_lvt 2/2) holds its own gate x at its Vgs; the
 follower MR2 (nfet_lvt 20/0.5, gate y = MR1's drain) drives x into RREF (res_high_po_0p35, L = 84 um, about
@@ -1172,17 +1185,18 @@ diode MPV (5 units of lvt 2/1) and is copied into vsn by MT0 (5 units, gain 1) p
 (2 units, band4) and MT3 (1 unit, band3), steered like the band cells: gain 1, 1.2, 1.4, 1.6 for codes 0-7, 8-15,
 16-23, 24-31, as the ring's df/dI falls about 1.6 times from 20 to 95 uA (the thesis's coarse-code to
 Kvco-code lookup in fixed form).
-Output diodes. I_tot = base + bands + V-to-I copies, 19.0 to 94.4 uA at tt (16.1 to 111.7 uA over the
-corners), into the NMOS diode MDN 4/0.3
-(vsn, 1:4 to the ring's MSN 16/0.3), copied by MDM 4/0.3 into the PMOS diode MDP 8/0.3 (vsp, 1:4 to MSP
-32/0.3); L = 0.3 as in the ring so the ratios hold. CFN, CFP (MIM 16 x 16 um, about 0.5 pF) hold vsn and
-vsp against the kick of the twelve starve gates and filter the array's noise.
+Output diodes. I_tot = base + bands + V-to-I copies, per slice 19.0 to 94.4 uA at tt (16.1 to 111.7 uA over
+the corners; 8 times that in all), into the NMOS diode MDN 32/0.3 (vsn, 2:1 to the ring's MSN 16/0.3),
+copied by MDM 32/0.3 into the PMOS diode MDP 64/0.3 (vsp, 2:1 to MSP 32/0.3); L = 0.3 as in the ring so the
+ratios hold. The starve devices sit in triode (their drains about 0.1 V from the rail), so the ratio
+is of gate drive, not of current: a stage side carries about 1.25 / 8 of I_tot at band 0. CFN, CFP (MIM
+16 x 16 um, about 0.5 pF) hold vsn and vsp against the kick of the twelve starve gates.
 Enable. MIP, MIN make enb. en low: MRPU pulls pr to vdd (every mirror off), MXD, MYD pull x and y to vss,
 MSD holds st low (MSP off), MVEN opens RV, MPVPU pulls pv to vdd, MVSNPD pulls vsn to vss and MVSPPU pulls
 vsp to vdd: ring stopped; the array then draws 0.1 nA (ss, -40 C) to 0.65 uA (ff, 125 C, lvt leakage).
 Bodies: NMOS to vss, PMOS to vdd, resistor bodies to vss.
-Measured, schematic, vco bench (signoff sim signoff/coreclk.toml vco --corner C --samples 0 -j 2, commit
-fb421ee, 2026-12-19): band 0 at VL / top band at VH / smallest overlap / Kvco at the 800 MHz lock point /
+Measured on the first cut (before the 8-slice scale), schematic, vco bench (signoff sim signoff/coreclk.toml
+vco --corner C --samples 0 -j 2, commit fb421ee, 2026-12-19): band 0 at VL / top band at VH / smallest overlap / Kvco at the 800 MHz lock point /
 supply sensitivity there:
   tt 1.8 V      -40 C: 374.5 / 1431.4 MHz / 60.0 % / 172 MHz/V / +55 MHz/V;  125 C: 343.0 / 1368.4 / 60.4 / 173 / -191
   ss 1.71 V     -40 C: 332.3 / 1231.6 MHz / 57.7 % / 134 MHz/V / +179 MHz/V; 125 C: 332.7 / 1206.5 / 55.0 / 137 / -42
@@ -1191,6 +1205,6 @@ supply sensitivity there:
   61.3 %, band 0 at VL 322 to 423 MHz, top band at VH 1343 to 1480 MHz, Kvco 164 to 187 MHz/V.
   tt, 27 C, every band at 7 levels across the window (make vco-curves, commit fe6ade8): Kvco 155 to 188
   MHz/V over the 32 bands (chord across the window), 134 to 197 MHz/V between neighbouring levels.
-DC of this netlist (ngspice op, the seven corner points): unit 2.15 uA at tt, 27 C; 2.21 / 2.00 uA at tt,
+DC of the first cut (ngspice op, the seven corner points): unit 2.15 uA at tt, 27 C; 2.21 / 2.00 uA at tt,
 -40 / 125 C; 2.00 / 1.81 uA at ss; 2.52 / 2.30 uA at ff. Band current against vdd at a fixed vctrl: 8.8 %/V
 at tt, 14.8 %/V at ss, -40 C, 6.8 %/V at ff, 125 C.} -400 1200 0 0 0.3 0.3 {}
