@@ -8,14 +8,16 @@
 * 2GHz-4GHz (Wang and Liang), section 4.3 VCO, and section 3.5.2 for the dummy LSB cell.
 *
 * Bias. band_array sums a base current (8 units), the binary bands band4..band0 (16, 8, 4, 2, 1 units of
-* 2.15 uA at tt, 27 C), the dummy LSB cell dlsb (1 unit, so band m with dlsb = 1 equals band m+1) and the
-* degenerated V-to-I of vctrl (RV about 75 kohm, gain trimmed by band4, band3 up to 1.6x to keep Kvco even)
+* 17.2 uA at tt, 27 C), the dummy LSB cell dlsb (1 unit, so band m with dlsb = 1 equals band m+1) and the
+* degenerated V-to-I of vctrl (RV about 10 kohm, gain trimmed by band4, band3 up to 1.6x to keep Kvco even)
 * into the diodes that make vsn and vsp; the unit comes from the array's own Vgs/R reference, so it follows
-* neither vdd nor, much, the temperature. Each stage's starve devices run at 1:4 of that total, I_tot = 19 to
-* 94 uA at tt (16 to 112 uA over the corners).
+* neither vdd nor, much, the temperature. The array is 8 slices of its first cut, so that the diodes' flicker,
+* the largest source of the ring's phase noise, is small against their current: I_tot = 0.15 to 0.76 mA at
+* tt (8 times 19 to 94 uA), and each stage side's starve device, gate on the diode's line at 1:2 of its width
+* and in triode, carries 24 uA at band 0, VL to 83 uA at band 31, VH (tt, 27 C).
 *
-* Figures measured with the vco bench (signoff sim signoff/coreclk.toml vco, schematic, commit fb421ee,
-* 2026-12-19), ring loaded by isobuf and ringbuf and their next stages: band 0 at VL 374.5 / 343.0 MHz and
+* Figures measured on the band array's first cut, before its 8 slices, with the vco bench (signoff sim
+* signoff/coreclk.toml vco, schematic, commit fb421ee, 2026-12-19), ring loaded by isobuf and ringbuf and their next stages: band 0 at VL 374.5 / 343.0 MHz and
 * the top band at VH 1431.4 / 1368.4 MHz at tt, -40 / 125 C; at every corner and temperature 332 to 416 MHz
 * and 1207 to 1667 MHz; adjacent-band overlap 55 percent of a band's span or more (dummy step included);
 * 800 MHz in band 11 or 12 at tt, the ring's gain at that lock point 172 to 173 MHz/V (134 at ss, 216 at ff),

@@ -277,13 +277,21 @@ MPLp/MNLp (outn -> outp) and MPLn/MNLn (outp -> outn) share a third pair of star
 the zero crossing and holds outp/outn in anti-phase, and its current scales with the band current, so it
 never overpowers the main inverter (0.7 of a side's current stays net during the fight).
 
-Currents. vsn and vsp come from the band_array's diodes, which are 1:4 of MSN and MSP: the peak
-starve current of one side is about 4 x I_tot of the band array, 130 to 600 uA. Average supply current of
-the three stages with 15 fF on outp/outn: about 0.35 mA at 580 MHz, 0.5 mA at 800 MHz, 1.0 mA at 1.8 GHz.
+Currents. vsn and vsp come from the band_array's output diodes, which share L = 0.3 um with MSN and MSP.
+The starve devices run in triode (their drains vbp, vtp about 0.1 V from the rail on average, touching it
+each cycle), so the diodes set their gate drive, not a current ratio. Mean drain current of one side's
+MSN, measured in the noise budget's ring deck (tt, 27 C, a 40 ns transient, commit 0fef8a3's cells):
+23.7 uA at band 0, VL (373 MHz), 49 uA at band 11, vctrl 0.867 V (800 MHz), 83 uA at band 31, VH (1426 MHz).
+Why the starve devices keep their size: the jitter budget puts their flicker at about a fifth of the free
+ring's noise, but a larger gate, wider or longer, puts more capacitance on vbp and vtp (in triode the
+channel charge sits on the drain), the edges draw from it instead of the starve current, and the ring
+leaves starvation (twice W and L ran band 11 at 1441 MHz in place of 800, band 0 at 1293 MHz at a 1:2
+copy; L 1.2 um ran band 0 at VL at 959 to 1037 MHz: see the noise-* failure notes). The band array's
+diodes carry the noise fix instead.
 
 Sizes and what they serve.
 MSN 16/0.3 (nf=4), MSP 32/0.3 (nf=8): these devices set the frequency, so they take twice the minimum
-length against flicker and mirror error; the width lets 0.6 mA flow with 0.2 to 0.3 V of drain headroom,
+length against flicker and mirror error (no more: see Currents); the width lets 0.6 mA flow with 0.2 to 0.3 V of drain headroom,
 which is what band 31 needs for 1.8 GHz; PMOS twice the NMOS width for equal rise and fall slopes.
 MN 3/0.15, MP 6/0.15 (nf=2): minimum length because the switches set the intrinsic delay (about 40 ps a
 stage) that bends f(I) at the top band; widths keep the switch drop small against the starve device at
