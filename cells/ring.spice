@@ -16,6 +16,11 @@
 * tt (8 times 19 to 94 uA), and each stage side's starve device, gate on the diode's line at 1:2 of its width
 * and in triode, carries 24 uA at band 0, VL to 83 uA at band 31, VH (tt, 27 C).
 *
+* Figures with the 8-slice band array (vco bench, signoff sim signoff/coreclk.toml vco --corner C --at
+* temp=-40,125 --samples 0 -j 1, commits 96c3b1c and dc88c59, 2026-12-19): band 0 at VL 318 to 435 MHz and the
+* top band at VH 1181 to 1717 MHz over the corners and temperatures, overlap 54.9 % or more, 800 MHz in band
+* 11 or 12 at tt (Kvco 171 to 172 MHz/V); the table is in the band array's sheet. Jitter budget at tt
+* (model/budget.py): 13.8 ps, the free ring -80.7 dBc/Hz at 1 MHz (34.8 ps, -72.5 dBc/Hz before).
 * Figures measured on the band array's first cut, before its 8 slices, with the vco bench (signoff sim
 * signoff/coreclk.toml vco, schematic, commit fb421ee, 2026-12-19), ring loaded by isobuf and ringbuf and their next stages: band 0 at VL 374.5 / 343.0 MHz and
 * the top band at VH 1431.4 / 1368.4 MHz at tt, -40 / 125 C; at every corner and temperature 332 to 416 MHz

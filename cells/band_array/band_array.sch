@@ -1193,8 +1193,19 @@ is of gate drive, not of current: a stage side carries about 1.25 / 8 of I_tot a
 16 x 16 um, about 0.5 pF) hold vsn and vsp against the kick of the twelve starve gates.
 Enable. MIP, MIN make enb. en low: MRPU pulls pr to vdd (every mirror off), MXD, MYD pull x and y to vss,
 MSD holds st low (MSP off), MVEN opens RV, MPVPU pulls pv to vdd, MVSNPD pulls vsn to vss and MVSPPU pulls
-vsp to vdd: ring stopped; the array then draws 0.1 nA (ss, -40 C) to 0.65 uA (ff, 125 C, lvt leakage).
+vsp to vdd: ring stopped; the first cut then drew 0.1 nA (ss, -40 C) to 0.65 uA (ff, 125 C, lvt leakage);
+not measured again after the 8 slices, whose leaking widths are 8 times (about 5 uA expected at ff, 125 C).
 Bodies: NMOS to vss, PMOS to vdd, resistor bodies to vss.
+Measured on the 8 slices, schematic, vco bench (signoff sim signoff/coreclk.toml vco --corner C --at
+temp=-40,125 --samples 0 -j 1 on commits 96c3b1c (ss) and dc88c59 (ff, tt), whose devices are equal, 2026-12-19): band 0 at VL /
+top band at VH / smallest overlap / Kvco at the 800 MHz lock point / supply sensitivity there:
+  tt 1.8 V      -40 C: 374.4 / 1433.1 MHz / 59.7 % / 171 MHz/V / +54 MHz/V;  125 C: 342.4 / 1372.6 / 56.6 / 172 / -193
+  ss 1.71 V     -40 C: 318.5 / 1202.1 MHz / 57.5 % / 138 MHz/V / +173 MHz/V; 125 C: 318.4 / 1181.4 / 54.9 / 138 / -46
+  ff 1.89 V     -40 C: 435.4 / 1716.5 MHz / 60.8 % / 187 MHz/V / -101 MHz/V; 125 C: 378.4 / 1620.4 / 57.6 / 223 / -329
+  (the wider resistors follow the resistor corners a little more than the first cut's: ss 4 % slower, ff
+  5 % faster at band 0). Jitter budget at tt (model/budget.py, the measured tt set, a tuning.csv of the
+  first cut's vco curves, whose frequencies these match within 0.5 %): 13.8 ps against 34.8 ps before;
+  free ring -80.7 against -72.5 dBc/Hz at 1 MHz.
 Measured on the first cut (before the 8-slice scale), schematic, vco bench (signoff sim signoff/coreclk.toml
 vco --corner C --samples 0 -j 2, commit fb421ee, 2026-12-19): band 0 at VL / top band at VH / smallest overlap / Kvco at the 800 MHz lock point /
 supply sensitivity there:

@@ -32,5 +32,21 @@ against -4.13e13 and 2.21 ns): the lines' poles moved from about 46 and 72 MHz t
 from the loop's crossover. Cost: about 1.1 mA more from vdd at the 800 MHz lock point (the budget's
 ring deck with isobuf and ringbuf drew 2.59 mA against 1.49 mA), about 2 mW.
 
+The vco bench on the 8 slices (`signoff sim signoff/coreclk.toml vco --corner C --at temp=-40,125
+--samples 0 -j 1`, commits 96c3b1c for ss_hot and dc88c59 for ff_cold and tt, whose devices are equal):
+
+| corner | temp | f_min_mhz | f_max_mhz | overlap_min_pct | band_800 | kvco_mhz_per_v | vctrl_800_v | vdd_sens_mhz_per_v |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 374.4 | 1433.1 | 59.7 | 11 | 171.4 | 0.868 | +54.1 |
+| tt | 125 | 342.4 | 1372.6 | 56.6 | 12 | 172.3 | 0.867 | -193.5 |
+| ss_hot (1.71 V) | -40 | 318.5 | 1202.1 | 57.5 | 15 | 138.3 | 0.950 | +172.7 |
+| ss_hot (1.71 V) | 125 | 318.4 | 1181.4 | 54.9 | 15 | 137.9 | 0.945 | -45.7 |
+| ff_cold (1.89 V) | -40 | 435.4 | 1716.5 | 60.8 | 7 | 187.4 | 0.987 | -100.9 |
+| ff_cold (1.89 V) | 125 | 378.4 | 1620.4 | 57.6 | 8 | 222.7 | 1.025 | -328.7 |
+
+Range, overlap and the top band's speed (at least 1000 MHz at ss, -40 C) hold; band 0 at VL at ff,
+-40 C moved from 415.5 to 435.4 MHz (the wider res_high_po_1p41 resistors follow the resistor corner a
+little more than the 0p35 ones), and ss from 332 to 318 MHz.
+
 Unmet: 13.8 ps is above the row's 12 ps (and the stretch 9 ps). The next sources are MDN still and the
 stages' own MSN, which cannot grow (it sets the ring's starvation).
