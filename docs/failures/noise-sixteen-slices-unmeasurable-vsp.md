@@ -14,6 +14,10 @@ leaves is a few mrad, and the numerical ripple of the ring's crossings (a few te
 the budget's time step) exceeds the 2 % settling test. A check that cannot run is a failure, so the
 design that the budget cannot measure was not committed.
 
+The same run through a local wrapper of the budget that reads the bias lines' settling at 10 % in
+place of 2 % (a screening figure only, not the budget's): 10.96 ps, free ring -82.7 dBc/Hz at 1 MHz
+(band 11, 803.2 MHz), vsn 5.98e12 rad/C with 1.69 ns recovery, vsp -2.64e12 rad/C with 2.99 ns.
+
 What would let it through: the budget's kick on a bias line scaled to the line's stiffness (a larger
 charge on vsn and vsp, still small against the line's swing), which is the budget's to change, not
 the cell's. The 16-slice array was not run through the vco bench.
