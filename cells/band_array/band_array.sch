@@ -1202,6 +1202,9 @@ top band at VH / smallest overlap / Kvco at the 800 MHz lock point / supply sens
   tt 1.8 V      -40 C: 374.4 / 1433.1 MHz / 59.7 % / 171 MHz/V / +54 MHz/V;  125 C: 342.4 / 1372.6 / 56.6 / 172 / -193
   ss 1.71 V     -40 C: 318.5 / 1202.1 MHz / 57.5 % / 138 MHz/V / +173 MHz/V; 125 C: 318.4 / 1181.4 / 54.9 / 138 / -46
   ff 1.89 V     -40 C: 435.4 / 1716.5 MHz / 60.8 % / 187 MHz/V / -101 MHz/V; 125 C: 378.4 / 1620.4 / 57.6 / 223 / -329
+  tt 27 C: 373.5 / 1423.6 MHz / 58.3 % / 172 MHz/V / -53 MHz/V; 5 mismatch samples (--corner tt --at temp=27
+  --samples 5 -j 1, commit dc88c59): overlap 57.1 to 59.8 %, band 0 at VL 356.5 to 393.0 MHz, top band at VH
+  1396.5 to 1445.3 MHz, Kvco 170.6 to 178.8 MHz/V, band_800 10 or 11
   (the wider resistors follow the resistor corners a little more than the first cut's: ss 4 % slower, ff
   5 % faster at band 0). Jitter budget at tt (model/budget.py, the measured tt set, a tuning.csv of the
   first cut's vco curves, whose frequencies these match within 0.5 %): 13.8 ps against 34.8 ps before;

@@ -44,6 +44,10 @@ The vco bench on the 8 slices (`signoff sim signoff/coreclk.toml vco --corner C 
 | ff_cold (1.89 V) | -40 | 435.4 | 1716.5 | 60.8 | 7 | 187.4 | 0.987 | -100.9 |
 | ff_cold (1.89 V) | 125 | 378.4 | 1620.4 | 57.6 | 8 | 222.7 | 1.025 | -328.7 |
 
+tt, 27 C (same command, `--at temp=27 --samples 5 -j 1`, commit dc88c59): nominal 373.5 / 1423.6 MHz,
+overlap 58.3 %, Kvco 172.0 MHz/V at 0.845 V in band 11; the 5 mismatch samples: overlap 57.1 to 59.8 %,
+band 0 at VL 356.5 to 393.0 MHz, top band at VH 1396.5 to 1445.3 MHz, Kvco 170.6 to 178.8 MHz/V.
+
 Range, overlap and the top band's speed (at least 1000 MHz at ss, -40 C) hold; band 0 at VL at ff,
 -40 C moved from 415.5 to 435.4 MHz (the wider res_high_po_1p41 resistors follow the resistor corner a
 little more than the 0p35 ones), and ss from 332 to 318 MHz.
