@@ -86,6 +86,11 @@ GAMMA = 1.0                    # pump channel-noise factor: short lvt channels (
 REF_PROFILE = ((1e3, -125.0), (1e4, -140.0), (1e5, -150.0), (1e6, -155.0))   # dBc/Hz at 50 MHz
 KICKS = 20                     # kicks on outp, at phases k / KICKS of the cycle (k spread by 7)
 KICK_Q = 1e-15                 # C per kick: about 3 % of an output node's charge swing
+BIAS_KICK_Q = 8e-15            # C per kick on a starve bias line (vsn, vsp): the band array is 8 slices
+                               # of its first cut, so the lines are 8 times as stiff, and 8 fC moves
+                               # them as 1 fC moved the first cut's (still a small signal); with 1 fC
+                               # the lasting shift at ss_hot sat inside the simulation's ripple and the
+                               # settling test could not pass
 KICK_WIDTH = 20e-12            # s, triangular current pulse
 KICK_SPACING = 3 + 7 / KICKS   # ring periods between kicks on outp
 BIAS_WAIT = 60e-9              # s after a kick on a bias line (its recovery is slow), to the next
@@ -255,11 +260,16 @@ def kick_plan(t_start, period, grid=None):
     return plan, t
 
 
+def kick_charge(node):
+    """The charge of one kick on node: BIAS_KICK_Q on a bias line, KICK_Q on a ring output."""
+    return BIAS_KICK_Q if node in BIAS_NODES else KICK_Q
+
+
 def kick_sources(plan, sign):
-    """Current sources that put sign x KICK_Q into each kicked node at its kicks' times."""
-    peak = sign * 2 * KICK_Q / KICK_WIDTH
+    """Current sources that put sign x kick_charge(node) into each kicked node at its kicks' times."""
     out = []
     for node in NOISE_NODES:
+        peak = sign * 2 * kick_charge(node) / KICK_WIDTH
         pts = ["0 0"]
         for n, t in plan:
             if n == node:
@@ -360,7 +370,7 @@ def bias_from_pair(pos, neg, plan, t0):
         if final == 0 or np.ptp(shift[-10:]) > 0.02 * abs(final):
             raise BudgetError(f"the kick on {node} has not settled in {BIAS_WAIT:g} s")
         tau = float(np.sum(1 - shift / final) * t0)
-        out[node] = (final / KICK_Q, max(tau, 0.0))
+        out[node] = (final / kick_charge(node), max(tau, 0.0))
     return out
 
 

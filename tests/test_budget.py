@@ -109,7 +109,7 @@ class ImpulseSensitivity(unittest.TestCase):
                 late -= sign * h_of_theta(theta) * B.KICK_Q * self.T0 / (2 * math.pi)
             else:
                 h_dc, tau = bias[node]
-                late -= sign * h_dc * B.KICK_Q * self.T0 / (2 * math.pi) * (1 - math.exp(-(t - tk) / tau))
+                late -= sign * h_dc * B.kick_charge(node) * self.T0 / (2 * math.pi) * (1 - math.exp(-(t - tk) / tau))
         return late
 
     def make(self, h_of_theta, bias):
@@ -294,3 +294,11 @@ class Inputs(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class KickCharge(unittest.TestCase):
+    def test_bias_lines_take_the_larger_kick(self):
+        self.assertEqual(B.kick_charge("vsn"), B.BIAS_KICK_Q)
+        self.assertEqual(B.kick_charge("vsp"), B.BIAS_KICK_Q)
+        self.assertEqual(B.kick_charge("rop"), B.KICK_Q)
+        self.assertAlmostEqual(B.BIAS_KICK_Q / B.KICK_Q, 8.0)
