@@ -26,6 +26,7 @@ SOURCE = {"vco": "vco bench", "loop": "loop bench", "gate": "gate bench", "bias"
           "model": "model bench (real-number model, loop equations and budget on block figures measured on",
           "logic": "logic bench (the logic around the model, committed parameter set)", "flow": "flow"}
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+PROGRESS = re.compile(r"^blocks: [a-z0-9_]+ \d+ s$")    # the block benches' progress lines (stderr)
 BENCHES = ("vco", "loop", "model", "gate", "bias", "logic")
 
 
@@ -102,7 +103,7 @@ def read_log(path):
     out = []
     for number, line in enumerate(open(path), 1):
         line = line.rstrip("\n")
-        if not line.strip() or line.startswith("*"):
+        if not line.strip() or line.startswith("*") or PROGRESS.match(line):
             continue
         match = FIGURE.match(line)
         if not match:
@@ -121,7 +122,14 @@ def figures_text(folder):
             parts.append(f"**{bench}**: no run of this bench in the run folder.")
             continue
         points = sorted(p for p in os.listdir(base) if os.path.isfile(os.path.join(base, p, "command.log")))
-        runs = {p: dict(read_log(os.path.join(base, p, "command.log"))) for p in points}
+        runs, unread = {}, []
+        for p in points:
+            try:
+                runs[p] = dict(read_log(os.path.join(base, p, "command.log")))
+            except ValueError as error:
+                reason = str(error).split(": ", 1)[-1].split("; see ")[0]
+                unread.append(f"{p} ({re.sub(r'/[^ ]*/', '', reason)})")
+        points = [p for p in points if p in runs]
         names = []
         for p in points:
             names += [n for n in runs[p] if n not in names]
@@ -132,7 +140,8 @@ def figures_text(folder):
         rule = "|---|" + "---|" * len(points)
         rows = [f"| {n} | " + " | ".join(f"{runs[p][n]:.4g}" if n in runs[p] else "" for p in points) + " |"
                 for n in names]
-        parts.append(f"**{bench}**\n\n" + "\n".join([head, rule] + rows))
+        said = f"\n\nRuns whose log holds a line that is no figure (a failed run), left out: {'; '.join(unread)}." if unread else ""
+        parts.append(f"**{bench}**\n\n" + "\n".join([head, rule] + rows) + said)
     return "\n\n".join(parts)
 
 

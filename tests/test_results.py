@@ -87,3 +87,13 @@ class BenchLogs(unittest.TestCase):
             self.assertIn("| jitter_ps | 23.3 | 26.1 |", text)
             self.assertIn("| share_ring_pct |  | 99.9 |", text)
             self.assertIn("**vco**: no run of this bench", text)
+
+
+class FailedRuns(unittest.TestCase):
+    def test_progress_lines_skipped_and_a_failed_run_said(self):
+        with tempfile.TemporaryDirectory() as folder:
+            BenchLogs.write(self, folder, "model", "tt", "blocks: ring_800 97 s\njitter_ps = 17.5\n")
+            BenchLogs.write(self, folder, "model", "ss_hot", "blocks: ring_800 97 s\npll bench: model/budget.py failed\n")
+            text = results.figures_text(folder)
+            self.assertIn("| jitter_ps | 17.5 |", text)
+            self.assertIn("left out: ss_hot", text)
