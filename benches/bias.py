@@ -40,13 +40,14 @@ $SIGNOFF_DIR. It exits non-zero when a simulation or a measure fails.
 """
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from measure import MeasureError, read_wrdata, settle_time  # noqa: E402
+from measure import MeasureError, settle_time  # noqa: E402
+sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
+from vco import simulate  # noqa: E402  (the benches' one ngspice runner)
 
 T_REF = 20e-9
 VCTRL = 0.9
@@ -231,24 +232,6 @@ def deck(folder, names, leaks, bias_en, stop, data, temp=None):
     ]
     return "\n".join(lines) + "\n", ["i(vdd)"] + [f"i({PROBE_PREFIX}{n})" for n in names] + \
         [f"i({LEAK_PREFIX}{n})" for n in leaks] + ["vctrl", "vl", "vh", "bias_en"]
-
-
-def simulate(name, text, folder, names):
-    """Run one deck in folder; the waveforms that its wrdata wrote, by names. Fails on any ngspice error."""
-    path = os.path.join(folder, f"{name}.sp")
-    data = os.path.join(folder, f"{name}.dat")
-    with open(path, "w") as handle:
-        handle.write(text.replace("DATAFILE", data))
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as out:
-        code = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT, cwd=folder).returncode
-    with open(log) as handle:
-        lines = handle.read().splitlines()
-    bad = [line for line in lines
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if code != 0 or bad:
-        raise MeasureError(f"ngspice failed on {path}: {bad[:2] or code}; see {log}")
-    return read_wrdata(data, list(names))
 
 
 def other_end(temp):

@@ -41,13 +41,14 @@ Run by signoff (a command bench): it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST 
 $SIGNOFF_DIR. It exits non-zero when a simulation or a measure fails.
 """
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from measure import MeasureError, read_wrdata, crossings  # noqa: E402
+from measure import MeasureError, crossings  # noqa: E402
+sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
+from vco import simulate  # noqa: E402  (the benches' one ngspice runner)
 
 F_CK = 800e6
 T_CK = 1 / F_CK
@@ -270,24 +271,6 @@ def deck(duty, edges, stop, data, temp=None):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def simulate(name, text, folder, names):
-    """Run one deck in folder; the waveforms that its wrdata wrote, by names. Fails on any ngspice error."""
-    path = os.path.join(folder, f"{name}.sp")
-    data = os.path.join(folder, f"{name}.dat")
-    with open(path, "w") as handle:
-        handle.write(text.replace("DATAFILE", data))
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as out:
-        code = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT, cwd=folder).returncode
-    with open(log) as handle:
-        lines = handle.read().splitlines()
-    bad = [line for line in lines
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if code != 0 or bad:
-        raise MeasureError(f"ngspice failed on {path}: {bad[:2] or code}; see {log}")
-    return read_wrdata(data, list(names))
 
 
 def run(folder, duty, vdd, temp=None):
