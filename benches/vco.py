@@ -9,7 +9,8 @@ ringbuf (into div2 and clkgate), with the wire loads that cells/core.spice estim
 enables and clocks come through kit-transistor drivers (benches/lib/drivers.spice).
 
 Runs, one after another (one ngspice process, one thread, at a time):
-1. Three transients step the band code every SEGMENT (codes 0 to 3) or SEGMENT_FAST seconds: at VL
+1. Three transients step the band code every SEGMENT (codes 0 to 3), SEGMENT_MID (4 to 11) or
+   SEGMENT_FAST (12 to 31) seconds: at VL
    every code with dlsb = 0, at VL every code with dlsb = 1, and at VH every code with dlsb = 0. The
    frequency of a segment is measured from the differential zero crossings after SETTLE; the codes
    whose segment held fewer than three crossings (a slower ring than these segments were cut for,
@@ -60,29 +61,41 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError, read_wrdata, crossings, mean_frequency  # noqa: E402
 
-SEGMENT = 15e-9        # time a band code is held (codes 0 to 3; SEGMENT_FAST above)
-SEGMENT_FAST = 11e-9   # codes 4 to 31, which run above 440 MHz at every corner
+SEGMENT = 9e-9         # time a band code is held: codes 0 to 3 (SEGMENT_MID, SEGMENT_FAST above)
+SEGMENT_MID = 6.5e-9   # codes 4 to 11
+SEGMENT_FAST = 5.5e-9  # codes 12 to 31
 SEGMENT_SLOW = 40e-9   # a code whose segment held too few crossings is run again this long (down to 83 MHz)
-SETTLE = 4e-9          # of which the first part is left to settle; the 11 ns left of a slow segment
-                       # hold three rising crossings (two whole cycles) at any phase down to 273 MHz
-                       # (band 0 at VL runs near 330 MHz at ss, 125 C; see
-                       # docs/failures/vco-bench-short-segment.md), the 7 ns of a fast one down to
-                       # 430 MHz
+SETTLE = 2.5e-9        # of which the first part is left to settle. The frequency is taken from the
+                       # differential zero crossings of both directions over whole periods (at least
+                       # one, three crossings), so a segment's rest holds one period at any phase down
+                       # to 1 / (rest / 1.5): 6.5 ns of a slow segment down to 230 MHz (band 0 at VL
+                       # ran 318 MHz at the slowest corner on the schematic), 4 ns of a middle one down
+                       # to 375 MHz (code 4 ran above 440 MHz), 3 ns of a fast one down to 500 MHz
+                       # (code 12 ran above 650 MHz). A slower ring, such as an extracted one, is run
+                       # again with SEGMENT_SLOW. Settling: at tt, 125 C the frequency 2.5 to 6 ns
+                       # after a code step was within 100 ppm of the 4 to 11 ns mean of the earlier
+                       # 11 ns segments at every code (their run, docs/failures/vco-bench-short-segment.md)
 START = 6.1e-9         # the first segment starts here, once the ring has started and settled (about 6 ns)
+TAIL = 0.25e-9        # the run goes on a little past its last segment: ending a run on a segment's end
+                       # stopped ngspice there once ("timestep too small" at tstop, the supply deck at
+                       # 14 ns segments; docs/failures/vco-bench-breakpoint-timestep.md)
 STEP = 16e-12          # largest time step: 78 points a cycle at 800 MHz, 37 at 1.7 GHz
 # Every deck sets minbreak = 0.1 ps: without it ngspice stopped at a PWL corner of the vctrl source
 # ("timestep too small", step 2e-23 s) in some runs (docs/failures/vco-bench-breakpoint-timestep.md).
 CODES = range(32)
 TARGET = 800e6
-RSRC = 10e3            # source resistance of the bench source that feeds vctrl between VL and VH
+RSRC = 2e3             # source resistance of the bench source that feeds vctrl between VL and VH: with
+                       # the V-to-I's gate and the vctrl wire (about 0.28 pF) a 0.55 ns time constant
 LOCK_STEPS = (-0.12, -0.06, 0.0, 0.06, 0.12)   # V around the first estimate of the 800 MHz vctrl
-LOCK_SEGMENT = 24e-9   # a vctrl or supply level is held this long at the lock point,
-LOCK_SETTLE = 10e-9    # the first 10 ns left to settle (the V-to-I and the starve lines: about 3 ns)
+LOCK_SEGMENT = 14e-9   # a vctrl or supply level is held this long at the lock point,
+LOCK_SETTLE = 6e-9     # the first 6 ns left to settle (11 time constants of RSRC on vctrl; the V-to-I
+                       # and the starve lines: about 3 ns)
 SUPPLY_STEP = 0.05     # V
 DIV_FACTORS = (1.5, 2.0)   # bench clocks into the other divider chains, times the ring's top
 DIV_CYCLES = 64        # input cycles of the slowest bench clock in the run (four divided periods at N = 16)
 DIV_SETTLE = 16        # input cycles of each clock left to settle
 DIV_TOL = 0.01         # a divided frequency within 1 % of f_in / N counts as right
+RSTATIC = 1.5e3        # source resistance of a control held for the whole run (the drivers' output, up)
 RCLK = 2e3             # source resistance of the bench clock (about a ring stage's output)
 
 
@@ -122,8 +135,9 @@ def bounds(count, segment):
 
 
 def code_segments(sequence):
-    """The length of each band code's segment: SEGMENT for the slow codes 0 to 3, SEGMENT_FAST above."""
-    return [SEGMENT if code < 4 else SEGMENT_FAST for code, _ in sequence]
+    """The length of each band code's segment: SEGMENT for the slow codes 0 to 3, SEGMENT_MID for 4 to
+    11, SEGMENT_FAST above."""
+    return [SEGMENT if code < 4 else SEGMENT_MID if code < 12 else SEGMENT_FAST for code, _ in sequence]
 
 
 def pwl(levels, scale=1.0, segment=SEGMENT, edge=50e-12):
@@ -176,7 +190,7 @@ def deck(hold, sequence, vdd, data, vctrl=None, supply=None, segment=None, probe
     bits = {f"b{k}": [(code >> k) & 1 for code, _ in sequence] for k in range(5)}
     bits["dl"] = [dlsb for _, dlsb in sequence]
     segment = code_segments(sequence) if segment is None else segment
-    stop = bounds(len(sequence), segment)[-1][1]
+    stop = bounds(len(sequence), segment)[-1][1] + TAIL
     if supply is None:
         lines = ["Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}"]
     else:
@@ -185,14 +199,16 @@ def deck(hold, sequence, vdd, data, vctrl=None, supply=None, segment=None, probe
         + headers() + lines + ["Vlo lo 0 0"]
     for name, levels in bits.items():
         lines += [f"Vs_{name} s_{name} 0 {pwl(levels, vdd, segment)}", f"Xd_{name} s_{name} {name} vdd 0 drv"]
+    # The controls that stay put for the whole run come from the rail through RSTATIC, the output
+    # resistance of the drivers that the moving bits use: a held gate output, with no edge to shape.
     lines += [
-        "Xd_ring hi ring_en vdd 0 drv",
-        "Xd_en hi en vdd 0 drv",
-        f"Xd_vtlo {'hi' if hold == 'vl' else 'lo'} vt_lo vdd 0 drv",
-        f"Xd_vthi {'hi' if hold == 'vh' else 'lo'} vt_hi vdd 0 drv",
-        "Xd_smp lo smp vdd 0 drv",
-        "Xd_smpb hi smpb vdd 0 drv",
-        "Xd_gate lo gate_en vdd 0 drv",
+        f"Rd_ring hi ring_en {RSTATIC:g}",
+        f"Rd_en hi en {RSTATIC:g}",
+        f"Rd_vtlo {'hi' if hold == 'vl' else 'lo'} vt_lo {RSTATIC:g}",
+        f"Rd_vthi {'hi' if hold == 'vh' else 'lo'} vt_hi {RSTATIC:g}",
+        f"Rd_smp lo smp {RSTATIC:g}",
+        f"Rd_smpb hi smpb {RSTATIC:g}",
+        f"Rd_gate lo gate_en {RSTATIC:g}",
         "Xvref en vl vh vdd 0 vref",
         "Xvtsw vl vh vt_lo vt_hi vctrl vdd 0 vtsw",
         "Xring vctrl b4 b3 b2 b1 b0 dl ring_en rop ron vdd 0 ring",
@@ -243,16 +259,32 @@ def simulate(name, text, folder, names=("rop", "ron", "vctrl")):
     return read_wrdata(data, list(names))
 
 
+def whole_period_frequency(rising, falling, start, stop):
+    """Frequency from the zero crossings of both directions in [start, stop]: whole periods between
+    the first crossing and the last one an even number of crossings later (a half period of each
+    direction, so an offset that makes the two half periods unequal does not bias it). Needs three
+    crossings (one period)."""
+    events = np.sort(np.concatenate((np.asarray(rising, float), np.asarray(falling, float))))
+    events = events[(events >= start) & (events <= stop)]
+    if events.size < 3:
+        raise MeasureError(f"only {events.size} zero crossings between {start:.4g} s and {stop:.4g} s")
+    halves = events.size - 1
+    halves -= halves % 2
+    return halves / 2 / (events[halves] - events[0])
+
+
 def segment_frequencies(waves, count, segment=SEGMENT, settle=SETTLE, partial=False):
-    """Mean frequency of each segment (see bounds), after its settling time. A segment with fewer
-    than three rising crossings fails, or with partial=True gives None."""
+    """Frequency of each segment (see bounds) after its settling time, from whole periods of the
+    differential zero crossings (whole_period_frequency). A segment with fewer than three crossings
+    fails, or with partial=True gives None."""
     t, rop = waves["rop"]
     _, ron = waves["ron"]
     rising = crossings(t, rop - ron, 0.0, "rise")
+    falling = crossings(t, rop - ron, 0.0, "fall")
     out = []
     for a, b in bounds(count, segment):
         try:
-            out.append(mean_frequency(rising, a + settle, b))
+            out.append(whole_period_frequency(rising, falling, a + settle, b))
         except MeasureError:
             if not partial:
                 raise
@@ -535,7 +567,7 @@ def divider_decks(vdd, f_top):
         ".ic v(xring.r1p)={vdd} v(xring.r1n)=0",
         ".options method=trap minbreak=1e-13",
     ]
-    ring_stop = START + 8e-9 + 5 * 16 / f_top
+    ring_stop = START + 8e-9 + 4 * 16 / f_top     # four divided periods: at least four edges measured
     ring_step = min(STEP, 1 / f_top / 50)
     ring += [f".tran {ring_step:.3g} {ring_stop:.6g} 0 {ring_step:.3g}", ".control", "set num_threads=1", "run",
              "wrdata DATAFILE v(rop) v(ron) v(fb)", ".endc", ".end"]

@@ -26,3 +26,19 @@ layout-plots: layout ## docs/plots/layout_NAME.png of every drawn block; needs R
 	@$(LAYOUT_PY) -c 'import matplotlib' 2>/dev/null || $(LAYOUT_PY) -m pip install --quiet matplotlib
 	@for g in $(LAYOUT_GDS); do n=$$(basename $$g .gds); \
 	  $(LAYOUT_PY) docs/plots/layout_png.py $$g docs/plots/layout_$$n.png "$(RUN)" || exit 1; done
+
+# The netlists that the IP's benches simulate for the drawn blocks (signoff/coreclk.toml, `extracted`):
+# Magic's flat extraction of each drawn block (signoff extract, capacitance only), with its parallel
+# fingers and units merged into one device with m (measure/merge_parallel.py), so that a drawn unit
+# array costs the benches no more device evaluations than its schematic.
+DRAWN := $(patsubst layout/%.tcl,%,$(LAYOUT_SCRIPTS))
+
+.PHONY: extracted
+extracted: layout ## each drawn block extracted (build/extracted/NAME.spice) and merged (build/merged/NAME.spice)
+	@mkdir -p build/merged
+	@for c in $(DRAWN); do \
+	  [ -f signoff/$$c.toml ] || { echo "extracted: no signoff/$$c.toml for the drawn block $$c"; exit 1; }; \
+	  signoff extract signoff/$$c.toml $$c || { echo "extracted: signoff extract failed on $$c"; exit 1; }; \
+	  test -s build/extracted/$$c.spice || { echo "extracted: no build/extracted/$$c.spice"; exit 1; }; \
+	  $(PYTHON) -m measure.merge_parallel build/extracted/$$c.spice build/merged/$$c.spice || exit 1; \
+	done

@@ -219,6 +219,22 @@ class Segments(unittest.TestCase):
         slow = vco.segment_frequencies(ring([150e6], vco.SEGMENT_SLOW), 1, vco.SEGMENT_SLOW)
         self.assertAlmostEqual(slow[0] / 150e6, 1.0, places=3)
 
+    def test_whole_periods_of_both_crossings(self):
+        # crossings of a 1 GHz ring whose rising-to-falling half is 0.4 ns and falling-to-rising 0.6 ns
+        rising = np.arange(10) * 1e-9
+        falling = rising + 0.4e-9
+        self.assertAlmostEqual(vco.whole_period_frequency(rising, falling, 0.0, 9.5e-9) / 1e9, 1.0, places=9)
+        # four crossings (an odd count of halves): only whole periods count, so the unequal halves
+        # give no bias (1 / (1.5 halves...) would read 1.2 GHz)
+        self.assertAlmostEqual(vco.whole_period_frequency(rising, falling, 0.0, 1.45e-9) / 1e9, 1.0, places=9)
+        self.assertAlmostEqual(vco.whole_period_frequency(rising, falling, 0.3e-9, 1.45e-9) / 1e9, 1.0, places=9)
+        # a factor of 2 in frequency is seen
+        self.assertAlmostEqual(vco.whole_period_frequency(rising / 2, falling / 2, 0.0, 4e-9) / 1e9, 2.0, places=9)
+        with self.assertRaises(MeasureError):
+            vco.whole_period_frequency(rising, falling, 0.1e-9, 1.3e-9)   # two crossings
+        with self.assertRaises(MeasureError):
+            vco.whole_period_frequency([], [], 0.0, 1e-9)
+
     def test_bounds(self):
         self.assertEqual(len(vco.bounds(3, 1e-9)), 3)
         a, b = vco.bounds(2, [2e-9, 3e-9])[1]
@@ -246,15 +262,15 @@ class Decks(unittest.TestCase):
     def test_holds_and_source(self):
         seq = [(0, 0), (31, 1)]
         vl = vco.deck("vl", seq, 1.8, "d.dat")
-        self.assertIn("Xd_vtlo hi vt_lo", vl)
-        self.assertIn("Xd_vthi lo vt_hi", vl)
+        self.assertIn("Rd_vtlo hi vt_lo", vl)
+        self.assertIn("Rd_vthi lo vt_hi", vl)
         self.assertNotIn("Rsrc", vl)
         vh = vco.deck("vh", seq, 1.8, "d.dat")
-        self.assertIn("Xd_vtlo lo vt_lo", vh)
-        self.assertIn("Xd_vthi hi vt_hi", vh)
+        self.assertIn("Rd_vtlo lo vt_lo", vh)
+        self.assertIn("Rd_vthi hi vt_hi", vh)
         src = vco.deck("src", seq, 1.8, "d.dat", vctrl=[0.8, 1.0])
-        self.assertIn("Xd_vtlo lo vt_lo", src)
-        self.assertIn("Xd_vthi lo vt_hi", src)
+        self.assertIn("Rd_vtlo lo vt_lo", src)
+        self.assertIn("Rd_vthi lo vt_hi", src)
         self.assertIn(f"Rsrc vsrc vctrl {vco.RSRC:g}", src)
         self.assertIn(" 0.8 ", src)
         self.assertTrue(src.split("Vsrc")[1].split("\n")[0].rstrip().endswith(" 1)"))

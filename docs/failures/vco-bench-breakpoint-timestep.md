@@ -12,3 +12,14 @@ which points at ngspice's handling of breakpoints.
 **Fix.** Every deck of the bench sets `.options minbreak=1e-13` (breakpoints closer than 0.1 ps
 are merged); the failing deck then ran through with the 16 ps step. A failed run still fails the
 bench.
+
+## Again, at the end of a run
+
+Seen: with the lock and supply segments cut to 14 ns, the supply deck at tt, 125 C stopped with
+"Timestep too small; time = 4.81e-08 ... trouble with node vs_dl#branch", the time being the run's own
+end, the last segment's end (signoff sim signoff/coreclk.toml vco --corner tt --at temp=125, commit
+2228b89 with the segment change, 2026-12-19). The same deck run alone to 0.25 ns past that end ran
+through.
+
+Fix: every coded deck runs TAIL = 0.25 ns past its last segment (the segments, and so the
+measurements, are unchanged).
