@@ -25,7 +25,8 @@ The runs (one ngspice process at a time):
    replacing the end on its side of TARGET.
 2. Both rings at the final bracket's (log) midpoint: f_sch and f_ext, from the same run.
 A ring's frequency is the mean over the differential (outp - outn) rising zero crossings after
-SETTLE (the start-up and the bias lines' settling), at least MIN_CYCLES whole cycles; trap
+SETTLE (the start-up and the bias lines' settling), at least MIN_CYCLES whole cycles, and each
+output alone must run at that frequency (within LOCK_TOL: the two loops held in anti-phase); trap
 integration with a largest step of STEP (78 points a cycle at 800 MHz, 50 at 1.25 GHz); a run in
 which a ring went round faster than POINTS steps a cycle is made again with a finer step.
 
@@ -37,7 +38,8 @@ Prints (the specification's figure first):
 
 Run by signoff (a command bench): it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in
 $SIGNOFF_DIR and reads $SIGNOFF_VDD. It exits non-zero when a simulation or a measure fails, when
-a ring does not oscillate, or when the bisection's ends do not bracket TARGET.
+a ring does not oscillate or its two loops run apart, or when the bisection's ends do not
+bracket TARGET.
 """
 import math
 import os
@@ -60,6 +62,7 @@ SETTLE = 3e-9         # start-up left out of the measurement (a ring is within 0
                       # frequency after its third cycle)
 CYCLES = 8            # the run goes on for CYCLES periods of TARGET after SETTLE
 MIN_CYCLES = 3        # fewer whole cycles after SETTLE: the ring does not oscillate
+LOCK_TOL = 0.01       # each output alone must run within 1 % of the differential frequency
 STEP = 16e-12         # largest time step (50 points a cycle up to 1.25 GHz)
 POINTS = 50           # fewest time steps a cycle: a faster ring's run is made again with a
                       # step of 1 / (POINTS_RERUN f)
@@ -73,20 +76,36 @@ MIRROR = {"XMDN": ("vsn", "vsn", "vss", "vss"), "XMDM": ("vsp", "vsn", "vss", "v
 
 # ---- figure code (tests/test_stage.py) ----------------------------------------------------------
 
-def ring_frequency(t, vp, vn, start, min_cycles=MIN_CYCLES):
+def _cycles(t, y, start, min_cycles, what):
+    """Mean frequency of the rising zero crossings of y after start (whole cycles)."""
+    rising = crossings(t, y, 0.0, "rise")
+    kept = rising[rising >= start]
+    if kept.size < min_cycles + 1:
+        raise MeasureError(f"the ring does not oscillate: {max(kept.size - 1, 0)} whole cycles of {what}"
+                           f" after {start * 1e9:.3g} ns, not {min_cycles}")
+    return mean_frequency(kept, start, t[-1])
+
+
+def ring_frequency(t, vp, vn, start, min_cycles=MIN_CYCLES, tol=LOCK_TOL):
     """Mean frequency of a ring from its two outputs: the rising zero crossings of vp - vn after
-    start, whole cycles from the first to the last. Fails with fewer than min_cycles cycles."""
+    start, whole cycles from the first to the last. Fails with fewer than min_cycles cycles, and
+    when either loop on its own (each output's crossings of its own mid level, halfway between
+    its extremes after start) runs more than tol away from that: the two loops are not held in
+    anti-phase, and the differential crossings count no cycle of either."""
     t, vp, vn = (np.asarray(x, float) for x in (t, vp, vn))
     if not (t.shape == vp.shape == vn.shape) or t.size < 2:
         raise MeasureError("a ring's frequency needs two outputs on the same time points")
     if not np.all(np.isfinite(vp)) or not np.all(np.isfinite(vn)):
         raise MeasureError("a ring output holds a value that is not finite")
-    rising = crossings(t, vp - vn, 0.0, "rise")
-    kept = rising[rising >= start]
-    if kept.size < min_cycles + 1:
-        raise MeasureError(f"the ring does not oscillate: {max(kept.size - 1, 0)} whole cycles after"
-                           f" {start * 1e9:.3g} ns, not {min_cycles}")
-    return mean_frequency(kept, start, t[-1])
+    f = _cycles(t, vp - vn, start, min_cycles, "outp - outn")
+    after = t >= start
+    for name, v in (("outp", vp), ("outn", vn)):
+        mid = 0.5 * (v[after].max() + v[after].min())
+        f_own = _cycles(t, v - mid, start, min_cycles, name)
+        if abs(f_own / f - 1.0) > tol:
+            raise MeasureError(f"the ring's two loops run apart: {name} alone at {f_own / 1e6:.1f} MHz,"
+                               f" outp - outn at {f / 1e6:.1f} MHz")
+    return f
 
 
 def log_mid(lo, hi):

@@ -7,7 +7,8 @@
 #
 #    vdd rail (metal 1) over an n-tap strip ..................................... top edge
 #    PMOS row:  MSPp | MPp | MPLp | MSPL | MPLn | MPn | MSPn     (one n-well, tapped to vdd)
-#    channel:   vsp, the two latch cross wires, vsn (metal 2, edge to edge); metal 1 verticals
+#    channel:   metal 2 tracks: the cross wire outn -> left latch, vsp, vsn (vsp and vsn edge
+#               to edge), the cross wire outp -> right latch; metal 1 verticals
 #    NMOS row:  MSNp | MNp | MNLp | MSNL | MNLn | MNn | MSNn
 #    vss rail (metal 1) over a p-tap strip ...................................... bottom edge
 #
@@ -18,7 +19,9 @@
 #  - The output nodes are the ring's speed: each side's four drains (inverter and latch, PMOS and
 #    NMOS) sit in two adjacent columns and meet on one short metal-1 vertical between them; the
 #    inverter's drain is the middle, shared diffusion of its two fingers, as the schematic's areas
-#    assume. The latch is in the middle, so its cross wires to the other side are a few microns.
+#    assume. The latch is in the middle, so its cross wires to the other side are a few microns,
+#    and the two cross wires run on either side of the bias tracks, which shield outp from outn
+#    (coupling between the two outputs costs the ring twice its value).
 #  - Each starve device sits beside the inverter device it feeds, at the outer edge, so that vtp
 #    and vbp (the starved rails) are short metal-2 straps; its source fingers run straight into the
 #    supply rail and its gates into a bar under the row. The latch's shared starve devices (MSPL,
@@ -138,10 +141,10 @@ set hNrow [expr {max($hSN, $hN, $hNL, $hSNL)}]
 # the channel's metal-2 tracks; PMOS diffusions aligned at their bottoms (gates below); vdd rail.
 set yRailN  0.6                          ;# top of the vss rail (0 .. 0.6)
 set yNt     [expr {1.0 + $hNrow}]        ;# top of every NMOS diffusion
-set yVSN    [expr {$yNt + 0.70}]         ;# vsn track (metal 2)
-set yX1     [expr {$yNt + 1.25}]         ;# outp to the right-hand latch gates (metal 2)
-set yX2     [expr {$yNt + 1.80}]         ;# outn to the left-hand latch gates (metal 2)
-set yVSP    [expr {$yNt + 2.35}]         ;# vsp track (metal 2)
+set yX1     [expr {$yNt + 0.70}]         ;# outp to the right-hand latch gates (metal 2)
+set yVSN    [expr {$yNt + 1.25}]         ;# vsn track (metal 2)
+set yVSP    [expr {$yNt + 1.80}]         ;# vsp track (metal 2)
+set yX2     [expr {$yNt + 2.35}]         ;# outn to the left-hand latch gates (metal 2)
 set yPb     [expr {$yNt + 3.00}]         ;# bottom of every PMOS diffusion
 set yRailP  [expr {$yPb + $hProw + 0.40}] ;# bottom of the vdd rail (0.6 um)
 set yTop    [expr {$yRailP + 0.60}]
@@ -157,7 +160,6 @@ set yVbl    [expr {$yNt - 1.10}]         ;# vbl
 set yVbp    [expr {$yNt - 2.20}]         ;# vbp
 
 # x (distance from the centre line): latch column, output vertical, inverter column, starve column.
-set pSW   [pitch $L_SW 1]
 set dL    1.45                                   ;# latch devices' gate
 set dO    2.20                                   ;# the output's metal-1 vertical
 set dP    3.25                                   ;# inverter PMOS's middle (drain) strip
@@ -301,9 +303,8 @@ proc pin {name idx layer x1 y1 x2 y2} {
     label $name c $layer
     port make $idx
 }
-set yMid [expr {($yX1 + $yX2) / 2}]
-pin inp  1 m1 [expr {-$dG - 0.145}] [expr {$yVSN + 0.25}] [expr {-$dG + 0.145}] [expr {$yVSP - 0.25}]
-pin inn  2 m1 [expr {$dG - 0.145}]  [expr {$yVSN + 0.25}] [expr {$dG + 0.145}]  [expr {$yVSP - 0.25}]
+pin inp  1 m1 [expr {-$dG - 0.145}] [expr {$yNt + 0.50}] [expr {-$dG + 0.145}] [expr {$yPb - 0.50}]
+pin inn  2 m1 [expr {$dG - 0.145}]  [expr {$yNt + 0.50}] [expr {$dG + 0.145}]  [expr {$yPb - 0.50}]
 pin outp 3 m1 [expr {-$dO - 0.18}]  [expr {$yPb}]          [expr {-$dO + 0.18}] [expr {$yOutP - 0.2}]
 pin outn 4 m1 [expr {$dO - 0.18}]   [expr {$yPb}]          [expr {$dO + 0.18}]  [expr {$yOutP - 0.2}]
 pin vsn  5 m2 -$dEdge [expr {$yVSN - 0.18}] $dEdge [expr {$yVSN + 0.18}]

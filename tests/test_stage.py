@@ -62,6 +62,19 @@ class Frequency(unittest.TestCase):
         with self.assertRaises(MeasureError):
             stage.ring_frequency(t, p, n, 3e-9)
 
+    def test_loops_that_run_apart_fail(self):
+        # outp and outn each a clean ring output, but at different frequencies, in both orders
+        t, p, _ = ring(800e6)
+        _, _, n = ring(600e6)
+        for a, b in ((p, n), (n, p)):
+            with self.assertRaises(MeasureError):
+                stage.ring_frequency(t, a, b, 3e-9)
+
+    def test_loops_a_little_apart_within_the_tolerance_pass(self):
+        t, p, _ = ring(800e6)
+        _, _, n = ring(800e6 * 1.002)
+        self.assertAlmostEqual(stage.ring_frequency(t, p, n, 3e-9) / 800e6, 1.0, places=2)
+
     def test_flat_outputs_fail(self):
         t = np.arange(0.0, 10e-9, DT)
         with self.assertRaises(MeasureError):
