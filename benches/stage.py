@@ -55,11 +55,12 @@ from vco import need, simulate  # noqa: E402  (the benches' one ngspice runner)
 
 TARGET = 800e6        # the band's frequency: each ring is starved at the current that puts the
                       # schematic ring here
-I_LO = 250e-6         # the bisection's ends (reference current into the NMOS diode); 800 MHz
-I_HI = 600e-6         # took 360 to 420 uA over the corners and temperatures
+I_LO = 250e-6         # the bisection's ends (reference current into the NMOS diode); the
+I_HI = 600e-6         # schematic ring's 800 MHz took 359 to 395 uA over the corners and
+                      # temperatures, and the ends ran it at 543 to 590 and 1108 to 1232 MHz
 STEPS = 8             # bisection steps after the two ends: the bracket ends 10^(1/256) wide
-SETTLE = 3e-9         # start-up left out of the measurement (a ring is within 0.1 % of its
-                      # frequency after its third cycle)
+SETTLE = 3e-9         # start-up left out of the measurement (in a run at tt, -40 C, each
+                      # ring's cycles were within 0.1 % of their final length from the third on)
 CYCLES = 8            # the run goes on for CYCLES periods of TARGET after SETTLE
 MIN_CYCLES = 3        # fewer whole cycles after SETTLE: the ring does not oscillate
 LOCK_TOL = 0.01       # each output alone must run within 1 % of the differential frequency
