@@ -50,7 +50,7 @@ set W_SNL  4.8  ; set NF_SNL 2   ;# MSNL: the latch's shared starve NMOS (schema
                                  ;# two fingers of 2.4 um, the same 4.8 um once merged, so that it
                                  ;# is symmetric about the centre line)
 
-# ---- Helpers ------------------------------------------------------------------------------------
+# ---- Procedures ---------------------------------------------------------------------------------
 # Coordinates are in microns; Magic works here in internal units of 5 nm.
 proc iu {v} { return [expr {int(round($v * 200.0))}] }
 proc rect {layer x1 y1 x2 y2} {

@@ -2,10 +2,10 @@
 
 **Seen.** The first run of layout/ring_stage.tcl, checked with Magic's drc(full) style (`drc check` on
 the written cell, a local check while drawing, before commit 0e013cd, 2026-12-19), gave 14 errors of
-three kinds: N-well overlap of N-tap < 0.18 um (diff/tap.10) along the top of the cell and at both
-ends of the n-tap strip; Metal1 minimum area < 0.083 um2 (met1.6) on two pads; and, once those were
-mended, N-tap and P-tap overlap of their contacts < 0.12 um in one direction (licon.7) at the ends of
-both tap strips.
+two kinds: N-well overlap of N-tap < 0.18 um (diff/tap.10) along the top of the cell and at both
+ends of the n-tap strip, and Metal1 minimum area < 0.083 um2 (met1.6) on two pads; once those were
+mended, 12 more: N-tap and P-tap overlap of their contacts < 0.12 um in one direction (licon.7) at
+the ends of both tap strips.
 
 **Cause.** The n-well stopped at the cell's top edge, 0.1 um above the n-tap, and the tap strips ran
 out to the cell's side edges, where the well ends too. The two metal-1 pads are the generator's own

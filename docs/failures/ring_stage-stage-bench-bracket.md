@@ -1,8 +1,8 @@
 # stage bench: the first bisection bracket did not reach 800 MHz
 
 **Seen.** The first cut of benches/stage.py bracketed the reference current between 40 and 400 uA.
-`signoff sim signoff/ring_stage.toml stage --corner tt` (the bench of commit 062c983 before it was
-committed, 2026-12-19) stopped at once at both temperatures: "stage_lo, ring s at 40.00 uA: the ring
+`signoff sim signoff/ring_stage.toml stage --corner tt` (the first cut of the bench, before its
+commit 062c983, 2026-12-19) stopped at once at both temperatures: "stage_lo, ring s at 40.00 uA: the ring
 does not oscillate: 1 whole cycles after 5 ns, not 4"; at ff_cold, -40 C it stopped the same way at
 100 uA. A sweep of the schematic ring (tt, -40 C) gave 382 MHz at 160 uA and 695 MHz at 320 uA.
 

@@ -1,10 +1,10 @@
 # stage bench: a ring whose two loops ran apart still gave a frequency
 
 **Seen.** While weighing the layout fault, a capacitor was added to outp inside the extracted
-ring_stage netlist of the first drawing (commit 062c983's, 2026-12-19) and the bench's rings were run at
+ring_stage netlist of the first drawing (commit 0e013cd's, 2026-12-19) and the bench's rings were run at
 the bench's 800 MHz current (ff_cold, -40 C, 390 uA; a local sweep through the bench's own run()).
 With 25 fF the bench printed a ratio of 75.5 %, yet the extracted ring's outputs, each on its own,
-ran at 643 MHz (outp) and 869 MHz (outn); with 40 fF at ff_cold, 125 C, the differential crossings'
+ran at 643.3 MHz (outp) and 868.5 MHz (outn); with 40 fF at ff_cold, 125 C, the differential crossings'
 cycles ranged from 459 to 2662 MHz.
 
 **Cause.** The frequency was taken from the rising zero crossings of outp - outn alone. Each side of the
