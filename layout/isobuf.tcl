@@ -49,7 +49,7 @@ set tpitch 2.0
 set xrl 1.6          ;# load resistors at -xrl (R5, outn) and +xrl (R4, outp)
 set yrl 7.3
 set xrg 7.5          ;# gate resistors
-set yrg 7.0
+set yrg 8.0
 set xc 9.6           ;# coupling capacitors
 set yc 17.2
 
@@ -196,8 +196,8 @@ dev XC2 $cap $xc $yc [list w $cap_wl l $cap_wl]
 foreach s {-1 1} {
     # the resistor's end near the pair: its top contact, up to the gate bar and the capacitor
     set xg [expr {$s * 5.85}]
-    mcon [expr {$xg - 0.085}] [expr {$yrg + 3.2}] [expr {$xg + 0.085}] [expr {$yrg + 4.8}]
-    rect m1 [expr {$xg - 0.16}] [expr {$yrg + 3.0}] [expr {$xg + 0.16}] 18.4
+    mcon [expr {$xg - 0.085}] [expr {$yrg + 3.5}] [expr {$xg + 0.085}] [expr {$yrg + 5.0}]
+    rect m1 [expr {$xg - 0.16}] [expr {$yrg + 3.3}] [expr {$xg + 0.16}] 18.4
     via1 $xg 18.15
     # over to the stack to metal 4, which keeps 1.34 um from the capacitor (capm.11)
     set xk [expr {$s * 4.95}]
@@ -209,8 +209,8 @@ foreach s {-1 1} {
     if {$s < 0} { rect m4 -7.2 16.4 -4.7 17.0 } else { rect m4 4.7 16.4 7.2 17.0 }
     # the far end (vss) down to the bus
     set xv [expr {$s * ($xrg + 1.66)}]
-    mcon [expr {$xv - 0.085}] [expr {$yrg - 4.8}] [expr {$xv + 0.085}] [expr {$yrg - 3.2}]
-    rect m1 [expr {$xv - 0.16}] 1.0 [expr {$xv + 0.16}] [expr {$yrg - 3.0}]
+    mcon [expr {$xv - 0.085}] [expr {$yrg - 5.0}] [expr {$xv + 0.085}] [expr {$yrg - 3.5}]
+    rect m1 [expr {$xv - 0.16}] 1.0 [expr {$xv + 0.16}] [expr {$yrg - 3.3}]
 }
 # input stubs on the capacitors' bottom plates (metal 3)
 rect m3 -13.4 16.7 -12.4 17.7
