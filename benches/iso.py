@@ -45,6 +45,22 @@ Runs (one ngspice process at a time, one thread each), a fixed count:
    the slope, or half, by the chance of where the ring's phase falls against the clock. Each ring
    must run within F_TOL of 800 MHz here, or the bench fails.
 
+What the figure holds (the whole run of signoff/isobuf.toml on layout commit fd2b21a, 2026-12-19,
+data of build/signoff/isobuf/spec/iso): the extracted buffer loads its ring more (5 to 6 % more
+reference current for 800 MHz, and the ring's own differential slope at its crossings 6 to 7 % lower
+than with the schematic's buffer), and its gates pass on less of that slope (probed at ss_hot,
+-40 C: 0.81 of the ring's slope at the gates against 0.87, from the drawn capacitance on ga/gb
+against the 38 fF coupling capacitors; 12 % less slope at the gates in all). The pair switches
+hard (each gate swings about 1.4 V), so the output's slope at the crossing follows the tail current
+and the output's load more than the gates' slope, and slope_pct ranged 92 to 103 % over the corners
+and temperature ends. The extracted transistors carry no nrd/nrs, where the schematic's carry 0.29/W
+squares on source and drain: that alone puts up to 1.5 % more current through the extracted buffer
+(operating point at ss_hot, -40 C: outputs at 0.4249 V extracted, 0.4188 V schematic, 0.4248 V for
+the schematic with its nrd/nrs taken out), which the figure includes.
+
+Time: about 100 s a corner and temperature with one thread (the sweep 35 ns, the trim 12 ns, the
+measuring run 35.5 ns, with the two copies in each deck).
+
 Prints:
   slope_pct        100 * (extracted slope) / (schematic slope)
   slope_ext_v_ns   the extracted buffer's mean slope at its crossings, V/ns

@@ -15,7 +15,8 @@
 #   symmetric. The enable device M6 ends the row; the reference resistor R3 and the enable M5 sit to the
 #   upper left, out of the signal path.
 # - The load resistors R4/R5 below the pair, symmetric about the centre line, each straight under its
-#   drain bar: outputs short and equal, their metal-3 drops the same length on both sides.
+#   drain bar: outputs short and equal, their metal-3 drops the same on both sides but for the
+#   0.65 um between the two drain bars.
 # - The coupling capacitors C1/C2 and the gate resistors R1/R2 mirror each other left and right of the
 #   pair, the inputs entering from the two sides on the capacitors' bottom plates (metal 3, toward the
 #   low-impedance ring) and the top plates (metal 4) on the gates.
