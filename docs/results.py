@@ -9,10 +9,16 @@ Every row of the locked limits file gets a line: its limit, its worst figure and
 was not measured), the figure's source, and its state in signoff/pending. The table replaces the
 lines between the README's two RESULTS markers; the README says that the table is generated.
 
+A figure's netlist is named as the sign-off records it: "layout" (the block's drawing, extracted) reads
+"extracted layout".
+
 The datasheet (docs/datasheet.md) gets the same table between its RESULTS markers, and between its
 FIGURES markers every figure that the benches printed at each corner, temperature and sample of
 the run (their command.log files under RUN_FOLDER/spec/BENCH/POINT/), a table a bench: among them the
 noise budget's contributors (share_*_pct) and the ring's supply sensitivity (vdd_sens_mhz_per_v).
+Between its AREAS markers (and the README's) go the drawn blocks' areas and extracted wiring, from
+the report.json of each drawn block's own run beside RUN_FOLDER (build/signoff/NAME/, written by
+`signoff run signoff/NAME.toml`), and the ring's area: three ring_stage cells and the band_array.
 """
 import csv
 import math
@@ -28,6 +34,8 @@ SOURCE = {"vco": "vco bench", "loop": "loop bench", "gate": "gate bench", "bias"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 PROGRESS = re.compile(r"^blocks: [a-z0-9_]+ \d+ s$")    # the block benches' progress lines (stderr)
 BENCHES = ("vco", "loop", "model", "gate", "bias", "logic")
+NETLIST = {"layout": "extracted layout"}
+DRAWN = ("ring_stage", "band_array", "isobuf")    # the drawn blocks, each with its own configuration
 
 
 def badness(row, figure):
@@ -73,16 +81,45 @@ def main(folder, name):
             state = "unmet, pending: " + pending[f"coreclk:spec:{row['name']}"]
         else:
             state = "met" if met else "UNMET"
+        netlist = NETLIST.get(got[2], got[2]) if got else None
         if bench == "model":
-            source = SOURCE[bench] + (f" the {got[2]})" if got else " the transistors)")
+            source = SOURCE[bench] + (f" the {netlist})" if got else " the transistors)")
         else:
-            source = SOURCE.get(bench, bench) + (f", {got[2]}" if got else "")
+            source = SOURCE.get(bench, bench) + (f", {netlist}" if got else "")
         lines.append(f"| {row['name']} | {bar} {row.get('unit', '')} | {figure} | {where} | {source} | {state} |")
     table = "\n".join(lines)
     replace(os.path.join(ROOT, "README.md"), "RESULTS", table, name)
     datasheet = os.path.join(ROOT, "docs", "datasheet.md")
     replace(datasheet, "RESULTS", table, name)
     replace(datasheet, "FIGURES", figures_text(folder), name)
+    areas = areas_text(os.path.dirname(os.path.abspath(folder)))
+    replace(os.path.join(ROOT, "README.md"), "AREAS", areas, name)
+    replace(datasheet, "AREAS", areas, name)
+
+
+def drawn_figures(base):
+    """{block: (area_um2, wiring_fF)} from each drawn block's report.json under base/NAME/. A block
+    whose report or figure is missing is an error: the areas are part of the datasheet."""
+    import json
+    out = {}
+    for cell in DRAWN:
+        path = os.path.join(base, cell, "report.json")
+        try:
+            figures = json.load(open(path))["figures"]
+            out[cell] = (float(figures[f"{cell}.area_um2"]), float(figures[f"{cell}.wiring_fF"]))
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise SystemExit(f"results: no area of {cell} in {path}: {error!r}")
+    return out
+
+
+def areas_text(base):
+    """The drawn blocks' table and the ring's area (three ring_stage and one band_array)."""
+    got = drawn_figures(base)
+    lines = ["| drawn block | area (um2) | extracted wiring (fF) |", "|---|---|---|"]
+    lines += [f"| {cell} | {area:.1f} | {wiring:.1f} |" for cell, (area, wiring) in got.items()]
+    ring = 3 * got["ring_stage"][0] + got["band_array"][0]
+    lines.append(f"| ring (3 ring_stage + band_array, drawn cells' sum) | {ring:.1f} | |")
+    return "\n".join(lines)
 
 
 def replace(path, marker, body, name):

@@ -97,3 +97,35 @@ class FailedRuns(unittest.TestCase):
             text = results.figures_text(folder)
             self.assertIn("| jitter_ps | 17.5 |", text)
             self.assertIn("left out: ss_hot", text)
+
+
+class Areas(unittest.TestCase):
+    def report(self, base, cell, figures):
+        import json
+        os.makedirs(os.path.join(base, cell), exist_ok=True)
+        with open(os.path.join(base, cell, "report.json"), "w") as handle:
+            json.dump({"figures": figures}, handle)
+
+    def test_areas_and_the_ring(self):
+        with tempfile.TemporaryDirectory() as base:
+            self.report(base, "ring_stage", {"ring_stage.area_um2": 265.0, "ring_stage.wiring_fF": 62.4})
+            self.report(base, "band_array", {"band_array.area_um2": 9000.0, "band_array.wiring_fF": 900.0})
+            self.report(base, "isobuf", {"isobuf.area_um2": 1277.4, "isobuf.wiring_fF": 100.9})
+            text = results.areas_text(base)
+            self.assertIn("| ring_stage | 265.0 | 62.4 |", text)
+            self.assertIn("| isobuf | 1277.4 | 100.9 |", text)
+            # three stages and one band array, not the other way round (3 x 9000 + 265 = 27265)
+            self.assertIn("| 9795.0 |", text)
+
+    def test_a_missing_report_or_figure_fails(self):
+        with tempfile.TemporaryDirectory() as base:
+            self.report(base, "ring_stage", {"ring_stage.area_um2": 265.0, "ring_stage.wiring_fF": 62.4})
+            self.report(base, "band_array", {"band_array.area_um2": 9000.0})
+            with self.assertRaises(SystemExit):
+                results.areas_text(base)
+            self.report(base, "band_array", {"band_array.area_um2": 9000.0, "band_array.wiring_fF": 1.0})
+            with self.assertRaises(SystemExit):         # no isobuf report
+                results.areas_text(base)
+
+    def test_extracted_netlist_named(self):
+        self.assertEqual(results.NETLIST["layout"], "extracted layout")

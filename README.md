@@ -139,6 +139,19 @@ end, at ff_cold the phase was still moving before the step).
 | standby_current | at most 50 uA | 284.5 uA | ss_hot | bias bench, schematic | stretch, gates nothing: unmet |
 <!-- /RESULTS -->
 
+## Drawn blocks
+
+The ring stage, the band array and the isolation buffer are drawn in Magic Tcl (`layout/NAME.tcl`,
+`make layout`), each signed off on its own (`signoff/NAME.toml`: zero DRC errors in the kit's KLayout
+deck and Magic's full rules, an LVS match, and its row on its extracted netlist). Every bench of
+`signoff/coreclk.toml` simulates their extracted netlists (`make extracted`: Magic's capacitance
+extraction, parallel fingers merged into one device with m). Areas and extracted wiring from each
+block's own sign-off run:
+
+AREAS_TABLE
+
+Plots of the drawings: `docs/plots/layout_ring_stage.png`, `layout_band_array.png`, `layout_isobuf.png`.
+
 ## Tools
 
 - `signoff` is the project's sign-off command, and a tool this project needs: `signoff run

@@ -123,7 +123,14 @@ vctrl) are the vco bench's figures below. The band reference inside the band arr
 self-biased Vgs/R source with a start-up, of the same res_high_po as the V-to-I: the band current is
 nearly independent of the supply; what the ring keeps of vdd is its own rail-to-rail swing's
 dependence at a fixed current. The tuning curves of the 32 bands at tt: `docs/plots/vco_tt.png`.
-The ring's area comes with its layout (not drawn yet).
+
+## Drawn blocks and areas
+
+The drawn blocks' areas and extracted wiring, from each block's own sign-off run
+(`signoff run signoff/NAME.toml`), and the ring's area as the sum of its drawn cells (three
+ring_stage and one band_array; the wiring between them is not drawn):
+
+AREAS_TABLE
 
 ## Every printed figure, by bench and run
 
