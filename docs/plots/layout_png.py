@@ -11,7 +11,7 @@ import sys
 import tempfile
 
 
-def render(gds, png, run, pixels=900):
+def render(gds, png, run, pixels=520):
     import klayout.db as kdb
     import klayout.lay as lay
     import matplotlib
@@ -39,13 +39,18 @@ def render(gds, png, run, pixels=900):
         raw = os.path.join(tmp, "raw.png")
         view.save_image(raw, pixels, pixels)
         image = mpimg.imread(raw)
-    fig, ax = plt.subplots(figsize=(6, 6.4), dpi=110)
+    fig, ax = plt.subplots(figsize=(5.2, 5.6), dpi=100)
     ax.imshow(image)
     ax.set_axis_off()
     ax.set_title(f"{tops[0].name}: {box.width():.1f} x {box.height():.1f} um (drawn)\n{run}", fontsize=8)
     fig.tight_layout()
-    fig.savefig(png)
-    plt.close(fig)
+    with tempfile.TemporaryDirectory() as tmp:
+        full = os.path.join(tmp, "full.png")
+        fig.savefig(full)
+        plt.close(fig)
+        # a palette of 64 colours keeps the committed file small (the hatched layers compress badly)
+        from PIL import Image
+        Image.open(full).convert("RGB").quantize(colors=64).save(png, optimize=True)
 
 
 if __name__ == "__main__":
