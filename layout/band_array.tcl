@@ -393,7 +393,7 @@ foreach {k W pr bnet nnet msb mdb mip min} $ROWSW {
     set z [expr {$pr > 0 ? [lane $pr] : $M(main,row,1,bot) - 1.2}]
     set y [expr {$z - $W / 4.0}]
     set dnet [expr {$k eq "d" ? "dbd" : "db$k"}]
-    fet $msb pfet_01v8 $W 0.15 8 $SXM $y al [expr {$SXM - 1.92 - $M(main,bus,$dnet) + 0.2}] bl 0.9 br 0.13
+    fet $msb pfet_01v8 $W 0.15 8 $SXM $y al [expr {$SXM - 1.92 - $M(main,bus,$dnet)}] bl 0.9 br 0.13
     fet $mdb pfet_01v8 $W 0.15 8 $SXD $y
     h2 [expr {$SXM + 1.92}] [expr {$SXD - 1.92}] [expr {$y + $W / 4.0}]
     set yc $y
@@ -407,7 +407,7 @@ foreach {k W pr bnet nnet msb mdb mip min} $ROWSW {
     set nl [list $F($msb,g) $F($mip,al) $F($min,al)]
     if {$k eq "4" || $k eq "3"} {
         fet MTS$k pfet_01v8 1 0.15 8 $SXT $y bl 0.13 br 0.9
-        fet MTD$k pfet_01v8 1 0.15 8 $SXU $y bl 0.9 br 0.13 ar 0.9
+        fet MTD$k pfet_01v8 1 0.15 8 $SXU $y bl 0.9 br 0.13 ar 0.7
         h2 [expr {$SXT + 1.92}] [expr {$SXU - 1.92}] [expr {$y + 0.25}]
         lappend gl $F(MTD$k,g)
         lappend nl $F(MTS$k,g)
@@ -426,6 +426,7 @@ foreach {k W pr bnet nnet msb mdb mip min} $ROWSW {
     set SWBOT [expr {min($SWBOT, $y - $W * 0.75 - 0.6)}]
     # the bus reaches the lane
     set bx $M(main,bus,$dnet)
+    v2 $bx $z
     r metal3 [expr {$bx - 0.2}] [expr {min($z, $M(main,lo,$dnet)) - 0.165}] [expr {$bx + 0.2}] [expr {max($z, $M(main,hi,$dnet)) + 0.165}]
 }
 
@@ -502,6 +503,185 @@ foreach {net li} {pr 3 y 5} {
     lappend HY($net,$RT($net)) $yl
 }
 foreach net {vss vdd en enb st x y pr} { trunk $net $RT($net) }
+set REN $RT(en); set RENB $RT(enb); set RVDD $RT(vdd); set RVSS $RT(vss)
+
+# ---- The column's trunks, its input lines and its collectors below the rows ---------------------------
+set SWIN_X [expr {$SXPT + 1.5}]
+set YTOP [expr {$M(main,y1) + 4.0}]
+set i 0
+foreach {k W pr bnet nnet msb mdb mip min} $ROWSW {
+    set xin [expr {$SWIN_X + $i * 0.8}]
+    hook [list [px $F($min,g)] $SWIN($bnet)] $xin $bnet
+    trunk $bnet $xin $YTOP
+    set PORT($bnet) [list $xin $YTOP]
+    incr i
+}
+set YC1 [expr {$SWBOT - 0.6}]
+set YC2 [expr {$YC1 - 0.6}]
+set YC3 [expr {$YC2 - 0.6}]
+set YC4 [expr {$YC3 - 0.6}]
+foreach {arr net yc} {VSN1 vsn YC1 VSS1 vss YC2 VSN2 vsn YC1 VSS2 vss YC2} {
+    set ys [list [set $yc]]
+    foreach k [array names $arr] { set P [set ${arr}($k)]; v2 [px $P] [py $P]; lappend ys [py $P] }
+    set x [px $P]
+    v2 $x [set $yc]
+    r metal3 [expr {$x - 0.2}] [expr {[set $yc] - 0.165}] [expr {$x + 0.2}] [expr {[lindex [lsort -real $ys] end] + 0.165}]
+}
+v2 [px $T4] [py $T4]; v2 [px $T4] $YC3
+r metal3 [expr {[px $T4] - 0.2}] [expr {$YC3 - 0.165}] [expr {[px $T4] + 0.2}] [expr {[py $T4] + 0.165}]
+v2 [px $T3] [py $T3]; v2 [px $T3] $YC4
+r metal3 [expr {[px $T3] - 0.2}] [expr {$YC4 - 0.165}] [expr {[px $T3] + 0.2}] [expr {[py $T3] + 0.165}]
+
+# ---- V-to-I grid below the column ---------------------------------------------------------------
+mirror vtoi 2 1 8 13 {pv vsn t4 t3} [list $N_PV $N_T0 $N_T4 $N_T3] 112 -33 {pv}
+set XDN 146.0                   ;# the diode stack's vsn trunk (left field)
+h2 $M(main,bus,vsn) $XDN $YC1
+foreach x [list $M(main,bus,vsn) $M(vtoi,bus,vsn) $XDN] { v2 $x $YC1 }
+h2 [px $VSS1(4)] 156.5 $YC2
+v2 156.5 $YC2
+h2 [px $T4] $M(vtoi,bus,t4) $YC3
+v2 $M(vtoi,bus,t4) $YC3
+h2 [px $T3] $M(vtoi,bus,t3) $YC4
+v2 $M(vtoi,bus,t3) $YC4
+foreach {net yc} {vsn YC1 t4 YC3 t3 YC4} {
+    set bx $M(vtoi,bus,$net)
+    r metal3 [expr {$bx - 0.2}] $M(vtoi,hi,$net) [expr {$bx + 0.2}] [expr {[set $yc] + 0.165}]
+}
+set bx $M(main,bus,vsn)
+r metal3 [expr {$bx - 0.2}] -4.765 [expr {$bx + 0.2}] $M(main,lo,vsn)
+
+# ---- V-to-I drivers: MV, MVEN, MPVPU and RV, a stack left of the V-to-I grid ------------------------
+# MV's drain pv runs straight into the grid's pv bus; RV in two straight halves (21.25 um each, in
+# series) beside the stack, between MV's source vr and MVEN's drain nv.
+array set RT [list vctrl 90.4 vss 91.2 nv 92.0 vr 92.8 vdd 93.6 en 107.7 pv $M(vtoi,bus,pv)]
+set VX 99.5
+set SY -4.2
+stap p [expr {$VX - 4.5}] [expr {$VX + 4.5}] vss $RT(vss)
+foreach nm {MVa MVb} {
+    sfet $nm nfet_01v8_lvt 4 0.5 8 $VX
+    hang $nm {al vr br pv g vctrl}
+}
+sfet MVEN nfet_01v8 4 0.15 8 $VX; hang MVEN {al vss bl nv g en}
+stap p [expr {$VX - 4.5}] [expr {$VX + 4.5}] vss $RT(vss)
+set VWELL [expr {$SY + 0.3}]
+set SY [expr {$SY - 0.6}]
+sfet MPVPU pfet_01v8 0.5 0.15 1 $VX; hang MPVPU {al vdd br pv g en}
+stap n [expr {$VX - 4.5}] [expr {$VX + 4.5}] vdd $RT(vdd)
+r nwell [expr {$VX - 4.9}] [expr {$SY + 0.4}] [expr {$VX + 4.9}] $VWELL
+set RVY -18.6
+foreach xr {87.6 85.1} { dev sky130_fd_pr__res_high_po_1p41 {l 21.25 nx 1 guard 0} $xr $RVY }
+r metal1 85.1 [expr {$RVY + 11.1}] 87.6 [expr {$RVY + 12.15}]
+set yt [expr {$RVY - 11.625}]
+v1 87.6 [expr {$yt + 0.5}]; hook [list 87.6 [expr {$yt + 0.5}]] $RT(vr) vr
+v1 85.1 [expr {$yt - 0.5}]; hook [list 85.1 [expr {$yt - 0.5}]] $RT(nv) nv
+puts "driver stack bottom $SY, RV feet [expr {$yt - 0.5}]"
+set YBOT -41.0
+foreach net {vss nv vr vdd en pv} { trunk $net $RT($net) }
+trunk vctrl $RT(vctrl) $YBOT
+set PORT(vctrl) [list $RT(vctrl) $YBOT]
+set VEN $RT(en); set VVDD $RT(vdd); set VVSS $RT(vss)
+
+# ---- Output diodes and the vsn/vsp pull-down and pull-up: a stack at the right edge -----------------
+array set RT [list vsn $XDN vsp 146.8 en 147.6 enb 148.4 vss 156.5 vdd 157.3]
+set DX 153.0
+set SY -4.2
+sfet MDN nfet_01v8 4 0.3 8 $DX;     hang MDN {ar vss bl vsn g vsn}
+sfet MDM nfet_01v8 4 0.3 8 $DX;     hang MDM {ar vss bl vsp g vsn}
+sfet MVSNPD nfet_01v8 1 0.15 1 $DX; hang MVSNPD {al vsn br vss g enb}
+stap p [expr {$DX - 5.5}] [expr {$DX + 5.5}] vss $RT(vss)
+set DWELL [expr {$SY + 0.3}]
+set SY [expr {$SY - 0.6}]
+sfet MVSPPU pfet_01v8 1 0.15 1 $DX; hang MVSPPU {al vsp br vdd g en}
+sfet MDP pfet_01v8 4 0.3 16 $DX;    hang MDP {ar vdd bl vsp g vsp}
+stap n [expr {$DX - 5.5}] [expr {$DX + 5.5}] vdd $RT(vdd)
+r nwell [expr {$DX - 5.9}] [expr {$SY + 0.4}] [expr {$DX + 5.9}] $DWELL
+puts "diode stack bottom $SY"
+foreach net {en enb vdd} { trunk $net $RT($net) }
+trunk vsn $RT(vsn) $YC1
+trunk vss $RT(vss) $YC2
+trunk vsp $RT(vsp) 54.0
+set DEN $RT(en); set DENB $RT(enb); set DVDD $RT(vdd); set DVSS $RT(vss)
+
+# ---- Filter and hold caps in metal 3/4 over the mirror grid (whose wiring stays in metal 1 and 2) -----
+# CPR's bottom plate (pr) reaches the pr bus in metal 3; the vdd top plates of CPR and CFP are joined
+# in metal 4 over the top (clear of CPR's bottom-plate strip) and drop to the vdd line; CFP's bottom (vsp) runs in metal 4 to the vsp trunk, CFN's top
+# (vsn) to the vsn bus and its bottom (vss) to the drivers' vss trunk, under the array.
+set MIM sky130_fd_pr__cap_mim_m3_1
+dev $MIM {w 28.3 l 28.3 bconnect 0} 17.5 50.5
+r metal3 -3.4 49.8 3.0 50.2
+dev $MIM {w 16 l 16} 88.0 54.0
+dev $MIM {w 16 l 16} 88.0 20.0
+r metal4 20.0 64.0 20.6 66.6
+r metal4 20.0 66.0 85.6 66.6
+r metal4 85.0 61.0 85.6 66.6
+r metal4 96.43 53.8 147.0 54.2
+v3 146.8 54.0
+r metal4 82.0 -4.8 82.6 13.0
+r metal4 82.0 -4.8 102.4 -4.4
+v3 102.2 -4.6
+r metal4 96.43 -4.0 96.91 12.5
+r metal4 91.0 -4.0 96.91 -3.6
+v3 91.2 -3.8
+r metal3 91.0 -4.5 91.4 -3.8
+
+# ---- vdd, en and enb lines in metal 4 along the bottom; the p-tap guard ring (vss) --------------------
+set YV4 -37.0; set YE4 -37.8; set YEB4 -38.6
+set XGL -36.5; set XGR 160.5; set YGB -40.5; set YGT 71.5
+r metal4 [expr {$XGL - 0.5}] [expr {$YV4 - 0.2}] $DVDD [expr {$YV4 + 0.2}]
+r metal4 [expr {$XGL - 0.5}] [expr {$YE4 - 0.2}] $DEN [expr {$YE4 + 0.2}]
+r metal4 $RENB [expr {$YEB4 - 0.2}] $DENB [expr {$YEB4 + 0.2}]
+r metal4 3.0 $YV4 3.6 36.8
+# a trunk (metal 3) down to a metal-4 line
+proc drop {x y0 y} { r metal3 [expr {$x - 0.2}] [expr {$y - 0.19}] [expr {$x + 0.2}] $y0; v3 $x $y }
+foreach {x y0 y} [list $RVDD 10 $YV4 $VVDD -10 $YV4 $DVDD -10 $YV4 $REN 10 $YE4 $VEN -10 $YE4 $DEN -10 $YE4 \
+                      $RENB 10 $YEB4 $DENB -10 $YEB4] {
+    drop $x $y0 $y
+}
+# vdd of the grids: their metal-1 side buses down to the vdd line, then via1, via2, via3 side by side
+proc m1up {x y} {
+    v1 $x $y; h2 $x [expr {$x + 0.7}] $y; v2 [expr {$x + 0.7}] $y
+    r metal3 [expr {$x + 0.5}] [expr {$y - 0.19}] [expr {$x + 1.6}] [expr {$y + 0.19}]; v3 [expr {$x + 1.4}] $y
+}
+foreach g {main vtoi} {
+    set x $M($g,vddl)
+    r metal1 [expr {$x - 0.4}] $YV4 [expr {$x + 0.4}] $M($g,vddlo)
+    m1up $x $YV4
+}
+# the ring
+set RW 0.41
+tap p $XGL $YGB $XGR [expr {$YGB + $RW}]
+tap p $XGL [expr {$YGT - $RW}] $XGR $YGT
+tap p $XGL $YGB [expr {$XGL + $RW}] $YGT
+tap p [expr {$XGR - $RW}] $YGB $XGR $YGT
+set YR [expr {$YGB + $RW / 2.0}]
+proc ring {x y} { v2 $x $y; h2 $x [expr {$x + 0.7}] $y; v1 [expr {$x + 0.7}] $y }
+foreach {x y0} [list $RVSS 10 $VVSS -10 $DVSS -10] {
+    r metal3 [expr {$x - 0.2}] [expr {$YR - 0.19}] [expr {$x + 0.2}] $y0
+    ring $x $YR
+}
+r metal1 $XGL [expr {[py $RREFVSS] - 0.2}] [px $RREFVSS] [expr {[py $RREFVSS] + 0.2}]
+r metal1 [expr {$SXPT - 0.2}] [expr {$SWTOP - 0.5}] [expr {$SXPT + 0.2}] $YGT
+
+# ---- Ports, in the schematic's order ------------------------------------------------------------
+h2 $XDN 162.0 -2.4;  v2 $XDN -2.4
+h2 146.8 162.0 -3.0; v2 146.8 -3.0
+proc pin {n name layer x0 y0 x1 y1} {
+    box [g $x0]um [g $y0]um [g $x1]um [g $y1]um
+    label $name c $layer
+    port make $n
+}
+pin 1 vctrl metal3 [expr {[px $PORT(vctrl)] - 0.2}] [expr {$YBOT - 0.16}] [expr {[px $PORT(vctrl)] + 0.2}] [expr {$YBOT + 0.3}]
+set n 2
+foreach b {band4 band3 band2 band1 band0 dlsb} {
+    set x [px $PORT($b)]
+    pin $n $b metal3 [expr {$x - 0.2}] [expr {$YTOP - 0.3}] [expr {$x + 0.2}] [expr {$YTOP + 0.16}]
+    incr n
+}
+pin 8 en metal4 [expr {$XGL - 0.5}] [expr {$YE4 - 0.2}] [expr {$XGL + 0.3}] [expr {$YE4 + 0.2}]
+pin 9 vsn metal2 161.5 -2.54 162.1 -2.26
+pin 10 vsp metal2 161.5 -3.14 162.1 -2.86
+pin 11 vdd metal4 [expr {$XGL - 0.5}] [expr {$YV4 - 0.2}] [expr {$XGL + 0.3}] [expr {$YV4 + 0.2}]
+pin 12 vss metal1 $XGL 10.0 [expr {$XGL + $RW}] 11.0
 
 select top cell
 gds write band_array.gds
