@@ -171,6 +171,8 @@ proc trunk {net x args} {
     set ys [lsort -real $ys]
     r metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.165}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.165}]
 }
+# the lowest hook on a trunk
+proc tlow {net x} { global HY; lindex [lsort -real $HY($net,$x)] 0 }
 # a tap strip (n: n-tap in a well, p: p-tap) from (x0, y0) to (x1, y1), with its metal 1
 proc tap {kind x0 y0 x1 y1} {
     set d [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
@@ -633,9 +635,9 @@ r metal4 $RENB [expr {$YEB4 - 0.2}] $DENB [expr {$YEB4 + 0.2}]
 r metal4 3.0 $YV4 3.6 36.8
 # a trunk (metal 3) down to a metal-4 line
 proc drop {x y0 y} { r metal3 [expr {$x - 0.2}] [expr {$y - 0.19}] [expr {$x + 0.2}] $y0; v3 $x $y }
-foreach {x y0 y} [list $RVDD 10 $YV4 $VVDD -10 $YV4 $DVDD -10 $YV4 $REN 10 $YE4 $VEN -10 $YE4 $DEN -10 $YE4 \
-                      $RENB 10 $YEB4 $DENB -10 $YEB4] {
-    drop $x $y0 $y
+foreach {net x y} [list vdd $RVDD $YV4 vdd $VVDD $YV4 vdd $DVDD $YV4 en $REN $YE4 en $VEN $YE4 en $DEN $YE4 \
+                      enb $RENB $YEB4 enb $DENB $YEB4] {
+    drop $x [tlow $net $x] $y
 }
 # vdd of the grids: their metal-1 side buses down to the vdd line, then via1, via2, via3 side by side
 proc m1up {x y} {
@@ -655,8 +657,8 @@ tap p $XGL $YGB [expr {$XGL + $RW}] $YGT
 tap p [expr {$XGR - $RW}] $YGB $XGR $YGT
 set YR [expr {$YGB + $RW / 2.0}]
 proc ring {x y} { v2 $x $y; h2 $x [expr {$x + 0.7}] $y; v1 [expr {$x + 0.7}] $y }
-foreach {x y0} [list $RVSS 10 $VVSS -10 $DVSS -10] {
-    r metal3 [expr {$x - 0.2}] [expr {$YR - 0.19}] [expr {$x + 0.2}] $y0
+foreach x [list $RVSS $VVSS $DVSS] {
+    r metal3 [expr {$x - 0.2}] [expr {$YR - 0.19}] [expr {$x + 0.2}] [tlow vss $x]
     ring $x $YR
 }
 r metal1 $XGL [expr {[py $RREFVSS] - 0.2}] [px $RREFVSS] [expr {[py $RREFVSS] + 0.2}]
