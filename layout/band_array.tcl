@@ -1,33 +1,39 @@
 # band_array: the 5-bit band current array, its dummy LSB cell, the base current, the array's own
 # Vgs/R reference and the V-to-I of vctrl (cells/band_array), drawn with the kit's devices.
 #
-# Floorplan, bottom to top:
-#   MIRROR ARRAY (n-well, top left). Every lvt PMOS 4/2 unit of the schematic that hangs on the gate
-#   line pr sits in one grid of R x C units: the reference diode MREF and MR4, the base MBASE, the
-#   band cells MCB4..MCB0 and the dummy LSB cell MCBD. One unit cell, placed by a loop; a ring of
-#   dummy units (gate, source and drain on vdd) around the grid so that every active unit sees the
-#   same neighbours. The assignment map is computed below from the unit counts: cells are taken in
-#   pairs about the grid's centre (point symmetry, so each weight's centroid is the centre and a
-#   linear gradient of threshold or oxide in any direction cancels), and the pairs are dealt to the
-#   weights in order of distance from the centre, each weight kept at its share of the pairs dealt
-#   so far, so that every weight spreads over every radius (second-order gradients average out too).
-#   The reference's units share the grid so that the band units copy MREF with the same gradients.
-#   Rows alternate in orientation: two rows face each other across one gate rail (pr, metal 1) or
-#   one n-tap rail (vdd, metal 1 over a continuous n-tap, so the well is tapped every 10 um). Each
-#   row carries one metal-2 track a drain net over its diffusion; each unit drops one via on its
-#   net's track. The tracks end on metal-3 buses at the array's right edge, one a net.
-#   SWITCHES (right of the buses). The steering pairs MSBk/MDBk share the node dbk at the end of
-#   its bus, so the drain nets are short and carry no switch current past the array. Their widths
-#   (4, 2, 1, 1, 1, 1 um, 8 each) do not tile with the unit, so they sit in a column of their own,
-#   with the inverters that make nb4..nb0 and ndl beside them.
-#   V-TO-I (below the array). MPV, MT0, MT4 and MT3 (lvt 2/1 units) in a second common-centroid grid,
-#   with the trim switches; MV and its degeneration resistor RV beside the output diodes, so that the
-#   V-to-I current and the diodes' current share one short vsn line.
-#   OUTPUT DIODES (right edge). MDN, MDM and MDP next to the vsn and vsp ports, on the side where the
-#   ring stages sit, with their filter caps CFN and CFP.
-#   REFERENCE (below the array). MR1, MR2, RREF, the start-up and the enable devices; CPR, the largest
-#   cap, in metal 3/4 over the mirror array, whose routing stays in metal 1 and 2.
-#   A p-tap guard ring on vss runs round the whole block; every NMOS group has its own p-taps.
+# Floorplan (about 197 x 116 um inside its guard ring), left to right:
+#   REFERENCE (left of the grid, a stack). MR2 and MR1 at the top, where the y and pr buses and RREF
+#   are nearest, then the start-up (MSU, MSN, MSD, MSP), the enable pull-downs MXD and MYD, the
+#   pull-up MRPU and the inverter MIP/MIN that makes enb; p-taps between the NMOS groups, the three
+#   PMOS in their own tapped well at the foot. RREF in two straight halves in series beside it.
+#   Every device is hooked in metal 2 to one metal-3 trunk a net on either side of the stack.
+#   MIRROR GRID (n-well, middle). Every lvt PMOS 4/2 unit on the gate line pr sits in one grid of
+#   12 x 32 units: the reference diode MREF and MR4, the base MBASE, the band cells MCB4..MCB0 and
+#   the dummy LSB cell MCBD, so that the band units copy MREF with the reference's own gradients.
+#   One unit cell placed by a loop, with a ring of dummy units (gate, source and drain on vdd) so
+#   that every active unit sees the same neighbours. The assignment map is computed below from the
+#   unit counts: cells are taken in pairs about the grid's centre (point symmetry: each weight's
+#   centroid is the centre, so a linear gradient of threshold or oxide in any direction cancels),
+#   and the pairs are dealt to the weights in order of distance from the centre, each weight kept at
+#   its share of the pairs dealt so far, so that every weight spreads over every radius. Rows
+#   alternate in orientation: two rows face each other across one gate rail (pr, metal 1) or one
+#   n-tap rail (vdd, metal 1 over a continuous n-tap: the well is tapped every two rows). Each row
+#   carries one metal-2 track a drain net over its diffusion; each unit drops one via on its net's
+#   track; the tracks end on metal-3 buses, pr and y on the grid's left, the others on its right.
+#   The caps ride over the grid in metal 3/4, since the grid's wiring stays in metal 1 and 2: CPR
+#   (28.3 um) at the left beside the pr bus, CFP and CFN at the right beside the vsn bus.
+#   SWITCH COLUMN (right of the buses). One row a band: MSBk (to vsn) and MDBk (to vss) share the
+#   line dbk, which runs to its bus in a free lane between two grid rows, so the drain nodes are short
+#   and no switch current runs in the grid. Their widths (4, 2, 1, 1, 1, 1 um, 8 each) do not tile
+#   with the unit, so they sit in a column of their own, the trim pairs MTS4/MTD4 and MTS3/MTD3 in the
+#   band4 and band3 rows on the same gate lines, the inverter MIkP/MIkN at the end of each row; n-taps
+#   between the switches, a p-tap beside the inverters' NMOS. The band inputs leave at the top.
+#   V-TO-I (below the column). MPV, MT0, MT4 and MT3 (lvt 2/1 units) in a second common-centroid
+#   grid of the same kind, its vsn, t4 and t3 buses straight up to the column; MV, MVEN and MPVPU
+#   in a stack at its left with RV (two straight halves in series), so that pv is one short bus.
+#   OUTPUT DIODES (right edge). MDN, MDM, the pull-down MVSNPD, the pull-up MVSPPU and MDP in a stack
+#   beside the vsn and vsp ports, on the side where the ring stages sit.
+#   vdd, en and enb run in metal 4 along the bottom; a p-tap guard ring on vss runs round the block.
 # Ports, in the schematic's order: vctrl band4 band3 band2 band1 band0 dlsb en vsn vsp vdd vss.
 # Run by `make layout` in build/layout: writes band_array.gds there and quits.
 
