@@ -15,10 +15,11 @@ which the starve current sets. 0.4 V is such an edge-time drain voltage, where t
 current that its gate drive (the band code) sets, near the edge of saturation, rather than the
 triode conductance it shows between edges. It was not measured here in a ring.
 
-vctrl comes from the vref schematic (build/cells/vref.spice, en high) in the same deck: through RSRC
-from its VL output, or from its VH output (the other path opened to ROPEN, an `alter` between the
-sweeps), so vctrl sits at the corner's and temperature's VL or VH as an operating point of vref
-gives them. The band code and en come from bench logic levels through the project's drivers
+vctrl comes from the vref schematic (build/cells/vref.spice, en high) in the same deck, through the
+project's switch vtsw (build/cells/vtsw.spice) as the band search holds it: vt_lo high for the VL
+sweeps, vt_hi high for the VH sweep (an `alter` of their bench levels between the sweeps), so vctrl
+sits at the VL or VH that an operating point of vref gives at the corner and temperature. The band
+code, en, vt_lo and vt_hi come from bench logic levels through the project's drivers
 (benches/lib/drivers.spice `drv`): a source `code` is swept over 0..31 by one DC sweep, and five
 behavioural level sources make its bits. Three sweeps in one ngspice run: every code at VL with
 dlsb = 0, at VH with dlsb = 0, and at VL with dlsb = 1 (the dummy step).
@@ -52,8 +53,6 @@ import vco  # noqa: E402  (its ngspice runner and the environment helper)
 
 CODES = range(32)
 HOLD = 0.4              # V of the starve devices' drains from their rail (see above)
-RSRC = 10e3             # the bench source resistance from vref's output into vctrl
-ROPEN = 1e12            # the path not taken (a gate current of nA would move vctrl by 1e-5 of it)
 STAGES = 3              # ring_stage cells whose starve devices load the array
 TOL_V = 1e-3            # vctrl must be within this of the vref level it is fed from
 SIDES = ("n", "p")      # vsn side (NMOS starve current), vsp side (PMOS)
@@ -129,19 +128,23 @@ def deck(vdd, folder):
              f'.include "{vco.need("SIGNOFF_NETLIST")}"',
              f'.include "{sch}"',
              f'.include "{root}/build/cells/vref.spice"',
+             f'.include "{root}/build/cells/vtsw.spice"',
              f'.include "{root}/benches/lib/drivers.spice"',
              f"Vdd vdd 0 {vdd}",
              f"Vhi hi 0 {vdd}",
              "Vcode code 0 0",
-             "Vsdl s_dl 0 0"]
+             "Vsdl s_dl 0 0",
+             f"Vslo s_lo 0 {vdd}",
+             "Vshi s_hi 0 0"]
     for k in range(5):
         lines.append(f"Bs{k} s_b{k} 0 V = {vdd} * (floor((v(code) + 0.5) / {2 ** k}) - 2 * floor((v(code) + 0.5) / {2 ** (k + 1)}))")
         lines.append(f"Xd_b{k} s_b{k} b{k} vdd 0 drv")
     lines += ["Xd_dl s_dl dl vdd 0 drv",
               "Xd_en hi en vdd 0 drv",
+              "Xd_lo s_lo vt_lo vdd 0 drv",
+              "Xd_hi s_hi vt_hi vdd 0 drv",
               "Xvref en vl vh vdd 0 vref",
-              f"Rvl vl vctrl {RSRC:g}",
-              f"Rvh vh vctrl {ROPEN:g}",
+              "Xvtsw vl vh vt_lo vt_hi vctrl vdd 0 vtsw",
               "Xx vctrl b4 b3 b2 b1 b0 dl en vsn_x vsp_x vdd 0 band_array",
               "Xs vctrl b4 b3 b2 b1 b0 dl en vsn_s vsp_s vdd 0 band_array_sch"]
     for tag in ("x", "s"):
@@ -154,11 +157,11 @@ def deck(vdd, folder):
     lines += [".control",
               "set num_threads=1",
               "dc vcode 0 31 1",
-              f"alter rvl = {ROPEN:g}",
-              f"alter rvh = {RSRC:g}",
+              "alter vslo = 0",
+              f"alter vshi = {vdd}",
               "dc vcode 0 31 1",
-              f"alter rvl = {RSRC:g}",
-              f"alter rvh = {ROPEN:g}",
+              f"alter vslo = {vdd}",
+              "alter vshi = 0",
               f"alter vsdl = {vdd}",
               "dc vcode 0 31 1",
               "wrdata DATAFILE " + " ".join(vectors),
