@@ -49,7 +49,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from measure import MeasureError  # noqa: E402
-import vco  # noqa: E402  (its ngspice runner and the environment helper)
+import vco  # noqa: E402  (its ngspice runner and its environment lookup)
 
 CODES = range(32)
 HOLD = 0.4              # V of the starve devices' drains from their rail (see above)

@@ -50,7 +50,7 @@ set N_T4 16                     ;# MT4, the gain trim of band4 (drain t4)
 set N_T3 8                      ;# MT3, the gain trim of band3 (drain t3)
 set COLS 32                     ;# active columns
 
-# ---- Drawing helpers (um) ------------------------------------------------------------------------
+# ---- Drawing procs (um) --------------------------------------------------------------------------
 proc g {v} { expr {round($v * 200.0) / 200.0} }
 proc r {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
