@@ -5,7 +5,7 @@
 #   REFERENCE (left of the grid, a stack). MR2 and MR1 at the top, where the y and pr buses and RREF
 #   are nearest, then the start-up (MSU, MSN, MSD, MSP), the enable pull-downs MXD and MYD, the
 #   pull-up MRPU and the inverter MIP/MIN that makes enb; p-taps between the NMOS groups, the three
-#   PMOS in their own tapped well at the foot. RREF in two straight halves in series beside it.
+#   PMOS in their own tapped well at the foot. RREF, one straight resistor, beside it.
 #   Every device is hooked in metal 2 to one metal-3 trunk a net on either side of the stack.
 #   MIRROR GRID (n-well, middle). Every lvt PMOS 4/2 unit on the gate line pr sits in one grid of
 #   12 x 32 units: the reference diode MREF and MR4, the base MBASE, the band cells MCB4..MCB0 and
@@ -30,7 +30,7 @@
 #   between the switches, a p-tap beside the inverters' NMOS. The band inputs leave at the top.
 #   V-TO-I (below the column). MPV, MT0, MT4 and MT3 (lvt 2/1 units) in a second common-centroid
 #   grid of the same kind, its vsn, t4 and t3 buses straight up to the column; MV, MVEN and MPVPU
-#   in a stack at its left with RV (two straight halves in series), so that pv is one short bus.
+#   in a stack at its left, so that pv is one short bus; RV straight along the block's foot.
 #   OUTPUT DIODES (right edge). MDN, MDM, the pull-down MVSNPD, the pull-up MVSPPU and MDP in a stack
 #   beside the vsn and vsp ports, on the side where the ring stages sit.
 #   vdd, en and enb run in metal 4 along the bottom; a p-tap guard ring on vss runs round the block.
@@ -496,13 +496,14 @@ r nwell [expr {$RX - 6.9}] [expr {$SY + 0.4}] [expr {$RX + 6.9}] $RWELL
 set RBOT $SY
 puts "reference stack bottom $RBOT"
 
-# RREF in two straight halves (in series, 22.3 um each) beside the stack; the inner half's foot is x
-set RRY [expr {$RBOT - 1.55 + 12.15}]
-foreach {xr} {-30.0 -32.5} { dev sky130_fd_pr__res_high_po_1p41 {l 22.3 nx 1 guard 0} $xr $RRY }
-r metal1 -32.5 [expr {$RRY + 11.6}] -30.0 [expr {$RRY + 12.7}]
-v1 -30.0 [expr {$RRY - 12.15}]
-hook [list -30.0 [expr {$RRY - 12.15}]] $RT(x) x
-set RREFVSS [list -32.5 [expr {$RRY - 12.15}]]
+# RREF, one straight resistor (L as in the schematic, so no extra heads) beside the stack: its foot
+# is x, hooked to the x trunk below the stack; its head goes to the guard ring (vss)
+set RRL 44.6
+set RRY [expr {$RBOT - 1.55 + $RRL / 2.0 + 1.0}]
+dev sky130_fd_pr__res_high_po_1p41 [list l $RRL nx 1 guard 0] -30.0 $RRY
+v1 -30.0 [expr {$RRY - $RRL / 2.0 - 1.0}]
+hook [list -30.0 [expr {$RRY - $RRL / 2.0 - 1.0}]] $RT(x) x
+set RREFVSS [list -30.0 [expr {$RRY + $RRL / 2.0 + 1.0}]]
 # pr and y trunks join the array's buses in free lanes
 foreach {net li} {pr 3 y 5} {
     set yl [lane $li]
@@ -559,8 +560,8 @@ set bx $M(main,bus,vsn)
 r metal3 [expr {$bx - 0.2}] -4.765 [expr {$bx + 0.2}] $M(main,lo,vsn)
 
 # ---- V-to-I drivers: MV, MVEN, MPVPU and RV, a stack left of the V-to-I grid ------------------------
-# MV's drain pv runs straight into the grid's pv bus; RV in two straight halves (21.25 um each, in
-# series) beside the stack, between MV's source vr and MVEN's drain nv.
+# MV's drain pv runs straight into the grid's pv bus; RV (below) joins MV's source vr and MVEN's
+# drain nv.
 array set RT [list vctrl 90.4 vss 91.2 nv 92.0 vr 92.8 vdd 93.6 en 107.7 pv $M(vtoi,bus,pv)]
 set VX 99.5
 set SY -4.2
@@ -576,13 +577,16 @@ set SY [expr {$SY - 0.6}]
 sfet MPVPU pfet_01v8 0.5 0.15 1 $VX; hang MPVPU {al vdd br pv g en}
 stap n [expr {$VX - 4.5}] [expr {$VX + 4.5}] vdd $RT(vdd)
 r nwell [expr {$VX - 4.9}] [expr {$SY + 0.4}] [expr {$VX + 4.9}] $VWELL
-set RVY -18.6
-foreach xr {87.6 85.1} { dev sky130_fd_pr__res_high_po_1p41 {l 21.25 nx 1 guard 0} $xr $RVY }
-r metal1 85.1 [expr {$RVY + 11.1}] 87.6 [expr {$RVY + 12.15}]
-set yt [expr {$RVY - 11.625}]
-v1 87.6 [expr {$yt + 0.5}]; hook [list 87.6 [expr {$yt + 0.5}]] $RT(vr) vr
-v1 85.1 [expr {$yt - 0.5}]; hook [list 85.1 [expr {$yt - 0.5}]] $RT(nv) nv
-puts "driver stack bottom $SY, RV feet [expr {$yt - 0.5}]"
+# RV, one straight resistor along the foot of the block, its ends hooked to the vr and nv trunks
+set RVL 42.5
+set RVX [expr {84.0 - $RVL / 2.0 - 1.0}]
+set RVY -33.0
+dev sky130_fd_pr__res_high_po_1p41 [list l $RVL nx 1 guard 0] $RVX $RVY 90
+set xe [expr {$RVX + $RVL / 2.0 + 1.0}]
+set xw [expr {$RVX - $RVL / 2.0 - 1.0}]
+v1 $xe [expr {$RVY + 0.25}]; hook [list $xe [expr {$RVY + 0.25}]] $RT(vr) vr
+v1 $xw [expr {$RVY - 0.25}]; hook [list $xw [expr {$RVY - 0.25}]] $RT(nv) nv
+puts "driver stack bottom $SY"
 set YBOT -41.0
 foreach net {vss nv vr vdd en pv} { trunk $net $RT($net) }
 trunk vctrl $RT(vctrl) $YBOT
