@@ -12,4 +12,4 @@ so the reference's unit current (Vgs / RREF) and the V-to-I current (through RV)
 
 **Fix.** Each resistor drawn as one straight device of the schematic's length: RREF upright beside the
 reference stack, RV lying along the foot of the block. `signoff sim signoff/band_array.toml bands
---corner tt -j 2` then gave ratios 0.983 to 0.995 at 125 C (0.96 and 0.95 before).
+--corner tt -j 2` then gave ratios 0.983 to 0.995 at 125 C (0.959 to 0.966 before), and the whole run on commit cc5e790 0.964 to 1.023 over the corners.
