@@ -55,13 +55,13 @@ swaps: cells ## the loop deck with its behavioural blocks swapped for transistor
 	$(PYTHON) benches/behavioural/swap.py
 	cp build/swap/results.md docs/swaps.md
 
-vco: cells ## the vco bench at one corner (CORNER=tt)
+vco: cells extracted ## the vco bench at one corner (CORNER=tt), on the drawn blocks' extracted netlists
 	signoff sim $(CONFIG) vco --corner $(CORNER)
 
-loop: cells ## the main job: the whole transistor loop locked at N = 16, one corner (CORNER=tt)
+loop: cells extracted ## the main job: the whole transistor loop locked at N = 16, one corner (CORNER=tt)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-signoff: cells ## every check of the sign-off, on every configuration in signoff/
+signoff: cells extracted ## every check of the sign-off, on every configuration in signoff/
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 

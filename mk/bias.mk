@@ -4,5 +4,5 @@
 
 .PHONY: standby-options
 
-standby-options: cells ## the bias bench with both standby options and both temperature ends (CORNER=tt)
+standby-options: cells extracted ## the bias bench with both standby options and both temperature ends (CORNER=tt)
 	BIAS_OPTIONS=1 signoff sim $(CONFIG) bias --corner $(CORNER) --samples 0 -j 1 --out build/standby-options

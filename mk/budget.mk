@@ -13,7 +13,7 @@ PN_VCO     := build/phase-noise-vco
 loop-eq: deps ## the loop's equations on BUDGET_DIR: bandwidth and margin over N
 	$(PYTHON) model/loop.py $(BUDGET_DIR)
 
-phase-noise: cells deps ## the budget at tt on BUDGET_DIR and its plot docs/plots/phase_noise_tt.png; needs RUN=...
+phase-noise: cells extracted deps ## the budget at tt on BUDGET_DIR and its plot docs/plots/phase_noise_tt.png; needs RUN=...
 	@[ -n "$(RUN)" ] || { echo "phase-noise: say which run this is: make phase-noise RUN=\"command, commit, date\""; exit 1; }
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	@[ -f $(PN_VCO)/spec/vco/tt_temp_27.0/header.spice ] || \

@@ -2,12 +2,14 @@
 """The committed plots, from the data that the benches' runs wrote (nothing typed in).
 
   python3 docs/plots/make_plots.py LOOP_RUN_FOLDER RUN_NAME
-  python3 docs/plots/make_plots.py --vco TUNING_CSV RUN_NAME
+  python3 docs/plots/make_plots.py --vco EXTRACTED_CSV SCHEMATIC_CSV RUN_NAME
 
 LOOP_RUN_FOLDER: a loop bench run at the typical corner, 27 C; its closed-loop run (closed.dat) ->
 docs/plots/lock_tt.png. `make plots` passes the folder of the last `make loop`.
-TUNING_CSV: the tuning curves of `make vco-curves` at tt (build/vco_curves/tuning.csv: every band
-code at six or more levels across [VL, VH]) -> docs/plots/vco_tt.png; `make vco-plot` passes it.
+EXTRACTED_CSV, SCHEMATIC_CSV: the tuning curves of `make vco-curves` at tt on the drawn blocks'
+extracted netlists (build/vco_curves/tuning.csv) and of `make vco-curves-schematic` on the schematics
+(build/vco_curves_sch/tuning.csv), every band code at six or more levels across [VL, VH] ->
+docs/plots/vco_tt.png, the two side by side on the same axes; `make vco-plot` passes them.
 RUN_NAME (the command, the commit and the date) goes into each plot's title.
 """
 import csv
@@ -26,8 +28,9 @@ from measure.loop_figures import WAVES  # noqa: E402
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 
-def vco_plot(path, run):
-    """The 32 bands as curves of frequency against vctrl (dlsb = 0), every measured point."""
+def tuning_curves(path):
+    """{code: [(vctrl V, f MHz), ...]} of dlsb = 0 from a tuning file; every code 0..31 at six levels
+    or more, else the plot stops."""
     with open(path) as handle:
         rows = list(csv.DictReader(handle))
     if not rows or set(rows[0]) != {"code", "dlsb", "vctrl_v", "f_hz"}:
@@ -38,18 +41,29 @@ def vco_plot(path, run):
             curves.setdefault(int(r["code"]), []).append((float(r["vctrl_v"]), float(r["f_hz"]) / 1e6))
     if sorted(curves) != list(range(32)) or min(len(p) for p in curves.values()) < 6:
         sys.exit(f"{path}: the plot needs every code 0..31 at six vctrl levels or more")
-    fig, ax = plt.subplots(figsize=(6.4, 4.2))
+    return curves
+
+
+def vco_plot(extracted, schematic, run):
+    """The 32 bands as curves of frequency against vctrl (dlsb = 0), every measured point: the
+    extracted ring (left) beside the schematic's (right), on the same axes."""
+    panels = [("extracted layout (ring_stage, band_array, isobuf drawn)", tuning_curves(extracted)),
+              ("schematic", tuning_curves(schematic))]
+    fig, axes = plt.subplots(1, 2, figsize=(9.6, 4.2), sharey=True)
     colours = plt.cm.viridis(np.linspace(0, 0.95, 32))
-    for code in range(32):
-        points = sorted(curves[code])
-        ax.plot([v for v, _ in points], [f for _, f in points], lw=0.9, marker=".", ms=2.5, color=colours[code])
-    ax.axhline(800, color="k", lw=0.6, ls="--")
-    ax.axhspan(500, 800, color="0.92", zorder=0)
-    ax.set_xlabel("vctrl (V), across the window [VL, VH]")
-    ax.set_ylabel("ring frequency (MHz)")
-    ax.text(0.01, 0.98, "band 31 (top) to band 0 (bottom); grey: 500 to 800 MHz", transform=ax.transAxes,
-            fontsize=7, va="top")
-    ax.set_title(f"ring tuning at tt, 27 C, 32 bands, schematic\nrun: {run}", fontsize=8)
+    for ax, (label, curves) in zip(axes, panels):
+        for code in range(32):
+            points = sorted(curves[code])
+            ax.plot([v for v, _ in points], [f for _, f in points], lw=0.9, marker=".", ms=2.5,
+                    color=colours[code])
+        ax.axhline(800, color="k", lw=0.6, ls="--")
+        ax.axhspan(500, 800, color="0.92", zorder=0)
+        ax.set_xlabel("vctrl (V), across the window [VL, VH]")
+        ax.set_title(label, fontsize=8)
+        ax.text(0.01, 0.98, "band 31 (top) to band 0 (bottom); grey: 500 to 800 MHz", transform=ax.transAxes,
+                fontsize=7, va="top")
+    axes[0].set_ylabel("ring frequency (MHz)")
+    fig.suptitle(f"ring tuning at tt, 27 C, 32 bands\nrun: {run}", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(HERE, "vco_tt.png"), dpi=80)
 
@@ -76,7 +90,7 @@ def lock_plot(folder, run):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 4 and sys.argv[1] == "--vco":
+    if len(sys.argv) == 5 and sys.argv[1] == "--vco":
         vco_plot(*sys.argv[2:])
     elif len(sys.argv) == 3:
         lock_plot(*sys.argv[1:])

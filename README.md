@@ -10,15 +10,16 @@ It runs from 1.8 V ± 5 % over −40 to 125 °C. The cores it clocks sleep often
 standby and relocks without a band search.
 
 What is built now: every analog block as a transistor schematic (xschem leaves in `cells/`), the
-hand-written SPICE levels above them (`cells/ring.spice`, `cells/core.spice`), the logic `pll_ctrl`
-in synthesisable SystemVerilog (`rtl/`), a real-number SystemVerilog model of every analog block
-around the real logic (`model/*.sv`, Icarus), the loop's linear equations (`model/loop.py`), the
-noise budget (`model/budget.py`), the block benches that measure the model's parameters on the
-transistors at each corner (`benches/blocks.py`), and the benches of the specification: vco, model,
-loop, gate, bias and logic. Not built yet: the layouts of the ring stage, the band array and the
-isolation buffer, the extracted loop, the logic's placed-and-routed flow and the layout fault;
-`signoff/pending` lists every row and part of the specification that is unmet or unbuilt, with its
-reason. A first draft of the datasheet is `docs/datasheet.md`.
+hand-written SPICE levels above them (`cells/ring.spice`, `cells/core.spice`), the ring stage, the
+band array and the isolation buffer drawn in Magic Tcl (`layout/`) with their extracted netlists in
+every bench, the logic `pll_ctrl` in synthesisable SystemVerilog (`rtl/`), a real-number
+SystemVerilog model of every analog block around the real logic (`model/*.sv`, Icarus), the loop's
+linear equations (`model/loop.py`), the noise budget (`model/budget.py`), the block benches that
+measure the model's parameters on the transistors at each corner (`benches/blocks.py`), and the
+benches of the specification: vco, model, loop, gate, bias and logic, and the drawn blocks' own
+benches stage, bands and iso. Not built yet: the logic's placed-and-routed flow; `signoff/pending`
+lists every row and part of the specification that is unmet or unbuilt, with its reason. A draft of
+the datasheet is `docs/datasheet.md`.
 
 ## Block diagram
 
@@ -161,7 +162,9 @@ Plots of the drawings: `docs/plots/layout_ring_stage.png`, `layout_band_array.pn
 - ngspice 45 (one thread a run), xschem (the leaves are netlisted at build time with the kit's
   xschemrc), the SKY130 kit under `$PDK_ROOT` (`sky130A`), Icarus Verilog 13 (`iverilog -g2012`: the
   model, the logic bench and the reset test), Yosys with `read_slang` built in (`make rtl`), Python 3
-  with NumPy (matplotlib only for the plots), GNU make.
+  with NumPy (matplotlib only for the plots), GNU make, Magic (the drawings and their extraction),
+  Netgen and KLayout (the sign-off's LVS and DRC of the drawn blocks; the klayout module of
+  `$PYTHON_EXE` renders the layout plots).
 
 ## Set-up and the two commands
 
@@ -175,25 +178,30 @@ its own set-up (it installs NumPy with pip if Python lacks it, and netlists the 
                    # reset test)
 
 `make help` lists the rest (`make vco`, `make model`, `make logic`, `make rtl`, `make reset-test`,
-`make signoff`, the plots). CI is
-`.ci/run`: it installs what it uses, netlists every leaf, runs `make test`, runs `signoff run` on each
-configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
+`make layout`, `make extracted`, `make signoff`, the plots). CI is `.ci/run`: it installs what it
+uses, netlists every leaf, draws and extracts the drawn blocks, runs `make test`, runs `signoff run`
+on each configuration in `signoff/` (the drawn blocks' side by side, then coreclk), prints
+`signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
 
 ## Layout of the repository
 
 ```
 cells/NAME/NAME.sch, .sym   xschem leaves, hand-kept: each is edited in its .sch, its comment kept true
 cells/ring.spice, core.spice  the SPICE levels above the leaves, with the estimated wire loads
+layout/NAME.tcl             the drawn blocks (ring_stage, band_array, isobuf), one Magic Tcl script each
 benches/                    command benches run by signoff: vco.py, pll.py (model and loop benches),
-                            blocks.py (the model's parameters), loop.py, gate.py, bias.py, logic.py;
+                            blocks.py (the model's parameters), loop.py, gate.py, bias.py, logic.py,
+                            and the drawn blocks' stage.py, bands.py, iso.py;
                             benches/logic/ the logic's SystemVerilog benches; benches/lib/ the drivers
 benches/behavioural/        behavioural views of every block and the behavioural loop deck
 rtl/                        the logic pll_ctrl (SystemVerilog), one module a file
 model/                      the real-number model (*.sv), its scenarios (run.py), the loop's equations
                             (loop.py), the noise budget (budget.py)
-measure/                    the measurements the benches compute; tests/ their tests; tests/faults/
+measure/                    the measurements the benches compute, the netlist checks and the merge of
+                            an extraction's parallel fingers; tests/ their tests; tests/faults/
                             the planted faults (patches applied to a copy)
 mk/                         the parts' make targets
-signoff/                    the configuration, the locked limits' copy, pending
+signoff/                    the configurations (coreclk and one a drawn block), the locked limits'
+                            copies, pending
 docs/                       architecture, failures, plots
 ```
