@@ -52,6 +52,7 @@ Run by signoff (a command bench): it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST 
 $SIGNOFF_DIR. It exits non-zero when a simulation or a measure fails.
 """
 import csv
+import math
 import os
 import subprocess
 import sys
@@ -61,24 +62,26 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError, read_wrdata, crossings, mean_frequency  # noqa: E402
 
-SEGMENT = 9e-9         # time a band code is held: codes 0 to 3 (SEGMENT_MID, SEGMENT_FAST above)
-SEGMENT_MID = 6.5e-9   # codes 4 to 11
-SEGMENT_FAST = 5.5e-9  # codes 12 to 31
+SEGMENT = 13e-9        # time a band code is held: codes 0 to 3 (SEGMENT_MID, SEGMENT_FAST above)
+SEGMENT_MID = 10.5e-9  # codes 4 to 11
+SEGMENT_FAST = 9.5e-9  # codes 12 to 31
 SEGMENT_SLOW = 40e-9   # a code whose segment held too few crossings is run again this long (down to 83 MHz)
-SETTLE = 2.5e-9        # of which the first part is left to settle. The frequency is taken from the
+SETTLE = 6.5e-9        # of which the first part is left to settle. The frequency is taken from the
                        # differential zero crossings of both directions over whole periods (at least
                        # one, three crossings), so a segment's rest holds one period at any phase down
                        # to 1 / (rest / 1.5): 6.5 ns of a slow segment down to 230 MHz (band 0 at VL
-                       # ran 318 MHz at the slowest corner on the schematic), 4 ns of a middle one down
-                       # to 375 MHz (code 4 ran above 440 MHz), 3 ns of a fast one down to 500 MHz
-                       # (code 12 ran above 650 MHz). A slower ring, such as an extracted one, is run
-                       # again with SEGMENT_SLOW. Settling: at tt, 125 C the frequency 2.5 to 6 ns
-                       # after a code step was within 100 ppm of the 4 to 11 ns mean of the earlier
-                       # 11 ns segments at every code (their run, docs/failures/vco-bench-short-segment.md)
+                       # ran 256 MHz at the slowest corner, extracted), 4 ns of a middle one down to
+                       # 375 MHz (code 4 ran above 400 MHz), 3 ns of a fast one down to 500 MHz (code
+                       # 12 ran above 550 MHz). A slower ring is run again with SEGMENT_SLOW.
+                       # Settling: the drawn band array, extracted, settles slowest at ss_hot, 125 C:
+                       # after the carry from code 15 to 16 the frequency was 1.2 % off its final
+                       # value 4.9 ns after the step, 0.12 % at 6.5 ns and 0.04 % at 7.3 ns
+                       # (docs/failures/vco-bench-short-segment.md); at 2.5 ns it was still 9 % off,
+                       # which read the overlap 27 % against about 40 %
 START = 6.1e-9         # the first segment starts here, once the ring has started and settled (about 6 ns)
-TAIL = 0.25e-9        # the run goes on a little past its last segment: ending a run on a segment's end
-                       # stopped ngspice there once ("timestep too small" at tstop, the supply deck at
-                       # 14 ns segments; docs/failures/vco-bench-breakpoint-timestep.md)
+TAIL = 0.25e-9        # the run goes on a little past its last segment, and ends on a whole number of
+                       # STEPs: runs ending elsewhere stopped ngspice at their end ("timestep too
+                       # small" at tstop; docs/failures/vco-bench-breakpoint-timestep.md)
 STEP = 16e-12          # largest time step: 78 points a cycle at 800 MHz, 37 at 1.7 GHz
 # Every deck sets minbreak = 0.1 ps: without it ngspice stopped at a PWL corner of the vctrl source
 # ("timestep too small", step 2e-23 s) in some runs (docs/failures/vco-bench-breakpoint-timestep.md).
@@ -132,6 +135,12 @@ def bounds(count, segment):
         raise MeasureError(f"{count} segments need {count} positive lengths")
     edges = START + np.concatenate(([0.0], np.cumsum(lengths)))
     return list(zip(edges[:-1], edges[1:]))
+
+
+def whole_steps(stop, step=None):
+    """stop rounded up to a whole number of time steps (STEP unless step is given)."""
+    step = STEP if step is None else step
+    return math.ceil(stop / step - 1e-6) * step
 
 
 def code_segments(sequence):
@@ -190,7 +199,7 @@ def deck(hold, sequence, vdd, data, vctrl=None, supply=None, segment=None, probe
     bits = {f"b{k}": [(code >> k) & 1 for code, _ in sequence] for k in range(5)}
     bits["dl"] = [dlsb for _, dlsb in sequence]
     segment = code_segments(sequence) if segment is None else segment
-    stop = bounds(len(sequence), segment)[-1][1] + TAIL
+    stop = whole_steps(bounds(len(sequence), segment)[-1][1] + TAIL)
     if supply is None:
         lines = ["Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}"]
     else:

@@ -235,6 +235,12 @@ class Segments(unittest.TestCase):
         with self.assertRaises(MeasureError):
             vco.whole_period_frequency([], [], 0.0, 1e-9)
 
+    def test_whole_steps(self):
+        self.assertAlmostEqual(vco.whole_steps(186.35e-9, 16e-12), 186.368e-9)
+        self.assertAlmostEqual(vco.whole_steps(160e-12, 16e-12), 160e-12)     # already whole: kept
+        self.assertAlmostEqual(vco.whole_steps(161e-12, 16e-12), 176e-12)     # up, never down
+        self.assertGreaterEqual(vco.whole_steps(48.1e-9), 48.1e-9)
+
     def test_bounds(self):
         self.assertEqual(len(vco.bounds(3, 1e-9)), 3)
         a, b = vco.bounds(2, [2e-9, 3e-9])[1]

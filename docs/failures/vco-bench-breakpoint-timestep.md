@@ -23,3 +23,8 @@ through.
 
 Fix: every coded deck runs TAIL = 0.25 ns past its last segment (the segments, and so the
 measurements, are unchanged).
+
+The tail alone did not do: a deck with six 30 ns segments stopped in the same way at its end, 186.35 ns
+(by hand, ss_hot header of commit a0ad992's run), and ran through when it ended at 186.368 ns, a whole
+number of its 16 ps steps, or at 187.35 ns. Every coded deck now ends on a whole number of steps past the
+tail (vco.whole_steps).
