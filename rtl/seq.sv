@@ -2,7 +2,8 @@
 // seq: the start-up sequencer and the loop's state, clocked by the reference.
 //
 // From the release of reset (pgood high, synchronised to ref by rstsync):
-//   S_BIAS   bias_en high (the bias and vref start).       T_BIAS = 36 periods (0.72 us): bias
+//   S_BIAS   bias_en high (the bias and vref start), and vt_lo: vtsw starts to pull vctrl up to VL
+//            now (through S_RING), for the search.             T_BIAS = 36 periods (0.72 us): bias
 //            start-up takes 0.30 to 0.53 us (bias bench, four corners), 36 % margin on the slowest.
 //   S_RING   ring_en high. The search waits until T_VREF = 60 periods (1.2 us) after bias_en, for
 //            vref's recovery (about 1 us, vref bench; 20 % margin): vtsw holds vctrl at VL and VH
@@ -119,6 +120,7 @@ module seq #(
   logic [4:0] ovr_q;
   logic       ovr_dl_q;
   logic       in_search;     // register: st == S_SEARCH
+  logic       pre_vl;        // register: st == S_BIAS or S_RING (vctrl precharged to VL)
   logic       run_q;         // register: the divider runs outside the search
 
   assign state = st;
@@ -215,6 +217,7 @@ module seq #(
       bias_en   <= 1'b0;
       ring_en   <= 1'b0;
       in_search <= 1'b0;
+      pre_vl    <= 1'b0;
       run_q     <= 1'b0;
       fll_req   <= 1'b0;
       ss_q      <= 1'b0;
@@ -226,6 +229,7 @@ module seq #(
       bias_en   <= (nst != S_OFF) && !(nst == S_STBY && st_bias_off);
       ring_en   <= (nst != S_OFF) && (nst != S_BIAS) && !(nst == S_STBY && st_ring_off);
       in_search <= (nst == S_SEARCH);
+      pre_vl    <= (nst == S_BIAS || nst == S_RING);
       run_q     <= (nst == S_DIVREL || nst == S_FLL || nst == S_SS || nst == S_LOCKED ||
                     nst == S_LOR);
       fll_req   <= ((nst == S_FLL) && !aside) ||
@@ -256,7 +260,11 @@ module seq #(
     if (!rst_n) run_n <= 1'b0;
     else        run_n <= run_q;
   assign div_rstb = (in_search & ~afc_div_hold) | run_n;
-  assign vt_lo    = in_search & afc_vt_lo;
+  // vctrl is held at VL from bias_en on (pre_vl), not only once the search starts: vtsw drives the
+  // loop filter (C1 18 pF behind R1) from vref's divider, about 0.5 us a time constant (t_vtsw, the
+  // block benches), and a search that began from vctrl = 0 decided its first steps below VL and
+  // ended one band too high at tt on the drawn blocks (docs/failures/afc-search-below-vl.md).
+  assign vt_lo    = (in_search & afc_vt_lo) | pre_vl;
   assign vt_hi    = in_search & afc_vt_hi;
   assign band     = use_ovr ? ovr_q : afc_band;
   assign dlsb     = use_ovr ? ovr_dl_q : afc_dlsb;

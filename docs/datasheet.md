@@ -1,4 +1,4 @@
-# coreclk datasheet (first draft)
+# coreclk datasheet (draft)
 
 coreclk is a 500 to 800 MHz core-clock PLL for a many-core accelerator on SKY130, at transistor level,
 from a 50 MHz reference, for a 1.8 V ± 5 % supply over −40 to 125 °C. It multiplies the reference by
@@ -9,10 +9,10 @@ zone pulls the ring in and then falls silent. The logic (`pll_ctrl`) starts the 
 finds the ring's band, hands over from the helper to the sub-sampling loop, flags lock, detects a
 missing reference on the divided ring clock, and keeps its codes through standby.
 
-This is a first draft. The parts still to come (the layouts of the ring stage, band array and
-isolation buffer, the extracted loop, the logic's placed-and-routed flow, and with them the ring's
-area) are listed in `signoff/pending`. Every figure below says whether it comes from the model, the
-schematic or an extracted layout (none yet), and the generated parts name the run that made them.
+This is a draft. The part still to come (the logic's placed-and-routed flow, with its area) is listed
+in `signoff/pending`. The ring stage, the band array and the isolation buffer are drawn, and every
+bench of the IP simulates their extracted netlists; every figure below says whether it comes from
+the model, the schematic or an extracted layout, and the generated parts name the run that made them.
 
 ## Pins
 
@@ -204,9 +204,13 @@ Runs whose log holds a line that is no figure (a failed run), left out: ff_cold 
 
 ## Plots
 
-- `docs/plots/vco_tt.png`: tuning curves of the 32 bands at tt (schematic).
-- `docs/plots/lock_tt.png`: the transistor loop's lock transient at tt (schematic).
-- `docs/plots/phase_noise_tt.png`: phase noise by source at tt (budget estimate).
+- `docs/plots/vco_tt.png`: tuning curves of the 32 bands at tt, the extracted ring (ring stage, band
+  array and isolation buffer drawn) beside the schematic's.
+- `docs/plots/lock_tt.png`: the transistor loop's lock transient at tt (schematic; not drawn again on
+  the extracted blocks).
+- `docs/plots/phase_noise_tt.png`: phase noise by source at tt (budget estimate, schematic block
+  figures; not drawn again on the extracted blocks).
 - `docs/plots/coldstart_tt.png`: band code, vctrl and lock against time at tt (model).
+- `docs/plots/layout_ring_stage.png`, `layout_band_array.png`, `layout_isobuf.png`: the drawings.
 
 Each plot's title names the run that made it.
