@@ -47,7 +47,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError, settle_time  # noqa: E402
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
-from vco import simulate  # noqa: E402  (the benches' one ngspice runner)
+from vco import simulate, netlist_kind  # noqa: E402  (the benches' one ngspice runner)
 
 T_REF = 20e-9
 VCTRL = 0.9
@@ -301,7 +301,7 @@ def main():
     other = other_end(temp) if options else None
     a2 = run_a(folder, names, leaks, other) if other is not None else None
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    print(f"* bias bench at corner {corner}, {temp:g} C, vdd {vdd} V (schematic): the analog core in standby,"
+    print(f"* bias bench at corner {corner}, {temp:g} C, vdd {vdd} V ({netlist_kind()}): the analog core in standby,"
           f" ref_in running at 50 MHz, band {BAND} dlsb 1, N = 16, vctrl {VCTRL} V at entry")
     print(f"* bias_en high: {a['total'] * 1e6:.2f} uA; by block (uA): {listing(a['each'])}")
     print(f"* bias_en high: vl {a['vl']:.4f} V, vh {a['vh']:.4f} V; vctrl drift {a['drift'] * 1e-3:+.4f} mV/us"

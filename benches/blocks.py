@@ -403,7 +403,8 @@ def write(folder, params, rows, notes=()):
             _finite(v)
     check_rows(rows)
     lines = ["# coreclk block parameters: written by benches/blocks.py from transistor-level block benches",
-             "# (schematic leaves, ngspice) at one corner. `name value`, SI units; # starts a comment."]
+             "# (ngspice; the netlists the sign-off gives: the leaves' schematics, and the drawn blocks' extracted",
+             "# layouts where they are drawn) at one corner. `name value`, SI units; # starts a comment."]
     lines += [f"# {n}" for n in notes]
     extra = [k for k in params if k not in KEYS]
     for k in KEYS + extra:
@@ -1212,7 +1213,7 @@ def main():
     got = measure(folder, vdd)
     rows, notes = got.pop("rows"), got.pop("notes")
     write(folder, got, rows, notes)
-    print(f"* block benches at corner {got['corner']}, {got['temp']:g} C, vdd {vdd} V (schematic)")
+    print(f"* block benches at corner {got['corner']}, {got['temp']:g} C, vdd {vdd} V ({vco.netlist_kind()})")
     for n in notes:
         print(f"* {n}")
     for k in KEYS[3:]:

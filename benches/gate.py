@@ -48,7 +48,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError, crossings  # noqa: E402
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
-from vco import simulate  # noqa: E402  (the benches' one ngspice runner)
+from vco import simulate, netlist_kind  # noqa: E402  (the benches' one ngspice runner)
 
 F_CK = 800e6
 T_CK = 1 / F_CK
@@ -299,7 +299,7 @@ def main():
         for duty in DUTIES:
             got[(at, duty)] = run(folder, duty, vdd, None if k == 0 else at)
     print(f"* gate bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {temp:g} C,"
-          f" vdd {vdd} V (schematic): clkgate and outbuf into 0.2 pF, ck from ringbuf at 800 MHz,"
+          f" vdd {vdd} V ({netlist_kind()}): clkgate and outbuf into 0.2 pF, ck from ringbuf at 800 MHz,"
           f" {2 * PHASES} enable toggles a run ({PHASES} phases each way)"
           + (f"; the same process and supply at {temps[1]:g} C too" if len(temps) > 1 else ""))
     for (at, duty), g in got.items():

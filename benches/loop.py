@@ -485,7 +485,7 @@ def main():
     given, pair, first = check_sequence(closed, vdd, t_rel, T_EN)
     got = loop_figures(closed, vdd, N_DIV, F_REF, periods=WINDOW, before=t_step)
     print(f"* loop bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
-          f" vdd {vdd} V, seed {os.environ.get('SIGNOFF_SEED') or 'none'} (schematic)")
+          f" vdd {vdd} V, seed {os.environ.get('SIGNOFF_SEED') or 'none'} ({vco.netlist_kind()})")
     if measured is None and sample:
         print("* a mismatch sample: the block benches and the model run at the corners only; the band is the vco"
               " sweep's (its deck's ring, not the loop deck's, as every deck of a sample draws its own mismatch),"

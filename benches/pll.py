@@ -128,7 +128,7 @@ def bench_model(folder, vdd):
             raise MeasureError(f"{part}: figure {', '.join(twice)} printed by another part too")
         figures.update(got)
     print(f"* model bench at corner {params['corner']}, {params['temp']:g} C, vdd {vdd} V: the model's parameters"
-          f" from the block benches on the schematic netlists; elapsed {', '.join(times)}")
+          f" from the block benches on {blocks.vco.netlist_kind()}; elapsed {', '.join(times)}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -54,6 +54,7 @@ $SIGNOFF_DIR. It exits non-zero when a simulation or a measure fails.
 import csv
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -175,6 +176,24 @@ def headers(divn=False):
             raise MeasureError(f"the bench's netlist has no divn and {built} is not built (make cells)")
         lines.append(f'.include "{built}"')
     return lines
+
+
+EXTRACTED_NOTE = re.compile(r"^\* (\w+), extracted by ")
+
+
+def netlist_kind(path=None):
+    """What the bench's netlist ($SIGNOFF_NETLIST unless path) holds, for the printed notes:
+    'schematic', or 'extracted layout of A, B; schematic of the rest' by the sign-off's own note on
+    each cell that it gives from a drawing."""
+    path = path or need("SIGNOFF_NETLIST")
+    try:
+        with open(path) as handle:
+            drawn = [m.group(1) for m in map(EXTRACTED_NOTE.match, handle) if m]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    if not drawn:
+        return "schematic"
+    return f"extracted layout of {', '.join(drawn)}; schematic of the rest"
 
 
 def _has_subckt(path, cell):
@@ -663,7 +682,7 @@ def curves(out_dir, points):
             volts[end].append(v)
     got = figures(table, {end: float(np.mean(v)) for end, v in volts.items()})
     print(f"* vco curves at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
-          f" vdd {vdd} V: {len(rows)} points in {os.path.join(out_dir, 'tuning.csv')} (schematic)")
+          f" vdd {vdd} V: {len(rows)} points in {os.path.join(out_dir, 'tuning.csv')} ({netlist_kind()})")
     for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "band_800"):
         print(f"{name} = {got[name]:.6g}")
 
@@ -684,7 +703,7 @@ def main():
         # lock point's slope, the supply steps and the dividers' check (judged at the corners, where
         # no row needs a sample of them) are left out of it, for the sign-off's time.
         print(f"* vco bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
-              f" vdd {vdd} V, mismatch seed {os.environ['SIGNOFF_SEED']} (schematic): the sweep alone; the slope at"
+              f" vdd {vdd} V, mismatch seed {os.environ['SIGNOFF_SEED']} ({netlist_kind()}): the sweep alone; the slope at"
               " the lock point, the supply steps and the dividers' check run at the corners, not at a sample")
         print(f"* worst overlap: {first['overlap_worst_at']}; VL = {first['vl']:.4f} V, VH = {first['vh']:.4f} V")
         for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "band_800"):
@@ -699,7 +718,7 @@ def main():
     if not _has_subckt(need("SIGNOFF_NETLIST"), "divn"):
         print("* note: the bench's cell list has no divn; the dividers' runs took build/cells/divn.spice")
     print(f"* vco bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
-          f"{os.environ.get('SIGNOFF_TEMP', '?')} C, vdd {vdd} V, seed {os.environ.get('SIGNOFF_SEED') or 'none'} (schematic)")
+          f"{os.environ.get('SIGNOFF_TEMP', '?')} C, vdd {vdd} V, seed {os.environ.get('SIGNOFF_SEED') or 'none'} ({netlist_kind()})")
     print(f"* worst overlap: {got['overlap_worst_at']}; VL = {got['vl']:.4f} V, VH = {got['vh']:.4f} V")
     print(f"* band {band}: chord {got['kvco_chord_mhz_per_v']:.1f} MHz/V across the window; at the lock point "
           + ", ".join(f"{v:.3f} V {f / 1e6:.1f} MHz" for v, f in points))

@@ -235,6 +235,14 @@ class Segments(unittest.TestCase):
         with self.assertRaises(MeasureError):
             vco.whole_period_frequency([], [], 0.0, 1e-9)
 
+    def test_netlist_kind(self):
+        here = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+        self.assertEqual(vco.netlist_kind(os.path.join(here, "netlist_two_drawn.spice")),
+                         "extracted layout of ring_stage, isobuf; schematic of the rest")
+        self.assertEqual(vco.netlist_kind(os.path.join(here, "merge_fingers.spice")), "schematic")
+        with self.assertRaises(MeasureError):
+            vco.netlist_kind(os.path.join(here, "no_such_netlist.spice"))
+
     def test_whole_steps(self):
         self.assertAlmostEqual(vco.whole_steps(186.35e-9, 16e-12), 186.368e-9)
         self.assertAlmostEqual(vco.whole_steps(160e-12, 16e-12), 160e-12)     # already whole: kept
