@@ -13,16 +13,19 @@ once the sequence has enabled them.
 The loop's numbers, at the typical corner, and where they come from. Reference thesis: A Low Power
 Dual-Path Sub-Sampling PLL Covering 2GHz-4GHz (Wang and Liang, Lund University), section 3.1.2
 (equation 22: the pump gain with the pulser) and section 3.4 (equations 38 to 40: the high-pass's
-added zero and pole). Block figures from the block benches at tt, 27 C (schematic):
-  sampled slope  Av = 0.52 V/rad of ring phase (isobuf into the sampler; the sampler's fitted
-                 detector characteristic); the equations' 2 A is this slope
-  Gm1 = Gm2      pump transconductance while pul is high, 20 uS, the same cell twice, ib = 20 uA,
-                 linear to +-0.4 V of vsp - vsn
-  tau = 1.0 ns   pump window, Tref = 20 ns
-  Kvco           measured here by the block benches' tuning rows at this corner (printed)
-  RH = 400 kohm, CH = 100 fF: f_PF = 4.0 MHz, f_ZF = f_PF Gm1 / (Gm1 + Gm2) = 2.0 MHz
-  R1 = 18 kohm, C1 = 5.08 pF, C2 = 0.33 pF (lpf)
+added zero and pole). Block figures from the block benches at tt, 27 C, on the drawn blocks'
+extracted netlists (the first whole run on them, `.ci/run` on commit a0ad992, 2026-12-19):
+  sampled slope  det_slope 3.11 V/ns at 800 MHz (isobuf into the sampler; the fitted detector
+                 characteristic), 0.62 V/rad of ring phase; the equations' 2 A is this slope
+  Gm1, Gm2       pump 1 19.9 uS, pump 2 16.8 uS referred through the high-pass's passband gain, while
+                 pul is high; ib = 20 uA each
+  tau = 1.03 ns  pump window at N = 16 (0.64, 0.77, 0.89 ns at N = 10, 12, 14), Tref = 20 ns
+  Kvco           149 MHz/V at the 800 MHz lock point (band 16; the loop bench prints its own)
+  RH = 400 kohm, CH = 117 fF (the high-pass's pole at 3.4 MHz)
+  R1 = 16.0 kohm, C1 = 18.0 pF, C2 = 1.2 pF (lpf)
   Kpd(s) = Av (Gm1 + Gm2 s RH CH / (1 + s RH CH)) tau / Tref, L(s) = Kpd(s) Z(s) Kvco / s.
+The model bench's loop equations (model/loop.py) on that run's figures gave 2.29 to 3.44 MHz of
+bandwidth and at least 66 degrees of margin over N at tt.
 
 How the run is set up, all from simulations at this corner:
 0. With MODEL_JOINED: the block benches (benches/blocks.py) at this corner write the model's
