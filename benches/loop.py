@@ -323,22 +323,45 @@ def tuning_point(rows, band, dlsb, target=TARGET):
                        f" ({points[0][1] / 1e6:.1f} to {points[-1][1] / 1e6:.1f} MHz)")
 
 
-def preset(folder, vdd, measured, band, dlsb):
+def preset(folder, vdd, measured, band, dlsb, band_moves=0):
     """vctrl and the open-loop waveforms at it: a first vctrl from the block benches' tuning rows,
-    refined by open-loop runs (secant) until the ring runs within PRESET_PPM of 800 MHz."""
-    v0, slope = tuning_point(measured["rows"], band, dlsb)
+    refined by open-loop runs (secant) until the ring runs within PRESET_PPM of 800 MHz. Returns
+    (vctrl, waves, f, runs, slope, band).
+
+    band_moves: at a mismatch sample the band comes from the vco sweep, whose deck draws its own
+    mismatch, so the loop deck's ring may not reach 800 MHz inside that band's window [VL, VH]
+    (at a sample of commit 32f3b27's whole run the secant asked for 1.43 V, above VH = 1.20 V). Then,
+    up to band_moves times, the next band up (vctrl above VH) or down (below VL) is taken, as the
+    logic's search would end on the band whose window holds the target, and the secant starts again
+    from the middle of the window with the slope it had. At the corners (band_moves = 0) the band is
+    the model's band search's, kept as it is: a vctrl outside the window fails the bench."""
     vl, vh = measured["figures"]["vl"], measured["figures"]["vh"]
+    try:
+        v0, slope = tuning_point(measured["rows"], band, dlsb)
+    except MeasureError:
+        if not band_moves:
+            raise
+        v0, slope = (vl + vh) / 2, None
     v, f = [v0], []
-    for k in range(5):
-        fk, waves = open_run(folder, k, band, dlsb, v[-1], vdd)
+    runs = 0
+    for k in range(5 + 3 * band_moves):
+        fk, waves = open_run(folder, runs, band, dlsb, v[-1], vdd)
+        runs += 1
         f.append(fk)
         if abs(fk - TARGET) / TARGET * 1e6 < PRESET_PPM:
-            return v[-1], waves, fk, k + 1, slope
-        if k > 0:
+            return v[-1], waves, fk, runs, slope, band
+        if len(f) > 1:
             slope = (f[-1] - f[-2]) / (v[-1] - v[-2])
+        if slope is None:
+            slope = 150e6      # Hz/V, the ring's gain at tt, only for the first step in a band moved to
         if not slope > 0:
             raise MeasureError("the ring's frequency does not rise with vctrl in the open-loop runs")
         v.append(v[-1] + (TARGET - fk) / slope)
+        if band_moves and not vl <= v[-1] <= vh and 0 <= band + (1 if v[-1] > vh else -1) <= 31:
+            band += 1 if v[-1] > vh else -1
+            band_moves -= 1
+            v, f = [(vl + vh) / 2], []
+            continue
         if not vl - 0.2 < v[-1] < vh + 0.2:
             raise MeasureError(f"the preset vctrl left the window: {v[-1]:.3f} V")
     raise MeasureError(f"the open-loop ring stayed {abs(f[-1] - TARGET) / TARGET * 1e6:.0f} ppm off 800 MHz")
@@ -460,7 +483,9 @@ def main():
         band, dlsb, swept = sweep_band(folder, vdd)
         source = "the vco sweep's, not the band search's"
     model_s = time.monotonic() - began - blocks_s
-    vctrl, waves, f_open, runs, kvco = preset(folder, vdd, measured or swept, band, dlsb)
+    band_swept = band
+    vctrl, waves, f_open, runs, kvco, band = preset(folder, vdd, measured or swept, band, dlsb,
+                                                    band_moves=2 if measured is None and sample else 0)
     delay = sampling_delay(folder, vdd)
     t0, k_first = place_reference(waves, delay, vdd)
     t_rel = RSTB
@@ -500,7 +525,9 @@ def main():
         print("* the block benches and the model are not run in this bench (MODEL_JOINED is False): the band is the"
               " vco sweep's, not the band search's, the spur is taken in it, and no settle_err_pct or"
               " overshoot_err_pct is printed")
-    print(f"* preset: band {band}, dlsb {dlsb} ({source}),"
+    moved = "" if band == band_swept else (f"; moved from the vco sweep's band {band_swept}, whose window"
+                                           " did not hold 800 MHz on this deck's own ring")
+    print(f"* preset: band {band}, dlsb {dlsb} ({source}{moved}),"
           f" vctrl {vctrl:.4f} V (open loop {f_open / 1e6:.4f} MHz"
           f" with ss_en high, {runs} open-loop runs), first sample with ss_en high {PHASE_ERROR * 360:.0f} degrees"
           f" from the lock point; sampling delay {delay * 1e12:.0f} ps")

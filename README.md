@@ -153,6 +153,26 @@ AREAS_TABLE
 
 Plots of the drawings: `docs/plots/layout_ring_stage.png`, `layout_band_array.png`, `layout_isobuf.png`.
 
+What the drawings cost the ring (vco bench; schematic: the whole run of commit 0ff89fb; extracted:
+the whole run of commit 32f3b27, both `.ci/run` on a clean clone, 2026-12-19):
+
+| corner, temperature | f_min MHz, schematic / extracted | f_max MHz, schematic / extracted | f_max kept | 800 MHz in band |
+|---|---|---|---|---|
+| tt, -40 C | 374.4 / 305.1 | 1433 / 1144 | 79.8 % | 11 / 17 |
+| tt, 125 C | 342.4 / 285.5 | 1373 / 1110 | 80.9 % | 12 / 18 |
+| ss_hot, -40 C | 318.5 / 256.4 | 1202 / 951.8 | 79.2 % | 15 / 24 |
+| ss_hot, 125 C | 318.4 / 263.0 | 1181 / 949.9 | 80.4 % | 15 / 23 |
+| ff_cold, -40 C | 435.4 / 358.4 | 1716 / 1381 | 80.5 % | 7 / 12 |
+| ff_cold, 125 C | 378.4 / 316.9 | 1620 / 1315 | 81.2 % | 8 / 13 |
+
+The three drawn stages alone keep 82.7 to 87.7 % of their schematic's speed (the stage bench, at the
+800 MHz band's current); with the drawn band array and isolation buffer the whole ring keeps 79 to 81 %.
+The bands were not moved: the schematic's range was laid out with room for this, and after it 500 MHz
+still lies well above the lowest band (f_min 256 to 358 MHz) and 800 MHz below the top (f_max 950 MHz
+at least, 19 % above), with 800 MHz now in the middle bands (12 to 24) where it sat in the lower ones
+(7 to 15). The ring's gain at the lock point went from 138 to 223 MHz/V to 111 to 168 MHz/V; the model
+bench takes it, and the detector's slope, from the extracted blocks at each corner.
+
 ## Tools
 
 - `signoff` is the project's sign-off command, and a tool this project needs: `signoff run
