@@ -55,6 +55,45 @@ figures below (`coldstart_us`, `relock_us`) and its notes in the run's logs.
 
 ## Results
 
+### On the drawn blocks (extracted layout)
+
+The rows as far as they were measured on the drawn blocks' extracted netlists (the README says which
+runs stopped short and why); each figure names its run:
+
+| row | limit | figure (worst, where) | source | state |
+|---|---|---|---|---|
+| range_low | at most 500 MHz | 358.4 MHz (ff_cold, -40 C) | vco bench, the run of 32f3b27 | met |
+| range_high | at least 800 MHz | 949.9 MHz (ss_hot, 125 C) | vco bench, the run of 32f3b27 | met |
+| band_overlap | at least 25 % | 54.3 % (ss_hot, 125 C) | vco bench, the run of 32f3b27 | met |
+| band_overlap_mismatch | at least 25 % | 34.2 % (tt, sample 2 of 5) | vco bench, the run of 32f3b27 | met |
+| bandwidth_low | at least 2 MHz | 2.30 MHz (ff_cold) | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
+| bandwidth_high | at most 5 MHz | 3.33 MHz (tt) | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
+| phase_margin | at least 55 deg | 61.9 deg (ff_cold) | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
+| jitter | at most 12 ps | 19.3 ps (ff_cold); 16.9 tt, 17.7 ss_hot | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | unmet, pending |
+| cold_start | at most 5 us | 5.93 us (ss_hot); 4.87 tt, 5.17 ff_cold | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | unmet, pending |
+| relock | at most 1.5 us | 0.859 us | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
+| lor_drop | at most 4 periods | 2.92 (ss_hot) | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
+| lor_freeze | at most 0 | 0 | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
+| standby_skips_search | at most 0 | 0 | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
+| out_of_range_error | at least 1 | 1 | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
+| out_of_range_no_lock | at most 0 | 0 | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
+| ref_spur | at most -35 dBc | -64.7 dBc (ss_hot); -65.7 tt | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met at tt and ss_hot; ff_cold not measured (its closed loop was still running at the end of this session) |
+| ref_spur_mismatch | at most -35 dBc | -65.1 dBc (sample 1); -66.2, -65.7 | the loop bench in the run of 32f3b27 (samples 1, 2); sample 3 alone on commit d35f171, its band moved to 16 | met |
+| no_runt | at least 45 % | 48.5 % (ff_cold) | gate bench in the run of 32f3b27 (no drawn block in it: schematic) | met |
+| power | at most 14 mW | 6.77 mW (tt) | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met |
+| lock_typical_freq | at most 50 ppm | 0.61 ppm (tt) | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met |
+| lock_typical_phase | at most 10 ps | 0.67 ps (tt) | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met |
+| lock_freq | at most 50 ppm | 5.97 ppm (ss_hot) | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met at tt and ss_hot; ff_cold not measured (its closed loop was still running at the end of this session) |
+| lock_phase | at most 10 ps | 3.48 ps (ss_hot) | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met at tt and ss_hot; ff_cold not measured (its closed loop was still running at the end of this session) |
+| agree_settling | at most 20 % | 119 % (tt); ss_hot not measured | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | unmet, pending |
+| agree_overshoot | at most 20 % | 328 % (tt); ss_hot not measured | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | unmet, pending |
+| logic_bench, logic_reset | at most 0 | 0, 0 | logic bench in the run of 32f3b27 (no corner) | met |
+| flow_routed, flow_setup, flow_hold | 0 violations, 0 ns | not built | the logic's flow | pending |
+| jitter_stretch | at most 9 ps (stretch) | 19.3 ps | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | stretch, unmet |
+| standby_current | under 50 uA (stretch) | 283.9 uA (ss_hot); 206.8 tt; ff_cold stopped unfinished | bias bench in the run of 32f3b27 | stretch, unmet |
+
+### The last whole run on the schematics
+
 Every row of the specification's locked table, with its limit, its worst figure and where, its
 source, and its state. Source: schematic = transistor schematics with junction areas and estimated
 wire loads, in ngspice; model = the real-number SystemVerilog model around the real logic, the
