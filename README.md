@@ -107,16 +107,16 @@ that run or by a part run alone on its block figures (said in the source column)
 | standby_skips_search | at most 0 | 0 | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
 | out_of_range_error | at least 1 | 1 | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
 | out_of_range_no_lock | at most 0 | 0 | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
-| ref_spur | at most -35 dBc | -64.7 dBc (ss_hot); -65.7 tt | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met at tt and ss_hot; ff_cold not measured (its closed loop was still running at the end of this session) |
+| ref_spur | at most -35 dBc | -57.7 dBc (ff_cold); -64.7 ss_hot, -65.7 tt | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met |
 | ref_spur_mismatch | at most -35 dBc | -65.1 dBc (sample 1); -66.2, -65.7 | the loop bench in the run of 32f3b27 (samples 1, 2); sample 3 alone on commit d35f171, its band moved to 16 | met |
 | no_runt | at least 45 % | 48.5 % (ff_cold) | gate bench in the run of 32f3b27 (no drawn block in it: schematic) | met |
 | power | at most 14 mW | 6.77 mW (tt) | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met |
 | lock_typical_freq | at most 50 ppm | 0.61 ppm (tt) | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met |
 | lock_typical_phase | at most 10 ps | 0.67 ps (tt) | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met |
-| lock_freq | at most 50 ppm | 5.97 ppm (ss_hot) | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met at tt and ss_hot; ff_cold not measured (its closed loop was still running at the end of this session) |
-| lock_phase | at most 10 ps | 3.48 ps (ss_hot) | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met at tt and ss_hot; ff_cold not measured (its closed loop was still running at the end of this session) |
-| agree_settling | at most 20 % | 119 % (tt); ss_hot not measured | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | unmet, pending |
-| agree_overshoot | at most 20 % | 328 % (tt); ss_hot not measured | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | unmet, pending |
+| lock_freq | at most 50 ppm | 23.1 ppm (ff_cold); 5.97 ss_hot | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met |
+| lock_phase | at most 10 ps | 8.95 ps (ff_cold); 3.48 ss_hot | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met |
+| agree_settling | at most 20 % | 119 % (tt), 88 % (ff_cold); ss_hot not measured | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | unmet, pending |
+| agree_overshoot | at most 20 % | 328 % (tt), 163 % (ff_cold); ss_hot not measured | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | unmet, pending |
 | logic_bench, logic_reset | at most 0 | 0, 0 | logic bench in the run of 32f3b27 (no corner) | met |
 | flow_routed, flow_setup, flow_hold | 0 violations, 0 ns | not built | the logic's flow | pending |
 | jitter_stretch | at most 9 ps (stretch) | 19.3 ps | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | stretch, unmet |
