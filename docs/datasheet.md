@@ -90,7 +90,7 @@ runs stopped short and why); each figure names its run:
 | logic_bench, logic_reset | at most 0 | 0, 0 | logic bench in the run of 32f3b27 (no corner) | met |
 | flow_routed, flow_setup, flow_hold | 0 violations, 0 ns | not built | the logic's flow | pending |
 | jitter_stretch | at most 9 ps (stretch) | 19.3 ps | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | stretch, unmet |
-| standby_current | under 50 uA (stretch) | 283.9 uA (ss_hot); 206.8 tt; ff_cold stopped unfinished | bias bench in the run of 32f3b27 | stretch, unmet |
+| standby_current | under 50 uA (stretch) | 283.9 uA (ss_hot); 206.8 tt, 270.1 ff_cold | bias bench in the run of 32f3b27 (ff_cold: signoff sim on commit c83e547) | stretch, unmet |
 
 ### The last whole run on the schematics
 
