@@ -48,6 +48,7 @@ sys.path.insert(0, os.getcwd())
 from measure import MeasureError, settle_time  # noqa: E402
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from vco import simulate, netlist_kind  # noqa: E402  (the benches' one ngspice runner)
+import runner  # noqa: E402
 
 T_REF = 20e-9
 VCTRL = 0.9
@@ -285,6 +286,7 @@ def listing(each, scale=1e6, digits=2):
 def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
+    runner.set_priority(1)      # one long deck: it starts beside the longest path (benches/runner.py)
     temp = float(need("SIGNOFF_TEMP"))
     with open(os.path.join(os.getcwd(), "cells", "core.spice")) as handle:
         text, names, leaks = probed_core(handle.read())

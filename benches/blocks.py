@@ -3,7 +3,8 @@
 
 Each block is simulated on its transistor netlist at one corner, loaded by its next stage, with its
 clocks and controls from kit-transistor drivers (benches/lib/drivers.spice) and the reference from a
-1.8 V source with 100 ps edges through 50 ohm. One ngspice process at a time, one thread each.
+1.8 V source with 100 ps edges through 50 ohm. Decks that do not depend on one another run side by
+side, one thread each, within the machine-wide cap of ngspice runs (benches/runner.py).
 
 Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SIGNOFF_DIR/tuning.csv
 (code,dlsb,vctrl_v,f_hz). The keys and their meaning are the model parameter file's; the decks:
@@ -54,6 +55,7 @@ import csv
 import math
 import os
 import sys
+import threading
 import time
 
 import numpy as np
@@ -63,7 +65,9 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import MeasureError, read_wrdata, crossings, mean_frequency, settle_time  # noqa: E402,F401
 import vco  # noqa: E402
+import runner  # noqa: E402  (benches/runner.py: decks side by side, each in a slot of the machine)
 
+_PRINT = threading.Lock()
 F_REF = 50e6
 T_REF = 1 / F_REF
 CODES = range(32)
@@ -529,7 +533,9 @@ def probe_names(probes):
 def run(name, lines, folder, probes):
     start = time.time()
     waves = vco.simulate(name, "\n".join(lines) + "\n", folder, probe_names(probes))
-    print(f"blocks: {name} {time.time() - start:.0f} s", file=sys.stderr)
+    with _PRINT:   # decks run side by side: one whole line at a time
+        sys.stderr.write(f"blocks: {name} {time.time() - start:.0f} s\n")
+        sys.stderr.flush()
     return waves
 
 
@@ -1165,20 +1171,20 @@ CONVENTIONS = (
 
 def measure(folder, vdd):
     """Every block figure at the corner that $SIGNOFF_HEADER sets. Returns the parameter dict (the
-    KEYS and the extra keys), with the tuning rows under 'rows' and notes under 'notes'."""
+    KEYS and the extra keys), with the tuning rows under 'rows' and notes under 'notes'.
+
+    The decks that don't depend on one another run side by side (runner.run_all; each ngspice run
+    takes one of the machine's slots): first bias_vref and the tuning runs; then, from the band and
+    vctrl of 800 MHz, the 800 MHz chain (ring_800, det_800, then pumps, passives and pulser at its
+    common mode), the 500 MHz chain (ring_500, det_500), ring_start, vtsw and standby."""
     p = {"corner": need("SIGNOFF_CORNER"), "vdd": float(vdd), "temp": float(need("SIGNOFF_TEMP")),
          "f_ref": F_REF}
     notes = list(CONVENTIONS)
-    p.update(measure_bias(folder, vdd))
-    rows = tuning(folder, vdd)
+    bias, rows = runner.run_all([lambda: measure_bias(folder, vdd), lambda: tuning(folder, vdd)])
+    p.update(bias)
     check_rows(rows)
     band, v_lock, k800 = band_for(rows, 800e6)
     p.update(band_800=band, vctrl_800=v_lock, kvco_800=k800)
-    ring = measure_ring(folder, vdd, band, v_lock, "ring_800")
-    p.update(div_latency=ring["div_latency"], div_latency_min=ring["div_latency_min"],
-             div_latency_max=ring["div_latency_max"])
-    begin = measure_ring_start(folder, vdd, band, v_lock)
-    p.update(t_ring=begin["t_ring"], ring_swing_v=begin["swing"])
     try:
         band_lo, v_lo, _ = band_for(rows, 500e6)
         f_lo_target = 500e6
@@ -1187,21 +1193,37 @@ def measure(folder, vdd):
         band_lo, v_lo, f_lo_target = lowest[2], lowest[1], lowest[0]
         notes.append(f"no band reaches 500 MHz inside [VL, VH] at this corner: det_*_500 are measured at the "
                      f"lowest frequency the ring reaches there, {f_lo_target / 1e6:.1f} MHz (det_f_500)")
-    low = measure_ring(folder, vdd, band_lo, v_lo, "ring_500", divider=False)
-    d8 = measure_detector(folder, vdd, band, v_lock, ring["f"], v_lock, "det_800")
-    d5 = measure_detector(folder, vdd, band_lo, v_lo, low["f"], v_lock, "det_500")
+
+    def chain_800():
+        ring = measure_ring(folder, vdd, band, v_lock, "ring_800")
+        d8 = measure_detector(folder, vdd, band, v_lock, ring["f"], v_lock, "det_800")
+        pumps, passive, pulser = runner.run_all([lambda: measure_pumps(folder, vdd, v_lock, d8["cm"]),
+                                                 lambda: measure_passives(folder, vdd, d8["cm"], v_lock),
+                                                 lambda: measure_pulser(folder, vdd, d8["cm"])])
+        return ring, d8, pumps, passive, pulser
+
+    def chain_500():
+        low = measure_ring(folder, vdd, band_lo, v_lo, "ring_500", divider=False)
+        return measure_detector(folder, vdd, band_lo, v_lo, low["f"], v_lock, "det_500")
+
+    (ring, d8, pumps, passive, pulser), d5, begin, vtsw, standby = runner.run_all([
+        chain_800, chain_500,
+        lambda: measure_ring_start(folder, vdd, band, v_lock),
+        lambda: measure_vtsw(folder, vdd, band),
+        lambda: measure_standby(folder, vdd, band, v_lock)])
+    p.update(div_latency=ring["div_latency"], div_latency_min=ring["div_latency_min"],
+             div_latency_max=ring["div_latency_max"])
+    p.update(t_ring=begin["t_ring"], ring_swing_v=begin["swing"])
     p.update(det_slope_800=d8["slope"], det_amp_800=d8["amp"], det_slope_500=d5["slope"],
              det_amp_500=d5["amp"], det_delay=d8["delay"], det_offset=d8["offset"],
              det_f_800=d8["f"], det_f_500=d5["f"], det_delay_500=d5["delay"], det_offset_500=d5["offset"],
              det_cm=d8["cm"])
-    pumps = measure_pumps(folder, vdd, v_lock, d8["cm"])
-    passive = measure_passives(folder, vdd, d8["cm"], v_lock)
     p.update(pumps)
     p.update(passive)
     p["gm2"] = pumps["gm2_cell"] * passive["hpf_gain"]
-    p.update(measure_pulser(folder, vdd, d8["cm"]))
-    p.update(measure_vtsw(folder, vdd, band))
-    p.update(measure_standby(folder, vdd, band, v_lock))
+    p.update(pulser)
+    p.update(vtsw)
+    p.update(standby)
     p["rows"] = rows
     p["notes"] = notes
     return p

@@ -49,6 +49,7 @@ sys.path.insert(0, os.getcwd())
 from measure import MeasureError, crossings  # noqa: E402
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from vco import simulate, netlist_kind  # noqa: E402  (the benches' one ngspice runner)
+import runner  # noqa: E402  (benches/runner.py: runs side by side)
 
 F_CK = 800e6
 T_CK = 1 / F_CK
@@ -292,12 +293,14 @@ def other_end(temp):
 def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
+    runner.set_priority(3)      # after the model, loop and vco benches (benches/runner.py)
     temp = float(need("SIGNOFF_TEMP"))
     temps = [temp] + ([other_end(temp)] if other_end(temp) is not None else [])
-    got = {}
-    for k, at in enumerate(temps):
-        for duty in DUTIES:
-            got[(at, duty)] = run(folder, duty, vdd, None if k == 0 else at)
+    # every run side by side (one thread each, within the machine-wide cap of benches/runner.py)
+    plan = [(k, at, duty) for k, at in enumerate(temps) for duty in DUTIES]
+    done = runner.run_all([lambda k=k, at=at, duty=duty: run(folder, duty, vdd, None if k == 0 else at)
+                           for k, at, duty in plan])
+    got = {(at, duty): g for (_, at, duty), g in zip(plan, done)}
     print(f"* gate bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {temp:g} C,"
           f" vdd {vdd} V ({netlist_kind()}): clkgate and outbuf into 0.2 pF, ck from ringbuf at 800 MHz,"
           f" {2 * PHASES} enable toggles a run ({PHASES} phases each way)"

@@ -98,6 +98,7 @@ from measure import MeasureError, crossings, mean_frequency  # noqa: E402
 from measure.loop_figures import WAVES, loop_figures  # noqa: E402
 from measure.step import agreement, step_response, transistor_errors, transistor_step  # noqa: E402
 import vco  # noqa: E402
+import runner  # noqa: E402  (benches/runner.py)
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -121,7 +122,8 @@ WINDOW = 20               # the lock figures' reference periods, just before the
 PHASE_STEP = 30e-12       # the reference phase step (the reference's edges come later by this)
 STEP_PERIODS = 25         # reference periods after the step
 OPEN_TAIL = 30e-9         # an open-loop run lasts to ss_en plus this
-# The model in this bench: the block benches at the corner (13 to 17 minutes on a loaded machine),
+# The model in this bench: the block benches at the corner (the model bench's own decks, simulated once
+# for both by benches/runner.py),
 # the model's band search and its phase step (seconds). They run at each corner (MODEL_JOINED), where
 # the agreement rows are judged and the spur is taken in the band that the model's search ends on. At a
 # mismatch sample (SIGNOFF_SEED set) they are left out, for the sign-off's time: each deck of a sample
@@ -484,9 +486,10 @@ def main():
         source = "the vco sweep's, not the band search's"
     model_s = time.monotonic() - began - blocks_s
     band_swept = band
-    vctrl, waves, f_open, runs, kvco, band = preset(folder, vdd, measured or swept, band, dlsb,
-                                                    band_moves=2 if measured is None and sample else 0)
-    delay = sampling_delay(folder, vdd)
+    # the presets' open-loop runs (one after another) beside the reference path's run
+    (vctrl, waves, f_open, runs, kvco, band), delay = runner.run_all([
+        lambda: preset(folder, vdd, measured or swept, band, dlsb, band_moves=2 if measured is None and sample else 0),
+        lambda: sampling_delay(folder, vdd)])
     t0, k_first = place_reference(waves, delay, vdd)
     t_rel = RSTB
     presets = time.monotonic() - began - blocks_s - model_s

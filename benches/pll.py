@@ -3,7 +3,8 @@
 
   python3 benches/pll.py model    block benches, the real-number model around the logic, the loop's
                                   equations and the noise budget, at the corner signoff gives
-  python3 benches/pll.py loop     the block benches again (benches share no results), the band search
+  python3 benches/pll.py loop     the block benches (the model bench's decks at the same corner, which
+                                  benches/runner.py simulates once for both), the band search
                                   of the real logic in the model, then the whole transistor loop at
                                   N = 16 from that band with its reference phase step, and the same
                                   step in the model: benches/loop.py's main (its head says what a
@@ -33,6 +34,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 from measure import MeasureError  # noqa: E402
 import blocks  # noqa: E402
+import runner  # noqa: E402
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
@@ -138,6 +140,9 @@ def main(argv):
         raise MeasureError("usage: python3 benches/pll.py model | loop")
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
+    # the model and loop benches at the corners are the sign-off's longest path: their ngspice runs
+    # go first in the queue for slots (benches/runner.py), a mismatch sample's next
+    runner.set_priority(1 if os.environ.get("SIGNOFF_SEED") else 0)
     if argv[0] == "model":
         bench_model(folder, vdd)
     else:

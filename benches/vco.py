@@ -8,7 +8,9 @@ RSRC with vtsw open; the ring loaded by isobuf (into the sampler, holding, and t
 ringbuf (into div2 and clkgate), with the wire loads that cells/core.spice estimates. Band bits,
 enables and clocks come through kit-transistor drivers (benches/lib/drivers.spice).
 
-Runs, one after another (one ngspice process, one thread, at a time):
+Runs (one thread each; those that don't depend on one another side by side, within the machine-wide
+cap of ngspice runs of benches/runner.py: the three sweeps, then the lock point with the supply steps
+beside the dividers' two runs):
 1. Three transients step the band code every SEGMENT (codes 0 to 3), SEGMENT_MID (4 to 11) or
    SEGMENT_FAST (12 to 31) seconds: at VL
    every code with dlsb = 0, at VL every code with dlsb = 1, and at VH every code with dlsb = 0. The
@@ -55,13 +57,14 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError, read_wrdata, crossings, mean_frequency  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
+import runner  # noqa: E402  (benches/runner.py)
 
 SEGMENT = 13e-9        # time a band code is held: codes 0 to 3 (SEGMENT_MID, SEGMENT_FAST above)
 SEGMENT_MID = 10.5e-9  # codes 4 to 11
@@ -269,21 +272,14 @@ def deck(hold, sequence, vdd, data, vctrl=None, supply=None, segment=None, probe
 
 
 def simulate(name, text, folder, names=("rop", "ron", "vctrl")):
-    """Run one deck in folder (DATAFILE in it names its wrdata file); returns the waveforms that
-    wrdata wrote, by names. Fails on any ngspice error."""
-    path = os.path.join(folder, f"{name}.sp")
-    data = os.path.join(folder, f"{name}.dat")
-    with open(path, "w") as handle:
-        handle.write(text.replace("DATAFILE", data))
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as out:
-        code = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT, cwd=folder).returncode
-    with open(log) as handle:
-        text = handle.read()
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if code != 0 or bad:
-        raise MeasureError(f"ngspice failed on {path}: {bad[:2] or code}; see {log}")
+    """Run one deck in folder (DATAFILE in it names its wrdata file) through the benches' runner
+    (benches/runner.py: a machine-wide cap of runs at once, and a deck already simulated on the same
+    inputs in this build tree taken from there); returns the waveforms that wrdata wrote, by names.
+    Fails on any ngspice error."""
+    try:
+        data = runner.run_deck(name, text, folder, list(names))
+    except runner.RunError as error:
+        raise MeasureError(str(error)) from None
     return read_wrdata(data, list(names))
 
 
@@ -340,12 +336,14 @@ def window_levels(waves):
 
 
 def _held_runs(folder, vdd, plan):
-    """plan: {run name: (hold, sequence)}; returns {run name: (frequencies, vctrl means, run mean)}."""
-    out = {}
-    for name, (hold, sequence) in plan.items():
+    """plan: {run name: (hold, sequence)}, run side by side; returns {run name: (frequencies, vctrl
+    means, run mean)}."""
+    def one(name, hold, sequence):
         freqs, volts, waves = _coded_run(folder, vdd, name, hold, sequence)
-        out[name] = (freqs, volts, window_levels(waves))
-    return out
+        return freqs, volts, window_levels(waves)
+    names = list(plan)
+    got = runner.run_all([lambda n=n: one(n, *plan[n]) for n in names])
+    return dict(zip(names, got))
 
 
 def _coded_run(folder, vdd, name, hold, sequence, level=None):
@@ -371,9 +369,9 @@ def _coded_run(folder, vdd, name, hold, sequence, level=None):
 
 
 def sweep(folder, vdd, dummy=True):
-    """{(code, dlsb, 'vl' | 'vh'): Hz} and the held levels {'vl': V, 'vh': V}. The runs go one after
-    another, one ngspice process (one thread) at a time: signoff already runs a bench's corners and
-    samples side by side. dummy=False leaves out the dummy-LSB steps."""
+    """{(code, dlsb, 'vl' | 'vh'): Hz} and the held levels {'vl': V, 'vh': V}. The runs go side by
+    side (one thread each, within the machine-wide cap of benches/runner.py). dummy=False leaves out
+    the dummy-LSB steps."""
     plan = {"vl": ("vl", [(c, 0) for c in CODES]), "vh": ("vh", [(c, 0) for c in CODES])}
     if dummy:
         plan["vl_dlsb"] = ("vl", [(c, 1) for c in CODES])
@@ -401,27 +399,33 @@ def tagged_tuning(folder, vdd, fractions, dlsb_fractions):
         if not 0.0 <= fr <= 1.0:
             raise MeasureError(f"a fraction of the window is between 0 and 1, not {fr}")
     ends = {0.0: "vl", 1.0: "vh"}
-    runs = _held_runs(folder, vdd, {"vl": ("vl", [(c, 0) for c in CODES]), "vh": ("vh", [(c, 0) for c in CODES])})
+    # First the held runs (VL and VH, and the dummy-LSB ends asked for) side by side, then the runs
+    # from the bench source between them, whose levels the held ones give, side by side.
+    held = {"vl": ("vl", [(c, 0) for c in CODES]), "vh": ("vh", [(c, 0) for c in CODES])}
+    for fr in dlsb_fractions:
+        if float(fr) in ends:
+            held[f"{ends[float(fr)]}_dlsb"] = (ends[float(fr)], [(c, 1) for c in CODES])
+    runs = _held_runs(folder, vdd, held)
     vl, vh = runs["vl"][2], runs["vh"][2]
+    between = [(fr, dlsb) for dlsb, frs in ((0, fractions), (1, dlsb_fractions)) for fr in frs
+               if float(fr) not in ends]
+
+    def source(fr, dlsb):
+        suffix = "_dlsb" if dlsb else ""
+        return _source_run(folder, vdd, [(c, dlsb) for c in CODES], vl + fr * (vh - vl), f"f{fr:.3f}{suffix}")
+    got = dict(zip(between, runner.run_all([lambda fr=fr, d=d: source(fr, d) for fr, d in between])))
     rows = []
 
     def add(freqs, volts, dlsb, fr):
         rows.extend((float(fr), c, dlsb, v, f) for c, f, v in zip(CODES, freqs, volts))
 
-    for fr in fractions:
-        if float(fr) in ends:
-            freqs, volts, _ = runs[ends[float(fr)]]
-        else:
-            freqs, volts = _source_run(folder, vdd, [(c, 0) for c in CODES], vl + fr * (vh - vl), f"f{fr:.3f}")
-        add(freqs, volts, 0, fr)
-    for fr in dlsb_fractions:
-        sequence = [(c, 1) for c in CODES]
-        if float(fr) in ends:
-            name = ends[float(fr)]
-            freqs, volts, _ = _held_runs(folder, vdd, {f"{name}_dlsb": (name, sequence)})[f"{name}_dlsb"]
-        else:
-            freqs, volts = _source_run(folder, vdd, sequence, vl + fr * (vh - vl), f"f{fr:.3f}_dlsb")
-        add(freqs, volts, 1, fr)
+    for dlsb, frs in ((0, fractions), (1, dlsb_fractions)):
+        for fr in frs:
+            if float(fr) in ends:
+                freqs, volts, _ = runs[ends[float(fr)] + ("_dlsb" if dlsb else "")]
+            else:
+                freqs, volts = got[(fr, dlsb)]
+            add(freqs, volts, dlsb, fr)
     return rows
 
 
@@ -637,7 +641,9 @@ def divider_check(folder, vdd, f_top):
     chains and their steps. Fails when the ring-fed chain does not divide the ring's top frequency
     by 16."""
     ring_text, chain_text, marks, (a, b) = divider_decks(vdd, f_top)
-    waves = simulate("vco_div_ring", ring_text, folder, ("rop", "ron", "fb"))
+    waves, chain = runner.run_all([
+        lambda: simulate("vco_div_ring", ring_text, folder, ("rop", "ron", "fb")),
+        lambda: simulate("vco_div_clock", chain_text, folder, [f"fb{k}" for k in range(len(marks))])])
     t, rop = waves["rop"]
     _, ron = waves["ron"]
     f_ring = mean_frequency(crossings(t, rop - ron, 0.0, "rise"), a, b)
@@ -645,10 +651,9 @@ def divider_check(folder, vdd, f_top):
     if not divides(f_ring, f_fb, 16):
         raise MeasureError(f"div2 and divn do not divide the ring's top frequency {f_ring / 1e6:.1f} MHz by 16:"
                            f" fb runs at {f_fb / 1e6:.3f} MHz")
-    waves = simulate("vco_div_clock", chain_text, folder, [f"fb{k}" for k in range(len(marks))])
     steps = []
     for k, (factor, f_in, start, stop) in enumerate(marks):
-        steps.append((factor, f_in, {16: divided_frequency(*waves[f"fb{k}"], vdd / 2, start, stop)}))
+        steps.append((factor, f_in, {16: divided_frequency(*chain[f"fb{k}"], vdd / 2, start, stop)}))
     return f_ring, f_fb, divider_margin(steps), steps
 
 
@@ -690,6 +695,7 @@ def curves(out_dir, points):
 def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
+    runner.set_priority(2)      # after the model and loop benches (benches/runner.py)
     if os.environ.get("VCO_CURVES"):
         # make vco-curves (mk/vco.mk): the tuning curves instead of the bench's figures
         curves(os.environ["VCO_CURVES"], int(os.environ.get("VCO_CURVE_POINTS", "7")))
@@ -709,12 +715,15 @@ def main():
         for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "band_800"):
             print(f"{name} = {first[name]:.6g}")
         return
-    v0, slope, points = lock_point(folder, vdd, band, table, levels)
-    got = figures(table, levels, slope=slope)
-    f_sup = supply_run(folder, vdd, band, v0)
-    sens = supply_sensitivity(f_sup[0], f_sup[2])
     f_top = max(table[(c, 0, "vh")] for c in CODES)
-    f_ring, f_fb, margin, steps = divider_check(folder, vdd, f_top)
+
+    def lock_and_supply():
+        v0, slope, points = lock_point(folder, vdd, band, table, levels)
+        return v0, slope, points, supply_run(folder, vdd, band, v0)
+    (v0, slope, points, f_sup), (f_ring, f_fb, margin, steps) = runner.run_all(
+        [lock_and_supply, lambda: divider_check(folder, vdd, f_top)])
+    got = figures(table, levels, slope=slope)
+    sens = supply_sensitivity(f_sup[0], f_sup[2])
     if not _has_subckt(need("SIGNOFF_NETLIST"), "divn"):
         print("* note: the bench's cell list has no divn; the dividers' runs took build/cells/divn.spice")
     print(f"* vco bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, "

@@ -77,6 +77,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import loop as L  # noqa: E402
+from benches.runner import Slot, run_all  # noqa: E402  (the machine-wide cap of ngspice runs at once)
 
 K_B = 1.380649e-23
 N_BUDGET = 16                  # 800 MHz, the specification's jitter row
@@ -122,12 +123,13 @@ def need(name):
 # ---- ngspice -------------------------------------------------------------------------------------
 
 def run_deck(folder, name, text):
-    """Run one deck in folder; fails on a non-zero exit or an error line."""
+    """Run one deck in folder, in one of the machine's ngspice slots (benches/runner.py); fails on a
+    non-zero exit or an error line."""
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
     log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as out:
+    with Slot(), open(log, "w") as out:
         code = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT,
                               cwd=folder).returncode
     with open(log) as handle:
@@ -612,8 +614,8 @@ def summary(f, out, f_c):
 def measure_ring(folder, p, tuning):
     target = N_BUDGET * p["f_ref"]
     band, vctrl, kvco, _ = L.lock_point(tuning, target, p["vl"], p["vh"])
-    t, waves, plan = ring_transient(folder, p, band, vctrl, target, +1)
-    _, wneg, _ = ring_transient(folder, p, band, vctrl, target, -1)
+    (t, waves, plan), (_, wneg, _) = run_all([lambda: ring_transient(folder, p, band, vctrl, target, +1),
+                                              lambda: ring_transient(folder, p, band, vctrl, target, -1)])
     pos = crossings(t, waves["rop"] - waves["ron"])
     tn = read_wrdata(os.path.join(folder, "ring_tran_neg.dat"), WAVE_NODES)[0]
     neg = crossings(tn, wneg["rop"] - wneg["ron"])
@@ -631,10 +633,11 @@ def run(folder):
         if key not in p:
             raise BudgetError(f"params.txt lacks {key}")
     f = OFFSETS
-    isf, bias, t0, theta_pts, noise, band, vctrl = measure_ring(folder, p, tuning)
+    # the ring's runs and the sampler's two noise runs side by side (each in a slot of the machine)
+    (isf, bias, t0, theta_pts, noise, band, vctrl), (fr, st), (fh, sh) = run_all([
+        lambda: measure_ring(folder, p, tuning), lambda: sampler_deck(p, "track", folder),
+        lambda: sampler_deck(p, "hold", folder)])
     s_w, s_fl = ring_phase_noise(isf, bias, theta_pts, noise, f)
-    fr, st = sampler_deck(p, "track", folder)
-    fh, sh = sampler_deck(p, "hold", folder)
     spectra = {"ring": s_w + s_fl, "ref": ref_profile(f), "vn1": fold(fr, st, p["f_ref"], f),
                "vn2": fold(fh, sh, p["f_ref"], f)}
     out, info = sources_out(p, tuning, spectra, f)

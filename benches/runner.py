@@ -1,0 +1,308 @@
+"""The benches' one ngspice runner: a deck runs in batch, one thread, under a cap of runs at once
+shared by every bench on the machine, and a deck that this build tree has already simulated on the
+same inputs is not simulated again.
+
+The cap. A run holds one of slots() lock files (fcntl.flock, in the system's temporary folder) while
+ngspice runs; slots() is the number of cores that this process may use. A bench may run its
+independent decks side by side (run_all), and however many bench runs the sign-off starts at once,
+no more ngspice runs than cores run together. A lock held by a process that dies is let go with it.
+Runs wait for a slot in the order of their priority (set_priority: the benches on the sign-off's
+longest path, the model and loop benches at the corners, go first), then of their arrival.
+
+The reuse. The key of a deck is the SHA-256 of: its text; for each file that it includes, that
+file's content less its comment lines (its own includes in turn) in place of its path, except
+files of the kit under $PDK_ROOT, which are named by their path; the names of the vectors kept; and
+ngspice's version.
+The run's own folder is left out of the text, so the same deck in another bench's folder has the
+same key: the model bench and the loop bench run the same block benches at a corner, and a loop
+bench's mismatch sample sweeps the ring as the vco bench's sample of the same seed does. A fault that
+changes a cell changes the netlist that every deck includes, and so every key. A finished run's
+wrdata files (DATAFILE and any DATAFILE.SUFFIX) and log are kept under build/simcache/KEY; a run
+that fails is not kept. Two runs of one
+key at once: the second waits on the key's lock and takes the first's results.
+"""
+import concurrent.futures
+import contextlib
+import fcntl
+import hashlib
+import os
+import random
+import re
+import shutil
+import subprocess
+import tempfile
+import threading
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CACHE = os.path.join(ROOT, "build", "simcache")
+INCLUDE = re.compile(r'^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
+SCHEMA = "1"         # bump when what a kept run holds changes
+POLL = 0.2           # seconds between tries for a free slot
+PRIORITY = 5         # a bench sets its runs' priority (0 first ... 9 last) with set_priority
+
+
+def set_priority(value):
+    """The priority of this process's runs in the queue for slots: 0 goes first."""
+    global PRIORITY
+    if not (isinstance(value, int) and 0 <= value <= 9):
+        raise RunError(f"a run's priority is a whole number from 0 to 9, not {value!r}")
+    PRIORITY = value
+
+
+class RunError(Exception):
+    """ngspice failed (a non-zero exit, an error line, a time step too small, a dropped instance
+    line) or wrote no data."""
+
+
+def slots():
+    """How many ngspice runs may run at once on this machine: the cores this process may use."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
+class Slot:
+    """One of `count` machine-wide run slots, held from enter to exit (a blocking wait for one).
+
+    Waiters queue by priority, then by arrival: each writes a ticket (PRIORITY-TIME-PID-THREAD) in
+    the queue folder, and only the first `count` live tickets in that order try for a free slot, so
+    a run of a lower priority number is never kept waiting behind one of a higher number that
+    arrived earlier. Tickets of processes that have died are dropped."""
+
+    def __init__(self, folder=None, count=None, priority=None):
+        self.folder = folder or os.path.join(tempfile.gettempdir(), f"coreclk-ngspice-{os.getuid()}")
+        self.count = count or slots()
+        self.priority = PRIORITY if priority is None else priority
+        if not (isinstance(self.priority, int) and 0 <= self.priority <= 9):
+            raise RunError(f"a run's priority is a whole number from 0 to 9, not {self.priority!r}")
+        self.handle = None
+
+    def _rank(self, queue, mine):
+        live = []
+        for name in os.listdir(queue):
+            try:
+                pid = int(name.split("-")[2])
+            except (IndexError, ValueError):
+                continue
+            try:
+                os.kill(pid, 0)
+            except ProcessLookupError:
+                with contextlib.suppress(OSError):
+                    os.remove(os.path.join(queue, name))
+                continue
+            except PermissionError:
+                pass
+            live.append(name)
+        live.sort()
+        return live.index(mine) if mine in live else 0
+
+    def _try(self):
+        order = list(range(self.count))
+        random.shuffle(order)
+        for k in order:
+            handle = open(os.path.join(self.folder, f"slot{k}"), "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            self.handle = handle
+            return True
+        return False
+
+    def __enter__(self):
+        queue = os.path.join(self.folder, "queue")
+        os.makedirs(queue, exist_ok=True)
+        mine = f"{self.priority}-{time.time():017.6f}-{os.getpid()}-{threading.get_ident()}"
+        ticket = os.path.join(queue, mine)
+        open(ticket, "w").close()
+        try:
+            while True:
+                if self._rank(queue, mine) < self.count and self._try():
+                    return self
+                time.sleep(POLL)
+        finally:
+            with contextlib.suppress(OSError):
+                os.remove(ticket)
+
+    def __exit__(self, *exc):
+        fcntl.flock(self.handle, fcntl.LOCK_UN)
+        self.handle.close()
+        self.handle = None
+        return False
+
+
+_VERSION = None
+
+
+def ngspice_version():
+    global _VERSION
+    if _VERSION is None:
+        try:
+            out = subprocess.run(["ngspice", "-v"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                 text=True, timeout=60).stdout
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise RunError(f"ngspice can't be run: {error}") from None
+        lines = [x for x in out.splitlines() if "ngspice" in x.lower()]
+        if not lines:
+            raise RunError("ngspice -v printed no version")
+        _VERSION = lines[0].strip()
+    return _VERSION
+
+
+def _file_digest(path, seen):
+    """SHA-256 of a file's content with its own includes replaced by their digests."""
+    path = os.path.abspath(path)
+    if path in seen:
+        raise RunError(f"{path} includes itself")
+    try:
+        with open(path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise RunError(f"an included file can't be read: {error}") from None
+    # full-line comments of an included file change nothing that ngspice does (the sign-off heads each
+    # bench's cell file with the bench's name)
+    text = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+    return hashlib.sha256(_expanded(text, os.path.dirname(path), seen | {path}).encode()).hexdigest()
+
+
+def _expanded(text, base, seen):
+    kit = os.environ.get("PDK_ROOT")
+    kit = os.path.abspath(kit) + os.sep if kit else None
+
+    def swap(match):
+        target = match.group(2)
+        path = target if os.path.isabs(target) else os.path.join(base, target)
+        if kit and os.path.abspath(path).startswith(kit):
+            return match.group(0)
+        return f".{match.group(1)} <sha256 {_file_digest(path, seen)}>"
+    return INCLUDE.sub(swap, text)
+
+
+def deck_key(text, folder, names):
+    """The key of a deck written in folder (see the head): the same text, included content, kept
+    vectors and ngspice give the same key."""
+    folder = os.path.abspath(folder)
+    body = _expanded(text, folder, frozenset()).replace(folder, "<folder>")
+    parts = [SCHEMA, ngspice_version(), " ".join(names), body]
+    return hashlib.sha256("\0".join(parts).encode()).hexdigest()
+
+
+def check_log(log):
+    """The error lines of an ngspice log: error, fatal, timestep too small, and an instance line
+    that ngspice dropped ('... is not a valid ... instance line, ignored!'), after which it runs on
+    without that device."""
+    with open(log, errors="replace") as handle:
+        lines = handle.read().splitlines()
+    return [line for line in lines
+            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+            or ("not a valid" in line.lower() and "ignored" in line.lower())]
+
+
+def _run_ngspice(path, log, folder):
+    with Slot():
+        with open(log, "w") as out:
+            return subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT,
+                                  cwd=folder).returncode
+
+
+def outputs(data):
+    """The files that a run wrote under its wrdata name: DATAFILE itself and DATAFILE.SUFFIX (a deck
+    may write a second wrdata, of an AC analysis say, as DATAFILE.ac), as {suffix: path}."""
+    found = {"": data}
+    folder, base = os.path.split(data)
+    for name in sorted(os.listdir(folder)):
+        if name.startswith(base + ".") and name != base:
+            found[name[len(base):]] = os.path.join(folder, name)
+    return found
+
+
+def run_deck(name, text, folder, names, cache=None):
+    """Write folder/NAME.sp from text (its DATAFILE is folder/NAME.dat), and run it, or take a kept
+    run of the same key. Returns the path of the wrdata file. Raises RunError when ngspice fails or
+    writes no data."""
+    cache = CACHE if cache is None else cache
+    path = os.path.join(folder, f"{name}.sp")
+    data = os.path.join(folder, f"{name}.dat")
+    log = os.path.join(folder, f"{name}.log")
+    for stale in outputs(data).values():
+        if os.path.exists(stale):
+            os.remove(stale)
+    with open(path, "w") as handle:
+        handle.write(text.replace("DATAFILE", data))
+    key = deck_key(text, folder, names)
+    entry = os.path.join(cache, key[:2], key)
+    os.makedirs(os.path.dirname(entry), exist_ok=True)
+    with open(entry + ".lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            kept = _kept(entry)
+            if kept is not None:
+                for suffix in kept:
+                    shutil.copyfile(os.path.join(entry, "run.dat" + suffix), data + suffix)
+                shutil.copyfile(os.path.join(entry, "run.log"), log)
+                with open(log, "a") as handle:
+                    handle.write(f"\n* coreclk runner: this run's results kept from an earlier run of the same"
+                                 f" deck and inputs (key {key})\n")
+                return data
+            code = _run_ngspice(path, log, folder)
+            bad = check_log(log)
+            if code != 0 or bad:
+                raise RunError(f"ngspice failed on {path}: {bad[:2] or code}; see {log}")
+            if not os.path.isfile(data) or os.path.getsize(data) == 0:
+                raise RunError(f"ngspice wrote no data for {path}; see {log}")
+            _keep(entry, outputs(data), log)
+            return data
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
+def _kept(entry):
+    """The suffixes of a complete kept run (its wrdata files, each of the size that its 'done' file
+    gives, and its log), or None."""
+    try:
+        with open(os.path.join(entry, "done")) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+        sizes = {}
+        for row in rows:
+            if len(row) != 2 or not (row[0] == "-" or row[0].startswith(".")):
+                return None
+            sizes["" if row[0] == "-" else row[0]] = int(row[1])
+        if "" not in sizes or not os.path.isfile(os.path.join(entry, "run.log")):
+            return None
+        for suffix, size in sizes.items():
+            if os.path.getsize(os.path.join(entry, "run.dat" + suffix)) != size:
+                return None
+        return sorted(sizes)
+    except (OSError, ValueError):
+        return None
+
+
+def _keep(entry, files, log):
+    if os.path.isdir(entry):
+        shutil.rmtree(entry)
+    os.makedirs(entry)
+    for suffix, path in files.items():
+        shutil.copyfile(path, os.path.join(entry, "run.dat" + suffix))
+    shutil.copyfile(log, os.path.join(entry, "run.log"))
+    with open(os.path.join(entry, "done"), "w") as handle:
+        for suffix, path in files.items():
+            handle.write(f"{suffix or '-'} {os.path.getsize(path)}\n")
+
+
+def run_all(jobs):
+    """Run the callables in jobs side by side (each takes its own slot when it runs ngspice) and
+    return their results in order. Every job runs to its end; then the first failure, if any, is
+    raised."""
+    jobs = list(jobs)
+    if len(jobs) <= 1:
+        return [job() for job in jobs]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        concurrent.futures.wait(futures)
+    errors = [f.exception() for f in futures if f.exception() is not None]
+    if errors:
+        raise errors[0]
+    return [f.result() for f in futures]

@@ -1,0 +1,230 @@
+"""benches/runner.py: the key of a deck, the slots, the kept runs and the side-by-side jobs."""
+import os
+import sys
+import tempfile
+import threading
+import time
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import runner  # noqa: E402
+
+RC = """* runner test: an RC charged by a step
+V1 in 0 PULSE(0 1 1n 10p 10p 1 2)
+R1 in out 1k
+C1 out 0 1p
+.tran 10p 6n
+.control
+set num_threads=1
+run
+wrdata DATAFILE v(out)
+.endc
+.end
+"""
+
+
+class Key(unittest.TestCase):
+    def setUp(self):
+        self.tmp = tempfile.TemporaryDirectory()
+        self.a = os.path.join(self.tmp.name, "a")
+        self.b = os.path.join(self.tmp.name, "b")
+        os.makedirs(self.a)
+        os.makedirs(self.b)
+
+    def tearDown(self):
+        self.tmp.cleanup()
+
+    def write(self, folder, name, text):
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(text)
+
+    def deck(self, folder):
+        return f'* deck\n.include "{folder}/cells.spice"\n.tran 1p 1n\n.end\n'
+
+    def test_same_inputs_in_two_folders_give_one_key(self):
+        for folder in (self.a, self.b):
+            self.write(folder, "cells.spice", ".subckt x a b\nR1 a b 1k\n.ends\n")
+        self.assertEqual(runner.deck_key(self.deck(self.a), self.a, ["out"]),
+                         runner.deck_key(self.deck(self.b), self.b, ["out"]))
+
+    def test_an_included_change_changes_the_key(self):
+        self.write(self.a, "cells.spice", ".subckt x a b\nR1 a b 1k\n.ends\n")
+        self.write(self.b, "cells.spice", ".subckt x a b\nR1 a b 2.5k\n.ends\n")
+        self.assertNotEqual(runner.deck_key(self.deck(self.a), self.a, ["out"]),
+                            runner.deck_key(self.deck(self.b), self.b, ["out"]))
+
+    def test_comment_lines_of_an_included_file_do_not_count(self):
+        self.write(self.a, "cells.spice", "* The cells of bench model\nR1 a b 1k\n")
+        self.write(self.b, "cells.spice", "* The cells of bench loop\nR1 a b 1k\n")
+        self.assertEqual(runner.deck_key(self.deck(self.a), self.a, ["out"]),
+                         runner.deck_key(self.deck(self.b), self.b, ["out"]))
+
+    def test_a_nested_include_counts(self):
+        for folder, value in ((self.a, "1k"), (self.b, "2k")):
+            self.write(folder, "cells.spice", '.include "inner.spice"\n')
+            self.write(folder, "inner.spice", f"R1 a b {value}\n")
+        self.assertNotEqual(runner.deck_key(self.deck(self.a), self.a, ["out"]),
+                            runner.deck_key(self.deck(self.b), self.b, ["out"]))
+
+    def test_text_and_kept_vectors_count(self):
+        self.write(self.a, "cells.spice", "R1 a b 1k\n")
+        base = runner.deck_key(self.deck(self.a), self.a, ["out"])
+        self.assertNotEqual(base, runner.deck_key(self.deck(self.a).replace("1n", "2n"), self.a, ["out"]))
+        self.assertNotEqual(base, runner.deck_key(self.deck(self.a), self.a, ["in"]))
+
+    def test_a_missing_include_fails(self):
+        with self.assertRaises(runner.RunError):
+            runner.deck_key(self.deck(self.a), self.a, ["out"])
+
+    def test_kit_files_are_named_by_path(self):
+        kit = os.path.join(self.tmp.name, "kit")
+        os.makedirs(kit)
+        old = os.environ.get("PDK_ROOT")
+        os.environ["PDK_ROOT"] = kit
+        try:
+            text = f'* deck\n.lib "{kit}/models.lib" tt\n.end\n'      # no such file: named, not read
+            self.assertEqual(runner.deck_key(text, self.a, ["out"]), runner.deck_key(text, self.b, ["out"]))
+        finally:
+            if old is None:
+                del os.environ["PDK_ROOT"]
+            else:
+                os.environ["PDK_ROOT"] = old
+
+
+def most_at_once(count, runs, hold):
+    """How many of `runs` jobs held one of `count` slots at once, each for `hold` seconds."""
+    with tempfile.TemporaryDirectory() as tmp:
+        inside, most, lock = [0], [0], threading.Lock()
+
+        def job():
+            with runner.Slot(folder=tmp, count=count):
+                with lock:
+                    inside[0] += 1
+                    most[0] = max(most[0], inside[0])
+                time.sleep(hold)
+                with lock:
+                    inside[0] -= 1
+        runner.run_all([job] * runs)
+        return most[0]
+
+
+class Slots(unittest.TestCase):
+    def test_one_slot_is_held_by_one_run_at_a_time(self):
+        self.assertEqual(most_at_once(1, 3, 0.3), 1)
+
+    def test_two_slots_let_two_run(self):
+        self.assertEqual(most_at_once(2, 2, 0.5), 2)
+
+    def test_the_first_priority_goes_first(self):
+        # one slot, held; a run of priority 7 queues first, then one of priority 1: when the slot is
+        # let go, the priority-1 run takes it before the earlier priority-7 one
+        with tempfile.TemporaryDirectory() as tmp:
+            order = []
+            holder = runner.Slot(folder=tmp, count=1, priority=0)
+            holder.__enter__()
+
+            def wait(priority, delay):
+                time.sleep(delay)
+                with runner.Slot(folder=tmp, count=1, priority=priority):
+                    order.append(priority)
+                    time.sleep(0.3)
+            threads = [threading.Thread(target=wait, args=(7, 0.0)), threading.Thread(target=wait, args=(1, 0.3))]
+            for t in threads:
+                t.start()
+            time.sleep(0.8)
+            holder.__exit__(None, None, None)
+            for t in threads:
+                t.join()
+            self.assertEqual(order, [1, 7])
+
+    def test_a_bad_priority_fails(self):
+        for bad in (-1, 10, 2.5, "1"):
+            with self.assertRaises(runner.RunError):
+                runner.Slot(count=1, priority=bad)
+
+
+class RunAll(unittest.TestCase):
+    def test_results_in_order(self):
+        def late(x):
+            time.sleep(0.2 if x == 0 else 0)
+            return x * 10
+        self.assertEqual(runner.run_all([lambda x=x: late(x) for x in range(3)]), [0, 10, 20])
+
+    def test_a_failure_is_raised_after_all_end(self):
+        done = []
+
+        def bad():
+            raise ValueError("bad")
+
+        def slow():
+            time.sleep(0.3)
+            done.append(1)
+        with self.assertRaises(ValueError):
+            runner.run_all([bad, slow])
+        self.assertEqual(done, [1])
+
+
+class RunDeck(unittest.TestCase):
+    def test_a_run_is_kept_and_taken_again(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            cache = os.path.join(tmp, "cache")
+            first, second = os.path.join(tmp, "first"), os.path.join(tmp, "second")
+            os.makedirs(first)
+            os.makedirs(second)
+            a = runner.run_deck("rc", RC, first, ["out"], cache=cache)
+            b = runner.run_deck("rc", RC, second, ["out"], cache=cache)
+            with open(a) as one, open(b) as two:
+                self.assertEqual(one.read(), two.read())
+            with open(os.path.join(first, "rc.log")) as log:
+                self.assertNotIn("kept from an earlier run", log.read())
+            with open(os.path.join(second, "rc.log")) as log:
+                self.assertIn("kept from an earlier run", log.read())
+            # the RC's final value: 1 V through 1 kohm into 1 pF, 5 ns (5 time constants) after the step
+            with open(b) as handle:
+                last = float(handle.read().split()[-1])
+            self.assertAlmostEqual(last, 1 - 2.718281828 ** -5, delta=0.01)
+
+    def test_a_second_data_file_is_kept_too(self):
+        # a deck that writes DATAFILE and DATAFILE.ac (as the block benches' passives deck does)
+        two = RC.replace("wrdata DATAFILE v(out)", "wrdata DATAFILE v(out)\nwrdata DATAFILE.ac v(in)")
+        with tempfile.TemporaryDirectory() as tmp:
+            cache = os.path.join(tmp, "cache")
+            first, second = os.path.join(tmp, "first"), os.path.join(tmp, "second")
+            os.makedirs(first)
+            os.makedirs(second)
+            runner.run_deck("rc", two, first, ["out"], cache=cache)
+            runner.run_deck("rc", two, second, ["out"], cache=cache)
+            for folder in (first, second):
+                self.assertTrue(os.path.getsize(os.path.join(folder, "rc.dat.ac")) > 0)
+            with open(os.path.join(first, "rc.dat.ac")) as one, open(os.path.join(second, "rc.dat.ac")) as other:
+                self.assertEqual(one.read(), other.read())
+            self.assertEqual(sorted(runner.outputs(os.path.join(second, "rc.dat"))), ["", ".ac"])
+
+    def test_a_failed_run_fails_and_is_not_kept(self):
+        for bad in (RC.replace("R1 in out 1k", "X1 in out nosuchcell"),     # an error
+                    RC.replace("R1 in out 1k", "R1 in out")):               # a line dropped, and run on
+            with tempfile.TemporaryDirectory() as tmp:
+                cache = os.path.join(tmp, "cache")
+                with self.assertRaises(runner.RunError):
+                    runner.run_deck("bad", bad, tmp, ["out"], cache=cache)
+                kept = [f for _, _, files in os.walk(cache) for f in files if f == "done"]
+                self.assertEqual(kept, [])
+
+    def test_a_half_kept_run_is_run_again(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            cache = os.path.join(tmp, "cache")
+            runner.run_deck("rc", RC, tmp, ["out"], cache=cache)
+            dats = [os.path.join(d, f) for d, _, files in os.walk(cache) for f in files if f == "run.dat"]
+            self.assertEqual(len(dats), 1)
+            with open(dats[0], "w") as handle:
+                handle.write("1 2\n")          # a run cut short: its size no longer matches 'done'
+            again = os.path.join(tmp, "again")
+            os.makedirs(again)
+            runner.run_deck("rc", RC, again, ["out"], cache=cache)
+            with open(os.path.join(again, "rc.log")) as log:
+                self.assertNotIn("kept from an earlier run", log.read())
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -246,8 +246,17 @@ its own set-up (it installs NumPy with pip if Python lacks it, and netlists the 
 `make help` lists the rest (`make vco`, `make model`, `make logic`, `make rtl`, `make reset-test`,
 `make layout`, `make extracted`, `make signoff`, the plots). CI is `.ci/run`: it installs what it
 uses, netlists every leaf, draws and extracts the drawn blocks, runs `make test`, runs `signoff run`
-on each configuration in `signoff/` (the drawn blocks' side by side, then coreclk), prints
-`signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
+on each configuration in `signoff/` (the drawn blocks' side by side, then coreclk with every bench
+run started at once), prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
+
+Every bench runs its ngspice decks through `benches/runner.py`: one thread a run, never more runs at
+once than the machine has cores (a lock file a core, shared by every bench run), the model and loop
+benches at the corners first in the queue, a bench's independent decks side by side, and a deck that
+this build tree has already simulated on the same inputs (its text, the content of every file it
+includes, the vectors kept, ngspice's version) taken from `build/simcache` rather than run again: the
+model and loop benches at a corner run the same block benches, and each is simulated once. CI starts
+from an empty `build/simcache`. The noise budget's runs (model/budget.py) take the runner's slots but
+are not kept.
 
 ## Layout of the repository
 
@@ -256,6 +265,7 @@ cells/NAME/NAME.sch, .sym   xschem leaves, hand-kept: each is edited in its .sch
 cells/ring.spice, core.spice  the SPICE levels above the leaves, with the estimated wire loads
 layout/NAME.tcl             the drawn blocks (ring_stage, band_array, isobuf), one Magic Tcl script each
 benches/                    command benches run by signoff: vco.py, pll.py (model and loop benches),
+                            runner.py (the benches' ngspice runner),
                             blocks.py (the model's parameters), loop.py, gate.py, bias.py, logic.py,
                             and the drawn blocks' stage.py, bands.py, iso.py;
                             benches/logic/ the logic's SystemVerilog benches; benches/lib/ the drivers

@@ -1,0 +1,40 @@
+# CI stopped at its time limit: the benches ran their decks one after another
+
+Seen: the landing CI of commit 3b2f68f (`.ci/run` on a clean clone) did not finish within its 7200 s.
+The coreclk sign-off's spec check took 5046 s (its rows as expected: the pending ones open, the
+rest met); the faults check was still running when CI was stopped, so no verdict line was printed.
+The landing CI of the commit before took 4980 s.
+
+Cause: the sign-off ran eight bench runs at a time (its default -j, the machine's cores), and each
+bench ran its ngspice decks one after another. The longest path was the loop bench at a corner: the
+block benches (about 34 minutes of decks in a row: five tuning sweeps of about 2 to 2.5 minutes each,
+the 800 MHz ring with its divider, the ring's start, the detector at two frequencies, the pumps, the
+passives, the pulser, vtsw and standby), then the presets (7 minutes), then the closed loop (about
+43 minutes). The model bench at the same corner ran the same block benches again, as did the model
+bench of the circuit fault (lpf_long_resistor) at all three corners, after the spec check.
+
+Fix (benches/runner.py, the benches' one ngspice runner):
+- a cap of ngspice runs at once, a lock file a core in the system's temporary folder, shared by every
+  bench run on the machine, so that the sign-off can start every bench run at once (`-j 64` in
+  `.ci/run`) and still run one ngspice process a core;
+- a queue for the cap by priority: the model and loop benches at the corners first (the longest
+  path), then the loop's mismatch samples and the bias bench's one long deck, then the vco bench, then
+  the gate bench;
+- each bench's independent decks side by side (benches/blocks.py: bias_vref with the four held tuning
+  sweeps, then the sweep between VL and VH, then the 800 MHz chain, the 500 MHz chain, ring_start,
+  vtsw and standby; the vco bench's sweeps, then its lock point beside its dividers; the gate bench's
+  runs; the budget's two ring transients beside the sampler's noise runs; the loop bench's presets
+  beside its reference-path run);
+- a deck that the build tree has already simulated on the same inputs (its text, the content of
+  every file that it includes less comment lines, the vectors kept, ngspice's version) taken from
+  `build/simcache`: the loop bench's block benches are the model bench's at the same corner, and a
+  loop sample's sweep is the vco sample's of the same seed. The first try keyed the included files
+  whole: the sign-off heads each bench's cell file with a comment that names the bench, so the model
+  and loop benches' decks differed in that line alone and nothing was shared.
+
+Tried and left: a looser time step for the closed loop. The whole core from the preset at tt (run by
+hand, several runs side by side), 60 ns: 109 s at the 25 ps largest step, and within 3 % of that with
+trtol = 20, reltol = 3e-3 or Gear integration; 250 ns: 327 s at 25 ps, 303 s at 50 ps. The step is
+set by the truncation error at the edges, not by the largest step, and a tuning sweep at a 40 ps
+step already read the ring 0.24 % slow on average (up to 0.45 %) against 16 ps. The closed loop keeps
+its 25 ps, and its 1.3 us of whole core (about 40 minutes) stays the longest single run.
