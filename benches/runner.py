@@ -40,6 +40,7 @@ INCLUDE = re.compile(r'^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?', re.IGNORECASE |
 SCHEMA = "1"         # bump when what a kept run holds changes
 POLL = 0.2           # seconds between tries for a free slot
 PRIORITY = 5         # a bench sets its runs' priority (0 first ... 9 last) with set_priority
+SLOT_FOLDER = None   # the slots' folder; None: the machine's (a test gives its own)
 
 
 def set_priority(value):
@@ -67,12 +68,12 @@ class Slot:
     """One of `count` machine-wide run slots, held from enter to exit (a blocking wait for one).
 
     Waiters queue by priority, then by arrival: each writes a ticket (PRIORITY-TIME-PID-THREAD) in
-    the queue folder, and only the first `count` live tickets in that order try for a free slot, so
-    a run of a lower priority number is never kept waiting behind one of a higher number that
-    arrived earlier. Tickets of processes that have died are dropped."""
+    the queue folder, and only the first live ticket in that order tries for a free slot (every
+    POLL seconds), so a slot that comes free goes to the waiter of the lowest priority number, the
+    earliest of them. Tickets of processes that have died are dropped."""
 
     def __init__(self, folder=None, count=None, priority=None):
-        self.folder = folder or os.path.join(tempfile.gettempdir(), f"coreclk-ngspice-{os.getuid()}")
+        self.folder = folder or SLOT_FOLDER or os.path.join(tempfile.gettempdir(), f"coreclk-ngspice-{os.getuid()}")
         self.count = count or slots()
         self.priority = PRIORITY if priority is None else priority
         if not (isinstance(self.priority, int) and 0 <= self.priority <= 9):
@@ -120,7 +121,7 @@ class Slot:
         open(ticket, "w").close()
         try:
             while True:
-                if self._rank(queue, mine) < self.count and self._try():
+                if self._rank(queue, mine) == 0 and self._try():
                     return self
                 time.sleep(POLL)
         finally:

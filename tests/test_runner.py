@@ -138,6 +138,32 @@ class Slots(unittest.TestCase):
                 t.join()
             self.assertEqual(order, [1, 7])
 
+    def test_a_freed_slot_goes_to_the_first_priority_of_many_waiters(self):
+        # two slots, both held; waiters of priority 7, 1 and 7 queue in that order; one slot is let
+        # go: the priority-1 waiter takes it, though an earlier priority-7 waiter is queued too
+        with tempfile.TemporaryDirectory() as tmp:
+            order = []
+            holders = [runner.Slot(folder=tmp, count=2, priority=0) for _ in range(2)]
+            for h in holders:
+                h.__enter__()
+
+            def wait(priority, delay):
+                time.sleep(delay)
+                with runner.Slot(folder=tmp, count=2, priority=priority):
+                    order.append(priority)
+                    time.sleep(1.0)
+            threads = [threading.Thread(target=wait, args=args) for args in ((7, 0.0), (1, 0.2), (7, 0.4))]
+            for t in threads:
+                t.start()
+            time.sleep(0.8)
+            holders[0].__exit__(None, None, None)
+            time.sleep(0.6)
+            self.assertEqual(order, [1])
+            holders[1].__exit__(None, None, None)
+            for t in threads:
+                t.join()
+            self.assertEqual(order, [1, 7, 7])
+
     def test_a_bad_priority_fails(self):
         for bad in (-1, 10, 2.5, "1"):
             with self.assertRaises(runner.RunError):
@@ -166,6 +192,15 @@ class RunAll(unittest.TestCase):
 
 
 class RunDeck(unittest.TestCase):
+    # slots of the test's own, not the machine's (whose queue a running sign-off may hold)
+    def setUp(self):
+        self.slots = tempfile.TemporaryDirectory()
+        runner.SLOT_FOLDER = self.slots.name
+
+    def tearDown(self):
+        runner.SLOT_FOLDER = None
+        self.slots.cleanup()
+
     def test_a_run_is_kept_and_taken_again(self):
         with tempfile.TemporaryDirectory() as tmp:
             cache = os.path.join(tmp, "cache")
