@@ -7,7 +7,8 @@ ngspice runs; slots() is the number of cores that this process may use. A bench 
 independent decks side by side (run_all), and however many bench runs the sign-off starts at once,
 no more ngspice runs than cores run together. A lock held by a process that dies is let go with it.
 Runs wait for a slot in the order of their priority (set_priority: the benches on the sign-off's
-longest path, the model and loop benches at the corners, go first), then of their arrival.
+longest path, the model and loop benches at the corners, go first), then of their arrival; a run
+that other runs wait for (the same deck, below) takes the first of their priorities.
 
 The reuse. The key of a deck is the SHA-256 of: its text; for each file that it includes, that
 file's content less its comment lines (its own includes in turn) in place of its path, except
@@ -39,16 +40,30 @@ CACHE = os.path.join(ROOT, "build", "simcache")
 INCLUDE = re.compile(r'^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
 SCHEMA = "1"         # bump when what a kept run holds changes
 POLL = 0.2           # seconds between tries for a free slot
-PRIORITY = 5         # a bench sets its runs' priority (0 first ... 9 last) with set_priority
+PRIORITY_ENV = "CORECLK_RUN_PRIORITY"   # set_priority puts it here too, for the bench's own subprocesses
+PRIORITY = 5         # a bench sets its runs' priority (0 first ... 9 last) with set_priority; a
+                     # process started by a bench (model/budget.py, say) takes its bench's from the
+                     # environment
 SLOT_FOLDER = None   # the slots' folder; None: the machine's (a test gives its own)
 
 
 def set_priority(value):
-    """The priority of this process's runs in the queue for slots: 0 goes first."""
+    """The priority of this process's runs, and of the processes that it starts, in the queue for
+    slots: 0 goes first."""
     global PRIORITY
     if not (isinstance(value, int) and 0 <= value <= 9):
         raise RunError(f"a run's priority is a whole number from 0 to 9, not {value!r}")
     PRIORITY = value
+    os.environ[PRIORITY_ENV] = str(value)
+
+
+def _inherited():
+    text = os.environ.get(PRIORITY_ENV)
+    if text is None:
+        return
+    if not (text.isdigit() and len(text) == 1):
+        raise RunError(f"${PRIORITY_ENV} is a whole number from 0 to 9, not {text!r}")
+    set_priority(int(text))
 
 
 class RunError(Exception):
@@ -64,39 +79,52 @@ def slots():
         return max(1, os.cpu_count() or 1)
 
 
+def _alive(folder, words, at, name=None):
+    """Whether a ticket or marker (PRIORITY-...-PID-...: words, the pid its at-th field, '-'
+    between) names a process that is still running; the file (folder/name, name defaulting to
+    words) of a process that has died is removed. A garbled name is not alive."""
+    fields = words.split("-")
+    try:
+        int(fields[0])
+        pid = int(fields[at])
+    except (IndexError, ValueError):
+        return False
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        with contextlib.suppress(OSError):
+            os.remove(os.path.join(folder, name or words))
+        return False
+    except PermissionError:
+        pass
+    return True
+
+
 class Slot:
     """One of `count` machine-wide run slots, held from enter to exit (a blocking wait for one).
 
     Waiters queue by priority, then by arrival: each writes a ticket (PRIORITY-TIME-PID-THREAD) in
     the queue folder, and only the first live ticket in that order tries for a free slot (every
     POLL seconds), so a slot that comes free goes to the waiter of the lowest priority number, the
-    earliest of them. Tickets of processes that have died are dropped."""
+    earliest of them. Tickets of processes that have died are dropped. raise_to: a callable giving
+    a priority number (or None), asked at every try; the ticket moves up to it while it is lower
+    than the run's own (a run that others wait for takes their priority: run_deck)."""
 
-    def __init__(self, folder=None, count=None, priority=None):
+    def __init__(self, folder=None, count=None, priority=None, raise_to=None):
         self.folder = folder or SLOT_FOLDER or os.path.join(tempfile.gettempdir(), f"coreclk-ngspice-{os.getuid()}")
         self.count = count or slots()
         self.priority = PRIORITY if priority is None else priority
         if not (isinstance(self.priority, int) and 0 <= self.priority <= 9):
             raise RunError(f"a run's priority is a whole number from 0 to 9, not {self.priority!r}")
+        self.raise_to = raise_to
         self.handle = None
 
+    def _now(self):
+        other = self.raise_to() if self.raise_to is not None else None
+        return self.priority if other is None else min(self.priority, other)
+
     def _rank(self, queue, mine):
-        live = []
-        for name in os.listdir(queue):
-            try:
-                pid = int(name.split("-")[2])
-            except (IndexError, ValueError):
-                continue
-            try:
-                os.kill(pid, 0)
-            except ProcessLookupError:
-                with contextlib.suppress(OSError):
-                    os.remove(os.path.join(queue, name))
-                continue
-            except PermissionError:
-                pass
-            live.append(name)
-        live.sort()
+        live = sorted(name for name in os.listdir(queue) if _alive(queue, name, 2))
         return live.index(mine) if mine in live else 0
 
     def _try(self):
@@ -116,11 +144,18 @@ class Slot:
     def __enter__(self):
         queue = os.path.join(self.folder, "queue")
         os.makedirs(queue, exist_ok=True)
-        mine = f"{self.priority}-{time.time():017.6f}-{os.getpid()}-{threading.get_ident()}"
+        stamp = f"{time.time():017.6f}-{os.getpid()}-{threading.get_ident()}"
+        shown = self._now()
+        mine = f"{shown}-{stamp}"
         ticket = os.path.join(queue, mine)
         open(ticket, "w").close()
         try:
             while True:
+                now = self._now()
+                if now != shown:
+                    moved = os.path.join(queue, f"{now}-{stamp}")
+                    os.rename(ticket, moved)
+                    ticket, mine, shown = moved, f"{now}-{stamp}", now
                 if self._rank(queue, mine) == 0 and self._try():
                     return self
                 time.sleep(POLL)
@@ -202,8 +237,17 @@ def check_log(log):
             or ("not a valid" in line.lower() and "ignored" in line.lower())]
 
 
-def _run_ngspice(path, log, folder):
-    with Slot():
+def wanted(entry):
+    """The lowest priority number among the live runs that wait for this key's lock (their marker
+    files ENTRY.want-PRIORITY-PID-THREAD), or None."""
+    folder, base = os.path.split(entry)
+    found = [name[len(base) + 6:] for name in os.listdir(folder)
+             if name.startswith(base + ".want-") and _alive(folder, name[len(base) + 6:], 1, name)]
+    return min((int(words.split("-")[0]) for words in found), default=None)
+
+
+def _run_ngspice(path, log, folder, entry):
+    with Slot(raise_to=lambda: wanted(entry)):
         with open(log, "w") as out:
             return subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT,
                                   cwd=folder).returncode
@@ -236,8 +280,15 @@ def run_deck(name, text, folder, names, cache=None):
     key = deck_key(text, folder, names)
     entry = os.path.join(cache, key[:2], key)
     os.makedirs(os.path.dirname(entry), exist_ok=True)
+    # while this run waits for the key's lock, its marker tells the holder its priority, which the
+    # holder's run takes if it is first (a vco run holding a sweep that the loop bench waits for)
+    marker = f"{entry}.want-{PRIORITY}-{os.getpid()}-{threading.get_ident()}"
     with open(entry + ".lock", "a") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+        open(marker, "w").close()
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+        finally:
+            os.remove(marker)
         try:
             kept = _kept(entry)
             if kept is not None:
@@ -248,7 +299,7 @@ def run_deck(name, text, folder, names, cache=None):
                     handle.write(f"\n* coreclk runner: this run's results kept from an earlier run of the same"
                                  f" deck and inputs (key {key})\n")
                 return data
-            code = _run_ngspice(path, log, folder)
+            code = _run_ngspice(path, log, folder, entry)
             bad = check_log(log)
             if code != 0 or bad:
                 raise RunError(f"ngspice failed on {path}: {bad[:2] or code}; see {log}")
@@ -307,3 +358,6 @@ def run_all(jobs):
     if errors:
         raise errors[0]
     return [f.result() for f in futures]
+
+
+_inherited()

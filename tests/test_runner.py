@@ -116,24 +116,31 @@ class Slots(unittest.TestCase):
     def test_two_slots_let_two_run(self):
         self.assertEqual(most_at_once(2, 2, 0.5), 2)
 
+    def queue(self, tmp, count, waiters, hold):
+        """Hold all `count` slots, start waiters [(priority, delay)], and return (holders, threads,
+        order): order lists the waiters' priorities as each takes a slot."""
+        order = []
+        holders = [runner.Slot(folder=tmp, count=count, priority=0) for _ in range(count)]
+        for h in holders:
+            h.__enter__()
+
+        def wait(priority, delay):
+            time.sleep(delay)
+            with runner.Slot(folder=tmp, count=count, priority=priority):
+                order.append(priority)
+                time.sleep(hold)
+        threads = [threading.Thread(target=wait, args=args) for args in waiters]
+        for t in threads:
+            t.start()
+        return holders, threads, order
+
     def test_the_first_priority_goes_first(self):
         # one slot, held; a run of priority 7 queues first, then one of priority 1: when the slot is
         # let go, the priority-1 run takes it before the earlier priority-7 one
         with tempfile.TemporaryDirectory() as tmp:
-            order = []
-            holder = runner.Slot(folder=tmp, count=1, priority=0)
-            holder.__enter__()
-
-            def wait(priority, delay):
-                time.sleep(delay)
-                with runner.Slot(folder=tmp, count=1, priority=priority):
-                    order.append(priority)
-                    time.sleep(0.3)
-            threads = [threading.Thread(target=wait, args=(7, 0.0)), threading.Thread(target=wait, args=(1, 0.3))]
-            for t in threads:
-                t.start()
+            holders, threads, order = self.queue(tmp, 1, ((7, 0.0), (1, 0.3)), 0.3)
             time.sleep(0.8)
-            holder.__exit__(None, None, None)
+            holders[0].__exit__(None, None, None)
             for t in threads:
                 t.join()
             self.assertEqual(order, [1, 7])
@@ -142,19 +149,7 @@ class Slots(unittest.TestCase):
         # two slots, both held; waiters of priority 7, 1 and 7 queue in that order; one slot is let
         # go: the priority-1 waiter takes it, though an earlier priority-7 waiter is queued too
         with tempfile.TemporaryDirectory() as tmp:
-            order = []
-            holders = [runner.Slot(folder=tmp, count=2, priority=0) for _ in range(2)]
-            for h in holders:
-                h.__enter__()
-
-            def wait(priority, delay):
-                time.sleep(delay)
-                with runner.Slot(folder=tmp, count=2, priority=priority):
-                    order.append(priority)
-                    time.sleep(1.0)
-            threads = [threading.Thread(target=wait, args=args) for args in ((7, 0.0), (1, 0.2), (7, 0.4))]
-            for t in threads:
-                t.start()
+            holders, threads, order = self.queue(tmp, 2, ((7, 0.0), (1, 0.2), (7, 0.4)), 1.0)
             time.sleep(0.8)
             holders[0].__exit__(None, None, None)
             time.sleep(0.6)
@@ -163,6 +158,58 @@ class Slots(unittest.TestCase):
             for t in threads:
                 t.join()
             self.assertEqual(order, [1, 7, 7])
+
+    def test_a_run_waited_for_moves_up_the_queue(self):
+        # one slot, held; A (priority 7) queues first, B (priority 5) next; then a run of priority 1
+        # comes to wait for A's deck (raise_to): when the slot is let go, A goes before B
+        with tempfile.TemporaryDirectory() as tmp:
+            order, lifted = [], [None]
+            holder = runner.Slot(folder=tmp, count=1, priority=0)
+            holder.__enter__()
+
+            def wait(name, priority, delay, raise_to=None):
+                time.sleep(delay)
+                with runner.Slot(folder=tmp, count=1, priority=priority, raise_to=raise_to):
+                    order.append(name)
+                    time.sleep(0.3)
+            threads = [threading.Thread(target=wait, args=("A", 7, 0.0, lambda: lifted[0])),
+                       threading.Thread(target=wait, args=("B", 5, 0.3))]
+            for t in threads:
+                t.start()
+            time.sleep(0.6)
+            lifted[0] = 1
+            time.sleep(0.5)
+            holder.__exit__(None, None, None)
+            for t in threads:
+                t.join()
+            self.assertEqual(order, ["A", "B"])
+
+    def test_the_waiters_markers_give_the_first_priority(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            entry = os.path.join(tmp, "abc")
+            self.assertIsNone(runner.wanted(entry))
+            me = os.getpid()
+            for name in (f"abc.want-4-{me}-1", f"abc.want-2-{me}-2", "abc.want-x-y", "abcd.want-0-1-1"):
+                open(os.path.join(tmp, name), "w").close()
+            dead = 2 ** 22 + 12345            # above the kernel's largest pid: no such process
+            open(os.path.join(tmp, f"abc.want-0-{dead}-1"), "w").close()
+            self.assertEqual(runner.wanted(entry), 2)
+            self.assertFalse(os.path.exists(os.path.join(tmp, f"abc.want-0-{dead}-1")))
+
+    def test_a_bench_s_subprocess_takes_its_priority(self):
+        import subprocess
+        env = dict(os.environ)
+        code = ("import sys; sys.path.insert(0, sys.argv[1]); import runner; runner.set_priority(2);"
+                " import subprocess; print(subprocess.run([sys.executable, '-c', 'import sys; sys.path.insert(0, sys.argv[1]);"
+                " import runner; print(runner.PRIORITY)', sys.argv[1]], capture_output=True, text=True).stdout.strip())")
+        env.pop(runner.PRIORITY_ENV, None)
+        got = subprocess.run([sys.executable, "-c", code, os.path.join(ROOT, "benches")], env=env,
+                             capture_output=True, text=True)
+        self.assertEqual(got.stdout.strip(), "2")
+        env[runner.PRIORITY_ENV] = "x"
+        bad = subprocess.run([sys.executable, "-c", "import sys; sys.path.insert(0, sys.argv[1]); import runner",
+                              os.path.join(ROOT, "benches")], env=env, capture_output=True, text=True)
+        self.assertNotEqual(bad.returncode, 0)
 
     def test_a_bad_priority_fails(self):
         for bad in (-1, 10, 2.5, "1"):

@@ -32,6 +32,19 @@ Fix (benches/runner.py, the benches' one ngspice runner):
   whole: the sign-off heads each bench's cell file with a comment that names the bench, so the model
   and loop benches' decks differed in that line alone and nothing was shared.
 
+The first whole run with the runner (`.ci/run` on a clean clone of commit 9b0b22e, stopped by hand
+after 20 minutes) showed three faults of the queue, each mended before the next run:
+- the first eight waiters all tried for a freed slot, so a vco run that had queued before a loop
+  bench's deck took the slot as often as not: only the first waiter in priority order tries now;
+- a vco run at ss_hot, 125 C held the lock of a sweep deck that the model and loop benches at ss_hot
+  waited for (the same deck, shared), and waited itself in the queue at the vco bench's priority
+  behind twenty other vco decks: the ss_hot block benches stood still for about ten minutes. A run
+  that waits for a deck's lock now leaves a marker with its priority, and the holder's ticket moves
+  up to it;
+- model/budget.py, a process that the model bench starts, queued at the default priority, behind
+  every vco and gate deck: set_priority now passes the priority to the bench's own subprocesses
+  through the environment.
+
 Tried and left: a looser time step for the closed loop. The whole core from the preset at tt (run by
 hand, several runs side by side), 60 ns: 109 s at the 25 ps largest step, and within 3 % of that with
 trtol = 20, reltol = 3e-3 or Gear integration; 250 ns: 327 s at 25 ps, 303 s at 50 ps. The step is
