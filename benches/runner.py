@@ -10,17 +10,20 @@ Runs wait for a slot in the order of their priority (set_priority: the benches o
 longest path, the model and loop benches at the corners, go first), then of their arrival; a run
 that other runs wait for (the same deck, below) takes the first of their priorities.
 
-The reuse. The key of a deck is the SHA-256 of: its text; for each file that it includes, that
-file's content less its comment lines (its own includes in turn) in place of its path, except
-files of the kit under $PDK_ROOT, which are named by their path; the names of the vectors kept; and
-ngspice's version.
-The run's own folder is left out of the text, so the same deck in another bench's folder has the
-same key: the model bench and the loop bench run the same block benches at a corner, and a loop
-bench's mismatch sample sweeps the ring as the vco bench's sample of the same seed does. A fault that
-changes a cell changes the netlist that every deck includes, and so every key. A finished run's
-wrdata files (DATAFILE and any DATAFILE.SUFFIX) and log are kept under build/simcache/KEY; a run
-that fails is not kept. Two runs of one
-key at once: the second waits on the key's lock and takes the first's results.
+The reuse. The key of a deck is the SHA-256 of: its top-level statements, each file that it
+includes read in its place (its own includes in turn; files of the kit under $PDK_ROOT are named by
+their path), with continuation lines joined and comment lines dropped; the text of every subcircuit
+that those statements reach through instance lines (every word of an X line that names a
+subcircuit counts, and theirs in turn); the names of the vectors kept; and ngspice's version. The
+run's own folder is left out, so the same deck in another bench's folder has the same key: the
+model bench and the loop bench run the same block benches at a corner, a loop bench's mismatch
+sample sweeps the ring as the vco bench's sample of the same seed does, and the vco bench's sweeps at
+ss_hot, 125 C and ff_cold, -40 C are the block benches' tuning there. A fault that changes a cell
+changes the key of every deck that reaches that cell, and of no other: under the loop filter's fault
+the tuning sweeps (no loop filter in them) are taken from the spec's runs. A finished run's wrdata
+files (DATAFILE and any DATAFILE.SUFFIX) and log are kept under build/simcache/KEY; a run that fails
+is not kept. Two runs of one key at once: the second waits on the key's lock and takes the first's
+results.
 """
 import concurrent.futures
 import contextlib
@@ -38,7 +41,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CACHE = os.path.join(ROOT, "build", "simcache")
 INCLUDE = re.compile(r'^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
-SCHEMA = "1"         # bump when what a kept run holds changes
+SCHEMA = "2"         # bump when what a kept run holds, or the key, changes
 POLL = 0.2           # seconds between tries for a free slot
 PRIORITY_ENV = "CORECLK_RUN_PRIORITY"   # set_priority puts it here too, for the bench's own subprocesses
 PRIORITY = 5         # a bench sets its runs' priority (0 first ... 9 last) with set_priority; a
@@ -188,41 +191,102 @@ def ngspice_version():
     return _VERSION
 
 
-def _file_digest(path, seen):
-    """SHA-256 of a file's content with its own includes replaced by their digests."""
-    path = os.path.abspath(path)
-    if path in seen:
-        raise RunError(f"{path} includes itself")
-    try:
-        with open(path, errors="replace") as handle:
-            text = handle.read()
-    except OSError as error:
-        raise RunError(f"an included file can't be read: {error}") from None
-    # full-line comments of an included file change nothing that ngspice does (the sign-off heads each
-    # bench's cell file with the bench's name)
-    text = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
-    return hashlib.sha256(_expanded(text, os.path.dirname(path), seen | {path}).encode()).hexdigest()
+def _logical_lines(text):
+    """The statements of a SPICE text: '+' continuations joined to their line, blank lines and
+    full-line comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
 
 
-def _expanded(text, base, seen):
-    kit = os.environ.get("PDK_ROOT")
-    kit = os.path.abspath(kit) + os.sep if kit else None
+class _Reading:
+    """What a deck reads: its top-level statements in order, each non-kit include read in its place,
+    and every subcircuit defined in them, by lower-case name (a name defined twice keeps both)."""
 
-    def swap(match):
-        target = match.group(2)
-        path = target if os.path.isabs(target) else os.path.join(base, target)
-        if kit and os.path.abspath(path).startswith(kit):
-            return match.group(0)
-        return f".{match.group(1)} <sha256 {_file_digest(path, seen)}>"
-    return INCLUDE.sub(swap, text)
+    def __init__(self):
+        self.top = []
+        self.subckts = {}
+        kit = os.environ.get("PDK_ROOT")
+        self.kit = os.path.abspath(kit) + os.sep if kit else None
+
+    def read(self, text, base, seen):
+        body, name, depth = None, None, 0
+        for line in _logical_lines(text):
+            low = line.lower()
+            if low.startswith(".subckt"):
+                if depth == 0:
+                    words = low.split()
+                    if len(words) < 2:
+                        raise RunError(f"a .subckt line with no name: {line!r}")
+                    name, body = words[1], []
+                body.append(line)
+                depth += 1
+                continue
+            if depth > 0:
+                if INCLUDE.match(line):
+                    raise RunError(f"an include inside subcircuit {name} (not read by the key): {line!r}")
+                body.append(line)
+                if low.startswith(".ends"):
+                    depth -= 1
+                    if depth == 0:
+                        self.subckts.setdefault(name, []).append("\n".join(body))
+                continue
+            match = INCLUDE.match(line)
+            if match:
+                target = match.group(2)
+                path = os.path.abspath(target if os.path.isabs(target) else os.path.join(base, target))
+                if self.kit and path.startswith(self.kit):
+                    self.top.append(line)
+                else:
+                    self.include(path, seen)
+                continue
+            self.top.append(line)
+        if depth:
+            raise RunError(f"subcircuit {name} has no .ends")
+
+    def include(self, path, seen):
+        if path in seen:
+            raise RunError(f"{path} includes itself")
+        try:
+            with open(path, errors="replace") as handle:
+                text = handle.read()
+        except OSError as error:
+            raise RunError(f"an included file can't be read: {error}") from None
+        self.top.append(f".include <{os.path.basename(path)}>")
+        self.read(text, os.path.dirname(path), seen | {path})
+
+    def reached(self):
+        """The subcircuits that the top level's instances use, and theirs in turn: every word of an
+        instance line (X...) that names a subcircuit defined here counts, so that no use is missed."""
+        def uses(lines):
+            return {word.lower() for line in lines if line[:1] in "xX" for word in line.split()[1:]} & set(self.subckts)
+        found, todo = set(), uses(self.top)
+        while todo:
+            name = todo.pop()
+            if name in found:
+                continue
+            found.add(name)
+            for text in self.subckts[name]:
+                todo |= uses(text.splitlines()[1:])
+        return sorted(found)
 
 
 def deck_key(text, folder, names):
-    """The key of a deck written in folder (see the head): the same text, included content, kept
-    vectors and ngspice give the same key."""
+    """The key of a deck written in folder (see the head): the same statements, the same subcircuits
+    that they reach, kept vectors and ngspice give the same key."""
     folder = os.path.abspath(folder)
-    body = _expanded(text, folder, frozenset()).replace(folder, "<folder>")
-    parts = [SCHEMA, ngspice_version(), " ".join(names), body]
+    reading = _Reading()
+    reading.read(text, folder, frozenset())
+    parts = [SCHEMA, ngspice_version(), " ".join(names), "\n".join(reading.top).replace(folder, "<folder>")]
+    for name in reading.reached():
+        parts += [name] + reading.subckts[name]
     return hashlib.sha256("\0".join(parts).encode()).hexdigest()
 
 

@@ -399,21 +399,25 @@ def tagged_tuning(folder, vdd, fractions, dlsb_fractions):
         if not 0.0 <= fr <= 1.0:
             raise MeasureError(f"a fraction of the window is between 0 and 1, not {fr}")
     ends = {0.0: "vl", 1.0: "vh"}
-    # First the held runs (VL and VH, and the dummy-LSB ends asked for) side by side, then the runs
-    # from the bench source between them, whose levels the held ones give, side by side.
+    # The held runs at VL and VH side by side, then the runs from the bench source between them
+    # (whose levels those two give) side by side; beside all of these, the dummy-LSB ends asked for.
     held = {"vl": ("vl", [(c, 0) for c in CODES]), "vh": ("vh", [(c, 0) for c in CODES])}
-    for fr in dlsb_fractions:
-        if float(fr) in ends:
-            held[f"{ends[float(fr)]}_dlsb"] = (ends[float(fr)], [(c, 1) for c in CODES])
-    runs = _held_runs(folder, vdd, held)
-    vl, vh = runs["vl"][2], runs["vh"][2]
+    dummy_ends = {f"{ends[float(fr)]}_dlsb": (ends[float(fr)], [(c, 1) for c in CODES])
+                  for fr in dlsb_fractions if float(fr) in ends}
     between = [(fr, dlsb) for dlsb, frs in ((0, fractions), (1, dlsb_fractions)) for fr in frs
                if float(fr) not in ends]
 
-    def source(fr, dlsb):
+    def source(fr, dlsb, vl, vh):
         suffix = "_dlsb" if dlsb else ""
         return _source_run(folder, vdd, [(c, dlsb) for c in CODES], vl + fr * (vh - vl), f"f{fr:.3f}{suffix}")
-    got = dict(zip(between, runner.run_all([lambda fr=fr, d=d: source(fr, d) for fr, d in between])))
+
+    def ends_then_between():
+        runs = _held_runs(folder, vdd, held)
+        vl, vh = runs["vl"][2], runs["vh"][2]
+        return runs, runner.run_all([lambda fr=fr, d=d: source(fr, d, vl, vh) for fr, d in between])
+    (runs, inner), more = runner.run_all([ends_then_between, lambda: _held_runs(folder, vdd, dummy_ends)])
+    runs.update(more)
+    got = dict(zip(between, inner))
     rows = []
 
     def add(freqs, volts, dlsb, fr):

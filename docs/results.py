@@ -10,7 +10,10 @@ was not measured), the figure's source, and its state in signoff/pending. The ta
 lines between the README's two RESULTS markers; the README says that the table is generated.
 
 A figure's netlist is named as the sign-off records it: "layout" (the block's drawing, extracted) reads
-"extracted layout".
+"extracted layout"; the sign-off records "schematic" for a bench where any of its cells has no
+layout, so a bench of signoff/coreclk.toml whose cells include a drawn one (a [[cell]] with its
+extracted netlist, which the sign-off simulates in place of its schematic) reads "extracted layout of
+the drawn blocks, schematic of the rest".
 
 The datasheet (docs/datasheet.md) gets the same table between its RESULTS markers, and between its
 FIGURES markers every figure that the benches printed at each corner, temperature and sample of
@@ -35,6 +38,22 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 PROGRESS = re.compile(r"^blocks: [a-z0-9_]+ \d+ s$")    # the block benches' progress lines (stderr)
 BENCHES = ("vco", "loop", "model", "gate", "bias", "logic")
 NETLIST = {"layout": "extracted layout"}
+MIXED = "extracted layout of the drawn blocks, schematic of the rest"
+
+
+def drawn_benches(config):
+    """The benches of a configuration (a parsed TOML) whose cells include a [[cell]] given with its
+    extracted netlist."""
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("extracted")}
+    return {bench["name"] for bench in config.get("bench", []) if drawn & set(bench.get("cell", []))}
+
+
+def netlist_name(bench, recorded, mixed):
+    """How the tables name a figure's netlist: the sign-off's record, or MIXED for a bench in mixed
+    (drawn_benches) that the sign-off records as schematic."""
+    if recorded == "schematic" and bench in mixed:
+        return MIXED
+    return NETLIST.get(recorded, recorded)
 DRAWN = ("ring_stage", "band_array", "isobuf")    # the drawn blocks, each with its own configuration
 
 
@@ -67,6 +86,7 @@ def main(folder, name):
         if line.strip() and not line.startswith("#"):
             key, _, reason = line.partition(" ")
             pending[key] = reason.strip()
+    mixed = drawn_benches(tomllib.load(open(os.path.join(ROOT, "signoff", "coreclk.toml"), "rb")))
     lines = ["| row | limit | figure (worst) | where | source | state |", "|---|---|---|---|---|---|"]
     for row in limits["spec"]:
         bar = " and ".join(f"{'at most' if k == 'max' else 'at least'} {row[k]:g}" for k in ("min", "max") if k in row)
@@ -81,7 +101,7 @@ def main(folder, name):
             state = "unmet, pending: " + pending[f"coreclk:spec:{row['name']}"]
         else:
             state = "met" if met else "UNMET"
-        netlist = NETLIST.get(got[2], got[2]) if got else None
+        netlist = netlist_name(bench, got[2], mixed) if got else None
         if bench == "model":
             source = SOURCE[bench] + (f" the {netlist})" if got else " the transistors)")
         else:

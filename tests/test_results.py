@@ -129,3 +129,20 @@ class Areas(unittest.TestCase):
 
     def test_extracted_netlist_named(self):
         self.assertEqual(results.NETLIST["layout"], "extracted layout")
+
+    def test_a_bench_with_a_drawn_cell_reads_mixed(self):
+        config = {"cell": [{"name": "ring_stage", "extracted": "x.spice"}, {"name": "vref"}],
+                  "bench": [{"name": "vco", "cell": ["ring_stage", "vref"]}, {"name": "gate", "cell": ["vref"]},
+                            {"name": "logic"}]}
+        mixed = results.drawn_benches(config)
+        self.assertEqual(mixed, {"vco"})
+        self.assertEqual(results.netlist_name("vco", "schematic", mixed), results.MIXED)
+        self.assertEqual(results.netlist_name("gate", "schematic", mixed), "schematic")
+        self.assertEqual(results.netlist_name("vco", "layout", mixed), "extracted layout")
+
+    def test_the_configuration_s_drawn_benches(self):
+        import tomllib
+        config = tomllib.load(open(os.path.join(ROOT, "signoff", "coreclk.toml"), "rb"))
+        got = results.drawn_benches(config)
+        self.assertTrue({"vco", "model", "loop", "bias"} <= got)
+        self.assertNotIn("gate", got)

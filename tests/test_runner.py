@@ -40,7 +40,10 @@ class Key(unittest.TestCase):
             handle.write(text)
 
     def deck(self, folder):
-        return f'* deck\n.include "{folder}/cells.spice"\n.tran 1p 1n\n.end\n'
+        return f'* deck\n.include "{folder}/cells.spice"\nX1 in out x\n.tran 1p 1n\n.end\n'
+
+    def key(self, folder, text=None):
+        return runner.deck_key(self.deck(folder) if text is None else text, folder, ["out"])
 
     def test_same_inputs_in_two_folders_give_one_key(self):
         for folder in (self.a, self.b):
@@ -59,6 +62,34 @@ class Key(unittest.TestCase):
         self.write(self.b, "cells.spice", "* The cells of bench loop\nR1 a b 1k\n")
         self.assertEqual(runner.deck_key(self.deck(self.a), self.a, ["out"]),
                          runner.deck_key(self.deck(self.b), self.b, ["out"]))
+
+    def test_a_subcircuit_that_the_deck_does_not_reach_does_not_count(self):
+        # x is used; y is not: a change in y (a fault in another block) leaves the key
+        self.write(self.a, "cells.spice", ".subckt x a b\nR1 a b 1k\n.ends\n.subckt y a b\nR1 a b 1k\n.ends\n")
+        self.write(self.b, "cells.spice", ".subckt x a b\nR1 a b 1k\n.ends\n.subckt y a b\nR1 a b 9k\n.ends\n")
+        self.assertEqual(self.key(self.a), self.key(self.b))
+
+    def test_a_subcircuit_reached_through_another_counts(self):
+        # x uses z (on a continued instance line, with a parameter); a change in z changes the key
+        for folder, value in ((self.a, "1k"), (self.b, "2k")):
+            self.write(folder, "cells.spice", ".subckt x a b\nX2 a\n+ b z W=1\n.ends\n"
+                                              f".subckt z p q\nR1 p q {value}\n.ends\n")
+        self.assertNotEqual(self.key(self.a), self.key(self.b))
+
+    def test_top_level_statements_of_an_included_file_count(self):
+        for folder, value in ((self.a, "1.8"), (self.b, "1.7")):
+            self.write(folder, "cells.spice", f".param vdd={value}\n.subckt x a b\nR1 a b 1k\n.ends\n")
+        self.assertNotEqual(self.key(self.a), self.key(self.b))
+
+    def test_an_include_inside_a_subcircuit_fails(self):
+        self.write(self.a, "cells.spice", '.subckt x a b\n.include "inner.spice"\n.ends\n')
+        with self.assertRaises(runner.RunError):
+            self.key(self.a)
+
+    def test_a_subcircuit_with_no_ends_fails(self):
+        self.write(self.a, "cells.spice", ".subckt x a b\nR1 a b 1k\n")
+        with self.assertRaises(runner.RunError):
+            self.key(self.a)
 
     def test_a_nested_include_counts(self):
         for folder, value in ((self.a, "1k"), (self.b, "2k")):
