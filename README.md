@@ -80,91 +80,66 @@ ngspice; schematic = every block by its schematic; model = the real-number model
 logic, the loop's equations and the noise budget, with every block figure measured on the
 transistors at the same corner. A figure names the run that made it.
 
-### On the drawn blocks
+### The whole run on the drawn blocks
 
-No whole run of the sign-off on the drawn blocks has reached its end yet. The last one (`.ci/run` on a
-clean clone of commit 32f3b27, 2026-12-19) passed the three drawn blocks' own configurations (SIGNOFF
-PASS each, the layout fault caught) and measured the vco, gate and bias benches and the model bench at
-ss_hot at every point; its model bench at tt and ff_cold and its loop bench at the three corners were
-stopped at their time-outs (40 and 60 minutes; raised since), and one mismatch sample of the loop bench
-stopped in its preset (mended since: the preset moves to the adjacent band). What was measured, by
-that run or by a part run alone on its block figures (said in the source column):
+The table is the first whole sign-off run on the drawn blocks (`.ci/run` on a clean clone of commit
+48c9a33, 2026-12-19): every figure of it from that run. Its verdict was SIGNOFF FAIL, for one cause:
+the gate bench at tt, queued behind every vco deck, was stopped at its time-out (60 minutes from its
+start) with one of its three decks run, so no_runt has no figure at tt in this run (mended since:
+the gate and bias benches queue with the vco bench, and their time-outs are 150 minutes;
+docs/failures/ci-over-its-time.md). The gate bench at tt alone (`signoff sim signoff/coreclk.toml gate
+--corner tt` on commit 0a0b30b, whose gate decks are those of 48c9a33; schematic, no drawn block in
+it): 49.28 %, met.
+Every other failed item was a pending row. The three drawn blocks' own configurations passed (SIGNOFF
+PASS each, the layout fault caught). Times: build and tests 69 s, the drawn blocks' configurations
+side by side 303 s, the coreclk spec check 4421 s (its longest path the loop bench at ff_cold: block
+benches 1166 s, band search 15 s, presets 509 s, closed loop 2706 s), the faults check 1843 s
+(lpf_long_resistor and logic_lor_on_ref caught; gate_latch_phase counted as no catch, as no_runt had
+failed without it), 6638 s in all, under CI's 7200 s by little: the faults check ran the model
+bench's every deck again, which the runner now leaves to the decks that reach the changed cell.
 
-| row | limit | figure (worst, where) | source | state |
-|---|---|---|---|---|
-| range_low | at most 500 MHz | 358.4 MHz (ff_cold, -40 C) | vco bench, the run of 32f3b27 | met |
-| range_high | at least 800 MHz | 949.9 MHz (ss_hot, 125 C) | vco bench, the run of 32f3b27 | met |
-| band_overlap | at least 25 % | 54.3 % (ss_hot, 125 C) | vco bench, the run of 32f3b27 | met |
-| band_overlap_mismatch | at least 25 % | 34.2 % (tt, sample 2 of 5) | vco bench, the run of 32f3b27 | met |
-| bandwidth_low | at least 2 MHz | 2.30 MHz (ff_cold) | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
-| bandwidth_high | at most 5 MHz | 3.33 MHz (tt) | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
-| phase_margin | at least 55 deg | 61.9 deg (ff_cold) | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
-| jitter | at most 12 ps | 19.3 ps (ff_cold); 16.9 tt, 17.7 ss_hot | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | unmet, pending |
-| cold_start | at most 5 us | 5.93 us (ss_hot); 4.87 tt, 5.17 ff_cold | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | unmet, pending |
-| relock | at most 1.5 us | 0.859 us | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
-| lor_drop | at most 4 periods | 2.92 (ss_hot) | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
-| lor_freeze | at most 0 | 0 | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
-| standby_skips_search | at most 0 | 0 | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
-| out_of_range_error | at least 1 | 1 | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
-| out_of_range_no_lock | at most 0 | 0 | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | met |
-| ref_spur | at most -35 dBc | -57.7 dBc (ff_cold); -64.7 ss_hot, -65.7 tt | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met |
-| ref_spur_mismatch | at most -35 dBc | -65.1 dBc (sample 1); -66.2, -65.7 | the loop bench in the run of 32f3b27 (samples 1, 2); sample 3 alone on commit d35f171, its band moved to 16 | met |
-| no_runt | at least 45 % | 48.5 % (ff_cold) | gate bench in the run of 32f3b27 (no drawn block in it: schematic) | met |
-| power | at most 14 mW | 6.77 mW (tt) | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met |
-| lock_typical_freq | at most 50 ppm | 0.61 ppm (tt) | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met |
-| lock_typical_phase | at most 10 ps | 0.67 ps (tt) | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met |
-| lock_freq | at most 50 ppm | 23.1 ppm (ff_cold); 5.97 ss_hot | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met |
-| lock_phase | at most 10 ps | 8.95 ps (ff_cold); 3.48 ss_hot | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | met |
-| agree_settling | at most 20 % | 119 % (tt), 88 % (ff_cold); ss_hot not measured | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | unmet, pending |
-| agree_overshoot | at most 20 % | 328 % (tt), 163 % (ff_cold); ss_hot not measured | the loop bench alone at the corner on the block figures of the run of 32f3b27 (its presets and closed loop on commit d35f171) | unmet, pending |
-| logic_bench, logic_reset | at most 0 | 0, 0 | logic bench in the run of 32f3b27 (no corner) | met |
-| flow_routed, flow_setup, flow_hold | 0 violations, 0 ns | not built | the logic's flow | pending |
-| jitter_stretch | at most 9 ps (stretch) | 19.3 ps | model bench at ss_hot in the run of 32f3b27; at tt and ff_cold model/run.py, model/loop.py and model/budget.py alone on that run's block figures | stretch, unmet |
-| standby_current | under 50 uA (stretch) | 283.9 uA (ss_hot); 206.8 tt, 270.1 ff_cold | bias bench in the run of 32f3b27 (ff_cold: signoff sim on commit c83e547) | stretch, unmet |
-
-### The last whole run on the schematics
-
-The run below is the last whole sign-off run before the blocks were drawn (`.ci/run` on a clean clone
-of commit 0ff89fb, 2026-12-19; 48 minutes for the rows, then the faults): SIGNOFF FAIL, every figure
-on the schematics. At ss_hot and ff_cold its model bench stopped in the noise budget (fixed since), so
-every model row reads "not measured" at those corners.
-
-<!-- RESULTS: generated by docs/results.py from signoff run signoff/coreclk.toml (.ci/run, clean clone of commit 0ff89fb), 2026-12-19; do not edit by hand -->
+<!-- RESULTS: generated by docs/results.py from signoff run signoff/coreclk.toml (.ci/run, clean clone of commit 48c9a33), 2026-12-19; do not edit by hand -->
 | row | limit | figure (worst) | where | source | state |
 |---|---|---|---|---|---|
-| range_low | at most 500 MHz | 435.4 MHz | ff_cold temp=-40 | vco bench, schematic | met |
-| range_high | at least 800 MHz | 1181 MHz | ss_hot temp=125 | vco bench, schematic | met |
-| band_overlap | at least 25 % | 54.92 % | ss_hot temp=125 | vco bench, schematic | met |
-| band_overlap_mismatch | at least 25 % | 57.06 % | tt sample 2 | vco bench, schematic | met |
-| bandwidth_low | at least 2 MHz | not measured |  | model bench (real-number model, loop equations and budget on block figures measured on the transistors) | UNMET |
-| bandwidth_high | at most 5 MHz | not measured |  | model bench (real-number model, loop equations and budget on block figures measured on the transistors) | UNMET |
-| phase_margin | at least 55 deg | not measured |  | model bench (real-number model, loop equations and budget on block figures measured on the transistors) | UNMET |
-| jitter | at most 12 ps | not measured |  | model bench (real-number model, loop equations and budget on block figures measured on the transistors) | unmet, pending: a budget estimate from simulated sensitivities and device noise (model/budget.py on the block figures measured at each corner, schematic): 17.3 ps rms at tt, 18.4 ps at ss_hot, 19.5 ps at ff_cold (the worst) against 12 ps, the ring 99.9 % of it (the whole run of commit 0ff89fb at tt: 17.46 ps; ss_hot and ff_cold from the budget alone on that run's block figures, with the 8 fC bias-line kicks that the run's 1 fC kicks lacked). Attempts recorded in docs/failures/: budget-ring-bias-line-flicker (the source found: the band array's output diodes), noise-scaled-starve-devices-unstarve-the-ring (starve devices twice as wide and long: the ring left starvation), noise-longer-starve-devices (28.4 ps and a ring 17 to 20 % too fast), noise-band-array-eight-slices (the band array in 8 slices, kept: 34.8 to 13.8 ps at tt on the budget's first tuning table), noise-sixteen-slices-unmeasurable-vsp (16 slices screened at 10.96 ps, not built) |
-| cold_start | at most 5 us | not measured |  | model bench (real-number model, loop equations and budget on block figures measured on the transistors) | unmet, pending: the model: 4.69 us at tt and 4.75 us at ff_cold, but 5.09 to 5.71 us at ss_hot (every N over, N = 14 the worst; the whole run of commit 0ff89fb) against 5 us. Three attempts in docs/failures/cold-start-over-5us-at-ss-hot.md (the first logic and helper: 6.1 to 6.9 us at tt; the helper at 40 uA: 4.2 to 5.3 us at tt; the first fight setting the helper aside: 4.7 us at tt, 5.7 us at ss_hot); the vtsw settling with the larger filter (docs/failures/vtsw-slow-with-the-larger-filter.md) and the fixed waits are what is left |
-| relock | at most 1.5 us | not measured |  | model bench (real-number model, loop equations and budget on block figures measured on the transistors) | UNMET |
-| ref_spur | at most -35 dBc | -57.13 dBc | ff_cold | loop bench, schematic | met |
-| ref_spur_mismatch | at most -35 dBc | -63.32 dBc | tt sample 2 | loop bench, schematic | met |
-| no_runt | at least 45 % | 48.48 % | ff_cold | gate bench, schematic | met |
-| power | at most 14 mW | 6.341 mW | tt | loop bench, schematic | met |
-| lor_drop | at most 4 periods | not measured |  | model bench (real-number model, loop equations and budget on block figures measured on the transistors) | UNMET |
-| lor_freeze | at most 0 changes | not measured |  | model bench (real-number model, loop equations and budget on block figures measured on the transistors) | UNMET |
-| standby_skips_search | at most 0 steps | not measured |  | model bench (real-number model, loop equations and budget on block figures measured on the transistors) | UNMET |
-| out_of_range_error | at least 1 flag | not measured |  | model bench (real-number model, loop equations and budget on block figures measured on the transistors) | UNMET |
-| out_of_range_no_lock | at most 0 locks | not measured |  | model bench (real-number model, loop equations and budget on block figures measured on the transistors) | UNMET |
-| lock_typical_freq | at most 50 ppm | 10.03 ppm | tt | loop bench, schematic | met |
-| lock_typical_phase | at most 10 ps | 4.488 ps | tt | loop bench, schematic | met |
-| lock_freq | at most 50 ppm | 10.03 ppm | tt | loop bench, schematic | met |
-| lock_phase | at most 10 ps | 4.488 ps | tt | loop bench, schematic | met |
-| agree_settling | at most 20 % | not measured |  | loop bench | unmet, pending: the 30 ps reference phase step at tt (the whole run of commit 0ff89fb): transistors 248 ns to 2 %, 4.9 % overshoot; the model on the block figures of the same run 734 ns, 12.4 %: 196 % apart. At ss_hot the transistor response did not come back to its lock point within the run (it ended at 1.14 of the step, still drifting), so no figure. On the first-cut filter and pump window (the bench's earlier runs, docs/failures/loop-bench-*.md) the two agreed within 0.4 % and 0.9 %; after the filter was re-derived and the pump window made to follow N, the model's step is slower than both the transistors and the loop's equations (66.8 degrees at N = 16), which points at the model's filter or pump path, not yet found |
-| agree_overshoot | at most 20 % | not measured |  | loop bench | unmet, pending: the same step at tt: overshoot 4.9 % on transistors against 12.4 % in the model, 151 % apart; at ss_hot not measured (see agree_settling) |
+| range_low | at most 500 MHz | 358.4 MHz | ff_cold temp=-40 | vco bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| range_high | at least 800 MHz | 949.9 MHz | ss_hot temp=125 | vco bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| band_overlap | at least 25 % | 54.32 % | ss_hot temp=125 | vco bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| band_overlap_mismatch | at least 25 % | 34.16 % | tt sample 2 | vco bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| bandwidth_low | at least 2 MHz | 2.299 MHz | ff_cold | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| bandwidth_high | at most 5 MHz | 3.332 MHz | tt | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| phase_margin | at least 55 deg | 61.91 deg | ff_cold | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| jitter | at most 12 ps | 19.3 ps | ff_cold | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | unmet, pending: a budget estimate from simulated sensitivities and device noise (model/budget.py on the block figures measured at each corner), on the drawn blocks' extracted netlists, the whole run of commit 48c9a33 (.ci/run on a clean clone, 2026-12-19): 16.9 ps rms at tt, 17.7 ps at ss_hot, 19.3 ps at ff_cold (the worst) against 12 ps, the ring 99.9 % of it (on the schematics 17.3, 18.4 and 19.5 ps). Attempts recorded in docs/failures/: budget-ring-bias-line-flicker (the source found: the band array's output diodes), noise-scaled-starve-devices-unstarve-the-ring (starve devices twice as wide and long: the ring left starvation), noise-longer-starve-devices (28.4 ps and a ring 17 to 20 % too fast), noise-band-array-eight-slices (the band array in 8 slices, kept: 34.8 to 13.8 ps at tt on the budget's first tuning table), noise-sixteen-slices-unmeasurable-vsp (16 slices screened at 10.96 ps, not built) |
+| cold_start | at most 5 us | 5.93 us | ss_hot | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | unmet, pending: the model on the drawn blocks' extracted block figures, the whole run of commit 48c9a33 (.ci/run on a clean clone, 2026-12-19): 4.87 us at tt, 5.93 us at ss_hot and 5.17 us at ff_cold (N = 16 the worst there) against 5 us. Three attempts in docs/failures/cold-start-over-5us-at-ss-hot.md (the first logic and helper: 6.1 to 6.9 us at tt; the helper at 40 uA: 4.2 to 5.3 us at tt; the first fight setting the helper aside: 4.7 us at tt, 5.7 us at ss_hot, schematic); the vtsw settling with the larger filter (docs/failures/vtsw-slow-with-the-larger-filter.md, docs/failures/afc-search-below-vl.md) and the fixed waits are what is left |
+| relock | at most 1.5 us | 0.859 us | tt | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| ref_spur | at most -35 dBc | -57.7 dBc | ff_cold | loop bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| ref_spur_mismatch | at most -35 dBc | -65.08 dBc | tt sample 1 | loop bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| no_runt | at least 45 % | not measured |  | gate bench | UNMET |
+| power | at most 14 mW | 6.775 mW | tt | loop bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| lor_drop | at most 4 periods | 2.921 periods | ss_hot | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| lor_freeze | at most 0 changes | 0 changes | tt | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| standby_skips_search | at most 0 steps | 0 steps | tt | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| out_of_range_error | at least 1 flag | 1 flag | tt | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| out_of_range_no_lock | at most 0 locks | 0 locks | tt | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| lock_typical_freq | at most 50 ppm | 0.8031 ppm | tt | loop bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| lock_typical_phase | at most 10 ps | 0.6552 ps | tt | loop bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| lock_freq | at most 50 ppm | 23.1 ppm | ff_cold | loop bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| lock_phase | at most 10 ps | 8.947 ps | ff_cold | loop bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| agree_settling | at most 20 % | not measured |  | loop bench | unmet, pending: the 30 ps reference phase step on the drawn blocks' extracted netlists, the whole run of commit 48c9a33 (.ci/run on a clean clone, 2026-12-19): at tt transistors 323 ns to 2 % against the model's 792 ns on the same block figures, 145 % apart; at ff_cold 358 ns against 674 ns, 88 % apart; at ss_hot the transistor step was not measured (the phase error still moved 1.18 ps over the 5 periods before the step, more than the 2 % band of 0.6 ps), so that run printed no figure. On the schematics (the whole run of commit 0ff89fb) 248 ns against 734 ns. On the first-cut filter and pump window (docs/failures/loop-bench-*.md) the two agreed within 0.4 % and 0.9 %; after the filter was re-derived and the pump window made to follow N, the model's step is slower than both the transistors and the loop's equations, which points at the model's filter or pump path, not yet found |
+| agree_overshoot | at most 20 % | not measured |  | loop bench | unmet, pending: the same step, the whole run of commit 48c9a33 (.ci/run on a clean clone, 2026-12-19): overshoot 3.14 % on transistors against 14.5 % in the model at tt, 360 % apart; 6.94 % against 18.3 % at ff_cold, 163 %; at ss_hot not measured (see agree_settling); on the schematics 4.9 % against 12.4 % |
 | logic_bench | at most 0 failures | 0 failures | tt | logic bench (the logic around the model, committed parameter set), configured | met |
 | logic_reset | at most 0 outputs | 0 outputs | tt | logic bench (the logic around the model, committed parameter set), configured | met |
 | flow_routed | at most 0 violations | not measured |  | flow | unmet, pending: the logic's stock OpenROAD flow script is not built yet |
 | flow_setup | at least 0 ns | not measured |  | flow | unmet, pending: the logic's stock OpenROAD flow script is not built yet |
 | flow_hold | at least 0 ns | not measured |  | flow | unmet, pending: the logic's stock OpenROAD flow script is not built yet |
-| jitter_stretch | at most 9 ps | not measured |  | model bench (real-number model, loop equations and budget on block figures measured on the transistors) | stretch, gates nothing: not measured |
-| standby_current | at most 50 uA | 284.5 uA | ss_hot | bias bench, schematic | stretch, gates nothing: unmet |
+| jitter_stretch | at most 9 ps | 19.3 ps | ff_cold | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | stretch, gates nothing: unmet |
+| standby_current | at most 50 uA | 283.9 uA | ss_hot | bias bench, extracted layout of the drawn blocks, schematic of the rest | stretch, gates nothing: unmet |
 <!-- /RESULTS -->
+
+A row reads "not measured" where the sign-off judged it so: a row with a run that printed no figure
+has no figure in the run's values. no_runt: the gate bench at tt was stopped at its time-out (above;
+49.28 % alone); the same run's gate benches printed 49.33 % at ss_hot and 48.48 % at ff_cold. agree_settling and
+agree_overshoot: the loop bench at ss_hot printed no step figure (the phase still moved before the
+step); tt and ff_cold are in the row's pending state.
 
 ## Drawn blocks
 
@@ -175,7 +150,7 @@ deck and Magic's full rules, an LVS match, and its row on its extracted netlist)
 extraction, parallel fingers merged into one device with m). Areas and extracted wiring from each
 block's own sign-off run:
 
-<!-- AREAS: generated by docs/results.py from the drawn blocks' own sign-off runs (signoff run signoff/NAME.toml in .ci/run on a clean clone of commit 32f3b27, 2026-12-19); do not edit by hand -->
+<!-- AREAS: generated by docs/results.py from signoff run signoff/coreclk.toml (.ci/run, clean clone of commit 48c9a33), 2026-12-19; do not edit by hand -->
 | drawn block | area (um2) | extracted wiring (fF) |
 |---|---|---|
 | ring_stage | 265.0 | 62.4 |
@@ -200,7 +175,8 @@ The layout fault (`tests/faults/ring_stage_output_detour.patch`: both stage outp
 100 um metal-2 detour, which DRC and LVS pass) is caught by stage_speed (59.0 to 63.5 %).
 
 What the drawings cost the ring (vco bench; schematic: the whole run of commit 0ff89fb; extracted:
-the whole run of commit 32f3b27, both `.ci/run` on a clean clone, 2026-12-19):
+the whole run of commit 48c9a33, whose vco figures are those of the earlier run of 32f3b27 to every
+printed digit; each `.ci/run` on a clean clone, 2026-12-19):
 
 | corner, temperature | f_min MHz, schematic / extracted | f_max MHz, schematic / extracted | f_max kept | 800 MHz in band |
 |---|---|---|---|---|
@@ -252,9 +228,11 @@ run started at once), prints `signoff/pending`, and fails on SIGNOFF FAIL or ERR
 Every bench runs its ngspice decks through `benches/runner.py`: one thread a run, never more runs at
 once than the machine has cores (a lock file a core, shared by every bench run), the model and loop
 benches at the corners first in the queue, a bench's independent decks side by side, and a deck that
-this build tree has already simulated on the same inputs (its text, the content of every file it
-includes, the vectors kept, ngspice's version) taken from `build/simcache` rather than run again: the
-model and loop benches at a corner run the same block benches, and each is simulated once. CI starts
+this build tree has already simulated on the same inputs (its statements and those of the files it
+includes, the subcircuits that it reaches, the vectors kept, ngspice's version) taken from
+`build/simcache` rather than run again: the model and loop benches at a corner run the same block
+benches, and each is simulated once; under a fault, only the decks that reach the changed cell run
+again. CI starts
 from an empty `build/simcache`. The noise budget's runs (model/budget.py) take the runner's slots but
 are not kept.
 

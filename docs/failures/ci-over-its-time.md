@@ -18,8 +18,7 @@ Fix (benches/runner.py, the benches' one ngspice runner):
   bench run on the machine, so that the sign-off can start every bench run at once (`-j 64` in
   `.ci/run`) and still run one ngspice process a core;
 - a queue for the cap by priority: the model and loop benches at the corners first (the longest
-  path), then the loop's mismatch samples and the bias bench's one long deck, then the vco bench, then
-  the gate bench;
+  path), then the loop's mismatch samples, then the vco, gate and bias benches;
 - each bench's independent decks side by side (benches/blocks.py: bias_vref with the four held tuning
   sweeps, then the sweep between VL and VH, then the 800 MHz chain, the 500 MHz chain, ring_start,
   vtsw and standby; the vco bench's sweeps, then its lock point beside its dividers; the gate bench's
@@ -32,18 +31,34 @@ Fix (benches/runner.py, the benches' one ngspice runner):
   whole: the sign-off heads each bench's cell file with a comment that names the bench, so the model
   and loop benches' decks differed in that line alone and nothing was shared.
 
-The first whole run with the runner (`.ci/run` on a clean clone of commit 9b0b22e, stopped by hand
-after 20 minutes) showed three faults of the queue, each mended before the next run:
-- the first eight waiters all tried for a freed slot, so a vco run that had queued before a loop
-  bench's deck took the slot as often as not: only the first waiter in priority order tries now;
-- a vco run at ss_hot, 125 C held the lock of a sweep deck that the model and loop benches at ss_hot
-  waited for (the same deck, shared), and waited itself in the queue at the vco bench's priority
-  behind twenty other vco decks: the ss_hot block benches stood still for about ten minutes. A run
-  that waits for a deck's lock now leaves a marker with its priority, and the holder's ticket moves
-  up to it;
-- model/budget.py, a process that the model bench starts, queued at the default priority, behind
-  every vco and gate deck: set_priority now passes the priority to the bench's own subprocesses
-  through the environment.
+Two whole runs with the runner showed these faults of the queue and of the decks' order, each mended
+after it was seen:
+- (`.ci/run` on a clean clone of commit 9b0b22e, stopped by hand after 20 minutes) the first eight
+  waiters all tried for a freed slot, so a vco run that had queued before a loop bench's deck took
+  the slot as often as not: only the first waiter in priority order tries now;
+- (the same run) a vco run at ss_hot, 125 C held the lock of a sweep deck that the model and loop
+  benches at ss_hot waited for (the same deck, shared), and itself waited in the queue at the vco
+  bench's priority behind twenty other vco decks: the ss_hot block benches stood still for about ten
+  minutes. A run that waits for a deck's lock now leaves a marker with its priority, and the holder's
+  ticket moves up to it;
+- (the same run) model/budget.py, a process that the model bench starts, queued at the default
+  priority, behind every vco and gate deck: set_priority now passes the priority to the bench's own
+  subprocesses through the environment;
+- (`.ci/run` on a clean clone of commit 48c9a33, whole: 6638 s, of which the spec check 4421 s and
+  the faults check 1843 s) the gate bench queued
+  last, behind every vco deck, and its run at tt was stopped at its time-out of 60 minutes, counted
+  from its start, with one of its three decks run: a SIGNOFF FAIL. The gate and bias benches now
+  queue with the vco bench, and the time-outs of these three are 150 minutes. In the same run the
+  tuning's sweep between VL and VH waited for the dummy-LSB sweeps as well as for VL and VH: it now
+  starts once VL and VH are in. And the faults check took about 31 minutes after the spec check: the
+  loop filter's fault ran the model bench's every deck again at three corners, though the tuning
+  sweeps hold no loop filter. A deck's key now holds only the subcircuits that the deck reaches.
+  Checked on that run's own decks: of the model bench's 16 decks at each corner, the five tuning
+  sweeps have the same key with and without the fault, and their wrdata files from the two runs were
+  byte for byte the same; the other eleven reach the loop filter, have new keys, and their data
+  differed. Between benches of the clean run (model and loop, model and vco, vco and loop samples,
+  corners and samples), 24 pairs of decks had one key and the same data, 27 had two keys and data that
+  differed.
 
 Tried and left: a looser time step for the closed loop. The whole core from the preset at tt (run by
 hand, several runs side by side), 60 ns: 109 s at the 25 ps largest step, and within 3 % of that with
