@@ -77,7 +77,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import loop as L  # noqa: E402
-from benches.runner import Slot, run_all  # noqa: E402  (the machine-wide cap of ngspice runs at once)
+from benches.runner import Slot, check_log, run_all  # noqa: E402  (the machine-wide cap of ngspice runs at once)
 
 K_B = 1.380649e-23
 N_BUDGET = 16                  # 800 MHz, the specification's jitter row
@@ -132,10 +132,10 @@ def run_deck(folder, name, text):
     with Slot(), open(log, "w") as out:
         code = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT,
                               cwd=folder).returncode
+    # the runner's error lines, and a singular matrix (which the noise runs must not pass through)
     with open(log) as handle:
-        lines = handle.read().splitlines()
-    bad = [x for x in lines if x.lower().startswith(("error", "fatal")) or "timestep too small" in x.lower()
-           or "singular matrix" in x.lower()]
+        singular = [x for x in handle.read().splitlines() if "singular matrix" in x.lower()]
+    bad = check_log(log) + singular
     if code != 0 or bad:
         raise BudgetError(f"ngspice failed on {path}: {bad[:2] or code}; see {log}")
     return log
