@@ -33,10 +33,11 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCE = {"vco": "vco bench", "loop": "loop bench", "gate": "gate bench", "bias": "bias bench",
           "model": "model bench (real-number model, loop equations and budget on block figures measured on",
-          "logic": "logic bench (the logic around the model, committed parameter set)", "flow": "flow"}
+          "logic": "logic bench (the logic around the model, committed parameter set)",
+          "flow": "flow bench (the logic through the kit's stock OpenROAD flow, routed, slow and fast corners)"}
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 PROGRESS = re.compile(r"^blocks: [a-z0-9_]+ \d+ s$")    # the block benches' progress lines (stderr)
-BENCHES = ("vco", "loop", "model", "gate", "bias", "logic")
+BENCHES = ("vco", "loop", "model", "gate", "bias", "logic", "flow")
 NETLIST = {"layout": "extracted layout"}
 MIXED = "extracted layout of the drawn blocks, schematic of the rest"
 
@@ -112,9 +113,11 @@ def main(folder, name):
     datasheet = os.path.join(ROOT, "docs", "datasheet.md")
     replace(datasheet, "RESULTS", table, name)
     replace(datasheet, "FIGURES", figures_text(folder), name)
-    areas = areas_text(os.path.dirname(os.path.abspath(folder)))
+    areas = areas_text(os.path.dirname(os.path.abspath(folder))) + "\n\n" + logic_text(folder)
     replace(os.path.join(ROOT, "README.md"), "AREAS", areas, name)
     replace(datasheet, "AREAS", areas, name)
+    replace(datasheet, "NOISE", noise_text(folder), name)
+    replace(datasheet, "STARTUP", startup_text(folder), name)
 
 
 def drawn_figures(base):
@@ -139,6 +142,123 @@ def areas_text(base):
     lines += [f"| {cell} | {area:.1f} | {wiring:.1f} |" for cell, (area, wiring) in got.items()]
     ring = 3 * got["ring_stage"][0] + got["band_array"][0]
     lines.append(f"| ring (3 ring_stage + band_array, drawn cells' sum) | {ring:.1f} | |")
+    return "\n".join(lines)
+
+
+def bench_runs(folder, bench):
+    """{point: {figure: value}} of every run of bench in RUN_FOLDER/spec/BENCH/POINT/command.log; a
+    bench with no run there, or a run whose log can't be read, is an error."""
+    base = os.path.join(folder, "spec", bench)
+    try:
+        points = sorted(p for p in os.listdir(base) if os.path.isfile(os.path.join(base, p, "command.log")))
+    except FileNotFoundError:
+        raise SystemExit(f"results: no run of the {bench} bench in {folder}") from None
+    if not points:
+        raise SystemExit(f"results: no run of the {bench} bench in {folder}")
+    try:
+        return {p: dict(read_log(os.path.join(base, p, "command.log"))) for p in points}
+    except ValueError as error:
+        raise SystemExit(f"results: {error}") from None
+
+
+def logic_text(folder):
+    """The routed logic's area, cell count and die, and its worst slack, from the flow bench's run."""
+    runs = bench_runs(folder, "flow")
+    if len(runs) != 1:
+        raise SystemExit(f"results: the flow bench has {len(runs)} runs, not one")
+    got = next(iter(runs.values()))
+    need = ("area_um2", "cells", "die_area_um2", "route_violations", "setup_slack_ns", "hold_slack_ns")
+    missing = [n for n in need if n not in got]
+    if missing:
+        raise SystemExit(f"results: the flow bench printed no {', '.join(missing)}")
+    return ("| routed logic (pll_ctrl, stock OpenROAD flow, sky130hd) | figure |\n|---|---|\n"
+            f"| standard-cell area, tap cells included, fill not (um2) | {got['area_um2']:.1f} |\n"
+            f"| cells, tap cells included, fill not | {got['cells']:.0f} |\n"
+            f"| die area (um2) | {got['die_area_um2']:.1f} |\n"
+            f"| detailed-route violations | {got['route_violations']:.0f} |\n"
+            f"| worst setup slack, slow and fast corners, 5 % derate (ns) | {got['setup_slack_ns']:.3f} |\n"
+            f"| worst hold slack, slow and fast corners, 5 % derate (ns) | {got['hold_slack_ns']:.3f} |")
+
+
+SPOTS = (1e4, 1e5, 1e6, 1e7)     # the datasheet's offsets for the noise budget's contributors
+
+
+def spot_noise(path, spots=SPOTS):
+    """The budget's phase noise by source at each offset in spots, from its phase_noise.csv (a '#'
+    head line, then f_hz and a column a source, dBc/Hz), as ([source], {spot: [dBc/Hz]}),
+    interpolated linearly in log f between the two rows around each spot. A missing file, a
+    garbled row, a row count under two or a spot outside the rows is an error."""
+    try:
+        lines = [line for line in open(path) if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise SystemExit(f"results: no phase noise file {path}: {error}") from None
+    head = lines[0].strip().split(",") if lines else []
+    if len(head) < 2 or head[0] != "f_hz":
+        raise SystemExit(f"results: {path} has no f_hz head")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        cells = line.strip().split(",")
+        try:
+            row = [float(c) for c in cells]
+        except ValueError:
+            raise SystemExit(f"results: {path} row {number} is not numbers: {line.strip()!r}") from None
+        if len(row) != len(head) or any(v != v for v in row):
+            raise SystemExit(f"results: {path} row {number} has {len(row)} cells, not {len(head)}")
+        rows.append(row)
+    if len(rows) < 2 or any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
+        raise SystemExit(f"results: {path} needs two or more rows of rising f_hz")
+    out = {}
+    for spot in spots:
+        pair = next(((a, b) for a, b in zip(rows, rows[1:]) if a[0] <= spot <= b[0]), None)
+        if pair is None:
+            raise SystemExit(f"results: {path} does not reach {spot:g} Hz")
+        a, b = pair
+        w = (math.log10(spot) - math.log10(a[0])) / (math.log10(b[0]) - math.log10(a[0]))
+        out[spot] = [x + w * (y - x) for x, y in zip(a[1:], b[1:])]
+    return head[1:], out
+
+
+def noise_text(folder):
+    """A table a corner of the model bench's runs: each source's phase noise at SPOTS (the budget's
+    phase_noise.csv) and its share of the integrated variance (the bench's share_*_pct), and the
+    integrated jitter (jitter_ps)."""
+    runs = bench_runs(folder, "model")
+    parts = []
+    for point, got in runs.items():
+        sources, spots = spot_noise(os.path.join(folder, "spec", "model", point, "phase_noise.csv"))
+        if "jitter_ps" not in got:
+            raise SystemExit(f"results: the model bench at {point} printed no jitter_ps")
+        head = "| source | " + " | ".join(f"{s / 1e3:g} kHz" if s < 1e6 else f"{s / 1e6:g} MHz" for s in SPOTS) \
+            + " | share of the integrated variance |"
+        lines = [f"**{point}** (jitter {got['jitter_ps']:.3g} ps rms, budget estimate)", "", head,
+                 "|---|" + "---|" * (len(SPOTS) + 1)]
+        for k, source in enumerate(sources):
+            if source == "ring_free":
+                continue
+            share = got.get(f"share_{source}_pct")
+            if share is None and source != "total":
+                raise SystemExit(f"results: the model bench at {point} printed no share_{source}_pct")
+            lines.append(f"| {source} | " + " | ".join(f"{spots[s][k]:.1f}" for s in SPOTS)
+                         + f" | {'100' if source == 'total' else f'{share:.3g}'} % |")
+        parts.append("\n".join(lines))
+    return ("Phase noise at the output in dBc/Hz at each offset (800 MHz, N = 16), by source:\n\n"
+            + "\n\n".join(parts))
+
+
+def startup_text(folder):
+    """The model bench's start-up and standby times at each corner (worst over N where its row says
+    so): cold start, relock after standby, loss-of-reference flag."""
+    runs = bench_runs(folder, "model")
+    names = (("coldstart_us", "cold start, pgood to lock, worst N (us)"),
+             ("relock_us", "relock after standby (us)"),
+             ("lor_periods", "loss of reference flagged after (reference periods)"),
+             ("standby_search_steps", "band-search steps after standby"))
+    lines = ["| figure (model) | " + " | ".join(runs) + " |", "|---|" + "---|" * len(runs)]
+    for name, what in names:
+        missing = [p for p, got in runs.items() if name not in got]
+        if missing:
+            raise SystemExit(f"results: the model bench printed no {name} at {', '.join(missing)}")
+        lines.append(f"| {what} | " + " | ".join(f"{got[name]:.4g}" for got in runs.values()) + " |")
     return "\n".join(lines)
 
 

@@ -1,5 +1,6 @@
 """Tests of docs/results.py: the worst figure of a row, and failures on a missing or garbled input."""
 import importlib.util
+import math
 import os
 import tempfile
 import unittest
@@ -146,3 +147,88 @@ class Areas(unittest.TestCase):
         got = results.drawn_benches(config)
         self.assertTrue({"vco", "model", "loop", "bias"} <= got)
         self.assertNotIn("gate", got)
+
+
+class Generated(unittest.TestCase):
+    """The datasheet's generated parts added with the logic's flow: the routed logic, the noise
+    budget's contributors at the datasheet's offsets, the start-up times."""
+
+    def write(self, folder, bench, point, name, text):
+        path = os.path.join(folder, "spec", bench, point)
+        os.makedirs(path, exist_ok=True)
+        with open(os.path.join(path, name), "w") as handle:
+            handle.write(text)
+
+    def noise_csv(self, rows):
+        # a ring falling 20 dB a decade from -100 dBc/Hz at 10 kHz, a flat reference at -130
+        head = "# phase noise (a test's file)\nf_hz,ring,reference,total,ring_free\n"
+        return head + "".join(f"{f:g},{-100 - 20 * math.log10(f / 1e4):.3f},-130,{-99:.3f},0\n" for f in rows)
+
+    def test_spot_noise_known_and_interpolated(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "model", "tt", "phase_noise.csv", self.noise_csv([1e3, 1e4, 1e5, 1e6, 1e7, 1e8]))
+            path = os.path.join(folder, "spec", "model", "tt", "phase_noise.csv")
+            sources, spots = results.spot_noise(path)
+            self.assertEqual(sources, ["ring", "reference", "total", "ring_free"])
+            self.assertAlmostEqual(spots[1e5][0], -120.0, places=6)
+            self.assertAlmostEqual(spots[1e7][0], -160.0, places=6)
+            self.assertAlmostEqual(spots[1e6][1], -130.0, places=6)
+            # between rows: linear in log f (3.162e4 lies half a decade up: -110, not -101 or -119)
+            _, half = results.spot_noise(path, spots=(10 ** 4.5,))
+            self.assertAlmostEqual(half[10 ** 4.5][0], -110.0, places=6)
+
+    def test_spot_noise_bad_inputs_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "spec", "model", "tt", "phase_noise.csv")
+            with self.assertRaises(SystemExit):                       # missing file
+                results.spot_noise(path)
+            self.write(folder, "model", "tt", "phase_noise.csv", self.noise_csv([1e4, 1e5, 1e6]))
+            with self.assertRaises(SystemExit):                       # does not reach 10 MHz
+                results.spot_noise(path)
+            text = self.noise_csv([1e3, 1e5, 1e8]).replace("-130", "x", 1)
+            self.write(folder, "model", "tt", "phase_noise.csv", text)
+            with self.assertRaises(SystemExit):                       # garbled cell
+                results.spot_noise(path)
+            text = self.noise_csv([1e3, 1e8]).replace(",0\n", "\n", 1)
+            self.write(folder, "model", "tt", "phase_noise.csv", text)
+            with self.assertRaises(SystemExit):                       # short row
+                results.spot_noise(path)
+
+    def test_noise_table_shares_and_missing_share(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "model", "tt", "phase_noise.csv", self.noise_csv([1e3, 1e4, 1e5, 1e6, 1e7, 1e8]))
+            self.write(folder, "model", "tt", "command.log",
+                       "jitter_ps = 16.9\nshare_ring_pct = 99.9\nshare_reference_pct = 0.1\n")
+            text = results.noise_text(folder)
+            self.assertIn("| ring | -100.0 | -120.0 | -140.0 | -160.0 | 99.9 % |", text)
+            self.assertIn("| reference | -130.0 | -130.0 | -130.0 | -130.0 | 0.1 % |", text)
+            self.assertIn("jitter 16.9 ps", text)
+            self.assertNotIn("ring_free", text)
+            self.write(folder, "model", "tt", "command.log", "jitter_ps = 16.9\nshare_ring_pct = 99.9\n")
+            with self.assertRaises(SystemExit):
+                results.noise_text(folder)
+
+    def test_startup_and_logic_tables(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "model", "tt", "command.log",
+                       "coldstart_us = 4.87\nrelock_us = 0.859\nlor_periods = 2.04\nstandby_search_steps = 0\n")
+            self.write(folder, "model", "ss_hot", "command.log",
+                       "coldstart_us = 5.93\nrelock_us = 0.9\nlor_periods = 2.9\nstandby_search_steps = 0\n")
+            text = results.startup_text(folder)
+            self.assertIn("| figure (model) | ss_hot | tt |", text)
+            self.assertIn("| 5.93 | 4.87 |", text)
+            self.write(folder, "model", "ss_hot", "command.log", "coldstart_us = 5.93\n")
+            with self.assertRaises(SystemExit):
+                results.startup_text(folder)
+            with self.assertRaises(SystemExit):                       # no flow bench run
+                results.logic_text(folder)
+            self.write(folder, "flow", "tt", "command.log",
+                       "route_violations = 0\nsetup_slack_ns = 0.96\nhold_slack_ns = 0.0923\n"
+                       "area_um2 = 14222.4\ncells = 1708\ndie_area_um2 = 34117.8\n")
+            text = results.logic_text(folder)
+            self.assertIn("| 14222.4 |", text)
+            self.assertIn("| 1708 |", text)
+            self.assertIn("| 0.092 |", text)
+            self.write(folder, "flow", "tt", "command.log", "route_violations = 0\n")
+            with self.assertRaises(SystemExit):
+                results.logic_text(folder)
