@@ -4,14 +4,16 @@ Generator of docs/plots/layout_NAME.png (make layout-plots). The layout is rende
 module (LayoutView, every level of the hierarchy, the kit's sky130A.lyp), then titled with the block's
 name, its size in um and the run that made the GDS.
 
-    layout_png.py build/layout/NAME.gds docs/plots/layout_NAME.png "command, commit, date"
+    layout_png.py build/layout/NAME.gds docs/plots/layout_NAME.png "command, commit, date" [HOW]
+
+HOW: how the layout was made, in the title (default "drawn"; the routed logic: "routed by the stock flow").
 """
 import os
 import sys
 import tempfile
 
 
-def render(gds, png, run, pixels=520):
+def render(gds, png, run, how="drawn", pixels=520):
     import klayout.db as kdb
     import klayout.lay as lay
     import matplotlib
@@ -42,7 +44,7 @@ def render(gds, png, run, pixels=520):
     fig, ax = plt.subplots(figsize=(5.2, 5.6), dpi=100)
     ax.imshow(image)
     ax.set_axis_off()
-    ax.set_title(f"{tops[0].name}: {box.width():.1f} x {box.height():.1f} um (drawn)\n{run}", fontsize=8)
+    ax.set_title(f"{tops[0].name}: {box.width():.1f} x {box.height():.1f} um ({how})\n{run}", fontsize=8)
     fig.tight_layout()
     with tempfile.TemporaryDirectory() as tmp:
         full = os.path.join(tmp, "full.png")
@@ -54,6 +56,6 @@ def render(gds, png, run, pixels=520):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
+    if len(sys.argv) not in (4, 5):
         raise SystemExit(__doc__)
     render(*sys.argv[1:])

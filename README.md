@@ -17,9 +17,10 @@ SystemVerilog model of every analog block around the real logic (`model/*.sv`, I
 linear equations (`model/loop.py`), the noise budget (`model/budget.py`), the block benches that
 measure the model's parameters on the transistors at each corner (`benches/blocks.py`), and the
 benches of the specification: vco, model, loop, gate, bias and logic, and the drawn blocks' own
-benches stage, bands and iso. Not built yet: the logic's placed-and-routed flow; `signoff/pending`
-lists every row and part of the specification that is unmet or unbuilt, with its reason. A draft of
-the datasheet is `docs/datasheet.md`.
+benches stage, bands and iso, and the logic through the kit's stock OpenROAD flow (`flow/`, the flow
+bench). `signoff/pending` lists every row and part of the specification that is unmet or unbuilt,
+with its reason. The datasheet is `docs/datasheet.md`; the longer sweeps' results are in
+`docs/sweeps/`.
 
 ## Block diagram
 
@@ -206,7 +207,11 @@ bench takes it, and the detector's slope, from the extracted blocks at each corn
   model, the logic bench and the reset test), Yosys with `read_slang` built in (`make rtl`), Python 3
   with NumPy (matplotlib only for the plots), GNU make, Magic (the drawings and their extraction),
   Netgen and KLayout (the sign-off's LVS and DRC of the drawn blocks; the klayout module of
-  `$PYTHON_EXE` renders the layout plots).
+  `$PYTHON_EXE` renders the layout plots), and the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
+  its Makefile in `$FLOW_HOME`, platform sky130hd; `openroad` on PATH) for the logic: `flow/run.sh`
+  gives it `flow/config.mk` and the constraints `flow/constraint.sdc`, and uses none of its own
+  scripts but two short hooks (`flow/post_cts.tcl`, `flow/corners.tcl`). Its `make lvs` fails as
+  installed and is not used.
 
 ## Set-up and the two commands
 
@@ -220,7 +225,8 @@ its own set-up (it installs NumPy with pip if Python lacks it, and netlists the 
                    # reset test)
 
 `make help` lists the rest (`make vco`, `make model`, `make logic`, `make rtl`, `make reset-test`,
-`make layout`, `make extracted`, `make signoff`, the plots). CI is `.ci/run`: it installs what it
+`make layout`, `make extracted`, `make flow`, `make signoff`, the sweeps `make sweep-n`,
+`make sweep-mismatch` and `make sweep-model`, the plots). CI is `.ci/run`: it installs what it
 uses, netlists every leaf, draws and extracts the drawn blocks, runs `make test`, runs `signoff run`
 on each configuration in `signoff/` (the drawn blocks' side by side, then coreclk with every bench
 run started at once), prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
@@ -244,11 +250,13 @@ cells/ring.spice, core.spice  the SPICE levels above the leaves, with the estima
 layout/NAME.tcl             the drawn blocks (ring_stage, band_array, isobuf), one Magic Tcl script each
 benches/                    command benches run by signoff: vco.py, pll.py (model and loop benches),
                             runner.py (the benches' ngspice runner),
-                            blocks.py (the model's parameters), loop.py, gate.py, bias.py, logic.py,
+                            blocks.py (the model's parameters), loop.py, gate.py, bias.py, logic.py, flow.py,
                             and the drawn blocks' stage.py, bands.py, iso.py;
                             benches/logic/ the logic's SystemVerilog benches; benches/lib/ the drivers
 benches/behavioural/        behavioural views of every block and the behavioural loop deck
 rtl/                        the logic pll_ctrl (SystemVerilog), one module a file
+flow/                       the logic through the kit's stock OpenROAD flow: run.sh, config.mk,
+                            constraint.sdc, and the hooks post_cts.tcl and corners.tcl
 model/                      the real-number model (*.sv), its scenarios (run.py), the loop's equations
                             (loop.py), the noise budget (budget.py)
 measure/                    the measurements the benches compute, the netlist checks and the merge of
@@ -257,5 +265,6 @@ measure/                    the measurements the benches compute, the netlist ch
 mk/                         the parts' make targets
 signoff/                    the configurations (coreclk and one a drawn block), the locked limits'
                             copies, pending
-docs/                       architecture, failures, plots
+docs/                       the datasheet, architecture, logic, failures, sweeps (the longer sweeps'
+                            tables), plots
 ```
