@@ -21,7 +21,12 @@ the run (their command.log files under RUN_FOLDER/spec/BENCH/POINT/), a table a 
 noise budget's contributors (share_*_pct) and the ring's supply sensitivity (vdd_sens_mhz_per_v).
 Between its AREAS markers (and the README's) go the drawn blocks' areas and extracted wiring, from
 the report.json of each drawn block's own run beside RUN_FOLDER (build/signoff/NAME/, written by
-`signoff run signoff/NAME.toml`), and the ring's area: three ring_stage cells and the band_array.
+`signoff run signoff/NAME.toml`), and the ring's area: three ring_stage cells and the band_array,
+then the routed logic's area, cells, die and slack (the flow bench's run). Between its STARTUP
+markers go the model bench's start-up and standby times at each corner, between its NOISE markers
+the noise budget's sources at 10 kHz, 100 kHz, 1 MHz and 10 MHz (the model bench's phase_noise.csv)
+with their shares of the integrated variance, and between its POWER markers the loop bench's power
+by block at each corner.
 """
 import csv
 import math
@@ -118,6 +123,7 @@ def main(folder, name):
     replace(datasheet, "AREAS", areas, name)
     replace(datasheet, "NOISE", noise_text(folder), name)
     replace(datasheet, "STARTUP", startup_text(folder), name)
+    replace(datasheet, "POWER", power_text(folder), name)
 
 
 def drawn_figures(base):
@@ -259,6 +265,35 @@ def startup_text(folder):
         if missing:
             raise SystemExit(f"results: the model bench printed no {name} at {', '.join(missing)}")
         lines.append(f"| {what} | " + " | ".join(f"{got[name]:.4g}" for got in runs.values()) + " |")
+    return "\n".join(lines)
+
+
+POWER_FIGURE = re.compile(r"^power_([a-z0-9]+)_mw$")
+
+
+def power_text(folder):
+    """The locked loop's power by block at each corner (the loop bench's power_BLOCK_mw, its
+    metered supplies over the lock window; mismatch samples left out), their sum against the
+    core's whole supply (power_mw). A corner run with no block figure, or blocks that differ
+    between corners, is an error."""
+    runs = {p: got for p, got in bench_runs(folder, "loop").items() if "sample" not in p}
+    if not runs:
+        raise SystemExit("results: no loop bench run at a corner")
+    blocks = {}
+    for point, got in runs.items():
+        found = [POWER_FIGURE.match(n).group(1) for n in got if POWER_FIGURE.match(n)]
+        if not found or "power_mw" not in got:
+            raise SystemExit(f"results: the loop bench at {point} printed no power by block")
+        blocks[point] = found
+    names = next(iter(blocks.values()))
+    if any(found != names for found in blocks.values()):
+        raise SystemExit("results: the loop bench's blocks differ between corners")
+    lines = ["| block | " + " | ".join(f"{p} (mW)" for p in runs) + " |", "|---|" + "---|" * len(runs)]
+    for block in names:
+        lines.append(f"| {block} | " + " | ".join(f"{got[f'power_{block}_mw']:.3f}" for got in runs.values()) + " |")
+    lines.append("| sum of the blocks | " + " | ".join(
+        f"{sum(got[f'power_{b}_mw'] for b in names):.3f}" for got in runs.values()) + " |")
+    lines.append("| the core's supply (power_mw) | " + " | ".join(f"{got['power_mw']:.3f}" for got in runs.values()) + " |")
     return "\n".join(lines)
 
 

@@ -413,6 +413,51 @@ def analyse(p, tuning, n_values=N_VALUES, hold=HOLD):
     return out, failed
 
 
+def sampled_step(l_of_z, periods, points=8192):
+    """The closed loop's response to a unit reference phase step, once a reference period: r[k] at
+    the k-th sampling edge after the step (k = 0: the first edge that the step moved, where the loop
+    has not answered yet), k < periods. It is the step response of L / (1 + L), its impulse response
+    found by the inverse transform of its values on the unit circle (points of them, half a bin off
+    z = 1, where a type-II L has its double pole; the half bin is undone on the result)."""
+    if not (isinstance(periods, int) and 0 < periods < points // 4):
+        raise LoopError(f"a sampled step needs 0 < periods < {points // 4}, not {periods!r}")
+    w = 2 * math.pi * (np.arange(points) + 0.5) / points
+    loop_gain = np.array([l_of_z(complex(math.cos(x), math.sin(x))) for x in w])
+    if not np.all(np.isfinite(loop_gain)):
+        raise LoopError("the sampled loop gain is not finite on the unit circle")
+    closed = loop_gain / (1 + loop_gain)
+    k = np.arange(points)
+    impulse = (np.fft.ifft(closed) * np.exp(1j * math.pi * k / points)).real
+    return np.cumsum(impulse)[:periods]
+
+
+def step_figures(p, tuning, n, records=(25, 75), hold=HOLD, step=30e-12):
+    """The sampled loop's reference phase step at N, measured as the benches measure it
+    (measure.step.step_response, the level before the step and the final value from the record
+    itself) over records of each length in records (reference periods after the step):
+    {periods: (settle_s, overshoot_pct)}, or {periods: reason} where the record does not settle."""
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    from measure import MeasureError
+    from measure.step import step_response
+    p = at_n(p, n)
+    target = n * p["f_ref"]
+    _, _, kvco, _ = lock_point(tuning, target, p["vl"], p["vh"])
+    k_d = kd(p, target)
+    tref = 1 / p["f_ref"]
+    response = sampled_step(lambda z: l_d(p, z, k_d, kvco, hold), max(records))
+    pre = 10
+    out = {}
+    for periods in records:
+        times = np.arange(-pre, periods) * tref
+        errors = np.concatenate([np.zeros(pre), step * (response[:periods] - 1)])
+        try:
+            got = step_response(times, errors, -tref / 4, step)
+            out[periods] = (got["settle_s"], got["overshoot_pct"])
+        except MeasureError as error:
+            out[periods] = str(error)
+    return out
+
+
 def figures(per_n):
     """The specification's figures over N."""
     return {"bw_min_mhz": min(r["bw_hz"] for r in per_n.values()) / 1e6,
@@ -495,6 +540,13 @@ def main(argv):
               f"{r['pm_ct_deg']:.1f} deg)")
     for n, reason in failed.items():
         print(f"* N = {n}: not analysed: {reason}")
+    if 16 in per_n:
+        # the agreement rows' step, on these equations, over the transistor bench's record after the
+        # step (25 periods) and a record three times as long: a slow tail moves the final value
+        for periods, got in step_figures(p, tuning, 16).items():
+            said = (f"settle {got[0] * 1e9:.0f} ns, overshoot {got[1]:.2f} %" if isinstance(got, tuple)
+                    else f"not measured: {got}")
+            print(f"* N = 16: the sampled loop's 30 ps reference phase step over {periods} periods after it: {said}")
     if failed:
         print(f"loop: the figures need every N of {N_VALUES}; N = {', '.join(map(str, failed))} failed",
               file=sys.stderr)

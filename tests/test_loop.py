@@ -307,3 +307,36 @@ class PulseWidthByN(unittest.TestCase):
         del p["tau_pw2"]
         with self.assertRaises(KeyError):
             L.at_n(p, 14)
+
+
+class SampledStep(unittest.TestCase):
+    """model/loop.py's sampled_step and step_figures: the agreement rows' step on the equations."""
+
+    def test_first_order_loop_known_answer(self):
+        # L(z) = k / (z - 1): r[n] = 1 - (1 - k)^n, r[0] = 0 (the loop has not answered at the first edge)
+        for k in (0.5, 0.25):
+            r = L.sampled_step(lambda z, k=k: k / (z - 1), 12)
+            want = 1 - (1 - k) ** np.arange(12)
+            self.assertTrue(np.allclose(r, want, atol=1e-6), (k, r, want))
+        # a loop twice as fast is told apart
+        self.assertGreater(abs(L.sampled_step(lambda z: 0.5 / (z - 1), 3)[1]
+                               - L.sampled_step(lambda z: 0.25 / (z - 1), 3)[1]), 0.2)
+
+    def test_bad_record_or_gain_fails(self):
+        with self.assertRaises(L.LoopError):
+            L.sampled_step(lambda z: 0.5 / (z - 1), 0)
+        with self.assertRaises(L.LoopError):
+            L.sampled_step(lambda z: float("nan"), 10)
+
+    def test_committed_set_tail(self):
+        # on the committed tt set the step has a slow tail: over a short record the final value is
+        # taken on it, so the settling and overshoot read smaller than over a long one
+        folder = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tests", "cases",
+                              "model_params_tt")
+        p, tuning = L.read_dir(folder)
+        got = L.step_figures(p, tuning, 16, records=(25, 75))
+        self.assertIsInstance(got[75], tuple)
+        if isinstance(got[25], tuple):
+            self.assertLess(got[25][0], got[75][0])
+            self.assertLess(got[25][1], got[75][1])
+        self.assertGreater(got[75][1], 0.0)

@@ -232,3 +232,30 @@ class Generated(unittest.TestCase):
             self.write(folder, "flow", "tt", "command.log", "route_violations = 0\n")
             with self.assertRaises(SystemExit):
                 results.logic_text(folder)
+
+
+class PowerByBlock(unittest.TestCase):
+    def write(self, folder, point, text):
+        Generated.write(self, folder, "loop", point, "command.log", text)
+
+    def test_table_sum_and_samples_left_out(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "tt", "power_mw = 6.8\npower_ring_mw = 2.5\npower_obuf_mw = 1.25\n")
+            self.write(folder, "ss_hot", "power_mw = 5.9\npower_ring_mw = 2.0\npower_obuf_mw = 1.0\n")
+            self.write(folder, "tt_sample_1", "power_mw = 7.0\n")
+            text = results.power_text(folder)
+            self.assertIn("| block | ss_hot (mW) | tt (mW) |", text)
+            self.assertIn("| ring | 2.000 | 2.500 |", text)
+            self.assertIn("| sum of the blocks | 3.000 | 3.750 |", text)
+            self.assertIn("| the core's supply (power_mw) | 5.900 | 6.800 |", text)
+            self.assertNotIn("sample", text)
+
+    def test_missing_or_differing_blocks_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "tt", "power_mw = 6.8\n")
+            with self.assertRaises(SystemExit):
+                results.power_text(folder)
+            self.write(folder, "tt", "power_mw = 6.8\npower_ring_mw = 2.5\n")
+            self.write(folder, "ff_cold", "power_mw = 8.0\npower_iso_mw = 0.5\n")
+            with self.assertRaises(SystemExit):
+                results.power_text(folder)

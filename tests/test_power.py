@@ -1,0 +1,71 @@
+"""Tests of benches/power.py: the core's copy with a supply meter a block, and the power by block
+from the meters' currents."""
+import os
+import sys
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
+import power  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CORE = """* a core
+.subckt core a b
++ c vdd vss
+Xring a b vdd vss ring
+Xlpf b vss lpf
+Xobuf b c vdd vss outbuf
+cw_b b vss 2f
+.ends
+Xother a vdd vss thing
+"""
+
+
+class Metered(unittest.TestCase):
+    def test_each_vdd_block_gets_a_meter(self):
+        text, probes = power.metered_core(CORE)
+        self.assertEqual(probes, {"ring": "i(v.xcore.vp_ring)", "obuf": "i(v.xcore.vp_obuf)"})
+        self.assertIn(".subckt core_metered a b\n+ c vdd vss", text)
+        self.assertIn("Vp_ring vdd vdd_ring 0\nXring a b vdd_ring vss ring", text)
+        self.assertIn("Xlpf b vss lpf", text)              # no supply: unchanged, unmetered
+        self.assertIn("cw_b b vss 2f", text)
+        self.assertNotIn("Xother", text)                   # outside the subcircuit: left out
+        self.assertTrue(text.rstrip().endswith(".ends core_metered"))
+
+    def test_the_real_core(self):
+        text, probes = power.metered_core(power.core_text())
+        for block in ("ring", "iso", "smp", "cp1", "cp2", "divn", "obuf"):
+            self.assertIn(block, probes)
+        self.assertNotIn("lpf", probes)
+        self.assertNotIn("hpf", probes)
+        # every instance of the core is kept, once
+        self.assertEqual(text.count("\nX"), power.core_text().split(".subckt core")[1].split(".ends")[0].count("\nX"))
+
+    def test_bad_netlists_fail(self):
+        for bad in ("* nothing\n", ".subckt core a vdd\nXr a vdd r\n", ".subckt core a b\nR1 a b 1k\n.ends\n",
+                    ".subckt core a vdd\nXr a vdd r\nXr a vdd r\n.ends\n"):
+            with self.subTest(bad=bad):
+                with self.assertRaises(MeasureError):
+                    power.metered_core(bad)
+
+
+class Power(unittest.TestCase):
+    def test_known_currents(self):
+        t = np.linspace(0, 10e-9, 101)
+        waves = {"i(v.xcore.vp_ring)": (t, np.full_like(t, 2e-3)),
+                 "i(v.xcore.vp_obuf)": (t, 1e-3 * (t > 5e-9))}
+        got = power.block_power(waves, {"ring": "i(v.xcore.vp_ring)", "obuf": "i(v.xcore.vp_obuf)"},
+                                1.8, 0.0, 10e-9)
+        self.assertAlmostEqual(got["ring"], 3.6e-3, places=9)          # 2 mA at 1.8 V, sign kept
+        self.assertAlmostEqual(got["obuf"], 0.9e-3, delta=0.02e-3)     # on for half the window
+        with self.assertRaises(MeasureError):
+            power.block_power(waves, {"iso": "i(v.xcore.vp_iso)"}, 1.8, 0.0, 10e-9)
+        with self.assertRaises(MeasureError):                          # window not covered
+            power.block_power(waves, {"ring": "i(v.xcore.vp_ring)"}, 1.8, 0.0, 20e-9)
+
+
+if __name__ == "__main__":
+    unittest.main()
