@@ -1,0 +1,35 @@
+# loop bench: the model's and the transistors' step measured over records of different length
+
+Seen (agree_settling, agree_overshoot; the whole run of commit 48c9a33 on the drawn blocks): the
+30 ps reference phase step at N = 16 settles to 2 % in 323 ns with 3.14 % overshoot on the
+transistors at tt, and in 792 ns with 14.5 % in the model on the same block figures (145 % and
+360 % apart, against 20 %); at ff_cold 358 ns / 6.94 % against 674 ns / 18.3 %; at ss_hot the
+transistor record was not measured (it ends at 1.13 of the step, not back at the lock point). The
+pending rows read that the model was slower than both the transistors and the loop's equations.
+
+What was run (2026-12-19, on that run's own tt, ss_hot and ff_cold parameter sets):
+- `model/loop.py` on each folder now also gives the sampled loop's step, measured as the benches
+  measure it (measure.step.step_response: the level before the step, the final value from the last
+  three periods of the record) over records of 25 and 75 reference periods after the step. At tt:
+  402 ns / 4.46 % over 25 periods, 788 ns / 14.3 % over 75. The equations agree with the
+  real-number model (792 ns / 14.5 % over its record of 75 periods) within 1 %: the statement that
+  the model is slower than the equations was wrong, and is taken out of the pending rows.
+- model/run.py's phase step (the real-number model), its record cut to the transistor bench's 25
+  periods after the step: 403 ns / 4.37 % at tt; at ff_cold and ss_hot it does not settle within
+  25 periods (the last three periods spread over 2.14 % of the step at ff_cold; the record ends at
+  1.125 of the step at ss_hot), as the transistor record at ss_hot does not.
+
+Cause: the loop's step has a slow tail (its filter zero, 1 / (2 pi R1 C1) = 0.55 MHz with
+R1 C1 = 288 ns, lies at a quarter of its 2.2 MHz crossover): at tt the response peaks at 1.14 of the step 14
+periods after it and falls back by about half a percent a period. The transistor run holds 25
+periods after the step (benches/loop.py, STEP_PERIODS), the model's 75. Over 25 periods the
+final value is taken on the tail (about 1.04), which shortens the settling and shrinks the
+overshoot that the measure reads; over 75 it is the lock point. The two figures were measured one
+way but over different records.
+
+What is left: on the same 25 periods the model and the transistors still differ at tt (403 against
+323 ns, 25 % apart; 4.37 against 3.14 %, 39 % apart), and the model does not settle within them at
+ff_cold and ss_hot. Whether the transistors carry the same tail can only be seen on a longer
+transistor record: 50 more reference periods are 1 us more of the closed loop at each corner,
+about 35 more minutes of the sign-off's longest run, which CI's time does not hold. The rows stay
+unmet, with these figures, in signoff/pending. Not changed: neither record, nor the measure.
