@@ -4,7 +4,9 @@
 //
 // Plusargs: +params= +tuning= (the parameter set), +seed=N, +n=10|12|14|16, +events=FILE,
 // +scenario=S, +ref_scale=X (the reference's frequency is f_ref x X: the targets outside the range),
-// +t_max_ns=T (the time a scenario waits for an event before it records a time-out).
+// +t_max_ns=T (the time a scenario waits for an event before it records a time-out),
+// +ref_phase=F (the reference's start phase: its first rising edge F of a period after 10 ns,
+// 0 <= F < 1; default 0).
 // Scenarios (times in ns, pgood rises at 100 ns; in the third reference period after it, the first
 // after the logic's reset, nsel is written through the register port, CTRL = nsel | pw 1):
 //   coldstart  wait for lock; hold 1000; standby (stby_req high) for +stby_ns (default 5000); leave
@@ -54,11 +56,13 @@ module model_tb;
 
   // ---- the reference: absolute edge times; ref_run low stops it low at its next falling edge ----
   initial begin : refgen
-    real t0r, t_next, half;
+    real t0r, t_next, half, ref_phase;
     integer k;
     wait (m.ready && period > 0.0);
     half = period * 0.5e9;
-    t0r = 10.0;
+    if (!$value$plusargs("ref_phase=%g", ref_phase)) ref_phase = 0.0;
+    if (ref_phase < 0.0 || ref_phase >= 1.0) $fatal(1, "model_tb: +ref_phase must be in [0, 1)");
+    t0r = 10.0 + ref_phase * period * 1e9;
     k = 0;
     forever begin
       t_next = t0r + k * half;

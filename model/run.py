@@ -375,26 +375,37 @@ def run_scenarios(params_path, tuning_path, folder, rtl):
     return results, params, table, (f_low, f_high)
 
 
+def coldstart_case(run_events):
+    """One coldstart run's times (s): {'cold': pgood to lock, 'exit': the standby's exit, 'relock':
+    exit to lock, 'search': band-code changes and vt_lo or vt_hi rises after the exit}. cold is None
+    when lock never came; relock and search are then None, as they are with no standby exit."""
+    events = run_events["events"]
+    t_cold = lock_time(run_events, "pgood", 1)
+    exit_t = first_time(events, "stby_req", 0, first_time(events, "stby_req", 1, -1.0) or math.inf)
+    got = {"cold": t_cold, "exit": exit_t, "relock": None, "search": None}
+    if t_cold is None or exit_t is None:
+        return got
+    got["relock"] = lock_time(run_events, "stby_req", 0)
+    got["search"] = code_changes(events, exit_t) + len(rises(events, "vt_lo", exit_t)) \
+        + len(rises(events, "vt_hi", exit_t))
+    return got
+
+
 def figures(results):
     """The specification's figures from the scenarios' events, with notes."""
     notes, got = [], {}
     cold, relock, steps = [], [], []
     for n in N_ALL:
         r = results[f"coldstart_n{n}"]
-        t_cold = lock_time(r, "pgood", 1)
+        case = coldstart_case(r)
+        t_cold, t_re, search = case["cold"], case["relock"], case["search"]
         cold.append(t_cold)
-        exit_t = first_time(r["events"], "stby_req", 0, first_time(r["events"], "stby_req", 1, -1.0) or math.inf)
+        relock.append(t_re)
+        steps.append(search)
         if t_cold is None:
-            relock.append(None)
-            steps.append(None)
             notes.append(f"N = {n}: no lock within {T_MAX_NS / 1e3:g} us of pgood"
                          + ("; afc_err raised" if rises(r["events"], "afc_err") else ""))
             continue
-        t_re = lock_time(r, "stby_req", 0) if exit_t is not None else None
-        relock.append(t_re)
-        search = code_changes(r["events"], exit_t) + len(rises(r["events"], "vt_lo", exit_t)) \
-            + len(rises(r["events"], "vt_hi", exit_t)) if exit_t is not None else None
-        steps.append(search)
         band = level_at(r["events"], "band", math.inf)
         dlsb = level_at(r["events"], "dlsb", math.inf)
         notes.append(f"N = {n}: cold start {t_cold * 1e6:.3f} us, relock "
