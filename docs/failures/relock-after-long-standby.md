@@ -1,0 +1,21 @@
+# model sweep: relock after a standby longer than the logic keeps its loop takes over 1.5 us
+
+Seen (`make sweep-model`, docs/sweeps/model.md, the run of 2026-12-20 on commit 23a8236; the model
+on each corner's block benches): after a standby of 0.5 or 5 us the relock is 0.84 to 0.86 us at
+every corner, N and reference phase (the model bench's relock_us, 0.859 us, is one of these: a
+5 us standby at phase 0). After a standby of 20 us it is 1.06 to 1.70 us at tt, up to 1.84 us at
+ss_hot and 1.82 us at ff_cold: over the specification's 1.5 us in a share of those cases at each
+corner (the sweep's tables give the count at each N). The sign-off does not see it: its relock row
+is judged on the 5 us standby.
+
+Cause: the standby logic (rtl/stby.sv) keeps the loop's state for KEPT_MAX = 300 reference periods
+(6 us). A longer standby lets vctrl leak off the kept point (the filter's standby leakage, the
+block benches' leak_stby), so the logic relocks through the helper: its enable, blanking and
+silence count, then the sub-sampling hand-over and the lock count, about 0.4 to 1 us more than
+the short path.
+
+Fix: not made in this session. What would: a longer KEPT_MAX with a measured bound on the leak
+(the hold is good for as long as vctrl stays inside the helper's dead zone), or a wake path that
+starts the helper already blanked and counts the lock from the hand-over. The relock row's text
+gives no standby length; a user whose cores sleep for tens of microseconds should read 1.84 us
+as the relock after a long standby. The specification's limit is not changed.
