@@ -8,11 +8,11 @@ ss_hot and 1.82 us at ff_cold: over the specification's 1.5 us in a share of tho
 corner (the sweep's tables give the count at each N). The sign-off does not see it: its relock row
 is judged on the 5 us standby.
 
-Cause: the standby logic (rtl/stby.sv) keeps the loop's state for KEPT_MAX = 300 reference periods
-(6 us). A longer standby lets vctrl leak off the kept point (the filter's standby leakage, the
-block benches' leak_stby), so the logic relocks through the helper: its enable, blanking and
-silence count, then the sub-sampling hand-over and the lock count, about 0.4 to 1 us more than
-the short path.
+Cause: after a standby shorter than KEPT_MAX = 300 reference periods (6 us) the logic relocks on
+the sub-sampling loop alone, the helper aside: in that time vctrl drifts by at most 24 mV at the
+worst leak (the head of rtl/stby.sv), inside the loop's capture. After a longer standby it relocks
+through the helper (its enable, blanking and silence count, then the hand-over to the sub-sampling
+loop and the lock count), 0.2 to 1 us more than the short path.
 
 Fix: not made in this session. What would: a longer KEPT_MAX with a measured bound on the leak
 (the hold is good for as long as vctrl stays inside the helper's dead zone), or a wake path that
