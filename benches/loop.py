@@ -2,6 +2,14 @@
 """loop bench: the whole transistor loop at N = 16, started in the logic's order, locked, then given
 a reference phase step.
 
+N. The sign-off runs the loop at N = 16 (800 MHz). The longer sweep `make sweep-n` runs it at N =
+10, 12, 14 and 16 (500 to 800 MHz) through $CORECLK_LOOP_N, which the sign-off never sets (unset:
+16; any value but 10, 12, 14 or 16 fails the bench). Everything that depends on N follows it: the
+divider's ndiv1..0 pins (nsel = N / 2 - 5), the pulser's pw1..0 code (equal to nsel, as the logic's
+register block sets it: the logic's page, CTRL), the target N x 50 MHz of the presets and of the lock
+figures, the model's band search and its phase step at N. The phase step runs at every N. At N = 16
+every deck is the same text as before N became a parameter.
+
 Every analog block is its transistor cell (cells/core.spice over the leaves). The controls that the
 logic drives (band, dlsb, ndiv, vt_lo, vt_hi and the enables) come through kit-transistor drivers
 (benches/lib/drivers.spice) on a supply of their own, which the power figure leaves out; they step
@@ -99,12 +107,15 @@ from measure.loop_figures import WAVES, loop_figures  # noqa: E402
 from measure.step import agreement, step_response, transistor_errors, transistor_step  # noqa: E402
 import vco  # noqa: E402
 import runner  # noqa: E402  (benches/runner.py)
+import power  # noqa: E402  (benches/power.py: the core with a supply meter a block)
 
 F_REF = 50e6
 T_REF = 1 / F_REF
-N_DIV = 16
+N_ENV = "CORECLK_LOOP_N"   # the divide ratio of a longer sweep (unset: 16, the sign-off's)
+N_ALL = (10, 12, 14, 16)
+N_DIV = 16                # set from $CORECLK_LOOP_N by main (set_n)
 TARGET = N_DIV * F_REF
-PRESET_PPM = 300          # the preset vctrl puts the open-loop ring this close to 800 MHz
+PRESET_PPM = 300          # the preset vctrl puts the open-loop ring this close to TARGET (800 MHz at N = 16)
 PHASE_ERROR = 0.14        # of a ring period, from the locking crossing (50 degrees): about 20 ps from
                           # where the loop settles at tt (its sampling edge 0.155 of a period after
                           # the crossing), so that the pull-in is short
@@ -151,6 +162,34 @@ def need(name):
     return vco.need(name)
 
 
+def loop_n(environ=None):
+    """The divide ratio N from $CORECLK_LOOP_N: 16 when it is unset; 10, 12, 14 or 16 as written
+    (digits only); any other value, an empty one included, fails."""
+    text = (os.environ if environ is None else environ).get(N_ENV)
+    if text is None:
+        return 16
+    if text not in tuple(str(n) for n in N_ALL):
+        raise MeasureError(f"${N_ENV} is {text!r}: the loop bench runs at N = 10, 12, 14 or 16 only")
+    return int(text)
+
+
+def set_n(n):
+    """Run the bench at N: the divide ratio and the target frequency N x F_REF."""
+    global N_DIV, TARGET
+    if n not in N_ALL:
+        raise MeasureError(f"N = {n!r}: the loop bench runs at N = 10, 12, 14 or 16 only")
+    N_DIV, TARGET = n, n * F_REF
+
+
+def nsel_bits(n):
+    """(ndiv1, ndiv0) = nsel = N / 2 - 5 (N = 10, 12, 14, 16 -> 0 to 3); the pulser's pw1..0 follow
+    nsel, as the logic's register block sets pw to nsel on a write of CTRL without pw_keep."""
+    if n not in N_ALL:
+        raise MeasureError(f"N = {n!r}: nsel is defined for N = 10, 12, 14 or 16 only")
+    code = n // 2 - 5
+    return (code >> 1) & 1, code & 1
+
+
 def header_lines():
     root = os.getcwd()
     return [
@@ -187,12 +226,14 @@ def reference_source(t0, stop, t_step=None, shift=0.0):
     return "PWL(" + " ".join(f"{t:.9g} {'{vdd}' if v else 0}" for t, v in points) + ")"
 
 
-def core_deck(title, band, vctrl, ref, stop, times, data, probes, dlsb=0):
+def core_deck(title, band, vctrl, ref, stop, times, data, probes, dlsb=0, metered=None):
     """The whole core with vctrl preset (an initial condition of the operating point) and the
     controls stepped at `times` {control: source time or None (held low)}; the rest held.
-    ref: the reference source text."""
+    ref: the reference source text. metered: the text of benches/power.py's core_metered (the core
+    with a supply meter a block), which the deck then holds and instantiates in place of core."""
     bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
-    held = dict(bits, dl=int(dlsb), n1=1, n0=1, vtlo=0, vthi=0, bias=1, ring=1, pw1=1, pw0=1)
+    n1, n0 = nsel_bits(N_DIV)
+    held = dict(bits, dl=int(dlsb), n1=n1, n0=n0, vtlo=0, vthi=0, bias=1, ring=1, pw1=n1, pw0=n0)
     lines = [f"* loop bench: {title}"] + header_lines() + [
         "Vdd vdd 0 {vdd}",
         "* the drivers have a supply of their own, which the power figure leaves out",
@@ -209,11 +250,12 @@ def core_deck(title, band, vctrl, ref, stop, times, data, probes, dlsb=0):
         f"Vref refsrc 0 {ref}",
         "Rref refsrc ref_in 50",
         "Xcore ref_in b4 b3 b2 b1 b0 dl n1 n0 vtlo vthi fll ss ring bias rstb gate pw1 pw0",
-        "+ ref fb fll_up fll_dn clk_out vdd 0 core",
+        "+ ref fb fll_up fll_dn clk_out vdd 0 " + ("core_metered" if metered else "core"),
         "Cload clk_out 0 0.2p",
         f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlpf.n1)={vctrl:.6f}",
         "* the operating point holds the first ring stage apart; the ring starts when the transient releases it",
         ".ic v(xcore.xring.r1p)={vdd} v(xcore.xring.r1n)=0",
+    ] + ([metered] if metered else []) + [
         ".options method=trap",
         f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
         ".control",
@@ -247,16 +289,17 @@ def sampling_delay(folder, vdd):
     and the pulser as the core wires them (the sampler and the wire loads on smp and smpb)."""
     root = os.getcwd()
     fall = 10e-9 + EDGE + HIGH + EDGE / 2
+    pw = ["hi" if bit else "lo" for bit in nsel_bits(N_DIV)]     # the pulser's pw1 pw0 = nsel
     text = "\n".join([
         "* loop bench: the reference path's delay"] + header_lines()[:2] + [
         f'.include "{root}/benches/lib/drivers.spice"',
         "Vdd vdd 0 {vdd}",
         "Vref refsrc 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)",
         "Rref refsrc ref_in 50",
-        "Vhi hi 0 {vdd}",
+        "Vhi hi 0 {vdd}"] + (["Vlo lo 0 0"] if "lo" in pw else []) + [
         "Xd_ss hi ss vdd 0 drv",
         "Xrefbuf ref_in ref vdd 0 refbuf",
-        "Xpul ref ss hi hi smp smpb pul pulb vdd 0 pulser",
+        f"Xpul ref ss {pw[0]} {pw[1]} smp smpb pul pulb vdd 0 pulser",
         "Vcm cm 0 0.55",
         "Xsmp cm cm smp smpb vsp vsn vdd 0 sampler",
         "cw_ref ref 0 20f", "cw_smp smp 0 4f", "cw_smpb smpb 0 4f", "cw_pul pul 0 8f", "cw_pulb pulb 0 8f",
@@ -300,7 +343,7 @@ def sweep_band(folder, vdd):
 
 
 def loop_band(folder, measured):
-    """The band code and dlsb the loop runs in: those that the model's band search ends on at N = 16
+    """The band code and dlsb the loop runs in: those that the model's band search ends on at N_DIV
     (model/run.py band_search: the real logic, rtl/, around the block models on the block benches'
     parameter set `measured` from this corner), as the specification takes the spur: after the band
     search, with no trim."""
@@ -312,9 +355,10 @@ def loop_band(folder, measured):
     return int(band), int(dlsb)
 
 
-def tuning_point(rows, band, dlsb, target=TARGET):
-    """vctrl where the tuning rows of (band, dlsb) reach target, by linear interpolation between the
-    two measured points around it, and the slope there (Hz/V)."""
+def tuning_point(rows, band, dlsb, target=None):
+    """vctrl where the tuning rows of (band, dlsb) reach target (None: TARGET, N x F_REF), by linear
+    interpolation between the two measured points around it, and the slope there (Hz/V)."""
+    target = TARGET if target is None else target
     points = sorted((v, f) for c, d, v, f in rows if c == band and d == dlsb)
     if len(points) < 2:
         raise MeasureError(f"the tuning table has fewer than two points of band {band}, dlsb {dlsb}")
@@ -327,7 +371,7 @@ def tuning_point(rows, band, dlsb, target=TARGET):
 
 def preset(folder, vdd, measured, band, dlsb, band_moves=0):
     """vctrl and the open-loop waveforms at it: a first vctrl from the block benches' tuning rows,
-    refined by open-loop runs (secant) until the ring runs within PRESET_PPM of 800 MHz. Returns
+    refined by open-loop runs (secant) until the ring runs within PRESET_PPM of TARGET. Returns
     (vctrl, waves, f, runs, slope, band).
 
     band_moves: at a mismatch sample the band comes from the vco sweep, whose deck draws its own
@@ -366,7 +410,8 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
             continue
         if not vl - 0.2 < v[-1] < vh + 0.2:
             raise MeasureError(f"the preset vctrl left the window: {v[-1]:.3f} V")
-    raise MeasureError(f"the open-loop ring stayed {abs(f[-1] - TARGET) / TARGET * 1e6:.0f} ppm off 800 MHz")
+    raise MeasureError(f"the open-loop ring stayed {abs(f[-1] - TARGET) / TARGET * 1e6:.0f} ppm off"
+                       f" {TARGET / 1e6:g} MHz")
 
 
 def place_reference(waves, delay, vdd):
@@ -394,7 +439,10 @@ def place_reference(waves, delay, vdd):
     near = lock[(lock > wanted - period) & (lock < wanted + period)]
     if near.size == 0 or t[-1] < wanted + period:
         raise MeasureError("the open-loop run does not reach the first sampling edge with ss_en high")
-    crossing = near[abs(near - wanted).argmin()]
+    # the locking crossing that the first sampling edge comes PHASE_ERROR of a period after, with the
+    # reference edge nearest the divided clock's (the crossing nearest `wanted` itself left it up to
+    # 0.64 of a period away, past the half period, at N = 10 at tt)
+    crossing = near[abs(near + PHASE_ERROR * period - wanted).argmin()]
     t0 = crossing + PHASE_ERROR * period - lag - k_first * T_REF
     if abs(t0 - nominal) > period / 2 + 1e-12:
         raise MeasureError("the placed reference edge is more than half a ring period from the divided clock's")
@@ -464,6 +512,7 @@ def model_step(folder, measured):
 def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
+    set_n(loop_n())
     began = time.monotonic()
     # The block benches and the model's band search. If either fails, the loop still runs (its lock
     # figures are from preset codes), in the vco sweep's band: the spur, which the specification
@@ -507,16 +556,23 @@ def main():
     times = {"rstb": t_rel, "fll": T_EN, "ss": T_EN, "gate": T_GATE}
     probes = ["v(xcore.smp)", "v(xcore.rop)", "v(xcore.ron)", "v(xcore.vctrl)", "v(clk_out)", "i(vdd)",
               "v(ref)", "v(fb)", "v(fll_up)", "v(fll_dn)"]
-    text = core_deck("closed loop at N = 16, started in the sequencer's order"
+    # every block's supply metered (benches/power.py), for the power by block over the lock window
+    metered, meters = power.metered_core(power.core_text())
+    probes += list(meters.values())
+    text = core_deck(f"closed loop at N = {N_DIV}, started in the sequencer's order"
                      + ("" if sample else ", with a reference phase step"),
-                     band, vctrl, ref, stop, times, "DATAFILE", probes, dlsb)
+                     band, vctrl, ref, stop, times, "DATAFILE", probes, dlsb, metered)
     began = time.monotonic()
-    closed = vco.simulate("closed", text, folder, WAVES)
+    closed = vco.simulate("closed", text, folder, list(WAVES) + list(meters.values()))
     closed_s = time.monotonic() - began
     given, pair, first = check_sequence(closed, vdd, t_rel, T_EN)
     got = loop_figures(closed, vdd, N_DIV, F_REF, periods=WINDOW, before=t_step)
+    by_block = power.block_power(closed, meters, vdd, *got["window"])
     print(f"* loop bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
           f" vdd {vdd} V, seed {os.environ.get('SIGNOFF_SEED') or 'none'} ({vco.netlist_kind()})")
+    n1, n0 = nsel_bits(N_DIV)
+    print(f"* N = {N_DIV} ({'$' + N_ENV if N_ENV in os.environ else 'the default'}): ndiv1..0 and pw1..0 = {n1}{n0},"
+          f" target {TARGET / 1e6:g} MHz")
     if measured is None and sample:
         print("* a mismatch sample: the block benches and the model run at the corners only; the band is the vco"
               " sweep's (its deck's ring, not the loop deck's, as every deck of a sample draws its own mismatch),"
@@ -529,7 +585,7 @@ def main():
               " vco sweep's, not the band search's, the spur is taken in it, and no settle_err_pct or"
               " overshoot_err_pct is printed")
     moved = "" if band == band_swept else (f"; moved from the vco sweep's band {band_swept}, whose window"
-                                           " did not hold 800 MHz on this deck's own ring")
+                                           f" did not hold {TARGET / 1e6:g} MHz on this deck's own ring")
     print(f"* preset: band {band}, dlsb {dlsb} ({source}{moved}),"
           f" vctrl {vctrl:.4f} V (open loop {f_open / 1e6:.4f} MHz"
           f" with ss_en high, {runs} open-loop runs), first sample with ss_en high {PHASE_ERROR * 360:.0f} degrees"
@@ -547,8 +603,12 @@ def main():
     print(f"* elapsed: block benches {blocks_s:.0f} s, the band ({source}) {model_s:.0f} s,"
           f" presets {presets:.0f} s, closed loop {closed_s:.0f} s ({STEP * 1e12:.0f} ps step)")
     spur = measured is not None or not MODEL_JOINED or sample
+    print(f"* power by block over the lock window (each block's supply metered): their sum"
+          f" {sum(by_block.values()) * 1e3:.4f} mW, the core's supply {got['power_mw']:.4f} mW")
     for name in ("freq_err_ppm", "phase_pp_ps", "power_mw") + (("spur_dbc",) if spur else ()):
         print(f"{name} = {got[name]:.6g}")
+    for block, watts in by_block.items():
+        print(f"power_{block}_mw = {watts * 1e3:.6g}")
     if not spur:
         print(f"* spur in the vco sweep's band (not the specification's figure): {got['spur_dbc']:.6g} dBc")
     if sample:

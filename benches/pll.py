@@ -8,7 +8,8 @@
                                   of the real logic in the model, then the whole transistor loop at
                                   N = 16 from that band with its reference phase step, and the same
                                   step in the model: benches/loop.py's main (its head says what a
-                                  mismatch sample leaves out)
+                                  mismatch sample leaves out; $CORECLK_LOOP_N, which the sign-off
+                                  never sets, runs it at N = 10, 12 or 14: make sweep-n)
 
 Both read $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD, $SIGNOFF_CORNER and
 $SIGNOFF_TEMP, work in $SIGNOFF_DIR, and exit non-zero when any part fails: a simulation, a measure,

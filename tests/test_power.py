@@ -69,3 +69,22 @@ class Power(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class MeteredDeck(unittest.TestCase):
+    def test_loop_deck_holds_and_uses_the_metered_core(self):
+        import loop
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if name not in os.environ:
+                os.environ[name] = f"/{name.lower()}.spice"
+                self.addCleanup(os.environ.pop, name)
+        metered, meters = power.metered_core(power.core_text())
+        plain = loop.core_deck("t", 17, 0.9, "0", 1e-9, {}, "DATAFILE", ["i(vdd)"], 0)
+        deck = loop.core_deck("t", 17, 0.9, "0", 1e-9, {}, "DATAFILE", ["i(vdd)"] + list(meters.values()), 0, metered)
+        self.assertIn("+ ref fb fll_up fll_dn clk_out vdd 0 core\n", plain)
+        self.assertNotIn("core_metered", plain)
+        self.assertIn("+ ref fb fll_up fll_dn clk_out vdd 0 core_metered\n", deck)
+        # the subcircuit comes before the analysis, once, and every meter is written out
+        self.assertEqual(deck.count(".subckt core_metered"), 1)
+        self.assertLess(deck.index(".ends core_metered"), deck.index(".tran"))
+        self.assertIn("i(v.xcore.vp_ring)", deck.split("wrdata", 1)[1])

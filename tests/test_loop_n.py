@@ -1,0 +1,147 @@
+"""benches/loop.py at N = 10, 12, 14, 16 ($CORECLK_LOOP_N, which the sign-off never sets): the value's
+check, the divider's and the pulser's codes that follow N, and the decks at N = 16, which must stay the
+text that the bench wrote before N became a parameter (tests/cases/loop_n16_*.sp, the open-loop,
+reference-path and closed-loop decks of a run at tt, with the run's paths put back in)."""
+import os
+import re
+import sys
+import unittest
+from unittest import mock
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import loop  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+HEADER, NETLIST = "/made/up/header.spice", "/made/up/cells.spice"
+
+
+def golden(name):
+    with open(os.path.join(CASES, f"loop_n16_{name}.sp")) as handle:
+        text = handle.read()
+    return text.replace("@HEADER@", HEADER).replace("@NETLIST@", NETLIST).replace("@ROOT@", os.getcwd())
+
+
+class Captured(Exception):
+    pass
+
+
+class LoopN(unittest.TestCase):
+    def setUp(self):
+        environ = mock.patch.dict(os.environ, {"SIGNOFF_HEADER": HEADER, "SIGNOFF_NETLIST": NETLIST})
+        environ.start()
+        self.addCleanup(environ.stop)
+        self.simulate = loop.vco.simulate
+
+    def tearDown(self):
+        loop.vco.simulate = self.simulate
+        loop.set_n(16)
+
+    def test_n_from_the_environment(self):
+        self.assertEqual(loop.loop_n({}), 16)
+        for n in (10, 12, 14, 16):
+            self.assertEqual(loop.loop_n({loop.N_ENV: str(n)}), n)
+        for bad in ("", "11", "8", "18", " 12", "12.0", "0x10", "sixteen", "-16"):
+            with self.assertRaises(MeasureError, msg=bad):
+                loop.loop_n({loop.N_ENV: bad})
+        with self.assertRaises(MeasureError):
+            loop.set_n(11)
+
+    def test_nsel_codes(self):
+        self.assertEqual([loop.nsel_bits(n) for n in (10, 12, 14, 16)], [(0, 0), (0, 1), (1, 0), (1, 1)])
+        with self.assertRaises(MeasureError):
+            loop.nsel_bits(15)
+
+    def open_deck(self):
+        text = golden("open0")
+        vctrl = float(re.search(r"v\(xcore\.vctrl\)=(\S+)", text)[1])
+        times = {"rstb": loop.RSTB, "ss": loop.T_EN, "gate": loop.T_GATE if loop.T_GATE < loop.OPEN_STOP else None}
+        return loop.core_deck("open-loop run 0", 17, vctrl, "0", loop.OPEN_STOP, times, "DATAFILE",
+                              loop.OPEN_PROBES, 0)
+
+    def closed_deck(self):
+        text = golden("closed")
+        vctrl = float(re.search(r"v\(xcore\.vctrl\)=(\S+)", text)[1])
+        ref = re.search(r"^Vref refsrc 0 (.*)$", text, re.M)[1]
+        stop = float(re.search(r"^\.tran \S+ (\S+)", text, re.M)[1])
+        times = {"rstb": loop.RSTB, "fll": loop.T_EN, "ss": loop.T_EN, "gate": loop.T_GATE}
+        probes = ["v(xcore.smp)", "v(xcore.rop)", "v(xcore.ron)", "v(xcore.vctrl)", "v(clk_out)", "i(vdd)",
+                  "v(ref)", "v(fb)", "v(fll_up)", "v(fll_dn)"]
+        return loop.core_deck(f"closed loop at N = {loop.N_DIV}, started in the sequencer's order, with a"
+                              " reference phase step", 17, vctrl, ref, stop, times, "DATAFILE", probes, 0)
+
+    def refpath_deck(self):
+        got = []
+
+        def capture(name, text, folder, names=()):
+            got.append(text)
+            raise Captured()
+        loop.vco.simulate = capture
+        with self.assertRaises(Captured):
+            loop.sampling_delay("unused", 1.8)
+        return got[0]
+
+    def test_n16_decks_unchanged(self):
+        for env in (None, "16"):
+            if env is None:
+                os.environ.pop(loop.N_ENV, None)
+            else:
+                os.environ[loop.N_ENV] = env
+            loop.set_n(loop.loop_n())
+            self.assertEqual(self.open_deck(), golden("open0"))
+            self.assertEqual(self.closed_deck(), golden("closed"))
+            self.assertEqual(self.refpath_deck(), golden("refpath"))
+
+    def test_n12_drives_nsel_and_pw(self):
+        loop.set_n(12)
+        self.assertEqual(loop.TARGET, 600e6)
+        deck = self.closed_deck()
+        for pin, level in (("n1", "lo"), ("n0", "hi"), ("pw1", "lo"), ("pw0", "hi")):
+            self.assertIn(f"Xd_{pin} {level} {pin} vdrv 0 drv\n", deck)
+        self.assertTrue(deck.startswith("* loop bench: closed loop at N = 12,"))
+        ref = self.refpath_deck()
+        self.assertIn("Vlo lo 0 0\n", ref)
+        self.assertIn("Xpul ref ss lo hi smp smpb", ref)
+        loop.set_n(14)
+        deck = self.open_deck()
+        self.assertIn("Xd_n1 hi n1 vdrv 0 drv\n", deck)
+        self.assertIn("Xd_n0 lo n0 vdrv 0 drv\n", deck)
+        self.assertIn("Xpul ref ss hi lo smp smpb", self.refpath_deck())
+
+    def test_target_follows_n(self):
+        loop.set_n(10)
+        rows = [(6, 0, 0.6, 450e6), (6, 0, 1.2, 550e6)]
+        v, slope = loop.tuning_point(rows, 6, 0)
+        self.assertAlmostEqual(v, 0.9, places=9)          # 500 MHz, halfway
+        self.assertAlmostEqual(slope, 100e6 / 0.6, delta=1)
+        loop.set_n(16)
+        with self.assertRaises(MeasureError):             # 800 MHz is outside that band
+            loop.tuning_point(rows, 6, 0)
+
+    def test_reference_placed_on_the_crossing_before(self):
+        """The divided clock's first edges at 25 and 45 ns (nominal 5 ns), a sampling lag of 10.35 ns,
+        so the first sampling edge with ss_en high is wanted at 75.35 ns; the ring's rising crossings
+        at 76.25 ns + k 2 ns (N = 10, 500 MHz). The crossing nearest 75.35 ns (76.25) would put the
+        reference edge 1.18 ns (0.59 of a period) from the divided clock's; the crossing 0.28 ns
+        (PHASE_ERROR) before the sampling edge is 74.25 ns: t0 = 74.25 + 0.28 - 10.35 - 60 ns."""
+        import numpy as np
+        loop.set_n(10)
+        period = 2e-9
+        t = np.arange(0, 100e-9, 5e-12)
+        s = np.sin(2 * np.pi * (t - 76.25e-9) / period)
+        fb = np.where(((t > 25e-9) & (t < 35e-9)) | ((t > 45e-9) & (t < 55e-9)) | (t > 65e-9) & (t < 75e-9), 1.8, 0.0)
+        waves = {"rop": (t, 0.9 + 0.5 * s), "ron": (t, 0.9 - 0.5 * s), "fb": (t, fb)}
+        delay = 10.35e-9 - (loop.EDGE + loop.HIGH + loop.EDGE / 2)
+        t0, k_first = loop.place_reference(waves, delay, 1.8)
+        self.assertEqual(k_first, 3)
+        self.assertAlmostEqual(t0 * 1e9, 74.25 + 0.14 * 2 - 10.35 - 60, delta=0.01)
+        # the same ring half a period later: the crossing nearest the wanted edge is now the right one
+        s = np.sin(2 * np.pi * (t - 75.25e-9) / period)
+        waves.update(rop=(t, 0.9 + 0.5 * s), ron=(t, 0.9 - 0.5 * s))
+        t0, _ = loop.place_reference(waves, delay, 1.8)
+        self.assertAlmostEqual(t0 * 1e9, 75.25 + 0.28 - 10.35 - 60, delta=0.01)
+
+
+if __name__ == "__main__":
+    unittest.main()
