@@ -242,6 +242,19 @@ again. CI starts
 from an empty `build/simcache`. The noise budget's runs (model/budget.py) take the runner's slots but
 are not kept.
 
+## Longer sweeps
+
+CI leaves them out; each is a make target whose record is committed in `docs/sweeps/`, generated
+from its runs' own logs, failures and cases not run included:
+
+- `make sweep-model`: the model's cold start, relock and invariants at tt, ss_hot and ff_cold, every
+  N, 8 reference phases and standbys of 0.5, 5 and 20 us (288 cases, `docs/sweeps/model.md`).
+- `make sweep-n`: the whole transistor loop at tt at N = 10, 12, 14 and 16 from the band that the
+  logic's search picks (`docs/sweeps/n.md`).
+- `make sweep-mismatch`: 30 fixed-seed mismatch samples at tt of the band overlap and of the locked
+  loop's spur and lock (`docs/sweeps/mismatch.md`; its recorded run was stopped at the session's
+  time, and the samples that did not finish read "not run").
+
 ## Layout of the repository
 
 ```
