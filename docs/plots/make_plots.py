@@ -69,7 +69,11 @@ def vco_plot(extracted, schematic, run):
 
 
 def lock_plot(folder, run):
-    w = read_wrdata(os.path.join(folder, "closed.dat"), WAVES)
+    # the closed loop writes the loop's waveforms, then each block's supply meter (benches/power.py)
+    sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
+    import power
+    _, meters = power.metered_core(power.core_text())
+    w = read_wrdata(os.path.join(folder, "closed.dat"), list(WAVES) + list(meters.values()))
     t, smp = w["smp"]
     _, rop = w["rop"]
     _, ron = w["ron"]
