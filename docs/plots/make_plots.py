@@ -88,7 +88,12 @@ def lock_plot(folder, run):
     ax[1].plot(edges * 1e9, offset * 1e12, ".", ms=3)
     ax[1].set_ylabel("sampling edge to ring\nzero crossing (ps)")
     ax[1].set_xlabel("time (ns)")
-    ax[0].set_title(f"transistor loop locking at N = 16, tt, 27 C, schematic\nrun: {run}", fontsize=8)
+    # the netlists as the loop bench's own note names them (the drawn blocks extracted, or none)
+    kind = "schematic"
+    log = os.path.join(folder, "command.log")
+    if os.path.isfile(log) and "extracted" in open(log).read().split("seed", 1)[-1].split("\n", 1)[0]:
+        kind = "drawn blocks extracted, schematic of the rest"
+    ax[0].set_title(f"transistor loop locking at N = 16, tt, 27 C, {kind}\nrun: {run}", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(HERE, "lock_tt.png"), dpi=80)
 

@@ -64,7 +64,7 @@ def main(argv):
     ax.set_xlabel("offset from 800 MHz (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
     ax.set_title("phase noise by source at tt, N = 16: budget estimate from simulated sensitivities\n"
-                 f"and device noise (not a noise simulation); run: {run}", fontsize=7)
+                 f"and device noise (not a noise simulation)\nrun: {run}", fontsize=7)
     ax.legend(fontsize=7, loc="upper right")
     fig.tight_layout()
     fig.savefig(out, dpi=72)
