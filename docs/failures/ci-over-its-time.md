@@ -66,3 +66,21 @@ trtol = 20, reltol = 3e-3 or Gear integration; 250 ns: 327 s at 25 ps, 303 s at 
 set by the truncation error at the edges, not by the largest step, and a tuning sweep at a 40 ps
 step already read the ring 0.24 % slow on average (up to 0.45 %) against 16 ps. The closed loop keeps
 its 25 ps, and its 1.3 us of whole core (about 40 minutes) stays the longest single run.
+
+Where it stands (`.ci/run` on a clean clone of commit cf0aa6b, 2026-12-20, with the logic's flow
+bench in): 5498 s in all, not the 30 minutes that CI aims at. Build and tests 71 s; the drawn blocks'
+configurations side by side 321 s; the coreclk spec check 4108 s; its faults check 997 s (every
+fault caught; the runner's keys left the loop filter's fault to the decks that reach the filter).
+Each bench run's time from its start to its last line, queue waits included: the model bench 1417
+to 1563 s at the corners; the loop bench 3573 to 4085 s (at ff_cold: block benches 1145 s, band search
+18 s, presets 393 s, closed loop 2524 s), its mismatch samples 2909 to 3059 s; the vco runs 1715 to
+3577 s; the gate bench 120 s at tt, 984 and 1323 s at ss_hot and ff_cold; the bias bench 2411 to
+3575 s; the logic bench 91 s; the flow bench 676 s. The closed loop at a corner, 35 to 42 minutes of
+one ngspice run that starts after about 26 minutes of block benches and presets, sets the spec
+check; nothing in it can start earlier, and the cores are not the limit while it runs (two to
+three ngspice runs at once in its last 15 minutes). What would move it: a closed loop from a preset
+nearer its lock point with fewer pull-in periods, shorter block decks on the chain that the closed
+loop waits for (ring_800, det_800, pumps), and a faster presets' secant; none of them brings a 35
+minute transient under 30 minutes of CI, which would take a shorter transistor run of the closed
+loop than the specification's step and lock window allow at a 25 ps step. Not changed in this
+session.
