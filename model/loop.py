@@ -80,6 +80,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure import MeasureError  # noqa: E402  (the benches' step measure, for step_figures)
+from measure.step import step_response  # noqa: E402
+
 N_VALUES = (10, 12, 14, 16)
 # Share of the reference period in which the sampler holds, from the sampling edge (smp falling) to
 # the next track edge (smp rising): the pulser tracks while ref is high, and the reference's duty is
@@ -436,9 +440,6 @@ def step_figures(p, tuning, n, records=(25, 75), hold=HOLD, step=30e-12):
     (measure.step.step_response, the level before the step and the final value from the record
     itself) over records of each length in records (reference periods after the step):
     {periods: (settle_s, overshoot_pct)}, or {periods: reason} where the record does not settle."""
-    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-    from measure import MeasureError
-    from measure.step import step_response
     p = at_n(p, n)
     target = n * p["f_ref"]
     _, _, kvco, _ = lock_point(tuning, target, p["vl"], p["vh"])

@@ -34,7 +34,7 @@ class SweepTables(unittest.TestCase):
             S.read_limits(os.path.join(CASES, "no_such_limits.toml"))
 
     def test_known_log_known_row(self):
-        got = S.judge_case(case("sweep_loop_n12.log"), S.N_FIGURES, self.limits)
+        got = S.judge_case(case("sweep_loop_n12.txt"), S.N_FIGURES, self.limits)
         self.assertEqual(got["band"], (9, 0))
         self.assertEqual(got["cells"], {"freq_err_ppm": "1.25 pass", "phase_pp_ps": "12.5 FAIL",
                                         "power_mw": "6.5 pass", "spur_dbc": "-60.25 pass",
@@ -43,7 +43,7 @@ class SweepTables(unittest.TestCase):
         self.assertEqual(got["reason"], "fail: phase_pp_ps 12.5 against at most 10; overshoot_err_pct 30 against"
                          " at most 20")
         # the step's notes are notes, not figures
-        self.assertNotIn("step_settle_ns", case("sweep_loop_n12.log")["figures"])
+        self.assertNotIn("step_settle_ns", case("sweep_loop_n12.txt")["figures"])
 
     def test_min_and_max_limits(self):
         self.assertTrue(S.passes(25.0, "min", 25))
@@ -54,7 +54,7 @@ class SweepTables(unittest.TestCase):
             S.passes(1.0, "mean", 0)
         # through a row: overlap 24.5 % under its minimum 25, f_min 501 MHz over its maximum 500,
         # f_max 799.5 MHz under its minimum 800: all three fail
-        got = S.judge_case(case("sweep_vco_sample.log"), S.VCO_FIGURES, self.limits)
+        got = S.judge_case(case("sweep_vco_sample.txt"), S.VCO_FIGURES, self.limits)
         self.assertEqual(got["cells"], {"overlap_min_pct": "24.5 FAIL", "f_min_mhz": "501 FAIL", "f_max_mhz": "799.5 FAIL"})
         self.assertEqual(got["state"], "fail")
 
@@ -65,8 +65,8 @@ class SweepTables(unittest.TestCase):
         self.assertEqual(S.worst([("a", -60.0), ("b", -40.0)], "max"), ("b", -40.0))
         self.assertEqual(S.worst([("b", -40.0), ("a", -60.0)], "max"), ("b", -40.0))
         self.assertIsNone(S.worst([], "max"))
-        judged = [("N = 10", S.judge_case(case("sweep_loop_n12.log"), S.N_FIGURES, self.limits)),
-                  ("N = 12", S.judge_case(case("sweep_loop_no_step.log"), S.N_FIGURES, self.limits))]
+        judged = [("N = 10", S.judge_case(case("sweep_loop_n12.txt"), S.N_FIGURES, self.limits)),
+                  ("N = 12", S.judge_case(case("sweep_loop_no_step.txt"), S.N_FIGURES, self.limits))]
         for order in (judged, judged[::-1]):
             w = S.worst_cells(order, S.N_FIGURES, self.limits)
             self.assertEqual(w["freq_err_ppm"], "2 (N = 12) pass")
@@ -75,7 +75,7 @@ class SweepTables(unittest.TestCase):
             self.assertEqual(w["settle_err_pct"], "10.5 (N = 10) pass")
 
     def test_missing_figure_not_measured(self):
-        got = S.judge_case(case("sweep_loop_no_step.log"), S.N_FIGURES, self.limits)
+        got = S.judge_case(case("sweep_loop_no_step.txt"), S.N_FIGURES, self.limits)
         self.assertEqual(got["state"], "fail")
         self.assertEqual(got["cells"]["settle_err_pct"], "not measured")
         self.assertEqual(got["cells"]["overshoot_err_pct"], "not measured")
@@ -83,7 +83,7 @@ class SweepTables(unittest.TestCase):
         self.assertEqual(got["cells"]["freq_err_ppm"], "2 pass")
 
     def test_garbled_lines_fail(self):
-        log = case("sweep_loop_garbled.log")
+        log = case("sweep_loop_garbled.txt")
         self.assertEqual(log["figures"], {"freq_err_ppm": 2.0})
         self.assertEqual(set(log["garbled"]), {"phase_pp_ps", "spur_dbc", "power_mw"})
         got = S.judge_case(log, S.LOOP_FIGURES, self.limits)
@@ -91,7 +91,7 @@ class SweepTables(unittest.TestCase):
         self.assertEqual(got["cells"], {"freq_err_ppm": "2 pass", "phase_pp_ps": "garbled", "spur_dbc": "garbled"})
 
     def test_error_line_fails(self):
-        got = S.judge_case(case("sweep_loop_error.log"), S.N_FIGURES, self.limits)
+        got = S.judge_case(case("sweep_loop_error.txt"), S.N_FIGURES, self.limits)
         self.assertEqual(got["state"], "fail")
         self.assertEqual(got["reason"], "failed: pll bench: loop bench: the open-loop ring stayed 400 ppm off 700 MHz")
 
@@ -100,10 +100,10 @@ class SweepTables(unittest.TestCase):
         got = S.judge_case(None, S.N_FIGURES, self.limits, where="x/command.log")
         self.assertEqual(got["state"], "not run")
         self.assertIn("x/command.log", got["reason"])
-        stopped = S.judge_case(case("sweep_loop_stopped.log"), S.N_FIGURES, self.limits)
+        stopped = S.judge_case(case("sweep_loop_stopped.txt"), S.N_FIGURES, self.limits)
         self.assertEqual(stopped["state"], "fail")
         self.assertIn("did not finish", stopped["reason"])
-        said = S.judge_case(case("sweep_loop_stopped.log"), S.N_FIGURES, self.limits, stopped="stopped at a limit")
+        said = S.judge_case(case("sweep_loop_stopped.txt"), S.N_FIGURES, self.limits, stopped="stopped at a limit")
         self.assertEqual(said["state"], "not run")
         self.assertEqual(said["reason"], "not run: stopped at a limit (its log stops mid-run)")
 
@@ -112,7 +112,7 @@ class SweepTables(unittest.TestCase):
         try:
             target = os.path.join(folder, "n12", "spec", "loop", "tt")
             os.makedirs(target)
-            shutil.copy(os.path.join(CASES, "sweep_loop_n12.log"), os.path.join(target, "command.log"))
+            shutil.copy(os.path.join(CASES, "sweep_loop_n12.txt"), os.path.join(target, "command.log"))
             text, ok = S.table_n(folder, self.limits)
             self.assertFalse(ok)
             rows = [line for line in text.splitlines() if line.startswith("| ")][1:]
@@ -122,7 +122,7 @@ class SweepTables(unittest.TestCase):
             self.assertIn("generated by benches/sweep_tables.py", text)
             target = os.path.join(folder, "vco", "spec", "vco", "tt_sample_2")
             os.makedirs(target)
-            shutil.copy(os.path.join(CASES, "sweep_vco_sample.log"), os.path.join(target, "command.log"))
+            shutil.copy(os.path.join(CASES, "sweep_vco_sample.txt"), os.path.join(target, "command.log"))
             text, ok = S.table_mismatch(folder, self.limits, 3, stopped="stopped at a limit")
             self.assertFalse(ok)
             rows = [line for line in text.splitlines() if line.startswith("| ")][1:]
