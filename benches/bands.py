@@ -50,6 +50,7 @@ sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from measure import MeasureError  # noqa: E402
 import vco  # noqa: E402  (its ngspice runner and its environment lookup)
+import runner  # noqa: E402
 
 CODES = range(32)
 HOLD = 0.4              # V of the starve devices' drains from their rail (see above)
@@ -217,6 +218,10 @@ def figures(tabs, levels):
 
 def main():
     folder = vco.need("SIGNOFF_DIR")
+    # .ci/run runs the drawn blocks' configurations beside coreclk's: their runs queue last, after
+    # coreclk's vco, gate and bias benches (benches/runner.py), and fill the cores that coreclk's
+    # closed loops leave free at its end
+    runner.set_priority(4)
     vdd = float(vco.need("SIGNOFF_VDD"))
     text, vectors = deck(vdd, folder)
     waves = vco.simulate("bands", text, folder, names=vectors)

@@ -1176,11 +1176,14 @@ def measure(folder, vdd):
     The decks that don't depend on one another run side by side (runner.run_all; each ngspice run
     takes one of the machine's slots): first bias_vref and the tuning runs; then, from the band and
     vctrl of 800 MHz, the 800 MHz chain (ring_800, det_800, then pumps, passives and pulser at its
-    common mode), the 500 MHz chain (ring_500, det_500), ring_start, vtsw and standby."""
+    common mode), the 500 MHz chain (ring_500, det_500), ring_start, vtsw and standby. The tuning
+    runs and the 800 MHz chain are the longest path through these decks, and the loop bench waits on
+    it: their runs queue one step ahead of the rest (runner.ahead)."""
     p = {"corner": need("SIGNOFF_CORNER"), "vdd": float(vdd), "temp": float(need("SIGNOFF_TEMP")),
          "f_ref": F_REF}
     notes = list(CONVENTIONS)
-    bias, rows = runner.run_all([lambda: measure_bias(folder, vdd), lambda: tuning(folder, vdd)])
+    with runner.ahead():
+        bias, rows = runner.run_all([lambda: measure_bias(folder, vdd), lambda: tuning(folder, vdd)])
     p.update(bias)
     check_rows(rows)
     band, v_lock, k800 = band_for(rows, 800e6)
@@ -1195,11 +1198,12 @@ def measure(folder, vdd):
                      f"lowest frequency the ring reaches there, {f_lo_target / 1e6:.1f} MHz (det_f_500)")
 
     def chain_800():
-        ring = measure_ring(folder, vdd, band, v_lock, "ring_800")
-        d8 = measure_detector(folder, vdd, band, v_lock, ring["f"], v_lock, "det_800")
-        pumps, passive, pulser = runner.run_all([lambda: measure_pumps(folder, vdd, v_lock, d8["cm"]),
-                                                 lambda: measure_passives(folder, vdd, d8["cm"], v_lock),
-                                                 lambda: measure_pulser(folder, vdd, d8["cm"])])
+        with runner.ahead():
+            ring = measure_ring(folder, vdd, band, v_lock, "ring_800")
+            d8 = measure_detector(folder, vdd, band, v_lock, ring["f"], v_lock, "det_800")
+            pumps, passive, pulser = runner.run_all([lambda: measure_pumps(folder, vdd, v_lock, d8["cm"]),
+                                                     lambda: measure_passives(folder, vdd, d8["cm"], v_lock),
+                                                     lambda: measure_pulser(folder, vdd, d8["cm"])])
         return ring, d8, pumps, passive, pulser
 
     def chain_500():

@@ -84,6 +84,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import MeasureError, crossings, mean_frequency  # noqa: E402
 import vco  # noqa: E402
+import runner  # noqa: E402
 
 TARGET = 800e6
 F_TOL = 0.005          # each ring within 0.5 % of 800 MHz in the measuring run
@@ -386,6 +387,10 @@ def ring_frequency(waves, k, start, stop):
 
 def main():
     folder = need("SIGNOFF_DIR")
+    # .ci/run runs the drawn blocks' configurations beside coreclk's: their runs queue last, after
+    # coreclk's vco, gate and bias benches (benches/runner.py), and fill the cores that coreclk's
+    # closed loops leave free at its end
+    runner.set_priority(4)
     vdd = float(need("SIGNOFF_VDD"))
     first = sweep(folder)
     currents = {k: first[k][0] for k in COPIES}

@@ -531,14 +531,18 @@ def main():
     except MeasureError as error:
         measured, missing = None, str(error)
         blocks_s = time.monotonic() - began
-        band, dlsb, swept = sweep_band(folder, vdd)
+        with runner.ahead():
+            band, dlsb, swept = sweep_band(folder, vdd)
         source = "the vco sweep's, not the band search's"
     model_s = time.monotonic() - began - blocks_s
     band_swept = band
-    # the presets' open-loop runs (one after another) beside the reference path's run
-    (vctrl, waves, f_open, runs, kvco, band), delay = runner.run_all([
-        lambda: preset(folder, vdd, measured or swept, band, dlsb, band_moves=2 if measured is None and sample else 0),
-        lambda: sampling_delay(folder, vdd)])
+    # the presets' open-loop runs (one after another) beside the reference path's run; these and the
+    # closed loop are the bench's longest path, queued one step ahead of its other runs
+    with runner.ahead():
+        (vctrl, waves, f_open, runs, kvco, band), delay = runner.run_all([
+            lambda: preset(folder, vdd, measured or swept, band, dlsb,
+                           band_moves=2 if measured is None and sample else 0),
+            lambda: sampling_delay(folder, vdd)])
     t0, k_first = place_reference(waves, delay, vdd)
     t_rel = RSTB
     presets = time.monotonic() - began - blocks_s - model_s
@@ -563,7 +567,8 @@ def main():
                      + ("" if sample else ", with a reference phase step"),
                      band, vctrl, ref, stop, times, "DATAFILE", probes, dlsb, metered)
     began = time.monotonic()
-    closed = vco.simulate("closed", text, folder, list(WAVES) + list(meters.values()))
+    with runner.ahead():
+        closed = vco.simulate("closed", text, folder, list(WAVES) + list(meters.values()))
     closed_s = time.monotonic() - began
     given, pair, first = check_sequence(closed, vdd, t_rel, T_EN)
     got = loop_figures(closed, vdd, N_DIV, F_REF, periods=WINDOW, before=t_step)

@@ -119,8 +119,9 @@ def bench_model(folder, vdd):
              ("model/budget.py", [folder])]
     times = [f"blocks {t_blocks:.0f} s"]
     figures = {}
-    for part, args in parts:
-        out, seconds = run_part(part, args, folder)
+    # the three parts read the same parameter files and nothing of one another: side by side
+    results = runner.run_all([lambda part=part, args=args: run_part(part, args, folder) for part, args in parts])
+    for (part, args), (out, seconds) in zip(parts, results):
         times.append(f"{os.path.basename(part)} {seconds:.0f} s")
         for line in out.splitlines():
             if line.startswith("*"):
@@ -142,8 +143,9 @@ def main(argv):
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
     # the model and loop benches at the corners are the sign-off's longest path: their ngspice runs
-    # go first in the queue for slots (benches/runner.py), a mismatch sample's next
-    runner.set_priority(1 if os.environ.get("SIGNOFF_SEED") else 0)
+    # go first in the queue for slots (benches/runner.py; the decks on their own longest path one
+    # step earlier, inside runner.ahead()), a mismatch sample's next
+    runner.set_priority(2 if os.environ.get("SIGNOFF_SEED") else 1)
     if argv[0] == "model":
         bench_model(folder, vdd)
     else:

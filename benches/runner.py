@@ -8,7 +8,10 @@ independent decks side by side (run_all), and however many bench runs the sign-o
 no more ngspice runs than cores run together. A lock held by a process that dies is let go with it.
 Runs wait for a slot in the order of their priority (set_priority: the benches on the sign-off's
 longest path, the model and loop benches at the corners, go first), then of their arrival; a run
-that other runs wait for (the same deck, below) takes the first of their priorities.
+that other runs wait for (the same deck, below) takes the first of their priorities. Inside
+`with ahead():` a bench's runs queue one step before its own priority: the decks on its longest
+path (at a corner, the tuning sweeps, the 800 MHz chain of the block benches, the loop's presets and
+its closed loop), so that a deck that the rest waits for is not queued behind one that can wait.
 
 The reuse. The key of a deck is the SHA-256 of: its top-level statements, each file that it
 includes read in its place (its own includes in turn; files of the kit under $PDK_ROOT are named by
@@ -48,6 +51,7 @@ PRIORITY = 5         # a bench sets its runs' priority (0 first ... 9 last) with
                      # process started by a bench (model/budget.py, say) takes its bench's from the
                      # environment
 SLOT_FOLDER = None   # the slots' folder; None: the machine's (a test gives its own)
+_LOCAL = threading.local()   # .ahead: this thread's runs are on its bench's longest path
 
 
 def set_priority(value):
@@ -58,6 +62,23 @@ def set_priority(value):
         raise RunError(f"a run's priority is a whole number from 0 to 9, not {value!r}")
     PRIORITY = value
     os.environ[PRIORITY_ENV] = str(value)
+
+
+@contextlib.contextmanager
+def ahead():
+    """Runs started inside (in this thread, and in the jobs of a run_all called from it) queue one
+    priority step before the bench's own (0 stays 0)."""
+    before = getattr(_LOCAL, "ahead", False)
+    _LOCAL.ahead = True
+    try:
+        yield
+    finally:
+        _LOCAL.ahead = before
+
+
+def current_priority():
+    """The priority of a run started now in this thread: the bench's, one step less inside ahead()."""
+    return max(0, PRIORITY - 1) if getattr(_LOCAL, "ahead", False) else PRIORITY
 
 
 def _inherited():
@@ -116,7 +137,7 @@ class Slot:
     def __init__(self, folder=None, count=None, priority=None, raise_to=None):
         self.folder = folder or SLOT_FOLDER or os.path.join(tempfile.gettempdir(), f"coreclk-ngspice-{os.getuid()}")
         self.count = count or slots()
-        self.priority = PRIORITY if priority is None else priority
+        self.priority = current_priority() if priority is None else priority
         if not (isinstance(self.priority, int) and 0 <= self.priority <= 9):
             raise RunError(f"a run's priority is a whole number from 0 to 9, not {self.priority!r}")
         self.raise_to = raise_to
@@ -346,7 +367,7 @@ def run_deck(name, text, folder, names, cache=None):
     os.makedirs(os.path.dirname(entry), exist_ok=True)
     # while this run waits for the key's lock, its marker tells the holder its priority, which the
     # holder's run takes if it is first (a vco run holding a sweep that the loop bench waits for)
-    marker = f"{entry}.want-{PRIORITY}-{os.getpid()}-{threading.get_ident()}"
+    marker = f"{entry}.want-{current_priority()}-{os.getpid()}-{threading.get_ident()}"
     with open(entry + ".lock", "a") as lock:
         open(marker, "w").close()
         try:
@@ -411,12 +432,18 @@ def _keep(entry, files, log):
 def run_all(jobs):
     """Run the callables in jobs side by side (each takes its own slot when it runs ngspice) and
     return their results in order. Every job runs to its end; then the first failure, if any, is
-    raised."""
+    raised. A run_all inside ahead() runs its jobs inside ahead() too."""
     jobs = list(jobs)
     if len(jobs) <= 1:
         return [job() for job in jobs]
+    first = getattr(_LOCAL, "ahead", False)
+
+    def within(job):
+        _LOCAL.ahead = first
+        return job()
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = [pool.submit(job) for job in jobs]
+        futures = [pool.submit(within, job) for job in jobs]
         concurrent.futures.wait(futures)
     errors = [f.exception() for f in futures if f.exception() is not None]
     if errors:

@@ -1,4 +1,5 @@
 """benches/runner.py: the key of a deck, the slots, the kept runs and the side-by-side jobs."""
+import contextlib
 import os
 import sys
 import tempfile
@@ -241,6 +242,60 @@ class Slots(unittest.TestCase):
         bad = subprocess.run([sys.executable, "-c", "import sys; sys.path.insert(0, sys.argv[1]); import runner",
                               os.path.join(ROOT, "benches")], env=env, capture_output=True, text=True)
         self.assertNotEqual(bad.returncode, 0)
+
+    def test_ahead_queues_one_step_earlier(self):
+        # one slot, held; a run of the bench's priority 4 queues first, then one of the same bench
+        # inside ahead() (3): the second takes the freed slot first; 0 stays 0; outside, the bench's
+        saved = runner.PRIORITY
+        try:
+            runner.PRIORITY = 4
+            self.assertEqual(runner.current_priority(), 4)
+            with runner.ahead():
+                self.assertEqual(runner.current_priority(), 3)
+                with runner.ahead():
+                    self.assertEqual(runner.current_priority(), 3)
+                self.assertEqual(runner.current_priority(), 3)
+            self.assertEqual(runner.current_priority(), 4)
+            runner.PRIORITY = 0
+            with runner.ahead():
+                self.assertEqual(runner.current_priority(), 0)
+            runner.PRIORITY = 4
+            with tempfile.TemporaryDirectory() as tmp:
+                order = []
+                holder = runner.Slot(folder=tmp, count=1, priority=0)
+                holder.__enter__()
+
+                def wait(name, first, delay):
+                    time.sleep(delay)
+                    with contextlib.ExitStack() as stack:
+                        if first:
+                            stack.enter_context(runner.ahead())
+                        with runner.Slot(folder=tmp, count=1):
+                            order.append(name)
+                            time.sleep(0.3)
+                threads = [threading.Thread(target=wait, args=("later", False, 0.0)),
+                           threading.Thread(target=wait, args=("ahead", True, 0.3))]
+                for t in threads:
+                    t.start()
+                time.sleep(0.8)
+                holder.__exit__(None, None, None)
+                for t in threads:
+                    t.join()
+                self.assertEqual(order, ["ahead", "later"])
+        finally:
+            runner.PRIORITY = saved
+
+    def test_run_all_inside_ahead_runs_its_jobs_ahead(self):
+        saved = runner.PRIORITY
+        try:
+            runner.PRIORITY = 4
+            jobs = [runner.current_priority, runner.current_priority]
+            self.assertEqual(runner.run_all(jobs), [4, 4])
+            with runner.ahead():
+                self.assertEqual(runner.run_all(jobs), [3, 3])
+            self.assertEqual(runner.run_all(jobs), [4, 4])
+        finally:
+            runner.PRIORITY = saved
 
     def test_a_bad_priority_fails(self):
         for bad in (-1, 10, 2.5, "1"):
