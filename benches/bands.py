@@ -221,7 +221,8 @@ def main():
     # .ci/run runs the drawn blocks' configurations beside coreclk's: their runs queue last, after
     # coreclk's vco, gate and bias benches (benches/runner.py), and fill the cores that coreclk's
     # closed loops leave free at its end
-    runner.set_priority(4)
+    runner.set_priority(6)
+    runner.wait_for_first()     # coreclk's model and loop benches' first decks queue before this bench's
     vdd = float(vco.need("SIGNOFF_VDD"))
     text, vectors = deck(vdd, folder)
     waves = vco.simulate("bands", text, folder, names=vectors)

@@ -286,7 +286,8 @@ def listing(each, scale=1e6, digits=2):
 def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
-    runner.set_priority(3)      # after the model and loop benches, with the vco bench (benches/runner.py)
+    runner.set_priority(4)      # after the model and loop benches, with the vco bench (benches/runner.py)
+    runner.wait_for_first()     # the model and loop benches' first decks queue before this bench's
     temp = float(need("SIGNOFF_TEMP"))
     with open(os.path.join(os.getcwd(), "cells", "core.spice")) as handle:
         text, names, leaks = probed_core(handle.read())

@@ -293,7 +293,8 @@ def other_end(temp):
 def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
-    runner.set_priority(3)      # after the model and loop benches, with the vco bench (benches/runner.py)
+    runner.set_priority(4)      # after the model and loop benches, with the vco bench (benches/runner.py)
+    runner.wait_for_first()     # the model and loop benches' first decks queue before this bench's
     temp = float(need("SIGNOFF_TEMP"))
     temps = [temp] + ([other_end(temp)] if other_end(temp) is not None else [])
     # every run side by side (one thread each, within the machine-wide cap of benches/runner.py)

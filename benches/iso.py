@@ -390,7 +390,8 @@ def main():
     # .ci/run runs the drawn blocks' configurations beside coreclk's: their runs queue last, after
     # coreclk's vco, gate and bias benches (benches/runner.py), and fill the cores that coreclk's
     # closed loops leave free at its end
-    runner.set_priority(4)
+    runner.set_priority(6)
+    runner.wait_for_first()     # coreclk's model and loop benches' first decks queue before this bench's
     vdd = float(need("SIGNOFF_VDD"))
     first = sweep(folder)
     currents = {k: first[k][0] for k in COPIES}

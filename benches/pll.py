@@ -144,8 +144,10 @@ def main(argv):
     vdd = float(need("SIGNOFF_VDD"))
     # the model and loop benches at the corners are the sign-off's longest path: their ngspice runs
     # go first in the queue for slots (benches/runner.py; the decks on their own longest path one
-    # step earlier, inside runner.ahead()), a mismatch sample's next
-    runner.set_priority(2 if os.environ.get("SIGNOFF_SEED") else 1)
+    # step earlier, inside runner.ahead()); a mismatch sample's after every run of the corners (its
+    # sweep, presets and closed loop, about 40 minutes, are shorter than a corner's path by some 30)
+    runner.set_priority(3 if os.environ.get("SIGNOFF_SEED") else 1)
+    runner.hold_place()
     if argv[0] == "model":
         bench_model(folder, vdd)
     else:

@@ -12,6 +12,15 @@ that other runs wait for (the same deck, below) takes the first of their priorit
 `with ahead():` a bench's runs queue one step before its own priority: the decks on its longest
 path (at a corner, the tuning sweeps, the 800 MHz chain of the block benches, the loop's presets and
 its closed loop), so that a deck that the rest waits for is not queued behind one that can wait.
+A bench on the longest path holds its place in the queue from its start (hold_place) until it
+queues its first run: the sign-off starts every bench at once, and the model and loop benches take
+some 30 s to write their first decks, in which a bench of a later priority would otherwise take
+every core for its first runs; and the sign-off starts the gate bench, whose cells are few, some
+30 s before them, so a bench of a later priority waits at its start (wait_for_first) until a
+ticket or place of an earlier priority is in the queue, or FIRST_WAIT seconds have passed. A run
+of priority 0 (a corner's longest path) that ends keeps its slot for up to GRACE seconds for the
+next run of the same process: the next deck of a chain is written after its predecessor's
+waveforms are read, and the slot would otherwise go to a waiter that arrived while it ran.
 
 The reuse. The key of a deck is the SHA-256 of: its top-level statements, each file that it
 includes read in its place (its own includes in turn; files of the kit under $PDK_ROOT are named by
@@ -52,6 +61,11 @@ PRIORITY = 5         # a bench sets its runs' priority (0 first ... 9 last) with
                      # environment
 SLOT_FOLDER = None   # the slots' folder; None: the machine's (a test gives its own)
 _LOCAL = threading.local()   # .ahead: this thread's runs are on its bench's longest path
+_PLACE = []          # the queue ticket that hold_place wrote for this process, until its first run
+FIRST_WAIT = 90      # seconds that wait_for_first waits at most for an earlier priority to queue
+GRACE = 3.0          # seconds that an ended run of priority 0 keeps its slot for its process's next
+_KEPT = []           # [handle, folder] of slots so kept, until taken or GRACE is over
+_KEPT_LOCK = threading.Lock()
 
 
 def set_priority(value):
@@ -79,6 +93,49 @@ def ahead():
 def current_priority():
     """The priority of a run started now in this thread: the bench's, one step less inside ahead()."""
     return max(0, PRIORITY - 1) if getattr(_LOCAL, "ahead", False) else PRIORITY
+
+
+def _folder(folder=None):
+    return folder or SLOT_FOLDER or os.path.join(tempfile.gettempdir(), f"coreclk-ngspice-{os.getuid()}")
+
+
+def hold_place(folder=None):
+    """Write a ticket of this process's priority in the queue (PRIORITY-TIME-PID-place) that no run
+    holds: runs of a later priority wait behind it, as behind any ticket, and it goes when this
+    process queues its first run (drop_place), or with the process. Returns its path."""
+    queue = os.path.join(_folder(folder), "queue")
+    os.makedirs(queue, exist_ok=True)
+    drop_place()
+    path = os.path.join(queue, f"{current_priority()}-{time.time():017.6f}-{os.getpid()}-place")
+    open(path, "w").close()
+    _PLACE.append(path)
+    return path
+
+
+def earlier_queued(folder=None):
+    """Whether a live ticket or place of a priority before this process's is in the queue."""
+    queue = os.path.join(_folder(folder), "queue")
+    if not os.path.isdir(queue):
+        return False
+    mine = current_priority()
+    return any(int(name.split("-")[0]) < mine for name in os.listdir(queue) if _alive(queue, name, 2))
+
+
+def wait_for_first(folder=None, limit=None):
+    """At a bench's start: wait until earlier_queued() or `limit` seconds (FIRST_WAIT) have passed;
+    the bench's runs then queue behind the earlier ones. Returns the seconds waited."""
+    began = time.monotonic()
+    limit = FIRST_WAIT if limit is None else limit
+    while not earlier_queued(folder) and time.monotonic() - began < limit:
+        time.sleep(POLL)
+    return time.monotonic() - began
+
+
+def drop_place():
+    """Take away the ticket that hold_place wrote, if any."""
+    while _PLACE:
+        with contextlib.suppress(OSError):
+            os.remove(_PLACE.pop())
 
 
 def _inherited():
@@ -135,7 +192,7 @@ class Slot:
     than the run's own (a run that others wait for takes their priority: run_deck)."""
 
     def __init__(self, folder=None, count=None, priority=None, raise_to=None):
-        self.folder = folder or SLOT_FOLDER or os.path.join(tempfile.gettempdir(), f"coreclk-ngspice-{os.getuid()}")
+        self.folder = _folder(folder)
         self.count = count or slots()
         self.priority = current_priority() if priority is None else priority
         if not (isinstance(self.priority, int) and 0 <= self.priority <= 9):
@@ -165,14 +222,31 @@ class Slot:
             return True
         return False
 
+    def _take_kept(self):
+        """A slot that an ended run of this process kept (priority 0 only), if this run is of
+        priority 0 too."""
+        if self.priority != 0 or (self.raise_to is not None and self.raise_to() not in (None, 0)):
+            return False
+        with _KEPT_LOCK:
+            for entry in _KEPT:
+                if entry[1] == self.folder:
+                    _KEPT[:] = [e for e in _KEPT if e is not entry]
+                    self.handle = entry[0]
+                    return True
+        return False
+
     def __enter__(self):
         queue = os.path.join(self.folder, "queue")
         os.makedirs(queue, exist_ok=True)
+        if self._take_kept():
+            drop_place()
+            return self
         stamp = f"{time.time():017.6f}-{os.getpid()}-{threading.get_ident()}"
         shown = self._now()
         mine = f"{shown}-{stamp}"
         ticket = os.path.join(queue, mine)
         open(ticket, "w").close()
+        drop_place()
         try:
             while True:
                 now = self._now()
@@ -188,10 +262,32 @@ class Slot:
                 os.remove(ticket)
 
     def __exit__(self, *exc):
-        fcntl.flock(self.handle, fcntl.LOCK_UN)
-        self.handle.close()
-        self.handle = None
+        handle, self.handle = self.handle, None
+        if self._now() == 0 and GRACE > 0:
+            entry = [handle, self.folder]
+            with _KEPT_LOCK:
+                _KEPT.append(entry)
+            timer = threading.Timer(GRACE, _let_go, args=(entry,))
+            timer.daemon = True
+            timer.start()
+        else:
+            _unlock(handle)
         return False
+
+
+def _unlock(handle):
+    fcntl.flock(handle, fcntl.LOCK_UN)
+    handle.close()
+
+
+def _let_go(entry):
+    """The end of a kept slot's grace: let it go unless a run of its process took it."""
+    with _KEPT_LOCK:
+        # by identity: a slot taken and kept again is a new entry with the same handle
+        if not any(e is entry for e in _KEPT):
+            return
+        _KEPT[:] = [e for e in _KEPT if e is not entry]
+    _unlock(entry[0])
 
 
 _VERSION = None
@@ -354,6 +450,7 @@ def run_deck(name, text, folder, names, cache=None):
     run of the same key. Returns the path of the wrdata file. Raises RunError when ngspice fails or
     writes no data."""
     cache = CACHE if cache is None else cache
+    drop_place()      # this bench's first deck is here: its place in the queue is no longer held
     path = os.path.join(folder, f"{name}.sp")
     data = os.path.join(folder, f"{name}.dat")
     log = os.path.join(folder, f"{name}.log")

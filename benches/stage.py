@@ -274,7 +274,8 @@ def main():
     # .ci/run runs the drawn blocks' configurations beside coreclk's: their runs queue last, after
     # coreclk's vco, gate and bias benches (benches/runner.py), and fill the cores that coreclk's
     # closed loops leave free at its end
-    runner.set_priority(4)
+    runner.set_priority(6)
+    runner.wait_for_first()     # coreclk's model and loop benches' first decks queue before this bench's
     renamed_schematic(os.path.join(os.getcwd(), "build", "cells", "ring_stage.spice"),
                       os.path.join(folder, SCH_NAME + ".spice"))
     sch = [("s", SCH_NAME)]

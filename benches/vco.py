@@ -699,7 +699,8 @@ def curves(out_dir, points):
 def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
-    runner.set_priority(3)      # after the model and loop benches (benches/runner.py)
+    runner.set_priority(4)      # after the model and loop benches (benches/runner.py)
+    runner.wait_for_first()     # the model and loop benches' first decks queue before this bench's
     if os.environ.get("VCO_CURVES"):
         # make vco-curves (mk/vco.mk): the tuning curves instead of the bench's figures
         curves(os.environ["VCO_CURVES"], int(os.environ.get("VCO_CURVE_POINTS", "7")))

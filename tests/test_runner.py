@@ -25,6 +25,16 @@ wrdata DATAFILE v(out)
 """
 
 
+
+@contextlib.contextmanager
+def bench_priority(value):
+    """runner.PRIORITY set to value for the block, then put back."""
+    saved, runner.PRIORITY = runner.PRIORITY, value
+    try:
+        yield
+    finally:
+        runner.PRIORITY = saved
+
 class Key(unittest.TestCase):
     def setUp(self):
         self.tmp = tempfile.TemporaryDirectory()
@@ -142,6 +152,59 @@ def most_at_once(count, runs, hold):
 
 
 class Slots(unittest.TestCase):
+    # these tests hold slots with runs of priority 0; a slot's grace for its process's next run of
+    # priority 0 (runner.GRACE) is tested on its own below, and set to none here
+    def setUp(self):
+        self.grace, runner.GRACE = runner.GRACE, 0
+
+    def tearDown(self):
+        runner.GRACE = self.grace
+
+    def test_an_ended_run_of_priority_0_keeps_its_slot_for_its_process(self):
+        # one slot; A (priority 0) holds it while a waiter of priority 1 queues; A ends, and B
+        # (priority 0, the same process) comes 0.5 s later: B takes the slot within A's grace, the
+        # earlier waiter after B; a slot not taken in the grace goes to the waiter once it is over
+        runner.GRACE = 1.5
+        with tempfile.TemporaryDirectory() as tmp:
+            order = []
+
+            def waiter():
+                with runner.Slot(folder=tmp, count=1, priority=1):
+                    order.append(("waiter", time.monotonic()))
+            a = runner.Slot(folder=tmp, count=1, priority=0)
+            a.__enter__()
+            t = threading.Thread(target=waiter)
+            t.start()
+            time.sleep(0.5)
+            a.__exit__(None, None, None)
+            time.sleep(0.5)
+            with runner.Slot(folder=tmp, count=1, priority=0):
+                order.append(("b", time.monotonic()))
+                time.sleep(0.3)
+            ended = time.monotonic()
+            t.join()
+            self.assertEqual([name for name, _ in order], ["b", "waiter"])
+            # B's own end kept the slot for its grace too: the waiter took it only after it
+            self.assertGreater(order[1][1] - ended, 1.2)
+
+    def test_a_run_of_another_priority_lets_its_slot_go_at_once(self):
+        runner.GRACE = 1.5
+        with tempfile.TemporaryDirectory() as tmp:
+            got = []
+            a = runner.Slot(folder=tmp, count=1, priority=2)
+            a.__enter__()
+
+            def waiter():
+                with runner.Slot(folder=tmp, count=1, priority=3):
+                    got.append(time.monotonic())
+            t = threading.Thread(target=waiter)
+            t.start()
+            time.sleep(0.5)
+            ended = time.monotonic()
+            a.__exit__(None, None, None)
+            t.join()
+            self.assertLess(got[0] - ended, 0.8)
+
     def test_one_slot_is_held_by_one_run_at_a_time(self):
         self.assertEqual(most_at_once(1, 3, 0.3), 1)
 
@@ -246,9 +309,7 @@ class Slots(unittest.TestCase):
     def test_ahead_queues_one_step_earlier(self):
         # one slot, held; a run of the bench's priority 4 queues first, then one of the same bench
         # inside ahead() (3): the second takes the freed slot first; 0 stays 0; outside, the bench's
-        saved = runner.PRIORITY
-        try:
-            runner.PRIORITY = 4
+        with bench_priority(4):
             self.assertEqual(runner.current_priority(), 4)
             with runner.ahead():
                 self.assertEqual(runner.current_priority(), 3)
@@ -282,20 +343,65 @@ class Slots(unittest.TestCase):
                 for t in threads:
                     t.join()
                 self.assertEqual(order, ["ahead", "later"])
-        finally:
-            runner.PRIORITY = saved
 
     def test_run_all_inside_ahead_runs_its_jobs_ahead(self):
-        saved = runner.PRIORITY
-        try:
-            runner.PRIORITY = 4
+        with bench_priority(4):
             jobs = [runner.current_priority, runner.current_priority]
             self.assertEqual(runner.run_all(jobs), [4, 4])
             with runner.ahead():
                 self.assertEqual(runner.run_all(jobs), [3, 3])
             self.assertEqual(runner.run_all(jobs), [4, 4])
-        finally:
-            runner.PRIORITY = saved
+
+    def test_a_place_holds_back_later_priorities_while_slots_are_free(self):
+        # one slot, free; a place of priority 1 (another bench preparing its first deck) is in the
+        # queue: a run of priority 3 waits behind it, and takes the slot once the place goes
+        with tempfile.TemporaryDirectory() as tmp:
+            os.makedirs(os.path.join(tmp, "queue"))
+            place = os.path.join(tmp, "queue", f"1-{time.time():017.6f}-{os.getpid()}-place")
+            open(place, "w").close()
+            got = []
+
+            def wait():
+                with runner.Slot(folder=tmp, count=1, priority=3):
+                    got.append(time.monotonic())
+            t = threading.Thread(target=wait)
+            began = time.monotonic()
+            t.start()
+            time.sleep(0.8)
+            self.assertEqual(got, [])
+            os.remove(place)
+            t.join()
+            self.assertGreater(got[0] - began, 0.7)
+
+    def test_hold_place_writes_a_ticket_that_the_first_run_takes_away(self):
+        with bench_priority(1):
+            with tempfile.TemporaryDirectory() as tmp:
+                path = runner.hold_place(folder=tmp)
+                self.assertTrue(os.path.basename(path).startswith("1-"))
+                self.assertTrue(path.endswith(f"-{os.getpid()}-place"))
+                self.assertTrue(os.path.exists(path))
+                with runner.Slot(folder=tmp, count=1):
+                    self.assertFalse(os.path.exists(path))
+                again = runner.hold_place(folder=tmp)
+                runner.drop_place()
+                self.assertFalse(os.path.exists(again))
+
+    def test_earlier_queued_and_wait_for_first(self):
+        with bench_priority(3):
+            with tempfile.TemporaryDirectory() as tmp:
+                queue = os.path.join(tmp, "queue")
+                os.makedirs(queue)
+                self.assertFalse(runner.earlier_queued(tmp))
+                dead = 2 ** 22 + 12345            # above the kernel's largest pid: no such process
+                open(os.path.join(queue, f"1-{time.time():017.6f}-{dead}-place"), "w").close()
+                open(os.path.join(queue, f"3-{time.time():017.6f}-{os.getpid()}-1"), "w").close()
+                open(os.path.join(queue, f"5-{time.time():017.6f}-{os.getpid()}-1"), "w").close()
+                self.assertFalse(runner.earlier_queued(tmp))
+                waited = runner.wait_for_first(folder=tmp, limit=0.6)
+                self.assertGreaterEqual(waited, 0.6)
+                open(os.path.join(queue, f"2-{time.time():017.6f}-{os.getpid()}-place"), "w").close()
+                self.assertTrue(runner.earlier_queued(tmp))
+                self.assertLess(runner.wait_for_first(folder=tmp, limit=5), 1.0)
 
     def test_a_bad_priority_fails(self):
         for bad in (-1, 10, 2.5, "1"):

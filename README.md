@@ -237,12 +237,15 @@ its own set-up (it installs NumPy with pip if Python lacks it, and netlists the 
 `make layout`, `make extracted`, `make flow`, `make signoff`, the sweeps `make sweep-n`,
 `make sweep-mismatch` and `make sweep-model`, the plots). CI is `.ci/run`: it installs what it
 uses, netlists every leaf, draws and extracts the drawn blocks, runs `make test`, runs `signoff run`
-on each configuration in `signoff/` (the drawn blocks' side by side, then coreclk with every bench
-run started at once), prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
+on each configuration in `signoff/` (the drawn blocks' and coreclk's side by side, coreclk with
+every bench run started at once), prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
 
 Every bench runs its ngspice decks through `benches/runner.py`: one thread a run, never more runs at
 once than the machine has cores (a lock file a core, shared by every bench run), the model and loop
-benches at the corners first in the queue, a bench's independent decks side by side, and a deck that
+benches at the corners first in the queue (the decks on their own longest path, the tuning runs, the
+800 MHz chain of the block benches, the loop's presets and closed loop, a step before their other
+decks), then the loop's mismatch samples, the vco, gate and bias benches, and last the drawn blocks'
+benches, a bench's independent decks side by side, and a deck that
 this build tree has already simulated on the same inputs (its statements and those of the files it
 includes, the subcircuits that it reaches, the vectors kept, ngspice's version) taken from
 `build/simcache` rather than run again: the model and loop benches at a corner run the same block
