@@ -1169,16 +1169,19 @@ CONVENTIONS = (
 )
 
 
-def measure(folder, vdd):
+def measure(folder, vdd, after_tuning=None):
     """Every block figure at the corner that $SIGNOFF_HEADER sets. Returns the parameter dict (the
     KEYS and the extra keys), with the tuning rows under 'rows' and notes under 'notes'.
+    after_tuning(rows, bias): called once the tuning rows and the bias figures are in (the loop
+    bench starts its presets' open-loop runs there, beside the rest of these decks).
 
     The decks that don't depend on one another run side by side (runner.run_all; each ngspice run
     takes one of the machine's slots): first bias_vref and the tuning runs; then, from the band and
     vctrl of 800 MHz, the 800 MHz chain (ring_800, det_800, then pumps, passives and pulser at its
     common mode), the 500 MHz chain (ring_500, det_500), ring_start, vtsw and standby. The tuning
-    runs and the 800 MHz chain are the longest path through these decks, and the loop bench waits on
-    it: their runs queue one step ahead of the rest (runner.ahead)."""
+    runs at VL, VH and between them and the 800 MHz chain are the longest path through these decks,
+    and the loop bench waits on it: their runs queue one step ahead of the rest (runner.ahead; the
+    dummy-LSB ends do not, benches/vco.py)."""
     p = {"corner": need("SIGNOFF_CORNER"), "vdd": float(vdd), "temp": float(need("SIGNOFF_TEMP")),
          "f_ref": F_REF}
     notes = list(CONVENTIONS)
@@ -1186,6 +1189,8 @@ def measure(folder, vdd):
         bias, rows = runner.run_all([lambda: measure_bias(folder, vdd), lambda: tuning(folder, vdd)])
     p.update(bias)
     check_rows(rows)
+    if after_tuning is not None:
+        after_tuning(rows, bias)
     band, v_lock, k800 = band_for(rows, 800e6)
     p.update(band_800=band, vctrl_800=v_lock, kvco_800=k800)
     try:

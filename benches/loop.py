@@ -49,6 +49,10 @@ How the run is set up, all from simulations at this corner:
    the divided clock's edges at that vctrl.
 3. A short run of the reference path (refbuf and pulser as in the core) gives the delay from the
    reference's falling edge to the sampling edge (smp falling).
+   At a corner, 2 and 3 are first started in early/ as soon as the block benches' tuning rows are
+   in, in the band whose window holds 800 MHz with the most margin (EarlyPresets), beside the block
+   benches' other decks; when the band search ends on that band, the presets' decks are the same
+   decks and the runner takes them from those runs.
 4. The reference is placed so that its rising edges fall on the divided clock's edges (as the open-
    loop run gives them after the release at RSTB), moved by at most half a ring period so that the
    first sampling edge after ss_en rises lands PHASE_ERROR of a ring period after a locking zero
@@ -316,7 +320,7 @@ def sampling_delay(folder, vdd):
     return after[0] - fall
 
 
-def block_parameters(folder, vdd):
+def block_parameters(folder, vdd, after_tuning=None):
     """The block benches at this corner (benches/blocks.py, on the same $SIGNOFF_HEADER and
     $SIGNOFF_NETLIST), written to folder/blocks: {'params': params.txt, 'tuning': tuning.csv,
     'figures': the parameter dict, 'rows': the tuning rows (code, dlsb, vctrl_v, f_hz)}. The model
@@ -324,11 +328,63 @@ def block_parameters(folder, vdd):
     import blocks
     sub = os.path.join(folder, "blocks")
     os.makedirs(sub, exist_ok=True)
-    got = blocks.measure(sub, vdd)
+    got = blocks.measure(sub, vdd, after_tuning)
     rows, notes = got.pop("rows"), got.pop("notes")
     blocks.write(sub, got, rows, notes)
     return {"params": os.path.join(sub, "params.txt"), "tuning": os.path.join(sub, "tuning.csv"),
             "figures": got, "rows": rows}
+
+
+class EarlyPresets:
+    """The presets' open-loop runs and the reference path's run, started in folder/early as soon as
+    the block benches' tuning rows are in (blocks.measure's after_tuning), in the band whose window
+    holds TARGET with the most margin there (blocks.band_for, dlsb 0), beside the block benches'
+    other decks. The band search needs every block figure and comes after them; when it ends on the
+    same band with dlsb 0, the presets' decks in the bench's folder are the same decks (the same
+    band, the same tuning rows, so the same secant), which benches/runner.py takes from these runs
+    (its key leaves the folder out) instead of simulating them again; else the presets run in the
+    band search's band and these runs are not used. They run at the bench's own priority, behind
+    the block benches' longest path."""
+
+    def __init__(self, folder, vdd):
+        self.folder, self.vdd = os.path.join(folder, "early"), vdd
+        self.band, self.error, self.thread = None, None, None
+
+    def start(self, rows, bias):
+        import blocks
+        import threading
+        try:
+            self.band = blocks.band_for(rows, TARGET)[0]
+        except MeasureError:
+            return      # no band's window holds TARGET: the block benches say so themselves
+        measured = {"rows": rows, "figures": {"vl": bias["vl"], "vh": bias["vh"]}}
+        os.makedirs(self.folder, exist_ok=True)
+
+        def job():
+            try:
+                runner.run_all([lambda: preset(self.folder, self.vdd, measured, self.band, 0),
+                                lambda: sampling_delay(self.folder, self.vdd)])
+            except MeasureError as error:
+                self.error = str(error)
+        self.thread = threading.Thread(target=job, daemon=True)
+        self.thread.start()
+
+    def note(self, band, dlsb, searched=True):
+        """What became of the early runs, once the presets are in (in band, dlsb: the band search's
+        when searched): a note line."""
+        if self.thread is None:
+            return "presets: not started early (the tuning rows gave no band)"
+        self.thread.join()
+        if self.error:
+            return f"presets: the early runs in band {self.band} failed ({self.error}); run in the bench's folder"
+        if not searched:
+            return f"presets: the early runs in band {self.band} were not used: the band search did not run"
+        if (band, dlsb) == (self.band, 0):
+            return (f"presets: started after the tuning runs in band {self.band} (the tuning rows' band for"
+                    f" {TARGET / 1e6:g} MHz), beside the other block decks; the band search gave the same band,"
+                    f" and the presets' decks were these")
+        return (f"presets: the early runs in band {self.band} (the tuning rows' band for {TARGET / 1e6:g} MHz)"
+                f" were not used: the band search gave band {band}, dlsb {dlsb}")
 
 
 def sweep_band(folder, vdd):
@@ -517,14 +573,15 @@ def main():
     # The block benches and the model's band search. If either fails, the loop still runs (its lock
     # figures are from preset codes), in the vco sweep's band: the spur, which the specification
     # takes after the band search, and the agreement figures are then not printed, and a note says why.
-    measured, missing, swept = None, None, None
+    measured, missing, swept, early = None, None, None, None
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     try:
         if not MODEL_JOINED:
             raise MeasureError("not joined (MODEL_JOINED)")
         if sample:
             raise MeasureError("a mismatch sample: the model is run at the corners only")
-        measured = block_parameters(folder, vdd)
+        early = EarlyPresets(folder, vdd)
+        measured = block_parameters(folder, vdd, early.start)
         blocks_s = time.monotonic() - began
         band, dlsb = loop_band(folder, measured)
         source = "the model's band search on the block benches' parameters"
@@ -546,6 +603,7 @@ def main():
     t0, k_first = place_reference(waves, delay, vdd)
     t_rel = RSTB
     presets = time.monotonic() - began - blocks_s - model_s
+    early_note = early.note(band, dlsb, measured is not None) if early is not None else None
     # the first sampling edge with ss_en high is in period k_first; the lock window's WINDOW periods
     # end with period k_step - 1, and from period k_step on the reference's edges come PHASE_STEP later
     k_step = k_first + PULL_PERIODS + WINDOW
@@ -605,6 +663,8 @@ def main():
         print(f"* the helper's first pulse after fll_en: {first[0]} at {first[2] * 1e9:.3f} ns, {first[1] * 1e12:.0f} ps wide")
     print(f"* ring gain there {kvco / 1e6:.1f} MHz/V (tuning rows); lock window {got['window'][0] * 1e9:.1f}"
           f" to {got['window'][1] * 1e9:.1f} ns; mean offset sampling edge to crossing {got['phase_offset_ps']:.1f} ps")
+    if early_note:
+        print(f"* {early_note}")
     print(f"* elapsed: block benches {blocks_s:.0f} s, the band ({source}) {model_s:.0f} s,"
           f" presets {presets:.0f} s, closed loop {closed_s:.0f} s ({STEP * 1e12:.0f} ps step)")
     spur = measured is not None or not MODEL_JOINED or sample

@@ -10,8 +10,9 @@ Runs wait for a slot in the order of their priority (set_priority: the benches o
 longest path, the model and loop benches at the corners, go first), then of their arrival; a run
 that other runs wait for (the same deck, below) takes the first of their priorities. Inside
 `with ahead():` a bench's runs queue one step before its own priority: the decks on its longest
-path (at a corner, the tuning sweeps, the 800 MHz chain of the block benches, the loop's presets and
-its closed loop), so that a deck that the rest waits for is not queued behind one that can wait.
+path (at a corner, the tuning sweeps at VL, VH and between, the 800 MHz chain of the block benches,
+the loop's presets and its closed loop), so that a deck that the rest waits for is not queued
+behind one that can wait.
 A bench on the longest path holds its place in the queue from its start (hold_place) until it
 queues its first run: the sign-off starts every bench at once, and the model and loop benches take
 some 30 s to write their first decks, in which a bench of a later priority would otherwise take
@@ -79,11 +80,12 @@ def set_priority(value):
 
 
 @contextlib.contextmanager
-def ahead():
+def ahead(on=True):
     """Runs started inside (in this thread, and in the jobs of a run_all called from it) queue one
-    priority step before the bench's own (0 stays 0)."""
+    priority step before the bench's own (0 stays 0); with on=False, at the bench's own again (a
+    deck inside an ahead() block that is not on the longest path)."""
     before = getattr(_LOCAL, "ahead", False)
-    _LOCAL.ahead = True
+    _LOCAL.ahead = bool(on)
     try:
         yield
     finally:
@@ -450,7 +452,6 @@ def run_deck(name, text, folder, names, cache=None):
     run of the same key. Returns the path of the wrdata file. Raises RunError when ngspice fails or
     writes no data."""
     cache = CACHE if cache is None else cache
-    drop_place()      # this bench's first deck is here: its place in the queue is no longer held
     path = os.path.join(folder, f"{name}.sp")
     data = os.path.join(folder, f"{name}.dat")
     log = os.path.join(folder, f"{name}.log")
@@ -474,6 +475,7 @@ def run_deck(name, text, folder, names, cache=None):
         try:
             kept = _kept(entry)
             if kept is not None:
+                drop_place()      # a run of this bench is served: its place is no longer held
                 for suffix in kept:
                     shutil.copyfile(os.path.join(entry, "run.dat" + suffix), data + suffix)
                 shutil.copyfile(os.path.join(entry, "run.log"), log)

@@ -415,7 +415,13 @@ def tagged_tuning(folder, vdd, fractions, dlsb_fractions):
         runs = _held_runs(folder, vdd, held)
         vl, vh = runs["vl"][2], runs["vh"][2]
         return runs, runner.run_all([lambda fr=fr, d=d: source(fr, d, vl, vh) for fr, d in between])
-    (runs, inner), more = runner.run_all([ends_then_between, lambda: _held_runs(folder, vdd, dummy_ends)])
+
+    def dummies():
+        # nothing waits on the dummy-LSB ends but the block benches' end: inside the block benches'
+        # runner.ahead(), they queue at the bench's own priority, behind VL, VH and the runs between
+        with runner.ahead(False):
+            return _held_runs(folder, vdd, dummy_ends)
+    (runs, inner), more = runner.run_all([ends_then_between, dummies])
     runs.update(more)
     got = dict(zip(between, inner))
     rows = []

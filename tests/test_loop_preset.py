@@ -1,6 +1,7 @@
 """benches/loop.py preset(): the secant on open-loop runs, and the band moves at a mismatch sample."""
 import os
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
@@ -64,3 +65,59 @@ class Preset(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class EarlyPresets(unittest.TestCase):
+    """EarlyPresets: the presets started after the tuning runs, in the tuning rows' band."""
+
+    def setUp(self):
+        self.calls = []
+        self.saved = loop.open_run, loop.sampling_delay
+
+        def fake(folder, k, band, dlsb, v, vdd):
+            self.calls.append((folder, band))
+            if self.broken:
+                raise MeasureError("made-up failure")
+            return ring(band, v), {"k": k}
+        loop.open_run = fake
+        loop.sampling_delay = lambda folder, vdd: 250e-12
+        self.broken = False
+        self.tmp = tempfile.TemporaryDirectory()
+        self.run_dir = self.tmp.name
+
+    def tearDown(self):
+        loop.open_run, loop.sampling_delay = self.saved
+        self.tmp.cleanup()
+
+    def rows(self, lift=0.0):
+        # every band at VL, the middle and VH; band 18's window (755 to 845 MHz) holds 800 MHz with
+        # the most margin (45 MHz each way; bands 17 and 19 leave 25 on one side)
+        return [(b, 0, v, ring(b, v) + lift) for b in range(32) for v in (VL, (VL + VH) / 2, VH)]
+
+    def test_the_same_band_is_taken(self):
+        early = loop.EarlyPresets(self.run_dir, 1.8)
+        early.start(self.rows(), {"vl": VL, "vh": VH})
+        note = early.note(early.band, 0)
+        self.assertIn("the presets' decks were these", note)
+        self.assertEqual(early.band, 18)
+        self.assertTrue(self.calls and all(f == os.path.join(self.run_dir, "early") and b == 18
+                                           for f, b in self.calls))
+
+    def test_another_band_or_dlsb_is_not(self):
+        early = loop.EarlyPresets(self.run_dir, 1.8)
+        early.start(self.rows(), {"vl": VL, "vh": VH})
+        self.assertIn("were not used: the band search gave band 19, dlsb 0", early.note(19, 0))
+        self.assertIn("were not used", early.note(early.band, 1))
+        self.assertIn("the band search did not run", early.note(early.band, 0, searched=False))
+
+    def test_no_window_holds_the_target(self):
+        early = loop.EarlyPresets(self.run_dir, 1.8)
+        early.start(self.rows(lift=2e9), {"vl": VL, "vh": VH})
+        self.assertIn("not started early", early.note(5, 0))
+        self.assertEqual(self.calls, [])
+
+    def test_a_failed_early_run_is_said(self):
+        self.broken = True
+        early = loop.EarlyPresets(self.run_dir, 1.8)
+        early.start(self.rows(), {"vl": VL, "vh": VH})
+        self.assertIn("failed (made-up failure)", early.note(early.band, 0))

@@ -350,6 +350,9 @@ class Slots(unittest.TestCase):
             self.assertEqual(runner.run_all(jobs), [4, 4])
             with runner.ahead():
                 self.assertEqual(runner.run_all(jobs), [3, 3])
+                with runner.ahead(False):
+                    self.assertEqual(runner.run_all(jobs), [4, 4])
+                self.assertEqual(runner.run_all(jobs), [3, 3])
             self.assertEqual(runner.run_all(jobs), [4, 4])
 
     def test_a_place_holds_back_later_priorities_while_slots_are_free(self):
