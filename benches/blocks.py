@@ -604,10 +604,11 @@ def measure_bias(folder, vdd):
 
 # --- tuning -----------------------------------------------------------------------------------
 
-def tuning(folder, vdd):
+def tuning(folder, vdd, levels):
     """Rows (code, dlsb, vctrl, f) from the vco bench's tuning runs: every code with dlsb 0 at VL,
-    the window's middle and VH, with dlsb 1 at VL and VH."""
-    return [tuple(r) for r in vco.tuning(folder, vdd, (0.0, 0.5, 1.0), (0.0, 1.0))]
+    the window's middle and VH, with dlsb 1 at VL and VH; the middle from the bench source at the
+    middle of levels (bias_vref's VL and VH), side by side with the runs at VL and VH."""
+    return [tuple(r) for r in vco.tuning(folder, vdd, (0.0, 0.5, 1.0), (0.0, 1.0), levels)]
 
 
 # --- ring: start, period, divider latency -------------------------------------------------------
@@ -1176,7 +1177,8 @@ def measure(folder, vdd, after_tuning=None):
     bench starts its presets' open-loop runs there, beside the rest of these decks).
 
     The decks that don't depend on one another run side by side (runner.run_all; each ngspice run
-    takes one of the machine's slots): first bias_vref and the tuning runs; then, from the band and
+    takes one of the machine's slots): first bias_vref, then the tuning runs (the one between VL and
+    VH at the middle of bias_vref's levels, beside those held at VL and VH); then, from the band and
     vctrl of 800 MHz, the 800 MHz chain (ring_800, det_800, then pumps, passives and pulser at its
     common mode), the 500 MHz chain (ring_500, det_500), ring_start, vtsw and standby. The tuning
     runs at VL, VH and between them and the 800 MHz chain are the longest path through these decks,
@@ -1186,7 +1188,10 @@ def measure(folder, vdd, after_tuning=None):
          "f_ref": F_REF}
     notes = list(CONVENTIONS)
     with runner.ahead():
-        bias, rows = runner.run_all([lambda: measure_bias(folder, vdd), lambda: tuning(folder, vdd)])
+        # bias_vref (some 15 s) first: its VL and VH set the tuning run between them, which then
+        # runs beside the runs held at VL and VH instead of after them
+        bias = measure_bias(folder, vdd)
+        rows = tuning(folder, vdd, bias)
     p.update(bias)
     check_rows(rows)
     if after_tuning is not None:

@@ -384,16 +384,17 @@ def sweep(folder, vdd, dummy=True):
     return table, levels
 
 
-def tuning(folder, vdd, fractions=(0.0, 0.5, 1.0), dlsb_fractions=(0.0, 1.0)):
+def tuning(folder, vdd, fractions=(0.0, 0.5, 1.0), dlsb_fractions=(0.0, 1.0), levels=None):
     """Every code 0..31 at each fraction of the window [VL, VH], dlsb = 0, and with dlsb = 1 at each
     of dlsb_fractions: a list of (code, dlsb, vctrl_v, f_hz), sorted. Fraction 0 is VL held by vtsw,
     1 is VH held by vtsw; a fraction between is vctrl from the bench source through RSRC, with vtsw
-    open and the same loads, at VL + fraction (VH - VL) of the VL and VH measured first. vctrl_v is
-    the vctrl measured in the segment. VL and VH are always run (they give the levels between)."""
-    return sorted(row[1:] for row in tagged_tuning(folder, vdd, fractions, dlsb_fractions))
+    open and the same loads, at VL + fraction (VH - VL): of levels {'vl': V, 'vh': V} when given (the
+    block benches' bias_vref run), side by side with the held runs, else of the VL and VH that the
+    held runs measure, after them. vctrl_v is the vctrl measured in the segment."""
+    return sorted(row[1:] for row in tagged_tuning(folder, vdd, fractions, dlsb_fractions, levels))
 
 
-def tagged_tuning(folder, vdd, fractions, dlsb_fractions):
+def tagged_tuning(folder, vdd, fractions, dlsb_fractions, levels=None):
     """tuning()'s rows, each with its fraction first: (fraction, code, dlsb, vctrl_v, f_hz)."""
     for fr in list(fractions) + list(dlsb_fractions):
         if not 0.0 <= fr <= 1.0:
@@ -412,6 +413,13 @@ def tagged_tuning(folder, vdd, fractions, dlsb_fractions):
         return _source_run(folder, vdd, [(c, dlsb) for c in CODES], vl + fr * (vh - vl), f"f{fr:.3f}{suffix}")
 
     def ends_then_between():
+        if levels is not None:
+            vl, vh = levels["vl"], levels["vh"]
+            if not 0 < vl < vh:
+                raise MeasureError(f"the levels given for the runs between are not a window: VL {vl}, VH {vh}")
+            return runner.run_all([lambda: _held_runs(folder, vdd, held),
+                                   lambda: runner.run_all([lambda fr=fr, d=d: source(fr, d, vl, vh)
+                                                           for fr, d in between])])
         runs = _held_runs(folder, vdd, held)
         vl, vh = runs["vl"][2], runs["vh"][2]
         return runs, runner.run_all([lambda fr=fr, d=d: source(fr, d, vl, vh) for fr, d in between])
