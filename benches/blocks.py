@@ -605,10 +605,15 @@ def measure_bias(folder, vdd):
 # --- tuning -----------------------------------------------------------------------------------
 
 def tuning(folder, vdd, levels):
-    """Rows (code, dlsb, vctrl, f) from the vco bench's tuning runs: every code with dlsb 0 at VL,
-    the window's middle and VH, with dlsb 1 at VL and VH; the middle from the bench source at the
-    middle of levels (bias_vref's VL and VH), side by side with the runs at VL and VH."""
-    return [tuple(r) for r in vco.tuning(folder, vdd, (0.0, 0.5, 1.0), (0.0, 1.0), levels)]
+    """Rows (code, 0, vctrl, f) from the vco bench's tuning runs: every code with dlsb 0 at VL, the
+    window's middle and VH; the middle from the bench source at the middle of levels (bias_vref's VL
+    and VH), side by side with the runs at VL and VH. The dummy-LSB rows: dummy_rows."""
+    return [tuple(r) for r in vco.tuning(folder, vdd, (0.0, 0.5, 1.0), (), levels)]
+
+
+def dummy_rows(folder, vdd):
+    """Rows (code, 1, vctrl, f): every code with dlsb 1 at VL and VH (vco.dummy_tuning)."""
+    return [tuple(r) for r in vco.dummy_tuning(folder, vdd, (0.0, 1.0))]
 
 
 # --- ring: start, period, divider latency -------------------------------------------------------
@@ -1177,13 +1182,13 @@ def measure(folder, vdd, after_tuning=None):
     bench starts its presets' open-loop runs there, beside the rest of these decks).
 
     The decks that don't depend on one another run side by side (runner.run_all; each ngspice run
-    takes one of the machine's slots): first bias_vref, then the tuning runs (the one between VL and
-    VH at the middle of bias_vref's levels, beside those held at VL and VH); then, from the band and
-    vctrl of 800 MHz, the 800 MHz chain (ring_800, det_800, then pumps, passives and pulser at its
-    common mode), the 500 MHz chain (ring_500, det_500), ring_start, vtsw and standby. The tuning
-    runs at VL, VH and between them and the 800 MHz chain are the longest path through these decks,
-    and the loop bench waits on it: their runs queue one step ahead of the rest (runner.ahead; the
-    dummy-LSB ends do not, benches/vco.py)."""
+    takes one of the machine's slots): first bias_vref, then the tuning runs with dlsb 0 (the one
+    between VL and VH at the middle of bias_vref's levels, beside those held at VL and VH); then,
+    from the band and vctrl of 800 MHz, the 800 MHz chain (ring_800, det_800, then pumps, passives
+    and pulser at its common mode), the 500 MHz chain (ring_500, det_500), ring_start, vtsw, standby
+    and the dummy-LSB tuning runs. The tuning runs with dlsb 0 and the 800 MHz chain are the longest
+    path through these decks, and the loop bench waits on it: their runs queue one step ahead of the
+    rest (runner.ahead)."""
     p = {"corner": need("SIGNOFF_CORNER"), "vdd": float(vdd), "temp": float(need("SIGNOFF_TEMP")),
          "f_ref": F_REF}
     notes = list(CONVENTIONS)
@@ -1193,7 +1198,6 @@ def measure(folder, vdd, after_tuning=None):
         bias = measure_bias(folder, vdd)
         rows = tuning(folder, vdd, bias)
     p.update(bias)
-    check_rows(rows)
     if after_tuning is not None:
         after_tuning(rows, bias)
     band, v_lock, k800 = band_for(rows, 800e6)
@@ -1220,11 +1224,16 @@ def measure(folder, vdd, after_tuning=None):
         low = measure_ring(folder, vdd, band_lo, v_lo, "ring_500", divider=False)
         return measure_detector(folder, vdd, band_lo, v_lo, low["f"], v_lock, "det_500")
 
-    (ring, d8, pumps, passive, pulser), d5, begin, vtsw, standby = runner.run_all([
+    # the dummy-LSB rows beside the chains: nothing of theirs waits on them (their band and vctrl
+    # are from the dlsb-0 rows), and they are off the longest path
+    (ring, d8, pumps, passive, pulser), d5, begin, vtsw, standby, rows1 = runner.run_all([
         chain_800, chain_500,
         lambda: measure_ring_start(folder, vdd, band, v_lock),
         lambda: measure_vtsw(folder, vdd, band),
-        lambda: measure_standby(folder, vdd, band, v_lock)])
+        lambda: measure_standby(folder, vdd, band, v_lock),
+        lambda: dummy_rows(folder, vdd)])
+    rows = sorted(rows + rows1)
+    check_rows(rows)
     p.update(div_latency=ring["div_latency"], div_latency_min=ring["div_latency_min"],
              div_latency_max=ring["div_latency_max"])
     p.update(t_ring=begin["t_ring"], ring_swing_v=begin["swing"])

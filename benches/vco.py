@@ -423,13 +423,7 @@ def tagged_tuning(folder, vdd, fractions, dlsb_fractions, levels=None):
         runs = _held_runs(folder, vdd, held)
         vl, vh = runs["vl"][2], runs["vh"][2]
         return runs, runner.run_all([lambda fr=fr, d=d: source(fr, d, vl, vh) for fr, d in between])
-
-    def dummies():
-        # nothing waits on the dummy-LSB ends but the block benches' end: inside the block benches'
-        # runner.ahead(), they queue at the bench's own priority, behind VL, VH and the runs between
-        with runner.ahead(False):
-            return _held_runs(folder, vdd, dummy_ends)
-    (runs, inner), more = runner.run_all([ends_then_between, dummies])
+    (runs, inner), more = runner.run_all([ends_then_between, lambda: _held_runs(folder, vdd, dummy_ends)])
     runs.update(more)
     got = dict(zip(between, inner))
     rows = []
@@ -445,6 +439,22 @@ def tagged_tuning(folder, vdd, fractions, dlsb_fractions, levels=None):
                 freqs, volts = got[(fr, dlsb)]
             add(freqs, volts, dlsb, fr)
     return rows
+
+
+def dummy_tuning(folder, vdd, dlsb_fractions=(0.0, 1.0)):
+    """The dummy-LSB rows alone: every code with dlsb = 1 held by vtsw at each of dlsb_fractions
+    (0: VL, 1: VH), side by side, as (code, 1, vctrl_v, f_hz), sorted; the same runs as
+    tagged_tuning's dummy-LSB ends."""
+    ends = {0.0: "vl", 1.0: "vh"}
+    if not dlsb_fractions or any(float(fr) not in ends for fr in dlsb_fractions):
+        raise MeasureError(f"the dummy-LSB rows are held at VL (0) or VH (1), not at {list(dlsb_fractions)}")
+    plan = {f"{ends[float(fr)]}_dlsb": (ends[float(fr)], [(c, 1) for c in CODES]) for fr in dlsb_fractions}
+    runs = _held_runs(folder, vdd, plan)
+    rows = []
+    for fr in dlsb_fractions:
+        freqs, volts, _ = runs[f"{ends[float(fr)]}_dlsb"]
+        rows.extend((c, 1, v, f) for c, f, v in zip(CODES, freqs, volts))
+    return sorted(rows)
 
 
 def _source_run(folder, vdd, sequence, level, name):

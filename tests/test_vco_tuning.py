@@ -62,5 +62,20 @@ class Between(unittest.TestCase):
                 vco.tagged_tuning("x", 1.8, (0.0, 0.5, 1.0), (0.0, 1.0), bad)
 
 
+    def test_dummy_rows_alone(self):
+        rows = vco.dummy_tuning("x", 1.8, (0.0, 1.0))
+        self.assertEqual(len(rows), 64)
+        self.assertTrue(all(r[1] == 1 for r in rows))
+        self.assertEqual(sorted({r[2] for r in rows}), [0.61, 1.19])     # held at VL and at VH
+        self.assertEqual(self.levels_seen, [])                           # no run between
+        for bad in ((), (0.5,), (0.0, 2.0)):
+            with self.assertRaises(MeasureError):
+                vco.dummy_tuning("x", 1.8, bad)
+
+    def test_no_dummy_ends_asked_for(self):
+        rows = vco.tagged_tuning("x", 1.8, (0.0, 0.5, 1.0), (), {"vl": 0.6, "vh": 1.2})
+        self.assertEqual(len(rows), 96)
+        self.assertTrue(all(r[2] == 0 for r in rows))
+
 if __name__ == "__main__":
     unittest.main()
