@@ -67,8 +67,8 @@ set by the truncation error at the edges, not by the largest step, and a tuning 
 step already read the ring 0.24 % slow on average (up to 0.45 %) against 16 ps. The closed loop keeps
 its 25 ps, and its 1.3 us of whole core (about 40 minutes) stays the longest single run.
 
-Where it stands (`.ci/run` on a clean clone of commit cf0aa6b, 2026-12-20, with the logic's flow
-bench in): 5498 s in all, not the 30 minutes that CI aims at. Build and tests 71 s; the drawn blocks'
+Where it stood after the whole run of commit cf0aa6b (`.ci/run` on a clean clone, 2026-12-20, with
+the logic's flow bench in): 5498 s in all, not the 30 minutes that CI aims at. Build and tests 71 s; the drawn blocks'
 configurations side by side 321 s; the coreclk spec check 4108 s; its faults check 997 s (every
 fault caught; the runner's keys left the loop filter's fault to the decks that reach the filter).
 Each bench run's time from its start to its last line, queue waits included: the model bench 1417
@@ -82,5 +82,92 @@ three ngspice runs at once in its last 15 minutes). What would move it: a closed
 nearer its lock point with fewer pull-in periods, shorter block decks on the chain that the closed
 loop waits for (ring_800, det_800, pumps), and a faster presets' secant; none of them brings a 35
 minute transient under 30 minutes of CI, which would take a shorter transistor run of the closed
-loop than the specification's step and lock window allow at a 25 ps step. Not changed in this
-session.
+loop than the specification's step and lock window allow at a 25 ps step. Not changed then.
+
+## Over 7200 s again: the landing CI of commit 01208ef
+
+Seen: the landing CI of commit 01208ef (no bench's decks changed since the run of cf0aa6b) did not
+finish within its 7200 s. Its coreclk spec check took 5654 s there, against 4108 s in the run of
+cf0aa6b here; the faults check was still running when it was stopped.
+
+Cause, read off the decks' own files (a deck's .sp is written when it queues, its .log when ngspice
+starts, its .dat when it ends) in whole runs started here on clean clones and stopped by hand once
+their first half hour showed the order of the decks (commits 838f14d, 7bdd12c, 0edea3c and 58ce13b):
+- the drawn blocks' configurations ran before coreclk's, 321 to 464 s, though coreclk's closed loops
+  leave cores free at its end;
+- the sign-off starts the gate bench some 33 s before the model and loop benches (whose netlists hold
+  every cell): in the run of 838f14d its decks took all eight cores for the first 150 s;
+- a deck on a corner's longest path is written once its predecessor's waveforms are read, and the
+  slot that the predecessor freed went to a run that had queued meanwhile: in the same run, ff_cold's
+  tuning run between VL and VH waited 232 s, behind a mismatch sample's sweep;
+- the tuning run between VL and VH waited for the runs held at VL and VH (for their levels), and the
+  800 MHz chain waited for all five tuning runs, the dummy-LSB ones too: at ff_cold in that run the
+  run between queued at 473 s and started at 705 s, and ring_800 queued at 993 s;
+- the presets' open-loop runs (393 to 424 s at a corner in the run of cf0aa6b, one after another)
+  waited for the band search, which waits for every block deck;
+- the model bench ran its three parts (run.py, loop.py, budget.py) one after another.
+
+Fix:
+- .ci/run runs the drawn blocks' configurations beside coreclk's; their benches queue last
+  (priority 6) and wait at their start for coreclk's first decks, and their time-outs (120 minutes)
+  allow for the wait;
+- benches/runner.py: `ahead()` queues a corner's longest path one priority step before the rest of
+  its bench (the tuning runs with dlsb 0, the 800 MHz chain, the loop's presets and closed loop);
+  priorities 1 for the corners, 3 for the mismatch samples, 4 for the vco, gate and bias benches;
+  the model and loop benches hold their place in the queue from their start until their first
+  ticket (`hold_place`); a bench of a later priority waits at its start until an earlier ticket is in
+  the queue, or 90 s (`wait_for_first`); an ended run of priority 0 keeps its slot 3 s for the next
+  run of its process (GRACE);
+- benches/blocks.py: bias_vref first (some 15 s), then the tuning run between VL and VH at the middle
+  of bias_vref's levels, beside the runs held at VL and VH (the two sets of levels agreed to 0.01 mV
+  in the run of cf0aa6b at tt: 0.601384 and 1.20069 V against 0.60138 and 1.20069 V); the dummy-LSB
+  runs beside the chains, which start from the dlsb-0 rows;
+- benches/loop.py: at a corner the presets' open-loop runs and the reference path's run start in
+  early/ as soon as the tuning rows are in, in the band whose window holds 800 MHz with the most
+  margin; when the band search ends on that band (it did at tt and ff_cold, not at ss_hot, in the
+  run of cf0aa6b), the presets' decks are the same decks and the runner takes them from those runs;
+- benches/pll.py: the model bench's three parts side by side.
+
+Measured on the way, and left:
+- the sign-off's ngspice set-up for the benches (its .spiceinit, as the kit's own: ngbehavior=hsa,
+  which the kit sets for its W and nf convention) makes device evaluation about 1.5 times slower on
+  these decks than ngspice's default mode: the tt tuning run at VL, its first 100 ns, 72 s against
+  47 s, with the same iterations and time points. Left as it is: it is the sign-off's environment;
+- eight copies of one deck side by side each ran as fast as one alone (39 to 50 s against 44 s): the
+  cap of one run a core costs no speed;
+- a 25 ps largest step in the tuning runs (against 16 ps): 12 to 21 % faster, the frequencies 0.07 to
+  0.09 % lower on average and up to 0.27 % lower at the top of the range (the tt run at VL, the ff_cold
+  run at VH): not taken;
+- the loop filter's fault runs the 800 MHz chain again at three corners (the ring and detector decks
+  reach the filter: it holds the ring's vctrl and loads the pumps' outputs), and with it the faults
+  check after the spec check.
+
+Where it stands (`.ci/run` on a clean clone of commit a6ef7c7, 2026-12-20, 07:36 to 09:29, empty
+HOME, env -i): exit 0, 6770 s in all, within the landing CI's 7200 s by 430 s and not the 30 minutes
+that CI aims at. coreclk: SIGNOFF OPEN (26 of 30 spec items, the other four the pending rows; faults
+3 of 3 caught); its 84 figures the same, digit for digit as printed, as in the run of cf0aa6b, and
+lock_typical_freq met at tt. Build and tests 77 s; coreclk's spec check 5279 s and faults check 1352 s
+(it ended 6710 s after the start); the drawn blocks' configurations beside it, SIGNOFF PASS each,
+ended 5748 s (band_array), 6651 s (isobuf) and 6770 s (ring_stage, its layout fault caught in 105 s):
+their benches, queued last, ran in coreclk's faults check. The loop bench: block benches 972 s
+(ss_hot), 1225 s (ff_cold), 1402 s (tt, where the 500 MHz chain waited 490 s for slots behind the
+longest paths); presets 0 s at tt and ff_cold (taken from the early runs) and 535 s at ss_hot (the band
+search ended one band above the tuning rows' band); closed loops 3017 to 3819 s, against 2082 to
+2524 s in the run of cf0aa6b; the mismatch samples' closed loops 2093 to 2202 s (1360 to 1489 s).
+
+What this run shows, and what is left:
+- the closed loops, the longest runs, ran some 45 % slower than in the run of cf0aa6b, with six of
+  them and two other decks at once for most of their length (in that run too, for about half of
+  it); and the machine's own
+  speed moved during the session: the same 150 ns of the ff_cold closed loop, alone on the machine,
+  took 264 s at 05:30 and 194 s at 09:35. Times from one whole run to the next here differ by a
+  quarter or more for reasons outside the project, and the landing CI's machine may be slower still
+  (its spec check of commit 01208ef took 5654 s against 4108 s here for the same decks);
+- the sign-off is bound by the whole work of its decks, not by one path: with the runner's order the
+  cores were busy to the end of the spec check, and the drawn blocks' benches ran in the faults check;
+- what would cut the work itself, not tried in this session: ngspice's default mode instead of the
+  sign-off's hsa for the benches' own decks (about a third of the device evaluation, above), which
+  would need `.option wnflag` or its like for the nine devices with nf = 2 and a whole-run comparison
+  of every figure; fewer whole-core decks at once while the closed loops run (their runs slow as
+  more run beside them); the ring decks' vctrl held by the bench source, as the vco bench holds it,
+  so that the loop filter's fault runs only the decks that the filter loads.
