@@ -93,8 +93,8 @@ cf0aa6b here; the faults check was still running when it was stopped.
 Cause, read off the decks' own files (a deck's .sp is written when it queues, its .log when ngspice
 starts, its .dat when it ends) in whole runs started here on clean clones and stopped by hand once
 their first half hour showed the order of the decks (commits 838f14d, 7bdd12c, 0edea3c and 58ce13b):
-- the drawn blocks' configurations ran before coreclk's, 321 to 464 s, though coreclk's closed loops
-  leave cores free at its end;
+- the drawn blocks' configurations ran before coreclk's, 321 to 464 s, though in the run of cf0aa6b
+  coreclk's last 15 minutes left cores free;
 - the sign-off starts the gate bench some 33 s before the model and loop benches (whose netlists hold
   every cell): in the run of 838f14d its decks took all eight cores for the first 150 s;
 - a deck on a corner's longest path is written once its predecessor's waveforms are read, and the
@@ -133,8 +133,9 @@ Measured on the way, and left:
   which the kit sets for its W and nf convention) makes device evaluation about 1.5 times slower on
   these decks than ngspice's default mode: the tt tuning run at VL, its first 100 ns, 72 s against
   47 s, with the same iterations and time points. Left as it is: it is the sign-off's environment;
-- eight copies of one deck side by side each ran as fast as one alone (39 to 50 s against 44 s): the
-  cap of one run a core costs no speed;
+- eight copies of one tuning deck side by side each ran as fast as one alone (39 to 50 s against
+  44 s); whether the larger whole-core decks slow one another when many run at once was not measured
+  on its own;
 - a 25 ps largest step in the tuning runs (against 16 ps): 12 to 21 % faster, the frequencies 0.07 to
   0.09 % lower on average and up to 0.27 % lower at the top of the range (the tt run at VL, the ff_cold
   run at VH): not taken;
@@ -158,9 +159,8 @@ search ended one band above the tuning rows' band); closed loops 3017 to 3819 s,
 What this run shows, and what is left:
 - the closed loops, the longest runs, ran some 45 % slower than in the run of cf0aa6b, with six of
   them and two other decks at once for most of their length (in that run too, for about half of
-  it); and the machine's own
-  speed moved during the session: the same 150 ns of the ff_cold closed loop, alone on the machine,
-  took 264 s at 05:30 and 194 s at 09:35. Times from one whole run to the next here differ by a
+  it); and the machine's own speed moved during the session: the same 150 ns of the ff_cold closed
+  loop, alone on the machine, took 264 s at 05:30 and 194 s at 09:35. Times from one whole run to the next here differ by a
   quarter or more for reasons outside the project, and the landing CI's machine may be slower still
   (its spec check of commit 01208ef took 5654 s against 4108 s here for the same decks);
 - the sign-off is bound by the whole work of its decks, not by one path: with the runner's order the
