@@ -102,6 +102,7 @@ closed loop).
 import math
 import os
 import sys
+import threading
 import time
 
 sys.path.insert(0, os.getcwd())
@@ -352,7 +353,6 @@ class EarlyPresets:
 
     def start(self, rows, bias):
         import blocks
-        import threading
         try:
             self.band = blocks.band_for(rows, TARGET)[0]
         except MeasureError:
@@ -364,8 +364,8 @@ class EarlyPresets:
             try:
                 runner.run_all([lambda: preset(self.folder, self.vdd, measured, self.band, 0),
                                 lambda: sampling_delay(self.folder, self.vdd)])
-            except MeasureError as error:
-                self.error = str(error)
+            except Exception as error:      # any failure: the note must not call these runs used
+                self.error = f"{type(error).__name__}: {error}"
         self.thread = threading.Thread(target=job, daemon=True)
         self.thread.start()
 

@@ -120,4 +120,4 @@ class EarlyPresets(unittest.TestCase):
         self.broken = True
         early = loop.EarlyPresets(self.run_dir, 1.8)
         early.start(self.rows(), {"vl": VL, "vh": VH})
-        self.assertIn("failed (made-up failure)", early.note(early.band, 0))
+        self.assertIn("failed (MeasureError: made-up failure)", early.note(early.band, 0))
