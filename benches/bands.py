@@ -50,7 +50,7 @@ sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from measure import MeasureError  # noqa: E402
 import vco  # noqa: E402  (its ngspice runner and its environment lookup)
-import runner  # noqa: E402
+from sim import runner  # noqa: E402  (the plain ngspice runner)
 
 CODES = range(32)
 HOLD = 0.4              # V of the starve devices' drains from their rail (see above)
@@ -218,11 +218,6 @@ def figures(tabs, levels):
 
 def main():
     folder = vco.need("SIGNOFF_DIR")
-    # .ci/run runs the drawn blocks' configurations beside coreclk's: their runs queue last, after
-    # coreclk's vco, gate and bias benches (benches/runner.py), and fill the cores that coreclk's
-    # closed loops leave free at its end
-    runner.set_priority(6)
-    runner.wait_for_first()     # coreclk's model and loop benches' first decks queue before this bench's
     vdd = float(vco.need("SIGNOFF_VDD"))
     text, vectors = deck(vdd, folder)
     waves = vco.simulate("bands", text, folder, names=vectors)
@@ -242,5 +237,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(runner.cpu_note())
     except (MeasureError, OSError) as error:
         sys.exit(f"bands bench: {error}")

@@ -48,7 +48,7 @@ sys.path.insert(0, os.getcwd())
 from measure import MeasureError, settle_time  # noqa: E402
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from vco import simulate, netlist_kind  # noqa: E402  (the benches' one ngspice runner)
-import runner  # noqa: E402
+from sim import runner  # noqa: E402  (the plain ngspice runner)
 
 T_REF = 20e-9
 VCTRL = 0.9
@@ -286,8 +286,6 @@ def listing(each, scale=1e6, digits=2):
 def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
-    runner.set_priority(4)      # after the model and loop benches, with the vco bench (benches/runner.py)
-    runner.wait_for_first()     # the model and loop benches' first decks queue before this bench's
     temp = float(need("SIGNOFF_TEMP"))
     with open(os.path.join(os.getcwd(), "cells", "core.spice")) as handle:
         text, names, leaks = probed_core(handle.read())
@@ -330,5 +328,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(runner.cpu_note())
     except MeasureError as error:
         sys.exit(f"bias bench: {error}")

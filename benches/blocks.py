@@ -4,7 +4,7 @@
 Each block is simulated on its transistor netlist at one corner, loaded by its next stage, with its
 clocks and controls from kit-transistor drivers (benches/lib/drivers.spice) and the reference from a
 1.8 V source with 100 ps edges through 50 ohm. Decks that do not depend on one another run side by
-side, one thread each, within the machine-wide cap of ngspice runs (benches/runner.py).
+side, one thread each, at most three at once (sim/runner.py).
 
 Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SIGNOFF_DIR/tuning.csv
 (code,dlsb,vctrl_v,f_hz). The keys and their meaning are the model parameter file's; the decks:
@@ -65,7 +65,8 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import MeasureError, read_wrdata, crossings, mean_frequency, settle_time  # noqa: E402,F401
 import vco  # noqa: E402
-import runner  # noqa: E402  (benches/runner.py: decks side by side, each in a slot of the machine)
+from sim import runner  # noqa: E402  (decks side by side, at most three at once)
+from sim import params as params_file  # noqa: E402  (the parameter file's keys and its one reader)
 
 _PRINT = threading.Lock()
 F_REF = 50e6
@@ -73,12 +74,8 @@ T_REF = 1 / F_REF
 CODES = range(32)
 
 # The keys of the model parameter file, in the order written. Every one is required.
-KEYS = ["corner", "vdd", "temp", "f_ref", "vl", "vh",
-        "det_slope_500", "det_slope_800", "det_amp_500", "det_amp_800", "det_delay", "det_offset",
-        "gm1", "gm2", "i_sat", "tau", "t_pul", "rh", "ch", "r1", "c1", "c2", "dz", "i_fll",
-        "t_vtsw", "t_vref", "t_bias", "t_ring", "div_latency", "leak_stby", "kvco_800",
-        "tau_pw0", "tau_pw1", "tau_pw2", "tau_pw3"]
-STRINGS = {"corner"}
+KEYS = list(params_file.KEYS)
+STRINGS = set(params_file.STRINGS)
 # What each key is, for the comment after it in params.txt.
 UNITS = {"vdd": "V", "temp": "C", "f_ref": "Hz", "vl": "V", "vh": "V", "det_slope_500": "V/s",
          "det_slope_800": "V/s", "det_amp_500": "V", "det_amp_800": "V", "det_delay": "s",
@@ -426,32 +423,12 @@ def write(folder, params, rows, notes=()):
 
 
 def read_params(path):
-    """params.txt back as {name: float or str}; fails on a garbled line or a missing key."""
-    out = {}
+    """params.txt back as {name: float or str} (sim/params.py, the one reader); fails on a garbled
+    line or a missing key."""
     try:
-        with open(path) as handle:
-            lines = handle.readlines()
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error}") from None
-    for number, line in enumerate(lines, 1):
-        text = line.split("#", 1)[0].strip()
-        if not text:
-            continue
-        words = text.split()
-        if len(words) != 2:
-            raise MeasureError(f"{path}: line {number} is not `name value`")
-        name, value = words
-        if name in STRINGS:
-            out[name] = value
-        else:
-            try:
-                out[name] = float(value)
-            except ValueError:
-                raise MeasureError(f"{path}: line {number}: {value!r} is not a number") from None
-    missing = [k for k in KEYS if k not in out]
-    if missing:
-        raise MeasureError(f"{path} lacks {', '.join(missing)}")
-    return out
+        return params_file.read_params(path)
+    except params_file.ParamsError as error:
+        raise MeasureError(str(error)) from None
 
 
 def read_rows(path):
@@ -1192,11 +1169,10 @@ def measure(folder, vdd, after_tuning=None):
     p = {"corner": need("SIGNOFF_CORNER"), "vdd": float(vdd), "temp": float(need("SIGNOFF_TEMP")),
          "f_ref": F_REF}
     notes = list(CONVENTIONS)
-    with runner.ahead():
-        # bias_vref (some 15 s) first: its VL and VH set the tuning run between them, which then
-        # runs beside the runs held at VL and VH instead of after them
-        bias = measure_bias(folder, vdd)
-        rows = tuning(folder, vdd, bias)
+    # bias_vref (some 15 s) first: its VL and VH set the tuning run between them, which then
+    # runs beside the runs held at VL and VH instead of after them
+    bias = measure_bias(folder, vdd)
+    rows = tuning(folder, vdd, bias)
     p.update(bias)
     if after_tuning is not None:
         after_tuning(rows, bias)
@@ -1212,12 +1188,11 @@ def measure(folder, vdd, after_tuning=None):
                      f"lowest frequency the ring reaches there, {f_lo_target / 1e6:.1f} MHz (det_f_500)")
 
     def chain_800():
-        with runner.ahead():
-            ring = measure_ring(folder, vdd, band, v_lock, "ring_800")
-            d8 = measure_detector(folder, vdd, band, v_lock, ring["f"], v_lock, "det_800")
-            pumps, passive, pulser = runner.run_all([lambda: measure_pumps(folder, vdd, v_lock, d8["cm"]),
-                                                     lambda: measure_passives(folder, vdd, d8["cm"], v_lock),
-                                                     lambda: measure_pulser(folder, vdd, d8["cm"])])
+        ring = measure_ring(folder, vdd, band, v_lock, "ring_800")
+        d8 = measure_detector(folder, vdd, band, v_lock, ring["f"], v_lock, "det_800")
+        pumps, passive, pulser = runner.run_all([lambda: measure_pumps(folder, vdd, v_lock, d8["cm"]),
+                                                 lambda: measure_passives(folder, vdd, d8["cm"], v_lock),
+                                                 lambda: measure_pulser(folder, vdd, d8["cm"])])
         return ring, d8, pumps, passive, pulser
 
     def chain_500():

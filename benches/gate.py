@@ -49,7 +49,7 @@ sys.path.insert(0, os.getcwd())
 from measure import MeasureError, crossings  # noqa: E402
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from vco import simulate, netlist_kind  # noqa: E402  (the benches' one ngspice runner)
-import runner  # noqa: E402  (benches/runner.py: runs side by side)
+from sim import runner  # noqa: E402  (the plain ngspice runner)
 
 F_CK = 800e6
 T_CK = 1 / F_CK
@@ -293,11 +293,9 @@ def other_end(temp):
 def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
-    runner.set_priority(4)      # after the model and loop benches, with the vco bench (benches/runner.py)
-    runner.wait_for_first()     # the model and loop benches' first decks queue before this bench's
     temp = float(need("SIGNOFF_TEMP"))
     temps = [temp] + ([other_end(temp)] if other_end(temp) is not None else [])
-    # every run side by side (one thread each, within the machine-wide cap of benches/runner.py)
+    # every run side by side (one thread each, at most three at once: sim/runner.py)
     plan = [(k, at, duty) for k, at in enumerate(temps) for duty in DUTIES]
     done = runner.run_all([lambda k=k, at=at, duty=duty: run(folder, duty, vdd, None if k == 0 else at)
                            for k, at, duty in plan])
@@ -328,5 +326,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(runner.cpu_note())
     except MeasureError as error:
         sys.exit(f"gate bench: {error}")

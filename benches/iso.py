@@ -84,7 +84,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import MeasureError, crossings, mean_frequency  # noqa: E402
 import vco  # noqa: E402
-import runner  # noqa: E402
+from sim import runner  # noqa: E402  (the plain ngspice runner)
 
 TARGET = 800e6
 F_TOL = 0.005          # each ring within 0.5 % of 800 MHz in the measuring run
@@ -387,11 +387,6 @@ def ring_frequency(waves, k, start, stop):
 
 def main():
     folder = need("SIGNOFF_DIR")
-    # .ci/run runs the drawn blocks' configurations beside coreclk's: their runs queue last, after
-    # coreclk's vco, gate and bias benches (benches/runner.py), and fill the cores that coreclk's
-    # closed loops leave free at its end
-    runner.set_priority(6)
-    runner.wait_for_first()     # coreclk's model and loop benches' first decks queue before this bench's
     vdd = float(need("SIGNOFF_VDD"))
     first = sweep(folder)
     currents = {k: first[k][0] for k in COPIES}
@@ -436,5 +431,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(runner.cpu_note())
     except MeasureError as error:
         sys.exit(f"iso bench: {error}")

@@ -111,7 +111,7 @@ from measure import MeasureError, crossings, mean_frequency  # noqa: E402
 from measure.loop_figures import WAVES, loop_figures  # noqa: E402
 from measure.step import agreement, step_response, transistor_errors, transistor_step  # noqa: E402
 import vco  # noqa: E402
-import runner  # noqa: E402  (benches/runner.py)
+from sim import runner  # noqa: E402  (the plain ngspice runner)
 import power  # noqa: E402  (benches/power.py: the core with a supply meter a block)
 
 F_REF = 50e6
@@ -588,18 +588,16 @@ def main():
     except MeasureError as error:
         measured, missing = None, str(error)
         blocks_s = time.monotonic() - began
-        with runner.ahead():
-            band, dlsb, swept = sweep_band(folder, vdd)
+        band, dlsb, swept = sweep_band(folder, vdd)
         source = "the vco sweep's, not the band search's"
     model_s = time.monotonic() - began - blocks_s
     band_swept = band
     # the presets' open-loop runs (one after another) beside the reference path's run; these and the
     # closed loop are the bench's longest path, queued one step ahead of its other runs
-    with runner.ahead():
-        (vctrl, waves, f_open, runs, kvco, band), delay = runner.run_all([
-            lambda: preset(folder, vdd, measured or swept, band, dlsb,
-                           band_moves=2 if measured is None and sample else 0),
-            lambda: sampling_delay(folder, vdd)])
+    (vctrl, waves, f_open, runs, kvco, band), delay = runner.run_all([
+        lambda: preset(folder, vdd, measured or swept, band, dlsb,
+                       band_moves=2 if measured is None and sample else 0),
+        lambda: sampling_delay(folder, vdd)])
     t0, k_first = place_reference(waves, delay, vdd)
     t_rel = RSTB
     presets = time.monotonic() - began - blocks_s - model_s
@@ -625,8 +623,7 @@ def main():
                      + ("" if sample else ", with a reference phase step"),
                      band, vctrl, ref, stop, times, "DATAFILE", probes, dlsb, metered)
     began = time.monotonic()
-    with runner.ahead():
-        closed = vco.simulate("closed", text, folder, list(WAVES) + list(meters.values()))
+    closed = vco.simulate("closed", text, folder, list(WAVES) + list(meters.values()))
     closed_s = time.monotonic() - began
     given, pair, first = check_sequence(closed, vdd, t_rel, T_EN)
     got = loop_figures(closed, vdd, N_DIV, F_REF, periods=WINDOW, before=t_step)

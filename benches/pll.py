@@ -3,8 +3,8 @@
 
   python3 benches/pll.py model    block benches, the real-number model around the logic, the loop's
                                   equations and the noise budget, at the corner signoff gives
-  python3 benches/pll.py loop     the block benches (the model bench's decks at the same corner, which
-                                  benches/runner.py simulates once for both), the band search
+  python3 benches/pll.py loop     the block benches (its own runs of the model bench's decks at the same
+                                  corner: benches share no results), the band search
                                   of the real logic in the model, then the whole transistor loop at
                                   N = 16 from that band with its reference phase step, and the same
                                   step in the model: benches/loop.py's main (its head says what a
@@ -35,9 +35,11 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 from measure import MeasureError  # noqa: E402
 import blocks  # noqa: E402
-import runner  # noqa: E402
+from sim import runner  # noqa: E402  (the plain ngspice runner)
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+# the note that a part running ngspice prints at its end (sim/runner.py cpu_note)
+CPU_NOTE = re.compile(r"^\* ngspice CPU of this [a-z ]+: ([0-9.]+) s in ([0-9]+) runs$")
 
 # The figures each part must print (the specification's), by part.
 MODEL_FIGURES = {
@@ -81,6 +83,16 @@ def parse_figures(text, wanted, part):
     if missing:
         raise MeasureError(f"{part}: no figure {', '.join(missing)}")
     return got
+
+
+def part_cpu(text, part):
+    """(CPU seconds, runs) from the ngspice CPU note that a part printed; fails when there is none or
+    more than one."""
+    found = [CPU_NOTE.match(line.strip()) for line in text.splitlines()]
+    found = [m for m in found if m]
+    if len(found) != 1:
+        raise MeasureError(f"{part}: {len(found)} ngspice CPU notes in its output, not one")
+    return float(found[0].group(1)), int(found[0].group(2))
 
 
 def run_part(part, args, folder):
@@ -135,6 +147,10 @@ def bench_model(folder, vdd):
           f" from the block benches on {blocks.vco.netlist_kind()}; elapsed {', '.join(times)}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    own, own_runs = runner.cpu_seconds()
+    budget, budget_runs = part_cpu(results[2][0], "model/budget.py")
+    print(f"* ngspice CPU of this bench: {own + budget:.1f} s in {own_runs + budget_runs} runs (block benches"
+          f" {own:.1f} s in {own_runs}, budget {budget:.1f} s in {budget_runs})")
 
 
 def main(argv):
@@ -142,17 +158,12 @@ def main(argv):
         raise MeasureError("usage: python3 benches/pll.py model | loop")
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
-    # the model and loop benches at the corners are the sign-off's longest path: their ngspice runs
-    # go first in the queue for slots (benches/runner.py; the decks on their own longest path one
-    # step earlier, inside runner.ahead()); a mismatch sample's after every run of the corners (its
-    # sweep, presets and closed loop, about 40 minutes, are shorter than a corner's path by some 30)
-    runner.set_priority(3 if os.environ.get("SIGNOFF_SEED") else 1)
-    runner.hold_place()
     if argv[0] == "model":
         bench_model(folder, vdd)
     else:
         import loop  # noqa: E402  (benches/loop.py: the block benches, the band search, the transistor loop)
         loop.main()
+        print(runner.cpu_note())
 
 
 if __name__ == "__main__":

@@ -52,7 +52,7 @@ sys.path.insert(0, os.getcwd())
 from measure import MeasureError, crossings, mean_frequency  # noqa: E402
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from vco import need, simulate  # noqa: E402  (the benches' one ngspice runner)
-import runner  # noqa: E402
+from sim import runner  # noqa: E402  (the plain ngspice runner)
 
 TARGET = 800e6        # the band's frequency: each ring is starved at the current that puts the
                       # schematic ring here
@@ -271,11 +271,6 @@ def run(name, rings, current, folder):
 
 def main():
     folder = need("SIGNOFF_DIR")
-    # .ci/run runs the drawn blocks' configurations beside coreclk's: their runs queue last, after
-    # coreclk's vco, gate and bias benches (benches/runner.py), and fill the cores that coreclk's
-    # closed loops leave free at its end
-    runner.set_priority(6)
-    runner.wait_for_first()     # coreclk's model and loop benches' first decks queue before this bench's
     renamed_schematic(os.path.join(os.getcwd(), "build", "cells", "ring_stage.spice"),
                       os.path.join(folder, SCH_NAME + ".spice"))
     sch = [("s", SCH_NAME)]
@@ -302,5 +297,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(runner.cpu_note())
     except MeasureError as error:
         sys.exit(f"stage bench: {error}")

@@ -64,7 +64,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError, read_wrdata, crossings, mean_frequency  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import runner  # noqa: E402  (benches/runner.py)
+from sim import runner  # noqa: E402  (the plain ngspice runner)
 
 SEGMENT = 13e-9        # time a band code is held: codes 0 to 3 (SEGMENT_MID, SEGMENT_FAST above)
 SEGMENT_MID = 10.5e-9  # codes 4 to 11
@@ -723,8 +723,6 @@ def curves(out_dir, points):
 def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
-    runner.set_priority(4)      # after the model and loop benches (benches/runner.py)
-    runner.wait_for_first()     # the model and loop benches' first decks queue before this bench's
     if os.environ.get("VCO_CURVES"):
         # make vco-curves (mk/vco.mk): the tuning curves instead of the bench's figures
         curves(os.environ["VCO_CURVES"], int(os.environ.get("VCO_CURVE_POINTS", "7")))
@@ -773,5 +771,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(runner.cpu_note())
     except MeasureError as error:
         sys.exit(f"vco bench: {error}")

@@ -2,8 +2,8 @@
 # longer sweeps are make targets whose results are recorded, failures too). Each target runs its
 # benches through `signoff sim`, then benches/sweep_tables.py writes its table from the runs' own
 # logs (every case a row: its figures against the specification's limits, or its error, or "not
-# run" and why). Each run goes through benches/runner.py, as every bench does: one ngspice thread a
-# run, never more runs than cores machine-wide, and decks already simulated taken from build/simcache.
+# run" and why). Each run goes through sim/runner.py, as every bench does: one ngspice thread a
+# run, at most three runs of one bench at once; nothing is kept between runs.
 #   make sweep-n          the whole transistor loop (the loop bench) locked at the typical corner at
 #                         N = 10, 12, 14 and 16 (the ring at 500, 600, 700 and 800 MHz), each from the
 #                         band that the logic's search picks in the model at that N, with the reference
@@ -13,8 +13,8 @@
 #   make sweep-mismatch   SWEEP_SAMPLES (30) fixed-seed mismatch samples at the typical corner (seeds 1
 #                         to 30, signoff's draw with --seed 0): the vco bench's band overlap, f_min and
 #                         f_max, then the loop bench locked at each sample (freq_err_ppm, phase_pp_ps,
-#                         spur_dbc; its vco sweep is the vco sample's of the same seed, taken from
-#                         build/simcache) -> build/sweep-mismatch/vco, build/sweep-mismatch/loop,
+#                         spur_dbc, each from its own runs) -> build/sweep-mismatch/vco,
+#                         build/sweep-mismatch/loop,
 #                         docs/sweeps/mismatch.md
 #   make sweep-tables     both tables again from the runs already in build/ (no simulation)
 # A target fails when any case failed, was not measured or did not run; its table is written first.

@@ -69,7 +69,6 @@ Usage: python3 model/budget.py DIR     DIR holds params.txt and tuning.csv of th
 """
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -77,7 +76,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import loop as L  # noqa: E402
-from benches.runner import Slot, check_log, run_all  # noqa: E402  (the machine-wide cap of ngspice runs at once)
+from sim import runner  # noqa: E402  (the plain ngspice runner, below the benches and the model)
+from sim.runner import run_all  # noqa: E402
 
 K_B = 1.380649e-23
 N_BUDGET = 16                  # 800 MHz, the specification's jitter row
@@ -123,21 +123,16 @@ def need(name):
 # ---- ngspice -------------------------------------------------------------------------------------
 
 def run_deck(folder, name, text):
-    """Run one deck in folder, in one of the machine's ngspice slots (benches/runner.py); fails on a
-    non-zero exit or an error line."""
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, f"{name}.log")
-    with Slot(), open(log, "w") as out:
-        code = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT,
-                              cwd=folder).returncode
-    # the runner's error lines, and a singular matrix (which the noise runs must not pass through)
+    """Run one deck in folder (sim/runner.py); fails on a non-zero exit, an error line, or a
+    singular matrix (which the noise runs must not pass through)."""
+    try:
+        log = runner.run(name, text, folder)
+    except runner.RunError as error:
+        raise BudgetError(str(error)) from None
     with open(log) as handle:
         singular = [x for x in handle.read().splitlines() if "singular matrix" in x.lower()]
-    bad = check_log(log) + singular
-    if code != 0 or bad:
-        raise BudgetError(f"ngspice failed on {path}: {bad[:2] or code}; see {log}")
+    if singular:
+        raise BudgetError(f"ngspice met a singular matrix in {os.path.join(folder, name + '.sp')}: {singular[0]}")
     return log
 
 
@@ -633,7 +628,7 @@ def run(folder):
         if key not in p:
             raise BudgetError(f"params.txt lacks {key}")
     f = OFFSETS
-    # the ring's runs and the sampler's two noise runs side by side (each in a slot of the machine)
+    # the ring's runs and the sampler's two noise runs side by side (at most three at once)
     (isf, bias, t0, theta_pts, noise, band, vctrl), (fr, st), (fh, sh) = run_all([
         lambda: measure_ring(folder, p, tuning), lambda: sampler_deck(p, "track", folder),
         lambda: sampler_deck(p, "hold", folder)])
@@ -687,6 +682,7 @@ def main(argv):
     print(f"jitter_ps = {got['jitter_s'] * 1e12:.6g}")
     for name, share in got["share"].items():
         print(f"share_{name}_pct = {100 * share:.4g}")
+    print(runner.cpu_note("budget"))
     return 0
 
 

@@ -83,6 +83,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import MeasureError  # noqa: E402  (the benches' step measure, for step_figures)
 from measure.step import step_response  # noqa: E402
+from sim import params as params_file  # noqa: E402  (the one reader of params.txt)
 
 N_VALUES = (10, 12, 14, 16)
 # Share of the reference period in which the sampler holds, from the sampling edge (smp falling) to
@@ -105,35 +106,14 @@ class LoopError(Exception):
 # ---- inputs ----------------------------------------------------------------------------------------
 
 def read_params(path, keys=KEYS):
-    """params.txt as {name: value}: a line each, `name value`, '#' starts a comment. Values are
-    floats except the corner's name. Fails on a line that does not parse, a repeated name, a value
-    that is not a finite number, or a missing key among keys."""
+    """params.txt as {name: value}, by sim/params.py (the one reader: a line each, `name value`, '#'
+    starts a comment; floats except the corner's name; fails on a line that does not parse, a
+    repeated name, a value that is not a finite number, or a missing key among keys), then the
+    equations' own rules: every key positive (det_delay not negative), vh above vl."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise LoopError(f"can't read {path}: {error}") from None
-    out = {}
-    for number, line in enumerate(lines, 1):
-        text = line.split("#", 1)[0].strip()
-        if not text:
-            continue
-        words = text.split()
-        if len(words) != 2:
-            raise LoopError(f"{path} line {number}: expected 'name value', got {line!r}")
-        name, word = words
-        if name in out:
-            raise LoopError(f"{path} line {number}: {name} given twice")
-        if name in STRING_KEYS:
-            out[name] = word
-            continue
-        try:
-            value = float(word)
-        except ValueError:
-            raise LoopError(f"{path} line {number}: {name} = {word!r} is not a number") from None
-        if not math.isfinite(value):
-            raise LoopError(f"{path} line {number}: {name} = {word!r} is not finite")
-        out[name] = value
+        out = params_file.read_params(path, keys)
+    except params_file.ParamsError as error:
+        raise LoopError(str(error)) from None
     missing = [k for k in keys if k not in out]
     if missing:
         raise LoopError(f"{path}: missing {', '.join(missing)}")

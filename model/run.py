@@ -34,12 +34,11 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from sim import params as params_file  # noqa: E402  (the one reader of params.txt)
 MODEL = os.path.join(ROOT, "model")
 
-KEYS = ["corner", "vdd", "temp", "f_ref", "vl", "vh", "det_slope_500", "det_slope_800", "det_amp_500",
-        "det_amp_800", "det_delay", "det_offset", "gm1", "gm2", "i_sat", "tau", "t_pul", "rh", "ch",
-        "r1", "c1", "c2", "dz", "i_fll", "t_vtsw", "t_vref", "t_bias", "t_ring", "div_latency",
-        "leak_stby", "kvco_800", "tau_pw0", "tau_pw1", "tau_pw2", "tau_pw3"]
+KEYS = list(params_file.KEYS)   # every key of the parameter file (sim/params.py)
 TUNING_HEADER = "code,dlsb,vctrl_v,f_hz"
 N_ALL = (10, 12, 14, 16)
 SEEDS = {10: 11, 12: 12, 14: 13, 16: 14}   # fixed seed of each N's cold start
@@ -58,36 +57,12 @@ class ModelError(Exception):
 # ---- inputs ---------------------------------------------------------------------------------------
 
 def read_params(path):
-    """params.txt -> {key: float} ('corner': str). Fails on a missing, repeated or garbled key."""
+    """params.txt -> {key: float} ('corner': str), by sim/params.py, the one reader. Fails on a
+    missing, repeated or garbled key."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise ModelError(f"cannot read params {path}: {error}")
-    got = {}
-    for number, line in enumerate(lines, 1):
-        body = line.split("#", 1)[0].split()
-        if not body:
-            continue
-        if len(body) != 2:
-            raise ModelError(f"{path} line {number}: expected `name value`: {line!r}")
-        name, value = body
-        if name in got:
-            raise ModelError(f"{path} line {number}: {name} given twice")
-        if name == "corner":
-            got[name] = value
-            continue
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise ModelError(f"{path} line {number}: {name} is not a number: {value!r}")
-        if not math.isfinite(number_value):
-            raise ModelError(f"{path} line {number}: {name} is not finite: {value!r}")
-        got[name] = number_value
-    missing = [key for key in KEYS if key not in got]
-    if missing:
-        raise ModelError(f"{path}: missing key(s) {', '.join(missing)}")
-    return got
+        return params_file.read_params(path, KEYS)
+    except params_file.ParamsError as error:
+        raise ModelError(str(error)) from None
 
 
 def read_tuning(path, params):

@@ -67,12 +67,12 @@ class ParamsReader(Folder):
 
     def test_missing_key_fails(self):
         path = write(self.dir, "p.txt", self.params_text(drop="dz"))
-        with self.assertRaisesRegex(run.ModelError, "missing key.*dz"):
+        with self.assertRaisesRegex(run.ModelError, "missing.*dz"):
             run.read_params(path)
 
     def test_garbled_value_fails(self):
         path = write(self.dir, "p.txt", self.params_text(change=("tau", "1.0x")))
-        with self.assertRaisesRegex(run.ModelError, "tau is not a number"):
+        with self.assertRaisesRegex(run.ModelError, "tau = .* is not a number"):
             run.read_params(path)
 
     def test_repeated_key_fails(self):

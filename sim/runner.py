@@ -1,0 +1,121 @@
+"""The benches' plain ngspice runner.
+
+run_deck writes a deck into the bench's own run folder, runs `ngspice -b` on it there (every deck
+sets `num_threads=1` itself), checks the log and returns the path of the wrdata file that the deck
+wrote (its text says DATAFILE where that path goes). Nothing is kept between runs and nothing is
+shared with another process: a bench measures its figures from its own runs.
+
+A bench may run its own independent decks side by side: run_all starts each job in a thread of its
+own, and at most WIDTH ngspice runs of this process run at once (a semaphore of this process, so a
+run_all inside another's job stays inside the same width).
+
+Every run's CPU time (user and system, from the kernel's accounting of the finished ngspice
+process) is added up; cpu_note() gives the sum as a note line for the bench's output.
+"""
+import concurrent.futures
+import os
+import subprocess
+import threading
+
+WIDTH = 3            # ngspice runs of one bench process at once
+_GATE = threading.BoundedSemaphore(WIDTH)
+_LOCK = threading.Lock()
+_CPU = {"seconds": 0.0, "runs": 0}
+
+
+class RunError(Exception):
+    """ngspice failed (a non-zero exit, an error line, a time step too small, a dropped instance
+    line) or wrote no data."""
+
+
+def check_log(log):
+    """The error lines of an ngspice log: error, fatal, timestep too small, and an instance line
+    that ngspice dropped ('... is not a valid ... instance line, ignored!'), after which it runs on
+    without that device."""
+    with open(log, errors="replace") as handle:
+        lines = handle.read().splitlines()
+    return [line for line in lines
+            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+            or ("not a valid" in line.lower() and "ignored" in line.lower())]
+
+
+def _ngspice(path, log, folder):
+    """Run ngspice -b on path in folder, output to log; returns (exit code, CPU seconds)."""
+    with _GATE, open(log, "w") as out:
+        try:
+            child = subprocess.Popen(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+        except OSError as error:
+            raise RunError(f"ngspice can't be run: {error}") from None
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    with _LOCK:
+        _CPU["seconds"] += cpu
+        _CPU["runs"] += 1
+    return child.returncode, cpu
+
+
+def run(name, text, folder):
+    """Write folder/NAME.sp and run it; returns the log's path. Fails on a non-zero exit or an error
+    line of the log. For decks that write their own files (raw files, say)."""
+    path = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(path, "w") as handle:
+        handle.write(text)
+    code, _ = _ngspice(path, log, folder)
+    bad = check_log(log)
+    if code != 0 or bad:
+        raise RunError(f"ngspice failed on {path}: {bad[:2] or f'exit {code}'}; see {log}")
+    return log
+
+
+def outputs(data):
+    """The files that a run wrote under its wrdata name: DATAFILE itself and DATAFILE.SUFFIX (a deck
+    may write a second wrdata, of an AC analysis say, as DATAFILE.ac), as {suffix: path}."""
+    found = {"": data}
+    folder, base = os.path.split(data)
+    for name in sorted(os.listdir(folder)):
+        if name.startswith(base + ".") and name != base:
+            found[name[len(base):]] = os.path.join(folder, name)
+    return found
+
+
+def run_deck(name, text, folder, names=None):
+    """Write folder/NAME.sp from text, its DATAFILE replaced by folder/NAME.dat, and run it. Returns
+    the path of the wrdata file. Raises RunError when ngspice fails or writes no data. (names, the
+    vectors that the caller reads back, is accepted and not used here.)"""
+    data = os.path.join(folder, f"{name}.dat")
+    for stale in outputs(data).values():
+        if os.path.exists(stale):
+            os.remove(stale)
+    run(name, text.replace("DATAFILE", data), folder)
+    if not os.path.isfile(data) or os.path.getsize(data) == 0:
+        raise RunError(f"ngspice wrote no data for {os.path.join(folder, name + '.sp')}")
+    return data
+
+
+def run_all(jobs):
+    """Run the callables in jobs side by side (their ngspice runs WIDTH at most at once) and return
+    their results in order. Every job runs to its end; then the first failure, if any, is raised."""
+    jobs = list(jobs)
+    if len(jobs) <= 1:
+        return [job() for job in jobs]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        concurrent.futures.wait(futures)
+    errors = [f.exception() for f in futures if f.exception() is not None]
+    if errors:
+        raise errors[0]
+    return [f.result() for f in futures]
+
+
+def cpu_seconds():
+    """(CPU seconds, runs) of this process's ngspice runs so far."""
+    with _LOCK:
+        return _CPU["seconds"], _CPU["runs"]
+
+
+def cpu_note(what="bench"):
+    """The note line that a bench prints at its end: its ngspice CPU seconds and runs."""
+    seconds, runs = cpu_seconds()
+    return f"* ngspice CPU of this {what}: {seconds:.1f} s in {runs} runs"
