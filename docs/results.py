@@ -6,8 +6,10 @@
 RUN_FOLDER: a `signoff run` output folder (build/signoff/coreclk), whose spec/values.csv holds every
 value that each row was judged on. RUN_NAME: how the README names that run (command, commit, date).
 Every row of the locked limits file gets a line: its limit, its worst figure and where (or that it
-was not measured), the figure's source, and its state in signoff/pending. The table replaces the
-lines between the README's two RESULTS markers; the README says that the table is generated.
+was not measured), the figure's source, and its state in signoff/pending. The README's table (between
+its two RESULTS markers) is the short form, a line a row (source: model, or transistors with their
+netlist; state: met, pending, or UNMET; the reasons stay in signoff/pending); the datasheet's gives
+the whole source and the pending row's reason.
 
 A figure's netlist is named as the sign-off records it: "layout" (the block's drawing, extracted) reads
 "extracted layout"; the sign-off records "schematic" for a bench where any of its cells has no
@@ -63,6 +65,17 @@ def netlist_name(bench, recorded, mixed):
 DRAWN = ("ring_stage", "band_array", "isobuf")    # the drawn blocks, each with its own configuration
 
 
+def short_source(bench, netlist):
+    """The README's one-word source of a figure: the model, or the transistors and their netlist."""
+    if bench == "model":
+        return "model"
+    if bench in ("logic", "flow"):
+        return f"{bench} bench"
+    if netlist is None:
+        return "transistors"
+    return "transistors, extracted" if netlist.startswith("extracted") else f"transistors, {netlist}"
+
+
 def badness(row, figure):
     """How far figure lies outside the row's bar: positive outside, zero or less inside. A row with
     both a min and a max is measured from its nearer bound."""
@@ -93,7 +106,8 @@ def main(folder, name):
             key, _, reason = line.partition(" ")
             pending[key] = reason.strip()
     mixed = drawn_benches(tomllib.load(open(os.path.join(ROOT, "signoff", "coreclk.toml"), "rb")))
-    lines = ["| row | limit | figure (worst) | where | source | state |", "|---|---|---|---|---|---|"]
+    long_rows = ["| row | limit | figure (worst) | where | source | state |", "|---|---|---|---|---|---|"]
+    short_rows = list(long_rows)
     for row in limits["spec"]:
         bar = " and ".join(f"{'at most' if k == 'max' else 'at least'} {row[k]:g}" for k in ("min", "max") if k in row)
         bench = row["figure"].split(".")[0]
@@ -101,20 +115,24 @@ def main(folder, name):
         figure = f"{got[0]:.4g} {row.get('unit', '')}" if got else "not measured"
         where = got[1] if got else ""
         met = got is not None and badness(row, got[0]) <= 0
+        key = f"coreclk:spec:{row['name']}"
         if row.get("stretch"):
-            state = "stretch, gates nothing: " + ("not measured" if got is None else "met" if met else "unmet")
-        elif f"coreclk:spec:{row['name']}" in pending:
-            state = "unmet, pending: " + pending[f"coreclk:spec:{row['name']}"]
+            state = short = "stretch, gates nothing: " + ("not measured" if got is None else "met" if met else "unmet")
+        elif key in pending:
+            state, short = "unmet, pending: " + pending[key], "pending"
         else:
-            state = "met" if met else "UNMET"
+            state = short = "met" if met else "UNMET"
         netlist = netlist_name(bench, got[2], mixed) if got else None
         if bench == "model":
             source = SOURCE[bench] + (f" the {netlist})" if got else " the transistors)")
         else:
             source = SOURCE.get(bench, bench) + (f", {netlist}" if got else "")
-        lines.append(f"| {row['name']} | {bar} {row.get('unit', '')} | {figure} | {where} | {source} | {state} |")
+        long_rows.append(f"| {row['name']} | {bar} {row.get('unit', '')} | {figure} | {where} | {source} | {state} |")
+        short_rows.append(f"| {row['name']} | {bar} {row.get('unit', '')} | {figure} | {where} |"
+                          f" {short_source(bench, netlist)} | {short} |")
+    lines = long_rows
     table = "\n".join(lines)
-    replace(os.path.join(ROOT, "README.md"), "RESULTS", table, name)
+    replace(os.path.join(ROOT, "README.md"), "RESULTS", "\n".join(short_rows), name)
     datasheet = os.path.join(ROOT, "docs", "datasheet.md")
     replace(datasheet, "RESULTS", table, name)
     replace(datasheet, "FIGURES", figures_text(folder), name)

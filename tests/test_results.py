@@ -36,6 +36,15 @@ class Worst(unittest.TestCase):
         self.assertIsNone(results.worst({"max": 1}, []))
 
 
+class ShortSource(unittest.TestCase):
+    def test_sources(self):
+        self.assertEqual(results.short_source("model", "extracted layout"), "model")
+        self.assertEqual(results.short_source("loop", results.MIXED), "transistors, extracted")
+        self.assertEqual(results.short_source("gate", "schematic"), "transistors, schematic")
+        self.assertEqual(results.short_source("vco", None), "transistors")
+        self.assertEqual(results.short_source("flow", None), "flow bench")
+
+
 class Inputs(unittest.TestCase):
     def test_missing_values_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -1,0 +1,131 @@
+# Records of whole runs
+
+The narratives of earlier whole runs of `.ci/run`, moved here from the README. Each names its run;
+the figures are that run's. The README's results table is generated from the latest whole run.
+
+## Results of earlier runs
+
+Every row of the specification's locked table (`signoff/coreclk.limits.toml`). Source: extracted
+layout = the ring stage, the band array and the isolation buffer by their extracted netlists, every
+other block by its transistor schematic with junction areas and estimated wire loads, simulated in
+ngspice; schematic = every block by its schematic; model = the real-number model around the real
+logic, the loop's equations and the noise budget, with every block figure measured on the
+transistors at the same corner. A figure names the run that made it.
+
+### The whole run of commit cf0aa6b
+
+Its table, as docs/results.py generated it from that run (the README's table at that commit):
+
+| row | limit | figure (worst) | where | source | state |
+|---|---|---|---|---|---|
+| range_low | at most 500 MHz | 358.4 MHz | ff_cold temp=-40 | vco bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| range_high | at least 800 MHz | 949.9 MHz | ss_hot temp=125 | vco bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| band_overlap | at least 25 % | 54.32 % | ss_hot temp=125 | vco bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| band_overlap_mismatch | at least 25 % | 34.16 % | tt sample 2 | vco bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| bandwidth_low | at least 2 MHz | 2.299 MHz | ff_cold | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| bandwidth_high | at most 5 MHz | 3.332 MHz | tt | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| phase_margin | at least 55 deg | 61.91 deg | ff_cold | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| jitter | at most 12 ps | 19.3 ps | ff_cold | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | unmet, pending: a budget estimate from simulated sensitivities and device noise (model/budget.py on the block figures measured at each corner), on the drawn blocks' extracted netlists, the whole run of commit cf0aa6b (.ci/run on a clean clone, 2026-12-20): 16.9 ps rms at tt, 17.7 ps at ss_hot, 19.3 ps at ff_cold (the worst; the same to three digits in the whole run of commit 48c9a33) against 12 ps, the ring 99.9 % of it (on the schematics 17.3, 18.4 and 19.5 ps). Attempts recorded in docs/failures/: budget-ring-bias-line-flicker (the source found: the band array's output diodes), noise-scaled-starve-devices-unstarve-the-ring (starve devices twice as wide and long: the ring left starvation), noise-longer-starve-devices (28.4 ps and a ring 17 to 20 % too fast), noise-band-array-eight-slices (the band array in 8 slices, kept: 34.8 to 13.8 ps at tt on the budget's first tuning table), noise-sixteen-slices-unmeasurable-vsp (16 slices screened at 10.96 ps, not built) |
+| cold_start | at most 5 us | 5.93 us | ss_hot | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | unmet, pending: the model on the drawn blocks' extracted block figures, the whole run of commit cf0aa6b (.ci/run on a clean clone, 2026-12-20): 4.87 us at tt, 5.93 us at ss_hot and 5.17 us at ff_cold (N = 16 the worst there) against 5 us, as in the whole run of 48c9a33; over 8 reference phases (make sweep-model, docs/sweeps/model.md) up to 4.92 us at tt, 6.28 us at ss_hot and 5.28 us at ff_cold. Three attempts in docs/failures/cold-start-over-5us-at-ss-hot.md (the first logic and helper: 6.1 to 6.9 us at tt; the helper at 40 uA: 4.2 to 5.3 us at tt; the first fight setting the helper aside: 4.7 us at tt, 5.7 us at ss_hot, schematic); the vtsw settling with the larger filter (docs/failures/vtsw-slow-with-the-larger-filter.md, docs/failures/afc-search-below-vl.md) and the fixed waits are what is left |
+| relock | at most 1.5 us | 0.859 us | tt | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| ref_spur | at most -35 dBc | -58.68 dBc | ff_cold | loop bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| ref_spur_mismatch | at most -35 dBc | -63.93 dBc | tt sample 1 | loop bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| no_runt | at least 45 % | 48.48 % | ff_cold | gate bench, schematic | met |
+| power | at most 14 mW | 6.775 mW | tt | loop bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| lor_drop | at most 4 periods | 2.921 periods | ss_hot | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| lor_freeze | at most 0 changes | 0 changes | tt | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| standby_skips_search | at most 0 steps | 0 steps | tt | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| out_of_range_error | at least 1 flag | 1 flag | tt | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| out_of_range_no_lock | at most 0 locks | 0 locks | tt | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | met |
+| lock_typical_freq | at most 50 ppm | not measured |  | loop bench | UNMET |
+| lock_typical_phase | at most 10 ps | 0.7731 ps | tt | loop bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| lock_freq | at most 50 ppm | 22.35 ppm | ff_cold | loop bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| lock_phase | at most 10 ps | 8.652 ps | ff_cold | loop bench, extracted layout of the drawn blocks, schematic of the rest | met |
+| agree_settling | at most 20 % | not measured |  | loop bench | unmet, pending: the 30 ps reference phase step on the drawn blocks' extracted netlists, the whole run of commit cf0aa6b (.ci/run on a clean clone, 2026-12-20): at ff_cold 374.7 ns to 2 % on the transistors against 673.6 ns in the model on the same block figures, 79.8 % apart (88 % in the whole run of 48c9a33); at tt the transistor step was not measured (its record's last 3 periods spread over 3.29 % of the step, more than the 2 % band: in the run of 48c9a33, 323 ns against 792 ns, 145 % apart); at ss_hot not measured (the phase error still moved 1.08 ps over the 5 periods before the step). The loop's sampled equations on the same block figures give the model's step within 1 % (788 ns / 14.3 % at tt over 75 periods after the step); over the transistor run's 25 periods the model gives 403 ns / 4.37 % at tt and does not settle at ff_cold and ss_hot: the two records differ in length and the loop has a slow tail (docs/failures/agreement-step-record-length.md). Earlier attempts: docs/failures/loop-bench-*.md (on the first-cut filter and pump window the two agreed within 0.4 % and 0.9 %) |
+| agree_overshoot | at most 20 % | not measured |  | loop bench | unmet, pending: the same step, the whole run of commit cf0aa6b (.ci/run on a clean clone, 2026-12-20): overshoot 7.05 % on the transistors against 18.27 % in the model at ff_cold, 159 % apart; at tt and ss_hot not measured (see agree_settling; in the run of 48c9a33, 3.14 % against 14.5 % at tt, 360 % apart); over the transistor run's 25 periods the model's overshoot at tt is 4.37 % (docs/failures/agreement-step-record-length.md) |
+| logic_bench | at most 0 failures | 0 failures | tt | logic bench (the logic around the model, committed parameter set), configured | met |
+| logic_reset | at most 0 outputs | 0 outputs | tt | logic bench (the logic around the model, committed parameter set), configured | met |
+| flow_routed | at most 0 violations | 0 violations | tt | flow bench (the logic through the kit's stock OpenROAD flow, routed, slow and fast corners), configured | met |
+| flow_setup | at least 0 ns | 0.9605 ns | tt | flow bench (the logic through the kit's stock OpenROAD flow, routed, slow and fast corners), configured | met |
+| flow_hold | at least 0 ns | 0.0923 ns | tt | flow bench (the logic through the kit's stock OpenROAD flow, routed, slow and fast corners), configured | met |
+| jitter_stretch | at most 9 ps | 19.3 ps | ff_cold | model bench (real-number model, loop equations and budget on block figures measured on the extracted layout of the drawn blocks, schematic of the rest) | stretch, gates nothing: unmet |
+| standby_current | at most 50 uA | 283.9 uA | ss_hot | bias bench, extracted layout of the drawn blocks, schematic of the rest | stretch, gates nothing: unmet |
+
+
+The table is the whole sign-off run of `.ci/run` on a clean clone of commit cf0aa6b (2026-12-20):
+every figure of it from that run, on the drawn blocks' extracted netlists, with the logic's flow
+bench in. Its verdict was SIGNOFF FAIL, for one cause that was not a pending row: at tt the loop's
+freq_err_ppm was 0.0036 ppm (1.4 fs of phase drift over the 400 ns lock window), which the sign-off
+took for a figure printed in another unit and failed lock_typical_freq on (its own message: "it
+seems not to be printed in ppm"). The figure is in ppm; the loop bench now says so to the sign-off
+(`as_printed`, commit 994e0ac), and the table reads it as met. Every other failed item was a
+pending row: jitter, cold_start, agree_settling and agree_overshoot. The three drawn blocks' own
+configurations passed (SIGNOFF PASS each, the layout fault caught). The faults check caught all three of coreclk's faults (lpf_long_resistor, gate_latch_phase and logic_lor_on_ref). Times: build and
+tests 71 s, the drawn blocks' configurations side by side 321 s, the coreclk spec check 4108 s (its
+longest path the loop bench at ff_cold: block benches 1145 s, band search 18 s, presets 393 s,
+closed loop 2524 s), the faults check 997 s, 5498 s in all: over the 30 minutes that CI aims at
+(docs/failures/ci-over-its-time.md says why, and what would move it).
+
+The landing CI of the commit after it did not finish within its 7200 s (its spec check took 5654 s
+there). The whole run of `.ci/run` on a clean clone of commit a6ef7c7 (2026-12-20), with the drawn
+blocks' configurations beside coreclk's and the runner's order of this commit: exit 0 in 6770 s,
+coreclk SIGNOFF OPEN on the four pending rows alone (every fault caught), the drawn blocks SIGNOFF
+PASS each, and every one of the table's 84 figures the same as in the run of cf0aa6b, with
+lock_typical_freq met at tt (0.0036 ppm). Spec check 5279 s, faults check 1352 s; the closed loops
+ran some 45 % slower than in the run of cf0aa6b, and the machine's own speed moved by about a quarter
+during the day (docs/failures/ci-over-its-time.md).
+
+A row reads "not measured" where the sign-off judged it so: a row with a run that printed no figure,
+or whose figure the sign-off refused, has no figure in the run's values. lock_typical_freq: the loop
+bench at tt printed freq_err_ppm = 0.00363921, under its bar of 50 ppm, which the sign-off refused as
+a figure in another unit (above; mended in 994e0ac). agree_settling and agree_overshoot: the loop
+bench printed the step's figures at ff_cold only (79.8 % and 159 %): at tt the transistor record's
+last periods still spread over 3.29 % of the step, at ss_hot the phase still moved before the step
+(their pending rows give the figures and the analysis).
+
+## Drawn blocks: what the drawings cost
+
+The ring stage, the band array and the isolation buffer are drawn in Magic Tcl (`layout/NAME.tcl`,
+`make layout`), each signed off on its own (`signoff/NAME.toml`: zero DRC errors in the kit's KLayout
+deck and Magic's full rules, an LVS match, and its row on its extracted netlist). Every bench of
+`signoff/coreclk.toml` simulates their extracted netlists (`make extracted`: Magic's capacitance
+extraction, parallel fingers merged into one device with m). 
+
+
+Plots of the drawings: `docs/plots/layout_ring_stage.png`, `layout_band_array.png`, `layout_isobuf.png`.
+
+Each drawn block's own row, extracted layout, at every corner and both temperature ends (the same
+runs, each SIGNOFF PASS; ring_stage 6 runs in 118 s and its fault in 118 s, band_array 416 s, isobuf
+256 s, the three side by side):
+
+| configuration | row | limit | worst | every point |
+|---|---|---|---|---|
+| ring_stage | stage_speed | at least 70 % | 82.7 % (ss_hot, -40 C) | 82.7 to 87.7 % |
+| band_array | band_current_overlap | at least 25 % | 55.4 % (ss_hot, 125 C) | 55.4 to 61.3 % |
+| isobuf | iso_slope | at least 80 % | 92.0 % (ff_cold, -40 C) | 92.0 to 102.8 % |
+
+The layout fault (`tests/faults/ring_stage_output_detour.patch`: both stage outputs drawn with a
+100 um metal-2 detour, which DRC and LVS pass) is caught by stage_speed (59.0 to 63.5 %).
+
+What the drawings cost the ring (vco bench; schematic: the whole run of commit 0ff89fb; extracted:
+the whole run of commit 48c9a33, whose vco figures are those of the earlier run of 32f3b27 to every
+printed digit; each `.ci/run` on a clean clone, 2026-12-19):
+
+| corner, temperature | f_min MHz, schematic / extracted | f_max MHz, schematic / extracted | f_max kept | 800 MHz in band |
+|---|---|---|---|---|
+| tt, -40 C | 374.4 / 305.1 | 1433 / 1144 | 79.8 % | 11 / 17 |
+| tt, 125 C | 342.4 / 285.5 | 1373 / 1110 | 80.9 % | 12 / 18 |
+| ss_hot, -40 C | 318.5 / 256.4 | 1202 / 951.8 | 79.2 % | 15 / 24 |
+| ss_hot, 125 C | 318.4 / 263.0 | 1181 / 949.9 | 80.4 % | 15 / 23 |
+| ff_cold, -40 C | 435.4 / 358.4 | 1716 / 1381 | 80.5 % | 7 / 12 |
+| ff_cold, 125 C | 378.4 / 316.9 | 1620 / 1315 | 81.2 % | 8 / 13 |
+
+The three drawn stages alone keep 82.7 to 87.7 % of their schematic's speed (the stage bench, at the
+800 MHz band's current); with the drawn band array and isolation buffer the whole ring keeps 79 to 81 %.
+The bands were not moved: the schematic's range was laid out with room for this, and after it 500 MHz
+still lies well above the lowest band (f_min 256 to 358 MHz) and 800 MHz below the top (f_max 950 MHz
+at least, 19 % above), with 800 MHz now in the middle bands (12 to 24) where it sat in the lower ones
+(7 to 15). The ring's gain at the lock point went from 138 to 223 MHz/V to 111 to 168 MHz/V; the model
+bench takes it, and the detector's slope, from the extracted blocks at each corner.
+
+
