@@ -171,3 +171,23 @@ What this run shows, and what is left:
   of every figure; fewer whole-core decks at once while the closed loops run (their runs slow as
   more run beside them); the ring decks' vctrl held by the bench source, as the vco bench holds it,
   so that the loop filter's fault runs only the decks that the filter loads.
+
+## The store of kept runs and the queue go
+
+Seen (a design review of commit 1bbb167, read and measured): most of the work of the changes above
+went into benches/runner.py's machine-wide queue by priority and its store of kept runs
+(`build/simcache`), which let one bench take another's results. The house rules say that benches
+share no results and write no cache, and a scheduler is not IP. The same commit took 6770 s on a
+loaded machine and 2863 s on a quiet one; priced without the store, its decks were about 340
+core-minutes, much of it work that no row needs (the vco bench's lock, supply and divider runs, the
+gate bench's 40 % and 60 % duty decks, most of the bias bench's 2 us, ring_start's 300 ns, and the
+32-band tuning transients where an operating point a code serves).
+
+Cause: the benches' time was cut by sharing and ordering runs instead of by shortening the decks.
+
+Fix: benches/runner.py is gone. sim/runner.py is a plain runner: it writes a deck in the bench's own
+run folder, runs `ngspice -b` there (one thread), checks the log, reads nothing of any other run, and
+counts the run's CPU seconds, which each bench prints; a bench runs at most three of its own decks at
+once. `.ci/run` runs `signoff run -j $(nproc)`. The decks themselves are cut to what their figures
+need (each bench's head says how long each deck is, and why). What the whole run of CI then took,
+bench by bench, is in the README.
