@@ -20,7 +20,15 @@ vctrl ammeters say which block's leakage drives vctrl's drift.
 
 Runs, one after another (one ngspice process at a time):
   A  bias_en high for RUN_A: the standby current over the last AVERAGE of it, each block's share,
-     and vctrl's drift (a straight-line fit over DRIFT_FROM to the end);
+     and vctrl's drift (a straight-line fit over DRIFT_FROM to the end). Its length: the figure
+     is settled once the operating point's start has passed, and the reference periods after it
+     are alike but for a ripple of some 0.05 % from one group of periods to the next. 0.3 us,
+     averaged over the 10 whole reference periods from 0.1 us, gave 206.94 uA at tt against
+     206.83 uA from the last 20 periods of 2 us (+0.05 %; the row's limit is 50 uA), at 75 s of
+     ngspice CPU against 411 s. vl and vh still rise after it (vref's share is 0.12 uA above its
+     final value at 0.3 us, vl 7 mV below), and over 0.2 us the drift, some uV at most, is a rough
+     note: with BIAS_OPTIONS set the run is 2 us long (RUN_A_LONG, averaged over its last 20
+     periods, the drift fitted from 0.5 us), as docs/standby.md records it;
   B  bias_en low for RUN_B_LOW, then bias_en rises (as on leaving standby): the standby current
      and drift with bias_en low, then the wake-up: t_bias, the time until the bias block's supply
      current stays within 5 % of its value in run A, and t_vref, the time until vl and vh stay within
@@ -52,9 +60,12 @@ from sim import runner  # noqa: E402  (the plain ngspice runner)
 
 T_REF = 20e-9
 VCTRL = 0.9
-RUN_A = 2.0e-6
-AVERAGE = 20 * T_REF      # the standby current is averaged over the last 20 reference periods
-DRIFT_FROM = 0.5e-6
+RUN_A = 0.3e-6            # the sign-off's run: its figure settles by 0.1 us (see above)
+AVERAGE = 10 * T_REF      # the standby current is averaged over the last 10 reference periods
+DRIFT_FROM = 0.1e-6
+RUN_A_LONG = 2.0e-6       # with BIAS_OPTIONS: the drift's run (make standby-options)
+AVERAGE_LONG = 20 * T_REF
+DRIFT_FROM_LONG = 0.5e-6
 RUN_B_LOW = 1.0e-6        # bias_en low this long, then it rises
 RUN_B_WAKE = 2.5e-6       # and the run goes on this long after
 STEP = 0.5e-9             # largest time step (the reference's edges force smaller ones)
@@ -252,16 +263,18 @@ def leakage(waves, leaks, start, stop):
     return out
 
 
-def run_a(folder, names, leaks, temp=None):
-    text, cols = deck(folder, names, leaks, "high", RUN_A, "DATAFILE", temp)
+def run_a(folder, names, leaks, temp=None, long=False):
+    """Run A: RUN_A long (the sign-off's), or RUN_A_LONG with long (the options' drift run)."""
+    stop, average, start = (RUN_A_LONG, AVERAGE_LONG, DRIFT_FROM_LONG) if long else (RUN_A, AVERAGE, DRIFT_FROM)
+    text, cols = deck(folder, names, leaks, "high", stop, "DATAFILE", temp)
     waves = simulate("standby_high" + ("" if temp is None else f"_{temp:g}C"), text, folder, cols)
-    total, each = shares(waves, names, RUN_A - AVERAGE, RUN_A)
+    total, each = shares(waves, names, stop - average, stop)
     return {"total": total, "each": each,
-            "drift": drift(*waves["vctrl"], DRIFT_FROM, RUN_A),
-            "leak": leakage(waves, leaks, DRIFT_FROM, RUN_A),
+            "drift": drift(*waves["vctrl"], start, stop), "from": start, "stop": stop,
+            "leak": leakage(waves, leaks, start, stop),
             "vctrl": float(waves["vctrl"][1][-1]),
-            "vl": mean_over(*waves["vl"], RUN_A - AVERAGE, RUN_A),
-            "vh": mean_over(*waves["vh"], RUN_A - AVERAGE, RUN_A),
+            "vl": mean_over(*waves["vl"], stop - average, stop),
+            "vh": mean_over(*waves["vh"], stop - average, stop),
             "bias": each.get("xbias")}
 
 
@@ -293,20 +306,21 @@ def main():
         raise MeasureError("core has no instance Xbias or Xvref on vdd")
     with open(os.path.join(folder, "core_probed.spice"), "w") as handle:
         handle.write(text)
-    a = run_a(folder, names, leaks)
     # The other option (bias_en low in standby) and the planned one at the range's other end are a
-    # designer's comparison, not a row: they run with BIAS_OPTIONS set (make standby-options), and the
-    # sign-off's run takes the planned option alone, for its time.
+    # designer's comparison, not a row: they run with BIAS_OPTIONS set (make standby-options), with
+    # run A at its long length for the drift, and the sign-off's run takes the planned option alone,
+    # at its short length, for its time.
     options = bool(os.environ.get("BIAS_OPTIONS"))
+    a = run_a(folder, names, leaks, long=options)
     b = run_b(folder, names, leaks, a) if options else None
     other = other_end(temp) if options else None
-    a2 = run_a(folder, names, leaks, other) if other is not None else None
+    a2 = run_a(folder, names, leaks, other, long=True) if other is not None else None
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print(f"* bias bench at corner {corner}, {temp:g} C, vdd {vdd} V ({netlist_kind()}): the analog core in standby,"
           f" ref_in running at 50 MHz, band {BAND} dlsb 1, N = 16, vctrl {VCTRL} V at entry")
     print(f"* bias_en high: {a['total'] * 1e6:.2f} uA; by block (uA): {listing(a['each'])}")
     print(f"* bias_en high: vl {a['vl']:.4f} V, vh {a['vh']:.4f} V; vctrl drift {a['drift'] * 1e-3:+.4f} mV/us"
-          f" (fit from {DRIFT_FROM * 1e6:g} to {RUN_A * 1e6:g} us), vctrl {a['vctrl']:.4f} V at the end;"
+          f" (fit from {a['from'] * 1e6:g} to {a['stop'] * 1e6:g} us), vctrl {a['vctrl']:.4f} V at the end;"
           f" current into vctrl by block (nA, the filter's is its charging): {listing(a['leak'], 1e9, 3)}")
     if b is None:
         print("* bias_en low in standby and the other end of the temperature range: not run here (make"

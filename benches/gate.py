@@ -32,10 +32,25 @@ Prints (the specification's figure):
   min_pulse_pct   narrowest high or low pulse of clk_out, as a share of the clock period, over every
                   toggle of the run at 50 % input duty (the ring's duty); at a corner that sits at one
                   end of the temperature range (-40 or 125 C) a second 50 % run at the other end, same
-                  process and supply, is judged too (all three duties), and the figure is the narrower of the two
-and, as notes, the same at 40 % and 60 % input duty at each temperature (where the high pulses are
-40 % and 60 % of the period by construction, so each is given against ck's own narrowest pulse), the
-gate's latencies and the clock's measured duty.
+                  process and supply, is judged too, and the figure is the narrower of the two
+and, as notes, the gate's latencies and the clock's measured duty.
+
+The decks and their length: one deck at 50 % input duty at the corner, and one more at the other
+end of the temperature range for a corner at one end (1 deck at tt, 2 at ss_hot and at ff_cold).
+Each runs to FIRST + ((2 PHASES - 1) (GAP + 1 / (2 PHASES)) + TAIL) periods: 12 ns + 63 x 5.016 x
+1.25 ns + 10 ns, about 417 ns, at a largest step of 10 ps (STEP). Why that long: the row asks for at
+least 16 enable phases each way and 32 are swept, a phase step of 1/32 of the period (39 ps), so that
+a runt window a few tens of ps of enable phase wide is still met; each window of GAP = 5 periods
+outlasts the gate's latency on (1.8 to 2.8 periods at tt) and off (1.4 to 2.3) and leaves a burst of
+about GAP whole pulses to check between them; FIRST flushes the synchroniser (the gate has no reset),
+and TAIL lets the last window close. At tt the deck takes about 80 s of ngspice CPU; the planted
+fault gate_latch_phase (the retiming latch on the wrong clock phase) reads 19.17 % there, against
+49.28 % without it.
+
+Left out of the sign-off's run: the same sweep at 40 % and 60 % input duty (the high pulses are 40
+and 60 % of the period by construction, each given against ck's own narrowest pulse). They gave notes
+only, and no row reads them; with GATE_DUTIES set (make gate-duties, mk/gate.mk) the bench runs them
+beside the 50 % decks at each temperature and prints them as notes, as it did before.
 
 Run by signoff (a command bench): it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
 $SIGNOFF_DIR. It exits non-zero when a simulation or a measure fails.
@@ -61,7 +76,8 @@ JUDGED = FIRST - 2 * 1.25e-9   # pulses that start before this are the gate's po
 TAIL = 8               # clock periods after the last toggle
 STEP = 10e-12          # largest time step: 125 points a clock period (5 ps moved the figure by 0.02 %)
 EDGE = 100e-12         # edges of the bench's sources (the drivers sharpen them)
-DUTIES = (0.5, 0.4, 0.6)
+DUTIES = (0.5,)          # the row's duty: the ring's
+EXTRA_DUTIES = (0.4, 0.6)  # notes only: run with GATE_DUTIES set (make gate-duties)
 RAIL = 0.1             # a pulse reaches its rail within this share of vdd
 BURST_GAP = 1.5        # low time, in periods, that separates two bursts
 
@@ -295,8 +311,9 @@ def main():
     vdd = float(need("SIGNOFF_VDD"))
     temp = float(need("SIGNOFF_TEMP"))
     temps = [temp] + ([other_end(temp)] if other_end(temp) is not None else [])
+    duties = DUTIES + (EXTRA_DUTIES if os.environ.get("GATE_DUTIES") else ())
     # every run side by side (one thread each, at most three at once: sim/runner.py)
-    plan = [(k, at, duty) for k, at in enumerate(temps) for duty in DUTIES]
+    plan = [(k, at, duty) for k, at in enumerate(temps) for duty in duties]
     done = runner.run_all([lambda k=k, at=at, duty=duty: run(folder, duty, vdd, None if k == 0 else at)
                            for k, at, duty in plan])
     got = {(at, duty): g for (_, at, duty), g in zip(plan, done)}
@@ -304,6 +321,8 @@ def main():
           f" vdd {vdd} V ({netlist_kind()}): clkgate and outbuf into 0.2 pF, ck from ringbuf at 800 MHz,"
           f" {2 * PHASES} enable toggles a run ({PHASES} phases each way)"
           + (f"; the same process and supply at {temps[1]:g} C too" if len(temps) > 1 else ""))
+    if duties == DUTIES:
+        print("* 40 % and 60 % input duty: not run here (no row reads them; make gate-duties runs them)")
     for (at, duty), g in got.items():
         print(f"* {at:g} C, input duty {duty * 100:.0f} % (ck {g['duty'] * 100:.1f} %, period {g['period'] * 1e12:.1f} ps):"
               f" {g['bursts']} bursts, widest unswept phase gap {g['phase_gap'] * 100:.1f} % of the period;"
