@@ -12,7 +12,8 @@ Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SI
   bias_vref  bias_en steps up (bias into the three pumps' diodes, vref loaded by vtsw, the high-pass
              and the pumps' inputs): vl, vh (final), t_bias (latest of the three output currents to
              within 5 % of its final value), t_vref (later of vl and vh to within 1 %).
-  tuning     the ring's frequency at every band code (the vco bench's tuning()): dlsb 0 at VL, at
+  tuning     the ring's frequency at every band code (the vco bench's table(): an operating point a
+             row, f(vsn) from eight transients, checked against four more): dlsb 0 at VL, at
              the middle of the window and at VH, dlsb 1 at VL and VH. The band for 800 MHz (most margin inside
              its window, as the loop bench presets it) and its vctrl there, kvco_800.
   ring_800   the ring at the band and vctrl for 800 MHz (loaded by isobuf, sampler, high-pass, ringbuf,
@@ -39,7 +40,10 @@ Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SI
   passives   the high-pass's step response loaded by pump 2 (time constant and passband gain), and
              small-signal admittances of the high-pass (one side) and the loop filter: rh, ch, r1, c1, c2.
   vtsw       vctrl on the loop filter held at VH, then switched to VL: t_vtsw.
-  standby    every enable low but bias_en, vctrl on the loop filter at the 800 MHz vctrl: leak_stby.
+  standby    every enable low but bias_en, vctrl held at the 800 MHz vctrl (and 10 mV either side):
+             operating points and the admittance at vctrl: leak_stby, the blocks' current into vctrl
+             over the capacitance on it (an operating point in place of a 20 us transient).
+Each deck's length, and why, is said at its function or at its constants.
 
 Conventions (the model's): det_slope > 0 means the held vsp - vsn rises when the sampling edge comes
 later than the ring's rising crossing; x = t_sample - t_crossing; the held voltage crosses det_offset
@@ -534,7 +538,13 @@ DETECTOR = [
 ]
 
 
-def deck_bias(vdd, t0=100e-9, stop=4e-6):
+BIAS_STOP = 2e-6       # bias_vref's run: the later of t_bias and t_vref is 0.43 to 1.2 us after the step
+                       # at the corners (vref's the slower), so 2 us leaves 0.7 us or more of settled
+                       # tail before the last 200 ns that give the final values (4 us before: the
+                       # figures at tt moved by less than 0.01 %)
+
+
+def deck_bias(vdd, t0=100e-9, stop=BIAS_STOP):
     lines = head("bias_en step: bias into the pumps' diodes, vref into vtsw and the high-pass") + [
         *stepped("bias", t0, node="bias_en"),
         held("ss", 1, "ss_en"), held("fll", 1, "fll_en"), held("l", 0, "lo_d"), held("h", 1, "hi_d"),
@@ -581,16 +591,24 @@ def measure_bias(folder, vdd):
 
 # --- tuning -----------------------------------------------------------------------------------
 
-def tuning(folder, vdd, levels):
-    """Rows (code, 0, vctrl, f) from the vco bench's tuning runs: every code with dlsb 0 at VL, the
-    window's middle and VH; the middle from the bench source at the middle of levels (bias_vref's VL
-    and VH), side by side with the runs at VL and VH. The dummy-LSB rows: dummy_rows."""
-    return [tuple(r) for r in vco.tuning(folder, vdd, (0.0, 0.5, 1.0), (), levels)]
+def tuning(folder, vdd):
+    """(rows, notes) of the vco bench's tuning table at this corner (vco.table: one operating point a
+    row, f(vsn) fitted to transients, checked against full transients at the range ends and the 800
+    MHz band, which fails on a miss over vco.CHECK_TOL_PCT): rows (code, dlsb, vctrl, f), every code
+    with dlsb 0 at VL, the window's middle and VH, and with dlsb 1 at VL and VH; notes: the table's
+    fit and check."""
+    got = vco.table(folder, vdd)
+    notes = [f"tuning table (vco.table): {line}" for line in got["notes"]]
+    return [tuple(r) for r in got["rows"]], notes
 
 
-def dummy_rows(folder, vdd):
-    """Rows (code, 1, vctrl, f): every code with dlsb 1 at VL and VH (vco.dummy_tuning)."""
-    return [tuple(r) for r in vco.dummy_tuning(folder, vdd, (0.0, 1.0))]
+def dummy_rows(rows):
+    """The dummy-LSB rows (code, 1, vctrl, f) of a table's rows (tuning): every code with dlsb 1 at
+    VL and VH."""
+    out = [tuple(r) for r in rows if r[1] == 1]
+    if len(out) != 2 * len(CODES):
+        raise MeasureError(f"the tuning table has {len(out)} dummy-LSB rows, not {2 * len(CODES)}")
+    return out
 
 
 # --- ring: start, period, divider latency -------------------------------------------------------
@@ -632,13 +650,23 @@ def deck_ring(vdd, code, vctrl, releases, stop, step, start=False):
     return lines + tail(step, stop, probes, ic=ic), probes
 
 
-START_STOP = 300e-9    # the ring_en step's run: the ring runs at full swing by then (about 95 ns at tt,
-                       # most of it the band array's reference starting)
+START_STOP = 200e-9    # the ring_en step's run: the ring reaches 90 % of its swing 59 to 74 ns after
+                       # ring_en at the corners (most of it the band array's reference starting), and
+                       # its last 6 % of swing comes between 140 and 180 ns (tt); the final swing that
+                       # sets the 90 % is read over the run's last five half cycles, so the run ends
+                       # at 200 ns (300 ns before: at tt t_ring the same, the final swing 0.07 % lower;
+                       # at 150 ns it read 6 % low)
 START_STEP = 40e-12    # 31 points a cycle at 800 MHz: enough for the swing, cheap for the wait
 RUN_STEP = 15e-12      # the divider run (at 20 ps the trapezoidal steps stalled at a breakpoint)
 FIRST_RELEASE = 30e-9  # the ring started from the operating point settles in about 20 ns
-RELEASE_HIGH = 16e-9   # div_rstb high (the first edge comes 8 to 10 ns after the release at tt)
-RELEASE_LOW = 4e-9
+RELEASE_HIGH = 11e-9   # div_rstb high: the first fb edge comes 4.3 to 6.3 ring periods (5.4 to 7.8 ns at
+                       # 800 MHz) after the release; 11 ns holds it with 3 ns to spare (16 ns before)
+RELEASE_LOW = 4e-9     # high + low: 15 ns, 12 whole periods at 800 MHz, so that the quarter period added
+                       # to each spacing walks the releases across the ring's phase in quarters
+FREE_STOP = 45e-9      # ring_500 (no releases): its frequency over FREE_WINDOW, after the ring's start
+FREE_WINDOW = 25e-9    # from the operating point has settled (about 20 ns): 12 periods at 500 MHz
+                       # (57.3 ns and a 45 ns window before)
+FREQ_WINDOW = 45e-9    # ring_800: its frequency over the run's last 45 ns, through the releases
 
 
 def measure_ring_start(folder, vdd, code, vctrl):
@@ -661,28 +689,32 @@ def start_figures(w, vdd, stop):
 
 
 def measure_ring(folder, vdd, code, vctrl, name, divider=True):
-    """The ring's frequency (last 45 ns) and, with divider, the divider's latency after four releases
-    of div_rstb a quarter ring period apart in phase (high RELEASE_HIGH, low RELEASE_LOW)."""
+    """The ring's frequency and, with divider, the divider's latency after four releases of div_rstb
+    a quarter ring period apart in phase (high RELEASE_HIGH, low RELEASE_LOW). Lengths: with divider,
+    FIRST_RELEASE + 3 (RELEASE_HIGH + RELEASE_LOW + a quarter period) + RELEASE_HIGH + 0.5 ns, about
+    87 ns (107 ns before): the four releases that give the latency's mean and spread; the frequency,
+    which only sets the detector's reference period, over the last FREQ_WINDOW. Without, FREE_STOP,
+    the frequency over the last FREE_WINDOW."""
     period_guess = 1.25e-9
     releases = []
     if divider:
         for j in range(4):
             a = FIRST_RELEASE + j * (RELEASE_HIGH + RELEASE_LOW + period_guess / 4)
             releases.append((a, a + RELEASE_HIGH))
-        stop = releases[-1][1] + 0.5e-9
+        stop, window = releases[-1][1] + 0.5e-9, FREQ_WINDOW
     else:
-        stop = 57.3e-9
+        stop, window = FREE_STOP, FREE_WINDOW
     lines, probes = deck_ring(vdd, code, vctrl, releases, stop, RUN_STEP)
     w = run(name, lines, folder, probes)
-    return ring_figures(w, vdd, releases, stop)
+    return ring_figures(w, vdd, releases, stop, window)
 
 
-def ring_figures(w, vdd, releases, stop):
-    """The ring's frequency over the run's last 45 ns and, with releases, the first fb edge after each
-    div_rstb release in ring periods."""
+def ring_figures(w, vdd, releases, stop, window=FREQ_WINDOW):
+    """The ring's frequency over the run's last `window` and, with releases, the first fb edge after
+    each div_rstb release in ring periods."""
     t, rop = w["rop"]
     _, ron = w["ron"]
-    f = mean_frequency(crossings(t, rop - ron, 0.0, "rise"), stop - 45e-9, stop)
+    f = mean_frequency(crossings(t, rop - ron, 0.0, "rise"), stop - window, stop)
     out = {"f": f}
     if releases:
         _, rst = w["rstb"]
@@ -710,8 +742,10 @@ def divider_latency(t, rst, fb, f, releases, vdd):
 
 # --- detector ---------------------------------------------------------------------------------
 
-DET_SAMPLES = 10
-DET_SKIP = 1
+DET_SAMPLES = 10       # the detector's length: DET_SKIP + DET_SAMPLES reference periods and 7 ns, about
+DET_SKIP = 1           # 227 ns: the fit's 7 coefficients (3 harmonics) need 9 samples or more and cover
+                       # of the ring period in gaps of 0.2 or less; 10 at 1/8 give 8 phases and 2 repeats
+                       # (the first sample, from the hold nodes' start, is not judged)
 DET_STEP = 1 / 8       # of a ring period, from one sampling edge to the next: 10 edges span 1.1 ring
                        # periods, as 17 at 1/15 did, in about 60 % of the time
 DET_CM = 0.55          # start of the hold nodes (floating in hold at the operating point): near the
@@ -793,7 +827,9 @@ def measure_detector(folder, vdd, code, vctrl, f_ring, v_pump, name):
 
 # --- the pulser's window at each pulse-width code -----------------------------------------------
 
-PW_PERIODS = 3         # reference periods at each code; the first after a change is not judged
+PW_PERIODS = 2         # reference periods at each code; the first after a change is not judged, and the
+                       # second gives the code's window (the windows of one code differ by well under
+                       # 1 ps from period to period): 8 periods, about 167 ns (3 a code before)
 
 
 def deck_pulser(vdd, cm, t0):
@@ -857,11 +893,19 @@ def measure_pulser(folder, vdd, cm):
 
 # --- pumps and the helper loop ------------------------------------------------------------------
 
-PUMP_LEVELS = [0, 0, 0.01, -0.01, 0.02, -0.02, 0.04, -0.04, 0.2, -0.2, 0.4, -0.4, 0.6, -0.6, 0.8, -0.8,
-               0, 0, 0, 0]
+# The pump run's length: one reference period for each level of the staircase and, in the same
+# periods, each offset of the helper's divided clock: 16 periods, about 325 ns. gm1 and gm2 come from
+# the six small levels after two at zero, i_sat from the largest of each sign (after the 0.6 V
+# levels); the dead zone from the offsets inside it (0.5 and 1.0 ns: no pulse) and the four of each
+# sign around and beyond it (1.5 to 6 ns), i_fll from the largest. 20 periods before, with 0.2 and
+# 0.4 V levels and 2.5 and 4 ns offsets that no figure needed. At tt (vctrl 0.87 V) tau, t_pul,
+# gm1, gm2, dz and i_fll moved by less than 0.05 % (dz_dn 0.07 %); i_sat read 1.1 % higher, since
+# the filter's C2 takes each large window's charge and vctrl stood 35 and 17 mV from its start at
+# the 0.8 V windows, against 54 and 26 mV after the longer staircase: the saturated current falls as
+# vctrl leaves its start, so the shorter run's figure is the nearer to the pump's at that vctrl.
+PUMP_LEVELS = [0, 0, 0.01, -0.01, 0.02, -0.02, 0.04, -0.04, 0.6, -0.6, 0.8, -0.8, 0, 0, 0, 0]
 PUMP_SMALL = next(k for k, v in enumerate(PUMP_LEVELS) if abs(v) > 0.05)   # periods before a large level
-FLL_OFFSETS = [0, 0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0, 2.5, -2.5, 3.0, -3.0, 4.0, -4.0,
-               6.0, -6.0, 0, 0]
+FLL_OFFSETS = [0, 0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0, 3.0, -3.0, 6.0, -6.0, 0, 0]
 ISO_R = "1.66k"
 PUMP_STEP = 20e-12     # largest time step (40 ps moved t_pul by 2 %, gm1 by 1 %)       # the isolation buffer's output resistance (its load resistors R4, R5)
 
@@ -1053,8 +1097,14 @@ def deck_passives(vdd, cm, v_lock, t0, stop):
     return lines, probes
 
 
+HP_FIT = 120e-9        # the high-pass's step is fitted over t0 + 1 ns to t0 + HP_FIT (about two of its
+                       # time constants, 47 to 62 ns)
+HP_STOP = 130e-9       # the step's run ends 5 ns after the fit's window (300 ns before); the admittances
+                       # are small-signal (.ac), at no cost in time
+
+
 def measure_passives(folder, vdd, cm, v_lock):
-    t0, stop = 5e-9, 300e-9
+    t0, stop = 5e-9, HP_STOP
     lines, probes = deck_passives(vdd, cm, v_lock, t0, stop)
     w = run("passives", lines, folder, probes)
     t, vsp = w["vsp"]
@@ -1066,7 +1116,7 @@ def measure_passives(folder, vdd, cm, v_lock):
         raise MeasureError(f"the high-pass's input stepped by {step:.3g} V only")
     y = hpp - hpn
     y = y - float(sample_at(t, y, [t0 - 1e-9])[0])
-    amp, tau_h = exp_decay(t, y, t0 + 1e-9, t0 + 120e-9)
+    amp, tau_h = exp_decay(t, y, t0 + 1e-9, t0 + HP_FIT)
     gain = amp * math.exp(1e-9 / tau_h) / step     # extrapolated back to the step
     ac = read_wrdata(os.path.join(folder, "passives.dat.ac"), ["yhr", "yhi", "ylr", "yli"])
     freq = ac["yhr"][0]
@@ -1084,11 +1134,10 @@ def measure_passives(folder, vdd, cm, v_lock):
 
 # --- vtsw and standby -----------------------------------------------------------------------------
 
-def deck_switch(vdd, code, t0, stop, v_start, standby):
-    """vctrl on the loop filter with the pumps, the helper's pump and the ring (stopped) on it.
-    standby=False: vt_hi high, then at t0 vt_hi low and vt_lo high. standby=True: both low, every
-    enable low except bias_en, vctrl preset at v_start."""
-    lines = head("vctrl on the loop filter: " + ("standby drift" if standby else "vtsw from VH to VL")) + [
+def switch_circuit(code, title):
+    """vctrl on the loop filter with the pumps, the helper's pump and the ring (stopped) on it; every
+    enable low except bias_en; vt_lo and vt_hi left to the caller."""
+    return head(title) + [
         *band_bits(code),
         held("bias", 1, "bias_en"), held("ss", 0, "ss_en"), held("fll", 0, "fll_en"),
         held("ring", 0, "ring_en"), held("l", 0, "lo_d"), held("h", 1, "hi_d"),
@@ -1104,21 +1153,75 @@ def deck_switch(vdd, code, t0, stop, v_start, standby):
         "Xcp2 hpp hpn lo_d hi_d ss_en ib2 vctrl vdd 0 sscp",
         "Xfcp lo_d lo_d fll_en ib3 vctrl vdd 0 fll_cp",
     ]
-    if standby:
-        lines += [held("vtlo", 0, "vt_lo"), held("vthi", 0, "vt_hi")]
-        ic = [f"v(vctrl)={v_start:.5f}", f"v(xlpf.n1)={v_start:.5f}"]
-        options = "reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18"
-        step = stop / 2000
-    else:
-        lines += [*stepped("vtlo", t0, True, "vt_lo"), *stepped("vthi", t0, False, "vt_hi")]
-        ic, options, step = [], "", 1e-9
+
+
+def deck_switch(vdd, code, t0, stop):
+    """vtsw: vt_hi high, then at t0 vt_hi low and vt_lo high; vctrl follows on the loop filter."""
+    lines = switch_circuit(code, "vctrl on the loop filter: vtsw from VH to VL") + [
+        *stepped("vtlo", t0, True, "vt_lo"), *stepped("vthi", t0, False, "vt_hi")]
     probes = ["v(vt_lo)", "v(vctrl)", "v(vl)"]
-    return lines + tail(step, stop, probes, ic=ic, options=options), probes
+    return lines + tail(1e-9, stop, probes), probes
+
+
+STANDBY_SPAN = 0.01    # the standby deck's sweep of the held vctrl: v_lock and 10 mV either side
+STANDBY_F = (1e3, 1e4)  # the admittance's frequencies (a decade apart): the lowest, far below the filter's
+                        # zero (about 550 kHz), where Im(y) / w is the whole capacitance on vctrl (C1 + C2
+                        # and the blocks' pins)
+
+
+def deck_standby(vdd, code, v_lock):
+    """Standby, both vtsw switches open: vctrl held by a source at v_lock (and 10 mV either side), an
+    operating point at each (.dc) for the current that the blocks drive into vctrl, and the admittance
+    at vctrl (.ac) for the capacitance that current would charge. The tolerances resolve currents of a
+    few pA (abstol 1e-15)."""
+    lo, hi = v_lock - STANDBY_SPAN, v_lock + STANDBY_SPAN
+    lines = switch_circuit(code, "vctrl held in standby: its leakage current and capacitance") + [
+        held("vtlo", 0, "vt_lo"), held("vthi", 0, "vt_hi"),
+        f"Vhold vctrl 0 DC {v_lock:.5f} AC 1",
+        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9",
+        ".control", "set num_threads=1",
+        f"dc vhold {lo:.5f} {hi + STANDBY_SPAN / 100:.5f} {STANDBY_SPAN:.5f}",
+        "wrdata DATAFILE i(vhold)",
+        f"ac dec 1 {STANDBY_F[0]:.4g} {STANDBY_F[1]:.4g}",
+        "let y = -i(vhold)",
+        "wrdata DATAFILE.ac real(y) imag(y)",
+        ".endc", ".end"]
+    return lines, ["i(vhold)"]
+
+
+def standby_drift(v, i, f, y, v_lock):
+    """leak_stby (V/s): the current that the blocks drive into vctrl while it is held at v_lock (i, the
+    held source's current, read at the sweep point nearest v_lock, which must lie within 0.1 mV),
+    over the capacitance on vctrl, Im(y) / (2 pi f) at the lowest frequency (y, the admittance into
+    the network). Positive: vctrl would rise. Also the capacitance and the current's slope dI/dv."""
+    v, i = np.asarray(v, float), np.asarray(i, float)
+    f, y = np.asarray(f, float), np.asarray(y, complex)
+    if v.size < 2 or v.shape != i.shape or f.size < 1 or f.shape != y.shape:
+        raise MeasureError("the standby run gave no sweep of the held vctrl or no admittance")
+    if not (np.all(np.isfinite(i)) and np.all(np.isfinite(y.real)) and np.all(np.isfinite(y.imag))):
+        raise MeasureError("the standby run gave a value that is not finite")
+    k = int(np.argmin(np.abs(v - v_lock)))
+    if abs(v[k] - v_lock) > 1e-4:
+        raise MeasureError(f"the standby sweep has no point at vctrl {v_lock:.4f} V")
+    lo = int(np.argmin(f))
+    if not f[lo] > 0:
+        raise MeasureError("the standby admittance needs a positive frequency")
+    cap = float(y[lo].imag / (2 * np.pi * f[lo]))
+    if not cap > 0:
+        raise MeasureError(f"the capacitance on vctrl reads {cap:.3g} F, not a capacitance")
+    slope = float(np.polyfit(v, i, 1)[0])
+    return {"leak_stby": float(i[k]) / cap, "stby_cap": cap, "stby_leak_a": float(i[k]),
+            "stby_leak_slope": slope}
+
+
+VTSW_STOP = 3e-6       # vtsw's run: vctrl reaches VL's 1 % band 2.5 us after the switch at tt (vref's
+                       # 20 kohm behind the filter's 18 pF), and the figure needs it to stay there to
+                       # the end: the run is as long as that settling
 
 
 def measure_vtsw(folder, vdd, code):
-    t0, stop = 20e-9, 3e-6
-    lines, probes = deck_switch(vdd, code, t0, stop, 0, False)
+    t0, stop = 20e-9, VTSW_STOP
+    lines, probes = deck_switch(vdd, code, t0, stop)
     w = run("vtsw", lines, folder, probes)
     t, lo = w["vt_lo"]
     _, vc = w["vctrl"]
@@ -1133,11 +1236,14 @@ def measure_vtsw(folder, vdd, code):
 
 
 def measure_standby(folder, vdd, code, v_lock):
-    stop = 20e-6
-    lines, probes = deck_switch(vdd, code, 0, stop, v_lock, True)
+    """leak_stby from operating points and the admittance at vctrl (deck_standby): a DC answer in
+    place of the 20 us transient whose drift it gave before (the leakage is the blocks' DC current
+    into vctrl; the drift is that current over the capacitance on it)."""
+    lines, probes = deck_standby(vdd, code, v_lock)
     w = run("standby", lines, folder, probes)
-    t, vc = w["vctrl"]
-    return {"leak_stby": drift(t, vc, stop / 4, stop)}
+    v, i = w["i(vhold)"]
+    ac = read_wrdata(os.path.join(folder, "standby.dat.ac"), ["yr", "yi"])
+    return standby_drift(v, i, ac["yr"][0], ac["yr"][1] + 1j * ac["yi"][1], v_lock)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -1159,20 +1265,20 @@ def measure(folder, vdd, after_tuning=None):
     bench starts its presets' open-loop runs there, beside the rest of these decks).
 
     The decks that don't depend on one another run side by side (runner.run_all; each ngspice run
-    takes one of the machine's slots): first bias_vref, then the tuning runs with dlsb 0 (the one
-    between VL and VH at the middle of bias_vref's levels, beside those held at VL and VH); then,
-    from the band and vctrl of 800 MHz, the 800 MHz chain (ring_800, det_800, then pumps, passives
-    and pulser at its common mode), the 500 MHz chain (ring_500, det_500), ring_start, vtsw, standby
-    and the dummy-LSB tuning runs. The tuning runs with dlsb 0 and the 800 MHz chain are the longest
-    path through these decks, and the loop bench waits on it: their runs queue one step ahead of the
-    rest (runner.ahead)."""
+    takes one of the machine's slots): first bias_vref beside the tuning table (vco.table: its
+    operating-point deck and transients, every row with dlsb 0 and 1); then, from the band and vctrl
+    of 800 MHz, the 800 MHz chain (ring_800, det_800, then pumps, passives and pulser at its common
+    mode), the 500 MHz chain (ring_500, det_500), ring_start, vtsw and standby. The table and the 800
+    MHz chain are the longest path through these decks, and the loop bench waits on the table."""
     p = {"corner": need("SIGNOFF_CORNER"), "vdd": float(vdd), "temp": float(need("SIGNOFF_TEMP")),
          "f_ref": F_REF}
     notes = list(CONVENTIONS)
-    # bias_vref (some 15 s) first: its VL and VH set the tuning run between them, which then
-    # runs beside the runs held at VL and VH instead of after them
-    bias = measure_bias(folder, vdd)
-    rows = tuning(folder, vdd, bias)
+    # bias_vref beside the tuning table (its operating points and transients take their VL and VH
+    # from vref in their own decks)
+    bias, (rows, table_notes) = runner.run_all([lambda: measure_bias(folder, vdd), lambda: tuning(folder, vdd)])
+    notes += table_notes
+    rows1 = dummy_rows(rows)
+    rows = [r for r in rows if r[1] == 0]
     p.update(bias)
     if after_tuning is not None:
         after_tuning(rows, bias)
@@ -1199,14 +1305,11 @@ def measure(folder, vdd, after_tuning=None):
         low = measure_ring(folder, vdd, band_lo, v_lo, "ring_500", divider=False)
         return measure_detector(folder, vdd, band_lo, v_lo, low["f"], v_lock, "det_500")
 
-    # the dummy-LSB rows beside the chains: nothing of theirs waits on them (their band and vctrl
-    # are from the dlsb-0 rows), and they are off the longest path
-    (ring, d8, pumps, passive, pulser), d5, begin, vtsw, standby, rows1 = runner.run_all([
+    (ring, d8, pumps, passive, pulser), d5, begin, vtsw, standby = runner.run_all([
         chain_800, chain_500,
         lambda: measure_ring_start(folder, vdd, band, v_lock),
         lambda: measure_vtsw(folder, vdd, band),
-        lambda: measure_standby(folder, vdd, band, v_lock),
-        lambda: dummy_rows(folder, vdd)])
+        lambda: measure_standby(folder, vdd, band, v_lock)])
     rows = sorted(rows + rows1)
     check_rows(rows)
     p.update(div_latency=ring["div_latency"], div_latency_min=ring["div_latency_min"],

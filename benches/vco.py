@@ -1,32 +1,52 @@
 #!/usr/bin/env python3
-"""vco bench: tuning of every band of the ring, the ring's gain and supply sensitivity at the lock
-point, and the dividers at the ring's highest frequency.
+"""vco bench: the tuning table of every band of the ring by operating points and a fit of f(vsn),
+checked against full transients; the range and overlap figures from it.
 
 The circuit: the ring (three ring_stage and the band_array, cells/ring.spice), VL and VH from vref,
 vctrl held at VL or at VH by vtsw as the band search holds it, or fed from a bench source through
 RSRC with vtsw open; the ring loaded by isobuf (into the sampler, holding, and the high-pass) and by
-ringbuf (into div2 and clkgate), with the wire loads that cells/core.spice estimates. Band bits,
-enables and clocks come through kit-transistor drivers (benches/lib/drivers.spice).
+ringbuf (into div2 and clkgate), with the wire loads that cells/core.spice estimates. Band bits and
+enables come through kit-transistor drivers (benches/lib/drivers.spice) from DC sources.
 
-Runs (one thread each; those that don't depend on one another side by side, within the machine-wide
-cap of ngspice runs of benches/runner.py: the three sweeps, then the lock point with the supply steps
-beside the dividers' two runs):
-1. Three transients step the band code every SEGMENT (codes 0 to 3), SEGMENT_MID (4 to 11) or
-   SEGMENT_FAST (12 to 31) seconds: at VL
-   every code with dlsb = 0, at VL every code with dlsb = 1, and at VH every code with dlsb = 0. The
-   frequency of a segment is measured from the differential zero crossings after SETTLE; the codes
-   whose segment held fewer than three crossings (a slower ring than these segments were cut for,
-   as an extracted one may be) are run again, only they, SEGMENT_SLOW each.
-2. Lock point: the band whose window holds 800 MHz with most margin (band_800), vctrl fed from the
-   bench source at LOCK_STEPS around the vctrl that the sweep's two ends put at 800 MHz. The vctrl of
-   800 MHz is interpolated between the measured points, and the ring's gain is the slope there (the
-   derivative of the parabola through the three points nearest it), not the chord across the window.
-3. Supply: the same band at that vctrl, vdd stepped by -SUPPLY_STEP, 0, +SUPPLY_STEP (the whole
-   bench's supply, the source at vctrl held).
-4. Dividers (R6): the top band at VH, where the ring runs fastest, through ringbuf into div2 and divn
-   (N = 16); then, for each of DIV_FACTORS, a chain of ringbuf, div2 and divn (N = 16) fed by a
-   differential bench sine through RCLK at that many times the ring's top frequency. N = 16 only:
-   the counter's logic is the same for every ratio, and each counter costs 180 devices of run time.
+The method (the designer's): the band array sets the ring's starve lines vsn and vsp from the band
+code, the dummy LSB and vctrl, and the ring's frequency is a function of those lines alone at one
+corner; vsp follows vsn (the bench prints how closely: within 0.017 mV of one cubic over every row
+at tt). So an operating point a row gives vsn, and a few transients give f(vsn):
+1. One operating-point deck (one ngspice process; 8 s at tt, 125 C, 45 s at -40 C, where every point
+   needs ngspice's gmin stepping, 7 and 14 s at ss_hot): the circuit as below, an `op` at band 0, VL; VL and VH
+   printed; then, for each dlsb and level, the sources `alter`ed and a DC sweep of the band code (a
+   source whose value is the code, its bits into the drivers by five B sources; each point starts
+   from the one before): every code with dlsb 0 at VL, VH and the window's middle, every code with
+   dlsb 1 at VL and VH, and the fit's two end points (band 0 at FIT_REACH of the window below VL,
+   band 31 with dlsb FIT_REACH above VH), so that the fit's span holds every row.
+2. Fit transients: FIT_POINTS rows (the two end points and six rows at the window's middle, never a
+   check row, nearest to Chebyshev-Lobatto vsn targets across the span), each its own deck from its
+   operating point: ln f a degree-FIT_DEGREE polynomial in vsn (measure/vco_table.py). Each run is
+   SETTLE_PERIODS periods of settling and MEASURE_PERIODS measured (6 ns each at least): 12 to 24 ns
+   (the ring's frequency rings down after its start as a damped oscillation; those lengths measure it
+   within about 0.01 %).
+3. The check, on every run: full transients, not fit points, at the range ends (band 0 at VL, band
+   31 at VH; they run beside the operating-point deck) and in the 800 MHz band (band_800, the band
+   whose window holds 800 MHz with most margin in the table) at VL and VH. The table's f at each is
+   compared with the transient's; the bench fails when one misses by more than CHECK_TOL_PCT, and
+   prints each point (table, transient, error) as notes. At tt and ss_hot (-40 and 125 C each) and
+   at tt's mismatch sample 1 the fit read its own points within 0.005 % rms and the checks within
+   0.028 % (signoff sim, 2026-12-20; the bench's whole run took 100 to 160 s of ngspice CPU and 40 to
+   100 s of wall time a point, its transients 170 to 190 ns in all, against the 3 x 326 ns of the
+   32-code sweeps that the table replaces, before the lock, supply and divider runs).
+The table is the fit at each row's vsn (tuning.csv: code, dlsb, vctrl_v, f_hz; vco_table.csv: the
+VL and VH rows).
+
+Mismatch: every deck of the table is written by circuit(), with the same kit instances in the same
+order; only the sources' values and the bench source's resistance differ. The kit draws each
+instance's mismatch as the netlist is expanded, in the netlist's order, from the sample's seed: with
+the same instance list two decks draw the same devices, whatever the sources' values, and an added
+or moved kit instance shifts every draw after it (docs/failures/loop-bench-mismatch-band-from-another-deck.md
+has the runs that showed it). The operating-point deck is one process, whose `alter`s and sweeps
+keep its draw. As a guard,
+every transient's own operating point (its data at t = 0) must give its row's vsn within SAME_VSN of
+the operating-point deck's (0.1 uV at tt), or the bench fails: a deck that drew other devices reads millivolts
+apart.
 
 Prints (the specification's figures first):
   f_min_mhz          lowest frequency that some band reaches inside [VL, VH]
@@ -34,24 +54,23 @@ Prints (the specification's figures first):
   overlap_min_pct    smallest overlap of adjacent bands, f(m, VH) - f(m + 1, VL), and of the dummy-LSB
                      step, f(m, VH) - f(m with dlsb, VL), as a share of band m's span f(m, VH) - f(m, VL)
   band_800           the band whose window holds 800 MHz with most margin
-  kvco_mhz_per_v     the ring's gain at the lock point: df/dvctrl at 800 MHz in band_800
-  vctrl_800_v        the vctrl of 800 MHz in band_800
-  vdd_sens_mhz_per_v df/dvdd at the lock point (band_800, vctrl_800_v): (f(+) - f(-)) / (2 SUPPLY_STEP)
-  div_margin_pct     how far above the ring's top frequency div2 and divn (N = 16) still divide
-                     right: 100 (k - 1) for the largest DIV_FACTORS step k up to which every step
-                     divides; 0 when only the ring itself (k = 1) divides right. The bench fails when
-                     the dividers do not divide the ring's own top frequency.
+  table_check_worst_pct  the check's largest |error| (the bench fails above CHECK_TOL_PCT)
 
-tuning(folder, vdd, fractions, dlsb_fractions) is offered to the block benches: every code at each
-fraction of the window [VL, VH], as (code, dlsb, vctrl_v, f_hz) rows. With VCO_CURVES set (make
-vco-curves, mk/vco.mk) the bench runs tuning() at VCO_CURVE_POINTS levels instead, writes
-VCO_CURVES/tuning.csv and prints the range and overlap figures from those runs.
+The ring's gain at the lock point, its supply sensitivity there and the dividers' margin are not
+this bench's: `make vco-extras` (mk/vco.mk, VCO_EXTRAS set) runs extras(), the table and then the
+lock point (band_800, vctrl from the bench source at LOCK_STEPS around the table's estimate, 5 x 14
+ns), the supply steps (3 x 14 ns) and the dividers (the top band at VH into ringbuf, div2 and divn at
+N = 16, and bench clocks at DIV_FACTORS times the ring's top frequency), and prints kvco_mhz_per_v,
+vctrl_800_v, vdd_sens_mhz_per_v and div_margin_pct; docs/sweeps/vco-extras.md records its run. With
+VCO_CURVES set (make vco-curves) the bench writes the table at VCO_CURVE_POINTS levels to
+VCO_CURVES/tuning.csv. table() is offered to the block benches (benches/blocks.py).
 
-figures() without a slope gives the chord of band_800 across the window as kvco_mhz_per_v (with
-kvco_is_slope False): the loop bench takes it as the first step of its secant search.
+deck() (a transient that steps the band code, vctrl or the supply segment by segment) and the
+segment measures serve the lock and supply runs; figures() gives the range and overlap figures
+from a table.
 
 Run by signoff (a command bench): it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
-$SIGNOFF_DIR. It exits non-zero when a simulation or a measure fails.
+$SIGNOFF_DIR. It exits non-zero when a simulation, a measure or the check fails.
 """
 import csv
 import math
@@ -65,18 +84,21 @@ sys.path.insert(0, os.getcwd())
 from measure import MeasureError, read_wrdata, crossings, mean_frequency  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sim import runner  # noqa: E402  (the plain ngspice runner)
+from measure import vco_table  # noqa: E402  (the table's reader, fit and check)
 
+# deck()'s segments (a deck that steps the band code, one code a segment: its default lengths; the
+# lock and supply runs give their own, LOCK_SEGMENT): the lengths that the 32-code sweeps had.
 SEGMENT = 13e-9        # time a band code is held: codes 0 to 3 (SEGMENT_MID, SEGMENT_FAST above)
 SEGMENT_MID = 10.5e-9  # codes 4 to 11
 SEGMENT_FAST = 9.5e-9  # codes 12 to 31
-SEGMENT_SLOW = 40e-9   # a code whose segment held too few crossings is run again this long (down to 83 MHz)
+SEGMENT_SLOW = 40e-9   # a code whose segment held too few crossings was run again this long (down to 83 MHz)
 SETTLE = 6.5e-9        # of which the first part is left to settle. The frequency is taken from the
                        # differential zero crossings of both directions over whole periods (at least
                        # one, three crossings), so a segment's rest holds one period at any phase down
                        # to 1 / (rest / 1.5): 6.5 ns of a slow segment down to 230 MHz (band 0 at VL
                        # ran 256 MHz at the slowest corner, extracted), 4 ns of a middle one down to
                        # 375 MHz (code 4 ran above 400 MHz), 3 ns of a fast one down to 500 MHz (code
-                       # 12 ran above 550 MHz). A slower ring is run again with SEGMENT_SLOW.
+                       # 12 ran above 550 MHz). A slower ring was run again with SEGMENT_SLOW.
                        # Settling: the drawn band array, extracted, settles slowest at ss_hot, 125 C:
                        # after the carry from code 15 to 16 the frequency was 1.2 % off its final
                        # value 4.9 ns after the step, 0.12 % at 6.5 ns and 0.04 % at 7.3 ns
@@ -273,9 +295,8 @@ def deck(hold, sequence, vdd, data, vctrl=None, supply=None, segment=None, probe
 
 def simulate(name, text, folder, names=("rop", "ron", "vctrl")):
     """Run one deck in folder (DATAFILE in it names its wrdata file) through the benches' runner
-    (benches/runner.py: a machine-wide cap of runs at once, and a deck already simulated on the same
-    inputs in this build tree taken from there); returns the waveforms that wrdata wrote, by names.
-    Fails on any ngspice error."""
+    (sim/runner.py: at most three runs of this process at once); returns the waveforms that wrdata
+    wrote, by names. Fails on any ngspice error."""
     try:
         data = runner.run_deck(name, text, folder, list(names))
     except runner.RunError as error:
@@ -328,138 +349,349 @@ def segment_means(waves, name, count, segment=SEGMENT, settle=SETTLE):
     return out
 
 
-def window_levels(waves):
-    """The held vctrl, averaged over the run after start-up."""
-    t, v = waves["vctrl"]
-    keep = t > START
-    return float(v[keep].mean())
+# ---------------------------------------------------------------------------------------------
+# The tuning table by operating points and a fit of f(vsn) (the designer's method)
+# ---------------------------------------------------------------------------------------------
+
+ROPEN = 1e12           # the bench source's resistance while vtsw holds vctrl: the source is off the line
+FIT_POINTS = 8         # transients that give f(vsn)
+FIT_DEGREE = 5         # ln f a polynomial of this degree in vsn
+FIT_REACH = 0.05       # the fit's two end points lie this share of the window below VL (band 0) and above
+                       # VH (band 31 with dlsb), so that every row of the table is inside the fit's span
+BETWEEN = (0.5,)       # the table's levels between VL and VH, as shares of the window
+CHECK_TOL_PCT = 0.3    # the bench fails when the table misses a check transient by more than this
+SAME_VSN = 50e-6       # V: a transient's own operating point must give its row's vsn within this, or
+                       # the two decks do not hold the same devices (a mismatch sample drawn apart)
+SETTLE_PERIODS = 3.5   # a table transient starts from its operating point (the first stage held apart by
+MEASURE_PERIODS = 2.5  # .ic), runs SETTLE_PERIODS periods (RUN_MIN at least) and then MEASURE_PERIODS of
+RUN_MIN = 6e-9         # whole periods (RUN_MIN at least) are measured. The ring's frequency settles as
+                       # a damped ringing: at tt, 125 C, a 30 ns run of band 0 at VL (285.5 MHz) read
+                       # +0.047 %, -0.028 %, +0.013 %, -0.009 % against its last 12 ns when measured
+                       # from 8, 10, 12, 14 ns; band 31 at VH (1112 MHz) and band 16 between (766 MHz)
+                       # within 0.011 % from 6 ns (signoff sim at tt, 2026-12-20, by hand)
+F_GUESS = {(0, 0, "vl"): 250e6, (31, 0, "vh"): 1.0e9}   # the range ends' first estimates (the slowest
+                       # seen: band 0 at VL 256 MHz, band 31 at VH 952 MHz, ss_hot, -40 C; any ring above
+                       # 583 MHz gets the least run, RUN_MIN + RUN_MIN); the fit's
+                       # and the 800 MHz band's transients are cut to the frequency that the range ends
+                       # give them, log-linear in vsn. A run that proves slower than its cut is run
+                       # again, once, for the frequency it measured.
+TABLE_PROBES = ("rop", "ron", "xring.vsn", "xring.vsp", "vctrl")
 
 
-def _held_runs(folder, vdd, plan):
-    """plan: {run name: (hold, sequence)}, run side by side; returns {run name: (frequencies, vctrl
-    means, run mean)}."""
-    def one(name, hold, sequence):
-        freqs, volts, waves = _coded_run(folder, vdd, name, hold, sequence)
-        return freqs, volts, window_levels(waves)
-    names = list(plan)
-    got = runner.run_all([lambda n=n: one(n, *plan[n]) for n in names])
-    return dict(zip(names, got))
+def tag_of(fraction):
+    """The row tag of a level: 'vl' and 'vh' (held by vtsw), else 'fF.FFFF', the share of the
+    window [VL, VH] that the bench source sets."""
+    if fraction == 0.0:
+        return "vl"
+    if fraction == 1.0:
+        return "vh"
+    return f"f{fraction:.4f}"
 
 
-def _coded_run(folder, vdd, name, hold, sequence, level=None):
-    """One run of band codes (code_segments), then, for the codes whose segment held fewer than
-    three crossings (a ring slower than this bench's segments were cut for, such as an extracted
-    one), one run of only those codes with SEGMENT_SLOW each. Returns (frequencies, vctrl means,
-    the first run's waves); fails when a code is still too slow."""
-    seg = code_segments(sequence)
-    vctrl = None if level is None else [level] * len(sequence)
-    waves = simulate(f"vco_{name}", deck(hold, sequence, vdd, "DATAFILE", vctrl=vctrl, segment=seg), folder)
-    freqs = segment_frequencies(waves, len(sequence), seg, partial=True)
-    volts = segment_means(waves, "vctrl", len(sequence), seg)
-    slow = [k for k, f in enumerate(freqs) if f is None]
-    if slow:
-        again = [sequence[k] for k in slow]
-        text = deck(hold, again, vdd, "DATAFILE", vctrl=None if level is None else [level] * len(again),
-                    segment=SEGMENT_SLOW)
-        more = simulate(f"vco_{name}_slow", text, folder)
-        for k, f, v in zip(slow, segment_frequencies(more, len(again), SEGMENT_SLOW),
-                           segment_means(more, "vctrl", len(again), SEGMENT_SLOW)):
-            freqs[k], volts[k] = f, v
-    return freqs, volts, waves
+def fraction_of(tag):
+    if tag == "vl":
+        return 0.0
+    if tag == "vh":
+        return 1.0
+    if not tag.startswith("f"):
+        raise MeasureError(f"a row's level is vl, vh or fF.FFFF, not {tag!r}")
+    try:
+        return float(tag[1:])
+    except ValueError:
+        raise MeasureError(f"a row's level is vl, vh or fF.FFFF, not {tag!r}") from None
 
 
-def sweep(folder, vdd, dummy=True):
-    """{(code, dlsb, 'vl' | 'vh'): Hz} and the held levels {'vl': V, 'vh': V}. The runs go side by
-    side (one thread each, within the machine-wide cap of benches/runner.py). dummy=False leaves out
-    the dummy-LSB steps."""
-    plan = {"vl": ("vl", [(c, 0) for c in CODES]), "vh": ("vh", [(c, 0) for c in CODES])}
-    if dummy:
-        plan["vl_dlsb"] = ("vl", [(c, 1) for c in CODES])
-    table, levels = {}, {}
-    for name, (freqs, _, mean) in _held_runs(folder, vdd, plan).items():
-        dlsb = 1 if name.endswith("dlsb") else 0
-        for code, f in zip(CODES, freqs):
-            table[(code, dlsb, name[:2])] = f
-        levels.setdefault(name[:2], mean)
-    return table, levels
+def circuit(vdd, code=0, dlsb=0, tag="vl", level=0.0):
+    """The lines of the table's circuit: the vco bench's ring, loads and wire loads (as deck() has
+    them), every control from a DC source, band code `code`, dummy LSB `dlsb`; tag 'vl' or 'vh':
+    vtsw holds vctrl there and the bench source is off the line (ROPEN); else vctrl from the bench
+    source at `level` V through RSRC with vtsw open. Every deck of the table has these same
+    instances in this same order, only the sources' values and the bench source's resistance
+    differ (so that a mismatch sample draws the same devices in each: the bench's head)."""
+    if code not in CODES or dlsb not in (0, 1):
+        raise MeasureError(f"no band code {code}, dlsb {dlsb}")
+    held = tag in ("vl", "vh")
+    lines = [f"* vco bench, tuning table: band {code}, dlsb {dlsb}, vctrl "
+             + (f"held at {tag.upper()} by vtsw" if held else f"from the bench source at {level:.6f} V"),
+             *headers(), "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
+             "* the band code as a voltage (the operating-point deck sweeps it, code by code), its bits",
+             "* from it into the drivers",
+             f"Vcode code 0 DC {code}"]
+    for k in range(5):
+        lines += [f"Bs_b{k} s_b{k} 0 V = {vdd:.6g} * (floor((v(code) + 0.5) / {2 ** k}) - 2 * floor((v(code) + 0.5) / {2 ** (k + 1)}))",
+                  f"Xd_b{k} s_b{k} b{k} vdd 0 drv"]
+    lines += [f"Vs_dl s_dl 0 DC {dlsb * vdd:.6g}", "Xd_dl s_dl dl vdd 0 drv"]
+    lines += [
+        f"Vs_vtlo s_vtlo 0 DC {vdd if tag == 'vl' else 0:.6g}",
+        f"Rd_vtlo s_vtlo vt_lo {RSTATIC:g}",
+        f"Vs_vthi s_vthi 0 DC {vdd if tag == 'vh' else 0:.6g}",
+        f"Rd_vthi s_vthi vt_hi {RSTATIC:g}",
+        f"Rd_ring hi ring_en {RSTATIC:g}",
+        f"Rd_en hi en {RSTATIC:g}",
+        f"Rd_smp lo smp {RSTATIC:g}",
+        f"Rd_smpb hi smpb {RSTATIC:g}",
+        f"Rd_gate lo gate_en {RSTATIC:g}",
+        "Xvref en vl vh vdd 0 vref",
+        "Xvtsw vl vh vt_lo vt_hi vctrl vdd 0 vtsw",
+        "Xring vctrl b4 b3 b2 b1 b0 dl ring_en rop ron vdd 0 ring",
+        "Xiso rop ron isop ison en vdd 0 isobuf",
+        "Xsmp isop ison smp smpb vsp vsn vdd 0 sampler",
+        "Xhpf vsp vsn vl hpp hpn 0 hpf",
+        "Xrbuf rop ron ck ckb vdd 0 ringbuf",
+        "Xdiv2 ck q2 q2b vdd 0 div2",
+        "Xgate ck gate_en gck vdd 0 clkgate",
+        WIRES,
+        f"Vsrc vsrc 0 DC {0.0 if held else level:.6f}",
+        f"Rsrc vsrc vctrl {ROPEN if held else RSRC:g}",
+        "* the ring's first stage held apart at the transient's operating point (an operating point",
+        "* alone ignores it): the ring starts at once",
+        ".ic v(xring.r1p)={vdd} v(xring.r1n)=0",
+        ".options method=trap minbreak=1e-13",
+    ]
+    return lines
 
 
-def tuning(folder, vdd, fractions=(0.0, 0.5, 1.0), dlsb_fractions=(0.0, 1.0), levels=None):
-    """Every code 0..31 at each fraction of the window [VL, VH], dlsb = 0, and with dlsb = 1 at each
-    of dlsb_fractions: a list of (code, dlsb, vctrl_v, f_hz), sorted. Fraction 0 is VL held by vtsw,
-    1 is VH held by vtsw; a fraction between is vctrl from the bench source through RSRC, with vtsw
-    open and the same loads, at VL + fraction (VH - VL): of levels {'vl': V, 'vh': V} when given (the
-    block benches' bias_vref run), side by side with the held runs, else of the VL and VH that the
-    held runs measure, after them. vctrl_v is the vctrl measured in the segment."""
-    return sorted(row[1:] for row in tagged_tuning(folder, vdd, fractions, dlsb_fractions, levels))
+def op_rows(fractions=BETWEEN, dlsb_tags=("vl", "vh")):
+    """The operating-point deck's rows, in its order: (0, 0, 'vl') first (the deck as written),
+    then every code at VL, VH and each fraction between (dlsb 0), every code with dlsb 1 at
+    dlsb_tags, and the fit's two end points below VL and above VH."""
+    for fr in fractions:
+        if not 0.0 < fr < 1.0:
+            raise MeasureError(f"a level between VL and VH is a share of the window between 0 and 1, not {fr}")
+    tags = ["vl", "vh"] + [tag_of(float(fr)) for fr in fractions]
+    rows = [(c, 0, t) for t in tags for c in CODES] + [(c, 1, t) for t in dlsb_tags for c in CODES]
+    rows += [(0, 0, tag_of(-FIT_REACH)), (CODES[-1], 1, tag_of(1 + FIT_REACH))]
+    return list(dict.fromkeys(rows))
 
 
-def tagged_tuning(folder, vdd, fractions, dlsb_fractions, levels=None):
-    """tuning()'s rows, each with its fraction first: (fraction, code, dlsb, vctrl_v, f_hz)."""
-    for fr in list(fractions) + list(dlsb_fractions):
-        if not 0.0 <= fr <= 1.0:
-            raise MeasureError(f"a fraction of the window is between 0 and 1, not {fr}")
-    ends = {0.0: "vl", 1.0: "vh"}
-    # The held runs at VL and VH side by side, then the runs from the bench source between them
-    # (whose levels those two give) side by side; beside all of these, the dummy-LSB ends asked for.
-    held = {"vl": ("vl", [(c, 0) for c in CODES]), "vh": ("vh", [(c, 0) for c in CODES])}
-    dummy_ends = {f"{ends[float(fr)]}_dlsb": (ends[float(fr)], [(c, 1) for c in CODES])
-                  for fr in dlsb_fractions if float(fr) in ends}
-    between = [(fr, dlsb) for dlsb, frs in ((0, fractions), (1, dlsb_fractions)) for fr in frs
-               if float(fr) not in ends]
+def op_groups(rows):
+    """rows in runs of consecutive codes that share dlsb and level: [(dlsb, tag, [codes])], in order."""
+    groups = []
+    for code, dlsb, tag in rows:
+        if groups and groups[-1][:2] == (dlsb, tag) and code == groups[-1][2][-1] + 1:
+            groups[-1][2].append(code)
+        else:
+            groups.append((dlsb, tag, [code]))
+    return groups
 
-    def source(fr, dlsb, vl, vh):
-        suffix = "_dlsb" if dlsb else ""
-        return _source_run(folder, vdd, [(c, dlsb) for c in CODES], vl + fr * (vh - vl), f"f{fr:.3f}{suffix}")
 
-    def ends_then_between():
-        if levels is not None:
-            vl, vh = levels["vl"], levels["vh"]
-            if not 0 < vl < vh:
-                raise MeasureError(f"the levels given for the runs between are not a window: VL {vl}, VH {vh}")
-            return runner.run_all([lambda: _held_runs(folder, vdd, held),
-                                   lambda: runner.run_all([lambda fr=fr, d=d: source(fr, d, vl, vh)
-                                                           for fr, d in between])])
-        runs = _held_runs(folder, vdd, held)
-        vl, vh = runs["vl"][2], runs["vh"][2]
-        return runs, runner.run_all([lambda fr=fr, d=d: source(fr, d, vl, vh) for fr, d in between])
-    (runs, inner), more = runner.run_all([ends_then_between, lambda: _held_runs(folder, vdd, dummy_ends)])
-    runs.update(more)
-    got = dict(zip(between, inner))
-    rows = []
-
-    def add(freqs, volts, dlsb, fr):
-        rows.extend((float(fr), c, dlsb, v, f) for c, f, v in zip(CODES, freqs, volts))
-
-    for dlsb, frs in ((0, fractions), (1, dlsb_fractions)):
-        for fr in frs:
-            if float(fr) in ends:
-                freqs, volts, _ = runs[ends[float(fr)] + ("_dlsb" if dlsb else "")]
+def op_deck(vdd, rows):
+    """One deck, one ngspice process: the circuit at band 0, dlsb 0, VL; an operating point, VL and VH
+    printed; then, for each run of rows with one dlsb and level (op_groups), the sources altered to
+    it and a DC sweep of the band code over its codes (each point starts from the one before), the
+    rows written (read_op_rows). Levels between are set from the VL and VH of the first operating
+    point. The rows go into their own file (DATAFILE), not the log, where ngspice's notes (gmin
+    stepping, say) come between a row's lines."""
+    lines = circuit(vdd)
+    lines[0] = f"* vco bench, tuning table: the operating point of each of {len(rows)} rows"
+    control = [".control", "set num_threads=1", "set numdgt=10", "set wr_singlescale", "set wr_vecnames",
+               "set appendwrite", "op", "print v(vl) v(vh) > DATAFILE", "let wl = v(vl)", "let wh = v(vh)"]
+    fractions = sorted({fraction_of(t) for _, _, t in rows} - {0.0, 1.0})
+    names = {}
+    for k, fr in enumerate(fractions):
+        names[fr] = f"lv{k}"
+        control += [f"let lv{k} = wl + {fr!r} * (wh - wl)", f'set lv{k} = "$&lv{k}"']
+    state = (0, "vl")
+    for dlsb, tag, codes in op_groups(rows):
+        if dlsb != state[0]:
+            control.append(f"alter vs_dl dc = {dlsb * vdd:.6g}")
+        if tag != state[1]:
+            control.append(f"alter vs_vtlo dc = {vdd if tag == 'vl' else 0:.6g}")
+            control.append(f"alter vs_vthi dc = {vdd if tag == 'vh' else 0:.6g}")
+            if tag in ("vl", "vh"):
+                control += [f"alter rsrc = {ROPEN:g}", "alter vsrc dc = 0"]
             else:
-                freqs, volts = got[(fr, dlsb)]
-            add(freqs, volts, dlsb, fr)
-    return rows
+                control += [f"alter rsrc = {RSRC:g}", f"alter vsrc dc = ${names[fraction_of(tag)]}"]
+        state = (dlsb, tag)
+        control += [f"dc vcode {codes[0]} {codes[-1]} 1",
+                    f"echo opgroup {dlsb} {tag} {codes[0]} {codes[-1]} >> DATAFILE",
+                    "wrdata DATAFILE " + " ".join(vco_table.ROW_NAMES),
+                    "echo opplot $curplot >> DATAFILE"]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
 
 
-def dummy_tuning(folder, vdd, dlsb_fractions=(0.0, 1.0)):
-    """The dummy-LSB rows alone: every code with dlsb = 1 held by vtsw at each of dlsb_fractions
-    (0: VL, 1: VH), side by side, as (code, 1, vctrl_v, f_hz), sorted; the same runs as
-    tagged_tuning's dummy-LSB ends."""
-    ends = {0.0: "vl", 1.0: "vh"}
-    if not dlsb_fractions or any(float(fr) not in ends for fr in dlsb_fractions):
-        raise MeasureError(f"the dummy-LSB rows are held at VL (0) or VH (1), not at {list(dlsb_fractions)}")
-    plan = {f"{ends[float(fr)]}_dlsb": (ends[float(fr)], [(c, 1) for c in CODES]) for fr in dlsb_fractions}
-    runs = _held_runs(folder, vdd, plan)
-    rows = []
-    for fr in dlsb_fractions:
-        freqs, volts, _ = runs[f"{ends[float(fr)]}_dlsb"]
-        rows.extend((c, 1, v, f) for c, f, v in zip(CODES, freqs, volts))
-    return sorted(rows)
+def run_op(folder, vdd, rows, name="vco_table_op"):
+    """The operating-point deck run; returns ({(code, dlsb, tag): (vsn, vsp, vctrl)}, {'vl', 'vh'})."""
+    try:
+        data = runner.run_deck(name, op_deck(vdd, rows), folder)
+        with open(data, errors="replace") as handle:
+            text = handle.read()
+    except (runner.RunError, OSError) as error:
+        raise MeasureError(str(error)) from None
+    return vco_table.read_op_rows(text, rows)
 
 
-def _source_run(folder, vdd, sequence, level, name):
-    freqs, volts, _ = _coded_run(folder, vdd, name, "src", sequence, level)
-    return freqs, volts
+def run_lengths(f_est):
+    """(settle, stop) of a table transient for a ring at about f_est: SETTLE_PERIODS and then
+    MEASURE_PERIODS periods, each RUN_MIN at least, the stop on a whole number of steps."""
+    if not f_est > 0:
+        raise MeasureError(f"a transient's length needs a frequency, not {f_est}")
+    settle = max(RUN_MIN, SETTLE_PERIODS / f_est)
+    return settle, whole_steps(settle + max(RUN_MIN, MEASURE_PERIODS / f_est))
+
+
+def tran_deck(vdd, code, dlsb, tag, level, data, stop):
+    """A table transient: the circuit at one row, run to stop from its operating point."""
+    lines = circuit(vdd, code, dlsb, tag, level) + [
+        f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}", ".control", "set num_threads=1", "run",
+        f"wrdata {data} " + " ".join(f"v({p})" for p in TABLE_PROBES), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_frequency(waves, settle):
+    """(f, vsn at t = 0) of a table transient: f from whole periods of the differential zero
+    crossings after settle (whole_period_frequency), vsn from its operating point."""
+    t, rop = waves["rop"]
+    _, ron = waves["ron"]
+    rising = crossings(t, rop - ron, 0.0, "rise")
+    falling = crossings(t, rop - ron, 0.0, "fall")
+    f = whole_period_frequency(rising, falling, settle, t[-1])
+    tv, vsn = waves["xring.vsn"]
+    if tv[0] != 0.0:
+        raise MeasureError("the transient's data does not start at its operating point")
+    return f, float(vsn[0])
+
+
+def long_enough(f, settle, stop):
+    """True when a run of (settle, stop) held SETTLE_PERIODS and MEASURE_PERIODS of a ring at f."""
+    return settle * f >= SETTLE_PERIODS * 0.98 and (stop - settle) * f >= MEASURE_PERIODS * 0.98
+
+
+def run_row(folder, vdd, key, levels, f_est, prefix="vco_table"):
+    """One table transient at row key (code, dlsb, tag), cut for a ring at f_est: (f, vsn at its
+    operating point, stop). Run again once, cut for the frequency it measured, when it proves slower;
+    fails when that run is still too short."""
+    code, dlsb, tag = key
+    fr = fraction_of(tag)
+    level = 0.0 if tag in ("vl", "vh") else levels["vl"] + fr * (levels["vh"] - levels["vl"])
+    name = f"{prefix}_b{code}_d{dlsb}_{tag.replace('-', 'm')}"
+    for attempt in range(2):
+        settle, stop = run_lengths(f_est)
+        waves = simulate(name + ("_again" if attempt else ""),
+                         tran_deck(vdd, code, dlsb, tag, level, "DATAFILE", stop), folder, TABLE_PROBES)
+        try:
+            f, vsn0 = run_frequency(waves, settle)
+        except MeasureError:
+            if attempt:
+                raise
+            f_est /= 2             # fewer than three crossings after settling: a much slower ring
+            continue
+        if long_enough(f, settle, stop):
+            return f, vsn0, stop
+        f_est = f / 1.05
+    raise MeasureError(f"band {code} dlsb {dlsb} {tag}: {f / 1e6:.1f} MHz is too slow for its run of {stop * 1e9:.1f} ns")
+
+
+def estimate(ends, vsn):
+    """f at vsn, log-linear between the two range ends [(vsn, f), (vsn, f)] (a transient's cut)."""
+    (x0, f0), (x1, f1) = ends
+    if not (x1 != x0 and f0 > 0 and f1 > 0):
+        raise MeasureError("the range ends give no estimate of the ring's frequency")
+    return float(math.exp(math.log(f0) + (vsn - x0) / (x1 - x0) * (math.log(f1) - math.log(f0))))
+
+
+def fit_keys(ops):
+    """The fit's FIT_POINTS rows: its two end points (below VL, above VH) and, between them, the rows
+    at the window's levels between VL and VH (never a check point: the checks are at VL and VH)
+    whose vsn are nearest to Chebyshev-Lobatto targets across the span."""
+    lo, hi = (0, 0, tag_of(-FIT_REACH)), (CODES[-1], 1, tag_of(1 + FIT_REACH))
+    for key in (lo, hi):
+        if key not in ops:
+            raise MeasureError(f"the operating points lack the fit's end point {key}")
+    candidates = {k: v[0] for k, v in ops.items() if k[2] not in ("vl", "vh") and k not in (lo, hi)}
+    targets = vco_table.chebyshev_targets(ops[lo][0], ops[hi][0], FIT_POINTS)[1:-1]
+    return [lo] + vco_table.pick_nearest(candidates, targets) + [hi]
+
+
+def table(folder, vdd, levels=BETWEEN, dlsb_tags=("vl", "vh")):
+    """The tuning table at this corner by the designer's method. levels: the shares of the window
+    between VL and VH at which every code is given besides VL and VH (dlsb 0); dlsb_tags: where the
+    dummy-LSB rows are ('vl', 'vh'). Returns a dict:
+      rows   [(code, dlsb, vctrl_v, f_hz)], sorted: every row's f from the fit at its vsn
+      table  {(code, dlsb, 'vl' | 'vh'): f} (for figures())
+      levels {'vl': V, 'vh': V} (vref's, from the operating point)
+      fit    the vco_table.Fit; check: [(label, predicted, simulated, error %)], worst: |error| %
+      notes  the lines the bench prints: the fit, its points, the check, the devices' agreement
+    Raises MeasureError on a failed run or reading, and vco_table.CheckMiss (a MeasureError, whose
+    notes are in its .notes) when the table misses a check transient by more than CHECK_TOL_PCT."""
+    keys = op_rows(levels, dlsb_tags)
+    ends = [(0, 0, "vl"), (CODES[-1], 0, "vh")]
+
+    # The operating points beside the two range ends' check transients (which need no level).
+    (ops, window), *end_runs = runner.run_all(
+        [lambda: run_op(folder, vdd, keys)] + [lambda k=k: run_row(folder, vdd, k, {}, F_GUESS[k]) for k in ends])
+    span = [(ops[k][0], f) for k, (f, _, _) in zip(ends, end_runs)]
+    chosen = fit_keys(ops)
+    fit_runs = runner.run_all([lambda k=k: run_row(folder, vdd, k, window, estimate(span, ops[k][0]))
+                               for k in chosen])
+    fit = vco_table.Fit([ops[k][0] for k in chosen], [f for f, _, _ in fit_runs], FIT_DEGREE)
+    if not fit.rising():
+        raise MeasureError("the fitted f(vsn) does not rise over its whole span: " + fit.note())
+    freq = dict(zip(ops, fit([v[0] for v in ops.values()]).tolist()))
+    tab = {(c, d, t): freq[(c, d, t)] for c, d, t in ops if t in ("vl", "vh")}
+    first = figures(tab, window, dummy=(0, 1, "vl") in tab and all((c, 1, "vl") in tab for c in CODES))
+    band = first["band_800"]
+    mids = [k for k in ((band, 0, "vl"), (band, 0, "vh")) if k not in ends]
+    mid_runs = runner.run_all([lambda k=k: run_row(folder, vdd, k, window, freq[k]) for k in mids])
+
+    # every transient's own operating point against its row's: the same devices
+    runs = list(zip(ends + chosen + mids, end_runs + fit_runs + mid_runs))
+    apart = max((abs(vsn0 - ops[k][0]), k) for k, (_, vsn0, _) in runs)
+    notes = [fit.note(),
+             "fit points: " + "; ".join(f"band {c} dlsb {d} {t}: vsn {ops[(c, d, t)][0]:.5f} V, {f / 1e6:.2f} MHz"
+                                        f" ({r:+.4f} %)" for ((c, d, t), (f, _, _)), r in
+                                        zip(zip(chosen, fit_runs), _residual_in_order(fit, [ops[k][0] for k in chosen]))),
+             f"vsn of each transient's own operating point against the table's: {apart[0] * 1e6:.2f} uV at most"
+             f" (band {apart[1][0]} dlsb {apart[1][1]} {apart[1][2]}); at most {SAME_VSN * 1e6:g} uV is the same devices",
+             _vsp_note(ops),
+             f"decks: one operating-point deck of {len(keys)} rows; {len(runs)} transients of "
+             f"{min(r[2] for _, r in runs) * 1e9:.1f} to {max(r[2] for _, r in runs) * 1e9:.1f} ns "
+             f"({sum(r[2] for _, r in runs) * 1e9:.0f} ns in all)"]
+    points = [(f"band {c} at {t.upper()}", freq[(c, d, t)], f)
+              for (c, d, t), (f, _, _) in zip(ends + mids, end_runs + mid_runs)]
+    miss = None
+    try:
+        worst, checked = vco_table.check(points, CHECK_TOL_PCT)
+    except vco_table.CheckMiss as error:
+        miss, checked = error, error.rows
+        worst = max(abs(row[3]) for row in checked)
+    notes += vco_table.check_notes(checked)
+    notes.append(f"check: worst miss {worst:.4f} % of {len(checked)} transients not among the fit's points "
+                 f"(the bench fails above {CHECK_TOL_PCT:g} %)")
+    if apart[0] > SAME_VSN:
+        error = MeasureError(f"a transient's own operating point gives vsn {apart[0] * 1e6:.1f} uV from its row's"
+                             f" (band {apart[1][0]} dlsb {apart[1][1]} {apart[1][2]}): its deck does not hold the"
+                             " table's devices")
+        error.notes = notes
+        raise error
+    if miss is not None:
+        miss.notes = notes
+        raise miss
+    wanted = {"vl", "vh"} | {tag_of(float(fr)) for fr in levels}
+    rows = sorted((c, d, ops[(c, d, t)][2], freq[(c, d, t)]) for c, d, t in ops if t in wanted)
+    return {"rows": rows, "table": tab, "levels": window, "fit": fit, "check": checked, "worst": worst,
+            "notes": notes, "ops": ops, "band_800": band}
+
+
+def _residual_in_order(fit, vsn):
+    """The fit's residual (%) at each of vsn, in the order given."""
+    order = sorted(range(len(vsn)), key=lambda k: vsn[k])
+    out = [0.0] * len(vsn)
+    for rank, k in enumerate(order):
+        out[k] = fit.residual_pct[rank]
+    return out
+
+
+def _vsp_note(ops):
+    """How closely vsp follows vsn over the table's rows: the largest departure from a cubic
+    through all of them (the fit's premise: the ring's frequency is a function of one line)."""
+    vsn = np.array([v[0] for v in ops.values()])
+    vsp = np.array([v[1] for v in ops.values()])
+    u = (vsn - vsn.mean()) / (np.ptp(vsn) or 1.0)
+    spread = np.abs(vsp - np.polyval(np.polyfit(u, vsp, 3), u)).max()
+    return (f"vsp against vsn over the {len(ops)} rows: within {spread * 1e3:.4f} mV of one cubic "
+            f"(vsn {vsn.min():.4f} to {vsn.max():.4f} V, vsp {vsp.min():.4f} to {vsp.max():.4f} V)")
 
 
 def write_tuning(path, rows):
@@ -472,11 +704,10 @@ def write_tuning(path, rows):
 
 
 def figures(table, levels, target=TARGET, dummy=True, slope=None):
-    """The specification's figures and the band for the target, from a sweep's table; dummy=False
-    for a sweep that left out the dummy-LSB steps (their overlaps are then not judged). slope: the
-    ring's gain at the lock point in Hz/V (lock_point); without it kvco_mhz_per_v is the chord of
-    band_800 across the window (a first guess, as the loop bench's secant search takes it) and
-    kvco_is_slope is False."""
+    """The specification's figures and the band for the target, from a table {(code, dlsb, 'vl' |
+    'vh'): Hz}; dummy=False for a table without the dummy-LSB steps (their overlaps are then not
+    judged). slope: the ring's gain at the lock point in Hz/V (lock_point); without it
+    kvco_mhz_per_v is the chord of band_800 across the window and kvco_is_slope is False."""
     lows = [table[(c, 0, "vl")] for c in CODES]
     highs = [table[(c, 0, "vh")] for c in CODES]
     for c in CODES:
@@ -686,7 +917,7 @@ def divider_check(folder, vdd, f_top):
 
 
 def write_table(path, table, levels):
-    """The sweep as CSV: a row a band code, dlsb and window end, with the vctrl held there (VL or
+    """The table's ends as CSV: a row a band code, dlsb and window end, with the vctrl held there (VL or
     VH as measured from vref) and the ring frequency."""
     with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
@@ -695,29 +926,78 @@ def write_table(path, table, levels):
             out.writerow([code, dlsb, end, f"{levels[end]:.4f}", f"{f / 1e6:.4f}"])
 
 
+def where():
+    return (f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C, "
+            f"vdd {os.environ.get('SIGNOFF_VDD', '?')} V, mismatch seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
+
+
+def table_or_notes(folder, vdd, levels=BETWEEN):
+    """table(), with its notes printed (as '* ' lines) before a failure is raised."""
+    try:
+        got = table(folder, vdd, levels)
+    except MeasureError as error:
+        for line in getattr(error, "notes", []):
+            print(f"* {line}")
+        raise
+    for line in got["notes"]:
+        print(f"* {line}")
+    return got
+
+
+def range_figures(got):
+    """The specification's figures and the band for 800 MHz from a table() result, and the files."""
+    return figures(got["table"], got["levels"])
+
+
 def curves(out_dir, points):
-    """make vco-curves: tuning() at `points` fractions evenly across [VL, VH], dlsb = 1 at VL and
-    VH, written to out_dir/tuning.csv; prints the range and overlap figures from the same runs."""
+    """make vco-curves: the table at `points` levels evenly across [VL, VH] (VL and VH included),
+    dlsb = 1 at VL and VH, written to out_dir/tuning.csv; prints the range and overlap figures."""
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
-    if points < 6:
-        raise MeasureError(f"the tuning curves take 6 points or more, not {points}")
-    fractions = [k / (points - 1) for k in range(points)]
-    tagged = tagged_tuning(folder, vdd, fractions, (0.0, 1.0))
-    rows = sorted(row[1:] for row in tagged)
+    if points < 3:
+        raise MeasureError(f"the tuning curves take 3 points or more, not {points}")
+    print(f"* vco curves at {where()} ({netlist_kind()}): the table at {points} levels")
+    got = table_or_notes(folder, vdd, [k / (points - 1) for k in range(1, points - 1)])
     os.makedirs(out_dir, exist_ok=True)
-    write_tuning(os.path.join(out_dir, "tuning.csv"), rows)
-    table, volts = {}, {"vl": [], "vh": []}
-    for fr, code, dlsb, v, f in tagged:
-        if fr in (0.0, 1.0):
-            end = "vl" if fr == 0.0 else "vh"
-            table[(code, dlsb, end)] = f
-            volts[end].append(v)
-    got = figures(table, {end: float(np.mean(v)) for end, v in volts.items()})
-    print(f"* vco curves at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
-          f" vdd {vdd} V: {len(rows)} points in {os.path.join(out_dir, 'tuning.csv')} ({netlist_kind()})")
+    write_tuning(os.path.join(out_dir, "tuning.csv"), got["rows"])
+    fig = range_figures(got)
+    print(f"* {len(got['rows'])} rows in {os.path.join(out_dir, 'tuning.csv')}")
     for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "band_800"):
-        print(f"{name} = {got[name]:.6g}")
+        print(f"{name} = {fig[name]:.6g}")
+
+
+def extras(folder, vdd):
+    """make vco-extras: the table, then the ring's gain at the lock point, its supply sensitivity
+    there and the dividers at the ring's top frequency (lock_point, supply_run, divider_check), from
+    the band and frequencies of the table."""
+    print(f"* vco extras at {where()} ({netlist_kind()}): the table, then the lock point, supply and dividers")
+    got = table_or_notes(folder, vdd)
+    tab, levels = got["table"], got["levels"]
+    first = range_figures(got)
+    band = first["band_800"]
+    f_top = max(tab[(c, 0, "vh")] for c in CODES)
+
+    def lock_and_supply():
+        v0, slope, points = lock_point(folder, vdd, band, tab, levels)
+        return v0, slope, points, supply_run(folder, vdd, band, v0)
+    (v0, slope, points, f_sup), (f_ring, f_fb, margin, steps) = runner.run_all(
+        [lock_and_supply, lambda: divider_check(folder, vdd, f_top)])
+    fig = figures(tab, levels, slope=slope)
+    sens = supply_sensitivity(f_sup[0], f_sup[2])
+    if not _has_subckt(need("SIGNOFF_NETLIST"), "divn"):
+        print("* note: the bench's cell list has no divn; the dividers' runs took build/cells/divn.spice")
+    print(f"* band {band}: chord {fig['kvco_chord_mhz_per_v']:.1f} MHz/V across the window; at the lock point "
+          + ", ".join(f"{v:.3f} V {f / 1e6:.1f} MHz" for v, f in points))
+    print(f"* supply at {v0:.4f} V: " + ", ".join(f"{vdd + d:.3f} V {f / 1e6:.2f} MHz"
+                                                for d, f in zip((-SUPPLY_STEP, 0, SUPPLY_STEP), f_sup)))
+    print(f"* dividers: ring top {f_ring / 1e6:.1f} MHz (table {f_top / 1e6:.1f} MHz), fb {f_fb / 1e6:.3f} MHz "
+          "(N = 16); bench clocks "
+          + ", ".join(f"{k:g} x {f / 1e6:.0f} MHz: fb {o[16] / 1e6:.2f} MHz" for k, f, o in steps))
+    fig.update(vctrl_800_v=v0, vdd_sens_mhz_per_v=sens / 1e6, div_margin_pct=margin,
+               table_check_worst_pct=got["worst"])
+    for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "band_800", "kvco_mhz_per_v", "vctrl_800_v",
+                 "vdd_sens_mhz_per_v", "div_margin_pct", "table_check_worst_pct"):
+        print(f"{name} = {fig[name]:.6g}")
 
 
 def main():
@@ -727,45 +1007,19 @@ def main():
         # make vco-curves (mk/vco.mk): the tuning curves instead of the bench's figures
         curves(os.environ["VCO_CURVES"], int(os.environ.get("VCO_CURVE_POINTS", "7")))
         return
-    table, levels = sweep(folder, vdd)
-    write_table(os.path.join(folder, "vco_table.csv"), table, levels)
-    first = figures(table, levels)
-    band = first["band_800"]
-    if os.environ.get("SIGNOFF_SEED"):
-        # A mismatch sample: its row (band_overlap_mismatch) judges the sweep's overlap alone, so the
-        # lock point's slope, the supply steps and the dividers' check (judged at the corners, where
-        # no row needs a sample of them) are left out of it, for the sign-off's time.
-        print(f"* vco bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
-              f" vdd {vdd} V, mismatch seed {os.environ['SIGNOFF_SEED']} ({netlist_kind()}): the sweep alone; the slope at"
-              " the lock point, the supply steps and the dividers' check run at the corners, not at a sample")
-        print(f"* worst overlap: {first['overlap_worst_at']}; VL = {first['vl']:.4f} V, VH = {first['vh']:.4f} V")
-        for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "band_800"):
-            print(f"{name} = {first[name]:.6g}")
+    if os.environ.get("VCO_EXTRAS"):
+        # make vco-extras (mk/vco.mk): the lock point, supply and dividers after the table
+        extras(folder, vdd)
         return
-    f_top = max(table[(c, 0, "vh")] for c in CODES)
-
-    def lock_and_supply():
-        v0, slope, points = lock_point(folder, vdd, band, table, levels)
-        return v0, slope, points, supply_run(folder, vdd, band, v0)
-    (v0, slope, points, f_sup), (f_ring, f_fb, margin, steps) = runner.run_all(
-        [lock_and_supply, lambda: divider_check(folder, vdd, f_top)])
-    got = figures(table, levels, slope=slope)
-    sens = supply_sensitivity(f_sup[0], f_sup[2])
-    if not _has_subckt(need("SIGNOFF_NETLIST"), "divn"):
-        print("* note: the bench's cell list has no divn; the dividers' runs took build/cells/divn.spice")
-    print(f"* vco bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
-          f"{os.environ.get('SIGNOFF_TEMP', '?')} C, vdd {vdd} V, seed {os.environ.get('SIGNOFF_SEED') or 'none'} ({netlist_kind()})")
-    print(f"* worst overlap: {got['overlap_worst_at']}; VL = {got['vl']:.4f} V, VH = {got['vh']:.4f} V")
-    print(f"* band {band}: chord {got['kvco_chord_mhz_per_v']:.1f} MHz/V across the window; at the lock point "
-          + ", ".join(f"{v:.3f} V {f / 1e6:.1f} MHz" for v, f in points))
-    print(f"* supply at {v0:.4f} V: " + ", ".join(f"{vdd + d:.3f} V {f / 1e6:.2f} MHz"
-                                                for d, f in zip((-SUPPLY_STEP, 0, SUPPLY_STEP), f_sup)))
-    print(f"* dividers: ring top {f_ring / 1e6:.1f} MHz, fb {f_fb / 1e6:.3f} MHz (N = 16); bench clocks "
-          + ", ".join(f"{k:g} x {f / 1e6:.0f} MHz: fb {o[16] / 1e6:.2f} MHz" for k, f, o in steps))
-    got.update(vctrl_800_v=v0, vdd_sens_mhz_per_v=sens / 1e6, div_margin_pct=margin)
-    for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "band_800", "kvco_mhz_per_v", "vctrl_800_v",
-                 "vdd_sens_mhz_per_v", "div_margin_pct"):
-        print(f"{name} = {got[name]:.6g}")
+    print(f"* vco bench at {where()} ({netlist_kind()})")
+    got = table_or_notes(folder, vdd)
+    write_table(os.path.join(folder, "vco_table.csv"), got["table"], got["levels"])
+    write_tuning(os.path.join(folder, "tuning.csv"), got["rows"])
+    fig = range_figures(got)
+    print(f"* worst overlap: {fig['overlap_worst_at']}; VL = {fig['vl']:.4f} V, VH = {fig['vh']:.4f} V")
+    fig["table_check_worst_pct"] = got["worst"]
+    for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "band_800", "table_check_worst_pct"):
+        print(f"{name} = {fig[name]:.6g}")
 
 
 if __name__ == "__main__":
@@ -773,4 +1027,5 @@ if __name__ == "__main__":
         main()
         print(runner.cpu_note())
     except MeasureError as error:
+        print(runner.cpu_note())
         sys.exit(f"vco bench: {error}")

@@ -220,6 +220,59 @@ class Timing(unittest.TestCase):
         self.assertAlmostEqual(blocks.drift(t, 0.9 - 5.0 * t, 5e-6, 20e-6), -5.0, delta=1e-6)
 
 
+class Standby(unittest.TestCase):
+    """standby_drift: the held vctrl's current over the capacitance on it."""
+
+    def case(self, i0=26e-12, cap=19.2e-12, g=1e-10, v_lock=0.87):
+        v = np.array([v_lock - 0.01, v_lock, v_lock + 0.01])
+        i = i0 + g * (v - v_lock)
+        f = np.array([1e3, 2e3])
+        y = g + 1j * 2 * np.pi * f * cap
+        return v, i, f, y, v_lock
+
+    def test_known_drift_both_signs(self):
+        got = blocks.standby_drift(*self.case())
+        self.assertAlmostEqual(got["leak_stby"], 26e-12 / 19.2e-12, delta=1e-6)
+        self.assertAlmostEqual(got["stby_cap"] / 19.2e-12, 1.0, delta=1e-9)
+        self.assertAlmostEqual(got["stby_leak_slope"], 1e-10, delta=1e-15)
+        self.assertAlmostEqual(blocks.standby_drift(*self.case(i0=-26e-12))["leak_stby"],
+                               -26e-12 / 19.2e-12, delta=1e-6)
+        # twice the capacitance halves the drift
+        self.assertAlmostEqual(blocks.standby_drift(*self.case(cap=38.4e-12))["leak_stby"],
+                               13e-12 / 19.2e-12, delta=1e-6)
+
+    def test_the_point_at_v_lock_is_read_in_either_order(self):
+        v, i, f, y, v_lock = self.case(g=5e-9)
+        got = blocks.standby_drift(v[::-1], i[::-1], f[::-1], y[::-1], v_lock)
+        self.assertAlmostEqual(got["leak_stby"], 26e-12 / 19.2e-12, delta=1e-6)
+
+    def test_bad_inputs_fail(self):
+        v, i, f, y, v_lock = self.case()
+        with self.assertRaises(MeasureError):                        # no point at v_lock
+            blocks.standby_drift(v + 0.005, i, f, y, v_lock)
+        with self.assertRaises(MeasureError):                        # not a capacitance
+            blocks.standby_drift(v, i, f, np.conj(y), v_lock)
+        with self.assertRaises(MeasureError):
+            blocks.standby_drift(v, i * np.nan, f, y, v_lock)
+        with self.assertRaises(MeasureError):
+            blocks.standby_drift(v[:1], i[:1], f, y, v_lock)
+        with self.assertRaises(MeasureError):
+            blocks.standby_drift(v, i, f[:1], y, v_lock)
+
+
+class RingWindow(unittest.TestCase):
+    def test_frequency_over_the_window_only(self):
+        t = np.arange(0, 45e-9, 2e-12)
+        # 700 MHz until 20 ns, then 500 MHz, phase continuous
+        phase = np.where(t < 20e-9, 700e6 * t, 700e6 * 20e-9 + 500e6 * (t - 20e-9))
+        d = np.sin(2 * np.pi * phase)
+        w = {"rop": (t, 0.9 + d / 2), "ron": (t, 0.9 - d / 2)}
+        got = blocks.ring_figures(w, 1.8, [], 45e-9, 25e-9)
+        self.assertAlmostEqual(got["f"] / 500e6, 1.0, delta=2e-4)
+        whole = blocks.ring_figures(w, 1.8, [], 45e-9, 44e-9)
+        self.assertGreater(whole["f"], 520e6)
+
+
 def rows_table(step=40e6, span=100e6, base=500e6, vl=0.6, vh=1.2):
     rows = []
     for c in range(32):
@@ -501,7 +554,7 @@ if __name__ == "__main__":
 class PulserWindows(unittest.TestCase):
     """pulser_windows: the pump window of each pulse-width code, from pul's pulses."""
 
-    def wave(self, widths, t0=5e-9, periods=3, skip=None):
+    def wave(self, widths, t0=5e-9, periods=blocks.PW_PERIODS, skip=None):
         t = [0.0]
         y = [0.0]
         for code, width in enumerate(widths):
@@ -529,3 +582,9 @@ class PulserWindows(unittest.TestCase):
     def test_a_missing_window_fails(self):
         with self.assertRaises(MeasureError):
             blocks.pulser_windows(self.wave([1e-9] * 4, skip=(2, 1)), 1.8, 5e-9)
+
+    def test_three_periods_a_code_give_the_same_widths(self):
+        widths = [0.64e-9, 0.77e-9, 0.89e-9, 1.03e-9]
+        got = blocks.pulser_windows(self.wave(widths, periods=3), 1.8, 5e-9, periods=3)
+        for code, width in enumerate(widths):
+            self.assertAlmostEqual(got[f"tau_pw{code}"], width + 1e-12, delta=2e-12)

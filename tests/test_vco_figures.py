@@ -299,9 +299,9 @@ class Decks(unittest.TestCase):
 
     def test_fraction_outside_the_window_fails_before_any_run(self):
         with self.assertRaises(MeasureError):
-            vco.tuning("no-such-folder", 1.8, fractions=(0.0, 1.5))
+            vco.table("no-such-folder", 1.8, levels=(0.5, 1.5))
         with self.assertRaises(MeasureError):
-            vco.tuning("no-such-folder", 1.8, dlsb_fractions=(-0.1,))
+            vco.table("no-such-folder", 1.8, levels=(-0.1,))
 
 
 class TuningFile(unittest.TestCase):
