@@ -16,11 +16,13 @@ import concurrent.futures
 import os
 import subprocess
 import threading
+import time
 
 WIDTH = 3            # ngspice runs of one bench process at once
 _GATE = threading.BoundedSemaphore(WIDTH)
 _LOCK = threading.Lock()
 _CPU = {"seconds": 0.0, "runs": 0}
+_BEGAN = time.monotonic()   # this process's start (the import of this module), for the wall time
 
 
 class RunError(Exception):
@@ -116,6 +118,8 @@ def cpu_seconds():
 
 
 def cpu_note(what="bench"):
-    """The note line that a bench prints at its end: its ngspice CPU seconds and runs."""
+    """The note line that a bench prints at its end: its ngspice CPU seconds and runs, and the
+    process's wall time so far."""
     seconds, runs = cpu_seconds()
-    return f"* ngspice CPU of this {what}: {seconds:.1f} s in {runs} runs"
+    return (f"* ngspice CPU of this {what}: {seconds:.1f} s in {runs} runs"
+            f" (wall time {time.monotonic() - _BEGAN:.0f} s)")

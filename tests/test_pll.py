@@ -32,5 +32,23 @@ class ParseFigures(unittest.TestCase):
             pll.parse_figures("jitter_ps = 9\njitter_ps = 11\n", ["jitter_ps"], "part")
 
 
+
+class PartCpu(unittest.TestCase):
+    NOTE = "* ngspice CPU of this budget: 12.5 s in 4 runs (wall time 30 s)"
+
+    def test_reads_the_note(self):
+        self.assertEqual(pll.part_cpu("* a note\n" + self.NOTE + "\njitter_ps = 1", "b"), (12.5, 4))
+
+    def test_none_or_two_fail(self):
+        with self.assertRaises(pll.MeasureError):
+            pll.part_cpu("jitter_ps = 1\n", "b")
+        with self.assertRaises(pll.MeasureError):
+            pll.part_cpu(self.NOTE + "\n" + self.NOTE, "b")
+
+    def test_garbled_fails(self):
+        with self.assertRaises(pll.MeasureError):
+            pll.part_cpu("* ngspice CPU of this budget: 12.5x s in 4 runs (wall time 30 s)", "b")
+
+
 if __name__ == "__main__":
     unittest.main()

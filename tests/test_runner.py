@@ -60,7 +60,7 @@ class RunDeck(unittest.TestCase):
         after, runs2 = runner.cpu_seconds()
         self.assertEqual(runs2, runs + 1)
         self.assertGreater(after, before)
-        self.assertRegex(runner.cpu_note(), r"^\* ngspice CPU of this bench: [0-9.]+ s in [0-9]+ runs$")
+        self.assertRegex(runner.cpu_note(), r"^\* ngspice CPU of this bench: [0-9.]+ s in [0-9]+ runs \(wall time [0-9]+ s\)$")
 
 
 class RunAll(unittest.TestCase):
