@@ -58,8 +58,10 @@ swaps: cells ## the loop deck with its behavioural blocks swapped for transistor
 vco: cells extracted ## the vco bench at one corner (CORNER=tt), on the drawn blocks' extracted netlists
 	signoff sim $(CONFIG) vco --corner $(CORNER)
 
-loop: cells extracted ## the main job: the whole transistor loop locked at N = 16, one corner (CORNER=tt)
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+# The loop bench at one corner with no mismatch samples (--samples 0: the sign-off's ref_spur_mismatch
+# row runs three more whole loops, which this target leaves to `make signoff` and make sweep-mismatch).
+loop: cells extracted ## the main job: the whole transistor loop locked at N = 16, one corner (CORNER=tt), no mismatch samples
+	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
 
 signoff: cells extracted ## every check of the sign-off, on every configuration in signoff/
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \

@@ -20,15 +20,17 @@ Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SI
              div2, clkgate; div2 into divn into pfd_dz), running from the operating point: its
              frequency, and div_rstb released four times at phases a quarter ring period apart:
              div_latency (mean), div_latency_min, div_latency_max.
-  ring_start the same with ring_en stepping up: t_ring (ring_en to the first half cycle of 90 % of the
-             final swing).
-  ring_500   the ring at the band and vctrl for 500 MHz (or the lowest the ring reaches): frequency.
   det_800, det_500  the detector: ring -> isobuf -> sampler (smp from refbuf and the pulser) ->
              pump 1 and the high-pass -> pump 2, pumps into their own loop filter. The reference
-             period is set a 1/15 of a ring period off a whole number of ring periods, so that 17
-             sampling edges sweep about 1.1 ring periods. Each held vsp - vsn (read mid pump window)
-             against the sampling edge's distance from the ring's nearest rising differential zero
-             crossing is fitted: det_amp, det_slope, det_delay, det_offset (see fit_detector).
+             period is set an eighth of a ring period off a whole number of ring periods (the ring's
+             frequency from ring_800 at 800 MHz; at 500 MHz, or the lowest the ring reaches, from
+             the tuning table: ring_frequency), so that 9 judged sampling edges sweep 1.1 ring
+             periods. Each held vsp - vsn (read mid pump window) against the sampling edge's distance
+             from the ring's nearest rising differential zero crossing is fitted: det_amp,
+             det_slope, det_delay, det_offset (see fit_detector). det_800 also gives the ring's
+             settled swing (ring_swing_v), which ring_start takes.
+  ring_start the 800 MHz ring with ring_en stepping up: t_ring (ring_en to the first half cycle of 90 %
+             of the settled swing that det_800 gives).
   pulser     refbuf and the pulser with its loads, the pulse-width code pw1 pw0 stepped 0 to 3:
              tau_pw0 .. tau_pw3, the pump window at each code (the logic drives pw = nsel). The
              detector and pump decks run the pulser at code 3 (N = 16), their tau.
@@ -316,26 +318,62 @@ def loop_filter(f, y, f_c2, f_mid):
     return float(r1), float(c1), float(c2)
 
 
-def swing_start(t, diff, start, frac=0.9):
-    """Time after start of the first half-cycle peak of |diff| that reaches frac of the final
-    swing (the mean of the last five half-cycle peaks). Needs ten half cycles or more."""
+def half_cycle_peaks(t, diff, start, least=10):
+    """(times, peaks) of |diff| in each half cycle between its zero crossings after start, each peak
+    the vertex of a parabola through the largest point and its two neighbours (so that a coarse time
+    step does not read the peak low). Needs `least` half cycles or more."""
     t, diff = np.asarray(t, float), np.asarray(diff, float)
     z = np.sort(np.concatenate((crossings(t, diff, 0.0, "rise"), crossings(t, diff, 0.0, "fall"))))
     z = z[z > start]
-    if z.size < 11:
-        raise MeasureError("the ring made fewer than ten half cycles after its enable")
+    if z.size < least + 1:
+        raise MeasureError(f"the ring made fewer than {least} half cycles after its enable")
+    mag = np.abs(diff)
     peaks, times = [], []
     for a, b in zip(z[:-1], z[1:]):
-        inside = (t >= a) & (t <= b)
-        if not np.any(inside):
+        idx = np.nonzero((t >= a) & (t <= b))[0]
+        if idx.size == 0:
             continue
-        k = np.argmax(np.abs(diff[inside]))
-        peaks.append(abs(diff[inside][k]))
-        times.append(t[inside][k])
-    peaks = np.array(peaks)
-    final = peaks[-5:].mean()
-    first = np.nonzero(peaks >= frac * final)[0][0]
-    return float(times[first] - start), float(final)
+        k = idx[np.argmax(mag[idx])]
+        tp, yp = t[k], mag[k]
+        if idx[0] < k < idx[-1]:
+            (t0, t1, t2), (y0, y1, y2) = t[k - 1:k + 2], mag[k - 1:k + 2]
+            den = (t0 - t1) * (t0 - t2) * (t1 - t2)
+            a2 = (t2 * (y1 - y0) + t1 * (y0 - y2) + t0 * (y2 - y1)) / den
+            a1 = (t2 ** 2 * (y0 - y1) + t1 ** 2 * (y2 - y0) + t0 ** 2 * (y1 - y2)) / den
+            if a2 < 0:
+                tv = -a1 / (2 * a2)
+                if t0 <= tv <= t2:
+                    tp = tv
+                    yp = y1 + a2 * (tv - t1) ** 2 + (2 * a2 * t1 + a1) * (tv - t1)
+        peaks.append(float(yp))
+        times.append(float(tp))
+    return np.array(times), np.array(peaks)
+
+
+def swing_start(t, diff, start, frac=0.9, final=None):
+    """Time after start of the first half-cycle peak of |diff| (half_cycle_peaks) that reaches frac
+    of the final swing: `final` where given (the settled ring's, from a run of its own; five half
+    cycles or more), else the mean of the last five half-cycle peaks (ten half cycles or more: the
+    ring starts slowly, some 85 MHz at tt over its first 70 ns of swing)."""
+    times, peaks = half_cycle_peaks(t, diff, start, least=10 if final is None else 5)
+    if final is None:
+        final = peaks[-5:].mean()
+    elif not final > 0:
+        raise MeasureError(f"the ring's final swing reads {final!r}")
+    hit = np.nonzero(peaks >= frac * final)[0]
+    if hit.size == 0:
+        raise MeasureError(f"the ring's swing never reached {frac:.0%} of {final:.3f} V")
+    return float(times[hit[0]] - start), float(final)
+
+
+def settled_swing(t, diff, start):
+    """The settled ring's differential swing: the mean of its half-cycle peaks after start
+    (half_cycle_peaks); fails when they spread by more than 3 % (a ring not settled)."""
+    _, peaks = half_cycle_peaks(t, diff, start)
+    swing = float(peaks.mean())
+    if np.ptp(peaks) > 0.03 * swing:
+        raise MeasureError(f"the ring's half-cycle peaks spread from {peaks.min():.3f} to {peaks.max():.3f} V")
+    return swing
 
 
 def drift(t, y, start, stop):
@@ -650,63 +688,79 @@ def deck_ring(vdd, code, vctrl, releases, stop, step, start=False):
     return lines + tail(step, stop, probes, ic=ic), probes
 
 
-START_STOP = 200e-9    # the ring_en step's run: the ring reaches 90 % of its swing 59 to 74 ns after
-                       # ring_en at the corners (most of it the band array's reference starting), and
-                       # its last 6 % of swing comes between 140 and 180 ns (tt); the final swing that
-                       # sets the 90 % is read over the run's last five half cycles, so the run ends
-                       # at 200 ns (300 ns before: at tt t_ring the same, the final swing 0.07 % lower;
-                       # at 150 ns it read 6 % low)
-START_STEP = 40e-12    # 31 points a cycle at 800 MHz: enough for the swing, cheap for the wait
-RUN_STEP = 15e-12      # the divider run (at 20 ps the trapezoidal steps stalled at a breakpoint)
+START_STOP = 110e-9    # the ring_en step's run: the ring reaches 90 % of its swing 59 to 74 ns after
+                       # ring_en at the corners (most of it the band array's reference starting); its
+                       # last 6 % of swing comes only between 140 and 180 ns (tt), so the final swing
+                       # that sets the 90 % is not read here but from det_800's ring, settled from its
+                       # operating point at the same band and vctrl (200 ns before, for the last five
+                       # half cycles of this run); the run ends 36 ns past tt's 74 ns
+START_STEP = 50e-12    # 25 points a cycle at 800 MHz (the peaks refined by half_cycle_peaks): the
+                       # figure is a half cycle's time in a start that takes some 60 half cycles
+START_MARGIN = 10e-9   # the 90 % peak must come this long before the run's end
+RUN_STEP = 15e-12      # the divider run (at 20 ps the trapezoidal steps stalled at a breakpoint; the
+                       # releases inside det_800's run at 20 ps took 324 s of CPU at tt against some
+                       # 275 s for the two runs apart)
 FIRST_RELEASE = 30e-9  # the ring started from the operating point settles in about 20 ns
 RELEASE_HIGH = 11e-9   # div_rstb high: the first fb edge comes 4.3 to 6.3 ring periods (5.4 to 7.8 ns at
                        # 800 MHz) after the release; 11 ns holds it with 3 ns to spare (16 ns before)
 RELEASE_LOW = 4e-9     # high + low: 15 ns, 12 whole periods at 800 MHz, so that the quarter period added
                        # to each spacing walks the releases across the ring's phase in quarters
-FREE_STOP = 45e-9      # ring_500 (no releases): its frequency over FREE_WINDOW, after the ring's start
-FREE_WINDOW = 25e-9    # from the operating point has settled (about 20 ns): 12 periods at 500 MHz
-                       # (57.3 ns and a 45 ns window before)
 FREQ_WINDOW = 45e-9    # ring_800: its frequency over the run's last 45 ns, through the releases
+SWING_FROM = 20e-9     # det_800's settled swing: the ring's half-cycle peaks from here to the run's end
 
 
-def measure_ring_start(folder, vdd, code, vctrl):
+def run_ring_start(folder, vdd, code, vctrl):
+    """The ring_en step's run (START_STOP, START_STEP); its waveforms, for start_figures with the
+    settled swing of det_800."""
     lines, probes = deck_ring(vdd, code, vctrl, [], START_STOP, START_STEP, start=True)
-    w = run("ring_start", lines, folder, probes)
-    return start_figures(w, vdd, START_STOP)
+    return run("ring_start", lines, folder, probes)
 
 
-def start_figures(w, vdd, stop):
-    """t_ring: ring_en (vdd/2) to the first half cycle of 90 % of the final differential swing, which
-    must come 30 ns or more before the run's end."""
+def start_figures(w, vdd, stop, final=None):
+    """t_ring: ring_en (vdd/2) to the first half cycle of 90 % of the final differential swing.
+    final: the settled ring's swing from a run of its own; the 90 % peak must then come START_MARGIN
+    or more before the run's end, and the run's last five half-cycle peaks must hold 90 % of it on
+    average. Without final, the swing of the run's own last five half cycles, and the 90 % peak
+    30 ns or more before the run's end."""
     t, en = w["ring_en"]
     _, rop = w["rop"]
     _, ron = w["ron"]
     t_on = edge_after(t, en, vdd / 2, "rise", 0.0)
-    t_ring, swing = swing_start(t, rop - ron, t_on)
-    if t_on + t_ring > stop - 30e-9:
+    t_ring, swing = swing_start(t, rop - ron, t_on, final=final)
+    margin = 30e-9 if final is None else START_MARGIN
+    if t_on + t_ring > stop - margin:
         raise MeasureError(f"the ring reached its swing only {t_ring * 1e9:.1f} ns after ring_en")
+    if final is not None:
+        _, peaks = half_cycle_peaks(t, rop - ron, t_on, least=5)
+        if not peaks[-5:].mean() >= 0.9 * final:
+            raise MeasureError(f"the ring's last half cycles hold {peaks[-5:].mean():.3f} V, under 90 % of "
+                               f"its settled {final:.3f} V")
     return {"t_ring": t_ring, "swing": swing}
 
 
-def measure_ring(folder, vdd, code, vctrl, name, divider=True):
-    """The ring's frequency and, with divider, the divider's latency after four releases of div_rstb
-    a quarter ring period apart in phase (high RELEASE_HIGH, low RELEASE_LOW). Lengths: with divider,
-    FIRST_RELEASE + 3 (RELEASE_HIGH + RELEASE_LOW + a quarter period) + RELEASE_HIGH + 0.5 ns, about
-    87 ns (107 ns before): the four releases that give the latency's mean and spread; the frequency,
-    which only sets the detector's reference period, over the last FREQ_WINDOW. Without, FREE_STOP,
-    the frequency over the last FREE_WINDOW."""
-    period_guess = 1.25e-9
-    releases = []
-    if divider:
-        for j in range(4):
-            a = FIRST_RELEASE + j * (RELEASE_HIGH + RELEASE_LOW + period_guess / 4)
-            releases.append((a, a + RELEASE_HIGH))
-        stop, window = releases[-1][1] + 0.5e-9, FREQ_WINDOW
-    else:
-        stop, window = FREE_STOP, FREE_WINDOW
+def divider_releases(period):
+    """The four div_rstb windows (release, reset) of ring_800: from FIRST_RELEASE, each RELEASE_HIGH
+    long, spaced RELEASE_HIGH + RELEASE_LOW and a quarter of the ring's period."""
+    if not period > 0:
+        raise MeasureError(f"the divider's releases need a ring period, not {period!r}")
+    out = []
+    for j in range(4):
+        a = FIRST_RELEASE + j * (RELEASE_HIGH + RELEASE_LOW + period / 4)
+        out.append((a, a + RELEASE_HIGH))
+    return out
+
+
+def measure_ring(folder, vdd, code, vctrl, name="ring_800"):
+    """The ring's frequency and the divider's latency after four releases of div_rstb a quarter ring
+    period apart in phase (divider_releases at 800 MHz). Length FIRST_RELEASE + 3 (RELEASE_HIGH +
+    RELEASE_LOW + a quarter period) + RELEASE_HIGH + 0.5 ns, about 87 ns: the four releases that give
+    the latency's mean and spread; the frequency, which sets det_800's reference period, over the last
+    FREQ_WINDOW."""
+    releases = divider_releases(1.25e-9)
+    stop = releases[-1][1] + 0.5e-9
     lines, probes = deck_ring(vdd, code, vctrl, releases, stop, RUN_STEP)
     w = run(name, lines, folder, probes)
-    return ring_figures(w, vdd, releases, stop, window)
+    return ring_figures(w, vdd, releases, stop)
 
 
 def ring_figures(w, vdd, releases, stop, window=FREQ_WINDOW):
@@ -740,19 +794,46 @@ def divider_latency(t, rst, fb, f, releases, vdd):
     return lat
 
 
+def ring_frequency(rows, code, vctrl):
+    """The ring's frequency at band code (dlsb 0) and vctrl from the tuning table: ln f a quadratic in
+    vctrl through the band's three rows (VL, the window's middle, VH); vctrl must lie between them.
+    It sets the detector's reference period before its run (band_for places vctrl by straight lines
+    between the rows; at tt the quadratic read 800 MHz's ring 0.034 % high and 500 MHz's 0.012 % low
+    against their runs)."""
+    pts = sorted((float(v), float(f)) for c, d, v, f in rows if c == code and d == 0)
+    if len(pts) < 3:
+        raise MeasureError(f"the tuning table has {len(pts)} rows of band {code}, not 3")
+    v, f = np.array(pts).T
+    if not (np.all(f > 0) and v[0] <= vctrl <= v[-1]):
+        raise MeasureError(f"vctrl {vctrl:.4f} V lies outside band {code}'s rows ({v[0]:.4f} to {v[-1]:.4f} V)")
+    pick = [0, int(np.argmin(np.abs(v - (v[0] + v[-1]) / 2))), len(v) - 1]
+    if len(set(pick)) < 3:
+        raise MeasureError(f"band {code}'s rows give no point between VL and VH")
+    coef = np.polyfit(v[pick], np.log(f[pick]), 2)
+    return float(np.exp(np.polyval(coef, vctrl)))
+
+
 # --- detector ---------------------------------------------------------------------------------
 
-DET_SAMPLES = 10       # the detector's length: DET_SKIP + DET_SAMPLES reference periods and 7 ns, about
-DET_SKIP = 1           # 227 ns: the fit's 7 coefficients (3 harmonics) need 9 samples or more and cover
-                       # of the ring period in gaps of 0.2 or less; 10 at 1/8 give 8 phases and 2 repeats
-                       # (the first sample, from the hold nodes' start, is not judged)
-DET_STEP = 1 / 8       # of a ring period, from one sampling edge to the next: 10 edges span 1.1 ring
-                       # periods, as 17 at 1/15 did, in about 60 % of the time
+DET_SAMPLES = 9        # the detector's length: DET_SKIP + DET_SAMPLES reference periods, to the last
+DET_SKIP = 1           # sampling edge's pump window (DET_TAIL after its reference's falling edge), about
+                       # 197 ns: the fit's 7 coefficients (3 harmonics) need 9 samples or more and cover
+                       # of the ring period in gaps of 0.2 or less; 9 at 1/8 give 8 phases and a repeat
+                       # (the first sample, from the hold nodes' start, is not judged). 10 judged edges
+                       # and 227 ns before: on that run's waveforms at tt the first 9 gave det_slope
+                       # within 0.05 %, det_delay within 0.1 ps
+DET_STEP = 1 / 8       # of a ring period, from one sampling edge to the next: 9 edges span 1.1 ring
+                       # periods
+DET_TAIL = 4e-9        # the run ends this long after the last reference falling edge (the sampling edge
+                       # comes about 0.4 ns after it and its pump window ends about 1.8 ns after it, tt)
+DET_POINTS = 50        # the largest time step: a ring period over this (the tools' notes: trap, 50 steps a
+DET_MAX_STEP = 20e-12  # cycle), and DET_MAX_STEP at most
 DET_CM = 0.55          # start of the hold nodes (floating in hold at the operating point): near the
                        # isolation buffer's output common mode, so that the high-pass starts settled
 
 
 def deck_detector(vdd, code, vctrl, v_pump, t_ref, t0, stop, step):
+    """The ring at band code and vctrl with its loads and the detector on it (module docstring)."""
     lines = head(f"detector at band {code}, vctrl {vctrl:.4f} V, reference period {t_ref * 1e9:.5f} ns") + [
         *band_bits(code),
         held("ring", 1, "ring_en"), held("bias", 1, "bias_en"), held("ss", 1, "ss_en"),
@@ -810,26 +891,44 @@ def detector_points(w, vdd, skip):
     return np.array(x), v, period, cm
 
 
-def measure_detector(folder, vdd, code, vctrl, f_ring, v_pump, name):
+def detector_timing(f_ring, t0=5e-9):
+    """(reference period, stop, largest step) of a detector run on a ring at about f_ring: the period
+    a whole number of ring periods and DET_STEP (nearest to T_REF), the stop DET_TAIL after the last
+    judged edge's reference falling edge, the step a ring period over DET_POINTS (DET_MAX_STEP at most)."""
+    if not f_ring > 0:
+        raise MeasureError(f"the detector's run needs the ring's frequency, not {f_ring!r}")
     period = 1 / f_ring
-    n = round(T_REF / period)
-    t_ref = (n + DET_STEP) * period
+    t_ref = (round(T_REF / period) + DET_STEP) * period
+    stop = t0 + (DET_SKIP + DET_SAMPLES - 1) * t_ref + t_ref / 2 + DET_TAIL
+    return t_ref, stop, min(DET_MAX_STEP, period / DET_POINTS)
+
+
+def measure_detector(folder, vdd, code, vctrl, f_est, v_pump, name):
+    """The detector at band code and vctrl, its reference period set from f_est (ring_800's run at
+    800 MHz, the table's ring_frequency at 500 MHz). Returns the fit (fit_detector) and f (the run's
+    ring), cm, t_ref and swing (the ring's settled swing after SWING_FROM)."""
     t0 = 5e-9
-    stop = t0 + (DET_SAMPLES + DET_SKIP) * t_ref + 2e-9
-    step = min(20e-12, period / 50)
+    t_ref, stop, step = detector_timing(f_est, t0)
     lines, probes = deck_detector(vdd, code, vctrl, v_pump, t_ref, t0, stop, step)
     w = run(name, lines, folder, probes)
     x, v, period_run, cm = detector_points(w, vdd, DET_SKIP)
     got = fit_detector(x, v, period_run)
-    got.update(f=1 / period_run, cm=cm, t_ref=t_ref)
+    got.update(f=1 / period_run, cm=cm, t_ref=t_ref, samples=int(x.size))
+    t, rop = w["rop"]
+    _, ron = w["ron"]
+    got["swing"] = settled_swing(t, rop - ron, SWING_FROM)
     return got
 
 
 # --- the pulser's window at each pulse-width code -----------------------------------------------
 
-PW_PERIODS = 2         # reference periods at each code; the first after a change is not judged, and the
-                       # second gives the code's window (the windows of one code differ by well under
-                       # 1 ps from period to period): 8 periods, about 167 ns (3 a code before)
+PW_PERIODS = 1         # reference periods at each code, and the first PW_SKIP of them not judged: each
+PW_SKIP = 0            # code's change comes a quarter period after a reference rising edge, ahead of
+                       # the falling edge that starts its window, so the first window is the new code's
+                       # (at tt, 2 periods a code before: the first and second window of each code
+                       # within 0.02 ps); 4 periods, the run ending PW_TAIL after the last reference's
+                       # falling edge, about 78 ns (167 ns before)
+PW_TAIL = 3e-9         # the last window ends about 1.8 ns after its reference's falling edge (tt)
 
 
 def deck_pulser(vdd, cm, t0):
@@ -838,7 +937,7 @@ def deck_pulser(vdd, cm, t0):
     reference periods each, each change a quarter period after a reference rising edge (the hold
     phase has not begun: the next window is the new code's)."""
     count = 4 * PW_PERIODS
-    stop = t0 + count * T_REF + 2e-9
+    stop = t0 + (count - 1) * T_REF + T_REF / 2 + PW_TAIL
     src = {"pw1": ["0 0"], "pw0": ["0 0"]}
     for code in range(1, 4):
         tc = t0 + code * PW_PERIODS * T_REF + T_REF / 4
@@ -867,19 +966,21 @@ def deck_pulser(vdd, cm, t0):
     return lines + tail(PUMP_STEP, stop, probes, ic=ic), probes
 
 
-def pulser_windows(w, vdd, t0, periods=PW_PERIODS):
+def pulser_windows(w, vdd, t0, periods=PW_PERIODS, skip=PW_SKIP):
     """tau_pw0..3: the mean width of pul's windows (vdd/2) in each code's reference periods but the
-    first; a code with a missing or extra window fails."""
+    first `skip`; a code with a missing or extra window fails."""
+    if not 0 <= skip < periods:
+        raise MeasureError(f"a code's {periods} periods leave none judged after {skip}")
     t, pul = w["pul"]
     windows = pulses(t, pul, vdd / 2)
     out = {}
     for code in range(4):
-        lo = t0 + (code * periods + 1) * T_REF
+        lo = t0 + (code * periods + skip) * T_REF
         hi = t0 + (code + 1) * periods * T_REF
         inside = [b - a for a, b in windows if lo <= a < hi]
-        if len(inside) != periods - 1:
+        if len(inside) != periods - skip:
             raise MeasureError(f"pulser code {code}: {len(inside)} pump windows in its judged periods, "
-                               f"not {periods - 1}")
+                               f"not {periods - skip}")
         out[f"tau_pw{code}"] = float(np.mean(inside))
     return out
 
@@ -894,7 +995,9 @@ def measure_pulser(folder, vdd, cm):
 # --- pumps and the helper loop ------------------------------------------------------------------
 
 # The pump run's length: one reference period for each level of the staircase and, in the same
-# periods, each offset of the helper's divided clock: 16 periods, about 325 ns. gm1 and gm2 come from
+# periods, each offset of the helper's divided clock: 14 periods, to PUMP_TAIL after the last
+# reference edge, about 282 ns (16 whole periods, 325 ns, before: the two last, with zero levels and
+# offsets, gave no figure; the 14 here are the same stimulus, so the same figures). gm1 and gm2 come from
 # the six small levels after two at zero, i_sat from the largest of each sign (after the 0.6 V
 # levels); the dead zone from the offsets inside it (0.5 and 1.0 ns: no pulse) and the four of each
 # sign around and beyond it (1.5 to 6 ns), i_fll from the largest. 20 periods before, with 0.2 and
@@ -903,16 +1006,18 @@ def measure_pulser(folder, vdd, cm):
 # the filter's C2 takes each large window's charge and vctrl stood 35 and 17 mV from its start at
 # the 0.8 V windows, against 54 and 26 mV after the longer staircase: the saturated current falls as
 # vctrl leaves its start, so the shorter run's figure is the nearer to the pump's at that vctrl.
-PUMP_LEVELS = [0, 0, 0.01, -0.01, 0.02, -0.02, 0.04, -0.04, 0.6, -0.6, 0.8, -0.8, 0, 0, 0, 0]
+PUMP_LEVELS = [0, 0, 0.01, -0.01, 0.02, -0.02, 0.04, -0.04, 0.6, -0.6, 0.8, -0.8, 0, 0]
 PUMP_SMALL = next(k for k, v in enumerate(PUMP_LEVELS) if abs(v) > 0.05)   # periods before a large level
-FLL_OFFSETS = [0, 0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0, 3.0, -3.0, 6.0, -6.0, 0, 0]
+FLL_OFFSETS = [0, 0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0, 3.0, -3.0, 6.0, -6.0]
+PUMP_TAIL = 18e-9      # after the last reference edge: its pump window (about 10.8 to 11.8 ns after it, tt)
+                       # and the 4 ns after that which its charge takes, and the helper's 9 ns
 ISO_R = "1.66k"
 PUMP_STEP = 20e-12     # largest time step (40 ps moved t_pul by 2 %, gm1 by 1 %)       # the isolation buffer's output resistance (its load resistors R4, R5)
 
 
 def deck_pumps(vdd, v_lock, cm, t0):
     count = len(PUMP_LEVELS)
-    stop = t0 + count * T_REF
+    stop = t0 + (count - 1) * T_REF + PUMP_TAIL
     p, n = [f"0 {cm:.4f}"], [f"0 {cm:.4f}"]
     for k, lev in enumerate(PUMP_LEVELS):
         tc = t0 + k * T_REF - 4e-9              # during the hold, after the last pump window
@@ -1027,7 +1132,7 @@ def helper_figures(w, vdd, periods):
     ups, dns = pulses(t, up, vdd / 2), pulses(t, dn, vdd / 2)
     fbs = crossings(t, fb, vdd / 2, "rise")
     dts, wu, wd, qf = [], [], [], []
-    for k in range(1, periods - 1):
+    for k in range(1, periods):
         if k >= refs.size:
             break
         r = refs[k]
@@ -1160,7 +1265,7 @@ def deck_switch(vdd, code, t0, stop):
     lines = switch_circuit(code, "vctrl on the loop filter: vtsw from VH to VL") + [
         *stepped("vtlo", t0, True, "vt_lo"), *stepped("vthi", t0, False, "vt_hi")]
     probes = ["v(vt_lo)", "v(vctrl)", "v(vl)"]
-    return lines + tail(1e-9, stop, probes), probes
+    return lines + tail(VTSW_STEP, stop, probes), probes
 
 
 STANDBY_SPAN = 0.01    # the standby deck's sweep of the held vctrl: v_lock and 10 mV either side
@@ -1217,6 +1322,8 @@ def standby_drift(v, i, f, y, v_lock):
 VTSW_STOP = 3e-6       # vtsw's run: vctrl reaches VL's 1 % band 2.5 us after the switch at tt (vref's
                        # 20 kohm behind the filter's 18 pF), and the figure needs it to stay there to
                        # the end: the run is as long as that settling
+VTSW_STEP = 4e-9       # largest step: some 600 steps over a settling of about 2.5 us whose fastest part,
+                       # vl's kick and return, takes some 0.2 us (1 ns before)
 
 
 def measure_vtsw(folder, vdd, code):
@@ -1267,9 +1374,10 @@ def measure(folder, vdd, after_tuning=None):
     The decks that don't depend on one another run side by side (runner.run_all; each ngspice run
     takes one of the machine's slots): first bias_vref beside the tuning table (vco.table: its
     operating-point deck and transients, every row with dlsb 0 and 1); then, from the band and vctrl
-    of 800 MHz, the 800 MHz chain (ring_800, det_800, then pumps, passives and pulser at its common
-    mode), the 500 MHz chain (ring_500, det_500), ring_start, vtsw and standby. The table and the 800
-    MHz chain are the longest path through these decks, and the loop bench waits on the table."""
+    of 800 MHz, the 800 MHz chain (ring_800, det_800 at its frequency, then pumps, passives and
+    pulser at det_800's common mode), det_500 (at the table's ring frequency), ring_start (whose
+    t_ring takes det_800's settled swing), vtsw and standby. The table and the 800 MHz chain
+    are the longest path through these decks, and the loop bench waits on the table."""
     p = {"corner": need("SIGNOFF_CORNER"), "vdd": float(vdd), "temp": float(need("SIGNOFF_TEMP")),
          "f_ref": F_REF}
     notes = list(CONVENTIONS)
@@ -1292,26 +1400,27 @@ def measure(folder, vdd, after_tuning=None):
         band_lo, v_lo, f_lo_target = lowest[2], lowest[1], lowest[0]
         notes.append(f"no band reaches 500 MHz inside [VL, VH] at this corner: det_*_500 are measured at the "
                      f"lowest frequency the ring reaches there, {f_lo_target / 1e6:.1f} MHz (det_f_500)")
+    f_lo = ring_frequency(rows, band_lo, v_lo)
 
     def chain_800():
-        ring = measure_ring(folder, vdd, band, v_lock, "ring_800")
+        ring = measure_ring(folder, vdd, band, v_lock)
         d8 = measure_detector(folder, vdd, band, v_lock, ring["f"], v_lock, "det_800")
         pumps, passive, pulser = runner.run_all([lambda: measure_pumps(folder, vdd, v_lock, d8["cm"]),
                                                  lambda: measure_passives(folder, vdd, d8["cm"], v_lock),
                                                  lambda: measure_pulser(folder, vdd, d8["cm"])])
         return ring, d8, pumps, passive, pulser
 
-    def chain_500():
-        low = measure_ring(folder, vdd, band_lo, v_lo, "ring_500", divider=False)
-        return measure_detector(folder, vdd, band_lo, v_lo, low["f"], v_lock, "det_500")
-
-    (ring, d8, pumps, passive, pulser), d5, begin, vtsw, standby = runner.run_all([
-        chain_800, chain_500,
-        lambda: measure_ring_start(folder, vdd, band, v_lock),
+    (ring, d8, pumps, passive, pulser), d5, start, vtsw, standby = runner.run_all([
+        chain_800,
+        lambda: measure_detector(folder, vdd, band_lo, v_lo, f_lo, v_lock, "det_500"),
+        lambda: run_ring_start(folder, vdd, band, v_lock),
         lambda: measure_vtsw(folder, vdd, band),
         lambda: measure_standby(folder, vdd, band, v_lock)])
+    begin = start_figures(start, vdd, START_STOP, final=d8["swing"])
     rows = sorted(rows + rows1)
     check_rows(rows)
+    notes.append(f"det_500's reference period from the table's ring frequency, {f_lo / 1e6:.3f} MHz, against "
+                 f"{d5['f'] / 1e6:.3f} MHz in its run")
     p.update(div_latency=ring["div_latency"], div_latency_min=ring["div_latency_min"],
              div_latency_max=ring["div_latency_max"])
     p.update(t_ring=begin["t_ring"], ring_swing_v=begin["swing"])

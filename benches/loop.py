@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""loop bench: the whole transistor loop at N = 16, started in the logic's order, locked, then given
-a reference phase step.
+"""loop bench: the whole transistor loop at N = 16, started in the logic's order near this corner's
+own lock point, settled, given a reference phase step and held until the step has settled.
 
 N. The sign-off runs the loop at N = 16 (800 MHz). The longer sweep `make sweep-n` runs it at N =
 10, 12, 14 and 16 (500 to 800 MHz) through $CORECLK_LOOP_N, which the sign-off never sets (unset:
@@ -8,7 +8,7 @@ N. The sign-off runs the loop at N = 16 (800 MHz). The longer sweep `make sweep-
 divider's ndiv1..0 pins (nsel = N / 2 - 5), the pulser's pw1..0 code (equal to nsel, as the logic's
 register block sets it: the logic's page, CTRL), the target N x 50 MHz of the presets and of the lock
 figures, the model's band search and its phase step at N. The phase step runs at every N. At N = 16
-every deck is the same text as before N became a parameter.
+the core's deck text is the same as before N became a parameter.
 
 Every analog block is its transistor cell (cells/core.spice over the leaves). The controls that the
 logic drives (band, dlsb, ndiv, vt_lo, vt_hi and the enables) come through kit-transistor drivers
@@ -35,32 +35,50 @@ extracted netlists (the first whole run on them, `.ci/run` on commit a0ad992, 20
 The model bench's loop equations (model/loop.py) on that run's figures gave 2.29 to 3.44 MHz of
 bandwidth and at least 66 degrees of margin over N at tt.
 
-How the run is set up, all from simulations at this corner:
-0. With MODEL_JOINED: the block benches (benches/blocks.py) at this corner write the model's
-   parameter set (params.txt, tuning.csv) under blocks/ (block_parameters).
-1. The band. With MODEL_JOINED: loop_band(), the band and dlsb that the model's band search ends on
-   at N = 16 (the real logic, rtl/, around the block models on that parameter set), as the
-   specification takes the spur: after the band search, with no trim. Without it (today, for the
-   bench's time): sweep_band(), the vco sweep's band whose window [VL, VH] holds 800 MHz with the
-   most margin, dlsb 0. A first vctrl by interpolation in the tuning rows.
-2. Short open-loop runs of the whole core (reference held low, helper off, the divider released and
+How the run is set up, all from this bench's own simulations at this corner (or sample):
+0. The block benches (benches/blocks.py) write the model's parameter set (params.txt, tuning.csv)
+   under blocks/ (block_parameters). At a mismatch sample they run at the sample, as every deck of
+   this bench does.
+1. The band: loop_band(), the band and dlsb that the model's band search ends on at N (the real
+   logic, rtl/, around the block models on that parameter set), as the specification takes the spur:
+   after the band search, with no trim. A first vctrl by interpolation in the tuning rows.
+2. At a corner, the model's phase step (model/run.py phase_step, from preset codes in that band, no
+   logic, on the same parameter set), run first over a long record (200 periods after the step); its
+   2 % settling time about the lock point before the step sets the transistor record's length
+   (measure.step.record_periods: the model's settling and 25 % more, then the lock window of WINDOW
+   periods, at least 60 and at most 110 periods).
+3. Short open-loop runs of the whole core (reference held low, helper off, the divider released and
    ss_en raised at the sequence's times) refine vctrl by the secant method until the ring runs within
-   PRESET_PPM of 800 MHz once ss_en is high, and give the times of the ring's zero crossings and of
-   the divided clock's edges at that vctrl.
-3. A short run of the reference path (refbuf and pulser as in the core) gives the delay from the
-   reference's falling edge to the sampling edge (smp falling).
-   At a corner, 2 and 3 are first started in early/ as soon as the block benches' tuning rows are
-   in, in the band whose window holds 800 MHz with the most margin (EarlyPresets), beside the block
-   benches' other decks; when the band search ends on that band, the presets' decks are the same
-   decks and the runner takes them from those runs.
-4. The reference is placed so that its rising edges fall on the divided clock's edges (as the open-
+   PRESET_PPM of N x 50 MHz once ss_en is high, and give the times of the ring's zero crossings and
+   of the divided clock's edges at that vctrl. A short run of the reference path (refbuf and pulser as
+   in the core) gives the delay from the reference's falling edge to the sampling edge (smp falling).
+   Both are started as soon as the block benches' tuning rows are in, in the band whose window holds
+   the target with the most margin there (EarlyPresets), beside the block benches' other decks; when
+   the band search ends on that band with dlsb 0 their results are used as they are (this process's
+   own runs, the same decks); else the presets run again in the band search's band.
+4. The lock offset, where the loop will settle: the time from the ring's locking crossing to the
+   sampling edge at which the pumps' net charge a period is zero (lock_offset): the detector's held
+   voltage crosses det_offset at det_delay with slope det_slope (the block benches' detector fit),
+   and the pumps' charge balances at the held voltage (pump1_offset + pump2_offset) / (gm1 + gm2
+   HPd(1)), HPd(1) the high-pass's sampled DC share (model/loop.py hp_d). At a mismatch sample the
+   detector figures are from a short open-loop run of its own on the core's deck (sample_detector:
+   the reference a little slower than N ring periods, so that 11 sampling edges sweep 1.4 ring
+   periods; the held voltage against the edge's offset fitted as the block bench fits it), since
+   each deck of a sample draws its devices afresh and the block benches' detector is not the core's.
+5. The reference is placed so that its rising edges fall on the divided clock's edges (as the open-
    loop run gives them after the release at RSTB), moved by at most half a ring period so that the
-   first sampling edge after ss_en rises lands PHASE_ERROR of a ring period after a locking zero
-   crossing: a phase error inside the detector's range, with the divided clock inside the helper's
-   dead zone.
-5. The closed-loop run: the sequence, PULL_PERIODS reference periods to settle, the lock window
-   (WINDOW periods, the lock figures), then the reference's edges move PHASE_STEP later for good,
-   and STEP_PERIODS more periods give the step response (measure/step.py).
+   first sampling edge after fll_en rises lands PHASE_ERROR later than the lock offset after a locking
+   zero crossing of the open-loop run: a phase error inside the detector's range, with the divided
+   clock inside the helper's dead zone.
+6. The closed-loop run: the sequence, SETTLE_PERIODS reference periods to settle, then the
+   reference's edges move PHASE_STEP later for good, and the record (step 2's length) follows. The
+   lock figures, the power and the spur are taken over its last WINDOW periods, once the record's own
+   check says they have settled (each period's phase error within the step's 2 % band, 0.6 ps, of the
+   lock point before the step; measure.step.window_settled). At a mismatch sample there is no step:
+   SETTLE_PERIODS, then the WINDOW periods of the lock figures, and the spur only where those meet
+   the lock rows' bars (LOCK_PPM, LOCK_PS).
+7. At a corner the model's step (step 2's run) is cut to the transistor record's length, and both
+   are measured by measure/step.py about the same final value (the lock point before the step).
 
 The start-up order (SEQUENCE), as the logic's sequencer drives it:
   bias_en, ring_en   high from the start (the operating point: bias and ring preset running)
@@ -72,11 +90,17 @@ The start-up order (SEQUENCE), as the logic's sequencer drives it:
                      1 us on transistors at tt and swung through the dead zone
                      (docs/failures/loop-bench-release-on-reference-edge.md), longer than this bench
                      can run; that pull-in is the model's (cold start)
-  fll_en, ss_en      raised together EN_AFTER_RELEASE after the release: after the divider's second
-                     edge and midway to its third, so that the helper's detector arms with no edge
-                     pending and its first comparison is the true one (a reference edge and a
-                     divided edge within the dead zone of each other)
-  gate_en            GATE_PERIODS reference periods after ss_en (the output gate opens last)
+  ss_en              high from the start too: the sub-sampling loop's pulser and pumps preset
+                     running, so that the loop closes at the reference's first sampling edge. The
+                     pumps' enable, raised in the run, has a start-up of its own (25 to 30 ns of
+                     their bias settling) that kicked the loop about 20 ps off its lock point
+                     (docs/failures/loop-bench-pump-enable-start-kick.md); that start-up is the
+                     model's (cold start), as the helper's pull-in is
+  fll_en             raised EN_AFTER_RELEASE after the release: after the divider's second edge and
+                     midway to its third, so that the helper's detector arms with no edge pending
+                     and its first comparison is the true one (a reference edge and a divided edge
+                     within the dead zone of each other)
+  gate_en            GATE_PERIODS reference periods after fll_en (the output gate opens last)
   vt_lo, vt_hi       low throughout (the band search is over)
 
 The phase step's size: PHASE_STEP = 30 ps, 2.4 % of the 1.25 ns ring period (8.6 degrees, 0.15 rad),
@@ -87,17 +111,17 @@ compared on. Large enough: its 2 % settling band (0.6 ps) stays well above the l
 drift (0.09 ps over the 5 periods before the step at tt) and the crossings' interpolation error at
 a 25 ps time step.
 
-6. With MODEL_JOINED: the model's loop (model/run.py phase_step, from preset codes, no logic) on the
-   same parameter set takes the same step (model_step); both responses are measured by
-   measure/step.py.
+The closed loop's length: 57 ns of sequence, SETTLE_PERIODS (10) periods, then the record: at tt
+70 periods in this bench's run on the drawn blocks (the model's settling, 795 ns, and 25 %, then the
+20 periods of the lock window), 1.67 us in all; at most 110 periods after the step (2.4 us).
 
-Prints: freq_err_ppm, phase_pp_ps, power_mw, spur_dbc (over the WINDOW periods before the step),
-and with MODEL_JOINED settle_err_pct and overshoot_err_pct = |model - transistors| / transistors of
-the step's 2 % settling time and peak overshoot; as notes
-the transistors' step_settle_ns and step_overshoot_pct and their per-period response, the model's
-two figures, the preset band, dlsb, vctrl and phase error, each control's time, the ring's gain, the
-helper's first pulse, and the bench's elapsed time split (block benches, band search, presets,
-closed loop).
+Prints: freq_err_ppm, phase_pp_ps, power_mw and spur_dbc (over the last WINDOW periods of the run),
+and at a corner settle_err_pct and overshoot_err_pct = |model - transistors| / transistors of the
+step's 2 % settling time and peak overshoot; as notes the transistors' step_settle_ns and
+step_overshoot_pct and their per-period response, the model's two figures and record, the preset
+band, dlsb and vctrl, the predicted, placed, first and locked offsets, each control's time, the
+ring's gain, the helper's first pulse, the bench's elapsed times (block benches, band search,
+presets, closed loop) and the closed loop's simulated time, wall and CPU seconds.
 """
 import math
 import os
@@ -107,10 +131,11 @@ import time
 
 sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
-from measure import MeasureError, crossings, mean_frequency  # noqa: E402
+from measure import MeasureError, crossings, mean_frequency, read_wrdata  # noqa: E402
 from measure.loop_figures import WAVES, loop_figures  # noqa: E402
-from measure.step import agreement, step_response, transistor_errors, transistor_step  # noqa: E402
-import vco  # noqa: E402
+from measure.step import (BAND, agreement, record_periods, step_response, transistor_errors,  # noqa: E402
+                          transistor_step, window_settled)
+import vco  # noqa: E402  (netlist_kind only: what the netlist holds, for the notes)
 from sim import runner  # noqa: E402  (the plain ngspice runner)
 import power  # noqa: E402  (benches/power.py: the core with a supply meter a block)
 
@@ -120,43 +145,54 @@ N_ENV = "CORECLK_LOOP_N"   # the divide ratio of a longer sweep (unset: 16, the 
 N_ALL = (10, 12, 14, 16)
 N_DIV = 16                # set from $CORECLK_LOOP_N by main (set_n)
 TARGET = N_DIV * F_REF
-PRESET_PPM = 300          # the preset vctrl puts the open-loop ring this close to TARGET (800 MHz at N = 16)
-PHASE_ERROR = 0.14        # of a ring period, from the locking crossing (50 degrees): about 20 ps from
-                          # where the loop settles at tt (its sampling edge 0.155 of a period after
-                          # the crossing), so that the pull-in is short
+PRESET_PPM = 20           # the preset vctrl puts the open-loop ring this close to TARGET (800 MHz at
+                          # N = 16): a frequency error of 20 ppm slips 0.4 ps a period, and the loop's
+                          # answer to it (about 1 ps at its peak at tt) must be gone within
+                          # SETTLE_PERIODS; 300 ppm (6 ps a period) left it tens of ps
+PRESET_SLACK = 60         # ppm: the closest open-loop run is taken within this when none reached PRESET_PPM
+PHASE_ERROR = 2e-12       # the start's phase error: the first sampling edge after fll_en comes this
+                          # much later than the predicted lock offset. The specification starts the
+                          # closed loop with a phase error and runs it until that has settled. Its size
+                          # is set by what SETTLE_PERIODS can take out: the loop's phase-step response
+                          # is still 11 % over its final value 10 periods on and moves 12 % over the 5
+                          # periods before (the model at tt), so a start e off leaves about 0.12 e
+                          # moving before the step, which must stay inside the step's 2 % band
+                          # (0.6 ps); 2 ps leaves 0.24 ps, with room for the prediction's own error
+                          # (0.5 to 4 ps against the locked offsets of the whole run of commit 1bbb167)
 STEP = 25e-12             # largest time step: 50 points a ring cycle at 800 MHz
 # The sequence (source times; the drivers add their own delay).
 RSTB = 20e-9              # release of div_rstb
-EN_AFTER_RELEASE = 37e-9  # fll_en and ss_en, after the release: the divider's second edge comes 25.4
+EN_AFTER_RELEASE = 37e-9  # fll_en, after the release: the divider's second edge comes 25.4
                           # to 28.2 ns after it at 800 MHz, its third 20 ns later
-GATE_PERIODS = 2          # gate_en, reference periods after ss_en
-PULL_PERIODS = 15         # reference periods from ss_en to the start of the lock window: at tt in
-                          # band 3 the phase error was within 1 ps of its final value 9 periods after
-                          # ss_en, but in band 11 (the merged band array) still 1.2 ps from it over
-                          # the 5 periods before a step 30 periods after ss_en
-WINDOW = 20               # the lock figures' reference periods, just before the step
+GATE_PERIODS = 2          # gate_en, reference periods after fll_en
+SETTLE_PERIODS = 10       # reference periods from the first sampling edge after fll_en to the step (at a
+                          # sample: to the lock window). ss_en is high from the operating point on, as
+                          # bias_en and ring_en are: raised in the run, the pumps' own start-up (25 to
+                          # 30 ns of their bias settling) kicked the loop about 20 ps off its lock point,
+                          # which 10 periods did not take out (docs/failures/loop-bench-pump-enable-start-kick.md)
+ON = "on"                 # a control of core_deck held high from the operating point on
+WINDOW = 20               # the lock figures' reference periods: the last of the run
 PHASE_STEP = 30e-12       # the reference phase step (the reference's edges come later by this)
-STEP_PERIODS = 25         # reference periods after the step
+MODEL_AFTER = 4e-6        # the model's record after the step (200 periods), from which the transistor
+                          # record's length is taken
+LOCK_PPM = 50             # the lock rows' bars (the specification's lock_freq and lock_phase): a sample
+LOCK_PS = 10              # whose window misses them prints no spur
 OPEN_TAIL = 30e-9         # an open-loop run lasts to ss_en plus this
-# The model in this bench: the block benches at the corner (the model bench's own decks, simulated once
-# for both by benches/runner.py),
-# the model's band search and its phase step (seconds). They run at each corner (MODEL_JOINED), where
-# the agreement rows are judged and the spur is taken in the band that the model's search ends on. At a
-# mismatch sample (SIGNOFF_SEED set) they are left out, for the sign-off's time: each deck of a sample
-# draws the devices' mismatch afresh, so neither the block benches' ring nor the vco sweep's is the
-# loop deck's ring (docs/failures/loop-bench-mismatch-band-from-another-deck.md), and the sample's
-# row (ref_spur_mismatch) judges the spur alone. A sample then runs in the vco sweep's band, with no
-# phase step, and says so.
-MODEL_JOINED = True
+# The detector run of a mismatch sample (sample_detector): the reference's period is N ring periods
+# and DET_STEP of one more, so that each sampling edge comes DET_STEP of a ring period later on the
+# ring than the one before; DET_EDGES edges (the first left out) sweep 1.4 ring periods, which the
+# block benches' fit asks for (gaps under 0.2 of a period, 9 points or more).
+DET_STEP = 1 / 8
+DET_EDGES = 12
+DET_REF0 = 5e-9           # the detector run's first reference edge
 # The crossing direction of rop - ron on which the loop locks. isobuf and the sampler pass the ring's
 # outp to vsp without inversion; a pump's output current is -Gm (vsp - vsn) while pul is high. A ring
 # that is late at a rising crossing is sampled with vsp < vsn, so the pumps raise vctrl and speed it
 # up: the rising crossings are the stable ones. The detector's path (isobuf and the sampler's
-# tracking) sees each crossing about 0.2 to 0.25 of a ring period late (block benches: 176 ps and
-# 34 degrees at 800 MHz), so the error it starts from is PHASE_ERROR less that: about -0.1 of a
-# period, inside its range of a quarter period either side.
+# tracking) sees each crossing about 0.2 to 0.25 of a ring period late (the block benches' det_delay),
+# which is where the loop settles.
 LOCK_EDGE = "rise"
-T_EN = RSTB + EN_AFTER_RELEASE       # fll_en and ss_en (source time)
+T_EN = RSTB + EN_AFTER_RELEASE       # fll_en (source time)
 T_GATE = T_EN + GATE_PERIODS * T_REF  # gate_en
 OPEN_STOP = T_EN + OPEN_TAIL
 EDGE = 100e-12            # the reference source's rise and fall time
@@ -164,7 +200,20 @@ HIGH = 9.9e-9             # the reference source's flat top: 50 % duty with EDGE
 
 
 def need(name):
-    return vco.need(name)
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"${name} is not set (run it through signoff)")
+    return value
+
+
+def simulate(name, text, folder, names):
+    """Run one deck in folder through sim/runner.py (DATAFILE in it names its wrdata file); returns
+    the waveforms that wrdata wrote, by names. Fails on any ngspice error."""
+    try:
+        data = runner.run_deck(name, text, folder, list(names))
+    except runner.RunError as error:
+        raise MeasureError(str(error)) from None
+    return read_wrdata(data, list(names))
 
 
 def loop_n(environ=None):
@@ -233,7 +282,8 @@ def reference_source(t0, stop, t_step=None, shift=0.0):
 
 def core_deck(title, band, vctrl, ref, stop, times, data, probes, dlsb=0, metered=None):
     """The whole core with vctrl preset (an initial condition of the operating point) and the
-    controls stepped at `times` {control: source time or None (held low)}; the rest held.
+    controls stepped at `times` {control: source time, None (held low) or ON (high from the
+    operating point on)}; the rest held.
     ref: the reference source text. metered: the text of benches/power.py's core_metered (the core
     with a supply meter a block), which the deck then holds and instantiates in place of core."""
     bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
@@ -249,6 +299,9 @@ def core_deck(title, band, vctrl, ref, stop, times, data, probes, dlsb=0, metere
     for name, level in held.items():
         lines.append(f"Xd_{name} {'hi' if level else 'lo'} {name} vdrv 0 drv")
     for name in ("rstb", "fll", "ss", "gate"):
+        if times.get(name) == ON:       # high from the operating point on, as bias_en and ring_en
+            lines.append(f"Xd_{name} hi {name} vdrv 0 drv")
+            continue
         lines += [f"Vs_{name} s_{name} 0 {step_source(times.get(name))}",
                   f"Xd_{name} s_{name} {name} vdrv 0 drv"]
     lines += [
@@ -273,16 +326,19 @@ def core_deck(title, band, vctrl, ref, stop, times, data, probes, dlsb=0, metere
     return "\n".join(lines) + "\n"
 
 
+
+
 OPEN_PROBES = ["v(xcore.rop)", "v(xcore.ron)", "v(fb)", "v(xcore.vctrl)"]
 OPEN_NAMES = ["rop", "ron", "fb", "vctrl"]
 
 
 def open_run(folder, k, band, dlsb, vctrl, vdd):
-    """Open loop: the reference held low, the helper off; the divider released at RSTB and ss_en
-    raised at T_EN as in the closed-loop run. Ring frequency once ss_en is high, and the waveforms."""
-    times = {"rstb": RSTB, "ss": T_EN, "gate": T_GATE if T_GATE < OPEN_STOP else None}
+    """Open loop: the reference held low, the helper off; ss_en high from the operating point and the
+    divider released at RSTB, as in the closed-loop run. Ring frequency from T_EN on, and the
+    waveforms."""
+    times = {"rstb": RSTB, "ss": ON, "gate": T_GATE if T_GATE < OPEN_STOP else None}
     text = core_deck(f"open-loop run {k}", band, vctrl, "0", OPEN_STOP, times, "DATAFILE", OPEN_PROBES, dlsb)
-    waves = vco.simulate(f"open{k}", text, folder, OPEN_NAMES)
+    waves = simulate(f"open{k}", text, folder, OPEN_NAMES)
     t, rop = waves["rop"]
     _, ron = waves["ron"]
     f = mean_frequency(crossings(t, rop - ron, 0.0, "rise"), T_EN + 5e-9, OPEN_STOP)
@@ -312,13 +368,79 @@ def sampling_delay(folder, vdd):
         ".options method=trap",
         ".tran 5p 40n 0 5p",
         ".control", "set num_threads=1", "run", "wrdata DATAFILE v(smp)", ".endc", ".end"]) + "\n"
-    waves = vco.simulate("refpath", text, folder, ["smp"])
+    waves = simulate("refpath", text, folder, ["smp"])
     t, smp = waves["smp"]
     falls = crossings(t, smp, vdd / 2, "fall")
     after = falls[falls > fall - 1e-9]
     if after.size == 0:
         raise MeasureError("smp never fell after the reference did")
     return after[0] - fall
+
+
+
+def lock_offset(figures):
+    """The lock offset that the block figures predict (s): the time from the ring's locking crossing
+    to the sampling edge at which the pumps' net charge a period is zero. The held voltage is
+    det_offset + det_slope (x - det_delay) near the lock (the detector fit's convention, x = t_sample -
+    t_crossing); pump 1 gives -gm1 v + pump1_offset and pump 2 -gm2 HPd(1) v + pump2_offset a window
+    on average (HPd(1): the sampled high-pass's DC share, model/loop.py hp_d; gm2 is referred through
+    the high-pass's passband gain), so the charge balances at v_lock = (pump1_offset + pump2_offset)
+    / (gm1 + gm2 HPd(1)) and x_lock = det_delay + (v_lock - det_offset) / det_slope. The helper's pump
+    (off inside its dead zone) and the loop filter's leak are left out (their charge a period is well
+    under the pumps' offsets). Returns {'x_lock', 'v_lock', 'from_offset', 'from_pumps'} (s, V, s, s)."""
+    from model.loop import hp_d
+    need_keys = ("det_delay", "det_offset", "det_slope_800", "gm1", "gm2", "pump1_offset", "pump2_offset",
+                 "rh", "ch", "tau", "t_pul", "f_ref")
+    missing = [k for k in need_keys if k not in figures]
+    if missing:
+        raise MeasureError(f"the lock offset needs the block figures {', '.join(missing)}")
+    values = {k: float(figures[k]) for k in need_keys}
+    if not all(math.isfinite(v) for v in values.values()):
+        raise MeasureError("a block figure of the lock offset is not finite")
+    slope = values["det_slope_800"]
+    if not slope > 0:
+        raise MeasureError(f"the detector's slope is {slope:.3g} V/s: the lock offset needs a rising characteristic")
+    share = abs(hp_d(values, 1.0))
+    gain = values["gm1"] + values["gm2"] * share
+    if not gain > 0:
+        raise MeasureError("the pumps' gain at DC is not positive")
+    v_lock = (values["pump1_offset"] + values["pump2_offset"]) / gain
+    from_offset = -values["det_offset"] / slope
+    from_pumps = v_lock / slope
+    return {"x_lock": values["det_delay"] + from_offset + from_pumps, "v_lock": v_lock,
+            "from_offset": from_offset, "from_pumps": from_pumps}
+
+
+DET_PROBES = ["v(xcore.smp)", "v(xcore.pul)", "v(xcore.rop)", "v(xcore.ron)", "v(xcore.vsp)", "v(xcore.vsn)"]
+DET_NAMES = ["smp", "pul", "rop", "ron", "vsp", "vsn"]
+
+
+def sample_detector(folder, vdd, band, dlsb, vctrl):
+    """A mismatch sample's own detector on the core's deck (the loop's devices, drawn as that deck
+    draws them; the block benches' detector deck draws its own): the core open-loop in the sense
+    that the reference runs DET_STEP of a ring period a period off N ring periods, so the loop can't
+    follow it (the pumps move vctrl by a few mV over the run, which the measured offsets take in);
+    helper off, divider held, ss_en high from the operating point, the reference from DET_REF0. Each sampling edge's
+    offset from the ring's nearest rising crossing and the held vsp - vsn mid pump window are fitted
+    as the block benches fit the detector (blocks.fit_detector). Length: DET_EDGES reference periods
+    (about 250 ns). Returns {'det_delay', 'det_offset', 'det_slope_800', 'det_amp_800'}."""
+    import blocks
+    t_ref = N_DIV / TARGET * (1 + DET_STEP / N_DIV)
+    stop = DET_REF0 + DET_EDGES * t_ref + 3e-9
+    points = [(0.0, 0)]
+    for k in range(DET_EDGES + 1):
+        rise = DET_REF0 + k * t_ref
+        fall = rise + t_ref / 2
+        points += [(rise, 0), (rise + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
+    ref = "PWL(" + " ".join(f"{t:.9g} {'{vdd}' if v else 0}" for t, v in points) + ")"
+    times = {"ss": ON}
+    text = core_deck("a mismatch sample's detector on the core's deck", band, vctrl, ref, stop, times,
+                     "DATAFILE", DET_PROBES, dlsb)
+    waves = simulate("detector", text, folder, DET_NAMES)
+    x, v, period, _ = blocks.detector_points(waves, vdd, 1)
+    got = blocks.fit_detector(x, v, period)
+    return {"det_delay": got["delay"], "det_offset": got["offset"], "det_slope_800": got["slope"],
+            "det_amp_800": got["amp"]}
 
 
 def block_parameters(folder, vdd, after_tuning=None):
@@ -341,15 +463,13 @@ class EarlyPresets:
     the block benches' tuning rows are in (blocks.measure's after_tuning), in the band whose window
     holds TARGET with the most margin there (blocks.band_for, dlsb 0), beside the block benches'
     other decks. The band search needs every block figure and comes after them; when it ends on the
-    same band with dlsb 0, the presets' decks in the bench's folder are the same decks (the same
-    band, the same tuning rows, so the same secant), which benches/runner.py takes from these runs
-    (its key leaves the folder out) instead of simulating them again; else the presets run in the
-    band search's band and these runs are not used. They run at the bench's own priority, behind
-    the block benches' longest path."""
+    same band with dlsb 0, the presets are these runs' results, used as they are (the same decks on
+    the same tuning rows, run by this process: nothing is kept across processes or runs). The
+    reference path's delay does not depend on the band and is used in any case."""
 
     def __init__(self, folder, vdd):
         self.folder, self.vdd = os.path.join(folder, "early"), vdd
-        self.band, self.error, self.thread = None, None, None
+        self.band, self.error, self.thread, self.result = None, None, None, None
 
     def start(self, rows, bias):
         import blocks
@@ -362,40 +482,29 @@ class EarlyPresets:
 
         def job():
             try:
-                runner.run_all([lambda: preset(self.folder, self.vdd, measured, self.band, 0),
-                                lambda: sampling_delay(self.folder, self.vdd)])
+                self.result = runner.run_all([lambda: preset(self.folder, self.vdd, measured, self.band, 0),
+                                              lambda: sampling_delay(self.folder, self.vdd)])
             except Exception as error:      # any failure: the note must not call these runs used
                 self.error = f"{type(error).__name__}: {error}"
         self.thread = threading.Thread(target=job, daemon=True)
         self.thread.start()
 
-    def note(self, band, dlsb, searched=True):
-        """What became of the early runs, once the presets are in (in band, dlsb: the band search's
-        when searched): a note line."""
+    def take(self, band, dlsb):
+        """(preset result or None, sampling delay or None, a note line), once the band is known."""
         if self.thread is None:
-            return "presets: not started early (the tuning rows gave no band)"
+            return None, None, "presets: not started early (the tuning rows gave no band)"
         self.thread.join()
         if self.error:
-            return f"presets: the early runs in band {self.band} failed ({self.error}); run in the bench's folder"
-        if not searched:
-            return f"presets: the early runs in band {self.band} were not used: the band search did not run"
+            return None, None, (f"presets: the early runs in band {self.band} failed ({self.error}); run again"
+                                f" in the bench's folder")
+        got, delay = self.result
         if (band, dlsb) == (self.band, 0):
-            return (f"presets: started after the tuning runs in band {self.band} (the tuning rows' band for"
-                    f" {TARGET / 1e6:g} MHz), beside the other block decks; the band search gave the same band,"
-                    f" and the presets' decks were these")
-        return (f"presets: the early runs in band {self.band} (the tuning rows' band for {TARGET / 1e6:g} MHz)"
-                f" were not used: the band search gave band {band}, dlsb {dlsb}")
-
-
-def sweep_band(folder, vdd):
-    """Without the block benches' parameter set: the vco sweep's band whose window [VL, VH] holds
-    800 MHz with the most margin (benches/vco.py at this corner, no dummy-LSB steps), dlsb 0, and
-    the sweep as tuning rows for the preset. Returns (band, dlsb, {'rows', 'figures'})."""
-    table, levels = vco.sweep(folder, vdd, dummy=False)
-    vco.write_table(os.path.join(folder, "vco_table.csv"), table, levels)
-    got = vco.figures(table, levels, TARGET, dummy=False)
-    rows = [(code, dlsb, levels[end], f) for (code, dlsb, end), f in table.items()]
-    return got["band_800"], 0, {"rows": rows, "figures": {"vl": levels["vl"], "vh": levels["vh"]}}
+            return got, delay, (f"presets: started after the tuning runs in band {self.band} (the tuning rows' band"
+                                f" for {TARGET / 1e6:g} MHz), beside the other block decks; the band search gave"
+                                f" the same band, and their results are the presets")
+        return None, delay, (f"presets: the early runs in band {self.band} (the tuning rows' band for"
+                             f" {TARGET / 1e6:g} MHz) were not used: the band search gave band {band}, dlsb {dlsb};"
+                             f" their reference path's delay was")
 
 
 def loop_band(folder, measured):
@@ -430,13 +539,18 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
     refined by open-loop runs (secant) until the ring runs within PRESET_PPM of TARGET. Returns
     (vctrl, waves, f, runs, slope, band).
 
-    band_moves: at a mismatch sample the band comes from the vco sweep, whose deck draws its own
-    mismatch, so the loop deck's ring may not reach 800 MHz inside that band's window [VL, VH]
-    (at a sample of commit 32f3b27's whole run the secant asked for 1.43 V, above VH = 1.20 V). Then,
-    up to band_moves times, the next band up (vctrl above VH) or down (below VL) is taken, as the
-    logic's search would end on the band whose window holds the target, and the secant starts again
-    from the middle of the window with the slope it had. At the corners (band_moves = 0) the band is
-    the model's band search's, kept as it is: a vctrl outside the window fails the bench."""
+    band_moves: at a mismatch sample the band comes from the band search on the block benches'
+    tuning rows at the sample, whose decks draw their own mismatch, so the loop deck's ring may not
+    reach the target inside that band's window [VL, VH] (at a sample of commit 32f3b27's whole run,
+    with the band from another deck, the secant asked for 1.43 V, above VH = 1.20 V). Then, up to
+    band_moves times, the next band up (vctrl above VH) or down (below VL) is taken, as the logic's
+    search would end on the band whose window holds the target, and the secant starts again from the
+    middle of the window with the slope it had; the bench prints the move. At the corners
+    (band_moves = 0) the band is the model's band search's, kept as it is: a vctrl outside the window
+    fails the bench. Where the runs end without one inside PRESET_PPM, the closest is taken if it is
+    within PRESET_SLACK of the target (the secant's last steps are then below the open-loop
+    frequency's resolution over its 25 ns), else the bench fails.
+    """
     vl, vh = measured["figures"]["vl"], measured["figures"]["vh"]
     try:
         v0, slope = tuning_point(measured["rows"], band, dlsb)
@@ -445,11 +559,13 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
             raise
         v0, slope = (vl + vh) / 2, None
     v, f = [v0], []
-    runs = 0
-    for k in range(5 + 3 * band_moves):
+    runs, best = 0, None
+    for k in range(6 + 3 * band_moves):
         fk, waves = open_run(folder, runs, band, dlsb, v[-1], vdd)
         runs += 1
         f.append(fk)
+        if best is None or abs(fk - TARGET) < abs(best[2] - TARGET):
+            best = (v[-1], waves, fk)
         if abs(fk - TARGET) / TARGET * 1e6 < PRESET_PPM:
             return v[-1], waves, fk, runs, slope, band
         if len(f) > 1:
@@ -462,20 +578,22 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
         if band_moves and not vl <= v[-1] <= vh and 0 <= band + (1 if v[-1] > vh else -1) <= 31:
             band += 1 if v[-1] > vh else -1
             band_moves -= 1
-            v, f = [(vl + vh) / 2], []
+            v, f, best = [(vl + vh) / 2], [], None
             continue
         if not vl - 0.2 < v[-1] < vh + 0.2:
             raise MeasureError(f"the preset vctrl left the window: {v[-1]:.3f} V")
+    if best is not None and abs(best[2] - TARGET) / TARGET * 1e6 < PRESET_SLACK:
+        return best[0], best[1], best[2], runs, slope, band
     raise MeasureError(f"the open-loop ring stayed {abs(f[-1] - TARGET) / TARGET * 1e6:.0f} ppm off"
                        f" {TARGET / 1e6:g} MHz")
 
 
-def place_reference(waves, delay, vdd):
+def place_reference(waves, delay, vdd, x_first):
     """The reference's first rising edge (start of its ramp, t0): on the divided clock's first edge
     after the release, less whole reference periods, moved by at most half a ring period so that the
-    first sampling edge with ss_en high comes PHASE_ERROR of a period after a locking crossing of
-    the open-loop run. Returns (t0, k_first), k_first the reference period of that first sampling
-    edge."""
+    first sampling edge after fll_en (T_EN) comes x_first (s) after a locking crossing of the open-loop
+    run (the lock offset and the phase error). Returns (t0, k_first), k_first the reference period
+    of that first sampling edge."""
     t, rop = waves["rop"]
     _, ron = waves["ron"]
     _, fb = waves["fb"]
@@ -486,25 +604,28 @@ def place_reference(waves, delay, vdd):
                            " in the open-loop run")
     lock = crossings(t, rop - ron, 0.0, LOCK_EDGE)
     period = 1 / TARGET
+    if not 0 <= x_first < period:
+        raise MeasureError(f"the first sample's offset {x_first * 1e12:.1f} ps is not within one ring period")
     nominal = after[0] - math.floor(after[0] / T_REF) * T_REF
     # the sampling edge comes 'delay' after the source's falling edge (50 %), EDGE + HIGH + EDGE / 2
     # after the start of its rise
     lag = EDGE + HIGH + EDGE / 2 + delay
     k_first = math.ceil((T_EN - nominal - lag) / T_REF)
     wanted = nominal + k_first * T_REF + lag
-    near = lock[(lock > wanted - period) & (lock < wanted + period)]
+    near = lock[(lock > wanted - period - x_first) & (lock < wanted + period)]
     if near.size == 0 or t[-1] < wanted + period:
-        raise MeasureError("the open-loop run does not reach the first sampling edge with ss_en high")
-    # the locking crossing that the first sampling edge comes PHASE_ERROR of a period after, with the
-    # reference edge nearest the divided clock's (the crossing nearest `wanted` itself left it up to
-    # 0.64 of a period away, past the half period, at N = 10 at tt)
-    crossing = near[abs(near + PHASE_ERROR * period - wanted).argmin()]
-    t0 = crossing + PHASE_ERROR * period - lag - k_first * T_REF
+        raise MeasureError("the open-loop run does not reach the first sampling edge after fll_en")
+    # the locking crossing that the first sampling edge comes x_first after, with the reference edge
+    # nearest the divided clock's (the crossing nearest `wanted` itself left it up to 0.64 of a
+    # period away, past the half period, at N = 10 at tt)
+    crossing = near[abs(near + x_first - wanted).argmin()]
+    t0 = crossing + x_first - lag - k_first * T_REF
     if abs(t0 - nominal) > period / 2 + 1e-12:
         raise MeasureError("the placed reference edge is more than half a ring period from the divided clock's")
     if t0 < 1e-9:             # the source's first edge after t = 0, a whole period later
         t0, k_first = t0 + T_REF, k_first - 1
     return t0, k_first
+
 
 
 def check_sequence(waves, vdd, t_rel, t_en):
@@ -551,69 +672,130 @@ def step_record(waves, vdd, t_step):
     return " ".join(f"{e * 1e12:.1f}" for e in errors)
 
 
-def model_step(folder, measured):
-    """The model's response to the same reference phase step at this corner: (settle_s,
-    overshoot_pct), from model/run.py phase_step (the model's loop from preset codes, no logic) on
-    the block benches' parameter set `measured`, measured by measure.step.step_response as the
-    transistor step is."""
+
+def model_step(folder, measured, band, dlsb):
+    """The model's response to the same reference phase step at this corner, over a long record:
+    model/run.py phase_step (the model's loop from preset codes in the transistor loop's band, no
+    logic) on the block benches' parameter set `measured`, MODEL_AFTER after the step. Returns the
+    run's {'times', 'errors', 't_step', ...} and its measure over the whole record (step_response)."""
     from model.run import ModelError, phase_step
     try:
-        got = phase_step(measured["params"], measured["tuning"], os.path.join(folder, "model_step"), N_DIV, PHASE_STEP)
+        got = phase_step(measured["params"], measured["tuning"], os.path.join(folder, "model_step"), N_DIV,
+                         PHASE_STEP, after_s=MODEL_AFTER, band=band, dlsb=dlsb)
     except ModelError as error:
         raise MeasureError(f"the model's phase step failed: {error}") from None
-    response = step_response(got["times"], got["errors"], got["t_step"], PHASE_STEP)
-    return response["settle_s"], response["overshoot_pct"]
+    whole = step_response(got["times"], got["errors"], got["t_step"], PHASE_STEP)
+    return got, whole
+
+
+def first_offset(waves, vdd, after):
+    """The closed loop's first sampling edge after `after` and its offset (crossing minus edge, s)
+    from the nearest locking crossing."""
+    t, smp = waves["smp"]
+    _, rop = waves["rop"]
+    _, ron = waves["ron"]
+    edges = crossings(t, smp, vdd / 2, "fall")
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise MeasureError("no sampling edge after fll_en in the closed loop")
+    _, errors = transistor_errors(edges[:1], crossings(t, rop - ron, 0.0, LOCK_EDGE))
+    return float(edges[0]), float(errors[0])
+
+
+def spur_gate(got, settled=True, worst=0.0):
+    """Whether the lock window's spur is the specification's (the loop locked there): the window
+    meets the lock rows' bars (|freq_err_ppm| <= LOCK_PPM, phase_pp_ps <= LOCK_PS) and, where a step
+    record is judged (`settled`, `worst`: measure.step.window_settled), each of its periods lies
+    within the step's 2 % band of the lock point before the step. Returns (ok, the reasons it is not)."""
+    try:
+        ppm, pp = float(got["freq_err_ppm"]), float(got["phase_pp_ps"])
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("the lock window's figures lack freq_err_ppm or phase_pp_ps") from None
+    if not (math.isfinite(ppm) and math.isfinite(pp)):
+        raise MeasureError("a lock figure of the window is not finite")
+    why = []
+    if not (abs(ppm) <= LOCK_PPM and pp <= LOCK_PS):
+        why.append(f"it misses the lock rows' bars ({LOCK_PPM} ppm, {LOCK_PS} ps): {ppm:.3g} ppm, {pp:.3g} ps")
+    if not settled:
+        why.append(f"its phase error strays {worst * 100:.2f} % of the step from the lock point before the step,"
+                   f" more than the {BAND * 100:g} % band")
+    return not why, why
+
+
+def cpu_now():
+    return runner.cpu_seconds()[0]
 
 
 def main():
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
     set_n(loop_n())
-    began = time.monotonic()
-    # The block benches and the model's band search. If either fails, the loop still runs (its lock
-    # figures are from preset codes), in the vco sweep's band: the spur, which the specification
-    # takes after the band search, and the agreement figures are then not printed, and a note says why.
-    measured, missing, swept, early = None, None, None, None
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
     sample = bool(os.environ.get("SIGNOFF_SEED"))
-    try:
-        if not MODEL_JOINED:
-            raise MeasureError("not joined (MODEL_JOINED)")
-        if sample:
-            raise MeasureError("a mismatch sample: the model is run at the corners only")
-        early = EarlyPresets(folder, vdd)
-        measured = block_parameters(folder, vdd, early.start)
-        blocks_s = time.monotonic() - began
-        band, dlsb = loop_band(folder, measured)
-        source = "the model's band search on the block benches' parameters"
-    except MeasureError as error:
-        measured, missing = None, str(error)
-        blocks_s = time.monotonic() - began
-        band, dlsb, swept = sweep_band(folder, vdd)
-        source = "the vco sweep's, not the band search's"
-    model_s = time.monotonic() - began - blocks_s
-    band_swept = band
-    # the presets' open-loop runs (one after another) beside the reference path's run; these and the
-    # closed loop are the bench's longest path, queued one step ahead of its other runs
-    (vctrl, waves, f_open, runs, kvco, band), delay = runner.run_all([
-        lambda: preset(folder, vdd, measured or swept, band, dlsb,
-                       band_moves=2 if measured is None and sample else 0),
-        lambda: sampling_delay(folder, vdd)])
-    t0, k_first = place_reference(waves, delay, vdd)
-    t_rel = RSTB
-    presets = time.monotonic() - began - blocks_s - model_s
-    early_note = early.note(band, dlsb, measured is not None) if early is not None else None
-    # the first sampling edge with ss_en high is in period k_first; the lock window's WINDOW periods
-    # end with period k_step - 1, and from period k_step on the reference's edges come PHASE_STEP later
-    k_step = k_first + PULL_PERIODS + WINDOW
+    began = time.monotonic()
+    # 0, 1: the block benches (at a sample, at the sample) and the model's band search. Either
+    # failing fails the bench: the spur is the specification's only after the band search.
+    early = EarlyPresets(folder, vdd)
+    measured = block_parameters(folder, vdd, early.start)
+    blocks_s = time.monotonic() - began
+    band, dlsb = loop_band(folder, measured)
+    search_s = time.monotonic() - began - blocks_s
+    figures = measured["figures"]
+    # 2: the model's step first, at a corner, over its long record: the transistor record's length
+    mark = time.monotonic()
+    model, model_note, periods, capped = None, None, None, False
+    if not sample:
+        try:
+            model = model_step(folder, measured, band, dlsb)
+            periods, capped = record_periods(model[1]["settle_s"], T_REF, WINDOW)
+        except MeasureError as error:
+            model_note = str(error)
+            periods, capped = record_periods(0.0, T_REF, WINDOW, floor=110), False
+    model_s = time.monotonic() - mark
+    # 3: the presets: the early runs where the band search agrees, else again in the bench's folder
+    mark = time.monotonic()
+    got_early, delay, early_note = early.take(band, dlsb)
+    jobs = []
+    if got_early is None:
+        jobs.append(lambda: preset(folder, vdd, measured, band, dlsb, band_moves=2 if sample else 0))
+    if delay is None:
+        jobs.append(lambda: sampling_delay(folder, vdd))
+    results = runner.run_all(jobs)
+    if got_early is None:
+        got_early = results.pop(0)
+    if delay is None:
+        delay = results.pop(0)
+    vctrl, waves, f_open, runs, kvco, band_run = got_early
+    searched, band = band, band_run
+    # 4: the lock offset: the block figures at a corner, the sample's own detector run at a sample
+    if sample:
+        detector = sample_detector(folder, vdd, band, dlsb, vctrl)
+        offset = lock_offset(dict(figures, **detector))
+        offset_source = (f"the sample's own detector run on the core's deck (det_delay {detector['det_delay'] * 1e12:.1f} ps,"
+                         f" det_offset {detector['det_offset'] * 1e3:.2f} mV, det_slope {detector['det_slope_800'] / 1e9:.3f} V/ns;"
+                         f" the block benches' det_delay at the sample {figures['det_delay'] * 1e12:.1f} ps)")
+    else:
+        offset = lock_offset(figures)
+        offset_source = (f"the block benches' det_delay {figures['det_delay'] * 1e12:.1f} ps, det_offset"
+                         f" {figures['det_offset'] * 1e3:.3f} mV over det_slope {figures['det_slope_800'] / 1e9:.3f} V/ns"
+                         f" ({offset['from_offset'] * 1e12:+.2f} ps), the pumps' offsets"
+                         f" ({offset['v_lock'] * 1e3:+.3f} mV held, {offset['from_pumps'] * 1e12:+.2f} ps)")
+    x_first = offset["x_lock"] + PHASE_ERROR
+    t0, k_first = place_reference(waves, delay, vdd, x_first)
+    presets_s = time.monotonic() - mark
+    # 5, 6: the closed loop. Periods from k_first: SETTLE_PERIODS to settle; at a corner the step
+    # moves the reference's edges from period k_step on, and the record holds `periods` periods
+    # (k_step .. k_step + periods - 1), the last WINDOW of them the lock window; at a sample the lock
+    # window follows the settling
+    k_step = k_first + SETTLE_PERIODS
     t_step = t0 + k_step * T_REF - T_REF / 4
     if sample:
-        # no phase step at a sample: the run ends one period after the lock window
-        stop = t0 + (k_step + 1) * T_REF
+        stop = t0 + (k_step + WINDOW) * T_REF
         ref = reference_source(t0, stop)
     else:
-        stop = t0 + (k_step + STEP_PERIODS) * T_REF + PHASE_STEP
+        stop = t0 + (k_step + periods) * T_REF + PHASE_STEP
         ref = reference_source(t0, stop, t_step, PHASE_STEP)
-    times = {"rstb": t_rel, "fll": T_EN, "ss": T_EN, "gate": T_GATE}
+    times = {"rstb": RSTB, "fll": T_EN, "ss": ON, "gate": T_GATE}
     probes = ["v(xcore.smp)", "v(xcore.rop)", "v(xcore.ron)", "v(xcore.vctrl)", "v(clk_out)", "i(vdd)",
               "v(ref)", "v(fb)", "v(fll_up)", "v(fll_dn)"]
     # every block's supply metered (benches/power.py), for the power by block over the lock window
@@ -622,36 +804,35 @@ def main():
     text = core_deck(f"closed loop at N = {N_DIV}, started in the sequencer's order"
                      + ("" if sample else ", with a reference phase step"),
                      band, vctrl, ref, stop, times, "DATAFILE", probes, dlsb, metered)
-    began = time.monotonic()
-    closed = vco.simulate("closed", text, folder, list(WAVES) + list(meters.values()))
-    closed_s = time.monotonic() - began
-    given, pair, first = check_sequence(closed, vdd, t_rel, T_EN)
-    got = loop_figures(closed, vdd, N_DIV, F_REF, periods=WINDOW, before=t_step)
+    mark, cpu0 = time.monotonic(), cpu_now()
+    closed = simulate("closed", text, folder, list(WAVES) + list(meters.values()))
+    closed_s, closed_cpu = time.monotonic() - mark, cpu_now() - cpu0
+    given, pair, first = check_sequence(closed, vdd, RSTB, T_EN)
+    t_first, e_first = first_offset(closed, vdd, T_EN)
+    got = loop_figures(closed, vdd, N_DIV, F_REF, periods=WINDOW)
     by_block = power.block_power(closed, meters, vdd, *got["window"])
-    print(f"* loop bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
-          f" vdd {vdd} V, seed {os.environ.get('SIGNOFF_SEED') or 'none'} ({vco.netlist_kind()})")
+
+    print(f"* loop bench at corner {corner}, {os.environ.get('SIGNOFF_TEMP', '?')} C, vdd {vdd} V, seed"
+          f" {os.environ.get('SIGNOFF_SEED') or 'none'} ({vco.netlist_kind()})")
     n1, n0 = nsel_bits(N_DIV)
     print(f"* N = {N_DIV} ({'$' + N_ENV if N_ENV in os.environ else 'the default'}): ndiv1..0 and pw1..0 = {n1}{n0},"
           f" target {TARGET / 1e6:g} MHz")
-    if measured is None and sample:
-        print("* a mismatch sample: the block benches and the model run at the corners only; the band is the vco"
-              " sweep's (its deck's ring, not the loop deck's, as every deck of a sample draws its own mismatch),"
-              " the spur is taken in it, and there is no phase step")
-    elif measured is None and MODEL_JOINED:
-        print(f"* the block benches or the model's band search failed: {missing}; the loop runs in the vco sweep's"
-              " band, and spur_dbc, settle_err_pct and overshoot_err_pct are not printed")
-    elif measured is None:
-        print("* the block benches and the model are not run in this bench (MODEL_JOINED is False): the band is the"
-              " vco sweep's, not the band search's, the spur is taken in it, and no settle_err_pct or"
-              " overshoot_err_pct is printed")
-    moved = "" if band == band_swept else (f"; moved from the vco sweep's band {band_swept}, whose window"
-                                           f" did not hold {TARGET / 1e6:g} MHz on this deck's own ring")
-    print(f"* preset: band {band}, dlsb {dlsb} ({source}{moved}),"
-          f" vctrl {vctrl:.4f} V (open loop {f_open / 1e6:.4f} MHz"
-          f" with ss_en high, {runs} open-loop runs), first sample with ss_en high {PHASE_ERROR * 360:.0f} degrees"
-          f" from the lock point; sampling delay {delay * 1e12:.0f} ps")
-    print(f"* sequence (source times): bias_en, ring_en high from 0; reference's first edge {t0 * 1e9:.3f} ns;"
-          f" div_rstb {t_rel * 1e9:.3f} ns; fll_en and ss_en {T_EN * 1e9:.3f} ns (after {given} divided edges;"
+    if sample:
+        print("* a mismatch sample: the block benches, the band search and the detector run are this bench's own"
+              " runs at the sample; no phase step (the agreement rows are judged at the corners)")
+    print(f"* preset: band {band}, dlsb {dlsb} (the model's band search on the block benches' parameters"
+          + (f"; moved from its band {searched}, whose window did not hold the target on the loop deck's own ring"
+             if band != searched else "")
+          + f"), vctrl {vctrl:.4f} V (open loop {f_open / 1e6:.4f} MHz with ss_en high,"
+          f" {(f_open - TARGET) / TARGET * 1e6:+.1f} ppm, {runs} open-loop runs); sampling delay {delay * 1e12:.0f} ps")
+    print(f"* lock offset (crossing minus sampling edge) predicted {-offset['x_lock'] * 1e12:.1f} ps from {offset_source};"
+          f" placed {-x_first * 1e12:.1f} ps (a phase error of {PHASE_ERROR * 1e12:.0f} ps, the sampling edge later);"
+          f" the closed loop's first sample after fll_en {e_first * 1e12:.1f} ps at {t_first * 1e9:.2f} ns;"
+          f" locked (mean over the lock window) {got['phase_offset_ps']:.1f} ps,"
+          f" {got['phase_offset_ps'] + x_first * 1e12:+.1f} ps from the placed offset,"
+          f" {got['phase_offset_ps'] + offset['x_lock'] * 1e12:+.1f} ps from the predicted one")
+    print(f"* sequence (source times): bias_en, ring_en, ss_en high from 0; reference's first edge {t0 * 1e9:.3f} ns;"
+          f" div_rstb {RSTB * 1e9:.3f} ns; fll_en {T_EN * 1e9:.3f} ns (after {given} divided edges;"
           f" the next divided edge {pair * 1e9:+.3f} ns from the next reference edge); gate_en {T_GATE * 1e9:.3f} ns;"
           f" vt_lo, vt_hi low")
     if first is None:
@@ -659,50 +840,75 @@ def main():
     else:
         print(f"* the helper's first pulse after fll_en: {first[0]} at {first[2] * 1e9:.3f} ns, {first[1] * 1e12:.0f} ps wide")
     print(f"* ring gain there {kvco / 1e6:.1f} MHz/V (tuning rows); lock window {got['window'][0] * 1e9:.1f}"
-          f" to {got['window'][1] * 1e9:.1f} ns; mean offset sampling edge to crossing {got['phase_offset_ps']:.1f} ps")
-    if early_note:
-        print(f"* {early_note}")
-    print(f"* elapsed: block benches {blocks_s:.0f} s, the band ({source}) {model_s:.0f} s,"
-          f" presets {presets:.0f} s, closed loop {closed_s:.0f} s ({STEP * 1e12:.0f} ps step)")
-    spur = measured is not None or not MODEL_JOINED or sample
+          f" to {got['window'][1] * 1e9:.1f} ns (the run's last {WINDOW} periods)")
+    print(f"* {early_note}")
     print(f"* power by block over the lock window (each block's supply metered): their sum"
           f" {sum(by_block.values()) * 1e3:.4f} mW, the core's supply {got['power_mw']:.4f} mW")
-    for name in ("freq_err_ppm", "phase_pp_ps", "power_mw") + (("spur_dbc",) if spur else ()):
+    for name in ("freq_err_ppm", "phase_pp_ps", "power_mw"):
         print(f"{name} = {got[name]:.6g}")
     for block, watts in by_block.items():
         print(f"power_{block}_mw = {watts * 1e3:.6g}")
-    if not spur:
-        print(f"* spur in the vco sweep's band (not the specification's figure): {got['spur_dbc']:.6g} dBc")
+
+    def elapsed():
+        simulated = stop * 1e9
+        print(f"* elapsed: block benches {blocks_s:.0f} s, band search {search_s:.0f} s, model step {model_s:.0f} s,"
+              f" presets {presets_s:.0f} s, closed loop {closed_s:.0f} s ({STEP * 1e12:.0f} ps step)")
+        print(f"* closed loop: {simulated:.0f} ns simulated, {closed_s:.0f} s wall, {closed_cpu:.0f} s ngspice CPU"
+              f" ({closed_cpu / simulated:.2f} CPU-s per ns)")
+
     if sample:
+        ok, why = spur_gate(got)
+        if ok:
+            print(f"spur_dbc = {got['spur_dbc']:.6g}")
+        else:
+            print(f"* spur_dbc not printed: the lock window has not locked: {'; '.join(why)} (its spur would be"
+                  f" {got['spur_dbc']:.4g} dBc)")
+        elapsed()
         return
-    # The step response. Its failure to measure (unsettled before or after the step) leaves the
-    # agreement figures unprinted, so their rows fail as unmeasured, and says why; the lock figures
-    # above are measured before the step and stand.
+    # 7: the step. A failure to measure it (unsettled before or at the end of the record) leaves the
+    # agreement figures unprinted, so their rows fail as unmeasured, and says why.
     try:
-        step = transistor_step(closed, vdd, t_step, PHASE_STEP, LOCK_EDGE)
+        step = transistor_step(closed, vdd, t_step, PHASE_STEP, LOCK_EDGE, periods=periods)
     except MeasureError as error:
         print(f"* phase step {PHASE_STEP * 1e12:.0f} ps at {t_step * 1e9:.3f} ns: not measured: {error}")
-        print(f"* per-period phase error after the step (ps): {step_record(closed, vdd, t_step)}")
+        print(f"* per-period phase error from 5 periods before the step (ps): {step_record(closed, vdd, t_step)}")
+        print(f"* spur_dbc not printed: the record's settling could not be checked (its spur would be"
+              f" {got['spur_dbc']:.4g} dBc)")
+        elapsed()
         return
+    settled, worst = window_settled(step["response"], WINDOW)
+    ok, why = spur_gate(got, settled, worst)
+    if ok:
+        print(f"spur_dbc = {got['spur_dbc']:.6g}")
+    else:
+        print(f"* spur_dbc not printed: the lock window has not settled: {'; '.join(why)} (its spur would be"
+              f" {got['spur_dbc']:.4g} dBc)")
+    print(f"* the lock window's settling (each period within {BAND * 100:g} % of the step of the lock point before"
+          f" the step): {'met' if settled else 'missed'}, at most {worst * 100:.2f} %")
     print(f"* phase step {PHASE_STEP * 1e12:.0f} ps at {t_step * 1e9:.3f} ns (reference period {k_step});"
-          f" spread before it {step['spread_before'] * 1e12:.3f} ps over its last periods; run to {stop * 1e9:.1f} ns")
+          f" spread before it {step['spread_before'] * 1e12:.3f} ps over its last periods; record {periods} periods"
+          f" after it ({'the cap' if capped else 'from the model'}), run to {stop * 1e9:.1f} ns")
     print(f"* step_settle_ns = {step['settle_s'] * 1e9:.6g}")
     print(f"* step_overshoot_pct = {step['overshoot_pct']:.6g}")
     print("* response (ns after the first moved sampling edge: share of the step): "
           + " ".join(f"{(t - step['times'][0]) * 1e9:.0f}:{r:.3f}" for t, r in zip(step["times"], step["response"])))
-    # The model's side: a failure to run or measure it leaves the agreement figures unprinted (their
-    # rows fail as unmeasured) and says why.
-    if measured is None:
+    elapsed()
+    if model is None:
+        print(f"* the model's phase step: not measured: {model_note}; the record took the cap, {periods} periods")
         return
+    run, whole = model
     try:
-        model = model_step(folder, measured)
+        cut = step_response(run["times"], run["errors"], run["t_step"], PHASE_STEP, periods=periods)
     except MeasureError as error:
-        print(f"* the model's phase step: not measured: {error}")
+        print(f"* the model's phase step over the transistor record's {periods} periods: not measured: {error}")
         return
-    print(f"* model (the same step, block benches' parameters at this corner): settle {model[0] * 1e9:.4g} ns,"
-          f" overshoot {model[1]:.4g} %")
-    print(f"settle_err_pct = {agreement(model[0], step['settle_s']):.6g}")
-    print(f"overshoot_err_pct = {agreement(model[1], step['overshoot_pct']):.6g}")
+    print(f"* model (the same step in band {run['band']}, dlsb {run['dlsb']}, vctrl {run['vctrl']:.4f} V, on the block"
+          f" benches' parameters at this corner): over {whole['periods']} periods settle {whole['settle_s'] * 1e9:.4g} ns,"
+          f" overshoot {whole['overshoot_pct']:.4g} %; over the transistor record's {periods} periods settle"
+          f" {cut['settle_s'] * 1e9:.4g} ns, overshoot {cut['overshoot_pct']:.4g} %")
+    print("* model response over the record: " + " ".join(f"{r:.3f}" for r in cut["response"]))
+    print(f"settle_err_pct = {agreement(cut['settle_s'], step['settle_s']):.6g}")
+    print(f"overshoot_err_pct = {agreement(cut['overshoot_pct'], step['overshoot_pct']):.6g}")
 
 
 if __name__ == "__main__":

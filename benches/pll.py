@@ -4,12 +4,15 @@
   python3 benches/pll.py model    block benches, the real-number model around the logic, the loop's
                                   equations and the noise budget, at the corner signoff gives
   python3 benches/pll.py loop     the block benches (its own runs of the model bench's decks at the same
-                                  corner: benches share no results), the band search
-                                  of the real logic in the model, then the whole transistor loop at
-                                  N = 16 from that band with its reference phase step, and the same
-                                  step in the model: benches/loop.py's main (its head says what a
-                                  mismatch sample leaves out; $CORECLK_LOOP_N, which the sign-off
-                                  never sets, runs it at N = 10, 12 or 14: make sweep-n)
+                                  corner or sample: benches share no results), the band search of
+                                  the real logic in the model, the model's phase step (whose settling
+                                  sets the transistor record's length), then the whole transistor
+                                  loop at N = 16 from that band, started at the corner's own lock
+                                  offset, with its reference phase step held until it has settled,
+                                  and both steps measured over records of the same length:
+                                  benches/loop.py's main (its head says what a mismatch sample does
+                                  instead; $CORECLK_LOOP_N, which the sign-off never sets, runs it
+                                  at N = 10, 12 or 14: make sweep-n)
 
 Both read $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD, $SIGNOFF_CORNER and
 $SIGNOFF_TEMP, work in $SIGNOFF_DIR, and exit non-zero when any part fails: a simulation, a measure,
@@ -39,7 +42,7 @@ from sim import runner  # noqa: E402  (the plain ngspice runner)
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 # the note that a part running ngspice prints at its end (sim/runner.py cpu_note)
-CPU_NOTE = re.compile(r"^\* ngspice CPU of this [a-z ]+: ([0-9.]+) s in ([0-9]+) runs$")
+CPU_NOTE = re.compile(r"^\* ngspice CPU of this [a-z ]+: ([0-9.]+) s in ([0-9]+) runs \(wall time [0-9]+ s\)$")
 
 # The figures each part must print (the specification's), by part.
 MODEL_FIGURES = {

@@ -6,25 +6,31 @@ Definitions (the specification's agreement rows, agree_settling and agree_oversh
   direction the loop locks on: one value a reference edge, signed (crossing minus edge);
 - a reference phase step of `step` seconds (positive: the reference's edges come later from the
   step on) moves every sampling edge from the step on by `step`; the ring's own displacement is
-  then d = error + step - error_before, where error_before is the mean error over the periods
-  just before the step, and the normalised response r = d / step rises from 0 to 1;
+  then d = error + step - error_before, where error_before is the mean error over the PRE periods
+  just before the step (the lock point before the step), and the normalised response r = d / step
+  rises from 0 to 1;
 - the first period after the step must show the whole step as error (|r| <= FIRST there): the
   ring has not answered yet, so a record taken with a step of another size or sign fails;
-- the final value r_end is the mean of r over the last HOLD periods of the record, which must lie
-  within `band` of each other (else the record ends unsettled), and must be within RETURN of 1
-  (the loop holds no static phase error: it returns to its lock point). It is the textbook final
-  value, so that a drift of the lock point slower than the record (seen on transistors: a few
-  tenths of a ps over 25 periods) shifts the band rather than the settling time;
-- overshoot_pct = (max r - r_end) / r_end x 100 over the periods after the step (0 when r never
-  passes r_end);
-- settle_s = time from the first sampling edge after the step until |r - r_end| stays within
-  `band` (0.02) for good, with the crossing of the band interpolated linearly between the last
-  period outside it and the next one, so the figure is not rounded to whole reference periods.
+- the record is the first `periods` periods from the first moved sampling edge on (both sides of a
+  comparison are cut to the same length; a record shorter than that fails);
+- the final value is the lock point before the step, r = 1, on both sides of a comparison: the loop
+  holds no static phase error, so it returns there. The record's last HOLD periods must lie within
+  `band` of it (else the record ends unsettled, and fails). A final value taken from the record's own
+  tail would sit on the loop's slow tail wherever the record is shorter than the settling, and two
+  records of different length would then be measured about different values;
+- overshoot_pct = (max r - 1) x 100 over the record (0 when r never passes 1);
+- settle_s = time from the first sampling edge after the step until |r - 1| stays within `band`
+  (0.02) for good, with the crossing of the band interpolated linearly between the last period
+  outside it and the next one, so the figure is not rounded to whole reference periods.
 
 The same functions take the transistor run's sampling edges and crossings (transistor_errors) or
 any other per-period series (the model's), so both sides of the comparison are measured one way.
 A response that has not settled by the end of its record, a record that was not settled before
-the step, and a missing or garbled input raise MeasureError.
+the step, a record shorter than asked, and a missing or garbled input raise MeasureError.
+
+record_periods gives the length of the record from the model's settling (a margin, the lock window
+after it, a floor and a cap); window_settled is the record's own check that its last periods (the
+lock window) lie inside the band about the lock point.
 """
 import math
 
@@ -36,7 +42,9 @@ BAND = 0.02          # the 2 % settling band, a share of the step
 HOLD = 3             # periods that must lie inside the band at the end of the record
 PRE = 5              # periods before the step whose mean is the level before it
 FIRST = 0.25         # the response at the first period after the step lies within this of 0
-RETURN = 0.1         # the final value lies within this of 1
+MARGIN = 0.25        # record_periods: the model's settling, 25 % more
+FLOOR = 60           # record_periods: at least this many periods after the step
+CAP = 110            # record_periods: at most this many (2.2 us of the whole-core closed loop)
 
 
 def _series(times, errors):
@@ -65,13 +73,14 @@ def transistor_errors(edges, locking):
     return edges, np.where(np.abs(before) <= np.abs(after), before, after)
 
 
-def step_response(times, errors, t_step, step, band=BAND, hold=HOLD, pre=PRE):
+def step_response(times, errors, t_step, step, band=BAND, hold=HOLD, pre=PRE, periods=None):
     """Settling time (s) and overshoot (%) of the response to a reference phase step.
 
     times: the sampling edges (s), rising; errors: the phase error at each (s); t_step: the time
     from which the edges carry the step (the first edge at or after it is the first one moved);
-    step: the step (s), nonzero, either sign. Returns a dict with settle_s, overshoot_pct, the
-    normalised response r and its times, and the level before the step.
+    step: the step (s), nonzero, either sign; periods: the record's length in periods after the
+    step (None: every period given). Returns a dict with settle_s, overshoot_pct, the normalised
+    response r and its times, the level before the step, its spread and the record's length.
     """
     times, errors = _series(times, errors)
     if not (math.isfinite(step) and step != 0):
@@ -82,6 +91,12 @@ def step_response(times, errors, t_step, step, band=BAND, hold=HOLD, pre=PRE):
     after = np.nonzero(times >= t_step)[0]
     if before.size < pre:
         raise MeasureError(f"only {before.size} periods before the step; {pre} are needed")
+    if periods is not None:
+        if not (isinstance(periods, int) and periods >= hold + 2):
+            raise MeasureError(f"a record of {periods!r} periods: it needs a whole number of {hold + 2} or more")
+        if after.size < periods:
+            raise MeasureError(f"the record holds {after.size} periods after the step, fewer than the {periods} asked")
+        after = after[:periods]
     if after.size < hold + 2:
         raise MeasureError(f"only {after.size} periods after the step; {hold + 2} are needed")
     level = errors[before[-pre:]]
@@ -97,18 +112,12 @@ def step_response(times, errors, t_step, step, band=BAND, hold=HOLD, pre=PRE):
     if abs(r[0]) > FIRST:
         raise MeasureError(f"the first period after the step moved the phase error by {(e[0] - error_before) * 1e12:.3g} ps,"
                            f" not by the step's {-step * 1e12:.3g} ps: a step of another size or sign")
-    tail = r[-hold:]
-    if tail.max() - tail.min() > band:
-        raise MeasureError(f"the step response has not settled by the end of the record: its last {hold} periods"
-                           f" spread over {(tail.max() - tail.min()) * 100:.3g} % of the step, more than {band * 100:g} %")
-    final = float(tail.mean())
-    if abs(final - 1) > RETURN:
-        raise MeasureError(f"the step response ends at {final:.3f} of the step, not back at the lock point")
-    miss = np.abs(r - final) - band
+    miss = np.abs(r - 1) - band
     outside = np.nonzero(miss > 0)[0]
     if outside.size and outside[-1] > r.size - 1 - hold:
-        raise MeasureError(f"the step response has not settled within {band * 100:g} % by the end of the record "
-                           f"(the last {hold} periods must lie inside)")
+        raise MeasureError(f"the step response has not settled within {band * 100:g} % of the lock point before the"
+                           f" step by the end of its {r.size}-period record (its last {hold} periods must lie inside;"
+                           f" it ends at {r[-1]:.3f} of the step)")
     if outside.size == 0:
         settle = 0.0
     else:
@@ -117,13 +126,44 @@ def step_response(times, errors, t_step, step, band=BAND, hold=HOLD, pre=PRE):
         settle = float(t[k] + frac * (t[k + 1] - t[k]) - t[0])
     return {
         "settle_s": settle,
-        "overshoot_pct": float(max(r.max() - final, 0.0) / final * 100),
-        "final": final,
+        "overshoot_pct": float(max(r.max() - 1, 0.0) * 100),
+        "final": float(r[-hold:].mean()),
         "times": t,
         "response": r,
         "error_before": error_before,
         "spread_before": spread,
+        "periods": int(r.size),
     }
+
+
+def record_periods(settle_s, t_ref, window, margin=MARGIN, floor=FLOOR, cap=CAP):
+    """The step record's length in reference periods, from the model's settling time settle_s: the
+    settling with `margin` more (a share), rounded up, then `window` periods (the lock window, which
+    must lie settled at the record's end), at least `floor` and at most `cap`. Returns (periods,
+    capped): capped is True where the cap cut the length (the record may then end unsettled)."""
+    for name, value in (("settling time", settle_s), ("reference period", t_ref), ("margin", margin)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            raise MeasureError(f"a record length needs a finite, non-negative {name}, not {value!r}")
+    if not t_ref > 0:
+        raise MeasureError("a record length needs a positive reference period")
+    if not (isinstance(window, int) and window >= 1 and isinstance(floor, int) and isinstance(cap, int)
+            and 0 < floor <= cap and window < cap):
+        raise MeasureError("a record length needs whole periods: 1 <= window < cap and 0 < floor <= cap")
+    want = math.ceil(settle_s * (1 + margin) / t_ref - 1e-9) + window
+    return min(max(want, floor), cap), want > cap
+
+
+def window_settled(response, window, band=BAND):
+    """The record's own check that its last `window` periods (the lock window) have settled: each
+    lies within `band` of the lock point before the step (|r - 1| <= band). Returns (settled, the
+    largest |r - 1| there); fails on a record shorter than the window."""
+    r = np.asarray(response, float)
+    if r.ndim != 1 or not np.all(np.isfinite(r)):
+        raise MeasureError("a settled window needs a one-dimensional, finite response")
+    if not (isinstance(window, int) and window >= 1) or r.size < window:
+        raise MeasureError(f"a settled window of {window!r} periods on a record of {r.size}")
+    worst = float(np.max(np.abs(r[-window:] - 1)))
+    return worst <= band, worst
 
 
 def transistor_step(waves, vdd, t_step, step, lock_edge="rise", **options):

@@ -13,7 +13,10 @@
 #   make sweep-mismatch   SWEEP_SAMPLES (30) fixed-seed mismatch samples at the typical corner (seeds 1
 #                         to 30, signoff's draw with --seed 0): the vco bench's band overlap, f_min and
 #                         f_max, then the loop bench locked at each sample (freq_err_ppm, phase_pp_ps,
-#                         spur_dbc, each from its own runs) -> build/sweep-mismatch/vco,
+#                         spur_dbc, each from its own runs: the block benches, the band search, the
+#                         detector run on the core's deck and the closed loop at the sample; no step;
+#                         spur_dbc only where the lock window meets the lock rows' bars, 50 ppm and
+#                         10 ps, else a note why) -> build/sweep-mismatch/vco,
 #                         build/sweep-mismatch/loop,
 #                         docs/sweeps/mismatch.md
 #   make sweep-tables     both tables again from the runs already in build/ (no simulation)

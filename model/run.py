@@ -16,8 +16,9 @@ non-zero when a scenario can't run (no logic, a build or simulation error, a gar
 when an assertion of the model or of its checks failed in a scenario (after printing the figures).
 
 Also, for the loop bench:
-  phase_step(...)   the model's loop from preset codes and voltages (no logic), a reference phase step,
-                    and the phase error (sampling edge to the ring's locking crossing) against time
+  phase_step(...)   the model's loop from preset codes and voltages (no logic; in a band given, or the
+                    band with the most margin), a reference phase step, and the phase error
+                    (sampling edge to the ring's locking crossing) against time, 200 periods past it
   band_search(...)  the band code and dlsb that the logic's search picks in the model at N
 
 Usage:
@@ -467,27 +468,56 @@ def main_scenarios(args):
 
 # ---- phase step and band search for the loop bench -----------------------------------------------
 
-def phase_step(params_path, tuning_path, folder, n=16, step_s=30e-12, settle_s=2e-6, after_s=1.5e-6,
-               seed=SEED_STEP, phase0=0.1):
-    """The model's loop at N from preset codes (the band the vco bench would pick) and vctrl, no logic;
-    after settle_s the reference's edges move by step_s (positive: later). Returns
-    {'band', 'vctrl', 't_step', 'times', 'errors'}: one value a sampling edge, the error (s) being the
-    ring's nearest locking crossing minus the sampling edge (the loop bench's convention), t_step a
-    time between the last sampling edge before the step and the first one it moved. The result feeds
-    measure.step.step_response(times, errors, t_step, step_s) as the transistor step does."""
+def band_vctrl(table, params, band, dlsb, target):
+    """vctrl where the tuning curve of (band, dlsb) meets target inside [VL, VH] (bisection on the
+    piecewise-linear curve); fails when its window does not hold the target."""
+    points = table.get((band, dlsb))
+    if not points:
+        raise ModelError(f"the tuning table has no band {band}, dlsb {dlsb}")
+    lo, hi = params["vl"], params["vh"]
+    if not row_f(points, lo) <= target <= row_f(points, hi):
+        raise ModelError(f"band {band}, dlsb {dlsb} does not hold {target / 1e6:.1f} MHz inside [VL, VH]")
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        if row_f(points, mid) < target:
+            lo = mid
+        else:
+            hi = mid
+    return (lo + hi) / 2
+
+
+def phase_step(params_path, tuning_path, folder, n=16, step_s=30e-12, settle_s=2e-6, after_s=4e-6,
+               seed=SEED_STEP, phase0=0.1, band=None, dlsb=0):
+    """The model's loop at N from preset codes and vctrl, no logic; after settle_s the reference's
+    edges move by step_s (positive: later), and the run goes on after_s past it. The band: `band`
+    and `dlsb` where given (the loop bench passes the band that the transistor loop runs in), else
+    the band the vco bench would pick (the most margin, dlsb 0). after_s is long enough for the
+    model to settle at every corner (4 us: 200 reference periods; at ss_hot the model still moved
+    75 periods after the step), so that the loop bench can take its transistor record's length
+    from the model's settling and then cut the model's record to that length.
+    Returns {'band', 'dlsb', 'vctrl', 't_step', 'times', 'errors'}: one value a sampling edge, the
+    error (s) being the ring's nearest locking crossing minus the sampling edge (the loop bench's
+    convention), t_step a time between the last sampling edge before the step and the first one it
+    moved. The result feeds measure.step.step_response(times, errors, t_step, step_s) as the
+    transistor step does."""
     params_path, tuning_path = os.path.abspath(params_path), os.path.abspath(tuning_path)
     params = read_params(params_path)
     table = read_tuning(tuning_path, params)
-    band, vctrl = preset(table, params, n * params["f_ref"])
+    target = n * params["f_ref"]
+    if band is None:
+        band, vctrl = preset(table, params, target)
+        dlsb = 0
+    else:
+        vctrl = band_vctrl(table, params, int(band), int(dlsb), target)
     folder = os.path.abspath(folder)
     vvp = build(folder, "step_tb")
     out = os.path.join(folder, f"step_n{n}.txt")
-    simulate(vvp, {"params": params_path, "tuning": tuning_path, "n": n, "band": band, "dlsb": 0,
+    simulate(vvp, {"params": params_path, "tuning": tuning_path, "n": n, "band": band, "dlsb": dlsb,
                    "vctrl0": f"{vctrl:.6f}", "step_ps": f"{step_s * 1e12:.6g}", "t_step_ns": f"{settle_s * 1e9:.6g}",
                    "t_end_ns": f"{(settle_s + after_s) * 1e9:.6g}", "out": out, "seed": seed,
                    "phase0": phase0}, folder, f"step n{n}")
     got = read_step(out)
-    got.update(band=band, vctrl=vctrl)
+    got.update(band=band, dlsb=dlsb, vctrl=vctrl)
     return got
 
 

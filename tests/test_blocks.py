@@ -200,6 +200,16 @@ class Timing(unittest.TestCase):
         self.assertAlmostEqual((got + 1e-9) * 1e9, 28, delta=0.7)    # 90 % of the ramp: 28 ns
         with self.assertRaises(MeasureError):
             blocks.swing_start(t, d, 59e-9)
+        # a final swing given: 90 % of 1.7 V is the same 28 ns; of 1.5 V (90 %: 1.35 V) 26 ns
+        got, swing = blocks.swing_start(t, d, 1e-9, final=1.7)
+        self.assertAlmostEqual((got + 1e-9) * 1e9, 28, delta=0.7)
+        got, swing = blocks.swing_start(t, d, 1e-9, final=1.5)
+        self.assertEqual(swing, 1.5)
+        self.assertAlmostEqual((got + 1e-9) * 1e9, 10 + 20 * 0.9 * 1.5 / 1.7, delta=0.7)
+        with self.assertRaises(MeasureError):                       # never reaches 90 % of 2 V
+            blocks.swing_start(t, d, 1e-9, final=2.0)
+        with self.assertRaises(MeasureError):
+            blocks.swing_start(t, d, 1e-9, final=float("nan"))
 
     def test_start_too_late_fails(self):
         t = np.linspace(0, 300e-9, 300001)
@@ -213,6 +223,23 @@ class Timing(unittest.TestCase):
         w["rop"], w["ron"] = (t, 0.9 + d / 2), (t, 0.9 - d / 2)
         got = blocks.start_figures(w, 1.8, 300e-9)
         self.assertAlmostEqual(got["t_ring"] * 1e9, 86 - 0.1, delta=0.7)
+
+    def test_start_with_the_settled_swing(self):
+        # a short run (110 ns) that ends below its settled swing: 90 % of the settled 1.7 V at 86 ns
+        t = np.linspace(0, 110e-9, 110001)
+        env = np.clip((t - 50e-9) / 40e-9, 0, 1) * 0.95
+        d = 1.7 * env * np.sin(2 * np.pi * 8e8 * t)
+        w = {"ring_en": (t, np.where(t > 0.1e-9, 1.8, 0.0)), "rop": (t, 0.9 + d / 2), "ron": (t, 0.9 - d / 2)}
+        got = blocks.start_figures(w, 1.8, 110e-9, final=1.7)
+        self.assertAlmostEqual(got["t_ring"] * 1e9, 50 + 40 * 0.9 / 0.95 - 0.1, delta=0.7)
+        self.assertEqual(got["swing"], 1.7)
+        with self.assertRaises(MeasureError):     # its own last peaks: 90 % at 84 ns, under 30 ns from the end
+            blocks.start_figures(w, 1.8, 110e-9)
+        with self.assertRaises(MeasureError):     # the ring never reaches 90 % of 1.85 V
+            blocks.start_figures(w, 1.8, 110e-9, final=1.85)
+        late = {**w, "ron": (t, 0.9 - np.where(t < 100e-9, d, d / 3) / 2), "rop": (t, 0.9 + np.where(t < 100e-9, d, d / 3) / 2)}
+        with self.assertRaises(MeasureError):     # its last half cycles fall far under the settled swing
+            blocks.start_figures(late, 1.8, 110e-9, final=1.7)
 
     def test_drift_both_signs(self):
         t = np.linspace(0, 20e-6, 2001)
@@ -260,6 +287,28 @@ class Standby(unittest.TestCase):
             blocks.standby_drift(v, i, f[:1], y, v_lock)
 
 
+class RingSwing(unittest.TestCase):
+    def test_peaks_of_a_coarse_sine(self):
+        # 25 points a cycle at 800 MHz, the samples off the peaks: the refined peaks read the swing
+        t = np.arange(0, 30e-9, 50e-12) + 25e-12
+        d = 1.7 * np.sin(2 * np.pi * 8e8 * t)
+        times, peaks = blocks.half_cycle_peaks(t, d, 0.0)
+        self.assertTrue(np.allclose(peaks, 1.7, rtol=2e-4))
+        self.assertLess(np.max(np.abs(d)), 1.7 * 0.999)               # the raw samples read low
+        self.assertAlmostEqual(times[0] * 8e8 % 0.5, 0.25, delta=0.002)  # a quarter cycle: the peak
+
+    def test_settled_swing_and_unsettled_fails(self):
+        t = np.arange(0, 60e-9, 20e-12)
+        d = 1.2 * np.sin(2 * np.pi * 5e8 * t)
+        self.assertAlmostEqual(blocks.settled_swing(t, d, 10e-9) / 1.2, 1.0, delta=1e-3)
+        self.assertAlmostEqual(blocks.settled_swing(t, 2 * d, 10e-9) / 2.4, 1.0, delta=1e-3)
+        growing = d * (0.5 + t / 60e-9)
+        with self.assertRaises(MeasureError):
+            blocks.settled_swing(t, growing, 10e-9)
+        with self.assertRaises(MeasureError):                         # fewer than ten half cycles
+            blocks.settled_swing(t, d, 55e-9)
+
+
 class RingWindow(unittest.TestCase):
     def test_frequency_over_the_window_only(self):
         t = np.arange(0, 45e-9, 2e-12)
@@ -271,6 +320,58 @@ class RingWindow(unittest.TestCase):
         self.assertAlmostEqual(got["f"] / 500e6, 1.0, delta=2e-4)
         whole = blocks.ring_figures(w, 1.8, [], 45e-9, 44e-9)
         self.assertGreater(whole["f"], 520e6)
+
+
+class RingFrequency(unittest.TestCase):
+    def rows(self, code=6):
+        # ln f quadratic in vctrl: 740 MHz at 0.6 V, 795 at 0.9 V, 840 at 1.2 V
+        return [(code, 0, 0.6, 740e6), (code, 0, 0.9, 795e6), (code, 0, 1.2, 840e6), (code, 1, 0.6, 780e6),
+                (code + 1, 0, 0.6, 1e9), (code + 1, 0, 0.9, 1.1e9), (code + 1, 0, 1.2, 1.2e9)]
+
+    def test_the_rows_and_between(self):
+        rows = self.rows()
+        for v, f in ((0.6, 740e6), (0.9, 795e6), (1.2, 840e6)):
+            self.assertAlmostEqual(blocks.ring_frequency(rows, 6, v) / f, 1.0, delta=1e-9)
+        f = blocks.ring_frequency(rows, 6, 1.05)
+        self.assertTrue(795e6 < f < 840e6)
+        # the quadratic bends where the straight line would not: above the chord at 1.05 V
+        self.assertGreater(f, (795e6 + 840e6) / 2)
+        self.assertGreater(blocks.ring_frequency(rows, 7, 0.9), 1.05e9)   # the band asked for, not another
+
+    def test_outside_or_missing_rows_fail(self):
+        rows = self.rows()
+        with self.assertRaises(MeasureError):
+            blocks.ring_frequency(rows, 6, 1.3)
+        with self.assertRaises(MeasureError):
+            blocks.ring_frequency(rows, 9, 0.9)
+        with self.assertRaises(MeasureError):
+            blocks.ring_frequency([r for r in rows if r[2] != 0.9], 6, 0.8)
+
+
+class DetectorTiming(unittest.TestCase):
+    def test_reference_period_stop_and_step(self):
+        for f in (800e6, 500e6):
+            t_ref, stop, step = blocks.detector_timing(f, 5e-9)
+            turns = t_ref * f
+            self.assertAlmostEqual(turns % 1, blocks.DET_STEP, delta=1e-9)
+            self.assertLess(abs(t_ref - 20e-9), 0.5 / f)
+            self.assertAlmostEqual(step / min(blocks.DET_MAX_STEP, 1 / (f * blocks.DET_POINTS)), 1.0, delta=1e-9)
+            # the last judged edge: the reference's falling edge DET_SKIP + DET_SAMPLES - 1 periods on
+            last_fall = 5e-9 + (blocks.DET_SKIP + blocks.DET_SAMPLES - 1) * t_ref + t_ref / 2
+            self.assertAlmostEqual(stop - last_fall, blocks.DET_TAIL, delta=1e-15)
+        with self.assertRaises(MeasureError):
+            blocks.detector_timing(0.0)
+
+    def test_divider_releases_walk_a_quarter_period(self):
+        period = 1.25e-9
+        rel = blocks.divider_releases(period)
+        self.assertEqual(len(rel), 4)
+        for (a, b), (c, d) in zip(rel[:-1], rel[1:]):
+            self.assertAlmostEqual(b - a, blocks.RELEASE_HIGH, delta=1e-15)
+            self.assertAlmostEqual(((c - a) / period) % 1, 0.25, delta=1e-6)
+        self.assertLess(rel[-1][1] - rel[0][0], 70e-9)                  # ring_800's four releases in 70 ns
+        with self.assertRaises(MeasureError):
+            blocks.divider_releases(0.0)
 
 
 def rows_table(step=40e6, span=100e6, base=500e6, vl=0.6, vh=1.2):
@@ -581,10 +682,26 @@ class PulserWindows(unittest.TestCase):
 
     def test_a_missing_window_fails(self):
         with self.assertRaises(MeasureError):
-            blocks.pulser_windows(self.wave([1e-9] * 4, skip=(2, 1)), 1.8, 5e-9)
+            blocks.pulser_windows(self.wave([1e-9] * 4, skip=(2, blocks.PW_PERIODS - 1)), 1.8, 5e-9)
+        with self.assertRaises(MeasureError):                       # no period left to judge
+            blocks.pulser_windows(self.wave([1e-9] * 4, periods=2), 1.8, 5e-9, periods=2, skip=2)
 
     def test_three_periods_a_code_give_the_same_widths(self):
         widths = [0.64e-9, 0.77e-9, 0.89e-9, 1.03e-9]
         got = blocks.pulser_windows(self.wave(widths, periods=3), 1.8, 5e-9, periods=3)
+        for code, width in enumerate(widths):
+            self.assertAlmostEqual(got[f"tau_pw{code}"], width + 1e-12, delta=2e-12)
+        # two periods a code, the first of each left out: its window (twice as wide here) is not read
+        t, y = [0.0], [0.0]
+        for code, width in enumerate(widths):
+            for k in range(2):
+                a = 5e-9 + (code * 2 + k) * 20e-9 + 10.4e-9
+                w = width * (2 if k == 0 else 1)
+                t += [a, a + 1e-12, a + w, a + w + 1e-12]
+                y += [0.0, 1.8, 1.8, 0.0]
+        t.append(5e-9 + 8 * 20e-9 + 2e-9)
+        y.append(0.0)
+        wave = {"pul": (np.array(t), np.array(y))}
+        got = blocks.pulser_windows(wave, 1.8, 5e-9, periods=2, skip=1)
         for code, width in enumerate(widths):
             self.assertAlmostEqual(got[f"tau_pw{code}"], width + 1e-12, delta=2e-12)

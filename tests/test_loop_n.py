@@ -32,10 +32,10 @@ class LoopN(unittest.TestCase):
         environ = mock.patch.dict(os.environ, {"SIGNOFF_HEADER": HEADER, "SIGNOFF_NETLIST": NETLIST})
         environ.start()
         self.addCleanup(environ.stop)
-        self.simulate = loop.vco.simulate
+        self.simulate = loop.simulate
 
     def tearDown(self):
-        loop.vco.simulate = self.simulate
+        loop.simulate = self.simulate
         loop.set_n(16)
 
     def test_n_from_the_environment(self):
@@ -77,7 +77,7 @@ class LoopN(unittest.TestCase):
         def capture(name, text, folder, names=()):
             got.append(text)
             raise Captured()
-        loop.vco.simulate = capture
+        loop.simulate = capture
         with self.assertRaises(Captured):
             loop.sampling_delay("unused", 1.8)
         return got[0]
@@ -124,7 +124,8 @@ class LoopN(unittest.TestCase):
         so the first sampling edge with ss_en high is wanted at 75.35 ns; the ring's rising crossings
         at 76.25 ns + k 2 ns (N = 10, 500 MHz). The crossing nearest 75.35 ns (76.25) would put the
         reference edge 1.18 ns (0.59 of a period) from the divided clock's; the crossing 0.28 ns
-        (PHASE_ERROR) before the sampling edge is 74.25 ns: t0 = 74.25 + 0.28 - 10.35 - 60 ns."""
+        (x_first, the lock offset and the phase error) before the sampling edge is 74.25 ns:
+        t0 = 74.25 + 0.28 - 10.35 - 60 ns."""
         import numpy as np
         loop.set_n(10)
         period = 2e-9
@@ -133,14 +134,21 @@ class LoopN(unittest.TestCase):
         fb = np.where(((t > 25e-9) & (t < 35e-9)) | ((t > 45e-9) & (t < 55e-9)) | (t > 65e-9) & (t < 75e-9), 1.8, 0.0)
         waves = {"rop": (t, 0.9 + 0.5 * s), "ron": (t, 0.9 - 0.5 * s), "fb": (t, fb)}
         delay = 10.35e-9 - (loop.EDGE + loop.HIGH + loop.EDGE / 2)
-        t0, k_first = loop.place_reference(waves, delay, 1.8)
+        t0, k_first = loop.place_reference(waves, delay, 1.8, 0.28e-9)
         self.assertEqual(k_first, 3)
-        self.assertAlmostEqual(t0 * 1e9, 74.25 + 0.14 * 2 - 10.35 - 60, delta=0.01)
+        self.assertAlmostEqual(t0 * 1e9, 74.25 + 0.28 - 10.35 - 60, delta=0.01)
         # the same ring half a period later: the crossing nearest the wanted edge is now the right one
         s = np.sin(2 * np.pi * (t - 75.25e-9) / period)
         waves.update(rop=(t, 0.9 + 0.5 * s), ron=(t, 0.9 - 0.5 * s))
-        t0, _ = loop.place_reference(waves, delay, 1.8)
+        t0, _ = loop.place_reference(waves, delay, 1.8, 0.28e-9)
         self.assertAlmostEqual(t0 * 1e9, 75.25 + 0.28 - 10.35 - 60, delta=0.01)
+        # an offset twice as large moves the reference edge by the difference, 0.28 ns later
+        t1, _ = loop.place_reference(waves, delay, 1.8, 0.56e-9)
+        self.assertAlmostEqual((t1 - t0) * 1e9, 0.28, delta=0.01)
+        # an offset outside one ring period fails
+        for bad in (-0.1e-9, 2.1e-9):
+            with self.assertRaises(MeasureError):
+                loop.place_reference(waves, delay, 1.8, bad)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,15 @@
-"""benches/loop.py preset(): the secant on open-loop runs, and the band moves at a mismatch sample."""
+"""benches/loop.py: preset() (the secant on open-loop runs, the band moves at a mismatch sample),
+EarlyPresets (their results used directly where the band search agrees), lock_offset() (where the
+loop settles, from the block figures: known answers, a factor of 2, signs, missing figures) and the
+mismatch sample's detector deck."""
+import math
 import os
+import re
 import sys
 import tempfile
 import unittest
+
+import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import loop  # noqa: E402
@@ -97,27 +104,165 @@ class EarlyPresets(unittest.TestCase):
     def test_the_same_band_is_taken(self):
         early = loop.EarlyPresets(self.run_dir, 1.8)
         early.start(self.rows(), {"vl": VL, "vh": VH})
-        note = early.note(early.band, 0)
-        self.assertIn("the presets' decks were these", note)
+        got, delay, note = early.take(early.band, 0)
+        self.assertIn("their results are the presets", note)
         self.assertEqual(early.band, 18)
         self.assertTrue(self.calls and all(f == os.path.join(self.run_dir, "early") and b == 18
                                            for f, b in self.calls))
+        v, waves, f, runs, slope, band = got
+        self.assertEqual(band, 18)
+        self.assertAlmostEqual(f / 1e6, 800.0, delta=800 * loop.PRESET_PPM * 1e-6)
+        self.assertEqual(delay, 250e-12)
 
     def test_another_band_or_dlsb_is_not(self):
         early = loop.EarlyPresets(self.run_dir, 1.8)
         early.start(self.rows(), {"vl": VL, "vh": VH})
-        self.assertIn("were not used: the band search gave band 19, dlsb 0", early.note(19, 0))
-        self.assertIn("were not used", early.note(early.band, 1))
-        self.assertIn("the band search did not run", early.note(early.band, 0, searched=False))
+        got, delay, note = early.take(19, 0)
+        self.assertIsNone(got)
+        self.assertEqual(delay, 250e-12)         # the reference path does not depend on the band
+        self.assertIn("were not used: the band search gave band 19, dlsb 0", note)
+        got, _, note = early.take(early.band, 1)
+        self.assertIsNone(got)
+        self.assertIn("were not used", note)
 
     def test_no_window_holds_the_target(self):
         early = loop.EarlyPresets(self.run_dir, 1.8)
         early.start(self.rows(lift=2e9), {"vl": VL, "vh": VH})
-        self.assertIn("not started early", early.note(5, 0))
+        got, delay, note = early.take(5, 0)
+        self.assertEqual((got, delay), (None, None))
+        self.assertIn("not started early", note)
         self.assertEqual(self.calls, [])
 
     def test_a_failed_early_run_is_said(self):
         self.broken = True
         early = loop.EarlyPresets(self.run_dir, 1.8)
         early.start(self.rows(), {"vl": VL, "vh": VH})
-        self.assertIn("failed (MeasureError: made-up failure)", early.note(early.band, 0))
+        got, delay, note = early.take(early.band, 0)
+        self.assertEqual((got, delay), (None, None))
+        self.assertIn("failed (MeasureError: made-up failure)", note)
+
+
+def figures(**changes):
+    """Block figures whose lock offset is known by hand: det_delay 200 ps, det_offset 3 mV over
+    3 V/ns (-1 ps); pump offsets -20 nA each over gm1 20 uS and gm2 16 uS times the high-pass's
+    sampled DC share."""
+    p = dict(det_delay=200e-12, det_offset=3e-3, det_slope_800=3e9, gm1=20e-6, gm2=16e-6,
+             pump1_offset=-20e-9, pump2_offset=-20e-9, rh=400e3, ch=117e-15, tau=1.03e-9, t_pul=0.43e-9,
+             f_ref=50e6)
+    p.update(changes)
+    return p
+
+
+class LockOffset(unittest.TestCase):
+    def share(self, p):
+        # the sampled high-pass's DC share, written out apart from model/loop.py's hp_d
+        th, tref = p["rh"] * p["ch"], 1 / p["f_ref"]
+        w = math.exp(-p["t_pul"] / th) * th / p["tau"] * (1 - math.exp(-p["tau"] / th))
+        qh = qt = math.exp(-0.5 * tref / th)
+        return w * (1 - qt) / (1 - qh * qt)
+
+    def test_known_answer(self):
+        p = figures()
+        got = loop.lock_offset(p)
+        v_lock = -40e-9 / (20e-6 + 16e-6 * self.share(p))
+        self.assertAlmostEqual(got["v_lock"], v_lock, delta=1e-9)
+        self.assertAlmostEqual(got["from_offset"], -1e-12, delta=1e-16)
+        self.assertAlmostEqual(got["x_lock"], 200e-12 - 1e-12 + v_lock / 3e9, delta=1e-16)
+        # the high-pass's share lies between 0.3 and 0.7 here: a swapped or missing pump 2 is seen
+        self.assertTrue(0.3 < self.share(p) < 0.7)
+
+    def test_no_offsets_give_det_delay(self):
+        got = loop.lock_offset(figures(det_offset=0.0, pump1_offset=0.0, pump2_offset=0.0))
+        self.assertAlmostEqual(got["x_lock"], 200e-12, delta=1e-18)
+
+    def test_factor_of_two_and_signs(self):
+        base = loop.lock_offset(figures(pump1_offset=0.0, pump2_offset=0.0))
+        steep = loop.lock_offset(figures(pump1_offset=0.0, pump2_offset=0.0, det_slope_800=6e9))
+        self.assertAlmostEqual(steep["from_offset"] / base["from_offset"], 0.5, places=9)
+        flipped = loop.lock_offset(figures(pump1_offset=0.0, pump2_offset=0.0, det_offset=-3e-3))
+        self.assertAlmostEqual(flipped["x_lock"], 201e-12, delta=1e-16)
+        # a pump that sources current at v = 0 is balanced at a positive held voltage: a later edge
+        up = loop.lock_offset(figures(det_offset=0.0, pump1_offset=40e-9, pump2_offset=0.0))
+        down = loop.lock_offset(figures(det_offset=0.0, pump1_offset=-40e-9, pump2_offset=0.0))
+        self.assertGreater(up["x_lock"], 200e-12)
+        self.assertLess(down["x_lock"], 200e-12)
+        self.assertAlmostEqual(up["x_lock"] - 200e-12, 200e-12 - down["x_lock"], delta=1e-18)
+
+    def test_missing_or_garbled_figures_fail(self):
+        for key in ("det_delay", "pump2_offset", "gm1", "rh"):
+            p = figures()
+            del p[key]
+            with self.assertRaises(MeasureError, msg=key):
+                loop.lock_offset(p)
+        for bad in (dict(det_slope_800=-3e9), dict(det_delay=float("nan")), dict(gm1=-40e-6, gm2=0.0)):
+            with self.assertRaises(MeasureError, msg=bad):
+                loop.lock_offset(figures(**bad))
+
+
+class SampleDetectorDeck(unittest.TestCase):
+    def test_reference_sweeps_the_ring(self):
+        got = []
+
+        class Captured(Exception):
+            pass
+
+        def capture(name, text, folder, names=()):
+            got.append(text)
+            raise Captured()
+        saved = loop.simulate
+        loop.simulate = capture
+        environ = {"SIGNOFF_HEADER": "/made/up/h.spice", "SIGNOFF_NETLIST": "/made/up/c.spice"}
+        old = {k: os.environ.get(k) for k in environ}
+        os.environ.update(environ)
+        try:
+            with self.assertRaises(Captured):
+                loop.sample_detector("unused", 1.8, 17, 0, 0.86)
+        finally:
+            loop.simulate = saved
+            for k, v in old.items():
+                if v is None:
+                    os.environ.pop(k, None)
+                else:
+                    os.environ[k] = v
+        text = got[0]
+        ref = re.search(r"^Vref refsrc 0 PWL\((.*)\)$", text, re.M)[1].split()
+        pairs = [(float(t), v) for t, v in zip(ref[::2], ref[1::2])]
+        rises = [t for (t, v), (_, w) in zip(pairs, pairs[1:]) if v == "0" and w == "{vdd}"]
+        periods = np.diff(rises)
+        # N + 1/8 ring periods of 800 MHz: 20.15625 ns, so each edge comes 1/8 of a ring period later
+        self.assertTrue(np.allclose(periods, (16 + 1 / 8) / 800e6, atol=1e-15), periods)
+        self.assertGreaterEqual(len(rises), loop.DET_EDGES)
+        # helper off and divider held; ss_en stepped; the core's vsp and vsn probed
+        self.assertIn("Vs_fll s_fll 0 0\n", text)
+        self.assertIn("Vs_rstb s_rstb 0 0\n", text)
+        self.assertIn("v(xcore.vsp) v(xcore.vsn)", text)
+
+
+class SpurGate(unittest.TestCase):
+    """spur_gate: the spur is printed only where the lock window has locked (and, with a step record,
+    settled about the lock point before the step)."""
+
+    def test_locked_window(self):
+        self.assertEqual(loop.spur_gate({"freq_err_ppm": 0.5, "phase_pp_ps": 1.2}), (True, []))
+        self.assertTrue(loop.spur_gate({"freq_err_ppm": -49.9, "phase_pp_ps": 9.9})[0])
+
+    def test_each_bar_and_both_signs(self):
+        for got in ({"freq_err_ppm": 57.0, "phase_pp_ps": 1.0}, {"freq_err_ppm": -57.0, "phase_pp_ps": 1.0},
+                    {"freq_err_ppm": 1.0, "phase_pp_ps": 22.0}):
+            ok, why = loop.spur_gate(got)
+            self.assertFalse(ok, got)
+            self.assertIn("50 ppm, 10 ps", why[0])
+        # the two bars in either order of failing: each failing alone is caught
+        self.assertFalse(loop.spur_gate({"freq_err_ppm": 20.0, "phase_pp_ps": 10.5})[0])
+        self.assertFalse(loop.spur_gate({"freq_err_ppm": 50.5, "phase_pp_ps": 0.5})[0])
+
+    def test_unsettled_record(self):
+        ok, why = loop.spur_gate({"freq_err_ppm": 0.5, "phase_pp_ps": 1.2}, settled=False, worst=0.031)
+        self.assertFalse(ok)
+        self.assertIn("3.10 %", why[0])
+
+    def test_missing_or_garbled_fails(self):
+        for got in ({"phase_pp_ps": 1.0}, {"freq_err_ppm": float("nan"), "phase_pp_ps": 1.0},
+                    {"freq_err_ppm": "x", "phase_pp_ps": 1.0}):
+            with self.assertRaises(MeasureError):
+                loop.spur_gate(got)

@@ -3,11 +3,12 @@ and settling, a factor of 2 and a step of the other sign, and garbled or unsettl
 must fail."""
 import math
 import unittest
+import unittest.mock
 
 import numpy as np
 
 from measure import MeasureError
-from measure.step import agreement, step_response, transistor_errors, transistor_step
+from measure.step import agreement, record_periods, step_response, transistor_errors, transistor_step, window_settled
 
 T = 20e-9            # one sample a reference period
 
@@ -87,15 +88,48 @@ class KnownResponses(unittest.TestCase):
         # exp(-t / 100 ns) = 0.02 at 391 ns
         self.assertAlmostEqual(got["settle_s"], 100e-9 * math.log(50), delta=0.15 * T)
 
-    def test_a_slow_offset_moves_the_band_with_the_final_value(self):
-        # the response settles onto 0.985 of the step (a lock point drifting by 0.45 ps): the band
-        # and the overshoot are taken about that final value
+    def test_the_final_value_is_the_lock_point_before_the_step(self):
+        # the response settles onto 0.985 of the step (a lock point drifting by 0.45 ps): it is still
+        # measured about the lock point before the step (r = 1), so its settling is later than the
+        # second order's own, and a drift to 0.97 (outside the 2 % band) leaves it unsettled
         times, errors = record(30e-12, 0.5, 1e6)
         after = times >= 0
-        errors[after] -= 0.015 * 30e-12 * (1 - np.exp(-(times[after] - times[after][0]) / 200e-9))
-        got = step_response(times, errors, 0.0, 30e-12)
+        drift = (1 - np.exp(-(times[after] - times[after][0]) / 200e-9))
+        low = errors.copy()
+        low[after] -= 0.015 * 30e-12 * drift
+        got = step_response(times, low, 0.0, 30e-12)
         self.assertAlmostEqual(got["final"], 0.985, delta=0.001)
-        self.assertAlmostEqual(got["settle_s"], exact_settling(0.5, 1e6), delta=2 * T)
+        self.assertGreater(got["settle_s"], exact_settling(0.5, 1e6) + 2 * T)
+        lower = errors.copy()
+        lower[after] -= 0.03 * 30e-12 * drift
+        with self.assertRaises(MeasureError):
+            step_response(times, lower, 0.0, 30e-12)
+
+    def test_a_slow_tail_is_not_taken_for_the_final_value(self):
+        # a second order with a slow tail (5 % of the step, 400 ns): over a record of 25 periods the
+        # tail is still 2.3 % off the lock point, and the record fails as unsettled instead of being
+        # measured about its own tail; over 90 periods it settles
+        times, errors = record(30e-12, 0.5, 2e6, periods_after=90)
+        after = times >= 0
+        errors[after] += 0.05 * 30e-12 * np.exp(-(times[after] - times[after][0]) / 400e-9) * \
+            (1 - np.exp(-(times[after] - times[after][0]) / 50e-9))
+        with self.assertRaises(MeasureError):
+            step_response(times, errors, 0.0, 30e-12, periods=25)
+        got = step_response(times, errors, 0.0, 30e-12, periods=90)
+        self.assertEqual(got["periods"], 90)
+        self.assertLess(got["settle_s"], 60 * T)
+
+    def test_records_cut_to_one_length(self):
+        times, errors = record(30e-12, 0.5, 1e6, periods_after=150)
+        whole = step_response(times, errors, 0.0, 30e-12)
+        cut = step_response(times, errors, 0.0, 30e-12, periods=80)
+        self.assertEqual((whole["periods"], cut["periods"]), (150, 80))
+        self.assertAlmostEqual(whole["settle_s"], cut["settle_s"], delta=1e-15)
+        self.assertAlmostEqual(whole["overshoot_pct"], cut["overshoot_pct"], delta=1e-9)
+        # a record shorter than the length asked fails, as does a length that is not a whole number
+        for periods in (151, 4, 80.0, -3):
+            with self.assertRaises(MeasureError, msg=periods):
+                step_response(times, errors, 0.0, 30e-12, periods=periods)
 
     def test_a_response_that_does_not_return_fails(self):
         times, errors = record(30e-12, 0.5, 1e6)
@@ -182,6 +216,48 @@ class FromWaveforms(unittest.TestCase):
             transistor_errors([1e-9, 2e-9], [1.5e-9, 1.6e-9])
 
 
+class RecordLength(unittest.TestCase):
+    def test_known_lengths(self):
+        # 736 ns of settling (the model at tt on the committed set): 36.8 periods, 25 % more is 46
+        # periods, and the 20 of the lock window: 66
+        self.assertEqual(record_periods(736e-9, 20e-9, 20), (66, False))
+        # twice the settling: 92 + 20 = 112 periods, past the cap of 110
+        self.assertEqual(record_periods(1472e-9, 20e-9, 20), (110, True))
+        # a fast loop takes the floor
+        self.assertEqual(record_periods(200e-9, 20e-9, 20), (60, False))
+        self.assertEqual(record_periods(800e-9, 20e-9, 20, margin=0.0, floor=10), (60, False))
+
+    def test_bad_inputs_fail(self):
+        for args in ((float("nan"), 20e-9, 20), (-1e-9, 20e-9, 20), (700e-9, 0.0, 20), (700e-9, 20e-9, 0),
+                     (700e-9, 20e-9, 20.0), (700e-9, 20e-9, 200), ("700e-9", 20e-9, 20)):
+            with self.assertRaises(MeasureError, msg=args):
+                record_periods(*args)
+
+
+class SettledWindow(unittest.TestCase):
+    def test_known_window_in_both_orders(self):
+        r = np.concatenate((np.linspace(0, 1.1, 30), np.ones(20)))
+        early, late = r.copy(), r.copy()
+        early[-20], late[-1] = 1.015, 0.975
+        self.assertEqual(window_settled(early, 20), (True, unittest.mock.ANY))
+        self.assertAlmostEqual(window_settled(early, 20)[1], 0.015, places=12)
+        settled, worst = window_settled(late, 20)
+        self.assertFalse(settled)
+        self.assertAlmostEqual(worst, 0.025, places=12)
+        # the period just before the window does not count
+        before = r.copy()
+        before[-21] = 1.5
+        self.assertTrue(window_settled(before, 20)[0])
+
+    def test_short_or_garbled_fails(self):
+        with self.assertRaises(MeasureError):
+            window_settled(np.ones(19), 20)
+        with self.assertRaises(MeasureError):
+            window_settled(np.array([1.0] * 19 + [np.nan]), 20)
+        with self.assertRaises(MeasureError):
+            window_settled(np.ones(30), 0)
+
+
 class Agreement(unittest.TestCase):
     def test_known_agreement_in_both_orders(self):
         self.assertAlmostEqual(agreement(120.0, 100.0), 20.0)
@@ -197,3 +273,28 @@ class Agreement(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ModelStepBand(unittest.TestCase):
+    """model/run.py band_vctrl: the vctrl at which the model's phase step starts, in the band that the
+    transistor loop runs in."""
+
+    def table(self):
+        # band b, dlsb d: f = 600 MHz + 20 MHz (b + d / 2) + 150 MHz/V (v - 0.6), at VL, the middle, VH
+        return {(b, d): [(v, 600e6 + 20e6 * (b + d / 2) + 150e6 * (v - 0.6)) for v in (0.6, 0.9, 1.2)]
+                for b in range(32) for d in (0, 1)}
+
+    def test_known_vctrl_and_dlsb_not_swapped(self):
+        from model.run import band_vctrl
+        p = {"vl": 0.6, "vh": 1.2}
+        self.assertAlmostEqual(band_vctrl(self.table(), p, 8, 0, 800e6), 0.6 + 40e6 / 150e6, places=9)
+        self.assertAlmostEqual(band_vctrl(self.table(), p, 8, 1, 800e6), 0.6 + 30e6 / 150e6, places=9)
+
+    def test_band_outside_the_window_fails(self):
+        from model.run import ModelError, band_vctrl
+        p = {"vl": 0.6, "vh": 1.2}
+        for band in (2, 14):
+            with self.assertRaises(ModelError, msg=band):
+                band_vctrl(self.table(), p, band, 0, 800e6)
+        with self.assertRaises(ModelError):
+            band_vctrl({}, p, 8, 0, 800e6)

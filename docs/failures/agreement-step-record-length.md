@@ -33,3 +33,28 @@ ff_cold and ss_hot. Whether the transistors carry the same tail can only be seen
 transistor record: 50 more reference periods are 1 us more of the closed loop at each corner,
 about 35 more minutes of the sign-off's longest run, which CI's time does not hold. The rows stay
 unmet, with these figures, in signoff/pending. Not changed: neither record, nor the measure.
+
+## The record taken from the model, both measured about the lock point (later session)
+
+What was changed: measure/step.py now measures a step about the lock point before the step (r = 1) on
+both sides, over the first `periods` periods after it (a record shorter than that fails), and a
+record whose last 3 periods are not within 2 % of the lock point fails as unsettled instead of
+being measured about its own tail. record_periods gives the record's length from the model's settling:
+25 % more, then the 20 periods of the lock window, at least 60 and at most 110 periods. The loop bench
+runs the model's step first at a corner (model/run.py phase_step, in the band that the transistor loop
+runs in, 200 periods past the step), takes the transistor record's length from it, and cuts the
+model's record to the same length; the lock figures and the spur are taken over the record's last 20
+periods, the spur only where each of them lies within the step's 2 % band of the lock point before
+the step. The loop starts at the corner's own lock offset, from the block benches' detector and pump
+figures, with a 2 ps phase error, and is given 10 periods before the step.
+
+What was run (`signoff sim signoff/coreclk.toml loop --corner tt --samples 0`, once, on the working
+tree of commit 0e7327f with other benches' changes in progress; the drawn blocks' extracted netlists):
+the model on that run's block figures settled in 794.6 ns with 14.5 % overshoot over 200 periods, so
+the record was 70 periods (1666 ns of closed loop in all). The transistor step was not measured: the
+phase error moved 9.8 ps over the 5 periods before the step, the answer to a kick from the pumps'
+start-up after ss_en (docs/failures/loop-bench-pump-enable-start-kick.md), so settle_err_pct and
+overshoot_err_pct were not printed and the rows stay unmet. The per-period record after the step
+(printed by the bench) still drifts from -197 to -203.6 ps over its 70 periods, the tail of that kick
+under the step's response. ss_hot and ff_cold were not run in this session (the tt run's closed loop
+took 2811 s of CPU, 1.68 CPU-seconds per ns on a loaded machine).
