@@ -20,7 +20,7 @@ the drawn blocks, schematic of the rest".
 The datasheet (docs/datasheet.md) gets the same table between its RESULTS markers, and between its
 FIGURES markers every figure that the benches printed at each corner, temperature and sample of
 the run (their command.log files under RUN_FOLDER/spec/BENCH/POINT/), a table a bench: among them the
-noise budget's contributors (share_*_pct) and the ring's supply sensitivity (vdd_sens_mhz_per_v).
+noise budget's contributors (share_*_pct) and the tuning table's check (table_check_worst_pct).
 Between its AREAS markers (and the README's) go the drawn blocks' areas and extracted wiring, from
 the report.json of each drawn block's own run beside RUN_FOLDER (build/signoff/NAME/, written by
 `signoff run signoff/NAME.toml`), and the ring's area: three ring_stage cells and the band_array,

@@ -204,10 +204,15 @@ supply metered (`benches/power.py`), from the run named in the marker. The outpu
 
 ## Ring oscillator
 
-The ring's gain at the lock point (`kvco_mhz_per_v`), its range (`f_min_mhz`, `f_max_mhz`), the band
-overlap, the dividers' margin at the ring's top frequency (`div_margin_pct`) and its supply
-sensitivity at the 800 MHz band (`vdd_sens_mhz_per_v`, vdd stepped by ±50 mV at the lock point's
-vctrl) are the vco bench's figures below. The band reference inside the band array is a
+The ring's range (`f_min_mhz`, `f_max_mhz`) and the band overlap are the vco bench's figures below,
+from its tuning table: an operating point a code gives vsn of every band at VL, the middle and VH
+(and the dummy-LSB rows), and the ring's frequency against vsn comes from eight short transients
+(a degree-5 fit of ln f), checked on every run against full transients at band 0 at VL, band 31 at
+VH and the 800 MHz band at both ends (`table_check_worst_pct`; the bench fails past 0.3 %). The
+ring's gain at the lock point, the dividers' margin at the ring's top frequency and its supply
+sensitivity at the 800 MHz band (vdd stepped by ±50 mV at the lock point's vctrl), which no row
+judges, are `make vco-extras`'s, recorded in `docs/sweeps/vco-extras.md` (tt, both temperature
+ends: 147.9 and 149.7 MHz/V, +227.4 and +2.4 MHz/V, a margin of 100 % at each). The band reference inside the band array is a
 self-biased Vgs/R source with a start-up, of the same res_high_po as the V-to-I: the band current is
 nearly independent of the supply; what the ring keeps of vdd is its own rail-to-rail swing's
 dependence at a fixed current. The tuning curves of the 32 bands at tt: `docs/plots/vco_tt.png`.
