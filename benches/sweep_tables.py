@@ -307,9 +307,9 @@ def table_mismatch(folder, limits, samples, stopped=None, jobs=8, note=None, com
         f" --samples {samples} -j {jobs} --out build/sweep-mismatch/vco` and the same for the loop bench"
         " (`--out build/sweep-mismatch/loop`): signoff's fixed draw (--seed 0), sample seeds 1 to"
         f" {samples}, each deck of a sample drawing the devices' mismatch from its seed. The vco bench gives the"
-        " band overlap (the dummy-LSB step included), f_min and f_max inside [VL, VH]; the loop bench at a sample"
-        " locks at N = 16 in the band of the vco sweep of the same seed (moved by up to two bands where this"
-        " deck's ring does not reach 800 MHz inside the window), with no phase step.",
+        " band overlap (the dummy-LSB step included), f_min and f_max inside [VL, VH], from its tuning table; the"
+        " loop bench at a sample runs its own block benches, takes its band from the logic's band search in the"
+        " model on that sample's own tuning table, and locks at N = 16 there, with no phase step.",
         "",
     ] + ([note, ""] if note else []) + [
         "Each figure against the limit of the specification's row that judges it: band_overlap_mismatch and"
