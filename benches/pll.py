@@ -152,8 +152,9 @@ def bench_model(folder, vdd):
         print(f"{name} = {value:.6g}")
     own, own_runs = runner.cpu_seconds()
     budget, budget_runs = part_cpu(results[2][0], "model/budget.py")
-    print(f"* ngspice CPU of this bench: {own + budget:.1f} s in {own_runs + budget_runs} runs (block benches"
-          f" {own:.1f} s in {own_runs}, budget {budget:.1f} s in {budget_runs})")
+    print(f"* ngspice CPU of this bench: {own + budget:.1f} s in {own_runs + budget_runs} runs (wall time"
+          f" {runner.wall_seconds():.0f} s; block benches {own:.1f} s in {own_runs}, budget {budget:.1f} s in"
+          f" {budget_runs})")
 
 
 def main(argv):

@@ -142,6 +142,7 @@ def main(folder, name):
     replace(datasheet, "NOISE", noise_text(folder), name)
     replace(datasheet, "STARTUP", startup_text(folder), name)
     replace(datasheet, "POWER", power_text(folder), name)
+    replace(os.path.join(ROOT, "README.md"), "BUDGET", budget_text(folder), name)
 
 
 def drawn_figures(base):
@@ -312,6 +313,52 @@ def power_text(folder):
     lines.append("| sum of the blocks | " + " | ".join(
         f"{sum(got[f'power_{b}_mw'] for b in names):.3f}" for got in runs.values()) + " |")
     lines.append("| the core's supply (power_mw) | " + " | ".join(f"{got['power_mw']:.3f}" for got in runs.values()) + " |")
+    return "\n".join(lines)
+
+
+CPU_LINE = re.compile(r"^\* ngspice CPU of this bench: ([0-9.]+) s in ([0-9]+) runs \(wall time ([0-9]+) s[;)]")
+
+
+def bench_cpu(folder):
+    """{(part, bench): [(point, cpu_s, runs, wall_s)]} from every bench run's command.log under a
+    sign-off run folder: part 'spec' for spec/BENCH/POINT/command.log, 'fault NAME' for the runs
+    under faults/NAME/. A bench run that printed no CPU note (the logic and flow benches, which run
+    no ngspice, or a run that failed) is listed with None."""
+    found = {}
+    for root, _, files in os.walk(folder):
+        if "command.log" not in files:
+            continue
+        parts = os.path.relpath(root, folder).split(os.sep)
+        if "spec" not in parts or len(parts) < parts.index("spec") + 3:
+            continue
+        k = parts.index("spec")
+        bench, point = parts[k + 1], parts[k + 2]
+        part = "spec" if k == 0 else "fault " + (parts[parts.index("faults") + 1] if "faults" in parts else "/".join(parts[:k]))
+        got = None
+        for line in open(os.path.join(root, "command.log"), errors="replace"):
+            m = CPU_LINE.match(line.strip())
+            if m:
+                got = (float(m.group(1)), int(m.group(2)), float(m.group(3)))
+        found.setdefault((part, bench), []).append((point,) + (got if got else (None, None, None)))
+    return found
+
+
+def budget_text(folder, total_s=None):
+    """The README's table of CI's ngspice CPU and time by bench, from bench_cpu."""
+    found = bench_cpu(folder)
+    if not found:
+        raise SystemExit(f"results: no bench run's command.log under {folder}")
+    lines = ["| part | bench | runs | ngspice CPU (s) | longest run's wall time (s) | ngspice runs |",
+             "|---|---|---|---|---|---|"]
+    total = 0.0
+    for (part, bench), runs in sorted(found.items()):
+        cpus = [r[1] for r in runs if r[1] is not None]
+        walls = [r[3] for r in runs if r[3] is not None]
+        count = sum(r[2] for r in runs if r[2] is not None)
+        total += sum(cpus)
+        lines.append(f"| {part} | {bench} | {len(runs)} | {sum(cpus):.0f} | {max(walls):.0f} | {count} |" if cpus
+                     else f"| {part} | {bench} | {len(runs)} | no ngspice | | |")
+    lines.append(f"| all | | {sum(len(r) for r in found.values())} | {total:.0f} ({total / 60:.0f} core-minutes) | | |")
     return "\n".join(lines)
 
 

@@ -117,9 +117,14 @@ def cpu_seconds():
         return _CPU["seconds"], _CPU["runs"]
 
 
+def wall_seconds():
+    """Seconds since this process began (the import of this module)."""
+    return time.monotonic() - _BEGAN
+
+
 def cpu_note(what="bench"):
     """The note line that a bench prints at its end: its ngspice CPU seconds and runs, and the
     process's wall time so far."""
     seconds, runs = cpu_seconds()
     return (f"* ngspice CPU of this {what}: {seconds:.1f} s in {runs} runs"
-            f" (wall time {time.monotonic() - _BEGAN:.0f} s)")
+            f" (wall time {wall_seconds():.0f} s)")

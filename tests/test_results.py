@@ -45,6 +45,40 @@ class ShortSource(unittest.TestCase):
         self.assertEqual(results.short_source("flow", None), "flow bench")
 
 
+class Budget(unittest.TestCase):
+    NOTE = "* ngspice CPU of this bench: {} s in {} runs (wall time {} s)\n"
+
+    def write(self, folder, path, text):
+        os.makedirs(os.path.join(folder, path), exist_ok=True)
+        with open(os.path.join(folder, path, "command.log"), "w") as handle:
+            handle.write(text)
+
+    def test_sums_by_part_and_bench(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "spec/vco/tt_temp_-40", "f_min_mhz = 1\n" + self.NOTE.format(100.5, 13, 90))
+            self.write(folder, "spec/vco/tt_temp_125", self.NOTE.format(50.0, 13, 40))
+            self.write(folder, "spec/logic/tt", "failures = 0\n")
+            # the model bench's own form: wall time, then its parts
+            self.write(folder, "spec/model/tt", "* budget.py: ngspice CPU of this budget: 9 s in 2 runs (wall time 5 s)\n"
+                       "* ngspice CPU of this bench: 300.0 s in 25 runs (wall time 400 s; block benches 291.0 s in 23,"
+                       " budget 9.0 s in 2)\n")
+            self.write(folder, "faults/lpf_long_resistor/spec/model/tt", self.NOTE.format(200, 20, 300))
+            got = results.bench_cpu(folder)
+            self.assertEqual(sorted(got[("spec", "vco")]), [("tt_temp_-40", 100.5, 13, 90.0), ("tt_temp_125", 50.0, 13, 40.0)])
+            self.assertEqual(got[("spec", "model")], [("tt", 300.0, 25, 400.0)])
+            self.assertEqual(got[("fault lpf_long_resistor", "model")], [("tt", 200.0, 20, 300.0)])
+            self.assertEqual(got[("spec", "logic")], [("tt", None, None, None)])
+            text = results.budget_text(folder)
+            self.assertIn("| spec | vco | 2 | 150 | 90 | 26 |", text)
+            self.assertIn("| spec | logic | 1 | no ngspice | | |", text)
+            self.assertIn("650 (11 core-minutes)", text)
+
+    def test_empty_folder_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(SystemExit):
+                results.budget_text(folder)
+
+
 class Inputs(unittest.TestCase):
     def test_missing_values_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -173,8 +173,8 @@ Phase noise at the output in dBc/Hz at each offset (800 MHz, N = 16), by source:
 
 ## Power by block
 
-The locked loop's supply power by block at each corner, over the loop bench's lock window (the 20
-reference periods before its phase step), at 800 MHz (N = 16): the transistor loop with each block's
+The locked loop's supply power by block at each corner, over the loop bench's lock window (the last 20
+reference periods of its record, after the phase step has settled), at 800 MHz (N = 16): the transistor loop with each block's
 supply metered (`benches/power.py`), from the run named in the marker. The output buffer drives
 0.2 pF at 800 MHz.
 
