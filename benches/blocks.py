@@ -688,12 +688,13 @@ def deck_ring(vdd, code, vctrl, releases, stop, step, start=False):
     return lines + tail(step, stop, probes, ic=ic), probes
 
 
-START_STOP = 110e-9    # the ring_en step's run: the ring reaches 90 % of its swing 59 to 74 ns after
+START_STOP = 200e-9    # the ring_en step's run: the ring reaches 90 % of its swing 59 to 74 ns after
                        # ring_en at the corners (most of it the band array's reference starting); its
-                       # last 6 % of swing comes only between 140 and 180 ns (tt), so the final swing
-                       # that sets the 90 % is not read here but from det_800's ring, settled from its
-                       # operating point at the same band and vctrl (200 ns before, for the last five
-                       # half cycles of this run); the run ends 36 ns past tt's 74 ns
+                       # last 6 % of swing comes only between 140 and 180 ns (tt), and the final swing
+                       # that sets the 90 % is this run's own last five half cycles. A run of 110 ns
+                       # with the final swing taken from det_800's ring (another deck) failed at a
+                       # mismatch sample, where each deck draws its devices afresh: its last half
+                       # cycles held 1.539 V against det_800's 1.732 V (docs/failures/blocks-ring-start-slow-mode.md)
 START_STEP = 50e-12    # 25 points a cycle at 800 MHz (the peaks refined by half_cycle_peaks): the
                        # figure is a half cycle's time in a start that takes some 60 half cycles
 START_MARGIN = 10e-9   # the 90 % peak must come this long before the run's end
@@ -710,8 +711,7 @@ SWING_FROM = 20e-9     # det_800's settled swing: the ring's half-cycle peaks fr
 
 
 def run_ring_start(folder, vdd, code, vctrl):
-    """The ring_en step's run (START_STOP, START_STEP); its waveforms, for start_figures with the
-    settled swing of det_800."""
+    """The ring_en step's run (START_STOP, START_STEP); its waveforms, for start_figures."""
     lines, probes = deck_ring(vdd, code, vctrl, [], START_STOP, START_STEP, start=True)
     return run("ring_start", lines, folder, probes)
 
@@ -1416,7 +1416,7 @@ def measure(folder, vdd, after_tuning=None):
         lambda: run_ring_start(folder, vdd, band, v_lock),
         lambda: measure_vtsw(folder, vdd, band),
         lambda: measure_standby(folder, vdd, band, v_lock)])
-    begin = start_figures(start, vdd, START_STOP, final=d8["swing"])
+    begin = start_figures(start, vdd, START_STOP)
     rows = sorted(rows + rows1)
     check_rows(rows)
     notes.append(f"det_500's reference period from the table's ring frequency, {f_lo / 1e6:.3f} MHz, against "

@@ -150,6 +150,10 @@ PRESET_PPM = 20           # the preset vctrl puts the open-loop ring this close 
                           # answer to it (about 1 ps at its peak at tt) must be gone within
                           # SETTLE_PERIODS; 300 ppm (6 ps a period) left it tens of ps
 PRESET_SLACK = 60         # ppm: the closest open-loop run is taken within this when none reached PRESET_PPM
+SECANT_DV = 2e-3          # V: the secant's slope is taken anew only from two runs this far apart or more;
+                          # closer, their frequencies differ by less than the open-loop frequency's
+                          # resolution over its 25 ns (at ff_cold two runs 0.13 mV apart, some 25 ppm by
+                          # the ring's gain, gave a falling slope), and the last slope stands
 PHASE_ERROR = 2e-12       # the start's phase error: the first sampling edge after fll_en comes this
                           # much later than the predicted lock offset. The specification starts the
                           # closed loop with a phase error and runs it until that has settled. Its size
@@ -549,7 +553,8 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
     (band_moves = 0) the band is the model's band search's, kept as it is: a vctrl outside the window
     fails the bench. Where the runs end without one inside PRESET_PPM, the closest is taken if it is
     within PRESET_SLACK of the target (the secant's last steps are then below the open-loop
-    frequency's resolution over its 25 ns), else the bench fails.
+    frequency's resolution over its 25 ns), else the bench fails. The secant's slope is taken anew
+    only from runs SECANT_DV apart or more (below that, the last slope stands).
     """
     vl, vh = measured["figures"]["vl"], measured["figures"]["vh"]
     try:
@@ -568,12 +573,12 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
             best = (v[-1], waves, fk)
         if abs(fk - TARGET) / TARGET * 1e6 < PRESET_PPM:
             return v[-1], waves, fk, runs, slope, band
-        if len(f) > 1:
+        if len(f) > 1 and abs(v[-1] - v[-2]) >= SECANT_DV:
             slope = (f[-1] - f[-2]) / (v[-1] - v[-2])
+            if not slope > 0:
+                raise MeasureError("the ring's frequency does not rise with vctrl in the open-loop runs")
         if slope is None:
             slope = 150e6      # Hz/V, the ring's gain at tt, only for the first step in a band moved to
-        if not slope > 0:
-            raise MeasureError("the ring's frequency does not rise with vctrl in the open-loop runs")
         v.append(v[-1] + (TARGET - fk) / slope)
         if band_moves and not vl <= v[-1] <= vh and 0 <= band + (1 if v[-1] > vh else -1) <= 31:
             band += 1 if v[-1] > vh else -1

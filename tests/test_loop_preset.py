@@ -2,6 +2,7 @@
 EarlyPresets (their results used directly where the band search agrees), lock_offset() (where the
 loop settles, from the block figures: known answers, a factor of 2, signs, missing figures) and the
 mismatch sample's detector deck."""
+import itertools
 import math
 import os
 import re
@@ -64,14 +65,35 @@ class Preset(unittest.TestCase):
             loop.preset("x", 1.8, self.measured([15]), 15, 0, band_moves=0)
         self.assertTrue(all(b == 15 for b, _ in self.calls))
 
+    def test_close_runs_keep_the_slope(self):
+        # the ff_cold case: the open-loop frequency reads tens of ppm of noise; the table is 4 MHz off
+        # this ring, so the secant takes steps, the second of them 0.13 mV, over which the noise reads
+        # a falling slope; that slope must not stop the secant (the first one stands)
+        noise = itertools.chain([0.0, -25e-6, -60e-6, 10e-6], itertools.repeat(0.0))
+
+        def noisy(folder, k, band, dlsb, v, vdd):
+            self.calls.append((band, v))
+            return ring(band, v) * (1 + next(noise)) - 4e6, {"k": k}
+        loop.open_run = noisy
+        v, waves, f, runs, slope, band = loop.preset("x", 1.8, self.measured([18]), 18, 0)
+        self.assertEqual(runs, 5)
+        self.assertLess(abs(f - 800e6) / 800e6 * 1e6, loop.PRESET_PPM)
+        self.assertAlmostEqual(slope / 1e6, 150.0, delta=1.5)
+        self.assertLess(abs(self.calls[2][1] - self.calls[1][1]), loop.SECANT_DV)
+
+    def test_far_runs_with_a_falling_slope_fail(self):
+        def falling(folder, k, band, dlsb, v, vdd):
+            self.calls.append((band, v))
+            return 900e6 - 150e6 * (v - VL), {"k": k}
+        loop.open_run = falling
+        with self.assertRaises(MeasureError):
+            loop.preset("x", 1.8, self.measured([18]), 18, 0)
+
     def test_moves_are_bounded(self):
         # two moves are not enough from band 10 (595 to 685 MHz; band 16 is the first to hold 800)
         with self.assertRaises(MeasureError):
             loop.preset("x", 1.8, self.measured([10]), 10, 0, band_moves=2)
 
-
-if __name__ == "__main__":
-    unittest.main()
 
 
 class EarlyPresets(unittest.TestCase):
@@ -266,3 +288,7 @@ class SpurGate(unittest.TestCase):
                     {"freq_err_ppm": "x", "phase_pp_ps": 1.0}):
             with self.assertRaises(MeasureError):
                 loop.spur_gate(got)
+
+
+if __name__ == "__main__":
+    unittest.main()

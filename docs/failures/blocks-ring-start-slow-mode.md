@@ -14,3 +14,14 @@ Fix (bench only): ring_start runs 110 ns and takes the settled swing from det_80
 and vctrl, from its operating point): t_ring 73.84 ns at tt as before. Left open: t_ring says when the
 swing is there, not when the ring runs at its frequency (some 180 ns at tt); the model takes it as the
 ring's start.
+
+## The final swing from another deck, at a mismatch sample
+
+Seen: the loop bench at mismatch sample 1 of tt (seed 1; the bench run by hand on the sample header
+that `signoff sim` writes) stopped in its block benches: "the ring's last half cycles hold 1.539 V,
+under 90 % of its settled 1.732 V". The ring_start run was 110 ns long and took its final swing from
+det_800's ring, a deck of its own. At a sample each deck draws its devices' mismatch afresh
+(docs/failures/loop-bench-mismatch-band-from-another-deck.md), so the two rings are not the same ring.
+
+Fix: ring_start runs 200 ns again (at 50 ps, the peaks refined) and takes its final swing from its own
+last five half cycles, as it did before.
