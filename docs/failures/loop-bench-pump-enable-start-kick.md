@@ -25,8 +25,9 @@ ss_en high from their start and never see it. The loop then answers the kick wit
 model's phase-step response at tt is still 11 % over its final value 10 periods on and 1.6 % over it 40
 periods on).
 
-Fix: not made here. The start now lands within 0.3 ps of the lock point, so the pull-in is the pumps'
-start-up alone. Next: either a SETTLE_PERIODS of about 40 (a 20 ps kick then leaves about 0.3 ps, and
-0.2 ps of motion over the 5 periods before the step; 600 ns more of the closed loop at each corner,
-not run), or the pumps' enable made fast (their start-up measured in a block deck with ss_en stepped,
-as the loop drives it).
+Fix: ss_en is high from the operating point on in the loop bench's core decks (the closed loop, the
+presets' open-loop runs and a mismatch sample's detector run), as bias_en and ring_en are: the pumps
+and the pulser start settled, and the loop closes at the reference's first sampling edge; fll_en
+still rises after the divider's second edge. The pumps' own start-up is then the model's, with the
+rest of the cold start. What the whole run of CI then gave is in the README's results and the
+closing record of the run (docs/runs.md).
