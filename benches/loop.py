@@ -45,8 +45,8 @@ How the run is set up, all from this bench's own simulations at this corner (or 
 2. At a corner, the model's phase step (model/run.py phase_step, from preset codes in that band, no
    logic, on the same parameter set), run first over a long record (200 periods after the step); its
    2 % settling time about the lock point before the step sets the transistor record's length
-   (measure.step.record_periods: the model's settling and 25 % more, then the lock window of WINDOW
-   periods, at least 60 and at most 110 periods).
+   (measure.step.record_periods: the model's settling and 10 % more, then the lock window of WINDOW
+   periods, at least 60 and at most 90 periods).
 3. Short open-loop runs of the whole core (reference held low, helper off, the divider released and
    ss_en raised at the sequence's times) refine vctrl by the secant method until the ring runs within
    PRESET_PPM of N x 50 MHz once ss_en is high, and give the times of the ring's zero crossings and
@@ -62,7 +62,7 @@ How the run is set up, all from this bench's own simulations at this corner (or 
    and the pumps' charge balances at the held voltage (pump1_offset + pump2_offset) / (gm1 + gm2
    HPd(1)), HPd(1) the high-pass's sampled DC share (model/loop.py hp_d). At a mismatch sample the
    detector figures are from a short open-loop run of its own on the core's deck (sample_detector:
-   the reference a little slower than N ring periods, so that 11 sampling edges sweep 1.4 ring
+   the reference a little slower than N ring periods, so that 9 judged sampling edges sweep 1.1 ring
    periods; the held voltage against the edge's offset fitted as the block bench fits it), since
    each deck of a sample draws its devices afresh and the block benches' detector is not the core's.
 5. The reference is placed so that its rising edges fall on the divided clock's edges (as the open-
@@ -112,8 +112,9 @@ drift (0.09 ps over the 5 periods before the step at tt) and the crossings' inte
 a 25 ps time step.
 
 The closed loop's length: 57 ns of sequence, SETTLE_PERIODS (10) periods, then the record: at tt
-70 periods in this bench's run on the drawn blocks (the model's settling, 795 ns, and 25 %, then the
-20 periods of the lock window), 1.67 us in all; at most 110 periods after the step (2.4 us).
+65 periods by the model's settling in this bench's run on the drawn blocks (795 ns, 40 periods, and
+10 %, then the 20 periods of the lock window), 1.57 us in all; at most 90 periods after the step
+(1.86 us).
 
 Prints: freq_err_ppm, phase_pp_ps, power_mw and spur_dbc (over the last WINDOW periods of the run),
 and at a corner settle_err_pct and overshoot_err_pct = |model - transistors| / transistors of the
@@ -184,10 +185,10 @@ LOCK_PS = 10              # whose window misses them prints no spur
 OPEN_TAIL = 30e-9         # an open-loop run lasts to ss_en plus this
 # The detector run of a mismatch sample (sample_detector): the reference's period is N ring periods
 # and DET_STEP of one more, so that each sampling edge comes DET_STEP of a ring period later on the
-# ring than the one before; DET_EDGES edges (the first left out) sweep 1.4 ring periods, which the
+# ring than the one before; DET_EDGES edges (the first left out) sweep 1.1 ring periods, which the
 # block benches' fit asks for (gaps under 0.2 of a period, 9 points or more).
 DET_STEP = 1 / 8
-DET_EDGES = 12
+DET_EDGES = 10
 DET_REF0 = 5e-9           # the detector run's first reference edge
 # The crossing direction of rop - ron on which the loop locks. isobuf and the sampler pass the ring's
 # outp to vsp without inversion; a pump's output current is -Gm (vsp - vsn) while pul is high. A ring
@@ -755,7 +756,7 @@ def main():
             periods, capped = record_periods(model[1]["settle_s"], T_REF, WINDOW)
         except MeasureError as error:
             model_note = str(error)
-            periods, capped = record_periods(0.0, T_REF, WINDOW, floor=110), False
+            periods, capped = record_periods(0.0, T_REF, WINDOW, floor=90), False
     model_s = time.monotonic() - mark
     # 3: the presets: the early runs where the band search agrees, else again in the bench's folder
     mark = time.monotonic()

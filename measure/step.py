@@ -42,9 +42,12 @@ BAND = 0.02          # the 2 % settling band, a share of the step
 HOLD = 3             # periods that must lie inside the band at the end of the record
 PRE = 5              # periods before the step whose mean is the level before it
 FIRST = 0.25         # the response at the first period after the step lies within this of 0
-MARGIN = 0.25        # record_periods: the model's settling, 25 % more
+MARGIN = 0.10        # record_periods: the model's settling, 10 % more (the whole-core transistor loop at
+                     # tt settled in 665 ns against the model's 795 ns over the same records, in a
+                     # design review's long run; 25 % made CI's closed loops longer than its time allows)
 FLOOR = 60           # record_periods: at least this many periods after the step
-CAP = 110            # record_periods: at most this many (2.2 us of the whole-core closed loop)
+CAP = 90             # record_periods: at most this many (1.8 us of the whole-core closed loop, about 50
+                     # minutes of one ngspice run at 1.7 CPU-seconds a nanosecond)
 
 
 def _series(times, errors):

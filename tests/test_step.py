@@ -218,11 +218,11 @@ class FromWaveforms(unittest.TestCase):
 
 class RecordLength(unittest.TestCase):
     def test_known_lengths(self):
-        # 736 ns of settling (the model at tt on the committed set): 36.8 periods, 25 % more is 46
-        # periods, and the 20 of the lock window: 66
-        self.assertEqual(record_periods(736e-9, 20e-9, 20), (66, False))
-        # twice the settling: 92 + 20 = 112 periods, past the cap of 110
-        self.assertEqual(record_periods(1472e-9, 20e-9, 20), (110, True))
+        # 736 ns of settling (the model at tt on the committed set): 36.8 periods, 10 % more is 41
+        # periods (40.48 up), and the 20 of the lock window: 61
+        self.assertEqual(record_periods(736e-9, 20e-9, 20), (61, False))
+        # twice the settling: 81 + 20 = 101 periods, past the cap of 90
+        self.assertEqual(record_periods(1472e-9, 20e-9, 20), (90, True))
         # a fast loop takes the floor
         self.assertEqual(record_periods(200e-9, 20e-9, 20), (60, False))
         self.assertEqual(record_periods(800e-9, 20e-9, 20, margin=0.0, floor=10), (60, False))
