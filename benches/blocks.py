@@ -903,17 +903,41 @@ def detector_timing(f_ring, t0=5e-9):
     return t_ref, stop, min(DET_MAX_STEP, period / DET_POINTS)
 
 
+def sample_gap(x, period):
+    """The widest gap, as a share of the ring period, that the sampling offsets x leave on the
+    ring's cycle (fit_detector asks for 0.2 at most)."""
+    x = np.asarray(x, float)
+    if x.size == 0 or not period > 0:
+        raise MeasureError("a detector run's coverage needs its offsets and the ring's period")
+    phase = np.sort(wrap(x, period) / period)
+    return float(np.max(np.diff(np.concatenate((phase, [phase[0] + 1])))))
+
+
+DET_GAP = 0.2          # the widest gap on the ring's cycle that fit_detector takes
+
+
 def measure_detector(folder, vdd, code, vctrl, f_est, v_pump, name):
     """The detector at band code and vctrl, its reference period set from f_est (ring_800's run at
-    800 MHz, the table's ring_frequency at 500 MHz). Returns the fit (fit_detector) and f (the run's
-    ring), cm, t_ref and swing (the ring's settled swing after SWING_FROM)."""
+    800 MHz, the table's ring_frequency at 500 MHz). Where the run's own ring ran far enough from
+    f_est that its sampling edges leave more than DET_GAP of the ring's cycle uncovered (at a
+    mismatch sample, where each deck draws its devices afresh, the detector deck's ring ran 796.1 MHz
+    against ring_800's: the edges stepped 0.03 of a period, not DET_STEP), the deck is run once more,
+    its reference period set from that run's own ring (the same deck but for the reference source:
+    the same devices, drawn alike). Returns the fit (fit_detector) and f (the run's ring), cm, t_ref,
+    swing (the ring's settled swing after SWING_FROM) and runs (1 or 2)."""
     t0 = 5e-9
-    t_ref, stop, step = detector_timing(f_est, t0)
-    lines, probes = deck_detector(vdd, code, vctrl, v_pump, t_ref, t0, stop, step)
-    w = run(name, lines, folder, probes)
-    x, v, period_run, cm = detector_points(w, vdd, DET_SKIP)
+    runs = 0
+    for f_ref_from in (f_est, None):
+        f_set = f_ref_from if f_ref_from is not None else 1 / period_run
+        t_ref, stop, step = detector_timing(f_set, t0)
+        lines, probes = deck_detector(vdd, code, vctrl, v_pump, t_ref, t0, stop, step)
+        w = run(name if runs == 0 else f"{name}_again", lines, folder, probes)
+        runs += 1
+        x, v, period_run, cm = detector_points(w, vdd, DET_SKIP)
+        if sample_gap(x, period_run) <= DET_GAP:
+            break
     got = fit_detector(x, v, period_run)
-    got.update(f=1 / period_run, cm=cm, t_ref=t_ref, samples=int(x.size))
+    got.update(f=1 / period_run, cm=cm, t_ref=t_ref, samples=int(x.size), runs=runs)
     t, rop = w["rop"]
     _, ron = w["ron"]
     got["swing"] = settled_swing(t, rop - ron, SWING_FROM)
@@ -1428,6 +1452,11 @@ def measure(folder, vdd, after_tuning=None):
              det_amp_500=d5["amp"], det_delay=d8["delay"], det_offset=d8["offset"],
              det_f_800=d8["f"], det_f_500=d5["f"], det_delay_500=d5["delay"], det_offset_500=d5["offset"],
              det_cm=d8["cm"])
+    for tag, got in (("det_800", d8), ("det_500", d5)):
+        if got.get("runs", 1) > 1:
+            notes.append(f"{tag}: its first run's sampling edges left more than {DET_GAP:g} of the ring's cycle"
+                         f" uncovered (its ring ran off the frequency its reference period was set from); run"
+                         f" again with the reference period set from that run's ring, {got['f'] / 1e6:.3f} MHz")
     p.update(pumps)
     p.update(passive)
     p["gm2"] = pumps["gm2_cell"] * passive["hpf_gain"]

@@ -465,16 +465,20 @@ def block_parameters(folder, vdd, after_tuning=None):
 
 class EarlyPresets:
     """The presets' open-loop runs and the reference path's run, started in folder/early as soon as
-    the block benches' tuning rows are in (blocks.measure's after_tuning), in the band whose window
-    holds TARGET with the most margin there (blocks.band_for, dlsb 0), beside the block benches'
-    other decks. The band search needs every block figure and comes after them; when it ends on the
-    same band with dlsb 0, the presets are these runs' results, used as they are (the same decks on
-    the same tuning rows, run by this process: nothing is kept across processes or runs). The
-    reference path's delay does not depend on the band and is used in any case."""
+    the block benches' tuning rows are in (blocks.measure's after_tuning), beside the block benches'
+    other decks: in the band whose window holds TARGET with the most margin there (blocks.band_for,
+    dlsb 0) and in the band above it, each chain of open-loop runs in a folder of its own
+    (early/bandB). The band search needs every block figure and comes after them; it ended one band
+    above the tuning rows' band at ss_hot, ff_cold and a mismatch sample, and on it at tt, in a whole
+    run of CI (each wait for its presets then some 5 to 10 minutes on the closed loop's path). When
+    it ends on one of these bands with dlsb 0, the presets are that chain's results, used as they
+    are (the same decks on the same tuning rows, run by this process: nothing is kept across
+    processes or runs). The reference path's delay does not depend on the band and is used in any
+    case."""
 
     def __init__(self, folder, vdd):
         self.folder, self.vdd = os.path.join(folder, "early"), vdd
-        self.band, self.error, self.thread, self.result = None, None, None, None
+        self.band, self.bands, self.error, self.thread, self.result = None, [], None, None, None
 
     def start(self, rows, bias):
         import blocks
@@ -482,14 +486,24 @@ class EarlyPresets:
             self.band = blocks.band_for(rows, TARGET)[0]
         except MeasureError:
             return      # no band's window holds TARGET: the block benches say so themselves
+        self.bands = [self.band] + ([self.band + 1] if self.band < 31 else [])
         measured = {"rows": rows, "figures": {"vl": bias["vl"], "vh": bias["vh"]}}
         os.makedirs(self.folder, exist_ok=True)
 
+        def chain(band):
+            sub = os.path.join(self.folder, f"band{band}")
+            os.makedirs(sub, exist_ok=True)
+            try:
+                return preset(sub, self.vdd, measured, band, 0)
+            except Exception as error:      # this band's chain alone: the note must not call it used
+                return f"{type(error).__name__}: {error}"
+
         def job():
             try:
-                self.result = runner.run_all([lambda: preset(self.folder, self.vdd, measured, self.band, 0),
-                                              lambda: sampling_delay(self.folder, self.vdd)])
-            except Exception as error:      # any failure: the note must not call these runs used
+                *chains, delay = runner.run_all([lambda b=b: chain(b) for b in self.bands]
+                                                + [lambda: sampling_delay(self.folder, self.vdd)])
+                self.result = (dict(zip(self.bands, chains)), delay)
+            except Exception as error:      # the reference path's run: nothing early is used
                 self.error = f"{type(error).__name__}: {error}"
         self.thread = threading.Thread(target=job, daemon=True)
         self.thread.start()
@@ -499,17 +513,22 @@ class EarlyPresets:
         if self.thread is None:
             return None, None, "presets: not started early (the tuning rows gave no band)"
         self.thread.join()
+        started = " and ".join(str(b) for b in self.bands)
         if self.error:
-            return None, None, (f"presets: the early runs in band {self.band} failed ({self.error}); run again"
+            return None, None, (f"presets: the early runs in bands {started} failed ({self.error}); run again"
                                 f" in the bench's folder")
-        got, delay = self.result
-        if (band, dlsb) == (self.band, 0):
-            return got, delay, (f"presets: started after the tuning runs in band {self.band} (the tuning rows' band"
-                                f" for {TARGET / 1e6:g} MHz), beside the other block decks; the band search gave"
-                                f" the same band, and their results are the presets")
-        return None, delay, (f"presets: the early runs in band {self.band} (the tuning rows' band for"
-                             f" {TARGET / 1e6:g} MHz) were not used: the band search gave band {band}, dlsb {dlsb};"
-                             f" their reference path's delay was")
+        chains, delay = self.result
+        got = chains.get(band) if dlsb == 0 else None
+        if isinstance(got, str):
+            return None, delay, (f"presets: the early runs in band {band} failed ({got}); run again in the"
+                                 f" bench's folder; their reference path's delay was used")
+        if got is not None:
+            return got, delay, (f"presets: started after the tuning runs in bands {started} (the tuning rows'"
+                                f" band for {TARGET / 1e6:g} MHz and the one above), beside the other block decks;"
+                                f" the band search gave band {band}, and that chain's results are the presets")
+        return None, delay, (f"presets: the early runs in bands {started} (the tuning rows' band for"
+                             f" {TARGET / 1e6:g} MHz and the one above) were not used: the band search gave band"
+                             f" {band}, dlsb {dlsb}; their reference path's delay was")
 
 
 def loop_band(folder, measured):

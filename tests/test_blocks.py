@@ -648,9 +648,6 @@ class Command(unittest.TestCase):
         self.assertIn("SIGNOFF_", got.stderr)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class PulserWindows(unittest.TestCase):
     """pulser_windows: the pump window of each pulse-width code, from pul's pulses."""
@@ -705,3 +702,52 @@ class PulserWindows(unittest.TestCase):
         got = blocks.pulser_windows(wave, 1.8, 5e-9, periods=2, skip=1)
         for code, width in enumerate(widths):
             self.assertAlmostEqual(got[f"tau_pw{code}"], width + 1e-12, delta=2e-12)
+
+
+class DetectorCoverage(unittest.TestCase):
+    # the offsets (in ring periods) that mismatch sample 3's det_800 run gave in a whole run of CI:
+    # 0.03 of a period a step, not 1/8, for a ring 0.5 % off the frequency its period was set from
+    CLUSTER = [-0.042, -0.012, 0.018, 0.048, 0.077, 0.108, 0.138, 0.167, 0.198]
+
+    def test_gap_known_answers(self):
+        period = 1.25e-9
+        self.assertAlmostEqual(blocks.sample_gap(np.array(self.CLUSTER) * period, period), 0.76, places=3)
+        eighths = (np.arange(9) / 8 - 0.5) * period
+        self.assertAlmostEqual(blocks.sample_gap(eighths, period), 0.125, places=6)
+        self.assertAlmostEqual(blocks.sample_gap(eighths[::-1], period), 0.125, places=6)
+
+    def test_gap_bad_inputs_fail(self):
+        with self.assertRaises(blocks.MeasureError):
+            blocks.sample_gap([], 1e-9)
+        with self.assertRaises(blocks.MeasureError):
+            blocks.sample_gap([1e-10], 0.0)
+
+    def test_a_clustered_run_is_run_again_from_its_own_ring(self):
+        period = 1 / 796.07e6
+        calls = []
+        saved = blocks.run, blocks.detector_points, blocks.fit_detector, blocks.settled_swing, blocks.deck_detector
+        blocks.deck_detector = lambda vdd, code, vctrl, v_pump, t_ref, t0, stop, step: ([f"Vref {t_ref:.6e}"], [])
+
+        def fake_run(name, lines, folder, probes):
+            calls.append((name, [l for l in lines if l.startswith("Vref")][0]))
+            return {"rop": (np.zeros(2), np.zeros(2)), "ron": (np.zeros(2), np.zeros(2))}
+
+        def fake_points(w, vdd, skip):
+            x = np.array(self.CLUSTER if len(calls) == 1 else (np.arange(9) / 8 - 0.5)) * period
+            return x, np.zeros(9), period, 0.55
+        blocks.run, blocks.detector_points = fake_run, fake_points
+        blocks.fit_detector = lambda x, v, p: {"slope": 1.0, "amp": 1.0, "delay": 0.0, "offset": 0.0}
+        blocks.settled_swing = lambda t, d, start: 1.7
+        try:
+            got = blocks.measure_detector("x", 1.8, 17, 0.85, 800e6, 0.85, "det_800")
+        finally:
+            (blocks.run, blocks.detector_points, blocks.fit_detector, blocks.settled_swing,
+             blocks.deck_detector) = saved
+        self.assertEqual([c[0] for c in calls], ["det_800", "det_800_again"])
+        self.assertEqual(got["runs"], 2)
+        # the second run's reference period: 16 of the run's own ring periods and an eighth
+        self.assertAlmostEqual(got["t_ref"], (16 + blocks.DET_STEP) * period, delta=1e-15)
+
+
+if __name__ == "__main__":
+    unittest.main()

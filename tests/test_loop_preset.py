@@ -127,22 +127,32 @@ class EarlyPresets(unittest.TestCase):
         early = loop.EarlyPresets(self.run_dir, 1.8)
         early.start(self.rows(), {"vl": VL, "vh": VH})
         got, delay, note = early.take(early.band, 0)
-        self.assertIn("their results are the presets", note)
+        self.assertIn("that chain's results are the presets", note)
         self.assertEqual(early.band, 18)
-        self.assertTrue(self.calls and all(f == os.path.join(self.run_dir, "early") and b == 18
-                                           for f, b in self.calls))
+        self.assertEqual(early.bands, [18, 19])
+        self.assertEqual({b for _, b in self.calls}, {18, 19})
+        for folder, b in self.calls:
+            self.assertEqual(folder, os.path.join(self.run_dir, "early", f"band{b}"))
         v, waves, f, runs, slope, band = got
         self.assertEqual(band, 18)
         self.assertAlmostEqual(f / 1e6, 800.0, delta=800 * loop.PRESET_PPM * 1e-6)
         self.assertEqual(delay, 250e-12)
 
-    def test_another_band_or_dlsb_is_not(self):
+    def test_the_band_above_is_taken(self):
         early = loop.EarlyPresets(self.run_dir, 1.8)
         early.start(self.rows(), {"vl": VL, "vh": VH})
         got, delay, note = early.take(19, 0)
+        self.assertIn("the band search gave band 19, and that chain's results are the presets", note)
+        self.assertEqual(got[5], 19)
+        self.assertAlmostEqual(got[2] / 1e6, 800.0, delta=800 * loop.PRESET_PPM * 1e-6)
+
+    def test_another_band_or_dlsb_is_not(self):
+        early = loop.EarlyPresets(self.run_dir, 1.8)
+        early.start(self.rows(), {"vl": VL, "vh": VH})
+        got, delay, note = early.take(17, 0)
         self.assertIsNone(got)
         self.assertEqual(delay, 250e-12)         # the reference path does not depend on the band
-        self.assertIn("were not used: the band search gave band 19, dlsb 0", note)
+        self.assertIn("were not used: the band search gave band 17, dlsb 0", note)
         got, _, note = early.take(early.band, 1)
         self.assertIsNone(got)
         self.assertIn("were not used", note)
@@ -160,8 +170,17 @@ class EarlyPresets(unittest.TestCase):
         early = loop.EarlyPresets(self.run_dir, 1.8)
         early.start(self.rows(), {"vl": VL, "vh": VH})
         got, delay, note = early.take(early.band, 0)
-        self.assertEqual((got, delay), (None, None))
+        self.assertIsNone(got)
+        self.assertEqual(delay, 250e-12)
         self.assertIn("failed (MeasureError: made-up failure)", note)
+
+    def test_a_failed_reference_path_is_said(self):
+        loop.sampling_delay = lambda folder, vdd: (_ for _ in ()).throw(MeasureError("no smp"))
+        early = loop.EarlyPresets(self.run_dir, 1.8)
+        early.start(self.rows(), {"vl": VL, "vh": VH})
+        got, delay, note = early.take(early.band, 0)
+        self.assertEqual((got, delay), (None, None))
+        self.assertIn("failed (MeasureError: no smp)", note)
 
 
 def figures(**changes):
