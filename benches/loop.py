@@ -72,11 +72,16 @@ How the run is set up, all from this bench's own simulations at this corner (or 
    clock inside the helper's dead zone.
 6. The closed-loop run: the sequence, SETTLE_PERIODS reference periods to settle, then the
    reference's edges move PHASE_STEP later for good, and the record (step 2's length) follows. The
-   lock figures, the power and the spur are taken over its last WINDOW periods, once the record's own
-   check says they have settled (each period's phase error within the step's 2 % band, 0.6 ps, of the
-   lock point before the step; measure.step.window_settled). At a mismatch sample there is no step:
-   SETTLE_PERIODS, then the WINDOW periods of the lock figures, and the spur only where those meet
-   the lock rows' bars (LOCK_PPM, LOCK_PS).
+   lock figures, the power and the spur are taken over its last WINDOW periods, the spur only where
+   those meet the lock rows' bars (LOCK_PPM, LOCK_PS: the loop has locked there). The window's
+   distance from the lock point before the step (each period's phase error within the step's 2 %
+   band, 0.6 ps, of it: measure.step.window_settled) is printed: at tt in a whole run of CI the loop
+   had not reached its final lock point within SETTLE_PERIODS (-199.8 ps before the step, -203.2 ps
+   over the window, the preset's vctrl 0.4 mV under the closed loop's), and the step's own check
+   (its record's end within the band of that lock point) then leaves the agreement figures
+   unmeasured, while the window, locked (0.21 ppm, 1.02 ps peak to peak), gives the spur. At a
+   mismatch sample there is no step: SETTLE_PERIODS, then the WINDOW periods of the lock figures,
+   and the spur on the same bars.
 7. At a corner the model's step (step 2's run) is cut to the transistor record's length, and both
    are measured by measure/step.py about the same final value (the lock point before the step).
 
@@ -747,6 +752,17 @@ def spur_gate(got, settled=True, worst=0.0):
     return not why, why
 
 
+def spur_line(got):
+    """Print the lock window's spur where the window has locked (spur_gate: the lock rows' bars), else
+    a note of why it is not the specification's figure."""
+    ok, why = spur_gate(got)
+    if ok:
+        print(f"spur_dbc = {got['spur_dbc']:.6g}")
+    else:
+        print(f"* spur_dbc not printed: the lock window has not locked: {'; '.join(why)} (its spur would be"
+              f" {got['spur_dbc']:.4g} dBc)")
+
+
 def cpu_now():
     return runner.cpu_seconds()[0]
 
@@ -882,12 +898,7 @@ def main():
               f" ({closed_cpu / simulated:.2f} CPU-s per ns)")
 
     if sample:
-        ok, why = spur_gate(got)
-        if ok:
-            print(f"spur_dbc = {got['spur_dbc']:.6g}")
-        else:
-            print(f"* spur_dbc not printed: the lock window has not locked: {'; '.join(why)} (its spur would be"
-                  f" {got['spur_dbc']:.4g} dBc)")
+        spur_line(got)
         elapsed()
         return
     # 7: the step. A failure to measure it (unsettled before or at the end of the record) leaves the
@@ -897,19 +908,13 @@ def main():
     except MeasureError as error:
         print(f"* phase step {PHASE_STEP * 1e12:.0f} ps at {t_step * 1e9:.3f} ns: not measured: {error}")
         print(f"* per-period phase error from 5 periods before the step (ps): {step_record(closed, vdd, t_step)}")
-        print(f"* spur_dbc not printed: the record's settling could not be checked (its spur would be"
-              f" {got['spur_dbc']:.4g} dBc)")
+        spur_line(got)
         elapsed()
         return
     settled, worst = window_settled(step["response"], WINDOW)
-    ok, why = spur_gate(got, settled, worst)
-    if ok:
-        print(f"spur_dbc = {got['spur_dbc']:.6g}")
-    else:
-        print(f"* spur_dbc not printed: the lock window has not settled: {'; '.join(why)} (its spur would be"
-              f" {got['spur_dbc']:.4g} dBc)")
-    print(f"* the lock window's settling (each period within {BAND * 100:g} % of the step of the lock point before"
-          f" the step): {'met' if settled else 'missed'}, at most {worst * 100:.2f} %")
+    spur_line(got)
+    print(f"* the lock window against the lock point before the step (each period within {BAND * 100:g} % of the"
+          f" step of it): {'met' if settled else 'missed'}, at most {worst * 100:.2f} %")
     print(f"* phase step {PHASE_STEP * 1e12:.0f} ps at {t_step * 1e9:.3f} ns (reference period {k_step});"
           f" spread before it {step['spread_before'] * 1e12:.3f} ps over its last periods; record {periods} periods"
           f" after it ({'the cap' if capped else 'from the model'}), run to {stop * 1e9:.1f} ns")

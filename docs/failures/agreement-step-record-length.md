@@ -58,3 +58,23 @@ overshoot_err_pct were not printed and the rows stay unmet. The per-period recor
 (printed by the bench) still drifts from -197 to -203.6 ps over its 70 periods, the tail of that kick
 under the step's response. ss_hot and ff_cold were not run in this session (the tt run's closed loop
 took 2811 s of CPU, 1.68 CPU-seconds per ns on a loaded machine).
+
+## The lock point before the step was not the final one (the whole run of commit 9b5099f)
+
+Seen (`.ci/run` on a clean clone of commit 9b5099f, 2026-12-20, the loop bench at tt): the first
+sampling edge after fll_en came -205.3 ps from its crossing (placed -205.1 ps, the predicted lock
+offset -203.1 ps and a 2 ps phase error); by the step, 10 periods on, the phase error sat at -199.8 ps,
+still within 0.4 ps over the 5 periods before it; after the step it returned to -197 ps within 12
+periods and then drifted to -203.2 ps over the next 50 (the lock window: 0.21 ppm, 1.02 ps peak to
+peak, -203.2 ps mean, 0.0 ps from the prediction). The step, measured about the lock point before it,
+ended at 0.880 of the step over its 64-period record, and was not measured. vctrl was preset at
+0.83765 V (the open-loop runs: -5.3 ppm) and locked at 0.8380 to 0.8381 V: in the closed loop the ring
+runs some 80 ppm slower at the same vctrl than in the open-loop runs (the reference held low there:
+no sampling edge, no pump window), and the loop's slow integral path takes that 0.4 mV on C1 in over
+some 60 periods, the slow tail that the design review described.
+
+Not yet mended: the preset's vctrl should be the closed loop's, not the open loop's; an open-loop run
+with the sampler and pumps switching is not possible on the core as it is (ss_en enables both), so the
+next try is a correction from the closed loop's own first periods or a longer settling. The spur is
+now taken where the lock window meets the lock rows' bars (as at a mismatch sample), and the window's
+distance from the lock point before the step is printed beside it.
