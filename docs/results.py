@@ -170,12 +170,14 @@ def areas_text(base):
     return "\n".join(lines)
 
 
-def bench_runs(folder, bench):
-    """{point: {figure: value}} of every run of bench in RUN_FOLDER/spec/BENCH/POINT/command.log; a
-    bench with no run there, or a run whose log can't be read, is an error."""
+def bench_runs(folder, bench, keep=None):
+    """{point: {figure: value}} of every run of bench in RUN_FOLDER/spec/BENCH/POINT/command.log
+    (only the points for which keep(point) is true, where keep is given); a bench with no run there,
+    or a run whose log can't be read, is an error."""
     base = os.path.join(folder, "spec", bench)
     try:
-        points = sorted(p for p in os.listdir(base) if os.path.isfile(os.path.join(base, p, "command.log")))
+        points = sorted(p for p in os.listdir(base) if os.path.isfile(os.path.join(base, p, "command.log"))
+                        and (keep is None or keep(p)))
     except FileNotFoundError:
         raise SystemExit(f"results: no run of the {bench} bench in {folder}") from None
     if not points:
@@ -295,7 +297,7 @@ def power_text(folder):
     metered supplies over the lock window; mismatch samples left out), their sum against the
     core's whole supply (power_mw). A corner run with no block figure, or blocks that differ
     between corners, is an error."""
-    runs = {p: got for p, got in bench_runs(folder, "loop").items() if "sample" not in p}
+    runs = bench_runs(folder, "loop", keep=lambda p: "sample" not in p)
     if not runs:
         raise SystemExit("results: no loop bench run at a corner")
     blocks = {}

@@ -129,3 +129,16 @@ at least, 19 % above), with 800 MHz now in the middle bands (12 to 24) where it 
 bench takes it, and the detector's slope, from the extracted blocks at each corner.
 
 
+
+## The whole run of commit 9b5099f
+
+`.ci/run` on a clean clone of commit 9b5099f (2026-12-20, empty HOME, 8 cores): the first whole run
+with the plain runner (no store of kept runs, no queue), the tuning table by operating points, and the
+loop bench placed at each corner's own lock offset. Verdict SIGNOFF FAIL: ref_spur (the spur withheld
+at every corner because the lock window was not within the step's band of the lock point before the
+step) and ref_spur_mismatch (sample 3 stopped in its detector run) were not measured; both are mended
+in later commits (the README says which), not yet run whole. The README's and the datasheet's tables
+are generated from this run. Lock at the corners: tt 0.21 ppm / 1.02 ps, ss_hot 1.02 ppm / 0.29 ps,
+ff_cold 0.54 ppm / 0.45 ps; the lock offsets predicted from the block benches' detector (-203.1, -250.1,
+-158.9 ps) within 0.0, 1.5 and 0.6 ps of the locked ones. The tuning table's check against full
+transients missed by 0.028 % at most over the vco bench's 11 runs.

@@ -191,3 +191,26 @@ counts the run's CPU seconds, which each bench prints; a bench runs at most thre
 once. `.ci/run` runs `signoff run -j $(nproc)`. The decks themselves are cut to what their figures
 need (each bench's head says how long each deck is, and why). What the whole run of CI then took,
 bench by bench, is in the README.
+
+### What the plain runner's whole run took (commit 9b5099f)
+
+Seen (`.ci/run` on a clean clone of commit 9b5099f, 2026-12-20, 8 cores, `signoff run -j 6`): about
+2 hours in all, against the 45 minutes and 250 ngspice core-minutes that CI now aims at; the spec
+check's benches alone used 26844 ngspice CPU-seconds (447 core-minutes), the loop bench 20168 of them
+(the README gives the table by bench). The closed loops ran at 1.63 to 1.88 ngspice CPU-seconds a
+nanosecond of the whole core (1.67 at tt), not the 0.57 that a design review measured over the first
+100 ns at tt: 1.55 us at tt (64 periods after the step) took 2580 s, 1.75 us at ss_hot and 1.47 us at
+ff_cold 41 to 50 minutes each, and each started after 15 to 25 minutes of block benches and presets
+run beside every other bench's decks. The block benches cost 720 to 1120 CPU-seconds a set, nine sets
+a run (the model and loop benches at each corner, the loop's three samples) and three more in the
+loop filter's fault.
+
+Cause: the specification's transistor closed loop with a step record of at least 60 periods at tt is,
+on this machine, one ngspice run of some 45 minutes; with the block benches before it and the faults
+check after it, the path alone is over an hour, and the sum of the decks over 8 cores about as long.
+
+Left: the rows' record lengths are the specification's and the review's (60 periods after the step
+at least); the time step (25 ps) and the kit's convention (`ngbehavior=hsa`) were kept. What would cut
+the path: a preset vctrl at the closed loop's own lock point (so that the lock window needs no slow
+tail), block benches that share fewer long decks with the loop bench's samples, and a closed loop
+started before the last block decks are in.
