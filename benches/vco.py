@@ -153,6 +153,23 @@ cw_vh vh 0 15f
 """
 
 
+# The ring with VL and VH, vtsw and the loads that the core gives it, in one order: every deck of the
+# bench (the tuning table's and the extras') instantiates these lines as they stand, so that at a
+# mismatch sample their devices are drawn alike.
+LOADED_RING = [
+    "Xvref en vl vh vdd 0 vref",
+    "Xvtsw vl vh vt_lo vt_hi vctrl vdd 0 vtsw",
+    "Xring vctrl b4 b3 b2 b1 b0 dl ring_en rop ron vdd 0 ring",
+    "Xiso rop ron isop ison en vdd 0 isobuf",
+    "Xsmp isop ison smp smpb vsp vsn vdd 0 sampler",
+    "Xhpf vsp vsn vl hpp hpn 0 hpf",
+    "Xrbuf rop ron ck ckb vdd 0 ringbuf",
+    "Xdiv2 ck q2 q2b vdd 0 div2",
+    "Xgate ck gate_en gck vdd 0 clkgate",
+    WIRES,
+]
+
+
 def bounds(count, segment):
     """[(start, stop)] of `count` segments from START; segment: one length for all, or a list of
     lengths, one a segment."""
@@ -262,16 +279,7 @@ def deck(hold, sequence, vdd, data, vctrl=None, supply=None, segment=None, probe
         f"Rd_smp lo smp {RSTATIC:g}",
         f"Rd_smpb hi smpb {RSTATIC:g}",
         f"Rd_gate lo gate_en {RSTATIC:g}",
-        "Xvref en vl vh vdd 0 vref",
-        "Xvtsw vl vh vt_lo vt_hi vctrl vdd 0 vtsw",
-        "Xring vctrl b4 b3 b2 b1 b0 dl ring_en rop ron vdd 0 ring",
-        "Xiso rop ron isop ison en vdd 0 isobuf",
-        "Xsmp isop ison smp smpb vsp vsn vdd 0 sampler",
-        "Xhpf vsp vsn vl hpp hpn 0 hpf",
-        "Xrbuf rop ron ck ckb vdd 0 ringbuf",
-        "Xdiv2 ck q2 q2b vdd 0 div2",
-        "Xgate ck gate_en gck vdd 0 clkgate",
-        WIRES,
+        *LOADED_RING,
     ]
     if hold == "src":
         lines += [f"Vsrc vsrc 0 {pwl(vctrl, 1.0, segment, 1e-9)}",
@@ -431,16 +439,7 @@ def circuit(vdd, code=0, dlsb=0, tag="vl", level=0.0):
         f"Rd_smp lo smp {RSTATIC:g}",
         f"Rd_smpb hi smpb {RSTATIC:g}",
         f"Rd_gate lo gate_en {RSTATIC:g}",
-        "Xvref en vl vh vdd 0 vref",
-        "Xvtsw vl vh vt_lo vt_hi vctrl vdd 0 vtsw",
-        "Xring vctrl b4 b3 b2 b1 b0 dl ring_en rop ron vdd 0 ring",
-        "Xiso rop ron isop ison en vdd 0 isobuf",
-        "Xsmp isop ison smp smpb vsp vsn vdd 0 sampler",
-        "Xhpf vsp vsn vl hpp hpn 0 hpf",
-        "Xrbuf rop ron ck ckb vdd 0 ringbuf",
-        "Xdiv2 ck q2 q2b vdd 0 div2",
-        "Xgate ck gate_en gck vdd 0 clkgate",
-        WIRES,
+        *LOADED_RING,
         f"Vsrc vsrc 0 DC {0.0 if held else level:.6f}",
         f"Rsrc vsrc vctrl {ROPEN if held else RSRC:g}",
         "* the ring's first stage held apart at the transient's operating point (an operating point",
