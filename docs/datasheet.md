@@ -111,8 +111,8 @@ step was measured at ff_cold only (their pending states give the figures).
 | lock_typical_phase | at most 10 ps | 1.016 ps | tt | loop bench, extracted layout of the drawn blocks, schematic of the rest | met |
 | lock_freq | at most 50 ppm | 1.024 ppm | ss_hot | loop bench, extracted layout of the drawn blocks, schematic of the rest | met |
 | lock_phase | at most 10 ps | 1.016 ps | tt | loop bench, extracted layout of the drawn blocks, schematic of the rest | met |
-| agree_settling | at most 20 % | not measured |  | loop bench | unmet, pending: the 30 ps reference phase step on the drawn blocks' extracted netlists, the whole run of commit cf0aa6b (.ci/run on a clean clone, 2026-12-20): at ff_cold 374.7 ns to 2 % on the transistors against 673.6 ns in the model on the same block figures, 79.8 % apart (88 % in the whole run of 48c9a33); at tt the transistor step was not measured (its record's last 3 periods spread over 3.29 % of the step, more than the 2 % band: in the run of 48c9a33, 323 ns against 792 ns, 145 % apart); at ss_hot not measured (the phase error still moved 1.08 ps over the 5 periods before the step). The loop's sampled equations on the same block figures give the model's step within 1 % (788 ns / 14.3 % at tt over 75 periods after the step); over the transistor run's 25 periods the model gives 403 ns / 4.37 % at tt and does not settle at ff_cold and ss_hot: the two records differ in length and the loop has a slow tail (docs/failures/agreement-step-record-length.md). Earlier attempts: docs/failures/loop-bench-*.md (on the first-cut filter and pump window the two agreed within 0.4 % and 0.9 %) |
-| agree_overshoot | at most 20 % | not measured |  | loop bench | unmet, pending: the same step, the whole run of commit cf0aa6b (.ci/run on a clean clone, 2026-12-20): overshoot 7.05 % on the transistors against 18.27 % in the model at ff_cold, 159 % apart; at tt and ss_hot not measured (see agree_settling; in the run of 48c9a33, 3.14 % against 14.5 % at tt, 360 % apart); over the transistor run's 25 periods the model's overshoot at tt is 4.37 % (docs/failures/agreement-step-record-length.md) |
+| agree_settling | at most 20 % | not measured |  | loop bench | unmet, pending: the 30 ps reference phase step on the drawn blocks' extracted netlists, the whole run of commit 9b5099f (.ci/run on a clean clone, 2026-12-20), the first sampling edge placed at each corner's own predicted lock offset with a 2 ps phase error, 10 periods to settle and a record of the model's settling and 10 %, then the 20-period lock window (64 periods at tt, 74 at ss_hot, 60 at ff_cold), model and transistors measured about the lock point before the step: not measured at any corner. At tt and ss_hot the loop had not reached its final lock point within the 10 periods (-199.8 ps before the step, -203.2 ps over the lock window at tt; -255.0 and -251.6 ps at ss_hot), so the records end at 0.880 and 1.114 of the step; at ff_cold the phase error still moved 1.07 ps over the 5 periods before the step. Cause: the preset vctrl is the open-loop runs', some 80 ppm off the closed loop's at tt (0.4 mV on C1, taken in by the loop's slow integral path over some 60 periods: docs/failures/agreement-step-record-length.md). Earlier: the whole run of cf0aa6b (25-period records) measured ff_cold alone, 79.8 % apart; the loop's sampled equations give the model's step within 1 %; a design review's long tt run gave 665 ns against the model's 640 to 772 ns over equal records. Attempts: docs/failures/loop-bench-*.md, agreement-step-record-length.md, loop-bench-pump-enable-start-kick.md |
+| agree_overshoot | at most 20 % | not measured |  | loop bench | unmet, pending: the same step, the whole run of commit 9b5099f (.ci/run on a clean clone, 2026-12-20): not measured at any corner, for the same cause (see agree_settling); the model alone, over 200 periods about the lock point before the step, settles in 795 ns with 14.5 % overshoot at tt (an earlier run of this bench); in the whole run of cf0aa6b at ff_cold 7.05 % on the transistors against 18.27 % in the model over records of different length |
 | logic_bench | at most 0 failures | 0 failures | tt | logic bench (the logic around the model, committed parameter set), configured | met |
 | logic_reset | at most 0 outputs | 0 outputs | tt | logic bench (the logic around the model, committed parameter set), configured | met |
 | flow_routed | at most 0 violations | 0 violations | tt | flow bench (the logic through the kit's stock OpenROAD flow, routed, slow and fast corners), configured | met |

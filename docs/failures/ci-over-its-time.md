@@ -194,10 +194,11 @@ bench by bench, is in the README.
 
 ### What the plain runner's whole run took (commit 9b5099f)
 
-Seen (`.ci/run` on a clean clone of commit 9b5099f, 2026-12-20, 8 cores, `signoff run -j 6`): about
-2 hours in all, against the 45 minutes and 250 ngspice core-minutes that CI now aims at; the spec
-check's benches alone used 26844 ngspice CPU-seconds (447 core-minutes), the loop bench 20168 of them
-(the README gives the table by bench). The closed loops ran at 1.63 to 1.88 ngspice CPU-seconds a
+Seen (`.ci/run` on a clean clone of commit 9b5099f, 2026-12-20, 8 cores, `signoff run -j 6`): 7306 s
+in all (coreclk's sign-off 7234 s, its faults check 1271 s of it), against the 45 minutes and 250
+ngspice core-minutes that CI now aims at; the spec check's benches used 26844 ngspice CPU-seconds (447
+core-minutes), the loop bench 20168 of them, and the faults 3746 more (510 core-minutes in all; the
+README gives the table by bench). The closed loops ran at 1.63 to 1.88 ngspice CPU-seconds a
 nanosecond of the whole core (1.67 at tt), not the 0.57 that a design review measured over the first
 100 ns at tt: 1.55 us at tt (64 periods after the step) took 2580 s, 1.75 us at ss_hot and 1.47 us at
 ff_cold 41 to 50 minutes each, and each started after 15 to 25 minutes of block benches and presets
