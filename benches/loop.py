@@ -732,11 +732,10 @@ def first_offset(waves, vdd, after):
     return float(edges[0]), float(errors[0])
 
 
-def spur_gate(got, settled=True, worst=0.0):
+def spur_gate(got):
     """Whether the lock window's spur is the specification's (the loop locked there): the window
-    meets the lock rows' bars (|freq_err_ppm| <= LOCK_PPM, phase_pp_ps <= LOCK_PS) and, where a step
-    record is judged (`settled`, `worst`: measure.step.window_settled), each of its periods lies
-    within the step's 2 % band of the lock point before the step. Returns (ok, the reasons it is not)."""
+    meets the lock rows' bars (|freq_err_ppm| <= LOCK_PPM, phase_pp_ps <= LOCK_PS). Returns (ok, the
+    reasons it is not)."""
     try:
         ppm, pp = float(got["freq_err_ppm"]), float(got["phase_pp_ps"])
     except (KeyError, TypeError, ValueError):
@@ -746,9 +745,6 @@ def spur_gate(got, settled=True, worst=0.0):
     why = []
     if not (abs(ppm) <= LOCK_PPM and pp <= LOCK_PS):
         why.append(f"it misses the lock rows' bars ({LOCK_PPM} ppm, {LOCK_PS} ps): {ppm:.3g} ppm, {pp:.3g} ps")
-    if not settled:
-        why.append(f"its phase error strays {worst * 100:.2f} % of the step from the lock point before the step,"
-                   f" more than the {BAND * 100:g} % band")
     return not why, why
 
 

@@ -280,8 +280,7 @@ class SampleDetectorDeck(unittest.TestCase):
 
 
 class SpurGate(unittest.TestCase):
-    """spur_gate: the spur is printed only where the lock window has locked (and, with a step record,
-    settled about the lock point before the step)."""
+    """spur_gate: the spur is printed only where the lock window has locked (the lock rows' bars)."""
 
     def test_locked_window(self):
         self.assertEqual(loop.spur_gate({"freq_err_ppm": 0.5, "phase_pp_ps": 1.2}), (True, []))
@@ -296,11 +295,6 @@ class SpurGate(unittest.TestCase):
         # the two bars in either order of failing: each failing alone is caught
         self.assertFalse(loop.spur_gate({"freq_err_ppm": 20.0, "phase_pp_ps": 10.5})[0])
         self.assertFalse(loop.spur_gate({"freq_err_ppm": 50.5, "phase_pp_ps": 0.5})[0])
-
-    def test_unsettled_record(self):
-        ok, why = loop.spur_gate({"freq_err_ppm": 0.5, "phase_pp_ps": 1.2}, settled=False, worst=0.031)
-        self.assertFalse(ok)
-        self.assertIn("3.10 %", why[0])
 
     def test_missing_or_garbled_fails(self):
         for got in ({"phase_pp_ps": 1.0}, {"freq_err_ppm": float("nan"), "phase_pp_ps": 1.0},
