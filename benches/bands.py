@@ -217,6 +217,7 @@ def figures(tabs, levels):
 
 
 def main():
+    runner.set_priority("drawn")
     folder = vco.need("SIGNOFF_DIR")
     vdd = float(vco.need("SIGNOFF_VDD"))
     text, vectors = deck(vdd, folder)

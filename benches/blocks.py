@@ -1389,19 +1389,17 @@ CONVENTIONS = (
 )
 
 
-def measure(folder, vdd, after_tuning=None):
+def measure(folder, vdd):
     """Every block figure at the corner that $SIGNOFF_HEADER sets. Returns the parameter dict (the
     KEYS and the extra keys), with the tuning rows under 'rows' and notes under 'notes'.
-    after_tuning(rows, bias): called once the tuning rows and the bias figures are in (the loop
-    bench starts its presets' open-loop runs there, beside the rest of these decks).
 
     The decks that don't depend on one another run side by side (runner.run_all; each ngspice run
     takes one of the machine's slots): first bias_vref beside the tuning table (vco.table: its
     operating-point deck and transients, every row with dlsb 0 and 1); then, from the band and vctrl
-    of 800 MHz, the 800 MHz chain (ring_800, det_800 at its frequency, then pumps, passives and
-    pulser at det_800's common mode), det_500 (at the table's ring frequency), ring_start (whose
-    t_ring takes det_800's settled swing), vtsw and standby. The table and the 800 MHz chain
-    are the longest path through these decks, and the loop bench waits on the table."""
+    of 800 MHz, the 800 MHz chain (det_800, then pumps, passives and pulser at det_800's common
+    mode), ring_800, det_500 (each detector at the table's ring frequency: ring_800's run is no
+    longer on the chain's path), ring_start, vtsw and standby. The table and the 800 MHz chain are
+    the longest path through these decks."""
     p = {"corner": need("SIGNOFF_CORNER"), "vdd": float(vdd), "temp": float(need("SIGNOFF_TEMP")),
          "f_ref": F_REF}
     notes = list(CONVENTIONS)
@@ -1412,8 +1410,6 @@ def measure(folder, vdd, after_tuning=None):
     rows1 = dummy_rows(rows)
     rows = [r for r in rows if r[1] == 0]
     p.update(bias)
-    if after_tuning is not None:
-        after_tuning(rows, bias)
     band, v_lock, k800 = band_for(rows, 800e6)
     p.update(band_800=band, vctrl_800=v_lock, kvco_800=k800)
     try:
@@ -1425,17 +1421,18 @@ def measure(folder, vdd, after_tuning=None):
         notes.append(f"no band reaches 500 MHz inside [VL, VH] at this corner: det_*_500 are measured at the "
                      f"lowest frequency the ring reaches there, {f_lo_target / 1e6:.1f} MHz (det_f_500)")
     f_lo = ring_frequency(rows, band_lo, v_lo)
+    f_hi = ring_frequency(rows, band, v_lock)
 
     def chain_800():
-        ring = measure_ring(folder, vdd, band, v_lock)
-        d8 = measure_detector(folder, vdd, band, v_lock, ring["f"], v_lock, "det_800")
+        d8 = measure_detector(folder, vdd, band, v_lock, f_hi, v_lock, "det_800")
         pumps, passive, pulser = runner.run_all([lambda: measure_pumps(folder, vdd, v_lock, d8["cm"]),
                                                  lambda: measure_passives(folder, vdd, d8["cm"], v_lock),
                                                  lambda: measure_pulser(folder, vdd, d8["cm"])])
-        return ring, d8, pumps, passive, pulser
+        return d8, pumps, passive, pulser
 
-    (ring, d8, pumps, passive, pulser), d5, start, vtsw, standby = runner.run_all([
+    (d8, pumps, passive, pulser), ring, d5, start, vtsw, standby = runner.run_all([
         chain_800,
+        lambda: measure_ring(folder, vdd, band, v_lock),
         lambda: measure_detector(folder, vdd, band_lo, v_lo, f_lo, v_lock, "det_500"),
         lambda: run_ring_start(folder, vdd, band, v_lock),
         lambda: measure_vtsw(folder, vdd, band),
@@ -1445,6 +1442,8 @@ def measure(folder, vdd, after_tuning=None):
     check_rows(rows)
     notes.append(f"det_500's reference period from the table's ring frequency, {f_lo / 1e6:.3f} MHz, against "
                  f"{d5['f'] / 1e6:.3f} MHz in its run")
+    notes.append(f"det_800's reference period from the table's ring frequency, {f_hi / 1e6:.3f} MHz, against "
+                 f"{d8['f'] / 1e6:.3f} MHz in its run and {ring['f'] / 1e6:.3f} MHz in ring_800's")
     p.update(div_latency=ring["div_latency"], div_latency_min=ring["div_latency_min"],
              div_latency_max=ring["div_latency_max"])
     p.update(t_ring=begin["t_ring"], ring_swing_v=begin["swing"])

@@ -45,45 +45,49 @@ How the run is set up, all from this bench's own simulations at this corner (or 
 2. At a corner, the model's phase step (model/run.py phase_step, from preset codes in that band, no
    logic, on the same parameter set), run first over a long record (200 periods after the step); its
    2 % settling time about the lock point before the step sets the transistor record's length
-   (measure.step.record_periods: the model's settling and 10 % more, then the lock window of WINDOW
-   periods, at least 60 and at most 90 periods).
+   (measure.step.record_periods: the model's settling and 25 % more, then HOLD periods, at least 25
+   and at most 90 periods).
 3. Short open-loop runs of the whole core (reference held low, helper off, the divider released and
-   ss_en raised at the sequence's times) refine vctrl by the secant method until the ring runs within
-   PRESET_PPM of N x 50 MHz once ss_en is high, and give the times of the ring's zero crossings and
-   of the divided clock's edges at that vctrl. A short run of the reference path (refbuf and pulser as
-   in the core) gives the delay from the reference's falling edge to the sampling edge (smp falling).
-   Both are started as soon as the block benches' tuning rows are in, in the band whose window holds
-   the target with the most margin there (EarlyPresets), beside the block benches' other decks; when
-   the band search ends on that band with dlsb 0 their results are used as they are (this process's
-   own runs, the same decks); else the presets run again in the band search's band.
+   ss_en raised at the sequence's times) refine vctrl in rounds (preset: three runs side by side,
+   then one a round at the root of the line through them) until the ring runs within PRESET_PPM of
+   N x 50 MHz once ss_en is high, and give the times of the ring's zero crossings and of the
+   divided clock's edges at that vctrl. Beside them, a short run of the reference path (refbuf and
+   pulser as in the core) gives the delay from the reference's falling edge to the sampling edge
+   (smp falling). They start after the band search, in its band: the presets' runs started early,
+   in the tuning rows' band and the one above beside the block benches' other decks, went unused
+   where the band search ended elsewhere and slowed the block benches' own path, and were dropped.
 4. The lock offset, where the loop will settle: the time from the ring's locking crossing to the
    sampling edge at which the pumps' net charge a period is zero (lock_offset): the detector's held
    voltage crosses det_offset at det_delay with slope det_slope (the block benches' detector fit),
    and the pumps' charge balances at the held voltage (pump1_offset + pump2_offset) / (gm1 + gm2
    HPd(1)), HPd(1) the high-pass's sampled DC share (model/loop.py hp_d). At a mismatch sample the
-   detector figures are from a short open-loop run of its own on the core's deck (sample_detector:
-   the reference a little slower than N ring periods, so that 9 judged sampling edges sweep 1.1 ring
-   periods; the held voltage against the edge's offset fitted as the block bench fits it), since
-   each deck of a sample draws its devices afresh and the block benches' detector is not the core's.
+   figures are the sample's own block benches' (whose decks draw their devices apart from the core's
+   deck, so the prediction is rougher there: a sample has no step, and its lock window comes
+   SETTLE_PERIODS after the start). A detector run of the sample's own on the core's deck stood
+   here before (250 ns of the whole core); its prediction missed the locked offset by 9.5 ps at a
+   sample of a whole run of CI, no closer than the block benches' figures, and it was dropped.
 5. The reference is placed so that its rising edges fall on the divided clock's edges (as the open-
    loop run gives them after the release at RSTB), moved by at most half a ring period so that the
    first sampling edge after fll_en rises lands PHASE_ERROR later than the lock offset after a locking
    zero crossing of the open-loop run: a phase error inside the detector's range, with the divided
    clock inside the helper's dead zone.
-6. The closed-loop run: the sequence, SETTLE_PERIODS reference periods to settle, then the
-   reference's edges move PHASE_STEP later for good, and the record (step 2's length) follows. The
-   lock figures, the power and the spur are taken over its last WINDOW periods, the spur only where
-   those meet the lock rows' bars (LOCK_PPM, LOCK_PS: the loop has locked there). The window's
-   distance from the lock point before the step (each period's phase error within the step's 2 %
-   band, 0.6 ps, of it: measure.step.window_settled) is printed: at tt in a whole run of CI the loop
-   had not reached its final lock point within SETTLE_PERIODS (-199.8 ps before the step, -203.2 ps
-   over the window, the preset's vctrl 0.4 mV under the closed loop's), and the step's own check
-   (its record's end within the band of that lock point) then leaves the agreement figures
-   unmeasured, while the window, locked (0.21 ppm, 1.02 ps peak to peak), gives the spur. At a
-   mismatch sample there is no step: SETTLE_PERIODS, then the WINDOW periods of the lock figures,
-   and the spur on the same bars.
-7. At a corner the model's step (step 2's run) is cut to the transistor record's length, and both
-   are measured by measure/step.py about the same final value (the lock point before the step).
+6. The closed loop, at a corner a pair of runs of one deck from the same preset, side by side: the
+   held run (no step) and the stepped run, whose reference's edges move PHASE_STEP later for good
+   STEP_AFTER periods after the first sampling edge after fll_en; both run the record (step 2's
+   length) after that. The lock figures, the power and the spur are taken over the held run's last
+   WINDOW periods, the spur only where those meet the lock rows' bars (LOCK_PPM, LOCK_PS: the loop
+   has locked there). At a mismatch sample there is one run and no step: SETTLE_PERIODS, then the
+   WINDOW periods of the lock figures, and the spur on the same bars.
+7. The transistors' step is the stepped run less the held run, period by period
+   (measure.step.paired_step): before the step the two are one run; after it the difference is the
+   loop's answer to the step alone. The preset's own settling is common to both and drops out: the
+   preset vctrl is the open-loop runs', about 80 ppm off the closed loop's at tt (0.4 mV on C1),
+   which the loop takes in over some 60 periods on its slow integral path, and in a whole run of CI
+   that tail (3 to 4 ps over the record, 11 % of the step at tt) kept a single run's record from
+   settling about its lock point before the step at every corner
+   (docs/failures/agreement-step-record-length.md). At a corner the model's step (step 2's run,
+   from an exact lock) is cut to the transistor record's length, and both are measured by
+   measure/step.py about their lock points before the step.
 
 The start-up order (SEQUENCE), as the logic's sequencer drives it:
   bias_en, ring_en   high from the start (the operating point: bias and ring preset running)
@@ -116,12 +120,15 @@ compared on. Large enough: its 2 % settling band (0.6 ps) stays well above the l
 drift (0.09 ps over the 5 periods before the step at tt) and the crossings' interpolation error at
 a 25 ps time step.
 
-The closed loop's length: 57 ns of sequence, SETTLE_PERIODS (10) periods, then the record: at tt
-65 periods by the model's settling in this bench's run on the drawn blocks (795 ns, 40 periods, and
-10 %, then the 20 periods of the lock window), 1.57 us in all; at most 90 periods after the step
-(1.86 us).
+The closed loop's length: 57 ns of sequence, STEP_AFTER (5) periods, then the record: the model's
+settling and 25 % (measure.step.MARGIN: the agreement row passes only where the transistors settle
+within 1.25 times the model's), then the HOLD (3) periods that must lie settled at its end, at least
+25 and at most 90 periods. At tt with the model's 795 ns (40 periods), 53 periods: two runs of 1.22 us
+side by side, against one run of 1.55 us before the pair (10 periods to settle, 10 % and the 20 of
+the lock window).
 
-Prints: freq_err_ppm, phase_pp_ps, power_mw and spur_dbc (over the last WINDOW periods of the run),
+Prints: freq_err_ppm, phase_pp_ps, power_mw and spur_dbc (over the last WINDOW periods of the run,
+at a corner the held run),
 and at a corner settle_err_pct and overshoot_err_pct = |model - transistors| / transistors of the
 step's 2 % settling time and peak overshoot; as notes the transistors' step_settle_ns and
 step_overshoot_pct and their per-period response, the model's two figures and record, the preset
@@ -132,15 +139,16 @@ presets, closed loop) and the closed loop's simulated time, wall and CPU seconds
 import math
 import os
 import sys
-import threading
 import time
+
+import numpy as np
 
 sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from measure import MeasureError, crossings, mean_frequency, read_wrdata  # noqa: E402
 from measure.loop_figures import WAVES, loop_figures  # noqa: E402
-from measure.step import (BAND, agreement, record_periods, step_response, transistor_errors,  # noqa: E402
-                          transistor_step, window_settled)
+from measure.step import (HOLD, agreement, paired_step, record_periods, step_response,  # noqa: E402
+                          transistor_errors)
 import vco  # noqa: E402  (netlist_kind only: what the netlist holds, for the notes)
 from sim import runner  # noqa: E402  (the plain ngspice runner)
 import power  # noqa: E402  (benches/power.py: the core with a supply meter a block)
@@ -153,30 +161,36 @@ N_DIV = 16                # set from $CORECLK_LOOP_N by main (set_n)
 TARGET = N_DIV * F_REF
 PRESET_PPM = 20           # the preset vctrl puts the open-loop ring this close to TARGET (800 MHz at
                           # N = 16): a frequency error of 20 ppm slips 0.4 ps a period, and the loop's
-                          # answer to it (about 1 ps at its peak at tt) must be gone within
+                          # answer to it (about 1 ps at its peak at tt) must be gone within a sample's
                           # SETTLE_PERIODS; 300 ppm (6 ps a period) left it tens of ps
 PRESET_SLACK = 60         # ppm: the closest open-loop run is taken within this when none reached PRESET_PPM
-SECANT_DV = 2e-3          # V: the secant's slope is taken anew only from two runs this far apart or more;
+SECANT_DV = 2e-3          # V: the presets' slope is taken anew only from runs that span this or more;
                           # closer, their frequencies differ by less than the open-loop frequency's
                           # resolution over its 25 ns (at ff_cold two runs 0.13 mV apart, some 25 ppm by
                           # the ring's gain, gave a falling slope), and the last slope stands
+PRESET_SPREAD = 2e-3      # the presets' first round: vctrl at the rows' estimate and this share of TARGET
+                          # either side of it by the rows' slope (about 10 mV at 150 MHz/V): wide
+                          # against the open-loop frequency's tens of ppm, narrow against the ring's
+                          # curvature
+PRESET_ROUNDS = 3         # rounds of open-loop runs a band at most (3 runs, then one a round)
 PHASE_ERROR = 2e-12       # the start's phase error: the first sampling edge after fll_en comes this
                           # much later than the predicted lock offset. The specification starts the
-                          # closed loop with a phase error and runs it until that has settled. Its size
-                          # is set by what SETTLE_PERIODS can take out: the loop's phase-step response
-                          # is still 11 % over its final value 10 periods on and moves 12 % over the 5
-                          # periods before (the model at tt), so a start e off leaves about 0.12 e
-                          # moving before the step, which must stay inside the step's 2 % band
-                          # (0.6 ps); 2 ps leaves 0.24 ps, with room for the prediction's own error
-                          # (0.5 to 4 ps against the locked offsets of the whole run of commit 1bbb167)
+                          # closed loop with a phase error and runs it until that has settled. At a
+                          # corner the held run carries it as the stepped run does, and it drops out of
+                          # the step; at a sample it must be gone within SETTLE_PERIODS, before the lock
+                          # window (the prediction's own error was 0.5 to 4 ps against the locked
+                          # offsets of the whole run of commit 1bbb167)
 STEP = 25e-12             # largest time step: 50 points a ring cycle at 800 MHz
 # The sequence (source times; the drivers add their own delay).
 RSTB = 20e-9              # release of div_rstb
 EN_AFTER_RELEASE = 37e-9  # fll_en, after the release: the divider's second edge comes 25.4
                           # to 28.2 ns after it at 800 MHz, its third 20 ns later
 GATE_PERIODS = 2          # gate_en, reference periods after fll_en
-SETTLE_PERIODS = 10       # reference periods from the first sampling edge after fll_en to the step (at a
-                          # sample: to the lock window). ss_en is high from the operating point on, as
+STEP_AFTER = 5            # at a corner: reference periods from the first sampling edge after fll_en to
+                          # the step (the step's level before it is taken over measure.step.PRE = 5
+                          # periods; in the pair's difference it is 0, the two runs being one there)
+SETTLE_PERIODS = 10       # at a sample: reference periods from the first sampling edge after fll_en to
+                          # the lock window. ss_en is high from the operating point on, as
                           # bias_en and ring_en are: raised in the run, the pumps' own start-up (25 to
                           # 30 ns of their bias settling) kicked the loop about 20 ps off its lock point,
                           # which 10 periods did not take out (docs/failures/loop-bench-pump-enable-start-kick.md)
@@ -188,13 +202,6 @@ MODEL_AFTER = 4e-6        # the model's record after the step (200 periods), fro
 LOCK_PPM = 50             # the lock rows' bars (the specification's lock_freq and lock_phase): a sample
 LOCK_PS = 10              # whose window misses them prints no spur
 OPEN_TAIL = 30e-9         # an open-loop run lasts to ss_en plus this
-# The detector run of a mismatch sample (sample_detector): the reference's period is N ring periods
-# and DET_STEP of one more, so that each sampling edge comes DET_STEP of a ring period later on the
-# ring than the one before; DET_EDGES edges (the first left out) sweep 1.1 ring periods, which the
-# block benches' fit asks for (gaps under 0.2 of a period, 9 points or more).
-DET_STEP = 1 / 8
-DET_EDGES = 10
-DET_REF0 = 5e-9           # the detector run's first reference edge
 # The crossing direction of rop - ron on which the loop locks. isobuf and the sampler pass the ring's
 # outp to vsp without inversion; a pump's output current is -Gm (vsp - vsn) while pul is high. A ring
 # that is late at a rising crossing is sampled with vsp < vsn, so the pumps raise vctrl and speed it
@@ -324,6 +331,8 @@ def core_deck(title, band, vctrl, ref, stop, times, data, probes, dlsb=0, metere
         "* the operating point holds the first ring stage apart; the ring starts when the transient releases it",
         ".ic v(xcore.xring.r1p)={vdd} v(xcore.xring.r1n)=0",
     ] + ([metered] if metered else []) + [
+        "* only the probed vectors are kept (the run's memory grows with every node's record otherwise)",
+        ".save " + " ".join(probes),
         ".options method=trap",
         f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
         ".control",
@@ -338,6 +347,8 @@ def core_deck(title, band, vctrl, ref, stop, times, data, probes, dlsb=0, metere
 
 
 
+STEP_PROBES = ["v(xcore.smp)", "v(xcore.rop)", "v(xcore.ron)", "v(xcore.vctrl)"]
+STEP_NAMES = ["smp", "rop", "ron", "vctrl"]
 OPEN_PROBES = ["v(xcore.rop)", "v(xcore.ron)", "v(fb)", "v(xcore.vctrl)"]
 OPEN_NAMES = ["rop", "ron", "fb", "vctrl"]
 
@@ -421,39 +432,7 @@ def lock_offset(figures):
             "from_offset": from_offset, "from_pumps": from_pumps}
 
 
-DET_PROBES = ["v(xcore.smp)", "v(xcore.pul)", "v(xcore.rop)", "v(xcore.ron)", "v(xcore.vsp)", "v(xcore.vsn)"]
-DET_NAMES = ["smp", "pul", "rop", "ron", "vsp", "vsn"]
-
-
-def sample_detector(folder, vdd, band, dlsb, vctrl):
-    """A mismatch sample's own detector on the core's deck (the loop's devices, drawn as that deck
-    draws them; the block benches' detector deck draws its own): the core open-loop in the sense
-    that the reference runs DET_STEP of a ring period a period off N ring periods, so the loop can't
-    follow it (the pumps move vctrl by a few mV over the run, which the measured offsets take in);
-    helper off, divider held, ss_en high from the operating point, the reference from DET_REF0. Each sampling edge's
-    offset from the ring's nearest rising crossing and the held vsp - vsn mid pump window are fitted
-    as the block benches fit the detector (blocks.fit_detector). Length: DET_EDGES reference periods
-    (about 250 ns). Returns {'det_delay', 'det_offset', 'det_slope_800', 'det_amp_800'}."""
-    import blocks
-    t_ref = N_DIV / TARGET * (1 + DET_STEP / N_DIV)
-    stop = DET_REF0 + DET_EDGES * t_ref + 3e-9
-    points = [(0.0, 0)]
-    for k in range(DET_EDGES + 1):
-        rise = DET_REF0 + k * t_ref
-        fall = rise + t_ref / 2
-        points += [(rise, 0), (rise + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
-    ref = "PWL(" + " ".join(f"{t:.9g} {'{vdd}' if v else 0}" for t, v in points) + ")"
-    times = {"ss": ON}
-    text = core_deck("a mismatch sample's detector on the core's deck", band, vctrl, ref, stop, times,
-                     "DATAFILE", DET_PROBES, dlsb)
-    waves = simulate("detector", text, folder, DET_NAMES)
-    x, v, period, _ = blocks.detector_points(waves, vdd, 1)
-    got = blocks.fit_detector(x, v, period)
-    return {"det_delay": got["delay"], "det_offset": got["offset"], "det_slope_800": got["slope"],
-            "det_amp_800": got["amp"]}
-
-
-def block_parameters(folder, vdd, after_tuning=None):
+def block_parameters(folder, vdd):
     """The block benches at this corner (benches/blocks.py, on the same $SIGNOFF_HEADER and
     $SIGNOFF_NETLIST), written to folder/blocks: {'params': params.txt, 'tuning': tuning.csv,
     'figures': the parameter dict, 'rows': the tuning rows (code, dlsb, vctrl_v, f_hz)}. The model
@@ -461,79 +440,11 @@ def block_parameters(folder, vdd, after_tuning=None):
     import blocks
     sub = os.path.join(folder, "blocks")
     os.makedirs(sub, exist_ok=True)
-    got = blocks.measure(sub, vdd, after_tuning)
+    got = blocks.measure(sub, vdd)
     rows, notes = got.pop("rows"), got.pop("notes")
     blocks.write(sub, got, rows, notes)
     return {"params": os.path.join(sub, "params.txt"), "tuning": os.path.join(sub, "tuning.csv"),
             "figures": got, "rows": rows}
-
-
-class EarlyPresets:
-    """The presets' open-loop runs and the reference path's run, started in folder/early as soon as
-    the block benches' tuning rows are in (blocks.measure's after_tuning), beside the block benches'
-    other decks: in the band whose window holds TARGET with the most margin there (blocks.band_for,
-    dlsb 0) and in the band above it, each chain of open-loop runs in a folder of its own
-    (early/bandB). The band search needs every block figure and comes after them; it ended one band
-    above the tuning rows' band at ss_hot, ff_cold and a mismatch sample, and on it at tt, in a whole
-    run of CI (each wait for its presets then some 5 to 10 minutes on the closed loop's path). When
-    it ends on one of these bands with dlsb 0, the presets are that chain's results, used as they
-    are (the same decks on the same tuning rows, run by this process: nothing is kept across
-    processes or runs). The reference path's delay does not depend on the band and is used in any
-    case."""
-
-    def __init__(self, folder, vdd):
-        self.folder, self.vdd = os.path.join(folder, "early"), vdd
-        self.band, self.bands, self.error, self.thread, self.result = None, [], None, None, None
-
-    def start(self, rows, bias):
-        import blocks
-        try:
-            self.band = blocks.band_for(rows, TARGET)[0]
-        except MeasureError:
-            return      # no band's window holds TARGET: the block benches say so themselves
-        self.bands = [self.band] + ([self.band + 1] if self.band < 31 else [])
-        measured = {"rows": rows, "figures": {"vl": bias["vl"], "vh": bias["vh"]}}
-        os.makedirs(self.folder, exist_ok=True)
-
-        def chain(band):
-            sub = os.path.join(self.folder, f"band{band}")
-            os.makedirs(sub, exist_ok=True)
-            try:
-                return preset(sub, self.vdd, measured, band, 0)
-            except Exception as error:      # this band's chain alone: the note must not call it used
-                return f"{type(error).__name__}: {error}"
-
-        def job():
-            try:
-                *chains, delay = runner.run_all([lambda b=b: chain(b) for b in self.bands]
-                                                + [lambda: sampling_delay(self.folder, self.vdd)])
-                self.result = (dict(zip(self.bands, chains)), delay)
-            except Exception as error:      # the reference path's run: nothing early is used
-                self.error = f"{type(error).__name__}: {error}"
-        self.thread = threading.Thread(target=job, daemon=True)
-        self.thread.start()
-
-    def take(self, band, dlsb):
-        """(preset result or None, sampling delay or None, a note line), once the band is known."""
-        if self.thread is None:
-            return None, None, "presets: not started early (the tuning rows gave no band)"
-        self.thread.join()
-        started = " and ".join(str(b) for b in self.bands)
-        if self.error:
-            return None, None, (f"presets: the early runs in bands {started} failed ({self.error}); run again"
-                                f" in the bench's folder")
-        chains, delay = self.result
-        got = chains.get(band) if dlsb == 0 else None
-        if isinstance(got, str):
-            return None, delay, (f"presets: the early runs in band {band} failed ({got}); run again in the"
-                                 f" bench's folder; their reference path's delay was used")
-        if got is not None:
-            return got, delay, (f"presets: started after the tuning runs in bands {started} (the tuning rows'"
-                                f" band for {TARGET / 1e6:g} MHz and the one above), beside the other block decks;"
-                                f" the band search gave band {band}, and that chain's results are the presets")
-        return None, delay, (f"presets: the early runs in bands {started} (the tuning rows' band for"
-                             f" {TARGET / 1e6:g} MHz and the one above) were not used: the band search gave band"
-                             f" {band}, dlsb {dlsb}; their reference path's delay was")
 
 
 def loop_band(folder, measured):
@@ -565,21 +476,27 @@ def tuning_point(rows, band, dlsb, target=None):
 
 def preset(folder, vdd, measured, band, dlsb, band_moves=0):
     """vctrl and the open-loop waveforms at it: a first vctrl from the block benches' tuning rows,
-    refined by open-loop runs (secant) until the ring runs within PRESET_PPM of TARGET. Returns
+    refined by open-loop runs in rounds until the ring runs within PRESET_PPM of TARGET. Returns
     (vctrl, waves, f, runs, slope, band).
+
+    Rounds. The first round in a band runs three open-loop decks side by side, at the first vctrl
+    and PRESET_SPREAD of TARGET either side of it by the rows' slope; each later round runs one
+    deck, at the root of the straight line fitted (least squares) through every run in the band so
+    far, whose slope is taken anew only where the runs span SECANT_DV or more (else the last slope
+    stands). At most PRESET_ROUNDS rounds a band: about two run-times of wall, where the secant ran
+    up to six one after another.
 
     band_moves: at a mismatch sample the band comes from the band search on the block benches'
     tuning rows at the sample, whose decks draw their own mismatch, so the loop deck's ring may not
     reach the target inside that band's window [VL, VH] (at a sample of commit 32f3b27's whole run,
     with the band from another deck, the secant asked for 1.43 V, above VH = 1.20 V). Then, up to
     band_moves times, the next band up (vctrl above VH) or down (below VL) is taken, as the logic's
-    search would end on the band whose window holds the target, and the secant starts again from the
-    middle of the window with the slope it had; the bench prints the move. At the corners
+    search would end on the band whose window holds the target, and the rounds start again from the
+    middle of the window with the slope they had; the bench prints the move. At the corners
     (band_moves = 0) the band is the model's band search's, kept as it is: a vctrl outside the window
     fails the bench. Where the runs end without one inside PRESET_PPM, the closest is taken if it is
-    within PRESET_SLACK of the target (the secant's last steps are then below the open-loop
-    frequency's resolution over its 25 ns), else the bench fails. The secant's slope is taken anew
-    only from runs SECANT_DV apart or more (below that, the last slope stands).
+    within PRESET_SLACK of the target (the open-loop frequency reads some tens of ppm of its own
+    over its 25 ns), else the bench fails.
     """
     vl, vh = measured["figures"]["vl"], measured["figures"]["vh"]
     try:
@@ -588,33 +505,44 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
         if not band_moves:
             raise
         v0, slope = (vl + vh) / 2, None
-    v, f = [v0], []
-    runs, best = 0, None
-    for k in range(6 + 3 * band_moves):
-        fk, waves = open_run(folder, runs, band, dlsb, v[-1], vdd)
-        runs += 1
-        f.append(fk)
-        if best is None or abs(fk - TARGET) < abs(best[2] - TARGET):
-            best = (v[-1], waves, fk)
-        if abs(fk - TARGET) / TARGET * 1e6 < PRESET_PPM:
-            return v[-1], waves, fk, runs, slope, band
-        if len(f) > 1 and abs(v[-1] - v[-2]) >= SECANT_DV:
-            slope = (f[-1] - f[-2]) / (v[-1] - v[-2])
+    if slope is None:
+        slope = 150e6          # Hz/V, the ring's gain at tt, only for the first round in a band moved to
+    runs, best, tried, rounds = 0, None, [], 0
+    wanted = [v0 - PRESET_SPREAD * TARGET / slope, v0, v0 + PRESET_SPREAD * TARGET / slope]
+    while True:
+        got = runner.run_all([lambda v=v, k=runs + i: open_run(folder, k, band, dlsb, v, vdd)
+                              for i, v in enumerate(wanted)])
+        runs += len(wanted)
+        rounds += 1
+        for v, (fk, waves) in zip(wanted, got):
+            tried.append((v, fk))
+            if best is None or abs(fk - TARGET) < abs(best[2] - TARGET):
+                best = (v, waves, fk)
+        if abs(best[2] - TARGET) / TARGET * 1e6 < PRESET_PPM:
+            return best[0], best[1], best[2], runs, slope, band
+        vs = np.array([v for v, _ in tried])
+        fs = np.array([f for _, f in tried])
+        if vs.max() - vs.min() >= SECANT_DV:
+            slope = float(np.polyfit(vs, fs, 1)[0])
             if not slope > 0:
                 raise MeasureError("the ring's frequency does not rise with vctrl in the open-loop runs")
-        if slope is None:
-            slope = 150e6      # Hz/V, the ring's gain at tt, only for the first step in a band moved to
-        v.append(v[-1] + (TARGET - fk) / slope)
-        if band_moves and not vl <= v[-1] <= vh and 0 <= band + (1 if v[-1] > vh else -1) <= 31:
-            band += 1 if v[-1] > vh else -1
+        # the line through the runs' mean with that slope (the least-squares line where it was fitted)
+        v_next = float(vs.mean() + (TARGET - fs.mean()) / slope)
+        if band_moves and not vl <= v_next <= vh and 0 <= band + (1 if v_next > vh else -1) <= 31:
+            band += 1 if v_next > vh else -1
             band_moves -= 1
-            v, f, best = [(vl + vh) / 2], [], None
+            mid = (vl + vh) / 2
+            wanted = [mid - PRESET_SPREAD * TARGET / slope, mid, mid + PRESET_SPREAD * TARGET / slope]
+            tried, best, rounds = [], None, 0
             continue
-        if not vl - 0.2 < v[-1] < vh + 0.2:
-            raise MeasureError(f"the preset vctrl left the window: {v[-1]:.3f} V")
-    if best is not None and abs(best[2] - TARGET) / TARGET * 1e6 < PRESET_SLACK:
+        if not vl - 0.2 < v_next < vh + 0.2:
+            raise MeasureError(f"the preset vctrl left the window: {v_next:.3f} V")
+        if rounds >= PRESET_ROUNDS:
+            break
+        wanted = [v_next]
+    if abs(best[2] - TARGET) / TARGET * 1e6 < PRESET_SLACK:
         return best[0], best[1], best[2], runs, slope, band
-    raise MeasureError(f"the open-loop ring stayed {abs(f[-1] - TARGET) / TARGET * 1e6:.0f} ppm off"
+    raise MeasureError(f"the open-loop ring stayed {abs(best[2] - TARGET) / TARGET * 1e6:.0f} ppm off"
                        f" {TARGET / 1e6:g} MHz")
 
 
@@ -772,8 +700,7 @@ def main():
     began = time.monotonic()
     # 0, 1: the block benches (at a sample, at the sample) and the model's band search. Either
     # failing fails the bench: the spur is the specification's only after the band search.
-    early = EarlyPresets(folder, vdd)
-    measured = block_parameters(folder, vdd, early.start)
+    measured = block_parameters(folder, vdd)
     blocks_s = time.monotonic() - began
     band, dlsb = loop_band(folder, measured)
     search_s = time.monotonic() - began - blocks_s
@@ -784,65 +711,52 @@ def main():
     if not sample:
         try:
             model = model_step(folder, measured, band, dlsb)
-            periods, capped = record_periods(model[1]["settle_s"], T_REF, WINDOW)
+            periods, capped = record_periods(model[1]["settle_s"], T_REF, HOLD)
         except MeasureError as error:
             model_note = str(error)
-            periods, capped = record_periods(0.0, T_REF, WINDOW, floor=90), False
+            periods, capped = record_periods(0.0, T_REF, HOLD, floor=90), False
     model_s = time.monotonic() - mark
-    # 3: the presets: the early runs where the band search agrees, else again in the bench's folder
+    # 3: the presets (their rounds of open-loop runs) beside the reference path's run
     mark = time.monotonic()
-    got_early, delay, early_note = early.take(band, dlsb)
-    jobs = []
-    if got_early is None:
-        jobs.append(lambda: preset(folder, vdd, measured, band, dlsb, band_moves=2 if sample else 0))
-    if delay is None:
-        jobs.append(lambda: sampling_delay(folder, vdd))
-    results = runner.run_all(jobs)
-    if got_early is None:
-        got_early = results.pop(0)
-    if delay is None:
-        delay = results.pop(0)
-    vctrl, waves, f_open, runs, kvco, band_run = got_early
+    (vctrl, waves, f_open, runs, kvco, band_run), delay = runner.run_all([
+        lambda: preset(folder, vdd, measured, band, dlsb, band_moves=2 if sample else 0),
+        lambda: sampling_delay(folder, vdd)])
     searched, band = band, band_run
-    # 4: the lock offset: the block figures at a corner, the sample's own detector run at a sample
-    if sample:
-        detector = sample_detector(folder, vdd, band, dlsb, vctrl)
-        offset = lock_offset(dict(figures, **detector))
-        offset_source = (f"the sample's own detector run on the core's deck (det_delay {detector['det_delay'] * 1e12:.1f} ps,"
-                         f" det_offset {detector['det_offset'] * 1e3:.2f} mV, det_slope {detector['det_slope_800'] / 1e9:.3f} V/ns;"
-                         f" the block benches' det_delay at the sample {figures['det_delay'] * 1e12:.1f} ps)")
-    else:
-        offset = lock_offset(figures)
-        offset_source = (f"the block benches' det_delay {figures['det_delay'] * 1e12:.1f} ps, det_offset"
-                         f" {figures['det_offset'] * 1e3:.3f} mV over det_slope {figures['det_slope_800'] / 1e9:.3f} V/ns"
-                         f" ({offset['from_offset'] * 1e12:+.2f} ps), the pumps' offsets"
-                         f" ({offset['v_lock'] * 1e3:+.3f} mV held, {offset['from_pumps'] * 1e12:+.2f} ps)")
+    # 4: the lock offset from the block figures (at a sample, the sample's own block benches')
+    offset = lock_offset(figures)
+    offset_source = (f"the block benches' det_delay {figures['det_delay'] * 1e12:.1f} ps, det_offset"
+                     f" {figures['det_offset'] * 1e3:.3f} mV over det_slope {figures['det_slope_800'] / 1e9:.3f} V/ns"
+                     f" ({offset['from_offset'] * 1e12:+.2f} ps), the pumps' offsets"
+                     f" ({offset['v_lock'] * 1e3:+.3f} mV held, {offset['from_pumps'] * 1e12:+.2f} ps)")
     x_first = offset["x_lock"] + PHASE_ERROR
     t0, k_first = place_reference(waves, delay, vdd, x_first)
     presets_s = time.monotonic() - mark
-    # 5, 6: the closed loop. Periods from k_first: SETTLE_PERIODS to settle; at a corner the step
-    # moves the reference's edges from period k_step on, and the record holds `periods` periods
-    # (k_step .. k_step + periods - 1), the last WINDOW of them the lock window; at a sample the lock
-    # window follows the settling
-    k_step = k_first + SETTLE_PERIODS
+    # 5, 6: the closed loop. Periods from k_first: at a sample SETTLE_PERIODS to settle, then the
+    # lock window. At a corner, a pair of runs of one deck from the same preset (run side by side):
+    # the held run, with no step, and the stepped run, whose reference's edges move by PHASE_STEP
+    # from period k_step = k_first + STEP_AFTER on; both hold `periods` periods after it (k_step ..
+    # k_step + periods - 1). The held run's last WINDOW periods are the lock window.
+    k_step = k_first + (SETTLE_PERIODS if sample else STEP_AFTER)
     t_step = t0 + k_step * T_REF - T_REF / 4
-    if sample:
-        stop = t0 + (k_step + WINDOW) * T_REF
-        ref = reference_source(t0, stop)
-    else:
-        stop = t0 + (k_step + periods) * T_REF + PHASE_STEP
-        ref = reference_source(t0, stop, t_step, PHASE_STEP)
+    stop = t0 + (k_step + (WINDOW if sample else periods)) * T_REF + (0 if sample else PHASE_STEP)
     times = {"rstb": RSTB, "fll": T_EN, "ss": ON, "gate": T_GATE}
     probes = ["v(xcore.smp)", "v(xcore.rop)", "v(xcore.ron)", "v(xcore.vctrl)", "v(clk_out)", "i(vdd)",
               "v(ref)", "v(fb)", "v(fll_up)", "v(fll_dn)"]
     # every block's supply metered (benches/power.py), for the power by block over the lock window
     metered, meters = power.metered_core(power.core_text())
     probes += list(meters.values())
-    text = core_deck(f"closed loop at N = {N_DIV}, started in the sequencer's order"
-                     + ("" if sample else ", with a reference phase step"),
-                     band, vctrl, ref, stop, times, "DATAFILE", probes, dlsb, metered)
+    title = f"closed loop at N = {N_DIV}, started in the sequencer's order"
+    text = core_deck(title + ("" if sample else ", held (no step)"), band, vctrl, reference_source(t0, stop), stop,
+                     times, "DATAFILE", probes, dlsb, metered)
+    jobs = [lambda: simulate("closed", text, folder, list(WAVES) + list(meters.values()))]
+    if not sample:
+        # the same deck but for the reference's edges from the step on (and the wrdata list)
+        stepped_text = core_deck(title + ", with a reference phase step", band, vctrl,
+                                 reference_source(t0, stop, t_step, PHASE_STEP), stop, times, "DATAFILE",
+                                 STEP_PROBES, dlsb, metered)
+        jobs.append(lambda: simulate("stepped", stepped_text, folder, STEP_NAMES))
     mark, cpu0 = time.monotonic(), cpu_now()
-    closed = simulate("closed", text, folder, list(WAVES) + list(meters.values()))
+    closed, *stepped = runner.run_all(jobs)
     closed_s, closed_cpu = time.monotonic() - mark, cpu_now() - cpu0
     given, pair, first = check_sequence(closed, vdd, RSTB, T_EN)
     t_first, e_first = first_offset(closed, vdd, T_EN)
@@ -855,8 +769,8 @@ def main():
     print(f"* N = {N_DIV} ({'$' + N_ENV if N_ENV in os.environ else 'the default'}): ndiv1..0 and pw1..0 = {n1}{n0},"
           f" target {TARGET / 1e6:g} MHz")
     if sample:
-        print("* a mismatch sample: the block benches, the band search and the detector run are this bench's own"
-              " runs at the sample; no phase step (the agreement rows are judged at the corners)")
+        print("* a mismatch sample: the block benches and the band search are this bench's own runs at the sample;"
+              " no phase step (the agreement rows are judged at the corners)")
     print(f"* preset: band {band}, dlsb {dlsb} (the model's band search on the block benches' parameters"
           + (f"; moved from its band {searched}, whose window did not hold the target on the loop deck's own ring"
              if band != searched else "")
@@ -878,7 +792,6 @@ def main():
         print(f"* the helper's first pulse after fll_en: {first[0]} at {first[2] * 1e9:.3f} ns, {first[1] * 1e12:.0f} ps wide")
     print(f"* ring gain there {kvco / 1e6:.1f} MHz/V (tuning rows); lock window {got['window'][0] * 1e9:.1f}"
           f" to {got['window'][1] * 1e9:.1f} ns (the run's last {WINDOW} periods)")
-    print(f"* {early_note}")
     print(f"* power by block over the lock window (each block's supply metered): their sum"
           f" {sum(by_block.values()) * 1e3:.4f} mW, the core's supply {got['power_mw']:.4f} mW")
     for name in ("freq_err_ppm", "phase_pp_ps", "power_mw"):
@@ -887,33 +800,34 @@ def main():
         print(f"power_{block}_mw = {watts * 1e3:.6g}")
 
     def elapsed():
-        simulated = stop * 1e9
+        simulated = stop * 1e9 * (1 if sample else 2)
         print(f"* elapsed: block benches {blocks_s:.0f} s, band search {search_s:.0f} s, model step {model_s:.0f} s,"
               f" presets {presets_s:.0f} s, closed loop {closed_s:.0f} s ({STEP * 1e12:.0f} ps step)")
-        print(f"* closed loop: {simulated:.0f} ns simulated, {closed_s:.0f} s wall, {closed_cpu:.0f} s ngspice CPU"
+        print(f"* closed loop: {simulated:.0f} ns simulated" + ("" if sample else f" (two runs of {stop * 1e9:.0f} ns,"
+              " side by side)") + f", {closed_s:.0f} s wall, {closed_cpu:.0f} s ngspice CPU"
               f" ({closed_cpu / simulated:.2f} CPU-s per ns)")
 
     if sample:
         spur_line(got)
         elapsed()
         return
-    # 7: the step. A failure to measure it (unsettled before or at the end of the record) leaves the
-    # agreement figures unprinted, so their rows fail as unmeasured, and says why.
+    # 7: the step, stepped run minus held run. A failure to measure it (the pair apart before the
+    # step, or unsettled at the end of the record) leaves the agreement figures unprinted, so their
+    # rows fail as unmeasured, and says why.
+    spur_line(got)
+    print(f"* per-period phase error of the held run from 5 periods before the step (ps): {step_record(closed, vdd, t_step)}")
+    print(f"* per-period phase error of the stepped run from 5 periods before the step (ps):"
+          f" {step_record(stepped[0], vdd, t_step)}")
     try:
-        step = transistor_step(closed, vdd, t_step, PHASE_STEP, LOCK_EDGE, periods=periods)
+        step = paired_step(closed, stepped[0], vdd, t_step, PHASE_STEP, LOCK_EDGE, periods=periods)
     except MeasureError as error:
         print(f"* phase step {PHASE_STEP * 1e12:.0f} ps at {t_step * 1e9:.3f} ns: not measured: {error}")
-        print(f"* per-period phase error from 5 periods before the step (ps): {step_record(closed, vdd, t_step)}")
-        spur_line(got)
         elapsed()
         return
-    settled, worst = window_settled(step["response"], WINDOW)
-    spur_line(got)
-    print(f"* the lock window against the lock point before the step (each period within {BAND * 100:g} % of the"
-          f" step of it): {'met' if settled else 'missed'}, at most {worst * 100:.2f} %")
-    print(f"* phase step {PHASE_STEP * 1e12:.0f} ps at {t_step * 1e9:.3f} ns (reference period {k_step});"
-          f" spread before it {step['spread_before'] * 1e12:.3f} ps over its last periods; record {periods} periods"
-          f" after it ({'the cap' if capped else 'from the model'}), run to {stop * 1e9:.1f} ns")
+    print(f"* phase step {PHASE_STEP * 1e12:.0f} ps at {t_step * 1e9:.3f} ns (reference period {k_step}), measured as"
+          f" the stepped run less the held run; the held run's own phase error moved {step['held_moved'] * 1e12:.2f} ps"
+          f" over the record (the preset's settling, common to both and taken out); record {periods} periods after"
+          f" the step ({'the cap' if capped else 'from the model'}), both runs to {stop * 1e9:.1f} ns")
     print(f"* step_settle_ns = {step['settle_s'] * 1e9:.6g}")
     print(f"* step_overshoot_pct = {step['overshoot_pct']:.6g}")
     print("* response (ns after the first moved sampling edge: share of the step): "
@@ -933,8 +847,11 @@ def main():
           f" overshoot {whole['overshoot_pct']:.4g} %; over the transistor record's {periods} periods settle"
           f" {cut['settle_s'] * 1e9:.4g} ns, overshoot {cut['overshoot_pct']:.4g} %")
     print("* model response over the record: " + " ".join(f"{r:.3f}" for r in cut["response"]))
-    print(f"settle_err_pct = {agreement(cut['settle_s'], step['settle_s']):.6g}")
-    print(f"overshoot_err_pct = {agreement(cut['overshoot_pct'], step['overshoot_pct']):.6g}")
+    for name, key in (("settle_err_pct", "settle_s"), ("overshoot_err_pct", "overshoot_pct")):
+        try:
+            print(f"{name} = {agreement(cut[key], step[key]):.6g}")
+        except MeasureError as error:      # a zero transistor figure: the row stays unmeasured, and says why
+            print(f"* {name} not printed: {error}")
 
 
 if __name__ == "__main__":

@@ -163,9 +163,11 @@ def main(argv):
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
     if argv[0] == "model":
+        runner.set_priority("model")
         bench_model(folder, vdd)
     else:
         import loop  # noqa: E402  (benches/loop.py: the block benches, the band search, the transistor loop)
+        runner.set_priority("loop_sample" if os.environ.get("SIGNOFF_SEED") else "loop")
         loop.main()
         print(runner.cpu_note())
 

@@ -28,9 +28,15 @@ any other per-period series (the model's), so both sides of the comparison are m
 A response that has not settled by the end of its record, a record that was not settled before
 the step, a record shorter than asked, and a missing or garbled input raise MeasureError.
 
-record_periods gives the length of the record from the model's settling (a margin, the lock window
-after it, a floor and a cap); window_settled is the record's own check that its last periods (the
-lock window) lie inside the band about the lock point.
+paired_step measures the transistors' step as the difference of two runs of one deck from one preset:
+a held run (no step) and a stepped run (the step from t_step on). Before the step the two are the
+same run; after it, their per-period difference is the loop's answer to the step alone, with
+whatever the preset leaves settling (its own slow tail) common to both and taken out. Its final
+value is the step's own: the loop holds no static phase error, so the difference returns to 0 and r
+to 1. The two runs must agree before the step (to AGREE_BEFORE), else it fails.
+
+record_periods gives the length of the record from the model's settling (a margin, the periods
+after it, a floor and a cap).
 """
 import math
 
@@ -42,12 +48,15 @@ BAND = 0.02          # the 2 % settling band, a share of the step
 HOLD = 3             # periods that must lie inside the band at the end of the record
 PRE = 5              # periods before the step whose mean is the level before it
 FIRST = 0.25         # the response at the first period after the step lies within this of 0
-MARGIN = 0.10        # record_periods: the model's settling, 10 % more (the whole-core transistor loop at
-                     # tt settled in 665 ns against the model's 795 ns over the same records, in a
-                     # design review's long run; 25 % made CI's closed loops longer than its time allows)
-FLOOR = 60           # record_periods: at least this many periods after the step
+MARGIN = 0.25        # record_periods: the model's settling, 25 % more. The agreement row passes where
+                     # |model - transistors| <= 20 % of the transistors', that is where the transistors
+                     # settle within model / 0.8 = 1.25 x the model's; a record that long measures
+                     # every transistor settling that the row can pass, and no shorter record does
+FLOOR = 25           # record_periods: at least this many periods after the step
 CAP = 90             # record_periods: at most this many (1.8 us of the whole-core closed loop, about 50
                      # minutes of one ngspice run at 1.7 CPU-seconds a nanosecond)
+AGREE_BEFORE = 0.05e-12  # paired_step: the held and the stepped runs' phase errors agree this closely
+                     # before the step (one deck, the same time points: they are the same run there)
 
 
 def _series(times, errors):
@@ -141,9 +150,10 @@ def step_response(times, errors, t_step, step, band=BAND, hold=HOLD, pre=PRE, pe
 
 def record_periods(settle_s, t_ref, window, margin=MARGIN, floor=FLOOR, cap=CAP):
     """The step record's length in reference periods, from the model's settling time settle_s: the
-    settling with `margin` more (a share), rounded up, then `window` periods (the lock window, which
-    must lie settled at the record's end), at least `floor` and at most `cap`. Returns (periods,
-    capped): capped is True where the cap cut the length (the record may then end unsettled)."""
+    settling with `margin` more (a share), rounded up, then `window` periods (those that must lie
+    settled at the record's end: HOLD for a paired step), at least `floor` and at most `cap`.
+    Returns (periods, capped): capped is True where the cap cut the length (the record may then end
+    unsettled)."""
     for name, value in (("settling time", settle_s), ("reference period", t_ref), ("margin", margin)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
             raise MeasureError(f"a record length needs a finite, non-negative {name}, not {value!r}")
@@ -156,34 +166,11 @@ def record_periods(settle_s, t_ref, window, margin=MARGIN, floor=FLOOR, cap=CAP)
     return min(max(want, floor), cap), want > cap
 
 
-def window_settled(response, window, band=BAND):
-    """The record's own check that its last `window` periods (the lock window) have settled: each
-    lies within `band` of the lock point before the step (|r - 1| <= band). Returns (settled, the
-    largest |r - 1| there); fails on a record shorter than the window."""
-    r = np.asarray(response, float)
-    if r.ndim != 1 or not np.all(np.isfinite(r)):
-        raise MeasureError("a settled window needs a one-dimensional, finite response")
-    if not (isinstance(window, int) and window >= 1) or r.size < window:
-        raise MeasureError(f"a settled window of {window!r} periods on a record of {r.size}")
-    worst = float(np.max(np.abs(r[-window:] - 1)))
-    return worst <= band, worst
-
-
 def transistor_step(waves, vdd, t_step, step, lock_edge="rise", **options):
     """The step response of a transistor run: waves {name: (t, y)} with 'smp', 'rop' and 'ron'.
     The sampling edges are smp's falling crossings of vdd / 2; the locking crossings those of
     rop - ron in the direction lock_edge. Returns step_response's dict."""
-    for name in ("smp", "rop", "ron"):
-        if name not in waves:
-            raise MeasureError(f"the run wrote no waveform {name}")
-    t, smp = waves["smp"]
-    _, rop = waves["rop"]
-    _, ron = waves["ron"]
-    edges = crossings(t, smp, vdd / 2, "fall")
-    locking = crossings(t, rop - ron, 0.0, lock_edge)
-    # the last edge needs a crossing after it
-    edges = edges[edges < locking[-1]] if locking.size else edges
-    times, errors = transistor_errors(edges, locking)
+    times, errors = _run_errors(waves, vdd, lock_edge)
     return step_response(times, errors, t_step, step, **options)
 
 
@@ -194,3 +181,52 @@ def agreement(model, transistors):
     if transistors == 0:
         raise MeasureError("an agreement against a zero transistor figure is not defined")
     return abs(model - transistors) / abs(transistors) * 100
+
+
+def _run_errors(waves, vdd, lock_edge, which=""):
+    """A transistor run's (sampling edges, per-period phase errors): smp's falling crossings of
+    vdd / 2 against the locking crossings of rop - ron (lock_edge), each edge with a crossing after
+    it. which: the run's name for the message of a missing waveform."""
+    for name in ("smp", "rop", "ron"):
+        if name not in waves:
+            raise MeasureError(f"the {which + ' ' if which else ''}run wrote no waveform {name}")
+    t, smp = waves["smp"]
+    _, rop = waves["rop"]
+    _, ron = waves["ron"]
+    edges = crossings(t, smp, vdd / 2, "fall")
+    locking = crossings(t, rop - ron, 0.0, lock_edge)
+    # the last edge needs a crossing after it
+    edges = edges[edges < locking[-1]] if locking.size else edges
+    return transistor_errors(edges, locking)
+
+
+def paired_step(held, stepped, vdd, t_step, step, lock_edge="rise", agree=AGREE_BEFORE, **options):
+    """The step response of a pair of transistor runs of one deck (waves {name: (t, y)} with 'smp',
+    'rop' and 'ron' each): `held` with no step, `stepped` with the reference's edges moved by `step`
+    from t_step on. Each run's per-period phase error is taken as transistor_step takes it; the two
+    are paired period by period (the k-th sampling edge of each), and their difference, stepped
+    minus held, is the step's response alone (step_response on it, about its level before the step,
+    which is 0). The runs must hold the same count of sampling edges, and agree within `agree`
+    before the step, else this fails. Returns step_response's dict, with 'held_moved', the held run's
+    own phase error's spread over the record (what the difference took out)."""
+    times_h, errors_h = _run_errors(held, vdd, lock_edge, "held")
+    times_s, errors_s = _run_errors(stepped, vdd, lock_edge, "stepped")
+    n = min(times_h.size, times_s.size)
+    if abs(times_h.size - times_s.size) > 1:
+        raise MeasureError(f"the held run has {times_h.size} sampling edges and the stepped run {times_s.size}:"
+                           f" not one deck's pair")
+    times_h, errors_h, times_s, errors_s = times_h[:n], errors_h[:n], times_s[:n], errors_s[:n]
+    before = times_s < t_step
+    if np.count_nonzero(before) != np.count_nonzero(times_h < t_step):
+        raise MeasureError("the held and the stepped runs have different counts of sampling edges before the step")
+    if before.any():
+        apart = float(np.max(np.abs(np.concatenate((times_s[before] - times_h[before],
+                                                    errors_s[before] - errors_h[before])))))
+        if apart > agree:
+            raise MeasureError(f"the held and the stepped runs differ by {apart * 1e12:.3g} ps before the step"
+                               f" (more than {agree * 1e12:.3g} ps): not one deck's pair")
+    got = step_response(times_s, errors_s - errors_h, t_step, step, **options)
+    after = np.nonzero(times_h >= t_step)[0][:got["periods"]]
+    got["held_moved"] = float(np.ptp(errors_h[after])) if after.size else 0.0
+    return got
+

@@ -1,7 +1,6 @@
-"""benches/loop.py: preset() (the secant on open-loop runs, the band moves at a mismatch sample),
-EarlyPresets (their results used directly where the band search agrees), lock_offset() (where the
-loop settles, from the block figures: known answers, a factor of 2, signs, missing figures) and the
-mismatch sample's detector deck."""
+"""benches/loop.py: preset() (rounds of open-loop runs, the band moves at a mismatch sample),
+lock_offset() (where the
+loop settles, from the block figures: known answers, a factor of 2, signs, missing figures)."""
 import itertools
 import math
 import os
@@ -65,21 +64,44 @@ class Preset(unittest.TestCase):
             loop.preset("x", 1.8, self.measured([15]), 15, 0, band_moves=0)
         self.assertTrue(all(b == 15 for b, _ in self.calls))
 
-    def test_close_runs_keep_the_slope(self):
-        # the ff_cold case: the open-loop frequency reads tens of ppm of noise; the table is 4 MHz off
-        # this ring, so the secant takes steps, the second of them 0.13 mV, over which the noise reads
-        # a falling slope; that slope must not stop the secant (the first one stands)
-        noise = itertools.chain([0.0, -25e-6, -60e-6, 10e-6], itertools.repeat(0.0))
+    def test_first_round_side_by_side_then_one_run(self):
+        # the ff_cold case: the table is 4 MHz off this ring and the open-loop frequency reads tens of
+        # ppm of its own; three runs side by side at the rows' estimate and 0.2 % of 800 MHz either
+        # side by the rows' slope, then one at the root of the line through them
+        noise = {0: 0.0, 1: -25e-6, 2: 30e-6, 3: 5e-6}
 
         def noisy(folder, k, band, dlsb, v, vdd):
-            self.calls.append((band, v))
-            return ring(band, v) * (1 + next(noise)) - 4e6, {"k": k}
+            self.calls.append((k, v))
+            return ring(band, v) * (1 + noise.get(k, 0.0)) - 4e6, {"k": k}
         loop.open_run = noisy
         v, waves, f, runs, slope, band = loop.preset("x", 1.8, self.measured([18]), 18, 0)
+        # the 4 MHz (5000 ppm) lie outside the first round's 0.2 %: its line, extrapolated, lands the
+        # fourth run 34 ppm off, and the fifth, on the line through all four, within PRESET_PPM
         self.assertEqual(runs, 5)
+        self.assertEqual(waves, {"k": 4})
         self.assertLess(abs(f - 800e6) / 800e6 * 1e6, loop.PRESET_PPM)
-        self.assertAlmostEqual(slope / 1e6, 150.0, delta=1.5)
-        self.assertLess(abs(self.calls[2][1] - self.calls[1][1]), loop.SECANT_DV)
+        self.assertAlmostEqual(slope / 1e6, 150.0, delta=3.0)
+        calls = dict(self.calls)
+        v0 = VL + (800e6 - ring(18, VL)) / 150e6
+        step = loop.PRESET_SPREAD * 800e6 / 150e6
+        for k, want in enumerate((v0 - step, v0, v0 + step)):
+            self.assertAlmostEqual(calls[k], want, places=9)
+        first = [(calls[k], ring(18, calls[k]) * (1 + noise[k]) - 4e6) for k in range(3)]
+        line = np.polyfit(*zip(*first), 1)
+        self.assertAlmostEqual(calls[3], (800e6 - line[1]) / line[0], places=9)
+        self.assertAlmostEqual(calls[3], v0 + 4e6 / 150e6, delta=0.4e-3)
+
+    def test_slack_taken_after_the_rounds(self):
+        # a ring whose frequency reads 40 ppm over the line at every run: no run within 20 ppm, the
+        # closest within PRESET_SLACK after PRESET_ROUNDS rounds
+        def biased(folder, k, band, dlsb, v, vdd):
+            self.calls.append((k, v))
+            wobble = 40e-6 if k % 2 else -40e-6
+            return ring(band, v) * (1 + wobble), {"k": k}
+        loop.open_run = biased
+        v, waves, f, runs, slope, band = loop.preset("x", 1.8, self.measured([18]), 18, 0)
+        self.assertEqual(runs, 3 + loop.PRESET_ROUNDS - 1)
+        self.assertLess(abs(f - 800e6) / 800e6 * 1e6, loop.PRESET_SLACK)
 
     def test_far_runs_with_a_falling_slope_fail(self):
         def falling(folder, k, band, dlsb, v, vdd):
@@ -94,93 +116,6 @@ class Preset(unittest.TestCase):
         with self.assertRaises(MeasureError):
             loop.preset("x", 1.8, self.measured([10]), 10, 0, band_moves=2)
 
-
-
-class EarlyPresets(unittest.TestCase):
-    """EarlyPresets: the presets started after the tuning runs, in the tuning rows' band."""
-
-    def setUp(self):
-        self.calls = []
-        self.saved = loop.open_run, loop.sampling_delay
-
-        def fake(folder, k, band, dlsb, v, vdd):
-            self.calls.append((folder, band))
-            if self.broken:
-                raise MeasureError("made-up failure")
-            return ring(band, v), {"k": k}
-        loop.open_run = fake
-        loop.sampling_delay = lambda folder, vdd: 250e-12
-        self.broken = False
-        self.tmp = tempfile.TemporaryDirectory()
-        self.run_dir = self.tmp.name
-
-    def tearDown(self):
-        loop.open_run, loop.sampling_delay = self.saved
-        self.tmp.cleanup()
-
-    def rows(self, lift=0.0):
-        # every band at VL, the middle and VH; band 18's window (755 to 845 MHz) holds 800 MHz with
-        # the most margin (45 MHz each way; bands 17 and 19 leave 25 on one side)
-        return [(b, 0, v, ring(b, v) + lift) for b in range(32) for v in (VL, (VL + VH) / 2, VH)]
-
-    def test_the_same_band_is_taken(self):
-        early = loop.EarlyPresets(self.run_dir, 1.8)
-        early.start(self.rows(), {"vl": VL, "vh": VH})
-        got, delay, note = early.take(early.band, 0)
-        self.assertIn("that chain's results are the presets", note)
-        self.assertEqual(early.band, 18)
-        self.assertEqual(early.bands, [18, 19])
-        self.assertEqual({b for _, b in self.calls}, {18, 19})
-        for folder, b in self.calls:
-            self.assertEqual(folder, os.path.join(self.run_dir, "early", f"band{b}"))
-        v, waves, f, runs, slope, band = got
-        self.assertEqual(band, 18)
-        self.assertAlmostEqual(f / 1e6, 800.0, delta=800 * loop.PRESET_PPM * 1e-6)
-        self.assertEqual(delay, 250e-12)
-
-    def test_the_band_above_is_taken(self):
-        early = loop.EarlyPresets(self.run_dir, 1.8)
-        early.start(self.rows(), {"vl": VL, "vh": VH})
-        got, delay, note = early.take(19, 0)
-        self.assertIn("the band search gave band 19, and that chain's results are the presets", note)
-        self.assertEqual(got[5], 19)
-        self.assertAlmostEqual(got[2] / 1e6, 800.0, delta=800 * loop.PRESET_PPM * 1e-6)
-
-    def test_another_band_or_dlsb_is_not(self):
-        early = loop.EarlyPresets(self.run_dir, 1.8)
-        early.start(self.rows(), {"vl": VL, "vh": VH})
-        got, delay, note = early.take(17, 0)
-        self.assertIsNone(got)
-        self.assertEqual(delay, 250e-12)         # the reference path does not depend on the band
-        self.assertIn("were not used: the band search gave band 17, dlsb 0", note)
-        got, _, note = early.take(early.band, 1)
-        self.assertIsNone(got)
-        self.assertIn("were not used", note)
-
-    def test_no_window_holds_the_target(self):
-        early = loop.EarlyPresets(self.run_dir, 1.8)
-        early.start(self.rows(lift=2e9), {"vl": VL, "vh": VH})
-        got, delay, note = early.take(5, 0)
-        self.assertEqual((got, delay), (None, None))
-        self.assertIn("not started early", note)
-        self.assertEqual(self.calls, [])
-
-    def test_a_failed_early_run_is_said(self):
-        self.broken = True
-        early = loop.EarlyPresets(self.run_dir, 1.8)
-        early.start(self.rows(), {"vl": VL, "vh": VH})
-        got, delay, note = early.take(early.band, 0)
-        self.assertIsNone(got)
-        self.assertEqual(delay, 250e-12)
-        self.assertIn("failed (MeasureError: made-up failure)", note)
-
-    def test_a_failed_reference_path_is_said(self):
-        loop.sampling_delay = lambda folder, vdd: (_ for _ in ()).throw(MeasureError("no smp"))
-        early = loop.EarlyPresets(self.run_dir, 1.8)
-        early.start(self.rows(), {"vl": VL, "vh": VH})
-        got, delay, note = early.take(early.band, 0)
-        self.assertEqual((got, delay), (None, None))
-        self.assertIn("failed (MeasureError: no smp)", note)
 
 
 def figures(**changes):
@@ -238,45 +173,6 @@ class LockOffset(unittest.TestCase):
         for bad in (dict(det_slope_800=-3e9), dict(det_delay=float("nan")), dict(gm1=-40e-6, gm2=0.0)):
             with self.assertRaises(MeasureError, msg=bad):
                 loop.lock_offset(figures(**bad))
-
-
-class SampleDetectorDeck(unittest.TestCase):
-    def test_reference_sweeps_the_ring(self):
-        got = []
-
-        class Captured(Exception):
-            pass
-
-        def capture(name, text, folder, names=()):
-            got.append(text)
-            raise Captured()
-        saved = loop.simulate
-        loop.simulate = capture
-        environ = {"SIGNOFF_HEADER": "/made/up/h.spice", "SIGNOFF_NETLIST": "/made/up/c.spice"}
-        old = {k: os.environ.get(k) for k in environ}
-        os.environ.update(environ)
-        try:
-            with self.assertRaises(Captured):
-                loop.sample_detector("unused", 1.8, 17, 0, 0.86)
-        finally:
-            loop.simulate = saved
-            for k, v in old.items():
-                if v is None:
-                    os.environ.pop(k, None)
-                else:
-                    os.environ[k] = v
-        text = got[0]
-        ref = re.search(r"^Vref refsrc 0 PWL\((.*)\)$", text, re.M)[1].split()
-        pairs = [(float(t), v) for t, v in zip(ref[::2], ref[1::2])]
-        rises = [t for (t, v), (_, w) in zip(pairs, pairs[1:]) if v == "0" and w == "{vdd}"]
-        periods = np.diff(rises)
-        # N + 1/8 ring periods of 800 MHz: 20.15625 ns, so each edge comes 1/8 of a ring period later
-        self.assertTrue(np.allclose(periods, (16 + 1 / 8) / 800e6, atol=1e-15), periods)
-        self.assertGreaterEqual(len(rises), loop.DET_EDGES)
-        # helper off and divider held; ss_en stepped; the core's vsp and vsn probed
-        self.assertIn("Vs_fll s_fll 0 0\n", text)
-        self.assertIn("Vs_rstb s_rstb 0 0\n", text)
-        self.assertIn("v(xcore.vsp) v(xcore.vsn)", text)
 
 
 class SpurGate(unittest.TestCase):

@@ -1,6 +1,8 @@
 """sim/runner.py, the plain ngspice runner: a deck with a known answer, a failing deck, a deck that
 writes no data, the width of run_all, and the CPU accounting. Runs ngspice (on PATH)."""
 import os
+import subprocess
+import sys
 import tempfile
 import threading
 import time
@@ -105,6 +107,39 @@ class RunAll(unittest.TestCase):
         self.assertEqual(now[0], 0)
         self.assertGreaterEqual(most[0], 2)      # they did run side by side
         self.assertLessEqual(most[0], runner.WIDTH)
+
+
+class Priority(unittest.TestCase):
+    """set_priority: the role's increment, taken by the process and so by its ngspice runs."""
+
+    def child(self, role):
+        code = ("import os, sys; sys.path.insert(0, os.getcwd()); from sim import runner;"
+                f" got = runner.set_priority({role!r}); print(got, os.nice(0)); print(runner.cpu_note())")
+        return subprocess.run([sys.executable, "-c", code], capture_output=True, text=True)
+
+    def test_roles_lower_the_process_by_their_increment(self):
+        base = os.nice(0)
+        for role, step in (("loop", 0), ("loop_sample", 3), ("model", 3), ("short", 6), ("drawn", 0)):
+            got = self.child(role)
+            self.assertEqual(got.returncode, 0, got.stderr)
+            first, note = got.stdout.splitlines()
+            self.assertEqual(first.split(), [str(step), str(min(base + step, 19))], role)
+            self.assertIn(f"priority {role}, nice +{step})", note)
+        # the longest path keeps the default; the other benches of coreclk's sign-off step aside
+        self.assertEqual(runner.PRIORITY["loop"], 0)
+        self.assertTrue(all(runner.PRIORITY[k] > 0 for k in ("loop_sample", "model", "short")))
+
+    def test_width_follows_the_role(self):
+        code = ("import os, sys, threading; sys.path.insert(0, os.getcwd()); from sim import runner;"
+                " runner.set_priority('short'); gate = runner._GATE; print(gate.acquire(blocking=False),"
+                " gate.acquire(blocking=False))")
+        got = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True)
+        self.assertEqual(got.stdout.split(), ["True", "False"], got.stderr)
+
+    def test_unknown_role_fails(self):
+        got = self.child("fast")
+        self.assertNotEqual(got.returncode, 0)
+        self.assertIn("no priority for the role", got.stderr)
 
 
 if __name__ == "__main__":

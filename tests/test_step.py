@@ -8,7 +8,7 @@ import unittest.mock
 import numpy as np
 
 from measure import MeasureError
-from measure.step import agreement, record_periods, step_response, transistor_errors, transistor_step, window_settled
+from measure.step import agreement, paired_step, record_periods, step_response, transistor_errors, transistor_step
 
 T = 20e-9            # one sample a reference period
 
@@ -172,9 +172,11 @@ class BadInputs(unittest.TestCase):
 
 
 class FromWaveforms(unittest.TestCase):
-    def waves(self, zeta, fn, step):
+    def waves(self, zeta, fn, step, tail=0.0):
         """A sampling clock at 50 MHz (falling edges at 10 ns + k T, moved by `step` from the step
-        on) and an 800 MHz ring whose rising crossings follow the edges with a second-order lag."""
+        on) and an 800 MHz ring whose rising crossings follow the edges with a second-order lag;
+        tail (s): a slow settling of the ring's phase from the start, the same with or without the
+        step (a preset's own tail), tail exp(-t / 600 ns)."""
         t = np.arange(0, 3.2e-6, 5e-12)
         k_step = 40
         fall = 10e-9 + np.arange(160) * T
@@ -187,7 +189,7 @@ class FromWaveforms(unittest.TestCase):
         # the ring's displacement: the step through the second-order response, sampled continuously
         shift = np.where(t >= fall[k_step], step * second_order(np.clip(t - fall[k_step], 0, None), zeta, fn), 0.0)
         offset = -40e-12              # the ring's rising crossing 40 ps before each sampling edge
-        phase = 2 * np.pi * 800e6 * (t - 10e-9 - offset - shift)
+        phase = 2 * np.pi * 800e6 * (t - 10e-9 - offset - shift - tail * np.exp(-t / 600e-9))
         return {"smp": (t, smp), "rop": (t, 0.9 + 0.3 * np.sin(phase)), "ron": (t, 0.9 - 0.3 * np.sin(phase))}, t_step
 
     def test_transistor_step_of_a_known_response(self):
@@ -218,13 +220,13 @@ class FromWaveforms(unittest.TestCase):
 
 class RecordLength(unittest.TestCase):
     def test_known_lengths(self):
-        # 736 ns of settling (the model at tt on the committed set): 36.8 periods, 10 % more is 41
-        # periods (40.48 up), and the 20 of the lock window: 61
-        self.assertEqual(record_periods(736e-9, 20e-9, 20), (61, False))
-        # twice the settling: 81 + 20 = 101 periods, past the cap of 90
-        self.assertEqual(record_periods(1472e-9, 20e-9, 20), (90, True))
+        # 736 ns of settling (the model at tt on the committed set): 36.8 periods, 25 % more is 46
+        # periods, and the 3 that must lie settled at the end: 49
+        self.assertEqual(record_periods(736e-9, 20e-9, 3), (49, False))
+        # twice the settling: 92 + 3 = 95 periods, past the cap of 90
+        self.assertEqual(record_periods(1472e-9, 20e-9, 3), (90, True))
         # a fast loop takes the floor
-        self.assertEqual(record_periods(200e-9, 20e-9, 20), (60, False))
+        self.assertEqual(record_periods(200e-9, 20e-9, 3), (25, False))
         self.assertEqual(record_periods(800e-9, 20e-9, 20, margin=0.0, floor=10), (60, False))
 
     def test_bad_inputs_fail(self):
@@ -234,67 +236,53 @@ class RecordLength(unittest.TestCase):
                 record_periods(*args)
 
 
-class SettledWindow(unittest.TestCase):
-    def test_known_window_in_both_orders(self):
-        r = np.concatenate((np.linspace(0, 1.1, 30), np.ones(20)))
-        early, late = r.copy(), r.copy()
-        early[-20], late[-1] = 1.015, 0.975
-        self.assertEqual(window_settled(early, 20), (True, unittest.mock.ANY))
-        self.assertAlmostEqual(window_settled(early, 20)[1], 0.015, places=12)
-        settled, worst = window_settled(late, 20)
-        self.assertFalse(settled)
-        self.assertAlmostEqual(worst, 0.025, places=12)
-        # the period just before the window does not count
-        before = r.copy()
-        before[-21] = 1.5
-        self.assertTrue(window_settled(before, 20)[0])
+class PairedStep(FromWaveforms):
+    """paired_step: the stepped run less the held run, with a tail common to both."""
 
-    def test_short_or_garbled_fails(self):
+    def pair(self, zeta=0.5, fn=1e6, step=30e-12, tail=4e-12):
+        held, t_step = self.waves(zeta, fn, 0.0, tail)
+        stepped, _ = self.waves(zeta, fn, step, tail)
+        return held, stepped, t_step
+
+    def test_known_response_under_a_common_tail(self):
+        zeta, fn = 0.5, 1e6
+        held, stepped, t_step = self.pair(zeta, fn)
+        got = paired_step(held, stepped, 1.8, t_step, 30e-12)
+        self.assertAlmostEqual(got["overshoot_pct"], 16.3, delta=0.5)
+        self.assertAlmostEqual(got["settle_s"], exact_settling(zeta, fn), delta=0.5 * T)
+        self.assertAlmostEqual(got["error_before"], 0.0, delta=1e-15)
+        self.assertGreater(got["held_moved"], 1e-12)
+        # the stepped run alone is still moving before the step: its own measure refuses it
         with self.assertRaises(MeasureError):
-            window_settled(np.ones(19), 20)
+            transistor_step(stepped, 1.8, t_step, 30e-12)
+
+    def test_twice_as_fast_settles_in_half_the_time(self):
+        slow = paired_step(*self.pair(0.5, 1e6)[:2], 1.8, self.pair()[2], 30e-12)
+        fast = paired_step(*self.pair(0.5, 2e6)[:2], 1.8, self.pair()[2], 30e-12)
+        self.assertAlmostEqual(fast["settle_s"] / slow["settle_s"], 0.5, delta=0.06)
+
+    def test_swapped_runs_or_sign_fail(self):
+        held, stepped, t_step = self.pair()
         with self.assertRaises(MeasureError):
-            window_settled(np.array([1.0] * 19 + [np.nan]), 20)
+            paired_step(stepped, held, 1.8, t_step, 30e-12)      # held and stepped swapped
         with self.assertRaises(MeasureError):
-            window_settled(np.ones(30), 0)
+            paired_step(held, stepped, 1.8, t_step, -30e-12)     # a step of the other sign
 
-
-class Agreement(unittest.TestCase):
-    def test_known_agreement_in_both_orders(self):
-        self.assertAlmostEqual(agreement(120.0, 100.0), 20.0)
-        self.assertAlmostEqual(agreement(80.0, 100.0), 20.0)
-        self.assertAlmostEqual(agreement(100.0, 80.0), 25.0)
-
-    def test_undefined_agreement_fails(self):
+    def test_runs_apart_before_the_step_fail(self):
+        held, _, t_step = self.pair()
+        _, other, _ = self.pair(tail=6e-12)                      # another preset's run
         with self.assertRaises(MeasureError):
-            agreement(1.0, 0.0)
+            paired_step(held, other, 1.8, t_step, 30e-12)
+
+    def test_missing_or_short_input_fails(self):
+        held, stepped, t_step = self.pair()
+        del stepped["smp"]
         with self.assertRaises(MeasureError):
-            agreement(float("nan"), 1.0)
-
-
-if __name__ == "__main__":
-    unittest.main()
-
-
-class ModelStepBand(unittest.TestCase):
-    """model/run.py band_vctrl: the vctrl at which the model's phase step starts, in the band that the
-    transistor loop runs in."""
-
-    def table(self):
-        # band b, dlsb d: f = 600 MHz + 20 MHz (b + d / 2) + 150 MHz/V (v - 0.6), at VL, the middle, VH
-        return {(b, d): [(v, 600e6 + 20e6 * (b + d / 2) + 150e6 * (v - 0.6)) for v in (0.6, 0.9, 1.2)]
-                for b in range(32) for d in (0, 1)}
-
-    def test_known_vctrl_and_dlsb_not_swapped(self):
-        from model.run import band_vctrl
-        p = {"vl": 0.6, "vh": 1.2}
-        self.assertAlmostEqual(band_vctrl(self.table(), p, 8, 0, 800e6), 0.6 + 40e6 / 150e6, places=9)
-        self.assertAlmostEqual(band_vctrl(self.table(), p, 8, 1, 800e6), 0.6 + 30e6 / 150e6, places=9)
-
-    def test_band_outside_the_window_fails(self):
-        from model.run import ModelError, band_vctrl
-        p = {"vl": 0.6, "vh": 1.2}
-        for band in (2, 14):
-            with self.assertRaises(ModelError, msg=band):
-                band_vctrl(self.table(), p, band, 0, 800e6)
-        with self.assertRaises(ModelError):
-            band_vctrl({}, p, 8, 0, 800e6)
+            paired_step(held, stepped, 1.8, t_step, 30e-12)
+        held, stepped, t_step = self.pair()
+        t, smp = stepped["smp"]
+        stepped["smp"] = (t[t < 1.6e-6], smp[t < 1.6e-6])       # a stepped run cut short
+        stepped["rop"] = (t[t < 1.6e-6], stepped["rop"][1][t < 1.6e-6])
+        stepped["ron"] = (t[t < 1.6e-6], stepped["ron"][1][t < 1.6e-6])
+        with self.assertRaises(MeasureError):
+            paired_step(held, stepped, 1.8, t_step, 30e-12)

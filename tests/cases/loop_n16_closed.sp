@@ -39,6 +39,8 @@ Cload clk_out 0 0.2p
 .ic v(xcore.vctrl)=0.837589 v(xcore.xlpf.n1)=0.837589
 * the operating point holds the first ring stage apart; the ring starts when the transient releases it
 .ic v(xcore.xring.r1p)={vdd} v(xcore.xring.r1n)=0
+* only the probed vectors are kept (the run's memory grows with every node's record otherwise)
+.save v(xcore.smp) v(xcore.rop) v(xcore.ron) v(xcore.vctrl) v(clk_out) i(vdd) v(ref) v(fb) v(fll_up) v(fll_dn)
 .options method=trap
 .tran 2.5e-11 1.26612e-06 0 2.5e-11
 .control

@@ -78,3 +78,26 @@ with the sampler and pumps switching is not possible on the core as it is (ss_en
 next try is a correction from the closed loop's own first periods or a longer settling. The spur is
 now taken where the lock window meets the lock rows' bars (as at a mismatch sample), and the window's
 distance from the lock point before the step is printed beside it.
+
+## Why the preset's vctrl misses, and the step measured as a difference of two runs
+
+What was run (2026-12-20, by hand, ngspice alone on the machine, the deck of the last open-loop run of
+ff_cold's presets in the whole run of commit 9b5099f, vctrl preset 0.869042 V, reference held low,
+lengthened from 87 to 400 ns): the open-loop ring's frequency, counted over 20 ns windows, creeps up
+from -71.3 ppm (30 to 50 ns) through -32.1 (70 to 90 ns) and -8.2 (110 to 130 ns) to within 0.1 ppm
+of 800.0000 MHz from 230 ns on, halving about every 20 ns, with vctrl held to 1 uV throughout: the
+ring's own start, not vctrl, moves. The presets read the frequency over 62 to 87 ns, on that creep, and
+the closed loop of the same corner locked at 0.86734 V, 1.7 mV under the open loop's settled 800 MHz
+point (at tt in the same run it locked 0.4 mV over its preset). A preset read that way is tens to
+hundreds of ppm from the closed loop's lock point, of either sign, and the loop takes the difference
+in on its slow integral path, over the whole record.
+
+What was changed: at a corner the loop bench runs a pair of closed-loop runs of one deck from the same
+preset, side by side: a held run with no step and a stepped run whose reference's edges move 30 ps
+from 5 periods after the first sampling edge on. Before the step they are one run (the bench checks
+that they agree to 0.05 ps there); after it their per-period difference is the loop's answer to the
+step alone, and the preset's tail, common to both, drops out (measure.step.paired_step). The record is
+the model's settling and 25 % (the agreement row passes only where the transistors settle within 1.25
+times the model's), then 3 periods, at least 25 and at most 90 periods; the lock figures, power and
+spur are the held run's last 20 periods. At tt with the model's 795 ns that is two runs of 1.22 us
+side by side, against one of 1.55 us before.
