@@ -48,7 +48,7 @@ How the run is set up, all from this bench's own simulations at this corner (or 
    (measure.step.record_periods: the model's settling and 25 % more, then HOLD periods, at least 25
    and at most 90 periods).
 3. Short open-loop runs of the whole core (reference held low, helper off, the divider released and
-   ss_en raised at the sequence's times) refine vctrl in rounds (preset: three runs side by side,
+   ss_en raised at the sequence's times) refine vctrl in rounds (preset: two runs side by side,
    then one a round at the root of the line through them) until the ring runs within PRESET_PPM of
    N x 50 MHz once ss_en is high, and give the times of the ring's zero crossings and of the
    divided clock's edges at that vctrl. Beside them, a short run of the reference path (refbuf and
@@ -169,10 +169,9 @@ SECANT_DV = 2e-3          # V: the presets' slope is taken anew only from runs t
                           # resolution over its 25 ns (at ff_cold two runs 0.13 mV apart, some 25 ppm by
                           # the ring's gain, gave a falling slope), and the last slope stands
 PRESET_SPREAD = 2e-3      # the presets' first round: vctrl at the rows' estimate and this share of TARGET
-                          # either side of it by the rows' slope (about 10 mV at 150 MHz/V): wide
-                          # against the open-loop frequency's tens of ppm, narrow against the ring's
-                          # curvature
-PRESET_ROUNDS = 3         # rounds of open-loop runs a band at most (3 runs, then one a round)
+                          # above it by the rows' slope (about 10 mV at 150 MHz/V): wide against the
+                          # open-loop frequency's tens of ppm, narrow against the ring's curvature
+PRESET_ROUNDS = 4         # rounds of open-loop runs a band at most (2 runs, then one a round)
 PHASE_ERROR = 2e-12       # the start's phase error: the first sampling edge after fll_en comes this
                           # much later than the predicted lock offset. The specification starts the
                           # closed loop with a phase error and runs it until that has settled. At a
@@ -479,12 +478,13 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
     refined by open-loop runs in rounds until the ring runs within PRESET_PPM of TARGET. Returns
     (vctrl, waves, f, runs, slope, band).
 
-    Rounds. The first round in a band runs three open-loop decks side by side, at the first vctrl
-    and PRESET_SPREAD of TARGET either side of it by the rows' slope; each later round runs one
-    deck, at the root of the straight line fitted (least squares) through every run in the band so
-    far, whose slope is taken anew only where the runs span SECANT_DV or more (else the last slope
-    stands). At most PRESET_ROUNDS rounds a band: about two run-times of wall, where the secant ran
-    up to six one after another.
+    Rounds. The first round in a band runs two open-loop decks side by side, at the first vctrl and
+    PRESET_SPREAD of TARGET above it by the rows' slope, so that the ring's own slope is known after
+    one run-time; each later round runs one deck, at the root of the straight line fitted (least
+    squares) through every run in the band so far, whose slope is taken anew only where the runs
+    span SECANT_DV or more (else the last slope stands). At most PRESET_ROUNDS rounds a band: three
+    runs in about two run-times of wall where the closest run is within PRESET_PPM by then (the
+    secant before ran two to six one after another).
 
     band_moves: at a mismatch sample the band comes from the band search on the block benches'
     tuning rows at the sample, whose decks draw their own mismatch, so the loop deck's ring may not
@@ -508,7 +508,7 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
     if slope is None:
         slope = 150e6          # Hz/V, the ring's gain at tt, only for the first round in a band moved to
     runs, best, tried, rounds = 0, None, [], 0
-    wanted = [v0 - PRESET_SPREAD * TARGET / slope, v0, v0 + PRESET_SPREAD * TARGET / slope]
+    wanted = [v0, v0 + PRESET_SPREAD * TARGET / slope]
     while True:
         got = runner.run_all([lambda v=v, k=runs + i: open_run(folder, k, band, dlsb, v, vdd)
                               for i, v in enumerate(wanted)])
@@ -532,7 +532,7 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
             band += 1 if v_next > vh else -1
             band_moves -= 1
             mid = (vl + vh) / 2
-            wanted = [mid - PRESET_SPREAD * TARGET / slope, mid, mid + PRESET_SPREAD * TARGET / slope]
+            wanted = [mid, mid + PRESET_SPREAD * TARGET / slope]
             tried, best, rounds = [], None, 0
             continue
         if not vl - 0.2 < v_next < vh + 0.2:

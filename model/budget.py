@@ -405,8 +405,10 @@ def noise_deck_lines(points, folder):
         for n in HELD_NODES:
             control.append(f"alter vh_{n} dc = {points[n][k]:.6f}")
         for node in NOISE_NODES:
+            # each plot is dropped once written: the 48 analyses' plots, kept, took 3.4 GB of memory
+            # at ff_cold (313 MB dropped, the written files the same)
             control += [f"noise v({node}) vh_{node} lin 2 {lo:g} {hi:g} 1",
-                        "setplot previous", f"write {os.path.join(folder, f'nz_{k}_{node}.raw')}"]
+                        "setplot previous", f"write {os.path.join(folder, f'nz_{k}_{node}.raw')}", "destroy all"]
     return extra, control
 
 

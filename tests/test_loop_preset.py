@@ -66,41 +66,39 @@ class Preset(unittest.TestCase):
 
     def test_first_round_side_by_side_then_one_run(self):
         # the ff_cold case: the table is 4 MHz off this ring and the open-loop frequency reads tens of
-        # ppm of its own; three runs side by side at the rows' estimate and 0.2 % of 800 MHz either
-        # side by the rows' slope, then one at the root of the line through them
-        noise = {0: 0.0, 1: -25e-6, 2: 30e-6, 3: 5e-6}
+        # ppm of its own; two runs side by side at the rows' estimate and 0.2 % of 800 MHz above it
+        # by the rows' slope, then one a round at the root of the line through the runs so far
+        noise = {0: 0.0, 1: -25e-6, 2: 5e-6, 3: -3e-6}
 
         def noisy(folder, k, band, dlsb, v, vdd):
             self.calls.append((k, v))
             return ring(band, v) * (1 + noise.get(k, 0.0)) - 4e6, {"k": k}
         loop.open_run = noisy
         v, waves, f, runs, slope, band = loop.preset("x", 1.8, self.measured([18]), 18, 0)
-        # the 4 MHz (5000 ppm) lie outside the first round's 0.2 %: its line, extrapolated, lands the
-        # fourth run 34 ppm off, and the fifth, on the line through all four, within PRESET_PPM
-        self.assertEqual(runs, 5)
-        self.assertEqual(waves, {"k": 4})
-        self.assertLess(abs(f - 800e6) / 800e6 * 1e6, loop.PRESET_PPM)
-        self.assertAlmostEqual(slope / 1e6, 150.0, delta=3.0)
         calls = dict(self.calls)
         v0 = VL + (800e6 - ring(18, VL)) / 150e6
         step = loop.PRESET_SPREAD * 800e6 / 150e6
-        for k, want in enumerate((v0 - step, v0, v0 + step)):
-            self.assertAlmostEqual(calls[k], want, places=9)
-        first = [(calls[k], ring(18, calls[k]) * (1 + noise[k]) - 4e6) for k in range(3)]
+        self.assertAlmostEqual(calls[0], v0, places=9)
+        self.assertAlmostEqual(calls[1], v0 + step, places=9)
+        first = [(calls[k], ring(18, calls[k]) * (1 + noise[k]) - 4e6) for k in range(2)]
         line = np.polyfit(*zip(*first), 1)
-        self.assertAlmostEqual(calls[3], (800e6 - line[1]) / line[0], places=9)
-        self.assertAlmostEqual(calls[3], v0 + 4e6 / 150e6, delta=0.4e-3)
+        self.assertAlmostEqual(calls[2], (800e6 - line[1]) / line[0], places=9)
+        self.assertLess(abs(f - 800e6) / 800e6 * 1e6, loop.PRESET_PPM)
+        self.assertLessEqual(runs, 4)
+        self.assertEqual(waves, {"k": runs - 1})
+        self.assertAlmostEqual(slope / 1e6, 150.0, delta=3.0)
+        self.assertAlmostEqual(v, v0 + 4e6 / 150e6, delta=0.2e-3)
 
     def test_slack_taken_after_the_rounds(self):
-        # a ring whose frequency reads 40 ppm over the line at every run: no run within 20 ppm, the
-        # closest within PRESET_SLACK after PRESET_ROUNDS rounds
+        # a ring whose frequency reads 40 ppm further off 800 MHz than it runs, on either side: no
+        # run within 20 ppm, the closest within PRESET_SLACK after PRESET_ROUNDS rounds
         def biased(folder, k, band, dlsb, v, vdd):
             self.calls.append((k, v))
-            wobble = 40e-6 if k % 2 else -40e-6
-            return ring(band, v) * (1 + wobble), {"k": k}
+            true = ring(band, v)
+            return true * (1 + 40e-6 * (1 if true >= 800e6 else -1)), {"k": k}
         loop.open_run = biased
         v, waves, f, runs, slope, band = loop.preset("x", 1.8, self.measured([18]), 18, 0)
-        self.assertEqual(runs, 3 + loop.PRESET_ROUNDS - 1)
+        self.assertEqual(runs, 2 + loop.PRESET_ROUNDS - 1)
         self.assertLess(abs(f - 800e6) / 800e6 * 1e6, loop.PRESET_SLACK)
 
     def test_far_runs_with_a_falling_slope_fail(self):

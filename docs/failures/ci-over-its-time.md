@@ -215,3 +215,33 @@ at least); the time step (25 ps) and the kit's convention (`ngbehavior=hsa`) wer
 the path: a preset vctrl at the closed loop's own lock point (so that the lock window needs no slow
 tail), block benches that share fewer long decks with the loop bench's samples, and a closed loop
 started before the last block decks are in.
+
+### The landing CI of commit 9812268 did not end within 7200 s
+
+Seen (the landing CI's own report): coreclk's spec check took 7033 s there (26 of 30 items, the four
+pending rows failed as before; ref_spur now printed at the corners) and the faults check had not ended
+by 7200 s. The same benches' decks had taken 5962 s of spec check here on commit 9b5099f, before the
+two-band early presets (6a0ebc5), whose open-loop chains ran in both bands beside the block benches'
+decks, three slots a bench process, and so slowed the block benches' own path at every corner.
+
+Measured here (2026-12-20, by hand, on that run's decks and on this tree, ngspice alone or nearly):
+- the block benches at ff_cold, alone: 635 s of wall; their longest path the tuning table (99 s),
+  ring_800 (156 s of CPU), det_800 (211 s, after ring_800 for its reference period) and pumps (153 s);
+  at tt 260 s in all;
+- the model bench at ff_cold, alone: 865 s (the budget's ring runs 209 s after the block benches);
+- a 40 ns cut of an open-loop core deck at ff_cold: 96 s of ngspice analysis, 1614 time points (the
+  25 ps largest step bound almost everywhere), 4.8 Newton iterations a point; a 35 ps and a 50 ps
+  largest step took 91 and 111 s (the iterations rose from 7771 to 6596 and 8782); reltol 2e-3
+  87 s; gear 111 s; `.save` of the probed vectors alone 91 s (peak memory 629 MB). The cost is the
+  iterations, not the step, and was left as it is.
+
+Fixes (this tree): the step at a corner is a pair of closed-loop runs of one deck side by side (held
+and stepped; docs/failures/agreement-step-record-length.md), each shorter than the single run before;
+the presets run after the band search in rounds (two runs side by side, then one a round), and the
+early presets are gone; a mismatch sample takes its lock offset from its own block benches (its
+250 ns detector run on the core deck is gone); det_800 takes its reference period from the tuning
+table and runs beside ring_800; each bench sets its own priority and width (sim/runner.py ROLES: the
+loop's corners at the default, the samples and the model bench at nice 3, the vco, gate and bias
+benches at nice 6 with one ngspice run at a time); `.ci/run` runs coreclk's sign-off with 17 bench runs
+at once (where the machine has 20 GB of memory or more), so that the loop's corners start at once
+beside the vco and model benches.
