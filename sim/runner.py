@@ -28,11 +28,13 @@ import time
 
 WIDTH = 3            # ngspice runs of one bench process at once (set_priority may narrow it)
 ROLES = {            # role: (os.nice increment, width), set_priority. CFS weighs a task 1024 at nice 0,
-                     # 526 at 3 and 272 at 6, so on a busy core the loop's corners take the larger share
+                     # 655 at 2 and 423 at 4: on a busy core the loop's corners take the larger share,
+                     # and no bench starves (the vco bench's runs keep about a sixth of a core at worst
+                     # in CI, its 190 s of CPU within some 20 of its 45 minutes)
     "loop": (0, 3),          # the loop bench at a corner: the sign-off's longest path
-    "loop_sample": (3, 3),   # the loop bench at a mismatch sample (no step: a shorter closed loop)
-    "model": (3, 3),         # the model bench (its block decks, the model, the budget)
-    "short": (6, 1),         # the vco, gate and bias benches: eleven of the vco bench's at once in CI, one
+    "loop_sample": (2, 3),   # the loop bench at a mismatch sample (no step: a shorter closed loop)
+    "model": (2, 3),         # the model bench (its block decks, the model, the budget)
+    "short": (4, 1),         # the vco, gate and bias benches: eleven of the vco bench's at once in CI, one
                              # ngspice run each at a time (their memory, some 350 MB a run, stays small)
     "drawn": (0, 3),         # a drawn block's own benches (its configuration runs one bench at a time)
 }

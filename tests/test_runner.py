@@ -119,7 +119,7 @@ class Priority(unittest.TestCase):
 
     def test_roles_lower_the_process_by_their_increment(self):
         base = os.nice(0)
-        for role, step in (("loop", 0), ("loop_sample", 3), ("model", 3), ("short", 6), ("drawn", 0)):
+        for role, step in (("loop", 0), ("loop_sample", 2), ("model", 2), ("short", 4), ("drawn", 0)):
             got = self.child(role)
             self.assertEqual(got.returncode, 0, got.stderr)
             first, note = got.stdout.splitlines()

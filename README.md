@@ -90,8 +90,8 @@ prints each configuration's elapsed time and `signoff/pending`, and fails on SIG
 Every bench runs its own ngspice decks (`sim/runner.py`: one thread a run, at most three of a bench
 at once, nothing kept between runs or shared between benches) and prints its ngspice CPU seconds;
 each sets its own scheduling priority (the loop's corners, the sign-off's longest path, at the
-default; the mismatch samples and the model bench at nice 3; the vco, gate and bias benches at
-nice 6, one run at a time), so that on a busy machine the longest path takes the larger share.
+default; the mismatch samples and the model bench at nice 2; the vco, gate and bias benches at
+nice 4, one run at a time), so that on a busy machine the longest path takes the larger share.
 
 The whole run of `.ci/run` on a clean clone of commit 9b5099f (2026-12-20, empty HOME, 8 cores) is
 the run that the tables here name. Its verdict was SIGNOFF FAIL: every row was measured as the
