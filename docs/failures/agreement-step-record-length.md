@@ -101,3 +101,15 @@ the model's settling and 25 % (the agreement row passes only where the transisto
 times the model's), then 3 periods, at least 25 and at most 90 periods; the lock figures, power and
 spur are the held run's last 20 periods. At tt with the model's 795 ns that is two runs of 1.22 us
 side by side, against one of 1.55 us before.
+
+What was run (`signoff sim signoff/coreclk.toml loop --corner tt --samples 0 -j 1`, 2026-12-20, on the
+tree of commit e58ec60, whose presets' first round was then three runs; the drawn blocks' extracted
+netlists; 43.7 minutes of wall): block benches 260 s, band search 15 s, the model's step 9 s, presets
+245 s (4 open-loop runs, -9.4 ppm), the pair 2078 s of wall and 4109 s of ngspice CPU (two runs of
+1226 ns, 1.68 CPU-seconds a nanosecond), 5241 s of CPU in all. The held run's own phase error moved
+6.05 ps over the record, which the difference took out. The transistors' step: 717.7 ns to 2 % with
+15.19 % overshoot; the model's over the same 53 periods: 795.6 ns and 14.54 %; settle_err_pct 10.87 %
+and overshoot_err_pct 4.28 %, both within the 20 % of the agreement rows at tt. The held run's lock
+window: 0.914 ppm, 1.13 ps peak to peak, spur -66.2 dBc, power 6.775 mW. ss_hot and ff_cold were not
+run by hand; the whole run of CI is their first.
+
