@@ -217,7 +217,6 @@ def figures(tabs, levels):
 
 
 def main():
-    runner.set_priority("drawn")
     folder = vco.need("SIGNOFF_DIR")
     vdd = float(vco.need("SIGNOFF_VDD"))
     text, vectors = deck(vdd, folder)

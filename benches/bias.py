@@ -297,7 +297,6 @@ def listing(each, scale=1e6, digits=2):
 
 
 def main():
-    runner.set_priority("short")
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
     temp = float(need("SIGNOFF_TEMP"))

@@ -307,7 +307,6 @@ def other_end(temp):
 
 
 def main():
-    runner.set_priority("short")
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
     temp = float(need("SIGNOFF_TEMP"))

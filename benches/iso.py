@@ -386,7 +386,6 @@ def ring_frequency(waves, k, start, stop):
 
 
 def main():
-    runner.set_priority("drawn")
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
     first = sweep(folder)

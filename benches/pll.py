@@ -42,7 +42,7 @@ from sim import runner  # noqa: E402  (the plain ngspice runner)
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 # the note that a part running ngspice prints at its end (sim/runner.py cpu_note)
-CPU_NOTE = re.compile(r"^\* ngspice CPU of this [a-z ]+: ([0-9.]+) s in ([0-9]+) runs \(wall time [0-9]+ s\)$")
+CPU_NOTE = re.compile(r"^\* ngspice CPU of this [a-z ]+: ([0-9.]+) s in ([0-9]+) runs \(wall time [0-9]+ s(; [^)]*)?\)$")
 
 # The figures each part must print (the specification's), by part.
 MODEL_FIGURES = {
@@ -163,11 +163,9 @@ def main(argv):
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
     if argv[0] == "model":
-        runner.set_priority("model")
         bench_model(folder, vdd)
     else:
         import loop  # noqa: E402  (benches/loop.py: the block benches, the band search, the transistor loop)
-        runner.set_priority("loop_sample" if os.environ.get("SIGNOFF_SEED") else "loop")
         loop.main()
         print(runner.cpu_note())
 

@@ -270,7 +270,6 @@ def run(name, rings, current, folder):
 
 
 def main():
-    runner.set_priority("drawn")
     folder = need("SIGNOFF_DIR")
     renamed_schematic(os.path.join(os.getcwd(), "build", "cells", "ring_stage.spice"),
                       os.path.join(folder, SCH_NAME + ".spice"))

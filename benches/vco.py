@@ -1000,7 +1000,6 @@ def extras(folder, vdd):
 
 
 def main():
-    runner.set_priority("short")
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
     if os.environ.get("VCO_CURVES"):

@@ -7,18 +7,15 @@ shared with another process: a bench measures its figures from its own runs.
 
 A bench may run its own independent decks side by side: run_all starts each job in a thread of its
 own, and at most WIDTH ngspice runs of this process run at once (a semaphore of this process, so a
-run_all inside another's job stays inside the same width; its role's width, where set_priority
-was called).
+run_all inside another's job stays inside the same width).
 
 Every run's CPU time (user and system, from the kernel's accounting of the finished ngspice
 process) is added up; cpu_note() gives the sum as a note line for the bench's output.
 
-Priority. A bench may lower its own scheduling priority (set_priority: os.nice on the bench's
-process, which its ngspice runs inherit), so that where many benches share the machine the longest
-path through the sign-off takes the cores first: the loop bench at a corner (its block decks, its
-presets and its closed loop, most of an hour of one core) keeps the default; the rest step aside by
-the levels in PRIORITY. Nothing is queued or waited on: every run starts at once, and a lower one
-only takes less of a busy core. The figures do not depend on it.
+Width. WIDTH is 3 unless $SIM_WIDTH sets it (a whole number from 1 to 8; any other value fails at
+import): the sign-off's configuration runs the short benches (vco, gate, bias) with SIM_WIDTH=1, and
+each bench's niceness, where it has one, is its command's own (`nice -n N` in signoff/coreclk.toml),
+which its ngspice runs inherit. The note of cpu_note gives both.
 """
 import concurrent.futures
 import os
@@ -26,23 +23,21 @@ import subprocess
 import threading
 import time
 
-WIDTH = 3            # ngspice runs of one bench process at once (set_priority may narrow it)
-ROLES = {            # role: (os.nice increment, width), set_priority. CFS weighs a task 1024 at nice 0,
-                     # 655 at 2 and 423 at 4: on a busy core the loop's corners take the larger share,
-                     # and no bench starves (the vco bench's runs keep about a sixth of a core at worst
-                     # in CI, its 190 s of CPU within some 20 of its 45 minutes)
-    "loop": (0, 3),          # the loop bench at a corner: the sign-off's longest path
-    "loop_sample": (2, 3),   # the loop bench at a mismatch sample (no step: a shorter closed loop)
-    "model": (2, 3),         # the model bench (its block decks, the model, the budget)
-    "short": (4, 1),         # the vco, gate and bias benches: eleven of the vco bench's at once in CI, one
-                             # ngspice run each at a time (their memory, some 350 MB a run, stays small)
-    "drawn": (0, 3),         # a drawn block's own benches (its configuration runs one bench at a time)
-}
-PRIORITY = {role: nice for role, (nice, _) in ROLES.items()}
+
+
+def _width(text):
+    """WIDTH from $SIM_WIDTH's text (None or empty: 3)."""
+    if not text:
+        return 3
+    if not (text.isdigit() and 1 <= int(text) <= 8):
+        raise ValueError(f"$SIM_WIDTH is {text!r}: a whole number from 1 to 8")
+    return int(text)
+
+
+WIDTH = _width(os.environ.get("SIM_WIDTH"))   # ngspice runs of one bench process at once
 _GATE = threading.BoundedSemaphore(WIDTH)
 _LOCK = threading.Lock()
 _CPU = {"seconds": 0.0, "runs": 0}
-_ROLE = {"role": None}     # set_priority's role, for cpu_note
 _BEGAN = time.monotonic()   # this process's start (the import of this module), for the wall time
 
 
@@ -132,20 +127,6 @@ def run_all(jobs):
     return [f.result() for f in futures]
 
 
-def set_priority(role):
-    """Lower this process's scheduling priority by the role's increment (its ngspice runs inherit
-    it) and set its width, before its first run. Returns the increment; an unknown role fails."""
-    global _GATE
-    if role not in ROLES:
-        raise ValueError(f"no priority for the role {role!r} (the roles: {', '.join(ROLES)})")
-    nice, width = ROLES[role]
-    if nice:
-        os.nice(nice)
-    _GATE = threading.BoundedSemaphore(width)
-    _ROLE["role"] = role
-    return nice
-
-
 def cpu_seconds():
     """(CPU seconds, runs) of this process's ngspice runs so far."""
     with _LOCK:
@@ -161,7 +142,5 @@ def cpu_note(what="bench"):
     """The note line that a bench prints at its end: its ngspice CPU seconds and runs, and the
     process's wall time so far."""
     seconds, runs = cpu_seconds()
-    role = _ROLE["role"]
-    priority = f"; priority {role}, nice +{PRIORITY[role]}" if role else ""
     return (f"* ngspice CPU of this {what}: {seconds:.1f} s in {runs} runs"
-            f" (wall time {wall_seconds():.0f} s{priority})")
+            f" (wall time {wall_seconds():.0f} s; nice +{os.nice(0)}, width {WIDTH})")

@@ -38,6 +38,9 @@ class PartCpu(unittest.TestCase):
 
     def test_reads_the_note(self):
         self.assertEqual(pll.part_cpu("* a note\n" + self.NOTE + "\njitter_ps = 1", "b"), (12.5, 4))
+        # the runner's note with its niceness and width
+        self.assertEqual(pll.part_cpu("* ngspice CPU of this budget: 7.25 s in 3 runs (wall time 30 s; nice +2, width 3)",
+                                      "b"), (7.25, 3))
 
     def test_none_or_two_fail(self):
         with self.assertRaises(pll.MeasureError):

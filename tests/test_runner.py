@@ -62,7 +62,7 @@ class RunDeck(unittest.TestCase):
         after, runs2 = runner.cpu_seconds()
         self.assertEqual(runs2, runs + 1)
         self.assertGreater(after, before)
-        self.assertRegex(runner.cpu_note(), r"^\* ngspice CPU of this bench: [0-9.]+ s in [0-9]+ runs \(wall time [0-9]+ s\)$")
+        self.assertRegex(runner.cpu_note(), r"^\* ngspice CPU of this bench: [0-9.]+ s in [0-9]+ runs \(wall time [0-9]+ s; nice \+[0-9]+, width [0-9]+\)$")
 
 
 class RunAll(unittest.TestCase):
@@ -109,37 +109,37 @@ class RunAll(unittest.TestCase):
         self.assertLessEqual(most[0], runner.WIDTH)
 
 
-class Priority(unittest.TestCase):
-    """set_priority: the role's increment, taken by the process and so by its ngspice runs."""
+class Width(unittest.TestCase):
+    """WIDTH from $SIM_WIDTH: 3 unset, the value where it is a whole number 1 to 8, else a failure; the
+    CPU note gives the width and the process's niceness (which a `nice -n N` command sets)."""
 
-    def child(self, role):
+    def child(self, width, nice=0):
         code = ("import os, sys; sys.path.insert(0, os.getcwd()); from sim import runner;"
-                f" got = runner.set_priority({role!r}); print(got, os.nice(0)); print(runner.cpu_note())")
-        return subprocess.run([sys.executable, "-c", code], capture_output=True, text=True)
+                " gate = runner._GATE; print(runner.WIDTH, sum(gate.acquire(blocking=False) for _ in range(9)));"
+                " print(runner.cpu_note())")
+        env = dict(os.environ)
+        env.pop("SIM_WIDTH", None)
+        if width is not None:
+            env["SIM_WIDTH"] = width
+        argv = (["nice", "-n", str(nice)] if nice else []) + [sys.executable, "-c", code]
+        return subprocess.run(argv, capture_output=True, text=True, env=env)
 
-    def test_roles_lower_the_process_by_their_increment(self):
+    def test_known_widths(self):
         base = os.nice(0)
-        for role, step in (("loop", 0), ("loop_sample", 2), ("model", 2), ("short", 4), ("drawn", 0)):
-            got = self.child(role)
+        for width, want in ((None, 3), ("", 3), ("1", 1), ("8", 8)):
+            got = self.child(width)
             self.assertEqual(got.returncode, 0, got.stderr)
             first, note = got.stdout.splitlines()
-            self.assertEqual(first.split(), [str(step), str(min(base + step, 19))], role)
-            self.assertIn(f"priority {role}, nice +{step})", note)
-        # the longest path keeps the default; the other benches of coreclk's sign-off step aside
-        self.assertEqual(runner.PRIORITY["loop"], 0)
-        self.assertTrue(all(runner.PRIORITY[k] > 0 for k in ("loop_sample", "model", "short")))
+            self.assertEqual(first.split(), [str(want), str(want)], width)
+            self.assertTrue(note.endswith(f"; nice +{base}, width {want})"), note)
+        got = self.child("1", nice=4)
+        self.assertIn(f"nice +{min(base + 4, 19)}, width 1)", got.stdout)
 
-    def test_width_follows_the_role(self):
-        code = ("import os, sys, threading; sys.path.insert(0, os.getcwd()); from sim import runner;"
-                " runner.set_priority('short'); gate = runner._GATE; print(gate.acquire(blocking=False),"
-                " gate.acquire(blocking=False))")
-        got = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True)
-        self.assertEqual(got.stdout.split(), ["True", "False"], got.stderr)
-
-    def test_unknown_role_fails(self):
-        got = self.child("fast")
-        self.assertNotEqual(got.returncode, 0)
-        self.assertIn("no priority for the role", got.stderr)
+    def test_bad_widths_fail(self):
+        for width in ("0", "9", "two", "-1", "1.5"):
+            got = self.child(width)
+            self.assertNotEqual(got.returncode, 0, width)
+            self.assertIn("SIM_WIDTH", got.stderr)
 
 
 if __name__ == "__main__":

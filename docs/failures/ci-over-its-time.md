@@ -240,8 +240,8 @@ and stepped; docs/failures/agreement-step-record-length.md), each shorter than t
 the presets run after the band search in rounds (two runs side by side, then one a round), and the
 early presets are gone; a mismatch sample takes its lock offset from its own block benches (its
 250 ns detector run on the core deck is gone); det_800 takes its reference period from the tuning
-table and runs beside ring_800; each bench sets its own priority and width (sim/runner.py ROLES: the
-loop's corners at the default, the samples and the model bench at nice 2, the vco, gate and bias
-benches at nice 4 with one ngspice run at a time); `.ci/run` runs coreclk's sign-off with 17 bench runs
+table and runs beside ring_800; the sign-off's configuration runs the model bench at nice 2 and the
+vco, gate and bias benches at nice 4 with one ngspice run at a time (signoff/coreclk.toml's commands,
+$SIM_WIDTH in sim/runner.py), the loop at the default; `.ci/run` runs coreclk's sign-off with 17 bench runs
 at once (where the machine has 20 GB of memory or more), so that the loop's corners start at once
 beside the vco and model benches.
