@@ -24,7 +24,6 @@ import threading
 import time
 
 
-
 def _width(text):
     """WIDTH from $SIM_WIDTH's text (None or empty: 3)."""
     if not text:
