@@ -240,9 +240,8 @@ and stepped; docs/failures/agreement-step-record-length.md), each shorter than t
 the presets run after the band search in rounds (two runs side by side, then one a round), and the
 early presets are gone; a mismatch sample takes its lock offset from its own block benches (its
 250 ns detector run on the core deck is gone); det_800 takes its reference period from the tuning
-table and runs beside ring_800; the sign-off's configuration runs the model bench at nice 4 and the
-loop's mismatch samples and the vco, gate and bias benches at nice 6, the last three one ngspice run
-at a time (signoff/coreclk.toml's commands, $SIM_WIDTH in sim/runner.py), the loop's corners at the
+table and runs beside ring_800; the sign-off's configuration runs the model bench at nice 6, the vco,
+gate and bias benches at nice 8 (one ngspice run at a time) and the loop's mismatch samples at nice 10 (signoff/coreclk.toml's commands, $SIM_WIDTH in sim/runner.py), the loop's corners at the
 default; `.ci/run` runs coreclk's sign-off with 17 bench runs
 at once (where the machine has 20 GB of memory or more), so that the loop's corners start at once
 beside the vco and model benches.
@@ -252,5 +251,7 @@ gate and bias benches at nice 4 and the samples at the default) was stopped afte
 corners' block benches had taken 14 to 16 minutes and their presets' open-loop runs 4 to 8 minutes
 each (2 alone), and their closed loops ran at 40 % of a core (2:12 of CPU in 5:28 at ss_hot), beside
 some twenty other ngspice runs (a load of 26 on 8 cores); at that rate the pair at ss_hot would have
-taken some 90 minutes. The levels above are the mend.
+taken some 90 minutes. A second run, with the model bench at nice 4, the samples and the short benches at nice 6, was
+stopped after 10 minutes: the corners' block decks had half a core each (3:27 of CPU in 6:50). The
+levels above are the mend; the time-outs of the benches that step aside are 90 minutes.
 
