@@ -63,6 +63,12 @@ vco: cells extracted ## the vco bench at one corner (CORNER=tt), on the drawn bl
 loop: cells extracted ## the main job: the whole transistor loop locked at N = 16, one corner (CORNER=tt), no mismatch samples
 	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
 
+# The phase step's pair of closed loops at every corner ($CORECLK_STEP_CORNERS=all; the sign-off runs it
+# at tt alone, within CI's time): agree_settling and agree_overshoot at ss_hot and ff_cold. About 45
+# minutes a corner on a quiet machine; the three corners side by side. Recorded in docs/sweeps/agree.md.
+agree: cells extracted ## the loop's phase step at every corner (the agreement rows), recorded in docs/sweeps/agree.md
+	CORECLK_STEP_CORNERS=all signoff sim $(CONFIG) loop --corner tt,ss_hot,ff_cold --samples 0 --out build/agree
+
 signoff: cells extracted ## every check of the sign-off, on every configuration in signoff/
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done

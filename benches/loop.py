@@ -71,13 +71,15 @@ How the run is set up, all from this bench's own simulations at this corner (or 
    first sampling edge after fll_en rises lands PHASE_ERROR later than the lock offset after a locking
    zero crossing of the open-loop run: a phase error inside the detector's range, with the divided
    clock inside the helper's dead zone.
-6. The closed loop, at a corner a pair of runs of one deck from the same preset, side by side: the
+6. The closed loop, at the corners of STEP_CORNERS (tt in the sign-off; every corner in `make agree`)
+   a pair of runs of one deck from the same preset, side by side: the
    held run (no step) and the stepped run, whose reference's edges move PHASE_STEP later for good
    STEP_AFTER periods after the first sampling edge after fll_en; both run the record (step 2's
    length) after that. The lock figures, the power and the spur are taken over the held run's last
    WINDOW periods, the spur only where those meet the lock rows' bars (LOCK_PPM, LOCK_PS: the loop
-   has locked there). At a mismatch sample there is one run and no step: SETTLE_PERIODS, then the
-   WINDOW periods of the lock figures, and the spur on the same bars.
+   has locked there). At a mismatch sample, and at a corner outside STEP_CORNERS, there is one run
+   and no step: SETTLE_PERIODS, then the WINDOW periods of the lock figures, and the spur on the
+   same bars.
 7. The transistors' step is the stepped run less the held run, period by period
    (measure.step.paired_step): before the step the two are one run; after it the difference is the
    loop's answer to the step alone. The preset's own settling is common to both and drops out: the
@@ -129,7 +131,7 @@ the lock window).
 
 Prints: freq_err_ppm, phase_pp_ps, power_mw and spur_dbc (over the last WINDOW periods of the run,
 at a corner the held run),
-and at a corner settle_err_pct and overshoot_err_pct = |model - transistors| / transistors of the
+and at a corner with the step settle_err_pct and overshoot_err_pct = |model - transistors| / transistors of the
 step's 2 % settling time and peak overshoot; as notes the transistors' step_settle_ns and
 step_overshoot_pct and their per-period response, the model's two figures and record, the preset
 band, dlsb and vctrl, the predicted, placed, first and locked offsets, each control's time, the
@@ -185,7 +187,13 @@ RSTB = 20e-9              # release of div_rstb
 EN_AFTER_RELEASE = 37e-9  # fll_en, after the release: the divider's second edge comes 25.4
                           # to 28.2 ns after it at 800 MHz, its third 20 ns later
 GATE_PERIODS = 2          # gate_en, reference periods after fll_en
-STEP_AFTER = 5            # at a corner: reference periods from the first sampling edge after fll_en to
+STEP_CORNERS = ("tt",)    # the corners where the sign-off runs the phase step's pair of closed loops:
+                          # at every corner they took some 75 more CPU-minutes each than a lock run
+                          # and made the closed loops CI's longest path (a whole run of CI: docs/failures/
+                          # ci-over-its-time.md); the other corners run the lock run of a sample, and
+                          # `make agree` runs the pair at every corner
+STEP_ENV = "CORECLK_STEP_CORNERS"   # 'all': the pair at every corner (make agree)
+STEP_AFTER = 5            # at a corner with the step: reference periods from the first sampling edge after fll_en to
                           # the step (the step's level before it is taken over measure.step.PRE = 5
                           # periods; in the pair's difference it is 0, the two runs being one there)
 SETTLE_PERIODS = 10       # at a sample: reference periods from the first sampling edge after fll_en to
@@ -687,6 +695,18 @@ def spur_line(got):
               f" {got['spur_dbc']:.4g} dBc)")
 
 
+def step_corner(corner, environ=None):
+    """Whether the loop bench runs the phase step's pair at this corner (not at a sample): at the
+    corners of STEP_CORNERS, or at every corner where $CORECLK_STEP_CORNERS is 'all' (make agree; the
+    sign-off never sets it). Any other value of it fails."""
+    text = (os.environ if environ is None else environ).get(STEP_ENV)
+    if text is None:
+        return corner in STEP_CORNERS
+    if text != "all":
+        raise MeasureError(f"${STEP_ENV} is {text!r}: only 'all' (every corner) is known")
+    return True
+
+
 def cpu_now():
     return runner.cpu_seconds()[0]
 
@@ -697,6 +717,7 @@ def main():
     set_n(loop_n())
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     sample = bool(os.environ.get("SIGNOFF_SEED"))
+    stepped_here = not sample and step_corner(corner)
     began = time.monotonic()
     # 0, 1: the block benches (at a sample, at the sample) and the model's band search. Either
     # failing fails the bench: the spur is the specification's only after the band search.
@@ -708,7 +729,7 @@ def main():
     # 2: the model's step first, at a corner, over its long record: the transistor record's length
     mark = time.monotonic()
     model, model_note, periods, capped = None, None, None, False
-    if not sample:
+    if stepped_here:
         try:
             model = model_step(folder, measured, band, dlsb)
             periods, capped = record_periods(model[1]["settle_s"], T_REF, HOLD)
@@ -736,9 +757,9 @@ def main():
     # the held run, with no step, and the stepped run, whose reference's edges move by PHASE_STEP
     # from period k_step = k_first + STEP_AFTER on; both hold `periods` periods after it (k_step ..
     # k_step + periods - 1). The held run's last WINDOW periods are the lock window.
-    k_step = k_first + (SETTLE_PERIODS if sample else STEP_AFTER)
+    k_step = k_first + (STEP_AFTER if stepped_here else SETTLE_PERIODS)
     t_step = t0 + k_step * T_REF - T_REF / 4
-    stop = t0 + (k_step + (WINDOW if sample else periods)) * T_REF + (0 if sample else PHASE_STEP)
+    stop = t0 + (k_step + (periods if stepped_here else WINDOW)) * T_REF + (PHASE_STEP if stepped_here else 0)
     times = {"rstb": RSTB, "fll": T_EN, "ss": ON, "gate": T_GATE}
     probes = ["v(xcore.smp)", "v(xcore.rop)", "v(xcore.ron)", "v(xcore.vctrl)", "v(clk_out)", "i(vdd)",
               "v(ref)", "v(fb)", "v(fll_up)", "v(fll_dn)"]
@@ -746,10 +767,10 @@ def main():
     metered, meters = power.metered_core(power.core_text())
     probes += list(meters.values())
     title = f"closed loop at N = {N_DIV}, started in the sequencer's order"
-    text = core_deck(title + ("" if sample else ", held (no step)"), band, vctrl, reference_source(t0, stop), stop,
+    text = core_deck(title + (", held (no step)" if stepped_here else ""), band, vctrl, reference_source(t0, stop), stop,
                      times, "DATAFILE", probes, dlsb, metered)
     jobs = [lambda: simulate("closed", text, folder, list(WAVES) + list(meters.values()))]
-    if not sample:
+    if stepped_here:
         # the same deck but for the reference's edges from the step on (and the wrdata list)
         stepped_text = core_deck(title + ", with a reference phase step", band, vctrl,
                                  reference_source(t0, stop, t_step, PHASE_STEP), stop, times, "DATAFILE",
@@ -800,14 +821,18 @@ def main():
         print(f"power_{block}_mw = {watts * 1e3:.6g}")
 
     def elapsed():
-        simulated = stop * 1e9 * (1 if sample else 2)
+        simulated = stop * 1e9 * (2 if stepped_here else 1)
         print(f"* elapsed: block benches {blocks_s:.0f} s, band search {search_s:.0f} s, model step {model_s:.0f} s,"
               f" presets {presets_s:.0f} s, closed loop {closed_s:.0f} s ({STEP * 1e12:.0f} ps step)")
-        print(f"* closed loop: {simulated:.0f} ns simulated" + ("" if sample else f" (two runs of {stop * 1e9:.0f} ns,"
-              " side by side)") + f", {closed_s:.0f} s wall, {closed_cpu:.0f} s ngspice CPU"
+        print(f"* closed loop: {simulated:.0f} ns simulated" + (f" (two runs of {stop * 1e9:.0f} ns,"
+              " side by side)" if stepped_here else "") + f", {closed_s:.0f} s wall, {closed_cpu:.0f} s ngspice CPU"
               f" ({closed_cpu / simulated:.2f} CPU-s per ns)")
 
-    if sample:
+    if not stepped_here:
+        if not sample:
+            print(f"* phase step: not run at this corner in the sign-off: its pair of closed loops (some 75 CPU-minutes"
+                  f" a corner) runs at {', '.join(STEP_CORNERS)} alone, within CI's time; `make agree` runs it at every"
+                  f" corner (${STEP_ENV}=all): docs/sweeps/agree.md")
         spur_line(got)
         elapsed()
         return

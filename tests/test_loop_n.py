@@ -151,5 +151,25 @@ class LoopN(unittest.TestCase):
                 loop.place_reference(waves, delay, 1.8, bad)
 
 
+class StepCorners(unittest.TestCase):
+    """step_corner: the phase step's pair at tt alone in the sign-off, at every corner with
+    $CORECLK_STEP_CORNERS=all, and any other value fails."""
+
+    def test_sign_off_runs_it_at_tt_alone(self):
+        self.assertEqual(loop.STEP_CORNERS, ("tt",))
+        self.assertTrue(loop.step_corner("tt", {}))
+        self.assertFalse(loop.step_corner("ss_hot", {}))
+        self.assertFalse(loop.step_corner("ff_cold", {}))
+
+    def test_all_runs_it_everywhere(self):
+        for corner in ("tt", "ss_hot", "ff_cold"):
+            self.assertTrue(loop.step_corner(corner, {loop.STEP_ENV: "all"}))
+
+    def test_other_values_fail(self):
+        for text in ("", "ALL", "tt", "1"):
+            with self.assertRaises(loop.MeasureError, msg=text):
+                loop.step_corner("tt", {loop.STEP_ENV: text})
+
+
 if __name__ == "__main__":
     unittest.main()
