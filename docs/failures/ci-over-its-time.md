@@ -255,3 +255,17 @@ taken some 90 minutes. A second run, with the model bench at nice 4, the samples
 stopped after 10 minutes: the corners' block decks had half a core each (3:27 of CPU in 6:50). The
 levels above are the mend; the time-outs of the benches that step aside are 90 minutes.
 
+A third run (commit 2df44b0: the model bench at nice 6, the short benches at 8, the samples at 10)
+was stopped after 41 minutes. The corners' block decks had some 60 % of a core and their closed loops
+75 to 82 % (17:14 of CPU in 22:56 at ss_hot); at that rate the pairs would have ended some 68 to 76
+minutes in, and the samples, which had had 8 % of a core, would have run their whole path after them
+(their block decks, presets and closed loop, about 28 minutes alone): some 95 minutes for the spec
+check and 110 with the faults, against the landing CI's 120 on a machine that had run this project's
+spec check some 35 % slower than this one. The sum of the work, not the order, bounds the run: about
+31000 ngspice CPU-seconds in the spec check with the pair at every corner, 65 minutes of 8 cores.
+
+What was changed: the pair runs at tt alone in the sign-off (benches/loop.py STEP_CORNERS); at ss_hot
+and ff_cold the loop bench runs the lock run that a sample runs (10 periods to settle, the 20-period
+lock window), some 9000 CPU-seconds less; `make agree` runs the pair at every corner
+(docs/sweeps/agree.md). The agreement rows stay in signoff/pending, measured at tt in CI.
+
