@@ -78,8 +78,8 @@ How the run is set up, all from this bench's own simulations at this corner (or 
    length) after that. The lock figures, the power and the spur are taken over the held run's last
    WINDOW periods, the spur only where those meet the lock rows' bars (LOCK_PPM, LOCK_PS: the loop
    has locked there). At a mismatch sample, and at a corner outside STEP_CORNERS, there is one run
-   and no step: SETTLE_PERIODS, then the WINDOW periods of the lock figures, and the spur on the
-   same bars.
+   and no step: SETTLE_PERIODS (at a corner SETTLE_CORNER), then the WINDOW periods of the lock
+   figures, and the spur on the same bars.
 7. The transistors' step is the stepped run less the held run, period by period
    (measure.step.paired_step): before the step the two are one run; after it the difference is the
    loop's answer to the step alone. The preset's own settling is common to both and drops out: the
@@ -190,12 +190,19 @@ GATE_PERIODS = 2          # gate_en, reference periods after fll_en
 STEP_CORNERS = ("tt",)    # the corners where the sign-off runs the phase step's pair of closed loops:
                           # at every corner they took some 75 more CPU-minutes each than a lock run
                           # and made the closed loops CI's longest path (a whole run of CI: docs/failures/
-                          # ci-over-its-time.md); the other corners run the lock run of a sample, and
-                          # `make agree` runs the pair at every corner
+                          # ci-over-its-time.md); the other corners run one lock run (SETTLE_CORNER
+                          # periods, then the lock window), and `make agree` runs the pair at every corner
 STEP_ENV = "CORECLK_STEP_CORNERS"   # 'all': the pair at every corner (make agree)
 STEP_AFTER = 5            # at a corner with the step: reference periods from the first sampling edge after fll_en to
                           # the step (the step's level before it is taken over measure.step.PRE = 5
                           # periods; in the pair's difference it is 0, the two runs being one there)
+SETTLE_CORNER = 30        # at a corner without the step: reference periods from the first sampling edge
+                          # after fll_en to the lock window. The preset's own tail is largest at ff_cold
+                          # (the closed loop locks some 1.7 mV under the open loop's preset vctrl there):
+                          # in a whole run of CI, 10 periods left the window at 31.6 ppm and 12.3 ps peak
+                          # to peak (the lock bar 10 ps), against 3.6 ppm and 1.45 ps at ss_hot; the
+                          # single runs before the pair, their windows some 50 periods in, locked to
+                          # 0.5 ppm and 0.5 ps there
 SETTLE_PERIODS = 10       # at a sample: reference periods from the first sampling edge after fll_en to
                           # the lock window. ss_en is high from the operating point on, as
                           # bias_en and ring_en are: raised in the run, the pumps' own start-up (25 to
@@ -752,12 +759,13 @@ def main():
     x_first = offset["x_lock"] + PHASE_ERROR
     t0, k_first = place_reference(waves, delay, vdd, x_first)
     presets_s = time.monotonic() - mark
-    # 5, 6: the closed loop. Periods from k_first: at a sample SETTLE_PERIODS to settle, then the
-    # lock window. At a corner, a pair of runs of one deck from the same preset (run side by side):
+    # 5, 6: the closed loop. Periods from k_first: at a sample SETTLE_PERIODS to settle (at a corner
+    # without the step SETTLE_CORNER), then the lock window. At a corner with the step, a pair of runs
+    # of one deck from the same preset (run side by side):
     # the held run, with no step, and the stepped run, whose reference's edges move by PHASE_STEP
     # from period k_step = k_first + STEP_AFTER on; both hold `periods` periods after it (k_step ..
     # k_step + periods - 1). The held run's last WINDOW periods are the lock window.
-    k_step = k_first + (STEP_AFTER if stepped_here else SETTLE_PERIODS)
+    k_step = k_first + (STEP_AFTER if stepped_here else SETTLE_PERIODS if sample else SETTLE_CORNER)
     t_step = t0 + k_step * T_REF - T_REF / 4
     stop = t0 + (k_step + (periods if stepped_here else WINDOW)) * T_REF + (PHASE_STEP if stepped_here else 0)
     times = {"rstb": RSTB, "fll": T_EN, "ss": ON, "gate": T_GATE}

@@ -269,3 +269,20 @@ and ff_cold the loop bench runs the lock run that a sample runs (10 periods to s
 lock window), some 9000 CPU-seconds less; `make agree` runs the pair at every corner
 (docs/sweeps/agree.md). The agreement rows stay in signoff/pending, measured at tt in CI.
 
+
+### What the whole run of commit a9c7e34 took
+
+Seen (`.ci/run` on a clean clone of commit a9c7e34, 2026-12-21, 8 cores, `signoff run -j 17`): 5475 s
+in all; coreclk's spec check 4648 s (SIGNOFF FAIL on lock_phase and ref_spur at ff_cold:
+docs/failures/loop-bench-short-lock-run-at-ff-cold.md), its faults 752 s (3 of 3 caught); the drawn
+blocks' configurations beside it ended 972, 1538 and 2191 s in. ngspice CPU 30498 s (508
+core-minutes), the loop bench 19456 of it. The loop bench's paths: tt 3416 s (block benches 643 s,
+presets 335 s, the pair 2421 s at 1.58 CPU-seconds a nanosecond), ss_hot 2462 s, ff_cold 3172 s; the
+mismatch samples 3130 to 3200 s each, their block benches 1500 to 1800 s at nice 4 beside the
+corners: the samples were the spec check's last benches. The vco benches took 1114 to 1755 s at nice
+8 and the model benches 2900 to 3027 s at nice 6, within their 90-minute time-outs.
+
+Left: the mend at ff_cold (30 periods to settle at a corner without the step) adds some 20 periods to
+ss_hot's and ff_cold's lock runs, about 25 CPU-minutes, not run whole. The sum of the decks, not one
+path, still bounds the run; what would cut it most is a loop that settles sooner (a wider bandwidth
+at the slowest corner shortens the step's record and the presets' tails), not the scheduling.
