@@ -18,7 +18,7 @@ Fix: a corner without the step settles 30 periods before its lock window (benche
 SETTLE_CORNER); the samples keep 10.
 
 Checked (`signoff sim signoff/coreclk.toml loop --corner ff_cold --samples 0 -j 1`, 2026-12-21, on the
-tree of commit 5e77cf1, the machine's other cores busy with the end of that CI run for its first
+working tree that became commit 5e77cf1 (its loop bench's code), the machine's other cores busy with the end of that CI run for its first
 half): the window 2.45 ppm and 0.87 ps peak to peak, spur -58.25 dBc, power 8.00 mW; block benches
 376 s, presets 527 s (5 open-loop runs, -29.1 ppm), the lock run 1066 ns in 1796 s (1.68 CPU-seconds
 a nanosecond), 3407 s of ngspice CPU in all. ss_hot was not run again with the 30 periods.
