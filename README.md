@@ -91,7 +91,7 @@ Every bench runs its own ngspice decks (`sim/runner.py`: one thread a run, at mo
 at once, nothing kept between runs or shared between benches) and prints its ngspice CPU seconds.
 The sign-off's configuration gives some benches a niceness (the model bench `nice -n 6`; the vco,
 gate and bias benches `nice -n 8`, one ngspice run at a time; the loop's mismatch samples `nice -n
-4`), so that on a busy machine the loop's corners, the longest path, take the larger share of a core.
+2`), so that on a busy machine the loop's corners, the longest path, take the larger share of a core.
 
 The whole run of `.ci/run` on a clean clone of commit a9c7e34 (2026-12-21, empty HOME, 8 cores) is
 the run that the tables here name. Its verdict was SIGNOFF FAIL, on two rows at ff_cold alone: with

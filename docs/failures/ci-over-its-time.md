@@ -241,7 +241,7 @@ the presets run after the band search in rounds (two runs side by side, then one
 early presets are gone; a mismatch sample takes its lock offset from its own block benches (its
 250 ns detector run on the core deck is gone); det_800 takes its reference period from the tuning
 table and runs beside ring_800; the sign-off's configuration runs the model bench at nice 6, the vco,
-gate and bias benches at nice 8 (one ngspice run at a time) and the loop's mismatch samples at nice 4 (signoff/coreclk.toml's commands, $SIM_WIDTH in sim/runner.py), the loop's corners at the
+gate and bias benches at nice 8 (one ngspice run at a time) and the loop's mismatch samples at nice 2 (signoff/coreclk.toml's commands, $SIM_WIDTH in sim/runner.py), the loop's corners at the
 default; `.ci/run` runs coreclk's sign-off with 17 bench runs
 at once (where the machine has 20 GB of memory or more), so that the loop's corners start at once
 beside the vco and model benches.
@@ -286,3 +286,6 @@ Left: the mend at ff_cold (30 periods to settle at a corner without the step) ad
 ss_hot's and ff_cold's lock runs, about 25 CPU-minutes, not run whole. The sum of the decks, not one
 path, still bounds the run; what would cut it most is a loop that settles sooner (a wider bandwidth
 at the slowest corner shortens the step's record and the presets' tails), not the scheduling.
+After that run the samples' niceness went from 4 to 2 (signoff/coreclk.toml), so that their block
+decks are not left to the corners' end; not run whole.
+
