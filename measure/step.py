@@ -166,14 +166,6 @@ def record_periods(settle_s, t_ref, window, margin=MARGIN, floor=FLOOR, cap=CAP)
     return min(max(want, floor), cap), want > cap
 
 
-def transistor_step(waves, vdd, t_step, step, lock_edge="rise", **options):
-    """The step response of a transistor run: waves {name: (t, y)} with 'smp', 'rop' and 'ron'.
-    The sampling edges are smp's falling crossings of vdd / 2; the locking crossings those of
-    rop - ron in the direction lock_edge. Returns step_response's dict."""
-    times, errors = _run_errors(waves, vdd, lock_edge)
-    return step_response(times, errors, t_step, step, **options)
-
-
 def agreement(model, transistors):
     """|model - transistors| / transistors in percent, for one figure."""
     if not (math.isfinite(model) and math.isfinite(transistors)):
@@ -203,7 +195,7 @@ def _run_errors(waves, vdd, lock_edge, which=""):
 def paired_step(held, stepped, vdd, t_step, step, lock_edge="rise", agree=AGREE_BEFORE, **options):
     """The step response of a pair of transistor runs of one deck (waves {name: (t, y)} with 'smp',
     'rop' and 'ron' each): `held` with no step, `stepped` with the reference's edges moved by `step`
-    from t_step on. Each run's per-period phase error is taken as transistor_step takes it; the two
+    from t_step on. Each run's per-period phase error is taken by _run_errors; the two
     are paired period by period (the k-th sampling edge of each), and their difference, stepped
     minus held, is the step's response alone (step_response on it, about its level before the step,
     which is 0). The runs must hold the same count of sampling edges, and agree within `agree`

@@ -8,7 +8,7 @@ import unittest.mock
 import numpy as np
 
 from measure import MeasureError
-from measure.step import agreement, paired_step, record_periods, step_response, transistor_errors, transistor_step
+from measure.step import agreement, paired_step, record_periods, step_response, transistor_errors
 
 T = 20e-9            # one sample a reference period
 
@@ -192,27 +192,6 @@ class FromWaveforms(unittest.TestCase):
         phase = 2 * np.pi * 800e6 * (t - 10e-9 - offset - shift - tail * np.exp(-t / 600e-9))
         return {"smp": (t, smp), "rop": (t, 0.9 + 0.3 * np.sin(phase)), "ron": (t, 0.9 - 0.3 * np.sin(phase))}, t_step
 
-    def test_transistor_step_of_a_known_response(self):
-        zeta, fn = 0.5, 1e6
-        waves, t_step = self.waves(zeta, fn, 30e-12)
-        got = transistor_step(waves, 1.8, t_step, 30e-12)
-        self.assertAlmostEqual(got["error_before"], -40e-12, delta=0.5e-12)
-        self.assertAlmostEqual(got["overshoot_pct"], 16.3, delta=0.5)
-        self.assertAlmostEqual(got["settle_s"], exact_settling(zeta, fn), delta=0.5 * T)
-
-    def test_swapped_edge_fails(self):
-        # the falling crossings sit half a ring period away: the error is not the locked one, and
-        # the step response seen from them is the same only if the edge is taken right
-        waves, t_step = self.waves(0.5, 1e6, 30e-12)
-        got = transistor_step(waves, 1.8, t_step, 30e-12, lock_edge="fall")
-        self.assertGreater(abs(got["error_before"] - (-40e-12)), 500e-12)
-
-    def test_missing_waveform_fails(self):
-        waves, t_step = self.waves(0.5, 1e6, 30e-12)
-        del waves["rop"]
-        with self.assertRaises(MeasureError):
-            transistor_step(waves, 1.8, t_step, 30e-12)
-
     def test_errors_need_crossings_around_the_edges(self):
         with self.assertRaises(MeasureError):
             transistor_errors([1e-9, 2e-9], [1.5e-9, 1.6e-9])
@@ -251,10 +230,9 @@ class PairedStep(FromWaveforms):
         self.assertAlmostEqual(got["overshoot_pct"], 16.3, delta=0.5)
         self.assertAlmostEqual(got["settle_s"], exact_settling(zeta, fn), delta=0.5 * T)
         self.assertAlmostEqual(got["error_before"], 0.0, delta=1e-15)
-        self.assertGreater(got["held_moved"], 1e-12)
-        # the stepped run alone is still moving before the step: its own measure refuses it
-        with self.assertRaises(MeasureError):
-            transistor_step(stepped, 1.8, t_step, 30e-12)
+        # the held run's own phase error moves over the record by more than the step's 2 % band
+        # (0.6 ps): a single run, measured about its level before the step, would not settle
+        self.assertGreater(got["held_moved"], 0.6e-12)
 
     def test_twice_as_fast_settles_in_half_the_time(self):
         slow = paired_step(*self.pair(0.5, 1e6)[:2], 1.8, self.pair()[2], 30e-12)
@@ -273,6 +251,14 @@ class PairedStep(FromWaveforms):
         _, other, _ = self.pair(tail=6e-12)                      # another preset's run
         with self.assertRaises(MeasureError):
             paired_step(held, other, 1.8, t_step, 30e-12)
+
+    def test_either_crossing_direction_gives_the_same_difference(self):
+        # the falling crossings sit half a ring period from the rising ones in both runs alike
+        held, stepped, t_step = self.pair()
+        rise = paired_step(held, stepped, 1.8, t_step, 30e-12)
+        fall = paired_step(held, stepped, 1.8, t_step, 30e-12, lock_edge="fall")
+        self.assertAlmostEqual(fall["settle_s"], rise["settle_s"], delta=0.1 * T)
+        self.assertAlmostEqual(fall["overshoot_pct"], rise["overshoot_pct"], delta=0.5)
 
     def test_missing_or_short_input_fails(self):
         held, stepped, t_step = self.pair()
