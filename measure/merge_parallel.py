@@ -14,6 +14,14 @@ the merged device's ad and pd are the sums on its drain node over m, its as and 
 node over m, so that m times each equals the sum (junction capacitance is linear in area and perimeter).
 A group whose channel nodes are one node (a shorted dummy) keeps its sums likewise.
 
+The merged device is written with mult = m as well as m. ngspice's m makes m copies of the kit's
+device subcircuit; the kit's mismatch model reads the subcircuit's own parameter mult (its threshold
+shift is sw_mm_vth0 x AGAUSS / sqrt(l w mult)), so a merged group written with m alone drew the
+mismatch of a single finger for the whole group, fully correlated: the band array's 16-unit cell, 128
+drawn devices, varied as much as one 4/2 device, about 11 times the spread of its 128 independent
+devices. With mult = m the group's spread is that of the mean of its m devices, as drawn (and as the
+schematic's netlists give it, which write both).
+
     python3 -m measure.merge_parallel IN.spice OUT.spice
 """
 import sys
@@ -80,6 +88,14 @@ def number(text):
         raise MeasureError(f"not a number: {text!r}") from None
 
 
+def multiplier(params, line):
+    """A device line's count of parallel devices: its m, or its mult where it has no m (the kit's
+    convention writes both, equal: xschem's netlists do). Fails when both are given and differ."""
+    if "m" in params and "mult" in params and number(params["m"]) != number(params["mult"]):
+        raise MeasureError(f"m and mult differ: {line}")
+    return number(params.get("m", params.get("mult", "1")))
+
+
 def merge(text):
     """The netlist text with parallel MOS devices merged; returns (text, devices before, after)."""
     lines = logical_lines(text)
@@ -96,7 +112,7 @@ def merge(text):
         other = tuple((k, v) for k, v in params.items() if k not in JUNCTION + ("m", "mult"))
         channel = tuple(sorted((d, s)))
         key = (model, g, b, channel, other)
-        m = number(params.get("m", "1")) * number(params.get("mult", "1"))
+        m = multiplier(params, line)
         if m != int(m) or m < 1:
             raise MeasureError(f"a multiplier that is no whole number: {line}")
         if key not in groups:
@@ -125,7 +141,8 @@ def merge(text):
             sa, sp = grp["sums"].get(n2, (0.0, 0.0))
         fields = [grp["name"], n1, g, n2, b, model]
         fields += [f"{k}={v}" for k, v in other]
-        fields += [f"ad={da / m:.6g}", f"pd={dp / m:.6g}", f"as={sa / m:.6g}", f"ps={sp / m:.6g}", f"m={m}"]
+        fields += [f"ad={da / m:.6g}", f"pd={dp / m:.6g}", f"as={sa / m:.6g}", f"ps={sp / m:.6g}",
+                   f"mult={m}", f"m={m}"]
         out.append(" ".join(fields))
     return "\n".join(out) + "\n", count_in, len(groups)
 
@@ -147,7 +164,7 @@ def main(argv):
     if before == 0:
         raise SystemExit(f"merge_parallel: {argv[1]} holds no MOS device")
     head = (f"* {argv[2]}: written by measure/merge_parallel.py from {argv[1]}: {before} MOS devices "
-            f"merged into {after} (parallel devices as one with m)\n")
+            f"merged into {after} (parallel devices as one with m and mult)\n")
     with open(argv[2], "w") as handle:
         handle.write(head + merged)
     print(f"merge_parallel: {argv[1]}: {before} MOS devices -> {after}")

@@ -30,6 +30,24 @@ class Merge(unittest.TestCase):
         self.assertEqual(self.dev["X0"][6]["m"], "3")
         self.assertEqual(self.dev["X3"][6]["m"], "1")
 
+    def test_mult_written_equal_to_m(self):
+        # the kit's mismatch scales with the subcircuit's mult: a group of 3 must say mult=3 (with m
+        # alone it drew one finger's mismatch for all three)
+        self.assertEqual(self.dev["X0"][6]["mult"], "3")
+        self.assertEqual(self.dev["X3"][6]["mult"], "1")
+        self.assertEqual(self.dev["X5"][6]["mult"], "2")
+
+    def test_m_and_mult_count_once(self):
+        # a line in the kit's convention (m and mult both, equal) counts its devices once, not m x mult
+        text = (".subckt t a b g vss\n"
+                "X0 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=0.15 mult=4 m=4\n"
+                "X1 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=0.15\n"
+                "X2 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=0.15 mult=2\n.ends\n")
+        p = devices(merge(text)[0])["X0"][6]
+        self.assertEqual((p["m"], p["mult"]), ("7", "7"))
+        with self.assertRaises(MeasureError):
+            merge(text.replace("mult=4 m=4", "mult=2 m=4"))
+
     def test_junctions_stay_on_their_nodes(self):
         name, d, g, s, b, model, p = self.dev["X0"]
         self.assertEqual((d, g, s, b), ("a", "g", "b", "vss"))
