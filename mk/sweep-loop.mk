@@ -19,6 +19,8 @@
 #                         10 ps, else a note why) -> build/sweep-mismatch/vco,
 #                         build/sweep-mismatch/loop,
 #                         docs/sweeps/mismatch.md
+#   make sweep-mismatch-vco  the vco part of sweep-mismatch alone (SWEEP_SAMPLES samples, each sample's
+#                         worst adjacent pair) -> build/sweep-mismatch/vco, docs/sweeps/mismatch-vco.md
 #   make sweep-tables     both tables again from the runs already in build/ (no simulation)
 # A target fails when any case failed, was not measured or did not run; its table is written first.
 
@@ -29,7 +31,7 @@ SWEEP_JOBS ?= 8
 # the commit the runs are made on, taken when a target's recipe starts (its tables name it)
 SWEEP_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no), with uncommitted changes in the working tree)
 
-.PHONY: sweep-n sweep-mismatch sweep-tables
+.PHONY: sweep-n sweep-mismatch sweep-mismatch-vco sweep-tables
 
 sweep-n: cells extracted ## the loop locked at tt at N = 10, 12, 14, 16 (four runs at once) -> docs/sweeps/n.md
 	@rm -rf $(SWEEP_N_DIR) && mkdir -p $(SWEEP_N_DIR)
@@ -48,6 +50,13 @@ sweep-mismatch: cells extracted ## SWEEP_SAMPLES (30) mismatch samples at tt: vc
 	  > $(SWEEP_MISMATCH_DIR)/loop.signoff.log 2>&1
 	$(PYTHON) benches/sweep_tables.py mismatch $(SWEEP_MISMATCH_DIR) docs/sweeps/mismatch.md --samples $(SWEEP_SAMPLES) --jobs $(SWEEP_JOBS) \
 	  --commit "$(SWEEP_COMMIT)"
+
+sweep-mismatch-vco: cells extracted ## SWEEP_SAMPLES (30) mismatch samples at tt, the vco bench alone -> docs/sweeps/mismatch-vco.md
+	@rm -rf $(SWEEP_MISMATCH_DIR)/vco && mkdir -p $(SWEEP_MISMATCH_DIR)
+	-signoff sim $(CONFIG) vco --corner tt --samples $(SWEEP_SAMPLES) -j $(SWEEP_JOBS) --out $(SWEEP_MISMATCH_DIR)/vco \
+	  > $(SWEEP_MISMATCH_DIR)/vco.signoff.log 2>&1
+	$(PYTHON) benches/sweep_tables.py mismatch-vco $(SWEEP_MISMATCH_DIR) docs/sweeps/mismatch-vco.md --samples $(SWEEP_SAMPLES) \
+	  --jobs $(SWEEP_JOBS) --commit "$(SWEEP_COMMIT)"
 
 sweep-tables: ## docs/sweeps/n.md and mismatch.md again from the runs in build/sweep-n and build/sweep-mismatch
 	-$(PYTHON) benches/sweep_tables.py n $(SWEEP_N_DIR) docs/sweeps/n.md

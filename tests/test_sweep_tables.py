@@ -134,6 +134,31 @@ class SweepTables(unittest.TestCase):
         finally:
             shutil.rmtree(folder)
 
+    def test_vco_table_with_worst_pairs(self):
+        folder = tempfile.mkdtemp()
+        try:
+            for seed, pair in ((1, "band 15 to 16"), (3, "band 4 to 4 with dlsb")):
+                target = os.path.join(folder, "vco", "spec", "vco", f"tt_sample_{seed}")
+                os.makedirs(target)
+                with open(os.path.join(CASES, "sweep_vco_sample.txt")) as handle:
+                    text = handle.read()
+                with open(os.path.join(target, "command.log"), "w") as handle:
+                    handle.write(text.replace("band_800 = 16", f"* worst overlap: {pair}; VL = 0.6 V, VH = 1.2 V\nband_800 = 16"))
+            text, ok = S.table_mismatch_vco(folder, self.limits, 3)
+            self.assertFalse(ok)
+            rows = [line for line in text.splitlines() if line.startswith("| ")][1:]
+            self.assertEqual([row.split(" | ")[0] for row in rows], ["| 1", "| 2", "| 3", "| worst"])
+            self.assertIn("| band 15 to 16 |", rows[0])
+            self.assertIn("| band 4 to 4 with dlsb |", rows[2])
+            self.assertIn("24.5 FAIL", rows[0])
+            self.assertIn("not run: no log", rows[1])
+            self.assertIn("make sweep-mismatch-vco", text)
+            self.assertEqual(S.worst_pair(os.path.join(folder, "none.log")), "")
+            with self.assertRaises(S.SweepError):
+                S.table_mismatch_vco(folder, self.limits, 0)
+        finally:
+            shutil.rmtree(folder)
+
 
 if __name__ == "__main__":
     unittest.main()
