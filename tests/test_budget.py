@@ -95,6 +95,8 @@ class Folding(unittest.TestCase):
 
 class ImpulseSensitivity(unittest.TestCase):
     T0 = 1.25e-9
+    # kicks as the budget sizes them from measured line conductances (unequal on the two lines)
+    CHARGES = B.kick_charges({"vsn": 4.7e-3, "vsp": 3.5e-3})
 
     def lateness(self, t, plan, sign, h_of_theta, bias):
         """How late the ring is at time t (s) after the kicks of one sign before t: a kick on outp at
@@ -109,7 +111,7 @@ class ImpulseSensitivity(unittest.TestCase):
                 late -= sign * h_of_theta(theta) * B.KICK_Q * self.T0 / (2 * math.pi)
             else:
                 h_dc, tau = bias[node]
-                late -= sign * h_dc * B.kick_charge(node) * self.T0 / (2 * math.pi) * (1 - math.exp(-(t - tk) / tau))
+                late -= sign * h_dc * self.CHARGES[node] * self.T0 / (2 * math.pi) * (1 - math.exp(-(t - tk) / tau))
         return late
 
     def make(self, h_of_theta, bias):
@@ -137,7 +139,7 @@ class ImpulseSensitivity(unittest.TestCase):
         want = np.array([h(x) for x in th])
         self.assertLess(np.max(np.abs(got - want)), 1e-3 * 2e13)
         self.assertGreater(np.ptp(th), 1.8 * math.pi)     # the kicks spread over the cycle
-        lines = B.bias_from_pair(pos, neg, plan, self.T0)
+        lines = B.bias_from_pair(pos, neg, plan, self.T0, self.CHARGES)
         for node, (h_dc, tau) in bias.items():
             self.assertAlmostEqual(lines[node][0] / h_dc, 1, delta=0.01)
             self.assertAlmostEqual(lines[node][1] / tau, 1, delta=0.1)
@@ -146,14 +148,14 @@ class ImpulseSensitivity(unittest.TestCase):
         pos, neg, plan = self.make(lambda th: 1e13, {"vsn": (1e13, 2e-9), "vsp": (-1e13, 2e-9)})
         th, h = B.isf_from_pair(pos, neg, plan, self.T0)
         self.assertTrue(np.all(h > 0))
-        lines = B.bias_from_pair(pos, neg, plan, self.T0)
+        lines = B.bias_from_pair(pos, neg, plan, self.T0, self.CHARGES)
         self.assertGreater(lines["vsn"][0], 0)
         self.assertLess(lines["vsp"][0], 0)
 
     def test_a_bias_line_that_has_not_settled_fails(self):
         pos, neg, plan = self.make(lambda th: 1e13, {"vsn": (1e13, 100e-9), "vsp": (1e13, 2e-9)})
         with self.assertRaises(B.BudgetError):
-            B.bias_from_pair(pos, neg, plan, self.T0)
+            B.bias_from_pair(pos, neg, plan, self.T0, self.CHARGES)
 
     def test_unmatched_runs_and_too_few_cycles_fail(self):
         pos, neg, plan = self.make(lambda th: 1e13, {"vsn": (1e13, 2e-9), "vsp": (1e13, 2e-9)})
@@ -292,13 +294,237 @@ class Inputs(unittest.TestCase):
             self.assertNotEqual(got.returncode, 0)
 
 
+class KickCharge(unittest.TestCase):
+    def test_bias_kicks_follow_the_measured_conductance(self):
+        got = B.kick_charges({"vsn": 4.0e-3, "vsp": 2.0e-3})
+        self.assertEqual(got["rop"], B.KICK_Q)
+        self.assertAlmostEqual(got["vsn"] / (4.0e-3 * B.BIAS_KICK_VS), 1, places=12)
+        # a line twice as stiff takes twice the charge (the lasting shift stays the same)
+        self.assertAlmostEqual(got["vsn"] / got["vsp"], 2.0, places=12)
+        got = B.kick_charges({"vsn": 2.0e-3, "vsp": 4.0e-3})
+        self.assertAlmostEqual(got["vsp"] / got["vsn"], 2.0, places=12)
+        # the 8-slice band array at tt (vsn's measured 4.70 mS): the 8 fC of the fixed kick it replaces
+        self.assertAlmostEqual(B.kick_charges({"vsn": 4.701e-3, "vsp": 3.507e-3})["vsn"] / 8e-15, 1, delta=0.01)
+
+    def test_missing_or_bad_conductance_fails(self):
+        for bad in ({"vsn": 4e-3}, {"vsn": 4e-3, "vsp": 0.0}, {"vsn": -1e-3, "vsp": 1e-3},
+                    {"vsn": float("nan"), "vsp": 1e-3}):
+            with self.assertRaises(B.BudgetError):
+                B.kick_charges(bad)
+
+    def test_conductance_from_the_line_deck_log(self):
+        log = "Doing analysis\ng_vsn = 4.701106e-03\nNo. of Data Rows : 1\ng_vsp = 3.506849e-03\n"
+        got = B.parse_conductance(log)
+        self.assertAlmostEqual(got["vsn"], 4.701106e-3, places=12)
+        self.assertAlmostEqual(got["vsp"], 3.506849e-3, places=12)
+        for bad in (log.replace("g_vsp = 3.506849e-03\n", ""), log.replace("3.506849e-03", "abc"),
+                    log + "g_vsn = 1e-3\n", log.replace("4.701106e-03", "-4.7e-03"), ""):
+            with self.assertRaises(B.BudgetError):
+                B.parse_conductance(bad)
+
+
+class RingPower(unittest.TestCase):
+    def test_mean_supply_power(self):
+        # -1 mA for 1 ns then -3 mA for 1 ns (drawn): mean 2 mA, at 1.8 V 3.6 mW
+        t = np.linspace(0, 2e-9, 2001)
+        i = np.where(t < 1e-9, -1e-3, -3e-3)
+        self.assertAlmostEqual(B.supply_power(t, i, 1.8, 0, 2e-9) / 3.6e-3, 1, delta=2e-3)
+        # over the first half only: 1.8 mW
+        self.assertAlmostEqual(B.supply_power(t, i, 1.8, 0, 0.9e-9) / 1.8e-3, 1, delta=1e-9)
+
+    def test_a_source_that_draws_nothing_or_too_few_points_fails(self):
+        t = np.linspace(0, 2e-9, 2001)
+        with self.assertRaises(B.BudgetError):
+            B.supply_power(t, np.full(t.size, 1e-3), 1.8, 0, 2e-9)     # the wrong sign
+        with self.assertRaises(B.BudgetError):
+            B.supply_power(t, np.full(t.size, -1e-3), 1.8, 1e-9, 1.001e-9)
+
+
+class PhaseNoiseFigures(unittest.TestCase):
+    def test_lf_at_the_four_offsets(self):
+        # S_phi = 2e-8 (1 MHz / f)^2: L = -80 dBc/Hz at 1 MHz, 20 dB a decade
+        f = B.OFFSETS
+        s = 2e-8 * (1e6 / f) ** 2
+        got = B.ring_lf(f, s)
+        self.assertTrue(np.allclose(got, [-40.0, -60.0, -80.0, -100.0], atol=1e-6))
+        # S_phi, not L: a spectrum twice as large reads 3 dB up
+        self.assertAlmostEqual(B.ring_lf(f, 2 * s, [1e6])[0], -80 + 10 * math.log10(2), places=6)
+
+    def test_lf_outside_the_spectrum_or_of_a_bad_one_fails(self):
+        f = B.OFFSETS
+        with self.assertRaises(B.BudgetError):
+            B.ring_lf(f, np.ones(f.size), [1e3])
+        with self.assertRaises(B.BudgetError):
+            B.ring_lf(f, np.zeros(f.size))
+        with self.assertRaises(B.BudgetError):
+            B.ring_lf(f[::-1], np.ones(f.size))
+
+    def test_fom_of_a_known_case(self):
+        # -80 dBc/Hz at 1 MHz from 800 MHz at 2 mW: -80 - 58.062 + 3.010 = -135.052 dB
+        self.assertAlmostEqual(B.fom_db(-80.0, 1e6, 800e6, 2e-3), -80 - 20 * math.log10(800) + 10 * math.log10(2),
+                               places=9)
+        self.assertAlmostEqual(B.fom_db(-80.0, 1e6, 800e6, 2e-3), -135.0515, places=3)
+        # 1 mW: no power term; 10 MHz offset: 20 dB less of carrier ratio
+        self.assertAlmostEqual(B.fom_db(-100.0, 1e7, 800e6, 1e-3), -100 - 20 * math.log10(80), places=9)
+        with self.assertRaises(B.BudgetError):
+            B.fom_db(-80.0, 1e6, 800e6, 0.0)
+
+
+NETLIST = """* made-up cells in the netlist's two styles
+.subckt ring_stage inp inn outp outn vsn vsp vdd vss
+X0 vbl vsn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.3 m=2
+X1 vdd vsp vtn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3
++ m=8
+.ends ring_stage
+.subckt band_array vctrl vsn vsp vdd vss
+XMDN vsn vsn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=8
+X12 pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=16
+X14 vdd pr pr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=16
+X15 pv pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=16
+X809 vss x vss sky130_fd_pr__res_high_po_1p41 l=44.6
+.ends band_array
+"""
+CELLS = {"xs1": "ring_stage", "xs2": "ring_stage", "xs3": "ring_stage", "xba": "band_array", "xd_en": "drv"}
+
+
+class Contributors(unittest.TestCase):
+    F = np.logspace(4, math.log10(25e6), 400)
+
+    def groups(self, devices):
+        return B.device_groups(devices, CELLS, B.netlist_devices(NETLIST))
+
+    def test_grouping_by_device(self):
+        devs = ["m.xs1.x0.msky130_fd_pr__nfet_01v8", "m.xs2.x0.msky130_fd_pr__nfet_01v8",
+                "m.xs3.x0.msky130_fd_pr__nfet_01v8", "m.xs1.x1.msky130_fd_pr__pfet_01v8",
+                "m.xba.xmdn.msky130_fd_pr__nfet_01v8", "m.xba.x12.msky130_fd_pr__pfet_01v8_lvt",
+                "m.xba.x14.msky130_fd_pr__pfet_01v8_lvt", "m.xba.x15.msky130_fd_pr__pfet_01v8_lvt",
+                "r.xba.x809.x0.rbody", "r.xba.x809.x0.rhead", "rh_vsn"]
+        g = self.groups(devs)
+        label = {d: g[d][1] for d in devs}
+        # the three stages' copies: one group
+        self.assertEqual(len({g[d][0] for d in devs[:3]}), 1)
+        self.assertEqual(label[devs[0]], "ring_stage X0 (nfet_01v8 w=2.4 l=0.3 m=2) (3 stages)")
+        self.assertEqual(label[devs[3]], "ring_stage X1 (pfet_01v8 w=4 l=0.3 m=8) (3 stages)")
+        self.assertNotEqual(g[devs[0]][0], g[devs[3]][0])
+        # a device the netlist names, and one drawn as two instances in parallel (drain and source
+        # swapped), which is not the third instance of the same size on other nets
+        self.assertEqual(label[devs[4]], "band_array MDN")
+        self.assertEqual(g[devs[5]][0], g[devs[6]][0])
+        self.assertNotEqual(g[devs[5]][0], g[devs[7]][0])
+        self.assertEqual(label[devs[5]], "band_array X12 (pfet_01v8_lvt w=4 l=2 m=16) + X14 (pfet_01v8_lvt w=4 l=2 m=16)")
+        # the kit's head and body resistors of one res_high_po: one device, named from its netlist line
+        self.assertEqual(g[devs[8]][0], g[devs[9]][0])
+        self.assertEqual(label[devs[8]], "band_array X809 (res_high_po_1p41 l=44.6)")
+        self.assertEqual(label[devs[10]], "deck rh_vsn")
+
+    def spectra(self, values):
+        """{device: (white, flicker)}: white flat at `value` x 1e-12 / 2.5e7 (a variance of value x 1e-12
+        over the band, to 0.04 %), no flicker, except the one named flick (all flicker)."""
+        out = {}
+        for dev, v in values:
+            flat = np.full(self.F.size, v * 1e-12 / (self.F[-1] - self.F[0]))
+            out[dev] = (np.zeros(self.F.size), flat) if dev.startswith("r.") else (flat, np.zeros(self.F.size))
+        return out
+
+    VALUES = [("m.xs1.x0.msky130_fd_pr__nfet_01v8", 1.0), ("m.xs2.x0.msky130_fd_pr__nfet_01v8", 1.0),
+              ("m.xs3.x0.msky130_fd_pr__nfet_01v8", 1.0),            # 3 in all
+              ("m.xs1.x1.msky130_fd_pr__pfet_01v8", 0.5),            # 0.5 (one stage only here)
+              ("m.xba.xmdn.msky130_fd_pr__nfet_01v8", 7.0),          # 7
+              ("m.xba.x12.msky130_fd_pr__pfet_01v8_lvt", 1.0),
+              ("m.xba.x14.msky130_fd_pr__pfet_01v8_lvt", 1.5),       # 2.5 together
+              ("m.xba.x15.msky130_fd_pr__pfet_01v8_lvt", 0.25),      # 0.25: the sixth, left off
+              ("r.xba.x809.x0.rbody", 4.0)]                          # 4, flicker here
+
+    def test_top_five_in_order_with_known_shares_in_both_orders(self):
+        total = 20e-12
+        want = [("band_array MDN", 7.0), ("band_array X809 (res_high_po_1p41 l=44.6)", 4.0),
+                ("ring_stage X0 (nfet_01v8 w=2.4 l=0.3 m=2) (3 stages)", 3.0),
+                ("band_array X12 (pfet_01v8_lvt w=4 l=2 m=16) + X14 (pfet_01v8_lvt w=4 l=2 m=16)", 2.5),
+                ("ring_stage X1 (pfet_01v8 w=4 l=0.3 m=8) (3 stages)", 0.5)]
+        for values in (self.VALUES, self.VALUES[::-1]):
+            spec = self.spectra(values)
+            top, ring = B.contributors(self.F, spec, np.ones(self.F.size), total, self.groups(spec))
+            self.assertEqual([x[0] for x in top], [w[0] for w in want])
+            for (label, share, flick), (_, v) in zip(top, want):
+                self.assertAlmostEqual(share / (v / 20), 1, delta=1e-3)
+                self.assertAlmostEqual(flick, 1.0 if "X809" in label else 0.0, places=12)
+            # every device's share (the sixth too) adds up to the ring's: 17.25 of 20
+            self.assertAlmostEqual(ring / (17.25 / 20), 1, delta=1e-3)
+            self.assertAlmostEqual(ring, sum(B.integrate(self.F, w + x) for w, x in spec.values()) / total, places=12)
+
+    def test_a_device_doubled_doubles_its_share(self):
+        spec = self.spectra(self.VALUES)
+        g = self.groups(spec)
+        one, _ = B.contributors(self.F, spec, np.ones(self.F.size), 20e-12, g)
+        mdn = "m.xba.xmdn.msky130_fd_pr__nfet_01v8"
+        spec2 = dict(spec, **{mdn: (2 * spec[mdn][0], spec[mdn][1])})
+        two, _ = B.contributors(self.F, spec2, np.ones(self.F.size), 20e-12, g)
+        self.assertEqual(two[0][0], "band_array MDN")
+        self.assertAlmostEqual(two[0][1] / one[0][1], 2.0, places=9)
+        # the loop's weight multiplies: a weight of 0.5 halves every share
+        half, _ = B.contributors(self.F, spec, np.full(self.F.size, 0.5), 20e-12, g)
+        self.assertAlmostEqual(half[0][1] / one[0][1], 0.5, places=9)
+
+    def test_missing_group_or_no_variance_fails(self):
+        spec = self.spectra(self.VALUES)
+        g = self.groups(spec)
+        with self.assertRaises(B.BudgetError):
+            B.contributors(self.F, spec, np.ones(self.F.size), 0.0, g)
+        g.pop("r.xba.x809.x0.rbody")
+        with self.assertRaises(B.BudgetError):
+            B.contributors(self.F, spec, np.ones(self.F.size), 20e-12, g)
+
+
+class ResistorNoise(unittest.TestCase):
+    """The kit's res_high_po in ngspice-45's .noise: its two resistors (head and body, in series) each
+    give onoise_r.<path>.x0.rbody / rhead with _1overf and _thermal parts; read as one device, they
+    are its thermal current 4kT/R across the whole resistor through its transfer H to the held node."""
+
+    def raw(self, r_body, r_head, h, temp_c, extra_total=0.0):
+        kt = 1.380649e-23 * (temp_c + 273.15)
+        r = r_body + r_head
+        dens = {}
+        for part, ri in (("rbody", r_body), ("rhead", r_head)):
+            # a current 4kT/Ri across part i reaches the node as H Ri / R of the current across the whole
+            v = math.sqrt(4 * kt / ri) * h * ri / r
+            dens[f"onoise_r.xba.x809.x0.{part}"] = np.array([v, v])
+            dens[f"onoise_r.xba.x809.x0.{part}_1overf"] = np.zeros(2)
+            dens[f"onoise_r.xba.x809.x0.{part}_thermal"] = np.array([v, v])
+        mos = np.array([3e-10, 1e-10])
+        dens["onoise.m.xba.x9.msky130_fd_pr__nfet_01v8"] = mos
+        dens["onoise.m.xba.x9.msky130_fd_pr__nfet_01v8.1overf"] = np.array([2e-10, 2e-11])
+        dens["onoise.m.xba.x9.msky130_fd_pr__nfet_01v8.id"] = np.array([1e-11, 1e-11])
+        total = np.sqrt(sum(v ** 2 for k, v in dens.items() if not k.endswith(("1overf", "thermal", ".id")))
+                        + extra_total)
+        return dict(dens, frequency=np.array(B.NOISE_FREQS), onoise_spectrum=total), 4 * kt / r * h * h
+
+    def test_thermal_current_of_a_known_resistor_and_transfer(self):
+        # RREF at tt: 10.344 k body and 221 ohm head, 7.59 A/A to vsn, 27 C: 4kT/R |H|^2 = 9.04e-23 A^2/Hz
+        raw, want = self.raw(10344.4, 221.0, 7.592, 27.0)
+        self.assertAlmostEqual(want / 9.04e-23, 1, delta=2e-3)
+        _, dev = B.device_spectra(raw)
+        got = dev["r.xba.x809.x0.rbody"][1] + dev["r.xba.x809.x0.rhead"][1]
+        self.assertAlmostEqual(got / want, 1, places=9)
+        self.assertFalse(np.any(dev["r.xba.x809.x0.rbody"][0]))        # no flicker
+        # the corner's temperature: 125 C against 27 C
+        raw_hot, want_hot = self.raw(10344.4, 221.0, 7.592, 125.0)
+        _, hot = B.device_spectra(raw_hot)
+        self.assertAlmostEqual((hot["r.xba.x809.x0.rbody"][1] + hot["r.xba.x809.x0.rhead"][1]) / got,
+                               398.15 / 300.15, places=9)
+        # the MOSFET beside it: its white part is its total less its 1/f part at 1 MHz
+        self.assertAlmostEqual(dev["m.xba.x9.msky130_fd_pr__nfet_01v8"][1], 1e-20 - 4e-22, delta=1e-30)
+        self.assertEqual(len(dev), 3)
+
+    def test_noise_the_devices_do_not_account_for_fails(self):
+        raw, _ = self.raw(10344.4, 221.0, 7.592, 27.0, extra_total=1e-22)
+        with self.assertRaises(B.BudgetError):
+            B.device_spectra(raw)
+        # a reading that dropped the resistors (the budget's old one) is caught the same way
+        raw, _ = self.raw(10344.4, 221.0, 7.592, 27.0)
+        dropped = {k: v for k, v in raw.items() if not k.startswith("onoise_r.")}
+        with self.assertRaises(B.BudgetError):
+            B.device_spectra(dropped)
+
+
 if __name__ == "__main__":
     unittest.main()
-
-
-class KickCharge(unittest.TestCase):
-    def test_bias_lines_take_the_larger_kick(self):
-        self.assertEqual(B.kick_charge("vsn"), B.BIAS_KICK_Q)
-        self.assertEqual(B.kick_charge("vsp"), B.BIAS_KICK_Q)
-        self.assertEqual(B.kick_charge("rop"), B.KICK_Q)
-        self.assertAlmostEqual(B.BIAS_KICK_Q / B.KICK_Q, 8.0)
