@@ -1,7 +1,8 @@
 # band_array: the 5-bit band current array, its dummy LSB cell, the base current, the array's own
 # Vgs/R reference and the V-to-I of vctrl (cells/band_array), drawn with the kit's devices.
 #
-# Floorplan (about 197 x 116 um inside its guard ring), left to right:
+# Floorplan (197 x 112 um inside its guard ring; 199.2 x 114.7 um drawn, 22854 um2, with the band inputs
+# above the ring and the vsn and vsp port lines right of it), left to right:
 #   REFERENCE (left of the grid, a stack). MR2 and MR1 at the top, where the y and pr buses and RREF
 #   are nearest, then the start-up (MSU, MSN, MSD, MSP), the enable pull-downs MXD and MYD, the
 #   pull-up MRPU and the inverter MIP/MIN that makes enb; p-taps between the NMOS groups, the three
@@ -31,8 +32,11 @@
 #   V-TO-I (below the column). MPV, MT0, MT4 and MT3 (lvt 2/1 units) in a second common-centroid
 #   grid of the same kind, its vsn, t4 and t3 buses straight up to the column; MV, MVEN and MPVPU
 #   in a stack at its left, so that pv is one short bus; RV straight along the block's foot.
-#   OUTPUT DIODES (right edge). MDN, MDM, the pull-down MVSNPD, the pull-up MVSPPU and MDP in a stack
-#   beside the vsn and vsp ports, on the side where the ring stages sit.
+#   OUTPUT DIODES (right edge, right of the band inputs' trunks), beside the vsn and vsp ports, on the
+#   side where the ring stages sit. Above the port lines, MDN and MDM (nfet 4.6/1.2 x 16 each, for the
+#   ring's flicker noise) as four alike rows of 8 fingers, MDN MDM | MDM MDN from the top (a common
+#   centroid in y), p-taps above, between and below the pairs, in a field about 13 x 30 um. Below the
+#   port lines, the pull-down MVSNPD, the pull-up MVSPPU and MDP in a stack.
 #   vdd, en and enb run in metal 4 along the bottom; a p-tap guard ring on vss runs round the block.
 # Ports, in the schematic's order: vctrl band4 band3 band2 band1 band0 dlsb en vsn vsp vdd vss.
 # Run by `make layout` in build/layout: writes band_array.gds there and quits.
@@ -593,12 +597,25 @@ trunk vctrl $RT(vctrl) $YBOT
 set PORT(vctrl) [list $RT(vctrl) $YBOT]
 set VEN $RT(en); set VVDD $RT(vdd); set VVSS $RT(vss)
 
-# ---- Output diodes and the vsn/vsp pull-down and pull-up: a stack at the right edge -----------------
+# ---- Output diodes and the vsn/vsp pull-down and pull-up: two stacks at the right edge --------------
+# MDN and MDM (16 fingers of 4.6/1.2 each) are each drawn as two rows of 8 fingers, in the order
+# MDN MDM | MDM MDN from the top (a common centroid in y: both pairs centre on the middle p-tap), in
+# the free field above the vsn and vsp port lines; p-taps above, between and below the pairs. Every
+# row is the same device, hooked alike to the vsn, vsp and vss trunks that run up through the field.
+# The pull-down, the pull-up and MDP hang in the stack below the port lines.
 array set RT [list vsn $XDN vsp 146.8 en 147.6 enb 148.4 vss 156.5 vdd 157.3]
 set DX 153.0
+set SY 28.0
+stap p [expr {$DX - 6.5}] [expr {$DX + 6.5}] vss $RT(vss)
+foreach {nm d} {MDNa vsn MDMa vsp - - MDMb vsp MDNb vsn} {
+    if {$nm eq "-"} { stap p [expr {$DX - 6.5}] [expr {$DX + 6.5}] vss $RT(vss); continue }
+    sfet $nm nfet_01v8 4.6 1.2 8 $DX al 0.13 br 0.13
+    hang $nm [list ar vss bl $d g vsn]
+}
+stap p [expr {$DX - 6.5}] [expr {$DX + 6.5}] vss $RT(vss)
+puts "diode pairs bottom $SY"
+if {$SY < -2.0} { error "band_array: the MDN/MDM pairs reach the port lines ($SY)" }
 set SY -4.2
-sfet MDN nfet_01v8 4 0.3 8 $DX;     hang MDN {ar vss bl vsn g vsn}
-sfet MDM nfet_01v8 4 0.3 8 $DX;     hang MDM {ar vss bl vsp g vsn}
 sfet MVSNPD nfet_01v8 1 0.15 1 $DX; hang MVSNPD {al vsn br vss g enb}
 stap p [expr {$DX - 5.5}] [expr {$DX + 5.5}] vss $RT(vss)
 set DWELL [expr {$SY + 0.3}]

@@ -282,9 +282,9 @@ C {devices/lab_pin.sym} 580 -800 0 0 {name=l1058 sig_type=std_logic lab=pr}
 C {devices/lab_pin.sym} 620 -830 0 1 {name=l1059 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 -800 0 1 {name=l1060 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -800 0 0 {name=MDN
-L=0.3
-W=32
-nf=8
+L=1.2
+W=73.6
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -300,9 +300,9 @@ C {devices/lab_pin.sym} 780 -800 0 0 {name=l1062 sig_type=std_logic lab=vsn}
 C {devices/lab_pin.sym} 820 -770 0 1 {name=l1063 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -800 0 1 {name=l1064 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -800 0 0 {name=MDM
-L=0.3
-W=32
-nf=8
+L=1.2
+W=73.6
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1135,9 +1135,9 @@ Proposed AFC Architecture (the dummy LSB cell: band m with dlsb = 1 equals band 
 Scale, for the ring's flicker noise. Every device that carries the array's current is 8 slices of the
 first cut's device, at the first cut's current density: mult 8 times (MR1, MR2, MREF, MR4, MSU, MBASE,
 the band cells, their switches, MV, MVEN, MPV, MT0, MT3, MT4 and the trim switches), the output diodes
-8 times as wide (MDN 32/0.3, MDM 32/0.3, MDP 64/0.3), RREF and RV 1/8 of their resistance (res_high_po_1p41,
+8 times as wide (MDN and MDM 32/0.3 then, long since: see Output diodes; MDP 64/0.3), RREF and RV 1/8 of their resistance (res_high_po_1p41,
 L = 44.6 and 42.5 um, 10.6 and 10.1 kOhm at tt), CPR 8 times its area. The ring's starve devices are not
-scaled, so the diodes run 8 times the current and the copy to each stage side is 1:2 (MDN : MSN 32 : 16)
+scaled, so the diodes run 8 times the current and the copy to each stage side was 1:2 (MDN : MSN 32 : 16)
 instead of 1:4, with the same starve current: the flicker of MDN and MDM, which set the jitter budget
 (74 and 14 percent of the free ring's noise at 1 MHz before), is 8 times smaller relative to the
 current (8 times the gate area at the same density), and vsn's and vsp's poles are 8 times the diodes'
@@ -1186,9 +1186,23 @@ diode MPV (5 units of lvt 2/1) and is copied into vsn by MT0 (5 units, gain 1) p
 16-23, 24-31, as the ring's df/dI falls about 1.6 times from 20 to 95 uA (the thesis's coarse-code to
 Kvco-code lookup in fixed form).
 Output diodes. I_tot = base + bands + V-to-I copies, per slice 19.0 to 94.4 uA at tt (16.1 to 111.7 uA over
-the corners; 8 times that in all), into the NMOS diode MDN 32/0.3 (vsn, 2:1 to the ring's MSN 16/0.3),
-copied by MDM 32/0.3 into the PMOS diode MDP 64/0.3 (vsp, 2:1 to MSP 32/0.3); L = 0.3 as in the ring so the
-ratios hold. The starve devices sit in triode (their drains about 0.1 V from the rail), so the ratio
+the corners; 8 times that in all), into the NMOS diode MDN 73.6/1.2 (16 fingers of 4.6/1.2; vsn, to the
+ring's MSN 16/0.3), copied 1:1 by MDM 73.6/1.2 into the PMOS diode MDP 64/0.3 (vsp, 2:1 to MSP 32/0.3).
+Why MDN and MDM are long. Their flicker set the jitter budget (MDN 66 %, MDM 11 % of the ring's share at
+tt with 32/0.3, the whole run of commit a9c7e34): a diode's flicker, referred to vsn, goes as 1 / (W L), and
+the ring's starve devices copy vsn. At L = 1.2 the gate area is 9.2 times; W = 73.6 puts vsn back at its
+level near the 800 MHz lock point: a DC sweep of one diode at the array's currents (0.15 to 0.89 mA, the
+seven corner points) gives vsn within -6 mV (tt 27 C), +3 mV (125 C) and -15 mV (-40 C) of the 32/0.3
+diode's at 0.36 mA, and -22 to -35 mV at band 0, VL (0.15 mA) and +8 to +43 mV at the top band, VH (0.89
+mA): a long channel's square law against the short one's velocity saturation, so the tuning range widens a
+little at both ends (f_min lower, f_max higher) and the band gain rises a few percent. The pole of vsn,
+gm(MDN) over MDN's gate (about 0.7 pF), CFN and the starve gates, stays some hundreds of MHz, far above
+the loop's 2 to 5 MHz. MDM is MDN's twin, so the copy into MDP stays 1:1 and vsp keeps its level; MDP's
+own flicker was 0.6 % of the budget and it stays short. The noise budget (model/budget.py) with this
+schematic array in place of the drawn 32/0.3 one, on the last whole run's block figures and tuning tables
+(2026-12-21): 12.08 ps at tt, 14.41 ps at ss_hot, 12.27 ps at ff_cold, against 16.93, 17.82 and 18.96 ps;
+what is left there is MREF's white noise on pr (27, 34, 15 %), the ring's starve MSN (30, 27, 41 %) and MDN
+(25, 20, 29 %). The starve devices sit in triode (their drains about 0.1 V from the rail), so the ratio
 is of gate drive, not of current: a stage side carries about 1.25 / 8 of I_tot at band 0. CFN, CFP (MIM
 16 x 16 um, about 0.5 pF) hold vsn and vsp against the kick of the twelve starve gates.
 Enable. MIP, MIN make enb. en low: MRPU pulls pr to vdd (every mirror off), MXD, MYD pull x and y to vss,
