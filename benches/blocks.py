@@ -951,8 +951,9 @@ PW_SKIP = 0            # code's change comes a quarter period after a reference 
                        # the falling edge that starts its window, so the first window is the new code's
                        # (at tt, 2 periods a code before: the first and second window of each code
                        # within 0.02 ps); 4 periods, the run ending PW_TAIL after the last reference's
-                       # falling edge, about 78 ns (167 ns before)
-PW_TAIL = 3e-9         # the last window ends about 1.8 ns after its reference's falling edge (tt)
+                       # falling edge, about 79 ns (167 ns before)
+PW_TAIL = 4e-9         # the last window ends about 2.1 ns after its reference's falling edge at tt
+                       # and about 3.1 ns at ss_hot (pump window 2.1 ns at code 3); 3 ns cut it there
 
 
 def deck_pulser(vdd, cm, t0):
