@@ -1,16 +1,19 @@
 # band_array: the 5-bit band current array, its dummy LSB cell, the base current, the array's own
 # Vgs/R reference and the V-to-I of vctrl (cells/band_array), drawn with the kit's devices.
 #
-# Floorplan (197 x 112 um inside its guard ring; 199.2 x 114.7 um drawn, 22854 um2, with the band inputs
-# above the ring and the vsn and vsp port lines right of it), left to right:
-#   REFERENCE (left of the grid, a stack). MR2 and MR1 at the top, where the y and pr buses and RREF
-#   are nearest, then the start-up (MSU, MSN, MSD, MSP), the enable pull-downs MXD and MYD, the
-#   pull-up MRPU and the inverter MIP/MIN that makes enb; p-taps between the NMOS groups, the three
-#   PMOS in their own tapped well at the foot. RREF, one straight resistor, beside it.
+# Floorplan (197 x 142.8 um inside its guard ring; 199.2 x 145.6 um drawn, 28991 um2, with the band
+# inputs above the ring and the vsn and vsp port lines right of it), left to right:
+#   REFERENCE (left of the grid, a stack as tall as the grid). MR2 (four rows of 16 fingers of 5/0.5)
+#   and MR1 (eight rows of 4 fingers of 2/2) at the top, where the y and pr buses and RREF are
+#   nearest, then the start-up (MSU, MSN, MSD, MSP), the enable pull-downs MXD and MYD (2/0.15), the
+#   pull-up MRPU (2/0.15) and the inverter MIP/MIN that makes enb; p-taps between the NMOS groups
+#   (every two MR2 rows and every four MR1 rows), the three PMOS in their own tapped well at the foot.
+#   RREF, one straight res_high_po_5p73 (44.6 um), beside it.
 #   Every device is hooked in metal 2 to one metal-3 trunk a net on either side of the stack.
 #   MIRROR GRID (n-well, middle). Every lvt PMOS 4/2 unit on the gate line pr sits in one grid of
-#   12 x 32 units: the reference diode MREF and MR4, the base MBASE, the band cells MCB4..MCB0 and
-#   the dummy LSB cell MCBD, so that the band units copy MREF with the reference's own gradients.
+#   18 x 32 units: the reference diode MREF and MR4 (128 each), the base MBASE, the band cells
+#   MCB4..MCB0 and the dummy LSB cell MCBD, so that the band units copy MREF with the reference's own
+#   gradients.
 #   One unit cell placed by a loop, with a ring of dummy units (gate, source and drain on vdd) so
 #   that every active unit sees the same neighbours. The assignment map is computed below from the
 #   unit counts: cells are taken in pairs about the grid's centre (point symmetry: each weight's
@@ -21,8 +24,8 @@
 #   n-tap rail (vdd, metal 1 over a continuous n-tap: the well is tapped every two rows). Each row
 #   carries one metal-2 track a drain net over its diffusion; each unit drops one via on its net's
 #   track; the tracks end on metal-3 buses, pr and y on the grid's left, the others on its right.
-#   The caps ride over the grid in metal 3/4, since the grid's wiring stays in metal 1 and 2: CPR
-#   (28.3 um) at the left beside the pr bus, CFP and CFN at the right beside the vsn bus.
+#   The caps ride over the grid's lower rows in metal 3/4, since the grid's wiring stays in metal 1
+#   and 2: CPR (28.3 um) at the left beside the pr bus, CFP and CFN at the right beside the vsn bus.
 #   SWITCH COLUMN (right of the buses). One row a band: MSBk (to vsn) and MDBk (to vss) share the
 #   line dbk, which runs to its bus in a free lane between two grid rows, so the drain nodes are short
 #   and no switch current runs in the grid. Their widths (4, 2, 1, 1, 1, 1 um, 8 each) do not tile
@@ -42,12 +45,12 @@
 # Run by `make layout` in build/layout: writes band_array.gds there and quits.
 
 # ---- Unit counts (lvt PMOS 4/2 units on the gate line pr) ----------------------------------------
-set N_REF  32                   ;# MREF, the reference diode (drain pr)
-set N_R4   32                   ;# MR4, MR1's feed (drain y)
+set N_REF  128                  ;# MREF, the reference diode (drain pr)
+set N_R4   128                  ;# MR4, MR1's feed (drain y)
 set N_BASE 64                   ;# MBASE, the base current (drain vsn)
 set N_BAND {128 64 32 16 8}     ;# MCB4..MCB0 (drains db4..db0)
 set N_DUM  8                    ;# MCBD, the dummy LSB cell (drain dbd)
-set ROWS 12                     ;# active rows of the mirror grid
+set ROWS 18                     ;# active rows of the mirror grid
 set N_PV 40                     ;# MPV, the V-to-I diode (lvt PMOS 2/1 units, drain pv)
 set N_T0 40                     ;# MT0, the V-to-I copy into vsn
 set N_T4 16                     ;# MT4, the gain trim of band4 (drain t4)
@@ -469,15 +472,17 @@ tapstrip p $SXPT [expr {$SWBOT + 0.3}] [expr {$SWTOP - 0.3}]
 # and en on the left; enb, st, x, y and pr on the right, pr and y joined to the array's buses.
 set RX -17.0
 array set RT {vss -28.0 vdd -27.2 en -26.4 enb -8.8 st -8.0 x -7.2 y -6.4 pr -5.6}
-set SY 63.0
-foreach nm {MR2a MR2b} {
-    sfet $nm nfet_01v8_lvt 5 0.5 16 $RX
-    hang $nm {ar x br pr g y}
-}
-stap p [expr {$RX - 6.5}] [expr {$RX + 6.5}] vss $RT(vss)
-foreach nm {MR1a MR1b} {
-    sfet $nm nfet_01v8_lvt 2 2 4 $RX
-    hang $nm {al vss br y g x}
+set SY [expr {$M(main,y1) - 2.0}]
+# p-taps every two MR2 and every four MR1, so that no n-diffusion is 15 um from a tap (LU.2)
+foreach nm {MR2a MR2b - MR2c MR2d - MR1a MR1b MR1c MR1d - MR1e MR1f MR1g MR1h -} {
+    if {$nm eq "-"} { stap p [expr {$RX - 6.5}] [expr {$RX + 6.5}] vss $RT(vss); continue }
+    if {[string match MR2* $nm]} {
+        sfet $nm nfet_01v8_lvt 5 0.5 16 $RX
+        hang $nm {ar x br pr g y}
+    } else {
+        sfet $nm nfet_01v8_lvt 2 2 4 $RX
+        hang $nm {al vss br y g x}
+    }
 }
 foreach nm {MSUa MSUb MSUc MSUd} {
     sfet $nm nfet_01v8 0.42 4 2 $RX
@@ -486,14 +491,14 @@ foreach nm {MSUa MSUb MSUc MSUd} {
 stap p [expr {$RX - 6.5}] [expr {$RX + 6.5}] vss $RT(vss)
 sfet MSN nfet_01v8_lvt 1 1 1 $RX;   hang MSN {al vss br st g x}
 sfet MSD nfet_01v8 0.5 0.15 1 $RX;  hang MSD {al vss br st g enb}
-sfet MXD nfet_01v8 0.5 0.15 1 $RX;  hang MXD {al vss br x g enb}
-sfet MYD nfet_01v8 0.5 0.15 1 $RX;  hang MYD {al vss br y g enb}
+sfet MXD nfet_01v8 2 0.15 1 $RX;    hang MXD {al vss br x g enb}
+sfet MYD nfet_01v8 2 0.15 1 $RX;    hang MYD {al vss br y g enb}
 sfet MIN nfet_01v8 0.5 0.15 1 $RX;  hang MIN {al vss br enb g en}
 stap p [expr {$RX - 6.5}] [expr {$RX + 6.5}] vss $RT(vss)
 set RWELL [expr {$SY + 0.3}]
 set SY [expr {$SY - 0.6}]
 sfet MIP pfet_01v8 1 0.15 1 $RX;    hang MIP {al vdd br enb g en}
-sfet MRPU pfet_01v8 0.5 0.15 1 $RX; hang MRPU {al vdd br pr g en}
+sfet MRPU pfet_01v8 2 0.15 1 $RX;   hang MRPU {al vdd br pr g en}
 sfet MSP pfet_01v8 0.42 8 1 $RX;    hang MSP {al vdd br st g enb}
 stap n [expr {$RX - 6.5}] [expr {$RX + 6.5}] vdd $RT(vdd)
 r nwell [expr {$RX - 6.9}] [expr {$SY + 0.4}] [expr {$RX + 6.9}] $RWELL
@@ -504,10 +509,11 @@ puts "reference stack bottom $RBOT"
 # is x, hooked to the x trunk below the stack; its head goes to the guard ring (vss)
 set RRL 44.6
 set RRY [expr {$RBOT - 1.55 + $RRL / 2.0 + 1.0}]
-dev sky130_fd_pr__res_high_po_1p41 [list l $RRL nx 1 guard 0] -30.0 $RRY
-v1 -30.0 [expr {$RRY - $RRL / 2.0 - 1.0}]
-hook [list -30.0 [expr {$RRY - $RRL / 2.0 - 1.0}]] $RT(x) x
-set RREFVSS [list -30.0 [expr {$RRY + $RRL / 2.0 + 1.0}]]
+set RRX -31.3
+dev sky130_fd_pr__res_high_po_5p73 [list l $RRL nx 1 guard 0] $RRX $RRY
+v1 $RRX [expr {$RRY - $RRL / 2.0 - 1.0}]
+hook [list $RRX [expr {$RRY - $RRL / 2.0 - 1.0}]] $RT(x) x
+set RREFVSS [list $RRX [expr {$RRY + $RRL / 2.0 + 1.0}]]
 # pr and y trunks join the array's buses in free lanes
 foreach {net li} {pr 3 y 5} {
     set yl [lane $li]
@@ -655,7 +661,7 @@ r metal3 91.0 -4.5 91.4 -3.8
 
 # ---- vdd, en and enb lines in metal 4 along the bottom; the p-tap guard ring (vss) --------------------
 set YV4 -37.0; set YE4 -37.8; set YEB4 -38.6
-set XGL -36.5; set XGR 160.5; set YGB -40.5; set YGT 71.5
+set XGL -36.5; set XGR 160.5; set YGB -40.5; set YGT [expr {$M(main,y1) + 2.1}]
 r metal4 [expr {$XGL - 0.5}] [expr {$YV4 - 0.2}] $DVDD [expr {$YV4 + 0.2}]
 r metal4 [expr {$XGL - 0.5}] [expr {$YE4 - 0.2}] $DEN [expr {$YE4 + 0.2}]
 r metal4 $RENB [expr {$YEB4 - 0.2}] $DENB [expr {$YEB4 + 0.2}]
