@@ -228,7 +228,7 @@ stock OpenROAD flow places and routes it (the flow bench: `flow/run.sh`, its own
 | drawn block | area (um2) | extracted wiring (fF) |
 |---|---|---|
 | ring_stage | 265.0 | 62.4 |
-| band_array | 28991.4 | 5529.7 |
+| band_array | 22854.5 | 4103.6 |
 | isobuf | 1277.4 | 100.9 |
 | ring (3 ring_stage + band_array, drawn cells' sum) | 23649.6 | |
 
