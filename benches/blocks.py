@@ -688,9 +688,11 @@ def deck_ring(vdd, code, vctrl, releases, stop, step, start=False):
     return lines + tail(step, stop, probes, ic=ic), probes
 
 
-START_STOP = 200e-9    # the ring_en step's run: the ring reaches 90 % of its swing 59 to 74 ns after
-                       # ring_en at the corners (most of it the band array's reference starting); its
-                       # last 6 % of swing comes only between 140 and 180 ns (tt), and the final swing
+START_STOP = 300e-9    # the ring_en step's run: the ring reached 90 % of its swing 59 to 74 ns after
+                       # ring_en at the corners with the 1x reference (most of it the band array's
+                       # reference starting); with the reference at four times the current it reaches
+                       # 1.35 V by 70 ns at tt and its full 1.73 V only near 190 ns (the reference's x
+                       # settling), so 200 ns stopped the run on the rise; the final swing
                        # that sets the 90 % is this run's own last five half cycles. A run of 110 ns
                        # with the final swing taken from det_800's ring (another deck) failed at a
                        # mismatch sample, where each deck draws its devices afresh: its last half
@@ -952,8 +954,9 @@ PW_SKIP = 0            # code's change comes a quarter period after a reference 
                        # (at tt, 2 periods a code before: the first and second window of each code
                        # within 0.02 ps); 4 periods, the run ending PW_TAIL after the last reference's
                        # falling edge, about 79 ns (167 ns before)
-PW_TAIL = 4e-9         # the last window ends about 2.1 ns after its reference's falling edge at tt
-                       # and about 3.1 ns at ss_hot (pump window 2.1 ns at code 3); 3 ns cut it there
+PW_TAIL = 4e-9         # the last window ends about 1.9 ns after its reference's falling edge at tt
+                       # and about 2.8 ns at ss_hot (pump window 1.76 ns at code 3); 3 ns left 0.2 ns
+                       # there, and cut the 2.1 ns window of a pulser with 1.5 times its caps (tried)
 
 
 def deck_pulser(vdd, cm, t0):
