@@ -27,7 +27,8 @@ the report.json of each drawn block's own run beside RUN_FOLDER (build/signoff/N
 then the routed logic's area, cells, die and slack (the flow bench's run). Between its STARTUP
 markers go the model bench's start-up and standby times at each corner, between its NOISE markers
 the noise budget's sources at 10 kHz, 100 kHz, 1 MHz and 10 MHz (the model bench's phase_noise.csv)
-with their shares of the integrated variance, and between its POWER markers the loop bench's power
+with their shares of the integrated variance, and the free ring's L(f), FoM and largest contributors by
+device (the budget's notes in the model bench's log), and between its POWER markers the loop bench's power
 by block at each corner.
 """
 import csv
@@ -245,6 +246,35 @@ def spot_noise(path, spots=SPOTS):
     return head[1:], out
 
 
+CONTRIBUTOR = re.compile(r"^\* budget\.py: ring contributor (\d+): (.+)$")
+RING_LF = re.compile(r"^\* budget\.py: free ring L\(f\) \(dBc/Hz, S_phi / 2\): (.+)$")
+RING_FOM = re.compile(r"^\* budget\.py: free ring FoM at 1 MHz: (-?[0-9.]+) dB, with f0 ([0-9.]+) MHz and P ([0-9.]+) mW")
+
+
+def ring_notes(path):
+    """The budget's notes in a model bench's log: its ring contributors in rank order ([text]), the
+    free ring's L(f) (text) and its FoM (dB, f0 MHz, P mW). No contributor, a rank out of order, or a
+    missing L(f) or FoM line is an error."""
+    try:
+        lines = [line.strip() for line in open(path, errors="replace")]
+    except OSError as error:
+        raise SystemExit(f"results: no model bench log {path}: {error}") from None
+    ranked, lf, fom = [], None, None
+    for line in lines:
+        match = CONTRIBUTOR.match(line)
+        if match:
+            if int(match.group(1)) != len(ranked) + 1:
+                raise SystemExit(f"results: {path}: ring contributor {match.group(1)} out of order")
+            ranked.append(match.group(2))
+        elif RING_LF.match(line):
+            lf = RING_LF.match(line).group(1)
+        elif RING_FOM.match(line):
+            fom = tuple(float(x) for x in RING_FOM.match(line).groups())
+    if not ranked or lf is None or fom is None:
+        raise SystemExit(f"results: {path} lacks the budget's ring contributors, L(f) or FoM")
+    return ranked, lf, fom
+
+
 def noise_text(folder):
     """A table a corner of the model bench's runs: each source's phase noise at SPOTS (the budget's
     phase_noise.csv) and its share of the integrated variance (the bench's share_*_pct), and the
@@ -267,6 +297,10 @@ def noise_text(folder):
                 raise SystemExit(f"results: the model bench at {point} printed no share_{source}_pct")
             lines.append(f"| {source} | " + " | ".join(f"{spots[s][k]:.1f}" for s in SPOTS)
                          + f" | {'100' if source == 'total' else f'{share:.3g}'} % |")
+        ranked, lf, (fom, f0, power) = ring_notes(os.path.join(folder, "spec", "model", point, "command.log"))
+        lines += ["", f"The free ring: L(f) {lf} dBc/Hz; FoM {fom:.1f} dB at 1 MHz ({f0:.1f} MHz, {power:.2f} mW)."
+                  " Its largest contributors by extracted device, as shares of the integrated variance:", ""]
+        lines += [f"{k}. {text}" for k, text in enumerate(ranked, 1)]
         parts.append("\n".join(lines))
     return ("Phase noise at the output in dBc/Hz at each offset (800 MHz, N = 16), by source:\n\n"
             + "\n\n".join(parts))

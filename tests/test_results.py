@@ -240,8 +240,28 @@ class Generated(unittest.TestCase):
     def test_noise_table_shares_and_missing_share(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write(folder, "model", "tt", "phase_noise.csv", self.noise_csv([1e3, 1e4, 1e5, 1e6, 1e7, 1e8]))
+            notes = ("* budget.py: free ring L(f) (dBc/Hz, S_phi / 2): 0.01 MHz -31.3, 1 MHz -86.5\n"
+                     "* budget.py: free ring FoM at 1 MHz: -138.2 dB, with f0 777.64 MHz and P 4.076 mW (x)\n"
+                     "* budget.py: ring contributor 1: band_array X9: 55.48 % of the jitter variance\n"
+                     "* budget.py: ring contributor 2: ring_stage X2 (3 stages): 16.95 % of the jitter variance\n")
+            self.write(folder, "model", "tt", "command.log",
+                       notes + "jitter_ps = 16.9\nshare_ring_pct = 99.9\nshare_reference_pct = 0.1\n")
+            text = results.noise_text(folder)
+            self.assertIn("FoM -138.2 dB at 1 MHz (777.6 MHz, 4.08 mW)", text)
+            self.assertIn("L(f) 0.01 MHz -31.3, 1 MHz -86.5 dBc/Hz", text)
+            self.assertIn("1. band_array X9: 55.48 %", text)
+            self.assertLess(text.index("1. band_array X9"), text.index("2. ring_stage X2"))
+            self.write(folder, "model", "tt", "command.log",
+                       notes.replace("contributor 2", "contributor 3") + "jitter_ps = 16.9\nshare_ring_pct = 99.9\n"
+                       "share_reference_pct = 0.1\n")
+            with self.assertRaises(SystemExit):                       # a rank out of order
+                results.noise_text(folder)
             self.write(folder, "model", "tt", "command.log",
                        "jitter_ps = 16.9\nshare_ring_pct = 99.9\nshare_reference_pct = 0.1\n")
+            with self.assertRaises(SystemExit):                       # no contributors
+                results.noise_text(folder)
+            self.write(folder, "model", "tt", "command.log",
+                       notes + "jitter_ps = 16.9\nshare_ring_pct = 99.9\nshare_reference_pct = 0.1\n")
             text = results.noise_text(folder)
             self.assertIn("| ring | -100.0 | -120.0 | -140.0 | -160.0 | 99.9 % |", text)
             self.assertIn("| reference | -130.0 | -130.0 | -130.0 | -130.0 | 0.1 % |", text)
