@@ -41,7 +41,7 @@ bias -> ib1 (sscp1), ib2 (sscp2), ib3 (fll_cp)
 | band overlap | at least 40 % of a band's span at tt, schematic | band step against Kvco (VH - VL) |
 | sampled amplitude | about 0.25 to 0.35 V per side, common mode 0.5 to 0.6 V at `vsp`/`vsn` | `isobuf` into the sampler's hold caps |
 | hold capacitors | about 100 fF per side, plus the high-pass's 100 fF | `sampler`, `hpf` |
-| pump window | `pul` high for tau = (10 + 2 pw) / 16 of about 1.03 ns (0.64, 0.77, 0.89, 1.03 ns at tt for pw = 0..3, N = 10..16), starting at least 0.2 ns after `smp` falls, ending before `smp` rises | `pulser`, its `pw1 pw0` from the register's pw field (the logic drives pw = nsel) |
+| pump window | `pul` high for tau = (10 + 2 pw) / 16 of about 1.12 ns (0.70, 0.84, 0.97, 1.12 ns at tt for pw = 0..3, N = 10..16; 1.76 ns at ss_hot and 0.74 ns at ff_cold for pw = 3), starting at least 0.2 ns after `smp` falls, ending before `smp` rises | `pulser`, its `pw1 pw0` from the register's pw field (the logic drives pw = nsel) |
 | pump transconductance | Gm = 20 µS from (vsp - vsn) to the output current while `pul` is high, ib = 20 µA | `sscp`, `bias` |
 | high-pass | CH = 100 fF, RH = 400 kΩ, pole near 4 MHz, common mode from VL | `hpf` |
 | loop filter | R1 = 16 kΩ in series with C1 = 18 pF, C2 = 1.2 pF across (C1/15) | `lpf`, from the loop's sampled-data equations (`model/loop.py`) with the block benches' measured set at tt and the pulser's tau per N |
