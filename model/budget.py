@@ -431,7 +431,10 @@ def isf_from_pair(pos, neg, plan, t0):
 def bias_from_pair(pos, neg, plan, t0, charges):
     """{node: (h_dc, tau)} of each bias line: the lasting phase shift per coulomb of its kick, and
     the time constant of its recovery, tau = integral of (1 - shift(t) / final) dt; the final shift
-    is the mean over the last ten crossings before the next kick, which must have settled to 2 %."""
+    is the mean over the last ten crossings before the next kick, which must have settled: within 2 %
+    of the mean over the ten crossings before them. Means, not the spread of single crossings: the
+    time step's interpolation scatters each crossing by some 0.1 ps, a few percent of a small line's
+    shift, with no drift in it."""
     cross, d = kick_lateness(pos, neg)
     times = [t for _, t in plan] + [math.inf]
     out = {}
@@ -445,7 +448,7 @@ def bias_from_pair(pos, neg, plan, t0, charges):
             raise BudgetError(f"too few ring crossings after the kick on {node}")
         shift = -2 * math.pi * (d[i0 + 1:i1 + 1] - d[i0]) / t0
         final = float(np.mean(shift[-10:]))
-        if final == 0 or np.ptp(shift[-10:]) > 0.02 * abs(final):
+        if final == 0 or abs(final - float(np.mean(shift[-20:-10]))) > 0.02 * abs(final):
             raise BudgetError(f"the kick on {node} has not settled in {BIAS_WAIT:g} s")
         tau = float(np.sum(1 - shift / final) * t0)
         out[node] = (final / charges[node], max(tau, 0.0))

@@ -157,6 +157,17 @@ class ImpulseSensitivity(unittest.TestCase):
         with self.assertRaises(B.BudgetError):
             B.bias_from_pair(pos, neg, plan, self.T0, self.CHARGES)
 
+    def test_a_settled_line_with_scattered_crossings_passes(self):
+        # each crossing scattered by 0.1 ps, alternating in sign (the time step's interpolation), on
+        # a vsp shift of some 4 ps: 5 % of it crossing to crossing, no drift; the line still settles
+        h_dc = {"vsn": (9e13, 3e-9), "vsp": (-3.4e12, 2e-9)}
+        pos, neg, plan = self.make(lambda th: 1e13, h_dc)
+        scatter = 1e-13 * np.where(np.arange(pos.size) % 2 == 0, 1.0, -1.0)
+        lines = B.bias_from_pair(pos + scatter, neg - scatter, plan, self.T0, self.CHARGES)
+        for node, (want, tau) in h_dc.items():
+            # the shift is taken from one crossing before the kick, whose own 0.1 ps is 2.5 % of vsp's
+            self.assertAlmostEqual(lines[node][0] / want, 1, delta=0.03)
+
     def test_unmatched_runs_and_too_few_cycles_fail(self):
         pos, neg, plan = self.make(lambda th: 1e13, {"vsn": (1e13, 2e-9), "vsp": (1e13, 2e-9)})
         with self.assertRaises(B.BudgetError):
