@@ -9,7 +9,9 @@ The circuit, twice in one deck (one copy with the extracted isobuf from $SIGNOFF
 the schematic build/cells/isobuf.spice, renamed isobuf_sch in a copy written into $SIGNOFF_DIR):
 - Drive: the ring itself, not a stand-in. Three schematic ring_stage cells connected as in
   cells/ring.spice (outputs of one stage into the next, the last back into the first), with the
-  ring's wire loads, starved by the bench's own mirror: an ideal reference current into copies of the
+  one-cell ring's wire loads (the product's ring has two cells a position: its edges into the buffer
+  are somewhat steeper than this ring's; the row is the extracted buffer's slope against its
+  schematic's, both driven alike), starved by the bench's own mirror: an ideal reference current into copies of the
   band array's output diodes XMDN, XMDM, XMDP and its filter capacitors XCFN, XCFP (as in
   build/cells/band_array.spice). Each buffer has its own identical ring, and each ring's current is
   set so that it runs at 800 MHz at the corner with its own buffer on it (see below). ringbuf (the

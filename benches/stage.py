@@ -6,8 +6,12 @@ connects them (outp, outn of a stage into inp, inn of the next; the last stage's
 loop), one of the extracted cell ($SIGNOFF_NETLIST) and one of its schematic (build/cells/
 ring_stage.spice, copied into $SIGNOFF_DIR under the name ring_stage_sch). Both rings get the same
 surroundings, each its own copy:
-  - the wire loads that cells/ring.spice puts between the leaves: 4 fF on each of the six ring
-    nodes, 10 fF on vsn and on vsp (routing between leaves, not inside a stage, so the same for both);
+  - wire loads between the leaves: 4 fF on each of the six ring nodes, 10 fF on vsn and on vsp
+    (routing between leaves, not inside a stage, so the same for both). The product's ring
+    (cells/ring.spice) has two cells a position, 6 fF on each node and 20 fF on each bias line: per
+    cell 3 and 10 fF, and each cell drives one cell's worth of the next position. This bench keeps
+    one cell a position with the one-cell ring's loads, which a cell sees within a few fF, since
+    what it measures is what the drawing costs one cell;
   - the last stage's next stages, as cells/core.spice wires them: the ring outputs (3 fF each) into
     isobuf, enabled, whose outputs (2 fF each) go into the sampler, holding (its held outputs carry
     their 4 fF), and into ringbuf, whose ck (6 fF) goes into div2 and ckb carries 2 fF; div2's q2

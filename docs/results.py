@@ -23,7 +23,8 @@ the run (their command.log files under RUN_FOLDER/spec/BENCH/POINT/), a table a 
 noise budget's contributors (share_*_pct) and the tuning table's check (table_check_worst_pct).
 Between its AREAS markers (and the README's) go the drawn blocks' areas and extracted wiring, from
 the report.json of each drawn block's own run beside RUN_FOLDER (build/signoff/NAME/, written by
-`signoff run signoff/NAME.toml`), and the ring's area: three ring_stage cells and the band_array,
+`signoff run signoff/NAME.toml`), and the ring's area: its ring_stage and band_array cells as
+cells/ring.spice counts them,
 then the routed logic's area, cells, die and slack (the flow bench's run). Between its STARTUP
 markers go the model bench's start-up and standby times at each corner, between its NOISE markers
 the noise budget's sources at 10 kHz, 100 kHz, 1 MHz and 10 MHz (the model bench's phase_noise.csv)
@@ -161,13 +162,37 @@ def drawn_figures(base):
     return out
 
 
-def areas_text(base):
-    """The drawn blocks' table and the ring's area (three ring_stage and one band_array)."""
+def ring_cells(path=None):
+    """{cell: instances} of ring_stage and band_array in cells/ring.spice's ring subcircuit; a file
+    without the subcircuit, or a ring without either cell, is an error."""
+    path = path or os.path.join(ROOT, "cells", "ring.spice")
+    try:
+        text = open(path).read().lower()
+    except OSError as error:
+        raise SystemExit(f"results: no ring netlist: {error!r}")
+    body = re.search(r"^\.subckt ring .*?^\.ends", text, re.S | re.M)
+    if not body:
+        raise SystemExit(f"results: no ring subcircuit in {path}")
+    count = {cell: 0 for cell in ("ring_stage", "band_array")}
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and words[-1] in count:
+            count[words[-1]] += 1
+    if not all(count.values()):
+        raise SystemExit(f"results: the ring in {path} has {count}")
+    return count
+
+
+def areas_text(base, ring_netlist=None):
+    """The drawn blocks' table and the ring's area (its ring_stage and band_array instances, counted
+    in cells/ring.spice)."""
     got = drawn_figures(base)
+    count = ring_cells(ring_netlist)
     lines = ["| drawn block | area (um2) | extracted wiring (fF) |", "|---|---|---|"]
     lines += [f"| {cell} | {area:.1f} | {wiring:.1f} |" for cell, (area, wiring) in got.items()]
-    ring = 3 * got["ring_stage"][0] + got["band_array"][0]
-    lines.append(f"| ring (3 ring_stage + band_array, drawn cells' sum) | {ring:.1f} | |")
+    ring = sum(n * got[cell][0] for cell, n in count.items())
+    lines.append(f"| ring ({count['ring_stage']} ring_stage + {count['band_array']} band_array, "
+                 f"drawn cells' sum) | {ring:.1f} | |")
     return "\n".join(lines)
 
 

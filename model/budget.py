@@ -993,7 +993,7 @@ def main(argv):
     print("* free ring L(f) (dBc/Hz, S_phi / 2): " + ", ".join(
         f"{x / 1e6:g} MHz {v:.1f}" for x, v in zip(LF_OFFSETS, info["lf"])))
     print(f"* free ring FoM at {FOM_OFFSET / 1e6:g} MHz: {info['fom']:.1f} dB, with f0 {info['f0'] / 1e6:.2f} MHz and "
-          f"P {info['power'] * 1e3:.3f} mW (the ring's three stages and band array, their supply current "
+          f"P {info['power'] * 1e3:.3f} mW (the whole ring, its stage cells and band arrays, their supply current "
           f"from the unkicked cycles of the ring's transient x vdd)")
     for k, (label, share, flick) in enumerate(info["top"]):
         print(f"* ring contributor {k + 1}: {label}: {100 * share:.2f} % of the jitter variance "

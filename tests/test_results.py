@@ -155,11 +155,33 @@ class Areas(unittest.TestCase):
             self.report(base, "ring_stage", {"ring_stage.area_um2": 265.0, "ring_stage.wiring_fF": 62.4})
             self.report(base, "band_array", {"band_array.area_um2": 9000.0, "band_array.wiring_fF": 900.0})
             self.report(base, "isobuf", {"isobuf.area_um2": 1277.4, "isobuf.wiring_fF": 100.9})
-            text = results.areas_text(base)
+            ring = os.path.join(base, "ring.spice")
+            with open(ring, "w") as handle:
+                handle.write("* a ring\n.subckt ring a b vdd vss\nxba a b vdd vss band_array\n"
+                             "xs1 a b vdd vss ring_stage\nxs2 a b vdd vss ring_stage\n"
+                             "xs3 a b vdd vss ring_stage\ncw a vss 4f\n.ends ring\n")
+            text = results.areas_text(base, ring)
             self.assertIn("| ring_stage | 265.0 | 62.4 |", text)
             self.assertIn("| isobuf | 1277.4 | 100.9 |", text)
             # three stages and one band array, not the other way round (3 x 9000 + 265 = 27265)
-            self.assertIn("| 9795.0 |", text)
+            self.assertIn("| ring (3 ring_stage + 1 band_array, drawn cells' sum) | 9795.0 |", text)
+            # the product's ring: every instance counted (6 x 265 + 2 x 9000 = 19590)
+            text = results.areas_text(base)
+            self.assertIn("| ring (6 ring_stage + 2 band_array, drawn cells' sum) | 19590.0 |", text)
+
+    def test_a_ring_without_its_cells_fails(self):
+        with tempfile.TemporaryDirectory() as base:
+            ring = os.path.join(base, "ring.spice")
+            with open(ring, "w") as handle:
+                handle.write(".subckt ring a b vdd vss\nxs1 a b vdd vss ring_stage\n.ends ring\n")
+            with self.assertRaises(SystemExit):
+                results.ring_cells(ring)
+            with open(ring, "w") as handle:
+                handle.write("xs1 a b vdd vss ring_stage\nxba a b vdd vss band_array\n")
+            with self.assertRaises(SystemExit):          # no subcircuit
+                results.ring_cells(ring)
+            with self.assertRaises(SystemExit):
+                results.ring_cells(os.path.join(base, "missing.spice"))
 
     def test_a_missing_report_or_figure_fails(self):
         with tempfile.TemporaryDirectory() as base:

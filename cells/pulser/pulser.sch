@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 1260 450 0 1 {name=l79 sig_type=std_logic lab=u1}
 C {devices/lab_pin.sym} 1220 420 0 0 {name=l80 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 1260 390 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1260 420 0 1 {name=l82 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 420 0 0 {name=C1 model=cap_mim_m3_1 W=2.778 L=2.778 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 420 0 0 {name=C1 model=cap_mim_m3_1 W=2.59 L=2.59 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 390 0 0 {name=l83 sig_type=std_logic lab=u1}
 C {devices/lab_pin.sym} 1500 450 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 420 0 0 {name=MNU2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 2040 450 0 1 {name=l89 sig_type=std_logic lab=u2}
 C {devices/lab_pin.sym} 2000 420 0 0 {name=l90 sig_type=std_logic lab=u1}
 C {devices/lab_pin.sym} 2040 390 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2040 420 0 1 {name=l92 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 580 0 0 {name=C2 model=cap_mim_m3_1 W=2.778 L=2.778 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 580 0 0 {name=C2 model=cap_mim_m3_1 W=2.59 L=2.59 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 550 0 0 {name=l93 sig_type=std_logic lab=u2}
 C {devices/lab_pin.sym} 200 610 0 0 {name=l94 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 460 580 0 0 {name=MNU3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 740 610 0 1 {name=l99 sig_type=std_logic lab=u3}
 C {devices/lab_pin.sym} 700 580 0 0 {name=l100 sig_type=std_logic lab=u2}
 C {devices/lab_pin.sym} 740 550 0 1 {name=l101 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 740 580 0 1 {name=l102 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 580 0 0 {name=C3 model=cap_mim_m3_1 W=2.778 L=2.778 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 580 0 0 {name=C3 model=cap_mim_m3_1 W=2.59 L=2.59 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 550 0 0 {name=l103 sig_type=std_logic lab=u3}
 C {devices/lab_pin.sym} 980 610 0 0 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 580 0 0 {name=MNU4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -296,7 +296,7 @@ C {devices/lab_pin.sym} 1520 1190 0 1 {name=l221 sig_type=std_logic lab=u1}
 C {devices/lab_pin.sym} 1480 1220 0 0 {name=l222 sig_type=std_logic lab=pw0b}
 C {devices/lab_pin.sym} 1520 1250 0 1 {name=l223 sig_type=std_logic lab=sa1}
 C {devices/lab_pin.sym} 1520 1220 0 1 {name=l224 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 1220 0 0 {name=CA1 model=cap_mim_m3_1 W=1.437 L=1.437 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 1220 0 0 {name=CA1 model=cap_mim_m3_1 W=1.34 L=1.34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 1190 0 0 {name=l225 sig_type=std_logic lab=sa1}
 C {devices/lab_pin.sym} 1760 1250 0 0 {name=l226 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1380 0 0 {name=MNSA3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 480 1350 0 1 {name=l231 sig_type=std_logic lab=u3}
 C {devices/lab_pin.sym} 440 1380 0 0 {name=l232 sig_type=std_logic lab=pw0b}
 C {devices/lab_pin.sym} 480 1410 0 1 {name=l233 sig_type=std_logic lab=sa3}
 C {devices/lab_pin.sym} 480 1380 0 1 {name=l234 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1380 0 0 {name=CA3 model=cap_mim_m3_1 W=1.437 L=1.437 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1380 0 0 {name=CA3 model=cap_mim_m3_1 W=1.34 L=1.34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1350 0 0 {name=l235 sig_type=std_logic lab=sa3}
 C {devices/lab_pin.sym} 720 1410 0 0 {name=l236 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1380 0 0 {name=MNSB1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -322,7 +322,7 @@ C {devices/lab_pin.sym} 1260 1350 0 1 {name=l241 sig_type=std_logic lab=u1}
 C {devices/lab_pin.sym} 1220 1380 0 0 {name=l242 sig_type=std_logic lab=pw1b}
 C {devices/lab_pin.sym} 1260 1410 0 1 {name=l243 sig_type=std_logic lab=sb1}
 C {devices/lab_pin.sym} 1260 1380 0 1 {name=l244 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1380 0 0 {name=CB1 model=cap_mim_m3_1 W=1.662 L=1.662 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1380 0 0 {name=CB1 model=cap_mim_m3_1 W=1.55 L=1.55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1350 0 0 {name=l245 sig_type=std_logic lab=sb1}
 C {devices/lab_pin.sym} 1500 1410 0 0 {name=l246 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 1380 0 0 {name=MNSB2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -335,7 +335,7 @@ C {devices/lab_pin.sym} 2040 1350 0 1 {name=l251 sig_type=std_logic lab=u2}
 C {devices/lab_pin.sym} 2000 1380 0 0 {name=l252 sig_type=std_logic lab=pw1b}
 C {devices/lab_pin.sym} 2040 1410 0 1 {name=l253 sig_type=std_logic lab=sb2}
 C {devices/lab_pin.sym} 2040 1380 0 1 {name=l254 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1540 0 0 {name=CB2 model=cap_mim_m3_1 W=1.662 L=1.662 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1540 0 0 {name=CB2 model=cap_mim_m3_1 W=1.55 L=1.55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1510 0 0 {name=l255 sig_type=std_logic lab=sb2}
 C {devices/lab_pin.sym} 200 1570 0 0 {name=l256 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 460 1540 0 0 {name=MNSB3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -348,7 +348,7 @@ C {devices/lab_pin.sym} 740 1510 0 1 {name=l261 sig_type=std_logic lab=u3}
 C {devices/lab_pin.sym} 700 1540 0 0 {name=l262 sig_type=std_logic lab=pw1b}
 C {devices/lab_pin.sym} 740 1570 0 1 {name=l263 sig_type=std_logic lab=sb3}
 C {devices/lab_pin.sym} 740 1540 0 1 {name=l264 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1540 0 0 {name=CB3 model=cap_mim_m3_1 W=1.662 L=1.662 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1540 0 0 {name=CB3 model=cap_mim_m3_1 W=1.55 L=1.55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1510 0 0 {name=l265 sig_type=std_logic lab=sb3}
 C {devices/lab_pin.sym} 980 1570 0 0 {name=l266 sig_type=std_logic lab=vss}
 T {pulser: sampling clock smp/smpb and pump window pul/pulb of the sub-sampling phase detector
@@ -370,17 +370,18 @@ Topology
   lower path a -> MND1/MPD1 (0.42/1 um, L 0.5) loaded by C0 (MIM 1.6x1.6 um, 5 fF) -> MND2/MPD2 -> d0:
   ref inverted and delayed by t0, sets the guard from smp falling to pul rising (min 0.2 ns).
   upper path d0 -> U1..U3 (0.42/0.84 um, L 0.15) -> U4, U5 (restoring) -> d1 = d0 inverted and delayed by tau.
-  Each of u1..u3 carries C1..C3 (MIM 2.778x2.778 um, about 17 fF) and, through kit transmission gates (nfet
-  1 um, pfet 2 um, L 0.15), switched MIM loads: CA1, CA3 (1.437x1.437 um, about 5 fF) on u1 and u3 while
-  pw0 = 1, CB1..CB3 (1.662x1.662 um, about 6.6 fF) on u1..u3 while pw1 = 1 (binary: pw1 adds twice pw0's
-  step). The caps are 1.15 times the area of the first cut's (2.59, 1.34, 1.55 um), which made the window
-  1.086 times as long at every code and corner (the stages' own load does not scale), and the loop's gain
-  with it: with the band array's long output diodes Kvco rose about 20 % and the loop's bandwidth with it
-  (tt, N = 16: 4.13 MHz with the first cut's caps, on the block figures of that array); 1.15 times the
-  area puts the bandwidth at 2.81 to 4.59 MHz at tt, 3.11 to 3.70 at ss_hot and 2.67 to 4.09 at ff_cold
-  over N = 10 to 16, margin 64 deg at least (model/loop.py on the model bench's block figures at each
-  corner with these windows), 8 % under bandwidth_high's 5 MHz at tt; 1.5 times the area (tau 1.285 times,
-  tried) gave 5.65 MHz at tt and 5.05 at ff_cold, over it. Inverters MNI0/MPI0,
+  Each of u1..u3 carries C1..C3 (MIM 2.59x2.59 um, 15 fF) and, through kit transmission gates (nfet 1 um, pfet
+  2 um, L 0.15), switched MIM loads: CA1, CA3 (1.34x1.34 um, 4.4 fF) on u1 and u3 while pw0 = 1, CB1..CB3
+  (1.55x1.55 um, 5.8 fF) on u1..u3 while pw1 = 1 (binary: pw1 adds twice pw0's step). Why the first cut's
+  caps: the window sets the loop's gain with Kvco. With the band array's long output diodes (Kvco about
+  20 % up) the caps had gone to 1.15 times this area (window 1.086 times: 2.81 to 4.59 MHz at tt, 3.11 to
+  3.70 at ss_hot); with the ring's two cells a position and two band array slices (cells/ring.spice) the
+  ring locks about three bands lower, where Kvco and the detector's slope are higher, and 1.15 times gave
+  5.09 MHz at ff_cold, N = 16, over bandwidth_high's 5 MHz (the model bench at each corner on the
+  working tree, 2026-12-21). These caps put the same block figures at 3.02 to 4.23 MHz at tt, 3.49 to
+  3.98 at ss_hot and 2.94 to 4.58 at ff_cold over N = 10 to 16, margin 65 deg at least (model/loop.py,
+  the windows scaled back by 1.086). 1.5 times the area (tried, window 1.285 times) gave 5.65 MHz at tt
+  with the one-cell ring. Inverters MNI0/MPI0,
   MNI1/MPI1 (0.42/0.84 um) give pw0b, pw1b. The caps' sizes were set by simulation so that the four
   codes stand in the ratio 10 : 12 : 14 : 16; each cap is above capm.1's 1 um minimum width. An open
   gate leaves its cap floating and only its junctions on the stage. MIM caps dominate the stage load,
@@ -389,8 +390,8 @@ Topology
   pul = pz -> P1 (1/4 um, skewed to match) -> P2 (4/8 um); pulb = pz -> always-on TG MNT1/MPT1 -> P3 (4/8 um).
   keepers MNK2..MPK3.
 - en low: pul held low, pulb high; smp/smpb keep running (the sampler keeps tracking).
-Measured with the caps of 1.15 times the area (the block benches' pulser deck, benches/blocks.py
-measure_pulser, on the last whole sign-off run's netlists with these caps, 2026-12-21): tau at pw = 0, 1, 2, 3, ns:
+Measured with the caps of 1.15 times this area (before; the block benches' pulser deck, benches/blocks.py
+measure_pulser, on the whole sign-off run of commit 97b2762, 2026-12-21): tau at pw = 0, 1, 2, 3, ns:
   tt 27 C 0.700 0.837 0.972 1.117 | ss 1.71 V 125 C 1.083 1.314 1.523 1.762 | ff 1.89 V -40 C 0.467 0.556 0.647 0.739
   ratio to code 3: tt 0.627 0.750 0.871 1; ss 0.614 0.745 0.864; ff 0.631 0.752 0.875.
 Measured on the first cut's caps (schematic; a short deck: the pulser driven by refbuf from a 50 ohm, 100 ps-edge reference, loaded

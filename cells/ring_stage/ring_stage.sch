@@ -277,7 +277,7 @@ MPLp/MNLp (outn -> outp) and MPLn/MNLn (outp -> outn) share a third pair of star
 the zero crossing and holds outp/outn in anti-phase, and its current scales with the band current, so it
 never overpowers the main inverter (0.7 of a side's current stays net during the fight).
 
-Currents. vsn and vsp come from the band_array's output diodes, which share L = 0.3 um with MSN and MSP.
+Currents. vsn and vsp come from the band_array's output diodes (nfet 73.6/1.2, for their flicker).
 The starve devices run in triode (their drains vbp, vtp about 0.1 V from the rail on average, touching it
 each cycle), so the diodes set their gate drive, not a current ratio. Mean drain current of one side's
 MSN, measured in the noise budget's ring deck (tt, 27 C, a 40 ns transient, commit 0fef8a3's cells):
@@ -286,8 +286,10 @@ Why the starve devices keep their size: the jitter budget puts their flicker at 
 ring's noise, but a larger gate, wider or longer, puts more capacitance on vbp and vtp (in triode the
 channel charge sits on the drain), the edges draw from it instead of the starve current, and the ring
 leaves starvation (twice W and L ran band 11 at 1441 MHz in place of 800, band 0 at 1293 MHz at a 1:2
-copy; L 1.2 um ran band 0 at VL at 959 to 1037 MHz: see the noise-* failure notes). The band array's
-diodes carry the noise fix instead.
+copy; L 1.2 um ran band 0 at VL at 959 to 1037 MHz; L 0.6 um re-trimmed to 800 MHz left deep triode and
+raised the stage's white noise: see the noise-* failure notes). The ring puts two of these cells side by
+side at each position instead (cells/ring.spice): twice the width with the drawn cell unchanged.
+Currents above are one cell's.
 
 Sizes and what they serve.
 MSN 16/0.3 (nf=4), MSP 32/0.3 (nf=8): these devices set the frequency, so they take twice the minimum

@@ -12,7 +12,7 @@ without a band search. The datasheet is `docs/datasheet.md`.
 ## Block diagram
 
 ```
-ref_in - refbuf -+- pulser - smp/smpb -> sampler <- isobuf <-+- ring (3 x ring_stage + band_array)
+ref_in - refbuf -+- pulser - smp/smpb -> sampler <- isobuf <-+- ring (3 x 2 ring_stage + 2 band_array)
                  |  ^ pw1 pw0 pul/pulb    | vsp/vsn          |       ^ vctrl         ^ band4..0, dlsb
                  |  |           |         +------> sscp1 --+ |       |               |
                  |  |           +---------+--> hpf > sscp2 -+-+--> lpf (vctrl) <- fll_cp <- pfd_dz <- ref, fb

@@ -24,7 +24,7 @@ benches' output and in the README's table, not here.
 ```
 ref_in -> refbuf -> ref ---------------------------> pfd_dz (ref input), logic
               \-> pulser: smp/smpb (track while high, hold while low), pul/pulb (pump window)
-ring (3 x ring_stage + band_array) -> isobuf -> sampler (vsp, vsn)
+ring (3 positions x 2 ring_stage + 2 band_array slices) -> isobuf -> sampler (vsp, vsn)
         vsp/vsn -> sscp1 -> vctrl ; vsp/vsn -> hpf -> sscp2 -> vctrl
 ring -> ringbuf -> div2 -> divn -> fb -> pfd_dz -> fll_cp -> vctrl
                \-> clkgate -> outbuf -> clk_out (0.2 pF)
