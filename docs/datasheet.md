@@ -376,10 +376,10 @@ stock OpenROAD flow places and routes it (the flow bench: `flow/run.sh`, its own
 ## Plots
 
 - `docs/plots/vco_tt.png`: tuning curves of the 32 bands at tt, the extracted ring (ring stage, band
-  array and isolation buffer drawn) beside the schematic's. Its run (named in its title) is older than
-  the band array's long output diodes and four-times reference, which widened each band (f_min about
-  240 MHz, f_max about 1200 MHz at tt in the vco bench of the run above); `make vco-curves vco-plot`
-  was not run again.
+  array and isolation buffer drawn; the ring of two cells a position and two band array slices)
+  beside the schematic's, 7 levels across [VL, VH] at 27 C (`make vco-curves`, `make
+  vco-curves-schematic`, `make vco-plot` on commit c029198, 2026-12-21): the extracted ring 257.2 to
+  1317.6 MHz, overlap 58.1 % at least; the schematic's up to 1635.3 MHz.
 - `docs/plots/lock_tt.png`: the transistor loop's lock transient and phase step at tt (the drawn
   blocks extracted), from the closed loop of the run above.
 - `docs/plots/phase_noise_tt.png`, `phase_noise_ss_hot.png`, `phase_noise_ff_cold.png`: phase noise by
