@@ -15,16 +15,21 @@
 * 9.44 / 10.49 / 10.14 ps against the 9 ps stretch target). Two drawn cells side by side at each
 * position are one stage of twice the width: every device and its load twice, the wire loads between
 * positions not, so the ring runs about 13 % faster at the same vsn (903 against 800 MHz at band 17,
-* vctrl 0.872 V, tt) and locks 800 MHz about three bands lower; its own devices' noise, against twice
-* the current, halves. Two band array slices, each with its own reference, V-to-I and output diodes,
-* on one vsn and one vsp: the same vsn and vsp at twice the current, and their noise, independent,
-* halves against it; the lines' poles stay where one slice puts them (twice the diodes' gm against
-* twice their gate and filter capacitance). The budget on the 97b2762 run's extracted cells with this
-* ring (its tuning table scaled by the measured 1.129, a first look before the vco bench): 7.06 /
-* 7.06 / 6.79 ps at tt / ss_hot / ff_cold; two cells a position alone 8.69 / 9.08 / 8.38 ps, two
-* slices alone 8.16 / 8.91 / 8.96 ps. The cost: the ring and its arrays draw 7.9 mW at tt (4.1 mW
-* before), most of it the second slice. Lengthening the starve devices instead raised their white
-* noise and the switches' flicker (docs/failures/noise-starve-devices-retrimmed-at-0p6.md).
+* vctrl 0.872 V, tt, with 4 fF on each node) and locks 800 MHz about three bands lower; its own
+* devices' noise, against twice the current, halves. Two band array slices, each with its own
+* reference, V-to-I and output diodes, on one vsn and one vsp: the same vsn and vsp at twice the
+* current, and their noise, independent, halves against it; the lines' poles stay where one slice
+* puts them (twice the diodes' gm against twice their gate and filter capacitance).
+* Screened with the budget on the 97b2762 run's extracted cells and block figures (the tuning table
+* scaled by the measured 1.129 where the ring has two cells a position): both changes 7.06 / 7.06 /
+* 6.79 ps at tt / ss_hot / ff_cold, two cells a position alone 8.69 / 9.08 / 8.38 ps, two slices
+* alone 8.16 / 8.91 / 8.96 ps. The model bench at each corner on this ring's own block figures, the
+* pulser at its first cut's caps (signoff sim signoff/coreclk.toml model --corner C --samples 0 -j 1,
+* the tree of commit c029198, 2026-12-21): 7.29 / 7.57 / 6.89 ps, the free ring -88.7 / -89.6 /
+* -87.8 dBc/Hz at 1 MHz (-86.0 / -87.2 / -85.0 before). The cost: the ring and its arrays draw
+* 7.93 / 6.62 / 9.72 mW there (4.11 / 3.46 / 5.00 mW before), most of it the second slice.
+* Lengthening the starve devices instead raised their white noise and the switches' flicker
+* (docs/failures/noise-starve-devices-retrimmed-at-0p6.md).
 *
 * Bias. Each band_array slice sums a base current (8 units), the binary bands band4..band0 (16, 8, 4,
 * 2, 1 units), the dummy LSB cell dlsb (1 unit, so band m with dlsb = 1 equals band m+1) and the
