@@ -396,10 +396,11 @@ def bench_cpu(folder):
         bench, point = parts[k + 1], parts[k + 2]
         part = "spec" if k == 0 else "fault " + (parts[parts.index("faults") + 1] if "faults" in parts else "/".join(parts[:k]))
         got = None
-        for line in open(os.path.join(root, "command.log"), errors="replace"):
-            m = CPU_LINE.match(line.strip())
-            if m:
-                got = (float(m.group(1)), int(m.group(2)), float(m.group(3)))
+        with open(os.path.join(root, "command.log"), errors="replace") as log:
+            for line in log:
+                m = CPU_LINE.match(line.strip())
+                if m:
+                    got = (float(m.group(1)), int(m.group(2)), float(m.group(3)))
         found.setdefault((part, bench), []).append((point,) + (got if got else (None, None, None)))
     return found
 
