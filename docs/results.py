@@ -174,7 +174,13 @@ def ring_cells(path=None):
     if not body:
         raise SystemExit(f"results: no ring subcircuit in {path}")
     count = {cell: 0 for cell in ("ring_stage", "band_array")}
-    for line in body.group(0).splitlines():
+    lines = []
+    for line in body.group(0).splitlines():           # continuation lines joined, as ngspice reads them
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
         words = line.split()
         if words and words[0].startswith("x") and words[-1] in count:
             count[words[-1]] += 1

@@ -161,6 +161,10 @@ class Areas(unittest.TestCase):
                              "xs1 a b vdd vss ring_stage\nxs2 a b vdd vss ring_stage\n"
                              "xs3 a b vdd vss ring_stage\ncw a vss 4f\n.ends ring\n")
             text = results.areas_text(base, ring)
+            with open(ring, "w") as handle:                 # an instance continued on a second line
+                handle.write(".subckt ring a b vdd vss\nxba a b vdd\n+ vss band_array\n"
+                             "xs1 a b vdd vss ring_stage\n.ends ring\n")
+            self.assertEqual(results.ring_cells(ring), {"ring_stage": 1, "band_array": 1})
             self.assertIn("| ring_stage | 265.0 | 62.4 |", text)
             self.assertIn("| isobuf | 1277.4 | 100.9 |", text)
             # three stages and one band array, not the other way round (3 x 9000 + 265 = 27265)
