@@ -32,7 +32,8 @@ transfers h_* are model/loop.py's sampled-data ones):
                 and recovery time tau give the line's sensitivity h_dc / (1 + j 2 pi f tau)
                 (h_dc is 2 pi df/dI of a DC current into the line); and the ring's power, its own
                 supply's current (three stages and the band array) over the unkicked cycles x vdd;
-             2. .noise (default solver, not KLU) at POINTS frozen points of the cycle: every ring
+             2. .noise at POINTS frozen points of the cycle (on Sparse 1.3, ngspice's default
+                solver: ngspice-45 has no noise analysis on KLU, which runs the transients): every ring
                 node held at its waveform's value there through a noiseless 1 ohm resistor, so that
                 the output noise at a node is the short-circuit noise current of the devices into
                 it, device by device, white (channel, thermal) and flicker (1/f) parts apart.
@@ -160,11 +161,12 @@ def need(name):
 
 # ---- ngspice -------------------------------------------------------------------------------------
 
-def run_deck(folder, name, text):
-    """Run one deck in folder (sim/runner.py); fails on a non-zero exit, an error line, or a
+def run_deck(folder, name, text, solver="klu"):
+    """Run one deck in folder (sim/runner.py, on `solver`: the .noise decks on 'sparse', since
+    ngspice-45 has no noise analysis on KLU); fails on a non-zero exit, an error line, or a
     singular matrix (which the noise runs must not pass through)."""
     try:
-        log = runner.run(name, text, folder)
+        log = runner.run(name, text, folder, solver)
     except runner.RunError as error:
         raise BudgetError(str(error)) from None
     with open(log) as handle:
@@ -555,7 +557,7 @@ def ring_noise(folder, p, band, vctrl, theta_pts, points):
     """Run the frozen-point .noise; returns {node: (freq, {device: (fl[k][f], white[k])})}."""
     extra, control = noise_deck_lines(points, folder)
     text = ring_deck(p, band, vctrl, extra + [".options method=trap"], control)
-    run_deck(folder, "ring_noise", text)
+    run_deck(folder, "ring_noise", text, solver="sparse")
     out = {}
     for node in NOISE_NODES:
         per = []
@@ -811,7 +813,7 @@ def sampler_deck(p, mode, folder):
              ".control", "set num_threads=1", "set filetype=ascii",
              f"noise {out} vip dec 20 1e3 1e11", "setplot previous", f"write {raw}",
              ".endc", ".end"]
-    run_deck(folder, f"smp_{mode}", "\n".join(lines) + "\n")
+    run_deck(folder, f"smp_{mode}", "\n".join(lines) + "\n", solver="sparse")
     r = read_raw(raw)
     if "frequency" not in r or "onoise_spectrum" not in r:
         raise BudgetError(f"{raw} lacks the output noise spectrum")

@@ -5,6 +5,17 @@ sets `num_threads=1` itself), checks the log and returns the path of the wrdata 
 wrote (its text says DATAFILE where that path goes). Nothing is kept between runs and nothing is
 shared with another process: a bench measures its figures from its own runs.
 
+The linear solver. A deck runs on KLU, ngspice's sparse LU for circuit matrices, unless its bench
+asks for Sparse 1.3 (ngspice's default solver): run() writes `.options klu` as the deck's second line
+(after its title) and fails a run whose log does not name the solver asked for (an ngspice built
+without KLU falls back to Sparse 1.3 and runs on in silence). ngspice-45 has no noise analysis on
+KLU ("Noise simulation is not (yet) supported with 'option KLU'"), so the budget's .noise decks ask
+for Sparse. Measured on this machine (2026-12-21, tt, two decks each run on both solvers side by
+side): the block benches' ring_800 (the ring with its loads and divider, 87 ns) 146 s of CPU on KLU
+against 197 s on Sparse, the same 5890 time points, the ring's rising crossings within 0.03 ps of
+each other; the loop bench's whole core from its preset, closed, its first 100 ns, 163 s against
+251 s, its 86 rising crossings within 3e-6 ps and vctrl within 0.4 nV.
+
 A bench may run its own independent decks side by side: run_all starts each job in a thread of its
 own, and at most WIDTH ngspice runs of this process run at once (a semaphore of this process, so a
 run_all inside another's job stays inside the same width).
@@ -72,17 +83,45 @@ def _ngspice(path, log, folder):
     return child.returncode, cpu
 
 
-def run(name, text, folder):
-    """Write folder/NAME.sp and run it; returns the log's path. Fails on a non-zero exit or an error
-    line of the log. For decks that write their own files (raw files, say)."""
+KLU_LINE = ".options klu"
+SOLVERS = {"klu": "Using KLU as Direct Linear Solver", "sparse": "Using SPARSE 1.3 as Direct Linear Solver"}
+
+
+def with_solver(text, solver="klu"):
+    """The deck's text as it is run: with KLU_LINE after its first line (ngspice reads the first line
+    as the title) for 'klu', as it is for 'sparse'. Fails on an empty title or an unknown solver."""
+    if solver not in SOLVERS:
+        raise RunError(f"solver {solver!r}: 'klu' or 'sparse' only")
+    lines = text.split("\n")
+    if not lines[0].strip():
+        raise RunError("a deck's first line is its title: this one is empty")
+    if solver == "sparse":
+        return text
+    return "\n".join([lines[0], KLU_LINE] + lines[1:])
+
+
+def solver_used(log, solver):
+    """Whether the ngspice log says that it solved on `solver` ('klu' or 'sparse')."""
+    with open(log, errors="replace") as handle:
+        return any(line.strip() == SOLVERS[solver] for line in handle)
+
+
+def run(name, text, folder, solver="klu"):
+    """Write folder/NAME.sp (with_solver: the text with KLU_LINE after its title, unless solver is
+    'sparse') and run it; returns the log's path. Fails on a non-zero exit, an error line of the log,
+    or a log that does not name the solver asked for. For decks that write their own files (raw
+    files, say)."""
     path = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
+    deck = with_solver(text, solver)
     with open(path, "w") as handle:
-        handle.write(text)
+        handle.write(deck)
     code, _ = _ngspice(path, log, folder)
     bad = check_log(log)
     if code != 0 or bad:
         raise RunError(f"ngspice failed on {path}: {bad[:2] or f'exit {code}'}; see {log}")
+    if not solver_used(log, solver):
+        raise RunError(f"ngspice did not solve {path} on {solver} (its log has no {SOLVERS[solver]!r}); see {log}")
     return log
 
 

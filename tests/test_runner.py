@@ -40,6 +40,38 @@ class RunDeck(unittest.TestCase):
         with open(os.path.join(self.dir, "rc.sp")) as handle:
             self.assertNotIn("DATAFILE", handle.read())
 
+    def test_solved_on_klu(self):
+        runner.run_deck("rck", RC, self.dir, ["out"])
+        with open(os.path.join(self.dir, "rck.sp")) as handle:
+            lines = handle.read().splitlines()
+        self.assertEqual(lines[0], RC.splitlines()[0])   # the title stays the first line
+        self.assertEqual(lines[1], ".options klu")
+        self.assertTrue(runner.solver_used(os.path.join(self.dir, "rck.log"), "klu"))
+        self.assertFalse(runner.solver_used(os.path.join(self.dir, "rck.log"), "sparse"))
+
+    def test_sparse_when_asked(self):
+        log = runner.run("rcs", RC.replace("DATAFILE", os.path.join(self.dir, "rcs.dat")), self.dir, solver="sparse")
+        with open(os.path.join(self.dir, "rcs.sp")) as handle:
+            self.assertNotIn(".options klu", handle.read())
+        self.assertTrue(runner.solver_used(log, "sparse"))
+        t, v = read_wrdata(os.path.join(self.dir, "rcs.dat"), ["out"])["out"]
+        self.assertAlmostEqual(v[abs(t - 1e-6).argmin()], 1 - 1 / 2.718281828, delta=0.01)
+
+    def test_a_log_of_the_other_solver_fails(self):
+        # a deck that asks for Sparse after the runner's line: ngspice takes the last, and the run fails
+        with self.assertRaises(runner.RunError):
+            runner.run_deck("sparse", RC.replace("V1 in 0", ".options sparse\nV1 in 0"), self.dir)
+        # and a deck asked for Sparse that turns KLU on itself
+        with self.assertRaises(runner.RunError):
+            runner.run("klu2", RC.replace("V1 in 0", ".options klu\nV1 in 0").replace("DATAFILE", os.path.join(self.dir, "k.dat")),
+                       self.dir, solver="sparse")
+
+    def test_a_deck_without_title_or_an_unknown_solver_fails(self):
+        with self.assertRaises(runner.RunError):
+            runner.with_solver("\nV1 in 0 DC 1\n")
+        with self.assertRaises(runner.RunError):
+            runner.with_solver(RC, "umfpack")
+
     def test_error_fails(self):
         with self.assertRaises(runner.RunError):
             runner.run_deck("bad", RC.replace("R1 in out 1k", "R1 in out 1k\nXnone in out nosuchcell"), self.dir)

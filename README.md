@@ -87,8 +87,9 @@ needs):
 (the leaves, the drawings and their extraction, the logic), runs `make test`, runs `signoff run` on
 each configuration in `signoff/` (coreclk with 17 bench runs at once, the drawn blocks beside it),
 prints each configuration's elapsed time and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
-Every bench runs its own ngspice decks (`sim/runner.py`: one thread a run, at most three of a bench
-at once, nothing kept between runs or shared between benches) and prints its ngspice CPU seconds.
+Every bench runs its own ngspice decks (`sim/runner.py`: one thread a run, on KLU but for the
+budget's .noise decks, at most three of a bench at once, nothing kept between runs or shared between
+benches) and prints its ngspice CPU seconds.
 The sign-off's configuration gives some benches a niceness (the model bench `nice -n 6`; the vco,
 gate and bias benches `nice -n 8`, one ngspice run at a time; the loop's mismatch samples `nice -n
 2`), so that on a busy machine the loop's corners, the longest path, take the larger share of a core.

@@ -289,3 +289,33 @@ at the slowest corner shortens the step's record and the presets' tails), not th
 After that run the samples' niceness went from 4 to 2 (signoff/coreclk.toml), so that their block
 decks are not left to the corners' end; not run whole.
 
+
+## Over 7200 s again: the landing CI of commit d428204
+
+Seen: the landing CI of commit d428204 (the ring of two stage cells a position and two band array
+slices) did not finish within its 7200 s; it was still in coreclk's spec check when it was stopped.
+The same decks had taken 7277 s here (`.ci/run` on a clean clone of commit c1c6e9e: spec check
+6055 s, faults 1110 s, 45650 ngspice CPU-seconds in all, 761 core-minutes on 8 cores).
+
+Cause: the work of the decks. The second cell at each ring position and the second band array
+slice (109 more devices in every deck that holds the ring) made every ring, detector and whole-core
+deck dearer, and the sum of the decks over 8 cores was already near the limit.
+
+Fix: the decks run on KLU, ngspice's sparse LU for circuit matrices, in place of Sparse 1.3, its
+default (sim/runner.py writes `.options klu` after each deck's title and fails a run whose log names
+another solver). ngspice-45 has no noise analysis on KLU, so the budget's .noise decks (the ring's
+frozen points and the sampler's two phases) ask for Sparse 1.3. Nothing else of any deck moved.
+Measured on this machine (2026-12-21):
+- the block benches' ring_800 at tt (87 ns of the ring with its loads and divider), the two solvers
+  side by side: 146 s of CPU on KLU against 197 s, the same 5890 time points, the ring's rising
+  crossings within 0.03 ps of each other;
+- the loop bench's whole core at tt from its preset, closed, its first 100 ns, side by side: 163 s
+  against 251 s, the 86 rising crossings within 3e-6 ps, vctrl within 0.4 nV; the operating point
+  took the same dynamic gmin stepping on both. (A design review of commit 1bbb167 found KLU 3 to 9
+  times slower on the whole core, with source stepping; that was not seen here, with ngspice-45 and
+  the kit's set-up as the sign-off gives it.)
+- the model bench at tt, one bench at one corner (`signoff sim ... model --corner tt --samples 0`),
+  once on each: 1559 ngspice CPU-seconds on KLU against 2150 (block benches 1051 against 1469, the
+  budget 508 against 681), 701 s of wall against 971 s; every figure the same as printed but
+  jitter_ps (7.2856 against 7.2854 ps), and every key of the parameter file within 4e-6 of the
+  other's but the standby leak's slope (3.5e-4).
