@@ -15,6 +15,12 @@ side): the block benches' ring_800 (the ring with its loads and divider, 87 ns) 
 against 197 s on Sparse, the same 5890 time points, the ring's rising crossings within 0.03 ps of
 each other; the loop bench's whole core from its preset, closed, its first 100 ns, 163 s against
 251 s, its 86 rising crossings within 3e-6 ps and vctrl within 0.4 nV.
+KLU's operating point is weaker: on the whole core at ss_hot (the loop bench's closed loop of the
+whole run of commit b74c7bb) its dynamic gmin, true gmin and source stepping all failed and ngspice
+fell back to its transient operating point, which had not ended after 4 minutes, where Sparse 1.3
+found the operating point at once (10 s of CPU for it and the first 50 ps). So a run on KLU is watched
+while it seeks its operating point: once its log says "Transient op started" it is stopped and run
+again on Sparse 1.3, its CPU seconds counted with the rest; cpu_note says how many runs fell back.
 
 A bench may run its own independent decks side by side: run_all starts each job in a thread of its
 own, and at most WIDTH ngspice runs of this process run at once (a semaphore of this process, so a
@@ -67,20 +73,54 @@ def check_log(log):
             or ("not a valid" in line.lower() and "ignored" in line.lower())]
 
 
-def _ngspice(path, log, folder):
-    """Run ngspice -b on path in folder, output to log; returns (exit code, CPU seconds)."""
+OPTRAN_SAID = "Transient op started"   # ngspice's last resort for an operating point
+OP_FOUND = "Initial Transient Solution"   # ngspice prints this once a transient's operating point is in
+POLL_S = 0.2                           # s between looks at a KLU run's log while its operating point is sought
+_FELL_BACK = {"runs": 0}
+
+
+def _ngspice(path, log, folder, stop_on_optran=False):
+    """Run ngspice -b on path in folder, output to log; returns (exit code, CPU seconds, stopped).
+    With stop_on_optran the log is read every POLL_S until ngspice says that the operating point is
+    in (OP_FOUND) or the run ends, and the run is stopped (stopped True) once ngspice says it has
+    started the transient operating point (OPTRAN_SAID):
+    on KLU that comes after gmin and source stepping have failed, and took minutes where Sparse 1.3
+    found the operating point directly (below)."""
+    stopped = False
     with _GATE, open(log, "w") as out:
         try:
             child = subprocess.Popen(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
         except OSError as error:
             raise RunError(f"ngspice can't be run: {error}") from None
-        _, status, usage = os.wait4(child.pid, 0)
+        status = usage = None
+        if stop_on_optran:
+            seen = 0
+            while True:
+                pid, status, usage = os.wait4(child.pid, os.WNOHANG)   # reaps only an ended run
+                if pid:
+                    break
+                with open(log, errors="replace") as handle:
+                    handle.seek(seen)
+                    text = handle.read()
+                if OPTRAN_SAID in text:
+                    child.kill()
+                    stopped = True
+                    _, status, usage = os.wait4(child.pid, 0)
+                    break
+                if OP_FOUND in text:     # the operating point is in: no more looks
+                    _, status, usage = os.wait4(child.pid, 0)
+                    break
+                # keep the last line's start, in case the marker is being written
+                seen += max(0, len(text) - max(len(OPTRAN_SAID), len(OP_FOUND)))
+                time.sleep(POLL_S)
+        else:
+            _, status, usage = os.wait4(child.pid, 0)
         child.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     with _LOCK:
         _CPU["seconds"] += cpu
         _CPU["runs"] += 1
-    return child.returncode, cpu
+    return child.returncode, cpu, stopped
 
 
 KLU_LINE = ".options klu"
@@ -109,20 +149,36 @@ def solver_used(log, solver):
 def run(name, text, folder, solver="klu"):
     """Write folder/NAME.sp (with_solver: the text with KLU_LINE after its title, unless solver is
     'sparse') and run it; returns the log's path. Fails on a non-zero exit, an error line of the log,
-    or a log that does not name the solver asked for. For decks that write their own files (raw
-    files, say)."""
+    or a log that does not name the solver it ran on. For decks that write their own files (raw
+    files, say). A run on KLU whose operating point needs ngspice's transient operating point is
+    stopped there and run again on Sparse 1.3 (the head says why); its deck and log are then the
+    Sparse run's, and fell_back() counts it."""
     path = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     deck = with_solver(text, solver)
     with open(path, "w") as handle:
         handle.write(deck)
-    code, _ = _ngspice(path, log, folder)
+    code, _, stopped = _ngspice(path, log, folder, stop_on_optran=(solver == "klu"))
+    if stopped:
+        solver = "sparse"
+        with _LOCK:
+            _FELL_BACK["runs"] += 1
+        with open(path, "w") as handle:
+            handle.write(with_solver(text, solver))
+        code, _, _ = _ngspice(path, log, folder)
     bad = check_log(log)
     if code != 0 or bad:
         raise RunError(f"ngspice failed on {path}: {bad[:2] or f'exit {code}'}; see {log}")
     if not solver_used(log, solver):
         raise RunError(f"ngspice did not solve {path} on {solver} (its log has no {SOLVERS[solver]!r}); see {log}")
     return log
+
+
+def fell_back():
+    """Runs of this process that were stopped on KLU at the transient operating point and run again
+    on Sparse 1.3."""
+    with _LOCK:
+        return _FELL_BACK["runs"]
 
 
 def outputs(data):
@@ -180,5 +236,8 @@ def cpu_note(what="bench"):
     """The note line that a bench prints at its end: its ngspice CPU seconds and runs, and the
     process's wall time so far."""
     seconds, runs = cpu_seconds()
+    back = fell_back()
+    again = (f"; {back} run(s) stopped on KLU at the transient operating point and run again on Sparse 1.3"
+             if back else "")
     return (f"* ngspice CPU of this {what}: {seconds:.1f} s in {runs} runs"
-            f" (wall time {wall_seconds():.0f} s; nice +{os.nice(0)}, width {WIDTH})")
+            f" (wall time {wall_seconds():.0f} s; nice +{os.nice(0)}, width {WIDTH}{again})")

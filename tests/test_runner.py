@@ -94,7 +94,60 @@ class RunDeck(unittest.TestCase):
         after, runs2 = runner.cpu_seconds()
         self.assertEqual(runs2, runs + 1)
         self.assertGreater(after, before)
-        self.assertRegex(runner.cpu_note(), r"^\* ngspice CPU of this bench: [0-9.]+ s in [0-9]+ runs \(wall time [0-9]+ s; nice \+[0-9]+, width [0-9]+\)$")
+        self.assertRegex(runner.cpu_note(), r"^\* ngspice CPU of this bench: [0-9.]+ s in [0-9]+ runs \(wall time [0-9]+ s; nice \+[0-9]+, width [0-9]+(; [0-9]+ run\(s\) stopped on KLU at the transient operating point and run again on Sparse 1\.3)?\)$")
+
+
+FAKE_NGSPICE = """#!/usr/bin/env python3
+# a stand-in for ngspice in the runner's tests: on a deck with `.options klu` it says KLU, then
+# that it has started the transient operating point, and hangs; on a deck without it, Sparse 1.3,
+# and writes the deck's wrdata file
+import re, sys, time
+deck = open(sys.argv[-1]).read()
+if ".options klu" in deck:
+    print("Using KLU as Direct Linear Solver", flush=True)
+    print("Warning: source stepping failed", flush=True)
+    print("Note: Transient op started", flush=True)
+    time.sleep(60)
+    sys.exit(0)
+print("Using SPARSE 1.3 as Direct Linear Solver", flush=True)
+out = re.search(r"wrdata (\\S+)", deck).group(1)
+open(out, "w").write("0 0\\n1e-6 0.632\\n")
+"""
+
+
+class FallBack(unittest.TestCase):
+    """A run on KLU that reaches ngspice's transient operating point is stopped there and run again
+    on Sparse 1.3 (a stand-in ngspice on PATH)."""
+    def setUp(self):
+        self.dir = tempfile.mkdtemp(prefix="runner-fallback-")
+        self.bin = os.path.join(self.dir, "bin")
+        os.makedirs(self.bin)
+        fake = os.path.join(self.bin, "ngspice")
+        with open(fake, "w") as handle:
+            handle.write(FAKE_NGSPICE)
+        os.chmod(fake, 0o755)
+        self.path = os.environ["PATH"]
+        os.environ["PATH"] = self.bin + os.pathsep + self.path
+
+    def tearDown(self):
+        os.environ["PATH"] = self.path
+
+    def test_stopped_at_the_transient_op_and_run_on_sparse(self):
+        back = runner.fell_back()
+        began = time.monotonic()
+        data = runner.run_deck("opfail", RC, self.dir, ["out"])
+        self.assertLess(time.monotonic() - began, 20)          # stopped, not waited for (60 s)
+        self.assertEqual(runner.fell_back(), back + 1)
+        with open(os.path.join(self.dir, "opfail.sp")) as handle:
+            self.assertNotIn(".options klu", handle.read())      # the deck kept is the Sparse run's
+        self.assertTrue(runner.solver_used(os.path.join(self.dir, "opfail.log"), "sparse"))
+        self.assertTrue(os.path.isfile(data))
+        self.assertIn("run(s) stopped on KLU", runner.cpu_note())
+
+    def test_a_sparse_run_is_not_watched_or_repeated(self):
+        back = runner.fell_back()
+        runner.run("plain", RC.replace("DATAFILE", os.path.join(self.dir, "p.dat")), self.dir, solver="sparse")
+        self.assertEqual(runner.fell_back(), back)
 
 
 class RunAll(unittest.TestCase):
@@ -127,8 +180,9 @@ class RunAll(unittest.TestCase):
 
         def reaping(pid, options):
             got = real_wait(pid, options)
-            with lock:
-                now[0] -= 1
+            if got[0]:                   # a run reaped (a look with WNOHANG at a live one returns 0)
+                with lock:
+                    now[0] -= 1
             return got
         runner.subprocess.Popen, runner.os.wait4 = counting, reaping
         try:
