@@ -38,7 +38,8 @@ Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SI
              isolation buffer's output resistance), pump 1 and, through the high-pass, pump 2, the
              helper's pfd_dz (fb from a driver at swept offsets) and fll_cp, every output into the loop
              filter held at the 800 MHz vctrl through its own 0 V ammeter: tau, t_pul, gm1, gm2,
-             i_sat (charge around each pump window / (tau v); gm from the small levels), dz, i_fll.
+             i_sat (charge around each pump window / (tau v); gm from the small levels), dz_up,
+             dz_dn, i_fll_up, i_fll_dn (the helper's up and down pulses apart) and dz, i_fll (their means).
   passives   the high-pass's step response loaded by pump 2 (time constant and passband gain), and
              small-signal admittances of the high-pass (one side) and the loop filter: rh, ch, r1, c1, c2.
   vtsw       vctrl on the loop filter held at VH, then switched to VL: t_vtsw.
@@ -89,7 +90,7 @@ UNITS = {"vdd": "V", "temp": "C", "f_ref": "Hz", "vl": "V", "vh": "V", "det_slop
          "rh": "ohm", "ch": "F", "r1": "ohm", "c1": "F", "c2": "F", "dz": "s", "i_fll": "A",
          "t_vtsw": "s", "t_vref": "s", "t_bias": "s", "t_ring": "s", "div_latency": "ring periods",
          "leak_stby": "V/s", "kvco_800": "Hz/V", "tau_pw0": "s", "tau_pw1": "s", "tau_pw2": "s",
-         "tau_pw3": "s"}
+         "tau_pw3": "s", "dz_up": "s", "dz_dn": "s", "i_fll_up": "A", "i_fll_dn": "A"}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -1389,7 +1390,8 @@ CONVENTIONS = (
     "pump current into vctrl: -gm1 (vsp - vsn) and -gm2 * s rh ch / (1 + s rh ch) (vsp - vsn) while pul is "
     "high; gm2 = gm2_cell * hpf_gain (the high-pass's passband gain onto pump 2's input), ch = its time "
     "constant / rh",
-    "det_amp_* and det_slope_* are of the differential held voltage; the keys after kvco_800 are extra",
+    "det_amp_* and det_slope_* are of the differential held voltage; dz and i_fll are the means of dz_up, dz_dn "
+    "and of i_fll_up, i_fll_dn; the keys after i_fll_dn are extra",
 )
 
 

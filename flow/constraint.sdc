@@ -84,6 +84,10 @@ set_false_path -from [get_clocks fll_dn] -to [get_pins u_fll.u_dn.s_n*/D]
 #   fll_dn to fb: the stuck-dn catch register (fll_ctl's dn_stuck, falling fb) samples the dn pulse;
 #   it is the first register of the chain dn_stuck, stuck_r1, stuck_r2.
 set_false_path -from [get_clocks fll_dn] -to [get_pins u_fll.dn_stuck*/D]
+#   fll_dn to fb: the lock pin's cut register (fll_ctl's lock_cut, falling fb) samples the same dn
+#   level on the same edge; its output gates the lock pin as a level (below) and is cleared from the
+#   fb domain's own lock_fb.
+set_false_path -from [get_clocks fll_dn] -to [get_pins u_fll.lock_cut*/D]
 
 # Resets and clears from ref into the other domains. The fb-domain registers leave reset (rst_n)
 # and the fb count its clear (div_rstb) while the divider is held, so fb is static then

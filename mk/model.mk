@@ -3,8 +3,9 @@
 #                      committed tt set; MODEL_PARAMS=FOLDER holding params.txt and tuning.csv for
 #                      another) and the specification's figures of the model
 #   make model-step    the model's reference phase step (STEP_PS=30) at N = 16 from preset codes
-#   make logic         benches/logic.py: the self-checking logic bench around the model, then the
-#                      reset test; prints failures and reset_unknowns
+#   make logic         benches/logic.py: the self-checking logic bench around the model, its seeded
+#                      scenario sweep (benches/logic/sweep_tb.sv), then the reset test; prints
+#                      failures, sweep_failures and reset_unknowns
 #   make coldstart-plot  docs/plots/coldstart_tt.png (band code, vctrl and lock against time at tt);
 #                      needs RUN="command, commit, date" naming the run, as `make plots` does
 
@@ -21,7 +22,7 @@ model-step: ## the model's reference phase step at N = 16 (STEP_PS=30)
 	$(PYTHON) model/run.py step --params $(MODEL_PARAMS)/params.txt --tuning $(MODEL_PARAMS)/tuning.csv \
 	  --folder build/model --step-ps $(STEP_PS)
 
-logic: ## the self-checking logic bench around the model, and the reset test
+logic: ## the self-checking logic bench around the model, its seeded sweep, and the reset test
 	$(PYTHON) benches/logic.py
 
 coldstart-plot: deps ## docs/plots/coldstart_tt.png from the model's cold start at N = 16 (needs RUN=...)

@@ -15,8 +15,18 @@
 //   lor         once the bench says the reference is missing (ref_lost, with the time of the first
 //               missing edge), lock is low and lor high within four reference periods, and the band
 //               code does not change until the reference is back
+//   gate_runt   every high pulse at clk_out (the output gate through outbuf) is at least 45 % of a ring
+//               period wide (1 / freq at its falling edge): the specification's figure for the gate's
+//               pulses, which the model's delay-free gate meets with its whole half periods (50 %)
+//   gate_cut    every clk_out pulse is one whole high phase of the ring: it rises at the ring's rising
+//               crossing (a whole number of its phase) and falls at the ring's own next falling
+//               crossing (half a cycle of phase later), each within 1 % of a ring cycle (the model
+//               places its clock edges to the simulator's 1 ps; a pulse cut short, started late or
+//               held through a falling crossing is off by a tenth of a cycle or more)
+//   gate_pulses counts the pulses judged, for the benches to show that the check ran
 module checks (
   input logic pgood, ref_clk, fb, lock, lor, afc_err, vt_lo, vt_hi, gate_en, ring_en, fll_en, div_rstb,
+  input logic clk_out,
   input logic [4:0] band,
   input logic dlsb,
   input logic [1:0] ndiv,
@@ -24,13 +34,17 @@ module checks (
   input real  t_missing, t_ref, phase0, t0, freq,
   output integer failures
 );
-  integer n_lock_afc, n_band, n_freq, n_gate, n_fll, n_lor, n_lor_band;
-  real last_vt, last_write, ph_prev, t_prev;
+  localparam real MIN_PULSE = 0.45;   // of a ring period: the narrowest clk_out pulse allowed
+  localparam real EDGE_TOL = 0.01;    // of a ring cycle: a clk_out edge at the ring's own crossing
+  integer n_lock_afc, n_band, n_freq, n_gate, n_fll, n_lor, n_lor_band, n_runt, n_cut, gate_pulses;
+  real last_vt, last_write, ph_prev, t_prev, t_gate_rise, ph_gate_rise;
   integer fb_since_release;
+  reg in_pulse, late_rise;
   initial begin
     failures = 0; n_lock_afc = 0; n_band = 0; n_freq = 0; n_gate = 0; n_fll = 0; n_lor = 0;
     n_lor_band = 0; last_vt = -1.0; last_write = -1.0; ph_prev = 0.0; t_prev = -1.0;
-    fb_since_release = 0;
+    fb_since_release = 0; n_runt = 0; n_cut = 0; gate_pulses = 0; in_pulse = 0; late_rise = 0;
+    t_gate_rise = 0.0; ph_gate_rise = 0.0;
   end
 
   task automatic fail(inout integer count, input string what);
@@ -41,6 +55,12 @@ module checks (
 
   function automatic real ph_at(input real t);
     return phase0 + freq * (t - t0);
+  endfunction
+
+  function automatic real off_whole(input real p);   // |p - the nearest whole number|
+    real w;
+    w = p - $floor(p + 0.5);
+    return w < 0.0 ? -w : w;
   endfunction
 
   always @(lock or afc_err) #0.001 if (lock === 1'b1 && afc_err === 1'b1) fail(n_lock_afc, "lock_afc (lock while afc_err)");
@@ -85,6 +105,33 @@ module checks (
   always @(div_rstb) fb_since_release = 0;
   always @(posedge fb) if (div_rstb === 1'b1) fb_since_release = fb_since_release + 1;
   always @(posedge fll_en) if (fb_since_release < 2) fail(n_fll, "fll_after_fb (helper enabled before two fb edges)");
+
+  // gate_runt, gate_cut: each clk_out pulse against the ring's phase at its two edges
+  // (judged at the falling edge, each pulse counted once)
+  always @(posedge clk_out) begin
+    t_gate_rise = $realtime * 1e-9;
+    ph_gate_rise = ph_at(t_gate_rise);
+    in_pulse = 1;
+    late_rise = !(freq > 0.0) || off_whole(ph_gate_rise) > EDGE_TOL;
+  end
+  always @(negedge clk_out) if (in_pulse) begin
+    real now, ph, width;
+    now = $realtime * 1e-9;
+    ph = ph_at(now);
+    width = now - t_gate_rise;
+    in_pulse = 0;
+    gate_pulses = gate_pulses + 1;
+    if (!(freq > 0.0) || width < MIN_PULSE / freq) begin
+      if (n_runt < 3) $display("  clk_out pulse %0.1f ps wide, ring period %0.1f ps", width * 1e12,
+                               freq > 0.0 ? 1e12 / freq : 0.0);
+      fail(n_runt, "gate_runt (a clk_out pulse narrower than 45 % of a ring period)");
+    end
+    if (late_rise || !(freq > 0.0) || ph - ph_gate_rise > 0.5 + EDGE_TOL || ph - ph_gate_rise < 0.5 - EDGE_TOL) begin
+      if (n_cut < 3) $display("  clk_out pulse from ring phase %0.4f to %0.4f (a whole one: from a whole number to half a cycle later)",
+                              ph_gate_rise, ph);
+      fail(n_cut, "gate_cut (a clk_out pulse not one whole high phase of the ring)");
+    end
+  end
 
   always @(posedge ref_lost) begin : lorwatch
     #(t_missing * 1e9 + 4.0 * t_ref * 1e9 - $realtime);

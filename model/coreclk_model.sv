@@ -14,33 +14,39 @@
 // default 50 ps) and an update on every event (each block integrates its state exactly over the
 // interval with its inputs held); edges of fb, the pump window, the helper's pulses and the sampling
 // are placed at their exact times (1 ps resolution).
+// The output path: ringbuf (the ring's clock ck, high for the first half of each ring cycle), clkgate
+// (gate_en retimed by two flip-flops on ck's falling edge and a latch transparent while ck is low,
+// gck = ck AND the latched enable) and outbuf, to clk_out; all three delay-free (no block bench gives
+// their delays), so a pulse at clk_out is a whole high phase of the ring or none, unless the retiming
+// fails. div2 still counts the ring's phase itself (divider), not ck.
 // Left out, and why: refbuf (the reference is taken as buffered; its delay moves every sampling edge
-// alike), ringbuf, clkgate and outbuf (no block figure of the loop depends on them; gate_en is
-// checked by the logic's benches), the supply and the noise (noiseless model).
+// alike), the supply and the noise (noiseless model).
 // Assertions here (each failure counted in `failures`): vctrl inside the rails [0, vdd]; vt_lo and
 // vt_hi never both high. The benches around the logic add model/checks.sv: no lock while afc_err is
 // high, the band code changes only in the search or by the registers' override (or in reset), a lock
 // flag only at N f_ref, the gate closed while the ring is stopped, the helper enabled only after two
-// fb edges, and loss of reference within four periods with the band code frozen.
+// fb edges, loss of reference within four periods with the band code frozen, and every clk_out
+// pulse a whole high phase of the ring (no runt, none cut).
 module coreclk_model (
   input  logic ref_in,
   input  logic band4, band3, band2, band1, band0, dlsb, ndiv1, ndiv0, vt_lo, vt_hi,
   input  logic fll_en, ss_en, ring_en, bias_en, div_rstb, gate_en, pw1, pw0,
-  output logic ref_o, fb, fll_up, fll_dn,
+  output logic ref_o, fb, fll_up, fll_dn, clk_out,
   output integer failures
 );
   wire ready;
   real vdd, temp, f_ref, vl_f, vh_f;
   real det_slope_500, det_slope_800, det_amp_500, det_amp_800, det_delay, det_offset;
-  real gm1, gm2, i_sat, tau, t_pul, rh, ch, r1, c1, c2, dz, i_fll;
+  real gm1, gm2, i_sat, tau, t_pul, rh, ch, r1, c1, c2, dz_up, dz_dn, i_fll_up, i_fll_dn;
   real t_vtsw, t_vref, t_bias, t_ring, div_latency, leak_stby, kvco_800;
   real tau_pw0, tau_pw1, tau_pw2, tau_pw3, tau_sel;
 
   model_params prm (.ready(ready), .vdd(vdd), .temp(temp), .f_ref(f_ref), .vl(vl_f), .vh(vh_f),
     .det_slope_500(det_slope_500), .det_slope_800(det_slope_800), .det_amp_500(det_amp_500),
     .det_amp_800(det_amp_800), .det_delay(det_delay), .det_offset(det_offset), .gm1(gm1), .gm2(gm2),
-    .i_sat(i_sat), .tau(tau), .t_pul(t_pul), .rh(rh), .ch(ch), .r1(r1), .c1(c1), .c2(c2), .dz(dz),
-    .i_fll(i_fll), .t_vtsw(t_vtsw), .t_vref(t_vref), .t_bias(t_bias), .t_ring(t_ring),
+    .i_sat(i_sat), .tau(tau), .t_pul(t_pul), .rh(rh), .ch(ch), .r1(r1), .c1(c1), .c2(c2),
+    .dz_up(dz_up), .dz_dn(dz_dn), .i_fll_up(i_fll_up), .i_fll_dn(i_fll_dn),
+    .t_vtsw(t_vtsw), .t_vref(t_vref), .t_bias(t_bias), .t_ring(t_ring),
     .div_latency(div_latency), .leak_stby(leak_stby), .kvco_800(kvco_800),
     .tau_pw0(tau_pw0), .tau_pw1(tau_pw1), .tau_pw2(tau_pw2), .tau_pw3(tau_pw3));
   // the pump window that the pulse-width code pw1 pw0 selects (the pulser's four measured windows)
@@ -68,7 +74,7 @@ module coreclk_model (
 
   real vl, vh, b, vctrl, v1, phase0, t0, freq;
   real vdet, vhp, i1, i2, i3, i_sum, target, tau_sw, err_t, t_sample;
-  wire smp, pul, hold, both, leak_on;
+  wire smp, pul, hold, both, leak_on, ck, gck;
   integer samples, fb_edges;
 
   bias    u_bias (.en(bias_en), .t_bias(t_bias), .tick(tick), .b(b));
@@ -85,10 +91,14 @@ module coreclk_model (
   sscp    u_cp1  (.v(vdet), .gm(gm1), .i_sat(i_sat), .b(b), .pul(pul), .en(ss_en), .iout(i1));
   hpf     u_hpf  (.vin(vdet), .rh(rh), .ch(ch), .tick(tick), .vout(vhp));
   sscp    u_cp2  (.v(vhp), .gm(gm2), .i_sat(i_sat), .b(b), .pul(pul), .en(ss_en), .iout(i2));
-  pfd_dz  u_pfd  (.ref_clk(ref_in), .fb(fb), .en(fll_en), .dz(dz), .up(fll_up), .dn(fll_dn));
-  fll_cp  u_fcp  (.up(fll_up), .dn(fll_dn), .en(fll_en), .i_fll(i_fll), .b(b), .vout(vctrl), .vdd(vdd), .iout(i3));
+  pfd_dz  u_pfd  (.ref_clk(ref_in), .fb(fb), .en(fll_en), .dz_up(dz_up), .dz_dn(dz_dn), .up(fll_up), .dn(fll_dn));
+  fll_cp  u_fcp  (.up(fll_up), .dn(fll_dn), .en(fll_en), .i_fll_up(i_fll_up), .i_fll_dn(i_fll_dn), .b(b),
+                  .vout(vctrl), .vdd(vdd), .iout(i3));
   divider u_div  (.phase0(phase0), .t0(t0), .freq(freq), .div_rstb(div_rstb), .ndiv(ndiv),
                   .div_latency(div_latency), .dt(dt), .tick(tick), .fb(fb), .edges(fb_edges));
+  ringbuf u_rbuf  (.phase0(phase0), .t0(t0), .freq(freq), .dt(dt), .tick(tick), .ck(ck));
+  clkgate u_gate  (.ck(ck), .en(gate_en), .gck(gck));
+  outbuf  u_obuf  (.in(gck), .out(clk_out));
   assign leak_on = (ss_en !== 1'b1) && (fll_en !== 1'b1) && !hold;
   always @* i_sum = i1 + i2 + i3;
   lpf     u_lpf  (.i(i_sum), .r1(r1), .c1(c1), .c2(c2), .leak_stby(leak_stby), .vdd(vdd), .hold(hold),

@@ -6,16 +6,19 @@
 // below must be there once, with a number (corner: a name); a missing, repeated or garbled key ends
 // the run with $fatal (non-zero exit). Keys the block benches add beyond these are ignored.
 // The model holds no typed-in figure of a block: every figure of the blocks comes from here or from
-// tuning.csv (read by the ring model).
+// tuning.csv (read by the ring model). The helper's dead zones and pump currents are read up and down
+// apart (dz_up, dz_dn, i_fll_up, i_fll_dn), as the block benches measure them: the pfd_dz cell's two
+// paths and fll_cp's two mirrors differ (at tt by 7 % in dead zone and 5 % in current). The file's dz
+// and i_fll, their means, are not read here.
 module model_params (
   output reg  ready,
   output real vdd, temp, f_ref, vl, vh,
   output real det_slope_500, det_slope_800, det_amp_500, det_amp_800, det_delay, det_offset,
-  output real gm1, gm2, i_sat, tau, t_pul, rh, ch, r1, c1, c2, dz, i_fll,
+  output real gm1, gm2, i_sat, tau, t_pul, rh, ch, r1, c1, c2, dz_up, dz_dn, i_fll_up, i_fll_dn,
   output real t_vtsw, t_vref, t_bias, t_ring, div_latency, leak_stby, kvco_800,
   output real tau_pw0, tau_pw1, tau_pw2, tau_pw3
 );
-  localparam int NKEYS = 36;
+  localparam int NKEYS = 38;
   string names [0:NKEYS-1];
   real   vals  [0:NKEYS-1];
   integer seen [0:NKEYS-1];
@@ -29,11 +32,12 @@ module model_params (
     names[12] = "gm1";          names[13] = "gm2";           names[14] = "i_sat";
     names[15] = "tau";          names[16] = "t_pul";         names[17] = "rh";
     names[18] = "ch";           names[19] = "r1";            names[20] = "c1";
-    names[21] = "c2";           names[22] = "dz";            names[23] = "i_fll";
-    names[24] = "t_vtsw";       names[25] = "t_vref";        names[26] = "t_bias";
-    names[27] = "t_ring";       names[28] = "div_latency";   names[29] = "leak_stby";
-    names[30] = "kvco_800";     names[31] = "tau_pw0";       names[32] = "tau_pw1";
-    names[33] = "tau_pw2";      names[34] = "tau_pw3";       names[35] = "";
+    names[21] = "c2";           names[22] = "t_vtsw";        names[23] = "t_vref";
+    names[24] = "t_bias";       names[25] = "t_ring";        names[26] = "div_latency";
+    names[27] = "leak_stby";    names[28] = "kvco_800";      names[29] = "tau_pw0";
+    names[30] = "tau_pw1";      names[31] = "tau_pw2";       names[32] = "tau_pw3";
+    names[33] = "dz_up";        names[34] = "dz_dn";         names[35] = "i_fll_up";
+    names[36] = "i_fll_dn";     names[37] = "";
   end
 
   // the part of a line before its comment
@@ -89,13 +93,15 @@ module model_params (
     det_slope_500 = vals[6]; det_slope_800 = vals[7]; det_amp_500 = vals[8]; det_amp_800 = vals[9];
     det_delay = vals[10]; det_offset = vals[11]; gm1 = vals[12]; gm2 = vals[13]; i_sat = vals[14];
     tau = vals[15]; t_pul = vals[16]; rh = vals[17]; ch = vals[18]; r1 = vals[19]; c1 = vals[20];
-    c2 = vals[21]; dz = vals[22]; i_fll = vals[23]; t_vtsw = vals[24]; t_vref = vals[25];
-    t_bias = vals[26]; t_ring = vals[27]; div_latency = vals[28]; leak_stby = vals[29];
-    kvco_800 = vals[30]; tau_pw0 = vals[31]; tau_pw1 = vals[32]; tau_pw2 = vals[33]; tau_pw3 = vals[34];
+    c2 = vals[21]; t_vtsw = vals[22]; t_vref = vals[23]; t_bias = vals[24]; t_ring = vals[25];
+    div_latency = vals[26]; leak_stby = vals[27]; kvco_800 = vals[28]; tau_pw0 = vals[29];
+    tau_pw1 = vals[30]; tau_pw2 = vals[31]; tau_pw3 = vals[32];
+    dz_up = vals[33]; dz_dn = vals[34]; i_fll_up = vals[35]; i_fll_dn = vals[36];
     // figures that must be positive for the equations of the blocks to mean anything
     if (!(vdd > 0 && f_ref > 0 && vh > vl && vl > 0 && det_amp_500 > 0 && det_amp_800 > 0 &&
           det_slope_500 > 0 && det_slope_800 > 0 && gm1 > 0 && gm2 > 0 && i_sat > 0 && tau > 0 &&
-          t_pul >= 0 && rh > 0 && ch > 0 && r1 > 0 && c1 > 0 && c2 > 0 && dz >= 0 && i_fll > 0 &&
+          t_pul >= 0 && rh > 0 && ch > 0 && r1 > 0 && c1 > 0 && c2 > 0 && dz_up >= 0 && dz_dn >= 0 &&
+          i_fll_up > 0 && i_fll_dn > 0 &&
           t_vtsw > 0 && t_vref > 0 && t_bias > 0 && t_ring >= 0 && div_latency > 0 && det_delay >= 0))
       $fatal(1, "model: %s: a figure is out of its physical range (a sign or a zero)", file);
     $display("model: params %s, corner %s, vdd %g V, %g C", file, corner, vdd, temp);

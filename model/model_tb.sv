@@ -26,7 +26,7 @@ module model_tb;
   wire [7:0] reg_rdata;
   wire [4:0] band;
   wire dlsb, ndiv1, ndiv0, vt_lo, vt_hi, fll_en, ss_en, ring_en, bias_en, div_rstb, gate_en, pw1, pw0;
-  wire lock, lor, afc_err, ref_o, fb, fll_up, fll_dn;
+  wire lock, lor, afc_err, ref_o, fb, fll_up, fll_dn, clk_out;
   integer mfail, cfail, fd, n, nsel;
   real scale, t_max, t_missing;
   real period = 0.0;
@@ -36,7 +36,8 @@ module model_tb;
   coreclk_model m (.ref_in(ref_in), .band4(band[4]), .band3(band[3]), .band2(band[2]), .band1(band[1]),
     .band0(band[0]), .dlsb(dlsb), .ndiv1(ndiv1), .ndiv0(ndiv0), .vt_lo(vt_lo), .vt_hi(vt_hi),
     .fll_en(fll_en), .ss_en(ss_en), .ring_en(ring_en), .bias_en(bias_en), .div_rstb(div_rstb),
-    .gate_en(gate_en), .pw1(pw1), .pw0(pw0), .ref_o(ref_o), .fb(fb), .fll_up(fll_up), .fll_dn(fll_dn), .failures(mfail));
+    .gate_en(gate_en), .pw1(pw1), .pw0(pw0), .ref_o(ref_o), .fb(fb), .fll_up(fll_up), .fll_dn(fll_dn),
+    .clk_out(clk_out), .failures(mfail));
 
   pll_ctrl dut (.\ref (ref_o), .fb(fb), .fll_up(fll_up), .fll_dn(fll_dn), .pgood(pgood), .stby_req(stby_req),
     .reg_cs(reg_cs), .reg_we(reg_we), .reg_addr1(reg_addr[1]), .reg_addr0(reg_addr[0]),
@@ -50,7 +51,7 @@ module model_tb;
     .lock(lock), .lor(lor), .afc_err(afc_err));
 
   checks chk (.pgood(pgood), .ref_clk(ref_o), .fb(fb), .lock(lock), .lor(lor), .afc_err(afc_err), .vt_lo(vt_lo), .vt_hi(vt_hi),
-    .gate_en(gate_en), .ring_en(ring_en), .fll_en(fll_en), .div_rstb(div_rstb), .band(band), .dlsb(dlsb),
+    .gate_en(gate_en), .ring_en(ring_en), .fll_en(fll_en), .div_rstb(div_rstb), .clk_out(clk_out), .band(band), .dlsb(dlsb),
     .ndiv({ndiv1, ndiv0}), .ovr(ovr), .ref_lost(ref_lost), .t_missing(t_missing), .t_ref(period),
     .phase0(m.phase0), .t0(m.t0), .freq(m.freq), .failures(cfail));
 

@@ -2,11 +2,12 @@
 // pfd_dz: the helper's tri-state phase-frequency detector with a dead zone.
 // Two flip-flops set by the rising edges of ref (qa) and fb (qb), both cleared when both are set;
 // en low holds both in reset (the cell's sheet). The dead zone is soft, as the cell's is: up is high
-// from dz after qa rises until qa falls, so its pulse is |dt| - dz wide and nothing when |dt| < dz
-// (dz from the block bench). dn likewise from qb. With fb missing, qa stays set and up stays high.
+// from dz_up after qa rises until qa falls, so its pulse is |dt| - dz_up wide and nothing when
+// |dt| < dz_up; dn likewise from qb with dz_dn (both from the block bench, which measures the up and
+// the down pulses apart). With fb missing, qa stays set and up stays high.
 module pfd_dz (
   input  logic ref_clk, fb, en,
-  input  real  dz,
+  input  real  dz_up, dz_dn,
   output logic up, dn
 );
   reg qa, qb, ua, ub;
@@ -30,14 +31,14 @@ module pfd_dz (
   always @(posedge qa) begin : da
     integer g;
     ga = ga + 1; g = ga;
-    #(dz * 1e9);
+    #(dz_up * 1e9);
     if (qa && g == ga) ua = 1;
   end
   always @(negedge qa) begin ga = ga + 1; ua = 0; end
   always @(posedge qb) begin : db
     integer g;
     gb = gb + 1; g = gb;
-    #(dz * 1e9);
+    #(dz_dn * 1e9);
     if (qb && g == gb) ub = 1;
   end
   always @(negedge qb) begin gb = gb + 1; ub = 0; end

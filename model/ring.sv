@@ -3,11 +3,24 @@
 // phase accumulator on the measured tuning table.
 //
 // f(code, dlsb, vctrl) comes from tuning.csv (plusarg +tuning=FILE; header code,dlsb,vctrl_v,f_hz):
-// for dlsb = 0, linear interpolation between the measured vctrl points of that code, and linear
-// extension of the end segments outside them; dlsb = 1 adds its measured step f(code, 1, v) -
-// f(code, 0, v), interpolated in vctrl between the points measured with dlsb = 1. The table must hold
-// every code 0..31 with dlsb 0 at three or more points and with dlsb 1 at two or more; otherwise the
-// run ends with $fatal.
+// for dlsb = 0, linear interpolation between the measured vctrl points of that code; dlsb = 1 adds
+// its measured step f(code, 1, v) - f(code, 0, v), interpolated in vctrl between the points measured
+// with dlsb = 1. The table must hold every code 0..31 with dlsb 0 at three or more points and with
+// dlsb 1 at two or more; otherwise the run ends with $fatal.
+// Outside the measured points f is held at the end point's value (below the lowest vctrl of a row at
+// that point's f, above the highest at that one's), and the dlsb step at its end point's step: the
+// block benches' and the vco bench's tuning rows stop at VL and VH (every code at VL, the window's
+// middle and VH, the dummy LSB at VL and VH; the vco bench's tuning curves, `make vco-curves`, are
+// levels across [VL, VH] alone; the two transients of its f(vsn) fit that lie 5 % of the window
+// beyond it, band 0 below VL and band 31 with the dummy LSB above VH, are points of the fit and no
+// row), so the project holds no measured f of the ring beyond the window, and the model gives none:
+// no slope is extended. vctrl leaves the window in the model while vtsw
+// settles (t_vtsw), under the helper's pump and in standby's leak. The one figure beyond the window
+// in the project's records (the failure note "Loop bench: under mismatch, a band chosen in another
+// deck does not fit the loop's ring": a mismatch sample's whole core at tt, open loop, band 2, 739.0
+// MHz at 1.046 V and 800.03 MHz at 1.350 V, 0.15 V above VH) still rises there at about the window's
+// gain, so above VH the held f lies below that ring's and is no bound of the real curve; below VL
+// nothing was measured either way.
 // ring_en: the ring runs t_ring after ring_en rises (start-up to full swing, from the block bench)
 // and stops at once when it falls. The phase is in ring cycles; a whole number is a locking (rising)
 // differential zero crossing. Outputs: phase0 at time t0 (s) and the frequency freq (Hz) held since
@@ -32,10 +45,13 @@ module ring (
   integer gen;
   reg     loaded;
 
-  // f of one (code, dlsb) row, piecewise linear in vctrl, ends extended
+  // f of one (code, dlsb) row, piecewise linear in vctrl between its points, held at its end points
+  // outside them (no figure beyond the measured window)
   function automatic real row_f(input integer r, input real v);
     integer k;
     real a;
+    if (v <= tv[r][0]) return tf[r][0];
+    if (v >= tv[r][np[r] - 1]) return tf[r][np[r] - 1];
     k = 0;
     while (k < np[r] - 2 && v > tv[r][k + 1]) k++;
     a = (v - tv[r][k]) / (tv[r][k + 1] - tv[r][k]);

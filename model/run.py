@@ -105,7 +105,12 @@ def read_tuning(path, params):
 
 
 def row_f(points, v):
-    """Piecewise-linear f(v) through points, the end segments extended (as the ring model does)."""
+    """Piecewise-linear f(v) through points, held at the end points' f outside them (as the ring model
+    does: no figure of the ring beyond its measured window)."""
+    if v <= points[0][0]:
+        return points[0][1]
+    if v >= points[-1][0]:
+        return points[-1][1]
     k = 0
     while k < len(points) - 2 and v > points[k + 1][0]:
         k += 1

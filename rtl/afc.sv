@@ -53,7 +53,11 @@
 // (fast) or 1 + (1 - lambda)/e (slow): 2 to 5 periods at 20 %, 6 to 16 at 5 %.
 // Steps: 5 binary steps at VL (fewer when one is undecided), then the final step at VH; one more
 // at code 0 and VL when no binary step found the ring slow, and one more at code 31 + dlsb and VH when the final step found
-// band 31 slow at VH; one settle period at VL at the end when the search ends there (below).
+// band 31 slow at VH, after S_TOP = 120 periods of settling (2.4 us): vctrl reaches VH through the
+// loop filter's C1 over microseconds, and a race at code 31 + dlsb decided before it got there read
+// a ring that VH would have made fast enough as certainly slow, a false afc_err just inside the top
+// of the range (a design review, in the model at tt); the top of the range is far above 800 MHz, so
+// no cold start inside the specification's range takes this wait; one settle period at VL at the end when the search ends there (below).
 // afc_err: the ring is certainly fast at code 0, VL (target below every band),
 // or certainly slow at code 31 + dlsb, VH (target above every band); the error check uses the
 // certain outcomes only, so an undecided race (a target at the range's edge) is never an error.
@@ -63,11 +67,18 @@ module afc #(
   parameter int K_VH    = 48,   // longest race at VH (final step, code 31 + dlsb)
   parameter int S_VL    = 1,    // settle at VL, reference periods
   parameter int S_VH    = 3,    // settle at VH
-  parameter int S_FIRST = 3     // settle of the first step
+  parameter int S_FIRST = 3,    // settle of the first step
+  parameter int S_TOP   = 120   // settle before the race at code 31 + dlsb, VH, that decides afc_err
+                                // at the top: vctrl then lies within 1 % of VH (vtsw's 1 % settling on
+                                // the loop filter, t_vtsw, is 2.5 us at tt, block benches; the final
+                                // step's own settle and race give it S_VH to S_VH + K_VH periods more)
 ) (
   input  logic          ref_clk,
   input  logic          rst_n,
   input  logic          start,      // one-period pulse: (re)start a search
+  input  logic          run,        // the sequencer is in its search state: when it leaves it, the
+                                    // search stops on the next edge (idle, vt_lo and vt_hi low,
+                                    // the divider held), whatever its step
   input  logic [CW-1:0] fbcnt,      // fb edges since the release, as sampled at the last ref edge
   input  logic [1:0]    nsel,       // N = 10, 12, 14, 16 (for the end-point estimate)
   output logic [4:0]    band,       // the code under test, then the result
@@ -173,6 +184,14 @@ module afc #(
         any_slow <= 1'b0;
         cnt      <= 7'(S_FIRST - 1);
         vk_ok    <= 1'b0;
+      end else if (!run) begin
+        // aborted (or ended): nothing moves until the next start; the band code is left as it is
+        // (the sequencer reads it only once a search has ended with done)
+        st       <= A_IDLE;
+        busy     <= 1'b0;
+        vt_lo    <= 1'b0;
+        vt_hi    <= 1'b0;
+        div_hold <= 1'b1;
       end else begin
         case (st)
           A_IDLE: ;
@@ -254,8 +273,10 @@ module afc #(
                     vt_lo <= 1'b1;
                   end else begin
                     dlsb <= 1'b1;                  // band m + 1 by current, no carry
-                    if (slow && band == 5'd31)
-                      ph <= P_CHECK32;             // is 31 + dlsb enough at VH?
+                    if (slow && band == 5'd31) begin
+                      ph  <= P_CHECK32;            // is 31 + dlsb enough at VH, vctrl settled there?
+                      cnt <= 7'(S_TOP - 1);
+                    end
                     else begin
                       ph    <= P_ENDVL;            // band m + 1, the target in its lower part
                       vt_hi <= 1'b0;

@@ -73,7 +73,9 @@ module fll_ctl #(
   output logic quiet,       // this period counts, and carries no helper event
   output logic ss_req,      // hand-over
   output logic fight,
-  output logic retry_ok
+  output logic retry_ok,
+  output logic lock_cut,    // fb domain: a missing reference edge seen while locked (drops the lock pin)
+  output logic missed       // ref domain: the same, seen by the reference domain (stuck_r2)
 );
   // ---- arm the detector on a falling ref edge ----
   // Mid-period, the detector's first comparison is the nearest pair of edges: the next ref edge
@@ -101,6 +103,17 @@ module fll_ctl #(
   always_ff @(negedge fb or negedge arm)
     if (!arm) dn_stuck <= 1'b0;
     else if (lock_fb && fll_dn) dn_stuck <= 1'b1;
+  // lock_cut: set on the fb edge that sees dn still high while locked (the stuck-dn guard's own
+  // condition: a reference edge missing), cleared once the ref domain's lock has fallen (lock_fb
+  // low, two fb edges after it): the lock pin falls within half an fb period of the missing edge,
+  // as fll_en does, though the frequency was moved by the helper's pump until then (its ramp's
+  // charge, tens of mV on the filter: about 1 % of f), and the sequencer, once it sees it (missed,
+  // two ref flops), leaves S_LOCKED and lets the loop settle again before lock
+  always_ff @(negedge fb or negedge rst_n)
+    if (!rst_n) lock_cut <= 1'b0;
+    else if (!lock_fb) lock_cut <= 1'b0;
+    else if (fll_dn) lock_cut <= 1'b1;
+  assign missed = stuck_r2;
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       stuck_r1 <= 1'b0;

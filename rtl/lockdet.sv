@@ -47,7 +47,8 @@ module lockdet #(
   output logic       lock_ok,    // ref domain
   output logic       lor_fb,     // fb domain
   output logic       lor_ref,    // lor_fb synchronised to ref
-  input  logic       mon,        // ref domain: watch for cycle slips (locked, helper aside)
+  input  logic       mon,        // ref domain: watch for cycle slips (every locked period)
+  input  logic       resettle,   // ref domain: lock left for S_SS: the settling wait starts again
   output logic       slip_ref    // ref domain: fb and ref slipped by two periods while watched
 );
   // ---- lock ----
@@ -61,11 +62,11 @@ module lockdet #(
   logic [4:0] ss_age;
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) silent <= '0;
-    else if (!ss_on || ev) silent <= '0;
+    else if (!ss_on || ev || resettle) silent <= '0;
     else if (quiet && silent != 6'h3f) silent <= silent + 1'b1;
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) ss_age <= '0;
-    else if (!ss_on) ss_age <= '0;
+    else if (!ss_on || resettle) ss_age <= '0;
     else if (ss_age != 5'(SS_SETTLE)) ss_age <= ss_age + 1'b1;
   assign lock_ok = ss_on && (silent >= lockcnt) && (ss_age == 5'(SS_SETTLE));
 
@@ -108,7 +109,7 @@ module lockdet #(
 
   sync2 u_lor (.clk(ref_clk), .rst_n(rst_n), .d(lor_fb), .q(lor_ref));
 
-  // Cycle slips, while the helper stands aside (it then watches nothing). The ref edges counted in
+  // Cycle slips, in every locked period (with the helper aside the only guard). The ref edges counted in
   // each fb period (the Gray samples' difference, 0 to 3) less one are summed; in lock the sum
   // stays within -1 .. +1 (an edge read on the far side of an fb edge moves one count to the
   // next period, never two), so a sum of +-2 means fb and ref have slipped by two whole periods.

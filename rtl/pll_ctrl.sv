@@ -107,7 +107,13 @@ module pll_ctrl #(
 
   assign {reg_rdata7, reg_rdata6, reg_rdata5, reg_rdata4,
           reg_rdata3, reg_rdata2, reg_rdata1, reg_rdata0} = rdata;
-  assign {ndiv1, ndiv0} = nsel;
+  // the divide ratio in use: nsel as written, taken over only where the sequencer allows (seq n_load)
+  logic [1:0] nsel_use;
+  logic       n_load;
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n)      nsel_use <= 2'd3;
+    else if (n_load) nsel_use <= nsel;
+  assign {ndiv1, ndiv0} = nsel_use;
 
   // ---- fb edges since the divider's release ----
   logic [CW-1:0] fbcnt;
@@ -115,28 +121,29 @@ module pll_ctrl #(
                             .cnt(fbcnt));
 
   // ---- band search ----
-  logic       afc_start, afc_done, afc_div_hold, afc_vt_lo, afc_vt_hi, afc_dlsb;
+  logic       afc_start, afc_run, afc_done, afc_div_hold, afc_vt_lo, afc_vt_hi, afc_dlsb;
   logic [4:0] afc_band;
   afc #(.CW(CW), .K_VL(K_VL), .K_VH(K_VH)) u_afc (
-    .ref_clk(ref_clk), .rst_n(rst_n), .start(afc_start), .fbcnt(fbcnt), .nsel(nsel),
+    .ref_clk(ref_clk), .rst_n(rst_n), .start(afc_start), .run(afc_run), .fbcnt(fbcnt), .nsel(nsel_use),
     .band(afc_band), .dlsb(afc_dlsb), .vt_lo(afc_vt_lo), .vt_hi(afc_vt_hi),
     .div_hold(afc_div_hold), .busy(afc_busy), .done(afc_done), .err(afc_err));
 
   // ---- helper ----
   logic fll_req, ss_q, up_ev, dn_ev, quiet, ss_req, fight, retry_ok, fight_ack, retry_clr, lor_fb;
-  logic aside, mon, slip_ref, lock_q;
+  logic aside, mon, slip_ref, lock_q, lock_cut, missed, resettle;
   fll_ctl #(.SILENT_N(SILENT_N), .SILENT_LONG(SILENT_LONG), .FIGHT_N(FIGHT_N), .RETRY_MAX(RETRY_MAX)) u_fll (
     .ref_clk(ref_clk), .rst_n(rst_n), .fll_up(fll_up), .fll_dn(fll_dn),
     .fll_req(fll_req), .ss_on(ss_q), .lor_fb(lor_fb), .fb(fb), .locked(lock_q), .retry_clr(retry_clr),
     .fight_ack(fight_ack), .fll_en(fll_en), .up_ev(up_ev), .dn_ev(dn_ev), .quiet(quiet),
-    .ss_req(ss_req), .fight(fight), .retry_ok(retry_ok));
+    .ss_req(ss_req), .fight(fight), .retry_ok(retry_ok), .lock_cut(lock_cut),
+    .missed(missed));
 
   // ---- lock and loss of reference ----
   logic lock_ok, lor_ref, lor_arm, lor_wide;
   lockdet u_lock (
     .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .ss_on(ss_q), .quiet(quiet | aside), .ev(up_ev | dn_ev),
     .lockcnt(lockcnt), .lor_arm(lor_arm), .lor_wide(lor_wide), .lock_ok(lock_ok),
-    .lor_fb(lor_fb), .lor_ref(lor_ref), .mon(mon), .slip_ref(slip_ref));
+    .lor_fb(lor_fb), .lor_ref(lor_ref), .mon(mon), .resettle(resettle), .slip_ref(slip_ref));
 
   // ---- standby ----
   logic st_allow, st_active, st_ring_off, st_bias_off, st_done, st_short;
@@ -148,10 +155,10 @@ module pll_ctrl #(
   // ---- sequencer ----
   seq #(.T_BIAS(T_BIAS), .T_VREF(T_VREF), .T_RING(T_RING), .CW(CW)) u_seq (
     .ref_clk(ref_clk), .rst_n(rst_n),
-    .afc_done(afc_done), .afc_err(afc_err), .afc_div_hold(afc_div_hold),
+    .afc_done(afc_done), .afc_err(afc_err), .afc_busy(afc_busy), .afc_div_hold(afc_div_hold),
     .afc_vt_lo(afc_vt_lo), .afc_vt_hi(afc_vt_hi), .afc_band(afc_band), .afc_dlsb(afc_dlsb),
-    .afc_start(afc_start), .fbcnt(fbcnt),
-    .ss_req(ss_req), .fight(fight), .retry_ok(retry_ok), .ev(up_ev | dn_ev),
+    .afc_start(afc_start), .afc_run(afc_run), .n_load(n_load), .fbcnt(fbcnt),
+    .ss_req(ss_req), .fight(fight), .missed(missed), .resettle(resettle), .retry_ok(retry_ok),
     .fight_ack(fight_ack), .aside(aside), .mon(mon), .slip_ref(slip_ref),
     .retry_clr(retry_clr),
     .lock_ok(lock_ok), .lor_ref(lor_ref), .lor_arm(lor_arm),
@@ -165,7 +172,7 @@ module pll_ctrl #(
 
   assign {band4, band3, band2, band1, band0} = band;
   assign ss_en = ss_q & ~lor_fb;
-  assign lock  = lock_q & ~lor_fb;
+  assign lock  = lock_q & ~lor_fb & ~lock_cut;
   assign lor   = lor_fb;
   assign pw1   = pw[1];
   assign pw0   = pw[0];

@@ -11,7 +11,10 @@
 //            vco bench from a balanced start); 36 + 8 < 60, so vref sets the wait.
 //   S_SEARCH the band search (afc), which drives vt_lo, vt_hi, the band code and the divider's
 //            release; the output gate is closed (clkgate cuts pulses above about 1.2 GHz at ss,
-//            and the search takes the ring there).
+//            and the search takes the ring there). The search runs only while the sequencer is
+//            here (afc_run): leaving it for any other state stops the search on the next edge. Its
+//            done and afc_err are read only once this search has been seen busy (srch_seen), so
+//            an afc_err left from an earlier search is not taken for this one's.
 //   S_DIVREL vctrl released, the divider released on a falling ref edge; wait until fb has given
 //            FB_EDGES = 2 edges (first edge 2.1 to 2.2 divn input cycles after release, divider
 //            bench: one or two periods). pfd_dz has no power-up state: the helper is enabled only
@@ -26,16 +29,21 @@
 //            sporadic pulses of nearly no width, and one just outside it a persistent fight
 //            (fll_ctl's fight: FIGHT_N periods in a row with a pulse the same way) while the
 //            sub-sampling loop holds the ring at N f_ref. A fight in lock sets the helper aside
-//            (fll_en low) with lock kept; the cycle-slip watch (mon) then stands guard, and a slip
-//            takes the loop back to the helper (S_FLL, lock low).
+//            (fll_en low) with lock kept. The cycle-slip watch (mon) runs in every locked period: fb
+//            slipping two periods against ref takes the loop back to the helper (S_FLL, lock low);
+//            with the helper aside it is the only guard.
 //   S_ERR    the search found no band (afc_err): loop off, gate closed, lock never raised;
 //            left only by a restart (recal or a new nsel) or standby.
 //   S_LOR    the reference was lost (lockdet, counted on fb): entered when the ref domain, clocked
 //            again, sees lor. Helper and pumps off, band kept; after LOR_BACK = 3 periods the
 //            detector is disarmed, and once lor has fallen the loop relocks from S_FLL (no band
 //            search); a loss during the search starts the search again.
-//   S_STBY   standby (stby); on exit S_DIVREL with the kept band, no search.
-//            After a standby shorter than KEPT_MAX = 300 periods (6 us, stby) vctrl has kept the
+//   S_STBY   standby (stby); on exit S_DIVREL with the kept band, no search, where the loop has
+//            locked since its last start or restart (ever_locked); a standby taken before the
+//            first lock (it is taken once the search has ended) leads back to the full start
+//            through S_CLOSE: the band is known, but neither its pull-in nor its lock has been seen.
+//            After a standby taken from S_LOCKED (st_locked) and shorter than KEPT_MAX = 300
+//            periods (6 us, stby) vctrl has kept the
 //            frequency within the sub-sampling loop's capture: the helper stays aside and the
 //            relock is the sub-sampling loop's alone (S_DIVREL, S_FLL and S_SS pass at once). The
 //            helper could only slip the ring to bring fb into its dead zone, which the output
@@ -44,6 +52,11 @@
 //            periods (the frequency lost) takes the loop back to the helper.
 //   S_CLOSE  a restart: gate closed and loop off for CLOSE_WAIT = 2 periods (the gate closes
 //            before anything moves the ring), then the search (or, with band_ovr, S_DIVREL).
+//            A new nsel reaches the divider only here, before the search and in S_ERR (n_load):
+//            lock has fallen on the edge that entered S_CLOSE.
+// Restart requests (recal, a new nsel) are kept in pend from the edge they come on until S_CLOSE
+// (or the start-up) hands over to the search or the override band: one that comes on the edge where
+// standby or the loss of reference is taken, or in standby, is carried out after it.
 // Every output is a register, or a register ANDed with an fb-domain register whose transitions
 // never meet its own (lock, ss_en, fll_en), so no output glitches.
 module seq #(
@@ -60,18 +73,22 @@ module seq #(
   // afc
   input  logic          afc_done,
   input  logic          afc_err,
+  input  logic          afc_busy,
   input  logic          afc_div_hold,
   input  logic          afc_vt_lo,
   input  logic          afc_vt_hi,
   input  logic [4:0]    afc_band,
   input  logic          afc_dlsb,
   output logic          afc_start,
+  output logic          afc_run,     // the search state (the band search stops when it falls)
+  output logic          n_load,      // the divide ratio written may reach the divider now
   input  logic [CW-1:0] fbcnt,
   // fll_ctl
   input  logic          ss_req,
   input  logic          fight,
+  input  logic          missed,      // fll_ctl: a missing reference edge seen while locked
+  output logic          resettle,    // lockdet: the settling wait and the silent count start again
   input  logic          retry_ok,
-  input  logic          ev,
   output logic          fight_ack,
   output logic          aside,       // the helper stands aside (after a fight, or a short standby)
   output logic          mon,         // watch fb against ref for cycle slips (locked, helper aside)
@@ -114,7 +131,12 @@ module seq #(
 
   logic [3:0] st, nst;
   logic [6:0] tcnt;          // periods in the current state (saturating)
-  logic       pend;          // a restart waits (standby)
+  logic       pend;          // a restart waits (standby), or was taken and not yet carried out
+  logic       st_locked;     // standby was taken from the locked state (the frequency is known)
+  logic       ever_locked;   // the loop has locked since the last start or restart
+  logic       srch_seen;     // the running search has been seen busy since S_SEARCH was entered
+  logic [4:0] band_kept;     // the band code that the last search ended on
+  logic       dlsb_kept;
   logic       valid;         // the band code is known (search done or override)
   logic       use_ovr;
   logic [4:0] ovr_q;
@@ -124,6 +146,12 @@ module seq #(
   logic       run_q;         // register: the divider runs outside the search
 
   assign state = st;
+  assign afc_run = in_search;
+  assign resettle = (st == S_LOCKED) && (nst == S_SS);
+  // a new N reaches the divider (and the search's end-point estimate) only where the loop is not
+  // running: before the search at start-up, in S_CLOSE (lock has fallen on the edge that entered it)
+  // and in the error state; a write of CTRL that changes nsel is a restart, which takes the loop there
+  assign n_load = (st == S_OFF || st == S_BIAS || st == S_RING || st == S_CLOSE || st == S_ERR);
 
   // ---- next state ----
   always_comb begin
@@ -133,16 +161,26 @@ module seq #(
       S_BIAS:   if (tcnt >= 7'(T_BIAS - 1)) nst = S_RING;
       S_RING:   if (tcnt >= 7'(T_VREF - T_BIAS - 1) && tcnt >= 7'(T_RING - 1))
                   nst = band_ovr ? S_DIVREL : S_SEARCH;
-      S_SEARCH: if (afc_done) nst = S_DIVREL;
-                else if (afc_err) nst = S_ERR;
+      // the search's done and error are read only once this search has been seen running
+      // (srch_seen): an afc_err left over from an earlier search is not this one's
+      S_SEARCH: if (srch_seen && afc_done) nst = S_DIVREL;
+                else if (srch_seen && afc_err) nst = S_ERR;
       S_DIVREL: if (fbcnt >= CW'(FB_EDGES)) nst = S_FLL;
       S_FLL:    if (ss_req || aside) nst = S_SS;
       S_SS:     if (fight && retry_ok) nst = S_FLL;
                 else if (lock_ok) nst = S_LOCKED;
-      S_LOCKED: if (slip_ref && mon) nst = S_FLL;   // helper aside and fb slipped: back to it
+      // lock falls, and the helper pulls again, when fb slips two periods against ref (mon watches in
+      // every period of S_LOCKED, with the helper on or aside)
+      // and a missing reference edge seen while locked (missed: the helper's pump moved vctrl until
+      // the stuck-dn guard stopped it) takes lock down to S_SS, to settle again
+      S_LOCKED: if (slip_ref && mon) nst = S_FLL;
+                else if (missed) nst = S_SS;
       S_ERR:    ;
       S_LOR:    if (tcnt >= 7'(LOR_BACK + 2) && !lor_ref) nst = valid ? S_FLL : S_CLOSE;
-      S_STBY:   if (st_done) nst = afc_err ? S_ERR : S_DIVREL;
+      // standby's exit: to the kept band (no search) where the loop had locked since its last start;
+      // a standby taken before the first lock leads back to the full start (the search, or the
+      // override band), as the band is known but not proven to hold the target
+      S_STBY:   if (st_done) nst = afc_err ? S_ERR : (ever_locked ? S_DIVREL : S_CLOSE);
       S_CLOSE:  if (tcnt >= 7'(CLOSE_WAIT - 1)) nst = band_ovr ? S_DIVREL : S_SEARCH;
       default:  nst = S_OFF;
     endcase
@@ -167,6 +205,11 @@ module seq #(
       st        <= S_OFF;
       tcnt      <= '0;
       pend      <= 1'b0;
+      st_locked <= 1'b0;
+      ever_locked <= 1'b0;
+      srch_seen <= 1'b0;
+      band_kept <= 5'b10000;
+      dlsb_kept <= 1'b0;
       valid     <= 1'b0;
       use_ovr   <= 1'b0;
       ovr_q     <= 5'd0;
@@ -186,15 +229,26 @@ module seq #(
       // the search bring it back
       if ((st == S_SS) && fight && !fight_ack && !retry_ok) aside <= 1'b1;
       else if ((st == S_LOCKED) && fight && !fight_ack) aside <= 1'b1;
-      else if (st == S_STBY && nst == S_DIVREL && st_short && !afc_err) aside <= 1'b1;
+      else if (st == S_STBY && nst == S_DIVREL && st_short && st_locked && !afc_err) aside <= 1'b1;
       else if (nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
                nst == S_LOR || nst == S_ERR || (st == S_LOCKED && nst == S_FLL)) aside <= 1'b0;
-      mon <= aside && (nst == S_LOCKED) && (st == S_LOCKED);
+      mon <= (nst == S_LOCKED) && (st == S_LOCKED);
       retry_clr <= (nst == S_LOCKED && st != S_LOCKED) || (nst == S_SEARCH && st != S_SEARCH) ||
                    (nst == S_DIVREL && st != S_DIVREL) || (nst == S_LOR && st != S_LOR);
-      // restart requests: wait while in standby or before the loop runs
-      if (restart && (st == S_STBY || st_active)) pend <= 1'b1;
-      else if (nst == S_CLOSE || nst == S_SEARCH) pend <= 1'b0;
+      // standby from lock, and whether the loop has locked since the last (re)start
+      if (nst == S_STBY && st != S_STBY) st_locked <= (st == S_LOCKED);
+      if (nst == S_LOCKED) ever_locked <= 1'b1;
+      else if (nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF) ever_locked <= 1'b0;
+      srch_seen <= (st == S_SEARCH) && (nst == S_SEARCH) && (srch_seen || afc_busy);
+      if (st == S_SEARCH && srch_seen && afc_done) begin
+        band_kept <= afc_band;
+        dlsb_kept <= afc_dlsb;
+      end
+      // restart requests: every one is kept until it is carried out, that is until S_CLOSE hands
+      // over to the search or the override band. A request on the edge where standby or the loss of
+      // reference is taken, or one that came while S_CLOSE was cut short by standby, waits in pend.
+      if (restart) pend <= 1'b1;
+      else if ((st == S_CLOSE || st == S_RING) && (nst == S_SEARCH || nst == S_DIVREL)) pend <= 1'b0;
       // band validity and the override in use (captured when a search or a restart begins, and
       // held through loss of reference and standby)
       if (nst == S_SEARCH && st != S_SEARCH) valid <= 1'b0;
@@ -266,6 +320,9 @@ module seq #(
   // ended one band too high at tt on the drawn blocks (docs/failures/afc-search-below-vl.md).
   assign vt_lo    = (in_search & afc_vt_lo) | pre_vl;
   assign vt_hi    = in_search & afc_vt_hi;
-  assign band     = use_ovr ? ovr_q : afc_band;
-  assign dlsb     = use_ovr ? ovr_dl_q : afc_dlsb;
+  // the band outputs: the search's own code while the search runs, else the code that the last
+  // search ended on (kept), so that they change only in the search or by the override; an aborted
+  // search's code never reaches them
+  assign band     = use_ovr ? ovr_q : (in_search ? afc_band : band_kept);
+  assign dlsb     = use_ovr ? ovr_dl_q : (in_search ? afc_dlsb : dlsb_kept);
 endmodule

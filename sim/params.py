@@ -11,7 +11,10 @@ KEYS = ("corner", "vdd", "temp", "f_ref", "vl", "vh",
         "det_slope_500", "det_slope_800", "det_amp_500", "det_amp_800", "det_delay", "det_offset",
         "gm1", "gm2", "i_sat", "tau", "t_pul", "rh", "ch", "r1", "c1", "c2", "dz", "i_fll",
         "t_vtsw", "t_vref", "t_bias", "t_ring", "div_latency", "leak_stby", "kvco_800",
-        "tau_pw0", "tau_pw1", "tau_pw2", "tau_pw3")
+        "tau_pw0", "tau_pw1", "tau_pw2", "tau_pw3",
+        "dz_up", "dz_dn", "i_fll_up", "i_fll_dn")
+# dz and i_fll are the means of the helper's up and down dead zones and pump currents (dz_up, dz_dn,
+# i_fll_up, i_fll_dn), kept in the file as its figures of the helper; the model takes the four apart.
 STRINGS = ("corner",)
 
 

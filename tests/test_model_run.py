@@ -125,8 +125,10 @@ class TuningReader(Folder):
     def test_interpolation_and_preset(self):
         points = [(0.6, 700e6), (0.9, 760e6), (1.2, 800e6)]
         self.assertAlmostEqual(run.row_f(points, 0.75), 730e6)
-        self.assertAlmostEqual(run.row_f(points, 1.35), 820e6)     # end segment extended
-        self.assertAlmostEqual(run.row_f(points, 0.45), 670e6)
+        self.assertAlmostEqual(run.row_f(points, 1.35), 800e6)     # held at the end point, not extended
+        self.assertAlmostEqual(run.row_f(points, 0.45), 700e6)
+        self.assertAlmostEqual(run.row_f(points, 1.2), 800e6)
+        self.assertAlmostEqual(run.row_f(points, 1.05), 780e6)
         table = run.read_tuning(os.path.join(CASE, "tuning.csv"), self.params)
         band, v = run.preset(table, self.params, 800e6)
         self.assertEqual(band, most_margin(800e6))

@@ -291,7 +291,9 @@ module ctrl_tb;
     reg_read(2'd3, d);
     check(d === 8'd24, "LOCKCFG reads back");
     reg_read(2'd0, d);
-    check(d === 8'h06, $sformatf("CTRL reads nsel = 2, pw = 1, band_ovr = 0 (0x%02h)", d));
+    // the last case wrote nsel = 2 with pw_keep = 0, so pw followed nsel (regs: a CTRL write sets pw to
+    // nsel unless pw_keep is set)
+    check(d === 8'h0a, $sformatf("CTRL reads nsel = 2, pw = 2 (pw follows nsel), band_ovr = 0 (0x%02h)", d));
 
     // ---- recal by register: a search again, then lock ----
     br0 = busy_rises;

@@ -140,9 +140,16 @@ divider's release latency never biases a decision, it only lengthens a race), th
 adjacent-band step at VH through the dummy LSB cell; the divider released, the helper enabled once
 the divider has given edges (its detector has no power-up state); the sub-sampling loop when the
 helper has been silent four periods; lock after LOCKCFG silent periods; the output gate last.
-Standby keeps bias, vref, the codes and vctrl, stops the ring, and leaves with no band search.
-Loss of reference is counted on the divided ring clock: lock falls, lor rises and the band code
-freezes within four reference periods; on its return the IP relocks without a band search. The
+Standby keeps bias, vref, the codes and vctrl, stops the ring, and leaves with no band search
+once the loop has locked; a standby taken before the first lock leads back to the full start (the
+band search). Loss of reference is counted on the divided ring clock: lock falls, lor rises and the
+band code freezes within four reference periods; on its return the IP relocks without a band search.
+One missing reference edge while locked drops lock too (the helper's pump moved the ring by about
+1 % before its guard stopped it), and the loop settles again before lock. Every request (recal, a
+new N, standby) is kept until it is carried out, a new N reaches the divider only once lock has
+fallen, and the band search stops when the sequencer leaves it (docs/logic.md). The logic bench
+runs 18 directed cases and a seeded sweep of 144 scenarios around the model; the sweep's failed
+seeds are listed in signoff/pending. The
 measured times, by corner and N, are the model bench's (`coldstart_us`, `relock_us`, `lor_periods`:
 the table below and the datasheet).
 

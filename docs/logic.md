@@ -242,3 +242,114 @@ times are the logic's own test, not the IP's.
 - RETRY_MAX = 0: the first fight before lock sets the helper aside (see Hand-over above).
 - The model's pfd_dz passes its outputs through an inertial 1 ps, so that a pulse of zero width at
   the dead zone's edge never reaches the logic (the simulator's event order decided it before).
+
+### Requests, the search's end and standby before lock (changes after a design review)
+
+A design review ran sequences that the logic bench did not hold, in the model around the logic at
+tt, and found faults by class. What changed, each with the logic bench case that failed on the
+logic before the change (the case's line in `benches/logic/logic_tb.sv`'s head):
+- A restart request (recal, a new nsel) is kept in seq's pend from the edge it comes on until S_CLOSE
+  (or the start-up) hands over to the search or the override band. Before, a request on the edge
+  where standby was taken went into S_CLOSE, which standby then cut short, and was lost
+  (recal_at_stby, at an offset of 0 periods).
+- A new nsel reaches the divider's ndiv pins (and the search's end-point estimate) only in S_OFF,
+  S_BIAS, S_RING, S_CLOSE and S_ERR (seq's n_load): lock has fallen on the edge that entered S_CLOSE.
+  Before, the pins changed on the write's edge, one period with lock high (new_n_in_lock).
+- The band search stops on the edge after the sequencer leaves its search state (afc's run): busy,
+  vt_lo and vt_hi low, the divider held. Before, a search left by a restart ran on (search_abort).
+  The band outputs are the search's own code only while the search runs, else the code the last
+  search ended on (seq's band_kept), so an aborted search's code never reaches them.
+- The sequencer reads the search's done and afc_err only once that search has been seen busy
+  (seq's srch_seen): after an afc_err, a recal with the reference back in range read the old error on
+  the search's first edge and went straight back to S_ERR (stale_err).
+- Standby is taken (as before) only once the search has ended; a standby taken before the loop has
+  locked since its last start leads back to the full start (S_CLOSE, then the search) on its exit,
+  and the helper is set aside after a short standby only if standby was taken from S_LOCKED. Before,
+  a standby taken at the end of the search or in the pull-in and left soon set the helper aside with
+  the ring far from its target, and every period counted as silent: lock rose at the neighbouring
+  harmonic in the review's runs (stby_search, stby_pullin; on the committed tt set the bench's
+  stby_pullin saw the lock flag fall again within 100 periods of its rise).
+- The race at code 31 + dlsb and VH that decides afc_err at the top of the range waits S_TOP = 120
+  periods (2.4 us) for vctrl to settle at VH (vtsw's 1 % settling on the loop filter, t_vtsw, is
+  2.5 us at tt). Before, it was decided about 3 periods after the final step, with vctrl far below
+  VH, and a target 1 % inside the top ended in afc_err (top_in_range). No target inside the
+  specification's 500 to 800 MHz takes this wait.
+- The cycle-slip watch (lockdet) runs in every locked period, with the helper on or aside.
+- One reference edge missing while locked (too short for a loss of reference): the helper's detector
+  holds dn through it and its pump moves vctrl (about 1 % of f) until the stuck-dn guard stops it.
+  The lock pin now falls with the guard, on the fb edge that sees dn still high (fll_ctl's lock_cut),
+  and the sequencer, once it sees it (missed), leaves S_LOCKED for S_SS, where the settling wait
+  (SS_SETTLE) and the silent count start again. Before, lock stayed high with the ring some 1.2 %
+  off for two periods (one_gap; the seeded sweep found it first).
+- The logic bench prints each cold-start time at the lock edge (it printed it some 450 ns later,
+  after the case's register reads).
+
+Not changed yet, and seen: a reference phase jump of 7 ns while locked leaves lock high while the
+sub-sampling loop slips through it (the ring some 2 % off for several periods; a trial that dropped
+lock on four helper events in a row the same way dropped it within some six periods, too late for
+a check of every period, and also dropped the lock flag within 100 periods of a relock after a loss
+of reference, and was taken out); a missing reference during the band search is seen only after
+MISS_WIDE = 8 fb periods, and not at all while the search holds the divider; the final adjacent-band
+step is decided with vctrl still rising towards VH; a pgood drop with the gate open clears gate_en
+and ring_en together. The seeded sweep (below) finds these.
+
+### The model closer to the circuits: the ring outside its window, the helper up and down, the gate
+
+Changes to the real-number model around the logic (no change to rtl/):
+- The ring's f(vctrl) is held at each tuning row's end points outside the measured window (VL to VH)
+  instead of extended along its end segments: the tuning rows of the block benches and of the vco
+  bench stop at VL and VH, so no measured figure beyond the window exists to extend by. The ring
+  model's head says where vctrl leaves the window and what the one figure beyond it in the project's
+  records (a mismatch sample of the loop bench, 0.15 V above VH) shows.
+- The helper's dead zones and pump currents are taken up and down apart (dz_up, dz_dn, i_fll_up,
+  i_fll_dn, required keys of the parameter file now); dz and i_fll stay in the file as their means.
+- The output path: ringbuf (the ring's clock), clkgate (two flip-flops on the clock's falling edge and
+  a latch transparent while it is low, then the AND) and outbuf, all delay-free, to a new clk_out of
+  coreclk_model. The checks judge every clk_out pulse: gate_runt (narrower than 45 % of a ring period,
+  the specification's figure for the gate) and gate_cut (not one whole high phase of the ring, its
+  edges within 1 % of a cycle of the ring's own crossings). The logic bench also counts clk_out pulses
+  in lock (10 N, +-1, in ten reference periods), none with the gate closed in standby, and fails a run
+  in which no pulse was judged. Its cold-start lines now give the time of lock itself (they gave the
+  time after the case's 20 periods and three register reads, about 0.45 us later).
+
+Run on the committed tt parameter set, before (commit b74c7bb as it stands) and after these changes:
+
+| command | before | after |
+|---|---|---|
+| `python3 benches/logic.py` | failures = 0, reset_unknowns = 0; bands 3, 6, 8, 11 at N = 10..16 | failures = 0, reset_unknowns = 0; bands 3, 6, 8, 11; cold start 4.61, 4.48, 4.94, 4.48 us; 6841 clk_out pulses judged, 0 runt, 0 cut |
+| `python3 model/run.py` (the model's scenarios) | coldstart_us = 4.99, relock_us = 0.839, lor_periods = 2.99485, lor_band_changes = 0, standby_search_steps = 0, oor_afc_error = 1, oor_false_locks = 0; N = 16 in band 12 | coldstart_us = 4.95, relock_us = 0.839, lor_periods = 2.96065, the rest unchanged; N = 16 in band 11 (the band with most margin at 800 MHz) |
+
+The same scenarios with the four helper keys set to their means (the ring held and the gate, the
+helper as before): coldstart_us = 4.95, lor_periods = 3.02265, N = 16 in band 11. So the held ring
+moved the search at N = 16 by a band and the cold start at N = 10 and 12 (4.91 and 4.99 us to 4.41 and
+4.49 us), and the helper's unequal halves moved lor_periods (3.023 to 2.961) and the relock after the
+reference's return (1.18 to 1.32 us).
+## The seeded scenario sweep (logic bench)
+
+`benches/logic/sweep_tb.sv` runs one seeded case of the logic around the real-number model at the
+committed tt parameter set, and `benches/logic.py` runs `SWEEP_CASES` = 144 of them (seeds 1 to 144,
+four Icarus runs at a time) after its ten deterministic cases; the bench's head gives the count's
+reason (16 s of one core a case on average, the bench's 15-minute time-out). A case: power-on at
+N = 10, 12, 14 or 16 (one seed in five an edge case: the reference scaled so that N f_ref lies within
+5 % of the tuning table's top or bottom), then 3 to 5 events at random times aimed at the states to
+come (before the search, the search, the pull-in, locked): pgood glitches, standby requests of
+1 ns to 8 us, register writes (a new nsel, recal, a band override, the override cleared), reference
+gaps of 1 to 10 periods and reference phase jumps; then lock (or afc_err outside the table) within
+12 us of the last event. Its checks are in its head: lock only within 0.1 % of N f_ref over each
+reference period, the band frozen while the reference is missing, no search step after a standby
+exit or a gap's return with the band known, afc_err only outside the table, the band the loop starts
+from holding the target, standby honoured, no restart request lost, the end's bound, and
+model/checks.sv. The bench prints `sweep_failures = N`, the count of failed cases (no row of the
+specification reads it; `failures` stays the deterministic cases' count), and each failed seed's
+first failure. The gate's checks (gate_runt, gate_cut) judge every pulse at the model's clk_out.
+
+What was run (Icarus 13, the logic as it stands, two runs at a time): the whole bench with
+`LOGIC_SWEEP_CASES=48 LOGIC_SWEEP_WIDTH=2` (7 min 19 s, 853 CPU-s): failures = 0, reset_unknowns = 0,
+sweep_failures = 29 of 48. The failed cases look like the logic's known faults: a lock flag at the
+neighbouring harmonic (4 to 7 % off) after a standby taken during the search or the pull-in (seeds
+1, 8, 12, 20, 21, 35, 44); a lock flag raised, or held after a reference phase jump, while the ring is
+still 0.1 to 0.8 % off N f_ref (seeds 9 and 18 with no event before it, and 6, 7, 16, 23, 25, 27, 29,
+30, 31, 37, 38, 43, 46, 48); a restart request lost while the reference's loss was being taken
+(seed 10); a search that runs on after the sequencer leaves it for S_CLOSE, S_LOR or S_ERR (seeds 11,
+13, 47), and with it a stale afc_err that sends a restart from S_ERR straight back to S_ERR, for
+targets inside the table (seeds 34, 40). The 144-seed default was not run whole here.
