@@ -4,7 +4,7 @@ sweep, then the reset test.
 
 1. benches/logic/logic_tb.sv with the logic (rtl/*.sv), the model (model/*.sv but its own scenario
    tops) and the committed parameter set tests/cases/model_params_tt/ (params.txt, tuning.csv),
-   compiled and run in Icarus Verilog 13 from a fixed seed: ten deterministic cases. Its last line is
+   compiled and run in Icarus Verilog 13 from a fixed seed: 18 deterministic cases. Its last line is
    `failures = N`.
 2. The sweep: benches/logic/sweep_tb.sv, the same logic, model and parameter set, one seeded case a
    run (seeds 1 to SWEEP_CASES; its head gives the case, its events and its checks). A case ends in
@@ -13,9 +13,9 @@ sweep, then the reset test.
    The count: a case takes 16 s of one core on average in Icarus 13 (seeds 1 to 48, two at a time,
    each with a core, beside some twenty other simulations on the machine's eight cores: 853 CPU-s
    for the whole bench, 70 of them the deterministic run), 7 to 36 s each (seeds 1 to 24, timed
-   one by one); the long ones are edge cases, whose reference runs up to 1.9 times faster. SWEEP_CASES = 144 cases at four at a time is some 9.6 minutes, the deterministic run's 70 s
-   beside them, inside the bench's 15-minute time-out with a third to spare for a slower share of
-   the machine in CI. A few hundred cases would need about 25 minutes. LOGIC_SWEEP_CASES sets
+   one by one); the long ones are edge cases, whose reference runs up to 1.9 times faster. SWEEP_CASES = 144 cases at four at a time is some 9.6 minutes alone, the
+   deterministic run (some 6 minutes with its 18 cases) beside them; the bench's time-out in
+   signoff/coreclk.toml (60 minutes) allows for a quarter of the machine's share in CI. A few hundred cases would need about 25 minutes. LOGIC_SWEEP_CASES sets
    another count, for a longer run by hand.
 3. The logic's reset test, `make reset-test` (Icarus, from an all-unknown start): its line
    `reset_unknowns = N`.

@@ -21,6 +21,12 @@ fell back to its transient operating point, which had not ended after 4 minutes,
 found the operating point at once (10 s of CPU for it and the first 50 ps). So a run on KLU is watched
 while it seeks its operating point: once its log says "Transient op started" it is stopped and run
 again on Sparse 1.3, its CPU seconds counted with the rest; cpu_note says how many runs fell back.
+KLU also failed outright where Sparse 1.3 had not: in the whole run of commit 4a64f12 the loop's
+closed loops at tt, ss_hot and ff_cold stopped on KLU at their first time point ("Timestep too small;
+initial timepoint"), after true gmin stepping had found an operating point, and the tt and ff_cold
+decks were the same text, paths apart, as decks that had run to their end on KLU in the whole run of
+b74c7bb. So a run that fails on KLU (a non-zero exit or an error line) is run again on Sparse 1.3 as
+well; a deck fails only where it fails on Sparse 1.3 too, as every deck did before KLU.
 
 A bench may run its own independent decks side by side: run_all starts each job in a thread of its
 own, and at most WIDTH ngspice runs of this process run at once (a semaphore of this process, so a
@@ -151,15 +157,19 @@ def run(name, text, folder, solver="klu"):
     'sparse') and run it; returns the log's path. Fails on a non-zero exit, an error line of the log,
     or a log that does not name the solver it ran on. For decks that write their own files (raw
     files, say). A run on KLU whose operating point needs ngspice's transient operating point is
-    stopped there and run again on Sparse 1.3 (the head says why); its deck and log are then the
-    Sparse run's, and fell_back() counts it."""
+    stopped there, and one that fails on KLU is ended, and either is run again on Sparse 1.3 (the head
+    says why): its deck and log are then the Sparse run's (KLU's log kept as NAME.klu.log), and
+    fell_back() counts it; it fails only if it fails on Sparse 1.3 too."""
     path = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     deck = with_solver(text, solver)
     with open(path, "w") as handle:
         handle.write(deck)
     code, _, stopped = _ngspice(path, log, folder, stop_on_optran=(solver == "klu"))
-    if stopped:
+    if solver == "klu" and (stopped or code != 0 or check_log(log)):
+        # KLU's attempt, stopped at the transient operating point or failed (a time step too small
+        # at the initial time point, say), is kept as NAME.klu.log, and the deck runs on Sparse 1.3
+        os.replace(log, os.path.join(folder, f"{name}.klu.log"))
         solver = "sparse"
         with _LOCK:
             _FELL_BACK["runs"] += 1
@@ -237,7 +247,7 @@ def cpu_note(what="bench"):
     process's wall time so far."""
     seconds, runs = cpu_seconds()
     back = fell_back()
-    again = (f"; {back} run(s) stopped on KLU at the transient operating point and run again on Sparse 1.3"
+    again = (f"; {back} run(s) stopped or failed on KLU and run again on Sparse 1.3"
              if back else "")
     return (f"* ngspice CPU of this {what}: {seconds:.1f} s in {runs} runs"
             f" (wall time {wall_seconds():.0f} s; nice +{os.nice(0)}, width {WIDTH}{again})")

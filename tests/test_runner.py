@@ -94,7 +94,7 @@ class RunDeck(unittest.TestCase):
         after, runs2 = runner.cpu_seconds()
         self.assertEqual(runs2, runs + 1)
         self.assertGreater(after, before)
-        self.assertRegex(runner.cpu_note(), r"^\* ngspice CPU of this bench: [0-9.]+ s in [0-9]+ runs \(wall time [0-9]+ s; nice \+[0-9]+, width [0-9]+(; [0-9]+ run\(s\) stopped on KLU at the transient operating point and run again on Sparse 1\.3)?\)$")
+        self.assertRegex(runner.cpu_note(), r"^\* ngspice CPU of this bench: [0-9.]+ s in [0-9]+ runs \(wall time [0-9]+ s; nice \+[0-9]+, width [0-9]+(; [0-9]+ run\(s\) stopped or failed on KLU and run again on Sparse 1\.3)?\)$")
 
 
 FAKE_NGSPICE = """#!/usr/bin/env python3
@@ -103,7 +103,11 @@ FAKE_NGSPICE = """#!/usr/bin/env python3
 # and writes the deck's wrdata file
 import re, sys, time
 deck = open(sys.argv[-1]).read()
-if ".options klu" in deck:
+if "* FAKE: both fail" in deck or ("* FAKE: klu fails" in deck and ".options klu" in deck):
+    print("Using KLU as Direct Linear Solver" if ".options klu" in deck else "Using SPARSE 1.3 as Direct Linear Solver", flush=True)
+    print("doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded.", flush=True)
+    sys.exit(1)
+if ".options klu" in deck and "* FAKE: klu fails" not in deck:
     print("Using KLU as Direct Linear Solver", flush=True)
     print("Warning: source stepping failed", flush=True)
     print("Note: Transient op started", flush=True)
@@ -142,7 +146,20 @@ class FallBack(unittest.TestCase):
             self.assertNotIn(".options klu", handle.read())      # the deck kept is the Sparse run's
         self.assertTrue(runner.solver_used(os.path.join(self.dir, "opfail.log"), "sparse"))
         self.assertTrue(os.path.isfile(data))
-        self.assertIn("run(s) stopped on KLU", runner.cpu_note())
+        self.assertIn("run(s) stopped or failed on KLU", runner.cpu_note())
+        self.assertTrue(os.path.isfile(os.path.join(self.dir, "opfail.klu.log")))
+
+    def test_a_failure_on_klu_alone_is_run_on_sparse(self):
+        back = runner.fell_back()
+        data = runner.run_deck("kluerr", RC + "* FAKE: klu fails\n", self.dir, ["out"])
+        self.assertEqual(runner.fell_back(), back + 1)
+        self.assertTrue(os.path.isfile(data))
+        with open(os.path.join(self.dir, "kluerr.klu.log")) as handle:
+            self.assertIn("Timestep too small", handle.read())
+
+    def test_a_failure_on_both_fails(self):
+        with self.assertRaises(runner.RunError):
+            runner.run_deck("botherr", RC + "* FAKE: both fail\n", self.dir, ["out"])
 
     def test_a_sparse_run_is_not_watched_or_repeated(self):
         back = runner.fell_back()

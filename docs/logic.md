@@ -343,13 +343,22 @@ model/checks.sv. The bench prints `sweep_failures = N`, the count of failed case
 specification reads it; `failures` stays the deterministic cases' count), and each failed seed's
 first failure. The gate's checks (gate_runt, gate_cut) judge every pulse at the model's clk_out.
 
-What was run (Icarus 13, the logic as it stands, two runs at a time): the whole bench with
-`LOGIC_SWEEP_CASES=48 LOGIC_SWEEP_WIDTH=2` (7 min 19 s, 853 CPU-s): failures = 0, reset_unknowns = 0,
-sweep_failures = 29 of 48. The failed cases look like the logic's known faults: a lock flag at the
-neighbouring harmonic (4 to 7 % off) after a standby taken during the search or the pull-in (seeds
-1, 8, 12, 20, 21, 35, 44); a lock flag raised, or held after a reference phase jump, while the ring is
-still 0.1 to 0.8 % off N f_ref (seeds 9 and 18 with no event before it, and 6, 7, 16, 23, 25, 27, 29,
-30, 31, 37, 38, 43, 46, 48); a restart request lost while the reference's loss was being taken
-(seed 10); a search that runs on after the sequencer leaves it for S_CLOSE, S_LOR or S_ERR (seeds 11,
-13, 47), and with it a stale afc_err that sends a restart from S_ERR straight back to S_ERR, for
-targets inside the table (seeds 34, 40). The 144-seed default was not run whole here.
+What was run (Icarus 13, run by hand on the machine beside other work):
+- On the logic before the changes above (the tree of commit b74c7bb's logic, with the sweep as it was
+  then: the lock check over each reference period), seeds 1 to 48, two at a time (7 min 19 s, 853
+  CPU-s): sweep_failures = 29 of 48. The failed cases looked like the faults the review named: a lock
+  flag at the neighbouring harmonic (4 to 7 % off) after a standby taken during the search or the
+  pull-in (seeds 1, 8, 12, 20, 21, 35, 44); a lock flag raised, or held after a reference phase jump,
+  while the ring was still 0.1 to 0.8 % off (seeds 6, 7, 9, 16, 18, 23, 25, 27, 29, 30, 31, 37, 38,
+  43, 46, 48); a restart request lost while the reference's loss was being taken (seed 10); a search
+  that ran on after the sequencer left it (seeds 11, 13, 47), and a stale afc_err that sent a restart
+  from S_ERR straight back to S_ERR (seeds 34, 40).
+- On the logic of commit 4a64f12, with the sweep as committed there (the lock check over the lock
+  window), the whole bench (seeds 1 to 144, LOGIC_SWEEP_WIDTH=3): failures = 0 (the 18 directed
+  cases), reset_unknowns = 0, sweep_failures = 50 of 144. By their first failure: the lock flag
+  raised before the ring has settled within 0.1 % over the lock window, 0.10 to 0.8 % off (39
+  seeds); the lock flag more than 1 % off (6: after a reference phase jump while locked, the helper
+  on; and with a band override whose window cannot reach the target, where the helper, set aside
+  after its fight, leaves lock with no frequency check); the model's vctrl below its rail (3); the
+  sweep's own end check, which does not wait for a restart requested in standby (2). signoff/pending
+  lists the seeds by class; each stays in the sweep until it is mended.

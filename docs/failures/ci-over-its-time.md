@@ -319,3 +319,25 @@ Measured on this machine (2026-12-21):
   budget 508 against 681), 701 s of wall against 971 s; every figure the same as printed but
   jitter_ps (7.2856 against 7.2854 ps), and every key of the parameter file within 4e-6 of the
   other's but the standby leak's slope (3.5e-4).
+
+### KLU's operating point: the whole run of commit b74c7bb, stopped by hand
+
+Seen (`.ci/run` on a clean clone of commit b74c7bb, 2026-12-21, started 15:16, stopped by hand at
+16:54, 98 minutes in, with coreclk's spec check not ended): the model benches ended at 4501 to 4840
+s of wall with 1713 to 2068 ngspice CPU-seconds each; the loop's closed loops at tt and ff_cold and at
+the third mismatch sample had run; the closed loop at ss_hot (1.07 us, started 25 minutes in) had
+run 73 minutes and 58 CPU-minutes, and the first two samples' closed loops were in the same state.
+Their logs: on KLU, dynamic gmin stepping, true gmin stepping and source stepping had all failed,
+and ngspice had gone on to its transient operating point ("Transient op started"). In the block
+benches and the open-loop presets KLU's dynamic gmin stepping failed on many decks too, and true
+gmin stepping then found the operating point.
+
+Cause: KLU's operating point is weaker than Sparse 1.3's on the whole core. The same closed-loop
+deck at ss_hot, cut to 50 ps, run by hand on both: Sparse 1.3 found the operating point directly (no
+stepping), 10 s of CPU in all; KLU failed every stepping and its transient operating point had not
+ended after 4 minutes.
+
+Fix (sim/runner.py): a run on KLU is watched while it seeks its operating point, and once its log
+says "Transient op started" it is stopped and run again on Sparse 1.3; its CPU seconds count with
+the rest, and the bench's CPU note says how many runs fell back. On the deck above: 55 s on KLU to
+the transient operating point, then 12 s on Sparse 1.3. Not run whole yet when this was written.
