@@ -13,9 +13,12 @@ sweep, then the reset test.
    The count: a case takes 16 s of one core on average in Icarus 13 (seeds 1 to 48, two at a time,
    each with a core, beside some twenty other simulations on the machine's eight cores: 853 CPU-s
    for the whole bench, 70 of them the deterministic run), 7 to 36 s each (seeds 1 to 24, timed
-   one by one); the long ones are edge cases, whose reference runs up to 1.9 times faster. SWEEP_CASES = 144 cases at four at a time is some 9.6 minutes alone, the
-   deterministic run (some 6 minutes with its 18 cases) beside them; the bench's time-out in
-   signoff/coreclk.toml (60 minutes) allows for a quarter of the machine's share in CI. A few hundred cases would need about 25 minutes. LOGIC_SWEEP_CASES sets
+   one by one); the long ones are edge cases, whose reference runs up to 1.9 times faster. SWEEP_CASES = 48 cases (seeds 1 to 48) at four at a time is some 3 minutes
+   alone, the deterministic run (some 6 minutes with its 18 cases) beside them, within the bench's
+   time-out in signoff/coreclk.toml (60 minutes) with room for a quarter of the machine's share in
+   CI, where the bench runs twice (the logic fault reruns it): 144 cases would be some 2300
+   CPU-seconds each time, beside the loop's closed loops, CI's longest runs. `make sweep-logic` runs
+   seeds 1 to 144 (LOGIC_SWEEP_CASES=144); signoff/pending lists the failed seeds of that run. LOGIC_SWEEP_CASES sets
    another count, for a longer run by hand.
 3. The logic's reset test, `make reset-test` (Icarus, from an all-unknown start): its line
    `reset_unknowns = N`.
@@ -40,7 +43,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_tt")
 SEED = 7
-SWEEP_CASES = 144       # the sweep's count of cases (the head gives why)
+SWEEP_CASES = 48        # the sweep's count of cases in the bench (the head gives why; make sweep-logic: 144)
 SWEEP_WIDTH = 4         # Icarus runs at once, at most
 CASE_TIMEOUT = 300      # s a sweep case may take (the longest seen: 36 s)
 DETERMINISTIC_TIMEOUT = 600   # s for the deterministic run (70 s seen)

@@ -12,7 +12,7 @@
 MODEL_PARAMS ?= tests/cases/model_params_tt
 STEP_PS      ?= 30
 
-.PHONY: model model-step logic coldstart-plot
+.PHONY: model model-step logic sweep-logic coldstart-plot
 
 model: ## the model's scenarios around the logic at MODEL_PARAMS (default the committed tt set)
 	@command -v iverilog >/dev/null || { echo "model: iverilog is not on PATH"; exit 1; }
@@ -24,6 +24,9 @@ model-step: ## the model's reference phase step at N = 16 (STEP_PS=30)
 
 logic: ## the self-checking logic bench around the model, its seeded sweep, and the reset test
 	$(PYTHON) benches/logic.py
+
+sweep-logic: ## the logic bench with its seeded sweep over seeds 1 to 144 (the bench itself runs 1 to 48)
+	LOGIC_SWEEP_CASES=144 $(PYTHON) benches/logic.py
 
 coldstart-plot: deps ## docs/plots/coldstart_tt.png from the model's cold start at N = 16 (needs RUN=...)
 	@[ -n "$(RUN)" ] || { echo "coldstart-plot: say which run makes it: make coldstart-plot RUN=\"command, commit, date\""; exit 1; }

@@ -2,7 +2,7 @@
 // sweep_tb: one seeded scenario case of the logic pll_ctrl around the real-number model
 // (model/coreclk_model.sv) at a committed parameter set (+params=, +tuning=), with the model's
 // invariant checks (model/checks.sv, connected as logic_tb.sv connects them). benches/logic.py runs
-// a few hundred of these after its deterministic cases, one seed a run (+seed=N); every draw comes
+// 48 of these beside its deterministic cases (`make sweep-logic`: 144), one seed a run (+seed=N); every draw comes
 // from $random on a state seeded from N, and the model's own draws (the ring's starting phase, div2's
 // phase at each release) come from the same +seed, so a case is fixed by its seed.
 //

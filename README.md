@@ -148,8 +148,8 @@ One missing reference edge while locked drops lock too (the helper's pump moved 
 1 % before its guard stopped it), and the loop settles again before lock. Every request (recal, a
 new N, standby) is kept until it is carried out, a new N reaches the divider only once lock has
 fallen, and the band search stops when the sequencer leaves it (docs/logic.md). The logic bench
-runs 18 directed cases and a seeded sweep of 144 scenarios around the model; the sweep's failed
-seeds are listed in signoff/pending. The
+runs 18 directed cases and a seeded sweep of 48 scenarios around the model (`make sweep-logic`:
+144); the failed seeds of the 144 are listed in signoff/pending. The
 measured times, by corner and N, are the model bench's (`coldstart_us`, `relock_us`, `lor_periods`:
 the table below and the datasheet).
 
@@ -211,6 +211,9 @@ What the drawings cost the ring, and the drawn blocks' own rows: `docs/runs.md`.
 CI leaves them out; each is a make target whose record is committed in `docs/sweeps/`, generated
 from its runs' own logs, failures and cases not run included:
 
+- `make sweep-logic`: the logic bench with its seeded scenario sweep over seeds 1 to 144 (CI runs
+  1 to 48); its record is docs/logic.md's sweep section and its failed seeds signoff/pending's rows
+  (run by hand on commit 4a64f12's tree, not from a committed log).
 - `make sweep-model`: the model's cold start, relock and invariants at tt, ss_hot and ff_cold, every
   N, 8 reference phases and standbys of 0.5, 5 and 20 us (288 cases, `docs/sweeps/model.md`).
 - `make sweep-n`: the whole transistor loop at tt at N = 10, 12, 14 and 16 from the band that the

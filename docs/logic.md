@@ -353,6 +353,8 @@ What was run (Icarus 13, run by hand on the machine beside other work):
   43, 46, 48); a restart request lost while the reference's loss was being taken (seed 10); a search
   that ran on after the sequencer left it (seeds 11, 13, 47), and a stale afc_err that sent a restart
   from S_ERR straight back to S_ERR (seeds 34, 40).
+- The bench runs seeds 1 to 48 (benches/logic.py SWEEP_CASES, for CI's time: the logic fault runs
+  the bench again); `make sweep-logic` runs seeds 1 to 144, the figures below.
 - On the logic of commit 4a64f12, with the sweep as committed there (the lock check over the lock
   window), the whole bench (seeds 1 to 144, LOGIC_SWEEP_WIDTH=3): failures = 0 (the 18 directed
   cases), reset_unknowns = 0, sweep_failures = 50 of 144. By their first failure: the lock flag

@@ -341,3 +341,16 @@ Fix (sim/runner.py): a run on KLU is watched while it seeks its operating point,
 says "Transient op started" it is stopped and run again on Sparse 1.3; its CPU seconds count with
 the rest, and the bench's CPU note says how many runs fell back. On the deck above: 55 s on KLU to
 the transient operating point, then 12 s on Sparse 1.3. Not run whole yet when this was written.
+
+Found after that (run by hand, 2026-12-21): the closed-loop decks that stopped at their first time
+point on KLU are the loop bench's metered core (benches/power.py metered_core: a 0 V source in each
+block's supply, for the power by block). The tt deck of that run cut to 0.2 ns stopped the same way
+on KLU (dynamic gmin stepping failed, true gmin stepping completed, then "Timestep too small;
+initial timepoint"); the same deck with the plain core (cells/core.spice, no meters) found its
+operating point by dynamic gmin stepping and ran on KLU. So the closed loops now run on Sparse 1.3
+after a short attempt on KLU, as before KLU, and the open-loop presets, which hold the plain core, on
+KLU. Tried by hand on the same 0.2 ns deck and not yet in a bench: each block's 0 V source replaced
+by a 1 milliohm resistor (its current the voltage across it over 1 milliohm; 5 uV across it at the
+ring's 5 mA): KLU's dynamic gmin stepping completed and the deck ran. That would put the closed
+loops, the longest runs, on KLU too; it needs the power figures compared with the 0 V sources' over a
+whole lock run first.
