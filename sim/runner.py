@@ -185,8 +185,8 @@ def run(name, text, folder, solver="klu"):
 
 
 def fell_back():
-    """Runs of this process that were stopped on KLU at the transient operating point and run again
-    on Sparse 1.3."""
+    """Runs of this process that were stopped at the transient operating point or failed on KLU, and
+    were run again on Sparse 1.3."""
     with _LOCK:
         return _FELL_BACK["runs"]
 
