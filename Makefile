@@ -59,15 +59,25 @@ vco: cells extracted ## the vco bench at one corner (CORNER=tt), on the drawn bl
 	signoff sim $(CONFIG) vco --corner $(CORNER)
 
 # The loop bench at one corner with no mismatch samples (--samples 0: the sign-off's ref_spur_mismatch
-# row runs three more whole loops, which this target leaves to `make signoff` and make sweep-mismatch).
-loop: cells extracted ## the main job: the whole transistor loop locked at N = 16, one corner (CORNER=tt), no mismatch samples
-	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
-
-# The phase step's pair of closed loops at every corner ($CORECLK_STEP_CORNERS=all; the sign-off runs it
-# at tt alone, within CI's time): agree_settling and agree_overshoot at ss_hot and ff_cold. About 45
-# minutes a corner on a quiet machine; the three corners side by side. Recorded in docs/sweeps/agree.md.
-agree: cells extracted ## the loop's phase step at every corner (the agreement rows), recorded in docs/sweeps/agree.md
-	CORECLK_STEP_CORNERS=all signoff sim $(CONFIG) loop --corner tt,ss_hot,ff_cold --samples 0 --out build/agree
+# row runs three more loops, which this target leaves to `make signoff` and make sweep-mismatch): the
+# block decks, the band search and the model's phase step, the presets, then the phase step's pair of
+# closed loops (held and stepped, side by side), and the agreement rows at that corner. signoff gives
+# a bench's output only at its end, so this target follows the bench's own progress lines
+# (progress.txt in its run folder, benches/loop.py stage) while it runs, then prints the whole.
+# Expected time: the README gives it, from a measured run.
+LOOPDIR = $(SIMDIR)/coreclk.sim.loop/spec/loop/$(CORNER)
+loop: cells extracted ## the main job: the whole transistor loop locked at N = 16 with its phase step, one corner (CORNER=tt), no mismatch samples
+	@mkdir -p $(SIMDIR); rm -f $(LOOPDIR)/progress.txt
+	@echo "make loop: the loop bench at $(CORNER), N = 16, no mismatch samples; its progress as it runs:"
+	@signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0 > $(SIMDIR)/loop-$(CORNER).txt 2>&1 & pid=$$!; \
+	  seen=0; while kill -0 $$pid 2>/dev/null; do \
+	    if [ -f $(LOOPDIR)/progress.txt ]; then \
+	      n=$$(wc -l < $(LOOPDIR)/progress.txt); \
+	      if [ $$n -gt $$seen ]; then sed -n "$$((seen + 1)),$${n}p" $(LOOPDIR)/progress.txt; seen=$$n; fi; \
+	    fi; sleep 5; done; \
+	  wait $$pid; status=$$?; \
+	  [ -f $(LOOPDIR)/progress.txt ] && sed -n "$$((seen + 1)),\$$p" $(LOOPDIR)/progress.txt; \
+	  cat $(SIMDIR)/loop-$(CORNER).txt; exit $$status
 
 signoff: cells extracted ## every check of the sign-off, on every configuration in signoff/
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \

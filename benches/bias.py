@@ -57,6 +57,7 @@ from measure import MeasureError, settle_time  # noqa: E402
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from vco import simulate, netlist_kind  # noqa: E402  (the benches' one ngspice runner)
 from sim import runner  # noqa: E402  (the plain ngspice runner)
+from sim import ringnet  # noqa: E402  (the ring's netlist for this run: its pairs as one at a corner)
 
 T_REF = 20e-9
 VCTRL = 0.9
@@ -207,7 +208,7 @@ def deck(folder, names, leaks, bias_en, stop, data, temp=None):
         f"* bias bench: the analog core in standby, bias_en {bias_en if isinstance(bias_en, str) else 'rising'}",
         f'.include "{need("SIGNOFF_HEADER")}"',
         f'.include "{need("SIGNOFF_NETLIST")}"',
-        f'.include "{root}/cells/ring.spice"',
+        ringnet.ring_include(folder),     # at a corner the ring's pairs as one (sim/ringnet.py)
         f'.include "{os.path.join(folder, "core_probed.spice")}"',
         f'.include "{root}/benches/lib/drivers.spice"',
     ] + ([f".temp {temp:g}"] if temp is not None else []) + [

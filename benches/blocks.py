@@ -46,6 +46,18 @@ Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SI
   standby    every enable low but bias_en, vctrl held at the 800 MHz vctrl (and 10 mV either side):
              operating points and the admittance at vctrl: leak_stby, the blocks' current into vctrl
              over the capacitance on it (an operating point in place of a 20 us transient).
+  lag        the ring at the 800 MHz band and vctrl with its loads (as ring_800), vctrl from a bench
+             source through 50 ohm; two runs of one 40 ns deck, held and with vctrl stepped by 20 mV:
+             the stepped ring's phase lead over the held one fitted as a frequency step through a
+             delay and a pole: lag_delay, lag_tau (the ring's frequency follows vctrl through
+             exp(-s lag_delay) / (1 + s lag_tau): the V-to-I's mirror node, then the vsn and vsp lines
+             with their filter caps), lag (their sum, the equivalent lag), lag_kvco (the step's gain).
+  vctrl_load every block on vctrl as cells/core.spice wires it (the ring with its loads, both pumps with
+             their window closed, the helper's pump silent, vtsw open) at the 800 MHz lock point, each
+             pin on a source of its own: an operating point and the pins' admittances (.ac): c_vctrl,
+             their capacitance at 10 MHz and core.spice's wire estimate on vctrl (cw_vctrl, read from
+             the file), the capacitance on vctrl in parallel with the filter's C2, which the passives
+             deck measures on the bare lpf cell; c_vctrl_NAME each pin's, c_vctrl_wire the wire's.
 Each deck's length, and why, is said at its function or at its constants.
 
 Conventions (the model's): det_slope > 0 means the held vsp - vsn rises when the sampling edge comes
@@ -61,6 +73,7 @@ $SIGNOFF_CORNER, $SIGNOFF_TEMP); exits non-zero when a simulation or a measure f
 import csv
 import math
 import os
+import re
 import sys
 import threading
 import time
@@ -74,6 +87,7 @@ from measure import MeasureError, read_wrdata, crossings, mean_frequency, settle
 import vco  # noqa: E402
 from sim import runner  # noqa: E402  (decks side by side, at most three at once)
 from sim import params as params_file  # noqa: E402  (the parameter file's keys and its one reader)
+from sim import ringnet  # noqa: E402  (the ring's netlist for this run: its pairs as one at a corner)
 
 _PRINT = threading.Lock()
 F_REF = 50e6
@@ -90,7 +104,8 @@ UNITS = {"vdd": "V", "temp": "C", "f_ref": "Hz", "vl": "V", "vh": "V", "det_slop
          "rh": "ohm", "ch": "F", "r1": "ohm", "c1": "F", "c2": "F", "dz": "s", "i_fll": "A",
          "t_vtsw": "s", "t_vref": "s", "t_bias": "s", "t_ring": "s", "div_latency": "ring periods",
          "leak_stby": "V/s", "kvco_800": "Hz/V", "tau_pw0": "s", "tau_pw1": "s", "tau_pw2": "s",
-         "tau_pw3": "s", "dz_up": "s", "dz_dn": "s", "i_fll_up": "A", "i_fll_dn": "A"}
+         "tau_pw3": "s", "dz_up": "s", "dz_dn": "s", "i_fll_up": "A", "i_fll_dn": "A",
+         "lag_delay": "s", "lag_tau": "s", "c_vctrl": "F"}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -509,7 +524,7 @@ def head(title):
     return [f"* block bench: {title}",
             f'.include "{need("SIGNOFF_HEADER")}"',
             f'.include "{need("SIGNOFF_NETLIST")}"',
-            f'.include "{ROOT}/cells/ring.spice"',
+            ringnet.ring_include(),     # at a corner the ring's pairs as one (sim/ringnet.py)
             f'.include "{ROOT}/benches/lib/drivers.spice"',
             "Vdd vdd 0 {vdd}",
             "Vhi hi 0 {vdd}",
@@ -1382,6 +1397,299 @@ def measure_standby(folder, vdd, code, v_lock):
     return standby_drift(v, i, ac["yr"][0], ac["yr"][1] + 1j * ac["yi"][1], v_lock)
 
 
+# --- the ring's frequency against vctrl in time: its lag ------------------------------------------
+
+LAG_DV = 0.02          # V: vctrl's step, small against the window (0.6 V): at tt the ring moves 3.4 MHz
+                       # (0.4 %) and leads the held ring by 0.08 of a cycle 30 ns after the step
+LAG_AT = 10e-9         # the step, 10 ns after the ring starts from its operating point: the held run takes
+                       # out the ring's own settling, common to both runs (at tt a step at 20 ns, with 40 ns
+                       # after it, gave the same delay and pole within 20 ps)
+LAG_AFTER = 30e-9      # the record after the step: 8 equivalent lags, the pole's tail e^-11 of its start.
+                       # At tt the fit over 20 ns after the step read the lag 0.03 ns longer (3.79 ns), over
+                       # 30 and 40 ns 3.76 ns. The deck's length: LAG_AT + LAG_AFTER, 40 ns, twice (held and
+                       # stepped): 20 and 26 s of CPU at tt
+LAG_EDGE = 50e-12      # the step's edge, a ramp: the fit's origin is its middle
+LAG_R = 50             # ohm, the bench source's resistance into the ring's vctrl pin: with the pin's 0.17 pF
+                       # (vctrl_load) 8.5 ps, which stays in the figures (0.2 % of the lag)
+LAG_BEFORE = 2e-9      # the fit takes the crossings from this long before the step (a lead of zero there)
+LAG_SAME = 0.05e-12    # s: the held and the stepped runs' crossings agree this closely before the step
+LAG_RESIDUAL = 0.01    # the fit's rms residual, a share of the largest lead, at most (0.0003 at tt)
+LAG_GRID = (6e-9, 10e-9, 20e-12)   # the fit's search: delay 0 to 6 ns, pole 0 to 10 ns, in 20 ps, then
+                       # refined around the best in 1 ps
+
+
+def deck_lag(vdd, code, vctrl, dv, at, stop, step):
+    """The ring at band code with its loads (as deck_ring: isobuf into the sampler and the high-pass,
+    ringbuf into div2 and clkgate, div2 into divn, held in reset), ring_en high from the operating
+    point with the first stage held apart, vctrl from a bench source through LAG_R that steps by dv at
+    `at` (a LAG_EDGE ramp; dv = 0 gives the held run: the same deck, the same breakpoints, so the two
+    runs take the same time steps before the step and, at a mismatch sample, draw the same devices)."""
+    lines = head(f"ring at band {code}: vctrl {vctrl:.4f} V stepped by {dv * 1e3:.1f} mV at {at * 1e9:.1f} ns") + [
+        *band_bits(code),
+        held("bias", 1, "bias_en"), held("ss", 1, "ss_en"), held("gate", 0, "gate_en"),
+        held("smp", 0, "smp"), held("smpb", 1, "smpb"), held("n1", 1, "n1"), held("n0", 1, "n0"),
+        held("fll", 0, "fll_en"), held("r", 0, "ref"), held("ring", 1, "ring_en"), held("rst", 0, "rstb"),
+        "Xvref bias_en vl vh vdd 0 vref",
+        f"Vlag lsrc 0 PWL(0 {vctrl:.5f} {at:.6g} {vctrl:.5f} {at + LAG_EDGE:.6g} {vctrl + dv:.5f})",
+        f"Rlag lsrc vctrl {LAG_R}",
+        "Xring vctrl b4 b3 b2 b1 b0 dl ring_en rop ron vdd 0 ring",
+        *RING_LOADS, *DETECTOR,
+        "Xdivn q2 n1 n0 rstb fb vdd 0 divn",
+        "Xpfd ref fb fll_en up dn vdd 0 pfd_dz", "cw_fb fb 0 20f",
+    ]
+    probes = ["v(rop)", "v(ron)"]
+    return lines + tail(RUN_STEP, stop, probes, ic=["v(xring.r1p)={vdd}", "v(xring.r1n)=0"]), probes
+
+
+def lag_shape(x, delay, tau):
+    """The phase (cycles) that a frequency step of 1 Hz at x = 0 gathers by x (s) through a delay and a
+    pole: 0 until the delay, then u - tau (1 - exp(-u / tau)), u = x - delay (tau = 0: the delay
+    alone). Broadcasts over its arguments."""
+    x, delay, tau = (np.asarray(a, float) for a in (x, delay, tau))
+    u = np.maximum(x - delay, 0.0)
+    safe = np.where(tau > 0, tau, 1.0)
+    return np.where(tau > 0, u + safe * np.expm1(-u / safe), u)
+
+
+def fit_lag(x, lead, grid=LAG_GRID):
+    """lead (cycles) at x (s after the step) fitted as df lag_shape(x, delay, tau) by least squares:
+    df by linear least squares at each (delay, tau) of a grid (delay 0 to grid[0], tau 0 to grid[1],
+    in grid[2]), the best refined in 1 ps around it. Returns {delay, tau, lag: delay + tau (the
+    equivalent lag, what a unit frequency step loses in phase against an instant one), df (Hz),
+    residual: the rms misfit over the largest |lead|}. Fails on fewer than 10 points, on points
+    that do not cover the step (none before it), on a best fit at the grid's outer edge, and on a
+    misfit above LAG_RESIDUAL."""
+    x, lead = np.asarray(x, float), np.asarray(lead, float)
+    if x.shape != lead.shape or x.ndim != 1 or x.size < 10:
+        raise MeasureError("the lag's fit needs ten crossings or more, with a lead at each")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(lead))):
+        raise MeasureError("the lag's fit was given a value that is not finite")
+    if not (x.min() < 0 < x.max()):
+        raise MeasureError("the lag's crossings do not cover the step")
+    span = float(np.max(np.abs(lead)))
+    if not span > 0:
+        raise MeasureError("the stepped ring never led the held one: vctrl's step moved no frequency")
+
+    def best_of(delays, taus):
+        shape = lag_shape(x[None, None, :], delays[:, None, None], taus[None, :, None])
+        norm = np.sum(shape * shape, axis=2)
+        df = np.sum(shape * lead, axis=2) / np.where(norm > 0, norm, np.inf)
+        err = np.sum((lead - df[:, :, None] * shape) ** 2, axis=2)
+        i, j = np.unravel_index(np.argmin(err), err.shape)
+        return delays[i], taus[j], df[i, j], err[i, j], (i, j), err.shape
+
+    d_max, t_max, coarse = grid
+    delay, tau, _, _, (i, j), (ni, nj) = best_of(np.arange(0.0, d_max + coarse / 2, coarse),
+                                                 np.arange(0.0, t_max + coarse / 2, coarse))
+    if i == ni - 1 or j == nj - 1:
+        raise MeasureError(f"the lag's best fit lies at the search's edge (delay {delay * 1e9:.2f} ns, pole "
+                           f"{tau * 1e9:.2f} ns)")
+    fine = np.arange(-coarse, coarse + 0.5e-12, 1e-12)
+    delay, tau, df, err, _, _ = best_of(np.maximum(delay + fine, 0.0), np.maximum(tau + fine, 0.0))
+    residual = math.sqrt(err / x.size) / span
+    if residual > LAG_RESIDUAL:
+        raise MeasureError(f"the lead is not a frequency step through a delay and a pole: rms misfit "
+                           f"{residual:.2%} of its largest value")
+    return {"delay": float(delay), "tau": float(tau), "lag": float(delay + tau), "df": float(df),
+            "residual": float(residual)}
+
+
+def lag_lead(held, stepped, at, before=LAG_BEFORE):
+    """(x, lead) from the rising differential crossings of the held and the stepped run (one deck:
+    the same crossings before the step, within LAG_SAME, or it fails): for each held crossing from
+    `before` ahead of the step on, x its time less the step's `at`, lead the stepped ring's phase lead
+    over the held one in cycles, (t_held - t_stepped) f_held (f_held over the held crossings' intervals
+    there)."""
+    held, stepped = np.asarray(held, float), np.asarray(stepped, float)
+    n = min(held.size, stepped.size)
+    if n < 12:
+        raise MeasureError("the lag's runs gave fewer than twelve crossings")
+    held, stepped = held[:n], stepped[:n]
+    pre = held < at
+    if np.sum(pre) < 2:
+        raise MeasureError("the lag's runs have no crossing before the step")
+    if np.max(np.abs(held[pre] - stepped[pre])) > LAG_SAME:
+        raise MeasureError("the held and the stepped run differ before the step: not the same deck")
+    f_held = np.interp(held, (held[1:] + held[:-1]) / 2, 1 / np.diff(held))
+    keep = held >= at - before
+    return held[keep] - at, (held[keep] - stepped[keep]) * f_held[keep]
+
+
+def frequency_lag(held, stepped, at, dv):
+    """The ring's frequency against vctrl in time from the two runs' rising crossings (lag_lead,
+    fit_lag): {lag_delay, lag_tau, lag (their sum), lag_kvco: df / dv, the ring's gain over the step,
+    lag_residual}. A frequency that falls with vctrl (lag_kvco not positive) fails."""
+    if not dv != 0:
+        raise MeasureError("the lag needs a step of vctrl")
+    got = fit_lag(*lag_lead(held, stepped, at))
+    kvco = got["df"] / dv
+    if not kvco > 0:
+        raise MeasureError(f"the ring's frequency moved {got['df'] / 1e6:.3g} MHz for a vctrl step of "
+                           f"{dv * 1e3:.3g} mV: it does not rise with vctrl")
+    return {"lag_delay": got["delay"], "lag_tau": got["tau"], "lag": got["lag"], "lag_kvco": kvco,
+            "lag_residual": got["residual"]}
+
+
+def measure_lag(folder, vdd, code, vctrl):
+    """lag_delay and lag_tau at band code and vctrl (deck_lag: the held and the stepped run side by
+    side; frequency_lag)."""
+    stop = LAG_AT + LAG_AFTER
+
+    def one(dv, name):
+        lines, probes = deck_lag(vdd, code, vctrl, dv, LAG_AT, stop, RUN_STEP)
+        w = run(name, lines, folder, probes)
+        t, rop = w["rop"]
+        _, ron = w["ron"]
+        return crossings(t, rop - ron, 0.0, "rise")
+
+    held, stepped = runner.run_all([lambda: one(0.0, "lag_held"), lambda: one(LAG_DV, "lag_step")])
+    return frequency_lag(held, stepped, LAG_AT + LAG_EDGE / 2, LAG_DV)
+
+
+# --- the capacitance on vctrl outside the loop filter ---------------------------------------------
+
+CORE = os.path.join(ROOT, "cells", "core.spice")
+# the deck's blocks on vctrl: (name in the figures, cell, its instance line with the pin on node y_NAME)
+VCTRL_PINS = (
+    ("ring", "ring", "Xring y_ring b4 b3 b2 b1 b0 dl ring_en rop ron vdd 0 ring"),
+    ("sscp1", "sscp", "Xcp1 vsp vsn pul pulb ss_en ib1 y_sscp1 vdd 0 sscp"),
+    ("sscp2", "sscp", "Xcp2 hpp hpn pul pulb ss_en ib2 y_sscp2 vdd 0 sscp"),
+    ("fll_cp", "fll_cp", "Xfcp up dn fll_en ib3 y_fll_cp vdd 0 fll_cp"),
+    ("vtsw", "vtsw", "Xvtsw vl vh vt_lo vt_hi y_vtsw vdd 0 vtsw"),
+)
+FILTER_CELL = "lpf"    # the loop filter, whose C2 the passives deck measures: not a pin of the load
+LOAD_F = 10e6          # the pins' capacitance is read here: above the loop's crossover (3 to 5 MHz), below
+                       # the V-to-I's mirror node (-3 dB near 70 MHz); at tt the pins read 244.8 fF at
+                       # 1 MHz, 245.7 fF at 10 MHz, 264.5 fF at 100 MHz (the pumps' 21 to 33 fF)
+LOAD_FREQS = (1e5, 1e9)   # the .ac sweep, 10 points a decade
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "mil": 25.4e-6}
+
+
+def spice_number(word):
+    """A SPICE value: a number with an optional scale factor (t g meg k m u n p f mil, any case) and
+    letters after it that SPICE ignores (20fF, 20f, 2e-14). Fails on anything else."""
+    got = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", word.strip().lower())
+    if not got:
+        raise MeasureError(f"{word!r} is not a SPICE value")
+    return float(got.group(1)) * _SCALE.get(got.group(2), 1.0)
+
+
+def subckt_lines(path, name):
+    """The element lines of subcircuit `name` in a SPICE file, each as its words (continuation lines
+    joined, comment lines and $ comments dropped). Fails when the file or the subcircuit is missing."""
+    try:
+        with open(path) as handle:
+            text = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    joined = []
+    for line in text:
+        line = line.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line.strip())
+    body, inside = [], False
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+        elif inside and words[0].lower() == ".ends":
+            return body
+        elif inside:
+            body.append(words)
+    raise MeasureError(f"{path} holds no whole subcircuit {name}")
+
+
+def vctrl_cells(lines, node="vctrl"):
+    """The cells of the subcircuit instances (X lines) that have `node` among their nodes, sorted."""
+    return sorted(w[-1].lower() for w in lines if w[0][:1].lower() == "x" and node in (x.lower() for x in w[1:-1]))
+
+
+def wire_load(lines, node="vctrl"):
+    """The wire-load estimate on `node` (cw_* capacitors from it to the subcircuit's ground): their sum
+    and their names. Fails when there is none."""
+    found = [(w[0], spice_number(w[3])) for w in lines
+             if w[0].lower().startswith("cw_") and len(w) >= 4 and node in (w[1].lower(), w[2].lower())]
+    if not found:
+        raise MeasureError(f"no wire load cw_* on {node}")
+    return sum(c for _, c in found), [n for n, _ in found]
+
+
+def deck_vctrl_load(vdd, code, v_lock):
+    """Every block on vctrl as cells/core.spice wires it, at the 800 MHz lock point, each vctrl pin on
+    a source of its own at v_lock (VCTRL_PINS): band code, ring_en, bias_en, ss_en and fll_en high,
+    vt_lo and vt_hi low (vtsw open), the sampler tracking (smp high), the pumps' window closed (pul
+    low, as 95 % of a reference period), the helper's up and dn low (silent in its dead zone); the
+    ring with its loads (the ring's stages sit at their operating point, which leaves the band array,
+    the only part on vctrl, at its own). An operating point (vsn and vsp written) and the pins'
+    admittances from LOAD_FREQS[0] to LOAD_FREQS[1], 10 points a decade: a few seconds of CPU, no
+    transient (the pins are small-signal loads at a DC point)."""
+    pins = [name for name, _, _ in VCTRL_PINS]
+    lines = head("the blocks' vctrl pins at the 800 MHz lock point: their admittances") + [
+        *band_bits(code),
+        held("bias", 1, "bias_en"), held("ss", 1, "ss_en"), held("fll", 1, "fll_en"),
+        held("ring", 1, "ring_en"), held("gate", 0, "gate_en"),
+        held("vtlo", 0, "vt_lo"), held("vthi", 0, "vt_hi"),
+        held("smp", 1, "smp"), held("smpb", 0, "smpb"), held("pul", 0, "pul"), held("pulb", 1, "pulb"),
+        held("up", 0, "up"), held("dn", 0, "dn"),
+        "Xbias bias_en ib1 ib2 ib3 vdd 0 bias",
+        "Xvref bias_en vl vh vdd 0 vref",
+        *[line for _, _, line in VCTRL_PINS],
+        *RING_LOADS, *DETECTOR,
+        *[f"Vy_{p} y_{p} 0 DC {v_lock:.5f} AC 1" for p in pins],
+        ".control", "set num_threads=1",
+        "op", "wrdata DATAFILE v(xring.vsn) v(xring.vsp)",
+        f"ac dec 10 {LOAD_FREQS[0]:.4g} {LOAD_FREQS[1]:.4g}",
+        *[f"let y_{p} = -i(vy_{p})" for p in pins],
+        "wrdata DATAFILE.ac " + " ".join(f"real(y_{p}) imag(y_{p})" for p in pins),
+        ".endc", ".end"]
+    return lines, ["v(xring.vsn)", "v(xring.vsp)"]
+
+
+def pin_capacitance(f, y, f_at=LOAD_F):
+    """Im(y) / (2 pi f) at the sweep's point nearest f_at (within 5 %): a pin's capacitance. Fails on
+    a value that is not finite or a capacitance that is not positive."""
+    f, y = np.asarray(f, float), np.asarray(y, complex)
+    if f.size == 0 or f.shape != y.shape or not np.all(np.isfinite(f)) or not np.all(np.isfinite(y)):
+        raise MeasureError("a pin's admittance is missing or not finite")
+    k = int(np.argmin(np.abs(f - f_at)))
+    if abs(f[k] - f_at) > 0.05 * f_at:
+        raise MeasureError(f"the admittance has no point near {f_at:.3g} Hz")
+    c = float(y[k].imag / (2 * np.pi * f[k]))
+    if not c > 0:
+        raise MeasureError(f"a pin's admittance at {f[k]:.3g} Hz is not a capacitance ({c:.3g} F)")
+    return c
+
+
+def measure_vctrl_load(folder, vdd, code, v_lock, core=CORE):
+    """c_vctrl: the capacitance on vctrl outside the loop filter, the sum of every block's vctrl pin
+    (deck_vctrl_load, pin_capacitance) and core.spice's wire estimate on vctrl (cw_vctrl, read from
+    the file). The deck's blocks must be core.spice's blocks on vctrl but the filter, or it fails.
+    Also each pin's (c_vctrl_NAME) and the wire's (c_vctrl_wire)."""
+    lines = subckt_lines(core, "core")
+    want = sorted(c for c in vctrl_cells(lines) if c != FILTER_CELL)
+    have = sorted(cell for _, cell, _ in VCTRL_PINS)
+    if want != have:
+        raise MeasureError(f"the blocks on vctrl in {os.path.basename(core)} ({', '.join(want)}) are not the vctrl "
+                           f"load deck's ({', '.join(have)})")
+    wire, _ = wire_load(lines)
+    deck, probes = deck_vctrl_load(vdd, code, v_lock)
+    run("vctrl_load", deck, folder, probes)
+    pins = [name for name, _, _ in VCTRL_PINS]
+    ac = read_wrdata(os.path.join(folder, "vctrl_load.dat.ac"), [f"{p}{x}" for p in pins for x in ("r", "i")])
+    out = {}
+    for p in pins:
+        f, yr = ac[f"{p}r"]
+        out[f"c_vctrl_{p}"] = pin_capacitance(f, yr + 1j * ac[f"{p}i"][1])
+    out["c_vctrl_wire"] = wire
+    out["c_vctrl"] = sum(out[f"c_vctrl_{p}"] for p in pins) + wire
+    return out
+
+
 # ---------------------------------------------------------------------------------------------
 
 CONVENTIONS = (
@@ -1391,21 +1699,32 @@ CONVENTIONS = (
     "high; gm2 = gm2_cell * hpf_gain (the high-pass's passband gain onto pump 2's input), ch = its time "
     "constant / rh",
     "det_amp_* and det_slope_* are of the differential held voltage; dz and i_fll are the means of dz_up, dz_dn "
-    "and of i_fll_up, i_fll_dn; the keys after i_fll_dn are extra",
+    "and of i_fll_up, i_fll_dn",
+    "the ring's frequency follows vctrl through exp(-s lag_delay) / (1 + s lag_tau); c_vctrl lies on vctrl in "
+    "parallel with the loop filter's c2 (the bare lpf cell's); the keys after c_vctrl are extra",
 )
 
 
-def measure(folder, vdd):
+def measure(folder, vdd, lock_only=False):
     """Every block figure at the corner that $SIGNOFF_HEADER sets. Returns the parameter dict (the
     KEYS and the extra keys), with the tuning rows under 'rows' and notes under 'notes'.
+
+    lock_only: the figures of the loop bench at a mismatch sample, whose run has no phase step and
+    whose band search ends at N = 16 (benches/loop.py): det_500 and ring_start are not run (199 and
+    150 CPU-s at tt of the whole run of commit 5f6a4a4). Their keys are then written from figures
+    that do not move the band that the search ends on, and say so in the notes: det_*_500 from
+    det_800 (the detector acts only once the search has ended, at N = 16 near 800 MHz, where the model
+    reads det_*_800), and t_ring = 0 (the logic waits its fixed start-up before the search, longer
+    than the ring's start at any corner, 175 to 214 ns against 0.72 us). The parameter file is then
+    the band search's only: params.txt's head says so, and no figure of the model is taken from it.
 
     The decks that don't depend on one another run side by side (runner.run_all; each ngspice run
     takes one of the machine's slots): first bias_vref beside the tuning table (vco.table: its
     operating-point deck and transients, every row with dlsb 0 and 1); then, from the band and vctrl
     of 800 MHz, the 800 MHz chain (det_800, then pumps, passives and pulser at det_800's common
     mode), ring_800, det_500 (each detector at the table's ring frequency: ring_800's run is no
-    longer on the chain's path), ring_start, vtsw and standby. The table and the 800 MHz chain are
-    the longest path through these decks."""
+    longer on the chain's path), ring_start, vtsw, standby, lag (its held and stepped runs side by
+    side) and vctrl_load. The table and the 800 MHz chain are the longest path through these decks."""
     p = {"corner": need("SIGNOFF_CORNER"), "vdd": float(vdd), "temp": float(need("SIGNOFF_TEMP")),
          "f_ref": F_REF}
     notes = list(CONVENTIONS)
@@ -1436,38 +1755,55 @@ def measure(folder, vdd):
                                                  lambda: measure_pulser(folder, vdd, d8["cm"])])
         return d8, pumps, passive, pulser
 
-    (d8, pumps, passive, pulser), ring, d5, start, vtsw, standby = runner.run_all([
-        chain_800,
-        lambda: measure_ring(folder, vdd, band, v_lock),
-        lambda: measure_detector(folder, vdd, band_lo, v_lo, f_lo, v_lock, "det_500"),
-        lambda: run_ring_start(folder, vdd, band, v_lock),
-        lambda: measure_vtsw(folder, vdd, band),
-        lambda: measure_standby(folder, vdd, band, v_lock)])
-    begin = start_figures(start, vdd, START_STOP)
+    jobs = {"chain_800": chain_800,
+            "ring_800": lambda: measure_ring(folder, vdd, band, v_lock),
+            "det_500": lambda: measure_detector(folder, vdd, band_lo, v_lo, f_lo, v_lock, "det_500"),
+            "ring_start": lambda: run_ring_start(folder, vdd, band, v_lock),
+            "vtsw": lambda: measure_vtsw(folder, vdd, band),
+            "standby": lambda: measure_standby(folder, vdd, band, v_lock),
+            "lag": lambda: measure_lag(folder, vdd, band, v_lock),
+            "vctrl_load": lambda: measure_vctrl_load(folder, vdd, band, v_lock)}
+    if lock_only:
+        del jobs["det_500"], jobs["ring_start"]
+    got = dict(zip(jobs, runner.run_all(list(jobs.values()))))
+    (d8, pumps, passive, pulser), ring, vtsw, standby = (got[k] for k in ("chain_800", "ring_800", "vtsw", "standby"))
+    if lock_only:
+        d5 = {"slope": d8["slope"], "amp": d8["amp"], "f": d8["f"], "delay": d8["delay"], "offset": d8["offset"]}
+        begin = {"t_ring": 0.0}
+        notes.append("lock_only (the loop bench at a mismatch sample): det_500 and ring_start not run; det_*_500"
+                     " written from det_800 and t_ring as 0, for the band search at N = 16 alone (neither moves"
+                     " the band it ends on); no model figure is taken from this file")
+    else:
+        d5 = got["det_500"]
+        begin = start_figures(got["ring_start"], vdd, START_STOP)
+        notes.append(f"det_500's reference period from the table's ring frequency, {f_lo / 1e6:.3f} MHz, against "
+                     f"{d5['f'] / 1e6:.3f} MHz in its run")
     rows = sorted(rows + rows1)
     check_rows(rows)
-    notes.append(f"det_500's reference period from the table's ring frequency, {f_lo / 1e6:.3f} MHz, against "
-                 f"{d5['f'] / 1e6:.3f} MHz in its run")
     notes.append(f"det_800's reference period from the table's ring frequency, {f_hi / 1e6:.3f} MHz, against "
                  f"{d8['f'] / 1e6:.3f} MHz in its run and {ring['f'] / 1e6:.3f} MHz in ring_800's")
     p.update(div_latency=ring["div_latency"], div_latency_min=ring["div_latency_min"],
              div_latency_max=ring["div_latency_max"])
-    p.update(t_ring=begin["t_ring"], ring_swing_v=begin["swing"])
+    p.update(t_ring=begin["t_ring"])
+    if "swing" in begin:
+        p["ring_swing_v"] = begin["swing"]
     p.update(det_slope_800=d8["slope"], det_amp_800=d8["amp"], det_slope_500=d5["slope"],
              det_amp_500=d5["amp"], det_delay=d8["delay"], det_offset=d8["offset"],
              det_f_800=d8["f"], det_f_500=d5["f"], det_delay_500=d5["delay"], det_offset_500=d5["offset"],
              det_cm=d8["cm"])
-    for tag, got in (("det_800", d8), ("det_500", d5)):
-        if got.get("runs", 1) > 1:
+    for tag, fit in (("det_800", d8), ("det_500", d5)):
+        if fit.get("runs", 1) > 1:
             notes.append(f"{tag}: its first run's sampling edges left more than {DET_GAP:g} of the ring's cycle"
                          f" uncovered (its ring ran off the frequency its reference period was set from); run"
-                         f" again with the reference period set from that run's ring, {got['f'] / 1e6:.3f} MHz")
+                         f" again with the reference period set from that run's ring, {fit['f'] / 1e6:.3f} MHz")
     p.update(pumps)
     p.update(passive)
     p["gm2"] = pumps["gm2_cell"] * passive["hpf_gain"]
     p.update(pulser)
     p.update(vtsw)
     p.update(standby)
+    p.update(got["lag"])
+    p.update(got["vctrl_load"])
     p["rows"] = rows
     p["notes"] = notes
     return p

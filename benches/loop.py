@@ -71,15 +71,15 @@ How the run is set up, all from this bench's own simulations at this corner (or 
    first sampling edge after fll_en rises lands PHASE_ERROR later than the lock offset after a locking
    zero crossing of the open-loop run: a phase error inside the detector's range, with the divided
    clock inside the helper's dead zone.
-6. The closed loop, at the corners of STEP_CORNERS (tt in the sign-off; every corner in `make agree`)
-   a pair of runs of one deck from the same preset, side by side: the
-   held run (no step) and the stepped run, whose reference's edges move PHASE_STEP later for good
+6. The closed loop, at every corner a pair of runs of one deck from the same preset, side by side:
+   the held run (no step) and the stepped run, whose reference's edges move PHASE_STEP later for good
    STEP_AFTER periods after the first sampling edge after fll_en; both run the record (step 2's
    length) after that. The lock figures, the power and the spur are taken over the held run's last
    WINDOW periods, the spur only where those meet the lock rows' bars (LOCK_PPM, LOCK_PS: the loop
-   has locked there). At a mismatch sample, and at a corner outside STEP_CORNERS, there is one run
-   and no step: SETTLE_PERIODS (at a corner SETTLE_CORNER), then the WINDOW periods of the lock
-   figures, and the spur on the same bars.
+   has locked there). At a mismatch sample there is one run and no step (the agreement rows are the
+   corners'): SETTLE_PERIODS, then the WINDOW periods of the lock figures, and the spur on the same
+   bars; a sample's block benches run only the decks that its lock run needs (no det_500, no
+   ring_start: blocks.measure lock_only) and it runs no model step.
 7. The transistors' step is the stepped run less the held run, period by period
    (measure.step.paired_step): before the step the two are one run; after it the difference is the
    loop's answer to the step alone. The preset's own settling is common to both and drops out: the
@@ -114,20 +114,25 @@ The start-up order (SEQUENCE), as the logic's sequencer drives it:
   gate_en            GATE_PERIODS reference periods after fll_en (the output gate opens last)
   vt_lo, vt_hi       low throughout (the band search is over)
 
-The phase step's size: PHASE_STEP = 30 ps, 2.4 % of the 1.25 ns ring period (8.6 degrees, 0.15 rad),
-well inside the detector's range of a quarter period either side. Small: the sampled sine is linear
-to 0.4 % there (sin x / x at 0.15 rad) and the held voltage moves by about Av x 0.15 rad = 0.08 V, a
-fifth of the pumps' linear +-0.4 V, so the response is the loop's small-signal one that the model is
-compared on. Large enough: its 2 % settling band (0.6 ps) stays well above the locked loop's own
-drift (0.09 ps over the 5 periods before the step at tt) and the crossings' interpolation error at
-a 25 ps time step.
+The phase step's size: PHASE_STEP = 60 ps, 4.8 % of the 1.25 ns ring period (17 degrees, 0.30 rad),
+inside the detector's range of a quarter period (312 ps) either side. Small enough: the sampled sine
+is linear to 1.5 % there (sin x / x at 0.30 rad), and the held voltage moves by about Av x 0.30 rad
+= 0.16 V, some 40 % of the pumps' linear +-0.4 V, so the response is the loop's small-signal one that
+the model is compared on. Large enough, which 30 ps was not: its 2 % settling band is 1.2 ps, where
+at ff_cold the held run's own sampled phase moves by about 0.5 ps from period to period (phase_pp
+1.16 ps over the lock window in the whole run of commit c1c6e9e), and a 30 ps step's 0.6 ps band
+let that scatter decide the settling: in a run of `make agree` on commit 5f6a4a4 (the pair at every
+corner) the ff_cold response stood at 1.025 of the step after its record's 41 periods and was not measured.
 
 The closed loop's length: 57 ns of sequence, STEP_AFTER (5) periods, then the record: the model's
 settling and 25 % (measure.step.MARGIN: the agreement row passes only where the transistors settle
-within 1.25 times the model's), then the HOLD (3) periods that must lie settled at its end, at least
-25 and at most 90 periods. At tt with the model's 795 ns (40 periods), 53 periods: two runs of 1.22 us
-side by side, against one run of 1.55 us before the pair (10 periods to settle, 10 % and the 20 of
-the lock window).
+within 1.25 times the model's, so a record that long measures every transistor settling that the row
+can pass), then the HOLD (3) periods that must lie settled at its end, at least 25 and at most 90
+periods. In the whole run of commit c1c6e9e the model settled in 738.8 ns at tt (a 53-period record:
+two runs of 1.22 us side by side), and in 838.4 ns at ss_hot. The record is not cut for the
+transistors' sake: at every corner measured so far they settled sooner than the model (638.4 against
+738.8 ns at tt, 782.9 against 838.4 ns at ss_hot), and a transistor settling past the record fails
+the row as unmeasured, with the record's last periods printed.
 
 Prints: freq_err_ppm, phase_pp_ps, power_mw and spur_dbc (over the last WINDOW periods of the run,
 at a corner the held run),
@@ -153,6 +158,7 @@ from measure.step import (HOLD, agreement, paired_step, record_periods, step_res
                           transistor_errors)
 import vco  # noqa: E402  (netlist_kind only: what the netlist holds, for the notes)
 from sim import runner  # noqa: E402  (the plain ngspice runner)
+from sim import ringnet  # noqa: E402  (the ring's netlist for this run: its pairs as one at a corner)
 import power  # noqa: E402  (benches/power.py: the core with a supply meter a block)
 
 F_REF = 50e6
@@ -166,14 +172,7 @@ PRESET_PPM = 20           # the preset vctrl puts the open-loop ring this close 
                           # answer to it (about 1 ps at its peak at tt) must be gone within a sample's
                           # SETTLE_PERIODS; 300 ppm (6 ps a period) left it tens of ps
 PRESET_SLACK = 60         # ppm: the closest open-loop run is taken within this when none reached PRESET_PPM
-SECANT_DV = 2e-3          # V: the presets' slope is taken anew only from runs that span this or more;
-                          # closer, their frequencies differ by less than the open-loop frequency's
-                          # resolution over its 25 ns (at ff_cold two runs 0.13 mV apart, some 25 ppm by
-                          # the ring's gain, gave a falling slope), and the last slope stands
-PRESET_SPREAD = 2e-3      # the presets' first round: vctrl at the rows' estimate and this share of TARGET
-                          # above it by the rows' slope (about 10 mV at 150 MHz/V): wide against the
-                          # open-loop frequency's tens of ppm, narrow against the ring's curvature
-PRESET_ROUNDS = 4         # rounds of open-loop runs a band at most (2 runs, then one a round)
+PRESET_RUNS = 2           # open-loop runs a band at most: the rows' vctrl, then one step by the rows' slope
 PHASE_ERROR = 2e-12       # the start's phase error: the first sampling edge after fll_en comes this
                           # much later than the predicted lock offset. The specification starts the
                           # closed loop with a phase error and runs it until that has settled. At a
@@ -187,22 +186,9 @@ RSTB = 20e-9              # release of div_rstb
 EN_AFTER_RELEASE = 37e-9  # fll_en, after the release: the divider's second edge comes 25.4
                           # to 28.2 ns after it at 800 MHz, its third 20 ns later
 GATE_PERIODS = 2          # gate_en, reference periods after fll_en
-STEP_CORNERS = ("tt",)    # the corners where the sign-off runs the phase step's pair of closed loops:
-                          # at every corner they took some 75 more CPU-minutes each than a lock run
-                          # and made the closed loops CI's longest path (a whole run of CI: docs/failures/
-                          # ci-over-its-time.md); the other corners run one lock run (SETTLE_CORNER
-                          # periods, then the lock window), and `make agree` runs the pair at every corner
-STEP_ENV = "CORECLK_STEP_CORNERS"   # 'all': the pair at every corner (make agree)
 STEP_AFTER = 5            # at a corner with the step: reference periods from the first sampling edge after fll_en to
                           # the step (the step's level before it is taken over measure.step.PRE = 5
                           # periods; in the pair's difference it is 0, the two runs being one there)
-SETTLE_CORNER = 30        # at a corner without the step: reference periods from the first sampling edge
-                          # after fll_en to the lock window. The preset's own tail is largest at ff_cold
-                          # (the closed loop locks some 1.7 mV under the open loop's preset vctrl there):
-                          # in a whole run of CI, 10 periods left the window at 31.6 ppm and 12.3 ps peak
-                          # to peak (the lock bar 10 ps), against 3.6 ppm and 1.45 ps at ss_hot; the
-                          # single runs before the pair, their windows some 50 periods in, locked to
-                          # 0.5 ppm and 0.5 ps there
 SETTLE_PERIODS = 10       # at a sample: reference periods from the first sampling edge after fll_en to
                           # the lock window. ss_en is high from the operating point on, as
                           # bias_en and ring_en are: raised in the run, the pumps' own start-up (25 to
@@ -210,7 +196,8 @@ SETTLE_PERIODS = 10       # at a sample: reference periods from the first sampli
                           # which 10 periods did not take out (docs/failures/loop-bench-pump-enable-start-kick.md)
 ON = "on"                 # a control of core_deck held high from the operating point on
 WINDOW = 20               # the lock figures' reference periods: the last of the run
-PHASE_STEP = 30e-12       # the reference phase step (the reference's edges come later by this)
+PHASE_STEP = 60e-12       # the reference phase step (the reference's edges come later by this): the
+                          # module's head says why this size
 MODEL_AFTER = 4e-6        # the model's record after the step (200 periods), from which the transistor
                           # record's length is taken
 LOCK_PPM = 50             # the lock rows' bars (the specification's lock_freq and lock_phase): a sample
@@ -280,7 +267,7 @@ def header_lines():
     return [
         f'.include "{need("SIGNOFF_HEADER")}"',
         f'.include "{need("SIGNOFF_NETLIST")}"',
-        f'.include "{root}/cells/ring.spice"',
+        ringnet.ring_include(),     # at a corner the ring's pairs as one (sim/ringnet.py)
         f'.include "{root}/cells/core.spice"',
         f'.include "{root}/benches/lib/drivers.spice"',
     ]
@@ -359,6 +346,20 @@ def core_deck(title, band, vctrl, ref, stop, times, data, probes, dlsb=0, metere
     return "\n".join(lines) + "\n"
 
 
+
+
+SUPPLY = "i(vdd)"          # the core's supply current in WAVES: here the sum of the blocks' sources
+CLOSED_PROBES = {"smp": "v(xcore.smp)", "rop": "v(xcore.rop)", "ron": "v(xcore.ron)", "vctrl": "v(xcore.vctrl)",
+                 "clk_out": "v(clk_out)", "ref": "v(ref)", "fb": "v(fb)", "fll_up": "v(fll_up)",
+                 "fll_dn": "v(fll_dn)"}
+
+
+def with_supply(waves, meters):
+    """waves with SUPPLY, the core's supply current, as the sum of every block's supply source
+    (benches/power.py core_current: negative while the core draws, as one source's would be)."""
+    waves = dict(waves)
+    waves[SUPPLY] = power.core_current(waves, meters)
+    return waves
 
 
 STEP_PROBES = ["v(xcore.smp)", "v(xcore.rop)", "v(xcore.ron)", "v(xcore.vctrl)"]
@@ -446,15 +447,16 @@ def lock_offset(figures):
             "from_offset": from_offset, "from_pumps": from_pumps}
 
 
-def block_parameters(folder, vdd):
+def block_parameters(folder, vdd, lock_only=False):
     """The block benches at this corner (benches/blocks.py, on the same $SIGNOFF_HEADER and
     $SIGNOFF_NETLIST), written to folder/blocks: {'params': params.txt, 'tuning': tuning.csv,
     'figures': the parameter dict, 'rows': the tuning rows (code, dlsb, vctrl_v, f_hz)}. The model
-    takes its band search and its phase step from them."""
+    takes its band search and its phase step from them. lock_only (a mismatch sample): the decks
+    that a lock run needs, no det_500 or ring_start (blocks.measure says what stands in their keys)."""
     import blocks
     sub = os.path.join(folder, "blocks")
     os.makedirs(sub, exist_ok=True)
-    got = blocks.measure(sub, vdd)
+    got = blocks.measure(sub, vdd, lock_only=lock_only)
     rows, notes = got.pop("rows"), got.pop("notes")
     blocks.write(sub, got, rows, notes)
     return {"params": os.path.join(sub, "params.txt"), "tuning": os.path.join(sub, "tuning.csv"),
@@ -490,75 +492,68 @@ def tuning_point(rows, band, dlsb, target=None):
 
 def preset(folder, vdd, measured, band, dlsb, band_moves=0):
     """vctrl and the open-loop waveforms at it: a first vctrl from the block benches' tuning rows,
-    refined by open-loop runs in rounds until the ring runs within PRESET_PPM of TARGET. Returns
-    (vctrl, waves, f, runs, slope, band).
+    corrected once by the tuning table's slope. Returns (vctrl, waves, f, runs, slope, band).
 
-    Rounds. The first round in a band runs two open-loop decks side by side, at the first vctrl and
-    PRESET_SPREAD of TARGET above it by the rows' slope, so that the ring's own slope is known after
-    one run-time; each later round runs one deck, at the root of the straight line fitted (least
-    squares) through every run in the band so far, whose slope is taken anew only where the runs
-    span SECANT_DV or more (else the last slope stands). At most PRESET_ROUNDS rounds a band: three
-    runs in about two run-times of wall where the closest run is within PRESET_PPM by then (the
-    secant before ran two to six one after another).
+    At most PRESET_RUNS open-loop runs a band, one after the other: the first at the tuning rows'
+    vctrl for TARGET; where that ring misses TARGET by PRESET_PPM or more (the core's loads and its
+    divider are not the tuning decks', and the open-loop ring ran 0.1 to 0.5 % off the rows), the
+    second at the first's vctrl moved by the miss over the rows' slope at that point (the ring's gain
+    is the table's to a few per cent, so one step leaves some tens of ppm; five runs in rounds before
+    took 631 CPU-s at tt in the whole run of commit 5f6a4a4). The closer run is taken where it is
+    within PRESET_SLACK of the target (the open-loop frequency reads some tens of ppm of its own over
+    its 25 ns), else the bench fails. The closed loop takes the taken run's vctrl and waveforms; at a
+    corner the phase step's pair takes out what the preset leaves (its slow tail is common to both).
 
     band_moves: at a mismatch sample the band comes from the band search on the block benches'
     tuning rows at the sample, whose decks draw their own mismatch, so the loop deck's ring may not
     reach the target inside that band's window [VL, VH] (at a sample of commit 32f3b27's whole run,
     with the band from another deck, the secant asked for 1.43 V, above VH = 1.20 V). Then, up to
     band_moves times, the next band up (vctrl above VH) or down (below VL) is taken, as the logic's
-    search would end on the band whose window holds the target, and the rounds start again from the
-    middle of the window with the slope they had; the bench prints the move. At the corners
-    (band_moves = 0) the band is the model's band search's, kept as it is: a vctrl outside the window
-    fails the bench. Where the runs end without one inside PRESET_PPM, the closest is taken if it is
-    within PRESET_SLACK of the target (the open-loop frequency reads some tens of ppm of its own
-    over its 25 ns), else the bench fails.
+    search would end on the band whose window holds the target, and the runs start again there (its
+    tuning rows' vctrl, or the window's middle where the rows do not reach the target) with the slope
+    they had; the bench prints the move. At the corners (band_moves = 0) the band is the model's band
+    search's, kept as it is: a vctrl outside the window fails the bench.
     """
     vl, vh = measured["figures"]["vl"], measured["figures"]["vh"]
     try:
-        v0, slope = tuning_point(measured["rows"], band, dlsb)
+        v, slope = tuning_point(measured["rows"], band, dlsb)
     except MeasureError:
         if not band_moves:
             raise
-        v0, slope = (vl + vh) / 2, None
+        v, slope = (vl + vh) / 2, None
     if slope is None:
-        slope = 150e6          # Hz/V, the ring's gain at tt, only for the first round in a band moved to
-    runs, best, tried, rounds = 0, None, [], 0
-    wanted = [v0, v0 + PRESET_SPREAD * TARGET / slope]
+        slope = 150e6          # Hz/V, the ring's gain at tt, only for a band that the rows do not reach
+    if not slope > 0:
+        raise MeasureError("the tuning rows' frequency does not rise with vctrl")
+    runs, best, in_band = 0, None, 0
     while True:
-        got = runner.run_all([lambda v=v, k=runs + i: open_run(folder, k, band, dlsb, v, vdd)
-                              for i, v in enumerate(wanted)])
-        runs += len(wanted)
-        rounds += 1
-        for v, (fk, waves) in zip(wanted, got):
-            tried.append((v, fk))
-            if best is None or abs(fk - TARGET) < abs(best[2] - TARGET):
-                best = (v, waves, fk)
-        if abs(best[2] - TARGET) / TARGET * 1e6 < PRESET_PPM:
-            return best[0], best[1], best[2], runs, slope, band
-        vs = np.array([v for v, _ in tried])
-        fs = np.array([f for _, f in tried])
-        if vs.max() - vs.min() >= SECANT_DV:
-            slope = float(np.polyfit(vs, fs, 1)[0])
-            if not slope > 0:
-                raise MeasureError("the ring's frequency does not rise with vctrl in the open-loop runs")
-        # the line through the runs' mean with that slope (the least-squares line where it was fitted)
-        v_next = float(vs.mean() + (TARGET - fs.mean()) / slope)
+        f, waves = open_run(folder, runs, band, dlsb, v, vdd)
+        runs += 1
+        in_band += 1
+        if best is None or abs(f - TARGET) < abs(best[2] - TARGET):
+            best = (v, waves, f)
+        if abs(f - TARGET) / TARGET * 1e6 < PRESET_PPM:
+            return v, waves, f, runs, slope, band
+        v_next = v + (TARGET - f) / slope
         if band_moves and not vl <= v_next <= vh and 0 <= band + (1 if v_next > vh else -1) <= 31:
             band += 1 if v_next > vh else -1
             band_moves -= 1
-            mid = (vl + vh) / 2
-            wanted = [mid, mid + PRESET_SPREAD * TARGET / slope]
-            tried, best, rounds = [], None, 0
+            try:
+                v, moved_slope = tuning_point(measured["rows"], band, dlsb)
+                slope = moved_slope if moved_slope > 0 else slope
+            except MeasureError:
+                v = (vl + vh) / 2
+            best, in_band = None, 0
             continue
         if not vl - 0.2 < v_next < vh + 0.2:
             raise MeasureError(f"the preset vctrl left the window: {v_next:.3f} V")
-        if rounds >= PRESET_ROUNDS:
+        if in_band >= PRESET_RUNS:
             break
-        wanted = [v_next]
+        v = v_next
     if abs(best[2] - TARGET) / TARGET * 1e6 < PRESET_SLACK:
         return best[0], best[1], best[2], runs, slope, band
     raise MeasureError(f"the open-loop ring stayed {abs(best[2] - TARGET) / TARGET * 1e6:.0f} ppm off"
-                       f" {TARGET / 1e6:g} MHz")
+                       f" {TARGET / 1e6:g} MHz after {PRESET_RUNS} runs in band {band}")
 
 
 def place_reference(waves, delay, vdd, x_first):
@@ -702,16 +697,15 @@ def spur_line(got):
               f" {got['spur_dbc']:.4g} dBc)")
 
 
-def step_corner(corner, environ=None):
-    """Whether the loop bench runs the phase step's pair at this corner (not at a sample): at the
-    corners of STEP_CORNERS, or at every corner where $CORECLK_STEP_CORNERS is 'all' (make agree; the
-    sign-off never sets it). Any other value of it fails."""
-    text = (os.environ if environ is None else environ).get(STEP_ENV)
-    if text is None:
-        return corner in STEP_CORNERS
-    if text != "all":
-        raise MeasureError(f"${STEP_ENV} is {text!r}: only 'all' (every corner) is known")
-    return True
+def stage(text, folder=None):
+    """A line of the bench's progress: printed as a note, and appended to progress.txt in the run's
+    folder (signoff gives the bench's output only at its end; `make loop` follows this file)."""
+    line = f"* stage ({runner.wall_seconds():.0f} s): {text}"
+    print(line, flush=True)
+    folder = folder or os.environ.get("SIGNOFF_DIR")
+    if folder:
+        with open(os.path.join(folder, "progress.txt"), "a") as handle:
+            handle.write(line + "\n")
 
 
 def cpu_now():
@@ -724,14 +718,21 @@ def main():
     set_n(loop_n())
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     sample = bool(os.environ.get("SIGNOFF_SEED"))
-    stepped_here = not sample and step_corner(corner)
+    stepped_here = not sample      # the phase step's pair at every corner; a sample has one lock run
     began = time.monotonic()
-    # 0, 1: the block benches (at a sample, at the sample) and the model's band search. Either
-    # failing fails the bench: the spur is the specification's only after the band search.
-    measured = block_parameters(folder, vdd)
+    stage(f"loop bench at {corner}{', mismatch sample ' + os.environ['SIGNOFF_SEED'] if sample else ''}, N = {N_DIV};"
+          f" expected (a quiet machine, at a corner): block decks some 5 minutes, band search and model step"
+          f" 1, presets 3, the closed loops' pair some 25 (their simulated ns below)", folder)
+    # 0, 1: the block benches (at a sample, at the sample, and only the decks that a lock run's
+    # figures need: blocks.measure lock_only) and the model's band search. Either failing fails the
+    # bench: the spur is the specification's only after the band search.
+    stage("block decks: started", folder)
+    measured = block_parameters(folder, vdd, lock_only=sample)
     blocks_s = time.monotonic() - began
+    stage(f"block decks: done in {blocks_s:.0f} s; band search in the model: started", folder)
     band, dlsb = loop_band(folder, measured)
     search_s = time.monotonic() - began - blocks_s
+    stage(f"band search: band {band}, dlsb {dlsb}, {search_s:.0f} s", folder)
     figures = measured["figures"]
     # 2: the model's step first, at a corner, over its long record: the transistor record's length
     mark = time.monotonic()
@@ -744,7 +745,10 @@ def main():
             model_note = str(error)
             periods, capped = record_periods(0.0, T_REF, HOLD, floor=90), False
     model_s = time.monotonic() - mark
-    # 3: the presets (their rounds of open-loop runs) beside the reference path's run
+    if stepped_here:
+        stage(f"the model's phase step: {model_s:.0f} s; the record {periods} periods after the step", folder)
+    # 3: the presets (at most PRESET_RUNS open-loop runs a band) beside the reference path's run
+    stage("presets (open-loop runs) and the reference path: started", folder)
     mark = time.monotonic()
     (vctrl, waves, f_open, runs, kvco, band_run), delay = runner.run_all([
         lambda: preset(folder, vdd, measured, band, dlsb, band_moves=2 if sample else 0),
@@ -759,34 +763,37 @@ def main():
     x_first = offset["x_lock"] + PHASE_ERROR
     t0, k_first = place_reference(waves, delay, vdd, x_first)
     presets_s = time.monotonic() - mark
-    # 5, 6: the closed loop. Periods from k_first: at a sample SETTLE_PERIODS to settle (at a corner
-    # without the step SETTLE_CORNER), then the lock window. At a corner with the step, a pair of runs
-    # of one deck from the same preset (run side by side):
+    # 5, 6: the closed loop. Periods from k_first: at a sample SETTLE_PERIODS to settle, then the
+    # lock window. At a corner, a pair of runs of one deck from the same preset (run side by side):
     # the held run, with no step, and the stepped run, whose reference's edges move by PHASE_STEP
     # from period k_step = k_first + STEP_AFTER on; both hold `periods` periods after it (k_step ..
     # k_step + periods - 1). The held run's last WINDOW periods are the lock window.
-    k_step = k_first + (STEP_AFTER if stepped_here else SETTLE_PERIODS if sample else SETTLE_CORNER)
+    k_step = k_first + (STEP_AFTER if stepped_here else SETTLE_PERIODS)
     t_step = t0 + k_step * T_REF - T_REF / 4
     stop = t0 + (k_step + (periods if stepped_here else WINDOW)) * T_REF + (PHASE_STEP if stepped_here else 0)
     times = {"rstb": RSTB, "fll": T_EN, "ss": ON, "gate": T_GATE}
-    probes = ["v(xcore.smp)", "v(xcore.rop)", "v(xcore.ron)", "v(xcore.vctrl)", "v(clk_out)", "i(vdd)",
-              "v(ref)", "v(fb)", "v(fll_up)", "v(fll_dn)"]
-    # every block's supply metered (benches/power.py), for the power by block over the lock window
+    # every block from a supply source of its own (benches/power.py): the power by block over the lock
+    # window, and the core's supply current as their sum (the deck's own vdd source feeds no block)
     metered, meters = power.metered_core(power.core_text())
-    probes += list(meters.values())
+    names = [w for w in WAVES if w != SUPPLY]
+    probes = [CLOSED_PROBES[w] for w in names] + list(meters.values())
     title = f"closed loop at N = {N_DIV}, started in the sequencer's order"
     text = core_deck(title + (", held (no step)" if stepped_here else ""), band, vctrl, reference_source(t0, stop), stop,
                      times, "DATAFILE", probes, dlsb, metered)
-    jobs = [lambda: simulate("closed", text, folder, list(WAVES) + list(meters.values()))]
+    jobs = [lambda: with_supply(simulate("closed", text, folder, names + list(meters.values())), meters)]
     if stepped_here:
         # the same deck but for the reference's edges from the step on (and the wrdata list)
         stepped_text = core_deck(title + ", with a reference phase step", band, vctrl,
                                  reference_source(t0, stop, t_step, PHASE_STEP), stop, times, "DATAFILE",
                                  STEP_PROBES, dlsb, metered)
         jobs.append(lambda: simulate("stepped", stepped_text, folder, STEP_NAMES))
+    stage(f"presets: {runs} open-loop runs, {presets_s:.0f} s; the closed loop"
+          + (f"s (held and stepped, side by side): {2 * stop * 1e9:.0f} ns" if stepped_here else f": {stop * 1e9:.0f} ns")
+          + " of the whole core simulated: started", folder)
     mark, cpu0 = time.monotonic(), cpu_now()
     closed, *stepped = runner.run_all(jobs)
     closed_s, closed_cpu = time.monotonic() - mark, cpu_now() - cpu0
+    stage(f"closed loops: done in {closed_s:.0f} s, {closed_cpu:.0f} s of ngspice CPU", folder)
     given, pair, first = check_sequence(closed, vdd, RSTB, T_EN)
     t_first, e_first = first_offset(closed, vdd, T_EN)
     got = loop_figures(closed, vdd, N_DIV, F_REF, periods=WINDOW)
@@ -821,8 +828,9 @@ def main():
         print(f"* the helper's first pulse after fll_en: {first[0]} at {first[2] * 1e9:.3f} ns, {first[1] * 1e12:.0f} ps wide")
     print(f"* ring gain there {kvco / 1e6:.1f} MHz/V (tuning rows); lock window {got['window'][0] * 1e9:.1f}"
           f" to {got['window'][1] * 1e9:.1f} ns (the run's last {WINDOW} periods)")
-    print(f"* power by block over the lock window (each block's supply metered): their sum"
-          f" {sum(by_block.values()) * 1e3:.4f} mW, the core's supply {got['power_mw']:.4f} mW")
+    print(f"* power by block over the lock window (each block from a supply source of its own): their sum"
+          f" {sum(by_block.values()) * 1e3:.4f} mW, power_mw (the core's supply current, the sources' sum)"
+          f" {got['power_mw']:.4f} mW")
     for name in ("freq_err_ppm", "phase_pp_ps", "power_mw"):
         print(f"{name} = {got[name]:.6g}")
     for block, watts in by_block.items():
@@ -837,10 +845,6 @@ def main():
               f" ({closed_cpu / simulated:.2f} CPU-s per ns)")
 
     if not stepped_here:
-        if not sample:
-            print(f"* phase step: not run at this corner in the sign-off: its pair of closed loops (some 75 CPU-minutes"
-                  f" a corner) runs at {', '.join(STEP_CORNERS)} alone, within CI's time; `make agree` runs it at every"
-                  f" corner (${STEP_ENV}=all): docs/sweeps/agree.md")
         spur_line(got)
         elapsed()
         return

@@ -84,6 +84,7 @@ sys.path.insert(0, os.getcwd())
 from measure import MeasureError, read_wrdata, crossings, mean_frequency  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sim import runner  # noqa: E402  (the plain ngspice runner)
+from sim import ringnet  # noqa: E402  (the ring's netlist for this run: its pairs as one at a corner)
 from measure import vco_table  # noqa: E402  (the table's reader, fit and check)
 
 # deck()'s segments (a deck that steps the band code, one code a segment: its default lengths; the
@@ -210,7 +211,7 @@ def headers(divn=False):
     root = os.getcwd()
     lines = [f'.include "{need("SIGNOFF_HEADER")}"',
              f'.include "{need("SIGNOFF_NETLIST")}"',
-             f'.include "{root}/cells/ring.spice"',
+             ringnet.ring_include(),     # at a corner the ring's pairs as one (sim/ringnet.py)
              f'.include "{root}/benches/lib/drivers.spice"']
     if divn and not _has_subckt(need("SIGNOFF_NETLIST"), "divn"):
         built = os.path.join(root, "build", "cells", "divn.spice")

@@ -110,6 +110,7 @@ sys.path.insert(0, ROOT)
 from model import loop as L  # noqa: E402
 from sim import runner  # noqa: E402  (the plain ngspice runner, below the benches and the model)
 from sim.runner import run_all  # noqa: E402
+from sim import ringnet  # noqa: E402  (the ring's netlist for this run: its pairs as one at a corner)
 
 K_B = 1.380649e-23
 N_BUDGET = 16                  # 800 MHz, the specification's jitter row
@@ -219,10 +220,11 @@ def read_wrdata(path, names):
 
 # ---- the ring's deck ------------------------------------------------------------------------------
 
-def ring_body():
-    """cells/ring.spice's subcircuit body, flattened to the top level with its ports on the deck's
-    nets (the bias lines vsn, vsp and the inner stage nodes become top-level nodes)."""
-    path = os.path.join(ROOT, "cells", "ring.spice")
+def ring_body(path=None):
+    """The ring's subcircuit body (cells/ring.spice's unless path: the run's merged ring of
+    sim/ringnet.py, say), flattened to the top level with its ports on the deck's nets (the bias
+    lines vsn, vsp and the inner stage nodes become top-level nodes)."""
+    path = path or os.path.join(ROOT, "cells", "ring.spice")
     with open(path) as handle:
         raw = handle.read().splitlines()
     joined = []
@@ -248,15 +250,18 @@ def ring_body():
     return out
 
 
-def ring_deck(p, band, vctrl, extra, control):
+def ring_deck(p, band, vctrl, extra, control, merged=None):
     """The ring at band code `band`, vctrl held, loaded as the vco bench loads it (isolation buffer
-    into the holding sampler and the high-pass, ring buffer into div2 and the output gate)."""
+    into the holding sampler and the high-pass, ring buffer into div2 and the output gate).
+    merged: the path of the run's ring netlist from sim/ringnet.py ring_file (at a corner its pairs
+    as one: the transients take it); None: cells/ring.spice's pairs as they are (the .noise decks,
+    whose contributors are named by device, keep every cell apart)."""
     vdd = p["vdd"]
     bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
     bits["dl"] = 0
     lines = [f"* budget: the ring at band {band}, vctrl {vctrl:.4f} V",
              f'.include "{need("SIGNOFF_HEADER")}"', f'.include "{need("SIGNOFF_NETLIST")}"',
-             f'.include "{ROOT}/benches/lib/drivers.spice"',
+             f'.include "{ROOT}/benches/lib/drivers.spice"'] + ([f'.include "{merged}"'] if merged else []) + [
              f"Vdd vdd 0 {vdd}", f"Vhi hi 0 {vdd}", "Vlo lo 0 0",
              "* the ring's own supply (three stages and the band array), for its power",
              f"Vdd_ring vdd_ring 0 {vdd}"]
@@ -268,7 +273,7 @@ def ring_deck(p, band, vctrl, extra, control):
               "* the time step at some kicks)",
               f"Vctrl vctrl_s 0 {vctrl:.5f}", "Rctrl vctrl_s vctrl 1k noisy=0", "Cctrl vctrl 0 5p",
               "Xvref en vl vh vdd 0 vref"]
-    lines += ring_body()
+    lines += ring_body(merged)
     lines += ["Xiso rop ron isop ison en vdd 0 isobuf",
               "Xsmp isop ison smp smpb hsp hsn vdd 0 sampler",
               "Xhpf hsp hsn vl hpp hpn 0 hpf",
@@ -370,10 +375,15 @@ def ring_transient(folder, p, band, vctrl, f_guess, sign, charges):
     plan, stop = kick_plan(SETTLE + 10 * period, period, step)
     name = f"ring_tran_{'pos' if sign > 0 else 'neg'}"
     data = os.path.join(folder, f"{name}.dat")
+    try:
+        merged = ringnet.ring_file(folder)     # at a corner the ring's pairs as one: the same waveforms
+    except ringnet.RingNetError as error:
+        raise BudgetError(str(error)) from None
     text = ring_deck(p, band, vctrl,
                      kick_sources(plan, sign, charges) + [".ic v(r1p)={vdd} v(r1n)=0", ".options method=trap",
                                                           f".tran {step:.6g} {stop:.6g} 0 {step:.6g}"],
-                     ["run", f"wrdata {data} " + " ".join(f"v({n})" for n in WAVE_NODES) + " i(vdd_ring)"])
+                     ["run", f"wrdata {data} " + " ".join(f"v({n})" for n in WAVE_NODES) + " i(vdd_ring)"],
+                     merged=merged)
     run_deck(folder, name, text)
     t, waves = read_wrdata(data, WAVE_NODES + (RING_SUPPLY,))
     return t, waves, plan

@@ -6,27 +6,22 @@ wrote (its text says DATAFILE where that path goes). Nothing is kept between run
 shared with another process: a bench measures its figures from its own runs.
 
 The linear solver. A deck runs on KLU, ngspice's sparse LU for circuit matrices, unless its bench
-asks for Sparse 1.3 (ngspice's default solver): run() writes `.options klu` as the deck's second line
-(after its title) and fails a run whose log does not name the solver asked for (an ngspice built
-without KLU falls back to Sparse 1.3 and runs on in silence). ngspice-45 has no noise analysis on
-KLU ("Noise simulation is not (yet) supported with 'option KLU'"), so the budget's .noise decks ask
-for Sparse. Measured on this machine (2026-12-21, tt, two decks each run on both solvers side by
-side): the block benches' ring_800 (the ring with its loads and divider, 87 ns) 146 s of CPU on KLU
-against 197 s on Sparse, the same 5890 time points, the ring's rising crossings within 0.03 ps of
-each other; the loop bench's whole core from its preset, closed, its first 100 ns, 163 s against
-251 s, its 86 rising crossings within 3e-6 ps and vctrl within 0.4 nV.
-KLU's operating point is weaker: on the whole core at ss_hot (the loop bench's closed loop of the
-whole run of commit b74c7bb) its dynamic gmin, true gmin and source stepping all failed and ngspice
-fell back to its transient operating point, which had not ended after 4 minutes, where Sparse 1.3
-found the operating point at once (10 s of CPU for it and the first 50 ps). So a run on KLU is watched
-while it seeks its operating point: once its log says "Transient op started" it is stopped and run
-again on Sparse 1.3, its CPU seconds counted with the rest; cpu_note says how many runs fell back.
-KLU also failed outright where Sparse 1.3 had not: in the whole run of commit 4a64f12 the loop's
-closed loops at tt, ss_hot and ff_cold stopped on KLU at their first time point ("Timestep too small;
-initial timepoint"), after true gmin stepping had found an operating point, and the tt and ff_cold
-decks were the same text, paths apart, as decks that had run to their end on KLU in the whole run of
-b74c7bb. So a run that fails on KLU (a non-zero exit or an error line) is run again on Sparse 1.3 as
-well; a deck fails only where it fails on Sparse 1.3 too, as every deck did before KLU.
+asks for Sparse 1.3 (ngspice's default solver) by name: run() writes `.options klu` as the deck's
+second line (after its title) and fails a run whose log does not name the solver asked for (an
+ngspice built without KLU falls back to Sparse 1.3 and runs on in silence). The one deck that asks
+for Sparse is the budget's .noise deck (model/budget.py ring_noise and the sampler's): ngspice-45
+has no noise analysis on KLU ("Noise simulation is not (yet) supported with 'option KLU'"). A run
+on KLU that fails fails its bench: there is no second attempt on another solver. Measured on this
+machine (2026-12-21, tt, two decks each run on both solvers side by side): the block benches'
+ring_800 (the ring with its loads and divider, 87 ns) 146 s of CPU on KLU against 197 s on Sparse,
+the same 5890 time points, the ring's rising crossings within 0.03 ps of each other; the loop
+bench's whole core from its preset, closed, its first 100 ns, 163 s against 251 s, its 86 rising
+crossings within 3e-6 ps and vctrl within 0.4 nV.
+KLU and the metered core: with a 0 V source in series with each block's supply (the metered core of
+the loop bench before, benches/power.py) KLU stopped at the closed loop's first time point ("Timestep
+too small; initial timepoint") at every corner, and at ss_hot fell to ngspice's transient operating
+point, where Sparse 1.3 had run on; the core now takes each block's supply from a source of its own
+(benches/power.py), which KLU solves from its operating point.
 
 A bench may run its own independent decks side by side: run_all starts each job in a thread of its
 own, and at most WIDTH ngspice runs of this process run at once (a semaphore of this process, so a
@@ -35,10 +30,9 @@ run_all inside another's job stays inside the same width).
 Every run's CPU time (user and system, from the kernel's accounting of the finished ngspice
 process) is added up; cpu_note() gives the sum as a note line for the bench's output.
 
-Width. WIDTH is 3 unless $SIM_WIDTH sets it (a whole number from 1 to 8; any other value fails at
-import): the sign-off's configuration runs the short benches (vco, gate, bias) with SIM_WIDTH=1, and
-each bench's niceness, where it has one, is its command's own (`nice -n N` in signoff/coreclk.toml),
-which its ngspice runs inherit. The note of cpu_note gives both.
+Width. WIDTH = 3: a bench runs at most three ngspice runs of its own at once, whatever else the
+machine runs (the sign-off runs its benches side by side, `signoff run -j` at the machine's core
+count: .ci/run). Nothing here depends on a process's priority.
 """
 import concurrent.futures
 import os
@@ -47,16 +41,7 @@ import threading
 import time
 
 
-def _width(text):
-    """WIDTH from $SIM_WIDTH's text (None or empty: 3)."""
-    if not text:
-        return 3
-    if not (text.isdigit() and 1 <= int(text) <= 8):
-        raise ValueError(f"$SIM_WIDTH is {text!r}: a whole number from 1 to 8")
-    return int(text)
-
-
-WIDTH = _width(os.environ.get("SIM_WIDTH"))   # ngspice runs of one bench process at once
+WIDTH = 3                # ngspice runs of one bench process at once
 _GATE = threading.BoundedSemaphore(WIDTH)
 _LOCK = threading.Lock()
 _CPU = {"seconds": 0.0, "runs": 0}
@@ -79,54 +64,20 @@ def check_log(log):
             or ("not a valid" in line.lower() and "ignored" in line.lower())]
 
 
-OPTRAN_SAID = "Transient op started"   # ngspice's last resort for an operating point
-OP_FOUND = "Initial Transient Solution"   # ngspice prints this once a transient's operating point is in
-POLL_S = 0.2                           # s between looks at a KLU run's log while its operating point is sought
-_FELL_BACK = {"runs": 0}
-
-
-def _ngspice(path, log, folder, stop_on_optran=False):
-    """Run ngspice -b on path in folder, output to log; returns (exit code, CPU seconds, stopped).
-    With stop_on_optran the log is read every POLL_S until ngspice says that the operating point is
-    in (OP_FOUND) or the run ends, and the run is stopped (stopped True) once ngspice says it has
-    started the transient operating point (OPTRAN_SAID):
-    on KLU that comes after gmin and source stepping have failed, and took minutes where Sparse 1.3
-    found the operating point directly (below)."""
-    stopped = False
+def _ngspice(path, log, folder):
+    """Run ngspice -b on path in folder, output to log; returns (exit code, CPU seconds)."""
     with _GATE, open(log, "w") as out:
         try:
             child = subprocess.Popen(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
         except OSError as error:
             raise RunError(f"ngspice can't be run: {error}") from None
-        status = usage = None
-        if stop_on_optran:
-            seen = 0
-            while True:
-                pid, status, usage = os.wait4(child.pid, os.WNOHANG)   # reaps only an ended run
-                if pid:
-                    break
-                with open(log, errors="replace") as handle:
-                    handle.seek(seen)
-                    text = handle.read()
-                if OPTRAN_SAID in text:
-                    child.kill()
-                    stopped = True
-                    _, status, usage = os.wait4(child.pid, 0)
-                    break
-                if OP_FOUND in text:     # the operating point is in: no more looks
-                    _, status, usage = os.wait4(child.pid, 0)
-                    break
-                # keep the last line's start, in case the marker is being written
-                seen += max(0, len(text) - max(len(OPTRAN_SAID), len(OP_FOUND)))
-                time.sleep(POLL_S)
-        else:
-            _, status, usage = os.wait4(child.pid, 0)
-        child.returncode = os.waitstatus_to_exitcode(status)
+        _, status, usage = os.wait4(child.pid, 0)
+        code = child.returncode = os.waitstatus_to_exitcode(status)   # reaped here, not by Popen
     cpu = usage.ru_utime + usage.ru_stime
     with _LOCK:
         _CPU["seconds"] += cpu
         _CPU["runs"] += 1
-    return child.returncode, cpu, stopped
+    return code, cpu
 
 
 KLU_LINE = ".options klu"
@@ -156,39 +107,18 @@ def run(name, text, folder, solver="klu"):
     """Write folder/NAME.sp (with_solver: the text with KLU_LINE after its title, unless solver is
     'sparse') and run it; returns the log's path. Fails on a non-zero exit, an error line of the log,
     or a log that does not name the solver it ran on. For decks that write their own files (raw
-    files, say). A run on KLU whose operating point needs ngspice's transient operating point is
-    stopped there, and one that fails on KLU is ended, and either is run again on Sparse 1.3 (the head
-    says why): its deck and log are then the Sparse run's (KLU's log kept as NAME.klu.log), and
-    fell_back() counts it; it fails only if it fails on Sparse 1.3 too."""
+    files, say)."""
     path = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
-    deck = with_solver(text, solver)
     with open(path, "w") as handle:
-        handle.write(deck)
-    code, _, stopped = _ngspice(path, log, folder, stop_on_optran=(solver == "klu"))
-    if solver == "klu" and (stopped or code != 0 or check_log(log)):
-        # KLU's attempt, stopped at the transient operating point or failed (a time step too small
-        # at the initial time point, say), is kept as NAME.klu.log, and the deck runs on Sparse 1.3
-        os.replace(log, os.path.join(folder, f"{name}.klu.log"))
-        solver = "sparse"
-        with _LOCK:
-            _FELL_BACK["runs"] += 1
-        with open(path, "w") as handle:
-            handle.write(with_solver(text, solver))
-        code, _, _ = _ngspice(path, log, folder)
+        handle.write(with_solver(text, solver))
+    code, _ = _ngspice(path, log, folder)
     bad = check_log(log)
     if code != 0 or bad:
-        raise RunError(f"ngspice failed on {path}: {bad[:2] or f'exit {code}'}; see {log}")
+        raise RunError(f"ngspice failed on {path} ({solver}): {bad[:2] or f'exit {code}'}; see {log}")
     if not solver_used(log, solver):
         raise RunError(f"ngspice did not solve {path} on {solver} (its log has no {SOLVERS[solver]!r}); see {log}")
     return log
-
-
-def fell_back():
-    """Runs of this process that were stopped at the transient operating point or failed on KLU, and
-    were run again on Sparse 1.3."""
-    with _LOCK:
-        return _FELL_BACK["runs"]
 
 
 def outputs(data):
@@ -246,8 +176,5 @@ def cpu_note(what="bench"):
     """The note line that a bench prints at its end: its ngspice CPU seconds and runs, and the
     process's wall time so far."""
     seconds, runs = cpu_seconds()
-    back = fell_back()
-    again = (f"; {back} run(s) stopped or failed on KLU and run again on Sparse 1.3"
-             if back else "")
     return (f"* ngspice CPU of this {what}: {seconds:.1f} s in {runs} runs"
-            f" (wall time {wall_seconds():.0f} s; nice +{os.nice(0)}, width {WIDTH}{again})")
+            f" (wall time {wall_seconds():.0f} s; width {WIDTH})")

@@ -1,10 +1,12 @@
 """benches/loop.py at N = 10, 12, 14, 16 ($CORECLK_LOOP_N, which the sign-off never sets): the value's
 check, the divider's and the pulser's codes that follow N, and the decks at N = 16, which must stay the
 text that the bench wrote before N became a parameter (tests/cases/loop_n16_*.sp, the open-loop,
-reference-path and closed-loop decks of a run at tt, with the run's paths put back in)."""
+reference-path and closed-loop decks of a run at tt, with the run's paths put back in), but for the
+ring's include, which is now the run's merged ring (sim/ringnet.py, from tests/cases/ring_cells_stub.spice)."""
 import os
 import re
 import sys
+import tempfile
 import unittest
 from unittest import mock
 
@@ -14,13 +16,15 @@ import loop  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
-HEADER, NETLIST = "/made/up/header.spice", "/made/up/cells.spice"
+HEADER, NETLIST = "/made/up/header.spice", os.path.join(CASES, "ring_cells_stub.spice")
+RUN = tempfile.mkdtemp(prefix="loop-n-")     # the run folder, where the merged ring is written
 
 
 def golden(name):
     with open(os.path.join(CASES, f"loop_n16_{name}.sp")) as handle:
         text = handle.read()
-    return text.replace("@HEADER@", HEADER).replace("@NETLIST@", NETLIST).replace("@ROOT@", os.getcwd())
+    return (text.replace("@HEADER@", HEADER).replace("@NETLIST@", NETLIST).replace("@ROOT@", os.getcwd())
+            .replace("@RINGNET@", os.path.join(RUN, "ring_merged.spice")))
 
 
 class Captured(Exception):
@@ -29,7 +33,9 @@ class Captured(Exception):
 
 class LoopN(unittest.TestCase):
     def setUp(self):
-        environ = mock.patch.dict(os.environ, {"SIGNOFF_HEADER": HEADER, "SIGNOFF_NETLIST": NETLIST})
+        environ = mock.patch.dict(os.environ, {"SIGNOFF_HEADER": HEADER, "SIGNOFF_NETLIST": NETLIST,
+                                               "SIGNOFF_DIR": RUN})
+        os.environ.pop("SIGNOFF_SEED", None)
         environ.start()
         self.addCleanup(environ.stop)
         self.simulate = loop.simulate
@@ -151,24 +157,22 @@ class LoopN(unittest.TestCase):
                 loop.place_reference(waves, delay, 1.8, bad)
 
 
-class StepCorners(unittest.TestCase):
-    """step_corner: the phase step's pair at tt alone in the sign-off, at every corner with
-    $CORECLK_STEP_CORNERS=all, and any other value fails."""
+class Stage(unittest.TestCase):
+    """stage: the bench's progress, printed and appended to progress.txt in the run's folder."""
 
-    def test_sign_off_runs_it_at_tt_alone(self):
-        self.assertEqual(loop.STEP_CORNERS, ("tt",))
-        self.assertTrue(loop.step_corner("tt", {}))
-        self.assertFalse(loop.step_corner("ss_hot", {}))
-        self.assertFalse(loop.step_corner("ff_cold", {}))
-
-    def test_all_runs_it_everywhere(self):
-        for corner in ("tt", "ss_hot", "ff_cold"):
-            self.assertTrue(loop.step_corner(corner, {loop.STEP_ENV: "all"}))
-
-    def test_other_values_fail(self):
-        for text in ("", "ALL", "tt", "1"):
-            with self.assertRaises(loop.MeasureError, msg=text):
-                loop.step_corner("tt", {loop.STEP_ENV: text})
+    def test_printed_and_written(self):
+        import io
+        from contextlib import redirect_stdout
+        with tempfile.TemporaryDirectory() as folder:
+            out = io.StringIO()
+            with redirect_stdout(out):
+                loop.stage("block decks: started", folder)
+                loop.stage("block decks: done", folder)
+            with open(os.path.join(folder, "progress.txt")) as handle:
+                lines = handle.read().splitlines()
+        self.assertEqual(len(lines), 2)
+        self.assertTrue(lines[0].startswith("* stage (") and lines[0].endswith("): block decks: started"), lines[0])
+        self.assertEqual(out.getvalue().splitlines(), lines)       # notes, never figures
 
 
 if __name__ == "__main__":

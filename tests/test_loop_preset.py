@@ -64,11 +64,11 @@ class Preset(unittest.TestCase):
             loop.preset("x", 1.8, self.measured([15]), 15, 0, band_moves=0)
         self.assertTrue(all(b == 15 for b, _ in self.calls))
 
-    def test_first_round_side_by_side_then_one_run(self):
-        # the ff_cold case: the table is 4 MHz off this ring and the open-loop frequency reads tens of
-        # ppm of its own; two runs side by side at the rows' estimate and 0.2 % of 800 MHz above it
-        # by the rows' slope, then one a round at the root of the line through the runs so far
-        noise = {0: 0.0, 1: -25e-6, 2: 5e-6, 3: -3e-6}
+    def test_one_step_by_the_rows_slope(self):
+        # the ff_cold case: the table is 4 MHz off this ring and the open-loop frequency reads a few
+        # ppm of its own; the first run at the rows' estimate, the second moved by the miss over the
+        # rows' slope (150 MHz/V), and no third
+        noise = {0: 0.0, 1: 5e-6}
 
         def noisy(folder, k, band, dlsb, v, vdd):
             self.calls.append((k, v))
@@ -77,29 +77,41 @@ class Preset(unittest.TestCase):
         v, waves, f, runs, slope, band = loop.preset("x", 1.8, self.measured([18]), 18, 0)
         calls = dict(self.calls)
         v0 = VL + (800e6 - ring(18, VL)) / 150e6
-        step = loop.PRESET_SPREAD * 800e6 / 150e6
+        self.assertEqual(runs, 2)
         self.assertAlmostEqual(calls[0], v0, places=9)
-        self.assertAlmostEqual(calls[1], v0 + step, places=9)
-        first = [(calls[k], ring(18, calls[k]) * (1 + noise[k]) - 4e6) for k in range(2)]
-        line = np.polyfit(*zip(*first), 1)
-        self.assertAlmostEqual(calls[2], (800e6 - line[1]) / line[0], places=9)
+        self.assertAlmostEqual(calls[1], v0 + 4e6 / 150e6, places=9)    # the miss over the slope, not twice it
         self.assertLess(abs(f - 800e6) / 800e6 * 1e6, loop.PRESET_PPM)
-        self.assertLessEqual(runs, 4)
-        self.assertEqual(waves, {"k": runs - 1})
-        self.assertAlmostEqual(slope / 1e6, 150.0, delta=3.0)
-        self.assertAlmostEqual(v, v0 + 4e6 / 150e6, delta=0.2e-3)
+        self.assertEqual(waves, {"k": 1})
+        self.assertAlmostEqual(slope / 1e6, 150.0, places=6)           # the rows' slope, kept
+        self.assertAlmostEqual(v, v0 + 4e6 / 150e6, places=9)
 
-    def test_slack_taken_after_the_rounds(self):
-        # a ring whose frequency reads 40 ppm further off 800 MHz than it runs, on either side: no
-        # run within 20 ppm, the closest within PRESET_SLACK after PRESET_ROUNDS rounds
+    def test_one_run_where_the_rows_hit(self):
+        v, waves, f, runs, slope, band = loop.preset("x", 1.8, self.measured([18]), 18, 0)
+        self.assertEqual(runs, 1)
+        self.assertEqual(waves, {"k": 0})
+
+    def test_slack_taken_after_two_runs(self):
+        # a ring whose frequency reads 20 ppm further off 800 MHz than it runs, on either side, and
+        # 2 MHz off the rows: the second run reads 40 ppm, within PRESET_SLACK but not PRESET_PPM, and is taken
         def biased(folder, k, band, dlsb, v, vdd):
             self.calls.append((k, v))
-            true = ring(band, v)
-            return true * (1 + 40e-6 * (1 if true >= 800e6 else -1)), {"k": k}
+            true = ring(band, v) - 2e6
+            return true * (1 + 20e-6 * (1 if true >= 800e6 else -1)), {"k": k}
         loop.open_run = biased
         v, waves, f, runs, slope, band = loop.preset("x", 1.8, self.measured([18]), 18, 0)
-        self.assertEqual(runs, 2 + loop.PRESET_ROUNDS - 1)
+        self.assertEqual(runs, loop.PRESET_RUNS)
+        self.assertEqual(waves, {"k": 1})
         self.assertLess(abs(f - 800e6) / 800e6 * 1e6, loop.PRESET_SLACK)
+
+    def test_a_ring_off_the_rows_slope_fails_after_two_runs(self):
+        # gain 120 MHz/V against the rows' 150 and 20 MHz off them: one step leaves 4 MHz (5000 ppm)
+        def flat(folder, k, band, dlsb, v, vdd):
+            self.calls.append((band, v))
+            return ring(band, VL) - 20e6 + 120e6 * (v - VL), {"k": k}
+        loop.open_run = flat
+        with self.assertRaises(MeasureError):
+            loop.preset("x", 1.8, self.measured([18]), 18, 0)
+        self.assertEqual(len(self.calls), loop.PRESET_RUNS)
 
     def test_far_runs_with_a_falling_slope_fail(self):
         def falling(folder, k, band, dlsb, v, vdd):

@@ -29,7 +29,7 @@ class Metered(unittest.TestCase):
         text, probes = power.metered_core(CORE)
         self.assertEqual(probes, {"ring": "i(v.xcore.vp_ring)", "obuf": "i(v.xcore.vp_obuf)"})
         self.assertIn(".subckt core_metered a b\n+ c vdd vss", text)
-        self.assertIn("Vp_ring vdd vdd_ring 0\nXring a b vdd_ring vss ring", text)
+        self.assertIn("Vp_ring vdd_ring 0 {vdd}\nXring a b vdd_ring vss ring", text)
         self.assertIn("Xlpf b vss lpf", text)              # no supply: unchanged, unmetered
         self.assertIn("cw_b b vss 2f", text)
         self.assertNotIn("Xother", text)                   # outside the subcircuit: left out
@@ -55,8 +55,9 @@ class Metered(unittest.TestCase):
 class Power(unittest.TestCase):
     def test_known_currents(self):
         t = np.linspace(0, 10e-9, 101)
-        waves = {"i(v.xcore.vp_ring)": (t, np.full_like(t, 2e-3)),
-                 "i(v.xcore.vp_obuf)": (t, 1e-3 * (t > 5e-9))}
+        # a supply source's current is negative while its block draws (ngspice's sign)
+        waves = {"i(v.xcore.vp_ring)": (t, np.full_like(t, -2e-3)),
+                 "i(v.xcore.vp_obuf)": (t, -1e-3 * (t > 5e-9))}
         got = power.block_power(waves, {"ring": "i(v.xcore.vp_ring)", "obuf": "i(v.xcore.vp_obuf)"},
                                 1.8, 0.0, 10e-9)
         self.assertAlmostEqual(got["ring"], 3.6e-3, places=9)          # 2 mA at 1.8 V, sign kept
@@ -66,6 +67,23 @@ class Power(unittest.TestCase):
         with self.assertRaises(MeasureError):                          # window not covered
             power.block_power(waves, {"ring": "i(v.xcore.vp_ring)"}, 1.8, 0.0, 20e-9)
 
+    def test_core_current_is_the_sum(self):
+        t = np.linspace(0, 10e-9, 101)
+        waves = {"i(v.xcore.vp_ring)": (t, np.full_like(t, -2e-3)),
+                 "i(v.xcore.vp_obuf)": (t, -1e-3 * (t > 5e-9))}
+        probes = {"ring": "i(v.xcore.vp_ring)", "obuf": "i(v.xcore.vp_obuf)"}
+        tt, i = power.core_current(waves, probes)
+        self.assertEqual(tt.shape, t.shape)
+        self.assertAlmostEqual(i[0], -2e-3)
+        self.assertAlmostEqual(i[-1], -3e-3)
+        self.assertEqual(waves["i(v.xcore.vp_ring)"][1][0], -2e-3)     # the block's own wave untouched
+        with self.assertRaises(MeasureError):
+            power.core_current({"i(v.xcore.vp_ring)": waves["i(v.xcore.vp_ring)"]}, probes)
+        with self.assertRaises(MeasureError):
+            power.core_current(dict(waves, **{"i(v.xcore.vp_obuf)": (t[:-1], t[:-1] * 0)}), probes)
+        with self.assertRaises(MeasureError):
+            power.core_current(waves, {})
+
 
 if __name__ == "__main__":
     unittest.main()
@@ -74,10 +92,14 @@ if __name__ == "__main__":
 class MeteredDeck(unittest.TestCase):
     def test_loop_deck_holds_and_uses_the_metered_core(self):
         import loop
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if name not in os.environ:
-                os.environ[name] = f"/{name.lower()}.spice"
-                self.addCleanup(os.environ.pop, name)
+        import tempfile
+        from unittest import mock
+        stub = os.path.join(ROOT, "tests", "cases", "ring_cells_stub.spice")
+        environ = mock.patch.dict(os.environ, {"SIGNOFF_HEADER": "/made/up/header.spice", "SIGNOFF_NETLIST": stub,
+                                               "SIGNOFF_DIR": tempfile.mkdtemp(prefix="power-")})
+        environ.start()
+        self.addCleanup(environ.stop)
+        os.environ.pop("SIGNOFF_SEED", None)
         metered, meters = power.metered_core(power.core_text())
         plain = loop.core_deck("t", 17, 0.9, "0", 1e-9, {}, "DATAFILE", ["i(vdd)"], 0)
         deck = loop.core_deck("t", 17, 0.9, "0", 1e-9, {}, "DATAFILE", ["i(vdd)"] + list(meters.values()), 0, metered)

@@ -94,36 +94,30 @@ class RunDeck(unittest.TestCase):
         after, runs2 = runner.cpu_seconds()
         self.assertEqual(runs2, runs + 1)
         self.assertGreater(after, before)
-        self.assertRegex(runner.cpu_note(), r"^\* ngspice CPU of this bench: [0-9.]+ s in [0-9]+ runs \(wall time [0-9]+ s; nice \+[0-9]+, width [0-9]+(; [0-9]+ run\(s\) stopped or failed on KLU and run again on Sparse 1\.3)?\)$")
+        self.assertRegex(runner.cpu_note(), r"^\* ngspice CPU of this bench: [0-9.]+ s in [0-9]+ runs \(wall time [0-9]+ s; width 3\)$")
 
 
 FAKE_NGSPICE = """#!/usr/bin/env python3
-# a stand-in for ngspice in the runner's tests: on a deck with `.options klu` it says KLU, then
-# that it has started the transient operating point, and hangs; on a deck without it, Sparse 1.3,
-# and writes the deck's wrdata file
-import re, sys, time
+# a stand-in for ngspice in the runner's tests: a deck marked 'klu fails' fails on KLU at its first
+# time point, as the metered core did; any other deck is solved on the solver that it names and
+# writes its wrdata file
+import re, sys
 deck = open(sys.argv[-1]).read()
-if "* FAKE: both fail" in deck or ("* FAKE: klu fails" in deck and ".options klu" in deck):
-    print("Using KLU as Direct Linear Solver" if ".options klu" in deck else "Using SPARSE 1.3 as Direct Linear Solver", flush=True)
+klu = ".options klu" in deck
+print("Using KLU as Direct Linear Solver" if klu else "Using SPARSE 1.3 as Direct Linear Solver", flush=True)
+if "* FAKE: klu fails" in deck and klu:
     print("doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded.", flush=True)
     sys.exit(1)
-if ".options klu" in deck and "* FAKE: klu fails" not in deck:
-    print("Using KLU as Direct Linear Solver", flush=True)
-    print("Warning: source stepping failed", flush=True)
-    print("Note: Transient op started", flush=True)
-    time.sleep(60)
-    sys.exit(0)
-print("Using SPARSE 1.3 as Direct Linear Solver", flush=True)
 out = re.search(r"wrdata (\\S+)", deck).group(1)
 open(out, "w").write("0 0\\n1e-6 0.632\\n")
 """
 
 
-class FallBack(unittest.TestCase):
-    """A run on KLU that reaches ngspice's transient operating point is stopped there and run again
-    on Sparse 1.3 (a stand-in ngspice on PATH)."""
+class NoFallBack(unittest.TestCase):
+    """A run that fails on KLU fails: it is not run again on Sparse 1.3 (a stand-in ngspice on PATH
+    that counts its runs)."""
     def setUp(self):
-        self.dir = tempfile.mkdtemp(prefix="runner-fallback-")
+        self.dir = tempfile.mkdtemp(prefix="runner-nofallback-")
         self.bin = os.path.join(self.dir, "bin")
         os.makedirs(self.bin)
         fake = os.path.join(self.bin, "ngspice")
@@ -136,35 +130,21 @@ class FallBack(unittest.TestCase):
     def tearDown(self):
         os.environ["PATH"] = self.path
 
-    def test_stopped_at_the_transient_op_and_run_on_sparse(self):
-        back = runner.fell_back()
-        began = time.monotonic()
-        data = runner.run_deck("opfail", RC, self.dir, ["out"])
-        self.assertLess(time.monotonic() - began, 20)          # stopped, not waited for (60 s)
-        self.assertEqual(runner.fell_back(), back + 1)
-        with open(os.path.join(self.dir, "opfail.sp")) as handle:
-            self.assertNotIn(".options klu", handle.read())      # the deck kept is the Sparse run's
-        self.assertTrue(runner.solver_used(os.path.join(self.dir, "opfail.log"), "sparse"))
+    def test_a_failure_on_klu_fails_once(self):
+        runs = runner.cpu_seconds()[1]
+        with self.assertRaises(runner.RunError) as caught:
+            runner.run_deck("kluerr", RC + "* FAKE: klu fails\n", self.dir, ["out"])
+        self.assertIn("klu", str(caught.exception))
+        self.assertEqual(runner.cpu_seconds()[1], runs + 1)          # one run, no second attempt
+        with open(os.path.join(self.dir, "kluerr.sp")) as handle:
+            self.assertIn(".options klu", handle.read())               # the deck kept is the one that failed
+        self.assertFalse(os.path.exists(os.path.join(self.dir, "kluerr.klu.log")))
+
+    def test_the_same_deck_asked_on_sparse_runs(self):
+        data = os.path.join(self.dir, "p.dat")
+        log = runner.run("plain", RC.replace("DATAFILE", data) + "* FAKE: klu fails\n", self.dir, solver="sparse")
+        self.assertTrue(runner.solver_used(log, "sparse"))
         self.assertTrue(os.path.isfile(data))
-        self.assertIn("run(s) stopped or failed on KLU", runner.cpu_note())
-        self.assertTrue(os.path.isfile(os.path.join(self.dir, "opfail.klu.log")))
-
-    def test_a_failure_on_klu_alone_is_run_on_sparse(self):
-        back = runner.fell_back()
-        data = runner.run_deck("kluerr", RC + "* FAKE: klu fails\n", self.dir, ["out"])
-        self.assertEqual(runner.fell_back(), back + 1)
-        self.assertTrue(os.path.isfile(data))
-        with open(os.path.join(self.dir, "kluerr.klu.log")) as handle:
-            self.assertIn("Timestep too small", handle.read())
-
-    def test_a_failure_on_both_fails(self):
-        with self.assertRaises(runner.RunError):
-            runner.run_deck("botherr", RC + "* FAKE: both fail\n", self.dir, ["out"])
-
-    def test_a_sparse_run_is_not_watched_or_repeated(self):
-        back = runner.fell_back()
-        runner.run("plain", RC.replace("DATAFILE", os.path.join(self.dir, "p.dat")), self.dir, solver="sparse")
-        self.assertEqual(runner.fell_back(), back)
 
 
 class RunAll(unittest.TestCase):
@@ -213,36 +193,18 @@ class RunAll(unittest.TestCase):
 
 
 class Width(unittest.TestCase):
-    """WIDTH from $SIM_WIDTH: 3 unset, the value where it is a whole number 1 to 8, else a failure; the
-    CPU note gives the width and the process's niceness (which a `nice -n N` command sets)."""
+    """WIDTH is 3 whatever the environment says ($SIM_WIDTH is gone), and the CPU note gives it."""
 
-    def child(self, width, nice=0):
+    def test_width_is_three(self):
         code = ("import os, sys; sys.path.insert(0, os.getcwd()); from sim import runner;"
                 " gate = runner._GATE; print(runner.WIDTH, sum(gate.acquire(blocking=False) for _ in range(9)));"
                 " print(runner.cpu_note())")
-        env = dict(os.environ)
-        env.pop("SIM_WIDTH", None)
-        if width is not None:
-            env["SIM_WIDTH"] = width
-        argv = (["nice", "-n", str(nice)] if nice else []) + [sys.executable, "-c", code]
-        return subprocess.run(argv, capture_output=True, text=True, env=env)
-
-    def test_known_widths(self):
-        base = os.nice(0)
-        for width, want in ((None, 3), ("", 3), ("1", 1), ("8", 8)):
-            got = self.child(width)
-            self.assertEqual(got.returncode, 0, got.stderr)
-            first, note = got.stdout.splitlines()
-            self.assertEqual(first.split(), [str(want), str(want)], width)
-            self.assertTrue(note.endswith(f"; nice +{base}, width {want})"), note)
-        got = self.child("1", nice=4)
-        self.assertIn(f"nice +{min(base + 4, 19)}, width 1)", got.stdout)
-
-    def test_bad_widths_fail(self):
-        for width in ("0", "9", "two", "-1", "1.5"):
-            got = self.child(width)
-            self.assertNotEqual(got.returncode, 0, width)
-            self.assertIn("SIM_WIDTH", got.stderr)
+        env = dict(os.environ, SIM_WIDTH="1")
+        got = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, env=env)
+        self.assertEqual(got.returncode, 0, got.stderr)
+        first, note = got.stdout.splitlines()
+        self.assertEqual(first.split(), ["3", "3"])
+        self.assertTrue(note.endswith("; width 3)"), note)
 
 
 if __name__ == "__main__":

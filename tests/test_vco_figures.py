@@ -262,9 +262,14 @@ class Segments(unittest.TestCase):
 
 class Decks(unittest.TestCase):
     def setUp(self):
-        self.env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+        self.env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_SEED")}
         os.environ["SIGNOFF_HEADER"] = "header.spice"
-        os.environ["SIGNOFF_NETLIST"] = "cells.spice"
+        # the run's netlist: a stand-in with the ring's two cells, from which the merged ring is written
+        # into the run's folder (sim/ringnet.py); the decks are read as text, never simulated
+        os.environ["SIGNOFF_NETLIST"] = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases",
+                                                     "ring_cells_stub.spice")
+        os.environ["SIGNOFF_DIR"] = tempfile.mkdtemp(prefix="vco-decks-")
+        os.environ.pop("SIGNOFF_SEED", None)
 
     def tearDown(self):
         for k, v in self.env.items():

@@ -4,6 +4,7 @@ table's flow with its runs replaced by known answers."""
 import math
 import os
 import sys
+import tempfile
 import unittest
 
 import numpy as np
@@ -189,9 +190,14 @@ class Check(unittest.TestCase):
 
 class Decks(unittest.TestCase):
     def setUp(self):
-        self.env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+        self.env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_SEED")}
         os.environ["SIGNOFF_HEADER"] = "header.spice"
-        os.environ["SIGNOFF_NETLIST"] = "cells.spice"
+        # the run's netlist: a stand-in with the ring's two cells, from which the merged ring is written
+        # into the run's folder (sim/ringnet.py); the decks are read as text, never simulated
+        os.environ["SIGNOFF_NETLIST"] = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases",
+                                                     "ring_cells_stub.spice")
+        os.environ["SIGNOFF_DIR"] = tempfile.mkdtemp(prefix="vco-decks-")
+        os.environ.pop("SIGNOFF_SEED", None)
 
     def tearDown(self):
         for k, v in self.env.items():
@@ -301,9 +307,14 @@ def ring_waves(f, stop, vsn=0.8, start=0.0):
 
 class Transient(unittest.TestCase):
     def setUp(self):
-        self.env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+        self.env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_SEED")}
         os.environ["SIGNOFF_HEADER"] = "header.spice"
-        os.environ["SIGNOFF_NETLIST"] = "cells.spice"
+        # the run's netlist: a stand-in with the ring's two cells, from which the merged ring is written
+        # into the run's folder (sim/ringnet.py); the decks are read as text, never simulated
+        os.environ["SIGNOFF_NETLIST"] = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases",
+                                                     "ring_cells_stub.spice")
+        os.environ["SIGNOFF_DIR"] = tempfile.mkdtemp(prefix="vco-decks-")
+        os.environ.pop("SIGNOFF_SEED", None)
 
     def tearDown(self):
         for k, v in self.env.items():

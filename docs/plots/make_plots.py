@@ -69,11 +69,12 @@ def vco_plot(extracted, schematic, run):
 
 
 def lock_plot(folder, run):
-    # the closed loop writes the loop's waveforms, then each block's supply meter (benches/power.py)
+    # the closed loop writes the loop's waveforms but the core's supply (the sum of the blocks'), then
+    # each block's supply source (benches/power.py)
     sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
     import power
     _, meters = power.metered_core(power.core_text())
-    w = read_wrdata(os.path.join(folder, "closed.dat"), list(WAVES) + list(meters.values()))
+    w = read_wrdata(os.path.join(folder, "closed.dat"), [x for x in WAVES if x != "i(vdd)"] + list(meters.values()))
     t, smp = w["smp"]
     _, rop = w["rop"]
     _, ron = w["ron"]

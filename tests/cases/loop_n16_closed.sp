@@ -1,7 +1,7 @@
 * loop bench: closed loop at N = 16, started in the sequencer's order, with a reference phase step
 .include "@HEADER@"
 .include "@NETLIST@"
-.include "@ROOT@/cells/ring.spice"
+.include "@RINGNET@"
 .include "@ROOT@/cells/core.spice"
 .include "@ROOT@/benches/lib/drivers.spice"
 Vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 * loop bench: open-loop run 0
 .include "@HEADER@"
 .include "@NETLIST@"
-.include "@ROOT@/cells/ring.spice"
+.include "@RINGNET@"
 .include "@ROOT@/cells/core.spice"
 .include "@ROOT@/benches/lib/drivers.spice"
 Vdd vdd 0 {vdd}
