@@ -1403,11 +1403,13 @@ LAG_DV = 0.02          # V: vctrl's step, small against the window (0.6 V): at t
                        # (0.4 %) and leads the held ring by 0.08 of a cycle 30 ns after the step
 LAG_AT = 10e-9         # the step, 10 ns after the ring starts from its operating point: the held run takes
                        # out the ring's own settling, common to both runs (at tt a step at 20 ns, with 40 ns
-                       # after it, gave the same delay and pole within 20 ps)
+                       # after it, gave the same delay and pole within 20 ps; one at 5 ns the same lag,
+                       # 3.765 ns, split 10 ps apart)
 LAG_AFTER = 30e-9      # the record after the step: 8 equivalent lags, the pole's tail e^-11 of its start.
                        # At tt the fit over 20 ns after the step read the lag 0.03 ns longer (3.79 ns), over
                        # 30 and 40 ns 3.76 ns. The deck's length: LAG_AT + LAG_AFTER, 40 ns, twice (held and
-                       # stepped): 20 and 26 s of CPU at tt
+                       # stepped): 21 and 22 s of CPU at tt (the ring's pairs as one; a largest step of 25 ps
+                       # in place of RUN_STEP gave the same figures to 1 ps and saved no CPU)
 LAG_EDGE = 50e-12      # the step's edge, a ramp: the fit's origin is its middle
 LAG_R = 50             # ohm, the bench source's resistance into the ring's vctrl pin: with the pin's 0.17 pF
                        # (vctrl_load) 8.5 ps, which stays in the figures (0.2 % of the lag)
@@ -1496,11 +1498,14 @@ def fit_lag(x, lead, grid=LAG_GRID):
 
 def lag_lead(held, stepped, at, before=LAG_BEFORE):
     """(x, lead) from the rising differential crossings of the held and the stepped run (one deck:
-    the same crossings before the step, within LAG_SAME, or it fails): for each held crossing from
-    `before` ahead of the step on, x its time less the step's `at`, lead the stepped ring's phase lead
-    over the held one in cycles, (t_held - t_stepped) f_held (f_held over the held crossings' intervals
-    there)."""
+    the same crossings before the step, within LAG_SAME, or it fails): for each pair of k-th
+    crossings from `before` ahead of the step on, x the stepped crossing's time less the step's `at`
+    and lead the stepped ring's phase lead over the held one there, in cycles: the held ring reaches
+    the same phase (t_held - t_stepped) later, so the lead is (t_held - t_stepped) f_held (f_held over
+    the held crossings' intervals there)."""
     held, stepped = np.asarray(held, float), np.asarray(stepped, float)
+    if not (np.all(np.isfinite(held)) and np.all(np.isfinite(stepped))):
+        raise MeasureError("a crossing of the lag's runs is not a finite time")
     n = min(held.size, stepped.size)
     if n < 12:
         raise MeasureError("the lag's runs gave fewer than twelve crossings")
@@ -1511,8 +1516,8 @@ def lag_lead(held, stepped, at, before=LAG_BEFORE):
     if np.max(np.abs(held[pre] - stepped[pre])) > LAG_SAME:
         raise MeasureError("the held and the stepped run differ before the step: not the same deck")
     f_held = np.interp(held, (held[1:] + held[:-1]) / 2, 1 / np.diff(held))
-    keep = held >= at - before
-    return held[keep] - at, (held[keep] - stepped[keep]) * f_held[keep]
+    keep = stepped >= at - before
+    return stepped[keep] - at, (held[keep] - stepped[keep]) * f_held[keep]
 
 
 def frequency_lag(held, stepped, at, dv):
@@ -1626,7 +1631,7 @@ def deck_vctrl_load(vdd, code, v_lock):
     low, as 95 % of a reference period), the helper's up and dn low (silent in its dead zone); the
     ring with its loads (the ring's stages sit at their operating point, which leaves the band array,
     the only part on vctrl, at its own). An operating point (vsn and vsp written) and the pins'
-    admittances from LOAD_FREQS[0] to LOAD_FREQS[1], 10 points a decade: a few seconds of CPU, no
+    admittances from LOAD_FREQS[0] to LOAD_FREQS[1], 10 points a decade: 4.4 s of CPU at tt, no
     transient (the pins are small-signal loads at a DC point)."""
     pins = [name for name, _, _ in VCTRL_PINS]
     lines = head("the blocks' vctrl pins at the 800 MHz lock point: their admittances") + [

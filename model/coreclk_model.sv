@@ -39,7 +39,7 @@ module coreclk_model (
   real det_slope_500, det_slope_800, det_amp_500, det_amp_800, det_delay, det_offset;
   real gm1, gm2, i_sat, tau, t_pul, rh, ch, r1, c1, c2, dz_up, dz_dn, i_fll_up, i_fll_dn;
   real t_vtsw, t_vref, t_bias, t_ring, div_latency, leak_stby, kvco_800;
-  real tau_pw0, tau_pw1, tau_pw2, tau_pw3, tau_sel;
+  real tau_pw0, tau_pw1, tau_pw2, tau_pw3, tau_sel, lag_delay, lag_tau, c_vctrl;
 
   model_params prm (.ready(ready), .vdd(vdd), .temp(temp), .f_ref(f_ref), .vl(vl_f), .vh(vh_f),
     .det_slope_500(det_slope_500), .det_slope_800(det_slope_800), .det_amp_500(det_amp_500),
@@ -48,7 +48,8 @@ module coreclk_model (
     .dz_up(dz_up), .dz_dn(dz_dn), .i_fll_up(i_fll_up), .i_fll_dn(i_fll_dn),
     .t_vtsw(t_vtsw), .t_vref(t_vref), .t_bias(t_bias), .t_ring(t_ring),
     .div_latency(div_latency), .leak_stby(leak_stby), .kvco_800(kvco_800),
-    .tau_pw0(tau_pw0), .tau_pw1(tau_pw1), .tau_pw2(tau_pw2), .tau_pw3(tau_pw3));
+    .tau_pw0(tau_pw0), .tau_pw1(tau_pw1), .tau_pw2(tau_pw2), .tau_pw3(tau_pw3),
+    .lag_delay(lag_delay), .lag_tau(lag_tau), .c_vctrl(c_vctrl));
   // the pump window that the pulse-width code pw1 pw0 selects (the pulser's four measured windows)
   always @* case ({pw1, pw0})
     2'd0: tau_sel = tau_pw0;
@@ -82,7 +83,8 @@ module coreclk_model (
   vtsw    u_vtsw (.vt_lo(vt_lo), .vt_hi(vt_hi), .vl(vl), .vh(vh), .t_vtsw(t_vtsw), .vl_final(vl_f),
                   .vh_final(vh_f), .hold(hold), .both(both), .target(target), .tau_sw(tau_sw));
   ring    u_ring (.vctrl(vctrl), .band(band), .dlsb(dlsb), .ring_en(ring_en), .t_ring(t_ring),
-                  .ready(ready), .phase0(phase0), .t0(t0), .freq(freq));
+                  .ready(ready), .lag_delay(lag_delay), .lag_tau(lag_tau), .tick(tick),
+                  .phase0(phase0), .t0(t0), .freq(freq));
   pulser  u_pul  (.ref_clk(ref_in), .en(ss_en), .tau(tau_sel), .t_pul(t_pul), .smp(smp), .pul(pul));
   detector u_det (.phase0(phase0), .t0(t0), .freq(freq), .smp(smp), .en(ss_en),
                   .det_slope_500(det_slope_500), .det_slope_800(det_slope_800), .det_amp_500(det_amp_500),
@@ -101,7 +103,7 @@ module coreclk_model (
   outbuf  u_obuf  (.in(gck), .out(clk_out));
   assign leak_on = (ss_en !== 1'b1) && (fll_en !== 1'b1) && !hold;
   always @* i_sum = i1 + i2 + i3;
-  lpf     u_lpf  (.i(i_sum), .r1(r1), .c1(c1), .c2(c2), .leak_stby(leak_stby), .vdd(vdd), .hold(hold),
+  lpf     u_lpf  (.i(i_sum), .r1(r1), .c1(c1), .c2(c2), .c_pin(c_vctrl), .leak_stby(leak_stby), .vdd(vdd), .hold(hold),
                   .leak_on(leak_on), .target(target), .tau_sw(tau_sw), .tick(tick), .vctrl(vctrl), .v1(v1));
 
   // assertions of the model

@@ -13,6 +13,10 @@ Inputs (a folder that holds the block benches' files, see read_params and read_t
                 det_delay t_pul tau          detector path delay, sampling edge to pul, pump window, s
                 gm1 gm2                      pump transconductances while pul is high, A/V
                 rh ch r1 c1 c2               high-pass and loop-filter values, ohm and F
+                c_vctrl                      capacitance on vctrl outside the filter (the blocks' pins
+                                             and the wire), in parallel with C2, F
+                lag_delay lag_tau            the ring's frequency follows vctrl through
+                                             exp(-s lag_delay) / (1 + s lag_tau), s
                 f_ref vl vh                  reference, tuning window
   tuning.csv    ring frequency f_hz against vctrl_v for every band code
 
@@ -22,8 +26,13 @@ The equations, as they read in the thesis (continuous time):
                                                             thesis' 2 A of equation 22
   HP(s)     = s RH CH / (1 + s RH CH)
   Kpd(s)    = Kd (gm1 + gm2 HP(s)) tau / Tref               A/rad              (equation 38)
-  Z(s)      = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))       (the filter, lpf)
-  A(s)      = Kpd(s) Z(s) 2 pi Kvco / s                     open loop          (equation 27)
+  Z(s)      = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))       (the filter, lpf; C2
+                                                            here and below is the filter's c2 and the
+                                                            blocks' c_vctrl beside it)
+  P(s)      = exp(-s lag_delay) / (1 + s lag_tau)           the ring's frequency against its vctrl
+                                                            (the band array's V-to-I mirror and its vsn
+                                                            and vsp lines)
+  A(s)      = Kpd(s) Z(s) P(s) 2 pi Kvco / s                open loop          (equation 27, with P)
   G(s)      = A / (1 + A)                                   N x reference phase to output (equation 28)
   f_ZF = gm1 / (2 pi (gm1 + gm2) RH CH), f_PF = 1 / (2 pi RH CH)               (equations 39, 40)
 
@@ -46,13 +55,22 @@ degrees high, so the figures come from the exact sampled-data (z-domain) loop:
             (1 - qt) / (1 - a), about 0.56 for RH CH = 2 Tref: the tracking half of the period
             leaves the second path with a gain at DC, and the added zero and pole move closer together.
   Kdd(z)    = Kd (gm1 + gm2 HPd(z))                         pulse current per rad of sampled error
-  F(s)      = Z(s) 2 pi Kvco / s                            output phase per ampere into the filter
+  F(s)      = Z(s) P(s) 2 pi Kvco / s                       output phase per ampere into the filter
   Gc(s)     = exp(-s t0) (1 - exp(-s tau)) / s F(s)         output phase for a current pulse of 1 A
   Gp(z)     = sum over n >= 1 of the response Gc sampled at n Tref, z^-n  (= (1/T) sum_k Gc(s + j k ws))
-            with Z(s) 2 pi Kvco / s = K0 p2 (1 + s R1 C1) / (s^2 (s + p2)), K0 = 2 pi Kvco / (C1 + C2),
-            p2 = (C1 + C2) / (R1 C1 C2), B = R1 C1^2 / (C1 + C2), b = exp(-p2 Tref), in closed form
+            The delay of P joins t0: the pulse's effect starts t1 = t0 + lag_delay after the sampling
+            edge (t1 + tau must lie inside the period). The rest, Z(s) 2 pi Kvco / (s (1 + s lag_tau)),
+            in partial fractions: K0 p2 (1 + s R1 C1) / (s^2 (s + p2) (1 + s TL))
+              = K0 / s^2 + K0 (B - TL) / s + C2' / (s + p2) + C3 / (s + p3),
+            K0 = 2 pi Kvco / (C1 + C2), p2 = 1 / T2 = (C1 + C2) / (R1 C1 C2), B = R1 C1^2 / (C1 + C2),
+            TL = lag_tau, p3 = 1 / TL, C2' = -K0 B T2 / (T2 - TL), C3 = K0 TL (TL - R1 C1) / (TL - T2)
+            (no C3 term where TL = 0). Each term's pulse response sampled at n T (n >= 1), summed:
+              1 / s^2:     tau T z / (z - 1)^2 - tau (t1 + tau / 2) / (z - 1)
+              1 / s:       tau / (z - 1)
+              1 / (s + p): (exp(-p (T - t1 - tau)) - exp(-p (T - t1))) / (p (z - exp(-p T)))
+            so that, with TL = 0 and lag_delay = 0,
             Gp(z) = K0 [tau T z / (z - 1)^2 + (tau (B - t0) - tau^2 / 2) / (z - 1)
-                        - (B / p2) (exp(p2 tau) - 1) exp(p2 t0) b / (z - b)]
+                        - (B / p2) (exp(p2 tau) - 1) exp(p2 t0) b / (z - b)],  b = exp(-p2 T)
   L(z)      = Kdd(z) Gp(z)                                  the sampled open loop
   H(jw)     = Kdd(z) Gc(jw) / T / (1 + L(z)), z = exp(jw T)  N x reference phase to output phase (its
             baseband part); the -3 dB bandwidth is where |H| falls to 1/sqrt 2.
@@ -92,7 +110,10 @@ N_VALUES = (10, 12, 14, 16)
 HOLD = 0.5
 # The keys of params.txt that these equations read (a missing one fails).
 KEYS = ("f_ref", "vl", "vh", "det_slope_500", "det_slope_800", "det_delay", "gm1", "gm2", "tau",
-        "t_pul", "rh", "ch", "r1", "c1", "c2", "tau_pw0", "tau_pw1", "tau_pw2", "tau_pw3")
+        "t_pul", "rh", "ch", "r1", "c1", "c2", "tau_pw0", "tau_pw1", "tau_pw2", "tau_pw3",
+        "lag_delay", "lag_tau", "c_vctrl")
+# The keys that may be zero (a figure that may be absent), never negative: the rest must be positive.
+ZERO_KEYS = ("det_delay", "lag_delay", "lag_tau", "c_vctrl")
 STRING_KEYS = ("corner",)
 TUNING_HEADER = ["code", "dlsb", "vctrl_v", "f_hz"]
 CODES = range(32)
@@ -109,7 +130,7 @@ def read_params(path, keys=KEYS):
     """params.txt as {name: value}, by sim/params.py (the one reader: a line each, `name value`, '#'
     starts a comment; floats except the corner's name; fails on a line that does not parse, a
     repeated name, a value that is not a finite number, or a missing key among keys), then the
-    equations' own rules: every key positive (det_delay not negative), vh above vl."""
+    equations' own rules: every key positive (those of ZERO_KEYS not negative), vh above vl."""
     try:
         out = params_file.read_params(path, keys)
     except params_file.ParamsError as error:
@@ -118,10 +139,11 @@ def read_params(path, keys=KEYS):
     if missing:
         raise LoopError(f"{path}: missing {', '.join(missing)}")
     for k in keys:
-        if k not in STRING_KEYS and k not in ("det_delay",) and not out[k] > 0:
+        if k not in STRING_KEYS and k not in ZERO_KEYS and not out[k] > 0:
             raise LoopError(f"{path}: {k} = {out[k]} must be positive")
-    if out.get("det_delay", 0) < 0:
-        raise LoopError(f"{path}: det_delay = {out['det_delay']} is negative")
+    for k in ZERO_KEYS:
+        if out.get(k, 0) < 0:
+            raise LoopError(f"{path}: {k} = {out[k]} is negative")
     if "vl" in out and "vh" in out and not out["vh"] > out["vl"]:
         raise LoopError(f"{path}: vh {out['vh']} is not above vl {out['vl']}")
     return out
@@ -246,16 +268,27 @@ def kpd_ct(p, s, k_d):
     return k_d * (p["gm1"] + p["gm2"] * hp_ct(p, s)) * p["tau"] * p["f_ref"]
 
 
+def c2_all(p):
+    """The capacitance across vctrl beside the R1-C1 branch: the filter's C2 and the blocks' pins and
+    wire on vctrl (c_vctrl)."""
+    return p["c2"] + p["c_vctrl"]
+
+
 def z_lf(p, s):
-    """The loop filter's impedance: C1 + R1 in series, C2 across."""
-    r1, c1, c2 = p["r1"], p["c1"], p["c2"]
+    """The impedance on vctrl: C1 + R1 in series, C2 and c_vctrl across."""
+    r1, c1, c2 = p["r1"], p["c1"], c2_all(p)
     ct = c1 + c2
     return (1 + s * r1 * c1) / (s * ct * (1 + s * r1 * c1 * c2 / ct))
 
 
+def lag(p, s):
+    """The ring's frequency against its vctrl: exp(-s lag_delay) / (1 + s lag_tau)."""
+    return np.exp(-s * p["lag_delay"]) / (1 + s * p["lag_tau"])
+
+
 def a_ct(p, s, k_d, kvco):
-    """Equation 27, continuous time: Kpd(s) Z(s) 2 pi Kvco / s."""
-    return kpd_ct(p, s, k_d) * z_lf(p, s) * 2 * math.pi * kvco / s
+    """Equation 27, continuous time, with the ring's lag: Kpd(s) Z(s) P(s) 2 pi Kvco / s."""
+    return kpd_ct(p, s, k_d) * f_lf(p, s, kvco)
 
 
 def zero_pole(p):
@@ -283,8 +316,8 @@ def kdd(p, z, k_d, hold=HOLD):
 
 
 def f_lf(p, s, kvco):
-    """Output phase per ampere into the filter: Z(s) 2 pi Kvco / s."""
-    return z_lf(p, s) * 2 * math.pi * kvco / s
+    """Output phase per ampere into the filter: Z(s) P(s) 2 pi Kvco / s."""
+    return z_lf(p, s) * lag(p, s) * 2 * math.pi * kvco / s
 
 
 def gc(p, s, kvco):
@@ -293,18 +326,29 @@ def gc(p, s, kvco):
 
 
 def gp_d(p, z, kvco):
-    """The pulse response Gc sampled at the sampling edges, as a z-transform (closed form, head)."""
-    r1, c1, c2, tau, tref = p["r1"], p["c1"], p["c2"], p["tau"], 1 / p["f_ref"]
+    """The pulse response Gc sampled at the sampling edges, as a z-transform (closed form, head: the
+    ring's lag delay joins t0, its pole a partial fraction of its own)."""
+    r1, c1, c2, tau, tref = p["r1"], p["c1"], c2_all(p), p["tau"], 1 / p["f_ref"]
     ct = c1 + c2
     k0 = 2 * math.pi * kvco / ct
-    p2 = ct / (r1 * c1 * c2)
+    t2 = r1 * c1 * c2 / ct
     big_b = r1 * c1 * c1 / ct
-    b = math.exp(-p2 * tref)
-    start = t0(p)
+    tl = p["lag_tau"]
+    start = t0(p) + p["lag_delay"]
     if start <= 0 or start + tau >= tref:
-        raise LoopError(f"the pump pulse ({start:.3g} s + {tau:.3g} s) does not fit in a reference period")
-    return k0 * (tau * tref * z / (z - 1) ** 2 + (tau * (big_b - start) - tau * tau / 2) / (z - 1)
-                 - big_b / p2 * math.expm1(p2 * tau) * math.exp(p2 * start) * b / (z - b))
+        raise LoopError(f"the pump pulse and the ring's lag ({start:.3g} s + {tau:.3g} s) do not fit in a "
+                        f"reference period")
+    if tl < 0 or abs(tl - t2) <= 1e-9 * t2:
+        raise LoopError(f"the ring's lag pole ({tl:.3g} s) is negative or the filter's own ({t2:.3g} s)")
+    terms = [(1 / t2, -k0 * big_b * t2 / (t2 - tl))]
+    if tl > 0:
+        terms.append((1 / tl, k0 * tl * (tl - r1 * c1) / (tl - t2)))
+    out = (k0 * (tau * tref * z / (z - 1) ** 2 - tau * (start + tau / 2) / (z - 1))
+           + k0 * (big_b - tl) * tau / (z - 1))
+    for pole, residue in terms:
+        out = out + residue * (math.exp(-pole * (tref - start - tau)) - math.exp(-pole * (tref - start))) / (
+            pole * (z - math.exp(-pole * tref)))
+    return out
 
 
 def l_d(p, z, k_d, kvco, hold=HOLD):
@@ -415,7 +459,10 @@ def sampled_step(l_of_z, periods, points=8192):
     return np.cumsum(impulse)[:periods]
 
 
-def step_figures(p, tuning, n, records=(25, 75), hold=HOLD, step=30e-12):
+STEP = 60e-12              # the reference phase step of the agreement rows (the loop bench's), s
+
+
+def step_figures(p, tuning, n, records=(25, 75), hold=HOLD, step=STEP):
     """The sampled loop's reference phase step at N, measured as the benches measure it
     (measure.step.step_response, the level before the step and the final value from the record
     itself) over records of each length in records (reference periods after the step):
@@ -513,6 +560,8 @@ def main(argv):
     print(f"* high-pass path (equations 39, 40): f_ZF = {fz / 1e6:.3g} MHz, f_PF = {fp / 1e6:.3g} MHz; "
           f"sampled with hold share {HOLD}: the second path's gain {abs(hp_d(p, 1.0)):.3f} at DC, "
           f"{abs(hp_d(p, -1.0)):.3f} at half the reference")
+    print(f"* the ring's frequency follows vctrl {p['lag_delay'] * 1e9:.3f} ns late through a {p['lag_tau'] * 1e9:.3f} ns"
+          f" pole; C2 {p['c2'] * 1e12:.3f} pF and {p['c_vctrl'] * 1e12:.3f} pF of the blocks' pins and wire on vctrl")
     for n, r in per_n.items():
         print(f"* N = {n}: {r['f_hz'] / 1e6:.0f} MHz band {r['band']} vctrl {r['vctrl']:.3f} V "
               f"Kvco {r['kvco'] / 1e6:.1f} MHz/V Kd {r['kd']:.3f} V/rad: bandwidth {r['bw_hz'] / 1e6:.3f} MHz, "
@@ -527,7 +576,8 @@ def main(argv):
         for periods, got in step_figures(p, tuning, 16).items():
             said = (f"settle {got[0] * 1e9:.0f} ns, overshoot {got[1]:.2f} %" if isinstance(got, tuple)
                     else f"not measured: {got}")
-            print(f"* N = 16: the sampled loop's 30 ps reference phase step over {periods} periods after it: {said}")
+            print(f"* N = 16: the sampled loop's {STEP * 1e12:.0f} ps reference phase step over {periods} periods"
+                  f" after it: {said}")
     if failed:
         print(f"loop: the figures need every N of {N_VALUES}; N = {', '.join(map(str, failed))} failed",
               file=sys.stderr)

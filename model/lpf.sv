@@ -1,6 +1,8 @@
 `timescale 1ns/1ps
 // lpf: the passive second-order loop filter on vctrl: C2 from vctrl to vss, in parallel with R1 in
-// series with C1 (r1, c1, c2 as the block bench measures them), fed by the sum of the pump currents.
+// series with C1 (r1, c1, c2 as the block bench measures them on the bare lpf cell), fed by the sum of
+// the pump currents. c_pin, the capacitance of the other blocks' vctrl pins and of the wire (the block
+// benches' c_vctrl), lies across vctrl with C2: the filter's C2 here is c2 + c_pin.
 //
 // With the current i constant over an update interval h the solution is exact: the charge
 // Q = C1 v1 + C2 vctrl grows by i h, and d = vctrl - v1 relaxes to i tau / C2 with
@@ -11,7 +13,7 @@
 // at leak_stby V/s (the block bench's figure), a leakage that stops at the rail it leaks towards.
 // vctrl starts at vinit (plusarg +vctrl0=V, default 0: an uncharged filter).
 module lpf (
-  input  real  i, r1, c1, c2, leak_stby, vdd,
+  input  real  i, r1, c1, c2, c_pin, leak_stby, vdd,
   input  logic hold, leak_on,
   input  real  target, tau_sw,
   input  logic tick,
@@ -26,20 +28,21 @@ module lpf (
     tgt_held = 0.0; tsw_held = 1.0;
   end
   always @(i or hold or leak_on or target or tau_sw or tick) begin
-    real now, h, c, q, d, tau, dinf, k, vc, vv;
+    real now, h, c, q, d, tau, dinf, k, vc, vv, c2t;
     now = $realtime * 1e-9;
     h = now - t_last;
+    c2t = c2 + c_pin;
     if (h > 0.0 && c1 > 0.0 && c2 > 0.0) begin
       if (hold_held === 1'b1) begin
         k = $exp(-h / tsw_held);
         vctrl = tgt_held + (vctrl - tgt_held) * k;
         v1 = tgt_held + (v1 - tgt_held) * k;
       end else begin
-        c = c1 + c2;
-        q = c1 * v1 + c2 * vctrl + i_held * h;
+        c = c1 + c2t;
+        q = c1 * v1 + c2t * vctrl + i_held * h;
         d = vctrl - v1;
-        tau = r1 * c1 * c2 / c;
-        dinf = i_held * tau / c2;
+        tau = r1 * c1 * c2t / c;
+        dinf = i_held * tau / c2t;
         d = dinf + (d - dinf) * $exp(-h / tau);
         vc = (q + c1 * d) / c;
         vv = vc - d;

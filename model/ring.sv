@@ -21,12 +21,19 @@
 // MHz at 1.046 V and 800.03 MHz at 1.350 V, 0.15 V above VH) still rises there at about the window's
 // gain, so above VH the held f lies below that ring's and is no bound of the real curve; below VL
 // nothing was measured either way.
+// The frequency follows vctrl late (the block benches' lag deck, the ring's own V-to-I mirror node and
+// its vsn and vsp lines with their filter caps): f is taken at vlag, vctrl delayed by lag_delay (a
+// transport delay: each change of vctrl comes back lag_delay later) and then through a pole of
+// lag_tau, integrated exactly over each interval between updates with its input held (updates on every
+// change of the delayed vctrl and on the solver's tick; the frequency is then held to the next update,
+// half a tick of extra lag on average, 25 ps at the default 50 ps tick against the some 3.8 ns measured).
+// A vctrl set at time 0 (a preset, +vctrl0) starts both at it. Band and dlsb changes act at once.
 // ring_en: the ring runs t_ring after ring_en rises (start-up to full swing, from the block bench)
 // and stops at once when it falls. The phase is in ring cycles; a whole number is a locking (rising)
 // differential zero crossing. Outputs: phase0 at time t0 (s) and the frequency freq (Hz) held since
 // t0, so that any reader takes phase(t) = phase0 + freq (t - t0) exactly. The phase is updated on
-// every change of an input (vctrl changes on the solver's ticks and on every current step): forward
-// Euler in time, exact for the ring's phase between updates.
+// every change of an input (the lagged vctrl changes on the solver's ticks): forward Euler in time,
+// exact for the ring's phase between updates.
 // The starting phase is drawn from the seed (+seed=N).
 module ring (
   input  real vctrl,
@@ -35,6 +42,8 @@ module ring (
   input  logic ring_en,
   input  real t_ring,
   input  logic ready,
+  input  real lag_delay, lag_tau,
+  input  logic tick,
   output real phase0, t0, freq
 );
   localparam int MAXP = 16;
@@ -141,15 +150,32 @@ module ring (
   end
   always @(negedge ring_en) begin gen = gen + 1; running = 0; end
 
+  // the lag: vdel, vctrl lag_delay late; vlag, vdel through the pole lag_tau (held input vdel_held
+  // since t_lag)
+  real vdel, vdel_held, vlag, t_lag;
+  initial begin vdel = 0.0; vdel_held = 0.0; vlag = 0.0; t_lag = 0.0; end
+  always @(vctrl)
+    if ($realtime == 0.0) begin vdel = vctrl; vdel_held = vctrl; vlag = vctrl; end
+    else vdel <= #(lag_delay * 1e9) vctrl;
+  always @(vdel or tick) begin : pole
+    real now, h;
+    now = $realtime * 1e-9;
+    h = now - t_lag;
+    if (!(lag_tau > 0.0)) vlag = vdel;
+    else if (h > 0.0) vlag = vdel_held + (vlag - vdel_held) * $exp(-h / lag_tau);
+    t_lag = now;
+    vdel_held = vdel;
+  end
+
   // the ring's frequency at this instant
   function automatic real f_now();
     real f;
     if (!running || !loaded || ((^{band, dlsb}) === 1'bx)) return 0.0;
-    f = f_of(band, dlsb, vctrl);
+    f = f_of(band, dlsb, vlag);
     return f > 0.0 ? f : 0.0;
   endfunction
 
-  always @(vctrl or band or dlsb or running or loaded) begin
+  always @(vlag or band or dlsb or running or loaded) begin
     real now;
     now = $realtime * 1e-9;
     phase0 = phase0 + freq * (now - t0);

@@ -12,9 +12,13 @@ KEYS = ("corner", "vdd", "temp", "f_ref", "vl", "vh",
         "gm1", "gm2", "i_sat", "tau", "t_pul", "rh", "ch", "r1", "c1", "c2", "dz", "i_fll",
         "t_vtsw", "t_vref", "t_bias", "t_ring", "div_latency", "leak_stby", "kvco_800",
         "tau_pw0", "tau_pw1", "tau_pw2", "tau_pw3",
-        "dz_up", "dz_dn", "i_fll_up", "i_fll_dn")
+        "dz_up", "dz_dn", "i_fll_up", "i_fll_dn",
+        "lag_delay", "lag_tau", "c_vctrl")
 # dz and i_fll are the means of the helper's up and down dead zones and pump currents (dz_up, dz_dn,
 # i_fll_up, i_fll_dn), kept in the file as its figures of the helper; the model takes the four apart.
+# lag_delay and lag_tau: the ring's frequency follows vctrl through exp(-s lag_delay) / (1 + s lag_tau)
+# (the band array's V-to-I mirror and the vsn and vsp lines); c_vctrl: the capacitance on vctrl outside
+# the loop filter (every block's vctrl pin and the wire), in parallel with the filter's c2.
 STRINGS = ("corner",)
 
 

@@ -749,5 +749,205 @@ class DetectorCoverage(unittest.TestCase):
         self.assertAlmostEqual(got["t_ref"], (16 + blocks.DET_STEP) * period, delta=1e-15)
 
 
+
+def stepped_ring(at, df, delay, tau, f0=800e6, stop=40e-9):
+    """(held, stepped) rising crossings of a ring at f0 and of the same ring whose frequency steps by df
+    at `at` through a delay and a pole: the stepped ring's phase f0 t + df lag_shape(t - at)."""
+    held = np.arange(1, int(stop * f0)) / f0
+    t = np.linspace(0, stop, 400001)
+    phase = f0 * t + df * blocks.lag_shape(t - at, delay, tau)
+    stepped = np.interp(np.arange(1, int(phase[-1])), phase, t)
+    n = min(held.size, stepped.size)
+    return held[:n], stepped[:n]
+
+
+class Lag(unittest.TestCase):
+    AT = 10e-9
+
+    def test_shape_known_values(self):
+        self.assertEqual(float(blocks.lag_shape(1e-9, 2e-9, 1e-9)), 0.0)
+        self.assertAlmostEqual(float(blocks.lag_shape(5e-9, 2e-9, 0.0)), 3e-9, delta=1e-21)
+        # far past it the phase lags an instant step by delay + tau
+        self.assertAlmostEqual(float(blocks.lag_shape(100e-9, 1e-9, 2e-9)), 97e-9, delta=1e-18)
+        # at one time constant after the delay: tau (1 - (1 - 1/e))
+        self.assertAlmostEqual(float(blocks.lag_shape(3e-9, 1e-9, 2e-9)), 2e-9 * math.exp(-1), delta=1e-20)
+
+    def test_known_delay_and_pole(self):
+        # a pole of a few ns beside the delay, as the ring has, splits from it within 3 ps; a pole near
+        # zero hides behind the crossings' 1.25 ns spacing (its sum with the delay still holds)
+        for delay, tau, split in ((1.2e-9, 2.6e-9, 3), (2.4e-9, 2.6e-9, 3), (1.2e-9, 5.2e-9, 3), (0.0, 2.0e-9, 3),
+                                  (1.5e-9, 0.0, 25)):
+            held, stepped = stepped_ring(self.AT, 3.4e6, delay, tau)
+            got = blocks.frequency_lag(held, stepped, self.AT, 0.02)
+            self.assertAlmostEqual(got["lag_delay"] * 1e12, delay * 1e12, delta=split, msg=(delay, tau))
+            self.assertAlmostEqual(got["lag_tau"] * 1e12, tau * 1e12, delta=split, msg=(delay, tau))
+            self.assertAlmostEqual(got["lag"] * 1e12, (delay + tau) * 1e12, delta=3)
+            self.assertAlmostEqual(got["lag_kvco"] / 170e6, 1, delta=2e-3)
+            self.assertLess(got["lag_residual"], 1e-3)
+
+    def test_a_downward_step_reads_the_same_lag(self):
+        held, stepped = stepped_ring(self.AT, -3.4e6, 1.2e-9, 2.6e-9)
+        got = blocks.frequency_lag(held, stepped, self.AT, -0.02)
+        self.assertAlmostEqual(got["lag"] * 1e12, 3800, delta=4)
+        self.assertAlmostEqual(got["lag_kvco"] / 170e6, 1, delta=2e-3)
+
+    def test_a_frequency_that_falls_with_vctrl_fails(self):
+        held, stepped = stepped_ring(self.AT, -3.4e6, 1.2e-9, 2.6e-9)
+        with self.assertRaises(MeasureError):
+            blocks.frequency_lag(held, stepped, self.AT, 0.02)
+
+    def test_runs_that_differ_before_the_step_fail(self):
+        held, stepped = stepped_ring(self.AT, 3.4e6, 1.2e-9, 2.6e-9)
+        with self.assertRaises(MeasureError):
+            blocks.frequency_lag(held, stepped + 1e-12, self.AT, 0.02)
+
+    def test_missing_or_garbled_runs_fail(self):
+        held, stepped = stepped_ring(self.AT, 3.4e6, 1.2e-9, 2.6e-9)
+        for h, s in ((held[:5], stepped[:5]), (held[held > self.AT], stepped[held > self.AT]), (held, held)):
+            with self.assertRaises(MeasureError):
+                blocks.frequency_lag(h, s, self.AT, 0.02)
+        bad = stepped.copy()
+        bad[-3] = np.nan
+        with self.assertRaises(MeasureError):
+            blocks.frequency_lag(held, bad, self.AT, 0.02)
+        with self.assertRaises(MeasureError):
+            blocks.frequency_lag(held, stepped, self.AT, 0.0)
+
+    def test_a_lead_that_is_no_delay_and_pole_fails(self):
+        x = np.linspace(-2e-9, 30e-9, 40)
+        lead = 3.4e6 * blocks.lag_shape(x, 1.2e-9, 2.6e-9) + 0.01 * np.sin(x / 2e-9)
+        with self.assertRaises(MeasureError):
+            blocks.fit_lag(x, lead)
+
+    def test_a_lag_beyond_the_search_fails(self):
+        held, stepped = stepped_ring(self.AT, 3.4e6, 7e-9, 1e-9, stop=60e-9)
+        with self.assertRaises(MeasureError):
+            blocks.frequency_lag(held, stepped, self.AT, 0.02)
+
+    def test_the_held_and_stepped_decks_differ_in_the_step_alone(self):
+        saved = blocks.head
+        blocks.head = lambda title: ["* block bench"]
+        try:
+            held, probes = blocks.deck_lag(1.8, 15, 0.8463, 0.0, 10e-9, 40e-9, 15e-12)
+            step, _ = blocks.deck_lag(1.8, 15, 0.8463, 0.02, 10e-9, 40e-9, 15e-12)
+        finally:
+            blocks.head = saved
+        diff = [(a, b) for a, b in zip(held, step) if a != b]
+        self.assertEqual(len(held), len(step))
+        self.assertEqual(len(diff), 1)
+        self.assertTrue(diff[0][0].startswith("Vlag") and diff[0][1].endswith("0.86630)"), diff)
+        self.assertIn("Rlag lsrc vctrl 50", held)
+        self.assertEqual(probes, ["v(rop)", "v(ron)"])
+
+
+CORE_TEXT = """* a core
+.subckt core a vctrl vss
+Xring vctrl b rop ron vdd vss ring
+Xcp1 vsp vsn
++ vctrl vdd vss sscp
+* Xcp2 hpp hpn vctrl vdd vss sscp
+Xlpf vctrl vss lpf
+Xfcp up dn vctrl vdd vss fll_cp $ the helper
+cw_vctrl vctrl vss 12fF
+cw_more vss vctrl 0.008p
+cw_other rop vss 3f
+.ends core
+"""
+
+
+class VctrlLoad(unittest.TestCase):
+    def write_core(self, folder, text=CORE_TEXT):
+        path = os.path.join(folder, "core.spice")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_spice_numbers(self):
+        for word, want in (("20f", 20e-15), ("20fF", 20e-15), ("1.5p", 1.5e-12), ("3meg", 3e6), ("2m", 2e-3),
+                           ("2M", 2e-3), ("1e-15", 1e-15), ("4.7k", 4.7e3), ("-3u", -3e-6), (".5n", 0.5e-9)):
+            self.assertAlmostEqual(blocks.spice_number(word) / want, 1, places=12, msg=word)
+        for word in ("f20", "abc", "", "1.2.3f"):
+            with self.assertRaises(MeasureError, msg=word):
+                blocks.spice_number(word)
+
+    def test_the_committed_core(self):
+        lines = blocks.subckt_lines(blocks.CORE, "core")
+        self.assertEqual(blocks.vctrl_cells(lines), ["fll_cp", "lpf", "ring", "sscp", "sscp", "vtsw"])
+        wire, names = blocks.wire_load(lines)
+        self.assertEqual(names, ["cw_vctrl"])
+        self.assertAlmostEqual(wire, 20e-15, delta=1e-21)
+        # the deck's blocks are the core's on vctrl but the filter
+        self.assertEqual(sorted(c for _, c, _ in blocks.VCTRL_PINS),
+                         [c for c in blocks.vctrl_cells(lines) if c != blocks.FILTER_CELL])
+
+    def test_a_core_file_read_as_spice_reads_it(self):
+        with tempfile.TemporaryDirectory() as folder:
+            lines = blocks.subckt_lines(self.write_core(folder), "core")
+            self.assertEqual(blocks.vctrl_cells(lines), ["fll_cp", "lpf", "ring", "sscp"])
+            wire, names = blocks.wire_load(lines)
+            self.assertAlmostEqual(wire, 20e-15, delta=1e-21)
+            self.assertEqual(names, ["cw_vctrl", "cw_more"])
+            with self.assertRaises(MeasureError):
+                blocks.wire_load(lines, "nowhere")
+            with self.assertRaises(MeasureError):
+                blocks.subckt_lines(self.write_core(folder, CORE_TEXT.replace(".ends core", "")), "core")
+            with self.assertRaises(MeasureError):
+                blocks.subckt_lines(os.path.join(folder, "none.spice"), "core")
+            with self.assertRaises(MeasureError):
+                blocks.subckt_lines(self.write_core(folder), "ring")
+
+    def test_pin_capacitance(self):
+        f = np.logspace(5, 9, 41)
+        y = 0.2e-6 + 2j * np.pi * f * 168e-15
+        self.assertAlmostEqual(blocks.pin_capacitance(f, y) / 168e-15, 1, places=9)
+        self.assertAlmostEqual(blocks.pin_capacitance(f, y, 1e8) / 168e-15, 1, places=9)
+        for bad in ((f, -y), (f, y * np.nan), (f[:10], y[:10]), (f, y[:5])):
+            with self.assertRaises(MeasureError):
+                blocks.pin_capacitance(*bad)
+
+    def fake_ac(self, caps):
+        def read(path, names):
+            self.assertTrue(path.endswith("vctrl_load.dat.ac"))
+            f = np.logspace(5, 9, 41)
+            out = {}
+            for name in names:
+                pin, part = name[:-1], name[-1]
+                y = 2j * np.pi * f * caps[pin]
+                out[name] = (f, y.real if part == "r" else y.imag)
+            return out
+        return read
+
+    def test_the_sum_of_the_pins_and_the_wire(self):
+        caps = {"ring": 168e-15, "sscp1": 21e-15, "sscp2": 22e-15, "fll_cp": 1.4e-15, "vtsw": 33e-15}
+        ran = []
+        saved = blocks.run, blocks.read_wrdata, blocks.head
+        blocks.run = lambda name, lines, folder, probes: ran.append((name, lines))
+        blocks.read_wrdata = self.fake_ac(caps)
+        blocks.head = lambda title: ["* block bench"]
+        try:
+            got = blocks.measure_vctrl_load("x", 1.8, 15, 0.8463)
+        finally:
+            blocks.run, blocks.read_wrdata, blocks.head = saved
+        self.assertAlmostEqual(got["c_vctrl"] / (sum(caps.values()) + 20e-15), 1, places=9)
+        self.assertAlmostEqual(got["c_vctrl_wire"], 20e-15, delta=1e-21)
+        self.assertAlmostEqual(got["c_vctrl_sscp2"], 22e-15, delta=1e-21)
+        name, lines = ran[0]
+        self.assertEqual(name, "vctrl_load")
+        for pin, _, line in blocks.VCTRL_PINS:
+            self.assertIn(line, lines)
+            self.assertIn(f"Vy_{pin} y_{pin} 0 DC 0.84630 AC 1", lines)
+        self.assertFalse([l for l in lines if l.startswith("Xlpf")])
+
+    def test_a_block_on_vctrl_that_the_deck_lacks_fails(self):
+        saved = blocks.run
+        blocks.run = lambda *a: self.fail("no deck may run")
+        try:
+            with tempfile.TemporaryDirectory() as folder:
+                with self.assertRaises(MeasureError):
+                    blocks.measure_vctrl_load(folder, 1.8, 15, 0.85, core=self.write_core(folder))
+        finally:
+            blocks.run = saved
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -23,7 +23,7 @@ def hand_loop(gm1=20e-6):
     L(s) = K (1 + s / wz) / s^2, K = Kd gm1 tau f_ref 2 pi Kvco / (C1 + C2), wz = 1 / (R1 C1)."""
     p = dict(f_ref=50e6, vl=0.6, vh=1.2, det_slope_500=1e9, det_slope_800=1e9, det_delay=0.1e-9,
              gm1=gm1, gm2=1e-30, tau=1e-9, t_pul=0.4e-9, rh=400e3, ch=100e-15,
-             r1=170.6e3, c1=20e-12, c2=1e-16)
+             r1=170.6e3, c1=20e-12, c2=1e-16, lag_delay=0.0, lag_tau=0.0, c_vctrl=0.0)
     return p
 
 
@@ -109,7 +109,8 @@ class HandLoop(unittest.TestCase):
 class SampledParts(unittest.TestCase):
     def setUp(self):
         self.p = dict(f_ref=50e6, tau=1e-9, t_pul=0.4e-9, det_delay=0.2e-9, rh=400e3, ch=100e-15,
-                      r1=18e3, c1=5e-12, c2=0.33e-12, gm1=20e-6, gm2=20e-6)
+                      r1=18e3, c1=5e-12, c2=0.33e-12, gm1=20e-6, gm2=20e-6, lag_delay=0.0, lag_tau=0.0,
+                      c_vctrl=0.0)
 
     def test_pulse_response_closed_form_against_the_alias_sum(self):
         kvco = 200e6
@@ -223,7 +224,8 @@ def good_params():
     return dict(corner="tt", vdd=1.8, temp=27, f_ref=50e6, vl=0.6, vh=1.2, det_slope_500=2.4e9,
                 det_slope_800=2.6e9, det_delay=176e-12, gm1=20e-6, gm2=18e-6, tau=1.02e-9, t_pul=0.4e-9,
                 rh=400e3, ch=100e-15, r1=18e3, c1=5.08e-12, c2=0.33e-12,
-                tau_pw0=0.6375e-9, tau_pw1=0.765e-9, tau_pw2=0.8925e-9, tau_pw3=1.02e-9)
+                tau_pw0=0.6375e-9, tau_pw1=0.765e-9, tau_pw2=0.8925e-9, tau_pw3=1.02e-9,
+                lag_delay=1.2e-9, lag_tau=2.6e-9, c_vctrl=0.26e-12)
 
 
 class Inputs(unittest.TestCase):

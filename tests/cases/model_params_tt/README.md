@@ -14,3 +14,16 @@ keys after kvco_800 that were extra then): they are not copies of `dz` and `i_fl
 (1.51255 and 1.62929 ns against dz = 1.57092 ns; 37.9344 and 39.7631 uA against i_fll = 38.8487 uA).
 The file's comment line that calls the keys after kvco_800 extra is that run's; a run of the current
 benches writes the four among the required keys.
+
+The ring's lag behind vctrl, `lag_delay` and `lag_tau`, and the capacitance on vctrl outside the loop
+filter, `c_vctrl`, are keys that the model and the loop equations require, added after that run. This
+set holds them as a later run of the block benches at tt measured them (`python3 benches/blocks.py`
+with $SIGNOFF_HEADER and $SIGNOFF_NETLIST the model bench's at tt, schematic leaves and the drawn
+isobuf, ring_stage and band_array extracted; the tree of commit 34f61ee with the lag and vctrl_load
+decks and these keys, 2026-12-22): its lag deck (the ring at the 800 MHz band and vctrl of that run's
+tuning table, band 15 at 0.8463 V, a held and a 20 mV stepped run: lag_delay 1.238 ns, lag_tau 2.527 ns,
+their sum 3.765 ns, the step's gain 169.0 MHz/V) and its vctrl_load deck (the pins at 10 MHz: the ring
+168.65 fF, each pump 21.29 fF, the helper's pump 1.42 fF, vtsw 33.10 fF, and core.spice's cw_vctrl
+20 fF: c_vctrl 265.75 fF). That run's other figures belong to the ring of that tree (two cells a
+position, two band array slices), not to the one of commit 9ff78ca that gave the rest of this set, and
+are not copied here; the three keys are appended at the file's end under a comment that says so.
