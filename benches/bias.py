@@ -13,10 +13,15 @@ bias_en is what the logic keeps it at in standby. Two options are measured:
   high  (planned): bias and vref stay on, so leaving standby waits for neither;
   low:  every current off; leaving standby waits for bias start-up and vref recovery.
 
-Each block's share: the deck includes cells/core.spice rewritten in the run folder with a 0 V
-source in series with each block's vdd pin and each block's vctrl pin (ammeters; nothing else
-changes); the supply shares must add up to the supply's current within 1 %, or the bench fails. The
-vctrl ammeters say which block's leakage drives vctrl's drift.
+Each block's share: the deck includes cells/core.spice rewritten in the run folder with a supply
+source of its own for each block's vdd pin (Vam_NAME vdd_NAME 0 {vdd}, its current the block's: the
+core's is their sum, and the deck's own vdd source, which then feeds no block, must carry under 1 %
+of it, or the bench fails) and a 0 V source in series with each block's vctrl pin (ammeters;
+nothing else changes). The vctrl ammeters say which block's leakage drives vctrl's drift. A 0 V
+ammeter in each block's supply, as this bench had before, stopped its runs on KLU at their first
+time point ("Timestep too small; initial timepoint", the standby run at ss_hot on the tree of commit
+8f4f5a2), as it had stopped the loop bench's closed loops; with a source a block the same deck
+found its operating point by dynamic gmin stepping and ran.
 
 Runs, one after another (one ngspice process at a time):
   A  bias_en high for RUN_A: the standby current over the last AVERAGE of it, each block's share,
@@ -71,7 +76,7 @@ RUN_B_LOW = 1.0e-6        # bias_en low this long, then it rises
 RUN_B_WAKE = 2.5e-6       # and the run goes on this long after
 STEP = 0.5e-9             # largest time step (the reference's edges force smaller ones)
 BAND = 31
-PROBE_PREFIX = "vam_"     # ammeters in the blocks' supply pins
+PROBE_PREFIX = "vam_"     # the blocks' own supply sources
 LEAK_PREFIX = "vlk_"      # ammeters in the blocks' vctrl pins
 
 
@@ -82,11 +87,12 @@ def need(name):
     return value
 
 
-# ---- the core with an ammeter in each block's supply ---------------------------------------------
+# ---- the core with a supply source a block -----------------------------------------------------
 
 def probed_core(text, name="core_probed", leak_net="vctrl"):
-    """cells/core.spice's subcircuit `core` as `name`, with a 0 V source between vdd and each
-    instance's vdd pin, and another between leak_net and each instance's pin on it (None: none).
+    """cells/core.spice's subcircuit `core` as `name`, with a supply source of its own for each
+    instance's vdd pin (from the pin to ground at {vdd}), and a 0 V source between leak_net and each
+    instance's pin on it (None: none).
     Returns (text, [instances on vdd], [instances on leak_net]). Fails when the subcircuit, its vdd
     port, any instance on vdd or on leak_net is missing, or when an instance continues onto another
     line (the rewrite reads one line an instance)."""
@@ -125,11 +131,11 @@ def probed_core(text, name="core_probed", leak_net="vctrl"):
                     pin = f"{net}_{inst}"
                     words = [words[0]] + [pin if w == net else w for w in words[1:-1]] + [words[-1]]
                     found[net].append(inst)
-                    ammeters.append(f"{prefix}{inst} {net} {pin} 0")
+                    ammeters.append(f"{prefix}{inst} {pin} 0 {{vdd}}" if net == "vdd" else f"{prefix}{inst} {net} {pin} 0")
             out.append(" ".join(words))
             continue
         if re.match(r"\.ends", line, re.I):
-            out += ["* ammeters: a 0 V source in each block's supply and in each pin on " + str(leak_net)]
+            out += ["* a supply source a block, and an ammeter (a 0 V source) in each pin on " + str(leak_net)]
             out += ammeters
         out.append(line)
     for net, _ in probes:
@@ -178,18 +184,22 @@ def wake_time(t, y, final, tol, start):
 
 
 def shares(waves, names, start, stop):
-    """Mean current drawn from vdd by each block and by the whole core (A), over [start, stop].
-    ngspice gives a source's current as the current into its + node: the supply's reads negative
-    while the core draws, an ammeter's (+ on vdd, - on the block's pin) positive."""
+    """Mean current drawn by each block from its own supply source and by the whole core, their sum
+    (A), over [start, stop]. ngspice gives a source's current as the current into its + node: a
+    block's source reads negative while it draws. The deck's own vdd source feeds no block: it must
+    carry under 1 % of the core's current (else a block is not on a source of its own), and the
+    core must draw (a positive sum)."""
     for key in ["i(vdd)"] + [f"i({PROBE_PREFIX}{n})" for n in names]:
         if key not in waves:
             raise MeasureError(f"the run wrote no waveform {key}")
-    total = -mean_over(*waves["i(vdd)"], start, stop)
-    each = {n: mean_over(*waves[f"i({PROBE_PREFIX}{n})"], start, stop) for n in names}
-    summed = sum(each.values())
-    if not abs(summed - total) <= 0.01 * abs(total) + 1e-9:
-        raise MeasureError(f"the blocks' currents add up to {summed * 1e6:.3f} uA, the supply gives"
-                           f" {total * 1e6:.3f} uA")
+    each = {n: -mean_over(*waves[f"i({PROBE_PREFIX}{n})"], start, stop) for n in names}
+    total = sum(each.values())
+    if not total > 0:
+        raise MeasureError(f"the blocks' sources give {total * 1e6:.3f} uA in all: the core does not draw")
+    rest = -mean_over(*waves["i(vdd)"], start, stop)
+    if not abs(rest) <= 0.01 * total + 1e-9:
+        raise MeasureError(f"the deck's own supply carries {rest * 1e6:.3f} uA beside the blocks' {total * 1e6:.3f} uA:"
+                           " a block is not on a source of its own")
     return total, each
 
 
@@ -285,7 +295,8 @@ def run_b(folder, names, leaks, steady):
     waves = simulate("standby_low_wake", text, folder, cols)
     total, each = shares(waves, names, RUN_B_LOW - AVERAGE, RUN_B_LOW)
     t, i_bias = waves[f"i({PROBE_PREFIX}xbias)"]
-    t_bias = wake_time(t, i_bias, steady["bias"], 0.05, RUN_B_LOW)
+    # the bias block's own source reads negative while it draws: its drawn current is the negation
+    t_bias = wake_time(t, -i_bias, steady["bias"], 0.05, RUN_B_LOW)
     t_vl = wake_time(*waves["vl"], steady["vl"], 0.01, RUN_B_LOW)
     t_vh = wake_time(*waves["vh"], steady["vh"], 0.01, RUN_B_LOW)
     return {"total": total, "each": each, "drift": drift(*waves["vctrl"], 0.2e-6, RUN_B_LOW),

@@ -114,15 +114,30 @@ The start-up order (SEQUENCE), as the logic's sequencer drives it:
   gate_en            GATE_PERIODS reference periods after fll_en (the output gate opens last)
   vt_lo, vt_hi       low throughout (the band search is over)
 
-The phase step's size: PHASE_STEP = 60 ps, 4.8 % of the 1.25 ns ring period (17 degrees, 0.30 rad),
-inside the detector's range of a quarter period (312 ps) either side. Small enough: the sampled sine
-is linear to 1.5 % there (sin x / x at 0.30 rad), and the held voltage moves by about Av x 0.30 rad
-= 0.16 V, some 40 % of the pumps' linear +-0.4 V, so the response is the loop's small-signal one that
-the model is compared on. Large enough, which 30 ps was not: its 2 % settling band is 1.2 ps, where
-at ff_cold the held run's own sampled phase moves by about 0.5 ps from period to period (phase_pp
-1.16 ps over the lock window in the whole run of commit c1c6e9e), and a 30 ps step's 0.6 ps band
-let that scatter decide the settling: in a run of `make agree` on commit 5f6a4a4 (the pair at every
-corner) the ff_cold response stood at 1.025 of the step after its record's 41 periods and was not measured.
+The phase step's size: PHASE_STEP = 120 ps, 9.6 % of the 1.25 ns ring period (35 degrees, 0.60 rad),
+inside the detector's range of a quarter period (312 ps) either side, and far inside the helper's
+dead zone (1.1 ns at ff_cold), so that the helper stays silent and the step is the sub-sampling
+loop's alone. Chosen for the transistors' own scatter, which a smaller step lets decide the 2 %
+settling. The two runs of the pair are one run before the step, but after it their per-period
+difference carries about +-1 to 2 ps of its own at ff_cold that is not the loop's smooth answer,
+whatever the step's size (its cause is not found; the likeliest is numerical: once the two rings
+have parted, ngspice's time points, 25 ps apart at most, fall differently on their crossings; the
+held run alone scatters by about 0.4 ps from period to period in its lock window). Measured by hand at ff_cold on this bench's own preset
+and decks (the held run and stepped runs of 60, 90 and 120 ps, 64 periods after the step, with the
+sign-off's .spiceinit; docs/sweeps/agree.md): 60 ps did not settle within the 41-period record and
+settled at 788 ns within 50, where its 2 % band (1.2 ps) met the scatter (0.987 to 1.019 of the step
+after 40 periods); 90 ps settled at 599.5 ns, 120 ps at 582.5 ns, both within 41 periods, the
+120 ps response inside 1.5 % from the 35th period on. The model on the same block figures gave
+597 / 606 ns at 60 / 120 ps, and its first periods after a 120 ps step (0.185, 0.431, 0.660, 0.841
+of the step) lie on the transistors' (0.197, 0.427, 0.652, 0.846). The cost of the size: at 0.60 rad
+the sampled sine gives 94 % of its small-signal slope, and at ff_cold (det_amp 0.74 V) the first
+period's held voltage, 0.42 V, is near the pumps' limit (i_sat / gm1 = 0.46 V), where the tanh that the
+model's pump follows gives about four fifths of the linear current: the first few periods of the
+response are large-signal on both sides, alike (the model's detector and pumps carry the same sine
+and tanh from the block figures), and the loop is linear again once the error has fallen to half.
+A 30 ps step, the first size, was decided by the scatter at ff_cold (its 0.6 ps band): in a run of
+`make agree` on commit 5f6a4a4 (the pair at every corner) the ff_cold response stood at 1.025 of the
+step after its record's 41 periods and was not measured.
 
 The closed loop's length: 57 ns of sequence, STEP_AFTER (5) periods, then the record: the model's
 settling and 25 % (measure.step.MARGIN: the agreement row passes only where the transistors settle
@@ -196,7 +211,7 @@ SETTLE_PERIODS = 10       # at a sample: reference periods from the first sampli
                           # which 10 periods did not take out (docs/failures/loop-bench-pump-enable-start-kick.md)
 ON = "on"                 # a control of core_deck held high from the operating point on
 WINDOW = 20               # the lock figures' reference periods: the last of the run
-PHASE_STEP = 60e-12       # the reference phase step (the reference's edges come later by this): the
+PHASE_STEP = 120e-12      # the reference phase step (the reference's edges come later by this): the
                           # module's head says why this size
 MODEL_AFTER = 4e-6        # the model's record after the step (200 periods), from which the transistor
                           # record's length is taken
@@ -298,16 +313,17 @@ def reference_source(t0, stop, t_step=None, shift=0.0):
     return "PWL(" + " ".join(f"{t:.9g} {'{vdd}' if v else 0}" for t, v in points) + ")"
 
 
-def core_deck(title, band, vctrl, ref, stop, times, data, probes, dlsb=0, metered=None):
+def core_deck(title, band, vctrl, ref, stop, times, data, probes, dlsb=0, metered=None, length=None):
     """The whole core with vctrl preset (an initial condition of the operating point) and the
     controls stepped at `times` {control: source time, None (held low) or ON (high from the
     operating point on)}; the rest held.
     ref: the reference source text. metered: the text of benches/power.py's core_metered (the core
-    with a supply meter a block), which the deck then holds and instantiates in place of core."""
+    with a supply source a block), which the deck then holds and instantiates in place of core.
+    length: the deck's length and why, a comment line after its title (None: none)."""
     bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
     n1, n0 = nsel_bits(N_DIV)
     held = dict(bits, dl=int(dlsb), n1=n1, n0=n0, vtlo=0, vthi=0, bias=1, ring=1, pw1=n1, pw0=n0)
-    lines = [f"* loop bench: {title}"] + header_lines() + [
+    lines = [f"* loop bench: {title}"] + ([f"* its length: {length}"] if length else []) + header_lines() + [
         "Vdd vdd 0 {vdd}",
         "* the drivers have a supply of their own, which the power figure leaves out",
         "Vdrv vdrv 0 {vdd}",
@@ -373,7 +389,10 @@ def open_run(folder, k, band, dlsb, vctrl, vdd):
     divider released at RSTB, as in the closed-loop run. Ring frequency from T_EN on, and the
     waveforms."""
     times = {"rstb": RSTB, "ss": ON, "gate": T_GATE if T_GATE < OPEN_STOP else None}
-    text = core_deck(f"open-loop run {k}", band, vctrl, "0", OPEN_STOP, times, "DATAFILE", OPEN_PROBES, dlsb)
+    text = core_deck(f"open-loop run {k}", band, vctrl, "0", OPEN_STOP, times, "DATAFILE", OPEN_PROBES, dlsb,
+                     length=f"{OPEN_STOP * 1e9:.0f} ns, to fll_en's time and OPEN_TAIL after it: the divided clock's first"
+                     f" edges after the release at {RSTB * 1e9:.0f} ns place the reference, and the ring's frequency"
+                     f" over the last {(OPEN_STOP - T_EN - 5e-9) * 1e9:.0f} ns sets the preset")
     waves = simulate(f"open{k}", text, folder, OPEN_NAMES)
     t, rop = waves["rop"]
     _, ron = waves["ron"]
@@ -388,7 +407,9 @@ def sampling_delay(folder, vdd):
     fall = 10e-9 + EDGE + HIGH + EDGE / 2
     pw = ["hi" if bit else "lo" for bit in nsel_bits(N_DIV)]     # the pulser's pw1 pw0 = nsel
     text = "\n".join([
-        "* loop bench: the reference path's delay"] + header_lines()[:2] + [
+        "* loop bench: the reference path's delay",
+        "* its length: 40 ns: one reference period after the first edge at 10 ns, to its falling edge and the"
+        " sampling edge after it"] + header_lines()[:2] + [
         f'.include "{root}/benches/lib/drivers.spice"',
         "Vdd vdd 0 {vdd}",
         "Vref refsrc 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)",
@@ -778,14 +799,21 @@ def main():
     names = [w for w in WAVES if w != SUPPLY]
     probes = [CLOSED_PROBES[w] for w in names] + list(meters.values())
     title = f"closed loop at N = {N_DIV}, started in the sequencer's order"
+    if stepped_here:
+        length = (f"{stop * 1e9:.1f} ns: the sequence and {k_step} reference periods to the step, then the record of"
+                  f" {periods} periods ({'the cap' if capped else 'the model step settling and its margin, then HOLD periods'};"
+                  f" measure.step.record_periods), the lock window its last {WINDOW}")
+    else:
+        length = (f"{stop * 1e9:.1f} ns: the sequence and {k_step} reference periods to settle (SETTLE_PERIODS from the"
+                  f" first sampling edge after fll_en), then the lock window of {WINDOW} periods")
     text = core_deck(title + (", held (no step)" if stepped_here else ""), band, vctrl, reference_source(t0, stop), stop,
-                     times, "DATAFILE", probes, dlsb, metered)
+                     times, "DATAFILE", probes, dlsb, metered, length=length)
     jobs = [lambda: with_supply(simulate("closed", text, folder, names + list(meters.values())), meters)]
     if stepped_here:
         # the same deck but for the reference's edges from the step on (and the wrdata list)
         stepped_text = core_deck(title + ", with a reference phase step", band, vctrl,
                                  reference_source(t0, stop, t_step, PHASE_STEP), stop, times, "DATAFILE",
-                                 STEP_PROBES, dlsb, metered)
+                                 STEP_PROBES, dlsb, metered, length=length)
         jobs.append(lambda: simulate("stepped", stepped_text, folder, STEP_NAMES))
     stage(f"presets: {runs} open-loop runs, {presets_s:.0f} s; the closed loop"
           + (f"s (held and stepped, side by side): {2 * stop * 1e9:.0f} ns" if stepped_here else f": {stop * 1e9:.0f} ns")

@@ -32,8 +32,8 @@ class ProbedCore(unittest.TestCase):
         self.assertIn("Xone a b vdd_xone vss one", text)
         self.assertIn("Xtwo b vctrl_xtwo vss two", text)
         self.assertIn("Xthree c vdd_xthree vctrl_xthree vss three", text)
-        self.assertIn("vam_xone vdd vdd_xone 0", text)
-        self.assertIn("vam_xthree vdd vdd_xthree 0", text)
+        self.assertIn("vam_xone vdd_xone 0 {vdd}", text)        # a supply source of its own
+        self.assertIn("vam_xthree vdd_xthree 0 {vdd}", text)
         self.assertIn("vlk_xtwo vctrl vctrl_xtwo 0", text)
         self.assertIn("vlk_xthree vctrl vctrl_xthree 0", text)
         self.assertNotIn("vam_xtwo", text)
@@ -160,26 +160,31 @@ class Leakage(unittest.TestCase):
 
 
 class Shares(unittest.TestCase):
-    def waves(self, a, b, total):
+    def waves(self, a, b, rest=0.0):
+        """Blocks xa and xb drawing a and b from their own sources (ngspice's sign: negative), the
+        deck's own supply carrying rest."""
         t = np.linspace(0, 1e-6, 101)
-        return {"i(vdd)": (t, np.full_like(t, -total)), "i(vam_xa)": (t, np.full_like(t, a)),
-                "i(vam_xb)": (t, np.full_like(t, b))}
+        return {"i(vdd)": (t, np.full_like(t, -rest)), "i(vam_xa)": (t, np.full_like(t, -a)),
+                "i(vam_xb)": (t, np.full_like(t, -b))}
 
     def test_shares_add_up(self):
-        total, each = bias.shares(self.waves(30e-6, 70e-6, 100e-6), ["xa", "xb"], 0, 1e-6)
+        total, each = bias.shares(self.waves(30e-6, 70e-6), ["xa", "xb"], 0, 1e-6)
         self.assertAlmostEqual(total, 100e-6, delta=1e-12)
         self.assertAlmostEqual(each["xa"], 30e-6, delta=1e-12)
         self.assertAlmostEqual(each["xb"], 70e-6, delta=1e-12)
+        total, each = bias.shares(self.waves(70e-6, 30e-6), ["xa", "xb"], 0, 1e-6)   # the other order
+        self.assertAlmostEqual(each["xa"], 70e-6, delta=1e-12)
 
-    def test_a_missing_share_fails(self):
+    def test_a_block_off_its_own_source_fails(self):
+        # 20 uA drawn from the deck's own supply: a block that is not on a source of its own
         with self.assertRaises(MeasureError):
-            bias.shares(self.waves(30e-6, 50e-6, 100e-6), ["xa", "xb"], 0, 1e-6)
+            bias.shares(self.waves(30e-6, 50e-6, 20e-6), ["xa", "xb"], 0, 1e-6)
         with self.assertRaises(MeasureError):
-            bias.shares(self.waves(30e-6, 70e-6, 100e-6), ["xa", "xc"], 0, 1e-6)
+            bias.shares(self.waves(30e-6, 70e-6), ["xa", "xc"], 0, 1e-6)
 
     def test_a_swapped_sign_fails(self):
         with self.assertRaises(MeasureError):
-            bias.shares(self.waves(-30e-6, -70e-6, 100e-6), ["xa", "xb"], 0, 1e-6)
+            bias.shares(self.waves(-30e-6, -70e-6), ["xa", "xb"], 0, 1e-6)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 * loop bench: the reference path's delay
+* its length: 40 ns: one reference period after the first edge at 10 ns, to its falling edge and the sampling edge after it
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/benches/lib/drivers.spice"

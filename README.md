@@ -79,20 +79,30 @@ installs NumPy with pip if Python lacks it, and netlists the leaves and extracts
 needs):
 
     make loop      # the main job: the whole transistor loop locked at N = 16 at one corner
-                   # (CORNER=tt), no mismatch samples: prints freq_err_ppm, phase_pp_ps, spur_dbc,
-                   # power_mw, settle_err_pct, overshoot_err_pct
+                   # (CORNER=tt), no mismatch samples, with its reference phase step: prints
+                   # freq_err_ppm, phase_pp_ps, spur_dbc, power_mw, settle_err_pct, overshoot_err_pct
     make test      # the project's tests
+
+`make loop` prints its stages as it runs (the block decks, the band search and the model's step, the
+presets, the closed loops with their simulated nanoseconds), then the bench's whole output. Its time,
+measured: at ff_cold, 877 s on an 8-core machine of this kind with one other designer's decks beside
+it (block decks 153 s, band search and model step 9 s, presets 125 s, the pair of closed loops 589 s
+for 2 x 986 ns; `make loop CORNER=ff_cold` on the tree of commit 34f61ee, 2026-12-22, before the
+step went from 60 to 120 ps); some 15 minutes at any corner on a quiet machine. It exits non-zero
+while any row that the loop bench measures is unmet or not built (the spread-spectrum rows are not
+built yet: signoff/pending).
 
 `make help` lists the rest. CI is `.ci/run`: it installs what it uses, builds everything from source
 (the leaves, the drawings and their extraction, the logic), runs `make test`, runs `signoff run` on
-each configuration in `signoff/` (coreclk with 17 bench runs at once, the drawn blocks beside it),
+each configuration in `signoff/` (coreclk with as many bench runs at once as the machine has cores,
+`signoff run -j $(nproc)`, the drawn blocks beside it),
 prints each configuration's elapsed time and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
 Every bench runs its own ngspice decks (`sim/runner.py`: one thread a run, on KLU but for the
-budget's .noise decks, at most three of a bench at once, nothing kept between runs or shared between
-benches) and prints its ngspice CPU seconds.
-The sign-off's configuration gives some benches a niceness (the model bench `nice -n 6`; the vco,
-gate and bias benches `nice -n 8`, one ngspice run at a time; the loop's mismatch samples `nice -n
-2`), so that on a busy machine the loop's corners, the longest path, take the larger share of a core.
+budget's .noise decks, which ask for Sparse 1.3 by name; a run that fails on KLU fails its bench; at
+most three of a bench at once, nothing kept between runs or shared between benches) and prints its
+ngspice CPU seconds. No bench has a niceness: nothing in CI depends on a process's priority. At a
+corner every deck that holds the ring takes its pairs of cells as one (`sim/ringnet.py`); at a
+mismatch sample every cell stays apart.
 
 The whole run of `.ci/run` on a clean clone of commit c1c6e9e (2026-12-21, empty HOME, 8 cores) is
 the run that the tables here name. Its verdict was SIGNOFF OPEN (exit 0), 27 of 30 rows: the three
