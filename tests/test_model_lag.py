@@ -72,18 +72,7 @@ def lag_shape(x, delay, tau):
     return u - tau * (1 - math.exp(-u / tau)) if tau > 0 else u
 
 
-class Folder(unittest.TestCase):
-    def setUp(self):
-        self.dir = tempfile.mkdtemp()
-
-    def tearDown(self):
-        shutil.rmtree(self.dir)
-
-    def write(self, name, text):
-        path = os.path.join(self.dir, name)
-        with open(path, "w") as handle:
-            handle.write(text)
-        return path
+from tests.test_sweep_model import Folder  # noqa: E402  (a temporary folder a test, and files written in it)
 
 
 class RingLag(Folder):
