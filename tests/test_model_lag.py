@@ -6,8 +6,6 @@ fails). The benches are written by the tests into their own folders."""
 import math
 import os
 import re
-import shutil
-import tempfile
 import unittest
 
 from tests.test_model_blocks import CASES, MODEL, TUNING, build_and_run, table_rows
