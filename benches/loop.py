@@ -187,7 +187,13 @@ PRESET_PPM = 20           # the preset vctrl puts the open-loop ring this close 
                           # answer to it (about 1 ps at its peak at tt) must be gone within a sample's
                           # SETTLE_PERIODS; 300 ppm (6 ps a period) left it tens of ps
 PRESET_SLACK = 60         # ppm: the closest open-loop run is taken within this when none reached PRESET_PPM
-PRESET_RUNS = 2           # open-loop runs a band at most: the rows' vctrl, then one step by the rows' slope
+PRESET_RUNS = 2           # open-loop runs a band at most at a corner: the rows' vctrl, then one step by the rows' slope
+PRESET_RUNS_SAMPLE = 3    # at a mismatch sample, whose loop deck's ring draws its own mismatch apart from the
+                          # tuning decks': a third run where the second still misses, at the root of the line
+                          # through the first two. In the whole run of commit 02ba8ee, sample 2's ring ran
+                          # 9.24 MHz (1.15 %) off its rows at their vctrl, and its gain was 170 MHz/V against
+                          # the rows' 161 MHz/V: one step by the rows' slope left it 625 ppm off, and the bench
+                          # failed
 PHASE_ERROR = 2e-12       # the start's phase error: the first sampling edge after fll_en comes this
                           # much later than the predicted lock offset. The specification starts the
                           # closed loop with a phase error and runs it until that has settled. At a
@@ -515,12 +521,15 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
     """vctrl and the open-loop waveforms at it: a first vctrl from the block benches' tuning rows,
     corrected once by the tuning table's slope. Returns (vctrl, waves, f, runs, slope, band).
 
-    At most PRESET_RUNS open-loop runs a band, one after the other: the first at the tuning rows'
-    vctrl for TARGET; where that ring misses TARGET by PRESET_PPM or more (the core's loads and its
-    divider are not the tuning decks', and the open-loop ring ran 0.1 to 0.5 % off the rows), the
-    second at the first's vctrl moved by the miss over the rows' slope at that point (the ring's gain
-    is the table's to a few per cent, so one step leaves some tens of ppm; five runs in rounds before
-    took 631 CPU-s at tt in the whole run of commit 5f6a4a4). The closer run is taken where it is
+    At most PRESET_RUNS open-loop runs a band at a corner, one after the other: the first at the
+    tuning rows' vctrl for TARGET; where that ring misses TARGET by PRESET_PPM or more (the core's
+    loads and its divider are not the tuning decks', and the open-loop ring ran 0.1 to 0.5 % off the
+    rows), the second at the first's vctrl moved by the miss over the rows' slope at that point (the
+    ring's gain is the table's to a few per cent, so one step leaves some tens of ppm; five runs in
+    rounds before took 631 CPU-s at tt in the whole run of commit 5f6a4a4). At a mismatch sample
+    (band_moves > 0) up to PRESET_RUNS_SAMPLE: a third at the root of the line through the first two,
+    whose slope is the loop deck's own ring's (a sample's ring runs up to some 1 % off its rows, and
+    one step by the rows' slope can leave hundreds of ppm). The closer run is taken where it is
     within PRESET_SLACK of the target (the open-loop frequency reads some tens of ppm of its own over
     its 25 ns), else the bench fails. The closed loop takes the taken run's vctrl and waveforms; at a
     corner the phase step's pair takes out what the preset leaves (its slow tail is common to both).
@@ -546,7 +555,8 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
         slope = 150e6          # Hz/V, the ring's gain at tt, only for a band that the rows do not reach
     if not slope > 0:
         raise MeasureError("the tuning rows' frequency does not rise with vctrl")
-    runs, best, in_band = 0, None, 0
+    most = PRESET_RUNS_SAMPLE if band_moves else PRESET_RUNS
+    runs, best, in_band, last = 0, None, 0, None
     while True:
         f, waves = open_run(folder, runs, band, dlsb, v, vdd)
         runs += 1
@@ -555,7 +565,11 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
             best = (v, waves, f)
         if abs(f - TARGET) / TARGET * 1e6 < PRESET_PPM:
             return v, waves, f, runs, slope, band
-        v_next = v + (TARGET - f) / slope
+        step_slope = slope
+        if last is not None and in_band >= 2 and abs(v - last[0]) >= 1e-4 and (f - last[1]) / (v - last[0]) > 0:
+            step_slope = (f - last[1]) / (v - last[0])       # the loop deck's own ring's, from its two runs
+        last = (v, f)
+        v_next = v + (TARGET - f) / step_slope
         if band_moves and not vl <= v_next <= vh and 0 <= band + (1 if v_next > vh else -1) <= 31:
             band += 1 if v_next > vh else -1
             band_moves -= 1
@@ -564,17 +578,17 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
                 slope = moved_slope if moved_slope > 0 else slope
             except MeasureError:
                 v = (vl + vh) / 2
-            best, in_band = None, 0
+            best, in_band, last = None, 0, None
             continue
         if not vl - 0.2 < v_next < vh + 0.2:
             raise MeasureError(f"the preset vctrl left the window: {v_next:.3f} V")
-        if in_band >= PRESET_RUNS:
+        if in_band >= most:
             break
         v = v_next
     if abs(best[2] - TARGET) / TARGET * 1e6 < PRESET_SLACK:
         return best[0], best[1], best[2], runs, slope, band
     raise MeasureError(f"the open-loop ring stayed {abs(best[2] - TARGET) / TARGET * 1e6:.0f} ppm off"
-                       f" {TARGET / 1e6:g} MHz after {PRESET_RUNS} runs in band {band}")
+                       f" {TARGET / 1e6:g} MHz after {in_band} runs in band {band}")
 
 
 def place_reference(waves, delay, vdd, x_first):

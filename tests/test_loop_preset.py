@@ -113,6 +113,33 @@ class Preset(unittest.TestCase):
             loop.preset("x", 1.8, self.measured([18]), 18, 0)
         self.assertEqual(len(self.calls), loop.PRESET_RUNS)
 
+    def test_a_sample_takes_a_third_run_on_its_own_slope(self):
+        # the whole run of commit 02ba8ee, sample 2: the rows say 150 MHz/V here, the loop deck's ring
+        # runs 9 MHz above them at their vctrl with 170 MHz/V: one step by the rows' slope leaves it
+        # some 1000 ppm off; at a sample a third run on the line through the first two lands it
+        def off(folder, k, band, dlsb, v, vdd):
+            self.calls.append((k, v))
+            v0 = VL + (800e6 - ring(band, VL)) / 150e6
+            return 809e6 + 170e6 * (v - v0), {"k": k}
+        loop.open_run = off
+        v, waves, f, runs, slope, band = loop.preset("x", 1.8, self.measured([18]), 18, 0, band_moves=2)
+        self.assertEqual(runs, loop.PRESET_RUNS_SAMPLE)
+        self.assertEqual(waves, {"k": 2})
+        self.assertLess(abs(f - 800e6) / 800e6 * 1e6, loop.PRESET_PPM)
+        (_, v0), (_, v1), (_, v2) = self.calls
+        self.assertAlmostEqual(v1 - v0, -9e6 / 150e6, places=9)      # the rows' slope first
+        self.assertAlmostEqual(v2 - v0, -9e6 / 170e6, places=9)      # then the ring's own, not the rows'
+
+    def test_a_corner_keeps_to_two_runs(self):
+        def off(folder, k, band, dlsb, v, vdd):
+            self.calls.append((k, v))
+            v0 = VL + (800e6 - ring(band, VL)) / 150e6
+            return 809e6 + 170e6 * (v - v0), {"k": k}
+        loop.open_run = off
+        with self.assertRaises(MeasureError):
+            loop.preset("x", 1.8, self.measured([18]), 18, 0)
+        self.assertEqual(len(self.calls), loop.PRESET_RUNS)
+
     def test_far_runs_with_a_falling_slope_fail(self):
         def falling(folder, k, band, dlsb, v, vdd):
             self.calls.append((band, v))
