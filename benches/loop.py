@@ -188,12 +188,13 @@ PRESET_PPM = 20           # the preset vctrl puts the open-loop ring this close 
                           # SETTLE_PERIODS; 300 ppm (6 ps a period) left it tens of ps
 PRESET_SLACK = 60         # ppm: the closest open-loop run is taken within this when none reached PRESET_PPM
 PRESET_RUNS = 2           # open-loop runs a band at most at a corner: the rows' vctrl, then one step by the rows' slope
-PRESET_RUNS_SAMPLE = 3    # at a mismatch sample, whose loop deck's ring draws its own mismatch apart from the
-                          # tuning decks': a third run where the second still misses, at the root of the line
-                          # through the first two. In the whole run of commit 02ba8ee, sample 2's ring ran
+PRESET_RUNS_SAMPLE = 4    # at a mismatch sample, whose loop deck's ring draws its own mismatch apart from the
+                          # tuning decks': more runs where the last still misses, each at the root of the line
+                          # through the last two. In the whole run of commit 02ba8ee, sample 2's ring ran
                           # 9.24 MHz (1.15 %) off its rows at their vctrl, and its gain was 170 MHz/V against
                           # the rows' 161 MHz/V: one step by the rows' slope left it 625 ppm off, and the bench
-                          # failed
+                          # failed; a third run on that sample's deck, by hand, read +53 ppm (the ring's own
+                          # curvature over the 57 mV of the first step), inside PRESET_SLACK but not PRESET_PPM
 PHASE_ERROR = 2e-12       # the start's phase error: the first sampling edge after fll_en comes this
                           # much later than the predicted lock offset. The specification starts the
                           # closed loop with a phase error and runs it until that has settled. At a
@@ -527,9 +528,9 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
     rows), the second at the first's vctrl moved by the miss over the rows' slope at that point (the
     ring's gain is the table's to a few per cent, so one step leaves some tens of ppm; five runs in
     rounds before took 631 CPU-s at tt in the whole run of commit 5f6a4a4). At a mismatch sample
-    (band_moves > 0) up to PRESET_RUNS_SAMPLE: a third at the root of the line through the first two,
-    whose slope is the loop deck's own ring's (a sample's ring runs up to some 1 % off its rows, and
-    one step by the rows' slope can leave hundreds of ppm). The closer run is taken where it is
+    (band_moves > 0) up to PRESET_RUNS_SAMPLE: each further run at the root of the line through the
+    last two, whose slope is the loop deck's own ring's (a sample's ring runs up to some 1 % off its
+    rows, and one step by the rows' slope can leave hundreds of ppm). The closer run is taken where it is
     within PRESET_SLACK of the target (the open-loop frequency reads some tens of ppm of its own over
     its 25 ns), else the bench fails. The closed loop takes the taken run's vctrl and waveforms; at a
     corner the phase step's pair takes out what the preset leaves (its slow tail is common to both).
