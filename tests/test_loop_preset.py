@@ -123,12 +123,24 @@ class Preset(unittest.TestCase):
             return 809e6 + 170e6 * (v - v0), {"k": k}
         loop.open_run = off
         v, waves, f, runs, slope, band = loop.preset("x", 1.8, self.measured([18]), 18, 0, band_moves=2)
-        self.assertEqual(runs, loop.PRESET_RUNS_SAMPLE)
+        self.assertEqual(runs, 3)                     # landed by the third: no fourth
+        self.assertLessEqual(runs, loop.PRESET_RUNS_SAMPLE)
         self.assertEqual(waves, {"k": 2})
         self.assertLess(abs(f - 800e6) / 800e6 * 1e6, loop.PRESET_PPM)
         (_, v0), (_, v1), (_, v2) = self.calls
         self.assertAlmostEqual(v1 - v0, -9e6 / 150e6, places=9)      # the rows' slope first
         self.assertAlmostEqual(v2 - v0, -9e6 / 170e6, places=9)      # then the ring's own, not the rows'
+
+    def test_a_sample_stops_at_its_most_runs(self):
+        # a ring whose gain halves past 800 MHz' root each time: the secants never land, and the runs
+        # stop at PRESET_RUNS_SAMPLE, the closest then too far
+        def bent(folder, k, band, dlsb, v, vdd):
+            self.calls.append((k, v))
+            return 790e6 + 10e6 * (1 - 0.5 ** (k + 1)), {"k": k}
+        loop.open_run = bent
+        with self.assertRaises(MeasureError):
+            loop.preset("x", 1.8, self.measured([18]), 18, 0, band_moves=2)
+        self.assertEqual(len(self.calls), loop.PRESET_RUNS_SAMPLE)
 
     def test_a_corner_keeps_to_two_runs(self):
         def off(folder, k, band, dlsb, v, vdd):
