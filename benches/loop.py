@@ -187,6 +187,11 @@ PRESET_PPM = 20           # the preset vctrl puts the open-loop ring this close 
                           # answer to it (about 1 ps at its peak at tt) must be gone within a sample's
                           # SETTLE_PERIODS; 300 ppm (6 ps a period) left it tens of ps
 PRESET_SLACK = 60         # ppm: the closest open-loop run is taken within this when none reached PRESET_PPM
+SECANT_DV = 2e-3          # V: a sample's presets take the slope of their last two runs only where these lie this
+                          # far apart or more; closer, their frequencies differ by less than the open-loop
+                          # frequency's own error over its 25 ns (tens of ppm: at sample 3 of the whole run of
+                          # commit 8eb77a9 two runs 0.7 mV apart read 94 MHz/V against the 166 of the runs
+                          # 26 mV apart, and the next run landed at -63 ppm), and the last slope stands
 PRESET_RUNS = 2           # open-loop runs a band at most at a corner: the rows' vctrl, then one step by the rows' slope
 PRESET_RUNS_SAMPLE = 4    # at a mismatch sample, whose loop deck's ring draws its own mismatch apart from the
                           # tuning decks': more runs where the last still misses, each at the root of the line
@@ -528,9 +533,10 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
     rows), the second at the first's vctrl moved by the miss over the rows' slope at that point (the
     ring's gain is the table's to a few per cent, so one step leaves some tens of ppm; five runs in
     rounds before took 631 CPU-s at tt in the whole run of commit 5f6a4a4). At a mismatch sample
-    (band_moves > 0) up to PRESET_RUNS_SAMPLE: each further run at the root of the line through the
-    last two, whose slope is the loop deck's own ring's (a sample's ring runs up to some 1 % off its
-    rows, and one step by the rows' slope can leave hundreds of ppm). The closer run is taken where it is
+    (band_moves > 0) up to PRESET_RUNS_SAMPLE: each further run moved by the miss over the slope of
+    the line through the last two runs, the loop deck's own ring's (a sample's ring runs up to some
+    1 % off its rows, and one step by the rows' slope can leave hundreds of ppm), where those two lie
+    SECANT_DV apart or more; closer, over the last such slope. The closer run is taken where it is
     within PRESET_SLACK of the target (the open-loop frequency reads some tens of ppm of its own over
     its 25 ns), else the bench fails. The closed loop takes the taken run's vctrl and waveforms; at a
     corner the phase step's pair takes out what the preset leaves (its slow tail is common to both).
@@ -566,9 +572,10 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
             best = (v, waves, f)
         if abs(f - TARGET) / TARGET * 1e6 < PRESET_PPM:
             return v, waves, f, runs, slope, band
-        step_slope = slope
-        if last is not None and in_band >= 2 and abs(v - last[0]) >= 1e-4 and (f - last[1]) / (v - last[0]) > 0:
-            step_slope = (f - last[1]) / (v - last[0])       # the loop deck's own ring's, from its two runs
+        if last is not None and abs(v - last[0]) >= SECANT_DV and (f - last[1]) / (v - last[0]) > 0:
+            step_slope = (f - last[1]) / (v - last[0])       # the loop deck's own ring's, from its last two runs
+        elif last is None:
+            step_slope = slope                               # the rows' slope for the first step in a band
         last = (v, f)
         v_next = v + (TARGET - f) / step_slope
         if band_moves and not vl <= v_next <= vh and 0 <= band + (1 if v_next > vh else -1) <= 31:

@@ -131,6 +131,29 @@ class Preset(unittest.TestCase):
         self.assertAlmostEqual(v1 - v0, -9e6 / 150e6, places=9)      # the rows' slope first
         self.assertAlmostEqual(v2 - v0, -9e6 / 170e6, places=9)      # then the ring's own, not the rows'
 
+    def test_close_runs_keep_the_last_slope(self):
+        # sample 3 of the whole run of commit 8eb77a9: the ring's gain 166.4 MHz/V, the rows' a little
+        # lower, so that the second run lands 0.7 mV from the root; the third reads 45 kHz high (the
+        # open-loop frequency's own error): the line through runs 2 and 3, 0.7 mV apart, would read
+        # some 100 MHz/V; the fourth run is moved by the slope of runs 1 and 2 (26 mV apart) instead
+        vs = 0.8936          # the rows put 800 MHz at 0.9 V: the first run reads 801.06 MHz, the second 0.7 mV off
+        err = {2: 45e3}
+
+        def ring_166(folder, k, band, dlsb, v, vdd):
+            self.calls.append((k, v))
+            return 800e6 + 166.4e6 * (v - vs) + err.get(k, 0.0), {"k": k}
+        loop.open_run = ring_166
+        v0 = VL + (800e6 - ring(18, VL)) / 150e6
+        self.assertGreater(abs(v0 - vs), 0.005)
+        v, waves, f, runs, slope, band = loop.preset("x", 1.8, self.measured([18]), 18, 0, band_moves=2)
+        calls = dict(self.calls)
+        self.assertEqual(runs, 4)
+        self.assertLess(abs(calls[2] - calls[1]), loop.SECANT_DV)
+        f2 = 800e6 + 166.4e6 * (calls[2] - vs) + 45e3
+        self.assertAlmostEqual(calls[3], calls[2] + (800e6 - f2) / 166.4e6, places=9)    # runs 1-2's slope
+        # the third's 45 kHz reading error leaves no run inside PRESET_PPM: the closest, inside the slack
+        self.assertLess(abs(f - 800e6) / 800e6 * 1e6, loop.PRESET_SLACK)
+
     def test_a_sample_stops_at_its_most_runs(self):
         # a ring whose gain halves past 800 MHz' root each time: the secants never land, and the runs
         # stop at PRESET_RUNS_SAMPLE, the closest then too far

@@ -12,6 +12,74 @@ ngspice; schematic = every block by its schematic; model = the real-number model
 logic, the loop's equations and the noise budget, with every block figure measured on the
 transistors at the same corner. A figure names the run that made it.
 
+### The whole run of commit c1c6e9e
+
+Its table, as docs/results.py generated it from that run (the README's table at commit 1bbced5):
+
+| row | limit | figure (worst) | where | source | state |
+|---|---|---|---|---|---|
+| range_low | at most 500 MHz | 299.1 MHz | ff_cold temp=-40 | transistors, extracted | met |
+| range_high | at least 800 MHz | 1038 MHz | ss_hot temp=-40 | transistors, extracted | met |
+| band_overlap | at least 25 % | 55.03 % | ss_hot temp=125 | transistors, extracted | met |
+| band_overlap_mismatch | at least 25 % | 57.24 % | tt sample 4 | transistors, extracted | met |
+| bandwidth_low | at least 2 MHz | 2.918 MHz | ff_cold | model | met |
+| bandwidth_high | at most 5 MHz | 4.572 MHz | ff_cold | model | met |
+| phase_margin | at least 55 deg | 64.98 deg | ff_cold | model | met |
+| jitter | at most 12 ps | 7.569 ps | ss_hot | model | met |
+| cold_start | at most 5 us | 6.15 us | ss_hot | model | pending |
+| relock | at most 1.5 us | 0.899 us | ss_hot | model | met |
+| ref_spur | at most -35 dBc | -58.36 dBc | ff_cold | transistors, extracted | met |
+| ref_spur_mismatch | at most -35 dBc | -59.54 dBc | tt sample 1 | transistors, extracted | met |
+| no_runt | at least 45 % | 48.48 % | ff_cold | transistors, schematic | met |
+| power | at most 14 mW | 11.4 mW | tt | transistors, extracted | met |
+| lor_drop | at most 4 periods | 3.03 periods | tt | model | met |
+| lor_freeze | at most 0 changes | 0 changes | tt | model | met |
+| standby_skips_search | at most 0 steps | 0 steps | tt | model | met |
+| out_of_range_error | at least 1 flag | 1 flag | tt | model | met |
+| out_of_range_no_lock | at most 0 locks | 0 locks | tt | model | met |
+| lock_typical_freq | at most 50 ppm | 0.5244 ppm | tt | transistors, extracted | met |
+| lock_typical_phase | at most 10 ps | 0.333 ps | tt | transistors, extracted | met |
+| lock_freq | at most 50 ppm | 1.91 ppm | ff_cold | transistors, extracted | met |
+| lock_phase | at most 10 ps | 1.164 ps | ff_cold | transistors, extracted | met |
+| agree_settling | at most 20 % | not measured |  | transistors | pending |
+| agree_overshoot | at most 20 % | not measured |  | transistors | pending |
+| logic_bench | at most 0 failures | 0 failures | tt | logic bench | met |
+| logic_reset | at most 0 outputs | 0 outputs | tt | logic bench | met |
+| flow_routed | at most 0 violations | 0 violations | tt | flow bench | met |
+| flow_setup | at least 0 ns | 0.9605 ns | tt | flow bench | met |
+| flow_hold | at least 0 ns | 0.0923 ns | tt | flow bench | met |
+| jitter_stretch | at most 9 ps | 7.569 ps | ss_hot | model | stretch, gates nothing: met |
+| standby_current | at most 50 uA | 319 uA | ff_cold | transistors, extracted | stretch, gates nothing: unmet |
+
+The whole run of `.ci/run` on a clean clone of commit c1c6e9e (2026-12-21, empty HOME, 8 cores) is
+the run that the tables here name. Its verdict was SIGNOFF OPEN (exit 0), 27 of 30 rows: the three
+misses are signoff/pending's rows, cold_start (6.15 us at ss_hot) and the agreement rows at ss_hot and
+ff_cold, where the sign-off runs no phase step (benches/loop.py STEP_CORNERS; `make agree` runs them,
+not yet run, docs/sweeps/agree.md). At tt the step's pair gave the transistors 638.4 ns and 14.86 %
+overshoot, the model 738.8 ns and 12.58 % over the same record, 15.72 % and 15.32 % apart (both
+within 20 %). The corners locked at 0.52, 0.83 and 1.91 ppm (tt, ss_hot, ff_cold), 0.33, 0.37 and
+1.16 ps peak to peak, spurs -67.96, -68.11 and -58.36 dBc; the mismatch samples at 1.12, 8.65 and
+10.55 ppm, 0.56, 4.22 and 4.62 ps, spurs -59.54, -66.97 and -68.62 dBc. Every fault was caught (the
+faults check 1110 s), and the drawn blocks' configurations passed (1189, 520 and 614 s, beside
+coreclk's). The run took 7277 s in all (coreclk's spec check 6055 s, the faults 1110 s; 6412 s for
+commit 97b2762 before the ring's second slice and second cells), against the 30 minutes that CI aims
+at: docs/failures/ci-over-its-time.md says where the time goes.
+Its ngspice CPU and time by bench (the runs of the three drawn blocks' configurations not counted):
+
+| part | bench | runs | ngspice CPU (s) | longest run's wall time (s) | ngspice runs |
+|---|---|---|---|---|---|
+| fault gate_latch_phase | gate | 3 | 431 | 301 | 5 |
+| fault logic_lor_on_ref | logic | 1 | no ngspice | | |
+| fault lpf_long_resistor | model | 3 | 5673 | 1087 | 88 |
+| spec | bias | 3 | 437 | 1516 | 3 |
+| spec | flow | 1 | no ngspice | | |
+| spec | gate | 3 | 432 | 1569 | 5 |
+| spec | logic | 1 | no ngspice | | |
+| spec | loop | 6 | 28421 | 5504 | 178 |
+| spec | model | 3 | 6802 | 4748 | 88 |
+| spec | vco | 11 | 3454 | 3335 | 146 |
+| all | | 35 | 45650 (761 core-minutes) | | |
+
 ### The whole run of commit cf0aa6b
 
 Its table, as docs/results.py generated it from that run (the README's table at that commit):

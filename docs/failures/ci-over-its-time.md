@@ -354,3 +354,51 @@ by a 1 milliohm resistor (its current the voltage across it over 1 milliohm; 5 u
 ring's 5 mA): KLU's dynamic gmin stepping completed and the deck ran. That would put the closed
 loops, the longest runs, on KLU too; it needs the power figures compared with the 0 V sources' over a
 whole lock run first.
+
+## The core deck made cheaper, and the phase step's pair at every corner
+
+Seen: the whole run of commit c1c6e9e took 7277 s and 761 ngspice core-minutes with the step's pair
+at tt alone, and the runner's fall-backs to Sparse 1.3 and the configuration's niceness levels were
+what kept it near the landing CI's 7200 s. The closed loop cost 2.1 ngspice CPU-s a simulated ns on
+Sparse 1.3 under CI's load, 95 % of its steps at the 25 ps cap, 59 % of the time in device evaluation.
+
+Cause: the core deck, not the benches' plan. KLU could not take the metered core (a 0 V ammeter in
+each block's supply: "Timestep too small; initial timepoint" at every corner, the transient
+operating point at ss_hot), so the closed loops ran on Sparse 1.3; and the ring's six stage cells
+and two band array slices, parallel pairs, were evaluated one by one at every step.
+
+Fix:
+- Each block's supply from a source of its own (benches/power.py for the loop bench, benches/bias.py
+  for the standby bench, whose 0 V ammeters stopped KLU the same way at ss_hot): the core's current
+  is their sum. Every deck runs on KLU; the budget's .noise decks ask for Sparse 1.3 by name; a run
+  that fails on KLU fails its bench, with no second attempt (sim/runner.py).
+- At a corner the ring's pairs as one (sim/ringnet.py): ring_stage_x2 and band_array_x2, written at
+  the run from the run's own netlist. An m=2 on the X lines was not exact on these extracted cells
+  (docs/failures/ring-stage-m2-is-not-the-pair.md). tests/test_ringnet.py: the operating point equal
+  to the pairs' to 9 digits, a 20 ns transient's crossings within 2e-6 ps.
+- The phase step's pair at every corner, 120 ps (docs/failures/agreement-step-size-at-ff-cold.md);
+  a mismatch sample's block benches without det_500 and ring_start; the presets in at most two
+  open-loop runs at a corner, by the tuning table's slope (up to four at a sample, after the run
+  below); no niceness or width in signoff/coreclk.toml; `signoff run -j $(nproc)` in .ci/run.
+
+The closed loop's rate, measured by hand (2026-12-22, one run, side by side, the sign-off's
+.spiceinit): the ff_cold held closed-loop deck of `make loop CORNER=ff_cold` on the tree of commit
+34f61ee (986 ns, band 11), as the bench writes it (KLU, a source a block, the pairs as one) against
+the same deck as commit 5f6a4a4 wrote it (Sparse 1.3, 0 V ammeters, the cells apart): 501.0 against
+859.9 ngspice CPU-s, 0.508 against 0.872 CPU-s a simulated ns, 1.72 times; the same 788 rising
+crossings, within 1.8 ps of each other over the 986 ns (the loop at ff_cold carries small numerical
+differences on to the ps: docs/failures/agreement-step-size-at-ff-cold.md), vctrl within 0.23 mV.
+An earlier pair of 200 ns decks of the same, with other runs beside them: 97.5 against 158.2 CPU-s
+(1.62 times with each deck's fixed start of some 13 s in it). Not run: the comparison at tt or
+ss_hot.
+
+The whole run of commit 02ba8ee (`.ci/run` on a clean clone, empty HOME, 8 cores, 2026-12-22):
+2223 s in all, coreclk's spec check 1655 s and its faults 510 s (3 of 3 caught), the drawn blocks'
+configurations 578, 373 and 335 s beside it (SIGNOFF PASS each). ngspice CPU 10961 s (183
+core-minutes), the loop bench 6450 s of it in four runs. Verdict SIGNOFF FAIL on one item:
+ref_spur_mismatch, whose samples 2 and 3 failed in their presets (625 and 147 ppm off 800 MHz after
+two open-loop runs: a sample's ring ran 1.15 % off its tuning rows with 170 MHz/V against the rows'
+161), so that their closed loops never ran. Every other item was met or on the pending list: the
+agreement rows met at every corner (settle_err_pct 12.84 / 1.05 / 4.10, overshoot_err_pct 0.11 /
+0.67 / 5.89 at tt / ss_hot / ff_cold). Mended: up to four open-loop runs at a sample, each after the
+first on the line through the last two (a third run on sample 2's deck, by hand, read +53 ppm).
