@@ -402,3 +402,20 @@ two open-loop runs: a sample's ring ran 1.15 % off its tuning rows with 170 MHz/
 agreement rows met at every corner (settle_err_pct 12.84 / 1.05 / 4.10, overshoot_err_pct 0.11 /
 0.67 / 5.89 at tt / ss_hot / ff_cold). Mended: up to four open-loop runs at a sample, each after the
 first on the line through the last two (a third run on sample 2's deck, by hand, read +53 ppm).
+
+The whole run of commit 8eb77a9 (the same, with up to four presets' runs at a sample, each after the
+first on the line through the last two): the spec check took 1810 s, and sample 3 failed in its
+presets (63 ppm off after four runs: its second and third runs, 0.7 mV apart, read 94 MHz/V, where
+the open-loop frequency's own error, tens of ppm, is as large as their difference). It was stopped by
+hand in its faults check. Mended: a sample takes the slope of its last two runs only where they lie
+SECANT_DV (2 mV) apart or more, else the last such slope (benches/loop.py; on that sample's deck, by
+hand, the fourth run then read +19.8 ppm).
+
+The whole run of commit e9764d6 (`.ci/run` on a clean clone, empty HOME, 8 cores, 2026-12-22): exit
+0 in 2630 s (the build and the tests 56 s, coreclk's spec check 2025 s, its faults 548 s, 3 of 3
+caught; the drawn blocks' configurations 639, 368 and 383 s beside it, SIGNOFF PASS each), SIGNOFF
+OPEN on the pending rows alone. ngspice CPU 14863 s, 248 core-minutes (the README's table by bench):
+the loop bench 9884 s in six runs, its corners' pairs 1441 / 1465 / 1379 CPU-s at tt / ss_hot /
+ff_cold for 2332 / 2692 / 1973 simulated ns (0.62 / 0.54 / 0.70 CPU-s a ns beside the other benches),
+the samples' closed loops 504 / 501 / 450 CPU-s for 666 ns each with the cells apart. The longest
+path was the loop bench at tt, 1769 s (block decks, presets, then the pair's 1013 s).
