@@ -48,7 +48,7 @@ Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SI
              over the capacitance on it (an operating point in place of a 20 us transient).
   lag        the ring at the 800 MHz band and vctrl with its loads (as ring_800), vctrl from a bench
              source through 50 ohm; two runs of one 40 ns deck, held and with vctrl stepped by 20 mV:
-             the stepped ring's phase lead over the held one fitted as a frequency step through a
+             the stepped ring's phase advance over the held one fitted as a frequency step through a
              delay and a pole: lag_delay, lag_tau (the ring's frequency follows vctrl through
              exp(-s lag_delay) / (1 + s lag_tau): the V-to-I's mirror node, then the vsn and vsp lines
              with their filter caps), lag (their sum, the equivalent lag), lag_kvco (the step's gain).
@@ -1193,13 +1193,13 @@ def helper_figures(w, vdd, periods):
         wd.append(d[0] if d else 0.0)
         qf.append(charge(ti1, i3, r - 9e-9, r + 9e-9))
     dts, wu, wd, qf = map(np.array, (dts, wu, wd, qf))
-    lead, lag = dts > 0, dts < 0
-    if np.any(wd[lead] > 0.15e-9) or np.any(wu[lag] > 0.15e-9):
+    ref_ahead, ref_behind = dts > 0, dts < 0
+    if np.any(wd[ref_ahead] > 0.15e-9) or np.any(wu[ref_behind] > 0.15e-9):
         raise MeasureError("the helper's detector pulses on the wrong output for the offset's sign")
-    dz_up = dead_zone(dts[lead], wu[lead])
-    dz_dn = dead_zone(dts[lag], wd[lag])
-    big_u = np.argmax(np.where(lead, wu, 0))
-    big_d = np.argmax(np.where(lag, wd, 0))
+    dz_up = dead_zone(dts[ref_ahead], wu[ref_ahead])
+    dz_dn = dead_zone(dts[ref_behind], wd[ref_behind])
+    big_u = np.argmax(np.where(ref_ahead, wu, 0))
+    big_d = np.argmax(np.where(ref_behind, wd, 0))
     i_up = qf[big_u] / wu[big_u]
     i_dn = -qf[big_d] / wd[big_d]
     if not (i_up > 0 and i_dn > 0):
@@ -1400,7 +1400,7 @@ def measure_standby(folder, vdd, code, v_lock):
 # --- the ring's frequency against vctrl in time: its lag ------------------------------------------
 
 LAG_DV = 0.02          # V: vctrl's step, small against the window (0.6 V): at tt the ring moves 3.4 MHz
-                       # (0.4 %) and leads the held ring by 0.08 of a cycle 30 ns after the step
+                       # (0.4 %) and runs ahead of the held ring by 0.08 of a cycle 30 ns after the step
 LAG_AT = 10e-9         # the step, 10 ns after the ring starts from its operating point: the held run takes
                        # out the ring's own settling, common to both runs (at tt a step at 20 ns, with 40 ns
                        # after it, gave the same delay and pole within 20 ps; one at 5 ns the same lag,
@@ -1413,9 +1413,9 @@ LAG_AFTER = 30e-9      # the record after the step: 8 equivalent lags, the pole'
 LAG_EDGE = 50e-12      # the step's edge, a ramp: the fit's origin is its middle
 LAG_R = 50             # ohm, the bench source's resistance into the ring's vctrl pin: with the pin's 0.17 pF
                        # (vctrl_load) 8.5 ps, which stays in the figures (0.2 % of the lag)
-LAG_BEFORE = 2e-9      # the fit takes the crossings from this long before the step (a lead of zero there)
+LAG_BEFORE = 2e-9      # the fit takes the crossings from this long before the step (an advance of zero there)
 LAG_SAME = 0.05e-12    # s: the held and the stepped runs' crossings agree this closely before the step
-LAG_RESIDUAL = 0.01    # the fit's rms residual, a share of the largest lead, at most (0.0003 at tt)
+LAG_RESIDUAL = 0.01    # the fit's rms residual, a share of the largest advance, at most (0.0003 at tt)
 LAG_GRID = (6e-9, 10e-9, 20e-12)   # the fit's search: delay 0 to 6 ns, pole 0 to 10 ns, in 20 ps, then
                        # refined around the best in 1 ps
 
@@ -1453,30 +1453,30 @@ def lag_shape(x, delay, tau):
     return np.where(tau > 0, u + safe * np.expm1(-u / safe), u)
 
 
-def fit_lag(x, lead, grid=LAG_GRID):
-    """lead (cycles) at x (s after the step) fitted as df lag_shape(x, delay, tau) by least squares:
+def fit_lag(x, advance, grid=LAG_GRID):
+    """advance (cycles) at x (s after the step) fitted as df lag_shape(x, delay, tau) by least squares:
     df by linear least squares at each (delay, tau) of a grid (delay 0 to grid[0], tau 0 to grid[1],
     in grid[2]), the best refined in 1 ps around it. Returns {delay, tau, lag: delay + tau (the
     equivalent lag, what a unit frequency step loses in phase against an instant one), df (Hz),
-    residual: the rms misfit over the largest |lead|}. Fails on fewer than 10 points, on points
+    residual: the rms misfit over the largest |advance|}. Fails on fewer than 10 points, on points
     that do not cover the step (none before it), on a best fit at the grid's outer edge, and on a
     misfit above LAG_RESIDUAL."""
-    x, lead = np.asarray(x, float), np.asarray(lead, float)
-    if x.shape != lead.shape or x.ndim != 1 or x.size < 10:
-        raise MeasureError("the lag's fit needs ten crossings or more, with a lead at each")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(lead))):
+    x, advance = np.asarray(x, float), np.asarray(advance, float)
+    if x.shape != advance.shape or x.ndim != 1 or x.size < 10:
+        raise MeasureError("the lag's fit needs ten crossings or more, with an advance at each")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(advance))):
         raise MeasureError("the lag's fit was given a value that is not finite")
     if not (x.min() < 0 < x.max()):
         raise MeasureError("the lag's crossings do not cover the step")
-    span = float(np.max(np.abs(lead)))
+    span = float(np.max(np.abs(advance)))
     if not span > 0:
         raise MeasureError("the stepped ring never led the held one: vctrl's step moved no frequency")
 
     def best_of(delays, taus):
         shape = lag_shape(x[None, None, :], delays[:, None, None], taus[None, :, None])
         norm = np.sum(shape * shape, axis=2)
-        df = np.sum(shape * lead, axis=2) / np.where(norm > 0, norm, np.inf)
-        err = np.sum((lead - df[:, :, None] * shape) ** 2, axis=2)
+        df = np.sum(shape * advance, axis=2) / np.where(norm > 0, norm, np.inf)
+        err = np.sum((advance - df[:, :, None] * shape) ** 2, axis=2)
         i, j = np.unravel_index(np.argmin(err), err.shape)
         return delays[i], taus[j], df[i, j], err[i, j], (i, j), err.shape
 
@@ -1490,18 +1490,18 @@ def fit_lag(x, lead, grid=LAG_GRID):
     delay, tau, df, err, _, _ = best_of(np.maximum(delay + fine, 0.0), np.maximum(tau + fine, 0.0))
     residual = math.sqrt(err / x.size) / span
     if residual > LAG_RESIDUAL:
-        raise MeasureError(f"the lead is not a frequency step through a delay and a pole: rms misfit "
+        raise MeasureError(f"the advance is not a frequency step through a delay and a pole: rms misfit "
                            f"{residual:.2%} of its largest value")
     return {"delay": float(delay), "tau": float(tau), "lag": float(delay + tau), "df": float(df),
             "residual": float(residual)}
 
 
-def lag_lead(held, stepped, at, before=LAG_BEFORE):
-    """(x, lead) from the rising differential crossings of the held and the stepped run (one deck:
+def lag_advance(held, stepped, at, before=LAG_BEFORE):
+    """(x, advance) from the rising differential crossings of the held and the stepped run (one deck:
     the same crossings before the step, within LAG_SAME, or it fails): for each pair of k-th
     crossings from `before` ahead of the step on, x the stepped crossing's time less the step's `at`
-    and lead the stepped ring's phase lead over the held one there, in cycles: the held ring reaches
-    the same phase (t_held - t_stepped) later, so the lead is (t_held - t_stepped) f_held (f_held over
+    and advance the stepped ring's phase advance over the held one there, in cycles: the held ring reaches
+    the same phase (t_held - t_stepped) later, so the advance is (t_held - t_stepped) f_held (f_held over
     the held crossings' intervals there)."""
     held, stepped = np.asarray(held, float), np.asarray(stepped, float)
     if not (np.all(np.isfinite(held)) and np.all(np.isfinite(stepped))):
@@ -1521,12 +1521,12 @@ def lag_lead(held, stepped, at, before=LAG_BEFORE):
 
 
 def frequency_lag(held, stepped, at, dv):
-    """The ring's frequency against vctrl in time from the two runs' rising crossings (lag_lead,
+    """The ring's frequency against vctrl in time from the two runs' rising crossings (lag_advance,
     fit_lag): {lag_delay, lag_tau, lag (their sum), lag_kvco: df / dv, the ring's gain over the step,
     lag_residual}. A frequency that falls with vctrl (lag_kvco not positive) fails."""
     if not dv != 0:
         raise MeasureError("the lag needs a step of vctrl")
-    got = fit_lag(*lag_lead(held, stepped, at))
+    got = fit_lag(*lag_advance(held, stepped, at))
     kvco = got["df"] / dv
     if not kvco > 0:
         raise MeasureError(f"the ring's frequency moved {got['df'] / 1e6:.3g} MHz for a vctrl step of "
@@ -1588,25 +1588,11 @@ def subckt_lines(path, name):
             text = handle.read().splitlines()
     except OSError as error:
         raise MeasureError(f"can't read {path}: {error}") from None
-    joined = []
-    for line in text:
-        line = line.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and joined:
-            joined[-1] += " " + line.lstrip()[1:]
-        else:
-            joined.append(line.strip())
-    body, inside = [], False
-    for line in joined:
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            inside = True
-        elif inside and words[0].lower() == ".ends":
-            return body
-        elif inside:
-            body.append(words)
-    raise MeasureError(f"{path} holds no whole subcircuit {name}")
+    try:
+        _, body = ringnet.subckt("\n".join(line.split("$", 1)[0].rstrip() for line in text), name)
+    except ringnet.RingNetError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return [line.split() for line in body]
 
 
 def vctrl_cells(lines, node="vctrl"):

@@ -33,6 +33,7 @@ import re
 import threading
 
 from measure import MeasureError
+from measure import merge_parallel
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RING = os.path.join(ROOT, "cells", "ring.spice")
@@ -51,16 +52,10 @@ class RingNetError(MeasureError):
 
 
 def logical_lines(text):
-    """The text's lines with SPICE continuations ('+') joined, blank lines and comments dropped."""
-    out = []
-    for raw in text.splitlines():
-        if raw.startswith("+"):
-            if not out:
-                raise RingNetError("a continuation line with no line before it")
-            out[-1] += " " + raw[1:].strip()
-        elif raw.strip() and not raw.lstrip().startswith("*"):
-            out.append(raw.strip())
-    return out
+    """The text's lines with SPICE continuations ('+') joined (measure/merge_parallel.py's reader),
+    blank lines and comments dropped."""
+    return [line.strip() for line in merge_parallel.logical_lines(text)
+            if line.strip() and not line.lstrip().startswith("*")]
 
 
 def subckt(text, name):

@@ -20,8 +20,9 @@ crossings within 3e-6 ps and vctrl within 0.4 nV.
 KLU and the metered core: with a 0 V source in series with each block's supply (the metered core of
 the loop bench before, benches/power.py) KLU stopped at the closed loop's first time point ("Timestep
 too small; initial timepoint") at every corner, and at ss_hot fell to ngspice's transient operating
-point, where Sparse 1.3 had run on; the core now takes each block's supply from a source of its own
-(benches/power.py), which KLU solves from its operating point.
+point, where Sparse 1.3 had run on, and the standby bench's 0 V ammeters stopped it the same way at
+ss_hot; the core now takes each block's supply from a source of its own (benches/power.py,
+benches/bias.py), which KLU solves from its operating point.
 
 A bench may run its own independent decks side by side: run_all starts each job in a thread of its
 own, and at most WIDTH ngspice runs of this process run at once (a semaphore of this process, so a

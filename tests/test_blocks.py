@@ -815,9 +815,9 @@ class Lag(unittest.TestCase):
 
     def test_a_lead_that_is_no_delay_and_pole_fails(self):
         x = np.linspace(-2e-9, 30e-9, 40)
-        lead = 3.4e6 * blocks.lag_shape(x, 1.2e-9, 2.6e-9) + 0.01 * np.sin(x / 2e-9)
+        advance = 3.4e6 * blocks.lag_shape(x, 1.2e-9, 2.6e-9) + 0.01 * np.sin(x / 2e-9)
         with self.assertRaises(MeasureError):
-            blocks.fit_lag(x, lead)
+            blocks.fit_lag(x, advance)
 
     def test_a_lag_beyond_the_search_fails(self):
         held, stepped = stepped_ring(self.AT, 3.4e6, 7e-9, 1e-9, stop=60e-9)

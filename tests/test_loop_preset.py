@@ -113,15 +113,17 @@ class Preset(unittest.TestCase):
             loop.preset("x", 1.8, self.measured([18]), 18, 0)
         self.assertEqual(len(self.calls), loop.PRESET_RUNS)
 
+    def off_the_rows(self, folder, k, band, dlsb, v, vdd):
+        """A ring 9 MHz above the rows at their vctrl for 800 MHz, with 170 MHz/V against their 150."""
+        self.calls.append((k, v))
+        v0 = VL + (800e6 - ring(band, VL)) / 150e6
+        return 809e6 + 170e6 * (v - v0), {"k": k}
+
     def test_a_sample_takes_a_third_run_on_its_own_slope(self):
         # the whole run of commit 02ba8ee, sample 2: the rows say 150 MHz/V here, the loop deck's ring
         # runs 9 MHz above them at their vctrl with 170 MHz/V: one step by the rows' slope leaves it
         # some 1000 ppm off; at a sample a third run on the line through the first two lands it
-        def off(folder, k, band, dlsb, v, vdd):
-            self.calls.append((k, v))
-            v0 = VL + (800e6 - ring(band, VL)) / 150e6
-            return 809e6 + 170e6 * (v - v0), {"k": k}
-        loop.open_run = off
+        loop.open_run = self.off_the_rows
         v, waves, f, runs, slope, band = loop.preset("x", 1.8, self.measured([18]), 18, 0, band_moves=2)
         self.assertEqual(runs, 3)                     # landed by the third: no fourth
         self.assertLessEqual(runs, loop.PRESET_RUNS_SAMPLE)
@@ -166,11 +168,7 @@ class Preset(unittest.TestCase):
         self.assertEqual(len(self.calls), loop.PRESET_RUNS_SAMPLE)
 
     def test_a_corner_keeps_to_two_runs(self):
-        def off(folder, k, band, dlsb, v, vdd):
-            self.calls.append((k, v))
-            v0 = VL + (800e6 - ring(band, VL)) / 150e6
-            return 809e6 + 170e6 * (v - v0), {"k": k}
-        loop.open_run = off
+        loop.open_run = self.off_the_rows
         with self.assertRaises(MeasureError):
             loop.preset("x", 1.8, self.measured([18]), 18, 0)
         self.assertEqual(len(self.calls), loop.PRESET_RUNS)

@@ -76,8 +76,8 @@ from tests.test_sweep_model import Folder  # noqa: E402  (a temporary folder a t
 class RingLag(Folder):
     V0, DV = 0.80, 0.02
 
-    def lead(self, delay_ns, tau_ns):
-        """{t (ns after the step): phase lead (cycles) over a ring held at V0}, and the slope of band 11
+    def advance(self, delay_ns, tau_ns):
+        """{t (ns after the step): phase advance (cycles) over a ring held at V0}, and the slope of band 11
         at V0 (Hz/V, its table segment)."""
         tb = self.write("ring_lag_tb.sv", RING_TB)
         code, out = build_and_run(self.dir, "ring_lag_tb", [tb, os.path.join(MODEL, "ring.sv")],
@@ -93,28 +93,28 @@ class RingLag(Folder):
         return {t - 100.0: p - base - f0 * (t - 99.0) * 1e-9 for t, p in rows.items()}, (fb - fa) / (vb - va)
 
     def test_a_delay_and_a_pole(self):
-        lead, kvco = self.lead(1.2, 2.6)
+        advance, kvco = self.advance(1.2, 2.6)
         step = kvco * self.DV
         # nothing before the delay: the transport delay holds the old vctrl
         for t in (-0.5, 0.0, 0.5, 1.0):
-            self.assertAlmostEqual(lead[t], 0.0, delta=1e-9, msg=t)
+            self.assertAlmostEqual(advance[t], 0.0, delta=1e-9, msg=t)
         # long after it, the phase lost against an instant step is the delay and the pole (and half a
         # tick of the solver, 25 ps)
-        lag = [t * 1e-9 - lead[t] / step for t in (36.0, 38.0, 40.0)]
+        lag = [t * 1e-9 - advance[t] / step for t in (36.0, 38.0, 40.0)]
         for x in lag:
             self.assertAlmostEqual(x * 1e9, 3.8 + 0.025, delta=0.01)
         # one pole time constant after the delay: lag_shape's tau / e
         want = step * lag_shape(3.8e-9, 1.2e-9, 2.6e-9)
-        self.assertAlmostEqual(lead[3.75] / want, 1, delta=0.05)
+        self.assertAlmostEqual(advance[3.75] / want, 1, delta=0.05)
 
     def test_no_lag_follows_at_once(self):
-        lead, kvco = self.lead(0.0, 0.0)
+        advance, kvco = self.advance(0.0, 0.0)
         for t in (10.0, 20.0, 40.0):
-            self.assertAlmostEqual((t * 1e-9 - lead[t] / (kvco * self.DV)) * 1e9, 0.0, delta=0.06, msg=t)
+            self.assertAlmostEqual((t * 1e-9 - advance[t] / (kvco * self.DV)) * 1e9, 0.0, delta=0.06, msg=t)
 
     def test_delay_and_pole_not_swapped(self):
-        one, _ = self.lead(1.2, 2.6)
-        two, _ = self.lead(2.6, 1.2)
+        one, _ = self.advance(1.2, 2.6)
+        two, _ = self.advance(2.6, 1.2)
         self.assertEqual(one[2.0] > 0, True)
         self.assertAlmostEqual(two[2.0], 0.0, delta=1e-9)
         self.assertAlmostEqual(one[40.0] / two[40.0], 1, delta=0.002)
