@@ -39,10 +39,14 @@ Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SI
              helper's pfd_dz (fb from a driver at swept offsets) and fll_cp, every output into the loop
              filter held at the 800 MHz vctrl through its own 0 V ammeter: tau, t_pul, gm1, gm2,
              i_sat (charge around each pump window / (tau v); gm from the small levels), dz_up,
-             dz_dn, i_fll_up, i_fll_dn (the helper's up and down pulses apart) and dz, i_fll (their means).
+             dz_dn, i_fll_up, i_fll_dn (the helper's up and down pulses apart) and dz, i_fll (their means);
+             then a short deck with the offsets just past each fitted dead zone: fll_gap_up,
+             fll_gap_dn, the narrowest pulse (in the fit's measure) that the detector's outputs give.
   passives   the high-pass's step response loaded by pump 2 (time constant and passband gain), and
              small-signal admittances of the high-pass (one side) and the loop filter: rh, ch, r1, c1, c2.
-  vtsw       vctrl on the loop filter held at VH, then switched to VL: t_vtsw.
+  vtsw       vctrl on the loop filter held at VH, then switched to VL: t_vtsw; and two operating-point
+             decks, vt_lo and then vt_hi held high with a source of 0 and 10 uA into vctrl: r_vtsw_lo,
+             r_vtsw_hi (the source resistance that vctrl is held through).
   standby    every enable low but bias_en, vctrl held at the 800 MHz vctrl (and 10 mV either side):
              operating points and the admittance at vctrl: leak_stby, the blocks' current into vctrl
              over the capacitance on it (an operating point in place of a 20 us transient).
@@ -105,7 +109,8 @@ UNITS = {"vdd": "V", "temp": "C", "f_ref": "Hz", "vl": "V", "vh": "V", "det_slop
          "t_vtsw": "s", "t_vref": "s", "t_bias": "s", "t_ring": "s", "div_latency": "ring periods",
          "leak_stby": "V/s", "kvco_800": "Hz/V", "tau_pw0": "s", "tau_pw1": "s", "tau_pw2": "s",
          "tau_pw3": "s", "dz_up": "s", "dz_dn": "s", "i_fll_up": "A", "i_fll_dn": "A",
-         "lag_delay": "s", "lag_tau": "s", "c_vctrl": "F"}
+         "lag_delay": "s", "lag_tau": "s", "c_vctrl": "F", "r_vtsw_lo": "ohm", "r_vtsw_hi": "ohm",
+         "fll_gap_up": "s", "fll_gap_dn": "s"}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -1108,6 +1113,93 @@ def measure_pumps(folder, vdd, v_lock, cm):
     w = run("pumps", lines, folder, probes)
     out = pump_figures(w, vdd, len(PUMP_LEVELS), PUMP_SMALL)
     out.update(helper_figures(w, vdd, len(FLL_OFFSETS)))
+    out.update(measure_helper_edge(folder, vdd, v_lock, out["dz_up"], out["dz_dn"]))
+    return out
+
+
+# The helper's dead zone's edge. The pumps deck fits each dead zone as the line of the output width
+# against the offset through the pulses wider than 0.15 ns; near that line's zero the cell's output
+# (a NAND3 and an inverter) does not reach vdd/2 at all: at tt, by hand, offsets 0.1 ns past the fitted
+# dead zone gave a 0.07 V bump and no pulse, 0.15 ns past it a 110 ps pulse with 0.2 fC at the pump's
+# output. The logic (pulse_catch) and the pump see no pulse there. This deck sets the offsets past each
+# fitted dead zone, HELPER_EDGE_STEPS apart, and finds the narrowest pulse, in the fit's measure
+# (|dt| - dz), that crosses vdd/2: the model drops narrower ones (fll_gap_up, fll_gap_dn).
+HELPER_EDGE_STEPS = [0.02e-9 + 0.03e-9 * k for k in range(13)]   # 0.02 to 0.38 ns past the dead zone
+HELPER_EDGE_LOAD = "10f"   # each output: the logic's pulse_catch flop (a clock pin, about 2 fF) and its wire
+
+
+def deck_helper_edge(vdd, v_lock, dz_up, dz_dn, t0=5e-9):
+    """pfd_dz and fll_cp (into vctrl held at v_lock through an ammeter), ref through refbuf from a 50 ohm
+    source, fb through a driver: one reference period for each offset, first fb HELPER_EDGE_STEPS past
+    dz_up after the reference (up pulses), then the same ahead of it past dz_dn (dn pulses)."""
+    offsets = [dz_up + e for e in HELPER_EDGE_STEPS] + [-(dz_dn + e) for e in HELPER_EDGE_STEPS]
+    # the first reference edge, once fll_en is up, meets an fb edge at no offset (inside both dead
+    # zones): else its qa would stay set until the next fb edge, a whole period of up in the first window
+    fb = ["0 0", f"{t0:.6g} 0", f"{t0 + 100e-12:.6g} {{vdd}}", f"{t0 + 6e-9:.6g} {{vdd}}", f"{t0 + 6.1e-9:.6g} 0"]
+    for k, dt in enumerate(offsets):
+        a = t0 + (k + 1) * T_REF + dt
+        fb += [f"{a:.6g} 0", f"{a + 100e-12:.6g} {{vdd}}", f"{a + 6e-9:.6g} {{vdd}}", f"{a + 6.1e-9:.6g} 0"]
+    stop = t0 + (len(offsets) + 1) * T_REF
+    lines = head("the helper's detector at the edges of its dead zones") + [
+        held("bias", 1, "bias_en"), *stepped("fll", 2e-9, node="fll_en"),
+        f"Vref refsrc 0 PULSE(0 {{vdd}} {t0:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})",
+        "Rref refsrc ref_in 50",
+        "Xrefbuf ref_in ref vdd 0 refbuf", "cw_ref ref 0 20f",
+        "Xbias bias_en ib1 ib2 ib3 vdd 0 bias",
+        f"Vs_fb s_fb 0 PWL({' '.join(fb)})", "Xd_fb s_fb fb vdd 0 drv", "cw_fb fb 0 20f",
+        "Xpfd ref fb fll_en up dn vdd 0 pfd_dz",
+        f"cw_up up 0 {HELPER_EDGE_LOAD}", f"cw_dn dn 0 {HELPER_EDGE_LOAD}",
+        "Xfcp up dn fll_en ib3 o3 vdd 0 fll_cp",
+        "Vm3 o3 vctrl 0", f"Vhold vctrl 0 {v_lock:.5f}",
+    ]
+    probes = ["v(ref)", "v(fb)", "v(up)", "v(dn)"]
+    return lines + tail(PUMP_STEP, stop, probes), probes, offsets
+
+
+def edge_gap(excess, crossed):
+    """The narrowest pulse that leaves the detector, in the dead zone fit's measure: excess are the
+    offsets past the fitted dead zone, crossed whether the output crossed vdd/2 there. The result is the
+    midpoint between the largest excess with no pulse and the smallest with one; every excess above it
+    must give a pulse and every one below none. Needs one of each."""
+    excess, crossed = np.asarray(excess, float), np.asarray(crossed, bool)
+    if excess.size != crossed.size or excess.size < 2 or not np.all(np.isfinite(excess)):
+        raise MeasureError("the dead zone's edge needs two offsets or more, each with its outcome")
+    order = np.argsort(excess)
+    excess, crossed = excess[order], crossed[order]
+    if not crossed.any() or crossed.all():
+        raise MeasureError("the dead zone's edge lies outside the offsets tried "
+                           f"({excess[0] * 1e12:.0f} to {excess[-1] * 1e12:.0f} ps past it)")
+    first = int(np.argmax(crossed))
+    if not crossed[first:].all():
+        raise MeasureError("the detector's output pulses at one offset and not at a larger one")
+    return float((excess[first - 1] + excess[first]) / 2)
+
+
+def measure_helper_edge(folder, vdd, v_lock, dz_up, dz_dn):
+    lines, probes, offsets = deck_helper_edge(vdd, v_lock, dz_up, dz_dn)
+    w = run("helper_edge", lines, folder, probes)
+    t, ref = w["ref"]
+    _, fbw = w["fb"]
+    refs = crossings(t, ref, vdd / 2, "rise")
+    fbs = crossings(t, fbw, vdd / 2, "rise")
+    if refs.size < len(offsets) + 1:
+        raise MeasureError(f"only {refs.size} reference edges in the helper's edge run")
+    out = {}
+    n = len(HELPER_EDGE_STEPS)
+    for key, name, dz, part in (("fll_gap_up", "up", dz_up, slice(0, n)),
+                                ("fll_gap_dn", "dn", dz_dn, slice(n, 2 * n))):
+        _, y = w[name]
+        excess, seen = [], []
+        for k in range(len(offsets))[part]:
+            r = refs[k + 1]
+            near = fbs[np.abs(fbs - r) < 8e-9]
+            if near.size != 1:
+                raise MeasureError(f"helper edge run, reference edge {k + 1}: {near.size} divided-clock edges near it")
+            # the offset at the detector's inputs (the drivers' delays differ), as the pumps deck takes it
+            excess.append(abs(float(near[0] - r)) - dz)
+            window = (t > r - 9e-9) & (t < r + 9e-9)
+            seen.append(bool(np.any(y[window] > vdd / 2)))
+        out[key] = edge_gap(excess, seen)
     return out
 
 
@@ -1363,11 +1455,42 @@ def standby_drift(v, i, f, y, v_lock):
             "stby_leak_slope": slope}
 
 
-VTSW_STOP = 3e-6       # vtsw's run: vctrl reaches VL's 1 % band 2.5 us after the switch at tt (vref's
-                       # 20 kohm behind the filter's 18 pF), and the figure needs it to stay there to
-                       # the end: the run is as long as that settling
-VTSW_STEP = 4e-9       # largest step: some 600 steps over a settling of about 2.5 us whose fastest part,
-                       # vl's kick and return, takes some 0.2 us (1 ns before)
+VTSW_STOP = 1.5e-6     # vtsw's run: with its search divider (about 1.3 kohm at vctrl) vctrl starts some
+                       # 7 % of C1's distance from VL and settles with (R1 + 1.3 kohm) C1, 0.3 to 0.4 us:
+                       # VL's 1 % band after about 0.6 us at tt and 0.85 us at ss_hot (reasoned from the
+                       # operating points in the cell's sheet), and the figure needs it to stay there to
+                       # the end. Before the divider it took 2.5 us at tt (vref's 21.7 kohm), 3 us of run
+VTSW_STEP = 4e-9       # largest step: some 400 steps over the run (1 ns before the search divider)
+VTSW_R_TEST = 10e-6    # A: the test current into vctrl of the source-resistance decks: at 1.3 kohm 13 mV,
+                       # small against the gates' overdrive (0.6 V at VH), large against the solver's error
+
+
+def deck_vtsw_r(vdd, code, high):
+    """vtsw holding vctrl at VL (high False: vt_lo high) or at VH (high True: vt_hi high), on the
+    switch circuit, with a DC source of 0 and VTSW_R_TEST into vctrl: two operating points (.dc)."""
+    side = "vh" if high else "vl"
+    lines = switch_circuit(code, f"vctrl held at {side.upper()}: vtsw's source resistance") + [
+        held("vtlo", 0 if high else 1, "vt_lo"), held("vthi", 1 if high else 0, "vt_hi"),
+        "Itest 0 vctrl DC 0",
+        ".control", "set num_threads=1",
+        f"dc itest 0 {VTSW_R_TEST * 1.001:.6g} {VTSW_R_TEST:.6g}",
+        "wrdata DATAFILE v(vctrl)",
+        ".endc", ".end"]
+    return lines, ["v(vctrl)"]
+
+
+def source_resistance(i, v):
+    """The resistance that a node is held through: the slope dv/di of its voltage against the current
+    driven into it (two operating points or more). Must be positive and finite."""
+    i, v = np.asarray(i, float), np.asarray(v, float)
+    if i.size < 2 or i.shape != v.shape or np.ptp(i) <= 0:
+        raise MeasureError("a source resistance needs two operating points at different currents")
+    if not (np.all(np.isfinite(i)) and np.all(np.isfinite(v))):
+        raise MeasureError("the source-resistance run gave a value that is not finite")
+    r = float(np.polyfit(i, v, 1)[0])
+    if not r > 0:
+        raise MeasureError(f"the held node reads {r:.3g} ohm: it falls as current flows in, not a source resistance")
+    return r
 
 
 def measure_vtsw(folder, vdd, code):
@@ -1383,7 +1506,13 @@ def measure_vtsw(folder, vdd, code):
     if not start > final_vl + 0.2:
         raise MeasureError(f"vctrl started at {start:.3f} V, not at VH")
     t_vtsw = settle_time(t, vc, final_vl, 0.01 * final_vl, t_sw)
-    return {"t_vtsw": t_vtsw}
+    out = {"t_vtsw": t_vtsw}
+    for key, high in (("r_vtsw_lo", False), ("r_vtsw_hi", True)):
+        lines, probes = deck_vtsw_r(vdd, code, high)
+        w = run(f"vtsw_r_{'hi' if high else 'lo'}", lines, folder, probes)
+        i, v = w["vctrl"]
+        out[key] = source_resistance(i, v)
+    return out
 
 
 def measure_standby(folder, vdd, code, v_lock):

@@ -20,7 +20,10 @@
 // their delays), so a pulse at clk_out is a whole high phase of the ring or none, unless the retiming
 // fails. div2 still counts the ring's phase itself (divider), not ck.
 // Left out, and why: refbuf (the reference is taken as buffered; its delay moves every sampling edge
-// alike), the supply and the noise (noiseless model).
+// alike), vref (the model reads VL and VH only through vtsw, whose search divider holds them at vref's
+// levels within 2.5 mV whenever it holds vctrl: the vtsw cell's sheet; vref's own recovery, t_vref,
+// matters only to the high-pass's common mode, which the model does not carry), the supply and the
+// noise (noiseless model).
 // Assertions here (each failure counted in `failures`): vctrl inside the rails [0, vdd]; vt_lo and
 // vt_hi never both high. The benches around the logic add model/checks.sv: no lock while afc_err is
 // high, the band code changes only in the search or by the registers' override (or in reset), a lock
@@ -39,7 +42,8 @@ module coreclk_model (
   real det_slope_500, det_slope_800, det_amp_500, det_amp_800, det_delay, det_offset;
   real gm1, gm2, i_sat, tau, t_pul, rh, ch, r1, c1, c2, dz_up, dz_dn, i_fll_up, i_fll_dn;
   real t_vtsw, t_vref, t_bias, t_ring, div_latency, leak_stby, kvco_800;
-  real tau_pw0, tau_pw1, tau_pw2, tau_pw3, tau_sel, lag_delay, lag_tau, c_vctrl;
+  real tau_pw0, tau_pw1, tau_pw2, tau_pw3, tau_sel, lag_delay, lag_tau, c_vctrl, r_vtsw_lo, r_vtsw_hi;
+  real fll_gap_up, fll_gap_dn;
 
   model_params prm (.ready(ready), .vdd(vdd), .temp(temp), .f_ref(f_ref), .vl(vl_f), .vh(vh_f),
     .det_slope_500(det_slope_500), .det_slope_800(det_slope_800), .det_amp_500(det_amp_500),
@@ -49,7 +53,8 @@ module coreclk_model (
     .t_vtsw(t_vtsw), .t_vref(t_vref), .t_bias(t_bias), .t_ring(t_ring),
     .div_latency(div_latency), .leak_stby(leak_stby), .kvco_800(kvco_800),
     .tau_pw0(tau_pw0), .tau_pw1(tau_pw1), .tau_pw2(tau_pw2), .tau_pw3(tau_pw3),
-    .lag_delay(lag_delay), .lag_tau(lag_tau), .c_vctrl(c_vctrl));
+    .lag_delay(lag_delay), .lag_tau(lag_tau), .c_vctrl(c_vctrl),
+    .r_vtsw_lo(r_vtsw_lo), .r_vtsw_hi(r_vtsw_hi), .fll_gap_up(fll_gap_up), .fll_gap_dn(fll_gap_dn));
   // the pump window that the pulse-width code pw1 pw0 selects (the pulser's four measured windows)
   always @* case ({pw1, pw0})
     2'd0: tau_sel = tau_pw0;
@@ -73,15 +78,14 @@ module coreclk_model (
   wire [4:0] band = {band4, band3, band2, band1, band0};
   wire [1:0] ndiv = {ndiv1, ndiv0};
 
-  real vl, vh, b, vctrl, v1, phase0, t0, freq;
-  real vdet, vhp, i1, i2, i3, i_sum, target, tau_sw, err_t, t_sample;
+  real b, vctrl, v1, phase0, t0, freq;
+  real vdet, vhp, i1, i2, i3, i_sum, target, r_sw, err_t, t_sample;
   wire smp, pul, hold, both, leak_on, ck, gck;
   integer samples, fb_edges;
 
   bias    u_bias (.en(bias_en), .t_bias(t_bias), .tick(tick), .b(b));
-  vref    u_vref (.en(bias_en), .vl_final(vl_f), .vh_final(vh_f), .t_vref(t_vref), .tick(tick), .vl(vl), .vh(vh));
-  vtsw    u_vtsw (.vt_lo(vt_lo), .vt_hi(vt_hi), .vl(vl), .vh(vh), .t_vtsw(t_vtsw), .vl_final(vl_f),
-                  .vh_final(vh_f), .hold(hold), .both(both), .target(target), .tau_sw(tau_sw));
+  vtsw    u_vtsw (.vt_lo(vt_lo), .vt_hi(vt_hi), .vl(vl_f), .vh(vh_f), .r_lo(r_vtsw_lo), .r_hi(r_vtsw_hi),
+                  .hold(hold), .both(both), .target(target), .r_sw(r_sw));
   ring    u_ring (.vctrl(vctrl), .band(band), .dlsb(dlsb), .ring_en(ring_en), .t_ring(t_ring),
                   .ready(ready), .lag_delay(lag_delay), .lag_tau(lag_tau), .tick(tick),
                   .phase0(phase0), .t0(t0), .freq(freq));
@@ -93,7 +97,8 @@ module coreclk_model (
   sscp    u_cp1  (.v(vdet), .gm(gm1), .i_sat(i_sat), .b(b), .pul(pul), .en(ss_en), .iout(i1));
   hpf     u_hpf  (.vin(vdet), .rh(rh), .ch(ch), .tick(tick), .vout(vhp));
   sscp    u_cp2  (.v(vhp), .gm(gm2), .i_sat(i_sat), .b(b), .pul(pul), .en(ss_en), .iout(i2));
-  pfd_dz  u_pfd  (.ref_clk(ref_in), .fb(fb), .en(fll_en), .dz_up(dz_up), .dz_dn(dz_dn), .up(fll_up), .dn(fll_dn));
+  pfd_dz  u_pfd  (.ref_clk(ref_in), .fb(fb), .en(fll_en), .dz_up(dz_up), .dz_dn(dz_dn), .gap_up(fll_gap_up),
+                  .gap_dn(fll_gap_dn), .up(fll_up), .dn(fll_dn));
   fll_cp  u_fcp  (.up(fll_up), .dn(fll_dn), .en(fll_en), .i_fll_up(i_fll_up), .i_fll_dn(i_fll_dn), .b(b),
                   .vout(vctrl), .vdd(vdd), .iout(i3));
   divider u_div  (.phase0(phase0), .t0(t0), .freq(freq), .div_rstb(div_rstb), .ndiv(ndiv),
@@ -104,7 +109,7 @@ module coreclk_model (
   assign leak_on = (ss_en !== 1'b1) && (fll_en !== 1'b1) && !hold;
   always @* i_sum = i1 + i2 + i3;
   lpf     u_lpf  (.i(i_sum), .r1(r1), .c1(c1), .c2(c2), .c_pin(c_vctrl), .leak_stby(leak_stby), .vdd(vdd), .hold(hold),
-                  .leak_on(leak_on), .target(target), .tau_sw(tau_sw), .tick(tick), .vctrl(vctrl), .v1(v1));
+                  .leak_on(leak_on), .target(target), .r_sw(r_sw), .tick(tick), .vctrl(vctrl), .v1(v1));
 
   // assertions of the model
   integer rail_fail;

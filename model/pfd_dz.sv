@@ -5,20 +5,40 @@
 // from dz_up after qa rises until qa falls, so its pulse is |dt| - dz_up wide and nothing when
 // |dt| < dz_up; dn likewise from qb with dz_dn (both from the block bench, which measures the up and
 // the down pulses apart). With fb missing, qa stays set and up stays high.
+// The edge of the dead zone: the cell's output gate gives no pulse at all below some width (the block
+// bench's helper edge deck: gap_up, gap_dn, the narrowest pulse in the measure |dt| - dz that crosses
+// vdd/2; about 0.1 ns at tt), so neither the logic nor the helper's pump sees one. The outputs pass
+// through an inertial delay of that gap (at least 1 ps): a pulse narrower than it never leaves the
+// cell, a wider one leaves whole, that much later. The 1 ps floor keeps the earlier reason: a pulse of
+// zero width, where the clearing edge comes in the same time step as the dead zone's end, never leaves,
+// whatever the order in which the simulator runs the two events. Before the gap the model passed every
+// pulse down to 1 ps, and a helper parked its phase a few ps outside the dead zone for microseconds
+// (its pull-in's last approach), where the transistor cell is already silent.
 module pfd_dz (
   input  logic ref_clk, fb, en,
-  input  real  dz_up, dz_dn,
+  input  real  dz_up, dz_dn, gap_up, gap_dn,
   output logic up, dn
 );
-  reg qa, qb, ua, ub;
-  integer ga, gb;
-  initial begin qa = 0; qb = 0; ua = 0; ub = 0; ga = 0; gb = 0; end
-  // The outputs through an inertial 1 ps: a pulse of zero width, where the clearing edge comes in the
-  // same time step as the dead zone's end (the helper parks the phase there), never leaves the cell,
-  // as none leaves the transistor cell; without it, the order in which the simulator runs the two
-  // events decided whether the logic saw a pulse. Every real pulse is 1 ps later, nothing else.
-  assign #0.001 up = ua & qa & (en === 1'b1);
-  assign #0.001 dn = ub & qb & (en === 1'b1);
+  reg qa, qb, ua, ub, up_o, dn_o;
+  integer ga, gb, gu, gd;
+  wire up_raw = ua & qa & (en === 1'b1);
+  wire dn_raw = ub & qb & (en === 1'b1);
+  initial begin qa = 0; qb = 0; ua = 0; ub = 0; ga = 0; gb = 0; up_o = 0; dn_o = 0; gu = 0; gd = 0; end
+  assign up = up_o;
+  assign dn = dn_o;
+  // the inertial delay: each change of the raw output is taken once it has held for the gap
+  always @(up_raw) begin : iu
+    integer g;
+    gu = gu + 1; g = gu;
+    #((gap_up > 0.001e-9 ? gap_up : 0.001e-9) * 1e9);
+    if (g == gu) up_o = up_raw;
+  end
+  always @(dn_raw) begin : id
+    integer g;
+    gd = gd + 1; g = gd;
+    #((gap_dn > 0.001e-9 ? gap_dn : 0.001e-9) * 1e9);
+    if (g == gd) dn_o = dn_raw;
+  end
   always @(posedge ref_clk) if (en === 1'b1) begin
     qa = 1;
     if (qb) begin qa = 0; qb = 0; end

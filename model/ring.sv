@@ -14,8 +14,8 @@
 // levels across [VL, VH] alone; the two transients of its f(vsn) fit that lie 5 % of the window
 // beyond it, band 0 below VL and band 31 with the dummy LSB above VH, are points of the fit and no
 // row), so the project holds no measured f of the ring beyond the window, and the model gives none:
-// no slope is extended. vctrl leaves the window in the model while vtsw
-// settles (t_vtsw), under the helper's pump and in standby's leak. The one figure beyond the window
+// no slope is extended. vctrl leaves the window in the model while C1 charges behind vtsw at
+// start-up (r_vtsw_lo), under the helper's pump and in standby's leak. The one figure beyond the window
 // in the project's records (the failure note "Loop bench: under mismatch, a band chosen in another
 // deck does not fit the loop's ring": a mismatch sample's whole core at tt, open loop, band 2, 739.0
 // MHz at 1.046 V and 800.03 MHz at 1.350 V, 0.15 V above VH) still rises there at about the window's

@@ -24,8 +24,23 @@
 // frequency within 0.94 %.
 // Fight (the review's false lock: a sub-sampling lock point just outside the dead zone, where the
 // helper and the two sub-sampling pumps hold against each other every period; or a sub-sampling
-// loop that has not captured yet): while ss_en is high, FIGHT_N = 16 consecutive periods that each
-// carry a helper event in the same direction raise fight. The remedy, in the sequencer: with
+// loop that has not captured yet): while ss_en is high, FIGHT_N = 4 helper events in one direction
+// with none in the other between them raise fight, however far apart they come. Not a run of events in
+// consecutive periods (16 before): at a lock point a few ps outside the dead zone the cell's pulses
+// come and go, since its narrowest output pulse is 0.04 to 0.3 ns (the block bench's fll_gap_up and
+// fll_gap_dn). In the model with such a gap the loop stayed in the hand-over for good: with 16 events in
+// a row at ss_hot, N = 12 and 14 (a 0.1 ns gap tried by hand), and with 3 events in a window of 8
+// periods at tt, N = 14 (the measured gaps), where a dn event came every 8 periods: no 16 silent
+// periods, no fight, until the scenario's time-out. While the helper still pulls in, its events also
+// come one way, but the hand-over waits for SILENT_N silent periods first, so a fight is only counted
+// once the phase has been inside the dead zone; and they count only from FIGHT_ARM = 16 periods after
+// ss_en rose: the sub-sampling loop's capture moves the phase by up to half a ring period, and its
+// first periods give helper events one way that are no fight (the model at tt, N = 10: four dn events
+// within 8 periods of ss_en, the helper set aside, and a lock flag 0.19 % off 28 periods later while
+// the loop rang from that kick; in the logic bench's sweep, seeds 1 to 144, a lock flag more than
+// 1 % off came in 11 cases without the arm, the lock's settling wait then 25 periods, and in 4 with
+// it and 30 periods: docs/logic.md).
+// The remedy, in the sequencer: with
 // RETRY_MAX retries allowed since the last restart or lock (retry_ok; pll_ctrl's default is 0),
 // ss_en drops, the helper alone pulls the phase into its dead zone, and after SILENT_LONG silent
 // periods (frequency within 0.94 %) the hand-over is made again. The default takes the first fight
@@ -53,7 +68,8 @@ module fll_ctl #(
   parameter int BLANK     = 6,
   parameter int SILENT_N  = 4,
   parameter int SILENT_LONG = 16,
-  parameter int FIGHT_N   = 16,
+  parameter int FIGHT_N   = 4,
+  parameter int FIGHT_ARM = 16,
   parameter int RETRY_MAX = 1
 ) (
   input  logic ref_clk,
@@ -146,30 +162,38 @@ module fll_ctl #(
                   (silent_cnt >= ((retries == 2'd0) ? 6'(SILENT_N) : 6'(SILENT_LONG)));
 
   // ---- false-lock detection while ss_en is high ----
+  // n_same counts the helper's events since the last one in the other direction (dir_up: the
+  // direction counted); FIGHT_N of them raise fight, however far apart they come.
   logic       dir_up;
-  logic [5:0] run;
+  logic [5:0] n_same;
+  logic [5:0] ss_time;     // periods since ss_en rose (saturating): the capture's time
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) ss_time <= '0;
+    else if (!ss_on) ss_time <= '0;
+    else if (ss_time != 6'(FIGHT_ARM)) ss_time <= ss_time + 1'b1;
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       dir_up <= 1'b0;
-      run    <= '0;
-    end else if (!ss_on || !counting || fight_ack) begin
-      run <= '0;
+      n_same <= '0;
+    end else if (!ss_on || !counting || fight_ack || ss_time != 6'(FIGHT_ARM)) begin
+      n_same <= '0;
     end else if (up_ev && !dn_ev) begin
-      if (dir_up && run != 6'(FIGHT_N)) run <= run + 1'b1;
-      else if (!dir_up) run <= 6'd1;
+      if (dir_up && n_same != 6'(FIGHT_N)) n_same <= n_same + 1'b1;
+      else if (!dir_up) n_same <= 6'd1;
       dir_up <= 1'b1;
     end else if (dn_ev && !up_ev) begin
-      if (!dir_up && run != 6'(FIGHT_N)) run <= run + 1'b1;
-      else if (dir_up) run <= 6'd1;
+      if (!dir_up && n_same != 6'(FIGHT_N)) n_same <= n_same + 1'b1;
+      else if (dir_up) n_same <= 6'd1;
       dir_up <= 1'b0;
-    end else
-      run <= '0;
+    end else if (up_ev && dn_ev) begin
+      n_same <= '0;
+    end
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) retries <= '0;
     else if (retry_clr) retries <= '0;
     else if (fight_ack && retries != 2'(RETRY_MAX)) retries <= retries + 1'b1;
 
-  assign fight    = ss_on && (run == 6'(FIGHT_N));
+  assign fight    = ss_on && (n_same == 6'(FIGHT_N));
   assign retry_ok = (retries != 2'(RETRY_MAX));
 endmodule

@@ -32,7 +32,7 @@
 // vctrl meanwhile (up to about 0.5 pC), so the frequency is not taken as kept.
 module lockdet #(
   parameter int MISS_N    = 2,
-  parameter int SS_SETTLE = 25,
+  parameter int SS_SETTLE = 30,
   parameter int MISS_WIDE = 8
 ) (
   input  logic       ref_clk,
@@ -41,6 +41,7 @@ module lockdet #(
   input  logic       ss_on,      // ss_en high
   input  logic       quiet,      // this period carries no helper event (fll_ctl)
   input  logic       ev,         // a helper event this period
+  input  logic       aside,      // the helper stands aside (seq)
   input  logic [5:0] lockcnt,    // LOCKCFG
   input  logic       lor_arm,    // ref domain: watch the reference
   input  logic       lor_wide,   // ref domain: band search running, count MISS_WIDE misses
@@ -52,23 +53,34 @@ module lockdet #(
   output logic       slip_ref    // ref domain: fb and ref slipped by two periods while watched
 );
   // ---- lock ----
-  // Besides LOCKCFG silent periods, lock waits SS_SETTLE periods after ss_en rose: the sub-sampling
-  // loop captures the ring's nearest crossing and moves the ring's phase (and the divided clock's,
-  // with it) by up to half a ring period, with overshoot, over its settling time (333 to 387 ns to
-  // 2 %, transistor loop and model at tt: 17 to 19 periods). A lock flag raised before that could fall
-  // again when the move took the divided clock out of the helper's dead zone (a fight, which the
-  // helper's standing aside then ends).
+  // Besides LOCKCFG silent periods, lock waits SS_SETTLE periods since the sub-sampling loop's last
+  // disturbance: ss_en's rise, any helper event, and the helper's standing aside (its charge stops,
+  // a step the sub-sampling loop settles from). The sub-sampling loop captures the ring's nearest
+  // crossing and moves the ring's phase (and the divided clock's, with it) by up to half a ring
+  // period, with overshoot, over its settling time (333 to 387 ns to 2 %, transistor loop and model
+  // at tt: 17 to 19 periods). A lock flag raised before that could fall again when the move took the
+  // divided clock out of the helper's dead zone, and is raised with the ring still off N f_ref. Before,
+  // the wait was 25 periods counted from ss_en's rise alone: a helper pulse during the capture, or the
+  // helper set aside after a fight, left lock to the silent count alone, and the logic bench's sweep saw
+  // lock flags 0.1 to 0.8 % off (the sweep's lock-settle class; docs/logic.md). SS_SETTLE = 30 (0.6 us,
+  // the model's 2 % step settling at tt and ff_cold; 0.9 us at ss_hot) was chosen from sweep runs of
+  // seeds 1 to 48 at 25, 30 and 35 periods (25, 14 and 13 failed cases), against the cold start (the
+  // model's worst 4.67, 4.77, 4.87 us at ss_hot).
   logic [5:0] silent;
-  logic [4:0] ss_age;
+  logic [5:0] ss_age;
+  logic       aside_q;
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) silent <= '0;
     else if (!ss_on || ev || resettle) silent <= '0;
     else if (quiet && silent != 6'h3f) silent <= silent + 1'b1;
   always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) aside_q <= 1'b0;
+    else        aside_q <= aside;
+  always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) ss_age <= '0;
-    else if (!ss_on || resettle) ss_age <= '0;
-    else if (ss_age != 5'(SS_SETTLE)) ss_age <= ss_age + 1'b1;
-  assign lock_ok = ss_on && (silent >= lockcnt) && (ss_age == 5'(SS_SETTLE));
+    else if (!ss_on || resettle || ev || (aside && !aside_q)) ss_age <= '0;
+    else if (ss_age != 6'(SS_SETTLE)) ss_age <= ss_age + 1'b1;
+  assign lock_ok = ss_on && (silent >= lockcnt) && (ss_age == 6'(SS_SETTLE));
 
   // ---- ref edges, Gray count ----
   logic [1:0] rg;

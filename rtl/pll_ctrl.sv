@@ -21,7 +21,7 @@ module pll_ctrl #(
   parameter int  T_RING     = 8,
   parameter int  SILENT_N   = 4,
   parameter int  SILENT_LONG = 16,
-  parameter int  FIGHT_N    = 16,
+  parameter int  FIGHT_N    = 4,
   parameter int  RETRY_MAX  = 0,
   parameter bit  STBY_BIAS_OFF = 1'b0,
   parameter int  KEPT_MAX   = 300,
@@ -141,7 +141,7 @@ module pll_ctrl #(
   // ---- lock and loss of reference ----
   logic lock_ok, lor_ref, lor_arm, lor_wide;
   lockdet u_lock (
-    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .ss_on(ss_q), .quiet(quiet | aside), .ev(up_ev | dn_ev),
+    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .ss_on(ss_q), .quiet(quiet | aside), .ev(up_ev | dn_ev), .aside(aside),
     .lockcnt(lockcnt), .lor_arm(lor_arm), .lor_wide(lor_wide), .lock_ok(lock_ok),
     .lor_fb(lor_fb), .lor_ref(lor_ref), .mon(mon), .resettle(resettle), .slip_ref(slip_ref));
 
@@ -153,7 +153,7 @@ module pll_ctrl #(
     .bias_off(st_bias_off), .done(st_done), .short_stby(st_short));
 
   // ---- sequencer ----
-  seq #(.T_BIAS(T_BIAS), .T_VREF(T_VREF), .T_RING(T_RING), .CW(CW)) u_seq (
+  seq #(.T_BIAS(T_BIAS), .T_RING(T_RING), .CW(CW)) u_seq (
     .ref_clk(ref_clk), .rst_n(rst_n),
     .afc_done(afc_done), .afc_err(afc_err), .afc_busy(afc_busy), .afc_div_hold(afc_div_hold),
     .afc_vt_lo(afc_vt_lo), .afc_vt_hi(afc_vt_hi), .afc_band(afc_band), .afc_dlsb(afc_dlsb),

@@ -2,13 +2,17 @@
 // seq: the start-up sequencer and the loop's state, clocked by the reference.
 //
 // From the release of reset (pgood high, synchronised to ref by rstsync):
-//   S_BIAS   bias_en high (the bias and vref start), and vt_lo: vtsw starts to pull vctrl up to VL
-//            now (through S_RING), for the search.             T_BIAS = 36 periods (0.72 us): bias
-//            start-up takes 0.30 to 0.53 us (bias bench, four corners), 36 % margin on the slowest.
-//   S_RING   ring_en high. The search waits until T_VREF = 60 periods (1.2 us) after bias_en, for
-//            vref's recovery (about 1 us, vref bench; 20 % margin): vtsw holds vctrl at VL and VH
-//            from it. The ring needs T_RING = 8 periods (160 ns) to start (20 to 30 ns seen in the
-//            vco bench from a balanced start); 36 + 8 < 60, so vref sets the wait.
+//   S_BIAS   bias_en high (the bias and vref start), and vt_lo: vtsw, with its search divider,
+//            holds vctrl at VL from now (through S_RING), for the search. T_BIAS = 36 periods
+//            (0.72 us): bias start-up takes 0.30 to 0.55 us (the block benches' t_bias at the
+//            corners), 31 % margin on the slowest.
+//   S_RING   ring_en high; the search starts T_RING = 8 periods (160 ns) later: the ring starts in
+//            0.12 to 0.21 us from ring_en with the bias up (the block benches' t_ring; the ring's
+//            frequency at the first race comes from whole cycles after that). vref's recovery (0.6
+//            to 1.1 us, t_vref) is not waited for: while vt_lo or vt_hi is high, vtsw's own search
+//            divider drives the vl and vh nodes within 2.5 mV of vref's levels (the vtsw cell's
+//            sheet), so the search's VL and VH are right from bias_en. T_VREF stays the standby
+//            exit's wait where standby has turned the bias off (stby's T_WAKE_BIAS).
 //   S_SEARCH the band search (afc), which drives vt_lo, vt_hi, the band code and the divider's
 //            release; the output gate is closed (clkgate cuts pulses above about 1.2 GHz at ss,
 //            and the search takes the ring there). The search runs only while the sequencer is
@@ -27,7 +31,7 @@
 //   S_LOCKED lock high; the output gate opens the first time (gate_en last). A helper pulse does
 //            not drop lock: with a soft dead zone, a lock point within picoseconds of its edge gives
 //            sporadic pulses of nearly no width, and one just outside it a persistent fight
-//            (fll_ctl's fight: FIGHT_N periods in a row with a pulse the same way) while the
+//            (fll_ctl's fight: FIGHT_N pulses one way with none the other way between them) while the
 //            sub-sampling loop holds the ring at N f_ref. A fight in lock sets the helper aside
 //            (fll_en low) with lock kept. The cycle-slip watch (mon) runs in every locked period: fb
 //            slipping two periods against ref takes the loop back to the helper (S_FLL, lock low);
@@ -61,7 +65,6 @@
 // never meet its own (lock, ss_en, fll_en), so no output glitches.
 module seq #(
   parameter int T_BIAS     = 36,
-  parameter int T_VREF     = 60,
   parameter int T_RING     = 8,
   parameter int FB_EDGES   = 2,
   parameter int CLOSE_WAIT = 2,
@@ -159,7 +162,7 @@ module seq #(
     case (st)
       S_OFF:    nst = S_BIAS;
       S_BIAS:   if (tcnt >= 7'(T_BIAS - 1)) nst = S_RING;
-      S_RING:   if (tcnt >= 7'(T_VREF - T_BIAS - 1) && tcnt >= 7'(T_RING - 1))
+      S_RING:   if (tcnt >= 7'(T_RING - 1))
                   nst = band_ovr ? S_DIVREL : S_SEARCH;
       // the search's done and error are read only once this search has been seen running
       // (srch_seen): an afc_err left over from an earlier search is not this one's
@@ -314,10 +317,11 @@ module seq #(
     if (!rst_n) run_n <= 1'b0;
     else        run_n <= run_q;
   assign div_rstb = (in_search & ~afc_div_hold) | run_n;
-  // vctrl is held at VL from bias_en on (pre_vl), not only once the search starts: vtsw drives the
-  // loop filter (C1 18 pF behind R1) from vref's divider, about 0.5 us a time constant (t_vtsw, the
-  // block benches), and a search that began from vctrl = 0 decided its first steps below VL and
-  // ended one band too high at tt on the drawn blocks (docs/failures/afc-search-below-vl.md).
+  // vctrl is held at VL from bias_en on (pre_vl), not only once the search starts: C1 (16 to 20 pF)
+  // charges behind R1 and vtsw's search divider with (R1 + r_vtsw) C1, 0.3 to 0.4 us, and the ring's
+  // node stands within r_vtsw / (R1 + r_vtsw) (about 7 %) of C1's distance from VL; a search that
+  // began from vctrl = 0 decided its first steps below VL and ended one band too high at tt on the
+  // drawn blocks (docs/failures/afc-search-below-vl.md, before the search divider).
   assign vt_lo    = (in_search & afc_vt_lo) | pre_vl;
   assign vt_hi    = in_search & afc_vt_hi;
   // the band outputs: the search's own code while the search runs, else the code that the last

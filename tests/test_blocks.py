@@ -287,6 +287,55 @@ class Standby(unittest.TestCase):
             blocks.standby_drift(v, i, f[:1], y, v_lock)
 
 
+class EdgeGap(unittest.TestCase):
+    """edge_gap: the narrowest pulse past the fitted dead zone that the detector gives."""
+
+    def test_known_edge_in_either_order(self):
+        excess = [0.02e-9, 0.05e-9, 0.08e-9, 0.11e-9, 0.14e-9]
+        self.assertAlmostEqual(blocks.edge_gap(excess, [0, 0, 0, 1, 1]), 0.095e-9, delta=1e-15)
+        self.assertAlmostEqual(blocks.edge_gap(excess[::-1], [1, 1, 0, 0, 0]), 0.095e-9, delta=1e-15)
+        # one step earlier reads one step lower
+        self.assertAlmostEqual(blocks.edge_gap(excess, [0, 0, 1, 1, 1]), 0.065e-9, delta=1e-15)
+
+    def test_bad_inputs_fail(self):
+        excess = [0.02e-9, 0.05e-9, 0.08e-9]
+        with self.assertRaises(MeasureError):                        # every offset pulsed: edge below them
+            blocks.edge_gap(excess, [1, 1, 1])
+        with self.assertRaises(MeasureError):                        # none did: edge above them
+            blocks.edge_gap(excess, [0, 0, 0])
+        with self.assertRaises(MeasureError):                        # a pulse, then none further out
+            blocks.edge_gap(excess, [0, 1, 0])
+        with self.assertRaises(MeasureError):
+            blocks.edge_gap(excess, [0, 1])
+        with self.assertRaises(MeasureError):
+            blocks.edge_gap([0.02e-9, float("nan"), 0.08e-9], [0, 1, 1])
+
+
+class SourceResistance(unittest.TestCase):
+    """source_resistance: vtsw's hold, the slope of the held node against the current into it."""
+
+    def test_known_slope(self):
+        i = np.array([0.0, 10e-6])
+        self.assertAlmostEqual(blocks.source_resistance(i, 0.6004 + 1350.0 * i), 1350.0, delta=1e-6)
+        # twice the resistance reads twice; the points in either order read the same
+        self.assertAlmostEqual(blocks.source_resistance(i, 0.6 + 2700.0 * i), 2700.0, delta=1e-6)
+        self.assertAlmostEqual(blocks.source_resistance(i[::-1], (0.6 + 1350.0 * i)[::-1]), 1350.0,
+                               delta=1e-6)
+
+    def test_bad_inputs_fail(self):
+        i = np.array([0.0, 10e-6])
+        with self.assertRaises(MeasureError):                        # the node falls as current flows in
+            blocks.source_resistance(i, 0.6 - 1350.0 * i)
+        with self.assertRaises(MeasureError):                        # one operating point
+            blocks.source_resistance(i[:1], np.array([0.6]))
+        with self.assertRaises(MeasureError):                        # no change of current
+            blocks.source_resistance(np.array([1e-5, 1e-5]), np.array([0.6, 0.61]))
+        with self.assertRaises(MeasureError):
+            blocks.source_resistance(i, np.array([0.6, np.nan]))
+        with self.assertRaises(MeasureError):                        # lengths differ
+            blocks.source_resistance(i, np.array([0.6, 0.61, 0.62]))
+
+
 class RingSwing(unittest.TestCase):
     def test_peaks_of_a_coarse_sine(self):
         # 25 points a cycle at 800 MHz, the samples off the peaks: the refined peaks read the swing

@@ -2,6 +2,7 @@
 measured window, the helper's up and down dead zones and currents apart, and the output path
 (ringbuf, clkgate, outbuf) with the gate checks of model/checks.sv. Benches: tests/cases/*_tb.sv."""
 import csv
+import math
 import os
 import re
 import shutil
@@ -115,14 +116,16 @@ class HelperUpAndDown(Folder):
     """pfd_dz's up pulse is |dt| - dz_up wide and its dn pulse |dt| - dz_dn; fll_cp sources i_fll_up and
     sinks i_fll_dn: each in both orders of unequal values, so that a swap shows."""
 
-    def helper(self, dz_up, dz_dn, i_up, i_dn):
+    def helper(self, dz_up, dz_dn, i_up, i_dn, gap_up=0.0, gap_dn=0.0):
         code, out = build_and_run(self.dir, "helper_model_tb",
                                   [os.path.join(CASES, "helper_model_tb.sv"), os.path.join(MODEL, "pfd_dz.sv"),
                                    os.path.join(MODEL, "fll_cp.sv")],
-                                  f"+dz_up_ns={dz_up}", f"+dz_dn_ns={dz_dn}", f"+i_up_ua={i_up}", f"+i_dn_ua={i_dn}")
+                                  f"+dz_up_ns={dz_up}", f"+dz_dn_ns={dz_dn}", f"+i_up_ua={i_up}", f"+i_dn_ua={i_dn}",
+                                  f"+gap_up_ns={gap_up}", f"+gap_dn_ns={gap_dn}")
         self.assertEqual(code, 0, out)
         self.assertIn("done", out)
-        return {k: float(v) for k, v in re.findall(r"^(up_ns|dn_ns|i_up_a|i_dn_a) (\S+)$", out, re.M)}
+        return {k: float(v) for k, v in
+                re.findall(r"^(up_ns|dn_ns|i_up_a|i_dn_a|mid_up_ns|mid_dn_ns) (\S+)$", out, re.M)}
 
     def test_both_orders(self):
         for dz_up, dz_dn, i_up, i_dn in ((1.0, 1.6, 30.0, 45.0), (1.6, 1.0, 45.0, 30.0)):
@@ -132,6 +135,38 @@ class HelperUpAndDown(Folder):
             self.assertAlmostEqual(got["i_up_a"], i_up * 1e-6, delta=1e-9)
             self.assertAlmostEqual(got["i_dn_a"], -i_dn * 1e-6, delta=1e-9)
 
+    def test_the_gap_drops_narrow_pulses_and_keeps_wide_ones_whole(self):
+        """A pulse of 0.2 ns (in the fit's measure) passes whole under a 0.1 ns gap and not under a
+        0.3 ns one; the 3 ns offsets' pulses keep their widths; the two sides' gaps in both orders."""
+        for gap_up, gap_dn in ((0.1, 0.3), (0.3, 0.1)):
+            got = self.helper(1.2, 1.5, 40.0, 40.0, gap_up, gap_dn)
+            self.assertAlmostEqual(got["up_ns"], 3.0 - 1.2, delta=0.002)
+            self.assertAlmostEqual(got["dn_ns"], 3.0 - 1.5, delta=0.002)
+            self.assertAlmostEqual(got["mid_up_ns"], 0.2 if gap_up < 0.2 else 0.0, delta=0.002)
+            self.assertAlmostEqual(got["mid_dn_ns"], 0.2 if gap_dn < 0.2 else 0.0, delta=0.002)
+
+
+class VtswHold(Folder):
+    """vtsw's hold into the loop filter: C1 charges through R1 + r_sw, vctrl stands on the divider
+    between the level and C1; r_lo and r_hi unequal, in both orders."""
+
+    def hold(self, r_lo, r_hi):
+        code, out = build_and_run(self.dir, "hold_model_tb",
+                                  [os.path.join(CASES, "hold_model_tb.sv"), os.path.join(MODEL, "vtsw.sv"),
+                                   os.path.join(MODEL, "lpf.sv")], f"+r_lo={r_lo}", f"+r_hi={r_hi}")
+        self.assertEqual(code, 0, out)
+        self.assertIn("done", out)
+        return {k: float(v) for k, v in re.findall(r"^(v1_lo|vctrl_lo|vctrl_hi) (\S+)$", out, re.M)}
+
+    def test_known_answers_both_orders(self):
+        r1, c1 = 16e3, 18e-12
+        for r_lo, r_hi in ((1000.0, 3000.0), (3000.0, 1000.0)):
+            got = self.hold(r_lo, r_hi)
+            v1 = 0.6 * (1 - math.exp(-300e-9 / ((r1 + r_lo) * c1)))
+            self.assertAlmostEqual(got["v1_lo"], v1, delta=1e-5)
+            self.assertAlmostEqual(got["vctrl_lo"], 0.6 + (v1 - 0.6) * r_lo / (r1 + r_lo), delta=1e-5)
+            self.assertAlmostEqual(got["vctrl_hi"], 1.2 + (v1 - 1.2) * r_hi / (r1 + r_hi), delta=2e-4)
+
 
 class ModelParamsKeys(Folder):
     """The model requires the helper's four keys: a set without one of them fails."""
@@ -139,7 +174,7 @@ class ModelParamsKeys(Folder):
     def test_missing_up_or_down_key_fails(self):
         with open(os.path.join(CASES, "model_params_tt", "params.txt")) as handle:
             text = handle.read()
-        for key in ("dz_up", "dz_dn", "i_fll_up", "i_fll_dn"):
+        for key in ("dz_up", "dz_dn", "i_fll_up", "i_fll_dn", "r_vtsw_lo", "r_vtsw_hi", "fll_gap_up", "fll_gap_dn"):
             path = os.path.join(self.dir, "params.txt")
             with open(path, "w") as handle:
                 handle.write(re.sub(rf"^{key} .*\n", "", text, flags=re.M))

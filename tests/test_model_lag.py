@@ -49,7 +49,7 @@ module lpf_pin_tb;
   real i = 0.0, c_pin, vctrl, v1;
   reg tick = 0;
   lpf u (.i(i), .r1(16e3), .c1(18e-12), .c2(1.2e-12), .c_pin(c_pin), .leak_stby(0.0), .vdd(1.8), .hold(1'b0),
-         .leak_on(1'b0), .target(0.0), .tau_sw(1e-9), .tick(tick), .vctrl(vctrl), .v1(v1));
+         .leak_on(1'b0), .target(0.0), .r_sw(1e3), .tick(tick), .vctrl(vctrl), .v1(v1));
   always #0.05 tick = !tick;
   initial begin
     if (!$value$plusargs("c_pin=%g", c_pin)) $fatal(1, "no +c_pin");

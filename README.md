@@ -169,12 +169,17 @@ dlsb; reads the band in use. STATUS (2): lock, lor, afc_err, search busy, sequen
 the lock count in reference periods. `docs/logic.md` has the whole map.
 
 Start-up from `pgood`, in reference periods (waits with margin on what the block benches measured:
-bias start-up 0.3 to 0.53 µs, vref's recovery about 1 µs): bias on; the ring after 0.72 µs; the band
-search after 1.2 µs, vctrl held at VL, three reference periods a step when a race is clear (the
-divider's release latency never biases a decision, it only lengthens a race), then the final
-adjacent-band step at VH through the dummy LSB cell; the divider released, the helper enabled once
-the divider has given edges (its detector has no power-up state); the sub-sampling loop when the
-helper has been silent four periods; lock after LOCKCFG silent periods; the output gate last.
+bias start-up 0.3 to 0.55 µs, the ring's start 0.12 to 0.21 µs): bias on, and vtsw's search divider
+holds vctrl at VL; the ring after 0.72 µs; the band search 160 ns later (vtsw's own divider holds VL
+and VH at vref's levels, so vref's recovery is not waited for), three reference periods a step when a
+race is clear (the divider's release latency never biases a decision, it only lengthens a race), then
+the final adjacent-band step at VH through the dummy LSB cell; the divider released, the helper
+enabled once the divider has given edges (its detector has no power-up state); the sub-sampling loop
+when the helper has been silent four periods; lock after LOCKCFG silent periods and 30 periods since
+the loop's last disturbance (a helper pulse, the hand-over, the helper set aside after a fight); the
+output gate last. In the model at the three corners the cold start takes 3.2 to 4.8 µs (the design's
+target of 3 µs is not met) and the relock after a short standby 0.96 to 1.00 µs (its target of 0.5 µs
+is not met); docs/logic.md has the split.
 Standby keeps bias, vref, the codes and vctrl, stops the ring, and leaves with no band search
 once the loop has locked; a standby taken before the first lock leads back to the full start (the
 band search). Loss of reference is counted on the divided ring clock: lock falls, lor rises and the

@@ -79,8 +79,8 @@ From the release of reset, in reference periods (20 ns):
 
 | step | wait (parameter, default) | from |
 |---|---|---|
-| bias_en high | T_BIAS = 36 (0.72 us) | bias start-up 0.30 to 0.53 us (bias bench, four corners), 36 % margin on the slowest |
-| ring_en high; the search waits until T_VREF after bias_en | T_VREF = 60 (1.2 us) | vref's recovery about 1 us after bias_en (vref bench), 20 % margin; the ring's start (T_RING = 8, 160 ns; 20 to 30 ns seen in the vco bench from a balanced start) fits inside |
+| bias_en high; vt_lo high (vtsw and its search divider hold vctrl at VL) | T_BIAS = 36 (0.72 us) | bias start-up 0.30 to 0.55 us (the block benches' t_bias at the corners), 31 % margin on the slowest |
+| ring_en high; the search starts T_RING later | T_RING = 8 (160 ns) | the ring's start 0.12 to 0.21 us from ring_en with the bias up (t_ring); vref's recovery (0.6 to 1.1 us, t_vref) is not waited for: vtsw's search divider drives the vl and vh nodes within 2.5 mV of vref's levels while vt_lo or vt_hi is high (the vtsw cell's sheet). Before the search divider the search waited T_VREF = 60 periods (1.2 us) from bias_en; T_VREF is now only the standby exit's wait where standby turned the bias off |
 | band search | 1.2 to 2.2 us in the directed bench (below) | the races, below |
 | divider released (falling ref edge); fll_en once fb has given FB_EDGES = 2 edges | 1 to 2 periods | divider's first edge 2.1 to 2.2 divn input cycles after release (divider bench); pfd_dz has no power-up state, so the helper waits for fb |
 | helper alone until silent for SILENT_N = 4 periods, then ss_en | the helper's pull-in | |
@@ -149,7 +149,10 @@ mid-period).
   thesis's dynamic hand-over, section 5.6).
 - Fight (the design review's false lock: a sub-sampling lock point just outside the dead zone, the
   helper and the pumps holding against each other; or a sub-sampling loop that has not captured):
-  FIGHT_N = 16 consecutive periods with a helper pulse in the same direction while ss_en is high.
+  FIGHT_N = 4 helper events in one direction, with none in the other between them, while ss_en is
+  high, however far apart they come (16 in consecutive periods before: at a lock point just outside
+  the dead zone the cell's pulses come and go, and the model with the cell's narrowest pulse held the
+  loop in the hand-over for good; see "The dead zone's edge" below).
   With RETRY_MAX retries (default 0): ss_en drops, the helper alone pulls in, and the hand-over
   waits for SILENT_LONG = 16 silent periods (frequency within 0.94 %). A fight past the retries is a
   static one, and the helper stands aside (fll_en low, ss_en high): the sub-sampling loop holds the
@@ -163,8 +166,9 @@ mid-period).
 
 ### Lock and loss of reference (lockdet)
 
-lock rises after LOCKCFG silent periods with ss_en; a helper pulse drops it (state back to SS;
-the gate stays open). Loss of reference is counted on fb: a 2-bit Gray count of ref edges is
+lock rises after LOCKCFG silent periods with ss_en and SS_SETTLE = 30 periods since the
+sub-sampling loop's last disturbance: ss_en's rise, a helper event, or the helper's standing aside
+(the settling wait counted from ss_en's rise alone before, below). Loss of reference is counted on fb: a 2-bit Gray count of ref edges is
 sampled on each fb edge; MISS_N = 2 fb periods in a row without a change raise lor. lor rises at
 most three reference periods plus the dead zone after the first missing edge, lock falls with it
 (`lock = lock_q & ~lor`), fll_en and ss_en drop with it, and the band code, a ref-domain register,
@@ -324,6 +328,51 @@ helper as before): coldstart_us = 4.95, lor_periods = 3.02265, N = 16 in band 11
 moved the search at N = 16 by a band and the cold start at N = 10 and 12 (4.91 and 4.99 us to 4.41 and
 4.49 us), and the helper's unequal halves moved lor_periods (3.023 to 2.961) and the relock after the
 reference's return (1.18 to 1.32 us).
+### Start-up within 5 us at every corner (the cold-start row's fourth attempt)
+
+The cold start was 4.83 / 6.43 / 4.67 us (tt / ss_hot / ff_cold) in the whole run of commit e9764d6
+against the row's 5 us. Split by the model's events at ss_hot: waits before the search 1.33 us, the
+search 1.77 to 2.81 us, the helper 1.07 to 2.57 us, the hand-over to lock 0.52 to 0.76 us
+(docs/failures/cold-start-over-5us-at-ss-hot.md). What changed, in the circuits, the model and here:
+
+- vtsw has a search divider of its own (the cell's sheet): the search's VL and VH are right from
+  bias_en and vctrl is held through 1.0 to 1.7 kohm, so the search starts T_RING after ring_en (no
+  T_VREF wait) and its races at VH run at VH. The model holds vctrl through that resistance
+  (model/vtsw.sv, model/lpf.sv; the block benches' r_vtsw_lo, r_vtsw_hi).
+- The model's helper detector passes no pulse narrower than the cell's (fll_gap_up, fll_gap_dn, the
+  block benches' helper edge deck: 0.14, 0.21, 0.11 ns at tt, ss_hot, ff_cold). Before, it passed
+  pulses down to 1 ps, and at ss_hot, N = 10, the helper's phase crept to the dead zone's edge for
+  some 2 us before the hand-over's silence came.
+- Fight: FIGHT_N = 4 helper events one way with none the other way between them, however far apart,
+  counted from FIGHT_ARM = 16 periods after ss_en (16 events in consecutive periods before). With the
+  cell's gap, a lock point just outside the dead zone gives sporadic events, and the old rule held the
+  loop in the hand-over for good (docs/failures/logic-fight-rule-with-sporadic-pulses.md); counting from
+  ss_en's rise set the helper aside in the capture's first periods.
+- Lock: the settling wait counts from the sub-sampling loop's last disturbance (ss_en, a helper event,
+  the helper set aside), not from ss_en alone, and is SS_SETTLE = 30 periods (25 before). The 30 was
+  chosen from sweep runs of seeds 1 to 48 with 25, 30 and 35 periods (25, 14 and 13 failed cases;
+  the model's worst cold start at ss_hot 4.67, 4.77 and 4.87 us): the sweep is not held out from it.
+
+The model's scenarios on the block figures that the model bench wrote at each corner (`signoff sim
+signoff/coreclk.toml model --corner C --samples 0`, by hand, 2026-12-22), with this logic
+(`python3 model/run.py --params ... --tuning ...`):
+
+| corner | cold start, N = 10 / 12 / 14 / 16 (us) | worst | relock (us) |
+|---|---|---|---|
+| tt | 4.45 / 4.15 / 4.15 / 3.15 | 4.45 | 0.959 |
+| ss_hot | 4.09 / 4.77 / 4.35 / 4.05 | 4.77 | 0.999 |
+| ff_cold | 4.25 / 3.67 / 3.67 / 3.37 | 4.25 | 0.959 |
+
+Where the time goes at ss_hot, N = 12 (the worst): pgood to the search 1.01 us, the search 1.71 us, the
+helper to its hand-over 0.97 us, the hand-over to lock 1.08 us (a fight: 16 periods armed, the events,
+the helper set aside, 30 periods of settling). The design's targets are missed and stay recorded:
+cold start 3 us (nowhere met; 3.15 us at tt, N = 16, the nearest) and relock 0.5 us (0.96 to 1.00 us:
+after a short standby the sub-sampling loop relocks alone and lock waits its 30 periods and LOCKCFG). What would buy more: a
+search whose races resolve faster than one divided period a reference period (the races near the
+target take 20 to 33 periods, and the search's windows must stay inside a band step, 2.8 % at ss_hot),
+and a lock proof that does not wait on the loop's settling (the sweep's lock-settle class, below, says
+the 30 periods are still short for a 0.1 % flag in some cases).
+
 ## The seeded scenario sweep (logic bench)
 
 `benches/logic/sweep_tb.sv` runs one seeded case of the logic around the real-number model at the
@@ -364,3 +413,15 @@ What was run (Icarus 13, run by hand on the machine beside other work):
   after its fight, leaves lock with no frequency check); the model's vctrl below its rail (3); the
   sweep's own end check, which does not wait for a restart requested in standby (2). signoff/pending
   lists the seeds by class; each stays in the sweep until it is mended.
+- On the tree with vtsw's search divider, the helper's narrowest pulse in the model, the fight rule
+  armed 16 periods after ss_en with events however far apart, and the lock's settling wait of 30
+  periods from the last disturbance (seeds 1 to 144, LOGIC_SWEEP_WIDTH=4, by hand, 2026-12-22):
+  failures = 0 (the 18 directed cases), reset_unknowns = 0, sweep_failures = 52 of 144. By their first
+  failure: a lock flag 0.10 to 0.50 % off over the lock window (45 seeds; 43 of them never more than
+  1 %), a lock flag more than 1 % off (4: 65, 77, 105, 115, each with the helper set aside: a reference
+  gap in the pull-in, and band overrides whose window cannot reach the target), the model's vctrl past
+  a rail (3: 29, 63, 79, as before), the sweep's end check with a restart pending (2: 83, 95, as
+  before). On the way there, by hand on seeds 1 to 144: the fight rule with events however far apart
+  but counted from ss_en's rise, and 25 periods of settling, failed 74 cases, 11 of them more than 1 %
+  off; seeds 1 to 48 with the arm and 25, 30 or 35 periods of settling failed 25, 14 and 13 cases.
+  signoff/pending lists the 52 seeds by class.

@@ -1,4 +1,4 @@
-# Cold start: 5.1 to 5.7 us at ss_hot against the 5 us row (open)
+# Cold start: 5.1 to 6.4 us at ss_hot against the 5 us row (fixed by the fourth attempt)
 
 Seen: the model bench in the whole sign-off run (`.ci/run` on a clean clone of commit 0ff89fb,
 2026-12-19; block figures measured on the schematic at each corner): cold start at tt 4.69 us (worst
@@ -28,3 +28,34 @@ Not fixed in this change. What would buy the 0.7 us: the vtsw remedy (the search
 VH at once), a helper pull-in that does not wait on the filter's large C1 (a helper current scaled
 with the filter, or the sub-sampling loop enabled earlier), and the bias and vref waits taken from the
 block benches at the corner rather than fixed for the slowest.
+
+## The fourth attempt (fixed)
+
+Before it, the whole run of commit e9764d6 (.ci/run on a clean clone, 2026-12-22) read 4.83 / 6.43 /
+4.67 us (tt / ss_hot / ff_cold; N = 10 the worst at ss_hot). Split by the model's events at ss_hot
+(`signoff sim signoff/coreclk.toml model --corner ss_hot` on that tree, by hand): the waits before the
+search 1.33 us, the search 1.77 to 2.81 us (its races at VH ran on a vctrl still rising towards VH, up
+to 45 periods at N = 16), the helper 1.07 to 2.57 us (at N = 10 its phase crept to the dead zone's edge
+for some 2 us, passing pulses down to the model's 1 ps floor), the hand-over to lock 0.52 to 0.76 us.
+
+What changed, each from a block figure or a failure seen:
+- vtsw gained a search divider of its own, on while vt_lo or vt_hi is high (the cell's sheet;
+  docs/failures/vtsw-search-divider-footer-leak.md for its first cut): vctrl is held through about
+  1.3 to 1.7 kohm (r_vtsw_lo, r_vtsw_hi) instead of vref's 21.7 kohm, t_vtsw 0.63 / 0.82 / 0.46 us
+  against 2.5 to 2.7 us. The search no longer waits for vref's recovery (T_VREF, 1.2 us): it starts
+  T_RING after ring_en, 1.01 us after pgood.
+- The model's helper detector drops pulses narrower than the cell's own narrowest (fll_gap_up,
+  fll_gap_dn: 0.14 / 0.21 / 0.11 ns at tt / ss_hot / ff_cold, a new deck in the block benches), where
+  the transistor cell is silent; the model passed every pulse down to 1 ps before.
+- The fight rule counts events of one direction however far apart (FIGHT_N = 4), since with the gap
+  a lock point just outside the dead zone gave sporadic events and the old rule held the loop in the
+  hand-over for good (docs/failures/logic-fight-rule-with-sporadic-pulses.md).
+- The lock's settling wait counts from the sub-sampling loop's last disturbance (a helper event, the
+  helper's standing aside, ss_en's rise), not from ss_en's rise alone, and is 30 periods, not 25: this
+  costs time on the paths with a fight, and buys the lock flag's truth (docs/logic.md).
+
+Result: the model's scenarios (`python3 model/run.py`) with this tree's logic on the block figures that
+the model bench wrote at each corner on this tree (`signoff sim signoff/coreclk.toml model --corner C
+--samples 0`, by hand, 2026-12-22): cold start 4.45 / 4.77 / 4.25 us (tt / ss_hot / ff_cold, worst over
+N = 10 to 16), relock 0.959 / 0.999 / 0.959 us. The design's target of 3 us is not met: at ss_hot the
+search takes 1.29 to 2.07 us and the hand-over and lock 0.6 to 1.2 us (docs/logic.md).

@@ -1,4 +1,4 @@
-# vtsw: with the re-derived loop filter, vctrl reaches VL only late in the band search (open)
+# vtsw: with the re-derived loop filter, vctrl reaches VL only late in the band search (fixed)
 
 Seen: the model's cold start at tt (make coldstart-plot on the committed tt set, measured on the cells
 of commit 9ff78ca; docs/plots/coldstart_tt.png) holds vt_lo from 1.37 us on, but vctrl climbs from 0 V
@@ -20,3 +20,11 @@ Not fixed in this change. Remedies to weigh: precharge the filter's inner node w
 (a switch on lpf's n1, which would give lpf a port), a low-impedance VL and VH (a source follower or a
 stiffer divider, against the standby current), or a search that waits t_vtsw per step at VL (which
 the cold-start row cannot afford).
+
+Fixed by the stiffer divider, switched: vtsw has a search divider of its own (three res_high_po_2p85
+sections of about 1.2 kohm under a header PMOS), on only while vt_lo or vt_hi is high, that drives the
+vl and vh nodes within 2.5 mV of vref's levels. vctrl is then held through 1.35 / 1.74 / 1.01 kohm at
+VL (tt / ss_hot / ff_cold, the block benches' r_vtsw_lo) and stands within about 7 % of C1's distance
+from the level; t_vtsw is 0.63 / 0.82 / 0.46 us (2.5 us at tt before). The standby current and the
+locked power do not change (the divider is off outside the search); it draws 0.42 to 0.51 mA while
+on. The model holds vctrl through that resistance now (model/vtsw.sv, model/lpf.sv).

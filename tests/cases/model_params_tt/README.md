@@ -27,3 +27,14 @@ their sum 3.765 ns, the step's gain 169.0 MHz/V) and its vctrl_load deck (the pi
 20 fF: c_vctrl 265.75 fF). That run's other figures belong to the ring of that tree (two cells a
 position, two band array slices), not to the one of commit 9ff78ca that gave the rest of this set, and
 are not copied here; the three keys are appended at the file's end under a comment that says so.
+
+vtsw's search divider and the helper detector's dead-zone edge came after that: `t_vtsw` is replaced,
+and `r_vtsw_lo`, `r_vtsw_hi`, `fll_gap_up` and `fll_gap_dn` (keys that the model requires now) are
+appended at the file's end under a comment that says so. They come from a run of the block benches at
+tt on the tree with the search divider in cells/vtsw and the helper edge deck (`signoff sim
+signoff/coreclk.toml model --corner tt --samples 0`, the model bench, whose block benches wrote that
+run's params.txt; 2026-12-22): t_vtsw 0.630 us (2.504 us with the earlier vtsw, the figure this file
+held), r_vtsw_lo 1351.5 ohm, r_vtsw_hi 1323.16 ohm, fll_gap_up 0.143 ns and fll_gap_dn 0.136 ns. That
+run's other figures are of the tree's ring and are not copied here; its dead zones (dz_up 1.51276 ns,
+dz_dn 1.63039 ns) lie within 0.0011 ns of this file's, so the gaps, measured past that run's fitted dead
+zones, stand beside this file's.
