@@ -25,21 +25,21 @@
 // Fight (the review's false lock: a sub-sampling lock point just outside the dead zone, where the
 // helper and the two sub-sampling pumps hold against each other every period; or a sub-sampling
 // loop that has not captured yet): while ss_en is high, FIGHT_N = 4 helper events in one direction
-// with none in the other between them raise fight, however far apart they come. Not a run of events in
-// consecutive periods (16 before): at a lock point a few ps outside the dead zone the cell's pulses
-// come and go, since its narrowest output pulse is 0.04 to 0.3 ns (the block bench's fll_gap_up and
-// fll_gap_dn). In the model with such a gap the loop stayed in the hand-over for good: with 16 events in
-// a row at ss_hot, N = 12 and 14 (a 0.1 ns gap tried by hand), and with 3 events in a window of 8
-// periods at tt, N = 14 (the measured gaps), where a dn event came every 8 periods: no 16 silent
-// periods, no fight, until the scenario's time-out. While the helper still pulls in, its events also
-// come one way, but the hand-over waits for SILENT_N silent periods first, so a fight is only counted
-// once the phase has been inside the dead zone; and they count only from FIGHT_ARM = 16 periods after
-// ss_en rose: the sub-sampling loop's capture moves the phase by up to half a ring period, and its
-// first periods give helper events one way that are no fight (the model at tt, N = 10: four dn events
-// within 8 periods of ss_en, the helper set aside, and a lock flag 0.19 % off 28 periods later while
-// the loop rang from that kick; in the logic bench's sweep, seeds 1 to 144, a lock flag more than
-// 1 % off came in 11 cases without the arm, the lock's settling wait then 25 periods, and in 4 with
-// it and 30 periods: docs/logic.md).
+// with none in the other between them raise fight, however far apart they come. Not a run of events
+// in consecutive periods (16 before): at a lock point a few ps outside the dead zone the cell's pulses
+// come and go, since its narrowest output pulse is 0.10 to 0.22 ns at the three corners (the block
+// benches' fll_gap_up and fll_gap_dn). In the model with such a gap the loop stayed in the hand-over
+// for good: with 16 events in a row at ss_hot, N = 12 and 14 (a 0.1 ns gap tried by hand), and with
+// 3 events in a window of 8 periods at tt, N = 14 (the measured gaps), where a dn event came every 8
+// periods: no 16 silent periods, no fight, until the scenario's time-out. While the helper still
+// pulls in, its events also come one way, but the hand-over waits for SILENT_N silent periods first,
+// so a fight is only counted once the phase has been inside the dead zone; and they count only from
+// FIGHT_ARM = 16 periods after ss_en rose: the sub-sampling loop's capture moves the phase by up to
+// half a ring period, and its first periods give helper events one way that are no fight (the logic
+// bench's sweep, seed 144, tt, N = 10: four dn events within 8 periods of ss_en, the helper set
+// aside, and a lock flag 0.19 % off 28 periods later while the loop rang from that kick; in the
+// sweep's seeds 1 to 144, a lock flag more than 1 % off came in 11 cases without the arm, the lock's
+// settling wait then 25 periods, and in 4 with it and 30 periods: docs/logic.md).
 // The remedy, in the sequencer: with
 // RETRY_MAX retries allowed since the last restart or lock (retry_ok; pll_ctrl's default is 0),
 // ss_en drops, the helper alone pulls the phase into its dead zone, and after SILENT_LONG silent

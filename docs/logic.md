@@ -235,7 +235,8 @@ times are the logic's own test, not the IP's.
 
 ### Lock flag (changes after the first logic bench runs)
 
-- lock waits, besides LOCKCFG silent periods, SS_SETTLE = 25 periods after ss_en rose (lockdet): the
+- lock waits, besides LOCKCFG silent periods, SS_SETTLE = 25 periods after ss_en rose (lockdet; since changed to 30 periods from the loop's last
+  disturbance, "Start-up within 5 us" below): the
   sub-sampling loop moves the ring's phase, and the divided clock's with it, by up to half a ring
   period over its settling (333 to 387 ns to 2 %, transistor loop and model at tt), and a flag raised
   before that could fall again.
