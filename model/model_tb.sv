@@ -189,6 +189,9 @@ module model_tb;
       wait_for("lock", ok);
       hold(1000.0);
     end
+    // the lock flag's checks off N f_ref (checks' lock_freq) apart: run.py takes a run with any as one
+    // that never locked validly, a figure that fails its row, and every other failure as an error
+    $fdisplay(fd, "%.6e false_locks %0d", $realtime * 1e-9, chk.n_freq);
     $fdisplay(fd, "%.6e end failures=%0d", $realtime * 1e-9, mfail + cfail);
     $fclose(fd);
     $display("model_tb: %s N=%0d done, failures = %0d", scenario, n, mfail + cfail);

@@ -13,7 +13,10 @@ and prints the specification's figures (worst over N where the row says so):
 with notes (lines starting with '*'). A figure whose event never came within the scenario's time-out
 is printed as that time-out, a lower bound that fails its row, and a note says so. The script exits
 non-zero when a scenario can't run (no logic, a build or simulation error, a garbled events file) and
-when an assertion of the model or of its checks failed in a scenario (after printing the figures).
+when an assertion of the model or of its checks failed in a scenario (after printing the figures), but
+one: a lock flag high off N f_ref (the checks' lock_freq, counted in the events file's false_locks line)
+is a figure, not an error: the run never locked validly, so its cold start and relock (or lor_periods)
+print as the time-out, which fails their rows.
 
 Also, for the loop bench:
   phase_step(...)   the model's loop from preset codes and voltages (no logic; in a band given, or the
@@ -194,8 +197,10 @@ def simulate(vvp, args, folder, what):
 # ---- events and figures (product measurements, tested in tests/test_model_run.py) -----------------
 
 def parse_events(path):
-    """An events file -> {'scenario', 'n', 't_ref', 'failures', 'events': [(t, name, value)]}.
-    Fails when a line is garbled or the closing `end failures=N` line is missing."""
+    """An events file -> {'scenario', 'n', 't_ref', 'failures', 'false_locks', 'events': [(t, name,
+    value)]}. false_locks: the times the checks found the lock flag high off N f_ref (lock_freq), one
+    of the failures' kinds. Fails when a line is garbled, or the `false_locks K` line or the closing
+    `end failures=N` line is missing."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -226,6 +231,10 @@ def parse_events(path):
                 out["t_ref"] = float(value)
                 if not out["t_ref"] > 0:
                     raise ValueError
+            elif name == "false_locks":
+                out["false_locks"] = int(value)
+                if out["false_locks"] < 0:
+                    raise ValueError
             elif name in ("mark", "timeout"):
                 out["events"].append((t, name, value))
             else:
@@ -234,9 +243,11 @@ def parse_events(path):
             raise ModelError(f"{path} line {number}: garbled: {line!r}")
     if out["failures"] is None:
         raise ModelError(f"{path}: no end line (the run did not finish)")
-    for key in ("scenario", "n", "t_ref"):
+    for key in ("scenario", "n", "t_ref", "false_locks"):
         if key not in out:
             raise ModelError(f"{path}: no {key} line")
+    if out["false_locks"] and not out["failures"]:
+        raise ModelError(f"{path}: false locks counted with no failure")
     return out
 
 
@@ -380,6 +391,10 @@ def figures(results):
         r = results[f"coldstart_n{n}"]
         case = coldstart_case(r)
         t_cold, t_re, search = case["cold"], case["relock"], case["search"]
+        if r["false_locks"]:
+            notes.append(f"N = {n}: the lock flag was high off N f_ref ({r['false_locks']} of the checks' lock_freq"
+                         " failures): no valid lock in the run; its cold start and relock count as never come")
+            t_cold, t_re = None, None
         cold.append(t_cold)
         relock.append(t_re)
         steps.append(search)
@@ -417,7 +432,13 @@ def figures(results):
         got["standby_search_steps"] = 1
     r = results["lor_n16"]
     missing = first_time(r["events"], "ref_missing", 1, -1.0)
-    if missing is None or level_at(r["events"], "lock", missing) != 1:
+    if r["false_locks"]:
+        notes.append(f"lor: the lock flag was high off N f_ref ({r['false_locks']} of the checks' lock_freq failures):"
+                     " the run was not validly locked; lor_periods printed as the time-out")
+        got["lor_periods"] = T_MAX_NS * 1e-9 / r["t_ref"]
+        got["lor_band_changes"] = 0
+        notes.append("lor_band_changes: not measured (no valid lock); printed as 0 only beside a failing lor_periods")
+    elif missing is None or level_at(r["events"], "lock", missing) != 1:
         notes.append("lor: the run was not locked when the reference stopped; lor_periods printed as the time-out")
         got["lor_periods"] = T_MAX_NS * 1e-9 / r["t_ref"]
         got["lor_band_changes"] = 0
@@ -446,7 +467,9 @@ def figures(results):
     failed = {name: r["failures"] for name, r in results.items() if r["failures"]}
     if failed:
         notes.append("failed checks of the model and the logic: " + ", ".join(f"{k} {v}" for k, v in failed.items()))
-    got["check_failures"] = sum(failed.values())
+    # a false lock is a figure now (the runs' lock-based figures above fail their rows); every other kind
+    # of failure stays an error of the run (the checks count each kind once a run)
+    got["check_failures"] = sum(r["failures"] - (1 if r["false_locks"] else 0) for r in results.values())
     return got, notes
 
 

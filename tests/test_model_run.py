@@ -137,11 +137,24 @@ class TuningReader(Folder):
 
 class Events(Folder):
     def test_parse(self):
-        path = write(self.dir, "e.txt", HEAD + "1e-7 pgood 1\n2e-6 mark ref_stop\n3e-6 lock 1\n4e-6 end failures=2\n")
+        path = write(self.dir, "e.txt", HEAD + "1e-7 pgood 1\n2e-6 mark ref_stop\n3e-6 lock 1\n4e-6 false_locks 3\n"
+                     "4e-6 end failures=2\n")
         got = run.parse_events(path)
         self.assertEqual(got["n"], 16)
         self.assertEqual(got["failures"], 2)
+        self.assertEqual(got["false_locks"], 3)
         self.assertEqual(got["events"][0], (1e-7, "pgood", 1))
+
+    def test_false_locks_line_missing_or_wrong_fails(self):
+        path = write(self.dir, "e.txt", HEAD + "1e-7 pgood 1\n4e-6 end failures=0\n")
+        with self.assertRaisesRegex(run.ModelError, "no false_locks"):
+            run.parse_events(path)
+        path = write(self.dir, "e.txt", HEAD + "4e-6 false_locks 1\n4e-6 end failures=0\n")
+        with self.assertRaisesRegex(run.ModelError, "no failure"):
+            run.parse_events(path)
+        path = write(self.dir, "e.txt", HEAD + "4e-6 false_locks -1\n4e-6 end failures=1\n")
+        with self.assertRaisesRegex(run.ModelError, "garbled"):
+            run.parse_events(path)
 
     def test_no_end_fails(self):
         path = write(self.dir, "e.txt", HEAD + "1e-7 pgood 1\n")
@@ -150,23 +163,23 @@ class Events(Folder):
 
     def test_garbled_fails(self):
         for bad in ("1e-7 pgood one\n", "1e-7 pgood\n", "x pgood 1\n", "1e-7 pgood 1 2\n"):
-            path = write(self.dir, "e.txt", HEAD + bad + "4e-6 end failures=0\n")
+            path = write(self.dir, "e.txt", HEAD + bad + "4e-6 false_locks 0\n4e-6 end failures=0\n")
             with self.assertRaisesRegex(run.ModelError, "garbled"):
                 run.parse_events(path)
 
     def test_line_after_end_fails(self):
-        path = write(self.dir, "e.txt", HEAD + "4e-6 end failures=0\n5e-6 lock 1\n")
+        path = write(self.dir, "e.txt", HEAD + "4e-6 false_locks 0\n4e-6 end failures=0\n5e-6 lock 1\n")
         with self.assertRaisesRegex(run.ModelError, "after the end"):
             run.parse_events(path)
 
     def test_missing_header_fails(self):
-        path = write(self.dir, "e.txt", "0 n 16\n4e-6 end failures=0\n")
+        path = write(self.dir, "e.txt", "0 n 16\n4e-6 false_locks 0\n4e-6 end failures=0\n")
         with self.assertRaisesRegex(run.ModelError, "no scenario"):
             run.parse_events(path)
 
 
 def events(*rows, t_ref=20e-9):
-    return {"events": list(rows), "t_ref": t_ref, "n": 16, "failures": 0}
+    return {"events": list(rows), "t_ref": t_ref, "n": 16, "failures": 0, "false_locks": 0}
 
 
 class Measures(unittest.TestCase):
@@ -250,6 +263,38 @@ class Measures(unittest.TestCase):
         got, notes = run.figures(results)
         self.assertEqual(got["coldstart_us"], run.T_MAX_NS / 1e3)
         self.assertTrue(any("time-out" in note for note in notes))
+        self.assertEqual(got["check_failures"], 0)
+
+    def test_a_false_lock_is_a_failing_figure_and_no_error(self):
+        """A run whose lock flag the checks found off N f_ref never locked validly: its cold start and
+        relock print as the time-out; another kind of failure stays an error (check_failures)."""
+        def cold(t_lock):
+            return events((1e-7, "pgood", 1), (t_lock, "lock", 1), (8e-6, "stby_req", 1), (8.1e-6, "lock", 0),
+                          (13e-6, "stby_req", 0), (14e-6, "lock", 1))
+        results = {f"coldstart_n{n}": cold(3e-6) for n in run.N_ALL}
+        results["lor_n16"] = events((1e-6, "lock", 1), (2e-6, "ref_missing", 1), (2.04e-6, "lor", 1),
+                                    (2.06e-6, "lock", 0), (3e-6, "ref_back", 1), (4e-6, "lock", 1))
+        results["oor_low"] = events((1e-6, "afc_err", 1))
+        results["oor_high"] = events((1e-6, "afc_err", 1))
+        got, _ = run.figures(results)
+        self.assertAlmostEqual(got["coldstart_us"], 2.9)
+        self.assertAlmostEqual(got["relock_us"], 1.0)
+        # N = 14 saw the lock flag off N f_ref: its figures fail their rows, and the run is no error
+        results["coldstart_n14"].update(failures=1, false_locks=2)
+        got, notes = run.figures(results)
+        self.assertEqual(got["coldstart_us"], run.T_MAX_NS / 1e3)
+        self.assertEqual(got["relock_us"], run.T_MAX_NS / 1e3)
+        self.assertEqual(got["check_failures"], 0)
+        self.assertTrue(any("off N f_ref" in note for note in notes))
+        # a second kind of failure in the same run stays an error
+        results["coldstart_n14"].update(failures=2)
+        self.assertEqual(run.figures(results)[0]["check_failures"], 1)
+        # the lor run with a false lock: lor_periods fails its row
+        results["coldstart_n14"].update(failures=0, false_locks=0)
+        results["lor_n16"].update(failures=1, false_locks=1)
+        got, _ = run.figures(results)
+        self.assertEqual(got["lor_periods"], run.T_MAX_NS * 1e-9 / 20e-9)
+        self.assertEqual(got["check_failures"], 0)
 
 
 @unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed")

@@ -11,3 +11,7 @@
   the bench's time-outs, standby and the end line.
 - `garbled.events`: short_stby.events with one line cut short.
 - `limits.toml`: made-up limits (cold start 4.5 us, relock 1.0 us), not the specification's.
+
+The model writes a `false_locks K` line before its end line since the lock flag's checks off N f_ref
+became a figure of model/run.py; the three whole cases above gained that line by hand, with K = 0
+(their runs had no failed check: their end lines say failures=0).
