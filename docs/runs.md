@@ -12,6 +12,86 @@ ngspice; schematic = every block by its schematic; model = the real-number model
 logic, the loop's equations and the noise budget, with every block figure measured on the
 transistors at the same corner. A figure names the run that made it.
 
+### The whole run of commit e9764d6
+
+Its table, as docs/results.py generated it from that run (the README's table at commit 5def8de):
+
+| row | limit | figure (worst) | where | source | state |
+|---|---|---|---|---|---|
+| range_low | at most 500 MHz | 299.1 MHz | ff_cold temp=-40 | transistors, extracted | met |
+| range_high | at least 800 MHz | 1038 MHz | ss_hot temp=-40 | transistors, extracted | met |
+| band_overlap | at least 25 % | 55.03 % | ss_hot temp=125 | transistors, extracted | met |
+| band_overlap_mismatch | at least 25 % | 57.24 % | tt sample 4 | transistors, extracted | met |
+| bandwidth_low | at least 2 MHz | 3.035 MHz | ff_cold | model | met |
+| bandwidth_high | at most 5 MHz | 4.817 MHz | ff_cold | model | met |
+| phase_margin | at least 55 deg | 59.68 deg | ss_hot | model | met |
+| jitter | at most 12 ps | 8.207 ps | ss_hot | model | met |
+| cold_start | at most 5 us | 6.43 us | ss_hot | model | pending |
+| relock | at most 1.5 us | 0.899 us | ss_hot | model | met |
+| ref_spur | at most -35 dBc | -58.2 dBc | ff_cold | transistors, extracted | met |
+| ref_spur_mismatch | at most -35 dBc | -62.08 dBc | tt sample 1 | transistors, extracted | met |
+| no_runt | at least 45 % | 48.48 % | ff_cold | transistors, schematic | met |
+| power | at most 14 mW | 11.4 mW | tt | transistors, extracted | met |
+| lor_drop | at most 4 periods | 3.019 periods | tt | model | met |
+| lor_freeze | at most 0 changes | 0 changes | tt | model | met |
+| standby_skips_search | at most 0 steps | 0 steps | tt | model | met |
+| out_of_range_error | at least 1 flag | 1 flag | tt | model | met |
+| out_of_range_no_lock | at most 0 locks | 0 locks | tt | model | met |
+| lock_typical_freq | at most 50 ppm | 0.7418 ppm | tt | transistors, extracted | met |
+| lock_typical_phase | at most 10 ps | 0.3521 ps | tt | transistors, extracted | met |
+| lock_freq | at most 50 ppm | 4.463 ppm | ff_cold | transistors, extracted | met |
+| lock_phase | at most 10 ps | 2.728 ps | ff_cold | transistors, extracted | met |
+| agree_settling | at most 20 % | 12.84 % | tt | transistors, extracted | met |
+| agree_overshoot | at most 20 % | 5.887 % | ff_cold | transistors, extracted | met |
+| logic_bench | at most 0 failures | 0 failures | tt | logic bench | met |
+| logic_reset | at most 0 outputs | 0 outputs | tt | logic bench | met |
+| flow_routed | at most 0 violations | 0 violations | tt | flow bench | met |
+| flow_setup | at least 0 ns | 0.7918 ns | tt | flow bench | met |
+| flow_hold | at least 0 ns | 0.107 ns | tt | flow bench | met |
+| ssc_spread | at most 0.05 % | not measured |  | model | pending |
+| ssc_fmax | at most 20 ppm | not measured |  | model | pending |
+| ssc_fmod | at least 30 and at most 33 kHz | not measured |  | model | pending |
+| ssc_emi_120k | at least 12 dB | not measured |  | model | pending |
+| ssc_emi_1m | at least 5 dB | not measured |  | model | pending |
+| ssc_tracking | at most 15 ps | not measured |  | model | pending |
+| ssc_lock_held | at most 0 events | not measured |  | model | pending |
+| ssc_lor_drop | at most 4 periods | not measured |  | model | pending |
+| ssc_calibration | at most 0.2 % | not measured |  | model | pending |
+| ssc_jitter | at most 12 ps | not measured |  | model | pending |
+| ssc_jitter_added | at most 3 ps | not measured |  | model | pending |
+| dtc_range | at least 4.1 ns | not measured |  | transistors | pending |
+| dtc_lsb | at most 4 ps | not measured |  | transistors | pending |
+| dtc_inl | at most 6 ps | not measured |  | transistors | pending |
+| dtc_inl_mismatch | at most 6 ps | not measured |  | transistors | pending |
+| dtc_supply | at most 1 ps/mV | not measured |  | transistors | pending |
+| dtc_power | at most 1000 uW | not measured |  | transistors | pending |
+| ssc_lock_freq | at most 50 ppm | not measured |  | transistors | pending |
+| ssc_wrap_step | at most 10 ps | not measured |  | transistors | pending |
+| ssc_power | at most 14 mW | not measured |  | transistors | pending |
+| jitter_stretch | at most 9 ps | 8.207 ps | ss_hot | model | stretch, gates nothing: met |
+| standby_current | at most 50 uA | 319 uA | ff_cold | transistors, extracted | stretch, gates nothing: unmet |
+| ssc_emi_stretch | at least 15 dB | not measured |  | model | stretch, gates nothing: not measured |
+
+The README's words on that run, as they stood:
+
+The whole run of `.ci/run` on a clean clone of commit e9764d6 (2026-12-22, empty HOME, 8 cores) is
+the run that the tables here name. Its verdict was SIGNOFF OPEN (exit 0), 29 of 50 items: the misses
+are signoff/pending's rows, cold_start (6.43 us at ss_hot) and the 20 rows of the spread-spectrum
+mode, which is not built yet. The phase step's pair (120 ps) ran at every corner: the transistors
+settled in 657.7 / 897.7 / 582.5 ns with 13.93 / 13.53 / 14.80 % overshoot at tt / ss_hot / ff_cold,
+the model in 742.1 / 888.3 / 606.4 ns with 13.94 / 13.62 / 15.68 % over the same records: 12.84 /
+1.05 / 4.10 % apart on settling and 0.11 / 0.67 / 5.89 % on overshoot (the rows' bar 20 %). The
+corners locked at 0.74, 0.24 and 4.46 ppm, 0.35, 0.05 and 2.73 ps peak to peak, spurs -66.33,
+-67.73 and -58.20 dBc; the mismatch samples at 8.34, 2.58 and 10.75 ppm, 3.68, 1.60 and 4.72 ps,
+spurs -62.08, -65.06 and -68.46 dBc. Every fault was caught (the faults check 548 s), and the drawn
+blocks' configurations passed (639, 368 and 383 s, beside coreclk's). The run took 2630 s in all
+(coreclk's spec check 2025 s, its faults 548 s; the build and the tests 56 s), against 7277 s for
+commit c1c6e9e with the pair at tt alone: each block on a supply source of its own, so that every
+deck runs on KLU, and the ring's parallel cells as one at a corner (docs/failures/ci-over-its-time.md).
+The longest bench runs, against their time-outs (signoff/coreclk.toml): the loop bench 1769 s at tt
+(150 minutes), the model bench 757 s (90), the vco bench 217 s (90), bias 88 s and gate 69 s (90),
+the flow bench 510 s and the logic bench 300 s (60).
+
 ### The whole run of commit c1c6e9e
 
 Its table, as docs/results.py generated it from that run (the README's table at commit 1bbced5):

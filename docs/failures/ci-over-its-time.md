@@ -419,3 +419,15 @@ the loop bench 9884 s in six runs, its corners' pairs 1441 / 1465 / 1379 CPU-s a
 ff_cold for 2332 / 2692 / 1973 simulated ns (0.62 / 0.54 / 0.70 CPU-s a ns beside the other benches),
 the samples' closed loops 504 / 501 / 450 CPU-s for 666 ns each with the cells apart. The longest
 path was the loop bench at tt, 1769 s (block decks, presets, then the pair's 1013 s).
+
+The whole run of commit b105a70 (`.ci/run` on a clean clone, empty HOME, 8 cores, 2026-12-22): exit
+non-zero in 2450 s (coreclk's spec check 1920 s, 30 of 50 items, the misses signoff/pending's
+spread-spectrum rows; its faults 462 s), SIGNOFF FAIL on faults, 2 of 3 caught: the loop filter's
+fault made the model bench end in an error (docs/failures/lpf-fault-model-errors-on-a-false-lock.md).
+The drawn blocks' configurations passed (753, 291 and 321 s beside it).
+
+The whole run of commit 7b81fd0 (the same, with a false lock a figure of the model): exit 0 in 2194 s
+(the build and the tests 52 s, coreclk's spec check 1658 s, its faults 484 s, 3 of 3 caught; the drawn
+blocks' configurations 658, 265 and 329 s beside it, SIGNOFF PASS each), SIGNOFF OPEN on the pending
+rows alone. ngspice CPU 11968 s, 199 core-minutes (the README's table by bench): the loop bench 7628 s
+in six runs, the model bench 1793 s in three, the loop filter's fault's model reruns 1327 s.
