@@ -1192,11 +1192,8 @@ def measure_helper_edge(folder, vdd, v_lock, dz_up, dz_dn):
         excess, seen = [], []
         for k in range(len(offsets))[part]:
             r = refs[k + 1]
-            near = fbs[np.abs(fbs - r) < 8e-9]
-            if near.size != 1:
-                raise MeasureError(f"helper edge run, reference edge {k + 1}: {near.size} divided-clock edges near it")
             # the offset at the detector's inputs (the drivers' delays differ), as the pumps deck takes it
-            excess.append(abs(float(near[0] - r)) - dz)
+            excess.append(abs(fb_offset(refs, fbs, k + 1, "helper edge run, ")) - dz)
             window = (t > r - 9e-9) & (t < r + 9e-9)
             seen.append(bool(np.any(y[window] > vdd / 2)))
         out[key] = edge_gap(excess, seen)
@@ -1255,6 +1252,16 @@ def pump_figures(w, vdd, periods, small):
             "i_sat": i_sat, "pump1_offset": off1, "pump2_offset": off2, "tau_spread": float(np.ptp(taus))}
 
 
+def fb_offset(refs, fbs, k, what):
+    """The divided clock's edge against reference edge k (fb - ref, s): the one fb edge within 8 ns of
+    it; none or more than one fails."""
+    r = refs[k]
+    near = fbs[np.abs(fbs - r) < 8e-9]
+    if near.size != 1:
+        raise MeasureError(f"{what}reference edge {k}: {near.size} divided-clock edges near it")
+    return float(near[0] - r)
+
+
 def helper_figures(w, vdd, periods):
     """dz, i_fll from the pump run's waveforms: the up and dn pulse widths (vdd/2) around each
     reference edge against the measured offset of the divided clock's edge (fb - ref), and the helper
@@ -1272,10 +1279,7 @@ def helper_figures(w, vdd, periods):
         if k >= refs.size:
             break
         r = refs[k]
-        near = fbs[np.abs(fbs - r) < 8e-9]
-        if near.size != 1:
-            raise MeasureError(f"reference edge {k}: {near.size} divided-clock edges near it")
-        dt = float(near[0] - r)
+        dt = fb_offset(refs, fbs, k, "")
         u = [b - a for a, b in ups if r - 9e-9 < a < r + 9e-9]
         d = [b - a for a, b in dns if r - 9e-9 < a < r + 9e-9]
         if len(u) > 1 or len(d) > 1:

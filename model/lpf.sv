@@ -60,6 +60,6 @@ module lpf (
       end
     end
     t_last = now;
-    i_held = i; hold_held = hold; leak_held = leak_on; tgt_held = target; rsw_held = r_sw > 0.0 ? r_sw : 1e-3;
+    i_held = i; hold_held = hold; leak_held = leak_on; tgt_held = target; rsw_held = r_sw;   // positive: model_params refuses r_vtsw_lo, r_vtsw_hi <= 0
   end
 endmodule
