@@ -65,8 +65,8 @@ set_false_path -from [get_ports {pgood stby_req}]
 #   (rtl/fbcnt.sv).
 set_max_delay 7.0 -ignore_clock_latency -from [get_clocks fb] -to [get_pins u_fbcnt.smp_q*/D]
 set_false_path -hold -from [get_clocks fb] -to [get_pins u_fbcnt.smp_q*/D]
-#   lockdet: the 2-bit Gray count of ref edges, sampled on fb; compared a whole fb period later
-#   (rtl/lockdet.sv).
+#   lockdet: the 2-bit Gray count of ref edges, sampled on fb's rising edge (smp) and on its falling
+#   edge (smp_f, the crossing watch); each compared a whole fb period later (rtl/lockdet.sv).
 set_max_delay 20.0 -ignore_clock_latency -from [get_clocks ref] -to [get_pins u_lock.smp*/D]
 set_false_path -hold -from [get_clocks ref] -to [get_pins u_lock.smp*/D]
 
@@ -75,8 +75,9 @@ set_false_path -hold -from [get_clocks ref] -to [get_pins u_lock.smp*/D]
 #   ref to fb: lor_arm, lor_wide, mon (lockdet's sync2), the lock flag (fll_ctl's lock_f1, lock_fb
 #   on falling fb).
 set_false_path -from [get_clocks ref] -to [get_pins {u_lock.u_arm.s1*/D u_lock.u_wide.s1*/D u_lock.u_mon.s1*/D u_fll.lock_f1*/D}]
-#   fb to ref: lor and the cycle slip (lockdet's sync2), the stuck-dn flag (fll_ctl's stuck_r1, r2).
-set_false_path -from [get_clocks fb] -to [get_pins {u_lock.u_lor.s1*/D u_lock.u_slip.s1*/D u_fll.stuck_r1*/D}]
+#   fb to ref: lor, the cycle slip and the crossing watch's toggle (lockdet's sync2), the stuck-dn flag
+#   (fll_ctl's stuck_r1, r2).
+set_false_path -from [get_clocks fb] -to [get_pins {u_lock.u_lor.s1*/D u_lock.u_slip.s1*/D u_lock.u_mv.s1*/D u_fll.stuck_r1*/D}]
 #   fll_up, fll_dn to ref: each toggle is sampled mid-period on falling ref, then by two rising-ref
 #   registers (rtl/pulse_catch.sv).
 set_false_path -from [get_clocks fll_up] -to [get_pins u_fll.u_up.s_n*/D]

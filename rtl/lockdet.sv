@@ -50,7 +50,8 @@ module lockdet #(
   output logic       lor_ref,    // lor_fb synchronised to ref
   input  logic       mon,        // ref domain: watch for cycle slips (every locked period)
   input  logic       resettle,   // ref domain: lock left for S_SS: the settling wait starts again
-  output logic       slip_ref    // ref domain: fb and ref slipped by two periods while watched
+  output logic       slip_ref,   // ref domain: fb and ref slipped by two periods while watched
+  output logic       moved       // ref domain: a one-period pulse, fb's two edges have each crossed a ref edge
 );
   // ---- lock ----
   // Besides LOCKCFG silent periods, lock waits SS_SETTLE periods since the sub-sampling loop's last
@@ -78,7 +79,7 @@ module lockdet #(
     else        aside_q <= aside;
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) ss_age <= '0;
-    else if (!ss_on || resettle || ev || (aside && !aside_q)) ss_age <= '0;
+    else if (!ss_on || resettle || ev || (aside && !aside_q) || (aside && moved)) ss_age <= '0;
     else if (ss_age != 6'(SS_SETTLE)) ss_age <= ss_age + 1'b1;
   assign lock_ok = ss_on && (silent >= lockcnt) && (ss_age == 6'(SS_SETTLE));
 
@@ -145,5 +146,59 @@ module lockdet #(
       if (dnext >= 4'sd2 || dnext <= -4'sd2) slip_fb <= 1'b1;
     end
   sync2 u_slip (.clk(ref_clk), .rst_n(rst_n), .d(slip_fb), .q(slip_ref));
+
+  // Crossings, the frequency check while the helper stands aside (its detector is off then, so the
+  // silent count says nothing). A ring at N f_ref holds fb's edges at fixed places against ref's; a ring
+  // off by e moves them by e Tref a period, and within 1 / e periods each of fb's two edges crosses a
+  // ref edge. Each edge has a watch of its own (the Gray count sampled on fb's rising edge, as above, and
+  // on its falling edge): a watch is set when its period counts a number of ref edges other than one.
+  // moved rises when both are set, and both start again. Both, since an fb edge that sits within a
+  // flop's aperture of a ref edge reads either count at random and sets its watch with no movement at
+  // all; the other edge lies 38 to 60 % of an fb period away (divn's output is high for 3 of its 5
+  // to 8 counts: its sheet), so only a real movement sets both. No crossing over W periods thus bounds the ring's mean
+  // error to 1 / W: over the settling wait of SS_SETTLE = 30 periods, 3.3 %, below the spacing of the
+  // reference's harmonics (6.25 % at N = 16). The watch runs while mon is high (aside in S_SS, and
+  // locked), from mon's rise.
+  logic [1:0] smp_f, prev_f, bf_smp, bf_prev, cnt_f;
+  logic       xr, xf, xclr, mv_t;
+  always_ff @(negedge fb or negedge rst_n)
+    if (!rst_n) begin
+      smp_f  <= 2'b00;
+      prev_f <= 2'b00;
+    end else begin
+      smp_f  <= rg;
+      prev_f <= smp_f;
+    end
+  assign bf_smp  = {smp_f[1], smp_f[1] ^ smp_f[0]};
+  assign bf_prev = {prev_f[1], prev_f[1] ^ prev_f[0]};
+  assign cnt_f   = bf_smp - bf_prev;
+  always_ff @(negedge fb or negedge rst_n)
+    if (!rst_n) xf <= 1'b0;
+    else if (!mon_fb || xclr) xf <= 1'b0;
+    else if (cnt_f != 2'd1) xf <= 1'b1;
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) begin
+      xr   <= 1'b0;
+      xclr <= 1'b0;
+      mv_t <= 1'b0;
+    end else if (!mon_fb) begin
+      xr   <= 1'b0;
+      xclr <= 1'b0;
+    end else if (xclr) begin
+      xr   <= 1'b0;
+      xclr <= 1'b0;
+    end else begin
+      if (cnt_ref != 2'd1) xr <= 1'b1;
+      if (xr && xf) begin
+        mv_t <= ~mv_t;
+        xclr <= 1'b1;
+      end
+    end
+  logic mv_s, mv_q;
+  sync2 u_mv (.clk(ref_clk), .rst_n(rst_n), .d(mv_t), .q(mv_s));
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) mv_q <= 1'b0;
+    else        mv_q <= mv_s;
+  assign moved = mv_s ^ mv_q;
 
 endmodule

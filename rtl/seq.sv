@@ -27,15 +27,19 @@
 //   S_SS     ss_en high: the sub-sampling loop takes over; lock after LOCKCFG silent periods.
 //            A persistent fight between helper and pumps (fll_ctl) takes it back to S_FLL up to
 //            RETRY_MAX times (default 0), then makes the helper stand aside (aside: fll_en low,
-//            ss_en high).
+//            ss_en high). With the helper aside its detector is off, and the watch of fb against
+//            ref (mon, lockdet) stands in for it from the next period: lock waits its settling wait
+//            from the last crossing of fb's edges over ref's (lockdet's moved), and a slip of two
+//            periods takes the loop back to the helper (S_FLL).
 //   S_LOCKED lock high; the output gate opens the first time (gate_en last). A helper pulse does
 //            not drop lock: with a soft dead zone, a lock point within picoseconds of its edge gives
 //            sporadic pulses of nearly no width, and one just outside it a persistent fight
 //            (fll_ctl's fight: FIGHT_N pulses one way with none the other way between them) while the
 //            sub-sampling loop holds the ring at N f_ref. A fight in lock sets the helper aside
 //            (fll_en low) with lock kept. The cycle-slip watch (mon) runs in every locked period: fb
-//            slipping two periods against ref takes the loop back to the helper (S_FLL, lock low);
-//            with the helper aside it is the only guard.
+//            slipping two periods against ref takes the loop back to the helper (S_FLL, lock low).
+//            With the helper aside it is the guard, with the crossing watch: fb's edges crossing
+//            ref's (the ring off N f_ref, or the reference's phase moved) take lock down to S_SS.
 //   S_ERR    the search found no band (afc_err): loop off, gate closed, lock never raised;
 //            left only by a restart (recal or a new nsel) or standby.
 //   S_LOR    the reference was lost (lockdet, counted on fb): entered when the ref domain, clocked
@@ -96,6 +100,7 @@ module seq #(
   output logic          aside,       // the helper stands aside (after a fight, or a short standby)
   output logic          mon,         // watch fb against ref for cycle slips (locked, helper aside)
   input  logic          slip_ref,    // lockdet: fb and ref slipped by two periods
+  input  logic          moved,       // lockdet: fb's edges have crossed ref's (watched while mon)
   output logic          retry_clr,
   // lockdet
   input  logic          lock_ok,
@@ -170,14 +175,21 @@ module seq #(
                 else if (srch_seen && afc_err) nst = S_ERR;
       S_DIVREL: if (fbcnt >= CW'(FB_EDGES)) nst = S_FLL;
       S_FLL:    if (ss_req || aside) nst = S_SS;
-      S_SS:     if (fight && retry_ok) nst = S_FLL;
+      // with the helper aside (its detector off), the watch of fb against ref stands in for it: a slip
+      // of two periods takes the loop back to the helper, and lock waits its settling from the last
+      // crossing (lockdet's moved)
+      S_SS:     if (slip_ref && mon) nst = S_FLL;
+                else if (fight && retry_ok) nst = S_FLL;
                 else if (lock_ok) nst = S_LOCKED;
       // lock falls, and the helper pulls again, when fb slips two periods against ref (mon watches in
       // every period of S_LOCKED, with the helper on or aside)
       // and a missing reference edge seen while locked (missed: the helper's pump moved vctrl until
       // the stuck-dn guard stopped it) takes lock down to S_SS, to settle again
+      // and, with the helper aside, a crossing of fb's edges over ref's (the ring off N f_ref, or the
+      // reference's phase moved) takes lock down to S_SS to settle again
       S_LOCKED: if (slip_ref && mon) nst = S_FLL;
                 else if (missed) nst = S_SS;
+                else if (aside && moved) nst = S_SS;
       S_ERR:    ;
       S_LOR:    if (tcnt >= 7'(LOR_BACK + 2) && !lor_ref) nst = valid ? S_FLL : S_CLOSE;
       // standby's exit: to the kept band (no search) where the loop had locked since its last start;
@@ -234,8 +246,12 @@ module seq #(
       else if ((st == S_LOCKED) && fight && !fight_ack) aside <= 1'b1;
       else if (st == S_STBY && nst == S_DIVREL && st_short && st_locked && !afc_err) aside <= 1'b1;
       else if (nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
-               nst == S_LOR || nst == S_ERR || (st == S_LOCKED && nst == S_FLL)) aside <= 1'b0;
-      mon <= (nst == S_LOCKED) && (st == S_LOCKED);
+               nst == S_LOR || nst == S_ERR || ((st == S_LOCKED || st == S_SS) && nst == S_FLL))
+        aside <= 1'b0;
+      // the watch of fb against ref: in every locked period, and while the helper stands aside in S_SS
+      // (carried on into S_LOCKED); it starts again where lock falls to S_SS
+      mon <= ((nst == S_LOCKED) && (st == S_LOCKED || (st == S_SS && aside))) ||
+             ((nst == S_SS) && (st == S_SS) && aside);
       retry_clr <= (nst == S_LOCKED && st != S_LOCKED) || (nst == S_SEARCH && st != S_SEARCH) ||
                    (nst == S_DIVREL && st != S_DIVREL) || (nst == S_LOR && st != S_LOR);
       // standby from lock, and whether the loop has locked since the last (re)start

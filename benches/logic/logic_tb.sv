@@ -37,6 +37,12 @@
 //   one_gap     locked at N = 16, one reference edge missing: lock low within two reference edges of it
 //               (the helper's pump moved the ring by about 1 % before its stuck-dn guard stopped it),
 //               then lock again at N f_ref (checks: lock_freq), held for 100 periods.
+//   stby_kick   locked at N = 16, a short standby (the helper stands aside on its exit) in which the bench
+//               moves vctrl, and C1's node with it, to where the ring runs at the neighbouring harmonic,
+//               (N + 1) f_ref, a shift far beyond standby's leak (a supply step, say): the sub-sampling loop
+//               alone holds that harmonic, so the lock flag rises only once the watch of fb against ref
+//               has brought the helper back: lock again only at N f_ref (checks: lock_freq), held for 100
+//               periods.
 //   stby_search, stby_pullin   standby asked for during the band search (taken when it ends) or the
 //               helper's pull-in, left 0.4 us after it is taken: lock again, only at N f_ref (checks: lock_freq),
 //               held for 100 periods.
@@ -343,6 +349,31 @@ module logic_tb;
     $display("case %s: %s (lock %0.1f ns after the standby's exit)", name, (fails == f0 && cfail == c0) ? "pass" : "FAIL", w);
   endtask
 
+  // a short standby from lock in which vctrl is moved to where the ring runs at (N + 1) f_ref (the head)
+  task automatic stby_kick();
+    real w, vk, f_t;
+    integer f0, c0;
+    bit seen;
+    f0 = fails; c0 = cfail;
+    stby_req = 1;
+    wait_state(4'd10, 2000.0, seen);
+    check(seen, "stby_kick: standby never taken");
+    #(1000.0);
+    f_t = (2.0 * (5 + {ndiv1, ndiv0}) + 1.0) * m.f_ref;
+    vk = m.vl_f;
+    while (vk < m.vh_f && m.u_ring.f_of(band, dlsb, vk) < f_t) vk = vk + 0.001;
+    m.u_lpf.vctrl = vk;
+    m.u_lpf.v1 = vk;
+    #(500.0);
+    stby_req = 0;
+    wait_flag(1, 20000.0, w);
+    check(w >= 0.0, "stby_kick: no lock within 20 us of the standby's exit");
+    if (w >= 0.0) hold_lock("stby_kick");
+    check(cfail == c0, $sformatf("stby_kick: %0d failed checks of the model's checks (a lock flag away from N f_ref)", cfail - c0));
+    $display("case stby_kick: %s (vctrl moved to %0.3f V, the ring at %0.1f MHz; lock %0.1f ns after the standby's exit)",
+             (fails == f0 && cfail == c0) ? "pass" : "FAIL", vk, m.u_ring.f_of(band, dlsb, vk) / 1e6, w);
+  endtask
+
   // recal written on the edges around the one where standby is taken (offsets 0 to 3 reference
   // periods after stby_req): the recal is kept and carried out after the exit (a search, then lock)
   task automatic recal_at_stby(input integer n);
@@ -541,6 +572,7 @@ module logic_tb;
       new_n_in_lock();
       search_abort(16);
       one_gap();
+      stby_kick();
       stby_early("stby_search", S_SEARCH_C, 16);
       stby_early("stby_pullin", S_FLL_C, 16);
     end

@@ -49,7 +49,8 @@
 //                sequencer's CLOSE or SEARCH state (or DIVREL from RING, with the override): no lock
 //                rises more than two periods after the write before it does, and none is left at the
 //                end;
-//   end          the time bound END_NS = 12 us after the last event: the longest path back to lock
+//   end          the time bound END_NS = 12 us after the last event (a restart that the events left
+//                pending is taken first, and the end's flag is the one of the start it leads to): the longest path back to lock
 //                is a restart (pgood glitch, recal, new nsel), the cold start, which the logic bench
 //                measures at 4.9 to 5.4 us at tt and the specification bounds at 5 us; 12 us is that
 //                time twice over and the search's longest races (about 2 us more than its usual
@@ -538,6 +539,14 @@ module sweep_tb;
     else if (far_outside(target)) want = "afc_err";
     else want = "lock or afc_err";
     t0w = $realtime;
+    // a restart that the last events left pending (a recal written in standby, say) is carried out
+    // first: the flags of the end are those of the start it leads to, not the flag the logic had before
+    // it (an afc_err of the old search, which the new search clears when it starts: CLOSE_WAIT = 2
+    // periods after the restart is taken, so four periods are waited after it)
+    if (restart_pending) begin
+      while ($realtime - t0w < END_NS && restart_pending) #5;
+      #(4.0 * period * 1e9);
+    end
     while ($realtime - t0w < END_NS && !(lock === 1'b1 || afc_err === 1'b1)) #5;
     w = $realtime - t0w;
     locked_end = (lock === 1'b1);

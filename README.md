@@ -187,9 +187,13 @@ band code freezes within four reference periods; on its return the IP relocks wi
 One missing reference edge while locked drops lock too (the helper's pump moved the ring by about
 1 % before its guard stopped it), and the loop settles again before lock. Every request (recal, a
 new N, standby) is kept until it is carried out, a new N reaches the divider only once lock has
-fallen, and the band search stops when the sequencer leaves it (docs/logic.md). The logic bench
-runs 18 directed cases and a seeded sweep of 48 scenarios around the model (`make sweep-logic`:
-144); the failed seeds of the 144 are listed in signoff/pending. The
+fallen, and the band search stops when the sequencer leaves it. With the helper set aside (its
+detector off) the logic watches fb against ref: lock waits its settling from the last crossing of
+fb's edges over ref's (a bound of 3.3 % over the 30 periods, below the reference's harmonics), and a
+slip of two periods brings the helper back (docs/logic.md). The logic bench
+runs 19 directed cases and a seeded sweep of 48 scenarios around the model (`make sweep-logic`:
+144); the failed seeds of the 144 and the logic's invariants not built yet are listed in
+signoff/pending. The
 measured times, by corner and N, are the model bench's (`coldstart_us`, `relock_us`, `lor_periods`:
 the table below and the datasheet).
 

@@ -159,15 +159,32 @@ mid-period).
   right harmonic and settles on its own lock point. The default takes the first fight as static: in
   the model at tt (N = 10) a retry cost about 1 us of the cold start's 5 us, and handed over to the
   same lock point, since the helper stops at its dead zone's edge. A restart, standby, a loss of reference or a cycle
-  slip (below) brings the helper back.
-- Cycle slips while the helper stands aside (lockdet, fb domain): the ref edges counted in each fb
-  period, less one, are summed; in lock the sum stays within -1 .. +1, and +-2 (fb and ref two
-  periods apart) drops lock and takes the loop back to the helper.
+  slip (below) brings the helper back. With the helper aside its detector is off (pfd_dz and fll_cp share
+  fll_en), so no period of it counts as silent by itself: the watch of fb against ref (below) stands in
+  for the detector from the next period.
+- Cycle slips (lockdet, fb domain), watched in every locked period and while the helper stands aside
+  in S_SS (seq's mon, carried on from S_SS into S_LOCKED): the ref edges counted in each fb period,
+  less one, are summed; in lock the sum stays within -1 .. +1, and +-2 (fb and ref two periods apart)
+  drops lock, or ends the aside hand-over, and takes the loop back to the helper.
+- Crossings (lockdet, fb domain), the frequency check with the helper aside: each of fb's two edges
+  has a watch, set when its fb period counts a number of ref edges other than one (the Gray count of
+  ref edges sampled on fb's rising edge, as the slip watch has it, and on its falling edge); lockdet's
+  moved rises when both are set, and both start again. A ring at N f_ref holds fb's edges at fixed
+  places against ref's; a ring off by e moves them by e Tref a period, so within 1 / e periods both
+  cross a ref edge. Both, since an fb edge within a flop's aperture of a ref edge reads either count
+  at random and sets its watch with no movement at all, while the other lies 38 to 60 % of an fb
+  period away (divn's output is high for 3 of its 5 to 8 counts). With the helper aside, moved restarts lock's settling wait (SS_SETTLE), and in S_LOCKED takes
+  lock down to S_SS: no crossing over the 30 periods bounds the ring's mean error to 1 / 30, 3.3 %,
+  below the spacing of the reference's harmonics (6.25 % at N = 16, 10 % at N = 10), so the
+  sub-sampling loop cannot be flagged locked on a neighbouring harmonic. A finer check is out of the
+  logic's reach: with the helper aside the logic sees only fb against ref, whose resolution over W
+  periods is 1 / W (0.1 % would take 1000 periods).
 
 ### Lock and loss of reference (lockdet)
 
 lock rises after LOCKCFG silent periods with ss_en and SS_SETTLE = 30 periods since the
-sub-sampling loop's last disturbance: ss_en's rise, a helper event, or the helper's standing aside
+sub-sampling loop's last disturbance: ss_en's rise, a helper event, the helper's standing aside, or,
+while it stands aside, a crossing of fb's edges over ref's (moved, above)
 (the settling wait counted from ss_en's rise alone before, below). Loss of reference is counted on fb: a 2-bit Gray count of ref edges is
 sampled on each fb edge; MISS_N = 2 fb periods in a row without a change raise lor. lor rises at
 most three reference periods plus the dead zone after the first missing edge, lock falls with it
@@ -374,6 +391,81 @@ target take 20 to 33 periods, and the search's windows must stay inside a band s
 and a lock proof that does not wait on the loop's settling (the sweep's lock-settle class, below, says
 the 30 periods are still short for a 0.1 % flag in some cases).
 
+### A frequency check with the helper aside (the crossing watch)
+
+The design review's first invariant is a lock flag that means the ring runs at N f_ref. With the helper
+set aside (after a fight, or on the exit of a short standby) its detector is off, and before this
+change lockdet counted every such period as silent: lock rose on the count of periods alone, and only a
+cycle slip of two whole periods, watched once locked, brought the helper back. What changed
+(rtl/lockdet.sv, rtl/seq.sv; "Helper, hand-over, false lock" above gives the rules):
+- the watch of fb against ref (seq's mon) runs while the helper stands aside in S_SS, and on into
+  S_LOCKED: a slip of two periods there ends the aside hand-over and takes the loop back to the helper;
+- lockdet's crossing watch (fb's rising and falling edges, each against the Gray count of ref edges)
+  raises moved once both of fb's edges have crossed a ref edge; with the helper aside, moved restarts
+  lock's settling wait and, in S_LOCKED, takes lock down to S_SS. No crossing over the wait's 30
+  periods bounds the ring's mean error to 1 / 30 (3.3 %), below the spacing of the reference's harmonics.
+
+The logic bench's case for the class, stby_kick (its head in benches/logic/logic_tb.sv): on the logic of
+commit 79303a6 it failed (lock 921 ns after the standby's exit with the ring at 850.1 MHz, (N + 1)
+f_ref: the checks' lock_freq, and lock fell within 100 periods); on this logic it passes (lock 2341 ns
+after the exit, at N f_ref; docs/failures/logic-lock-at-a-neighbouring-harmonic-with-the-helper-aside.md).
+
+The sweep's end check was mended too: it took the first flag after the last event while the bench's own
+record of a restart request said that it had not been taken (seeds 83 and 95: an old search's afc_err,
+a recal written in standby); it now waits for the restart to be taken first
+(docs/failures/logic-sweep-end-check-with-a-restart-pending.md).
+
+What was run (Icarus 13, Verilator 5.046, Yosys with read_slang; by hand, 2026-12-22; the committed tt
+parameter set unless said):
+
+| command | on the logic of commit 79303a6 | on this logic |
+|---|---|---|
+| `python3 benches/logic.py`, LOGIC_SWEEP_CASES=144, LOGIC_SWEEP_WIDTH=4 | failures = 0 (18 directed cases), sweep_failures = 52 of 144 (the run in the sweep's section below) | failures = 0 (19 directed cases: stby_kick added; on the old logic the same bench gives failures = 3, stby_kick's), sweep_failures = 51 of 144, reset_unknowns = 0 |
+| `python3 model/run.py` on the block figures that the model bench wrote at tt, ss_hot and ff_cold (the runs of the start-up table above) | cold start 4.45 / 4.77 / 4.25 us, relock 0.959 / 0.999 / 0.959 us | the same: 4.45 / 4.77 / 4.25 us, 0.959 / 0.999 / 0.959 us; lor_periods 3.00 / 2.95 / 2.04, oor_false_locks = 0 |
+| `make ctrl-test` | | ctrl_failures = 0 |
+| `make rtl` | | 1276 cells, 12311 um2 (tt_025C_1v80), no warning but the listed ones |
+| `verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv` | | no warning |
+
+The sweep on this logic, by the class of each failed case's first failure: a lock flag 0.10 to 0.5 %
+off over the lock window (44 seeds, 37 added: 0.107 % at its first failure), the lock flag more than
+1 % off in a reference period (4: 65, 77, 105, 115, as before, each with the helper set aside; their
+lock flags now last some tens of periods between crossings, 1.5 and 1.7 % off at seeds 77 and 105,
+where the ring stood at its band's VH frequency: in seed 77's trace vctrl lay some 0.17 V above VH, where
+the model holds the ring's frequency, while the sub-sampling loop alone held it),
+the model's vctrl past a rail (29, 63, 79, as before); the end check's class is gone (83 and 95 pass).
+The crossing watch's bound is the logic's own: with the helper aside it sees fb against ref alone,
+whose resolution over W periods is 1 / W; the sweep's 0.1 % over 16 periods would take some 1000.
+
+### Not built yet, with what was found
+
+- pgood falling with the gate open: the gate must close through its retiming before the ring stops, so
+  ring_en must stay high for some ring cycles after pgood falls, and only a register that pgood's fall
+  does not clear can hold it there. Any such register powers up unknown and is known only after two of
+  its clock's edges: at power-up the ring's enable would be unknown for up to two reference periods,
+  where the reset test wants every output known from one period after pgood falls. Not built; the reset
+  test is not changed for it. A deck by hand from the block benches' ring deck at tt (band 15, vctrl
+  0.846 V, 800 MHz; the tree of commit 79303a6, ngspice, 22 CPU-s), with ring_en and gate_en stepped
+  down together as pgood's fall gives them now: the gate passed two whole pulses and closed, and the
+  ring's last edge came 2.6 ns after ring_en fell (its starve bias decays). So the transistors at tt race
+  the gate's two falling edges against the ring's stop and won there; the other corners and the 500 MHz
+  bands were not run. The model's ring stops on ring_en's fall and holds its output, so the model's gate
+  checks see neither outcome.
+- A missing reference during the band search and the divider's hold: while the search holds the
+  divider fb does not run, and the reference domain stops with the reference, so the hold never ends and
+  nothing counts the loss; during a race, lor needs MISS_WIDE = 8 fb periods. One missing edge in a
+  race whose ring lies within about 1 / k of its target (k periods into the race) can turn it into a
+  wrong fast decision, and counts of fb against ref cannot tell that edge from the ring's own rate. A
+  search whose divider runs through its settles would let lor be counted there (the race's rule holds
+  for any first-edge offset under one divided period, with a wider undecided window at VH, -2.1 ..
+  +2.1 % against -1.6 .. +1.4 %); not built.
+- Lock falling on a frequency error while locked with the helper on: a reference phase jump beyond the
+  dead zone gives helper events in consecutive periods, and the fight rule sets the helper aside with
+  lock kept, as before. The model moves the ring within one to three periods of a jump, before an event
+  reaches the logic (two to three periods through pulse_catch), so no detector of the logic's drops lock
+  in time for the sweep's checks; not changed.
+- The design's targets: cold start 3 us (3.15 us at tt, N = 16, the nearest) and relock 0.5 us (0.94 to
+  1.00 us), as above.
+
 ## The seeded scenario sweep (logic bench)
 
 `benches/logic/sweep_tb.sv` runs one seeded case of the logic around the real-number model at the
@@ -426,3 +518,8 @@ What was run (Icarus 13, run by hand on the machine beside other work):
   but counted from ss_en's rise, and 25 periods of settling, failed 74 cases, 11 of them more than 1 %
   off; seeds 1 to 48 with the arm and 25, 30 or 35 periods of settling failed 25, 14 and 13 cases.
   signoff/pending lists the 52 seeds by class.
+- On the tree with the crossing watch and the sweep's mended end check (seeds 1 to 144,
+  LOGIC_SWEEP_WIDTH=4, by hand, 2026-12-22): failures = 0 (19 directed cases), reset_unknowns = 0,
+  sweep_failures = 51 of 144: 44 lock-settle seeds (37 added), the same four more than 1 % off and the
+  same three at the model's rail; 83 and 95 pass. Of the bench's own seeds 1 to 48, 15 failed (14
+  before). signoff/pending lists them.
