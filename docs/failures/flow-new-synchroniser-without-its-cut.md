@@ -13,3 +13,5 @@ Fix: u_lock.u_mv.s1 joins the fb-to-ref list of cut paths, with its reason in th
 others' are; the falling-edge Gray sample smp_f falls under the existing hold of u_lock.smp* to one ref
 period. OpenSTA on the same routed netlist with the mended constraints: setup slack 2.009 ns in the ref
 group, 1.194 ns in fb (the slip watch, as before).
+`make flow` again with the mended constraints (by hand, 2026-12-22): route_violations = 0,
+setup_slack_ns = 1.2146, hold_slack_ns = 0.1233, 1964 cells.
