@@ -110,7 +110,7 @@ UNITS = {"vdd": "V", "temp": "C", "f_ref": "Hz", "vl": "V", "vh": "V", "det_slop
          "leak_stby": "V/s", "kvco_800": "Hz/V", "tau_pw0": "s", "tau_pw1": "s", "tau_pw2": "s",
          "tau_pw3": "s", "dz_up": "s", "dz_dn": "s", "i_fll_up": "A", "i_fll_dn": "A",
          "lag_delay": "s", "lag_tau": "s", "c_vctrl": "F", "r_vtsw_lo": "ohm", "r_vtsw_hi": "ohm",
-         "fll_gap_up": "s", "fll_gap_dn": "s"}
+         "fll_gap_up": "s", "fll_gap_dn": "s", "t_stop": "s"}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -589,6 +589,9 @@ RING_LOADS = [
     "cw_rop rop 0 3f", "cw_ron ron 0 3f", "cw_isop isop 0 2f", "cw_ison ison 0 2f",
     "cw_ck ck 0 6f", "cw_ckb ckb 0 2f", "cw_q2 q2 0 2f",
 ]
+# stopdly between the logic's ring_en (ring_en_l) and the ring's and isobuf's enable (ring_en), with the
+# core's wire estimate on its output (cells/core.spice: ring_en_d there)
+STOPDLY = ["Xdly ring_en_l ring_en vdd 0 stopdly", "cw_ring_en ring_en 0 6f"]
 DETECTOR = [
     "Xsmp isop ison smp smpb vsp vsn vdd 0 sampler",
     "Xhpf vsp vsn vl hpp hpn 0 hpf",
@@ -691,11 +694,13 @@ def deck_ring(vdd, code, vctrl, releases, stop, step, start=False):
     ]
     ic = [f"v(vctrl)={vctrl:.5f}", f"v(xlpf.n1)={vctrl:.5f}"]
     if start:
-        lines += [*stepped("ring", 0.1e-9, node="ring_en"), held("rst", 0, "rstb"),
+        # the logic's ring_en (ring_en_l) reaches the ring and isobuf through stopdly, as in the core:
+        # t_ring counts from the logic's pin
+        lines += [*stepped("ring", 0.1e-9, node="ring_en_l"), *STOPDLY, held("rst", 0, "rstb"),
                   "* ngspice's devices are silent: the start that device noise gives the ring comes here from",
                   "* 1 fF of coupling from the enable line to one ring output (an asymmetry of the wiring)",
                   "Ckick ring_en rop 1f"]
-        probes = ["v(ring_en)", "v(rop)", "v(ron)"]
+        probes = ["v(ring_en_l)", "v(rop)", "v(ron)"]
     else:
         lines.append(held("ring", 1, "ring_en"))
         ic += ["v(xring.r1p)={vdd}", "v(xring.r1n)=0"]
@@ -745,7 +750,7 @@ def start_figures(w, vdd, stop, final=None):
     or more before the run's end, and the run's last five half-cycle peaks must hold 90 % of it on
     average. Without final, the swing of the run's own last five half cycles, and the 90 % peak
     30 ns or more before the run's end."""
-    t, en = w["ring_en"]
+    t, en = w["ring_en_l"]
     _, rop = w["rop"]
     _, ron = w["ron"]
     t_on = edge_after(t, en, vdd / 2, "rise", 0.0)
@@ -771,6 +776,70 @@ def divider_releases(period):
         a = FIRST_RELEASE + j * (RELEASE_HIGH + RELEASE_LOW + period / 4)
         out.append((a, a + RELEASE_HIGH))
     return out
+
+
+STOP_AT = 20e-9       # the stop deck: the ring settled from its operating point (about 20 ns), then the
+                      # logic's ring_en and gate_en step down together, as pgood's fall takes them
+STOP_END = 60e-9      # stopdly's fall (8 to 17 ns at the corners, by hand) and the ring's own stop after
+                      # its enable (2 to 9 ns) inside the run, with some 15 ns to spare
+
+
+def deck_ring_stop(vdd, code, vctrl):
+    """The ring at band code and vctrl running from its operating point, its clock into the output
+    gate with gate_en high; at STOP_AT the logic's ring_en (through stopdly) and gate_en step down
+    together (pgood's fall clears both on one instant)."""
+    lines = head(f"ring at band {code}, vctrl {vctrl:.4f} V: ring_en and gate_en stepped down together") + [
+        *band_bits(code),
+        held("bias", 1, "bias_en"), held("ss", 1, "ss_en"),
+        held("smp", 0, "smp"), held("smpb", 1, "smpb"), held("n1", 1, "n1"), held("n0", 1, "n0"),
+        held("fll", 0, "fll_en"), held("r", 0, "ref"), held("rst", 0, "rstb"),
+        "Xvref bias_en vl vh vdd 0 vref",
+        "Xring vctrl b4 b3 b2 b1 b0 dl ring_en rop ron vdd 0 ring",
+        "Xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 20f",
+        *RING_LOADS, *DETECTOR, *STOPDLY,
+        "Xdivn q2 n1 n0 rstb fb vdd 0 divn",
+        *stepped("ring", STOP_AT, rising=False, node="ring_en_l"),
+        *stepped("gate", STOP_AT, rising=False, node="gate_en"),
+    ]
+    ic = [f"v(vctrl)={vctrl:.5f}", f"v(xlpf.n1)={vctrl:.5f}", "v(xring.r1p)={vdd}", "v(xring.r1n)=0"]
+    probes = ["v(ring_en_l)", "v(ring_en)", "v(ck)", "v(gck)"]
+    return lines + tail(RUN_STEP, STOP_END, probes, ic=ic), probes
+
+
+def stop_figures(w, vdd, at=STOP_AT):
+    """t_stop: the logic's ring_en (ring_en_l) falling through vdd/2 to the ring's enable (ring_en) doing
+    so after `at`, stopdly's fall with the ring's load. And the gate's last pulses, for a note: the
+    pulses of gck that rise after the step against ck's half period before it (median of its last
+    five high phases), and whether gck ends low. A missing waveform, or an enable that never falls,
+    is an error."""
+    for name in ("ring_en_l", "ring_en", "ck", "gck"):
+        if name not in w:
+            raise MeasureError(f"the stop run wrote no waveform {name}")
+    t, en_l = w["ring_en_l"]
+    _, en = w["ring_en"]
+    _, ck = w["ck"]
+    _, gck = w["gck"]
+    t_l = edge_after(t, en_l, vdd / 2, "fall", at - 1e-9)
+    t_e = edge_after(t, en, vdd / 2, "fall", t_l)
+    before = [b - a for a, b in pulses(t, ck, vdd / 2) if b < t_l][-5:]
+    if len(before) < 3:
+        raise MeasureError("the stop run's ring gave under three whole cycles before the step")
+    half = float(np.median(before))
+    after = [(a - t_l, b - a) for a, b in pulses(t, gck, vdd / 2) if a > t_l]
+    return {"t_stop": t_e - t_l, "half_period": half, "gate_pulses": after,
+            "gck_low_at_end": bool(np.asarray(gck, float)[-1] < vdd / 2)}
+
+
+def measure_ring_stop(folder, vdd, code, vctrl):
+    """t_stop (stop_figures) from the stop deck at band code and vctrl, and its note."""
+    lines, probes = deck_ring_stop(vdd, code, vctrl)
+    fig = stop_figures(run("ring_stop", lines, folder, probes), vdd)
+    widths = ", ".join(f"{1e12 * wd:.0f} ps at +{1e9 * a:.2f} ns" for a, wd in fig["gate_pulses"]) or "none"
+    note = (f"ring_stop (band {code}, vctrl {vctrl:.4f} V): stopdly's fall with the ring's load t_stop "
+            f"{1e9 * fig['t_stop']:.2f} ns; gck pulses after ring_en and gate_en fell together: {widths} "
+            f"(ck's half period {1e12 * fig['half_period']:.0f} ps); gck "
+            + ("low" if fig["gck_low_at_end"] else "HIGH") + " at the run's end")
+    return {"t_stop": fig["t_stop"]}, note
 
 
 def measure_ring(folder, vdd, code, vctrl, name="ring_800"):
@@ -1883,23 +1952,28 @@ def measure(folder, vdd, lock_only=False):
             "ring_800": lambda: measure_ring(folder, vdd, band, v_lock),
             "det_500": lambda: measure_detector(folder, vdd, band_lo, v_lo, f_lo, v_lock, "det_500"),
             "ring_start": lambda: run_ring_start(folder, vdd, band, v_lock),
+            "ring_stop": lambda: measure_ring_stop(folder, vdd, band_lo, v_lo),
             "vtsw": lambda: measure_vtsw(folder, vdd, band),
             "standby": lambda: measure_standby(folder, vdd, band, v_lock),
             "lag": lambda: measure_lag(folder, vdd, band, v_lock),
             "vctrl_load": lambda: measure_vctrl_load(folder, vdd, band, v_lock)}
     if lock_only:
-        del jobs["det_500"], jobs["ring_start"]
+        del jobs["det_500"], jobs["ring_start"], jobs["ring_stop"]
     got = dict(zip(jobs, runner.run_all(list(jobs.values()))))
     (d8, pumps, passive, pulser), ring, vtsw, standby = (got[k] for k in ("chain_800", "ring_800", "vtsw", "standby"))
     if lock_only:
         d5 = {"slope": d8["slope"], "amp": d8["amp"], "f": d8["f"], "delay": d8["delay"], "offset": d8["offset"]}
         begin = {"t_ring": 0.0}
-        notes.append("lock_only (the loop bench at a mismatch sample): det_500 and ring_start not run; det_*_500"
-                     " written from det_800 and t_ring as 0, for the band search at N = 16 alone (neither moves"
-                     " the band it ends on); no model figure is taken from this file")
+        p["t_stop"] = 0.0
+        notes.append("lock_only (the loop bench at a mismatch sample): det_500, ring_start and ring_stop not run;"
+                     " det_*_500 written from det_800, t_ring and t_stop as 0, for the band search at N = 16 alone"
+                     " (none moves the band it ends on); no model figure is taken from this file")
     else:
         d5 = got["det_500"]
         begin = start_figures(got["ring_start"], vdd, START_STOP)
+        stop, stop_note = got["ring_stop"]
+        p.update(stop)
+        notes.append(stop_note)
         notes.append(f"det_500's reference period from the table's ring frequency, {f_lo / 1e6:.3f} MHz, against "
                      f"{d5['f'] / 1e6:.3f} MHz in its run")
     rows = sorted(rows + rows1)

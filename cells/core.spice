@@ -9,7 +9,10 @@
 *   ndiv1 ndiv0                 divn's ratio: 5, 6, 7, 8 (N = 10, 12, 14, 16 with div2)
 *   vt_lo vt_hi                 hold vctrl at VL or VH (band search)
 *   fll_en ss_en ring_en bias_en div_rstb gate_en
-*   (isobuf is enabled with the ring, ring_en, not with the sub-sampling loop: its input pair loads
+*   (ring_en reaches the ring and isobuf through stopdly, ring_en_d: at once when it rises, 8 to 17 ns
+*   late when it falls, so that the output gate's retiming closes before the ring stops when pgood falls
+*   with the gate open, which clears gate_en and ring_en together: cells/stopdly's sheet;
+*   isobuf is enabled with the ring, ring_en, not with the sub-sampling loop: its input pair loads
 *   the ring less while off, and the ring ran 1.9 % faster with it off, so the band search and the
 *   helper would have tuned a ring that changed when ss_en rose; ss_en enables the pulser's window
 *   and the two pumps)
@@ -31,7 +34,8 @@
 *   pumps 80 um: 8 fF; vsp/vsn to pump 1 and the high-pass 40 um: 4 fF; high-pass to pump 2 20 um: 2 fF;
 *   vctrl over pumps, filter, vtsw and ring 200 um: 20 fF; ck to div2 and clkgate 60 um: 6 fF;
 *   div2 to divn 20 um: 2 fF; fb to PFD and logic 200 um: 20 fF; gck to outbuf 20 um: 2 fF;
-*   VL, VH to vtsw and the high-pass 150 um: 15 fF.
+*   VL, VH to vtsw and the high-pass 150 um: 15 fF; ring_en_d from stopdly to the ring's two band array
+*   slices and isobuf 60 um: 6 fF.
 
 .subckt core ref_in band4 band3 band2 band1 band0 dlsb ndiv1 ndiv0 vt_lo vt_hi
 + fll_en ss_en ring_en bias_en div_rstb gate_en pw1 pw0 ref fb fll_up fll_dn clk_out vdd vss
@@ -41,8 +45,9 @@ Xbias bias_en ib1 ib2 ib3 vdd vss bias
 Xvref bias_en vl vh vdd vss vref
 Xvtsw vl vh vt_lo vt_hi vctrl vdd vss vtsw
 
-Xring vctrl band4 band3 band2 band1 band0 dlsb ring_en rop ron vdd vss ring
-Xiso rop ron isop ison ring_en vdd vss isobuf
+Xdly ring_en ring_en_d vdd vss stopdly
+Xring vctrl band4 band3 band2 band1 band0 dlsb ring_en_d rop ron vdd vss ring
+Xiso rop ron isop ison ring_en_d vdd vss isobuf
 Xpul ref ss_en pw1 pw0 smp smpb pul pulb vdd vss pulser
 Xsmp isop ison smp smpb vsp vsn vdd vss sampler
 Xcp1 vsp vsn pul pulb ss_en ib1 vctrl vdd vss sscp
@@ -78,6 +83,7 @@ cw_ckb ckb vss 2f
 cw_q2 q2 vss 2f
 cw_fb fb vss 20f
 cw_gck gck vss 2f
+cw_ring_en_d ring_en_d vss 6f
 cw_vl vl vss 15f
 cw_vh vh vss 15f
 .ends core

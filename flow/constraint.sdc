@@ -72,9 +72,9 @@ set_false_path -hold -from [get_clocks ref] -to [get_pins u_lock.smp*/D]
 
 # Single levels into two-register synchronisers (sync2, or a register pair of the same kind): the
 # first register's input is cut; the second has a whole period to resolve.
-#   ref to fb: lor_arm, lor_wide, mon (lockdet's sync2), the lock flag (fll_ctl's lock_f1, lock_fb
-#   on falling fb).
-set_false_path -from [get_clocks ref] -to [get_pins {u_lock.u_arm.s1*/D u_lock.u_wide.s1*/D u_lock.u_mon.s1*/D u_fll.lock_f1*/D}]
+#   ref to fb: lor_arm, lor_wide, lor_narrow, mon (lockdet's sync2), the lock flag (fll_ctl's lock_f1,
+#   lock_fb on falling fb).
+set_false_path -from [get_clocks ref] -to [get_pins {u_lock.u_arm.s1*/D u_lock.u_wide.s1*/D u_lock.u_narrow.s1*/D u_lock.u_mon.s1*/D u_fll.lock_f1*/D}]
 #   fb to ref: lor, the cycle slip and the crossing watch's toggle (lockdet's sync2), the stuck-dn flag
 #   (fll_ctl's stuck_r1, r2).
 set_false_path -from [get_clocks fb] -to [get_pins {u_lock.u_lor.s1*/D u_lock.u_slip.s1*/D u_lock.u_mv.s1*/D u_fll.stuck_r1*/D}]
@@ -91,8 +91,8 @@ set_false_path -from [get_clocks fll_dn] -to [get_pins u_fll.dn_stuck*/D]
 set_false_path -from [get_clocks fll_dn] -to [get_pins u_fll.lock_cut*/D]
 
 # Resets and clears from ref into the other domains. The fb-domain registers leave reset (rst_n)
-# and the fb count its clear (div_rstb) while the divider is held, so fb is static then
-# (rtl/rstsync.sv, rtl/fbcnt.sv); the toggle registers leave reset before the helper is first
+# and the fb count and lockdet's narrow synchroniser their clear (div_rstb) while the divider is held,
+# so fb is static then (rtl/rstsync.sv, rtl/fbcnt.sv, rtl/lockdet.sv); the toggle registers leave reset before the helper is first
 # enabled, so no pulse comes then; dn_stuck's clear (arm, from falling ref) ends at any time, and
 # dn_stuck is the first register of a synchroniser into ref.
 set_false_path -from [get_clocks ref] -to [all_registers -clock {fb fll_up fll_dn} -async_pins]

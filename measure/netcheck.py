@@ -1,5 +1,5 @@
-"""Build check of a netlisted leaf: its .subckt has the ports of the specification's blocks page, in
-order, and it holds only the kit's devices (no ideal source, switch, controlled source, behavioural
+"""Build check of a netlisted leaf: its .subckt has the ports of the specification's blocks page (or,
+for the project's own leaf stopdly, its own), in order, and it holds only the kit's devices (no ideal source, switch, controlled source, behavioural
 element or bare R, C, L). Usage: python3 -m measure.netcheck NETLIST CELL. Exits non-zero on a fault."""
 import re
 import sys
@@ -24,6 +24,9 @@ PORTS = {
     "vtsw": "vl vh vt_lo vt_hi vctrl vdd vss",
     "clkgate": "ck en gck vdd vss",
     "outbuf": "in out vdd vss",
+    # the project's own leaf, not on the blocks page: the ring enable's slow fall (cells/stopdly), between
+    # the logic's ring_en and the ring and isobuf in cells/core.spice
+    "stopdly": "a y vdd vss",
 }
 KIT = re.compile(r"sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|pfet_01v8_hvt|"
                  r"cap_mim_m3_1|cap_mim_m3_2|res_high_po_\w+|res_xhigh_po_\w+)$")

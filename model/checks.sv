@@ -16,13 +16,18 @@
 //               missing edge), lock is low and lor high within four reference periods, and the band
 //               code does not change until the reference is back
 //   gate_runt   every high pulse at clk_out (the output gate through outbuf) is at least 45 % of a ring
-//               period wide (1 / freq at its falling edge): the specification's figure for the gate's
-//               pulses, which the model's delay-free gate meets with its whole half periods (50 %)
+//               period wide (1 / freq at its rising edge, the period the clock had when the pulse began:
+//               a ring that slows inside a pulse lengthens it, one that speeds up shortens it, and only
+//               the short pulse is a glitch to the clock's load): the specification's figure for the
+//               gate's pulses, which the model's delay-free gate meets with its whole half periods (50 %)
 //   gate_cut    every clk_out pulse is one whole high phase of the ring: it rises at the ring's rising
 //               crossing (a whole number of its phase) and falls at the ring's own next falling
 //               crossing (half a cycle of phase later), each within 1 % of a ring cycle (the model
 //               places its clock edges to the simulator's 1 ps; a pulse cut short, started late or
 //               held through a falling crossing is off by a tenth of a cycle or more)
+//               a pulse still high when the ring stops (its frequency falls to zero) fails too: it is
+//               held by a stopped clock, not ended by the ring's falling crossing (the ring's clock froze
+//               high with the gate's latch open on the transistors when pgood fell with the gate open)
 //   gate_pulses counts the pulses judged, for the benches to show that the check ran
 module checks (
   input logic pgood, ref_clk, fb, lock, lor, afc_err, vt_lo, vt_hi, gate_en, ring_en, fll_en, div_rstb,
@@ -37,14 +42,14 @@ module checks (
   localparam real MIN_PULSE = 0.45;   // of a ring period: the narrowest clk_out pulse allowed
   localparam real EDGE_TOL = 0.01;    // of a ring cycle: a clk_out edge at the ring's own crossing
   integer n_lock_afc, n_band, n_freq, n_gate, n_fll, n_lor, n_lor_band, n_runt, n_cut, gate_pulses;
-  real last_vt, last_write, ph_prev, t_prev, t_gate_rise, ph_gate_rise;
+  real last_vt, last_write, ph_prev, t_prev, t_gate_rise, ph_gate_rise, f_gate_rise;
   integer fb_since_release;
   reg in_pulse, late_rise;
   initial begin
     failures = 0; n_lock_afc = 0; n_band = 0; n_freq = 0; n_gate = 0; n_fll = 0; n_lor = 0;
     n_lor_band = 0; last_vt = -1.0; last_write = -1.0; ph_prev = 0.0; t_prev = -1.0;
     fb_since_release = 0; n_runt = 0; n_cut = 0; gate_pulses = 0; in_pulse = 0; late_rise = 0;
-    t_gate_rise = 0.0; ph_gate_rise = 0.0;
+    t_gate_rise = 0.0; ph_gate_rise = 0.0; f_gate_rise = 0.0;
   end
 
   task automatic fail(inout integer count, input string what);
@@ -111,6 +116,7 @@ module checks (
   always @(posedge clk_out) begin
     t_gate_rise = $realtime * 1e-9;
     ph_gate_rise = ph_at(t_gate_rise);
+    f_gate_rise = freq;
     in_pulse = 1;
     late_rise = !(freq > 0.0) || off_whole(ph_gate_rise) > EDGE_TOL;
   end
@@ -121,9 +127,9 @@ module checks (
     width = now - t_gate_rise;
     in_pulse = 0;
     gate_pulses = gate_pulses + 1;
-    if (!(freq > 0.0) || width < MIN_PULSE / freq) begin
-      if (n_runt < 3) $display("  clk_out pulse %0.1f ps wide, ring period %0.1f ps", width * 1e12,
-                               freq > 0.0 ? 1e12 / freq : 0.0);
+    if (!(freq > 0.0) || !(f_gate_rise > 0.0) || width < MIN_PULSE / f_gate_rise) begin
+      if (n_runt < 3) $display("  clk_out pulse %0.1f ps wide, ring period %0.1f ps at its rise", width * 1e12,
+                               f_gate_rise > 0.0 ? 1e12 / f_gate_rise : 0.0);
       fail(n_runt, "gate_runt (a clk_out pulse narrower than 45 % of a ring period)");
     end
     if (late_rise || !(freq > 0.0) || ph - ph_gate_rise > 0.5 + EDGE_TOL || ph - ph_gate_rise < 0.5 - EDGE_TOL) begin
@@ -131,6 +137,18 @@ module checks (
                               ph_gate_rise, ph);
       fail(n_cut, "gate_cut (a clk_out pulse not one whole high phase of the ring)");
     end
+  end
+
+  // a clk_out pulse held high through the ring's stop (head: gate_cut)
+  real freq_prev;
+  initial freq_prev = 0.0;
+  always @(freq) begin
+    if (freq_prev > 0.0 && !(freq > 0.0) && clk_out === 1'b1) begin
+      if (n_cut < 3) $display("  clk_out high when the ring stopped (a pulse held by the stopped clock)");
+      fail(n_cut, "gate_cut (a clk_out pulse not one whole high phase of the ring)");
+      in_pulse = 0;
+    end
+    freq_prev = freq;
   end
 
   always @(posedge ref_lost) begin : lorwatch

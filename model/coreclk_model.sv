@@ -43,7 +43,7 @@ module coreclk_model (
   real gm1, gm2, i_sat, tau, t_pul, rh, ch, r1, c1, c2, dz_up, dz_dn, i_fll_up, i_fll_dn;
   real t_vtsw, t_vref, t_bias, t_ring, div_latency, leak_stby, kvco_800;
   real tau_pw0, tau_pw1, tau_pw2, tau_pw3, tau_sel, lag_delay, lag_tau, c_vctrl, r_vtsw_lo, r_vtsw_hi;
-  real fll_gap_up, fll_gap_dn;
+  real fll_gap_up, fll_gap_dn, t_stop;
 
   model_params prm (.ready(ready), .vdd(vdd), .temp(temp), .f_ref(f_ref), .vl(vl_f), .vh(vh_f),
     .det_slope_500(det_slope_500), .det_slope_800(det_slope_800), .det_amp_500(det_amp_500),
@@ -54,7 +54,8 @@ module coreclk_model (
     .div_latency(div_latency), .leak_stby(leak_stby), .kvco_800(kvco_800),
     .tau_pw0(tau_pw0), .tau_pw1(tau_pw1), .tau_pw2(tau_pw2), .tau_pw3(tau_pw3),
     .lag_delay(lag_delay), .lag_tau(lag_tau), .c_vctrl(c_vctrl),
-    .r_vtsw_lo(r_vtsw_lo), .r_vtsw_hi(r_vtsw_hi), .fll_gap_up(fll_gap_up), .fll_gap_dn(fll_gap_dn));
+    .r_vtsw_lo(r_vtsw_lo), .r_vtsw_hi(r_vtsw_hi), .fll_gap_up(fll_gap_up), .fll_gap_dn(fll_gap_dn),
+    .t_stop(t_stop));
   // the pump window that the pulse-width code pw1 pw0 selects (the pulser's four measured windows)
   always @* case ({pw1, pw0})
     2'd0: tau_sel = tau_pw0;
@@ -86,7 +87,7 @@ module coreclk_model (
   bias    u_bias (.en(bias_en), .t_bias(t_bias), .tick(tick), .b(b));
   vtsw    u_vtsw (.vt_lo(vt_lo), .vt_hi(vt_hi), .vl(vl_f), .vh(vh_f), .r_lo(r_vtsw_lo), .r_hi(r_vtsw_hi),
                   .hold(hold), .both(both), .target(target), .r_sw(r_sw));
-  ring    u_ring (.vctrl(vctrl), .band(band), .dlsb(dlsb), .ring_en(ring_en), .t_ring(t_ring),
+  ring    u_ring (.vctrl(vctrl), .band(band), .dlsb(dlsb), .ring_en(ring_en), .t_ring(t_ring), .t_stop(t_stop),
                   .ready(ready), .lag_delay(lag_delay), .lag_tau(lag_tau), .tick(tick),
                   .phase0(phase0), .t0(t0), .freq(freq));
   pulser  u_pul  (.ref_clk(ref_in), .en(ss_en), .tau(tau_sel), .t_pul(t_pul), .smp(smp), .pul(pul));

@@ -14,7 +14,8 @@
 // on vctrl, in parallel with the filter's c2, the vctrl_load deck) may be zero, never negative.
 // r_vtsw_lo and r_vtsw_hi (vtsw's source resistance at VL and VH, the vtsw decks' operating points) are
 // positive; fll_gap_up and fll_gap_dn (the narrowest helper pulse that pfd_dz gives, the helper edge
-// deck) are zero or more.
+// deck) are zero or more; t_stop (stopdly's fall with the ring's load, the ring stop deck: the ring runs
+// that long after ring_en falls) is zero or more.
 module model_params (
   output reg  ready,
   output real vdd, temp, f_ref, vl, vh,
@@ -22,9 +23,9 @@ module model_params (
   output real gm1, gm2, i_sat, tau, t_pul, rh, ch, r1, c1, c2, dz_up, dz_dn, i_fll_up, i_fll_dn,
   output real t_vtsw, t_vref, t_bias, t_ring, div_latency, leak_stby, kvco_800,
   output real tau_pw0, tau_pw1, tau_pw2, tau_pw3,
-  output real lag_delay, lag_tau, c_vctrl, r_vtsw_lo, r_vtsw_hi, fll_gap_up, fll_gap_dn
+  output real lag_delay, lag_tau, c_vctrl, r_vtsw_lo, r_vtsw_hi, fll_gap_up, fll_gap_dn, t_stop
 );
-  localparam int NKEYS = 45;
+  localparam int NKEYS = 46;
   string names [0:NKEYS-1];
   real   vals  [0:NKEYS-1];
   integer seen [0:NKEYS-1];
@@ -45,7 +46,8 @@ module model_params (
     names[33] = "dz_up";        names[34] = "dz_dn";         names[35] = "i_fll_up";
     names[36] = "i_fll_dn";     names[37] = "lag_delay";     names[38] = "lag_tau";
     names[39] = "c_vctrl";      names[40] = "r_vtsw_lo";     names[41] = "r_vtsw_hi";
-    names[42] = "fll_gap_up";   names[43] = "fll_gap_dn";    names[44] = "";
+    names[42] = "fll_gap_up";   names[43] = "fll_gap_dn";    names[44] = "t_stop";
+    names[45] = "";
   end
 
   // the part of a line before its comment
@@ -107,6 +109,7 @@ module model_params (
     dz_up = vals[33]; dz_dn = vals[34]; i_fll_up = vals[35]; i_fll_dn = vals[36];
     lag_delay = vals[37]; lag_tau = vals[38]; c_vctrl = vals[39];
     r_vtsw_lo = vals[40]; r_vtsw_hi = vals[41]; fll_gap_up = vals[42]; fll_gap_dn = vals[43];
+    t_stop = vals[44];
     // figures that must be positive for the equations of the blocks to mean anything
     if (!(vdd > 0 && f_ref > 0 && vh > vl && vl > 0 && det_amp_500 > 0 && det_amp_800 > 0 &&
           det_slope_500 > 0 && det_slope_800 > 0 && gm1 > 0 && gm2 > 0 && i_sat > 0 && tau > 0 &&
@@ -114,7 +117,7 @@ module model_params (
           i_fll_up > 0 && i_fll_dn > 0 &&
           t_vtsw > 0 && t_vref > 0 && t_bias > 0 && t_ring >= 0 && div_latency > 0 && det_delay >= 0 &&
           lag_delay >= 0 && lag_tau >= 0 && c_vctrl >= 0 && r_vtsw_lo > 0 && r_vtsw_hi > 0 &&
-          fll_gap_up >= 0 && fll_gap_dn >= 0))
+          fll_gap_up >= 0 && fll_gap_dn >= 0 && t_stop >= 0))
       $fatal(1, "model: %s: a figure is out of its physical range (a sign or a zero)", file);
     $display("model: params %s, corner %s, vdd %g V, %g C", file, corner, vdd, temp);
     ready = 1;

@@ -29,7 +29,10 @@
 // half a tick of extra lag on average, 25 ps at the default 50 ps tick against the some 3.8 ns measured).
 // A vctrl set at time 0 (a preset, +vctrl0) starts both at it. Band and dlsb changes act at once.
 // ring_en: the ring runs t_ring after ring_en rises (start-up to full swing, from the block bench)
-// and stops at once when it falls. The phase is in ring cycles; a whole number is a locking (rising)
+// and stops t_stop after it falls (stopdly's fall with the ring's load, the block benches' ring stop
+// deck), its phase then frozen: its clock holds the level it had, as the transistor ring's did when
+// its enable fell at once (docs/failures/pgood-fall-with-the-gate-open.md); the ring's own slowing after
+// its enable falls (2 to 9 ns there) is left out, so the model's ring stops no later than the cells'. The phase is in ring cycles; a whole number is a locking (rising)
 // differential zero crossing. Outputs: phase0 at time t0 (s) and the frequency freq (Hz) held since
 // t0, so that any reader takes phase(t) = phase0 + freq (t - t0) exactly. The phase is updated on
 // every change of an input (the lagged vctrl changes on the solver's ticks): forward Euler in time,
@@ -41,6 +44,7 @@ module ring (
   input  logic dlsb,
   input  logic ring_en,
   input  real t_ring,
+  input  real t_stop,
   input  logic ready,
   input  real lag_delay, lag_tau,
   input  logic tick,
@@ -148,7 +152,12 @@ module ring (
     #(t_ring * 1e9);
     if (ring_en && g == gen) running = 1;
   end
-  always @(negedge ring_en) begin gen = gen + 1; running = 0; end
+  always @(negedge ring_en) begin : stop
+    integer g;
+    gen = gen + 1; g = gen;
+    if (t_stop > 0.0) #(t_stop * 1e9);
+    if (!ring_en && g == gen) running = 0;
+  end
 
   // the lag: vdel, vctrl lag_delay late; vlag, vdel through the pole lag_tau (held input vdel_held
   // since t_lag)

@@ -88,7 +88,8 @@ module afc #(
   output logic          div_hold,   // 1: hold the divider in reset
   output logic          busy,
   output logic          done,       // one-period pulse: the search ended with a band
-  output logic          err         // level: the target is outside every band (until a new start)
+  output logic          err,        // level: the target is outside every band (until a new start)
+  output logic          narrow      // a race runs undecided at its second period or later: fb below 2 f_ref
 );
   typedef enum logic [1:0] {A_IDLE, A_SETTLE, A_RUN} astate_t;
   typedef enum logic [2:0] {P_SAR, P_CHECK0, P_FINAL, P_CHECK32, P_ENDVL} phase_t;
@@ -110,6 +111,17 @@ module afc #(
 
   logic decided;
   assign decided = fast | slow | undec;
+
+  // narrow: a race still undecided at its k-th period, k >= 2, has counted n_k = k fb edges (neither
+  // n_k >= k + 1 nor n_k <= k - 1), so fb runs below twice the reference: below k / (k - lambda) of it,
+  // lambda < 1 the release latency in periods. lockdet then counts the loss of reference with
+  // MISS_N = 2 misses in a row (within four periods of the first missing edge) instead of
+  // MISS_WIDE = 8 (the search's other periods, where the ring may run at up to four times its
+  // target). It falls with the decision, on the edge that holds the divider again; lockdet's fb side
+  // goes back to the wide count on that hold.
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) narrow <= 1'b0;
+    else        narrow <= run && !start && (st == A_RUN) && !decided && (cnt >= 7'd2);
 
   // The end point. The helper starts from whichever end of the found band vctrl is left at. The
   // races' lengths estimate how far the target lies from each end: a slow decision at VL after k

@@ -20,7 +20,11 @@
 //   frequency; the detector is armed (lor_arm) only once the band search has ended, when fb lies
 //   within about a band's span of its target. During the band search the divider runs at up to
 //   about four times its target (code 31 at ff against N = 10), and lor_wide sets the count to
-//   MISS_WIDE = 8 misses (no false alarm below eight times the reference frequency).
+//   MISS_WIDE = 8 misses (no false alarm below eight times the reference frequency), but in a race
+//   that is still undecided at its second period or later (afc's narrow: fb then runs below twice the
+//   reference, so MISS_N = 2 holds again, and lor rises within four periods of the first missing edge,
+//   before the race is decided on a count that the gap inflated; the sequencer then restarts the search
+//   once the reference is back). While the search holds the divider fb stops, and nothing is counted.
 //   The Gray sample: one bit changes per ref edge, so a sample reads the old or the new count. It
 //   is compared a whole fb period (about 20 ns) after it is taken; like fbcnt's, one stage is
 //   enough at these rates, and it keeps the latency inside four periods.
@@ -45,6 +49,8 @@ module lockdet #(
   input  logic [5:0] lockcnt,    // LOCKCFG
   input  logic       lor_arm,    // ref domain: watch the reference
   input  logic       lor_wide,   // ref domain: band search running, count MISS_WIDE misses
+  input  logic       lor_narrow, // ref domain: a race undecided at k >= 2 (fb below 2 f_ref): MISS_N again
+  input  logic       div_rstb,   // the divider's release (low: held, fb stopped)
   output logic       lock_ok,    // ref domain
   output logic       lor_fb,     // fb domain
   output logic       lor_ref,    // lor_fb synchronised to ref
@@ -90,9 +96,15 @@ module lockdet #(
     else        rg <= {rg[0], ~rg[1]};   // 00 01 11 10 00 ...
 
   // ---- fb domain ----
-  logic arm_fb, wide_fb;
+  logic arm_fb, wide_fb, narrow_fb, narrow_rst_n;
   sync2 u_arm  (.clk(fb), .rst_n(rst_n), .d(lor_arm),  .q(arm_fb));
   sync2 u_wide (.clk(fb), .rst_n(rst_n), .d(lor_wide), .q(wide_fb));
+  // the narrow count of a long race (afc's narrow) holds only for the race that asked for it: the
+  // divider's hold at the race's end clears it at once, as fb stops then and no fb edge could take
+  // a new value in; the next race starts with the wide count (its ring may lie bands away). The
+  // release of this reset comes with the divider's, some two divn input cycles before fb's first edge.
+  assign narrow_rst_n = rst_n & div_rstb;
+  sync2 u_narrow (.clk(fb), .rst_n(narrow_rst_n), .d(lor_narrow), .q(narrow_fb));
 
   logic [1:0] smp, prev;
   logic [3:0] miss;
@@ -112,7 +124,7 @@ module lockdet #(
         lor_fb <= 1'b0;
       end else if (!lor_fb) begin
         if (chg) miss <= '0;
-        else if (miss + 1'b1 >= (wide_fb ? 4'(MISS_WIDE) : 4'(MISS_N))) begin
+        else if (miss + 1'b1 >= ((wide_fb && !narrow_fb) ? 4'(MISS_WIDE) : 4'(MISS_N))) begin
           lor_fb <= 1'b1;
           miss   <= '0;
         end else

@@ -121,12 +121,12 @@ module pll_ctrl #(
                             .cnt(fbcnt));
 
   // ---- band search ----
-  logic       afc_start, afc_run, afc_done, afc_div_hold, afc_vt_lo, afc_vt_hi, afc_dlsb;
+  logic       afc_start, afc_run, afc_done, afc_div_hold, afc_vt_lo, afc_vt_hi, afc_dlsb, afc_narrow;
   logic [4:0] afc_band;
   afc #(.CW(CW), .K_VL(K_VL), .K_VH(K_VH)) u_afc (
     .ref_clk(ref_clk), .rst_n(rst_n), .start(afc_start), .run(afc_run), .fbcnt(fbcnt), .nsel(nsel_use),
     .band(afc_band), .dlsb(afc_dlsb), .vt_lo(afc_vt_lo), .vt_hi(afc_vt_hi),
-    .div_hold(afc_div_hold), .busy(afc_busy), .done(afc_done), .err(afc_err));
+    .div_hold(afc_div_hold), .busy(afc_busy), .done(afc_done), .err(afc_err), .narrow(afc_narrow));
 
   // ---- helper ----
   logic fll_req, ss_q, up_ev, dn_ev, quiet, ss_req, fight, retry_ok, fight_ack, retry_clr, lor_fb;
@@ -142,7 +142,8 @@ module pll_ctrl #(
   logic lock_ok, lor_ref, lor_arm, lor_wide;
   lockdet u_lock (
     .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .ss_on(ss_q), .quiet(quiet | aside), .ev(up_ev | dn_ev), .aside(aside),
-    .lockcnt(lockcnt), .lor_arm(lor_arm), .lor_wide(lor_wide), .lock_ok(lock_ok),
+    .lockcnt(lockcnt), .lor_arm(lor_arm), .lor_wide(lor_wide), .lor_narrow(afc_narrow),
+    .div_rstb(div_rstb), .lock_ok(lock_ok),
     .lor_fb(lor_fb), .lor_ref(lor_ref), .mon(mon), .resettle(resettle), .slip_ref(slip_ref),
     .moved(moved));
 

@@ -223,7 +223,7 @@ module seq #(
       st_locked <= 1'b0;
       ever_locked <= 1'b0;
       srch_seen <= 1'b0;
-      band_kept <= 5'b10000;
+      band_kept <= 5'b00000;
       dlsb_kept <= 1'b0;
       valid     <= 1'b0;
       use_ovr   <= 1'b0;
@@ -342,7 +342,13 @@ module seq #(
   assign vt_hi    = in_search & afc_vt_hi;
   // the band outputs: the search's own code while the search runs, else the code that the last
   // search ended on (kept), so that they change only in the search or by the override; an aborted
-  // search's code never reaches them
-  assign band     = use_ovr ? ovr_q : (in_search ? afc_band : band_kept);
-  assign dlsb     = use_ovr ? ovr_dl_q : (in_search ? afc_dlsb : dlsb_kept);
+  // search's code never reaches them.
+  // In reset the code is band 0, dlsb 0, the ring's slowest: pgood's fall clears every register at once
+  // while the ring runs on through stopdly's fall (t_stop) and the output gate's retiming closes, so
+  // the ring can only slow then, and the gate's last pulses only lengthen (on transistors a code that
+  // reset to 16, the search's first, sped the ring up at 500 MHz: a last pulse of 450 ps against a
+  // 1000 ps half period at ff_cold; docs/failures/pgood-fall-with-the-gate-open.md). The ring starts
+  // at the search's first code, 16, in S_BIAS and S_RING (pre_vl), as its start time was measured there.
+  assign band     = use_ovr ? ovr_q : (in_search ? afc_band : (pre_vl ? 5'b10000 : band_kept));
+  assign dlsb     = use_ovr ? ovr_dl_q : (in_search ? afc_dlsb : (pre_vl ? 1'b0 : dlsb_kept));
 endmodule

@@ -14,7 +14,7 @@ KEYS = ("corner", "vdd", "temp", "f_ref", "vl", "vh",
         "tau_pw0", "tau_pw1", "tau_pw2", "tau_pw3",
         "dz_up", "dz_dn", "i_fll_up", "i_fll_dn",
         "lag_delay", "lag_tau", "c_vctrl", "r_vtsw_lo", "r_vtsw_hi",
-        "fll_gap_up", "fll_gap_dn")
+        "fll_gap_up", "fll_gap_dn", "t_stop")
 # dz and i_fll are the means of the helper's up and down dead zones and pump currents (dz_up, dz_dn,
 # i_fll_up, i_fll_dn), kept in the file as its figures of the helper; the model takes the four apart.
 # lag_delay and lag_tau: the ring's frequency follows vctrl through exp(-s lag_delay) / (1 + s lag_tau)
@@ -23,6 +23,8 @@ KEYS = ("corner", "vdd", "temp", "f_ref", "vl", "vh",
 # r_vtsw_lo and r_vtsw_hi: the source resistance that vtsw holds vctrl through at VL and at VH (its
 # gate, its search divider and vref behind them), from operating points. fll_gap_up and fll_gap_dn:
 # the narrowest helper pulse, in the dead zone fit's measure |dt| - dz, that pfd_dz's outputs give.
+# t_stop: from the logic's ring_en falling to the ring's enable falling, through stopdly with the
+# ring's load (the ring stop deck): the ring runs at least that long after ring_en falls.
 STRINGS = ("corner",)
 
 

@@ -215,7 +215,7 @@ class Timing(unittest.TestCase):
         t = np.linspace(0, 300e-9, 300001)
         env = np.clip((t - 220e-9) / 70e-9, 0, 1)
         d = 1.7 * env * np.sin(2 * np.pi * 8e8 * t)
-        w = {"ring_en": (t, np.where(t > 0.1e-9, 1.8, 0.0)), "rop": (t, 0.9 + d / 2), "ron": (t, 0.9 - d / 2)}
+        w = {"ring_en_l": (t, np.where(t > 0.1e-9, 1.8, 0.0)), "rop": (t, 0.9 + d / 2), "ron": (t, 0.9 - d / 2)}
         with self.assertRaises(MeasureError):                       # 90 % of the swing at 283 ns of 300
             blocks.start_figures(w, 1.8, 300e-9)
         env = np.clip((t - 50e-9) / 40e-9, 0, 1)
@@ -229,7 +229,7 @@ class Timing(unittest.TestCase):
         t = np.linspace(0, 110e-9, 110001)
         env = np.clip((t - 50e-9) / 40e-9, 0, 1) * 0.95
         d = 1.7 * env * np.sin(2 * np.pi * 8e8 * t)
-        w = {"ring_en": (t, np.where(t > 0.1e-9, 1.8, 0.0)), "rop": (t, 0.9 + d / 2), "ron": (t, 0.9 - d / 2)}
+        w = {"ring_en_l": (t, np.where(t > 0.1e-9, 1.8, 0.0)), "rop": (t, 0.9 + d / 2), "ron": (t, 0.9 - d / 2)}
         got = blocks.start_figures(w, 1.8, 110e-9, final=1.7)
         self.assertAlmostEqual(got["t_ring"] * 1e9, 50 + 40 * 0.9 / 0.95 - 0.1, delta=0.7)
         self.assertEqual(got["swing"], 1.7)
@@ -309,6 +309,57 @@ class EdgeGap(unittest.TestCase):
             blocks.edge_gap(excess, [0, 1])
         with self.assertRaises(MeasureError):
             blocks.edge_gap([0.02e-9, float("nan"), 0.08e-9], [0, 1, 1])
+
+
+class StopFigures(unittest.TestCase):
+    """stop_figures: stopdly's fall (the logic's ring_en to the ring's enable) and the gate's last pulses."""
+
+    VDD = 1.8
+
+    def waves(self, t_fall=20e-9, t_dly=11e-9, stop_high=False, t_gate_close=23.5e-9):
+        t = np.arange(0.0, 60e-9, 5e-12)
+        en_l = np.where(t < t_fall, self.VDD, 0.0)
+        en = np.where(t < t_fall + t_dly, self.VDD, 0.0)
+        half = 1e-9                                    # a 500 MHz ring
+        t_stop = t_fall + t_dly + (1.5e-9 if stop_high else 0.0)   # 32.5 ns: in a high phase
+        ph = np.minimum(t, t_stop) / half
+        ck = np.where(np.floor(ph) % 2 == 0, self.VDD, 0.0)
+        gck = np.where(t < t_gate_close, ck, 0.0)
+        if stop_high:                                  # the ring froze high with the gate open
+            gck = ck.copy()
+        return {"ring_en_l": (t, en_l), "ring_en": (t, en), "ck": (t, ck), "gck": (t, gck)}
+
+    def test_known_delay_and_pulses(self):
+        fig = blocks.stop_figures(self.waves(), self.VDD, at=20e-9)
+        self.assertAlmostEqual(fig["t_stop"], 11e-9, delta=10e-12)
+        self.assertAlmostEqual(fig["half_period"], 1e-9, delta=10e-12)
+        self.assertTrue(fig["gck_low_at_end"])
+        # the ring's pulses after the step: the one rising at 22 ns, then none (the gate closed at 23.5 ns)
+        self.assertEqual(len(fig["gate_pulses"]), 1)
+        self.assertAlmostEqual(fig["gate_pulses"][0][0], 2e-9, delta=10e-12)
+        self.assertAlmostEqual(fig["gate_pulses"][0][1], 1e-9, delta=10e-12)
+        # twice the delay reads twice
+        fig2 = blocks.stop_figures(self.waves(t_dly=22e-9), self.VDD, at=20e-9)
+        self.assertAlmostEqual(fig2["t_stop"], 22e-9, delta=10e-12)
+
+    def test_a_clock_held_high_reads_so(self):
+        fig = blocks.stop_figures(self.waves(stop_high=True), self.VDD, at=20e-9)
+        self.assertFalse(fig["gck_low_at_end"])
+
+    def test_missing_or_garbled_runs_fail(self):
+        w = self.waves()
+        for name in ("ring_en_l", "ring_en", "ck", "gck"):
+            bad = dict(w)
+            del bad[name]
+            with self.assertRaises(MeasureError):
+                blocks.stop_figures(bad, self.VDD, at=20e-9)
+        t, _ = w["ring_en"]
+        never = dict(w, ring_en=(t, np.full_like(t, self.VDD)))      # the enable never falls
+        with self.assertRaises(MeasureError):
+            blocks.stop_figures(never, self.VDD, at=20e-9)
+        flat = dict(w, ck=(t, np.zeros_like(t)))                      # no ring before the step
+        with self.assertRaises(MeasureError):
+            blocks.stop_figures(flat, self.VDD, at=20e-9)
 
 
 class SourceResistance(unittest.TestCase):

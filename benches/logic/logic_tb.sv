@@ -43,6 +43,16 @@
 //               alone holds that harmonic, so the lock flag rises only once the watch of fb against ref
 //               has brought the helper back: lock again only at N f_ref (checks: lock_freq), held for 100
 //               periods.
+//   lor_search  N = 16 from power-on; the reference stops for 10 periods in the band search, in a race
+//               still undecided four periods after its release (its ring near the target, the race
+//               that a gap's inflated count would decide): lock low and lor high within 4 periods of the
+//               first missing edge (checks), the band code frozen; on the reference's return the search
+//               starts again (vt_lo rises after the return), then lock at N f_ref (checks), held for 100
+//               periods.
+//   pgood_open  locked at N = 16 with the gate open, pgood falls 0.1 ns into a clk_out pulse: the logic
+//               clears gate_en and ring_en on the same instant, and the ring runs on t_stop (stopdly's
+//               fall) while the gate's retiming closes: no clk_out pulse cut or held by the ring's stop
+//               (checks: gate_cut, gate_runt), clk_out low 100 ns later.
 //   stby_search, stby_pullin   standby asked for during the band search (taken when it ends) or the
 //               helper's pull-in, left 0.4 us after it is taken: lock again, only at N f_ref (checks: lock_freq),
 //               held for 100 periods.
@@ -349,6 +359,54 @@ module logic_tb;
     $display("case %s: %s (lock %0.1f ns after the standby's exit)", name, (fails == f0 && cfail == c0) ? "pass" : "FAIL", w);
   endtask
 
+  // pgood falling with the gate open (the head)
+  task automatic pgood_open();
+    integer f0, c0, cuts, runts;
+    f0 = fails; c0 = cfail;
+    check(lock === 1'b1 && gate_en === 1'b1, $sformatf("pgood_open: not locked with the gate open (lock %b gate %b)", lock, gate_en));
+    cuts = chk.n_cut; runts = chk.n_runt;
+    @(posedge clk_out);
+    #0.1;
+    pgood = 0;
+    #100.0;
+    check(chk.n_cut == cuts && chk.n_runt == runts,
+          $sformatf("pgood_open: %0d cut and %0d runt clk_out pulses after pgood fell", chk.n_cut - cuts, chk.n_runt - runts));
+    check(clk_out === 1'b0, $sformatf("pgood_open: clk_out %b 100 ns after pgood fell", clk_out));
+    $display("case pgood_open: %s (t_stop %0.2f ns)", (fails == f0 && cfail == c0) ? "pass" : "FAIL", m.t_stop * 1e9);
+  endtask
+
+  // the reference lost in a long race of the band search (the head)
+  task automatic lor_search();
+    real t_p, w, t0;
+    integer f0, c0, vts;
+    bit seen;
+    f0 = fails; c0 = cfail;
+    power_on(16, t_p);
+    seen = 0;
+    t0 = $realtime;
+    // read mid-period, after the rising edge's decision: a race that runs on undecided into its
+    // fourth period; the reference stops there, so its next rising edge, the race's next
+    // comparison, is the first missing one
+    while (!seen && $realtime - t0 < 20000.0) begin
+      @(negedge ref_o);
+      if (dut.u_seq.st === S_SEARCH_C && dut.u_afc.st === 2'd2 && dut.u_afc.cnt >= 7'd4) seen = 1;
+    end
+    check(seen, "lor_search: no race of the search ran four periods undecided");
+    ref_run = 0;
+    #(4 * period * 1e9 + 20.0);
+    check(lor === 1'b1, $sformatf("lor_search: lor %b four periods after the first missing edge", lor));
+    #(6 * period * 1e9);
+    vts = vt_rises;
+    ref_run = 1;
+    wait_flag(1, 20000.0, w);
+    check(vt_rises > vts, "lor_search: no new search after the reference's return");
+    check(w >= 0.0, "lor_search: no lock within 20 us of the reference's return");
+    if (w >= 0.0) hold_lock("lor_search");
+    check(cfail == c0, $sformatf("lor_search: %0d failed checks of the model's checks", cfail - c0));
+    $display("case lor_search: %s (lock %0.1f ns after the reference's return, band %0d dlsb %b)",
+             (fails == f0 && cfail == c0) ? "pass" : "FAIL", w, band, dlsb);
+  endtask
+
   // a short standby from lock in which vctrl is moved to where the ring runs at (N + 1) f_ref (the head)
   task automatic stby_kick();
     real w, vk, f_t;
@@ -575,6 +633,8 @@ module logic_tb;
       stby_kick();
       stby_early("stby_search", S_SEARCH_C, 16);
       stby_early("stby_pullin", S_FLL_C, 16);
+      lor_search();
+      pgood_open();
     end
     lo = 1e30; hi = 0.0;
     for (c = 0; c < 64; c++)

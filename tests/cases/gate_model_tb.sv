@@ -10,7 +10,12 @@
 //           pulses from its rise to 10 ns after its fall; 65 ring periods, less the gate's latency);
 //           then, with the gate open, the ring stops for 7 ns 0.3 ns into a high phase of ck
 //           (ck_edges_stopped: ck's edges in that time) and runs on. A right gate gives no runt
-//           and no cut.
+//           and one cut: the pulse that the stopped clock holds high (checks counts a pulse still high
+//           when the ring stops as cut; every other pulse is whole).
+//   step    the gate open at 800 MHz; the ring's frequency steps inside a high phase, down to 400 MHz
+//           (the pulse lengthens) and, later, up to 1600 MHz (it shortens to 33 % of the period it rose
+//           in): the runt check takes the period at a pulse's rise, so one runt, no cut (each pulse is
+//           a whole half cycle in phase). Known answer: runts 1, cuts 0.
 //   direct  clk_out driven by the bench, not the gate, at 800 MHz from phase 0: seven pulses, each
 //           rising at a ring crossing k (in whole cycles) plus a start and falling at k plus an end:
 //           (0, 0.5) whole, (0, 0.3) a runt that is cut, (0, 0.47) cut short, (0.03, 0.5) started
@@ -59,7 +64,7 @@ module gate_model_tb;
 
   initial begin : run
     integer k, e0;
-    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "gate_model_tb: no +mode=gate|direct");
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "gate_model_tb: no +mode=gate|step|direct");
     if (mode == "gate") begin
       // asynchronous toggles at 800 MHz, then at 650 MHz
       #3.3;
@@ -101,6 +106,32 @@ module gate_model_tb;
       pulse(60, 0.0, 0.505);
       pulse(70, 0.005, 0.5);
       #10;
+    end else if (mode == "step") begin
+      // the gate open at 800 MHz; 0.2 ns into one high phase the ring slows to 400 MHz (the pulse
+      // lengthens to 0.2 + 0.85 ns: whole), 0.2 ns into a later one it speeds up to 1600 MHz (0.2 +
+      // 0.2125 ns = 0.41 ns, 33 % of the 1.25 ns period it had at its rise: a runt, though whole in phase);
+      // each return to 800 MHz comes in a low phase
+      phase0 = 0.0; t0 = 0.0; freq = 800e6;
+      en = 1;
+      #30;
+      @(posedge ck);
+      #0.2;
+      set_freq(400e6);
+      #20;
+      @(negedge ck);        // back to 800 MHz in a low phase, which the check does not judge
+      #0.1;
+      set_freq(800e6);
+      #20;
+      @(posedge ck);
+      #0.2;
+      set_freq(1600e6);
+      #20;
+      @(negedge ck);
+      #0.1;
+      set_freq(800e6);
+      #20;
+      en = 0;
+      #20;
     end else $fatal(1, "gate_model_tb: unknown mode %s", mode);
     $display("ck_edges_stopped = %0d", stopped);
     $display("gate_pulses = %0d", chk.gate_pulses);

@@ -30,6 +30,7 @@ ring -> ringbuf -> div2 -> divn -> fb -> pfd_dz -> fll_cp -> vctrl
                \-> clkgate -> outbuf -> clk_out (0.2 pF)
 vref (VL, VH) -> vtsw -> vctrl during the band search ; VL also sets the high-pass's common mode
 bias -> ib1 (sscp1), ib2 (sscp2), ib3 (fll_cp)
+logic ring_en -> stopdly -> ring and isobuf enables (at once on the rise, 8 to 17 ns late on the fall)
 ```
 
 | quantity | target | set by |
@@ -48,6 +49,7 @@ bias -> ib1 (sscp1), ib2 (sscp2), ib3 (fll_cp)
 | helper loop | dead zone about 1.5 ns, pump about 40 µA while UP or DN is high (damping of the helper's phase loop, see `fll_cp`'s sheet) | `pfd_dz`, `fll_cp` |
 | dividers | div2 (TSPC) up to 1.8 GHz input; divn 5, 6, 7, 8 for ndiv1..0 = 00, 01, 10, 11 | `div2`, `divn` |
 | output | `clk_out` into 0.2 pF, rail to rail at 800 MHz | `clkgate`, `outbuf` |
+| the ring's stop | the ring runs on after ring_en falls for longer than the gate's retiming (closed within 2.5 ns at 500 MHz), so that pgood falling with the gate open, which clears gate_en and ring_en together, cuts no pulse: 11.6 ns at tt (the block benches' t_stop) | `stopdly`, the project's own leaf (not on the blocks page): an RC on its fall |
 
 The pulser gained two ports, `pw1 pw0`: the sampled detector's gain in V/rad falls as 1/f (the
 isolation buffer's slope in V/s is fixed), so with one pump window the loop gain fell about 1.5

@@ -23,7 +23,7 @@ markers that docs/results.py writes) name the one run that made them.
 | pin | dir | function |
 |---|---|---|
 | `ref_in` | in | 50 MHz reference, 1.8 V CMOS |
-| `pgood` | in | power-good, asynchronous; low holds everything in reset |
+| `pgood` | in | power-good, asynchronous; low holds everything in reset (the output gate closes at once, and the ring runs on some 8 to 17 ns, stopdly's fall, while the gate's retiming closes it, so no clk_out pulse is cut) |
 | `stby_req` | in | standby request, asynchronous; the codes are kept, and the relock skips the band search |
 | `reg_cs reg_we reg_addr1..0 reg_wdata7..0` | in | register port, synchronous to `ref_in` |
 | `reg_rdata7..0` | out | register read data |

@@ -436,33 +436,72 @@ the model's vctrl past a rail (29, 63, 79, as before); the end check's class is 
 The crossing watch's bound is the logic's own: with the helper aside it sees fb against ref alone,
 whose resolution over W periods is 1 / W; the sweep's 0.1 % over 16 periods would take some 1000.
 
+### The reference lost in a race of the band search; pgood falling with the gate open
+
+- The loss of reference in the search (rtl/afc.sv, rtl/lockdet.sv): the search's lor count was MISS_WIDE
+  = 8 fb periods throughout (its ring may run at four times its target), so with the ring near its
+  target lor came some 9 reference periods after the first missing edge, and the race was decided on the
+  first edge after the reference's return, on a count that the gap inflated. Now a race still undecided
+  at its second period or later (afc's narrow: it has counted n_k = k fb edges, so fb runs below twice
+  the reference) has lor counted with MISS_N = 2, within four periods of the first missing edge, and the
+  sequencer restarts the search once the reference is back (as it did after a lor in the search). The
+  narrow count holds only for the race that asked for it: the divider's hold at its end clears it at
+  once (fb stops then, and no fb edge could take a new value in). Not built: while the search holds the
+  divider (its settles: 1 to 3 periods a step, 120 at the top of the range) fb does not run and nothing
+  counts the loss, and a race's first two periods keep the wide count. The logic bench's case for it,
+  lor_search: on the logic before this change, lor was low four periods after the first missing edge
+  (the checks' lor failed); on this logic it passes (the search again, lock 2591 ns after the return).
+- pgood falling with the gate open: on transistors the ring stopped within 1.3 to 9 ns of its enable,
+  with the gate's latch still open at some corners and bands (clk_out held high, or a pulse stretched
+  to 1.1 to 1.6 half periods; docs/failures/pgood-fall-with-the-gate-open.md). The logic cannot hold
+  ring_en past pgood's fall: a register that pgood does not clear powers up unknown for two clock
+  edges, where the reset test wants every output known one reference period after pgood falls. The
+  order comes from the core instead: cells/stopdly, between the logic's ring_en and the ring, lets the
+  ring run on t_stop (11.6 ns at tt, the block benches' ring stop deck) after ring_en falls, longer than
+  the gate's retiming takes to close (2.5 ns at 500 MHz). The model's ring runs t_stop on and then holds
+  its clock, and the gate checks fail a pulse still high when the ring stops. The logic bench's case
+  pgood_open fails on the model with t_stop = 0 (the core before the cell: failures = 3, its own two and
+  the checks' gate_cut, with 7 pulses held by the ring's stop over the run, the cases' pgood falls) and
+  passes with the block figure.
+- With the ring running on after pgood's fall, the band outputs' reset reached it too: they reset to
+  code 16 then, and on transistors at 500 MHz the ring sped up while the gate closed (a last pulse of
+  450 ps against a 1000 ps half period at ff_cold). They now reset to code 0, dlsb 0, the ring's slowest,
+  so that the gate's last pulses only lengthen (1065 to 1620 ps in the same decks), and show 16 in
+  S_BIAS and S_RING, where the ring starts (rtl/seq.sv). The model's runt check takes the ring's period
+  at a pulse's rise (a pulse that the ring's slowing lengthens is no glitch; before, the period at its
+  fall, by which the sweep's seed 133, a 3 ns pgood glitch in lock, read a whole pulse of the old rate as
+  a runt).
+
+What was run (by hand, 2026-12-22; Icarus 13 on the committed tt parameter set unless said):
+
+| command | result |
+|---|---|
+| `python3 benches/logic.py` on the logic with the narrow count, the model before t_stop (LOGIC_SWEEP_CASES=144) | failures = 0 (20 directed cases: lor_search added; on the logic before it, failures = 6: lor_search's 3, stby_kick's 3), sweep_failures = 53 of 144 (20 and 41 added to the lock-settle class: after reference gaps in the search, whose search now starts again) |
+| the same with cells/stopdly, t_stop and the gate's stop check | failures = 0 (21 directed cases: pgood_open added), reset_unknowns = 0, sweep_failures in the sweep's section below |
+| `signoff sim signoff/coreclk.toml model --corner tt --samples 0` (the model bench at tt: block benches with the ring stop deck, then the model) | t_stop 11.56 ns (band 6, 500 MHz; the gate's two pulses after the step whole, gck low at the end); cold start 4.45 / 4.15 / 3.69 / 3.15 us at N = 10 / 12 / 14 / 16, relock 0.959 us, lor_periods 3.005, phase margin 61.55 deg, jitter 7.89 ps |
+| `python3 model/run.py` on the block figures of the start-up table's runs at tt, ss_hot, ff_cold, with the narrow count (before t_stop) | cold start 4.45 / 4.77 / 4.25 us and relock 0.959 / 0.999 / 0.959 us, as before |
+| `make ctrl-test`; `vvp build/rtl/ctrl_tb.vvp +sweep` | ctrl_failures = 0; 128 searches, every band holding its target, 1.77 us a search on average |
+| `make flow` (the narrow count and the crossing watch) | route_violations = 0, setup_slack_ns = 0.7207, hold_slack_ns = 0.104, 1952 cells |
+| the ring deck by hand, ring_en (through stopdly), gate_en and bias_en stepped down together | 24 runs (tt, ss_hot, ff_cold; 500 and 800 MHz; four phases of ck): every gck pulse whole, gck low at the end |
+
 ### Not built yet, with what was found
 
-- pgood falling with the gate open: the gate must close through its retiming before the ring stops, so
-  ring_en must stay high for some ring cycles after pgood falls, and only a register that pgood's fall
-  does not clear can hold it there. Any such register powers up unknown and is known only after two of
-  its clock's edges: at power-up the ring's enable would be unknown for up to two reference periods,
-  where the reset test wants every output known from one period after pgood falls. Not built; the reset
-  test is not changed for it. A deck by hand from the block benches' ring deck at tt (band 15, vctrl
-  0.846 V, 800 MHz; the tree of commit 79303a6, ngspice, 22 CPU-s), with ring_en and gate_en stepped
-  down together as pgood's fall gives them now: the gate passed two whole pulses and closed, and the
-  ring's last edge came 2.6 ns after ring_en fell (its starve bias decays). So the transistors at tt race
-  the gate's two falling edges against the ring's stop and won there; the other corners and the 500 MHz
-  bands were not run. The model's ring stops on ring_en's fall and holds its output, so the model's gate
-  checks see neither outcome.
-- A missing reference during the band search and the divider's hold: while the search holds the
-  divider fb does not run, and the reference domain stops with the reference, so the hold never ends and
-  nothing counts the loss; during a race, lor needs MISS_WIDE = 8 fb periods. One missing edge in a
-  race whose ring lies within about 1 / k of its target (k periods into the race) can turn it into a
-  wrong fast decision, and counts of fb against ref cannot tell that edge from the ring's own rate. A
-  search whose divider runs through its settles would let lor be counted there (the race's rule holds
-  for any first-edge offset under one divided period, with a wider undecided window at VH, -2.1 ..
-  +2.1 % against -1.6 .. +1.4 %); not built.
+- A missing reference while the band search holds the divider, and in a race's first two periods (above).
+  A search whose divider runs through its settles would let lor be counted there: the race's rule holds
+  for any first-edge offset under one divided period, with a wider undecided window at VH (-2.1 ..
+  +2.1 % against -1.6 .. +1.4 %), and the helper would start from fb's phase wherever it lies.
 - Lock falling on a frequency error while locked with the helper on: a reference phase jump beyond the
   dead zone gives helper events in consecutive periods, and the fight rule sets the helper aside with
   lock kept, as before. The model moves the ring within one to three periods of a jump, before an event
   reaches the logic (two to three periods through pulse_catch), so no detector of the logic's drops lock
   in time for the sweep's checks; not changed.
+- The lock flag's 0.1 % over its window (the sweep's lock-settle class): in the cases read (seed 55 by a
+  trace of every period), the helper hands over with the ring 0.4 to 0.5 % off, outside the sub-sampling
+  loop's capture (vctrl swings at the beat, some 14 periods a cycle), and its phase crosses the dead zone
+  in some 30 silent periods, the settling wait; the flag rises as the crossing ends, and the helper's
+  next events bring the ring in. The logic sees the ring's phase only through the dead zone (3 ns wide);
+  a finer measure of the sub-sampling loop's phase (a comparator on the sampler's held voltage, as the
+  spread-spectrum mode's ph_cmp is to be) would tell a captured loop from a beating one.
 - The design's targets: cold start 3 us (3.15 us at tt, N = 16, the nearest) and relock 0.5 us (0.94 to
   1.00 us), as above.
 
@@ -522,4 +561,11 @@ What was run (Icarus 13, run by hand on the machine beside other work):
   LOGIC_SWEEP_WIDTH=4, by hand, 2026-12-22): failures = 0 (19 directed cases), reset_unknowns = 0,
   sweep_failures = 51 of 144: 44 lock-settle seeds (37 added), the same four more than 1 % off and the
   same three at the model's rail; 83 and 95 pass. Of the bench's own seeds 1 to 48, 15 failed (14
-  before). signoff/pending lists them.
+  before).
+- On the tree that adds the narrow loss-of-reference count in the search's races, cells/stopdly with
+  t_stop in the model, the band outputs' reset at code 0 and the runt check against the period at a
+  pulse's rise (seeds 1 to 144, LOGIC_SWEEP_WIDTH=4, by hand, 2026-12-22): failures = 0 (21 directed
+  cases), reset_unknowns = 0, sweep_failures = 53 of 144: 45 lock-settle seeds, five more than 1 % off
+  (65, 77, 105, 115 as before, and 130 after a reference phase jump in lock), the same three at the
+  model's rail, no gate check failed (18382 clk_out pulses judged in the directed run, none runt or cut).
+  Of the bench's own seeds 1 to 48, 18 failed. signoff/pending lists them.

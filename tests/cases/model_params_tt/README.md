@@ -38,3 +38,11 @@ held), r_vtsw_lo 1351.5 ohm, r_vtsw_hi 1323.16 ohm, fll_gap_up 0.143 ns and fll_
 run's other figures are of the tree's ring and are not copied here; its dead zones (dz_up 1.51276 ns,
 dz_dn 1.63039 ns) lie within 0.0011 ns of this file's, so the gaps, measured past that run's fitted dead
 zones, stand beside this file's.
+
+The ring enable's slow fall came after that: `t_stop`, a key that the model requires now (stopdly's fall
+from the logic's ring_en to the ring's enable, with the ring's load), is appended at the file's end under a
+comment that says so. It comes from a run of the block benches at tt on the tree with cells/stopdly in the
+core and the ring stop deck (`signoff sim signoff/coreclk.toml model --corner tt --samples 0`, the model
+bench; 2026-12-22): t_stop 11.56 ns, at band 6 and 0.8749 V of that run's tuning table (500 MHz). That
+run's other figures are of the tree's ring and are not copied here; this file's t_ring is the earlier
+run's, which counted from the ring's own enable (stopdly's rise, 0.8 ns at tt by hand, is not in it).
