@@ -568,4 +568,11 @@ What was run (Icarus 13, run by hand on the machine beside other work):
   cases), reset_unknowns = 0, sweep_failures = 53 of 144: 45 lock-settle seeds, five more than 1 % off
   (65, 77, 105, 115 as before, and 130 after a reference phase jump in lock), the same three at the
   model's rail, no gate check failed (18382 clk_out pulses judged in the directed run, none runt or cut).
-  Of the bench's own seeds 1 to 48, 18 failed. signoff/pending lists them.
+  Of the bench's own seeds 1 to 48, 18 failed.
+- The model then held vctrl inside the rails (model/lpf.sv: a pump cannot drive its output past its
+  supply; before, the helper's charge took vctrl a fraction of a millivolt past a rail and the model's
+  assertion failed). Seeds 29, 63 and 79, the only ones whose logs held that assertion, run again on it:
+  29 and 79 raise lock with the ring 0.39 and 0.69 % off, standing at its band's window end with the
+  helper aside (29 an edge case below the table's bottom, 79 a band override), and 63, an edge case 0.13 %
+  below the table's bottom, ends in neither lock nor afc_err: the helper pulls for good (the logic has no
+  bound on the pull-in). signoff/pending lists the 53 by class.
