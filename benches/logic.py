@@ -4,7 +4,7 @@ sweep, then the reset test.
 
 1. benches/logic/logic_tb.sv with the logic (rtl/*.sv), the model (model/*.sv but its own scenario
    tops) and the committed parameter set tests/cases/model_params_tt/ (params.txt, tuning.csv),
-   compiled and run in Icarus Verilog 13 from a fixed seed: 21 deterministic cases. Its last line is
+   compiled and run in Icarus Verilog 13 from a fixed seed: 22 deterministic cases. Its last line is
    `failures = N`.
 2. The sweep: benches/logic/sweep_tb.sv, the same logic, model and parameter set, one seeded case a
    run (seeds 1 to SWEEP_CASES; its head gives the case, its events and its checks). A case ends in
@@ -14,7 +14,7 @@ sweep, then the reset test.
    each with a core, beside some twenty other simulations on the machine's eight cores: 853 CPU-s
    for the whole bench, 70 of them the deterministic run), 7 to 36 s each (seeds 1 to 24, timed
    one by one); the long ones are edge cases, whose reference runs up to 1.9 times faster. SWEEP_CASES = 48 cases (seeds 1 to 48) at four at a time is some 3 minutes
-   alone, the deterministic run (some 6 minutes with its 21 cases) beside them, within the bench's
+   alone, the deterministic run (some 6 minutes with its 22 cases) beside them, within the bench's
    time-out in signoff/coreclk.toml (60 minutes) with room for a quarter of the machine's share in
    CI, where the bench runs twice (the logic fault reruns it): 144 cases would be some 2300
    CPU-seconds each time, beside the loop's closed loops, CI's longest runs. `make sweep-logic` runs

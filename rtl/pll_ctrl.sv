@@ -122,11 +122,14 @@ module pll_ctrl #(
 
   // ---- band search ----
   logic       afc_start, afc_run, afc_done, afc_div_hold, afc_vt_lo, afc_vt_hi, afc_dlsb, afc_narrow;
+  logic       afc_err_s, pull_err;
+  // afc_err: the search found no band, or the pull-in from the band found no lock in its bound (seq)
+  assign afc_err = afc_err_s | pull_err;
   logic [4:0] afc_band;
   afc #(.CW(CW), .K_VL(K_VL), .K_VH(K_VH)) u_afc (
     .ref_clk(ref_clk), .rst_n(rst_n), .start(afc_start), .run(afc_run), .fbcnt(fbcnt), .nsel(nsel_use),
     .band(afc_band), .dlsb(afc_dlsb), .vt_lo(afc_vt_lo), .vt_hi(afc_vt_hi),
-    .div_hold(afc_div_hold), .busy(afc_busy), .done(afc_done), .err(afc_err), .narrow(afc_narrow));
+    .div_hold(afc_div_hold), .busy(afc_busy), .done(afc_done), .err(afc_err_s), .narrow(afc_narrow));
 
   // ---- helper ----
   logic fll_req, ss_q, up_ev, dn_ev, quiet, ss_req, fight, retry_ok, fight_ack, retry_clr, lor_fb;
@@ -157,9 +160,9 @@ module pll_ctrl #(
   // ---- sequencer ----
   seq #(.T_BIAS(T_BIAS), .T_RING(T_RING), .CW(CW)) u_seq (
     .ref_clk(ref_clk), .rst_n(rst_n),
-    .afc_done(afc_done), .afc_err(afc_err), .afc_busy(afc_busy), .afc_div_hold(afc_div_hold),
+    .afc_done(afc_done), .afc_err(afc_err_s), .afc_busy(afc_busy), .afc_div_hold(afc_div_hold),
     .afc_vt_lo(afc_vt_lo), .afc_vt_hi(afc_vt_hi), .afc_band(afc_band), .afc_dlsb(afc_dlsb),
-    .afc_start(afc_start), .afc_run(afc_run), .n_load(n_load), .fbcnt(fbcnt),
+    .afc_start(afc_start), .afc_run(afc_run), .pull_err(pull_err), .n_load(n_load), .fbcnt(fbcnt),
     .ss_req(ss_req), .fight(fight), .missed(missed), .resettle(resettle), .retry_ok(retry_ok),
     .fight_ack(fight_ack), .aside(aside), .mon(mon), .slip_ref(slip_ref), .moved(moved),
     .retry_clr(retry_clr),

@@ -40,8 +40,13 @@
 //            slipping two periods against ref takes the loop back to the helper (S_FLL, lock low).
 //            With the helper aside it is the guard, with the crossing watch: fb's edges crossing
 //            ref's (the ring off N f_ref, or the reference's phase moved) take lock down to S_SS.
-//   S_ERR    the search found no band (afc_err): loop off, gate closed, lock never raised;
-//            left only by a restart (recal or a new nsel) or standby.
+//   S_ERR    the search found no band (afc_err), or the pull-in found no lock within T_PULL = 250
+//            periods (5 us: over twice the longest pull-in to lock in the model's scenarios and the
+//            logic bench's directed cases, 2.3 us in stby_kick, some 2.1 us in the cold start at ss_hot;
+//            and inside the sweep's 12 us end bound after a restart's search at its slowest reference)
+//            of its start (pull_err, which raises afc_err too: the calibration failed):
+//            loop off, gate closed, lock never raised; left only by a restart (recal or a new nsel) or
+//            standby.
 //   S_LOR    the reference was lost (lockdet, counted on fb): entered when the ref domain, clocked
 //            again, sees lor. Helper and pumps off, band kept; after LOR_BACK = 3 periods the
 //            detector is disarmed, and once lor has fallen the loop relocks from S_FLL (no band
@@ -73,6 +78,7 @@ module seq #(
   parameter int FB_EDGES   = 2,
   parameter int CLOSE_WAIT = 2,
   parameter int LOR_BACK   = 3,
+  parameter int T_PULL     = 250,
   parameter int CW         = 7
 ) (
   input  logic          ref_clk,
@@ -88,6 +94,7 @@ module seq #(
   input  logic          afc_dlsb,
   output logic          afc_start,
   output logic          afc_run,     // the search state (the band search stops when it falls)
+  output logic          pull_err,    // the pull-in found no lock within T_PULL periods (raises afc_err)
   output logic          n_load,      // the divide ratio written may reach the divider now
   input  logic [CW-1:0] fbcnt,
   // fll_ctl
@@ -152,6 +159,7 @@ module seq #(
   logic       in_search;     // register: st == S_SEARCH
   logic       pre_vl;        // register: st == S_BIAS or S_RING (vctrl precharged to VL)
   logic       run_q;         // register: the divider runs outside the search
+  logic [8:0] pull_cnt;      // periods of the pull-in since its start or the last lock (saturating)
 
   assign state = st;
   assign afc_run = in_search;
@@ -195,10 +203,14 @@ module seq #(
       // standby's exit: to the kept band (no search) where the loop had locked since its last start;
       // a standby taken before the first lock leads back to the full start (the search, or the
       // override band), as the band is known but not proven to hold the target
-      S_STBY:   if (st_done) nst = afc_err ? S_ERR : (ever_locked ? S_DIVREL : S_CLOSE);
+      S_STBY:   if (st_done) nst = (afc_err || pull_err) ? S_ERR : (ever_locked ? S_DIVREL : S_CLOSE);
       S_CLOSE:  if (tcnt >= 7'(CLOSE_WAIT - 1)) nst = band_ovr ? S_DIVREL : S_SEARCH;
       default:  nst = S_OFF;
     endcase
+    // the pull-in's bound: no lock within T_PULL periods of its start (the band cannot hold the target:
+    // a target just outside the table whose search ended on an undecided race, or one the ring cannot
+    // reach in an overridden band) ends in S_ERR with afc_err, the calibration having failed
+    if ((st == S_DIVREL || st == S_FLL || st == S_SS) && pull_cnt == 9'(T_PULL)) nst = S_ERR;
     // loss of reference: after the search's start, in every state that runs the divider
     if (lor_ref && (st == S_SEARCH || st == S_DIVREL || st == S_FLL || st == S_SS ||
                     st == S_LOCKED))
@@ -234,6 +246,8 @@ module seq #(
       retry_clr <= 1'b0;
       aside     <= 1'b0;
       mon       <= 1'b0;
+      pull_cnt  <= '0;
+      pull_err  <= 1'b0;
     end else begin
       st        <= nst;
       tcnt      <= (nst != st) ? '0 : ((tcnt == 7'h7f) ? tcnt : tcnt + 1'b1);
@@ -244,12 +258,21 @@ module seq #(
       // the search bring it back
       if ((st == S_SS) && fight && !fight_ack && !retry_ok) aside <= 1'b1;
       else if ((st == S_LOCKED) && fight && !fight_ack) aside <= 1'b1;
-      else if (st == S_STBY && nst == S_DIVREL && st_short && st_locked && !afc_err) aside <= 1'b1;
+      else if (st == S_STBY && nst == S_DIVREL && st_short && st_locked && !afc_err && !pull_err) aside <= 1'b1;
       else if (nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
                nst == S_LOR || nst == S_ERR || ((st == S_LOCKED || st == S_SS) && nst == S_FLL))
         aside <= 1'b0;
       // the watch of fb against ref: in every locked period, and while the helper stands aside in S_SS
       // (carried on into S_LOCKED); it starts again where lock falls to S_SS
+      // the pull-in's time: counted in S_DIVREL, S_FLL and S_SS, from their entry from any other state
+      // but each other (a search's end, a restart with the override, standby, the reference's return,
+      // a slip out of lock), cleared by lock; pull_err from the time-out until the next restart
+      if (nst == S_DIVREL || nst == S_FLL || nst == S_SS) begin
+        if (!(st == S_DIVREL || st == S_FLL || st == S_SS)) pull_cnt <= '0;
+        else if (pull_cnt != 9'(T_PULL)) pull_cnt <= pull_cnt + 1'b1;
+      end else pull_cnt <= '0;
+      if ((st == S_DIVREL || st == S_FLL || st == S_SS) && nst == S_ERR && !afc_err) pull_err <= 1'b1;
+      else if (nst == S_SEARCH || nst == S_CLOSE || (st == S_RING && nst == S_DIVREL)) pull_err <= 1'b0;
       mon <= ((nst == S_LOCKED) && (st == S_LOCKED || (st == S_SS && aside))) ||
              ((nst == S_SS) && (st == S_SS) && aside);
       retry_clr <= (nst == S_LOCKED && st != S_LOCKED) || (nst == S_SEARCH && st != S_SEARCH) ||

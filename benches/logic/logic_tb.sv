@@ -24,6 +24,10 @@
 //   oor_low, oor_high   the reference scaled so that 16 f_ref is 20 % below the lowest and 20 % above
 //               the highest frequency of the tuning table: afc_err rises within 20 us and stays high,
 //               lock never rises (over the search and 5 us after afc_err).
+//   edge_low    N = 10, 10 f_ref 0.13 % below the tuning table's lowest frequency (inside the search's
+//               undecided window at VL, so the search ends with a band, not afc_err, and the helper cannot
+//               reach the target from it; the reference at 37 MHz): afc_err within 30 us (the pull-in's
+//               bound, 250 reference periods, 6.7 us at that reference) and no lock.
 //   stale_err   after oor_high, the reference back at 50 MHz and a recal: the new search runs and locks
 //               (an afc_err left from the last search is not read as the new search's).
 // Cases of sequences outside the start-up, each of a class of fault that an earlier logic had (each
@@ -587,7 +591,7 @@ module logic_tb;
     $display("case lockcfg: %s", fails == f0 ? "pass" : "FAIL");
   endtask
 
-  task automatic oor(input string name, input real target);
+  task automatic oor(input string name, input real target, input integer n = 16, input real wait_ns = 20000.0);
     real t_p, w;
     integer f0, locks0;
     f0 = fails;
@@ -595,11 +599,11 @@ module logic_tb;
     // the reference changes only once pgood's drop has reset the logic (lock low): the checks judge a
     // lock flag's frequency against the reference of the moment
     #(2 * period * 1e9);
-    period = 16.0 / target;
+    period = n / target;
     locks0 = lock_rises;
-    power_on(16, t_p);
-    wait_flag(2, 20000.0, w);
-    check(w >= 0.0, $sformatf("%s: no afc_err within 20 us (target %0.1f MHz)", name, target / 1e6));
+    power_on(n, t_p);
+    wait_flag(2, wait_ns, w);
+    check(w >= 0.0, $sformatf("%s: no afc_err within %0.0f us (target %0.1f MHz)", name, wait_ns / 1000.0, target / 1e6));
     #(5000.0);
     check(afc_err === 1'b1, $sformatf("%s: afc_err fell again", name));
     check(lock_rises == locks0, $sformatf("%s: %0d lock flag(s) for a target outside the range", name, lock_rises - locks0));
@@ -643,6 +647,7 @@ module logic_tb;
         if (f < lo) lo = f;
         if (f > hi) hi = f;
       end
+    oor("edge_low", 0.9987 * lo, 10, 30000.0);
     oor("oor_low", 0.8 * lo);
     oor("oor_high", 1.2 * hi);
     stale_err();

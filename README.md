@@ -193,8 +193,9 @@ fb's edges over ref's (a bound of 3.3 % over the 30 periods, below the reference
 slip of two periods brings the helper back. A race of the band search that runs near its target counts
 a loss of reference within four periods, and the search starts again on the reference's return; pgood
 falling with the gate open cuts no pulse (the ring's enable falls late, through stopdly, while the gate's
-retiming closes it; docs/logic.md). The logic bench
-runs 21 directed cases and a seeded sweep of 48 scenarios around the model (`make sweep-logic`:
+retiming closes it); a pull-in that finds no lock within 5 us (a target just outside the range, inside
+the band search's undecided window) ends in afc_err (docs/logic.md). The logic bench
+runs 22 directed cases and a seeded sweep of 48 scenarios around the model (`make sweep-logic`:
 144); the failed seeds of the 144 and the logic's invariants not built yet are listed in
 signoff/pending. The
 measured times, by corner and N, are the model bench's (`coldstart_us`, `relock_us`, `lor_periods`:

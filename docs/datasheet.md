@@ -28,7 +28,7 @@ markers that docs/results.py writes) name the one run that made them.
 | `reg_cs reg_we reg_addr1..0 reg_wdata7..0` | in | register port, synchronous to `ref_in` |
 | `reg_rdata7..0` | out | register read data |
 | `clk_out` | out | gated core clock, 500/600/700/800 MHz for N = 10/12/14/16, into 0.2 pF |
-| `lock` `lor` `afc_err` | out | lock flag, loss of reference, band search failed (target outside the range) |
+| `lock` `lor` `afc_err` | out | lock flag, loss of reference, calibration failed (target outside the range: the band search found no band, or the pull-in from its band found no lock within 5 us) |
 | `vdd` `vss` | supply | 1.8 V ± 5 % |
 
 ## Registers

@@ -68,7 +68,7 @@ Sequencer states (STATUS[7:4]):
 | 5 | FLL | helper (fll_en) |
 | 6 | SS | helper and sub-sampling loop (ss_en) |
 | 7 | LOCKED | lock; the output gate open |
-| 8 | ERR | afc_err: loop off, gate closed, never a lock |
+| 8 | ERR | afc_err (the search's, or the pull-in's bound: T_PULL = 250 periods, 5 us, with no lock): loop off, gate closed, never a lock |
 | 9 | LOR | reference lost and back: loop off, band kept |
 | 10 | STBY | standby |
 | 11 | CLOSE | a restart: gate closed, loop off |
@@ -132,7 +132,8 @@ settle period at VL; else at VH. A wrong estimate only leaves the helper a longe
 
 afc_err: certainly fast at code 0, VL (the target below every band) or certainly slow at code
 31 + dlsb, VH (above every band). Only certain outcomes raise it, so a target at the range's edge
-(an undecided race) is never an error. With afc_err the sequencer stays in ERR: no lock is ever
+(an undecided race) is never an error: such a target, just outside the table, ends the search with a
+band from which the helper cannot reach it, and the pull-in's bound ends that (below). With afc_err the sequencer stays in ERR: no lock is ever
 flagged, the gate stays closed, until a restart.
 
 ### Helper, hand-over, false lock (fll_ctl)
@@ -436,7 +437,7 @@ the model's vctrl past a rail (29, 63, 79, as before); the end check's class is 
 The crossing watch's bound is the logic's own: with the helper aside it sees fb against ref alone,
 whose resolution over W periods is 1 / W; the sweep's 0.1 % over 16 periods would take some 1000.
 
-### The reference lost in a race of the band search; pgood falling with the gate open
+### The reference lost in a race of the band search; pgood falling with the gate open; the pull-in's bound
 
 - The loss of reference in the search (rtl/afc.sv, rtl/lockdet.sv): the search's lor count was MISS_WIDE
   = 8 fb periods throughout (its ring may run at four times its target), so with the ring near its
@@ -472,6 +473,19 @@ whose resolution over W periods is 1 / W; the sweep's 0.1 % over 16 periods woul
   fall, by which the sweep's seed 133, a 3 ns pgood glitch in lock, read a whole pulse of the old rate as
   a runt).
 
+- The pull-in's bound (rtl/seq.sv, rtl/pll_ctrl.sv): a target just outside the tuning table, inside the
+  search's undecided window, ends the search with a band from which the helper cannot reach it, and the
+  loop pulled for good with neither lock nor afc_err (the sweep's seed 63, once the model held vctrl inside
+  the rails), or raised lock with the ring pinned at its band's window end (the directed case below, on
+  the logic before this change). Now the pull-in (S_DIVREL, S_FLL and S_SS from their entry, cleared by
+  lock) ends after T_PULL = 250 periods (5 us) in S_ERR with afc_err raised (pull_err, ORed into the
+  afc_err pin and STATUS): the calibration failed, as the specification asks for a target outside the
+  range. 5 us is over twice the longest pull-in to lock in the model's scenarios and the directed cases
+  (2.3 us, stby_kick) and leaves the sweep's 12 us end bound for a restart's search at the slowest
+  reference it draws. The logic bench's case edge_low (N = 10, 10 f_ref 0.13 % below the table's lowest
+  frequency): on the logic before the change no afc_err within 30 us and a lock flag for the target
+  outside the range (failures = 3); on this logic afc_err 10.1 us after pgood, no lock.
+
 What was run (by hand, 2026-12-22; Icarus 13 on the committed tt parameter set unless said):
 
 | command | result |
@@ -482,6 +496,7 @@ What was run (by hand, 2026-12-22; Icarus 13 on the committed tt parameter set u
 | `python3 model/run.py` on the block figures of the start-up table's runs at tt, ss_hot, ff_cold, with the narrow count (before t_stop) | cold start 4.45 / 4.77 / 4.25 us and relock 0.959 / 0.999 / 0.959 us, as before |
 | `make ctrl-test`; `vvp build/rtl/ctrl_tb.vvp +sweep` | ctrl_failures = 0; 128 searches, every band holding its target, 1.77 us a search on average |
 | `make flow` (the narrow count and the crossing watch) | route_violations = 0, setup_slack_ns = 0.7207, hold_slack_ns = 0.104, 1952 cells |
+| `vvp` logic_tb with the pull-in's bound (22 directed cases: edge_low added) | failures = 0; edge_low afc_err 10.1 us after pgood; the model's scenarios on the tt run's block figures: cold start 4.45 / 4.15 / 3.69 / 3.15 us, relock 0.959 us, oor_false_locks = 0, as before; `make ctrl-test` ctrl_failures = 0 (its forced false lock's pull-in inside the bound) |
 | the ring deck by hand, ring_en (through stopdly), gate_en and bias_en stepped down together | 24 runs (tt, ss_hot, ff_cold; 500 and 800 MHz; four phases of ck): every gck pulse whole, gck low at the end |
 
 ### Not built yet, with what was found
@@ -575,4 +590,10 @@ What was run (Icarus 13, run by hand on the machine beside other work):
   29 and 79 raise lock with the ring 0.39 and 0.69 % off, standing at its band's window end with the
   helper aside (29 an edge case below the table's bottom, 79 a band override), and 63, an edge case 0.13 %
   below the table's bottom, ends in neither lock nor afc_err: the helper pulls for good (the logic has no
-  bound on the pull-in). signoff/pending lists the 53 by class.
+  bound on the pull-in).
+- With the pull-in's bound as well (the whole sweep on the held rails; seeds 1 to 144,
+  LOGIC_SWEEP_WIDTH=4, by hand, 2026-12-22): failures = 0 (22 directed cases, edge_low among them),
+  reset_unknowns = 0, sweep_failures = 52 of 144: 47 lock-settle seeds (29 and 79 among them,
+  0.39 and 0.69 %), five more than 1 % off (65, 77, 105, 115, 130), none at a rail, none at the end
+  check (63 ends in afc_err 9.8 us after its last event), no gate check failed. Of the bench's own seeds
+  1 to 48, 18 failed. signoff/pending lists the 52 by class.
