@@ -262,8 +262,6 @@ module seq #(
       else if (nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
                nst == S_LOR || nst == S_ERR || ((st == S_LOCKED || st == S_SS) && nst == S_FLL))
         aside <= 1'b0;
-      // the watch of fb against ref: in every locked period, and while the helper stands aside in S_SS
-      // (carried on into S_LOCKED); it starts again where lock falls to S_SS
       // the pull-in's time: counted in S_DIVREL, S_FLL and S_SS, from their entry from any other state
       // but each other (a search's end, a restart with the override, standby, the reference's return,
       // a slip out of lock), cleared by lock; pull_err from the time-out until the next restart
@@ -273,6 +271,8 @@ module seq #(
       end else pull_cnt <= '0;
       if ((st == S_DIVREL || st == S_FLL || st == S_SS) && nst == S_ERR && !afc_err) pull_err <= 1'b1;
       else if (nst == S_SEARCH || nst == S_CLOSE || (st == S_RING && nst == S_DIVREL)) pull_err <= 1'b0;
+      // the watch of fb against ref: in every locked period, and while the helper stands aside in S_SS
+      // (carried on into S_LOCKED); it starts again where lock falls to S_SS
       mon <= ((nst == S_LOCKED) && (st == S_LOCKED || (st == S_SS && aside))) ||
              ((nst == S_SS) && (st == S_SS) && aside);
       retry_clr <= (nst == S_LOCKED && st != S_LOCKED) || (nst == S_SEARCH && st != S_SEARCH) ||

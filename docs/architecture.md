@@ -49,7 +49,7 @@ logic ring_en -> stopdly -> ring and isobuf enables (at once on the rise, 8 to 1
 | helper loop | dead zone about 1.5 ns, pump about 40 µA while UP or DN is high (damping of the helper's phase loop, see `fll_cp`'s sheet) | `pfd_dz`, `fll_cp` |
 | dividers | div2 (TSPC) up to 1.8 GHz input; divn 5, 6, 7, 8 for ndiv1..0 = 00, 01, 10, 11 | `div2`, `divn` |
 | output | `clk_out` into 0.2 pF, rail to rail at 800 MHz | `clkgate`, `outbuf` |
-| the ring's stop | the ring runs on after ring_en falls for longer than the gate's retiming (closed within 2.5 ns at 500 MHz), so that pgood falling with the gate open, which clears gate_en and ring_en together, cuts no pulse: 11.6 ns at tt (the block benches' t_stop) | `stopdly`, the project's own leaf (not on the blocks page): an RC on its fall |
+| the ring's stop | the ring runs on after ring_en falls for longer than the gate's retiming (closed within 2.5 ns at 500 MHz), so that pgood falling with the gate open, which clears gate_en and ring_en together, cuts no pulse: 11.56 / 17.05 / 8.11 ns at tt / ss_hot / ff_cold (the block benches' t_stop, the whole run of commit 5fc6ada) | `stopdly`, the project's own leaf (not on the blocks page): an RC on its fall |
 
 The pulser gained two ports, `pw1 pw0`: the sampled detector's gain in V/rad falls as 1/f (the
 isolation buffer's slope in V/s is fixed), so with one pump window the loop gain fell about 1.5

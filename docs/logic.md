@@ -458,8 +458,9 @@ whose resolution over W periods is 1 / W; the sweep's 0.1 % over 16 periods woul
   ring_en past pgood's fall: a register that pgood does not clear powers up unknown for two clock
   edges, where the reset test wants every output known one reference period after pgood falls. The
   order comes from the core instead: cells/stopdly, between the logic's ring_en and the ring, lets the
-  ring run on t_stop (11.6 ns at tt, the block benches' ring stop deck) after ring_en falls, longer than
-  the gate's retiming takes to close (2.5 ns at 500 MHz). The model's ring runs t_stop on and then holds
+  ring run on t_stop (11.56 / 17.05 / 8.11 ns at tt / ss_hot / ff_cold, the block benches' ring stop
+  deck in the whole run of commit 5fc6ada, each with the gate's last pulses whole) after ring_en falls,
+  longer than the gate's retiming takes to close (2.5 ns at 500 MHz). The model's ring runs t_stop on and then holds
   its clock, and the gate checks fail a pulse still high when the ring stops. The logic bench's case
   pgood_open fails on the model with t_stop = 0 (the core before the cell: failures = 3, its own two and
   the checks' gate_cut, with 7 pulses held by the ring's stop over the run, the cases' pgood falls) and

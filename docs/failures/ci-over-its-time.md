@@ -431,3 +431,12 @@ The whole run of commit 7b81fd0 (the same, with a false lock a figure of the mod
 blocks' configurations 658, 265 and 329 s beside it, SIGNOFF PASS each), SIGNOFF OPEN on the pending
 rows alone. ngspice CPU 11968 s, 199 core-minutes (the README's table by bench): the loop bench 7628 s
 in six runs, the model bench 1793 s in three, the loop filter's fault's model reruns 1327 s.
+
+The whole run of commit 5fc6ada (the crossing watch, the search's narrow loss-of-reference count, the
+core's stopdly and the ring stop deck, the pull-in's bound): exit 0 in 1934 s (the build and the tests
+49 s, coreclk's sign-off 1886 s: its spec check 1455 s, its faults 430 s, 3 of 3 caught; the drawn
+blocks' configurations 539, 239 and 296 s beside it, SIGNOFF PASS each), SIGNOFF OPEN on the pending
+rows alone. ngspice CPU 10176 s, 170 core-minutes (the README's table by bench): the loop bench 6532 s
+in six runs, the model bench 1442 s in three (the ring stop deck among its block decks, 147 to 210 s of
+wall time a corner beside the others), the loop filter's fault's model reruns 1183 s.
+

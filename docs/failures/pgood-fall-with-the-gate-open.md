@@ -39,3 +39,9 @@ S_RING, where the ring starts: with the bits stepped to 0 (18 runs) every last p
 a 380 ps pulse judged against the period after the step); the model's runt check now takes the ring's
 period at a pulse's rise, since a ring that slows inside a pulse lengthens it and only one that speeds
 up shortens it (model/checks.sv; tests/cases/gate_model_tb.sv's step mode: one runt, no cut).
+
+The whole run of commit 5fc6ada measured t_stop at each corner (the ring stop deck at the 500 MHz band,
+ring_en through stopdly and gate_en stepped down together): 11.56 / 17.05 / 8.11 ns at tt / ss_hot /
+ff_cold, the gate's two pulses after the step whole at each (1017 to 1033 ps against half periods of 998
+to 1013 ps) and gck low at the run's end.
+
