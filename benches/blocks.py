@@ -675,14 +675,14 @@ def dummy_rows(rows):
 
 # --- ring: start, period, divider latency -------------------------------------------------------
 
-def deck_ring(vdd, code, vctrl, releases, stop, step, start=False):
-    """The ring at band code and vctrl (held by the loop filter) with its loads. start: ring_en steps
-    up at 0.1 ns; otherwise ring_en is high from the operating point, which holds the first stage
-    apart (as the vco bench starts it), and div_rstb is released at each of releases (or held low)."""
-    title = f"ring at band {code}, vctrl {vctrl:.4f} V: " + ("ring_en step" if start else "divider releases")
-    lines = head(title) + [
+def ring_circuit(title, code, gate):
+    """The ring decks' circuit: the ring at band code on the loop filter, vref, its loads and next
+    stages (RING_LOADS, DETECTOR, divn into pfd_dz), the controls held as the search leaves them;
+    gate: the lines that drive gate_en. The caller drives ring_en (or ring_en_l through STOPDLY) and
+    rstb."""
+    return head(title) + [
         *band_bits(code),
-        held("bias", 1, "bias_en"), held("ss", 1, "ss_en"), held("gate", 0, "gate_en"),
+        held("bias", 1, "bias_en"), held("ss", 1, "ss_en"), *gate,
         held("smp", 0, "smp"), held("smpb", 1, "smpb"), held("n1", 1, "n1"), held("n0", 1, "n0"),
         held("fll", 0, "fll_en"), held("r", 0, "ref"),
         "Xvref bias_en vl vh vdd 0 vref",
@@ -692,6 +692,14 @@ def deck_ring(vdd, code, vctrl, releases, stop, step, start=False):
         "Xdivn q2 n1 n0 rstb fb vdd 0 divn",
         "Xpfd ref fb fll_en up dn vdd 0 pfd_dz", "cw_fb fb 0 20f",
     ]
+
+
+def deck_ring(vdd, code, vctrl, releases, stop, step, start=False):
+    """The ring at band code and vctrl (held by the loop filter) with its loads. start: ring_en steps
+    up at 0.1 ns; otherwise ring_en is high from the operating point, which holds the first stage
+    apart (as the vco bench starts it), and div_rstb is released at each of releases (or held low)."""
+    title = f"ring at band {code}, vctrl {vctrl:.4f} V: " + ("ring_en step" if start else "divider releases")
+    lines = ring_circuit(title, code, [held("gate", 0, "gate_en")])
     ic = [f"v(vctrl)={vctrl:.5f}", f"v(xlpf.n1)={vctrl:.5f}"]
     if start:
         # the logic's ring_en (ring_en_l) reaches the ring and isobuf through stopdly, as in the core:
@@ -788,19 +796,9 @@ def deck_ring_stop(vdd, code, vctrl):
     """The ring at band code and vctrl running from its operating point, its clock into the output
     gate with gate_en high; at STOP_AT the logic's ring_en (through stopdly) and gate_en step down
     together (pgood's fall clears both on one instant)."""
-    lines = head(f"ring at band {code}, vctrl {vctrl:.4f} V: ring_en and gate_en stepped down together") + [
-        *band_bits(code),
-        held("bias", 1, "bias_en"), held("ss", 1, "ss_en"),
-        held("smp", 0, "smp"), held("smpb", 1, "smpb"), held("n1", 1, "n1"), held("n0", 1, "n0"),
-        held("fll", 0, "fll_en"), held("r", 0, "ref"), held("rst", 0, "rstb"),
-        "Xvref bias_en vl vh vdd 0 vref",
-        "Xring vctrl b4 b3 b2 b1 b0 dl ring_en rop ron vdd 0 ring",
-        "Xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 20f",
-        *RING_LOADS, *DETECTOR, *STOPDLY,
-        "Xdivn q2 n1 n0 rstb fb vdd 0 divn",
-        *stepped("ring", STOP_AT, rising=False, node="ring_en_l"),
-        *stepped("gate", STOP_AT, rising=False, node="gate_en"),
-    ]
+    title = f"ring at band {code}, vctrl {vctrl:.4f} V: ring_en and gate_en stepped down together"
+    lines = ring_circuit(title, code, stepped("gate", STOP_AT, rising=False, node="gate_en")) + [
+        held("rst", 0, "rstb"), *STOPDLY, *stepped("ring", STOP_AT, rising=False, node="ring_en_l")]
     ic = [f"v(vctrl)={vctrl:.5f}", f"v(xlpf.n1)={vctrl:.5f}", "v(xring.r1p)={vdd}", "v(xring.r1n)=0"]
     probes = ["v(ring_en_l)", "v(ring_en)", "v(ck)", "v(gck)"]
     return lines + tail(RUN_STEP, STOP_END, probes, ic=ic), probes

@@ -13,9 +13,8 @@
 // the pole of C2 behind r_sw and R1 in parallel (about 1.3 kohm and 1.6 pF at tt: 2 ns) is some 150 times
 // faster than tau1 (0.3 to 0.4 us).
 // Standby leakage: while leak_on (both sub-sampling pumps and the helper pump off) vctrl and v1 drift
-// at leak_stby V/s (the block bench's figure), a leakage that stops at the rail it leaks towards. The
-// pumps' charge stops at the rails too: vctrl and v1 are held inside [0, vdd] (a pump cannot drive its
-// output past its supply).
+// at leak_stby V/s (the block bench's figure). The leak and the pumps' charge stop at the rails: vctrl
+// and v1 are held inside [0, vdd] (neither drives its node past the supply).
 // vctrl starts at vinit (plusarg +vctrl0=V, default 0: an uncharged filter).
 module lpf (
   input  real  i, r1, c1, c2, c_pin, leak_stby, vdd,
@@ -53,15 +52,11 @@ module lpf (
         vv = vc - d;
         if (leak_held === 1'b1) begin
           vc = vc + leak_stby * h; vv = vv + leak_stby * h;
-          if (leak_stby > 0.0 && vc > vdd) vc = vdd;
-          if (leak_stby > 0.0 && vv > vdd) vv = vdd;
-          if (leak_stby < 0.0 && vc < 0.0) vc = 0.0;
-          if (leak_stby < 0.0 && vv < 0.0) vv = 0.0;
         end
-        // a pump cannot drive its output past its supply: the current that would take vctrl over a
-        // rail is not delivered (the pump's output devices leave saturation there; the cells' own
-        // limit lies some tenths of a volt inside the rails, where the ring's frequency is held at its
-        // window's end anyway), so vctrl, and C1's node behind R1, stop at the rail
+        // neither a pump nor the leak drives its node past the supply: the current that would take
+        // vctrl over a rail is not delivered (the pump's output devices leave saturation there; the
+        // cells' own limit lies some tenths of a volt inside the rails, where the ring's frequency is
+        // held at its window's end anyway), so vctrl, and C1's node behind R1, stop at the rail
         if (vc > vdd) vc = vdd;
         if (vc < 0.0) vc = 0.0;
         if (vv > vdd) vv = vdd;

@@ -32,8 +32,8 @@
 // and stops t_stop after it falls (stopdly's fall with the ring's load, the block benches' ring stop
 // deck), its phase then frozen: its clock holds the level it had, as the transistor ring's did when
 // its enable fell at once (docs/failures/pgood-fall-with-the-gate-open.md); the ring's own slowing after
-// its enable falls (2 to 9 ns there) is left out, so the model's ring stops no later than the cells'. The phase is in ring cycles; a whole number is a locking (rising)
-// differential zero crossing. Outputs: phase0 at time t0 (s) and the frequency freq (Hz) held since
+// its enable falls (2 to 9 ns there) is left out, so the model's ring stops no later than the cells'.
+// The phase is in ring cycles; a whole number is a locking (rising) differential zero crossing. Outputs: phase0 at time t0 (s) and the frequency freq (Hz) held since
 // t0, so that any reader takes phase(t) = phase0 + freq (t - t0) exactly. The phase is updated on
 // every change of an input (the lagged vctrl changes on the solver's ticks): forward Euler in time,
 // exact for the ring's phase between updates.

@@ -89,6 +89,11 @@ module lockdet #(
     else if (ss_age != 6'(SS_SETTLE)) ss_age <= ss_age + 1'b1;
   assign lock_ok = ss_on && (silent >= lockcnt) && (ss_age == 6'(SS_SETTLE));
 
+  // the ref edges between two samples of the Gray count (each changes one bit an edge), modulo 4
+  function automatic logic [1:0] ref_edges(input logic [1:0] now_g, input logic [1:0] then_g);
+    return {now_g[1], now_g[1] ^ now_g[0]} - {then_g[1], then_g[1] ^ then_g[0]};
+  endfunction
+
   // ---- ref edges, Gray count ----
   logic [1:0] rg;
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -139,12 +144,10 @@ module lockdet #(
   // stays within -1 .. +1 (an edge read on the far side of an fb edge moves one count to the
   // next period, never two), so a sum of +-2 means fb and ref have slipped by two whole periods.
   logic       mon_fb, slip_fb;
-  logic [1:0] b_smp, b_prev, cnt_ref;
+  logic [1:0] cnt_ref;
   logic signed [3:0] dacc, dnext;
   sync2 u_mon (.clk(fb), .rst_n(rst_n), .d(mon), .q(mon_fb));
-  assign b_smp   = {smp[1], smp[1] ^ smp[0]};
-  assign b_prev  = {prev[1], prev[1] ^ prev[0]};
-  assign cnt_ref = b_smp - b_prev;
+  assign cnt_ref = ref_edges(smp, prev);
   assign dnext   = dacc + $signed({2'b00, cnt_ref}) - 4'sd1;
   always_ff @(posedge fb or negedge rst_n)
     if (!rst_n) begin
@@ -171,7 +174,7 @@ module lockdet #(
   // error to 1 / W: over the settling wait of SS_SETTLE = 30 periods, 3.3 %, below the spacing of the
   // reference's harmonics (6.25 % at N = 16). The watch runs while mon is high (aside in S_SS, and
   // locked), from mon's rise.
-  logic [1:0] smp_f, prev_f, bf_smp, bf_prev, cnt_f;
+  logic [1:0] smp_f, prev_f, cnt_f;
   logic       xr, xf, xclr, mv_t;
   always_ff @(negedge fb or negedge rst_n)
     if (!rst_n) begin
@@ -181,9 +184,7 @@ module lockdet #(
       smp_f  <= rg;
       prev_f <= smp_f;
     end
-  assign bf_smp  = {smp_f[1], smp_f[1] ^ smp_f[0]};
-  assign bf_prev = {prev_f[1], prev_f[1] ^ prev_f[0]};
-  assign cnt_f   = bf_smp - bf_prev;
+  assign cnt_f   = ref_edges(smp_f, prev_f);
   always_ff @(negedge fb or negedge rst_n)
     if (!rst_n) xf <= 1'b0;
     else if (!mon_fb || xclr) xf <= 1'b0;

@@ -123,7 +123,9 @@ module pll_ctrl #(
   // ---- band search ----
   logic       afc_start, afc_run, afc_done, afc_div_hold, afc_vt_lo, afc_vt_hi, afc_dlsb, afc_narrow;
   logic       afc_err_s, pull_err;
-  // afc_err: the search found no band, or the pull-in from the band found no lock in its bound (seq)
+  // afc_err: the search found no band, or the pull-in from the band found no lock in its bound (seq);
+  // the OR of two ref registers that never change on one edge (pull_err falls as a restart begins,
+  // the search's err rises only inside the search), so the pin does not glitch
   assign afc_err = afc_err_s | pull_err;
   logic [4:0] afc_band;
   afc #(.CW(CW), .K_VL(K_VL), .K_VH(K_VH)) u_afc (

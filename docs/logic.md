@@ -424,7 +424,7 @@ parameter set unless said):
 | `python3 benches/logic.py`, LOGIC_SWEEP_CASES=144, LOGIC_SWEEP_WIDTH=4 | failures = 0 (18 directed cases), sweep_failures = 52 of 144 (the run in the sweep's section below) | failures = 0 (19 directed cases: stby_kick added; on the old logic the same bench gives failures = 3, stby_kick's), sweep_failures = 51 of 144, reset_unknowns = 0 |
 | `python3 model/run.py` on the block figures that the model bench wrote at tt, ss_hot and ff_cold (the runs of the start-up table above) | cold start 4.45 / 4.77 / 4.25 us, relock 0.959 / 0.999 / 0.959 us | the same: 4.45 / 4.77 / 4.25 us, 0.959 / 0.999 / 0.959 us; lor_periods 3.00 / 2.95 / 2.04, oor_false_locks = 0 |
 | `make ctrl-test` | | ctrl_failures = 0 |
-| `make rtl` | | 1276 cells, 12311 um2 (tt_025C_1v80), no warning but the listed ones |
+| `make rtl` | | 1276 cells, 12311 um2 (tt_025C_1v80; 1351 cells on the final tree), no warning but the listed ones |
 | `verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv` | | no warning |
 
 The sweep on this logic, by the class of each failed case's first failure: a lock flag 0.10 to 0.5 %
