@@ -1,4 +1,5 @@
-"""Build check of a netlisted leaf: its .subckt has the ports of the specification's blocks page (or,
+"""Build check of a netlisted leaf: its .subckt has the ports of the specification's blocks page or its
+spread-spectrum page (or,
 for the project's own leaf stopdly, its own), in order, and it holds only the kit's devices (no ideal source, switch, controlled source, behavioural
 element or bare R, C, L). Usage: python3 -m measure.netcheck NETLIST CELL. Exits non-zero on a fault."""
 import re
@@ -18,12 +19,15 @@ PORTS = {
     "pfd_dz": "ref fb en up dn vdd vss",
     "fll_cp": "up dn en ib out vdd vss",
     "div2": "ck q qb vdd vss",
-    "divn": "ck ndiv1 ndiv0 rstb out vdd vss",
+    "divn": "ck ndiv1 ndiv0 rstb swal out vdd vss",
     "bias": "en ib1 ib2 ib3 vdd vss",
     "vref": "en vl vh vdd vss",
     "vtsw": "vl vh vt_lo vt_hi vctrl vdd vss",
     "clkgate": "ck en gck vdd vss",
     "outbuf": "in out vdd vss",
+    # the spread-spectrum page's blocks
+    "dtc": "in code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 en out vdd vss",
+    "ph_cmp": "inp inn ck out vdd vss",
     # the project's own leaf, not on the blocks page: the ring enable's slow fall (cells/stopdly), between
     # the logic's ring_en and the ring and isobuf in cells/core.spice
     "stopdly": "a y vdd vss",

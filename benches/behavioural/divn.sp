@@ -1,6 +1,8 @@
 * divn, behavioural: divides ck by 5, 6, 7 or 8 (ndiv1..0 = 00, 01, 10, 11); rstb low holds it
 * with out low. Four fixed dividers and a selector stand for the programmable counter.
-.subckt divn ck ndiv1 ndiv0 rstb out vdd vss
+* swal (the transistor cell's swallow: one count period short after an out edge that saw it high) is
+* accepted and not modelled: this view never swallows, so it serves integer-mode decks only.
+.subckt divn ck ndiv1 ndiv0 rstb swal out vdd vss
 Aadc [ck ndiv1 ndiv0 rstb] [dck d1 d0 dr] adcdn
 .model adcdn adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)
 Ag [dck dr] dckg and2n

@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -80 -50 80 -50 {}
-L 4 -80 50 80 50 {}
-L 4 -80 -50 -80 50 {}
-L 4 80 -50 80 50 {}
+L 4 -80 70 80 70 {}
+L 4 -80 -50 -80 70 {}
+L 4 80 -50 80 70 {}
 T {@symname} 0 -80 0 0 0.3 0.3 {hcenter=true}
-T {@name} 0 55 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 75 0 0 0.25 0.25 {hcenter=true}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=ck dir=in}
 L 7 -100 -30 -80 -30 {}
 T {ck} -75 -36 0 0 0.2 0.2 {}
@@ -25,6 +25,9 @@ T {ndiv0} -75 4 0 0 0.2 0.2 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=rstb dir=in}
 L 7 -100 30 -80 30 {}
 T {rstb} -75 24 0 0 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=swal dir=in}
+L 7 -100 50 -80 50 {}
+T {swal} -75 44 0 0 0.2 0.2 {}
 B 5 97.5 -32.5 102.5 -27.5 {name=out dir=out}
 L 7 80 -30 100 -30 {}
 T {out} 75 -36 0 1 0.2 0.2 {}
