@@ -1,22 +1,29 @@
 # The real-number model (model/, Icarus Verilog 13) and the logic bench.
 #   make model         model/run.py: the scenarios around rtl/pll_ctrl at a parameter set (default the
 #                      committed tt set; MODEL_PARAMS=FOLDER holding params.txt and tuning.csv for
-#                      another) and the specification's figures of the model
+#                      another) and the specification's figures of the model; with the DTC's table
+#                      MODEL_DTC (default the provisional stand-in tests/cases/model_dtc_tt/dtc.csv;
+#                      MODEL_DTC= for none) the spread-spectrum scenarios and figures too
 #   make model-step    the model's reference phase step (STEP_PS=30) at N = 16 from preset codes
 #   make logic         benches/logic.py: the self-checking logic bench around the model, its seeded
 #                      scenario sweep (benches/logic/sweep_tb.sv), then the reset test; prints
 #                      failures, sweep_failures and reset_unknowns
 #   make coldstart-plot  docs/plots/coldstart_tt.png (band code, vctrl and lock against time at tt);
 #                      needs RUN="command, commit, date" naming the run, as `make plots` does
+#   make ssc-plot      docs/plots/ssc_spectrum.png (the 800 MHz fundamental in a 120 kHz RBW with and
+#                      without SSC) from a model run's SSC record at N = 16: SSC_PHASE=FILE (its
+#                      ssc_n16_excess_phase.txt) and RUN="command, commit, date"
 
 MODEL_PARAMS ?= tests/cases/model_params_tt
 STEP_PS      ?= 30
+MODEL_DTC    ?= tests/cases/model_dtc_tt/dtc.csv
 
-.PHONY: model model-step logic sweep-logic coldstart-plot
+.PHONY: model model-step logic sweep-logic coldstart-plot ssc-plot
 
 model: ## the model's scenarios around the logic at MODEL_PARAMS (default the committed tt set)
 	@command -v iverilog >/dev/null || { echo "model: iverilog is not on PATH"; exit 1; }
-	$(PYTHON) model/run.py --params $(MODEL_PARAMS)/params.txt --tuning $(MODEL_PARAMS)/tuning.csv --folder build/model
+	$(PYTHON) model/run.py --params $(MODEL_PARAMS)/params.txt --tuning $(MODEL_PARAMS)/tuning.csv --folder build/model \
+	  $(if $(MODEL_DTC),--dtc $(MODEL_DTC))
 
 model-step: ## the model's reference phase step at N = 16 (STEP_PS=30)
 	$(PYTHON) model/run.py step --params $(MODEL_PARAMS)/params.txt --tuning $(MODEL_PARAMS)/tuning.csv \
@@ -33,3 +40,8 @@ coldstart-plot: deps ## docs/plots/coldstart_tt.png from the model's cold start 
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) model/coldstart_plot.py --params $(MODEL_PARAMS)/params.txt --tuning $(MODEL_PARAMS)/tuning.csv \
 	  --folder build/model/plot --out docs/plots/coldstart_tt.png --run "$(RUN)"
+
+ssc-plot: deps ## docs/plots/ssc_spectrum.png from a model run's SSC record (needs SSC_PHASE=FILE and RUN=...)
+	@[ -n "$(RUN)" ] && [ -n "$(SSC_PHASE)" ] || { echo "ssc-plot: make ssc-plot SSC_PHASE=FOLDER/ssc_n16_excess_phase.txt RUN=\"command, commit, date\""; exit 1; }
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) docs/plots/ssc_spectrum_plot.py $(SSC_PHASE) "$(RUN)" docs/plots/ssc_spectrum.png

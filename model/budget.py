@@ -72,6 +72,10 @@ transfers h_* are model/loop.py's sampled-data ones):
              (equations 52 to 54)
   filter     R1's thermal noise as a current into vctrl, 4 k T R1 / |R1 + 1 / (j w C1)|^2, x |h_i|^2
              (equation 30)
+  dtc        the DTC's own noise, a timing error at each sampling instant (its falling edge is the
+             sampling edge), x |h_ref|^2 as the output's timing: counted in both modes, since the
+             reference path holds the DTC in integer mode too, at its integer-mode code CODE_INT
+             (measure_dtc, below); so jitter_ps holds it.
   reference  N^2 S_ref(f) x |h_ref|^2 (equation 37). The specification gives the reference's
              frequency and levels but not its noise. ASSUMED here, not taken from any datasheet:
              the profile REF_PROFILE below (dBc/Hz at 50 MHz, log-interpolated, flat beyond its
@@ -80,28 +84,90 @@ transfers h_* are model/loop.py's sampled-data ones):
 Jitter (equation 65): sigma_t = sqrt(integral of S_phi,out(f) df from 10 kHz to 25 MHz) / (2 pi 800 MHz),
 S_phi the one-sided phase spectrum (rad^2/Hz, 2 L(f)).
 
+The DTC's own noise (measure_dtc), at CODE_INT and at the span's top code: a scout transient of
+the DTC as the core wires it (refbuf from a 50 ohm source into its in; its out loaded by the pulser
+and pfd_dz) gives every net's waveform through its sampling edge; the nets that swing rail to rail
+there and cross vdd / 2 inside it, and of those the ones on the edge's path (back from the output
+through devices that may conduct: a tap the code does not select reaches the output only through
+switches held off), are frozen at DTC_PER_NODE points from where each leaves its rail to its
+crossing, every swinging net held at its waveform's value (1 ohm, silent), the still nets (bias
+lines, stack nodes) left to the circuit, so that their devices' noise reaches the held nets; the
+.noise of each path net's short-circuit current, device by device (Sparse), and its charging current
+at its crossing I (the hold's current at that operating point) give its crossing's shift for a
+charge q, q / I, taken to pass one to one to the output:
+    white per edge  sum_k sum_j (S_w / 2) dt / I_k^2     flicker  sum_k (sum_j sqrt(S_1/f) dt)^2 / I_k^2
+(dtc_noise_combine). This is the frozen-point method of the ring with the impulse sensitivity of a
+path net taken as 1 / I_k instead of from kicks: an ESTIMATE (a charge late in a net's travel, past
+where the next stage has decided, counts fully; the still nets' slow noise is read at 1 MHz and
+10 kHz as the ring's devices are). Checked once against charge kicks (a +q / -q pair of transients
+at a 1 ps step, 2026-12-22) on a six-net inverter chain with one current-starved stage, at tt: the
+starved net's 1 / I within 1 % of its kicks (3.0e5 s/C), the fast nets' within a factor of 2, mostly
+above; kicks on every net cost a transient of one reference period a kick, far beyond this. The white part is 2 sigma^2 / f_ref one-sided at the output's
+sampling, the flicker part its own spectrum.
+
+The spread-spectrum mode (the specification's spread-spectrum page; the architecture study, section
+2.5): jitter_ssc_ps, 10 kHz to 25 MHz at 800 MHz against the ideal profile, its tracking term (the
+loop's steady lag behind the profile) excluded as the row defines it, is the integer budget in
+quadrature with the SSC terms; jitter_ssc_added_ps is those terms alone. Each is the DTC's error at
+the sampling instants through |h_ref|^2:
+  quantisation  the DTC's LSB (params.txt dtc_lsb) after a first-order sigma-delta: two-sided PSD
+                (LSB^2 / 12) / f_ref |2 sin(pi f / f_ref)|^2
+  inl           the measured table (dtc.csv beside params.txt, `code,rise_s,fall_s`, the falling
+                edge read) against its endpoint line over the span in use at N = 16: from CODE_INT
+                to the code where the delay has risen by two ring periods (2.5 ns), which the
+                logic's gain calibration makes its wrap; swept by the profile's phase (a 0.5 %
+                triangle at f_ref / 1600, the delay growing by delta(k) / f_ref a period): the
+                periodic sequence of one modulation period (it repeats: 80 ns is 32 spans), its
+                DFT's lines through |h_ref(f_line)|^2
+  calibration   a gain residual eps: the sawtooth eps x span x phase (peak-to-peak eps x span at the
+                wrap rate), the same way; eps is the model's SSC run's ssc_cal_pct where the caller
+                gives it (--ssc-cal-pct), else the ssc_calibration row's limit (the locked limits
+                file) as a bound; the output says which
+  dtc_span      the DTC's noise over the span (the mean of its two ends', its path longer at the top)
+                beyond the integer-mode code's, which jitter_ps holds already
+The INL and the calibration's sawtooth are added as powers (the residual's sign is not known).
+
 Contributors by device: each device's part of the ring's spectrum (the sum above is over devices,
 white and flicker, so it splits exactly), through |h_vco|^2 and integrated over the band, as a share of
 the whole output variance; a device is its cell and instance there, the three ring stages' copies
 summed, a cell's instances that the netlist draws in parallel (fingers) summed, the kit's head and
 body resistors of one res_high_po summed; the five largest are printed, and all devices' shares add
-up to the ring's share (checked). The free ring's L(f) = S_phi / 2 at LF_OFFSETS, and its figure of
+up to the ring's share (checked). The ring's reading at outp stands for the six ring nodes (M = 6):
+the three p-side nodes, and by the ring's differential symmetry the three n-side ones, where each
+device's part is its mirror's at outp (X13 for X2, X1 for X8 in the extracted stage; MSNn for MSNp
+in the schematic): each stage device of the reading gives half of its six copies to itself and half
+to its mirror on the stage's other side (stage_mirror: matched from the stage's netlist by its side
+ports), a device shared by both sides (the latch's tails) keeps all six; the total is unchanged, and
+the list names both sides' starve devices apart (before, the p side's name stood for both). Devices
+outside the stages that reach outp (the buffers' inputs, the band arrays through their lines) are
+counted as the reading stands, six copies: their shares are below 1e-4 % at tt. Kept, with their
+reasons, from the review of the budget at ss_hot (both make the budget pessimistic, about 5 % there
+together): the six copies of outp's reading (the output nodes' sensitivity is 4 to 8 % above the
+inner nodes': reading them would need kicks and .noise on every node, a ring transient about twice
+as long), and the reference branch's white noise held flat above 1 MHz (it falls to about half by
+10 MHz: reading it would need a third .noise frequency and a white spectrum per device). The free ring's L(f) = S_phi / 2 at LF_OFFSETS, and its figure of
 merit FoM = L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW), P the ring's power from step 1.
 
 Left out: the pumps' flicker and their mirrors beyond GAMMA, the held node's noise gathered during
 hold through the high-pass, the helper loop (silent inside its dead zone), the divider (outside the
-loop), the supply.
+loop), the supply, the reference buffer's own noise (the DTC's decks hold its output), the
+comparator of the gain calibration (it decides, it does not time an edge).
 
-Usage: python3 model/budget.py DIR     DIR holds params.txt and tuning.csv of the corner; the decks,
+Usage: python3 model/budget.py DIR [--ssc-cal-pct PCT]
+       DIR holds params.txt (with dtc_lsb), tuning.csv and dtc.csv of the corner; the decks,
        raw files and phase_noise.csv (the spectra by source, for docs/plots/phase_noise_plot.py) are
        written in DIR. Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the corner's models and every
        leaf's netlist; needs ring_stage, band_array, vref, isobuf, sampler, hpf, ringbuf, div2,
-       clkgate). Prints jitter_ps and each source's share (share_*_pct) as figures, and as notes
-       the ring's contributors by device, its L(f) and FoM; exits non-zero when anything fails.
+       clkgate, refbuf, dtc, pulser, pfd_dz). Prints jitter_ps, jitter_ssc_ps, jitter_ssc_added_ps
+       and each source's share (share_*_pct) as figures, and as notes the ring's and the DTC's
+       contributors by device, the SSC terms by name, the ring's L(f) and FoM; exits non-zero when
+       anything fails (a missing or garbled dtc.csv or dtc_lsb before any simulation).
 """
+import csv
 import math
 import os
 import sys
+import tomllib
 
 import numpy as np
 
@@ -135,6 +201,10 @@ BIAS_WAIT = 60e-9              # s after a kick on a bias line (its recovery is 
 NOISE_NODES = ("rop", "vsn", "vsp")
 BIAS_NODES = ("vsn", "vsp")
 MULTIPLICITY = {"rop": 6, "vsn": 1, "vsp": 1}
+MIRROR_NODE = "rop"            # the node whose reading stands for both sides (ring_device_noise)
+# A stage cell's two sides, by its ports: outp's reading names the p side's devices, and the n side's
+# are found from them by these pairs (stage_mirror), so that the contributors name both sides' devices.
+SIDE_PORTS = {"ring_stage": (("inp", "inn"), ("outp", "outn"))}
 HELD_NODES = ("rop", "ron", "r1p", "r1n", "r2p", "r2n", "vsn", "vsp")
 POINTS = 16                    # frozen points of the cycle for .noise
 STEP_CYCLES = 125              # largest transient step: a ring period over this
@@ -145,6 +215,25 @@ OFFSETS = np.logspace(math.log10(F_LO), math.log10(F_HI), 400)
 LF_OFFSETS = (1e4, 1e5, 1e6, 1e7)   # the free ring's L(f) is given at these offsets, Hz
 FOM_OFFSET = 1e6               # and its figure of merit at this one
 TOP_DEVICES = 5                # contributors by device printed at each corner
+# The spread-spectrum mode (the specification's spread-spectrum page; the architecture study, section 2.5)
+CODE_INT = 16                  # the DTC's integer-mode code: the logic's CODE_INT, where SSC starts and ends
+SSC_SPREAD = 0.005             # 0.5 % down-spread
+SSC_STEPS = 800                # reference periods down and as many up: f_ref / 1600
+WRAP_RING_PERIODS = 2          # the DTC wraps by two ring periods, the divider's swallow (divn less one)
+DTC_FILE = "dtc.csv"           # the DTC's measured table, beside params.txt (its block bench writes it)
+DTC_HEADER = ["code", "rise_s", "fall_s"]
+DTC_HEADER_ONE = ["code", "delay_s"]
+LIMITS_FILE = os.path.join(ROOT, "signoff", "coreclk.limits.toml")
+CAL_ROW = "ssc_calibration"    # the row whose limit bounds the gain residual when no figure is given
+# The DTC's own noise (measure_dtc): frozen-point .noise along its sampling edge
+DTC_BITS = 12                  # code11 .. code0
+DTC_T0 = 1e-9                  # s, the reference's first rise in the DTC's decks
+DTC_SCOUT_PERIODS = 3          # reference periods of the scout run; its last falling edge is the one read
+DTC_STEP = 5e-12               # s, the scout transient's largest step
+DTC_LEAD = 0.2e-9              # s before the input's falling crossing, where the edge's window opens
+DTC_TAIL = 0.2e-9              # s after the output's, where it closes (the last stage's travel)
+DTC_SWING = 0.8                # a net swings in the edge when it travels this share of vdd or more there
+DTC_PER_NODE = 3               # frozen points on each net of the path, from its rail to its crossing
 
 
 class BudgetError(Exception):
@@ -582,15 +671,21 @@ def ring_noise(folder, p, band, vctrl, theta_pts, points):
     return out
 
 
-def ring_device_noise(isf, bias, theta_pts, noise, f):
+def ring_device_noise(isf, bias, theta_pts, noise, f, mirror=None):
     """Each device's part of the free ring's one-sided phase spectrum, {device: (white, flicker)}
     in rad^2/Hz at offsets f, from outp's impulse sensitivity isf = (theta, h), the bias lines'
     {node: (h_dc, tau)} and the frozen-point spectra (see the head). A bias line's sensitivity at
     offset f is h_dc / (1 + j 2 pi f tau): a charge on it moves the ring's frequency until the line
     recovers. The devices are uncorrelated, and a device's parts at the nodes are added as powers,
-    as the ring's sum does, so the devices' parts add up to the ring's spectrum."""
+    as the ring's sum does, so the devices' parts add up to the ring's spectrum.
+    mirror: {device: its mirror on the stage's other side} (stage_mirror_names): outp's reading
+    stands for the three p-side nodes and, by the ring's differential symmetry, the three n-side
+    ones, where each device's part is its mirror's at outp; so a device of the reading at outp
+    gives half of its M = 6 copies to itself and half to its mirror (all six where it is its own
+    mirror: a device shared by both sides). The sum over the devices is the same."""
     f = np.asarray(f, float)
     w = (2 * math.pi * f) ** 2
+    mirror = mirror or {}
     out = {}
     for node, (freq, fl, wh) in noise.items():
         if node in bias:
@@ -603,10 +698,15 @@ def ring_device_noise(isf, bias, theta_pts, noise, f):
             roll = np.ones_like(f)
         m = MULTIPLICITY[node]
         lf = np.log(freq)
-        for dev in set(wh) | set(fl):
-            white, flick = out.setdefault(dev, (np.zeros_like(f), np.zeros_like(f)))
+        for dev in sorted(set(wh) | set(fl)):
+            twin = mirror.get(dev, dev) if node == MIRROR_NODE else dev
+            # (name, copies): the device and its mirror share the reading's copies
+            shares = [(dev, m)] if twin == dev else [(dev, m / 2), (twin, m / 2)]
+            parts = [(name, k, out.setdefault(name, (np.zeros_like(f), np.zeros_like(f)))) for name, k in shares]
             if dev in wh:
-                white += m * float(np.mean(hk ** 2 * wh[dev])) * roll / w
+                one = float(np.mean(hk ** 2 * wh[dev])) * roll / w
+                for _, k, (white, _) in parts:
+                    white += k * one
             spec = fl.get(dev)
             if spec is None or not np.any(spec > 0):
                 continue
@@ -614,7 +714,9 @@ def ring_device_noise(isf, bias, theta_pts, noise, f):
             amp = np.sqrt(np.maximum(spec, 1e-300))           # [point][freq]
             slope = np.log(amp[:, -1] / amp[:, 0]) / (lf[-1] - lf[0])
             at = amp[:, :1] * np.exp(np.outer(slope, np.ones_like(f)) * (np.log(f)[None, :] - lf[0]))
-            flick += m * np.mean(hk[:, None] * at, axis=0) ** 2 * roll / w
+            one = np.mean(hk[:, None] * at, axis=0) ** 2 * roll / w
+            for _, k, (_, flick) in parts:
+                flick += k * one
     return out
 
 
@@ -716,6 +818,104 @@ def netlist_devices(text):
                     a, _, b = w.partition("=")
                     params[a.lower()] = b
             out[cell][head] = (words[0], words[k].lower(), [x.lower() for x in words[1:k]], params)
+    return out
+
+
+def netlist_ports(text):
+    """{cell: [its ports, lower case]} of a netlist's .subckt lines."""
+    out = {}
+    for line in _joined(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            out[words[1].lower()] = [w.lower() for w in words[2:] if "=" not in w]
+    return out
+
+
+def _orders(model, nets):
+    """The orders in which a device's nets may be matched: a MOSFET's drain and source either way."""
+    if len(nets) == 4 and "fet" in model:
+        return [list(nets), [nets[2], nets[1], nets[0], nets[3]]]
+    return [list(nets)]
+
+
+def stage_mirror(devices, ports, pairs):
+    """{instance: its mirror instance} of a cell drawn as two sides: the mirror of a device is the
+    device of the same model and size whose nets are its own with each port of `pairs` swapped for
+    its partner (inp for inn, outp for outn), every other port kept, and each internal net for one
+    internal net (found as the devices are matched, an internal net's image fixed by the first
+    device that binds it, vbp for vbn, say). A device shared by both sides (on a net of both, a
+    latch's tail) is its own mirror. Capacitors are left out: they are silent in .noise. Matched where one candidate alone fits, until all are; fails
+    when a device has no mirror or more than one fits at the end."""
+    net = {}
+    for a, b in pairs:
+        if a not in ports or b not in ports:
+            raise BudgetError(f"the side ports {a}, {b} are not ports of the cell ({ports})")
+        net[a], net[b] = b, a
+    for q in ports:
+        net.setdefault(q, q)
+    # capacitors are silent in .noise (and an extraction's wire capacitances need not be symmetric)
+    devices = {k: v for k, v in devices.items() if not (k.startswith("c") or "cap" in v[1])}
+    size = {k: (v[1], tuple(sorted((a, b) for a, b in v[3].items() if a in ("w", "l", "nf", "m", "mult"))))
+            for k, v in devices.items()}
+    mirror = {}
+    while len(mirror) < len(devices):
+        progress = False
+        for k in sorted(devices):
+            if k in mirror:
+                continue
+            nets = devices[k][2]
+            found = {}
+            for k2 in sorted(devices):
+                if size[k2] != size[k] or (k2 in mirror and mirror[k2] != k):
+                    continue
+                for order in _orders(devices[k2][1], devices[k2][2]):
+                    if len(order) != len(nets):
+                        continue
+                    bind, ok = {}, True
+                    for a, b in zip(nets, order):
+                        want = net.get(a, bind.get(a))
+                        if want is None:
+                            if net.get(b, bind.get(b, a)) != a:
+                                ok = False
+                                break
+                            bind[a], bind[b] = b, a
+                        elif want != b:
+                            ok = False
+                            break
+                    if ok:
+                        found.setdefault(k2, bind)
+                        break
+            if len(found) == 1:
+                (k2, bind), = found.items()
+                mirror[k], mirror[k2] = k2, k
+                net.update(bind)
+                progress = True
+        if not progress:
+            left = sorted(set(devices) - set(mirror))
+            raise BudgetError(f"no single mirror for {', '.join(left)} across the sides {pairs}")
+    return mirror
+
+
+def stage_mirror_names(names, cells, netlist_text):
+    """{ngspice device name: the name of its mirror} for the devices of `names` that lie in a cell
+    of SIDE_PORTS (m.xs3.x2.msky130_fd_pr__nfet_01v8 -> m.xs3.x13.msky130_fd_pr__nfet_01v8 where
+    X13 is X2's mirror in ring_stage); devices of other cells are left out (their reading is not
+    split). Fails when such a cell's netlist is missing or its sides do not match."""
+    netlist, ports = netlist_devices(netlist_text), netlist_ports(netlist_text)
+    maps, out = {}, {}
+    for dev in names:
+        parts = dev.split(".")
+        if len(parts) < 3 or parts[1] not in cells or cells[parts[1]] not in SIDE_PORTS:
+            continue
+        cell = cells[parts[1]]
+        if cell not in maps:
+            if cell not in netlist or cell not in ports:
+                raise BudgetError(f"the netlist holds no subcircuit {cell}")
+            maps[cell] = stage_mirror(netlist[cell], ports[cell], SIDE_PORTS[cell])
+        twin = maps[cell].get(parts[2])
+        if twin is None:
+            raise BudgetError(f"{dev}: {cell} has no instance {parts[2]}")
+        out[dev] = ".".join(parts[:2] + [twin] + parts[3:])
     return out
 
 
@@ -873,12 +1073,569 @@ def ref_profile(f, profile=REF_PROFILE):
     return 2 * 10 ** (l_dbc / 10)
 
 
+# ---- the spread-spectrum mode: the DTC's errors at the sampling instants, through h_ref --------------
+
+def read_dtc_table(path):
+    """The DTC's measured delay table (codes, rise_s, fall_s) as arrays, from a CSV whose header is
+    `code,rise_s,fall_s` (or `code,delay_s`, one delay for both edges): the delay from the DTC's in
+    50 % crossing to its out 50 % crossing, s, at each code. Fails on a file that can't be read, a
+    wrong header, a row that does not parse, a code that is not a whole number, codes that do not
+    rise, a delay that is not a finite positive number, or fewer than two rows."""
+    try:
+        with open(path, newline="") as handle:
+            rows = [r for r in csv.reader(handle) if r and any(w.strip() for w in r)]
+    except OSError as error:
+        raise BudgetError(f"can't read the DTC table {path}: {error}") from None
+    if not rows:
+        raise BudgetError(f"{path}: empty")
+    head = [w.strip() for w in rows[0]]
+    if head not in (DTC_HEADER, DTC_HEADER_ONE):
+        raise BudgetError(f"{path}: the header is {','.join(head)}, not {','.join(DTC_HEADER)} "
+                          f"(or {','.join(DTC_HEADER_ONE)})")
+    codes, rise, fall = [], [], []
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(head):
+            raise BudgetError(f"{path} line {number}: {len(row)} fields, not {len(head)}")
+        try:
+            code = int(row[0])
+            values = [float(w) for w in row[1:]]
+        except ValueError:
+            raise BudgetError(f"{path} line {number}: {row!r} does not parse") from None
+        if code < 0 or not all(math.isfinite(v) and v > 0 for v in values):
+            raise BudgetError(f"{path} line {number}: a negative code or a delay that is not a finite "
+                              f"positive number: {row!r}")
+        codes.append(code)
+        rise.append(values[0])
+        fall.append(values[-1])
+    if len(codes) < 2:
+        raise BudgetError(f"{path}: fewer than two codes")
+    codes = np.array(codes, float)
+    if np.any(np.diff(codes) <= 0):
+        raise BudgetError(f"{path}: the codes do not rise")
+    return codes, np.array(rise), np.array(fall)
+
+
+def dtc_lsb(p):
+    """The DTC's step, s per code (params.txt's dtc_lsb, the DTC bench's endpoint-fit slope over the
+    range in use). Fails when it is missing or outside 1 fs to 100 ps (a unit slipped)."""
+    lsb = p.get("dtc_lsb")
+    if lsb is None:
+        raise BudgetError("params.txt lacks dtc_lsb (the DTC's step, s per code, from its block bench)")
+    if not (isinstance(lsb, float) and 1e-15 <= lsb <= 1e-10):
+        raise BudgetError(f"params.txt: dtc_lsb = {lsb!r} is not a step of 1 fs to 100 ps, in s")
+    return lsb
+
+
+def wrap_span(p, n=N_BUDGET):
+    """The span the DTC's delay sweeps before it wraps: WRAP_RING_PERIODS ring periods at N, s."""
+    return WRAP_RING_PERIODS / (n * p["f_ref"])
+
+
+def dtc_span(codes, delay, t_wrap, code_int=CODE_INT):
+    """(c_hi, d0): the code, interpolated linearly between the table's rows, at which the delay has
+    risen by t_wrap above its value d0 at code_int. Fails when code_int lies outside the table, the
+    delay does not rise over the span, or the table does not reach t_wrap above code_int."""
+    codes, delay = np.asarray(codes, float), np.asarray(delay, float)
+    if not codes[0] <= code_int <= codes[-1]:
+        raise BudgetError(f"the DTC table ({codes[0]:g} to {codes[-1]:g}) does not hold the integer-mode "
+                          f"code {code_int}")
+    d0 = float(np.interp(code_int, codes, delay))
+    x = np.concatenate([[code_int], codes[codes > code_int]])
+    y = np.interp(x, codes, delay) - d0
+    above = np.nonzero(y >= t_wrap)[0]
+    if above.size == 0:
+        raise BudgetError(f"the DTC table rises {y[-1] * 1e9:.4g} ns above code {code_int}, short of the "
+                          f"span {t_wrap * 1e9:.4g} ns")
+    k = int(above[0])
+    if np.any(np.diff(y[:k + 1]) <= 0):
+        raise BudgetError(f"the DTC's delay does not rise with the code over the span above {code_int}")
+    c_hi = x[k - 1] + (t_wrap - y[k - 1]) / (y[k] - y[k - 1]) * (x[k] - x[k - 1])
+    return float(c_hi), d0
+
+
+def dtc_inl(codes, delay, phase, c_lo, c_hi):
+    """The table's deviation from its endpoint line over [c_lo, c_hi], s, at the fractional phases
+    `phase` (0 to 1) of the span: the code c_lo + phase (c_hi - c_lo), the delay interpolated
+    linearly between rows, less the line through the delays at c_lo and c_hi."""
+    phase = np.asarray(phase, float)
+    d_lo, d_hi = np.interp([c_lo, c_hi], codes, delay)
+    return np.interp(c_lo + phase * (c_hi - c_lo), codes, delay) - d_lo - phase * (d_hi - d_lo)
+
+
+def ssc_phase(t_wrap, f_ref, spread=SSC_SPREAD, steps=SSC_STEPS):
+    """The profile's phase over one modulation period, in fractions of the span (0 to 1, wrapped),
+    at each of its 2 x steps reference periods: the spread rises by spread / steps a period to
+    `spread` and falls back (the triangle), and the DTC's delay grows by spread(k) / f_ref in period
+    k (the ring's N cycles then fill a period that long longer). Fails when the delay of one
+    modulation period is not a whole number of spans (the sequence would not repeat)."""
+    k = np.arange(2 * steps)
+    delta = spread * np.where(k < steps, k, 2 * steps - k) / steps
+    lag = np.concatenate([[0.0], np.cumsum(delta)[:-1]]) / f_ref / t_wrap
+    total = float(np.sum(delta)) / f_ref / t_wrap
+    if abs(total - round(total)) > 1e-9 * max(total, 1):
+        raise BudgetError(f"a modulation period's delay is {total:.6g} spans, not a whole number")
+    return lag - np.floor(lag)
+
+
+def line_power(e, f_ref):
+    """(frequencies, one-sided power of each line) of a periodic sequence e (one period, sampled at
+    f_ref): the DFT's lines at m f_ref / M, 0 < m <= M / 2, each 2 |E_m|^2 (|E_m|^2 at m = M / 2),
+    E_m = (1 / M) sum_k e_k exp(-j 2 pi m k / M): the sequence's variance about its mean."""
+    e = np.asarray(e, float)
+    size = e.size
+    if size < 4 or not np.all(np.isfinite(e)):
+        raise BudgetError("a periodic error sequence needs four or more finite samples")
+    spec = np.fft.rfft(e) / size
+    power = 2 * np.abs(spec) ** 2
+    if size % 2 == 0:
+        power[-1] /= 2
+    m = np.arange(spec.size)
+    return (m * f_ref / size)[1:], power[1:]
+
+
+def lines_variance(freq, power, weight, f_lo=F_LO, f_hi=F_HI):
+    """The variance of lines (freq, power) in the band [f_lo, f_hi], each weighted by weight(f)."""
+    freq, power = np.asarray(freq, float), np.asarray(power, float)
+    keep = (freq >= f_lo * (1 - 1e-12)) & (freq <= f_hi * (1 + 1e-12))
+    if not np.any(keep):
+        return 0.0
+    return float(np.sum(power[keep] * np.asarray(weight(freq[keep]), float)))
+
+
+def sd1_timing_psd(f, lsb, f_ref):
+    """One-sided PSD, s^2/Hz, of a first-order sigma-delta's quantisation error as a timing error at
+    the sampling instants: twice the two-sided (LSB^2 / 12) / f_ref |2 sin(pi f / f_ref)|^2."""
+    return 2 * (lsb * lsb / 12) / f_ref * (2 * np.sin(np.pi * np.asarray(f, float) / f_ref)) ** 2
+
+
+def white_timing_psd(f, sigma, f_ref):
+    """One-sided PSD, s^2/Hz, of a white timing error of sigma rms at each sampling instant."""
+    return np.full(np.asarray(f, float).shape, 2 * sigma * sigma / f_ref)
+
+
+def limit_of(row, key="max", path=None):
+    """A row's bar from the locked limits file (signoff/coreclk.limits.toml): its `key`."""
+    path = path or LIMITS_FILE
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BudgetError(f"can't read the limits file {path}: {error}") from None
+    found = [s for s in data.get("spec", []) if s.get("name") == row]
+    if len(found) != 1 or not isinstance(found[0].get(key), (int, float)):
+        raise BudgetError(f"{path}: no single row {row} with a number `{key}`")
+    return float(found[0][key])
+
+
+def gain_residual(cal_pct=None, path=None):
+    """(eps, where it came from): the DTC gain calibration's residual error, a fraction: the model's
+    SSC run's figure (ssc_cal_pct, %) where the caller gives it, else the ssc_calibration row's
+    limit as a bound."""
+    if cal_pct is not None:
+        if not (math.isfinite(cal_pct) and 0 <= cal_pct < 100):
+            raise BudgetError(f"the gain residual {cal_pct!r} % is not a percentage")
+        return cal_pct / 100, f"the model's SSC run's figure ssc_cal_pct = {cal_pct:g} %"
+    bound = limit_of(CAL_ROW, path=path)
+    return bound / 100, f"the {CAL_ROW} row's limit {bound:g} % as a bound (no figure of the model's SSC run given)"
+
+
+def h_ref2_of(p, tuning, n=N_BUDGET):
+    """|h_ref(f)|^2 at N as a function of offsets f (model/loop.py's sampled-data transfer): a timing
+    error at the sampling instants reaches the output's timing through h_ref."""
+    target = n * p["f_ref"]
+    _, _, kvco, _ = L.lock_point(tuning, target, p["vl"], p["vh"])
+    k_d = L.kd(p, target)
+    return lambda f: np.abs(L.transfers(p, np.asarray(f, float), k_d, kvco)["h_ref"]) ** 2
+
+
+def ssc_terms(p, h_ref2, codes, fall, lsb, eps, n=N_BUDGET, f=OFFSETS):
+    """The spread-spectrum mode's own errors of the DTC, each as the output's timing variance (s^2)
+    in the band F_LO to F_HI, and their figures: quantisation (lsb after the first-order
+    sigma-delta, integrated on f through |h_ref|^2), INL (the falling edge's table `fall`, endpoint
+    fit over the span from CODE_INT, swept by the profile's phase) and the gain residual (eps: a
+    sawtooth of peak-to-peak eps x span at the wrap rate), the last two as the lines of the
+    periodic sequence of one modulation period through |h_ref(f_line)|^2. h_ref2(f) gives
+    |h_ref|^2 at any offsets."""
+    f_ref = p["f_ref"]
+    t_wrap = wrap_span(p, n)
+    c_hi, d0 = dtc_span(codes, fall, t_wrap)
+    phase = ssc_phase(t_wrap, f_ref)
+    inl_seq = dtc_inl(codes, fall, phase, CODE_INT, c_hi)
+    cal_seq = eps * t_wrap * phase
+    fq = np.asarray(f, float)
+    var = {"quantisation": integrate(fq, sd1_timing_psd(fq, lsb, f_ref) * h_ref2(fq)),
+           "inl": lines_variance(*line_power(inl_seq, f_ref), h_ref2),
+           "calibration": lines_variance(*line_power(cal_seq, f_ref), h_ref2)}
+    inside = (codes > CODE_INT) & (codes < c_hi)
+    grid = np.concatenate([[0.0], (codes[inside] - CODE_INT) / (c_hi - CODE_INT), [1.0]])
+    inl_rows = dtc_inl(codes, fall, grid, CODE_INT, c_hi)
+    return var, {"t_wrap": t_wrap, "c_hi": c_hi, "d0": d0, "inl_peak": float(np.max(np.abs(inl_rows))),
+                 "inl_rms_seq": float(np.std(inl_seq)), "codes_in_span": int(np.count_nonzero(inside)),
+                 "lsb_fit": t_wrap / (c_hi - CODE_INT)}
+
+
+# ---- the DTC's own noise: kicks and frozen points along its sampling edge ---------------------------
+
+def _subckts(text):
+    """{cell (lower case): (ports, body lines)} of a netlist's subcircuits, continuations joined."""
+    out, cell = {}, None
+    for line in _joined(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            cell = words[1].lower()
+            out[cell] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif head.startswith(".ends"):
+            cell = None
+        elif cell is not None:
+            out[cell][1].append(line)
+    return out
+
+
+def _element_nets(words, subckts):
+    """(the number of net words after the name, the subcircuit it instantiates or None) of one element
+    line: an X line's nets run to its model (a kit device) or its subcircuit; C, R, L and D have two,
+    M four. Fails on another element."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        k = next((i for i, w in enumerate(words) if w.lower().startswith("sky130_fd_pr__")), None)
+        if k is not None:
+            return k - 1, None
+        plain = [i for i, w in enumerate(words) if "=" not in w]
+        if len(plain) < 2 or words[plain[-1]].lower() not in subckts:
+            raise BudgetError(f"the DTC's line {' '.join(words)!r} names no kit device or subcircuit")
+        return plain[-1] - 1, words[plain[-1]].lower()
+    if kind in "crld":
+        return 2, None
+    if kind == "m":
+        return 4, None
+    raise BudgetError(f"the DTC holds an element the budget does not read: {' '.join(words)!r}")
+
+
+def flatten_cell(text, cell, ports):
+    """The subcircuit `cell` of a netlist flattened into a deck's top level: its ports on the deck's
+    nets ports {port: net}, each internal net named CELL_path_net, each element renamed to keep its
+    letter (XM12 -> Xdtc_XM12; a nested instance's elements Xdtc_Xtap3_XM1), subcircuits defined in
+    the netlist expanded in place, the kit's devices left as they are. Returns (lines, the internal
+    nets, {ngspice device path head (xdtc_xm12): the device's name in the cell (XM12, Xtap3.XM1)})."""
+    subckts = _subckts(text)
+    if cell not in subckts:
+        raise BudgetError(f"the netlist holds no subcircuit {cell}")
+    lines, nets, names = [], set(), {}
+
+    def expand(name, mapping, path, shown):
+        own_ports, body = subckts[name]
+        for line in body:
+            words = line.split()
+            if words[0].startswith("."):
+                continue
+            count, child = _element_nets(words, subckts)
+            mapped = []
+            for w in words[1:1 + count]:
+                low = w.lower()
+                if low in mapping:
+                    mapped.append(mapping[low])
+                elif low == "0":
+                    mapped.append("0")
+                else:
+                    net = f"{path}_{low}"
+                    nets.add(net)
+                    mapped.append(net)
+            label = f"{shown}.{words[0]}" if shown else words[0]
+            if child is not None:
+                child_ports = subckts[child][0]
+                if len(child_ports) != len(mapped):
+                    raise BudgetError(f"{words[0]}: {len(mapped)} nets for {child}'s {len(child_ports)} ports")
+                expand(child, dict(zip(child_ports, mapped)), f"{path}_{words[0].lower()}", label)
+                continue
+            inst = f"{words[0][0]}{path}_{words[0]}"
+            names[inst.lower()] = label
+            lines.append(" ".join([inst] + mapped + words[1 + count:]))
+
+    cell_ports = subckts[cell][0]
+    if sorted(cell_ports) != sorted(ports):
+        raise BudgetError(f"{cell}'s ports {cell_ports} are not {sorted(ports)}")
+    expand(cell, {q: ports[q] for q in cell_ports}, cell, "")
+    return lines, sorted(nets), names
+
+
+def dtc_ports():
+    """The DTC's ports on the budget deck's nets: in from refbuf (din), the code pins on their
+    drivers' nets (dc11 .. dc0), the enable (den), the output (dout), the supplies."""
+    out = {"in": "din", "en": "den", "out": "dout", "vdd": "vdd", "vss": "0"}
+    out.update({f"code{k}": f"dc{k}" for k in range(DTC_BITS)})
+    return out
+
+
+def dtc_deck(p, code, body, extra, control, ref="pulse", title=""):
+    """The DTC as the core wires it, at `code` (its pins on drivers from the rails) and enabled
+    (through a driver): the reference from a 1.8 V source with 100 ps edges through 50 ohm into
+    refbuf, refbuf's output into the DTC's in, the DTC's out loaded by the pulser's and pfd_dz's
+    reference inputs (the core's wire estimates, 20 fF on ref and 15 fF on ref_d); the DTC flattened
+    (body: flatten_cell's lines) so that its internal nets can be held. ref: 'pulse' (50 MHz, its
+    first rise at DTC_T0), or 'high' (the reference held high: the DTC's state before its falling
+    edge, whose control lines' noise the sampling edge samples)."""
+    if not (isinstance(code, int) and 0 <= code < 2 ** DTC_BITS):
+        raise BudgetError(f"the DTC's code is 0 to {2 ** DTC_BITS - 1}, not {code!r}")
+    vdd, t_ref = p["vdd"], 1 / p["f_ref"]
+    if ref not in ("pulse", "high"):
+        raise BudgetError(f"the DTC deck's reference is 'pulse' or 'high', not {ref!r}")
+    src = (f"Vref refsrc 0 PULSE(0 {vdd} {DTC_T0:.6g} 100p 100p {t_ref / 2 - 100e-12:.6g} {t_ref:.6g})"
+           if ref == "pulse" else f"Vref refsrc 0 {vdd}")
+    lines = [f"* budget: the DTC at code {code}{title}", f'.include "{need("SIGNOFF_HEADER")}"',
+             f'.include "{need("SIGNOFF_NETLIST")}"', f'.include "{ROOT}/benches/lib/drivers.spice"',
+             f"Vdd vdd 0 {vdd}", f"Vhi hi 0 {vdd}", "Vlo lo 0 0", src, "Rref refsrc ref_in 50",
+             "Xrefbuf ref_in din vdd 0 refbuf", "cw_din din 0 20f", "Xd_en hi den vdd 0 drv"]
+    lines += [f"Xd_c{k} {'hi' if (code >> k) & 1 else 'lo'} dc{k} vdd 0 drv" for k in range(DTC_BITS)]
+    lines += body
+    lines += ["cw_dout dout 0 15f",
+              "* the DTC's loads: the pulser's and the helper PFD's reference inputs",
+              "Xpul dout hi lo lo smp smpb pul pulb vdd 0 pulser",
+              "Xpfd dout lo lo up dn vdd 0 pfd_dz"]
+    lines += extra + [".control", "set num_threads=1"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def falling_crossings(t, y, level):
+    """Falling crossings of y through level, linearly interpolated."""
+    idx = np.nonzero((y[:-1] > level) & (y[1:] <= level))[0]
+    frac = (y[idx] - level) / (y[idx] - y[idx + 1])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def fet_lines(lines):
+    """[(drain, gate, source, model)] of the MOSFETs among flattened kit-device lines."""
+    out = []
+    for line in lines:
+        words = line.split()
+        model = next((w.lower() for w in words if w.lower().startswith("sky130_fd_pr__")), "")
+        if words[0][0] in "xX" and "fet" in model and len(words) > 4:
+            out.append((words[1], words[2], words[3], model))
+    return out
+
+
+def dtc_path(fets, moving, levels, vdd, end="dout"):
+    """The nets on the sampling edge's path to `end`: from it backwards, through every MOSFET whose
+    channel touches a net of the path and that may conduct (its gate moves, or it sits still at the
+    level that turns the device on: an nfet's above vdd / 2, a pfet's below), to its gate and its
+    channel's other net where they move. A tap the code does not select reaches the output only
+    through switches held off, so it is not on the path. levels: {still net: its voltage}."""
+    path, todo = {end}, [end]
+    while todo:
+        net = todo.pop()
+        for d, g, s, model in fets:
+            if net not in (d, s):
+                continue
+            if g not in moving:
+                level = levels.get(g)
+                if level is None or (level < vdd / 2 if "nfet" in model else level > vdd / 2):
+                    continue
+            for other in (g, s if net == d else d):
+                if other in moving and other not in path:
+                    path.add(other)
+                    todo.append(other)
+    return path
+
+
+def dtc_edge_plan(t, waves, vdd, f_ref, nets):
+    """From the scout transient's waveforms: the sampling edge of its last period (din's last falling
+    crossing t_in to dout's next one, t_out) and the nets that swing in it: {net: (t_rail, t50,
+    times)} for each net that travels DTC_SWING x vdd or more over the last period (a driven node,
+    not a stack's inner node) and crosses vdd / 2 inside [t_in - DTC_LEAD, t_out + DTC_TAIL]: t50
+    that crossing, t_rail where its travel from its level at the window's opening to t50, extended
+    straight from its 10 % point, leaves that level, and DTC_PER_NODE frozen times evenly inside
+    [t_rail, t50]."""
+    half = vdd / 2
+    tin = falling_crossings(t, waves["din"], half)
+    tout = falling_crossings(t, waves["dout"], half)
+    if tin.size < 1 or tout.size < 1:
+        raise BudgetError("the DTC's scout run has no falling edge at its input or its output")
+    t_in = float(tin[-1])
+    later = tout[tout > t_in]
+    if later.size == 0 or later[0] - t_in > 0.5 / f_ref:
+        raise BudgetError("the DTC's output does not fall within half a period of its input's last fall")
+    t_out = float(later[0])
+    period = t >= t[-1] - 1 / f_ref
+    keep = (t >= t_in - DTC_LEAD) & (t <= t_out + DTC_TAIL)
+    if np.count_nonzero(keep) < 10:
+        raise BudgetError("too few time points in the DTC's edge")
+    tw = t[keep]
+    swing = {}
+    for net in nets:
+        if np.ptp(waves[net][period]) < DTC_SWING * vdd:
+            continue
+        y = waves[net][keep]
+        start = float(y[0])
+        cross = np.nonzero((y[:-1] - half) * (y[1:] - half) < 0)[0]
+        if cross.size == 0 or abs(start - half) < 0.1 * vdd:
+            continue
+        i = int(cross[0])
+        t50 = float(tw[i] + (half - y[i]) / (y[i + 1] - y[i]) * (tw[i + 1] - tw[i]))
+        go = (y[:i + 2] - start) / (half - start)          # 0 at the opening, 1 at the crossing
+        i10 = int(np.argmax(go >= 0.2))                      # 10 % of the way to the far rail
+        t10 = float(tw[i10])
+        t_rail = max(t10 - max(t50 - t10, 1e-13) / 4, float(tw[0]))
+        times = t_rail + (np.arange(DTC_PER_NODE) + 0.5) / DTC_PER_NODE * (t50 - t_rail)
+        swing[net] = (t_rail, t50, times)
+    if "dout" not in swing:
+        raise BudgetError("the DTC's output does not swing in its own edge")
+    return t_in, t_out, swing
+
+
+def dtc_frozen_lines(points, hold_nets, folder, tag):
+    """Hold sources on every net of hold_nets, and a control block that, for each frozen point
+    (time, {net: voltage}, [nets to read]) in time order, alters the holds that moved (by 0.1 mV or
+    more), prints each read net's hold current at that operating point, and runs .noise with the
+    output at each net to read (its own hold as the input), each written as nz_TAG_K_NET.raw.
+    Returns (lines, control, [(k, net, path)])."""
+    first = points[0][1]
+    extra = []
+    for net in hold_nets:
+        extra += [f"Vh_{net} h_{net} 0 DC {first[net]:.6f} AC 0", f"Rh_{net} h_{net} {net} 1 noisy=0"]
+    control, files, now = ["set filetype=ascii"], [], dict(first)
+    lo, hi = NOISE_FREQS
+    for k, (_, values, read) in enumerate(points):
+        for net in hold_nets:
+            if abs(values[net] - now[net]) >= 1e-4:
+                control.append(f"alter vh_{net} dc = {values[net]:.6f}")
+                now[net] = values[net]
+        control += ["op"] + [f"print i(vh_{net})" for net in read] + ["destroy all"]
+        for net in read:
+            path = os.path.join(folder, f"nz_{tag}_{k}_{net}.raw")
+            control += [f"noise v({net}) vh_{net} lin 2 {lo:g} {hi:g} 1", "setplot previous",
+                        f"write {path}", "destroy all"]
+            files.append((k, net, path))
+    return extra, control, files
+
+
+def parse_hold_currents(text, reads):
+    """[{net: A}] in order, from a frozen-point deck's log: its `i(vh_net) = value` lines, one for
+    each net of each point's reads (reads: [[nets], ...]). Fails on a missing or garbled one."""
+    found = []
+    for line in text.splitlines():
+        words = line.strip().lower().split("=")
+        if len(words) == 2 and words[0].strip().startswith("i(vh_"):
+            try:
+                found.append((words[0].strip()[5:-1], float(words[1])))
+            except ValueError:
+                raise BudgetError(f"a hold current is not a number: {line!r}") from None
+    want = [net for read in reads for net in read]
+    if [n for n, _ in found] != [n.lower() for n in want]:
+        raise BudgetError(f"the frozen-point deck printed {len(found)} hold currents, not the {len(want)} asked for")
+    out, k = [], 0
+    for read in reads:
+        out.append({net: found[k + j][1] for j, net in enumerate(read)})
+        k += len(read)
+    return out
+
+
+def dtc_own(devices, names):
+    """The DTC's own devices among a .noise file's ({ngspice device: ...}): those whose path head
+    (m.xdtc_xm12.m... -> xdtc_xm12) is one of flatten_cell's names; {device: its label}."""
+    out = {}
+    for dev in devices:
+        parts = dev.split(".")
+        if len(parts) > 1 and parts[1] in names:
+            out[dev] = "dtc " + names[parts[1]]
+    return out
+
+
+def dtc_noise_combine(swing, path, current, frozen, f):
+    """The DTC's timing error at its sampling edge, by device: {label: (white variance per edge,
+    s^2; flicker PSD on f, s^2/Hz one-sided)}. For each net k of the path: its crossing moves by a
+    charge q on it by q / I_k, I_k its charging current at its crossing (current[net], the hold's
+    current there), and the move passes one to one down the path to the output; a device's noise
+    current S(t) into it (frozen[(net, time)]: {label: (1/f PSD at NOISE_FREQS, white PSD)}, A^2/Hz
+    one-sided, the net held at the edge's waveform) counts from where the net leaves its rail to its
+    crossing, [t_rail, t50] in DTC_PER_NODE equal parts dt:
+        white    var = sum_k sum_j (S_w / 2) dt / I_k^2        (a white current's charge over dt)
+        flicker  S(f) = sum_k (sum_j sqrt(S_1/f(f)) dt)^2 / I_k^2  (one device's slow current,
+                                                               coherent along the edge)"""
+    f = np.asarray(f, float)
+    lf = np.log(np.asarray(NOISE_FREQS, float))
+    out = {}
+    for net in sorted(path):
+        t_rail, t50, times = swing[net]
+        i_k = current[net]
+        if not (math.isfinite(i_k) and abs(i_k) > 0):
+            raise BudgetError(f"the DTC's net {net} has no charging current at its crossing")
+        dt = (t50 - t_rail) / len(times)
+        amp = {}
+        for tj in times:
+            for label, (fl, white) in frozen[(net, float(tj))].items():
+                slot = out.setdefault(label, [0.0, np.zeros_like(f)])
+                slot[0] += white / 2 * dt / i_k ** 2
+                if np.any(fl > 0):
+                    a = np.sqrt(np.maximum(fl, 1e-300))
+                    slope = math.log(a[-1] / a[0]) / (lf[-1] - lf[0])
+                    amp[label] = amp.get(label, 0) + dt * a[0] * np.exp(slope * (np.log(f) - lf[0]))
+        for label, a in amp.items():
+            out[label][1] += a * a / i_k ** 2
+    return {k: (v[0], v[1]) for k, v in out.items()}
+
+
+def dtc_timing_psd(by_device, f_ref):
+    """The DTC's one-sided timing PSD, s^2/Hz, on OFFSETS: each device's white variance per edge as
+    2 var / f_ref plus its flicker; the total and {label: the same by device}."""
+    each = {k: 2 * w / f_ref + fl for k, (w, fl) in by_device.items()}
+    total = np.zeros(OFFSETS.shape)
+    for v in each.values():
+        total = total + v
+    return total, each
+
+
+def measure_dtc(folder, p, code, netlist_text, tag):
+    """The DTC's own noise at `code`: (by_device as dtc_noise_combine gives it, figures). Decks: a
+    scout transient (every net of the DTC through DTC_SCOUT_PERIODS reference periods; KLU) and the
+    frozen-point deck (an operating point and a .noise at each frozen point; Sparse)."""
+    body, nets, names = flatten_cell(netlist_text, "dtc", dtc_ports())
+    fets = fet_lines(body)
+    ports = ["din", "dout", "den"] + [f"dc{k}" for k in range(DTC_BITS)]
+    hold_all = ports + nets
+    t_ref = 1 / p["f_ref"]
+    stop = DTC_T0 + DTC_SCOUT_PERIODS * t_ref
+    data = os.path.join(folder, f"dtc_{tag}_scout.dat")
+    run_deck(folder, f"dtc_{tag}_scout", dtc_deck(
+        p, code, body, [".options method=trap", f".tran {DTC_STEP:.4g} {stop:.6g} 0 {DTC_STEP:.4g}"],
+        ["run", f"wrdata {data} " + " ".join(f"v({n})" for n in hold_all)], title=", scout"))
+    t, waves = read_wrdata(data, tuple(hold_all))
+    t_in, t_out, swing = dtc_edge_plan(t, waves, p["vdd"], p["f_ref"], ["dout"] + nets)
+    levels = {n: float(np.interp(t_in, t, waves[n])) for n in hold_all if n not in swing}
+    path = dtc_path(fets, set(swing), levels, p["vdd"])
+    # frozen points: each net of the path at its times and at its crossing (its charging current);
+    # the nets that swing held at the scout's values there, the still ones left to the circuit
+    held = ["din"] + sorted(swing)
+    points = []
+    for net in sorted(path):
+        for tj in list(swing[net][2]) + [swing[net][1]]:
+            points.append((float(tj), {n: float(np.interp(tj, t, waves[n])) for n in held}, [net]))
+    points.sort(key=lambda x: x[0])
+    extra, ctl, files = dtc_frozen_lines(points, held, folder, tag)
+    log = run_deck(folder, f"dtc_{tag}_noise", dtc_deck(p, code, body, extra, ctl, title=", frozen points"),
+                   solver="sparse")
+    with open(log) as handle:
+        currents = parse_hold_currents(handle.read(), [r for _, _, r in points])
+    frozen, current = {}, {}
+    for k, net, raw_path in files:
+        tk = points[k][0]
+        if tk == swing[net][1]:
+            current[net] = currents[k][net]
+            continue
+        freq, devs = device_spectra(read_raw(raw_path, finite=False))
+        own = dtc_own(devs, names)
+        frozen[(net, tk)] = {own[d]: devs[d] for d in own}
+    by_device = dtc_noise_combine(swing, path, current, frozen, OFFSETS)
+    return by_device, {"delay": t_out - t_in, "swing": len(swing), "path": len(path), "points": len(points),
+                       "code": code}
+
+
 # ---- the budget ----------------------------------------------------------------------------------
 
 def sources_out(p, tuning, spectra, f=OFFSETS, n=N_BUDGET):
     """Each source's output phase spectrum {name: S_phi,out(f)} at N, from the input spectra
     {'ring': S_phi free ring, 'vn1': folded V^2/Hz, 'vn2': folded V^2/Hz, 'ref': S_phi of the
-    reference}; the pumps and the filter come from params."""
+    reference, 'dtc': the DTC's one-sided timing PSD at the sampling instants, s^2/Hz}; the pumps
+    and the filter come from params."""
     target = n * p["f_ref"]
     _, _, kvco, _ = L.lock_point(tuning, target, p["vl"], p["vh"])
     k_d = L.kd(p, target)
@@ -894,7 +1651,9 @@ def sources_out(p, tuning, spectra, f=OFFSETS, n=N_BUDGET):
         "sampler": spectra["vn1"] * np.abs(t["h_ref"] / k_d) ** 2 + spectra["vn2"] * np.abs(fwd2) ** 2,
         "pumps": s_cp * np.abs(t["h_i"]) ** 2,
         "filter": s_r1 * np.abs(t["h_i"]) ** 2,
-    }, {"kvco": kvco, "kd": k_d, "s_cp": s_cp, "h_vco": t["h_vco"]}
+        # the DTC's timing error at the sampling instants (s^2/Hz), as the output's phase at f_c
+        "dtc": (2 * math.pi * target) ** 2 * spectra["dtc"] * np.abs(t["h_ref"]) ** 2,
+    }, {"kvco": kvco, "kd": k_d, "s_cp": s_cp, "h_vco": t["h_vco"], "h_ref": t["h_ref"]}
 
 
 def summary(f, out, f_c):
@@ -932,26 +1691,65 @@ def measure_ring(folder, p, tuning):
             "vctrl": vctrl, "power": power, "conductance": conductance, "charges": charges, "cells": cells}
 
 
-def run(folder):
+def ssc_inputs(folder, p, cal_pct=None):
+    """The spread-spectrum mode's inputs, read before any run: the DTC's step (params.txt dtc_lsb),
+    its measured table (dtc.csv beside params.txt), the gain residual (given, or the row's bound)
+    and the span's codes at N = 16. Fails on any that is missing or garbled."""
+    lsb = dtc_lsb(p)
+    codes, rise, fall = read_dtc_table(os.path.join(folder, DTC_FILE))
+    eps, eps_said = gain_residual(cal_pct)
+    c_hi, _ = dtc_span(codes, fall, wrap_span(p))
+    return {"lsb": lsb, "codes": codes, "rise": rise, "fall": fall, "eps": eps, "eps_said": eps_said,
+            "code_top": int(math.floor(c_hi))}
+
+
+def run(folder, cal_pct=None):
     p, tuning = L.read_dir(folder)
     for key in ("vdd", "temp"):
         if key not in p:
             raise BudgetError(f"params.txt lacks {key}")
+    ssc = ssc_inputs(folder, p, cal_pct)
     need("SIGNOFF_HEADER")
     with open(need("SIGNOFF_NETLIST")) as handle:
-        netlist = netlist_devices(handle.read())
+        netlist_text = handle.read()
+    netlist = netlist_devices(netlist_text)
     f = OFFSETS
-    # the ring's runs and the sampler's two noise runs side by side (at most three at once)
-    ring, (fr, st), (fh, sh) = run_all([
+    # the ring's runs, the sampler's two noise runs and the DTC's at its integer-mode code and at the
+    # top of the span side by side (at most three ngspice runs at once)
+    ring, (fr, st), (fh, sh), dtc_int, dtc_top = run_all([
         lambda: measure_ring(folder, p, tuning), lambda: sampler_deck(p, "track", folder),
-        lambda: sampler_deck(p, "hold", folder)])
-    by_device = ring_device_noise(ring["isf"], ring["bias"], ring["theta"], ring["noise"], f)
+        lambda: sampler_deck(p, "hold", folder),
+        lambda: measure_dtc(folder, p, CODE_INT, netlist_text, f"c{CODE_INT}"),
+        lambda: measure_dtc(folder, p, ssc["code_top"], netlist_text, f"c{ssc['code_top']}")])
+    rop_devices = set(ring["noise"][MIRROR_NODE][1]) | set(ring["noise"][MIRROR_NODE][2])
+    mirror = stage_mirror_names(sorted(rop_devices), ring["cells"], netlist_text)
+    by_device = ring_device_noise(ring["isf"], ring["bias"], ring["theta"], ring["noise"], f, mirror)
     s_w, s_fl = ring_phase_noise(ring["isf"], ring["bias"], ring["theta"], ring["noise"], f, by_device)
+    s_dtc, dtc_each = dtc_timing_psd(dtc_int[0], p["f_ref"])
+    s_top, _ = dtc_timing_psd(dtc_top[0], p["f_ref"])
     spectra = {"ring": s_w + s_fl, "ref": ref_profile(f), "vn1": fold(fr, st, p["f_ref"], f),
-               "vn2": fold(fh, sh, p["f_ref"], f)}
+               "vn2": fold(fh, sh, p["f_ref"], f), "dtc": s_dtc}
     out, info = sources_out(p, tuning, spectra, f)
     f_c = N_BUDGET * p["f_ref"]
     got = summary(f, out, f_c)
+    # the spread-spectrum mode: the DTC's own errors, each a timing variance at the output
+    h2 = np.abs(info["h_ref"]) ** 2
+    h2_of = h_ref2_of(p, tuning)
+    if not np.allclose(h2_of(f), h2, rtol=1e-9):
+        raise BudgetError("the two readings of h_ref disagree")
+    ssc_var, ssc_info = ssc_terms(p, h2_of, ssc["codes"], ssc["fall"], ssc["lsb"], ssc["eps"])
+    # the DTC's noise over the span: the mean of its two ends' (its path grows with the code) beyond
+    # the integer-mode code's, which the integer figure holds already
+    ssc_var["dtc_span"] = 0.5 * integrate(f, (s_top - s_dtc) * h2)
+    w_c = (2 * math.pi * f_c) ** 2
+    int_var = sum(integrate(f, v) for v in out.values())
+    added_var = sum(ssc_var.values())
+    if not int_var + w_c * added_var > 0:
+        raise BudgetError("the SSC budget's variance is not positive")
+    got["jitter_ssc_s"] = math.sqrt(int_var + w_c * added_var) / (2 * math.pi * f_c)
+    got["jitter_ssc_added_s"] = math.sqrt(max(added_var, 0.0))
+    got["ssc_each_s"] = {k: math.copysign(math.sqrt(abs(v)), v) for k, v in ssc_var.items()}
+    dtc_dev = sorted(((math.sqrt(integrate(f, v * h2)), k) for k, v in dtc_each.items()), reverse=True)
     total_var = sum(integrate(f, v) for v in out.values())
     groups = device_groups(by_device, ring["cells"], netlist)
     top, ring_sum = contributors(f, by_device, np.abs(info["h_vco"]) ** 2, total_var, groups)
@@ -978,16 +1776,34 @@ def run(folder):
                     "sigma_track_mv": sigma_kt * 1e3, "isf": ring["isf"], "bias": ring["bias"],
                     "charges": ring["charges"], "conductance": ring["conductance"], "power": ring["power"],
                     "lf": lf, "fom": fom_db(l_fom, FOM_OFFSET, f0, ring["power"]), "top": top,
-                    "ring_sum": ring_sum, "groups": len({k for k, _ in groups.values()}), "devices": len(groups)}
+                    "ring_sum": ring_sum, "groups": len({k for k, _ in groups.values()}), "devices": len(groups),
+                    "ssc": dict(ssc, **ssc_info), "dtc_int": dtc_int[1], "dtc_top": dtc_top[1],
+                    "dtc_sigma_s": math.sqrt(sum(w for w, _ in dtc_int[0].values())),
+                    "dtc_sigma_top_s": math.sqrt(sum(w for w, _ in dtc_top[0].values())),
+                    "dtc_dev": dtc_dev}
+
+
+USAGE = ("usage: python3 model/budget.py DIR [--ssc-cal-pct PCT]   (DIR: params.txt, tuning.csv and dtc.csv "
+         "of the corner; PCT: the model's SSC run's gain residual ssc_cal_pct, else the row's bound)")
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 model/budget.py DIR (params.txt and tuning.csv of the corner)", file=sys.stderr)
+    args = list(argv)
+    cal_pct = None
+    if "--ssc-cal-pct" in args:
+        k = args.index("--ssc-cal-pct")
+        try:
+            cal_pct = float(args[k + 1])
+        except (IndexError, ValueError):
+            print(USAGE, file=sys.stderr)
+            return 2
+        del args[k:k + 2]
+    if len(args) != 1:
+        print(USAGE, file=sys.stderr)
         return 2
-    folder = os.path.abspath(argv[0])
+    folder = os.path.abspath(args[0])
     try:
-        p, got, info = run(folder)
+        p, got, info = run(folder, cal_pct)
     except (BudgetError, L.LoopError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
@@ -1017,7 +1833,32 @@ def main(argv):
     print(f"* reference: assumed profile {REF_PROFILE} (dBc/Hz at 50 MHz)")
     for name, share in got["share"].items():
         print(f"* {name}: {got['each_s'][name] * 1e12:.3f} ps rms, {100 * share:.1f} % of the variance")
+    d16, dtop, s = info["dtc_int"], info["dtc_top"], info["ssc"]
+    print(f"* dtc (in both modes: the reference path holds it in integer mode too, at code {CODE_INT}): "
+          f"{info['dtc_sigma_s'] * 1e12:.3f} ps rms white per sampling edge at code {CODE_INT} (delay "
+          f"{d16['delay'] * 1e9:.3f} ns, {d16['path']} nets on the edge's path, {d16['points']} frozen points), "
+          f"{info['dtc_sigma_top_s'] * 1e12:.3f} ps at code {dtop['code']}, the span's top (delay "
+          f"{dtop['delay'] * 1e9:.3f} ns); at the output through h_ref {got['each_s']['dtc'] * 1e12:.3f} ps")
+    for k, (j, label) in enumerate(info["dtc_dev"][:TOP_DEVICES]):
+        print(f"* dtc contributor {k + 1}: {label}: {j * 1e12:.3f} ps rms at the output at code {CODE_INT}")
+    print(f"* ssc (N = {N_BUDGET}, 0.5 % triangle at f_ref / {2 * SSC_STEPS}, the DTC's span "
+          f"{s['t_wrap'] * 1e9:.4g} ns = codes {CODE_INT} to {s['c_hi']:.1f} of its table's falling edge, "
+          f"{s['lsb_fit'] * 1e12:.3f} ps a code there; against the ideal profile, the tracking term excluded):")
+    each = got["ssc_each_s"]
+    print(f"*   quantisation: {each['quantisation'] * 1e12:.3f} ps (dtc_lsb {s['lsb'] * 1e12:.3f} ps after a "
+          f"first-order sigma-delta)")
+    print(f"*   inl: {each['inl'] * 1e12:.3f} ps (the table's falling edge against its endpoint line over the span: "
+          f"{s['inl_peak'] * 1e12:.3f} ps peak, {s['inl_rms_seq'] * 1e12:.3f} ps rms along the profile)")
+    print(f"*   calibration: {each['calibration'] * 1e12:.3f} ps (gain residual {100 * s['eps']:.3g} %: "
+          f"{s['eps_said']})")
+    print(f"*   dtc noise over the span: {each['dtc_span'] * 1e12:.3f} ps (the mean of codes {CODE_INT} and "
+          f"{dtop['code']} beyond code {CODE_INT}'s; a negative figure is a quieter span)")
+    if sum(math.copysign(v * v, v) for v in each.values()) < 0:
+        print("* ssc: the terms add up below zero (the span's DTC noise below code 16's by more than the rest): "
+              "jitter_ssc_added_ps reads 0 and jitter_ssc_ps below jitter_ps")
     print(f"jitter_ps = {got['jitter_s'] * 1e12:.6g}")
+    print(f"jitter_ssc_ps = {got['jitter_ssc_s'] * 1e12:.6g}")
+    print(f"jitter_ssc_added_ps = {got['jitter_ssc_added_s'] * 1e12:.6g}")
     for name, share in got["share"].items():
         print(f"share_{name}_pct = {100 * share:.4g}")
     print(runner.cpu_note("budget"))

@@ -19,6 +19,10 @@
 // gck = ck AND the latched enable) and outbuf, to clk_out; all three delay-free (no block bench gives
 // their delays), so a pulse at clk_out is a whole high phase of the ring or none, unless the retiming
 // fails. div2 still counts the ring's phase itself (divider), not ck.
+// The spread-spectrum mode's blocks: dtc (model/dtc.sv: the reference delayed by the DTC's measured
+// table, +dtc=FILE; without it the reference goes straight on, as before) between the reference and
+// both the pulser and pfd_dz (ref_d), the logic keeping the undelayed reference (ref_o); the divider's
+// swal; ph_cmp (model/ph_cmp.sv) on the detector's held voltage, clocked by the undelayed reference.
 // Left out, and why: refbuf (the reference is taken as buffered; its delay moves every sampling edge
 // alike), vref (the model reads VL and VH only through vtsw, whose search divider holds them at vref's
 // levels within 2.5 mV whenever it holds vctrl: the vtsw cell's sheet; vref's own recovery, t_vref,
@@ -34,7 +38,9 @@ module coreclk_model (
   input  logic ref_in,
   input  logic band4, band3, band2, band1, band0, dlsb, ndiv1, ndiv0, vt_lo, vt_hi,
   input  logic fll_en, ss_en, ring_en, bias_en, div_rstb, gate_en, pw1, pw0,
-  output logic ref_o, fb, fll_up, fll_dn, clk_out,
+  input  logic [11:0] dcode,
+  input  logic dtc_en, swal,
+  output logic ref_o, fb, fll_up, fll_dn, clk_out, cmp,
   output integer failures
 );
   wire ready;
@@ -43,7 +49,7 @@ module coreclk_model (
   real gm1, gm2, i_sat, tau, t_pul, rh, ch, r1, c1, c2, dz_up, dz_dn, i_fll_up, i_fll_dn;
   real t_vtsw, t_vref, t_bias, t_ring, div_latency, leak_stby, kvco_800;
   real tau_pw0, tau_pw1, tau_pw2, tau_pw3, tau_sel, lag_delay, lag_tau, c_vctrl, r_vtsw_lo, r_vtsw_hi;
-  real fll_gap_up, fll_gap_dn, t_stop;
+  real fll_gap_up, fll_gap_dn, t_stop, dtc_lsb, dtc_d0, dtc_codes, cmp_offset, cmp_t;
 
   model_params prm (.ready(ready), .vdd(vdd), .temp(temp), .f_ref(f_ref), .vl(vl_f), .vh(vh_f),
     .det_slope_500(det_slope_500), .det_slope_800(det_slope_800), .det_amp_500(det_amp_500),
@@ -55,7 +61,8 @@ module coreclk_model (
     .tau_pw0(tau_pw0), .tau_pw1(tau_pw1), .tau_pw2(tau_pw2), .tau_pw3(tau_pw3),
     .lag_delay(lag_delay), .lag_tau(lag_tau), .c_vctrl(c_vctrl),
     .r_vtsw_lo(r_vtsw_lo), .r_vtsw_hi(r_vtsw_hi), .fll_gap_up(fll_gap_up), .fll_gap_dn(fll_gap_dn),
-    .t_stop(t_stop));
+    .t_stop(t_stop), .dtc_lsb(dtc_lsb), .dtc_d0(dtc_d0), .dtc_codes(dtc_codes), .cmp_offset(cmp_offset),
+    .cmp_t(cmp_t));
   // the pump window that the pulse-width code pw1 pw0 selects (the pulser's four measured windows)
   always @* case ({pw1, pw0})
     2'd0: tau_sel = tau_pw0;
@@ -90,7 +97,12 @@ module coreclk_model (
   ring    u_ring (.vctrl(vctrl), .band(band), .dlsb(dlsb), .ring_en(ring_en), .t_ring(t_ring), .t_stop(t_stop),
                   .ready(ready), .lag_delay(lag_delay), .lag_tau(lag_tau), .tick(tick),
                   .phase0(phase0), .t0(t0), .freq(freq));
-  pulser  u_pul  (.ref_clk(ref_in), .en(ss_en), .tau(tau_sel), .t_pul(t_pul), .smp(smp), .pul(pul));
+  wire ref_d;
+  real d_rise;
+  integer dtc_used;
+  dtc     u_dtc  (.in(ref_in), .code(dcode), .en(dtc_en), .out(ref_d), .d_rise(d_rise), .used(dtc_used));
+  ph_cmp  u_cmp  (.v(vdet), .ck(ref_in), .offset(cmp_offset), .t_dec(cmp_t), .out(cmp));
+  pulser  u_pul  (.ref_clk(ref_d), .en(ss_en), .tau(tau_sel), .t_pul(t_pul), .smp(smp), .pul(pul));
   detector u_det (.phase0(phase0), .t0(t0), .freq(freq), .smp(smp), .en(ss_en),
                   .det_slope_500(det_slope_500), .det_slope_800(det_slope_800), .det_amp_500(det_amp_500),
                   .det_amp_800(det_amp_800), .det_delay(det_delay), .det_offset(det_offset),
@@ -98,11 +110,11 @@ module coreclk_model (
   sscp    u_cp1  (.v(vdet), .gm(gm1), .i_sat(i_sat), .b(b), .pul(pul), .en(ss_en), .iout(i1));
   hpf     u_hpf  (.vin(vdet), .rh(rh), .ch(ch), .tick(tick), .vout(vhp));
   sscp    u_cp2  (.v(vhp), .gm(gm2), .i_sat(i_sat), .b(b), .pul(pul), .en(ss_en), .iout(i2));
-  pfd_dz  u_pfd  (.ref_clk(ref_in), .fb(fb), .en(fll_en), .dz_up(dz_up), .dz_dn(dz_dn), .gap_up(fll_gap_up),
+  pfd_dz  u_pfd  (.ref_clk(ref_d), .fb(fb), .en(fll_en), .dz_up(dz_up), .dz_dn(dz_dn), .gap_up(fll_gap_up),
                   .gap_dn(fll_gap_dn), .up(fll_up), .dn(fll_dn));
   fll_cp  u_fcp  (.up(fll_up), .dn(fll_dn), .en(fll_en), .i_fll_up(i_fll_up), .i_fll_dn(i_fll_dn), .b(b),
                   .vout(vctrl), .vdd(vdd), .iout(i3));
-  divider u_div  (.phase0(phase0), .t0(t0), .freq(freq), .div_rstb(div_rstb), .ndiv(ndiv),
+  divider u_div  (.phase0(phase0), .t0(t0), .freq(freq), .div_rstb(div_rstb), .ndiv(ndiv), .swal(swal),
                   .div_latency(div_latency), .dt(dt), .tick(tick), .fb(fb), .edges(fb_edges));
   ringbuf u_rbuf  (.phase0(phase0), .t0(t0), .freq(freq), .dt(dt), .tick(tick), .ck(ck));
   clkgate u_gate  (.ck(ck), .en(gate_en), .gck(gck));

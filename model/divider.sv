@@ -8,6 +8,9 @@
 // the measured figure from the seed (+seed=N). Then an fb rising edge every N = 2 (5 + ndiv) ring
 // periods, with ndiv read at each rising edge (divn loads its count at the terminal state); fb is
 // high for 3 div2 periods (6 ring periods, the counter's states 5, 6, 7) and low for the rest.
+// swal (divn's swallow input, the spread-spectrum mode): sampled at each rising edge of fb; when high
+// there, the count period that starts at that edge ends one div2 cycle (two ring periods) early, once:
+// the next rising edge comes N - 2 ring periods later (fb still high for its 6 ring periods).
 // Edges are placed at the exact time the ring's phase reaches them: on every tick the time left to
 // the next edge is computed from the ring's phase and frequency, and an edge due before the next
 // tick is scheduled at its time (the frequency is constant between the ring's updates, so the edge is
@@ -16,6 +19,7 @@ module divider (
   input  real  phase0, t0, freq,
   input  logic div_rstb,
   input  logic [1:0] ndiv,
+  input  logic swal,
   input  real  div_latency, dt,
   input  logic tick,
   output logic fb,
@@ -72,6 +76,7 @@ module divider (
         fb = 1;
         edges = edges + 1;
         nfb = ((^ndiv) === 1'bx) ? 16 : 2 * (5 + ndiv);
+        if (swal === 1'b1) nfb = nfb - 2;
         next_ph = next_ph + 6.0;
         next_rise = next_ph - 6.0 + nfb;   // N ring periods after this rising edge
       end else begin

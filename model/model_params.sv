@@ -16,6 +16,12 @@
 // positive; fll_gap_up and fll_gap_dn (the narrowest helper pulse that pfd_dz gives, the helper edge
 // deck) are zero or more; t_stop (stopdly's fall with the ring's load, the ring stop deck: the ring runs
 // that long after ring_en falls) is zero or more.
+// The spread-spectrum mode's keys (the dtc and ph_cmp benches'): dtc_lsb (s per code, the endpoint fit
+// over the range in use), dtc_d0 (s, the delay at code 0), dtc_codes (the highest code in use + 1),
+// cmp_offset (V, ph_cmp's input-referred offset) and cmp_t (s, its decision time). They are required
+// when the DTC's table is given (+dtc=FILE, the model with the DTC in its reference path), and read
+// when present otherwise (cmp_offset and cmp_t then 0). The DTC's delays themselves come from its table
+// (model/dtc.sv); dtc_lsb, dtc_d0 and dtc_codes are the bench's summary of it, checked for sign here.
 module model_params (
   output reg  ready,
   output real vdd, temp, f_ref, vl, vh,
@@ -23,9 +29,11 @@ module model_params (
   output real gm1, gm2, i_sat, tau, t_pul, rh, ch, r1, c1, c2, dz_up, dz_dn, i_fll_up, i_fll_dn,
   output real t_vtsw, t_vref, t_bias, t_ring, div_latency, leak_stby, kvco_800,
   output real tau_pw0, tau_pw1, tau_pw2, tau_pw3,
-  output real lag_delay, lag_tau, c_vctrl, r_vtsw_lo, r_vtsw_hi, fll_gap_up, fll_gap_dn, t_stop
+  output real lag_delay, lag_tau, c_vctrl, r_vtsw_lo, r_vtsw_hi, fll_gap_up, fll_gap_dn, t_stop,
+  output real dtc_lsb, dtc_d0, dtc_codes, cmp_offset, cmp_t
 );
-  localparam int NKEYS = 46;
+  localparam int NKEYS = 51;
+  localparam int NREQ = 45;      // keys 0 .. NREQ-1 always required; the rest with +dtc
   string names [0:NKEYS-1];
   real   vals  [0:NKEYS-1];
   integer seen [0:NKEYS-1];
@@ -47,7 +55,9 @@ module model_params (
     names[36] = "i_fll_dn";     names[37] = "lag_delay";     names[38] = "lag_tau";
     names[39] = "c_vctrl";      names[40] = "r_vtsw_lo";     names[41] = "r_vtsw_hi";
     names[42] = "fll_gap_up";   names[43] = "fll_gap_dn";    names[44] = "t_stop";
-    names[45] = "";
+    names[45] = "dtc_lsb";      names[46] = "dtc_d0";        names[47] = "dtc_codes";
+    names[48] = "cmp_offset";   names[49] = "cmp_t";
+    names[50] = "";
   end
 
   // the part of a line before its comment
@@ -97,8 +107,12 @@ module model_params (
       end
     end
     $fclose(fd);
-    for (k = 0; k < NKEYS - 1; k++)
-      if (!seen[k]) $fatal(1, "model: %s: missing key %s", file, names[k]);
+    if ($value$plusargs("dtc=%s", line)) begin
+      for (k = 0; k < NKEYS - 1; k++)
+        if (!seen[k]) $fatal(1, "model: %s: missing key %s (the DTC's table is given: its keys are required)", file, names[k]);
+    end else
+      for (k = 0; k < NREQ; k++)
+        if (!seen[k]) $fatal(1, "model: %s: missing key %s", file, names[k]);
     vdd = vals[1]; temp = vals[2]; f_ref = vals[3]; vl = vals[4]; vh = vals[5];
     det_slope_500 = vals[6]; det_slope_800 = vals[7]; det_amp_500 = vals[8]; det_amp_800 = vals[9];
     det_delay = vals[10]; det_offset = vals[11]; gm1 = vals[12]; gm2 = vals[13]; i_sat = vals[14];
@@ -110,6 +124,10 @@ module model_params (
     lag_delay = vals[37]; lag_tau = vals[38]; c_vctrl = vals[39];
     r_vtsw_lo = vals[40]; r_vtsw_hi = vals[41]; fll_gap_up = vals[42]; fll_gap_dn = vals[43];
     t_stop = vals[44];
+    dtc_lsb = vals[45]; dtc_d0 = vals[46]; dtc_codes = vals[47]; cmp_offset = vals[48]; cmp_t = vals[49];
+    if ((seen[45] && !(dtc_lsb > 0)) || (seen[46] && !(dtc_d0 > 0)) || (seen[47] && !(dtc_codes >= 2)) ||
+        (seen[49] && !(cmp_t >= 0)))
+      $fatal(1, "model: %s: a DTC or comparator figure is out of its physical range", file);
     // figures that must be positive for the equations of the blocks to mean anything
     if (!(vdd > 0 && f_ref > 0 && vh > vl && vl > 0 && det_amp_500 > 0 && det_amp_800 > 0 &&
           det_slope_500 > 0 && det_slope_800 > 0 && gm1 > 0 && gm2 > 0 && i_sat > 0 && tau > 0 &&

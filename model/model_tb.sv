@@ -14,6 +14,22 @@
 //   lor        wait for lock; hold 1000; the reference stops (held low) for +lor_ns (default 1000),
 //              then returns (its phase as it falls); wait for lock; hold 1000.
 //   oor        wait for afc_err (or t_max), then run on for +oor_hold_ns (default 5000).
+//   ssc        wait for lock; hold 1000; CTRL[7] (ssc_en) written (mark ssc_enable); run +ssc_ns (default
+//              210000); at +ssc_g_ns after the write (default 200000) the logic's gain word goes to the
+//              events file (`ssc_g G`, in codes); ssc_en cleared (mark ssc_disable); run +ssc_off_ns
+//              (default 20000: the return to zero spread takes at most 800 periods), then the code's
+//              value is noted (`ssc_code_end`); end.
+//   ssc_lor    wait for lock; hold 1000; ssc_en written; once ssc_on has been high +ssc_lor_ns (default
+//              15000) the reference stops (held low) for +lor_ns, then returns; wait for lock; wait for
+//              ssc_on again (the mode starts again from zero spread); hold 5000.
+// With +record=FILE (the SSC scenarios): one line a falling reference edge, `t_s phase_cycles f_hz dm
+// dcode
+// dfb_ns`: the ring's phase and frequency there, the logic's delta word dm (ssc's dm register, delta x 2^24,
+// as the last rising edge read it: the delta its accumulator took at that edge), the DTC's code, and the
+// last fb rising edge less the last ref_d rising edge (ns: the helper's phase error).
+// In the SSC scenarios the events file also gets, after the ssc_enable mark, `helper_pulse` (each rising
+// edge of fll_up or fll_dn), `slip` (each rise of the logic's slip watch), `ssc_on`, `ssc_cal`, `ssc_err`
+// and `swal` (a count of swallows, as `swal_count N` at the end).
 // Every change of a flag, control or code goes to the events file, one `t_s name value` a line
 // (band as its code, 0..31), with the reference's stop (`ref_missing`: the first missing rising
 // edge) and return (`ref_back`), the scenario's marks (`mark NAME`), time-outs (`timeout NAME`), and
@@ -27,6 +43,8 @@ module model_tb;
   wire [4:0] band;
   wire dlsb, ndiv1, ndiv0, vt_lo, vt_hi, fll_en, ss_en, ring_en, bias_en, div_rstb, gate_en, pw1, pw0;
   wire lock, lor, afc_err, ref_o, fb, fll_up, fll_dn, clk_out;
+  wire [11:0] dcode;    // the spread-spectrum mode's ports between the logic and the model
+  wire dtc_en, swal, cmp;
   integer mfail, cfail, fd, n, nsel;
   real scale, t_max, t_missing;
   real period = 0.0;
@@ -37,7 +55,7 @@ module model_tb;
     .band0(band[0]), .dlsb(dlsb), .ndiv1(ndiv1), .ndiv0(ndiv0), .vt_lo(vt_lo), .vt_hi(vt_hi),
     .fll_en(fll_en), .ss_en(ss_en), .ring_en(ring_en), .bias_en(bias_en), .div_rstb(div_rstb),
     .gate_en(gate_en), .pw1(pw1), .pw0(pw0), .ref_o(ref_o), .fb(fb), .fll_up(fll_up), .fll_dn(fll_dn),
-    .clk_out(clk_out), .failures(mfail));
+    .clk_out(clk_out), .dcode(dcode), .dtc_en(dtc_en), .swal(swal), .cmp(cmp), .failures(mfail));
 
   pll_ctrl dut (.\ref (ref_o), .fb(fb), .fll_up(fll_up), .fll_dn(fll_dn), .pgood(pgood), .stby_req(stby_req),
     .reg_cs(reg_cs), .reg_we(reg_we), .reg_addr1(reg_addr[1]), .reg_addr0(reg_addr[0]),
@@ -48,7 +66,10 @@ module model_tb;
     .ring_en(ring_en), .bias_en(bias_en), .div_rstb(div_rstb), .gate_en(gate_en), .pw1(pw1), .pw0(pw0),
     .reg_rdata7(reg_rdata[7]), .reg_rdata6(reg_rdata[6]), .reg_rdata5(reg_rdata[5]), .reg_rdata4(reg_rdata[4]),
     .reg_rdata3(reg_rdata[3]), .reg_rdata2(reg_rdata[2]), .reg_rdata1(reg_rdata[1]), .reg_rdata0(reg_rdata[0]),
-    .lock(lock), .lor(lor), .afc_err(afc_err));
+    .lock(lock), .lor(lor), .afc_err(afc_err),
+    .cmp(cmp), .dcode11(dcode[11]), .dcode10(dcode[10]), .dcode9(dcode[9]), .dcode8(dcode[8]), .dcode7(dcode[7]),
+    .dcode6(dcode[6]), .dcode5(dcode[5]), .dcode4(dcode[4]), .dcode3(dcode[3]), .dcode2(dcode[2]), .dcode1(dcode[1]),
+    .dcode0(dcode[0]), .dtc_en(dtc_en), .swal(swal));
 
   checks chk (.pgood(pgood), .ref_clk(ref_o), .fb(fb), .lock(lock), .lor(lor), .afc_err(afc_err), .vt_lo(vt_lo), .vt_hi(vt_hi),
     .gate_en(gate_en), .ring_en(ring_en), .fll_en(fll_en), .div_rstb(div_rstb), .clk_out(clk_out), .band(band), .dlsb(dlsb),
@@ -104,6 +125,46 @@ module model_tb;
   always @(stby_req) if (fd) ev("stby_req", stby_req);
   always @({ndiv1, ndiv0}) if (fd) ev("ndiv", {ndiv1, ndiv0});
 
+  // ---- the spread-spectrum scenarios' records ----
+  reg ssc_mark = 0;
+  integer rfd = 0, n_swal = 0;
+  string recfile;
+  real r_last = 0.0;
+  initial if ($value$plusargs("record=%s", recfile)) begin
+    rfd = $fopen(recfile, "w");
+    if (rfd == 0) $fatal(1, "model_tb: cannot write %s", recfile);
+  end
+  always @(posedge ref_o) r_last = dut.u_ssc.dm;
+  real t_fbr = 0.0, t_refd = 0.0;
+  always @(posedge fb) t_fbr = $realtime;
+  always @(posedge m.ref_d) t_refd = $realtime;
+  always @(negedge ref_o) if (rfd)
+    $fdisplay(rfd, "%.9e %.9f %.6f %0d %0d %.4f", $realtime * 1e-9, m.phase0 + m.freq * ($realtime * 1e-9 - m.t0),
+              m.freq, $rtoi(r_last), dcode, t_fbr - t_refd);
+  // +emi_record=FILE: the ring's phase four times a reference period (at each reference edge and a
+  // quarter period after it) from the SSC request on, `t_s phase_cycles`, for the EMI figures
+  integer efd = 0;
+  string emifile;
+  initial if ($value$plusargs("emi_record=%s", emifile)) begin
+    efd = $fopen(emifile, "w");
+    if (efd == 0) $fatal(1, "model_tb: cannot write %s", emifile);
+  end
+  task automatic emi_point();
+    $fdisplay(efd, "%.9e %.9f", $realtime * 1e-9, m.phase0 + m.freq * ($realtime * 1e-9 - m.t0));
+  endtask
+  always @(posedge ref_o or negedge ref_o) if (efd && ssc_mark) begin
+    emi_point();
+    #(period * 0.25e9);
+    emi_point();
+  end
+  always @(posedge fll_up) if (fd && ssc_mark) ev("helper_pulse", 1);
+  always @(posedge fll_dn) if (fd && ssc_mark) ev("helper_pulse", 1);
+  always @(posedge dut.slip_ref) if (fd && ssc_mark) ev("slip", 1);
+  always @(dut.ssc_on) if (fd) ev("ssc_on", dut.ssc_on);
+  always @(dut.ssc_cal) if (fd) ev("ssc_cal", dut.ssc_cal);
+  always @(dut.ssc_err) if (fd) ev("ssc_err", dut.ssc_err);
+  always @(posedge swal) n_swal = n_swal + 1;
+
   integer tfd = 0;
   string tracefile;
   initial if ($value$plusargs("trace=%s", tracefile)) begin
@@ -132,13 +193,14 @@ module model_tb;
     if (!ok) ev_s("timeout", what);
   endtask
 
+  real t_end_w;
   task automatic hold(input real ns);
     #(ns);
   endtask
 
   initial begin : scenario_run
     integer ok;
-    real stby_ns, lor_ns, oor_ns;
+    real stby_ns, lor_ns, oor_ns, ssc_ns, ssc_g_ns, ssc_off_ns, ssc_lor_ns, t_en;
     fd = 0;
     if (!$value$plusargs("events=%s", evfile)) $fatal(1, "model_tb: no +events=FILE");
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "model_tb: no +scenario=S");
@@ -149,7 +211,12 @@ module model_tb;
     if (!$value$plusargs("stby_ns=%g", stby_ns)) stby_ns = 5000.0;
     if (!$value$plusargs("lor_ns=%g", lor_ns)) lor_ns = 1000.0;
     if (!$value$plusargs("oor_hold_ns=%g", oor_ns)) oor_ns = 5000.0;
-    if (scenario != "coldstart" && scenario != "lor" && scenario != "oor")
+    if (!$value$plusargs("ssc_ns=%g", ssc_ns)) ssc_ns = 210000.0;
+    if (!$value$plusargs("ssc_g_ns=%g", ssc_g_ns)) ssc_g_ns = 200000.0;
+    if (!$value$plusargs("ssc_off_ns=%g", ssc_off_ns)) ssc_off_ns = 20000.0;
+    if (!$value$plusargs("ssc_lor_ns=%g", ssc_lor_ns)) ssc_lor_ns = 15000.0;
+    if (scenario != "coldstart" && scenario != "lor" && scenario != "oor" && scenario != "ssc" &&
+        scenario != "ssc_lor")
       $fatal(1, "model_tb: unknown scenario %s", scenario);
     nsel = n / 2 - 5;
     fd = $fopen(evfile, "w");
@@ -169,6 +236,39 @@ module model_tb;
     if (scenario == "oor") begin
       wait_for("afc_err", ok);
       hold(oor_ns);
+    end else if (scenario == "ssc" || scenario == "ssc_lor") begin
+      wait_for("lock", ok);
+      hold(1000.0);
+      reg_write(2'd0, 8'h80 | {6'd1, 2'b00} | nsel);
+      ev_s("mark", "ssc_enable");
+      ssc_mark = 1;
+      t_en = $realtime;
+      if (scenario == "ssc") begin
+        #(ssc_g_ns);
+        $fdisplay(fd, "%.6e ssc_g %.6f", $realtime * 1e-9, dut.u_ssc.g / 16.0);
+        $fdisplay(fd, "%.6e ssc_base %0d", $realtime * 1e-9, dut.u_ssc.base);
+        #(ssc_ns - ssc_g_ns);
+        reg_write(2'd0, {6'd1, 2'b00} | nsel);
+        ev_s("mark", "ssc_disable");
+        hold(ssc_off_ns);
+        $fdisplay(fd, "%.6e ssc_code_end %0d", $realtime * 1e-9, dcode);
+      end else begin
+        t_end_w = $realtime + t_max;
+        while (dut.ssc_on !== 1'b1 && $realtime < t_end_w) #20;
+        hold(ssc_lor_ns);
+        ev_s("mark", "ref_stop");
+        @(negedge ref_o);
+        ref_run = 0;
+        hold(lor_ns);
+        ref_run = 1;
+        #1;
+        wait_for("lock", ok);
+        t_end_w = $realtime + t_max;
+        while (dut.ssc_on !== 1'b1 && $realtime < t_end_w) #20;
+        if (dut.ssc_on !== 1'b1) ev_s("timeout", "ssc_on");
+        hold(5000.0);
+      end
+      $fdisplay(fd, "%.6e swal_count %0d", $realtime * 1e-9, n_swal);
     end else begin
       wait_for("lock", ok);
       hold(1000.0);

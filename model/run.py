@@ -10,6 +10,19 @@ and tuning.csv; the logic is rtl/*.sv (pll_ctrl). Each scenario runs from a fixe
              above the highest frequency of the tuning table (the logic unchanged)
 and prints the specification's figures (worst over N where the row says so):
   coldstart_us relock_us lor_periods lor_band_changes standby_search_steps oor_afc_error oor_false_locks
+With --dtc FILE (the DTC's measured table, dtc.csv: the model with the DTC in its reference path) the
+spread-spectrum scenarios run too, each from a fixed seed:
+  ssc        at N = 10 and 16: a cold start to lock, then CTRL[7] (ssc_en) written, SSC_NS of the mode
+             (the logic's gain word read SSC_G_NS after the write), then ssc_en cleared and SSC_OFF_NS more
+  ssc_lor    at N = 16: the reference stops for LOR_NS once the profile has run SSC_LOR_NS, and returns
+and print
+  ssc_spread_err_pct ssc_fmax_ppm ssc_fmod_khz ssc_track_ps ssc_lock_events ssc_lor_periods ssc_cal_pct
+  emi_120k_db emi_1m_db
+(docs/logic.md, "Spread-spectrum mode", gives each one's definition; the functions below too), with the
+quasi-peak reading and each scenario's CPU time as notes. The SSC keys of the parameter file (dtc_lsb,
+dtc_d0, dtc_codes, cmp_offset, cmp_t) come from --params, or, where it lacks them, from the params.txt
+beside the DTC's table (the provisional stand-in in tests/cases/model_dtc_tt/); the merged file goes to
+the run folder.
 with notes (lines starting with '*'). A figure whose event never came within the scenario's time-out
 is printed as that time-out, a lower bound that fails its row, and a note says so. The script exits
 non-zero when a scenario can't run (no logic, a build or simulation error, a garbled events file) and
@@ -25,7 +38,7 @@ Also, for the loop bench:
   band_search(...)  the band code and dlsb that the logic's search picks in the model at N
 
 Usage:
-  python3 model/run.py --params P --tuning T [--folder DIR] [--rtl DIR]
+  python3 model/run.py --params P --tuning T [--dtc D] [--folder DIR] [--rtl DIR]
   python3 model/run.py step --params P --tuning T [--n 16] [--step-ps 30] [--folder DIR]
   python3 model/run.py band --params P --tuning T [--n 16] [--folder DIR] [--rtl DIR]
 """
@@ -52,6 +65,21 @@ STBY_NS = 5000.0        # standby length in the relock scenario
 LOR_NS = 1000.0         # the reference's absence in the lor scenario
 OOR_MARGIN = 0.2        # the targets outside the range: 20 % below the lowest, above the highest
 PARALLEL = 2            # simulations at once
+# the spread-spectrum scenarios
+SSC_KEYS = ("dtc_lsb", "dtc_d0", "dtc_codes", "cmp_offset", "cmp_t")
+SSC_SEEDS = {10: 11, 16: 14}
+SEED_SSC_LOR = 21
+SSC_NS = 210000.0       # the mode's run: over six modulation periods (32 us each), the gain read at SSC_G_NS
+SSC_G_NS = 200000.0     # the calibration row's time after the mode's request
+SSC_OFF_NS = 20000.0    # after ssc_en is cleared: the return to zero spread takes at most 800 periods
+SSC_LOR_NS = 15000.0    # the profile's run before the reference stops in the ssc_lor scenario
+CODE_INT = 16           # the logic's integer-mode code (pll_ctrl's CODE_INT)
+D_STEP = 105            # the logic's delta step a period, in units of 2^-24 (ssc's D_STEP)
+SPREAD = 0.005          # the profile's bottom, 0.50 % down
+PROFILE_DEPTH = 0.9 * SPREAD   # the least depth of the logic's profile over which the tracking is measured
+M_PERIOD = 1600         # reference periods a modulation period
+EMI_PERIODS = 4         # modulation periods in the EMI record
+EMI_RATE = 4            # its points a reference period (model_tb +emi_record)
 
 
 class ModelError(Exception):
@@ -183,10 +211,26 @@ def build(folder, top, rtl=None, extra=()):
     return out
 
 
+CPU = {}   # CPU seconds of each simulation run by simulate(), by its name
+
+
 def simulate(vvp, args, folder, what):
     """Run a compiled top with plusargs; the log goes beside it. A $fatal or a failed assertion is
-    found by the caller in the events file's last line and in the log."""
-    log = run(["vvp", "-n", vvp] + [f"+{k}={v}" for k, v in args.items()], folder, what)
+    found by the caller in the events file's last line and in the log. Its CPU time (user + system, from
+    the child's own accounting) goes to CPU[what]."""
+    command = ["vvp", "-n", vvp] + [f"+{k}={v}" for k, v in args.items()]
+    try:
+        proc = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except OSError as error:
+        raise ModelError(f"{what}: cannot run vvp: {error}")
+    log = proc.stdout.read()
+    proc.stdout.close()
+    _, status, usage = os.wait4(proc.pid, 0)       # the child's own CPU time (Popen would reap it first)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    CPU[what] = usage.ru_utime + usage.ru_stime
+    if proc.returncode != 0:
+        tail = "\n".join(log.splitlines()[-15:])
+        raise ModelError(f"{what} failed (exit {proc.returncode}):\n{tail}")
     with open(os.path.join(folder, what.replace(" ", "_") + ".log"), "w") as handle:
         handle.write(log)
     if "FATAL" in log:
@@ -195,6 +239,9 @@ def simulate(vvp, args, folder, what):
 
 
 # ---- events and figures (product measurements, tested in tests/test_model_run.py) -----------------
+
+FLOAT_EVENTS = ("ssc_g",)     # events whose value is a real number (the logic's gain word, codes)
+
 
 def parse_events(path):
     """An events file -> {'scenario', 'n', 't_ref', 'failures', 'false_locks', 'events': [(t, name,
@@ -237,6 +284,8 @@ def parse_events(path):
                     raise ValueError
             elif name in ("mark", "timeout"):
                 out["events"].append((t, name, value))
+            elif name in FLOAT_EVENTS:
+                out["events"].append((t, name, float(value)))
             else:
                 out["events"].append((t, name, int(value)))
         except ValueError:
@@ -339,7 +388,31 @@ def scenario_args(params_path, tuning_path, scenario, n, seed, events, **extra):
     return args
 
 
-def run_scenarios(params_path, tuning_path, folder, rtl):
+def ssc_params(params_path, dtc_path, folder):
+    """The parameter file for the SSC scenarios: --params as it is when it holds the SSC keys, else
+    --params with the SSC keys of the params.txt beside the DTC's table appended, written into the run
+    folder. Returns (path, {key: value} of the SSC keys). Fails when neither holds all five."""
+    try:
+        return params_path, params_file.read_params(params_path, KEYS + list(SSC_KEYS))
+    except params_file.ParamsError:
+        pass
+    side = os.path.join(os.path.dirname(os.path.abspath(dtc_path)), "params.txt")
+    try:
+        extra = params_file.read_params(side, list(SSC_KEYS))
+    except params_file.ParamsError as error:
+        raise ModelError(f"the SSC keys {', '.join(SSC_KEYS)} are in neither {params_path} nor {side}: {error}")
+    os.makedirs(folder, exist_ok=True)
+    merged = os.path.join(folder, "params_ssc.txt")
+    with open(params_path) as handle:
+        text = handle.read()
+    with open(merged, "w") as handle:
+        handle.write(text.rstrip("\n") + f"\n# the SSC keys from {os.path.basename(os.path.dirname(side))}/params.txt\n")
+        for key in SSC_KEYS:
+            handle.write(f"{key} {extra[key]:.9g}\n")
+    return merged, params_file.read_params(merged, KEYS + list(SSC_KEYS))
+
+
+def run_scenarios(params_path, tuning_path, folder, rtl, dtc_path=None):
     """Every scenario; returns ({name: parsed events}, params, table)."""
     params_path, tuning_path = os.path.abspath(params_path), os.path.abspath(tuning_path)
     params = read_params(params_path)
@@ -348,6 +421,18 @@ def run_scenarios(params_path, tuning_path, folder, rtl):
     vvp = build(folder, "model_tb", rtl=rtl)
     f_low, f_high = table_range(table)
     plan = {}
+    if dtc_path is not None:
+        dtc_path = os.path.abspath(dtc_path)
+        read_dtc(dtc_path)
+        p_ssc, _ = ssc_params(params_path, dtc_path, folder)
+        for n in (10, 16):
+            plan[f"ssc_n{n}"] = scenario_args(
+                p_ssc, tuning_path, "ssc", n, SSC_SEEDS[n], os.path.join(folder, f"ssc_n{n}.events"),
+                dtc=dtc_path, record=os.path.join(folder, f"ssc_n{n}.record"), ssc_ns=SSC_NS, ssc_g_ns=SSC_G_NS,
+                ssc_off_ns=SSC_OFF_NS, **({"emi_record": os.path.join(folder, "ssc_n16.emi")} if n == 16 else {}))
+        plan["ssc_lor_n16"] = scenario_args(
+            p_ssc, tuning_path, "ssc_lor", 16, SEED_SSC_LOR, os.path.join(folder, "ssc_lor_n16.events"),
+            dtc=dtc_path, record=os.path.join(folder, "ssc_lor_n16.record"), ssc_lor_ns=SSC_LOR_NS)
     for n in N_ALL:
         plan[f"coldstart_n{n}"] = scenario_args(params_path, tuning_path, "coldstart", n, SEEDS[n],
                                                 os.path.join(folder, f"coldstart_n{n}.events"))
@@ -473,18 +558,416 @@ def figures(results):
     return got, notes
 
 
+# ---- the spread-spectrum mode's figures (product measurements, tested in tests/test_model_ssc.py) ----
+
+DTC_HEADERS = ("code,rise_s,fall_s", "code,delay_s")
+
+
+def read_dtc(path):
+    """The DTC's table (dtc.csv) -> [(code, rise_s, fall_s)], codes strictly rising from 0, delays
+    positive (`code,delay_s` rows serve both edges), as model/dtc.sv reads it. Fails otherwise."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read the DTC table {path}: {error}")
+    if not lines or lines[0].strip() not in DTC_HEADERS:
+        raise ModelError(f"{path}: header is not {' or '.join(DTC_HEADERS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        cells = line.split(",")
+        try:
+            code = int(cells[0])
+            rise = float(cells[1])
+            fall = float(cells[2]) if len(cells) == 3 else rise
+            if len(cells) not in (2, 3):
+                raise ValueError
+        except (ValueError, IndexError):
+            raise ModelError(f"{path} line {number}: not code,rise_s,fall_s: {line!r}")
+        if not (rise > 0 and fall > 0 and math.isfinite(rise) and math.isfinite(fall)) or not 0 <= code <= 4095:
+            raise ModelError(f"{path} line {number}: out of range: {line!r}")
+        if (not rows and code != 0) or (rows and code <= rows[-1][0]):
+            raise ModelError(f"{path} line {number}: codes must rise from 0: {line!r}")
+        rows.append((code, rise, fall))
+    if len(rows) < 2:
+        raise ModelError(f"{path}: fewer than two rows")
+    return rows
+
+
+def dtc_delay(table, code, edge=2):
+    """The DTC's delay (s) at a code, real-valued, interpolated linearly between rows as the model
+    does; edge 1: rising, 2: falling (the sampling edge)."""
+    if not table[0][0] <= code <= table[-1][0]:
+        raise ModelError(f"code {code} outside the DTC table's {table[0][0]} .. {table[-1][0]}")
+    k = 0
+    while k < len(table) - 2 and code > table[k + 1][0]:
+        k += 1
+    (c0, *d0), (c1, *d1) = table[k], table[k + 1]
+    a = (code - c0) / (c1 - c0)
+    return d0[edge - 1] + a * (d1[edge - 1] - d0[edge - 1])
+
+
+def true_gain(table, n, f_ref, low):
+    """The DTC's gain that the logic's word should hold: the codes g (real) for which the falling
+    edge's delay from code `low` to `low + g` is one wrap span, 2 / (N f_ref). Bisection; fails when
+    the table's range above `low` is shorter than a span."""
+    span = 2.0 / (n * f_ref)
+    lo, hi = 0.0, float(table[-1][0] - low)
+    if hi <= 0 or dtc_delay(table, low + hi) - dtc_delay(table, low) < span:
+        raise ModelError(f"the DTC table spans less than {span * 1e9:.3f} ns above code {low}")
+    for _ in range(80):
+        mid = (lo + hi) / 2
+        if dtc_delay(table, low + mid) - dtc_delay(table, low) < span:
+            lo = mid
+        else:
+            hi = mid
+    return (lo + hi) / 2
+
+
+def read_record(path):
+    """An SSC scenario's record (model_tb +record): one row a falling reference edge, `t_s
+    phase_cycles f_hz dm dcode dfb_ns` -> dict of lists. Fails when it is missing, garbled, short or
+    its times do not rise."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise ModelError(f"cannot read the record {path}: {error}")
+    out = {k: [] for k in ("t", "phase", "f", "dm", "code", "dfb")}
+    for number, line in enumerate(lines, 1):
+        cells = line.split()
+        try:
+            if len(cells) != 6:
+                raise ValueError
+            values = [float(c) for c in cells]
+        except ValueError:
+            raise ModelError(f"{path} line {number}: garbled: {line!r}")
+        if not all(math.isfinite(v) for v in values):
+            raise ModelError(f"{path} line {number}: not finite: {line!r}")
+        for key, value in zip(out, values):
+            out[key].append(value)
+    if len(out["t"]) < 3 or any(b <= a for a, b in zip(out["t"], out["t"][1:])):
+        raise ModelError(f"{path}: fewer than three rows, or times that do not rise")
+    return out
+
+
+def rows_between(record, t_from, t_to):
+    """Indices of the record's rows with t_from <= t <= t_to."""
+    return [k for k, t in enumerate(record["t"]) if t_from <= t <= t_to]
+
+
+def period_freqs(record, rows):
+    """The ring's mean frequency over each reference period between consecutive rows in `rows`
+    (Hz): (phase[k + 1] - phase[k]) / (t[k + 1] - t[k])."""
+    t, ph = record["t"], record["phase"]
+    return [(ph[k + 1] - ph[k]) / (t[k + 1] - t[k]) for k in rows[:-1]]
+
+
+def spread_and_fmax(freqs, n, f_ref):
+    """(down-spread, highest excess): (N f_ref - min f) / (N f_ref) and (max f - N f_ref) / (N f_ref)
+    over the reference-period mean frequencies freqs."""
+    if not freqs:
+        raise ModelError("no reference period to measure the spread over")
+    f0 = n * f_ref
+    return (f0 - min(freqs)) / f0, (max(freqs) - f0) / f0
+
+
+def modulation_rate(times, freqs, hysteresis=0.2):
+    """The modulation rate (Hz) of a frequency record: the mean interval between its downward passages
+    through the middle of its range (with a hysteresis of `hysteresis` of the range about it, so that a
+    wrap's blip or a step cannot count twice); needs three passages (two whole periods)."""
+    if len(freqs) < 3:
+        raise ModelError("the frequency record is too short for a modulation rate")
+    lo, hi = min(freqs), max(freqs)
+    if not hi > lo:
+        raise ModelError("the frequency record does not move: no modulation")
+    mid, band = (lo + hi) / 2, hysteresis * (hi - lo) / 2
+    passages, armed = [], False
+    for k, f in enumerate(freqs):
+        if f > mid + band:
+            armed = True
+        elif armed and f < mid - band:
+            passages.append(times[k])
+            armed = False
+    if len(passages) < 3:
+        raise ModelError(f"the frequency record passes its middle downwards {len(passages)} time(s), fewer than 3")
+    return (len(passages) - 1) / (passages[-1] - passages[0])
+
+
+def ideal_lag(record, rows, n, d_step_scale=2.0 ** -24):
+    """The ideal profile's lag (ring cycles) at each row of `rows` (from the first, 0): a ring locked to
+    reference edges delayed by the logic's delta sequence, delta = dm 2^-24, runs N / (1 + delta) cycles a
+    reference period. The delta that the logic's accumulator took at rising edge k (the record's row k)
+    reaches the DTC's output edges two periods on (code register, then the DTC's own register), so it
+    sets the ring's frequency between rows k + 1 and k + 2."""
+    lag, out = 0.0, [0.0]
+    dm = record["dm"]
+    for i, k in enumerate(rows[1:], 1):
+        j = rows[i - 1] - 1                # the row whose delta governs the period (rows[i-1], rows[i])
+        delta = dm[j] * d_step_scale if j >= 0 else 0.0
+        lag += n * delta / (1 + delta)
+        out.append(lag)
+    return out
+
+
+def tracking_error(record, rows, n, f_ref):
+    """The ring's phase against the ideal profile's at each row (s), and the profile's fitted delay tau
+    (s): e = (phase - N f_ref t + ideal lag) / (N f_ref), less a least-squares fit a + tau x, x = the
+    ideal profile's frequency offset N f_ref delta / (1 + delta) over N f_ref. The fit takes out the
+    profile's time origin: the ring follows the logic's profile through its pipeline and the DTC's mean
+    delay (a constant tau, some 2 to 5 ns), so a ring that follows it exactly leads the undelayed profile
+    by tau delta; the loop's tracking error (a square wave flipping at the triangle's corners), the
+    DTC's gain error and quantisation stay. The peak |e| is the tracking figure. Fails when the logic's
+    profile over the rows does not reach PROFILE_DEPTH (a mode that stopped, or never ran its triangle,
+    has nothing to track, and a flat ring would otherwise read a tracking of zero)."""
+    dm = record["dm"]
+    deepest = max((dm[k - 1] if k >= 1 else 0) for k in rows) * 2.0 ** -24 if rows else 0.0
+    if deepest < PROFILE_DEPTH:
+        raise ModelError(f"the logic's profile over these rows reaches only {deepest * 100:.4f} % (its bottom"
+                         f" {SPREAD * 100:.2f} %): there is no spread profile to track")
+    lag = ideal_lag(record, rows, n)
+    f0 = n * f_ref
+    raw, xs = [], []
+    for i, k in enumerate(rows):
+        raw.append((record["phase"][k] - f0 * record["t"][k] + lag[i] - record["phase"][rows[0]]
+                    + f0 * record["t"][rows[0]]) / f0)
+        delta = dm[k - 1] * 2.0 ** -24 if k >= 1 else 0.0
+        xs.append(delta / (1 + delta))
+    count = len(raw)
+    if count < 3:
+        raise ModelError("fewer than three rows to measure the tracking over")
+    mx, my = sum(xs) / count, sum(raw) / count
+    sxx = sum((x - mx) ** 2 for x in xs)
+    tau = sum((x - mx) * (y - my) for x, y in zip(xs, raw)) / sxx if sxx > 0 else 0.0
+    return [y - my - tau * (x - mx) for x, y in zip(xs, raw)], tau
+
+
+def lock_events(run_events, t_from, t_to):
+    """Lock drops, helper pulses, cycle slips and AFC errors in (t_from, t_to): lock falls, helper_pulse
+    events, slip events, afc_err rises."""
+    ev = run_events["events"]
+    drops = sum(1 for t, name, v in ev if name == "lock" and v == 0 and t_from < t < t_to)
+    pulses = sum(1 for t, name, v in ev if name == "helper_pulse" and t_from < t < t_to)
+    slips = sum(1 for t, name, v in ev if name == "slip" and t_from < t < t_to)
+    afc = len(rises(ev, "afc_err", t_from, t_to))
+    return {"lock_drops": drops, "helper_pulses": pulses, "slips": slips, "afc_errors": afc}
+
+
+def ssc_times(run_events):
+    """(ssc_enable mark, first ssc_on rise after it, ssc_disable mark or None, the end line's time)."""
+    ev = run_events["events"]
+    enable = first_time(ev, "mark", "ssc_enable", -1.0)
+    if enable is None:
+        raise ModelError("the SSC run has no ssc_enable mark")
+    on = first_time(ev, "ssc_on", 1, enable)
+    disable = first_time(ev, "mark", "ssc_disable", enable)
+    end = max(t for t, _, _ in ev)
+    return enable, on, disable, end
+
+
+def ssc_held(run_events, on, end):
+    """How long (s) the mode ran from its first ssc_on rise `on` (None: 0) until ssc_on fell or ssc_err
+    rose, whichever came first, or `end`."""
+    if on is None:
+        return 0.0
+    ev = run_events["events"]
+    stops = [t for t, name, v in ev if t > on and ((name == "ssc_on" and v == 0) or (name == "ssc_err" and v == 1))]
+    return min(stops + [end]) - on
+
+
+def read_phase_record(path):
+    """The EMI record (model_tb +emi_record): `t_s phase_cycles` rows, four a reference period ->
+    (times, phases). Fails when missing, garbled, short or not rising."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise ModelError(f"cannot read the EMI record {path}: {error}")
+    times, phases = [], []
+    for number, line in enumerate(lines, 1):
+        cells = line.split()
+        try:
+            if len(cells) != 2:
+                raise ValueError
+            t, ph = float(cells[0]), float(cells[1])
+        except ValueError:
+            raise ModelError(f"{path} line {number}: garbled: {line!r}")
+        times.append(t)
+        phases.append(ph)
+    if len(times) < 3 or any(b <= a for a, b in zip(times, times[1:])):
+        raise ModelError(f"{path}: fewer than three rows, or times that do not rise")
+    return times, phases
+
+
+def emi_figures(times, phases, n, f_ref, fs):
+    """(120 kHz, 1 MHz, quasi-peak) peak reductions (dB) of the fundamental, measure/emi.py on the
+    ring's excess phase over the record (whole modulation periods), sampled at fs."""
+    from measure import emi
+    from measure.signals import MeasureError
+    try:
+        phase = emi.excess_phase(times, phases, n * f_ref, fs)
+        return (emi.peak_reduction_db(phase, fs, 120e3), emi.peak_reduction_db(phase, fs, 1e6),
+                emi.quasi_peak_reduction_db(phase, fs, 120e3), phase)
+    except MeasureError as error:
+        raise ModelError(f"EMI: {error}")
+
+
+def ssc_figures(results, folder, dtc_table, f_ref):
+    """The SSC rows' figures from the SSC scenarios' events and records, with notes. A figure that a run
+    does not let be measured (the profile never started, a record too short for it, no gain word) is left
+    out, and a note says why: its row then reads "not measured" and fails, and the rest are still printed
+    (a mode that does not run must not hide the integer mode's figures). The worst of N = 10 and N = 16
+    is printed only where both were measured."""
+    got, notes = {}, []
+    each = {name: {} for name in ("ssc_spread_err_pct", "ssc_fmax_ppm", "ssc_fmod_khz", "ssc_track_ps",
+                                  "ssc_lock_events", "ssc_cal_pct")}
+
+    def measured(name, n, compute):
+        try:
+            each[name][n] = compute()
+        except ModelError as error:
+            notes.append(f"ssc N = {n}: {name} not measured: {error}")
+
+    for n in (10, 16):
+        r = results[f"ssc_n{n}"]
+        rec = read_record(os.path.join(folder, f"ssc_n{n}.record"))
+        enable, on, disable, end = ssc_times(r)
+        counts = lock_events(r, enable, end)
+        checks = r["failures"]
+        notes.append(f"ssc N = {n}: events " + ", ".join(f"{k} {v}" for k, v in counts.items())
+                     + f", failed checks of the model {checks}, from the request to the end ({(end - enable) * 1e6:.0f} us)")
+        held = ssc_held(r, on, end)
+        if held >= 2 * M_PERIOD / f_ref:
+            each["ssc_lock_events"][n] = sum(counts.values()) + checks
+        else:
+            notes.append(f"ssc N = {n}: ssc_lock_events not measured: the mode ran {held * 1e6:.2f} us without"
+                         f" ssc_err, under the row's two modulation periods ({2 * M_PERIOD / f_ref * 1e6:.0f} us)")
+        if on is None:
+            notes.append(f"ssc N = {n}: the profile never started (no ssc_on after the request): its spread, rate,"
+                         " tracking and gain are not measured")
+            continue
+        t_stop = disable if disable is not None else end
+        rows = rows_between(rec, enable, end)
+        ramp = rows_between(rec, on, t_stop)
+
+        def spread_pair():
+            spread, high = spread_and_fmax(period_freqs(rec, rows), n, f_ref)
+            s_ramp, h_ramp = spread_and_fmax(period_freqs(rec, ramp), n, f_ref)
+            notes.append(f"ssc N = {n}: request {enable * 1e6:.2f} us, profile from {on * 1e6:.2f} us (the start-up"
+                         f" estimate before it), down-spread {spread * 100:.4f} %, highest {high * 1e6:.1f} ppm over N"
+                         f" f_ref from the request to the end; over the profile alone {s_ramp * 100:.4f} %,"
+                         f" {h_ramp * 1e6:.1f} ppm")
+            return spread, high
+        try:
+            spread, high = spread_pair()
+            each["ssc_spread_err_pct"][n] = abs(spread * 100 - 0.5)
+            each["ssc_fmax_ppm"][n] = high * 1e6
+        except ModelError as error:
+            notes.append(f"ssc N = {n}: ssc_spread_err_pct and ssc_fmax_ppm not measured: {error}")
+        measured("ssc_fmod_khz", n, lambda: modulation_rate([rec["t"][k] for k in ramp[:-1]], period_freqs(rec, ramp)))
+
+        def track():
+            after = rows_between(rec, on + M_PERIOD / f_ref, t_stop)
+            err, tau = tracking_error(rec, after, n, f_ref)
+            peak = max(abs(e) for e in err) * 1e12
+            notes.append(f"ssc N = {n}: tracking {peak:.2f} ps peak over {len(after)} periods after the first"
+                         f" modulation period (the profile's fitted delay {tau * 1e9:.3f} ns)")
+            return peak
+        measured("ssc_track_ps", n, track)
+
+        def gain():
+            g_word = [v for t, name, v in r["events"] if name == "ssc_g"]
+            base = [v for t, name, v in r["events"] if name == "ssc_base"]
+            if not g_word or not base:
+                raise ModelError(f"ssc_n{n}: no ssc_g or ssc_base line")
+            g_true = true_gain(dtc_table, n, f_ref, CODE_INT + base[0])
+            err = abs(g_word[0] / g_true - 1) * 100
+            notes.append(f"ssc N = {n}: gain word {g_word[0]:.4f} codes against the table's {g_true:.4f} ({err:.3f} %)"
+                         f" {SSC_G_NS / 1e3:g} us after the request; half-span offset {base[0]} codes")
+            return err
+        measured("ssc_cal_pct", n, gain)
+        if n == 16:
+            try:
+                times, phases = read_phase_record(os.path.join(folder, "ssc_n16.emi"))
+                start = on + M_PERIOD / f_ref
+                first = next((k for k, t in enumerate(times) if t >= start), None)
+                need = EMI_PERIODS * M_PERIOD * EMI_RATE + 1
+                if first is None or len(times) - first < need or times[first + need - 1] > t_stop:
+                    raise ModelError(f"ssc_n16: the EMI record holds fewer than {EMI_PERIODS} modulation periods of"
+                                     " the profile after its first")
+                times, phases = times[first:first + need], phases[first:first + need]
+                fs = EMI_RATE * f_ref
+                e120, e1m, eqp, phase = emi_figures(times, phases, n, f_ref, fs)
+                with open(os.path.join(folder, "ssc_n16_excess_phase.txt"), "w") as handle:
+                    handle.write(f"# the ring's excess phase (rad) at {fs:.6g} Hz, {EMI_PERIODS} modulation periods"
+                                 f" from {times[0] * 1e6:.3f} us (N = 16)\n")
+                    handle.write("\n".join(f"{x:.9g}" for x in phase) + "\n")
+                got["emi_120k_db"], got["emi_1m_db"] = e120, e1m
+                notes.append(f"emi N = 16: quasi-peak reduction (CISPR band C/D, 120 kHz) {eqp:.2f} dB; power within"
+                             f" a Gaussian RBW (-3 dB width), maximised over its centre: 120 kHz {e120:.2f} dB, 1 MHz"
+                             f" {e1m:.2f} dB")
+            except ModelError as error:
+                notes.append(f"ssc N = 16: emi_120k_db and emi_1m_db not measured: {error}")
+    for name, by_n in each.items():
+        if sorted(by_n) != [10, 16]:
+            notes.append(f"{name}: not printed (measured at N = {', '.join(map(str, sorted(by_n))) or 'neither'}; the"
+                         " row takes the worst of N = 10 and N = 16)")
+            continue
+        if name == "ssc_fmod_khz":
+            got[name] = max(by_n.values(), key=lambda f: abs(f - 31.25e3)) / 1e3
+            notes.append("ssc_fmod_khz: " + ", ".join(f"{by_n[k] / 1e3:.4f} kHz" for k in (10, 16)) + " at N = 10, 16"
+                         " (the one farther from 31.25 kHz printed)")
+        else:
+            got[name] = max(by_n.values())
+    r = results["ssc_lor_n16"]
+    missing = first_time(r["events"], "ref_missing", 1, -1.0)
+    if missing is None or level_at(r["events"], "lock", missing) != 1 or level_at(r["events"], "ssc_on", missing) != 1:
+        notes.append("ssc_lor: not locked in SSC when the reference stopped; ssc_lor_periods printed as the time-out")
+        got["ssc_lor_periods"] = T_MAX_NS * 1e-9 * f_ref
+    else:
+        periods = lor_periods(r)
+        got["ssc_lor_periods"] = periods if periods is not None else T_MAX_NS * 1e-9 * f_ref
+        back = first_time(r["events"], "ref_back", 1, missing)
+        again = first_time(r["events"], "ssc_on", 1, back) if back is not None else None
+        relock = lock_time(r, "ref_back", 1) if back is not None else None
+        notes.append("ssc_lor: relock in integer mode "
+                     + (f"{relock * 1e6:.3f} us" if relock is not None else "none") + " after the return; the profile again "
+                     + (f"{(again - back) * 1e6:.2f} us after it" if again is not None else "never")
+                     + f"; band changes while missing {code_changes(r['events'], missing, back or math.inf)}")
+    return got, notes
+
+
+SSC_ORDER = ["ssc_spread_err_pct", "ssc_fmax_ppm", "ssc_fmod_khz", "ssc_track_ps", "ssc_lock_events",
+             "ssc_lor_periods", "ssc_cal_pct", "emi_120k_db", "emi_1m_db"]
+
+
 ORDER = ["coldstart_us", "relock_us", "lor_periods", "lor_band_changes", "standby_search_steps",
          "oor_afc_error", "oor_false_locks"]
 
 
 def main_scenarios(args):
-    results, params, table, (f_low, f_high) = run_scenarios(args.params, args.tuning, args.folder, args.rtl)
-    got, notes = figures(results)
+    results, params, table, (f_low, f_high) = run_scenarios(args.params, args.tuning, args.folder, args.rtl,
+                                                            args.dtc)
+    got, notes = figures({k: v for k, v in results.items() if not k.startswith("ssc")})
+    order = list(ORDER)
+    if args.dtc:
+        ssc_got, ssc_notes = ssc_figures(results, args.folder, read_dtc(args.dtc), read_params(args.params)["f_ref"])
+        got.update(ssc_got)
+        notes += ssc_notes
+        order += SSC_ORDER
+        # the SSC runs' failed checks are counted in ssc_lock_events (ssc_figures), not as the run's errors
+        got["check_failures"] += results["ssc_lor_n16"]["failures"]
+    for name in sorted(CPU):
+        notes.append(f"cpu {name}: {CPU[name]:.1f} s")
     print(f"* model (real-number SystemVerilog, Icarus) around rtl/pll_ctrl, parameters {args.params}"
           f" (corner {params['corner']}), tuning table {f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz")
     for note in notes:
         print(f"* {note}")
-    for name in ORDER:
+    for name in order:
+        if name not in got and name in SSC_ORDER:
+            continue            # not measured: its note says why, and its row reads "not measured"
         value = got[name]
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if got["check_failures"]:
@@ -598,6 +1081,7 @@ def main(argv):
     parser.add_argument("--tuning", required=True)
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "model"))
     parser.add_argument("--rtl", default=os.path.join(ROOT, "rtl"))
+    parser.add_argument("--dtc", default=None, help="the DTC's table (dtc.csv): run the SSC scenarios too")
     parser.add_argument("--n", type=int, default=16, choices=N_ALL)
     parser.add_argument("--step-ps", type=float, default=30.0)
     args = parser.parse_args(argv)

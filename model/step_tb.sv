@@ -28,7 +28,7 @@ module step_tb;
   coreclk_model m (.ref_in(ref_in), .band4(band[4]), .band3(band[3]), .band2(band[2]), .band1(band[1]),
     .band0(band[0]), .dlsb(dlsb), .ndiv1(ndiv[1]), .ndiv0(ndiv[0]), .vt_lo(1'b0), .vt_hi(1'b0),
     .fll_en(fll_en), .ss_en(ss_en), .ring_en(ring_en), .bias_en(bias_en), .div_rstb(div_rstb),
-    .gate_en(1'b0), .pw1(ndiv[1]), .pw0(ndiv[0]), .ref_o(ref_o), .fb(fb), .fll_up(fll_up), .fll_dn(fll_dn), .clk_out(),
+    .gate_en(1'b0), .pw1(ndiv[1]), .pw0(ndiv[0]), .ref_o(ref_o), .fb(fb), .fll_up(fll_up), .fll_dn(fll_dn), .clk_out(), .dcode(12'd0), .dtc_en(1'b1), .swal(1'b0), .cmp(),
     .failures(failures));
 
   initial begin

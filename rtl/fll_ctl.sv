@@ -77,6 +77,7 @@ module fll_ctl #(
   input  logic fll_up,
   input  logic fll_dn,
   input  logic fll_req,     // sequencer: helper wanted (helper, sub-sampling and locked states)
+  input  logic blank,       // ssc: hold the detector off over the next period (a large probe of the DTC)
   input  logic ss_on,       // sequencer: ss_en is high
   input  logic lor_fb,      // loss of reference, fb domain
   input  logic fb,          // the divided clock (the stuck-dn guard)
@@ -104,8 +105,13 @@ module fll_ctl #(
   logic lock_f1, lock_fb, dn_stuck;
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) arm <= 1'b0;
-    else        arm <= fll_req & ~stuck_r2;
+    else        arm <= fll_req & ~stuck_r2 & ~blank;
   assign fll_en = arm & ~lor_fb & ~dn_stuck;
+  // blank (ssc, a ref-domain register set on the rising edge whose code carries a probe of up to half
+  // a ring period) holds arm low from the falling edge after it to the next falling edge: the helper's
+  // detector is off over the DTC's delayed edge that carries the probe and over the fb edge paired with
+  // it (fb rises within -1.5 .. +6 ns of a ref rising edge), and starts again mid-period, as always.
+  // The silent count goes on (counting follows fll_req): a blanked period carries no event.
 
   // ---- stuck-dn guard (fb domain, see the head) ----
   always_ff @(negedge fb or negedge rst_n)

@@ -7,12 +7,17 @@
 // Parts (one module a file): seq (start-up sequencer and the loop's state), afc (band search),
 // fbcnt (fb edges since the divider's release, for the search and the sequencer), fll_ctl (the
 // helper's enable, hand-over, false-lock remedy), pulse_catch (helper pulses to events), lockdet
-// (lock flag, loss of reference), stby (standby), regs (register block), sync2 and rstsync.
+// (lock flag, loss of reference), stby (standby), ssc (the spread-spectrum mode: the DTC's code,
+// the divider's swallow, the DTC gain's calibration), regs (register block), sync2 and rstsync.
 // Every wait is a parameter in reference periods; each module's head gives its default and the
 // block-bench figure it comes from. docs/logic.md describes registers, sequences and timing.
 //
 // pw1..pw0: the pulser's pulse-width code, CTRL[3:2] (regs: it follows nsel unless written with
 // pw_keep), so that the pumps' gain scales with N.
+// The spread-spectrum mode's ports: dcode11..dcode0 (the DTC's code, changing on ref rising edges
+// only; CODE_INT in integer mode), dtc_en (the DTC runs whenever the ring may run: ring_en), swal (the
+// divider's swallow request, changing on ref falling edges only) and cmp (ph_cmp's sign, sampled on
+// ref rising edges). With ssc_en low they hold CODE_INT, ring_en and 0: integer mode as before.
 module pll_ctrl #(
   parameter int  K_VL       = 32,
   parameter int  K_VH       = 48,
@@ -25,7 +30,8 @@ module pll_ctrl #(
   parameter int  RETRY_MAX  = 0,
   parameter bit  STBY_BIAS_OFF = 1'b0,
   parameter int  KEPT_MAX   = 300,
-  parameter logic [5:0] LOCK_DEFAULT = 6'd16
+  parameter logic [5:0] LOCK_DEFAULT = 6'd16,
+  parameter int  CODE_INT   = 16
 ) (
   input  logic \ref ,     // the reference; 'ref' is a SystemVerilog keyword, so it is escaped
   input  logic fb,
@@ -45,6 +51,7 @@ module pll_ctrl #(
   input  logic reg_wdata2,
   input  logic reg_wdata1,
   input  logic reg_wdata0,
+  input  logic cmp,
   output logic band4,
   output logic band3,
   output logic band2,
@@ -73,7 +80,21 @@ module pll_ctrl #(
   output logic reg_rdata0,
   output logic lock,
   output logic lor,
-  output logic afc_err
+  output logic afc_err,
+  output logic dcode11,
+  output logic dcode10,
+  output logic dcode9,
+  output logic dcode8,
+  output logic dcode7,
+  output logic dcode6,
+  output logic dcode5,
+  output logic dcode4,
+  output logic dcode3,
+  output logic dcode2,
+  output logic dcode1,
+  output logic dcode0,
+  output logic dtc_en,
+  output logic swal
 );
   localparam int CW = 7;
 
@@ -94,6 +115,7 @@ module pll_ctrl #(
   logic [7:0] rdata;
   logic [3:0] state;
   logic       afc_busy;
+  logic       ovr_wr, ssc_en, ssc_on, ssc_cal, ssc_err;
 
   regs #(.LOCK_DEFAULT(LOCK_DEFAULT)) u_regs (
     .ref_clk(ref_clk), .rst_n(rst_n), .reg_cs(reg_cs), .reg_we(reg_we),
@@ -101,9 +123,9 @@ module pll_ctrl #(
     .reg_wdata({reg_wdata7, reg_wdata6, reg_wdata5, reg_wdata4,
                 reg_wdata3, reg_wdata2, reg_wdata1, reg_wdata0}),
     .band_use(band), .dlsb_use(dlsb), .lock(lock), .lor(lor), .afc_err(afc_err),
-    .busy(afc_busy), .state(state),
+    .busy(afc_busy), .state(state), .ssc_on(ssc_on), .ssc_cal(ssc_cal), .ssc_err(ssc_err),
     .nsel(nsel), .pw(pw), .band_ovr(band_ovr), .ovr_band(ovr_band), .ovr_dlsb(ovr_dlsb),
-    .lockcnt(lockcnt), .restart(restart), .rdata(rdata));
+    .lockcnt(lockcnt), .restart(restart), .ovr_wr(ovr_wr), .ssc_en(ssc_en), .rdata(rdata));
 
   assign {reg_rdata7, reg_rdata6, reg_rdata5, reg_rdata4,
           reg_rdata3, reg_rdata2, reg_rdata1, reg_rdata0} = rdata;
@@ -135,10 +157,10 @@ module pll_ctrl #(
 
   // ---- helper ----
   logic fll_req, ss_q, up_ev, dn_ev, quiet, ss_req, fight, retry_ok, fight_ack, retry_clr, lor_fb;
-  logic aside, mon, slip_ref, moved, lock_q, lock_cut, missed, resettle;
+  logic aside, mon, slip_ref, moved, lock_q, lock_cut, missed, resettle, fll_blank;
   fll_ctl #(.SILENT_N(SILENT_N), .SILENT_LONG(SILENT_LONG), .FIGHT_N(FIGHT_N), .RETRY_MAX(RETRY_MAX)) u_fll (
     .ref_clk(ref_clk), .rst_n(rst_n), .fll_up(fll_up), .fll_dn(fll_dn),
-    .fll_req(fll_req), .ss_on(ss_q), .lor_fb(lor_fb), .fb(fb), .locked(lock_q), .retry_clr(retry_clr),
+    .fll_req(fll_req), .blank(fll_blank), .ss_on(ss_q), .lor_fb(lor_fb), .fb(fb), .locked(lock_q), .retry_clr(retry_clr),
     .fight_ack(fight_ack), .fll_en(fll_en), .up_ev(up_ev), .dn_ev(dn_ev), .quiet(quiet),
     .ss_req(ss_req), .fight(fight), .retry_ok(retry_ok), .lock_cut(lock_cut),
     .missed(missed));
@@ -151,6 +173,29 @@ module pll_ctrl #(
     .div_rstb(div_rstb), .lock_ok(lock_ok),
     .lor_fb(lor_fb), .lor_ref(lor_ref), .mon(mon), .resettle(resettle), .slip_ref(slip_ref),
     .moved(moved));
+
+  // ---- the spread-spectrum mode ----
+  // In SSC the DTC's delay moves ref_d (and fb, which follows it) against the undelayed ref by up to a
+  // wrap span (4 ns) and back at each wrap, so lockdet's crossing watch (fb's edges against ref's, the
+  // frequency check with the helper aside) would read the profile as movement: it is masked while the
+  // profile runs. The slip watch stays: fb against ref stays within [offset, offset + a span], a sum
+  // within +-1.
+  logic [11:0] dcode;
+  logic        moved_use, dn_side;
+  // the direction of the helper's last event: dn means the lock point lies at the dead zone's dn edge
+  // (fb early), where the ramp's drift would take it out (ssc's half-span shift)
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) dn_side <= 1'b0;
+    else if (dn_ev && !up_ev) dn_side <= 1'b1;
+    else if (up_ev && !dn_ev) dn_side <= 1'b0;
+  ssc #(.CODE_INT(CODE_INT)) u_ssc (
+    .ref_clk(ref_clk), .rst_n(rst_n), .ssc_en(ssc_en), .nsel(nsel_use), .locked(lock_q),
+    .loop_on(ss_q), .stop(restart | ovr_wr), .cmp(cmp), .lor_fb(lor_fb), .dn_side(dn_side), .dcode(dcode), .swal(swal),
+    .fll_blank(fll_blank), .ssc_on(ssc_on), .ssc_cal(ssc_cal), .ssc_err(ssc_err));
+  assign moved_use = moved & ~ssc_on;
+  assign {dcode11, dcode10, dcode9, dcode8, dcode7, dcode6, dcode5, dcode4,
+          dcode3, dcode2, dcode1, dcode0} = dcode;
+  assign dtc_en = ring_en;
 
   // ---- standby ----
   logic st_allow, st_active, st_ring_off, st_bias_off, st_done, st_short;
@@ -166,7 +211,7 @@ module pll_ctrl #(
     .afc_vt_lo(afc_vt_lo), .afc_vt_hi(afc_vt_hi), .afc_band(afc_band), .afc_dlsb(afc_dlsb),
     .afc_start(afc_start), .afc_run(afc_run), .pull_err(pull_err), .n_load(n_load), .fbcnt(fbcnt),
     .ss_req(ss_req), .fight(fight), .missed(missed), .resettle(resettle), .retry_ok(retry_ok),
-    .fight_ack(fight_ack), .aside(aside), .mon(mon), .slip_ref(slip_ref), .moved(moved),
+    .fight_ack(fight_ack), .aside(aside), .mon(mon), .slip_ref(slip_ref), .moved(moved_use),
     .retry_clr(retry_clr),
     .lock_ok(lock_ok), .lor_ref(lor_ref), .lor_arm(lor_arm),
     .lor_wide(lor_wide), .st_short(st_short),

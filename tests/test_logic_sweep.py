@@ -1,5 +1,6 @@
 """Tests of the logic bench's reading of its seeded scenario sweep (benches/logic.py: parse_case,
-summarise, run_case, build and the sweep's settings).
+summarise, run_case, build and the sweep's settings), of the model's inputs it writes (inputs: the
+parameter set with the DTC's keys merged in) and of its two deterministic parts (run_logic_tb).
 
 Known outputs: tests/cases/logic_sweep/ holds two cases as benches/logic/sweep_tb.sv printed them in
 the logic bench (seed 3 passing, seed 10 failing: a restart request lost after a reference gap), with
@@ -173,6 +174,99 @@ class Runs(unittest.TestCase):
             bench.build(src, "broken_tb", self.dir)
         with self.assertRaisesRegex(bench.BenchError, "missing"):
             bench.build(os.path.join(self.dir, "nothing_tb.sv"), "nothing_tb", self.dir)
+
+
+class Inputs(unittest.TestCase):
+    """The model's inputs (benches/logic.py inputs): the committed parameter set with the DTC's table, the
+    DTC's and the comparator's keys merged from the table's folder where the set lacks them."""
+
+    def setUp(self):
+        self.dir = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.dir)
+
+    def folder(self, name, files):
+        path = os.path.join(self.dir, name)
+        os.makedirs(path)
+        for file, text in files.items():
+            with open(os.path.join(path, file), "w") as handle:
+                handle.write(text)
+        return path
+
+    def test_the_committed_sets_merge(self):
+        args = bench.inputs(self.dir)
+        self.assertEqual([a.split("=", 1)[0] for a in args], ["+params", "+tuning", "+dtc"])
+        merged = args[0].split("=", 1)[1]
+        self.assertEqual(merged, os.path.join(self.dir, "params_dtc.txt"))
+        keys = bench.read_keys(merged)
+        main = bench.read_keys(os.path.join(bench.PARAMS, "params.txt"))
+        self.assertEqual({k: keys[k] for k in main}, main)
+        self.assertEqual(keys["dtc_lsb"], "2.4e-12")
+        self.assertEqual(keys["cmp_t"], "3e-10")
+        self.assertTrue(args[2].endswith(os.path.join("model_dtc_tt", "dtc.csv")))
+
+    def test_a_set_that_holds_the_keys_is_used_as_it_is(self):
+        params = self.folder("p", {"params.txt": "f_ref 5e7\n" + "".join(f"{k} 1\n" for k in bench.SSC_KEYS),
+                                   "tuning.csv": "x\n"})
+        dtc = self.folder("d", {"dtc.csv": "code,delay_s\n"})
+        args = bench.inputs(self.dir, params, dtc)
+        self.assertEqual(args[0], "+params=" + os.path.join(params, "params.txt"))
+        self.assertFalse(os.path.exists(os.path.join(self.dir, "params_dtc.txt")))
+
+    def test_missing_keys_and_files_fail(self):
+        params = self.folder("p", {"params.txt": "f_ref 5e7\n", "tuning.csv": "x\n"})
+        short = self.folder("d", {"dtc.csv": "code,delay_s\n", "params.txt": "dtc_lsb 2e-12\ncmp_t 3e-10\n"})
+        with self.assertRaisesRegex(bench.BenchError, "dtc_d0, dtc_codes, cmp_offset"):
+            bench.inputs(self.dir, params, short)
+        bare = self.folder("e", {"dtc.csv": "code,delay_s\n"})
+        with self.assertRaisesRegex(bench.BenchError, "in neither"):
+            bench.inputs(self.dir, params, bare)
+        with self.assertRaisesRegex(bench.BenchError, "missing"):
+            bench.inputs(self.dir, params, self.folder("f", {}))
+
+    def test_a_garbled_line_fails(self):
+        params = self.folder("p", {"params.txt": "f_ref 5e7 Hz\n", "tuning.csv": "x\n"})
+        with self.assertRaisesRegex(bench.BenchError, "line 1"):
+            bench.inputs(self.dir, params)
+
+
+class DeterministicParts(unittest.TestCase):
+    """The deterministic run's parts (run_logic_tb) with tiny stand-ins for logic_tb."""
+
+    def setUp(self):
+        if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+            self.fail("iverilog or vvp is not on PATH")
+        self.dir = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.dir)
+
+    def compile(self, body):
+        src = os.path.join(self.dir, "stand_in.sv")
+        with open(src, "w") as handle:
+            handle.write("module stand_in;\n" + body + "\nendmodule\n")
+        vvp = os.path.join(self.dir, "stand_in.vvp")
+        code, out = bench.run(["iverilog", "-g2012", "-o", vvp, src], self.dir, "iverilog")
+        self.assertEqual(code, 0, out)
+        return vvp
+
+    def test_a_part_is_read_with_its_plusarg(self):
+        vvp = self.compile('string p; initial begin if (!$value$plusargs("part=%s", p)) p = "none";'
+                           ' $display("case x_%s: FAIL (y)", p); $display("failures = %0d", p == "ssc" ? 3 : 1); $finish; end')
+        failures, cases, _ = bench.run_logic_tb(vvp, self.dir, "ssc", [])
+        self.assertEqual((failures, cases), (3, ["case x_ssc: FAIL (y)"]))
+        self.assertTrue(os.path.isfile(os.path.join(self.dir, "logic_tb_ssc.log")))
+        self.assertIn("vvp logic_tb ssc", bench.CPU)
+        self.assertEqual(bench.run_logic_tb(vvp, self.dir, "int", [])[0], 1)
+
+    def test_a_part_without_its_figure_or_that_stops_fails(self):
+        vvp = self.compile('initial begin $display("case x: pass"); $finish; end')
+        with self.assertRaisesRegex(bench.BenchError, "failures = N"):
+            bench.run_logic_tb(vvp, self.dir, "int", [])
+        vvp = self.compile('initial $fatal(1, "model: no +dtc");')
+        with self.assertRaisesRegex(bench.BenchError, "stopped"):
+            bench.run_logic_tb(vvp, self.dir, "ssc", [])
 
 
 class Settings(unittest.TestCase):

@@ -50,6 +50,9 @@ module ctrl_tb;
   wire [4:0] band;
   wire dlsb, ndiv1, ndiv0, vt_lo, vt_hi, fll_en, ss_en, ring_en, bias_en, div_rstb, gate_en, pw1, pw0;
   wire lock, lor, afc_err;
+  wire [11:0] dcode;    // the spread-spectrum mode's ports: cmp held low, the outputs unused (no DTC here)
+  wire dtc_en, swal;
+  wire cmp = 1'b0;
   wire [7:0] rdata;
 
   pll_ctrl dut (
@@ -63,7 +66,10 @@ module ctrl_tb;
     .gate_en(gate_en), .pw1(pw1), .pw0(pw0),
     .reg_rdata7(rdata[7]), .reg_rdata6(rdata[6]), .reg_rdata5(rdata[5]), .reg_rdata4(rdata[4]),
     .reg_rdata3(rdata[3]), .reg_rdata2(rdata[2]), .reg_rdata1(rdata[1]), .reg_rdata0(rdata[0]),
-    .lock(lock), .lor(lor), .afc_err(afc_err));
+    .lock(lock), .lor(lor), .afc_err(afc_err),
+    .cmp(cmp), .dcode11(dcode[11]), .dcode10(dcode[10]), .dcode9(dcode[9]), .dcode8(dcode[8]), .dcode7(dcode[7]),
+    .dcode6(dcode[6]), .dcode5(dcode[5]), .dcode4(dcode[4]), .dcode3(dcode[3]), .dcode2(dcode[2]), .dcode1(dcode[1]),
+    .dcode0(dcode[0]), .dtc_en(dtc_en), .swal(swal));
 
   // ---- reference ----
   real t_last_ref = 0.0;

@@ -60,6 +60,52 @@
 //   stby_search, stby_pullin   standby asked for during the band search (taken when it ends) or the
 //               helper's pull-in, left 0.4 us after it is taken: lock again, only at N f_ref (checks: lock_freq),
 //               held for 100 periods.
+// Cases of the spread-spectrum mode (SSC; the specification's spread-spectrum page, "Behaviour"), with the
+// DTC in the model's reference path (+dtc=FILE, the table of tests/cases/model_dtc_tt); from a power-on at
+// N = 16, one after another. The ring's mean frequency is taken over each reference period and over the
+// last 16; a watch over a span of SSC counts what the row ssc_lock_held counts (lock falls, helper pulses
+// at fll_up or fll_dn, rises of the logic's slip watch, afc_err rises), keeps the highest period's
+// frequency above N f_ref (the row ssc_fmax: at most 20 ppm) and, in lock, the steps of the helper's phase
+// error fb - ref_d from one period to the next (at most 1.5 ring periods: at a wrap the swallow takes out
+// the code's drop of two ring periods in the same period, the helper's detector sees no step; the
+// half-span shift is one ring period, a probe at most half of one); ssc_on, ssc_cal and ssc_err are read through
+// the register port (BAND [7] and [6], LOCKCFG [7]). The entry's envelope: in the 64 periods after ssc_on
+// is read high, each period's frequency within 20 ppm above N f_ref and at most j + 4 steps of the
+// profile (6.25 ppm a period) and 200 ppm below it in period j (the mode starts from zero spread and
+// moves nothing at once). A relock in integer mode: ssc_on low at lock's rise, the ring within 0.1 %
+// of N f_ref (the sweep's bar) over the 16 periods after it.
+//   ssc_entry   locked, ssc_en written: ssc_on within 400 periods, the entry's envelope, then over 1400
+//               periods from ssc_on the lowest 16-period mean 0.5 +- 0.05 % below N f_ref (the profile's
+//               bottom, 780 to 1350 periods after ssc_on: 800 of slope and the start-up estimate's hold), every
+//               wrap of the DTC code (a drop of more than 0.4 of a span's codes) with its swallow (one fewer: the
+//               half-span shift), and the watch from the request: no event, no period over N f_ref by
+//               more than 20 ppm.
+//   ssc_lor     in SSC far down the profile, the reference stops: lock low and lor high within 4 periods
+//               (and checks), the band and DTC codes frozen and swal low at every fb edge once lor is up;
+//               after 1 us it returns: relock within 5 us in integer mode, lor low, no search step, SSC
+//               again (within 400 periods) inside the entry's envelope.
+//   ssc_stby    300 periods into the profile, stby_req: within 4 periods gate, loops and lock off, ssc_on
+//               reads 0; band code kept; on the exit (2 us later) no search step, relock within 1.5 us in
+//               integer mode, SSC again inside the entry's envelope.
+//   ssc_disable 250 periods into the profile, ssc_en cleared: the 16-period mean back within 40 ppm of
+//               N f_ref after 0.7 to 1 times the periods that its spread took (along the slope, not at
+//               once), ssc_on low, then the DTC code and the ring's frequency held for 100 periods; the
+//               watch: no event, no period over N f_ref by more than 20 ppm.
+//   ssc_new_n   in SSC at N = 16, nsel 10 written with ssc_en: the divide ratio changes only with ssc_on and
+//               lock low, relock in integer mode at 10 f_ref, SSC again (the start-up estimate at the new N)
+//               inside the entry's envelope, below -0.2 % within 700 periods, the watch from ssc_on: no
+//               event, no period over N f_ref by more than 20 ppm (at N = 10 a wrap's two ring periods,
+//               4 ns, lie far beyond the helper's dead zone: a swallow out of step with the code's drop
+//               gives helper pulses).
+//   ssc_early   a power-on with ssc_en in the first CTRL write: until lock ssc_on low, the DTC code
+//               constant and swal low; the lock in integer mode; then SSC inside the entry's envelope.
+//   ssc_cal     the model's DTC table scaled by 1.1 (a delay per code 10 % over the logic's design LSB), a
+//               power-on, ssc_en written in lock: 200 us later the logic's gain word within 0.2 % of the
+//               table's (the codes whose falling-edge delay from CODE_INT plus the half-span offset is one
+//               wrap span, 2 / (N f_ref)), ssc_cal 1 and ssc_err 0; the watch over the 200 us: no event, no
+//               period over N f_ref by more than 20 ppm. N = 16 only (200 us of SSC); the table is put back.
+// +part=int runs the cases above the SSC ones, +part=ssc the SSC cases alone (benches/logic.py runs the
+// two parts as two simulations), none both.
 // Every clk_out pulse of the run is judged by checks (gate_runt, gate_cut); a run in which none was
 // judged fails. Prints one line a case, the count of clk_out pulses judged, and `failures = N` last (N:
 // failed checks of the cases, of the model and of checks). Exits through $finish; benches/logic.py reads the last line.
@@ -71,6 +117,8 @@ module logic_tb;
   wire [4:0] band;
   wire dlsb, ndiv1, ndiv0, vt_lo, vt_hi, fll_en, ss_en, ring_en, bias_en, div_rstb, gate_en, pw1, pw0;
   wire lock, lor, afc_err, ref_o, fb, fll_up, fll_dn, clk_out;
+  wire [11:0] dcode;    // the spread-spectrum mode's ports between the logic and the model
+  wire dtc_en, swal, cmp;
   integer mfail, cfail, fails;
   real period = 0.0, t_missing = 0.0, f_lo, f_hi;
   reg  ref_run = 0, ref_lost = 0, ovr = 0;
@@ -80,7 +128,7 @@ module logic_tb;
     .band0(band[0]), .dlsb(dlsb), .ndiv1(ndiv1), .ndiv0(ndiv0), .vt_lo(vt_lo), .vt_hi(vt_hi),
     .fll_en(fll_en), .ss_en(ss_en), .ring_en(ring_en), .bias_en(bias_en), .div_rstb(div_rstb),
     .gate_en(gate_en), .pw1(pw1), .pw0(pw0), .ref_o(ref_o), .fb(fb), .fll_up(fll_up), .fll_dn(fll_dn),
-    .clk_out(clk_out), .failures(mfail));
+    .clk_out(clk_out), .dcode(dcode), .dtc_en(dtc_en), .swal(swal), .cmp(cmp), .failures(mfail));
 
   pll_ctrl dut (.\ref (ref_o), .fb(fb), .fll_up(fll_up), .fll_dn(fll_dn), .pgood(pgood), .stby_req(stby_req),
     .reg_cs(reg_cs), .reg_we(reg_we), .reg_addr1(reg_addr[1]), .reg_addr0(reg_addr[0]),
@@ -91,7 +139,10 @@ module logic_tb;
     .ring_en(ring_en), .bias_en(bias_en), .div_rstb(div_rstb), .gate_en(gate_en), .pw1(pw1), .pw0(pw0),
     .reg_rdata7(reg_rdata[7]), .reg_rdata6(reg_rdata[6]), .reg_rdata5(reg_rdata[5]), .reg_rdata4(reg_rdata[4]),
     .reg_rdata3(reg_rdata[3]), .reg_rdata2(reg_rdata[2]), .reg_rdata1(reg_rdata[1]), .reg_rdata0(reg_rdata[0]),
-    .lock(lock), .lor(lor), .afc_err(afc_err));
+    .lock(lock), .lor(lor), .afc_err(afc_err),
+    .cmp(cmp), .dcode11(dcode[11]), .dcode10(dcode[10]), .dcode9(dcode[9]), .dcode8(dcode[8]), .dcode7(dcode[7]),
+    .dcode6(dcode[6]), .dcode5(dcode[5]), .dcode4(dcode[4]), .dcode3(dcode[3]), .dcode2(dcode[2]), .dcode1(dcode[1]),
+    .dcode0(dcode[0]), .dtc_en(dtc_en), .swal(swal));
 
   checks chk (.pgood(pgood), .ref_clk(ref_o), .fb(fb), .lock(lock), .lor(lor), .afc_err(afc_err), .vt_lo(vt_lo), .vt_hi(vt_hi),
     .gate_en(gate_en), .ring_en(ring_en), .fll_en(fll_en), .div_rstb(div_rstb), .clk_out(clk_out), .band(band), .dlsb(dlsb),
@@ -610,48 +661,541 @@ module logic_tb;
     $display("case %s: %s (target %0.1f MHz, afc_err after %0.1f ns)", name, fails == f0 ? "pass" : "FAIL", target / 1e6, w);
   endtask
 
+  // ---- the spread-spectrum mode's cases (the specification's spread-spectrum page, "Behaviour") ----
+  // The ring's mean frequency over each reference period (rising edges of the undelayed reference, as the
+  // model's checks take it) and over the last 16, against N f_ref; a watch over a span of SSC that counts
+  // what the row ssc_lock_held counts (lock drops, helper pulses, the logic's slip watch, afc_err rises),
+  // keeps the highest period's frequency (the row ssc_fmax) and the lowest 16-period mean, and counts the
+  // DTC code's wraps (a drop of more than WRAP_PART of a span's codes between two codes) and the divider's swallows.
+  localparam real SSC_DELTA = 0.005;          // the profile's down-spread (the specification's 0.5 %)
+  localparam real SSC_STEP = 0.005 / 800.0;   // its step a reference period: 800 periods down, 800 up
+  localparam real FMAX = 20e-6;               // ssc_fmax: a period's mean frequency at most 20 ppm over N f_ref
+  localparam real SPREAD_TOL = 0.0005;        // ssc_spread: the down-spread within 0.05 % of 0.5 %
+  localparam int  SSC_FIRST = 64;             // periods after ssc_on's rise judged against the entry's envelope
+  localparam int  ENTRY_WATCH = 1400;         // ssc_entry: periods watched from ssc_on (the first ramp: 800 periods of slope
+                                              // and the start-up estimate's hold, up to some 300 periods)
+  localparam real FIRST_SLACK = 200e-6;       // the envelope's slack below the profile (one DTC code, 2.4 ps, is 120 ppm of a period)
+  localparam real INT_TOL = 1e-3;             // a relock in integer mode: the lock window's mean within 0.1 % of N f_ref (the sweep's bar)
+  localparam real CAL_TOL = 0.002;            // ssc_calibration: the gain word within 0.2 %
+  localparam real CAL_NS = 200000.0;          // ... 200 us after the request
+  localparam real CAL_SCALE = 1.1;            // ssc_cal: the DTC's table scaled by 1.1 (a gain 10 % off the design's)
+  localparam int  CODE_INT = 16;              // the logic's DTC code at zero spread (pll_ctrl's CODE_INT)
+  localparam real WRAP_PART = 0.4;            // a wrap: a code drop of more than 0.4 of a span's codes (the half-span
+                                              // shift drops half a span; a probe at most half a ring period and 32 codes)
+  localparam real STEP_PERIODS = 1.5;         // fb - ref_d may step by at most 1.5 ring periods from one period to the next
+
+  integer per_n = 0, nh = 0;
+  real ph_h [0:16];
+  real t_h [0:16];
+  real f_per = 0.0, f16 = 0.0;
+  function automatic real nf_now();
+    return ((^{ndiv1, ndiv0}) === 1'bx) ? 0.0 : 2.0 * (5 + {ndiv1, ndiv0}) / period;
+  endfunction
+  function automatic real rel(input real f);      // f against N f_ref, relative
+    return (nf_now() > 0.0 && f > 0.0) ? f / nf_now() - 1.0 : -1.0;
+  endfunction
+  reg sw_on = 0;
+  integer sw_drops, sw_pulses, sw_slips, sw_afc, sw_swal, sw_wraps, sw_min16_n, sw_periods;
+  real sw_fmax, sw_fmax_t, sw_min16;
+  always @(negedge pgood) nh = 0;
+  always @(posedge ref_o) begin : ringwatch
+    real now;
+    integer k;
+    now = $realtime * 1e-9;
+    for (k = 16; k > 0; k--) begin ph_h[k] = ph_h[k - 1]; t_h[k] = t_h[k - 1]; end
+    ph_h[0] = m.phase0 + m.freq * (now - m.t0);
+    t_h[0] = now;
+    if (nh < 17) nh = nh + 1;
+    f_per = (nh > 1 && m.freq > 0.0) ? (ph_h[0] - ph_h[1]) / (t_h[0] - t_h[1]) : 0.0;
+    f16 = (nh > 16 && m.freq > 0.0) ? (ph_h[0] - ph_h[16]) / (t_h[0] - t_h[16]) : 0.0;
+    per_n = per_n + 1;
+    if (sw_on && pgood === 1'b1 && f_per > 0.0) begin
+      sw_periods = sw_periods + 1;
+      if (rel(f_per) > sw_fmax) begin sw_fmax = rel(f_per); sw_fmax_t = $realtime; end
+      if (f16 > 0.0 && rel(f16) < sw_min16) begin sw_min16 = rel(f16); sw_min16_n = per_n; end
+    end
+  end
+  always @(negedge lock) if (sw_on) sw_drops = sw_drops + 1;
+  always @(posedge fll_up) if (sw_on) sw_pulses = sw_pulses + 1;
+  always @(posedge fll_dn) if (sw_on) sw_pulses = sw_pulses + 1;
+  always @(posedge dut.slip_ref) if (sw_on) sw_slips = sw_slips + 1;
+  always @(posedge afc_err) if (sw_on) sw_afc = sw_afc + 1;
+  always @(posedge swal) if (sw_on) sw_swal = sw_swal + 1;
+  // the code read 1 ns after each rising reference edge (it changes on those edges only; its twelve bits
+  // do not change in one step of the simulator, so it is read where it has settled)
+  integer code_prev = -1;
+  always @(posedge ref_o) begin : codewatch
+    integer c;
+    #1;
+    if ((^dcode) !== 1'bx) begin
+      c = dcode;
+      if (sw_on && code_prev >= 0 && nf_now() > 0.0 && code_prev - c > WRAP_PART * 2.0 / nf_now() / m.dtc_lsb)
+        sw_wraps = sw_wraps + 1;
+      code_prev = c;
+    end
+  end
+  // the helper's phase error fb - ref_d: each rising edge of fb in lock, less the nearer of the delayed
+  // reference's rising edges (ref_d, the DTC's output) before and after it (fb may come before its ref_d
+  // edge or after it, and ref_d's period shortens by two ring periods at a wrap's drop), judged once the
+  // next ref_d edge has come (or the next fb edge, a second fb edge between two ref_d edges); its step from
+  // one fb edge to the next. At a wrap the code's drop moves ref_d two ring periods earlier and the
+  // swallow moves fb by as much in the same period (the specification: the helper's detector sees no
+  // step); the half-span shift moves ref_d alone by one ring period, a probe by at most half of one. A
+  // step of more than STEP_PERIODS ring periods is a swallow out of step with the code.
+  real t_refd = -1.0, t_fbp = -1.0, dfb_prev = 0.0, sw_step_max, sw_step_t;
+  reg  dfb_ok = 0;
+  integer sw_steps;
+  task automatic dfb_take(input real e, input real t);
+    real step;
+    if (dfb_ok) begin
+      step = (e > dfb_prev) ? e - dfb_prev : dfb_prev - e;
+      if (step > sw_step_max) begin sw_step_max = step; sw_step_t = t; end
+      if (nf_now() > 0.0 && step > STEP_PERIODS * 1e9 / nf_now()) sw_steps = sw_steps + 1;
+    end
+    dfb_prev = e;
+    dfb_ok = 1;
+  endtask
+  always @(posedge m.ref_d) begin : refdwatch
+    real e1, e2;
+    if (t_fbp >= 0.0) begin
+      e2 = t_fbp - $realtime;
+      e1 = (t_refd >= 0.0) ? t_fbp - t_refd : e2 - 1e9;
+      dfb_take(((e1 < 0.0 ? -e1 : e1) < (e2 < 0.0 ? -e2 : e2)) ? e1 : e2, t_fbp);
+      t_fbp = -1.0;
+    end
+    t_refd = $realtime;
+  end
+  always @(posedge fb) begin : fbwatch
+    if (t_fbp >= 0.0 && t_refd >= 0.0) dfb_take(t_fbp - t_refd, t_fbp);
+    if (sw_on && lock === 1'b1 && t_refd >= 0.0 && $realtime - t_refd < 1.5 * period * 1e9) t_fbp = $realtime;
+    else begin t_fbp = -1.0; dfb_ok = 0; end
+  end
+  // while the reference is missing: DTC code changes, and swal high at an fb edge once lor has risen
+  integer dcode_lost = 0, swal_lost = 0;
+  always @(dcode) if (ref_lost === 1'b1) dcode_lost = dcode_lost + 1;
+  always @(posedge fb) if (ref_lost === 1'b1 && lor === 1'b1 && swal === 1'b1) swal_lost = swal_lost + 1;
+  // the divider's ratio changed with the profile running
+  integer n_ssc = 0;
+  always @(ndiv1 or ndiv0) if (dut.ssc_on === 1'b1) n_ssc = n_ssc + 1;
+
+  task automatic watch_start();
+    sw_drops = 0; sw_pulses = 0; sw_slips = 0; sw_afc = 0; sw_swal = 0; sw_wraps = 0; sw_periods = 0;
+    sw_fmax = -1.0; sw_fmax_t = 0.0; sw_min16 = 1.0; sw_min16_n = 0; sw_steps = 0; sw_step_max = 0.0; sw_step_t = 0.0; dfb_ok = 0; t_fbp = -1.0;
+    sw_on = 1;
+  endtask
+  function automatic string watch_text();
+    if (sw_periods == 0) return "no period watched";
+    return $sformatf("highest period %+0.1f ppm, %0d lock drops, %0d helper pulses, %0d slips, %0d afc_err, %0d wraps, %0d swallows, fb - ref_d's largest step %0.3f ns",
+                     sw_fmax * 1e6, sw_drops, sw_pulses, sw_slips, sw_afc, sw_wraps, sw_swal, sw_step_max);
+  endfunction
+  // the watch's checks: no event of the row ssc_lock_held, no period above N f_ref by more than FMAX
+  task automatic watch_check(input string name);
+    sw_on = 0;
+    check(sw_drops + sw_pulses + sw_slips + sw_afc == 0,
+          $sformatf("%s: %0d lock drops, %0d helper pulses, %0d slips, %0d afc_err rises in SSC", name, sw_drops, sw_pulses,
+                    sw_slips, sw_afc));
+    check(sw_periods > 0 && sw_fmax <= FMAX, $sformatf("%s: a period's ring frequency %+0.1f ppm over N f_ref at %0.1f ns (limit %0.0f)",
+                                   name, sw_fmax * 1e6, sw_fmax_t, FMAX * 1e6));
+    check(sw_steps == 0, $sformatf("%s: fb - ref_d stepped by more than %0.1f ring periods %0d times in SSC lock (the largest %0.3f ns, at %0.1f ns)",
+                                   name, STEP_PERIODS, sw_steps, sw_step_max, sw_step_t));
+  endtask
+
+  // wait (reading BAND[7], ssc_on, once a period) up to `periods` for the profile to start; j0: the
+  // rising edge count when it was first read high (the profile's first step at or before it)
+  task automatic ssc_wait_on(input integer periods, output integer j0, output bit seen);
+    reg [7:0] bd;
+    integer k;
+    seen = 0; j0 = -1;
+    for (k = 0; k < periods && !seen; k++) begin
+      reg_read(2'd1, bd);
+      if (bd[7] === 1'b1) begin seen = 1; j0 = per_n; end
+    end
+  endtask
+  // the entry's envelope: in the SSC_FIRST periods after ssc_on's rise every period's frequency lies between
+  // the profile's own first steps (j + 4 steps below N f_ref after j periods, less FIRST_SLACK) and FMAX
+  // above N f_ref: the mode starts from zero spread and moves nothing at once
+  task automatic ssc_first(input string name, input integer j0);
+    integer k, j, bad;
+    real r, worst_lo, worst_hi;
+    bad = 0; worst_lo = 1.0; worst_hi = -1.0;
+    for (k = 0; k < SSC_FIRST; k++) begin
+      @(posedge ref_o);
+      #0.01;
+      j = per_n - j0;
+      r = rel(f_per);
+      if (r < worst_lo) worst_lo = r;
+      if (r > worst_hi) worst_hi = r;
+      if (r > FMAX || r < -(j + 4) * SSC_STEP - FIRST_SLACK) begin
+        if (bad == 0) $display("  %s: period %0d after ssc_on: ring %+0.1f ppm from N f_ref", name, j, r * 1e6);
+        bad = bad + 1;
+      end
+    end
+    check(bad == 0, $sformatf("%s: %0d of the first %0d periods of SSC outside the profile's start (%+0.1f .. %+0.1f ppm)",
+                              name, bad, SSC_FIRST, worst_lo * 1e6, worst_hi * 1e6));
+  endtask
+  // a relock in integer mode (called on lock's rise): the profile off, and the ring's mean frequency over the
+  // 16 periods after the rise within INT_TOL of N f_ref (the lock window that ends at the rise itself is the
+  // integer mode's, judged by the sweep's lock_freq)
+  task automatic int_relock(input string name);
+    check(dut.ssc_on === 1'b0, $sformatf("%s: ssc_on high at the relock (not in integer mode)", name));
+    repeat (16) @(posedge ref_o);
+    #0.01;
+    check(rel(f16) <= INT_TOL && rel(f16) >= -INT_TOL,
+          $sformatf("%s: the ring %+0.1f ppm from N f_ref over the 16 periods after the relock (integer mode: within %0.0f)",
+                    name, rel(f16) * 1e6, INT_TOL * 1e6));
+  endtask
+  task automatic wait_periods(input integer j0, input integer periods);
+    while (per_n - j0 < periods) @(posedge ref_o);
+    #0.01;
+  endtask
+
+  integer ssc_j0 = -1;     // the rising edge count at the last ssc_on rise that a case saw
+
+  // ssc_en written in lock: ssc_on rises, the first periods from zero spread, then over 1400 periods of the
+  // profile (past its bottom at 800 + the start-up estimate's hold) the ring goes down to 0.5 % below N f_ref
+  // and no period runs over N f_ref by more than 20 ppm; no lock drop, helper pulse, slip or afc_err; the
+  // wraps come with their swallows
+  task automatic ssc_entry();
+    real t_p, w;
+    integer f0, c0, j0, jr;
+    bit seen;
+    f0 = fails; c0 = cfail;
+    power_on(16, t_p);
+    wait_flag(1, 20000.0, w);
+    check(w >= 0.0, "ssc_entry: no lock at N = 16");
+    #(1000.0);
+    watch_start();
+    jr = per_n;
+    reg_write(2'd0, 8'h80 | 8'd4 | 8'd3);
+    ssc_wait_on(400, j0, seen);
+    check(seen, "ssc_entry: ssc_on not read high within 400 periods of the request in lock");
+    if (seen) begin
+      ssc_j0 = j0;
+      ssc_first("ssc_entry", j0);
+      wait_periods(j0, ENTRY_WATCH);
+      check(sw_min16 <= -(SSC_DELTA - SPREAD_TOL) && sw_min16 >= -(SSC_DELTA + SPREAD_TOL),
+            $sformatf("ssc_entry: the lowest 16-period mean %0.4f %% from N f_ref (the profile's %0.2f +- %0.2f %%)",
+                      sw_min16 * 100.0, -SSC_DELTA * 100.0, SPREAD_TOL * 100.0));
+      check(sw_min16_n - j0 >= 780 && sw_min16_n - j0 <= ENTRY_WATCH - 50,
+            $sformatf("ssc_entry: the profile's bottom %0d periods after ssc_on (its 800 periods of slope, and the start-up estimate's hold, before %0d)",
+                      sw_min16_n - j0, ENTRY_WATCH - 50));
+      check(sw_wraps > 0 && sw_swal >= sw_wraps - 1 && sw_swal <= sw_wraps,
+            $sformatf("ssc_entry: %0d wraps of the DTC code, %0d swallows (one each, but a half-span shift)", sw_wraps, sw_swal));
+    end
+    watch_check("ssc_entry");
+    $display("case ssc_entry: %s (ssc_on %0d periods after the request; lowest 16-period mean %+0.4f %% at %0d periods; %s)",
+             (fails == f0 && cfail == c0) ? "pass" : "FAIL", seen ? j0 - jr : -1, sw_min16 * 100.0,
+             sw_min16_n - j0, watch_text());
+  endtask
+
+  // the reference lost in SSC mode (far down the profile): lock low and lor high within four periods (here
+  // and in checks), the band and DTC codes frozen and swal low once lor is up while it is missing; on its
+  // return the relock is in integer mode (no search), lor falls, and SSC starts again from zero spread
+  task automatic ssc_lor();
+    real w;
+    integer f0, c0, moves, vts, dl0, sl0, j0;
+    bit seen;
+    reg [7:0] bd;
+    f0 = fails; c0 = cfail;
+    reg_read(2'd1, bd);
+    check(lock === 1'b1 && bd[7] === 1'b1, $sformatf("ssc_lor: lock %b ssc_on %b before the reference stops", lock, bd[7]));
+    moves = code_moves; vts = vt_rises; dl0 = dcode_lost; sl0 = swal_lost;
+    @(negedge ref_o);
+    ref_run = 0;
+    #(4 * period * 1e9 + 20.0);
+    check(lock === 1'b0 && lor === 1'b1, $sformatf("ssc_lor: lock %b lor %b four periods after the first missing edge", lock, lor));
+    #(1000.0);
+    check(code_moves == moves, "ssc_lor: the band code changed while the reference was missing");
+    check(dcode_lost == dl0, $sformatf("ssc_lor: the DTC code changed %0d times while the reference was missing", dcode_lost - dl0));
+    check(swal_lost == sl0, $sformatf("ssc_lor: swal high at %0d fb edges with lor up", swal_lost - sl0));
+    ref_run = 1;
+    wait_flag(1, 5000.0, w);
+    check(w >= 0.0, "ssc_lor: no relock within 5 us of the reference's return");
+    if (w >= 0.0) int_relock("ssc_lor");
+    check(lor === 1'b0, "ssc_lor: lor still high after the relock");
+    ssc_wait_on(400, j0, seen);
+    check(seen, "ssc_lor: SSC not again within 400 periods of the relock");
+    if (seen) begin ssc_j0 = j0; ssc_first("ssc_lor", j0); end
+    check(vt_rises == vts && code_moves == moves, "ssc_lor: a search step after the reference's return");
+    $display("case ssc_lor: %s (relock %0.1f ns after the return)", (fails == f0 && cfail == c0) ? "pass" : "FAIL", w);
+  endtask
+
+  // standby in SSC mode (300 periods into the profile): within four periods the loops, the gate and lock off
+  // and ssc_on low; band code kept; on the exit no search step, the relock in integer mode within the
+  // integer mode's 1.5 us, and SSC again from zero spread
+  task automatic ssc_stby();
+    real w;
+    integer f0, c0, moves, vts, j0;
+    bit seen;
+    reg [4:0] b0;
+    reg d0;
+    reg [7:0] bd;
+    f0 = fails; c0 = cfail;
+    check(ssc_j0 >= 0 && dut.ssc_on === 1'b1, "ssc_stby: not in SSC at the start");
+    if (ssc_j0 >= 0) wait_periods(ssc_j0, 300);
+    b0 = band; d0 = dlsb; moves = code_moves; vts = vt_rises;
+    stby_req = 1;
+    #(4 * period * 1e9 + 20.0);
+    check(gate_en === 1'b0 && ss_en === 1'b0 && fll_en === 1'b0 && lock === 1'b0,
+          $sformatf("ssc_stby: gate %b ss %b fll %b lock %b four periods after stby_req", gate_en, ss_en, fll_en, lock));
+    reg_read(2'd1, bd);
+    check(bd[7] === 1'b0, "ssc_stby: ssc_on still high in standby");
+    #(2000.0);
+    check(band === b0 && dlsb === d0, "ssc_stby: the band code changed in standby");
+    stby_req = 0;
+    wait_flag(1, 5000.0, w);
+    check(w >= 0.0 && w <= 1500.0, $sformatf("ssc_stby: relock %0.1f ns after the exit (limit 1500)", w));
+    if (w >= 0.0) int_relock("ssc_stby");
+    ssc_wait_on(400, j0, seen);
+    check(seen, "ssc_stby: SSC not again within 400 periods of the relock");
+    if (seen) begin ssc_j0 = j0; ssc_first("ssc_stby", j0); end
+    check(vt_rises == vts && code_moves == moves, "ssc_stby: a search step after the exit");
+    $display("case ssc_stby: %s (relock %0.1f ns after the exit)", (fails == f0 && cfail == c0) ? "pass" : "FAIL", w);
+  endtask
+
+  // ssc_en cleared 250 periods into the profile (going down): the ring returns along the profile's slope
+  // (back within 40 ppm of N f_ref after 0.7 to 1 times the periods the spread took at 6.25 ppm a period, not
+  // at once), ssc_on falls, and the DTC code holds for 100 periods with the ring at N f_ref; lock held, no
+  // helper pulse, no period over N f_ref by more than 20 ppm
+  task automatic ssc_disable();
+    integer f0, c0, t0, ret, off, k, held;
+    real r0, m0;
+    reg [11:0] code0;
+    reg [7:0] bd;
+    f0 = fails; c0 = cfail;
+    check(ssc_j0 >= 0 && dut.ssc_on === 1'b1, "ssc_disable: not in SSC at the start");
+    if (ssc_j0 >= 0) wait_periods(ssc_j0, 250);
+    r0 = rel(f16);
+    m0 = -r0 / SSC_STEP;
+    check(m0 >= 150.0, $sformatf("ssc_disable: the spread %0.4f %% before the clear, 250 periods into the profile", -r0 * 100.0));
+    watch_start();
+    t0 = per_n;
+    reg_write(2'd0, 8'd4 | 8'd3);
+    ret = -1; off = -1;
+    while (per_n - t0 < m0 + 300 && (ret < 0 || off < 0)) begin
+      @(posedge ref_o);
+      #0.01;
+      if (ret < 0 && rel(f16) >= -40e-6 && rel(f16) <= 40e-6) ret = per_n - t0;
+      if (off < 0 && dut.ssc_on !== 1'b1) off = per_n - t0;
+    end
+    check(ret >= 0.7 * m0 - 20.0 && ret <= m0 + 100.0,
+          $sformatf("ssc_disable: back at N f_ref %0d periods after the clear, from %0.4f %% (%0.0f periods of the profile)", ret,
+                    -r0 * 100.0, m0));
+    check(off >= 0, "ssc_disable: ssc_on still high");
+    reg_read(2'd1, bd);
+    check(bd[7] === 1'b0, "ssc_disable: BAND reads ssc_on after the return");
+    code0 = dcode; held = 1;
+    for (k = 0; k < 100; k++) begin
+      @(posedge ref_o);
+      #0.01;
+      if (dcode !== code0 || rel(f16) > 40e-6 || rel(f16) < -40e-6) held = 0;
+    end
+    check(held, $sformatf("ssc_disable: the code (%0d) or the ring's frequency (%+0.1f ppm) did not hold after the return", code0, rel(f16) * 1e6));
+    watch_check("ssc_disable");
+    $display("case ssc_disable: %s (from %0.4f %%: at N f_ref after %0d periods, ssc_on low after %0d, code held at %0d; %s)",
+             (fails == f0 && cfail == c0) ? "pass" : "FAIL", -r0 * 100.0, ret, off, code0, watch_text());
+  endtask
+
+  // a new N (10) written in SSC mode (ssc_en kept): SSC stops first (the divider's ratio changes only with
+  // ssc_on and lock low), relock at 10 f_ref in integer mode, then SSC again (the start-up estimate at the
+  // new N) from zero spread, going down (past 0.2 % in 700 periods), no event, no period over N f_ref by
+  // more than 20 ppm (at N = 10 a wrap's two ring periods, 4 ns, lie far beyond the helper's dead zone, so a
+  // swallow out of step with the code's drop gives helper pulses)
+  task automatic ssc_new_n();
+    real w;
+    integer f0, c0, j0, e0, s0;
+    bit seen;
+    f0 = fails; c0 = cfail;
+    reg_write(2'd0, 8'h80 | 8'd4 | 8'd3);
+    ssc_wait_on(400, j0, seen);
+    check(seen, "ssc_new_n: ssc_on not read high within 400 periods of the request");
+    if (seen) wait_periods(j0, 250);
+    e0 = n_early; s0 = n_ssc;
+    reg_write(2'd0, 8'h80 | 8'd4 | 8'd0);
+    wait_relock(20000.0, w);
+    check(w >= 0.0, "ssc_new_n: no lock at N = 10");
+    check(n_ssc == s0 && n_early == e0, $sformatf("ssc_new_n: the divide ratio changed %0d time(s) with ssc_on high, %0d with lock high",
+                                                  n_ssc - s0, n_early - e0));
+    if (w >= 0.0) int_relock("ssc_new_n");
+    ssc_wait_on(400, j0, seen);
+    check(seen, "ssc_new_n: SSC not again within 400 periods of the lock at N = 10");
+    watch_start();
+    if (seen) begin
+      ssc_j0 = j0;
+      ssc_first("ssc_new_n", j0);
+      wait_periods(j0, 700);
+      check(sw_min16 < -0.002, $sformatf("ssc_new_n: the ring's lowest 16-period mean %+0.4f %% in 700 periods of SSC at N = 10", sw_min16 * 100.0));
+    end
+    watch_check("ssc_new_n");
+    $display("case ssc_new_n: %s (lock at N = 10 %0.1f ns after the write; %s)", (fails == f0 && cfail == c0) ? "pass" : "FAIL", w,
+             watch_text());
+  endtask
+
+  // ssc_en written with nsel at power-on, before any lock: until lock the profile is off (ssc_on low), the
+  // DTC code constant and swal low, the ring at N f_ref at the lock; ssc_on only after lock, from zero spread
+  task automatic ssc_early();
+    real w, t0w;
+    integer f0, c0, j0, jl, on_early, sw_early, code_moves_early;
+    bit seen;
+    reg [11:0] code0;
+    f0 = fails; c0 = cfail;
+    pgood = 0;
+    #(5 * period * 1e9);
+    pgood = 1;
+    repeat (3) @(posedge ref_o);
+    reg_write(2'd0, 8'h80 | 8'd4 | 8'd3);
+    code0 = dcode; on_early = 0; sw_early = 0; code_moves_early = 0;
+    t0w = $realtime;
+    while ($realtime - t0w < 20000.0 && lock !== 1'b1) begin
+      @(posedge ref_o or posedge lock or posedge swal);
+      #0.01;
+      if (lock !== 1'b1) begin
+        if (dut.ssc_on === 1'b1) on_early = on_early + 1;
+        if (swal === 1'b1) sw_early = sw_early + 1;
+        if (dcode !== code0) code_moves_early = code_moves_early + 1;
+      end
+    end
+    w = (lock === 1'b1) ? $realtime - t0w : -1.0;
+    jl = per_n;
+    check(w >= 0.0, "ssc_early: no lock within 20 us");
+    check(on_early == 0 && sw_early == 0 && code_moves_early == 0,
+          $sformatf("ssc_early: before lock ssc_on seen high %0d times, swal %0d, the DTC code moved %0d times", on_early, sw_early,
+                    code_moves_early));
+    if (w >= 0.0) int_relock("ssc_early");
+    ssc_wait_on(400, j0, seen);
+    check(seen, "ssc_early: SSC not within 400 periods of the lock");
+    if (seen) ssc_first("ssc_early", j0);
+    $display("case ssc_early: %s (lock %0.1f ns after the write, ssc_on read %0d periods after the lock)",
+             (fails == f0 && cfail == c0) ? "pass" : "FAIL", w, seen ? j0 - jl : -1);
+  endtask
+
+  // the DTC's delay (s) on its falling edge (the sampling edge) at a real code, the table as the model holds it
+  function automatic real dtc_fall(input real c);
+    integer k;
+    real a;
+    k = 0;
+    while (k < m.u_dtc.nrow - 2 && c > m.u_dtc.rc[k + 1]) k++;
+    a = (c - m.u_dtc.rc[k]) / (m.u_dtc.rc[k + 1] - m.u_dtc.rc[k]);
+    return m.u_dtc.rf[k] + a * (m.u_dtc.rf[k + 1] - m.u_dtc.rf[k]);
+  endfunction
+  // the gain the logic's word should hold: the codes g above code `low` whose falling-edge delay is one
+  // wrap span, 2 / (N f_ref) (bisection)
+  function automatic real dtc_true_gain(input integer low, input integer n);
+    real lo, hi, mid, span;
+    integer k;
+    span = 2.0 * period / n;
+    lo = 0.0; hi = m.u_dtc.rc[m.u_dtc.nrow - 1] - low;
+    for (k = 0; k < 60; k++) begin
+      mid = (lo + hi) / 2.0;
+      if (dtc_fall(low + mid) - dtc_fall(low) < span) lo = mid; else hi = mid;
+    end
+    return (lo + hi) / 2.0;
+  endfunction
+
+  // calibration from a 10 % gain error: the model's DTC table scaled by 1.1 (its delay per code 10 % over
+  // the logic's design LSB), a power-on, ssc_en written in lock: 200 us later the logic's gain word within
+  // 0.2 % of the table's (ssc_calibration), ssc_cal set, ssc_err clear; over the 200 us no lock drop, helper
+  // pulse, slip or afc_err and no period over N f_ref by more than 20 ppm (N = 16 only: 200 us of SSC)
+  task automatic ssc_cal();
+    real t_p, w, g, gt;
+    integer f0, c0, k, base;
+    reg [7:0] bd, lc;
+    f0 = fails; c0 = cfail;
+    pgood = 0;
+    #(2 * period * 1e9);
+    for (k = 0; k < m.u_dtc.nrow; k++) begin
+      m.u_dtc.rr[k] = m.u_dtc.rr[k] * CAL_SCALE;
+      m.u_dtc.rf[k] = m.u_dtc.rf[k] * CAL_SCALE;
+    end
+    power_on(16, t_p);
+    wait_flag(1, 20000.0, w);
+    check(w >= 0.0, "ssc_cal: no lock at N = 16");
+    #(1000.0);
+    watch_start();
+    reg_write(2'd0, 8'h80 | 8'd4 | 8'd3);
+    #(CAL_NS);
+    g = dut.u_ssc.g / 16.0;
+    base = dut.u_ssc.base;
+    gt = dtc_true_gain(CODE_INT + base, 16);
+    reg_read(2'd1, bd);
+    reg_read(2'd3, lc);
+    watch_check("ssc_cal");
+    check(g / gt - 1.0 <= CAL_TOL && g / gt - 1.0 >= -CAL_TOL,
+          $sformatf("ssc_cal: the gain word %0.4f codes against the table's %0.4f (%+0.3f %%, limit %0.1f %%) 200 us after the request",
+                    g, gt, (g / gt - 1.0) * 100.0, CAL_TOL * 100.0));
+    check(bd[6] === 1'b1 && lc[7] === 1'b0, $sformatf("ssc_cal: ssc_cal %b ssc_err %b 200 us after the request", bd[6], lc[7]));
+    $display("case ssc_cal: %s (table x %0.2f: gain word %0.4f codes, the table's %0.4f, %+0.3f %%; %s)",
+             (fails == f0 && cfail == c0) ? "pass" : "FAIL", CAL_SCALE, g, gt, (g / gt - 1.0) * 100.0, watch_text());
+    pgood = 0;
+    #(2 * period * 1e9);
+    for (k = 0; k < m.u_dtc.nrow; k++) begin
+      m.u_dtc.rr[k] = m.u_dtc.rr[k] / CAL_SCALE;
+      m.u_dtc.rf[k] = m.u_dtc.rf[k] / CAL_SCALE;
+    end
+  endtask
+
+  task automatic ssc_cases();
+    check(m.u_dtc.used == 1, "the SSC cases need the DTC's table (+dtc=FILE): the model has no DTC in its reference path");
+    pgood = 0;
+    #(2 * period * 1e9);
+    period = 1.0 / m.f_ref;
+    ssc_entry();
+    ssc_lor();
+    ssc_stby();
+    ssc_disable();
+    ssc_new_n();
+    ssc_early();
+    ssc_cal();
+  endtask
+
   initial begin : main
     integer n, c, k;
     bit locked;
     real lo, hi, f;
+    string part;
     fails = 0;
+    if (!$value$plusargs("part=%s", part)) part = "all";
+    if (part != "all" && part != "int" && part != "ssc") $fatal(1, "logic_tb: +part must be all, int or ssc, not %s", part);
     wait (m.ready);
     #1;
     period = 1.0 / m.f_ref;
     ref_run = 1;
-    for (n = 10; n <= 16; n += 2) begin
-      lock_rises = 0;
-      cold(n, locked);
-    end
-    if (!locked) begin
-      check(0, "N = 16 did not lock: standby, lor and override cases not run");
-    end else begin
-      standby();
-      lossref();
-      override(16);
-      lockcfg();
-      recal_at_stby(16);
-      new_n_in_lock();
-      search_abort(16);
-      one_gap();
-      stby_kick();
-      stby_early("stby_search", S_SEARCH_C, 16);
-      stby_early("stby_pullin", S_FLL_C, 16);
-      lor_search();
-      pgood_open();
-    end
-    lo = 1e30; hi = 0.0;
-    for (c = 0; c < 64; c++)
-      for (k = 0; k < m.u_ring.np[c]; k++) begin
-        f = m.u_ring.tf[c][k];
-        if (f < lo) lo = f;
-        if (f > hi) hi = f;
+    if (part != "ssc") begin
+      for (n = 10; n <= 16; n += 2) begin
+        lock_rises = 0;
+        cold(n, locked);
       end
-    oor("edge_low", 0.9987 * lo, 10, 30000.0);
-    oor("oor_low", 0.8 * lo);
-    oor("oor_high", 1.2 * hi);
-    stale_err();
-    top_in_range(hi);
+      if (!locked) begin
+        check(0, "N = 16 did not lock: standby, lor and override cases not run");
+      end else begin
+        standby();
+        lossref();
+        override(16);
+        lockcfg();
+        recal_at_stby(16);
+        new_n_in_lock();
+        search_abort(16);
+        one_gap();
+        stby_kick();
+        stby_early("stby_search", S_SEARCH_C, 16);
+        stby_early("stby_pullin", S_FLL_C, 16);
+        lor_search();
+        pgood_open();
+      end
+      lo = 1e30; hi = 0.0;
+      for (c = 0; c < 64; c++)
+        for (k = 0; k < m.u_ring.np[c]; k++) begin
+          f = m.u_ring.tf[c][k];
+          if (f < lo) lo = f;
+          if (f > hi) hi = f;
+        end
+      oor("edge_low", 0.9987 * lo, 10, 30000.0);
+      oor("oor_low", 0.8 * lo);
+      oor("oor_high", 1.2 * hi);
+      stale_err();
+      top_in_range(hi);
+    end
+    if (part != "int") ssc_cases();
     pgood = 0;
     #100;
     check(chk.gate_pulses > 0, "no clk_out pulse was judged by the gate checks");

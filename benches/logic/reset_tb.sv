@@ -4,7 +4,7 @@
 // every input from t = 0: the reference at 50 MHz (through the same 20 ns period the IP takes),
 // pgood low for RESET_PERIODS reference periods and then high, fb toggling at 49 MHz from t = 0
 // (a free-running divided clock, the harder case for the fb-domain registers), fll_up, fll_dn and
-// stby_req low, reg_cs high with reg_we low and the address stepping through 0..3 each period
+// stby_req and cmp low, reg_cs high with reg_we low and the address stepping through 0..3 each period
 // (so the read data shows the registers behind every address).
 // From one reference period after pgood falls until AFTER_PERIODS periods after it rises, every
 // output is sampled at each falling ref edge; an output bit that is ever x or z there is counted.
@@ -19,7 +19,9 @@ module reset_tb;
   logic [7:0] wdata = 8'h00;
 
   wire band4, band3, band2, band1, band0, dlsb, ndiv1, ndiv0, vt_lo, vt_hi, fll_en, ss_en,
-       ring_en, bias_en, div_rstb, gate_en, pw1, pw0, lock, lor, afc_err;
+       ring_en, bias_en, div_rstb, gate_en, pw1, pw0, lock, lor, afc_err, dtc_en, swal;
+  wire [11:0] dcode;
+  logic cmp = 1'b0;
   wire [7:0] rdata;
 
   pll_ctrl dut (
@@ -32,21 +34,25 @@ module reset_tb;
     .ring_en(ring_en), .bias_en(bias_en), .div_rstb(div_rstb), .gate_en(gate_en), .pw1(pw1), .pw0(pw0),
     .reg_rdata7(rdata[7]), .reg_rdata6(rdata[6]), .reg_rdata5(rdata[5]), .reg_rdata4(rdata[4]),
     .reg_rdata3(rdata[3]), .reg_rdata2(rdata[2]), .reg_rdata1(rdata[1]), .reg_rdata0(rdata[0]),
-    .lock(lock), .lor(lor), .afc_err(afc_err));
+    .lock(lock), .lor(lor), .afc_err(afc_err),
+    .cmp(cmp), .dcode11(dcode[11]), .dcode10(dcode[10]), .dcode9(dcode[9]), .dcode8(dcode[8]), .dcode7(dcode[7]),
+    .dcode6(dcode[6]), .dcode5(dcode[5]), .dcode4(dcode[4]), .dcode3(dcode[3]), .dcode2(dcode[2]), .dcode1(dcode[1]),
+    .dcode0(dcode[0]), .dtc_en(dtc_en), .swal(swal));
 
   always #10.0 ref_i = ~ref_i;
   always #10.204 fb = ~fb;
   always @(posedge ref_i) addr <= addr + 2'd1;
 
-  localparam int NOUT = 29;
+  localparam int NOUT = 43;
   wire [NOUT-1:0] outs = {band4, band3, band2, band1, band0, dlsb, ndiv1, ndiv0, vt_lo, vt_hi,
                           fll_en, ss_en, ring_en, bias_en, div_rstb, gate_en, pw1, pw0, rdata, lock, lor,
-                          afc_err};
+                          afc_err, dcode, dtc_en, swal};
   string names [NOUT] = '{"band4", "band3", "band2", "band1", "band0", "dlsb", "ndiv1", "ndiv0",
                           "vt_lo", "vt_hi", "fll_en", "ss_en", "ring_en", "bias_en", "div_rstb",
                           "gate_en", "pw1", "pw0", "reg_rdata7", "reg_rdata6", "reg_rdata5", "reg_rdata4",
                           "reg_rdata3", "reg_rdata2", "reg_rdata1", "reg_rdata0", "lock", "lor",
-                          "afc_err"};
+                          "afc_err", "dcode11", "dcode10", "dcode9", "dcode8", "dcode7", "dcode6", "dcode5",
+                          "dcode4", "dcode3", "dcode2", "dcode1", "dcode0", "dtc_en", "swal"};
   logic [NOUT-1:0] bad = '0;
   bit checking = 1'b0;
 

@@ -24,13 +24,27 @@
 //                     override cleared (CTRL recal, band_ovr 0);
 //       ref gap       1 to 10 rising reference edges left out (the reference low), then on in phase;
 //       phase jump    every later reference edge moved by -0.45 to +0.5 of a period.
+//     And, apart from these and drawn from a second state seeded from N (so that the events above and
+//     their times are drawn as they were before the spread-spectrum mode), the spread-spectrum mode's
+//     requests: ssc_en (CTRL[7]) set in the power-on's write for one case in two, then set or cleared
+//     every 1 to 12 us while the events run (`ssc_en set` or `ssc_en cleared`, a CTRL write of the same
+//     nsel and band_ovr, no restart); every CTRL write of the case carries the bench's ssc_en;
 //   - the end: once the last event is over (stby_req low), lock within END_NS = 12 us, held for 50
 //     periods (or afc_err, held, where the target lies outside the table).
 // Checks (each failure counted; the first few of each kind printed with their times):
 //   lock_freq    at each rising reference edge with lock high, the ring's mean frequency over the
 //                lock window (the LOCK_WIN = 16 reference periods that end there, LOCKCFG's reset
-//                value: the periods the lock flag is counted over) within 0.1 % of N f_ref (N from
-//                ndiv, f_ref the case's reference; the ring model's phase0, t0 and freq);
+//                value: the periods the lock flag is counted over) within 0.1 % of the profile's mean
+//                frequency over the same periods, N f_ref / (1 + delta) a period (N from ndiv, f_ref the
+//                case's reference, delta the logic's delta word dm 2^-24 as it was two periods before:
+//                the code leaves the logic a period after its accumulator takes delta and reaches the
+//                DTC's edges a period later; 0 in integer mode; the ring model's phase0, t0 and freq);
+//   ssc_helper   no helper pulse (fll_up or fll_dn rising) in SSC lock (lock and ssc_on high) more than
+//                HELPER_QUIET_NS = 2 us after the last event of the list above (a gap or a phase jump
+//                moves the reference beyond the dead zone: the helper's answer is the integer mode's);
+//   ssc_entry    ssc_on rises only with lock high and the profile at zero spread (the logic's slope count
+//                m at 0), and stays high at most SSC_NOLOCK = 4 rising reference edges with lock low;
+//                the delta word never beyond the profile's 0.5 % (plus 0.05 %);
 //   band_frozen  no band or dlsb change while the reference is missing;
 //   no_search    no search step (vt_lo or vt_hi rising, or a band change) after the exit of a standby
 //                taken once a lock had risen since the last power-on or restart (one taken before
@@ -63,7 +77,8 @@
 //   as logic_tb gives it) and the model's own assertions.
 //   gate_runt, gate_cut (model/checks.sv) judge every pulse at the model's clk_out (the output gate
 //   with its retiming latch): none narrower than 45 % of a ring period, none cut short.
-// Prints one line an event (`event K at T ns in CLASS (state S): WHAT`), the failures, and last
+// Prints one line an event (`event K at T ns in CLASS (state S): WHAT`), the failures, the spread-spectrum
+// mode's coverage (`ssc: ssc_on rose R times, high over P reference periods`), and last
 // `sweep_case seed=S n=N target_mhz=F events=E failures=K` (K: the case's failed checks, of the model
 // and of checks.sv). Ends through $finish.
 module sweep_tb;
@@ -71,6 +86,9 @@ module sweep_tb;
   localparam real FREQ_TOL = 1e-3;      // lock_freq: 0.1 %
   localparam real BAND_TOL = 0.015;     // search_band: 1.5 %
   localparam real OUT_MARGIN = 0.03;    // afc_err required beyond 3 % outside the table
+  localparam real HELPER_QUIET_NS = 2000.0;   // ssc_helper: helper pulses judged this long after an event
+  localparam int  SSC_NOLOCK = 4;       // ssc_entry: rising reference edges with ssc_on high and lock low, at most
+  localparam real SSC_DELTA_MAX = 0.0055;     // ssc_entry: the delta word at most the profile's 0.5 % + 0.05 %
 
   reg ref_in = 0, pgood = 0, stby_req = 0, reg_cs = 0, reg_we = 0;
   reg [1:0] reg_addr = 0;
@@ -79,6 +97,8 @@ module sweep_tb;
   wire [4:0] band;
   wire dlsb, ndiv1, ndiv0, vt_lo, vt_hi, fll_en, ss_en, ring_en, bias_en, div_rstb, gate_en, pw1, pw0;
   wire lock, lor, afc_err, ref_o, fb, fll_up, fll_dn;
+  wire [11:0] dcode;    // the spread-spectrum mode's ports between the logic and the model
+  wire dtc_en, swal, cmp;
   integer mfail, cfail;
   integer fails = 0;
   real period = 0.0, t_missing = 0.0;
@@ -91,7 +111,7 @@ module sweep_tb;
     .band0(band[0]), .dlsb(dlsb), .ndiv1(ndiv1), .ndiv0(ndiv0), .vt_lo(vt_lo), .vt_hi(vt_hi),
     .fll_en(fll_en), .ss_en(ss_en), .ring_en(ring_en), .bias_en(bias_en), .div_rstb(div_rstb),
     .gate_en(gate_en), .pw1(pw1), .pw0(pw0), .ref_o(ref_o), .fb(fb), .fll_up(fll_up), .fll_dn(fll_dn),
-    .clk_out(clk_out), .failures(mfail));
+    .clk_out(clk_out), .dcode(dcode), .dtc_en(dtc_en), .swal(swal), .cmp(cmp), .failures(mfail));
 
   pll_ctrl dut (.\ref (ref_o), .fb(fb), .fll_up(fll_up), .fll_dn(fll_dn), .pgood(pgood), .stby_req(stby_req),
     .reg_cs(reg_cs), .reg_we(reg_we), .reg_addr1(reg_addr[1]), .reg_addr0(reg_addr[0]),
@@ -102,21 +122,28 @@ module sweep_tb;
     .ring_en(ring_en), .bias_en(bias_en), .div_rstb(div_rstb), .gate_en(gate_en), .pw1(pw1), .pw0(pw0),
     .reg_rdata7(reg_rdata[7]), .reg_rdata6(reg_rdata[6]), .reg_rdata5(reg_rdata[5]), .reg_rdata4(reg_rdata[4]),
     .reg_rdata3(reg_rdata[3]), .reg_rdata2(reg_rdata[2]), .reg_rdata1(reg_rdata[1]), .reg_rdata0(reg_rdata[0]),
-    .lock(lock), .lor(lor), .afc_err(afc_err));
+    .lock(lock), .lor(lor), .afc_err(afc_err),
+    .cmp(cmp), .dcode11(dcode[11]), .dcode10(dcode[10]), .dcode9(dcode[9]), .dcode8(dcode[8]), .dcode7(dcode[7]),
+    .dcode6(dcode[6]), .dcode5(dcode[5]), .dcode4(dcode[4]), .dcode3(dcode[3]), .dcode2(dcode[2]), .dcode1(dcode[1]),
+    .dcode0(dcode[0]), .dtc_en(dtc_en), .swal(swal));
 
   checks chk (.pgood(pgood), .ref_clk(ref_o), .fb(fb), .lock(lock), .lor(lor), .afc_err(afc_err), .vt_lo(vt_lo), .vt_hi(vt_hi),
     .gate_en(gate_en), .ring_en(ring_en), .fll_en(fll_en), .div_rstb(div_rstb), .clk_out(clk_out), .band(band), .dlsb(dlsb),
     .ndiv({ndiv1, ndiv0}), .ovr(ovr), .ref_lost(chk_lost), .t_missing(t_missing), .t_ref(period),
     .phase0(m.phase0), .t0(m.t0), .freq(m.freq), .failures(cfail));
 
-  // ---- the case's random draws: $random on rs, seeded from +seed ----
-  integer seed, rs;
+  // ---- the case's random draws: $random on rs, seeded from +seed; the spread-spectrum requests' on rs2 ----
+  integer seed, rs, rs2;
   initial begin
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     rs = seed * 7919 + 12345;
+    rs2 = seed * 104729 + 777;
   end
   function automatic real urand();                         // [0, 1)
     return ($unsigned($random(rs)) % 1000000) / 1.0e6;
+  endfunction
+  function automatic real urand2();                        // [0, 1), the spread-spectrum requests' draws
+    return ($unsigned($random(rs2)) % 1000000) / 1.0e6;
   endfunction
   function automatic integer irand(input integer lo, input integer hi);   // lo .. hi
     return lo + ($unsigned($random(rs)) % (hi - lo + 1));
@@ -180,7 +207,7 @@ module sweep_tb;
     n_kind[kind] = n_kind[kind] + 1;
   endtask
   localparam int K_FREQ = 0, K_FROZEN = 1, K_NOSEARCH = 2, K_AFC = 3, K_BAND = 4, K_STBY = 5,
-                 K_RESTART = 6, K_END = 7;
+                 K_RESTART = 6, K_END = 7, K_SSCH = 8, K_SSCE = 9;
 
   // ---- the sequencer's state, for the events' aim and the checks' context ----
   // classes: 0 before the search (OFF, BIAS, RING), 1 search, 2 pull-in (DIVREL, FLL, SS), 3 locked,
@@ -216,6 +243,7 @@ module sweep_tb;
   localparam int LOCK_WIN = 16;
   real ph_hist [0:LOCK_WIN];
   real t_hist [0:LOCK_WIN];
+  real d_hist [0:LOCK_WIN + 2];    // the logic's delta word read at each rising edge (the one its accumulator takes there)
   integer n_hist = 0;
   reg  lock_run = 0;           // lock has been high since the last rising reference edge
   function automatic real ph_at(input real t);
@@ -224,7 +252,7 @@ module sweep_tb;
   always @(negedge lock) lock_run = 0;
   always @(negedge pgood) n_hist = 0;
   always @(posedge ref_o) begin : freqwatch
-    real now, f, ft;
+    real now, f, ft, fp;
     integer k;
     now = $realtime * 1e-9;
     for (k = LOCK_WIN; k > 0; k--) begin
@@ -232,13 +260,21 @@ module sweep_tb;
       t_hist[k] = t_hist[k - 1];
     end
     ph_hist[0] = ph_at(now); t_hist[0] = now;
-    if (n_hist <= LOCK_WIN) n_hist = n_hist + 1;
-    if (lock_run && lock === 1'b1 && n_hist > LOCK_WIN) begin
-      ft = target_now();
+    for (k = LOCK_WIN + 2; k > 0; k--) d_hist[k] = d_hist[k - 1];
+    d_hist[0] = ((^dut.u_ssc.dm) === 1'bx) ? 0.0 : dut.u_ssc.dm / 16777216.0;
+    if (d_hist[0] > SSC_DELTA_MAX)
+      fail(K_SSCE, "ssc_entry", $sformatf("the delta word at %0.4f %%, beyond the profile's 0.5 %%", d_hist[0] * 100.0));
+    if (n_hist <= LOCK_WIN + 2) n_hist = n_hist + 1;
+    if (lock_run && lock === 1'b1 && n_hist > LOCK_WIN + 2) begin
+      // the profile's mean frequency over the window: the period that ends at edge j runs at
+      // N f_ref / (1 + the delta read two edges before j)
+      fp = 0.0;
+      for (k = 2; k < LOCK_WIN + 2; k++) fp = fp + 1.0 / (1.0 + d_hist[k]);
+      ft = target_now() * fp / LOCK_WIN;
       f = (ph_hist[0] - ph_hist[LOCK_WIN]) / (t_hist[0] - t_hist[LOCK_WIN]);
       if (!(ft > 0.0) || f < ft * (1.0 - FREQ_TOL) || f > ft * (1.0 + FREQ_TOL))
-        fail(K_FREQ, "lock_freq", $sformatf("lock high with the ring at %0.4f MHz over the lock window (%0d periods), N f_ref %0.4f MHz (%+0.3f %%)",
-             f / 1e6, LOCK_WIN, ft / 1e6, ft > 0.0 ? (f / ft - 1.0) * 100.0 : 0.0));
+        fail(K_FREQ, "lock_freq", $sformatf("lock high with the ring at %0.4f MHz over the lock window (%0d periods), the profile's %0.4f MHz (%+0.3f %%; N f_ref %0.4f MHz)",
+             f / 1e6, LOCK_WIN, ft / 1e6, ft > 0.0 ? (f / ft - 1.0) * 100.0 : 0.0, target_now() / 1e6));
     end
     lock_run = (lock === 1'b1);
   end
@@ -354,32 +390,84 @@ module sweep_tb;
   // ---- register port ----
   integer n_now = 16;          // the bench's N (the last nsel written)
   integer n_now_target = 16;   // the case's N (written at power-on and by the nsel events)
+  reg reg_busy = 0;            // a write in progress (the spread-spectrum requests write beside the events)
   task automatic reg_write(input [1:0] addr, input [7:0] data);
+    while (reg_busy) @(negedge ref_o);
+    reg_busy = 1;
     @(negedge ref_o);
     reg_cs = 1; reg_we = 1; reg_addr = addr; reg_wdata = data;
     @(negedge ref_o);
     reg_cs = 0; reg_we = 0; reg_wdata = 0;
+    reg_busy = 0;
   endtask
-  // CTRL: nsel, band_ovr [4], recal [5]; pw follows nsel (pw_keep 0)
+  reg ssc_want = 0;            // the bench's CTRL[7], carried by every CTRL write
+  reg bovr_reg = 0;            // CTRL band_ovr as last written
+  // CTRL: nsel, band_ovr [4], recal [5], ssc_en [7]; pw follows nsel (pw_keep 0)
   task automatic write_ctrl(input integer n, input bit bovr, input bit recal);
     reg [7:0] d;
-    d = {2'b00, recal, bovr, 2'b00, 2'(n / 2 - 5)};
+    d = {ssc_want, 1'b0, recal, bovr, 2'b00, 2'(n / 2 - 5)};
     if (recal || n != n_now || bovr) restart_request();
     n_now = n;
+    bovr_reg = bovr;
     reg_write(2'd0, d);
   endtask
 
   // ---- events ----
   integer n_events = 0;
   real    t_last_event = 0.0;
-  task automatic note(input string what);
+  real    t_disturb = -1e9;    // the last event other than a spread-spectrum request (ssc_helper)
+  task automatic note_ssc(input string what);
     n_events = n_events + 1;
     $display("event %0d at %0.1f ns in %s (state %0d): %s", n_events, $realtime, state_name(dut.state), dut.state, what);
   endtask
+  task automatic note(input string what);
+    t_disturb = $realtime;
+    note_ssc(what);
+  endtask
+
+  // ---- the spread-spectrum mode's requests and checks ----
+  reg ssc_events_on = 0;       // the requests run while the events do
+  task automatic ssc_requests();
+    real dly;
+    while (ssc_events_on) begin
+      dly = 1000.0 + urand2() * 11000.0;
+      #(dly);
+      if (ssc_events_on && pgood === 1'b1) begin
+        ssc_want = !ssc_want;
+        note_ssc(ssc_want ? "ssc_en set" : "ssc_en cleared");
+        reg_write(2'd0, {ssc_want, 1'b0, 1'b0, bovr_reg, 2'b00, 2'(n_now / 2 - 5)});
+      end
+    end
+  endtask
+  // ssc_helper: no helper pulse in SSC lock away from the events
+  always @(posedge fll_up or posedge fll_dn) begin
+    #0.001;
+    if (pgood === 1'b1 && lock === 1'b1 && dut.ssc_on === 1'b1 && $realtime - t_disturb > HELPER_QUIET_NS)
+      fail(K_SSCH, "ssc_helper", $sformatf("a helper pulse (fll_up %b fll_dn %b) in SSC lock, %0.1f ns after the last event", fll_up,
+           fll_dn, $realtime - t_disturb));
+  end
+  // ssc_entry: ssc_on rises only in lock at zero spread, and falls within SSC_NOLOCK edges of lock's fall
+  always @(posedge dut.ssc_on) begin
+    #0.001;
+    if (pgood === 1'b1 && !(lock === 1'b1 && dut.u_ssc.m == 0))
+      fail(K_SSCE, "ssc_entry", $sformatf("ssc_on rose with lock %b and the slope count at %0d", lock, dut.u_ssc.m));
+  end
+  integer ssc_nolock = 0, ssc_rises = 0, ssc_periods = 0;   // the mode's coverage: its entries, its periods
+  always @(posedge dut.ssc_on) ssc_rises = ssc_rises + 1;
+  always @(posedge ref_o) begin
+    #0.01;
+    if (dut.ssc_on === 1'b1) ssc_periods = ssc_periods + 1;
+    if (pgood === 1'b1 && dut.ssc_on === 1'b1 && lock !== 1'b1) begin
+      ssc_nolock = ssc_nolock + 1;
+      if (ssc_nolock == SSC_NOLOCK + 1)
+        fail(K_SSCE, "ssc_entry", $sformatf("ssc_on high over %0d rising reference edges with lock low (state %0d)", SSC_NOLOCK + 1, dut.state));
+    end else ssc_nolock = 0;
+  end
 
   task automatic power_on();
     pgood = 0;
     ovr = 0;
+    bovr_reg = 0;
     #(5 * period * 1e9);
     pgood = 1;
     repeat (3) @(posedge ref_o);   // the logic leaves reset two reference periods after pgood
@@ -393,6 +481,7 @@ module sweep_tb;
     note($sformatf("pgood glitch, low %0.1f ns", w));
     pgood = 0;
     ovr = 0;
+    bovr_reg = 0;
     #(w);
     pgood = 1;
     repeat (3) @(posedge ref_o);
@@ -508,7 +597,10 @@ module sweep_tb;
       period = 1.0 / m.f_ref;
       $display("case: seed %0d, N = %0d, f_ref %0.4f MHz", seed, n_now_target, 1e-6 / period);
     end
+    ssc_want = (urand2() < 0.5);
     power_on();
+    ssc_events_on = 1;
+    fork ssc_requests(); join_none
     ne = irand(3, 5);
     for (k = 0; k < ne; k++) begin
       // the time: aimed at a state that can still come, or a random delay
@@ -530,8 +622,9 @@ module sweep_tb;
       else ev_jump();
     end
     // the end: the last event is over once stby_req is low and ten reference periods have passed
-    // (a request the synchroniser saw is entered within four)
-    wait (stby_req === 1'b0);
+    // (a request the synchroniser saw is entered within four); no more spread-spectrum requests
+    ssc_events_on = 0;
+    wait (stby_req === 1'b0 && reg_busy === 1'b0);
     #(10.0 * period * 1e9);
     t_last_event = $realtime;
     target = n_now_target / period;
@@ -577,6 +670,7 @@ module sweep_tb;
     what = locked_end ? "lock" : (err_end ? "afc_err" : "neither");
     $display("end: %s %0.1f ns after the last event (expected %s), band %0d dlsb %b, N = %0d",
              what, w, want, band, dlsb, n_now_target);
+    $display("ssc: ssc_on rose %0d times, high over %0d reference periods", ssc_rises, ssc_periods);
     $display("model assertion failures %0d, checks failures %0d, case failures %0d", mfail, cfail, fails);
     $display("sweep_case seed=%0d n=%0d target_mhz=%0.3f events=%0d failures=%0d", seed, n_now_target,
              target / 1e6, n_events, fails + mfail + cfail);
