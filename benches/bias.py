@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 """bias bench: the whole analog core (cells/core.spice) in standby, codes kept.
 
-The state: ring_en, fll_en, ss_en, div_rstb, gate_en, vt_lo and vt_hi low; the band code held at 31
+The state: ring_en, fll_en, ss_en, div_rstb, gate_en, vt_lo and vt_hi low; dtc_en low (the logic holds
+it low in standby with the ring off: the DTC holds ref_d low and draws only leakage), the DTC's code kept
+at the integer-mode code CODE_INT, swal low; the band code held at 31
 with dlsb high (every band cell switched in: the most paths that could leak), ndiv and pw1 pw0 at 11 (N = 16);
 vctrl left at 0.9 V, about the lock point at 800 MHz, when standby began (an initial condition of
 the operating point, on vctrl and on the loop filter's inner node). The reference keeps running at
 50 MHz (1.8 V pulse, 100 ps edges, 50 ohm): the logic is clocked by it in standby, so refbuf and
-whatever it drives keep switching. clk_out drives 0.2 pF. Every control comes through a bench driver
+whatever it drives keep switching (the DTC's input, behind which its enable stops the edges, and
+ph_cmp's clock). clk_out drives 0.2 pF. Every control comes through a bench driver
 (benches/lib/drivers.spice) on a supply of its own, which the figures leave out.
 
 bias_en is what the logic keeps it at in standby. Two options are measured:
@@ -63,6 +66,7 @@ sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from vco import simulate, netlist_kind  # noqa: E402  (the benches' one ngspice runner)
 from sim import runner  # noqa: E402  (the plain ngspice runner)
 from sim import ringnet  # noqa: E402  (the ring's netlist for this run: its pairs as one at a corner)
+from blocks import CODE_INT, code_nets  # noqa: E402  (the DTC's integer-mode code, as the block decks hold it)
 
 T_REF = 20e-9
 VCTRL = 0.9
@@ -210,7 +214,10 @@ def deck(folder, names, leaks, bias_en, stop, data, temp=None):
     with an ammeter in their vdd and their vctrl pin. Returns the text and the wrdata columns' names."""
     root = os.getcwd()
     held = {f"b{k}": (BAND >> k) & 1 for k in range(5)}
-    held.update(dl=1, n1=1, n0=1, vtlo=0, vthi=0, fll=0, ss=0, ring=0, rstb=0, gate=0, pw1=1, pw0=1)
+    held.update(dl=1, n1=1, n0=1, vtlo=0, vthi=0, fll=0, ss=0, ring=0, rstb=0, gate=0, pw1=1, pw0=1, dtc=0, swal=0)
+    # the DTC's code kept at CODE_INT: its ones from one driver, its zeros from another (static levels)
+    code = code_nets(CODE_INT, "dc1", "dc0")
+    held.update({net: int(net == "dc1") for net in sorted(set(code), reverse=True)})
     probes = ["i(vdd)"] + [f"i(v.xcore.{PROBE_PREFIX}{n})" for n in names] + \
              [f"i(v.xcore.{LEAK_PREFIX}{n})" for n in leaks] + \
              ["v(xcore.vctrl)", "v(xcore.vl)", "v(xcore.vh)", "v(bias)"]
@@ -241,7 +248,8 @@ def deck(folder, names, leaks, bias_en, stop, data, temp=None):
         "Vref refsrc 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)",
         "Rref refsrc ref_in 50",
         "Xcore ref_in b4 b3 b2 b1 b0 dl n1 n0 vtlo vthi fll ss ring bias rstb gate pw1 pw0",
-        "+ ref fb fll_up fll_dn clk_out vdd 0 core_probed",
+        "+ " + " ".join(code) + " dtc swal",
+        "+ ref fb fll_up fll_dn cmp clk_out vdd 0 core_probed",
         "Cload clk_out 0 0.2p",
         f".ic v(xcore.vctrl)={VCTRL} v(xcore.xlpf.n1)={VCTRL}",
         ".options method=trap",
@@ -329,7 +337,8 @@ def main():
     a2 = run_a(folder, names, leaks, other, long=True) if other is not None else None
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print(f"* bias bench at corner {corner}, {temp:g} C, vdd {vdd} V ({netlist_kind()}): the analog core in standby,"
-          f" ref_in running at 50 MHz, band {BAND} dlsb 1, N = 16, vctrl {VCTRL} V at entry")
+          f" ref_in running at 50 MHz, band {BAND} dlsb 1, N = 16, vctrl {VCTRL} V at entry; dtc_en low, the DTC's"
+          f" code {CODE_INT}, swal low")
     print(f"* bias_en high: {a['total'] * 1e6:.2f} uA; by block (uA): {listing(a['each'])}")
     print(f"* bias_en high: vl {a['vl']:.4f} V, vh {a['vh']:.4f} V; vctrl drift {a['drift'] * 1e-3:+.4f} mV/us"
           f" (fit from {a['from'] * 1e6:g} to {a['stop'] * 1e6:g} us), vctrl {a['vctrl']:.4f} V at the end;"

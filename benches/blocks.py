@@ -20,7 +20,7 @@ Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SI
              div2, clkgate; div2 into divn into pfd_dz), running from the operating point: its
              frequency, and div_rstb released four times at phases a quarter ring period apart:
              div_latency (mean), div_latency_min, div_latency_max.
-  det_800, det_500  the detector: ring -> isobuf -> sampler (smp from refbuf and the pulser) ->
+  det_800, det_500  the detector: ring -> isobuf -> sampler (smp from refbuf, the DTC and the pulser) ->
              pump 1 and the high-pass -> pump 2, pumps into their own loop filter. The reference
              period is set an eighth of a ring period off a whole number of ring periods (the ring's
              frequency from ring_800 at 800 MHz; at 500 MHz, or the lowest the ring reaches, from
@@ -31,15 +31,16 @@ Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SI
              settled swing (ring_swing_v), which ring_start takes.
   ring_start the 800 MHz ring with ring_en stepping up: t_ring (ring_en to the first half cycle of 90 %
              of the settled swing that det_800 gives).
-  pulser     refbuf and the pulser with its loads, the pulse-width code pw1 pw0 stepped 0 to 3:
+  pulser     refbuf, the DTC and the pulser with its loads, the pulse-width code pw1 pw0 stepped 0 to 3:
              tau_pw0 .. tau_pw3, the pump window at each code (the logic drives pw = nsel). The
              detector and pump decks run the pulser at code 3 (N = 16), their tau.
-  pumps      refbuf, pulser, sampler fed a staircase of differential levels through 1.66 kohm (the
+  pumps      refbuf, DTC, pulser, sampler fed a staircase of differential levels through 1.66 kohm (the
              isolation buffer's output resistance), pump 1 and, through the high-pass, pump 2, the
              helper's pfd_dz (fb from a driver at swept offsets) and fll_cp, every output into the loop
              filter held at the 800 MHz vctrl through its own 0 V ammeter: tau, t_pul, gm1, gm2,
              i_sat (charge around each pump window / (tau v); gm from the small levels), dz_up,
              dz_dn, i_fll_up, i_fll_dn (the helper's up and down pulses apart) and dz, i_fll (their means);
+             fb's edges placed for the DTC's delay from a short deck ahead of it (dtc_lead);
              then a short deck with the offsets just past each fitted dead zone: fll_gap_up,
              fll_gap_dn, the narrowest pulse (in the fit's measure) that the detector's outputs give.
   passives   the high-pass's step response loaded by pump 2 (time constant and passband gain), and
@@ -63,6 +64,12 @@ Writes $SIGNOFF_DIR/params.txt (a line a figure: `name value`, SI units) and $SI
              the file), the capacitance on vctrl in parallel with the filter's C2, which the passives
              deck measures on the bare lpf cell; c_vctrl_NAME each pin's, c_vctrl_wire the wire's.
 Each deck's length, and why, is said at its function or at its constants.
+
+The reference path. Every deck whose reference reaches the pulser or the helper's PFD (det_800,
+det_500, pulser, pumps and the helper's edge deck) has the DTC between refbuf and them, at the
+logic's integer-mode code CODE_INT, as cells/core.spice wires it (reference_path): the figures are
+those of the blocks behind the DTC, as the core's. The ring decks' divn has its swallow input swal
+tied low (no swallow: integer mode).
 
 Conventions (the model's): det_slope > 0 means the held vsp - vsn rises when the sampling edge comes
 later than the ring's rising crossing; x = t_sample - t_crossing; the held voltage crosses det_offset
@@ -92,6 +99,8 @@ import vco  # noqa: E402
 from sim import runner  # noqa: E402  (decks side by side, at most three at once)
 from sim import params as params_file  # noqa: E402  (the parameter file's keys and its one reader)
 from sim import ringnet  # noqa: E402  (the ring's netlist for this run: its pairs as one at a corner)
+from sim import dtc  # noqa: E402  (the DTC's code sweep, shared with the dtc bench)
+from sim import ph_cmp  # noqa: E402  (the comparator's block deck)
 
 _PRINT = threading.Lock()
 F_REF = 50e6
@@ -110,7 +119,8 @@ UNITS = {"vdd": "V", "temp": "C", "f_ref": "Hz", "vl": "V", "vh": "V", "det_slop
          "leak_stby": "V/s", "kvco_800": "Hz/V", "tau_pw0": "s", "tau_pw1": "s", "tau_pw2": "s",
          "tau_pw3": "s", "dz_up": "s", "dz_dn": "s", "i_fll_up": "A", "i_fll_dn": "A",
          "lag_delay": "s", "lag_tau": "s", "c_vctrl": "F", "r_vtsw_lo": "ohm", "r_vtsw_hi": "ohm",
-         "fll_gap_up": "s", "fll_gap_dn": "s", "t_stop": "s"}
+         "fll_gap_up": "s", "fll_gap_dn": "s", "t_stop": "s", "dtc_lsb": "s per code", "dtc_d0": "s",
+         "dtc_codes": "codes", "cmp_offset": "V", "cmp_t": "s"}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -600,6 +610,101 @@ DETECTOR = [
 ]
 
 
+# The DTC in the reference path, as cells/core.spice wires it: refbuf -> dtc -> the pulser and pfd_dz.
+# The specification's spread-spectrum page keeps the DTC there in integer mode at a fixed code, the
+# logic's integer-mode code CODE_INT (its dcode outputs at zero spread), so that every block figure
+# that the pulser or the helper's PFD gives is taken behind it, as in the core. Its code pins are tied
+# to the rails, as these decks tie the pulser's static pw1 pw0; its enable comes through a driver, as
+# the other enables do. In these decks the net `ref` is the DTC's output (the core's ref_d), the
+# reference that the pulser and pfd_dz take and from whose edges the figures are measured (tau, t_pul,
+# the pump windows, the helper's offsets and dead zones), and ref_u is refbuf's output (the core's
+# ref), with the core's wire estimates on each (20 fF on ref, 15 fF on ref_d there).
+CODE_INT = 16          # the logic's integer-mode DTC code: a few LSBs above 0, room below for the spread's
+                       # dither and calibration (the logic's parameter CODE_INT)
+DTC_BITS = 12          # code11..code0, code11 the MSB
+
+
+def code_nets(code=CODE_INT, high="hi", low="lo"):
+    """The nets on the DTC's code11..code0 pins (MSB first) for `code`: `high` on each 1, `low` on each 0.
+    A code outside the DTC's bits fails."""
+    if not (isinstance(code, int) and 0 <= code < 2 ** DTC_BITS):
+        raise MeasureError(f"the DTC's code is 0 to {2 ** DTC_BITS - 1}, not {code!r}")
+    return [high if (code >> k) & 1 else low for k in range(DTC_BITS - 1, -1, -1)]
+
+
+def reference_path():
+    """refbuf into the DTC at CODE_INT (enabled through a driver), the DTC's output on `ref`, with the
+    core's wire estimates: the lines of every block deck whose reference reaches the pulser or pfd_dz."""
+    return [held("dtc", 1, "dtc_en"),
+            "Xrefbuf ref_in ref_u vdd 0 refbuf", "cw_ref_u ref_u 0 20f",
+            "Xdtc ref_u " + " ".join(code_nets()) + " dtc_en ref vdd 0 dtc", "cw_ref ref 0 15f"]
+
+
+# The helper's decks place fb's edges against the reference's source edges, and the DTC delays the
+# reference at pfd_dz by its own delay (some 3.4 ns at CODE_INT at tt, more at ss_hot): fb's source
+# edges come that much later, so that the offsets at the detector's inputs are those that the decks had
+# before the DTC stood in the path (their figures take the offsets measured there, fb against ref, the
+# DTC's output). The pumps deck places them by the DTC's delay from a short deck of its own ahead of it
+# (deck_dtc_lead: refbuf, the DTC and its loads, two reference periods); the helper's edge deck, whose
+# offsets must land within some 0.1 ns of the fitted dead zones, by the delay measured in the pumps run.
+# Each takes the delay of the edges after the first falling one: the DTC loads its code after its own
+# output's falling edge, so its first rising edge takes the code that the operating point left.
+LEAD_STOP = 2 * T_REF + 10e-9   # deck_dtc_lead's length: two reference periods from 5 ns and the second
+                                # rising edge's delay after them
+# The decks' lengths after the reference's last edge (DET_TAIL, PW_TAIL, PUMP_TAIL) grow by DTC_TAIL, the
+# DTC's delay at CODE_INT at its slowest corner and some margin: the pulser's windows come that much later.
+DTC_TAIL = 5e-9
+
+
+def dtc_delay(w, vdd, after=0.0):
+    """The DTC's mean delay of the rising edge in a block run: each rising edge of ref_u (vdd/2) after
+    `after` to the first rising edge of ref after it. Fails on a run without both, or with a ref_u edge
+    that ref does not follow within half a reference period."""
+    for name in ("ref_u", "ref"):
+        if name not in w:
+            raise MeasureError(f"the run wrote no waveform {name}")
+    t, a = w["ref_u"]
+    _, b = w["ref"]
+    ins, outs = crossings(t, a, vdd / 2, "rise"), crossings(t, b, vdd / 2, "rise")
+    ins = ins[ins > after]
+    if ins.size == 0:
+        raise MeasureError("the DTC's input never rose in the run")
+    gaps = []
+    for e in ins:
+        later = outs[outs > e]
+        if later.size == 0 and e + T_REF / 2 > t[-1]:
+            continue
+        if later.size == 0 or later[0] - e > T_REF / 2:
+            raise MeasureError(f"the DTC's output did not follow its input's rising edge at {e * 1e9:.2f} ns")
+        gaps.append(later[0] - e)
+    if not gaps:
+        raise MeasureError("no rising edge of the DTC's input was followed by its output in the run")
+    return float(np.mean(gaps))
+
+
+def deck_dtc_lead(vdd, t0=5e-9):
+    """refbuf and the DTC at CODE_INT with the pumps deck's loads on its output (the pulser, pfd_dz with
+    its enable and fb low, the wire estimates): two reference periods, for the DTC's delay of the
+    second rising edge (the pumps deck's placement of fb)."""
+    lines = head("the DTC's delay of the reference at CODE_INT, for the helper's offsets") + [
+        held("ss", 1, "ss_en"),
+        f"Vref refsrc 0 PULSE(0 {{vdd}} {t0:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})",
+        "Rref refsrc ref_in 50",
+        *reference_path(),
+        "Xpul ref ss_en hi hi smp smpb pul pulb vdd 0 pulser",
+        "cw_smp smp 0 4f", "cw_smpb smpb 0 4f", "cw_pul pul 0 8f", "cw_pulb pulb 0 8f",
+        "Xpfd ref lo lo up dn vdd 0 pfd_dz",
+    ]
+    probes = ["v(ref_u)", "v(ref)"]
+    return lines + tail(PUMP_STEP, t0 + LEAD_STOP, probes), probes
+
+
+def measure_dtc_lead(folder, vdd, t0=5e-9):
+    """The DTC's delay of the reference's rising edge after its first period (deck_dtc_lead)."""
+    lines, probes = deck_dtc_lead(vdd, t0)
+    return dtc_delay(run("dtc_lead", lines, folder, probes), vdd, after=t0 + T_REF / 2)
+
+
 BIAS_STOP = 2e-6       # bias_vref's run: the later of t_bias and t_vref is 0.43 to 1.2 us after the step
                        # at the corners (vref's the slower), so 2 us leaves 0.7 us or more of settled
                        # tail before the last 200 ns that give the final values (4 us before: the
@@ -689,7 +794,7 @@ def ring_circuit(title, code, gate):
         "Xring vctrl b4 b3 b2 b1 b0 dl ring_en rop ron vdd 0 ring",
         "Xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 20f",
         *RING_LOADS, *DETECTOR,
-        "Xdivn q2 n1 n0 rstb fb vdd 0 divn",
+        "Xdivn q2 n1 n0 rstb lo fb vdd 0 divn",
         "Xpfd ref fb fll_en up dn vdd 0 pfd_dz", "cw_fb fb 0 20f",
     ]
 
@@ -914,8 +1019,9 @@ DET_SKIP = 1           # sampling edge's pump window (DET_TAIL after its referen
                        # within 0.05 %, det_delay within 0.1 ps
 DET_STEP = 1 / 8       # of a ring period, from one sampling edge to the next: 9 edges span 1.1 ring
                        # periods
-DET_TAIL = 4e-9        # the run ends this long after the last reference falling edge (the sampling edge
-                       # comes about 0.4 ns after it and its pump window ends about 1.8 ns after it, tt)
+DET_TAIL = 4e-9 + DTC_TAIL   # the run ends this long after the last reference falling edge (the sampling
+                       # edge comes about 0.4 ns after it and its pump window ends about 1.8 ns after it at
+                       # tt, before the DTC stood in the path; the DTC delays both by its own delay)
 DET_POINTS = 50        # the largest time step: a ring period over this (the tools' notes: trap, 50 steps a
 DET_MAX_STEP = 20e-12  # cycle), and DET_MAX_STEP at most
 DET_CM = 0.55          # start of the hold nodes (floating in hold at the operating point): near the
@@ -930,7 +1036,7 @@ def deck_detector(vdd, code, vctrl, v_pump, t_ref, t0, stop, step):
         held("gate", 0, "gate_en"),
         f"Vref refsrc 0 PULSE(0 {{vdd}} {t0:.6g} 100p 100p {t_ref / 2 - 100e-12:.6g} {t_ref:.6g})",
         "Rref refsrc ref_in 50",
-        "Xrefbuf ref_in ref vdd 0 refbuf", "cw_ref ref 0 20f",
+        *reference_path(),
         "Xpul ref ss_en hi hi smp smpb pul pulb vdd 0 pulser",
         "cw_smp smp 0 4f", "cw_smpb smpb 0 4f", "cw_pul pul 0 8f", "cw_pulb pulb 0 8f",
         "Xbias bias_en ib1 ib2 ib3 vdd 0 bias",
@@ -1042,13 +1148,14 @@ PW_SKIP = 0            # code's change comes a quarter period after a reference 
                        # (at tt, 2 periods a code before: the first and second window of each code
                        # within 0.02 ps); 4 periods, the run ending PW_TAIL after the last reference's
                        # falling edge, about 79 ns (167 ns before)
-PW_TAIL = 4e-9         # the last window ends about 1.9 ns after its reference's falling edge at tt
-                       # and about 2.8 ns at ss_hot (pump window 1.76 ns at code 3); 3 ns left 0.2 ns
-                       # there, and cut the 2.1 ns window of a pulser with 1.5 times its caps (tried)
+PW_TAIL = 4e-9 + DTC_TAIL    # the last window ends about 1.9 ns after its reference's falling edge at tt
+                       # and about 2.8 ns at ss_hot (pump window 1.76 ns at code 3), before the DTC stood
+                       # in the path (it delays the window by its own delay); 3 ns left 0.2 ns there, and
+                       # cut the 2.1 ns window of a pulser with 1.5 times its caps (tried)
 
 
 def deck_pulser(vdd, cm, t0):
-    """refbuf and the pulser as the core wires them, loaded by the sampler, the high-pass and both
+    """refbuf, the DTC and the pulser as the core wires them, loaded by the sampler, the high-pass and both
     pumps (pul, pulb), the pulse-width code pw1 pw0 stepped 0, 1, 2, 3 through bench drivers, PW_PERIODS
     reference periods each, each change a quarter period after a reference rising edge (the hold
     phase has not begun: the next window is the new code's)."""
@@ -1066,7 +1173,7 @@ def deck_pulser(vdd, cm, t0):
                                                  f"Xd_{name} s_{name} {name} vdd 0 drv")],
         f"Vref refsrc 0 PULSE(0 {{vdd}} {t0:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})",
         "Rref refsrc ref_in 50",
-        "Xrefbuf ref_in ref vdd 0 refbuf", "cw_ref ref 0 20f",
+        *reference_path(),
         "Xpul ref ss_en pw1 pw0 smp smpb pul pulb vdd 0 pulser",
         "cw_smp smp 0 4f", "cw_smpb smpb 0 4f", "cw_pul pul 0 8f", "cw_pulb pulb 0 8f",
         f"Vcm cms 0 {cm:.4f}", f"Rsp cms isop {ISO_R}", f"Rsn cms ison {ISO_R}",
@@ -1125,13 +1232,16 @@ def measure_pulser(folder, vdd, cm):
 PUMP_LEVELS = [0, 0, 0.01, -0.01, 0.02, -0.02, 0.04, -0.04, 0.6, -0.6, 0.8, -0.8, 0, 0]
 PUMP_SMALL = next(k for k, v in enumerate(PUMP_LEVELS) if abs(v) > 0.05)   # periods before a large level
 FLL_OFFSETS = [0, 0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0, 3.0, -3.0, 6.0, -6.0]
-PUMP_TAIL = 18e-9      # after the last reference edge: its pump window (about 10.8 to 11.8 ns after it, tt)
-                       # and the 4 ns after that which its charge takes, and the helper's 9 ns
+PUMP_TAIL = 18e-9 + DTC_TAIL  # after the last reference edge: its pump window (about 10.8 to 11.8 ns after
+                       # it at tt before the DTC, which delays it by its own delay) and the 4 ns after that
+                       # which its charge takes, and the helper's 9 ns
 ISO_R = "1.66k"
 PUMP_STEP = 20e-12     # largest time step (40 ps moved t_pul by 2 %, gm1 by 1 %)       # the isolation buffer's output resistance (its load resistors R4, R5)
 
 
-def deck_pumps(vdd, v_lock, cm, t0):
+def deck_pumps(vdd, v_lock, cm, t0, lead=0.0):
+    """The pumps and the helper's detector (module docstring); fb's edges come `lead` (the DTC's delay)
+    after the offsets FLL_OFFSETS from the reference source's edges."""
     count = len(PUMP_LEVELS)
     stop = t0 + (count - 1) * T_REF + PUMP_TAIL
     p, n = [f"0 {cm:.4f}"], [f"0 {cm:.4f}"]
@@ -1143,14 +1253,14 @@ def deck_pumps(vdd, v_lock, cm, t0):
             n += [f"{tc:.6g} {cm - prev / 2:.4f}", f"{tc + 100e-12:.6g} {cm - lev / 2:.4f}"]
     fb = ["0 0"]
     for k, dt in enumerate(FLL_OFFSETS):
-        a = t0 + k * T_REF + dt * 1e-9
+        a = t0 + k * T_REF + dt * 1e-9 + lead
         fb += [f"{a:.6g} 0", f"{a + 100e-12:.6g} {{vdd}}", f"{a + 6e-9:.6g} {{vdd}}", f"{a + 6.1e-9:.6g} 0"]
     lines = head("pumps, pulser and the helper's detector and pump, into the loop filter") + [
         held("bias", 1, "bias_en"), held("ss", 1, "ss_en"),
         *stepped("fll", 2e-9, node="fll_en"),
         f"Vref refsrc 0 PULSE(0 {{vdd}} {t0:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})",
         "Rref refsrc ref_in 50",
-        "Xrefbuf ref_in ref vdd 0 refbuf", "cw_ref ref 0 20f",
+        *reference_path(),
         "Xpul ref ss_en hi hi smp smpb pul pulb vdd 0 pulser",
         "cw_smp smp 0 4f", "cw_smpb smpb 0 4f", "cw_pul pul 0 8f", "cw_pulb pulb 0 8f",
         f"Vinp srcp 0 PWL({' '.join(p)})", f"Vinn srcn 0 PWL({' '.join(n)})",
@@ -1167,7 +1277,7 @@ def deck_pumps(vdd, v_lock, cm, t0):
         "Xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 20f",
     ]
     probes = ["v(ref)", "v(fb)", "v(smp)", "v(pul)", "v(up)", "v(dn)", "v(vsp)", "v(vsn)", "v(hpp)",
-              "v(hpn)", "i(vm1)", "i(vm2)", "i(vm3)", "v(vctrl)"]
+              "v(hpn)", "i(vm1)", "i(vm2)", "i(vm3)", "v(vctrl)", "v(ref_u)"]
     # the hold nodes start at the inputs' common mode: in hold at the operating point they float, and
     # a start elsewhere steps the high-pass, whose outputs (pump 2's common mode) would then settle
     # for some 300 ns (its time constant is 47 to 62 ns) through the small-signal points
@@ -1176,11 +1286,13 @@ def deck_pumps(vdd, v_lock, cm, t0):
 
 
 def measure_pumps(folder, vdd, v_lock, cm):
-    lines, probes = deck_pumps(vdd, v_lock, cm, 5e-9)
+    t0 = 5e-9
+    lines, probes = deck_pumps(vdd, v_lock, cm, t0, measure_dtc_lead(folder, vdd))
     w = run("pumps", lines, folder, probes)
     out = pump_figures(w, vdd, len(PUMP_LEVELS), PUMP_SMALL)
     out.update(helper_figures(w, vdd, len(FLL_OFFSETS)))
-    out.update(measure_helper_edge(folder, vdd, v_lock, out["dz_up"], out["dz_dn"]))
+    lead = dtc_delay(w, vdd, after=t0 + T_REF / 2)
+    out.update(measure_helper_edge(folder, vdd, v_lock, out["dz_up"], out["dz_dn"], lead))
     return out
 
 
@@ -1195,23 +1307,25 @@ HELPER_EDGE_STEPS = [0.02e-9 + 0.03e-9 * k for k in range(13)]   # 0.02 to 0.38 
 HELPER_EDGE_LOAD = "10f"   # each output: the logic's pulse_catch flop (a clock pin, about 2 fF) and its wire
 
 
-def deck_helper_edge(vdd, v_lock, dz_up, dz_dn, t0=5e-9):
-    """pfd_dz and fll_cp (into vctrl held at v_lock through an ammeter), ref through refbuf from a 50 ohm
+def deck_helper_edge(vdd, v_lock, dz_up, dz_dn, t0=5e-9, lead=0.0):
+    """pfd_dz and fll_cp (into vctrl held at v_lock through an ammeter), ref through refbuf and the DTC from a 50 ohm
     source, fb through a driver: one reference period for each offset, first fb HELPER_EDGE_STEPS past
-    dz_up after the reference (up pulses), then the same ahead of it past dz_dn (dn pulses)."""
+    dz_up after the reference (up pulses), then the same ahead of it past dz_dn (dn pulses); fb's
+    edges come `lead` (the DTC's delay) later than those offsets from the reference source's edges."""
     offsets = [dz_up + e for e in HELPER_EDGE_STEPS] + [-(dz_dn + e) for e in HELPER_EDGE_STEPS]
     # the first reference edge, once fll_en is up, meets an fb edge at no offset (inside both dead
     # zones): else its qa would stay set until the next fb edge, a whole period of up in the first window
-    fb = ["0 0", f"{t0:.6g} 0", f"{t0 + 100e-12:.6g} {{vdd}}", f"{t0 + 6e-9:.6g} {{vdd}}", f"{t0 + 6.1e-9:.6g} 0"]
+    a = t0 + lead
+    fb = ["0 0", f"{a:.6g} 0", f"{a + 100e-12:.6g} {{vdd}}", f"{a + 6e-9:.6g} {{vdd}}", f"{a + 6.1e-9:.6g} 0"]
     for k, dt in enumerate(offsets):
-        a = t0 + (k + 1) * T_REF + dt
+        a = t0 + (k + 1) * T_REF + dt + lead
         fb += [f"{a:.6g} 0", f"{a + 100e-12:.6g} {{vdd}}", f"{a + 6e-9:.6g} {{vdd}}", f"{a + 6.1e-9:.6g} 0"]
     stop = t0 + (len(offsets) + 1) * T_REF
     lines = head("the helper's detector at the edges of its dead zones") + [
         held("bias", 1, "bias_en"), *stepped("fll", 2e-9, node="fll_en"),
         f"Vref refsrc 0 PULSE(0 {{vdd}} {t0:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})",
         "Rref refsrc ref_in 50",
-        "Xrefbuf ref_in ref vdd 0 refbuf", "cw_ref ref 0 20f",
+        *reference_path(),
         "Xbias bias_en ib1 ib2 ib3 vdd 0 bias",
         f"Vs_fb s_fb 0 PWL({' '.join(fb)})", "Xd_fb s_fb fb vdd 0 drv", "cw_fb fb 0 20f",
         "Xpfd ref fb fll_en up dn vdd 0 pfd_dz",
@@ -1242,8 +1356,8 @@ def edge_gap(excess, crossed):
     return float((excess[first - 1] + excess[first]) / 2)
 
 
-def measure_helper_edge(folder, vdd, v_lock, dz_up, dz_dn):
-    lines, probes, offsets = deck_helper_edge(vdd, v_lock, dz_up, dz_dn)
+def measure_helper_edge(folder, vdd, v_lock, dz_up, dz_dn, lead=0.0):
+    lines, probes, offsets = deck_helper_edge(vdd, v_lock, dz_up, dz_dn, lead=lead)
     w = run("helper_edge", lines, folder, probes)
     t, ref = w["ref"]
     _, fbw = w["fb"]
@@ -1636,7 +1750,7 @@ def deck_lag(vdd, code, vctrl, dv, at, stop, step):
         f"Rlag lsrc vctrl {LAG_R}",
         "Xring vctrl b4 b3 b2 b1 b0 dl ring_en rop ron vdd 0 ring",
         *RING_LOADS, *DETECTOR,
-        "Xdivn q2 n1 n0 rstb fb vdd 0 divn",
+        "Xdivn q2 n1 n0 rstb lo fb vdd 0 divn",
         "Xpfd ref fb fll_en up dn vdd 0 pfd_dz", "cw_fb fb 0 20f",
     ]
     probes = ["v(rop)", "v(ron)"]
@@ -1896,7 +2010,7 @@ CONVENTIONS = (
 )
 
 
-def measure(folder, vdd, lock_only=False):
+def measure(folder, vdd, lock_only=False, ssc=False):
     """Every block figure at the corner that $SIGNOFF_HEADER sets. Returns the parameter dict (the
     KEYS and the extra keys), with the tuning rows under 'rows' and notes under 'notes'.
 
@@ -1915,7 +2029,13 @@ def measure(folder, vdd, lock_only=False):
     of 800 MHz, the 800 MHz chain (det_800, then pumps, passives and pulser at det_800's common
     mode), ring_800, det_500 (each detector at the table's ring frequency: ring_800's run is no
     longer on the chain's path), ring_start, vtsw, standby, lag (its held and stepped runs side by
-    side) and vctrl_load. The table and the 800 MHz chain are the longest path through these decks."""
+    side) and vctrl_load. The table and the 800 MHz chain are the longest path through these decks.
+
+    ssc: the spread-spectrum mode's blocks too (the model bench; the loop bench's model runs need neither):
+    the DTC's delay table on the INL grid (sim/dtc.py sweep and inl_codes: the DTC alone, driven through
+    refbuf, loaded by the pulser and pfd_dz; its rows come back under 'dtc_rows', for dtc.csv, and its
+    dtc_lsb, dtc_d0 and dtc_codes go into the parameters) and the comparator ph_cmp on the sampler's held
+    voltage (sim/ph_cmp.py: cmp_offset, cmp_t)."""
     p = {"corner": need("SIGNOFF_CORNER"), "vdd": float(vdd), "temp": float(need("SIGNOFF_TEMP")),
          "f_ref": F_REF}
     notes = list(CONVENTIONS)
@@ -1957,7 +2077,17 @@ def measure(folder, vdd, lock_only=False):
             "vctrl_load": lambda: measure_vctrl_load(folder, vdd, band, v_lock)}
     if lock_only:
         del jobs["det_500"], jobs["ring_start"], jobs["ring_stop"]
+    if ssc:
+        jobs["dtc_table"] = lambda: dtc.sweep(folder, vdd, codes=dtc.inl_codes(), name="dtc_table")
+        jobs["ph_cmp"] = lambda: ph_cmp.measure_ph_cmp(folder, vdd)
     got = dict(zip(jobs, runner.run_all(list(jobs.values()))))
+    if ssc:
+        p.update(dtc.params(got["dtc_table"]))
+        p["dtc_rows"] = got["dtc_table"]
+        p["cmp_offset"], p["cmp_t"] = got["ph_cmp"]["cmp_offset"], got["ph_cmp"]["cmp_t"]
+        notes.extend(got["ph_cmp"]["notes"])
+        notes.append(f"dtc_table: the DTC's delay at {len(got['dtc_table'])} codes of the INL grid (sim/dtc.py"
+                     f" inl_codes), written to dtc.csv; dtc_lsb, dtc_d0, dtc_codes from it")
     (d8, pumps, passive, pulser), ring, vtsw, standby = (got[k] for k in ("chain_800", "ring_800", "vtsw", "standby"))
     if lock_only:
         d5 = {"slope": d8["slope"], "amp": d8["amp"], "f": d8["f"], "delay": d8["delay"], "offset": d8["offset"]}

@@ -8,10 +8,13 @@ N. The sign-off runs the loop at N = 16 (800 MHz). The longer sweep `make sweep-
 divider's ndiv1..0 pins (nsel = N / 2 - 5), the pulser's pw1..0 code (equal to nsel, as the logic's
 register block sets it: the logic's page, CTRL), the target N x 50 MHz of the presets and of the lock
 figures, the model's band search and its phase step at N. The phase step runs at every N. At N = 16
-the core's deck text is the same as before N became a parameter.
+the core's deck text is the same as before N became a parameter, but for the DTC's pins and the
+reference path's DTC (tests/cases/loop_n16.md lists what they added).
 
-Every analog block is its transistor cell (cells/core.spice over the leaves). The controls that the
-logic drives (band, dlsb, ndiv, vt_lo, vt_hi and the enables) come through kit-transistor drivers
+Every analog block is its transistor cell (cells/core.spice over the leaves), the DTC in the reference
+path at the logic's integer-mode code (CODE_INT, the specification's spread-spectrum page: in integer
+mode the DTC stays there at a fixed code). The controls that the logic drives (band, dlsb, ndiv, vt_lo,
+vt_hi, the enables, the DTC's code and enable, divn's swal) come through kit-transistor drivers
 (benches/lib/drivers.spice) on a supply of their own, which the power figure leaves out; they step
 in the order of the logic's start-up sequencer (SEQUENCE below), each at a time that the bench
 prints. The reference comes from a 1.8 V source with 100 ps edges through 50 ohm; clk_out drives
@@ -51,11 +54,14 @@ How the run is set up, all from this bench's own simulations at this corner (or 
    ss_en raised at the sequence's times) refine vctrl in rounds (preset: two runs side by side,
    then one a round at the root of the line through them) until the ring runs within PRESET_PPM of
    N x 50 MHz once ss_en is high, and give the times of the ring's zero crossings and of the
-   divided clock's edges at that vctrl. Beside them, a short run of the reference path (refbuf and
-   pulser as in the core) gives the delay from the reference's falling edge to the sampling edge
-   (smp falling). They start after the band search, in its band: the presets' runs started early,
-   in the tuning rows' band and the one above beside the block benches' other decks, went unused
-   where the band search ended elsewhere and slowed the block benches' own path, and were dropped.
+   divided clock's edges at that vctrl. Beside them, a short run of the reference path (refbuf, the
+   DTC at CODE_INT and the pulser as in the core, with the PFD and ph_cmp on their references) gives
+   the delay from the reference's falling edge to the sampling edge (smp falling), and the DTC's
+   delay of the rising edge that the helper's PFD takes (ref to ref_d), each of the run's second
+   period (the DTC loads its code after its first falling edge). They start after the band search,
+   in its band: the presets' runs started early, in the tuning rows' band and the one above beside
+   the block benches' other decks, went unused where the band search ended elsewhere and slowed the
+   block benches' own path, and were dropped.
 4. The lock offset, where the loop will settle: the time from the ring's locking crossing to the
    sampling edge at which the pumps' net charge a period is zero (lock_offset): the detector's held
    voltage crosses det_offset at det_delay with slope det_slope (the block benches' detector fit),
@@ -67,7 +73,9 @@ How the run is set up, all from this bench's own simulations at this corner (or 
    here before (250 ns of the whole core); its prediction missed the locked offset by 9.5 ps at a
    sample of a whole run of CI, no closer than the block benches' figures, and it was dropped.
 5. The reference is placed so that its rising edges fall on the divided clock's edges (as the open-
-   loop run gives them after the release at RSTB), moved by at most half a ring period so that the
+   loop run gives them after the release at RSTB) less the DTC's rising delay, so that the delayed
+   reference ref_d meets the divided clock at the helper's PFD as the reference met it before the
+   DTC stood in the path, moved by at most half a ring period so that the
    first sampling edge after fll_en rises lands PHASE_ERROR later than the lock offset after a locking
    zero crossing of the open-loop run: a phase error inside the detector's range, with the divided
    clock inside the helper's dead zone.
@@ -113,6 +121,12 @@ The start-up order (SEQUENCE), as the logic's sequencer drives it:
                      within the dead zone of each other)
   gate_en            GATE_PERIODS reference periods after fll_en (the output gate opens last)
   vt_lo, vt_hi       low throughout (the band search is over)
+  dtc_en             high from the start, as ring_en (the logic holds it high whenever ring_en is)
+  code11..code0      the DTC's integer-mode code CODE_INT throughout (its ones from one driver, its
+                     zeros from another: static levels)
+  swal               low throughout (no swallow in integer mode); cmp, ph_cmp's output to the logic,
+                     carries the core's wire estimate to the logic and nothing else, as fll_up and
+                     fll_dn do
 
 The phase step's size: PHASE_STEP = 120 ps, 9.6 % of the 1.25 ns ring period (35 degrees, 0.60 rad),
 inside the detector's range of a quarter period (312 ps) either side, and far inside the helper's
@@ -175,6 +189,7 @@ import vco  # noqa: E402  (netlist_kind only: what the netlist holds, for the no
 from sim import runner  # noqa: E402  (the plain ngspice runner)
 from sim import ringnet  # noqa: E402  (the ring's netlist for this run: its pairs as one at a corner)
 import power  # noqa: E402  (benches/power.py: the core with a supply meter a block)
+from blocks import CODE_INT, code_nets  # noqa: E402  (the DTC's integer-mode code, as the block decks hold it)
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -334,7 +349,11 @@ def core_deck(title, band, vctrl, ref, stop, times, data, probes, dlsb=0, metere
     length: the deck's length and why, a comment line after its title (None: none)."""
     bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
     n1, n0 = nsel_bits(N_DIV)
-    held = dict(bits, dl=int(dlsb), n1=n1, n0=n0, vtlo=0, vthi=0, bias=1, ring=1, pw1=n1, pw0=n0)
+    held = dict(bits, dl=int(dlsb), n1=n1, n0=n0, vtlo=0, vthi=0, bias=1, ring=1, pw1=n1, pw0=n0, dtc=1, swal=0)
+    # the DTC's code at CODE_INT, static: its ones from one driver and its zeros from another (the levels
+    # of a driver a bit, with 40 more MOS in every deck of the whole core)
+    code = code_nets(CODE_INT, "dc1", "dc0")
+    held.update({net: int(net == "dc1") for net in sorted(set(code), reverse=True)})
     lines = [f"* loop bench: {title}"] + ([f"* its length: {length}"] if length else []) + header_lines() + [
         "Vdd vdd 0 {vdd}",
         "* the drivers have a supply of their own, which the power figure leaves out",
@@ -354,7 +373,8 @@ def core_deck(title, band, vctrl, ref, stop, times, data, probes, dlsb=0, metere
         f"Vref refsrc 0 {ref}",
         "Rref refsrc ref_in 50",
         "Xcore ref_in b4 b3 b2 b1 b0 dl n1 n0 vtlo vthi fll ss ring bias rstb gate pw1 pw0",
-        "+ ref fb fll_up fll_dn clk_out vdd 0 " + ("core_metered" if metered else "core"),
+        "+ " + " ".join(code) + " dtc swal",
+        "+ ref fb fll_up fll_dn cmp clk_out vdd 0 " + ("core_metered" if metered else "core"),
         "Cload clk_out 0 0.2p",
         f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.xlpf.n1)={vctrl:.6f}",
         "* the operating point holds the first ring stage apart; the ring starts when the transient releases it",
@@ -412,39 +432,64 @@ def open_run(folder, k, band, dlsb, vctrl, vdd):
     return f, waves
 
 
+REFPATH_T0 = 10e-9        # the reference path's deck: its source's first rising edge
+REFPATH_EDGE = 1          # the period (from 0) whose edges it measures: the DTC loads its code after its own
+                          # output's falling edge, so the first period's edges take the code that the
+                          # operating point left in its register, and the second's take CODE_INT
+
+
 def sampling_delay(folder, vdd):
-    """Delay from the reference's falling edge (50 % at the source) to smp falling, through refbuf
-    and the pulser as the core wires them (the sampler and the wire loads on smp and smpb)."""
+    """The reference path as the core wires it (refbuf, the DTC at CODE_INT, the pulser at pw = nsel, the
+    sampler, the PFD and ph_cmp on their references, the core's wire loads): (delay, dtc_rise), delay
+    from the reference's falling edge (50 % at the source) to smp falling, and dtc_rise from ref rising
+    to ref_d rising (50 %, the DTC's own delay of the edge that the helper's PFD takes), both of period
+    REFPATH_EDGE."""
     root = os.getcwd()
-    fall = 10e-9 + EDGE + HIGH + EDGE / 2
+    rise = REFPATH_T0 + REFPATH_EDGE * T_REF
+    fall = rise + EDGE + HIGH + EDGE / 2
     pw = ["hi" if bit else "lo" for bit in nsel_bits(N_DIV)]     # the pulser's pw1 pw0 = nsel
+    code = code_nets(CODE_INT)                                   # tied to the rails, as pw1 pw0 are
+    stop = REFPATH_T0 + (REFPATH_EDGE + 1) * T_REF + 10e-9
     text = "\n".join([
         "* loop bench: the reference path's delay",
-        "* its length: 40 ns: one reference period after the first edge at 10 ns, to its falling edge and the"
-        " sampling edge after it"] + header_lines()[:2] + [
+        f"* its length: {stop * 1e9:.0f} ns: two reference periods from the first edge at {REFPATH_T0 * 1e9:.0f} ns, the first"
+        " loading the DTC's code, to the second's falling edge and the sampling edge after it"] + header_lines()[:2] + [
         f'.include "{root}/benches/lib/drivers.spice"',
         "Vdd vdd 0 {vdd}",
-        "Vref refsrc 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)",
+        f"Vref refsrc 0 PULSE(0 {{vdd}} {REFPATH_T0 * 1e9:g}n 100p 100p 9.9n 20n)",
         "Rref refsrc ref_in 50",
-        "Vhi hi 0 {vdd}"] + (["Vlo lo 0 0"] if "lo" in pw else []) + [
+        "Vhi hi 0 {vdd}", "Vlo lo 0 0",
         "Xd_ss hi ss vdd 0 drv",
+        "Xd_dtc hi dtc vdd 0 drv",
         "Xrefbuf ref_in ref vdd 0 refbuf",
-        f"Xpul ref ss {pw[0]} {pw[1]} smp smpb pul pulb vdd 0 pulser",
+        f"Xdtc ref {' '.join(code)} dtc ref_d vdd 0 dtc",
+        f"Xpul ref_d ss {pw[0]} {pw[1]} smp smpb pul pulb vdd 0 pulser",
         "Vcm cm 0 0.55",
         "Xsmp cm cm smp smpb vsp vsn vdd 0 sampler",
-        "cw_ref ref 0 20f", "cw_smp smp 0 4f", "cw_smpb smpb 0 4f", "cw_pul pul 0 8f", "cw_pulb pulb 0 8f",
+        "* the PFD (fb and its enable low) and ph_cmp load ref_d and ref as in the core",
+        "Xpfd ref_d lo lo up dn vdd 0 pfd_dz",
+        "Xcmp vsp vsn ref cmp vdd 0 ph_cmp",
+        "cw_ref ref 0 20f", "cw_ref_d ref_d 0 15f", "cw_smp smp 0 4f", "cw_smpb smpb 0 4f", "cw_pul pul 0 8f",
+        "cw_pulb pulb 0 8f", "cw_cmp cmp 0 20f",
         "Cpul pul 0 20f", "Cpulb pulb 0 20f",
         ".options method=trap",
-        ".tran 5p 40n 0 5p",
-        ".control", "set num_threads=1", "run", "wrdata DATAFILE v(smp)", ".endc", ".end"]) + "\n"
-    waves = simulate("refpath", text, folder, ["smp"])
+        f".tran 5p {stop * 1e9:g}n 0 5p",
+        ".control", "set num_threads=1", "run", "wrdata DATAFILE v(smp) v(ref) v(ref_d)", ".endc", ".end"]) + "\n"
+    waves = simulate("refpath", text, folder, ["smp", "ref", "ref_d"])
     t, smp = waves["smp"]
     falls = crossings(t, smp, vdd / 2, "fall")
     after = falls[falls > fall - 1e-9]
     if after.size == 0:
         raise MeasureError("smp never fell after the reference did")
-    return after[0] - fall
-
+    ref_up = crossings(t, waves["ref"][1], vdd / 2, "rise")
+    ref_d_up = crossings(t, waves["ref_d"][1], vdd / 2, "rise")
+    ref_up = ref_up[ref_up > rise - 1e-9]
+    if ref_up.size == 0:
+        raise MeasureError("refbuf's output never rose in the reference path's measured period")
+    ref_d_up = ref_d_up[ref_d_up > ref_up[0]]
+    if ref_d_up.size == 0 or not ref_d_up[0] < fall:
+        raise MeasureError("the DTC's output did not rise after its input in the reference path's measured period")
+    return after[0] - fall, ref_d_up[0] - ref_up[0]
 
 
 def lock_offset(figures):
@@ -599,12 +644,15 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
                        f" {TARGET / 1e6:g} MHz after {in_band} runs in band {band}")
 
 
-def place_reference(waves, delay, vdd, x_first):
+def place_reference(waves, delay, vdd, x_first, dtc_rise=0.0):
     """The reference's first rising edge (start of its ramp, t0): on the divided clock's first edge
-    after the release, less whole reference periods, moved by at most half a ring period so that the
-    first sampling edge after fll_en (T_EN) comes x_first (s) after a locking crossing of the open-loop
-    run (the lock offset and the phase error). Returns (t0, k_first), k_first the reference period
-    of that first sampling edge."""
+    after the release less dtc_rise (the DTC's delay of the rising edge, so that its output ref_d, the
+    helper's PFD's reference, comes where the reference's edge came before the DTC stood in the path),
+    less whole reference periods, moved by at most half a ring period so that the first sampling edge
+    after fll_en (T_EN) comes x_first (s) after a locking crossing of the open-loop run (the lock offset
+    and the phase error). delay: the reference's falling edge (50 % at the source) to smp falling,
+    through refbuf, the DTC and the pulser. Returns (t0, k_first), k_first the reference period of that
+    first sampling edge."""
     t, rop = waves["rop"]
     _, ron = waves["ron"]
     _, fb = waves["fb"]
@@ -617,7 +665,8 @@ def place_reference(waves, delay, vdd, x_first):
     period = 1 / TARGET
     if not 0 <= x_first < period:
         raise MeasureError(f"the first sample's offset {x_first * 1e12:.1f} ps is not within one ring period")
-    nominal = after[0] - math.floor(after[0] / T_REF) * T_REF
+    nominal = after[0] - dtc_rise
+    nominal -= math.floor(nominal / T_REF) * T_REF
     # the sampling edge comes 'delay' after the source's falling edge (50 %), EDGE + HIGH + EDGE / 2
     # after the start of its rise
     lag = EDGE + HIGH + EDGE / 2 + delay
@@ -793,7 +842,7 @@ def main():
     # 3: the presets (at most PRESET_RUNS open-loop runs a band) beside the reference path's run
     stage("presets (open-loop runs) and the reference path: started", folder)
     mark = time.monotonic()
-    (vctrl, waves, f_open, runs, kvco, band_run), delay = runner.run_all([
+    (vctrl, waves, f_open, runs, kvco, band_run), (delay, dtc_rise) = runner.run_all([
         lambda: preset(folder, vdd, measured, band, dlsb, band_moves=2 if sample else 0),
         lambda: sampling_delay(folder, vdd)])
     searched, band = band, band_run
@@ -804,7 +853,7 @@ def main():
                      f" ({offset['from_offset'] * 1e12:+.2f} ps), the pumps' offsets"
                      f" ({offset['v_lock'] * 1e3:+.3f} mV held, {offset['from_pumps'] * 1e12:+.2f} ps)")
     x_first = offset["x_lock"] + PHASE_ERROR
-    t0, k_first = place_reference(waves, delay, vdd, x_first)
+    t0, k_first = place_reference(waves, delay, vdd, x_first, dtc_rise)
     presets_s = time.monotonic() - mark
     # 5, 6: the closed loop. Periods from k_first: at a sample SETTLE_PERIODS to settle, then the
     # lock window. At a corner, a pair of runs of one deck from the same preset (run side by side):
@@ -861,7 +910,9 @@ def main():
           + (f"; moved from its band {searched}, whose window did not hold the target on the loop deck's own ring"
              if band != searched else "")
           + f"), vctrl {vctrl:.4f} V (open loop {f_open / 1e6:.4f} MHz with ss_en high,"
-          f" {(f_open - TARGET) / TARGET * 1e6:+.1f} ppm, {runs} open-loop runs); sampling delay {delay * 1e12:.0f} ps")
+          f" {(f_open - TARGET) / TARGET * 1e6:+.1f} ppm, {runs} open-loop runs); sampling delay {delay * 1e12:.0f} ps"
+          f" (refbuf, the DTC at code {CODE_INT} and the pulser); the DTC's rising delay {dtc_rise * 1e12:.0f} ps"
+          f" (the reference placed that much earlier, so that ref_d meets the divided clock)")
     print(f"* lock offset (crossing minus sampling edge) predicted {-offset['x_lock'] * 1e12:.1f} ps from {offset_source};"
           f" placed {-x_first * 1e12:.1f} ps (a phase error of {PHASE_ERROR * 1e12:.0f} ps, the sampling edge later);"
           f" the closed loop's first sample after fll_en {e_first * 1e12:.1f} ps at {t_first * 1e9:.2f} ns;"
@@ -870,7 +921,8 @@ def main():
           f" {got['phase_offset_ps'] + offset['x_lock'] * 1e12:+.1f} ps from the predicted one")
     print(f"* sequence (source times): bias_en, ring_en, ss_en high from 0; reference's first edge {t0 * 1e9:.3f} ns;"
           f" div_rstb {RSTB * 1e9:.3f} ns; fll_en {T_EN * 1e9:.3f} ns (after {given} divided edges;"
-          f" the next divided edge {pair * 1e9:+.3f} ns from the next reference edge); gate_en {T_GATE * 1e9:.3f} ns;"
+          f" the next divided edge {pair * 1e9:+.3f} ns from the next reference edge, ref, the DTC's input);"
+          f" gate_en {T_GATE * 1e9:.3f} ns; dtc_en high and the DTC's code {CODE_INT} from 0, swal low;"
           f" vt_lo, vt_hi low")
     if first is None:
         print("* the helper gave no pulse after fll_en")

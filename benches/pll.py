@@ -22,9 +22,14 @@ The model bench's parts, each a program of its own run on the parameter file tha
 wrote at this corner (params.txt and tuning.csv in $SIGNOFF_DIR):
   benches/blocks.py   every block's figure for the model (transistor netlists, ngspice)
   model/run.py        the model's scenarios around rtl/pll_ctrl: coldstart_us relock_us lor_periods
-                      lor_band_changes standby_search_steps oor_afc_error oor_false_locks
+                      lor_band_changes standby_search_steps oor_afc_error oor_false_locks, and the
+                      spread-spectrum mode's (with the DTC's table from the block benches, dtc.csv):
+                      ssc_spread_err_pct ssc_fmax_ppm ssc_fmod_khz ssc_track_ps ssc_lock_events
+                      ssc_lor_periods ssc_cal_pct emi_120k_db emi_1m_db
   model/loop.py       the loop's equations: bw_min_mhz bw_max_mhz pm_min_deg
-  model/budget.py     the noise budget: jitter_ps
+  model/budget.py     the noise budget: jitter_ps, and in the spread-spectrum mode jitter_ssc_ps and
+                      jitter_ssc_added_ps (with the model's calibration residual, ssc_cal_pct: it runs
+                      after model/run.py)
 """
 import os
 import re
@@ -47,10 +52,14 @@ CPU_NOTE = re.compile(r"^\* ngspice CPU of this [a-z ]+: ([0-9.]+) s in ([0-9]+)
 # The figures each part must print (the specification's), by part.
 MODEL_FIGURES = {
     "model/run.py": ["coldstart_us", "relock_us", "lor_periods", "lor_band_changes", "standby_search_steps",
-                     "oor_afc_error", "oor_false_locks"],
+                     "oor_afc_error", "oor_false_locks", "ssc_lor_periods"],
     "model/loop.py": ["bw_min_mhz", "bw_max_mhz", "pm_min_deg"],
-    "model/budget.py": ["jitter_ps"],
+    "model/budget.py": ["jitter_ps", "jitter_ssc_ps", "jitter_ssc_added_ps"],
 }
+# The spread-spectrum figures of model/run.py that a run may leave out when the mode's run does not let
+# them be measured (model/run.py ssc_figures: its note says why); their rows then read "not measured".
+MODEL_SSC_OPTIONAL = ["ssc_spread_err_pct", "ssc_fmax_ppm", "ssc_fmod_khz", "ssc_track_ps", "ssc_lock_events",
+                      "ssc_cal_pct", "emi_120k_db", "emi_1m_db"]
 
 
 def need(name):
@@ -114,11 +123,13 @@ def run_part(part, args, folder):
 
 
 def measure_blocks(folder, vdd):
-    """The block benches at this corner: writes params.txt and tuning.csv in folder."""
+    """The block benches at this corner, the spread-spectrum mode's blocks included: writes params.txt,
+    tuning.csv and dtc.csv (the DTC's delay table) in folder."""
     began = time.monotonic()
-    got = blocks.measure(folder, vdd)
-    rows, notes = got.pop("rows"), got.pop("notes")
+    got = blocks.measure(folder, vdd, ssc=True)
+    rows, notes, dtc_rows = got.pop("rows"), got.pop("notes"), got.pop("dtc_rows")
     blocks.write(folder, got, rows, notes)
+    blocks.dtc.write_csv(os.path.join(folder, "dtc.csv"), dtc_rows)
     for note in notes:
         print(f"* blocks: {note}")
     return got, time.monotonic() - began
@@ -126,22 +137,32 @@ def measure_blocks(folder, vdd):
 
 def bench_model(folder, vdd):
     params, t_blocks = measure_blocks(folder, vdd)
-    files = ["--params", os.path.join(folder, "params.txt"), "--tuning", os.path.join(folder, "tuning.csv")]
+    files = ["--params", os.path.join(folder, "params.txt"), "--tuning", os.path.join(folder, "tuning.csv"),
+             "--dtc", os.path.join(folder, "dtc.csv")]
     model_dir = os.path.join(folder, "model")
     os.makedirs(model_dir, exist_ok=True)
     parts = [("model/run.py", files + ["--folder", model_dir]),
-             ("model/loop.py", [folder]),
-             ("model/budget.py", [folder])]
+             ("model/loop.py", [folder])]
     times = [f"blocks {t_blocks:.0f} s"]
     figures = {}
-    # the three parts read the same parameter files and nothing of one another: side by side
+    # the model's scenarios and the loop's equations read the same parameter files and nothing of each
+    # other: side by side; the budget then, since it takes the model's calibration residual (ssc_cal_pct)
     results = runner.run_all([lambda part=part, args=args: run_part(part, args, folder) for part, args in parts])
+    cal = parse_figures(results[0][0], MODEL_FIGURES["model/run.py"], "model/run.py").get("ssc_cal_pct")
+    # without the model's gain residual the budget takes the calibration row's bound, and says so
+    parts.append(("model/budget.py", [folder] + (["--ssc-cal-pct", f"{cal:.6g}"] if cal is not None else [])))
+    results.append(run_part(*parts[-1], folder))
     for (part, args), (out, seconds) in zip(parts, results):
         times.append(f"{os.path.basename(part)} {seconds:.0f} s")
         for line in out.splitlines():
             if line.startswith("*"):
                 print(f"* {os.path.basename(part)}: {line[1:].strip()}")
         got = parse_figures(out, MODEL_FIGURES[part], part)
+        if part == "model/run.py":
+            for name in MODEL_SSC_OPTIONAL:
+                if name not in got:
+                    print(f"* model bench: {name} not measured (model/run.py's notes say why): its row reads"
+                          " not measured")
         twice = sorted(set(got) & set(figures))
         if twice:
             raise MeasureError(f"{part}: figure {', '.join(twice)} printed by another part too")

@@ -60,7 +60,8 @@ The ring's gain at the lock point, its supply sensitivity there and the dividers
 this bench's: `make vco-extras` (mk/vco.mk, VCO_EXTRAS set) runs extras(), the table and then the
 lock point (band_800, vctrl from the bench source at LOCK_STEPS around the table's estimate, 5 x 14
 ns), the supply steps (3 x 14 ns) and the dividers (the top band at VH into ringbuf, div2 and divn at
-N = 16, and bench clocks at DIV_FACTORS times the ring's top frequency), and prints kvco_mhz_per_v,
+N = 16, divn's swallow input swal low, and bench clocks at DIV_FACTORS times the ring's top frequency),
+and prints kvco_mhz_per_v,
 vctrl_800_v, vdd_sens_mhz_per_v and div_margin_pct; docs/sweeps/vco-extras.md records its run. With
 VCO_CURVES set (make vco-curves) the bench writes the table at VCO_CURVE_POINTS levels to
 VCO_CURVES/tuning.csv. table() is offered to the block benches (benches/blocks.py).
@@ -840,7 +841,7 @@ def divider_decks(vdd, f_top):
         "Xd_ring hi ring_en vdd 0 drv", "Xd_en hi en vdd 0 drv",
         "Xd_vtlo lo vt_lo vdd 0 drv", "Xd_vthi hi vt_hi vdd 0 drv",
         "Xd_smp lo smp vdd 0 drv", "Xd_smpb hi smpb vdd 0 drv", "Xd_gate lo gate_en vdd 0 drv",
-        "Xd_n1 hi n1 vdd 0 drv", "Xd_n0 hi n0 vdd 0 drv",
+        "Xd_n1 hi n1 vdd 0 drv", "Xd_n0 hi n0 vdd 0 drv", "Xd_swal lo swal vdd 0 drv",
         f"Vs_rstb s_rstb 0 PWL(0 0 {START + 4e-9:.6g} 0 {START + 4.05e-9:.6g} {{vdd}})",
         "Xd_rstb s_rstb rstb vdd 0 drv",
         "Xvref en vl vh vdd 0 vref",
@@ -851,7 +852,7 @@ def divider_decks(vdd, f_top):
         "Xhpf vsp vsn vl hpp hpn 0 hpf",
         "Xrbuf rop ron ck ckb vdd 0 ringbuf",
         "Xdiv2 ck q2 q2b vdd 0 div2",
-        "Xdivn q2 n1 n0 rstb fb vdd 0 divn",
+        "Xdivn q2 n1 n0 rstb swal fb vdd 0 divn",
         "Xgate ck gate_en gck vdd 0 clkgate",
         WIRES,
         "cw_q2 q2 0 4f", "cw_fb fb 0 25f",
@@ -873,6 +874,8 @@ def divider_decks(vdd, f_top):
         f"Vs_rstb s_rstb 0 PWL(0 0 {START / 2:.6g} 0 {START / 2 + 50e-12:.6g} {{vdd}})",
         "Xd_rstb s_rstb rstb vdd 0 drv",
         "Xd_hi1 hi n16 vdd 0 drv",
+        "* divn's swallow input low: no swallow (integer mode)",
+        "Xd_lo1 lo swal vdd 0 drv",
     ]
     marks, probes = [], []
     for k, factor in enumerate(DIV_FACTORS):
@@ -884,7 +887,7 @@ def divider_decks(vdd, f_top):
             f"cw_ip{k} ip{k} 0 7f", f"cw_in{k} in{k} 0 7f",
             f"Xrb{k} ip{k} in{k} ck{k} ckb{k} vdd 0 ringbuf",
             f"Xd2{k} ck{k} q{k} qb{k} vdd 0 div2",
-            f"Xdn{k} q{k} n16 n16 rstb fb{k} vdd 0 divn",
+            f"Xdn{k} q{k} n16 n16 rstb swal fb{k} vdd 0 divn",
             f"cw_ck{k} ck{k} 0 6f", f"cw_q{k} q{k} 0 4f", f"cw_fb{k} fb{k} 0 25f",
         ]
         marks.append((factor, f_in, START + DIV_SETTLE / f_in, stop))

@@ -40,13 +40,13 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCE = {"vco": "vco bench", "loop": "loop bench", "gate": "gate bench", "bias": "bias bench",
+SOURCE = {"vco": "vco bench", "loop": "loop bench", "gate": "gate bench", "bias": "bias bench", "dtc": "dtc bench",
           "model": "model bench (real-number model, loop equations and budget on block figures measured on",
           "logic": "logic bench (the logic around the model, committed parameter set)",
           "flow": "flow bench (the logic through the kit's stock OpenROAD flow, routed, slow and fast corners)"}
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 PROGRESS = re.compile(r"^blocks: [a-z0-9_]+ \d+ s$")    # the block benches' progress lines (stderr)
-BENCHES = ("vco", "loop", "model", "gate", "bias", "logic", "flow")
+BENCHES = ("vco", "loop", "model", "gate", "bias", "dtc", "logic", "flow")
 NETLIST = {"layout": "extracted layout"}
 MIXED = "extracted layout of the drawn blocks, schematic of the rest"
 

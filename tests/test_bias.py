@@ -44,7 +44,7 @@ class ProbedCore(unittest.TestCase):
     def test_the_project_core_has_bias_and_vref(self):
         with open(os.path.join(ROOT, "cells", "core.spice")) as handle:
             text, names, leaks = bias.probed_core(handle.read())
-        for name in ("xbias", "xvref", "xcp1", "xcp2", "xpul", "xrefbuf", "xring", "xobuf"):
+        for name in ("xbias", "xvref", "xcp1", "xcp2", "xpul", "xrefbuf", "xring", "xobuf", "xdtc", "xcmp"):
             self.assertIn(name, names)
         for name in ("xcp1", "xcp2", "xvtsw", "xfcp", "xlpf", "xring"):
             self.assertIn(name, leaks)

@@ -1049,5 +1049,109 @@ class VctrlLoad(unittest.TestCase):
             blocks.run = saved
 
 
+
+class ReferencePath(unittest.TestCase):
+    """The DTC between refbuf and the pulser and pfd_dz in every block deck that has them, at the logic's
+    integer-mode code, as cells/core.spice wires it; the ring decks' divn with swal tied low."""
+
+    def setUp(self):
+        saved = blocks.head
+        blocks.head = lambda title: ["* block bench"]
+        self.addCleanup(setattr, blocks, "head", saved)
+
+    def test_code_nets(self):
+        self.assertEqual(blocks.CODE_INT, 16)
+        self.assertEqual(blocks.code_nets(), ["lo"] * 7 + ["hi"] + ["lo"] * 4)             # code4 alone: 16
+        self.assertEqual(blocks.code_nets(1, "a", "b"), ["b"] * 11 + ["a"])                 # code0 last
+        self.assertEqual(blocks.code_nets(2048), ["hi"] + ["lo"] * 11)                      # code11 first
+        self.assertEqual(blocks.code_nets(4095), ["hi"] * 12)
+        for bad in (-1, 4096, 16.0, "16", None):
+            with self.assertRaises(MeasureError, msg=repr(bad)):
+                blocks.code_nets(bad)
+
+    def test_the_path_as_the_core_wires_it(self):
+        lines = blocks.reference_path()
+        self.assertIn("Xd_dtc hi dtc_en vdd 0 drv", lines)
+        self.assertIn("Xrefbuf ref_in ref_u vdd 0 refbuf", lines)
+        self.assertIn("Xdtc ref_u lo lo lo lo lo lo lo hi lo lo lo lo dtc_en ref vdd 0 dtc", lines)
+        core = [w for w in blocks.subckt_lines(blocks.CORE, "core") if w[0].lower() == "xdtc"]
+        self.assertEqual(len(core), 1)
+        self.assertEqual(core[0][14:], ["dtc_en", "ref_d", "vdd", "vss", "dtc"])
+        self.assertEqual(core[0][1], "ref")
+
+    def decks(self):
+        det, _ = blocks.deck_detector(1.8, 15, 0.85, 0.85, 20.1e-9, 5e-9, 200e-9, 20e-12)
+        pul, _ = blocks.deck_pulser(1.8, 0.55, 5e-9)
+        pumps, _ = blocks.deck_pumps(1.8, 0.85, 0.55, 5e-9)
+        edge, _, _ = blocks.deck_helper_edge(1.8, 0.85, 0.6e-9, 0.7e-9)
+        return {"detector": det, "pulser": pul, "pumps": pumps, "helper_edge": edge}
+
+    def test_every_reference_deck_has_the_dtc(self):
+        for name, lines in self.decks().items():
+            with self.subTest(deck=name):
+                for line in blocks.reference_path():
+                    self.assertEqual(lines.count(line), 1, line)
+                # the pulser and the PFD take the DTC's output, nothing takes refbuf's but the DTC
+                for line in lines:
+                    words = line.split()
+                    if words and words[-1] in ("pulser", "pfd_dz"):
+                        self.assertEqual(words[1], "ref", line)
+                    if words and words[0] not in ("Xrefbuf", "Xdtc", "cw_ref_u"):
+                        self.assertNotIn("ref_u", words[1:], line)
+
+    def test_dtc_delay_of_a_known_pair(self):
+        """ref_u rising at 5 + 20 k ns, ref 0.8 ns after it (1.1 ns at the second edge): the mean, 0.95 ns;
+        an edge that ref never follows, or a run without ref_u, fails."""
+        t = np.arange(0, 60e-9, 5e-12)
+
+        def square(rises, width=10e-9):
+            return np.where(np.any([(t >= r) & (t < r + width) for r in rises], axis=0), 1.8, 0.0)
+        w = {"ref_u": (t, square([5e-9, 25e-9])), "ref": (t, square([5.8e-9, 26.1e-9]))}
+        self.assertAlmostEqual(blocks.dtc_delay(w, 1.8) * 1e9, 0.95, delta=0.01)
+        # unequal delays the other way round (1.2 then 1.1 ns): the mean again, not the first or the last
+        w_swapped = {"ref_u": w["ref"], "ref": (t, square([7e-9, 27.2e-9]))}
+        self.assertAlmostEqual(blocks.dtc_delay(w_swapped, 1.8) * 1e9, 1.15, delta=0.01)
+        with self.assertRaises(MeasureError):
+            blocks.dtc_delay({"ref_u": w["ref_u"], "ref": (t, square([5.8e-9]))}, 1.8)
+        # after: the first edge (the operating point's code) left out
+        self.assertAlmostEqual(blocks.dtc_delay(w, 1.8, after=15e-9) * 1e9, 1.1, delta=0.01)
+        with self.assertRaises(MeasureError):
+            blocks.dtc_delay(w, 1.8, after=50e-9)
+        with self.assertRaises(MeasureError):
+            blocks.dtc_delay({"ref": w["ref"]}, 1.8)
+        with self.assertRaises(MeasureError):
+            blocks.dtc_delay({"ref_u": (t, 0 * t), "ref": w["ref"]}, 1.8)
+
+    def test_helper_decks_place_fb_by_the_lead(self):
+        """fb's source edges come `lead` later in the helper's edge deck and in the pumps deck."""
+        import re
+
+        def fb_times(lines):
+            pwl = next(l for l in lines if l.startswith("Vs_fb"))
+            values = [float(x) for x in re.findall(r"[-+]?\d[\d.e+-]*", pwl.split("PWL(", 1)[1].replace("{vdd}", "9"))]
+            return np.array(values[0::2])
+        a, _, _ = blocks.deck_helper_edge(1.8, 0.85, 0.6e-9, 0.7e-9)
+        b, _, _ = blocks.deck_helper_edge(1.8, 0.85, 0.6e-9, 0.7e-9, lead=0.9e-9)
+        self.assertTrue(np.allclose((fb_times(b) - fb_times(a))[1:], 0.9e-9, atol=1e-15))
+        p0, _ = blocks.deck_pumps(1.8, 0.85, 0.55, 5e-9, lead=0.0)
+        p1, _ = blocks.deck_pumps(1.8, 0.85, 0.55, 5e-9, lead=3.4e-9)
+        self.assertTrue(np.allclose((fb_times(p1) - fb_times(p0))[1:], 3.4e-9, atol=1e-15))
+
+    def test_the_lead_deck(self):
+        lines, probes = blocks.deck_dtc_lead(1.8)
+        for line in blocks.reference_path():
+            self.assertIn(line, lines)
+        self.assertIn("Xpul ref ss_en hi hi smp smpb pul pulb vdd 0 pulser", lines)
+        self.assertIn("Xpfd ref lo lo up dn vdd 0 pfd_dz", lines)
+        self.assertEqual(probes, ["v(ref_u)", "v(ref)"])
+        self.assertTrue(any(l.startswith(".tran ") and l.split()[2] == f"{5e-9 + blocks.LEAD_STOP:.6g}" for l in lines))
+
+    def test_ring_decks_divn_does_not_swallow(self):
+        ring, _ = blocks.deck_ring(1.8, 15, 0.85, [], 10e-9, 15e-12)
+        lag, _ = blocks.deck_lag(1.8, 15, 0.85, 0.0, 10e-9, 40e-9, 15e-12)
+        for lines in (ring, lag):
+            self.assertIn("Xdivn q2 n1 n0 rstb lo fb vdd 0 divn", lines)      # lo: head's 0 V rail
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -4,6 +4,7 @@ with known phase jumps, the ring's white and flicker sums against hand values, a
 garbled inputs, which must fail."""
 import math
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -276,8 +277,14 @@ class Inputs(unittest.TestCase):
             p, tuning = L.read_dir(folder)
         f = B.OFFSETS
         spectra = {"ring": 1e-8 / f ** 2, "ref": B.ref_profile(f), "vn1": np.full(f.size, 1e-14),
-                   "vn2": np.full(f.size, 1e-14)}
-        one, _ = B.sources_out(p, tuning, spectra)
+                   "vn2": np.full(f.size, 1e-14), "dtc": np.full(f.size, 4e-32)}
+        one, info = B.sources_out(p, tuning, spectra)
+        # the DTC's timing error reaches the output's phase through h_ref, in radians of 800 MHz
+        want = (2 * math.pi * 800e6) ** 2 * 4e-32 * np.abs(info["h_ref"]) ** 2
+        self.assertTrue(np.allclose(one["dtc"], want, rtol=1e-12))
+        self.assertAlmostEqual(abs(info["h_ref"][0]), 1, delta=0.01)
+        h2 = B.h_ref2_of(p, tuning)
+        self.assertTrue(np.allclose(h2(f), np.abs(info["h_ref"]) ** 2, rtol=1e-12))
         two, _ = B.sources_out(p, tuning, dict(spectra, vn1=2 * spectra["vn1"], vn2=2 * spectra["vn2"]))
         self.assertTrue(np.allclose(two["sampler"], 2 * one["sampler"]))
         hot, _ = B.sources_out(dict(p, temp=327 - 273.15), tuning, spectra)
@@ -290,12 +297,36 @@ class Inputs(unittest.TestCase):
 
     def test_cli_without_the_simulator_inputs_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            write_case(folder, good_params(), linear_tuning())
+            write_case(folder, dict(good_params(), dtc_lsb=2.5e-12), linear_tuning())
+            shutil.copy(os.path.join(CASES, "dtc_linear.csv"), os.path.join(folder, "dtc.csv"))
             env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
             got = subprocess.run([sys.executable, os.path.join(ROOT, "model", "budget.py"), folder],
                                  capture_output=True, text=True, env=env)
             self.assertNotEqual(got.returncode, 0)
             self.assertIn("SIGNOFF_HEADER", got.stderr)
+
+    def test_cli_without_or_with_a_garbled_dtc_table_or_lsb_fails(self):
+        # before any simulation: the SSC inputs are read first (the simulator's inputs are missing
+        # here too, so a failure that names the DTC's input is the DTC's)
+        env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+        cases = [("no dtc.csv", True, None, "dtc.csv"), ("no dtc_lsb", False, "dtc_linear.csv", "dtc_lsb"),
+                 ("garbled dtc.csv", True, "dtc_not_a_number.csv", "does not parse"),
+                 ("dtc.csv short of the span", True, "dtc_short.csv", "short of the span")]
+        for what, with_lsb, table, said in cases:
+            with tempfile.TemporaryDirectory() as folder:
+                params = dict(good_params(), dtc_lsb=2.5e-12) if with_lsb else good_params()
+                write_case(folder, params, linear_tuning())
+                if table:
+                    shutil.copy(os.path.join(CASES, table), os.path.join(folder, "dtc.csv"))
+                got = subprocess.run([sys.executable, os.path.join(ROOT, "model", "budget.py"), folder],
+                                     capture_output=True, text=True, env=env)
+                self.assertNotEqual(got.returncode, 0, what)
+                self.assertIn(said, got.stderr, what)
+        # a gain residual that is not a number is a usage error
+        with tempfile.TemporaryDirectory() as folder:
+            got = subprocess.run([sys.executable, os.path.join(ROOT, "model", "budget.py"), folder,
+                                  "--ssc-cal-pct", "abc"], capture_output=True, text=True, env=env)
+            self.assertEqual(got.returncode, 2)
 
     def test_cli_with_a_garbled_folder_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -535,6 +566,378 @@ class ResistorNoise(unittest.TestCase):
         dropped = {k: v for k, v in raw.items() if not k.startswith("onoise_r.")}
         with self.assertRaises(B.BudgetError):
             B.device_spectra(dropped)
+
+STAGE = """* a stage drawn as two sides (the extracted ring_stage's devices, a few)
+.subckt ring_stage inp inn outp outn vsn vsp vdd vss
+X0 vbl vsn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.3 mult=2 m=2
+X2 vbp vsn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 mult=4 m=4
+X13 vbn vsn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 mult=4 m=4
+X29 outp inp vbp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+X15 outn inn vbn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+X9 outn outp vbl vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+X22 vbl outn outp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+X8 vdd vsp vtp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 mult=8 m=8
+X1 vdd vsp vtn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 mult=8 m=8
+X4 outp inp vtp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 mult=2 m=2
+X5 outn inn vtn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 mult=2 m=2
+Cw0 outp vss 1f
+Cw1 outn vsn 0.3f
+.ends ring_stage
+"""
+
+
+class Mirror(unittest.TestCase):
+    """Outp's reading stands for both sides: each stage device's mirror is found and named."""
+
+    def test_mirror_of_each_device(self):
+        nl, ports = B.netlist_devices(STAGE), B.netlist_ports(STAGE)
+        m = B.stage_mirror(nl["ring_stage"], ports["ring_stage"], B.SIDE_PORTS["ring_stage"])
+        want = {"x0": "x0", "x2": "x13", "x29": "x15", "x9": "x22", "x8": "x1", "x4": "x5"}
+        for a, b in want.items():
+            self.assertEqual(m[a], b)
+            self.assertEqual(m[b], a)
+        self.assertEqual(len(m), 11)                 # the capacitors are left out
+        names = B.stage_mirror_names(["m.xs3.x2.msky130_fd_pr__nfet_01v8", "m.xs3b.x9.msky130_fd_pr__nfet_01v8",
+                                      "m.xs3.x0.msky130_fd_pr__nfet_01v8", "m.xba.x2.msky130_fd_pr__nfet_01v8"],
+                                     {"xs3": "ring_stage", "xs3b": "ring_stage", "xba": "band_array"}, STAGE)
+        self.assertEqual(names, {"m.xs3.x2.msky130_fd_pr__nfet_01v8": "m.xs3.x13.msky130_fd_pr__nfet_01v8",
+                                 "m.xs3b.x9.msky130_fd_pr__nfet_01v8": "m.xs3b.x22.msky130_fd_pr__nfet_01v8",
+                                 "m.xs3.x0.msky130_fd_pr__nfet_01v8": "m.xs3.x0.msky130_fd_pr__nfet_01v8"})
+
+    def test_a_side_without_its_mirror_fails(self):
+        text = STAGE.replace("X13 vbn vsn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 mult=4 m=4\n", "")
+        nl, ports = B.netlist_devices(text), B.netlist_ports(text)
+        with self.assertRaises(B.BudgetError):
+            B.stage_mirror(nl["ring_stage"], ports["ring_stage"], B.SIDE_PORTS["ring_stage"])
+        # a device of another size on the other side fails too
+        text = STAGE.replace("X13 vbn vsn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 mult=4 m=4",
+                             "X13 vbn vsn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 mult=2 m=2")
+        nl = B.netlist_devices(text)
+        with self.assertRaises(B.BudgetError):
+            B.stage_mirror(nl["ring_stage"], ports["ring_stage"], B.SIDE_PORTS["ring_stage"])
+
+    def test_the_split_keeps_the_total_and_names_both_sides(self):
+        points = np.arange(B.POINTS) * 2 * math.pi / B.POINTS
+        freq = np.array(B.NOISE_FREQS)
+        fl = lambda a: np.outer(np.full(B.POINTS, a), B.NOISE_FREQS[0] / freq)
+        d2, d13, d0 = ("m.xs3.x2.msky130_fd_pr__nfet_01v8", "m.xs3.x13.msky130_fd_pr__nfet_01v8",
+                       "m.xs3.x0.msky130_fd_pr__nfet_01v8")
+        # at outp: X2 white 3 and flicker 5, X13 white 1 (its part reaching outp), X0 (both sides') white 2
+        noise = {"rop": (freq, {d2: fl(5.0), d13: np.zeros((B.POINTS, 2)), d0: np.zeros((B.POINTS, 2))},
+                         {d2: np.full(B.POINTS, 3.0), d13: np.ones(B.POINTS), d0: np.full(B.POINTS, 2.0)}),
+                 "vsn": (freq, {}, {}), "vsp": (freq, {}, {})}
+        isf = (points, np.full(B.POINTS, 2.0))
+        bias = {"vsn": (0.0, 0.0), "vsp": (0.0, 0.0)}
+        f = np.array([1e4, 1e5])
+        w = (2 * math.pi * f) ** 2
+        mirror = {d2: d13, d13: d2, d0: d0}
+        one = B.ring_device_noise(isf, bias, points, noise, f)
+        split = B.ring_device_noise(isf, bias, points, noise, f, mirror)
+        tot = lambda r: sum(a + b for a, b in r.values())
+        self.assertTrue(np.allclose(tot(split), tot(one), rtol=1e-12))
+        # the six copies: three to X2 and three to X13 from each of their readings at outp, h^2 = 4
+        self.assertTrue(np.allclose(split[d2][0] * w, 3 * 4 * (3.0 + 1.0)))
+        self.assertTrue(np.allclose(split[d13][0] * w, 3 * 4 * (3.0 + 1.0)))
+        self.assertTrue(np.allclose(split[d2][1], split[d13][1]))
+        self.assertTrue(np.allclose(split[d2][1] * w, 3 * 4 * 5.0 * 1e4 / f))
+        # X0, shared by both sides, keeps its six
+        self.assertTrue(np.allclose(split[d0][0] * w, 6 * 4 * 2.0))
+        # without the mirror, X2's reading took all six copies and X13's its own six
+        self.assertTrue(np.allclose(one[d2][0] * w, 6 * 4 * 3.0))
+
+
+
+CASES = os.path.join(ROOT, "tests", "cases", "budget_ssc")
+
+
+def unit(f):
+    return np.ones(np.asarray(f, float).shape)
+
+
+class SscTerms(unittest.TestCase):
+    """The spread-spectrum mode's terms: the DTC's errors at the sampling instants through h_ref."""
+    P = {"f_ref": 50e6}
+    LSB = 2.5e-12
+
+    def table(self, name):
+        return B.read_dtc_table(os.path.join(CASES, name))
+
+    def test_white_timing_error_through_a_unit_h_ref(self):
+        # sigma^2 per sampling instant: its one-sided PSD 2 sigma^2 / f_ref, integrated over 10 kHz
+        # to 25 MHz, is sigma^2 times the band's share of the Nyquist band, (25e6 - 1e4) / 25e6
+        sigma = 1.3e-12
+        got = B.integrate(B.OFFSETS, B.white_timing_psd(B.OFFSETS, sigma, 50e6) * unit(B.OFFSETS))
+        self.assertAlmostEqual(got / (sigma ** 2 * (25e6 - 1e4) / 25e6), 1, places=9)
+
+    def test_first_order_sigma_delta_closed_form(self):
+        # one-sided 2 (LSB^2 / 12) / f_ref 4 sin^2(pi f / f_ref): over 0 .. f_ref / 2 it is LSB^2 / 6 (the
+        # variance of a first difference of a white error of LSB^2 / 12: twice it); over the band,
+        # (LSB^2 / 12)(8 / f_ref)[f / 2 - f_ref sin(2 pi f / f_ref) / (4 pi)] between its ends
+        fr, lsb = 50e6, self.LSB
+        f = np.linspace(0, fr / 2, 200001)
+        self.assertAlmostEqual(B.integrate(f, B.sd1_timing_psd(f, lsb, fr)) / (lsb ** 2 / 6), 1, places=8)
+        prim = lambda x: x / 2 - fr * math.sin(2 * math.pi * x / fr) / (4 * math.pi)
+        want = lsb ** 2 / 12 * 8 / fr * (prim(25e6) - prim(1e4))
+        fb = np.linspace(1e4, 25e6, 200001)
+        self.assertAlmostEqual(B.integrate(fb, B.sd1_timing_psd(fb, lsb, fr)) / want, 1, places=8)
+        # the log-spaced grid the budget integrates on agrees within 0.1 %
+        got = B.integrate(B.OFFSETS, B.sd1_timing_psd(B.OFFSETS, lsb, fr))
+        self.assertAlmostEqual(got / want, 1, delta=1e-3)
+        # and through a unit h_ref, the term of ssc_terms is the same integral
+        codes, _, fall = self.table("dtc_linear.csv")
+        var, _ = B.ssc_terms(self.P, unit, codes, fall, lsb, 0.0)
+        self.assertAlmostEqual(var["quantisation"] / got, 1, places=12)
+        # doubling the LSB quadruples it (a factor of 2 in the step is caught)
+        var2, _ = B.ssc_terms(self.P, unit, codes, fall, 2 * lsb, 0.0)
+        self.assertAlmostEqual(var2["quantisation"] / var["quantisation"], 4, places=9)
+
+    def test_a_linear_table_has_no_inl(self):
+        codes, rise, fall = self.table("dtc_linear.csv")
+        var, info = B.ssc_terms(self.P, unit, codes, fall, self.LSB, 0.0)
+        # the span at N = 16: two ring periods, 2.5 ns, from code 16: 1000 codes of 2.5 ps
+        self.assertAlmostEqual(info["t_wrap"], 2.5e-9, places=20)
+        self.assertAlmostEqual(info["c_hi"], 1016, places=6)
+        self.assertLess(info["inl_peak"], 1e-18)
+        self.assertLess(var["inl"], 1e-36)
+        self.assertEqual(var["calibration"], 0.0)
+        # the rising edge is straight too (a steeper line: its span ends at code 1006.1)
+        _, info_r = B.ssc_terms(self.P, unit, codes, rise, self.LSB, 0.0)
+        self.assertAlmostEqual(info_r["c_hi"], 16 + 2.5e-9 / (1.01 * self.LSB), places=6)
+
+    def test_a_bow_of_known_peak_gives_its_harmonics(self):
+        # a bow 4 B x (1 - x) = B (2/3 - sum_n (4 / (pi n)^2) cos 2 pi n x): swept at a constant rate of
+        # one span in 100 periods, its line at f_ref / 100 has the amplitude 4 B / pi^2
+        b = 6e-12
+        codes, _, fall = self.table("dtc_bow_fall.csv")
+        c_hi, _ = B.dtc_span(codes, fall, 2.5e-9)
+        self.assertAlmostEqual(c_hi, 1016, places=6)
+        phase = (np.arange(100) / 100) % 1.0
+        e = B.dtc_inl(codes, fall, phase, 16, c_hi)
+        self.assertAlmostEqual(float(np.max(e)) / b, 1, places=9)
+        freq, power = B.line_power(e, 50e6)
+        self.assertAlmostEqual(freq[0], 0.5e6, places=6)
+        amp = math.sqrt(2 * power[0])                  # one-sided power of a line A cos: A^2 / 2
+        self.assertAlmostEqual(amp / (4 * b / math.pi ** 2), 1, delta=1e-3)
+        self.assertAlmostEqual(math.sqrt(2 * power[1]) / (4 * b / (math.pi ** 2 * 4)), 1, delta=2e-3)
+        # the lines add up to the sequence's variance about its mean
+        self.assertAlmostEqual(float(np.sum(power)) / float(np.var(e)), 1, places=9)
+        # through the profile and a unit h_ref, every line (31.25 kHz up) lies in the band: the
+        # term is the variance of the INL along the profile's phase sequence
+        var, info = B.ssc_terms(self.P, unit, codes, fall, self.LSB, 0.0)
+        seq = B.dtc_inl(codes, fall, B.ssc_phase(2.5e-9, 50e6), 16, c_hi)
+        self.assertAlmostEqual(var["inl"] / float(np.var(seq)), 1, places=9)
+        self.assertAlmostEqual(info["inl_peak"] / b, 1, places=6)
+        # a bow of twice the peak gives four times the variance
+        var2, _ = B.ssc_terms(self.P, unit, codes, 1e-9 + 2 * (fall - 1e-9 - codes * self.LSB) + codes * self.LSB,
+                              self.LSB, 0.0)
+        self.assertAlmostEqual(var2["inl"] / var["inl"], 4, places=6)
+
+    def test_the_falling_edge_is_the_one_read(self):
+        # the bow is on the falling edge only: read as the table reads, the INL is there; with the
+        # columns swapped, none
+        codes, rise, fall = self.table("dtc_bow_fall.csv")
+        var, _ = B.ssc_terms(self.P, unit, codes, fall, self.LSB, 0.0)
+        swapped, _ = B.ssc_terms(self.P, unit, codes, rise, self.LSB, 0.0)
+        self.assertGreater(var["inl"], 1e-25)
+        self.assertLess(swapped["inl"], 1e-36)
+        self.assertTrue(np.array_equal(fall, B.read_dtc_table(os.path.join(CASES, "dtc_bow_fall.csv"))[2]))
+
+    def test_gain_residual_sawtooth(self):
+        # a gain error eps: the delay error eps x span x phase, a sawtooth of peak-to-peak eps x 2.5 ns;
+        # over a modulation period the profile's phase is roughly uniform (the slow spans near the
+        # triangle's ends are not swept whole), so its variance is near (eps x span)^2 / 12 (10 % above
+        # it here), and it grows as eps^2
+        codes, _, fall = self.table("dtc_linear.csv")
+        var, _ = B.ssc_terms(self.P, unit, codes, fall, self.LSB, 0.002)
+        want = (0.002 * 2.5e-9) ** 2 / 12
+        self.assertAlmostEqual(var["calibration"] / want, 1.1, delta=0.05)
+        seq = 0.002 * 2.5e-9 * B.ssc_phase(2.5e-9, 50e6)
+        self.assertAlmostEqual(var["calibration"] / float(np.var(seq)), 1, places=9)
+        var2, _ = B.ssc_terms(self.P, unit, codes, fall, self.LSB, 0.004)
+        self.assertAlmostEqual(var2["calibration"] / var["calibration"], 4, places=9)
+        # through a weight below 1 at the lines, less
+        half = lambda f: 0.5 * unit(f)
+        var_h, _ = B.ssc_terms(self.P, half, codes, fall, self.LSB, 0.002)
+        self.assertAlmostEqual(var_h["calibration"] / var["calibration"], 0.5, places=9)
+
+    def test_profile_phase(self):
+        phase = B.ssc_phase(2.5e-9, 50e6)
+        self.assertEqual(phase.size, 1600)
+        self.assertTrue(np.all((phase >= 0) & (phase < 1)))
+        # period k moves the delay by 0.005 k / 800 x 20 ns (100 ps a period at the top, k = 800)
+        steps = np.diff(phase)
+        self.assertAlmostEqual(steps[0], 0.0, places=12)
+        self.assertAlmostEqual(steps[1] * 2.5e-9, 0.005 / 800 * 20e-9, places=20)
+        wraps = np.count_nonzero(steps < 0)
+        self.assertIn(wraps, (31, 32))              # 80 ns a modulation period: 32 spans of 2.5 ns
+        # a span that does not divide the period's delay fails
+        with self.assertRaises(B.BudgetError):
+            B.ssc_phase(2.6e-9, 50e6)
+
+    def test_lines_in_the_band_only(self):
+        freq = np.array([5e3, 1e4, 1e6, 25e6, 30e6])
+        power = np.array([1.0, 2.0, 4.0, 8.0, 16.0])
+        self.assertAlmostEqual(B.lines_variance(freq, power, unit), 14.0, places=12)
+        self.assertAlmostEqual(B.lines_variance(freq, power, lambda f: np.asarray(f) / 1e6), 2e-2 + 4 + 200, places=9)
+
+    def test_one_column_table(self):
+        codes, rise, fall = self.table("dtc_one_column.csv")
+        self.assertTrue(np.array_equal(rise, fall))
+        c_hi, _ = B.dtc_span(codes, fall, 2.5e-9)
+        self.assertAlmostEqual(c_hi, 16 + 1000, places=6)
+
+    def test_missing_or_garbled_table_fails(self):
+        for name in ("no_such.csv", "dtc_bad_header.csv", "dtc_not_a_number.csv", "dtc_codes_fall.csv",
+                     "dtc_negative.csv", "dtc_one_row.csv", "dtc_fraction_code.csv"):
+            with self.assertRaises(B.BudgetError, msg=name):
+                B.read_dtc_table(os.path.join(CASES, name))
+        # a table that does not reach the span above code 16, or does not hold code 16
+        codes, _, fall = self.table("dtc_short.csv")
+        with self.assertRaises(B.BudgetError):
+            B.dtc_span(codes, fall, 2.5e-9)
+        with self.assertRaises(B.BudgetError):
+            B.dtc_span(np.array([20.0, 3000.0]), np.array([1e-9, 9e-9]), 2.5e-9)
+        # a delay that falls inside the span
+        with self.assertRaises(B.BudgetError):
+            B.dtc_span(np.array([0.0, 16, 500, 600, 3000]), np.array([1e-9, 1.04e-9, 2.2e-9, 2.1e-9, 9e-9]), 2.5e-9)
+
+    def test_dtc_lsb_from_params(self):
+        self.assertEqual(B.dtc_lsb({"dtc_lsb": 2.5e-12}), 2.5e-12)
+        for bad in ({}, {"dtc_lsb": 0.0}, {"dtc_lsb": -2.5e-12}, {"dtc_lsb": 2.5}, {"dtc_lsb": "x"}):
+            with self.assertRaises(B.BudgetError, msg=repr(bad)):
+                B.dtc_lsb(bad)
+
+    def test_gain_residual_given_or_the_rows_bound(self):
+        eps, said = B.gain_residual(0.12)
+        self.assertAlmostEqual(eps, 0.0012, places=15)
+        self.assertIn("ssc_cal_pct", said)
+        eps, said = B.gain_residual()
+        self.assertAlmostEqual(eps, B.limit_of("ssc_calibration") / 100, places=15)
+        self.assertAlmostEqual(eps, 0.002, places=15)       # the locked row's 0.2 %
+        self.assertIn("bound", said)
+        for bad in (float("nan"), -0.1, 150.0):
+            with self.assertRaises(B.BudgetError):
+                B.gain_residual(bad)
+        with tempfile.TemporaryDirectory() as d:
+            path = os.path.join(d, "limits.toml")
+            with open(path, "w") as h:
+                h.write('[[spec]]\nname = "other"\nmax = 1\n')
+            with self.assertRaises(B.BudgetError):
+                B.gain_residual(path=path)
+            with open(path, "w") as h:
+                h.write("[[spec\nname = ")
+            with self.assertRaises(B.BudgetError):
+                B.gain_residual(path=path)
+
+
+DTC_NET = """* a small DTC-shaped cell: an enable gate, a nested inverter cell, a switch held by the code
+.subckt inv a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+.ends inv
+.subckt dtc in code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 en out vdd vss
+XMA a in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
+XMB a in s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+XMC s0 en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+Xi1 a b vdd vss inv
+XSW b code0 c vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+C1 c vss 10f
+Xi2 b e vdd vss inv
+Xi3 e out vdd vss inv
+Xtap a t vdd vss inv
+.ends dtc
+"""
+
+
+class DtcNoise(unittest.TestCase):
+    def test_flatten_names_its_nets_and_devices(self):
+        lines, nets, names = B.flatten_cell(DTC_NET, "dtc", B.dtc_ports())
+        heads = [ln.split()[0] for ln in lines]
+        self.assertEqual(heads[0], "Xdtc_XMA")
+        self.assertIn("Xdtc_xi1_XMN", heads)
+        self.assertIn("Cdtc_C1", heads)
+        self.assertEqual(names["xdtc_xi1_xmn"], "Xi1.XMN")
+        self.assertEqual(names["xdtc_xma"], "XMA")
+        self.assertEqual(sorted(nets), ["dtc_a", "dtc_b", "dtc_c", "dtc_e", "dtc_s0", "dtc_t"])
+        # the ports land on the deck's nets, the nested cell's ports on its instance's nets
+        line = next(ln for ln in lines if ln.startswith("Xdtc_xi3_XMN"))
+        self.assertEqual(line.split()[1:5], ["dout", "dtc_e", "0", "0"])
+        line = next(ln for ln in lines if ln.startswith("Xdtc_XSW"))
+        self.assertEqual(line.split()[1:4], ["dtc_b", "dc0", "dtc_c"])
+        self.assertEqual(B.dtc_own(["m.xdtc_xi1_xmn.msky130_fd_pr__nfet_01v8", "m.xpul.x1.msky130_fd_pr__nfet_01v8"],
+                                   names), {"m.xdtc_xi1_xmn.msky130_fd_pr__nfet_01v8": "dtc Xi1.XMN"})
+
+    def test_missing_cell_or_wrong_ports_or_unknown_element_fails(self):
+        with self.assertRaises(B.BudgetError):
+            B.flatten_cell(DTC_NET.replace(".subckt dtc", ".subckt dtx"), "dtc", B.dtc_ports())
+        with self.assertRaises(B.BudgetError):
+            B.flatten_cell(DTC_NET.replace(" en out vdd vss\n", " out vdd vss\n"), "dtc", B.dtc_ports())
+        with self.assertRaises(B.BudgetError):
+            B.flatten_cell(DTC_NET.replace("C1 c vss 10f", "V1 c vss 0"), "dtc", B.dtc_ports())
+
+    def test_the_path_back_from_the_output(self):
+        lines, nets, _ = B.flatten_cell(DTC_NET, "dtc", B.dtc_ports())
+        fets = B.fet_lines(lines)
+        moving = {"din", "dtc_a", "dtc_b", "dtc_e", "dout", "dtc_t"}
+        levels = {"den": 1.8, "dc0": 0.0, "dtc_s0": 0.0, "dtc_c": 0.0}
+        path = B.dtc_path(fets, moving, levels, 1.8)
+        # the tap (t) leads nowhere on the path; the enable's stack node does not swing
+        self.assertEqual(path, {"dout", "dtc_e", "dtc_b", "dtc_a", "din"})
+        # with the enable low, the stack's nfet is off but the pfet still passes the input: din stays
+        path = B.dtc_path(fets, moving, dict(levels, den=0.0), 1.8)
+        self.assertIn("din", path)
+
+    def test_noise_of_one_net_by_hand(self):
+        # one net, charging current 10 uA at its crossing, 300 ps from its rail to its crossing in
+        # three frozen points; a device of white 4e-24 A^2/Hz throughout: var = (S / 2) W / I^2
+        times = np.array([50e-12, 150e-12, 250e-12])
+        swing = {"dout": (0.0, 300e-12, times)}
+        frozen = {("dout", float(x)): {"dtc X1": (np.zeros(2), 4e-24)} for x in times}
+        got = B.dtc_noise_combine(swing, {"dout"}, {"dout": -10e-6}, frozen, B.OFFSETS)
+        var, fl = got["dtc X1"]
+        self.assertAlmostEqual(var / (4e-24 / 2 * 300e-12 / 1e-10), 1, places=12)
+        self.assertFalse(np.any(fl))
+        # twice the current: a quarter of the variance; a flicker of 1e-20 A^2/Hz at 10 kHz, 1/f:
+        # the charge's PSD (W sqrt(S))^2 / I^2 at 10 kHz, falling as 1/f
+        frozen = {("dout", float(x)): {"dtc X1": (np.array([1e-20, 1e-22]), 0.0)} for x in times}
+        got = B.dtc_noise_combine(swing, {"dout"}, {"dout": 20e-6}, frozen, B.OFFSETS)
+        fl = got["dtc X1"][1]
+        want = (300e-12 * 1e-10) ** 2 / (20e-6) ** 2
+        self.assertAlmostEqual(fl[0] / want, 1, places=9)
+        self.assertAlmostEqual(fl[-1] / fl[0], B.OFFSETS[0] / B.OFFSETS[-1], places=9)
+        # as a timing PSD: white as 2 var / f_ref
+        total, each = B.dtc_timing_psd({"a": (1e-24, np.zeros(B.OFFSETS.size))}, 50e6)
+        self.assertTrue(np.allclose(total, 2e-24 / 50e6))
+        with self.assertRaises(B.BudgetError):
+            B.dtc_noise_combine(swing, {"dout"}, {"dout": 0.0}, frozen, B.OFFSETS)
+
+    def test_edge_plan_from_waveforms(self):
+        # din falls at 51 ns, dout 1 ns later with a 100 ps ramp; a still net and a half-swing one
+        t = np.linspace(0, 61e-9, 61001)
+        ramp = lambda t0, w, hi_to_lo=True: np.clip(((t - t0) / w) if not hi_to_lo else 1 - (t - t0) / w, 0, 1) * 1.8
+        din = np.where(t < 41e-9, ramp(30.95e-9, 0.1e-9, False), ramp(50.95e-9, 0.1e-9))
+        dout = np.where(t < 41e-9, ramp(31.95e-9, 0.1e-9, False), ramp(51.95e-9, 0.1e-9))
+        waves = {"din": din, "dout": dout, "dtc_still": np.full(t.size, 0.7), "dtc_half": 0.5 * dout}
+        t_in, t_out, swing = B.dtc_edge_plan(t, waves, 1.8, 50e6, ["dout", "dtc_still", "dtc_half"])
+        self.assertAlmostEqual(t_in, 51e-9, delta=2e-12)
+        self.assertAlmostEqual(t_out, 52e-9, delta=2e-12)
+        self.assertEqual(set(swing), {"dout"})
+        t_rail, t50, times = swing["dout"]
+        self.assertAlmostEqual(t50, 52e-9, delta=2e-12)
+        self.assertAlmostEqual(t_rail, 51.95e-9, delta=3e-12)
+        self.assertEqual(len(times), B.DTC_PER_NODE)
+        # an output that does not fall fails
+        with self.assertRaises(B.BudgetError):
+            B.dtc_edge_plan(t, dict(waves, dout=np.full(t.size, 1.8)), 1.8, 50e6, ["dout"])
+
+    def test_hold_currents_from_the_log(self):
+        text = "x\ni(vh_dout) = -1.500000e-05\nnoise\ni(vh_dtc_a) = 2e-06\n"
+        got = B.parse_hold_currents(text, [["dout"], ["dtc_a"]])
+        self.assertEqual(got, [{"dout": -1.5e-05}, {"dtc_a": 2e-06}])
+        with self.assertRaises(B.BudgetError):
+            B.parse_hold_currents(text, [["dout"], ["dtc_a"], ["dtc_b"]])
+        with self.assertRaises(B.BudgetError):
+            B.parse_hold_currents("i(vh_dout) = abc\n", [["dout"]])
 
 
 if __name__ == "__main__":

@@ -1,8 +1,11 @@
 """benches/loop.py at N = 10, 12, 14, 16 ($CORECLK_LOOP_N, which the sign-off never sets): the value's
 check, the divider's and the pulser's codes that follow N, and the decks at N = 16, which must stay the
-text that the bench wrote before N became a parameter (tests/cases/loop_n16_*.sp, the open-loop,
-reference-path and closed-loop decks of a run at tt, with the run's paths put back in), but for the
-ring's include, which is now the run's merged ring (sim/ringnet.py, from tests/cases/ring_cells_stub.spice)."""
+text of tests/cases/loop_n16_*.sp (the open-loop, reference-path and closed-loop decks of a run at tt,
+with the run's paths put back in: the text that the bench wrote before N became a parameter, but for
+the ring's include, which is now the run's merged ring, sim/ringnet.py from
+tests/cases/ring_cells_stub.spice, and for the DTC in the reference path: tests/cases/loop_n16.md
+says what changed). And the DTC's integer-mode code in every deck, and the reference placed for the
+DTC's rising delay."""
 import os
 import re
 import sys
@@ -108,12 +111,74 @@ class LoopN(unittest.TestCase):
         self.assertTrue(deck.startswith("* loop bench: closed loop at N = 12,"))
         ref = self.refpath_deck()
         self.assertIn("Vlo lo 0 0\n", ref)
-        self.assertIn("Xpul ref ss lo hi smp smpb", ref)
+        self.assertIn("Xpul ref_d ss lo hi smp smpb", ref)
         loop.set_n(14)
         deck = self.open_deck()
         self.assertIn("Xd_n1 hi n1 vdrv 0 drv\n", deck)
         self.assertIn("Xd_n0 lo n0 vdrv 0 drv\n", deck)
-        self.assertIn("Xpul ref ss hi lo smp smpb", self.refpath_deck())
+        self.assertIn("Xpul ref_d ss hi lo smp smpb", self.refpath_deck())
+
+    def test_the_dtc_at_its_integer_mode_code(self):
+        """CODE_INT = 16: code4 alone high (code11 first on the core's pins), dtc_en high and swal low in the
+        core's decks, through drivers; the reference path's DTC tied to the rails at the same code, between
+        refbuf's ref and the pulser's and the PFD's ref_d."""
+        self.assertEqual(loop.CODE_INT, 16)
+        for deck in (self.open_deck(), self.closed_deck()):
+            self.assertIn("\n+ dc0 dc0 dc0 dc0 dc0 dc0 dc0 dc1 dc0 dc0 dc0 dc0 dtc swal\n"
+                          "+ ref fb fll_up fll_dn cmp clk_out vdd 0 core\n", deck)
+            for line in ("Xd_dtc hi dtc vdrv 0 drv", "Xd_swal lo swal vdrv 0 drv", "Xd_dc1 hi dc1 vdrv 0 drv",
+                         "Xd_dc0 lo dc0 vdrv 0 drv"):
+                self.assertIn(line + "\n", deck)
+        ref = self.refpath_deck()
+        self.assertIn("Xdtc ref lo lo lo lo lo lo lo hi lo lo lo lo dtc ref_d vdd 0 dtc\n", ref)
+        self.assertIn("Xpfd ref_d lo lo up dn vdd 0 pfd_dz\n", ref)
+        self.assertIn("Xcmp vsp vsn ref cmp vdd 0 ph_cmp\n", ref)
+        self.assertIn("wrdata DATAFILE v(smp) v(ref) v(ref_d)\n", ref)
+
+    def test_reference_path_delays(self):
+        """The reference path's run: smp falls 1.2 ns after the second period's falling edge (50 % at the
+        source, 40.05 ns), ref_d rises 0.9 ns after ref (from 30.2 ns); the first period's edges (the code
+        that the operating point left) are not taken; a DTC that never rises fails."""
+        import numpy as np
+        t = np.arange(0, 60e-9, 5e-12)
+
+        def square(rises, width):
+            return np.where(np.any([(t >= r) & (t < r + width) for r in rises], axis=0), 1.8, 0.0)
+        waves = {"ref": (t, square([10.2e-9, 30.2e-9], 10e-9)), "ref_d": (t, square([11.6e-9, 31.1e-9], 10e-9)),
+                 "smp": (t, 1.8 - square([21.0e-9, 41.35e-9], 5e-9))}
+
+        def fake(name, text, folder, names=()):
+            return {k: waves[k] for k in names}
+        loop.simulate = fake
+        delay, rise = loop.sampling_delay("unused", 1.8)
+        self.assertAlmostEqual(delay * 1e9, 41.35 - 40.05, delta=0.01)
+        self.assertAlmostEqual(rise * 1e9, 0.9, delta=0.01)
+        waves["ref_d"] = (t, np.zeros_like(t))
+        with self.assertRaises(MeasureError):
+            loop.sampling_delay("unused", 1.8)
+
+    def test_reference_placed_for_the_dtc(self):
+        """The DTC's rising delay moves the placed reference that much earlier (ref_d where ref was)."""
+        import numpy as np
+        period = 1.25e-9
+        t = np.arange(0, 100e-9, 5e-12)
+        s = np.sin(2 * np.pi * (t - 0.3e-9) / period)
+        fb = np.where(((t > 25e-9) & (t < 35e-9)) | ((t > 45e-9) & (t < 55e-9)) | (t > 65e-9) & (t < 75e-9), 1.8, 0.0)
+        waves = {"rop": (t, 0.9 + 0.5 * s), "ron": (t, 0.9 - 0.5 * s), "fb": (t, fb)}
+        delay = 0.4e-9
+        t0, k0 = loop.place_reference(waves, delay, 1.8, 0.28e-9)
+        # a DTC of two ring periods in both edges: the same sampling edge, the reference two periods earlier
+        t1, k1 = loop.place_reference(waves, delay + 2 * period, 1.8, 0.28e-9, 2 * period)
+        self.assertEqual(k0, k1)
+        self.assertAlmostEqual((t0 - t1) / period, 2, delta=1e-6)
+        # the rising delay alone moves the nominal edge: the placed edge follows it to the crossing there
+        t2, _ = loop.place_reference(waves, delay, 1.8, 0.28e-9, 2 * period)
+        self.assertAlmostEqual((t0 - t2) / period, 2, delta=1e-6)
+        # half a ring period more is no longer within half a period of a crossing's placement: the edge
+        # goes to the crossing nearer the moved nominal one, still within half a period of it
+        t3, _ = loop.place_reference(waves, delay, 1.8, 0.28e-9, 2.4 * period)
+        self.assertIn(round((t0 - t3) / period, 6), (2.0, 3.0))
+        self.assertLessEqual(abs(t3 - (5e-9 - 2.4 * period)), period / 2 + 0.01e-9)   # the divided clock's edge at 25 ns
 
     def test_target_follows_n(self):
         loop.set_n(10)

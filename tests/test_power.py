@@ -37,7 +37,7 @@ class Metered(unittest.TestCase):
 
     def test_the_real_core(self):
         text, probes = power.metered_core(power.core_text())
-        for block in ("ring", "iso", "smp", "cp1", "cp2", "divn", "obuf"):
+        for block in ("ring", "iso", "smp", "cp1", "cp2", "divn", "obuf", "dtc", "cmp"):
             self.assertIn(block, probes)
         self.assertNotIn("lpf", probes)
         self.assertNotIn("hpf", probes)
@@ -103,9 +103,13 @@ class MeteredDeck(unittest.TestCase):
         metered, meters = power.metered_core(power.core_text())
         plain = loop.core_deck("t", 17, 0.9, "0", 1e-9, {}, "DATAFILE", ["i(vdd)"], 0)
         deck = loop.core_deck("t", 17, 0.9, "0", 1e-9, {}, "DATAFILE", ["i(vdd)"] + list(meters.values()), 0, metered)
-        self.assertIn("+ ref fb fll_up fll_dn clk_out vdd 0 core\n", plain)
+        self.assertIn("+ ref fb fll_up fll_dn cmp clk_out vdd 0 core\n", plain)
         self.assertNotIn("core_metered", plain)
-        self.assertIn("+ ref fb fll_up fll_dn clk_out vdd 0 core_metered\n", deck)
+        self.assertIn("+ ref fb fll_up fll_dn cmp clk_out vdd 0 core_metered\n", deck)
+        # the DTC and ph_cmp each on a supply source of their own, their nets as the core wires them
+        self.assertIn("Vp_dtc vdd_dtc 0 {vdd}\nXdtc ref code11 code10 code9 code8 code7 code6 code5 code4 code3"
+                      " code2 code1 code0 dtc_en ref_d vdd_dtc vss dtc\n", deck)
+        self.assertIn("Vp_cmp vdd_cmp 0 {vdd}\nXcmp vsp vsn ref cmp vdd_cmp vss ph_cmp\n", deck)
         # the subcircuit comes before the analysis, once, and every meter is written out
         self.assertEqual(deck.count(".subckt core_metered"), 1)
         self.assertLess(deck.index(".ends core_metered"), deck.index(".tran"))

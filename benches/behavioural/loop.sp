@@ -41,6 +41,8 @@
 .include fll_cp.sp
 .include div2.sp
 .include divn.sp
+.include dtc.sp
+.include ph_cmp.sp
 .include bias.sp
 .include vref.sp
 .include vtsw.sp
@@ -72,7 +74,8 @@ Rrst rstsrc hi_rst 1k
 Cl clk_out 0 0.2p
 
 Xcore ref_in hi_b4 hi_b3 hi_b2 hi_b1 hi_b0 hi_dl hi_n1 hi_n0 hi_vl hi_vh
-+ hi_en hi_en hi_en hi_en hi_rst hi_en hi_en hi_en ref fb fll_up fll_dn clk_out vdd 0 core
++ hi_en hi_en hi_en hi_en hi_rst hi_en hi_en hi_en
++ 0 0 0 0 0 0 0 0 0 0 0 0 hi_en 0 ref fb fll_up fll_dn cmp clk_out vdd 0 core
 
 .ic v(xcore.vctrl)=0.905 v(xcore.xlpf.n1)=0.905 v(xcore.xring.r1p)=1.8 v(xcore.xring.r1n)=0
 .options method=trap

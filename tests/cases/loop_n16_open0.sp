@@ -23,6 +23,10 @@ Xd_bias hi bias vdrv 0 drv
 Xd_ring hi ring vdrv 0 drv
 Xd_pw1 hi pw1 vdrv 0 drv
 Xd_pw0 hi pw0 vdrv 0 drv
+Xd_dtc hi dtc vdrv 0 drv
+Xd_swal lo swal vdrv 0 drv
+Xd_dc1 hi dc1 vdrv 0 drv
+Xd_dc0 lo dc0 vdrv 0 drv
 Vs_rstb s_rstb 0 PWL(0 0 2e-08 0 2.005e-08 {vdd})
 Xd_rstb s_rstb rstb vdrv 0 drv
 Vs_fll s_fll 0 0
@@ -34,7 +38,8 @@ Xd_gate s_gate gate vdrv 0 drv
 Vref refsrc 0 0
 Rref refsrc ref_in 50
 Xcore ref_in b4 b3 b2 b1 b0 dl n1 n0 vtlo vthi fll ss ring bias rstb gate pw1 pw0
-+ ref fb fll_up fll_dn clk_out vdd 0 core
++ dc0 dc0 dc0 dc0 dc0 dc0 dc0 dc1 dc0 dc0 dc0 dc0 dtc swal
++ ref fb fll_up fll_dn cmp clk_out vdd 0 core
 Cload clk_out 0 0.2p
 .ic v(xcore.vctrl)=0.832049 v(xcore.xlpf.n1)=0.832049
 * the operating point holds the first ring stage apart; the ring starts when the transient releases it

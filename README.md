@@ -12,19 +12,42 @@ without a band search. The datasheet is `docs/datasheet.md`.
 ## Block diagram
 
 ```
-ref_in - refbuf -+- pulser - smp/smpb -> sampler <- isobuf <-+- ring (3 x 2 ring_stage + 2 band_array)
-                 |  ^ pw1 pw0 pul/pulb    | vsp/vsn          |       ^ vctrl         ^ band4..0, dlsb
-                 |  |           |         +------> sscp1 --+ |       |               |
-                 |  |           +---------+--> hpf > sscp2 -+-+--> lpf (vctrl) <- fll_cp <- pfd_dz <- ref, fb
-                 |  |                                       | |      ^ vtsw <- vref (VL, VH)
-                 |  |                                       | +- ringbuf -+- div2 - divn -> fb
-                 |  |                                       |             +- clkgate - outbuf -> clk_out
-                 +--+---------------------------------------+--> pll_ctrl (rtl/, SystemVerilog) <- fb, fll_up/dn
-                    |                                                 |  pgood, stby_req, register port
-                    +-------------------------------------------------+  -> lock, lor, afc_err, reg_rdata
-  pll_ctrl drives band4..0 dlsb ndiv1..0 vt_lo vt_hi fll_en ss_en ring_en bias_en div_rstb gate_en pw1 pw0
+ref_in - refbuf -+- dtc -- ref_d -+- pulser - smp/smpb -> sampler <- isobuf <-+- ring (3 x 2 ring_stage + 2 band_array)
+                 |  ^ code11..0   |  ^ pw1 pw0 pul/pulb  | vsp/vsn          |       ^ vctrl         ^ band4..0, dlsb
+                 |  | dtc_en      |  |          |        +------> sscp1 --+ |       |               |
+                 |  |             |  |          +--------+--> hpf > sscp2 -+-+--> lpf (vctrl) <- fll_cp <- pfd_dz
+                 |  |             |  |                   +-> ph_cmp -> cmp | |      ^ vtsw <- vref    ^ ref_d, fb
+                 |  |             +--|-------------------------------------|-|------------------------+
+                 |  |                |                                     | +- ringbuf -+- div2 - divn -> fb
+                 |  |                |                                     |             |  (swal)  ^
+                 |  |                |                                     |             +- clkgate - outbuf -> clk_out
+                 +--|----------------|-------------------------------------+--> pll_ctrl (rtl/, SystemVerilog)
+                    |                |  (ph_cmp's clock: ref)                    <- fb, fll_up/dn, cmp
+                    +----------------+-------------------------------------------- pgood, stby_req, register port
+                                                                                -> lock, lor, afc_err, reg_rdata
+  pll_ctrl drives band4..0 dlsb ndiv1..0 vt_lo vt_hi fll_en ss_en ring_en bias_en div_rstb gate_en pw1 pw0,
+  and for the spread-spectrum mode the DTC's code11..0 and dtc_en and divn's swal
 bias -> ib1 (sscp1), ib2 (sscp2), ib3 (fll_cp); bias_en drops them
 ```
+
+## The spread-spectrum mode
+
+Setting CTRL[7] (ssc_en) in lock sweeps the output down by 0.5 % and back in a triangle at f_ref /
+1600 (31.25 kHz), so that each harmonic's energy spreads over 4 MHz at 800 MHz and an EMI receiver's
+peak falls; the clock never runs above N f_ref. A digital-to-time converter, `dtc` (cells/dtc: a coarse
+line of four current-starved segments, two balanced tap selects and a 10-bit current interpolator
+between adjacent taps, 12 code latches loaded after the falling edge they delayed, its own filtered
+bias), delays the reference between refbuf and both the pulser and the helper's PFD; the logic's `ssc`
+module (rtl/ssc.sv) ramps its code with a first-order sigma-delta on the fine bits, wraps it by two ring
+periods while `divn` swallows two ring periods (its new `swal` input), and calibrates the DTC's gain from
+a clocked comparator on the sampler's held voltage, `ph_cmp`, after an on-chip start-up estimate. In
+integer mode the DTC stays in the path at code 16. The register bits: CTRL[7] ssc_en, BAND read [7]
+ssc_on and [6] ssc_cal, LOCKCFG read [7] ssc_err (docs/logic.md). The `dtc` bench measures the DTC on
+transistors at every corner; the model bench runs the mode around the real logic on each corner's own
+DTC table and prints the mode's model figures (spread, rate, EMI in 120 kHz and 1 MHz, tracking, lock
+events, loss of reference, calibration) and the budget's SSC jitter. The DTC's first cut misses its step
+and INL rows, and the mode does not yet run on it at every corner: signoff/pending has each row's
+figure and the recorded attempts; the transistor loop in SSC mode and the DTC's drawing are not built yet.
 
 ## Results
 
@@ -190,9 +213,10 @@ a loss of reference within four periods, and the search starts again on the refe
 falling with the gate open cuts no pulse (the ring's enable falls late, through stopdly, while the gate's
 retiming closes it); a pull-in that finds no lock within 5 us (a target just outside the range, inside
 the band search's undecided window) ends in afc_err (docs/logic.md). The logic bench
-runs 22 directed cases and a seeded sweep of 48 scenarios around the model (`make sweep-logic`:
-144); the failed seeds of the 144 and the logic's invariants not built yet are listed in
-signoff/pending. The
+runs 29 directed cases (22 of the integer mode, 7 of the spread-spectrum mode; a failing case stays in
+as a listed miss, counted apart: benches/logic.py) and a seeded sweep of 48 scenarios around the model
+(`make sweep-logic`: 144); the failed seeds, the listed misses and the logic's invariants not built yet
+are listed in signoff/pending. The
 measured times, by corner and N, are the model bench's (`coldstart_us`, `relock_us`, `lor_periods`:
 the table below and the datasheet).
 
