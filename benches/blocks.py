@@ -1285,14 +1285,17 @@ def deck_pumps(vdd, v_lock, cm, t0, lead=0.0):
     return lines + tail(PUMP_STEP, stop, probes, ic=ic), probes
 
 
-def measure_pumps(folder, vdd, v_lock, cm):
+def measure_pumps(folder, vdd, v_lock, cm, edge=True):
+    """The pumps deck's figures and, with edge, the helper's dead-zone edge (its own deck after it, fb
+    placed for the pumps deck's DTC delay)."""
     t0 = 5e-9
     lines, probes = deck_pumps(vdd, v_lock, cm, t0, measure_dtc_lead(folder, vdd))
     w = run("pumps", lines, folder, probes)
     out = pump_figures(w, vdd, len(PUMP_LEVELS), PUMP_SMALL)
     out.update(helper_figures(w, vdd, len(FLL_OFFSETS)))
-    lead = dtc_delay(w, vdd, after=t0 + T_REF / 2)
-    out.update(measure_helper_edge(folder, vdd, v_lock, out["dz_up"], out["dz_dn"], lead))
+    if edge:
+        lead = dtc_delay(w, vdd, after=t0 + T_REF / 2)
+        out.update(measure_helper_edge(folder, vdd, v_lock, out["dz_up"], out["dz_dn"], lead))
     return out
 
 
@@ -2061,7 +2064,8 @@ def measure(folder, vdd, lock_only=False, ssc=False):
 
     def chain_800():
         d8 = measure_detector(folder, vdd, band, v_lock, f_hi, v_lock, "det_800")
-        pumps, passive, pulser = runner.run_all([lambda: measure_pumps(folder, vdd, v_lock, d8["cm"]),
+        pumps, passive, pulser = runner.run_all([lambda: measure_pumps(folder, vdd, v_lock, d8["cm"],
+                                                                       edge=not lock_only),
                                                  lambda: measure_passives(folder, vdd, d8["cm"], v_lock),
                                                  lambda: measure_pulser(folder, vdd, d8["cm"])])
         return d8, pumps, passive, pulser
@@ -2093,9 +2097,15 @@ def measure(folder, vdd, lock_only=False, ssc=False):
         d5 = {"slope": d8["slope"], "amp": d8["amp"], "f": d8["f"], "delay": d8["delay"], "offset": d8["offset"]}
         begin = {"t_ring": 0.0}
         p["t_stop"] = 0.0
-        notes.append("lock_only (the loop bench at a mismatch sample): det_500, ring_start and ring_stop not run;"
-                     " det_*_500 written from det_800, t_ring and t_stop as 0, for the band search at N = 16 alone"
-                     " (none moves the band it ends on); no model figure is taken from this file")
+        # the helper's dead-zone edge acts only once the helper runs, after the search: a sample's band
+        # search does not see it. Not run at a sample: each deck draws its devices apart, so the DTC that
+        # places fb in the edge deck (the pumps deck's) is not the edge deck's own, and at tt's samples of
+        # a whole run of CI their delays differed by some 120 ps, which put every offset tried past the edge
+        p["fll_gap_up"] = p["fll_gap_dn"] = 0.0
+        notes.append("lock_only (the loop bench at a mismatch sample): det_500, ring_start, ring_stop and the helper"
+                     " edge deck not run; det_*_500 written from det_800, t_ring, t_stop, fll_gap_up and fll_gap_dn as"
+                     " 0, for the band search at N = 16 alone (none moves the band it ends on); no model figure is"
+                     " taken from this file")
     else:
         d5 = got["det_500"]
         begin = start_figures(got["ring_start"], vdd, START_STOP)

@@ -167,6 +167,7 @@ import csv
 import math
 import os
 import sys
+import re
 import tomllib
 
 import numpy as np
@@ -1508,6 +1509,10 @@ def dtc_frozen_lines(points, hold_nets, folder, tag):
     return extra, control, files
 
 
+HOLD_VALUE = re.compile(r"\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(.*)$")
+NGSPICE_NOTES = ("note:", "warning:")
+
+
 def parse_hold_currents(text, reads):
     """[{net: A}] in order, from a frozen-point deck's log: its `i(vh_net) = value` lines, one for
     each net of each point's reads (reads: [[nets], ...]). Fails on a missing or garbled one."""
@@ -1515,10 +1520,13 @@ def parse_hold_currents(text, reads):
     for line in text.splitlines():
         words = line.strip().lower().split("=")
         if len(words) == 2 and words[0].strip().startswith("i(vh_"):
-            try:
-                found.append((words[0].strip()[5:-1], float(words[1])))
-            except ValueError:
-                raise BudgetError(f"a hold current is not a number: {line!r}") from None
+            # ngspice may write one of its notes on the same line, after the value and no line break
+            # ("... = -7.95e-05Note: Starting dynamic gmin stepping", seen at ff_cold): the value is the
+            # number before it; anything else after the number is garbled
+            got = HOLD_VALUE.match(words[1])
+            if not got or (got.group(2).strip() and not got.group(2).lstrip().startswith(NGSPICE_NOTES)):
+                raise BudgetError(f"a hold current is not a number: {line!r}")
+            found.append((words[0].strip()[5:-1], float(got.group(1))))
     want = [net for read in reads for net in read]
     if [n for n, _ in found] != [n.lower() for n in want]:
         raise BudgetError(f"the frozen-point deck printed {len(found)} hold currents, not the {len(want)} asked for")

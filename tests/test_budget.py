@@ -939,6 +939,16 @@ class DtcNoise(unittest.TestCase):
         with self.assertRaises(B.BudgetError):
             B.parse_hold_currents("i(vh_dout) = abc\n", [["dout"]])
 
+    def test_a_note_on_the_value_line_is_not_the_value(self):
+        # ngspice wrote its note on the value's line (seen at ff_cold): the value is the number before it
+        text = "i(vh_dtc_xi) = -7.952145880e-05Note: Starting dynamic gmin stepping\ni(vh_dout) = 3e-06\n"
+        self.assertEqual(B.parse_hold_currents(text, [["dtc_xi"], ["dout"]]),
+                         [{"dtc_xi": -7.952145880e-05}, {"dout": 3e-06}])
+        # anything else after the number is garbled
+        for bad in ("i(vh_dout) = 3e-06x\n", "i(vh_dout) = 3e-06 7\n", "i(vh_dout) = \n", "i(vh_dout) = e-06\n"):
+            with self.assertRaises(B.BudgetError):
+                B.parse_hold_currents(bad, [["dout"]])
+
 
 if __name__ == "__main__":
     unittest.main()

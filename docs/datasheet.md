@@ -9,10 +9,11 @@ zone pulls the ring in and then falls silent. The logic (`pll_ctrl`) starts the 
 finds the ring's band, hands over from the helper to the sub-sampling loop, flags lock, detects a
 missing reference on the divided ring clock, and keeps its codes through standby.
 
-Every row of the specification is built and measured. The rows that are measured and unmet (the
-cold start at every corner, and the model's agreement with the transistors on a phase step) stand in
-`signoff/pending` with their best figures and their recorded attempts
-(`docs/failures/`), and the tables below say so. The ring stage, the band array and the isolation
+Every row of the integer mode is built, measured and met. The spread-spectrum mode is built in the
+logic, the model and on transistors (the DTC's first cut, its comparator and the divider's swallow in
+the core), and its model and DTC rows are measured; most are unmet on the DTC's first cut, and the
+transistor loop's SSC rows are not built yet: `signoff/pending` gives each with its figure and its
+recorded attempts (`docs/failures/`), and the tables below say so. The ring stage, the band array and the isolation
 buffer are drawn, and every bench of the IP simulates their extracted netlists; the logic is
 placed and routed by the kit's stock OpenROAD flow. Every figure below says whether it comes from
 the model, the schematic, an extracted layout or the flow, and the generated parts (between the
@@ -38,10 +39,10 @@ read data follows the address while `reg_cs` is high (else 0).
 
 | addr | name | bits |
 |---|---|---|
-| 0 | CTRL | [1:0] nsel (0: N = 10, 1: 12, 2: 14, 3: 16; reset 3); [3:2] pw, the pump window's code (reset 3); [4] band_ovr (reset 0); [5] recal (writing 1 restarts the calibration; reads 0); [6] pw_keep (reads 0). A write with pw_keep = 0 sets pw to the written nsel, so that the pumps' gain scales with N; a new nsel restarts the calibration |
-| 1 | BAND | write: [4:0] override band code, [5] override dlsb (used while band_ovr = 1); read: the band code in use and dlsb |
+| 0 | CTRL | [1:0] nsel (0: N = 10, 1: 12, 2: 14, 3: 16; reset 3); [3:2] pw, the pump window's code (reset 3); [4] band_ovr (reset 0); [5] recal (writing 1 restarts the calibration; reads 0); [6] pw_keep (reads 0); [7] ssc_en, the spread-spectrum mode (reset 0; read back). A write with pw_keep = 0 sets pw to the written nsel, so that the pumps' gain scales with N; a new nsel restarts the calibration |
+| 1 | BAND | write: [4:0] override band code, [5] override dlsb (used while band_ovr = 1); read: the band code in use and dlsb, [6] ssc_cal (the DTC gain's calibration has converged), [7] ssc_on (the spread profile runs) |
 | 2 | STATUS | read only: [0] lock, [1] lor, [2] afc_err, [3] search busy, [7:4] sequencer state |
-| 3 | LOCKCFG | [5:0] lock count in reference periods (reset 16) |
+| 3 | LOCKCFG | [5:0] lock count in reference periods (reset 16); read [7] ssc_err (the DTC's code or gain left its window: the mode stopped; cleared with ssc_en) |
 
 The logic's own page, `docs/logic.md`, gives every state, wait and its source.
 
@@ -76,6 +77,74 @@ the run named in the marker:
 The same times over reference phases, standby lengths and every N at each corner are in
 `docs/sweeps/model.md` (`make sweep-model`), of an earlier tree (its head names the run; not run again
 on this one).
+
+## Spread-spectrum mode
+
+**What it does.** ssc_en (CTRL[7]), set in lock, sweeps the output down by 0.50 % and back in a
+triangle of 800 reference periods down and 800 up (f_ref / 1600 = 31.25 kHz; delta steps by 6.26 ppm a
+period), starting and ending at zero spread, so that each harmonic's energy spreads over 4 MHz at 800
+MHz; the clock never runs above N f_ref. The spread is down only, so the cores' timing at the nominal
+clock holds; the loop, its bandwidth and its integer-mode jitter stay as they are.
+
+**How.** The DTC (`cells/dtc`) delays the reference between refbuf and both the pulser and the helper's
+PFD; a delay that grows by delta T_ref a period slows the ring by delta. The logic's `ssc` module
+(`rtl/ssc.sv`) ramps the DTC's code (a first-order sigma-delta on the fine bits); when the delay reaches
+two ring periods the code drops by two ring periods and `divn` divides by its ratio less one once
+(`swal`), so the helper's PFD sees no step. The DTC's gain (codes a wrap span) is calibrated while the
+mode runs from the sign of the sampled phase error (`ph_cmp`, a clocked comparator on the sampler's held
+voltage) read after known one-period probes of the code at each wrap, after a start-up estimate measured
+on chip (the held voltage's two zero crossings half a ring period apart, found by probes). In integer
+mode the DTC holds code 16. docs/logic.md gives the timing of the code, the wrap and the swallow, the
+calibration's gears and every behaviour (loss of reference, standby, a new N, a recal or a band override
+stop the mode; it starts again from zero spread after the relock).
+
+**The DTC (first cut).** Four current-starved coarse segments of about 1.4 ns, two balanced 4:1 tap
+selects (taps c and c + 1), a 10-bit current interpolator between them (its span one segment by
+construction, so the code is linear across seams with no seam calibration), 12 code latches loaded
+after the falling edge they delayed, its bias made inside (PTAT and CTAT sources through RC low-passes
+of about 7 kHz, off with en); 275 MOS, 7 resistors, 6 MIM capacitors. Its figures, the dtc bench on the
+schematic (falling edge, the sampling edge; the range in use is 4.0 ns from code 0), runs by hand on
+2026-12-22 (the generated tables below carry the whole run's):
+
+| corner, temperature | range (ns) | largest step (ps) | INL (ps) | supply (ps/mV) | power (uW) | delay at code 0 (ns) | ps a code |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C | 5.53 | 16.0 | 36.8 | 0.63 | 727 | 3.90 | 1.344 |
+| tt, -40 C | 5.82 | | | | | 4.22 | 1.410 |
+| tt, 125 C | 5.28 | | | | | 3.63 | 1.288 |
+| ss_hot, 125 C | 5.91 | 13.9 | 45.0 | 0.95 | 650 | 4.64 | 1.437 |
+| ss, -40 C | 6.51 | | | | | 5.61 | 1.750 |
+| ff_cold, -40 C | 5.07 | 18.0 | 27.4 | 0.30 | 823 | 3.21 | 1.235 |
+| ff, 125 C | 4.58 | | | | | 2.81 | 1.113 |
+
+Rows: range >= 4.1 ns, met; step <= 4 ps and INL <= 6 ps (with mismatch too: five samples at tt read
+22.7 to 40.3 ps), unmet; supply <= 1 ps/mV and power <= 1000 uW, met. At ss, -40 C its delay at the top
+of the range passes half a reference period (docs/failures/dtc-delay-past-half-a-period-at-ss-cold.md).
+Its rising edge, which the helper's PFD takes, is interpolated in part only (steps up to 0.9 ns at the
+coarse seams). In standby it draws 3.6 nA at tt (operating point, en low).
+
+**The comparator (ph_cmp).** A PMOS-input StrongARM latch (pfet_01v8_lvt 4/1 um pair) and an SR latch,
+clocked by the undelayed reference, 25 MOS: offset 0.03 mV (nominal devices), sigma 4.8 mV over five
+mismatch samples at tt (about 1.5 ps of phase), decision 0.94 ns at 1 mV of overdrive, 5.8 uA at 50 MHz,
+0.47 mV of kick-back reaching the pumps (runs by hand, tt, 2026-12-22).
+
+**The mode in the model.** On the provisional linear DTC that the logic was developed on (0.5 ns + 2.4
+ps a code, tests/cases/model_dtc_tt) every model row of the mode is met at tt: spread 0.512 % (error
+0.012), 4.3 ppm at most over N f_ref, 31.24 kHz, tracking 13.2 ps, no lock event over 230 us at N = 10
+and 16, loss of reference in 2.16 periods, the gain word within 0.028 % of the DTC's 200 us after entry,
+13.17 dB at 120 kHz and 5.71 dB at 1 MHz (quasi-peak 7.5 dB, a note) (docs/logic.md, runs by hand). On
+the DTC's first cut, which the model bench measures at each corner, the start-up estimate does not
+finish and the mode stops (ssc_err): the rows read in the tables below are that run's, and
+signoff/pending says why (the logic's start value is the provisional DTC's LSB, 2.4 ps, against the
+first cut's 1.34 ps; the first cut's range is short of what the half-span shift needs at N = 10).
+
+![800 MHz in a 120 kHz RBW with and without SSC](plots/ssc_spectrum.png)
+
+`docs/plots/ssc_spectrum.png` (`make ssc-plot`): the 800 MHz fundamental in a 120 kHz Gaussian RBW,
+with and without SSC, from the model's output phase over four modulation periods at N = 16, on the
+provisional DTC (its title names the run).
+
+Not built yet: the whole transistor loop in SSC mode (the rows ssc_lock_freq, ssc_wrap_step, ssc_power)
+and the DTC's drawing.
 
 ## Results
 
