@@ -88,7 +88,7 @@ def ck_edge(k, f_ck):
 
 def out_edge_indices(n, edges=EDGES, sampled=SAMPLED):
     """The ck edge (counted from the source's first) that each out rising edge follows, as the
-    contract has it: the first FIRST_EDGE edges after the release, then N cycles a period, N - 1
+    divider's swallow is specified: the first FIRST_EDGE edges after the release, then N cycles a period, N - 1
     after an edge that samples swal high."""
     k = [RELEASE_AFTER + FIRST_EDGE]
     for j in range(edges - 1):

@@ -2,7 +2,7 @@
 
 measure_ph_cmp(folder, vdd) runs the comparator at the corner that $SIGNOFF_HEADER gives and returns
 {"cmp_offset": V, "cmp_t": s, "notes": [...], ...}: the keys of the model parameter file that the
-specification's interface contract names (ph_cmp: cmp_offset, the comparator's own input-referred
+model's parameter file requires with a DTC table (ph_cmp: cmp_offset, the comparator's own input-referred
 offset at this corner, nominal devices; cmp_t, its decision time) and the figures behind the notes.
 
 Conventions. out = 1 when vsp - vsn > cmp_offset at ck's rising edge (the model's comparator). cmp_t
@@ -66,7 +66,7 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 T0 = 5e-9              # the reference's first rising edge (source time)
 D0 = 0.5e-9            # the sampling clock's reference after ck's: the DTC's delay at its integer-mode
-                       # code stands here (the contract: the sampler tracks again at ref_d rising, d0
+                       # code stands here (the sampler tracks again at ref_d rising, d0
                        # after ref's); 0.5 ns is below what a DTC of a mux tree and a coarse tap gives
 ISO_R = "1.66k"        # the isolation buffer's output resistance (its load resistors R4, R5)
 RADIX = 1.6            # the bisection's steps shrink by this, not 2: the held level is not the source's
@@ -87,7 +87,7 @@ DISTURB = 0.6          # the differential swing against the decision, while the 
                        # that the track that starts D0 after ck pulls the held node across by this
 FIRST = 1              # ck edge 0 compares the operating point's held level: not judged
 STOP_AFTER = 4e-9      # the run ends this long after the last ck edge
-VALID = 2e-9           # out is read this long after each ck crossing (the contract: valid within 2 ns)
+VALID = 2e-9           # out is read this long after each ck crossing (its design: valid within 2 ns)
 HELD_LEAD = 150e-12    # the held level is read this long before ck's crossing (ck's edge starts
                        # some 30 ps before it; the comparator's tail is off until then)
 TRACK_LEAD = 50e-12    # the held level after ck's edge is read this long before smp rises through vdd/2

@@ -29,7 +29,7 @@ Topology: PMOS-input StrongARM latch, evaluating while ck is high, reset while c
 Current: dynamic only (no static path in either phase): 5.8 uA from vdd at 50 MHz with out toggling every period, 10.4 uW (tt).
 Measured (sim/ph_cmp.py, the ph_cmp block deck: refbuf for ck; the sampler fed through 1.66 kohm a side, pulser from a reference
 D0 = 0.5 ns after ck's, high-pass, both pumps; a second front end without the comparator as the reference; a kit dfxtp_1 flop and
-20 fF on out; signoff sim on a scratch configuration, schematics, 2026-12-22, about 18 to 27 CPU-s a run):
+20 fF on out; signoff sim on a working configuration, schematics, 2026-12-22, about 18 to 27 CPU-s a run):
 - offset, nominal devices: +0.029 mV tt, -0.106 mV ss_hot, +0.002 mV ff_cold (bisection brackets +-0.07 to +-0.12 mV).
 - offset, tt mismatch samples 1 to 5 (signoff's seeds 1 to 5): -1.862, -3.627, +0.529, +3.630, +8.546 mV; mean +1.44 mV,
   standard deviation 4.8 mV (rms 4.5 mV): about 1.5 ps at the detector's 3.2 mV/ps.

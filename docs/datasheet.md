@@ -133,8 +133,11 @@ ps a code, tests/cases/model_dtc_tt) every model row of the mode is met at tt: s
 and 16, loss of reference in 2.16 periods, the gain word within 0.028 % of the DTC's 200 us after entry,
 13.17 dB at 120 kHz and 5.71 dB at 1 MHz (quasi-peak 7.5 dB, a note) (docs/logic.md, runs by hand). On
 the DTC's first cut, which the model bench measures at each corner, the start-up estimate does not
-finish and the mode stops (ssc_err): the rows read in the tables below are that run's, and
-signoff/pending says why (the logic's start value is the provisional DTC's LSB, 2.4 ps, against the
+finish and the mode stops (ssc_err), at every corner: in the whole run of commit 8759717 the gain word
+stayed 44 / 40 / 48 % off the DTC's (tt / ss_hot / ff_cold), the down-spread reached 0.14 to 0.37 %, the
+EMI reduction read 0 dB, and the budget's SSC jitter, with that residual, 341 / 304 / 381 ps; the
+integer mode's model figures held (cold start 4.45 / 4.87 / 3.77 us, jitter 7.94 / 8.24 / 7.45 ps, margin
+61.3 / 59.5 / 61.8 degrees, bandwidth 3.10 to 4.91 MHz). signoff/pending says why (the logic's start value is the provisional DTC's LSB, 2.4 ps, against the
 first cut's 1.34 ps; the first cut's range is short of what the half-span shift needs at N = 10).
 
 ![800 MHz in a 120 kHz RBW with and without SSC](plots/ssc_spectrum.png)

@@ -440,3 +440,19 @@ rows alone. ngspice CPU 10176 s, 170 core-minutes (the README's table by bench):
 in six runs, the model bench 1442 s in three (the ring stop deck among its block decks, 147 to 210 s of
 wall time a corner beside the others), the loop filter's fault's model reruns 1183 s.
 
+
+The spread-spectrum mode's first build (the DTC, ph_cmp and divn's swal in the core; the model bench's
+DTC table, comparator deck, SSC scenarios and the budget's DTC noise; the dtc bench): the whole run of
+commit 1d2f370 (`.ci/run` on a clean clone, empty HOME, 8 cores, 2026-12-22) was stopped in its spec
+check after 32 minutes, once its model runs at ss_hot and ff_cold had ended in errors (mended in
+commit 38f835c) and its loop samples had failed on the helper's edge deck (mended there too). The whole
+run of commit 8759717 followed: by 36 minutes into its spec check the model bench had taken 1077 / 1000 /
+1204 ngspice CPU-s at tt / ss_hot / ff_cold (1388 / 1339 / 1412 s of wall time each, against 523 s at
+most in the run of commit 5fc6ada: the block benches' decks with the DTC in their reference path, the
+DTC's table and ph_cmp's deck, then the SSC scenarios and the budget one after the other), and the loop
+bench's corners were in their closed loops (2325 / 2643 / 1966 simulated ns) about 15 minutes after
+starting them, the whole-core decks about 1.5 times dearer a simulated ns with the DTC's 275 MOS
+(0.715 against 0.466 CPU-s a ns, the same closed loop with and without it, three side by side at tt, by
+hand). That run had not ended when this record was written: its verdict, elapsed time and CPU total
+are not in it. The sign-off is over the ceiling of the integer mode's runs (about 204 ngspice core-minutes);
+the DTC's device count is the lever (signoff/pending ssc_cost).
