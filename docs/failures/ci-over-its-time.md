@@ -451,7 +451,10 @@ run of commit 8759717 followed: by 36 minutes into its spec check the model benc
 most in the run of commit 5fc6ada: the block benches' decks with the DTC in their reference path, the
 DTC's table and ph_cmp's deck, then the SSC scenarios and the budget one after the other), and the loop
 bench's corners were in their closed loops (2325 / 2643 / 1966 simulated ns) about 15 minutes after
-starting them, the whole-core decks about 1.5 times dearer a simulated ns with the DTC's 275 MOS
+starting them; the corners' closed-loop pairs then took 1991 / 2081 / 1985 ngspice CPU-s (1723 / 1785 /
+1643 s of wall time; 1441 / 1465 / 1379 CPU-s in the run of commit 7b81fd0 for about the same lengths),
+the loop bench at ss_hot 2874 CPU-s in all, the whole-core decks about 1.5 times dearer a simulated ns
+with the DTC's 275 MOS
 (0.715 against 0.466 CPU-s a ns, the same closed loop with and without it, three side by side at tt, by
 hand). That run had not ended when this record was written: its verdict, elapsed time and CPU total
 are not in it. The sign-off is over the ceiling of the integer mode's runs (about 204 ngspice core-minutes);
