@@ -644,6 +644,16 @@ def preset(folder, vdd, measured, band, dlsb, band_moves=0):
                        f" {TARGET / 1e6:g} MHz after {in_band} runs in band {band}")
 
 
+def sampling_split(t0, k_step, delay):
+    """The time that splits the sampling edges into those before the phase step and those after it:
+    halfway between the sampling edge of the last unmoved reference edge (period k_step - 1) and that
+    of the first moved one (period k_step), each `EDGE + HIGH + EDGE / 2 + delay` after its
+    reference edge's rise (place_reference's lag). It follows the reference path's delay: with the
+    DTC's 4.6 ns at ss_hot the last unmoved sampling edge lies after the source time of the step
+    (t0 + k_step T_REF - T_REF / 4), and a split there took it for the first moved one."""
+    return t0 + k_step * T_REF + EDGE + HIGH + EDGE / 2 + delay - T_REF / 2
+
+
 def place_reference(waves, delay, vdd, x_first, dtc_rise=0.0):
     """The reference's first rising edge (start of its ramp, t0): on the divided clock's first edge
     after the release less dtc_rise (the DTC's delay of the rising edge, so that its output ref_d, the
@@ -862,6 +872,7 @@ def main():
     # k_step + periods - 1). The held run's last WINDOW periods are the lock window.
     k_step = k_first + (STEP_AFTER if stepped_here else SETTLE_PERIODS)
     t_step = t0 + k_step * T_REF - T_REF / 4
+    t_split = sampling_split(t0, k_step, delay)
     stop = t0 + (k_step + (periods if stepped_here else WINDOW)) * T_REF + (PHASE_STEP if stepped_here else 0)
     times = {"rstb": RSTB, "fll": T_EN, "ss": ON, "gate": T_GATE}
     # every block from a supply source of its own (benches/power.py): the power by block over the lock
@@ -954,16 +965,17 @@ def main():
     # step, or unsettled at the end of the record) leaves the agreement figures unprinted, so their
     # rows fail as unmeasured, and says why.
     spur_line(got)
-    print(f"* per-period phase error of the held run from 5 periods before the step (ps): {step_record(closed, vdd, t_step)}")
+    print(f"* per-period phase error of the held run from 5 periods before the step (ps): {step_record(closed, vdd, t_split)}")
     print(f"* per-period phase error of the stepped run from 5 periods before the step (ps):"
-          f" {step_record(stepped[0], vdd, t_step)}")
+          f" {step_record(stepped[0], vdd, t_split)}")
     try:
-        step = paired_step(closed, stepped[0], vdd, t_step, PHASE_STEP, LOCK_EDGE, periods=periods)
+        step = paired_step(closed, stepped[0], vdd, t_split, PHASE_STEP, LOCK_EDGE, periods=periods)
     except MeasureError as error:
         print(f"* phase step {PHASE_STEP * 1e12:.0f} ps at {t_step * 1e9:.3f} ns: not measured: {error}")
         elapsed()
         return
-    print(f"* phase step {PHASE_STEP * 1e12:.0f} ps at {t_step * 1e9:.3f} ns (reference period {k_step}), measured as"
+    print(f"* phase step {PHASE_STEP * 1e12:.0f} ps at {t_step * 1e9:.3f} ns (reference period {k_step}; the sampling"
+          f" edges split at {t_split * 1e9:.3f} ns), measured as"
           f" the stepped run less the held run; the held run's own phase error moved {step['held_moved'] * 1e12:.2f} ps"
           f" over the record (the preset's settling, common to both and taken out); record {periods} periods after"
           f" the step ({'the cap' if capped else 'from the model'}), both runs to {stop * 1e9:.1f} ns")

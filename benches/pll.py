@@ -195,4 +195,6 @@ if __name__ == "__main__":
     try:
         main(sys.argv[1:])
     except MeasureError as error:
+        # the reason on stdout as well, as the bench's last line (its log, command.log, keeps stdout)
+        print(f"* pll bench: failed: {error}", flush=True)
         sys.exit(f"pll bench: {error}")

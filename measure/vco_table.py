@@ -223,6 +223,7 @@ def check(points, tolerance_pct):
 
 
 def check_notes(rows):
-    """The check's note lines: each point predicted, simulated, error."""
-    return [f"check {label}: table {p / 1e6:.3f} MHz, transient {s / 1e6:.3f} MHz, error {e:+.4f} %"
+    """The check's note lines: each point predicted, simulated, and the table's miss (table over
+    transient less 1)."""
+    return [f"check {label}: table {p / 1e6:.3f} MHz, transient {s / 1e6:.3f} MHz, miss {e:+.4f} %"
             for label, p, s, e in rows]

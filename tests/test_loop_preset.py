@@ -271,3 +271,36 @@ class SpurGate(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SamplingSplit(unittest.TestCase):
+    """sampling_split: the sampling edges of reference_source's periods, each EDGE + HIGH + EDGE / 2 +
+    delay after its rise, fall on the right side of the split at a short and at a long reference path."""
+
+    def edges(self, t0, k_step, delay, shift):
+        lag = loop.EDGE + loop.HIGH + loop.EDGE / 2 + delay
+        t_step = t0 + k_step * loop.T_REF - loop.T_REF / 4
+        text = loop.reference_source(t0, t0 + (k_step + 6) * loop.T_REF, t_step, shift)
+        words = text[len("PWL("):-1].split()
+        pairs = list(zip(words[0::2], words[1::2]))
+        rises = [float(t) for (t, v), (_, w) in zip(pairs, pairs[1:]) if v == "0" and w == "{vdd}"]
+        return np.array(rises[:k_step + 4]) + lag
+
+    def test_the_first_moved_edge_follows_the_split(self):
+        t0, k_step, shift = 3.1e-9, 6, 120e-12
+        for delay in (0.6e-9, 5.3e-9, 9.0e-9):     # refbuf, the DTC and the pulser: 5.3 ns at ss_hot
+            with self.subTest(delay=delay):
+                held = self.edges(t0, k_step, delay, 0.0)
+                moved = self.edges(t0, k_step, delay, shift)
+                split = loop.sampling_split(t0, k_step, delay)
+                after = moved - held > shift / 2
+                self.assertEqual(np.count_nonzero(~after), k_step)
+                self.assertTrue(np.all(moved[after] > split) and np.all(moved[~after] < split))
+                self.assertAlmostEqual(moved[after][0] - split, loop.T_REF / 2 + shift, delta=1e-15)
+
+    def test_a_split_at_the_source_step_is_a_period_early_on_a_long_path(self):
+        t0, k_step, delay = 3.1e-9, 6, 5.3e-9
+        held = self.edges(t0, k_step, delay, 0.0)
+        t_step = t0 + k_step * loop.T_REF - loop.T_REF / 4
+        self.assertEqual(np.count_nonzero(held < t_step), k_step - 1)
+        self.assertEqual(np.count_nonzero(held < loop.sampling_split(t0, k_step, delay)), k_step)

@@ -179,7 +179,7 @@ class Check(unittest.TestCase):
         self.assertAlmostEqual(rows[0][3], 0.25)
         _, rows = vco_table.check([("x", 800e6, 802e6)], 1.0)
         self.assertAlmostEqual(rows[0][3], (800 / 802 - 1) * 100)
-        self.assertIn("error +0.2500 %", vco_table.check_notes(vco_table.check([("x", 802e6, 800e6)], 1.0)[1])[0])
+        self.assertIn("miss +0.2500 %", vco_table.check_notes(vco_table.check([("x", 802e6, 800e6)], 1.0)[1])[0])
 
     def test_garbled_points_fail(self):
         for bad in ([], [("x", None, 800e6)], [("x", 800e6, float("nan"))], [("x", 0.0, 800e6)],
