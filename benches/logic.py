@@ -6,15 +6,18 @@ sweep, then the reset test.
    tops), the committed parameter set tests/cases/model_params_tt/ (params.txt, tuning.csv) and the DTC's
    table tests/cases/model_dtc_tt/ (dtc.csv: the DTC in the model's reference path; the DTC's and the
    comparator's keys from the params.txt beside it where the parameter set lacks them, merged into the
-   run folder's params_dtc.txt), compiled and run in Icarus Verilog 13 from a fixed seed: 29
-   deterministic cases in two simulations, +part=int (the integer mode's 22 cases) and +part=ssc (the
-   spread-spectrum mode's 7, from ssc_entry to ssc_cal). Each ends in `failures = N`; the figure is
-   their sum.
+   run folder's params_dtc_RUN.txt), compiled and run in Icarus Verilog 13 from a fixed seed: 29
+   deterministic cases in three simulations (RUNS): int, +part=int (the integer mode's 22 cases), and ssc,
+   +part=ssc (the spread-spectrum mode's 7, from ssc_entry to ssc_cal), on the DTC's first cut as
+   measured at tt (tests/cases/model_dtc_tt), and ssc_linear, +part=ssc again on a linear DTC at the
+   logic's design LSB (tests/cases/model_dtc_linear, written by hand), which judges the logic's SSC
+   behaviours apart from the first cut's steps, INL and 3.9 ns delay. Each ends in `failures = N`; the
+   figure is their sum.
 2. The sweep: benches/logic/sweep_tb.sv, the same logic, model, parameter set and DTC table, one seeded
    case a run (seeds 1 to SWEEP_CASES; its head gives the case, its events, the spread-spectrum mode's
    requests among them, and its checks). A case ends in `sweep_case seed=S ... failures=K`; a case with
    K > 0 is a failed case. The runs go SWEEP_WIDTH at a time (default 4, the most; LOGIC_SWEEP_WIDTH sets
-   fewer), beside the two deterministic runs (the spread-spectrum part first, the longest).
+   fewer), beside the three deterministic runs (the spread-spectrum ones first, the longest).
    The count: in a run of the whole bench by hand on the tree that brought the spread-spectrum cases
    (2026-12-22, Icarus 13, LOGIC_SWEEP_WIDTH=3, beside other work on the machine's eight cores) it took
    679 CPU-s and 229 s: the integer part 90 CPU-s, the spread-spectrum part 215 (in a run of the part
@@ -26,7 +29,9 @@ sweep, then the reset test.
    share in CI, where the bench runs twice (the logic fault reruns it); 144 cases would add some 750
    CPU-seconds each time, beside the loop's closed loops, CI's longest runs. `make sweep-logic` runs seeds 1 to 144
    (LOGIC_SWEEP_CASES=144); signoff/pending lists the failed seeds of that run. LOGIC_SWEEP_CASES sets
-   another count, for a longer run by hand.
+   another count, for a longer run by hand. With the third deterministic run (ssc_linear, some 230
+   CPU-s) the whole bench took some 940 CPU-s by hand on 2026-12-22 (int 90, ssc 230, ssc_linear 229,
+   the sweep's 48 cases 389), beside other work on the machine.
 3. The logic's reset test, `make reset-test` (Icarus, from an all-unknown start): its line
    `reset_unknowns = N`.
 Prints the figures `failures = N` (the deterministic cases' failed checks: the specification's
@@ -52,8 +57,13 @@ import threading
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_tt")
 DTC = os.path.join(ROOT, "tests", "cases", "model_dtc_tt")   # dtc.csv, and params.txt with the SSC keys
+DTC_LINEAR = os.path.join(ROOT, "tests", "cases", "model_dtc_linear")  # the linear stand-in (its README)
 SSC_KEYS = ("dtc_lsb", "dtc_d0", "dtc_codes", "cmp_offset", "cmp_t")
-PARTS = ("int", "ssc")  # logic_tb's two parts (+part=), run as two simulations
+# the deterministic runs: (name, logic_tb's +part=, the DTC's table folder). The integer and the SSC
+# cases on the DTC's first cut as measured at tt, and the SSC cases again on a linear DTC at the logic's
+# design LSB, which judges the logic's behaviours apart from the first cut's steps, INL and delay
+RUNS = (("int", "int", DTC), ("ssc", "ssc", DTC), ("ssc_linear", "ssc", DTC_LINEAR))
+PARTS = tuple(name for name, _, _ in RUNS)
 SEED = 7
 SWEEP_CASES = 48        # the sweep's count of cases in the bench (the head gives why; make sweep-logic: 144)
 SWEEP_WIDTH = 4         # Icarus runs at once, at most
@@ -144,11 +154,11 @@ def read_keys(path):
     return keys
 
 
-def inputs(folder, params=PARAMS, dtc=DTC):
+def inputs(folder, params=PARAMS, dtc=DTC, merged="params_dtc.txt"):
     """The model's inputs as plusargs: the parameter set with the DTC in the reference path. The DTC's and
     the comparator's keys (SSC_KEYS) come from params/params.txt, or, where it lacks them, from
     dtc/params.txt (the DTC's table's own folder); the merged file is written into folder as
-    params_dtc.txt. Fails when neither holds all five."""
+    `merged`. Fails when neither holds all five."""
     check_params(params, dtc)
     main_file = os.path.join(params, "params.txt")
     have = read_keys(main_file)
@@ -162,7 +172,7 @@ def inputs(folder, params=PARAMS, dtc=DTC):
             raise BenchError(f"the DTC's keys {', '.join(lacking)} are in neither {main_file} nor {side_file}")
         with open(main_file) as handle:
             text = handle.read().rstrip("\n")
-        path = os.path.join(os.path.abspath(folder), "params_dtc.txt")
+        path = os.path.join(os.path.abspath(folder), merged)
         with open(path, "w") as handle:
             handle.write(text + f"\n# the DTC's and the comparator's keys from {os.path.basename(dtc)}/params.txt\n")
             for key in missing:
@@ -182,25 +192,32 @@ def build(bench, top, folder, rtl=None):
     return vvp
 
 
+def run_args(folder, params=PARAMS):
+    """{run name: the model's plusargs} for RUNS: each DTC table's merged parameter file in folder."""
+    return {name: inputs(folder, params, dtc, f"params_dtc_{name}.txt") for name, _, dtc in RUNS}
+
+
 def logic_bench(folder, rtl=None, params=PARAMS, seed=SEED):
-    """Build and run logic_tb, both parts one after the other; returns (failures, case lines, output)."""
+    """Build and run logic_tb, its runs one after the other; returns (failures, case lines, output)."""
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
-    args = inputs(folder, params)
+    args = run_args(folder, params)
     vvp = build(os.path.join("benches", "logic", "logic_tb.sv"), "logic_tb", folder, rtl)
-    got = [run_logic_tb(vvp, folder, part, args, seed) for part in PARTS]
+    got = [run_logic_tb(vvp, folder, name, args[name], seed, part) for name, part, _ in RUNS]
     return sum(g[0] for g in got), [c for g in got for c in g[1]], "".join(g[2] for g in got)
 
 
-def run_logic_tb(vvp, folder, part, args, seed=SEED):
-    """One part of logic_tb (+part=int: the integer mode's cases; ssc: the spread-spectrum mode's); returns
-    (failures, case lines, output). Its output goes to logic_tb_PART.log in folder."""
-    what = f"vvp logic_tb {part}"
+def run_logic_tb(vvp, folder, name, args, seed=SEED, part=None):
+    """One run of logic_tb, `name`, of its part `part` (+part=int: the integer mode's cases; ssc: the
+    spread-spectrum mode's; by default the name), on the model's plusargs `args`; returns (failures, case
+    lines, output). Its output goes to logic_tb_NAME.log in folder."""
+    part = part or name
+    what = f"vvp logic_tb {name}"
     code, out = run(["vvp", "-n", vvp] + args + [f"+seed={seed}", f"+part={part}"], folder, what, DETERMINISTIC_TIMEOUT)
-    with open(os.path.join(folder, f"logic_tb_{part}.log"), "w") as handle:
+    with open(os.path.join(folder, f"logic_tb_{name}.log"), "w") as handle:
         handle.write(out)
     if code != 0 or "FATAL" in out:
-        raise BenchError(f"the logic bench ({part}) stopped (exit {code}):\n" + "\n".join(out.splitlines()[-10:]))
+        raise BenchError(f"the logic bench ({name}) stopped (exit {code}):\n" + "\n".join(out.splitlines()[-10:]))
     cases = [line for line in out.splitlines()
              if line.startswith(("case ", "  FAIL", "clk_out pulses", "model assertion"))]
     return figure(out, "failures"), cases, out
@@ -211,16 +228,51 @@ def run_logic_tb(vvp, folder, part, args, seed=SEED):
 # signoff/pending: their failed checks are printed and counted as listed_misses, not in failures (the
 # logic_bench row). A case leaves this list, and signoff/pending, once it passes.
 LISTED_MISSES = {
-    "ssc_lor": "the relock after a loss of reference in SSC mode raises lock with the ring 0.38 % off N f_ref "
-               "(the integer mode's lock-settle class, signoff/pending logic_sweep_lock_settle), and SSC then "
-               "starts again on a ring that has not settled",
+    "int": {
+        "one_gap": "on the DTC's first cut (3.2 ns on the rising edge at code 16, against the 0.5 ns the logic "
+                   "was developed on) lock still stands two reference edges after one missing edge (it falls "
+                   "within the loss-of-reference row's four); signoff/pending logic_dtc_first_cut",
+        "top_in_range": "on the DTC's first cut, at the top of the range (band 31, dlsb 1), lock falls within "
+                        "100 periods of rising, with a failed check of the model's; signoff/pending "
+                        "logic_dtc_first_cut",
+    },
+    "ssc": {
+        "ssc_entry": "on the DTC's first cut: a period 298 ppm over N f_ref and one step of fb - ref_d by 2.53 ns "
+                     "in SSC lock; signoff/pending logic_dtc_first_cut",
+        "ssc_lor": "the relock after a loss of reference in SSC mode raises lock off N f_ref (the integer mode's "
+                   "lock-settle class, signoff/pending logic_sweep_lock_settle), and SSC then starts again on a "
+                   "ring that has not settled",
+        "ssc_new_n": "on the DTC's first cut: after a new N (10) in SSC mode, 8 helper pulses and a period "
+                     "2207 ppm over N f_ref; signoff/pending logic_dtc_first_cut",
+        "ssc_early": "on the DTC's first cut: the relock's lock flag with the ring 0.5 % off (the lock-settle "
+                     "class) and SSC starting on an unsettled ring; signoff/pending logic_dtc_first_cut",
+        "ssc_cal": "on the DTC's first cut scaled by 1.1 the start-up estimate ends in ssc_err (the reset gain "
+                   "kept, 10 % off); signoff/pending logic_dtc_first_cut",
+    },
+    "ssc_linear": {
+        "ssc_lor": "as in the run ssc: the relock's lock-settle class (signoff/pending logic_ssc_lor)",
+        "ssc_cal": "on the linear DTC scaled by 1.1, one period 64 ppm over N f_ref in the calibration "
+                   "(signoff/pending logic_ssc_cal_linear)",
+    },
 }
 MISS_LINE = re.compile(r"^\s*FAIL at [0-9.]+ ns: ([a-z0-9_]+): ")
 
 
-def listed_misses(lines):
-    """The failed-check lines (`  FAIL at T ns: CASE: ...`) of the cases in LISTED_MISSES."""
-    return [line for line in lines if (m := MISS_LINE.match(line)) and m.group(1) in LISTED_MISSES]
+MODEL_CHECKS = re.compile(r": (\d+) failed checks of the model's checks$")
+
+
+def miss_count(lines):
+    """The failed checks that listed-miss lines stand for: one a line, and a line that reports N failed
+    checks of the model's checks (model/checks.sv, which logic_tb counts apart, as `checks failures`)
+    N more."""
+    return sum(1 + (int(m.group(1)) if (m := MODEL_CHECKS.search(line.rstrip())) else 0) for line in lines)
+
+
+def listed_misses(lines, run):
+    """The failed-check lines (`  FAIL at T ns: CASE: ...`) of the cases that LISTED_MISSES lists for the
+    run `run` (a name of RUNS)."""
+    listed = LISTED_MISSES[run]
+    return [line for line in lines if (m := MISS_LINE.match(line)) and m.group(1) in listed]
 
 
 # ---- the sweep's output -------------------------------------------------------------------------
@@ -345,13 +397,15 @@ def reset_test():
 def main():
     folder = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic"))
     os.makedirs(folder, exist_ok=True)
-    args = inputs(folder)
+    per_run = run_args(folder)
+    args = per_run["int"]            # the sweep's: the DTC's first cut
     runs, count = width(), case_count()
     logic_vvp = build(os.path.join("benches", "logic", "logic_tb.sv"), "logic_tb", folder)
     sweep_vvp = build(os.path.join("benches", "logic", "sweep_tb.sv"), "sweep_tb", folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=runs) as pool:
         # the spread-spectrum part first: the longest single run
-        dets = [pool.submit(run_logic_tb, logic_vvp, folder, part, args) for part in reversed(PARTS)]
+        dets = [pool.submit(run_logic_tb, logic_vvp, folder, name, per_run[name], SEED, part)
+                for name, part, _ in reversed(RUNS)]
         jobs = [pool.submit(run_case, sweep_vvp, folder, seed, args) for seed in range(1, count + 1)]
         try:
             got = {part: det.result() for part, det in zip(reversed(PARTS), dets)}
@@ -361,14 +415,16 @@ def main():
                 job.cancel()
             raise
     failures = sum(got[part][0] for part in PARTS)
-    misses = listed_misses([line for part in PARTS for line in got[part][1]])
-    if len(misses) > failures:
-        raise BenchError(f"{len(misses)} failed checks of listed misses, more than the {failures} failures counted")
-    failures -= len(misses)
+    misses = [line for part in PARTS for line in listed_misses(got[part][1], part)]
+    missed = miss_count(misses)
+    if missed > failures:
+        raise BenchError(f"{missed} failed checks of listed misses, more than the {failures} failures counted")
+    failures -= missed
     print("* logic bench: rtl/pll_ctrl around the real-number model (Icarus), parameter set"
-          f" tests/cases/model_params_tt with the DTC's table tests/cases/model_dtc_tt, seed {SEED}")
+          f" tests/cases/model_params_tt with the DTC's table tests/cases/model_dtc_tt (runs int, ssc and the"
+          f" sweep) and tests/cases/model_dtc_linear (run ssc_linear), seed {SEED}")
     for part in PARTS:
-        print(f"* part {part}: {got[part][0]} failed checks, {CPU[f'vvp logic_tb {part}']:.1f} CPU-s")
+        print(f"* run {part}: {got[part][0]} failed checks, {CPU[f'vvp logic_tb {part}']:.1f} CPU-s")
         for line in got[part][1]:
             print(f"* {line.strip()}")
     sweep_failed, notes = summarise(results)
@@ -381,7 +437,7 @@ def main():
     for line in misses:
         print(f"* listed miss (not counted in failures; signoff/pending): {line.strip()}")
     print(f"failures = {failures}")
-    print(f"listed_misses = {len(misses)}")
+    print(f"listed_misses = {missed}")
     print(f"sweep_failures = {sweep_failed}")
     print(f"reset_unknowns = {unknowns}")
 

@@ -196,5 +196,5 @@ if __name__ == "__main__":
         main(sys.argv[1:])
     except MeasureError as error:
         # the reason on stdout as well, as the bench's last line (its log, command.log, keeps stdout)
-        print(f"* pll bench: failed: {error}", flush=True)
+        print(f"* pll bench error: {error}", flush=True)
         sys.exit(f"pll bench: {error}")

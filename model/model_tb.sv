@@ -246,7 +246,6 @@ module model_tb;
       if (scenario == "ssc") begin
         #(ssc_g_ns);
         $fdisplay(fd, "%.6e ssc_g %.6f", $realtime * 1e-9, dut.u_ssc.g / 16.0);
-        $fdisplay(fd, "%.6e ssc_base %0d", $realtime * 1e-9, dut.u_ssc.base);
         #(ssc_ns - ssc_g_ns);
         reg_write(2'd0, {6'd1, 2'b00} | nsel);
         ev_s("mark", "ssc_disable");

@@ -21,7 +21,7 @@ and print
 (docs/logic.md, "Spread-spectrum mode", gives each one's definition; the functions below too), with the
 quasi-peak reading and each scenario's CPU time as notes. The SSC keys of the parameter file (dtc_lsb,
 dtc_d0, dtc_codes, cmp_offset, cmp_t) come from --params, or, where it lacks them, from the params.txt
-beside the DTC's table (the provisional stand-in in tests/cases/model_dtc_tt/); the merged file goes to
+beside the DTC's table (as in tests/cases/model_dtc_tt/, the first cut at tt); the merged file goes to
 the run folder.
 with notes (lines starting with '*'). A figure whose event never came within the scenario's time-out
 is printed as that time-out, a lower bound that fails its row, and a note says so. The script exits
@@ -879,13 +879,12 @@ def ssc_figures(results, folder, dtc_table, f_ref):
 
         def gain():
             g_word = [v for t, name, v in r["events"] if name == "ssc_g"]
-            base = [v for t, name, v in r["events"] if name == "ssc_base"]
-            if not g_word or not base:
-                raise ModelError(f"ssc_n{n}: no ssc_g or ssc_base line")
-            g_true = true_gain(dtc_table, n, f_ref, CODE_INT + base[0])
+            if not g_word:
+                raise ModelError(f"ssc_n{n}: no ssc_g line")
+            g_true = true_gain(dtc_table, n, f_ref, CODE_INT)
             err = abs(g_word[0] / g_true - 1) * 100
             notes.append(f"ssc N = {n}: gain word {g_word[0]:.4f} codes against the table's {g_true:.4f} ({err:.3f} %)"
-                         f" {SSC_G_NS / 1e3:g} us after the request; half-span offset {base[0]} codes")
+                         f" {SSC_G_NS / 1e3:g} us after the request (the codes from CODE_INT over one span)")
             return err
         measured("ssc_cal_pct", n, gain)
         if n == 16:

@@ -49,7 +49,7 @@
 // N f_ref / (1 + delta) are T_wrap (1 + delta)): up to 20 ps at N = 10, and a calibration biased by some
 // 0.35 % (the wraps' mean delta). The wrap's timing follows the code: the profile's phase in spans is
 // (wraps + y / (g (1 + delta))), and no separate phase accumulator is kept.
-// Code = CODE_INT + base + y's integer part + the carry of a first-order sigma-delta (error feedback) on
+// Code = CODE_INT + y's integer part + the carry of a first-order sigma-delta (error feedback) on
 // y's next 6 fraction bits + a probe offset (below), within 0 .. 4095. Near the profile's top (m <
 // M_QUIET) and while the code holds, no dither: y rounded up, so the code only steps up there.
 // Wrap and swallow timing (the interface: the DTC loads a code on its own output's falling edge; the
@@ -67,12 +67,15 @@
 // the helper leaves the phase at its dead zone's edge and the sub-sampling loop takes the lock point
 // nearest to it: in the model at tt the point lay 38 ps inside the dn edge (fb early), and the ramp gave
 // dn pulses at some 0.3 %. So, when the helper's last event was dn (dn_side: the lock point lies within
-// half a ring period inside the dn edge), the first wrap after each relock drops the code by half its
-// span and does not swallow: ref_d moves one ring period earlier against fb, the sampler sees the same
-// ring phase a cycle earlier (a step of half a wrap's), and the lock point lies a ring period further
-// inside (-1.73 + 1.25 ns at N = 16; + 2 ns at N = 10), inside the zone's other edge at every N. The
-// code's range is then CODE_INT + g / 2 .. CODE_INT + 1.5 g (G_MAX). A lock point on the up side moves
-// inward in the ramp and needs no shift.
+// half a ring period inside the dn edge), the first time after each relock that the code's offset y
+// reaches half its span, it drops by that half and does not swallow: ref_d moves one ring period earlier
+// against fb, the sampler sees the same ring phase a cycle earlier (a step of half a wrap's), and the
+// lock point lies a ring period further inside (-1.73 + 1.25 ns at N = 16; + 2 ns at N = 10), inside the
+// zone's other edge at every N. The code's range stays CODE_INT .. CODE_INT + g (+ a probe): one span,
+// two ring periods, 4 ns at N = 10, inside the DTC's range at every corner (the shift taken at the first
+// full wrap instead, with the code dropped by half a span there, needed CODE_INT + 1.5 g, 6 ns at N = 10,
+// past the first cut's 5.07 to 5.91 ns). A lock point on the up side moves inward in the ramp and needs
+// no shift.
 // Comparator. cmp (ph_cmp) is the sign of the held sampler voltage less its offset, latched at each
 // ref rising edge for the sampling edge before it; this module takes it on the next ref edge: a code
 // that leaves at edge c is sampled in period c + 1 and read at edge c + 3 (the tags tg1..tg3).
@@ -94,13 +97,16 @@
 // CAL_REV = 16 reversals in the fine gear.
 // Start-up estimate (measured on chip; the reset value depends on N alone, from the DTC's design LSB
 // LSB_NOM_FS: g0 = T_wrap / LSB_NOM). The first ramp after a reset or a new N runs on g0 with no wrap
-// (y accumulates, the same count of codes at every N and corner). At m = M_EST = 160 (delta 0.10 %)
-// the slope holds (a plateau: the code grows by some 8 codes a period, where a rising slope would
+// (y accumulates, the same count of codes at every N and corner). At m = M_EST = 80 (delta 0.05 %)
+// the slope holds (a plateau: the code grows by some 7.4 codes a period, 10 ps, where a rising slope would
 // run the code out of its 12 bits before a slow search ends) while two trip searches run by single
 // probes every A_GAP = 10 periods (a probe's kick, and the loop's recovery from it, ran the ring up to
 // some 900 ppm over the profile for a period in the model; 8 periods left a DTC 29 % slower too little
 // settling, its search did not converge), at most EST_MAX = 300 periods (else ssc_err, g0 kept), the
-// step halving at each reversal down to one code: p0, the trip near offset 0 (the held voltage's rising
+// step halving at each reversal and doubling after three moves one way (up to 32), each search done at a
+// reversal with the step at two codes or less (on the DTC's first cut the trip moved by some 10 to 20
+// codes as the plateau carried the code across a seam, and a search to one code ran to EST_MAX in the
+// model at tt): p0, the trip near offset 0 (the held voltage's rising
 // zero), and ph, the trip near half a ring period (its falling zero; the held voltage is odd over half
 // a ring period), from 0.7 T_wrap / 4 / LSB_NOM up by 32 codes: below the falling zero for an LSB up to
 // 1.43 times the nominal (its probes kick the ring slower until the first past the zero, at most 32
@@ -121,19 +127,26 @@
 // DTC's 12 bits would follow): the profile returns to zero spread and stays off until ssc_en is cleared.
 module ssc #(
   parameter int CODE_INT   = 16,     // the DTC's code at zero spread (integer mode)
-  parameter int LSB_NOM_FS = 2400,   // the DTC's design LSB (fs): the start-up search's first probe for each N
+  parameter int LSB_NOM_FS = 1350,   // the DTC's design LSB (fs): the start-up search's first probe for each N
+                                     // (the dtc's first cut: 5.53 ns over 4095 codes at tt, 1.24 to 1.44 ps
+                                     // over the corners)
   parameter int D_STEP     = 105,    // delta's step a period in units of 2^-24 (6.2585 ppm)
   parameter int SETTLE     = 32,     // periods of lock before entry, and after the start-up estimate
   parameter int A_GAP      = 10,     // periods between the start-up estimate's probes
   parameter int EST_MAX    = 300,    // the estimate's bound in periods on its plateau (the code's room)
-  parameter int M_EST      = 160,    // the start-up estimate's plateau: this slope count (delta 0.10 %)
+  parameter int M_EST      = 80,     // the start-up estimate's plateau: this slope count (delta 0.05 %): the
+                                     // code there 0.4 ns, up 10 ps a period, 3.4 ns after EST_MAX periods,
+                                     // inside the DTC's 5.07 ns at ff_cold (at delta 0.10 %, 1.6 ns and 20 ps
+                                     // a period ran past it before a slow search ended; at 0.07 % the model
+                                     // on the first cut's tables ran the mode at one corner and N of six,
+                                     // against three at 0.05 %: docs/logic.md)
   parameter int Q_GAP      = 32,     // periods between trip-tracking probes in the ramp
   parameter int M_QUIET    = 64,     // no probe while the slope counter is below this (delta < 0.04 %)
   parameter int M_FLOOR    = 8,      // the triangle's top: delta = 8 steps (50 ppm), its bottom 800 steps lower
   parameter int GEAR_REV   = 8,      // reversals of the gain's update before the fine gear
   parameter int CAL_REV    = 16,     // reversals in the fine gear before ssc_cal
   parameter int G_MIN      = 256,    // the gain's window (codes per span)
-  parameter int G_MAX      = 2660    // the highest code, CODE_INT + 1.5 g + a probe, within 12 bits
+  parameter int G_MAX      = 4016    // the highest gain: CODE_INT + g + a probe (63) within 12 bits
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -202,6 +215,7 @@ module ssc #(
   logic signed [12:0] p0;
   logic [5:0]    step;
   logic          mup, fresh;
+  logic [1:0]    same;          // the start-up search's moves in one direction since its last reversal
   logic [4:0]    rev;
   logic          last_up;
   logic [4:0]    hb;            // the product's bit (E_SWITCH)
@@ -217,7 +231,6 @@ module ssc #(
   logic [YW-1:0] y;
   logic [SD-1:0] sd;
   logic          wrap_q, swq, hw_done;
-  logic [10:0]   base;          // the code's offset after the half-span shift (a ring period's codes then)
   logic [4:0]    gap;
   logic [1:0]    tg1, tg2, tg3; // probe kinds in flight: 1 q-track, 2 post-wrap (gain), 3 estimate
 
@@ -294,7 +307,12 @@ module ssc #(
   logic          e_up, e_rev, e_done;
   assign e_up   = (est == E_P0) ? ~cmp : cmp;     // p0: the rising zero; ph: the falling zero
   assign e_rev  = !fresh && (e_up != mup);
-  assign e_done = rd_e && e_rev && (step == 6'd1);
+  // done at a reversal with the step at two codes or one: the trip point moves by some 10 to 20 codes
+  // over the search (the probe's delay from a code that the plateau carries across the DTC's seams;
+  // the first cut's local step differs by segment), so a search to one code may chase it to EST_MAX
+  // (the model at tt); a residual of two codes a trip leaves the gain within some 1 % (g = 4 (ph - p0)),
+  // which the calibration takes out
+  assign e_done = rd_e && e_rev && (step <= 6'd2);
   logic signed [14:0] g_est;
   logic               est_bad;
   assign g_est   = 15'(p - p0) <<< 2;
@@ -323,12 +341,15 @@ module ssc #(
 
   // ==== the code stage: the accumulator, the wrap, the probes and the code, a period after the profile ====
   logic [YW:0]   y_sum;
-  logic [YW+1:0] y_dif;
+  logic [YW+1:0] y_dif, y_hlf;
   logic          wrap, half, qok;
   assign y_sum = {1'b0, y} + (YW+1)'(zr);
   assign y_dif = {1'b0, y_sum} - {1'b0, thr_r};
-  assign wrap  = ye_d && done_d && !y_dif[YW+1];
-  assign half  = wrap && !hw_done && dn_side;
+  assign y_hlf = {1'b0, y_sum} - {2'b00, thr_r[YW:1]};
+  // the half-span shift (before the first wrap after a relock, on the dn side) at y = g (1 + delta) / 2,
+  // then wraps at the whole span
+  assign half  = ye_d && done_d && !hw_done && dn_side && !y_hlf[YW+1];
+  assign wrap  = ye_d && done_d && !(dn_side && !hw_done) && !y_dif[YW+1];
   assign qok   = ye_d && done_d && mq_d;
 
   // ---- probes ----
@@ -360,8 +381,8 @@ module ssc #(
   logic signed [14:0] code_w0, code_w1;
   logic [11:0]        code_c0, code_c1, code_c;
   assign r_sel   = srch_d ? p : 13'(q);
-  assign code_w0 = 15'(CODE_INT) + 15'(base) + 15'({1'b0, y[YW-1 -: 12]}) + 15'(up1);
-  assign code_w1 = 15'(CODE_INT) + 15'(base) + 15'({1'b0, y[YW-1 -: 12]}) + 15'(up1) + 15'(r_sel);
+  assign code_w0 = 15'(CODE_INT) + 15'({1'b0, y[YW-1 -: 12]}) + 15'(up1);
+  assign code_w1 = 15'(CODE_INT) + 15'({1'b0, y[YW-1 -: 12]}) + 15'(up1) + 15'(r_sel);
   assign code_c0 = clamp12(code_w0);
   assign code_c1 = clamp12(code_w1);
   assign code_c  = (kind != 2'd0) ? code_c1 : code_c0;
@@ -379,9 +400,9 @@ module ssc #(
       hbit <= 1'b0; wbit <= 1'b0;
       gd_v <= 1'b0; gd_up <= 1'b0; gd_f <= 1'b0; zr <= '0; thr_r <= '0;
       ye_d <= 1'b0; done_d <= 1'b0; mq_d <= 1'b0; srch_d <= 1'b0; ph_d <= 1'b0; ns_d <= 1'b0; dir_d <= 1'b0; gl_d <= '0;
-      swq <= 1'b0; hw_done <= 1'b0; base <= '0; est <= E_DONE; hb <= '0; slw <= '0; ecnt <= '0;
+      swq <= 1'b0; hw_done <= 1'b0; est <= E_DONE; hb <= '0; slw <= '0; ecnt <= '0;
       nsel_q <= 2'd3; cnt <= '0; gap <= '0; q_dn <= '0; q_up <= '0; p <= '0; p0 <= '0; step <= '0; mup <= 1'b0;
-      fresh <= 1'b1; rev <= '0; last_up <= 1'b0; tg1 <= '0; tg2 <= '0; tg3 <= '0;
+      fresh <= 1'b1; same <= '0; rev <= '0; last_up <= 1'b0; tg1 <= '0; tg2 <= '0; tg3 <= '0;
       dcode <= 12'(CODE_INT); fll_blank <= 1'b0; ssc_cal <= 1'b0; ssc_err <= 1'b0;
     end else begin
       nsel_q <= nsel;
@@ -400,7 +421,7 @@ module ssc #(
         st <= S_IDLE; m <= '0; dir <= 1'b0; stopping <= 1'b0; dm <= '0; h <= '0; y <= '0;
         sd <= '0; wrap_q <= 1'b0; cnt <= '0; gap <= '0; tg1 <= '0; tg2 <= '0; tg3 <= '0;
         ye_d <= 1'b0; srch_d <= 1'b0;
-        dcode <= 12'(CODE_INT); fll_blank <= 1'b0; swq <= 1'b0; hw_done <= 1'b0; base <= '0; est <= E_DONE;
+        dcode <= 12'(CODE_INT); fll_blank <= 1'b0; swq <= 1'b0; hw_done <= 1'b0; est <= E_DONE;
         if (nsel != nsel_q) begin g_valid <= 1'b0; ssc_cal <= 1'b0; fine <= 1'b0; end
       end else if ((!locked || stop) && st != S_IDLE) begin
         // lock lost with the loop on, or a restart or override written: the profile stops at once,
@@ -412,7 +433,7 @@ module ssc #(
         // an estimate cut short leaves the code with no gain to wrap it by: back to CODE_INT (the loop
         // is relocking anyway)
         if (st == S_CAL0 || (st == S_RAMP && est != E_DONE)) begin
-          y <= '0; sd <= '0; base <= '0; hw_done <= 1'b0; dcode <= 12'(CODE_INT); g <= '0;
+          y <= '0; sd <= '0; hw_done <= 1'b0; dcode <= 12'(CODE_INT); g <= '0;
         end
       end else begin
         // ---- the profile stage ----
@@ -445,10 +466,15 @@ module ssc #(
           mup <= e_up;
           if (!e_done) begin
             if (e_rev) begin
-              step <= step >> 1;
+              step <= step >> 1; same <= '0;
               p <= e_up ? p + 13'(step >> 1) : p - 13'(step >> 1);
-            end else
+            end else begin
               p <= e_up ? p + 13'(step) : p - 13'(step);
+              // a trip that moved out of the bracket (the code's own ramp carries the probe across the
+              // DTC's seams, whose local step differs): the step doubles after three moves one way
+              if (same == 2'd2 && step < 6'd32) begin step <= step << 1; same <= '0; end
+              else if (!fresh) same <= (same == 2'd2) ? same : same + 2'd1;
+            end
           end
         end
         // ---- states ----
@@ -475,13 +501,13 @@ module ssc #(
             if (est == E_P0 || est == E_PH) ecnt <= ecnt + 9'd1;
             case (est)
               E_WAIT: if (m_n >= 10'(M_EST)) begin
-                        est <= E_P0; p <= '0; step <= 6'd4; fresh <= 1'b1; gl_d <= 2'd1; ecnt <= '0;
+                        est <= E_P0; p <= '0; step <= 6'd4; fresh <= 1'b1; same <= '0; gl_d <= 2'd1; ecnt <= '0;
                       end
               E_P0:   if (ecnt == 9'(EST_MAX)) begin
                         ssc_err <= 1'b1; g <= g0; est <= E_SWITCH; hb <= '0; wc <= '0; h <= '0;
                       end else if (e_done) begin
                         p0 <= p; q_dn <= 7'(p); q_up <= 7'(p); est <= E_PH; p <= 13'(p1_start); step <= 6'd32;
-                        fresh <= 1'b0; mup <= 1'b1;
+                        fresh <= 1'b0; mup <= 1'b1; same <= '0;
                       end else if (p < -13'(CODE_INT)) p <= -13'(CODE_INT);
               E_PH:   if (e_done || ecnt == 9'(EST_MAX)) begin
                         // no estimate within its bound (the code's room without a wrap): the reset gain
@@ -506,9 +532,9 @@ module ssc #(
         endcase
         // ---- the code stage ----
         wrap_q <= wrap;
-        swq <= wrap && !half;
-        if (half) begin hw_done <= 1'b1; base <= thr_r[YW-1 -: 11]; end
-        if (ye_d) y <= wrap ? y_dif[YW-1:0] : y_sum[YW-1:0];
+        swq <= wrap;
+        if (half) hw_done <= 1'b1;
+        if (ye_d) y <= half ? y_hlf[YW-1:0] : (wrap ? y_dif[YW-1:0] : y_sum[YW-1:0]);
         if (!quiet) sd <= sd_sum[SD-1:0];
         dcode <= code_c;
         tg1 <= kind; tg2 <= tg1; tg3 <= tg2;

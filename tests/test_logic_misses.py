@@ -14,15 +14,32 @@ class ListedMisses(unittest.TestCase):
                  "  FAIL at 100.0 ns: ssc_entry: a helper pulse",
                  "case ssc_lor: FAIL (relock 1651.0 ns after the return)",
                  "  FAIL at 37911.0 ns: ssc_lor: 33 of the first 64 periods"]
-        got = logic.listed_misses(lines)
+        got = logic.listed_misses(lines, "ssc_linear")
         self.assertEqual(len(got), 2)
         self.assertTrue(all("ssc_lor:" in line for line in got))
 
+    def test_each_run_has_its_own_list(self):
+        lines = ["  FAIL at 100.0 ns: ssc_entry: a helper pulse", "  FAIL at 5.0 ns: one_gap: lock still high"]
+        self.assertEqual(logic.listed_misses(lines, "ssc"), lines[:1])
+        self.assertEqual(logic.listed_misses(lines, "int"), lines[1:])
+        self.assertEqual(logic.listed_misses(lines, "ssc_linear"), [])
+        with self.assertRaises(KeyError):
+            logic.listed_misses(lines, "no_such_run")
+
     def test_a_case_named_alike_is_not_listed(self):
-        self.assertEqual(logic.listed_misses(["  FAIL at 1.0 ns: ssc_lor2: x", "  FAIL at 1.0 ns: lor: x"]), [])
+        self.assertEqual(logic.listed_misses(["  FAIL at 1.0 ns: ssc_lor2: x", "  FAIL at 1.0 ns: lor: x"], "ssc"), [])
+
+    def test_a_line_of_the_model_checks_counts_them_too(self):
+        lines = ["  FAIL at 140262.1 ns: top_in_range: lock fell within 100 reference periods of rising",
+                 "  FAIL at 140262.1 ns: top_in_range: 1 failed checks of the model's checks",
+                 "  FAIL at 9.0 ns: top_in_range: 3 failed checks of the model's checks"]
+        self.assertEqual(logic.miss_count(lines), 1 + 2 + 4)
+        self.assertEqual(logic.miss_count(lines[:1]), 1)
+        self.assertEqual(logic.miss_count(["  FAIL at 9.0 ns: x: 3 failed checks of the model's checks, more"]), 1)
+        self.assertEqual(logic.miss_count([]), 0)
 
     def test_garbled_lines_are_not_misses(self):
-        self.assertEqual(logic.listed_misses(["FAIL ssc_lor: x", "  FAIL at ns: ssc_lor: x", ""]), [])
+        self.assertEqual(logic.listed_misses(["FAIL ssc_lor: x", "  FAIL at ns: ssc_lor: x", ""], "ssc"), [])
 
 
 if __name__ == "__main__":

@@ -202,9 +202,21 @@ class Inputs(unittest.TestCase):
         keys = bench.read_keys(merged)
         main = bench.read_keys(os.path.join(bench.PARAMS, "params.txt"))
         self.assertEqual({k: keys[k] for k in main}, main)
-        self.assertEqual(keys["dtc_lsb"], "2.4e-12")
-        self.assertEqual(keys["cmp_t"], "3e-10")
+        self.assertEqual(keys["dtc_lsb"], "1.34777e-12")
+        self.assertEqual(keys["cmp_t"], "9.45205e-10")
         self.assertTrue(args[2].endswith(os.path.join("model_dtc_tt", "dtc.csv")))
+
+    def test_each_run_merges_its_own_dtc(self):
+        runs = bench.run_args(self.dir)
+        self.assertEqual(sorted(runs), sorted(bench.PARTS))
+        for name, _, dtc in bench.RUNS:
+            merged = runs[name][0].split("=", 1)[1]
+            self.assertEqual(merged, os.path.join(self.dir, f"params_dtc_{name}.txt"))
+            self.assertTrue(runs[name][2].endswith(os.path.join(os.path.basename(dtc), "dtc.csv")))
+        linear = bench.read_keys(runs["ssc_linear"][0].split("=", 1)[1])
+        measured = bench.read_keys(runs["ssc"][0].split("=", 1)[1])
+        self.assertEqual((linear["dtc_lsb"], linear["dtc_d0"]), ("1.35e-12", "5e-10"))
+        self.assertEqual((measured["dtc_lsb"], measured["dtc_d0"]), ("1.34777e-12", "3.90046e-09"))
 
     def test_a_set_that_holds_the_keys_is_used_as_it_is(self):
         params = self.folder("p", {"params.txt": "f_ref 5e7\n" + "".join(f"{k} 1\n" for k in bench.SSC_KEYS),

@@ -1,7 +1,7 @@
 """Tests of model/run.py's spread-spectrum measurements on known answers: the DTC table's reader, its
 delay and the gain a wrap span needs, the record's reader, the spread and the highest frequency, the
 modulation rate, the tracking error against the ideal profile, the lock events, and the SSC keys'
-merge. Inputs are written here (tests/cases/model_dtc_tt/ is the provisional DTC the model runs on)."""
+merge. Inputs are written here (tests/cases/model_dtc_tt/ is the DTC's first cut at tt, measured)."""
 import importlib.util
 import math
 import os
@@ -65,17 +65,32 @@ def triangle(periods, up=800, step=105):
 
 
 class DtcTable(unittest.TestCase):
-    def test_reads_the_provisional_table(self):
-        table = run.read_dtc(DTC)
+    def linear(self, folder):
+        """A linear table written here: 0.5 ns + 2.4 ps a code, a row every 64 codes and the last."""
+        rows = ["code,rise_s,fall_s"] + [f"{c},{0.5e-9 + c * 2.4e-12:.6e},{0.5e-9 + c * 2.4e-12:.6e}"
+                                         for c in list(range(0, 4095, 64)) + [4095]]
+        return run.read_dtc(write(folder, "dtc.csv", "\n".join(rows) + "\n"))
+
+    def test_reads_a_linear_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            table = self.linear(folder)
         self.assertEqual(table[0][0], 0)
         self.assertEqual(table[-1][0], 4095)
         self.assertAlmostEqual(run.dtc_delay(table, 100), 0.5e-9 + 100 * 2.4e-12, delta=1e-16)
 
     def test_gain_of_a_linear_table(self):
-        table = run.read_dtc(DTC)
+        with tempfile.TemporaryDirectory() as folder:
+            table = self.linear(folder)
         # a span is 2 / (N f_ref): 2.5 ns at N = 16, 4 ns at N = 10, over 2.4 ps a code
         self.assertAlmostEqual(run.true_gain(table, 16, F_REF, 16), 2.5e-9 / 2.4e-12, places=3)
         self.assertAlmostEqual(run.true_gain(table, 10, F_REF, 500), 4e-9 / 2.4e-12, places=3)
+
+    def test_the_committed_table_spans_a_wrap_at_each_n(self):
+        table = run.read_dtc(DTC)
+        self.assertEqual((table[0][0], table[-1][0]), (0, 4095))
+        # the first cut at tt: 1.35 ps a code on the falling edge, so a span of some 1850 / 2970 codes
+        self.assertAlmostEqual(run.true_gain(table, 16, F_REF, 16), 2.5e-9 / 1.35e-12, delta=60)
+        self.assertAlmostEqual(run.true_gain(table, 10, F_REF, 16), 4e-9 / 1.35e-12, delta=100)
 
     def test_gain_of_a_kinked_table_and_its_edges(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -244,8 +259,8 @@ class SscParams(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             path, values = run.ssc_params(PARAMS, DTC, folder)
             self.assertEqual(os.path.dirname(path), folder)
-            self.assertEqual(values["dtc_lsb"], 2.4e-12)
-            self.assertEqual(values["cmp_offset"], 0.0)
+            self.assertEqual(values["dtc_lsb"], 1.34777e-12)
+            self.assertEqual(values["cmp_offset"], 2.68225e-05)
             # a parameter file that holds the keys is used as it is
             again, _ = run.ssc_params(path, DTC, os.path.join(folder, "other"))
             self.assertEqual(again, path)

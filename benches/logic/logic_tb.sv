@@ -101,7 +101,7 @@
 //               constant and swal low; the lock in integer mode; then SSC inside the entry's envelope.
 //   ssc_cal     the model's DTC table scaled by 1.1 (a delay per code 10 % over the logic's design LSB), a
 //               power-on, ssc_en written in lock: 200 us later the logic's gain word within 0.2 % of the
-//               table's (the codes whose falling-edge delay from CODE_INT plus the half-span offset is one
+//               table's (the codes whose falling-edge delay from CODE_INT is one
 //               wrap span, 2 / (N f_ref)), ssc_cal 1 and ssc_err 0; the watch over the 200 us: no event, no
 //               period over N f_ref by more than 20 ppm. N = 16 only (200 us of SSC); the table is put back.
 // +part=int runs the cases above the SSC ones, +part=ssc the SSC cases alone (benches/logic.py runs the
@@ -1098,7 +1098,7 @@ module logic_tb;
   // pulse, slip or afc_err and no period over N f_ref by more than 20 ppm (N = 16 only: 200 us of SSC)
   task automatic ssc_cal();
     real t_p, w, g, gt;
-    integer f0, c0, k, base;
+    integer f0, c0, k;
     reg [7:0] bd, lc;
     f0 = fails; c0 = cfail;
     pgood = 0;
@@ -1115,8 +1115,7 @@ module logic_tb;
     reg_write(2'd0, 8'h80 | 8'd4 | 8'd3);
     #(CAL_NS);
     g = dut.u_ssc.g / 16.0;
-    base = dut.u_ssc.base;
-    gt = dtc_true_gain(CODE_INT + base, 16);
+    gt = dtc_true_gain(CODE_INT, 16);
     reg_read(2'd1, bd);
     reg_read(2'd3, lc);
     watch_check("ssc_cal");

@@ -128,23 +128,35 @@ mismatch samples at tt (about 1.5 ps of phase), decision 0.94 ns at 1 mV of over
 0.47 mV of kick-back reaching the pumps (runs by hand, tt, 2026-12-22).
 
 **The mode in the model.** On the provisional linear DTC that the logic was developed on (0.5 ns + 2.4
-ps a code, tests/cases/model_dtc_tt) every model row of the mode is met at tt: spread 0.512 % (error
-0.012), 4.3 ppm at most over N f_ref, 31.24 kHz, tracking 13.2 ps, no lock event over 230 us at N = 10
-and 16, loss of reference in 2.16 periods, the gain word within 0.028 % of the DTC's 200 us after entry,
-13.17 dB at 120 kHz and 5.71 dB at 1 MHz (quasi-peak 7.5 dB, a note) (docs/logic.md, runs by hand). On
-the DTC's first cut, which the model bench measures at each corner, the start-up estimate does not
-finish and the mode stops (ssc_err), at every corner: in the whole run of commit 8759717 the gain word
-stayed 44 / 40 / 48 % off the DTC's (tt / ss_hot / ff_cold), the down-spread reached 0.14 to 0.37 %, the
-EMI reduction read 0 dB, and the budget's SSC jitter, with that residual, 341 / 304 / 381 ps; the
-integer mode's model figures held (cold start 4.45 / 4.87 / 3.77 us, jitter 7.94 / 8.24 / 7.45 ps, margin
-61.3 / 59.5 / 61.8 degrees, bandwidth 3.10 to 4.91 MHz). signoff/pending says why (the logic's start value is the provisional DTC's LSB, 2.4 ps, against the
-first cut's 1.34 ps; the first cut's range is short of what the half-span shift needs at N = 10).
+ps a code) every model row of the mode was met at tt: spread 0.512 % (error 0.012), 4.3 ppm at most over
+N f_ref, 31.24 kHz, tracking 13.2 ps, no lock event over 230 us at N = 10 and 16, loss of reference in
+2.16 periods, the gain word within 0.028 % of the DTC's 200 us after entry, 13.17 dB at 120 kHz and 5.71
+dB at 1 MHz (docs/logic.md, runs by hand). On the DTC's first cut, which the model bench measures at each
+corner, the logic now starts from the first cut's 1.35 ps a code and keeps its code inside one span
+(docs/logic.md, "Wrap, swallow and the half-span shift"; "Gain calibration"). model/run.py by hand on the
+model bench's parameter sets and DTC tables of the whole run of commit 8759717 (2026-12-22), the worst of
+N = 10 and 16:
+
+| corner | spread error (%) | over N f_ref (ppm) | rate (kHz) | tracking (ps) | lock events | loss of reference (periods) | gain error (%) | EMI 120 kHz / 1 MHz (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.052 | 105 | 31.18 | 67.3 | 0 | 2.67 | 0.32 | 13.22 / 5.71 |
+| ss_hot | 0.44 | 679 | (2273) | not measured | not measured | 2.36 | 7.1 | 0 / 0 |
+| ff_cold | 0.24 | 144 | not measured | not measured | not measured | 1000 (time-out) | 8.2 | 0 / 0 |
+
+At tt the mode runs its 230 us at both N; its misses come from the first cut's steps and INL (the
+tracking 36.1 ps at N = 16, 67.3 ps at N = 10, whose span crosses three seams). At ss_hot (both N) and at
+ff_cold (N = 16) the start-up estimate's search does not end within its bound and the mode stops
+(ssc_err), so the figures there are the stopped mode's; at ff_cold at N = 10 it runs (tracking 78.0 ps,
+gain word within 0.024 %). signoff/pending lists each row. The integer mode's model figures in the whole
+run of commit 8759717 held (cold start 4.45 / 4.87 / 3.77 us, jitter 7.94 / 8.24 / 7.45 ps, margin
+61.3 / 59.5 / 61.8 degrees, bandwidth 3.10 to 4.91 MHz at tt / ss_hot / ff_cold).
 
 ![800 MHz in a 120 kHz RBW with and without SSC](plots/ssc_spectrum.png)
 
 `docs/plots/ssc_spectrum.png` (`make ssc-plot`): the 800 MHz fundamental in a 120 kHz Gaussian RBW,
-with and without SSC, from the model's output phase over four modulation periods at N = 16, on the
-provisional DTC (its title names the run).
+with and without SSC, from the model's output phase over four modulation periods at N = 16, on the DTC's
+first cut at tt (model/run.py by hand on the model bench's tt parameter set and DTC table of the whole
+run of commit 8759717, this logic; its title names the run): 13.22 dB of peak reduction.
 
 Not built yet: the whole transistor loop in SSC mode (the rows ssc_lock_freq, ssc_wrap_step, ssc_power)
 and the DTC's drawing.

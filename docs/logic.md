@@ -285,15 +285,19 @@ swal's sampling) is fixed by the spread-spectrum page's blocks and ports.
   to it: in the model at tt, fb led ref_d by 1.727 ns at N = 16 in integer lock, 38 ps inside the dn
   edge (dz_dn + gap_dn = 1.765 ns), and the ramp gave dn pulses at some 0.3 % (4 at N = 16, 4 at N = 10,
   then a fight set the helper aside). So when the helper's last event was dn (pll_ctrl's dn_side), the
-  first wrap after each relock drops the code by half its span and does not swallow: ref_d moves one ring
-  period earlier against fb (the sampler sees the same ring phase a cycle earlier), and the lock point
-  moves a ring period inside: fb - ref_d went from -1.748 to -0.496 ns at N = 16 and from -1.715 to
-  +0.284 ns at N = 10 in the model. The code's range is then CODE_INT + g / 2 .. CODE_INT + 1.5 g, so the
-  gain's window is 256 .. 2660 codes (2353 at N = 10 for the study's ff estimate of 1.7 ps).
+  first time after each relock that y reaches half its span, g (1 + delta) / 2, it drops by that half and
+  the divider does not swallow: ref_d moves one ring period earlier against fb (the sampler sees the same
+  ring phase a cycle earlier), and the lock point moves a ring period inside: fb - ref_d went from -1.748
+  to -0.496 ns at N = 16 and from -1.715 to +0.284 ns at N = 10 in the model (with the shift taken at the
+  first whole wrap, as first built; the shift's step is the same at half a span). The code's range stays
+  CODE_INT .. CODE_INT + g, one span: 4 ns at N = 10. As first built, the shift came at the first whole
+  wrap with the code dropped by half a span there, so the code ran over CODE_INT + g / 2 .. CODE_INT +
+  1.5 g, 6 ns at N = 10, past the DTC's first cut (5.07 to 5.91 ns over the corners). The gain's window
+  is 256 .. 4016 codes (CODE_INT + g + a probe within 12 bits).
 
 ### Code and sigma-delta
 
-code = CODE_INT (16) + the half-span offset + y's integer part + the carry of a first-order sigma-delta
+code = CODE_INT (16) + y's integer part + the carry of a first-order sigma-delta
 (error feedback on y's next 6 fraction bits) + a probe offset, clamped to 0 .. 4095 (not reached inside
 the gain's window). Near the profile's top (m < 64) and while the code holds, no dither: y is rounded up,
 so that the code only steps up there (a dither step down, 2.4 ps earlier, ran the ring some 25 ppm over
@@ -314,11 +318,12 @@ N f_ref for a period in the model).
   wrap's step (two ring periods less the code's drop); g += mu (reading ? 1 : -1). mu = 1 code until 8
   reversals of the update's sign, then 1/16 code; ssc_cal after 16 reversals in the fine gear.
 - Start-up estimate, measured on chip (the reset value g0 = T_wrap / LSB_NOM depends on N alone, LSB_NOM
-  = 2.4 ps, the DTC's design LSB; no corner's figure). The first ramp after a reset or a new N runs on
-  g0 with no wrap. At m = 160 (delta 0.10 %) the slope holds (a plateau, the code growing some 8 codes a
-  period: on a rising slope the code, which grows as m squared, ran out of its 12 bits before a slow
-  search ended) while two trip searches run by single probes every 10 periods, the step halving at
-  each reversal down to one code: p0 near offset 0 (the held voltage's rising zero) and ph near half a
+  = 1.35 ps, the DTC's design LSB, its first cut's 5.53 ns over 4095 codes at tt; no corner's figure).
+  The first ramp after a reset or a new N runs on g0 with no wrap. At m = 80 (delta 0.05 %) the slope
+  holds (a plateau, the code growing some 7.4 codes, 10 ps, a period: on a rising slope the code, which
+  grows as m squared, ran out of its 12 bits before a slow search ended) while two trip searches run by
+  single probes every 10 periods, the step halving at each reversal and doubling after three moves one
+  way, each done at a reversal with the step at two codes or less: p0 near offset 0 (the held voltage's rising zero) and ph near half a
   ring period (its falling zero: the held voltage is odd over half a ring period), from 0.7 T_wrap / 4
   / LSB_NOM up by 32 codes, below the falling zero for an LSB up to 1.43 times the nominal (its probes
   kick the ring slower until the first past the zero, at most 32 codes past it); g = 4 (ph - p0), at
@@ -331,8 +336,27 @@ N f_ref for a period in the model).
   swings both ways). Inside the ramp, from delta = 0.06 % and a first probe at the nominal half period,
   a DTC 29 % slower (its first probe 0.15 ring period past the falling zero) ran the ring 878 ppm over the
   profile, 22 ppm over N f_ref; probes every 8 periods left that DTC's search unsettled (it did not end,
-  and the code ran out of range). Hence the plateau at 0.10 %, the first probe below the zero, and 10
-  periods a probe.
+  and the code ran out of range). Hence the plateau at 0.10 % (on the provisional DTC of 2.4 ps a
+  code), the first probe below the zero, and 10 periods a probe. On the DTC's first cut (1.35 ps a code)
+  the plateau at 0.10 % set the code at 1.6 ns, growing 20 ps a period, and the searches' 300 periods
+  would take it past the DTC's range, so the plateau moved to 0.05 % (0.4 ns, 10 ps a period, 3.4 ns at
+  the bound). There, in the model at tt (the whole run of commit 8759717's parameter set, its own DTC
+  table), the ph search to one code chased a trip that moved from some 470 to 460 and then 480 codes
+  while the plateau carried the code from 1214 to 2549, across the seam at code 2048 (the probe's delay
+  from a code depends on that code's segment), and ran to its bound (ssc_err, the mode stopped): hence
+  the step's doubling and the end at two codes. With both, the searches ended 100 periods after the
+  plateau began (p0 = 2, ph = 470 at N = 16), and the ring stayed 3.2 ppm at most over N f_ref.
+- The estimate over the corners, on the first cut (model/run.py by hand on the model bench's parameter
+  set and DTC table at each corner of the whole run of commit 8759717, 2026-12-22): it ends, and the mode
+  runs through its 230 us, at tt at N = 10 and 16 and at ff_cold at N = 10; at ff_cold at N = 16 and at
+  ss_hot at both N the ph search runs to its bound and the mode stops (ssc_err, the reset gain kept). In
+  the failing searches both trips move while the plateau carries the code (at ss_hot, N = 16, ph from
+  some 322 codes to past 500 over 200 periods, p0 by some 24 codes over 100 periods with probes every 16
+  periods), more than the DTC's INL alone explains (45 ps at ss_hot, some 30 codes); its cause is not
+  found. Tried: probes every 16 and 24 periods (ss_hot and ff_cold at N = 16: the searches still ran to
+  their bound), and the plateau at 0.07 % (m = 112: the mode then ran at tt at N = 10 alone). The
+  mode's model rows at those corners stay pending (signoff/pending) with the figures that the stopped
+  mode gives.
 
 ### Sequencing and registers
 
@@ -362,8 +386,9 @@ N f_ref for a period in the model).
 - model/divider.sv: swal sampled at each fb rising edge, the period that starts there N - 2 ring
   periods. model/ph_cmp.sv: v > cmp_offset on each ref rising edge, out cmp_t later.
 - model_params: dtc_lsb, dtc_d0, dtc_codes, cmp_offset, cmp_t, required with +dtc only.
-  tests/cases/model_dtc_tt/ holds a provisional linear DTC (0.5 ns + 2.4 ps a code) and a comparator
-  with no offset (its README), to be replaced by the dtc and ph_cmp benches' figures.
+  tests/cases/model_dtc_tt/ holds the DTC's first cut and ph_cmp at tt as the model bench's block
+  benches measured them (its README names the run); the logic bench runs on it. As first built it held a
+  provisional linear DTC (0.5 ns + 2.4 ps a code) and a comparator with no offset.
 - model/run.py with --dtc: the scenarios ssc (N = 10, 16) and ssc_lor (N = 16), the figures below.
   The ideal profile is the logic's delta sequence (ssc's dm register, read each period): a ring locked to
   edges delayed by it runs N / (1 + delta) cycles a reference period; tracking compares the ring's phase
@@ -733,10 +758,13 @@ What was run (by hand, 2026-12-22; Icarus 13 on the committed tt parameter set u
 
 ## The logic bench's spread-spectrum cases and its listed misses
 
-The logic bench runs logic_tb.sv as two simulations: `+part=int`, the integer mode's 22 cases, and
-`+part=ssc`, seven cases of the spread-spectrum mode. Both parts, and the sweep, run with the DTC in the
-model's reference path (`tests/cases/model_dtc_tt/dtc.csv`, the provisional linear table, at CODE_INT in
-integer mode), its keys merged into the run folder's `params_dtc.txt`.
+The logic bench runs logic_tb.sv as three simulations: int (`+part=int`, the integer mode's 22 cases)
+and ssc (`+part=ssc`, seven cases of the spread-spectrum mode) with the DTC's first cut as measured at tt
+in the model's reference path (`tests/cases/model_dtc_tt`, at CODE_INT in integer mode), and ssc_linear,
+the seven SSC cases again on a linear DTC at the logic's design LSB (`tests/cases/model_dtc_linear`: 0.5
+ns + 1.35 ps a code, written by hand), which judges the logic's behaviours apart from the first cut's own
+flaws. The sweep runs on the first cut. Each run's DTC keys are merged into `params_dtc_RUN.txt`. (As
+first built the bench ran two simulations on a provisional linear DTC of 0.5 ns + 2.4 ps a code.)
 
 The SSC cases run from a power-on at N = 16: ssc_entry, ssc_lor, ssc_stby, ssc_disable, ssc_new_n (to
 N = 10), ssc_early and ssc_cal (the DTC table scaled by 1.1; the gain word within 0.2 % and ssc_cal set
@@ -749,8 +777,12 @@ logic with the swallow taken a period late (the planted fault tests/faults/ssc_s
 
 Listed misses: a case that fails on this logic stays in the bench; its failed checks print as
 `listed_misses = N` and are not counted in `failures` (the logic_bench row), and it stands in
-signoff/pending with its first failure (benches/logic.py LISTED_MISSES). Today: ssc_lor, whose relock in
-integer mode raises lock with the ring 0.38 % off N f_ref (the integer mode's lock-settle class).
+signoff/pending with its first failure (benches/logic.py LISTED_MISSES, by run; a listed line that
+reports N failed checks of the model's checks counts them too, as logic_tb does). Today: ssc_lor in both
+SSC runs, whose relock in integer mode raises lock with the ring off N f_ref (the integer mode's
+lock-settle class); ssc_cal in ssc_linear (one period 64 ppm over N f_ref in the calibration); and on the
+first cut one_gap and top_in_range (int) and ssc_entry, ssc_new_n, ssc_early and ssc_cal (ssc)
+(signoff/pending logic_dtc_first_cut).
 
 The sweep's cases carry ssc_en requests from a second random state, so a seed's integer events are as
 before. Its lock check is against the profile's frequency N f_ref / (1 + delta), and it adds ssc_helper
@@ -762,6 +794,18 @@ checks listed, sweep_failures = 25 of 48, reset_unknowns = 0; with the ssc_swall
 failures. Of the 25 failed seeds, seven (9, 18, 22, 23, 27, 37, 46) failed first with the DTC in the
 model's reference path and no other change (lock at first lock 0.1 to 0.4 % off: the lock-settle class);
 seed 48 is the one SSC finding (signoff/pending logic_ssc_override_write).
+
+Run by hand after the logic's changes for the first cut (its design LSB, the half-span shift at half a
+span, the estimate's plateau and search), 2026-12-22, Icarus 13, the three runs (int 4 failed checks,
+ssc 11, ssc_linear 3, every one in a listed case): it printed failures = 1 and listed_misses = 17, the one
+being top_in_range's failed check of the model's, which logic_tb counts apart from its listed line;
+counted with it since (miss_count), the same output gives 0 and 18. sweep_failures = 35 of 48 on the
+first cut (signoff/pending lists the seeds), reset_unknowns = 0; some 940 CPU-s. On copies with the
+planted faults (seeds 1 to 4 of the sweep): ssc_swallow_late 7 failures (ssc_disable in both SSC runs,
+ssc_entry and ssc_new_n in ssc_linear), logic_lor_on_ref 7, each counted before the listed line of
+top_in_range's model check was counted with it (one less each with it). `make flow` on this logic:
+setup slack 0.772 ns (slow corner, path group ref), hold 0.103 ns, 0 route violations, 6884 cells;
+`make rtl` 4768 cells, 39483 um2 (4434 before these changes: the gain window to 4016 codes widens h by a bit); lint clean; reset_unknowns = 0.
 
 ## The seeded scenario sweep (logic bench)
 
