@@ -39,12 +39,22 @@ set_output_delay -clock ref -max 6.0 [get_ports reg_rdata*]
 set_output_delay -clock ref -min 0.0 [get_ports reg_rdata*]
 # The levels to the analog core and the status flags: taken by the analog drivers and the host
 # within the period of the ref edge that sets them; the same 30 % budget.
-set levels [get_ports {band* dlsb ndiv* vt_lo vt_hi fll_en ss_en ring_en bias_en div_rstb gate_en pw1 pw0 lock lor afc_err}]
+# The DTC's code and enable (dcode11..0, dtc_en) are loaded by the DTC after its own output's falling
+# edge, 12.8 ns or more after the ref edge that sets them (the reference's fall, half a period, and the
+# DTC's delay at code 0, 2.8 ns at the least over the corners); swal, set on the falling ref edge, is
+# sampled by divn at an fb rising edge, 4 ns or more after it (rtl/ssc.sv): the same 30 % budget
+# holds both with room.
+set levels [get_ports {band* dlsb ndiv* vt_lo vt_hi fll_en ss_en ring_en bias_en div_rstb gate_en pw1 pw0 lock lor afc_err dcode* dtc_en swal}]
 set_output_delay -clock ref -max 6.0 $levels
 set_output_delay -clock ref -min 0.0 $levels
+# cmp: ph_cmp's decision, latched by ph_cmp at each ref rising edge and valid within 2 ns of it (its
+# decision time 0.94 ns at tt, 1 mV of overdrive; the model's cmp_t), never before 0.3 ns (its clock to
+# output at the fast corner is longer); the logic takes it at the next ref rising edge.
+set_input_delay -clock ref -max 2.0 [get_ports cmp]
+set_input_delay -clock ref -min 0.3 [get_ports cmp]
 # Drive and load: inputs driven as by a kit buffer; every output drives a kit-transistor driver or
 # the host's bus, about 10 fF with its wire.
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {reg_cs reg_we reg_addr* reg_wdata* pgood stby_req}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {reg_cs reg_we reg_addr* reg_wdata* pgood stby_req cmp}]
 set_load 0.01 [all_outputs]
 
 # ---- Asynchronous inputs ------------------------------------------------------------------------
@@ -100,6 +110,7 @@ set_false_path -from [get_clocks ref] -to [all_registers -clock {fb fll_up fll_d
 # Outputs that the fb domain sets: lor gates lock, ss_en and fll_en (rtl/pll_ctrl.sv, fll_ctl) when
 # the reference is missing, when no ref edge exists to time them against; the analog core and the
 # host take them as levels, and the host reads lock and lor in STATUS (reg_rdata1..0, read
-# combinationally). The stuck-dn flag gates fll_en the same way.
-set_false_path -from [get_clocks fb] -to [get_ports {lock lor ss_en fll_en reg_rdata*}]
+# combinationally). The stuck-dn flag gates fll_en the same way, and lor_fb gates swal (rtl/ssc.sv: a
+# reference that stops with swal high does not swallow at every fb edge).
+set_false_path -from [get_clocks fb] -to [get_ports {lock lor ss_en fll_en reg_rdata* swal}]
 set_false_path -from [get_clocks fll_dn] -to [get_ports fll_en]

@@ -804,7 +804,10 @@ first cut (signoff/pending lists the seeds), reset_unknowns = 0; some 940 CPU-s.
 planted faults (seeds 1 to 4 of the sweep): ssc_swallow_late 7 failures (ssc_disable in both SSC runs,
 ssc_entry and ssc_new_n in ssc_linear), logic_lor_on_ref 7, each counted before the listed line of
 top_in_range's model check was counted with it (one less each with it). `make flow` on this logic:
-setup slack 0.772 ns (slow corner, path group ref), hold 0.103 ns, 0 route violations, 6884 cells;
+setup slack 0.772 ns (slow corner, path group ref), hold 0.103 ns, 0 route violations, 6884 cells; then
+with cmp's input delay (2.0 ns max, 0.3 ns min against ref) and dcode11..0, dtc_en and swal among the
+levels' outputs in flow/constraint.sdc (untimed before): setup 0.570 ns (slow, ref), hold 0.109 ns (fast,
+fb), 0 route violations, 6897 cells, 51672 um2;
 `make rtl` 4768 cells, 39483 um2 (4434 before these changes: the gain window to 4016 codes widens h by a bit); lint clean; reset_unknowns = 0.
 
 ## The seeded scenario sweep (logic bench)
