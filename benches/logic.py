@@ -242,12 +242,13 @@ LISTED_MISSES = {
         "ssc_lor": "the relock after a loss of reference in SSC mode raises lock off N f_ref (the integer mode's "
                    "lock-settle class, signoff/pending logic_sweep_lock_settle), and SSC then starts again on a "
                    "ring that has not settled",
-        "ssc_new_n": "on the DTC's first cut: after a new N (10) in SSC mode, 8 helper pulses and a period "
-                     "2207 ppm over N f_ref; signoff/pending logic_dtc_first_cut",
-        "ssc_early": "on the DTC's first cut: the relock's lock flag with the ring 0.5 % off (the lock-settle "
+        "ssc_new_n": "on the DTC's first cut: after a new N (10) in SSC mode, 6 helper pulses and a period "
+                     "2641 ppm over N f_ref; signoff/pending logic_dtc_first_cut",
+        "ssc_early": "on the DTC's first cut: the relock's lock flag with the ring 0.37 % off (the lock-settle "
                      "class) and SSC starting on an unsettled ring; signoff/pending logic_dtc_first_cut",
-        "ssc_cal": "on the DTC's first cut scaled by 1.1 the start-up estimate ends in ssc_err (the reset gain "
-                   "kept, 10 % off); signoff/pending logic_dtc_first_cut",
+        "ssc_cal": "on the DTC's first cut scaled by 1.1 the gain word comes within 0.001 %, but every wrap "
+                   "steps fb - ref_d by 2.52 ns and one period runs 954 ppm over N f_ref; signoff/pending "
+                   "logic_dtc_first_cut",
     },
     "ssc_linear": {
         "ssc_lor": "as in the run ssc: the relock's lock-settle class (signoff/pending logic_ssc_lor)",

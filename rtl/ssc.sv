@@ -103,7 +103,7 @@
 // probes every A_GAP = 10 periods (a probe's kick, and the loop's recovery from it, ran the ring up to
 // some 900 ppm over the profile for a period in the model; 8 periods left a DTC 29 % slower too little
 // settling, its search did not converge), at most EST_MAX = 300 periods (else ssc_err, g0 kept), the
-// step halving at each reversal and doubling after three moves one way (up to 32), each search done at a
+// step halving at each reversal and doubling after three moves one way (from 4 up to 32), each search done at a
 // reversal with the step at two codes or less (on the DTC's first cut the trip moved by some 10 to 20
 // codes as the plateau carried the code across a seam, and a search to one code ran to EST_MAX in the
 // model at tt): p0, the trip near offset 0 (the held voltage's rising
@@ -139,7 +139,7 @@ module ssc #(
                                      // inside the DTC's 5.07 ns at ff_cold (at delta 0.10 %, 1.6 ns and 20 ps
                                      // a period ran past it before a slow search ended; at 0.07 % the model
                                      // on the first cut's tables ran the mode at one corner and N of six,
-                                     // against three at 0.05 %: docs/logic.md)
+                                     // against three at 0.05 % with the same search: docs/logic.md)
   parameter int Q_GAP      = 32,     // periods between trip-tracking probes in the ramp
   parameter int M_QUIET    = 64,     // no probe while the slope counter is below this (delta < 0.04 %)
   parameter int M_FLOOR    = 8,      // the triangle's top: delta = 8 steps (50 ppm), its bottom 800 steps lower
@@ -471,8 +471,10 @@ module ssc #(
             end else begin
               p <= e_up ? p + 13'(step) : p - 13'(step);
               // a trip that moved out of the bracket (the code's own ramp carries the probe across the
-              // DTC's seams, whose local step differs): the step doubles after three moves one way
-              if (same == 2'd2 && step < 6'd32) begin step <= step << 1; same <= '0; end
+              // DTC's seams, whose local step differs): the step doubles after three moves one way, from
+              // four codes up (doubling from two, a trip drifting by about a code a probe left the search
+              // in a cycle of reversals at four codes, never at two: ff_cold, N = 16, in the model)
+              if (same == 2'd2 && step >= 6'd4 && step < 6'd32) begin step <= step << 1; same <= '0; end
               else if (!fresh) same <= (same == 2'd2) ? same : same + 2'd1;
             end
           end

@@ -134,29 +134,31 @@ N f_ref, 31.24 kHz, tracking 13.2 ps, no lock event over 230 us at N = 10 and 16
 dB at 1 MHz (docs/logic.md, runs by hand). On the DTC's first cut, which the model bench measures at each
 corner, the logic now starts from the first cut's 1.35 ps a code and keeps its code inside one span
 (docs/logic.md, "Wrap, swallow and the half-span shift"; "Gain calibration"). model/run.py by hand on the
-model bench's parameter sets and DTC tables of the whole run of commit 8759717 (2026-12-22), the worst of
-N = 10 and 16:
+model bench's parameter sets and DTC tables of the whole run of commit f91afba (2026-12-22), on this
+logic, the worst of N = 10 and 16:
 
 | corner | spread error (%) | over N f_ref (ppm) | rate (kHz) | tracking (ps) | lock events | loss of reference (periods) | gain error (%) | EMI 120 kHz / 1 MHz (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.052 | 105 | 31.18 | 67.3 | 0 | 2.67 | 0.32 | 13.22 / 5.71 |
-| ss_hot | 0.44 | 679 | (2273) | not measured | not measured | 2.36 | 7.1 | 0 / 0 |
-| ff_cold | 0.24 | 144 | not measured | not measured | not measured | 1000 (time-out) | 8.2 | 0 / 0 |
+| tt | 0.053 | 91 | 36.42 | 75.9 | 0 | 2.67 | 0.27 | 13.22 / 5.71 |
+| ss_hot | 0.44 | 590 | (2143) | not measured | not measured | 2.36 | 7.1 | 0 / 0 |
+| ff_cold | 0.056 | 188 | 31.14 | 78.0 | 0 | 2.24 | 0.024 | 13.20 / 5.71 |
 
-At tt the mode runs its 230 us at both N; its misses come from the first cut's steps and INL (the
-tracking 36.1 ps at N = 16, 67.3 ps at N = 10, whose span crosses three seams). At ss_hot (both N) and at
-ff_cold (N = 16) the start-up estimate's search does not end within its bound and the mode stops
-(ssc_err), so the figures there are the stopped mode's; at ff_cold at N = 10 it runs (tracking 78.0 ps,
-gain word within 0.024 %). signoff/pending lists each row. The integer mode's model figures in the whole
-run of commit 8759717 held (cold start 4.45 / 4.87 / 3.77 us, jitter 7.94 / 8.24 / 7.45 ps, margin
-61.3 / 59.5 / 61.8 degrees, bandwidth 3.10 to 4.91 MHz at tt / ss_hot / ff_cold).
+At tt and ff_cold the mode runs its 230 us at both N, with no lock drop, helper pulse or slip; its misses
+come from the first cut's steps and INL (tracking 36.1 / 39.3 ps at N = 16, 75.9 / 78.0 ps at N = 10,
+whose span crosses three seams; at tt the rate at N = 10 reads 36.42 kHz, 31.18 at N = 16). At ss_hot at
+N = 16 the start-up estimate's search does not end within its bound and the mode stops (ssc_err), so the
+figures there are the stopped mode's; at N = 10 it runs (tracking 317 ps, gain word within 0.60 %).
+signoff/pending lists each row. The integer mode's model figures in the whole run of commit f91afba
+held (cold start 4.45 / 4.87 / 3.77 us, jitter 7.94 / 8.24 / 7.45 ps, margin 61.3 / 59.5 / 61.8 degrees,
+bandwidth 3.10 to 4.91 MHz at tt / ss_hot / ff_cold).
 
 ![800 MHz in a 120 kHz RBW with and without SSC](plots/ssc_spectrum.png)
 
 `docs/plots/ssc_spectrum.png` (`make ssc-plot`): the 800 MHz fundamental in a 120 kHz Gaussian RBW,
 with and without SSC, from the model's output phase over four modulation periods at N = 16, on the DTC's
 first cut at tt (model/run.py by hand on the model bench's tt parameter set and DTC table of the whole
-run of commit 8759717, this logic; its title names the run): 13.22 dB of peak reduction.
+run of commit 8759717, the logic of commit cf119e0, whose searches doubled from two codes; its title
+names the run): 13.22 dB of peak reduction, as on this logic at tt (13.22 dB by hand).
 
 Not built yet: the whole transistor loop in SSC mode (the rows ssc_lock_freq, ssc_wrap_step, ssc_power)
 and the DTC's drawing.

@@ -347,16 +347,21 @@ N f_ref for a period in the model).
   the step's doubling and the end at two codes. With both, the searches ended 100 periods after the
   plateau began (p0 = 2, ph = 470 at N = 16), and the ring stayed 3.2 ppm at most over N f_ref.
 - The estimate over the corners, on the first cut (model/run.py by hand on the model bench's parameter
-  set and DTC table at each corner of the whole run of commit 8759717, 2026-12-22): it ends, and the mode
-  runs through its 230 us, at tt at N = 10 and 16 and at ff_cold at N = 10; at ff_cold at N = 16 and at
-  ss_hot at both N the ph search runs to its bound and the mode stops (ssc_err, the reset gain kept). In
-  the failing searches both trips move while the plateau carries the code (at ss_hot, N = 16, ph from
-  some 322 codes to past 500 over 200 periods, p0 by some 24 codes over 100 periods with probes every 16
-  periods), more than the DTC's INL alone explains (45 ps at ss_hot, some 30 codes); its cause is not
-  found. Tried: probes every 16 and 24 periods (ss_hot and ff_cold at N = 16: the searches still ran to
-  their bound), and the plateau at 0.07 % (m = 112: the mode then ran at tt at N = 10 alone). The
-  mode's model rows at those corners stay pending (signoff/pending) with the figures that the stopped
-  mode gives.
+  set and DTC table at each corner of the whole run of commit 8759717, 2026-12-22): with the step
+  doubling from two codes, it ended, and the mode ran through its 230 us, at tt at N = 10 and 16 and at
+  ff_cold at N = 10 alone; at ff_cold at N = 16 the ph search sat at the trip (504 to 516 codes, half a
+  ring period) in a cycle: three moves of two codes one way, a doubling to four, a reversal at four,
+  never one at two, until its bound. Doubling from four codes up ends it: on the parameter sets of the
+  whole run of commit f91afba (the same as 8759717's), the estimate ends and the mode runs at tt and
+  ff_cold at N = 10 and 16 and at ss_hot at N = 10. At ss_hot at N = 16 the ph trip itself moves: from
+  some 330 codes (0.47 ns, 0.38 of a ring period after p0's trip, where the held voltage's zeros lie
+  half a period apart at tt and ff_cold) to past 500 over 300 periods, while p0 stays within some 5
+  codes of 0; its cause is not found. Tried and not kept: probes every 16 and 24 periods, the plateau at
+  0.07 % (m = 112: the mode then ran at tt at N = 10 alone), and, in a copy of the logic, the two searches
+  interleaved probe by probe (so that a drift common to both drops out of g = 4 (ph - p0): at ss_hot at
+  N = 16 p0 held within some 5 codes of 0 and ph drifted as before; at ff_cold the doubling's cycle above
+  kept ph from ending there too, the copy's step still doubling from two). The mode's model rows there stay pending
+  (signoff/pending) with the figures that the stopped mode gives.
 
 ### Sequencing and registers
 
@@ -782,7 +787,10 @@ reports N failed checks of the model's checks counts them too, as logic_tb does)
 SSC runs, whose relock in integer mode raises lock with the ring off N f_ref (the integer mode's
 lock-settle class); ssc_cal in ssc_linear (one period 64 ppm over N f_ref in the calibration); and on the
 first cut one_gap and top_in_range (int) and ssc_entry, ssc_new_n, ssc_early and ssc_cal (ssc)
-(signoff/pending logic_dtc_first_cut).
+(signoff/pending logic_dtc_first_cut). With the searches' doubling from four codes (the logic after
+these runs), the same bench by hand: failures = 0, listed_misses = 16 (ssc_cal on the first cut now
+reaches its gain, within 0.001 %, but every wrap steps fb - ref_d by 2.52 ns), sweep_failures = 35 of 48
+(the same seeds), reset_unknowns = 0.
 
 The sweep's cases carry ssc_en requests from a second random state, so a seed's integer events are as
 before. Its lock check is against the profile's frequency N f_ref / (1 + delta), and it adds ssc_helper

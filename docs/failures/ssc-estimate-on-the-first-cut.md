@@ -19,14 +19,18 @@ Causes, found one after the other (model/run.py by hand on that run's parameter 
 Fixes (rtl/ssc.sv, docs/logic.md): LSB_NOM_FS = 1350; the half-span shift at y = g (1 + delta) / 2,
 before the first wrap, so the code stays inside one span (the gain's window 256 .. 4016 codes); the
 plateau at 0.05 % (0.4 ns, 10 ps a period); each search's step doubling after three moves one way and
-its end at a reversal with the step at two codes or less. With them the mode runs its 230 us at tt at
+its end at a reversal with the step at two codes or less. With them the mode ran its 230 us at tt at
 N = 10 and 16 (the gain word within 0.32 / 0.004 %, 13.22 dB at 120 kHz) and at ff_cold at N = 10.
+4. At ff_cold at N = 16 the ph search then sat at its trip (half a ring period) in a cycle: three moves
+   of two codes one way, a doubling to four, a reversal at four and never at two. Fix: the step doubles
+   from four codes up only. The mode then runs at tt and ff_cold at both N and at ss_hot at N = 10.
 
-Still failing (signoff/pending, the SSC rows): at ss_hot at both N and at ff_cold at N = 16 the ph search
-runs to its bound and the mode stops. In those searches both trip points move as the plateau carries
-the code (at ss_hot, N = 16, ph from some 322 codes to past 500 over 200 periods; p0 by some 24 codes
-over 100 periods), more than the DTC's INL explains; the cause is not found. Tried and not kept: probes
-every 16 and 24 periods (the searches still ran to their bound at ss_hot and ff_cold, N = 16), and the
-plateau at 0.07 % (the mode then ran at tt, N = 10, alone). Next: the searches interleaved, so that the
-two trips are read at the same codes and a common drift drops out of g = 4 (ph - p0), and the DTC's
-next cut (its steps and INL, and a shorter delay at code 0: signoff/pending dtc_delay).
+Still failing (signoff/pending, the SSC rows): at ss_hot at N = 16 the ph search runs to its bound and
+the mode stops. There the ph trip moves as the plateau carries the code: from some 330 codes (0.47 ns,
+0.38 of a ring period after p0's trip, where the two zeros lie half a period apart at tt and ff_cold) to
+past 500 over 300 periods, while p0 stays within some 5 codes of 0; the cause is not found. Tried and not
+kept: probes every 16 and 24 periods, the plateau at 0.07 % (the mode then ran at tt, N = 10, alone), and
+the two searches interleaved probe by probe in a copy of the logic (p0 still, ph drifting as before).
+Next: an estimate that needs no symmetry of the held voltage (the next rising zero, a whole ring period
+on, where the code's room allows it), and the DTC's next cut (its steps and INL, and a shorter delay at
+code 0: signoff/pending dtc_delay).
