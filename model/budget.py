@@ -423,8 +423,23 @@ def line_conductance(folder, p, band, vctrl):
     return parse_conductance(text)
 
 
+# ngspice's notes and warnings go to its stderr, unbuffered, into the same log as its buffered stdout
+# (sim/runner.py), so one can fall inside a printed line: "i(vhNote: Starting dynamic gmin stepping" and,
+# some notes later, "_dtc_zo) = 1.4652818622e-05" (the lpf fault's model bench at tt in the whole run of
+# commit f91afba, where the line went unread and the bench stopped). Each such note runs to its own line
+# break.
+STDERR_NOTE = re.compile(r"(?:Note|Warning): [^\n]*\n")
+
+
+def without_notes(text):
+    """The log's text with every ngspice note and warning taken out, wherever it fell, so that a printed
+    line that one split is whole again."""
+    return STDERR_NOTE.sub("", text)
+
+
 def parse_conductance(text):
     """{node: S} from the line deck's log (`g_vsn = 4.7e-03` lines); fails on a missing one."""
+    text = without_notes(text)
     out = {}
     for n in BIAS_NODES:
         found = [x.split("=")[1] for x in text.splitlines() if x.strip().lower().startswith(f"g_{n} =")]
@@ -1509,24 +1524,24 @@ def dtc_frozen_lines(points, hold_nets, folder, tag):
     return extra, control, files
 
 
-HOLD_VALUE = re.compile(r"\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(.*)$")
-NGSPICE_NOTES = ("note:", "warning:")
+HOLD_LINE = re.compile(r"i\(vh_([a-z0-9_]+)\)[ \t]*=[ \t]*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)"
+                       r"[ \t]*(?=\n|$|i\(vh_)")
 
 
 def parse_hold_currents(text, reads):
     """[{net: A}] in order, from a frozen-point deck's log: its `i(vh_net) = value` lines, one for
-    each net of each point's reads (reads: [[nets], ...]). Fails on a missing or garbled one."""
+    each net of each point's reads (reads: [[nets], ...]). Fails on a missing or garbled one. The
+    notes of ngspice are taken out first (without_notes); a value then ends at a line break, at the
+    log's end or where the next print begins (a note that fell at a line's end took that line's break
+    with it, as seen at ff_cold: "... = -7.952e-05Note: Starting dynamic gmin stepping")."""
+    text = without_notes(text).lower()
     found = []
-    for line in text.splitlines():
-        words = line.strip().lower().split("=")
-        if len(words) == 2 and words[0].strip().startswith("i(vh_"):
-            # ngspice may write one of its notes on the same line, after the value and no line break
-            # ("... = -7.95e-05Note: Starting dynamic gmin stepping", seen at ff_cold): the value is the
-            # number before it; anything else after the number is garbled
-            got = HOLD_VALUE.match(words[1])
-            if not got or (got.group(2).strip() and not got.group(2).lstrip().startswith(NGSPICE_NOTES)):
-                raise BudgetError(f"a hold current is not a number: {line!r}")
-            found.append((words[0].strip()[5:-1], float(got.group(1))))
+    for start in [m.start() for m in re.finditer(r"i\(vh_", text)]:
+        got = HOLD_LINE.match(text, start)
+        if not got:
+            line = text[start:].split("\n", 1)[0]
+            raise BudgetError(f"a hold current is not a number: {line!r}")
+        found.append((got.group(1), float(got.group(2))))
     want = [net for read in reads for net in read]
     if [n for n, _ in found] != [n.lower() for n in want]:
         raise BudgetError(f"the frozen-point deck printed {len(found)} hold currents, not the {len(want)} asked for")

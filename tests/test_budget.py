@@ -949,6 +949,26 @@ class DtcNoise(unittest.TestCase):
             with self.assertRaises(B.BudgetError):
                 B.parse_hold_currents(bad, [["dout"]])
 
+    def test_notes_inside_a_printed_line_are_taken_out(self):
+        # ngspice's stderr notes fell inside a printed line, some notes before its rest (the lpf fault's
+        # model bench at tt in the whole run of commit f91afba): the line is read whole
+        text = ("i(vh_dtc_x) = 1.0e-05\nUsinNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping"
+                " completed\ng SPARSE 1.3 as Direct Linear Solver\ni(vhNote: Starting dynamic gmin stepping\n"
+                "Note: Dynamic gmin stepping completed\n_dtc_zo) = 1.4652818622e-05\nDoing analysis\n")
+        self.assertEqual(B.parse_hold_currents(text, [["dtc_x", "dtc_zo"]]),
+                         [{"dtc_x": 1.0e-05, "dtc_zo": 1.4652818622e-05}])
+        # a note inside the number joins it again; a value split by other text stays garbled
+        self.assertEqual(B.parse_hold_currents("i(vh_dout) = -2.5Note: x\n0e-06\n", [["dout"]]),
+                         [{"dout": -2.50e-06}])
+        with self.assertRaises(B.BudgetError):
+            B.parse_hold_currents("i(vh_dout) = -2.5 Doing\n0e-06\n", [["dout"]])
+        with self.assertRaises(B.BudgetError):
+            B.parse_hold_currents("i(vhNote: x\n_dtc_zo) = 1e-05\n", [["dtc_x"]])
+
+    def test_without_notes_keeps_the_rest(self):
+        self.assertEqual(B.without_notes("a\nNote: b\nc Warning: d\ne\n"), "a\nc e\n")
+        self.assertEqual(B.without_notes("g_vsn = 4.7e-03\n"), "g_vsn = 4.7e-03\n")
+
 
 if __name__ == "__main__":
     unittest.main()
