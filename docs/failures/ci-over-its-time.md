@@ -459,3 +459,15 @@ with the DTC's 275 MOS
 hand). That run had not ended when this record was written: its verdict, elapsed time and CPU total
 are not in it. The sign-off is over the ceiling of the integer mode's runs (about 204 ngspice core-minutes);
 the DTC's device count is the lever (signoff/pending ssc_cost).
+
+The whole run of commit f91afba (`.ci/run` on a clean clone, empty HOME, 8 cores, 2026-12-22; for its last
+40 minutes a second whole run and runs of the model by hand shared the machine): exit 1 in 6592 s (the
+build and the tests 58 s; coreclk's sign-off 6533 s: its spec check 3473 s, SIGNOFF OPEN there, every
+failed item on the pending list; its faults 3060 s, 3 of 4 caught; the drawn blocks' configurations 712,
+203 and 312 s beside it, SIGNOFF PASS each). The faults check failed: the loop filter's fault's model
+bench at tt stopped on an ngspice note inside a printed line (docs/failures/budget-note-inside-a-printed-line.md),
+and at ss_hot and ff_cold the long resistor left phase_margin met, so no item went from pass to fail.
+ngspice CPU, from each bench's own note: the spec check 19336 s (the loop bench 13314 s in six runs, the
+corners' 2847 to 2971 s each; the model bench 3378 s in three; the dtc bench 1616 s; vco 736, gate 174,
+bias 118), the faults 2454 s (the lpf fault's model bench at tt not counted: it stopped), some 363
+core-minutes in all, against the integer mode's ceiling of about 204.
