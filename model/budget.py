@@ -423,11 +423,12 @@ def line_conductance(folder, p, band, vctrl):
     return parse_conductance(text)
 
 
-# ngspice's notes and warnings go to its stderr, unbuffered, into the same log as its buffered stdout
-# (sim/runner.py), so one can fall inside a printed line: "i(vhNote: Starting dynamic gmin stepping" and,
-# some notes later, "_dtc_zo) = 1.4652818622e-05" (the lpf fault's model bench at tt in the whole run of
-# commit f91afba, where the line went unread and the bench stopped). Each such note runs to its own line
-# break.
+# ngspice's notes and warnings go to its stderr, unbuffered; while the runner wrote both streams into one
+# log, one could fall inside a printed line: "i(vhNote: Starting dynamic gmin stepping" and, some notes
+# later, "_dtc_zo) = 1.4652818622e-05" (the lpf fault's model bench at tt in the whole run of commit
+# f91afba, where the line went unread and the bench stopped). sim/runner.py now writes stderr to a file
+# of its own; the notes are still taken out here, so that a log written the old way (and the tests'
+# copy of that one) reads whole. Each such note runs to its own line break.
 STDERR_NOTE = re.compile(r"(?:Note|Warning): [^\n]*\n")
 
 

@@ -28,6 +28,13 @@ A bench may run its own independent decks side by side: run_all starts each job 
 own, and at most WIDTH ngspice runs of this process run at once (a semaphore of this process, so a
 run_all inside another's job stays inside the same width).
 
+Its two streams. ngspice's standard output (what a deck prints: its print, echo and .meas lines, the
+solver's name) goes to NAME.log, its standard error (its notes and warnings: "Note: Starting dynamic
+gmin stepping", and the error lines) to NAME.err beside it. One file for both let a note fall inside a
+printed line wherever ngspice's buffered output was cut (docs/failures/budget-note-inside-a-printed-line.md):
+the budget's readers stopped on a hold current's name cut by a note in a whole run. check_log reads both
+files for the error lines; a reader of printed lines reads the log alone.
+
 Every run's CPU time (user and system, from the kernel's accounting of the finished ngspice
 process) is added up; cpu_note() gives the sum as a note line for the bench's output.
 
@@ -54,22 +61,37 @@ class RunError(Exception):
     line) or wrote no data."""
 
 
+def err_path(log):
+    """The standard error's file of the run whose standard output is `log`: NAME.err beside NAME.log."""
+    root, _ = os.path.splitext(log)
+    return root + ".err"
+
+
+def streams(log):
+    """The files of a run whose standard output is `log`: the log, and its .err file where there is one."""
+    err = err_path(log)
+    return [log, err] if os.path.exists(err) else [log]
+
+
 def check_log(log):
-    """The error lines of an ngspice log: error, fatal, timestep too small, and an instance line
-    that ngspice dropped ('... is not a valid ... instance line, ignored!'), after which it runs on
-    without that device."""
-    with open(log, errors="replace") as handle:
-        lines = handle.read().splitlines()
+    """The error lines of an ngspice run, from its log and, where there is one, its .err file (err_path):
+    error, fatal, timestep too small, and an instance line that ngspice dropped ('... is not a valid
+    ... instance line, ignored!'), after which it runs on without that device. Fails on a missing log."""
+    lines = []
+    for path in streams(log):
+        with open(path, errors="replace") as handle:
+            lines += handle.read().splitlines()
     return [line for line in lines
             if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
             or ("not a valid" in line.lower() and "ignored" in line.lower())]
 
 
 def _ngspice(path, log, folder):
-    """Run ngspice -b on path in folder, output to log; returns (exit code, CPU seconds)."""
-    with _GATE, open(log, "w") as out:
+    """Run ngspice -b on path in folder, its standard output to log and its standard error to
+    err_path(log); returns (exit code, CPU seconds)."""
+    with _GATE, open(log, "w") as out, open(err_path(log), "w") as err:
         try:
-            child = subprocess.Popen(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+            child = subprocess.Popen(["ngspice", "-b", path], stdout=out, stderr=err, cwd=folder)
         except OSError as error:
             raise RunError(f"ngspice can't be run: {error}") from None
         _, status, usage = os.wait4(child.pid, 0)
@@ -99,9 +121,13 @@ def with_solver(text, solver="klu"):
 
 
 def solver_used(log, solver):
-    """Whether the ngspice log says that it solved on `solver` ('klu' or 'sparse')."""
-    with open(log, errors="replace") as handle:
-        return any(line.strip() == SOLVERS[solver] for line in handle)
+    """Whether the ngspice run says that it solved on `solver` ('klu' or 'sparse'), in its log or its
+    .err file (err_path)."""
+    for path in streams(log):
+        with open(path, errors="replace") as handle:
+            if any(line.strip() == SOLVERS[solver] for line in handle):
+                return True
+    return False
 
 
 def run(name, text, folder, solver="klu"):

@@ -72,6 +72,31 @@ class RunDeck(unittest.TestCase):
         with self.assertRaises(runner.RunError):
             runner.with_solver(RC, "umfpack")
 
+    def test_streams_apart(self):
+        # ngspice's standard error (here a warning for a missing vector) goes to NAME.err, not into the
+        # printed lines of NAME.log
+        deck = RC.replace("wrdata DATAFILE v(out)", "print v(nosuch)\nprint v(out)[0]\nwrdata DATAFILE v(out)")
+        runner.run_deck("apart", deck, self.dir, ["out"])
+        with open(os.path.join(self.dir, "apart.log")) as handle:
+            log = handle.read()
+        with open(os.path.join(self.dir, "apart.err")) as handle:
+            err = handle.read()
+        self.assertIn("nosuch", err)
+        self.assertNotIn("nosuch", log)
+        self.assertTrue(any(line.startswith("v(out)[0] = ") for line in log.splitlines()))
+
+    def test_check_log_reads_the_err_file(self):
+        log, err = os.path.join(self.dir, "x.log"), os.path.join(self.dir, "x.err")
+        with open(log, "w") as handle:
+            handle.write("v(out) = 1.0\n")
+        self.assertEqual(runner.check_log(log), [])                 # no .err file: the log alone
+        with open(err, "w") as handle:
+            handle.write("Note: fine\nError: on line 3\n")
+        self.assertEqual(runner.check_log(log), ["Error: on line 3"])
+        self.assertEqual(runner.err_path(log), err)
+        with self.assertRaises(OSError):
+            runner.check_log(os.path.join(self.dir, "missing.log"))
+
     def test_error_fails(self):
         with self.assertRaises(runner.RunError):
             runner.run_deck("bad", RC.replace("R1 in out 1k", "R1 in out 1k\nXnone in out nosuchcell"), self.dir)

@@ -19,3 +19,10 @@ up to its own line break, before parse_hold_currents and parse_conductance read 
 parse_hold_currents reads each `i(vh_NET) = VALUE` wherever it starts, the value ending at a line
 break, the log's end or the next print. Tests: tests/test_budget.py (that log's split line, a note
 inside a number, other text inside a value still garbled). On that log it reads all 48.
+
+Then the cause itself (sim/runner.py, 2026-12-23): the runner writes ngspice's standard error to NAME.err
+beside NAME.log, so a note can no longer fall inside a printed line of any deck's log, not only the
+budget's; check_log reads both files for error lines and solver_used both for the solver's name
+(tests/test_runner.py: a warning for a missing vector lands in the .err and the printed value's line in
+the log stays whole; an error line in the .err alone fails the run). Not yet run in a whole sign-off
+when this was written.
