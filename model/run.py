@@ -674,12 +674,33 @@ def spread_and_fmax(freqs, n, f_ref):
     return (f0 - min(freqs)) / f0, (max(freqs) - f0) / f0
 
 
-def modulation_rate(times, freqs, hysteresis=0.2):
+SMOOTH_PERIODS = 32    # the modulation rate's moving mean: 1/50 of the profile's 1600 periods
+
+
+def moving_mean(times, values, width):
+    """The centred moving mean of `values` over `width` samples, with the mean of their times: (times,
+    values), width - 1 samples shorter. Fails when the record is shorter than the width."""
+    if width < 1 or len(values) < width or len(times) != len(values):
+        raise ModelError(f"a record of {len(values)} samples cannot take a moving mean of {width}")
+    def mean_of(xs):
+        sums = [0.0]
+        for x in xs:
+            sums.append(sums[-1] + x)
+        return [(sums[k + width] - sums[k]) / width for k in range(len(xs) - width + 1)]
+    return mean_of(times), mean_of(values)
+
+
+def modulation_rate(times, freqs, hysteresis=0.2, smooth=SMOOTH_PERIODS):
     """The modulation rate (Hz) of a frequency record: the mean interval between its downward passages
-    through the middle of its range (with a hysteresis of `hysteresis` of the range about it, so that a
-    wrap's blip or a step cannot count twice); needs three passages (two whole periods)."""
+    through the middle of its range, on the record's moving mean over `smooth` reference periods (a
+    DTC's steps and INL move single periods' frequencies by hundreds of ppm, 10 to 25 % of the swing,
+    around the profile: on the raw record such excursions near the middle counted as passages, 36.4 kHz
+    read for a 31.25 kHz profile in the model at tt, N = 10), with a hysteresis of `hysteresis` of the
+    range about it, so that a wrap's blip or a step cannot count twice; needs three passages (two whole
+    periods)."""
     if len(freqs) < 3:
         raise ModelError("the frequency record is too short for a modulation rate")
+    times, freqs = moving_mean(times, freqs, smooth)
     lo, hi = min(freqs), max(freqs)
     if not hi > lo:
         raise ModelError("the frequency record does not move: no modulation")

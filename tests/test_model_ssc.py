@@ -185,6 +185,28 @@ class ModulationRate(unittest.TestCase):
             run.modulation_rate(times, [16 * F_REF] * len(times))
 
 
+    def test_single_period_excursions_near_the_middle_do_not_count(self):
+        # a DTC's steps move single periods' frequencies by 10 to 25 % of the swing; on the raw record
+        # (smooth=1) they count as extra passages, on the moving mean they do not
+        dms = triangle(1600 * 4)
+        swing = 16 * F_REF * 0.005
+        freqs = [16 * F_REF / (1 + d * 2.0 ** -24) for d in dms]
+        for k in range(3, len(freqs), 5):
+            freqs[k] += (0.25 if (k // 5) % 2 else -0.25) * swing
+        times = [k * T for k in range(len(dms))]
+        self.assertAlmostEqual(run.modulation_rate(times, freqs), F_REF / 1600, delta=2.0)
+        self.assertGreater(run.modulation_rate(times, freqs, smooth=1), 1.1 * F_REF / 1600)
+
+    def test_moving_mean(self):
+        t, v = run.moving_mean([0, 1, 2, 3], [1.0, 3.0, 5.0, 11.0], 2)
+        self.assertEqual(t, [0.5, 1.5, 2.5])
+        self.assertEqual(v, [2.0, 4.0, 8.0])
+        with self.assertRaises(run.ModelError):
+            run.moving_mean([0, 1], [1.0, 2.0], 3)
+        with self.assertRaises(run.ModelError):
+            run.moving_mean([0, 1, 2], [1.0, 2.0], 2)
+
+
 class Tracking(unittest.TestCase):
     def test_ideal_ring_tracks_exactly_even_delayed(self):
         dms = triangle(3200)
