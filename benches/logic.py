@@ -6,8 +6,8 @@ sweep, then the reset test.
    tops), the committed parameter set tests/cases/model_params_tt/ (params.txt, tuning.csv) and the DTC's
    table tests/cases/model_dtc_tt/ (dtc.csv: the DTC in the model's reference path; the DTC's and the
    comparator's keys from the params.txt beside it where the parameter set lacks them, merged into the
-   run folder's params_dtc_RUN.txt), compiled and run in Icarus Verilog 13 from a fixed seed: 29
-   deterministic cases in three simulations (RUNS): int, +part=int (the integer mode's 22 cases), and ssc,
+   run folder's params_DTC.txt, one a DTC table, DTC its folder's name), compiled and run in Icarus
+   Verilog 13 from a fixed seed: 29 deterministic cases, 36 case runs in three simulations (RUNS): int, +part=int (the integer mode's 22 cases), and ssc,
    +part=ssc (the spread-spectrum mode's 7, from ssc_entry to ssc_cal), on the DTC's first cut as
    measured at tt (tests/cases/model_dtc_tt), and ssc_linear, +part=ssc again on a linear DTC at the
    logic's design LSB (tests/cases/model_dtc_linear, written by hand), which judges the logic's SSC
@@ -193,8 +193,10 @@ def build(bench, top, folder, rtl=None):
 
 
 def run_args(folder, params=PARAMS):
-    """{run name: the model's plusargs} for RUNS: each DTC table's merged parameter file in folder."""
-    return {name: inputs(folder, params, dtc, f"params_dtc_{name}.txt") for name, _, dtc in RUNS}
+    """{run name: the model's plusargs} for RUNS: each DTC table's merged parameter file in folder,
+    params_DTC.txt (DTC the table folder's name: the runs on one table share one file)."""
+    return {name: inputs(folder, params, dtc, f"params_{os.path.basename(os.path.normpath(dtc))}.txt")
+            for name, _, dtc in RUNS}
 
 
 def logic_bench(folder, rtl=None, params=PARAMS, seed=SEED):

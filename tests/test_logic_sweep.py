@@ -211,12 +211,14 @@ class Inputs(unittest.TestCase):
         self.assertEqual(sorted(runs), sorted(bench.PARTS))
         for name, _, dtc in bench.RUNS:
             merged = runs[name][0].split("=", 1)[1]
-            self.assertEqual(merged, os.path.join(self.dir, f"params_dtc_{name}.txt"))
+            self.assertEqual(merged, os.path.join(self.dir, f"params_{os.path.basename(dtc)}.txt"))
             self.assertTrue(runs[name][2].endswith(os.path.join(os.path.basename(dtc), "dtc.csv")))
         linear = bench.read_keys(runs["ssc_linear"][0].split("=", 1)[1])
         measured = bench.read_keys(runs["ssc"][0].split("=", 1)[1])
         self.assertEqual((linear["dtc_lsb"], linear["dtc_d0"]), ("1.35e-12", "5e-10"))
         self.assertEqual((measured["dtc_lsb"], measured["dtc_d0"]), ("1.34777e-12", "3.90046e-09"))
+        self.assertEqual(runs["int"][0], runs["ssc"][0])          # one table, one merged file
+        self.assertNotEqual(runs["ssc"][0], runs["ssc_linear"][0])
 
     def test_a_set_that_holds_the_keys_is_used_as_it_is(self):
         params = self.folder("p", {"params.txt": "f_ref 5e7\n" + "".join(f"{k} 1\n" for k in bench.SSC_KEYS),

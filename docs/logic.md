@@ -768,7 +768,7 @@ and ssc (`+part=ssc`, seven cases of the spread-spectrum mode) with the DTC's fi
 in the model's reference path (`tests/cases/model_dtc_tt`, at CODE_INT in integer mode), and ssc_linear,
 the seven SSC cases again on a linear DTC at the logic's design LSB (`tests/cases/model_dtc_linear`: 0.5
 ns + 1.35 ps a code, written by hand), which judges the logic's behaviours apart from the first cut's own
-flaws. The sweep runs on the first cut. Each run's DTC keys are merged into `params_dtc_RUN.txt`. (As
+flaws. The sweep runs on the first cut. Each DTC table's keys are merged into `params_DTC.txt` in the run folder (DTC the table folder's name; int and ssc share one). (As
 first built the bench ran two simulations on a provisional linear DTC of 0.5 ns + 2.4 ps a code.)
 
 The SSC cases run from a power-on at N = 16: ssc_entry, ssc_lor, ssc_stby, ssc_disable, ssc_new_n (to
