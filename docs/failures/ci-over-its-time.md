@@ -471,3 +471,12 @@ ngspice CPU, from each bench's own note: the spec check 19336 s (the loop bench 
 corners' 2847 to 2971 s each; the model bench 3378 s in three; the dtc bench 1616 s; vco 736, gate 174,
 bias 118), the faults 2454 s (the lpf fault's model bench at tt not counted: it stopped), some 363
 core-minutes in all, against the integer mode's ceiling of about 204.
+
+Where the DTC's cost goes (by hand, 2026-12-23): the loop bench's held closed-loop deck at tt of the whole
+run of commit 73c00b9, cut to its first 80 ns with ngspice's `rusage all`, run twice side by side: as
+written (the DTC's first cut, 275 MOS, in the reference path), and with the DTC replaced by two kit
+inverters (a measuring stub, not a design): 42.1 against 27.7 s of analysis, the same 3293 / 3298
+time points and 14656 / 14648 iterations, the load time (device evaluation) 29.9 against 20.0 s. The DTC
+adds no time points; its cost is its devices' evaluation at every iteration, about 0.036 s of load a
+device over the 80 ns, some 0.18 % of the core's cost a device. So the whole-core decks' cost falls with
+the DTC's device count alone: at 60 MOS they would be some 1.11 times the core's without it.
