@@ -7,8 +7,9 @@ sweep, then the reset test.
    table tests/cases/model_dtc_tt/ (dtc.csv: the DTC in the model's reference path; the DTC's and the
    comparator's keys from the params.txt beside it where the parameter set lacks them, merged into the
    run folder's params_DTC.txt, one a DTC table, DTC its folder's name), compiled and run in Icarus
-   Verilog 13 from a fixed seed: 29 deterministic cases, 36 case runs in three simulations (RUNS): int, +part=int (the integer mode's 22 cases), and ssc,
-   +part=ssc (the spread-spectrum mode's 7, from ssc_entry to ssc_cal), on the DTC's first cut as
+   Verilog 13 from a fixed seed: 30 deterministic cases, 38 case runs in three simulations (RUNS): int,
+   +part=int (the integer mode's 22 cases), and ssc, +part=ssc (the spread-spectrum mode's 8, from
+   ssc_entry to ssc_ovr_keep), on the DTC's first cut as
    measured at tt (tests/cases/model_dtc_tt), and ssc_linear, +part=ssc again on a linear DTC at the
    logic's design LSB (tests/cases/model_dtc_linear, written by hand), which judges the logic's SSC
    behaviours apart from the first cut's steps, INL and 3.9 ns delay. Each ends in `failures = N`; the
@@ -251,6 +252,9 @@ LISTED_MISSES = {
         "ssc_cal": "on the DTC's first cut scaled by 1.1 the gain word comes within 0.001 %, but every wrap "
                    "steps fb - ref_d by 2.52 ns and one period runs 954 ppm over N f_ref; signoff/pending "
                    "logic_dtc_first_cut",
+        "ssc_ovr_keep": "on the DTC's first cut: the return along the slope holds (N f_ref 272 periods after "
+                        "the clear), but one period runs 146 ppm over N f_ref at a wrap (fb - ref_d stepping "
+                        "0.70 ns); signoff/pending logic_dtc_first_cut",
     },
     "ssc_linear": {
         "ssc_lor": "as in the run ssc: the relock's lock-settle class (signoff/pending logic_ssc_lor)",

@@ -25,8 +25,8 @@
 // read bit [7] (a configuration error of the mode, as LOCKCFG is the lock's configuration). CTRL[7]
 // reads back ssc_en. In integer mode all three read 0, so every read is as before.
 // restart is a one-period pulse on the ref edge after the write; ovr_wr likewise for a write that sets
-// or changes the band override (CTRL with band_ovr set, or BAND while band_ovr is set): with restart,
-// it stops the spread-spectrum mode first.
+// or changes the band override (CTRL setting band_ovr where it was clear, or BAND while band_ovr is
+// set): with restart, it stops the spread-spectrum mode first.
 module regs #(
   parameter logic [5:0] LOCK_DEFAULT = 6'd16
 ) (
@@ -81,7 +81,10 @@ module regs #(
             pw       <= reg_wdata[6] ? reg_wdata[3:2] : reg_wdata[1:0];
             band_ovr <= reg_wdata[4];
             restart  <= reg_wdata[5] | (reg_wdata[1:0] != nsel);
-            ovr_wr   <= reg_wdata[4];
+            // an override write only where this write sets band_ovr: a CTRL write that keeps an
+            // override already set (clearing ssc_en, say) changes no band, and the profile returns
+            // along its slope (a write with band_ovr kept had stopped it at once: seed 48 of the sweep)
+            ovr_wr   <= reg_wdata[4] & ~band_ovr;
             ssc_en   <= reg_wdata[7];
           end
           2'd1: begin

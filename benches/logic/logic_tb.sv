@@ -104,6 +104,12 @@
 //               table's (the codes whose falling-edge delay from CODE_INT is one
 //               wrap span, 2 / (N f_ref)), ssc_cal 1 and ssc_err 0; the watch over the 200 us: no event, no
 //               period over N f_ref by more than 20 ppm. N = 16 only (200 us of SSC); the table is put back.
+//   ssc_ovr_keep (the last, from a power-on at N = 16 and its lock) the band in use written as the override
+//               with recal and ssc_en (the override's restart, relock, SSC again); 0.15 % down the
+//               profile a CTRL write that keeps band_ovr and clears ssc_en: the ring returns along the
+//               slope as in ssc_disable (a write that keeps an override set is no override write), ssc_on
+//               low; the watch: no event, no period over N f_ref by more than 20 ppm; then band_ovr cleared
+//               (no restart).
 // +part=int runs the cases above the SSC ones, +part=ssc the SSC cases alone (benches/logic.py runs the
 // two parts as two simulations), none both.
 // Every clk_out pulse of the run is judged by checks (gate_runt, gate_cut); a run in which none was
@@ -953,6 +959,18 @@ module logic_tb;
     $display("case ssc_stby: %s (relock %0.1f ns after the exit)", (fails == f0 && cfail == c0) ? "pass" : "FAIL", w);
   endtask
 
+  // after ssc_en's clear at rising edge count t0, m0 steps down the profile: ret, the periods until the
+  // 16-period mean is back within 40 ppm of N f_ref, and off, until ssc_on reads low (-1: not within m0 + 300)
+  task automatic slope_return(input integer t0, input real m0, output integer ret, output integer off);
+    ret = -1; off = -1;
+    while (per_n - t0 < m0 + 300 && (ret < 0 || off < 0)) begin
+      @(posedge ref_o);
+      #0.01;
+      if (ret < 0 && rel(f16) >= -40e-6 && rel(f16) <= 40e-6) ret = per_n - t0;
+      if (off < 0 && dut.ssc_on !== 1'b1) off = per_n - t0;
+    end
+  endtask
+
   // ssc_en cleared 250 periods into the profile (going down): the ring returns along the profile's slope
   // (back within 40 ppm of N f_ref after 0.7 to 1 times the periods the spread took at 6.25 ppm a period, not
   // at once), ssc_on falls, and the DTC code holds for 100 periods with the ring at N f_ref; lock held, no
@@ -971,13 +989,7 @@ module logic_tb;
     watch_start();
     t0 = per_n;
     reg_write(2'd0, 8'd4 | 8'd3);
-    ret = -1; off = -1;
-    while (per_n - t0 < m0 + 300 && (ret < 0 || off < 0)) begin
-      @(posedge ref_o);
-      #0.01;
-      if (ret < 0 && rel(f16) >= -40e-6 && rel(f16) <= 40e-6) ret = per_n - t0;
-      if (off < 0 && dut.ssc_on !== 1'b1) off = per_n - t0;
-    end
+    slope_return(t0, m0, ret, off);
     check(ret >= 0.7 * m0 - 20.0 && ret <= m0 + 100.0,
           $sformatf("ssc_disable: back at N f_ref %0d periods after the clear, from %0.4f %% (%0.0f periods of the profile)", ret,
                     -r0 * 100.0, m0));
@@ -994,6 +1006,52 @@ module logic_tb;
     watch_check("ssc_disable");
     $display("case ssc_disable: %s (from %0.4f %%: at N f_ref after %0d periods, ssc_on low after %0d, code held at %0d; %s)",
              (fails == f0 && cfail == c0) ? "pass" : "FAIL", -r0 * 100.0, ret, off, code0, watch_text());
+  endtask
+
+  // from a power-on at N = 16 and its lock (the last case, so that the cases before it run as they did
+  // without it): the band in use taken as the override (BAND, then CTRL with band_ovr, recal and ssc_en): relock, SSC
+  // again; 0.15 % down the profile ssc_en cleared by a CTRL write that keeps band_ovr set: that write
+  // sets no override (the band stays), so the ring returns along the profile's slope as in ssc_disable, not
+  // at once; ssc_on falls; no event, no period over N f_ref by more than 20 ppm. Then band_ovr is cleared
+  // (no restart: the override in use stays until the next one)
+  task automatic ssc_ovr_keep();
+    real w, r0, m0;
+    integer f0, c0, j0, t0, ret, off;
+    bit seen;
+    reg [7:0] bd;
+    f0 = fails; c0 = cfail;
+    power_on(16, w);
+    wait_flag(1, 20000.0, w);
+    check(w >= 0.0, "ssc_ovr_keep: no lock at N = 16");
+    #(1000.0);
+    reg_read(2'd1, bd);
+    reg_write(2'd1, {2'b00, bd[5:0]});
+    reg_write(2'd0, 8'h80 | 8'h20 | 8'h10 | 8'd4 | 8'd3);
+    wait_relock(20000.0, w);
+    check(w >= 0.0, "ssc_ovr_keep: no lock after the override's restart");
+    ssc_wait_on(600, j0, seen);
+    check(seen, "ssc_ovr_keep: SSC not again within 600 periods of the lock with the override");
+    ret = -1; off = -1; r0 = 0.0; m0 = 0.0;
+    if (seen) begin
+      ssc_j0 = j0;
+      // past the start-up estimate (a power-on's first entry measures the gain first) and 0.15 % down
+      while (per_n - j0 < 1200 && rel(f16) > -240.0 * SSC_STEP) begin @(posedge ref_o); #0.01; end
+      r0 = rel(f16);
+      m0 = -r0 / SSC_STEP;
+      check(m0 >= 150.0, $sformatf("ssc_ovr_keep: the spread %0.4f %% before the clear, %0d periods after ssc_on", -r0 * 100.0, per_n - j0));
+      watch_start();
+      t0 = per_n;
+      reg_write(2'd0, 8'h10 | 8'd4 | 8'd3);
+      slope_return(t0, m0, ret, off);
+      check(ret >= 0.7 * m0 - 20.0 && ret <= m0 + 100.0,
+            $sformatf("ssc_ovr_keep: back at N f_ref %0d periods after the clear with band_ovr kept, from %0.4f %% (%0.0f periods of the profile)",
+                      ret, -r0 * 100.0, m0));
+      check(off >= 0, "ssc_ovr_keep: ssc_on still high");
+      watch_check("ssc_ovr_keep");
+    end
+    reg_write(2'd0, 8'd4 | 8'd3);
+    $display("case ssc_ovr_keep: %s (relock with the override %0.1f ns after the write; from %0.4f %%: at N f_ref after %0d periods, ssc_on low after %0d; %s)",
+             (fails == f0 && cfail == c0) ? "pass" : "FAIL", w, -r0 * 100.0, ret, off, watch_text());
   endtask
 
   // a new N (10) written in SSC mode (ssc_en kept): SSC stops first (the divider's ratio changes only with
@@ -1145,6 +1203,7 @@ module logic_tb;
     ssc_new_n();
     ssc_early();
     ssc_cal();
+    ssc_ovr_keep();
   endtask
 
   initial begin : main

@@ -356,7 +356,7 @@ N f_ref for a period in the model).
   ff_cold at N = 10 and 16 and at ss_hot at N = 10. At ss_hot at N = 16 the ph trip itself moves: from
   some 330 codes (0.47 ns, 0.38 of a ring period after p0's trip, where the held voltage's zeros lie
   half a period apart at tt and ff_cold) to past 500 over 300 periods, while p0 stays within some 5
-  codes of 0; its cause is not found. Tried and not kept: probes every 16 and 24 periods, the plateau at
+  codes of 0; its causes, read since, are the first cut's local slope over the plateau and its rows past some 2560 codes at ss_hot, loaded a period off (docs/failures/ssc-estimate-on-the-first-cut.md). Tried and not kept: probes every 16 and 24 periods, the plateau at
   0.07 % (m = 112: the mode then ran at tt at N = 10 alone), and, in a copy of the logic, the two searches
   interleaved probe by probe (so that a drift common to both drops out of g = 4 (ph - p0): at ss_hot at
   N = 16 p0 held within some 5 codes of 0 and ph drifted as before; at ff_cold the doubling's cycle above
@@ -371,7 +371,8 @@ N f_ref for a period in the model).
 - Entry only from S_LOCKED with ssc_en, after 32 periods there, at zero spread. ssc_en cleared: the
   slope turns back at once and returns to zero spread along the profile; the code holds there.
 - A lock lost with the loop on (a slip, a missing edge, a crossing), a restart or a band override
-  written (regs' ovr_wr): the profile stops at once, the code holds (back to CODE_INT if the start-up
+  written (regs' ovr_wr: a CTRL write that sets band_ovr, or a BAND write while it is set; a CTRL write
+  that keeps it set, to clear ssc_en say, is none): the profile stops at once, the code holds (back to CODE_INT if the start-up
   estimate was cut short), entry waits again.
 - The sub-sampling loop off (ss_en low: the loss of reference once the reference is back, standby, a
   restart, the helper alone after a slip): the code returns to CODE_INT, the accumulators clear; SSC
@@ -766,14 +767,16 @@ What was run (by hand, 2026-12-22; Icarus 13 on the committed tt parameter set u
 The logic bench runs logic_tb.sv as three simulations: int (`+part=int`, the integer mode's 22 cases)
 and ssc (`+part=ssc`, seven cases of the spread-spectrum mode) with the DTC's first cut as measured at tt
 in the model's reference path (`tests/cases/model_dtc_tt`, at CODE_INT in integer mode), and ssc_linear,
-the seven SSC cases again on a linear DTC at the logic's design LSB (`tests/cases/model_dtc_linear`: 0.5
+the eight SSC cases again on a linear DTC at the logic's design LSB (`tests/cases/model_dtc_linear`: 0.5
 ns + 1.35 ps a code, written by hand), which judges the logic's behaviours apart from the first cut's own
 flaws. The sweep runs on the first cut. Each DTC table's keys are merged into `params_DTC.txt` in the run folder (DTC the table folder's name; int and ssc share one). (As
 first built the bench ran two simulations on a provisional linear DTC of 0.5 ns + 2.4 ps a code.)
 
 The SSC cases run from a power-on at N = 16: ssc_entry, ssc_lor, ssc_stby, ssc_disable, ssc_new_n (to
-N = 10), ssc_early and ssc_cal (the DTC table scaled by 1.1; the gain word within 0.2 % and ssc_cal set
-200 us after the request). Each watches what the row ssc_lock_held counts (lock drops, helper pulses,
+N = 10), ssc_early, ssc_cal (the DTC table scaled by 1.1; the gain word within 0.2 % and ssc_cal set
+200 us after the request) and ssc_ovr_keep (from its own power-on: the band in use as the override with
+recal and ssc_en, then ssc_en cleared by a CTRL write that keeps band_ovr: the return along the slope;
+last, so that the cases before it run as they did without it). Each watches what the row ssc_lock_held counts (lock drops, helper pulses,
 slips, afc_err), the highest reference period against N f_ref + 20 ppm, and the step of fb - ref_d from
 one fb edge to the next: at most 1.5 ring periods, since a wrap's swallow takes out the code's drop in
 the same period. The bench's head gives each check. Each case failed on the logic without the mode (the
@@ -801,7 +804,7 @@ took 679 CPU-s (integer part 90, SSC part 215, sweep 374) and gave 0 failures wi
 checks listed, sweep_failures = 25 of 48, reset_unknowns = 0; with the ssc_swallow_late fault, 8
 failures. Of the 25 failed seeds, seven (9, 18, 22, 23, 27, 37, 46) failed first with the DTC in the
 model's reference path and no other change (lock at first lock 0.1 to 0.4 % off: the lock-settle class);
-seed 48 is the one SSC finding (signoff/pending logic_ssc_override_write).
+seed 48 is the one SSC finding (signoff/pending logic_sweep_ssc_helper).
 
 Run by hand after the logic's changes for the first cut (its design LSB, the half-span shift at half a
 span, the estimate's plateau and search), 2026-12-22, Icarus 13, the three runs (int 4 failed checks,
@@ -817,6 +820,19 @@ with cmp's input delay (2.0 ns max, 0.3 ns min against ref) and dcode11..0, dtc_
 levels' outputs in flow/constraint.sdc (untimed before): setup 0.570 ns (slow, ref), hold 0.109 ns (fast,
 fb), 0 route violations, 6897 cells, 51672 um2;
 `make rtl` 4768 cells, 39483 um2 (4434 before these changes: the gain window to 4016 codes widens h by a bit); lint clean; reset_unknowns = 0.
+
+The override write (2026-12-23). Seed 48 of the sweep cleared ssc_en with a CTRL write that kept band_ovr
+set (an override in use), and regs counted every CTRL write with band_ovr set as an override write: the
+profile stopped at once instead of returning along its slope. regs now raises ovr_wr on a CTRL write only
+where it sets band_ovr (a BAND write while it is set still counts: it changes the band in use at once).
+The logic bench's case ssc_ovr_keep (above) was written for it and run by hand on the three runs' tables
+(benches/logic.py's run_logic_tb, +part=ssc, Icarus 13): on the linear DTC it failed on the logic before
+the mend (back at N f_ref 21 periods after the clear from 0.150 %, a period 244 ppm over N f_ref) and
+passes with it (267 periods, the highest period +1.3 ppm); on the first cut the return holds (272
+periods) but one period runs 146 ppm over N f_ref at a wrap, a listed miss (signoff/pending
+logic_dtc_first_cut). The seven cases before it gave the same lines as without it. Seed 48 still fails,
+first with helper pulses in SSC lock (signoff/pending logic_sweep_ssc_helper); with the mend its profile
+returns along the slope (ssc_on high 306 periods against 226). `make rtl` 4720 cells; lint clean.
 
 ## The seeded scenario sweep (logic bench)
 
