@@ -28,18 +28,23 @@ N = 10 and 16 (the gain word within 0.32 / 0.004 %, 13.22 dB at 120 kHz) and at 
 Still failing (signoff/pending, the SSC rows): at ss_hot at N = 16 the ph search runs to its bound and
 the mode stops. There the ph trip moves as the plateau carries the code: from some 330 codes (0.47 ns,
 0.38 of a ring period after p0's trip, where the two zeros lie half a period apart at tt and ff_cold) to
-past 500 over 300 periods, while p0 stays within some 5 codes of 0; the cause is not found. Tried and not
+past 500 over 300 periods, while p0 stays within some 5 codes of 0; the causes are read below. Tried and not
 kept: probes every 16 and 24 periods, the plateau at 0.07 % (the mode then ran at tt, N = 10, alone), and
 the two searches interleaved probe by probe in a copy of the logic (p0 still, ph drifting as before).
 Read since (model/run.py's scenario by hand at ss_hot, N = 16, on the parameter set and DTC table of the
-whole run of commit f91afba, a copy of this logic with its search's probes printed, 2026-12-22): the ph search reversed at 324 / 320 codes
-with the plateau's code at some 900, then read "below the trip" at every probe, two codes up a probe,
-from 322 (code 991) to 364 (code 2549) over 160 periods; the table's own delay of 0.466 ns above a code
-asks for 321 to 334 codes over codes 1000 to 2200 (its seams), so the table's slope alone does not move
-the trip so far, and the cause stays open. Above some 2560 codes at ss_hot the table itself is not sound:
-the falling edge's delay there passes 8.3 ns, and its row at code 2816 reads code 2560's delay (8.320
-against 8.315 ns; in the dtc bench of the whole run of commit 73c00b9 at ss_hot, code 3583 reads code
-3328's), the code loaded a period off (docs/failures/dtc-delay-past-half-a-period-at-ss-cold.md); the
-plateau's probes reach those codes in the search's last periods. Next: an estimate that needs no symmetry of the held voltage (the next rising zero, a whole ring period
+whole run of commit f91afba, a copy of this logic with its search's probes printed, 2026-12-22; each probe's
+delay read off that table at its code, 2026-12-23): the ph search first reversed where the probes delayed
+484 to 496 ps (some 0.40 of a ring period after p0's trip, not the half period of tt and ff_cold), then
+read "below the trip" at every probe, two codes up a probe, from 322 (the plateau's code at 991) to 364
+(code 2549), its probes delaying 449 to 498 ps. The codes that the trip's delay needs rose with the
+table's local slope (1.37 to 1.47 ps a code over its bows and seams), from some 330 to 360 over the
+plateau's codes 1000 to 2200, about as fast as the search's two codes a probe, so the search chased it
+from below; past code 2250 its probes reached the table's rows above some 2560 codes, which are not sound
+at ss_hot: the falling edge's delay there passes 8.3 ns and the row at code 2816 reads code 2560's delay
+(8.320 against 8.315 ns; in the dtc bench of the whole run of commit 73c00b9 at ss_hot, code 3583 reads
+code 3328's), the code loaded a period off (docs/failures/dtc-delay-past-half-a-period-at-ss-cold.md). A
+probe of 360 codes there delays 190 to 430 ps, every reading says "below", and the search runs to its
+bound. Both causes are the first cut's: its local slope over the estimate's plateau, and its delay at
+code 0 at the slow corner. Next: an estimate that needs no symmetry of the held voltage (the next rising zero, a whole ring period
 on, where the code's room allows it), and the DTC's next cut (its steps and INL, and a shorter delay at
 code 0: signoff/pending dtc_delay).
