@@ -12,6 +12,81 @@ ngspice; schematic = every block by its schematic; model = the real-number model
 logic, the loop's equations and the noise budget, with every block figure measured on the
 transistors at the same corner. A figure names the run that made it.
 
+### The whole run of commit 5fc6ada
+
+The README's narrative of it (at commit 3f956fc):
+
+The whole run of `.ci/run` on a clean clone of commit 5fc6ada (2026-12-22, empty HOME, 8 cores) is
+the run that the tables here name. Its verdict was SIGNOFF OPEN (exit 0), 30 of 50 items: the misses
+are signoff/pending's 20 rows of the spread-spectrum mode, which is not built yet. The cold start is
+4.45 / 4.77 / 3.79 us at tt / ss_hot / ff_cold, the relock 0.959 / 0.999 / 0.959 us, with the logic's
+crossing watch, the pull-in's bound and the narrow loss-of-reference count in the search, and the core's
+stopdly (docs/logic.md). The phase step's pair (120 ps) ran at every corner: the model and the
+transistors 11.25 / 0.29 / 11.39 % apart on settling and 0.40 / 0.92 / 10.06 % on overshoot (the rows'
+bar 20 %). The corners locked at 0.80, 0.21 and 0.85 ppm, 0.37, 0.04 and 1.89 ps peak to peak, spurs
+-66.11, -67.66 and -59.60 dBc; the mismatch samples' spurs -67.51, -71.64 and -67.52 dBc. Every fault
+was caught (the faults check 430 s), and the drawn blocks' configurations passed (539, 239 and 296 s,
+beside coreclk's). The run took 1934 s in all (coreclk's sign-off 1886 s: its spec check 1455 s, its
+faults 430 s; the build and the tests 49 s). The run before it, of commit 7b81fd0, is in docs/runs.md.
+
+Its table, as docs/results.py generated it from that run (the README's table at commit 3f956fc):
+
+| row | limit | figure (worst) | where | source | state |
+|---|---|---|---|---|---|
+| range_low | at most 500 MHz | 298.9 MHz | ff_cold temp=-40 | transistors, extracted | met |
+| range_high | at least 800 MHz | 1038 MHz | ss_hot temp=-40 | transistors, extracted | met |
+| band_overlap | at least 25 % | 55.16 % | ss_hot temp=125 | transistors, extracted | met |
+| band_overlap_mismatch | at least 25 % | 56.99 % | tt sample 2 | transistors, extracted | met |
+| bandwidth_low | at least 2 MHz | 3.028 MHz | ff_cold | model | met |
+| bandwidth_high | at most 5 MHz | 4.817 MHz | ff_cold | model | met |
+| phase_margin | at least 55 deg | 59.68 deg | ss_hot | model | met |
+| jitter | at most 12 ps | 8.207 ps | ss_hot | model | met |
+| cold_start | at most 5 us | 4.77 us | ss_hot | model | met |
+| relock | at most 1.5 us | 0.999 us | ss_hot | model | met |
+| ref_spur | at most -35 dBc | -59.6 dBc | ff_cold | transistors, extracted | met |
+| ref_spur_mismatch | at most -35 dBc | -67.51 dBc | tt sample 1 | transistors, extracted | met |
+| no_runt | at least 45 % | 48.48 % | ff_cold | transistors, schematic | met |
+| power | at most 14 mW | 11.4 mW | tt | transistors, extracted | met |
+| lor_drop | at most 4 periods | 3.036 periods | ff_cold | model | met |
+| lor_freeze | at most 0 changes | 0 changes | tt | model | met |
+| standby_skips_search | at most 0 steps | 0 steps | tt | model | met |
+| out_of_range_error | at least 1 flag | 1 flag | tt | model | met |
+| out_of_range_no_lock | at most 0 locks | 0 locks | tt | model | met |
+| lock_typical_freq | at most 50 ppm | 0.7955 ppm | tt | transistors, extracted | met |
+| lock_typical_phase | at most 10 ps | 0.3704 ps | tt | transistors, extracted | met |
+| lock_freq | at most 50 ppm | 0.8508 ppm | ff_cold | transistors, extracted | met |
+| lock_phase | at most 10 ps | 1.893 ps | ff_cold | transistors, extracted | met |
+| agree_settling | at most 20 % | 11.39 % | ff_cold | transistors, extracted | met |
+| agree_overshoot | at most 20 % | 10.06 % | ff_cold | transistors, extracted | met |
+| logic_bench | at most 0 failures | 0 failures | tt | logic bench | met |
+| logic_reset | at most 0 outputs | 0 outputs | tt | logic bench | met |
+| flow_routed | at most 0 violations | 0 violations | tt | flow bench | met |
+| flow_setup | at least 0 ns | 0.9117 ns | tt | flow bench | met |
+| flow_hold | at least 0 ns | 0.1239 ns | tt | flow bench | met |
+| ssc_spread | at most 0.05 % | not measured |  | model | pending |
+| ssc_fmax | at most 20 ppm | not measured |  | model | pending |
+| ssc_fmod | at least 30 and at most 33 kHz | not measured |  | model | pending |
+| ssc_emi_120k | at least 12 dB | not measured |  | model | pending |
+| ssc_emi_1m | at least 5 dB | not measured |  | model | pending |
+| ssc_tracking | at most 15 ps | not measured |  | model | pending |
+| ssc_lock_held | at most 0 events | not measured |  | model | pending |
+| ssc_lor_drop | at most 4 periods | not measured |  | model | pending |
+| ssc_calibration | at most 0.2 % | not measured |  | model | pending |
+| ssc_jitter | at most 12 ps | not measured |  | model | pending |
+| ssc_jitter_added | at most 3 ps | not measured |  | model | pending |
+| dtc_range | at least 4.1 ns | not measured |  | transistors | pending |
+| dtc_lsb | at most 4 ps | not measured |  | transistors | pending |
+| dtc_inl | at most 6 ps | not measured |  | transistors | pending |
+| dtc_inl_mismatch | at most 6 ps | not measured |  | transistors | pending |
+| dtc_supply | at most 1 ps/mV | not measured |  | transistors | pending |
+| dtc_power | at most 1000 uW | not measured |  | transistors | pending |
+| ssc_lock_freq | at most 50 ppm | not measured |  | transistors | pending |
+| ssc_wrap_step | at most 10 ps | not measured |  | transistors | pending |
+| ssc_power | at most 14 mW | not measured |  | transistors | pending |
+| jitter_stretch | at most 9 ps | 8.207 ps | ss_hot | model | stretch, gates nothing: met |
+| standby_current | at most 50 uA | 319 uA | ff_cold | transistors, extracted | stretch, gates nothing: unmet |
+| ssc_emi_stretch | at least 15 dB | not measured |  | model | stretch, gates nothing: not measured |
+
 ### The whole run of commit 7b81fd0
 
 The README's narrative of it (at commit 79303a6):
