@@ -834,6 +834,14 @@ logic_dtc_first_cut). The seven cases before it gave the same lines as without i
 first with helper pulses in SSC lock (signoff/pending logic_sweep_ssc_helper); with the mend its profile
 returns along the slope (ssc_on high 306 periods against 226). `make rtl` 4720 cells; lint clean.
 
+The logic on a linear DTC at every corner (2026-12-23). model/run.py by hand on the parameter sets of the
+whole run of commit f91afba with a linear table in place of each corner's first cut (0.5 ns at code 0 on
+both edges, the corner's slope): at tt every SSC row that run.py measures was met; at ff_cold (N = 10 and
+16) and ss_hot (N = 16) the half-span shift took the lock point past the helper's up edge, with 8, 8 and 6
+up pulses, while spread, rate, calibration, EMI and loss of reference were met
+(docs/failures/ssc-half-span-shift-past-the-up-edge.md, signoff/pending logic_ssc_half_shift). So beside
+the first cut's flaws, the shift's side is the logic's one known miss of the mode's model rows.
+
 ## The seeded scenario sweep (logic bench)
 
 `benches/logic/sweep_tb.sv` runs one seeded case of the logic around the real-number model at the
