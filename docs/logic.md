@@ -840,7 +840,7 @@ both edges, the corner's slope): at tt every SSC row that run.py measures was me
 16) and ss_hot (N = 16) the half-span shift took the lock point past the helper's up edge, with 8, 8 and 6
 up pulses, while spread, rate, calibration, EMI and loss of reference were met
 (docs/failures/ssc-half-span-shift-past-the-up-edge.md, signoff/pending logic_ssc_half_shift). So beside
-the first cut's flaws, the shift's side is the logic's one known miss of the mode's model rows.
+the first cut's flaws, the shift's side and the tracking at ss_hot (16.5 ps against 15 there) are the logic's known misses of the mode's model rows.
 
 ## The seeded scenario sweep (logic bench)
 
