@@ -1,0 +1,57 @@
+# dtc: a second cut on a self-timed ramp, better at tt, not adopted
+
+**Tried (2026-12-23).** A second cut of the DTC drawn beside the first (not in the tree: the first cut stays the
+IP's cell), for the first cut's cost (275 MOS, every whole-core deck 1.5 times dearer), its delay at code 0
+(3.9 ns at tt, 5.6 ns at ss -40 C), its rising edge (steps of up to 0.9 ns at its seams), its steps and its
+INL. Topology: one ramp node held at vdd while in = out and falling at a constant current (a cascoded lvt
+sink) while in != out; when it crosses a threshold set by a 12-bit R-2R ladder of unit kit resistors (25
+kohm res_high_po_0p35, driven by the code latches' inverters, a 0.6 V span below vdd), out is set equal to
+in, which ends the ramp. An auto-zeroed inverter comparator (the threshold sampled onto a 2 x 2 um MIM in
+reset) crosses at the same point with the same slope for every code. Both edges ride the same ramp, so the
+rising edge follows the code by construction; there is no coarse/fine split and so no seam. Static code
+latches of 5 MOS (an lvt nmos pass), loaded in a window that opens when out falls; a bias of one resistor
+into a diode, low-passed at about 9 kHz, with a fast start. 108 MOS (latches 60, comparator 11, output
+latch 10, input and enable 10, load window 6, reset select 4, bias 4, ramp 3), 43 resistors, 6 MIM.
+
+**Measured** (signoff sim of the dtc bench on a working copy with the attempt in the cell's place,
+schematic, 2026-12-23):
+
+| point | range ns | step ps | INL ps | ps/mV | power uW | d0 fall / rise ns |
+|---|---|---|---|---|---|---|
+| tt 27 C | 5.36 | 1.33 | 3.52 | 1.91 | 322 | 1.77 / 1.72 |
+| tt -40 / 125 C | 5.41 / 5.50 | | | | | |
+| ff_cold (ff, 1.89 V, -40 C) | 4.00 | 1.80 | 4.17 | 1.21 | 419 | 1.35 / 1.28 |
+| ff, 125 C | 4.07 | | | | | 1.52 / 1.46 |
+| ss_hot (ss, 1.71 V, 125 C) | 3.83 (code 4095's falling edge lost) | | 204 | | | 2.38 / 2.35 |
+| ss, -40 C | -2.34 (the same) | | | | | 2.89 / 2.71 |
+
+At tt the rising edge's slope was 1.3076 against the falling edge's 1.3077 ps a code (largest step 1.78 ps,
+INL 3.94 ps). Standby (en low, operating point, tt): 57 uA. A DTC-alone transient (refbuf, the cell, 20 fF,
+code 16, 402 ns, tt, one thread, the same deck for both): 18.7 against 38.7 CPU-s for the first cut
+(0.047 against 0.096 CPU-s a simulated ns). Not run: the five mismatch samples and the restart from standby.
+
+**Why it was not adopted.** It meets the step and INL rows at tt and ff_cold, where the first cut misses
+them by four and six times, halves the cell's simulation cost and its delay at code 0, and interpolates
+the rising edge; but it misses four things that the first cut meets or that the IP needs:
+- the supply row (1.91 ps/mV at tt, 1.21 at ff_cold): the bias current is (vdd - Vgs) / R, which rises
+  faster than vdd, and the ladder's span hangs from vdd;
+- the range row at ss and ff: the range follows the kit's resistor times MIM corner (4.0 ns at ff_cold,
+  about 7.4 ns at ss), and over temperature alone it hardly moves;
+- at ss the total delay passes some 6.3 ns (about code 2000) before the load window (over 3.5 ns at ss
+  -40 C) closes, so codes load a period early, and after a long auto-zero the detector can sit high and
+  fire an edge at the ramp's start;
+- standby: 57 uA with en low (the ladder stays driven, the comparator's first inverter sits at its trip).
+
+**Design runs that failed on the way (tt unless said):** a pmos-input comparator (pfet_01v8's threshold of
+about 1.0 V at L of 0.3 um or more left no headroom); an nmos pair (0.8 ns slow, its delay moving 0.37 ns
+with the common mode over the span, a 145 ps bow); a feedback capacitor for regeneration (slower); an nmos
+or lvt nmos pass latch without the lvt device's sizing (a weak high of 0.6 to 0.9 V that failed to write
+a 1); a pmos-lvt pass (could not write a 0 at ss -40 C); a single-piece 2R (a 35 ps step at 2047/2048 from
+the resistor heads; two unit pieces and a driver on-resistance term fixed it); a 0.8 to 1.0 V span (d0
+1.26 to 1.41 ns, but a bow of 16 to 21 ps of INL); shorter load windows (writes failed at major carries).
+
+**Next:** a bias whose current follows the ramp's span (the span referred to a regulated level below vdd,
+the current from the same reference over a resistor of the ladder's kind, so that the range follows C
+alone and not vdd or R), a load window that does not stretch at ss, an auto-zero state that holds the
+detector low, and en gating of the ladder and the comparator. The rows dtc_lsb, dtc_inl, dtc_delay and
+dtc_rising_edge of signoff/pending count this as an attempt.
