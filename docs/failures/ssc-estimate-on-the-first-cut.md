@@ -34,7 +34,7 @@ the two searches interleaved probe by probe in a copy of the logic (p0 still, ph
 Read since (model/run.py's scenario by hand at ss_hot, N = 16, on the parameter set and DTC table of the
 whole run of commit f91afba, a copy of this logic with its search's probes printed, 2026-12-22; each probe's
 delay read off that table at its code, 2026-12-23): the ph search first reversed where the probes delayed
-484 to 496 ps (some 0.40 of a ring period after p0's trip, not the half period of tt and ff_cold), then
+484 to 496 ps (some 0.40 of a ring period after p0's trip, not the half period of tt and ff_cold; the model's held voltage is odd over half a ring period, so the 0.40 lies in the loop's state at those probes, after the kicks of the probes before them, not in the waveform: not read further), then
 read "below the trip" at every probe, two codes up a probe, from 322 (the plateau's code at 991) to 364
 (code 2549), its probes delaying 449 to 498 ps. The codes that the trip's delay needs rose with the
 table's local slope (1.37 to 1.47 ps a code over its bows and seams), from some 330 to 360 over the
