@@ -480,3 +480,13 @@ time points and 14656 / 14648 iterations, the load time (device evaluation) 29.9
 adds no time points; its cost is its devices' evaluation at every iteration, about 0.036 s of load a
 device over the 80 ns, some 0.18 % of the core's cost a device. So the whole-core decks' cost falls with
 the DTC's device count alone: at 60 MOS they would be some 1.11 times the core's without it.
+
+The whole run of commit 85bf244 (`.ci/run` on a clean clone, empty HOME, 8 cores, 2026-12-23; for most of
+its time a design run of the DTC, one ngspice process at a time, shared the machine, whose load stood at 13
+to 14): coreclk's sign-off 5422 s (its spec check 3694 s, SIGNOFF OPEN there, 34 of 50 items, every failed
+item on the pending list; its faults 1727 s, 4 of 4 caught), the drawn blocks' configurations 804, 214 and
+366 s beside it (SIGNOFF PASS each), 5496 s in all. ngspice CPU, from each bench's own note: 23939 s, some
+399 core-minutes (the loop bench 13975 s in six runs, the model bench 3906 s in three, the dtc bench 1414 s,
+vco 969, gate 184, bias 113; the faults 3378 s), against 20279 s in the run of commit 73c00b9 on the same
+decks: the load inflated each process's CPU time (the corners' closed loops ran at some 50 % of a core).
+Every figure of the integer mode's rows read as in the run of commit 73c00b9.

@@ -55,3 +55,36 @@ the current from the same reference over a resistor of the ladder's kind, so tha
 alone and not vdd or R), a load window that does not stretch at ss, an auto-zero state that holds the
 detector low, and en gating of the ladder and the comparator. The rows dtc_lsb, dtc_inl, dtc_delay and
 dtc_rising_edge of signoff/pending count this as an attempt.
+
+**Second round (2026-12-23, the same attempt, not in the tree).** Changes: the ramp current (vdd - vbr) / R
+with vbr a fixed fraction of vdd from a resistor divider and a 4-MOS OTA holding the mirror's reference
+there, so that span x C / I carries no vdd; the load window replaced by a load during the falling ramp
+(whose threshold is held from its start), the code still applying to the next rising and falling edges;
+the detector held low through every reset and in standby by a pull-up on its inverted output; the reset's
+end ordered through two inverters (auto-zero open, then the sample switch, then the ramp); a larger
+comparator and coupling capacitor (5 x 5 um); a 120 um footer that returns the ladder's drivers to vss and
+a header on the comparator's first stage, both off with en low; a clamp on the ramp node. 120 MOS, 46
+resistors, 7 MIM. The dtc bench on a working copy with its netlist in the cell's place (signoff sim,
+schematic, the bench's width set to one for the run):
+
+| point | range ns | step ps | INL ps | ps/mV | power uW | d0 fall / rise ns |
+|---|---|---|---|---|---|---|
+| tt 27 C | 5.512 | 1.60 | 3.99 | 0.62 | 373 | 1.72 / 1.61 |
+| tt -40 / 125 C | 5.383 / 5.738 | | | | | |
+| ss_hot (125 C) | 7.272 | 3.05 | 6.36 | 2.95 | 321 | 2.27 / 2.18 |
+| ss, -40 C | 6.993 | | | | | |
+| ff_cold (-40 C) | 4.136 | 1.73 | 4.96 | 0.37 | 486 | 1.30 / 1.17 |
+| ff, 125 C | 4.441 | | | | | |
+
+Every dtc row met at tt and ff_cold; at ss_hot the INL (6.36 ps at code 256, the comparator's recovery
+from a small first step) and the supply figure miss. At ss 125 C code 4095 ends some 9.4 to 9.5 ns after
+the reference edge, under 0.8 ns before the other edge, so the top code's delay depends on the code before
+it, and the bench's supply figure, which sets the sweep's top code (after 4094) against the two decks at
+codes 0 and 4095, reads that difference (the two decks alone differ by 0.44 ps/mV). Standby with en low:
+about 3 nA at tt (operating point), 0.05 uA at ss 125 C and 2.0 uA at ff 125 C (transients). The range
+follows the kit's resistor x MIM corner alone (4.14 to 7.27 ns); ff -40 C keeps 0.9 % to spare. A DTC-alone
+transient of this round ran 21.4 CPU-s against 20.2 for the first round's (the same deck, the same day).
+Not run: the five mismatch samples, the restart from standby, the model's and the loop's benches with it,
+and the project's tests with it as the cell. Next: a faster comparator or one ramp per edge (each with a
+whole half period to reset), for ss_hot's top codes and its INL; then the cell in the core, the model's
+tables and the logic bench's committed table from it, and a whole run.
