@@ -29,3 +29,14 @@ zone is wider than 1.5 ring periods and the point lies within half a ring period
 point lies (the helper's detector read with its pump held off, say) is not built: signoff/pending
 logic_ssc_half_shift. The first cut's own flaws (its steps, INL, rising edge and delay) come on top of
 this in the model bench's figures.
+
+**Options read, none built (2026-12-23).** (1) The helper set aside for the mode's whole run, as the fight
+rule already sets it aside in integer lock (at tt, N = 10, above, it was aside before the mode began and
+no pulse came): then nothing reads fb - ref_d in SSC but the lock detector's watch, the half-span shift
+has no purpose, and the swallows still keep fb with ref_d for the watch and for the exit, where the lock
+point is back where the mode found it (the ramp's drift, delta T_ref / 2, is zero again at zero spread);
+what is lost is the helper's pull on a real slip in SSC, which the watch and a relock would then handle.
+(2) A reading of the lock point: the helper's detector with its pump held off (pfd_dz and fll_cp share
+fll_en today, so the core would need a second enable). (3) The shift's side from the lattice of lock
+points, fb - ref_d = a fixed offset + k ring periods, whose offset the logic would have to learn; not
+pursued.
