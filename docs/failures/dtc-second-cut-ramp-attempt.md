@@ -88,3 +88,26 @@ Not run: the five mismatch samples, the restart from standby, the model's and th
 and the project's tests with it as the cell. Next: a faster comparator or one ramp per edge (each with a
 whole half period to reset), for ss_hot's top codes and its INL; then the cell in the core, the model's
 tables and the logic bench's committed table from it, and a whole run.
+
+**Looked at again (2026-12-23).** At ss 125 C the top code's delay moved with the code before it (design
+runs, code 4095 against 4095 after code 0): +108 ps after 4094, -98 after 3500. Two causes: the sample
+switch's gate edge pulls the ladder's output down by 45 to 60 mV at the reset's start, which a reset of
+some 0.55 ns does not recover; and after a reset of some 1.6 ns the auto-zero's charge, dumped back into
+the ladder's high impedance, leaves it some 15 mV high. The INL at ss_hot comes from code 0 lying early
+(-9.1 ps against the line through codes 256 to 1023), and every size that cut the history made it worse
+(the auto-zero's nfet at 1 and 2 um: history 72 and 16 ps, code 0 -16.5 and -37 ps; the sample switch at
+1 and 3 um: 3 ps and -23 ps, 316 ps and -2.1 ps). A dummy switch beside the sample switch (121 MOS) gave at
+ss_hot INL 6.80 ps and supply 2.14 ps/mV (tt and ff_cold still met): not kept. What it needs is a
+structural change that gives every edge some 1.5 ns of reset at ss 125 C (one ramp per edge, each reset in
+the other's half period) or a threshold that does not reach the comparator through the sample switch from
+the ladder's high impedance.
+
+**The model with it (2026-12-23).** The model bench at tt (signoff sim on a working copy with the second
+round's netlist in the core, the drawn blocks extracted, the rest schematic) took its own DTC table from
+it (dtc_lsb 1.3415 ps, dtc_d0 1.717 ns) and met every row it reads but the stretch row of EMI: spread error
+0.0178 %, 3.54 ppm over N f_ref at most, 31.21 kHz, tracking 14.41 ps (the row's 15), no event, loss of
+reference 2.25 periods, the gain word within 0.0248 %, 13.17 / 5.71 dB, jitter_ssc 8.17 ps and its added
+part 0.57 ps; the integer mode's jitter 8.15 ps (7.94 with the first cut), cold start 4.45 us, relock
+0.959 us; the DTC 6.3 % of the noise variance, its sample switch the largest part (1.49 ps rms at code 16).
+757.9 ngspice CPU-s for the bench (852 with the first cut in the run of 2026-12-23 by hand). Not run: the
+other corners' model benches, the loop bench and the mismatch samples with it.
