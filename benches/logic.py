@@ -232,35 +232,19 @@ def run_logic_tb(vvp, folder, name, args, seed=SEED, part=None):
 # logic_bench row). A case leaves this list, and signoff/pending, once it passes.
 LISTED_MISSES = {
     "int": {
-        "one_gap": "on the DTC's first cut (3.2 ns on the rising edge at code 16, against the 0.5 ns the logic "
-                   "was developed on) lock still stands two reference edges after one missing edge (it falls "
-                   "within the loss-of-reference row's four); signoff/pending logic_dtc_first_cut",
-        "top_in_range": "on the DTC's first cut, at the top of the range (band 31, dlsb 1), lock falls within "
-                        "100 periods of rising, with a failed check of the model's; signoff/pending "
-                        "logic_dtc_first_cut",
+        "one_gap": "the helper stands aside at the gap (the relock after search_abort ends in a static fight): "
+                   "with fll_en low no stuck-dn guard acts, and lock, on a ring that the missing edge does not "
+                   "move, stands two reference edges after it (the crossing watch takes it down some four "
+                   "periods later); signoff/pending logic_one_gap_aside",
     },
     "ssc": {
-        "ssc_entry": "on the DTC's first cut: a period 298 ppm over N f_ref and one step of fb - ref_d by 2.53 ns "
-                     "in SSC lock; signoff/pending logic_dtc_first_cut",
-        "ssc_lor": "the relock after a loss of reference in SSC mode raises lock off N f_ref (the integer mode's "
-                   "lock-settle class, signoff/pending logic_sweep_lock_settle), and SSC then starts again on a "
-                   "ring that has not settled",
-        "ssc_new_n": "on the DTC's first cut: after a new N (10) in SSC mode, 6 helper pulses and a period "
-                     "2641 ppm over N f_ref; signoff/pending logic_dtc_first_cut",
-        "ssc_early": "on the DTC's first cut: the relock's lock flag with the ring 0.37 % off (the lock-settle "
-                     "class) and SSC starting on an unsettled ring; signoff/pending logic_dtc_first_cut",
-        "ssc_cal": "on the DTC's first cut scaled by 1.1 the gain word comes within 0.001 %, but every wrap "
-                   "steps fb - ref_d by 2.52 ns and one period runs 954 ppm over N f_ref; signoff/pending "
-                   "logic_dtc_first_cut",
+        "ssc_new_n": "on the DTC's first cut: after a new N (10) in SSC mode, 7 helper pulses and a period "
+                     "2889 ppm over N f_ref; signoff/pending logic_dtc_first_cut",
         "ssc_ovr_keep": "on the DTC's first cut: the return along the slope holds (N f_ref 272 periods after "
                         "the clear), but one period runs 146 ppm over N f_ref at a wrap (fb - ref_d stepping "
                         "0.70 ns); signoff/pending logic_dtc_first_cut",
     },
-    "ssc_linear": {
-        "ssc_lor": "as in the run ssc: the relock's lock-settle class (signoff/pending logic_ssc_lor)",
-        "ssc_cal": "on the linear DTC scaled by 1.1, one period 64 ppm over N f_ref in the calibration "
-                   "(signoff/pending logic_ssc_cal_linear)",
-    },
+    "ssc_linear": {},
 }
 MISS_LINE = re.compile(r"^\s*FAIL at [0-9.]+ ns: ([a-z0-9_]+): ")
 

@@ -9,6 +9,14 @@
 //               in reset (pgood low)
 //   lock_freq   while lock is high, the ring's mean frequency over every reference period is within
 //               1 % of N f_ref (a lock on a neighbouring harmonic, (N +- 1) f_ref, is 6 % off or more)
+//   lock_win    while lock is high, the ring's mean frequency over the lock window, the LOCK_WIN = 16
+//               reference periods (LOCKCFG's reset value) that end at each rising reference edge, is
+//               within 0.1 % of N f_ref, or in the spread-spectrum mode of the profile's mean over the
+//               same periods (the period that ends at edge j runs at N f_ref / (1 + the delta word read
+//               two edges before j), delta from the logic); the window reaches back before lock's rise,
+//               over the periods the lock was counted on. A ring beating against the reference, or one
+//               standing at its band's end short of the target, is off by more than that: a flag raised
+//               on it is a false lock, as one 1 % off in a period is (both are counted in false_locks)
 //   gate_ring   gate_en never high while ring_en is low (the gate closes before the ring stops)
 //   fll_after_fb fll_en rises only after the divider has given two fb edges since its release (the
 //               helper's detector has no power-up state)
@@ -37,17 +45,22 @@ module checks (
   input logic [1:0] ndiv,
   input logic ovr, ref_lost,
   input real  t_missing, t_ref, phase0, t0, freq,
-  output integer failures
+  input real  delta,      // the logic's delta word as a fraction (its SSC profile; 0 in integer mode)
+  output integer failures,
+  output integer false_locks   // lock_freq and lock_win failures, each counted (the scenarios' figure)
 );
   localparam real MIN_PULSE = 0.45;   // of a ring period: the narrowest clk_out pulse allowed
   localparam real EDGE_TOL = 0.01;    // of a ring cycle: a clk_out edge at the ring's own crossing
+  localparam int  LOCK_WIN = 16;      // reference periods: the lock window
+  localparam real WIN_TOL = 1e-3;     // lock_win: 0.1 %
+  integer n_win;
   integer n_lock_afc, n_band, n_freq, n_gate, n_fll, n_lor, n_lor_band, n_runt, n_cut, gate_pulses;
   real last_vt, last_write, ph_prev, t_prev, t_gate_rise, ph_gate_rise, f_gate_rise;
   integer fb_since_release;
   reg in_pulse, late_rise;
   initial begin
     failures = 0; n_lock_afc = 0; n_band = 0; n_freq = 0; n_gate = 0; n_fll = 0; n_lor = 0;
-    n_lor_band = 0; last_vt = -1.0; last_write = -1.0; ph_prev = 0.0; t_prev = -1.0;
+    n_lor_band = 0; n_win = 0; false_locks = 0; last_vt = -1.0; last_write = -1.0; ph_prev = 0.0; t_prev = -1.0;
     fb_since_release = 0; n_runt = 0; n_cut = 0; gate_pulses = 0; in_pulse = 0; late_rise = 0;
     t_gate_rise = 0.0; ph_gate_rise = 0.0; f_gate_rise = 0.0;
   end
@@ -55,6 +68,13 @@ module checks (
   task automatic fail(inout integer count, input string what);
     if (count < 3) $error("check %s failed at %0.3f ns", what, $realtime);
     if (count == 0) failures = failures + 1;
+    count = count + 1;
+  endtask
+  // lock_freq and lock_win are one kind of failure, a false lock: counted once in failures between them
+  // (the scenarios take a run with a false lock as one that never locked validly, a figure)
+  task automatic fail_lock(inout integer count, input string what);
+    if (count < 3) $error("check %s failed at %0.3f ns", what, $realtime);
+    if (n_freq + n_win == 0) failures = failures + 1;
     count = count + 1;
   endtask
 
@@ -99,10 +119,47 @@ module checks (
       f = (ph_at(now) - ph_prev) / (now - t_prev);
       if (f < 0.99 * nn / t_ref || f > 1.01 * nn / t_ref) begin
         if (n_freq < 3) $display("  lock at %g Hz against N f_ref = %g Hz", f, nn / t_ref);
-        fail(n_freq, "lock_freq (lock flag off the target frequency)");
+        fail_lock(n_freq, "lock_freq (lock flag off the target frequency)");
       end
     end
     ph_prev = ph_at(now); t_prev = now;
+  end
+
+  always @(n_freq or n_win) false_locks = n_freq + n_win;
+
+  // lock_win (head): the ring's phase, the time and the delta word at each rising reference edge
+  real w_ph [0:LOCK_WIN];
+  real w_t [0:LOCK_WIN];
+  real w_d [0:LOCK_WIN + 2];
+  integer w_n;
+  reg w_run;        // lock has been high since the last rising reference edge
+  initial begin w_n = 0; w_run = 0; end
+  always @(negedge lock) w_run = 0;
+  always @(negedge pgood) w_n = 0;
+  always @(posedge ref_clk) begin : winwatch
+    real now, f, ft, fp, nn;
+    integer k;
+    now = $realtime * 1e-9;
+    for (k = LOCK_WIN; k > 0; k--) begin
+      w_ph[k] = w_ph[k - 1];
+      w_t[k] = w_t[k - 1];
+    end
+    w_ph[0] = ph_at(now); w_t[0] = now;
+    for (k = LOCK_WIN + 2; k > 0; k--) w_d[k] = w_d[k - 1];
+    w_d[0] = delta;
+    if (w_n <= LOCK_WIN + 2) w_n = w_n + 1;
+    if (w_run && lock === 1'b1 && w_n > LOCK_WIN + 2 && freq > 0.0 && (^ndiv !== 1'bx)) begin
+      nn = 2 * (5 + ndiv);
+      fp = 0.0;
+      for (k = 2; k < LOCK_WIN + 2; k++) fp = fp + 1.0 / (1.0 + w_d[k]);
+      ft = nn / t_ref * fp / LOCK_WIN;
+      f = (w_ph[0] - w_ph[LOCK_WIN]) / (w_t[0] - w_t[LOCK_WIN]);
+      if (f < ft * (1.0 - WIN_TOL) || f > ft * (1.0 + WIN_TOL)) begin
+        if (n_win < 3) $display("  lock at %g Hz over the lock window against %g Hz (%+0.3f %%)", f, ft, (f / ft - 1.0) * 100.0);
+        fail_lock(n_win, "lock_win (lock flag off the target over the lock window)");
+      end
+    end
+    w_run = (lock === 1'b1);
   end
 
   always @(gate_en or ring_en) #0.001 if (gate_en === 1'b1 && ring_en !== 1'b1) fail(n_gate, "gate_ring (gate open with the ring stopped)");

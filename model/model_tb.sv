@@ -71,10 +71,12 @@ module model_tb;
     .dcode6(dcode[6]), .dcode5(dcode[5]), .dcode4(dcode[4]), .dcode3(dcode[3]), .dcode2(dcode[2]), .dcode1(dcode[1]),
     .dcode0(dcode[0]), .dtc_en(dtc_en), .swal(swal));
 
+  integer chk_false;
   checks chk (.pgood(pgood), .ref_clk(ref_o), .fb(fb), .lock(lock), .lor(lor), .afc_err(afc_err), .vt_lo(vt_lo), .vt_hi(vt_hi),
     .gate_en(gate_en), .ring_en(ring_en), .fll_en(fll_en), .div_rstb(div_rstb), .clk_out(clk_out), .band(band), .dlsb(dlsb),
     .ndiv({ndiv1, ndiv0}), .ovr(ovr), .ref_lost(ref_lost), .t_missing(t_missing), .t_ref(period),
-    .phase0(m.phase0), .t0(m.t0), .freq(m.freq), .failures(cfail));
+    .phase0(m.phase0), .t0(m.t0), .freq(m.freq), .delta(((^dut.u_ssc.dm) === 1'bx) ? 0.0 : dut.u_ssc.dm / 16777216.0), .failures(cfail),
+    .false_locks(chk_false));
 
   // ---- the reference: absolute edge times; ref_run low stops it low at its next falling edge ----
   initial begin : refgen
@@ -288,9 +290,9 @@ module model_tb;
       wait_for("lock", ok);
       hold(1000.0);
     end
-    // the lock flag's checks off N f_ref (checks' lock_freq) apart: run.py takes a run with any as one
+    // the lock flag's checks off N f_ref (checks' lock_freq and lock_win) apart: run.py takes a run with any as one
     // that never locked validly, a figure that fails its row, and every other failure as an error
-    $fdisplay(fd, "%.6e false_locks %0d", $realtime * 1e-9, chk.n_freq);
+    $fdisplay(fd, "%.6e false_locks %0d", $realtime * 1e-9, chk_false);
     $fdisplay(fd, "%.6e end failures=%0d", $realtime * 1e-9, mfail + cfail);
     $fclose(fd);
     $display("model_tb: %s N=%0d done, failures = %0d", scenario, n, mfail + cfail);

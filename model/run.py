@@ -6,8 +6,11 @@ and tuning.csv; the logic is rtl/*.sv (pll_ctrl). Each scenario runs from a fixe
   coldstart  at N = 10, 12, 14, 16: power-good to lock (nsel written through the register port in the
              first reference periods after pgood), then standby for STBY_NS and its exit to lock
   lor        at N = 16: once locked, the reference stops for LOR_NS and comes back
-  oor        at N = 16, the reference scaled so that N f_ref lies 20 % below the lowest and 20 %
-             above the highest frequency of the tuning table (the logic unchanged)
+  oor        at N = 16, the reference scaled so that N f_ref lies 20 %, 1 % and 0.5 % below the lowest
+             and as far above the highest frequency of the tuning table (the logic unchanged): far
+             outside, where the search itself decides, and just outside, where the ring stands at its
+             band's end short of the target (the model's ring holds the table's end frequencies outside
+             VL..VH) and only the pull-in's bound and the lock flag's own frequency check decide
 and prints the specification's figures (worst over N where the row says so):
   coldstart_us relock_us lor_periods lor_band_changes standby_search_steps oor_afc_error oor_false_locks
 With --dtc FILE (the DTC's measured table, dtc.csv: the model with the DTC in its reference path) the
@@ -27,7 +30,8 @@ with notes (lines starting with '*'). A figure whose event never came within the
 is printed as that time-out, a lower bound that fails its row, and a note says so. The script exits
 non-zero when a scenario can't run (no logic, a build or simulation error, a garbled events file) and
 when an assertion of the model or of its checks failed in a scenario (after printing the figures), but
-one: a lock flag high off N f_ref (the checks' lock_freq, counted in the events file's false_locks line)
+one: a lock flag high off N f_ref (the checks' lock_freq, over a period, and lock_win, over the lock window;
+counted in the events file's false_locks line)
 is a figure, not an error: the run never locked validly, so its cold start and relock (or lor_periods)
 print as the time-out, which fails their rows.
 
@@ -63,7 +67,7 @@ SEED_LOR, SEED_OOR_LOW, SEED_OOR_HIGH, SEED_STEP = 21, 31, 32, 41
 T_MAX_NS = 20000.0      # a scenario waits this long for lock (or afc_err) before it records a time-out
 STBY_NS = 5000.0        # standby length in the relock scenario
 LOR_NS = 1000.0         # the reference's absence in the lor scenario
-OOR_MARGIN = 0.2        # the targets outside the range: 20 % below the lowest, above the highest
+OOR_MARGINS = (0.2, 0.01, 0.005)   # the targets outside the range: this far below the lowest, above the highest
 PARALLEL = 2            # simulations at once
 # the spread-spectrum scenarios
 SSC_KEYS = ("dtc_lsb", "dtc_d0", "dtc_codes", "cmp_offset", "cmp_t")
@@ -245,7 +249,7 @@ FLOAT_EVENTS = ("ssc_g",)     # events whose value is a real number (the logic's
 
 def parse_events(path):
     """An events file -> {'scenario', 'n', 't_ref', 'failures', 'false_locks', 'events': [(t, name,
-    value)]}. false_locks: the times the checks found the lock flag high off N f_ref (lock_freq), one
+    value)]}. false_locks: the times the checks found the lock flag high off N f_ref (lock_freq, lock_win), one
     of the failures' kinds. Fails when a line is garbled, or the `false_locks K` line or the closing
     `end failures=N` line is missing."""
     try:
@@ -438,11 +442,12 @@ def run_scenarios(params_path, tuning_path, folder, rtl, dtc_path=None):
                                                 os.path.join(folder, f"coldstart_n{n}.events"))
     plan["lor_n16"] = scenario_args(params_path, tuning_path, "lor", 16, SEED_LOR,
                                     os.path.join(folder, "lor_n16.events"))
-    for name, f_target, seed in (("oor_low", f_low * (1 - OOR_MARGIN), SEED_OOR_LOW),
-                                 ("oor_high", f_high * (1 + OOR_MARGIN), SEED_OOR_HIGH)):
+    for name, f_target, seed in oor_targets(f_low, f_high):
         scale = f_target / (16 * params["f_ref"])
+        # the logic's bounds count reference periods: a slower reference gets as many periods of wait
         plan[name] = scenario_args(params_path, tuning_path, "oor", 16, seed,
-                                   os.path.join(folder, f"{name}.events"), ref_scale=f"{scale:.9f}")
+                                   os.path.join(folder, f"{name}.events"), ref_scale=f"{scale:.9f}",
+                                   t_max_ns=T_MAX_NS / min(scale, 1.0))
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         jobs = {name: pool.submit(simulate, vvp, args, folder, name) for name, args in plan.items()}
@@ -450,6 +455,25 @@ def run_scenarios(params_path, tuning_path, folder, rtl, dtc_path=None):
             job.result()
             results[name] = parse_events(plan[name]["events"])
     return results, params, table, (f_low, f_high)
+
+
+def oor_name(side, margin):
+    """The out-of-range scenario's name: oor_low or oor_high, and its margin in tenths of a per cent
+    for a margin other than the far one (oor_high_p5 for 0.5 % above the table's top)."""
+    return f"oor_{side}" if margin == OOR_MARGINS[0] else f"oor_{side}_p{round(margin * 1000)}"
+
+
+OOR_NAMES = [oor_name(side, margin) for margin in OOR_MARGINS for side in ("low", "high")]
+
+
+def oor_targets(f_low, f_high):
+    """(name, N f_ref, seed) of each out-of-range scenario: each margin of OOR_MARGINS below f_low and
+    above f_high, the low side on SEED_OOR_LOW and the high side on SEED_OOR_HIGH."""
+    out = []
+    for margin in OOR_MARGINS:
+        out.append((oor_name("low", margin), f_low * (1 - margin), SEED_OOR_LOW))
+        out.append((oor_name("high", margin), f_high * (1 + margin), SEED_OOR_HIGH))
+    return out
 
 
 def coldstart_case(run_events):
@@ -477,7 +501,7 @@ def figures(results):
         case = coldstart_case(r)
         t_cold, t_re, search = case["cold"], case["relock"], case["search"]
         if r["false_locks"]:
-            notes.append(f"N = {n}: the lock flag was high off N f_ref ({r['false_locks']} of the checks' lock_freq"
+            notes.append(f"N = {n}: the lock flag was high off N f_ref ({r['false_locks']} of the checks' lock_freq and lock_win"
                          " failures): no valid lock in the run; its cold start and relock count as never come")
             t_cold, t_re = None, None
         cold.append(t_cold)
@@ -518,7 +542,7 @@ def figures(results):
     r = results["lor_n16"]
     missing = first_time(r["events"], "ref_missing", 1, -1.0)
     if r["false_locks"]:
-        notes.append(f"lor: the lock flag was high off N f_ref ({r['false_locks']} of the checks' lock_freq failures):"
+        notes.append(f"lor: the lock flag was high off N f_ref ({r['false_locks']} of the checks' lock_freq and lock_win failures):"
                      " the run was not validly locked; lor_periods printed as the time-out")
         got["lor_periods"] = T_MAX_NS * 1e-9 / r["t_ref"]
         got["lor_band_changes"] = 0
@@ -539,7 +563,9 @@ def figures(results):
         notes.append("lor: relock after the reference's return "
                      + (f"{t_back * 1e6:.3f} us" if t_back is not None else "none"))
     flags, locks = [], 0
-    for name in ("oor_low", "oor_high"):
+    for name in OOR_NAMES:
+        if name not in results:
+            raise ModelError(f"no {name} scenario among the results")
         r = results[name]
         ev = r["events"]
         raised = bool(rises(ev, "afc_err")) and level_at(ev, "afc_err", math.inf) == 1

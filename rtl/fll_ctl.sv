@@ -14,43 +14,35 @@
 // periods late. For BLANK periods after fll_req rises nothing counts (the arming takes two or
 // three fb periods, the events three more).
 //
-// Hand-over: ss_req once the helper has been silent (no up and no dn event) for SILENT_N = 4
-// periods: the phase error then lies inside the dead zone, and the frequency within
-// 2 DZ / (SILENT_N Tref) of its target (under 3.8 % at DZ = 1.5 ns, under half the spacing of
-// the reference's harmonics, 6.25 % at 800 MHz). The helper stays enabled: outside its dead zone
-// it goes on pulling while the sub-sampling loop captures, the dynamic hand-over of "A Low Power
-// Dual-Path Sub-Sampling PLL Covering 2GHz-4GHz" (Wang and Liang, Lund University), section 5.6.
-// After a retry (below) the hand-over waits for SILENT_LONG = 16 silent periods, which proves the
-// frequency within 0.94 %.
-// Fight (the review's false lock: a sub-sampling lock point just outside the dead zone, where the
-// helper and the two sub-sampling pumps hold against each other every period; or a sub-sampling
-// loop that has not captured yet): while ss_en is high, FIGHT_N = 4 helper events in one direction
-// with none in the other between them raise fight, however far apart they come. Not a run of events
-// in consecutive periods (16 before): at a lock point a few ps outside the dead zone the cell's pulses
-// come and go, since its narrowest output pulse is 0.10 to 0.22 ns at the three corners (the block
-// benches' fll_gap_up and fll_gap_dn). In the model with such a gap the loop stayed in the hand-over
-// for good: with 16 events in a row at ss_hot, N = 12 and 14 (a 0.1 ns gap tried by hand), and with
-// 3 events in a window of 8 periods at tt, N = 14 (the measured gaps), where a dn event came every 8
-// periods: no 16 silent periods, no fight, until the scenario's time-out. While the helper still
-// pulls in, its events also come one way, but the hand-over waits for SILENT_N silent periods first,
-// so a fight is only counted once the phase has been inside the dead zone; and they count only from
-// FIGHT_ARM = 16 periods after ss_en rose: the sub-sampling loop's capture moves the phase by up to
-// half a ring period, and its first periods give helper events one way that are no fight (the logic
-// bench's sweep, seed 144, tt, N = 10: four dn events within 8 periods of ss_en, the helper set
-// aside, and a lock flag 0.19 % off 28 periods later while the loop rang from that kick; in the
-// sweep's seeds 1 to 144, a lock flag more than 1 % off came in 11 cases without the arm, the lock's
-// settling wait then 25 periods, and in 4 with it and 30 periods: docs/logic.md).
-// The remedy, in the sequencer: with
-// RETRY_MAX retries allowed since the last restart or lock (retry_ok; pll_ctrl's default is 0),
-// ss_en drops, the helper alone pulls the phase into its dead zone, and after SILENT_LONG silent
-// periods (frequency within 0.94 %) the hand-over is made again. The default takes the first fight
-// as a static one (a retry cost about 1 us of the 5 us cold start in the model at tt, N = 10, and
-// the helper, stopping at its dead zone's edge, handed over to the same lock point): with the
-// frequency that close (the reference's harmonics lie 6.25 % apart at 800 MHz) the sub-sampling
-// loop can only hold the right harmonic, and its phase sits a fraction of a ring period outside
-// the helper's dead zone. The helper then stands aside (fll_en low, ss_en high), and the
-// sub-sampling loop settles on its own lock point without the helper's charge. That it captures
-// from 0.94 % is the model's to show (its lock_freq check fails a lock at a wrong frequency).
+// Hand-over: ss_req once the helper has been silent (no up and no dn event) for SILENT_N periods
+// (pll_ctrl: 2): the phase error then lies inside the dead zone. That bounds the frequency only to
+// 2 DZ / (SILENT_N Tref), some 11 % at ss_hot's 2.1 to 2.2 ns dead zone, so the hand-over is no
+// frequency check: it is the start of the dynamic hand-over of "A Low Power Dual-Path Sub-Sampling
+// PLL Covering 2GHz-4GHz" (Wang and Liang, Lund University), section 5.6. The helper stays enabled:
+// outside its dead zone it goes on pulling while the sub-sampling loop captures, and it leaves the
+// loop only where the sub-sampling loop has captured (below). After a retry (below) the hand-over waits
+// for SILENT_LONG = 16 silent periods.
+// Fight (a sub-sampling lock point just outside the dead zone, where the helper and the two
+// sub-sampling pumps hold against each other every period): while ss_en is high, FIGHT_N = 4 helper
+// events in one direction with none in the other between them, however far apart they come (at a lock
+// point a few ps outside the dead zone the cell's pulses come and go: its narrowest output pulse is 0.10
+// to 0.22 ns at the three corners, the block benches' fll_gap_up and fll_gap_dn), counted from
+// FIGHT_ARM = 16 periods after ss_en rose, raise fight only where the sampled phase stands still:
+// ph_cmp's sign unchanged (phwatch's flip) for calm_need periods, FIGHT_HOLD = 16 or twice the run
+// that the sign's last change ended (at most FIGHT_MAX = 48), and no beat of the sampled phase
+// (phwatch's beat clears the count of events). Events one way are also what a helper that still pulls
+// a ring in against an uncaptured sub-sampling loop gives; that loop's sampled phase slips through
+// ring cycles, and ph_cmp's sign changes in runs of about 1 / (2 N e) periods (e the ring's error), so
+// a sign that has held twice as long as its last run is a phase that stands: a static fight, not a
+// pull-in. The fight's calm is the noiseless loop's: a lock point within the sampled noise of ph_cmp's
+// trip would flip the sign at random and keep the helper in (the pull-in's bound, seq's T_PULL, ends
+// that in afc_err); the transient benches are noiseless and cannot show it.
+// The remedy, in the sequencer: with RETRY_MAX retries allowed since the last restart or lock
+// (retry_ok; pll_ctrl's default is 0), ss_en drops, the helper alone pulls the phase into its dead
+// zone, and after SILENT_LONG silent periods the hand-over is made again. The default takes the first
+// fight as a static one (the helper, stopping at its dead zone's edge, hands over to the same lock
+// point): the helper then stands aside (fll_en low, ss_en high), and the sub-sampling loop, which has
+// captured, settles on its own lock point without the helper's charge (lockdet's settling waits).
 // Stuck dn (fb domain). A tri-state detector whose reference edge does not come leaves dn high
 // from the fb edge on, and its pump then drains vctrl at the full helper current: the filter's
 // proportional step I R1 (0.64 V at 40 uA and 16 kohm, within R1 C2 = 19 ns) and its ramp of about
@@ -66,10 +58,12 @@
 // period, so that after a lone missing edge (no lor) the helper re-arms on its own.
 module fll_ctl #(
   parameter int BLANK     = 6,
-  parameter int SILENT_N  = 4,
+  parameter int SILENT_N  = 2,
   parameter int SILENT_LONG = 16,
   parameter int FIGHT_N   = 4,
   parameter int FIGHT_ARM = 16,
+  parameter int FIGHT_HOLD = 16,
+  parameter int FIGHT_MAX  = 48,
   parameter int RETRY_MAX = 1
 ) (
   input  logic ref_clk,
@@ -84,6 +78,9 @@ module fll_ctl #(
   input  logic locked,      // ref domain: the lock flag's register
   input  logic retry_clr,   // restart or lock: the remedy count starts again
   input  logic fight_ack,   // the sequencer acted on fight
+  input  logic beat,        // phwatch: the sampled phase beats (the sub-sampling loop has not captured)
+  input  logic flip,        // phwatch: ph_cmp's sign changed
+  input  logic [5:0] last_run,  // phwatch: the run that the last change ended
   output logic fll_en,
   output logic up_ev,
   output logic dn_ev,
@@ -181,7 +178,7 @@ module fll_ctl #(
     if (!rst_n) begin
       dir_up <= 1'b0;
       n_same <= '0;
-    end else if (!ss_on || !counting || fight_ack || ss_time != 6'(FIGHT_ARM)) begin
+    end else if (!ss_on || !counting || fight_ack || beat || ss_time != 6'(FIGHT_ARM)) begin
       n_same <= '0;
     end else if (up_ev && !dn_ev) begin
       if (dir_up && n_same != 6'(FIGHT_N)) n_same <= n_same + 1'b1;
@@ -200,6 +197,22 @@ module fll_ctl #(
     else if (retry_clr) retries <= '0;
     else if (fight_ack && retries != 2'(RETRY_MAX)) retries <= retries + 1'b1;
 
-  assign fight    = ss_on && (n_same == 6'(FIGHT_N));
+  // periods since the sampled phase last beat (saturating): a fight is one only once the sub-sampling
+  // loop has held its phase FIGHT_HOLD periods
+  logic [5:0] calm, calm_need;
+  logic [6:0] last2;
+  assign last2 = {last_run, 1'b0};
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      calm      <= '0;
+      calm_need <= 6'(FIGHT_HOLD);
+    end else if (!ss_on) begin
+      calm      <= '0;
+      calm_need <= 6'(FIGHT_HOLD);
+    end else if (flip) begin
+      calm      <= '0;
+      calm_need <= (last2 > 7'(FIGHT_MAX)) ? 6'(FIGHT_MAX) : ((last2 < 7'(FIGHT_HOLD)) ? 6'(FIGHT_HOLD) : last2[5:0]);
+    end else if (calm != 6'h3f) calm <= calm + 1'b1;
+  assign fight    = ss_on && (n_same == 6'(FIGHT_N)) && (calm >= calm_need);
   assign retry_ok = (retries != 2'(RETRY_MAX));
 endmodule

@@ -3,7 +3,9 @@
 //
 // Lock (ref domain): while ss_en is high, lock_ok rises once the helper has stayed silent (phase
 // error inside its dead zone) for LOCKCFG consecutive reference periods (register LOCKCFG, reset
-// value LOCK_DEFAULT = 16 periods, 0.32 us); any helper pulse clears the count.
+// value LOCK_DEFAULT = 16 periods, 0.32 us), any helper pulse clearing the count, and once the
+// sampled phase (phwatch, on ph_cmp) and the settling waits below say that the sub-sampling loop has
+// captured and settled: the flag is held to the ring's phase, not to the helper's dead zone alone.
 //
 // Loss of reference (fb domain, since ref-clocked logic stops with the reference): the ref domain
 // keeps a 2-bit Gray count of ref edges; one fb flop samples it at every fb edge and a second keeps
@@ -37,6 +39,9 @@
 module lockdet #(
   parameter int MISS_N    = 2,
   parameter int SS_SETTLE = 30,
+  parameter int X_SETTLE  = 16,
+  parameter int X_MAX     = 48,
+  parameter int HO_SETTLE = 60,
   parameter int MISS_WIDE = 8
 ) (
   input  logic       ref_clk,
@@ -51,6 +56,9 @@ module lockdet #(
   input  logic       lor_wide,   // ref domain: band search running, count MISS_WIDE misses
   input  logic       lor_narrow, // ref domain: a race undecided at k >= 2 (fb below 2 f_ref): MISS_N again
   input  logic       div_rstb,   // the divider's release (low: held, fb stopped)
+  input  logic       beat,       // phwatch: the sampled phase beats (the sub-sampling loop has not captured)
+  input  logic       xing,       // phwatch: the sampled phase crossed ph_cmp's trip after a long stand on one side
+  input  logic [5:0] span,       // phwatch: the run that the last beat or xing ended
   output logic       lock_ok,    // ref domain
   output logic       lor_fb,     // fb domain
   output logic       lor_ref,    // lor_fb synchronised to ref
@@ -60,19 +68,27 @@ module lockdet #(
   output logic       moved       // ref domain: a one-period pulse, fb's two edges have each crossed a ref edge
 );
   // ---- lock ----
-  // Besides LOCKCFG silent periods, lock waits SS_SETTLE periods since the sub-sampling loop's last
-  // disturbance: ss_en's rise, any helper event, and the helper's standing aside (its charge stops,
-  // a step the sub-sampling loop settles from). The sub-sampling loop captures the ring's nearest
-  // crossing and moves the ring's phase (and the divided clock's, with it) by up to half a ring
-  // period, with overshoot, over its settling time (333 to 387 ns to 2 %, transistor loop and model
-  // at tt: 17 to 19 periods). A lock flag raised before that could fall again when the move took the
-  // divided clock out of the helper's dead zone, and is raised with the ring still off N f_ref. Before,
-  // the wait was 25 periods counted from ss_en's rise alone: a helper pulse during the capture, or the
-  // helper set aside after a fight, left lock to the silent count alone, and the logic bench's sweep saw
-  // lock flags 0.1 to 0.8 % off (the sweep's lock-settle class; docs/logic.md). SS_SETTLE = 30 (0.6 us,
-  // the model's 2 % step settling at tt and ff_cold; 0.9 us at ss_hot) was chosen from sweep runs of
-  // seeds 1 to 48 at 25, 30 and 35 periods (25, 14 and 13 failed cases), against the cold start (the
-  // model's worst 4.67, 4.77, 4.87 us at ss_hot).
+  // Besides LOCKCFG silent periods, lock waits for the sub-sampling loop's capture and settling, on
+  // three counts, each in reference periods:
+  //   ss_age   SS_SETTLE = 30 since the loop's last disturbance: ss_en's rise, a helper event, the
+  //            helper's standing aside (its charge stops, a step the loop settles from) and, with the
+  //            helper aside, a crossing of fb's edges over ref's (moved). The loop captures the ring's
+  //            nearest crossing and moves its phase by up to half a ring period, with overshoot, over its
+  //            settling time (333 to 387 ns to 2 %, transistor loop and model at tt: 17 to 19 periods).
+  //   x_age    since the sampled phase last crossed ph_cmp's trip after standing on one side (phwatch's
+  //            xing, a run of CROSS_L = 8 or more) or beat (phwatch's beat, a steady pair of runs):
+  //            X_SETTLE = 16 after a crossing, twice the beat's run after a beat (at most X_MAX = 48), so
+  //            that a beat's next crossing, which comes after about one run, falls inside the wait. A
+  //            crossing is the end of a capture's swing; a beat is a ring that slips against the
+  //            sampling edges, N e ring cycles a period (e its error).
+  //   ho_age   HO_SETTLE = 60 from ss_en's rise with the helper on: the hand-over leaves the ring within
+  //            the helper's dead zone alone, and the sub-sampling loop pulls it in from there with its
+  //            pumps at their peak, the sampled phase on one side of the trip throughout (the model at
+  //            ff_cold, N = 12: 0.5 % off at the hand-over, some 40 periods with ph_cmp's sign unchanged
+  //            while the ring's frequency swung from 0.3 % low to 0.26 % high). Not with the helper
+  //            aside from the start (a relock after a short standby): the frequency was kept.
+  // With these the ring's mean frequency over the lock window lies within 0.1 % of N f_ref when lock
+  // rises, in the model's scenarios at the three corners (model/checks.sv, lock_win).
   logic [5:0] silent;
   logic [5:0] ss_age;
   logic       aside_q;
@@ -87,7 +103,27 @@ module lockdet #(
     if (!rst_n) ss_age <= '0;
     else if (!ss_on || resettle || ev || (aside && !aside_q) || (aside && moved)) ss_age <= '0;
     else if (ss_age != 6'(SS_SETTLE)) ss_age <= ss_age + 1'b1;
-  assign lock_ok = ss_on && (silent >= lockcnt) && (ss_age == 6'(SS_SETTLE));
+  logic [5:0] x_age, x_need;
+  logic [6:0] twice;
+  assign twice = {span, 1'b0};
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      x_age  <= '0;
+      x_need <= 6'(X_SETTLE);
+    end else if (!ss_on || resettle) begin
+      x_age  <= '0;
+      x_need <= 6'(X_SETTLE);
+    end else if (beat || xing) begin
+      x_age  <= '0;
+      x_need <= (twice > 7'(X_MAX)) ? 6'(X_MAX) : ((twice < 7'(X_SETTLE)) ? 6'(X_SETTLE) : twice[5:0]);
+    end else if (x_age != 6'h3f) x_age <= x_age + 1'b1;
+  logic [6:0] ho_age;
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) ho_age <= '0;
+    else if (!ss_on) ho_age <= '0;
+    else if (ho_age != 7'(HO_SETTLE)) ho_age <= ho_age + 1'b1;
+  assign lock_ok = ss_on && (silent >= lockcnt) && (ss_age == 6'(SS_SETTLE)) && (x_age >= x_need) && !beat && !xing &&
+                   (aside || ho_age == 7'(HO_SETTLE));
 
   // the ref edges between two samples of the Gray count (each changes one bit an edge), modulo 4
   function automatic logic [1:0] ref_edges(input logic [1:0] now_g, input logic [1:0] then_g);

@@ -24,7 +24,7 @@ module pll_ctrl #(
   parameter int  T_BIAS     = 36,
   parameter int  T_VREF     = 60,
   parameter int  T_RING     = 8,
-  parameter int  SILENT_N   = 4,
+  parameter int  SILENT_N   = 2,
   parameter int  SILENT_LONG = 16,
   parameter int  FIGHT_N    = 4,
   parameter int  RETRY_MAX  = 0,
@@ -156,12 +156,14 @@ module pll_ctrl #(
     .div_hold(afc_div_hold), .busy(afc_busy), .done(afc_done), .err(afc_err_s), .narrow(afc_narrow));
 
   // ---- helper ----
+  logic beat, ph_cross, ph_flip;   // phwatch, below
+  logic [5:0] ph_span, ph_last;
   logic fll_req, ss_q, up_ev, dn_ev, quiet, ss_req, fight, retry_ok, fight_ack, retry_clr, lor_fb;
   logic aside, mon, slip_ref, moved, lock_q, lock_cut, missed, resettle, fll_blank;
   fll_ctl #(.SILENT_N(SILENT_N), .SILENT_LONG(SILENT_LONG), .FIGHT_N(FIGHT_N), .RETRY_MAX(RETRY_MAX)) u_fll (
     .ref_clk(ref_clk), .rst_n(rst_n), .fll_up(fll_up), .fll_dn(fll_dn),
     .fll_req(fll_req), .blank(fll_blank), .ss_on(ss_q), .lor_fb(lor_fb), .fb(fb), .locked(lock_q), .retry_clr(retry_clr),
-    .fight_ack(fight_ack), .fll_en(fll_en), .up_ev(up_ev), .dn_ev(dn_ev), .quiet(quiet),
+    .fight_ack(fight_ack), .beat(beat), .flip(ph_flip), .last_run(ph_last), .fll_en(fll_en), .up_ev(up_ev), .dn_ev(dn_ev), .quiet(quiet),
     .ss_req(ss_req), .fight(fight), .retry_ok(retry_ok), .lock_cut(lock_cut),
     .missed(missed));
 
@@ -170,7 +172,7 @@ module pll_ctrl #(
   lockdet u_lock (
     .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .ss_on(ss_q), .quiet(quiet | aside), .ev(up_ev | dn_ev), .aside(aside),
     .lockcnt(lockcnt), .lor_arm(lor_arm), .lor_wide(lor_wide), .lor_narrow(afc_narrow),
-    .div_rstb(div_rstb), .lock_ok(lock_ok),
+    .div_rstb(div_rstb), .beat(beat), .xing(ph_cross), .span(ph_span), .lock_ok(lock_ok),
     .lor_fb(lor_fb), .lor_ref(lor_ref), .mon(mon), .resettle(resettle), .slip_ref(slip_ref),
     .moved(moved));
 
@@ -181,7 +183,7 @@ module pll_ctrl #(
   // profile runs. The slip watch stays: fb against ref stays within [offset, offset + a span], a sum
   // within +-1.
   logic [11:0] dcode;
-  logic        moved_use, dn_side;
+  logic        moved_use, dn_side, ssc_busy;
   // the direction of the helper's last event: dn means the lock point lies at the dead zone's dn edge
   // (fb early), where the ramp's drift would take it out (ssc's half-span shift)
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -191,11 +193,16 @@ module pll_ctrl #(
   ssc #(.CODE_INT(CODE_INT)) u_ssc (
     .ref_clk(ref_clk), .rst_n(rst_n), .ssc_en(ssc_en), .nsel(nsel_use), .locked(lock_q),
     .loop_on(ss_q), .stop(restart | ovr_wr), .cmp(cmp), .lor_fb(lor_fb), .dn_side(dn_side), .dcode(dcode), .swal(swal),
-    .fll_blank(fll_blank), .ssc_on(ssc_on), .ssc_cal(ssc_cal), .ssc_err(ssc_err));
+    .fll_blank(fll_blank), .ssc_on(ssc_on), .ssc_busy(ssc_busy), .ssc_cal(ssc_cal), .ssc_err(ssc_err));
   assign moved_use = moved & ~ssc_on;
   assign {dcode11, dcode10, dcode9, dcode8, dcode7, dcode6, dcode5, dcode4,
           dcode3, dcode2, dcode1, dcode0} = dcode;
   assign dtc_en = ring_en;
+
+  // ---- the sampled phase's watch (ph_cmp): a beat of the ring against the sampling edges ----
+  // watched while the sub-sampling loop runs and the spread-spectrum mode is idle (its probes and its
+  // trip tracking move the sample on purpose)
+  phwatch u_ph (.ref_clk(ref_clk), .rst_n(rst_n), .cmp(cmp), .on(ss_q & ~ssc_busy), .beat(beat), .xing(ph_cross), .flip(ph_flip), .span(ph_span), .last(ph_last));
 
   // ---- standby ----
   logic st_allow, st_active, st_ring_off, st_bias_off, st_done, st_short;
@@ -211,7 +218,7 @@ module pll_ctrl #(
     .afc_vt_lo(afc_vt_lo), .afc_vt_hi(afc_vt_hi), .afc_band(afc_band), .afc_dlsb(afc_dlsb),
     .afc_start(afc_start), .afc_run(afc_run), .pull_err(pull_err), .n_load(n_load), .fbcnt(fbcnt),
     .ss_req(ss_req), .fight(fight), .missed(missed), .resettle(resettle), .retry_ok(retry_ok),
-    .fight_ack(fight_ack), .aside(aside), .mon(mon), .slip_ref(slip_ref), .moved(moved_use),
+    .fight_ack(fight_ack), .aside(aside), .mon(mon), .slip_ref(slip_ref), .moved(moved_use), .beat(beat),
     .retry_clr(retry_clr),
     .lock_ok(lock_ok), .lor_ref(lor_ref), .lor_arm(lor_arm),
     .lor_wide(lor_wide), .st_short(st_short),

@@ -30,7 +30,8 @@
 //            ss_en high). With the helper aside its detector is off, and the watch of fb against
 //            ref (mon, lockdet) stands in for it from the next period: lock waits its settling wait
 //            from the last crossing of fb's edges over ref's (lockdet's moved), and a slip of two
-//            periods takes the loop back to the helper (S_FLL).
+//            periods, or a beat of the sampled phase (phwatch: the sub-sampling loop has not captured
+//            after all), takes the loop back to the helper (S_FLL).
 //   S_LOCKED lock high; the output gate opens the first time (gate_en last). A helper pulse does
 //            not drop lock: with a soft dead zone, a lock point within picoseconds of its edge gives
 //            sporadic pulses of nearly no width, and one just outside it a persistent fight
@@ -108,6 +109,7 @@ module seq #(
   output logic          mon,         // watch fb against ref for cycle slips (locked, helper aside)
   input  logic          slip_ref,    // lockdet: fb and ref slipped by two periods
   input  logic          moved,       // lockdet: fb's edges have crossed ref's (watched while mon)
+  input  logic          beat,        // phwatch: the sampled phase beats (the sub-sampling loop has not captured)
   output logic          retry_clr,
   // lockdet
   input  logic          lock_ok,
@@ -185,8 +187,9 @@ module seq #(
       S_FLL:    if (ss_req || aside) nst = S_SS;
       // with the helper aside (its detector off), the watch of fb against ref stands in for it: a slip
       // of two periods takes the loop back to the helper, and lock waits its settling from the last
-      // crossing (lockdet's moved)
+      // crossing (lockdet's moved); a beat of the sampled phase takes it back to the helper too
       S_SS:     if (slip_ref && mon) nst = S_FLL;
+                else if (aside && beat) nst = S_FLL;
                 else if (fight && retry_ok) nst = S_FLL;
                 else if (lock_ok) nst = S_LOCKED;
       // lock falls, and the helper pulls again, when fb slips two periods against ref (mon watches in

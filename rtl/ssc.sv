@@ -162,6 +162,7 @@ module ssc #(
   output logic        swal,
   output logic        fll_blank,  // hold the helper's detector off this period (a large probe)
   output logic        ssc_on,     // the profile runs
+  output logic        ssc_busy,   // the mode is under way: its estimate, its profile or their return (not idle)
   output logic        ssc_cal,    // the gain's calibration has converged
   output logic        ssc_err
 );
@@ -550,6 +551,7 @@ module ssc #(
     end
 
   assign ssc_on = (st == S_RAMP);
+  assign ssc_busy = (st != S_IDLE);
 
   // swal: a copy of swq (a wrap that swallows) on the falling ref edge (changes on falling edges only)
   logic swal_q;

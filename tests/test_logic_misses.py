@@ -10,16 +10,18 @@ import logic  # noqa: E402  (benches/logic.py)
 
 class ListedMisses(unittest.TestCase):
     def test_only_listed_cases_count(self):
-        lines = ["  FAIL at 36291.0 ns: ssc_lor: the ring -3820.7 ppm from N f_ref",
+        lines = ["  FAIL at 36291.0 ns: ssc_new_n: the ring +2889.0 ppm from N f_ref",
                  "  FAIL at 100.0 ns: ssc_entry: a helper pulse",
-                 "case ssc_lor: FAIL (relock 1651.0 ns after the return)",
-                 "  FAIL at 37911.0 ns: ssc_lor: 33 of the first 64 periods"]
-        got = logic.listed_misses(lines, "ssc_linear")
+                 "case ssc_new_n: FAIL (lock at N = 10 3231.0 ns after the write)",
+                 "  FAIL at 37911.0 ns: ssc_new_n: 7 helper pulses"]
+        got = logic.listed_misses(lines, "ssc")
         self.assertEqual(len(got), 2)
-        self.assertTrue(all("ssc_lor:" in line for line in got))
+        self.assertTrue(all("ssc_new_n:" in line for line in got))
+        # the linear DTC's run lists none: the same lines count in its failures
+        self.assertEqual(logic.listed_misses(lines, "ssc_linear"), [])
 
     def test_each_run_has_its_own_list(self):
-        lines = ["  FAIL at 100.0 ns: ssc_entry: a helper pulse", "  FAIL at 5.0 ns: one_gap: lock still high"]
+        lines = ["  FAIL at 100.0 ns: ssc_ovr_keep: a period 146 ppm over", "  FAIL at 5.0 ns: one_gap: lock still high"]
         self.assertEqual(logic.listed_misses(lines, "ssc"), lines[:1])
         self.assertEqual(logic.listed_misses(lines, "int"), lines[1:])
         self.assertEqual(logic.listed_misses(lines, "ssc_linear"), [])
@@ -27,7 +29,7 @@ class ListedMisses(unittest.TestCase):
             logic.listed_misses(lines, "no_such_run")
 
     def test_a_case_named_alike_is_not_listed(self):
-        self.assertEqual(logic.listed_misses(["  FAIL at 1.0 ns: ssc_lor2: x", "  FAIL at 1.0 ns: lor: x"], "ssc"), [])
+        self.assertEqual(logic.listed_misses(["  FAIL at 1.0 ns: ssc_new_n2: x", "  FAIL at 1.0 ns: new_n: x"], "ssc"), [])
 
     def test_a_line_of_the_model_checks_counts_them_too(self):
         lines = ["  FAIL at 140262.1 ns: top_in_range: lock fell within 100 reference periods of rising",

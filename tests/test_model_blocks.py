@@ -190,6 +190,52 @@ class ModelParamsKeys(Folder):
             self.assertNotIn("done", out)
 
 
+class LockWindow(Folder):
+    """checks' lock flag frequency checks on a ring of the bench's own (tests/cases/lockwin_model_tb.sv):
+    lock_win over the lock window (0.1 %) and lock_freq over each period (1 %), on known answers."""
+
+    def run_mode(self, mode):
+        sources = [os.path.join(CASES, "lockwin_model_tb.sv"), os.path.join(MODEL, "checks.sv")]
+        code, out = build_and_run(self.dir, "lockwin_model_tb", sources, f"+mode={mode}")
+        self.assertEqual(code, 0, out)
+        return out
+
+    def test_on_target_and_inside_the_window(self):
+        for mode in ("on", "near", "ssc"):
+            out = self.run_mode(mode)
+            self.assertEqual(figure(out, "false_locks"), 0, f"{mode}: {out}")
+            self.assertEqual(figure(out, "failures"), 0, f"{mode}: {out}")
+
+    def test_off_by_more_than_the_window_either_way(self):
+        # 0.15 % fast and slow: every checked edge of the locked second microsecond (1030 to 1990 ns, 49)
+        for mode in ("fast", "slow"):
+            out = self.run_mode(mode)
+            self.assertEqual(figure(out, "lock_win_n"), 49, f"{mode}: {out}")
+            self.assertEqual(figure(out, "lock_freq_n"), 0, f"{mode}: {out}")
+            self.assertEqual(figure(out, "failures"), 1, f"{mode}: {out}")
+        # a profile's delta read as integer mode: the same ring is 0.5 % off
+        self.assertEqual(figure(self.run_mode("ssc_off"), "lock_win_n"), 49)
+
+    def test_the_window_reaches_back_before_the_rise(self):
+        # 0.3 % fast until 900 ns: the windows that end at 1030 .. 1110 ns hold more than a third of it
+        out = self.run_mode("before")
+        self.assertEqual(figure(out, "lock_win_n"), 5, out)
+        self.assertEqual(figure(out, "first_win_ns", float), 1030.0, out)
+
+    def test_far_off_counts_one_kind(self):
+        out = self.run_mode("far")
+        # lock_freq judges each period from the first locked edge (1010 ns: 50), lock_win from the next (49)
+        self.assertEqual(figure(out, "lock_freq_n"), 50, out)
+        self.assertEqual(figure(out, "lock_win_n"), 49, out)
+        self.assertEqual(figure(out, "false_locks"), 99, out)
+        self.assertEqual(figure(out, "failures"), 1, out)
+
+    def test_no_mode_fails(self):
+        sources = [os.path.join(CASES, "lockwin_model_tb.sv"), os.path.join(MODEL, "checks.sv")]
+        code, out = build_and_run(self.dir, "lockwin_model_tb", sources)
+        self.assertNotEqual(code, 0, out)
+
+
 class OutputGate(Folder):
     """ringbuf, clkgate and outbuf with the gate checks: whole pulses from a right gate, the check's
     known answers on pulses the bench makes, and a gate without its retiming (a planted copy)."""

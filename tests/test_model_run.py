@@ -244,7 +244,8 @@ class Measures(unittest.TestCase):
         results["lor_n16"] = events((1e-6, "lock", 1), (2e-6, "ref_missing", 1), (2.04e-6, "lor", 1),
                                     (2.06e-6, "lock", 0), (2.5e-6, "band", 4), (3e-6, "ref_back", 1), (4e-6, "lock", 1))
         results["lor_n16"]["events"].insert(0, (1e-8, "band", 3))
-        results["oor_low"] = events((1e-6, "afc_err", 1))
+        for name in run.OOR_NAMES:
+            results[name] = events((1e-6, "afc_err", 1))
         results["oor_high"] = events((1e-6, "afc_err", 1), (2e-6, "lock", 1), (3e-6, "lock", 0))
         got, notes = run.figures(results)
         self.assertAlmostEqual(got["coldstart_us"], 4.0)
@@ -254,10 +255,21 @@ class Measures(unittest.TestCase):
         self.assertEqual(got["standby_search_steps"], 0)
         self.assertEqual(got["oor_afc_error"], 1)
         self.assertEqual(got["oor_false_locks"], 1)
-        # afc_err missing in one of the two: the flag figure fails
+        # afc_err missing in one of them: the flag figure fails; a lock just outside the range counts
         results["oor_low"] = events((1e-6, "afc_err", 0))
         got, _ = run.figures(results)
         self.assertEqual(got["oor_afc_error"], 0)
+        results["oor_low"] = events((1e-6, "afc_err", 1))
+        results["oor_high_p5"] = events((4e-6, "lock", 1), (5e-6, "lock", 0), (6e-6, "lock", 1))
+        got, _ = run.figures(results)
+        self.assertEqual(got["oor_afc_error"], 0)
+        self.assertEqual(got["oor_false_locks"], 3)
+        results["oor_high_p5"] = events((1e-6, "afc_err", 1))
+        # a scenario missing from the results is an error, not a pass
+        del results["oor_low_p10"]
+        with self.assertRaisesRegex(run.ModelError, "no oor_low_p10"):
+            run.figures(results)
+        results["oor_low_p10"] = events((1e-6, "afc_err", 1))
         # a cold start that never locks prints the time-out, a lower bound that fails the row
         results["coldstart_n12"] = events((1e-7, "pgood", 1), (1e-6, "afc_err", 1))
         got, notes = run.figures(results)
@@ -274,8 +286,8 @@ class Measures(unittest.TestCase):
         results = {f"coldstart_n{n}": cold(3e-6) for n in run.N_ALL}
         results["lor_n16"] = events((1e-6, "lock", 1), (2e-6, "ref_missing", 1), (2.04e-6, "lor", 1),
                                     (2.06e-6, "lock", 0), (3e-6, "ref_back", 1), (4e-6, "lock", 1))
-        results["oor_low"] = events((1e-6, "afc_err", 1))
-        results["oor_high"] = events((1e-6, "afc_err", 1))
+        for name in run.OOR_NAMES:
+            results[name] = events((1e-6, "afc_err", 1))
         got, _ = run.figures(results)
         self.assertAlmostEqual(got["coldstart_us"], 2.9)
         self.assertAlmostEqual(got["relock_us"], 1.0)

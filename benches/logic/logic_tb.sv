@@ -150,10 +150,12 @@ module logic_tb;
     .dcode6(dcode[6]), .dcode5(dcode[5]), .dcode4(dcode[4]), .dcode3(dcode[3]), .dcode2(dcode[2]), .dcode1(dcode[1]),
     .dcode0(dcode[0]), .dtc_en(dtc_en), .swal(swal));
 
+  integer chk_false;
   checks chk (.pgood(pgood), .ref_clk(ref_o), .fb(fb), .lock(lock), .lor(lor), .afc_err(afc_err), .vt_lo(vt_lo), .vt_hi(vt_hi),
     .gate_en(gate_en), .ring_en(ring_en), .fll_en(fll_en), .div_rstb(div_rstb), .clk_out(clk_out), .band(band), .dlsb(dlsb),
     .ndiv({ndiv1, ndiv0}), .ovr(ovr), .ref_lost(ref_lost & ~short_gap), .t_missing(t_missing), .t_ref(period),
-    .phase0(m.phase0), .t0(m.t0), .freq(m.freq), .failures(cfail));
+    .phase0(m.phase0), .t0(m.t0), .freq(m.freq), .delta(((^dut.u_ssc.dm) === 1'bx) ? 0.0 : dut.u_ssc.dm / 16777216.0), .failures(cfail),
+    .false_locks(chk_false));
 
   // ---- the reference: 50 % duty at `period`; ref_run low stops it low, the first missing rising
   // edge noted in t_missing ----

@@ -32,13 +32,12 @@
 //   - the end: once the last event is over (stby_req low), lock within END_NS = 12 us, held for 50
 //     periods (or afc_err, held, where the target lies outside the table).
 // Checks (each failure counted; the first few of each kind printed with their times):
-//   lock_freq    at each rising reference edge with lock high, the ring's mean frequency over the
-//                lock window (the LOCK_WIN = 16 reference periods that end there, LOCKCFG's reset
-//                value: the periods the lock flag is counted over) within 0.1 % of the profile's mean
-//                frequency over the same periods, N f_ref / (1 + delta) a period (N from ndiv, f_ref the
-//                case's reference, delta the logic's delta word dm 2^-24 as it was two periods before:
-//                the code leaves the logic a period after its accumulator takes delta and reaches the
-//                DTC's edges a period later; 0 in integer mode; the ring model's phase0, t0 and freq);
+//   lock_win     (model/checks.sv, printed as checks.lock_win) at each rising reference edge with lock
+//                high, the ring's mean frequency over the lock window (the LOCK_WIN = 16 reference
+//                periods that end there, LOCKCFG's reset value: the periods the lock flag is counted
+//                over) within 0.1 % of the profile's mean frequency over the same periods, N f_ref /
+//                (1 + delta) a period (delta the logic's delta word dm 2^-24 as it was two periods
+//                before; 0 in integer mode);
 //   ssc_helper   no helper pulse (fll_up or fll_dn rising) in SSC lock (lock and ssc_on high) more than
 //                HELPER_QUIET_NS = 2 us after the last event of the list above (a gap or a phase jump
 //                moves the reference beyond the dead zone: the helper's answer is the integer mode's);
@@ -72,7 +71,7 @@
 //                outside it (beyond the search's undecided windows, -2.4 .. +2.0 % at VL): afc_err by
 //                then, held, and no lock; in between: either, held. With the override in use, the
 //                band outputs equal the override code;
-//   the checks of model/checks.sv (lock_afc, band_hold, lock_freq at 1 %, gate_ring, fll_after_fb,
+//   the other checks of model/checks.sv (lock_afc, band_hold, lock_freq at 1 %, gate_ring, fll_after_fb,
 //   lor: given a loss of reference only for gaps of five periods or more that begin while locked,
 //   as logic_tb gives it) and the model's own assertions.
 //   gate_runt, gate_cut (model/checks.sv) judge every pulse at the model's clk_out (the output gate
@@ -83,7 +82,6 @@
 // and of checks.sv). Ends through $finish.
 module sweep_tb;
   localparam real END_NS = 12000.0;     // the end's time bound after the last event (head)
-  localparam real FREQ_TOL = 1e-3;      // lock_freq: 0.1 %
   localparam real BAND_TOL = 0.015;     // search_band: 1.5 %
   localparam real OUT_MARGIN = 0.03;    // afc_err required beyond 3 % outside the table
   localparam real HELPER_QUIET_NS = 2000.0;   // ssc_helper: helper pulses judged this long after an event
@@ -127,10 +125,12 @@ module sweep_tb;
     .dcode6(dcode[6]), .dcode5(dcode[5]), .dcode4(dcode[4]), .dcode3(dcode[3]), .dcode2(dcode[2]), .dcode1(dcode[1]),
     .dcode0(dcode[0]), .dtc_en(dtc_en), .swal(swal));
 
+  integer chk_false;
   checks chk (.pgood(pgood), .ref_clk(ref_o), .fb(fb), .lock(lock), .lor(lor), .afc_err(afc_err), .vt_lo(vt_lo), .vt_hi(vt_hi),
     .gate_en(gate_en), .ring_en(ring_en), .fll_en(fll_en), .div_rstb(div_rstb), .clk_out(clk_out), .band(band), .dlsb(dlsb),
     .ndiv({ndiv1, ndiv0}), .ovr(ovr), .ref_lost(chk_lost), .t_missing(t_missing), .t_ref(period),
-    .phase0(m.phase0), .t0(m.t0), .freq(m.freq), .failures(cfail));
+    .phase0(m.phase0), .t0(m.t0), .freq(m.freq), .delta(((^dut.u_ssc.dm) === 1'bx) ? 0.0 : dut.u_ssc.dm / 16777216.0), .failures(cfail),
+    .false_locks(chk_false));
 
   // ---- the case's random draws: $random on rs, seeded from +seed; the spread-spectrum requests' on rs2 ----
   integer seed, rs, rs2;
@@ -206,7 +206,7 @@ module sweep_tb;
     if (n_kind[kind] < 3) $display("  FAIL at %0.1f ns: %s: %s", $realtime, name, what);
     n_kind[kind] = n_kind[kind] + 1;
   endtask
-  localparam int K_FREQ = 0, K_FROZEN = 1, K_NOSEARCH = 2, K_AFC = 3, K_BAND = 4, K_STBY = 5,
+  localparam int K_FROZEN = 1, K_NOSEARCH = 2, K_AFC = 3, K_BAND = 4, K_STBY = 5,
                  K_RESTART = 6, K_END = 7, K_SSCH = 8, K_SSCE = 9;
 
   // ---- the sequencer's state, for the events' aim and the checks' context ----
@@ -235,48 +235,13 @@ module sweep_tb;
     endcase
   endfunction
 
-  // ---- check lock_freq: the ring's mean frequency over the lock window while lock is high ----
-  // The lock window: the LOCKCFG periods (LOCK_WIN, the register's reset value 16) that end at each
-  // rising reference edge at which lock is high; the ring's mean frequency over them, from its phase
-  // at their two ends, within FREQ_TOL of N f_ref. The window reaches back before the lock's rise:
-  // those are the periods the lock was counted over.
-  localparam int LOCK_WIN = 16;
-  real ph_hist [0:LOCK_WIN];
-  real t_hist [0:LOCK_WIN];
-  real d_hist [0:LOCK_WIN + 2];    // the logic's delta word read at each rising edge (the one its accumulator takes there)
-  integer n_hist = 0;
-  reg  lock_run = 0;           // lock has been high since the last rising reference edge
-  function automatic real ph_at(input real t);
-    return m.phase0 + m.freq * (t - m.t0);
-  endfunction
-  always @(negedge lock) lock_run = 0;
-  always @(negedge pgood) n_hist = 0;
-  always @(posedge ref_o) begin : freqwatch
-    real now, f, ft, fp;
-    integer k;
-    now = $realtime * 1e-9;
-    for (k = LOCK_WIN; k > 0; k--) begin
-      ph_hist[k] = ph_hist[k - 1];
-      t_hist[k] = t_hist[k - 1];
-    end
-    ph_hist[0] = ph_at(now); t_hist[0] = now;
-    for (k = LOCK_WIN + 2; k > 0; k--) d_hist[k] = d_hist[k - 1];
-    d_hist[0] = ((^dut.u_ssc.dm) === 1'bx) ? 0.0 : dut.u_ssc.dm / 16777216.0;
-    if (d_hist[0] > SSC_DELTA_MAX)
-      fail(K_SSCE, "ssc_entry", $sformatf("the delta word at %0.4f %%, beyond the profile's 0.5 %%", d_hist[0] * 100.0));
-    if (n_hist <= LOCK_WIN + 2) n_hist = n_hist + 1;
-    if (lock_run && lock === 1'b1 && n_hist > LOCK_WIN + 2) begin
-      // the profile's mean frequency over the window: the period that ends at edge j runs at
-      // N f_ref / (1 + the delta read two edges before j)
-      fp = 0.0;
-      for (k = 2; k < LOCK_WIN + 2; k++) fp = fp + 1.0 / (1.0 + d_hist[k]);
-      ft = target_now() * fp / LOCK_WIN;
-      f = (ph_hist[0] - ph_hist[LOCK_WIN]) / (t_hist[0] - t_hist[LOCK_WIN]);
-      if (!(ft > 0.0) || f < ft * (1.0 - FREQ_TOL) || f > ft * (1.0 + FREQ_TOL))
-        fail(K_FREQ, "lock_freq", $sformatf("lock high with the ring at %0.4f MHz over the lock window (%0d periods), the profile's %0.4f MHz (%+0.3f %%; N f_ref %0.4f MHz)",
-             f / 1e6, LOCK_WIN, ft / 1e6, ft > 0.0 ? (f / ft - 1.0) * 100.0 : 0.0, target_now() / 1e6));
-    end
-    lock_run = (lock === 1'b1);
+  // ---- the lock flag's frequency over the lock window: model/checks.sv's lock_win (its head), on the
+  // logic's delta word (dm 2^-24) as the checks are connected above; here the delta word's own bound ----
+  always @(posedge ref_o) begin : deltawatch
+    real d;
+    d = ((^dut.u_ssc.dm) === 1'bx) ? 0.0 : dut.u_ssc.dm / 16777216.0;
+    if (d > SSC_DELTA_MAX)
+      fail(K_SSCE, "ssc_entry", $sformatf("the delta word at %0.4f %%, beyond the profile's 0.5 %%", d * 100.0));
   end
 
   // ---- bench state: restarts pending, no search expected ----

@@ -40,7 +40,7 @@ module gate_model_tb;
   checks chk (.pgood(1'b0), .ref_clk(1'b0), .fb(1'b0), .lock(1'b0), .lor(1'b0), .afc_err(1'b0),
     .vt_lo(1'b0), .vt_hi(1'b0), .gate_en(en), .ring_en(1'b1), .fll_en(1'b0), .div_rstb(1'b0),
     .clk_out(clk_out), .band(5'd3), .dlsb(1'b0), .ndiv(2'd3), .ovr(1'b0), .ref_lost(1'b0),
-    .t_missing(0.0), .t_ref(20e-9), .phase0(phase0), .t0(t0), .freq(freq), .failures(failures));
+    .t_missing(0.0), .t_ref(20e-9), .phase0(phase0), .t0(t0), .freq(freq), .delta(0.0), .failures(failures), .false_locks());
 
   always @(ck) ck_edges = ck_edges + 1;
   always @(posedge clk_out) pulses_seen = pulses_seen + 1;

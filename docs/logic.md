@@ -95,8 +95,8 @@ From the release of reset, in reference periods (20 ns):
 | ring_en high; the search starts T_RING later | T_RING = 8 (160 ns) | the ring's start 0.12 to 0.21 us from ring_en with the bias up (t_ring); vref's recovery (0.6 to 1.1 us, t_vref) is not waited for: vtsw's search divider drives the vl and vh nodes within 2.5 mV of vref's levels while vt_lo or vt_hi is high (the vtsw cell's sheet). Before the search divider the search waited T_VREF = 60 periods (1.2 us) from bias_en; T_VREF is now only the standby exit's wait where standby turned the bias off |
 | band search | 1.2 to 2.2 us in the directed bench (below) | the races, below |
 | divider released (falling ref edge); fll_en once fb has given FB_EDGES = 2 edges | 1 to 2 periods | divider's first edge 2.1 to 2.2 divn input cycles after release (divider bench); pfd_dz has no power-up state, so the helper waits for fb |
-| helper alone until silent for SILENT_N = 4 periods, then ss_en | the helper's pull-in | |
-| lock after LOCKCFG = 16 silent periods with ss_en | 0.32 us | |
+| helper alone until silent for SILENT_N = 2 periods, then ss_en (the helper stays on) | the helper's pull-in | the hand-over is no frequency check (below) |
+| lock after LOCKCFG = 16 silent periods with ss_en, the sampled phase captured and settled | at least HO_SETTLE = 60 periods (1.2 us) from ss_en | lockdet's waits (below) |
 | gate_en on the first lock | | the gate opens last |
 
 ### The band search (afc)
@@ -156,25 +156,40 @@ first edge then lands within -0.24 .. +0.14 of a period of a rising ref edge, in
 0.64 after one. Helper pulses become one-period events (a toggle flop on each pulse line, sampled
 mid-period).
 
-- Hand-over: ss_en once the helper has been silent for SILENT_N = 4 periods (phase inside the dead
-  zone, frequency within 2 DZ/(SILENT_N Tref), under 3.8 % at DZ = 1.5 ns: under half the reference
-  harmonics' spacing). The helper stays on and pulls while the sub-sampling loop captures (the
-  thesis's dynamic hand-over, section 5.6).
-- Fight (the design review's false lock: a sub-sampling lock point just outside the dead zone, the
-  helper and the pumps holding against each other; or a sub-sampling loop that has not captured):
-  FIGHT_N = 4 helper events in one direction, with none in the other between them, while ss_en is
-  high, however far apart they come (16 in consecutive periods before: at a lock point just outside
-  the dead zone the cell's pulses come and go, and the model with the cell's narrowest pulse held the
-  loop in the hand-over for good; see "The dead zone's edge" below).
-  With RETRY_MAX retries (default 0): ss_en drops, the helper alone pulls in, and the hand-over
-  waits for SILENT_LONG = 16 silent periods (frequency within 0.94 %). A fight past the retries is a
-  static one, and the helper stands aside (fll_en low, ss_en high): the sub-sampling loop holds the
-  right harmonic and settles on its own lock point. The default takes the first fight as static: in
-  the model at tt (N = 10) a retry cost about 1 us of the cold start's 5 us, and handed over to the
-  same lock point, since the helper stops at its dead zone's edge. A restart, standby, a loss of reference or a cycle
-  slip (below) brings the helper back. With the helper aside its detector is off (pfd_dz and fll_cp share
-  fll_en), so no period of it counts as silent by itself: the watch of fb against ref (below) stands in
-  for the detector from the next period.
+- Hand-over: ss_en once the helper has been silent for SILENT_N = 2 periods. The phase then lies
+  inside the dead zone, which bounds the frequency only to 2 DZ/(SILENT_N Tref) (some 11 % at
+  ss_hot's 2.1 to 2.2 ns dead zone): the hand-over is no frequency check. The helper stays on and
+  pulls while the sub-sampling loop captures (the thesis's dynamic hand-over, section 5.6), and leaves
+  the loop only where that loop has captured (the fight, below).
+- The sampled phase (phwatch, on ph_cmp's sign of the held voltage, taken on each rising ref edge
+  while ss_en is high and the spread-spectrum mode is idle): a captured loop holds its sampled phase,
+  and the sign stays, or flips at random where the lock point lies within the noise of ph_cmp's trip; a
+  loop that has not captured slips by N e ring cycles a period (e the ring's error), and the sign runs
+  in turn for about 1 / (2 N e) periods. phwatch gives: flip (any change), beat (a change that ends a
+  steady pair of runs, each RUN_L = 4 or longer and neither over twice the other: it sees every beat
+  with runs of 4 or more, a ring within 0.78 % of N f_ref at N = 16 and 1.25 % at N = 10; a faster one
+  is the dead zone's and the settling waits' to catch), xing (a change that ends a run of CROSS_L = 8
+  or more, not a beat's: a capture's swing ending) and the runs' lengths.
+- Fight (a sub-sampling lock point just outside the dead zone, the helper and the pumps holding
+  against each other): FIGHT_N = 4 helper events in one direction, with none in the other between
+  them, while ss_en is high, however far apart they come, counted from FIGHT_ARM = 16 periods after
+  ss_en, and only while the sampled phase stands: ph_cmp's sign unchanged for FIGHT_HOLD = 16 periods
+  or twice the run that its last change ended (at most FIGHT_MAX = 48), and no beat (a beat clears the
+  count of events). Helper events one way are also what a helper pulling a ring in against an
+  uncaptured loop gives; with this rule the helper is not set aside then (at ss_hot on transistors it
+  was, 0.8 % off, and the sub-sampling loop alone never captured). With RETRY_MAX retries (default 0):
+  ss_en drops, the helper alone pulls in, and the hand-over waits for SILENT_LONG = 16 silent periods.
+  A fight past the retries is a static one, and the helper stands aside (fll_en low, ss_en high): the
+  sub-sampling loop, captured, settles on its own lock point. A restart, standby, a loss of reference,
+  a cycle slip (below), or, before lock, a beat of the sampled phase (a phase that only stood for a
+  while: the helper had been holding the ring's frequency) brings the helper back (S_FLL). With the helper aside its detector is off (pfd_dz and
+  fll_cp share fll_en), so no period of it counts as silent by itself: the watch of fb against ref
+  (below) and the sampled phase stand in for it.
+- Noise: the rules are the noiseless loop's, which is what the benches simulate. A lock point within
+  the sampled noise of ph_cmp's trip flips the sign at random: beat and xing then come seldom (two long
+  runs in a row, or a run of 8, by chance), but the fight's calm may not come, the helper stays in, and
+  the pull-in's bound (T_PULL) ends the start in afc_err. Not run: ngspice's devices are silent in
+  transient, and the model is noiseless.
 - Cycle slips (lockdet, fb domain), watched in every locked period and while the helper stands aside
   in S_SS (seq's mon, carried on from S_SS into S_LOCKED): the ref edges counted in each fb period,
   less one, are summed; in lock the sum stays within -1 .. +1, and +-2 (fb and ref two periods apart)
@@ -189,16 +204,24 @@ mid-period).
   period away (divn's output is high for 3 of its 5 to 8 counts). With the helper aside, moved restarts lock's settling wait (SS_SETTLE), and in S_LOCKED takes
   lock down to S_SS: no crossing over the 30 periods bounds the ring's mean error to 1 / 30, 3.3 %,
   below the spacing of the reference's harmonics (6.25 % at N = 16, 10 % at N = 10), so the
-  sub-sampling loop cannot be flagged locked on a neighbouring harmonic. A finer check is out of the
-  logic's reach: with the helper aside the logic sees only fb against ref, whose resolution over W
-  periods is 1 / W (0.1 % would take 1000 periods).
+  sub-sampling loop cannot be flagged locked on a neighbouring harmonic. The finer check is the
+  sampled phase's (phwatch, above): fb against ref alone resolves 1 / W over W periods (0.1 % would
+  take 1000 periods), while ph_cmp's sign sees the ring slip against the sampling edges N times as fast.
 
 ### Lock and loss of reference (lockdet)
 
-lock rises after LOCKCFG silent periods with ss_en and SS_SETTLE = 30 periods since the
-sub-sampling loop's last disturbance: ss_en's rise, a helper event, the helper's standing aside, or,
-while it stands aside, a crossing of fb's edges over ref's (moved, above)
-(the settling wait counted from ss_en's rise alone before, below). Loss of reference is counted on fb: a 2-bit Gray count of ref edges is
+lock rises after LOCKCFG silent periods with ss_en and once the sub-sampling loop has captured and
+settled, on three counts: SS_SETTLE = 30 periods since its last disturbance (ss_en's rise, a helper
+event, the helper's standing aside, or, while it stands aside, a crossing of fb's edges over ref's:
+moved, above); since the sampled phase's last xing or beat, X_SETTLE = 16 periods after a xing and twice
+the beat's run after a beat (at most X_MAX = 48: a beat's next change falls inside the wait); and
+HO_SETTLE = 60 periods from ss_en's rise with the helper on (the sub-sampling loop pulls the ring in from
+the dead zone's bound with its pumps at their peak and the sampled phase on one side: some 40 periods of
+an unchanged sign at ff_cold, N = 12, while the ring swung from 0.3 % low to 0.26 % high). With the
+helper aside from the start (the relock after a short standby, the frequency kept) HO_SETTLE does not
+apply. The lock flag so rises on the ring's phase, not on the helper's dead zone alone: in the model's
+scenarios at the three corners the ring's mean frequency over the lock window lies within 0.1 % of N
+f_ref (model/checks.sv, lock_win). Loss of reference is counted on fb: a 2-bit Gray count of ref edges is
 sampled on each fb edge; MISS_N = 2 fb periods in a row without a change raise lor. lor rises at
 most three reference periods plus the dead zone after the first missing edge, lock falls with it
 (`lock = lock_q & ~lor`), fll_en and ss_en drop with it, and the band code, a ref-domain register,
@@ -741,6 +764,45 @@ What was run (by hand, 2026-12-22; Icarus 13 on the committed tt parameter set u
 | `vvp` logic_tb with the pull-in's bound (22 directed cases: edge_low added) | failures = 0; edge_low afc_err 10.1 us after pgood; the model's scenarios on the tt run's block figures: cold start 4.45 / 4.15 / 3.69 / 3.15 us, relock 0.959 us, oor_false_locks = 0, as before; `make ctrl-test` ctrl_failures = 0 (its forced false lock's pull-in inside the bound) |
 | the ring deck by hand, ring_en (through stopdly), gate_en and bias_en stepped down together | 24 runs (tt, ss_hot, ff_cold; 500 and 800 MHz; four phases of ck): every gck pulse whole, gck low at the end |
 
+### The lock flag and the helper's setting-aside on the sampled phase
+
+The flaw (docs/failures/logic-lock-flag-on-a-beating-ring.md): the hand-over after a few silent periods
+and the fight rule's first events set the helper aside before the sub-sampling loop had captured, and
+the lock flag had no frequency check finer than the crossing watch's 3.3 %; at ss_hot on transistors
+the flag rose on a ring some 0.76 % below 800 MHz. The benches that show it: model/checks.sv's lock_win
+(the ring's mean over the lock window within 0.1 % of N f_ref, or of the profile's mean in SSC), in the
+model's scenarios and both logic benches, and model/run.py's oor scenario at 1 and 0.5 % past each end of
+the tuning table besides 20 %. The mend: rtl/phwatch.sv and its use in fll_ctl and lockdet (above).
+
+What was run on the mended logic, by hand, 2026-12-23 (Icarus 13):
+- model/run.py, every scenario, with the DTC's table (the SSC scenarios too), at tt on the committed
+  parameter set (tests/cases/model_params_tt, tests/cases/model_dtc_tt) and at ss_hot and ff_cold on the
+  parameter sets and DTC tables that `signoff sim signoff/coreclk.toml model --corner C` measured on this
+  tree's cells:
+
+  | figure (model) | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | cold start, worst of N = 10 to 16 (us) | 4.65 (N = 14) | 4.83 (N = 14) | 4.55 (N = 12) |
+  | cold start at N = 10 / 12 / 14 / 16 (us) | 4.33 / 4.37 / 4.65 / 3.79 | 4.41 / 3.97 / 4.83 / 4.61 | 4.41 / 4.55 / 4.23 / 3.91 |
+  | relock after a 5 us standby, worst N (us) | 1.18 | 1.24 | 0.98 |
+  | lor flagged after (periods) | 2.98 | 2.95 | 2.09 |
+  | lock flags off N f_ref (lock_win, lock_freq), integer scenarios | 0 | 0 | 0 |
+  | out of range, 20 / 1 / 0.5 % past each end: afc_err, lock rises | all 6, 0 | all 6, 0 | all 6, 0 |
+
+  On the logic before (the same by-hand runs with the new checks, integer scenarios, tt and ss_hot):
+  false locks at N = 10 and 14 (tt) and 10, 14, 16 (ss_hot), and at 1 and 0.5 % past the ends 36 (tt)
+  and 22 (ss_hot) lock rises with afc_err in none of the four near cases. The SSC scenarios on the first
+  cut: the mode now runs its 230 us at every corner at N = 10 and 16 (at ss_hot, N = 16 it had stopped in
+  its start-up estimate); their figures are in signoff/pending.
+- The logic bench (benches/logic.py, LOGIC_SWEEP_WIDTH=3): failures = 0, listed_misses = 4 (one_gap,
+  with the helper aside at its gap; ssc_new_n's two checks and ssc_ovr_keep, on the DTC's first cut),
+  sweep_failures = 5 of 48 (seeds 11 32 38 43 48), reset_unknowns = 0; on the logic before, 1, 17, 35
+  and 0. The integer part's cold starts 3.91 to 4.76 us.
+- `make rtl` 4897 cells; `make reset-test` reset_unknowns = 0.
+- `make ctrl-test` (the crude loop of ctrl_tb.sv, no row reads it): ctrl_failures = 1, N = 10's cold
+  start 5.26 us against the bench's own 5 us (4.70 us on the logic before): the lock flag's 60 periods
+  from the hand-over on that loop's slower capture. Not changed.
+
 ### Not built yet, with what was found
 
 - A missing reference while the band search holds the divider, and in a race's first two periods (above).
@@ -752,13 +814,6 @@ What was run (by hand, 2026-12-22; Icarus 13 on the committed tt parameter set u
   lock kept, as before. The model moves the ring within one to three periods of a jump, before an event
   reaches the logic (two to three periods through pulse_catch), so no detector of the logic's drops lock
   in time for the sweep's checks; not changed.
-- The lock flag's 0.1 % over its window (the sweep's lock-settle class): in the cases read (seed 55 by a
-  trace of every period), the helper hands over with the ring 0.4 to 0.5 % off, outside the sub-sampling
-  loop's capture (vctrl swings at the beat, some 14 periods a cycle), and its phase crosses the dead zone
-  in some 30 silent periods, the settling wait; the flag rises as the crossing ends, and the helper's
-  next events bring the ring in. The logic sees the ring's phase only through the dead zone (3 ns wide);
-  a finer measure of the sub-sampling loop's phase (a comparator on the sampler's held voltage, as the
-  spread-spectrum mode's ph_cmp is to be) would tell a captured loop from a beating one.
 - The design's targets: cold start 3 us (3.15 us at tt, N = 16, the nearest) and relock 0.5 us (0.94 to
   1.00 us), as above.
 
@@ -786,14 +841,13 @@ logic with the swallow taken a period late (the planted fault tests/faults/ssc_s
 Listed misses: a case that fails on this logic stays in the bench; its failed checks print as
 `listed_misses = N` and are not counted in `failures` (the logic_bench row), and it stands in
 signoff/pending with its first failure (benches/logic.py LISTED_MISSES, by run; a listed line that
-reports N failed checks of the model's checks counts them too, as logic_tb does). Today: ssc_lor in both
-SSC runs, whose relock in integer mode raises lock with the ring off N f_ref (the integer mode's
-lock-settle class); ssc_cal in ssc_linear (one period 64 ppm over N f_ref in the calibration); and on the
-first cut one_gap and top_in_range (int) and ssc_entry, ssc_new_n, ssc_early and ssc_cal (ssc)
-(signoff/pending logic_dtc_first_cut). With the searches' doubling from four codes (the logic after
-these runs), the same bench by hand: failures = 0, listed_misses = 16 (ssc_cal on the first cut now
-reaches its gain, within 0.001 %, but every wrap steps fb - ref_d by 2.52 ns), sweep_failures = 35 of 48
-(the same seeds), reset_unknowns = 0.
+reports N failed checks of the model's checks counts them too, as logic_tb does). Today (the lock flag on
+the sampled phase, 2026-12-23): one_gap (int: the helper stands aside at its gap, after the relock before
+it ended in a static fight, so no stuck-dn guard acts and lock stands on a ring the missing edge did not
+move; signoff/pending logic_one_gap_aside), and on the first cut ssc_new_n (7 helper pulses and a period
+2889 ppm over after a new N in SSC mode) and ssc_ovr_keep (a wrap's period 146 ppm over) in ssc
+(signoff/pending logic_dtc_first_cut); ssc_linear lists none. top_in_range, ssc_entry, ssc_lor, ssc_early
+and ssc_cal, listed on the logic before, pass. The earlier runs below list what failed then.
 
 The sweep's cases carry ssc_en requests from a second random state, so a seed's integer events are as
 before. Its lock check is against the profile's frequency N f_ref / (1 + delta), and it adds ssc_helper
