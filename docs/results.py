@@ -65,6 +65,10 @@ def netlist_name(bench, recorded, mixed):
         return MIXED
     return NETLIST.get(recorded, recorded)
 DRAWN = ("ring_stage", "band_array", "isobuf")    # the drawn blocks, each with its own configuration
+# Rows whose figure is the analog core's supply alone (the loop bench meters the transistor blocks; the
+# logic, pll_ctrl, is standard cells outside it): both tables say so beside the figure.
+CORE_SUPPLY = {"power", "ssc_power"}
+CORE_NOTE = "analog core; logic not included"
 
 
 def short_source(bench, netlist):
@@ -95,6 +99,15 @@ def worst(row, values):
     return max(values, key=lambda value: badness(row, value[0]))
 
 
+def figure_text(row, got):
+    """A row's worst figure as the tables give it: value and unit, "not measured" for none, and for a
+    row of the analog core's supply alone (CORE_SUPPLY) the note that the logic is not in it."""
+    if not got:
+        return "not measured"
+    text = f"{got[0]:.4g} {row.get('unit', '')}"
+    return text + f" ({CORE_NOTE})" if row["name"] in CORE_SUPPLY else text
+
+
 def main(folder, name):
     limits = tomllib.load(open(os.path.join(ROOT, "signoff", "coreclk.limits.toml"), "rb"))
     values = {}
@@ -114,7 +127,7 @@ def main(folder, name):
         bar = " and ".join(f"{'at most' if k == 'max' else 'at least'} {row[k]:g}" for k in ("min", "max") if k in row)
         bench = row["figure"].split(".")[0]
         got = worst(row, values.get(row["name"], []))
-        figure = f"{got[0]:.4g} {row.get('unit', '')}" if got else "not measured"
+        figure = figure_text(row, got)
         where = got[1] if got else ""
         met = got is not None and badness(row, got[0]) <= 0
         key = f"coreclk:spec:{row['name']}"
@@ -379,7 +392,7 @@ def power_text(folder):
         lines.append(f"| {block} | " + " | ".join(f"{got[f'power_{block}_mw']:.3f}" for got in runs.values()) + " |")
     lines.append("| sum of the blocks | " + " | ".join(
         f"{sum(got[f'power_{b}_mw'] for b in names):.3f}" for got in runs.values()) + " |")
-    lines.append("| the core's supply (power_mw) | " + " | ".join(f"{got['power_mw']:.3f}" for got in runs.values()) + " |")
+    lines.append("| the analog core's supply (power_mw; the logic, pll_ctrl, not included) | " + " | ".join(f"{got['power_mw']:.3f}" for got in runs.values()) + " |")
     return "\n".join(lines)
 
 

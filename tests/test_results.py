@@ -45,6 +45,16 @@ class ShortSource(unittest.TestCase):
         self.assertEqual(results.short_source("flow", None), "flow bench")
 
 
+class FigureText(unittest.TestCase):
+    def test_the_core_supply_rows_say_the_logic_is_left_out(self):
+        power = {"name": "power", "unit": "mW", "max": 14}
+        self.assertEqual(results.figure_text(power, (12.12, "tt", "layout")),
+                         "12.12 mW (analog core; logic not included)")
+        self.assertIn("logic not included", results.figure_text({"name": "ssc_power", "unit": "mW"}, (13.0, "tt", "x")))
+        self.assertEqual(results.figure_text({"name": "jitter", "unit": "ps"}, (8.2, "ss_hot", "x")), "8.2 ps")
+        self.assertEqual(results.figure_text(power, None), "not measured")
+
+
 class Budget(unittest.TestCase):
     NOTE = "* ngspice CPU of this bench: {} s in {} runs (wall time {} s)\n"
 
@@ -336,7 +346,7 @@ class PowerByBlock(unittest.TestCase):
             self.assertIn("| block | ss_hot (mW) | tt (mW) |", text)
             self.assertIn("| ring | 2.000 | 2.500 |", text)
             self.assertIn("| sum of the blocks | 3.000 | 3.750 |", text)
-            self.assertIn("| the core's supply (power_mw) | 5.900 | 6.800 |", text)
+            self.assertIn("| the analog core's supply (power_mw; the logic, pll_ctrl, not included) | 5.900 | 6.800 |", text)
             self.assertNotIn("sample", text)
 
     def test_missing_or_differing_blocks_fail(self):

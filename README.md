@@ -74,7 +74,7 @@ attempts are in `signoff/pending`; the datasheet has the long form of this table
 | ref_spur | at most -35 dBc | -54.46 dBc | ff_cold | transistors, extracted | met |
 | ref_spur_mismatch | at most -35 dBc | -59.15 dBc | tt sample 2 | transistors, extracted | met |
 | no_runt | at least 45 % | 48.48 % | ff_cold | transistors, schematic | met |
-| power | at most 14 mW | 12.12 mW | tt | transistors, extracted | met |
+| power | at most 14 mW | 12.12 mW (analog core; logic not included) | tt | transistors, extracted | met |
 | lor_drop | at most 4 periods | 3.036 periods | ff_cold | model | met |
 | lor_freeze | at most 0 changes | 0 changes | tt | model | met |
 | standby_skips_search | at most 0 steps | 0 steps | tt | model | met |
@@ -197,17 +197,21 @@ and VH at vref's levels, so vref's recovery is not waited for), three reference 
 race is clear (the divider's release latency never biases a decision, it only lengthens a race), then
 the final adjacent-band step at VH through the dummy LSB cell; the divider released, the helper
 enabled once the divider has given edges (its detector has no power-up state); the sub-sampling loop
-when the helper has been silent four periods; lock after LOCKCFG silent periods and 30 periods since
-the loop's last disturbance (a helper pulse, the hand-over, the helper set aside after a fight); the
-output gate last. In the model at the three corners the cold start takes 3.2 to 4.8 µs (the design's
-target of 3 µs is not met) and the relock after a short standby 0.96 to 1.00 µs (its target of 0.5 µs
-is not met); docs/logic.md has the split.
+when the helper has been silent two periods, the helper staying on until the sub-sampling loop has
+captured (it stands aside only from a captured loop that it fights: ph_cmp's sign of the held voltage
+standing still, rtl/phwatch.sv); lock after LOCKCFG silent periods, once the sampled phase says that the
+loop has captured and settled (no beat of ph_cmp's sign, waits after its last crossing, 60 periods from
+the hand-over), so that the flag rises on the ring's phase (within 0.1 % of N f_ref over the lock window
+in the model's runs); the output gate last. In the model at the three corners (by hand on this tree,
+docs/logic.md) the cold start takes 3.8 to 4.8 µs (the design's target of 3 µs is not met) and the
+relock after a short standby 0.94 to 1.24 µs (its target of 0.5 µs is not met).
 Standby keeps bias, vref, the codes and vctrl, stops the ring, and leaves with no band search
 once the loop has locked; a standby taken before the first lock leads back to the full start (the
 band search). Loss of reference is counted on the divided ring clock: lock falls, lor rises and the
 band code freezes within four reference periods; on its return the IP relocks without a band search.
-One missing reference edge while locked drops lock too (the helper's pump moved the ring by about
-1 % before its guard stopped it), and the loop settles again before lock. Every request (recal, a
+One missing reference edge while locked with the helper on drops lock too (the helper's pump moved
+the ring by about 1 % before its guard stopped it), and the loop settles again before lock; with the
+helper aside the missing edge moves nothing, and lock stands. Every request (recal, a
 new N, standby) is kept until it is carried out, a new N reaches the divider only once lock has
 fallen, and the band search stops when the sequencer leaves it. With the helper set aside (its
 detector off) the logic watches fb against ref: lock waits its settling from the last crossing of
@@ -215,9 +219,10 @@ fb's edges over ref's (a bound of 3.3 % over the 30 periods, below the reference
 slip of two periods brings the helper back. A race of the band search that runs near its target counts
 a loss of reference within four periods, and the search starts again on the reference's return; pgood
 falling with the gate open cuts no pulse (the ring's enable falls late, through stopdly, while the gate's
-retiming closes it); a pull-in that finds no lock within 5 us (a target just outside the range, inside
-the band search's undecided window) ends in afc_err (docs/logic.md). The logic bench
-runs 29 directed cases (22 of the integer mode, 7 of the spread-spectrum mode; a failing case stays in
+retiming closes it); a pull-in that finds no lock within 250 reference periods (5 us at 50 MHz: a target just outside the
+range, where the ring stands at its band's end short of it; in the model at 0.5 and 1 % past each end of
+the tuning table at the three corners, afc_err and no lock) ends in afc_err (docs/logic.md). The logic bench
+runs 30 directed cases (22 of the integer mode, 8 of the spread-spectrum mode; a failing case stays in
 as a listed miss, counted apart: benches/logic.py) and a seeded sweep of 48 scenarios around the model
 (`make sweep-logic`: 144); the failed seeds, the listed misses and the logic's invariants not built yet
 are listed in signoff/pending. The

@@ -916,6 +916,12 @@ specification reads it; `failures` stays the deterministic cases' count), and ea
 first failure. The gate's checks (gate_runt, gate_cut) judge every pulse at the model's clk_out.
 
 What was run (Icarus 13, run by hand on the machine beside other work):
+- On the tree with the lock flag on the sampled phase (the logic of commit aa6eed9; the sweep's lock
+  window check now model/checks.sv's lock_win, the same check; seeds 1 to 144, LOGIC_SWEEP_WIDTH=4, by
+  hand, 2026-12-23, 1351 CPU-s for the sweep): failures = 0, listed_misses = 4, reset_unknowns = 0,
+  sweep_failures = 15 of 144 (98 on the logic before): 9 over the lock window (11 32 43 50 94 115 130 135
+  140), 1 more than 1 % off in a period (38), 4 edge cases ending in afc_err inside the table (79 106 122
+  133: the pull-in's bound), and seed 48 (ssc_helper). signoff/pending lists them by class.
 - On the logic before the changes above (the tree of commit b74c7bb's logic, with the sweep as it was
   then: the lock check over each reference period), seeds 1 to 48, two at a time (7 min 19 s, 853
   CPU-s): sweep_failures = 29 of 48. The failed cases looked like the faults the review named: a lock
