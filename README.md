@@ -294,6 +294,14 @@ from its runs' own logs, failures and cases not run included:
   N, 8 reference phases and standbys of 0.5, 5 and 20 us (288 cases, `docs/sweeps/model.md`).
 - `make sweep-n`: the whole transistor loop at tt at N = 10, 12, 14 and 16 from the band that the
   logic's search picks (`docs/sweeps/n.md`).
+- `make loop-logic`: the whole transistor core with the real logic pll_ctrl acting during the run
+  (rtl/*.sv in Icarus inside ngspice through d_cosim; the loop_logic bench, which no row reads), at
+  ss_hot unless CORNER is given: from the band that the logic's search picks (written as its band
+  override in S_BIAS; `FROM=cold` for the whole start with the search), through the helper, the
+  hand-over and the fight rule to lock and 36 periods after it; it prints the times of pgood,
+  fll_en, ss_en, the helper's set-aside and lock, and the ring's frequency error after lock and at
+  the run's end (its configuration of its own, `benches/loop_logic.toml`, outside signoff/ so that CI
+  does not run it; its record: `docs/sweeps/loop-logic.md`).
 - `make sweep-mismatch`: 30 fixed-seed mismatch samples at tt of the band overlap and of the locked
   loop's spur and lock (`docs/sweeps/mismatch.md`; its recorded run was stopped at the session's
   time, and the samples that did not finish read "not run").
@@ -307,9 +315,11 @@ layout/NAME.tcl             the drawn blocks (ring_stage, band_array, isobuf), o
 sim/                        below the benches and the model: runner.py (the plain ngspice runner) and
                             params.py (the one reader of the block benches' params.txt)
 benches/                    command benches run by signoff: vco.py, pll.py (model and loop benches),
-                            blocks.py (the model's parameters), loop.py, gate.py, bias.py, logic.py, flow.py,
+                            blocks.py (the model's parameters), loop.py, loop_logic.py (the core with
+                            the logic in the run), gate.py, bias.py, logic.py, flow.py,
                             and the drawn blocks' stage.py, bands.py, iso.py;
-                            benches/logic/ the logic's SystemVerilog benches; benches/lib/ the drivers
+                            benches/logic/ the logic's SystemVerilog benches; benches/lib/ the drivers;
+                            benches/decks/ plain decks that a bench fills in (loop_logic.sp)
 benches/behavioural/        behavioural views of every block and the behavioural loop deck
 rtl/                        the logic pll_ctrl (SystemVerilog), one module a file
 flow/                       the logic through the kit's stock OpenROAD flow: run.sh, config.mk,
