@@ -12,6 +12,22 @@ ngspice; schematic = every block by its schematic; model = the real-number model
 logic, the loop's equations and the noise budget, with every block figure measured on the
 transistors at the same corner. A figure names the run that made it.
 
+### The whole run of commit 73c00b9
+
+The whole run of `.ci/run` on a clean clone of commit 73c00b9 (2026-12-22, empty HOME, 8 cores). Its verdict was SIGNOFF OPEN (exit 0), 34 of 50 items: the misses
+are 16 rows of the spread-spectrum mode, each on signoff/pending with its figures (the DTC's first cut
+misses its step and INL rows, the mode's model rows follow from them, and the transistor loop's SSC
+rows are not built yet). The integer mode's rows held with the DTC in the reference path at its code
+16: the cold start 4.45 / 4.87 / 3.77 us at tt / ss_hot / ff_cold, the relock 0.959 / 0.999 / 0.959
+us; the phase step's pair (120 ps) at every corner, the model and the transistors 18.21 / 1.51 / 8.06 %
+apart on settling and 0.22 / 1.75 / 12.03 % on overshoot (the rows' bar 20 %). The corners locked at
+0.33, 2.04 and 6.22 ppm, 0.87, 0.56 and 2.08 ps peak to peak, spurs -64.19, -65.85 and -54.46 dBc; the
+mismatch samples' spurs -62.92, -59.15 and -62.79 dBc. Every fault was caught (4 of 4, the faults
+check 1352 s), and the drawn blocks' configurations passed (664, 193 and 314 s, beside coreclk's). The
+run took 4388 s in all (coreclk's sign-off 4322 s: its spec check 2970 s, its faults 1352 s; the build
+and the tests some 66 s), over CI's aim and over the integer mode's ngspice core-minutes (signoff/pending
+ssc_cost).
+
 ### The whole run of commit 5fc6ada
 
 The README's narrative of it (at commit 3f956fc):
