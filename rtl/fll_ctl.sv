@@ -87,6 +87,7 @@ module fll_ctl #(
   output logic quiet,       // this period counts, and carries no helper event
   output logic ss_req,      // hand-over
   output logic fight,
+  output logic stir,        // a helper event while the sampled phase moves (its sign changed within calm_need)
   output logic retry_ok,
   output logic lock_cut,    // fb domain: a missing reference edge seen while locked (drops the lock pin)
   output logic missed       // ref domain: the same, seen by the reference domain (stuck_r2)
@@ -214,5 +215,11 @@ module fll_ctl #(
       calm_need <= (last2 > 7'(FIGHT_MAX)) ? 6'(FIGHT_MAX) : ((last2 < 7'(FIGHT_HOLD)) ? 6'(FIGHT_HOLD) : last2[5:0]);
     end else if (calm != 6'h3f) calm <= calm + 1'b1;
   assign fight    = ss_on && (n_same == 6'(FIGHT_N)) && (calm >= calm_need);
+  // stir: a helper event while ph_cmp's sign has changed within the last calm_need periods. At a lock
+  // point by the dead zone's edge the pulses come with the sampled phase standing (a fight, or a lone
+  // pulse); one that comes while it moves is a helper pulling a ring that the sub-sampling loop does not
+  // hold (a reference phase step beyond the dead zone: in the logic sweep's seed 38, tt, the helper's dn
+  // pulses took the ring 4 % low within two periods, lock high throughout): the sequencer drops lock.
+  assign stir     = ss_on && counting && (up_ev || dn_ev) && (calm < calm_need);
   assign retry_ok = (retries != 2'(RETRY_MAX));
 endmodule

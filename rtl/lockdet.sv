@@ -58,7 +58,6 @@ module lockdet #(
   input  logic       div_rstb,   // the divider's release (low: held, fb stopped)
   input  logic       beat,       // phwatch: the sampled phase beats (the sub-sampling loop has not captured)
   input  logic       xing,       // phwatch: the sampled phase crossed ph_cmp's trip after a long stand on one side
-  input  logic [5:0] span,       // phwatch: the run that the last beat or xing ended
   output logic       lock_ok,    // ref domain
   output logic       lor_fb,     // fb domain
   output logic       lor_ref,    // lor_fb synchronised to ref
@@ -77,10 +76,14 @@ module lockdet #(
   //            settling time (333 to 387 ns to 2 %, transistor loop and model at tt: 17 to 19 periods).
   //   x_age    since the sampled phase last crossed ph_cmp's trip after standing on one side (phwatch's
   //            xing, a run of CROSS_L = 8 or more) or beat (phwatch's beat, a steady pair of runs):
-  //            X_SETTLE = 16 after a crossing, twice the beat's run after a beat (at most X_MAX = 48), so
-  //            that a beat's next crossing, which comes after about one run, falls inside the wait. A
-  //            crossing is the end of a capture's swing; a beat is a ring that slips against the
-  //            sampling edges, N e ring cycles a period (e its error).
+  //            X_SETTLE = 16 after a crossing, X_MAX = 48 after a beat. A crossing is the end of a
+  //            capture's swing; a beat is a ring that slips against the sampling edges, N e ring cycles a
+  //            period (e its error), and the loop that captures after it may first carry its phase across
+  //            most of the detector's characteristic, on one side of the trip throughout: in the logic
+  //            sweep (seeds 32 and 115, tt) a run of 29 and of 22 periods after a beat, the ring's mean
+  //            frequency 0.1 % off N f_ref over the lock window at its end, while twice the beat's run
+  //            (14 and 18, the wait before) had passed. X_MAX covers such an approach, and a beat's next
+  //            crossing, which comes after about one run, falls inside it.
   //   ho_age   HO_SETTLE = 60 from ss_en's rise with the helper on: the hand-over leaves the ring within
   //            the helper's dead zone alone, and the sub-sampling loop pulls it in from there with its
   //            pumps at their peak, the sampled phase on one side of the trip throughout (the model at
@@ -104,8 +107,6 @@ module lockdet #(
     else if (!ss_on || resettle || ev || (aside && !aside_q) || (aside && moved)) ss_age <= '0;
     else if (ss_age != 6'(SS_SETTLE)) ss_age <= ss_age + 1'b1;
   logic [5:0] x_age, x_need;
-  logic [6:0] twice;
-  assign twice = {span, 1'b0};
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       x_age  <= '0;
@@ -113,9 +114,12 @@ module lockdet #(
     end else if (!ss_on || resettle) begin
       x_age  <= '0;
       x_need <= 6'(X_SETTLE);
-    end else if (beat || xing) begin
+    end else if (beat) begin
       x_age  <= '0;
-      x_need <= (twice > 7'(X_MAX)) ? 6'(X_MAX) : ((twice < 7'(X_SETTLE)) ? 6'(X_SETTLE) : twice[5:0]);
+      x_need <= 6'(X_MAX);
+    end else if (xing) begin
+      x_age  <= '0;
+      x_need <= 6'(X_SETTLE);
     end else if (x_age != 6'h3f) x_age <= x_age + 1'b1;
   logic [6:0] ho_age;
   always_ff @(posedge ref_clk or negedge rst_n)

@@ -22,7 +22,6 @@
 //         0.78 % of N f_ref at N = 16 and 1.25 % at N = 10; a faster one is the dead zone's to see (a ring
 //         that far off drifts through it within the settling waits) and the crossing watch's (lockdet).
 //   xing  a change that ends a run of CROSS_L = 8 or more, not a beat's: a capture's swing ending.
-//   span  the run that the last beat ended (0 after a xing): lockdet waits twice that after a beat.
 //   last  the run that the last change ended: fll_ctl's calm waits twice that.
 // On the model's runs at tt, N = 14 (the logic before this watch), the uncaptured loop gave runs of 4 to
 // 13 periods at 0.2 to 0.7 % off, and the capture one last crossing as it settled.
@@ -42,7 +41,6 @@ module phwatch #(
   output logic       beat,   // a change that ends a steady pair of runs (below)
   output logic       xing,   // a change that ends a run of CROSS_L or more, not a beat's
   output logic       flip,   // any change
-  output logic [5:0] span,   // the run that the last beat ended (0 after a xing; saturating at 63)
   output logic [5:0] last    // the run that the last change ended (saturating at 63)
 );
   logic       c_q;
@@ -62,7 +60,6 @@ module phwatch #(
       beat      <= 1'b0;
       xing      <= 1'b0;
       flip      <= 1'b0;
-      span      <= '0;
     end else begin
       c_q  <= cmp;
       beat <= 1'b0;
@@ -72,7 +69,6 @@ module phwatch #(
         start     <= '0;
         run       <= '0;
         prev      <= '0;
-        span      <= '0;
       end else if (start != 2'd2) begin
         start <= start + 1'b1;
         run   <= 6'd1;
@@ -82,8 +78,6 @@ module phwatch #(
         flip <= 1'b1;
         beat <= steady;
         xing <= !steady && (run >= 6'(CROSS_L));
-        if (steady) span <= run;
-        else if (run >= 6'(CROSS_L)) span <= '0;
         prev <= run;
         run  <= 6'd1;
       end

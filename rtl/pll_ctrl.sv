@@ -157,14 +157,14 @@ module pll_ctrl #(
 
   // ---- helper ----
   logic beat, ph_cross, ph_flip;   // phwatch, below
-  logic [5:0] ph_span, ph_last;
-  logic fll_req, ss_q, up_ev, dn_ev, quiet, ss_req, fight, retry_ok, fight_ack, retry_clr, lor_fb;
+  logic [5:0] ph_last;
+  logic fll_req, ss_q, up_ev, dn_ev, quiet, ss_req, fight, stir, retry_ok, fight_ack, retry_clr, lor_fb;
   logic aside, mon, slip_ref, moved, lock_q, lock_cut, missed, resettle, fll_blank;
   fll_ctl #(.SILENT_N(SILENT_N), .SILENT_LONG(SILENT_LONG), .FIGHT_N(FIGHT_N), .RETRY_MAX(RETRY_MAX)) u_fll (
     .ref_clk(ref_clk), .rst_n(rst_n), .fll_up(fll_up), .fll_dn(fll_dn),
     .fll_req(fll_req), .blank(fll_blank), .ss_on(ss_q), .lor_fb(lor_fb), .fb(fb), .locked(lock_q), .retry_clr(retry_clr),
     .fight_ack(fight_ack), .beat(beat), .flip(ph_flip), .last_run(ph_last), .fll_en(fll_en), .up_ev(up_ev), .dn_ev(dn_ev), .quiet(quiet),
-    .ss_req(ss_req), .fight(fight), .retry_ok(retry_ok), .lock_cut(lock_cut),
+    .ss_req(ss_req), .fight(fight), .stir(stir), .retry_ok(retry_ok), .lock_cut(lock_cut),
     .missed(missed));
 
   // ---- lock and loss of reference ----
@@ -172,7 +172,7 @@ module pll_ctrl #(
   lockdet u_lock (
     .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .ss_on(ss_q), .quiet(quiet | aside), .ev(up_ev | dn_ev), .aside(aside),
     .lockcnt(lockcnt), .lor_arm(lor_arm), .lor_wide(lor_wide), .lor_narrow(afc_narrow),
-    .div_rstb(div_rstb), .beat(beat), .xing(ph_cross), .span(ph_span), .lock_ok(lock_ok),
+    .div_rstb(div_rstb), .beat(beat), .xing(ph_cross), .lock_ok(lock_ok),
     .lor_fb(lor_fb), .lor_ref(lor_ref), .mon(mon), .resettle(resettle), .slip_ref(slip_ref),
     .moved(moved));
 
@@ -202,7 +202,7 @@ module pll_ctrl #(
   // ---- the sampled phase's watch (ph_cmp): a beat of the ring against the sampling edges ----
   // watched while the sub-sampling loop runs and the spread-spectrum mode is idle (its probes and its
   // trip tracking move the sample on purpose)
-  phwatch u_ph (.ref_clk(ref_clk), .rst_n(rst_n), .cmp(cmp), .on(ss_q & ~ssc_busy), .beat(beat), .xing(ph_cross), .flip(ph_flip), .span(ph_span), .last(ph_last));
+  phwatch u_ph (.ref_clk(ref_clk), .rst_n(rst_n), .cmp(cmp), .on(ss_q & ~ssc_busy), .beat(beat), .xing(ph_cross), .flip(ph_flip), .last(ph_last));
 
   // ---- standby ----
   logic st_allow, st_active, st_ring_off, st_bias_off, st_done, st_short;
@@ -217,7 +217,7 @@ module pll_ctrl #(
     .afc_done(afc_done), .afc_err(afc_err_s), .afc_busy(afc_busy), .afc_div_hold(afc_div_hold),
     .afc_vt_lo(afc_vt_lo), .afc_vt_hi(afc_vt_hi), .afc_band(afc_band), .afc_dlsb(afc_dlsb),
     .afc_start(afc_start), .afc_run(afc_run), .pull_err(pull_err), .n_load(n_load), .fbcnt(fbcnt),
-    .ss_req(ss_req), .fight(fight), .missed(missed), .resettle(resettle), .retry_ok(retry_ok),
+    .ss_req(ss_req), .fight(fight), .stir(stir), .missed(missed), .resettle(resettle), .retry_ok(retry_ok),
     .fight_ack(fight_ack), .aside(aside), .mon(mon), .slip_ref(slip_ref), .moved(moved_use), .beat(beat),
     .retry_clr(retry_clr),
     .lock_ok(lock_ok), .lor_ref(lor_ref), .lor_arm(lor_arm),

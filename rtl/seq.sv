@@ -32,12 +32,14 @@
 //            from the last crossing of fb's edges over ref's (lockdet's moved), and a slip of two
 //            periods, or a beat of the sampled phase (phwatch: the sub-sampling loop has not captured
 //            after all), takes the loop back to the helper (S_FLL).
-//   S_LOCKED lock high; the output gate opens the first time (gate_en last). A helper pulse does
-//            not drop lock: with a soft dead zone, a lock point within picoseconds of its edge gives
-//            sporadic pulses of nearly no width, and one just outside it a persistent fight
-//            (fll_ctl's fight: FIGHT_N pulses one way with none the other way between them) while the
-//            sub-sampling loop holds the ring at N f_ref. A fight in lock sets the helper aside
-//            (fll_en low) with lock kept. The cycle-slip watch (mon) runs in every locked period: fb
+//   S_LOCKED lock high; the output gate opens the first time (gate_en last). A helper pulse that
+//            comes while the sampled phase stands does not drop lock: with a soft dead zone, a lock point
+//            within picoseconds of its edge gives sporadic pulses of nearly no width, and one just outside
+//            it a persistent fight (fll_ctl's fight: FIGHT_N pulses one way with none the other way
+//            between them) while the sub-sampling loop holds the ring at N f_ref. A fight in lock sets
+//            the helper aside (fll_en low) with lock kept. A helper pulse while the sampled phase moves
+//            (fll_ctl's stir: ph_cmp's sign changed within its calm wait) is a helper pulling a ring that
+//            the sub-sampling loop does not hold: lock falls to S_SS, to settle again. The cycle-slip watch (mon) runs in every locked period: fb
 //            slipping two periods against ref takes the loop back to the helper (S_FLL, lock low).
 //            With the helper aside it is the guard, with the crossing watch: fb's edges crossing
 //            ref's (the ring off N f_ref, or the reference's phase moved) take lock down to S_SS.
@@ -101,6 +103,7 @@ module seq #(
   // fll_ctl
   input  logic          ss_req,
   input  logic          fight,
+  input  logic          stir,        // fll_ctl: a helper event while the sampled phase moves
   input  logic          missed,      // fll_ctl: a missing reference edge seen while locked
   output logic          resettle,    // lockdet: the settling wait and the silent count start again
   input  logic          retry_ok,
@@ -193,12 +196,14 @@ module seq #(
                 else if (fight && retry_ok) nst = S_FLL;
                 else if (lock_ok) nst = S_LOCKED;
       // lock falls, and the helper pulls again, when fb slips two periods against ref (mon watches in
-      // every period of S_LOCKED, with the helper on or aside)
+      // every period of S_LOCKED, with the helper on or aside); a helper pulse while the sampled phase
+      // moves (stir) takes lock down to S_SS, to settle again,
       // and a missing reference edge seen while locked (missed: the helper's pump moved vctrl until
       // the stuck-dn guard stopped it) takes lock down to S_SS, to settle again
       // and, with the helper aside, a crossing of fb's edges over ref's (the ring off N f_ref, or the
       // reference's phase moved) takes lock down to S_SS to settle again
       S_LOCKED: if (slip_ref && mon) nst = S_FLL;
+                else if (stir) nst = S_SS;
                 else if (missed) nst = S_SS;
                 else if (aside && moved) nst = S_SS;
       S_ERR:    ;
