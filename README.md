@@ -203,8 +203,8 @@ enabled once the divider has given edges (its detector has no power-up state); t
 when the helper has been silent two periods, the helper staying on until the sub-sampling loop has
 captured (it stands aside only from a captured loop that it fights: ph_cmp's sign of the held voltage
 standing still, rtl/phwatch.sv); lock after LOCKCFG silent periods, once the sampled phase says that the
-loop has captured and settled (no beat of ph_cmp's sign, waits after its last crossing, 60 periods from
-the hand-over), so that the flag rises on the ring's phase (within 0.1 % of N f_ref over the lock window
+loop has captured and settled (no beat of ph_cmp's sign, waits after its last crossing or beat, 60
+periods from the hand-over), so that the flag rises on the ring's phase (within 0.1 % of N f_ref over the lock window
 in the model's runs); the output gate last. In the model at the three corners (by hand on this tree,
 docs/logic.md) the cold start takes 3.8 to 4.8 µs (the design's target of 3 µs is not met) and the
 relock after a short standby 0.94 to 1.24 µs (its target of 0.5 µs is not met).

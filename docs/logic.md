@@ -180,7 +180,10 @@ mid-period).
   was, 0.8 % off, and the sub-sampling loop alone never captured). With RETRY_MAX retries (default 0):
   ss_en drops, the helper alone pulls in, and the hand-over waits for SILENT_LONG = 16 silent periods.
   A fight past the retries is a static one, and the helper stands aside (fll_en low, ss_en high): the
-  sub-sampling loop, captured, settles on its own lock point. A restart, standby, a loss of reference,
+  sub-sampling loop, captured, settles on its own lock point. In lock, a helper event while the sampled
+  phase moves (fll_ctl's stir: ph_cmp's sign changed within the fight's calm wait) is a helper pulling a
+  ring that the sub-sampling loop does not hold, and lock falls to S_SS (a lone pulse, or a fight, with
+  the sampled phase standing keeps lock, as above). A restart, standby, a loss of reference,
   a cycle slip (below), or, before lock, a beat of the sampled phase (a phase that only stood for a
   while: the helper had been holding the ring's frequency) brings the helper back (S_FLL). With the helper aside its detector is off (pfd_dz and
   fll_cp share fll_en), so no period of it counts as silent by itself: the watch of fb against ref
@@ -213,8 +216,11 @@ mid-period).
 lock rises after LOCKCFG silent periods with ss_en and once the sub-sampling loop has captured and
 settled, on three counts: SS_SETTLE = 30 periods since its last disturbance (ss_en's rise, a helper
 event, the helper's standing aside, or, while it stands aside, a crossing of fb's edges over ref's:
-moved, above); since the sampled phase's last xing or beat, X_SETTLE = 16 periods after a xing and twice
-the beat's run after a beat (at most X_MAX = 48: a beat's next change falls inside the wait); and
+moved, above); since the sampled phase's last xing or beat, X_SETTLE = 16 periods after a xing and
+X_MAX = 48 after a beat (the loop that captures after a beat may first carry its phase across most of
+the detector's characteristic with the sign unchanged: 29 and 22 periods in the logic sweep's seeds 32
+and 115, where twice the beat's run, the wait before, had passed with the ring 0.1 % off over the lock
+window; a beat's next change falls inside the wait too); and
 HO_SETTLE = 60 periods from ss_en's rise with the helper on (the sub-sampling loop pulls the ring in from
 the dead zone's bound with its pumps at their peak and the sampled phase on one side: some 40 periods of
 an unchanged sign at ff_cold, N = 12, while the ring swung from 0.3 % low to 0.26 % high). With the
@@ -803,17 +809,42 @@ What was run on the mended logic, by hand, 2026-12-23 (Icarus 13):
   start 5.26 us against the bench's own 5 us (4.70 us on the logic before): the lock flag's 60 periods
   from the hand-over on that loop's slower capture. Not changed.
 
+### The lock's wait after a beat, and a helper pulse in lock
+
+The flaw (docs/failures/logic-lock-on-the-approach-after-a-beat.md): in the logic sweep, lock rose on a
+capture's approach after a beat (seeds 32 and 115, 0.10 to 0.12 % off over the lock window), and stayed
+high while the helper pulled the ring 4 % away after a reference phase jump (seed 38). The mend (commit
+9320a19): lockdet waits X_MAX = 48 periods after a beat; fll_ctl's stir (a helper event while ph_cmp's
+sign changed within the fight's calm wait) drops lock to S_SS.
+
+What was run on it, by hand, 2026-12-24 (Icarus 13):
+- model/run.py, every scenario, on the parameter sets of the section above (tt on the committed set,
+  ss_hot and ff_cold on `signoff sim`'s): every figure of that section's table the same (cold start
+  4.65 / 4.83 / 4.55 us, relock 1.18 / 1.24 / 0.98 us, no lock flag off N f_ref, afc_err at every
+  out-of-range target with no lock rise).
+- `make sweep-logic` (LOGIC_SWEEP_WIDTH=4): failures = 0, listed_misses = 4, reset_unknowns = 0,
+  sweep_failures = 13 of 144 (11 38 43 48 50 79 94 106 122 130 133 135 140; 32 and 115 now pass, no seed
+  newly failed); signoff/pending gives each by its cause. The logic bench alone: sweep_failures = 4 of 48
+  (11 38 43 48).
+- `make rtl` 4928 cells, no warning; `make reset-test` reset_unknowns = 0; `make ctrl-test`:
+  ctrl_failures = 1, as before (N = 10's cold start 5.26 us on that crude loop).
+
 ### Not built yet, with what was found
 
 - A missing reference while the band search holds the divider, and in a race's first two periods (above).
   A search whose divider runs through its settles would let lor be counted there: the race's rule holds
   for any first-edge offset under one divided period, with a wider undecided window at VH (-2.1 ..
   +2.1 % against -1.6 .. +1.4 %), and the helper would start from fb's phase wherever it lies.
-- Lock falling on a frequency error while locked with the helper on: a reference phase jump beyond the
-  dead zone gives helper events in consecutive periods, and the fight rule sets the helper aside with
-  lock kept, as before. The model moves the ring within one to three periods of a jump, before an event
-  reaches the logic (two to three periods through pulse_catch), so no detector of the logic's drops lock
-  in time for the sweep's checks; not changed.
+- Lock falling on a reference phase jump while locked. With the helper on, a jump beyond the dead zone
+  gives helper events; one that comes while the sampled phase moves now drops lock (stir, above), but the
+  model moves the ring within one to three periods of a jump, before an event reaches the logic (two to
+  three periods through pulse_catch): in the logic sweep's seed 38 (tt, a jump of 0.38 of a period) lock
+  now falls three periods after the jump, and the periods before stay flagged more than 1 % off (lock
+  high on a ring off by more than 0.1 % in 6 periods, 54 before). With the helper aside, or in the
+  spread-spectrum mode, a jump that leaves ph_cmp's sign where it was, or that moves only one of fb's
+  edges across a ref edge (the crossing watch needs both), is seen by nothing until the loop's swing
+  crosses back, some 10 to 20 periods later (seeds 43 50 94 130 135 140): ph_cmp's one sign cannot say
+  how far the sampled phase moved. Not changed.
 - The design's targets: cold start 3 us (3.15 us at tt, N = 16, the nearest) and relock 0.5 us (0.94 to
   1.00 us), as above.
 
@@ -916,6 +947,11 @@ specification reads it; `failures` stays the deterministic cases' count), and ea
 first failure. The gate's checks (gate_runt, gate_cut) judge every pulse at the model's clk_out.
 
 What was run (Icarus 13, run by hand on the machine beside other work):
+- On the tree with the lock's wait of X_MAX after a beat and stir (commit 9320a19; `make sweep-logic`,
+  LOGIC_SWEEP_WIDTH=4, 2026-12-24, 1231 CPU-s for the sweep): failures = 0, listed_misses = 4,
+  reset_unknowns = 0, sweep_failures = 13 of 144: a relock at a 92 MHz reference whose approach outlasted
+  the waits (11), a reference phase jump while locked (38 43 50 94 130 135 140), the pull-in's bound in
+  four edge cases (79 106 122 133), and seed 48 (ssc_helper). signoff/pending lists them by cause.
 - On the tree with the lock flag on the sampled phase (the logic of commit aa6eed9; the sweep's lock
   window check now model/checks.sv's lock_win, the same check; seeds 1 to 144, LOGIC_SWEEP_WIDTH=4, by
   hand, 2026-12-23, 1351 CPU-s for the sweep): failures = 0, listed_misses = 4, reset_unknowns = 0,
