@@ -8,6 +8,10 @@
 #   make logic         benches/logic.py: the self-checking logic bench around the model, its seeded
 #                      scenario sweep (benches/logic/sweep_tb.sv), then the reset test; prints
 #                      failures, sweep_failures and reset_unknowns
+#   make noise-model   model/noise.py: the coldstart scenario (cold start and relock at N = 10 to 16) at
+#                      MODEL_PARAMS with white noise on the held voltage at ph_cmp's decisions, at
+#                      NOISE_SIGMAS_MV (mV rms) over NOISE_SEEDS; the worst times and the misses of the
+#                      5 us and 1.5 us bounds a sigma (a study: no row reads it; docs/sweeps/noise-model.md)
 #   make coldstart-plot  docs/plots/coldstart_tt.png (band code, vctrl and lock against time at tt);
 #                      needs RUN="command, commit, date" naming the run, as `make plots` does
 #   make ssc-plot      docs/plots/ssc_spectrum.png (the 800 MHz fundamental in a 120 kHz RBW with and
@@ -17,8 +21,11 @@
 MODEL_PARAMS ?= tests/cases/model_params_tt
 STEP_PS      ?= 30
 MODEL_DTC    ?= tests/cases/model_dtc_tt/dtc.csv
+NOISE_SIGMAS_MV ?= 0,5,10,20,50
+NOISE_SEEDS  ?= 1,2,3,4,5,6,7,8
+NOISE_JOBS   ?= 4
 
-.PHONY: model model-step logic sweep-logic coldstart-plot ssc-plot
+.PHONY: model model-step logic sweep-logic noise-model coldstart-plot ssc-plot
 
 model: ## the model's scenarios around the logic at MODEL_PARAMS (default the committed tt set)
 	@command -v iverilog >/dev/null || { echo "model: iverilog is not on PATH"; exit 1; }
@@ -34,6 +41,11 @@ logic: ## the self-checking logic bench around the model, its seeded sweep, and 
 
 sweep-logic: ## the logic bench with its seeded sweep over seeds 1 to 144 (the bench itself runs 1 to 48)
 	LOGIC_SWEEP_CASES=144 $(PYTHON) benches/logic.py
+
+noise-model: ## the model's cold start and relock with noise on the sampled phase (a study; MODEL_PARAMS, NOISE_SIGMAS_MV, NOISE_SEEDS)
+	@command -v iverilog >/dev/null || { echo "noise-model: iverilog is not on PATH"; exit 1; }
+	$(PYTHON) model/noise.py --params $(MODEL_PARAMS)/params.txt --tuning $(MODEL_PARAMS)/tuning.csv \
+	  --folder build/noise-model --sigmas-mv $(NOISE_SIGMAS_MV) --noise-seeds $(NOISE_SEEDS) --jobs $(NOISE_JOBS)
 
 coldstart-plot: deps ## docs/plots/coldstart_tt.png from the model's cold start at N = 16 (needs RUN=...)
 	@[ -n "$(RUN)" ] || { echo "coldstart-plot: say which run makes it: make coldstart-plot RUN=\"command, commit, date\""; exit 1; }

@@ -75,15 +75,15 @@ module lockdet #(
   //            nearest crossing and moves its phase by up to half a ring period, with overshoot, over its
   //            settling time (333 to 387 ns to 2 %, transistor loop and model at tt: 17 to 19 periods).
   //   x_age    since the sampled phase last crossed ph_cmp's trip after standing on one side (phwatch's
-  //            xing, a run of CROSS_L = 8 or more) or beat (phwatch's beat, a steady pair of runs):
-  //            X_SETTLE = 16 after a crossing, X_MAX = 48 after a beat. A crossing is the end of a
+  //            xing, a run of CROSS_L = 8 or more) or beat (phwatch's beat, two steady pairs of runs in
+  //            a row): X_SETTLE = 16 after a crossing, X_MAX = 48 after a beat. A crossing is the end of a
   //            capture's swing; a beat is a ring that slips against the sampling edges, N e ring cycles a
   //            period (e its error), and the loop that captures after it may first carry its phase across
   //            most of the detector's characteristic, on one side of the trip throughout: in the logic
-  //            sweep (seeds 32 and 115, tt) a run of 29 and of 22 periods after a beat, the ring's mean
-  //            frequency 0.1 % off N f_ref over the lock window at its end, while twice the beat's run
-  //            (14 and 18, the wait before) had passed. X_MAX covers such an approach, and a beat's next
-  //            crossing, which comes after about one run, falls inside it.
+  //            sweep (seed 115, tt) a run of 22 periods after a beat, the ring's mean frequency 0.1 % off
+  //            N f_ref over the lock window at its end, where twice the beat's run (18, the wait before)
+  //            had passed. X_MAX covers such an approach, and a beat's next crossing, which comes after
+  //            about one run, falls inside it.
   //   ho_age   HO_SETTLE = 60 from ss_en's rise with the helper on: the hand-over leaves the ring within
   //            the helper's dead zone alone, and the sub-sampling loop pulls it in from there with its
   //            pumps at their peak, the sampled phase on one side of the trip throughout (the model at

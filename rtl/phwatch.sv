@@ -13,14 +13,19 @@
 // Outputs, each a one-period pulse at a change of cmp (the run that ends there: its length, counted in
 // reference periods and saturating at 63):
 //   flip  any change.
-//   beat  a change that ends a steady pair of runs: the run that ends and the one before it both RUN_L
-//         = 4 periods or longer, neither over twice the other. The sampled phase has stood RUN_L periods
-//         on each side of the crossing in turn, at a steady rate: a beat's runs. A captured loop does not
-//         do that: its settling crosses once or twice as it decays, and a random flip near the offset
-//         gives two long runs in a row with the chance of a fair coin's 2^-(2 RUN_L - 2), 1/64, a run
-//         pair. It sees every beat with runs of RUN_L or more, delta <= 1 / (2 RUN_L): a ring within
-//         0.78 % of N f_ref at N = 16 and 1.25 % at N = 10; a faster one is the dead zone's to see (a ring
-//         that far off drifts through it within the settling waits) and the crossing watch's (lockdet).
+//   beat  a change that ends the second of two steady pairs of runs in a row: three runs in turn, each
+//         RUN_L = 4 periods or longer and neither of each pair over twice the other. The sampled phase
+//         has stood RUN_L periods on each side of the crossing in turn, at a steady rate: a beat's runs.
+//         A captured loop does not do that: its settling crosses once or twice as it decays. Noise: a lock
+//         value within the sampled noise of ph_cmp's offset flips the sign at random, and a single steady
+//         pair then comes by chance some 7.5 times in 1000 periods (a fair coin's runs; 3.3 at a bias of
+//         0.7), two in a row 0.9 times in 1000 (0.5): with one pair taken for a beat, the model with
+//         white noise of 10 to 20 mV rms on the held voltage (ph_cmp.sv's study option) went back to the
+//         helper from a captured loop and its cold start passed 5 us in 13 of 120 runs; with two, in none
+//         (docs/logic.md). It sees every beat with runs of RUN_L or more, delta <= 1 / (2 RUN_L): a ring
+//         within 0.78 % of N f_ref at N = 16 and 1.25 % at N = 10, from its third run on; a faster one is
+//         the dead zone's to see (a ring that far off drifts through it within the settling waits) and the
+//         crossing watch's (lockdet).
 //   xing  a change that ends a run of CROSS_L = 8 or more, not a beat's: a capture's swing ending.
 //   last  the run that the last change ended: fll_ctl's calm waits twice that.
 // On the model's runs at tt, N = 14 (the logic before this watch), the uncaptured loop gave runs of 4 to
@@ -38,12 +43,12 @@ module phwatch #(
   input  logic       rst_n,
   input  logic       cmp,
   input  logic       on,
-  output logic       beat,   // a change that ends a steady pair of runs (below)
+  output logic       beat,   // a change that ends the second steady pair of runs in a row (below)
   output logic       xing,   // a change that ends a run of CROSS_L or more, not a beat's
   output logic       flip,   // any change
   output logic [5:0] last    // the run that the last change ended (saturating at 63)
 );
-  logic       c_q;
+  logic       c_q, st_q;    // st_q: the change that started this run ended a steady pair
   logic [1:0] start;
   logic [5:0] run, prev;    // the running run's length, the last one's (0: none yet)
   assign last = prev;
@@ -54,6 +59,7 @@ module phwatch #(
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       c_q       <= 1'b0;
+      st_q      <= 1'b0;
       prev      <= '0;
       start     <= '0;
       run       <= '0;
@@ -69,6 +75,7 @@ module phwatch #(
         start     <= '0;
         run       <= '0;
         prev      <= '0;
+        st_q      <= 1'b0;
       end else if (start != 2'd2) begin
         start <= start + 1'b1;
         run   <= 6'd1;
@@ -76,8 +83,9 @@ module phwatch #(
         if (run != 6'h3f) run <= run + 1'b1;
       end else begin
         flip <= 1'b1;
-        beat <= steady;
-        xing <= !steady && (run >= 6'(CROSS_L));
+        beat <= steady && st_q;
+        st_q <= steady;
+        xing <= !(steady && st_q) && (run >= 6'(CROSS_L));
         prev <= run;
         run  <= 6'd1;
       end
