@@ -207,7 +207,10 @@ loop has captured and settled (no beat of ph_cmp's sign, waits after its last cr
 periods from the hand-over), so that the flag rises on the ring's phase (within 0.1 % of N f_ref over the lock window
 in the model's runs); the output gate last. In the model at the three corners (by hand on this tree,
 docs/logic.md) the cold start takes 3.8 to 4.8 µs (the design's target of 3 µs is not met) and the
-relock after a short standby 0.94 to 1.24 µs (its target of 0.5 µs is not met).
+relock after a short standby 0.94 to 1.24 µs (its target of 0.5 µs is not met). Those model runs leave
+the DTC out of the reference path; with its first cut in the path the cold start at ss_hot is 5.35 µs
+(N = 16), and the transistor core's own start from cold there locked 5.27 µs after pgood (signoff/pending,
+model_integer_dtc).
 Standby keeps bias, vref, the codes and vctrl, stops the ring, and leaves with no band search
 once the loop has locked; a standby taken before the first lock leads back to the full start (the
 band search). Loss of reference is counted on the divided ring clock: lock falls, lor rises and the
@@ -292,7 +295,7 @@ from its runs' own logs, failures and cases not run included:
 
 - `make sweep-logic`: the logic bench with its seeded scenario sweep over seeds 1 to 144 (CI runs
   1 to 48); its record is docs/logic.md's sweep section and its failed seeds signoff/pending's rows
-  (run by hand on commit 4a64f12's tree, not from a committed log).
+  (run by hand on commit 2ae827a's tree, not from a committed log).
 - `make sweep-model`: the model's cold start, relock and invariants at tt, ss_hot and ff_cold, every
   N, 8 reference phases and standbys of 0.5, 5 and 20 us (288 cases, `docs/sweeps/model.md`).
 - `make sweep-n`: the whole transistor loop at tt at N = 10, 12, 14 and 16 from the band that the
@@ -305,6 +308,10 @@ from its runs' own logs, failures and cases not run included:
   fll_en, ss_en, the helper's set-aside and lock, and the ring's frequency error after lock and at
   the run's end (its configuration of its own, `benches/loop_logic.toml`, outside signoff/ so that CI
   does not run it; its record: `docs/sweeps/loop-logic.md`).
+- `make noise-model`: the model's cold start and relock at MODEL_PARAMS with white noise of 0 to 50 mV
+  rms on the held voltage at ph_cmp's decisions (model/noise.py; 8 noise seeds, N = 10 to 16): the worst
+  times and the runs over 5 us and 1.5 us a noise level (`docs/sweeps/noise-model.md`, written by hand
+  from its runs' output at the three corners; the benches of the sign-off are noiseless).
 - `make sweep-mismatch`: 30 fixed-seed mismatch samples at tt of the band overlap and of the locked
   loop's spur and lock (`docs/sweeps/mismatch.md`; its recorded run was stopped at the session's
   time, and the samples that did not finish read "not run").
@@ -328,7 +335,8 @@ rtl/                        the logic pll_ctrl (SystemVerilog), one module a fil
 flow/                       the logic through the kit's stock OpenROAD flow: run.sh, config.mk,
                             constraint.sdc, and the hooks post_cts.tcl and corners.tcl
 model/                      the real-number model (*.sv), its scenarios (run.py), the loop's equations
-                            (loop.py), the noise budget (budget.py)
+                            (loop.py), the noise budget (budget.py), the study of the sampled phase
+                            under noise (noise.py)
 measure/                    the measurements the benches compute, the netlist checks and the merge of
                             an extraction's parallel fingers; tests/ their tests; tests/faults/
                             the planted faults (patches applied to a copy)

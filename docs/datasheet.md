@@ -80,6 +80,15 @@ the run named in the marker:
 | band-search steps after standby | 0 | 0 | 0 |
 <!-- /STARTUP -->
 
+These model figures leave the DTC out of the reference path (the model's integer scenarios run without
+it; the core has it in every mode). With the DTC's first-cut table at ss_hot in the model's path the cold
+start at N = 16 is 5.35 µs, over the 5 µs row, and the whole transistor core's own start from cold at
+ss_hot (`make loop-logic FROM=cold`, the real logic, N = 16) locked 5.27 µs after pgood, through a static
+fight of the helper against the sub-sampling loop that the first cut's two edges set up there
+(signoff/pending, model_integer_dtc; docs/sweeps/loop-logic.md). The model with white noise of up to
+50 mV rms on the sampled voltage (`make noise-model`, docs/sweeps/noise-model.md) kept every cold start
+within 5 µs at the three corners, and two relocks of 480 took 1.62 and 1.66 µs.
+
 The same times over reference phases, standby lengths and every N at each corner are in
 `docs/sweeps/model.md` (`make sweep-model`), of an earlier tree (its head names the run; not run again
 on this one).

@@ -165,10 +165,11 @@ mid-period).
   while ss_en is high and the spread-spectrum mode is idle): a captured loop holds its sampled phase,
   and the sign stays, or flips at random where the lock point lies within the noise of ph_cmp's trip; a
   loop that has not captured slips by N e ring cycles a period (e the ring's error), and the sign runs
-  in turn for about 1 / (2 N e) periods. phwatch gives: flip (any change), beat (a change that ends a
-  steady pair of runs, each RUN_L = 4 or longer and neither over twice the other: it sees every beat
-  with runs of 4 or more, a ring within 0.78 % of N f_ref at N = 16 and 1.25 % at N = 10; a faster one
-  is the dead zone's and the settling waits' to catch), xing (a change that ends a run of CROSS_L = 8
+  in turn for about 1 / (2 N e) periods. phwatch gives: flip (any change), beat (a change that ends the
+  second of two steady pairs of runs in a row: three runs in turn, each RUN_L = 4 or longer, neither of
+  each pair over twice the other; it sees every beat with runs of 4 or more, a ring within 0.78 % of
+  N f_ref at N = 16 and 1.25 % at N = 10, from its third run; a faster one is the dead zone's and the
+  settling waits' to catch; one pair alone comes by chance under noise, below), xing (a change that ends a run of CROSS_L = 8
   or more, not a beat's: a capture's swing ending) and the runs' lengths.
 - Fight (a sub-sampling lock point just outside the dead zone, the helper and the pumps holding
   against each other): FIGHT_N = 4 helper events in one direction, with none in the other between
@@ -188,11 +189,19 @@ mid-period).
   while: the helper had been holding the ring's frequency) brings the helper back (S_FLL). With the helper aside its detector is off (pfd_dz and
   fll_cp share fll_en), so no period of it counts as silent by itself: the watch of fb against ref
   (below) and the sampled phase stand in for it.
-- Noise: the rules are the noiseless loop's, which is what the benches simulate. A lock point within
-  the sampled noise of ph_cmp's trip flips the sign at random: beat and xing then come seldom (two long
-  runs in a row, or a run of 8, by chance), but the fight's calm may not come, the helper stays in, and
-  the pull-in's bound (T_PULL) ends the start in afc_err. Not run: ngspice's devices are silent in
-  transient, and the model is noiseless.
+- Noise: the benches are noiseless (ngspice's devices are silent in transient, and the model is
+  noiseless). A lock point within the sampled noise of ph_cmp's trip flips the sign at random: a steady
+  pair of runs then comes by chance some 7.5 times in 1000 periods, two in a row 0.9 times, a run of 8
+  about 4 times. The study `make noise-model` (model/noise.py: the model's cold start and relock with
+  white Gaussian noise on the held voltage at each of ph_cmp's decisions) gives the figures in
+  docs/sweeps/noise-model.md: with a single pair taken for a beat, a chance beat took a captured loop
+  with the helper aside back to the helper, and the cold start passed 5 us in some runs at 10 mV rms and
+  more; with two pairs in a row, no cold start passed 5 us and no relock 1.5 us at tt up to 50 mV rms.
+  What the study leaves out: the noise is white (the sampled phase's own noise, the loop's in-band part,
+  is correlated), its level on the chip is not known (the held voltage's slope, some 3.2 mV a ps at tt,
+  times a few ps of sampled phase error gives some 10 to 25 mV), and a static fight under noise (the
+  fight's calm needs the sign unchanged for 16 periods or more) was met only where the helper's charge
+  held the sampled phase away from the trip.
 - Cycle slips (lockdet, fb domain), watched in every locked period and while the helper stands aside
   in S_SS (seq's mon, carried on from S_SS into S_LOCKED): the ref edges counted in each fb period,
   less one, are summed; in lock the sum stays within -1 .. +1, and +-2 (fb and ref two periods apart)
@@ -829,6 +838,20 @@ What was run on it, by hand, 2026-12-24 (Icarus 13):
 - `make rtl` 4928 cells, no warning; `make reset-test` reset_unknowns = 0; `make ctrl-test`:
   ctrl_failures = 1, as before (N = 10's cold start 5.26 us on that crude loop).
 
+Then the beat as two steady pairs in a row (commit 2ae827a; docs/failures/logic-chance-beat-under-noise.md):
+with noise on the held voltage one pair came by chance and took a captured loop back to the helper.
+What was run on it, by hand, 2026-12-24:
+- model/run.py, every scenario, at the three corners as above (the SSC scenarios too, with each corner's
+  DTC table): every integer figure the same as on commit 9320a19's logic; the SSC figures the same as on
+  commit c8891b0's logic at tt (run beside it on the committed set) and as signoff/pending's SSC rows
+  (the whole run of commit 2c09421) at ss_hot and ff_cold.
+- `make noise-model` at the three corners (docs/sweeps/noise-model.md): no cold start over 5 us in 480
+  runs (0 to 50 mV rms, 8 noise seeds, N = 10 to 16); relocks over 1.5 us in 2 (1.62 us at ss_hot, 20 mV;
+  1.66 us at tt, 50 mV). On commit 9320a19's logic: see that record.
+- `make sweep-logic` (LOGIC_SWEEP_WIDTH=4): failures = 0, listed_misses = 4, reset_unknowns = 0,
+  sweep_failures = 13 of 144 (11 32 38 43 50 79 94 106 122 130 133 135 140: 32 fails again, 48 passes).
+- `make rtl` 4949 cells, no warning; `make test` passed.
+
 ### Not built yet, with what was found
 
 - A missing reference while the band search holds the divider, and in a race's first two periods (above).
@@ -947,6 +970,11 @@ specification reads it; `failures` stays the deterministic cases' count), and ea
 first failure. The gate's checks (gate_runt, gate_cut) judge every pulse at the model's clk_out.
 
 What was run (Icarus 13, run by hand on the machine beside other work):
+- On the tree with the beat as two steady pairs in a row (commit 2ae827a; `make sweep-logic`,
+  LOGIC_SWEEP_WIDTH=4, 2026-12-24, 1455 CPU-s for the sweep): failures = 0, listed_misses = 4,
+  reset_unknowns = 0, sweep_failures = 13 of 144: 11, 32 (lock on a capture's approach after a beat of
+  uneven runs, which the two-pair beat does not see), the seven reference phase jumps while locked, the
+  four edge cases at the pull-in's bound; seed 48 passes. signoff/pending lists them by cause.
 - On the tree with the lock's wait of X_MAX after a beat and stir (commit 9320a19; `make sweep-logic`,
   LOGIC_SWEEP_WIDTH=4, 2026-12-24, 1231 CPU-s for the sweep): failures = 0, listed_misses = 4,
   reset_unknowns = 0, sweep_failures = 13 of 144: a relock at a 92 MHz reference whose approach outlasted

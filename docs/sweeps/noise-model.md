@@ -1,0 +1,46 @@
+# make noise-model: the model's cold start and relock with noise on the sampled phase
+
+`make noise-model` (mk/model.mk; model/noise.py) runs model/run.py's coldstart scenario (power-good to
+lock at N = 10, 12, 14 and 16 with run.py's fixed seeds, a 5 us standby, the relock) with white Gaussian
+noise of SIGMA volts rms added to the held voltage at each of ph_cmp's decisions (model/ph_cmp.sv,
++cmp_noise_v; off in every other bench), for each SIGMA over 8 noise seeds: 32 runs a SIGMA. It prints the
+worst cold start and relock of a SIGMA's runs and how many of them miss the specification's bounds (cold
+start within 5 us, relock within 1.5 us; a run with no lock is a miss). No row reads it: the benches of
+the sign-off are noiseless. What it leaves out: the noise is white and lumped at the comparator (the
+sampled phase's own noise is partly the loop's in-band noise, which is correlated from period to
+period), and its level on the chip is not known; the held voltage's slope at lock, some 3.2 mV a ps at
+tt (the detector's sheet, det_slope_800), times a few ps of sampled phase error gives some 10 to 25 mV.
+
+Runs, by hand, 2026-12-24 (Icarus 13; NOISE_SIGMAS_MV = 0,5,10,20,50, NOISE_SEEDS = 1 to 8, two runs at a
+time a corner, three corners side by side): tt on the committed parameter set (tests/cases/model_params_tt),
+ss_hot and ff_cold on the parameter sets that `signoff sim signoff/coreclk.toml model --corner C` measured
+on this tree's cells (MODEL_PARAMS=FOLDER). Each cell: worst cold start / runs over 5 us; worst relock /
+runs over 1.5 us. No run counted a false lock (lock_freq, lock_win) or a failed check.
+
+The logic of commit 2ae827a (a beat: two steady pairs of ph_cmp's runs in a row), some 1150 to 1175 s of
+Icarus CPU a corner:
+
+| sigma (mV rms) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0 | 4.65 / 0; 1.18 / 0 | 4.83 / 0; 1.24 / 0 | 4.55 / 0; 0.98 / 0 |
+| 5 | 4.65 / 0; 1.18 / 0 | 4.83 / 0; 1.24 / 0 | 4.55 / 0; 0.98 / 0 |
+| 10 | 4.99 / 0; 1.18 / 0 | 4.95 / 0; 1.24 / 0 | 4.83 / 0; 0.98 / 0 |
+| 20 | 4.89 / 0; 1.44 / 0 | 4.85 / 0; 1.62 / 1 | 4.89 / 0; 1.28 / 0 |
+| 50 | 4.89 / 0; 1.66 / 1 | 4.91 / 0; 1.46 / 0 | 4.57 / 0; 1.28 / 0 |
+
+The logic of commit 9320a19 (a beat: one steady pair; the same runs with --rtl on its rtl/), some 1150 to
+1200 s a corner:
+
+| sigma (mV rms) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0 | 4.65 / 0; 1.18 / 0 | 4.83 / 0; 1.24 / 0 | 4.55 / 0; 0.98 / 0 |
+| 5 | 4.65 / 0; 1.18 / 0 | 4.83 / 0; 1.24 / 0 | 5.37 / 3; 0.98 / 0 |
+| 10 | 6.91 / 6; 1.18 / 0 | 5.13 / 1; 1.24 / 0 | 5.69 / 6; 0.98 / 0 |
+| 20 | 5.89 / 2; 3.06 / 3 | 6.95 / 6; 1.62 / 1 | 5.69 / 4; 2.82 / 1 |
+| 50 | 5.69 / 1; 2.54 / 6 | 5.89 / 4; none / 7 (one run ended in afc_err at the pull-in's bound) | 5.69 / 1; 3.58 / 7 |
+
+On commit 2ae827a the margins stay thin: at 10 mV the worst cold start is 4.99 us at tt, and two relocks
+of 480 runs missed 1.5 us (1.62 us at ss_hot, 20 mV; 1.66 us at tt, 50 mV).
+Not read further. Not run: the logic's static fight under noise where the helper's charge does not hold
+the sampled phase off the trip, and any noise on the transistors (ngspice's devices are silent in
+transient).
