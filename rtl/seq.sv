@@ -39,8 +39,9 @@
 //            between them) while the sub-sampling loop holds the ring at N f_ref. A fight in lock sets
 //            the helper aside (fll_en low) with lock kept. A helper pulse while the sampled phase moves
 //            (fll_ctl's stir: ph_cmp's sign changed within its calm wait) is a helper pulling a ring that
-//            the sub-sampling loop does not hold: lock falls to S_SS, to settle again. The cycle-slip watch (mon) runs in every locked period: fb
-//            slipping two periods against ref takes the loop back to the helper (S_FLL, lock low).
+//            the sub-sampling loop does not hold: lock falls to S_SS, to settle again. The cycle-slip
+//            watch (mon) runs in every locked period: fb slipping two periods against ref takes the loop
+//            back to the helper (S_FLL, lock low).
 //            With the helper aside it is the guard, with the crossing watch: fb's edges crossing
 //            ref's (the ring off N f_ref, or the reference's phase moved) take lock down to S_SS.
 //   S_ERR    the search found no band (afc_err), or the pull-in found no lock within T_PULL = 250
