@@ -1,7 +1,7 @@
 # The model's integer scenarios leave out the DTC that the core has: its cold start at ss_hot is short
 
 Seen: `make loop-logic FROM=cold` (the whole transistor core with the real logic from cold, ss_hot,
-N = 16; 2026-12-24, commits c8891b0 and 9320a19, the same run on both; times from pgood): the band
+N = 16; 2026-12-24, commits c8891b0, 9320a19 and 2ae827a, the same run on each; times from pgood): the band
 search ended at 3.06 us on band 20, the hand-over came at 3.43 us with the ring 1.2 % low, the helper
 pulled it in and then held against the sub-sampling loop with up pulses of 0.7 to 1.4 ns every period (a
 static fight), the fight rule set it aside at 4.62 us, and lock rose at 5.27 us (the ring 55 ppm off 800 MHz

@@ -15,6 +15,7 @@ failures stay listed.
 | `make loop-logic` (ss_hot, band 20 dlsb 0 from the model's search on the run's own block figures; LOCKCFG 16, pw = nsel) | the logic of commit 2c09421 (the lock flag on the sampled phase), a clean clone, beside CI's whole run | ss_hot | lock at 3110.3 ns after the supply's start (pgood 60.3 ns, fll_en 1160.5, ss_en 1330.5: the hand-over after two silent periods, lock 89 periods after it, 3.05 us after pgood); the helper never set aside; the ring -69.1 ppm off 800 MHz over the 16 periods after lock's rise and -18.6 ppm over the run's last 16, within the lock window's 0.1 % | 3886 s |
 | `make loop-logic FROM=cold` (ss_hot, the logic's own band search on the transistors; LOCKCFG 16, pw = nsel) | the logic of commit c8891b0, a clean clone | ss_hot | the search ended at 3120 ns after the supply's start on band 20 dlsb 0 (pgood 60.3 ns); fll_en 3180.5, ss_en 3490.5 with the ring 1.2 % below 800 MHz; the helper's up pulses every period from 3810 ns (0.5 to 1.4 ns wide, 0.7 ns at the end) while the ring came to within 0.1 % and held there against the sub-sampling loop: a static fight, the helper set aside at 4680.5 ns; lock at 5330.3 ns, 5.27 us after pgood; the ring +55.1 ppm off 800 MHz over the 16 periods after lock's rise and +14.0 ppm over the run's last 16: a phase lock, 0.27 us past the cold-start row's 5 us (a model row; the model's own figure at ss_hot, N = 16, is 4.61 us, without the DTC in its reference path: docs/failures/model-integer-mode-without-the-dtc.md) | 4885 s |
 | the same | the logic of commit 9320a19 (the wait after a beat, stir), a clean clone | ss_hot | the same times to 0.1 ns, and the same ppm | 5001 s |
+| the same | the logic of commit 2ae827a (the beat as two steady pairs in a row), a clean clone, beside CI's whole run | ss_hot | the same times to 0.1 ns, and the same ppm | 5275 s |
 
 The per-period figures above (the ring's frequency between rising reference edges, the helper's pulse
 widths) were read from the run's waveforms (loop_logic.dat) by hand. Not run: the other corners from
