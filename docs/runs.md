@@ -12,6 +12,25 @@ ngspice; schematic = every block by its schematic; model = the real-number model
 logic, the loop's equations and the noise budget, with every block figure measured on the
 transistors at the same corner. A figure names the run that made it.
 
+### The whole run of commit 2c09421
+
+The whole run of `.ci/run` on a clean clone of commit 2c09421 (2026-12-23, empty HOME, 8 cores; for
+most of it two design runs of one ngspice process each, `make loop-logic` at ss_hot, shared the machine).
+Its verdict was SIGNOFF OPEN (exit 0), 37 of 50 items: the misses
+are 13 rows of the spread-spectrum mode, each on signoff/pending with its figures (the DTC's first cut
+misses its step and INL rows, the mode's model rows follow from them, and the transistor loop's SSC
+rows are not built yet); ssc_fmod and the EMI rows are met at every corner. The integer mode's rows
+held with the lock flag held to the sampled phase: the cold start 4.41 / 4.83 / 4.55 us at tt / ss_hot
+/ ff_cold, the relock 0.979 / 1.239 / 0.979 us, afc_err and no lock at 20, 1 and 0.5 % past each end of
+the tuning table; the transistor figures, which no logic acts in, as in the run before: the phase
+step's pair at every corner, the model and the transistors 18.21 / 1.51 / 8.06 % apart on settling and
+0.22 / 1.75 / 12.03 % on overshoot (the rows' bar 20 %), the corners locked at 0.33, 2.04 and 6.22 ppm,
+0.87, 0.56 and 2.08 ps peak to peak, spurs -64.19, -65.85 and -54.46 dBc, the mismatch samples' spurs
+-62.92, -59.15 and -62.79 dBc. Every fault was caught (4 of 4, the faults check 2261 s), and the drawn
+blocks' configurations passed (1055, 262 and 375 s, beside coreclk's). The run took 6491 s in all
+(coreclk's sign-off 6406 s: its spec check 4144 s, its faults 2261 s), inflated by the design runs
+beside it, over CI's aim and over the integer mode's ngspice core-minutes (signoff/pending ssc_cost).
+
 ### The whole run of commit 73c00b9
 
 The whole run of `.ci/run` on a clean clone of commit 73c00b9 (2026-12-22, empty HOME, 8 cores). Its verdict was SIGNOFF OPEN (exit 0), 34 of 50 items: the misses
