@@ -36,8 +36,9 @@ beside it, over CI's aim and over the integer mode's ngspice core-minutes (signo
 The whole run of `.ci/run` on a clean clone of commit 73c00b9 (2026-12-22, empty HOME, 8 cores). Its verdict was SIGNOFF OPEN (exit 0), 34 of 50 items: the misses
 are 16 rows of the spread-spectrum mode, each on signoff/pending with its figures (the DTC's first cut
 misses its step and INL rows, the mode's model rows follow from them, and the transistor loop's SSC
-rows are not built yet). The integer mode's rows held with the DTC in the reference path at its code
-16: the cold start 4.45 / 4.87 / 3.77 us at tt / ss_hot / ff_cold, the relock 0.959 / 0.999 / 0.959
+rows are not built yet). The integer mode's rows held, the transistor loop's with the DTC in the
+reference path at its code 16 (the model's integer scenarios run without the DTC, in that run as now:
+signoff/pending, model_integer_dtc): the cold start 4.45 / 4.87 / 3.77 us at tt / ss_hot / ff_cold, the relock 0.959 / 0.999 / 0.959
 us; the phase step's pair (120 ps) at every corner, the model and the transistors 18.21 / 1.51 / 8.06 %
 apart on settling and 0.22 / 1.75 / 12.03 % on overshoot (the rows' bar 20 %). The corners locked at
 0.33, 2.04 and 6.22 ppm, 0.87, 0.56 and 2.08 ps peak to peak, spurs -64.19, -65.85 and -54.46 dBc; the
