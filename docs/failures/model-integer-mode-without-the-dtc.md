@@ -18,6 +18,13 @@ sub-sampling lock point outside the helper's dead zone (its rising edge, which t
 and its falling edge, which samples, are delayed differently: signoff/pending, dtc_rising_edge), so every
 start there goes through a static fight, its detection and the settling after it.
 
+Tried in the logic, each on a copy of commit 2ae827a's rtl/ with the model with the DTC at the three
+corners and N = 10 to 16 (by hand, 2026-12-24; the worst cold start at ss_hot, the others unchanged
+unless said): the fight's calm at once the last run instead of twice, 5.11 us (and a weaker guard against
+the helper set aside before capture, the issue this rule mends); the settling wait SS_SETTLE at 20
+periods, 5.33 us with 34 false locks; FIGHT_ARM at 8, 5.35 us; SILENT_N at 3 and 4, 5.35 and 5.31 us.
+None reaches 5 us; none was kept.
+
 Not mended: the model with the DTC in its integer scenarios would miss the cold-start row at ss_hot
 (5.35 us against 5 us), a row that CI holds as met. The next steps are the DTC's (a cell whose two edges
 are delayed alike, with a short intrinsic delay: signoff/pending, dtc_delay and dtc_rising_edge), and then
