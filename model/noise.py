@@ -36,13 +36,16 @@ class NoiseError(Exception):
 
 
 def case_figures(run_events):
-    """One noisy coldstart run -> {'cold', 'relock' (us, None where lock never came), 'false_locks',
+    """One noisy coldstart run -> {'cold', 'relock' (us, None where lock never came, and, as model/run.py's
+    figures have it, where the checks counted a false lock: no valid lock), 'false_locks',
     'afc_err' (afc_err rises), 'failures' (the kinds of the model's and its checks' assertions that
     failed, false locks among them)}, from model/run.py's events file as parsed by parse_events."""
     fl = run_events.get("false_locks")
     if fl is None:
         raise NoiseError("the run's events hold no false_locks count")
     got = model_run.coldstart_case(run_events)
+    if fl:   # as model/run.py's figures take it: a run with a false lock never locked validly
+        got["cold"], got["relock"] = None, None
     return {"cold": None if got["cold"] is None else got["cold"] * 1e6,
             "relock": None if got["relock"] is None else got["relock"] * 1e6,
             "false_locks": fl,
@@ -61,15 +64,12 @@ def summary(cases):
             if key not in case:
                 raise NoiseError(f"a run lacks its {key}")
 
-    def worst(values):
-        return None if any(v is None for v in values) else max(values)
-
     colds = [c["cold"] for c in cases]
     relocks = [c["relock"] for c in cases]
     return {"runs": len(cases),
-            "cold_worst": worst(colds),
+            "cold_worst": model_run.worst(colds),
             "cold_miss": sum(1 for v in colds if v is None or v > COLD_US),
-            "relock_worst": worst(relocks),
+            "relock_worst": model_run.worst(relocks),
             "relock_miss": sum(1 for v in relocks if v is None or v > RELOCK_US),
             "false_locks": sum(c["false_locks"] for c in cases),
             "afc_err": sum(1 for c in cases if c["afc_err"] > 0),

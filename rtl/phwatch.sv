@@ -20,12 +20,12 @@
 //         value within the sampled noise of ph_cmp's offset flips the sign at random, and a single steady
 //         pair then comes by chance some 7.5 times in 1000 periods (a fair coin's runs; 3.3 at a bias of
 //         0.7), two in a row 0.9 times in 1000 (0.5): with one pair taken for a beat, the model with
-//         white noise of 10 to 20 mV rms on the held voltage (ph_cmp.sv's study option) went back to the
-//         helper from a captured loop and its cold start passed 5 us in 13 of 120 runs; with two, in none
-//         (docs/logic.md). It sees every beat with runs of RUN_L or more, delta <= 1 / (2 RUN_L): a ring
-//         within 0.78 % of N f_ref at N = 16 and 1.25 % at N = 10, from its third run on; a faster one is
-//         the dead zone's to see (a ring that far off drifts through it within the settling waits) and the
-//         crossing watch's (lockdet).
+//         white noise on the held voltage (ph_cmp.sv's study option) went back to the helper from a
+//         captured loop, and its cold start passed 5 us in 34 of 480 runs (0 to 50 mV rms, the three
+//         corners); with two, in none (docs/sweeps/noise-model.md). It sees every beat with runs of
+//         RUN_L or more, delta <= 1 / (2 RUN_L): a ring within 0.78 % of N f_ref at N = 16 and 1.25 %
+//         at N = 10, from its third run on; a faster one is the dead zone's to see (a ring that far off
+//         drifts through it within the settling waits) and the crossing watch's (lockdet).
 //   xing  a change that ends a run of CROSS_L = 8 or more, not a beat's: a capture's swing ending.
 //   last  the run that the last change ended: fll_ctl's calm waits twice that.
 // On the model's runs at tt, N = 14 (the logic before this watch), the uncaptured loop gave runs of 4 to

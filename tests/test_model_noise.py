@@ -99,6 +99,8 @@ class CaseFigures(unittest.TestCase):
     def test_false_locks_and_failures_carried(self):
         got = noise.case_figures(model_run.parse_events(write_events(self.tmp, fl=3, fails=1)))
         self.assertEqual((got["false_locks"], got["failures"]), (3, 1))
+        # a run with a false lock never locked validly: no cold start, no relock (model/run.py's rule)
+        self.assertEqual((got["cold"], got["relock"]), (None, None))
 
     def test_garbled_events_fail(self):
         path = write_events(self.tmp)

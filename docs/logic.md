@@ -196,7 +196,8 @@ mid-period).
   white Gaussian noise on the held voltage at each of ph_cmp's decisions) gives the figures in
   docs/sweeps/noise-model.md: with a single pair taken for a beat, a chance beat took a captured loop
   with the helper aside back to the helper, and the cold start passed 5 us in some runs at 10 mV rms and
-  more; with two pairs in a row, no cold start passed 5 us and no relock 1.5 us at tt up to 50 mV rms.
+  more; with two pairs in a row, no cold start passed 5 us at the three corners up to 50 mV rms, and 2
+  relocks of 480 runs passed 1.5 us (1.62 us at ss_hot, 20 mV; 1.66 us at tt, 50 mV).
   What the study leaves out: the noise is white (the sampled phase's own noise, the loop's in-band part,
   is correlated), its level on the chip is not known (the held voltage's slope, some 3.2 mV a ps at tt,
   times a few ps of sampled phase error gives some 10 to 25 mV), and a static fight under noise (the
