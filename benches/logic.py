@@ -69,7 +69,7 @@ SEED = 7
 SWEEP_CASES = 48        # the sweep's count of cases in the bench (the head gives why; make sweep-logic: 144)
 SWEEP_WIDTH = 4         # Icarus runs at once, at most
 CASE_TIMEOUT = 300      # s a sweep case may take (the longest seen: 36 s)
-DETERMINISTIC_TIMEOUT = 1800  # s for each deterministic part (CPU seen: the integer part 90 to 106 s, the SSC part 215 to 259 s)
+DETERMINISTIC_TIMEOUT = 1800  # s for each deterministic part (CPU seen beside other runs: the integer part 280 to 357 s, the SSC parts 580 to 610 s)
 SWEEP_STATES = ("before-search", "search", "pull-in", "locked", "standby", "lor", "error", "close")
 
 

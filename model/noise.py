@@ -4,10 +4,10 @@
 The model and its benches are noiseless; the logic's watch of the sampled phase (rtl/phwatch.sv) reads
 only ph_cmp's sign of the held voltage, which, on a chip, flips at random wherever the loop's lock value
 lies within the sampled noise of ph_cmp's trip. This study runs model/run.py's coldstart scenario (power-
-good to lock at N = 10, 12, 14 and 16 with run.py's fixed seeds, a standby of run.py's STBY_NS, and the
-relock) with white Gaussian noise of SIGMA volts rms added to the held voltage at each of ph_cmp's
+good to lock at N = 10, 12, 14 and 16 with run.py's fixed seeds, standbys of run.py's STBY_NS and
+STBY_LONG_NS, each with its relock) with white Gaussian noise of SIGMA volts rms added to the held voltage at each of ph_cmp's
 decisions (model/ph_cmp.sv, +cmp_noise_v and +cmp_noise_seed), over a list of sigmas and noise seeds, and
-prints for each sigma the worst cold start and relock over its runs, how many runs miss the
+prints for each sigma the worst cold start and relock (the worse of a run's two) over its runs, how many runs miss the
 specification's bounds (cold start within COLD_US, relock within RELOCK_US; a run with no lock counts as
 a miss), the false locks that the model's checks counted (lock_freq, lock_win), the runs with afc_err and
 the runs in which any of the model's or its checks' assertions failed. It exits non-zero only where a run
@@ -36,14 +36,17 @@ class NoiseError(Exception):
 
 
 def case_figures(run_events):
-    """One noisy coldstart run -> {'cold', 'relock' (us, None where lock never came, and, as model/run.py's
-    figures have it, where the checks counted a false lock: no valid lock), 'false_locks',
+    """One noisy coldstart run -> {'cold', 'relock' (us: the worst of the run's relocks, one a standby, as
+    model/run.py's relock row takes it; None where lock never came, and, as model/run.py's figures have it,
+    where the checks counted a false lock: no valid lock), 'false_locks',
     'afc_err' (afc_err rises), 'failures' (the kinds of the model's and its checks' assertions that
     failed, false locks among them)}, from model/run.py's events file as parsed by parse_events."""
     fl = run_events.get("false_locks")
     if fl is None:
         raise NoiseError("the run's events hold no false_locks count")
     got = model_run.coldstart_case(run_events)
+    if got["relocks"] is not None:
+        got["relock"] = model_run.worst(got["relocks"])
     if fl:   # as model/run.py's figures take it: a run with a false lock never locked validly
         got["cold"], got["relock"] = None, None
     return {"cold": None if got["cold"] is None else got["cold"] * 1e6,
@@ -122,7 +125,7 @@ def main(argv):
                     plan[name] = (sigma, model_run.scenario_args(
                         params_path, tuning_path, "coldstart", n, model_run.SEEDS[n],
                         os.path.join(folder, name + ".events"),
-                        cmp_noise_v=f"{sigma * 1e-3:.6g}", cmp_noise_seed=nseed))
+                        cmp_noise_v=f"{sigma * 1e-3:.6g}", cmp_noise_seed=nseed, stby2_ns=model_run.STBY_LONG_NS))
         results = {}
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
             jobs = {name: pool.submit(model_run.simulate, vvp, a, folder, name) for name, (_, a) in plan.items()}

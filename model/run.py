@@ -4,7 +4,10 @@
 The model (model/*.sv, Icarus Verilog 13) takes every block figure from the block benches' params.txt
 and tuning.csv; the logic is rtl/*.sv (pll_ctrl). Each scenario runs from a fixed seed:
   coldstart  at N = 10, 12, 14, 16: power-good to lock (nsel written through the register port in the
-             first reference periods after pgood), then standby for STBY_NS and its exit to lock
+             first reference periods after pgood), then a standby of STBY_NS and its exit to lock, and
+             a second standby of STBY_LONG_NS and its exit to lock: both within the logic's KEPT_MAX (the
+             relock row takes the worst of both; a standby beyond KEPT_MAX relocks through the helper,
+             signoff/pending relock_long_standby)
   lor        at N = 16: once locked, the reference stops for LOR_NS and comes back
   oor        at N = 16, the reference scaled so that N f_ref lies 20 %, 1 % and 0.5 % below the lowest
              and as far above the highest frequency of the tuning table (the logic unchanged): far
@@ -51,6 +54,7 @@ import concurrent.futures
 import glob
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -65,7 +69,9 @@ N_ALL = (10, 12, 14, 16)
 SEEDS = {10: 11, 12: 12, 14: 13, 16: 14}   # fixed seed of each N's cold start
 SEED_LOR, SEED_OOR_LOW, SEED_OOR_HIGH, SEED_STEP = 21, 31, 32, 41
 T_MAX_NS = 20000.0      # a scenario waits this long for lock (or afc_err) before it records a time-out
-STBY_NS = 5000.0        # standby length in the relock scenario
+STBY_NS = 5000.0        # the relock scenario's standbys: this one, then
+STBY_LONG_NS = 10000.0  # this one (each under the logic's KEPT_MAX; each 10 us of standby costs some
+                        # 16 s of Icarus CPU a run, so the bench runs none longer)
 LOR_NS = 1000.0         # the reference's absence in the lor scenario
 OOR_MARGINS = (0.2, 0.01, 0.005)   # the targets outside the range: this far below the lowest, above the highest
 PARALLEL = 2            # simulations at once
@@ -437,9 +443,12 @@ def run_scenarios(params_path, tuning_path, folder, rtl, dtc_path=None):
         plan["ssc_lor_n16"] = scenario_args(
             p_ssc, tuning_path, "ssc_lor", 16, SEED_SSC_LOR, os.path.join(folder, "ssc_lor_n16.events"),
             dtc=dtc_path, record=os.path.join(folder, "ssc_lor_n16.record"), ssc_lor_ns=SSC_LOR_NS)
+    check_standby((STBY_NS, STBY_LONG_NS), (), read_kept_max(os.path.join(rtl, "pll_ctrl.sv")),
+                  1.0 / params["f_ref"])
     for n in N_ALL:
         plan[f"coldstart_n{n}"] = scenario_args(params_path, tuning_path, "coldstart", n, SEEDS[n],
-                                                os.path.join(folder, f"coldstart_n{n}.events"))
+                                                os.path.join(folder, f"coldstart_n{n}.events"),
+                                                stby2_ns=STBY_LONG_NS)
     plan["lor_n16"] = scenario_args(params_path, tuning_path, "lor", 16, SEED_LOR,
                                     os.path.join(folder, "lor_n16.events"))
     for name, f_target, seed in oor_targets(f_low, f_high):
@@ -455,6 +464,32 @@ def run_scenarios(params_path, tuning_path, folder, rtl, dtc_path=None):
             job.result()
             results[name] = parse_events(plan[name]["events"])
     return results, params, table, (f_low, f_high)
+
+
+def read_kept_max(path):
+    """KEPT_MAX (reference periods: the longest standby whose relock is the sub-sampling loop's alone)
+    as the logic's top sets it."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ModelError(f"cannot read the logic {path}: {error}")
+    found = re.findall(r"parameter\s+int\s+KEPT_MAX\s*=\s*(\d+)", text)
+    if len(found) != 1:
+        raise ModelError(f"{path}: no single KEPT_MAX parameter")
+    return int(found[0])
+
+
+def check_standby(within_ns, beyond_ns, kept_max, t_ref):
+    """Each standby length (ns) lies on its side of KEPT_MAX, 10 % of it apart at least: within_ns
+    below, beyond_ns above, so that the relock path each one takes is known."""
+    bound = kept_max * t_ref * 1e9
+    for ns in within_ns:
+        if ns > 0.9 * bound:
+            raise ModelError(f"standby {ns / 1e3:g} us is not clearly under KEPT_MAX ({kept_max} periods, {bound / 1e3:g} us)")
+    for ns in beyond_ns:
+        if ns < 1.1 * bound:
+            raise ModelError(f"standby {ns / 1e3:g} us is not clearly over KEPT_MAX ({kept_max} periods, {bound / 1e3:g} us)")
 
 
 def oor_name(side, margin):
@@ -476,17 +511,45 @@ def oor_targets(f_low, f_high):
     return out
 
 
+def standby_spans(events):
+    """[(entry, exit)] of each standby request (stby_req high, then low), in order; one still held at
+    the run's end has exit None."""
+    out, entry, level = [], None, 0
+    for t, n, v in events:
+        if n != "stby_req" or v == level:
+            continue
+        if v == 1:
+            entry = t
+        else:
+            out.append((entry, t))
+        level = v
+    if level == 1:
+        out.append((entry, None))
+    return out
+
+
 def coldstart_case(run_events):
-    """One coldstart run's times (s): {'cold': pgood to lock, 'exit': the standby's exit, 'relock':
-    exit to lock, 'search': band-code changes and vt_lo or vt_hi rises after the exit}. cold is None
-    when lock never came; relock and search are then None, as they are with no standby exit."""
+    """One coldstart run's times (s): {'cold': pgood to lock, 'exit': the first standby's exit,
+    'relock': exit to lock, 'relocks': [exit to lock, or None where lock did not come before the next
+    standby's entry or the run's end] for every standby in order, 'search': band-code changes and vt_lo
+    or vt_hi rises after the first exit}. cold is None when lock never came; relock, relocks and search
+    are then None, as they are with no standby exit."""
     events = run_events["events"]
     t_cold = lock_time(run_events, "pgood", 1)
-    exit_t = first_time(events, "stby_req", 0, first_time(events, "stby_req", 1, -1.0) or math.inf)
-    got = {"cold": t_cold, "exit": exit_t, "relock": None, "search": None}
+    spans = standby_spans(events)
+    exit_t = spans[0][1] if spans else None
+    got = {"cold": t_cold, "exit": exit_t, "relock": None, "relocks": None, "search": None}
     if t_cold is None or exit_t is None:
         return got
-    got["relock"] = lock_time(run_events, "stby_req", 0)
+    relocks = []
+    for k, (_, t_exit) in enumerate(spans):
+        if t_exit is None:
+            relocks.append(None)
+            continue
+        t_next = spans[k + 1][0] if k + 1 < len(spans) else math.inf
+        locked = rises(events, "lock", t_exit, t_next)
+        relocks.append(locked[0] - t_exit if locked else None)
+    got["relock"], got["relocks"] = relocks[0], relocks
     got["search"] = code_changes(events, exit_t) + len(rises(events, "vt_lo", exit_t)) \
         + len(rises(events, "vt_hi", exit_t))
     return got
@@ -496,14 +559,19 @@ def figures(results):
     """The specification's figures from the scenarios' events, with notes."""
     notes, got = [], {}
     cold, relock, steps = [], [], []
+    lengths = (STBY_NS, STBY_LONG_NS)
     for n in N_ALL:
         r = results[f"coldstart_n{n}"]
         case = coldstart_case(r)
-        t_cold, t_re, search = case["cold"], case["relock"], case["search"]
+        t_cold, search = case["cold"], case["search"]
+        relocks = case["relocks"] or [None] * len(lengths)
+        if case["relocks"] is not None and len(relocks) != len(lengths):
+            raise ModelError(f"coldstart_n{n}: {len(relocks)} standbys in the run, not the scenario's {len(lengths)}")
         if r["false_locks"]:
             notes.append(f"N = {n}: the lock flag was high off N f_ref ({r['false_locks']} of the checks' lock_freq and lock_win"
-                         " failures): no valid lock in the run; its cold start and relock count as never come")
-            t_cold, t_re = None, None
+                         " failures): no valid lock in the run; its cold start and relocks count as never come")
+            t_cold, relocks = None, [None] * len(lengths)
+        t_re = worst(relocks)
         cold.append(t_cold)
         relock.append(t_re)
         steps.append(search)
@@ -513,9 +581,10 @@ def figures(results):
             continue
         band = level_at(r["events"], "band", math.inf)
         dlsb = level_at(r["events"], "dlsb", math.inf)
-        notes.append(f"N = {n}: cold start {t_cold * 1e6:.3f} us, relock "
-                     + (f"{t_re * 1e6:.3f} us" if t_re is not None else "none")
-                     + f", band {band} dlsb {dlsb}, search signs after standby {search}")
+        shown = ", ".join(f"{v * 1e6:.3f} us" if v is not None else "none" for v in relocks)
+        notes.append(f"N = {n}: cold start {t_cold * 1e6:.3f} us, relock after standbys of "
+                     + " and ".join(f"{x / 1e3:g}" for x in lengths) + f" us: {shown}, band {band} dlsb {dlsb},"
+                     f" search signs after standby {search}")
     bound = T_MAX_NS / 1e3
     got["coldstart_us"] = worst(cold)
     got["relock_us"] = worst(relock)

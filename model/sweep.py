@@ -10,7 +10,7 @@ fixed (no case is ever dropped from the record):
   phases    PHASES reference start phases, k / PHASES of a reference period (k = 0 .. PHASES - 1),
             each with its own fixed seed SEEDS[N] + SEED_STEP k (the ring's start phase and the
             divider's release latency); k = 0 is model/run.py's own cold start at that N
-  standby   STANDBY_US: two lengths under the logic's KEPT_MAX (rtl/pll_ctrl.sv; the sub-sampling loop
+  standby   STANDBY_US: three lengths under the logic's KEPT_MAX (rtl/pll_ctrl.sv; the sub-sampling loop
             alone relocks) and one beyond it (the relock goes through the helper, rtl/stby.sv)
 Each case is judged on (a case passes when every item holds):
   cold_start  pgood to the lock flag, at most the specification's cold_start limit
@@ -55,7 +55,7 @@ import run  # noqa: E402  (model/run.py: the scenarios' machinery)
 CORNERS = ("tt", "ss_hot", "ff_cold")
 PHASES = 8
 SEED_STEP = 100
-STANDBY_US = (0.5, 5.0, 20.0)
+STANDBY_US = (0.5, 5.0, 20.0, 35.0)
 JOBS = 3                     # Icarus runs at once
 LIMITS = os.path.join(ROOT, "signoff", "coreclk.limits.toml")
 LOGIC_TOP = os.path.join(ROOT, "rtl", "pll_ctrl.sv")
@@ -91,19 +91,6 @@ def read_limits(path=LIMITS):
     return got
 
 
-def read_kept_max(path=LOGIC_TOP):
-    """KEPT_MAX (reference periods) as the logic's top sets it."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise SweepError(f"cannot read the logic {path}: {error}")
-    found = re.findall(r"parameter\s+int\s+KEPT_MAX\s*=\s*(\d+)", text)
-    if len(found) != 1:
-        raise SweepError(f"{path}: no single KEPT_MAX parameter")
-    return int(found[0])
-
-
 def cases(corners=CORNERS, phases=PHASES, standby_us=STANDBY_US):
     """The fixed case list, in the record's order."""
     out = []
@@ -119,10 +106,13 @@ def cases(corners=CORNERS, phases=PHASES, standby_us=STANDBY_US):
 
 def check_standby(standby_us, kept_max, t_ref):
     """Each standby length lies clearly on one side of KEPT_MAX (10 % of it apart at least): the wake
-    path the logic must take is then known."""
-    for stby in standby_us:
-        if abs(stby * 1e-6 - kept_max * t_ref) < 0.1 * kept_max * t_ref:
-            raise SweepError(f"standby {stby:g} us lies within 10 % of KEPT_MAX ({kept_max} periods)")
+    path the logic must take is then known (model/run.py's check)."""
+    bound = kept_max * t_ref * 1e6
+    try:
+        run.check_standby([x * 1e3 for x in standby_us if x < bound], [x * 1e3 for x in standby_us if x >= bound],
+                          kept_max, t_ref)
+    except run.ModelError as error:
+        raise SweepError(str(error)) from None
 
 
 # ---- measurements of one case (product code, tested in tests/test_sweep_model.py) ----------------
@@ -367,7 +357,7 @@ def report(results, meta, limits, kept_max):
               "KEPT_MAX periods or more), no afc_err, no lor, and every assertion of the model and of its "
               f"checks silent. A time that never came within the scenario's {run.T_MAX_NS / 1e3:g} us time-out is "
               "printed as a lower bound (> the time-out) and fails. The model bench's own relock figure "
-              f"(model/run.py, relock_us) comes from one standby of {run.STBY_NS / 1e3:g} us at each N, phase 0.", ""]
+              f"(model/run.py, relock_us) comes from two standbys, {run.STBY_NS / 1e3:g} and {run.STBY_LONG_NS / 1e3:g} us, at each N, phase 0.", ""]
     failed = [r for r in results if not passed(r)]
     lines += [f"Result: {len(results) - len(failed)} of {len(results)} cases passed every item; {len(failed)} failed"
               + (" (listed below)." if failed else "."), ""]
@@ -464,7 +454,10 @@ def main(argv):
         raise SweepError("--jobs must be at least 1")
     began = time.monotonic()
     limits = read_limits()
-    kept_max = read_kept_max()
+    try:
+        kept_max = run.read_kept_max(LOGIC_TOP)
+    except run.ModelError as error:
+        raise SweepError(str(error)) from None
     check_standby(STANDBY_US, kept_max, 1.0 / 50e6)
     sets = load_sets(pairs(args.set, "--set"))
     sources = pairs(args.source, "--source")

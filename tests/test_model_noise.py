@@ -96,6 +96,23 @@ class CaseFigures(unittest.TestCase):
         self.assertAlmostEqual(got["relock"], 1.2, places=6)    # exit at 10 us, lock at 11.2 us
         self.assertEqual((got["false_locks"], got["afc_err"], got["failures"]), (0, 0, 0))
 
+    def test_worst_of_two_relocks(self):
+        """A run with a second standby: its relock is the worse of the two, whichever it is."""
+        def two(lock2, lock3):
+            path = write_events(self.tmp, lock2=lock2)
+            with open(path) as handle:
+                text = handle.read()
+            extra = (f"1.130000e-05 stby_req 1\n1.140000e-05 lock 0\n2.130000e-05 stby_req 0\n{lock3} lock 1\n")
+            text = text.replace("1.200000e-05 false_locks", extra + "2.400000e-05 false_locks")
+            text = text.replace("1.200000e-05 end", "2.400000e-05 end")
+            with open(path, "w") as handle:
+                handle.write(text)
+            return noise.case_figures(model_run.parse_events(path))
+        self.assertAlmostEqual(two("1.120000e-05", "2.270000e-05")["relock"], 1.4, places=6)
+        self.assertAlmostEqual(two("1.125000e-05", "2.230000e-05")["relock"], 1.25, places=6)
+        # the second relock never came: no worst can be given
+        self.assertIsNone(two("1.120000e-05", "2.130000e-05")["relock"])
+
     def test_false_locks_and_failures_carried(self):
         got = noise.case_figures(model_run.parse_events(write_events(self.tmp, fl=3, fails=1)))
         self.assertEqual((got["false_locks"], got["failures"]), (3, 1))

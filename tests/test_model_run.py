@@ -234,11 +234,67 @@ class Measures(unittest.TestCase):
         with self.assertRaises(run.ModelError):
             run.worst([])
 
+    def test_standby_spans(self):
+        rows = [(1e-6, "stby_req", 1), (2e-6, "lock", 1), (3e-6, "stby_req", 0), (4e-6, "stby_req", 0),
+                (5e-6, "stby_req", 1), (6e-6, "stby_req", 0), (7e-6, "stby_req", 1)]
+        self.assertEqual(run.standby_spans(rows), [(1e-6, 3e-6), (5e-6, 6e-6), (7e-6, None)])
+        self.assertEqual(run.standby_spans([(1e-6, "lock", 1)]), [])
+
+    def test_coldstart_case_two_standbys(self):
+        """Each standby's relock is timed from its own exit; a lock that comes only after the next standby's
+        entry is not that relock's."""
+        r = events((1e-7, "pgood", 1), (3e-6, "lock", 1), (4e-6, "stby_req", 1), (4.1e-6, "lock", 0),
+                   (9e-6, "stby_req", 0), (10e-6, "lock", 1), (11e-6, "stby_req", 1), (11.1e-6, "lock", 0),
+                   (21e-6, "stby_req", 0), (22.5e-6, "lock", 1))
+        got = run.coldstart_case(r)
+        self.assertAlmostEqual(got["cold"], 2.9e-6)
+        self.assertAlmostEqual(got["exit"], 9e-6)
+        self.assertAlmostEqual(got["relock"], 1.0e-6)
+        self.assertEqual(len(got["relocks"]), 2)
+        self.assertAlmostEqual(got["relocks"][1], 1.5e-6)
+        # no lock between the first exit and the second entry: the first relock never came
+        r = events((1e-7, "pgood", 1), (3e-6, "lock", 1), (4e-6, "stby_req", 1), (4.1e-6, "lock", 0),
+                   (9e-6, "stby_req", 0), (11e-6, "stby_req", 1), (21e-6, "stby_req", 0), (22e-6, "lock", 1))
+        got = run.coldstart_case(r)
+        self.assertIsNone(got["relocks"][0])
+        self.assertAlmostEqual(got["relocks"][1], 1e-6)
+        # a second standby still held at the run's end: its relock never came
+        r = events((1e-7, "pgood", 1), (3e-6, "lock", 1), (4e-6, "stby_req", 1), (9e-6, "stby_req", 0),
+                   (10e-6, "lock", 1), (11e-6, "stby_req", 1))
+        self.assertIsNone(run.coldstart_case(r)["relocks"][1])
+
+    def test_kept_max(self):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        path = os.path.join(folder, "a.sv")
+        with open(path, "w") as handle:
+            handle.write("  parameter int  KEPT_MAX   = 123,\n")
+        self.assertEqual(run.read_kept_max(path), 123)
+        with open(path, "w") as handle:
+            handle.write("  parameter int  T_RING = 8,\n")
+        with self.assertRaises(run.ModelError):
+            run.read_kept_max(path)
+        with self.assertRaises(run.ModelError):
+            run.read_kept_max(os.path.join(folder, "none.sv"))
+
+    def test_standby_lengths_clear_of_kept_max(self):
+        # KEPT_MAX 1500 periods of 20 ns: 30 us
+        run.check_standby((5000.0, 10000.0), (40000.0,), 1500, 20e-9)
+        with self.assertRaises(run.ModelError):
+            run.check_standby((28000.0,), (), 1500, 20e-9)        # within 10 % under it
+        with self.assertRaises(run.ModelError):
+            run.check_standby((), (32000.0,), 1500, 20e-9)        # within 10 % over it
+        with self.assertRaises(run.ModelError):
+            run.check_standby((40000.0,), (), 1500, 20e-9)        # on the wrong side
+        with self.assertRaises(run.ModelError):
+            run.check_standby((), (10000.0,), 1500, 20e-9)
+
     def test_figures_from_scenarios(self):
-        def cold(t_lock, t_relock):
+        def cold(t_lock, t_relock, t_relock2=0.3e-6):
             return events((1e-7, "pgood", 1), (2e-7, "band", 9), (2e-7, "dlsb", 0), (1e-6, "vt_lo", 1),
                           (2e-6, "vt_lo", 0), (t_lock, "lock", 1), (8e-6, "stby_req", 1), (8.1e-6, "lock", 0),
-                          (13e-6, "stby_req", 0), (13e-6 + t_relock, "lock", 1))
+                          (13e-6, "stby_req", 0), (13e-6 + t_relock, "lock", 1), (16e-6, "stby_req", 1),
+                          (16.1e-6, "lock", 0), (26e-6, "stby_req", 0), (26e-6 + t_relock2, "lock", 1))
         results = {"coldstart_n10": cold(4.1e-6, 1.0e-6), "coldstart_n12": cold(3.1e-6, 1.2e-6),
                    "coldstart_n14": cold(2.1e-6, 0.5e-6), "coldstart_n16": cold(3.6e-6, 0.7e-6)}
         results["lor_n16"] = events((1e-6, "lock", 1), (2e-6, "ref_missing", 1), (2.04e-6, "lor", 1),
@@ -250,6 +306,23 @@ class Measures(unittest.TestCase):
         got, notes = run.figures(results)
         self.assertAlmostEqual(got["coldstart_us"], 4.0)
         self.assertAlmostEqual(got["relock_us"], 1.2)
+        # the relock row takes the worse of the two standbys, whichever it is
+        results["coldstart_n14"] = cold(2.1e-6, 0.5e-6, 1.4e-6)
+        self.assertAlmostEqual(run.figures(results)[0]["relock_us"], 1.4)
+        results["coldstart_n14"] = cold(2.1e-6, 1.3e-6, 0.5e-6)
+        self.assertAlmostEqual(run.figures(results)[0]["relock_us"], 1.3)
+        results["coldstart_n14"] = cold(2.1e-6, 0.5e-6)
+        # a run with one standby where the scenario has two is an error, not a pass
+        one = events((1e-7, "pgood", 1), (3e-6, "lock", 1), (8e-6, "stby_req", 1), (13e-6, "stby_req", 0),
+                     (14e-6, "lock", 1))
+        with self.assertRaisesRegex(run.ModelError, "1 standbys in the run"):
+            run.figures(dict(results, coldstart_n12=one))
+        # the second relock that never came fails the row as the time-out
+        late = cold(3.1e-6, 1.2e-6)
+        late["events"] = late["events"][:-1]
+        got, _ = run.figures(dict(results, coldstart_n12=late))
+        self.assertEqual(got["relock_us"], run.T_MAX_NS / 1e3)
+        got, notes = run.figures(results)
         self.assertAlmostEqual(got["lor_periods"], 3.0)
         self.assertEqual(got["lor_band_changes"], 1)
         self.assertEqual(got["standby_search_steps"], 0)
@@ -282,7 +355,8 @@ class Measures(unittest.TestCase):
         relock print as the time-out; another kind of failure stays an error (check_failures)."""
         def cold(t_lock):
             return events((1e-7, "pgood", 1), (t_lock, "lock", 1), (8e-6, "stby_req", 1), (8.1e-6, "lock", 0),
-                          (13e-6, "stby_req", 0), (14e-6, "lock", 1))
+                          (13e-6, "stby_req", 0), (14e-6, "lock", 1), (16e-6, "stby_req", 1), (16.1e-6, "lock", 0),
+                          (26e-6, "stby_req", 0), (26.5e-6, "lock", 1))
         results = {f"coldstart_n{n}": cold(3e-6) for n in run.N_ALL}
         results["lor_n16"] = events((1e-6, "lock", 1), (2e-6, "ref_missing", 1), (2.04e-6, "lor", 1),
                                     (2.06e-6, "lock", 0), (3e-6, "ref_back", 1), (4e-6, "lock", 1))

@@ -187,15 +187,13 @@ class Inputs(Folder):
         with self.assertRaises(sweep.SweepError):
             sweep.read_limits(os.path.join(self.dir, "none.toml"))
 
-    def test_kept_max(self):
-        self.assertEqual(sweep.read_kept_max(self.write("a.sv", "  parameter int  KEPT_MAX   = 123,\n")), 123)
-        with self.assertRaises(sweep.SweepError):
-            sweep.read_kept_max(self.write("b.sv", "  parameter int  T_RING = 8,\n"))
-
     def test_standby_clear_of_kept_max(self):
         sweep.check_standby((0.5, 5.0, 20.0), 300, 20e-9)
+        sweep.check_standby((0.5, 5.0, 20.0, 35.0), 1500, 20e-9)
         with self.assertRaises(sweep.SweepError):
             sweep.check_standby((6.2,), 300, 20e-9)
+        with self.assertRaises(sweep.SweepError):
+            sweep.check_standby((5.8,), 300, 20e-9)
 
     def test_cases(self):
         plan = sweep.cases()

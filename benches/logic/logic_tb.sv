@@ -47,6 +47,16 @@
 //               alone holds that harmonic, so the lock flag rises only once the watch of fb against ref
 //               has brought the helper back: lock again only at N f_ref (checks: lock_freq), held for 100
 //               periods.
+//   stby_shift  locked at N = 16, a standby of 10 us (over KEPT_SURE, under KEPT_MAX: the relock on the
+//               sub-sampling loop alone, its fast runs watched) in which the bench moves vctrl, and C1's node
+//               with it, to where the ring runs 2 % above N f_ref: beyond the beat's reach (0.78 %) and within
+//               the crossing watch's wait (3.3 %), a ring that the sub-sampling loop does not capture: the
+//               sampled phase's fast runs bring the helper back (fll_en rises after the exit), and lock comes
+//               only at N f_ref (checks: lock_freq, lock_win), held for 100 periods.
+//   stby_long   locked at N = 16, a standby of 35 us (over KEPT_MAX): the relock goes through the helper
+//               (fll_en rises after the exit), with no search step, and lock comes at N f_ref (checks), held
+//               for 100 periods, within 5 us of the exit (the relock over KEPT_MAX takes 1.6 to 2.8 us in the
+//               model: signoff/pending relock_long_standby).
 //   lor_search  N = 16 from power-on; the reference stops for 10 periods in the band search, in a race
 //               still undecided four periods after its release (its ring near the target, the race
 //               that a gap's inflated count would decide): lock low and lor high within 4 periods of the
@@ -228,6 +238,8 @@ module logic_tb;
   // counts of search signs and code changes, for the cases that forbid them
   integer vt_rises = 0, code_moves = 0, lock_rises = 0, clk_pulses = 0;
   always @(posedge vt_lo or posedge vt_hi) vt_rises = vt_rises + 1;
+  integer fll_rises = 0;
+  always @(posedge fll_en) fll_rises = fll_rises + 1;
   always @(posedge clk_out) clk_pulses = clk_pulses + 1;
   always @(band or dlsb) code_moves = code_moves + 1;
   always @(posedge lock) lock_rises = lock_rises + 1;
@@ -470,29 +482,65 @@ module logic_tb;
              (fails == f0 && cfail == c0) ? "pass" : "FAIL", w, band, dlsb);
   endtask
 
-  // a short standby from lock in which vctrl is moved to where the ring runs at (N + 1) f_ref (the head)
-  task automatic stby_kick();
-    real w, vk, f_t;
-    integer f0, c0;
+  // a standby from lock in which vctrl, and C1's node with it, is moved to where the ring runs at f_t,
+  // t_move ns after standby is taken (searched from VL in steps of dv); the exit t_hold ns later; lock
+  // must come within 20 us at N f_ref (the model's checks), through the helper where need_helper is set
+  task automatic stby_moved(input string name, input real f_t, input real t_move, input real t_hold,
+                            input real dv, input bit need_helper);
+    real w, vk;
+    integer f0, c0, fll0;
     bit seen;
     f0 = fails; c0 = cfail;
     stby_req = 1;
     wait_state(4'd10, 2000.0, seen);
-    check(seen, "stby_kick: standby never taken");
-    #(1000.0);
-    f_t = (2.0 * (5 + {ndiv1, ndiv0}) + 1.0) * m.f_ref;
+    check(seen, $sformatf("%s: standby never taken", name));
+    #(t_move);
     vk = m.vl_f;
-    while (vk < m.vh_f && m.u_ring.f_of(band, dlsb, vk) < f_t) vk = vk + 0.001;
+    while (vk < m.vh_f && m.u_ring.f_of(band, dlsb, vk) < f_t) vk = vk + dv;
     m.u_lpf.vctrl = vk;
     m.u_lpf.v1 = vk;
-    #(500.0);
+    #(t_hold);
+    fll0 = fll_rises;
     stby_req = 0;
     wait_flag(1, 20000.0, w);
-    check(w >= 0.0, "stby_kick: no lock within 20 us of the standby's exit");
-    if (w >= 0.0) hold_lock("stby_kick");
-    check(cfail == c0, $sformatf("stby_kick: %0d failed checks of the model's checks (a lock flag away from N f_ref)", cfail - c0));
-    $display("case stby_kick: %s (vctrl moved to %0.3f V, the ring at %0.1f MHz; lock %0.1f ns after the standby's exit)",
-             (fails == f0 && cfail == c0) ? "pass" : "FAIL", vk, m.u_ring.f_of(band, dlsb, vk) / 1e6, w);
+    check(w >= 0.0, $sformatf("%s: no lock within 20 us of the standby's exit", name));
+    if (need_helper) check(fll_rises > fll0, $sformatf("%s: the helper never came back after the exit", name));
+    if (w >= 0.0) hold_lock(name);
+    check(cfail == c0, $sformatf("%s: %0d failed checks of the model's checks (a lock flag away from N f_ref)", name, cfail - c0));
+    $display("case %s: %s (vctrl moved to %0.3f V, the ring at %0.1f MHz; lock %0.1f ns after the standby's exit)",
+             name, (fails == f0 && cfail == c0) ? "pass" : "FAIL", vk, m.u_ring.f_of(band, dlsb, vk) / 1e6, w);
+  endtask
+
+  // a short standby from lock in which the ring is moved to (N + 1) f_ref (the head)
+  task automatic stby_kick();
+    stby_moved("stby_kick", (2.0 * (5 + {ndiv1, ndiv0}) + 1.0) * m.f_ref, 1000.0, 500.0, 0.001, 1'b0);
+  endtask
+
+  // a standby of 10 us in which the ring is moved 2 % above N f_ref (the head)
+  task automatic stby_shift();
+    stby_moved("stby_shift", 1.02 * 2.0 * (5 + {ndiv1, ndiv0}) * m.f_ref, 5000.0, 5000.0, 0.0005, 1'b1);
+  endtask
+
+  // a standby of 35 us, over KEPT_MAX: the relock through the helper (the head)
+  task automatic stby_long();
+    real w;
+    integer f0, c0, fll0, moves, vts;
+    bit seen;
+    f0 = fails; c0 = cfail;
+    stby_req = 1;
+    wait_state(4'd10, 2000.0, seen);
+    check(seen, "stby_long: standby never taken");
+    #(35000.0);
+    fll0 = fll_rises;
+    moves = code_moves; vts = vt_rises;
+    stby_req = 0;
+    wait_flag(1, 5000.0, w);
+    check(w >= 0.0, "stby_long: no lock within 5 us of the standby's exit");
+    check(fll_rises > fll0, "stby_long: the relock after 35 us of standby did not go through the helper");
+    check(vt_rises == vts && code_moves == moves, "stby_long: a search step after the exit");
+    if (w >= 0.0) hold_lock("stby_long");
+    check(cfail == c0, $sformatf("stby_long: %0d failed checks of the model's checks (a lock flag away from N f_ref)", cfail - c0));
+    $display("case stby_long: %s (lock %0.1f ns after the standby's exit)", (fails == f0 && cfail == c0) ? "pass" : "FAIL", w);
   endtask
 
   // recal written on the edges around the one where standby is taken (offsets 0 to 3 reference
@@ -1237,6 +1285,8 @@ module logic_tb;
         search_abort(16);
         one_gap();
         stby_kick();
+        stby_shift();
+        stby_long();
         stby_early("stby_search", S_SEARCH_C, 16);
         stby_early("stby_pullin", S_FLL_C, 16);
         lor_search();

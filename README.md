@@ -208,12 +208,14 @@ loop has captured and settled (no beat of ph_cmp's sign, waits after its last cr
 periods from the hand-over), so that the flag rises on the ring's phase (within 0.1 % of N f_ref over the lock window
 in the model's runs); the output gate last. In the model at the three corners (by hand on this tree,
 docs/logic.md) the cold start takes 3.8 to 4.8 µs (the design's target of 3 µs is not met) and the
-relock after a short standby 0.94 to 1.24 µs (its target of 0.5 µs is not met). Those model runs leave
+relock after a standby of 5 or 10 µs 0.94 to 1.26 µs (its target of 0.5 µs is not met); a standby of
+30 µs or more relocks through the helper, in 1.6 to 2.8 µs (signoff/pending, relock_long_standby). Those model runs leave
 the DTC out of the reference path; with its first cut in the path the cold start at ss_hot is 5.35 µs
 (N = 16), and the transistor core's own start from cold there locked 5.27 µs after pgood (signoff/pending,
 model_integer_dtc).
 Standby keeps bias, vref, the codes and vctrl, stops the ring, and leaves with no band search
-once the loop has locked; a standby taken before the first lock leads back to the full start (the
+once the loop has locked (under 30 µs on the sub-sampling loop alone, from the frequency that vctrl
+kept, and back to the helper if the sampled phase shows a ring moved beyond its capture); a standby taken before the first lock leads back to the full start (the
 band search). Loss of reference is counted on the divided ring clock: lock falls, lor rises and the
 band code freezes within four reference periods; on its return the IP relocks without a band search.
 One missing reference edge while locked with the helper on drops lock too (the helper's pump moved

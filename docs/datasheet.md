@@ -62,7 +62,11 @@ window in the model's runs; the output gate last. The design's targets, 3 µs fo
 docs/logic.md). Standby: the gate closes first, the loop stops, the ring stops, bias and vref stay on, the
 codes (band, dlsb, nsel) and vctrl on the loop filter are kept; on exit the ring restarts in the kept
 band with no band search, where the loop had locked since its last start (a standby taken before the
-first lock leads back to the full start, the band search included). A recal or a new N written at
+first lock leads back to the full start, the band search included). After a standby under 30 µs the
+relock is the sub-sampling loop's alone, on the frequency that vctrl kept (its drift in that time, the
+blocks' leak, stays some 0.03 % at ss_hot); the sampled phase sends it back to the helper where the ring
+lies beyond the loop's capture (a beat, or, after 6 µs or more, runs of ph_cmp's sign four in 16
+periods). After 30 µs or more the relock goes through the helper. A recal or a new N written at
 any time, standby included, is carried out once the state allows it; a new N reaches the divider
 only once lock has fallen. Lock falls on a loss of reference, on a cycle slip, on a single
 missing reference edge, and on a helper pulse that comes while the sampled phase moves (then the loop
@@ -88,6 +92,13 @@ fight of the helper against the sub-sampling loop that the first cut's two edges
 (signoff/pending, model_integer_dtc; docs/sweeps/loop-logic.md). The model with white noise of up to
 50 mV rms on the sampled voltage (`make noise-model`, docs/sweeps/noise-model.md) kept every cold start
 within 5 µs at the three corners, and two relocks of 480 took 1.62 and 1.66 µs.
+
+The table's relock is that run's, after one standby of 5 µs. The model bench now takes the worse of a
+5 and a 10 µs standby: 0.94 to 1.26 µs at the three corners on this tree (model/run.py by hand,
+docs/logic.md). A standby of 30 µs or more relocks through the helper, in 1.6 to 2.8 µs in the model, over
+the 1.5 µs row (signoff/pending, relock_long_standby); at ff, 125 C, not a sign-off corner, the pumps'
+leak can move the ring far enough within a standby of a few µs for the relock's lock flag to rise before
+the loop has settled (signoff/pending, relock_drift_ff_hot).
 
 The same times over reference phases, standby lengths and every N at each corner are in
 `docs/sweeps/model.md` (`make sweep-model`), of an earlier tree (its head names the run; not run again

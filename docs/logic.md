@@ -170,7 +170,10 @@ mid-period).
   each pair over twice the other; it sees every beat with runs of 4 or more, a ring within 0.78 % of
   N f_ref at N = 16 and 1.25 % at N = 10, from its third run; a faster one is the dead zone's and the
   settling waits' to catch; one pair alone comes by chance under noise, below), xing (a change that ends a run of CROSS_L = 8
-  or more, not a beat's: a capture's swing ending) and the runs' lengths.
+  or more, not a beat's: a capture's swing ending), fast (a change that ends four runs in a row spanning
+  16 periods or fewer: a ring 0.78 to 3.3 % off at N = 16, 1.25 to 3.3 % at N = 10, beyond the beat's
+  reach and within the crossing watch's; read only in the relock after a standby of 6 us or more, below,
+  since a lock point within the noise of the trip gives it too) and the runs' lengths.
 - Fight (a sub-sampling lock point just outside the dead zone, the helper and the pumps holding
   against each other): FIGHT_N = 4 helper events in one direction, with none in the other between
   them, while ss_en is high, however far apart they come, counted from FIGHT_ARM = 16 periods after
@@ -262,14 +265,44 @@ divider held and ring_en low (the gate is closed before the ring stops). bias_en
 would fill most of the specification's 1.5 us relock. The band, dlsb and nsel are kept. Exit:
 ring_en, T_RING = 8 periods, then the divider's release, with no band search.
 
-After a standby shorter than KEPT_MAX = 300 periods (6 us) vctrl has drifted by at most 24 mV at the
-worst leak seen (4 mV/us, the pumps' lvt devices at ff, 125 C; design review item 6): 0.6 % of f at
-800 MHz, 0.8 % in the slowest band, inside the 0.94 % from which the retry's hand-over already
-relies on the sub-sampling loop. The relock is then the sub-sampling loop's alone, the helper
-aside from the start: the helper could only slip the ring to bring fb into its dead zone, which the
-output does not need, fighting the pumps on the way (2.6 us in the model bench before this). While
-locked that way the cycle-slip watch stands in for the helper. After a longer standby the relock
-goes through the helper (S_FLL) from the kept band.
+After a standby taken from lock and shorter than KEPT_MAX = 1500 periods (30 us) the relock is the
+sub-sampling loop's alone, the helper aside from the start: ss_en comes 0.3 us after the exit. The
+helper would slip the ring to bring fb into its dead zone, which the output does not need: fb's first
+edge after the divider's release lands 2 to 5 ns early at N = 14 and 16, outside the dead zone, and the
+helper then took the ring some 1 % low, and the sub-sampling loop 40 to 60 periods to pull it back (the
+model at tt after a 10 us standby: 1.70 to 1.92 us through the helper, 0.94 to 1.20 us without it).
+
+Why 30 us: the relock on the sub-sampling loop alone sees the capture of the ring's phase, but not an
+approach in frequency, which can leave ph_cmp's sign on one side throughout. In the model at tt (vctrl
+moved in standby to put the ring off N f_ref, by hand on this tree; docs/failures/relock-on-a-ring-moved-in-standby.md)
+the lock flag rose true to the ring's frequency with the ring moved +0.1, +0.2, -0.2 or -0.3 %, and off
+it (the checks' lock_win, 8 to 16 failures) with +0.3 % at N = 12, +0.4 % at N = 10 and 14 and -0.4 % at
+every N. vctrl's drift in
+standby (the model's leak_stby, the block benches' standby deck) is 0.0013 mV/us at tt, 0.028 at ss_hot
+and under 0.0001 at ff_cold: in 30 us at most 0.83 mV at ss_hot, some 0.03 % of f; the bias bench's
+older transient figure at ss_hot (+0.10 mV/us, docs/standby.md) gives 3 mV, 0.1 %.
+
+Until that relock locks, a beat of the sampled phase (phwatch) takes it back to the helper (S_FLL), the
+slip watch takes a ring at a neighbouring harmonic there, and the crossing watch holds lock off a ring
+more than 3.3 % off. After a standby of KEPT_SURE = 300 periods (6 us) or more, fast runs of the sampled
+phase do too (phwatch's fast: four runs in a row within 16 periods, a ring 0.78 to 3.3 % off at N = 16,
+1.25 to 3.3 % at N = 10, which the sub-sampling loop does not capture and neither a beat nor the crossing
+watch shows): in the model with the ring moved 1.2 to 3 % in a 10 us standby, the lock flag rose on it
+with the helper aside without fast (1 to 88 lock_win failures in 22 of 24 runs, N = 10 to 16 and the ring
+moved +-1.2, +-2 and +-3 %), and with fast every relock went through the helper and locked at N f_ref
+(2.2 to 3.1 us after the exit). At the worst leak seen (ff,
+125 C: 4.6 mV/us) a standby under 6 us moves the ring at most 0.7 % at 800 MHz and 0.9 % in the slowest
+band, within the beat's reach, and fast is not read there: fast comes from a captured loop too where the
+sampled noise flips ph_cmp's sign at random (the model with 20 mV rms on the held voltage: 6 of 32
+relocks after a 5 us standby sent back to the helper and over 1.5 us with fast read, none without it;
+docs/sweeps/noise-model.md). While locked with the helper aside the cycle-slip watch and the crossing
+watch stand in for the helper.
+
+After a standby of KEPT_MAX or more the relock goes through the helper (S_FLL) from the kept band, and
+the lock waits HO_SETTLE from the hand-over: 1.6 to 2.8 us in the model at the three corners, over the
+specification's 1.5 us (signoff/pending relock_long_standby). At ff, 125 C (not a sign-off corner) the
+pumps' leak moves the ring past 0.2 % within about 1.3 us of standby, and the relock's lock flag can then
+rise during the sub-sampling loop's approach (signoff/pending relock_drift_ff_hot).
 
 ## Spread-spectrum mode (ssc)
 

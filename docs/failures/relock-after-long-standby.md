@@ -14,8 +14,11 @@ worst leak (the head of rtl/stby.sv), inside the loop's capture. After a longer 
 through the helper (its enable, blanking and silence count, then the hand-over to the sub-sampling
 loop and the lock count), 0.2 to 1 us more than the short path.
 
-Fix: not made in this session. What would: a longer KEPT_MAX with a measured bound on the leak
-(the hold is good for as long as vctrl stays inside the helper's dead zone), or a wake path that
-starts the helper already blanked and counts the lock from the hand-over. The relock row's text
-gives no standby length; a user whose cores sleep for tens of microseconds should read 1.84 us
-as the relock after a long standby. The specification's limit is not changed.
+Fix (later, in the tree after commit ee99ba3): KEPT_MAX is 1500 periods (30 us), sized by the drift
+under which the sub-sampling loop's relock raises lock true to N f_ref (0.2 %, docs/failures/relock-on-a-ring-moved-in-standby.md)
+at the blocks' measured leak into vctrl, in place of 300 periods sized by the loop's capture at the
+worst leak seen; a standby of 6 to 30 us then relocks on the sub-sampling loop alone, watched for fast
+runs of the sampled phase. The model bench's relock row now takes a 10 us standby beside the 5 us one:
+0.94 to 1.26 us at the three corners (by hand on that tree). A standby of 30 us or more still relocks
+through the helper, 1.6 to 2.8 us in the model at the three corners (signoff/pending
+relock_long_standby). The specification's limit is not changed.
