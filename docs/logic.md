@@ -886,6 +886,36 @@ What was run on it, by hand, 2026-12-24:
   sweep_failures = 13 of 144 (11 32 38 43 50 79 94 106 122 130 133 135 140: 32 fails again, 48 passes).
 - `make rtl` 4949 cells, no warning; `make test` passed.
 
+### The relock after standby: KEPT_MAX by the lock flag's drift, and fast runs
+
+The flaw: after a standby of 6 us or more (KEPT_MAX was 300 periods) the relock went through the
+helper: 1.70 to 1.92 us in the model at tt after 10 us (N = 10 to 16), against the relock row's 1.5 us,
+which the model bench judged on one standby of 5 us. The helper pulled fb's first edge, 2 to 5 ns early at
+N = 14 and 16, into its dead zone, taking the ring some 1 % low, and lock waited HO_SETTLE from the
+hand-over. Found on the way (docs/failures/relock-on-a-ring-moved-in-standby.md): the relock on the
+sub-sampling loop alone raises lock true to N f_ref only for a ring moved 0.2 % or less in standby, and
+on a ring moved 1.2 to 3 % it locked with the helper aside. The mend (commit 4782b61): KEPT_MAX 1500
+periods (30 us), sized by that 0.2 % at the blocks' leak into vctrl; phwatch's fast runs, read in the
+relock after a standby of KEPT_SURE = 300 periods or more, send it back to the helper; the model bench's
+coldstart scenario has a second standby, 10 us, and its relock row takes the worse of the two.
+
+What was run on it, by hand, 2026-12-24 (Icarus 13):
+- model/run.py, the integer scenarios, at tt on the committed set and at ss_hot and ff_cold on the sets
+  that `signoff sim signoff/coreclk.toml model --corner C --samples 0 -j 1` measured on this tree's cells
+  (N = 10 to 16): relock after the 5 us standby 0.94 to 1.18 us at tt, 1.00 to 1.24 us at ss_hot and 0.94
+  to 0.98 us at ff_cold; after the 10 us one 0.94 to 1.20, 1.00 to 1.26 and 0.94 to 0.98 us; cold start
+  4.65, 4.83 and 4.55 us, the loss of reference and the out-of-range figures as before.
+- The same coldstart scenario after a 35 us standby (the helper's path): 1.70 to 1.92 us at tt (1.60 to
+  2.18 us after 40 us), 1.76 to 2.30 us at ss_hot, 1.74 to 2.78 us at ff_cold.
+- The coldstart scenario at tt with vctrl moved halfway through a 10 us standby (a copy of model_tb only):
+  the ring moved +-1.2, +-2 and +-3 %: every relock through the helper, lock at N f_ref 2.18 to 3.08 us
+  after the exit, no check failed; without fast, lock rose on the moved ring in 22 of 24 runs.
+- `make logic`: failures = 0, listed_misses = 4, sweep_failures = 4 of 48 (11 32 38 43, as before),
+  reset_unknowns = 0; stby_shift and stby_long pass (the helper back after the exit, lock 2.92 and 2.16 us
+  after it); stby_shift fails on a copy of the logic without the fast term (lock 0.92 us after the exit
+  on the moved ring, the helper never back).
+- `make rtl` 4914 cells, no warning; `make reset-test` reset_unknowns = 0; `make test` passed.
+
 ### Not built yet, with what was found
 
 - A missing reference while the band search holds the divider, and in a race's first two periods (above).
