@@ -42,6 +42,7 @@ module lockdet #(
   parameter int X_SETTLE  = 16,
   parameter int X_MAX     = 48,
   parameter int HO_SETTLE = 60,
+  parameter int RE_SETTLE = 50,
   parameter int MISS_WIDE = 8
 ) (
   input  logic       ref_clk,
@@ -51,6 +52,7 @@ module lockdet #(
   input  logic       quiet,      // this period carries no helper event (fll_ctl)
   input  logic       ev,         // a helper event this period
   input  logic       aside,      // the helper stands aside (seq)
+  input  logic       relock,     // seq: the relock after a short standby, on the sub-sampling loop alone, until lock
   input  logic [5:0] lockcnt,    // LOCKCFG
   input  logic       lor_arm,    // ref domain: watch the reference
   input  logic       lor_wide,   // ref domain: band search running, count MISS_WIDE misses
@@ -90,6 +92,17 @@ module lockdet #(
   //            ff_cold, N = 12: 0.5 % off at the hand-over, some 40 periods with ph_cmp's sign unchanged
   //            while the ring's frequency swung from 0.3 % low to 0.26 % high). Not with the helper
   //            aside from the start (a relock after a short standby): the frequency was kept.
+  //   relock   RE_SETTLE = 50 from ss_en's rise, in the relock after a short standby (seq's relock, the
+  //            helper aside from the start), in place of the crossing and beat waits (x_age) and of
+  //            HO_SETTLE: the loop captures the ring's phase from wherever the ring restarted, up to half a
+  //            ring period away, and the sampled phase can stand on one side through the whole swing, or
+  //            cross the trip only in the settled tail. In the model at ss_hot, N = 10, after a 20 us
+  //            standby the sign stood 35 periods while the ring swung to 0.40 % slow, and lock rose 32
+  //            periods after ss_en on a ring 0.29 % off over the lock window (the crossing waits, before
+  //            this); at ff_cold, N = 10, a crossing in the settled tail 44 periods after ss_en put the
+  //            relock at 1.58 us with them. Over 60 such relocks (the three corners, N = 10 to 16,
+  //            standbys of 3 to 25 us) the lock window came back within 0.1 % at most 44 periods after
+  //            ss_en; RE_SETTLE is that and 6 more. The relock is then 1.34 to 1.40 us from the exit.
   // With these the ring's mean frequency over the lock window lies within 0.1 % of N f_ref when lock
   // rises, in the model's scenarios at the three corners (model/checks.sv, lock_win).
   logic [5:0] silent;
@@ -126,8 +139,9 @@ module lockdet #(
     if (!rst_n) ho_age <= '0;
     else if (!ss_on) ho_age <= '0;
     else if (ho_age != 7'(HO_SETTLE)) ho_age <= ho_age + 1'b1;
-  assign lock_ok = ss_on && (silent >= lockcnt) && (ss_age == 6'(SS_SETTLE)) && (x_age >= x_need) && !beat && !xing &&
-                   (aside || ho_age == 7'(HO_SETTLE));
+  assign lock_ok = ss_on && (silent >= lockcnt) && (ss_age == 6'(SS_SETTLE)) && !beat &&
+                   ((aside && relock) ? (ho_age >= 7'(RE_SETTLE)) :
+                    ((x_age >= x_need) && !xing && (aside || ho_age == 7'(HO_SETTLE))));
 
   // the ref edges between two samples of the Gray count (each changes one bit an edge), modulo 4
   function automatic logic [1:0] ref_edges(input logic [1:0] now_g, input logic [1:0] then_g);

@@ -159,6 +159,7 @@ module pll_ctrl #(
   logic beat, ph_cross, ph_flip;   // phwatch, below
   logic [5:0] ph_last;
   logic       ph_fast;
+  logic       relock;     // seq: the relock after a short standby, until lock
   logic fll_req, ss_q, up_ev, dn_ev, quiet, ss_req, fight, stir, retry_ok, fight_ack, retry_clr, lor_fb;
   logic aside, mon, slip_ref, moved, lock_q, lock_cut, missed, resettle, fll_blank;
   fll_ctl #(.SILENT_N(SILENT_N), .SILENT_LONG(SILENT_LONG), .FIGHT_N(FIGHT_N), .RETRY_MAX(RETRY_MAX)) u_fll (
@@ -171,7 +172,7 @@ module pll_ctrl #(
   // ---- lock and loss of reference ----
   logic lock_ok, lor_ref, lor_arm, lor_wide;
   lockdet u_lock (
-    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .ss_on(ss_q), .quiet(quiet | aside), .ev(up_ev | dn_ev), .aside(aside),
+    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .ss_on(ss_q), .quiet(quiet | aside), .ev(up_ev | dn_ev), .aside(aside), .relock(relock),
     .lockcnt(lockcnt), .lor_arm(lor_arm), .lor_wide(lor_wide), .lor_narrow(afc_narrow),
     .div_rstb(div_rstb), .beat(beat), .xing(ph_cross), .lock_ok(lock_ok),
     .lor_fb(lor_fb), .lor_ref(lor_ref), .mon(mon), .resettle(resettle), .slip_ref(slip_ref),
@@ -219,7 +220,8 @@ module pll_ctrl #(
     .afc_vt_lo(afc_vt_lo), .afc_vt_hi(afc_vt_hi), .afc_band(afc_band), .afc_dlsb(afc_dlsb),
     .afc_start(afc_start), .afc_run(afc_run), .pull_err(pull_err), .n_load(n_load), .fbcnt(fbcnt),
     .ss_req(ss_req), .fight(fight), .stir(stir), .missed(missed), .resettle(resettle), .retry_ok(retry_ok),
-    .fight_ack(fight_ack), .aside(aside), .mon(mon), .slip_ref(slip_ref), .moved(moved_use), .beat(beat), .fast(ph_fast),
+    .fight_ack(fight_ack), .aside(aside), .relock(relock), .mon(mon), .slip_ref(slip_ref), .moved(moved_use), .beat(beat),
+    .fast(ph_fast),
     .retry_clr(retry_clr),
     .lock_ok(lock_ok), .lor_ref(lor_ref), .lor_arm(lor_arm),
     .lor_wide(lor_wide), .st_short(st_short), .st_brief(st_brief),

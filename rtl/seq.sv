@@ -68,7 +68,8 @@
 //            edge after the divider's release lands 2 to 5 ns early at N = 14 and 16, outside the dead
 //            zone, and the helper then took the ring some 1 % low and the sub-sampling loop 40 to 60
 //            periods to pull it back (the model at tt: a relock of 1.7 to 1.9 us through the helper
-//            against 0.94 to 1.2 us without it). Until that relock locks, a beat of the sampled phase
+//            against 0.94 to 1.2 us without it, 1.34 us with lockdet's RE_SETTLE). Until that relock
+//            locks, a beat of the sampled phase
 //            takes it back to the helper (S_FLL), and after a standby of KEPT_SURE = 300 periods (6 us)
 //            or more (wake; stby: at the worst leak seen the ring may then lie beyond the beat's reach)
 //            fast runs of it do too (phwatch: a ring moved beyond the sub-sampling loop's capture,
@@ -122,6 +123,7 @@ module seq #(
   input  logic          retry_ok,
   output logic          fight_ack,
   output logic          aside,       // the helper stands aside (after a fight, or a short standby)
+  output logic          relock,      // the relock after a short standby, on the sub-sampling loop alone, until lock
   output logic          mon,         // watch fb against ref for cycle slips (locked, helper aside)
   input  logic          slip_ref,    // lockdet: fb and ref slipped by two periods
   input  logic          moved,       // lockdet: fb's edges have crossed ref's (watched while mon)
@@ -272,6 +274,7 @@ module seq #(
       aside     <= 1'b0;
       mon       <= 1'b0;
       wake      <= 1'b0;
+      relock    <= 1'b0;
       pull_cnt  <= '0;
       pull_err  <= 1'b0;
     end else begin
@@ -291,9 +294,14 @@ module seq #(
       // the relock after a short standby of KEPT_SURE periods or more, until it locks: its sampled
       // phase's fast runs (a ring moved beyond the sub-sampling loop's capture) take it back to the
       // helper, as a beat does; lock, a slip back to the helper, or any state that clears aside ends it
-      if (st == S_STBY && nst == S_DIVREL && st_short && st_locked && !afc_err && !pull_err) wake <= !st_brief;
-      else if (nst == S_LOCKED || nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
-               nst == S_LOR || nst == S_ERR || ((st == S_LOCKED || st == S_SS) && nst == S_FLL)) wake <= 1'b0;
+      if (st == S_STBY && nst == S_DIVREL && st_short && st_locked && !afc_err && !pull_err) begin
+        relock <= 1'b1;
+        wake   <= !st_brief;
+      end else if (nst == S_LOCKED || nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
+                   nst == S_LOR || nst == S_ERR || ((st == S_LOCKED || st == S_SS) && nst == S_FLL)) begin
+        relock <= 1'b0;
+        wake   <= 1'b0;
+      end
       // the pull-in's time: counted in S_DIVREL, S_FLL and S_SS, from their entry from any other state
       // but each other (a search's end, a restart with the override, standby, the reference's return,
       // a slip out of lock), cleared by lock; pull_err from the time-out until the next restart

@@ -208,7 +208,8 @@ loop has captured and settled (no beat of ph_cmp's sign, waits after its last cr
 periods from the hand-over), so that the flag rises on the ring's phase (within 0.1 % of N f_ref over the lock window
 in the model's runs); the output gate last. In the model at the three corners (by hand on this tree,
 docs/logic.md) the cold start takes 3.8 to 4.8 µs (the design's target of 3 µs is not met) and the
-relock after a standby of 5 or 10 µs 0.94 to 1.26 µs (its target of 0.5 µs is not met); a standby of
+relock after a standby of 5 or 10 µs 1.34 to 1.40 µs (its target of 0.5 µs is not met; the relock waits 50
+periods from the hand-over for the capture of the ring's phase to settle); a standby of
 30 µs or more relocks through the helper, in 1.6 to 2.8 µs (signoff/pending, relock_long_standby). Those model runs leave
 the DTC out of the reference path; with its first cut in the path the cold start at ss_hot is 5.35 µs
 (N = 16), and the transistor core's own start from cold there locked 5.27 µs after pgood (signoff/pending,

@@ -91,10 +91,12 @@ ss_hot (`make loop-logic FROM=cold`, the real logic, N = 16) locked 5.27 µs aft
 fight of the helper against the sub-sampling loop that the first cut's two edges set up there
 (signoff/pending, model_integer_dtc; docs/sweeps/loop-logic.md). The model with white noise of up to
 50 mV rms on the sampled voltage (`make noise-model`, docs/sweeps/noise-model.md) kept every cold start
-within 5 µs at the three corners, and two relocks of 480 took 1.62 and 1.66 µs.
+within 5 µs at the three corners; after a 5 µs standby two relocks of 480 took 1.62 and 1.66 µs, and
+after a 10 µs standby, where the relock also reads fast runs of the sampled phase, 54 of 480 (at 10 mV rms
+and more) went back to the helper and took 2.0 to 3.6 µs; none locked off N f_ref.
 
 The table's relock is that run's, after one standby of 5 µs. The model bench now takes the worse of a
-5 and a 10 µs standby: 0.94 to 1.26 µs at the three corners on this tree (model/run.py by hand,
+5 and a 10 µs standby: 1.34 to 1.40 µs at the three corners on this tree (model/run.py by hand,
 docs/logic.md). A standby of 30 µs or more relocks through the helper, in 1.6 to 2.8 µs in the model, over
 the 1.5 µs row (signoff/pending, relock_long_standby); at ff, 125 C, not a sign-off corner, the pumps'
 leak can move the ring far enough within a standby of a few µs for the relock's lock flag to rise before

@@ -200,7 +200,9 @@ mid-period).
   docs/sweeps/noise-model.md: with a single pair taken for a beat, a chance beat took a captured loop
   with the helper aside back to the helper, and the cold start passed 5 us in some runs at 10 mV rms and
   more; with two pairs in a row, no cold start passed 5 us at the three corners up to 50 mV rms, and 2
-  relocks of 480 runs passed 1.5 us (1.62 us at ss_hot, 20 mV; 1.66 us at tt, 50 mV).
+  relocks of 480 runs passed 1.5 us (1.62 us at ss_hot, 20 mV; 1.66 us at tt, 50 mV). After a 10 us
+  standby, where the relock reads fast runs too (below), 54 relocks of 480 passed 1.5 us at 10 mV rms and
+  more (2.0 to 3.6 us, back through the helper; commit 4782b61), none with a false lock.
   What the study leaves out: the noise is white (the sampled phase's own noise, the loop's in-band part,
   is correlated), its level on the chip is not known (the held voltage's slope, some 3.2 mV a ps at tt,
   times a few ps of sampled phase error gives some 10 to 25 mV), and a static fight under noise (the
@@ -271,6 +273,13 @@ helper would slip the ring to bring fb into its dead zone, which the output does
 edge after the divider's release lands 2 to 5 ns early at N = 14 and 16, outside the dead zone, and the
 helper then took the ring some 1 % low, and the sub-sampling loop 40 to 60 periods to pull it back (the
 model at tt after a 10 us standby: 1.70 to 1.92 us through the helper, 0.94 to 1.20 us without it).
+That relock's lock waits RE_SETTLE = 50 periods from ss_en (lockdet) in place of the crossing waits: the
+loop captures the ring's phase from wherever the ring restarted, up to half a ring period away, and the
+sampled phase may stand on one side through the whole swing or cross the trip only in its settled tail
+(at ss_hot, N = 10, after a 20 us standby the crossing waits raised lock 32 periods after ss_en on a ring
+0.29 % off over the lock window). Over 60 relocks in the model (three corners, N = 10 to 16, standbys of
+3 to 25 us) the window came back within 0.1 % at most 44 periods after ss_en. The relock is 1.34 to 1.40
+us at the three corners.
 
 Why 30 us: the relock on the sub-sampling loop alone sees the capture of the ring's phase, but not an
 approach in frequency, which can leave ph_cmp's sign on one side throughout. In the model at tt (vctrl
@@ -915,6 +924,23 @@ What was run on it, by hand, 2026-12-24 (Icarus 13):
   after it); stby_shift fails on a copy of the logic without the fast term (lock 0.92 us after the exit
   on the moved ring, the helper never back).
 - `make rtl` 4914 cells, no warning; `make reset-test` reset_unknowns = 0; `make test` passed.
+- `make sweep-logic` (LOGIC_SWEEP_WIDTH=4) on commit 4782b61: failures = 0, listed_misses = 4,
+  reset_unknowns = 0, sweep_failures = 13 of 144, the same seeds as on commit 2ae827a (its standbys of
+  6.2 to 8 us now relock on the sub-sampling loop alone).
+- `make noise-model`'s command at the three corners on commit 6cdabbf (docs/sweeps/noise-model.md): the
+  cold starts and the relocks after 5 us as on commit 2ae827a; after 10 us, 54 of 480 relocks over 1.5 us
+  (2.0 to 3.6 us, fast runs from noise sending them back to the helper), none locked off N f_ref.
+
+Then the relock's fixed wait (lockdet's RE_SETTLE = 50 periods from ss_en in the relock after a short
+standby, in place of the crossing waits). Found by `make sweep-model` on commit 6cdabbf (stopped at 236
+of 384 cases to mend it; not recorded in docs/sweeps/model.md): at ss_hot, N = 10, after the 20 us standby
+the lock flag rose 32 periods after ss_en on a capture swing that kept ph_cmp's sign on one side for 35
+periods, at all 8 reference phases (lock_win, 11 failures each); every 0.5 and 5 us case run by then
+passed. What was run on the mend, by hand, 2026-12-24:
+- The coldstart scenario at the three corners (tt on the committed set, ss_hot and ff_cold on that sweep's
+  own parameter sets), N = 10 to 16, standbys of 3, 7, 10, 15, 17, 20, 22, 25 and 28 us: 108 relocks,
+  none with a failed check, 1.34 to 1.40 us from the exit.
+- The logic bench's integer part: as before (one_gap the listed miss), standby's relock 1.32 us.
 
 ### Not built yet, with what was found
 

@@ -1,7 +1,8 @@
 # make noise-model: the model's cold start and relock with noise on the sampled phase
 
 `make noise-model` (mk/model.mk; model/noise.py) runs model/run.py's coldstart scenario (power-good to
-lock at N = 10, 12, 14 and 16 with run.py's fixed seeds, a 5 us standby, the relock) with white Gaussian
+lock at N = 10, 12, 14 and 16 with run.py's fixed seeds, a 5 us standby and its relock, and, from commit
+4782b61 on, a 10 us standby and its relock, the relock counted the worse of the two) with white Gaussian
 noise of SIGMA volts rms added to the held voltage at each of ph_cmp's decisions (model/ph_cmp.sv,
 +cmp_noise_v; off in every other bench), for each SIGMA over 8 noise seeds: 32 runs a SIGMA. It prints the
 worst cold start and relock of a SIGMA's runs and how many of them miss the specification's bounds (cold
@@ -10,6 +11,29 @@ the sign-off are noiseless. What it leaves out: the noise is white and lumped at
 sampled phase's own noise is partly the loop's in-band noise, which is correlated from period to
 period), and its level on the chip is not known; the held voltage's slope at lock, some 3.2 mV a ps at
 tt (the detector's sheet, det_slope_800), times a few ps of sampled phase error gives some 10 to 25 mV.
+
+Runs of the logic of commit 4782b61 (the relock after a standby under 30 us on the sub-sampling loop
+alone, phwatch's fast runs read after a standby of 6 us or more), `make noise-model`'s command by hand on
+commit 6cdabbf, 2026-12-24 (NOISE_SIGMAS_MV = 0,5,10,20,50, NOISE_SEEDS = 1 to 8, two runs at a time a
+corner, three corners side by side; the parameter sets as below), 4439 to 4644 s of Icarus CPU a corner.
+Each cell: the worst relock / runs over 1.5 us, after the 5 us standby and after the 10 us one. The cold
+starts are those of commit 2ae827a's table below, to the printed digit, and no run counted a false lock or
+a failed check.
+
+| sigma (mV rms) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0 | 1.18 / 0, 1.20 / 0 | 1.24 / 0, 1.26 / 0 | 0.98 / 0, 0.98 / 0 |
+| 5 | 1.18 / 0, 1.20 / 0 | 1.24 / 0, 1.26 / 0 | 0.98 / 0, 0.98 / 0 |
+| 10 | 1.18 / 0, 3.36 / 1 | 1.24 / 0, 1.26 / 0 | 0.98 / 0, 0.98 / 0 |
+| 20 | 1.44 / 0, 3.60 / 6 | 1.62 / 1, 1.26 / 0 | 1.28 / 0, 3.08 / 8 |
+| 50 | 1.66 / 1, 3.40 / 10 | 1.46 / 0, 3.02 / 10 | 1.28 / 0, 3.18 / 19 |
+
+The relock after 5 us (fast not read) is that of commit 2ae827a's logic. After 10 us, fast runs from a
+captured loop whose lock point lies within the noise of ph_cmp's trip send the relock back to the helper,
+and it then takes up to 3.0 to 3.6 us (at tt 15 of the 17 relocks over 1.5 us are at N = 14, at ss_hot
+7 of 10 at N = 16, at ff_cold 13 of 27 at N = 10 and 11 at N = 16). No relock locked on a ring off
+N f_ref. The noiseless relock after 10 us through the helper, on the logic before (KEPT_MAX
+300 periods), was 1.70 to 1.92 us at tt.
 
 Runs, by hand, 2026-12-24 (Icarus 13; NOISE_SIGMAS_MV = 0,5,10,20,50, NOISE_SEEDS = 1 to 8, two runs at a
 time a corner, three corners side by side): tt on the committed parameter set (tests/cases/model_params_tt),
