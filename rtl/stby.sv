@@ -31,7 +31,7 @@
 // 0.83 mV at ss_hot, 0.02 % of f at 800 MHz (143 MHz/V) and some 0.03 % in the slowest band (about 33 %
 // of f per volt); the bias bench's older transient figure at ss_hot, +0.10 mV/us (docs/standby.md),
 // gives 3 mV, 0.1 %. A longer standby relocks through the helper, whose hand-over leaves the ring up
-// to some 0.5 % off and whose lock waits HO_SETTLE (lockdet): 1.6 to 2.2 us in the model
+// to some 0.5 % off and whose lock waits HO_SETTLE (lockdet): 1.6 to 2.9 us in the model
 // (signoff/pending relock_long_standby). At ff, 125 C, not a sign-off corner, the pumps' leak drifts
 // vctrl some 4.6 mV/us (docs/standby.md), past 0.2 % of f within about 1.3 us (signoff/pending
 // relock_drift_ff_hot).

@@ -55,7 +55,7 @@
 //               only at N f_ref (checks: lock_freq, lock_win), held for 100 periods.
 //   stby_long   locked at N = 16, a standby of 35 us (over KEPT_MAX): the relock goes through the helper
 //               (fll_en rises after the exit), with no search step, and lock comes at N f_ref (checks), held
-//               for 100 periods, within 5 us of the exit (the relock over KEPT_MAX takes 1.6 to 2.8 us in the
+//               for 100 periods, within 5 us of the exit (the relock over KEPT_MAX takes 1.6 to 2.9 us in the
 //               model: signoff/pending relock_long_standby).
 //   lor_search  N = 16 from power-on; the reference stops for 10 periods in the band search, in a race
 //               still undecided four periods after its release (its ring near the target, the race

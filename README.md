@@ -210,7 +210,7 @@ in the model's runs); the output gate last. In the model at the three corners (b
 docs/logic.md) the cold start takes 3.8 to 4.8 µs (the design's target of 3 µs is not met) and the
 relock after a standby of 5 or 10 µs 1.34 to 1.40 µs (its target of 0.5 µs is not met; the relock waits 50
 periods from the hand-over for the capture of the ring's phase to settle); a standby of
-30 µs or more relocks through the helper, in 1.6 to 2.8 µs (signoff/pending, relock_long_standby). Those model runs leave
+30 µs or more relocks through the helper, in 1.6 to 2.9 µs (signoff/pending, relock_long_standby). Those model runs leave
 the DTC out of the reference path; with its first cut in the path the cold start at ss_hot is 5.35 µs
 (N = 16), and the transistor core's own start from cold there locked 5.27 µs after pgood (signoff/pending,
 model_integer_dtc).
@@ -301,7 +301,7 @@ from its runs' own logs, failures and cases not run included:
   1 to 48); its record is docs/logic.md's sweep section and its failed seeds signoff/pending's rows
   (run by hand on commit 2ae827a's tree, not from a committed log).
 - `make sweep-model`: the model's cold start, relock and invariants at tt, ss_hot and ff_cold, every
-  N, 8 reference phases and standbys of 0.5, 5 and 20 us (288 cases, `docs/sweeps/model.md`).
+  N, 8 reference phases and standbys of 0.5, 5, 20 and 35 us (384 cases, `docs/sweeps/model.md`).
 - `make sweep-n`: the whole transistor loop at tt at N = 10, 12, 14 and 16 from the band that the
   logic's search picks (`docs/sweeps/n.md`).
 - `make loop-logic`: the whole transistor core with the real logic pll_ctrl acting during the run

@@ -93,18 +93,21 @@ fight of the helper against the sub-sampling loop that the first cut's two edges
 50 mV rms on the sampled voltage (`make noise-model`, docs/sweeps/noise-model.md) kept every cold start
 within 5 µs at the three corners; after a 5 µs standby two relocks of 480 took 1.62 and 1.66 µs, and
 after a 10 µs standby, where the relock also reads fast runs of the sampled phase, 54 of 480 (at 10 mV rms
-and more) went back to the helper and took 2.0 to 3.6 µs; none locked off N f_ref.
+and more) went back to the helper and took 2.0 to 3.6 µs; none locked off N f_ref (the logic of commit
+4782b61, before the relock's fixed 50-period wait; not run again since).
 
 The table's relock is that run's, after one standby of 5 µs. The model bench now takes the worse of a
 5 and a 10 µs standby: 1.34 to 1.40 µs at the three corners on this tree (model/run.py by hand,
-docs/logic.md). A standby of 30 µs or more relocks through the helper, in 1.6 to 2.8 µs in the model, over
+docs/logic.md). A standby of 30 µs or more relocks through the helper, in 1.6 to 2.9 µs in the model, over
 the 1.5 µs row (signoff/pending, relock_long_standby); at ff, 125 C, not a sign-off corner, the pumps'
 leak can move the ring far enough within a standby of a few µs for the relock's lock flag to rise before
 the loop has settled (signoff/pending, relock_drift_ff_hot).
 
 The same times over reference phases, standby lengths and every N at each corner are in
-`docs/sweeps/model.md` (`make sweep-model`), of an earlier tree (its head names the run; not run again
-on this one).
+`docs/sweeps/model.md` (`make sweep-model`'s sweep on commit d9f8f44, its head names the run): the relock
+after 0.5 to 20 µs 1.34 to 1.40 µs in all 288 cases, after 35 µs 1.60 to 2.90 µs in all 96 (through the
+helper), and the cold start over 5 µs at two of the 96 starts (5.16 µs at ss_hot, N = 16, 5.36 µs at
+ff_cold, N = 12, both at reference phase 2/8; signoff/pending sweep_model_cold_start).
 
 ## Spread-spectrum mode
 

@@ -308,7 +308,7 @@ docs/sweeps/noise-model.md). While locked with the helper aside the cycle-slip w
 watch stand in for the helper.
 
 After a standby of KEPT_MAX or more the relock goes through the helper (S_FLL) from the kept band, and
-the lock waits HO_SETTLE from the hand-over: 1.6 to 2.8 us in the model at the three corners, over the
+the lock waits HO_SETTLE from the hand-over: 1.6 to 2.9 us in the model at the three corners, over the
 specification's 1.5 us (signoff/pending relock_long_standby). At ff, 125 C (not a sign-off corner) the
 pumps' leak moves the ring past 0.2 % within about 1.3 us of standby, and the relock's lock flag can then
 rise during the sub-sampling loop's approach (signoff/pending relock_drift_ff_hot).
@@ -941,6 +941,17 @@ passed. What was run on the mend, by hand, 2026-12-24:
   own parameter sets), N = 10 to 16, standbys of 3, 7, 10, 15, 17, 20, 22, 25 and 28 us: 108 relocks,
   none with a failed check, 1.34 to 1.40 us from the exit.
 - The logic bench's integer part: as before (one_gap the listed miss), standby's relock 1.32 us.
+- `make sweep-logic` (LOGIC_SWEEP_WIDTH=3) on commit d9f8f44: failures = 0, listed_misses = 4,
+  reset_unknowns = 0, sweep_failures = 12 of 144 (32 38 43 50 79 94 106 122 130 133 135 140): seed 11,
+  the relock from a start near the detector's unstable crossing (the sign unchanged 37 periods, lock 0.25 %
+  off over the lock window), now passes; no seed newly failed.
+- model/sweep.py on commit d9f8f44, on the parameter sets of that stopped `make sweep-model` (its model
+  benches had run; docs/sweeps/model.md): 282 of 384 cases passed. The relock after 0.5, 5 and 20 us
+  1.34 to 1.40 us in all 288 cases, no lock_win failure; after 35 us (over KEPT_MAX, through the helper)
+  1.60 to 2.90 us in all 96, over 1.5 us (signoff/pending relock_long_standby); the cold start 5.16 and
+  5.36 us at two of the 96 starts (ss_hot N = 16 and ff_cold N = 12, phase 2/8: signoff/pending
+  sweep_model_cold_start).
+- Not run again on it: `make noise-model` (its record is of commit 4782b61's logic).
 
 ### Not built yet, with what was found
 

@@ -21,5 +21,5 @@ worst leak seen; a standby of 6 to 30 us then relocks on the sub-sampling loop a
 runs of the sampled phase. The model bench's relock row now takes a 10 us standby beside the 5 us one:
 0.94 to 1.26 us at the three corners (by hand on that tree), and 1.34 to 1.40 us once the relock waited
 RE_SETTLE = 50 periods for the capture of the phase (lockdet; the commit after). A standby of 30 us or more still relocks
-through the helper, 1.6 to 2.8 us in the model at the three corners (signoff/pending
+through the helper, 1.6 to 2.9 us in the model at the three corners (signoff/pending
 relock_long_standby). The specification's limit is not changed.

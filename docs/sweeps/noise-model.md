@@ -33,7 +33,10 @@ captured loop whose lock point lies within the noise of ph_cmp's trip send the r
 and it then takes up to 3.0 to 3.6 us (at tt 15 of the 17 relocks over 1.5 us are at N = 14, at ss_hot
 7 of 10 at N = 16, at ff_cold 13 of 27 at N = 10 and 11 at N = 16). No relock locked on a ring off
 N f_ref. The noiseless relock after 10 us through the helper, on the logic before (KEPT_MAX
-300 periods), was 1.70 to 1.92 us at tt.
+300 periods), was 1.70 to 1.92 us at tt. Not run again on commit d9f8f44's logic, whose relock after a
+short standby waits a fixed 50 periods from ss_en in place of the crossing waits (lockdet's RE_SETTLE):
+there the noise can no longer lengthen the relock through ph_cmp's crossings, only through a beat or fast
+runs sending it back to the helper.
 
 Runs, by hand, 2026-12-24 (Icarus 13; NOISE_SIGMAS_MV = 0,5,10,20,50, NOISE_SEEDS = 1 to 8, two runs at a
 time a corner, three corners side by side): tt on the committed parameter set (tests/cases/model_params_tt),
