@@ -52,7 +52,8 @@ module lockdet #(
   input  logic       quiet,      // this period carries no helper event (fll_ctl)
   input  logic       ev,         // a helper event this period
   input  logic       aside,      // the helper stands aside (seq)
-  input  logic       relock,     // seq: the relock after a short standby, on the sub-sampling loop alone, until lock
+  input  logic       relock,     // seq: the relock after a short standby, on the sub-sampling loop alone (the
+                                 // helper aside), until lock
   input  logic [5:0] lockcnt,    // LOCKCFG
   input  logic       lor_arm,    // ref domain: watch the reference
   input  logic       lor_wide,   // ref domain: band search running, count MISS_WIDE misses
@@ -140,7 +141,7 @@ module lockdet #(
     else if (!ss_on) ho_age <= '0;
     else if (ho_age != 7'(HO_SETTLE)) ho_age <= ho_age + 1'b1;
   assign lock_ok = ss_on && (silent >= lockcnt) && (ss_age == 6'(SS_SETTLE)) && !beat &&
-                   ((aside && relock) ? (ho_age >= 7'(RE_SETTLE)) :
+                   (relock ? (ho_age >= 7'(RE_SETTLE)) :
                     ((x_age >= x_need) && !xing && (aside || ho_age == 7'(HO_SETTLE))));
 
   // the ref edges between two samples of the Gray count (each changes one bit an edge), modulo 4

@@ -170,7 +170,9 @@ module seq #(
   logic [6:0] tcnt;          // periods in the current state (saturating)
   logic       pend;          // a restart waits (standby), or was taken and not yet carried out
   logic       st_locked;     // standby was taken from the locked state (the frequency is known)
-  logic       wake;          // the relock after a short standby of KEPT_SURE or more (stby), until lock
+  logic       wake;          // the relock after a standby of KEPT_SURE periods or more, until lock (st_brief
+                             // holds from the exit to the next standby's entry, where relock falls)
+  assign wake = relock && !st_brief;
   logic       ever_locked;   // the loop has locked since the last start or restart
   logic       srch_seen;     // the running search has been seen busy since S_SEARCH was entered
   logic [4:0] band_kept;     // the band code that the last search ended on
@@ -273,7 +275,6 @@ module seq #(
       retry_clr <= 1'b0;
       aside     <= 1'b0;
       mon       <= 1'b0;
-      wake      <= 1'b0;
       relock    <= 1'b0;
       pull_cnt  <= '0;
       pull_err  <= 1'b0;
@@ -291,17 +292,13 @@ module seq #(
       else if (nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
                nst == S_LOR || nst == S_ERR || ((st == S_LOCKED || st == S_SS) && nst == S_FLL))
         aside <= 1'b0;
-      // the relock after a short standby of KEPT_SURE periods or more, until it locks: its sampled
-      // phase's fast runs (a ring moved beyond the sub-sampling loop's capture) take it back to the
-      // helper, as a beat does; lock, a slip back to the helper, or any state that clears aside ends it
-      if (st == S_STBY && nst == S_DIVREL && st_short && st_locked && !afc_err && !pull_err) begin
-        relock <= 1'b1;
-        wake   <= !st_brief;
-      end else if (nst == S_LOCKED || nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
-                   nst == S_LOR || nst == S_ERR || ((st == S_LOCKED || st == S_SS) && nst == S_FLL)) begin
-        relock <= 1'b0;
-        wake   <= 1'b0;
-      end
+      // the relock after a short standby, until it locks (lockdet's RE_SETTLE; after a standby of
+      // KEPT_SURE periods or more its sampled phase's fast runs, a ring moved beyond the sub-sampling
+      // loop's capture, take it back to the helper, as a beat does); lock, a slip back to the helper, or
+      // any state that clears aside ends it
+      if (st == S_STBY && nst == S_DIVREL && st_short && st_locked && !afc_err && !pull_err) relock <= 1'b1;
+      else if (nst == S_LOCKED || nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
+               nst == S_LOR || nst == S_ERR || ((st == S_LOCKED || st == S_SS) && nst == S_FLL)) relock <= 1'b0;
       // the pull-in's time: counted in S_DIVREL, S_FLL and S_SS, from their entry from any other state
       // but each other (a search's end, a restart with the override, standby, the reference's return,
       // a slip out of lock), cleared by lock; pull_err from the time-out until the next restart
