@@ -2013,18 +2013,35 @@ CONVENTIONS = (
 )
 
 
-def measure(folder, vdd, lock_only=False, ssc=False):
+SKIPPABLE = ("det_500", "ring_start", "ring_stop", "helper_edge")
+LOCK_ONLY = frozenset(SKIPPABLE)
+STEP_16 = frozenset(("ring_stop", "helper_edge"))
+
+
+def measure(folder, vdd, lock_only=False, ssc=False, skip=frozenset()):
     """Every block figure at the corner that $SIGNOFF_HEADER sets. Returns the parameter dict (the
     KEYS and the extra keys), with the tuning rows under 'rows' and notes under 'notes'.
 
-    lock_only: the figures of the loop bench at a mismatch sample, whose run has no phase step and
-    whose band search ends at N = 16 (benches/loop.py): det_500 and ring_start are not run (199 and
-    150 CPU-s at tt of the whole run of commit 5f6a4a4). Their keys are then written from figures
-    that do not move the band that the search ends on, and say so in the notes: det_*_500 from
-    det_800 (the detector acts only once the search has ended, at N = 16 near 800 MHz, where the model
-    reads det_*_800), and t_ring = 0 (the logic waits its fixed start-up before the search, longer
-    than the ring's start at any corner, 175 to 214 ns against 0.72 us). The parameter file is then
-    the band search's only: params.txt's head says so, and no figure of the model is taken from it.
+    skip: decks of SKIPPABLE that are not run, for the loop bench, whose model runs read fewer keys
+    than the model bench's scenarios; the keys they would give are then written from figures that
+    move nothing that bench takes, and the notes say so:
+      det_500      det_*_500 from det_800 (the detector acts only once the band search has ended, at
+                   N = 16 near 800 MHz, where the model reads det_*_800)
+      ring_start   t_ring = 0 (the logic waits its fixed start-up before the search, longer than the
+                   ring's start at any corner, 175 to 214 ns against 0.72 us)
+      ring_stop    t_stop = 0 (the ring's stop in standby, which no run of the loop bench enters)
+      helper_edge  fll_gap_up = fll_gap_dn = 0 (the helper's dead-zone edge acts only once the helper
+                   runs, after the search; the loop bench's model step starts inside its dead zone)
+    lock_only (LOCK_ONLY, all four): the loop bench at a mismatch sample, whose run has no phase step
+    and whose band search ends at N = 16 (benches/loop.py): det_500 and ring_start cost 199 and 150
+    CPU-s at tt of the whole run of commit 5f6a4a4. The parameter file is then the band search's
+    only: params.txt's head says so, and no figure of the model is taken from it. STEP_16 (ring_stop
+    and helper_edge): the loop bench at a corner at N = 16, whose model step reads neither: on the
+    block figures of the loop bench at tt of the run of commit 94ae4e9 (.ci/run on a clean clone,
+    2026-12-24), the model's phase step with t_stop and fll_gap_* at 0 gave the same record, sampling
+    edge for sampling edge (settling 738.401 ns, overshoot 13.8038 %), and the band search the same
+    band and dlsb (15, 0), as with the measured keys; det_*_500 from det_800 moved the step's
+    settling by 8 ps, so det_500 runs there.
 
     The decks that don't depend on one another run side by side (runner.run_all; each ngspice run
     takes one of the machine's slots): first bias_vref beside the tuning table (vco.table: its
@@ -2062,10 +2079,15 @@ def measure(folder, vdd, lock_only=False, ssc=False):
     f_lo = ring_frequency(rows, band_lo, v_lo)
     f_hi = ring_frequency(rows, band, v_lock)
 
+    skip = LOCK_ONLY if lock_only else frozenset(skip)
+    if not skip <= LOCK_ONLY:
+        raise MeasureError(f"blocks: no deck {', '.join(sorted(skip - LOCK_ONLY))} to leave out (only "
+                           f"{', '.join(SKIPPABLE)})")
+
     def chain_800():
         d8 = measure_detector(folder, vdd, band, v_lock, f_hi, v_lock, "det_800")
         pumps, passive, pulser = runner.run_all([lambda: measure_pumps(folder, vdd, v_lock, d8["cm"],
-                                                                       edge=not lock_only),
+                                                                       edge="helper_edge" not in skip),
                                                  lambda: measure_passives(folder, vdd, d8["cm"], v_lock),
                                                  lambda: measure_pulser(folder, vdd, d8["cm"])])
         return d8, pumps, passive, pulser
@@ -2079,8 +2101,8 @@ def measure(folder, vdd, lock_only=False, ssc=False):
             "standby": lambda: measure_standby(folder, vdd, band, v_lock),
             "lag": lambda: measure_lag(folder, vdd, band, v_lock),
             "vctrl_load": lambda: measure_vctrl_load(folder, vdd, band, v_lock)}
-    if lock_only:
-        del jobs["det_500"], jobs["ring_start"], jobs["ring_stop"]
+    for name in skip & {"det_500", "ring_start", "ring_stop"}:
+        del jobs[name]
     if ssc:
         jobs["dtc_table"] = lambda: dtc.sweep(folder, vdd, codes=dtc.inl_codes(), name="dtc_table")
         jobs["ph_cmp"] = lambda: ph_cmp.measure_ph_cmp(folder, vdd)
@@ -2093,27 +2115,41 @@ def measure(folder, vdd, lock_only=False, ssc=False):
         notes.append(f"dtc_table: the DTC's delay at {len(got['dtc_table'])} codes of the INL grid (sim/dtc.py"
                      f" inl_codes), written to dtc.csv; dtc_lsb, dtc_d0, dtc_codes from it")
     (d8, pumps, passive, pulser), ring, vtsw, standby = (got[k] for k in ("chain_800", "ring_800", "vtsw", "standby"))
-    if lock_only:
+    stand_in = []
+    if "det_500" in skip:
         d5 = {"slope": d8["slope"], "amp": d8["amp"], "f": d8["f"], "delay": d8["delay"], "offset": d8["offset"]}
-        begin = {"t_ring": 0.0}
-        p["t_stop"] = 0.0
-        # the helper's dead-zone edge acts only once the helper runs, after the search: a sample's band
-        # search does not see it. Not run at a sample: each deck draws its devices apart, so the DTC that
-        # places fb in the edge deck (the pumps deck's) is not the edge deck's own, and at tt's samples of
-        # a whole run of CI their delays differed by some 120 ps, which put every offset tried past the edge
-        p["fll_gap_up"] = p["fll_gap_dn"] = 0.0
-        notes.append("lock_only (the loop bench at a mismatch sample): det_500, ring_start, ring_stop and the helper"
-                     " edge deck not run; det_*_500 written from det_800, t_ring, t_stop, fll_gap_up and fll_gap_dn as"
-                     " 0, for the band search at N = 16 alone (none moves the band it ends on); no model figure is"
-                     " taken from this file")
+        stand_in.append("det_*_500 written from det_800")
     else:
         d5 = got["det_500"]
+        notes.append(f"det_500's reference period from the table's ring frequency, {f_lo / 1e6:.3f} MHz, against "
+                     f"{d5['f'] / 1e6:.3f} MHz in its run")
+    if "ring_start" in skip:
+        begin = {"t_ring": 0.0}
+        stand_in.append("t_ring as 0")
+    else:
         begin = start_figures(got["ring_start"], vdd, START_STOP)
+    if "ring_stop" in skip:
+        p["t_stop"] = 0.0
+        stand_in.append("t_stop as 0")
+    else:
         stop, stop_note = got["ring_stop"]
         p.update(stop)
         notes.append(stop_note)
-        notes.append(f"det_500's reference period from the table's ring frequency, {f_lo / 1e6:.3f} MHz, against "
-                     f"{d5['f'] / 1e6:.3f} MHz in its run")
+    if "helper_edge" in skip:
+        # the helper's dead-zone edge acts only once the helper runs, after the search. Not run at a
+        # sample: each deck draws its devices apart, so the DTC that places fb in the edge deck (the pumps
+        # deck's) is not the edge deck's own, and at tt's samples of a whole run of CI their delays
+        # differed by some 120 ps, which put every offset tried past the edge
+        p["fll_gap_up"] = p["fll_gap_dn"] = 0.0
+        stand_in.append("fll_gap_up and fll_gap_dn as 0")
+    if lock_only:
+        notes.append("lock_only (the loop bench at a mismatch sample): det_500, ring_start, ring_stop and the helper"
+                     " edge deck not run; " + ", ".join(stand_in) + ", for the band search at N = 16 alone (none"
+                     " moves the band it ends on); no model figure is taken from this file")
+    elif skip:
+        notes.append("the loop bench at a corner at N = 16: " + " and ".join(sorted(skip)) + " not run; "
+                     + ", ".join(stand_in) + ": neither the band search nor the model's phase step at N = 16 reads"
+                     " them (blocks.measure STEP_16)")
     rows = sorted(rows + rows1)
     check_rows(rows)
     notes.append(f"det_800's reference period from the table's ring frequency, {f_hi / 1e6:.3f} MHz, against "

@@ -41,7 +41,8 @@ bandwidth and at least 66 degrees of margin over N at tt.
 How the run is set up, all from this bench's own simulations at this corner (or sample):
 0. The block benches (benches/blocks.py) write the model's parameter set (params.txt, tuning.csv)
    under blocks/ (block_parameters). At a mismatch sample they run at the sample, as every deck of
-   this bench does.
+   this bench does. At a corner at N = 16 the ring's stop and the helper's dead-zone edge are not
+   run (blocks.measure STEP_16: neither the band search nor the model's step at N = 16 reads them).
 1. The band: loop_band(), the band and dlsb that the model's band search ends on at N (the real
    logic, rtl/, around the block models on that parameter set), as the specification takes the spur:
    after the band search, with no trim. A first vctrl by interpolation in the tuning rows.
@@ -530,11 +531,15 @@ def block_parameters(folder, vdd, lock_only=False):
     $SIGNOFF_NETLIST), written to folder/blocks: {'params': params.txt, 'tuning': tuning.csv,
     'figures': the parameter dict, 'rows': the tuning rows (code, dlsb, vctrl_v, f_hz)}. The model
     takes its band search and its phase step from them. lock_only (a mismatch sample): the decks
-    that a lock run needs, no det_500 or ring_start (blocks.measure says what stands in their keys)."""
+    that a lock run needs, no det_500, ring_start, ring_stop or helper edge; at a corner at N = 16,
+    no ring_stop or helper edge, which neither the band search nor the model's step reads
+    (blocks.measure STEP_16; it says what stands in their keys). At N = 10 to 14 (make sweep-n)
+    every deck runs."""
     import blocks
     sub = os.path.join(folder, "blocks")
     os.makedirs(sub, exist_ok=True)
-    got = blocks.measure(sub, vdd, lock_only=lock_only)
+    skip = blocks.STEP_16 if N_DIV == 16 and not lock_only else frozenset()
+    got = blocks.measure(sub, vdd, lock_only=lock_only, skip=skip)
     rows, notes = got.pop("rows"), got.pop("notes")
     blocks.write(sub, got, rows, notes)
     return {"params": os.path.join(sub, "params.txt"), "tuning": os.path.join(sub, "tuning.csv"),

@@ -29,7 +29,8 @@ wrote at this corner (params.txt and tuning.csv in $SIGNOFF_DIR):
   model/loop.py       the loop's equations: bw_min_mhz bw_max_mhz pm_min_deg
   model/budget.py     the noise budget: jitter_ps, and in the spread-spectrum mode jitter_ssc_ps and
                       jitter_ssc_added_ps (with the model's calibration residual, ssc_cal_pct: it runs
-                      after model/run.py)
+                      its decks beside model/run.py and reads that figure on its standard input once
+                      model/run.py has printed it)
 """
 import os
 import re
@@ -122,6 +123,45 @@ def run_part(part, args, folder):
     return result.stdout, time.monotonic() - began
 
 
+def start_part(part, args, folder):
+    """Start one part (python3 PART ARGS) in the project's root, its standard input a pipe that
+    finish_part writes to; its output goes to PART.log in folder. Returns the handle for finish_part."""
+    log = os.path.join(folder, os.path.basename(part).replace(".py", ".log"))
+    handle = open(log, "w")
+    try:
+        proc = subprocess.Popen([sys.executable, os.path.join(ROOT, part)] + args, cwd=ROOT, stdin=subprocess.PIPE,
+                                stdout=handle, stderr=subprocess.STDOUT, text=True)
+    except OSError:
+        handle.close()
+        raise
+    return {"part": part, "log": log, "handle": handle, "proc": proc, "began": time.monotonic()}
+
+
+def finish_part(started, line):
+    """Send `line` to a started part's standard input, wait for it and return (stdout, seconds) as
+    run_part does. Fails when the part exits non-zero (its input refused or a run of its own failed)."""
+    proc = started["proc"]
+    try:
+        proc.communicate(line + "\n")
+    finally:
+        started["handle"].close()
+    with open(started["log"]) as handle:
+        out = handle.read()
+    if proc.returncode != 0:
+        tail = " | ".join(out.strip().splitlines()[-3:])
+        raise MeasureError(f"{started['part']} failed (exit {proc.returncode}): {tail}; see {started['log']}")
+    return out, time.monotonic() - started["began"]
+
+
+def stop_part(started):
+    """End a started part that is no longer wanted (another part failed): it is killed and waited for."""
+    proc = started["proc"]
+    if proc.poll() is None:
+        proc.kill()
+    proc.wait()
+    started["handle"].close()
+
+
 def measure_blocks(folder, vdd):
     """The block benches at this corner, the spread-spectrum mode's blocks included: writes params.txt,
     tuning.csv and dtc.csv (the DTC's delay table) in folder."""
@@ -146,12 +186,19 @@ def bench_model(folder, vdd):
     times = [f"blocks {t_blocks:.0f} s"]
     figures = {}
     # the model's scenarios and the loop's equations read the same parameter files and nothing of each
-    # other: side by side; the budget then, since it takes the model's calibration residual (ssc_cal_pct)
-    results = runner.run_all([lambda part=part, args=args: run_part(part, args, folder) for part, args in parts])
-    cal = parse_figures(results[0][0], MODEL_FIGURES["model/run.py"], "model/run.py").get("ssc_cal_pct")
-    # without the model's gain residual the budget takes the calibration row's bound, and says so
-    parts.append(("model/budget.py", [folder] + (["--ssc-cal-pct", f"{cal:.6g}"] if cal is not None else [])))
-    results.append(run_part(*parts[-1], folder))
+    # other: side by side; beside them the budget, whose decks read only the block figures: it waits
+    # for the model's calibration residual (ssc_cal_pct) on its standard input once its decks have
+    # run, and without it (a run that measured none: `none`) takes the calibration row's bound, and
+    # says so
+    budget = start_part("model/budget.py", [folder, "--ssc-cal-pct-on-stdin"], folder)
+    try:
+        results = runner.run_all([lambda part=part, args=args: run_part(part, args, folder) for part, args in parts])
+        cal = parse_figures(results[0][0], MODEL_FIGURES["model/run.py"], "model/run.py").get("ssc_cal_pct")
+    except BaseException:
+        stop_part(budget)
+        raise
+    parts.append(("model/budget.py", [folder, "--ssc-cal-pct-on-stdin"]))
+    results.append(finish_part(budget, "none" if cal is None else f"{cal:.6g}"))
     for (part, args), (out, seconds) in zip(parts, results):
         times.append(f"{os.path.basename(part)} {seconds:.0f} s")
         for line in out.splitlines():

@@ -121,7 +121,8 @@ the sampling instants through |h_ref|^2:
                 DFT's lines through |h_ref(f_line)|^2
   calibration   a gain residual eps: the sawtooth eps x span x phase (peak-to-peak eps x span at the
                 wrap rate), the same way; eps is the model's SSC run's ssc_cal_pct where the caller
-                gives it (--ssc-cal-pct), else the ssc_calibration row's limit (the locked limits
+                gives it (--ssc-cal-pct, or a line on the standard input once every deck has run:
+                --ssc-cal-pct-on-stdin), else the ssc_calibration row's limit (the locked limits
                 file) as a bound; the output says which
   dtc_span      the DTC's noise over the span (the mean of its two ends', its path longer at the top)
                 beyond the integer-mode code's, which jitter_ps holds already
@@ -1715,24 +1716,47 @@ def measure_ring(folder, p, tuning):
             "vctrl": vctrl, "power": power, "conductance": conductance, "charges": charges, "cells": cells}
 
 
-def ssc_inputs(folder, p, cal_pct=None):
+def ssc_inputs(folder, p, cal_pct=None, later=False):
     """The spread-spectrum mode's inputs, read before any run: the DTC's step (params.txt dtc_lsb),
-    its measured table (dtc.csv beside params.txt), the gain residual (given, or the row's bound)
-    and the span's codes at N = 16. Fails on any that is missing or garbled."""
+    its measured table (dtc.csv beside params.txt), the gain residual (given, or the row's bound;
+    later: not yet, see read_cal_line) and the span's codes at N = 16. Fails on any that is missing
+    or garbled."""
     lsb = dtc_lsb(p)
     codes, rise, fall = read_dtc_table(os.path.join(folder, DTC_FILE))
-    eps, eps_said = gain_residual(cal_pct)
+    eps, eps_said = (None, None) if later else gain_residual(cal_pct)
     c_hi, _ = dtc_span(codes, fall, wrap_span(p))
     return {"lsb": lsb, "codes": codes, "rise": rise, "fall": fall, "eps": eps, "eps_said": eps_said,
             "code_top": int(math.floor(c_hi))}
 
 
-def run(folder, cal_pct=None):
+def read_cal_line(stream):
+    """The gain residual that the caller sends on `stream` once the model's SSC run is done (the model
+    bench runs this budget beside model/run.py, whose ssc_cal_pct it takes: benches/pll.py): one
+    line, a percentage, or `none` where the run measured no residual (the row's bound then stands).
+    Returns the percentage or None. An empty stream, a blank line or anything else fails."""
+    line = stream.readline()
+    text = line.strip()
+    if not text:
+        raise BudgetError("no gain residual came on the standard input (a line with a percentage or `none`)")
+    if text == "none":
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise BudgetError(f"the gain residual on the standard input is not a number or `none`: {text!r}") from None
+    if not math.isfinite(value):
+        raise BudgetError(f"the gain residual on the standard input is not finite: {text!r}")
+    return value
+
+
+def run(folder, cal_pct=None, cal_later=None):
+    """The budget at the corner of folder. cal_pct: the model's gain residual (%), None for the row's
+    bound; cal_later: instead, a callable that gives it (or None) once every deck has run."""
     p, tuning = L.read_dir(folder)
     for key in ("vdd", "temp"):
         if key not in p:
             raise BudgetError(f"params.txt lacks {key}")
-    ssc = ssc_inputs(folder, p, cal_pct)
+    ssc = ssc_inputs(folder, p, cal_pct, later=cal_later is not None)
     need("SIGNOFF_HEADER")
     with open(need("SIGNOFF_NETLIST")) as handle:
         netlist_text = handle.read()
@@ -1745,6 +1769,8 @@ def run(folder, cal_pct=None):
         lambda: sampler_deck(p, "hold", folder),
         lambda: measure_dtc(folder, p, CODE_INT, netlist_text, f"c{CODE_INT}"),
         lambda: measure_dtc(folder, p, ssc["code_top"], netlist_text, f"c{ssc['code_top']}")])
+    if cal_later is not None:
+        ssc["eps"], ssc["eps_said"] = gain_residual(cal_later())
     rop_devices = set(ring["noise"][MIRROR_NODE][1]) | set(ring["noise"][MIRROR_NODE][2])
     mirror = stage_mirror_names(sorted(rop_devices), ring["cells"], netlist_text)
     by_device = ring_device_noise(ring["isf"], ring["bias"], ring["theta"], ring["noise"], f, mirror)
@@ -1807,8 +1833,9 @@ def run(folder, cal_pct=None):
                     "dtc_dev": dtc_dev}
 
 
-USAGE = ("usage: python3 model/budget.py DIR [--ssc-cal-pct PCT]   (DIR: params.txt, tuning.csv and dtc.csv "
-         "of the corner; PCT: the model's SSC run's gain residual ssc_cal_pct, else the row's bound)")
+USAGE = ("usage: python3 model/budget.py DIR [--ssc-cal-pct PCT | --ssc-cal-pct-on-stdin]   (DIR: params.txt, "
+         "tuning.csv and dtc.csv of the corner; PCT: the model's SSC run's gain residual ssc_cal_pct, else the "
+         "row's bound; on stdin: one line, PCT or `none`, read once every deck has run)")
 
 
 def main(argv):
@@ -1822,12 +1849,19 @@ def main(argv):
             print(USAGE, file=sys.stderr)
             return 2
         del args[k:k + 2]
+    cal_later = None
+    if "--ssc-cal-pct-on-stdin" in args:
+        if cal_pct is not None:
+            print(USAGE, file=sys.stderr)
+            return 2
+        args.remove("--ssc-cal-pct-on-stdin")
+        cal_later = lambda: read_cal_line(sys.stdin)  # noqa: E731
     if len(args) != 1:
         print(USAGE, file=sys.stderr)
         return 2
     folder = os.path.abspath(args[0])
     try:
-        p, got, info = run(folder, cal_pct)
+        p, got, info = run(folder, cal_pct, cal_later)
     except (BudgetError, L.LoopError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1

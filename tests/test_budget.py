@@ -830,6 +830,26 @@ class SscTerms(unittest.TestCase):
                 B.gain_residual(path=path)
 
 
+    def test_gain_residual_read_from_the_standard_input(self):
+        import io
+        self.assertEqual(B.read_cal_line(io.StringIO("0.27\n")), 0.27)
+        self.assertEqual(B.read_cal_line(io.StringIO("  0.008 \n")), 0.008)
+        self.assertIsNone(B.read_cal_line(io.StringIO("none\n")))
+        # the value read is the percentage itself, not a fraction: gain_residual takes it as given
+        self.assertAlmostEqual(B.gain_residual(B.read_cal_line(io.StringIO("0.6\n")))[0], 0.006, places=15)
+        for bad in ("", "\n", "abc\n", "0.2 %\n", "nan\n", "inf\n", "None\n"):
+            with self.assertRaises(B.BudgetError, msg=repr(bad)):
+                B.read_cal_line(io.StringIO(bad))
+
+    def test_cli_takes_one_way_of_giving_the_residual(self):
+        env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+        with tempfile.TemporaryDirectory() as folder:
+            got = subprocess.run([sys.executable, os.path.join(ROOT, "model", "budget.py"), folder,
+                                  "--ssc-cal-pct", "0.1", "--ssc-cal-pct-on-stdin"], capture_output=True, text=True,
+                                 env=env, input="0.1\n")
+            self.assertEqual(got.returncode, 2)
+            self.assertIn("usage", got.stderr)
+
 DTC_NET = """* a small DTC-shaped cell: an enable gate, a nested inverter cell, a switch held by the code
 .subckt inv a y vdd vss
 XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1

@@ -1,6 +1,8 @@
-"""Tests of benches/pll.py's reading of its parts' output (parse_figures)."""
+"""Tests of benches/pll.py's reading of its parts' output (parse_figures, part_cpu) and of a part
+started beside the others with its input to come (start_part, finish_part, stop_part)."""
 import os
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
@@ -55,3 +57,54 @@ class PartCpu(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class StartedPart(unittest.TestCase):
+    """A part started with a pipe on its standard input (the budget beside the model's scenarios):
+    the line sent reaches it, a failing part fails, and a stopped one leaves no process."""
+
+    def write_part(self, folder, body):
+        path = os.path.join(folder, "part.py")
+        with open(path, "w") as handle:
+            handle.write(body)
+        return path
+
+    def test_the_line_reaches_the_part_and_its_output_comes_back(self):
+        with tempfile.TemporaryDirectory() as folder:
+            part = self.write_part(folder, "import sys\nline = sys.stdin.readline().strip()\n"
+                                           "print('* got ' + line)\nprint('x = ' + str(2 * float(line)))\n")
+            started = pll.start_part(part, [], folder)
+            out, seconds = pll.finish_part(started, "0.27")
+            self.assertEqual(pll.parse_figures(out, ["x"], "part"), {"x": 0.54})
+            self.assertIn("* got 0.27", out)
+            self.assertGreaterEqual(seconds, 0)
+            with open(os.path.join(folder, "part.log")) as handle:
+                self.assertEqual(handle.read(), out)
+
+    def test_a_part_that_fails_or_refuses_its_line_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            part = self.write_part(folder, "import sys\nline = sys.stdin.readline().strip()\n"
+                                           "sys.exit(0 if line == 'none' else 3)\n")
+            with self.assertRaises(MeasureError) as caught:
+                pll.finish_part(pll.start_part(part, [], folder), "abc")
+            self.assertIn("exit 3", str(caught.exception))
+            # the same part with the line it takes passes
+            out, _ = pll.finish_part(pll.start_part(part, [], folder), "none")
+            self.assertEqual(out, "")
+
+    def test_a_part_that_ended_before_reading_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            part = self.write_part(folder, "import sys\nprint('budget: no deck ran')\nsys.exit(1)\n")
+            started = pll.start_part(part, [], folder)
+            started["proc"].wait()
+            with self.assertRaises(MeasureError) as caught:
+                pll.finish_part(started, "0.1")
+            self.assertIn("no deck ran", str(caught.exception))
+
+    def test_a_stopped_part_is_ended(self):
+        with tempfile.TemporaryDirectory() as folder:
+            part = self.write_part(folder, "import sys\nsys.stdin.readline()\n")
+            started = pll.start_part(part, [], folder)
+            pll.stop_part(started)
+            self.assertIsNotNone(started["proc"].poll())
+            self.assertNotEqual(started["proc"].returncode, 0)

@@ -138,8 +138,9 @@ built yet: signoff/pending).
 
 `make help` lists the rest. CI is `.ci/run`: it installs what it uses, builds everything from source
 (the leaves, the drawings and their extraction, the logic), runs `make test`, runs `signoff run` on
-each configuration in `signoff/` (coreclk with as many bench runs at once as the machine has cores,
-`signoff run -j $(nproc)`, the drawn blocks beside it),
+each configuration in `signoff/` (coreclk with four more bench runs at once than the machine has cores,
+`signoff run -j $(nproc)+4`, since the sign-off starts them in the order of the specification's rows,
+the vco bench's short runs first; the drawn blocks beside it),
 prints each configuration's elapsed time and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
 Every bench runs its own ngspice decks (`sim/runner.py`: one thread a run, on KLU but for the
 budget's .noise decks, which ask for Sparse 1.3 by name; a run that fails on KLU fails its bench; at
