@@ -154,8 +154,9 @@ hold through the high-pass, the helper loop (silent inside its dead zone), the d
 loop), the supply, the reference buffer's own noise (the DTC's decks hold its output), the
 comparator of the gain calibration (it decides, it does not time an edge).
 
-Usage: python3 model/budget.py DIR [--ssc-cal-pct PCT]
-       DIR holds params.txt (with dtc_lsb), tuning.csv and dtc.csv of the corner; the decks,
+Usage: python3 model/budget.py DIR [--ssc-cal-pct PCT | --ssc-cal-pct-on-stdin]
+       With --ssc-cal-pct-on-stdin it reads one line, PCT or `none`, from its standard input once
+       every deck has run (benches/pll.py runs it so beside model/run.py). DIR holds params.txt (with dtc_lsb), tuning.csv and dtc.csv of the corner; the decks,
        raw files and phase_noise.csv (the spectra by source, for docs/plots/phase_noise_plot.py) are
        written in DIR. Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the corner's models and every
        leaf's netlist; needs ring_stage, band_array, vref, isobuf, sampler, hpf, ringbuf, div2,

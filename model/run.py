@@ -74,7 +74,8 @@ STBY_LONG_NS = 10000.0  # this one (each under the logic's KEPT_MAX; each 10 us 
                         # 16 s of Icarus CPU a run, so the bench runs none longer)
 LOR_NS = 1000.0         # the reference's absence in the lor scenario
 OOR_MARGINS = (0.2, 0.01, 0.005)   # the targets outside the range: this far below the lowest, above the highest
-PARALLEL = 2            # simulations at once
+PARALLEL = 3            # simulations at once: the two SSC runs (some 430 CPU-s each at tt of the run of
+                        # commit 94ae4e9) start first, the other scenarios (some 280 CPU-s in all) share the third
 # the spread-spectrum scenarios
 SSC_KEYS = ("dtc_lsb", "dtc_d0", "dtc_codes", "cmp_offset", "cmp_t")
 SSC_SEEDS = {10: 11, 16: 14}

@@ -138,8 +138,8 @@ built yet: signoff/pending).
 
 `make help` lists the rest. CI is `.ci/run`: it installs what it uses, builds everything from source
 (the leaves, the drawings and their extraction, the logic), runs `make test`, runs `signoff run` on
-each configuration in `signoff/` (coreclk with four more bench runs at once than the machine has cores,
-`signoff run -j $(nproc)+4`, since the sign-off starts them in the order of the specification's rows,
+each configuration in `signoff/` (coreclk with two more bench runs at once than the machine has cores,
+`signoff run -j $(nproc)+2`, since the sign-off starts them in the order of the specification's rows,
 the vco bench's short runs first; the drawn blocks beside it),
 prints each configuration's elapsed time and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
 Every bench runs its own ngspice decks (`sim/runner.py`: one thread a run, on KLU but for the

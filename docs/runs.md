@@ -12,6 +12,21 @@ ngspice; schematic = every block by its schematic; model = the real-number model
 logic, the loop's equations and the noise budget, with every block figure measured on the
 transistors at the same corner. A figure names the run that made it.
 
+### The run of commit 94ae4e9 (stopped in its faults check)
+
+`.ci/run` on a clean clone of commit 94ae4e9 (2026-12-24, empty HOME, 8 cores, nothing else on the
+machine), stopped by its wrapper's own 9000 s time-out (exit 124) in coreclk's faults check: no
+verdict line. Its spec check took 7178 s, SIGNOFF OPEN there, 37 of 50 items, the 13 misses the
+spread-spectrum and DTC rows on signoff/pending; three of the four faults had been caught
+(logic_lor_on_ref, ssc_swallow_late, gate_latch_phase; lpf_long_resistor was cut); the drawn blocks'
+configurations passed (band_array 1333 s, isobuf 591 s, ring_stage 731 s, beside coreclk's). The
+model bench's relock (the worse of its 5 and 10 us standbys) 1.359 / 1.399 / 1.359 us at tt / ss_hot
+/ ff_cold, its cold start 4.41 / 4.83 / 4.55 us. ngspice CPU of the spec check 41197 s (the loop bench
+27357 s in six runs, the model bench 8665 s in three, dtc 2656, vco 1950, gate 392, bias 177), about
+twice that of the run of commit 85bf244 on the same decks: why, and what changed after it, in
+docs/failures/ci-over-its-time.md. The landing CI of commit 6345995 (the same benches) stopped at its
+10800 s limit the same way, its spec check 7150 s.
+
 ### The whole run of commit 2c09421
 
 The whole run of `.ci/run` on a clean clone of commit 2c09421 (2026-12-23, empty HOME, 8 cores; for

@@ -490,3 +490,52 @@ item on the pending list; its faults 1727 s, 4 of 4 caught), the drawn blocks' c
 vco 969, gate 184, bias 113; the faults 3378 s), against 20279 s in the run of commit 73c00b9 on the same
 decks: the load inflated each process's CPU time (the corners' closed loops ran at some 50 % of a core).
 Every figure of the integer mode's rows read as in the run of commit 73c00b9.
+
+## Over 10800 s: the landing CI of commit 6345995
+
+Seen: the landing CI of commit 6345995 did not finish within its 10800 s: its spec check took 7150 s,
+and its faults check was still running when it was stopped. The whole run of commit 94ae4e9 here
+(`.ci/run` on a clean clone, empty HOME, 8 cores, 2026-12-24, nothing else on the machine) was
+stopped by its wrapper's own 9000 s time-out in the same place, its spec check 7178 s.
+
+Cause, read off that run's files (each bench run's command.log, written from its start to its end;
+each deck's .sp, .log and .dat):
+- the sign-off starts its bench runs in the order of the specification's rows: the vco bench's
+  eleven runs, then the model's three, the loop's six, gate, logic, flow, dtc and bias. With
+  `-j 8`, one slot a core, three model runs and five loop runs held the slots from about 300 s on,
+  and the sixth loop run (tt, mismatch sample 3) began only when the model run at tt ended, 3467 s
+  after the first loop run; it ended at 6939 s, the spec check's last bench run. The flow (2640 s
+  of wall time) began at 3963 s, the dtc and bias benches after 4826 s;
+- every bench's decks took about twice the CPU of the run of commit 85bf244 (2026-12-23), the
+  benches that no commit changed since as well: the dtc bench 2656 against 1414 CPU-s, vco 1950
+  against 969, gate 392 against 184, bias 177 against 113; the loop bench 27357 CPU-s in six runs,
+  the model bench 8665 in three, 41197 ngspice CPU-s in the spec check, some 687 core-minutes. The
+  first 30 ns of the loop bench's first open-loop deck at tt (the whole core), run here afterwards
+  alone or two side by side, took 38.6 to 48.2 s of transient analysis for its 5285 iterations, 7.3
+  to 9.1 ms an iteration, against 2.9 ms in the by-hand runs of 2026-12-23 above on the same core:
+  the machine ran slower, not the decks;
+- in the model bench the noise budget waited for the model's scenarios, whose calibration residual
+  it takes, though its decks read only the block figures: at tt its 708 s followed model/run.py's
+  937 s. The loop filter's fault reruns the model bench at three corners, so the faults check pays
+  it again;
+- the loop bench at a corner ran the helper's dead-zone edge deck after the pumps deck (at tt 357 s,
+  the corner's last block deck) and the ring's stop deck, whose keys neither its band search nor its
+  model step at N = 16 reads.
+
+Also measured, and left: each ngspice run of the whole core spends some 40 s expanding subcircuits
+and parameters before its analysis (`rusage all`: "Subckt and Param expansion time" 39 to 47 s; the
+block decks 3 to 17 s). ngspice's HSPICE-compatible reading (`set ngbehavior=hs`; the kit's spinit
+sets hsa) cut that to 4 to 5 s, with the same waveforms to within 1.5 uV on the open-loop deck's first
+30 ns, but its device evaluation took 24 to 35 % longer (that deck side by side: load 41.0 and 39.7 s
+with hs and hsa, against 33.0 s), a loss on any deck whose analysis is longer than about two
+minutes, the closed loops' above all. Not used.
+
+Fix:
+- .ci/run: `signoff run -j $(nproc)+2`: every loop and model run has a slot once the vco runs have
+  ended; not more, since an ngspice run of the block decks holds 0.3 to 0.8 GB;
+- benches/pll.py runs model/budget.py beside model/run.py and model/loop.py; the budget reads the
+  calibration residual on its standard input once its decks have run (--ssc-cal-pct-on-stdin);
+- benches/loop.py at a corner at N = 16: blocks.measure STEP_16, no ring stop and no helper edge deck.
+  On the tt block figures of the run of 94ae4e9 the model's phase step with t_stop and fll_gap_* at 0
+  gave the same record, sampling edge for sampling edge, and the band search the same band and dlsb;
+- time-outs from that run's longest bench runs: model 130 minutes, loop 200, flow 90.
