@@ -2037,11 +2037,12 @@ def measure(folder, vdd, lock_only=False, ssc=False, skip=frozenset()):
     CPU-s at tt of the whole run of commit 5f6a4a4. The parameter file is then the band search's
     only: params.txt's head says so, and no figure of the model is taken from it. STEP_16 (ring_stop
     and helper_edge): the loop bench at a corner at N = 16, whose model step reads neither: on the
-    block figures of the loop bench at tt of the run of commit 94ae4e9 (.ci/run on a clean clone,
-    2026-12-24), the model's phase step with t_stop and fll_gap_* at 0 gave the same record, sampling
-    edge for sampling edge (settling 738.401 ns, overshoot 13.8038 %), and the band search the same
-    band and dlsb (15, 0), as with the measured keys; det_*_500 from det_800 moved the step's
-    settling by 8 ps, so det_500 runs there.
+    block figures of the loop bench at each corner of the run of commit 94ae4e9 (.ci/run on a clean
+    clone, 2026-12-24), the model's phase step with t_stop and fll_gap_* at 0 gave the same record,
+    sampling edge for sampling edge (settling 738.401 / 883.455 / 603.784 ns, overshoot 13.804 /
+    13.653 / 15.451 % at tt / ss_hot / ff_cold), and the band search the same band and dlsb (15, 20
+    and 11, dlsb 0), as with the measured keys; det_*_500 from det_800 moved the step's settling at
+    tt by 8 ps, so det_500 runs there.
 
     The decks that don't depend on one another run side by side (runner.run_all; each ngspice run
     takes one of the machine's slots): first bias_vref beside the tuning table (vco.table: its

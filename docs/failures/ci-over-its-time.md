@@ -534,8 +534,16 @@ Fix:
 - .ci/run: `signoff run -j $(nproc)+2`: every loop and model run has a slot once the vco runs have
   ended; not more, since an ngspice run of the block decks holds 0.3 to 0.8 GB;
 - benches/pll.py runs model/budget.py beside model/run.py and model/loop.py; the budget reads the
-  calibration residual on its standard input once its decks have run (--ssc-cal-pct-on-stdin);
+  calibration residual on its standard input once its decks have run (--ssc-cal-pct-on-stdin).
+  `signoff sim` of the model bench at tt on this tree (the loop bench at tt beside it) printed every
+  figure of that run's model bench at tt (jitter 7.93656 ps, its SSC terms 14.6184 and 12.2763 ps with
+  ssc_cal_pct 0.265088 %, cold start 4.41 us, relock 1.359 us) in 1373 s of wall time: the block decks
+  862 s, then model/run.py 511 s, the budget's decks 212 s of it; model/run.py now runs three
+  scenarios at once (the two SSC runs, some 375 CPU-s each there, and the rest, 257 CPU-s in all);
 - benches/loop.py at a corner at N = 16: blocks.measure STEP_16, no ring stop and no helper edge deck.
-  On the tt block figures of the run of 94ae4e9 the model's phase step with t_stop and fll_gap_* at 0
-  gave the same record, sampling edge for sampling edge, and the band search the same band and dlsb;
+  On the block figures of the run of 94ae4e9 at each corner the model's phase step with t_stop and
+  fll_gap_* at 0 gave the same record, sampling edge for sampling edge, and the band search the same
+  band and dlsb; `signoff sim` of the loop bench at tt on this tree printed every figure of that run's
+  loop bench at tt to the last digit (spur -64.1926 dBc, settling apart 18.2089 %), in 2172 s of wall
+  time and 4386 ngspice CPU-s (the model bench at tt beside it for its first 1373 s);
 - time-outs from that run's longest bench runs: model 130 minutes, loop 200, flow 90.
