@@ -1285,11 +1285,12 @@ def deck_pumps(vdd, v_lock, cm, t0, lead=0.0):
     return lines + tail(PUMP_STEP, stop, probes, ic=ic), probes
 
 
-def measure_pumps(folder, vdd, v_lock, cm, edge=True):
+def measure_pumps(folder, vdd, v_lock, cm, edge=True, lead=None):
     """The pumps deck's figures and, with edge, the helper's dead-zone edge (its own deck after it, fb
-    placed for the pumps deck's DTC delay)."""
+    placed for the pumps deck's DTC delay). lead: the DTC's delay that places fb in the pumps deck
+    (measure_dtc_lead), run here where the caller gives none."""
     t0 = 5e-9
-    lines, probes = deck_pumps(vdd, v_lock, cm, t0, measure_dtc_lead(folder, vdd))
+    lines, probes = deck_pumps(vdd, v_lock, cm, t0, measure_dtc_lead(folder, vdd) if lead is None else lead)
     w = run("pumps", lines, folder, probes)
     out = pump_figures(w, vdd, len(PUMP_LEVELS), PUMP_SMALL)
     out.update(helper_figures(w, vdd, len(FLL_OFFSETS)))
@@ -2045,12 +2046,14 @@ def measure(folder, vdd, lock_only=False, ssc=False, skip=frozenset()):
     tt by 8 ps, so det_500 runs there.
 
     The decks that don't depend on one another run side by side (runner.run_all; each ngspice run
-    takes one of the machine's slots): first bias_vref beside the tuning table (vco.table: its
-    operating-point deck and transients, every row with dlsb 0 and 1); then, from the band and vctrl
-    of 800 MHz, the 800 MHz chain (det_800, then pumps, passives and pulser at det_800's common
-    mode), ring_800, det_500 (each detector at the table's ring frequency: ring_800's run is no
-    longer on the chain's path), ring_start, vtsw, standby, lag (its held and stepped runs side by
-    side) and vctrl_load. The table and the 800 MHz chain are the longest path through these decks.
+    takes one of the bench's slots): first bias_vref and the DTC's lead deck beside the tuning table
+    (vco.table: its operating-point deck and transients, every row with dlsb 0 and 1); then, from the
+    band and vctrl of 800 MHz, the 800 MHz chain (det_800, then pumps with the helper's edge after
+    them, passives and pulser at det_800's common mode), ring_800, det_500 (each detector at the
+    table's ring frequency: ring_800's run is no longer on the chain's path), ring_start, vtsw,
+    standby, lag (its held and stepped runs side by side) and vctrl_load. The table and the 800 MHz
+    chain are the longest path through these decks: the chain's runs take a slot that frees before
+    the others' (runner.ahead).
 
     ssc: the spread-spectrum mode's blocks too (the model bench; the loop bench's model runs need neither):
     the DTC's delay table on the INL grid (sim/dtc.py sweep and inl_codes: the DTC alone, driven through
@@ -2062,7 +2065,10 @@ def measure(folder, vdd, lock_only=False, ssc=False, skip=frozenset()):
     notes = list(CONVENTIONS)
     # bias_vref beside the tuning table (its operating points and transients take their VL and VH
     # from vref in their own decks)
-    bias, (rows, table_notes) = runner.run_all([lambda: measure_bias(folder, vdd), lambda: tuning(folder, vdd)])
+    # (and the DTC's lead, which the pumps deck takes: it needs nothing else, and the pumps come on the
+    # block decks' longest path)
+    bias, (rows, table_notes), lead = runner.run_all([lambda: measure_bias(folder, vdd), lambda: tuning(folder, vdd),
+                                                      lambda: measure_dtc_lead(folder, vdd)])
     notes += table_notes
     rows1 = dummy_rows(rows)
     rows = [r for r in rows if r[1] == 0]
@@ -2088,12 +2094,13 @@ def measure(folder, vdd, lock_only=False, ssc=False, skip=frozenset()):
     def chain_800():
         d8 = measure_detector(folder, vdd, band, v_lock, f_hi, v_lock, "det_800")
         pumps, passive, pulser = runner.run_all([lambda: measure_pumps(folder, vdd, v_lock, d8["cm"],
-                                                                       edge="helper_edge" not in skip),
+                                                                       edge="helper_edge" not in skip, lead=lead),
                                                  lambda: measure_passives(folder, vdd, d8["cm"], v_lock),
                                                  lambda: measure_pulser(folder, vdd, d8["cm"])])
         return d8, pumps, passive, pulser
 
-    jobs = {"chain_800": chain_800,
+    # the 800 MHz chain is the block decks' longest path: its runs take a free slot first (runner.ahead)
+    jobs = {"chain_800": runner.ahead(chain_800),
             "ring_800": lambda: measure_ring(folder, vdd, band, v_lock),
             "det_500": lambda: measure_detector(folder, vdd, band_lo, v_lo, f_lo, v_lock, "det_500"),
             "ring_start": lambda: run_ring_start(folder, vdd, band, v_lock),

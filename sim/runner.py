@@ -25,8 +25,11 @@ ss_hot; the core now takes each block's supply from a source of its own (benches
 benches/bias.py), which KLU solves from its operating point.
 
 A bench may run its own independent decks side by side: run_all starts each job in a thread of its
-own, and at most WIDTH ngspice runs of this process run at once (a semaphore of this process, so a
-run_all inside another's job stays inside the same width).
+own, and at most WIDTH ngspice runs of this process run at once (a gate of this process, so a
+run_all inside another's job stays inside the same width). A job wrapped in ahead() takes a slot
+that frees before the others' waiting runs: in the whole run of commit 02579ba the model bench's
+DTC lead deck, on its block decks' longest path (det_800, the pumps, the helper's edge), waited
+343 s at tt for a slot that shorter decks off that path took.
 
 Its two streams. ngspice's standard output (what a deck prints: its print, echo and .meas lines, the
 solver's name) goes to NAME.log, its standard error (its notes and warnings: "Note: Starting dynamic
@@ -40,9 +43,11 @@ process) is added up; cpu_note() gives the sum as a note line for the bench's ou
 
 Width. WIDTH = 3: a bench runs at most three ngspice runs of its own at once, whatever else the
 machine runs (the sign-off runs its benches side by side, `signoff run -j` at the machine's core
-count: .ci/run). Nothing here depends on a process's priority.
+count plus two: .ci/run). Nothing here depends on a process's priority.
 """
 import concurrent.futures
+import heapq
+import itertools
 import os
 import subprocess
 import threading
@@ -50,7 +55,71 @@ import time
 
 
 WIDTH = 3                # ngspice runs of one bench process at once
-_GATE = threading.BoundedSemaphore(WIDTH)
+
+
+class Gate:
+    """At most `width` holders at once, as a semaphore; a slot that frees goes to the waiting run of
+    the lowest rank (0 inside `ahead`, else 1), in order of arrival within a rank, so that a bench's
+    longest path takes a free slot before its decks that can wait. Within this process only."""
+
+    def __init__(self, width):
+        self._cond = threading.Condition()
+        self._free = width
+        self._queue = []                 # heap of (rank, arrival)
+        self._arrival = itertools.count()
+
+    def acquire(self, blocking=True):
+        with self._cond:
+            if not blocking:
+                if self._free > 0 and not self._queue:
+                    self._free -= 1
+                    return True
+                return False
+            me = (rank(), next(self._arrival))
+            heapq.heappush(self._queue, me)
+            while self._free == 0 or self._queue[0] != me:
+                self._cond.wait()
+            heapq.heappop(self._queue)
+            self._free -= 1
+            self._cond.notify_all()      # a second free slot goes to the next waiter
+            return True
+
+    def release(self):
+        with self._cond:
+            self._free += 1
+            self._cond.notify_all()
+
+    def __enter__(self):
+        self.acquire()
+        return self
+
+    def __exit__(self, *exc):
+        self.release()
+        return False
+
+
+_RANK = threading.local()
+
+
+def rank():
+    """The gate's rank of the calling thread's runs: 0 inside `ahead`, else 1."""
+    return getattr(_RANK, "value", 1)
+
+
+def ahead(job):
+    """job wrapped so that its ngspice runs, and those of the run_all jobs it starts, take a free
+    slot of the gate before runs of other jobs (a bench's longest path)."""
+    def go():
+        before = rank()
+        _RANK.value = 0
+        try:
+            return job()
+        finally:
+            _RANK.value = before
+    return go
+
+
+_GATE = Gate(WIDTH)
 _LOCK = threading.Lock()
 _CPU = {"seconds": 0.0, "runs": 0}
 _BEGAN = time.monotonic()   # this process's start (the import of this module), for the wall time
@@ -179,8 +248,15 @@ def run_all(jobs):
     jobs = list(jobs)
     if len(jobs) <= 1:
         return [job() for job in jobs]
+    own = rank()
+
+    def inherit(job):                    # each job runs at the rank of the thread that started it
+        def go():
+            _RANK.value = own
+            return job()
+        return go
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = [pool.submit(job) for job in jobs]
+        futures = [pool.submit(inherit(job)) for job in jobs]
         concurrent.futures.wait(futures)
     errors = [f.exception() for f in futures if f.exception() is not None]
     if errors:

@@ -217,6 +217,71 @@ class RunAll(unittest.TestCase):
         self.assertLessEqual(most[0], runner.WIDTH)
 
 
+class GateOrder(unittest.TestCase):
+    """The gate hands a freed slot to the waiter of the lowest rank (runner.ahead), in order of
+    arrival within a rank, holds no more than its width, and run_all's jobs keep their starter's rank."""
+
+    def take_in_order(self, ranks):
+        """Waiters of the given ranks queue, in this order, on a gate of width 1 that is held; the
+        slot is then freed: returns the order in which they took it."""
+        gate = runner.Gate(1)
+        gate.acquire()
+        took, lock, queued = [], threading.Lock(), []
+
+        def waiter(k, r):
+            runner._RANK.value = r
+            queued.append(k)
+            with gate:
+                with lock:
+                    took.append(k)
+        threads = []
+        for k, r in enumerate(ranks):
+            t = threading.Thread(target=waiter, args=(k, r))
+            t.start()
+            threads.append(t)
+            while len(gate._queue) < k + 1:      # each is waiting before the next comes
+                time.sleep(0.005)
+        gate.release()
+        for t in threads:
+            t.join(5)
+        self.assertFalse(any(t.is_alive() for t in threads))
+        return took
+
+    def test_the_lower_rank_first_then_arrival(self):
+        self.assertEqual(self.take_in_order([1, 1, 0]), [2, 0, 1])
+        self.assertEqual(self.take_in_order([0, 1, 0, 1]), [0, 2, 1, 3])
+        self.assertEqual(self.take_in_order([1, 0]), [1, 0])
+        self.assertEqual(self.take_in_order([0, 1]), [0, 1])
+
+    def test_width_held(self):
+        gate = runner.Gate(2)
+        most, now, lock = [0], [0], threading.Lock()
+
+        def hold():
+            with gate:
+                with lock:
+                    now[0] += 1
+                    most[0] = max(most[0], now[0])
+                time.sleep(0.02)
+                with lock:
+                    now[0] -= 1
+        threads = [threading.Thread(target=hold) for _ in range(6)]
+        for t in threads:
+            t.start()
+        for t in threads:
+            t.join(5)
+        self.assertEqual(most[0], 2)
+        self.assertTrue(gate.acquire(blocking=False) and gate.acquire(blocking=False))
+        self.assertFalse(gate.acquire(blocking=False))
+
+    def test_ahead_reaches_the_jobs_it_starts_and_ends_with_it(self):
+        seen = runner.run_all([runner.ahead(lambda: runner.run_all([runner.rank, runner.rank])),
+                               lambda: runner.run_all([runner.rank, runner.rank])])
+        self.assertEqual(seen, [[0, 0], [1, 1]])
+        self.assertEqual(runner.ahead(runner.rank)(), 0)
+        self.assertEqual(runner.rank(), 1)
+
+
 class Width(unittest.TestCase):
     """WIDTH is 3 whatever the environment says ($SIM_WIDTH is gone), and the CPU note gives it."""
 
