@@ -27,6 +27,28 @@ twice that of the run of commit 85bf244 on the same decks: why, and what changed
 docs/failures/ci-over-its-time.md. The landing CI of commit 6345995 (the same benches) stopped at its
 10800 s limit the same way, its spec check 7150 s.
 
+### The whole run of commit 49f3950
+
+The README's narrative of it (at commit 02579ba):
+
+The whole run of `.ci/run` on a clean clone of commit 49f3950 (2026-12-24, empty HOME, 8 cores; all
+through it a design run of one ngspice process, `make loop-logic FROM=cold` at ss_hot, shared the
+machine) is the run that the tables here name. Its verdict was SIGNOFF OPEN (exit 0), 37 of 50
+items: the misses are 13 rows of the spread-spectrum mode, each on signoff/pending with its figures
+(the DTC's first cut misses its step and INL rows, the mode's model rows follow from them, and the
+transistor loop's SSC rows are not built yet). The integer mode's rows held on the logic whose beat of
+the sampled phase is two steady pairs of runs in a row: the cold start 4.41 / 4.83 / 4.55 us at tt /
+ss_hot / ff_cold, the relock 0.979 / 1.239 / 0.979 us, afc_err and no lock at 20, 1 and 0.5 % past each
+end of the tuning table (the model's integer scenarios run without the DTC: signoff/pending,
+model_integer_dtc); the transistor figures, which no logic acts in, as in the run before: the model and
+the transistors 18.21 / 1.51 / 8.06 % apart on settling and 0.22 / 1.75 / 12.03 % on overshoot (the
+rows' bar 20 %), the corners locked at 0.33, 2.04 and 6.22 ppm, 0.87, 0.56 and 2.08 ps peak to peak,
+spurs -64.19, -65.85 and -54.46 dBc, the mismatch samples' spurs -62.92, -59.15 and -62.79 dBc. Every
+fault was caught (4 of 4, the faults check 1924 s), and the drawn blocks' configurations passed (802,
+241 and 375 s, beside coreclk's). The run took 5889 s in all (coreclk's sign-off 5822 s: its spec check
+3898 s, its faults 1924 s), over CI's aim and over the integer mode's ngspice core-minutes
+(signoff/pending ssc_cost).
+
 ### The whole run of commit 2c09421
 
 The whole run of `.ci/run` on a clean clone of commit 2c09421 (2026-12-23, empty HOME, 8 cores; for

@@ -547,3 +547,18 @@ Fix:
   loop bench at tt to the last digit (spur -64.1926 dBc, settling apart 18.2089 %), in 2172 s of wall
   time and 4386 ngspice CPU-s (the model bench at tt beside it for its first 1373 s);
 - time-outs from that run's longest bench runs: model 130 minutes, loop 200, flow 90.
+
+Result: the whole run of commit 02579ba (`.ci/run` on a clean clone, empty HOME, 8 cores, 2026-12-24
+to 25, nothing else on the machine): exit 0 in 9340 s, coreclk SIGNOFF OPEN on the pending rows
+alone (its spec check 6310 s against 7178 s, its faults 2884 s, 4 of 4 caught), the drawn blocks
+SIGNOFF PASS each (1485, 831 and 1093 s beside it), every figure of the integer mode's rows as in the
+run of 94ae4e9. Every loop and model run began within the spec check's first 150 s; the loop runs
+ended 5400 to 6050 s after the first began, the spec check's last bench runs. The spec check's ngspice
+CPU was 40014 s (the loop bench 26051 s, the model bench 7785 s, the dtc bench 3615 s): with the
+Icarus runs of the model and logic benches, the flow and the drawn blocks beside it, the eight cores
+were busy for nearly all of its 6310 s, so what is left there is the decks' cost, which the machine's
+slowness doubled. The machine's memory peaked at 20.8 GB used of 23.5 GB (3.3 GB available, the
+block decks of the nine loop and model runs at once, 0.6 to 0.84 GB each). The faults check ran the
+loop filter's fault's model bench at tt and ss_hot, then at ff_cold (the sign-off runs a fault at
+`-j 2`): 1730 s, then 1150 s; in the first, the DTC's lead deck had waited 230 s for a slot that decks
+off the block decks' longest path took (the gate of sim/runner.py since: runner.ahead).
