@@ -562,3 +562,14 @@ block decks of the nine loop and model runs at once, 0.6 to 0.84 GB each). The f
 loop filter's fault's model bench at tt and ss_hot, then at ff_cold (the sign-off runs a fault at
 `-j 2`): 1730 s, then 1150 s; in the first, the DTC's lead deck had waited 230 s for a slot that decks
 off the block decks' longest path took (the gate of sim/runner.py since: runner.ahead).
+
+With the gate (commit 7b3f244), the whole run of `.ci/run` on a clean clone of it (2026-12-25, empty
+HOME, 8 cores, nothing else on the machine): exit 0 in 8434 s, coreclk SIGNOFF OPEN on the pending
+rows alone (its spec check 5996 s, its faults 2325 s, 4 of 4 caught), the drawn blocks SIGNOFF PASS
+each (1617, 889 and 1082 s beside it), every figure of the integer mode's rows as in the run of
+02579ba. The loop filter's fault's model runs took 1424 and 1415 s, then 884 s (1735, 1700 and 1150 s
+before): at tt the pumps deck began 10 s after det_800 ended (230 s before), the DTC's lead deck
+having run in the bench's first minute. The spec check's ngspice CPU was 38647 s (the loop bench
+24936 s, the model bench 8064 s, the dtc bench 3215 s), the faults' 6151 s; the memory peaked at
+20.7 GB used (3.4 GB available). What is left is the decks' cost on a machine that ran them twice as
+long as on the morning of 2026-12-24: the DTC's device count is the lever (signoff/pending ssc_cost).
