@@ -1285,12 +1285,12 @@ def deck_pumps(vdd, v_lock, cm, t0, lead=0.0):
     return lines + tail(PUMP_STEP, stop, probes, ic=ic), probes
 
 
-def measure_pumps(folder, vdd, v_lock, cm, edge=True, lead=None):
+def measure_pumps(folder, vdd, v_lock, cm, lead, edge=True):
     """The pumps deck's figures and, with edge, the helper's dead-zone edge (its own deck after it, fb
     placed for the pumps deck's DTC delay). lead: the DTC's delay that places fb in the pumps deck
-    (measure_dtc_lead), run here where the caller gives none."""
+    (measure_dtc_lead, which the caller runs ahead of it)."""
     t0 = 5e-9
-    lines, probes = deck_pumps(vdd, v_lock, cm, t0, measure_dtc_lead(folder, vdd) if lead is None else lead)
+    lines, probes = deck_pumps(vdd, v_lock, cm, t0, lead)
     w = run("pumps", lines, folder, probes)
     out = pump_figures(w, vdd, len(PUMP_LEVELS), PUMP_SMALL)
     out.update(helper_figures(w, vdd, len(FLL_OFFSETS)))
@@ -2093,8 +2093,8 @@ def measure(folder, vdd, lock_only=False, ssc=False, skip=frozenset()):
 
     def chain_800():
         d8 = measure_detector(folder, vdd, band, v_lock, f_hi, v_lock, "det_800")
-        pumps, passive, pulser = runner.run_all([lambda: measure_pumps(folder, vdd, v_lock, d8["cm"],
-                                                                       edge="helper_edge" not in skip, lead=lead),
+        pumps, passive, pulser = runner.run_all([lambda: measure_pumps(folder, vdd, v_lock, d8["cm"], lead,
+                                                                       edge="helper_edge" not in skip),
                                                  lambda: measure_passives(folder, vdd, d8["cm"], v_lock),
                                                  lambda: measure_pulser(folder, vdd, d8["cm"])])
         return d8, pumps, passive, pulser

@@ -50,7 +50,6 @@ still reads the figure).
 """
 import os
 import sys
-import threading
 
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError, dtc_figures  # noqa: E402
@@ -125,8 +124,7 @@ def inl_only(folder, vdd, temp):
 
 
 def main():
-    runner.WIDTH = WIDTH
-    runner._GATE = threading.BoundedSemaphore(WIDTH)
+    runner.set_width(WIDTH)
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
     temp = float(need("SIGNOFF_TEMP"))

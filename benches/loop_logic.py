@@ -42,7 +42,6 @@ import os
 import re
 import subprocess
 import sys
-import threading
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -173,8 +172,7 @@ def ns(value):
 
 def main():
     # this bench's ngspice runs, WIDTH at once (the runner's own width is 3)
-    runner.WIDTH = WIDTH
-    runner._GATE = threading.BoundedSemaphore(WIDTH)
+    runner.set_width(WIDTH)
     folder = need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
     corner = os.environ.get("SIGNOFF_CORNER", "?")

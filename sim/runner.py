@@ -106,12 +106,11 @@ def rank():
     return getattr(_RANK, "value", 1)
 
 
-def ahead(job):
-    """job wrapped so that its ngspice runs, and those of the run_all jobs it starts, take a free
-    slot of the gate before runs of other jobs (a bench's longest path)."""
+def _at_rank(value, job):
+    """job wrapped so that it runs at the gate's rank `value`, the thread's own rank restored after."""
     def go():
         before = rank()
-        _RANK.value = 0
+        _RANK.value = value
         try:
             return job()
         finally:
@@ -119,7 +118,23 @@ def ahead(job):
     return go
 
 
+def ahead(job):
+    """job wrapped so that its ngspice runs, and those of the run_all jobs it starts, take a free
+    slot of the gate before runs of other jobs (a bench's longest path)."""
+    return _at_rank(0, job)
+
+
 _GATE = Gate(WIDTH)
+
+
+def set_width(width):
+    """A bench of its own width (benches/dtc.py, benches/loop_logic.py): WIDTH and a new gate of
+    that width, set before the bench's first run."""
+    global WIDTH, _GATE
+    if not (isinstance(width, int) and width >= 1):
+        raise ValueError(f"a width of whole runs, at least 1, not {width!r}")
+    WIDTH = width
+    _GATE = Gate(width)
 _LOCK = threading.Lock()
 _CPU = {"seconds": 0.0, "runs": 0}
 _BEGAN = time.monotonic()   # this process's start (the import of this module), for the wall time
@@ -248,15 +263,9 @@ def run_all(jobs):
     jobs = list(jobs)
     if len(jobs) <= 1:
         return [job() for job in jobs]
-    own = rank()
-
-    def inherit(job):                    # each job runs at the rank of the thread that started it
-        def go():
-            _RANK.value = own
-            return job()
-        return go
+    own = rank()                         # each job runs at the rank of the thread that started it
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = [pool.submit(inherit(job)) for job in jobs]
+        futures = [pool.submit(_at_rank(own, job)) for job in jobs]
         concurrent.futures.wait(futures)
     errors = [f.exception() for f in futures if f.exception() is not None]
     if errors:

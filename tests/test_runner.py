@@ -282,6 +282,23 @@ class GateOrder(unittest.TestCase):
         self.assertEqual(runner.rank(), 1)
 
 
+class SetWidth(unittest.TestCase):
+    """A bench of its own width gets a gate of that width that still honours ahead (benches/dtc.py,
+    benches/loop_logic.py); a width that is no whole number of runs fails."""
+
+    def test_width_and_rank_kept(self):
+        code = ("import os, sys; sys.path.insert(0, os.getcwd()); from sim import runner; runner.set_width(2);"
+                " gate = runner._GATE; print(runner.WIDTH, type(gate).__name__,"
+                " sum(gate.acquire(blocking=False) for _ in range(5)), runner.ahead(runner.rank)())")
+        got = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True)
+        self.assertEqual(got.returncode, 0, got.stderr)
+        self.assertEqual(got.stdout.split(), ["2", "Gate", "2", "0"])
+        for bad in (0, -1, 2.5, "2"):
+            with self.assertRaises(ValueError, msg=repr(bad)):
+                runner.set_width(bad)
+        self.assertEqual(runner.WIDTH, 3)
+
+
 class Width(unittest.TestCase):
     """WIDTH is 3 whatever the environment says ($SIM_WIDTH is gone), and the CPU note gives it."""
 
