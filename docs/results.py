@@ -99,6 +99,80 @@ def worst(row, values):
     return max(values, key=lambda value: badness(row, value[0]))
 
 
+# Rows whose figure holds only under conditions that the tables name beside it (a reader sizes a core's
+# start and wake-up from these rows): the conditions of the figure, and the project's own rows of
+# signoff/pending under which the same row is unmet, each with a few words. A key missing from
+# signoff/pending is an error: once that part is mended, its words go too.
+CONDITIONS = {
+    "cold_start": ("model without the DTC in its reference path, reference start phase 0",
+                   (("model_integer_dtc", "with the DTC in the model's path, and on transistors from cold at ss_hot"),
+                    ("sweep_model_cold_start", "at two of the model sweep's start phases"))),
+}
+RELOCK_NOTE = re.compile(r"^\* (?:run\.py: )?relock_us after the standbys (under|over) the logic's KEPT_MAX "
+                         r"\(([0-9., ]+) us\): worst over N (none \(a relock never came\)|[0-9.]+ us)$")
+
+
+def relock_notes(path):
+    """One model bench run's relock apart after its standbys under and over the logic's KEPT_MAX, from the
+    notes of its command.log: {'under' and 'over': (lengths text, worst over N in us, None for a relock
+    that never came)}. A log lacking either note, or with a garbled one, is an error."""
+    seen = {}
+    for line in open(path):
+        if "relock_us after the standbys" not in line:
+            continue
+        match = RELOCK_NOTE.match(line.rstrip("\n"))
+        if not match:
+            raise SystemExit(f"results: a garbled relock note in {path}: {line.strip()!r}")
+        side, lengths, value = match.groups()
+        seen[side] = (lengths, None if value.startswith("none") else float(value.split()[0]))
+    for side in ("under", "over"):
+        if side not in seen:
+            raise SystemExit(f"results: {path} holds no relock note {side} KEPT_MAX")
+    return seen
+
+
+def relock_parts(folder):
+    """relock_notes' parts, each the worst over the model bench's points (a relock that never came the
+    worst), with its point: {'under' and 'over': (lengths text, value, point)}. Points whose standbys
+    differ are an error."""
+    base = os.path.join(folder, "spec", "model")
+    out = {}
+    for point in bench_runs(folder, "model"):
+        notes = relock_notes(os.path.join(base, point, "command.log"))
+        for side, (lengths, value) in notes.items():
+            if side in out and out[side][0] != lengths:
+                raise SystemExit(f"results: the model bench's standbys differ between points: {out[side][0]} and {lengths}")
+            if side not in out or (out[side][1] is not None and (value is None or value > out[side][1])):
+                out[side] = (lengths, value, point)
+    return out
+
+
+def us_text(value):
+    return "never came" if value is None else f"{value:.4g} us"
+
+
+def conditions_text(name, pending, folder):
+    """The words beside a row's figure and its state where the row is met (CONDITIONS, and the relock's
+    parts under and over KEPT_MAX), as (figure words, long state, short state); (None, None, None) for
+    a row without conditions."""
+    if name == "relock":
+        parts = relock_parts(folder)
+        under, over = parts["under"], parts["over"]
+        words = (f"worst of the standbys of {under[0]} and {over[0]} us; {us_text(under[1])} after those of"
+                 f" {under[0]} us, under the logic's KEPT_MAX, at {under[2]}; {us_text(over[1])} after {over[0]} us,"
+                 f" over it, at {over[2]}")
+        return words, None, None
+    if name not in CONDITIONS:
+        return None, None, None
+    words, qualifiers = CONDITIONS[name]
+    for key, _ in qualifiers:
+        if key not in pending:
+            raise SystemExit(f"results: the row {name}'s condition names {key}, which signoff/pending does not hold")
+    long = "met there; unmet " + "; ".join(f"{what} (pending: {key})" for key, what in qualifiers)
+    short = "met there; pending: " + ", ".join(key for key, _ in qualifiers)
+    return words, long, short
+
+
 def figure_text(row, got):
     """A row's worst figure as the tables give it: value and unit, "not measured" for none, and for a
     row of the analog core's supply alone (CORE_SUPPLY) the note that the logic is not in it."""
@@ -131,10 +205,15 @@ def main(folder, name):
         where = got[1] if got else ""
         met = got is not None and badness(row, got[0]) <= 0
         key = f"coreclk:spec:{row['name']}"
+        words, met_long, met_short = conditions_text(row["name"], pending, folder) if got else (None, None, None)
+        if words:
+            figure += f" ({words})"
         if row.get("stretch"):
             state = short = "stretch, gates nothing: " + ("not measured" if got is None else "met" if met else "unmet")
         elif key in pending:
             state, short = "unmet, pending: " + pending[key], "pending"
+        elif met and met_long:
+            state, short = met_long, met_short
         else:
             state = short = "met" if met else "UNMET"
         netlist = netlist_name(bench, got[2], mixed) if got else None
@@ -354,8 +433,8 @@ def startup_text(folder):
     """The model bench's start-up and standby times at each corner (worst over N where its row says
     so): cold start, relock after standby, loss-of-reference flag."""
     runs = bench_runs(folder, "model")
-    names = (("coldstart_us", "cold start, pgood to lock, worst N (us)"),
-             ("relock_us", "relock after standby (us)"),
+    names = (("coldstart_us", f"cold start, pgood to lock, worst N ({CONDITIONS['cold_start'][0]}) (us)"),
+             ("relock_us", "relock after standby, worst of every standby (us)"),
              ("lor_periods", "loss of reference flagged after (reference periods)"),
              ("standby_search_steps", "band-search steps after standby"))
     lines = ["| figure (model) | " + " | ".join(runs) + " |", "|---|" + "---|" * len(runs)]
@@ -364,7 +443,22 @@ def startup_text(folder):
         if missing:
             raise SystemExit(f"results: the model bench printed no {name} at {', '.join(missing)}")
         lines.append(f"| {what} | " + " | ".join(f"{got[name]:.4g}" for got in runs.values()) + " |")
+        if name == "relock_us":
+            lines += relock_rows(folder, list(runs))
     return "\n".join(lines)
+
+
+def relock_rows(folder, points):
+    """The start-up table's rows of the relock after the standbys under and over KEPT_MAX, a column a
+    point, from each run's notes (relock_parts' reading)."""
+    rows = []
+    for side, what in (("under", "under the logic's KEPT_MAX"), ("over", "over KEPT_MAX, through the helper")):
+        cells, lengths = [], None
+        for point in points:
+            lengths, value = relock_notes(os.path.join(folder, "spec", "model", point, "command.log"))[side]
+            cells.append("never came" if value is None else f"{value:.4g}")
+        rows.append(f"| relock after a standby of {lengths.replace(', ', ' or ')} us, {what} (us) | " + " | ".join(cells) + " |")
+    return rows
 
 
 POWER_FIGURE = re.compile(r"^power_([a-z0-9]+)_mw$")

@@ -11,7 +11,8 @@
 // after the logic's reset, nsel is written through the register port, CTRL = nsel | pw 1):
 //   coldstart  wait for lock; hold 1000; standby (stby_req high) for +stby_ns (default 5000); leave
 //              it; wait for lock; hold 1000; then, with +stby2_ns (default 0: none), a second standby of
-//              that length, its exit, wait for lock, hold 1000.
+//              that length, its exit, wait for lock, hold 1000, and so on with +stby3_ns and +stby4_ns
+//              (each default 0: none; each taken only where the one before it was).
 //   lor        wait for lock; hold 1000; the reference stops (held low) for +lor_ns (default 1000),
 //              then returns (its phase as it falls); wait for lock; hold 1000.
 //   oor        wait for afc_err (or t_max), then run on for +oor_hold_ns (default 5000).
@@ -216,7 +217,7 @@ module model_tb;
 
   initial begin : scenario_run
     integer ok;
-    real stby_ns, stby2_ns, lor_ns, oor_ns, ssc_ns, ssc_g_ns, ssc_off_ns, ssc_lor_ns, t_en;
+    real stby_ns, stby2_ns, stby3_ns, stby4_ns, lor_ns, oor_ns, ssc_ns, ssc_g_ns, ssc_off_ns, ssc_lor_ns, t_en;
     fd = 0;
     if (!$value$plusargs("events=%s", evfile)) $fatal(1, "model_tb: no +events=FILE");
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "model_tb: no +scenario=S");
@@ -226,6 +227,8 @@ module model_tb;
     if (!$value$plusargs("t_max_ns=%g", t_max)) t_max = 20000.0;
     if (!$value$plusargs("stby_ns=%g", stby_ns)) stby_ns = 5000.0;
     if (!$value$plusargs("stby2_ns=%g", stby2_ns)) stby2_ns = 0.0;
+    if (!$value$plusargs("stby3_ns=%g", stby3_ns)) stby3_ns = 0.0;
+    if (!$value$plusargs("stby4_ns=%g", stby4_ns)) stby4_ns = 0.0;
     if (!$value$plusargs("lor_ns=%g", lor_ns)) lor_ns = 1000.0;
     if (!$value$plusargs("oor_hold_ns=%g", oor_ns)) oor_ns = 5000.0;
     if (!$value$plusargs("ssc_ns=%g", ssc_ns)) ssc_ns = 210000.0;
@@ -304,7 +307,13 @@ module model_tb;
       #1;
       wait_for("lock", ok);
       hold(1000.0);
-      if (scenario == "coldstart" && stby2_ns > 0.0) standby_again(stby2_ns);
+      if (scenario == "coldstart" && stby2_ns > 0.0) begin
+        standby_again(stby2_ns);
+        if (stby3_ns > 0.0) begin
+          standby_again(stby3_ns);
+          if (stby4_ns > 0.0) standby_again(stby4_ns);
+        end
+      end
     end
     // the lock flag's checks off N f_ref (checks' lock_freq and lock_win) apart: run.py takes a run with any as one
     // that never locked validly, a figure that fails its row, and every other failure as an error

@@ -4,12 +4,13 @@
 The model and its benches are noiseless; the logic's watch of the sampled phase (rtl/phwatch.sv) reads
 only ph_cmp's sign of the held voltage, which, on a chip, flips at random wherever the loop's lock value
 lies within the sampled noise of ph_cmp's trip. This study runs model/run.py's coldstart scenario (power-
-good to lock at N = 10, 12, 14 and 16 with run.py's fixed seeds, standbys of run.py's STBY_NS and
-STBY_LONG_NS, each with its relock) with white Gaussian noise of SIGMA volts rms added to the held voltage at each of ph_cmp's
+good to lock at N = 10, 12, 14 and 16 with run.py's fixed seeds, then run.py's standbys STANDBYS_NS in turn,
+each with its relock) with white Gaussian noise of SIGMA volts rms added to the held voltage at each of ph_cmp's
 decisions (model/ph_cmp.sv, +cmp_noise_v and +cmp_noise_seed), over a list of sigmas and noise seeds, and
-prints for each sigma the worst cold start and relock (the worse of a run's two) over its runs, how many runs miss the
-specification's bounds (cold start within COLD_US, relock within RELOCK_US; a run with no lock counts as
-a miss), the false locks that the model's checks counted (lock_freq, lock_win), the runs with afc_err and
+prints for each sigma the worst cold start and relock (the worst of a run's relocks) over its runs, how many runs
+miss the specification's bounds (cold start within COLD_US, relock within RELOCK_US; a run with no lock counts
+as a miss), the same for the relocks after the standbys under the logic's KEPT_MAX alone (run.py's first
+STANDBYS_WITHIN), the false locks that the model's checks counted (lock_freq, lock_win), the runs with afc_err and
 the runs in which any of the model's or its checks' assertions failed. It exits non-zero only where a run
 can't be made or read (a build or simulation error, a garbled events file): its figures are findings.
 No row of the sign-off reads it; `make noise-model` runs it and docs/sweeps/noise-model.md records it.
@@ -38,19 +39,23 @@ class NoiseError(Exception):
 def case_figures(run_events):
     """One noisy coldstart run -> {'cold', 'relock' (us: the worst of the run's relocks, one a standby, as
     model/run.py's relock row takes it; None where lock never came, and, as model/run.py's figures have it,
-    where the checks counted a false lock: no valid lock), 'false_locks',
+    where the checks counted a false lock: no valid lock), 'relock_kept' (the same over the relocks after
+    the standbys under KEPT_MAX, run.py's first STANDBYS_WITHIN), 'false_locks',
     'afc_err' (afc_err rises), 'failures' (the kinds of the model's and its checks' assertions that
     failed, false locks among them)}, from model/run.py's events file as parsed by parse_events."""
     fl = run_events.get("false_locks")
     if fl is None:
         raise NoiseError("the run's events hold no false_locks count")
     got = model_run.coldstart_case(run_events)
+    kept = None
     if got["relocks"] is not None:
         got["relock"] = model_run.worst(got["relocks"])
+        kept = model_run.worst(got["relocks"][:model_run.STANDBYS_WITHIN])
     if fl:   # as model/run.py's figures take it: a run with a false lock never locked validly
-        got["cold"], got["relock"] = None, None
+        got["cold"], got["relock"], kept = None, None, None
     return {"cold": None if got["cold"] is None else got["cold"] * 1e6,
             "relock": None if got["relock"] is None else got["relock"] * 1e6,
+            "relock_kept": None if kept is None else kept * 1e6,
             "false_locks": fl,
             "afc_err": len(model_run.rises(run_events["events"], "afc_err")),
             "failures": run_events["failures"]}
@@ -58,22 +63,26 @@ def case_figures(run_events):
 
 def summary(cases):
     """A sigma's runs (case_figures each) -> {'runs', 'cold_worst', 'cold_miss', 'relock_worst',
-    'relock_miss', 'false_locks', 'afc_err', 'failed'}. A run with no lock (None) is a miss of its bound and makes
-    the worst None (no worst can be given). Fails on no runs or a run lacking a figure."""
+    'relock_miss', 'kept_worst', 'kept_miss', 'false_locks', 'afc_err', 'failed'} (kept: relock_kept). A run with
+    no lock (None) is a miss of its bound and makes the worst None (no worst can be given). Fails on no runs or a
+    run lacking a figure."""
     if not cases:
         raise NoiseError("no runs to sum up")
     for case in cases:
-        for key in ("cold", "relock", "false_locks", "afc_err", "failures"):
+        for key in ("cold", "relock", "relock_kept", "false_locks", "afc_err", "failures"):
             if key not in case:
                 raise NoiseError(f"a run lacks its {key}")
 
     colds = [c["cold"] for c in cases]
     relocks = [c["relock"] for c in cases]
+    kept = [c["relock_kept"] for c in cases]
     return {"runs": len(cases),
             "cold_worst": model_run.worst(colds),
             "cold_miss": sum(1 for v in colds if v is None or v > COLD_US),
             "relock_worst": model_run.worst(relocks),
             "relock_miss": sum(1 for v in relocks if v is None or v > RELOCK_US),
+            "kept_worst": model_run.worst(kept),
+            "kept_miss": sum(1 for v in kept if v is None or v > RELOCK_US),
             "false_locks": sum(c["false_locks"] for c in cases),
             "afc_err": sum(1 for c in cases if c["afc_err"] > 0),
             "failed": sum(1 for c in cases if c["failures"] > 0)}
@@ -84,7 +93,8 @@ def line(sigma_mv, s):
         return "none (a run never locked)" if v is None else f"{v:.2f} us"
     return (f"sigma {sigma_mv:g} mV: {s['runs']} runs, cold start worst {us(s['cold_worst'])}, "
             f"{s['cold_miss']} over {COLD_US:g} us; relock worst {us(s['relock_worst'])}, "
-            f"{s['relock_miss']} over {RELOCK_US:g} us; false locks {s['false_locks']}; "
+            f"{s['relock_miss']} over {RELOCK_US:g} us; under KEPT_MAX relock worst {us(s['kept_worst'])}, "
+            f"{s['kept_miss']} over {RELOCK_US:g} us; false locks {s['false_locks']}; "
             f"runs with afc_err {s['afc_err']}; runs with a failed check {s['failed']}")
 
 
@@ -125,7 +135,7 @@ def main(argv):
                     plan[name] = (sigma, model_run.scenario_args(
                         params_path, tuning_path, "coldstart", n, model_run.SEEDS[n],
                         os.path.join(folder, name + ".events"),
-                        cmp_noise_v=f"{sigma * 1e-3:.6g}", cmp_noise_seed=nseed, stby2_ns=model_run.STBY_LONG_NS))
+                        cmp_noise_v=f"{sigma * 1e-3:.6g}", cmp_noise_seed=nseed, **model_run.standby_args()))
         results = {}
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
             jobs = {name: pool.submit(model_run.simulate, vvp, a, folder, name) for name, (_, a) in plan.items()}

@@ -4,10 +4,9 @@
 The model (model/*.sv, Icarus Verilog 13) takes every block figure from the block benches' params.txt
 and tuning.csv; the logic is rtl/*.sv (pll_ctrl). Each scenario runs from a fixed seed:
   coldstart  at N = 10, 12, 14, 16: power-good to lock (nsel written through the register port in the
-             first reference periods after pgood), then a standby of STBY_NS and its exit to lock, and
-             a second standby of STBY_LONG_NS and its exit to lock: both within the logic's KEPT_MAX (the
-             relock row takes the worst of both; a standby beyond KEPT_MAX relocks through the helper,
-             signoff/pending relock_long_standby)
+             first reference periods after pgood), then the standbys of STANDBYS_NS in turn, each with its
+             exit to lock: three within the logic's KEPT_MAX (the relock on the sub-sampling loop alone) and
+             one beyond it (the relock through the helper); the relock row takes the worst of the four
   lor        at N = 16: once locked, the reference stops for LOR_NS and comes back
   oor        at N = 16, the reference scaled so that N f_ref lies 20 %, 1 % and 0.5 % below the lowest
              and as far above the highest frequency of the tuning table (the logic unchanged): far
@@ -69,9 +68,11 @@ N_ALL = (10, 12, 14, 16)
 SEEDS = {10: 11, 12: 12, 14: 13, 16: 14}   # fixed seed of each N's cold start
 SEED_LOR, SEED_OOR_LOW, SEED_OOR_HIGH, SEED_STEP = 21, 31, 32, 41
 T_MAX_NS = 20000.0      # a scenario waits this long for lock (or afc_err) before it records a time-out
-STBY_NS = 5000.0        # the relock scenario's standbys: this one, then
-STBY_LONG_NS = 10000.0  # this one (each under the logic's KEPT_MAX; each 10 us of standby costs some
-                        # 16 s of Icarus CPU a run, so the bench runs none longer)
+STANDBYS_NS = (5000.0, 10000.0, 35000.0, 70000.0)   # the coldstart scenario's standbys, in turn: the
+                        # first STANDBYS_WITHIN under the logic's KEPT_MAX (60 us), the rest over it (each
+                        # 10 us of standby costs some 7 s of Icarus CPU a run: the model of 2026-12-25 at tt)
+STANDBYS_WITHIN = 3
+STBY_NS = STANDBYS_NS[0]
 LOR_NS = 1000.0         # the reference's absence in the lor scenario
 OOR_MARGINS = (0.2, 0.01, 0.005)   # the targets outside the range: this far below the lowest, above the highest
 PARALLEL = 3            # simulations at once: the two SSC runs (some 430 CPU-s each at tt of the run of
@@ -444,12 +445,12 @@ def run_scenarios(params_path, tuning_path, folder, rtl, dtc_path=None):
         plan["ssc_lor_n16"] = scenario_args(
             p_ssc, tuning_path, "ssc_lor", 16, SEED_SSC_LOR, os.path.join(folder, "ssc_lor_n16.events"),
             dtc=dtc_path, record=os.path.join(folder, "ssc_lor_n16.record"), ssc_lor_ns=SSC_LOR_NS)
-    check_standby((STBY_NS, STBY_LONG_NS), (), read_kept_max(os.path.join(rtl, "pll_ctrl.sv")),
-                  1.0 / params["f_ref"])
+    check_standby(STANDBYS_NS[:STANDBYS_WITHIN], STANDBYS_NS[STANDBYS_WITHIN:],
+                  read_kept_max(os.path.join(rtl, "pll_ctrl.sv")), 1.0 / params["f_ref"])
     for n in N_ALL:
         plan[f"coldstart_n{n}"] = scenario_args(params_path, tuning_path, "coldstart", n, SEEDS[n],
                                                 os.path.join(folder, f"coldstart_n{n}.events"),
-                                                stby2_ns=STBY_LONG_NS)
+                                                **standby_args())
     plan["lor_n16"] = scenario_args(params_path, tuning_path, "lor", 16, SEED_LOR,
                                     os.path.join(folder, "lor_n16.events"))
     for name, f_target, seed in oor_targets(f_low, f_high):
@@ -465,6 +466,15 @@ def run_scenarios(params_path, tuning_path, folder, rtl, dtc_path=None):
             job.result()
             results[name] = parse_events(plan[name]["events"])
     return results, params, table, (f_low, f_high)
+
+
+def standby_args(lengths=STANDBYS_NS):
+    """model_tb's plusargs for the coldstart scenario's standbys in turn (stby_ns, then stby2_ns to
+    stby4_ns)."""
+    if not 1 <= len(lengths) <= 4 or any(ns <= 0 for ns in lengths):
+        raise ModelError(f"the coldstart scenario takes one to four standbys of a positive length, not {lengths}")
+    names = ("stby_ns", "stby2_ns", "stby3_ns", "stby4_ns")
+    return {name: f"{ns:g}" for name, ns in zip(names, lengths)}
 
 
 def read_kept_max(path):
@@ -560,7 +570,8 @@ def figures(results):
     """The specification's figures from the scenarios' events, with notes."""
     notes, got = [], {}
     cold, relock, steps = [], [], []
-    lengths = (STBY_NS, STBY_LONG_NS)
+    lengths = STANDBYS_NS
+    within, beyond = [], []   # each N's worst relock after the standbys under KEPT_MAX, and over it
     for n in N_ALL:
         r = results[f"coldstart_n{n}"]
         case = coldstart_case(r)
@@ -575,6 +586,8 @@ def figures(results):
         t_re = worst(relocks)
         cold.append(t_cold)
         relock.append(t_re)
+        within.append(worst(relocks[:STANDBYS_WITHIN]))
+        beyond.append(worst(relocks[STANDBYS_WITHIN:]) if len(relocks) > STANDBYS_WITHIN else None)
         steps.append(search)
         if t_cold is None:
             notes.append(f"N = {n}: no lock within {T_MAX_NS / 1e3:g} us of pgood"
@@ -591,6 +604,13 @@ def figures(results):
     got["relock_us"] = worst(relock)
     tested = [s for s in steps if s is not None]
     got["standby_search_steps"] = max(tested) if tested else None
+    for side, values, length in (("under", within, lengths[:STANDBYS_WITHIN]), ("over", beyond, lengths[STANDBYS_WITHIN:])):
+        if not length:
+            continue
+        t = worst(values)
+        notes.append(f"relock_us after the standbys {side} the logic's KEPT_MAX ("
+                     + ", ".join(f"{x / 1e3:g}" for x in length) + " us): worst over N "
+                     + ("none (a relock never came)" if t is None else f"{t * 1e6:.3f} us"))
     for name, values in (("coldstart_us", cold), ("relock_us", relock)):
         seen = [(v, n) for v, n in zip(values, N_ALL) if v is not None]
         if seen and len(seen) < len(values):

@@ -55,7 +55,7 @@ import run  # noqa: E402  (model/run.py: the scenarios' machinery)
 CORNERS = ("tt", "ss_hot", "ff_cold")
 PHASES = 8
 SEED_STEP = 100
-STANDBY_US = (0.5, 5.0, 20.0, 35.0)
+STANDBY_US = (0.5, 5.0, 35.0, 70.0)
 JOBS = 3                     # Icarus runs at once
 LIMITS = os.path.join(ROOT, "signoff", "coreclk.limits.toml")
 LOGIC_TOP = os.path.join(ROOT, "rtl", "pll_ctrl.sv")
@@ -357,7 +357,8 @@ def report(results, meta, limits, kept_max):
               "KEPT_MAX periods or more), no afc_err, no lor, and every assertion of the model and of its "
               f"checks silent. A time that never came within the scenario's {run.T_MAX_NS / 1e3:g} us time-out is "
               "printed as a lower bound (> the time-out) and fails. The model bench's own relock figure "
-              f"(model/run.py, relock_us) comes from two standbys, {run.STBY_NS / 1e3:g} and {run.STBY_LONG_NS / 1e3:g} us, at each N, phase 0.", ""]
+              f"(model/run.py, relock_us) is the worst of the standbys of "
+              f"{', '.join(f'{ns / 1e3:g}' for ns in run.STANDBYS_NS)} us in turn in one run at each N, phase 0.", ""]
     failed = [r for r in results if not passed(r)]
     lines += [f"Result: {len(results) - len(failed)} of {len(results)} cases passed every item; {len(failed)} failed"
               + (" (listed below)." if failed else "."), ""]

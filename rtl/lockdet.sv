@@ -43,6 +43,7 @@ module lockdet #(
   parameter int X_MAX     = 48,
   parameter int HO_SETTLE = 60,
   parameter int RE_SETTLE = 50,
+  parameter int HO_WAKE   = 80,
   parameter int MISS_WIDE = 8
 ) (
   input  logic       ref_clk,
@@ -52,6 +53,7 @@ module lockdet #(
   input  logic       quiet,      // this period carries no helper event (fll_ctl)
   input  logic       ev,         // a helper event this period
   input  logic       aside,      // the helper stands aside (seq)
+  input  logic       wake,       // seq: a relock after standby, until lock (HO_WAKE in place of HO_SETTLE)
   input  logic       relock,     // seq: the relock after a short standby, on the sub-sampling loop alone (the
                                  // helper aside), until lock
   input  logic [5:0] lockcnt,    // LOCKCFG
@@ -93,6 +95,13 @@ module lockdet #(
   //            ff_cold, N = 12: 0.5 % off at the hand-over, some 40 periods with ph_cmp's sign unchanged
   //            while the ring's frequency swung from 0.3 % low to 0.26 % high). Not with the helper
   //            aside from the start (a relock after a short standby): the frequency was kept.
+  //            HO_WAKE = 80 in its place in a relock after standby that goes through the helper (seq's
+  //            wake: a standby of KEPT_MAX or more, or the short relock taken back to the helper). The
+  //            helper pulls a ring that kept its frequency to bring fb's misplaced first edge into its dead
+  //            zone, 1 to 2 % off, and hands over there: in the model at ss_hot, N = 10, after a 70 us
+  //            standby the ring swung from +1.9 % to -0.25 % and back within 0.1 % only some 75 periods
+  //            after ss_en, and lock at HO_SETTLE rose on the swing, its lock window off N f_ref in 13
+  //            periods (the checks' lock_win); with HO_WAKE the lock came 80 periods after ss_en, true.
   //   relock   RE_SETTLE = 50 from ss_en's rise, in the relock after a short standby (seq's relock, the
   //            helper aside from the start), in place of the crossing and beat waits (x_age) and of
   //            HO_SETTLE: the loop captures the ring's phase from wherever the ring restarted, up to half a
@@ -139,10 +148,10 @@ module lockdet #(
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) ho_age <= '0;
     else if (!ss_on) ho_age <= '0;
-    else if (ho_age != 7'(HO_SETTLE)) ho_age <= ho_age + 1'b1;
+    else if (ho_age != 7'h7f) ho_age <= ho_age + 1'b1;
   assign lock_ok = ss_on && (silent >= lockcnt) && (ss_age == 6'(SS_SETTLE)) && !beat &&
                    (relock ? (ho_age >= 7'(RE_SETTLE)) :
-                    ((x_age >= x_need) && !xing && (aside || ho_age == 7'(HO_SETTLE))));
+                    ((x_age >= x_need) && !xing && (aside || ho_age >= (wake ? 7'(HO_WAKE) : 7'(HO_SETTLE)))));
 
   // the ref edges between two samples of the Gray count (each changes one bit an edge), modulo 4
   function automatic logic [1:0] ref_edges(input logic [1:0] now_g, input logic [1:0] then_g);

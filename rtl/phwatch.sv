@@ -25,21 +25,10 @@
 //         corners); with two, in none (docs/sweeps/noise-model.md). It sees every beat with runs of
 //         RUN_L or more, delta <= 1 / (2 RUN_L): a ring within 0.78 % of N f_ref at N = 16 and 1.25 %
 //         at N = 10, from its third run on; a faster one is the dead zone's to see (a ring that far off
-//         drifts through it within the settling waits) and the crossing watch's (lockdet).
+//         drifts through it within the settling waits) and the crossing watch's (lockdet): its runs,
+//         under RUN_L, are also what a captured loop whose lock value lies within the sampled noise of
+//         ph_cmp's trip gives (a fair coin's runs average two periods), so nothing here reads them.
 //   xing  a change that ends a run of CROSS_L = 8 or more, not a beat's: a capture's swing ending.
-//   fast  a change that ends the fourth of four runs in a row that together span FAST_SPAN = 16 periods
-//         or fewer (their mean 4 or less): the sampled phase slipping by 1 / 8 of a cycle a period or more,
-//         delta >= 1 / (2 RUN_L), where beat's steady runs end (runs of 3 and 4 in turn are neither beat's
-//         steady pairs nor all short): a ring 0.78 to 3.3 % off at N = 16 and 1.25 to 3.3 % at N = 10, up
-//         to where the crossing watch takes over (lockdet: beyond 3.3 %, fb's edges cross ref's within its
-//         30 periods), and aliased (delta near a whole cycle, the neighbouring harmonic) it is the crossing
-//         watch's and the slip watch's. The sub-sampling loop does not capture such a ring (in the model it
-//         no longer held one moved 0.6 %). In the model, the relock
-//         after a standby with the ring moved 1.2 to 3 % raised lock on it with the helper aside, with neither
-//         beat nor the crossing watch to see it (docs/failures/relock-on-a-ring-moved-in-standby.md). A lock
-//         value within the sampled noise of ph_cmp's trip flips the sign at random, and fast then comes from
-//         a captured loop too (a fair coin's runs average two periods): the sequencer reads it only where
-//         that costs time and never the lock flag's truth (seq, the relock after a standby).
 //   last  the run that the last change ended: fll_ctl's calm waits twice that.
 // On the model's runs at tt, N = 14 (the logic before this watch), the uncaptured loop gave runs of 4 to
 // 13 periods at 0.2 to 0.7 % off, and the capture one last crossing as it settled.
@@ -50,8 +39,7 @@
 // holds until the next): taken here on each rising ref edge.
 module phwatch #(
   parameter int RUN_L   = 4,
-  parameter int CROSS_L = 8,
-  parameter int FAST_SPAN = 16
+  parameter int CROSS_L = 8
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -60,15 +48,11 @@ module phwatch #(
   output logic       beat,   // a change that ends the second steady pair of runs in a row (below)
   output logic       xing,   // a change that ends a run of CROSS_L or more, not a beat's
   output logic       flip,   // any change
-  output logic [5:0] last,   // the run that the last change ended (saturating at 63)
-  output logic       fast    // a change that ends four runs in a row spanning FAST_SPAN periods or fewer (below)
+  output logic [5:0] last    // the run that the last change ended (saturating at 63)
 );
   logic       c_q, st_q;    // st_q: the change that started this run ended a steady pair
   logic [1:0] start;
   logic [5:0] run, prev;    // the running run's length, the last one's (0: none yet)
-  logic [5:0] prev2, prev3; // the two runs before prev (0: none yet)
-  logic [7:0] span4;        // the run that ends now and the three before it, in periods
-  assign span4 = {2'b00, run} + {2'b00, prev} + {2'b00, prev2} + {2'b00, prev3};
   assign last = prev;
   logic       steady;       // the run that ends now and the one before it are both RUN_L or longer, and
                             // neither is over twice the other: a beat's runs in turn
@@ -79,12 +63,9 @@ module phwatch #(
       c_q       <= 1'b0;
       st_q      <= 1'b0;
       prev      <= '0;
-      prev2     <= '0;
-      prev3     <= '0;
       start     <= '0;
       run       <= '0;
       beat      <= 1'b0;
-      fast      <= 1'b0;
       xing      <= 1'b0;
       flip      <= 1'b0;
     end else begin
@@ -92,13 +73,10 @@ module phwatch #(
       beat <= 1'b0;
       xing <= 1'b0;
       flip <= 1'b0;
-      fast <= 1'b0;
       if (!on) begin
         start     <= '0;
         run       <= '0;
         prev      <= '0;
-        prev2     <= '0;
-        prev3     <= '0;
         st_q      <= 1'b0;
       end else if (start != 2'd2) begin
         start <= start + 1'b1;
@@ -110,9 +88,6 @@ module phwatch #(
         beat <= steady && st_q;
         st_q <= steady;
         xing <= !(steady && st_q) && (run >= 6'(CROSS_L));
-        fast <= (prev3 != 6'd0) && (span4 <= 8'(FAST_SPAN));
-        prev3 <= prev2;
-        prev2 <= prev;
         prev <= run;
         run  <= 6'd1;
       end

@@ -29,7 +29,7 @@ module pll_ctrl #(
   parameter int  FIGHT_N    = 4,
   parameter int  RETRY_MAX  = 0,
   parameter bit  STBY_BIAS_OFF = 1'b0,
-  parameter int  KEPT_MAX   = 1500,
+  parameter int  KEPT_MAX   = 3000,
   parameter logic [5:0] LOCK_DEFAULT = 6'd16,
   parameter int  CODE_INT   = 16
 ) (
@@ -158,8 +158,8 @@ module pll_ctrl #(
   // ---- helper ----
   logic beat, ph_cross, ph_flip;   // phwatch, below
   logic [5:0] ph_last;
-  logic       ph_fast;
   logic       relock;     // seq: the relock after a short standby, until lock
+  logic       wake;       // seq: a relock after standby, until lock
   logic fll_req, ss_q, up_ev, dn_ev, quiet, ss_req, fight, stir, retry_ok, fight_ack, retry_clr, lor_fb;
   logic aside, mon, slip_ref, moved, lock_q, lock_cut, missed, resettle, fll_blank;
   fll_ctl #(.SILENT_N(SILENT_N), .SILENT_LONG(SILENT_LONG), .FIGHT_N(FIGHT_N), .RETRY_MAX(RETRY_MAX)) u_fll (
@@ -172,7 +172,7 @@ module pll_ctrl #(
   // ---- lock and loss of reference ----
   logic lock_ok, lor_ref, lor_arm, lor_wide;
   lockdet u_lock (
-    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .ss_on(ss_q), .quiet(quiet | aside), .ev(up_ev | dn_ev), .aside(aside), .relock(relock),
+    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .ss_on(ss_q), .quiet(quiet | aside), .ev(up_ev | dn_ev), .aside(aside), .relock(relock), .wake(wake),
     .lockcnt(lockcnt), .lor_arm(lor_arm), .lor_wide(lor_wide), .lor_narrow(afc_narrow),
     .div_rstb(div_rstb), .beat(beat), .xing(ph_cross), .lock_ok(lock_ok),
     .lor_fb(lor_fb), .lor_ref(lor_ref), .mon(mon), .resettle(resettle), .slip_ref(slip_ref),
@@ -204,14 +204,14 @@ module pll_ctrl #(
   // ---- the sampled phase's watch (ph_cmp): a beat of the ring against the sampling edges ----
   // watched while the sub-sampling loop runs and the spread-spectrum mode is idle (its probes and its
   // trip tracking move the sample on purpose)
-  phwatch u_ph (.ref_clk(ref_clk), .rst_n(rst_n), .cmp(cmp), .on(ss_q & ~ssc_busy), .beat(beat), .xing(ph_cross), .flip(ph_flip), .last(ph_last), .fast(ph_fast));
+  phwatch u_ph (.ref_clk(ref_clk), .rst_n(rst_n), .cmp(cmp), .on(ss_q & ~ssc_busy), .beat(beat), .xing(ph_cross), .flip(ph_flip), .last(ph_last));
 
   // ---- standby ----
-  logic st_allow, st_active, st_ring_off, st_bias_off, st_done, st_short, st_brief;
+  logic st_allow, st_active, st_ring_off, st_bias_off, st_done, st_short;
   stby #(.BIAS_OFF(STBY_BIAS_OFF), .T_RING(T_RING), .T_WAKE_BIAS(T_VREF), .KEPT_MAX(KEPT_MAX)) u_stby (
     .ref_clk(ref_clk), .rst_n(rst_n), .stby_req(stby_req), .allow(st_allow), .active(st_active),
     .ring_off(st_ring_off),
-    .bias_off(st_bias_off), .done(st_done), .short_stby(st_short), .brief_stby(st_brief));
+    .bias_off(st_bias_off), .done(st_done), .short_stby(st_short));
 
   // ---- sequencer ----
   seq #(.T_BIAS(T_BIAS), .T_RING(T_RING), .CW(CW)) u_seq (
@@ -220,11 +220,10 @@ module pll_ctrl #(
     .afc_vt_lo(afc_vt_lo), .afc_vt_hi(afc_vt_hi), .afc_band(afc_band), .afc_dlsb(afc_dlsb),
     .afc_start(afc_start), .afc_run(afc_run), .pull_err(pull_err), .n_load(n_load), .fbcnt(fbcnt),
     .ss_req(ss_req), .fight(fight), .stir(stir), .missed(missed), .resettle(resettle), .retry_ok(retry_ok),
-    .fight_ack(fight_ack), .aside(aside), .relock(relock), .mon(mon), .slip_ref(slip_ref), .moved(moved_use), .beat(beat),
-    .fast(ph_fast),
+    .fight_ack(fight_ack), .aside(aside), .relock(relock), .wake(wake), .mon(mon), .slip_ref(slip_ref), .moved(moved_use), .beat(beat),
     .retry_clr(retry_clr),
     .lock_ok(lock_ok), .lor_ref(lor_ref), .lor_arm(lor_arm),
-    .lor_wide(lor_wide), .st_short(st_short), .st_brief(st_brief),
+    .lor_wide(lor_wide), .st_short(st_short),
     .st_active(st_active), .st_ring_off(st_ring_off),
     .st_bias_off(st_bias_off), .st_done(st_done), .st_allow(st_allow),
     .restart(restart), .band_ovr(band_ovr), .ovr_band(ovr_band), .ovr_dlsb(ovr_dlsb),

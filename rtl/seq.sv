@@ -31,8 +31,8 @@
 //            ref (mon, lockdet) stands in for it from the next period: lock waits its settling wait
 //            from the last crossing of fb's edges over ref's (lockdet's moved), and a slip of two
 //            periods, or a beat of the sampled phase (phwatch: the sub-sampling loop has not captured
-//            after all), or in the relock after a standby of 6 to 30 us fast runs of it (S_STBY),
-//            takes the loop back to the helper (S_FLL).
+//            after all), or in the relock after a standby a crossing (S_STBY), takes the loop back to
+//            the helper (S_FLL).
 //   S_LOCKED lock high; the output gate opens the first time (gate_en last). A helper pulse that
 //            comes while the sampled phase stands does not drop lock: with a soft dead zone, a lock point
 //            within picoseconds of its edge gives sporadic pulses of nearly no width, and one just outside
@@ -60,26 +60,27 @@
 //            locked since its last start or restart (ever_locked); a standby taken before the
 //            first lock (it is taken once the search has ended) leads back to the full start
 //            through S_CLOSE: the band is known, but neither its pull-in nor its lock has been seen.
-//            After a standby taken from S_LOCKED (st_locked) and shorter than KEPT_MAX = 1500
-//            periods (30 us, stby: vctrl's drift in that time keeps the ring within 0.1 % at the
-//            sign-off corners) the helper stays aside and the relock is the sub-sampling loop's alone
-//            (S_DIVREL, S_FLL and S_SS pass at once): ss_en 0.3 us after the exit. The helper would
-//            slip the ring to bring fb into its dead zone, which the output does not need: fb's first
-//            edge after the divider's release lands 2 to 5 ns early at N = 14 and 16, outside the dead
-//            zone, and the helper then took the ring some 1 % low and the sub-sampling loop 40 to 60
-//            periods to pull it back (the model at tt: a relock of 1.7 to 1.9 us through the helper
-//            against 0.94 to 1.2 us without it, 1.34 us with lockdet's RE_SETTLE). Until that relock
-//            locks, a beat of the sampled phase
-//            takes it back to the helper (S_FLL), and after a standby of KEPT_SURE = 300 periods (6 us)
-//            or more (wake; stby: at the worst leak seen the ring may then lie beyond the beat's reach)
-//            fast runs of it do too (phwatch: a ring moved beyond the sub-sampling loop's capture,
-//            0.78 to 3.3 % off, which the crossing watch does not see within its wait). Not after a
-//            briefer one: fast comes from a captured loop too where the sampled noise flips ph_cmp's
-//            sign at random (the model with 20 mV rms on the held voltage, tt: with fast read, 6 of 32
-//            relocks sent back to the helper and over 1.5 us, none with the beat alone; noise-model.md).
-//            While locked with the helper aside, lockdet watches fb against ref: a slip of two periods
-//            (the frequency lost) takes the loop back to the helper. After a standby of KEPT_MAX or more
-//            the relock goes through the helper (S_FLL) from the kept band.
+//            After a standby taken from S_LOCKED (st_locked) and shorter than KEPT_MAX = 3000
+//            periods (60 us, stby: vctrl's drift in that time keeps the ring within 0.2 % at the
+//            sign-off corners, where this relock's lock flag is true) the helper stays aside and the
+//            relock is the sub-sampling loop's alone (S_DIVREL, S_FLL and S_SS pass at once): ss_en
+//            0.3 us after the exit. The helper would slip the ring to bring fb into its dead zone, which
+//            the output does not need: fb's first edge after the divider's release lands 2 to 5 ns early
+//            at N = 14 and 16, outside the dead zone, and the helper then took the ring some 1 % low and
+//            the sub-sampling loop 40 to 60 periods to pull it back (the model at tt: a relock of 2.0 to
+//            2.2 us through the helper against 1.34 us without it). Until that relock locks, a beat of
+//            the sampled phase (the ring within the beat's reach, 0.78 % at N = 16, and not captured) or
+//            a crossing of fb's edges over ref's (lockdet's moved: the ring off N f_ref by a ref period in
+//            under the settling waits, 2 % and more) takes it back to the helper (S_FLL). Both come from
+//            the ring's own motion: no run of ph_cmp's signs that the sampled noise can make chooses the
+//            path (the beat takes two steady pairs of runs, phwatch; the crossing watch reads fb and ref
+//            alone). Between the two, a ring 0.78 to 2 % off, which standby's leak at the sign-off corners
+//            does not reach within KEPT_MAX, is not seen before lock (signoff/pending
+//            relock_drift_ff_hot: at ff, 125 C it is reached). While locked with the helper aside,
+//            lockdet watches fb against ref: a slip of two periods (the frequency lost) takes the loop
+//            back to the helper. After a standby of KEPT_MAX or more the relock goes through the helper
+//            (S_FLL) from the kept band, its lock after lockdet's HO_WAKE (wake): 2.0 to 2.4 us in the
+//            model, over the specification's 1.5 us (signoff/pending coreclk:spec:relock).
 //   S_CLOSE  a restart: gate closed and loop off for CLOSE_WAIT = 2 periods (the gate closes
 //            before anything moves the ring), then the search (or, with band_ovr, S_DIVREL).
 //            A new nsel reaches the divider only here, before the search and in S_ERR (n_load):
@@ -124,11 +125,11 @@ module seq #(
   output logic          fight_ack,
   output logic          aside,       // the helper stands aside (after a fight, or a short standby)
   output logic          relock,      // the relock after a short standby, on the sub-sampling loop alone, until lock
+  output logic          wake,        // any relock after standby (the short one among them), until lock
   output logic          mon,         // watch fb against ref for cycle slips (locked, helper aside)
   input  logic          slip_ref,    // lockdet: fb and ref slipped by two periods
   input  logic          moved,       // lockdet: fb's edges have crossed ref's (watched while mon)
   input  logic          beat,        // phwatch: the sampled phase beats (the sub-sampling loop has not captured)
-  input  logic          fast,        // phwatch: four runs of the sampled phase in a row within 16 periods
   output logic          retry_clr,
   // lockdet
   input  logic          lock_ok,
@@ -141,7 +142,6 @@ module seq #(
   input  logic          st_bias_off,
   input  logic          st_done,
   input  logic          st_short,    // the standby lasted under KEPT_MAX periods
-  input  logic          st_brief,    // the standby lasted under KEPT_SURE periods (stby)
   output logic          st_allow,
   // regs
   input  logic          restart,
@@ -170,9 +170,6 @@ module seq #(
   logic [6:0] tcnt;          // periods in the current state (saturating)
   logic       pend;          // a restart waits (standby), or was taken and not yet carried out
   logic       st_locked;     // standby was taken from the locked state (the frequency is known)
-  logic       wake;          // the relock after a standby of KEPT_SURE periods or more, until lock (st_brief
-                             // holds from the exit to the next standby's entry, where relock falls)
-  assign wake = relock && !st_brief;
   logic       ever_locked;   // the loop has locked since the last start or restart
   logic       srch_seen;     // the running search has been seen busy since S_SEARCH was entered
   logic [4:0] band_kept;     // the band code that the last search ended on
@@ -211,9 +208,10 @@ module seq #(
       // with the helper aside (its detector off), the watch of fb against ref stands in for it: a slip
       // of two periods takes the loop back to the helper, and lock waits its settling from the last
       // crossing (lockdet's moved); a beat of the sampled phase takes it back to the helper too, and so
-      // do fast runs of it in the relock after a standby of KEPT_SURE periods or more (wake)
+      // does a crossing in the relock after a standby (its ring's frequency was kept: one that crosses
+      // has moved beyond the sub-sampling loop's capture)
       S_SS:     if (slip_ref && mon) nst = S_FLL;
-                else if (aside && (beat || (wake && fast))) nst = S_FLL;
+                else if (aside && (beat || (relock && moved))) nst = S_FLL;
                 else if (fight && retry_ok) nst = S_FLL;
                 else if (lock_ok) nst = S_LOCKED;
       // lock falls, and the helper pulls again, when fb slips two periods against ref (mon watches in
@@ -276,6 +274,7 @@ module seq #(
       aside     <= 1'b0;
       mon       <= 1'b0;
       relock    <= 1'b0;
+      wake      <= 1'b0;
       pull_cnt  <= '0;
       pull_err  <= 1'b0;
     end else begin
@@ -292,13 +291,18 @@ module seq #(
       else if (nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
                nst == S_LOR || nst == S_ERR || ((st == S_LOCKED || st == S_SS) && nst == S_FLL))
         aside <= 1'b0;
-      // the relock after a short standby, until it locks (lockdet's RE_SETTLE; after a standby of
-      // KEPT_SURE periods or more its sampled phase's fast runs, a ring moved beyond the sub-sampling
-      // loop's capture, take it back to the helper, as a beat does); lock, a slip back to the helper, or
-      // any state that clears aside ends it
+      // the relock after a short standby, until it locks (lockdet's RE_SETTLE; a beat of its sampled
+      // phase or a crossing of fb's edges over ref's, a ring moved beyond the sub-sampling loop's
+      // capture, takes it back to the helper); lock, a slip back to the helper, or any state that
+      // clears aside ends it
       if (st == S_STBY && nst == S_DIVREL && st_short && st_locked && !afc_err && !pull_err) relock <= 1'b1;
       else if (nst == S_LOCKED || nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
                nst == S_LOR || nst == S_ERR || ((st == S_LOCKED || st == S_SS) && nst == S_FLL)) relock <= 1'b0;
+      // any relock after standby, until it locks: after a standby of KEPT_MAX or more through the helper,
+      // and the short one that a beat or a crossing takes back to the helper (lockdet's HO_WAKE)
+      if (st == S_STBY && nst == S_DIVREL) wake <= 1'b1;
+      else if (nst == S_LOCKED || nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
+               nst == S_LOR || nst == S_ERR) wake <= 1'b0;
       // the pull-in's time: counted in S_DIVREL, S_FLL and S_SS, from their entry from any other state
       // but each other (a search's end, a restart with the override, standby, the reference's return,
       // a slip out of lock), cleared by lock; pull_err from the time-out until the next restart

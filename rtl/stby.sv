@@ -17,7 +17,7 @@
 // Exit (stby_req low): ring_en rises, and T_RING = 8 periods (160 ns; the ring starts within its
 // first cycles once its bias nodes settle, 20 to 30 ns in the vco bench from a balanced start)
 // later done pulses: the sequencer releases the divider and relocks from the kept band with no band
-// search: after a standby shorter than KEPT_MAX = 1500 periods (30 us; short_stby) on the sub-sampling
+// search: after a standby shorter than KEPT_MAX = 3000 periods (60 us; short_stby) on the sub-sampling
 // loop alone, the helper aside (seq), after a longer one through the helper.
 // Why KEPT_MAX. The relock on the sub-sampling loop alone raises lock after its settling waits, which
 // see the capture of the ring's phase but not an approach in frequency: while the loop pulls a
@@ -25,27 +25,22 @@
 // side of ph_cmp's trip throughout. In the model (tt, N = 10 to 16, vctrl moved in standby) the lock
 // flag rose true to the ring's frequency with the ring moved +0.1, +0.2, -0.2 or -0.3 %, and off it
 // (the checks' lock_win) with +0.3 % at N = 12, +0.4 % at N = 10 and 14 and -0.4 % at every N
-// (docs/failures/relock-on-a-ring-moved-in-standby.md).
-// The drift of vctrl in standby, the blocks' leakage into it (the model's leak_stby, the block benches'
-// standby deck), is 0.0013 mV/us at tt, 0.028 at ss_hot and under 0.0001 at ff_cold: over 30 us at most
-// 0.83 mV at ss_hot, 0.02 % of f at 800 MHz (143 MHz/V) and some 0.03 % in the slowest band (about 33 %
-// of f per volt); the bias bench's older transient figure at ss_hot, +0.10 mV/us (docs/standby.md),
-// gives 3 mV, 0.1 %. A longer standby relocks through the helper, whose hand-over leaves the ring up
-// to some 0.5 % off and whose lock waits HO_SETTLE (lockdet): 1.6 to 2.9 us in the model
-// (signoff/pending relock_long_standby). At ff, 125 C, not a sign-off corner, the pumps' leak drifts
-// vctrl some 4.6 mV/us (docs/standby.md), past 0.2 % of f within about 1.3 us (signoff/pending
+// (docs/failures/relock-on-a-ring-moved-in-standby.md). KEPT_MAX is the longest standby in which the
+// blocks' leak into vctrl keeps the ring within 0.2 % at the sign-off corners. That leak (the model's
+// leak_stby, the block benches' standby deck) is 0.0013 mV/us at tt, 0.028 at ss_hot and under 0.0001
+// at ff_cold: over 60 us at most 1.7 mV at ss_hot, 0.06 % of f in the slowest band (about 33 % of f per
+// volt; 0.03 % at 800 MHz, 143 MHz/V); the bias bench's older transient figure at ss_hot, +0.10 mV/us
+// (docs/standby.md), gives 6 mV, 0.2 %. A longer standby relocks through the helper, whose hand-over
+// leaves the ring 1 to 2 % off and whose lock waits HO_WAKE (lockdet): 2.0 to 2.4 us in the model
+// (signoff/pending coreclk:spec:relock). At ff, 125 C, not a sign-off corner, the pumps' leak
+// drifts vctrl some 4.6 mV/us (docs/standby.md), past 0.2 % of f within about 1.3 us (signoff/pending
 // relock_drift_ff_hot).
-// brief_stby: the standby lasted under KEPT_SURE = 300 periods (6 us). At that leak vctrl then moved
-// at most 28 mV, some 0.7 % of f at 800 MHz (187 MHz/V) and 0.9 % in the slowest band, within the reach
-// of the sampled phase's beat (phwatch: 0.78 % at N = 16, 1.25 % at N = 10); after a longer standby the
-// ring may lie beyond it, and the sequencer reads phwatch's fast runs too until the relock locks.
 module stby #(
   parameter bit BIAS_OFF    = 1'b0,
   parameter int GATE_WAIT   = 2,
   parameter int T_RING      = 8,
   parameter int T_WAKE_BIAS = 60,
-  parameter int KEPT_MAX    = 1500,
-  parameter int KEPT_SURE   = 300
+  parameter int KEPT_MAX    = 3000
 ) (
   input  logic ref_clk,
   input  logic rst_n,
@@ -56,8 +51,7 @@ module stby #(
   output logic ring_off,
   output logic bias_off,
   output logic done,         // one-period pulse at the end of the exit
-  output logic short_stby,   // the last standby lasted under KEPT_MAX periods
-  output logic brief_stby    // the last standby lasted under KEPT_SURE periods
+  output logic short_stby    // the last standby lasted under KEPT_MAX periods
 );
   logic req;
   sync2 u_req (.clk(ref_clk), .rst_n(rst_n), .d(stby_req), .q(req));
@@ -65,7 +59,7 @@ module stby #(
   typedef enum logic [2:0] {T_IDLE, T_GATE, T_OFF, T_BIAS, T_RINGW} tstate_t;
   tstate_t st;
   logic [6:0] cnt;
-  logic [10:0] dur;  // periods in standby (saturating)
+  logic [12:0] dur;  // periods in standby (saturating at 8191, over KEPT_MAX)
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -76,7 +70,7 @@ module stby #(
     end else begin
       done <= 1'b0;
       if (st == T_GATE) dur <= '0;
-      else if (st != T_IDLE && dur != 11'h7ff) dur <= dur + 1'b1;
+      else if (st != T_IDLE && dur != 13'h1fff) dur <= dur + 1'b1;
       case (st)
         T_IDLE:
           if (req && allow) begin
@@ -112,7 +106,6 @@ module stby #(
 
   assign active   = (st != T_IDLE);
   assign ring_off   = (st == T_OFF) || (st == T_BIAS);
-  assign short_stby = (dur < 11'(KEPT_MAX));
-  assign brief_stby = (dur < 11'(KEPT_SURE));
-  assign bias_off = BIAS_OFF && (st == T_OFF);
+  assign short_stby = (dur < 13'(KEPT_MAX));
+    assign bias_off = BIAS_OFF && (st == T_OFF);
 endmodule

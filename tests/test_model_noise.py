@@ -110,14 +110,38 @@ class CaseFigures(unittest.TestCase):
             return noise.case_figures(model_run.parse_events(path))
         self.assertAlmostEqual(two("1.120000e-05", "2.270000e-05")["relock"], 1.4, places=6)
         self.assertAlmostEqual(two("1.125000e-05", "2.230000e-05")["relock"], 1.25, places=6)
+        # both standbys lie under KEPT_MAX (run.py's first three): relock_kept is the same worst
+        self.assertAlmostEqual(two("1.120000e-05", "2.270000e-05")["relock_kept"], 1.4, places=6)
+        self.assertAlmostEqual(two("1.125000e-05", "2.230000e-05")["relock_kept"], 1.25, places=6)
         # the second relock never came: no worst can be given
         self.assertIsNone(two("1.120000e-05", "2.130000e-05")["relock"])
+        self.assertIsNone(two("1.120000e-05", "2.130000e-05")["relock_kept"])
+
+    def test_kept_leaves_out_the_standbys_over_kept_max(self):
+        """relock_kept is the worst of the relocks after run.py's first STANDBYS_WITHIN standbys; the
+        relock row's worst takes every one."""
+        path = write_events(self.tmp)
+        with open(path) as handle:
+            text = handle.read()
+        extra, t, tail = "", 11.3e-6, []
+        for k, re_us in enumerate((0.9, 1.3, 2.6)):   # the standbys after the first: 2nd, 3rd (kept), 4th (over)
+            extra += (f"{t:.6e} stby_req 1\n{t + 0.1e-6:.6e} lock 0\n{t + 5e-6:.6e} stby_req 0\n"
+                      f"{t + 5e-6 + re_us * 1e-6:.6e} lock 1\n")
+            t += 8e-6
+        text = text.replace("1.200000e-05 false_locks", extra + f"{t:.6e} false_locks")
+        text = text.replace("1.200000e-05 end", f"{t:.6e} end")
+        with open(path, "w") as handle:
+            handle.write(text)
+        got = noise.case_figures(model_run.parse_events(path))
+        self.assertEqual(model_run.STANDBYS_WITHIN, 3)
+        self.assertAlmostEqual(got["relock"], 2.6, places=6)
+        self.assertAlmostEqual(got["relock_kept"], 1.3, places=6)
 
     def test_false_locks_and_failures_carried(self):
         got = noise.case_figures(model_run.parse_events(write_events(self.tmp, fl=3, fails=1)))
         self.assertEqual((got["false_locks"], got["failures"]), (3, 1))
         # a run with a false lock never locked validly: no cold start, no relock (model/run.py's rule)
-        self.assertEqual((got["cold"], got["relock"]), (None, None))
+        self.assertEqual((got["cold"], got["relock"], got["relock_kept"]), (None, None, None))
 
     def test_garbled_events_fail(self):
         path = write_events(self.tmp)
@@ -131,8 +155,9 @@ class CaseFigures(unittest.TestCase):
             noise.case_figures({"events": [], "failures": 0})
 
 
-def case(cold, relock, fl=0, afc=0, failures=0):
-    return {"cold": cold, "relock": relock, "false_locks": fl, "afc_err": afc, "failures": failures}
+def case(cold, relock, fl=0, afc=0, failures=0, kept="same"):
+    return {"cold": cold, "relock": relock, "relock_kept": relock if kept == "same" else kept,
+            "false_locks": fl, "afc_err": afc, "failures": failures}
 
 
 class Summary(unittest.TestCase):
@@ -143,6 +168,17 @@ class Summary(unittest.TestCase):
             self.assertEqual((s["cold_worst"], s["relock_worst"]), (5.3, 1.6))
             self.assertEqual((s["cold_miss"], s["relock_miss"]), (1, 1))
             self.assertEqual(s["runs"], 2)
+
+    def test_kept_apart_in_both_orders(self):
+        a, b = case(4.2, 2.6, kept=1.2), case(4.3, 1.4, kept=1.4)
+        for cases in ([a, b], [b, a]):
+            s = noise.summary(cases)
+            self.assertEqual((s["relock_worst"], s["relock_miss"]), (2.6, 1))
+            self.assertEqual((s["kept_worst"], s["kept_miss"]), (1.4, 0))
+        s = noise.summary([case(4.2, 2.6, kept=1.6), case(4.3, 1.4, kept=None)])
+        self.assertIsNone(s["kept_worst"])
+        self.assertEqual(s["kept_miss"], 2)
+        self.assertIn("under KEPT_MAX relock worst none", noise.line(10, s))
 
     def test_bounds_are_the_specification_rows(self):
         s = noise.summary([case(5.0, 1.5), case(5.01, 1.51)])

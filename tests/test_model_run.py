@@ -178,6 +178,16 @@ class Events(Folder):
             run.parse_events(path)
 
 
+def standbys(t0, relocks):
+    """Event rows of the coldstart scenario's standbys in turn from t0 (s): each 5 us long, lock falling
+    0.1 us into it and rising the relock's time after its exit, the next one 3 us after that exit."""
+    rows, t = [], t0
+    for t_re in relocks:
+        rows += [(t, "stby_req", 1), (t + 0.1e-6, "lock", 0), (t + 5e-6, "stby_req", 0), (t + 5e-6 + t_re, "lock", 1)]
+        t += 8e-6
+    return rows
+
+
 def events(*rows, t_ref=20e-9):
     return {"events": list(rows), "t_ref": t_ref, "n": 16, "failures": 0, "false_locks": 0}
 
@@ -290,11 +300,10 @@ class Measures(unittest.TestCase):
             run.check_standby((), (10000.0,), 1500, 20e-9)
 
     def test_figures_from_scenarios(self):
-        def cold(t_lock, t_relock, t_relock2=0.3e-6):
+        def cold(t_lock, t_relock, t_relock2=0.3e-6, t_relock3=0.3e-6, t_relock4=0.3e-6):
             return events((1e-7, "pgood", 1), (2e-7, "band", 9), (2e-7, "dlsb", 0), (1e-6, "vt_lo", 1),
-                          (2e-6, "vt_lo", 0), (t_lock, "lock", 1), (8e-6, "stby_req", 1), (8.1e-6, "lock", 0),
-                          (13e-6, "stby_req", 0), (13e-6 + t_relock, "lock", 1), (16e-6, "stby_req", 1),
-                          (16.1e-6, "lock", 0), (26e-6, "stby_req", 0), (26e-6 + t_relock2, "lock", 1))
+                          (2e-6, "vt_lo", 0), (t_lock, "lock", 1),
+                          *standbys(8e-6, (t_relock, t_relock2, t_relock3, t_relock4)))
         results = {"coldstart_n10": cold(4.1e-6, 1.0e-6), "coldstart_n12": cold(3.1e-6, 1.2e-6),
                    "coldstart_n14": cold(2.1e-6, 0.5e-6), "coldstart_n16": cold(3.6e-6, 0.7e-6)}
         results["lor_n16"] = events((1e-6, "lock", 1), (2e-6, "ref_missing", 1), (2.04e-6, "lor", 1),
@@ -306,18 +315,29 @@ class Measures(unittest.TestCase):
         got, notes = run.figures(results)
         self.assertAlmostEqual(got["coldstart_us"], 4.0)
         self.assertAlmostEqual(got["relock_us"], 1.2)
-        # the relock row takes the worse of the two standbys, whichever it is
+        # the relock row takes the worst of the four standbys, whichever it is
         results["coldstart_n14"] = cold(2.1e-6, 0.5e-6, 1.4e-6)
         self.assertAlmostEqual(run.figures(results)[0]["relock_us"], 1.4)
         results["coldstart_n14"] = cold(2.1e-6, 1.3e-6, 0.5e-6)
         self.assertAlmostEqual(run.figures(results)[0]["relock_us"], 1.3)
+        results["coldstart_n14"] = cold(2.1e-6, 0.5e-6, t_relock4=2.6e-6)
+        got, notes = run.figures(results)
+        self.assertAlmostEqual(got["relock_us"], 2.6)
+        # the notes give the worst under KEPT_MAX (the first three) and over it (the last) apart, each
+        # the worst over N, in both orders
+        self.assertIn("relock_us after the standbys under the logic's KEPT_MAX (5, 10, 35 us): worst over N 1.200 us", notes)
+        self.assertIn("relock_us after the standbys over the logic's KEPT_MAX (70 us): worst over N 2.600 us", notes)
+        results["coldstart_n14"] = cold(2.1e-6, 0.5e-6, t_relock3=1.45e-6, t_relock4=0.9e-6)
+        got, notes = run.figures(results)
+        self.assertIn("relock_us after the standbys under the logic's KEPT_MAX (5, 10, 35 us): worst over N 1.450 us", notes)
+        self.assertIn("relock_us after the standbys over the logic's KEPT_MAX (70 us): worst over N 0.900 us", notes)
         results["coldstart_n14"] = cold(2.1e-6, 0.5e-6)
-        # a run with one standby where the scenario has two is an error, not a pass
+        # a run with one standby where the scenario has four is an error, not a pass
         one = events((1e-7, "pgood", 1), (3e-6, "lock", 1), (8e-6, "stby_req", 1), (13e-6, "stby_req", 0),
                      (14e-6, "lock", 1))
         with self.assertRaisesRegex(run.ModelError, "1 standbys in the run"):
             run.figures(dict(results, coldstart_n12=one))
-        # the second relock that never came fails the row as the time-out
+        # the last relock that never came fails the row as the time-out
         late = cold(3.1e-6, 1.2e-6)
         late["events"] = late["events"][:-1]
         got, _ = run.figures(dict(results, coldstart_n12=late))
@@ -354,9 +374,7 @@ class Measures(unittest.TestCase):
         """A run whose lock flag the checks found off N f_ref never locked validly: its cold start and
         relock print as the time-out; another kind of failure stays an error (check_failures)."""
         def cold(t_lock):
-            return events((1e-7, "pgood", 1), (t_lock, "lock", 1), (8e-6, "stby_req", 1), (8.1e-6, "lock", 0),
-                          (13e-6, "stby_req", 0), (14e-6, "lock", 1), (16e-6, "stby_req", 1), (16.1e-6, "lock", 0),
-                          (26e-6, "stby_req", 0), (26.5e-6, "lock", 1))
+            return events((1e-7, "pgood", 1), (t_lock, "lock", 1), *standbys(8e-6, (1e-6, 0.5e-6, 0.5e-6, 0.5e-6)))
         results = {f"coldstart_n{n}": cold(3e-6) for n in run.N_ALL}
         results["lor_n16"] = events((1e-6, "lock", 1), (2e-6, "ref_missing", 1), (2.04e-6, "lor", 1),
                                     (2.06e-6, "lock", 0), (3e-6, "ref_back", 1), (4e-6, "lock", 1))

@@ -309,13 +309,15 @@ class Generated(unittest.TestCase):
 
     def test_startup_and_logic_tables(self):
         with tempfile.TemporaryDirectory() as folder:
-            self.write(folder, "model", "tt", "command.log",
-                       "coldstart_us = 4.87\nrelock_us = 0.859\nlor_periods = 2.04\nstandby_search_steps = 0\n")
-            self.write(folder, "model", "ss_hot", "command.log",
-                       "coldstart_us = 5.93\nrelock_us = 0.9\nlor_periods = 2.9\nstandby_search_steps = 0\n")
+            self.write(folder, "model", "tt", "command.log", relock_log(1.2, 1.9)
+                       + "coldstart_us = 4.87\nrelock_us = 0.859\nlor_periods = 2.04\nstandby_search_steps = 0\n")
+            self.write(folder, "model", "ss_hot", "command.log", relock_log(1.4, None)
+                       + "coldstart_us = 5.93\nrelock_us = 0.9\nlor_periods = 2.9\nstandby_search_steps = 0\n")
             text = results.startup_text(folder)
             self.assertIn("| figure (model) | ss_hot | tt |", text)
             self.assertIn("| 5.93 | 4.87 |", text)
+            self.assertIn("| relock after a standby of 5 or 10 or 35 us, under the logic's KEPT_MAX (us) | 1.4 | 1.2 |", text)
+            self.assertIn("| relock after a standby of 70 us, over KEPT_MAX, through the helper (us) | never came | 1.9 |", text)
             self.write(folder, "model", "ss_hot", "command.log", "coldstart_us = 5.93\n")
             with self.assertRaises(SystemExit):
                 results.startup_text(folder)
@@ -331,6 +333,70 @@ class Generated(unittest.TestCase):
             self.write(folder, "flow", "tt", "command.log", "route_violations = 0\n")
             with self.assertRaises(SystemExit):
                 results.logic_text(folder)
+
+
+def relock_log(under, over, prefix="* run.py: "):
+    """A model bench log's two relock notes (None: a relock that never came)."""
+    def us(v):
+        return "none (a relock never came)" if v is None else f"{v:.3f} us"
+    return (f"{prefix}relock_us after the standbys under the logic's KEPT_MAX (5, 10, 35 us): worst over N {us(under)}\n"
+            f"{prefix}relock_us after the standbys over the logic's KEPT_MAX (70 us): worst over N {us(over)}\n")
+
+
+class Conditions(unittest.TestCase):
+    """The words beside the cold-start and relock rows: the relock apart under and over KEPT_MAX from the
+    model bench's notes, and the pending rows under which a met row is unmet."""
+
+    def write(self, folder, point, text):
+        path = os.path.join(folder, "spec", "model", point)
+        os.makedirs(path, exist_ok=True)
+        with open(os.path.join(path, "command.log"), "w") as handle:
+            handle.write(text + "relock_us = 2\n")
+        return os.path.join(path, "command.log")
+
+    def test_notes_known(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write(folder, "tt", relock_log(1.359, 2.019))
+            self.assertEqual(results.relock_notes(path), {"under": ("5, 10, 35", 1.359), "over": ("70", 2.019)})
+            path = self.write(folder, "tt", relock_log(1.359, None, prefix="* "))
+            self.assertEqual(results.relock_notes(path)["over"], ("70", None))
+
+    def test_missing_or_garbled_note_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write(folder, "tt", relock_log(1.3, 2.0).splitlines()[0] + "\n")
+            with self.assertRaises(SystemExit):
+                results.relock_notes(path)
+            path = self.write(folder, "tt", relock_log(1.3, 2.0).replace("2.000 us", "2.000 ms"))
+            with self.assertRaises(SystemExit):
+                results.relock_notes(path)
+
+    def test_worst_over_points_in_both_orders(self):
+        for a, b in (((1.3, 2.9), (1.45, 1.8)), ((1.45, 1.8), (1.3, 2.9))):
+            with tempfile.TemporaryDirectory() as folder:
+                self.write(folder, "ff_cold", relock_log(*a))
+                self.write(folder, "tt", relock_log(*b))
+                got = results.relock_parts(folder)
+                self.assertEqual(got["under"][1], 1.45)
+                self.assertEqual(got["over"][1], 2.9)
+                self.assertEqual(got["under"][2], "ff_cold" if a[0] == 1.45 else "tt")
+        with tempfile.TemporaryDirectory() as folder:        # a relock that never came is the worst
+            self.write(folder, "ff_cold", relock_log(1.3, None))
+            self.write(folder, "tt", relock_log(1.3, 2.9))
+            self.assertEqual(results.relock_parts(folder)["over"][1:], (None, "ff_cold"))
+            words, _, _ = results.conditions_text("relock", {}, folder)
+            self.assertIn("never came after 70 us, over it, at ff_cold", words)
+            self.assertIn("1.3 us after those of 5, 10, 35 us", words)
+
+    def test_a_met_row_names_its_pending_rows(self):
+        pending = {"model_integer_dtc": "x", "sweep_model_cold_start": "y"}
+        words, long, short = results.conditions_text("cold_start", pending, None)
+        self.assertIn("without the DTC", words)
+        self.assertTrue(long.startswith("met there; unmet with the DTC"))
+        self.assertIn("(pending: sweep_model_cold_start)", long)
+        self.assertEqual(short, "met there; pending: model_integer_dtc, sweep_model_cold_start")
+        with self.assertRaises(SystemExit):                       # the pending row gone: the words must go too
+            results.conditions_text("cold_start", {"model_integer_dtc": "x"}, None)
+        self.assertEqual(results.conditions_text("jitter", pending, None), (None, None, None))
 
 
 class PowerByBlock(unittest.TestCase):

@@ -376,7 +376,7 @@ module ctrl_tb;
     wait_lock(8000.0, t_l);
     check(t_l > 0.0 && band_ok(50e6 * 2 * ({ndiv1, ndiv0} + 5)), "kick: relock through the helper");
 
-    // ---- a standby of 8 us (past KEPT_SURE, 6 us, under KEPT_MAX, 30 us: the fast runs watched) ----
+    // ---- a standby of 8 us (under KEPT_MAX, 60 us: the relock on the sub-sampling loop alone) ----
     repeat (20) @(posedge ref_i);
     br0 = busy_rises;
     band_at = {band, dlsb};

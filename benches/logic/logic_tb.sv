@@ -47,16 +47,16 @@
 //               alone holds that harmonic, so the lock flag rises only once the watch of fb against ref
 //               has brought the helper back: lock again only at N f_ref (checks: lock_freq), held for 100
 //               periods.
-//   stby_shift  locked at N = 16, a standby of 10 us (over KEPT_SURE, under KEPT_MAX: the relock on the
-//               sub-sampling loop alone, its fast runs watched) in which the bench moves vctrl, and C1's node
-//               with it, to where the ring runs 2 % above N f_ref: beyond the beat's reach (0.78 %) and within
-//               the crossing watch's wait (3.3 %), a ring that the sub-sampling loop does not capture: the
-//               sampled phase's fast runs bring the helper back (fll_en rises after the exit), and lock comes
-//               only at N f_ref (checks: lock_freq, lock_win), held for 100 periods.
-//   stby_long   locked at N = 16, a standby of 35 us (over KEPT_MAX): the relock goes through the helper
-//               (fll_en rises after the exit), with no search step, and lock comes at N f_ref (checks), held
-//               for 100 periods, within 5 us of the exit (the relock over KEPT_MAX takes 1.6 to 2.9 us in the
-//               model: signoff/pending relock_long_standby).
+//   stby_shift  locked at N = 16, a standby of 10 us (under KEPT_MAX: the relock on the sub-sampling loop
+//               alone) in which the bench moves vctrl, and C1's node with it, to where the ring runs 2 % above
+//               N f_ref: beyond the beat's reach (0.78 %), a ring that the sub-sampling loop does not capture,
+//               whose fb edges cross ref's within the relock's wait: that crossing brings the helper back
+//               (fll_en rises after the exit), and lock comes only at N f_ref (checks: lock_freq, lock_win),
+//               held for 100 periods.
+//   stby_long   locked at N = 16, a standby of 70 us (over KEPT_MAX, 60 us): the relock goes through the
+//               helper (fll_en rises after the exit), with no search step, and lock comes at N f_ref (checks),
+//               held for 100 periods, within 5 us of the exit (the relock over KEPT_MAX takes 2.0 to 2.4 us
+//               in the model: signoff/pending coreclk:spec:relock).
 //   lor_search  N = 16 from power-on; the reference stops for 10 periods in the band search, in a race
 //               still undecided four periods after its release (its ring near the target, the race
 //               that a gap's inflated count would decide): lock low and lor high within 4 periods of the
@@ -521,7 +521,7 @@ module logic_tb;
     stby_moved("stby_shift", 1.02 * 2.0 * (5 + {ndiv1, ndiv0}) * m.f_ref, 5000.0, 5000.0, 0.0005, 1'b1);
   endtask
 
-  // a standby of 35 us, over KEPT_MAX: the relock through the helper (the head)
+  // a standby of 70 us, over KEPT_MAX: the relock through the helper (the head)
   task automatic stby_long();
     real w;
     integer f0, c0, fll0, moves, vts;
@@ -530,13 +530,13 @@ module logic_tb;
     stby_req = 1;
     wait_state(4'd10, 2000.0, seen);
     check(seen, "stby_long: standby never taken");
-    #(35000.0);
+    #(70000.0);
     fll0 = fll_rises;
     moves = code_moves; vts = vt_rises;
     stby_req = 0;
     wait_flag(1, 5000.0, w);
     check(w >= 0.0, "stby_long: no lock within 5 us of the standby's exit");
-    check(fll_rises > fll0, "stby_long: the relock after 35 us of standby did not go through the helper");
+    check(fll_rises > fll0, "stby_long: the relock after 70 us of standby did not go through the helper");
     check(vt_rises == vts && code_moves == moves, "stby_long: a search step after the exit");
     if (w >= 0.0) hold_lock("stby_long");
     check(cfail == c0, $sformatf("stby_long: %0d failed checks of the model's checks (a lock flag away from N f_ref)", cfail - c0));

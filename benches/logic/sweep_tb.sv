@@ -17,10 +17,9 @@
 //     then a random part of it later, else at a random delay of up to 1 us. The events:
 //       pgood glitch  pgood low for 0.5 ns to two reference periods, then the power-on's nsel write;
 //       standby       stby_req high for 1 to 60 ns (under the synchroniser's two periods), 0.1 to
-//                     5.5 us (under the logic's KEPT_SURE, 6 us) or 6.2 to 8 us (over it and under
-//                     KEPT_MAX, 30 us: the relock on the sub-sampling loop alone, its fast runs
-//                     watched; drawn when KEPT_MAX was 6 us, these took the helper then); runs
-//                     beside the next events;
+//                     5.5 us or 6.2 to 8 us (both under the logic's KEPT_MAX, 60 us: the relock on the
+//                     sub-sampling loop alone; the two ranges were drawn when KEPT_MAX was 6 us, the
+//                     second over it then); runs beside the next events;
 //       write         a new nsel (N drawn from the others), a recal, a band override (BAND = a code
 //                     whose [VL, VH] window holds the target, then CTRL band_ovr with recal), or the
 //                     override cleared (CTRL recal, band_ovr 0);
@@ -467,8 +466,8 @@ module sweep_tb;
     kind = irand(0, 19);
     u = urand();
     if (kind < 6)       len = 1.0 + u * 59.0;            // under the synchroniser's two periods
-    else if (kind < 17) len = 100.0 + u * 5400.0;        // under KEPT_SURE (6 us)
-    else                len = 6200.0 + u * 1800.0;       // over KEPT_SURE, under KEPT_MAX (30 us)
+    else if (kind < 17) len = 100.0 + u * 5400.0;        // under KEPT_MAX (60 us)
+    else                len = 6200.0 + u * 1800.0;       // under KEPT_MAX too (the draws as they were)
     note($sformatf("standby request, %0.1f ns", len));
     fork stby_hold(len); join_none
   endtask
