@@ -457,7 +457,9 @@ def relock_rows(folder, points):
         for point in points:
             lengths, value = relock_notes(os.path.join(folder, "spec", "model", point, "command.log"))[side]
             cells.append("never came" if value is None else f"{value:.4g}")
-        rows.append(f"| relock after a standby of {lengths.replace(', ', ' or ')} us, {what} (us) | " + " | ".join(cells) + " |")
+        parts = lengths.split(", ")
+        said = parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + " or " + parts[-1]
+        rows.append(f"| relock after a standby of {said} us, {what} (us) | " + " | ".join(cells) + " |")
     return rows
 
 

@@ -107,5 +107,5 @@ module stby #(
   assign active   = (st != T_IDLE);
   assign ring_off   = (st == T_OFF) || (st == T_BIAS);
   assign short_stby = (dur < 13'(KEPT_MAX));
-    assign bias_off = BIAS_OFF && (st == T_OFF);
+  assign bias_off = BIAS_OFF && (st == T_OFF);
 endmodule

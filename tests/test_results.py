@@ -316,7 +316,7 @@ class Generated(unittest.TestCase):
             text = results.startup_text(folder)
             self.assertIn("| figure (model) | ss_hot | tt |", text)
             self.assertIn("| 5.93 | 4.87 |", text)
-            self.assertIn("| relock after a standby of 5 or 10 or 35 us, under the logic's KEPT_MAX (us) | 1.4 | 1.2 |", text)
+            self.assertIn("| relock after a standby of 5, 10 or 35 us, under the logic's KEPT_MAX (us) | 1.4 | 1.2 |", text)
             self.assertIn("| relock after a standby of 70 us, over KEPT_MAX, through the helper (us) | never came | 1.9 |", text)
             self.write(folder, "model", "ss_hot", "command.log", "coldstart_us = 5.93\n")
             with self.assertRaises(SystemExit):
