@@ -210,15 +210,17 @@ loop has captured and settled (no beat of ph_cmp's sign, waits after its last cr
 periods from the hand-over), so that the flag rises on the ring's phase (within 0.1 % of N f_ref over the lock window
 in the model's runs); the output gate last. In the model at the three corners (by hand on this tree,
 docs/logic.md) the cold start takes 3.8 to 4.8 µs (the design's target of 3 µs is not met) and the
-relock after a standby of 5 or 10 µs 1.34 to 1.40 µs (its target of 0.5 µs is not met; the relock waits 50
+relock after a standby of 5, 10 or 35 µs 1.34 to 1.40 µs (its target of 0.5 µs is not met; the relock waits 50
 periods from the hand-over for the capture of the ring's phase to settle); a standby of
-30 µs or more relocks through the helper, in 1.6 to 2.9 µs (signoff/pending, relock_long_standby). Those model runs leave
+60 µs or more relocks through the helper, in 2.0 to 2.4 µs after 70 µs: over the relock row's 1.5 µs, which
+stands unmet (signoff/pending, coreclk:spec:relock). Those model runs leave
 the DTC out of the reference path; with its first cut in the path the cold start at ss_hot is 5.35 µs
 (N = 16), and the transistor core's own start from cold there locked 5.27 µs after pgood (signoff/pending,
 model_integer_dtc).
 Standby keeps bias, vref, the codes and vctrl, stops the ring, and leaves with no band search
-once the loop has locked (under 30 µs on the sub-sampling loop alone, from the frequency that vctrl
-kept, and back to the helper if the sampled phase shows a ring moved beyond its capture); a standby taken before the first lock leads back to the full start (the
+once the loop has locked (under 60 µs on the sub-sampling loop alone, from the frequency that vctrl
+kept, and back to the helper if the sampled phase beats or fb's edges cross ref's: a ring moved beyond
+the loop's capture); a standby taken before the first lock leads back to the full start (the
 band search). Loss of reference is counted on the divided ring clock: lock falls, lor rises and the
 band code freezes within four reference periods; on its return the IP relocks without a band search.
 One missing reference edge while locked with the helper on drops lock too (the helper's pump moved
@@ -303,7 +305,7 @@ from its runs' own logs, failures and cases not run included:
   1 to 48); its record is docs/logic.md's sweep section and its failed seeds signoff/pending's rows
   (run by hand on commit 2ae827a's tree, not from a committed log).
 - `make sweep-model`: the model's cold start, relock and invariants at tt, ss_hot and ff_cold, every
-  N, 8 reference phases and standbys of 0.5, 5, 20 and 35 us (384 cases, `docs/sweeps/model.md`).
+  N, 8 reference phases and standbys of 0.5, 5, 35 and 70 us (384 cases, `docs/sweeps/model.md`).
 - `make sweep-n`: the whole transistor loop at tt at N = 10, 12, 14 and 16 from the band that the
   logic's search picks (`docs/sweeps/n.md`).
 - `make loop-logic`: the whole transistor core with the real logic pll_ctrl acting during the run

@@ -62,11 +62,13 @@ window in the model's runs; the output gate last. The design's targets, 3 µs fo
 docs/logic.md). Standby: the gate closes first, the loop stops, the ring stops, bias and vref stay on, the
 codes (band, dlsb, nsel) and vctrl on the loop filter are kept; on exit the ring restarts in the kept
 band with no band search, where the loop had locked since its last start (a standby taken before the
-first lock leads back to the full start, the band search included). After a standby under 30 µs the
-relock is the sub-sampling loop's alone, on the frequency that vctrl kept (its drift in that time, the
-blocks' leak, stays some 0.03 % at ss_hot); the sampled phase sends it back to the helper where the ring
-lies beyond the loop's capture (a beat, or, after 6 µs or more, runs of ph_cmp's sign four in 16
-periods). After 30 µs or more the relock goes through the helper. A recal or a new N written at
+first lock leads back to the full start, the band search included). After a standby under 60 µs
+(KEPT_MAX) the relock is the sub-sampling loop's alone, on the frequency that vctrl kept (its drift in that
+time, the blocks' leak, stays within 0.06 % of f at ss_hot in the model, 0.2 % at the bias bench's older
+figure); a beat of the sampled phase or a crossing of fb's edges over ref's sends it back to the helper
+where the ring lies beyond the loop's capture. No run of ph_cmp's signs that noise on the held voltage can
+make chooses the path. After 60 µs or more the relock goes through the helper, and lock waits 80 periods
+from the hand-over (1.6 µs). A recal or a new N written at
 any time, standby included, is carried out once the state allows it; a new N reaches the divider
 only once lock has fallen. Lock falls on a loss of reference, on a cycle slip, on a single
 missing reference edge, and on a helper pulse that comes while the sampled phase moves (then the loop
@@ -84,30 +86,32 @@ the run named in the marker:
 | band-search steps after standby | 0 | 0 | 0 |
 <!-- /STARTUP -->
 
-These model figures leave the DTC out of the reference path (the model's integer scenarios run without
-it; the core has it in every mode). With the DTC's first-cut table at ss_hot in the model's path the cold
-start at N = 16 is 5.35 µs, over the 5 µs row, and the whole transistor core's own start from cold at
-ss_hot (`make loop-logic FROM=cold`, the real logic, N = 16) locked 5.27 µs after pgood, through a static
-fight of the helper against the sub-sampling loop that the first cut's two edges set up there
-(signoff/pending, model_integer_dtc; docs/sweeps/loop-logic.md). The model with white noise of up to
-50 mV rms on the sampled voltage (`make noise-model`, docs/sweeps/noise-model.md) kept every cold start
-within 5 µs at the three corners; after a 5 µs standby two relocks of 480 took 1.62 and 1.66 µs, and
-after a 10 µs standby, where the relock also reads fast runs of the sampled phase, 54 of 480 (at 10 mV rms
-and more) went back to the helper and took 2.0 to 3.6 µs; none locked off N f_ref (the logic of commit
-4782b61, before the relock's fixed 50-period wait; not run again since).
+The cold start's figures are the model's without the DTC in the reference path (its integer scenarios run
+without it; the core has it in every mode) and at reference start phase 0. With the DTC's first-cut table
+at ss_hot in the model's path the cold start at N = 16 is 5.35 µs, over the 5 µs row, and the whole
+transistor core's own start from cold at ss_hot (`make loop-logic FROM=cold`, the real logic, N = 16)
+locked 5.27 µs after pgood, through a static fight of the helper against the sub-sampling loop that the
+first cut's two edges set up there (signoff/pending, model_integer_dtc; docs/sweeps/loop-logic.md).
 
-The table's relock is that run's, after one standby of 5 µs. The model bench now takes the worse of a
-5 and a 10 µs standby: 1.34 to 1.40 µs at the three corners on this tree (model/run.py by hand,
-docs/logic.md). A standby of 30 µs or more relocks through the helper, in 1.6 to 2.9 µs in the model, over
-the 1.5 µs row (signoff/pending, relock_long_standby); at ff, 125 C, not a sign-off corner, the pumps'
-leak can move the ring far enough within a standby of a few µs for the relock's lock flag to rise before
-the loop has settled (signoff/pending, relock_drift_ff_hot).
+The relock row takes the worst of four standbys at each N, in turn in one run: 5, 10 and 35 µs, under
+KEPT_MAX, and 70 µs, over it. By hand on this tree (model/run.py on the parameter sets of the model bench at
+each corner, the committed one at tt; 2026-12-25): 1.34 to 1.40 µs after the three under KEPT_MAX at the
+three corners, and 2.0 to 2.4 µs after 70 µs, through the helper: over the 1.5 µs row, which stands unmet
+(signoff/pending, coreclk:spec:relock, with its analysis and three recorded attempts). Every lock in these
+runs is true to N f_ref over the lock window. At ff, 125 C, not a sign-off corner, the pumps' leak can move
+the ring far enough within a standby of a few µs for the relock's lock flag to rise before the loop has
+settled, or on a ring that it has not captured (signoff/pending, relock_drift_ff_hot).
+
+Under white noise on the sampled voltage (`make noise-model`, docs/sweeps/noise-model.md; 0 to 50 mV rms,
+the three corners, on commit 8f52b7d's logic): no cold start passed 5 µs, no lock was off N f_ref, and no
+relock after a standby under KEPT_MAX went back to the helper up to 20 mV rms (the estimate for the chip is
+some 10 to 25 mV); at 50 mV one of 96 at each corner did, and took 2.98 to 3.26 µs.
 
 The same times over reference phases, standby lengths and every N at each corner are in
-`docs/sweeps/model.md` (`make sweep-model`'s sweep on commit d9f8f44, its head names the run): the relock
-after 0.5 to 20 µs 1.34 to 1.40 µs in all 288 cases, after 35 µs 1.60 to 2.90 µs in all 96 (through the
-helper), and the cold start over 5 µs at two of the 96 starts (5.16 µs at ss_hot, N = 16, 5.36 µs at
-ff_cold, N = 12, both at reference phase 2/8; signoff/pending sweep_model_cold_start).
+`docs/sweeps/model.md` (model/sweep.py on commit 8f52b7d, its head names the run): the relock after 0.5,
+5 and 35 µs 1.34 to 1.40 µs in all 288 cases, after 70 µs 1.60 to 3.50 µs in all 96 (through the helper),
+every lock true, and the cold start over 5 µs at two of the 96 starts (5.16 µs at ss_hot, N = 16, 5.36 µs
+at ff_cold, N = 12, both at reference phase 2/8; signoff/pending sweep_model_cold_start).
 
 ## Spread-spectrum mode
 

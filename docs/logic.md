@@ -170,10 +170,9 @@ mid-period).
   each pair over twice the other; it sees every beat with runs of 4 or more, a ring within 0.78 % of
   N f_ref at N = 16 and 1.25 % at N = 10, from its third run; a faster one is the dead zone's and the
   settling waits' to catch; one pair alone comes by chance under noise, below), xing (a change that ends a run of CROSS_L = 8
-  or more, not a beat's: a capture's swing ending), fast (a change that ends four runs in a row spanning
-  16 periods or fewer: a ring 0.78 to 3.3 % off at N = 16, 1.25 to 3.3 % at N = 10, beyond the beat's
-  reach and within the crossing watch's; read only in the relock after a standby of 6 us or more, below,
-  since a lock point within the noise of the trip gives it too) and the runs' lengths.
+  or more, not a beat's: a capture's swing ending) and the runs' lengths. The shorter runs of a ring
+  beyond the beat's reach are not read: a lock point within the noise of the trip gives them too (a fair
+  coin's runs average two periods).
 - Fight (a sub-sampling lock point just outside the dead zone, the helper and the pumps holding
   against each other): FIGHT_N = 4 helper events in one direction, with none in the other between
   them, while ss_en is high, however far apart they come, counted from FIGHT_ARM = 16 periods after
@@ -200,9 +199,13 @@ mid-period).
   docs/sweeps/noise-model.md: with a single pair taken for a beat, a chance beat took a captured loop
   with the helper aside back to the helper, and the cold start passed 5 us in some runs at 10 mV rms and
   more; with two pairs in a row, no cold start passed 5 us at the three corners up to 50 mV rms, and 2
-  relocks of 480 runs passed 1.5 us (1.62 us at ss_hot, 20 mV; 1.66 us at tt, 50 mV). After a 10 us
-  standby, where the relock reads fast runs too (below), 54 relocks of 480 passed 1.5 us at 10 mV rms and
-  more (2.0 to 3.6 us, back through the helper; commit 4782b61), none with a false lock.
+  relocks of 480 runs passed 1.5 us (1.62 us at ss_hot, 20 mV; 1.66 us at tt, 50 mV). On the logic of
+  commit 4782b61, whose relock after a standby of 6 us or more also read fast runs of the sign (four runs
+  within 16 periods), 54 relocks of 480 after a 10 us standby went back to the helper at 10 mV rms and more
+  (2.0 to 3.6 us), none with a false lock: the relock no longer reads them (below). On commit 8f52b7d's
+  logic (docs/sweeps/noise-model.md, the three corners, 0 to 50 mV rms) no relock after the standbys under
+  KEPT_MAX of 288 went back to the helper up to 20 mV rms, and one of 96 at each corner did at 50 mV
+  (2.98 to 3.26 us: a chance beat); no cold start passed 5 us, none locked off N f_ref.
   What the study leaves out: the noise is white (the sampled phase's own noise, the loop's in-band part,
   is correlated), its level on the chip is not known (the held voltage's slope, some 3.2 mV a ps at tt,
   times a few ps of sampled phase error gives some 10 to 25 mV), and a static fight under noise (the
@@ -267,51 +270,56 @@ divider held and ring_en low (the gate is closed before the ring stops). bias_en
 would fill most of the specification's 1.5 us relock. The band, dlsb and nsel are kept. Exit:
 ring_en, T_RING = 8 periods, then the divider's release, with no band search.
 
-After a standby taken from lock and shorter than KEPT_MAX = 1500 periods (30 us) the relock is the
+After a standby taken from lock and shorter than KEPT_MAX = 3000 periods (60 us) the relock is the
 sub-sampling loop's alone, the helper aside from the start: ss_en comes 0.3 us after the exit. The
 helper would slip the ring to bring fb into its dead zone, which the output does not need: fb's first
 edge after the divider's release lands 2 to 5 ns early at N = 14 and 16, outside the dead zone, and the
 helper then took the ring some 1 % low, and the sub-sampling loop 40 to 60 periods to pull it back (the
-model at tt after a 10 us standby: 1.70 to 1.92 us through the helper, 0.94 to 1.20 us without it).
+model at tt before lockdet's HO_WAKE: 1.70 to 2.02 us through the helper, 1.34 to 1.36 us without it).
 That relock's lock waits RE_SETTLE = 50 periods from ss_en (lockdet) in place of the crossing waits: the
 loop captures the ring's phase from wherever the ring restarted, up to half a ring period away, and the
 sampled phase may stand on one side through the whole swing or cross the trip only in its settled tail
 (at ss_hot, N = 10, after a 20 us standby the crossing waits raised lock 32 periods after ss_en on a ring
 0.29 % off over the lock window). Over 60 relocks in the model (three corners, N = 10 to 16, standbys of
-3 to 25 us) the window came back within 0.1 % at most 44 periods after ss_en. The relock is 1.34 to 1.40
-us at the three corners.
+3 to 25 us) the window came back within 0.1 % at most 44 periods after ss_en. The relock is 1.34 to 1.40 us at the three corners after standbys of 5, 10 and 35 us (model/run.py by
+hand on this tree, on the parameter sets of the model bench at each corner).
 
-Why 30 us: the relock on the sub-sampling loop alone sees the capture of the ring's phase, but not an
+Why 60 us: the relock on the sub-sampling loop alone sees the capture of the ring's phase, but not an
 approach in frequency, which can leave ph_cmp's sign on one side throughout. In the model at tt (vctrl
-moved in standby to put the ring off N f_ref, by hand on this tree; docs/failures/relock-on-a-ring-moved-in-standby.md)
+moved in standby to put the ring off N f_ref; docs/failures/relock-on-a-ring-moved-in-standby.md)
 the lock flag rose true to the ring's frequency with the ring moved +0.1, +0.2, -0.2 or -0.3 %, and off
 it (the checks' lock_win, 8 to 16 failures) with +0.3 % at N = 12, +0.4 % at N = 10 and 14 and -0.4 % at
-every N. vctrl's drift in
-standby (the model's leak_stby, the block benches' standby deck) is 0.0013 mV/us at tt, 0.028 at ss_hot
-and under 0.0001 at ff_cold: in 30 us at most 0.83 mV at ss_hot, some 0.03 % of f; the bias bench's
-older transient figure at ss_hot (+0.10 mV/us, docs/standby.md) gives 3 mV, 0.1 %.
+every N. KEPT_MAX is the longest standby in which standby's leak keeps the ring within 0.2 % at the
+sign-off corners: vctrl's drift (the model's leak_stby, the block benches' standby deck) is 0.0013 mV/us
+at tt, 0.028 at ss_hot and under 0.0001 at ff_cold, in 60 us at most 1.7 mV at ss_hot, 0.06 % of f in the
+slowest band; the bias bench's older transient figure at ss_hot (+0.10 mV/us, docs/standby.md) gives 6 mV,
+0.2 %.
 
-Until that relock locks, a beat of the sampled phase (phwatch) takes it back to the helper (S_FLL), the
-slip watch takes a ring at a neighbouring harmonic there, and the crossing watch holds lock off a ring
-more than 3.3 % off. After a standby of KEPT_SURE = 300 periods (6 us) or more, fast runs of the sampled
-phase do too (phwatch's fast: four runs in a row within 16 periods, a ring 0.78 to 3.3 % off at N = 16,
-1.25 to 3.3 % at N = 10, which the sub-sampling loop does not capture and neither a beat nor the crossing
-watch shows): in the model with the ring moved 1.2 to 3 % in a 10 us standby, the lock flag rose on it
-with the helper aside without fast (1 to 88 lock_win failures in 22 of 24 runs, N = 10 to 16 and the ring
-moved +-1.2, +-2 and +-3 %), and with fast every relock went through the helper and locked at N f_ref
-(2.2 to 3.1 us after the exit). At the worst leak seen (ff,
-125 C: 4.6 mV/us) a standby under 6 us moves the ring at most 0.7 % at 800 MHz and 0.9 % in the slowest
-band, within the beat's reach, and fast is not read there: fast comes from a captured loop too where the
-sampled noise flips ph_cmp's sign at random (the model with 20 mV rms on the held voltage: 6 of 32
-relocks after a 5 us standby sent back to the helper and over 1.5 us with fast read, none without it;
-docs/sweeps/noise-model.md). While locked with the helper aside the cycle-slip watch and the crossing
-watch stand in for the helper.
+Until that relock locks, a beat of the sampled phase (phwatch: a ring up to 0.78 % off at N = 16 and
+1.25 % at N = 10 that the loop has not captured) or a crossing of fb's edges over ref's (lockdet's moved:
+within the relock's 50-period wait for a ring 2 % off or more) takes it back to the helper (S_FLL), and the
+slip watch takes a ring at a neighbouring harmonic there. Both read the ring's own motion: the beat needs
+two steady pairs of ph_cmp's runs in a row, which the sampled noise of a captured loop gives some 0.9 times
+in 1000 periods, and the crossing watch reads fb and ref alone. Runs of ph_cmp's sign shorter than the
+beat's are not read: they come from a captured loop too where the sampled noise flips the sign at random
+(on the logic of commit 4782b61, which read them after a standby of 6 us or more, 54 of 480 relocks under
+noise went back to the helper and over 1.5 us: docs/sweeps/noise-model.md). What neither sees before lock
+is a ring moved 0.78 to 2 % (1.25 to 2 % at N = 10), which the sub-sampling loop does not capture: the leak
+at the sign-off corners does not take the ring there within KEPT_MAX, but at ff, 125 C (4.6 mV/us, not a
+sign-off corner) a standby of some 5 to 25 us does (signoff/pending relock_drift_ff_hot). The logic bench's
+case stby_shift (the ring moved 2 % in a 10 us standby) relocks through the helper on the crossing and
+locks at N f_ref. While locked with the helper aside the cycle-slip watch and the crossing watch stand in
+for the helper.
 
 After a standby of KEPT_MAX or more the relock goes through the helper (S_FLL) from the kept band, and
-the lock waits HO_SETTLE from the hand-over: 1.6 to 2.9 us in the model at the three corners, over the
-specification's 1.5 us (signoff/pending relock_long_standby). At ff, 125 C (not a sign-off corner) the
-pumps' leak moves the ring past 0.2 % within about 1.3 us of standby, and the relock's lock flag can then
-rise during the sub-sampling loop's approach (signoff/pending relock_drift_ff_hot).
+the lock waits HO_WAKE = 80 periods from the hand-over (lockdet: the helper takes a ring that kept its
+frequency 1 to 2 % off to bring fb's first edge into its dead zone, and at ss_hot, N = 10, the lock at
+HO_SETTLE's 60 periods rose on the loop's swing back, off N f_ref over the lock window): 2.0 to 2.4 us
+after a 70 us standby at the three corners, over
+the specification's 1.5 us
+(signoff/pending coreclk:spec:relock, with the analysis and the attempts). At ff, 125 C (not a sign-off
+corner) the pumps' leak moves the ring past 0.2 % within about 1.3 us of standby, and the relock's lock
+flag can then rise during the sub-sampling loop's approach (signoff/pending relock_drift_ff_hot).
 
 ## Spread-spectrum mode (ssc)
 
@@ -948,10 +956,51 @@ passed. What was run on the mend, by hand, 2026-12-24:
 - model/sweep.py on commit d9f8f44, on the parameter sets of that stopped `make sweep-model` (its model
   benches had run; docs/sweeps/model.md): 282 of 384 cases passed. The relock after 0.5, 5 and 20 us
   1.34 to 1.40 us in all 288 cases, no lock_win failure; after 35 us (over KEPT_MAX, through the helper)
-  1.60 to 2.90 us in all 96, over 1.5 us (signoff/pending relock_long_standby); the cold start 5.16 and
+  1.60 to 2.90 us in all 96, over 1.5 us (now signoff/pending coreclk:spec:relock); the cold start 5.16 and
   5.36 us at two of the 96 starts (ss_hot N = 16 and ff_cold N = 12, phase 2/8: signoff/pending
   sweep_model_cold_start).
 - Not run again on it: `make noise-model` (its record is of commit 4782b61's logic).
+
+### The relock's path on the ring's own motion, KEPT_MAX 60 us, and HO_WAKE
+
+The flaw: the relock's path hung on the standby's length alone (through the helper from 30 us on, 1.6 to
+2.9 us in the model, on a ring that the leak had hardly moved), and between 6 and 30 us on phwatch's fast
+runs, which a captured loop whose lock value lies within the sampled noise of ph_cmp's trip gives too
+(54 of 480 relocks under noise back to the helper and over 1.5 us, commit 4782b61). The model bench
+judged the relock row on standbys of 5 and 10 us only. The mend (commit 8f52b7d): KEPT_MAX 3000 periods
+(60 us), fast runs no longer read (phwatch has no such output), and until the short relock locks a beat or
+a crossing of fb's edges over ref's takes it back to the helper; a relock after standby through the helper
+waits HO_WAKE = 80 periods from ss_en (at HO_SETTLE's 60 the lock rose on the loop's swing back at ss_hot,
+N = 10, after 70 us, off N f_ref over the lock window in 13 periods). The model bench's coldstart scenario
+takes standbys of 5, 10, 35 and 70 us, and its relock row the worst of the four: it stands unmet
+(signoff/pending coreclk:spec:relock, three attempts in docs/failures/relock-after-long-standby.md).
+
+What was run on it, by hand, 2026-12-25 (Icarus 13):
+- model/run.py, the integer scenarios, at tt on the committed set and at ss_hot and ff_cold on the sets
+  that `signoff sim signoff/coreclk.toml model --corner C --samples 0` measured on this tree's cells: relock
+  after 5, 10 and 35 us 1.339 to 1.359 us at tt and ff_cold, 1.399 us at ss_hot; after 70 us 2.02 to
+  2.20, 2.16 to 2.42 and 2.12 to 2.42 us; cold start 4.65, 4.83 and 4.55 us; the loss of reference and the
+  out-of-range figures as before; no check failed.
+- The logic bench (the tree of the mend but HO_WAKE, 48 seeds): failures = 0, listed_misses = 4,
+  sweep_failures = 3 of 48 (32 38 43), reset_unknowns = 0; stby_shift (the ring moved 2 % in a 10 us
+  standby) back to the helper on the crossing, lock 2.94 us after the exit at N f_ref; stby_long (70 us)
+  through the helper, lock 2.16 us after the exit. `make sweep-logic` on commit dea5305 (the mend with
+  HO_WAKE; LOGIC_SWEEP_WIDTH=4): failures = 0, listed_misses = 4, reset_unknowns = 0, sweep_failures = 12 of
+  144, the same 12 seeds as on commit d9f8f44 (32 38 43 50 79 94 106 122 130 133 135 140); stby_shift's
+  lock 3.34 us after the exit, stby_long's 2.16 us.
+- `make ctrl-test`: ctrl_failures = 1, as before (N = 10 at 5.26 us on its crude loop); its 8 us standby
+  relocks with the helper aside in 1.32 us.
+- `make rtl` 4902 cells; `make test` passed but for the test that needs `make extracted`, not run in that
+  working copy.
+- model/noise.py at the three corners (docs/sweeps/noise-model.md): up to 20 mV rms no relock under
+  KEPT_MAX went back to the helper (the worst the noiseless 1.36 / 1.40 / 1.36 us), at 50 mV one of 96 at
+  each corner (2.98 to 3.26 us); no cold start over 5 us, no false lock.
+- model/sweep.py on commit 8f52b7d (its comments since edited, the logic the same; docs/sweeps/model.md):
+  the relock after 0.5, 5 and 35 us 1.339 to 1.399 us in all 288 cases, the sub-sampling loop's alone;
+  after 70 us, through the helper, 1.60 to 3.50 us in all 96, over 1.5 us, every lock true (no lock_win or
+  lock_freq failure in any case, where the sweep of commit d9f8f44 had one at ss_hot, N = 12, phase 3/8
+  after 35 us); the cold start over 5 us at the same two of the 96 starts as before (5.155 us at ss_hot,
+  N = 16, 5.355 us at ff_cold, N = 12, both at phase 2/8).
 
 ### Not built yet, with what was found
 

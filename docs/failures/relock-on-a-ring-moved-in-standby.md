@@ -25,7 +25,7 @@ waits are sized for the capture of the phase; the approach in frequency from a r
 outlasts them with ph_cmp's sign unchanged, and a ring moved beyond the loop's capture, but within the
 crossing watch's 3.3 %, shows neither a beat nor crossings.
 
-Fix (in this tree): KEPT_MAX, the standby under which the relock is the sub-sampling loop's alone, is
+Fix (commit 4782b61): KEPT_MAX, the standby under which the relock is the sub-sampling loop's alone, is
 sized by the drift that keeps the lock flag true (0.2 %, above), not by the loop's capture: 1500 periods
 (30 us), over which the blocks' leak into vctrl (the model's leak_stby: 0.028 mV/us at ss_hot, less at
 the other sign-off corners) moves the ring some 0.03 % (rtl/stby.sv gives the sums). After a standby of
@@ -37,7 +37,14 @@ every standby) sent 6 of 32 relocks after a 5 us standby back to the helper and 
 50 mV), against none with the beat alone; at the worst leak seen a standby under 6 us keeps the ring
 within the beat's reach. The logic bench's case stby_shift (a 10 us standby, the ring moved 2 %) holds it.
 
+Later (commit 8f52b7d): fast runs are no longer read, since noise on the held voltage made them from a
+captured loop (54 of 480 relocks after 10 us back to the helper and over 1.5 us on the logic of commit
+4782b61, docs/sweeps/noise-model.md). KEPT_MAX is 3000 periods (60 us), the longest standby in which the
+sign-off corners' leak keeps the ring within the 0.2 % above, and a crossing of fb's edges over ref's (a ring
+2 % off or more within the relock's wait) takes the relock back to the helper beside the beat: stby_shift
+passes on it. A ring moved 0.78 to 2 % is seen by neither before lock (docs/failures/relock-after-long-standby.md).
+
 Not mended: at ff, 125 C (not a sign-off corner; the bias bench of docs/standby.md) the pumps' leak moves
 vctrl some 4.6 mV/us, the ring past 0.2 % within about 1.3 us of standby: there a relock after a standby
-of 1.3 to some 6 us can raise lock during the approach, as above (signoff/pending relock_drift_ff_hot; the
+of 1.3 us to KEPT_MAX can raise lock during the approach, as above (signoff/pending relock_drift_ff_hot; the
 first loop's design review named the remedy: the pumps' leaking devices standard-Vt or longer).

@@ -1,8 +1,9 @@
 # make noise-model: the model's cold start and relock with noise on the sampled phase
 
 `make noise-model` (mk/model.mk; model/noise.py) runs model/run.py's coldstart scenario (power-good to
-lock at N = 10, 12, 14 and 16 with run.py's fixed seeds, a 5 us standby and its relock, and, from commit
-4782b61 on, a 10 us standby and its relock, the relock counted the worse of the two) with white Gaussian
+lock at N = 10, 12, 14 and 16 with run.py's fixed seeds, then run.py's standbys, each with its relock: on
+this tree 5, 10, 35 and 70 us, the relock counted the worst of them and, apart, the worst of those under
+KEPT_MAX; before commit 8f52b7d a 5 us standby and, from commit 4782b61 on, a 10 us one) with white Gaussian
 noise of SIGMA volts rms added to the held voltage at each of ph_cmp's decisions (model/ph_cmp.sv,
 +cmp_noise_v; off in every other bench), for each SIGMA over 8 noise seeds: 32 runs a SIGMA. It prints the
 worst cold start and relock of a SIGMA's runs and how many of them miss the specification's bounds (cold
@@ -11,6 +12,32 @@ the sign-off are noiseless. What it leaves out: the noise is white and lumped at
 sampled phase's own noise is partly the loop's in-band noise, which is correlated from period to
 period), and its level on the chip is not known; the held voltage's slope at lock, some 3.2 mV a ps at
 tt (the detector's sheet, det_slope_800), times a few ps of sampled phase error gives some 10 to 25 mV.
+
+Runs of the logic of commit 8f52b7d (the relock after a standby under 60 us on the sub-sampling loop alone,
+taken back to the helper only by a beat of the sampled phase or a crossing of fb's edges over ref's; no fast
+runs read; a relock through the helper after standby waits HO_WAKE = 80 periods), model/noise.py by hand,
+2026-12-25 (NOISE_SIGMAS_MV = 0,10,20,50, NOISE_SEEDS = 1 to 8, two runs at a time a corner, three corners
+side by side): each run a cold start and then the model bench's four standbys in turn, 5, 10 and 35 us
+(under KEPT_MAX) and 70 us (over it, through the helper); tt, ss_hot and ff_cold on the parameter sets that
+`signoff sim signoff/coreclk.toml model --corner C --samples 0` measured on commit 115b7b7's cells (the
+same cells), 9782 / 10323 / 10333 s of Icarus CPU. Each cell: worst cold start / runs over 5 us; worst
+relock after the standbys under KEPT_MAX / runs over 1.5 us; worst relock after 70 us (every run's over
+1.5 us). No run counted a false lock (lock_freq, lock_win), an afc_err or a failed check.
+
+| sigma (mV rms) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0 | 4.41 / 0; 1.36 / 0; 2.24 | 4.83 / 0; 1.40 / 0; 2.42 | 4.55 / 0; 1.36 / 0; 2.42 |
+| 10 | 4.45 / 0; 1.36 / 0; 2.46 | 4.95 / 0; 1.40 / 0; 2.54 | 4.83 / 0; 1.36 / 0; 2.56 |
+| 20 | 4.89 / 0; 1.36 / 0; 2.76 | 4.85 / 0; 1.40 / 0; 2.96 | 4.89 / 0; 1.36 / 0; 2.62 |
+| 50 | 4.41 / 0; 3.26 / 1; 3.26 | 4.91 / 0; 2.98 / 1; 2.98 | 4.57 / 0; 3.00 / 1; 3.00 |
+
+Up to 20 mV rms, some of the 10 to 25 mV estimated above, no relock under KEPT_MAX of 288 (96 a corner)
+went back to the helper, and their worst is the noiseless one (1.36 / 1.40 / 1.36 us). At 50 mV rms one of 96 at each
+corner did, taking 2.98 to 3.26 us (tt N = 14 noise seed 2, after 10 us; ss_hot N = 16 seed 7, after 5 us;
+ff_cold N = 10 seed 2, after 10 us; their events files: ss_en low and fll_en high 0.78 to 1.02 us after ss_en's
+rise, the helper back before lock; of the relock's ways back only the beat reads ph_cmp, so a chance beat,
+not told apart in the events). The relock after 70 us takes the helper's path at every level, its worst
+2.24 to 3.26 us over the levels and corners.
 
 Runs of the logic of commit 4782b61 (the relock after a standby under 30 us on the sub-sampling loop
 alone, phwatch's fast runs read after a standby of 6 us or more), `make noise-model`'s command by hand on
