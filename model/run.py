@@ -76,7 +76,9 @@ STBY_NS = STANDBYS_NS[0]
 LOR_NS = 1000.0         # the reference's absence in the lor scenario
 OOR_MARGINS = (0.2, 0.01, 0.005)   # the targets outside the range: this far below the lowest, above the highest
 PARALLEL = 3            # simulations at once: the two SSC runs (some 430 CPU-s each at tt of the run of
-                        # commit 94ae4e9) start first, the other scenarios (some 280 CPU-s in all) share the third
+                        # commit 94ae4e9) start first, the other scenarios share the third (some 280 CPU-s in
+                        # all there; some 490 with the coldstart scenario's four standbys, by hand at tt on
+                        # the committed set, 2026-12-25)
 # the spread-spectrum scenarios
 SSC_KEYS = ("dtc_lsb", "dtc_d0", "dtc_codes", "cmp_offset", "cmp_t")
 SSC_SEEDS = {10: 11, 16: 14}

@@ -299,6 +299,17 @@ class Measures(unittest.TestCase):
         with self.assertRaises(run.ModelError):
             run.check_standby((), (10000.0,), 1500, 20e-9)
 
+    def test_standby_args(self):
+        """The coldstart scenario's standbys become model_tb's plusargs in turn; none, more than four or a
+        length of zero or less is an error."""
+        self.assertEqual(run.standby_args((5000.0, 70000.0)), {"stby_ns": "5000", "stby2_ns": "70000"})
+        got = run.standby_args()
+        self.assertEqual(list(got), ["stby_ns", "stby2_ns", "stby3_ns", "stby4_ns"][:len(run.STANDBYS_NS)])
+        self.assertEqual([float(v) for v in got.values()], list(run.STANDBYS_NS))
+        for bad in ((), (1.0, 2.0, 3.0, 4.0, 5.0), (5000.0, 0.0), (-1.0,)):
+            with self.assertRaises(run.ModelError):
+                run.standby_args(bad)
+
     def test_figures_from_scenarios(self):
         def cold(t_lock, t_relock, t_relock2=0.3e-6, t_relock3=0.3e-6, t_relock4=0.3e-6):
             return events((1e-7, "pgood", 1), (2e-7, "band", 9), (2e-7, "dlsb", 0), (1e-6, "vt_lo", 1),
