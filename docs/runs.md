@@ -12,6 +12,28 @@ ngspice; schematic = every block by its schematic; model = the real-number model
 logic, the loop's equations and the noise budget, with every block figure measured on the
 transistors at the same corner. A figure names the run that made it.
 
+### The whole run of commit 7b3f244
+
+The README's narrative of it (at commit 6536a97):
+
+The whole run of `.ci/run` on a clean clone of commit 7b3f244 (2026-12-25, empty HOME, 8 cores,
+nothing else on the machine) is the run that the tables here name. Its verdict was SIGNOFF OPEN (exit
+0), 37 of 50 items: the misses are 13 rows of the spread-spectrum mode, each on signoff/pending with
+its figures (the DTC's first cut misses its step and INL rows, the mode's model rows follow from them,
+and the transistor loop's SSC rows are not built yet). The integer mode's rows held: the cold start
+4.41 / 4.83 / 4.55 us at tt / ss_hot / ff_cold, the relock (the worse of a 5 and a 10 us standby)
+1.359 / 1.399 / 1.359 us, afc_err and no lock at 20, 1 and 0.5 % past each end of the tuning table
+(the model's integer scenarios run without the DTC: signoff/pending, model_integer_dtc); the
+transistor figures as in the runs before: the model and the transistors 18.21 / 1.51 / 8.06 % apart
+on settling and 0.22 / 1.75 / 12.03 % on overshoot (the rows' bar 20 %), the corners locked at 0.33,
+2.04 and 6.22 ppm, 0.87, 0.56 and 2.08 ps peak to peak, spurs -64.19, -65.85 and -54.46 dBc, the
+mismatch samples' spurs -62.92, -59.15 and -62.79 dBc. Every fault was caught (4 of 4, the faults
+check 2325 s), and the drawn blocks' configurations passed (1617, 889 and 1082 s, beside coreclk's).
+The run took 8434 s in all (coreclk's sign-off 8322 s: its spec check 5996 s, its faults 2325 s):
+the machine ran every deck about twice as long as in the run of commit 49f3950 on 2026-12-24, the
+benches no commit changed as well (docs/failures/ci-over-its-time.md), far over CI's aim and over the
+integer mode's ngspice core-minutes (signoff/pending ssc_cost).
+
 ### The whole run of commit 02579ba
 
 The README's narrative of it (at commit 654a99c):

@@ -573,3 +573,10 @@ having run in the bench's first minute. The spec check's ngspice CPU was 38647 s
 24936 s, the model bench 8064 s, the dtc bench 3215 s), the faults' 6151 s; the memory peaked at
 20.7 GB used (3.4 GB available). What is left is the decks' cost on a machine that ran them twice as
 long as on the morning of 2026-12-24: the DTC's device count is the lever (signoff/pending ssc_cost).
+
+The whole run of commit 45aa45c (2026-12-25, empty HOME, 8 cores, nothing else on the machine; the
+coldstart scenario's standbys of 35 and 70 us added to the model bench): exit 0 in 5339 s, its spec check
+3688 s, its faults 1578 s. The machine ran the decks that no commit changed in half to 62 % of their CPU in
+the run of commit 7b3f244 (the loop bench 15519 against 24936 s), so the machine's speed, not the
+benches, moved the time between these runs; the ngspice CPU, 26915 s in all (some 449 core-minutes), is
+still over the 220 that CI's budget holds (signoff/pending ssc_cost).
