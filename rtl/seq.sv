@@ -186,6 +186,15 @@ module seq #(
   assign state = st;
   assign afc_run = in_search;
   assign resettle = (st == S_LOCKED) && (nst == S_SS);
+  // the terms that set and end the helper's standing aside, the short relock and wake (below):
+  // kept_exit, standby's exit to the short relock (a standby from lock under KEPT_MAX, no error);
+  // loop_left, the loop left for the search, a restart, power-off, standby, a loss of reference or
+  // the error state; to_helper, a slip or a beat back to the helper from S_SS or S_LOCKED
+  logic kept_exit, loop_left, to_helper;
+  assign kept_exit = (st == S_STBY) && (nst == S_DIVREL) && st_short && st_locked && !afc_err && !pull_err;
+  assign loop_left = (nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
+                      nst == S_LOR || nst == S_ERR);
+  assign to_helper = (st == S_LOCKED || st == S_SS) && (nst == S_FLL);
   // a new N reaches the divider (and the search's end-point estimate) only where the loop is not
   // running: before the search at start-up, in S_CLOSE (lock has fallen on the edge that entered it)
   // and in the error state; a write of CTRL that changes nsel is a restart, which takes the loop there
@@ -287,22 +296,18 @@ module seq #(
       // the search bring it back
       if ((st == S_SS) && fight && !fight_ack && !retry_ok) aside <= 1'b1;
       else if ((st == S_LOCKED) && fight && !fight_ack) aside <= 1'b1;
-      else if (st == S_STBY && nst == S_DIVREL && st_short && st_locked && !afc_err && !pull_err) aside <= 1'b1;
-      else if (nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
-               nst == S_LOR || nst == S_ERR || ((st == S_LOCKED || st == S_SS) && nst == S_FLL))
-        aside <= 1'b0;
+      else if (kept_exit) aside <= 1'b1;
+      else if (loop_left || to_helper) aside <= 1'b0;
       // the relock after a short standby, until it locks (lockdet's RE_SETTLE; a beat of its sampled
       // phase or a crossing of fb's edges over ref's, a ring moved beyond the sub-sampling loop's
       // capture, takes it back to the helper); lock, a slip back to the helper, or any state that
       // clears aside ends it
-      if (st == S_STBY && nst == S_DIVREL && st_short && st_locked && !afc_err && !pull_err) relock <= 1'b1;
-      else if (nst == S_LOCKED || nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
-               nst == S_LOR || nst == S_ERR || ((st == S_LOCKED || st == S_SS) && nst == S_FLL)) relock <= 1'b0;
+      if (kept_exit) relock <= 1'b1;
+      else if (nst == S_LOCKED || loop_left || to_helper) relock <= 1'b0;
       // any relock after standby, until it locks: after a standby of KEPT_MAX or more through the helper,
       // and the short one that a beat or a crossing takes back to the helper (lockdet's HO_WAKE)
       if (st == S_STBY && nst == S_DIVREL) wake <= 1'b1;
-      else if (nst == S_LOCKED || nst == S_SEARCH || nst == S_CLOSE || nst == S_OFF || nst == S_STBY ||
-               nst == S_LOR || nst == S_ERR) wake <= 1'b0;
+      else if (nst == S_LOCKED || loop_left) wake <= 1'b0;
       // the pull-in's time: counted in S_DIVREL, S_FLL and S_SS, from their entry from any other state
       // but each other (a search's end, a restart with the override, standby, the reference's return,
       // a slip out of lock), cleared by lock; pull_err from the time-out until the next restart

@@ -338,6 +338,15 @@ class Measures(unittest.TestCase):
         # the worst over N, in both orders
         self.assertIn("relock_us after the standbys under the logic's KEPT_MAX (5, 10, 35 us): worst over N 1.200 us", notes)
         self.assertIn("relock_us after the standbys over the logic's KEPT_MAX (70 us): worst over N 2.600 us", notes)
+        # the notes as the model bench logs them are what docs/results.py reads for its tables
+        spec = importlib.util.spec_from_file_location("results", os.path.join(ROOT, "docs", "results.py"))
+        results_py = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(results_py)
+        with tempfile.TemporaryDirectory() as folder:
+            log = os.path.join(folder, "command.log")
+            with open(log, "w") as handle:
+                handle.write("".join(f"* run.py: {note}\n" for note in notes))
+            self.assertEqual(results_py.relock_notes(log), {"under": ("5, 10, 35", 1.2), "over": ("70", 2.6)})
         results["coldstart_n14"] = cold(2.1e-6, 0.5e-6, t_relock3=1.45e-6, t_relock4=0.9e-6)
         got, notes = run.figures(results)
         self.assertIn("relock_us after the standbys under the logic's KEPT_MAX (5, 10, 35 us): worst over N 1.450 us", notes)
