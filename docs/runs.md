@@ -12,6 +12,28 @@ ngspice; schematic = every block by its schematic; model = the real-number model
 logic, the loop's equations and the noise budget, with every block figure measured on the
 transistors at the same corner. A figure names the run that made it.
 
+### The whole run of commit 45aa45c
+
+The README's narrative of it (at commit 87fe8fc):
+
+The whole run of `.ci/run` on a clean clone of commit 45aa45c (2026-12-25, empty HOME, 8 cores,
+nothing else on the machine) is the run that the tables here name. Its verdict was SIGNOFF OPEN (exit
+0), 36 of 50 items: the misses are the relock row and 13 rows of the spread-spectrum mode, each on
+signoff/pending with its figures. The relock row now takes a standby over the logic's KEPT_MAX (60 us)
+beside three under it: 1.359 / 1.399 / 1.359 us at tt / ss_hot / ff_cold after 5, 10 and 35 us, on the
+sub-sampling loop alone, and 2.239 / 2.419 / 2.419 us after 70 us, through the helper, against 1.5 us
+(three attempts recorded: signoff/pending, coreclk:spec:relock). The other integer rows held: the cold
+start 4.41 / 4.83 / 4.55 us (the model without the DTC in its reference path: signoff/pending,
+model_integer_dtc), afc_err and no lock at 20, 1 and 0.5 % past each end of the tuning table; the
+transistor figures as in the runs before: the model and the transistors 18.21 / 1.51 / 8.06 % apart on
+settling and 0.22 / 1.75 / 12.03 % on overshoot (the rows' bar 20 %), the corners locked at 0.33, 2.04 and
+6.22 ppm, 0.87, 0.56 and 2.08 ps peak to peak, spurs -64.19, -65.85 and -54.46 dBc, the mismatch samples'
+spurs -62.92, -59.15 and -62.79 dBc. Every fault was caught (4 of 4, the faults check 1578 s), and the
+drawn blocks' configurations passed (1038, 474 and 728 s, beside coreclk's). The run took 5339 s in all
+(coreclk's sign-off 5267 s: its spec check 3688 s): the machine ran the decks that no commit changed in
+half to 62 % of their ngspice CPU in the run of commit 7b3f244 (the loop bench 15519 against 24936 s, the
+vco bench 910 against 1836 s), so the times and CPU below do not compare across the two runs.
+
 ### The whole run of commit 7b3f244
 
 The README's narrative of it (at commit 6536a97):

@@ -580,3 +580,5 @@ coldstart scenario's standbys of 35 and 70 us added to the model bench): exit 0 
 the run of commit 7b3f244 (the loop bench 15519 against 24936 s), so the machine's speed, not the
 benches, moved the time between these runs; the ngspice CPU, 26915 s in all (some 449 core-minutes), is
 still over the 220 that CI's budget holds (signoff/pending ssc_cost).
+The run of commit 87fe8fc the same day: exit 0 in 5478 s, its spec check 3834 s, its faults 1575 s,
+27351 ngspice CPU-s in all (some 456 core-minutes).
