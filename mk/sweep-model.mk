@@ -12,6 +12,11 @@
 #                      limits; it writes docs/sweeps/model.md (generated: commit it with
 #                      model/sweep.py) and exits non-zero when any case failed. Runs in
 #                      build/sweep-model.
+#   make sweep-model-dtc  the same, each case with the DTC in the model's reference path at its
+#                      integer-mode code, as the core has it (model/sweep.py --dtc: each corner's
+#                      dtc.csv from its model bench), in build/sweep-model-dtc; it writes
+#                      docs/sweeps/model-dtc.md (generated: commit it with model/sweep.py). Its model
+#                      benches are its own runs (benches share no results).
 # A model bench that exits non-zero (a row of its own missed) still leaves its parameter set; the
 # sweep uses it when it reads whole, and fails that corner's every case when it does not.
 
@@ -19,7 +24,7 @@ MODEL_SWEEP_DIR     := build/sweep-model
 MODEL_SWEEP_CORNERS := tt ss_hot ff_cold
 MODEL_SWEEP_JOBS    ?= 3
 
-.PHONY: sweep-model
+.PHONY: sweep-model sweep-model-dtc
 
 sweep-model: cells ## the model's sweep of cold start, relock and invariants at every corner -> docs/sweeps/model.md
 	@command -v iverilog >/dev/null || { echo "sweep-model: iverilog is not on PATH"; exit 1; }
@@ -35,3 +40,20 @@ sweep-model: cells ## the model's sweep of cold start, relock and invariants at 
 	  $(foreach c,$(MODEL_SWEEP_CORNERS),--set $(c)=$(MODEL_SWEEP_DIR)/bench-$(c)/spec/model/$(c) \
 	    --source "$(c)=the block benches of \`signoff sim $(CONFIG) model --corner $(c) --samples 0 -j 1\` in this run" \
 	    --bench-exit $(c)=$$(cat $(MODEL_SWEEP_DIR)/bench-$(c).rc))
+
+MODEL_DTC_SWEEP_DIR := build/sweep-model-dtc
+
+sweep-model-dtc: cells ## the same sweep with the DTC in the model's reference path -> docs/sweeps/model-dtc.md
+	@command -v iverilog >/dev/null || { echo "sweep-model-dtc: iverilog is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "sweep-model-dtc: signoff is not on PATH"; exit 1; }
+	rm -rf $(foreach c,$(MODEL_SWEEP_CORNERS),$(MODEL_DTC_SWEEP_DIR)/bench-$(c) $(MODEL_DTC_SWEEP_DIR)/bench-$(c).rc) $(MODEL_DTC_SWEEP_DIR)/sim
+	@mkdir -p $(MODEL_DTC_SWEEP_DIR)
+	for c in $(MODEL_SWEEP_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$c --samples 0 -j 1 --out $(MODEL_DTC_SWEEP_DIR)/bench-$$c \
+	    > $(MODEL_DTC_SWEEP_DIR)/bench-$$c.log 2>&1; echo $$? > $(MODEL_DTC_SWEEP_DIR)/bench-$$c.rc; \
+	done
+	@for c in $(MODEL_SWEEP_CORNERS); do echo "sweep-model-dtc: the model bench at $$c exited $$(cat $(MODEL_DTC_SWEEP_DIR)/bench-$$c.rc)"; done
+	$(PYTHON) model/sweep.py --dtc --jobs $(MODEL_SWEEP_JOBS) --folder $(MODEL_DTC_SWEEP_DIR)/sim \
+	  $(foreach c,$(MODEL_SWEEP_CORNERS),--set $(c)=$(MODEL_DTC_SWEEP_DIR)/bench-$(c)/spec/model/$(c) \
+	    --source "$(c)=the block benches of \`signoff sim $(CONFIG) model --corner $(c) --samples 0 -j 1\` in this run" \
+	    --bench-exit $(c)=$$(cat $(MODEL_DTC_SWEEP_DIR)/bench-$(c).rc))

@@ -3,7 +3,12 @@
 over a fixed set of cases at every corner, judged case by case, and the record docs/sweeps/model.md.
 
 Each case is model/run.py's coldstart scenario (model/model_tb.sv around rtl/pll_ctrl, Icarus):
-pgood, the band search and lock; standby for the case's length; its exit and the relock. The cases,
+pgood, the band search and lock; standby for the case's length; its exit and the relock. With --dtc
+(make sweep-model-dtc: the record docs/sweeps/model-dtc.md) each case runs with the DTC in the model's
+reference path at its integer-mode code, as the core has it (model/dtc.sv on the DTC's table that the
+model bench measured at that corner, dtc.csv in the set's folder; the DTC's and the comparator's keys
+from its params.txt); without it, ref_d is the reference itself, as in model/run.py's integer
+scenarios (signoff/pending, model_integer_dtc). The cases,
 fixed (no case is ever dropped from the record):
   corners   tt, ss_hot, ff_cold, each on its own parameter set (params.txt and tuning.csv)
   N         10, 12, 14, 16
@@ -33,7 +38,7 @@ be read fails with that reason, and is never a pass.
 
 Usage:
   python3 model/sweep.py --set tt=DIR --set ss_hot=DIR --set ff_cold=DIR [--folder DIR] [--out FILE]
-                         [--jobs 3] [--bench-exit CORNER=RC ...] [--source CORNER=TEXT ...]
+                         [--jobs 3] [--bench-exit CORNER=RC ...] [--source CORNER=TEXT ...] [--dtc]
 Exit 0 when every case passed, 1 when any case failed (after the record is written), 2 when the
 sweep can't run at all (no limits, no logic, a build error).
 """
@@ -252,14 +257,17 @@ def show_time(value, note):
 
 # ---- running ------------------------------------------------------------------------------------
 
-def load_sets(sets):
-    """{corner: (params_path, tuning_path, params, table, None)} or, for a set that can't be read,
-    {corner: (.., .., None, None, reason)}: that corner's cases then fail with the reason."""
+def load_sets(sets, dtc=False):
+    """{corner: (params_path, tuning_path, params, table, None, dtc_path)} or, for a set that can't be
+    read, {corner: (.., .., None, None, reason, ..)}: that corner's cases then fail with the reason. With
+    dtc, dtc_path is the set's dtc.csv (the DTC's table, read whole) and its params.txt must hold the
+    DTC's and the comparator's keys (model/run.py's SSC_KEYS), else the set can't be used; without it,
+    dtc_path is None."""
     out = {}
     for corner in CORNERS:
         folder = sets.get(corner)
         if folder is None:
-            out[corner] = (None, None, None, None, f"no parameter set given for {corner}")
+            out[corner] = (None, None, None, None, f"no parameter set given for {corner}", None)
             continue
         params_path = os.path.abspath(os.path.join(folder, "params.txt"))
         tuning_path = os.path.abspath(os.path.join(folder, "tuning.csv"))
@@ -268,15 +276,23 @@ def load_sets(sets):
             table = run.read_tuning(tuning_path, params)
             if params["corner"] != corner:
                 raise run.ModelError(f"{params_path} is of corner {params['corner']}, not {corner}")
+            dtc_path = None
+            if dtc:
+                dtc_path = os.path.abspath(os.path.join(folder, "dtc.csv"))
+                run.read_dtc(dtc_path)
+                try:
+                    run.params_file.read_params(params_path, list(run.SSC_KEYS))
+                except run.params_file.ParamsError as error:
+                    raise run.ModelError(f"the DTC's keys: {error}")
         except run.ModelError as error:
-            out[corner] = (params_path, tuning_path, None, None, f"parameter set: {error}")
+            out[corner] = (params_path, tuning_path, None, None, f"parameter set: {error}", None)
             continue
-        out[corner] = (params_path, tuning_path, params, table, None)
+        out[corner] = (params_path, tuning_path, params, table, None, dtc_path)
     return out
 
 
 def run_case(vvp, case, sets, folder, limits, kept_max):
-    params_path, tuning_path, params, _, reason = sets[case["corner"]]
+    params_path, tuning_path, params, _, reason, dtc_path = sets[case["corner"]]
     result = dict(case)
     if reason:
         result.update(judge(os.path.join(folder, "none"), case["stby_us"], limits, kept_max))
@@ -288,7 +304,8 @@ def run_case(vvp, case, sets, folder, limits, kept_max):
     if os.path.exists(events):
         os.remove(events)
     args = run.scenario_args(params_path, tuning_path, "coldstart", case["n"], case["seed"], events,
-                             stby_ns=f"{case['stby_us'] * 1e3:g}", ref_phase=f"{case['phase']:.6f}")
+                             stby_ns=f"{case['stby_us'] * 1e3:g}", ref_phase=f"{case['phase']:.6f}",
+                             **({"dtc": dtc_path} if dtc_path else {}))
     try:
         run.simulate(vvp, args, sub, case["name"])
     except run.ModelError as error:
@@ -332,13 +349,24 @@ def plain(text):
 
 def report(results, meta, limits, kept_max):
     """docs/sweeps/model.md's text."""
-    lines = ["# The model's sweep: cold start, relock and invariants", "",
-             "<!-- generated by model/sweep.py (make sweep-model); do not edit by hand -->", "",
+    dtc = meta.get("dtc", False)
+    lines = ["# The model's sweep" + (" with the DTC in the reference path" if dtc else "")
+             + ": cold start, relock and invariants", "",
+             f"<!-- generated by model/sweep.py ({meta['command']}); do not edit by hand -->", "",
              f"Generated by `model/sweep.py` from the run `{meta['command']}` on commit {meta['commit']}"
              f"{meta['tree']}, {meta['date']}; {meta['simulator']}; the sweep took {meta['elapsed']}.",
              "The model is the real-number SystemVerilog model around the real logic (rtl/pll_ctrl), the same",
-             "machinery as the model bench's scenarios (model/run.py); every figure here is the model's.", "",
-             "Parameter sets (params.txt and tuning.csv of the block benches at each corner):", ""]
+             "machinery as the model bench's scenarios (model/run.py); every figure here is the model's."]
+    if dtc:
+        lines += ["The DTC is in the model's reference path, at the integer-mode code that the logic gives it, as the",
+                  "core has it: model/dtc.sv on the DTC's table that the model bench measured at each corner (dtc.csv,",
+                  "both edges), between the reference and both the pulser and the helper's detector (model/run.py's",
+                  "integer scenarios, which the sign-off's rows read, run without it: signoff/pending, model_integer_dtc)."]
+    else:
+        lines += ["The DTC is left out of the model's reference path (ref_d is the reference itself), as in",
+                  "model/run.py's integer scenarios; `make sweep-model-dtc` runs the same cases with it (docs/sweeps/model-dtc.md)."]
+    lines += ["", "Parameter sets (params.txt and tuning.csv" + (", and dtc.csv," if dtc else "")
+              + " of the block benches at each corner):", ""]
     for corner in CORNERS:
         lines.append(f"- {corner}: {plain(meta['sources'][corner])}")
     lines += ["", f"Cases: at each of the {len(CORNERS)} corners, N = {', '.join(str(n) for n in run.N_ALL)}; "
@@ -446,11 +474,22 @@ def main(argv):
     parser.add_argument("--set", action="append", required=True, help="CORNER=FOLDER with params.txt and tuning.csv")
     parser.add_argument("--source", action="append", help="CORNER=TEXT: where that parameter set came from")
     parser.add_argument("--bench-exit", action="append", help="CORNER=RC: the exit status of the model bench that wrote it")
-    parser.add_argument("--folder", default=os.path.join(ROOT, "build", "sweep-model", "sim"))
-    parser.add_argument("--out", default=os.path.join(ROOT, "docs", "sweeps", "model.md"))
+    parser.add_argument("--folder", default=None, help="the runs' folder (default: build/sweep-model/sim, or"
+                        " build/sweep-model-dtc/sim with --dtc)")
+    parser.add_argument("--out", default=None, help="the record (default: docs/sweeps/model.md, or"
+                        " docs/sweeps/model-dtc.md with --dtc)")
     parser.add_argument("--jobs", type=int, default=JOBS)
-    parser.add_argument("--command", default="make sweep-model")
+    parser.add_argument("--command", default=None, help="the command named in the record (default: make sweep-model,"
+                        " or make sweep-model-dtc with --dtc)")
+    parser.add_argument("--dtc", action="store_true", help="the DTC in the reference path: each set's dtc.csv")
     args = parser.parse_args(argv)
+    name = "model-dtc" if args.dtc else "model"
+    if args.command is None:
+        args.command = f"make sweep-{name}"
+    if args.folder is None:
+        args.folder = os.path.join(ROOT, "build", f"sweep-{name}", "sim")
+    if args.out is None:
+        args.out = os.path.join(ROOT, "docs", "sweeps", f"{name}.md")
     if args.jobs < 1:
         raise SweepError("--jobs must be at least 1")
     began = time.monotonic()
@@ -460,10 +499,10 @@ def main(argv):
     except run.ModelError as error:
         raise SweepError(str(error)) from None
     check_standby(STANDBY_US, kept_max, 1.0 / 50e6)
-    sets = load_sets(pairs(args.set, "--set"))
+    sets = load_sets(pairs(args.set, "--set"), dtc=args.dtc)
     sources = pairs(args.source, "--source")
     exits = pairs(args.bench_exit, "--bench-exit")
-    meta = {"command": args.command, "jobs": args.jobs, "sources": {}}
+    meta = {"command": args.command, "jobs": args.jobs, "sources": {}, "dtc": args.dtc}
     for corner in CORNERS:
         params = sets[corner][2]
         text = sources.get(corner, "given to the sweep")
