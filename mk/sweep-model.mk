@@ -6,9 +6,10 @@
 #                      simulates), then
 #                      model/sweep.py: the model's cold start, relock after standby and invariants at
 #                      tt, ss_hot and ff_cold, N = 10, 12, 14, 16,
-#                      8 reference start phases and standby of 0.5, 5 and 20 us (288 Icarus runs, 3
-#                      at once, MODEL_SWEEP_JOBS; 27 minutes, after 15 for the two model benches, in
-#                      the run of 2026-12-19 on commit ab13c13), judged against the specification's
+#                      8 reference start phases and the standbys of model/sweep.py's STANDBY_US (0.5,
+#                      5, 35 and 70 us: 384 Icarus runs, 3 at once, MODEL_SWEEP_JOBS; with standbys of
+#                      0.5, 5 and 20 us, 288 runs took 27 minutes, after 15 for the two model benches,
+#                      in the run of 2026-12-19 on commit ab13c13), judged against the specification's
 #                      limits; it writes docs/sweeps/model.md (generated: commit it with
 #                      model/sweep.py) and exits non-zero when any case failed. Runs in
 #                      build/sweep-model.

@@ -29,3 +29,60 @@ Not mended: the model with the DTC in its integer scenarios would miss the cold-
 (5.35 us against 5 us), a row that CI holds as met. The next steps are the DTC's (a cell whose two edges
 are delayed alike, with a short intrinsic delay: signoff/pending, dtc_delay and dtc_rising_edge), and then
 the model's integer scenarios with the DTC. The row signoff/pending, model_integer_dtc, holds the figures.
+
+## Traced, and three more attempts in the logic (2026-12-26, none kept)
+
+Traced by hand (model/run.py's coldstart scenario, model_tb with +dtc, on the parameter set that `signoff sim
+signoff/coreclk.toml model --corner ss_hot` wrote on commit 8900459's tree, N = 16, phase 0; a probe module
+outside the tree printing the logic's fight and lock counts, the ring's frequency and fb - ref_d each
+reference period): the band search ended at 3.01 us after pgood; the divider, released on a falling ref edge,
+gave its first edge 8.2 ns before ref_d's rising edge (the release was placed for a reference with no DTC:
+the DTC's code-16 rising delay, 2.6 to 4.0 ns over ff_cold, tt and ss_hot, moves ref_d's edge that far
+later), so the helper's dn pulses took the ring from 801.8 to 776 MHz before its phase came into the dead
+zone; the hand-over (3.41 us) found the ring 1.3 % low, and the sub-sampling loop did not capture it while
+its phase crossed the whole 4.2 ns zone (runs of ph_cmp's sign of 1 to 3 periods, 19 periods); the helper
+pulled up from the far edge and the loop captured at fb - ref_d = +3.1 ns, outside the zone's +2.08 ns
+(the lock points lie one ring period, 1.25 ns, apart: +0.56 and +1.81 ns were inside). The fight's up pulses
+came every period; the sign's last run before the calm was 14 periods, so the fight waited 28 periods of
+calm (twice it); aside at 4.70 us (times from pgood). Setting the helper aside removed its mean current, which the loop had
+balanced with a static offset of its sampled phase (fb - ref_d crept from 3.41 to 2.62 ns during the fight
+and came back to 3.14 ns after it): the ring swung to 797.4 MHz (-0.33 %) and back over 44 periods with
+the sign unchanged, and lock rose at 5.35 us. The same set without the DTC: the divider's first edge 4.2 ns
+before ref_d's, the hand-over 0.5 to 0.8 % low, the capture inside the zone at fb - ref_d = -0.1 ns, no fight,
+4.61 us.
+
+A lock flag off N f_ref came out of the same path: ss_hot, N = 14, seed SEEDS[14] + 200, phase 2/8, with
+the DTC: after a fight's aside the ring swung to -0.65 % and then stood +0.10 to +0.16 % fast for over 30
+periods with ph_cmp's sign unchanged, past the settling waits (SS_SETTLE from the aside, X_SETTLE from the
+crossing), and lock rose 4.50 us after pgood with the ring 0.104 % fast over the lock window (the checks' lock_win).
+
+The runs below are each the coldstart scenario with +dtc and one standby of 5 us, at the three corners (the
+ss_hot and ff_cold sets that `signoff sim` wrote on this tree, and the committed tt set with the DTC's tt
+table and its keys, tests/cases/model_params_tt and tests/cases/model_dtc_tt), N = 10 to 16, seeds SEEDS[N]
++ 100 k at reference start phases k/8, k = 0 to 7 (model/sweep.py's phases): 96 runs a logic, by a script
+outside the tree, by hand. A run with a false lock is counted apart (its lock time is not a cold start).
+
+| logic | tt: phase 0 / all 32 (us) | ss_hot | ff_cold | over 5 us | false-lock runs |
+|---|---|---|---|---|---|
+| commit 8900459 (as it is) | 4.65 / 5.05 | 5.35 / 5.62 | 4.35 / 4.98 | 9 of 96 | ss_hot N = 14, k = 2 |
+| 5. the divider released on a rising ref edge at N = 14 and 16 (the edge whose first fb edge lands nearest ref_d's, from the block benches' div_latency_min/max and the DTC's delay), a falling one at N = 10 and 12 | 4.57 / 5.07 | 4.59 / 5.16 | 4.35 / 4.52 | 3 of 96 | tt N = 14, k = 5 (+12 periods of lock_win) |
+| 6. the fight's calm at FIGHT_HOLD = 16 periods alone (FIGHT_MAX 16, not twice the last run) | 4.65 / 4.82 | 5.11 / 5.44 | 4.35 / 4.82 | 7 of 96 | ss_hot N = 14, k = 2 |
+| 7. both | 4.57 / 4.72 | 4.59 / 5.16 | 4.35 / 4.52 | 2 of 96 | tt N = 14, k = 5 |
+
+With attempt 5, model/run.py's whole scenario set with the DTC in the integer scenarios (by hand, the same
+three sets) gave cold starts of 4.57 / 4.59 / 4.35 us, no false lock, afc_err and no lock at every
+out-of-range target, and the spread-spectrum rows that are met as before; but the logic bench
+(benches/logic.py on the committed tt set with the DTC's tt table) then failed three deterministic checks
+(failures = 3: cold_14's cold start 5.22 us, and top_in_range's lock check) and its sweep's failed seeds
+moved from 32 38 43 to 38 43 45. Each attempt moves which (corner, N, seed) meets a fight; none removes the
+fight, and none was kept.
+
+Why a fight costs what it costs: a capture outside the dead zone leaves the helper pulsing every period; its
+mean current (40 uA times a pulse of up to about 1 ns, 2 uA at 50 MHz) is balanced by a static offset of the
+sampled phase near the detector's peak; setting it aside releases that offset, and the loop swings 0.3 to
+0.65 % over 30 to 45 periods, which the lock flag must wait out (its settling waits did not, in the false
+lock above). A cold start through a fight at ss_hot, N = 16, thus takes the fight's detection and that swing
+after a hand-over at about 3.4 us: over 5 us. What would remove it is a capture inside the zone: the DTC's
+two edges delayed alike (signoff/pending, dtc_rising_edge), which keeps the lock points where they lie
+without the DTC, and a divider release placed for ref_d (attempt 5's rule), taken together and checked on
+the logic bench and the model sweep with the DTC (`make sweep-model-dtc`, docs/sweeps/model-dtc.md).
