@@ -13,11 +13,13 @@
 #                      limits; it writes docs/sweeps/model.md (generated: commit it with
 #                      model/sweep.py) and exits non-zero when any case failed. Runs in
 #                      build/sweep-model.
-#   make sweep-model-dtc  the same, each case with the DTC in the model's reference path at its
+#   make sweep-model-dtc  the same cases with the DTC in the model's reference path at its
 #                      integer-mode code, as the core has it (model/sweep.py --dtc: each corner's
 #                      dtc.csv from its model bench), in build/sweep-model-dtc; it writes
 #                      docs/sweeps/model-dtc.md (generated: commit it with model/sweep.py). Its model
-#                      benches are its own runs (benches share no results).
+#                      benches are its own runs (benches share no results). model/sweep.py's
+#                      --standby-us takes fewer standbys for a run by hand (one of 5 us: 96 cases,
+#                      some 8 CPU-s each, against some 33 CPU-s for a case with 70 us of standby).
 # A model bench that exits non-zero (a row of its own missed) still leaves its parameter set; the
 # sweep uses it when it reads whole, and fails that corner's every case when it does not.
 
@@ -44,7 +46,7 @@ sweep-model: cells ## the model's sweep of cold start, relock and invariants at 
 
 MODEL_DTC_SWEEP_DIR := build/sweep-model-dtc
 
-sweep-model-dtc: cells ## the same sweep with the DTC in the model's reference path -> docs/sweeps/model-dtc.md
+sweep-model-dtc: cells ## the model's sweep with the DTC in its reference path at every corner -> docs/sweeps/model-dtc.md
 	@command -v iverilog >/dev/null || { echo "sweep-model-dtc: iverilog is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "sweep-model-dtc: signoff is not on PATH"; exit 1; }
 	rm -rf $(foreach c,$(MODEL_SWEEP_CORNERS),$(MODEL_DTC_SWEEP_DIR)/bench-$(c) $(MODEL_DTC_SWEEP_DIR)/bench-$(c).rc) $(MODEL_DTC_SWEEP_DIR)/sim

@@ -308,6 +308,9 @@ from its runs' own logs, failures and cases not run included:
   (run by hand on commit 2ae827a's tree, not from a committed log).
 - `make sweep-model`: the model's cold start, relock and invariants at tt, ss_hot and ff_cold, every
   N, 8 reference phases and standbys of 0.5, 5, 35 and 70 us (384 cases, `docs/sweeps/model.md`).
+- `make sweep-model-dtc`: the same 384 cases with the DTC in the model's reference path at its
+  integer-mode code, as the core has it (each corner's measured DTC table; `docs/sweeps/model-dtc.md`).
+  The sign-off's model bench runs its integer scenarios without it (signoff/pending, model_integer_dtc).
 - `make sweep-n`: the whole transistor loop at tt at N = 10, 12, 14 and 16 from the band that the
   logic's search picks (`docs/sweeps/n.md`).
 - `make loop-logic`: the whole transistor core with the real logic pll_ctrl acting during the run

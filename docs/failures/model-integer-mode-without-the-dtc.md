@@ -30,7 +30,7 @@ Not mended: the model with the DTC in its integer scenarios would miss the cold-
 are delayed alike, with a short intrinsic delay: signoff/pending, dtc_delay and dtc_rising_edge), and then
 the model's integer scenarios with the DTC. The row signoff/pending, model_integer_dtc, holds the figures.
 
-## Traced, and three more attempts in the logic (2026-12-26, none kept)
+## Traced, and five more attempts in the logic (2026-12-26, none kept)
 
 Traced by hand (model/run.py's coldstart scenario, model_tb with +dtc, on the parameter set that `signoff sim
 signoff/coreclk.toml model --corner ss_hot` wrote on commit 8900459's tree, N = 16, phase 0; a probe module
@@ -69,13 +69,25 @@ outside the tree, by hand. A run with a false lock is counted apart (its lock ti
 | 6. the fight's calm at FIGHT_HOLD = 16 periods alone (FIGHT_MAX 16, not twice the last run) | 4.65 / 4.82 | 5.11 / 5.44 | 4.35 / 4.82 | 7 of 96 | ss_hot N = 14, k = 2 |
 | 7. both | 4.57 / 4.72 | 4.59 / 5.16 | 4.35 / 4.52 | 2 of 96 | tt N = 14, k = 5 |
 
+| 8. the last binary race of the band search, whose two neighbours are both certain (c - 1 slow, c + 1 fast: the target lies between them, and either band c - 1 with the final step or band c holds it, however the race ends), bounded at K_LAST = 8 periods instead of K_VL = 32 (at ss_hot, N = 16, phase 0, that race had run undecided for 34 periods) | 4.21 / 4.45 | 4.79 / 5.28 | 3.89 / 4.39 | 1 of 96 | ss_hot N = 14, k = 5; ff_cold N = 12, k = 2 |
+| 8 with K_LAST = 12 | 4.55 / 4.55 | 4.79 / 5.57 | 4.07 / 4.66 | 3 of 96 | three at ss_hot, one at ff_cold |
+| 8 with K_LAST = 16 | 4.47 / 4.59 | 4.87 / 5.24 | 4.17 / 4.58 | 5 of 96, and one run (ff_cold N = 12, k = 2) with no lock in 20 us | none |
+| 9. attempts 5, 6 and 8 (K_LAST = 8) together | 4.21 / 4.93 | 4.27 / 4.68 | 3.95 / 4.41 | 0 of 96 | tt N = 14, k = 5; ff_cold N = 12, k = 2 |
+
+(The column's second figure is the worst over the 32 runs without a false lock.) On the logic bench (benches/logic.py
+on the committed tt set with the DTC's tt table, by hand): attempt 8 gave failures = 1, cold_12's cold start
+5.041 us (the capture's swing gave runs of ph_cmp's sign of 13, 19 and 11 periods, which phwatch read as a
+beat, and lock waited X_MAX = 48 periods after it), its sweep's failed seeds 38 43 (32 passing); attempt 9
+gave failures = 3 (cold_12 5.52 us, and top_in_range's lock check), failed seeds 8 38 43 45.
+
 With attempt 5, model/run.py's whole scenario set with the DTC in the integer scenarios (by hand, the same
 three sets) gave cold starts of 4.57 / 4.59 / 4.35 us, no false lock, afc_err and no lock at every
 out-of-range target, and the spread-spectrum rows that are met as before; but the logic bench
 (benches/logic.py on the committed tt set with the DTC's tt table) then failed three deterministic checks
 (failures = 3: cold_14's cold start 5.22 us, and top_in_range's lock check) and its sweep's failed seeds
-moved from 32 38 43 to 38 43 45. Each attempt moves which (corner, N, seed) meets a fight; none removes the
-fight, and none was kept.
+moved from 32 38 43 to 38 43 45. Each attempt moves which (corner, N, seed) meets a fight or a long wait;
+none removes the fight, the results move by whole fights from one parameter value to the next (attempt 8
+at K_LAST = 8, 12 and 16), and none was kept.
 
 Why a fight costs what it costs: a capture outside the dead zone leaves the helper pulsing every period; its
 mean current (40 uA times a pulse of up to about 1 ns, 2 uA at 50 MHz) is balanced by a static offset of the
