@@ -98,3 +98,10 @@ after a hand-over at about 3.4 us: over 5 us. What would remove it is a capture 
 two edges delayed alike (signoff/pending, dtc_rising_edge), which keeps the lock points where they lie
 without the DTC, and a divider release placed for ref_d (attempt 5's rule), taken together and checked on
 the logic bench and the model sweep with the DTC (`make sweep-model-dtc`, docs/sweeps/model-dtc.md).
+
+The sweep with the DTC on the tree as it is (docs/sweeps/model-dtc.md: `make sweep-model-dtc`'s sweep, model/sweep.py
+--dtc on commit f656e01, 384 cases on the parameter sets and DTC tables that `signoff sim` of the model bench
+wrote at the three corners): 258 passed; the cold start over 5 us at 9 of the 96 starts (7 at ss_hot, N = 16,
+up to 5.622 us; ss_hot, N = 14, phase 5/8; tt, N = 10, phase 1/8), the lock flag off N f_ref at one start
+(ss_hot, N = 14, phase 2/8, the start traced above), and the relock after 70 us over 1.5 us in all 96 (the
+relock row's own pending reason).
