@@ -17,46 +17,37 @@
 #                      integer-mode code, as the core has it (model/sweep.py --dtc: each corner's
 #                      dtc.csv from its model bench), in build/sweep-model-dtc; it writes
 #                      docs/sweeps/model-dtc.md (generated: commit it with model/sweep.py). Its model
-#                      benches are its own runs (benches share no results). model/sweep.py's
-#                      --standby-us takes fewer standbys for a run by hand (one of 5 us: 96 cases,
-#                      some 8 CPU-s each, against some 33 CPU-s for a case with 70 us of standby).
+#                      benches are its own runs (benches share no results). A case with 70 us of
+#                      standby took some 33 CPU-s with the DTC, one of 5 us some 8 (by hand).
 # A model bench that exits non-zero (a row of its own missed) still leaves its parameter set; the
 # sweep uses it when it reads whole, and fails that corner's every case when it does not.
 
 MODEL_SWEEP_DIR     := build/sweep-model
+MODEL_DTC_SWEEP_DIR := build/sweep-model-dtc
 MODEL_SWEEP_CORNERS := tt ss_hot ff_cold
 MODEL_SWEEP_JOBS    ?= 3
 
 .PHONY: sweep-model sweep-model-dtc
 
-sweep-model: cells ## the model's sweep of cold start, relock and invariants at every corner -> docs/sweeps/model.md
-	@command -v iverilog >/dev/null || { echo "sweep-model: iverilog is not on PATH"; exit 1; }
-	@command -v signoff >/dev/null || { echo "sweep-model: signoff is not on PATH"; exit 1; }
-	rm -rf $(foreach c,$(MODEL_SWEEP_CORNERS),$(MODEL_SWEEP_DIR)/bench-$(c) $(MODEL_SWEEP_DIR)/bench-$(c).rc) $(MODEL_SWEEP_DIR)/sim
-	@mkdir -p $(MODEL_SWEEP_DIR)
+# the recipe of both sweeps: $(1) the target's name, $(2) its folder, $(3) model/sweep.py's own options
+define model_sweep
+	@command -v iverilog >/dev/null || { echo "$(1): iverilog is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "$(1): signoff is not on PATH"; exit 1; }
+	rm -rf $(foreach c,$(MODEL_SWEEP_CORNERS),$(2)/bench-$(c) $(2)/bench-$(c).rc) $(2)/sim
+	@mkdir -p $(2)
 	for c in $(MODEL_SWEEP_CORNERS); do \
-	  signoff sim $(CONFIG) model --corner $$c --samples 0 -j 1 --out $(MODEL_SWEEP_DIR)/bench-$$c \
-	    > $(MODEL_SWEEP_DIR)/bench-$$c.log 2>&1; echo $$? > $(MODEL_SWEEP_DIR)/bench-$$c.rc; \
+	  signoff sim $(CONFIG) model --corner $$c --samples 0 -j 1 --out $(2)/bench-$$c \
+	    > $(2)/bench-$$c.log 2>&1; echo $$? > $(2)/bench-$$c.rc; \
 	done
-	@for c in $(MODEL_SWEEP_CORNERS); do echo "sweep-model: the model bench at $$c exited $$(cat $(MODEL_SWEEP_DIR)/bench-$$c.rc)"; done
-	$(PYTHON) model/sweep.py --jobs $(MODEL_SWEEP_JOBS) --folder $(MODEL_SWEEP_DIR)/sim \
-	  $(foreach c,$(MODEL_SWEEP_CORNERS),--set $(c)=$(MODEL_SWEEP_DIR)/bench-$(c)/spec/model/$(c) \
+	@for c in $(MODEL_SWEEP_CORNERS); do echo "$(1): the model bench at $$c exited $$(cat $(2)/bench-$$c.rc)"; done
+	$(PYTHON) model/sweep.py $(3) --jobs $(MODEL_SWEEP_JOBS) --folder $(2)/sim \
+	  $(foreach c,$(MODEL_SWEEP_CORNERS),--set $(c)=$(2)/bench-$(c)/spec/model/$(c) \
 	    --source "$(c)=the block benches of \`signoff sim $(CONFIG) model --corner $(c) --samples 0 -j 1\` in this run" \
-	    --bench-exit $(c)=$$(cat $(MODEL_SWEEP_DIR)/bench-$(c).rc))
+	    --bench-exit $(c)=$$(cat $(2)/bench-$(c).rc))
+endef
 
-MODEL_DTC_SWEEP_DIR := build/sweep-model-dtc
+sweep-model: cells ## the model's sweep of cold start, relock and invariants at every corner -> docs/sweeps/model.md
+	$(call model_sweep,sweep-model,$(MODEL_SWEEP_DIR),)
 
 sweep-model-dtc: cells ## the model's sweep with the DTC in its reference path at every corner -> docs/sweeps/model-dtc.md
-	@command -v iverilog >/dev/null || { echo "sweep-model-dtc: iverilog is not on PATH"; exit 1; }
-	@command -v signoff >/dev/null || { echo "sweep-model-dtc: signoff is not on PATH"; exit 1; }
-	rm -rf $(foreach c,$(MODEL_SWEEP_CORNERS),$(MODEL_DTC_SWEEP_DIR)/bench-$(c) $(MODEL_DTC_SWEEP_DIR)/bench-$(c).rc) $(MODEL_DTC_SWEEP_DIR)/sim
-	@mkdir -p $(MODEL_DTC_SWEEP_DIR)
-	for c in $(MODEL_SWEEP_CORNERS); do \
-	  signoff sim $(CONFIG) model --corner $$c --samples 0 -j 1 --out $(MODEL_DTC_SWEEP_DIR)/bench-$$c \
-	    > $(MODEL_DTC_SWEEP_DIR)/bench-$$c.log 2>&1; echo $$? > $(MODEL_DTC_SWEEP_DIR)/bench-$$c.rc; \
-	done
-	@for c in $(MODEL_SWEEP_CORNERS); do echo "sweep-model-dtc: the model bench at $$c exited $$(cat $(MODEL_DTC_SWEEP_DIR)/bench-$$c.rc)"; done
-	$(PYTHON) model/sweep.py --dtc --jobs $(MODEL_SWEEP_JOBS) --folder $(MODEL_DTC_SWEEP_DIR)/sim \
-	  $(foreach c,$(MODEL_SWEEP_CORNERS),--set $(c)=$(MODEL_DTC_SWEEP_DIR)/bench-$(c)/spec/model/$(c) \
-	    --source "$(c)=the block benches of \`signoff sim $(CONFIG) model --corner $(c) --samples 0 -j 1\` in this run" \
-	    --bench-exit $(c)=$$(cat $(MODEL_DTC_SWEEP_DIR)/bench-$(c).rc))
+	$(call model_sweep,sweep-model-dtc,$(MODEL_DTC_SWEEP_DIR),--dtc)

@@ -15,7 +15,7 @@ fixed (no case is ever dropped from the record):
   phases    PHASES reference start phases, k / PHASES of a reference period (k = 0 .. PHASES - 1),
             each with its own fixed seed SEEDS[N] + SEED_STEP k (the ring's start phase and the
             divider's release latency); k = 0 is model/run.py's own cold start at that N
-  standby   STANDBY_US (or --standby-us): three lengths under the logic's KEPT_MAX (rtl/pll_ctrl.sv; the sub-sampling loop
+  standby   STANDBY_US: three lengths under the logic's KEPT_MAX (rtl/pll_ctrl.sv; the sub-sampling loop
             alone relocks) and one beyond it (the relock goes through the helper, rtl/stby.sv)
 Each case is judged on (a case passes when every item holds):
   cold_start  pgood to the lock flag, at most the specification's cold_start limit
@@ -39,7 +39,6 @@ be read fails with that reason, and is never a pass.
 Usage:
   python3 model/sweep.py --set tt=DIR --set ss_hot=DIR --set ff_cold=DIR [--folder DIR] [--out FILE]
                          [--jobs 3] [--bench-exit CORNER=RC ...] [--source CORNER=TEXT ...] [--dtc]
-                         [--standby-us 0.5,5,35,70]
 Exit 0 when every case passed, 1 when any case failed (after the record is written), 2 when the
 sweep can't run at all (no limits, no logic, a build error).
 """
@@ -108,23 +107,6 @@ def cases(corners=CORNERS, phases=PHASES, standby_us=STANDBY_US):
                                 "seed": run.SEEDS[n] + SEED_STEP * k, "stby_us": stby,
                                 "name": f"n{n}_s{stby:g}_p{k}"})
     return out
-
-
-def parse_standby(text):
-    """--standby-us: a comma-separated list of standby lengths in us, each a positive number, none twice,
-    kept in the order given. Fails on an empty, garbled, non-positive or repeated entry."""
-    out = []
-    for part in (text or "").split(","):
-        try:
-            value = float(part)
-        except ValueError:
-            raise SweepError(f"--standby-us: {part.strip()!r} is not a number of microseconds") from None
-        if not math.isfinite(value) or value <= 0.0:
-            raise SweepError(f"--standby-us: {part.strip()!r} is not a positive length")
-        if value in out:
-            raise SweepError(f"--standby-us: {value:g} us given twice")
-        out.append(value)
-    return tuple(out)
 
 
 def check_standby(standby_us, kept_max, t_ref):
@@ -391,7 +373,7 @@ def report(results, meta, limits, kept_max):
               f"{PHASES} reference start phases (k/{PHASES} of a reference period, k = 0 to {PHASES - 1}, seed "
               f"SEEDS[N] + {SEED_STEP} k, SEEDS[N] being model/run.py's cold-start seeds "
               f"{', '.join(f'{s}' for s in run.SEEDS.values())}); standby of "
-              f"{', '.join(f'{s:g}' for s in meta.get('standby_us', STANDBY_US))} us (the logic's KEPT_MAX is {kept_max} reference periods, "
+              f"{', '.join(f'{s:g}' for s in STANDBY_US)} us (the logic's KEPT_MAX is {kept_max} reference periods, "
               f"{kept_max * 20e-3:g} us at 50 MHz: a shorter standby relocks on the sub-sampling loop alone, a "
               f"longer one through the helper). {len(results)} cases, one Icarus run each, {meta['jobs']} at once.",
               "",
@@ -430,7 +412,7 @@ def report(results, meta, limits, kept_max):
                   "| at phase | relock met | wake path | invariants held | passed |",
                   "|---|---|---|---|---|---|---|---|---|---|---|"]
         for n in run.N_ALL:
-            for stby in meta.get("standby_us", STANDBY_US):
+            for stby in STANDBY_US:
                 group = [r for r in rows if r["n"] == n and r["stby_us"] == stby]
                 if not group:
                     continue
@@ -500,8 +482,6 @@ def main(argv):
     parser.add_argument("--command", default=None, help="the command named in the record (default: make sweep-model,"
                         " or make sweep-model-dtc with --dtc)")
     parser.add_argument("--dtc", action="store_true", help="the DTC in the reference path: each set's dtc.csv")
-    parser.add_argument("--standby-us", default=",".join(f"{x:g}" for x in STANDBY_US),
-                        help="the standby lengths, us, comma-separated (default: STANDBY_US)")
     args = parser.parse_args(argv)
     name = "model-dtc" if args.dtc else "model"
     if args.command is None:
@@ -518,12 +498,11 @@ def main(argv):
         kept_max = run.read_kept_max(LOGIC_TOP)
     except run.ModelError as error:
         raise SweepError(str(error)) from None
-    standby_us = parse_standby(args.standby_us)
-    check_standby(standby_us, kept_max, 1.0 / 50e6)
+    check_standby(STANDBY_US, kept_max, 1.0 / 50e6)
     sets = load_sets(pairs(args.set, "--set"), dtc=args.dtc)
     sources = pairs(args.source, "--source")
     exits = pairs(args.bench_exit, "--bench-exit")
-    meta = {"command": args.command, "jobs": args.jobs, "sources": {}, "dtc": args.dtc, "standby_us": standby_us}
+    meta = {"command": args.command, "jobs": args.jobs, "sources": {}, "dtc": args.dtc}
     for corner in CORNERS:
         params = sets[corner][2]
         text = sources.get(corner, "given to the sweep")
@@ -540,7 +519,7 @@ def main(argv):
     dirty = git("status", "--porcelain", "--untracked-files=no")
     meta["tree"] = " with uncommitted changes in the working tree" if dirty else ""
     meta["date"] = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    plan = cases(standby_us=standby_us)
+    plan = cases()
     try:
         results = sweep(sets, args.folder, args.jobs, limits, kept_max, plan)
     except run.ModelError as error:

@@ -213,33 +213,6 @@ class Inputs(Folder):
         self.assertIsNone(sets["tt"][5])      # without --dtc no DTC table is read
 
 
-class StandbyOption(unittest.TestCase):
-    """--standby-us: the lengths in the order given; garbled, empty, non-positive or repeated ones fail."""
-    def test_known_lengths(self):
-        self.assertEqual(sweep.parse_standby("5"), (5.0,))
-        self.assertEqual(sweep.parse_standby("35,0.5"), (35.0, 0.5))
-        self.assertEqual(sweep.parse_standby(",".join(f"{x:g}" for x in sweep.STANDBY_US)), sweep.STANDBY_US)
-
-    def test_bad_lengths_fail(self):
-        for text in ("", "5,", "abc", "5,x", "0", "-5", "nan", "inf", "5,5"):
-            with self.assertRaises(sweep.SweepError, msg=text):
-                sweep.parse_standby(text)
-
-    def test_cases_and_record_take_the_lengths(self):
-        plan = sweep.cases(standby_us=(5.0,))
-        self.assertEqual({c["stby_us"] for c in plan}, {5.0})
-        self.assertEqual(len(plan), len(sweep.CORNERS) * 4 * sweep.PHASES)
-        good = dict(plan[0])
-        good.update(sweep.judge(case("short_stby.events"), 5.0, LIMITS, KEPT))
-        meta = {"command": "make sweep-model-dtc", "commit": "abc1234", "tree": "", "date": "2026-12-26 00:00 UTC",
-                "simulator": "vvp 13", "elapsed": "1 minute", "jobs": 3, "dtc": True, "standby_us": (5.0,),
-                "sources": {c: "test" for c in sweep.CORNERS}}
-        text = sweep.report([good], meta, LIMITS, KEPT)
-        self.assertIn("standby of 5 us (", text)
-        self.assertIn("| 10 | 5 |", text.split("## tt")[1])
-        self.assertNotIn("| 10 | 70 |", text)
-
-
 class DtcSets(Folder):
     """--dtc: each set's dtc.csv and the DTC's keys in its params.txt, else the set can't be used."""
     def set_folder(self, with_keys=True, with_table=True, table_text=None):
